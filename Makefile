@@ -1,0 +1,58 @@
+# tally-lock: the specification's commands and the test that CI runs.
+
+CONFIG := signoff/tally-lock.toml
+CORNERS := typ ss ff
+CORNER ?= typ
+PYTHON ?= python3
+
+include rtl/logic.mk
+
+.PHONY: loop model budget layout ripple datasheet test unit cosim check-corner clean
+
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	*) echo "make: CORNER=$(CORNER) is not a corner of tally-lock; use one of: $(CORNERS)" >&2; exit 2;; esac
+
+cosim:
+	$(PYTHON) -c "import sys; sys.path.insert(0, 'bench'); import cosim; cosim.build('.')"
+
+loop: check-corner
+	@$(MAKE) --no-print-directory cosim
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+model: check-corner
+	@echo "make model: not built yet (pending rows tally-lock:spec:bandwidth, phase_margin, lock_time, model_scenarios)" >&2; exit 1
+
+budget:
+	@echo "make budget: not built yet (pending row tally-lock:spec:jitter)" >&2; exit 1
+
+layout:
+	@echo "make layout: not built yet (pending item layout: the first CML divide-by-2 is not drawn)" >&2; exit 1
+
+ripple:
+	@echo "make ripple: not built yet (pending row tally-lock:spec:supply_jitter)" >&2; exit 1
+
+datasheet:
+	@echo "make datasheet: not built yet (pending item datasheet)" >&2; exit 1
+
+unit: logic-tb cosim-smoke
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration in signoff/ is run whole; SIGNOFF OPEN passes, FAIL and ERROR fail.
+test: unit cosim
+	@mkdir -p build; status=0; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; \
+	  cat build/$$(basename $$config .toml).signoff.log; \
+	  verdict=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
+	done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	echo; echo "bench wall times (s):"; \
+	for wall in build/signoff/tally-lock/spec/*/*/wall_s.txt; do \
+	  [ -f "$$wall" ] && echo "  $$(dirname $$wall | sed 's|build/signoff/tally-lock/spec/||') $$(cat $$wall)"; \
+	done; \
+	exit $$status
+
+clean:
+	rm -rf build

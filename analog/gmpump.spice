@@ -1,0 +1,98 @@
+* gmpump: non-pulsed transconductance pump, the pair of the holding T/H bank drives the P and I outputs (D = 1).
+* Cores on VREG-fed tails with VDD-level gates; outputs on VREG, compliance 0.5-2.0 V. Budget: G_P 62 uA/V (G_P R_P 0.27
+* with lpf), G_I 83 uA/V at TRIM 01, 0.2 mA, high-Z when EN_SS = 0. Benches: pump, spur, loop.
+* Ports, in order: VREG VDD VSS VA_P VA_N VB_P VB_N CKS0 CKS1 EN_SS TRIM1 TRIM0 IP II IB
+.subckt gmpump VREG VDD VSS VA_P VA_N VB_P VB_N CKS0 CKS1 EN_SS TRIM1 TRIM0 IP II IB
+
+* BIAS
+XMB0 IB IB VSS VSS sg13_hv_nmos w=10u l=2u ng=5 as=4p ad=4p ps=28u pd=28u      ; 50 uA diode from bgr, 2 um units
+C_w0 IB VSS 20f                                                                 ; 200 um Metal2 from bgr
+XMB1 VBP IB VSS VSS sg13_hv_nmos w=4u l=2u ng=2 as=1.6p ad=1.6p ps=11u pd=11u   ; 2/5 of IB: 20 uA reference for the tails
+XMB2 VBP VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u ; tail diode, one tail's size
+C_wb VBP VSS 8f                                                                 ; 40 um Metal2 to four tails
+
+* BANK A CORE
+XMTAP SAP VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u ; 20 uA half tail, long L against VREG ripple
+XMTAN SAN VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u ; 20 uA half tail
+XRDA SAP SAN VSS rppd w=0.5u l=38u b=0                                         ; R_D 20 kohm: G set by rppd, 0.5 V linear range
+XMAP DAP VA_P SAP SAP sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; about 3 fF of gate against the 5 fF budget
+XMAN DAN VA_N SAN SAN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; own n-well at its source: no body effect
+XSAPL NP CKS0 DAP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; to the load while A holds (CKS0 low)
+XSAPD MP CKS1 DAP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; to the dump while A tracks (CKS1 low)
+XSANL NN CKS0 DAN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XSAND MN CKS1 DAN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+C_wa1 SAP VSS 3f                                                                ; 15 um Metal1 per core node
+C_wa2 SAN VSS 3f
+C_wa3 DAP VSS 2f
+C_wa4 DAN VSS 2f
+
+* BANK B CORE
+XMTBP SBP VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u
+XMTBN SBN VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u
+XRDB SBP SBN VSS rppd w=0.5u l=38u b=0
+XMBP DBP VB_P SBP SBP sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMBN DBN VB_N SBN SBN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XSBPL NP CKS1 DBP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; to the load while B holds (CKS1 low)
+XSBPD MP CKS0 DBP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; both paths on in the non-overlap gap
+XSBNL NN CKS1 DBN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XSBND MN CKS0 DBN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+C_wb1 SBP VSS 3f
+C_wb2 SBN VSS 3f
+C_wb3 DBP VSS 2f
+C_wb4 DBN VSS 2f
+
+* LOAD AND DUMP DIODES
+XDNP NP NP VSS VSS sg13_hv_nmos w=24u l=2u ng=12 as=9.6p ad=9.6p ps=60u pd=60u ; 12 units of 2/2 um: 0.76 V keeps the pair saturated
+XDNN NN NN VSS VSS sg13_hv_nmos w=24u l=2u ng=12 as=9.6p ad=9.6p ps=60u pd=60u
+XDMP MP MP VSS VSS sg13_hv_nmos w=24u l=2u ng=12 as=9.6p ad=9.6p ps=60u pd=60u ; dump copies hold the tracking pair's drains at the load's level
+XDMN MN MN VSS VSS sg13_hv_nmos w=24u l=2u ng=12 as=9.6p ad=9.6p ps=60u pd=60u
+C_wn1 NP VSS 10f                                                                ; 50 um Metal2 to the output mirrors
+C_wn2 NN VSS 10f
+
+* ENABLE AND TRIM GATES
+XIE0 ENB EN_SS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XIE1 ENB EN_SS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XKNP NP ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; off: mirrors' gates to ground, outputs high-Z
+XKNN NN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XIT00 T0B TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XIT01 T0B TRIM0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XIT10 T1B TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XIT11 T1B TRIM1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XGP0N NP TRIM0 NP0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; TRIM0 units join the load gate
+XGP0P NP T0B NP0 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XGP0K NP0 T0B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; or are held off
+XGN0N NN TRIM0 NN0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XGN0P NN T0B NN0 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XGN0K NN0 T0B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XGP1N NP TRIM1 NP1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; TRIM1 units, twice TRIM0's
+XGP1P NP T1B NP1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XGP1K NP1 T1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XGN1N NN TRIM1 NN1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XGN1P NN T1B NN1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XGN1K NN1 T1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* P OUTPUT: 12 units at TRIM 01 (9 fixed, 3 on TRIM0, 6 on TRIM1), equal to the load
+XSP0 IP NP VSS VSS sg13_hv_nmos w=18u l=2u ng=9 as=7.2p ad=7.2p ps=46u pd=46u   ; sink, takes the P-gate side
+XSP1 IP NP0 VSS VSS sg13_hv_nmos w=6u l=2u ng=3 as=2.4p ad=2.4p ps=16u pd=16u
+XSP2 IP NP1 VSS VSS sg13_hv_nmos w=12u l=2u ng=6 as=4.8p ad=4.8p ps=31u pd=31u
+XFP0 PD NN VSS VSS sg13_hv_nmos w=18u l=2u ng=9 as=7.2p ad=7.2p ps=46u pd=46u   ; feed of the source mirror, the N-gate side
+XFP1 PD NN0 VSS VSS sg13_hv_nmos w=6u l=2u ng=3 as=2.4p ad=2.4p ps=16u pd=16u
+XFP2 PD NN1 VSS VSS sg13_hv_nmos w=12u l=2u ng=6 as=4.8p ad=4.8p ps=31u pd=31u
+XPDP PD PD VREG VREG sg13_hv_pmos w=24u l=2u ng=6 as=9.6p ad=9.6p ps=60u pd=60u ; 1:1 source mirror, 0.45 V left at 2.0 V out
+XPOP IP PD VREG VREG sg13_hv_pmos w=24u l=2u ng=6 as=9.6p ad=9.6p ps=60u pd=60u
+C_wp1 PD VSS 6f                                                                 ; 30 um Metal2
+C_wp2 IP VSS 10f                                                                ; 50 um Metal3 to lpf
+
+* I OUTPUT: 16 units at TRIM 01 (12 fixed, 4 on TRIM0, 8 on TRIM1), 4/3 of the load
+XSI0 II NP VSS VSS sg13_hv_nmos w=24u l=2u ng=12 as=9.6p ad=9.6p ps=60u pd=60u
+XSI1 II NP0 VSS VSS sg13_hv_nmos w=8u l=2u ng=4 as=3.2p ad=3.2p ps=21u pd=21u
+XSI2 II NP1 VSS VSS sg13_hv_nmos w=16u l=2u ng=8 as=6.4p ad=6.4p ps=41u pd=41u
+XFI0 ID NN VSS VSS sg13_hv_nmos w=24u l=2u ng=12 as=9.6p ad=9.6p ps=60u pd=60u
+XFI1 ID NN0 VSS VSS sg13_hv_nmos w=8u l=2u ng=4 as=3.2p ad=3.2p ps=21u pd=21u
+XFI2 ID NN1 VSS VSS sg13_hv_nmos w=16u l=2u ng=8 as=6.4p ad=6.4p ps=41u pd=41u
+XPDI ID ID VREG VREG sg13_hv_pmos w=32u l=2u ng=8 as=12.8p ad=12.8p ps=80u pd=80u
+XPOI II ID VREG VREG sg13_hv_pmos w=32u l=2u ng=8 as=12.8p ad=12.8p ps=80u pd=80u
+C_wi1 ID VSS 6f                                                                 ; 30 um Metal2
+C_wi2 II VSS 10f                                                                ; 50 um Metal3 to lpf
+
+.ends gmpump

@@ -1,0 +1,219 @@
+* lockdet: sub-sampling lock detector, a replica of sspd's two banks read by one offset comparator at 200 MHz,
+* with a resettable 5-stage toggle counter whose flag saturates. Supply VDD 1.2 V. Budget: V_OS about 0.4 A_s, FLAG at
+* 16 toggles, 0.1 mA. Bench: lockdet.
+* Ports, in order: VDD VSS SP SN CKS0 CKS1 RST FLAG CMP
+.subckt lockdet VDD VSS SP SN CKS0 CKS1 RST FLAG CMP
+
+* REPLICA OF THE SSPD BANKS
+* The devices and sizes below are sspd's, written out again so that lockdet stays a leaf cell; it is placed beside
+* sspd on the same CKS0/CKS1 wires, so in lock it samples the same zero crossing.
+XC1 SP xp cap_cmim w=8u l=8u                      ; sspd C1
+XC2 SN xn cap_cmim w=8u l=8u                      ; sspd C2
+XR1 xp cm VSS rhigh w=0.5u l=15u b=0              ; sspd R1
+XR2 xn cm VSS rhigh w=0.5u l=15u b=0              ; sspd R2
+XR3 VDD cm VSS rhigh w=0.5u l=52u b=0             ; sspd R3
+XR4 cm VSS VSS rhigh w=0.5u l=37u b=0             ; sspd R4
+XC3 cm VSS cap_cmim w=20u l=20u                   ; sspd C3
+XM1 ck0b CKS0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; sspd M1-M4
+XM2 ck0b CKS0 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM3 ck1b CKS1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XM4 ck1b CKS1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* replica bank A
+XM5 xp CKS0 ha_p VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u       ; sspd M5-M12
+XM6 xp ck0b ha_p VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM7 xn VSS ha_p VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XM8 xn VDD ha_p VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM9 xn CKS0 ha_n VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XM10 xn ck0b ha_n VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM11 xp VSS ha_n VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XM12 xp VDD ha_n VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XC4 ha_p VSS cap_cmim w=2.6u l=2.6u               ; sspd C4, C5
+XC5 ha_n VSS cap_cmim w=2.6u l=2.6u
+* replica bank B
+XM13 xp CKS1 hb_p VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; sspd M13-M20
+XM14 xp ck1b hb_p VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM15 xn VSS hb_p VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XM16 xn VDD hb_p VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM17 xn CKS1 hb_n VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XM18 xn ck1b hb_n VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM19 xp VSS hb_n VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XM20 xp VDD hb_n VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XC6 hb_p VSS cap_cmim w=2.6u l=2.6u               ; sspd C6, C7
+XC7 hb_n VSS cap_cmim w=2.6u l=2.6u
+
+* COMPARATOR BIAS
+* V_OS = (I_os/2)(R_D + 2/gm) with I_os and the tails from (VDD - V_SG)/R_B, so V_OS follows a ratio of rhigh
+* (the 2/gm share and the output inverter add about 0.03 V).
+XR5 vb VSS VSS rhigh w=0.5u l=30u b=0             ; R_B 80 kohm: about 8 uA reference
+XM21 vb vb VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u        ; mirror diode, wide for a low V_dsat
+
+* COMPARATOR, PAIR A (reads bank A while CKS0 is low)
+* Each bank has its own degenerated p pair, enabled while that bank holds; both are on in the non-overlap gap,
+* when both banks hold, and each brings its own offset current so the threshold stays V_OS.
+XM22 ta1 CKS0 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u   ; enable switches, 5 mV drop
+XM23 ta2 CKS0 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM24 ta3 CKS0 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM25 sa1 vb ta1 VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u      ; I_t a side, saturated with 0.1 V at ss
+XM26 sa2 vb ta2 VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM27 dp vb ta3 VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u       ; I_os 8 uA into the diode side
+XR6 sa1 sa2 VSS rhigh w=0.5u l=5u b=0             ; R_D 15 kohm: V_OS 0.14-0.17 V over corners (0.4-0.5 A_s)
+XM28 dp ha_p sa1 VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u    ; input, about 5 fF of gate like the pump's
+XM29 dn ha_n sa2 VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+
+* COMPARATOR, PAIR B (reads bank B while CKS1 is low)
+XM30 tb1 CKS1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM31 tb2 CKS1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM32 tb3 CKS1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM33 sb1 vb tb1 VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM34 sb2 vb tb2 VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM35 dp vb tb3 VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XR7 sb1 sb2 VSS rhigh w=0.5u l=5u b=0
+XM36 dp hb_p sb1 VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+XM37 dn hb_n sb2 VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+
+* COMPARATOR LOAD AND OUTPUT
+* dn rises when the held sample exceeds V_OS: the p pair then steers more than I_os towards dn.
+XM38 dp dp VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u        ; mirror load
+XM39 dn dp VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XM40 c1 dn VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; restoring inverters, trip near 0.35 V
+XM41 c1 dn VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u  ; p weak: dn tops out near 0.6 V
+XM42 CMP c1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XM43 CMP c1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* COUNTER CLOCK, GATED BY THE FLAG
+* g = CMP and not FLAG, so the chain stops at 16 and FLAG never falls again before RST.
+XM44 g c1 gn VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XM45 gn FLAG VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XM46 g c1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XM47 g FLAG VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XM48 gb g VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XM49 gb g VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* TOGGLE CHAIN
+* Static master-slave stages, each clocked by the previous stage's qb (a ripple up-counter). Reset forces the
+* master's kb high and the slave's q low, so a stage whose clock is high during reset still comes out at 0.
+XM52 rstb RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; reset complement for the master NANDs
+XM53 rstb RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* stage 0, clocked by the gated CMP
+XMC1 qb0 g ka0 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; master input gate, minimum: the chain runs at 20 MHz at most
+XMC2 qb0 gb ka0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC3 kb0 rstb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; reset NAND: kb = 1 while RST is high, so a transparent slave still reads q = 0
+XMC4 kb0 ka0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMC5 kb0 ka0 kn0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC6 kn0 rstb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC7 kf0 kb0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; master keeper inverter
+XMC8 kf0 kb0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC9 kf0 gb ka0 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; keeper gate, on while the clock is high
+XMC10 kf0 g ka0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC11 kb0 gb ks0 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; slave input gate
+XMC12 kb0 g ks0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC13 kt0 RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; reset NOR: q = 0 while RST is high
+XMC14 q0 ks0 kt0 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMC15 q0 ks0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC16 q0 RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC17 qb0 q0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; qb: keeper and the next stage's clock
+XMC18 qb0 q0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC19 qb0 g ks0 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; slave keeper gate, on while the clock is low
+XMC20 qb0 gb ks0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* stages 1 to 4 repeat stage 0's sizes
+* stage 1, clocked by stage 0 falling
+XMC21 qb1 qb0 ka1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC22 qb1 q0 ka1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC23 kb1 rstb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMC24 kb1 ka1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMC25 kb1 ka1 kn1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC26 kn1 rstb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC27 kf1 kb1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC28 kf1 kb1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC29 kf1 q0 ka1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC30 kf1 qb0 ka1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC31 kb1 q0 ks1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC32 kb1 qb0 ks1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC33 kt1 RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMC34 q1 ks1 kt1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMC35 q1 ks1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC36 q1 RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC37 qb1 q1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC38 qb1 q1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC39 qb1 qb0 ks1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC40 qb1 q0 ks1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* stage 2, clocked by stage 1 falling
+XMC41 qb2 qb1 ka2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC42 qb2 q1 ka2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC43 kb2 rstb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMC44 kb2 ka2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMC45 kb2 ka2 kn2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC46 kn2 rstb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC47 kf2 kb2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC48 kf2 kb2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC49 kf2 q1 ka2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC50 kf2 qb1 ka2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC51 kb2 q1 ks2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC52 kb2 qb1 ks2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC53 kt2 RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMC54 q2 ks2 kt2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMC55 q2 ks2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC56 q2 RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC57 qb2 q2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC58 qb2 q2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC59 qb2 qb1 ks2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC60 qb2 q1 ks2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* stage 3, clocked by stage 2 falling
+XMC61 qb3 qb2 ka3 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC62 qb3 q2 ka3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC63 kb3 rstb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMC64 kb3 ka3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMC65 kb3 ka3 kn3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC66 kn3 rstb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC67 kf3 kb3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC68 kf3 kb3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC69 kf3 q2 ka3 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC70 kf3 qb2 ka3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC71 kb3 q2 ks3 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC72 kb3 qb2 ks3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC73 kt3 RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMC74 q3 ks3 kt3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMC75 q3 ks3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC76 q3 RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC77 qb3 q3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC78 qb3 q3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC79 qb3 qb2 ks3 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC80 qb3 q2 ks3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* stage 4, clocked by stage 3 falling
+XMC81 qb4 qb3 ka4 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC82 qb4 q3 ka4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC83 kb4 rstb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMC84 kb4 ka4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMC85 kb4 ka4 kn4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC86 kn4 rstb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC87 kf4 kb4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC88 kf4 kb4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC89 kf4 q3 ka4 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC90 kf4 qb3 ka4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC91 kb4 q3 ks4 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC92 kb4 qb3 ks4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC93 kt4 RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMC94 q4 ks4 kt4 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMC95 q4 ks4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC96 q4 RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC97 qb4 q4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC98 qb4 q4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC99 qb4 qb3 ks4 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC100 qb4 q3 ks4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XM50 FLAG qb4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  ; FLAG buffer: 5 fF and the clock gate
+XM51 FLAG qb4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* WIRE LOADS
+C_w1 xp VSS 3f        ; 15 um Metal2, as in sspd
+C_w2 xn VSS 3f
+C_w3 ck0b VSS 3f
+C_w4 ck1b VSS 3f
+C_w5 ha_p VSS 1f      ; 5 um Metal2 to the comparator gate, as sspd's to the pump
+C_w6 ha_n VSS 1f
+C_w7 hb_p VSS 1f
+C_w8 hb_n VSS 1f
+C_w9 dn VSS 2f        ; 10 um Metal2
+C_w10 dp VSS 2f       ; 10 um Metal2
+C_w11 RST VSS 6f      ; 30 um Metal2 along the chain
+C_w12 g VSS 1f        ; 5 um Metal1
+.ends lockdet

@@ -1,0 +1,151 @@
+"""Divider chain: counts of the divide-by-32 and divide-by-64 outputs against the input cycles, at 7.2 and 5.8 GHz.
+
+Transistors: div2q, two div2h, cml2cmos, tspcdiv4 (two tspc2) and the CNT_CLK tspc2, with both spinebufs on
+div2q's I and Q outputs; no stand-ins. Drive: a differential sinusoid on CKP/CKN, DC 2.5 V, 0.8 V pp
+differential, through 50 ohm a side; VREG from 2.5 V through 0.5 ohm, VDD at the corner, bias currents 50 uA
+from VDDH. Load: each block drives the next; the spine lines carry 150 fF each, tspcdiv4's OUT 10 fF of pfd
+input besides the CNT_CLK stage, CNT_CLK 10 fF of logic input. RST is held for the first 2 ns.
+
+The window is 384 input cycles, starting half an output period before the first output edge after 5 ns, so a
+working chain gives exactly 12 rising edges of tspcdiv4's OUT and 6 of CNT_CLK in it.
+
+Figures:
+  count_err_72, count_err_58   larger absolute count error of the two outputs over the window (edges)
+  idiv2q_ma                    div2q current from VREG, 7.2 GHz run (mA)
+  idiv2h_ma, idiv2h2_ma        first (3.6 GHz in) and second div2h currents from VREG, 7.2 GHz run (mA)
+  ispinebuf_ma                 I spinebuf current from VREG, 7.2 GHz run (mA)
+  icml2cmos_ma                 cml2cmos current from VDD, 7.2 GHz run (mA)
+  duty_cml2cmos_pct            mean duty of cml2cmos OUT at VDD/2 over the window, 7.2 GHz run (0.9 GHz, %)
+"""
+
+import os
+
+import measure
+import sim
+
+WINDOW_CYCLES = 384
+SETTLE = 5e-9
+RUNS = {"72": 7.2e9, "58": 5.8e9}
+
+
+def rising_edges(times, values, low, high):
+    """Times where the signal crosses (low + high) / 2 on its way from under low to over high."""
+    middle = 0.5 * (low + high)
+    edges, high_state, crossing = [], values[0] > high, times[0]
+    for k in range(1, len(times)):
+        if values[k - 1] < middle <= values[k]:
+            step = values[k] - values[k - 1]
+            crossing = times[k - 1] + (middle - values[k - 1]) / step * (times[k] - times[k - 1])
+        if not high_state and values[k] > high:
+            edges.append(crossing)
+            high_state = True
+        elif high_state and values[k] < low:
+            high_state = False
+    return edges
+
+
+def duty(times, values, low, high):
+    """Mean share of each period, rising edge to rising edge, spent above (low + high) / 2 (%)."""
+    rising = rising_edges(times, values, low, high)
+    falling = rising_edges(times, [-v for v in values], -high, -low)
+    return measure.duty(rising, falling)
+
+
+def count_error(edges, period, window, start):
+    """|edges in the window - window / period|, the window opening half a period before the first edge after start."""
+    later = [t for t in edges if t >= start]
+    if not later:
+        raise sim.SimulationError("no output edge after %.3g s" % start)
+    opening = later[0] - 0.5 * period
+    counted = sum(1 for t in edges if opening <= t < opening + window)
+    return abs(counted - round(window / period))
+
+
+def deck(corner, fin, folder):
+    window = WINDOW_CYCLES / fin
+    stop = SETTLE + window + 64 / fin
+    body = f"""
+.param fin={fin}
+VS vs 0 2.5
+RS vs vreg 0.5
+VD vdd 0 {{vdd}}
+VH vddh 0 {{vddh}}
+IBD vddh ibd 50u
+IBI vddh ibi 50u
+IBQ vddh ibq 50u
+VCP sp 0 sin(2.5 0.2 {{fin}})
+VCN sn 0 sin(2.5 -0.2 {{fin}})
+RCP sp ckp 50
+RCN sn ckn 50
+VEH enh 0 2.5
+VEN en 0 {{vdd}}
+VRST rst 0 pwl(0 {{vdd}} 2n {{vdd}} 2.05n 0)
+
+* AMMETERS ON THE SUPPLIES
+VMQ vreg vq 0
+VMH1 vreg vh1 0
+VMH2 vreg vh2 0
+VMI vreg vi 0
+VMC vdd vc 0
+
+X0 vq 0 ckp ckn ip in qp qn tp tn ibd div2q
+XI vi 0 ip in cip cin ibi spinebuf
+XQ vreg 0 qp qn cqp cqn ibq spinebuf
+CIP cip 0 150f
+CIN cin 0 150f
+CQP cqp 0 150f
+CQN cqn 0 150f
+XH1 vh1 0 tp tn h1p h1n enh div2h
+XH2 vh2 0 h1p h1n h2p h2n enh div2h
+XC vreg vc 0 h2p h2n en cko cml2cmos
+XD vdd 0 cko rst div32 q0 q1 tspcdiv4
+XN vdd 0 div32 rst cnt tspc2
+CPFD div32 0 10f
+CCNT cnt 0 10f
+"""
+    control = f"""
+option method=trap
+tran {0.2 / fin:.4g} {stop:.6g} 0 {1 / (50 * fin):.4g}
+wrdata {os.path.join(folder, 'edges.txt')} v(div32) v(cnt) v(cko)
+meas tran iq avg i(VMQ) from={SETTLE:.6g} to={stop:.6g}
+meas tran ih1 avg i(VMH1) from={SETTLE:.6g} to={stop:.6g}
+meas tran ih2 avg i(VMH2) from={SETTLE:.6g} to={stop:.6g}
+meas tran ii avg i(VMI) from={SETTLE:.6g} to={stop:.6g}
+meas tran ic avg i(VMC) from={SETTLE:.6g} to={stop:.6g}
+let idiv2q_ma = iq * 1000
+let idiv2h_ma = ih1 * 1000
+let idiv2h2_ma = ih2 * 1000
+let ispinebuf_ma = ii * 1000
+let icml2cmos_ma = ic * 1000
+print idiv2q_ma idiv2h_ma idiv2h2_ma ispinebuf_ma icml2cmos_ma
+"""
+    return sim.deck_text(corner, "divider chain at %.2f GHz" % (fin / 1e9), body,
+                         includes=["analog/tspcdiv4.spice"], control=control)
+
+
+def run():
+    corner = sim.Corner()
+    jobs = []
+    for name, fin in RUNS.items():
+        folder = os.path.join(corner.folder, "divchain_" + name)
+        jobs.append((folder, deck(corner, fin, folder)))
+    results = sim.run_decks(jobs)
+
+    for (name, fin), (folder, _), result in zip(RUNS.items(), jobs, results):
+        times, div32, cnt, cko = sim.read_columns(os.path.join(folder, "edges.txt"), 3)
+        window = WINDOW_CYCLES / fin
+        errors = []
+        for values, ratio in ((div32, 32), (cnt, 64)):
+            edges = rising_edges(times, values, 0.3 * corner.vdd, 0.7 * corner.vdd)
+            errors.append(count_error(edges, ratio / fin, window, SETTLE))
+        sim.report("count_err_" + name, max(errors))
+        if name == "72":
+            for figure in ("idiv2q_ma", "idiv2h_ma", "idiv2h2_ma", "ispinebuf_ma", "icml2cmos_ma"):
+                sim.report(figure, sim.need(result, figure, "in " + folder))
+            inside = [k for k, t in enumerate(times) if t >= SETTLE]
+            sim.report("duty_cml2cmos_pct", duty([times[k] for k in inside], [cko[k] for k in inside],
+                                                 0.3 * corner.vdd, 0.7 * corner.vdd))
+
+
+if __name__ == "__main__":
+    sim.main(run)

@@ -1,0 +1,216 @@
+"""Regulator bench: bgr and ldo on transistors, from the corner's 3.3 V input.
+
+Blocks: bgr and ldo are the transistor cells. Stand-ins: the VREG load is a 17 mA current source in parallel with
+20 pF (the blocks' own decoupling); the real blocks load VREG in the ripple bench. Each bias output of bgr goes
+into a 0.9 V source, the middle of the users' 0.4-1.8 V diode range. EN of both blocks is tied to VDD. The input
+is an ideal source at the corner's VDDH with 0.5 ohm of supply wiring in series, so the pins sit 8.5 mV lower
+at 17 mA; there is no clock.
+
+Figures (all from the schematic):
+  vbg_v                  bandgap output, V
+  ib_ua                  IB0 into 0.9 V, uA
+  vreg_v                 VREG at 17 mA, V
+  vreg_min_v             lowest VREG over 0, 17 and 20 mA, V
+  vreg_max_v             highest VREG over 0, 17 and 20 mA, V
+  iq_ma                  ldo input current at no load (divider included, bgr excluded), mA
+  sat_margin_v           Vsd - Vdsat of the pass device at 3.110 V in, 2.55 V out, 17 mA, V
+  psrr_1m_db             rejection of VDDH ripple at VREG at 1 MHz, dB (positive is rejection)
+  psrr_10m_db            the same at 10 MHz, dB
+  psrr_50m_db            the same at 50 MHz, dB
+  pm_0ma_deg             loop phase margin at no load, deg
+  pm_20ma_deg            loop phase margin at 20 mA, deg
+  pm_deg                 the lower of the two, deg
+  ugf_20ma_mhz           loop crossing at 20 mA, MHz
+  pg_delay_us            VDDH ramp start (1 us ramp) to PG above VDD/2, us
+
+The saturation margin takes Vsd and Vdsat (PSP's vds and vdss) from the pass device's operating point. The output
+is brought to 2.55 V by forcing the ldo's VBG input: the deck measures VREG/VBG and sets the input to 2.55 V over
+that ratio, twice. The PSRR runs at the corner's input less the 25 mV ripple trough (3.110 V at ss), with the ripple
+on the input of both bgr and ldo. The loop is broken at the gate of the error amplifier's feedback input in a copy of
+the ldo subcircuit made by this script (1 GH from the divider to the gate, 1 F from the test source); the block file
+itself is unchanged.
+"""
+
+import os
+import re
+
+import sim
+
+LOAD_A = 0.017
+TROUGH_V = 0.025
+SAT_VIN_V = 3.110
+SAT_VOUT_V = 2.55
+BIAS_NODE_V = 0.9
+
+
+def supplies(corner, vddh, ac=False):
+    ripple = " AC 1" if ac else ""
+    return "\n".join([
+        "VH VDDH_S 0 DC %g%s" % (vddh, ripple),
+        "RH VDDH_S VDDH 0.5",
+        "VD VDD 0 DC %g" % corner.vdd,
+    ])
+
+
+def bandgap():
+    outputs = "\n".join("VB%d IB%d 0 %g" % (k, k, BIAS_NODE_V) for k in range(6))
+    return "VAB VDDH VDDH_B 0\nXB VDDH_B 0 VDD VBG IB0 IB1 IB2 IB3 IB4 IB5 bgr\n" + outputs
+
+
+def load(current):
+    return "IL VREG 0 DC %g\nCL VREG 0 20p" % current
+
+
+def open_loop_copy(netlist_path):
+    """The ldo subcircuit with the feedback input's gate on a new port FBX, and FB brought out."""
+    with open(netlist_path) as handle:
+        text = handle.read()
+    match = re.search(r"^\.subckt\s+ldo\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*", text, re.S | re.M | re.I)
+    if not match:
+        raise sim.SimulationError("no ldo subcircuit in %s" % netlist_path)
+    ports, body = match.group(1).split(), match.group(2)
+    lines, found = [], 0
+    for line in body.split("\n"):
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xX" and words[5].lower() == "sg13_hv_pmos" and words[2] == "FB":
+            words[2] = "FBX"
+            line = " ".join(words)
+            found += 1
+        lines.append(line)
+    if found != 1:
+        raise sim.SimulationError("expected one PMOS gate on FB in ldo, found %d" % found)
+    return ".subckt ldo_open %s FBX FB\n%s\n.ends ldo_open\n" % (" ".join(ports), "\n".join(lines))
+
+
+def dc_deck(corner):
+    body = "\n".join([supplies(corner, corner.vddh), bandgap(),
+                      "XL VDDH VDD 0 VBG VDD VREG PG ldo", load(0.0)])
+    control = """
+let n = 0
+foreach amps 0 %(load)g 0.020
+  alter IL dc = $amps
+  op
+  echo "vreg_$&n = $&v(vreg)"
+  let iq = -i(VH) - i(VAB)
+  echo "iq_$&n = $&iq"
+  let n = n + 1
+end
+op
+echo "vbg = $&v(vbg)"
+echo "ib0 = $&i(VB0)"
+""" % {"load": LOAD_A}
+    return sim.deck_text(corner, "ldo bench: VREG over load, VBG, bias current", body, control=control)
+
+
+def sat_deck(corner):
+    body = "\n".join([supplies(corner, SAT_VIN_V), "VF VBGIN 0 DC 1.2",
+                      "XL VDDH VDD 0 VBGIN VDD VREG PG ldo", load(LOAD_A)])
+    control = """
+op
+let ratio = v(vreg) / v(vbgin)
+alter VF dc = %(vout)g / ratio
+op
+let ratio = v(vreg) / v(vbgin)
+alter VF dc = %(vout)g / ratio
+op
+echo "vout = $&v(vreg)"
+echo "vin = $&v(vddh)"
+echo "vds = $&@n.xl.xmp.nsg13_hv_pmos[vds]"
+echo "vdss = $&@n.xl.xmp.nsg13_hv_pmos[vdss]"
+echo "ids = $&@n.xl.xmp.nsg13_hv_pmos[ids]"
+""" % {"vout": SAT_VOUT_V}
+    return sim.deck_text(corner, "ldo bench: pass device saturation at the trough", body, control=control)
+
+
+def psrr_deck(corner):
+    body = "\n".join([supplies(corner, corner.vddh - TROUGH_V, ac=True), bandgap(),
+                      "XL VDDH VDD 0 VBG VDD VREG PG ldo", load(LOAD_A)])
+    control = """
+op
+echo "vin = $&v(vddh)"
+ac dec 20 10k 100meg
+let gain = db(v(vreg) / v(vddh))
+meas ac g1m find gain at=1meg
+meas ac g10m find gain at=10meg
+meas ac g50m find gain at=50meg
+"""
+    return sim.deck_text(corner, "ldo bench: PSRR from the input", body, control=control)
+
+
+def loop_deck(corner, netlist_path, current):
+    body = "\n".join([open_loop_copy(netlist_path), supplies(corner, corner.vddh), bandgap(),
+                      "XL VDDH VDD 0 VBG VDD VREG PG FBX FB ldo_open",
+                      "LB FB FBX 1G", "CB FBX INJ 1", "VT INJ 0 DC 0 AC 1", load(current)])
+    control = """
+op
+ac dec 40 0.01 1g
+let loop = -v(fb) / v(fbx)
+let loop_db = db(loop)
+let loop_deg = 180 * cph(loop) / pi
+meas ac dc_deg find loop_deg at=0.01
+meas ac ugf when loop_db=0 fall=1
+meas ac cross_deg find loop_deg when loop_db=0 fall=1
+"""
+    return sim.deck_text(corner, "ldo bench: loop gain, broken at the feedback gate", body, control=control)
+
+
+def start_deck(corner):
+    body = "\n".join([
+        "VH VDDH_S 0 DC %g PWL(0 0 1u %g)" % (corner.vddh, corner.vddh),
+        "RH VDDH_S VDDH 0.5",
+        "VD VDD 0 DC %g" % corner.vdd,
+        bandgap(), "XL VDDH VDD 0 VBG VDD VREG PG ldo", load(LOAD_A)])
+    control = """
+option method=trap
+tran 10n 15u uic
+meas tran pg_rise when v(pg)=%(half)g rise=1
+meas tran vreg_end find v(vreg) at=15u
+""" % {"half": corner.vdd / 2}
+    return sim.deck_text(corner, "ldo bench: start-up to power good", body, control=control)
+
+
+def main():
+    corner = sim.Corner()
+    folder = corner.folder
+    jobs = [(os.path.join(folder, "dc"), dc_deck(corner)),
+            (os.path.join(folder, "sat"), sat_deck(corner)),
+            (os.path.join(folder, "psrr"), psrr_deck(corner)),
+            (os.path.join(folder, "loop0"), loop_deck(corner, corner.netlist, 0.0)),
+            (os.path.join(folder, "loop20"), loop_deck(corner, corner.netlist, 0.020)),
+            (os.path.join(folder, "start"), start_deck(corner))]
+    dc, sat, psrr, loop0, loop20, start = sim.run_decks(jobs)
+
+    vreg = [sim.need(dc, "vreg_%d" % k, "(dc)") for k in range(3)]
+    sim.report("vbg_v", sim.need(dc, "vbg", "(dc)"))
+    sim.report("ib_ua", 1e6 * sim.need(dc, "ib0", "(dc)"))
+    sim.report("vreg_v", vreg[1])
+    sim.report("vreg_min_v", min(vreg))
+    sim.report("vreg_max_v", max(vreg))
+
+    sim.report("iq_ma", 1e3 * sim.need(dc, "iq_0", "(dc)"))
+
+    vout = sim.need(sat, "vout", "(sat)")
+    if abs(vout - SAT_VOUT_V) > 2e-3:
+        raise sim.SimulationError("saturation run reached %.4f V, not %.2f V" % (vout, SAT_VOUT_V))
+    margin = abs(sim.need(sat, "vds", "(sat)")) - abs(sim.need(sat, "vdss", "(sat)"))
+    sim.report("sat_margin_v", margin)
+
+    for name, key in (("psrr_1m_db", "g1m"), ("psrr_10m_db", "g10m"), ("psrr_50m_db", "g50m")):
+        sim.report(name, -sim.need(psrr, key, "(psrr)"))
+
+    margins = []
+    for label, run in (("0ma", loop0), ("20ma", loop20)):
+        start_deg = sim.need(run, "dc_deg", "(loop %s)" % label)
+        # Negative feedback starts near 0 deg and falls; positive feedback would start near +-180 deg.
+        if not -60 < start_deg < 10:
+            raise sim.SimulationError("loop %s starts at %.1f deg: the feedback sign is wrong" % (label, start_deg))
+        margins.append(180 + sim.need(run, "cross_deg", "(loop %s)" % label))
+        sim.report("pm_%s_deg" % label, margins[-1])
+    sim.report("pm_deg", min(margins))
+    sim.report("ugf_20ma_mhz", 1e-6 * sim.need(loop20, "ugf", "(loop 20ma)"))
+
+    sim.report("pg_delay_us", 1e6 * sim.need(start, "pg_rise", "(start)"))
+
+
+if __name__ == "__main__":
+    sim.main(main)

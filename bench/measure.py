@@ -1,0 +1,114 @@
+"""Waveform measurements of the tally-lock benches: crossings, sampled phase, slips, mean frequency, power."""
+
+import math
+
+from sim import SimulationError
+
+
+def crossings(times, values, level=0.0, rising=True):
+    """Times where values cross level in the given direction, linearly interpolated."""
+    if len(times) != len(values) or len(times) < 2:
+        raise SimulationError("crossings: need two equal sequences of at least two points")
+    found = []
+    for k in range(1, len(times)):
+        before = values[k - 1] - level
+        after = values[k] - level
+        if rising and before < 0 <= after or not rising and before > 0 >= after:
+            fraction = before / (before - after)
+            found.append(times[k - 1] + fraction * (times[k] - times[k - 1]))
+    return found
+
+
+def wrap_degrees(angle):
+    """Angle folded into (-180, 180]."""
+    folded = math.fmod(angle + 180.0, 360.0)
+    if folded <= 0:
+        folded += 360.0
+    return folded - 180.0
+
+
+def sampled_phase(tank_rising, sample_times):
+    """Phase of the tank at each sampling instant, in degrees within [0, 360).
+
+    The phase is the time since the last rising zero crossing of the tank as a share of that cycle."""
+    if len(tank_rising) < 2:
+        raise SimulationError("sampled_phase: fewer than two tank crossings")
+    phases = []
+    index = 0
+    for instant in sample_times:
+        while index + 1 < len(tank_rising) and tank_rising[index + 1] <= instant:
+            index += 1
+        if instant < tank_rising[0] or index + 1 >= len(tank_rising):
+            raise SimulationError("sampled_phase: sampling instant %.4g s outside the tank's crossings" % instant)
+        period = tank_rising[index + 1] - tank_rising[index]
+        phases.append(360.0 * (instant - tank_rising[index]) / period)
+    return phases
+
+
+def unwrap_degrees(phases):
+    """Phases made continuous, assuming less than 180 degrees of change between neighbours."""
+    if not phases:
+        raise SimulationError("unwrap_degrees: no phases")
+    result = [phases[0]]
+    for value in phases[1:]:
+        result.append(result[-1] + wrap_degrees(value - result[-1]))
+    return result
+
+
+def phase_errors(phases, settled_count):
+    """Errors from the lock point, which is the mean of the last settled_count unwrapped phases.
+
+    Returns (errors, lock_point) with errors unwrapped, so a slip shows as a step of 360 degrees."""
+    if settled_count < 1 or settled_count > len(phases):
+        raise SimulationError("phase_errors: settled_count %d outside 1..%d" % (settled_count, len(phases)))
+    continuous = unwrap_degrees(phases)
+    lock_point = sum(continuous[-settled_count:]) / settled_count
+    return [value - lock_point for value in continuous], lock_point
+
+
+def cycle_slips(errors):
+    """Whole cycles pulled in beyond the nearest lock point: 0 when the first error lies within +-180 degrees."""
+    if not errors:
+        raise SimulationError("cycle_slips: no errors")
+    first = errors[0]
+    return abs(int(round((first - wrap_degrees(first)) / 360.0)))
+
+
+def mean_frequency(rising, start, stop):
+    """Mean frequency from the rising crossings between start and stop: whole cycles over their span."""
+    inside = [t for t in rising if start <= t <= stop]
+    if len(inside) < 2:
+        raise SimulationError("mean_frequency: fewer than two crossings between %.4g and %.4g s" % (start, stop))
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def average(times, values, start, stop):
+    """Time average of a sampled waveform between start and stop (trapezoidal, clipped to the window)."""
+    if stop <= start:
+        raise SimulationError("average: empty window")
+    if times[0] > start or times[-1] < stop:
+        raise SimulationError("average: window %.4g-%.4g s outside the waveform" % (start, stop))
+    total = 0.0
+    for k in range(1, len(times)):
+        left = max(times[k - 1], start)
+        right = min(times[k], stop)
+        if right <= left:
+            continue
+        span = times[k] - times[k - 1]
+        value_left = values[k - 1] + (values[k] - values[k - 1]) * (left - times[k - 1]) / span
+        value_right = values[k - 1] + (values[k] - values[k - 1]) * (right - times[k - 1]) / span
+        total += 0.5 * (value_left + value_right) * (right - left)
+    return total / (stop - start)
+
+
+def duty(rising, falling):
+    """Mean share of each period, rising crossing to rising crossing, spent above the level (%)."""
+    shares = []
+    for start, stop in zip(rising, rising[1:]):
+        inside = [t for t in falling if start < t < stop]
+        if len(inside) != 1:
+            raise SimulationError("%d falling crossings in one period at %.4g s" % (len(inside), start))
+        shares.append((inside[0] - start) / (stop - start) * 100.0)
+    if not shares:
+        raise SimulationError("no whole period to take the duty from")
+    return sum(shares) / len(shares)

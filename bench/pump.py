@@ -1,0 +1,365 @@
+"""Unit bench of the pump cells: gmpump, lpf, fllpump, vimon, lvlup and pfd, each on transistors at the corner.
+
+gmpump: held samples at 0.6 V common mode through 1 kohm (the T/H switch), CKS0/CKS1 static through 50 ohm,
+bias 50 uA from a source on VDDH, outputs held by sources at 0.5, 1.25 and 2.0 V (the filter's compliance).
+fllpump: UP, DN and EN_FLL from the PFD-level CMOS driver, output held at 0.5-2.0 V. vimon: VI ramped slowly
+through both thresholds (VREG 2.5 V from a source through 0.5 ohm). lvlup: driven by an sg13_lv inverter from a
+50 ps edge, loaded by two sg13_hv inverters. pfd: R and V from 200 MHz sources with 50 ps edges through sg13_lv
+inverters, V lagging R by 200 ps, UP and DN loaded by the fllpump.
+
+Figures:
+  gp_ua_per_v       G_P at TRIM 01, output at 1.25 V (uA/V)
+  gi_ua_per_v       G_I at TRIM 01, output at 1.25 V (uA/V)
+  trim_low, trim_high  G at TRIM 00 and 11 over G at TRIM 01, both outputs (worst of the pair)
+  offset_mv         largest input-referred offset over banks, outputs and output voltages (mV)
+  bank_offset_mv    largest difference of the two banks' offsets, the source of the 100 MHz tone (mV)
+  gmpump_leak_na    largest output current with EN_SS = 0 over 0.5-2.0 V (nA)
+  fllpump_ua        UP current into VI at 1.25 V (uA)
+  fllpump_mismatch_pct  (UP - DN)/UP at 1.25 V (%)
+  fllpump_leak_na   largest output current with EN_FLL = 0 over 0.5-2.0 V (nA)
+  vimon_lo_err_mv   LO threshold minus VREG - 1.8 V, the larger in magnitude of the two ramp directions (mV)
+  vimon_hi_err_mv   HI threshold minus VREG - 0.7 V, likewise (mV)
+  lvlup_delay_ns    slower of the rising and falling delays, VDD/2 to VREG/2 (ns)
+  pfd_reset_ps      width of the reset pulse on DN at VDD/2 when V lags (ps)
+  rp_kohm           proportional resistance seen by IP at 100 kHz (kohm)
+  ripple_pole_mhz   -3 dB point of that impedance with 0.3 pF of varactor on VP (MHz)
+  byp_ron_ohm       largest resistance of the closed R_Z bypass over VC = 0.5-2.0 V (ohm)
+lpf: IP driven by an AC current, VP loaded by 0.3 pF to VREG (the P varactor), BYP_H high for the bypass sweep.
+"""
+
+import os
+
+import sim
+
+VREG = 2.5
+OUTPUTS = (0.5, 1.25, 2.0)
+STEP = 0.05
+COMMON = 0.6
+
+SUPPLIES = """
+VREGS vreg_s 0 {vreg}
+RREG vreg_s vreg 0.5
+VDDS vdd 0 {vdd}
+VDDH vddh 0 {vddh}
+"""
+
+
+def gmpump_deck(corner):
+    """DC sweeps of each bank, each output voltage and each trim code; off-state currents."""
+    body = SUPPLIES.format(vreg=VREG, vdd=corner.vdd, vddh=corner.vddh) + """
+IBIAS vddh ib 50u
+VAP sap 0 {cm}
+VAN san 0 {cm}
+VBP sbp 0 {cm}
+VBN sbn 0 {cm}
+RAP sap vap 1k
+RAN san van 1k
+RBP sbp vbp 1k
+RBN sbn vbn 1k
+VC0 c0 0 0
+VC1 c1 0 {vdd}
+RC0 c0 cks0 50
+RC1 c1 cks1 50
+VEN en 0 {vdd}
+VT1 t1 0 0
+VT0 t0 0 {vdd}
+VIP ip 0 1.25
+VII ii 0 1.25
+X1 vreg vdd 0 vap van vbp vbn cks0 cks1 en t1 t0 ip ii ib gmpump
+""".format(cm=COMMON, vdd=corner.vdd)
+    lines = []
+
+    def sweep(tag, source):
+        lines.append("dc %s %g %g %g" % (source, COMMON - STEP, COMMON + STEP, STEP))
+        for port in ("ip", "ii"):
+            # current out of the pump into the held node is the current into the source's + terminal
+            lines.append("let %s_%s_g = (i(v%s)[2] - i(v%s)[0]) / %g" % (tag, port, port, port, 2 * STEP))
+            lines.append("let %s_%s_z = i(v%s)[1]" % (tag, port, port))
+            lines.append("print %s_%s_g %s_%s_z" % (tag, port, tag, port))
+
+    for index, vout in enumerate(OUTPUTS):
+        lines.append("alter vip dc=%g" % vout)
+        lines.append("alter vii dc=%g" % vout)
+        lines.append("alter vc0 dc=0")
+        lines.append("alter vc1 dc=%g" % corner.vdd)
+        sweep("a%d" % index, "vap")
+        lines.append("alter vc0 dc=%g" % corner.vdd)
+        lines.append("alter vc1 dc=0")
+        sweep("b%d" % index, "vbp")
+    lines.append("alter vip dc=1.25")
+    lines.append("alter vii dc=1.25")
+    lines.append("alter vc0 dc=0")
+    lines.append("alter vc1 dc=%g" % corner.vdd)
+    for code, (bit1, bit0) in enumerate(((0, 0), (0, 1), (1, 0), (1, 1))):
+        lines.append("alter vt1 dc=%g" % (bit1 * corner.vdd))
+        lines.append("alter vt0 dc=%g" % (bit0 * corner.vdd))
+        sweep("t%d" % code, "vap")
+    lines.append("alter vt1 dc=0")
+    lines.append("alter vt0 dc=%g" % corner.vdd)
+    lines.append("alter ven dc=0")
+    lines.append("dc vip %g %g 0.25 vap %g %g %g" % (OUTPUTS[0], OUTPUTS[-1], COMMON - STEP, COMMON + STEP, STEP))
+    lines.append("let off_ip = vecmax(abs(i(vip)))")
+    lines.append("let off_ii = vecmax(abs(i(vii)))")
+    lines.append("print off_ip off_ii")
+    lines.append("dc vii %g %g 0.25" % (OUTPUTS[0], OUTPUTS[-1]))
+    lines.append("let off_ii2 = vecmax(abs(i(vii)))")
+    lines.append("print off_ii2")
+    return sim.deck_text(corner, "gmpump gain, offset, trim and off-state", body, control="\n".join(lines))
+
+
+def lvlup_deck(corner):
+    """Rising and falling delay through lvlup, driven and loaded by real gates."""
+    half = corner.vdd / 2
+    body = SUPPLIES.format(vreg=VREG, vdd=corner.vdd, vddh=corner.vddh) + """
+VIN a0 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
+XD0 a a0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XD1 a a0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+X1 vdd vreg 0 a y lvlup
+XL0 l0 y 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XL1 l0 y vreg vreg sg13_hv_pmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XL2 l1 y 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XL3 l1 y vreg vreg sg13_hv_pmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+CW y 0 4f
+.tran 2p 12n
+""".format(vdd=corner.vdd)
+    control = """
+run
+meas tran lv_rise trig v(a) val={half} rise=1 targ v(y) val={vreg_half} rise=1
+meas tran lv_fall trig v(a) val={half} fall=1 targ v(y) val={vreg_half} fall=1
+print lv_rise lv_fall
+""".format(half=half, vreg_half=VREG / 2)
+    return sim.deck_text(corner, "lvlup delay", body, control=control)
+
+
+def fllpump_deck(corner):
+    """Static UP and DN currents into VI at three voltages; off-state current over the compliance range."""
+    body = SUPPLIES.format(vreg=VREG, vdd=corner.vdd, vddh=corner.vddh) + """
+IBIAS vddh ib 50u
+VUP up 0 0
+VDN dn 0 0
+VEN en 0 {vdd}
+VVI vi 0 1.25
+X1 vreg vdd 0 up dn en vi ib fllpump
+""".format(vdd=corner.vdd)
+    control = """
+op
+let fl_zero = i(vvi)
+print fl_zero
+alter vup dc={vdd}
+op
+let fl_up = i(vvi)
+print fl_up
+alter vup dc=0
+alter vdn dc={vdd}
+op
+let fl_dn = -i(vvi)
+print fl_dn
+alter vdn dc=0
+alter ven dc=0
+dc vvi 0.5 2.0 0.25
+let fl_off0 = vecmax(abs(i(vvi)))
+print fl_off0
+alter vup dc={vdd}
+dc vvi 0.5 2.0 0.25
+let fl_off1 = vecmax(abs(i(vvi)))
+print fl_off1
+alter vup dc=0
+alter vdn dc={vdd}
+dc vvi 0.5 2.0 0.25
+let fl_off2 = vecmax(abs(i(vvi)))
+print fl_off2
+""".format(vdd=corner.vdd)
+    return sim.deck_text(corner, "fllpump currents and off-state", body, control=control)
+
+
+def vimon_deck(corner):
+    """VI swept up and down through both thresholds; EN high."""
+    half = corner.vdd / 2
+    body = SUPPLIES.format(vreg=VREG, vdd=corner.vdd, vddh=corner.vddh) + """
+VEN en 0 {vdd}
+VVI vi_s 0 1.25
+RVI vi_s vi 20k
+X1 vreg vdd 0 vi en lo hi vimon
+CLO lo 0 5f
+CHI hi 0 5f
+""".format(vdd=corner.vdd)
+    control = """
+dc vvi 0.4 2.2 0.001
+meas dc lo_up when v(lo)={half} fall=1
+meas dc hi_up when v(hi)={half} rise=1
+print lo_up hi_up
+dc vvi 2.2 0.4 -0.001
+meas dc lo_down when v(lo)={half} rise=1
+meas dc hi_down when v(hi)={half} fall=1
+print lo_down hi_down
+""".format(half=half)
+    return sim.deck_text(corner, "vimon thresholds", body, control=control)
+
+
+def pfd_deck(corner):
+    """200 MHz R and V through real gates, V 200 ps late; UP and DN load a fllpump."""
+    half = corner.vdd / 2
+    body = SUPPLIES.format(vreg=VREG, vdd=corner.vdd, vddh=corner.vddh) + """
+VR r0 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+VV v0 0 pulse(0 {vdd} 1.2n 50p 50p 2.45n 5n)
+XR0 r1 r0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XR1 r1 r0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XR2 r r1 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XR3 r r1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XV0 v1 v0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XV1 v1 v0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XV2 v v1 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XV3 v v1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+VEN en 0 {vdd}
+IBIAS vddh ib 50u
+VVI vi 0 1.25
+X1 vdd 0 r v en up dn pfd
+X2 vreg vdd 0 up dn en vi ib fllpump
+.tran 2p 17n
+""".format(vdd=corner.vdd)
+    control = """
+run
+wrdata pfd.txt v(up) v(dn)
+"""
+    return sim.deck_text(corner, "pfd reset pulse", body, control=control)
+
+
+def lpf_deck(corner):
+    """Impedance at IP with the varactor's load; resistance of the bypass switch over the VC range."""
+    body = SUPPLIES.format(vreg=VREG, vdd=corner.vdd, vddh=corner.vddh) + """
+VBYP byp 0 {vreg}
+VPRE pre 0 0
+IIP 0 ip dc 0 ac 1
+VVC vc 0 1.25
+IVI vi 0 10u
+X1 vreg 0 ip ii vp vi vc byp pre lpf
+CVAR vp vreg 0.3p
+""".format(vreg=VREG)
+    control = """
+ac dec 20 1e5 1e9
+let z = mag(v(vp))
+meas ac lpf_r find z at=1e5
+let z3 = lpf_r / sqrt(2)
+meas ac lpf_pole when z=z3
+print lpf_r lpf_pole
+dc vvc 0.5 2.0 0.05
+let ron = (v(vc) - v(vi)) / 10u
+let lpf_ron = vecmax(ron)
+print lpf_ron
+"""
+    return sim.deck_text(corner, "lpf proportional impedance and bypass", body, control=control)
+
+
+def lpf_figures(results):
+    value = lambda name: sim.need(results, name, "in the lpf deck")
+    sim.report("rp_kohm", value("lpf_r") / 1e3)
+    sim.report("ripple_pole_mhz", value("lpf_pole") / 1e6)
+    sim.report("byp_ron_ohm", value("lpf_ron"))
+
+
+def gmpump_figures(results):
+    """Gains, offsets and off-state current from the gmpump deck."""
+    value = lambda name: sim.need(results, name, "in the gmpump deck")
+    middle = OUTPUTS.index(1.25)
+    gp = value("a%d_ip_g" % middle)
+    gi = value("a%d_ii_g" % middle)
+    if gp <= 0 or gi <= 0:
+        raise sim.SimulationError("gmpump gain has the wrong sign (G_P %g, G_I %g A/V)" % (gp, gi))
+    offsets = {}
+    for bank in "ab":
+        for index in range(len(OUTPUTS)):
+            for port in ("ip", "ii"):
+                gain = value("%s%d_%s_g" % (bank, index, port))
+                offsets[bank, index, port] = -value("%s%d_%s_z" % (bank, index, port)) / gain
+    worst = max(abs(v) for v in offsets.values())
+    bank_gap = max(abs(offsets["a", i, p] - offsets["b", i, p]) for i in range(len(OUTPUTS)) for p in ("ip", "ii"))
+    ratios = {}
+    for code in (0, 3):
+        ratios[code] = [value("t%d_%s_g" % (code, p)) / value("t1_%s_g" % p) for p in ("ip", "ii")]
+    leak = max(value("off_ip"), value("off_ii"), value("off_ii2"))
+    sim.report("gp_ua_per_v", gp * 1e6)
+    sim.report("gi_ua_per_v", gi * 1e6)
+    sim.report("trim_low", max(ratios[0], key=lambda r: abs(r - 0.75)))
+    sim.report("trim_high", max(ratios[3], key=lambda r: abs(r - 1.5)))
+    sim.report("offset_mv", worst * 1e3)
+    sim.report("bank_offset_mv", bank_gap * 1e3)
+    sim.report("gmpump_leak_na", leak * 1e9)
+
+
+def lvlup_figures(results):
+    rise = sim.need(results, "lv_rise", "in the lvlup deck")
+    fall = sim.need(results, "lv_fall", "in the lvlup deck")
+    if rise <= 0 or fall <= 0:
+        raise sim.SimulationError("lvlup delay not positive (rise %g, fall %g s)" % (rise, fall))
+    sim.report("lvlup_delay_ns", max(rise, fall) * 1e9)
+
+
+def fllpump_figures(results):
+    value = lambda name: sim.need(results, name, "in the fllpump deck")
+    up = value("fl_up") - value("fl_zero")
+    down = value("fl_dn") + value("fl_zero")
+    if up <= 0 or down <= 0:
+        raise sim.SimulationError("fllpump current has the wrong sign (UP %g, DN %g A)" % (up, down))
+    sim.report("fllpump_ua", up * 1e6)
+    sim.report("fllpump_mismatch_pct", 100 * (up - down) / up)
+    sim.report("fllpump_leak_na", max(value("fl_off0"), value("fl_off1"), value("fl_off2")) * 1e9)
+
+
+def vimon_figures(results):
+    value = lambda name: sim.need(results, name, "in the vimon deck")
+    low = [value("lo_up") - (VREG - 1.8), value("lo_down") - (VREG - 1.8)]
+    high = [value("hi_up") - (VREG - 0.7), value("hi_down") - (VREG - 0.7)]
+    sim.report("vimon_lo_err_mv", max(low, key=abs) * 1e3)
+    sim.report("vimon_hi_err_mv", max(high, key=abs) * 1e3)
+
+
+def last_pulse(times, values, level, start):
+    """Width of the last whole high pulse after start, between crossings of level; one pulse a 5 ns cycle."""
+    rise = None
+    width = None
+    count = 0
+    for k in range(1, len(times)):
+        if times[k] < start:
+            continue
+        a, b = values[k - 1] - level, values[k] - level
+        if a == b or (a < 0) == (b < 0):
+            continue
+        crossing = times[k - 1] + (times[k] - times[k - 1]) * a / (a - b)
+        if b > a:
+            rise = crossing
+            count += 1
+        elif rise is not None:
+            width = crossing - rise
+    if width is None:
+        raise sim.SimulationError("no whole pulse after %g s" % start)
+    cycles = round((times[-1] - start) / 5e-9)
+    if count != cycles:
+        raise sim.SimulationError("%d pulses in %d cycles after %g s: a flop set again after reset" % (count, cycles, start))
+    return width
+
+
+def pfd_figures(folder, vdd):
+    times, up, down = sim.read_columns(os.path.join(folder, "pfd.txt"), 2)
+    width = last_pulse(times, down, vdd / 2, 7e-9)
+    lead = last_pulse(times, up, vdd / 2, 7e-9)
+    if not 0 < width < lead:
+        raise sim.SimulationError("pfd: DN pulse %g s is not shorter than UP pulse %g s" % (width, lead))
+    sim.report("pfd_reset_ps", width * 1e12)
+
+
+def bench():
+    corner = sim.Corner()
+    decks = [("gmpump", gmpump_deck(corner)), ("fllpump", fllpump_deck(corner)), ("vimon", vimon_deck(corner)),
+             ("lvlup", lvlup_deck(corner)), ("pfd", pfd_deck(corner)), ("lpf", lpf_deck(corner))]
+    jobs = [(os.path.join(corner.folder, name), text) for name, text in decks]
+    results = sim.run_decks(jobs)
+    gmpump_figures(results[0])
+    fllpump_figures(results[1])
+    vimon_figures(results[2])
+    lvlup_figures(results[3])
+    pfd_figures(jobs[4][0], corner.vdd)
+    lpf_figures(results[5])
+
+
+if __name__ == "__main__":
+    sim.main(bench)

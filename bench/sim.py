@@ -1,0 +1,158 @@
+"""Shared plumbing of the tally-lock benches: corner, deck writing, ngspice runs and their results."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RESULT_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(" + NUMBER + r")\s*$")
+FAILURE_TEXT = (
+    "timestep too small",
+    "simulation(s) aborted",
+    "doanalyses",
+    "fatal error",
+    "error on line",
+    "unknown subckt",
+    "could not find a valid modelname",
+    "no such vector",
+    "measure analysis failed",
+    "singular matrix",
+    "gmin stepping failed",
+    "source stepping failed",
+    "cannot open shared library",
+    "d_cosim failed",
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner this bench runs at, as signoff sets it."""
+
+    def __init__(self):
+        env = os.environ
+        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+                   if not env.get(k)]
+        if missing:
+            raise SimulationError("not run by signoff: %s unset (use signoff sim or make)" % ", ".join(missing))
+        self.name = env["SIGNOFF_CORNER"]
+        self.header = env["SIGNOFF_HEADER"]
+        self.netlist = env["SIGNOFF_NETLIST"]
+        self.folder = env["SIGNOFF_DIR"]
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.vddh = float(env["SIGNOFF_VDDH"])
+        self.temp = float(env["SIGNOFF_TEMP"])
+        self.seed = env.get("SIGNOFF_SEED", "")
+        for path in (self.header, self.netlist):
+            if not os.path.isfile(path):
+                raise SimulationError("missing %s" % path)
+
+
+def deck_text(corner, title, body, includes=(), control=""):
+    """A whole ngspice deck: the corner's models, the cells, project files, the body and a control block."""
+    lines = ["* " + title,
+             ".include " + corner.header,
+             ".include " + corner.netlist]
+    for path in includes:
+        lines.append(".include " + os.path.join(ROOT, path))
+    lines.append(body.rstrip())
+    if control:
+        lines += [".control", control.rstrip(), ".endc"]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(folder, text):
+    """Run one deck in its own folder; return every 'name = number' line of its log as a dict."""
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, "deck.sp")
+    log = os.path.join(folder, "ngspice.log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    with open(log, "w") as out:
+        code = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    with open(log, errors="replace") as handle:
+        output = handle.read()
+    lowered = output.lower()
+    bad = [t for t in FAILURE_TEXT if t in lowered]
+    if code != 0 or bad:
+        tail = "\n".join(output.splitlines()[-15:])
+        raise SimulationError("ngspice failed in %s (exit %d, %s)\n%s" % (folder, code, ", ".join(bad), tail))
+    results = {}
+    for line in output.splitlines():
+        match = RESULT_LINE.match(line)
+        if match:
+            results[match.group(1).lower()] = float(match.group(2))
+    return results
+
+
+def run_decks(jobs, workers=None):
+    """Run (folder, text) pairs, one ngspice (one thread) a worker; results in the same order."""
+    if workers is None:
+        workers = int(os.environ.get("TALLY_WORKERS", "1"))
+    workers = max(1, min(workers, len(jobs)))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: run_deck(*job), jobs))
+
+
+def need(results, name, where=""):
+    """A measured value that must exist and be finite."""
+    if name not in results:
+        raise SimulationError("measure %s missing %s" % (name, where))
+    value = results[name]
+    if not math.isfinite(value):
+        raise SimulationError("measure %s is not finite %s" % (name, where))
+    return value
+
+
+def read_columns(path, count):
+    """Read a wrdata file: rows of (time, value) pairs; return count+1 lists (time, then each vector)."""
+    if not os.path.isfile(path):
+        raise SimulationError("no waveform file %s" % path)
+    columns = [[] for _ in range(count + 1)]
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * count:
+                raise SimulationError("%s line %d: %d fields, expected %d" % (path, number, len(fields), 2 * count))
+            values = [float(f) for f in fields]
+            columns[0].append(values[0])
+            for k in range(count):
+                columns[k + 1].append(values[2 * k + 1])
+    if not columns[0]:
+        raise SimulationError("empty waveform file %s" % path)
+    return columns
+
+
+def report(name, value, digits=6):
+    """Print one figure as signoff reads it."""
+    if not math.isfinite(value):
+        raise SimulationError("figure %s is not finite" % name)
+    print("%s = %.*g" % (name, digits, value))
+    sys.stdout.flush()
+
+
+def main(function):
+    """Run a bench's main; a failure prints its reason on stderr and exits non-zero.
+
+    The wall time goes to wall_s.txt in the run folder, where make test collects it."""
+    start = time.time()
+    try:
+        function()
+    except SimulationError as error:
+        print("bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)
+    finally:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if folder and os.path.isdir(folder):
+            with open(os.path.join(folder, "wall_s.txt"), "w") as handle:
+                handle.write("%.1f\n" % (time.time() - start))

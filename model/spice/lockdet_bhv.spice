@@ -1,0 +1,9 @@
+* lockdet_bhv: idle stand-in of lockdet, same ports: the samplers' load on SP/SN; FLAG and CMP low.
+* Ports, in order: VDD VSS SP SN CKS0 CKS1 RST FLAG CMP
+.subckt lockdet_bhv VDD VSS SP SN CKS0 CKS1 RST FLAG CMP
+Csp SP VSS 20f
+Csn SN VSS 20f
+Rflag FLAG VSS 1k
+Rcmp CMP VSS 1k
+Rrst RST VSS 1G
+.ends lockdet_bhv

@@ -1,0 +1,9 @@
+* pfd_bhv: idle stand-in of pfd, same ports (EN low in SS mode: UP and DN low).
+* Ports, in order: VDD VSS R V EN UP DN
+.subckt pfd_bhv VDD VSS R V EN UP DN
+Cr R VSS 3f
+Cv V VSS 3f
+Rup UP VSS 1k
+Rdn DN VSS 1k
+Ren EN VSS 1G
+.ends pfd_bhv

@@ -1,0 +1,92 @@
+// States, register map and output decode of the tally-lock logic.
+`timescale 1ns / 1ps
+
+package tally_pkg;
+
+  // LOCKED is the only code with bit 3 set, so STATUS[7] reads as the locked flag
+  typedef enum logic [3:0] {
+    ST_RESET    = 4'd0,
+    ST_LDO      = 4'd1,
+    ST_BIAS     = 4'd2,
+    ST_SEARCH   = 4'd3,
+    ST_FLL      = 4'd4,
+    ST_CENTRE   = 4'd5,
+    ST_HANDOVER = 4'd6,
+    ST_CHECK    = 4'd7,
+    ST_LOCKED   = 4'd8
+  } state_t;
+
+  // REGISTER MAP
+  localparam logic [1:0] ADDR_CTRL   = 2'd0;
+  localparam logic [1:0] ADDR_WIN    = 2'd1;
+  localparam logic [1:0] ADDR_STATUS = 2'd2;
+  localparam logic [1:0] ADDR_BANK   = 2'd3;
+
+  localparam logic [7:0] CTRL_RESET = 8'h00;
+  localparam logic [7:0] WIN_RESET  = {3'd3, 5'd15};  // W = 128 cycles, T_win = 1.6 us
+
+  localparam int CTRL_ENABLE   = 0;
+  localparam int CTRL_WARM     = 1;
+  localparam int CTRL_OVERRIDE = 2;
+  localparam int STATUS_REF_LOST = 3;
+
+  // SEQUENCER TIMING (cycles of 10 ns)
+  localparam int LDO_TIMEOUT   = 500;  // 5 us
+  localparam int BIAS_CYCLES   = 100;  // 1 us
+  localparam int SETTLE_CYCLES = 30;   // 0.3 us
+  localparam int WINDOW_UNIT   = 10;   // T_win step, 100 ns
+
+  localparam logic [2:0] BANK_RESET = 3'd4;  // first step of the binary search
+
+  typedef struct packed {
+    logic en_ss;
+    logic en_fll;
+    logic byp;
+    logic pre;
+    logic en_h;
+    logic cnt_en;
+    logic pfd_en;
+    logic vim_en;
+  } drive_t;
+
+  // analog controls in each state, before the REF_LOST gating
+  function automatic drive_t drive_of(state_t state);
+    drive_t drive;
+    drive = '0;
+    case (state)
+      ST_BIAS: drive.pre = 1'b1;
+      ST_SEARCH: begin
+        drive.pre = 1'b1;
+        drive.en_h = 1'b1;
+        drive.cnt_en = 1'b1;
+      end
+      ST_FLL: begin
+        drive.en_fll = 1'b1;
+        drive.en_h = 1'b1;
+        drive.cnt_en = 1'b1;
+        drive.pfd_en = 1'b1;
+        drive.vim_en = 1'b1;
+      end
+      ST_CENTRE, ST_HANDOVER: begin
+        drive.en_h = 1'b1;
+        drive.cnt_en = 1'b1;
+        drive.vim_en = 1'b1;
+      end
+      ST_CHECK: begin
+        drive.en_ss = 1'b1;
+        drive.byp = 1'b1;
+        drive.en_h = 1'b1;
+        drive.cnt_en = 1'b1;
+        drive.vim_en = 1'b1;
+      end
+      ST_LOCKED: begin
+        drive.en_ss = 1'b1;
+        drive.byp = 1'b1;
+        drive.vim_en = 1'b1;
+      end
+      default: drive = '0;
+    endcase
+    return drive;
+  endfunction
+
+endpackage

@@ -1,0 +1,87 @@
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
+
+import measure  # noqa: E402
+import sim  # noqa: E402
+
+
+def sine(frequency, phase_deg, stop, step):
+    times = [k * step for k in range(int(stop / step) + 1)]
+    values = [math.sin(2 * math.pi * frequency * t + math.radians(phase_deg)) for t in times]
+    return times, values
+
+
+def test_crossings_of_a_known_sine():
+    times, values = sine(6.4e9, 0.0, 2e-9, 1e-12)
+    rising = measure.crossings(times, values, rising=True)
+    falling = measure.crossings(times, values, rising=False)
+    assert rising[1] - rising[0] == pytest.approx(1 / 6.4e9, rel=1e-6)
+    assert falling[0] == pytest.approx(0.5 / 6.4e9, abs=1e-15)
+
+
+def test_sampled_phase_known_offset_and_swapped_edge():
+    times, values = sine(6.4e9, 0.0, 12e-9, 0.5e-12)
+    rising = measure.crossings(times, values, rising=True)
+    falling = measure.crossings(times, values, rising=False)
+    instants = [(10 + 0.125) / 6.4e9 + k * 5e-9 for k in range(2)]
+    assert measure.sampled_phase(rising, instants) == pytest.approx([45.0, 45.0], abs=0.05)
+    assert measure.sampled_phase(falling, instants) == pytest.approx([225.0, 225.0], abs=0.05)
+
+
+def test_sampled_phase_outside_the_waveform_fails():
+    with pytest.raises(sim.SimulationError):
+        measure.sampled_phase([1e-9, 2e-9], [5e-9])
+
+
+def test_phase_errors_and_slips():
+    no_slip = [45.0, 30.0, 15.0, 5.0, 0.0, 0.0]
+    errors, lock_point = measure.phase_errors(no_slip, 2)
+    assert lock_point == 0.0
+    assert measure.cycle_slips(errors) == 0
+    one_slip = [200.0, 280.0, 350.0, 20.0, 60.0, 60.0]
+    errors, _ = measure.phase_errors(one_slip, 2)
+    assert errors[0] == pytest.approx(-220.0)
+    assert measure.cycle_slips(errors) == 1
+    backwards = [-100.0, -170.0, 120.0, 60.0, 60.0]
+    errors, _ = measure.phase_errors([p % 360 for p in backwards], 2)
+    assert measure.cycle_slips(errors) == 1
+
+
+def test_mean_frequency_catches_a_factor_of_two():
+    times, values = sine(6.4e9, 10.0, 20e-9, 1e-12)
+    rising = measure.crossings(times, values)
+    assert measure.mean_frequency(rising, 5e-9, 15e-9) == pytest.approx(6.4e9, rel=1e-6)
+    times, values = sine(3.2e9, 10.0, 20e-9, 1e-12)
+    rising = measure.crossings(times, values)
+    assert measure.mean_frequency(rising, 5e-9, 15e-9) == pytest.approx(3.2e9, rel=1e-6)
+
+
+def test_average_known_answer_and_bad_window():
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 2.0, 2.0, 0.0]
+    assert measure.average(times, values, 0.0, 3.0) == pytest.approx(4.0 / 3.0)
+    assert measure.average(times, values, 1.0, 2.0) == pytest.approx(2.0)
+    with pytest.raises(sim.SimulationError):
+        measure.average(times, values, 2.0, 4.0)
+
+
+def test_read_columns_garbled_and_missing(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("0 1 0 2\n1e-9 3 1e-9 4\n")
+    columns = sim.read_columns(str(good), 2)
+    assert columns == [[0.0, 1e-9], [1.0, 3.0], [2.0, 4.0]]
+    bad = tmp_path / "bad.txt"
+    bad.write_text("0 1 0\n")
+    with pytest.raises(sim.SimulationError):
+        sim.read_columns(str(bad), 2)
+    with pytest.raises(sim.SimulationError):
+        sim.read_columns(str(tmp_path / "absent.txt"), 2)
+    text = tmp_path / "text.txt"
+    text.write_text("0 x 0 2\n")
+    with pytest.raises(ValueError):
+        sim.read_columns(str(text), 2)

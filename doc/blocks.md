@@ -1,0 +1,76 @@
+# Block interfaces
+
+These are the conventions every block in `analog/` keeps, so that the blocks join into `tally_lock` without glue.
+Port orders are those of the tally-lock architecture (Blocks), with the additions listed at the end.
+
+## Supplies and levels
+
+| net | value | notes |
+|---|---|---|
+| VDDH | 3.3 V ±5% | bgr and ldo only |
+| VREG | 2.5 V ±2% | from ldo; block benches feed it from a source of 2.5 V through 0.5 ohm |
+| VDD | 1.2 V ±5% | CMOS side |
+| VSS | 0 V | one ground, also the substrate (`bn` of npn13G2 and rppd, bulk of NMOS) |
+
+- Control inputs named `*_H` (B0_H, B1_H, B2_H, EN_H, BYP_H, PRE_H) are VREG-level CMOS (0 or 2.5 V), driven by `lvlup`.
+- Every other digital port is VDD-level CMOS (0 or 1.2 V), active high unless its name says otherwise.
+- CML signals swing down from VREG: high level about VREG, low level about VREG − 0.4 V single-ended
+  (0.8 V pp differential). A CML block shifts its own inputs to the level its topology needs (emitter followers
+  or AC coupling with a local bias), so any CML output can drive any CML input.
+- The tank nodes TP/TN sit at VREG (the coil's centre tap CT goes to VREG) and swing at least 0.8 V pp differential.
+
+## Bias currents
+
+`bgr` sources six currents IB0 to IB5, 50 µA each at typ, from VDDH through sg13_hv PMOS mirrors, into a
+diode-connected device inside the block that uses it. The input node may sit anywhere from 0.4 V to 1.8 V.
+A block multiplies its 50 µA by its own mirror. Block benches replace bgr by a 50 µA source from VDDH.
+
+| output | block port |
+|---|---|
+| IB0 | vco IBT |
+| IB1 | div2q IBD |
+| IB2 | spinebuf (I) IBS |
+| IB3 | spinebuf (Q) IBS |
+| IB4 | gmpump IB |
+| IB5 | fllpump IB |
+
+Other blocks bias themselves from their own supply with kit resistors.
+
+## Clocks of the reference path
+
+REF is a 200 MHz clock from a 50 ohm source. refbuf AC-couples it and makes:
+- CKR: 200 MHz CMOS (VDD level), in phase with REF's rising edge.
+- CKS0, CKS1: REF/2 phases, complementary and non-overlapping, both switching only on REF's rising edges.
+  CKS0 falls on even REF edges and CKS1 falls on odd ones; the rising edge of each follows the other's falling edge
+  after the non-overlap gap. A bank tracks while its clock is high and holds from its falling edge: that falling
+  edge is the sampling instant. Bank A (VA_P/VA_N) runs on CKS0, bank B (VB_P/VB_N) on CKS1.
+- CKS0 is also the logic clock (100 MHz).
+
+## Loop sign and gains
+
+- K_P = df/dVP and K_I = df/dVI, in Hz/V, as measured by the vco bench (positive when the frequency rises with the
+  control voltage).
+- gmpump: the current into IP is +G_P·(VX_P − VX_N) and into II is +G_I·(VX_P − VX_N), where X is the bank that
+  holds (A while CKS0 is low, B while CKS1 is low). Outputs are high-impedance when EN_SS = 0.
+- The loop locks at whichever zero crossing of the sample the sign makes stable; both are zero crossings of
+  the tank, so the sign sets only which crossing, and the loop bench finds it.
+- A_s is the sampled differential amplitude in V/rad at the T/H output (peak of the differential sinusoid).
+- First-cut targets at typ: A_s ≈ 0.3 V/rad, K_P ≈ 40 MHz/V, K_I ≈ 110 MHz/V, so G_P·R_P ≈ 0.27 for
+  f_c = 3.3 MHz, and G_I ≈ 75 µA/V with C_I = 100 pF for f_z ≈ 1.2 MHz. They are recomputed from the measured gains.
+
+## Divider chain
+
+6.4 GHz tank → div2q (I/Q 3.2 GHz, tap) → div2h (1.6 GHz) → div2h (0.8 GHz) → cml2cmos → tspcdiv4 (200 MHz, to
+pfd V) → tspc2 (100 MHz, CNT_CLK). Together ÷32 to the PFD.
+
+## Port additions to the architecture
+
+| block | addition | why |
+|---|---|---|
+| bgr | IB0..IB5 as six ports | the architecture's IB[k] |
+| every block | buses expand MSB first: B2_H B1_H B0_H, TRIM1 TRIM0 | one rule for every port list |
+| ldo | VDD after VDDH | PG is a VDD-level output |
+| vimon | VDD after VREG | LO and HI are VDD-level outputs |
+| gmpump | IB at the end | pump bias from bgr |
+| fllpump | IB at the end | pump bias from bgr |
+| tspcdiv4 | ports VDD VSS CK RST OUT Q0 Q1 | Q0, Q1 are the first and second stage states |
