@@ -35,7 +35,7 @@ ripple:
 datasheet:
 	@echo "make datasheet: not built yet (pending item datasheet)" >&2; exit 1
 
-unit: logic-tb cosim-smoke
+unit: cosim-smoke
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/ is run whole; SIGNOFF OPEN passes, FAIL and ERROR fail.

@@ -1,6 +1,6 @@
 * gmpump: non-pulsed transconductance pump, the pair of the holding T/H bank drives the P and I outputs (D = 1).
-* Cores on VREG-fed tails with VDD-level gates; outputs on VREG, compliance 0.5-2.0 V. Budget: G_P 62 uA/V (G_P R_P 0.27
-* with lpf), G_I 83 uA/V at TRIM 01, 0.2 mA, high-Z when EN_SS = 0. Benches: pump, spur, loop.
+* Cores on VREG-fed tails with VDD-level gates; outputs on VREG, compliance 0.5-2.0 V. Budget: G_P 83 uA/V (G_P R_P 0.36
+* with lpf), G_I 62 uA/V at TRIM 01, 0.2 mA, high-Z when EN_SS = 0. Benches: pump, spur, loop.
 * Ports, in order: VREG VDD VSS VA_P VA_N VB_P VB_N CKS0 CKS1 EN_SS TRIM1 TRIM0 IP II IB
 .subckt gmpump VREG VDD VSS VA_P VA_N VB_P VB_N CKS0 CKS1 EN_SS TRIM1 TRIM0 IP II IB
 
@@ -71,27 +71,27 @@ XGN1N NN TRIM1 NN1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd
 XGN1P NN T1B NN1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XGN1K NN1 T1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
-* P OUTPUT: 12 units at TRIM 01 (9 fixed, 3 on TRIM0, 6 on TRIM1), equal to the load
-XSP0 IP NP VSS VSS sg13_hv_nmos w=18u l=2u ng=9 as=7.2p ad=7.2p ps=46u pd=46u   ; sink, takes the P-gate side
-XSP1 IP NP0 VSS VSS sg13_hv_nmos w=6u l=2u ng=3 as=2.4p ad=2.4p ps=16u pd=16u
-XSP2 IP NP1 VSS VSS sg13_hv_nmos w=12u l=2u ng=6 as=4.8p ad=4.8p ps=31u pd=31u
-XFP0 PD NN VSS VSS sg13_hv_nmos w=18u l=2u ng=9 as=7.2p ad=7.2p ps=46u pd=46u   ; feed of the source mirror, the N-gate side
-XFP1 PD NN0 VSS VSS sg13_hv_nmos w=6u l=2u ng=3 as=2.4p ad=2.4p ps=16u pd=16u
-XFP2 PD NN1 VSS VSS sg13_hv_nmos w=12u l=2u ng=6 as=4.8p ad=4.8p ps=31u pd=31u
-XPDP PD PD VREG VREG sg13_hv_pmos w=24u l=2u ng=6 as=9.6p ad=9.6p ps=60u pd=60u ; 1:1 source mirror, 0.45 V left at 2.0 V out
-XPOP IP PD VREG VREG sg13_hv_pmos w=24u l=2u ng=6 as=9.6p ad=9.6p ps=60u pd=60u
+* P OUTPUT: 16 units at TRIM 01 (12 fixed, 4 on TRIM0, 8 on TRIM1), 4/3 of the load
+XSP0 IP NP VSS VSS sg13_hv_nmos w=24u l=2u ng=12 as=9.6p ad=9.6p ps=60u pd=60u  ; sink, takes the P-gate side
+XSP1 IP NP0 VSS VSS sg13_hv_nmos w=8u l=2u ng=4 as=3.2p ad=3.2p ps=21u pd=21u
+XSP2 IP NP1 VSS VSS sg13_hv_nmos w=16u l=2u ng=8 as=6.4p ad=6.4p ps=41u pd=41u
+XFP0 PD NN VSS VSS sg13_hv_nmos w=24u l=2u ng=12 as=9.6p ad=9.6p ps=60u pd=60u  ; feed of the source mirror, the N-gate side
+XFP1 PD NN0 VSS VSS sg13_hv_nmos w=8u l=2u ng=4 as=3.2p ad=3.2p ps=21u pd=21u
+XFP2 PD NN1 VSS VSS sg13_hv_nmos w=16u l=2u ng=8 as=6.4p ad=6.4p ps=41u pd=41u
+XPDP PD PD VREG VREG sg13_hv_pmos w=32u l=2u ng=8 as=12.8p ad=12.8p ps=80u pd=80u ; 1:1 source mirror, 0.45 V left at 2.0 V out
+XPOP IP PD VREG VREG sg13_hv_pmos w=32u l=2u ng=8 as=12.8p ad=12.8p ps=80u pd=80u
 C_wp1 PD VSS 6f                                                                 ; 30 um Metal2
 C_wp2 IP VSS 10f                                                                ; 50 um Metal3 to lpf
 
-* I OUTPUT: 16 units at TRIM 01 (12 fixed, 4 on TRIM0, 8 on TRIM1), 4/3 of the load
-XSI0 II NP VSS VSS sg13_hv_nmos w=24u l=2u ng=12 as=9.6p ad=9.6p ps=60u pd=60u
-XSI1 II NP0 VSS VSS sg13_hv_nmos w=8u l=2u ng=4 as=3.2p ad=3.2p ps=21u pd=21u
-XSI2 II NP1 VSS VSS sg13_hv_nmos w=16u l=2u ng=8 as=6.4p ad=6.4p ps=41u pd=41u
-XFI0 ID NN VSS VSS sg13_hv_nmos w=24u l=2u ng=12 as=9.6p ad=9.6p ps=60u pd=60u
-XFI1 ID NN0 VSS VSS sg13_hv_nmos w=8u l=2u ng=4 as=3.2p ad=3.2p ps=21u pd=21u
-XFI2 ID NN1 VSS VSS sg13_hv_nmos w=16u l=2u ng=8 as=6.4p ad=6.4p ps=41u pd=41u
-XPDI ID ID VREG VREG sg13_hv_pmos w=32u l=2u ng=8 as=12.8p ad=12.8p ps=80u pd=80u
-XPOI II ID VREG VREG sg13_hv_pmos w=32u l=2u ng=8 as=12.8p ad=12.8p ps=80u pd=80u
+* I OUTPUT: 12 units at TRIM 01 (9 fixed, 3 on TRIM0, 6 on TRIM1), equal to the load
+XSI0 II NP VSS VSS sg13_hv_nmos w=18u l=2u ng=9 as=7.2p ad=7.2p ps=46u pd=46u
+XSI1 II NP0 VSS VSS sg13_hv_nmos w=6u l=2u ng=3 as=2.4p ad=2.4p ps=16u pd=16u
+XSI2 II NP1 VSS VSS sg13_hv_nmos w=12u l=2u ng=6 as=4.8p ad=4.8p ps=31u pd=31u
+XFI0 ID NN VSS VSS sg13_hv_nmos w=18u l=2u ng=9 as=7.2p ad=7.2p ps=46u pd=46u
+XFI1 ID NN0 VSS VSS sg13_hv_nmos w=6u l=2u ng=3 as=2.4p ad=2.4p ps=16u pd=16u
+XFI2 ID NN1 VSS VSS sg13_hv_nmos w=12u l=2u ng=6 as=4.8p ad=4.8p ps=31u pd=31u
+XPDI ID ID VREG VREG sg13_hv_pmos w=24u l=2u ng=6 as=9.6p ad=9.6p ps=60u pd=60u
+XPOI II ID VREG VREG sg13_hv_pmos w=24u l=2u ng=6 as=9.6p ad=9.6p ps=60u pd=60u
 C_wi1 ID VSS 6f                                                                 ; 30 um Metal2
 C_wi2 II VSS 10f                                                                ; 50 um Metal3 to lpf
 

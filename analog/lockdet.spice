@@ -7,37 +7,37 @@
 * REPLICA OF THE SSPD BANKS
 * The devices and sizes below are sspd's, written out again so that lockdet stays a leaf cell; it is placed beside
 * sspd on the same CKS0/CKS1 wires, so in lock it samples the same zero crossing.
-XC1 SP xp cap_cmim w=8u l=8u                      ; sspd C1
-XC2 SN xn cap_cmim w=8u l=8u                      ; sspd C2
+XC1 SP xp cap_cmim w=11.5u l=11.5u                      ; sspd C1
+XC2 SN xn cap_cmim w=11.5u l=11.5u                      ; sspd C2
 XR1 xp cm VSS rhigh w=0.5u l=15u b=0              ; sspd R1
 XR2 xn cm VSS rhigh w=0.5u l=15u b=0              ; sspd R2
 XR3 VDD cm VSS rhigh w=0.5u l=52u b=0             ; sspd R3
 XR4 cm VSS VSS rhigh w=0.5u l=37u b=0             ; sspd R4
 XC3 cm VSS cap_cmim w=20u l=20u                   ; sspd C3
-XM1 ck0b CKS0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; sspd M1-M4
-XM2 ck0b CKS0 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XM3 ck1b CKS1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XM4 ck1b CKS1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM1 ck0b CKS0 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=0.9p ad=0.9p ps=7.2u pd=7.2u      ; sspd M1-M4
+XM2 ck0b CKS0 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+XM3 ck1b CKS1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=0.9p ad=0.9p ps=7.2u pd=7.2u
+XM4 ck1b CKS1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
 * replica bank A
-XM5 xp CKS0 ha_p VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u       ; sspd M5-M12
-XM6 xp ck0b ha_p VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XM7 xn VSS ha_p VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XM8 xn VDD ha_p VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XM9 xn CKS0 ha_n VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XM10 xn ck0b ha_n VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XM11 xp VSS ha_n VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XM12 xp VDD ha_n VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM5 xp CKS0 ha_p VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u       ; sspd M5-M12
+XM6 xp ck0b ha_p VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+XM7 xn VSS ha_p VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM8 xn VDD ha_p VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+XM9 xn CKS0 ha_n VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM10 xn ck0b ha_n VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+XM11 xp VSS ha_n VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM12 xp VDD ha_n VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
 XC4 ha_p VSS cap_cmim w=2.6u l=2.6u               ; sspd C4, C5
 XC5 ha_n VSS cap_cmim w=2.6u l=2.6u
 * replica bank B
-XM13 xp CKS1 hb_p VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; sspd M13-M20
-XM14 xp ck1b hb_p VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XM15 xn VSS hb_p VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XM16 xn VDD hb_p VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XM17 xn CKS1 hb_n VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XM18 xn ck1b hb_n VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XM19 xp VSS hb_n VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XM20 xp VDD hb_n VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM13 xp CKS1 hb_p VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u      ; sspd M13-M20
+XM14 xp ck1b hb_p VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+XM15 xn VSS hb_p VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM16 xn VDD hb_p VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+XM17 xn CKS1 hb_n VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM18 xn ck1b hb_n VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+XM19 xp VSS hb_n VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM20 xp VDD hb_n VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
 XC6 hb_p VSS cap_cmim w=2.6u l=2.6u               ; sspd C6, C7
 XC7 hb_n VSS cap_cmim w=2.6u l=2.6u
 
@@ -55,8 +55,8 @@ XM23 ta2 CKS0 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=
 XM24 ta3 CKS0 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XM25 sa1 vb ta1 VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u      ; I_t a side, saturated with 0.1 V at ss
 XM26 sa2 vb ta2 VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XM27 dp vb ta3 VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u       ; I_os 8 uA into the diode side
-XR6 sa1 sa2 VSS rhigh w=0.5u l=5u b=0             ; R_D 15 kohm: V_OS 0.14-0.17 V over corners (0.4-0.5 A_s)
+XM27 dp vb ta3 VDD sg13_lv_pmos w=1.5u l=0.5u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u ; I_os 3 uA into the diode side: V_OS above the in-lock samples, below A_s at ss
+XR6 sa1 sa2 VSS rhigh w=0.5u l=5u b=0             ; R_D 15 kohm: V_OS 60-100 mV at typ with the 3 uA I_os
 XM28 dp ha_p sa1 VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u    ; input, about 5 fF of gate like the pump's
 XM29 dn ha_n sa2 VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 
@@ -66,7 +66,7 @@ XM31 tb2 CKS1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=
 XM32 tb3 CKS1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XM33 sb1 vb tb1 VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XM34 sb2 vb tb2 VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XM35 dp vb tb3 VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM35 dp vb tb3 VDD sg13_lv_pmos w=1.5u l=0.5u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u
 XR7 sb1 sb2 VSS rhigh w=0.5u l=5u b=0
 XM36 dp hb_p sb1 VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 XM37 dn hb_n sb2 VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u

@@ -1,14 +1,14 @@
 * sspd: differential transmission-gate sub-sampling detector, two track/hold banks in ping-pong (A on CKS0, B on CKS1).
-* Supply VDD 1.2 V. Budget: C_s about 10 fF a side, A_s >= 0.3 V/rad, held common mode about 0.58 V, 10 uA. Benches: lockdet, spur.
+* Supply VDD 1.2 V. Budget: C_s about 10 fF a side, A_s >= 0.3 V/rad, held common mode 0.45-0.75 V, 10 uA. Benches: lockdet, spur.
 * Ports, in order: VDD VSS SP SN CKS0 CKS1 VA_P VA_N VB_P VB_N
 .subckt sspd VDD VSS SP SN CKS0 CKS1 VA_P VA_N VB_P VB_N
 
 * COUPLING AND RE-BIAS
 * SP/SN sit at about 1.65 V on VREG's emitter followers. They are AC-coupled and re-biased to 0.5 V; the p half of
-* each switch turns off last and lifts the held common mode to about 0.58 V.
-XC1 SP xp cap_cmim w=8u l=8u                      ; 96 fF: about 0.75 of the swing reaches xp with a tracking bank and the wires on it
-XC2 SN xn cap_cmim w=8u l=8u                      ; as C1
-XR1 xp cm VSS rhigh w=0.5u l=15u b=0              ; 20 kohm: corner 80 MHz, far below 6.4 GHz and loss-free in a 5 ns hold
+* each switch turns off last and lifts the held common mode to 0.50-0.58 V over the corners.
+XC1 SP xp cap_cmim w=11.5u l=11.5u                ; 200 fF: about 0.85 of the swing reaches xp with a tracking bank and the wires on it
+XC2 SN xn cap_cmim w=11.5u l=11.5u                ; as C1
+XR1 xp cm VSS rhigh w=0.5u l=15u b=0              ; 20 kohm: corner 35 MHz, far below 6.4 GHz and loss-free in a 5 ns hold
 XR2 xn cm VSS rhigh w=0.5u l=15u b=0              ; as R1
 XR3 VDD cm VSS rhigh w=0.5u l=52u b=0             ; 70 kohm over 50 kohm: cm = 0.5 V, and the p switches lift the held common mode to about 0.6 V
 XR4 cm VSS VSS rhigh w=0.5u l=37u b=0              ; 10 uA from VDD
@@ -16,32 +16,32 @@ XC3 cm VSS cap_cmim w=20u l=20u                   ; 600 fF: holds cm against the
 
 * LOCAL SWITCH COMPLEMENTS
 * The n gates take CKS0/CKS1 directly; the p gates take the local complement, about 10 ps later.
-XM1 ck0b CKS0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u      ; four p gates in 15 ps
-XM2 ck0b CKS0 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XM3 ck1b CKS1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XM4 ck1b CKS1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM1 ck0b CKS0 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=0.9p ad=0.9p ps=7.2u pd=7.2u      ; four 8 um p gates in 15 ps
+XM2 ck0b CKS0 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+XM3 ck1b CKS1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=0.9p ad=0.9p ps=7.2u pd=7.2u
+XM4 ck1b CKS1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
 
 * BANK A: tracks while CKS0 is high
-XM5 xp CKS0 VA_P VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u       ; TG with M6: about 1 kohm at 0.5 V, tau near 20 ps with the 17 fF hold node
-XM6 xp ck0b VA_P VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u       ; 2x n for equal conduction
-XM7 xn VSS VA_P VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u        ; dummy, always off: cancels xp's feed-through
-XM8 xn VDD VA_P VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XM9 xn CKS0 VA_N VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XM10 xn ck0b VA_N VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XM11 xp VSS VA_N VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u       ; dummy
-XM12 xp VDD VA_N VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XC4 VA_P VSS cap_cmim w=2.6u l=2.6u               ; C_s 10 fF: kT/C 0.5 mV, 1 mrad at A_s 0.5 V/rad
+XM5 xp CKS0 VA_P VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u       ; TG with M6: about 500 ohm at 0.5 V, tau near 11 ps with the 22 fF hold node
+XM6 xp ck0b VA_P VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u       ; 2x n for equal conduction
+XM7 xn VSS VA_P VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u        ; dummy, always off: cancels xp's feed-through
+XM8 xn VDD VA_P VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+XM9 xn CKS0 VA_N VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM10 xn ck0b VA_N VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+XM11 xp VSS VA_N VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u       ; dummy
+XM12 xp VDD VA_N VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+XC4 VA_P VSS cap_cmim w=2.6u l=2.6u               ; C_s 10 fF: kT/C 0.9 mV differential, 5 mrad at A_s 0.18 V/rad
 XC5 VA_N VSS cap_cmim w=2.6u l=2.6u
 
 * BANK B: tracks while CKS1 is high, a copy of bank A
-XM13 xp CKS1 VB_P VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XM14 xp ck1b VB_P VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XM15 xn VSS VB_P VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XM16 xn VDD VB_P VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XM17 xn CKS1 VB_N VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XM18 xn ck1b VB_N VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XM19 xp VSS VB_N VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XM20 xp VDD VB_N VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM13 xp CKS1 VB_P VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM14 xp ck1b VB_P VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+XM15 xn VSS VB_P VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM16 xn VDD VB_P VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+XM17 xn CKS1 VB_N VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM18 xn ck1b VB_N VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+XM19 xp VSS VB_N VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM20 xp VDD VB_N VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
 XC6 VB_P VSS cap_cmim w=2.6u l=2.6u
 XC7 VB_N VSS cap_cmim w=2.6u l=2.6u
 

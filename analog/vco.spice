@@ -19,26 +19,26 @@ XMT E BT VSS VSS sg13_hv_nmos w=2u l=1u ng=2 m=60 as=0.68p ad=0.38p ps=5.36u pd=
 XC0P TP A0 cap_cmim w=6.3u l=6.3u                                                            ; 60 fF a side: one step, 85-115 MHz
 XC0N TN Z0 cap_cmim w=6.3u l=6.3u
 XS0 A0 B0_H Z0 VSS sg13_hv_nmos w=5u l=0.45u ng=5 m=8 as=1.1p ad=1.1p ps=8.2u pd=8.2u        ; 40 um: 43 ohm on, bit Q about 25; off, 15 fF under the cap
-XD0P A0 B0_H VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; holds the switch at VSS when on; long, so it adds no loss
-XD0N Z0 B0_H VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XU0P A0 B0_H VREG VREG sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; lifts the off switch to VREG: junctions stay reverse biased at full swing
-XU0N Z0 B0_H VREG VREG sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XD0P A0 B0_H VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; holds the switch at VSS when on
+XD0N Z0 B0_H VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XU0P A0 B0_H VREG VREG sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; lifts the off switch to VREG: junctions reverse biased at full swing; short, so the bit settles in ns
+XU0N Z0 B0_H VREG VREG sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 XC1P TP A1 cap_cmim w=6.3u l=12.6u                                                             ; two LSB
 XC1N TN Z1 cap_cmim w=6.3u l=12.6u
 XS1 A1 B1_H Z1 VSS sg13_hv_nmos w=5u l=0.45u ng=5 m=16 as=1.1p ad=1.1p ps=8.2u pd=8.2u       ; scaled with the cap: same bit Q
-XD1P A1 B1_H VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XD1N Z1 B1_H VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XU1P A1 B1_H VREG VREG sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XU1N Z1 B1_H VREG VREG sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XD1P A1 B1_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD1N Z1 B1_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XU1P A1 B1_H VREG VREG sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; twice bit 0: the same settling on twice the switch
+XU1N Z1 B1_H VREG VREG sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 XC2P TP A2 cap_cmim w=12.6u l=12.6u                                                            ; four LSB
 XC2N TN Z2 cap_cmim w=12.6u l=12.6u
 XS2 A2 B2_H Z2 VSS sg13_hv_nmos w=5u l=0.45u ng=5 m=32 as=1.1p ad=1.1p ps=8.2u pd=8.2u
-XD2P A2 B2_H VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XD2N Z2 B2_H VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XU2P A2 B2_H VREG VREG sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XU2N Z2 B2_H VREG VREG sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XD2P A2 B2_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD2N Z2 B2_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU2P A2 B2_H VREG VREG sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; four times bit 0: 1.4 ns against 300 fF, 2% of the tank loss when off
+XU2N Z2 B2_H VREG VREG sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * VARACTORS: INVERSION NMOS, GATE ON THE TANK, CHANNEL ON THE CONTROL
 * One segment's C-V step is only 0.3 V wide, centred 0.95 V under its gate's DC level. Segments with their gates

@@ -1,16 +1,19 @@
 """fllacq bench: acquisition of the helper loop (FLL mode, R_Z not bypassed) from 50 MHz above and below 6.4 GHz.
 
 Transistors: pfd, fllpump and lpf (BYP_H and PRE_H low). Stand-in: the oscillator and its divide-by-32 chain are
-model/spice/vcodiv.spice, a 1.2 V CMOS square wave at f(VI)/32 with 30 ps edges behind 500 ohm. f(VI) is a cubic fit
-of the oscillator's frequency measured in this run by the vco bench's own decks (bench/vco.py: vco, coil_pi, vcobuf,
-div2q on transistors) at five VI points from 0.5 to 2.0 V on the band that holds 6.4 GHz. VP is not in the fit: the
-gmpump is off in FLL mode, so the filter holds VP at its bias.
+model/spice/vcodiv.spice, a phase integrator at f(VI)/32 whose sine drives a copy of tspcdiv4's two output inverters
+(1.2 V CMOS, about 30 ps edges). f(VI) is a cubic fit of the oscillator's frequency measured in this run by the vco
+bench's own decks (bench/vco.py: vco, coil_pi, vcobuf, div2q on transistors) at five VI points from 0.5 to 2.0 V on
+the band that holds 6.4 GHz. VP is not in the fit: the gmpump is off in FLL mode, so the filter holds VP at its bias.
+Integration: trapezoidal with xmu = 0.45. Plain trapezoidal steps of 100 ps on nodes whose own time constant is a few
+ps leave an error that changes sign every step and hardly decays; the run from below then stopped on a time step.
 Drive: R is a 200 MHz clock from a 50 ohm source with 50 ps edges through two sg13_lv inverters (the CKR buffer).
 Bias: IB of the fllpump is 50 uA from VDDH. VREG is 2.5 V through 0.5 ohm. VC and VI start (.ic) where the fit
-gives 6.4 GHz + 50 MHz in one run and 6.4 GHz - 50 MHz in the other.
+gives 6.4 GHz + 50 MHz in one run and 6.4 GHz - 50 MHz in the other; each run lasts 5 us.
 
 Figures:
   fll_settle_us   us   the later of the two runs' last time with |f - 6.4 GHz| >= 1 MHz, f from the fit at VI(t)
+                       (a run that ends outside that band fails the bench)
   fll_err_mhz     MHz  the larger of the two runs' |mean f - 6.4 GHz| over the last 1 us, the mean taken from the
                        stand-in's phase (divided cycles counted over that microsecond, times 32)
   fll_ki_mhz_per_v  MHz/V  slope of the fit at 6.4 GHz
@@ -29,7 +32,7 @@ TARGET_HZ = 6.4e9
 OFFSET_HZ = 50e6
 BAND_HZ = 1e6
 DIVIDE = 32
-STOP_US = 6.0
+STOP_US = 5.0
 MEAN_US = 1.0
 GRID = [vco.VI_LOW + 0.375 * k for k in range(5)]
 VI_CENTRE = 1.25
@@ -38,35 +41,37 @@ VI_CENTRE = 1.25
 def ends(corner, band):
     runs = vco.measure_runs(corner, [(band, vco.VI_LOW, vco.VP_QUIESCENT), (band, vco.VI_HIGH, vco.VP_QUIESCENT)],
                             "end%d" % band)
-    return sorted(run["f_hz"] for run in runs)
+    return [run["f_hz"] for run in runs]
 
 
 def find_band(corner):
-    """The band that holds 6.4 GHz nearest its centre; a set bit lowers the frequency, so the search walks."""
+    """The band that holds 6.4 GHz nearest its centre, and each measured band's frequencies at VI = 0.5 and 2.0 V.
+
+    A set bit lowers the frequency, so the search walks."""
     ranges = {}
     band = vco.BANDS // 2
     while True:
         ranges[band] = ends(corner, band)
-        low, high = ranges[band]
+        low, high = sorted(ranges[band])
         if low <= TARGET_HZ <= high:
             break
         band += 1 if TARGET_HZ < low else -1
         if band < 0 or band >= vco.BANDS or band in ranges:
             raise sim.SimulationError("no band holds 6.4 GHz at %s" % corner.name)
-    low, high = ranges[band]
+    low, high = sorted(ranges[band])
     neighbour = band + 1 if TARGET_HZ - low < high - TARGET_HZ else band - 1
     if 0 <= neighbour < vco.BANDS:
         ranges[neighbour] = ends(corner, neighbour)
-        n_low, n_high = ranges[neighbour]
+        n_low, n_high = sorted(ranges[neighbour])
         if n_low <= TARGET_HZ <= n_high and abs((n_low + n_high) / 2 - TARGET_HZ) < abs((low + high) / 2 - TARGET_HZ):
             band = neighbour
-    return band
+    return band, ranges[band]
 
 
-def fit_band(corner, band):
-    """Cubic fit of f against VI - 1.25 V from five runs on the band."""
-    runs = vco.measure_runs(corner, [(band, vi, vco.VP_QUIESCENT) for vi in GRID], "grid%d" % band)
-    freqs = [run["f_hz"] for run in runs]
+def fit_band(corner, band, end_freqs):
+    """Cubic fit of f against VI - 1.25 V on the band: the two end runs of the search and three runs between."""
+    runs = vco.measure_runs(corner, [(band, vi, vco.VP_QUIESCENT) for vi in GRID[1:-1]], "grid%d" % band)
+    freqs = [end_freqs[0]] + [run["f_hz"] for run in runs] + [end_freqs[1]]
     for vi, f in zip(GRID, freqs):
         print("band %d VI %.3f V: %.4f GHz" % (band, vi, f / 1e9), file=sys.stderr)
     if not all(b > a for a, b in zip(freqs, freqs[1:])):
@@ -116,7 +121,7 @@ XPFD vdd 0 ckr div en up dn pfd
 XPUMP vreg vdd 0 up dn en vi ib fllpump
 XLPF vreg 0 ip ii vp vi vc lo lo lpf
 .ic v(vi)={vi} v(vc)={vi} v(xosc.ph)=0
-.options method=trap
+.options method=trap xmu=0.45
 .tran 1n {stop}u 0 100p
 """.format(vdd=corner.vdd, vddh=corner.vddh, f0="%.10g" % f0, vi0=VI_CENTRE, k1="%.10g" % k1, k2="%.10g" % k2,
            k3="%.10g" % k3,
@@ -138,6 +143,9 @@ def settle_and_error(folder, coefficients):
     for t, v in zip(times, vi):
         if abs(frequency(coefficients, v) - TARGET_HZ) >= BAND_HZ:
             settle = t
+    if settle >= times[-1]:
+        raise sim.SimulationError("%s still %g MHz off at the end of the run" % (folder, (frequency(coefficients, vi[-1])
+                                  - TARGET_HZ) / 1e6))
     start = times[-1] - MEAN_US * 1e-6
     k = min(range(len(times)), key=lambda i: abs(times[i] - start))
     mean = DIVIDE * (phase[-1] - phase[k]) / (times[-1] - times[k])
@@ -146,8 +154,8 @@ def settle_and_error(folder, coefficients):
 
 def bench():
     corner = sim.Corner()
-    band = find_band(corner)
-    coefficients = fit_band(corner, band)
+    band, end_freqs = find_band(corner)
+    coefficients = fit_band(corner, band, end_freqs)
     starts = [vi_for(coefficients, TARGET_HZ + sign * OFFSET_HZ) for sign in (1, -1)]
     jobs = [(os.path.join(corner.folder, "acquire_%s" % name), acquisition_deck(corner, coefficients, vi))
             for name, vi in zip(("above", "below"), starts)]

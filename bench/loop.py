@@ -8,11 +8,11 @@ Drive: REF is a 0.8 V pp 200 MHz trapezoid with 100 ps edges from a 50 ohm sourc
 error; VDDH and VDD from the corner's supplies; RST_N and the register port from 100 ohm sources whose edges fall
 midway between the logic clock's edges. Load: 150 fF on each of the four spine lines, 5 fF on each logic output.
 
-Sequence: the register port writes CTRL for a warm start on the override band; VC and VI start (.ic) at the VI
+Sequence: the register port writes CTRL with the override band, and three logic cycles later with warm start and
+enable, so that the bank has settled before the loop closes; VC and VI start (.ic) at the VI
 that gives 6.4 GHz on that band, measured at this corner by the vco bench's band sweep; the run lasts 40 reference
 cycles from EN_SS rising. The REF delay that presets a phase error of about 45 degrees comes from
-the last whole run; if the run finds the preset off by more than 15 degrees, it runs once more with the delay
-corrected.
+the last whole run at typ; the run prints the preset it got (init_phase_deg).
 
 Figures: locked (1 when there is no cycle slip, the sampled phase error stays within 10 degrees over the last 10
 reference cycles and LOCK is high at the end with FLAG low), freq_err_ppm (mean frequency over the last 20 reference
@@ -39,12 +39,15 @@ F_TARGET = 6.4e9
 T_REF = 1.0 / F_REF
 CYCLES = 40
 OVERRIDE_BAND = 3
-TRIM = 1
+# Pump trim code 3 (x1.5): with the measured A_s of 0.19 V/rad at typ it puts the crossover near 4 MHz.
+TRIM = 3
 PRESET_DEG = 45.0
 # REF delay giving the preset error, from the last whole run at typ (the bench prints what it got).
 REF_DELAY = 0.5435e-9
-# Time from the start to EN_SS: reset, one register write, PG through its synchroniser, LOCKED.
-PRE_PHASE = 70e-9
+# Logic cycles between the override write and the enable: the bank's off switches settle through long devices.
+BANK_SETTLE_CYCLES = 3
+# Time from the start to EN_SS: reset, the two register writes, LOCKED.
+PRE_PHASE = 95e-9
 SPINE_LOAD = "150f"
 STAND_IN_BLOCKS = ("bgr", "ldo", "vco", "vcobuf", "div2q", "spinebuf", "div2h", "cml2cmos", "tspc2",
                    "refbuf", "refdet", "sspd", "lockdet", "gmpump", "lpf", "pfd", "fllpump", "vimon", "lvlup")
@@ -63,19 +66,17 @@ def top_netlist(stand_ins):
 
 
 def register_writes(writes, start):
-    """PWL text for RG_ADDR, RG_WDATA and RG_WE: one write a logic cycle from start."""
+    """PWL text for RG_ADDR, RG_WDATA and RG_WE: each write (cycle, address, data) held for one logic cycle."""
     names = ["RG_ADDR1", "RG_ADDR0"] + ["RG_WDATA%d" % bit for bit in range(7, -1, -1)] + ["RG_WE"]
     points = {name: [(0.0, 0)] for name in names}
-    for index, (address, data) in enumerate(writes):
-        moment = start + index * 2 * T_REF
+    for cycle, address, data in writes:
+        moment = start + cycle * 2 * T_REF
         levels = {"RG_ADDR1": address >> 1 & 1, "RG_ADDR0": address & 1, "RG_WE": 1}
         for bit in range(8):
             levels["RG_WDATA%d" % bit] = data >> bit & 1
         for name in names:
             points[name].append((moment, levels[name]))
-    end = start + len(writes) * 2 * T_REF
-    for name in names:
-        points[name].append((end, 0 if name == "RG_WE" else points[name][-1][1]))
+        points["RG_WE"].append((moment + 2 * T_REF, 0))
     lines = []
     for name in names:
         pwl = ["0 0"]
@@ -91,15 +92,16 @@ def register_writes(writes, start):
 
 
 def warm_start_writes(band, trim):
-    """Register writes for a warm start: CTRL = trim, override code, override, warm start and enable."""
-    ctrl = trim << 6 | band << 3 | 1 << 2 | 1 << 1 | 1
-    return [(0, ctrl)]
+    """CTRL writes for a warm start: first the override code alone, so that the bank settles with the loop idle,
+    then the same with warm start and enable."""
+    code = trim << 6 | band << 3 | 1 << 2
+    return [(0, 0, code), (BANK_SETTLE_CYCLES, 0, code | 1 << 1 | 1)]
 
 
 def deck(corner, stand_ins, vi, ref_delay, stop):
     writes = warm_start_writes(OVERRIDE_BAND, TRIM)
-    # Writes start after reset, at a REF falling edge: midway between the logic clock's edges.
-    first_write = ref_delay + 7 * T_REF + T_REF / 2
+    # Writes start after the reset synchroniser, at a REF falling edge: midway between the logic clock's edges.
+    first_write = ref_delay + 5 * T_REF + T_REF / 2
     body = [
         top_netlist(stand_ins),
         cosim.logic_subckt(sim.ROOT),
@@ -120,9 +122,11 @@ def deck(corner, stand_ins, vi, ref_delay, stop):
     for node in ["lock", "clk_cfg"] + ["rg_rdata%d" % bit for bit in range(8)]:
         body.append("Cload_%s %s 0 5f" % (node, node))
     body += [
-        ".ic v(xdut.vc)=%.4f v(xdut.vi)=%.4f v(xdut.tankp)={2.5+0.1} v(xdut.tankn)={2.5-0.1}" % (vi, vi),
+        # The tank starts 20 mV off balance, so that it starts at once; a larger step loads the regulator at
+        # start-up through the coil's DC current.
+        ".ic v(xdut.vc)=%.4f v(xdut.vi)=%.4f v(xdut.tankp)={2.5+0.01} v(xdut.tankn)={2.5-0.01}" % (vi, vi),
         # rshunt: 1 pA at most a node, so that the operating point converges with the comparators disabled
-        ".options method=trap reltol=1e-4 rshunt=1e12",
+        ".options method=trap rshunt=1e12 abstol=1e-10 vntol=1e-5",
         ".tran %gp %.4e 0 %gp" % (vco.STEP_PS, stop, vco.STEP_PS),
     ]
     control = "\n".join([
@@ -187,41 +191,32 @@ def run():
     print("preset VI = %.4f V on band %d from the band sweep, K_I = %.1f MHz/V"
           % (vi, OVERRIDE_BAND, k_i / 1e6), file=sys.stderr)
 
-    # The REF delay that presets the phase error was found by the last whole run at typ; when the design has
-    # moved the lock point, one more run with the corrected delay restores the preset.
+    # The REF delay that presets the phase error comes from the last whole run at typ; the run prints the preset
+    # it got, and a design change that moves the lock point shows there.
     delay = REF_DELAY
-    for attempt in range(2):
-        folder = os.path.join(corner.folder, "run%d" % attempt)
-        sim.run_deck(folder, deck(corner, stand_ins, vi, delay, delay + PRE_PHASE + CYCLES * T_REF + 0.2e-9))
-        second = analyse(folder, corner)
-        if not second["enable"]:
-            raise sim.SimulationError("EN_SS never rose")
-        t_enable = second["enable"][0]
-        instants = [t for t in second["instants"] if t > t_enable][:CYCLES]
-        if len(instants) < CYCLES:
-            raise sim.SimulationError("only %d sampling edges after EN_SS; PRE_PHASE too short?" % len(instants))
-        final = measure.unwrap_degrees(measure.sampled_phase(second["rising"], instants[-5:]))[-1]
-        first = measure.sampled_phase(second["rising"], instants[:1])[0]
-        preset = measure.wrap_degrees(first - final)
-        print("run %d: REF delay %.1f ps, preset error %.1f deg" % (attempt, delay * 1e12, preset), file=sys.stderr)
-        if abs(preset - PRESET_DEG) <= 15.0:
-            break
-        delay = ref_delay_for(delay, preset)
-    # The override code reaches the bank a few logic cycles before EN_SS: measure after it.
-    free = [t for t in second["rising"] if t_enable - 1.5 * T_REF <= t <= t_enable]
+    folder = os.path.join(corner.folder, "run")
+    sim.run_deck(folder, deck(corner, stand_ins, vi, delay, delay + PRE_PHASE + CYCLES * T_REF + 0.2e-9))
+    waves = analyse(folder, corner)
+    if not waves["enable"]:
+        raise sim.SimulationError("EN_SS never rose")
+    t_enable = waves["enable"][0]
+    instants = [t for t in waves["instants"] if t > t_enable][:CYCLES]
+    if len(instants) < CYCLES:
+        raise sim.SimulationError("only %d sampling edges after EN_SS; PRE_PHASE too short?" % len(instants))
+    free = [t for t in waves["rising"] if t_enable - 1.5 * T_REF <= t <= t_enable]
     init_ferr = measure.mean_frequency(free, free[0], free[-1]) - F_TARGET
-    phases = measure.sampled_phase(second["rising"], instants)
+    phases = measure.sampled_phase(waves["rising"], instants)
     errors, lock_point = measure.phase_errors(phases, 5)
     slips = measure.cycle_slips(errors)
     window = (instants[CYCLES - 20], instants[-1])
-    frequency = measure.mean_frequency(second["rising"], *window)
-    power = -(corner.vddh * measure.average(second["stimes"], second["iddh"], *window)
-              + corner.vdd * measure.average(second["stimes"], second["idd"], *window))
-    lock_end = second["lock"][-1] > corner.vdd / 2
-    flag_end = second["flag"][-1] > corner.vdd / 2
+    frequency = measure.mean_frequency(waves["rising"], *window)
+    power = -(corner.vddh * measure.average(waves["stimes"], waves["iddh"], *window)
+              + corner.vdd * measure.average(waves["stimes"], waves["idd"], *window))
+    lock_end = waves["lock"][-1] > corner.vdd / 2
+    flag_end = waves["flag"][-1] > corner.vdd / 2
     settled = max(abs(e) for e in errors[-10:]) < 10.0
     locked = int(slips == 0 and settled and lock_end and not flag_end)
-    en_h_window = [v for t, v in zip(second["stimes"], second["en_h"]) if window[0] <= t <= window[1]]
+    en_h_window = [v for t, v in zip(waves["stimes"], waves["en_h"]) if window[0] <= t <= window[1]]
 
     with open(os.path.join(corner.folder, "loop_phase.csv"), "w") as handle:
         handle.write("edge,time_ns,phase_deg,error_deg\n")
@@ -229,7 +224,9 @@ def run():
             handle.write("%d,%.4f,%.3f,%.3f\n" % (index, moment * 1e9, phase, error))
             print("edge %2d  t = %8.3f ns  phase error = %8.3f deg" % (index, moment * 1e9, error),
                   file=sys.stderr)
-    print("lock point %.2f deg, REF delay %.1f ps" % (lock_point, delay * 1e12), file=sys.stderr)
+    print("lock point %.2f deg; REF delay %.1f ps gave a preset of %.1f deg, %.1f ps would give %.0f deg"
+          % (lock_point, delay * 1e12, errors[0], ref_delay_for(delay, errors[0]) * 1e12, PRESET_DEG),
+          file=sys.stderr)
 
     sim.report("locked", locked)
     sim.report("freq_err_ppm", abs(frequency - F_TARGET) / F_TARGET * 1e6)

@@ -5,7 +5,8 @@ bias 50 uA from a source on VDDH, outputs held by sources at 0.5, 1.25 and 2.0 V
 fllpump: UP, DN and EN_FLL from the PFD-level CMOS driver, output held at 0.5-2.0 V. vimon: VI ramped slowly
 through both thresholds (VREG 2.5 V from a source through 0.5 ohm). lvlup: driven by an sg13_lv inverter from a
 50 ps edge, loaded by two sg13_hv inverters. pfd: R and V from 200 MHz sources with 50 ps edges through sg13_lv
-inverters, V lagging R by 200 ps, UP and DN loaded by the fllpump.
+inverters, V lagging R by 200 ps, UP and DN loaded by the fllpump; a second pfd run with V 20 ps late and EN low
+for the first two R and V edges.
 
 Figures:
   gp_ua_per_v       G_P at TRIM 01, output at 1.25 V (uA/V)
@@ -21,6 +22,8 @@ Figures:
   vimon_hi_err_mv   HI threshold minus VREG - 0.7 V, likewise (mV)
   lvlup_delay_ns    slower of the rising and falling delays, VDD/2 to VREG/2 (ns)
   pfd_reset_ps      width of the reset pulse on DN at VDD/2 when V lags (ps)
+  pfd_small_ps      UP width minus DN width at VDD/2 with V 20 ps late: 20 with no dead zone and unit gain (ps)
+  pfd_off_pulses    UP and DN pulses above VDD/2 while EN is low (count)
   rp_kohm           proportional resistance seen by IP at 100 kHz (kohm)
   ripple_pole_mhz   -3 dB point of that impedance with 0.3 pF of varactor on VP (MHz)
   byp_ron_ohm       largest resistance of the closed R_Z bypass over VC = 0.5-2.0 V (ohm)
@@ -35,6 +38,7 @@ VREG = 2.5
 OUTPUTS = (0.5, 1.25, 2.0)
 STEP = 0.05
 COMMON = 0.6
+PFD_ENABLE_S = 8.5e-9
 
 SUPPLIES = """
 VREGS vreg_s 0 {vreg}
@@ -196,12 +200,11 @@ print lo_down hi_down
     return sim.deck_text(corner, "vimon thresholds", body, control=control)
 
 
-def pfd_deck(corner):
-    """200 MHz R and V through real gates, V 200 ps late; UP and DN load a fllpump."""
-    half = corner.vdd / 2
+def pfd_deck(corner, lag, enable):
+    """200 MHz R and V through real gates, V lag seconds late; UP and DN load a fllpump; EN from the enable source."""
     body = SUPPLIES.format(vreg=VREG, vdd=corner.vdd, vddh=corner.vddh) + """
 VR r0 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
-VV v0 0 pulse(0 {vdd} 1.2n 50p 50p 2.45n 5n)
+VV v0 0 pulse(0 {vdd} {delay} 50p 50p 2.45n 5n)
 XR0 r1 r0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XR1 r1 r0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XR2 r r1 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
@@ -210,13 +213,13 @@ XV0 v1 v0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XV1 v1 v0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XV2 v v1 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XV3 v v1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-VEN en 0 {vdd}
+VEN en 0 {enable}
 IBIAS vddh ib 50u
 VVI vi 0 1.25
 X1 vdd 0 r v en up dn pfd
 X2 vreg vdd 0 up dn en vi ib fllpump
 .tran 2p 17n
-""".format(vdd=corner.vdd)
+""".format(vdd=corner.vdd, delay=1e-9 + lag, enable=enable)
     control = """
 run
 wrdata pfd.txt v(up) v(dn)
@@ -338,26 +341,37 @@ def last_pulse(times, values, level, start):
     return width
 
 
-def pfd_figures(folder, vdd):
+def rising_crossings(times, values, level, stop):
+    return sum(1 for k in range(1, len(times)) if times[k] < stop and values[k - 1] < level <= values[k])
+
+
+def pfd_figures(folder, small_folder, vdd):
     times, up, down = sim.read_columns(os.path.join(folder, "pfd.txt"), 2)
     width = last_pulse(times, down, vdd / 2, 7e-9)
     lead = last_pulse(times, up, vdd / 2, 7e-9)
     if not 0 < width < lead:
         raise sim.SimulationError("pfd: DN pulse %g s is not shorter than UP pulse %g s" % (width, lead))
     sim.report("pfd_reset_ps", width * 1e12)
+    times, up, down = sim.read_columns(os.path.join(small_folder, "pfd.txt"), 2)
+    difference = last_pulse(times, up, vdd / 2, 9e-9) - last_pulse(times, down, vdd / 2, 9e-9)
+    off = rising_crossings(times, up, vdd / 2, PFD_ENABLE_S) + rising_crossings(times, down, vdd / 2, PFD_ENABLE_S)
+    sim.report("pfd_small_ps", difference * 1e12)
+    sim.report("pfd_off_pulses", off)
 
 
 def bench():
     corner = sim.Corner()
+    enable_late = "pwl(0 0 %g 0 %g %g)" % (PFD_ENABLE_S, PFD_ENABLE_S + 50e-12, corner.vdd)
     decks = [("gmpump", gmpump_deck(corner)), ("fllpump", fllpump_deck(corner)), ("vimon", vimon_deck(corner)),
-             ("lvlup", lvlup_deck(corner)), ("pfd", pfd_deck(corner)), ("lpf", lpf_deck(corner))]
+             ("lvlup", lvlup_deck(corner)), ("pfd", pfd_deck(corner, 200e-12, corner.vdd)), ("lpf", lpf_deck(corner)),
+             ("pfdsmall", pfd_deck(corner, 20e-12, enable_late))]
     jobs = [(os.path.join(corner.folder, name), text) for name, text in decks]
     results = sim.run_decks(jobs)
     gmpump_figures(results[0])
     fllpump_figures(results[1])
     vimon_figures(results[2])
     lvlup_figures(results[3])
-    pfd_figures(jobs[4][0], corner.vdd)
+    pfd_figures(jobs[4][0], jobs[6][0], corner.vdd)
     lpf_figures(results[5])
 
 

@@ -6,8 +6,9 @@ through 0.5 ohm (one for the vco, one for its loads, so that the vco's own curre
 bank bits are VREG-level DC levels.
 Load: the tank carries vcobuf, whose outputs carry 2 x 40 fF a side (sspd and lockdet inputs) plus 10 fF of wire,
 and div2q's clock input, whose six outputs carry 20 fF each.
-The decks carry rshunt = 1e15 ohm: without it the first operating-point attempt reports a singular matrix at the
-vco's bias taps before gmin stepping solves it, and the runner takes that report for a failure.
+The oscillator decks carry the loop deck's options (3 ps steps, rshunt = 1e12 ohm, abstol 1e-10, vntol 1e-5), so
+that the VI found here gives the same frequency in the loop: the trapezoidal step itself pulls a simulated tank by
+(omega h)^2/12. Without rshunt the first operating-point attempt reports a singular matrix at the vco's bias taps.
 Start: a 200 uA, 50 ps current kick across the tank; 6 ns run; the frequency comes from the interpolated rising
 zero crossings of v(TP) - v(TN) over the last 2 ns.
 
@@ -52,7 +53,7 @@ VI_HIGH = 2.0
 BANDS = 8
 STOP_NS = 6.0
 MEASURE_NS = 2.0
-STEP_PS = 2.5
+STEP_PS = 3.0
 COIL_OHM_A_SIDE = 161.0
 
 
@@ -100,7 +101,7 @@ def oscillator_deck(corner, band, vi, vp):
         "XVCO vreg 0 tp tn vp vi b2 b1 b0 en ibt vco",
         tank_loads(),
         "IKICK tp tn pulse(0 200u 0 10p 10p 50p 1)",
-        ".options method=trap reltol=1e-4 rshunt=1e15",
+        ".options method=trap rshunt=1e12 abstol=1e-10 vntol=1e-5",
         ".tran {s}p {t}n 0 {s}p".format(s=STEP_PS, t=STOP_NS),
     ])
     start = STOP_NS - MEASURE_NS

@@ -80,3 +80,14 @@ def test_divchain_count_exact_and_one_missing():
 def test_divchain_duty_with_hysteresis():
     times, values = square(1.25e-9, 0.55, 20e-9, 2e-12, low=0.0, high=1.2)
     assert divchain.duty(times, values, 0.3, 0.9) == pytest.approx(55.0, abs=0.3)
+
+
+def test_logic_score_known_garbled_and_missing():
+    import logic
+    assert logic.read_score("x\nreset_unknowns = 2\n44 passed, 1 failed\n") == (2, 44, 1)
+    with pytest.raises(sim.SimulationError):
+        logic.read_score("reset_unknowns = 0\n45 passed\n")
+    with pytest.raises(sim.SimulationError):
+        logic.read_score("45 passed, 0 failed\n")
+    with pytest.raises(sim.SimulationError):
+        logic.read_score("")

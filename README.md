@@ -41,4 +41,23 @@ Verilator, Icarus Verilog, Yosys and Python 3 with numpy, scipy, matplotlib and 
 `SIGNOFF PASS` of `signoff run signoff/tally-lock.toml` signs the IP off; `SIGNOFF OPEN` means that every miss is on
 the list in `signoff/pending`.
 
-BLOCK-NOTES
+## Block notes
+
+Every block of the tally-lock architecture (Blocks) is one subcircuit file in `analog/`, with the reason for each
+size beside its device. The top `analog/tally_lock.spice` joins them; a bench supplies the logic as the subcircuit
+`tally_logic` (d_cosim around `rtl/`, built by `bench/cosim.py`). `doc/blocks.md` fixes the levels, bias currents,
+clock phases and loop sign that every block keeps. The design differs from the architecture where listed below.
+
+| block | where it differs from the architecture | why |
+|---|---|---|
+| bgr | six ports IB0 to IB5; the currents are PTAT (44 to 62 µA over the corners) | the pumps want a gm that tracks a kit resistor |
+| ldo | port VDD added; 400 pF of output capacitance | PG is a VDD-level output; the 50 MHz PSRR |
+| bgr, ldo | EN tied to VDD at the top | the logic runs before the regulator; the sequencer waits for PG |
+| vco | a set bank bit lowers the frequency (band 7 is the lowest); most of the tank's fixed capacitance is MOS | the cap_cmim corner then moves only the bank (design review R4) |
+| gmpump, fllpump | port IB added | bias from bgr |
+| vimon | port VDD added | LO and HI are VDD-level outputs |
+| lpf | R_P is 4.3 kΩ including the bias divider; R_Z is 13 kΩ with 45 µA from fllpump | K_I measured 161 MHz/V at typ, not 110 |
+| lockdet | the replica banks are written out again with sspd's sizes | lockdet stays a leaf cell |
+| cml2cmos | the VREG port is unused inside | the CML input is AC-coupled |
+| tspcdiv4, tspc2 | RST held low at the top | the search that resets and reads them comes with the full sequencer |
+| logic | its clock is CKS0 (REF/2) and its power is not in the loop's power figure | d_cosim has no supply current |

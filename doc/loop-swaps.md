@@ -1,0 +1,20 @@
+# Closing the loop, block by block
+
+The loop was closed first with every block a behavioural stand-in of `model/spice/` (same ports), then again after
+each group of blocks was swapped for its transistors, in the order below. Every run is the loop bench at typ
+(`bench/loop.py --stand-ins LIST`, warm start on band 3, 40 reference cycles from EN_SS); figures are from those
+runs, schematic netlists, and the bench version of the day, so the early rows predate the fixes of failure notes
+02 and 04. The stand-ins' gains are the architecture's first-cut values, not fitted ones.
+
+| step | on transistors | locked | cycle slips | freq_err_ppm | note |
+|---|---|---|---|---|---|
+| 0 | none (every block a stand-in) | 1 | 0 | 3.8 | before note 01 it slipped one cycle |
+| 1 | lvlup, lpf, gmpump | 1 | 0 | 20.1 | |
+| 2 | step 1 and bgr, ldo | 1 | 0 | 22.9 | |
+| 3 | step 2 and vco, vcobuf, coil_pi | 0 | 7 | 5037 | the bank had not settled at EN_SS: note 04 |
+| 4 | step 3 and div2q, spinebuf, div2h, cml2cmos, tspc2 | | | | stopped: the bench was changed for note 04 before it ended |
+| 5 | step 4 and pfd, fllpump, vimon | | | | no operating point: note 03 |
+| 6 | every block | SWAP6-LOCKED | SWAP6-SLIPS | SWAP6-PPM | the loop bench as signed off |
+
+Steps 1 and 2 printed init_ferr_mhz near -11 MHz: that figure was taken across the bank switch (note 02); the
+sampled phase showed no frequency transient at EN_SS.
