@@ -24,7 +24,49 @@ ngspice netlists on the kit's devices, and the logic is SystemVerilog.
 
 ## Results
 
-RESULTS-TABLE
+Figures are from the schematic netlists (no block is drawn yet), from `signoff run signoff/tally-lock.toml` and, for
+the loop, from its whole-transistor run at typ; "typ/ss/ff" lists the value at each corner run. Rows of the
+specification come first, then the project's own rows.
+
+| row | limit | figure | run | state |
+|---|---|---|---|---|
+| osc_fmin | <= 6.24 GHz | 5.949 / 5.940 / 5.950 | vco bench, transistors | met |
+| osc_fmax | >= 6.56 GHz | 6.826 / 6.896 / 6.739 | vco bench | met |
+| osc_overlap | >= 20 % of a step | 80.5 / 54.1 / 113.3 | vco bench | met |
+| jitter, jitter_stretch | <= 1.5 ps (stretch 1.0) | not measured | budget (model) | pending: not built |
+| supply_jitter | <= 2 ps pp at ss | not measured | ripple bench | pending: not built |
+| ref_spur | <= -40 dBc | not measured | spur bench | pending: not built |
+| bandwidth | 3 to 8 MHz | not measured | model | pending: not built |
+| phase_margin | >= 50 deg | not measured | model | pending: not built |
+| lock_time, lock_time_stretch | <= 20 us (stretch 10) | not measured | model | pending: not built |
+| model_scenarios | 0 failures | not measured | model | pending: not built |
+| quad_spacing, duty_i, duty_q | ±3 deg, 48-52 %, 30 samples | not measured | quad bench | pending: not built (tap bench below, nominal) |
+| power | <= 60 mW at typ | LOOP-POWER | loop bench, whole transistor loop, typ | LOOP-POWER-STATE |
+| loop_lock_typ | 1 at typ | LOOP-LOCKED | loop bench, typ | LOOP-LOCKED-STATE |
+| loop_lock | 1 at every corner | LOOP-LOCKED at typ | loop bench, typ; ss and ff not built | pending at ss and ff |
+| loop_freq | <= 20 ppm | LOOP-PPM at typ | loop bench, typ; ss and ff not built | pending at ss and ff |
+| loop_slips | 0 | LOOP-SLIPS at typ | loop bench, typ; ss and ff not built | pending at ss and ff |
+| model_match | <= 20 % | not measured | model against the loop | pending: the model is not built |
+| logic_bench | 0 failures | not measured | logic bench around the model | pending: not built |
+| logic_reset | 0 unknown | 0 | logic bench (Icarus testbench) | met |
+| flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | not measured | OpenROAD flow | pending: not built |
+| bgr_vbg | 1.176 to 1.224 V | 1.198 / 1.209 / 1.192 | ldo bench | met |
+| ldo_vreg, ldo_vreg_min, ldo_vreg_max | 2.45 to 2.55 V at 0, 17, 20 mA | 2.497 / 2.518 / 2.485 at 17 mA | ldo bench | met |
+| ldo_sat_margin | >= 0.1 V at the ss trough | 0.247 | ldo bench, ss | met |
+| ldo_psrr_1m, ldo_psrr_10m, ldo_psrr_50m | >= 40, 26, 20 dB at ss | 15.1, 10.4, 21.4 | ldo bench, ss | 50 MHz met; 1 and 10 MHz pending after two attempts |
+| ldo_pm | >= 55 deg | 66.9 / 68.2 / 66.2 | ldo bench | met |
+| ldo_iq | <= 0.3 mA | 0.241 / 0.224 / 0.291 | ldo bench | met |
+| lockdet_quiet | 0 toggles in lock | 0 / 0 / 1 | lockdet bench | pending at ff |
+| lockdet_beat10, lockdet_beat20 | FLAG within a window | 1 at every corner | lockdet bench | met |
+| refdet_detect, refdet_quiet | 10 to 50 ns, no false flag | 23.8 / 27.1 / 18.3 ns, 0 | lockdet bench | met |
+| gmpump_leak, fllpump_leak | <= 1 nA | 0.175, 0.218 (ss) | pump bench | met |
+| vimon_lo, vimon_hi | ±30 mV | -1.5, -0.5 (worst) | pump bench | met |
+| pfd_reset, pfd_small, pfd_off | 100-200 ps, 10-40 ps, 0 | 132 / 154 / 108 ps, 26-28 ps, 0 | pump bench | met |
+| lvlup_delay | <= 1 ns | 0.52 / 0.84 / 0.35 | pump bench | met |
+| fll_settle, fll_err | <= 5 us, <= 1 MHz at typ | 3.53 us, 0.13 MHz | fllacq bench, typ (oscillator and ÷32 a fitted stand-in) | met |
+| divchain_72, divchain_58 | 0 count error | 0 at every corner | divchain bench | met |
+| tap_spacing_on, tap_spacing_off, tap_shift | ±3, ±3, ±0.5 deg | within 0.1, shift 0.022 | tap bench | met |
+| tap_duty_i, tap_duty_q | 48 to 52 % | 50.00 | tap bench | met |
 
 ## Commands
 
