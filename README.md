@@ -41,11 +41,11 @@ specification come first, then the project's own rows.
 | lock_time, lock_time_stretch | <= 20 us (stretch 10) | not measured | model | pending: not built |
 | model_scenarios | 0 failures | not measured | model | pending: not built |
 | quad_spacing, duty_i, duty_q | ±3 deg, 48-52 %, 30 samples | not measured | quad bench | pending: not built (tap bench below, nominal) |
-| power | <= 60 mW at typ | LOOP-POWER | loop bench, whole transistor loop, typ | LOOP-POWER-STATE |
-| loop_lock_typ | 1 at typ | LOOP-LOCKED | loop bench, typ | LOOP-LOCKED-STATE |
-| loop_lock | 1 at every corner | LOOP-LOCKED at typ | loop bench, typ; ss and ff not built | pending at ss and ff |
-| loop_freq | <= 20 ppm | LOOP-PPM at typ | loop bench, typ; ss and ff not built | pending at ss and ff |
-| loop_slips | 0 | LOOP-SLIPS at typ | loop bench, typ; ss and ff not built | pending at ss and ff |
+| power | <= 60 mW at typ | 45.1 | loop bench, whole transistor loop, typ | met |
+| loop_lock_typ | 1 at typ | 0 | loop bench, typ | pending: 8.7 MHz initial error, pulled in with two slips |
+| loop_lock | 1 at every corner | 0 at typ | loop bench, typ; ss and ff not built | pending |
+| loop_freq | <= 20 ppm | 1404 at typ | loop bench, typ; ss and ff not built | pending |
+| loop_slips | 0 | 2 at typ | loop bench, typ; ss and ff not built | pending |
 | model_match | <= 20 % | not measured | model against the loop | pending: the model is not built |
 | logic_bench | 0 failures | not measured | logic bench around the model | pending: not built |
 | logic_reset | 0 unknown | 0 | logic bench (Icarus testbench) | met |
@@ -63,7 +63,7 @@ specification come first, then the project's own rows.
 | vimon_lo, vimon_hi | ±30 mV | -1.5, -0.5 (worst) | pump bench | met |
 | pfd_reset, pfd_small, pfd_off | 100-200 ps, 10-40 ps, 0 | 132 / 154 / 108 ps, 26-28 ps, 0 | pump bench | met |
 | lvlup_delay | <= 1 ns | 0.52 / 0.84 / 0.35 | pump bench | met |
-| fll_settle, fll_err | <= 5 us, <= 1 MHz at typ | 3.53 us, 0.13 MHz | fllacq bench, typ (oscillator and ÷32 a fitted stand-in) | met |
+| fll_settle, fll_err | <= 5 us, <= 1 MHz at typ | 3.54 us, 0.13 MHz | fllacq bench, typ (oscillator and ÷32 a fitted stand-in) | met |
 | divchain_72, divchain_58 | 0 count error | 0 at every corner | divchain bench | met |
 | tap_spacing_on, tap_spacing_off, tap_shift | ±3, ±3, ±0.5 deg | within 0.1, shift 0.022 | tap bench | met |
 | tap_duty_i, tap_duty_q | 48 to 52 % | 50.00 | tap bench | met |

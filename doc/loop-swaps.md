@@ -14,7 +14,7 @@ runs, schematic netlists, and the bench version of the day, so the early rows pr
 | 3 | step 2 and vco, vcobuf, coil_pi | 0 | 7 | 5037 | the bank had not settled at EN_SS: note 04 |
 | 4 | step 3 and div2q, spinebuf, div2h, cml2cmos, tspc2 | | | | stopped: the bench was changed for note 04 before it ended |
 | 5 | step 4 and pfd, fllpump, vimon | | | | no operating point: note 03 |
-| 6 | every block | SWAP6-LOCKED | SWAP6-SLIPS | SWAP6-PPM | the loop bench as signed off |
+| 6 | every block | 0 | 2 | 1404 | started 8.7 MHz off, fc_est 1.0 MHz: pulled in over the whole run (64 min on one core) |
 
 Steps 1 and 2 printed init_ferr_mhz near -11 MHz: that figure was taken across the bank switch (note 02); the
 sampled phase showed no frequency transient at EN_SS.

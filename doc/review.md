@@ -13,7 +13,7 @@ project. The state says what the last `signoff run` showed; figures are from the
 | R6 | loss of reference invisible to the logic | sticky REF_LOST in rtl/ (Icarus testbench cases); model scenarios in SEARCH, FLL and LOCKED | open: the model scenarios come with the model |
 | R7 | lock detector chatters in lock | lockdet bench at typ, ss and ff: lockdet_quiet, lockdet_beat10, lockdet_beat20 | beats of 10 and 20 MHz raise FLAG within one window at typ, ss and ff; quiet in lock at typ and ss, one toggle at ff (pending, failure note 38) |
 | R8 | helper load skews I/Q | tap bench with div2h on the tap, EN_H on and off: tap_spacing_on, tap_spacing_off, tap_shift | met at typ, ss and ff: spacing within 0.1 degree with EN_H on and off, shift at most 0.022 degree, duty 50.00% |
-| R9 | warm start too far off frequency | loop bench: init_ferr_mhz and init_phase_deg | R9-STATE |
-| R10 | power taken with the helper on | loop bench: power_mw over the last 20 cycles in LOCKED, en_h_max_v over that window | R10-STATE |
+| R9 | warm start too far off frequency | loop bench: init_ferr_mhz and init_phase_deg | the loop bench prints both at typ; the warm start writes the override code three logic cycles before enable so the bank has settled (failure note 04) |
+| R10 | power taken with the helper on | loop bench: power_mw over the last 20 cycles in LOCKED, en_h_max_v over that window | power_mw is averaged over the last 20 reference cycles in LOCKED with EN_H low; en_h_max_v is printed over that window |
 | R11 | helper dividers too slow for the search | divchain bench at 7.2 GHz and 5.8 GHz, every corner: divchain_72, divchain_58 | met at typ, ss and ff: counts exact at 7.2 and 5.8 GHz |
-| R12 | CI time of the whole loop | make test prints each bench's wall time; the loop bench names its run; ss and ff use the two runs the specification allows | R12-STATE |
+| R12 | CI time of the whole loop | make test prints each bench's wall time; the loop bench names its run; ss and ff use the two runs the specification allows | make test prints each bench's wall time; the whole loop at typ runs over an hour on one core, above the 30-minute aim, because PSP evaluation of about 680 MOS devices costs about 10 ms an iteration; ss and ff exit at once and stay pending |

@@ -9,4 +9,5 @@ which leaves their inner nodes floating; the solver then failed on the whole cir
 
 **Fix.** The loop deck sets rshunt = 1e12 ohm (at most about 2.5 pA a node), which gives those nodes a DC path.
 
-**Shown by.** The same deck with rshunt = 1e12 converges at once; the loop run with every block on transistors.
+**Shown by.** The same deck with rshunt = 1e12 converges at once (a 20 ps run of the deck with every block on
+transistors).

@@ -13,4 +13,5 @@ brings the MSB's time constant near 1.4 ns at a cost of about 2% of the tank's l
 bench also writes the override code three logic cycles before it writes warm start and enable, so the bank
 settles with the loop still open.
 
-**Shown by.** vco bench at typ after the change, and the loop bench's init_ferr_mhz.
+**Shown by.** vco bench at typ after the change: overlap 80.5%, tank 1.07 V pp differential (it was 1.10). The
+loop bench prints init_ferr_mhz for the warm start.
