@@ -44,7 +44,7 @@ TRIM = 3
 PRESET_DEG = 45.0
 # REF delay giving the preset error, from the last whole run at typ (the bench prints what it got).
 REF_DELAY = 0.5435e-9
-# Logic cycles between the override write and the enable: the bank's off switches settle through long devices.
+# Logic cycles between the override write and the enable: the bank settles with the loop still open.
 BANK_SETTLE_CYCLES = 3
 # Time from the start to EN_SS: reset, the two register writes, LOCKED.
 PRE_PHASE = 95e-9

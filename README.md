@@ -98,6 +98,7 @@ clock phases and loop sign that every block keeps. The design differs from the a
 | vco | a set bank bit lowers the frequency (band 7 is the lowest); most of the tank's fixed capacitance is MOS | the cap_cmim corner then moves only the bank (design review R4) |
 | gmpump, fllpump | port IB added | bias from bgr |
 | vimon | port VDD added | LO and HI are VDD-level outputs |
+| gmpump | the P output is 4/3 and the I output 3/4 of the first cut; the loop bench writes pump trim 11 | sized from the measured A_s (0.19 V/rad) and K_I (failure note 05) |
 | lpf | R_P is 4.3 kΩ including the bias divider; R_Z is 13 kΩ with 45 µA from fllpump | K_I measured 161 MHz/V at typ, not 110 |
 | lockdet | the replica banks are written out again with sspd's sizes | lockdet stays a leaf cell |
 | cml2cmos | the VREG port is unused inside | the CML input is AC-coupled |
