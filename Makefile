@@ -48,10 +48,13 @@ test: unit cosim
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
-	echo; echo "bench wall times (s):"; \
-	for wall in build/signoff/tally-lock/spec/*/*/wall_s.txt; do \
-	  [ -f "$$wall" ] && echo "  $$(dirname $$wall | sed 's|build/signoff/tally-lock/spec/||') $$(cat $$wall)"; \
+	echo; echo "bench times, CPU and wall (s):"; \
+	for run in build/signoff/tally-lock/spec/*/*/; do \
+	  [ -f "$$run/wall_s.txt" ] || continue; \
+	  cpu=$$(cat "$$run/cpu_s.txt" 2>/dev/null || echo none); \
+	  echo "  $$(echo $$run | sed 's|build/signoff/tally-lock/spec/||; s|/$$||') cpu $$cpu wall $$(cat $$run/wall_s.txt)"; \
 	done; \
+	cat build/signoff/tally-lock/spec/*/*/cpu_s.txt 2>/dev/null | awk '{ sum += $$1 } END { printf "  all benches: cpu %.0f s (%.1f min)\n", sum, sum / 60 }'; \
 	exit $$status
 
 clean:

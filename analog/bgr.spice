@@ -1,6 +1,3 @@
-* bgr: npn13G2 bandgap with start-up, VBG 1.2 V and six PTAT (constant-gm) bias currents.
-* Supply VDDH 3.3 V. Budget: VBG 1.2 V +-2% over PVT, IB0-IB5 50 uA into 0.4-1.8 V, 0.3 mA own. Bench: ldo, ripple.
-* Ports, in order: VDDH VSS EN VBG IB0 IB1 IB2 IB3 IB4 IB5
 .subckt bgr VDDH VSS EN VBG IB0 IB1 IB2 IB3 IB4 IB5
 
 * CORE

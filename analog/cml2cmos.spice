@@ -1,6 +1,3 @@
-* cml2cmos: AC-coupled, self-biased CMOS receiver from VREG-referred CML to 1.2 V CMOS, OUT held low while EN is low.
-* Supply VDD 1.2 V (the input sits at VREG 2.5 V, blocked by cap_cmim). Budget: 1.0 GHz at ss, duty 50 +/-10%. Bench: divchain.
-* Ports, in order: VREG VDD VSS INP INN EN OUT
 .subckt cml2cmos VREG VDD VSS INP INN EN OUT
 
 * INPUT COUPLING, BOTH SIDES ALIKE

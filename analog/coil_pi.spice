@@ -1,6 +1,3 @@
-* coil_pi: pi model of the differential tank coil with centre tap, 0.8 nH A to B, Q = 10 at 6.4 GHz.
-* Passive, never drawn; CT goes to VREG in the vco. Bench: vco.
-* Ports, in order: A B CT
 .subckt coil_pi A B CT
 * WINDINGS
 L_a A n_a 0.4n   ; half winding: 0.8 nH differential with the other half

@@ -1,6 +1,3 @@
-* div2h: scaled npn13G2 CML master-slave divide-by-2 of the frequency helper, self-biased from VREG, off while EN_H is low.
-* Supply VREG 2.5 V. Budget: under 1 mA, so one size serves both stages (3.2 GHz and 1.6 GHz in). Bench: divchain, tap.
-* Ports, in order: VREG VSS CKP CKN OP ON EN_H
 .subckt div2h VREG VSS CKP CKN OP ON EN_H
 
 * BIAS, ONE 50 UA BRANCH: VREG, CLOCK BIAS DIODE, RESISTOR, SWITCH, TAIL REFERENCE

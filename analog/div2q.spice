@@ -1,7 +1,3 @@
-* div2q: npn13G2 CML master-slave divide-by-2, 6.4 GHz tank in, I (master) and Q (slave) 3.2 GHz out, buffered helper tap.
-* Supply VREG 2.5 V. Budget: 2.5-3 mA with the tap and its dummy, 5.8-7.2 GHz at every corner. Benches: divchain, tap.
-* Clock load on the tank: 22 fF parallel 6.3 kohm a side at 6.4 GHz (small signal, typ), the same at every EN_H.
-* Ports, in order: VREG VSS CKP CKN IP IN QP QN TP TN IBD
 .subckt div2q VREG VSS CKP CKN IP IN QP QN TP TN IBD
 
 * BIAS

@@ -1,7 +1,3 @@
-* fllpump: current-steering pump of the helper loop into VI, 45 uA each way (I R_Z = 0.6 V with R_Z 13 kohm).
-* Supplies VREG (output) and VDD (UP, DN, EN_FLL). Budget: 0.15 mA while on, high-Z when EN_FLL = 0.
-* Benches: pump, fllacq.
-* Ports, in order: VREG VDD VSS UP DN EN_FLL VI IB
 .subckt fllpump VREG VDD VSS UP DN EN_FLL VI IB
 
 * BIAS AND ENABLE

@@ -1,7 +1,3 @@
-* gmpump: non-pulsed transconductance pump, the pair of the holding T/H bank drives the P and I outputs (D = 1).
-* Cores on VREG-fed tails with VDD-level gates; outputs on VREG, compliance 0.5-2.0 V. Budget: G_P 83 uA/V (G_P R_P 0.36
-* with lpf), G_I 62 uA/V at TRIM 01, 0.2 mA, high-Z when EN_SS = 0. Benches: pump, spur, loop.
-* Ports, in order: VREG VDD VSS VA_P VA_N VB_P VB_N CKS0 CKS1 EN_SS TRIM1 TRIM0 IP II IB
 .subckt gmpump VREG VDD VSS VA_P VA_N VB_P VB_N CKS0 CKS1 EN_SS TRIM1 TRIM0 IP II IB
 
 * BIAS

@@ -1,6 +1,3 @@
-* ldo: 2.5 V regulator, sg13_hv PMOS pass, folded-cascode error amplifier, cascode Miller compensation, power-good.
-* Supply VDDH 3.3 V in, VREG 2.5 V out, PG at VDD level. Budget: 2.5 V +-2% at 0-20 mA, 0.3 mA quiescent. Bench: ldo, ripple.
-* Ports, in order: VDDH VDD VSS VBG EN VREG PG
 .subckt ldo VDDH VDD VSS VBG EN VREG PG
 
 * BIAS

@@ -1,7 +1,3 @@
-* lockdet: sub-sampling lock detector, a replica of sspd's two banks read by one offset comparator at 200 MHz,
-* with a resettable 5-stage toggle counter whose flag saturates. Supply VDD 1.2 V. Budget: V_OS about 0.4 A_s, FLAG at
-* 16 toggles, 0.1 mA. Bench: lockdet.
-* Ports, in order: VDD VSS SP SN CKS0 CKS1 RST FLAG CMP
 .subckt lockdet VDD VSS SP SN CKS0 CKS1 RST FLAG CMP
 
 * REPLICA OF THE SSPD BANKS

@@ -1,7 +1,3 @@
-* lpf: loop filter. R_P with the ripple cap on VP, C_I on VC, R_Z and C2 to VI, bypass and preset switches (sg13_hv).
-* Supply VREG 2.5 V; capacitors return to VREG. Budget: C_I 100 pF, ripple pole >= 50 MHz with 0.3 pF of varactor,
-* 0.16 mA. Benches: pump, fllacq, spur, loop.
-* Ports, in order: VREG VSS IP II VP VI VC BYP_H PRE_H
 .subckt lpf VREG VSS IP II VP VI VC BYP_H PRE_H
 
 * PROPORTIONAL PATH

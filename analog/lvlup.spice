@@ -1,6 +1,3 @@
-* lvlup: level shifter from VDD (1.2 V) to VREG (2.5 V) CMOS, non-inverting, cross-coupled sg13_hv PMOS loads.
-* Supplies VDD and VREG. Budget: under 1 ns into 10 fF at every corner. Bench: pump.
-* Ports, in order: VDD VREG VSS A Y
 .subckt lvlup VDD VREG VSS A Y
 
 * INPUT PHASES

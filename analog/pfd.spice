@@ -1,6 +1,3 @@
-* pfd: tri-state phase-frequency detector of two resettable master-slave flip-flops with D tied high (sg13_lv).
-* Supply VDD 1.2 V. Budget: reset pulse 100-200 ps at every corner, EN low holds both flops in reset. Benches: pump, fllacq.
-* Ports, in order: VDD VSS R V EN UP DN
 .subckt pfd VDD VSS R V EN UP DN
 
 * UP FLOP, CLOCKED BY R

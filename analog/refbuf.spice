@@ -1,6 +1,3 @@
-* refbuf: AC-coupled self-biased CMOS buffer for the 200 MHz reference, with the REF/2 ping-pong sampling clocks.
-* Supply VDD 1.2 V. Budget: 0.6 mA, edges <= 30 ps at the switches, added jitter <= 80 fs rms. Benches: lockdet, spur.
-* Ports, in order: VDD VSS REF CKR CKS0 CKS1
 .subckt refbuf VDD VSS REF CKR CKS0 CKS1
 
 * INPUT COUPLING AND BIAS
@@ -14,16 +11,35 @@ XM3 vt vt VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=
 XM4 vt vt VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * GAIN AND EDGE RESTORE
-* The second stage has its trip point about 0.1 V below the first's, so that a lost reference parks the chain at
-* the rails (CKR low) and no stage idles at mid-rail; the 0.8 V pp input swamps the skew.
+* The second stage has its trip point about 0.1 V below the first's, so that a lost reference with no noise parks
+* the chain at the rails; the 0.8 V pp input swamps the skew. Tens of millivolts of noise at in still beat the skew,
+* so the sampling clocks may chatter after a loss, and CKR takes its own branch below.
 XM5 a2 a1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u    ; n-heavy: trip skewed low
 XM6 a2 a1 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u    ; 1:1 with n
-XM7 a3 a2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u    ; drives CKR and flop clock stages
+XM7 a3 a2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u    ; drives the dummy and flop clock stages
 XM8 a3 a2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XM9 CKR a3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; CKR driver: 20 fF load in 25 ps
-XM10 CKR a3 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XM9 ckd a3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; dummy CKR driver: a3 keeps its load
+XM10 ckd a3 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XM11 ck a3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u    ; flop clock (ck), a3 is its complement
 XM12 ck a3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* CKR BRANCH
+* CKR comes from a Schmitt trigger on in, with thresholds about 0.15 V either side of vt. A lost reference leaves
+* in at vt, inside the band, so CKR holds its last level and refdet's timer runs out. M9/M10 on a3 are a dummy driver
+* into C2, a copy of CKR's load, so that the sampling edges stay where the loop's preset phase was calibrated.
+XM73 sn1 in VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u  ; input stacks: 3 fF more on in
+XM74 sr in sn1 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XM75 VDD sr sn1 VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.06p ad=0.06p ps=1u pd=1u      ; feedback: upper threshold vt + 0.15 V
+XM76 sp1 in VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
+XM77 sr in sp1 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
+XM78 VSS sr sp1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u  ; feedback: lower threshold vt - 0.15 V
+XM79 r1 sr VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  ; taper of 2 a stage to the driver
+XM80 r1 sr VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XM81 r2 r1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XM82 r2 r1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XM83 CKR r2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  ; CKR driver: 20 fF load in 25 ps
+XM84 CKR r2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XC2 ckd VSS cap_cmim w=4u l=4u                    ; 24 fF: CKR's wire, refdet and the PFD
 
 * TOGGLE FLOP
 * Both latches are written differentially (two transmission gates into a weak cross-coupled pair), so Q and QB
@@ -102,11 +118,15 @@ XM72 CKS1 z1 VDD VDD sg13_lv_pmos w=36u l=0.13u ng=12 as=10.8p ad=10.8p ps=78u p
 
 * WIRE LOADS
 C_w1 in VSS 3f       ; 15 um Metal2, pad-side coupling cap to the first gate
-C_w2 a3 VSS 4f       ; 20 um Metal2 to CKR driver and flop clock
+C_w2 a3 VSS 4f       ; 20 um Metal2 to the dummy and flop clock
 C_w3 ck VSS 4f       ; 20 um Metal2 across the flop
 C_w4 q VSS 3f        ; 15 um Metal2, q to its gate and delay line
 C_w5 qb VSS 3f       ; 15 um Metal2, the same on qb
 C_w6 CKR VSS 6f      ; 30 um Metal3 to the port
 C_w7 CKS0 VSS 10f    ; 50 um Metal3 to the port
 C_w8 CKS1 VSS 10f    ; 50 um Metal3 to the port
+C_w9 in VSS 1f       ; 5 um Metal2 to the Schmitt trigger
+C_w10 sr VSS 1f      ; 5 um Metal1
+C_w11 r2 VSS 1f      ; 5 um Metal1
+C_w12 ckd VSS 1f     ; 5 um Metal1, dummy output
 .ends refbuf

@@ -1,6 +1,3 @@
-* refdet: missing-reference detector, an RC timer cleared by a short pulse on each rising edge of CKR.
-* Supply VDD 1.2 V. Budget: REF_LOST within 50 ns of the third missing edge, never with CKR at 200 MHz, 10 uA. Bench: lockdet.
-* Ports, in order: VDD VSS CKR REF_LOST
 .subckt refdet VDD VSS CKR REF_LOST
 
 * EDGE PULSE

@@ -1,6 +1,3 @@
-* spinebuf: npn13G2 CML pre-driver and driver with rppd loads, 3.2 GHz clock onto a differential spine of 150 fF a line.
-* Supply VREG 2.5 V. Budget: 2.5-3 mA, 300 mV swing a line, I/Q delay mismatch sigma under 0.4 ps. Benches: tap, divchain.
-* Ports, in order: VREG VSS INP INN OUTP OUTN IBS
 .subckt spinebuf VREG VSS INP INN OUTP OUTN IBS
 
 * BIAS

@@ -1,6 +1,3 @@
-* sspd: differential transmission-gate sub-sampling detector, two track/hold banks in ping-pong (A on CKS0, B on CKS1).
-* Supply VDD 1.2 V. Budget: C_s about 10 fF a side, A_s >= 0.3 V/rad, held common mode 0.45-0.75 V, 10 uA. Benches: lockdet, spur.
-* Ports, in order: VDD VSS SP SN CKS0 CKS1 VA_P VA_N VB_P VB_N
 .subckt sspd VDD VSS SP SN CKS0 CKS1 VA_P VA_N VB_P VB_N
 
 * COUPLING AND RE-BIAS

@@ -1,8 +1,3 @@
-* tally_lock: the whole PLL, 6.4 GHz sub-sampling loop with its 2.5 V regulator, I/Q 3.2 GHz to two spines.
-* Supplies VDDH 3.3 V (regulator), VDD 1.2 V (CMOS side); VREG 2.5 V is made inside. Bench: loop.
-* The logic is the subcircuit tally_logic, which a bench supplies (d_cosim around the RTL).
-* Ports, in order: VDDH VDD VSS REF CKI_P CKI_N CKQ_P CKQ_N RST_N LOCK CLK_CFG RG_ADDR1 RG_ADDR0
-* RG_WDATA7 .. RG_WDATA0 RG_WE RG_RDATA7 .. RG_RDATA0
 .subckt tally_lock VDDH VDD VSS REF CKI_P CKI_N CKQ_P CKQ_N RST_N LOCK CLK_CFG RG_ADDR1 RG_ADDR0
 + RG_WDATA7 RG_WDATA6 RG_WDATA5 RG_WDATA4 RG_WDATA3 RG_WDATA2 RG_WDATA1 RG_WDATA0 RG_WE
 + RG_RDATA7 RG_RDATA6 RG_RDATA5 RG_RDATA4 RG_RDATA3 RG_RDATA2 RG_RDATA1 RG_RDATA0
@@ -18,8 +13,6 @@ Xvcobuf VREG VSS TANKP TANKN SP SN vcobuf
 Xdiv2q VREG VSS TANKP TANKN IP IN QP QN TAPP TAPN IB1 div2q
 Xspinei VREG VSS IP IN CKI_P CKI_N IB2 spinebuf
 Xspineq VREG VSS QP QN CKQ_P CKQ_N IB3 spinebuf
-C_wtp TANKP VSS 4f                ; 20 um Metal5 tank to vcobuf and div2q
-C_wtn TANKN VSS 4f
 C_wip IP VSS 6f                   ; 30 um Metal3 to the I spine buffer
 C_win IN VSS 6f
 C_wqp QP VSS 6f                   ; 30 um Metal3 to the Q spine buffer

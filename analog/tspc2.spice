@@ -1,6 +1,3 @@
-* tspc2: true single-phase clock divide-by-2 (sg13_lv), OUT is the divided clock and the readable state; RST high forces OUT low.
-* Supply VDD 1.2 V. Budget: 1.0 GHz in at ss. Bench: divchain.
-* Ports, in order: VDD VSS CK RST OUT
 .subckt tspc2 VDD VSS CK RST OUT
 
 * STAGE 1, TRANSPARENT WHILE CK IS LOW (D = QB)

@@ -1,6 +1,3 @@
-* tspcdiv4: divide-by-4 of two tspc2 stages, OUT to the pfd (200 MHz in lock), Q0 and Q1 the stage states for the count read-out.
-* Supply VDD 1.2 V. Budget: 1.0 GHz in at ss. Bench: divchain (a parent cell, included by the bench decks).
-* Ports, in order: VDD VSS CK RST OUT Q0 Q1
 .subckt tspcdiv4 VDD VSS CK RST OUT Q0 Q1
 X0 VDD VSS CK RST Q0 tspc2
 X1 VDD VSS Q0 RST Q1 tspc2

@@ -1,6 +1,3 @@
-* vco: cross-coupled npn13G2 LC oscillator, 5.95-6.83 GHz in 8 bands at typ, P and I MOS varactors, tank DC at VREG.
-* Supply VREG 2.5 V. Budget: 3 mA tail, >= 0.8 V pp differential, bank >= 13% of 6.4 GHz, band >= 1.6 steps. Bench: vco.
-* Ports, in order: VREG VSS TP TN VP VI B2_H B1_H B0_H EN_H IBT
 .subckt vco VREG VSS TP TN VP VI B2_H B1_H B0_H EN_H IBT
 * TANK COIL
 X_coil TP TN VREG coil_pi ; 0.8 nH, Q = 10; centre tap holds the tank at VREG
@@ -83,6 +80,8 @@ XFN VSS TN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=2 m=215 as=0.68p ad=0.38p ps=5.3
 * WIRE LOADS
 C_wtp TP VSS 10f ; 80 um TopMetal1, coil to core and bank
 C_wtn TN VSS 10f
+C_wtop TP VSS 4f ; 20 um Metal5 out to vcobuf and div2q
+C_wton TN VSS 4f
 C_we E VSS 4f    ; 25 um Metal2, pair emitters to tail
 C_wvi VI VSS 5f  ; 40 um Metal2 along the varactor row
 C_wvp VP VSS 5f

@@ -1,6 +1,3 @@
-* vcobuf: npn13G2 emitter followers between the tank and the samplers, 0.5 mA a side.
-* Supply VREG 2.5 V. Budget: 1 mA, reverse isolation >= 30 dB at 6.4 GHz. Bench: vco.
-* Ports, in order: VREG VSS TP TN SP SN
 .subckt vcobuf VREG VSS TP TN SP SN
 XQP VREG TP EP VSS npn13G2 Nx=1 ; single emitter: smallest base-emitter capacitance back to the tank
 XQN VREG TN EN VSS npn13G2 Nx=1

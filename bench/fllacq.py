@@ -3,8 +3,9 @@
 Transistors: pfd, fllpump and lpf (BYP_H and PRE_H low). Stand-in: the oscillator and its divide-by-32 chain are
 model/spice/vcodiv.spice, a phase integrator at f(VI)/32 whose sine drives a copy of tspcdiv4's two output inverters
 (1.2 V CMOS, about 30 ps edges). f(VI) is a cubic fit of the oscillator's frequency measured in this run by the vco
-bench's own decks (bench/vco.py: vco, coil_pi, vcobuf, div2q on transistors) at five VI points from 0.5 to 2.0 V on
-the band that holds 6.4 GHz. VP is not in the fit: the gmpump is off in FLL mode, so the filter holds VP at its bias.
+bench's own decks (bench/vco.py: the vco and the tank's real next stages on transistors) at five VI points from
+0.5 to 2.0 V, the helper loop's whole range, on the band that holds 6.4 GHz. VP is not in the fit: the gmpump is
+off in FLL mode, so the filter holds VP at its bias.
 Integration: trapezoidal with xmu = 0.45. Plain trapezoidal steps of 100 ps on nodes whose own time constant is a few
 ps leave an error that changes sign every step and hardly decays; the run from below then stopped on a time step.
 Drive: R is a 200 MHz clock from a 50 ohm source with 50 ps edges through two sg13_lv inverters (the CKR buffer).

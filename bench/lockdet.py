@@ -7,7 +7,7 @@ vcobuf's outputs: sine sources at 1.70 V DC through 150 ohm a side (the follower
 resistor), set to 0.63 / 0.70 / 0.78 V pp differential at ss / typ / ff on the 90 fF a side that vcobuf was
 measured with, plus 8 fF of vcobuf's output wire; the samplers' real load then sets the level on SP/SN, which is
 printed. sspd's held outputs carry 5 fF each (gmpump's gates); CKS0 and CKS1 carry sspd, lockdet and 30 fF for the
-pump's bank select and the logic clock; CKR carries 15 fF for the PFD, and refdet in the refstop deck; FLAG, CMP
+pump's bank select and the logic clock; CKR carries 15 fF for the PFD, and refdet in the loss decks; FLAG, CMP
 and REF_LOST carry 5 fF.
 
 Decks, each started with the carrier at a zero crossing so that no offset is left on the coupling capacitors, and
@@ -19,11 +19,22 @@ each from a transient operating point (the hold nodes float in DC):
   quiet    one window of 320 reference cycles in lock, RST released after 8 cycles
   beat10   a 10 MHz beat, the held sample rising through zero 10 ns after RST; run for 15.5 beat periods, and
   beat20   for a whole window only if FLAG has not risen by then (the same at 20 MHz)
-  refstop  REF stopped after 24 cycles, SP/SN at DC; refdet is in this deck only
+  refstop  REF stopped low after 24 cycles, SP/SN at DC, with the disturbance below; refdet is in the loss decks only
+  refhigh  the same with REF stopped high after 8 cycles
 The time step is fine only where the carrier is sampled: a bench-only PWL source on its own node sets breakpoints
 every 25 ps from 150 ps before each sampling edge to 50 ps after it, with the edges' delay from REF taken from the
 scan deck (which uses a window from 0.1 to 0.9 ns after each REF edge). Elsewhere the truncation-error control sets
 the step, about 50 ps with the carrier on.
+
+The two loss decks carry a disturbance for noise and coupling, on from the start and well below REF's 0.8 V pp.
+In series with REF's generator, 30 mV pp at 37 MHz stands for board noise on the reference line and the bounce
+between the chip's ground and the source's return; it lies above the 13 MHz corner of refbuf's input coupling, so
+it reaches the first gate whole. 30 mV pp at 3.17 GHz stands for the chip's own clocks coupled onto the pad and bond
+wire: 10 fF from a 1 V pp clock into the 50 ohm source gives 2 pi f C R, about 1 % of it or 10 mV pp at 3.2 GHz, and
+the tone is three times that, off the 16th harmonic so that it slides across the REF edges. VDD carries 50 mV pp at
+50 MHz, the level and top frequency of the specification's ripple row for the 3.3 V input, where the coupled input
+no longer follows refbuf's bias. A tone near 6.4 GHz is left out: the tank's swing stays inside the oscillator, and
+the tone would halve the time step. These decks take a 40 ps step limit, eight points a cycle of the 3.17 GHz tone.
 
 Figures:
   as_v_per_rad        A_s: slope of the two banks' mean held sample at the in-lock phase, mean of the scans (V/rad)
@@ -44,14 +55,19 @@ Figures:
   flag_20mhz          1 if FLAG rose within the window at a 20 MHz beat
   flag_time_20mhz_us  time from RST release to FLAG at a 20 MHz beat (us)
   toggles_20mhz       CMP rising edges from RST release to FLAG at a 20 MHz beat (count)
-  refdet_flag_ns      time from the last REF edge to REF_LOST with the reference stopped (ns)
-  refdet_false        1 if REF_LOST rose again after start-up with the reference running (24 cycles)
+  refdet_flag_ns      time from the last REF rising edge to REF_LOST, REF stopped low, with the disturbance (ns)
+  refdet_high_ns      the same with REF stopped high (ns)
+  ckr_parked_edges    CKR rising crossings of VDD/2 later than 1 ns after the last REF rising edge, both loss decks
+                      (count)
+  refdet_false        1 if REF_LOST failed to clear after start-up or rose again with the reference running (both
+                      loss decks)
 """
 
 import math
 import os
 import sys
 
+import measure
 import sim
 
 F_REF = 200e6
@@ -74,17 +90,34 @@ T_RELEASE = RELEASE_CYCLES * T_REF
 T_WIN = WINDOW_CYCLES * T_REF
 SAVED = ["ref", "cks0", "cks1", "vap", "van", "vbp", "vbn", "cmp", "flag", "lost",
          "x3.ha_p", "x3.ha_n", "x3.hb_p", "x3.hb_n", "sp", "sn"]
+LOSS_SAVED = ["ref", "ckr", "cks0", "cks1", "lost"]
+REF_TONES = [(0.03, 37e6), (0.03, 3.17e9)]                     # (V pp, Hz) in series with REF's generator
+VDD_RIPPLE = (0.05, 50e6)                                      # (V pp, Hz) on VDD
+LOSS_DECKS = (("refstop", 24, False), ("refhigh", 8, True))    # (deck, REF rising edges, stopped high)
+LOSS_SPAN = 70e-9             # run on after the last REF rising edge
+LOSS_STEP = 40e-12            # eight points a cycle of the 3.2 GHz tone
+LOSS_GUARD = 1e-9             # CKR edges later than this after the last REF edge count as chatter
 
 
-def ref_source(cycles):
+def ref_source(cycles, stop_high=False, node="src"):
     """REF: 0.8 V pp trapezoid, 100 ps edges, written out cycle by cycle (a repeated PWL once put a 1.9 V spike on
     REF at 296 ns); it starts at its mean, 0 V, so the operating point leaves refbuf's coupling capacitor where it
-    settles, and it stays low after `cycles` rising edges."""
+    settles, and after `cycles` rising edges it stays low, or with stop_high high."""
     cycle = [(1e-9, -0.4), (1.1e-9, 0.4), (3.5e-9, 0.4), (3.6e-9, -0.4), (6e-9, -0.4)]
     points = [(0.0, 0.0), (0.4e-9, -0.4)]
     for k in range(cycles):
-        points += [(t + k * T_REF, v) for t, v in cycle[(1 if k else 0):]]
-    return "VREF src 0 PWL(%s)" % " ".join("%.6g %g" % point for point in points)
+        kept = cycle[(1 if k else 0):(2 if stop_high and k == cycles - 1 else None)]
+        points += [(t + k * T_REF, v) for t, v in kept]
+    return "VREF %s 0 PWL(%s)" % (node, " ".join("%.6g %g" % point for point in points))
+
+
+def disturbance(vdd):
+    """Series tones between the REF generator and its 50 ohm, and VDD with its ripple."""
+    lines = []
+    for k, (vpp, frequency) in enumerate(REF_TONES):
+        lines.append("VTONE%d tone%d tone%d SIN(0 %g %g)" % (k, k + 1, k, vpp / 2, frequency))
+    lines.append("VRIP vdd 0 SIN(%g %g %g)" % (vdd, VDD_RIPPLE[0] / 2, VDD_RIPPLE[1]))
+    return lines
 
 
 def carrier(corner, frequency, phase, on=True):
@@ -109,10 +142,15 @@ def step_breaks(instants, spans):
     return ["VSTEP step 0 PWL(0 0 %s)" % points, "RSTEP step 0 1k"]
 
 
-def body(corner, frequency, phase, breaks, ref_cycles, rst=True, carrier_on=True, refdet=True):
+def body(corner, frequency, phase, breaks, ref_cycles, rst=True, carrier_on=True, refdet=True, stop_high=False,
+         disturbed=False, saved=SAVED):
     vdd = corner.vdd
-    lines = ["VDD vdd 0 %g" % vdd, ref_source(ref_cycles), "RS src ref 50",
-             "X1 vdd 0 ref ckr cks0 cks1 refbuf",
+    if disturbed:
+        lines = [ref_source(ref_cycles, stop_high, "tone0")] + disturbance(vdd)
+        lines.append("RS tone%d ref 50" % len(REF_TONES))
+    else:
+        lines = ["VDD vdd 0 %g" % vdd, ref_source(ref_cycles, stop_high), "RS src ref 50"]
+    lines += ["X1 vdd 0 ref ckr cks0 cks1 refbuf",
              "X2 vdd 0 sp sn cks0 cks1 vap van vbp vbn sspd",
              "X3 vdd 0 sp sn cks0 cks1 rst flag cmp lockdet"]
     if refdet:
@@ -129,23 +167,23 @@ def body(corner, frequency, phase, breaks, ref_cycles, rst=True, carrier_on=True
     else:
         lines.append("VRST rst 0 %g" % vdd)
     lines += breaks
-    lines.append(".save " + " ".join("v(%s)" % node for node in SAVED))
+    lines.append(".save " + " ".join("v(%s)" % node for node in saved))
     return "\n".join(lines)
 
 
-def deck(corner, name, body_text, stop, max_step):
+def deck(corner, name, body_text, stop, max_step, saved=SAVED):
     control = "\n".join([
         "optran 0 0 0 1n 300n 0",
         "tran 1p %g 0 %g" % (stop, max_step),
-        "wrdata %s.txt %s" % (name, " ".join("v(%s)" % node for node in SAVED)),
+        "wrdata %s.txt %s" % (name, " ".join("v(%s)" % node for node in saved)),
     ])
     text = sim.deck_text(corner, "lockdet bench: " + name, body_text, control=control)
     return os.path.join(corner.folder, name), text
 
 
-def waves(corner, name):
-    columns = sim.read_columns(os.path.join(corner.folder, name, name + ".txt"), len(SAVED))
-    return columns[0], dict(zip(SAVED, columns[1:]))
+def waves(corner, name, saved=SAVED):
+    columns = sim.read_columns(os.path.join(corner.folder, name, name + ".txt"), len(saved))
+    return columns[0], dict(zip(saved, columns[1:]))
 
 
 def crossings(t, v, level, rising):
@@ -274,6 +312,33 @@ def window_figures(corner, name):
     return toggles, (flag_rises[0] - T_RELEASE if flag_rises else None)
 
 
+def loss_jobs(corner):
+    """The reference-loss decks: REF stopped low and high, with the disturbance, and refdet on CKR."""
+    jobs = []
+    for name, cycles, high in LOSS_DECKS:
+        stop = REF_EDGE + (cycles - 1) * T_REF + LOSS_SPAN
+        jobs.append(deck(corner, name, body(corner, F_VCO, 0.0, [], cycles, rst=False, carrier_on=False,
+                                            stop_high=high, disturbed=True, saved=LOSS_SAVED),
+                         stop, LOSS_STEP, LOSS_SAVED))
+    return jobs
+
+
+def loss_figures(corner):
+    """Per loss deck: (REF_LOST delay, late CKR edges, false flag while running); the late CKS edges are printed."""
+    half = corner.vdd / 2
+    found = {}
+    for name, cycles, high in LOSS_DECKS:
+        t, w = waves(corner, name, LOSS_SAVED)
+        delay, late, false_flag = measure.loss_response(t, w["ref"], w["ckr"], w["lost"], half, LOSS_GUARD)
+        last = REF_EDGE + (cycles - 1) * T_REF
+        sampling = sum(len([x for x in crossings(t, w[clock], half, True) if x > last + LOSS_GUARD])
+                       for clock in ("cks0", "cks1"))
+        print("%s: REF_LOST %.1f ns after the last REF edge, %d CKR and %d CKS rising edges after it"
+              % (name, delay * 1e9, late, sampling), file=sys.stderr)
+        found[name] = (delay, late, false_flag)
+    return found
+
+
 def run():
     corner = sim.Corner()
 
@@ -308,9 +373,7 @@ def run():
                          body(corner, F_VCO + beat, beat_phase(beat),
                               step_breaks(instants(scan["delays"], cycles), spans), cycles + 1, refdet=False),
                          stop, 200e-12))
-    jobs.append(deck(corner, "refstop", body(corner, F_VCO, lock, [], 24, rst=False, carrier_on=False),
-                     180e-9, 50e-12))
-    sim.run_decks(jobs)
+    sim.run_decks(jobs + loss_jobs(corner))
 
     toggles, flag_time = window_figures(corner, "quiet")
     t, w = waves(corner, "quiet")
@@ -337,13 +400,7 @@ def run():
         print("%d MHz beat: %d toggles, FLAG %s" % (beat, result[0], "up" if result[1] is not None else "never up"),
               file=sys.stderr)
 
-    t, w = waves(corner, "refstop")
-    last_edge = crossings(t, w["ref"], 0.0, True)[-1]
-    lost_rises = [x for x in crossings(t, w["lost"], corner.vdd / 2, True) if x > last_edge]
-    if not lost_rises:
-        raise sim.SimulationError("refstop: REF_LOST never rose")
-    cleared = [x for x in crossings(t, w["lost"], corner.vdd / 2, False) if x < last_edge]
-    early = not cleared or any(cleared[0] < x < last_edge for x in crossings(t, w["lost"], corner.vdd / 2, True))
+    loss = loss_figures(corner)
 
     sim.report("as_v_per_rad", (scan["slope"] + low["slope"]) / 2)
     sim.report("sp_vpp_diff", scan["sp_vpp"])
@@ -362,8 +419,10 @@ def run():
         if when is not None:
             sim.report("flag_time_%dmhz_us" % beat, when * 1e6)
         sim.report("toggles_%dmhz" % beat, count)
-    sim.report("refdet_flag_ns", (lost_rises[0] - last_edge) * 1e9)
-    sim.report("refdet_false", 1 if early else 0)
+    sim.report("refdet_flag_ns", loss["refstop"][0] * 1e9)
+    sim.report("refdet_high_ns", loss["refhigh"][0] * 1e9)
+    sim.report("ckr_parked_edges", sum(late for delay, late, false_flag in loss.values()))
+    sim.report("refdet_false", 1 if any(false_flag for delay, late, false_flag in loss.values()) else 0)
 
 
 if __name__ == "__main__":

@@ -8,17 +8,27 @@ Drive: REF is a 0.8 V pp 200 MHz trapezoid with 100 ps edges from a 50 ohm sourc
 error; VDDH and VDD from the corner's supplies; RST_N and the register port from 100 ohm sources whose edges fall
 midway between the logic clock's edges. Load: 150 fF on each of the four spine lines, 5 fF on each logic output.
 
-Sequence: the register port writes CTRL with the override band, and three logic cycles later with warm start and
-enable, so that the bank has settled before the loop closes; VC and VI start (.ic) at the VI
-that gives 6.4 GHz on that band, measured at this corner by the vco bench's band sweep; the run lasts 40 reference
-cycles from EN_SS rising. The REF delay that presets a phase error of about 45 degrees comes from
-the last whole run at typ; the run prints the preset it got (init_phase_deg).
+Sequence: the register port writes CTRL with the override band, and one logic cycle later with warm start and
+enable, so that the bank settles for two logic cycles (20 ns, some 14 time constants of its largest bit) before the
+loop closes; EN_SS rises at the sixth edge of the logic clock, about 61 ns into the run. VC and VI start (.ic) at the
+VI that gives 6.4 GHz on that band, measured at this corner by the vco bench's runs with the tank's real loads; the
+run lasts 40 reference cycles from EN_SS rising. The REF delay that presets a phase error of about 45 degrees comes
+from the last whole run at typ; the run prints the preset it got (init_phase_deg).
+
+The tank starts from the balanced operating point, kicked by a 200 uA, 50 ps current pulse across it from the bench,
+as in the vco bench. An .ic of the tank nodes would hold them off the coil's own common mode (the pair's current in
+its 1.5 ohm halves), feed VREG through the operating point and ring the regulator when released (failure note 07).
+The whole deck's operating point fails for a few preset values where neighbouring ones pass (timestep too small):
+a deck whose operating point fails is run again with VI 2 mV higher, then lower, then 4 mV either way (0.3 MHz
+for 2 mV at K_I = 156 MHz/V), and the bench says so.
 
 Figures: locked (1 when there is no cycle slip, the sampled phase error stays within 10 degrees over the last 10
 reference cycles and LOCK is high at the end with FLAG low), freq_err_ppm (mean frequency over the last 20 reference
-cycles from 6.4 GHz), cycle_slips, power_mw (VDDH and VDD over the last 20 cycles, helper off), init_ferr_mhz
-(free-running error before EN_SS), init_phase_deg (first sampled phase error after EN_SS), en_h_max_v (EN_H over
-the power window). The sampled phase error at every reference edge goes to stderr and loop_phase.csv.
+cycles from 6.4 GHz), cycle_slips, power_mw (VDDH and VDD over the last 20 cycles, helper off; printed only for a run
+that locked), init_ferr_mhz (free-running error over the 1.5 reference cycles before EN_SS), init_phase_deg (first
+sampled phase error after EN_SS), preset_vi_v (the VI the run started from), en_h_max_v (EN_H over the power
+window), bank_alternation_deg (mean sampled phase error on bank A's edges less bank B's, last 10 edges). The sampled
+phase error at every reference edge goes to stderr and loop_phase.csv.
 """
 
 import argparse
@@ -42,12 +52,15 @@ OVERRIDE_BAND = 3
 # Pump trim code 3 (x1.5): with the measured A_s of 0.19 V/rad at typ it puts the crossover near 4 MHz.
 TRIM = 3
 PRESET_DEG = 45.0
-# REF delay giving the preset error, from the last whole run at typ (the bench prints what it got).
-REF_DELAY = 0.5435e-9
+# REF delay giving the preset error at typ, from the sampled phase of a run to EN_SS and the lock point of a whole
+# run (the bench prints what it got).
+REF_DELAY = 0.5436e-9
 # Logic cycles between the override write and the enable: the bank settles with the loop still open.
-BANK_SETTLE_CYCLES = 3
-# Time from the start to EN_SS: reset, the two register writes, LOCKED.
-PRE_PHASE = 95e-9
+BANK_SETTLE_CYCLES = 1
+# Time from REF's first edge to EN_SS: reset synchroniser, the two register writes, LDO, LOCKED (six logic edges).
+PRE_PHASE = 62e-9
+# Retries of a deck whose operating point fails, as VI offsets.
+VI_RETRIES = (0.0, 0.002, -0.002, 0.004, -0.004)
 SPINE_LOAD = "150f"
 STAND_IN_BLOCKS = ("bgr", "ldo", "vco", "vcobuf", "div2q", "spinebuf", "div2h", "cml2cmos", "tspc2",
                    "refbuf", "refdet", "sspd", "lockdet", "gmpump", "lpf", "pfd", "fllpump", "vimon", "lvlup")
@@ -122,9 +135,10 @@ def deck(corner, stand_ins, vi, ref_delay, stop):
     for node in ["lock", "clk_cfg"] + ["rg_rdata%d" % bit for bit in range(8)]:
         body.append("Cload_%s %s 0 5f" % (node, node))
     body += [
-        # The tank starts 20 mV off balance, so that it starts at once; a larger step loads the regulator at
-        # start-up through the coil's DC current.
-        ".ic v(xdut.vc)=%.4f v(xdut.vi)=%.4f v(xdut.tankp)={2.5+0.01} v(xdut.tankn)={2.5-0.01}" % (vi, vi),
+        # The tank starts from a balanced operating point, so the bench kicks it as the vco bench does. An .ic
+        # on the tank nodes instead would hold them off the coil's own common mode and feed VREG until t = 0.
+        "Ikick xdut.tankp xdut.tankn PULSE(0 200u 0 10p 10p 50p 1)",
+        ".ic v(xdut.vc)=%.4f v(xdut.vi)=%.4f" % (vi, vi),
         # rshunt: 1 pA at most a node, so that the operating point converges with the comparators disabled
         ".options method=trap rshunt=1e12 abstol=1e-10 vntol=1e-5",
         ".tran %gp %.4e 0 %gp" % (vco.STEP_PS, stop, vco.STEP_PS),
@@ -138,6 +152,12 @@ def deck(corner, stand_ins, vi, ref_delay, stop):
     ])
     includes = ["model/spice/%s_bhv.spice" % name for name in stand_ins]
     return sim.deck_text(corner, "tally-lock loop, warm start", "\n".join(body), includes, control)
+
+
+def operating_point_failed(error):
+    """True for an ngspice failure in the operating point itself, which a neighbouring start may pass."""
+    text = str(error).lower()
+    return "gmin stepping failed" in text and "source stepping failed" in text
 
 
 def sampling_instants(clock0, clock1, times, vdd):
@@ -194,12 +214,24 @@ def run():
     # The REF delay that presets the phase error comes from the last whole run at typ; the run prints the preset
     # it got, and a design change that moves the lock point shows there.
     delay = REF_DELAY
+    stop = delay + PRE_PHASE + CYCLES * T_REF + 0.2e-9
     folder = os.path.join(corner.folder, "run")
-    sim.run_deck(folder, deck(corner, stand_ins, vi, delay, delay + PRE_PHASE + CYCLES * T_REF + 0.2e-9))
+    for attempt, offset in enumerate(VI_RETRIES):
+        try:
+            sim.run_deck(folder, deck(corner, stand_ins, vi + offset, delay, stop))
+            break
+        except sim.SimulationError as error:
+            if attempt == len(VI_RETRIES) - 1 or not operating_point_failed(error):
+                raise
+            print("operating point failed at VI = %.4f V (%s); retrying at %.4f V"
+                  % (vi + offset, str(error).splitlines()[0], vi + VI_RETRIES[attempt + 1]), file=sys.stderr)
+    vi += offset
+    sim.report("preset_vi_v", vi)
     waves = analyse(folder, corner)
     if not waves["enable"]:
         raise sim.SimulationError("EN_SS never rose")
     t_enable = waves["enable"][0]
+    print("EN_SS rose at %.3f ns" % (t_enable * 1e9), file=sys.stderr)
     instants = [t for t in waves["instants"] if t > t_enable][:CYCLES]
     if len(instants) < CYCLES:
         raise sim.SimulationError("only %d sampling edges after EN_SS; PRE_PHASE too short?" % len(instants))
@@ -210,8 +242,8 @@ def run():
     slips = measure.cycle_slips(errors)
     window = (instants[CYCLES - 20], instants[-1])
     frequency = measure.mean_frequency(waves["rising"], *window)
-    power = -(corner.vddh * measure.average(waves["stimes"], waves["iddh"], *window)
-              + corner.vdd * measure.average(waves["stimes"], waves["idd"], *window))
+    power = measure.supply_power([(corner.vddh, measure.average(waves["stimes"], waves["iddh"], *window)),
+                                  (corner.vdd, measure.average(waves["stimes"], waves["idd"], *window))])
     lock_end = waves["lock"][-1] > corner.vdd / 2
     flag_end = waves["flag"][-1] > corner.vdd / 2
     settled = max(abs(e) for e in errors[-10:]) < 10.0
@@ -231,10 +263,17 @@ def run():
     sim.report("locked", locked)
     sim.report("freq_err_ppm", abs(frequency - F_TARGET) / F_TARGET * 1e6)
     sim.report("cycle_slips", slips)
-    sim.report("power_mw", power * 1e3)
+    # Power is a figure of the locked loop only.
+    if locked:
+        sim.report("power_mw", power * 1e3)
+    else:
+        print("power_mw not reported: the run did not hold lock (%.1f mW over the window)" % (power * 1e3),
+              file=sys.stderr)
     sim.report("init_ferr_mhz", init_ferr / 1e6)
     sim.report("init_phase_deg", errors[0])
     sim.report("en_h_max_v", max(en_h_window))
+    # Banks A and B take alternate edges: the even-odd difference of the settled phase is the f_ref/2 pattern.
+    sim.report("bank_alternation_deg", sum(errors[-10::2]) / 5 - sum(errors[-9::2]) / 5)
     # Crossover from the early decay of the phase-step response (single-pole estimate over edges 1 to 5).
     if errors[1] * errors[5] > 0 and abs(errors[5]) < abs(errors[1]):
         sim.report("fc_est_mhz", math.log(errors[1] / errors[5]) / (2 * math.pi * 4 * T_REF) / 1e6)

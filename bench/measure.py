@@ -112,3 +112,59 @@ def duty(rising, falling):
     if not shares:
         raise SimulationError("no whole period to take the duty from")
     return sum(shares) / len(shares)
+
+
+def loss_response(times, ref, ckr, lost, half, guard=1e-9):
+    """Reference-loss figures of a run in which REF stops after its last rising edge.
+
+    Returns (delay from that edge to REF_LOST's first rise after it, CKR rising crossings of half from guard after
+    that edge to the end, and True if REF_LOST failed to clear after start-up or rose again while REF ran).
+    REF is judged at its mean, 0 V; CKR and REF_LOST at half."""
+    ref_rising = crossings(times, ref, 0.0, True)
+    if not ref_rising:
+        raise SimulationError("loss_response: REF never rose")
+    last = ref_rising[-1]
+    lost_rises = [t for t in crossings(times, lost, half, True) if t > last]
+    if not lost_rises:
+        raise SimulationError("loss_response: REF_LOST never rose after the last REF edge")
+    late = len([t for t in crossings(times, ckr, half, True) if t > last + guard])
+    cleared = [t for t in crossings(times, lost, half, False) if t < last]
+    false_flag = not cleared or any(cleared[0] < t < last for t in crossings(times, lost, half, True))
+    return lost_rises[0] - last, late, false_flag
+
+
+def steady_swing(times, values, start, stop, least_pp, most_fall):
+    """Peak-to-peak of values between start and stop, for a swing that must be large and not dying away.
+
+    Fails when the window is empty, when the swing is under least_pp, or when the last third's peak-to-peak is more
+    than most_fall (a share) below the first third's."""
+    inside = [(t, v) for t, v in zip(times, values) if start <= t <= stop]
+    if len(inside) < 6 or stop <= start:
+        raise SimulationError("steady_swing: %d points between %.4g and %.4g s" % (len(inside), start, stop))
+    third = (stop - start) / 3.0
+    first = [v for t, v in inside if t <= start + third]
+    last = [v for t, v in inside if t >= stop - third]
+    if len(first) < 2 or len(last) < 2:
+        raise SimulationError("steady_swing: too few points in a third of %.4g-%.4g s" % (start, stop))
+    swing = max(v for _, v in inside) - min(v for _, v in inside)
+    if swing < least_pp:
+        raise SimulationError("swing %.4g V pp under %.4g V pp: not oscillating" % (swing, least_pp))
+    first_pp = max(first) - min(first)
+    last_pp = max(last) - min(last)
+    if last_pp < (1.0 - most_fall) * first_pp:
+        raise SimulationError("swing falls from %.4g to %.4g V pp over the window: dying away"
+                              % (first_pp, last_pp))
+    return swing
+
+
+def supply_power(supplies):
+    """Power drawn from the supplies, each given as (volts, mean current into the supply's positive terminal).
+
+    A source delivering power has a negative current in ngspice's sign, so the power is minus the sum of the products;
+    a result that is not positive means a sign or a probe is wrong, and fails."""
+    if not supplies:
+        raise SimulationError("supply_power: no supplies")
+    power = -sum(volts * current for volts, current in supplies)
+    if not math.isfinite(power) or power <= 0.0:
+        raise SimulationError("supply_power: %.4g W is not a power drawn from the supplies" % power)
+    return power

@@ -18,8 +18,8 @@ Figures:
   fllpump_ua        UP current into VI at 1.25 V (uA)
   fllpump_mismatch_pct  (UP - DN)/UP at 1.25 V (%)
   fllpump_leak_na   largest output current with EN_FLL = 0 over 0.5-2.0 V (nA)
-  vimon_lo_err_mv   LO threshold minus VREG - 1.8 V, the larger in magnitude of the two ramp directions (mV)
-  vimon_hi_err_mv   HI threshold minus VREG - 0.7 V, likewise (mV)
+  vimon_lo_err_mv   LO threshold minus VREG - 1.9 V, the larger in magnitude of the two ramp directions (mV)
+  vimon_hi_err_mv   HI threshold minus VREG - 0.6 V, likewise (mV)
   lvlup_delay_ns    slower of the rising and falling delays, VDD/2 to VREG/2 (ns)
   pfd_reset_ps      width of the reset pulse on DN at VDD/2 when V lags (ps)
   pfd_small_ps      UP width minus DN width at VDD/2 with V 20 ps late: 20 with no dead zone and unit gain (ps)
@@ -38,6 +38,8 @@ VREG = 2.5
 OUTPUTS = (0.5, 1.25, 2.0)
 STEP = 0.05
 COMMON = 0.6
+VIMON_LO = VREG - 1.9
+VIMON_HI = VREG - 0.6
 PFD_ENABLE_S = 8.5e-9
 
 SUPPLIES = """
@@ -308,12 +310,18 @@ def fllpump_figures(results):
     sim.report("fllpump_leak_na", max(value("fl_off0"), value("fl_off1"), value("fl_off2")) * 1e9)
 
 
-def vimon_figures(results):
+def vimon_errors(results):
+    """LO and HI threshold errors (V), each the larger in magnitude of the up and down ramps."""
     value = lambda name: sim.need(results, name, "in the vimon deck")
-    low = [value("lo_up") - (VREG - 1.8), value("lo_down") - (VREG - 1.8)]
-    high = [value("hi_up") - (VREG - 0.7), value("hi_down") - (VREG - 0.7)]
-    sim.report("vimon_lo_err_mv", max(low, key=abs) * 1e3)
-    sim.report("vimon_hi_err_mv", max(high, key=abs) * 1e3)
+    low = [value("lo_up") - VIMON_LO, value("lo_down") - VIMON_LO]
+    high = [value("hi_up") - VIMON_HI, value("hi_down") - VIMON_HI]
+    return max(low, key=abs), max(high, key=abs)
+
+
+def vimon_figures(results):
+    low, high = vimon_errors(results)
+    sim.report("vimon_lo_err_mv", low * 1e3)
+    sim.report("vimon_hi_err_mv", high * 1e3)
 
 
 def last_pulse(times, values, level, start):

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -27,6 +28,9 @@ FAILURE_TEXT = (
     "cannot open shared library",
     "d_cosim failed",
 )
+
+
+FALLBACK_TEXT = ("gmin stepping failed", "source stepping failed")
 
 
 class SimulationError(RuntimeError):
@@ -80,8 +84,7 @@ def run_deck(folder, text):
         code = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     with open(log, errors="replace") as handle:
         output = handle.read()
-    lowered = output.lower()
-    bad = [t for t in FAILURE_TEXT if t in lowered]
+    bad = log_failures(output)
     if code != 0 or bad:
         tail = "\n".join(output.splitlines()[-15:])
         raise SimulationError("ngspice failed in %s (exit %d, %s)\n%s" % (folder, code, ", ".join(bad), tail))
@@ -91,6 +94,15 @@ def run_deck(folder, text):
         if match:
             results[match.group(1).lower()] = float(match.group(2))
     return results
+
+
+def log_failures(output):
+    """The failure texts found in an ngspice log, less those of a stepping that the transient fallback made good."""
+    lowered = output.lower()
+    bad = [t for t in FAILURE_TEXT if t in lowered]
+    if "transient op finished successfully" in lowered:
+        bad = [t for t in bad if t not in FALLBACK_TEXT]
+    return bad
 
 
 def run_decks(jobs, workers=None):
@@ -141,10 +153,17 @@ def report(name, value, digits=6):
     sys.stdout.flush()
 
 
+def cpu_seconds():
+    """CPU time of this process and of every simulation it has waited for, user and system."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main(function):
     """Run a bench's main; a failure prints its reason on stderr and exits non-zero.
 
-    The wall time goes to wall_s.txt in the run folder, where make test collects it."""
+    The wall and CPU times go to wall_s.txt and cpu_s.txt in the run folder, where make test collects them."""
     start = time.time()
     try:
         function()
@@ -156,3 +175,5 @@ def main(function):
         if folder and os.path.isdir(folder):
             with open(os.path.join(folder, "wall_s.txt"), "w") as handle:
                 handle.write("%.1f\n" % (time.time() - start))
+            with open(os.path.join(folder, "cpu_s.txt"), "w") as handle:
+                handle.write("%.1f\n" % cpu_seconds())

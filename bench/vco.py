@@ -1,28 +1,53 @@
 """vco bench: tuning range, band overlap, tuning gains, amplitude and tail current of the oscillator.
 
-Transistors: vco with its coil_pi, vcobuf and div2q. Bench sources stand for the rest: VREG is a 2.5 V source
-through 0.5 ohm (one for the vco, one for its loads, so that the vco's own current can be read), IBT and IBD are
-50 uA each from the 3.3 V input (bgr's mirrors), VI and VP are DC sources (the lpf holds them on its caps), and the
-bank bits are VREG-level DC levels.
-Load: the tank carries vcobuf, whose outputs carry 2 x 40 fF a side (sspd and lockdet inputs) plus 10 fF of wire,
-and div2q's clock input, whose six outputs carry 20 fF each.
+Transistors: vco with its coil_pi, and the stages the top hangs on the tank. vcobuf drives sspd and lockdet (8 fF of
+wire a side on SP/SN); sspd's four held outputs carry 5 fF each for gmpump's gates and 2 fF of wire; lockdet's FLAG
+and CMP carry 5 fF and its RST is high, as in every state but LOCKED. Both samplers are clocked by refbuf (CKS0 with
+12 fF and CKS1 with 10 fF of wire, CKR with 15 fF). div2q drives both spinebufs (6 fF of wire on IP/IN/QP/QN, 150 fF
+on each spine line) and, from its tap (5 fF of wire a side), the first div2h, with the second div2h behind it. EN_H
+is low, as in lock, so both div2h are off; the second one's outputs, which reach only cml2cmos, are left open.
+Bench sources stand for the rest: VREG is a 2.5 V source through 0.5 ohm (one for the vco, one for its VREG-level
+loads, so that the vco's own current can be read), VDD is the corner's supply, IBT, IBD and both spinebufs' IBS are
+50 uA each from the 3.3 V input (bgr's mirrors), VI and VP are PWL sources stepped with 100 ps edges (the lpf holds
+them on its caps), the bank bits are VREG-level DC levels, and REF is a 200 MHz, 0.8 V pp trapezoid with 100 ps
+edges from 50 ohm, starting at its mean so that the operating point leaves refbuf's coupling capacitor settled.
 The oscillator decks carry the loop deck's options (3 ps steps, rshunt = 1e12 ohm, abstol 1e-10, vntol 1e-5), so
 that the VI found here gives the same frequency in the loop: the trapezoidal step itself pulls a simulated tank by
 (omega h)^2/12. Without rshunt the first operating-point attempt reports a singular matrix at the vco's bias taps.
-Start: a 200 uA, 50 ps current kick across the tank; 6 ns run; the frequency comes from the interpolated rising
-zero crossings of v(TP) - v(TN) over the last 2 ns.
+They add a solver and gmin for the operating point alone (see OPERATING POINT below).
 
-Runs: every band (0..7, a set bit lowers the frequency) at VI = 0.5 and 2.0 V with VP = 1.25 V; then, on the band
-that holds 6.4 GHz, VI from 0.5 to 2.0 V in steps of 0.375 V, VI at +-0.05 V around 6.4 GHz and VP at 1.25 +- 0.1 V;
-one AC run of vcobuf for its reverse isolation.
+Decks: each is one transient on one band. A 200 uA, 50 ps current kick across the tank starts it and the first
+1.5 ns window opens 2.5 ns later; by then the tank reads within 0.1 MHz of its reading 0.5 ns later at every corner
+(band 3 near 6.4 GHz). The band decks, whose figures are tens of MHz, open it after 2.0 ns, within 0.25 MHz of the
+reading at 2.5 ns. In a staircase deck each further point is stepped in (100 ps edges) at the end of a window
+and measured over the next window, 1 ns after the step, so that a point costs half a reference period. The REF
+rising edges, where the samplers kick the tank, fall in every other gap between windows; a CKS edge inside a window
+fails the deck. A step is not settled after 1 ns: the varactor gates' 20 kohm bias networks bring in the last 5 %
+of a VI step's frequency change over some 10 ns (band 3 at typ, 1.0 to 1.32 V: 2.4 MHz short 1 ns after the step,
+1.25 MHz short 11 ns after). Staircases therefore serve only where that does no harm: the top of a band, where those
+segments have finished their C-V step (0.11 MHz short at 1.87 V, band 3, typ), the coarse sweep, whose crossing only
+places the fine points, and the check point after a 0.1 V step of VP (0.05 MHz). K_I and K_P come from decks that
+each start from their own operating point.
+In each window the frequency comes from the interpolated rising zero crossings of v(TP) - v(TN), and the deck
+fails if that swing is under 0.4 V pp or its last third is more than 2 % below its first (a dead or dying tank).
+  band    every band (0..7, a set bit lowers the frequency), a staircase from VI = 0.63 to 1.87 V, VP = 1.25 V
+  sweep   on the band that holds 6.4 GHz, a staircase at VI = 1.04 and 1.46 V; with the band deck's two ends,
+          four points, interpolated for the crossing
+  ki      two decks at that crossing +-0.05 V: K_I, and the crossing again by interpolation between them (or
+          extension, if it lies outside)
+  kp      at the refined crossing, one deck at VP = 1.15 V that steps to 1.25 V, where the figures are taken, and
+          one at VP = 1.35 V: K_P from the two decks' starting points
+One AC run of vcobuf gives its reverse isolation.
+VI's window is vimon's: LO at VREG - 1.9 V and HI at VREG - 0.6 V, each within +-30 mV, so every band end is taken
+at the worst-case thresholds, 30 mV inside each.
 
 Figures:
-  fmin_ghz         GHz    lowest frequency of all runs (top band, VI = 0.5 V)
-  fmax_ghz         GHz    highest frequency of all runs (band 0, VI = 2.0 V)
+  fmin_ghz         GHz    lowest frequency of all runs (top band, VI = 0.63 V)
+  fmax_ghz         GHz    highest frequency of all runs (band 0, VI = 1.87 V)
   overlap_min_pct  %      least overlap of adjacent bands over the 7 pairs, as a share of the band step; the step is
                           the difference of the two bands' range centres; a gap prints negative
   step_min_mhz, step_max_mhz   MHz   least and largest band step
-  span_min_steps   1      least band span (VI 0.5 to 2.0 V) divided by the larger of its two adjacent steps
+  span_min_steps   1      least band span (VI 0.63 to 1.87 V) divided by the larger of its two adjacent steps
   band_6g4         1      band that holds 6.4 GHz nearest its range centre
   vi_6g4_v         V      VI that gives 6.4 GHz on that band
   ki_mhz_per_v     MHz/V  df/dVI there
@@ -32,15 +57,19 @@ Figures:
   buf_out_dc_v     V      vcobuf output DC level there
   buf_out_vpp_diff V      peak-to-peak of v(SP) - v(SN) there
   buf_isolation_db dB     vcobuf reverse isolation at 6.4 GHz: differential tank voltage over a differential
-                          signal forced on SP/SN, the tank nodes terminated by the bare coil's 161 ohm a side
+                          signal forced on SP/SN, the tank nodes terminated by the bare coil's 161 ohm a side; the
+                          forced source sets SP/SN, so only their wire is loaded
 
 Imported by the loop bench: vi_for_frequency(corner, band, target_hz=6.4e9) measures one band at the current
-corner with these loads and returns {vi, ki_hz_per_v, kp_hz_per_v, amplitude_v}; tank_loads() gives the SPICE
-lines of the tank's loads and their sources, on nodes tp and tn.
+corner with these loads (the sweep on four points, then ki and kp). The helper-loop bench imports
+measure_runs(corner, points, tag), which measures (band, VI, VP) points, each from its own operating point unless
+stepped. tank_loads(corner, stop) gives the SPICE lines of the tank's loads and their sources, on nodes tp and tn
+and the enable node enh.
 """
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
@@ -48,35 +77,142 @@ import sim  # noqa: E402
 
 VREG = 2.5
 VP_QUIESCENT = 1.25
+# Filter compliance, over which the helper-loop bench fits its band
 VI_LOW = 0.5
 VI_HIGH = 2.0
+VIMON_LO = VREG - 1.9
+VIMON_HI = VREG - 0.6
+VIMON_TOLERANCE = 0.03
+WINDOW_LOW = VIMON_LO + VIMON_TOLERANCE
+WINDOW_HIGH = VIMON_HI - VIMON_TOLERANCE
 BANDS = 8
-STOP_NS = 6.0
-MEASURE_NS = 2.0
+SWEEP_POINTS = 4
+DELTA_VI = 0.05
+DELTA_VP = 0.1
 STEP_PS = 3.0
 COIL_OHM_A_SIDE = 161.0
 
+# SCHEDULE
+T_REF_NS = 5.0
+KICK_SETTLE_NS = 2.5
+BAND_SETTLE_NS = 2.0
+WINDOW_NS = 1.5
+DWELL_NS = T_REF_NS / 2
+EDGE_NS = 0.1
+RUN_ON_NS = 0.01
+# REF source edge start to the CKS edges, 0.46 to 0.58 ns at typ: it centres them in the gaps between windows.
+REF_LEAD_NS = 0.52
 
-def tank_loads():
-    """SPICE lines: vcobuf and div2q on the tank nodes tp and tn, with their loads and their own supply."""
+# OPERATING POINT
+# With refbuf's CKR Schmitt trigger these decks' operating point fails on the Sparse solver at typ, and on KLU at ss
+# gmin stepping meets a singular matrix on the off div2h. A short deck at each corner picks the first of these
+# settings whose operating point is clean; a deck that still fails is run again with the next. gmin at 1e-10 S
+# (ngspice's default is 1e-12) cuts gmin stepping from some 1800 iterations to 560 and moved band 3 by 0.1 kHz at typ.
+SOLVER_SETTINGS = ("klu gmin=1e-10", "sparse gmin=1e-10", "klu", "sparse")
+OP_TROUBLE = ("operating point could not be simulated", "singular matrix")
+
+# DEAD TANK
+LEAST_SWING_V = 0.4
+MOST_FALL = 0.02
+
+
+def window_starts(count, settle=KICK_SETTLE_NS):
+    """Start of each point's measurement window (ns), the first settle after the kick; a point's step comes at the
+    end of the window before."""
+    return [settle + k * DWELL_NS for k in range(count)]
+
+
+def stop_ns(count, settle=KICK_SETTLE_NS):
+    return window_starts(count, settle)[-1] + WINDOW_NS
+
+
+def staircase(levels, settle=KICK_SETTLE_NS):
+    """PWL text holding each level over its window, stepping with EDGE_NS edges at the end of the window before."""
+    starts = window_starts(len(levels), settle)
+    points = ["0 %.6g" % levels[0]]
+    for k in range(1, len(levels)):
+        step = starts[k - 1] + WINDOW_NS
+        points.append("%.6gn %.6g" % (step, levels[k - 1]))
+        points.append("%.6gn %.6g" % (step + EDGE_NS, levels[k]))
+    return "PWL(%s)" % " ".join(points)
+
+
+def ref_rises(stop, settle=KICK_SETTLE_NS):
+    """REF source rising-edge start times (ns) whose CKS edges, in the middle of every other gap, come before stop."""
+    first_gap = settle + WINDOW_NS + (DWELL_NS - WINDOW_NS) / 2
+    rises = []
+    gap = first_gap
+    while gap < stop:
+        rises.append(gap - REF_LEAD_NS)
+        gap += T_REF_NS
+    return rises
+
+
+def ref_source(stop, settle=KICK_SETTLE_NS):
+    """REF: 0.8 V pp trapezoid from 0 to 0.8 V, written out edge by edge; it starts at its mean and falls at once."""
+    points = [(0.0, 0.4), (EDGE_NS, 0.0)]
+    for rise in ref_rises(stop, settle):
+        points += [(rise, 0.0), (rise + EDGE_NS, 0.8), (rise + T_REF_NS / 2, 0.8),
+                   (rise + T_REF_NS / 2 + EDGE_NS, 0.0)]
+    return "VREF ref_src 0 PWL(%s)" % " ".join("%.6gn %g" % point for point in points)
+
+
+def tank_loads(corner, stop, settle=KICK_SETTLE_NS):
+    """SPICE lines: the top's stages on the tank nodes tp and tn, with their loads and sources, for a run to stop (ns)
+    whose first window opens settle after the kick.
+
+    The enable node enh (EN_H) is the caller's."""
     return "\n".join([
         "VSUP_LOAD vsupl 0 {vreg}".format(vreg=VREG),
         "RSUP_LOAD vsupl vregl 0.5",
+        "VDD vdd 0 {vdd}".format(vdd=corner.vdd),
+
+        # vcobuf and the samplers
         "XBUF vregl 0 tp tn sp sn vcobuf",
-        "CSP_SAMP sp 0 40f",
-        "CSP_LOCK sp 0 40f",
-        "CSP_WIRE sp 0 10f",
-        "CSN_SAMP sn 0 40f",
-        "CSN_LOCK sn 0 40f",
-        "CSN_WIRE sn 0 10f",
+        "C_WSP sp 0 8f",
+        "C_WSN sn 0 8f",
+        "XSSPD vdd 0 sp sn cks0 cks1 vap van vbp vbn sspd",
+        "XLOCK vdd 0 sp sn cks0 cks1 vdd flag cmp lockdet",
+        "CGAP vap 0 5f",
+        "CGAN van 0 5f",
+        "CGBP vbp 0 5f",
+        "CGBN vbn 0 5f",
+        "C_WVAP vap 0 2f",
+        "C_WVAN van 0 2f",
+        "C_WVBP vbp 0 2f",
+        "C_WVBN vbn 0 2f",
+        "CFLAG flag 0 5f",
+        "CCMP cmp 0 5f",
+
+        # reference path
+        ref_source(stop, settle),
+        "RREF ref_src ref 50",
+        "XREFBUF vdd 0 ref ckr cks0 cks1 refbuf",
+        "CCKR ckr 0 15f",
+        "C_WCK0 cks0 0 12f",
+        "C_WCK1 cks1 0 10f",
+
+        # quadrature divider and spines
         "IBD vddh ibd 50u",
-        "XDIV vregl 0 tp tn dip din dqp dqn dtp dtn ibd div2q",
-        "CDIP dip 0 20f",
-        "CDIN din 0 20f",
-        "CDQP dqp 0 20f",
-        "CDQN dqn 0 20f",
-        "CDTP dtp 0 20f",
-        "CDTN dtn 0 20f",
+        "XDIV vregl 0 tp tn ip in qp qn tapp tapn ibd div2q",
+        "C_WIP ip 0 6f",
+        "C_WIN in 0 6f",
+        "C_WQP qp 0 6f",
+        "C_WQN qn 0 6f",
+        "IBSI vddh ibsi 50u",
+        "IBSQ vddh ibsq 50u",
+        "XSPINEI vregl 0 ip in ckip ckin ibsi spinebuf",
+        "XSPINEQ vregl 0 qp qn ckqp ckqn ibsq spinebuf",
+        "CSPIP ckip 0 150f",
+        "CSPIN ckin 0 150f",
+        "CSPQP ckqp 0 150f",
+        "CSPQN ckqn 0 150f",
+
+        # helper dividers, off
+        "C_WTAP tapp 0 5f",
+        "C_WTAN tapn 0 5f",
+        "XDIVH1 vregl 0 tapp tapn h1p h1n enh div2h",
+        "XDIVH2 vregl 0 h1p h1n h2p h2n enh div2h",
     ])
 
 
@@ -85,79 +221,168 @@ def bits(band):
     return [VREG if (band >> k) & 1 else 0.0 for k in (2, 1, 0)]
 
 
-def oscillator_deck(corner, band, vi, vp):
+def oscillator_deck(corner, band, points, settings, probe=False, settle=KICK_SETTLE_NS):
+    """One transient on band: the (vi, vp) points in turn, each over its window; with probe, only its first steps."""
     b2, b1, b0 = bits(band)
+    stop = stop_ns(len(points), settle)
     body = "\n".join([
         "VDDH vddh 0 {vddh}".format(vddh=corner.vddh),
         "VSUP_VCO vsup 0 {vreg}".format(vreg=VREG),
         "RSUP_VCO vsup vreg 0.5",
         "IBT vddh ibt 50u",
-        "VVI vi 0 {vi}".format(vi=vi),
-        "VVP vp 0 {vp}".format(vp=vp),
+        "VVI vi 0 " + staircase([vi for vi, _ in points], settle),
+        "VVP vp 0 " + staircase([vp for _, vp in points], settle),
         "VB2 b2 0 {b}".format(b=b2),
         "VB1 b1 0 {b}".format(b=b1),
         "VB0 b0 0 {b}".format(b=b0),
-        "VEN en 0 0",
-        "XVCO vreg 0 tp tn vp vi b2 b1 b0 en ibt vco",
-        tank_loads(),
+        "VENH enh 0 0",
+        "XVCO vreg 0 tp tn vp vi b2 b1 b0 enh ibt vco",
+        tank_loads(corner, stop, settle),
         "IKICK tp tn pulse(0 200u 0 10p 10p 50p 1)",
         ".options method=trap rshunt=1e12 abstol=1e-10 vntol=1e-5",
-        ".tran {s}p {t}n 0 {s}p".format(s=STEP_PS, t=STOP_NS),
+        ".options " + settings,
+        ".tran {s}p {t}n 0 {s}p".format(s=STEP_PS, t=(10 * STEP_PS / 1e3 if probe else stop + RUN_ON_NS)),
     ])
-    start = STOP_NS - MEASURE_NS
+    if probe:
+        return sim.deck_text(corner, "vco band %d, operating point" % band, body, control="run")
     control = "\n".join([
         "run",
         "let vd = v(tp) - v(tn)",
         "let vs = v(sp) - v(sn)",
-        "wrdata tank.txt vd vs v(sp)",
-        "meas tran ivco avg i(VSUP_VCO) from={a}n to={b}n".format(a=start, b=STOP_NS),
-        "let itail_ma = -ivco * 1000",
-        "print itail_ma",
+        "let ivco = -i(VSUP_VCO)",
+        "wrdata tank.txt vd vs v(sp) ivco v(cks0) v(cks1)",
     ])
-    title = "vco band %d, VI %.3f V, VP %.3f V" % (band, vi, vp)
+    title = "vco band %d, %d points from VI %.3f V, VP %.3f V" % (band, len(points), points[0][0], points[0][1])
     return sim.deck_text(corner, title, body, control=control)
 
 
-def rising_crossings(times, values, start):
-    """Interpolated times at which values rises through zero, at or after start."""
-    return [t for t in measure.crossings(times, values, 0.0, True) if t >= start]
+def window_values(times, values, start, stop):
+    return [v for t, v in zip(times, values) if start <= t <= stop]
 
 
-def crossing_frequency(times, values, start):
-    """Frequency from the rising zero crossings after start; fails with fewer than four."""
-    found = rising_crossings(times, values, start)
+def crossing_frequency(times, values, start, stop=float("inf")):
+    """Frequency from the rising zero crossings between start and stop; fails with fewer than four."""
+    found = [t for t in measure.crossings(times, values, 0.0, True) if start <= t <= stop]
     if len(found) < 4:
         raise sim.SimulationError("%d rising zero crossings after %.3g s: not oscillating" % (len(found), start))
     return (len(found) - 1) / (found[-1] - found[0])
 
 
-def window(times, values, start):
-    return [v for t, v in zip(times, values) if t >= start]
+def clock_edges_inside(times, clock, level, windows):
+    """The crossings of clock through level (either way) that fall inside any (start, stop) window."""
+    edges = measure.crossings(times, clock, level, True) + measure.crossings(times, clock, level, False)
+    return sorted(t for t in edges for start, stop in windows if start <= t <= stop)
 
 
-def measure_runs(corner, points, tag):
-    """Run (band, vi, vp) points; return a list of dicts with f_hz, vpp, itail_ma, out_dc, out_vpp."""
-    jobs = []
-    for number, (band, vi, vp) in enumerate(points):
-        folder = os.path.join(corner.folder, "%s_%02d_b%d_vi%.3f_vp%.3f" % (tag, number, band, vi, vp))
-        jobs.append((folder, oscillator_deck(corner, band, vi, vp)))
-    results = sim.run_decks(jobs)
-    start = (STOP_NS - MEASURE_NS) * 1e-9
+def read_deck(folder, corner, band, points, settle=KICK_SETTLE_NS):
+    """Measure each window of one staircase deck; a list of dicts with f_hz, vpp, itail_ma, out_dc, out_vpp."""
+    times, tank, out, sp, ivco, cks0, cks1 = sim.read_columns(os.path.join(folder, "tank.txt"), 6)
+    windows = [(start * 1e-9, (start + WINDOW_NS) * 1e-9) for start in window_starts(len(points), settle)]
+    if times[-1] < windows[-1][1] * 0.999:
+        raise sim.SimulationError("%s stopped at %.4g s" % (folder, times[-1]))
+    rises = len(ref_rises(stop_ns(len(points), settle), settle))
+    for name, clock in (("CKS0", cks0), ("CKS1", cks1)):
+        inside = clock_edges_inside(times, clock, corner.vdd / 2, windows)
+        if inside:
+            raise sim.SimulationError("%s: %s edge at %.4g ns inside a measurement window"
+                                      % (folder, name, inside[0] * 1e9))
+        toggles = len(measure.crossings(times, clock, corner.vdd / 2, True))
+        toggles += len(measure.crossings(times, clock, corner.vdd / 2, False))
+        if toggles < rises:
+            raise sim.SimulationError("%s: %s moved %d times for %d REF edges: refbuf is not running"
+                                      % (folder, name, toggles, rises))
     measured = []
-    for (folder, _), values, point in zip(jobs, results, points):
-        times, tank, out, sp = sim.read_columns(os.path.join(folder, "tank.txt"), 3)
-        tail = window(times, tank, start)
-        outs = window(times, out, start)
-        level = window(times, sp, start)
+    for (start, stop), (vi, vp) in zip(windows, points):
+        where = "%s, window at %.2f ns" % (folder, start * 1e9)
+        try:
+            vpp = measure.steady_swing(times, tank, start, stop, LEAST_SWING_V, MOST_FALL)
+        except sim.SimulationError as error:
+            raise sim.SimulationError("%s: %s" % (where, error))
+        outs = window_values(times, out, start, stop)
         measured.append({
-            "band": point[0], "vi": point[1], "vp": point[2],
-            "f_hz": crossing_frequency(times, tank, start),
-            "vpp": max(tail) - min(tail),
-            "itail_ma": sim.need(values, "itail_ma", folder),
-            "out_dc": sum(level) / len(level),
+            "band": band, "vi": vi, "vp": vp,
+            "f_hz": crossing_frequency(times, tank, start, stop),
+            "vpp": vpp,
+            "itail_ma": measure.average(times, ivco, start, stop) * 1e3,
+            "out_dc": measure.average(times, sp, start, stop),
             "out_vpp": max(outs) - min(outs),
         })
     return measured
+
+
+def op_trouble(folder):
+    with open(os.path.join(folder, "ngspice.log"), errors="replace") as handle:
+        log = handle.read().lower()
+    return [text for text in OP_TROUBLE if text in log]
+
+
+SETTINGS_ORDER = {}
+
+
+def settings_order(corner):
+    """SOLVER_SETTINGS with the first whose operating point is clean on band 3 at this corner put first."""
+    if corner.name not in SETTINGS_ORDER:
+        chosen = None
+        for number, settings in enumerate(SOLVER_SETTINGS):
+            folder = os.path.join(corner.folder, "op_%d" % number)
+            try:
+                sim.run_deck(folder, oscillator_deck(corner, 3, [(1.25, VP_QUIESCENT)], settings, probe=True))
+            except sim.SimulationError as error:
+                print("operating point with '%s' at %s: %s" % (settings, corner.name, str(error).splitlines()[0]),
+                      file=sys.stderr)
+                continue
+            chosen = settings
+            break
+        if chosen is None:
+            raise sim.SimulationError("no solver settings give a clean operating point at %s" % corner.name)
+        SETTINGS_ORDER[corner.name] = (chosen,) + tuple(s for s in SOLVER_SETTINGS if s != chosen)
+    return SETTINGS_ORDER[corner.name]
+
+
+def run_oscillator(job):
+    """Run one oscillator deck; while its operating point fails, run it again with the next solver settings."""
+    folder, text, order = job
+    for number, settings in enumerate(order):
+        try:
+            return sim.run_deck(folder, text.replace(".options " + order[0], ".options " + settings))
+        except sim.SimulationError as error:
+            trouble = op_trouble(folder)
+            if not trouble or number + 1 == len(order):
+                raise
+            print("%s: %s with '%s', run again with '%s'" % (folder, trouble[0], settings, order[number + 1]),
+                  file=sys.stderr)
+
+
+def measure_decks(corner, decks, tag, settle=KICK_SETTLE_NS):
+    """Run decks, each (band, [(vi, vp), ...]) as one staircase; return a list of dicts with band, vi, vp, f_hz,
+    vpp, itail_ma, out_dc, out_vpp, deck by deck and point by point."""
+    order = settings_order(corner)
+    jobs = []
+    for number, (band, steps) in enumerate(decks):
+        folder = os.path.join(corner.folder, "%s_%02d_b%d" % (tag, number, band))
+        jobs.append((folder, oscillator_deck(corner, band, steps, order[0], settle=settle), order))
+    workers = max(1, min(int(os.environ.get("TALLY_WORKERS", "1")), len(jobs)))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        list(pool.map(run_oscillator, jobs))
+    measured = []
+    for (folder, _, _), (band, steps) in zip(jobs, decks):
+        measured += read_deck(folder, corner, band, steps, settle)
+    return measured
+
+
+def measure_runs(corner, points, tag, stepped=False, settle=KICK_SETTLE_NS):
+    """Run (band, vi, vp) points; the same list as measure_decks, in the order of points.
+
+    Each point starts its own deck from its operating point. With stepped, neighbouring points on one band share one
+    staircase deck instead: cheaper, but a point measured 1 ns after a VI step misses some 5 % of the step's
+    frequency change, which the varactor gates' 20 kohm bias networks bring in over some 10 ns."""
+    decks = []
+    for band, vi, vp in points:
+        if stepped and decks and decks[-1][0] == band:
+            decks[-1][1].append((vi, vp))
+        else:
+            decks.append((band, [(vi, vp)]))
+    return measure_decks(corner, decks, tag, settle)
 
 
 def interpolate_crossing(xs, ys, target):
@@ -169,36 +394,65 @@ def interpolate_crossing(xs, ys, target):
     return None
 
 
+def nearest_crossing(xs, ys, target):
+    """x where the piecewise-linear y(x) meets target, the end segment nearer the target extended if it lies outside."""
+    inside = interpolate_crossing(xs, ys, target)
+    if inside is not None:
+        return inside
+    lower_end = abs(target - ys[0]) < abs(target - ys[-1])
+    x0, x1, y0, y1 = (xs[0], xs[1], ys[0], ys[1]) if lower_end else (xs[-2], xs[-1], ys[-2], ys[-1])
+    if y1 == y0:
+        raise sim.SimulationError("flat segment between x = %g and %g: no crossing of %g" % (x0, x1, target))
+    return x0 + (x1 - x0) * (target - y0) / (y1 - y0)
+
+
 def vi_for_frequency(corner, band, target_hz=6.4e9):
     """On one band at this corner (VP = 1.25 V, the bench's loads): the VI that gives target_hz, with K_I and K_P
     there and the tank's differential peak-to-peak amplitude.
 
-    VI is swept 0.5 to 2.0 V in 0.375 V steps and interpolated, then refined from two runs at +-0.05 V, which also
-    give K_I; two runs at VP = 1.25 +- 0.1 V give K_P. Fails if the band does not reach target_hz in [0.5, 2.0] V.
+    A staircase deck steps VI over the window (0.63 to 1.87 V, four points) and the crossing is interpolated. Two
+    decks at that VI +-0.05 V give K_I and the crossing again; at the refined VI, a deck at VP = 1.15 V stepped to
+    1.25 V and one at 1.35 V give K_P and the figures there (see the ki and kp decks above).
+    Fails if the band does not reach target_hz in the window.
     Returns a dict: vi (V), ki_hz_per_v, kp_hz_per_v (Hz/V), amplitude_v (V pp differential), f_hz, itail_ma,
-    out_dc_v and out_vpp_diff (vcobuf output), measured at vi."""
+    out_dc_v and out_vpp_diff (vcobuf output), measured at vi 1 ns after a 0.1 V step of VP."""
     return gains_at(corner, band, target_hz, "k")
 
 
-def gains_at(corner, band, target_hz, tag):
-    grid = [VI_LOW + 0.375 * k for k in range(5)]
-    coarse = measure_runs(corner, [(band, vi, VP_QUIESCENT) for vi in grid], tag + "sweep")
-    vi = interpolate_crossing(grid, [m["f_hz"] for m in coarse], target_hz)
-    if vi is None:
+def sweep_grid():
+    return [WINDOW_LOW + (WINDOW_HIGH - WINDOW_LOW) * k / (SWEEP_POINTS - 1) for k in range(SWEEP_POINTS)]
+
+
+def gains_at(corner, band, target_hz, tag, ends=None):
+    """The work of vi_for_frequency; ends, the band's two runs at the window's ends, spare the sweep those points."""
+    grid = sweep_grid()
+    inner = grid if ends is None else grid[1:-1]
+    coarse = measure_runs(corner, [(band, vi, VP_QUIESCENT) for vi in inner], tag + "sweep", stepped=True)
+    if ends is not None:
+        low_end, high_end = sorted(ends, key=lambda m: m["vi"])
+        coarse = [low_end] + coarse + [high_end]
+    for m in coarse:
+        print("band %d sweep: VI %.4f V, %.4f GHz" % (band, m["vi"], m["f_hz"] / 1e9), file=sys.stderr)
+    guess = interpolate_crossing(grid, [m["f_hz"] for m in coarse], target_hz)
+    if guess is None:
         raise sim.SimulationError("band %d does not reach %.4g GHz for VI in [%.2f, %.2f] V at %s"
-                                  % (band, target_hz / 1e9, VI_LOW, VI_HIGH, corner.name))
-    delta_vi, delta_vp = 0.05, 0.1
-    low, high = max(VI_LOW, vi - delta_vi), min(VI_HIGH, vi + delta_vi)
-    fine = measure_runs(corner, [
-        (band, low, VP_QUIESCENT), (band, high, VP_QUIESCENT),
-        (band, vi, VP_QUIESCENT - delta_vp), (band, vi, VP_QUIESCENT + delta_vp),
-        (band, vi, VP_QUIESCENT)], tag + "gain")
-    ki = (fine[1]["f_hz"] - fine[0]["f_hz"]) / (high - low)
-    kp = (fine[3]["f_hz"] - fine[2]["f_hz"]) / (2 * delta_vp)
-    refined = interpolate_crossing([low, high], [fine[0]["f_hz"], fine[1]["f_hz"]], target_hz)
-    centre = fine[4]
+                                  % (band, target_hz / 1e9, WINDOW_LOW, WINDOW_HIGH, corner.name))
+
+    low, high = max(WINDOW_LOW, guess - DELTA_VI), min(WINDOW_HIGH, guess + DELTA_VI)
+    below, above = measure_runs(corner, [(band, low, VP_QUIESCENT), (band, high, VP_QUIESCENT)], tag + "ki")
+    ki = (above["f_hz"] - below["f_hz"]) / (high - low)
+    vi = nearest_crossing([low, high], [below["f_hz"], above["f_hz"]], target_hz)
+    if not WINDOW_LOW <= vi <= WINDOW_HIGH:
+        raise sim.SimulationError("band %d reaches %.4g GHz only at VI %.4f V, outside [%.2f, %.2f] V at %s"
+                                  % (band, target_hz / 1e9, vi, WINDOW_LOW, WINDOW_HIGH, corner.name))
+
+    vp_low, centre, vp_high = measure_decks(corner, [(band, [(vi, VP_QUIESCENT - DELTA_VP), (vi, VP_QUIESCENT)]),
+                                                     (band, [(vi, VP_QUIESCENT + DELTA_VP)])], tag + "kp")
+    kp = (vp_high["f_hz"] - vp_low["f_hz"]) / (2 * DELTA_VP)
+    print("band %d: %.3f MHz at VI %.4f V and %.3f MHz at %.4f V; %.3f MHz at the crossing, VI %.4f V"
+          % (band, below["f_hz"] / 1e6, low, above["f_hz"] / 1e6, high, centre["f_hz"] / 1e6, vi), file=sys.stderr)
     return {
-        "vi": vi if refined is None else refined,
+        "vi": vi,
         "ki_hz_per_v": ki,
         "kp_hz_per_v": kp,
         "amplitude_v": centre["vpp"],
@@ -234,6 +488,15 @@ def overlaps(ranges):
     return pairs
 
 
+def spans_in_steps(ranges, steps):
+    """Each band's span divided by the larger of its adjacent steps."""
+    spans = []
+    for band in range(BANDS):
+        near = [steps[k] for k in (band - 1, band) if 0 <= k < len(steps)]
+        spans.append((ranges[band][1] - ranges[band][0]) / max(near))
+    return spans
+
+
 def isolation_deck(corner):
     body = "\n".join([
         "VSUP vsup 0 {vreg}".format(vreg=VREG),
@@ -241,8 +504,8 @@ def isolation_deck(corner):
         "RTP vreg tp {r}".format(r=COIL_OHM_A_SIDE),
         "RTN vreg tn {r}".format(r=COIL_OHM_A_SIDE),
         "XBUF vreg 0 tp tn sp sn vcobuf",
-        "CSP sp 0 90f",
-        "CSN sn 0 90f",
+        "C_WSP sp 0 8f",
+        "C_WSN sn 0 8f",
         "VINP ip 0 dc 0 ac 0.5",
         "VINN in 0 dc 0 ac -0.5",
         "CINP ip sp 1n",
@@ -261,23 +524,21 @@ def isolation_deck(corner):
 
 def bench():
     corner = sim.Corner()
-    ends = measure_runs(corner, [(band, vi, VP_QUIESCENT) for band in range(BANDS) for vi in (VI_LOW, VI_HIGH)],
-                        "band")
+    ends = measure_runs(corner, [(band, vi, VP_QUIESCENT) for band in range(BANDS) for vi in (WINDOW_LOW, WINDOW_HIGH)],
+                        "band", stepped=True, settle=BAND_SETTLE_NS)
     ranges = band_ranges(ends)
     pairs = overlaps(ranges)
     steps = [step for _, step in pairs]
-    spans = []
+    spans = spans_in_steps(ranges, steps)
     for band in range(BANDS):
-        near = [steps[k] for k in (band - 1, band) if 0 <= k < len(steps)]
-        spans.append((ranges[band][1] - ranges[band][0]) / max(near))
-    for band in range(BANDS):
-        print("band %d: %.4f to %.4f GHz" % (band, ranges[band][0] / 1e9, ranges[band][1] / 1e9), file=sys.stderr)
+        print("band %d: %.4f to %.4f GHz, %.2f steps" % (band, ranges[band][0] / 1e9, ranges[band][1] / 1e9,
+                                                          spans[band]), file=sys.stderr)
 
     holding = [b for b in range(BANDS) if ranges[b][0] <= 6.4e9 <= ranges[b][1]]
     if not holding:
         raise sim.SimulationError("no band holds 6.4 GHz at %s" % corner.name)
     band = min(holding, key=lambda b: abs((ranges[b][0] + ranges[b][1]) / 2.0 - 6.4e9))
-    gains = gains_at(corner, band, 6.4e9, "k")
+    gains = gains_at(corner, band, 6.4e9, "k", ends=[m for m in ends if m["band"] == band])
     isolation = sim.run_deck(os.path.join(corner.folder, "isolation"), isolation_deck(corner))
 
     sim.report("fmin_ghz", min(r[0] for r in ranges.values()) / 1e9)

@@ -1,6 +1,7 @@
 import math
 import os
 import sys
+import types
 
 import pytest
 
@@ -41,6 +42,109 @@ def test_vco_crossing_frequency_and_no_oscillation():
     assert vco.crossing_frequency(times, values, 1e-9) == pytest.approx(6.4e9, rel=1e-5)
     with pytest.raises(sim.SimulationError):
         vco.crossing_frequency(times, [0.01] * len(times), 0.0)
+
+
+def test_vco_nearest_crossing_inside_extended_and_flat():
+    assert vco.nearest_crossing([1.0, 1.1], [6.39e9, 6.41e9], 6.4e9) == pytest.approx(1.05)
+    assert vco.nearest_crossing([1.0, 1.1], [6.38e9, 6.39e9], 6.4e9) == pytest.approx(1.2)
+    assert vco.nearest_crossing([1.0, 1.1], [6.41e9, 6.42e9], 6.4e9) == pytest.approx(0.9)
+    assert vco.nearest_crossing([1.0, 1.1], [6.41e9, 6.405e9], 6.4e9) == pytest.approx(1.2)
+    with pytest.raises(sim.SimulationError):
+        vco.nearest_crossing([1.0, 1.1], [6.41e9, 6.41e9], 6.4e9)
+
+
+def test_vco_spans_take_the_larger_step_both_orders():
+    ranges = {band: (6.0e9 + 100e6 * (7 - band), 6.16e9 + 100e6 * (7 - band)) for band in range(8)}
+    steps = [100e6, 150e6] + [100e6] * 5
+    spans = vco.spans_in_steps(ranges, steps)
+    assert spans[0] == pytest.approx(1.6)
+    assert spans[1] == pytest.approx(160 / 150)
+    assert spans[2] == pytest.approx(160 / 150)
+    swapped = vco.spans_in_steps(ranges, [150e6, 100e6] + [100e6] * 5)
+    assert swapped[0] == pytest.approx(160 / 150)
+    assert swapped[1] == pytest.approx(160 / 150)
+    assert swapped[2] == pytest.approx(1.6)
+
+
+def test_vco_window_is_vimon_worst_case():
+    assert vco.WINDOW_LOW == pytest.approx(0.63)
+    assert vco.WINDOW_HIGH == pytest.approx(1.87)
+    assert vco.sweep_grid() == pytest.approx([0.63, 0.63 + 1.24 / 3, 0.63 + 2.48 / 3, 1.87])
+
+
+def test_vco_schedule_steps_and_ref_edges_between_windows():
+    assert vco.window_starts(3) == pytest.approx([2.5, 5.0, 7.5])
+    assert vco.staircase([0.63, 1.87]) == "PWL(0 0.63 4n 0.63 4.1n 1.87)"
+    assert vco.staircase([1.25]) == "PWL(0 1.25)"
+    count = 6
+    starts = vco.window_starts(count)
+    rises = vco.ref_rises(vco.stop_ns(count))
+    assert rises == pytest.approx([4.5 - vco.REF_LEAD_NS, 9.5 - vco.REF_LEAD_NS, 14.5 - vco.REF_LEAD_NS])
+    for rise in rises:
+        edge = rise + vco.REF_LEAD_NS
+        assert all(edge < start - 0.4 or edge > start + vco.WINDOW_NS + 0.4 for start in starts)
+    assert vco.ref_rises(vco.stop_ns(1)) == []
+    assert vco.window_starts(2, 2.0) == pytest.approx([2.0, 4.5])
+    assert vco.ref_rises(vco.stop_ns(2, 2.0), 2.0) == pytest.approx([4.0 - vco.REF_LEAD_NS])
+
+
+def test_vco_clock_edge_inside_a_window_is_found():
+    times, values = square(5e-9, 0.5, 20e-9, 10e-12, delay=4e-9, high=1.2)
+    assert vco.clock_edges_inside(times, values, 0.6, [(3e-9, 3.9e-9)]) == []
+    inside = vco.clock_edges_inside(times, values, 0.6, [(3e-9, 4.5e-9)])
+    assert len(inside) == 1 and inside[0] == pytest.approx(4e-9, abs=20e-12)
+    falling = vco.clock_edges_inside(times, values, 0.6, [(6e-9, 7e-9)])
+    assert len(falling) == 1 and falling[0] == pytest.approx(6.5e-9, abs=20e-12)
+
+
+def test_vco_deck_has_the_real_loads_and_the_loop_options():
+    corner = types.SimpleNamespace(name="typ", header="h.spice", netlist="c.spice", vdd=1.2, vddh=3.3)
+    text = vco.oscillator_deck(corner, 3, [(0.63, 1.25), (1.87, 1.25)], "klu")
+    for line in ("XBUF vregl 0 tp tn sp sn vcobuf", "XSSPD vdd 0 sp sn cks0 cks1 vap van vbp vbn sspd",
+                 "XLOCK vdd 0 sp sn cks0 cks1 vdd flag cmp lockdet", "RREF ref_src ref 50",
+                 "XREFBUF vdd 0 ref ckr cks0 cks1 refbuf", "XDIV vregl 0 tp tn ip in qp qn tapp tapn ibd div2q",
+                 "XSPINEI vregl 0 ip in ckip ckin ibsi spinebuf", "XSPINEQ vregl 0 qp qn ckqp ckqn ibsq spinebuf",
+                 "XDIVH1 vregl 0 tapp tapn h1p h1n enh div2h", "XDIVH2 vregl 0 h1p h1n h2p h2n enh div2h",
+                 "VENH enh 0 0", "VB2 b2 0 0.0", "VB1 b1 0 2.5", "VB0 b0 0 2.5",
+                 "VVI vi 0 PWL(0 0.63 4n 0.63 4.1n 1.87)",
+                 ".options method=trap rshunt=1e12 abstol=1e-10 vntol=1e-5", ".tran 3.0p 6.51n 0 3.0p"):
+        assert line in text.splitlines()
+    assert "VREF ref_src 0 PWL(0n 0.4 0.1n 0 " in text
+
+
+def write_tank(folder, amplitude, clock_edge=None, stop=4.6e-9, step=3e-12):
+    rows = []
+    for k in range(int(stop / step) + 1):
+        t = k * step
+        clock = 1.2 if clock_edge is not None and t >= clock_edge else 0.0
+        values = [amplitude * math.sin(2 * math.pi * 6.4e9 * t), 0.3 * math.sin(2 * math.pi * 6.4e9 * t), 1.68,
+                  3.1e-3, clock, 0.0]
+        rows.append(" ".join("%.9e %.9e" % (t, v) for v in values))
+    (folder / "tank.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_vco_read_deck_known_window_dead_tank_and_clock_edge(tmp_path):
+    corner = types.SimpleNamespace(vdd=1.2)
+    write_tank(tmp_path, 0.5)
+    (point,) = vco.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25)])
+    assert point["f_hz"] == pytest.approx(6.4e9, rel=1e-5)
+    assert point["vpp"] == pytest.approx(1.0, rel=0.01)
+    assert point["itail_ma"] == pytest.approx(3.1)
+    assert point["out_dc"] == pytest.approx(1.68)
+    assert point["out_vpp"] == pytest.approx(0.6, rel=0.01)
+    write_tank(tmp_path, 0.5e-3)
+    with pytest.raises(sim.SimulationError):
+        vco.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25)])
+    write_tank(tmp_path, 0.5, clock_edge=3.5e-9)
+    with pytest.raises(sim.SimulationError):
+        vco.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25)])
+    write_tank(tmp_path, 0.5, stop=3.8e-9)
+    with pytest.raises(sim.SimulationError):
+        vco.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25)])
+    write_tank(tmp_path, 0.5, stop=7.1e-9)
+    assert len(vco.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25)])) == 1
+    with pytest.raises(sim.SimulationError, match="refbuf is not running"):
+        vco.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25), (1.4, 1.25)])
 
 
 def test_tap_spacing_known_quarter_and_swapped():

@@ -85,3 +85,61 @@ def test_read_columns_garbled_and_missing(tmp_path):
     text.write_text("0 x 0 2\n")
     with pytest.raises(ValueError):
         sim.read_columns(str(text), 2)
+
+
+def decaying_sine(amplitude, time_constant, stop, step):
+    times = [k * step for k in range(int(stop / step) + 1)]
+    values = [amplitude * math.exp(-t / time_constant) * math.sin(2 * math.pi * 6.4e9 * t) for t in times]
+    return times, values
+
+
+def test_steady_swing_healthy_sine_known_answer():
+    times, values = sine(6.4e9, 10.0, 3e-9, 3e-12)
+    scaled = [0.45 * v for v in values]
+    assert measure.steady_swing(times, scaled, 1e-9, 2.5e-9, 0.4, 0.02) == pytest.approx(0.9, rel=0.01)
+    growing = decaying_sine(0.45, -20e-9, 3e-9, 3e-12)
+    assert measure.steady_swing(*growing, 1e-9, 2.5e-9, 0.4, 0.02) > 0.9
+
+
+def test_steady_swing_small_sine_fails():
+    times, values = sine(6.4e9, 10.0, 3e-9, 3e-12)
+    with pytest.raises(sim.SimulationError):
+        measure.steady_swing(times, [0.5e-3 * v for v in values], 1e-9, 2.5e-9, 0.4, 0.02)
+    with pytest.raises(sim.SimulationError):
+        measure.steady_swing(times, [0.15 * v for v in values], 1e-9, 2.5e-9, 0.4, 0.02)
+
+
+def test_steady_swing_decaying_sine_fails():
+    times, values = decaying_sine(0.6, 20e-9, 3e-9, 3e-12)
+    with pytest.raises(sim.SimulationError):
+        measure.steady_swing(times, values, 1e-9, 2.5e-9, 0.4, 0.02)
+    slow = decaying_sine(0.6, 200e-9, 3e-9, 3e-12)
+    assert measure.steady_swing(*slow, 1e-9, 2.5e-9, 0.4, 0.02) == pytest.approx(1.2, rel=0.02)
+
+
+def test_steady_swing_empty_input_fails():
+    with pytest.raises(sim.SimulationError):
+        measure.steady_swing([], [], 1e-9, 2.5e-9, 0.4, 0.02)
+    times, values = sine(6.4e9, 10.0, 3e-9, 3e-12)
+    with pytest.raises(sim.SimulationError):
+        measure.steady_swing(times, values, 4e-9, 5.5e-9, 0.4, 0.02)
+
+
+def test_supply_power_known_answer_and_reversed_currents():
+    drawn = [(3.3, -13.5e-3), (1.2, -0.55e-3)]
+    assert measure.supply_power(drawn) == pytest.approx(3.3 * 13.5e-3 + 1.2 * 0.55e-3)
+    with pytest.raises(sim.SimulationError):
+        measure.supply_power([(volts, -current) for volts, current in drawn])
+    with pytest.raises(sim.SimulationError):
+        measure.supply_power([])
+    with pytest.raises(sim.SimulationError):
+        measure.supply_power([(3.3, float("nan"))])
+
+
+def test_log_failures_accepts_only_a_fallback_that_succeeded():
+    stepping = "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+    assert sim.log_failures(stepping + "Note: Transient op finished successfully\n") == []
+    assert sim.log_failures(stepping) == ["gmin stepping failed", "source stepping failed"]
+    failed = stepping + "Note: Transient op finished successfully\nError: Transient op failed, timestep too small\n"
+    assert sim.log_failures(failed) == ["timestep too small"]
+    assert sim.log_failures("doAnalyses: TRAN: Timestep too small\n") == ["timestep too small", "doanalyses"]

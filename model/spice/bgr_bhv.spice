@@ -1,5 +1,3 @@
-* bgr_bhv: behavioural stand-in of bgr, same ports: 1.2 V and six 50 uA sources from VDDH.
-* Ports, in order: VDDH VSS EN VBG IB0 IB1 IB2 IB3 IB4 IB5
 .subckt bgr_bhv VDDH VSS EN VBG IB0 IB1 IB2 IB3 IB4 IB5
 Bvbg VBG VSS V = 1.2
 I0 VDDH IB0 50u

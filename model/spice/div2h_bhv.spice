@@ -1,5 +1,3 @@
-* div2h_bhv: idle stand-in of div2h, same ports (helper off: no current, outputs at VREG).
-* Ports, in order: VREG VSS CKP CKN OP ON EN_H
 .subckt div2h_bhv VREG VSS CKP CKN OP ON EN_H
 Cckp CKP VSS 10f
 Cckn CKN VSS 10f

@@ -1,6 +1,3 @@
-* div2q_bhv: idle stand-in of div2q, same ports: its clock load on the tank and its supply current; the
-* outputs sit at their CML levels (the loop in SS mode never reads them).
-* Ports, in order: VREG VSS CKP CKN IP IN QP QN TP TN IBD
 .subckt div2q_bhv VREG VSS CKP CKN IP IN QP QN TP TN IBD
 Cckp CKP VSS 30f
 Cckn CKN VSS 30f

@@ -1,5 +1,3 @@
-* fllpump_bhv: idle stand-in of fllpump, same ports (EN_FLL low in SS mode: VI untouched).
-* Ports, in order: VREG VDD VSS UP DN EN_FLL VI IB
 .subckt fllpump_bhv VREG VDD VSS UP DN EN_FLL VI IB
 Rup UP VSS 1G
 Rdn DN VSS 1G

@@ -1,5 +1,3 @@
-* ldo_bhv: behavioural stand-in of ldo, same ports: 2.5 V behind 0.1 ohm; PG high.
-* Ports, in order: VDDH VDD VSS VBG EN VREG PG
 .subckt ldo_bhv VDDH VDD VSS VBG EN VREG PG
 Breg regi VSS V = 2.5
 Rreg regi VREG 0.1

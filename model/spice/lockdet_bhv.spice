@@ -1,5 +1,3 @@
-* lockdet_bhv: idle stand-in of lockdet, same ports: the samplers' load on SP/SN; FLAG and CMP low.
-* Ports, in order: VDD VSS SP SN CKS0 CKS1 RST FLAG CMP
 .subckt lockdet_bhv VDD VSS SP SN CKS0 CKS1 RST FLAG CMP
 Csp SP VSS 20f
 Csn SN VSS 20f

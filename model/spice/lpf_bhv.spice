@@ -1,5 +1,3 @@
-* lpf_bhv: behavioural stand-in of lpf, same ports: ideal resistors and capacitors, switches for BYP_H and PRE_H.
-* Ports, in order: VREG VSS IP II VP VI VC BYP_H PRE_H
 .subckt lpf_bhv VREG VSS IP II VP VI VC BYP_H PRE_H r_p=5k c_p=0.3p c_i=100p r_z=21k c_2=5p
 .model hsw sw(vt=1.25 vh=0.05 ron=50 roff=1e12)
 Ebias bias VSS VREG VSS 0.5

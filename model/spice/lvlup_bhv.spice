@@ -1,5 +1,3 @@
-* lvlup_bhv: behavioural stand-in of lvlup, same ports: a smooth 1.2 V to VREG step.
-* Ports, in order: VDD VREG VSS A Y
 .subckt lvlup_bhv VDD VREG VSS A Y
 Bout yi VSS V = V(VREG,VSS)*(0.5 + 0.5*tanh((V(A,VSS) - vdd/2)/0.03))
 Rout yi Y 200

@@ -1,5 +1,3 @@
-* pfd_bhv: idle stand-in of pfd, same ports (EN low in SS mode: UP and DN low).
-* Ports, in order: VDD VSS R V EN UP DN
 .subckt pfd_bhv VDD VSS R V EN UP DN
 Cr R VSS 3f
 Cv V VSS 3f

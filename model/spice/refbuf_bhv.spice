@@ -1,6 +1,3 @@
-* refbuf_bhv: behavioural stand-in of refbuf, same ports. REF's rising edge toggles a flop; the two
-* REF/2 phases are gated by a delayed copy of themselves for a non-overlap gap.
-* Ports, in order: VDD VSS REF CKR CKS0 CKS1
 .subckt refbuf_bhv VDD VSS REF CKR CKS0 CKS1
 .model ref_in adc_bridge(in_low=-0.05 in_high=0.05 rise_delay=1p fall_delay=1p)
 .model ref_out dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)

@@ -1,5 +1,3 @@
-* spinebuf_bhv: behavioural stand-in of spinebuf, same ports: input load, supply current, idle outputs.
-* Ports, in order: VREG VSS INP INN OUTP OUTN IBS
 .subckt spinebuf_bhv VREG VSS INP INN OUTP OUTN IBS
 Cinp INP VSS 20f
 Cinn INN VSS 20f

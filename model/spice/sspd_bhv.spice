@@ -1,5 +1,3 @@
-* sspd_bhv: behavioural stand-in of sspd, same ports: two ideal T/H banks on 10 fF, re-biased at 0.6 V.
-* Ports, in order: VDD VSS SP SN CKS0 CKS1 VA_P VA_N VB_P VB_N
 .subckt sspd_bhv VDD VSS SP SN CKS0 CKS1 VA_P VA_N VB_P VB_N gain=1
 .model th sw(vt={vdd/2} vh=0.01 ron=200 roff=1e12)
 Bp inp VSS V = 0.6 + gain*(V(SP,VSS) - V(SN,VSS))/2

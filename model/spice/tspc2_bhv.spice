@@ -1,5 +1,3 @@
-* tspc2_bhv: idle stand-in of tspc2, same ports (no clock in SS mode: OUT low).
-* Ports, in order: VDD VSS CK RST OUT
 .subckt tspc2_bhv VDD VSS CK RST OUT
 Cck CK VSS 3f
 Rout OUT VSS 1k

@@ -1,7 +1,3 @@
-* vco_bhv: behavioural stand-in of vco, same ports. A quadrature oscillator whose frequency follows
-* f = F_TOP - BAND_STEP*code + K_I*(VI - 1.25) + K_P*(VP - 1.25), amplitude held by a soft limiter.
-* Fitted parameters come from the vco bench at the corner (the deck overrides the defaults below).
-* Ports, in order: VREG VSS TP TN VP VI B2_H B1_H B0_H EN_H IBT
 .subckt vco_bhv VREG VSS TP TN VP VI B2_H B1_H B0_H EN_H IBT
 + f_top=6.7e9 band_step=100e6 k_i=110e6 k_p=40e6 amp=0.45 itail=3m
 .param c_state=1p rate=2e9

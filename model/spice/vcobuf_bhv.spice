@@ -1,5 +1,3 @@
-* vcobuf_bhv: behavioural stand-in of vcobuf, same ports: level-shifted copy of the tank through 50 ohm.
-* Ports, in order: VREG VSS TP TN SP SN
 .subckt vcobuf_bhv VREG VSS TP TN SP SN vshift=0.85
 Ep spi VSS TP VSS 1
 En sni VSS TN VSS 1

@@ -1,5 +1,3 @@
-* vcodiv: behavioural stand-in of the oscillator and its divide-by-32 chain, for the helper-loop benches only.
-* Ports, in order: VI VP OUT VDD VSS
 .subckt vcodiv VI VP OUT VDD VSS f0=6.4e9 vi0=1.25 k1=110e6 k2=0 k3=0 kp=0 vp0=1.25 n=32
 
 * PHASE OF THE DIVIDED OUTPUT, IN CYCLES

@@ -1,0 +1,310 @@
+Design review record
+====================
+
+Every finding of the reviews of tally-lock has a row here: the failing case, its severity, the fix taken or the
+reason for none, the test or run that covers it, and its state after the last ``signoff run``. Figures are from the
+schematic netlists unless a row says otherwise. Severity is *high* where the loop can end unlocked, on a wrong
+frequency or outside a limit of the specification, *medium* where a figure can read met when it is not, and *low*
+for the rest.
+
+The plan
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 20 13
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - R1
+     - The helper loop had no zero and rang near 260 kHz, so a cold start handed over off frequency.
+     - high
+     - fllpump drives VI, C_I sits on VC behind R_Z, C2 on VI, BYP_H shorts R_Z in SS mode.
+     - fllacq bench at typ (pfd, fllpump, lpf on transistors, oscillator and divide-by-32 a stand-in fitted in the
+       same run); the model's cold start and relock at every corner.
+     - settles in 3.5 us within 1 MHz from both sides at typ; ss and ff wait for the model.
+   * - R2
+     - A bank count of 50 MHz left a third of band placements unable to reach 6.4 GHz, and the sequencer looped.
+     - high
+     - 6.25 MHz a count from the TSPC states, the nearer of the bracketing pair, CENTRE twice at most, then CAL_FAIL.
+     - logic bench around the model over band-grid offsets, with a CAL_FAIL case.
+     - open: comes with the full sequencer.
+   * - R3
+     - Bandwidth was taken as the crossover, so the closed loop could pass 8 MHz.
+     - high
+     - f_c near 3.3 MHz from the measured gains, bw_mhz the -3 dB point of the closed loop.
+     - model bench (bw_mhz, pm_deg) at every corner; loop bench at typ.
+     - open: the model is not built.
+   * - R4
+     - Band overlap fell to 14 % at ss with cap_cmim at +10 %.
+     - high
+     - bands of 1.6 steps at typ, the tank's fixed capacitance in MOS gates.
+     - vco bench at typ, ss and ff (osc_overlap), band ends at vimon's worst-case thresholds (case S1).
+     - see the results table of the README.
+   * - R5
+     - The regulator had no headroom at the ss ripple trough, so its PSRR collapsed.
+     - high
+     - VREG within 2 %, pass device saturated at 3.110 V in, 17 mA, 125 C.
+     - ldo bench at the ss trough (ldo_sat_margin, ldo_psrr_1m/10m/50m); ripple bench with the real loads.
+     - saturation met; PSRR at 1 and 10 MHz pending after two attempts; ripple bench not built.
+   * - R6
+     - The loss of the reference, which is the logic's clock, was invisible to the logic.
+     - high
+     - sticky REF_LOST set by refdet, gating EN_SS, EN_FLL, the PFD and the count.
+     - Icarus testbench cases; model scenarios in SEARCH, FLL and LOCKED.
+     - in part: the flag and its gating are built; the scenarios wait for the model.
+   * - R7
+     - The lock detector chattered in lock because its replica sampled on another clock.
+     - high
+     - replica of both banks on the same clocks, one offset comparator, a saturating flag.
+     - lockdet bench at typ, ss and ff (lockdet_quiet, lockdet_beat10, lockdet_beat20).
+     - beats met at every corner; one toggle in lock at ff, pending.
+   * - R8
+     - The helper loaded one phase of div2q, and the load changed at power-down.
+     - medium
+     - buffered tap with an identical dummy, biased whatever EN_H.
+     - tap bench with div2h on the tap, EN_H on and off; the quad bench under mismatch.
+     - tap rows met at every corner; quad bench not built.
+   * - R9
+     - A warm start from mid-window began up to 50 MHz off and slipped about ten cycles.
+     - high
+     - VC and VI preset to the VI that gives 6.4 GHz on the override band, from the vco bench at that corner.
+     - loop bench: init_ferr_mhz (row loop_init_ferr) and init_phase_deg.
+     - see the loop rows of the README.
+   * - R10
+     - Power was taken with the helper running.
+     - medium
+     - warm start enters LOCKED with the helper off; power over the last 20 cycles.
+     - loop bench: power_mw and en_h_max_v over the power window.
+     - met.
+   * - R11
+     - The helper dividers were too slow for the top of the search range.
+     - high
+     - cml2cmos and TSPC work to 1.0 GHz at ss.
+     - divchain bench at 7.2 and 5.8 GHz, every corner.
+     - met; the ratio check of M2 is open.
+   * - R12
+     - The whole transistor loop cannot settle within CI's time at every corner.
+     - medium
+     - the two runs of the specification at ss and ff; CPU time a bench printed.
+     - make test prints each bench's CPU and wall time and their sum.
+     - the ss and ff runs are not built; CPU times printed.
+
+A second review of the plan
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 20 13
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - S1
+     - vimon's window (0.7 to 1.8 V) was narrower than the span the oscillator bench judged (0.5 to 2.0 V), so a
+       band that passes osc_overlap could still leave 6.4 GHz outside the window, and CENTRE would end in CAL_FAIL.
+     - high
+     - vimon's thresholds moved to VREG - 1.9 V and VREG - 0.6 V, inside the pumps' 0.5 to 2.0 V compliance; the
+       oscillator bench takes every band end at the worst-case thresholds (0.63 and 1.87 V) and a band must span 1.2
+       steps there.
+     - pump bench (vimon_lo, vimon_hi) and vco bench (osc_overlap, vco_span) at typ, ss and ff.
+     - fixed.
+   * - S2
+     - A warm start with an override code two bands off locks on 6.2 or 6.6 GHz, and nothing flags it.
+     - high
+     - after the first window without FLAG the helper is powered and CHECK runs once before LOCK rises.
+     - logic bench around the model: warm start two bands off ends flagged as the wrong harmonic.
+     - not built yet: CHECK comes with the full sequencer; listed in signoff/pending.
+   * - S3
+     - With the reference stopped, the self-biased buffer could idle at its threshold and turn noise and coupling
+       into CKR edges that keep refdet from flagging.
+     - high
+     - see the lockdet bench's disturbed-stop decks.
+     - lockdet bench: REF stopped low and high with a disturbance injected, at typ, ss and ff.
+     - see the README.
+
+The first loop
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 20 13
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - L1
+     - The top put 4 fF a side on the tank that the oscillator bench left out, and the bench loaded SP/SN and the
+       divider outputs with plain capacitors: the loop started 8.7 MHz off.
+     - high
+     - the tank's output wires are in the vco block; the vco bench loads the tank with the real next stages
+       (vcobuf into sspd and lockdet clocked by refbuf, div2q into both spinebufs with 150 fF a line, div2h on the
+       tap).
+     - loop bench at typ: init_ferr_mhz (row loop_init_ferr, within 1 MHz).
+     - fixed; see the loop rows of the README.
+   * - L2
+     - fc_est and the lock point came from a run that never locked.
+     - medium
+     - fit f_c and damping to a phase step of 30 degrees or less with no frequency offset.
+     - loop bench at typ; model_match.
+     - open: comes with the model. fc_est_mhz is still the single-pole estimate over edges 1 to 5.
+   * - L3
+     - vcobuf's followers run about 0.5 mA a side into the samplers' switched load and may slew.
+     - medium
+     - about 1 mA a side, or show that A_s holds with the real vco and vcobuf.
+     - A_s with vco, vcobuf, sspd and lockdet on transistors at three corners.
+     - open.
+   * - L4
+     - sspd's and lockdet's re-bias resistors are 2.2 times their comments, so each sample carries part of the last.
+     - medium
+     - size them for the values meant.
+     - sampler bench: the share of one sample carried into the next.
+     - open.
+   * - L5
+     - CKS0 leaves the IP as CLK_CFG with no buffer.
+     - medium
+     - drive CLK_CFG from its own buffer.
+     - loop bench with 200 fF on CLK_CFG.
+     - open.
+   * - L6
+     - The whole deck at typ ran 64 minutes, a third of it before EN_SS.
+     - medium
+     - EN_SS at the sixth logic edge (61 ns in place of 81), the run stopped 40 reference cycles after it; CPU time
+       a bench printed.
+     - make test prints each bench's CPU and wall time and their sum.
+     - in part: see the README for the CPU times of the last run.
+   * - L7
+     - The oscillator's pushing by VREG was unknown.
+     - medium
+     - measure K_VREG at three corners.
+     - vco bench; the model's supply-jitter estimate.
+     - open.
+   * - L8
+     - The coil's substrate returns to the global node.
+     - low
+     - return it through a port.
+     - a read of the top for global nodes inside blocks.
+     - open.
+   * - L9
+     - With the preset corrected the loop locked, but freq_err over the last 20 cycles was 22 and 25 ppm from a
+       124 and 143 degree preset; the sampled phase alternated by 1.7 degrees between the banks.
+     - high
+     - the REF delay recalibrated for a 45 degree preset; the even-odd difference printed.
+     - loop bench at typ: init_phase_deg, freq_err_ppm, bank_alternation_deg; the spur bench's 100 MHz tone.
+     - see the loop rows of the README; the spur bench is not built.
+
+The logic
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 20 13
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - G1
+     - The REF_LOST hold reaches the state flops unsynchronised, so a state code can split into an illegal one.
+     - high
+     - synchronise the hold for every synchronous use; every illegal code goes to RESET.
+     - logic bench: REF_LOST at every phase of CLK in each state.
+     - open: comes with the full sequencer.
+   * - G2
+     - A loss of reference late in BIAS leaves the sequencer in BIAS for good.
+     - high
+     - hold the timer at 0 under the hold; compare with greater-or-equal.
+     - logic bench: loss in BIAS, SEARCH and FLL.
+     - open.
+   * - G3
+     - The bank count is not tied to the sequencer and can't reach 6.25 MHz a count.
+     - high
+     - the meter owns CNT_EN, aborts under the hold, and reads the TSPC states.
+     - logic bench: counts aborted and exact to one step.
+     - open.
+   * - G4
+     - A warm start raises LOCK at once, with no window and no CHECK.
+     - high
+     - a warm-start state that runs CHECK after the first window (case S2).
+     - logic bench: warm start two bands off flagged as the wrong harmonic.
+     - open.
+   * - G5
+     - Before the first clock Verilator gives 0 and Icarus X, and the decks start on bank 0.
+     - low
+     - start RST_N high and pull it low at 1 ns.
+     - cosim smoke and the reset test agree.
+     - open.
+   * - G6
+     - Testbench checks that cannot fail.
+     - medium
+     - check FLAG after its synchroniser, REF_LOST in every state, gate the bench's CNT_CLK.
+     - the logic fault of the sign-off configuration.
+     - open.
+
+The benches' measurements
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 20 13
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - M1
+     - The lock detector's beat is run at one lucky phase.
+     - medium
+     - sweep the beat's phase, test beats around f_th, require the toggles before FLAG.
+     - lockdet bench, worst phase.
+     - open.
+   * - M2
+     - The divider count can't tell divide-by-31 or 33 from 32.
+     - medium
+     - check the ratio from every interval.
+     - unit test with ratios 31, 32, 33.
+     - open.
+   * - M3
+     - The helper-loop settling can't see a limit cycle.
+     - medium
+     - run past the limit and require the frequency to stay inside.
+     - unit test with a limit cycle.
+     - open.
+   * - M4
+     - Band ends sat outside vimon's window, and a dead tank read 16 GHz.
+     - medium
+     - band ends at vimon's worst-case thresholds; a swing under 0.4 V pp or falling by 2 % fails.
+     - vco bench at three corners; unit tests of the swing guard.
+     - fixed.
+   * - M5
+     - The tap's spacing sees one of four intervals.
+     - medium
+     - the worst of the four crossing intervals less 90 degrees.
+     - unit tests with a skewed duty and a swapped order.
+     - open.
+   * - M6
+     - None of the measurement guards is tested.
+     - medium
+     - a failing-input test a guard, worst picks in both orders.
+     - pytest.
+     - in part: the new swing, loss and power guards have tests; the older ones do not.
+   * - M7
+     - Power came from an unlocked run, and reversed currents read as -45 mW.
+     - medium
+     - power only from a locked run; a power that is not positive fails.
+     - loop bench; unit test with reversed currents.
+     - fixed.

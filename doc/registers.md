@@ -23,7 +23,14 @@ synchronised to CLK and takes two edges.
 | 7:6 | trim | pump trim, driven on TRIM[1:0] |
 
 With enable, warm and override set, the sequencer waits for PG and then enters LOCKED directly on the override
-code with the helper off, skipping SEARCH, FLL and CHECK. The loop bench writes 0xAF (code 5, trim 2) this way.
+code with the helper off, skipping SEARCH, FLL and CHECK. The loop bench writes 0xDC (override, code 3, trim 3)
+and one cycle later 0xDF (enable, warm, override, code 3, trim 3) this way.
+
+A warm start on a code one or two bands off can pull the loop in on the 31st or 33rd harmonic (6.2 or 6.6 GHz),
+where the lock detector aliases as the loop does and stays quiet. The sequencer must therefore power the helper after
+the first window without FLAG, run CHECK once and raise LOCK only when the count agrees with the 32nd harmonic,
+setting wrong_harmonic otherwise. This version does not yet do so: CHECK and its count come with the full sequencer,
+and until then LOCK after a warm start says only that the loop is quiet, not that it is on 6.4 GHz.
 
 ## WIN
 
