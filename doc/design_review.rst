@@ -44,7 +44,7 @@ The plan
      - high
      - bands of 1.6 steps at typ, the tank's fixed capacitance in MOS gates.
      - vco bench at typ, ss and ff (osc_overlap), band ends at vimon's worst-case thresholds (case S1).
-     - see the results table of the README.
+     - met: least overlap 72.0, 46.1 and 105.0 % at typ, ss and ff.
    * - R5
      - The regulator had no headroom at the ss ripple trough, so its PSRR collapsed.
      - high
@@ -114,8 +114,8 @@ A second review of the plan
      - vimon's thresholds moved to VREG - 1.9 V and VREG - 0.6 V, inside the pumps' 0.5 to 2.0 V compliance; the
        oscillator bench takes every band end at the worst-case thresholds (0.63 and 1.87 V) and a band must span 1.2
        steps there.
-     - pump bench (vimon_lo, vimon_hi) and vco bench (osc_overlap, vco_span) at typ, ss and ff.
-     - fixed.
+     - pump bench (vimon_lo, vimon_hi) and vco bench (osc_overlap, osc_span) at typ, ss and ff.
+     - fixed: 1.68, 1.43 and 2.01 steps a band at typ, ss and ff; thresholds within 1.5 mV.
    * - S2
      - A warm start with an override code two bands off locks on 6.2 or 6.6 GHz, and nothing flags it.
      - high
@@ -126,9 +126,13 @@ A second review of the plan
      - With the reference stopped, the self-biased buffer could idle at its threshold and turn noise and coupling
        into CKR edges that keep refdet from flagging.
      - high
-     - see the lockdet bench's disturbed-stop decks.
-     - lockdet bench: REF stopped low and high with a disturbance injected, at typ, ss and ff.
-     - see the README.
+     - CKR comes from its own Schmitt trigger on the coupled input (thresholds about 0.15 V either side of the
+       idle level), so a lost reference leaves it at a fixed level; the sampling path keeps its load through a
+       dummy driver.
+     - lockdet bench: REF stopped low and high with 30 mV pp tones at 37 MHz and 3.17 GHz on REF and 50 mV pp at
+       50 MHz on VDD, at typ, ss and ff (refdet_detect, refdet_detect_high, refdet_parked, refdet_quiet).
+     - fixed for CKR and refdet; CKS0 and CKS1, and so the logic clock, still chatter after a loss (listed in
+       signoff/pending).
 
 The first loop
 --------------

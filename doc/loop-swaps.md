@@ -15,6 +15,8 @@ runs, schematic netlists, and the bench version of the day, so the early rows pr
 | 4 | step 3 and div2q, spinebuf, div2h, cml2cmos, tspc2 | | | | stopped: the bench was changed for note 04 before it ended |
 | 5 | step 4 and pfd, fllpump, vimon | | | | no operating point: note 03 |
 | 6 | every block | 0 | 2 | 1404 | started 8.7 MHz off, fc_est 1.0 MHz: pulled in over the whole run (64 min on one core) |
+| 7 | every block, tank wires in the vco, EN_SS at 61 ns | 1 | 0 | 26.6 | started 1.6 MHz off from a 137 degree preset; VREG rang from the tank's `.ic` (note 07) |
+| 8 | step 7 with the tank kicked from its operating point, refbuf's CKR branch | 1 | 0 | 11.1 | started 0.35 MHz off from a -20 degree preset (REF delay 515.4 ps) |
 
 Steps 1 and 2 printed init_ferr_mhz near -11 MHz: that figure was taken across the bank switch (note 02); the
 sampled phase showed no frequency transient at EN_SS.

@@ -10,5 +10,11 @@ differ from the whole loop's (regulator transient at start-up, the samplers' kic
 8.7 MHz; and the loop's gain is about a quarter of the plan (fc_est 1.0 MHz at pump trim 11 against the 4 MHz that
 A_s = 0.19 V/rad predicts), so it pulls that error in slowly.
 
-**Fix.** Open. Next: measure the free-running frequency in the whole deck and correct VI from it, recalibrate the
-REF delay for the preset (607.9 ps would give 45 degrees), and measure A_s and G_P in the loop itself.
+**Fix.** Both parts are now separated and mended. The 4 fF of tank wire that the top carried and the oscillator
+bench left out made the 8.7 MHz (design review of the first loop, L1): the wires moved into the vco, and the vco
+bench loads the tank with the real next stages, so the VI it finds gives 6.4 GHz in the whole deck. The bench's
+shorter pre-phase then showed the regulator ringing from the start-up (failure note 07), which the kicked tank
+removes. The loop gain was not a quarter of plan: fc_est came from a ramp, not a step (L2).
+
+**Shown by.** Loop bench at typ (init_ferr_mhz, locked, freq_err_ppm, cycle_slips); the figures are in the
+README's results table.
