@@ -2,6 +2,7 @@
 
 * BIAS, ONE 50 UA BRANCH: VREG, CLOCK BIAS DIODE, RESISTOR, SWITCH, TAIL REFERENCE
 XQCB VREG VREG CKB VSS npn13G2 Nx=1            ; clock bias one Vbe under VREG, as in div2q
+XRTR CKB VSS VSS rhigh w=0.5u l=300u b=0       ; 1 Mohm, 2 uA: holds CKB one Vbe under VREG while EN_H is low, so the clock bias never floats
 XRREF CKB NR VSS rppd w=0.5u l=24u b=0         ; 12.6 kohm: 45 uA from the 0.6 V left over; Vbe and rppd drift partly cancel across corners
 XMEN NR EN_H NG VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; opens the branch while EN_H is low
 XMD NG NG VSS VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; tail reference, the div2q unit

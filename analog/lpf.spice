@@ -1,18 +1,18 @@
 .subckt lpf VREG VSS IP II VP VI VC BYP_H PRE_H
 
 * PROPORTIONAL PATH
-* The divider's Thevenin resistance is the larger part of R_P: the proportional resistance is R_PS + R1||R2 = 4.35 kohm,
+* The divider's Thevenin resistance is part of R_P: the proportional resistance is R_PS + R1||R2 = 6.46 kohm,
 * all rppd. VB carries no decoupling cap, because one would add a lag to the proportional path near the loop's zero.
 XR1 VREG VB VSS rppd w=1u l=30.6u b=0                                          ; 8 kohm, VB = VREG/2 = VREG - 1.25 V, 0.16 mA
 XR2 VB VSS VSS rppd w=1u l=30.6u b=0                                           ; 8 kohm
-XRPS IP VB VSS rppd w=2u l=2.3u b=0                                            ; 350 ohm, with R1||R2 makes R_P 4.35 kohm: G_P R_P = 0.36
-XCP IP VREG cap_cmim w=12.9u l=12.9u                                           ; 0.25 pF ripple cap: 50 MHz pole with 0.3 pF varactor and the pump
+XRPS IP VB VSS rppd w=2u l=18.8u b=0                                           ; 2.46 kohm, with R1||R2 makes R_P 6.46 kohm: f_c near 6 MHz at trim 11 (failure note 09)
+XCP IP VREG cap_cmim w=12.9u l=12.9u                                           ; 0.25 pF ripple cap: 34 MHz pole with 0.3 pF varactor and the pump
 XRLP IP VP VSS rsil w=1u l=3u b=0                                              ; 20 ohm link to the P varactor line
 C_w1 VB VSS 8f                                                                 ; 40 um Metal2
 C_w2 VP VSS 20f                                                                ; 100 um Metal3 to the vco
 
 * INTEGRAL PATH
-XCI0 VC VREG cap_cmim w=81.65u l=81.65u                                        ; C_I, ten 10 pF plates: f_z 1.1 MHz with G_I 62 uA/V, K_I 160 MHz/V
+XCI0 VC VREG cap_cmim w=81.65u l=81.65u                                        ; C_I, ten 10 pF plates: f_z 0.74 MHz with G_I 62 uA/V, K_I 160 MHz/V
 XCI1 VC VREG cap_cmim w=81.65u l=81.65u
 XCI2 VC VREG cap_cmim w=81.65u l=81.65u
 XCI3 VC VREG cap_cmim w=81.65u l=81.65u

@@ -18,11 +18,10 @@ from the last whole run at typ; the run prints the preset it got (init_phase_deg
 The tank starts from the balanced operating point, kicked by a 200 uA, 50 ps current pulse across it from the bench,
 as in the vco bench. An .ic of the tank nodes would hold them off the coil's own common mode (the pair's current in
 its 1.5 ohm halves), feed VREG through the operating point and ring the regulator when released (failure note 07).
-The whole deck converges only narrowly: its operating point fails for a few preset values where neighbouring ones
-pass, and one run stopped on its time step at a REF edge 50 ns in (trouble at div2q's tap pair) where the same deck
-with VI 2 mV higher, gmin at 1e-10 or rshunt at 1e10 ohm ran on (failure note 08). A run that stops on its time step
-or its operating point is run again with VI 2 mV higher, then lower, then 4 mV either way (0.3 MHz for 2 mV at
-K_I = 156 MHz/V), and the bench says so.
+The whole deck converges only narrowly: one run stopped on its time step at a REF edge 50 ns in (trouble at
+div2q's tap pair) where the same deck with VI 2 mV higher ran on; since div2h's clock bias is held while the helper
+is off, the decks tried have run through (failure note 08). signoff voids a run whose output names any ngspice
+error, so the bench does not retry: a deck that stops fails the bench at once.
 
 Figures: locked (1 when there is no cycle slip, the sampled phase error stays within 10 degrees over the last 10
 reference cycles and LOCK is high at the end with FLAG low), freq_err_ppm (mean frequency over the last 20 reference
@@ -55,13 +54,11 @@ OVERRIDE_BAND = 3
 TRIM = 3
 PRESET_DEG = 45.0
 # REF delay giving the preset error, from the last whole run at typ (the bench prints what it got).
-REF_DELAY = 0.5436e-9
+REF_DELAY = 0.5416e-9
 # Logic cycles between the override write and the enable: the bank settles with the loop still open.
 BANK_SETTLE_CYCLES = 1
 # Time from REF's first edge to EN_SS: reset synchroniser, the two register writes, LDO, LOCKED (six logic edges).
 PRE_PHASE = 62e-9
-# Retries of a deck whose operating point fails, as VI offsets.
-VI_RETRIES = (0.0, 0.002, -0.002, 0.004, -0.004)
 SPINE_LOAD = "150f"
 STAND_IN_BLOCKS = ("bgr", "ldo", "vco", "vcobuf", "div2q", "spinebuf", "div2h", "cml2cmos", "tspc2",
                    "refbuf", "refdet", "sspd", "lockdet", "gmpump", "lpf", "pfd", "fllpump", "vimon", "lvlup")
@@ -155,13 +152,6 @@ def deck(corner, stand_ins, vi, ref_delay, stop):
     return sim.deck_text(corner, "tally-lock loop, warm start", "\n".join(body), includes, control)
 
 
-def convergence_failed(error):
-    """True for an ngspice run that stopped on its time step or its operating point, which a neighbouring start may
-    pass; any other failure is the circuit's or the bench's."""
-    text = str(error).lower()
-    return "timestep too small" in text or ("gmin stepping failed" in text and "source stepping failed" in text)
-
-
 def sampling_instants(clock0, clock1, times, vdd):
     """Falling edges of both sampling phases, merged in time order."""
     edges = measure.crossings(times, clock0, vdd / 2, rising=False)
@@ -218,16 +208,7 @@ def run():
     delay = REF_DELAY
     stop = delay + PRE_PHASE + CYCLES * T_REF + 0.2e-9
     folder = os.path.join(corner.folder, "run")
-    for attempt, offset in enumerate(VI_RETRIES):
-        try:
-            sim.run_deck(folder, deck(corner, stand_ins, vi + offset, delay, stop))
-            break
-        except sim.SimulationError as error:
-            if attempt == len(VI_RETRIES) - 1 or not convergence_failed(error):
-                raise
-            print("run stopped without converging at VI = %.4f V (%s); retrying at %.4f V"
-                  % (vi + offset, str(error).splitlines()[0], vi + VI_RETRIES[attempt + 1]), file=sys.stderr)
-    vi += offset
+    sim.run_deck(folder, deck(corner, stand_ins, vi, delay, stop))
     sim.report("preset_vi_v", vi)
     waves = analyse(folder, corner)
     if not waves["enable"]:

@@ -5,16 +5,22 @@ found its operating point through ngspice's transient fallback and then stopped 
 rising edge, with "Timestep too small ... trouble with xdut.xdiv2q.xq14" (the helper tap pair of div2q). 15 minutes
 of the run were lost, and the bench failed, so loop_lock_typ and power had no figure.
 
-**Cause.** Not isolated; it behaves as a numerical one. The same deck cut at 53 ns stopped at the same instant, and ran on past it
-with VI 2 mV higher, with gmin at 1e-10 S, with rshunt at 1e10 ohm, or with a 1 Mohm trickle holding div2h's bias
-node while it is off. A PMOS switch that holds the same node at VREG instead did not help. The whole deck converges
-only narrowly; its operating point shows the same, failing for some VI values or tank kicks where neighbouring ones
-pass.
+The first mend, a rerun of the deck with VI 2 mV higher, ran on and locked (14.2 ppm, no slip, 45.1 mW in `make loop
+CORNER=typ`), but signoff voided that run all the same: the bench's own output named the first run's ngspice error,
+and any ngspice error voids a run. The CI run of that commit failed after 4565 s, with 4542 s of CPU in the loop
+bench, which fits the same two decks; its log was not kept, so the void is shown by the `make loop` run only.
 
-**Fix.** In the bench: a run that stops on its time step, or whose operating point fails, is run again with VI 2 mV
-higher, then lower, then 4 mV either way, and the bench says so on stderr. The nodes that float while the helper is
-off (div2h's bias and latch nodes, with EN_H low) are the first suspects for a circuit fix that would make the deck
-converge robustly; that needs a probe of its own.
+**Cause.** Not isolated; it behaves as a numerical one. The same deck cut at 53 ns stopped at the same instant, and
+ran on past it with VI 2 mV higher, with gmin at 1e-10 S, with rshunt at 1e10 ohm, with trapezoidal integration
+swapped for Gear, or with a 1 Mohm resistor holding div2h's clock bias node (CKB) while the helper is off. While
+EN_H is low, CKB hangs on a diode that carries no current, and with it the bases of both clock pairs and their
+coupling capacitors, whose only DC path is junction leakage and ngspice's 1 pA a volt.
 
-**Shown by.** The truncated decks above, run by hand on the CI run's netlist; the loop bench's stderr names every
-retry.
+**Fix.** In the circuit: div2h's clock bias node keeps 2 µA through a 1 Mohm rhigh to ground, so it sits one Vbe
+under VREG with the helper off (and its coupling capacitors stay charged for the helper's start). In the bench: no
+rerun, since signoff voids it anyway; a deck that stops fails at once.
+
+**Shown by.** Whole decks at typ run by hand on the loop bench's netlist, each to the end of its 40 cycles: with the
+1 Mohm rhigh in div2h, at VI 1.3215, 1.3235 and 1.3255 V (REF delay 543.6 ps), all ran through and locked; without
+it, the deck at 1.3235 V stopped at 50.5 ns, and ran through with rshunt at 1e10 ohm. This shows only that these
+decks pass, not that every neighbouring deck will; the next stop would fail the bench in CI, not pass it.
