@@ -54,7 +54,7 @@ OVERRIDE_BAND = 3
 TRIM = 3
 PRESET_DEG = 45.0
 # REF delay giving the preset error, from the last whole run at typ (the bench prints what it got).
-REF_DELAY = 0.5416e-9
+REF_DELAY = 0.5399e-9
 # Logic cycles between the override write and the enable: the bank settles with the loop still open.
 BANK_SETTLE_CYCLES = 1
 # Time from REF's first edge to EN_SS: reset synchroniser, the two register writes, LDO, LOCKED (six logic edges).

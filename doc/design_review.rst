@@ -36,7 +36,10 @@ The plan
    * - R3
      - Bandwidth was taken as the crossover, so the closed loop could pass 8 MHz.
      - high
-     - f_c near 3.3 MHz from the measured gains, bw_mhz the -3 dB point of the closed loop.
+     - f_c from the measured gains, bw_mhz the -3 dB point of the closed loop. The first cut aimed at 3.3 MHz;
+       to settle within the loop bench's 40 cycles, R_P was raised and f_c is now near 6 MHz at trim 11 with the
+       zero at 0.74 MHz (failure note 09), which puts the closed loop's -3 dB point near 6.6 MHz by a second-order
+       estimate, inside the 8 MHz limit with less margin.
      - model bench (bw_mhz, pm_deg) at every corner; loop bench at typ.
      - open: the model is not built.
    * - R4
