@@ -17,6 +17,9 @@ runs, schematic netlists, and the bench version of the day, so the early rows pr
 | 6 | every block | 0 | 2 | 1404 | started 8.7 MHz off, fc_est 1.0 MHz: pulled in over the whole run (64 min on one core) |
 | 7 | every block, tank wires in the vco, EN_SS at 61 ns | 1 | 0 | 26.6 | started 1.6 MHz off from a 137 degree preset; VREG rang from the tank's `.ic` (note 07) |
 | 8 | step 7 with the tank kicked from its operating point, refbuf's CKR branch | 1 | 0 | 11.1 | started 0.35 MHz off from a -20 degree preset (REF delay 515.4 ps) |
+| 9 | step 8, REF delay 543.6 ps, a deck run by hand with 1 Mohm on div2q's clock bias | 1 | 0 | 31.4 | VI 2 mV low: 0.04 MHz off, 47 degree preset; settling too slow for loop_freq (note 09) |
+| 10 | step 9 with R_P 6.46 kohm, REF delay 539.9 ps, by hand as step 9 | 1 | 0 | 10.5 | 0.35 MHz off, 41 degree preset |
+| 11 | step 10 as committed: div2h's clock bias held, no resistor on div2q's (CI run) | 1 | 0 | 10.6 | 0.35 MHz off, 41.0 degree preset, 45.1 mW; clean-clone CI run of commit 6a8831e |
 
 Steps 1 and 2 printed init_ferr_mhz near -11 MHz: that figure was taken across the bank switch (note 02); the
 sampled phase showed no frequency transient at EN_SS.
