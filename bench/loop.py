@@ -12,16 +12,17 @@ Sequence: the register port writes CTRL with the override band, and one logic cy
 enable, so that the bank settles for two logic cycles (20 ns, some 14 time constants of its largest bit) before the
 loop closes; EN_SS rises at the sixth edge of the logic clock, about 61 ns into the run. VC and VI start (.ic) at the
 VI that gives 6.4 GHz on that band, measured at this corner by the vco bench's runs with the tank's real loads; the
-run lasts 40 reference cycles from EN_SS rising. The REF delay that presets a phase error of about 45 degrees comes
-from the last whole run at typ; the run prints the preset it got (init_phase_deg).
+run lasts 40 reference cycles from EN_SS rising. The REF delay presets a phase error of about 45 degrees (41 in the
+last whole run at typ, at 539.9 ps, the nearest delay tried whose deck runs through); the run prints the preset it
+got (init_phase_deg).
 
 The tank starts from the balanced operating point, kicked by a 200 uA, 50 ps current pulse across it from the bench,
 as in the vco bench. An .ic of the tank nodes would hold them off the coil's own common mode (the pair's current in
 its 1.5 ohm halves), feed VREG through the operating point and ring the regulator when released (failure note 07).
-The whole deck converges only narrowly: one run stopped on its time step at a REF edge 50 ns in (trouble at
-div2q's tap pair) where the same deck with VI 2 mV higher ran on; since div2h's clock bias is held while the helper
-is off, the decks tried have run through (failure note 08). signoff voids a run whose output names any ngspice
-error, so the bench does not retry: a deck that stops fails the bench at once.
+The whole deck converges only narrowly: for a few single settings (REF delay 541.6 ps, or 543.6 ps with the earlier
+R_P) it stops on its time step at the eleventh REF edge, 50 ns in, where neighbouring decks run on; the cause is not
+isolated (failure note 08). signoff voids a run whose output names any ngspice error, so the bench does not retry: a
+deck that stops fails the bench at once.
 
 Figures: locked (1 when there is no cycle slip, the sampled phase error stays within 10 degrees over the last 10
 reference cycles and LOCK is high at the end with FLAG low), freq_err_ppm (mean frequency over the last 20 reference
@@ -53,7 +54,7 @@ OVERRIDE_BAND = 3
 # Pump trim code 3 (x1.5): with the measured A_s of 0.19 V/rad at typ it puts the crossover near 4 MHz.
 TRIM = 3
 PRESET_DEG = 45.0
-# REF delay giving the preset error, from the last whole run at typ (the bench prints what it got).
+# REF delay giving the preset error: 41 degrees in the last whole run at typ (541.6 ps, nearer 45, stops; note 08).
 REF_DELAY = 0.5399e-9
 # Logic cycles between the override write and the enable: the bank settles with the loop still open.
 BANK_SETTLE_CYCLES = 1

@@ -117,7 +117,7 @@ the architecture where listed below.
 | vco | a set bank bit lowers the frequency (band 7 is the lowest); most of the tank's fixed capacitance is MOS; the top's tank wires (4 fF a side) are in the vco | the cap_cmim corner then moves only the bank (design review R4); every bench that loads the tank sees the wires (L1) |
 | vimon | port VDD added; thresholds at VREG − 1.9 V and VREG − 0.6 V, not − 1.8 V and − 0.7 V | LO and HI are VDD-level outputs; a band must span 1.2 steps between the worst-case thresholds at every corner (second review, case 1), and the pumps' compliance allows the wider window |
 | refbuf | CKR comes from its own Schmitt trigger; CKS0 and CKS1 keep the plain inverter path | with REF stopped, the self-biased input rests at its trip point and CKR chattered, which kept restarting refdet's timer (second review, case 3; failure note 70) |
-| div2h | a 1 Mohm rhigh keeps 2 µA in the clock bias diode while EN_H is low | the clock bias and its coupling capacitors no longer float with the helper off; the whole deck stopped on its time step there (failure note 08) |
+| div2h | a 1 Mohm rhigh keeps 2 µA in the clock bias diode while EN_H is low | the clock bias and its coupling capacitors no longer float with the helper off, and stay charged for the helper's start; it is not the cure of the loop deck's time-step stop (failure note 08) |
 | gmpump, fllpump | port IB added | bias from bgr |
 | gmpump | the P output is 4/3 and the I output 3/4 of the first cut; the loop bench writes pump trim 11 | sized from the measured A_s (0.19 V/rad) and K_I (failure note 05) |
 | lpf | R_P is 6.46 kΩ including the bias divider, so f_c is near 6 MHz at pump trim 11 with the zero at 0.74 MHz; R_Z is 13 kΩ with 45 µA from fllpump | the loop settles its frequency within the loop bench's 40 cycles (failure note 09); K_I measured 155 to 161 MHz/V at typ, not 110 |
@@ -129,7 +129,8 @@ the architecture where listed below.
 ## Benches
 
 Each bench is a Python script in `bench/` that writes plain ngspice decks into its run folder under `build/`
-and prints its figures for signoff; a deck can be rerun by hand with `ngspice -b deck.sp` in that folder.
+and prints its figures for signoff; a deck can be rerun by hand with `ngspice -b deck.sp` in that folder, with `SPICE_USERINIT_DIR` pointing at
+`build/signoff/<config>/spice` (where signoff puts the kit's OSDI loading), as signoff sets it.
 
 | bench | what it runs |
 |---|---|
