@@ -9,6 +9,8 @@ def crossings(times, values, level=0.0, rising=True):
     """Times where values cross level in the given direction, linearly interpolated."""
     if len(times) != len(values) or len(times) < 2:
         raise SimulationError("crossings: need two equal sequences of at least two points")
+    if not all(math.isfinite(v) for v in values):
+        raise SimulationError("crossings: a value is not finite")
     found = []
     for k in range(1, len(times)):
         before = values[k - 1] - level
@@ -168,3 +170,12 @@ def supply_power(supplies):
     if not math.isfinite(power) or power <= 0.0:
         raise SimulationError("supply_power: %.4g W is not a power drawn from the supplies" % power)
     return power
+
+
+def farthest(values, reference=0.0):
+    """The value farthest from reference, with its sign; the first of equals."""
+    if not values:
+        raise SimulationError("farthest: no values")
+    if not all(math.isfinite(v) for v in values):
+        raise SimulationError("farthest: a value is not finite")
+    return max(values, key=lambda value: abs(value - reference))

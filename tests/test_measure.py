@@ -143,3 +143,71 @@ def test_log_failures_accepts_only_a_fallback_that_succeeded():
     failed = stepping + "Note: Transient op finished successfully\nError: Transient op failed, timestep too small\n"
     assert sim.log_failures(failed) == ["timestep too small"]
     assert sim.log_failures("doAnalyses: TRAN: Timestep too small\n") == ["timestep too small", "doanalyses"]
+
+
+def test_crossings_short_unequal_or_garbled_input_fails():
+    with pytest.raises(sim.SimulationError):
+        measure.crossings([0.0], [1.0])
+    with pytest.raises(sim.SimulationError):
+        measure.crossings([0.0, 1.0, 2.0], [-1.0, 1.0])
+    with pytest.raises(sim.SimulationError):
+        measure.crossings([0.0, 1.0, 2.0], [-1.0, float("nan"), 1.0])
+
+
+def test_sampled_phase_too_few_crossings_or_late_instant_fails():
+    with pytest.raises(sim.SimulationError):
+        measure.sampled_phase([1e-9], [1.5e-9])
+    with pytest.raises(sim.SimulationError):
+        measure.sampled_phase([1e-9, 2e-9, 3e-9], [3.5e-9])
+    with pytest.raises(sim.SimulationError):
+        measure.sampled_phase([1e-9, 2e-9, 3e-9], [0.5e-9])
+
+
+def test_unwrap_phase_errors_and_slips_empty_or_bad_count_fail():
+    with pytest.raises(sim.SimulationError):
+        measure.unwrap_degrees([])
+    with pytest.raises(sim.SimulationError):
+        measure.phase_errors([10.0, 20.0], 0)
+    with pytest.raises(sim.SimulationError):
+        measure.phase_errors([10.0, 20.0], 3)
+    with pytest.raises(sim.SimulationError):
+        measure.cycle_slips([])
+
+
+def test_mean_frequency_too_few_crossings_fails():
+    with pytest.raises(sim.SimulationError):
+        measure.mean_frequency([1e-9, 2e-9, 3e-9], 1.5e-9, 2.5e-9)
+
+
+def test_average_empty_or_early_window_fails():
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 2.0, 2.0, 0.0]
+    with pytest.raises(sim.SimulationError):
+        measure.average(times, values, 2.0, 2.0)
+    with pytest.raises(sim.SimulationError):
+        measure.average(times, values, -1.0, 2.0)
+
+
+def test_duty_two_falling_crossings_or_one_period_fails():
+    with pytest.raises(sim.SimulationError):
+        measure.duty([0.0, 1.0, 2.0], [0.3, 0.6, 1.5])
+    with pytest.raises(sim.SimulationError):
+        measure.duty([0.0], [0.5])
+
+
+def test_farthest_picks_the_worst_in_both_orders_with_its_sign():
+    assert measure.farthest([0.5, -2.0, 1.5]) == -2.0
+    assert measure.farthest([1.5, -2.0, 0.5]) == -2.0
+    assert measure.farthest([-0.5, 2.0, -1.5]) == 2.0
+    assert measure.farthest([2.0, -0.5, -1.5]) == 2.0
+    assert measure.farthest([49.0, 51.5], 50.0) == 51.5
+    assert measure.farthest([51.5, 49.0], 50.0) == 51.5
+    assert measure.farthest([48.5, 51.0], 50.0) == 48.5
+    assert measure.farthest([51.0, 48.5], 50.0) == 48.5
+
+
+def test_farthest_empty_or_garbled_fails():
+    with pytest.raises(sim.SimulationError):
+        measure.farthest([])
+    with pytest.raises(sim.SimulationError):
+        measure.farthest([1.0, float("nan")])
