@@ -7,10 +7,13 @@ from VDDH. Load: each block drives the next; the spine lines carry 150 fF each, 
 input besides the CNT_CLK stage, CNT_CLK 10 fF of logic input. RST is held for the first 2 ns.
 
 The window is 384 input cycles, starting half an output period before the first output edge after 5 ns, so a
-working chain gives exactly 12 rising edges of tspcdiv4's OUT and 6 of CNT_CLK in it.
+working chain gives exactly 12 rising edges of tspcdiv4's OUT and 6 of CNT_CLK in it. A count alone passes a chain
+that divides by 31 or 33 (12.4 and 11.6 edges in the window), so the intervals between those edges are checked too.
 
 Figures:
   count_err_72, count_err_58   larger absolute count error of the two outputs over the window (edges)
+  ratio_err_72, ratio_err_58   larger of the two outputs' ratio errors over the window: |mean interval - ratio
+                               input periods| and the largest |interval - mean interval|, in input periods (cycles)
   idiv2q_ma                    div2q current from VREG, 7.2 GHz run (mA)
   idiv2h_ma, idiv2h2_ma        first (3.6 GHz in) and second div2h currents from VREG, 7.2 GHz run (mA)
   ispinebuf_ma                 I spinebuf current from VREG, 7.2 GHz run (mA)
@@ -18,6 +21,7 @@ Figures:
   duty_cml2cmos_pct            mean duty of cml2cmos OUT at VDD/2 over the window, 7.2 GHz run (0.9 GHz, %)
 """
 
+import math
 import os
 
 import measure
@@ -51,14 +55,34 @@ def duty(times, values, low, high):
     return measure.duty(rising, falling)
 
 
-def count_error(edges, period, window, start):
-    """|edges in the window - window / period|, the window opening half a period before the first edge after start."""
+def window_edges(edges, period, window, start):
+    """Edges in the window, which opens half a period before the first edge after start."""
+    if not all(math.isfinite(t) for t in edges):
+        raise sim.SimulationError("an output edge time is not finite")
     later = [t for t in edges if t >= start]
     if not later:
         raise sim.SimulationError("no output edge after %.3g s" % start)
     opening = later[0] - 0.5 * period
-    counted = sum(1 for t in edges if opening <= t < opening + window)
-    return abs(counted - round(window / period))
+    return [t for t in edges if opening <= t < opening + window]
+
+
+def count_error(edges, period, window, start):
+    """|edges in the window - window / period|."""
+    return abs(len(window_edges(edges, period, window, start)) - round(window / period))
+
+
+def ratio_error(edges, input_period, ratio, window, start):
+    """Larger of |mean interval / input period - ratio| and max |interval - mean interval| / input period (cycles)."""
+    inside = window_edges(edges, ratio * input_period, window, start)
+    intervals = [b - a for a, b in zip(inside, inside[1:])]
+    if len(intervals) < 2:
+        raise sim.SimulationError("%d output intervals in the window, need two" % len(intervals))
+    mean = sum(intervals) / len(intervals)
+    spread = max(abs(interval - mean) for interval in intervals)
+    error = max(abs(mean / input_period - ratio), spread / input_period)
+    if not math.isfinite(error):
+        raise sim.SimulationError("ratio error is not finite")
+    return error
 
 
 def deck(corner, fin, folder):
@@ -134,11 +158,13 @@ def run():
     for (name, fin), (folder, _), result in zip(RUNS.items(), jobs, results):
         times, div32, cnt, cko = sim.read_columns(os.path.join(folder, "edges.txt"), 3)
         window = WINDOW_CYCLES / fin
-        errors = []
+        errors, ratio_errors = [], []
         for values, ratio in ((div32, 32), (cnt, 64)):
             edges = rising_edges(times, values, 0.3 * corner.vdd, 0.7 * corner.vdd)
             errors.append(count_error(edges, ratio / fin, window, SETTLE))
+            ratio_errors.append(ratio_error(edges, 1 / fin, ratio, window, SETTLE))
         sim.report("count_err_" + name, max(errors))
+        sim.report("ratio_err_" + name, max(ratio_errors))
         if name == "72":
             for figure in ("idiv2q_ma", "idiv2h_ma", "idiv2h2_ma", "ispinebuf_ma", "icml2cmos_ma"):
                 sim.report(figure, sim.need(result, figure, "in " + folder))

@@ -10,22 +10,28 @@ Integration: trapezoidal with xmu = 0.45. Plain trapezoidal steps of 100 ps on n
 ps leave an error that changes sign every step and hardly decays; the run from below then stopped on a time step.
 Drive: R is a 200 MHz clock from a 50 ohm source with 50 ps edges through two sg13_lv inverters (the CKR buffer).
 Bias: IB of the fllpump is 50 uA from VDDH. VREG is 2.5 V through 0.5 ohm. VC and VI start (.ic) where the fit
-gives 6.4 GHz + 50 MHz in one run and 6.4 GHz - 50 MHz in the other; each run lasts 5 us.
+gives 6.4 GHz + 50 MHz in one run and 6.4 GHz - 50 MHz in the other; each run lasts 6 us, 1 us past the 5 us limit,
+so that a loop which only passes through the band at 5 us, or cycles through it, leaves it again before the end.
+The longest stay inside +-1 MHz of a +-2 MHz cycle is a sixth of its period, so the 1 us tail shows any such cycle
+up to 6 us long; the helper loop crosses over near 0.5 MHz.
 
 Figures:
-  fll_settle_us   us   the later of the two runs' last time with |f - 6.4 GHz| >= 1 MHz, f from the fit at VI(t)
+  fll_settle_us   us   the later of the two runs' settling times: the time of the last sample with |f - 6.4 GHz|
+                       >= 1 MHz, f from the fit at VI(t), so f stays inside from there to the end of the run
                        (a run that ends outside that band fails the bench)
-  fll_err_mhz     MHz  the larger of the two runs' |mean f - 6.4 GHz| over the last 1 us, the mean taken from the
-                       stand-in's phase (divided cycles counted over that microsecond, times 32)
+  fll_err_mhz     MHz  the larger of the two runs' |mean f - 6.4 GHz| over the last 1 us (5 to 6 us), the mean taken
+                       from the stand-in's phase (divided cycles counted over that microsecond, times 32)
   fll_ki_mhz_per_v  MHz/V  slope of the fit at 6.4 GHz
 """
 
+import math
 import os
 import sys
 
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
 import sim  # noqa: E402
 import vco  # noqa: E402
 
@@ -33,7 +39,7 @@ TARGET_HZ = 6.4e9
 OFFSET_HZ = 50e6
 BAND_HZ = 1e6
 DIVIDE = 32
-STOP_US = 5.0
+STOP_US = 6.0
 MEAN_US = 1.0
 GRID = [vco.VI_LOW + 0.375 * k for k in range(5)]
 VI_CENTRE = 1.25
@@ -136,17 +142,27 @@ wrdata acquisition.txt v(vi) v(xosc.ph)
     return sim.deck_text(corner, title, body, includes=["model/spice/vcodiv.spice"], control=control)
 
 
+def settle_time(times, errors, band):
+    """Time of the last sample at least band away from zero; fails when the last sample is outside."""
+    if len(times) != len(errors) or len(times) < 2:
+        raise sim.SimulationError("settle_time: need two equal sequences of at least two samples")
+    if not all(math.isfinite(error) for error in errors):
+        raise sim.SimulationError("settle_time: a frequency error is not finite")
+    if abs(errors[-1]) >= band:
+        raise sim.SimulationError("still %.4g MHz off at the end of the run, %.4g s" % (errors[-1] / 1e6, times[-1]))
+    settle = times[0]
+    for t, error in zip(times, errors):
+        if abs(error) >= band:
+            settle = t
+    return settle
+
+
 def settle_and_error(folder, coefficients):
     times, vi, phase = sim.read_columns(os.path.join(folder, "acquisition.txt"), 2)
     if times[-1] < STOP_US * 1e-6 * 0.999:
         raise sim.SimulationError("%s stopped at %g s" % (folder, times[-1]))
-    settle = 0.0
-    for t, v in zip(times, vi):
-        if abs(frequency(coefficients, v) - TARGET_HZ) >= BAND_HZ:
-            settle = t
-    if settle >= times[-1]:
-        raise sim.SimulationError("%s still %g MHz off at the end of the run" % (folder, (frequency(coefficients, vi[-1])
-                                  - TARGET_HZ) / 1e6))
+    errors = [frequency(coefficients, v) - TARGET_HZ for v in vi]
+    settle = settle_time(times, errors, BAND_HZ)
     start = times[-1] - MEAN_US * 1e-6
     k = min(range(len(times)), key=lambda i: abs(times[i] - start))
     mean = DIVIDE * (phase[-1] - phase[k]) / (times[-1] - times[k])
@@ -168,8 +184,8 @@ def bench():
               settle * 1e6, error / 1e6), file=sys.stderr)
         settles.append(settle)
         errors.append(error)
-    sim.report("fll_settle_us", max(settles) * 1e6)
-    sim.report("fll_err_mhz", max(abs(e) for e in errors) / 1e6)
+    sim.report("fll_settle_us", measure.farthest(settles) * 1e6)
+    sim.report("fll_err_mhz", abs(measure.farthest(errors)) / 1e6)
     slope = (frequency(coefficients, vi_for(coefficients, TARGET_HZ) + 1e-3)
              - frequency(coefficients, vi_for(coefficients, TARGET_HZ) - 1e-3)) / 2e-3
     sim.report("fll_ki_mhz_per_v", slope / 1e6)

@@ -23,15 +23,17 @@ Figures:
   lvlup_delay_ns    slower of the rising and falling delays, VDD/2 to VREG/2 (ns)
   pfd_reset_ps      width of the reset pulse on DN at VDD/2 when V lags (ps)
   pfd_small_ps      UP width minus DN width at VDD/2 with V 20 ps late: 20 with no dead zone and unit gain (ps)
-  pfd_off_pulses    UP and DN pulses above VDD/2 while EN is low (count)
+  pfd_off_level_pct highest level of UP and DN while EN is low, from the start of the run, as a share of VDD (%)
   rp_kohm           proportional resistance seen by IP at 100 kHz (kohm)
   ripple_pole_mhz   -3 dB point of that impedance with 0.3 pF of varactor on VP (MHz)
   byp_ron_ohm       largest resistance of the closed R_Z bypass over VC = 0.5-2.0 V (ohm)
 lpf: IP driven by an AC current, VP loaded by 0.3 pF to VREG (the P varactor), BYP_H high for the bypass sweep.
 """
 
+import math
 import os
 
+import measure
 import sim
 
 VREG = 2.5
@@ -284,8 +286,8 @@ def gmpump_figures(results):
     leak = max(value("off_ip"), value("off_ii"), value("off_ii2"))
     sim.report("gp_ua_per_v", gp * 1e6)
     sim.report("gi_ua_per_v", gi * 1e6)
-    sim.report("trim_low", max(ratios[0], key=lambda r: abs(r - 0.75)))
-    sim.report("trim_high", max(ratios[3], key=lambda r: abs(r - 1.5)))
+    sim.report("trim_low", measure.farthest(ratios[0], 0.75))
+    sim.report("trim_high", measure.farthest(ratios[3], 1.5))
     sim.report("offset_mv", worst * 1e3)
     sim.report("bank_offset_mv", bank_gap * 1e3)
     sim.report("gmpump_leak_na", leak * 1e9)
@@ -315,7 +317,7 @@ def vimon_errors(results):
     value = lambda name: sim.need(results, name, "in the vimon deck")
     low = [value("lo_up") - VIMON_LO, value("lo_down") - VIMON_LO]
     high = [value("hi_up") - VIMON_HI, value("hi_down") - VIMON_HI]
-    return max(low, key=abs), max(high, key=abs)
+    return measure.farthest(low), measure.farthest(high)
 
 
 def vimon_figures(results):
@@ -349,8 +351,16 @@ def last_pulse(times, values, level, start):
     return width
 
 
-def rising_crossings(times, values, level, stop):
-    return sum(1 for k in range(1, len(times)) if times[k] < stop and values[k - 1] < level <= values[k])
+def highest_share(times, values, stop, vdd):
+    """Highest of values from the first sample to stop, as a share of vdd (%); a held level counts as a pulse does."""
+    if len(times) != len(values) or not times or times[0] > 0.0:
+        raise sim.SimulationError("highest_share: the waveform does not start at 0 s")
+    inside = [v for t, v in zip(times, values) if t <= stop]
+    if len(inside) < 2 or times[-1] < stop:
+        raise sim.SimulationError("highest_share: the waveform does not cover 0 to %g s" % stop)
+    if not all(math.isfinite(v) for v in inside):
+        raise sim.SimulationError("highest_share: a level is not finite")
+    return max(inside) / vdd * 100.0
 
 
 def pfd_figures(folder, small_folder, vdd):
@@ -362,9 +372,9 @@ def pfd_figures(folder, small_folder, vdd):
     sim.report("pfd_reset_ps", width * 1e12)
     times, up, down = sim.read_columns(os.path.join(small_folder, "pfd.txt"), 2)
     difference = last_pulse(times, up, vdd / 2, 9e-9) - last_pulse(times, down, vdd / 2, 9e-9)
-    off = rising_crossings(times, up, vdd / 2, PFD_ENABLE_S) + rising_crossings(times, down, vdd / 2, PFD_ENABLE_S)
+    off = max(highest_share(times, up, PFD_ENABLE_S, vdd), highest_share(times, down, PFD_ENABLE_S, vdd))
     sim.report("pfd_small_ps", difference * 1e12)
-    sim.report("pfd_off_pulses", off)
+    sim.report("pfd_off_level_pct", off)
 
 
 def bench():

@@ -7,14 +7,19 @@ spine line; the second div2h's outputs carry 10 fF of cml2cmos input and wire. E
 0 V in the other. Crossings are taken over 16 output cycles after 4 ns.
 
 Figures:
-  spacing_on_deg, spacing_off_deg   mean delay from each rising crossing of I to the next crossing of Q,
-                                    in degrees of the I period, minus 90 (deg), helper on and off
-  shift_deg                         spacing_on_deg - spacing_off_deg (deg)
+  spacing_on_deg, spacing_off_deg   of the four mean intervals I rising to Q rising, Q rising to I falling, I falling
+                                    to Q falling and Q falling to I rising, in degrees of the I period, the one
+                                    farthest from 90, as its error from 90 with its sign: positive where the Q
+                                    crossing comes late, so interval less 90 from I to Q and 90 less interval from
+                                    Q to I (deg), helper on and off
+  shift_deg                         of the four intervals' errors, the largest change from helper off to helper on,
+                                    with its sign (deg)
   duty_i_pct, duty_q_pct            share of the period with the line pair positive, the run farther from
                                     50% of the two (%)
 """
 
 import os
+import sys
 
 import measure
 import sim
@@ -30,18 +35,28 @@ def crossings(times, values):
     return measure.crossings(times, values, 0.0, True), measure.crossings(times, values, 0.0, False)
 
 
-def spacing_error(i_rising, q_all):
-    """Mean of (next Q crossing - I rising crossing) / I period * 360, minus 90, in degrees."""
+def interval_errors(i_rising, i_falling, q_rising, q_falling):
+    """Errors of the four mean crossing intervals from 90 degrees, I rising to Q rising and on round the cycle.
+
+    Each is positive where the Q crossing comes late: interval less 90 from I to Q, 90 less interval from Q to I, so a
+    pure delay of Q gives four equal errors. A crossing with no later crossing of the next kind is left out; each kind
+    needs two intervals."""
     if len(i_rising) < 3:
         raise sim.SimulationError("fewer than 3 rising crossings of I")
     period = (i_rising[-1] - i_rising[0]) / (len(i_rising) - 1)
-    angles = []
-    for t in i_rising[:-1]:
-        later = [q for q in q_all if q > t]
-        if not later:
-            raise sim.SimulationError("no Q crossing after I at %.4g s" % t)
-        angles.append((later[0] - t) / period * 360.0)
-    return sum(angles) / len(angles) - 90.0
+    order = ((i_rising, q_rising, 1, "I rising to Q rising"), (q_rising, i_falling, -1, "Q rising to I falling"),
+             (i_falling, q_falling, 1, "I falling to Q falling"), (q_falling, i_rising, -1, "Q falling to I rising"))
+    errors = []
+    for starts, ends, sign, name in order:
+        delays = []
+        for t in starts:
+            later = [end for end in ends if end > t]
+            if later:
+                delays.append(later[0] - t)
+        if len(delays) < 2:
+            raise sim.SimulationError("%d intervals %s" % (len(delays), name))
+        errors.append(sign * (sum(delays) / len(delays) / period * 360.0 - 90.0))
+    return errors
 
 
 def deck(corner, enable, folder):
@@ -87,20 +102,22 @@ def run():
         jobs.append((folder, deck(corner, enable, folder)))
     sim.run_decks(jobs)
 
-    spacing, duties = {}, {"i": [], "q": []}
+    intervals, duties = {}, {"i": [], "q": []}
     for name, (folder, _) in zip(RUNS, jobs):
         times, line_i, line_q = sim.read_columns(os.path.join(folder, "spine.txt"), 2)
         i_rising, i_falling = crossings(times, line_i)
         q_rising, q_falling = crossings(times, line_q)
-        spacing[name] = spacing_error(i_rising, sorted(q_rising + q_falling))
+        intervals[name] = interval_errors(i_rising, i_falling, q_rising, q_falling)
+        print("helper %s: interval errors (deg) %s" % (name, " ".join("%.3f" % e for e in intervals[name])),
+              file=sys.stderr)
         duties["i"].append(measure.duty(i_rising, i_falling))
         duties["q"].append(measure.duty(q_rising, q_falling))
 
-    sim.report("spacing_on_deg", spacing["on"])
-    sim.report("spacing_off_deg", spacing["off"])
-    sim.report("shift_deg", spacing["on"] - spacing["off"])
+    sim.report("spacing_on_deg", measure.farthest(intervals["on"]))
+    sim.report("spacing_off_deg", measure.farthest(intervals["off"]))
+    sim.report("shift_deg", measure.farthest([on - off for on, off in zip(intervals["on"], intervals["off"])]))
     for phase in ("i", "q"):
-        sim.report("duty_%s_pct" % phase, max(duties[phase], key=lambda value: abs(value - 50.0)))
+        sim.report("duty_%s_pct" % phase, measure.farthest(duties[phase], 50.0))
 
 
 if __name__ == "__main__":

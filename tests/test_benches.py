@@ -147,18 +147,6 @@ def test_vco_read_deck_known_window_dead_tank_and_clock_edge(tmp_path):
         vco.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25), (1.4, 1.25)])
 
 
-def test_tap_spacing_known_quarter_and_swapped():
-    times = [k * 0.5e-12 for k in range(8000)]
-    i_wave = [math.sin(2 * math.pi * 3.2e9 * t) for t in times]
-    q_wave = [math.sin(2 * math.pi * 3.2e9 * t - math.radians(92.0)) for t in times]
-    i_rising, _ = tap.crossings(times, i_wave)
-    q_rising, q_falling = tap.crossings(times, q_wave)
-    assert tap.spacing_error(i_rising, sorted(q_rising + q_falling)) == pytest.approx(2.0, abs=0.05)
-    q_lead = [math.sin(2 * math.pi * 3.2e9 * t + math.radians(88.0)) for t in times]
-    lead_rising, lead_falling = tap.crossings(times, q_lead)
-    assert tap.spacing_error(i_rising, sorted(lead_rising + lead_falling)) == pytest.approx(2.0, abs=0.05)
-
-
 def test_duty_known_answer_and_missing_edge():
     times, values = square(1e-9, 0.48, 10e-9, 1e-12, delay=0.1e-9)
     rising = measure.crossings(times, values, 0.5, True)
@@ -195,3 +183,131 @@ def test_logic_score_known_garbled_and_missing():
         logic.read_score("45 passed, 0 failed\n")
     with pytest.raises(sim.SimulationError):
         logic.read_score("")
+
+
+def divided_edges(ratio_pattern, input_period, count, start=1e-9):
+    edges, t = [], start
+    for k in range(count):
+        edges.append(t)
+        t += ratio_pattern[k % len(ratio_pattern)] * input_period
+    return edges
+
+
+@pytest.mark.parametrize("nominal, actual", [(32, 31), (32, 32), (32, 33), (64, 63), (64, 64), (64, 65)])
+def test_divchain_ratio_tells_neighbours_apart(nominal, actual):
+    input_period = 1 / 7.2e9
+    edges = divided_edges([actual], input_period, 20)
+    window = 384 * input_period
+    error = divchain.ratio_error(edges, input_period, nominal, window, 5e-9)
+    assert error == pytest.approx(abs(actual - nominal), abs=1e-6)
+    counted = divchain.count_error(edges, nominal * input_period, window, 5e-9)
+    assert counted <= 1
+
+
+def test_divchain_ratio_catches_alternating_intervals_and_half_rate():
+    input_period = 1 / 5.8e9
+    window = 384 * input_period
+    alternating = divided_edges([31, 33], input_period, 20)
+    assert divchain.ratio_error(alternating, input_period, 32, window, 5e-9) == pytest.approx(1.0, abs=0.1)
+    assert divchain.ratio_error(divided_edges([64], input_period, 12), input_period, 32, window, 5e-9) \
+        == pytest.approx(32.0, abs=1e-6)
+
+
+def test_divchain_ratio_from_waveform_edges():
+    input_period = 1 / 7.2e9
+    times, values = square(31 * input_period, 0.5, 120e-9, 2e-12, delay=1e-9, high=1.2)
+    edges = divchain.rising_edges(times, values, 0.36, 0.84)
+    assert divchain.ratio_error(edges, input_period, 31, 384 * input_period, 5e-9) < 0.05
+    assert divchain.ratio_error(edges, input_period, 32, 384 * input_period, 5e-9) == pytest.approx(1.0, abs=0.05)
+
+
+def test_divchain_ratio_too_few_edges_or_none_fails():
+    input_period = 1 / 7.2e9
+    window = 384 * input_period
+    with pytest.raises(sim.SimulationError):
+        divchain.ratio_error(divided_edges([64], input_period, 3), input_period, 64, window, 5e-9)
+    with pytest.raises(sim.SimulationError):
+        divchain.ratio_error([], input_period, 32, window, 5e-9)
+    with pytest.raises(sim.SimulationError):
+        divchain.ratio_error([6e-9, float("nan"), 15e-9, 20e-9], input_period, 32, window, 5e-9)
+
+
+def quadrature(i_marks, q_marks, cycles=6, period=1 / 3.2e9, start=0.1e-9):
+    """Crossing lists from the degrees of I falling within each cycle and of Q rising and falling."""
+    i_rising = [start + k * period for k in range(cycles)]
+    i_falling = [start + (k + i_marks / 360.0) * period for k in range(cycles)]
+    q_rising = [start + (k + q_marks[0] / 360.0) * period for k in range(cycles)]
+    q_falling = [start + (k + q_marks[1] / 360.0) * period for k in range(cycles)]
+    return i_rising, i_falling, q_rising, q_falling
+
+
+def test_tap_intervals_known_answer_and_sign_in_both_orders():
+    errors = tap.interval_errors(*quadrature(182.0, (93.0, 271.0)))
+    assert errors == pytest.approx([3.0, 1.0, -1.0, 1.0], abs=1e-6)
+    assert measure.farthest(errors) == pytest.approx(3.0, abs=1e-6)
+    errors = tap.interval_errors(*quadrature(178.0, (87.0, 269.0)))
+    assert errors == pytest.approx([-3.0, -1.0, 1.0, -1.0], abs=1e-6)
+    assert measure.farthest(errors) == pytest.approx(-3.0, abs=1e-6)
+    errors = tap.interval_errors(*quadrature(178.0, (90.0, 267.0)))
+    assert errors == pytest.approx([0.0, 2.0, -1.0, -3.0], abs=1e-6)
+    assert measure.farthest(errors) == pytest.approx(-3.0, abs=1e-6)
+
+
+def test_tap_intervals_skewed_q_duty_reads_off():
+    errors = tap.interval_errors(*quadrature(180.0, (90.0, 90.0 + 0.519 * 360.0)))
+    assert errors == pytest.approx([0.0, 0.0, 6.84, 6.84], abs=0.01)
+    assert measure.farthest(errors) == pytest.approx(6.84, abs=0.01)
+
+
+def test_tap_intervals_swapped_order_reads_off():
+    times = [k * 0.5e-12 for k in range(8000)]
+    i_wave = [math.sin(2 * math.pi * 3.2e9 * t) for t in times]
+    lagging = [math.sin(2 * math.pi * 3.2e9 * t - math.radians(92.0)) for t in times]
+    leading = [math.sin(2 * math.pi * 3.2e9 * t + math.radians(88.0)) for t in times]
+    i_rising, i_falling = tap.crossings(times, i_wave)
+    errors = tap.interval_errors(i_rising, i_falling, *tap.crossings(times, lagging))
+    assert errors == pytest.approx([2.0, 2.0, 2.0, 2.0], abs=0.05)
+    errors = tap.interval_errors(i_rising, i_falling, *tap.crossings(times, leading))
+    assert measure.farthest(errors) == pytest.approx(182.0, abs=0.05)
+    early = [math.sin(2 * math.pi * 3.2e9 * t - math.radians(88.0)) for t in times]
+    errors = tap.interval_errors(i_rising, i_falling, *tap.crossings(times, early))
+    assert errors == pytest.approx([-2.0, -2.0, -2.0, -2.0], abs=0.05)
+
+
+def test_tap_intervals_missing_crossings_fail():
+    i_rising, i_falling, q_rising, q_falling = quadrature(180.0, (90.0, 270.0))
+    with pytest.raises(sim.SimulationError):
+        tap.interval_errors(i_rising[:2], i_falling, q_rising, q_falling)
+    with pytest.raises(sim.SimulationError):
+        tap.interval_errors(i_rising, i_falling, q_rising, [])
+    with pytest.raises(sim.SimulationError):
+        tap.interval_errors(i_rising, i_falling[:1], q_rising, q_falling)
+
+
+def test_fllacq_settle_known_decay():
+    import fllacq
+    times = [k * 1e-9 for k in range(6001)]
+    decay = [50e6 * math.exp(-t / 0.5e-6) for t in times]
+    assert fllacq.settle_time(times, decay, 1e6) == pytest.approx(0.5e-6 * math.log(50), abs=2e-9)
+    ringing = [-v * math.cos(2 * math.pi * 1e6 * t) for t, v in zip(times, decay)]
+    assert fllacq.settle_time(times, ringing, 1e6) < 0.5e-6 * math.log(50) + 2e-9
+
+
+def test_fllacq_limit_cycle_does_not_read_settled():
+    import fllacq
+    times = [k * 1e-9 for k in range(6001)]
+    cycle = [2e6 * math.sin(2 * math.pi * t / 3.8e-6) for t in times]
+    assert abs(cycle[-1]) < 1e6
+    assert fllacq.settle_time(times, cycle, 1e6) > 5e-6
+    with pytest.raises(sim.SimulationError):
+        fllacq.settle_time(times[:5000], cycle[:5000], 1e6)
+
+
+def test_fllacq_settle_missing_or_unequal_input_fails():
+    import fllacq
+    with pytest.raises(sim.SimulationError):
+        fllacq.settle_time([], [], 1e6)
+    with pytest.raises(sim.SimulationError):
+        fllacq.settle_time([0.0, 1e-9, 2e-9], [0.0, 0.0], 1e6)
+    with pytest.raises(sim.SimulationError):
+        fllacq.settle_time([0.0, 1e-9], [0.0, float("nan")], 1e6)

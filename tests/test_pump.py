@@ -46,3 +46,31 @@ def test_vimon_errors_missing_crossing_fails(name):
 def test_vimon_errors_garbled_crossing_fails():
     with pytest.raises(sim.SimulationError):
         pump.vimon_errors(crossings(math.nan, 0.6, 1.9, 1.9))
+
+
+def pfd_output(level_at, stop=17e-9, step=2e-12):
+    times = [k * step for k in range(int(stop / step) + 1)]
+    return times, [level_at(t) for t in times]
+
+
+def test_pfd_off_level_held_high_quiet_and_pulse():
+    times, held = pfd_output(lambda t: 1.2)
+    assert pump.highest_share(times, held, pump.PFD_ENABLE_S, 1.2) == pytest.approx(100.0)
+    times, quiet = pfd_output(lambda t: 0.012)
+    assert pump.highest_share(times, quiet, pump.PFD_ENABLE_S, 1.2) == pytest.approx(1.0)
+    times, pulse = pfd_output(lambda t: 0.9 if 6e-9 <= t < 6.15e-9 else 0.0)
+    assert pump.highest_share(times, pulse, pump.PFD_ENABLE_S, 1.2) == pytest.approx(75.0)
+    times, late = pfd_output(lambda t: 1.2 if t > 9e-9 else 0.0)
+    assert pump.highest_share(times, late, pump.PFD_ENABLE_S, 1.2) == pytest.approx(0.0)
+
+
+def test_pfd_off_level_short_late_or_garbled_fails():
+    times, quiet = pfd_output(lambda t: 0.0)
+    with pytest.raises(sim.SimulationError):
+        pump.highest_share(times[:100], quiet[:100], pump.PFD_ENABLE_S, 1.2)
+    with pytest.raises(sim.SimulationError):
+        pump.highest_share(times[100:], quiet[100:], pump.PFD_ENABLE_S, 1.2)
+    with pytest.raises(sim.SimulationError):
+        pump.highest_share(times, quiet[:-1], pump.PFD_ENABLE_S, 1.2)
+    with pytest.raises(sim.SimulationError):
+        pump.highest_share(times, quiet[:50] + [math.nan] + quiet[51:], pump.PFD_ENABLE_S, 1.2)
