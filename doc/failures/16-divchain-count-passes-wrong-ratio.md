@@ -16,5 +16,6 @@ extra edge.
 
 ## Shown by
 Unit tests with edges at ratios 31, 32 and 33 against 32, 63, 64 and 65 against 64, intervals alternating 31 and
-33, and edges from a divide-by-31 square wave. divchain at typ (schematic): `count_err_72 = 0`,
-`count_err_58 = 0`, `ratio_err_72 = 0.0178`, `ratio_err_58 = 0.0138` input periods, 284.7 s of CPU.
+33, and edges from a divide-by-31 square wave. divchain (schematic) at typ, ss and ff: `count_err_72` and
+`count_err_58` 0 at all three, `ratio_err_72` = 0.0178, 0.0314 and 0.0112 and `ratio_err_58` = 0.0138, 0.0277 and
+0.0092 input periods; 284.7 s of CPU at typ and 393.7 s at ff.

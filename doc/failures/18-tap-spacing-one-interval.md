@@ -20,4 +20,5 @@ interval's error between helper off and on. A swapped order reads about 180 degr
 Unit tests with known interval sets whose worst is positive in one and negative in another, a skewed Q duty (6.84
 degrees) and a leading Q (182 degrees). tap at typ (schematic): interval errors -0.048, -0.047, -0.049 and -0.050
 degrees with the helper on, -0.056, -0.056, -0.058 and -0.058 with it off; `spacing_on_deg = -0.0504`,
-`spacing_off_deg = -0.0581`, `shift_deg = 0.0089`, 40.2 s of CPU.
+`spacing_off_deg = -0.0581`, `shift_deg = 0.0089`, 40.2 s of CPU. At ss and ff the helper-on spacing is -0.076
+and -0.030 degrees, helper off -0.100 and -0.036, the shift 0.024 and 0.008.

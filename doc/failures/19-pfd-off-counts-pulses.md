@@ -13,5 +13,5 @@ share of VDD, and the pfd_off row fails above 50%. The measurement is `highest_s
 with a held level, a pulse, a quiet line, a rise after the window and short or garbled waveforms.
 
 ## Shown by
-pump at typ (schematic): `pfd_off_level_pct = 0.00076`, every other figure as before (`pfd_reset_ps = 132.19`,
-`pfd_small_ps = 25.962`), 51.4 s of CPU.
+pump (schematic) at typ, ss and ff: `pfd_off_level_pct` = 0.00076, 0.00065 and 0.00100, every other figure as
+before (`pfd_reset_ps` = 132.19, 153.51 and 107.82); 51.4, 54.9 and 39.7 s of CPU.
