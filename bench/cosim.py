@@ -18,13 +18,13 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import sim  # noqa: E402
 
-SOURCES = ("tally_pkg.sv", "tally_sync.sv", "tally_reset.sv", "tally_hold.sv", "tally_count.sv",
-           "tally_meter.sv", "tally_logic.sv", "tally_logic_cosim.sv")
+SOURCES = ("tally_pkg.sv", "tally_sync.sv", "tally_reset.sv", "tally_hold.sv", "tally_meter.sv",
+           "tally_logic.sv", "tally_logic_cosim.sv")
 TOP = "tally_logic_cosim"
 LIBRARY = TOP + ".so"
 
-INPUTS = ("CLK", "RST_N", "PG", "FLAG", "LO", "HI", "REF_LOST", "CNT_CLK", "RG_ADDR1", "RG_ADDR0",
-          "RG_WDATA7", "RG_WDATA6", "RG_WDATA5", "RG_WDATA4", "RG_WDATA3", "RG_WDATA2", "RG_WDATA1",
+INPUTS = ("CLK", "RST_N", "PG", "FLAG", "LO", "HI", "REF_LOST", "CNT_CLK", "DIVQ0", "DIVQ1", "RG_ADDR1",
+          "RG_ADDR0", "RG_WDATA7", "RG_WDATA6", "RG_WDATA5", "RG_WDATA4", "RG_WDATA3", "RG_WDATA2", "RG_WDATA1",
           "RG_WDATA0", "RG_WE")
 OUTPUTS = ("EN_SS", "EN_FLL", "BYP", "PRE", "EN_H", "BANK2", "BANK1", "BANK0", "TRIM1", "TRIM0", "LD_RST",
            "CNT_EN", "PFD_EN", "VIM_EN", "LOCK", "RG_RDATA7", "RG_RDATA6", "RG_RDATA5", "RG_RDATA4",
@@ -36,6 +36,8 @@ INPUT_DELAY = "10p"     # adc_bridge, both edges
 LOGIC_DELAY = "100p"    # d_cosim output delay, a flop's clock to output
 OUTPUT_EDGE = "50p"     # dac_bridge rise and fall
 INPUT_LOAD = "5f"       # sg13g2 flop input and 50 um of Metal2
+# tspcdiv4 already carries the wire to the state read-out, so the bridge adds no load on its states.
+UNLOADED = ("DIVQ0", "DIVQ1")
 
 # Verilator's d_cosim shim, as the vlnggen script of ngspice uses it
 PORT_MACRO = re.compile(r"VL_(INOUT|IN|OUT)(\d*)\(&(\w+),(\d+),(\d+)\)")
@@ -135,7 +137,7 @@ def logic_subckt(root=sim.ROOT):
              "* Ports, in order: " + " ".join(PORTS),
              ".subckt tally_logic " + " ".join(PORTS),
              "* INPUT LOADS"]
-    lines += ["C_%s %s VSS %s" % (name.lower(), name, INPUT_LOAD) for name in INPUTS]
+    lines += ["C_%s %s VSS %s" % (name.lower(), name, INPUT_LOAD) for name in INPUTS if name not in UNLOADED]
     lines += ["* BRIDGES",
               "A_in [%s] [%s] tally_logic_in" % (" ".join(INPUTS), " ".join(inner_in)),
               "A_core [%s] [%s] null tally_logic_core" % (" ".join(inner_in), " ".join(inner_out)),

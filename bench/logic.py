@@ -13,8 +13,8 @@ import subprocess
 
 import sim
 
-SOURCES = ["tally_pkg.sv", "tally_sync.sv", "tally_reset.sv", "tally_hold.sv", "tally_count.sv",
-           "tally_meter.sv", "tally_logic.sv"]
+SOURCES = ["tally_pkg.sv", "tally_sync.sv", "tally_reset.sv", "tally_hold.sv", "tally_meter.sv",
+           "tally_logic.sv"]
 SCORE = re.compile(r"^(\d+) passed, (\d+) failed$")
 
 

@@ -1,7 +1,7 @@
 # Logic targets, included by the top Makefile.
 
-LOGIC_RTL = rtl/tally_pkg.sv rtl/tally_sync.sv rtl/tally_reset.sv rtl/tally_hold.sv rtl/tally_count.sv \
-            rtl/tally_meter.sv rtl/tally_logic.sv
+LOGIC_RTL = rtl/tally_pkg.sv rtl/tally_sync.sv rtl/tally_reset.sv rtl/tally_hold.sv rtl/tally_meter.sv \
+            rtl/tally_logic.sv
 LOGIC_BUILD = build/logic
 
 .PHONY: cosim-smoke logic-tb logic-lint

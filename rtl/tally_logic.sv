@@ -1,4 +1,4 @@
-// Sequencer, lock windows and registers of tally-lock, clocked at REF/2.
+// Sequencer, bank search, lock windows and registers of tally-lock, clocked at REF/2.
 `timescale 1ns / 1ps
 
 module tally_logic
@@ -12,6 +12,8 @@ module tally_logic
   input  logic       hi,
   input  logic       ref_lost,
   input  logic       cnt_clk,
+  input  logic       div_q0,
+  input  logic       div_q1,
   input  logic [1:0] rg_addr,
   input  logic [7:0] rg_wdata,
   input  logic       rg_we,
@@ -32,23 +34,32 @@ module tally_logic
 
   logic   rst_l;
   logic   pg_s, flag_s, lo_s, hi_s;
-  logic   hold;
+  logic   hold, hold_s, hold_any;
   logic   [7:0] ctrl, win;
   logic   enable, warm, override;
   state_t state, state_next;
-  logic   [8:0] timer;
+  logic   [9:0] timer;
   drive_t drive;
   logic   locked_q;
   logic   wrong_harmonic, cal_fail, ref_seen;
-  logic   [2:0] bank_code;
-  logic   [8:0] window, window_last;
-  logic   window_end, drift, outside;
-  logic   meter_start;
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic   meter_done;          // bank count ready
-  logic   [11:0] count_value;  // CNT_CLK edges over W
-  /* verilator lint_on UNUSEDSIGNAL */
   logic   [7:0] status;
+  logic   [2:0] bank_code;
+  logic   [1:0] centre_tries, harmonic_tries;
+
+  logic   [8:0] window, window_last;
+  logic   window_end, drift, drifted;
+  logic   [1:0] judge_pipe;
+  logic   judge;
+
+  logic   meter_request, meter_abort, meter_done, meter_cnt_en, measured;
+  logic   [15:0] count, target, tolerance, distance;
+  logic   faster, on_harmonic;
+
+  logic   [1:0] search_bit;
+  logic   search_last, search_extra;
+  logic   [2:0] kept_code, below_code, trial_kept;
+  logic   [15:0] kept_distance, below_distance;
+  logic   kept_valid, below_valid;
 
   // RESET AND INPUT CROSSINGS
   tally_reset reset_sync (.clk, .rst_n, .rst_sync_n(rst_l));
@@ -58,7 +69,10 @@ module tally_logic
   tally_sync lo_sync   (.clk, .rst_n(rst_l), .d(lo),   .q(lo_s));
   tally_sync hi_sync   (.clk, .rst_n(rst_l), .d(hi),   .q(hi_s));
 
+  // The raw hold is set without a clock and gates the outputs at once; every flop uses hold_s.
   tally_hold ref_hold (.clk, .set(ref_lost), .hold);
+  tally_sync hold_sync (.clk, .rst_n(rst_l), .d(hold), .q(hold_s));
+  assign hold_any = hold | hold_s;
 
   // REGISTERS
   always_ff @(posedge clk or negedge rst_l)
@@ -69,7 +83,7 @@ module tally_logic
       case (rg_addr)
         ADDR_CTRL: ctrl <= rg_wdata;
         ADDR_WIN:  win <= rg_wdata;
-        default: ;
+        default: ;  // STATUS is write-1-to-clear below, BANK is read-only
       endcase
     end
 
@@ -90,6 +104,39 @@ module tally_logic
         ADDR_BANK:   rg_rdata <= {5'd0, bank_code};
       endcase
 
+  // COUNT
+  assign meter_request = (state == ST_SEARCH || state == ST_CHECK) && !hold_s;
+  assign meter_abort = !meter_request;
+  assign measured = meter_done && !hold_s;
+
+  tally_meter meter (
+    .clk,
+    .rst_n(rst_l),
+    .request(meter_request),
+    .abort(meter_abort),
+    .w_code(win[7:5]),
+    .cnt_clk,
+    .div_q0,
+    .div_q1,
+    .cnt_en(meter_cnt_en),
+    .done(meter_done),
+    .value(count)
+  );
+
+  // 6.4 GHz counts 8 W; the 31st and 33rd harmonics lie W/4 either side
+  assign target = 16'd128 << win[7:5];
+  assign tolerance = 16'd2 << win[7:5];
+  assign faster = count >= target;
+  assign distance = faster ? count - target : target - count;
+  assign on_harmonic = distance < tolerance;
+
+  // BINARY SEARCH
+  // Each step keeps its bit when the band is still at or above 6.4 GHz (a set bit lowers the frequency), so
+  // the last kept step and the last dropped one are the two bands that bracket 6.4 GHz. Only when every step
+  // was too slow has band 0 not been counted, and an extra step counts it.
+  assign search_last = (search_bit == 2'd0);
+  assign trial_kept = faster ? bank_code : kept_code;
+
   // SEQUENCER
   always_comb begin
     state_next = state;
@@ -97,18 +144,41 @@ module tally_logic
       ST_RESET:
         if (enable) state_next = ST_LDO;
       ST_LDO:
-        if (pg_s && warm && override) state_next = ST_LOCKED;
+        if (pg_s && warm && override) state_next = ST_WARM;
         else if (pg_s) state_next = ST_BIAS;
+        else if (timer >= 10'(LDO_TIMEOUT - 1)) state_next = ST_FAIL;
       ST_BIAS:
-        if (timer == 9'(BIAS_CYCLES - 1)) state_next = ST_SEARCH;
+        if (timer >= 10'(BIAS_CYCLES - 1)) state_next = override ? ST_FLL : ST_SEARCH;
+      ST_SEARCH:
+        if (measured && (search_extra || (search_last && (kept_valid || faster)))) state_next = ST_FLL;
+      ST_FLL:
+        if (timer >= 10'(FLL_CYCLES - 1)) state_next = ST_CENTRE;
+      ST_CENTRE:
+        if (timer >= 10'(CENTRE_CYCLES - 1)) begin
+          if (!(lo_s || hi_s)) state_next = ST_HANDOVER;
+          else if (override || centre_tries >= 2'(RETRIES) || (lo_s && bank_code == 3'd7)
+                   || (hi_s && bank_code == 3'd0)) state_next = ST_FAIL;
+          else state_next = ST_FLL;
+        end
+      ST_HANDOVER:
+        if (timer >= 10'(HANDOVER_CYCLES - 1)) state_next = ST_CHECK;
+      ST_CHECK:
+        if (measured) begin
+          if (on_harmonic) state_next = ST_LOCKED;
+          else if (harmonic_tries >= 2'(RETRIES)) state_next = ST_FAIL;
+          else state_next = override ? ST_FLL : ST_SEARCH;
+        end
       ST_LOCKED:
-        if (hold || (window_end && flag_s)) state_next = ST_FLL;
-        else if (window_end && outside) state_next = ST_CENTRE;
-      default: ;  // acquisition states hold
+        if (hold_s || (judge && flag_s)) state_next = ST_FLL;
+        else if (judge && drifted) state_next = ST_CENTRE;
+      ST_WARM:
+        if (judge) state_next = flag_s ? ST_FLL : ST_CHECK;
+      ST_FAIL: ;
+      default: state_next = ST_RESET;
     endcase
 
-    // The clock comes back with the hold still set, so a step never advances on a stale input.
-    if (hold && state != ST_LOCKED) state_next = state;
+    // The interrupted step is redone, LOCKED aside, so nothing advances on a count or a time taken without REF.
+    if (hold_s && state != ST_LOCKED) state_next = state;
     if (!enable) state_next = ST_RESET;
   end
 
@@ -120,77 +190,128 @@ module tally_logic
       locked_q <= 1'b0;
     end else begin
       state <= state_next;
-      timer <= (state_next != state) ? '0 : timer + 9'(timer != '1);
+      timer <= (state_next != state || hold_s) ? '0 : timer + 10'(timer != '1);
       drive <= drive_of(state_next);
       locked_q <= (state_next == ST_LOCKED);
     end
 
-  // STATUS FLAGS
+  // STATUS FLAGS AND RETRIES
   always_ff @(posedge clk or negedge rst_l)
     if (!rst_l) begin
       wrong_harmonic <= 1'b0;
       cal_fail <= 1'b0;
       ref_seen <= 1'b0;
+      centre_tries <= '0;
+      harmonic_tries <= '0;
     end else begin
       if (state == ST_RESET) begin
         wrong_harmonic <= 1'b0;
         cal_fail <= 1'b0;
-      end else if (state == ST_LDO && !pg_s && timer == 9'(LDO_TIMEOUT - 1)) begin
-        cal_fail <= 1'b1;
+      end else begin
+        if (state == ST_CHECK && measured && !on_harmonic) wrong_harmonic <= 1'b1;
+        if (state_next == ST_FAIL) cal_fail <= 1'b1;
       end
-      ref_seen <= hold
+      if (state == ST_RESET || state == ST_LOCKED) begin
+        centre_tries <= '0;
+        harmonic_tries <= '0;
+      end else begin
+        if (state == ST_CENTRE && state_next == ST_FLL) centre_tries <= centre_tries + 1'b1;
+        if (state == ST_CHECK && measured && !on_harmonic && state_next != ST_FAIL)
+          harmonic_tries <= harmonic_tries + 1'b1;
+      end
+      ref_seen <= hold_s
                 | (ref_seen & ~(rg_we && rg_addr == ADDR_STATUS && rg_wdata[STATUS_REF_LOST]));
     end
 
   // BANK CODE
   always_ff @(posedge clk or negedge rst_l)
-    if (!rst_l) bank_code <= BANK_RESET;
-    else if (override) bank_code <= ctrl[5:3];
-    else if (state == ST_RESET) bank_code <= BANK_RESET;
+    if (!rst_l) begin
+      bank_code <= BANK_RESET;
+      search_bit <= 2'd2;
+      search_extra <= 1'b0;
+      kept_code <= '0;
+      below_code <= '0;
+      kept_distance <= '0;
+      below_distance <= '0;
+      kept_valid <= 1'b0;
+      below_valid <= 1'b0;
+    end else if (override) begin
+      bank_code <= ctrl[5:3];
+    end else if (state == ST_RESET) begin
+      bank_code <= BANK_RESET;
+    end else if (state != ST_SEARCH && state_next == ST_SEARCH) begin
+      bank_code <= BANK_RESET;
+      search_bit <= 2'd2;
+      search_extra <= 1'b0;
+      kept_code <= '0;
+      kept_valid <= 1'b0;
+      below_valid <= 1'b0;
+    end else if (state == ST_SEARCH && measured) begin
+      if (search_extra) begin
+        bank_code <= (distance <= below_distance) ? 3'd0 : below_code;
+      end else begin
+        if (faster) begin
+          kept_code <= bank_code;
+          kept_distance <= distance;
+          kept_valid <= 1'b1;
+        end else begin
+          below_code <= bank_code;
+          below_distance <= distance;
+          below_valid <= 1'b1;
+        end
+        if (!search_last) begin
+          bank_code <= trial_kept | (3'd1 << (search_bit - 2'd1));
+          search_bit <= search_bit - 2'd1;
+        end else if (!kept_valid && !faster) begin
+          bank_code <= 3'd0;
+          search_extra <= 1'b1;
+        end else if (faster) begin
+          bank_code <= (below_valid && below_distance < distance) ? below_code : bank_code;
+        end else begin
+          bank_code <= (distance < kept_distance) ? bank_code : kept_code;
+        end
+      end
+    end else if (state == ST_CENTRE && state_next == ST_FLL) begin
+      // VI at the low end means the band is too fast at mid-window: one band down in frequency
+      bank_code <= lo_s ? bank_code + 3'd1 : bank_code - 3'd1;
+    end
 
   // LOCK DETECTOR WINDOWS
-  assign window_last = 9'(win[4:0]) * 9'(WINDOW_UNIT) + 9'(WINDOW_UNIT - 1);
-  assign window_end = (state == ST_LOCKED) && (window == window_last);
-  assign outside = drift && (lo_s || hi_s);
+  // LD_RST is high for one cycle and the detector counts for exactly T_win. FLAG is judged two cycles later,
+  // when its synchroniser shows the sample taken at the window's end.
+  assign window_last = 9'(win[4:0]) * 9'(WINDOW_UNIT) + 9'(WINDOW_UNIT);
+  assign window_end = (window >= window_last);
+  assign judge = judge_pipe[1];
+  assign drifted = drift & (lo_s | hi_s);
 
   always_ff @(posedge clk or negedge rst_l)
     if (!rst_l) begin
       window <= '0;
       ld_rst <= 1'b1;
       drift <= 1'b1;
-    end else if (state != ST_LOCKED) begin
+      judge_pipe <= '0;
+    end else if ((state != ST_LOCKED && state != ST_WARM) || hold_s) begin
       window <= '0;
       ld_rst <= 1'b1;
       drift <= 1'b1;
+      judge_pipe <= '0;
     end else begin
       window <= window_end ? '0 : window + 1'b1;
       ld_rst <= window_end;
-      drift <= window_end ? 1'b1 : outside;
+      judge_pipe <= {judge_pipe[0], window_end};
+      drift <= judge ? (lo_s | hi_s) : drifted;
     end
 
-  // BANK COUNT
-  assign meter_start = (state == ST_BIAS) && (state_next == ST_SEARCH);
-
-  tally_meter meter (
-    .clk,
-    .rst_n(rst_l),
-    .start(meter_start),
-    .w_code(win[7:5]),
-    .cnt_clk,
-    .done(meter_done),
-    .value(count_value)
-  );
-
   // OUTPUTS
-  assign en_ss  = drive.en_ss & ~hold;
-  assign en_fll = drive.en_fll & ~hold;
-  assign pfd_en = drive.pfd_en & ~hold;
-  assign cnt_en = drive.cnt_en & ~hold;
+  assign en_ss  = drive.en_ss & ~hold_any;
+  assign en_fll = drive.en_fll & ~hold_any;
+  assign pfd_en = drive.pfd_en & ~hold_any;
+  assign cnt_en = meter_cnt_en & ~hold_any;
   assign byp    = drive.byp;
   assign pre    = drive.pre;
   assign en_h   = drive.en_h;
   assign vim_en = drive.vim_en;
-  assign lock   = locked_q & ~hold;
+  assign lock   = locked_q & ~hold_any;
   assign bank   = bank_code;
 
 endmodule

@@ -1,9 +1,9 @@
-// States, register map and output decode of the tally-lock logic.
+// States, register map, timing and output decode of the tally-lock logic.
 `timescale 1ns / 1ps
 
 package tally_pkg;
 
-  // LOCKED is the only code with bit 3 set, so STATUS[7] reads as the locked flag
+  // Codes 11 to 15 are illegal and return the sequencer to RESET.
   typedef enum logic [3:0] {
     ST_RESET    = 4'd0,
     ST_LDO      = 4'd1,
@@ -13,7 +13,9 @@ package tally_pkg;
     ST_CENTRE   = 4'd5,
     ST_HANDOVER = 4'd6,
     ST_CHECK    = 4'd7,
-    ST_LOCKED   = 4'd8
+    ST_LOCKED   = 4'd8,
+    ST_WARM     = 4'd9,
+    ST_FAIL     = 4'd10
   } state_t;
 
   // REGISTER MAP
@@ -31,10 +33,18 @@ package tally_pkg;
   localparam int STATUS_REF_LOST = 3;
 
   // SEQUENCER TIMING (cycles of 10 ns)
-  localparam int LDO_TIMEOUT   = 500;  // 5 us
-  localparam int BIAS_CYCLES   = 100;  // 1 us
-  localparam int SETTLE_CYCLES = 30;   // 0.3 us
-  localparam int WINDOW_UNIT   = 10;   // T_win step, 100 ns
+  localparam int LDO_TIMEOUT     = 500;  // 5 us
+  localparam int BIAS_CYCLES     = 100;  // 1 us
+  localparam int FLL_CYCLES      = 500;  // 5 us
+  localparam int CENTRE_CYCLES   = 4;    // vimon through its synchroniser
+  localparam int HANDOVER_CYCLES = 30;   // 0.3 us for VI and VC to meet
+  localparam int SETTLE_CYCLES   = 30;   // 0.3 us
+  localparam int WINDOW_UNIT     = 10;   // T_win step, 100 ns
+  localparam int RETRIES         = 2;
+
+  // A hold raised in the last counting cycle reaches the synchronised hold within three edges, so the
+  // read-out waits four and an interrupted count is always aborted before it is taken.
+  localparam int STOP_CYCLES     = 4;
 
   localparam logic [2:0] BANK_RESET = 3'd4;  // first step of the binary search
 
@@ -44,12 +54,11 @@ package tally_pkg;
     logic byp;
     logic pre;
     logic en_h;
-    logic cnt_en;
     logic pfd_en;
     logic vim_en;
   } drive_t;
 
-  // analog controls in each state, before the REF_LOST gating
+  // analog controls in each state, before the REF_LOST gating; CNT_EN belongs to the meter
   function automatic drive_t drive_of(state_t state);
     drive_t drive;
     drive = '0;
@@ -58,28 +67,24 @@ package tally_pkg;
       ST_SEARCH: begin
         drive.pre = 1'b1;
         drive.en_h = 1'b1;
-        drive.cnt_en = 1'b1;
       end
       ST_FLL: begin
         drive.en_fll = 1'b1;
         drive.en_h = 1'b1;
-        drive.cnt_en = 1'b1;
         drive.pfd_en = 1'b1;
         drive.vim_en = 1'b1;
       end
       ST_CENTRE, ST_HANDOVER: begin
         drive.en_h = 1'b1;
-        drive.cnt_en = 1'b1;
         drive.vim_en = 1'b1;
       end
       ST_CHECK: begin
         drive.en_ss = 1'b1;
         drive.byp = 1'b1;
         drive.en_h = 1'b1;
-        drive.cnt_en = 1'b1;
         drive.vim_en = 1'b1;
       end
-      ST_LOCKED: begin
+      ST_LOCKED, ST_WARM: begin
         drive.en_ss = 1'b1;
         drive.byp = 1'b1;
         drive.vim_en = 1'b1;
