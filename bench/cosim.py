@@ -3,7 +3,8 @@
 build(root) compiles rtl/ into build/cosim/tally_logic_cosim.so; logic_subckt(root) returns `.subckt tally_logic`
 with its ports in PORTS order; smoke(root) runs tests/cases/cosim_smoke.sp and prints cosim_ok (1 or 0).
 The subcircuit is the logic's stand-in in the analog benches: adc_bridge inputs at vdd/2 into the Verilator model,
-dac_bridge outputs from 0 to {vdd} with 50 ps edges, 5 fF on every input for the flop and its wire.
+dac_bridge outputs from 0 to {vdd} with 50 ps edges, 5 fF on every input but the TSPC states for the flop and
+its wire.
 Usage: python3 bench/cosim.py build | subckt | smoke
 """
 

@@ -1,51 +1,193 @@
-"""Logic bench: the Icarus testbench of rtl/ (tb/tally_logic_tb.sv), reset test included.
+"""Logic bench: tally_logic closed around the real-number plant (tb/tally_logic_bench.sv), and the Icarus reset
+test (tb/tally_logic_tb.sv).
 
-No analog block takes part; no corner bears on it. The testbench drives tally_logic through reset, warm start,
-lock windows, FLAG, vimon drift, REF_LOST, the LDO time-out and the count, and checks that no output is unknown
-before the first clock edge, at reset release and after a reset taken in lock.
-Figures: reset_unknowns (outputs unknown after reset, count). The self-checking bench closed around the model
-(figure failures) comes with the full sequencer and is not printed here.
+No analog block takes part; no corner bears on it. The plant's parameters are the model's design values
+(tests/cases/plant_design.params) with the bench's own test conditions on top: the band grid shifted across one
+band step, whole grids that miss 6.4 GHz, a late PG, and warm starts placed on the 31st and 33rd harmonics. They are
+conditions to test the logic under, not fitted figures.
+Figures: failures (cases with a failed check, each named on stderr), reset_unknowns (outputs unknown after reset).
 """
 
 import os
 import re
 import subprocess
+import sys
 
 import sim
 
-SOURCES = ["tally_pkg.sv", "tally_sync.sv", "tally_reset.sv", "tally_hold.sv", "tally_meter.sv",
-           "tally_logic.sv"]
+RTL = ["tally_pkg.sv", "tally_sync.sv", "tally_reset.sv", "tally_hold.sv", "tally_meter.sv", "tally_logic.sv"]
+PLANT = ["model_params.sv", "model_ldo.sv", "model_vco.sv", "model_pump.sv", "model_lpf.sv", "model_divider.sv",
+         "model_pfd.sv", "model_lockdet.sv", "model_vimon.sv", "model_refdet.sv", "tally_plant.sv"]
+DESIGN = os.path.join("tests", "cases", "plant_design.params")
 SCORE = re.compile(r"^(\d+) passed, (\d+) failed$")
+CASE_SCORE = re.compile(r"^case (\S+) failures = (\d+)$")
+
+F_TARGET = 6.4e9
+LOCK_BAND = 3
+GRID_OFFSETS_MHZ = (-50.0, -25.0, -12.5, 12.5, 25.0, 50.0)
+# Every band below 6.4 GHz: the search ends on band 0 and the helper loop rails VI.
+SLOW_GRID_MHZ = -700.0
+PG_LATE_S = 8e-6
+SWEEP_PHASES_NS = (0.0, 0.05, 5.0, 9.95)
 
 
-def run():
-    folder = os.environ.get("SIGNOFF_DIR") or os.path.join(sim.ROOT, "build", "logic")
-    os.makedirs(folder, exist_ok=True)
-    image = os.path.join(folder, "tally_logic_tb.vvp")
-    sources = [os.path.join(sim.ROOT, "rtl", name) for name in SOURCES]
-    sources.append(os.path.join(sim.ROOT, "tb", "tally_logic_tb.sv"))
-    log = os.path.join(folder, "tally_logic_tb.log")
+def read_params(path):
+    """Ordered (name, value text) pairs of a `name value` file; anything else fails."""
+    pairs = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 or not re.match(r"^%s$" % sim.NUMBER, fields[1]):
+                raise sim.SimulationError("%s line %d is not a `name value` pair" % (path, number))
+            pairs.append((fields[0], fields[1]))
+    return pairs
+
+
+def band_points(pairs, band):
+    """(VI, f) points of one band, in the file's order."""
+    table = dict(pairs)
+    count = int(float(table["osc_points_%d" % band]))
+    return [(float(table["osc_vi_%d_%d" % (band, k)]), float(table["osc_f_%d_%d" % (band, k)]))
+            for k in range(count)]
+
+
+def vi_for(points, frequency):
+    """VI that gives frequency on a band's piecewise-linear f(VI); None outside the band."""
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if min(f0, f1) <= frequency <= max(f0, f1) and f1 != f0:
+            return v0 + (frequency - f0) * (v1 - v0) / (f1 - f0)
+    return None
+
+
+def shifted(pairs, offset_hz=0.0, changes=None):
+    """The parameters with every band moved by offset_hz and the named values replaced."""
+    out = []
+    for name, text in pairs:
+        if re.match(r"^osc_f_\d_\d+$", name):
+            text = "%.6e" % (float(text) + offset_hz)
+        if changes and name in changes:
+            text = "%.6e" % changes[name]
+        out.append((name, text))
+    return out
+
+
+def cases(pairs):
+    """(name, bench case, parameters, plusargs) of every case."""
+    lock_vi = vi_for(band_points(pairs, LOCK_BAND), F_TARGET)
+    low_vi = vi_for(band_points(pairs, LOCK_BAND + 2), F_TARGET - 200e6)
+    high_vi = vi_for(band_points(pairs, LOCK_BAND - 2), F_TARGET + 200e6)
+    if None in (lock_vi, low_vi, high_vi):
+        raise sim.SimulationError("the design grid does not place 6.4, 6.2 and 6.6 GHz where the cases need them")
+    warm = {"warm_band": LOCK_BAND, "preset_vi": lock_vi}
+    listed = [
+        ("cold_start", "cold", pairs, {}),
+        ("warm_start", "warm", pairs, warm),
+        ("relock", "relock", pairs, {}),
+        ("loss_in_bias", "loss_bias", pairs, {}),
+        ("loss_in_search", "loss_search", pairs, {}),
+        ("loss_in_fll", "loss_fll", pairs, {}),
+        ("loss_in_locked", "loss_locked", pairs, {}),
+        ("harmonic_31", "harmonic", pairs, {"warm_band": LOCK_BAND + 2, "preset_vi": low_vi}),
+        ("harmonic_33", "harmonic", pairs, {"warm_band": LOCK_BAND - 2, "preset_vi": high_vi}),
+    ]
+    for offset in GRID_OFFSETS_MHZ:
+        listed.append(("grid_%+.1f_mhz" % offset, "grid", shifted(pairs, offset * 1e6), {}))
+    listed += [
+        ("calibration_fails", "cal_fail", shifted(pairs, SLOW_GRID_MHZ * 1e6), {}),
+        ("pg_time_out", "pg_timeout", shifted(pairs, changes={"ldo_pg_delay": PG_LATE_S}), {}),
+        ("override_off_band", "override_miss", pairs, {"warm_band": 7}),
+        ("illegal_state", "illegal", pairs, warm),
+        ("bad_writes", "bad_writes", pairs, {}),
+        ("window_rewrite", "window_rewrite", pairs, warm),
+        ("late_flag", "late_flag", pairs, warm),
+        ("meter_abort", "meter_abort", pairs, {}),
+    ]
+    for phase in SWEEP_PHASES_NS:
+        listed.append(("ref_lost_at_%.2f_ns" % phase, "phase_sweep", pairs, dict(warm, phase_ns=phase)))
+    return listed
+
+
+def compile_bench(folder, sources, image, log):
     with open(log, "w") as out:
-        if subprocess.call(["iverilog", "-g2012", "-Wall", "-o", image] + sources, stdout=out,
-                           stderr=subprocess.STDOUT) != 0:
+        command = ["iverilog", "-g2012", "-Wall", "-I", os.path.join(sim.ROOT, "tb"), "-o", image]
+        if subprocess.call(command + sources, stdout=out, stderr=subprocess.STDOUT) != 0:
             raise sim.SimulationError("iverilog failed, see %s" % log)
-        if subprocess.call(["vvp", "-n", image], cwd=folder, stdout=out, stderr=subprocess.STDOUT) != 0:
-            raise sim.SimulationError("vvp failed, see %s" % log)
+
+
+def run_case(folder, image, name, bench_case, pairs, plusargs):
+    """Failures of one case, from its log's last line."""
+    params = os.path.join(folder, name + ".params")
+    with open(params, "w") as handle:
+        handle.write("".join("%s %s\n" % pair for pair in pairs))
+    args = ["+case=%s" % bench_case, "+params=%s" % params]
+    args += ["+%s=%s" % (key, value) for key, value in sorted(plusargs.items())]
+    log = os.path.join(folder, name + ".log")
+    with open(log, "w") as out:
+        code = subprocess.call(["vvp", "-n", image] + args, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     with open(log) as handle:
-        unknowns, passed, failed = read_score(handle.read())
-    sim.report("reset_unknowns", unknowns)
-    sim.report("tb_passed", passed)
-    sim.report("tb_failed", failed)
+        text = handle.read()
+    if code != 0:
+        raise sim.SimulationError("vvp failed in case %s, see %s" % (name, log))
+    return read_case(text, bench_case)
+
+
+def read_case(text, bench_case):
+    """Failed checks of one case, from the one line that names the case and its count."""
+    scores = [m for m in (CASE_SCORE.match(line.strip()) for line in text.splitlines()) if m]
+    if len(scores) != 1 or scores[0].group(1) != bench_case:
+        raise sim.SimulationError("bench output of case %s not understood" % bench_case)
+    return int(scores[0].group(2))
 
 
 def read_score(text):
-    """(reset unknowns, passed, failed) from the testbench's log: one reset_unknowns line, the score last."""
+    """(reset unknowns, passed, failed) from the reset test's log: one reset_unknowns line, the score last."""
     lines = [line.strip() for line in text.splitlines() if line.strip()]
     unknowns = [int(m.group(1)) for m in (re.match(r"^reset_unknowns = (\d+)$", l) for l in lines) if m]
     score = SCORE.match(lines[-1]) if lines else None
     if len(unknowns) != 1 or not score:
         raise sim.SimulationError("testbench output not understood")
     return unknowns[0], int(score.group(1)), int(score.group(2))
+
+
+def reset_test(folder):
+    image = os.path.join(folder, "tally_logic_tb.vvp")
+    sources = [os.path.join(sim.ROOT, "rtl", name) for name in RTL]
+    sources.append(os.path.join(sim.ROOT, "tb", "tally_logic_tb.sv"))
+    log = os.path.join(folder, "tally_logic_tb.log")
+    compile_bench(folder, sources, image, log)
+    with open(log, "a") as out:
+        if subprocess.call(["vvp", "-n", image], cwd=folder, stdout=out, stderr=subprocess.STDOUT) != 0:
+            raise sim.SimulationError("vvp failed, see %s" % log)
+    with open(log) as handle:
+        return read_score(handle.read())
+
+
+def run():
+    folder = os.environ.get("SIGNOFF_DIR") or os.path.join(sim.ROOT, "build", "logic")
+    os.makedirs(folder, exist_ok=True)
+
+    unknowns, passed, failed = reset_test(folder)
+
+    image = os.path.join(folder, "tally_logic_bench.vvp")
+    sources = [os.path.join(sim.ROOT, "rtl", name) for name in RTL]
+    sources += [os.path.join(sim.ROOT, "model", "sv", name) for name in PLANT]
+    sources.append(os.path.join(sim.ROOT, "tb", "tally_logic_bench.sv"))
+    compile_bench(folder, sources, image, os.path.join(folder, "tally_logic_bench.build.log"))
+    design = read_params(os.path.join(sim.ROOT, DESIGN))
+    missed = []
+    for name, bench_case, pairs, plusargs in cases(design):
+        if run_case(folder, image, name, bench_case, pairs, plusargs):
+            missed.append(name)
+    if failed:
+        missed.append("reset_test")
+    for name in missed:
+        print("failing case: %s" % name, file=sys.stderr)
+    sim.report("failures", len(missed))
+    sim.report("reset_unknowns", unknowns)
+    sim.report("tb_passed", passed)
+    sim.report("tb_failed", failed)
 
 
 if __name__ == "__main__":

@@ -148,7 +148,10 @@ module tally_logic
         else if (pg_s) state_next = ST_BIAS;
         else if (timer >= 10'(LDO_TIMEOUT - 1)) state_next = ST_FAIL;
       ST_BIAS:
-        if (timer >= 10'(BIAS_CYCLES - 1)) state_next = override ? ST_FLL : ST_SEARCH;
+        if (timer >= 10'(BIAS_CYCLES - 1)) begin
+          if (override) state_next = ST_FLL;
+          else state_next = ST_SEARCH;
+        end
       ST_SEARCH:
         if (measured && (search_extra || (search_last && (kept_valid || faster)))) state_next = ST_FLL;
       ST_FLL:
@@ -166,13 +169,15 @@ module tally_logic
         if (measured) begin
           if (on_harmonic) state_next = ST_LOCKED;
           else if (harmonic_tries >= 2'(RETRIES)) state_next = ST_FAIL;
-          else state_next = override ? ST_FLL : ST_SEARCH;
+          else if (override) state_next = ST_FLL;
+          else state_next = ST_SEARCH;
         end
       ST_LOCKED:
         if (hold_s || (judge && flag_s)) state_next = ST_FLL;
         else if (judge && drifted) state_next = ST_CENTRE;
       ST_WARM:
-        if (judge) state_next = flag_s ? ST_FLL : ST_CHECK;
+        if (judge && flag_s) state_next = ST_FLL;
+        else if (judge) state_next = ST_CHECK;
       ST_FAIL: ;
       default: state_next = ST_RESET;
     endcase
@@ -306,7 +311,7 @@ module tally_logic
   assign en_ss  = drive.en_ss & ~hold_any;
   assign en_fll = drive.en_fll & ~hold_any;
   assign pfd_en = drive.pfd_en & ~hold_any;
-  assign cnt_en = meter_cnt_en & ~hold_any;
+  assign cnt_en = (drive.cnt_en | meter_cnt_en) & ~hold_any;
   assign byp    = drive.byp;
   assign pre    = drive.pre;
   assign en_h   = drive.en_h;

@@ -54,11 +54,13 @@ package tally_pkg;
     logic byp;
     logic pre;
     logic en_h;
+    logic cnt_en;
     logic pfd_en;
     logic vim_en;
   } drive_t;
 
-  // analog controls in each state, before the REF_LOST gating; CNT_EN belongs to the meter
+  // Analog controls in each state, before the REF_LOST gating. CNT_EN here runs the chain into the PFD in FLL;
+  // in SEARCH and CHECK the meter drives it.
   function automatic drive_t drive_of(state_t state);
     drive_t drive;
     drive = '0;
@@ -71,6 +73,7 @@ package tally_pkg;
       ST_FLL: begin
         drive.en_fll = 1'b1;
         drive.en_h = 1'b1;
+        drive.cnt_en = 1'b1;
         drive.pfd_en = 1'b1;
         drive.vim_en = 1'b1;
       end

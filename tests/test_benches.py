@@ -195,3 +195,49 @@ def test_logic_score_known_garbled_and_missing():
         logic.read_score("45 passed, 0 failed\n")
     with pytest.raises(sim.SimulationError):
         logic.read_score("")
+
+
+def test_logic_case_score_known_other_case_and_missing():
+    import logic
+    log = "12.0 ns: ST_LDO\nFAIL cold at 5.0 ns: x\ncase cold failures = 2\nbench.sv:1: $finish called\n"
+    assert logic.read_case(log, "cold") == 2
+    assert logic.read_case("case warm failures = 0\n", "warm") == 0
+    with pytest.raises(sim.SimulationError):
+        logic.read_case(log, "warm")
+    with pytest.raises(sim.SimulationError):
+        logic.read_case("case cold failures = 0\ncase cold failures = 1\n", "cold")
+    with pytest.raises(sim.SimulationError):
+        logic.read_case("FAIL cold at 5.0 ns: x\n", "cold")
+
+
+def test_logic_params_read_and_garbled(tmp_path):
+    import logic
+    path = tmp_path / "plant.params"
+    path.write_text("osc_points_0 2\n\nosc_f_0_0 6.3e9\n")
+    assert logic.read_params(str(path)) == [("osc_points_0", "2"), ("osc_f_0_0", "6.3e9")]
+    path.write_text("osc_points_0 2 3\n")
+    with pytest.raises(sim.SimulationError):
+        logic.read_params(str(path))
+    path.write_text("osc_points_0 two\n")
+    with pytest.raises(sim.SimulationError):
+        logic.read_params(str(path))
+
+
+def test_logic_vi_for_both_slopes_and_outside():
+    import logic
+    assert logic.vi_for([(0.6, 6.3e9), (1.8, 6.5e9)], 6.4e9) == pytest.approx(1.2)
+    assert logic.vi_for([(0.6, 6.5e9), (1.8, 6.3e9)], 6.35e9) == pytest.approx(1.5)
+    assert logic.vi_for([(0.6, 6.3e9), (1.0, 6.35e9), (1.8, 6.55e9)], 6.45e9) == pytest.approx(1.4)
+    assert logic.vi_for([(0.6, 6.3e9), (1.8, 6.5e9)], 6.6e9) is None
+
+
+def test_logic_shifted_moves_only_band_frequencies():
+    import logic
+    pairs = [("osc_vi_0_0", "0.63"), ("osc_f_0_0", "6.4e9"), ("osc_f_7_1", "6.0e9"), ("ldo_pg_delay", "2e-06")]
+    moved = dict(logic.shifted(pairs, 25e6, {"ldo_pg_delay": 8e-6}))
+    assert float(moved["osc_f_0_0"]) == pytest.approx(6.425e9)
+    assert float(moved["osc_f_7_1"]) == pytest.approx(6.025e9)
+    assert float(moved["osc_vi_0_0"]) == pytest.approx(0.63)
+    assert float(moved["ldo_pg_delay"]) == pytest.approx(8e-6)
+    down = dict(logic.shifted(pairs, -25e6))
+    assert float(down["osc_f_0_0"]) == pytest.approx(6.375e9)

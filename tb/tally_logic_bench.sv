@@ -1,0 +1,452 @@
+// Self-checking bench of tally_logic closed around the real-number plant, one named case a run.
+`timescale 1ns / 1ps
+
+module tally_logic_bench;
+  import tally_pkg::*;
+
+  localparam real PI = 3.141592653589793;
+  localparam real F_TARGET = 6.4e9;
+  localparam real LOCK_LIMIT_NS = 20000.0;
+
+  logic       rst_n = 1'b0, supply_on = 1'b0, ref_run = 1'b1, phase_step = 1'b0;
+  logic       injected = 1'b0;  // REF_LOST pulse from the bench, clock running
+  logic [1:0] rg_addr = '0;
+  logic [7:0] rg_wdata = '0;
+  logic       rg_we = 1'b0;
+  logic       clk, pg, flag, lo, hi, plant_lost, cnt_clk;
+  logic [1:0] cnt_state;
+  logic       en_ss, en_fll, byp, pre, en_h, ld_rst, cnt_en, pfd_en, vim_en, lock;
+  logic [2:0] bank;
+  logic [1:0] trim;
+  logic [7:0] rg_rdata;
+
+  string case_name;
+  int    failures = 0, counts = 0, forcing = 0;
+  real   lock_at_ns = -1.0;
+
+  tally_logic dut (
+    .clk, .rst_n, .pg, .flag, .lo, .hi, .ref_lost(plant_lost | injected), .cnt_clk,
+    .div_q0(cnt_state[0]), .div_q1(cnt_state[1]), .rg_addr, .rg_wdata, .rg_we,
+    .en_ss, .en_fll, .byp, .pre, .en_h, .bank, .trim, .ld_rst, .cnt_en, .pfd_en, .vim_en, .lock, .rg_rdata
+  );
+
+  tally_plant plant (
+    .en_ss, .en_fll, .byp, .pre, .en_h, .bank, .trim, .ld_rst, .cnt_en, .pfd_en, .vim_en,
+    .supply_on, .ref_run, .phase_step,
+    .clk, .pg, .flag, .lo, .hi, .ref_lost(plant_lost), .cnt_clk, .cnt_state
+  );
+
+  // CHECKS
+  task automatic check(input logic condition, input string name);
+    if (condition !== 1'b1) begin
+      failures++;
+      $display("FAIL %s at %0.1f ns: %s", case_name, $realtime, name);
+    end
+  endtask
+
+  // Checked on the falling step edge, away from the clock's and the plant's edges.
+  always @(negedge plant.step) begin
+    if (!forcing && dut.state > ST_FAIL)
+      check(1'b0, $sformatf("illegal state code %0d", dut.state));
+    if (dut.hold_any && (en_ss || en_fll || pfd_en || cnt_en || lock))
+      check(1'b0, "an enable or LOCK high under the REF_LOST hold");
+  end
+
+  always @(posedge lock) if (lock_at_ns < 0.0) lock_at_ns = $realtime;
+
+  // STATE TRACE
+  always @(dut.state)
+    $display("%0.1f ns: %s, bank %0d, VI %.3f V, %.4f GHz", $realtime, dut.state.name(), bank, plant.vi,
+             plant.frequency / 1e9);
+
+  // EXACT COUNT
+  // Every count the sequencer takes must equal the divide-by-8 edges of the plant's chain while CNT_EN was high.
+  real opening;
+  always @(posedge cnt_en) opening = plant.divider.phase;
+  always @(posedge clk) if (dut.measured) begin
+    counts++;
+    check(int'(dut.count) == int'($floor(plant.divider.phase) - $floor(opening)),
+          $sformatf("count %0d against %0.0f chain edges", dut.count,
+                    $floor(plant.divider.phase) - $floor(opening)));
+  end
+
+  // REGISTER PORT
+  `include "tally_register_port.svh"
+
+  // trim 3 as in the loop bench; enable, warm and override as given
+  function automatic logic [7:0] control(input logic warm, input logic override, input logic [2:0] code);
+    return {2'd3, code, override, warm, 1'b1};
+  endfunction
+
+  // RUNS
+  task automatic power_up();
+    supply_on = 1'b1;
+    #20 rst_n = 1'b1;
+    #100;
+  endtask
+
+  task automatic wait_state(input state_t wanted, input real limit_ns, output logic reached);
+    real start;
+    start = $realtime;
+    while (dut.state != wanted && $realtime - start < limit_ns) #1;
+    reached = (dut.state == wanted);
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge clk);
+    #0.1;
+  endtask
+
+  // band centre (VI at the preset) against 6.4 GHz
+  function automatic real centre_error(input logic [2:0] code);
+    real error;
+    error = plant.vco.band_frequency(code, 1.25) - F_TARGET;
+    return error < 0.0 ? -error : error;
+  endfunction
+
+  // mean frequency over 1 us against 6.4 GHz, in ppm
+  task automatic frequency_ppm(output real ppm);
+    real start;
+    start = plant.cycles;
+    #1000;
+    ppm = ((plant.cycles - start) / 1000e-9 / F_TARGET - 1.0) * 1e6;
+  endtask
+
+  task automatic expect_locked(input string name);
+    logic [7:0] status;
+    real ppm, best;
+    read(ADDR_STATUS, status);
+    check(lock === 1'b1 && status[7:4] == ST_LOCKED, {name, ": LOCK high and STATUS in LOCKED"});
+    check(!status[0] && !status[1], {name, ": neither wrong_harmonic nor cal_fail"});
+    frequency_ppm(ppm);
+    $display("%s: bank %0d, %.3f ppm, lock at %.3f us", name, bank, ppm, lock_at_ns / 1000.0);
+    check(ppm < 20.0 && ppm > -20.0, {name, ": locked within 20 ppm of 6.4 GHz"});
+    best = 1e12;
+    for (int b = 0; b < 8; b++) if (centre_error(3'(b)) < best) best = centre_error(3'(b));
+    // a count is 6.25 MHz at W = 128, and two counts' error can swap bands that are that close
+    check(centre_error(bank) <= best + 12.5e6,
+          $sformatf("%s: bank %0d is %.1f MHz off where the nearest is %.1f", name, bank,
+                    centre_error(bank) / 1e6, best / 1e6));
+  endtask
+
+  task automatic cold_lock(input string name);
+    logic reached;
+    power_up();
+    write(ADDR_CTRL, control(1'b0, 1'b0, 3'd0));
+    wait_state(ST_LOCKED, LOCK_LIMIT_NS + 5000.0, reached);
+    check(reached, {name, ": LOCKED reached"});
+    check(lock_at_ns > 0.0 && lock_at_ns <= LOCK_LIMIT_NS, {name, ": LOCK within 20 us of power-up"});
+    if (reached) begin
+      #100;
+      expect_locked(name);
+    end
+  endtask
+
+  // Warm start: VC and VI are held at the preset until EN_SS rises, as the loop bench's .ic does.
+  real forced_v;
+
+  task automatic warm_start(input logic [2:0] code, input real vi);
+    forced_v = vi;
+    force plant.lpf.vc = forced_v;
+    force plant.lpf.vi = forced_v;
+    write(ADDR_CTRL, control(1'b1, 1'b1, code));
+    wait (en_ss);
+    release plant.lpf.vc;
+    release plant.lpf.vi;
+  endtask
+
+  real preset_vi;
+  int  warm_band;
+
+  task automatic warm_lock(input string name, output logic reached);
+    power_up();
+    warm_start(3'(warm_band), preset_vi);
+    wait_state(ST_LOCKED, 6000.0, reached);
+    check(reached, {name, ": warm start locked first"});
+  endtask
+
+  // CASES
+  task automatic cold();
+    cold_lock("cold start");
+    check(counts >= 4, $sformatf("cold start: %0d counts, search and CHECK take at least 4", counts));
+  endtask
+
+  task automatic warm();
+    real enable_at;
+    logic reached;
+    power_up();
+    warm_start(3'(warm_band), preset_vi);
+    enable_at = $realtime;
+    check(dut.state == ST_WARM && byp && !en_h && !en_fll && !lock, "warm start: WARM with the helper off");
+    wait_state(ST_CHECK, 2000.0, reached);
+    check(reached && lock_at_ns < 0.0, "warm start: CHECK after the first window, LOCK still low");
+    check($realtime - enable_at > 1600.0, "warm start: a whole window before CHECK");
+    cycles(2);
+    check(en_h && en_ss && !en_fll, "warm start: CHECK powers the helper");
+    wait_state(ST_LOCKED, 4000.0, reached);
+    check(reached, "warm start: LOCKED after CHECK");
+    #100;
+    expect_locked("warm start");
+  endtask
+
+  // The plant's lock detector sees a beat only when the loop has let go: a 0.3 V kick on VC and VI, some 50 MHz.
+  task automatic relock();
+    logic reached;
+    cold_lock("relock");
+    forced_v = plant.lpf.vc + 0.3;
+    force plant.lpf.vc = forced_v;
+    force plant.lpf.vi = forced_v;
+    #5;
+    release plant.lpf.vc;
+    release plant.lpf.vi;
+    lock_at_ns = -1.0;
+    wait_state(ST_FLL, 2 * 1700.0, reached);
+    check(reached && !lock, "relock: FLAG takes LOCKED back to FLL");
+    wait_state(ST_LOCKED, LOCK_LIMIT_NS, reached);
+    check(reached, "relock: LOCKED again");
+    if (reached) begin
+      #100;
+      expect_locked("relock");
+    end
+  endtask
+
+  // The reference stops for 300 ns inside the given state and the interrupted step is redone.
+  task automatic reference_loss(input state_t during, input int into);
+    logic reached;
+    logic [7:0] status;
+    logic [2:0] code;
+    string name;
+    name = $sformatf("loss of reference in %s", during.name());
+    power_up();
+    write(ADDR_CTRL, control(1'b0, 1'b0, 3'd0));
+    wait_state(during, LOCK_LIMIT_NS, reached);
+    check(reached, {name, ": state reached"});
+    cycles(into);
+    code = bank;
+    @(negedge plant.step) ref_run = 1'b0;
+    #60;
+    check(dut.hold && !en_ss && !en_fll && !pfd_en && !cnt_en && !lock, {name, ": outputs gated"});
+    #240;
+    ref_run = 1'b1;
+    cycles(6);
+    if (during == ST_LOCKED) check(dut.state == ST_FLL, {name, ": LOCKED left for FLL"});
+    else check(dut.state == during && dut.timer < 4 && bank == code, {name, ": step restarts"});
+    if (during == ST_SEARCH) check(dut.meter.phase == 2'd1, {name, ": count restarts with its settling"});
+    read(ADDR_STATUS, status);
+    check(status[STATUS_REF_LOST], {name, ": STATUS ref_lost set"});
+    lock_at_ns = -1.0;
+    wait_state(ST_LOCKED, LOCK_LIMIT_NS, reached);
+    check(reached, {name, ": LOCKED afterwards"});
+    if (reached) begin
+      #100;
+      expect_locked(name);
+    end
+  endtask
+
+  // A warm start on a band two away locks on the 31st or 33rd harmonic; CHECK flags it and LOCK never rises.
+  // That band cannot reach 6.4 GHz, so the helper loop rails VI and calibration then fails.
+  task automatic harmonic();
+    logic reached;
+    logic [7:0] status;
+    power_up();
+    warm_start(3'(warm_band), preset_vi);
+    wait_state(ST_CHECK, 2000.0, reached);
+    check(reached, "wrong harmonic: CHECK after the first window");
+    wait (dut.wrong_harmonic || dut.state != ST_CHECK);
+    $display("wrong harmonic: count %0d, plant at %.4f GHz", dut.count, plant.frequency / 1e9);
+    check(dut.wrong_harmonic === 1'b1, "wrong harmonic: flagged by CHECK");
+    wait_state(ST_FAIL, LOCK_LIMIT_NS, reached);
+    read(ADDR_STATUS, status);
+    check(reached && status[0] && status[1], "wrong harmonic: ends in FAIL with wrong_harmonic and cal_fail");
+    check(lock_at_ns < 0.0, "wrong harmonic: LOCK never high");
+  endtask
+
+  task automatic expect_failure(input string name, input logic [7:0] ctrl_value);
+    logic reached;
+    logic [7:0] status;
+    power_up();
+    write(ADDR_CTRL, ctrl_value);
+    wait_state(ST_FAIL, LOCK_LIMIT_NS + 10000.0, reached);
+    read(ADDR_STATUS, status);
+    check(reached && status[1] && status[7:4] == ST_FAIL, {name, ": FAIL with cal_fail"});
+    check(lock_at_ns < 0.0 && !en_ss && !en_fll && !en_h, {name, ": LOCK never high, analog controls off"});
+  endtask
+
+  task automatic illegal();
+    logic reached;
+    warm_lock("illegal state", reached);
+    @(negedge clk);
+    forcing = 1;
+    force dut.state = state_t'(4'd13);
+    @(posedge clk);
+    #0.1;
+    release dut.state;
+    check(!lock && !en_ss, "illegal state: outputs off");
+    cycles(1);
+    forcing = 0;
+    check(dut.state == ST_RESET, "illegal state: back to RESET on the next edge");
+    cycles(1);
+    check(dut.state == ST_LDO, "illegal state: enable still set, so LDO follows");
+  endtask
+
+  // Writes the sequencer must answer in a defined way: BANK is read-only, WIN = 0 gives T_win = 100 ns and
+  // W = 16 cycles.
+  task automatic bad_writes();
+    logic reached;
+    logic [7:0] data;
+    int gap, longest;
+    real opened;
+    power_up();
+    write(ADDR_WIN, 8'h00);
+    write(ADDR_BANK, 8'hFF);
+    read(ADDR_BANK, data);
+    check(data == {5'd0, BANK_RESET}, $sformatf("bad writes: BANK reads %02h after a write of FF", data));
+    read(ADDR_CTRL, data);
+    check(data == 8'h00, "bad writes: CTRL untouched by the BANK write");
+    write(ADDR_CTRL, control(1'b0, 1'b0, 3'd0));
+    @(posedge cnt_en) opened = $realtime;
+    @(negedge cnt_en);
+    check($realtime - opened == 160.0, $sformatf("bad writes: CNT_EN high for %.1f ns at W = 16", $realtime - opened));
+    wait_state(ST_LOCKED, LOCK_LIMIT_NS + 5000.0, reached);
+    check(reached, "bad writes: locks with W = 16");
+    longest = 0;
+    gap = 0;
+    repeat (60) begin
+      @(posedge clk);
+      gap = ld_rst ? 0 : gap + 1;
+      if (gap > longest) longest = gap;
+    end
+    check(longest == 10, $sformatf("bad writes: detector window %0d cycles at T_win = 100 ns", longest));
+  endtask
+
+  // WIN rewritten to a shorter window near the end of a long one: the window ends at once, no wrap.
+  task automatic window_rewrite();
+    logic reached;
+    int gap;
+    real opened;
+    warm_lock("window rewrite", reached);
+    wait (dut.window == 9'd150);
+    write(ADDR_WIN, {3'd3, 5'd3});
+    gap = 0;
+    while (!ld_rst && gap < 400) begin
+      @(posedge clk);
+      gap++;
+    end
+    check(gap < 5, $sformatf("window rewrite: window ended %0d cycles after the write", gap));
+    @(negedge ld_rst) opened = $realtime;
+    @(posedge ld_rst);
+    check($realtime - opened == 400.0,
+          $sformatf("window rewrite: next window %.1f ns at T_win = 400 ns", $realtime - opened));
+    check(dut.state == ST_LOCKED, "window rewrite: still locked");
+  endtask
+
+  // FLAG rising in the last 5 ns of a window still ends LOCKED: the window is judged on its last sample.
+  task automatic late_flag();
+    logic reached;
+    warm_lock("late flag", reached);
+    wait (dut.window == dut.window_last);
+    @(negedge clk);
+    force dut.flag = 1'b1;
+    @(posedge ld_rst);
+    #1;
+    release dut.flag;
+    cycles(4);
+    check(dut.state == ST_FLL, "late flag: a FLAG in the window's last cycle leaves LOCKED");
+  endtask
+
+  // Clearing enable mid-count aborts the meter; the next start takes fresh counts only.
+  task automatic meter_abort();
+    logic reached;
+    power_up();
+    write(ADDR_CTRL, control(1'b0, 1'b0, 3'd0));
+    wait (cnt_en);
+    cycles(60);
+    write(ADDR_CTRL, 8'h00);
+    cycles(2);
+    check(dut.meter.phase == 2'd0 && !cnt_en, "meter abort: idle and CNT_EN low two edges after enable falls");
+    lock_at_ns = -1.0;
+    write(ADDR_CTRL, control(1'b0, 1'b0, 3'd0));
+    wait_state(ST_LOCKED, LOCK_LIMIT_NS + 5000.0, reached);
+    check(reached, "meter abort: locks after the restart");
+    if (reached) begin
+      #100;
+      expect_locked("meter abort");
+    end
+  endtask
+
+  // REF_LOST pulses of 25 ns with the clock running, at a set phase after a CLK edge, once in every state
+  // of a cold start and of a warm start. Each state must hold (LOCKED and WARM restart) and end legal.
+  real phase_ns;
+
+  task automatic pulse_in(input state_t during, input int into);
+    logic reached;
+    state_t interrupted;
+    wait_state(during, LOCK_LIMIT_NS, reached);
+    check(reached, $sformatf("pulse in %s: state reached", during.name()));
+    if (!reached) return;
+    repeat (into) @(posedge clk);
+    @(posedge clk);
+    #(phase_ns);
+    interrupted = dut.state;
+    injected = 1'b1;
+    #25;
+    injected = 1'b0;
+    cycles(5);
+    if (interrupted == ST_LOCKED) check(dut.state == ST_FLL, "pulse in LOCKED: back to FLL");
+    else if (interrupted == ST_WARM) check(dut.state == ST_WARM && dut.window < 4, "pulse in WARM: window restarts");
+    else check(dut.state == interrupted, $sformatf("pulse in %s: state held, now %s", interrupted.name(), dut.state.name()));
+  endtask
+
+  task automatic phase_sweep();
+    logic reached;
+    power_up();
+    write(ADDR_CTRL, control(1'b0, 1'b0, 3'd0));
+    pulse_in(ST_LDO, 10);
+    pulse_in(ST_BIAS, 50);
+    pulse_in(ST_SEARCH, 80);
+    pulse_in(ST_FLL, 100);
+    pulse_in(ST_CENTRE, 0);
+    pulse_in(ST_HANDOVER, 10);
+    pulse_in(ST_CHECK, 100);
+    pulse_in(ST_LOCKED, 50);
+    lock_at_ns = -1.0;
+    wait_state(ST_LOCKED, LOCK_LIMIT_NS, reached);
+    check(reached, "phase sweep: cold start locks after its pulses");
+    if (reached) expect_locked("phase sweep cold");
+    write(ADDR_CTRL, 8'h00);
+    warm_start(3'(warm_band), preset_vi);
+    pulse_in(ST_WARM, 40);
+    lock_at_ns = -1.0;
+    wait_state(ST_LOCKED, LOCK_LIMIT_NS, reached);
+    check(reached, "phase sweep: warm start locks after its pulse");
+  endtask
+
+  initial begin
+    $timeformat(-9, 1, " ns", 0);
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "bench: no +case=NAME");
+    if (!$value$plusargs("preset_vi=%f", preset_vi)) preset_vi = 1.25;
+    if (!$value$plusargs("warm_band=%d", warm_band)) warm_band = 3;
+    if (!$value$plusargs("phase_ns=%f", phase_ns)) phase_ns = 0.0;
+    if (case_name == "cold" || case_name == "grid") cold();
+    else if (case_name == "warm") warm();
+    else if (case_name == "relock") relock();
+    else if (case_name == "loss_bias") reference_loss(ST_BIAS, 40);
+    else if (case_name == "loss_search") reference_loss(ST_SEARCH, 60);
+    else if (case_name == "loss_fll") reference_loss(ST_FLL, 200);
+    else if (case_name == "loss_locked") reference_loss(ST_LOCKED, 100);
+    else if (case_name == "harmonic") harmonic();
+    else if (case_name == "cal_fail") expect_failure("calibration fails", control(1'b0, 1'b0, 3'd0));
+    else if (case_name == "pg_timeout") expect_failure("PG time-out", control(1'b0, 1'b0, 3'd0));
+    else if (case_name == "override_miss") expect_failure("override off 6.4 GHz", control(1'b0, 1'b1, 3'(warm_band)));
+    else if (case_name == "illegal") illegal();
+    else if (case_name == "bad_writes") bad_writes();
+    else if (case_name == "window_rewrite") window_rewrite();
+    else if (case_name == "late_flag") late_flag();
+    else if (case_name == "meter_abort") meter_abort();
+    else if (case_name == "phase_sweep") phase_sweep();
+    else $fatal(1, "bench: unknown case %s", case_name);
+    $display("case %s failures = %0d", case_name, failures);
+    $finish;
+  end
+
+endmodule

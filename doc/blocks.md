@@ -74,3 +74,4 @@ pfd V) → tspc2 (100 MHz, CNT_CLK). Together ÷32 to the PFD.
 | gmpump | IB at the end | pump bias from bgr |
 | fllpump | IB at the end | pump bias from bgr |
 | tspcdiv4 | ports VDD VSS CK RST OUT Q0 Q1 | Q0, Q1 are the first and second stage states |
+| logic | DIVQ0 DIVQ1 after CNT_CLK, from tspcdiv4's Q0 and Q1 | the count reads the chain's states beside CNT_CLK's edges |

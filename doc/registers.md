@@ -1,9 +1,10 @@
-# Logic registers
+# Logic registers and sequencer
 
 The logic has four byte-wide registers on its own clock (CKS0, 100 MHz). RG_ADDR, RG_WDATA and RG_WE are
 sampled on the rising edge of CLK, and a write takes effect at that edge. RG_RDATA is registered, so it shows the
 register addressed at the previous edge. Every register is cleared to its reset value by RST_N, whose release is
-synchronised to CLK and takes two edges.
+synchronised to CLK and takes two edges. While RST_N is low the outputs hold their reset values (BANK = 100,
+LD_RST high, every other output low), before any clock edge too.
 
 | address | name | access | reset |
 |---|---|---|---|
@@ -12,25 +13,22 @@ synchronised to CLK and takes two edges.
 | 2 | STATUS | read, bit 3 write-1-to-clear | 0x00 |
 | 3 | BANK | read | 0x04 |
 
+A write to BANK, or of any STATUS bit but bit 3, changes nothing.
+
 ## CTRL
 
 | bits | field | meaning |
 |---|---|---|
 | 0 | enable | 1 starts the sequencer; 0 returns it to RESET with every analog control off |
 | 1 | warm | warm start, taken only with override set |
-| 2 | override | the bank code is taken from bits 5:3 instead of the search |
+| 2 | override | the bank code is taken from bits 5:3 and the search is skipped |
 | 5:3 | code | bank override code |
 | 7:6 | trim | pump trim, driven on TRIM[1:0] |
 
-With enable, warm and override set, the sequencer waits for PG and then enters LOCKED directly on the override
-code with the helper off, skipping SEARCH, FLL and CHECK. The loop bench writes 0xDC (override, code 3, trim 3)
-and one cycle later 0xDF (enable, warm, override, code 3, trim 3) this way.
-
-A warm start on a code one or two bands off can pull the loop in on the 31st or 33rd harmonic (6.2 or 6.6 GHz),
-where the lock detector aliases as the loop does and stays quiet. The sequencer must therefore power the helper after
-the first window without FLAG, run CHECK once and raise LOCK only when the count agrees with the 32nd harmonic,
-setting wrong_harmonic otherwise. This version does not yet do so: CHECK and its count come with the full sequencer,
-and until then LOCK after a warm start says only that the loop is quiet, not that it is on 6.4 GHz.
+The override code reaches BANK on the edge after the write, in any state. The loop bench writes 0xDC (override,
+code 3, trim 3) and one cycle later 0xDF (enable, warm, override, code 3, trim 3), so the bank settles before the
+loop closes. With PG already up, EN_SS rises on the second edge after the write that sets enable, the sixth logic
+edge of the loop bench.
 
 ## WIN
 
@@ -39,44 +37,85 @@ and until then LOCK after a warm start says only that the loop is quiet, not tha
 | 4:0 | twin | lock window T_win = 100 ns × (twin + 1); reset 15, 1.6 µs |
 | 7:5 | w | count window W = 16 × 2^w cycles; reset 3, 128 cycles (1.28 µs) |
 
-With the lock detector's flag at 16 toggles, the loss-of-lock threshold is f_th = 16/T_win, 10 MHz at reset.
+Every code is a valid window, so WIN = 0 gives T_win = 100 ns and W = 16 cycles. With the lock detector's flag at
+16 toggles, the loss-of-lock threshold is f_th = 16/T_win, 10 MHz at reset.
 
 ## STATUS
 
 | bits | field | meaning |
 |---|---|---|
-| 0 | wrong_harmonic | CHECK found lock on the 31st or 33rd harmonic; cleared in RESET |
+| 0 | wrong_harmonic | CHECK found the count off the 32nd harmonic; cleared in RESET |
 | 1 | cal_fail | calibration did not succeed, or PG did not rise within 5 µs; cleared in RESET |
 | 2 | reg_good | PG after its synchroniser |
 | 3 | ref_lost | the reference was lost since this bit was last cleared; sticky, write 1 to clear |
-| 7:4 | state | sequencer state, below |
-
-LOCKED is the only state code with bit 3 set, so STATUS bit 7 is the locked flag (the LOCK output, which
-also falls at once when the reference is lost).
-
-| code | state | EN_SS | BYP | PRE | EN_H | EN_FLL | PFD_EN | CNT_EN | VIM_EN |
-|---|---|---|---|---|---|---|---|---|---|
-| 0 | RESET | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 1 | LDO | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 2 | BIAS | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 |
-| 3 | SEARCH | 0 | 0 | 1 | 1 | 0 | 0 | 1 | 0 |
-| 4 | FLL | 0 | 0 | 0 | 1 | 1 | 1 | 1 | 1 |
-| 5 | CENTRE | 0 | 0 | 0 | 1 | 0 | 0 | 1 | 1 |
-| 6 | HANDOVER | 0 | 0 | 0 | 1 | 0 | 0 | 1 | 1 |
-| 7 | CHECK | 1 | 1 | 0 | 1 | 0 | 0 | 1 | 1 |
-| 8 | LOCKED | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 1 |
-
-While the REF_LOST hold is set, EN_SS, EN_FLL, PFD_EN, CNT_EN and LOCK are forced low whatever the state.
-The hold is set asynchronously by REF_LOST and released on the second clock edge after REF_LOST has fallen.
-In LOCKED, LD_RST is high for the first cycle of each window; in every other state it is held high.
-
-In this version, RESET, LDO, BIAS and LOCKED step as described in the architecture. A FLAG at the end of a
-window, or the hold, takes LOCKED to FLL, and LO or HI for a whole window takes it to CENTRE. SEARCH makes one
-bank count and, like FLL, CENTRE, HANDOVER and CHECK, holds its state until enable is cleared.
+| 7:4 | state | sequencer state, below; 8 is LOCKED |
 
 ## BANK
 
 | bits | field | meaning |
 |---|---|---|
-| 2:0 | code | bank code in use, driven on BANK[2:0]; the override code when override is set, else 4 in RESET |
+| 2:0 | code | bank code in use, driven on BANK[2:0] |
 | 7:3 | | read as 0 |
+
+## Sequencer
+
+| code | state | EN_SS | BYP | PRE | EN_H | EN_FLL | PFD_EN | CNT_EN | VIM_EN | leaves when |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | RESET | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | enable is set |
+| 1 | LDO | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | PG (to WARM with warm and override, else BIAS); 5 µs without PG to FAIL |
+| 2 | BIAS | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | after 1 µs (to FLL with override, else SEARCH) |
+| 3 | SEARCH | 0 | 0 | 1 | 1 | 0 | 0 | count | 0 | the search has chosen a band |
+| 4 | FLL | 0 | 0 | 0 | 1 | 1 | 1 | 1 | 1 | after 5 µs |
+| 5 | CENTRE | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 1 | after 40 ns, on LO and HI |
+| 6 | HANDOVER | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 1 | after 0.3 µs |
+| 7 | CHECK | 1 | 1 | 0 | 1 | 0 | 0 | count | 1 | its count is taken |
+| 8 | LOCKED | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | FLAG at a window's end, LO or HI over a window, or REF_LOST |
+| 9 | WARM | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | at the end of the first window |
+| 10 | FAIL | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | enable is cleared |
+
+LOCK is high in LOCKED only. Codes 11 to 15 are illegal and return the sequencer to RESET on the next edge; a
+cleared enable returns it to RESET from every state.
+
+- SEARCH is binary, MSB first, from code 4. Each step sets the code, lets it settle for 0.3 µs with PRE holding
+  VI at mid-window, and counts over W. A step keeps its bit while the count is at or above 6.4 GHz, because a set
+  bit lowers the frequency. The last kept step and the last dropped one are then the two bands that bracket 6.4 GHz,
+  and the search keeps the one whose count is nearer. Only when every step was too slow has band 0 not been
+  counted, and a fourth step counts it.
+- CENTRE reads vimon after FLL. LO means the band is too fast, so the code steps up by one and FLL runs again; HI
+  steps it down. After two such steps, at either end of the bank, or with override set, the sequencer goes to FAIL.
+- CHECK counts with the loop closed. A count within W/8 of 8 W (16 counts, 100 MHz, at W = 128) is the 32nd harmonic
+  and leads to LOCKED. Otherwise wrong_harmonic is set and the sequencer starts again from SEARCH (from FLL with
+  override set). The third wrong count goes to FAIL.
+- WARM is the warm start. The sub-sampling loop runs on the override code with the helper off and LOCK low. After
+  the first window without FLAG the helper is powered and CHECK runs once, so LOCK rises only on the 32nd harmonic;
+  a FLAG at that window's end goes to FLL instead. The loop bench's 40 reference cycles end inside WARM.
+- In LOCKED, FLAG at a window's end goes to FLL, and LO or HI throughout a window goes to CENTRE. Entering LOCKED
+  clears the retry counts of CENTRE and CHECK.
+- FAIL sets cal_fail and holds every analog control off until enable is cleared.
+
+## Count
+
+The meter owns CNT_EN in SEARCH and CHECK. It keeps the chain stopped while the code settles, reads the states of
+the chain, opens CNT_EN for exactly W cycles, stops it, and reads again four cycles later. The chain (CNT_CLK, DIVQ1,
+DIVQ0) counts down by one on each cycle of cml2cmos's output, and CNT_CLK rises on the wrap from 0 to 7, so the
+position is N = 8 E − {CNT_CLK, DIVQ1, DIVQ0}, with E the CNT_CLK rising edges counted in CNT_CLK's own domain. The
+count is the difference of the two positions: 1024 at 6.4 GHz and W = 128, one count for 6.25 MHz. E is never
+cleared. Both reads are taken while the chain stands still, so E needs no synchroniser, and the TSPC states pass
+through two-flop synchronisers. A count is dropped when the state is left or the hold is set, and the step is
+counted again.
+
+## Lock windows
+
+In LOCKED and WARM, LD_RST is high for one cycle and low for T_win, during which the lock detector counts, so a
+window period is T_win + 10 ns. FLAG is judged two cycles after LD_RST rises, when its synchroniser shows the sample
+taken at the window's end, and LO and HI are judged over the same span. A window ends as soon as its count reaches
+T_win, so a shorter WIN written in lock takes effect at once. In every other state LD_RST is held high.
+
+## Loss of reference
+
+REF_LOST sets the hold without a clock. The hold forces EN_SS, EN_FLL, PFD_EN, CNT_EN and LOCK low at once, and it
+is released on the second clock edge after REF_LOST has fallen. Every flop sees the hold only through a two-flop
+synchroniser, and the gating lasts until that has cleared too. Under the synchronised hold the state and its timer
+are frozen at the start of the step, so the interrupted step is redone: a count restarts with its settling, BIAS
+and FLL start their time again, and WARM starts a new window. LOCKED goes to FLL and reacquires through CENTRE,
+HANDOVER and CHECK. The ref_lost bit is set from the synchronised hold.
