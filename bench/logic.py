@@ -28,6 +28,8 @@ GRID_OFFSETS_MHZ = (-50.0, -25.0, -12.5, 12.5, 25.0, 50.0)
 # Every band below 6.4 GHz: the search ends on band 0 and the helper loop rails VI.
 SLOW_GRID_MHZ = -700.0
 PG_LATE_S = 8e-6
+# vimon's HI just above the lock point of band 3, so that a drift of 20 MHz in lock crosses it
+VIMON_HI_LOW = 1.4
 SWEEP_PHASES_NS = (0.0, 0.05, 5.0, 9.95)
 
 
@@ -91,6 +93,10 @@ def cases(pairs):
         ("loss_in_locked", "loss_locked", pairs, {}),
         ("harmonic_31", "harmonic", pairs, {"warm_band": LOCK_BAND + 2, "preset_vi": low_vi}),
         ("harmonic_33", "harmonic", pairs, {"warm_band": LOCK_BAND - 2, "preset_vi": high_vi}),
+        ("harmonic_retries", "harmonic_retries", pairs, {}),
+        ("drift_one_band", "drift", pairs, {}),
+        ("drift_beyond_two_bands", "drift_far", pairs, {}),
+        ("recentre_in_lock", "recentre", shifted(pairs, changes={"vimon_hi": VIMON_HI_LOW}), {}),
     ]
     for offset in GRID_OFFSETS_MHZ:
         listed.append(("grid_%+.1f_mhz" % offset, "grid", shifted(pairs, offset * 1e6), {}))

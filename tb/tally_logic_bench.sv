@@ -63,7 +63,7 @@ module tally_logic_bench;
   // Every count the sequencer takes must equal the divide-by-8 edges of the plant's chain while CNT_EN was high.
   real opening;
   always @(posedge cnt_en) opening = plant.divider.phase;
-  always @(posedge clk) if (dut.measured) begin
+  always @(posedge clk) if (dut.measured && !forcing) begin
     counts++;
     check(int'(dut.count) == int'($floor(plant.divider.phase) - $floor(opening)),
           $sformatf("count %0d against %0.0f chain edges", dut.count,
@@ -112,7 +112,8 @@ module tally_logic_bench;
     ppm = ((plant.cycles - start) / 1000e-9 / F_TARGET - 1.0) * 1e6;
   endtask
 
-  task automatic expect_locked(input string name);
+  // With nearest set, the band must be the one nearest 6.4 GHz at mid-window, as a search leaves it.
+  task automatic expect_locked(input string name, input logic nearest);
     logic [7:0] status;
     real ppm, best;
     read(ADDR_STATUS, status);
@@ -124,7 +125,7 @@ module tally_logic_bench;
     best = 1e12;
     for (int b = 0; b < 8; b++) if (centre_error(3'(b)) < best) best = centre_error(3'(b));
     // a count is 6.25 MHz at W = 128, and two counts' error can swap bands that are that close
-    check(centre_error(bank) <= best + 12.5e6,
+    if (nearest) check(centre_error(bank) <= best + 12.5e6,
           $sformatf("%s: bank %0d is %.1f MHz off where the nearest is %.1f", name, bank,
                     centre_error(bank) / 1e6, best / 1e6));
   endtask
@@ -138,7 +139,7 @@ module tally_logic_bench;
     check(lock_at_ns > 0.0 && lock_at_ns <= LOCK_LIMIT_NS, {name, ": LOCK within 20 us of power-up"});
     if (reached) begin
       #100;
-      expect_locked(name);
+      expect_locked(name, 1'b1);
     end
   endtask
 
@@ -165,6 +166,12 @@ module tally_logic_bench;
     check(reached, {name, ": warm start locked first"});
   endtask
 
+  // every band of the plant moved by the same step, as a drift after calibration
+  task automatic move_bands(input real offset_hz);
+    for (int b = 0; b < 8; b++)
+      for (int k = 0; k < plant.vco.points[b]; k++) plant.vco.table_f[b][k] += offset_hz;
+  endtask
+
   // CASES
   task automatic cold();
     cold_lock("cold start");
@@ -186,7 +193,7 @@ module tally_logic_bench;
     wait_state(ST_LOCKED, 4000.0, reached);
     check(reached, "warm start: LOCKED after CHECK");
     #100;
-    expect_locked("warm start");
+    expect_locked("warm start", 1'b1);
   endtask
 
   // The plant's lock detector sees a beat only when the loop has let go: a 0.3 V kick on VC and VI, some 50 MHz.
@@ -206,9 +213,87 @@ module tally_logic_bench;
     check(reached, "relock: LOCKED again");
     if (reached) begin
       #100;
-      expect_locked("relock");
+      expect_locked("relock", 1'b1);
     end
   endtask
+
+  // The bands drift up after lock, beyond what band 3 reaches: the loop lets go, FLL rails VI low, and CENTRE
+  // steps the code down in frequency until a band reaches 6.4 GHz, or fails after two steps.
+  task automatic drift(input real offset_hz, input int steps);
+    logic reached;
+    logic [7:0] status;
+    logic [2:0] code;
+    cold_lock("drift");
+    code = bank;
+    move_bands(offset_hz);
+    lock_at_ns = -1.0;
+    wait_state(ST_FLL, 2 * 1700.0, reached);
+    check(reached && !lock, "drift: the loop lets go and LOCKED is left for FLL");
+    if (steps <= 2) begin
+      wait_state(ST_LOCKED, 2 * LOCK_LIMIT_NS, reached);
+      check(reached && bank == code + 3'(steps), $sformatf("drift: LOCKED again on bank %0d", bank));
+      if (reached) begin
+        #100;
+        expect_locked("drift", 1'b1);
+      end
+    end else begin
+      wait_state(ST_FAIL, 2 * LOCK_LIMIT_NS, reached);
+      read(ADDR_STATUS, status);
+      check(reached && status[1] && bank == code + 3'd2,
+            $sformatf("drift beyond two bands: FAIL with cal_fail on bank %0d", bank));
+      check(lock_at_ns < 0.0, "drift beyond two bands: LOCK stays low");
+    end
+  endtask
+
+  // A slow drift down in lock moves VI above vimon's HI, set low for this case: after a whole window out of its
+  // window, LOCKED goes to CENTRE, which steps the code up in frequency.
+  task automatic recentre();
+    logic reached;
+    logic [2:0] code;
+    cold_lock("recentre");
+    code = bank;
+    repeat (40) begin
+      move_bands(-0.5e6);
+      #100;
+    end
+    check(lock === 1'b1, "recentre: lock held through the drift");
+    wait_state(ST_CENTRE, 2 * 1700.0, reached);
+    check(reached && hi, "recentre: HI over a window takes LOCKED to CENTRE");
+    lock_at_ns = -1.0;
+    wait_state(ST_LOCKED, LOCK_LIMIT_NS, reached);
+    check(reached && bank == code - 3'd1, $sformatf("recentre: LOCKED again on bank %0d", bank));
+    if (reached) begin
+      #100;
+      expect_locked("recentre", 1'b0);
+    end
+  endtask
+
+  // CHECK reads the 33rd harmonic every time: two retries from SEARCH, then FAIL.
+  int checks = 0;
+
+  task automatic harmonic_retries();
+    logic reached;
+    logic [7:0] status;
+    power_up();
+    write(ADDR_CTRL, control(1'b0, 1'b0, 3'd0));
+    wait_state(ST_FAIL, 4 * LOCK_LIMIT_NS, reached);
+    read(ADDR_STATUS, status);
+    check(reached && status[0] && status[1], "harmonic retries: FAIL with wrong_harmonic and cal_fail");
+    check(checks == 3, $sformatf("harmonic retries: %0d CHECKs, one and two retries", checks));
+    check(lock_at_ns < 0.0, "harmonic retries: LOCK never high");
+  endtask
+
+  always @(dut.state)
+    if (case_name == "harmonic_retries") begin
+      if (dut.state == ST_CHECK) begin
+        checks++;
+        forcing = 1;
+        force dut.count = 16'd1056;
+      end else begin
+        release dut.count;
+        forcing = 0;
+      end
+    end
 
   // The reference stops for 300 ns inside the given state and the interrupted step is redone.
   task automatic reference_loss(input state_t during, input int into);
@@ -239,7 +324,7 @@ module tally_logic_bench;
     check(reached, {name, ": LOCKED afterwards"});
     if (reached) begin
       #100;
-      expect_locked(name);
+      expect_locked(name, 1'b1);
     end
   endtask
 
@@ -370,7 +455,7 @@ module tally_logic_bench;
     check(reached, "meter abort: locks after the restart");
     if (reached) begin
       #100;
-      expect_locked("meter abort");
+      expect_locked("meter abort", 1'b1);
     end
   endtask
 
@@ -412,7 +497,7 @@ module tally_logic_bench;
     lock_at_ns = -1.0;
     wait_state(ST_LOCKED, LOCK_LIMIT_NS, reached);
     check(reached, "phase sweep: cold start locks after its pulses");
-    if (reached) expect_locked("phase sweep cold");
+    if (reached) expect_locked("phase sweep cold", 1'b1);
     write(ADDR_CTRL, 8'h00);
     warm_start(3'(warm_band), preset_vi);
     pulse_in(ST_WARM, 40);
@@ -435,6 +520,10 @@ module tally_logic_bench;
     else if (case_name == "loss_fll") reference_loss(ST_FLL, 200);
     else if (case_name == "loss_locked") reference_loss(ST_LOCKED, 100);
     else if (case_name == "harmonic") harmonic();
+    else if (case_name == "harmonic_retries") harmonic_retries();
+    else if (case_name == "drift") drift(150e6, 1);
+    else if (case_name == "recentre") recentre();
+    else if (case_name == "drift_far") drift(350e6, 3);
     else if (case_name == "cal_fail") expect_failure("calibration fails", control(1'b0, 1'b0, 3'd0));
     else if (case_name == "pg_timeout") expect_failure("PG time-out", control(1'b0, 1'b0, 3'd0));
     else if (case_name == "override_miss") expect_failure("override off 6.4 GHz", control(1'b0, 1'b1, 3'(warm_band)));
