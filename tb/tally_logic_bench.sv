@@ -130,6 +130,17 @@ module tally_logic_bench;
                     centre_error(bank) / 1e6, best / 1e6));
   endtask
 
+  // the sequencer back in LOCKED within 20 us, on a good lock
+  task automatic expect_relock(input string name, input logic nearest);
+    logic reached;
+    wait_state(ST_LOCKED, LOCK_LIMIT_NS, reached);
+    check(reached, {name, ": LOCKED again"});
+    if (reached) begin
+      #100;
+      expect_locked(name, nearest);
+    end
+  endtask
+
   task automatic cold_lock(input string name);
     logic reached;
     power_up();
@@ -209,12 +220,7 @@ module tally_logic_bench;
     lock_at_ns = -1.0;
     wait_state(ST_FLL, 2 * 1700.0, reached);
     check(reached && !lock, "relock: FLAG takes LOCKED back to FLL");
-    wait_state(ST_LOCKED, LOCK_LIMIT_NS, reached);
-    check(reached, "relock: LOCKED again");
-    if (reached) begin
-      #100;
-      expect_locked("relock", 1'b1);
-    end
+    expect_relock("relock", 1'b1);
   endtask
 
   // The bands drift up after lock, beyond what band 3 reaches: the loop lets go, FLL rails VI low, and CENTRE
@@ -320,12 +326,7 @@ module tally_logic_bench;
     read(ADDR_STATUS, status);
     check(status[STATUS_REF_LOST], {name, ": STATUS ref_lost set"});
     lock_at_ns = -1.0;
-    wait_state(ST_LOCKED, LOCK_LIMIT_NS, reached);
-    check(reached, {name, ": LOCKED afterwards"});
-    if (reached) begin
-      #100;
-      expect_locked(name, 1'b1);
-    end
+    expect_relock(name, 1'b1);
   endtask
 
   // A warm start on a band two away locks on the 31st or 33rd harmonic; CHECK flags it and LOCK never rises.
@@ -451,12 +452,7 @@ module tally_logic_bench;
     check(dut.meter.phase == 2'd0 && !cnt_en, "meter abort: idle and CNT_EN low two edges after enable falls");
     lock_at_ns = -1.0;
     write(ADDR_CTRL, control(1'b0, 1'b0, 3'd0));
-    wait_state(ST_LOCKED, LOCK_LIMIT_NS + 5000.0, reached);
-    check(reached, "meter abort: locks after the restart");
-    if (reached) begin
-      #100;
-      expect_locked("meter abort", 1'b1);
-    end
+    expect_relock("meter abort", 1'b1);
   endtask
 
   // REF_LOST pulses of 25 ns with the clock running, at a set phase after a CLK edge, once in every state
