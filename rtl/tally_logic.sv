@@ -153,7 +153,8 @@ module tally_logic
           else state_next = ST_SEARCH;
         end
       ST_SEARCH:
-        if (measured && (search_extra || (search_last && (kept_valid || faster)))) state_next = ST_FLL;
+        if (override) state_next = ST_FLL;
+        else if (measured && (search_extra || (search_last && (kept_valid || faster)))) state_next = ST_FLL;
       ST_FLL:
         if (timer >= 10'(FLL_CYCLES - 1)) state_next = ST_CENTRE;
       ST_CENTRE:
@@ -183,7 +184,7 @@ module tally_logic
     endcase
 
     // The interrupted step is redone, LOCKED aside, so nothing advances on a count or a time taken without REF.
-    if (hold_s && state != ST_LOCKED) state_next = state;
+    if (hold_s && state != ST_LOCKED && state <= ST_FAIL) state_next = state;
     if (!enable) state_next = ST_RESET;
   end
 

@@ -44,10 +44,13 @@ module tally_logic_bench;
     end
   endtask
 
-  // Checked on the falling step edge, away from the clock's and the plant's edges.
+  // Checked on the falling step edge, away from the clock's and the plant's edges; an illegal code is reported
+  // once each time it appears.
+  logic illegal_seen = 1'b0;
   always @(negedge plant.step) begin
-    if (!forcing && dut.state > ST_FAIL)
+    if (!forcing && dut.state > ST_FAIL && !illegal_seen)
       check(1'b0, $sformatf("illegal state code %0d", dut.state));
+    illegal_seen = (dut.state > ST_FAIL);
     if (dut.hold_any && (en_ss || en_fll || pfd_en || cnt_en || lock))
       check(1'b0, "an enable or LOCK high under the REF_LOST hold");
   end
@@ -358,21 +361,34 @@ module tally_logic_bench;
     check(lock_at_ns < 0.0 && !en_ss && !en_fll && !en_h, {name, ": LOCK never high, analog controls off"});
   endtask
 
-  task automatic illegal();
-    logic reached;
-    warm_lock("illegal state", reached);
+  task automatic force_illegal(input string name);
     @(negedge clk);
     forcing = 1;
     force dut.state = state_t'(4'd13);
     @(posedge clk);
     #0.1;
     release dut.state;
-    check(!lock && !en_ss, "illegal state: outputs off");
+    check(!lock && !en_ss, {name, ": outputs off"});
     cycles(1);
     forcing = 0;
-    check(dut.state == ST_RESET, "illegal state: back to RESET on the next edge");
+    check(dut.state == ST_RESET, {name, ": back to RESET on the next edge"});
+  endtask
+
+  task automatic illegal();
+    logic reached;
+    warm_lock("illegal state", reached);
+    force_illegal("illegal state");
     cycles(1);
     check(dut.state == ST_LDO, "illegal state: enable still set, so LDO follows");
+
+    // the same with the hold set, which freezes every legal state
+    wait_state(ST_WARM, 1000.0, reached);
+    injected = 1'b1;
+    cycles(4);
+    force_illegal("illegal state under the hold");
+    injected = 1'b0;
+    wait_state(ST_WARM, 1000.0, reached);
+    check(reached, "illegal state under the hold: warm start again once the hold clears");
   endtask
 
   // Writes the sequencer must answer in a defined way: BANK is read-only, WIN = 0 gives T_win = 100 ns and
