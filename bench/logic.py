@@ -109,6 +109,7 @@ def cases(pairs):
         ("window_rewrite", "window_rewrite", pairs, warm),
         ("late_flag", "late_flag", pairs, warm),
         ("meter_abort", "meter_abort", pairs, {}),
+        ("override_in_search", "override_in_search", pairs, warm),
     ]
     for phase in SWEEP_PHASES_NS:
         listed.append(("ref_lost_at_%.2f_ns" % phase, "phase_sweep", pairs, dict(warm, phase_ns=phase)))

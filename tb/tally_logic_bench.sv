@@ -456,6 +456,19 @@ module tally_logic_bench;
     check(dut.state == ST_FLL, "late flag: a FLAG in the window's last cycle leaves LOCKED");
   endtask
 
+  // An override written during the search ends it: FLL on the override code, and lock there.
+  task automatic override_in_search();
+    logic reached;
+    power_up();
+    write(ADDR_CTRL, control(1'b0, 1'b0, 3'd0));
+    wait_state(ST_SEARCH, LOCK_LIMIT_NS, reached);
+    cycles(50);
+    write(ADDR_CTRL, control(1'b0, 1'b1, 3'(warm_band)));
+    cycles(2);
+    check(dut.state == ST_FLL && bank == 3'(warm_band), "override in search: FLL on the override code");
+    expect_relock("override in search", 1'b1);
+  endtask
+
   // Clearing enable mid-count aborts the meter; the next start takes fresh counts only.
   task automatic meter_abort();
     logic reached;
@@ -544,6 +557,7 @@ module tally_logic_bench;
     else if (case_name == "window_rewrite") window_rewrite();
     else if (case_name == "late_flag") late_flag();
     else if (case_name == "meter_abort") meter_abort();
+    else if (case_name == "override_in_search") override_in_search();
     else if (case_name == "phase_sweep") phase_sweep();
     else $fatal(1, "bench: unknown case %s", case_name);
     $display("case %s failures = %0d", case_name, failures);
