@@ -1,68 +1,4 @@
-"""Lock detector, sampler and reference path bench.
-
-Measures, on transistors, refbuf + sspd + lockdet + refdet: the sampled gain A_s at sspd's held outputs, the
-sampling edges, lockdet over one window in lock and at beats of 10 and 20 MHz, and refdet with the reference running
-and stopped. No block is a stand-in. REF is a 0.8 V pp trapezoid with 100 ps edges from 50 ohm. SP/SN stand for
-vcobuf's outputs: sine sources at 1.70 V DC through 150 ohm a side (the follower's 1/gm and its 100 ohm series
-resistor), set to 0.63 / 0.70 / 0.78 V pp differential at ss / typ / ff on the 90 fF a side that vcobuf was
-measured with, plus 8 fF of vcobuf's output wire; the samplers' real load then sets the level on SP/SN, which is
-printed. sspd's held outputs carry 5 fF each (gmpump's gates); CKS0 and CKS1 carry sspd, lockdet and 30 fF for the
-pump's bank select and the logic clock; CKR carries 15 fF for the PFD, and refdet in the loss decks; FLAG, CMP
-and REF_LOST carry 5 fF.
-
-Decks, each started with the carrier at a zero crossing so that no offset is left on the coupling capacitors, and
-each from a transient operating point (the hold nodes float in DC):
-  scan     the carrier 3.125 MHz above 6.4 GHz, so the held samples step by pi/32 an edge: A_s, the in-lock phase,
-           the sampling instants and edges, each bank's fit
-  scanlow  the same 3.125 MHz below: the held sample lags the carrier's phase by about one edge (the coupling and
-           re-bias networks remember the last sample), so the in-lock phase and A_s are the means of the two scans
-  quiet    one window of 320 reference cycles in lock, RST released after 8 cycles
-  beat10   a 10 MHz beat, the held sample rising through zero 10 ns after RST; run for 15.5 beat periods, and
-  beat20   for a whole window only if FLAG has not risen by then (the same at 20 MHz)
-  refstop  REF stopped low after 24 cycles, SP/SN at DC, with the disturbance below; refdet is in the loss decks only
-  refhigh  the same with REF stopped high after 8 cycles
-The time step is fine only where the carrier is sampled: a bench-only PWL source on its own node sets breakpoints
-every 25 ps from 150 ps before each sampling edge to 50 ps after it, with the edges' delay from REF taken from the
-scan deck (which uses a window from 0.1 to 0.9 ns after each REF edge). Elsewhere the truncation-error control sets
-the step, about 50 ps with the carrier on.
-
-The two loss decks carry a disturbance for noise and coupling, on from the start and well below REF's 0.8 V pp.
-In series with REF's generator, 30 mV pp at 37 MHz stands for board noise on the reference line and the bounce
-between the chip's ground and the source's return; it lies above the 13 MHz corner of refbuf's input coupling, so
-it reaches the first gate whole. 30 mV pp at 3.17 GHz stands for the chip's own clocks coupled onto the pad and bond
-wire: 10 fF from a 1 V pp clock into the 50 ohm source gives 2 pi f C R, about 1 % of it or 10 mV pp at 3.2 GHz, and
-the tone is three times that, off the 16th harmonic so that it slides across the REF edges. VDD carries 50 mV pp at
-50 MHz, the level and top frequency of the specification's ripple row for the 3.3 V input, where the coupled input
-no longer follows refbuf's bias. A tone near 6.4 GHz is left out: the tank's swing stays inside the oscillator, and
-the tone would halve the time step. These decks take a 40 ps step limit, eight points a cycle of the 3.17 GHz tone.
-
-Figures:
-  as_v_per_rad        A_s: slope of the two banks' mean held sample at the in-lock phase, mean of the scans (V/rad)
-  sp_vpp_diff         peak-to-peak of v(SP) - v(SN) in the scan deck (V)
-  held_cm_min_v       lowest held common mode of sspd's banks in the scan deck (V)
-  held_cm_max_v       highest held common mode of sspd's banks in the scan deck (V)
-  cks_edge_ps         slowest 20-80 % edge of CKS0/CKS1 at the switches (ps)
-  cks_skew_ps         delay of CKS1's falling edge from REF less that of CKS0's (ps)
-  sample_skew_ps      bank B's effective sampling instant less bank A's, from the phases of the two banks' fits (ps)
-  lock_sample_mv      largest held sample of lockdet's replica banks during the in-lock window (mV)
-  half_rate_mv        half the difference of sspd's bank A and bank B mean held samples in lock: the tone at
-                      f_ref/2 (mV)
-  lock_toggles        CMP rising edges in the window, in lock (count)
-  flag_quiet          1 if FLAG rose in the window in lock
-  flag_10mhz          1 if FLAG rose within the window at a 10 MHz beat
-  flag_time_10mhz_us  time from RST release to FLAG at a 10 MHz beat (us)
-  toggles_10mhz       CMP rising edges from RST release to FLAG at a 10 MHz beat (count)
-  flag_20mhz          1 if FLAG rose within the window at a 20 MHz beat
-  flag_time_20mhz_us  time from RST release to FLAG at a 20 MHz beat (us)
-  toggles_20mhz       CMP rising edges from RST release to FLAG at a 20 MHz beat (count)
-  refdet_flag_ns      time from the last REF rising edge to REF_LOST, REF stopped low, with the disturbance (ns)
-  refdet_high_ns      the same with REF stopped high (ns)
-  ckr_parked_edges    CKR rising crossings of VDD/2 later than 1 ns after the last REF rising edge, both loss decks
-                      (count)
-  refdet_false        1 if REF_LOST failed to clear after start-up or rose again with the reference running (both
-                      loss decks)
-"""
-
+import bisect
 import math
 import os
 import sys
@@ -73,29 +9,63 @@ import sim
 F_REF = 200e6
 T_REF = 1 / F_REF
 F_VCO = 32 * F_REF
+T_VCO = 1 / F_VCO
+LOGIC_CYCLE = 2 * T_REF
 REF_EDGE = 1.05e-9            # middle of the first REF rising edge
 WINDOW_CYCLES = 320           # T_win = 1.6 us
-RELEASE_CYCLES = 8            # RST falls this many cycles after the start
-SCAN_OFFSET = F_REF / 64      # pi/32 of carrier phase an edge
-SCAN_CYCLES = 32
-SCAN_FIT_FROM = 4             # first scan cycle used in the fit
-BEAT_LEAD = 10e-9             # the held sample rises through zero this long after release
-SP_DC = 1.70
-SP_VPP_DIFF = {"ss": 0.63, "typ": 0.70, "ff": 0.78}
-R_BUF = 150.0
-C_VCO_BENCH = 90e-15          # load on which vcobuf's level was measured
-BEFORE, AFTER, SPACING = 150e-12, 50e-12, 25e-12
-SCAN_WINDOW = (0.1e-9, 0.9e-9)
-T_RELEASE = RELEASE_CYCLES * T_REF
 T_WIN = WINDOW_CYCLES * T_REF
-SAVED = ["ref", "cks0", "cks1", "vap", "van", "vbp", "vbn", "cmp", "flag", "lost",
+FLAG_COUNT = 16               # 2^(N-1) toggles, N = 5
+
+# The logic releases RST one clock after a window opens and reads FLAG through two flops, so a toggle counts only
+# if FLAG rises three logic clocks before the window's end.
+COUNT_SPAN = T_WIN - 3 * LOGIC_CYCLE
+RELEASE_GUARD = 1e-9          # a toggle this soon after RST falls counts as missed
+SWEEP_STEP = 0.5e-9           # release times swept over one beat period
+
+# A fixed step limit of T_vco/16 on a grid that divides T_ref: every cycle is integrated alike, so the in-lock
+# state is periodic and short decks stand for a whole window. T_vco/8 moved the held samples by 10 mV and T_vco/32 by
+# 0.4 mV against this step; the breakpoint windows used before scattered them by +-30 mV from edge to edge.
+MAX_STEP = T_VCO / 16
+LOSS_STEP = 40e-12            # carrier off: eight points a cycle of the 3.17 GHz tone
+
+# TP/TN: the tank at the vco bench's swing (tank_vpp_diff) and at VREG; vcobuf's bases draw little from it.
+VREG = 2.5
+TANK_VPP_DIFF = {"ss": 1.018, "typ": 1.069, "ff": 1.100}
+
+RELEASE_CYCLES = 4            # RST falls this many cycles after the start
+T_RELEASE = RELEASE_CYCLES * T_REF
+SCAN_OFFSET = F_REF / 64      # pi/32 of carrier phase an edge
+SCAN_CYCLES = 24
+SCAN_FIT_FROM = 4             # first scan cycle used in the fit
+
+QUIET_SPAN = 100e-9           # in lock after RST falls
+SETTLED_MV = 1.0              # largest change of a held sample over the last period pair
+KICK_RAD = 0.3                # carrier phase step for one sample
+KICK_RAMP = 1e-9
+
+BEATS = (("8p3", F_REF / 24), ("10", F_REF / 20), ("12p5", F_REF / 16), ("20", F_REF / 10))   # f_th = 10 MHz
+
+# The chain's count to FLAG is shown on a carrier at f_ref - 20 MHz, which the banks alias to a 20 MHz beat: the
+# chain sees the same toggles at a fraction of the 6.4 GHz deck's steps. The carrier is scaled by A_s over SP's peak
+# at 6.4 GHz, which puts the held beat near A_s volts, the size of a 6.4 GHz beat's.
+COUNT_BEAT = F_REF / 10
+COUNT_STEP = 100e-12
+BEAT_SETTLE = 20e-9           # after each change of the beat
+TRAIN_TOLERANCE = 1e-9
+
+SAVED = ["ref", "cks0", "cks1", "vap", "van", "vbp", "vbn", "cmp", "flag",
          "x3.ha_p", "x3.ha_n", "x3.hb_p", "x3.hb_n", "sp", "sn"]
 LOSS_SAVED = ["ref", "ckr", "cks0", "cks1", "lost"]
-REF_TONES = [(0.03, 37e6), (0.03, 3.17e9)]                     # (V pp, Hz) in series with REF's generator
-VDD_RIPPLE = (0.05, 50e6)                                      # (V pp, Hz) on VDD
+
+# REFERENCE-LOSS DISTURBANCE
+# In series with REF's generator, 30 mV pp at 37 MHz stands for board noise and ground bounce (above refbuf's 13 MHz
+# input corner, so it reaches the first gate whole), and 30 mV pp at 3.17 GHz for the chip's clocks coupled onto the
+# pad: 10 fF from a 1 V pp clock into 50 ohm is about 10 mV pp, taken three times, off the 16th harmonic so that it
+# slides across the REF edges. VDD carries the ripple row's 50 mV pp at 50 MHz.
+REF_TONES = [(0.03, 37e6), (0.03, 3.17e9)]                     # (V pp, Hz)
+VDD_RIPPLE = (0.05, 50e6)                                      # (V pp, Hz)
 LOSS_DECKS = (("refstop", 24, False), ("refhigh", 8, True))    # (deck, REF rising edges, stopped high)
 LOSS_SPAN = 70e-9             # run on after the last REF rising edge
-LOSS_STEP = 40e-12            # eight points a cycle of the 3.2 GHz tone
 LOSS_GUARD = 1e-9             # CKR edges later than this after the last REF edge count as chatter
 
 
@@ -108,11 +78,10 @@ def ref_source(cycles, stop_high=False, node="src"):
     for k in range(cycles):
         kept = cycle[(1 if k else 0):(2 if stop_high and k == cycles - 1 else None)]
         points += [(t + k * T_REF, v) for t, v in kept]
-    return "VREF %s 0 PWL(%s)" % (node, " ".join("%.6g %g" % point for point in points))
+    return "VREF %s 0 PWL(%s)" % (node, " ".join("%.12g %g" % point for point in points))
 
 
 def disturbance(vdd):
-    """Series tones between the REF generator and its 50 ohm, and VDD with its ripple."""
     lines = []
     for k, (vpp, frequency) in enumerate(REF_TONES):
         lines.append("VTONE%d tone%d tone%d SIN(0 %g %g)" % (k, k + 1, k, vpp / 2, frequency))
@@ -120,61 +89,59 @@ def disturbance(vdd):
     return lines
 
 
-def carrier(corner, frequency, phase, on=True):
-    """SP/SN: sin(2 pi f t + phase) a side, delayed to start at a zero crossing."""
+def carrier(corner, phase, extra=(), on=True, frequency=F_VCO, scale=1.0):
+    """TP/TN: sin(2 pi f t + phase + extra(t)) a side, started at a zero crossing so that no offset is left on
+    the coupling capacitors; extra is a list of (time, phase) corners, held past the last."""
     if not on:
-        return ["VP vp 0 %g" % SP_DC, "VN vn 0 %g" % SP_DC]
-    loss = math.hypot(1.0, 2 * math.pi * F_VCO * R_BUF * C_VCO_BENCH)
-    peak = SP_VPP_DIFF[corner.name] / 4 * loss
+        return ["VTP tp 0 %g" % VREG, "VTN tn 0 %g" % VREG]
+    peak = TANK_VPP_DIFF[corner.name] / 4 * scale
     delay = (-phase / (2 * math.pi * frequency)) % (1 / frequency)
-    return ["VP vp 0 SIN(%g %.6g %.10g %.6g 0 0)" % (SP_DC, peak, frequency, delay),
-            "VN vn 0 SIN(%g %.6g %.10g %.6g 0 0)" % (SP_DC, -peak, frequency, delay)]
+    points = list(extra) or [(0.0, 0.0)]
+    if points[0][0] > 0:
+        points.insert(0, (0.0, points[0][1]))
+    points.append((points[-1][0] + 1.0, points[-1][1]))
+    table = ", ".join("%.12g, %.12g" % point for point in points)
+    wave = "u(time - %.12g) * sin(%.12g * (time - %.12g) + pwl(time, %s))" % (delay, 2 * math.pi * frequency, delay,
+                                                                           table)
+    return ["BTP tp 0 V = %g + %.6g * %s" % (VREG, peak, wave), "BTN tn 0 V = %g - %.6g * %s" % (VREG, peak, wave)]
 
 
-def step_breaks(instants, spans):
-    """Bench-only breakpoint source: PWL corners every SPACING over each span about each instant."""
-    times = set()
-    for instant in instants:
-        for start, end in spans:
-            count = int(round((end - start) / SPACING))
-            times.update(round(instant + start + k * SPACING, 15) for k in range(count + 1))
-    points = " ".join("%.6g %g" % (t, 1e-3 * (k % 2)) for k, t in enumerate(sorted(times)))
-    return ["VSTEP step 0 PWL(0 0 %s)" % points, "RSTEP step 0 1k"]
+def ramp(offset):
+    """Phase corners of a carrier offset by `offset` Hz from the start."""
+    return [(0.0, 0.0), (1.0, 2 * math.pi * offset)]
 
 
-def body(corner, frequency, phase, breaks, ref_cycles, rst=True, carrier_on=True, refdet=True, stop_high=False,
-         disturbed=False, saved=SAVED):
+def body(corner, phase, extra, ref_cycles, rst_fall=None, carrier_on=True, refdet=False, stop_high=False,
+         disturbed=False, saved=SAVED, frequency=F_VCO, scale=1.0):
     vdd = corner.vdd
     if disturbed:
         lines = [ref_source(ref_cycles, stop_high, "tone0")] + disturbance(vdd)
         lines.append("RS tone%d ref 50" % len(REF_TONES))
     else:
         lines = ["VDD vdd 0 %g" % vdd, ref_source(ref_cycles, stop_high), "RS src ref 50"]
-    lines += ["X1 vdd 0 ref ckr cks0 cks1 refbuf",
-             "X2 vdd 0 sp sn cks0 cks1 vap van vbp vbn sspd",
-             "X3 vdd 0 sp sn cks0 cks1 rst flag cmp lockdet"]
-    if refdet:
-        lines += ["X4 vdd 0 ckr lost refdet"]
-    else:
-        lines += ["RLOST lost 0 1meg"]
-    lines += carrier(corner, frequency, phase, carrier_on)
-    lines += ["RP vp sp %g" % R_BUF, "RN vn sn %g" % R_BUF, "CWP sp 0 8f", "CWN sn 0 8f",
-              "CAP vap 0 5f", "CAN van 0 5f", "CBP vbp 0 5f", "CBN vbn 0 5f",
+    lines += ["VREG vreg 0 %g" % VREG,
+              "X0 vreg 0 tp tn sp sn vcobuf",
+              "X1 vdd 0 ref ckr cks0 cks1 refbuf",
+              "X2 vdd 0 sp sn cks0 cks1 vap van vbp vbn sspd",
+              "X3 vdd 0 sp sn cks0 cks1 rst flag cmp lockdet"]
+    lines.append("X4 vdd 0 ckr lost refdet" if refdet else "RLOST lost 0 1meg")
+    lines += carrier(corner, phase, extra, carrier_on, frequency, scale)
+    lines += ["CAP vap 0 5f", "CAN van 0 5f", "CBP vbp 0 5f", "CBN vbn 0 5f",
               "CS0 cks0 0 30f", "CS1 cks1 0 30f", "CR ckr 0 15f",
               "CF flag 0 5f", "CC cmp 0 5f", "CL lost 0 5f"]
-    if rst:
-        lines.append("VRST rst 0 PWL(0 %g %g %g %g 0)" % (vdd, T_RELEASE - 50e-12, vdd, T_RELEASE))
-    else:
+    if rst_fall is None:
         lines.append("VRST rst 0 %g" % vdd)
-    lines += breaks
+    else:
+        lines.append("VRST rst 0 PWL(0 %g %.12g %g %.12g 0)" % (vdd, rst_fall - 50e-12, vdd, rst_fall))
     lines.append(".save " + " ".join("v(%s)" % node for node in saved))
     return "\n".join(lines)
 
 
-def deck(corner, name, body_text, stop, max_step, saved=SAVED):
+def deck(corner, name, body_text, stop, max_step=None, saved=SAVED):
     control = "\n".join([
         "optran 0 0 0 1n 300n 0",
-        "tran 1p %g 0 %g" % (stop, max_step),
+        "tran 1p %.12g 0 %.12g" % (stop, max_step or MAX_STEP),
+        "rusage all",
         "wrdata %s.txt %s" % (name, " ".join("v(%s)" % node for node in saved)),
     ])
     text = sim.deck_text(corner, "lockdet bench: " + name, body_text, control=control)
@@ -186,14 +153,22 @@ def waves(corner, name, saved=SAVED):
     return columns[0], dict(zip(saved, columns[1:]))
 
 
+def deck_cpu(corner, names):
+    """Each deck's analysis time from its log, printed; a log without it fails."""
+    total = 0.0
+    for name in names:
+        with open(os.path.join(corner.folder, name, "ngspice.log"), errors="replace") as handle:
+            found = [line for line in handle if line.startswith("Total analysis time (seconds) =")]
+        if not found:
+            raise sim.SimulationError("%s: no analysis time in the log" % name)
+        seconds = float(found[-1].split("=")[1])
+        total += seconds
+        print("%s: %.0f s CPU" % (name, seconds), file=sys.stderr)
+    return total
+
+
 def crossings(t, v, level, rising):
-    """Interpolated times at which v crosses level in one direction."""
-    times = []
-    for k in range(1, len(t)):
-        a, b = v[k - 1], v[k]
-        if (rising and a < level <= b) or (not rising and a > level >= b):
-            times.append(t[k - 1] + (level - a) * (t[k] - t[k - 1]) / (b - a))
-    return times
+    return measure.crossings(t, v, level, rising)
 
 
 class Sampler:
@@ -203,7 +178,6 @@ class Sampler:
         self.t = t
 
     def at(self, v, when):
-        import bisect
         k = bisect.bisect_left(self.t, when)
         if k == 0 or k >= len(self.t):
             raise sim.SimulationError("no sample at %g s" % when)
@@ -211,13 +185,13 @@ class Sampler:
         return v[k - 1] + (when - t[k - 1]) * (v[k] - v[k - 1]) / (t[k] - t[k - 1])
 
 
-def held(t, w, clock, plus, minus, vdd, after, common=False):
+def held(t, w, clock, plus, minus, vdd, after, common=False, before=None):
     """(edge, held value) 1 ns after each falling edge of a bank's clock from `after` on: the differential sample,
     or with common the common mode."""
     sampler = Sampler(t)
     out = []
     for edge in crossings(t, w[clock], vdd / 2, False):
-        if edge > after and edge + 1e-9 < t[-1]:
+        if edge > after and edge + 1e-9 < t[-1] and (before is None or edge < before):
             p, n = sampler.at(w[plus], edge + 1e-9), sampler.at(w[minus], edge + 1e-9)
             out.append((edge, (p + n) / 2 if common else p - n))
     return out
@@ -269,9 +243,6 @@ def scan_figures(corner, name, offset):
         delays.append(sum((x - REF_EDGE) % (2 * T_REF) for x in falls) / len(falls))
     if abs(abs(delays[1] - delays[0]) - T_REF) > 0.2e-9:
         raise sim.SimulationError("scan: CKS0 and CKS1 do not fall on alternate REF edges")
-    for delay in delays:
-        if not SCAN_WINDOW[0] + BEFORE <= delay % T_REF <= SCAN_WINDOW[1] - AFTER:
-            raise sim.SimulationError("scan: sampling edge %.0f ps after REF, outside the fine window" % (delay * 1e12))
 
     low, high = 0.2 * vdd, 0.8 * vdd
     slowest = 0.0
@@ -296,20 +267,129 @@ def scan_figures(corner, name, offset):
             "cm": (min(common), max(common)), "sp_vpp": 2 * math.hypot(sine[0], sine[1])}
 
 
-def instants(delays, cycles):
-    """Sampling edges of both banks over a run of `cycles` REF cycles, from their delays modulo two cycles."""
-    return sorted(REF_EDGE + 2 * k * T_REF + delay for k in range(cycles // 2 + 1) for delay in delays)
+def beat_schedule():
+    """The beat deck's segments (name, beat, start, stop) and its carrier's phase corners: each beat settles for
+    BEAT_SETTLE and is then measured over one whole beat period; the phase runs on continuously."""
+    segments, corners, start, phase = [], [], 0.0, 0.0
+    for name, beat in BEATS:
+        stop = start + BEAT_SETTLE + 1 / beat
+        segments.append((name, beat, start, stop))
+        corners.append((start, phase))
+        phase += 2 * math.pi * beat * (stop - start)
+        start = stop
+    corners.append((start, phase))
+    return segments, corners
 
 
-def window_figures(corner, name):
-    """CMP rising edges up to FLAG (or the window's end), and FLAG's first rise after RST is released."""
-    t, w = waves(corner, name)
-    half = corner.vdd / 2
-    end = T_RELEASE + T_WIN
+def trip_levels(t, w, vdd, rises):
+    """The replica's held sample that each CMP rise answered: the last sampling edge before it, either bank."""
+    edges = sorted([(e, v) for e, v in held(t, w, "cks0", "x3.ha_p", "x3.ha_n", vdd, 0.0)] +
+                   [(e, v) for e, v in held(t, w, "cks1", "x3.hb_p", "x3.hb_n", vdd, 0.0)])
+    levels = []
+    for rise in rises:
+        before = [v for e, v in edges if e < rise]
+        if before:
+            levels.append(before[-1])
+    return levels
+
+
+def sweep(name, offsets, period, flag_delay):
+    """Worst and best window counts over one beat period of release times."""
+    counts = [c for _, c in measure.window_counts(offsets, period, COUNT_SPAN - flag_delay, RELEASE_GUARD,
+                                                  SWEEP_STEP)]
+    worst, best = min(counts), max(counts)
+    short = len([c for c in counts if c < FLAG_COUNT])
+    print("%s MHz beat: %d toggles a period, %d to %d in a window over the phases, %d of %d phases under %d"
+          % (name, len(offsets), worst, best, short, len(counts), FLAG_COUNT), file=sys.stderr)
+    return worst, best
+
+
+def quiet_jobs(corner, lock, delays):
+    """In lock from the start, RST released, then one bank A sample kicked by KICK_RAD for the carried share."""
+    kick = min(x for x in (REF_EDGE + 2 * k * T_REF + delays[0] for k in range(200))
+               if x > T_RELEASE + QUIET_SPAN + 2e-9)
+    extra = [(0.0, 0.0), (kick - 2 * KICK_RAMP, 0.0), (kick - KICK_RAMP, KICK_RAD), (kick + KICK_RAMP, KICK_RAD),
+             (kick + 2 * KICK_RAMP, 0.0)]
+    stop = kick + LOGIC_CYCLE + 1.5e-9
+    cycles = int(stop / T_REF) + 2
+    return kick, deck(corner, "quiet", body(corner, lock, extra, cycles, rst_fall=T_RELEASE), stop)
+
+
+def quiet_figures(corner, kick):
+    t, w = waves(corner, "quiet")
+    vdd = corner.vdd
+    half = vdd / 2
+    end = T_RELEASE + QUIET_SPAN
+    rises = [x for x in crossings(t, w["cmp"], half, True) if T_RELEASE < x <= end]
     flag_rises = [x for x in crossings(t, w["flag"], half, True) if T_RELEASE < x <= end]
-    until = flag_rises[0] if flag_rises else end
-    toggles = len([x for x in crossings(t, w["cmp"], half, True) if T_RELEASE < x <= until])
-    return toggles, (flag_rises[0] - T_RELEASE if flag_rises else None)
+
+    # SETTLED STRETCH
+    last, before = (end - 2 * LOGIC_CYCLE, end), (end - 4 * LOGIC_CYCLE, end - 2 * LOGIC_CYCLE)
+    pairs = (("cks0", "x3.ha_p", "x3.ha_n"), ("cks1", "x3.hb_p", "x3.hb_n"),
+             ("cks0", "vap", "van"), ("cks1", "vbp", "vbn"))
+    stretch = {}
+    for clock, plus, minus in pairs:
+        for span in (last, before):
+            stretch[(plus, span)] = [v for e, v in held(t, w, clock, plus, minus, vdd, span[0], before=span[1])]
+    change = max(measure.settled_change(stretch[(plus, before)], stretch[(plus, last)], SETTLED_MV * 1e-3)
+                 for _, plus, _ in pairs)
+    all_rises = crossings(t, w["cmp"], half, True)
+    toggles = measure.quiet_window_toggles(all_rises, crossings(t, w["flag"], half, True), T_RELEASE, QUIET_SPAN,
+                                           T_WIN, LOGIC_CYCLE)
+    per_cycle = len([x for x in rises if x > end - LOGIC_CYCLE])
+    print("quiet: %d CMP rises and %d FLAG rises in %.0f ns after RST, %d in the last logic cycle, held samples "
+          "within %.2f mV of the period before" % (len(rises), len(flag_rises), QUIET_SPAN * 1e9, per_cycle,
+                                                    change * 1e3), file=sys.stderr)
+    replica = [abs(v) for v in stretch[("x3.ha_p", last)] + stretch[("x3.hb_p", last)]]
+    bank_a, bank_b = stretch[("vap", last)], stretch[("vbp", last)]
+
+    # CARRIED SHARE
+    # The next sample is the other bank's, 5 ns later; a bank also dumps its held charge onto xp when it starts to
+    # track again, so the kick reaches that bank's own next sample, 10 ns later.
+    shares = {}
+    for key, (plus_a, minus_a, plus_b, minus_b) in (("sspd", ("vap", "van", "vbp", "vbn")),
+                                                    ("lockdet", ("x3.ha_p", "x3.ha_n", "x3.hb_p", "x3.hb_n"))):
+        a = held(t, w, "cks0", plus_a, minus_a, vdd, kick - LOGIC_CYCLE - 1e-9)
+        b = held(t, w, "cks1", plus_b, minus_b, vdd, kick - T_REF - 1e-9)
+        if len(a) < 3 or len(b) < 2 or abs(a[1][0] - kick) > 0.1e-9:
+            raise sim.SimulationError("quiet: no bank A edge at the kick, or too few samples after it")
+        shares[key] = (measure.carried_share(a[0][1], a[1][1], b[0][1], b[1][1], 0.01),
+                       measure.carried_share(a[0][1], a[1][1], a[0][1], a[2][1], 0.01))
+    return {"toggles": toggles, "flag": 1 if flag_rises else 0, "replica": max(replica),
+            "half_rate": abs(sum(bank_a) / len(bank_a) - sum(bank_b) / len(bank_b)) / 2, "shares": shares}
+
+
+def beat_figures(corner, flag_delay):
+    t, w = waves(corner, "beats")
+    half = corner.vdd / 2
+    segments, _ = beat_schedule()
+    rises = crossings(t, w["cmp"], half, True)
+    found = {}
+    for name, beat, start, stop in segments:
+        period = 1 / beat
+        offsets = measure.train_offsets(rises, start + BEAT_SETTLE, period, 1, TRAIN_TOLERANCE)
+        found[name] = sweep(name, offsets, period, flag_delay)
+    return found, trip_levels(t, w, corner.vdd, [x for x in rises if x > BEAT_SETTLE])
+
+
+def count_figures(corner):
+    """The chain at a 20 MHz beat: CMP rises from RST release to FLAG, and FLAG's time after RST and after the last
+    of them."""
+    t, w = waves(corner, "count")
+    half = corner.vdd / 2
+    period = 1 / COUNT_BEAT
+    rises = crossings(t, w["cmp"], half, True)
+    flag_rises = [x for x in crossings(t, w["flag"], half, True) if x > T_RELEASE]
+    until = flag_rises[0] if flag_rises else t[-1]
+    counted = [x for x in rises if T_RELEASE < x <= until]
+    flag_delay = until - counted[-1] if flag_rises and counted else 0.0
+    periods = int((t[-1] - T_RELEASE - BEAT_SETTLE) / period)
+    offsets = measure.train_offsets(rises, T_RELEASE + BEAT_SETTLE, period, periods, TRAIN_TOLERANCE)
+    print("count: %d CMP rises to FLAG, FLAG %s, %.2f ns after the last of them; train periodic over %d periods"
+          % (len(counted), "up" if flag_rises else "never up", flag_delay * 1e9, periods), file=sys.stderr)
+    if len(offsets) != 1:
+        raise sim.SimulationError("count: %d CMP rises a beat period, expected one" % len(offsets))
+    return {"count": len(counted), "flag_time": (until - T_RELEASE) if flag_rises else None, "flag_delay": flag_delay}
 
 
 def loss_jobs(corner):
@@ -317,8 +397,8 @@ def loss_jobs(corner):
     jobs = []
     for name, cycles, high in LOSS_DECKS:
         stop = REF_EDGE + (cycles - 1) * T_REF + LOSS_SPAN
-        jobs.append(deck(corner, name, body(corner, F_VCO, 0.0, [], cycles, rst=False, carrier_on=False,
-                                            stop_high=high, disturbed=True, saved=LOSS_SAVED),
+        jobs.append(deck(corner, name, body(corner, 0.0, (), cycles, carrier_on=False, refdet=True, stop_high=high,
+                                            disturbed=True, saved=LOSS_SAVED),
                          stop, LOSS_STEP, LOSS_SAVED))
     return jobs
 
@@ -342,83 +422,64 @@ def loss_figures(corner):
 def run():
     corner = sim.Corner()
 
-    # SCANS: in-lock phase, A_s and the sampling instants
-    scan_breaks = step_breaks([REF_EDGE + k * T_REF for k in range(SCAN_CYCLES + 1)], [SCAN_WINDOW])
+    # SCANS, BEATS AND LOSS
     scan_stop = REF_EDGE + SCAN_CYCLES * T_REF
-    sim.run_decks([deck(corner, name, body(corner, F_VCO + offset, 0.0, scan_breaks, SCAN_CYCLES + 1, rst=False,
-                                            refdet=False),
-                        scan_stop, 200e-12) for name, offset in (("scan", SCAN_OFFSET), ("scanlow", -SCAN_OFFSET))])
+    jobs = [deck(corner, name, body(corner, 0.0, ramp(offset), SCAN_CYCLES + 1), scan_stop)
+            for name, offset in (("scan", SCAN_OFFSET), ("scanlow", -SCAN_OFFSET))]
+    segments, beat_corners = beat_schedule()
+    beat_stop = segments[-1][3]
+    jobs.insert(0, deck(corner, "beats", body(corner, 0.0, beat_corners, int(beat_stop / T_REF) + 2), beat_stop))
+    jobs += loss_jobs(corner)
+    sim.run_decks(jobs)
+
     scan = scan_figures(corner, "scan", SCAN_OFFSET)
     low = scan_figures(corner, "scanlow", -SCAN_OFFSET)
     lock = scan["lock"] + ((low["lock"] - scan["lock"] + math.pi) % (2 * math.pi) - math.pi) / 2
+    slope = (scan["slope"] + low["slope"]) / 2
     print("in-lock phase %.3f rad; scans %.3f and %.3f rad" % (lock, scan["lock"], low["lock"]), file=sys.stderr)
-    spans = [(-BEFORE, AFTER)]
-
-    # LONG DECKS: one window in lock, the beats, and the reference stopped
-    def beat_phase(beat):
-        return lock - 2 * math.pi * beat * (T_RELEASE + BEAT_LEAD)
-
-    def beat_stop(beat):
-        return min(T_RELEASE + T_WIN, T_RELEASE + BEAT_LEAD + 15.5 / beat)
-
-    window_end = T_RELEASE + T_WIN
-    jobs = [deck(corner, "quiet",
-                 body(corner, F_VCO, lock, step_breaks(instants(scan["delays"], RELEASE_CYCLES + WINDOW_CYCLES), spans),
-                      RELEASE_CYCLES + WINDOW_CYCLES + 1, refdet=False),
-                 window_end, 200e-12)]
-    for beat in (10e6, 20e6):
-        stop = beat_stop(beat)
-        cycles = int(stop / T_REF) + 1
-        jobs.append(deck(corner, "beat%d" % round(beat / 1e6),
-                         body(corner, F_VCO + beat, beat_phase(beat),
-                              step_breaks(instants(scan["delays"], cycles), spans), cycles + 1, refdet=False),
-                         stop, 200e-12))
-    sim.run_decks(jobs + loss_jobs(corner))
-
-    toggles, flag_time = window_figures(corner, "quiet")
-    t, w = waves(corner, "quiet")
-    replica = ([abs(v) for e, v in held(t, w, "cks0", "x3.ha_p", "x3.ha_n", corner.vdd, T_RELEASE)] +
-               [abs(v) for e, v in held(t, w, "cks1", "x3.hb_p", "x3.hb_n", corner.vdd, T_RELEASE)])
-    bank_a = [v for e, v in held(t, w, "cks0", "vap", "van", corner.vdd, T_RELEASE)]
-    bank_b = [v for e, v in held(t, w, "cks1", "vbp", "vbn", corner.vdd, T_RELEASE)]
-    if not replica or not bank_a or not bank_b:
-        raise sim.SimulationError("quiet: no held samples in the window")
-
-    beats = {}
-    for beat in (10, 20):
-        name = "beat%d" % beat
-        result = window_figures(corner, name)
-        if result[1] is None and beat_stop(beat * 1e6) < window_end:
-            # FLAG not up within 15.5 beat periods: run the whole window before judging
-            sim.run_decks([deck(corner, name,
-                                body(corner, F_VCO + beat * 1e6, beat_phase(beat * 1e6),
-                                     step_breaks(instants(scan["delays"], RELEASE_CYCLES + WINDOW_CYCLES), spans),
-                                     RELEASE_CYCLES + WINDOW_CYCLES + 1, refdet=False),
-                                window_end, 200e-12)])
-            result = window_figures(corner, name)
-        beats[beat] = result
-        print("%d MHz beat: %d toggles, FLAG %s" % (beat, result[0], "up" if result[1] is not None else "never up"),
-              file=sys.stderr)
-
     loss = loss_figures(corner)
 
-    sim.report("as_v_per_rad", (scan["slope"] + low["slope"]) / 2)
+    # COUNT AND QUIET: the chain to FLAG, and in lock at the scans' phase
+    count_stop = T_RELEASE + FLAG_COUNT / COUNT_BEAT + 15e-9
+    count_job = deck(corner, "count", body(corner, 0.0, (), int(count_stop / T_REF) + 2, rst_fall=T_RELEASE,
+                                           frequency=F_REF - COUNT_BEAT, scale=slope / (scan["sp_vpp"] / 2)),
+                     count_stop, COUNT_STEP)
+    kick, quiet_job = quiet_jobs(corner, lock, scan["delays"])
+    sim.run_decks([count_job, quiet_job])
+    count = count_figures(corner)
+    beats, trips = beat_figures(corner, count["flag_delay"])
+    quiet = quiet_figures(corner, kick)
+    spent = deck_cpu(corner, [os.path.basename(folder) for folder, _ in jobs + [count_job, quiet_job]])
+    print("all decks: %.0f s CPU" % spent, file=sys.stderr)
+
+    if not trips:
+        raise sim.SimulationError("beats: CMP never rose")
+    counted = count["count"] == FLAG_COUNT and count["flag_time"] is not None
+    sim.report("as_v_per_rad", slope)
     sim.report("sp_vpp_diff", scan["sp_vpp"])
     sim.report("held_cm_min_v", scan["cm"][0])
     sim.report("held_cm_max_v", scan["cm"][1])
     sim.report("cks_edge_ps", scan["edge"] * 1e12)
     sim.report("cks_skew_ps", (scan["delays"][1] % T_REF - scan["delays"][0] % T_REF) * 1e12)
     sim.report("sample_skew_ps", scan["skew"] * 1e12)
-    sim.report("lock_sample_mv", max(replica) * 1e3)
-    sim.report("half_rate_mv", abs(sum(bank_a) / len(bank_a) - sum(bank_b) / len(bank_b)) / 2 * 1e3)
-    sim.report("lock_toggles", toggles)
-    sim.report("flag_quiet", 0 if flag_time is None else 1)
-    for beat in (10, 20):
-        count, when = beats[beat]
-        sim.report("flag_%dmhz" % beat, 0 if when is None else 1)
-        if when is not None:
-            sim.report("flag_time_%dmhz_us" % beat, when * 1e6)
-        sim.report("toggles_%dmhz" % beat, count)
+    for key in ("sspd", "lockdet"):
+        sim.report("carry_%s_pct" % key, quiet["shares"][key][0] * 100)
+        sim.report("carry_%s_bank_pct" % key, quiet["shares"][key][1] * 100)
+    sim.report("lock_sample_mv", quiet["replica"] * 1e3)
+    sim.report("trip_min_mv", min(trips) * 1e3)
+    sim.report("half_rate_mv", quiet["half_rate"] * 1e3)
+    sim.report("lock_toggles", quiet["toggles"])
+    sim.report("flag_quiet", quiet["flag"])
+    sim.report("count_to_flag", count["count"])
+    if count["flag_time"] is not None:
+        sim.report("flag_time_us", count["flag_time"] * 1e6)
+    for name, _ in BEATS:
+        worst, best = beats[name]
+        sim.report("toggles_%smhz" % name, worst)
+        sim.report("toggles_%smhz_best" % name, best)
+    for name in ("10", "12p5", "20"):
+        sim.report("flag_%smhz" % name, 1 if counted and beats[name][0] >= FLAG_COUNT else 0)
+    sim.report("flag_8p3mhz", 0 if counted and beats["8p3"][1] < FLAG_COUNT else 1)
     sim.report("refdet_flag_ns", loss["refstop"][0] * 1e9)
     sim.report("refdet_high_ns", loss["refhigh"][0] * 1e9)
     sim.report("ckr_parked_edges", sum(late for delay, late, false_flag in loss.values()))

@@ -168,3 +168,74 @@ def supply_power(supplies):
     if not math.isfinite(power) or power <= 0.0:
         raise SimulationError("supply_power: %.4g W is not a power drawn from the supplies" % power)
     return power
+
+
+def train_offsets(edges, start, period, periods, tolerance):
+    """Offsets within one period of a train of edges measured over whole periods from start.
+
+    Every period must hold the same number of edges at the same offsets within tolerance, else the train is not
+    periodic and a window count built on it would be wrong, so it fails. Returns the first period's offsets."""
+    if period <= 0 or periods < 1 or tolerance <= 0:
+        raise SimulationError("train_offsets: period, periods and tolerance must be positive")
+    found = []
+    for k in range(periods):
+        low = start + k * period
+        found.append(sorted(e - low for e in edges if low <= e < low + period))
+    for k, offsets in enumerate(found[1:], 1):
+        if len(offsets) != len(found[0]):
+            raise SimulationError("train_offsets: %d edges in period %d, %d in the first"
+                                  % (len(offsets), k, len(found[0])))
+        if any(abs(a - b) > tolerance for a, b in zip(offsets, found[0])):
+            raise SimulationError("train_offsets: an edge of period %d moved by more than %.3g s" % (k, tolerance))
+    return found[0]
+
+
+def window_counts(offsets, period, span, guard, step):
+    """Edges of a periodic train counted by a window opened at each release time over one period.
+
+    A window opened at r counts the edges e + m period with r + guard < e + m period <= r + span. Returns
+    (release, count) pairs for r = 0, step, 2 step, ... below period."""
+    if period <= 0 or span <= 0 or step <= 0 or guard < 0 or guard >= span:
+        raise SimulationError("window_counts: period, span and step must be positive and the guard inside the span")
+    if any(not 0 <= e < period for e in offsets):
+        raise SimulationError("window_counts: an offset lies outside one period")
+    results = []
+    for k in range(int(math.ceil(period / step - 1e-9))):
+        release = k * step
+        low, high = release + guard, release + span
+        count = sum(math.floor((high - e) / period) - math.floor((low - e) / period) for e in offsets)
+        results.append((release, count))
+    return results
+
+
+def settled_change(earlier, later, tolerance):
+    """Largest change between two runs of held samples, one period apart; fails beyond tolerance."""
+    if not earlier or len(earlier) != len(later):
+        raise SimulationError("settled_change: %d and %d samples to compare" % (len(earlier), len(later)))
+    change = max(abs(a - b) for a, b in zip(earlier, later))
+    if change > tolerance:
+        raise SimulationError("settled_change: held samples still move by %.4g V in one period" % change)
+    return change
+
+
+def carried_share(kicked_before, kicked, next_before, following, least):
+    """Share of a kicked sample's step that the next sample carries.
+
+    kicked_before and next_before are the same banks' samples one period earlier (the steady values); the step
+    must be at least least, else the share is noise."""
+    step = kicked - kicked_before
+    if abs(step) < least:
+        raise SimulationError("carried_share: the kick moved its sample by %.4g V only" % step)
+    return (following - next_before) / step
+
+
+def quiet_window_toggles(rises, flag_rises, release, span, window, period):
+    """Toggles over a whole window from a shorter periodic run: the rises seen from release to release + span, the
+    last period's rises repeated over the rest of the window, and one for each FLAG rise seen."""
+    if span <= period or window < span or period <= 0:
+        raise SimulationError("quiet_window_toggles: need period < span <= window")
+    end = release + span
+    seen = [x for x in rises if release < x <= end]
+    last = [x for x in seen if x > end - period]
+    flags = [x for x in flag_rises if release < x <= end]
+    return len(seen) + len(last) * int(round((window - span) / period)) + len(flags)

@@ -1,0 +1,129 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
+
+import measure  # noqa: E402
+import sim  # noqa: E402
+
+NS = 1e-9
+
+
+def test_window_counts_at_the_threshold_beat():
+    counts = [c for _, c in measure.window_counts([30 * NS], 100 * NS, 1570 * NS, 1 * NS, 0.5 * NS)]
+    assert min(counts) == 15
+    assert max(counts) == 16
+    assert len(counts) == 200
+    assert counts.count(15) == 62
+
+
+def test_window_counts_catch_a_factor_of_two():
+    counts = [c for _, c in measure.window_counts([30 * NS], 50 * NS, 1570 * NS, 1 * NS, 0.5 * NS)]
+    assert (min(counts), max(counts)) == (31, 32)
+    counts = [c for _, c in measure.window_counts([10 * NS, 60 * NS], 100 * NS, 1570 * NS, 1 * NS, 0.5 * NS)]
+    assert (min(counts), max(counts)) == (31, 32)
+
+
+def test_window_counts_guard_misses_an_edge_at_release():
+    found = dict(measure.window_counts([30 * NS], 100 * NS, 1600 * NS, 1 * NS, 0.5 * NS))
+    assert found[28.5 * NS] == 16
+    assert found[29 * NS] == 15
+    assert found[29.5 * NS] == 15
+    assert found[30 * NS] == 16
+
+
+def test_window_counts_order_of_offsets_does_not_matter():
+    one = measure.window_counts([10 * NS, 70 * NS], 100 * NS, 1570 * NS, 1 * NS, 1 * NS)
+    other = measure.window_counts([70 * NS, 10 * NS], 100 * NS, 1570 * NS, 1 * NS, 1 * NS)
+    assert one == other
+
+
+def test_window_counts_of_a_quiet_train_are_zero():
+    assert {c for _, c in measure.window_counts([], 10 * NS, 1600 * NS, 1 * NS, 1 * NS)} == {0}
+
+
+def test_window_counts_garbled_input_fails():
+    with pytest.raises(sim.SimulationError):
+        measure.window_counts([120 * NS], 100 * NS, 1570 * NS, 1 * NS, 1 * NS)
+    with pytest.raises(sim.SimulationError):
+        measure.window_counts([-1 * NS], 100 * NS, 1570 * NS, 1 * NS, 1 * NS)
+    with pytest.raises(sim.SimulationError):
+        measure.window_counts([30 * NS], 0.0, 1570 * NS, 1 * NS, 1 * NS)
+    with pytest.raises(sim.SimulationError):
+        measure.window_counts([30 * NS], 100 * NS, 1 * NS, 1 * NS, 1 * NS)
+
+
+def train(period, offsets, periods, start=0.0, moved=None):
+    edges = [start + k * period + o for k in range(periods) for o in offsets]
+    if moved is not None:
+        edges[moved] += 3 * NS
+    return edges
+
+
+def test_train_offsets_known_train():
+    edges = train(50 * NS, [12 * NS], 16, start=20 * NS)
+    assert measure.train_offsets(edges, 20 * NS, 50 * NS, 16, 1 * NS) == pytest.approx([12 * NS])
+    edges = train(100 * NS, [12 * NS, 13.5 * NS], 3)
+    assert measure.train_offsets(edges, 0.0, 100 * NS, 3, 1 * NS) == pytest.approx([12 * NS, 13.5 * NS])
+
+
+def test_train_offsets_moved_missing_or_extra_edge_fails():
+    with pytest.raises(sim.SimulationError):
+        measure.train_offsets(train(50 * NS, [12 * NS], 16, moved=7), 0.0, 50 * NS, 16, 1 * NS)
+    edges = train(50 * NS, [12 * NS], 16)
+    with pytest.raises(sim.SimulationError):
+        measure.train_offsets(edges[:5] + edges[6:], 0.0, 50 * NS, 16, 1 * NS)
+    with pytest.raises(sim.SimulationError):
+        measure.train_offsets(sorted(edges + [333 * NS]), 0.0, 50 * NS, 16, 1 * NS)
+    with pytest.raises(sim.SimulationError):
+        measure.train_offsets(edges, 0.0, 50 * NS, 0, 1 * NS)
+
+
+def test_settled_change_known_and_moving():
+    assert measure.settled_change([0.040, 0.060], [0.0404, 0.0598], 1e-3) == pytest.approx(0.4e-3)
+    assert measure.settled_change([0.0598, 0.0404], [0.060, 0.040], 1e-3) == pytest.approx(0.4e-3)
+    with pytest.raises(sim.SimulationError):
+        measure.settled_change([0.040, 0.060], [0.042, 0.060], 1e-3)
+    with pytest.raises(sim.SimulationError):
+        measure.settled_change([0.040, 0.060], [0.040], 1e-3)
+    with pytest.raises(sim.SimulationError):
+        measure.settled_change([], [], 1e-3)
+
+
+def test_carried_share_known_sign_and_small_kick():
+    assert measure.carried_share(0.010, 0.060, -0.005, 0.005, 0.01) == pytest.approx(0.2)
+    assert measure.carried_share(0.010, -0.040, -0.005, -0.015, 0.01) == pytest.approx(0.2)
+    assert measure.carried_share(0.010, 0.060, -0.005, -0.015, 0.01) == pytest.approx(-0.2)
+    with pytest.raises(sim.SimulationError):
+        measure.carried_share(0.010, 0.012, -0.005, 0.005, 0.01)
+
+
+def test_quiet_window_toggles_known_cases():
+    assert measure.quiet_window_toggles([], [], 20 * NS, 60 * NS, 1600 * NS, 10 * NS) == 0
+    assert measure.quiet_window_toggles([5 * NS, 40 * NS], [], 20 * NS, 60 * NS, 1600 * NS, 10 * NS) == 1
+    assert measure.quiet_window_toggles([75 * NS], [], 20 * NS, 60 * NS, 1600 * NS, 10 * NS) == 1 + 154
+    assert measure.quiet_window_toggles([], [30 * NS], 20 * NS, 60 * NS, 1600 * NS, 10 * NS) == 1
+    assert measure.quiet_window_toggles([90 * NS], [90 * NS], 20 * NS, 60 * NS, 1600 * NS, 10 * NS) == 0
+
+
+def test_quiet_window_toggles_bad_spans_fail():
+    with pytest.raises(sim.SimulationError):
+        measure.quiet_window_toggles([], [], 20 * NS, 5 * NS, 1600 * NS, 10 * NS)
+    with pytest.raises(sim.SimulationError):
+        measure.quiet_window_toggles([], [], 20 * NS, 60 * NS, 50 * NS, 10 * NS)
+
+
+def test_deck_cpu_reads_each_log_and_fails_without_it(tmp_path):
+    import types
+    import lockdet
+    logs = (("one", "Total analysis time (seconds) = 12.5\n"), ("two", "Total analysis time (seconds) = 30\n"),
+            ("bad", "Total elapsed time (seconds) = 9\n"))
+    for name, line in logs:
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "ngspice.log").write_text("Circuit: x\n" + line)
+    corner = types.SimpleNamespace(folder=str(tmp_path))
+    assert lockdet.deck_cpu(corner, ["one", "two"]) == pytest.approx(42.5)
+    with pytest.raises(sim.SimulationError):
+        lockdet.deck_cpu(corner, ["one", "bad"])
