@@ -12,13 +12,13 @@ F_VCO = 32 * F_REF
 T_VCO = 1 / F_VCO
 LOGIC_CYCLE = 2 * T_REF
 REF_EDGE = 1.05e-9            # middle of the first REF rising edge
-WINDOW_CYCLES = 320           # T_win = 1.6 us
+WINDOW_CYCLES = 340           # T_win = 1.7 us, the logic's WIN reset
 T_WIN = WINDOW_CYCLES * T_REF
 FLAG_COUNT = 16               # 2^(N-1) toggles, N = 5
 
-# The logic releases RST one clock after a window opens and reads FLAG through two flops, so a toggle counts only
-# if FLAG rises three logic clocks before the window's end.
-COUNT_SPAN = T_WIN - 3 * LOGIC_CYCLE
+# The logic holds RST for one clock between windows and samples FLAG at the clock edge that raises RST again, so the
+# chain counts for the whole T_win and a toggle counts if FLAG rises before that edge.
+COUNT_SPAN = T_WIN
 RELEASE_GUARD = 1e-9          # a toggle this soon after RST falls counts as missed
 SWEEP_STEP = 0.5e-9           # release times swept over one beat period
 

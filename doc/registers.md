@@ -9,7 +9,7 @@ LD_RST high, every other output low), before any clock edge too.
 | address | name | access | reset |
 |---|---|---|---|
 | 0 | CTRL | read/write | 0x00 |
-| 1 | WIN | read/write | 0x6F |
+| 1 | WIN | read/write | 0x70 |
 | 2 | STATUS | read, bit 3 write-1-to-clear | 0x00 |
 | 3 | BANK | read | 0x04 |
 
@@ -34,11 +34,13 @@ edge of the loop bench.
 
 | bits | field | meaning |
 |---|---|---|
-| 4:0 | twin | lock window T_win = 100 ns × (twin + 1); reset 15, 1.6 µs |
+| 4:0 | twin | lock window T_win = 100 ns × (twin + 1); reset 16, 1.7 µs |
 | 7:5 | w | count window W = 16 × 2^w cycles; reset 3, 128 cycles (1.28 µs) |
 
 Every code is a valid window, so WIN = 0 gives T_win = 100 ns and W = 16 cycles. With the lock detector's flag at
-16 toggles, the loss-of-lock threshold is f_th = 16/T_win, 10 MHz at reset.
+16 toggles, the loss-of-lock threshold is f_th = 16/T_win, 9.4 MHz at reset. The reset window is 1.7 µs, not
+the 1.6 µs that puts f_th at 10 MHz, because a 10 MHz beat must raise FLAG at every phase: over exactly 16 of its
+periods a third of the phases gave 15 toggles (failure note 73).
 
 ## STATUS
 

@@ -15,13 +15,10 @@ RST is released, plus the 1 ns we allow after release and the 0.9 ns from the 16
 f_th can't flag at every phase with any dead time in the window. The old bench ran one phase and counted over the
 whole 1.6 us, so it read 16.
 
-**Fix.** Not in this change: the window belongs to the logic. We propose a WIN reset value of T_win = 1.7 us (code
-16). The chain then counts for 1.67 us, a 10 MHz beat gives 16 or 17 toggles at every phase with 67 ns to spare,
-f_th over the counting span becomes 9.6 MHz, and an 8.33 MHz beat still gives at most 14. Counting over the whole
-T_win instead (releasing RST with the window's first clock and reading FLAG three clocks after its end) would leave
-a 10 MHz beat at 16 toggles with only the release guard and FLAG's delay to spare.
+**Fix.** The logic's WIN reset value is now T_win = 1.7 us (code 16), and the full sequencer holds RST for one
+clock between windows and samples FLAG at the edge that ends the window, so the chain counts for the whole T_win. A
+10 MHz beat then gives 17 toggles a window at most phases and 16 at the worst, with the release guard and FLAG's
+delay inside the 100 ns to spare; f_th = 16/T_win is 9.4 MHz, and an 8.33 MHz beat stays at most 14 or 15.
 
-**Shown by.** The lockdet bench at typ, ss and ff: toggles_10mhz (worst phase), toggles_10mhz_best, flag_10mhz. The
-typ run's toggle trains, counted again over the span that T_win = 1.7 us would give, yield 16 to 17 toggles at
-10 MHz and 13 to 14 at 8.33 MHz; that is a recount of the same run, not a new one, and the logic is unchanged.
-COUNT_SPAN in bench/lockdet.py follows the logic's window and has to move with it.
+**Shown by.** The lockdet bench at typ, ss and ff: toggles_10mhz (worst phase), toggles_10mhz_best, flag_10mhz and
+flag_8p3mhz, counted over COUNT_SPAN in bench/lockdet.py, which follows the logic's window.
