@@ -1,0 +1,91 @@
+import math
+
+import numpy as np
+
+F_REF = 200e6
+TRIM = 3
+
+
+class LoopError(ValueError):
+    pass
+
+
+def gains(params, trim=TRIM):
+    """The loop's symbols from a parameter dict, each checked for its physical range."""
+    def need(name):
+        if name not in params:
+            raise LoopError("parameter %s missing" % name)
+        value = float(params[name])
+        if not math.isfinite(value):
+            raise LoopError("parameter %s is not finite" % name)
+        return value
+
+    symbols = {
+        "A_s": need("sampler_a_s"),
+        "G_P": need("pump_g_p_%d" % trim),
+        "G_I": need("pump_g_i_%d" % trim),
+        "R_P": need("lpf_r_p"),
+        "C_P": need("lpf_c_p"),
+        "C_I": need("lpf_c_i"),
+        "C2": need("lpf_c_2"),
+        "K_P": need("osc_k_p"),
+        "K_I": need("osc_k_i"),
+    }
+    for name in ("A_s", "R_P", "C_P", "C_I", "C2"):
+        if symbols[name] <= 0:
+            raise LoopError("%s = %g is not positive" % (name, symbols[name]))
+    proportional = symbols["G_P"] * symbols["K_P"]
+    integral = symbols["G_I"] * symbols["K_I"]
+    if proportional == 0 or integral == 0:
+        raise LoopError("a path of the loop has no gain (G_P K_P = %g, G_I K_I = %g)" % (proportional, integral))
+    if (proportional > 0) != (integral > 0):
+        raise LoopError("the P path (G_P K_P = %g) and the I path (G_I K_I = %g) have opposite signs"
+                        % (proportional, integral))
+    return symbols
+
+
+def open_loop(frequency, symbols, f_ref=F_REF):
+    """L(j 2 pi f) of the sub-sampling loop in SS mode.
+
+    L = A_s H_0(s) [G_P R_P / (1 + s R_P C_P) K_P + G_I K_I / (s (C_I + C2))] 2 pi / s, where H_0 is the hold of a
+    whole reference period, (1 - exp(-s T)) / (s T). The loop locks on whichever zero crossing makes its feedback
+    negative, so the gains enter by magnitude."""
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    period = 1.0 / f_ref
+    hold = (1 - np.exp(-s * period)) / (s * period)
+    proportional = abs(symbols["G_P"] * symbols["K_P"]) * symbols["R_P"] / (1 + s * symbols["R_P"] * symbols["C_P"])
+    integral = abs(symbols["G_I"] * symbols["K_I"]) / (s * (symbols["C_I"] + symbols["C2"]))
+    return symbols["A_s"] * hold * (proportional + integral) * 2 * math.pi / s
+
+
+def crossing(frequencies, values, level):
+    """First frequency where values falls through level, interpolated on a log scale."""
+    for k in range(1, len(frequencies)):
+        if values[k - 1] >= level > values[k]:
+            a, b = math.log(values[k - 1]), math.log(values[k])
+            x0, x1 = math.log(frequencies[k - 1]), math.log(frequencies[k])
+            return math.exp(x0 + (x1 - x0) * (math.log(level) - a) / (b - a))
+    return None
+
+
+def figures(symbols, f_ref=F_REF, low=1e4, high=None, points=4000):
+    """Closed-loop -3 dB bandwidth (Hz), phase margin (deg), crossover (Hz) and the zero f_z (Hz)."""
+    if high is None:
+        high = f_ref / 2
+    frequencies = np.logspace(math.log10(low), math.log10(high), points)
+    loop = open_loop(frequencies, symbols, f_ref)
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise LoopError("loop gain %.3g at %.3g Hz: no crossover inside the band" % (magnitude[0], low))
+    cross = crossing(frequencies, magnitude, 1.0)
+    if cross is None:
+        raise LoopError("the loop gain does not fall through 1 below %.3g Hz" % high)
+    at_cross = open_loop(np.array([cross]), symbols, f_ref)[0]
+    margin = 180.0 + math.degrees(np.angle(at_cross))
+    closed = np.abs(loop / (1 + loop))
+    bandwidth = crossing(frequencies, closed / closed[0], 1 / math.sqrt(2))
+    if bandwidth is None:
+        raise LoopError("the closed loop does not fall 3 dB below %.3g Hz" % high)
+    zero = abs(symbols["G_I"] * symbols["K_I"]) / (
+        2 * math.pi * abs(symbols["G_P"] * symbols["K_P"]) * symbols["R_P"] * (symbols["C_I"] + symbols["C2"]))
+    return {"bw_hz": bandwidth, "pm_deg": margin, "fc_hz": cross, "fz_hz": zero}
