@@ -21,7 +21,7 @@ loop: check-corner
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 model: check-corner
-	@echo "make model: not built yet (pending rows tally-lock:spec:bandwidth, phase_margin, lock_time, model_scenarios)" >&2; exit 1
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 budget:
 	@echo "make budget: not built yet (pending row tally-lock:spec:jitter)" >&2; exit 1

@@ -16,6 +16,7 @@ module tally_scenarios;
   logic       rg_we;
   logic       clk, pg, flag, lo, hi, ref_lost, cnt_clk;
   logic [1:0] cnt_state;
+  logic       div_q0, div_q1;  // the sequencer's names for cnt_state
   logic       en_ss, en_fll, byp, pre, en_h, ld_rst, cnt_en, pfd_en, vim_en, lock;
   logic [2:0] bank;
   logic [1:0] trim;
@@ -28,11 +29,10 @@ module tally_scenarios;
   real   lock_rise_ns;
   real   forced_v;    // VC and VI while forced
 
+  assign {div_q1, div_q0} = cnt_state;
+
   /* verilator lint_off UNUSEDSIGNAL */
-  tally_logic logic_core (
-    .clk, .rst_n, .pg, .flag, .lo, .hi, .ref_lost, .cnt_clk, .rg_addr, .rg_wdata, .rg_we,
-    .en_ss, .en_fll, .byp, .pre, .en_h, .bank, .trim, .ld_rst, .cnt_en, .pfd_en, .vim_en, .lock, .rg_rdata
-  );
+  tally_logic logic_core (.*);
   /* verilator lint_on UNUSEDSIGNAL */
 
   tally_plant plant (.*);
