@@ -21,6 +21,10 @@ MODELS = ["model_params.sv", "model_ldo.sv", "model_vco.sv", "model_pump.sv", "m
           "tally_scenarios.sv"]
 FIGURE = re.compile(r"^([a-z_]+) = (" + sim.NUMBER + r")$")
 
+# SUPPLY RIPPLE
+RIPPLE_PEAK_V = 0.025   # 50 mV pp on the 3.3 V input
+RIPPLE_TONES = ((1e6, "g1m"), (10e6, "g10m"), (50e6, "g50m"))
+
 # REFDET DECK
 REFDET_CYCLES = 6
 REFDET_SPAN = 60e-9
@@ -147,17 +151,27 @@ def ldo_values(dc, start):
     return {"ldo_vreg": vreg, "ldo_pg_delay": delay}
 
 
+def ripple_values(results):
+    """VREG's peak ripple (V) at each tone of RIPPLE_TONES from the ldo's PSRR deck (VREG over VDDH, dB)."""
+    ripple = {}
+    for frequency, name in RIPPLE_TONES:
+        gain = sim.need(results, name, "in the ldo PSRR deck")
+        if gain > 0:
+            raise sim.SimulationError("ldo: ripple gain %g dB at %g Hz, above unity" % (gain, frequency))
+        ripple[frequency] = RIPPLE_PEAK_V * 10 ** (gain / 20)
+    return ripple
+
+
 # REFDET
 def refdet_deck(corner):
-    """refbuf and refdet, REF stopped low after REFDET_CYCLES rising edges."""
-    stop = lockdet.REF_EDGE + (REFDET_CYCLES - 1) * lockdet.T_REF + REFDET_SPAN
-    body = "\n".join(["VDD vdd 0 %g" % corner.vdd, lockdet.ref_source(REFDET_CYCLES), "RS src ref 50",
-                      "X1 vdd 0 ref ckr cks0 cks1 refbuf", "X4 vdd 0 ckr lost refdet",
-                      "CS0 cks0 0 30f", "CS1 cks1 0 30f", "CR ckr 0 15f", "CL lost 0 5f"])
+    """refbuf, both samplers and refdet, as in the lockdet bench's loss decks without their disturbance: REF stopped
+    low after REFDET_CYCLES rising edges, SP and SN at DC."""
     last = lockdet.REF_EDGE + (REFDET_CYCLES - 1) * lockdet.T_REF
+    body = lockdet.body(corner, lockdet.F_VCO, 0.0, [], REFDET_CYCLES, carrier_on=False, refdet=True,
+                        saved=lockdet.LOSS_SAVED)
     control = "\n".join([
         "optran 0 0 0 1n 300n 0",
-        "tran 5p %g 0 40p" % stop,
+        "tran 1p %g 0 %g" % (last + REFDET_SPAN, lockdet.LOSS_STEP),
         "meas tran lost_before find v(lost) at=%g" % last,
         "meas tran lost_rise when v(lost)=%g rise=1 td=%g" % (corner.vdd / 2, last),
         "print lost_before lost_rise",
@@ -221,16 +235,19 @@ def sampler_values(corner):
     sim.run_decks([lockdet.deck(corner, name, lockdet.body(corner, lockdet.F_VCO + offset, 0.0, breaks,
                                                            lockdet.SCAN_CYCLES + 1, rst=False, refdet=False),
                                 stop, 200e-12) for name, offset in scans])
-    slopes, replicas, pairs = [], [], []
+    # The two scans cross the threshold a few mV apart (0.045 and 0.051 V at ss), so each gives its own and the mean
+    # is kept, as for A_s.
+    slopes, replicas, offsets = [], [], []
     start = lockdet.REF_EDGE + lockdet.SCAN_FIT_FROM * lockdet.T_REF - 0.1e-9
     for name, offset in scans:
         slopes.append(lockdet.scan_figures(corner, name, offset)["slope"])
         times, waves = lockdet.waves(corner, name)
         replicas.append(replica_slope(times, waves, corner.vdd, start, offset))
-        pairs += replica_pairs(times, waves, corner.vdd, start)
+        offsets.append(comparator_offset(replica_pairs(times, waves, corner.vdd, start)))
+        print("%s: replica A_s %.4f V/rad, V_OS %.4f V" % (name, replicas[-1], offsets[-1]), file=sys.stderr)
     a_s = sum(slopes) / len(slopes)
     replica = sum(replicas) / len(replicas)
-    offset = abs(comparator_offset(pairs))
+    offset = abs(sum(offsets) / len(offsets))
     if not 0 < offset < replica:
         raise sim.SimulationError("lockdet: V_OS %g V outside (0, A_s %g V)" % (offset, replica))
     return {"sampler_a_s": a_s, "lockdet_a_s": replica, "lockdet_v_os": offset}
@@ -385,10 +402,10 @@ def bench():
 
     # BLOCK DECKS
     refdet_text, last_edge = refdet_deck(corner)
-    names = ["gmpump", "fllpump", "vimon", "pfd", "lpfz", "lpf", "ldodc", "ldostart", "refdet"]
+    names = ["gmpump", "fllpump", "vimon", "pfd", "lpfz", "lpf", "ldodc", "ldostart", "ldopsrr", "refdet"]
     texts = [pump.gmpump_deck(corner), pump.fllpump_deck(corner), pump.vimon_deck(corner),
              pump.pfd_deck(corner, 200e-12, corner.vdd), pump.lpf_deck(corner), lpf_deck(corner),
-             ldo.dc_deck(corner), ldo.start_deck(corner), refdet_text]
+             ldo.dc_deck(corner), ldo.start_deck(corner), ldo.psrr_deck(corner), refdet_text]
     jobs = [(os.path.join(folder, "fit_" + name), text) for name, text in zip(names, texts)]
     results = dict(zip(names, sim.run_decks(jobs)))
 
@@ -416,6 +433,18 @@ def bench():
     sim.report("pm_deg", linear["pm_deg"])
     sim.report("fc_mhz", linear["fc_hz"] / 1e6)
     sim.report("fz_mhz", linear["fz_hz"] / 1e6)
+
+    # SUPPLY-INDUCED JITTER ESTIMATE
+    fitted = read_params(params)
+    worst = 0.0
+    for frequency, vreg_peak in sorted(ripple_values(results["ldopsrr"]).items()):
+        pushing = loop.supply_pushing(frequency, fitted)
+        jitter = loop.supply_jitter_pp(frequency, vreg_peak, pushing, symbols) * 1e12
+        print("ripple %.0f MHz: VREG %.2f mV peak, pushing %.2f MHz/V, %.3f ps pp (estimate)"
+              % (frequency / 1e6, vreg_peak * 1e3, abs(pushing) / 1e6, jitter), file=sys.stderr)
+        sim.report("sij_est_%dm_pp_ps" % round(frequency / 1e6), jitter)
+        worst = max(worst, jitter)
+    sim.report("sij_est_pp_ps", worst)
 
     # SCENARIOS
     figures = run_scenarios(folder, params)

@@ -3,6 +3,7 @@ import math
 import numpy as np
 
 F_REF = 200e6
+F_VCO = 6.4e9
 TRIM = 3
 
 
@@ -89,3 +90,25 @@ def figures(symbols, f_ref=F_REF, low=1e4, high=None, points=4000):
     zero = abs(symbols["G_I"] * symbols["K_I"]) / (
         2 * math.pi * abs(symbols["G_P"] * symbols["K_P"]) * symbols["R_P"] * (symbols["C_I"] + symbols["C2"]))
     return {"bw_hz": bandwidth, "pm_deg": margin, "fc_hz": cross, "fz_hz": zero}
+
+
+def supply_pushing(frequency, params):
+    """Oscillator pushing (Hz/V, complex) by VREG ripple at frequency, VI and VP moving as the filter makes them.
+
+    VC and VI ride on C_I, which returns to VREG, so they follow VREG whole; VP sits on R_P from V_B, a fixed share of
+    VREG with no decoupling, and on C_P to VREG."""
+    tau = params["lpf_r_p"] * params["lpf_c_p"]
+    share = params["lpf_v_b"] / params["osc_vreg0"]
+    s = 2j * math.pi * frequency
+    vp_follows = (share + s * tau) / (1 + s * tau)
+    return params["osc_k_vreg"] + params["osc_k_i"] + params["osc_k_p"] * vp_follows
+
+
+def supply_jitter_pp(frequency, vreg_peak, pushing, symbols, f_ref=F_REF, f_vco=F_VCO):
+    """Peak-to-peak time error (s) of the tank for a sine of vreg_peak (V) on VREG at frequency (Hz).
+
+    The ripple moves the frequency by |pushing| vreg_peak, a phase of that over frequency, and the loop leaves
+    |1 - H| = |1 / (1 + L)| of it."""
+    loop_gain = open_loop(np.array([frequency]), symbols, f_ref)[0]
+    phase = abs(pushing) * vreg_peak / frequency * abs(1 / (1 + loop_gain))
+    return 2 * phase / (2 * math.pi * f_vco)

@@ -310,3 +310,41 @@ def test_plant_stops_on_negative_capacitance(tmp_path):
     run = plant_run(tmp_path, text)
     assert run.returncode != 0
     assert "lpf_c_i" in run.stdout + run.stderr
+
+
+# SUPPLY-INDUCED JITTER ESTIMATE
+def test_ripple_values_from_psrr():
+    ripple = model.ripple_values({"g1m": -20.0, "g10m": -40.0, "g50m": 0.0})
+    assert ripple[1e6] == pytest.approx(0.0025)
+    assert ripple[10e6] == pytest.approx(0.00025)
+    assert ripple[50e6] == pytest.approx(0.025)
+
+
+def test_ripple_values_gain_above_unity_fails():
+    with pytest.raises(sim.SimulationError):
+        model.ripple_values({"g1m": 3.0, "g10m": -40.0, "g50m": -20.0})
+
+
+def test_ripple_values_missing_tone_fails():
+    with pytest.raises(sim.SimulationError):
+        model.ripple_values({"g1m": -20.0, "g10m": -40.0})
+
+
+def test_supply_jitter_open_loop_known_answer():
+    # far above the loop's bandwidth |1 - H| is one: 2 (K V / f) / (2 pi f_vco)
+    symbols = proportional_loop(1e3, zero=1.0)
+    jitter = loop.supply_jitter_pp(50e6, 0.01, 20e6, symbols)
+    assert jitter == pytest.approx(2 * (20e6 * 0.01 / 50e6) / (2 * math.pi * 6.4e9), rel=1e-3)
+
+
+def test_supply_jitter_loop_removes_slow_ripple():
+    symbols = proportional_loop(5e6)
+    slow = loop.supply_jitter_pp(0.5e6, 0.01, 20e6, symbols)
+    assert slow < 0.15 * 2 * (20e6 * 0.01 / 0.5e6) / (2 * math.pi * 6.4e9)
+
+
+def test_supply_pushing_follows_the_filter():
+    params = {"lpf_r_p": 6000.0, "lpf_c_p": 1e-15, "lpf_v_b": 1.25, "osc_vreg0": 2.5, "osc_k_vreg": -160e6,
+              "osc_k_i": 150e6, "osc_k_p": 40e6}
+    # VP follows half of VREG below its pole: -160 + 150 + 20 MHz/V
+    assert loop.supply_pushing(1e6, params) == pytest.approx(10e6, rel=1e-3)
