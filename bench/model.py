@@ -15,7 +15,7 @@ import vco  # noqa: E402
 
 TRIMS = 4
 DELTA_VREG = 0.1
-SCENARIOS = ("cold", "relock", "refloss", "step")
+SCENARIOS = ("cold", "relock", "refloss", "refloss_search", "refloss_fll", "step")
 MODELS = ["model_params.sv", "model_ldo.sv", "model_vco.sv", "model_pump.sv", "model_lpf.sv", "model_divider.sv",
           "model_pfd.sv", "model_lockdet.sv", "model_vimon.sv", "model_refdet.sv", "tally_plant.sv",
           "tally_scenarios.sv"]

@@ -63,13 +63,9 @@ module tally_scenarios;
   always @(posedge lock) if (lock_rise_ns < 0.0) lock_rise_ns = $realtime;
 
   // REGISTER PORT
-  task automatic write(input logic [1:0] address, input logic [7:0] data);
-    @(negedge clk);
-    rg_addr = address;
-    rg_wdata = data;
-    rg_we = 1'b1;
-    @(negedge clk);
-    rg_we = 1'b0;
+  task automatic write_control(input logic [7:0] data);
+    @(negedge clk) {rg_addr, rg_wdata, rg_we} = {ADDR_CTRL, data, 1'b1};
+    @(negedge clk) rg_we = 1'b0;
   endtask
 
   // CTRL: pump trim 3 as in the loop bench, and on a warm start the bank override
@@ -100,7 +96,7 @@ module tally_scenarios;
     force plant.lpf.vc = forced_v;
     force plant.lpf.vi = forced_v;
     power_up();
-    write(ADDR_CTRL, control(1'b1, 3'(int'(value_of("osc_band_lock")))));
+    write_control(control(1'b1, 3'(int'(value_of("osc_band_lock")))));
     wait (en_ss);
     release plant.lpf.vc;
     release plant.lpf.vi;
@@ -130,7 +126,7 @@ module tally_scenarios;
   task automatic cold_start();
     real at;
     power_up();
-    write(ADDR_CTRL, control(1'b0, 3'd0));
+    write_control(control(1'b0, 3'd0));
     run_until(LOCK_LIMIT_NS + 5000.0, at);
     check(at >= 0.0 && lock_rise_ns <= LOCK_LIMIT_NS, "cold start: LOCK within 20 us of power-up");
     if (at >= 0.0) begin
@@ -159,24 +155,57 @@ module tally_scenarios;
     if (at >= 0.0) hold_check(3000.0, "relock");
   endtask
 
-  task automatic reference_loss();
-    real at, vi_before, lost_at, stop_at;
-    warm_lock();
-    vi_before = plant.vi;
+  // The reference stops for 500 ns; the step in progress must be redone once it returns. In LOCKED, VI must hold on
+  // C_I; in FLL, with R_Z open, VC and VI settle towards each other, so the charge they share must hold instead;
+  // in SEARCH the preset drives both, and nothing is held.
+  function automatic real pooled();
+    return (plant.lpf.c_i * plant.vc + plant.lpf.c_2 * plant.vi) / (plant.lpf.c_i + plant.lpf.c_2);
+  endfunction
+
+  task automatic stop_reference(input state_t step, input string name);
+    real vi_held, pooled_held, lost_at, stop_at;
+    vi_held = plant.vi;
+    pooled_held = pooled();
     @(negedge plant.step);
     ref_run = 1'b0;
     stop_at = $realtime;
     wait (ref_lost);
     lost_at = $realtime;
-    check(lost_at - stop_at < 50.0, "reference loss: REF_LOST within 50 ns");
+    check(lost_at - stop_at < 50.0, {name, ": REF_LOST within 50 ns"});
     #20;
-    check(lock === 1'b0 && en_ss === 1'b0 && en_fll === 1'b0, "reference loss: LOCK, EN_SS and EN_FLL low");
+    check(lock === 1'b0 && en_ss === 1'b0 && en_fll === 1'b0, {name, ": LOCK, EN_SS and EN_FLL low"});
     #480;
-    check(plant.vi - vi_before < 0.01 && vi_before - plant.vi < 0.01, "reference loss: VI held on C_I");
+    if (step == ST_LOCKED)
+      check(plant.vi - vi_held < 0.01 && vi_held - plant.vi < 0.01, {name, ": VI held on C_I"});
+    if (step == ST_FLL)
+      check(pooled() - pooled_held < 0.01 && pooled_held - pooled() < 0.01, {name, ": charge on C_I and C2 held"});
     ref_run = 1'b1;
+  endtask
+
+  task automatic reference_loss();
+    real at;
+    warm_lock();
+    stop_reference(ST_LOCKED, "reference loss in LOCKED");
     run_until(LOCK_LIMIT_NS, at);
-    check(at >= 0.0, "reference loss: LOCK again within 20 us of the reference's return");
+    check(at >= 0.0, "reference loss in LOCKED: LOCK again within 20 us of the reference's return");
     if (at >= 0.0) hold_check(3000.0, "refloss");
+  endtask
+
+  // Loss during a cold start, once the sequencer has reached the given step.
+  task automatic reference_loss_in(input state_t step, input string name, input string tag);
+    real at, start;
+    power_up();
+    write_control(control(1'b0, 3'd0));
+    start = $realtime;
+    while ($realtime - start < LOCK_LIMIT_NS && logic_core.state != step) #10;
+    check(logic_core.state == step, {name, ": the cold start reaches the step"});
+    if (logic_core.state == step) begin
+      #200;
+      stop_reference(step, name);
+      run_until(LOCK_LIMIT_NS, at);
+      check(at >= 0.0, {name, ": LOCK within 20 us of the reference's return"});
+      if (at >= 0.0) hold_check(3000.0, tag);
+    end
   endtask
 
   task automatic step_response();
@@ -220,6 +249,8 @@ module tally_scenarios;
     if (scenario == "cold") cold_start();
     else if (scenario == "relock") relock();
     else if (scenario == "refloss") reference_loss();
+    else if (scenario == "refloss_search") reference_loss_in(ST_SEARCH, "reference loss in SEARCH", "refloss_search");
+    else if (scenario == "refloss_fll") reference_loss_in(ST_FLL, "reference loss in FLL", "refloss_fll");
     else if (scenario == "step") step_response();
     else $fatal(1, "unknown scenario %s", scenario);
     $display("failures = %0d", failures);

@@ -73,3 +73,60 @@ that is not positive, G_P and G_I of opposite sign) stops the simulation at time
   FLAG rises at 16, until LD_RST.
 - vimon: LO for VI < V_LO, HI for VI > V_HI, both low with EN low. refdet: REF_LOST once no REF edge has come for
   t_d. ldo: PG t_pg after the input rises.
+
+## Model bench
+
+`make model CORNER=x` runs the command bench `model` at that corner. It runs the block decks, writes the plant's
+file `plant.params` to its run folder, prints every value on stderr, computes the linear loop, and runs the four
+scenarios in Icarus. Nothing is read from an earlier run. The decks are those of the block benches where one fits:
+
+| parameters | deck | bench it comes from |
+|---|---|---|
+| osc bands, K_I, K_P | every band at VI 0.63 and 1.87 V, then the lock band's sweep, K_I and K_P decks | vco |
+| osc_k_vreg | the lock point again with VREG (vco and its loads) 0.1 V higher, VI and VP unchanged | own, on vco's deck |
+| sampler_a_s, lockdet_a_s, lockdet_v_os | the two scans 3.125 MHz either side of 6.4 GHz; the replica's held nodes and CMP | lockdet |
+| pump_g_p_T, pump_g_i_T, fll_i_up, fll_i_dn, vimon_lo, vimon_hi, pfd_t_reset | DC sweeps and the PFD transient | pump |
+| lpf_r_p, lpf_c_p | impedance at IP with 0.3 pF of varactor on VP | pump |
+| lpf_c_i, lpf_c_2, lpf_r_z, lpf_v_b, lpf_r_pre | AC sources on VC and VI at 100 kHz, DC with PRE on and off | own |
+| ldo_vreg, ldo_pg_delay | DC at 17 mA, start-up from a 1 us VDDH ramp | ldo |
+| refdet_delay | the loss deck's circuit, REF stopped low, without the disturbance | own, on lockdet's |
+
+A block deck that fails, a gain of the wrong sign or a value out of its range stops the bench with its reason.
+K_VREG is the pushing at fixed VI and VP, so it is large and negative (the varactors see the tank's VREG less VI
+and VP); the supply-jitter estimate adds K_I and K_P back as VI and VP follow VREG through the filter.
+
+The loop model is L(s) = A_s H_0(s) [G_P R_P K_P / (1 + s R_P C_P) + G_I K_I / (s (C_I + C2))] 2π / s, with
+H_0 = (1 − e^(−sT)) / (sT) the hold of one reference period, at pump trim 3. `bw_mhz` is the −3 dB point of
+H = L / (1 + L) and `pm_deg` the margin where |L| = 1.
+
+The supply-jitter estimate takes the ldo's PSRR deck at the corner (VREG loaded by 17 mA and 20 pF, not by the real
+blocks), 25 mV peak on VDDH, the pushing K_VREG + K_I + K_P (V_B/VREG + s R_P C_P) / (1 + s R_P C_P), and |1 − H|. It is an
+estimate from the model and not the ripple bench's figure.
+
+| figure | unit | meaning |
+|---|---|---|
+| bw_mhz, pm_deg | MHz, deg | closed-loop −3 dB bandwidth and phase margin |
+| fc_mhz, fz_mhz | MHz | crossover of L and the zero G_I K_I / (2π G_P R_P K_P (C_I + C2)) |
+| lock_time_us | us | power-up to LOCK in the cold start; not printed when LOCK never rises |
+| cold_failures, relock_failures, refloss_failures, refloss_search_failures, refloss_fll_failures, step_failures | 1 | failed assertions of each scenario |
+| assert_failures | 1 | their sum |
+| step_peak_deg, step_settle_us | deg, us | largest sampled error after a 30 degree step, and the time to stay within 1 degree |
+| sij_est_1m_pp_ps, sij_est_10m_pp_ps, sij_est_50m_pp_ps, sij_est_pp_ps | ps | supply-induced jitter estimate at each tone and the worst |
+
+## Scenarios
+
+Each scenario is one run of `model/sv/tally_scenarios.sv` (`+scenario=NAME`) around the logic
+of `rtl/`, and ends with its count of failed assertions.
+
+| scenario | stimulus | assertions |
+|---|---|---|
+| cold | supply on at 0, CTRL enable with pump trim 3 | LOCK within 20 us of power-up; LOCK held and the frequency within 20 ppm over 20 reference cycles 3 us later |
+| relock | warm start locked, then VC and VI kicked 0.3 V (some 50 MHz) | LOCK falls; LOCK again within 20 us; held and within 20 ppm |
+| refloss | warm start locked, then REF stopped for 500 ns | REF_LOST within 50 ns; LOCK, EN_SS and EN_FLL low; VI within 10 mV; LOCK again within 20 us; held and within 20 ppm |
+| refloss_search | cold start, REF stopped for 500 ns 200 ns into SEARCH | as refloss, with nothing held (the preset drives VC and VI) |
+| refloss_fll | cold start, REF stopped for 500 ns 200 ns into FLL | as refloss, with the charge of C_I and C2 held within 10 mV in place of VI (R_Z is open) |
+| step | warm start locked, then a 30 degree reference phase step | no cycle slip; back within 1 degree in 2 us; FLAG low and LOCK high throughout |
+
+The warm starts hold VC and VI at osc_vi_lock on osc_band_lock until EN_SS rises, as the loop bench's preset does.
+The sequencer of the current `rtl/` stops in SEARCH and stays in FLL after a loss, so cold, relock and the three
+reference-loss scenarios cannot pass on it; step can.
