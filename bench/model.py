@@ -204,6 +204,16 @@ def comparator_offset(pairs):
     raise sim.SimulationError("lockdet: CMP high and low over overlapping samples")
 
 
+def scan_offsets(scans):
+    """V_OS of each scan, given as a list of (held sample, CMP high) pairs, over which CMP switches. A scan that sweeps
+    only one side of the threshold is passed over; fails when none switches."""
+    offsets = [comparator_offset(pairs) for pairs in scans
+               if any(on for _, on in pairs) and not all(on for _, on in pairs)]
+    if not offsets:
+        raise sim.SimulationError("lockdet: CMP switches in none of the scans")
+    return offsets
+
+
 def replica_pairs(times, waves, vdd, start):
     """(held replica sample, CMP high) after each sampling edge from start on, each bank read while it holds."""
     sampler = lockdet.Sampler(times)
@@ -231,20 +241,22 @@ def sampler_values(corner):
     breaks = lockdet.step_breaks([lockdet.REF_EDGE + k * lockdet.T_REF for k in range(lockdet.SCAN_CYCLES + 1)],
                                  [lockdet.SCAN_WINDOW])
     stop = lockdet.REF_EDGE + lockdet.SCAN_CYCLES * lockdet.T_REF
-    scans = (("scan", lockdet.SCAN_OFFSET), ("scanlow", -lockdet.SCAN_OFFSET))
+    scan_decks = (("scan", lockdet.SCAN_OFFSET), ("scanlow", -lockdet.SCAN_OFFSET))
     sim.run_decks([lockdet.deck(corner, name, lockdet.body(corner, lockdet.F_VCO + offset, 0.0, breaks,
                                                            lockdet.SCAN_CYCLES + 1, rst=False, refdet=False),
-                                stop, 200e-12) for name, offset in scans])
+                                stop, 200e-12) for name, offset in scan_decks])
     # The two scans cross the threshold a few mV apart (0.045 and 0.051 V at ss), so each gives its own and the mean
-    # is kept, as for A_s.
-    slopes, replicas, offsets = [], [], []
+    # is kept, as for A_s. At ff the scan above 6.4 GHz sweeps only the negative half and never reaches it.
+    slopes, replicas, scans = [], [], []
     start = lockdet.REF_EDGE + lockdet.SCAN_FIT_FROM * lockdet.T_REF - 0.1e-9
-    for name, offset in scans:
+    for name, offset in scan_decks:
         slopes.append(lockdet.scan_figures(corner, name, offset)["slope"])
         times, waves = lockdet.waves(corner, name)
         replicas.append(replica_slope(times, waves, corner.vdd, start, offset))
-        offsets.append(comparator_offset(replica_pairs(times, waves, corner.vdd, start)))
-        print("%s: replica A_s %.4f V/rad, V_OS %.4f V" % (name, replicas[-1], offsets[-1]), file=sys.stderr)
+        scans.append(replica_pairs(times, waves, corner.vdd, start))
+        print("%s: replica A_s %.4f V/rad" % (name, replicas[-1]), file=sys.stderr)
+    offsets = scan_offsets(scans)
+    print("V_OS from %d scan(s): %s V" % (len(offsets), ", ".join("%.4f" % v for v in offsets)), file=sys.stderr)
     a_s = sum(slopes) / len(slopes)
     replica = sum(replicas) / len(replicas)
     offset = abs(sum(offsets) / len(offsets))

@@ -348,3 +348,21 @@ def test_supply_pushing_follows_the_filter():
               "osc_k_i": 150e6, "osc_k_p": 40e6}
     # VP follows half of VREG below its pole: -160 + 150 + 20 MHz/V
     assert loop.supply_pushing(1e6, params) == pytest.approx(10e6, rel=1e-3)
+
+
+def test_scan_offsets_pass_over_a_scan_on_one_side():
+    crossing = [(0.01 * k, 0.01 * k > 0.075) for k in range(-19, 20)]
+    below = [(-0.01 * k, False) for k in range(20)]
+    assert model.scan_offsets([below, crossing]) == pytest.approx([0.075])
+    assert model.scan_offsets([crossing, below]) == pytest.approx([0.075])
+
+
+def test_scan_offsets_one_each():
+    first = [(0.01 * k, 0.01 * k > 0.045) for k in range(-19, 20)]
+    second = [(0.01 * k, 0.01 * k > 0.055) for k in range(-19, 20)]
+    assert model.scan_offsets([first, second]) == pytest.approx([0.045, 0.055])
+
+
+def test_scan_offsets_none_switching_fails():
+    with pytest.raises(sim.SimulationError):
+        model.scan_offsets([[(0.1, True), (0.2, True)], [(-0.1, False)]])
