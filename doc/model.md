@@ -113,6 +113,27 @@ estimate from the model and not the ripple bench's figure.
 | step_peak_deg, step_settle_us | deg, us | largest sampled error after a 30 degree step, and the time to stay within 1 degree |
 | sij_est_1m_pp_ps, sij_est_10m_pp_ps, sij_est_50m_pp_ps, sij_est_pp_ps | ps | supply-induced jitter estimate at each tone and the worst |
 
+## Results
+
+The model bench at commit f83cef5, one run a corner, schematic block decks, figures from the model. The scenarios ran
+on the logic of this tree, whose sequencer stops in SEARCH.
+
+| figure | typ | ss | ff | limit |
+|---|---|---|---|---|
+| bw_mhz | 7.62 | 5.47 | 11.45 | 3 to 8 |
+| pm_deg | 70.9 | 72.3 | 69.4 | >= 50 |
+| fc_mhz, fz_mhz | 5.35, 0.672 | 4.00, 0.553 | 7.55, 0.695 | |
+| sij_est_pp_ps (estimate) | 0.35 (10 MHz) | 0.72 (1 MHz) | 0.70 (10 MHz) | 2 at ss, for the ripple bench |
+| assert_failures | 5 | 5 | 5 | 0 |
+| step_failures, step_settle_us | 0, 0.36 | 0, 0.48 | 0, 0.27 | |
+| lock_time_us | not printed | not printed | not printed | <= 20 |
+| CPU (s) | 661 | 714 | 816 | |
+
+The five failures at each corner are cold, relock and the three loss-of-reference scenarios, each failing to
+raise LOCK again because the sequencer of this tree does not acquire. The same scenarios with those three
+parameter files around the full sequencer of the logic's working branch (b3d732e) had no failure at any corner, and
+the cold start locked at 15.5, 15.9 and 15.2 us (typ, ss, ff).
+
 ## Scenarios
 
 Each scenario is one run of `model/sv/tally_scenarios.sv` (`+scenario=NAME`) around the logic
