@@ -167,8 +167,7 @@ def refdet_deck(corner):
     """refbuf, both samplers and refdet, as in the lockdet bench's loss decks without their disturbance: REF stopped
     low after REFDET_CYCLES rising edges, SP and SN at DC."""
     last = lockdet.REF_EDGE + (REFDET_CYCLES - 1) * lockdet.T_REF
-    body = lockdet.body(corner, lockdet.F_VCO, 0.0, [], REFDET_CYCLES, carrier_on=False, refdet=True,
-                        saved=lockdet.LOSS_SAVED)
+    body = lockdet.body(corner, 0.0, (), REFDET_CYCLES, carrier_on=False, refdet=True, saved=lockdet.LOSS_SAVED)
     control = "\n".join([
         "optran 0 0 0 1n 300n 0",
         "tran 1p %g 0 %g" % (last + REFDET_SPAN, lockdet.LOSS_STEP),
@@ -238,13 +237,10 @@ def replica_slope(times, waves, vdd, start, offset):
 
 
 def sampler_values(corner):
-    breaks = lockdet.step_breaks([lockdet.REF_EDGE + k * lockdet.T_REF for k in range(lockdet.SCAN_CYCLES + 1)],
-                                 [lockdet.SCAN_WINDOW])
     stop = lockdet.REF_EDGE + lockdet.SCAN_CYCLES * lockdet.T_REF
     scan_decks = (("scan", lockdet.SCAN_OFFSET), ("scanlow", -lockdet.SCAN_OFFSET))
-    sim.run_decks([lockdet.deck(corner, name, lockdet.body(corner, lockdet.F_VCO + offset, 0.0, breaks,
-                                                           lockdet.SCAN_CYCLES + 1, rst=False, refdet=False),
-                                stop, 200e-12) for name, offset in scan_decks])
+    sim.run_decks([lockdet.deck(corner, name, lockdet.body(corner, 0.0, lockdet.ramp(offset), lockdet.SCAN_CYCLES + 1),
+                                stop) for name, offset in scan_decks])
     # The two scans cross the threshold a few mV apart (0.045 and 0.051 V at ss), so each gives its own and the mean
     # is kept, as for A_s. At ff the scan above 6.4 GHz sweeps only the negative half and never reaches it.
     slopes, replicas, scans = [], [], []
