@@ -1,7 +1,7 @@
 """Loop bench: the whole tally_lock on transistors, the logic co-simulated through d_cosim, warm start.
 
 Every analog block is its transistor netlist from analog/ (the coil is its pi model); only the logic is a
-d_cosim instance. With --stand-ins NAME,.. (development only, never in sign-off) the named blocks are the
+d_cosim instance. With --stand-ins NAME,.. (development only, never in sign-off, typ only) the named blocks are the
 behavioural stand-ins of model/spice/ instead.
 
 Drive: REF is a 0.8 V pp 200 MHz trapezoid with 100 ps edges from a 50 ohm source, delayed to preset the phase
@@ -24,16 +24,45 @@ R_P) it stops on its time step at the eleventh REF edge, 50 ns in, where neighbo
 isolated (failure note 08). signoff voids a run whose output names any ngspice error, so the bench does not retry: a
 deck that stops fails the bench at once.
 
-Figures: locked (1 when there is no cycle slip, the sampled phase error stays within 10 degrees over the last 10
-reference cycles and LOCK is high at the end with FLAG low), freq_err_ppm (mean frequency over the last 20 reference
-cycles from 6.4 GHz), cycle_slips, power_mw (VDDH and VDD over the last 20 cycles, helper off; printed only for a run
-that locked), init_ferr_mhz (free-running error over the 1.5 reference cycles before EN_SS), init_phase_deg (first
-sampled phase error after EN_SS), preset_vi_v (the VI the run started from), en_h_max_v (EN_H over the power
-window), bank_alternation_deg (mean sampled phase error on bank A's edges less bank B's, last 10 edges). The sampled
-phase error at every reference edge goes to stderr and loop_phase.csv.
+Figures at typ, from the whole deck: locked (1 when there is no cycle slip, the sampled phase error stays within 10
+degrees over the last 10 reference cycles, FLAG is low at the end and the logic is in the warm-start state, EN_SS
+high and EN_H low; LOCK is not used, since it rises only after a check that ends a later window), freq_err_ppm (mean
+frequency over the last 20 reference cycles from 6.4 GHz), cycle_slips, power_mw (VDDH and VDD over the last 20
+cycles, helper off; printed only for a run that locked), init_ferr_mhz (free-running error over the 1.5 reference
+cycles before EN_SS), init_phase_deg (first sampled phase error after EN_SS), preset_vi_v (the VI the run started
+from), en_h_max_v (EN_H over the power window), bank_alternation_deg (mean sampled phase error on bank A's edges less
+bank B's, last 10 edges). The sampled phase error at every reference edge goes to stderr and loop_phase.csv.
+
+At ss and ff the whole deck would take over 30 minutes, so two runs serve in its place, both from the band decks'
+VI at that corner:
+  ten-cycle run   every block on transistors and the logic through d_cosim, as in the whole deck, started in lock:
+                  one CTRL write (override band, warm start and enable together) closes the loop at the fifth logic
+                  edge, about 51 ns in at ss and 56 ns at ff, and the run lasts ten reference cycles from the last
+                  sampling edge before EN_SS. A per-corner REF delay puts the first sample some 20 degrees from
+                  the lock point. The band decks' VI leaves the tank some MHz off before EN_SS (failure note 90). The lock
+                  point is the samplers' own zero, from a straight-line fit of each edge's held sample (VA or VB,
+                  read 1 ns after the edge) against the sampled phase.
+  settling run    the whole deck's sequence and 40 cycles with vco, div2q, div2h, cml2cmos and tspc2 as the stand-ins
+                  of model/spice/; vco_bhv takes its frequency, K_I, K_P, amplitude and tail current from the band
+                  decks at that corner. The loop closes on the override band, so band_step is 0: the stand-in
+                  holds that band's frequency through the pre-phase too, where the tank steps through codes 0 and
+                  4 first. With EN_H low the dividers carry no signal into the loop and their stand-ins are loads;
+                  div2q_bhv draws the VREG current of a 4 ns deck of div2q at 6.4 GHz into both spine buffers and
+                  the off div2h, driven as vco_bhv drives it. A per-corner REF delay presets about 45 degrees.
+Figures at ss and ff: ten_count and ten_cycles (tank cycles over the ten reference cycles, from the rising
+crossings and the sampled phase at both ends: 320 in a right count), ten_count_err (largest miss of 32 in any one
+cycle), ten_correction_sign (+1 when VP's fitted slope against the phase error and K_P have opposite signs, so that
+the pump pulls the tank back towards the lock point), ten_vp_slope_mv_per_deg (that slope), ten_preset_deg and
+ten_final_deg (first and last error from the fitted lock point), ten_gain_v_per_rad (the samplers' fitted gain),
+ten_vi_step_mv (VI over the ten cycles), ten_cycle_slips, ten_flag_end, ten_ok (right count in every cycle, right
+sign, no slip, FLAG low and the warm-start state at the end); settle_locked, settle_freq_err_ppm,
+settle_cycle_slips, settle_init_phase_deg, settle_init_ferr_mhz, settle_last_max_deg, as the whole deck's figures.
+locked is 1 only when ten_ok and settle_locked are both 1, freq_err_ppm is the settling run's and cycle_slips the sum
+of both runs'. stderr says which run made which figure, and lists both runs' edges.
 """
 
 import argparse
+import bisect
 import math
 import os
 import re
@@ -61,18 +90,44 @@ BANK_SETTLE_CYCLES = 1
 # Time from REF's first edge to EN_SS: reset synchroniser, the two register writes, LDO, LOCKED (six logic edges).
 PRE_PHASE = 62e-9
 SPINE_LOAD = "150f"
+
+# TEN CYCLES IN LOCK
+TEN_CYCLES = 10
+# One CTRL write closes the loop at the fifth logic edge, one edge before the whole deck: reset synchroniser, the
+# write, LDO, LOCKED. The bank then settles for one logic cycle, some seven time constants of its largest bit.
+# refbuf's divider starts in the other state at ff, so the logic's edges come 5 ns later there (EN_SS at 51.5 ns
+# at ss and 56.1 ns at ff in the last runs).
+TEN_PRE_PHASE = {"ss": 52e-9, "ff": 57e-9}
+TEN_PRESET_DEG = 20.0
+TEN_LEAST_SPAN_DEG = 5.0
+# Held samples and VP are read 1 ns after their edge, inside the 5 ns hold, so that the last edge's reading falls
+# within the run.
+HOLD_READ = 1e-9
+# REF delay for a preset near TEN_PRESET_DEG, from the last ten-cycle run at that corner.
+TEN_REF_DELAY = {"ss": 0.5213e-9, "ff": 0.4850e-9}
+
+# SETTLING ON STAND-INS
+SETTLE_STAND_INS = ("vco", "div2q", "div2h", "cml2cmos", "tspc2")
+DIVIDER_SETTLE_NS = 2.0
+DIVIDER_WINDOW_NS = 2.0
+# REF delay for a preset near PRESET_DEG, from the last settling run at that corner.
+SETTLE_REF_DELAY = {"ss": 0.5399e-9, "ff": 0.5399e-9}
 STAND_IN_BLOCKS = ("bgr", "ldo", "vco", "vcobuf", "div2q", "spinebuf", "div2h", "cml2cmos", "tspc2",
                    "refbuf", "refdet", "sspd", "lockdet", "gmpump", "lpf", "pfd", "fllpump", "vimon", "lvlup")
 
 
-def top_netlist(stand_ins):
-    """tally_lock (and tspcdiv4) text with the named blocks swapped for their stand-ins."""
+def top_netlist(stand_ins, parameters=None):
+    """tally_lock (and tspcdiv4) text with the named blocks swapped for their stand-ins.
+
+    parameters maps a stand-in to its fitted values, which are written on each of its instance lines."""
+    parameters = parameters or {}
     texts = []
     for name in ("tspcdiv4", "tally_lock"):
         with open(os.path.join(sim.ROOT, "analog", name + ".spice")) as handle:
             text = handle.read()
         for block in stand_ins:
-            text = re.sub(r"^(X\S+\s.*\s)%s\s*$" % block, r"\g<1>%s_bhv" % block, text, flags=re.M)
+            fitted = "".join(" %s=%.9g" % item for item in sorted(parameters.get(block, {}).items()))
+            text = re.sub(r"^(X\S+\s.*\s)%s[ \t]*$" % block, r"\g<1>%s_bhv%s" % (block, fitted), text, flags=re.M)
         texts.append(text)
     return "\n".join(texts)
 
@@ -110,12 +165,15 @@ def warm_start_writes(band, trim):
     return [(0, 0, code), (BANK_SETTLE_CYCLES, 0, code | 1 << 1 | 1)]
 
 
-def deck(corner, stand_ins, vi, ref_delay, stop):
-    writes = warm_start_writes(OVERRIDE_BAND, TRIM)
+def deck(corner, stand_ins, vi, ref_delay, stop, writes=None, parameters=None, probes=(),
+         title="tally-lock loop, warm start"):
+    """The loop deck; by default the whole deck's CTRL writes, and probes adds wrdata lines to its control block."""
+    if writes is None:
+        writes = warm_start_writes(OVERRIDE_BAND, TRIM)
     # Writes start after the reset synchroniser, at a REF falling edge: midway between the logic clock's edges.
     first_write = ref_delay + 5 * T_REF + T_REF / 2
     body = [
-        top_netlist(stand_ins),
+        top_netlist(stand_ins, parameters),
         cosim.logic_subckt(sim.ROOT),
         "Vvddh vddh 0 {vddh}",
         "Vvdd vdd_pin 0 {vdd}",
@@ -148,9 +206,9 @@ def deck(corner, stand_ins, vi, ref_delay, stop):
         "wrdata supply.txt i(vvddh) i(vvdd) v(xdut.en_ss) v(xdut.en_h) v(lock) v(xdut.flag)",
         "wrdata control.txt v(xdut.vp) v(xdut.vi) v(xdut.vc) v(xdut.byp_h) v(xdut.vreg)",
         "print mean(v(xdut.vi))",
-    ])
+    ] + list(probes))
     includes = ["model/spice/%s_bhv.spice" % name for name in stand_ins]
-    return sim.deck_text(corner, "tally-lock loop, warm start", "\n".join(body), includes, control)
+    return sim.deck_text(corner, title, "\n".join(body), includes, control)
 
 
 def sampling_instants(clock0, clock1, times, vdd):
@@ -163,17 +221,287 @@ def sampling_instants(clock0, clock1, times, vdd):
 def analyse(folder, corner):
     times, tank, clock0, clock1 = sim.read_columns(os.path.join(folder, "tank.txt"), 3)
     stimes, iddh, idd, en_ss, en_h, lock, flag = sim.read_columns(os.path.join(folder, "supply.txt"), 6)
+    ctimes, vp, vi = sim.read_columns(os.path.join(folder, "control.txt"), 5)[:3]
     rising = measure.crossings(times, tank, 0.0, rising=True)
     instants = sampling_instants(clock0, clock1, times, corner.vdd)
     enable = measure.crossings(stimes, en_ss, corner.vdd / 2, rising=True)
+    # The logic's warm-start state drives EN_SS high and EN_H low; LOCK rises only after a later check.
+    warm_state = en_ss[-1] > corner.vdd / 2 and en_h[-1] < corner.vdd / 2
     return dict(times=times, rising=rising, instants=instants, enable=enable, stimes=stimes, iddh=iddh,
-                idd=idd, en_h=en_h, lock=lock, flag=flag)
+                idd=idd, en_h=en_h, lock=lock, flag=flag, warm_state=warm_state, clock0=clock0, clock1=clock1,
+                ctimes=ctimes, vp=vp, vi=vi)
 
 
-def ref_delay_for(delay, preset):
-    """REF delay that moves the first sampled phase error from preset to PRESET_DEG (later REF: later sample)."""
-    shift = measure.wrap_degrees(PRESET_DEG - preset) / 360.0 / F_TARGET
+def ref_delay_for(delay, preset, target=PRESET_DEG):
+    """REF delay that moves the first sampled phase error from preset to target (later REF: later sample)."""
+    shift = measure.wrap_degrees(target - preset) / 360.0 / F_TARGET
     return (delay + shift) % T_REF
+
+
+# TEN CYCLES AND SETTLING RUN
+
+def ten_cycle_writes(band, trim):
+    """One CTRL write with the override code, warm start and enable together."""
+    return [(0, 0, trim << 6 | band << 3 | 1 << 2 | 1 << 1 | 1)]
+
+
+def value_at(times, values, moment):
+    """A sampled waveform's value at moment, linearly interpolated."""
+    if not times or moment < times[0] or moment > times[-1]:
+        raise sim.SimulationError("value_at: %.4g s outside the waveform" % moment)
+    index = bisect.bisect_left(times, moment)
+    if times[index] == moment:
+        return values[index]
+    fraction = (moment - times[index - 1]) / (times[index] - times[index - 1])
+    return values[index - 1] + fraction * (values[index] - values[index - 1])
+
+
+def line_fit(xs, ys):
+    """Least-squares straight line through the points: (slope, intercept)."""
+    if len(xs) != len(ys) or len(xs) < 3:
+        raise sim.SimulationError("line_fit: need three or more points in two equal lists")
+    mean_x = sum(xs) / len(xs)
+    mean_y = sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0.0:
+        raise sim.SimulationError("line_fit: every x is the same")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return slope, mean_y - slope * mean_x
+
+
+def tank_cycles(rising, instants):
+    """Tank cycles in each interval between neighbouring sampling instants: the rising crossings inside it, plus the
+    sampled phase's change across it as a share of a cycle, so that a crossing that moves across an instant does not
+    miscount."""
+    if len(instants) < 2:
+        raise sim.SimulationError("tank_cycles: fewer than two sampling instants")
+    if not rising or rising[0] > instants[0] or rising[-1] < instants[-1]:
+        raise sim.SimulationError("tank_cycles: the tank's crossings do not span the sampling instants")
+    phases = measure.sampled_phase(rising, instants)
+    return [bisect.bisect_right(rising, later) - bisect.bisect_right(rising, earlier) + (after - before) / 360.0
+            for earlier, later, before, after in zip(instants, instants[1:], phases, phases[1:])]
+
+
+def correction(phases, samples, pump, least_span=TEN_LEAST_SPAN_DEG):
+    """Lock point and the pump's response from sampled phases (deg, unwrapped), held samples (V) and the pump's
+    output (V) at the same edges.
+
+    The held sample against the phase gives the samplers' gain and their zero, which is the lock point; pump_slope is
+    the pump output's fitted slope against the phase error. The correction has the right sign when pump_slope and
+    the oscillator's gain for that output have opposite signs, which is the caller's to judge. Fails when the phase
+    spans under least_span."""
+    if max(phases) - min(phases) < least_span:
+        raise sim.SimulationError("the sampled phase spans %.2f deg, under %.1f: too close to the lock point to "
+                                  "show a correction" % (max(phases) - min(phases), least_span))
+    gain, offset = line_fit(phases, samples)
+    if gain == 0.0:
+        raise sim.SimulationError("the held samples do not follow the phase")
+    lock_point = -offset / gain
+    errors = [phase - lock_point for phase in phases]
+    return dict(gain_v_per_deg=gain, lock_point=lock_point, errors=errors, pump_slope=line_fit(errors, pump)[0])
+
+
+def oscillator_fit(band, step_ps=vco.STEP_PS):
+    """vco_bhv's parameters from the band decks at this corner, on the override band alone (the code stays put).
+
+    f_top gives the crossing's 6.4 GHz at its VI with VP at 1.25 V, raised by (omega h)^2/12, which the trapezoidal
+    step takes off the stand-in's state pair as it does off the tank."""
+    warp = (2 * math.pi * F_TARGET * step_ps * 1e-12) ** 2 / 12
+    f_top = (F_TARGET - band["ki_hz_per_v"] * (band["vi"] - vco.VP_QUIESCENT)) * (1 + warp)
+    return {"f_top": f_top, "band_step": 0.0, "k_i": band["ki_hz_per_v"] * (1 + warp),
+            "k_p": band["kp_hz_per_v"] * (1 + warp), "amp": band["amplitude_v"] / 2,
+            "itail": band["itail_ma"] * 1e-3}
+
+
+def divider_deck(corner, band):
+    """div2q at 6.4 GHz, driven as the oscillator stand-in drives it, into both spine buffers and the off div2h."""
+    side = band["amplitude_v"] / 4
+    body = "\n".join([
+        "VS vs 0 %g" % vco.VREG,
+        "RS vs vreg 0.5",
+        "VMQ vreg vq 0",
+        "VH vddh 0 {vddh}",
+        "IBD vddh ibd 50u",
+        "IBI vddh ibi 50u",
+        "IBQ vddh ibq 50u",
+        "VCP sp 0 sin(%g %.4g %g)" % (vco.VREG, side, F_TARGET),
+        "VCN sn 0 sin(%g %.4g %g)" % (vco.VREG, -side, F_TARGET),
+        "RCP sp tp 20",
+        "RCN sn tn 20",
+        "VEH enh 0 0",
+        "X0 vq 0 tp tn ip in qp qn tapp tapn ibd div2q",
+        "C_WIP ip 0 6f",
+        "C_WIN in 0 6f",
+        "C_WQP qp 0 6f",
+        "C_WQN qn 0 6f",
+        "XI vreg 0 ip in cip cin ibi spinebuf",
+        "XQ vreg 0 qp qn cqp cqn ibq spinebuf",
+        "CIP cip 0 150f",
+        "CIN cin 0 150f",
+        "CQP cqp 0 150f",
+        "CQN cqn 0 150f",
+        "C_WTAP tapp 0 5f",
+        "C_WTAN tapn 0 5f",
+        "XH1 vreg 0 tapp tapn h1p h1n enh div2h",
+        ".options method=trap",
+        ".tran %gp %gn 0 %gp" % (vco.STEP_PS, DIVIDER_SETTLE_NS + DIVIDER_WINDOW_NS, vco.STEP_PS),
+    ])
+    control = "\n".join([
+        "run",
+        "meas tran idiv2q avg i(VMQ) from=%gn to=%gn" % (DIVIDER_SETTLE_NS, DIVIDER_SETTLE_NS + DIVIDER_WINDOW_NS),
+        "print idiv2q",
+    ])
+    return sim.deck_text(corner, "div2q current at 6.4 GHz for its stand-in", body, control=control)
+
+
+def instants_from(waves, count, before):
+    """count sampling instants with the bank of each (0 on CKS0, 1 on CKS1), from the last before EN_SS rose if
+    before, else from the first after it."""
+    if not waves["enable"]:
+        raise sim.SimulationError("EN_SS never rose")
+    t_enable = waves["enable"][0]
+    vdd = waves["vdd"]
+    labelled = sorted([(t, 0) for t in measure.crossings(waves["times"], waves["clock0"], vdd / 2, rising=False)]
+                      + [(t, 1) for t in measure.crossings(waves["times"], waves["clock1"], vdd / 2, rising=False)])
+    first = [k for k, (t, _) in enumerate(labelled) if t > t_enable]
+    if not first:
+        raise sim.SimulationError("no sampling edge after EN_SS")
+    start = first[0] - 1 if before else first[0]
+    chosen = labelled[max(start, 0):][:count]
+    if start < 0 or len(chosen) < count:
+        raise sim.SimulationError("only %d of %d sampling edges around EN_SS" % (len(chosen), count))
+    return t_enable, chosen
+
+
+def ten_cycle_run(corner, band):
+    """Ten reference cycles on transistors alone, started in lock."""
+    delay = TEN_REF_DELAY[corner.name]
+    stop = delay + TEN_PRE_PHASE[corner.name] + TEN_CYCLES * T_REF + 0.2e-9
+    folder = os.path.join(corner.folder, "ten")
+    probes = ["wrdata held.txt v(xdut.va_p)-v(xdut.va_n) v(xdut.vb_p)-v(xdut.vb_n)"]
+    text = deck(corner, [], band["vi"], delay, stop, writes=ten_cycle_writes(OVERRIDE_BAND, TRIM), probes=probes,
+                title="tally-lock loop, ten cycles in lock")
+    return folder, text, delay
+
+
+def settling_run(corner, band, divider_current):
+    """The whole deck's 40 cycles with the oscillator and the dividers as stand-ins fitted at this corner."""
+    delay = SETTLE_REF_DELAY[corner.name]
+    # One REF period more than the whole deck: refbuf's divider may start in the other state, as it does at ff in
+    # the ten-cycle run, and the logic's edges then come 5 ns later.
+    stop = delay + PRE_PHASE + T_REF + CYCLES * T_REF + 0.2e-9
+    folder = os.path.join(corner.folder, "settle")
+    parameters = {"vco": oscillator_fit(band), "div2q": {"iq": divider_current}}
+    text = deck(corner, list(SETTLE_STAND_INS), band["vi"], delay, stop, parameters=parameters,
+                title="tally-lock loop, settling on fitted stand-ins")
+    return folder, text, delay, parameters
+
+
+def report_ten(corner, folder, delay, band):
+    waves = analyse(folder, corner)
+    waves["vdd"] = corner.vdd
+    htimes, held_a, held_b = sim.read_columns(os.path.join(folder, "held.txt"), 2)
+    t_enable, chosen = instants_from(waves, TEN_CYCLES + 1, before=True)
+    instants = [t for t, _ in chosen]
+    samples = [value_at(htimes, held_b if bank else held_a, t + HOLD_READ) for t, bank in chosen]
+    pump = [value_at(waves["ctimes"], waves["vp"], t + HOLD_READ) for t in instants]
+    cycles = tank_cycles(waves["rising"], instants)
+    phases = measure.unwrap_degrees(measure.sampled_phase(waves["rising"], instants))
+    found = correction(phases, samples, pump)
+    slips = measure.cycle_slips(found["errors"])
+    sign = 1 if found["pump_slope"] * band["kp_hz_per_v"] < 0 else -1
+    count_err = max(abs(round(c) - 32) for c in cycles)
+    vi_step = value_at(waves["ctimes"], waves["vi"], instants[-1]) - value_at(waves["ctimes"], waves["vi"],
+                                                                                instants[0])
+    flag_end = waves["flag"][-1] > corner.vdd / 2
+    for index, ((moment, bank), cycle, phase, error, sample, vp) in enumerate(
+            zip(chosen, cycles + [None], phases, found["errors"], samples, pump)):
+        print("ten-cycle run: edge %2d  t = %8.3f ns  bank %s  phase %8.3f deg  error %7.3f deg  held %7.4f V  "
+              "VP %.4f V  tank cycles to the next edge %s"
+              % (index, moment * 1e9, "AB"[bank], phase, error, sample, vp,
+                 "-" if cycle is None else "%.3f" % cycle), file=sys.stderr)
+    good = count_err == 0 and sign == 1 and slips == 0 and not flag_end and waves["warm_state"]
+    print("ten-cycle run: EN_SS at %.3f ns, lock point %.2f deg, REF delay %.1f ps gave a preset of %.1f deg, "
+          "%.1f ps would give %.0f deg; VI moved %.2f mV" % (
+              t_enable * 1e9, found["lock_point"], delay * 1e12, found["errors"][0],
+              ref_delay_for(delay, found["errors"][0], TEN_PRESET_DEG) * 1e12, TEN_PRESET_DEG, vi_step * 1e3),
+          file=sys.stderr)
+    return good, slips, {
+        "ten_ok": int(good),
+        "ten_count": round(sum(cycles)),
+        "ten_cycles": sum(cycles),
+        "ten_count_err": count_err,
+        "ten_correction_sign": sign,
+        "ten_vp_slope_mv_per_deg": found["pump_slope"] * 1e3,
+        "ten_preset_deg": found["errors"][0],
+        "ten_final_deg": found["errors"][-1],
+        "ten_gain_v_per_rad": found["gain_v_per_deg"] * 180 / math.pi,
+        "ten_vi_step_mv": vi_step * 1e3,
+        "ten_cycle_slips": slips,
+        "ten_flag_end": int(flag_end),
+    }
+
+
+def report_settle(corner, folder, delay):
+    waves = analyse(folder, corner)
+    waves["vdd"] = corner.vdd
+    t_enable, chosen = instants_from(waves, CYCLES, before=False)
+    instants = [t for t, _ in chosen]
+    free = [t for t in waves["rising"] if t_enable - 1.5 * T_REF <= t <= t_enable]
+    init_ferr = measure.mean_frequency(free, free[0], free[-1]) - F_TARGET
+    phases = measure.sampled_phase(waves["rising"], instants)
+    errors, lock_point = measure.phase_errors(phases, 5)
+    slips = measure.cycle_slips(errors)
+    frequency = measure.mean_frequency(waves["rising"], instants[CYCLES - 20], instants[-1])
+    flag_end = waves["flag"][-1] > corner.vdd / 2
+    settled = max(abs(e) for e in errors[-10:]) < 10.0
+    good = slips == 0 and settled and not flag_end and waves["warm_state"]
+    for index, (moment, error) in enumerate(zip(instants, errors)):
+        print("settling run: edge %2d  t = %8.3f ns  phase error = %8.3f deg" % (index, moment * 1e9, error),
+              file=sys.stderr)
+    print("settling run: EN_SS at %.3f ns, lock point %.2f deg, REF delay %.1f ps gave a preset of %.1f deg, "
+          "%.1f ps would give %.0f deg" % (t_enable * 1e9, lock_point, delay * 1e12, errors[0],
+                                           ref_delay_for(delay, errors[0]) * 1e12, PRESET_DEG), file=sys.stderr)
+    return good, slips, abs(frequency - F_TARGET) / F_TARGET * 1e6, {
+        "settle_locked": int(good),
+        "settle_freq_err_ppm": abs(frequency - F_TARGET) / F_TARGET * 1e6,
+        "settle_cycle_slips": slips,
+        "settle_init_phase_deg": errors[0],
+        "settle_init_ferr_mhz": init_ferr / 1e6,
+        "settle_last_max_deg": max(abs(e) for e in errors[-10:]),
+    }
+
+
+def two_runs(corner):
+    """loop_lock, loop_freq and loop_slips where the whole deck would take over 30 minutes."""
+    band = vco.vi_for_frequency(corner, OVERRIDE_BAND, F_TARGET)
+    print("preset VI = %.4f V on band %d from the band sweep, K_I = %.1f MHz/V, K_P = %.1f MHz/V"
+          % (band["vi"], OVERRIDE_BAND, band["ki_hz_per_v"] / 1e6, band["kp_hz_per_v"] / 1e6), file=sys.stderr)
+    divider = sim.run_deck(os.path.join(corner.folder, "divider"), divider_deck(corner, band))
+    divider_current = sim.need(divider, "idiv2q", "in the div2q deck")
+    if divider_current <= 0.0:
+        raise sim.SimulationError("div2q draws %.4g A from VREG: a probe or a sign is wrong" % divider_current)
+    ten_folder, ten_text, ten_delay = ten_cycle_run(corner, band)
+    settle_folder, settle_text, settle_delay, parameters = settling_run(corner, band, divider_current)
+    for block in ("vco", "div2q"):
+        print("settling run: %s_bhv fitted at %s: %s" % (block, corner.name, ", ".join(
+            "%s = %.6g" % item for item in sorted(parameters[block].items()))), file=sys.stderr)
+    before = sim.cpu_seconds()
+    sim.run_decks([(ten_folder, ten_text), (settle_folder, settle_text)])
+    print("ten-cycle and settling runs: %.0f CPU s together" % (sim.cpu_seconds() - before), file=sys.stderr)
+    sim.report("preset_vi_v", band["vi"])
+
+    ten_good, ten_slips, ten_figures = report_ten(corner, ten_folder, ten_delay, band)
+    settle_good, settle_slips, ppm, settle_figures = report_settle(corner, settle_folder, settle_delay)
+    for name, value in list(ten_figures.items()) + list(settle_figures.items()):
+        sim.report(name, value)
+    print("figures ten_*: ten-cycle run, every block on transistors (schematic), logic through d_cosim; "
+          "settle_*: settling run, vco, div2q, div2h, cml2cmos and tspc2 as stand-ins fitted at %s" % corner.name,
+          file=sys.stderr)
+    print("locked: both runs; freq_err_ppm: settling run; cycle_slips: both runs", file=sys.stderr)
+    sim.report("locked", int(ten_good and settle_good))
+    sim.report("freq_err_ppm", ppm)
+    sim.report("cycle_slips", ten_slips + settle_slips)
 
 
 def run():
@@ -185,12 +513,12 @@ def run():
     if unknown:
         raise sim.SimulationError("no stand-in for %s" % ", ".join(unknown))
     corner = sim.Corner()
-    if corner.name != "typ":
-        raise sim.SimulationError(
-            "at %s the whole deck would take over 30 minutes; the two runs that replace it there (settling on "
-            "fitted stand-ins, ten cycles on transistors) are not built yet, so loop_lock, loop_freq and "
-            "loop_slips stay pending at this corner" % corner.name)
     cosim.build(sim.ROOT)
+    if corner.name != "typ":
+        if stand_ins:
+            raise sim.SimulationError("--stand-ins serves the whole deck, which runs at typ only")
+        two_runs(corner)
+        return
 
     if "vco" in stand_ins:
         # The stand-in holds 6.4 GHz at VI = 1.25 V on band 3; the trapezoidal step lowers a simulated
@@ -203,7 +531,10 @@ def run():
         vi, k_i = band["vi"], band["ki_hz_per_v"]
     print("preset VI = %.4f V on band %d from the band sweep, K_I = %.1f MHz/V"
           % (vi, OVERRIDE_BAND, k_i / 1e6), file=sys.stderr)
+    whole_run(corner, stand_ins, vi)
 
+
+def whole_run(corner, stand_ins, vi):
     # The REF delay that presets the phase error comes from the last whole run at typ; the run prints the preset
     # it got, and a design change that moves the lock point shows there.
     delay = REF_DELAY
@@ -228,10 +559,9 @@ def run():
     frequency = measure.mean_frequency(waves["rising"], *window)
     power = measure.supply_power([(corner.vddh, measure.average(waves["stimes"], waves["iddh"], *window)),
                                   (corner.vdd, measure.average(waves["stimes"], waves["idd"], *window))])
-    lock_end = waves["lock"][-1] > corner.vdd / 2
     flag_end = waves["flag"][-1] > corner.vdd / 2
     settled = max(abs(e) for e in errors[-10:]) < 10.0
-    locked = int(slips == 0 and settled and lock_end and not flag_end)
+    locked = int(slips == 0 and settled and not flag_end and waves["warm_state"])
     en_h_window = [v for t, v in zip(waves["stimes"], waves["en_h"]) if window[0] <= t <= window[1]]
 
     with open(os.path.join(corner.folder, "loop_phase.csv"), "w") as handle:

@@ -1,7 +1,7 @@
-.subckt div2q_bhv VREG VSS CKP CKN IP IN QP QN TP TN IBD
+.subckt div2q_bhv VREG VSS CKP CKN IP IN QP QN TP TN IBD iq=3.3m
 Cckp CKP VSS 30f
 Cckn CKN VSS 30f
-Iq VREG VSS 3.3m
+Iq VREG VSS {iq}
 Rip VREG IP 1k
 Rin VREG IN 1k
 Rqp VREG QP 1k

@@ -1,0 +1,111 @@
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
+
+import loop  # noqa: E402
+import sim  # noqa: E402
+import vco  # noqa: E402
+
+
+def tank_crossings(frequency, stop):
+    return [k / frequency for k in range(int(stop * frequency) + 1)]
+
+
+def test_value_at_known_line_and_outside():
+    times = [0.0, 1.0, 2.0]
+    values = [0.0, 2.0, 6.0]
+    assert loop.value_at(times, values, 1.5) == pytest.approx(4.0)
+    assert loop.value_at(times, values, 1.0) == 2.0
+    with pytest.raises(sim.SimulationError):
+        loop.value_at(times, values, 2.5)
+
+
+def test_line_fit_known_line_and_degenerate_input():
+    slope, intercept = loop.line_fit([1.0, 2.0, 3.0, 4.0], [1.0, -1.0, -3.0, -5.0])
+    assert slope == pytest.approx(-2.0)
+    assert intercept == pytest.approx(3.0)
+    with pytest.raises(sim.SimulationError):
+        loop.line_fit([1.0, 1.0, 1.0], [0.0, 1.0, 2.0])
+    with pytest.raises(sim.SimulationError):
+        loop.line_fit([1.0, 2.0, 3.0], [0.0, 1.0])
+
+
+def test_tank_cycles_32_and_a_factor_of_two():
+    instants = [1e-9 + k * loop.T_REF for k in range(11)]
+    assert loop.tank_cycles(tank_crossings(6.4e9, 60e-9), instants) == pytest.approx([32.0] * 10)
+    assert loop.tank_cycles(tank_crossings(3.2e9, 60e-9), instants) == pytest.approx([16.0] * 10)
+    with pytest.raises(sim.SimulationError):
+        loop.tank_cycles(tank_crossings(6.4e9, 30e-9), instants)
+    with pytest.raises(sim.SimulationError):
+        loop.tank_cycles(tank_crossings(6.4e9, 60e-9), instants[:1])
+
+
+def test_tank_cycles_with_a_crossing_across_an_instant():
+    # 1 MHz slow: the sampled phase falls through zero, and the plain crossing count reads 31 once.
+    frequency = 6.4e9 - 1e6
+    instants = [(k * 32 + 0.02) / 6.4e9 for k in range(1, 12)]
+    cycles = loop.tank_cycles(tank_crossings(frequency, 60e-9), instants)
+    assert cycles == pytest.approx([32 * frequency / 6.4e9] * 10, abs=1e-6)
+    assert [round(c) for c in cycles] == [32] * 10
+
+
+def decaying(start, lock_point, steps=11, ratio=0.85):
+    return [lock_point + (start - lock_point) * ratio ** k for k in range(steps)]
+
+
+def test_correction_lock_point_and_pump_slope_from_either_side():
+    for start in (300.0, 260.0):
+        phases = decaying(start, 280.0)
+        samples = [-0.003 * (p - 280.0) for p in phases]
+        pump = [1.25 - 0.002 * (p - 280.0) for p in phases]
+        found = loop.correction(phases, samples, pump)
+        assert found["lock_point"] == pytest.approx(280.0)
+        assert found["errors"][0] == pytest.approx(start - 280.0)
+        assert found["gain_v_per_deg"] == pytest.approx(-0.003)
+        assert found["pump_slope"] == pytest.approx(-0.002)
+
+
+def test_correction_pump_of_the_wrong_sign():
+    phases = decaying(300.0, 280.0)
+    samples = [-0.003 * (p - 280.0) for p in phases]
+    pump = [1.25 + 0.002 * (p - 280.0) for p in phases]
+    assert loop.correction(phases, samples, pump)["pump_slope"] == pytest.approx(0.002)
+
+
+def test_correction_lock_point_with_a_sampler_offset():
+    phases = decaying(300.0, 280.0)
+    samples = [0.003 * (p - 280.0) - 0.006 for p in phases]
+    found = loop.correction(phases, samples, [1.25] * len(phases))
+    assert found["lock_point"] == pytest.approx(282.0)
+    assert found["gain_v_per_deg"] == pytest.approx(0.003)
+
+
+def test_correction_too_close_to_lock_or_missing_samples_fails():
+    phases = decaying(282.0, 280.0)
+    with pytest.raises(sim.SimulationError):
+        loop.correction(phases, [0.003 * (p - 280.0) for p in phases], [1.25] * len(phases))
+    phases = decaying(300.0, 280.0)
+    with pytest.raises(sim.SimulationError):
+        loop.correction(phases, [0.003 * (p - 280.0) for p in phases][:-1], [1.25] * len(phases))
+
+
+def test_oscillator_fit_gives_6g4_at_the_crossing():
+    band = {"vi": 1.40, "ki_hz_per_v": 150e6, "kp_hz_per_v": 40e6, "amplitude_v": 1.1, "itail_ma": 3.2}
+    fitted = loop.oscillator_fit(band)
+    warp = (2 * math.pi * 6.4e9 * vco.STEP_PS * 1e-12) ** 2 / 12
+    frequency = (fitted["f_top"] - 3 * fitted["band_step"] + fitted["k_i"] * (1.40 - 1.25)
+                 + fitted["k_p"] * (1.25 - 1.25))
+    assert frequency * (1 - warp) == pytest.approx(6.4e9, rel=2e-6)
+    assert fitted["k_i"] == pytest.approx(150e6, rel=2e-3)
+    assert fitted["amp"] == pytest.approx(0.55)
+    assert fitted["itail"] == pytest.approx(3.2e-3)
+
+
+def test_ten_cycle_write_is_the_whole_decks_second_write():
+    assert loop.ten_cycle_writes(3, 3) == [(0, 0, 0xDF)]
+    assert loop.warm_start_writes(3, 3)[1][2] == 0xDF
+
