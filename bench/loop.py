@@ -111,7 +111,7 @@ SETTLE_STAND_INS = ("vco", "div2q", "div2h", "cml2cmos", "tspc2")
 DIVIDER_SETTLE_NS = 2.0
 DIVIDER_WINDOW_NS = 2.0
 # REF delay for a preset near PRESET_DEG, from the last settling run at that corner.
-SETTLE_REF_DELAY = {"ss": 0.5399e-9, "ff": 0.5399e-9}
+SETTLE_REF_DELAY = {"ss": 0.5399e-9, "ff": 0.4797e-9}
 STAND_IN_BLOCKS = ("bgr", "ldo", "vco", "vcobuf", "div2q", "spinebuf", "div2h", "cml2cmos", "tspc2",
                    "refbuf", "refdet", "sspd", "lockdet", "gmpump", "lpf", "pfd", "fllpump", "vimon", "lvlup")
 
