@@ -54,8 +54,9 @@ crossings and the sampled phase at both ends: 320 in a right count), ten_count_e
 cycle), ten_correction_sign (+1 when VP's fitted slope against the phase error and K_P have opposite signs, so that
 the pump pulls the tank back towards the lock point), ten_vp_slope_mv_per_deg (that slope), ten_preset_deg and
 ten_final_deg (first and last error from the fitted lock point), ten_gain_v_per_rad (the samplers' fitted gain),
-ten_vi_step_mv (VI over the ten cycles), ten_cycle_slips, ten_flag_end, ten_ok (right count in every cycle, right
-sign, no slip, FLAG low and the warm-start state at the end); settle_locked, settle_freq_err_ppm,
+ten_max_error_deg (largest error over the run), ten_vi_step_mv (VI over the ten cycles), ten_cycle_slips,
+ten_flag_end, ten_ok (right count in every cycle, right sign, no slip, every error within 90 degrees of the lock
+point, where the samplers' slope turns, FLAG low and the warm-start state at the end); settle_locked, settle_freq_err_ppm,
 settle_cycle_slips, settle_init_phase_deg, settle_init_ferr_mhz, settle_last_max_deg, as the whole deck's figures.
 locked is 1 only when ten_ok and settle_locked are both 1, freq_err_ppm is the settling run's and cycle_slips the sum
 of both runs'. stderr says which run made which figure, and lists both runs' edges.
@@ -301,6 +302,17 @@ def correction(phases, samples, pump, least_span=TEN_LEAST_SPAN_DEG):
     return dict(gain_v_per_deg=gain, lock_point=lock_point, errors=errors, pump_slope=line_fit(errors, pump)[0])
 
 
+def ten_verdict(cycles, sign, errors, flag_end, warm_state):
+    """True when every cycle counts 32, the correction's sign is +1, no cycle slips, every error stays within a
+    quarter cycle of the lock point, FLAG is low and the logic is in the warm-start state."""
+    if not cycles or not errors:
+        raise sim.SimulationError("ten_verdict: no cycles or no errors")
+    # Beyond a quarter cycle from the lock point the samplers' slope turns, and the loop heads for a slip.
+    held = max(abs(e) for e in errors) < 90.0
+    return (all(round(c) == 32 for c in cycles) and sign == 1 and measure.cycle_slips(errors) == 0 and held
+            and not flag_end and warm_state)
+
+
 def oscillator_fit(band, step_ps=vco.STEP_PS):
     """vco_bhv's parameters from the band decks at this corner, on the override band alone (the code stays put).
 
@@ -420,7 +432,7 @@ def report_ten(corner, folder, delay, band):
               "VP %.4f V  tank cycles to the next edge %s"
               % (index, moment * 1e9, "AB"[bank], phase, error, sample, vp,
                  "-" if cycle is None else "%.3f" % cycle), file=sys.stderr)
-    good = count_err == 0 and sign == 1 and slips == 0 and not flag_end and waves["warm_state"]
+    good = ten_verdict(cycles, sign, found["errors"], flag_end, waves["warm_state"])
     print("ten-cycle run: EN_SS at %.3f ns, lock point %.2f deg, REF delay %.1f ps gave a preset of %.1f deg, "
           "%.1f ps would give %.0f deg; VI moved %.2f mV" % (
               t_enable * 1e9, found["lock_point"], delay * 1e12, found["errors"][0],
@@ -435,6 +447,7 @@ def report_ten(corner, folder, delay, band):
         "ten_vp_slope_mv_per_deg": found["pump_slope"] * 1e3,
         "ten_preset_deg": found["errors"][0],
         "ten_final_deg": found["errors"][-1],
+        "ten_max_error_deg": max(abs(e) for e in found["errors"]),
         "ten_gain_v_per_rad": found["gain_v_per_deg"] * 180 / math.pi,
         "ten_vi_step_mv": vi_step * 1e3,
         "ten_cycle_slips": slips,

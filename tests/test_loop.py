@@ -109,3 +109,16 @@ def test_ten_cycle_write_is_the_whole_decks_second_write():
     assert loop.ten_cycle_writes(3, 3) == [(0, 0, 0xDF)]
     assert loop.warm_start_writes(3, 3)[1][2] == 0xDF
 
+
+
+def test_ten_verdict_each_condition():
+    cycles = [32.02] * 10
+    errors = [20.0, 10.0, -5.0, -30.0, -20.0]
+    assert loop.ten_verdict(cycles, 1, errors, False, True)
+    assert not loop.ten_verdict([32.02] * 9 + [31.4], 1, errors, False, True)
+    assert not loop.ten_verdict(cycles, -1, errors, False, True)
+    assert not loop.ten_verdict(cycles, 1, errors[:-1] + [-93.0], False, True)
+    assert not loop.ten_verdict(cycles, 1, errors, True, True)
+    assert not loop.ten_verdict(cycles, 1, errors, False, False)
+    with pytest.raises(sim.SimulationError):
+        loop.ten_verdict([], 1, errors, False, True)
