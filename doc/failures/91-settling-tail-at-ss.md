@@ -7,8 +7,8 @@ the last ten sampled errors within 2.9 degrees and FLAG low, but 30.0 ppm over t
 to the end of the run, alternating by 1.5 to 2.5 degrees between the banks.
 
 **Cause.** The loop's slow mode, as at typ before failure note 09's fix. At ss the samplers' gain is lower (the
-ten-cycle run's straight-line fit gives 0.088 V/rad near the lock point, the sine through its samples some
-0.12 V, against 0.19 V/rad at typ), so the crossover falls towards the zero and the integral path's tail holds the
+ten-cycle run's straight-line fit gives 0.088 V/rad over its 114 degrees of phase, and a sine through its
+samples some 0.12 V/rad, against 0.19 V/rad at typ and 0.20 V/rad at ff), so the crossover falls towards the zero and the integral path's tail holds the
 frequency off for longer.
 
 **Fix.** None yet. The pump trim can take the gain back at ss; the choice belongs with the model's bandwidth and
