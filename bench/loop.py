@@ -499,8 +499,9 @@ def two_runs(corner):
     for block in ("vco", "div2q"):
         print("settling run: %s_bhv fitted at %s: %s" % (block, corner.name, ", ".join(
             "%s = %.6g" % item for item in sorted(parameters[block].items()))), file=sys.stderr)
+    # The two runs side by side: each is one ngspice on one thread, and the bench's time is then the longer one's.
     before = sim.cpu_seconds()
-    sim.run_decks([(ten_folder, ten_text), (settle_folder, settle_text)])
+    sim.run_decks([(ten_folder, ten_text), (settle_folder, settle_text)], workers=2)
     print("ten-cycle and settling runs: %.0f CPU s together" % (sim.cpu_seconds() - before), file=sys.stderr)
     sim.report("preset_vi_v", band["vi"])
 

@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import ldo  # noqa: E402
 import lockdet  # noqa: E402
-import loop  # noqa: E402
+import linear_loop  # noqa: E402
 import pump  # noqa: E402
 import sim  # noqa: E402
 import vco  # noqa: E402
@@ -435,8 +435,8 @@ def bench():
         print("param %s %.6g" % (name, values[name]), file=sys.stderr)
 
     # LINEAR LOOP
-    symbols = loop.gains(read_params(params))
-    linear = loop.figures(symbols)
+    symbols = linear_loop.gains(read_params(params))
+    linear = linear_loop.figures(symbols)
     sim.report("bw_mhz", linear["bw_hz"] / 1e6)
     sim.report("pm_deg", linear["pm_deg"])
     sim.report("fc_mhz", linear["fc_hz"] / 1e6)
@@ -446,8 +446,8 @@ def bench():
     fitted = read_params(params)
     worst = 0.0
     for frequency, vreg_peak in sorted(ripple_values(results["ldopsrr"]).items()):
-        pushing = loop.supply_pushing(frequency, fitted)
-        jitter = loop.supply_jitter_pp(frequency, vreg_peak, pushing, symbols) * 1e12
+        pushing = linear_loop.supply_pushing(frequency, fitted)
+        jitter = linear_loop.supply_jitter_pp(frequency, vreg_peak, pushing, symbols) * 1e12
         print("ripple %.0f MHz: VREG %.2f mV peak, pushing %.2f MHz/V, %.3f ps pp (estimate)"
               % (frequency / 1e6, vreg_peak * 1e3, abs(pushing) / 1e6, jitter), file=sys.stderr)
         sim.report("sij_est_%dm_pp_ps" % round(frequency / 1e6), jitter)

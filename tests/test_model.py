@@ -9,7 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
-import loop  # noqa: E402
+import linear_loop  # noqa: E402
 import model  # noqa: E402
 import sim  # noqa: E402
 
@@ -253,7 +253,7 @@ def proportional_loop(crossover=1e6, zero=100.0):
 
 
 def test_loop_first_order_bandwidth_is_the_crossover():
-    figures = loop.figures(proportional_loop(1e6))
+    figures = linear_loop.figures(proportional_loop(1e6))
     assert figures["fc_hz"] == pytest.approx(1e6, rel=0.01)
     assert figures["bw_hz"] == pytest.approx(1e6, rel=0.02)
     assert figures["pm_deg"] == pytest.approx(90 - 0.9, abs=0.3)
@@ -261,27 +261,27 @@ def test_loop_first_order_bandwidth_is_the_crossover():
 
 
 def test_loop_bandwidth_follows_the_gain():
-    assert loop.figures(proportional_loop(2e6))["bw_hz"] == pytest.approx(2e6, rel=0.05)
+    assert linear_loop.figures(proportional_loop(2e6))["bw_hz"] == pytest.approx(2e6, rel=0.05)
 
 
 def test_loop_hold_costs_phase():
     # Half the reference period of delay: 180 f_c T degrees at the crossover.
-    figures = loop.figures(proportional_loop(5e6), f_ref=50e6)
+    figures = linear_loop.figures(proportional_loop(5e6), f_ref=50e6)
     assert figures["pm_deg"] == pytest.approx(90 - 180 * 5e6 / 50e6, abs=0.5)
 
 
 def test_loop_gains_missing_parameter_fails():
     params = model.read_params(DESIGN)
     del params["osc_k_i"]
-    with pytest.raises(loop.LoopError):
-        loop.gains(params)
+    with pytest.raises(linear_loop.LoopError):
+        linear_loop.gains(params)
 
 
 def test_loop_gains_paths_of_opposite_sign_fail():
     params = model.read_params(DESIGN)
     params["osc_k_i"] = -params["osc_k_i"]
-    with pytest.raises(loop.LoopError):
-        loop.gains(params)
+    with pytest.raises(linear_loop.LoopError):
+        linear_loop.gains(params)
 
 
 # PLANT FILE READER
@@ -333,13 +333,13 @@ def test_ripple_values_missing_tone_fails():
 def test_supply_jitter_open_loop_known_answer():
     # far above the loop's bandwidth |1 - H| is one: 2 (K V / f) / (2 pi f_vco)
     symbols = proportional_loop(1e3, zero=1.0)
-    jitter = loop.supply_jitter_pp(50e6, 0.01, 20e6, symbols)
+    jitter = linear_loop.supply_jitter_pp(50e6, 0.01, 20e6, symbols)
     assert jitter == pytest.approx(2 * (20e6 * 0.01 / 50e6) / (2 * math.pi * 6.4e9), rel=1e-3)
 
 
 def test_supply_jitter_loop_removes_slow_ripple():
     symbols = proportional_loop(5e6)
-    slow = loop.supply_jitter_pp(0.5e6, 0.01, 20e6, symbols)
+    slow = linear_loop.supply_jitter_pp(0.5e6, 0.01, 20e6, symbols)
     assert slow < 0.15 * 2 * (20e6 * 0.01 / 0.5e6) / (2 * math.pi * 6.4e9)
 
 
@@ -347,7 +347,7 @@ def test_supply_pushing_follows_the_filter():
     params = {"lpf_r_p": 6000.0, "lpf_c_p": 1e-15, "lpf_v_b": 1.25, "osc_vreg0": 2.5, "osc_k_vreg": -160e6,
               "osc_k_i": 150e6, "osc_k_p": 40e6}
     # VP follows half of VREG below its pole: -160 + 150 + 20 MHz/V
-    assert loop.supply_pushing(1e6, params) == pytest.approx(10e6, rel=1e-3)
+    assert linear_loop.supply_pushing(1e6, params) == pytest.approx(10e6, rel=1e-3)
 
 
 def test_scan_offsets_pass_over_a_scan_on_one_side():
