@@ -88,14 +88,14 @@ PRESET_DEG = 45.0
 REF_DELAY = 0.5399e-9
 # Logic cycles between the override write and the enable: the bank settles with the loop still open.
 BANK_SETTLE_CYCLES = 1
-# Time from REF's first edge to EN_SS: reset synchroniser, the two register writes, LDO, LOCKED (six logic edges).
+# Time from REF's first edge to EN_SS: reset synchroniser, the two register writes, LDO, WARM (six logic edges).
 PRE_PHASE = 62e-9
 SPINE_LOAD = "150f"
 
 # TEN CYCLES IN LOCK
 TEN_CYCLES = 10
 # One CTRL write closes the loop at the fifth logic edge, one edge before the whole deck: reset synchroniser, the
-# write, LDO, LOCKED. The bank then settles for one logic cycle, some seven time constants of its largest bit.
+# write, LDO, WARM. The bank then settles for one logic cycle, some seven time constants of its largest bit.
 # refbuf's divider starts in the other state at ff, so the logic's edges come 5 ns later there (EN_SS at 51.5 ns
 # at ss and 56.1 ns at ff in the last runs).
 TEN_PRE_PHASE = {"ss": 52e-9, "ff": 57e-9}

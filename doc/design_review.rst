@@ -26,22 +26,25 @@ The plan
      - fllpump drives VI, C_I sits on VC behind R_Z, C2 on VI, BYP_H shorts R_Z in SS mode.
      - fllacq bench at typ (pfd, fllpump, lpf on transistors, oscillator and divide-by-32 a stand-in fitted in the
        same run); the model's cold start and relock at every corner.
-     - settles in 3.5 us within 1 MHz from both sides at typ; ss and ff wait for the model.
+     - settles in 3.55 us within 1 MHz from both sides at typ (fllacq, run 1 us past the limit); the model's cold
+       start and relock pass at typ, ss and ff, locking in 15.5 / 15.9 / 15.2 us.
    * - R2
      - A bank count of 50 MHz left a third of band placements unable to reach 6.4 GHz, and the sequencer looped.
      - high
      - 6.25 MHz a count from the TSPC states, the nearer of the bracketing pair, CENTRE twice at most, then CAL_FAIL.
      - logic bench around the model over band-grid offsets, with a CAL_FAIL case.
-     - open: comes with the full sequencer.
+     - fixed: the logic bench's band grid at six placements from -50 to +50 MHz locks on the band nearest 6.4 GHz,
+       and two cases end in CAL_FAIL.
    * - R3
      - Bandwidth was taken as the crossover, so the closed loop could pass 8 MHz.
      - high
      - f_c from the measured gains, bw_mhz the -3 dB point of the closed loop. The first cut aimed at 3.3 MHz;
        to settle within the loop bench's 40 cycles, R_P was raised and f_c is now near 6 MHz at trim 11 with the
-       zero at 0.74 MHz (failure note 09), which puts the closed loop's -3 dB point near 6.6 MHz by a second-order
-       estimate, inside the 8 MHz limit with less margin.
+       zero at 0.74 MHz (failure note 09).
      - model bench (bw_mhz, pm_deg) at every corner; loop bench at typ.
-     - open: the model is not built.
+     - missed: the model bench gives 9.13 / 5.05 / 11.39 MHz at typ / ss / ff at pump trim 11 (failure note 82, first
+       attempt), with the phase margin 70.0 / 72.5 / 69.4 degrees; pump trim 01 puts every corner inside 3 to 8 MHz
+       in the linear model, and a whole run at typ at that trim held with 13.6 ppm; ss and ff were not rerun at it.
    * - R4
      - Band overlap fell to 14 % at ss with cap_cmim at +10 %.
      - high
@@ -58,14 +61,17 @@ The plan
      - The loss of the reference, which is the logic's clock, was invisible to the logic.
      - high
      - sticky REF_LOST set by refdet, gating EN_SS, EN_FLL, the PFD and the count.
-     - Icarus testbench cases; model scenarios in SEARCH, FLL and LOCKED.
-     - in part: the flag and its gating are built; the scenarios wait for the model.
+     - logic bench: loss of reference in BIAS, SEARCH, FLL and LOCKED and REF_LOST pulses in every state; the model's
+       scenarios refloss, refloss_search and refloss_fll at every corner.
+     - fixed in the logic: each step is redone after the loss and the loop locks again (logic bench, model scenarios
+       at every corner).
    * - R7
      - The lock detector chattered in lock because its replica sampled on another clock.
      - high
      - replica of both banks on the same clocks, one offset comparator, a saturating flag.
      - lockdet bench at typ, ss and ff (lockdet_quiet, lockdet_beat10, lockdet_beat20).
-     - beats met at every corner; one toggle in lock at ff, pending.
+     - met: no CMP toggle and no FLAG in lock at typ, ss and ff, with the samples resolved on a fixed step (failure
+       note 72); FLAG at every phase of 10, 12.5 and 20 MHz beats and none at 8.33 MHz.
    * - R8
      - The helper loaded one phase of div2q, and the load changed at power-down.
      - medium
@@ -89,13 +95,15 @@ The plan
      - high
      - cml2cmos and TSPC work to 1.0 GHz at ss.
      - divchain bench at 7.2 and 5.8 GHz, every corner.
-     - met; the ratio check of M2 is open.
+     - met; the ratio of every interval is within 0.031 input periods at every corner (M2).
    * - R12
      - The whole transistor loop cannot settle within CI's time at every corner.
      - medium
      - the two runs of the specification at ss and ff; CPU time a bench printed.
      - make test prints each bench's CPU and wall time and their sum.
-     - the ss and ff runs are not built; CPU times printed.
+     - built: the ten-cycle run and the settling run at ss and ff, side by side in the loop bench; the ten-cycle runs
+       take 22 and 30 CPU minutes, over the 20 aimed at, and the CPU time of all benches is over CI's budget
+       (pending).
 
 A second review of the plan
 ---------------------------
@@ -124,7 +132,8 @@ A second review of the plan
      - high
      - after the first window without FLAG the helper is powered and CHECK runs once before LOCK rises.
      - logic bench around the model: warm start two bands off ends flagged as the wrong harmonic.
-     - not built yet: CHECK comes with the full sequencer; listed in signoff/pending.
+     - fixed: a warm start on the 31st or 33rd harmonic (counts 991 and 1055) ends with wrong_harmonic set and LOCK
+       never high (logic bench).
    * - S3
      - With the reference stopped, the self-biased buffer could idle at its threshold and turn noise and coupling
        into CKR edges that keep refdet from flagging.
@@ -164,19 +173,23 @@ The first loop
      - medium
      - fit f_c and damping to a phase step of 30 degrees or less with no frequency offset.
      - loop bench at typ; model_match.
-     - open: comes with the model. fc_est_mhz is still the single-pole estimate over edges 1 to 5.
+     - in part: the model fits f_c (6.20 MHz at typ) and prints its 30 degree phase-step settling (0.32 us); the loop
+       bench's own fit to a phase step and model_match are not built.
    * - L3
      - vcobuf's followers run about 0.5 mA a side into the samplers' switched load and may slew.
      - medium
      - about 1 mA a side, or show that A_s holds with the real vco and vcobuf.
      - A_s with vco, vcobuf, sspd and lockdet on transistors at three corners.
-     - open.
+     - measured: A_s with vcobuf driving both samplers is 0.190 / 0.122 / 0.228 V/rad at typ / ss / ff; at typ the
+       ideal 150 ohm source gave 0.187, so the followers do not slew the samples; the vco itself is not in that deck.
    * - L4
      - sspd's and lockdet's re-bias resistors are 2.2 times their comments, so each sample carries part of the last.
      - medium
      - size them for the values meant.
      - sampler bench: the share of one sample carried into the next.
-     - open.
+     - measured, not yet resized: one sample carries -10.5 % into the next (sspd, typ), 3.9 % into its own bank's
+       next; the values meant (20 k, 70 k, 50 k), probed at typ, give -6.5 and 4.2 % and A_s 0.197 V/rad, and wait
+       for a whole-loop run.
    * - L5
      - CKS0 leaves the IP as CLK_CFG with no buffer.
      - medium
@@ -195,7 +208,8 @@ The first loop
      - medium
      - measure K_VREG at three corners.
      - vco bench; the model's supply-jitter estimate.
-     - open.
+     - measured at fixed VI and VP by the model bench (-166 MHz/V at typ); the model's supply-jitter estimate at ss
+       is 0.78 ps pp, an estimate that is not the ripple bench's figure.
    * - L8
      - The coil's substrate returns to the global node.
      - low
@@ -208,7 +222,23 @@ The first loop
      - high
      - the REF delay recalibrated for a 45 degree preset; the even-odd difference printed.
      - loop bench at typ: init_phase_deg, freq_err_ppm, bank_alternation_deg; the spur bench's 100 MHz tone.
-     - see the loop rows of the README; the spur bench is not built.
+     - the alternation is in the banks' sampling instants: in a whole run at typ (make loop by hand on the full sequencer, with the same control trace as the last CI run) CKS0 and CKS1 fall 0.80 ps apart
+       from an even grid (1.83 degrees at 6.4 GHz against a bank alternation of 1.86), while the tank's crossings
+       show no 100 MHz pattern (0.01 ps), read from the run's CKS and tank waveforms; the lockdet bench prints a CKS
+       skew of 2.2 ps with equal loads. The spur bench is not built.
+   * - L10
+     - A warm start at ss from the band decks' VI begins with the tank 5.5 MHz slow in the top, and in the ten-cycle
+       run the phase runs 93 degrees past the lock point.
+     - high
+     - none yet: the preset VI from band decks at the VREG that the regulator gives in the top (failure note 90).
+     - loop bench, ten-cycle run at ss (ten_max_error_deg, ten_ok).
+     - open: loop_lock missed at ss (pending).
+   * - L11
+     - The settling run at ss holds lock with no slip but is 30.0 ppm off over its last 20 cycles.
+     - high
+     - none yet: the loop's gain at ss, with the bandwidth rows of the model (failure note 91).
+     - loop bench, settling run at ss (settle_freq_err_ppm).
+     - open: loop_freq missed at ss (pending).
 
 The logic
 ---------
@@ -228,37 +258,43 @@ The logic
      - high
      - synchronise the hold for every synchronous use; every illegal code goes to RESET.
      - logic bench: REF_LOST at every phase of CLK in each state.
-     - open: comes with the full sequencer.
+     - fixed: a two-flop synchroniser on the hold, the raw hold only gating outputs, codes 11 to 15 back to RESET
+       (logic bench: REF_LOST at four clock phases in every state, illegal_state).
    * - G2
      - A loss of reference late in BIAS leaves the sequencer in BIAS for good.
      - high
      - hold the timer at 0 under the hold; compare with greater-or-equal.
      - logic bench: loss in BIAS, SEARCH and FLL.
-     - open.
+     - fixed: loss_in_bias, loss_in_search and loss_in_fll each redo their step (timer held at 0, greater-or-equal
+       compares).
    * - G3
      - The bank count is not tied to the sequencer and can't reach 6.25 MHz a count.
      - high
      - the meter owns CNT_EN, aborts under the hold, and reads the TSPC states.
      - logic bench: counts aborted and exact to one step.
-     - open.
+     - fixed: every count equals the plant chain's edges (8 E less the state, read after a synchronised stop); the
+       meter aborts outside SEARCH and CHECK and under the hold.
    * - G4
      - A warm start raises LOCK at once, with no window and no CHECK.
      - high
      - a warm-start state that runs CHECK after the first window (case S2).
      - logic bench: warm start two bands off flagged as the wrong harmonic.
-     - open.
+     - fixed: the warm-start state raises LOCK only after CHECK (5.3 us in the logic bench); both wrong harmonics end
+       flagged.
    * - G5
      - Before the first clock Verilator gives 0 and Icarus X, and the decks start on bank 0.
      - low
      - start RST_N high and pull it low at 1 ns.
      - cosim smoke and the reset test agree.
-     - open.
+     - fixed: the smoke deck starts RST_N high and pulls it low at 1 ns, and reads the reset values at 3 ns, as the
+       Icarus reset test does (failure note 67); the loop deck's RST_N is unchanged.
    * - G6
      - Testbench checks that cannot fail.
      - medium
      - check FLAG after its synchroniser, REF_LOST in every state, gate the bench's CNT_CLK.
      - the logic fault of the sign-off configuration.
-     - open.
+     - fixed: FLAG is judged after its synchroniser, REF_LOST is tried in every state, the plant's CNT_CLK follows
+       CNT_EN; the logic fault (CHECK without its harmonic comparison) fails three cases.
 
 The benches' measurements
 -------------------------
@@ -278,19 +314,24 @@ The benches' measurements
      - medium
      - sweep the beat's phase, test beats around f_th, require the toggles before FLAG.
      - lockdet bench, worst phase.
-     - open.
+     - fixed: each beat's toggles are counted over the logic's window at every release phase, 8.33 and 12.5 MHz beats
+       sit either side of f_th, FLAG needs 16 counted toggles (lockdet_count) and the quiet row counts FLAG. The
+       sweep found a 10 MHz beat at 15 toggles at a third of the phases over a 1.6 us window (failure note 73), so
+       WIN now resets to 1.7 us and a 10 MHz beat gives 16 or 17 at every corner.
    * - M2
      - The divider count can't tell divide-by-31 or 33 from 32.
      - medium
      - check the ratio from every interval.
      - unit test with ratios 31, 32, 33.
-     - open.
+     - fixed: the ratio from the mean interval and every interval (rows divchain_ratio_72 and _58), at most 0.031
+       input periods at every corner; unit tests with 31, 32, 33 and 63, 64, 65.
    * - M3
      - The helper-loop settling can't see a limit cycle.
      - medium
      - run past the limit and require the frequency to stay inside.
      - unit test with a limit cycle.
-     - open.
+     - fixed: the run lasts 6 us and the frequency must stay inside from the settling time to the end; unit test with
+       a 3.8 us limit cycle; 3.55 us at typ.
    * - M4
      - Band ends sat outside vimon's window, and a dead tank read 16 GHz.
      - medium
@@ -302,13 +343,15 @@ The benches' measurements
      - medium
      - the worst of the four crossing intervals less 90 degrees.
      - unit tests with a skewed duty and a swapped order.
-     - open.
+     - fixed: the worst of the four crossing intervals less 90 degrees, positive where Q is late; unit tests with a
+       51.9 % duty and a leading Q; the tap rows met at every corner.
    * - M6
      - None of the measurement guards is tested.
      - medium
      - a failing-input test a guard, worst picks in both orders.
      - pytest.
-     - in part: the new swing, loss and power guards have tests; the older ones do not.
+     - fixed for measure.py and the divchain, fllacq, tap, pump and lockdet benches: a failing-input test a guard and
+       worst picks in both orders; the loop and vco benches' worst picks are not yet moved to the shared function.
    * - M7
      - Power came from an unlocked run, and reversed currents read as -45 mW.
      - medium

@@ -4,9 +4,9 @@ tally-lock is a 6.4 GHz sub-sampling PLL for IHP SG13G2 with its own 2.5 V regul
 oscillator to the 32nd harmonic of a 200 MHz reference and gives 3.2 GHz I and Q clocks to the two differential
 clock spines (150 fF per line) of a wide stacked-memory PHY. The phase detector is a pair of transmission-gate
 track-and-hold banks that sample the tank on alternate reference edges, and a non-pulsed transconductance pump
-is always driven by the bank that holds. A frequency helper (÷32 chain, reset 132 / 154 / 108 ps, small 26.0 / 27.9 / 25.4 ps, off 0 / 0 / 0 and a small pump) brings the loop into
-range after a bank search, and a replica of both sampling banks detects loss of lock. The circuits are hand-written
-ngspice netlists on the kit's devices, and the logic is SystemVerilog.
+is always driven by the bank that holds. A frequency helper (÷32 chain, tri-state PFD and a small pump) brings the
+loop into range after a bank search, and a replica of both sampling banks detects loss of lock. The circuits are
+hand-written ngspice netlists on the kit's devices, and the logic is SystemVerilog.
 
 ```
  REF 200 MHz ──[refbuf]──┬─ CKS0/CKS1 (REF/2, ping-pong) ──► sspd banks A/B, lockdet replica
@@ -18,16 +18,17 @@ ngspice netlists on the kit's devices, and the logic is SystemVerilog.
                                  └ II ─► VC (C_I) ─R_Z/BYP─ VI ─► I varactor ◄─ fllpump ◄─ pfd ◄─ ÷32
  tank ─[div2q]─ I, Q 3.2 GHz ─[spinebuf ×2]─► CKI_P/N, CKQ_P/N
           └─ tap ─[div2h]─[div2h]─[cml2cmos]─[tspcdiv4]─ 200 MHz ─► pfd
-                                                       └─[tspc2]─ CNT_CLK 100 MHz ─► logic
- vimon (VI window) ─► logic;  logic: warm start, enables, lock status, REF_LOST, registers
+                                                  │    └─[tspc2]─ CNT_CLK 100 MHz ─► logic
+                                                  └─ DIVQ0, DIVQ1 (count states) ─► logic
+ vimon (VI window) ─► logic;  logic: sequencer, bank search, lock windows, REF_LOST hold, registers
 ```
 
 ## Results
 
-Every figure is from the schematic netlists (no block is drawn yet), printed by `signoff run
-signoff/tally-lock.toml` in the clean-clone run of `.ci/run` on commit 6a8831e (19 December 2026), whose
-circuits and benches are those of this README. "typ / ss / ff" gives the value at each corner; a row judged at one corner
-names it. The specification's rows come first, then the project's own.
+Figures are from the schematic netlists (no block is drawn yet) or from the real-number model fitted to them, as
+printed by `signoff run signoff/tally-lock.toml` in the clean-clone run of `.ci/run` on commit fc15f30 (20 December
+2026); the commits after it change only documents, the pending list and comments. "typ / ss / ff" gives the value at
+each corner; a row judged at one corner names it. The specification's rows come first, then the project's own.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
@@ -35,21 +36,21 @@ names it. The specification's rows come first, then the project's own.
 | osc_fmax | >= 6.56 GHz | 6.814 / 6.884 / 6.725 GHz | vco bench, schematic | met |
 | osc_overlap | >= 20 % of a step | 72.0 / 46.1 / 105.0 % | vco bench, schematic, between vimon's worst-case thresholds | met |
 | jitter, jitter_stretch | <= 1.5 ps (stretch 1.0) | not measured | budget (model) | pending: not built |
-| supply_jitter | <= 2 ps pp at ss | not measured | ripple bench | pending: not built |
+| supply_jitter | <= 2 ps pp at ss | not measured (the model's estimate is 0.78 ps pp at ss) | ripple bench | pending: not built |
 | ref_spur | <= -40 dBc | not measured | spur bench | pending: not built |
-| bandwidth | 3 to 8 MHz | not measured | model | pending: not built |
-| phase_margin | >= 50 deg | not measured | model | pending: not built |
-| lock_time, lock_time_stretch | <= 20 us (stretch 10) | not measured | model | pending: not built |
-| model_scenarios | 0 failures | not measured | model | pending: not built |
+| bandwidth | 3 to 8 MHz | 9.13 / 5.05 / 11.39 MHz | model bench, fitted to schematic block decks, pump trim 11 | missed at typ and ff (pending, failure note 82) |
+| phase_margin | >= 50 deg | 70.0 / 72.5 / 69.4 deg | model bench | met |
+| lock_time, lock_time_stretch | <= 20 us (stretch 10) | 15.5 / 15.9 / 15.2 µs | model bench, cold start around the full sequencer | met; stretch missed |
+| model_scenarios | 0 failures | 0 / 0 / 0 | model bench, six scenarios | met |
 | quad_spacing, duty_i, duty_q | ±3 deg, 48 to 52 %, 30 samples | not measured | quad bench | pending: not built (the tap bench below gives the nominal spacing) |
 | power | <= 60 mW at typ | 45.1 mW | loop bench, whole schematic loop, typ | met |
-| loop_lock_typ | 1 at typ | 1 | loop bench, typ | met |
-| loop_lock | 1 at every corner | 1 at typ | loop bench, typ; the ss and ff runs are not built | pending at ss and ff |
-| loop_freq | <= 20 ppm | 10.6 ppm at typ | loop bench, typ | met at typ; pending at ss and ff |
-| loop_slips | 0 | 0 at typ | loop bench, typ | met at typ; pending at ss and ff |
-| model_match | <= 20 % | not measured | model against the loop | pending: the model is not built |
-| logic_bench | 0 failures | not measured | logic bench around the model | pending: not built |
-| logic_reset | 0 unknown | 0 (testbench: 45 checks passed, 0 failed) | logic bench (Icarus testbench) | met |
+| loop_lock_typ | 1 at typ | 1 | loop bench, whole deck, typ | met |
+| loop_lock | 1 at every corner | 1 / 0 / 1 | typ whole deck; ss and ff ten-cycle and settling runs | missed at ss (pending, failure note 90) |
+| loop_freq | <= 20 ppm | 10.6 / 30.0 / 16.3 ppm | typ whole deck; ss and ff settling run | missed at ss (pending, failure note 91) |
+| loop_slips | 0 | 0 / 0 / 0 | typ whole deck; ss and ff both runs | met |
+| model_match | <= 20 % | not measured | model against the loop | pending: the comparison is not built |
+| logic_bench | 0 failures | 0 of 32 cases failing | logic bench around the real-number plant (Icarus) | met |
+| logic_reset | 0 unknown | 0 (32 checks passed, 0 failed) | Icarus reset test | met |
 | flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | not measured | OpenROAD flow | pending: not built |
 | loop_init_ferr | ±1 MHz at typ | +0.35 MHz | loop bench, typ, before EN_SS | met |
 | osc_span | >= 1.2 steps a band | 1.68 / 1.42 / 2.01 | vco bench, schematic | met |
@@ -59,25 +60,50 @@ names it. The specification's rows come first, then the project's own.
 | ldo_psrr_1m, ldo_psrr_10m, ldo_psrr_50m | >= 40, 26, 20 dB at ss | 15.1, 10.4, 21.4 dB | ldo bench, ss | 50 MHz met; 1 and 10 MHz missed after two recorded attempts (pending) |
 | ldo_pm | >= 55 deg | 66.9 / 68.2 / 66.2 deg | ldo bench | met |
 | ldo_iq | <= 0.3 mA | 0.241 / 0.224 / 0.291 mA | ldo bench | met |
-| lockdet_quiet | 0 CMP toggles in lock | 2 / 17 / 0 | lockdet bench | missed at typ and ss (pending, failure note 71) |
-| lockdet_beat10, lockdet_beat20 | FLAG within a window | 1 at every corner | lockdet bench | met |
+| lockdet_quiet | 0 CMP toggles and no FLAG in a window in lock | 0 / 0 / 0 (in-lock sample 30.0 / 13.2 / 39.7 mV, lowest trip 80.8 / 83.2 / 95.7 mV) | lockdet bench, 100 ns after RST and the settled period repeated over the window | met |
+| lockdet_count | 16 toggles to FLAG | 16 / 16 / 16 | lockdet bench, aliased 20 MHz beat | met |
+| lockdet_beat10, lockdet_beat20, lockdet_beat_above | FLAG within a window at the worst phase | 1 at every corner; worst-phase toggles 16 at 10 MHz, 21 at 12.5 MHz, 33 / 33 / 66 at 20 MHz | lockdet bench, counted over the logic's window of 1.7 µs | met |
+| lockdet_beat_below | no FLAG at 8.33 MHz, any phase | 0 at every corner (at most 15 toggles) | lockdet bench | met |
 | refdet_detect, refdet_detect_high | 10 to 50 ns | low 23.77 / 27.75 / 17.98 ns; high 23.79 / 27.77 / 17.99 ns | lockdet bench, REF stopped low and high, with disturbance | met |
 | refdet_parked, refdet_quiet | 0 CKR edges after loss, 0 false flags | 0 and 0 at every corner | lockdet bench | met |
 | gmpump_leak, fllpump_leak | <= 1 nA | 0.175, 0.218 nA at ss (the worst corner; under 0.001 nA at typ and ff) | pump bench | met |
 | vimon_lo, vimon_hi | ±30 mV | lo -1.5 / -1.5 / -1.5 mV, hi 0.5 / 0.5 / -0.5 mV | pump bench | met |
-| pfd_reset, pfd_small, pfd_off | 100 to 200 ps, 10 to 40 ps, 0 | reset 132 / 154 / 108 ps, small 26.0 / 27.9 / 25.4 ps, off 0 / 0 / 0 | pump bench | met |
+| pfd_reset, pfd_small, pfd_off | 100 to 200 ps, 10 to 40 ps, at most 50 % of VDD | reset 132 / 154 / 108 ps, small 26.0 / 27.9 / 25.4 ps, off 0.0008 / 0.0007 / 0.0010 % | pump bench | met |
 | lvlup_delay | <= 1 ns | 0.52 / 0.84 / 0.35 ns | pump bench | met |
-| fll_settle, fll_err | <= 5 us, <= 1 MHz at typ | 3.55 us, 0.12 MHz | fllacq bench, typ (oscillator and ÷32 a fitted stand-in) | met |
+| fll_settle, fll_err | <= 5 us and inside to the end of a 6 us run, <= 1 MHz at typ | 3.55 µs, 0.016 MHz | fllacq bench, typ (oscillator and ÷32 a fitted stand-in) | met |
 | divchain_72, divchain_58 | 0 count error | 0 at every corner | divchain bench | met |
-| tap_spacing_on, tap_spacing_off, tap_shift | ±3, ±3, ±0.5 deg | on -0.05 / -0.07 / -0.03, off -0.06 / -0.10 / -0.03, shift 0.008 / 0.023 / 0.006 deg | tap bench | met |
-| tap_duty_i, tap_duty_q | 48 to 52 % | I 50.00 / 50.00 / 50.00 %, Q 50.00 / 50.00 / 50.00 % | tap bench | met |
+| divchain_ratio_72, divchain_ratio_58 | at most 0.5 input periods | 0.018 / 0.031 / 0.011 and 0.014 / 0.028 / 0.009 | divchain bench | met |
+| tap_spacing_on, tap_spacing_off, tap_shift | ±3, ±3, ±0.5 deg | on -0.050 / -0.076 / -0.030, off -0.058 / -0.100 / -0.036, shift 0.009 / 0.024 / 0.008 deg (worst of four crossing intervals) | tap bench | met |
+| tap_duty_i, tap_duty_q | 48 to 52 % | I and Q 50.00 % within 0.001 at every corner | tap bench | met |
 
-The whole loop at typ (loop bench, schematic, same run): warm start on band 3 from VI 1.3235 V, the tank +0.35 MHz
-off before EN_SS, a preset of 41.0 degrees from the 539.9 ps REF delay; locked with no slip, LOCK high and FLAG low
-at the end, the last ten sampled errors within 1.5 degrees, 10.6 ppm over the last 20 cycles, 45.1 mW with the
-helper off, bank alternation -1.9 degrees. The sampled phase undershoots by 17 degrees before it settles
-(failure note 09); the single-pole fc_est is not printed, since the error does not decay monotonically over edges 1
-to 5. `doc/loop-swaps.md` lists the runs that closed the loop block by block.
+The loop at typ (loop bench, whole schematic deck, same run): warm start on band 3 from VI 1.3235 V, the tank
++0.35 MHz off before EN_SS, a preset of 41.0 degrees from the 539.9 ps REF delay; no slip, the last ten
+sampled errors within 1.5 degrees, FLAG low and the logic in its warm-start state at the end, 10.6 ppm
+over the last 20 cycles, 45.1 mW with the helper off, bank alternation -1.9 degrees. LOCK stays low over
+the 40 cycles by design: after a warm start it rises only when CHECK has passed after the first window.
+The sampled phase undershoots by about 17 degrees before it settles (failure note 09). The bank alternation is in the
+sampling instants, not in the tank's phase (design review record, L9). `doc/loop-swaps.md` lists the runs that
+closed the loop block by block.
+
+At ss and ff the loop bench runs the specification's two runs instead of the whole deck: ten reference cycles on
+transistors, started near the lock point, and a 40-cycle settling run with the oscillator and the dividers as
+stand-ins fitted at that corner. Each figure's name says its run (`ten_*`, `settle_*`); locked needs both.
+
+| run | ss | ff |
+|---|---|---|
+| ten-cycle run: tank cycles in ten reference cycles, worst cycle | 320, 0 off 32 | 320, 0 off 32 |
+| ten-cycle run: correction sign, VP against the error | +1, −1.11 mV/deg | +1, −1.24 mV/deg |
+| ten-cycle run: first, last and largest error from the lock point | +20.9, −93.1, 93.1 deg | +15.3, −1.0, 24.3 deg |
+| ten-cycle run: held (ten_ok) | 0 | 1 |
+| settling run: preset, last ten errors within, slips | 35.7 deg, 2.9 deg, 0 | 46.9 deg, 2.1 deg, 0 |
+| settling run: frequency over the last 20 cycles | 30.0 ppm | 16.3 ppm |
+| locked | 0 | 1 |
+
+The model (model bench) fits the plant of `model/sv/` to block decks run at each corner and closes the linear loop
+of `model/linear_loop.py` at pump trim 11. It puts the closed loop at 9.13 / 5.05 / 11.39 MHz (typ / ss / ff), over the 8 MHz
+limit at typ and ff (failure note 82), with a phase margin of 70.0 / 72.5 / 69.4 degrees. Its cold start locks in 15.5 / 15.9 / 15.2 µs
+around the full sequencer, and no assertion of its six scenarios fails. The supply-jitter figure it prints
+(0.35 / 0.78 / 0.70 ps pp) is the model's estimate from the regulator's measured PSRR, not the ripple bench's figure.
 
 ## Commands
 
@@ -85,29 +111,35 @@ Set-up on a fresh machine is done by the commands themselves (Python packages by
 
 | command | what it does |
 |---|---|
-| `make loop CORNER=typ` | the main job: the whole loop on transistors with the logic through d_cosim, warm start, 40 reference cycles |
-| `make test` | what CI runs: unit tests, the logic testbench, then `signoff run` on each configuration in `signoff/`; prints `signoff/pending` and each bench's CPU and wall time with their sum |
-| `make model`, `budget`, `layout`, `ripple`, `datasheet` | not built yet; each exits non-zero and names its pending item |
+| `make loop CORNER=typ` | the main job: the whole loop on transistors with the logic through d_cosim, warm start, 40 reference cycles; at ss and ff the two runs that replace it |
+| `make test` | what CI runs: unit tests, the cosim smoke deck, then `signoff run` on each configuration in `signoff/`; prints `signoff/pending` and each bench's CPU and wall time with their sum |
+| `make model CORNER=ss` | the model bench at that corner: block decks, the fitted plant, bandwidth and phase margin, six scenarios |
+| `make logic-bench` | the logic closed around the plant in Icarus, and its reset test |
+| `make budget`, `layout`, `ripple`, `datasheet` | not built yet; each exits non-zero and names its pending item |
 
 The project needs `signoff` (the sign-off tool on this machine's PATH), ngspice 45 with the kit's OSDI models,
 Verilator, Icarus Verilog, Yosys and Python 3 with numpy, scipy, matplotlib and pytest. Only the last line
 `SIGNOFF PASS` of `signoff run signoff/tally-lock.toml` signs the IP off; `SIGNOFF OPEN` means that every miss is on
-the list in `signoff/pending`, which CI prints.
+the list in `signoff/pending`, which CI prints. Three planted faults (`tests/faults/`) must each be caught: vimon's
+upper threshold resistors exchanged (vimon_hi), R_P's series resistor drawn ten times too long (phase_margin, in the
+model) and CHECK without its harmonic comparison (logic_bench).
 
-The clean-clone `.ci/run` above took 65 minutes on this machine (8 cores), with `make test` running the benches
-side by side. The benches' CPU time together was 204.8 minutes, over the 150 minutes that a two-core CI allows
-(pending item ci-cpu-time): in seconds, loop 3887 (typ; the whole deck alone is one hour on one core), lockdet
-1569 / 1432 / 1542, vco 476 / 539 / 568, fllacq 986 (typ), divchain 304 / 320 / 347, pump 58 / 60 / 53, tap 36 / 37
-/ 37, ldo 12 / 13 / 9, logic 0.3 (typ / ss / ff).
+The clean-clone `.ci/run` above took 99 minutes on this machine (8 cores; `make test` 5948 s, of which the faults
+check 1711 s), with the benches side by side; CI's limit is 120 minutes. The benches' CPU time together was 384.6
+minutes, far over the 150 minutes that a two-core CI allows (pending item ci-cpu-time), and it was not run on two
+cores. In seconds (typ / ss / ff): loop 3663 / 3984 / 4488 (the two runs at ss and ff side by side: 53 and 53
+minutes of wall time), lockdet 1331 / 1309 / 1452, model 828 / 887 / 965, vco 443 / 499 / 518, fllacq 1219 (typ),
+divchain 329 / 367 / 377, logic 98, pump 52 / 54 / 51, tap 42 / 44 / 42, ldo 11 / 9 / 11; the faults check then
+reruns the pump and model benches at every corner and the logic bench once.
 
 ## Block notes
 
 Every block of the tally-lock architecture (Blocks) is one subcircuit file in `analog/`, with the reason for each
 size beside its device. The top `analog/tally_lock.spice` joins them; a bench supplies the logic as the subcircuit
 `tally_logic` (d_cosim around `rtl/`, built by `bench/cosim.py`). `doc/blocks.md` fixes the levels, bias currents,
-clock phases and loop sign that every block keeps; `doc/registers.md` gives the register map and the warm-start
-rule; `doc/design_review.rst` records each case of the design reviews and what answers it. The design differs from
-the architecture where listed below.
+clock phases and loop sign that every block keeps; `doc/registers.md` gives the register map and the sequencer's
+states; `doc/model.md` the model and its fits; `doc/design_review.rst` records each case of the design reviews and
+what answers it. The design differs from the architecture where listed below.
 
 | block | where it differs from the architecture | why |
 |---|---|---|
@@ -117,29 +149,31 @@ the architecture where listed below.
 | vco | a set bank bit lowers the frequency (band 7 is the lowest); most of the tank's fixed capacitance is MOS; the top's tank wires (4 fF a side) are in the vco | the cap_cmim corner then moves only the bank (design review R4); every bench that loads the tank sees the wires (L1) |
 | vimon | port VDD added; thresholds at VREG − 1.9 V and VREG − 0.6 V, not − 1.8 V and − 0.7 V | LO and HI are VDD-level outputs; a band must span 1.2 steps between the worst-case thresholds at every corner (second review, case 1), and the pumps' compliance allows the wider window |
 | refbuf | CKR comes from its own Schmitt trigger; CKS0 and CKS1 keep the plain inverter path | with REF stopped, the self-biased input rests at its trip point and CKR chattered, which kept restarting refdet's timer (second review, case 3; failure note 70) |
-| div2h | a 1 Mohm rhigh keeps 2 µA in the clock bias diode while EN_H is low | the clock bias and its coupling capacitors no longer float with the helper off, and stay charged for the helper's start; it is not the cure of the loop deck's time-step stop (failure note 08) |
+| div2h | a 1 Mohm rhigh keeps 2 µA in the clock bias diode while EN_H is low | the clock bias and its coupling capacitors no longer float with the helper off |
 | gmpump, fllpump | port IB added | bias from bgr |
-| gmpump | the P output is 4/3 and the I output 3/4 of the first cut; the loop bench writes pump trim 11 | sized from the measured A_s (0.19 V/rad) and K_I (failure note 05) |
-| lpf | R_P is 6.46 kΩ including the bias divider, so f_c is near 6 MHz at pump trim 11 with the zero at 0.74 MHz; R_Z is 13 kΩ with 45 µA from fllpump | the loop settles its frequency within the loop bench's 40 cycles (failure note 09); K_I measured 155 to 161 MHz/V at typ, not 110 |
+| gmpump | the P output is 4/3 and the I output 3/4 of the first cut; the loop bench writes pump trim 11 | sized from the measured A_s and K_I (failure note 05) |
+| lpf | R_P is 6.46 kΩ including the bias divider, so f_c is near 6 MHz at pump trim 11 with the zero at 0.74 MHz; R_Z is 13 kΩ with 45 µA from fllpump | the loop settles its frequency within the loop bench's 40 cycles (failure note 09); this also puts the closed loop over 8 MHz at typ and ff (failure note 82) |
 | lockdet | the replica banks are written out again with sspd's sizes | lockdet stays a leaf cell |
 | cml2cmos | the VREG port is unused inside | the CML input is AC-coupled |
-| tspcdiv4, tspc2 | RST held low at the top | the search that resets and reads them comes with the full sequencer |
-| logic | its clock is CKS0 (REF/2) and its power is not in the loop's power figure | d_cosim has no supply current |
+| tspcdiv4, tspc2 | RST held low at the top; DIVQ0 and DIVQ1 go to the logic | the bank count reads CNT_CLK's edges times 8 plus the states, 6.25 MHz a count |
+| logic | its clock is CKS0 (REF/2); WIN resets to T_win = 1.7 µs, not 1.6 µs; its power is not in the loop's power figure | a 10 MHz beat must raise FLAG at every phase (failure note 73); d_cosim has no supply current |
 
 ## Benches
 
 Each bench is a Python script in `bench/` that writes plain ngspice decks into its run folder under `build/`
-and prints its figures for signoff; a deck can be rerun by hand with `ngspice -b deck.sp` in that folder, with `SPICE_USERINIT_DIR` pointing at
-`build/signoff/<config>/spice` (where signoff puts the kit's OSDI loading), as signoff sets it.
+and prints its figures for signoff; a deck can be rerun by hand with `ngspice -b deck.sp` in that folder, with
+`SPICE_USERINIT_DIR` pointing at `build/signoff/<config>/spice` (where signoff puts the kit's OSDI loading), as
+signoff sets it. Every block is its transistor netlist unless the table says otherwise.
 
 | bench | what it runs |
 |---|---|
-| loop | the whole top on transistors with the logic through d_cosim: warm start on band 3, tank kicked from its operating point, 40 reference cycles from EN_SS (typ only) |
+| loop | typ: the whole top with the logic through d_cosim, warm start on band 3, tank kicked from its operating point, 40 reference cycles from EN_SS. ss and ff: ten reference cycles of the same top started near lock, and the 40-cycle settling run with vco, div2q, div2h, cml2cmos and tspc2 as stand-ins fitted from band and divider decks at that corner |
+| model | block decks at the corner (vco bands and gains, lockdet scans, pump, lpf, ldo, refdet), the fitted real-number plant, the linear loop and six scenarios in Icarus around the logic |
 | vco | coil, core and tank buffer with the tank's real next stages (vcobuf into sspd and lockdet, div2q into both spine buffers with 150 fF a line, div2h on the tap); every band at VI 0.63 and 1.87 V, K_I and K_P at 6.4 GHz |
 | ldo | bgr and ldo into a 17 mA load (a current source and 20 pF) with load steps, the ss trough of VDDH, PSRR at 1, 10 and 50 MHz, loop phase margin |
-| lockdet | refbuf, sspd, lockdet and refdet: A_s, one window in lock, beats of 10 and 20 MHz, REF stopped low and high with a disturbance |
+| lockdet | vcobuf from a tank at the vco bench's swing into sspd and lockdet, refbuf and refdet, on a fixed step of T_vco/16: A_s from two scans, 100 ns in lock with one kicked sample, beats of 8.33, 10, 12.5 and 20 MHz counted over the logic's window at every phase, the chain's count to FLAG, REF stopped low and high with a disturbance |
 | pump | gmpump, lpf, fllpump, vimon, pfd and lvlup, each on transistors, with sources at the filter's compliance points where a pump drives it |
-| fllacq | the helper loop's acquisition on transistors (fllpump, pfd, lpf, divider) around a fitted oscillator stand-in |
-| divchain | div2q with both spine buffers, both div2h, cml2cmos, tspcdiv4 and the CNT_CLK stage, counted over 384 input cycles at 7.2 and 5.8 GHz |
-| tap | div2q's I/Q spacing and duty at the spine crossings with the helper on and off, nominal devices |
-| logic | the logic's Icarus testbench, reset included |
+| fllacq | the helper loop's acquisition on transistors (fllpump, pfd, lpf, divider) around a fitted oscillator stand-in, 6 µs from either side |
+| divchain | div2q with both spine buffers, both div2h, cml2cmos, tspcdiv4 and the CNT_CLK stage, counted and every interval checked over 384 input cycles at 7.2 and 5.8 GHz |
+| tap | div2q's I/Q spacing (worst of four crossing intervals) and duty at the spine crossings with the helper on and off, nominal devices |
+| logic | the logic closed around the real-number plant in Icarus (cold and warm start, relock, losses of reference, both wrong harmonics, the band grid across its offsets, calibration failures, REF_LOST at four clock phases in every state, bad writes; the plant's parameters there are test conditions set by the bench, not fitted figures), and the Icarus reset test |

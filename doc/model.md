@@ -115,24 +115,22 @@ estimate from the model and not the ripple bench's figure.
 
 ## Results
 
-The model bench at commit f83cef5, one run a corner, schematic block decks, figures from the model. The scenarios ran
-on the logic of this tree, whose sequencer stops in SEARCH.
+The model bench in the clean-clone CI run of this version, one run a corner, schematic block decks, figures from the
+model, scenarios around the full sequencer of `rtl/`.
 
 | figure | typ | ss | ff | limit |
 |---|---|---|---|---|
-| bw_mhz | 7.62 | 5.47 | 11.45 | 3 to 8 |
-| pm_deg | 70.9 | 72.3 | 69.4 | >= 50 |
-| fc_mhz, fz_mhz | 5.35, 0.672 | 4.00, 0.553 | 7.55, 0.695 | |
-| sij_est_pp_ps (estimate) | 0.35 (10 MHz) | 0.72 (1 MHz) | 0.70 (10 MHz) | 2 at ss, for the ripple bench |
-| assert_failures | 5 | 5 | 5 | 0 |
-| step_failures, step_settle_us | 0, 0.36 | 0, 0.48 | 0, 0.27 | |
-| lock_time_us | not printed | not printed | not printed | <= 20 |
-| CPU (s) | 661 | 714 | 816 | |
+| bw_mhz | 9.13 | 5.05 | 11.39 | 3 to 8 |
+| pm_deg | 70.0 | 72.5 | 69.4 | >= 50 |
+| fc_mhz, fz_mhz | 6.20, 0.672 | 3.73, 0.553 | 7.52, 0.695 | |
+| sij_est_pp_ps (estimate) | 0.35 (10 MHz) | 0.78 (1 MHz) | 0.70 (10 MHz) | 2 at ss, for the ripple bench |
+| assert_failures | 0 | 0 | 0 | 0 |
+| lock_time_us | 15.5 | 15.9 | 15.2 | <= 20 (stretch 10) |
+| step_settle_us | 0.32 | 0.50 | 0.27 | |
+| CPU (s) | 828 | 887 | 965 | |
 
-The five failures at each corner are cold, relock and the three loss-of-reference scenarios, each failing to
-raise LOCK again because the sequencer of this tree does not acquire. The same scenarios with those three
-parameter files around the full sequencer of the logic's working branch (b3d732e) had no failure at any corner, and
-the cold start locked at 15.5, 15.9 and 15.2 us (typ, ss, ff).
+The bandwidth is over its limit at typ and ff at pump trim 3 (failure note 82). The cold start locks within the
+20 µs row at every corner but not within the stretch row's 10 µs.
 
 ## Scenarios
 
