@@ -385,7 +385,7 @@ def run_scenarios(folder, params):
     sources += [os.path.join(sim.ROOT, "model", "sv", name) for name in MODELS]
     log = os.path.join(folder, "iverilog.log")
     with open(log, "w") as out:
-        if subprocess.call(["iverilog", "-g2012", "-Wall", "-o", image] + sources, stdout=out,
+        if subprocess.call(["iverilog", "-g2012", "-Wall", "-I", os.path.join(sim.ROOT, "tb"), "-o", image] + sources, stdout=out,
                            stderr=subprocess.STDOUT) != 0:
             raise sim.SimulationError("iverilog failed, see %s" % log)
     figures = {}

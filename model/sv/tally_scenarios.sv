@@ -63,10 +63,7 @@ module tally_scenarios;
   always @(posedge lock) if (lock_rise_ns < 0.0) lock_rise_ns = $realtime;
 
   // REGISTER PORT
-  task automatic write_control(input logic [7:0] data);
-    @(negedge clk) {rg_addr, rg_wdata, rg_we} = {ADDR_CTRL, data, 1'b1};
-    @(negedge clk) rg_we = 1'b0;
-  endtask
+  `include "tally_register_port.svh"
 
   // CTRL: pump trim 3 as in the loop bench, and on a warm start the bank override
   function automatic logic [7:0] control(input logic warm, input logic [2:0] code);
@@ -96,7 +93,7 @@ module tally_scenarios;
     force plant.lpf.vc = forced_v;
     force plant.lpf.vi = forced_v;
     power_up();
-    write_control(control(1'b1, 3'(int'(value_of("osc_band_lock")))));
+    write(ADDR_CTRL, control(1'b1, 3'(int'(value_of("osc_band_lock")))));
     wait (en_ss);
     release plant.lpf.vc;
     release plant.lpf.vi;
@@ -126,7 +123,7 @@ module tally_scenarios;
   task automatic cold_start();
     real at;
     power_up();
-    write_control(control(1'b0, 3'd0));
+    write(ADDR_CTRL, control(1'b0, 3'd0));
     run_until(LOCK_LIMIT_NS + 5000.0, at);
     check(at >= 0.0 && lock_rise_ns <= LOCK_LIMIT_NS, "cold start: LOCK within 20 us of power-up");
     if (at >= 0.0) begin
@@ -195,7 +192,7 @@ module tally_scenarios;
   task automatic reference_loss_in(input state_t step, input string name, input string tag);
     real at, start;
     power_up();
-    write_control(control(1'b0, 3'd0));
+    write(ADDR_CTRL, control(1'b0, 3'd0));
     start = $realtime;
     while ($realtime - start < LOCK_LIMIT_NS && logic_core.state != step) #10;
     check(logic_core.state == step, {name, ": the cold start reaches the step"});
