@@ -27,8 +27,10 @@ hand-written ngspice netlists on the kit's devices, and the logic is SystemVeril
 
 Figures are from the schematic netlists (no block is drawn yet) or from the real-number model fitted to them, as
 printed by `signoff run signoff/tally-lock.toml` in the clean-clone run of `.ci/run` on commit fc15f30 (20 December
-2026); the commits after it change only documents, the pending list and comments. "typ / ss / ff" gives the value at
-each corner; a row judged at one corner names it. The specification's rows come first, then the project's own.
+2026); the commits after it change documents, the pending list and comments, and have the model's scenarios write
+CTRL through the logic benches' register-port task (the six scenarios, rerun by hand at the three corners on that
+run's fitted parameter files, gave the same figures). "typ / ss / ff" gives the value at each corner; a row judged
+at one corner names it. The specification's rows come first, then the project's own.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
