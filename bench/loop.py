@@ -72,6 +72,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import cosim  # noqa: E402
+import linear_loop  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
 import vco  # noqa: E402
@@ -81,8 +82,7 @@ F_TARGET = 6.4e9
 T_REF = 1.0 / F_REF
 CYCLES = 40
 OVERRIDE_BAND = 3
-# Pump trim code 3 (x1.5): with the measured A_s of 0.19 V/rad at typ it puts the crossover near 4 MHz.
-TRIM = 3
+TRIM = linear_loop.TRIM
 PRESET_DEG = 45.0
 # REF delay giving the preset error: 41 degrees in the last whole run at typ (541.6 ps, nearer 45, stops; note 08).
 REF_DELAY = 0.5399e-9

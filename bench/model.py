@@ -392,7 +392,8 @@ def run_scenarios(folder, params):
     for scenario in SCENARIOS:
         log = os.path.join(folder, "scenario_%s.log" % scenario)
         with open(log, "w") as out:
-            code = subprocess.call(["vvp", "-n", image, "+params=" + params, "+scenario=" + scenario], cwd=folder,
+            code = subprocess.call(["vvp", "-n", image, "+params=" + params, "+trim=%d" % linear_loop.TRIM,
+                                   "+scenario=" + scenario], cwd=folder,
                                    stdout=out, stderr=subprocess.STDOUT)
         with open(log) as handle:
             text = handle.read()

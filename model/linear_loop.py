@@ -4,7 +4,9 @@ import numpy as np
 
 F_REF = 200e6
 F_VCO = 6.4e9
-TRIM = 3
+# Operating pump trim: code 01, the pump's nominal gain, puts the crossover inside the bandwidth row at every
+# corner with the sampler gain that vcobuf gives (failure note 82).
+TRIM = 1
 
 
 class LoopError(ValueError):

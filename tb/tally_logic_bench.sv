@@ -76,7 +76,7 @@ module tally_logic_bench;
   // REGISTER PORT
   `include "tally_register_port.svh"
 
-  // trim 3 as in the loop bench; enable, warm and override as given
+  // pump trim 3, the plant's test condition; enable, warm and override as given
   function automatic logic [7:0] control(input logic warm, input logic override, input logic [2:0] code);
     return {2'd3, code, override, warm, 1'b1};
   endfunction

@@ -292,7 +292,8 @@ def plant_run(tmp_path, params_text):
     sources = [os.path.join(ROOT, path) for path in model.logic_sources(os.path.join(ROOT, "rtl", "logic.mk"))]
     sources += [os.path.join(ROOT, "model", "sv", name) for name in model.MODELS]
     subprocess.check_call(["iverilog", "-g2012", "-I", os.path.join(ROOT, "tb"), "-o", image] + sources)
-    return subprocess.run(["vvp", "-n", image, "+params=" + str(params), "+scenario=step"], capture_output=True,
+    return subprocess.run(["vvp", "-n", image, "+params=" + str(params), "+trim=%d" % linear_loop.TRIM,
+                           "+scenario=step"], capture_output=True,
                           text=True, cwd=str(tmp_path))
 
 

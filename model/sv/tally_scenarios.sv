@@ -20,6 +20,7 @@ module tally_scenarios;
   logic       en_ss, en_fll, byp, pre, en_h, ld_rst, cnt_en, pfd_en, vim_en, lock;
   logic [2:0] bank;
   logic [1:0] trim;
+  logic [1:0] operating_trim;
   logic [7:0] rg_rdata;
 
   string scenario;
@@ -65,9 +66,9 @@ module tally_scenarios;
   // REGISTER PORT
   `include "tally_register_port.svh"
 
-  // CTRL: pump trim 3 as in the loop bench, and on a warm start the bank override
+  // CTRL: the operating pump trim, and on a warm start the bank override
   function automatic logic [7:0] control(input logic warm, input logic [2:0] code);
-    return {2'd3, warm ? code : 3'd0, warm, warm, 1'b1};
+    return {operating_trim, warm ? code : 3'd0, warm, warm, 1'b1};
   endfunction
 
   // RUNS
@@ -242,6 +243,7 @@ module tally_scenarios;
     rg_addr = '0;
     rg_wdata = '0;
     rg_we = 1'b0;
+    if (!$value$plusargs("trim=%d", operating_trim)) $fatal(1, "no +trim given");
     if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "no +scenario given");
     if (scenario == "cold") cold_start();
     else if (scenario == "relock") relock();
