@@ -3,10 +3,12 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import ldo  # noqa: E402
+import measure  # noqa: E402
 import lockdet  # noqa: E402
 import linear_loop  # noqa: E402
 import pump  # noqa: E402
@@ -236,32 +238,114 @@ def replica_slope(times, waves, vdd, start, offset):
     return radius * math.cos(math.asin(-mean[2] / radius))
 
 
+# One scan of the carrier's phase across a zero of the held sample: the phase runs at SCAN_RATE from SCAN_PHASE,
+# so that the fitted edges, from lockdet's SCAN_FIT_FROM on, cover -2.3 to +0.85 rad of the grid on which lockdet's
+# two scans put the zero at -1.06 (typ), -0.62 (ss) and -0.17 rad (ff) and the threshold 0.3 to 0.6 rad from it.
+SCAN_RATE = lockdet.F_REF / 32
+SCAN_PHASE = -math.pi
+SCAN_CYCLES = 20
+
+
+def scan_deck(corner):
+    stop = lockdet.REF_EDGE + SCAN_CYCLES * lockdet.T_REF
+    body = lockdet.body(corner, SCAN_PHASE, lockdet.ramp(SCAN_RATE), SCAN_CYCLES + 1)
+    return lockdet.deck(corner, "scan", body, stop)
+
+
 def sampler_values(corner):
-    stop = lockdet.REF_EDGE + lockdet.SCAN_CYCLES * lockdet.T_REF
-    scan_decks = (("scan", lockdet.SCAN_OFFSET), ("scanlow", -lockdet.SCAN_OFFSET))
-    sim.run_decks([lockdet.deck(corner, name, lockdet.body(corner, 0.0, lockdet.ramp(offset), lockdet.SCAN_CYCLES + 1),
-                                stop) for name, offset in scan_decks])
-    # The two scans cross the threshold a few mV apart (0.045 and 0.051 V at ss), so each gives its own and the mean
-    # is kept, as for A_s. At ff the scan above 6.4 GHz sweeps only the negative half and never reaches it.
-    slopes, replicas, scans = [], [], []
+    """A_s of sspd, the replica's A_s and V_OS, from the scan deck that has run."""
+    slope = lockdet.scan_figures(corner, "scan", SCAN_RATE)["slope"]
     start = lockdet.REF_EDGE + lockdet.SCAN_FIT_FROM * lockdet.T_REF - 0.1e-9
-    for name, offset in scan_decks:
-        slopes.append(lockdet.scan_figures(corner, name, offset)["slope"])
-        times, waves = lockdet.waves(corner, name)
-        replicas.append(replica_slope(times, waves, corner.vdd, start, offset))
-        scans.append(replica_pairs(times, waves, corner.vdd, start))
-        print("%s: replica A_s %.4f V/rad" % (name, replicas[-1]), file=sys.stderr)
-    offsets = scan_offsets(scans)
-    print("V_OS from %d scan(s): %s V" % (len(offsets), ", ".join("%.4f" % v for v in offsets)), file=sys.stderr)
-    a_s = sum(slopes) / len(slopes)
-    replica = sum(replicas) / len(replicas)
-    offset = abs(sum(offsets) / len(offsets))
+    times, waves = lockdet.waves(corner, "scan")
+    replica = replica_slope(times, waves, corner.vdd, start, SCAN_RATE)
+    offset = abs(scan_offsets([replica_pairs(times, waves, corner.vdd, start)])[0])
+    print("scan: sspd A_s %.4f V/rad, replica A_s %.4f V/rad, V_OS %.4f V" % (slope, replica, offset), file=sys.stderr)
     if not 0 < offset < replica:
         raise sim.SimulationError("lockdet: V_OS %g V outside (0, A_s %g V)" % (offset, replica))
-    return {"sampler_a_s": a_s, "lockdet_a_s": replica, "lockdet_v_os": offset}
+    return {"sampler_a_s": slope, "lockdet_a_s": replica, "lockdet_v_os": offset}
 
 
 # OSCILLATOR
+# The model's own oscillator decks are vco's deck with a shorter schedule. A kick of KICK_A starts the tank near its
+# full swing, so that the first window opens after KICK_SETTLE_NS where vco's 200 uA kick needs 2 ns for the same
+# reading. REF stays low: no sampling edge falls inside a deck, as in vco's first window.
+KICK_A = 6e-3
+KICK_SETTLE_NS = 1.0
+WINDOW_NS = 0.6
+STEP_NS = 0.1
+STEP_SETTLE_NS = 0.5
+DELTA_VP = vco.DELTA_VP
+EDGE_BANDS = (0, vco.BANDS - 1)
+KICK_LINE = "IKICK tp tn pulse(0 200u 0 10p 10p 50p 1)"
+
+
+def window_starts(count):
+    """Start of each window (ns): the first after the kick, each further one after a step at the end of the one
+    before."""
+    return [KICK_SETTLE_NS + k * (WINDOW_NS + STEP_NS + STEP_SETTLE_NS) for k in range(count)]
+
+
+def steps(levels):
+    """PWL text holding each level over its window and stepping at the end of the window before."""
+    starts = window_starts(len(levels))
+    points = ["0 %.6g" % levels[0]]
+    for k in range(1, len(levels)):
+        edge = starts[k - 1] + WINDOW_NS
+        points.append("%.6gn %.6g" % (edge, levels[k - 1]))
+        points.append("%.6gn %.6g" % (edge + STEP_NS, levels[k]))
+    return "PWL(%s)" % " ".join(points)
+
+
+def replace_line(text, prefix, line):
+    """text with its one line that starts with prefix replaced by line."""
+    lines = text.split("\n")
+    found = [k for k, old in enumerate(lines) if old.startswith(prefix)]
+    if len(found) != 1:
+        raise sim.SimulationError("vco deck has %d lines starting '%s', expected 1" % (len(found), prefix))
+    lines[found[0]] = line
+    return "\n".join(lines)
+
+
+def short_deck(corner, band, points, settings, vreg=vco.VREG):
+    """vco's oscillator deck on band through (vi, vp) points, the first from its operating point and each further one
+    stepped in, with the short schedule; vreg feeds the vco and its VREG-level loads."""
+    text = vco.oscillator_deck(corner, band, points[:1], settings)
+    stop = window_starts(len(points))[-1] + WINDOW_NS
+    text = replace_line(text, "VVI vi 0 ", "VVI vi 0 " + steps([vi for vi, _ in points]))
+    text = replace_line(text, "VVP vp 0 ", "VVP vp 0 " + steps([vp for _, vp in points]))
+    text = replace_line(text, "VREF ref_src 0 ", vco.ref_source(0.0))
+    text = replace_line(text, KICK_LINE, "IKICK tp tn pulse(0 %g 0 10p 10p 50p 1)" % KICK_A)
+    text = replace_line(text, ".tran ", ".tran {s}p {t}n 0 {s}p".format(s=vco.STEP_PS, t=stop + vco.RUN_ON_NS))
+    text = replace_line(text, "VSUP_VCO vsup 0 ", "VSUP_VCO vsup 0 %g" % vreg)
+    return replace_line(text, "VSUP_LOAD vsupl 0 ", "VSUP_LOAD vsupl 0 %g" % vreg)
+
+
+def short_frequencies(folder, count):
+    """The tank's frequency in each window of a short deck; fails on a dead or dying tank."""
+    times, tank, _, _, _, _, _ = sim.read_columns(os.path.join(folder, "tank.txt"), 6)
+    found = []
+    for start in window_starts(count):
+        window = (start * 1e-9, (start + WINDOW_NS) * 1e-9)
+        if times[-1] < window[1] * 0.999:
+            raise sim.SimulationError("%s stopped at %.4g s" % (folder, times[-1]))
+        try:
+            measure.steady_swing(times, tank, window[0], window[1], vco.LEAST_SWING_V, vco.MOST_FALL)
+            found.append(vco.crossing_frequency(times, tank, window[0], window[1]))
+        except sim.SimulationError as error:
+            raise sim.SimulationError("%s, window at %.2f ns: %s" % (folder, start, error))
+    return found
+
+
+def run_short(corner, jobs, order):
+    """Run (name, band, points, vreg) short decks, two at a time at most; the frequencies of each, in order."""
+    runs = [(os.path.join(corner.folder, name), short_deck(corner, band, points, order[0], vreg), order)
+            for name, band, points, vreg in jobs]
+    workers = max(1, min(int(os.environ.get("TALLY_WORKERS", "1")), len(runs)))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        list(pool.map(vco.run_oscillator, runs))
+    return [short_frequencies(folder, len(points)) for (folder, _, _), (_, _, points, _) in zip(runs, jobs)]
+
+
 def band_tables(ends, lock_band, extra):
     """osc_points_B, osc_vi_B_K and osc_f_B_K for every band from its runs at the window's ends, with the lock band's
     extra (vi, f) points merged in rising VI."""
@@ -285,52 +369,94 @@ def band_tables(ends, lock_band, extra):
     return values
 
 
-def supply_deck(corner, band, vi, settings):
-    """The oscillator deck at (vi, VP quiescent) with VREG DELTA_VREG higher for the vco and its loads."""
-    text = vco.oscillator_deck(corner, band, [(vi, vco.VP_QUIESCENT)], settings)
-    raised = "%g" % (vco.VREG + DELTA_VREG)
-    for line in ("VSUP_VCO vsup 0 %g" % vco.VREG, "VSUP_LOAD vsupl 0 %g" % vco.VREG):
-        if line not in text:
-            raise sim.SimulationError("vco deck has no line '%s'" % line)
-        text = text.replace(line, line.rsplit(" ", 1)[0] + " " + raised)
-    return text
+def bank_ends(edges):
+    """Every band's (vi, f) at both ends of the window from the two edge bands' ends, {band: [(vi, f), (vi, f)]}.
+
+    The bits switch binary-weighted capacitance onto the tank, so 1/f^2 moves in equal steps from band to band at
+    a given VI."""
+    for band in EDGE_BANDS:
+        if len(edges.get(band, ())) != 2:
+            raise sim.SimulationError("bank: band %d has no two end runs" % band)
+    first, last = (sorted(edges[band]) for band in EDGE_BANDS)
+    for (vi, f_first), (vi_last, f_last) in zip(first, last):
+        if vi != vi_last:
+            raise sim.SimulationError("bank: bands %d and %d measured at VI %g and %g V"
+                                      % (EDGE_BANDS[0], EDGE_BANDS[1], vi, vi_last))
+        if not 0 < f_last < f_first:
+            raise sim.SimulationError("bank: band %d at %g Hz not below band %d at %g Hz (VI %g V)"
+                                      % (EDGE_BANDS[1], f_last, EDGE_BANDS[0], f_first, vi))
+    ends = []
+    for band in range(vco.BANDS):
+        share = (band - EDGE_BANDS[0]) / (EDGE_BANDS[1] - EDGE_BANDS[0])
+        for (vi, f_first), (_, f_last) in zip(first, last):
+            inverse = f_first ** -2 + share * (f_last ** -2 - f_first ** -2)
+            ends.append({"band": band, "vi": vi, "f_hz": inverse ** -0.5})
+    return ends
+
+
+def lock_gains(low, high, target=6.4e9):
+    """K_I, K_P and the VI of target from the lock band's two decks, each (vi, f at VP0, f after the VP step).
+
+    The deck at the lower VI steps VP up by DELTA_VP and the one at the higher VI steps it down, so that K_P is the
+    mean of both sides of VP0."""
+    (vi_a, f_a, stepped_a), (vi_b, f_b, stepped_b) = low, high
+    if not vi_b > vi_a:
+        raise sim.SimulationError("lock band: VI %g V not above %g V" % (vi_b, vi_a))
+    k_i = (f_b - f_a) / (vi_b - vi_a)
+    k_p = ((stepped_a - f_a) + (f_b - stepped_b)) / (2 * DELTA_VP)
+    if k_i <= 0:
+        raise sim.SimulationError("K_I %g Hz/V: fllpump's UP would push the frequency away" % k_i)
+    if k_p <= 0:
+        raise sim.SimulationError("K_P %g Hz/V: a higher VP lowers the frequency" % k_p)
+    vi = vco.nearest_crossing([vi_a, vi_b], [f_a, f_b], target)
+    if not vco.WINDOW_LOW <= vi <= vco.WINDOW_HIGH:
+        raise sim.SimulationError("lock band reaches %.4g GHz only at VI %.4f V, outside [%.2f, %.2f] V"
+                                  % (target / 1e9, vi, vco.WINDOW_LOW, vco.WINDOW_HIGH))
+    return {"vi": vi, "k_i": k_i, "k_p": k_p}
 
 
 def oscillator_values(corner):
-    ends = vco.measure_runs(corner, [(band, vi, vco.VP_QUIESCENT) for band in range(vco.BANDS)
-                                     for vi in (vco.WINDOW_LOW, vco.WINDOW_HIGH)],
-                            "band", stepped=True, settle=vco.BAND_SETTLE_NS)
+    order = vco.settings_order(corner)
+    window = [(vco.WINDOW_LOW, vco.VP_QUIESCENT), (vco.WINDOW_HIGH, vco.VP_QUIESCENT)]
+    spent = sim.cpu_seconds()
+
+    # EDGE BANDS
+    found = run_short(corner, [("edge_b%d" % band, band, window, vco.VREG) for band in EDGE_BANDS], order)
+    ends = bank_ends({band: [(vi, f) for (vi, _), f in zip(window, frequencies)]
+                      for band, frequencies in zip(EDGE_BANDS, found)})
     ranges = vco.band_ranges(ends)
     holding = [b for b in range(vco.BANDS) if ranges[b][0] <= 6.4e9 <= ranges[b][1]]
     if not holding:
         raise sim.SimulationError("no band holds 6.4 GHz at %s" % corner.name)
     band = min(holding, key=lambda b: abs((ranges[b][0] + ranges[b][1]) / 2.0 - 6.4e9))
-    gains = vco.gains_at(corner, band, 6.4e9, "k", ends=[m for m in ends if m["band"] == band])
-    low, high = max(vco.WINDOW_LOW, gains["vi"] - vco.DELTA_VI), min(vco.WINDOW_HIGH, gains["vi"] + vco.DELTA_VI)
-    below, above = [vco.read_deck(os.path.join(corner.folder, "kki_%02d_b%d" % (k, band)), corner, band,
-                                  [(vi, vco.VP_QUIESCENT)])[0] for k, vi in enumerate((low, high))]
-    extra = [(low, below["f_hz"]), (high, above["f_hz"])]
+    for b in range(vco.BANDS):
+        print("band %d: %.4f to %.4f GHz%s" % (b, ranges[b][0] / 1e9, ranges[b][1] / 1e9,
+                                              ", measured" if b in EDGE_BANDS else ""), file=sys.stderr)
 
-    order = vco.settings_order(corner)
-    folder = os.path.join(corner.folder, "vreg_b%d" % band)
-    vco.run_oscillator((folder, supply_deck(corner, band, gains["vi"], order[0]), order))
-    raised = vco.read_deck(folder, corner, band, [(gains["vi"], vco.VP_QUIESCENT)])[0]
-    at_vi = below["f_hz"] + gains["ki_hz_per_v"] * (gains["vi"] - low)
+    # LOCK BAND
+    low_f, high_f = ranges[band]
+    guess = vco.WINDOW_LOW + (vco.WINDOW_HIGH - vco.WINDOW_LOW) * (6.4e9 - low_f) / (high_f - low_f)
+    low, high = max(vco.WINDOW_LOW, guess - vco.DELTA_VI), min(vco.WINDOW_HIGH, guess + vco.DELTA_VI)
+    middle = (low + high) / 2
+    below, above, raised = run_short(corner, [
+        ("lock_low_b%d" % band, band, [(low, vco.VP_QUIESCENT), (low, vco.VP_QUIESCENT + DELTA_VP)], vco.VREG),
+        ("lock_high_b%d" % band, band, [(high, vco.VP_QUIESCENT), (high, vco.VP_QUIESCENT - DELTA_VP)], vco.VREG),
+        ("lock_vreg_b%d" % band, band, [(middle, vco.VP_QUIESCENT)], vco.VREG + DELTA_VREG)], order)
+    gains = lock_gains((low, below[0], below[1]), (high, above[0], above[1]))
+    print("band %d: %.3f MHz at VI %.4f V and %.3f MHz at %.4f V; 6.4 GHz at VI %.4f V, guessed %.4f V"
+          % (band, below[0] / 1e6, low, above[0] / 1e6, high, gains["vi"], guess), file=sys.stderr)
+    print("oscillator decks: %.0f s CPU" % (sim.cpu_seconds() - spent), file=sys.stderr)
 
-    values = band_tables(ends, band, extra)
+    values = band_tables(ends, band, [(low, below[0]), (high, above[0])])
     values.update({
         "osc_vp0": vco.VP_QUIESCENT,
         "osc_vreg0": vco.VREG,
-        "osc_k_i": gains["ki_hz_per_v"],
-        "osc_k_p": gains["kp_hz_per_v"],
-        "osc_k_vreg": (raised["f_hz"] - at_vi) / DELTA_VREG,
+        "osc_k_i": gains["k_i"],
+        "osc_k_p": gains["k_p"],
+        "osc_k_vreg": (raised[0] - (below[0] + above[0]) / 2) / DELTA_VREG,
         "osc_vi_lock": gains["vi"],
         "osc_band_lock": band,
     })
-    if values["osc_k_i"] <= 0:
-        raise sim.SimulationError("K_I %g Hz/V: fllpump's UP would push the frequency away" % values["osc_k_i"])
-    if values["osc_k_p"] == 0:
-        raise sim.SimulationError("K_P is zero")
     return values
 
 
@@ -415,8 +541,9 @@ def bench():
     texts = [pump.gmpump_deck(corner), pump.fllpump_deck(corner), pump.vimon_deck(corner),
              pump.pfd_deck(corner, 200e-12, corner.vdd), pump.lpf_deck(corner), lpf_deck(corner),
              ldo.dc_deck(corner), ldo.start_deck(corner), ldo.psrr_deck(corner), refdet_text]
-    jobs = [(os.path.join(folder, "fit_" + name), text) for name, text in zip(names, texts)]
-    results = dict(zip(names, sim.run_decks(jobs)))
+    jobs = [scan_deck(corner)] + [(os.path.join(folder, "fit_" + name), text) for name, text in zip(names, texts)]
+    results = dict(zip(names, sim.run_decks(jobs)[1:]))
+    print("block decks and scan: %.0f s CPU" % sim.cpu_seconds(), file=sys.stderr)
 
     values = {}
     values.update(pump_values(results["gmpump"]))
@@ -456,7 +583,9 @@ def bench():
     sim.report("sij_est_pp_ps", worst)
 
     # SCENARIOS
+    spent = sim.cpu_seconds()
     figures = run_scenarios(folder, params)
+    print("scenarios: %.0f s CPU" % (sim.cpu_seconds() - spent), file=sys.stderr)
     for scenario in SCENARIOS:
         sim.report("%s_failures" % scenario, figures[scenario]["failures"])
     if "lock_time_us" in figures["cold"]:
