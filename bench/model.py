@@ -205,25 +205,15 @@ def comparator_offset(pairs):
     raise sim.SimulationError("lockdet: CMP high and low over overlapping samples")
 
 
-def scan_offsets(scans):
-    """V_OS of each scan, given as a list of (held sample, CMP high) pairs, over which CMP switches. A scan that sweeps
-    only one side of the threshold is passed over; fails when none switches."""
-    offsets = [comparator_offset(pairs) for pairs in scans
-               if any(on for _, on in pairs) and not all(on for _, on in pairs)]
-    if not offsets:
-        raise sim.SimulationError("lockdet: CMP switches in none of the scans")
-    return offsets
-
-
 def replica_pairs(times, waves, vdd, start):
-    """(held replica sample, CMP high) after each sampling edge from start on, each bank read while it holds."""
+    """(edge, held replica sample, CMP high) after each sampling edge from start on, each bank read while it holds."""
     sampler = lockdet.Sampler(times)
     pairs = []
     for clock, plus, minus in (("cks0", "x3.ha_p", "x3.ha_n"), ("cks1", "x3.hb_p", "x3.hb_n")):
         for edge, sample in lockdet.held(times, waves, clock, plus, minus, vdd, start):
             when = edge + CMP_READ_DELAY
             if when < times[-1]:
-                pairs.append((sample, sampler.at(waves["cmp"], when) > vdd / 2))
+                pairs.append((edge, sample, sampler.at(waves["cmp"], when) > vdd / 2))
     return pairs
 
 
@@ -238,11 +228,12 @@ def replica_slope(times, waves, vdd, start, offset):
     return radius * math.cos(math.asin(-mean[2] / radius))
 
 
-# One scan of the carrier's phase across a zero of the held sample: the phase runs at SCAN_RATE from SCAN_PHASE,
-# so that the fitted edges, from lockdet's SCAN_FIT_FROM on, cover -2.3 to +0.85 rad of the grid on which lockdet's
-# two scans put the zero at -1.06 (typ), -0.62 (ss) and -0.17 rad (ff) and the threshold 0.3 to 0.6 rad from it.
-SCAN_RATE = lockdet.F_REF / 32
-SCAN_PHASE = -math.pi
+# One scan of the carrier's phase: from SCAN_PHASE at SCAN_RATE, so that the fitted edges, from lockdet's
+# SCAN_FIT_FROM on, cover -3.3 to +0.8 rad of the phase grid of lockdet's two scans. On that grid those scans put
+# the replica's zero at -0.95 (typ), -0.6 (ss) and -0.15 rad (ff), with the opposite slope at ff, so the span holds a
+# zero and a rising pass through V_OS at every corner.
+SCAN_RATE = lockdet.F_REF / 24
+SCAN_PHASE = -4.43
 SCAN_CYCLES = 20
 
 
@@ -252,14 +243,36 @@ def scan_deck(corner):
     return lockdet.deck(corner, "scan", body, stop)
 
 
+def rising_pairs(times, waves, vdd, start, offset):
+    """replica_pairs of the edges where the replica's fitted sample rises from one edge to the next.
+
+    The comparator trips some 30 mV higher on a rising sample than on a falling one at typ, and FLAG counts CMP's
+    rising edges, so V_OS is taken where the sample rises."""
+    bank_a = lockdet.held(times, waves, "cks0", "x3.ha_p", "x3.ha_n", vdd, start)
+    bank_b = lockdet.held(times, waves, "cks1", "x3.hb_p", "x3.hb_n", vdd, start)
+    a, b, _ = [(x + y) / 2 for x, y in zip(lockdet.fit_bank(bank_a, offset), lockdet.fit_bank(bank_b, offset))]
+    return select_rising(replica_pairs(times, waves, vdd, start), a, b, offset)
+
+
+def select_rising(pairs, a, b, offset):
+    """The (edge, sample, CMP) triples at which a sin(psi) + b cos(psi), psi = 2 pi offset t, rises with t."""
+    rising = []
+    for edge, sample, high in pairs:
+        psi = 2 * math.pi * offset * edge
+        if offset * (a * math.cos(psi) - b * math.sin(psi)) > 0:
+            rising.append((sample, high))
+    return rising
+
+
 def sampler_values(corner):
     """A_s of sspd, the replica's A_s and V_OS, from the scan deck that has run."""
     slope = lockdet.scan_figures(corner, "scan", SCAN_RATE)["slope"]
     start = lockdet.REF_EDGE + lockdet.SCAN_FIT_FROM * lockdet.T_REF - 0.1e-9
     times, waves = lockdet.waves(corner, "scan")
     replica = replica_slope(times, waves, corner.vdd, start, SCAN_RATE)
-    offset = abs(scan_offsets([replica_pairs(times, waves, corner.vdd, start)])[0])
-    print("scan: sspd A_s %.4f V/rad, replica A_s %.4f V/rad, V_OS %.4f V" % (slope, replica, offset), file=sys.stderr)
+    offset = comparator_offset(rising_pairs(times, waves, corner.vdd, start, SCAN_RATE))
+    print("scan: sspd A_s %.4f V/rad, replica A_s %.4f V/rad, V_OS %.4f V rising" % (slope, replica, offset),
+          file=sys.stderr)
     if not 0 < offset < replica:
         raise sim.SimulationError("lockdet: V_OS %g V outside (0, A_s %g V)" % (offset, replica))
     return {"sampler_a_s": slope, "lockdet_a_s": replica, "lockdet_v_os": offset}
@@ -315,7 +328,7 @@ def short_deck(corner, band, points, settings, vreg=vco.VREG):
     text = replace_line(text, "VVP vp 0 ", "VVP vp 0 " + steps([vp for _, vp in points]))
     text = replace_line(text, "VREF ref_src 0 ", vco.ref_source(0.0))
     text = replace_line(text, KICK_LINE, "IKICK tp tn pulse(0 %g 0 10p 10p 50p 1)" % KICK_A)
-    text = replace_line(text, ".tran ", ".tran {s}p {t}n 0 {s}p".format(s=vco.STEP_PS, t=stop + vco.RUN_ON_NS))
+    text = replace_line(text, ".tran ", ".tran %gp %gn 0 %gp" % (vco.STEP_PS, stop + vco.RUN_ON_NS, vco.STEP_PS))
     text = replace_line(text, "VSUP_VCO vsup 0 ", "VSUP_VCO vsup 0 %g" % vreg)
     return replace_line(text, "VSUP_LOAD vsupl 0 ", "VSUP_LOAD vsupl 0 %g" % vreg)
 

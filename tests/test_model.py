@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import linear_loop  # noqa: E402
 import model  # noqa: E402
 import sim  # noqa: E402
+import vco  # noqa: E402
 
 DESIGN = os.path.join(ROOT, "tests", "cases", "plant_design.params")
 
@@ -197,6 +198,161 @@ def test_band_tables_repeated_vi_fails():
         model.band_tables(end_runs(), 3, [(0.66, 6.5e9)])
 
 
+# OSCILLATOR DECKS
+def tank(band, vi, c_0=1.0e-12, c_bit=15e-15, coil=0.55e-9):
+    """An LC tank whose bank adds c_bit per band and whose varactor falls with VI."""
+    return 1 / (2 * math.pi * math.sqrt(coil * (c_0 + band * c_bit + 0.1e-12 * (1.9 - vi))))
+
+
+def test_bank_ends_known_tank():
+    edges = {band: [(vi, tank(band, vi)) for vi in (0.63, 1.87)] for band in (0, 7)}
+    ends = model.bank_ends(edges)
+    assert len(ends) == 16
+    for run in ends:
+        assert run["f_hz"] == pytest.approx(tank(run["band"], run["vi"]), rel=1e-12)
+
+
+def test_bank_ends_order_of_points_does_not_matter():
+    edges = {band: [(vi, tank(band, vi)) for vi in (1.87, 0.63)] for band in (7, 0)}
+    ends = model.bank_ends(edges)
+    assert [run["vi"] for run in ends[:2]] == [0.63, 1.87]
+    assert ends[6]["f_hz"] == pytest.approx(tank(3, 0.63), rel=1e-12)
+
+
+def test_bank_ends_edge_bands_swapped_fail():
+    edges = {0: [(vi, tank(7, vi)) for vi in (0.63, 1.87)], 7: [(vi, tank(0, vi)) for vi in (0.63, 1.87)]}
+    with pytest.raises(sim.SimulationError):
+        model.bank_ends(edges)
+
+
+def test_bank_ends_missing_band_or_point_fails():
+    with pytest.raises(sim.SimulationError):
+        model.bank_ends({0: [(0.63, tank(0, 0.63)), (1.87, tank(0, 1.87))]})
+    with pytest.raises(sim.SimulationError):
+        model.bank_ends({0: [(0.63, tank(0, 0.63))], 7: [(0.63, tank(7, 0.63)), (1.87, tank(7, 1.87))]})
+
+
+def test_bank_ends_different_vi_fails():
+    edges = {0: [(vi, tank(0, vi)) for vi in (0.63, 1.87)], 7: [(vi, tank(7, vi)) for vi in (0.66, 1.87)]}
+    with pytest.raises(sim.SimulationError):
+        model.bank_ends(edges)
+
+
+def plane(vi, vp, k_i=150e6, k_p=40e6):
+    return 6.4e9 + k_i * (vi - 1.3) + k_p * (vp - 1.25)
+
+
+def test_lock_gains_known_plane():
+    low = (1.26, plane(1.26, 1.25), plane(1.26, 1.35))
+    high = (1.36, plane(1.36, 1.25), plane(1.36, 1.15))
+    gains = model.lock_gains(low, high)
+    assert gains["k_i"] == pytest.approx(150e6, rel=1e-9)
+    assert gains["k_p"] == pytest.approx(40e6, rel=1e-9)
+    assert gains["vi"] == pytest.approx(1.3, abs=1e-9)
+
+
+def test_lock_gains_k_p_is_the_mean_of_both_sides():
+    low = (1.26, plane(1.26, 1.25), plane(1.26, 1.35, k_p=50e6))
+    high = (1.36, plane(1.36, 1.25), plane(1.36, 1.15, k_p=30e6))
+    assert model.lock_gains(low, high)["k_p"] == pytest.approx(40e6, rel=1e-9)
+
+
+def test_lock_gains_decks_swapped_fail():
+    low = (1.26, plane(1.26, 1.25), plane(1.26, 1.35))
+    high = (1.36, plane(1.36, 1.25), plane(1.36, 1.15))
+    with pytest.raises(sim.SimulationError):
+        model.lock_gains(high, low)
+
+
+def test_lock_gains_vp_of_wrong_sign_fails():
+    low = (1.26, plane(1.26, 1.25), plane(1.26, 1.35, k_p=-40e6))
+    high = (1.36, plane(1.36, 1.25), plane(1.36, 1.15, k_p=-40e6))
+    with pytest.raises(sim.SimulationError):
+        model.lock_gains(low, high)
+
+
+def test_lock_gains_crossing_outside_the_window_fails():
+    low = (1.80, 6.300e9, 6.304e9)
+    high = (1.85, 6.301e9, 6.297e9)
+    with pytest.raises(sim.SimulationError):
+        model.lock_gains(low, high)
+
+
+def write_tank(folder, frequencies, amplitude=lambda t: 0.5, step=3e-12):
+    """tank.txt with v(tp) - v(tn) at each window's frequency, switched at the middle of each gap."""
+    starts = model.window_starts(len(frequencies))
+    edges = [(a + model.WINDOW_NS + b) / 2 * 1e-9 for a, b in zip(starts, starts[1:])]
+    stop = (starts[-1] + model.WINDOW_NS + 0.05) * 1e-9
+    phase, t = 0.0, 0.0
+    with open(os.path.join(folder, "tank.txt"), "w") as handle:
+        while t < stop:
+            k = sum(1 for edge in edges if t >= edge)
+            handle.write(" ".join("%.9e %.9e" % (t, v) for v in
+                                  (amplitude(t) * math.sin(phase), 0, 0, 0, 0, 0)) + "\n")
+            phase += 2 * math.pi * frequencies[k] * step
+            t += step
+
+
+def test_short_frequencies_each_window(tmp_path):
+    write_tank(str(tmp_path), [6.35e9, 6.45e9])
+    found = model.short_frequencies(str(tmp_path), 2)
+    assert found[0] == pytest.approx(6.35e9, rel=1e-4)
+    assert found[1] == pytest.approx(6.45e9, rel=1e-4)
+
+
+def test_short_frequencies_dying_tank_fails(tmp_path):
+    write_tank(str(tmp_path), [6.4e9], amplitude=lambda t: 0.5 * math.exp(-t / 1e-9))
+    with pytest.raises(sim.SimulationError):
+        model.short_frequencies(str(tmp_path), 1)
+
+
+def test_short_frequencies_missing_file_fails(tmp_path):
+    with pytest.raises(sim.SimulationError):
+        model.short_frequencies(str(tmp_path), 1)
+
+
+def test_short_frequencies_deck_stopped_early_fails(tmp_path):
+    write_tank(str(tmp_path), [6.4e9])
+    with pytest.raises(sim.SimulationError):
+        model.short_frequencies(str(tmp_path), 2)
+
+
+def test_steps_hold_each_level_over_its_window():
+    starts = model.window_starts(2)
+    text = model.steps([0.63, 1.87])
+    edge = starts[0] + model.WINDOW_NS
+    assert text == "PWL(0 0.63 %gn 0.63 %gn 1.87)" % (edge, edge + model.STEP_NS)
+    assert starts[1] > edge + model.STEP_NS
+
+
+class FakeCorner:
+    name = "typ"
+    vdd = 1.2
+    vddh = 3.3
+    header = "header.spice"
+    netlist = "cells.spice"
+
+
+def test_short_deck_schedule_kick_and_supply():
+    text = model.short_deck(FakeCorner(), 3, [(1.3, 1.25), (1.3, 1.35)], "klu", vreg=2.6)
+    lines = text.splitlines()
+    stop = model.window_starts(2)[-1] + model.WINDOW_NS + vco.RUN_ON_NS
+    assert ".tran 3p %gn 0 3p" % stop in lines
+    assert "IKICK tp tn pulse(0 0.006 0 10p 10p 50p 1)" in lines
+    assert "VSUP_VCO vsup 0 2.6" in lines and "VSUP_LOAD vsupl 0 2.6" in lines
+    assert "VREF ref_src 0 PWL(0n 0.4 0.1n 0)" in lines
+    assert "VVP vp 0 " + model.steps([1.25, 1.35]) in lines
+    assert "VVI vi 0 " + model.steps([1.3, 1.3]) in lines
+
+
+def test_replace_line_missing_or_repeated_fails():
+    assert model.replace_line("a 1\nb 2", "b ", "b 3") == "a 1\nb 3"
+    with pytest.raises(sim.SimulationError):
+        model.replace_line("a 1\nb 2", "c ", "c 3")
+    with pytest.raises(sim.SimulationError):
+        model.replace_line("a 1\na 2", "a ", "a 3")
+
+
 # PARAMETER FILE AND SCENARIO LOGS
 def test_params_round_trip(tmp_path):
     path = str(tmp_path / "plant.params")
@@ -351,19 +507,40 @@ def test_supply_pushing_follows_the_filter():
     assert linear_loop.supply_pushing(1e6, params) == pytest.approx(10e6, rel=1e-3)
 
 
-def test_scan_offsets_pass_over_a_scan_on_one_side():
-    crossing = [(0.01 * k, 0.01 * k > 0.075) for k in range(-19, 20)]
-    below = [(-0.01 * k, False) for k in range(20)]
-    assert model.scan_offsets([below, crossing]) == pytest.approx([0.075])
-    assert model.scan_offsets([crossing, below]) == pytest.approx([0.075])
+def hysteretic_scan(rising=0.09, falling=0.05, amplitude=0.2, offset=2e6, count=120, period=5e-9):
+    """(edge, sample, CMP) over a sine scan, CMP from a comparator that trips at rising and releases at falling."""
+    triples, high = [], False
+    for k in range(count):
+        edge = 20e-9 + k * period
+        sample = amplitude * math.sin(2 * math.pi * offset * edge)
+        high = sample > (falling if high else rising)
+        triples.append((edge, sample, high))
+    return triples
 
 
-def test_scan_offsets_one_each():
-    first = [(0.01 * k, 0.01 * k > 0.045) for k in range(-19, 20)]
-    second = [(0.01 * k, 0.01 * k > 0.055) for k in range(-19, 20)]
-    assert model.scan_offsets([first, second]) == pytest.approx([0.045, 0.055])
+def test_select_rising_reads_the_rising_threshold():
+    pairs = model.select_rising(hysteretic_scan(), 0.2, 0.0, 2e6)
+    assert model.comparator_offset(pairs) == pytest.approx(0.09, abs=0.01)
 
 
-def test_scan_offsets_none_switching_fails():
+def test_select_rising_follows_the_fit_not_the_order():
+    scan = hysteretic_scan()
+    pairs = model.select_rising(list(reversed(scan)), 0.2, 0.0, 2e6)
+    assert model.comparator_offset(pairs) == pytest.approx(0.09, abs=0.01)
+
+
+def test_select_rising_with_the_slope_of_the_other_sign():
+    scan = [(edge, -sample, high) for edge, sample, high in hysteretic_scan()]
+    scan = [(edge, sample, sample > 0.07) for edge, sample, _ in scan]
+    assert model.comparator_offset(model.select_rising(scan, -0.2, 0.0, 2e6)) == pytest.approx(0.07, abs=0.01)
+
+
+def test_select_rising_of_all_pairs_overlaps_and_fails():
     with pytest.raises(sim.SimulationError):
-        model.scan_offsets([[(0.1, True), (0.2, True)], [(-0.1, False)]])
+        model.comparator_offset([(sample, high) for _, sample, high in hysteretic_scan()])
+
+
+def test_select_rising_never_rising_fails():
+    scan = [(edge, sample, False) for edge, sample, _ in hysteretic_scan()]
+    with pytest.raises(sim.SimulationError):
+        model.comparator_offset(model.select_rising(scan, 0.2, 0.0, 2e6))
