@@ -29,7 +29,7 @@ RIPPLE_TONES = ((1e6, "g1m"), (10e6, "g10m"), (50e6, "g50m"))
 
 # REFDET DECK
 REFDET_CYCLES = 6
-REFDET_SPAN = 60e-9
+REFDET_SPAN = 40e-9
 
 # LOCK DETECTOR SCANS
 # The comparator is read 4 ns after each sampling edge, just before the next one, where its output has settled.
@@ -191,6 +191,10 @@ def refdet_values(results, last_edge, vdd):
 
 
 # LOCK DETECTOR AND SAMPLER
+SSPD_BANKS = (("cks0", "vap", "van"), ("cks1", "vbp", "vbn"))
+REPLICA_BANKS = (("cks0", "x3.ha_p", "x3.ha_n"), ("cks1", "x3.hb_p", "x3.hb_n"))
+
+
 def comparator_offset(pairs):
     """V_OS from (held sample, CMP high) pairs: midway between the highest sample with CMP low and the lowest with
     CMP high, both taken on the side where CMP is high. Fails when the two sets overlap or one is empty."""
@@ -209,7 +213,7 @@ def replica_pairs(times, waves, vdd, start):
     """(edge, held replica sample, CMP high) after each sampling edge from start on, each bank read while it holds."""
     sampler = lockdet.Sampler(times)
     pairs = []
-    for clock, plus, minus in (("cks0", "x3.ha_p", "x3.ha_n"), ("cks1", "x3.hb_p", "x3.hb_n")):
+    for clock, plus, minus in REPLICA_BANKS:
         for edge, sample in lockdet.held(times, waves, clock, plus, minus, vdd, start):
             when = edge + CMP_READ_DELAY
             if when < times[-1]:
@@ -217,24 +221,32 @@ def replica_pairs(times, waves, vdd, start):
     return pairs
 
 
-def replica_slope(times, waves, vdd, start, offset):
-    """Slope of the replica banks' mean held sample at its zero, as the scan fits sspd's."""
-    bank_a = lockdet.held(times, waves, "cks0", "x3.ha_p", "x3.ha_n", vdd, start)
-    bank_b = lockdet.held(times, waves, "cks1", "x3.hb_p", "x3.hb_n", vdd, start)
-    mean = [(x + y) / 2 for x, y in zip(lockdet.fit_bank(bank_a, offset), lockdet.fit_bank(bank_b, offset))]
-    radius = math.hypot(mean[0], mean[1])
-    if radius <= abs(mean[2]):
-        raise sim.SimulationError("lockdet: replica offset %g V beyond its amplitude %g V" % (mean[2], radius))
-    return radius * math.cos(math.asin(-mean[2] / radius))
+def bank_fit(times, waves, vdd, start, offset, banks):
+    """The mean of both banks' fits a sin(psi) + b cos(psi) + c of the held sample, psi = 2 pi offset t."""
+    fits = [lockdet.fit_bank(lockdet.held(times, waves, clock, plus, minus, vdd, start), offset)
+            for clock, plus, minus in banks]
+    return [(x + y) / 2 for x, y in zip(*fits)]
 
 
-# One scan of the carrier's phase: from SCAN_PHASE at SCAN_RATE, so that the fitted edges, from lockdet's
-# SCAN_FIT_FROM on, cover -3.3 to +0.8 rad of the phase grid of lockdet's two scans. On that grid those scans put
-# the replica's zero at -0.95 (typ), -0.6 (ss) and -0.15 rad (ff), with the opposite slope at ff, so the span holds a
-# zero and a rising pass through V_OS at every corner.
+def zero_slope(fit, name):
+    """Slope (V/rad) of a fitted held sample at its zero."""
+    a, b, c = fit
+    radius = math.hypot(a, b)
+    if radius < 0.02:
+        raise sim.SimulationError("%s: held amplitude %.3f V, the banks do not sample" % (name, radius))
+    if radius <= abs(c):
+        raise sim.SimulationError("%s: offset %g V beyond the amplitude %g V" % (name, c, radius))
+    return radius * math.cos(math.asin(-c / radius))
+
+
+# One scan of the carrier's phase: from SCAN_PHASE at SCAN_RATE, so that the edges fitted, from SCAN_FIT_FROM on,
+# cover -3.3 to +0.6 rad of the phase grid of lockdet's two scans. On that grid those scans put the replica's zero at
+# -0.95 (typ), -0.6 (ss) and -0.15 rad (ff), with the opposite slope at ff, so the span holds a zero and a rising pass
+# through V_OS at every corner. Fits from the second cycle on are within 0.5 % of those from the fourth at typ.
 SCAN_RATE = lockdet.F_REF / 24
-SCAN_PHASE = -4.43
-SCAN_CYCLES = 20
+SCAN_PHASE = -3.9
+SCAN_CYCLES = 18
+SCAN_FIT_FROM = 2
 
 
 def scan_deck(corner):
@@ -243,19 +255,12 @@ def scan_deck(corner):
     return lockdet.deck(corner, "scan", body, stop)
 
 
-def rising_pairs(times, waves, vdd, start, offset):
-    """replica_pairs of the edges where the replica's fitted sample rises from one edge to the next.
+def select_rising(pairs, a, b, offset):
+    """(sample, CMP) of the (edge, sample, CMP) triples at which a sin(psi) + b cos(psi), psi = 2 pi offset t,
+    rises with t.
 
     The comparator trips some 30 mV higher on a rising sample than on a falling one at typ, and FLAG counts CMP's
     rising edges, so V_OS is taken where the sample rises."""
-    bank_a = lockdet.held(times, waves, "cks0", "x3.ha_p", "x3.ha_n", vdd, start)
-    bank_b = lockdet.held(times, waves, "cks1", "x3.hb_p", "x3.hb_n", vdd, start)
-    a, b, _ = [(x + y) / 2 for x, y in zip(lockdet.fit_bank(bank_a, offset), lockdet.fit_bank(bank_b, offset))]
-    return select_rising(replica_pairs(times, waves, vdd, start), a, b, offset)
-
-
-def select_rising(pairs, a, b, offset):
-    """The (edge, sample, CMP) triples at which a sin(psi) + b cos(psi), psi = 2 pi offset t, rises with t."""
     rising = []
     for edge, sample, high in pairs:
         psi = 2 * math.pi * offset * edge
@@ -266,11 +271,13 @@ def select_rising(pairs, a, b, offset):
 
 def sampler_values(corner):
     """A_s of sspd, the replica's A_s and V_OS, from the scan deck that has run."""
-    slope = lockdet.scan_figures(corner, "scan", SCAN_RATE)["slope"]
-    start = lockdet.REF_EDGE + lockdet.SCAN_FIT_FROM * lockdet.T_REF - 0.1e-9
     times, waves = lockdet.waves(corner, "scan")
-    replica = replica_slope(times, waves, corner.vdd, start, SCAN_RATE)
-    offset = comparator_offset(rising_pairs(times, waves, corner.vdd, start, SCAN_RATE))
+    start = lockdet.REF_EDGE + SCAN_FIT_FROM * lockdet.T_REF - 0.1e-9
+    slope = zero_slope(bank_fit(times, waves, corner.vdd, start, SCAN_RATE, SSPD_BANKS), "sspd")
+    fit = bank_fit(times, waves, corner.vdd, start, SCAN_RATE, REPLICA_BANKS)
+    replica = zero_slope(fit, "lockdet replica")
+    offset = comparator_offset(select_rising(replica_pairs(times, waves, corner.vdd, start), fit[0], fit[1],
+                                             SCAN_RATE))
     print("scan: sspd A_s %.4f V/rad, replica A_s %.4f V/rad, V_OS %.4f V rising" % (slope, replica, offset),
           file=sys.stderr)
     if not 0 < offset < replica:

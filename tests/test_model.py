@@ -507,6 +507,31 @@ def test_supply_pushing_follows_the_filter():
     assert linear_loop.supply_pushing(1e6, params) == pytest.approx(10e6, rel=1e-3)
 
 
+def test_zero_slope_known_sine():
+    assert model.zero_slope([0.12, 0.16, 0.0], "test") == pytest.approx(0.2, rel=1e-12)
+    assert model.zero_slope([0.12, -0.16, 0.1], "test") == pytest.approx(math.sqrt(0.2 ** 2 - 0.1 ** 2), rel=1e-12)
+
+
+def test_zero_slope_not_sampling_or_offset_beyond_amplitude_fails():
+    with pytest.raises(sim.SimulationError):
+        model.zero_slope([0.005, 0.01, 0.0], "test")
+    with pytest.raises(sim.SimulationError):
+        model.zero_slope([0.12, 0.16, -0.25], "test")
+
+
+def test_bank_fit_known_held_sine():
+    step, offset = 0.05e-9, 8.333e6
+    times = [k * step for k in range(2000)]
+    clock = lambda t, shift: 1.2 if ((t - shift) % 10e-9) < 5e-9 else 0.0
+    waves = {"cks0": [clock(t, 1.5e-9) for t in times], "cks1": [clock(t, 6.5e-9) for t in times],
+             "vap": [0.2 * math.sin(2 * math.pi * offset * t) + 0.03 for t in times],
+             "vbp": [0.2 * math.sin(2 * math.pi * offset * t) + 0.01 for t in times]}
+    waves["van"] = waves["vbn"] = [0.0] * len(times)
+    a, b, c = model.bank_fit(times, waves, 1.2, 10e-9, offset, model.SSPD_BANKS)
+    assert math.hypot(a, b) == pytest.approx(0.2, rel=1e-3)
+    assert c == pytest.approx(0.02, abs=1e-4)
+
+
 def hysteretic_scan(rising=0.09, falling=0.05, amplitude=0.2, offset=2e6, count=120, period=5e-9):
     """(edge, sample, CMP) over a sine scan, CMP from a comparator that trips at rising and releases at falling."""
     triples, high = [], False
