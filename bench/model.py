@@ -291,7 +291,7 @@ def sampler_values(corner):
 # reading. REF stays low: no sampling edge falls inside a deck, as in vco's first window.
 KICK_A = 6e-3
 KICK_SETTLE_NS = 1.0
-WINDOW_NS = 0.6
+WINDOW_NS = 0.75
 STEP_NS = 0.1
 STEP_SETTLE_NS = 0.5
 DELTA_VP = vco.DELTA_VP

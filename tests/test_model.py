@@ -278,12 +278,12 @@ def test_lock_gains_crossing_outside_the_window_fails():
         model.lock_gains(low, high)
 
 
-def write_tank(folder, frequencies, amplitude=lambda t: 0.5, step=3e-12):
+def write_tank(folder, frequencies, amplitude=lambda t: 0.5, step=3e-12, phase=0.0):
     """tank.txt with v(tp) - v(tn) at each window's frequency, switched at the middle of each gap."""
     starts = model.window_starts(len(frequencies))
     edges = [(a + model.WINDOW_NS + b) / 2 * 1e-9 for a, b in zip(starts, starts[1:])]
     stop = (starts[-1] + model.WINDOW_NS + 0.05) * 1e-9
-    phase, t = 0.0, 0.0
+    t = 0.0
     with open(os.path.join(folder, "tank.txt"), "w") as handle:
         while t < stop:
             k = sum(1 for edge in edges if t >= edge)
@@ -298,6 +298,12 @@ def test_short_frequencies_each_window(tmp_path):
     found = model.short_frequencies(str(tmp_path), 2)
     assert found[0] == pytest.approx(6.35e9, rel=1e-4)
     assert found[1] == pytest.approx(6.45e9, rel=1e-4)
+
+
+def test_short_frequencies_lowest_band_at_any_phase(tmp_path):
+    for phase in [0.5 * k for k in range(13)]:
+        write_tank(str(tmp_path), [5.9e9], phase=phase)
+        assert model.short_frequencies(str(tmp_path), 1)[0] == pytest.approx(5.9e9, rel=1e-4)
 
 
 def test_short_frequencies_dying_tank_fails(tmp_path):
