@@ -1,3 +1,4 @@
+import collections
 import math
 import os
 import re
@@ -139,9 +140,22 @@ def vimon_values(results):
     return {"vimon_lo": low, "vimon_hi": high}
 
 
+# The pump bench's PFD deck, stopped after the second REF edge: that edge's reset pulse is the one at 16 ns of the
+# pump bench's 17 ns deck to 0.01 fs at typ and ss.
+PFD_TRAN = (".tran 2p 17n", ".tran 2p 7n")
+PFD_FROM = 2e-9
+
+
+def pfd_deck(corner):
+    text = pump.pfd_deck(corner, 200e-12, corner.vdd)
+    if text.count(PFD_TRAN[0]) != 1:
+        raise sim.SimulationError("pump's pfd deck has no line '%s'" % PFD_TRAN[0])
+    return text.replace(PFD_TRAN[0], PFD_TRAN[1])
+
+
 def pfd_values(folder, vdd):
     times, _, down = sim.read_columns(os.path.join(folder, "pfd.txt"), 2)
-    return {"pfd_t_reset": pump.last_pulse(times, down, vdd / 2, 7e-9)}
+    return {"pfd_t_reset": pump.last_pulse(times, down, vdd / 2, PFD_FROM)}
 
 
 # REGULATOR
@@ -240,12 +254,13 @@ def zero_slope(fit, name):
 
 
 # One scan of the carrier's phase: from SCAN_PHASE at SCAN_RATE, so that the edges fitted, from SCAN_FIT_FROM on,
-# cover -3.3 to +0.6 rad of the phase grid of lockdet's two scans. On that grid those scans put the replica's zero at
-# -0.95 (typ), -0.6 (ss) and -0.15 rad (ff), with the opposite slope at ff, so the span holds a zero and a rising pass
-# through V_OS at every corner. Fits from the second cycle on are within 0.5 % of those from the fourth at typ.
-SCAN_RATE = lockdet.F_REF / 24
-SCAN_PHASE = -3.9
-SCAN_CYCLES = 18
+# cover -3.5 to +0.8 rad of the phase grid of lockdet's two scans. On that grid the sample rises through V_OS at
+# -2.9 (ff), -0.4 (typ) and +0.2 rad (ss), and passes its zero within 0.9 rad of that, so the span holds both at
+# every corner with a step to spare at either end. Fits from the second cycle on are within 0.5 % of those from the
+# fourth at typ.
+SCAN_RATE = lockdet.F_REF / 20
+SCAN_PHASE = -4.28
+SCAN_CYCLES = 17
 SCAN_FIT_FROM = 2
 
 
@@ -287,30 +302,32 @@ def sampler_values(corner):
 
 # OSCILLATOR
 # The model's own oscillator decks are vco's deck with a shorter schedule. A kick of KICK_A starts the tank near its
-# full swing, so that the first window opens after KICK_SETTLE_NS where vco's 200 uA kick needs 2 ns for the same
-# reading. REF stays low: no sampling edge falls inside a deck, as in vco's first window.
+# full swing, so that the first window opens after 1 to 1.5 ns where vco's 200 uA kick needs 2 ns for the same
+# reading. REF stays low: no sampling edge falls inside a deck, as in vco's first window. The edge bands' ends need
+# a few MHz, so their windows open 1 ns after the kick. The lock band's gains come from differences of 4 to 15 MHz,
+# so its windows open after 1.5 ns, when the kick's drift has fallen under 0.3 MHz, and run 1.2 ns.
+Schedule = collections.namedtuple("Schedule", "settle window step_settle")
+EDGE_SCHEDULE = Schedule(1.0, 0.75, 0.5)
+LOCK_SCHEDULE = Schedule(1.5, 1.2, 0.5)
 KICK_A = 6e-3
-KICK_SETTLE_NS = 1.0
-WINDOW_NS = 0.75
 STEP_NS = 0.1
-STEP_SETTLE_NS = 0.5
 DELTA_VP = vco.DELTA_VP
 EDGE_BANDS = (0, vco.BANDS - 1)
 KICK_LINE = "IKICK tp tn pulse(0 200u 0 10p 10p 50p 1)"
 
 
-def window_starts(count):
+def window_starts(count, schedule):
     """Start of each window (ns): the first after the kick, each further one after a step at the end of the one
     before."""
-    return [KICK_SETTLE_NS + k * (WINDOW_NS + STEP_NS + STEP_SETTLE_NS) for k in range(count)]
+    return [schedule.settle + k * (schedule.window + STEP_NS + schedule.step_settle) for k in range(count)]
 
 
-def steps(levels):
+def steps(levels, schedule):
     """PWL text holding each level over its window and stepping at the end of the window before."""
-    starts = window_starts(len(levels))
+    starts = window_starts(len(levels), schedule)
     points = ["0 %.6g" % levels[0]]
     for k in range(1, len(levels)):
-        edge = starts[k - 1] + WINDOW_NS
+        edge = starts[k - 1] + schedule.window
         points.append("%.6gn %.6g" % (edge, levels[k - 1]))
         points.append("%.6gn %.6g" % (edge + STEP_NS, levels[k]))
     return "PWL(%s)" % " ".join(points)
@@ -326,13 +343,13 @@ def replace_line(text, prefix, line):
     return "\n".join(lines)
 
 
-def short_deck(corner, band, points, settings, vreg=vco.VREG):
+def short_deck(corner, band, points, settings, schedule, vreg=vco.VREG):
     """vco's oscillator deck on band through (vi, vp) points, the first from its operating point and each further one
-    stepped in, with the short schedule; vreg feeds the vco and its VREG-level loads."""
+    stepped in, on schedule; vreg feeds the vco and its VREG-level loads."""
     text = vco.oscillator_deck(corner, band, points[:1], settings)
-    stop = window_starts(len(points))[-1] + WINDOW_NS
-    text = replace_line(text, "VVI vi 0 ", "VVI vi 0 " + steps([vi for vi, _ in points]))
-    text = replace_line(text, "VVP vp 0 ", "VVP vp 0 " + steps([vp for _, vp in points]))
+    stop = window_starts(len(points), schedule)[-1] + schedule.window
+    text = replace_line(text, "VVI vi 0 ", "VVI vi 0 " + steps([vi for vi, _ in points], schedule))
+    text = replace_line(text, "VVP vp 0 ", "VVP vp 0 " + steps([vp for _, vp in points], schedule))
     text = replace_line(text, "VREF ref_src 0 ", vco.ref_source(0.0))
     text = replace_line(text, KICK_LINE, "IKICK tp tn pulse(0 %g 0 10p 10p 50p 1)" % KICK_A)
     text = replace_line(text, ".tran ", ".tran %gp %gn 0 %gp" % (vco.STEP_PS, stop + vco.RUN_ON_NS, vco.STEP_PS))
@@ -340,12 +357,12 @@ def short_deck(corner, band, points, settings, vreg=vco.VREG):
     return replace_line(text, "VSUP_LOAD vsupl 0 ", "VSUP_LOAD vsupl 0 %g" % vreg)
 
 
-def short_frequencies(folder, count):
+def short_frequencies(folder, count, schedule):
     """The tank's frequency in each window of a short deck; fails on a dead or dying tank."""
     times, tank, _, _, _, _, _ = sim.read_columns(os.path.join(folder, "tank.txt"), 6)
     found = []
-    for start in window_starts(count):
-        window = (start * 1e-9, (start + WINDOW_NS) * 1e-9)
+    for start in window_starts(count, schedule):
+        window = (start * 1e-9, (start + schedule.window) * 1e-9)
         if times[-1] < window[1] * 0.999:
             raise sim.SimulationError("%s stopped at %.4g s" % (folder, times[-1]))
         try:
@@ -356,14 +373,14 @@ def short_frequencies(folder, count):
     return found
 
 
-def run_short(corner, jobs, order):
-    """Run (name, band, points, vreg) short decks, two at a time at most; the frequencies of each, in order."""
-    runs = [(os.path.join(corner.folder, name), short_deck(corner, band, points, order[0], vreg), order)
+def run_short(corner, jobs, order, schedule):
+    """Run (name, band, points, vreg) short decks on schedule, TALLY_WORKERS at a time; the frequencies of each."""
+    runs = [(os.path.join(corner.folder, name), short_deck(corner, band, points, order[0], schedule, vreg), order)
             for name, band, points, vreg in jobs]
     workers = max(1, min(int(os.environ.get("TALLY_WORKERS", "1")), len(runs)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         list(pool.map(vco.run_oscillator, runs))
-    return [short_frequencies(folder, len(points)) for (folder, _, _), (_, _, points, _) in zip(runs, jobs)]
+    return [short_frequencies(folder, len(points), schedule) for (folder, _, _), (_, _, points, _) in zip(runs, jobs)]
 
 
 def band_tables(ends, lock_band, extra):
@@ -414,25 +431,40 @@ def bank_ends(edges):
     return ends
 
 
-def lock_gains(low, high, target=6.4e9):
-    """K_I, K_P and the VI of target from the lock band's two decks, each (vi, f at VP0, f after the VP step).
+def lock_crossing(points, target=6.4e9):
+    """VI of target and K_I from the lock band's (vi, f) points: the pair that brackets target, else the end pair
+    nearer to it, extended."""
+    points = sorted(points)
+    if len(points) < 2 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise sim.SimulationError("lock band: VI points %s not two or more rising" % [vi for vi, _ in points])
+    pairs = list(zip(points, points[1:]))
+    inside = [(a, b) for a, b in pairs if (a[1] - target) * (b[1] - target) <= 0]
+    if inside:
+        a, b = inside[0]
+    else:
+        a, b = pairs[0] if abs(points[0][1] - target) < abs(points[-1][1] - target) else pairs[-1]
+    k_i = (b[1] - a[1]) / (b[0] - a[0])
+    if k_i <= 0:
+        raise sim.SimulationError("K_I %g Hz/V: fllpump's UP would push the frequency away" % k_i)
+    vi = a[0] + (target - a[1]) / k_i
+    if not vco.WINDOW_LOW <= vi <= vco.WINDOW_HIGH:
+        raise sim.SimulationError("lock band reaches %.4g GHz only at VI %.4f V, outside [%.2f, %.2f] V"
+                                  % (target / 1e9, vi, vco.WINDOW_LOW, vco.WINDOW_HIGH))
+    return vi, k_i
+
+
+def lock_k_p(low, high):
+    """K_P from the lock band's two VP decks, each (vi, f at VP0, f after the VP step).
 
     The deck at the lower VI steps VP up by DELTA_VP and the one at the higher VI steps it down, so that K_P is the
     mean of both sides of VP0."""
     (vi_a, f_a, stepped_a), (vi_b, f_b, stepped_b) = low, high
     if not vi_b > vi_a:
         raise sim.SimulationError("lock band: VI %g V not above %g V" % (vi_b, vi_a))
-    k_i = (f_b - f_a) / (vi_b - vi_a)
     k_p = ((stepped_a - f_a) + (f_b - stepped_b)) / (2 * DELTA_VP)
-    if k_i <= 0:
-        raise sim.SimulationError("K_I %g Hz/V: fllpump's UP would push the frequency away" % k_i)
     if k_p <= 0:
         raise sim.SimulationError("K_P %g Hz/V: a higher VP lowers the frequency" % k_p)
-    vi = vco.nearest_crossing([vi_a, vi_b], [f_a, f_b], target)
-    if not vco.WINDOW_LOW <= vi <= vco.WINDOW_HIGH:
-        raise sim.SimulationError("lock band reaches %.4g GHz only at VI %.4f V, outside [%.2f, %.2f] V"
-                                  % (target / 1e9, vi, vco.WINDOW_LOW, vco.WINDOW_HIGH))
-    return {"vi": vi, "k_i": k_i, "k_p": k_p}
+    return k_p
 
 
 def oscillator_values(corner):
@@ -441,7 +473,8 @@ def oscillator_values(corner):
     spent = sim.cpu_seconds()
 
     # EDGE BANDS
-    found = run_short(corner, [("edge_b%d" % band, band, window, vco.VREG) for band in EDGE_BANDS], order)
+    found = run_short(corner, [("edge_b%d" % band, band, window, vco.VREG) for band in EDGE_BANDS], order,
+                      EDGE_SCHEDULE)
     ends = bank_ends({band: [(vi, f) for (vi, _), f in zip(window, frequencies)]
                       for band, frequencies in zip(EDGE_BANDS, found)})
     ranges = vco.band_ranges(ends)
@@ -461,20 +494,32 @@ def oscillator_values(corner):
     below, above, raised = run_short(corner, [
         ("lock_low_b%d" % band, band, [(low, vco.VP_QUIESCENT), (low, vco.VP_QUIESCENT + DELTA_VP)], vco.VREG),
         ("lock_high_b%d" % band, band, [(high, vco.VP_QUIESCENT), (high, vco.VP_QUIESCENT - DELTA_VP)], vco.VREG),
-        ("lock_vreg_b%d" % band, band, [(middle, vco.VP_QUIESCENT)], vco.VREG + DELTA_VREG)], order)
-    gains = lock_gains((low, below[0], below[1]), (high, above[0], above[1]))
-    print("band %d: %.3f MHz at VI %.4f V and %.3f MHz at %.4f V; 6.4 GHz at VI %.4f V, guessed %.4f V"
-          % (band, below[0] / 1e6, low, above[0] / 1e6, high, gains["vi"], guess), file=sys.stderr)
+        ("lock_vreg_b%d" % band, band, [(middle, vco.VP_QUIESCENT)], vco.VREG + DELTA_VREG)], order, LOCK_SCHEDULE)
+    points = [(low, below[0]), (high, above[0])]
+    vi, _ = lock_crossing(points)
+
+    # The band's C-V step bends f(VI), so the straight line through its ends can miss the crossing by 50 mV (ff):
+    # one more deck on the far side then brackets it.
+    if not low <= vi <= high:
+        extra = min(vco.WINDOW_HIGH, vi + vco.DELTA_VI) if vi > high else max(vco.WINDOW_LOW, vi - vco.DELTA_VI)
+        points.append((extra, run_short(corner, [("lock_more_b%d" % band, band, [(extra, vco.VP_QUIESCENT)],
+                                                  vco.VREG)], order, LOCK_SCHEDULE)[0][0]))
+        print("band %d: 6.4 GHz outside %.4f to %.4f V, one more deck at %.4f V" % (band, low, high, extra),
+              file=sys.stderr)
+    vi, k_i = lock_crossing(points)
+    print("band %d: %s; 6.4 GHz at VI %.4f V, guessed %.4f V"
+          % (band, ", ".join("%.3f MHz at %.4f V" % (f / 1e6, v) for v, f in sorted(points)), vi, guess),
+          file=sys.stderr)
     print("oscillator decks: %.0f s CPU" % (sim.cpu_seconds() - spent), file=sys.stderr)
 
-    values = band_tables(ends, band, [(low, below[0]), (high, above[0])])
+    values = band_tables(ends, band, points)
     values.update({
         "osc_vp0": vco.VP_QUIESCENT,
         "osc_vreg0": vco.VREG,
-        "osc_k_i": gains["k_i"],
-        "osc_k_p": gains["k_p"],
+        "osc_k_i": k_i,
+        "osc_k_p": lock_k_p((low, below[0], below[1]), (high, above[0], above[1])),
         "osc_k_vreg": (raised[0] - (below[0] + above[0]) / 2) / DELTA_VREG,
-        "osc_vi_lock": gains["vi"],
+        "osc_vi_lock": vi,
         "osc_band_lock": band,
     })
     return values
@@ -559,7 +604,7 @@ def bench():
     refdet_text, last_edge = refdet_deck(corner)
     names = ["gmpump", "fllpump", "vimon", "pfd", "lpfz", "lpf", "ldodc", "ldostart", "ldopsrr", "refdet"]
     texts = [pump.gmpump_deck(corner), pump.fllpump_deck(corner), pump.vimon_deck(corner),
-             pump.pfd_deck(corner, 200e-12, corner.vdd), pump.lpf_deck(corner), lpf_deck(corner),
+             pfd_deck(corner), pump.lpf_deck(corner), lpf_deck(corner),
              ldo.dc_deck(corner), ldo.start_deck(corner), ldo.psrr_deck(corner), refdet_text]
     jobs = [scan_deck(corner)] + [(os.path.join(folder, "fit_" + name), text) for name, text in zip(names, texts)]
     results = dict(zip(names, sim.run_decks(jobs)[1:]))

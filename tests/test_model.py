@@ -242,47 +242,73 @@ def plane(vi, vp, k_i=150e6, k_p=40e6):
     return 6.4e9 + k_i * (vi - 1.3) + k_p * (vp - 1.25)
 
 
-def test_lock_gains_known_plane():
+def test_lock_crossing_known_line():
+    vi, k_i = model.lock_crossing([(1.36, plane(1.36, 1.25)), (1.26, plane(1.26, 1.25))])
+    assert k_i == pytest.approx(150e6, rel=1e-9)
+    assert vi == pytest.approx(1.3, abs=1e-9)
+
+
+def test_lock_crossing_takes_the_bracketing_pair():
+    bent = lambda vi, shift=0.0: plane(vi, 1.25) + (0 if vi <= 1.3 else 50e6 * (vi - 1.3)) + shift
+    vi, k_i = model.lock_crossing([(1.35, bent(1.35)), (1.20, bent(1.20)), (1.30, bent(1.30))])
+    assert k_i == pytest.approx(150e6, rel=1e-9)
+    assert vi == pytest.approx(1.3, abs=1e-9)
+    vi, k_i = model.lock_crossing([(vi, bent(vi, -5e6)) for vi in (1.20, 1.30, 1.35)])
+    assert k_i == pytest.approx(200e6, rel=1e-9)
+    assert vi == pytest.approx(1.325, abs=1e-9)
+
+
+def test_lock_crossing_extends_the_nearer_end():
+    vi, _ = model.lock_crossing([(1.20, plane(1.20, 1.25)), (1.25, plane(1.25, 1.25))])
+    assert vi == pytest.approx(1.3, abs=1e-9)
+
+
+def test_lock_crossing_wrong_sign_or_repeated_vi_fails():
+    with pytest.raises(sim.SimulationError):
+        model.lock_crossing([(1.26, plane(1.26, 1.25, k_i=-150e6)), (1.36, plane(1.36, 1.25, k_i=-150e6))])
+    with pytest.raises(sim.SimulationError):
+        model.lock_crossing([(1.26, 6.39e9), (1.26, 6.41e9)])
+    with pytest.raises(sim.SimulationError):
+        model.lock_crossing([(1.26, 6.39e9)])
+
+
+def test_lock_crossing_outside_the_window_fails():
+    with pytest.raises(sim.SimulationError):
+        model.lock_crossing([(1.80, 6.300e9), (1.85, 6.301e9)])
+
+
+def test_lock_k_p_known_plane():
     low = (1.26, plane(1.26, 1.25), plane(1.26, 1.35))
     high = (1.36, plane(1.36, 1.25), plane(1.36, 1.15))
-    gains = model.lock_gains(low, high)
-    assert gains["k_i"] == pytest.approx(150e6, rel=1e-9)
-    assert gains["k_p"] == pytest.approx(40e6, rel=1e-9)
-    assert gains["vi"] == pytest.approx(1.3, abs=1e-9)
+    assert model.lock_k_p(low, high) == pytest.approx(40e6, rel=1e-9)
 
 
-def test_lock_gains_k_p_is_the_mean_of_both_sides():
+def test_lock_k_p_is_the_mean_of_both_sides():
     low = (1.26, plane(1.26, 1.25), plane(1.26, 1.35, k_p=50e6))
     high = (1.36, plane(1.36, 1.25), plane(1.36, 1.15, k_p=30e6))
-    assert model.lock_gains(low, high)["k_p"] == pytest.approx(40e6, rel=1e-9)
+    assert model.lock_k_p(low, high) == pytest.approx(40e6, rel=1e-9)
 
 
-def test_lock_gains_decks_swapped_fail():
+def test_lock_k_p_decks_swapped_fail():
     low = (1.26, plane(1.26, 1.25), plane(1.26, 1.35))
     high = (1.36, plane(1.36, 1.25), plane(1.36, 1.15))
     with pytest.raises(sim.SimulationError):
-        model.lock_gains(high, low)
+        model.lock_k_p(high, low)
 
 
-def test_lock_gains_vp_of_wrong_sign_fails():
+def test_lock_k_p_of_wrong_sign_fails():
     low = (1.26, plane(1.26, 1.25), plane(1.26, 1.35, k_p=-40e6))
     high = (1.36, plane(1.36, 1.25), plane(1.36, 1.15, k_p=-40e6))
     with pytest.raises(sim.SimulationError):
-        model.lock_gains(low, high)
-
-
-def test_lock_gains_crossing_outside_the_window_fails():
-    low = (1.80, 6.300e9, 6.304e9)
-    high = (1.85, 6.301e9, 6.297e9)
-    with pytest.raises(sim.SimulationError):
-        model.lock_gains(low, high)
+        model.lock_k_p(low, high)
 
 
 def write_tank(folder, frequencies, amplitude=lambda t: 0.5, step=3e-12, phase=0.0):
     """tank.txt with v(tp) - v(tn) at each window's frequency, switched at the middle of each gap."""
-    starts = model.window_starts(len(frequencies))
-    edges = [(a + model.WINDOW_NS + b) / 2 * 1e-9 for a, b in zip(starts, starts[1:])]
-    stop = (starts[-1] + model.WINDOW_NS + 0.05) * 1e-9
+    schedule = model.EDGE_SCHEDULE
+    starts = model.window_starts(len(frequencies), schedule)
+    edges = [(a + schedule.window + b) / 2 * 1e-9 for a, b in zip(starts, starts[1:])]
+    stop = (starts[-1] + schedule.window + 0.05) * 1e-9
     t = 0.0
     with open(os.path.join(folder, "tank.txt"), "w") as handle:
         while t < stop:
@@ -295,7 +321,7 @@ def write_tank(folder, frequencies, amplitude=lambda t: 0.5, step=3e-12, phase=0
 
 def test_short_frequencies_each_window(tmp_path):
     write_tank(str(tmp_path), [6.35e9, 6.45e9])
-    found = model.short_frequencies(str(tmp_path), 2)
+    found = model.short_frequencies(str(tmp_path), 2, model.EDGE_SCHEDULE)
     assert found[0] == pytest.approx(6.35e9, rel=1e-4)
     assert found[1] == pytest.approx(6.45e9, rel=1e-4)
 
@@ -303,30 +329,31 @@ def test_short_frequencies_each_window(tmp_path):
 def test_short_frequencies_lowest_band_at_any_phase(tmp_path):
     for phase in [0.5 * k for k in range(13)]:
         write_tank(str(tmp_path), [5.9e9], phase=phase)
-        assert model.short_frequencies(str(tmp_path), 1)[0] == pytest.approx(5.9e9, rel=1e-4)
+        assert model.short_frequencies(str(tmp_path), 1, model.EDGE_SCHEDULE)[0] == pytest.approx(5.9e9, rel=1e-4)
 
 
 def test_short_frequencies_dying_tank_fails(tmp_path):
     write_tank(str(tmp_path), [6.4e9], amplitude=lambda t: 0.5 * math.exp(-t / 1e-9))
     with pytest.raises(sim.SimulationError):
-        model.short_frequencies(str(tmp_path), 1)
+        model.short_frequencies(str(tmp_path), 1, model.EDGE_SCHEDULE)
 
 
 def test_short_frequencies_missing_file_fails(tmp_path):
     with pytest.raises(sim.SimulationError):
-        model.short_frequencies(str(tmp_path), 1)
+        model.short_frequencies(str(tmp_path), 1, model.EDGE_SCHEDULE)
 
 
 def test_short_frequencies_deck_stopped_early_fails(tmp_path):
     write_tank(str(tmp_path), [6.4e9])
     with pytest.raises(sim.SimulationError):
-        model.short_frequencies(str(tmp_path), 2)
+        model.short_frequencies(str(tmp_path), 2, model.EDGE_SCHEDULE)
 
 
 def test_steps_hold_each_level_over_its_window():
-    starts = model.window_starts(2)
-    text = model.steps([0.63, 1.87])
-    edge = starts[0] + model.WINDOW_NS
+    schedule = model.LOCK_SCHEDULE
+    starts = model.window_starts(2, schedule)
+    text = model.steps([0.63, 1.87], schedule)
+    edge = starts[0] + schedule.window
     assert text == "PWL(0 0.63 %gn 0.63 %gn 1.87)" % (edge, edge + model.STEP_NS)
     assert starts[1] > edge + model.STEP_NS
 
@@ -340,15 +367,22 @@ class FakeCorner:
 
 
 def test_short_deck_schedule_kick_and_supply():
-    text = model.short_deck(FakeCorner(), 3, [(1.3, 1.25), (1.3, 1.35)], "klu", vreg=2.6)
+    schedule = model.LOCK_SCHEDULE
+    text = model.short_deck(FakeCorner(), 3, [(1.3, 1.25), (1.3, 1.35)], "klu", schedule, vreg=2.6)
     lines = text.splitlines()
-    stop = model.window_starts(2)[-1] + model.WINDOW_NS + vco.RUN_ON_NS
+    stop = model.window_starts(2, schedule)[-1] + schedule.window + vco.RUN_ON_NS
     assert ".tran 3p %gn 0 3p" % stop in lines
     assert "IKICK tp tn pulse(0 0.006 0 10p 10p 50p 1)" in lines
     assert "VSUP_VCO vsup 0 2.6" in lines and "VSUP_LOAD vsupl 0 2.6" in lines
     assert "VREF ref_src 0 PWL(0n 0.4 0.1n 0)" in lines
-    assert "VVP vp 0 " + model.steps([1.25, 1.35]) in lines
-    assert "VVI vi 0 " + model.steps([1.3, 1.3]) in lines
+    assert "VVP vp 0 " + model.steps([1.25, 1.35], schedule) in lines
+    assert "VVI vi 0 " + model.steps([1.3, 1.3], schedule) in lines
+
+
+def test_pfd_deck_stops_after_the_second_edge():
+    lines = model.pfd_deck(FakeCorner()).splitlines()
+    assert ".tran 2p 7n" in lines
+    assert not [line for line in lines if line.startswith(".tran") and line != ".tran 2p 7n"]
 
 
 def test_replace_line_missing_or_repeated_fails():
