@@ -308,7 +308,7 @@ def sampler_values(corner):
 # so its windows open after 1.5 ns, when the kick's drift has fallen under 0.3 MHz, and run 1.2 ns.
 Schedule = collections.namedtuple("Schedule", "settle window step_settle")
 EDGE_SCHEDULE = Schedule(1.0, 0.75, 0.5)
-LOCK_SCHEDULE = Schedule(1.5, 1.2, 0.5)
+LOCK_SCHEDULE = Schedule(1.5, 1.2, 0.8)
 KICK_A = 6e-3
 STEP_NS = 0.1
 DELTA_VP = vco.DELTA_VP
