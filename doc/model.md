@@ -77,15 +77,19 @@ that is not positive, G_P and G_I of opposite sign) stops the simulation at time
 ## Model bench
 
 `make model CORNER=x` runs the command bench `model` at that corner. It runs the block decks, writes the plant's
-file `plant.params` to its run folder, prints every value on stderr, computes the linear loop, and runs the four
-scenarios in Icarus. Nothing is read from an earlier run. The decks are those of the block benches where one fits:
+file `plant.params` to its run folder, prints every value on stderr, computes the linear loop, and runs the six
+scenarios in Icarus. Nothing is read from an earlier run, and no deck runs twice. The decks are those of the block
+benches where one fits, and the model's own shorter decks where the block bench's deck is longer than the model
+needs:
 
 | parameters | deck | bench it comes from |
 |---|---|---|
-| osc bands, K_I, K_P | every band at VI 0.63 and 1.87 V, then the lock band's sweep, K_I and K_P decks | vco |
-| osc_k_vreg | the lock point again with VREG (vco and its loads) 0.1 V higher, VI and VP unchanged | own, on vco's deck |
-| sampler_a_s, lockdet_a_s, lockdet_v_os | the two scans 3.125 MHz either side of 6.4 GHz; the replica's held nodes and CMP | lockdet |
-| pump_g_p_T, pump_g_i_T, fll_i_up, fll_i_dn, vimon_lo, vimon_hi, pfd_t_reset | DC sweeps and the PFD transient | pump |
+| osc bands | bands 0 and 7 at VI 0.63 and 1.87 V; the bands between from the bank's binary weighting | own, on vco's deck |
+| osc_k_i, osc_k_p, osc_vi_lock | the lock band at 6.4 GHz ± 0.05 V of VI, each with a 0.1 V step of VP; one more deck when 6.4 GHz lies outside | own, on vco's deck |
+| osc_k_vreg | the lock band between those two VI, VREG (vco and its loads) 0.1 V higher, from its own operating point | own, on vco's deck |
+| sampler_a_s, lockdet_a_s, lockdet_v_os | one scan of the carrier's phase, π/10 an edge over 4.3 rad; sspd's and the replica's held nodes and CMP | own, on lockdet's circuit |
+| pump_g_p_T, pump_g_i_T, fll_i_up, fll_i_dn, vimon_lo, vimon_hi | DC sweeps | pump |
+| pfd_t_reset | the PFD transient, stopped after the second REF edge | pump, shortened |
 | lpf_r_p, lpf_c_p | impedance at IP with 0.3 pF of varactor on VP | pump |
 | lpf_c_i, lpf_c_2, lpf_r_z, lpf_v_b, lpf_r_pre | AC sources on VC and VI at 100 kHz, DC with PRE on and off | own |
 | ldo_vreg, ldo_pg_delay | DC at 17 mA, start-up from a 1 us VDDH ramp | ldo |
@@ -95,9 +99,64 @@ A block deck that fails, a gain of the wrong sign or a value out of its range st
 K_VREG is the pushing at fixed VI and VP, so it is large and negative (the varactors see the tank's VREG less VI
 and VP); the supply-jitter estimate adds K_I and K_P back as VI and VP follow VREG through the filter.
 
+### Oscillator decks
+
+The model's oscillator decks are vco's deck (the tank with all its loads, 3 ps steps) on a shorter schedule. A
+6 mA kick starts the tank near its full swing, REF stays low, and each deck holds one to three windows:
+
+| decks | first window after the kick | window | after a step |
+|---|---|---|---|
+| bands 0 and 7 | 1.0 ns | 0.75 ns | 0.5 ns |
+| lock band | 1.5 ns | 1.2 ns | 0.8 ns |
+
+The model needs from the oscillator what the logic and the loop act on:
+- Each band's frequency at mid-window, where the search counts it against 6.4 GHz and compares the two bands that
+  bracket it, and at the window's ends, where CENTRE moves a band. At VI 1.25 V the band nearest 6.4 GHz is 11 MHz
+  below it at typ, 20 MHz above at ss and 26 MHz above at ff, and the others are 55 MHz or more away, so a few MHz
+  serve.
+- The lock band's K_I and K_P to about 2 %, since the crossover scales with K_P, and its VI at 6.4 GHz to 5 mV,
+  which is 0.7 MHz and well inside the loop's pull-in.
+
+Stepping the bank bits inside one deck does not work (failure note 84), so the bench measures bands 0 and 7 and
+takes the bands between from 1/f² moving in equal steps, the bits being binary-weighted capacitors. On the
+parameter files of the clean-clone CI run, where every band was measured, that rule is within 2.8 MHz at every band
+end at the three corners, and within 1.8 MHz on the bands next to 6.4 GHz. A 6 mA kick reads band 0 within 1.5 MHz of
+its settled frequency 1 ns after the kick at typ, against 6 MHz for vco's 200 µA kick. In the lock band's decks the
+kick's drift is under 0.3 MHz after 1.5 ns. Read 0.5 ns after VP's 0.1 V steps, K_P came out 3 % under vco's, whose
+two VP decks each start from their own operating point; 0.8 ns brings it within 2.2 % at typ.
+
+K_P is the mean of a 0.1 V step up at the lower VI and a 0.1 V step down at the higher one. K_I is the slope between
+the two decks that bracket 6.4 GHz. The VI guess is the straight line through the lock band's ends; at ff it falls
+50 mV short of the crossing, so there the bench runs a third deck beyond it.
+
+### Phase scan
+
+One deck scans the carrier's phase at π/10 an edge (a 10 MHz offset from 6.4 GHz) over the span that holds, at all
+three corners, a zero of the held sample and a pass of the replica's sample rising through V_OS. The fit of each
+bank's held sample as a sin ψ + b cos ψ + c runs from the second cycle on. A_s is the slope of the two banks' mean
+fit at its zero, for sspd and for the replica. V_OS is taken midway between the highest rising sample with CMP low
+and the lowest with CMP high, read 4 ns after each edge. The comparator trips some 30 mV higher on a rising sample
+than on a falling one at typ, and FLAG counts CMP's rising edges, so only rising samples count (failure note 83).
+
+The held sample is not a pure sine of the phase, and its slope depends on the scan's rate. Fitted on the earlier
+bench's two scans at π/32 an edge, each covering one of its zeros, sspd's A_s at typ was 0.196 V/rad at the zero where
+the sample falls and 0.184 V/rad at the one where it rises, and the earlier bench kept their mean, 0.190 V/rad. The
+single scan fits one sine over both sides of the rising zero, where lockdet's in-lock deck places the lock, and gives
+0.175 V/rad at typ. That is 4 % under the slow scan at the same zero, from the faster rate: π/16, π/12 and π/10 an
+edge gave 0.178, 0.176 and 0.175 V/rad. If the slow scan is the loop's, the model's bandwidth is some 4 % low, which
+matters at ss.
+
+At π/10 an edge the rising samples near the threshold lie 30 to 50 mV apart, so one run brackets V_OS to about
+±25 mV (0.084 to 0.136 V at typ). The three scans run at typ bracket it at 0.085 to 0.099 V (π/16), 0.041 to
+0.097 V (π/12) and 0.084 to 0.136 V (π/10). The cold start locked at 15.52 µs at typ with V_OS at 0.055, 0.069,
+0.092 and 0.110 V, so the scenarios do not need it closer.
+
+### Loop model
+
 The loop model is L(s) = A_s H_0(s) [G_P R_P K_P / (1 + s R_P C_P) + G_I K_I / (s (C_I + C2))] 2π / s, with
-H_0 = (1 − e^(−sT)) / (sT) the hold of one reference period, at pump trim 3. `bw_mhz` is the −3 dB point of
-H = L / (1 + L) and `pm_deg` the margin where |L| = 1.
+H_0 = (1 − e^(−sT)) / (sT) the hold of one reference period, at the operating pump trim (code 01, TRIM in
+`model/linear_loop.py`, which the scenarios take as `+trim`). `bw_mhz` is the −3 dB point of H = L / (1 + L) and
+`pm_deg` the margin where |L| = 1.
 
 The supply-jitter estimate takes the ldo's PSRR deck at the corner (VREG loaded by 17 mA and 20 pF, not by the real
 blocks), 25 mV peak on VDDH, the pushing K_VREG + K_I + K_P (V_B/VREG + s R_P C_P) / (1 + s R_P C_P), and |1 − H|. It is an
@@ -139,7 +198,7 @@ of `rtl/`, and ends with its count of failed assertions.
 
 | scenario | stimulus | assertions |
 |---|---|---|
-| cold | supply on at 0, CTRL enable with pump trim 3 | LOCK within 20 us of power-up; LOCK held and the frequency within 20 ppm over 20 reference cycles 3 us later |
+| cold | supply on at 0, CTRL enable with the operating pump trim | LOCK within 20 us of power-up; LOCK held and the frequency within 20 ppm over 20 reference cycles 3 us later |
 | relock | warm start locked, then VC and VI kicked 0.3 V (some 50 MHz) | LOCK falls; LOCK again within 20 us; held and within 20 ppm |
 | refloss | warm start locked, then REF stopped for 500 ns | REF_LOST within 50 ns; LOCK, EN_SS and EN_FLL low; VI within 10 mV; LOCK again within 20 us; held and within 20 ppm |
 | refloss_search | cold start, REF stopped for 500 ns 200 ns into SEARCH | as refloss, with nothing held (the preset drives VC and VI) |
@@ -147,5 +206,4 @@ of `rtl/`, and ends with its count of failed assertions.
 | step | warm start locked, then a 30 degree reference phase step | no cycle slip; back within 1 degree in 2 us; FLAG low and LOCK high throughout |
 
 The warm starts hold VC and VI at osc_vi_lock on osc_band_lock until EN_SS rises, as the loop bench's preset does.
-The sequencer of the current `rtl/` stops in SEARCH and stays in FLL after a loss, so cold, relock and the three
-reference-loss scenarios cannot pass on it; step can.
+All six pass at the three corners at pump trim 01 around the logic of this version.
