@@ -256,8 +256,8 @@ def zero_slope(fit, name):
 # One scan of the carrier's phase: from SCAN_PHASE at SCAN_RATE, so that the edges fitted, from SCAN_FIT_FROM on,
 # cover -3.5 to +0.8 rad of the phase grid of lockdet's two scans. On that grid the sample rises through V_OS at
 # -2.9 (ff), -0.4 (typ) and +0.2 rad (ss), and passes its zero within 0.9 rad of that, so the span holds both at
-# every corner with a step to spare at either end. Fits from the second cycle on are within 0.5 % of those from the
-# fourth at typ.
+# every corner with a step to spare at either end. In a scan at pi/12 an edge, fits from the second cycle on were
+# within 0.5 % of those from the fourth at typ.
 SCAN_RATE = lockdet.F_REF / 20
 SCAN_PHASE = -4.28
 SCAN_CYCLES = 17
