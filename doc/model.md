@@ -117,13 +117,13 @@ The model needs from the oscillator what the logic and the loop act on:
 - The lock band's K_I and K_P to about 2 %, since the crossover scales with K_P, and its VI at 6.4 GHz to 5 mV,
   which is 0.7 MHz and well inside the loop's pull-in.
 
-Stepping the bank bits inside one deck does not work (failure note 84), so the bench measures bands 0 and 7 and
-takes the bands between from 1/f² moving in equal steps, the bits being binary-weighted capacitors. On the
-parameter files of the clean-clone CI run, where every band was measured, that rule is within 2.8 MHz at every band
-end at the three corners, and within 1.8 MHz on the bands next to 6.4 GHz. A 6 mA kick reads band 0 within 1.5 MHz of
-its settled frequency 1 ns after the kick at typ, against 6 MHz for vco's 200 µA kick. In the lock band's decks the
-kick's drift is under 0.3 MHz after 1.5 ns. Read 0.5 ns after VP's 0.1 V steps, K_P came out 3 % under vco's, whose
-two VP decks each start from their own operating point; 0.8 ns brings it within 2.2 % at typ.
+Stepping the bank bits inside one deck does not work (failure note 84), so the bench measures bands 0 and 7 and takes
+the bands between from 1/f² moving in equal steps, the bits being binary-weighted capacitors. On the parameter files
+of the clean-clone CI run, where every band was measured, that rule is within 2.8 MHz at every band end at the three
+corners (the largest at ss, band 4 at 1.87 V), and within 1.0 MHz on the lock band. A 6 mA kick reads band 0 within
+1.5 MHz of its settled frequency 1 ns after the kick at typ, against 6 MHz for vco's 200 µA kick. In the lock band's
+decks the kick's drift is under 0.3 MHz after 1.5 ns. Read 0.5 ns after VP's 0.1 V steps, K_P came out 3 % under
+vco's, whose two VP decks each start from their own operating point; 0.8 ns brings it within 2.2 % at typ.
 
 K_P is the mean of a 0.1 V step up at the lower VI and a 0.1 V step down at the higher one. K_I is the slope between
 the two decks that bracket 6.4 GHz. The VI guess is the straight line through the lock band's ends; at ff it falls

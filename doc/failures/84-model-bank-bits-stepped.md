@@ -10,9 +10,9 @@ switched its capacitor in 3 ns after the step. The bit switch's nodes are pulled
 switch turns on, and the deck shows that this takes longer than the windows leave.
 
 **Fix.** Every oscillator deck keeps its bits fixed. The bench measures bands 0 and 7 at both ends of the window and
-takes the bands between from the bank's binary weighting, 1/f² moving in equal steps from band to band at a given
-VI. On the parameter files of the clean-clone CI run, where every band was measured, that rule gives every band
-end within 2.8 MHz (ss, band 4 at 1.87 V) and the bands next to 6.4 GHz within 1.8 MHz.
+takes the bands between from the bank's binary weighting, 1/f² moving in equal steps from band to band at a given VI.
+On the parameter files of the clean-clone CI run, where every band was measured, that rule gives every band end within
+2.8 MHz (ss, band 4 at 1.87 V) and the lock band's ends within 1.0 MHz.
 
 **Shown by.** The hand-run deck at typ (schematic, one run), the check on the stored parameter files at typ, ss and
 ff, and the model bench at the three corners.
