@@ -6,9 +6,14 @@ differential, through 50 ohm a side; VREG from 2.5 V through 0.5 ohm, VDD at the
 from VDDH. Load: each block drives the next; the spine lines carry 150 fF each, tspcdiv4's OUT 10 fF of pfd
 input besides the CNT_CLK stage, CNT_CLK 10 fF of logic input. RST is held for the first 2 ns.
 
-The window is 384 input cycles, starting half an output period before the first output edge after 5 ns, so a
+The window is 384 input cycles, starting half an output period before the first output edge after 3 ns, so a
 working chain gives exactly 12 rising edges of tspcdiv4's OUT and 6 of CNT_CLK in it. A count alone passes a chain
 that divides by 31 or 33 (12.4 and 11.6 edges in the window), so the intervals between those edges are checked too.
+The run stops 4 input cycles after the latest the CNT_CLK window can close (32 cycles after the 384 past 3 ns).
+The step is at most a 25th of the input period: the CML stages are clocked by a sinusoid and every edge of the
+chain is a transistor's, so the step limit, not the truncation error, sets the number of points. Against a 50th
+(at typ, 7.2 GHz, the first 100 cycles after 5 ns) the output edges moved by at most 0.7 ps, 0.005 input periods,
+and the currents by less than 0.03 %; a 12.5th stopped on a time step (failure note 54).
 
 Figures:
   count_err_72, count_err_58   larger absolute count error of the two outputs over the window (edges)
@@ -28,7 +33,11 @@ import measure
 import sim
 
 WINDOW_CYCLES = 384
-SETTLE = 5e-9
+SETTLE = 3e-9
+# Latest close of the CNT_CLK window past SETTLE, and the run on after it, in input cycles
+LAST_CLOSE_CYCLES = WINDOW_CYCLES + 32
+RUN_ON_CYCLES = 4
+STEPS_A_CYCLE = 25
 RUNS = {"72": 7.2e9, "58": 5.8e9}
 
 
@@ -86,8 +95,7 @@ def ratio_error(edges, input_period, ratio, window, start):
 
 
 def deck(corner, fin, folder):
-    window = WINDOW_CYCLES / fin
-    stop = SETTLE + window + 64 / fin
+    stop = SETTLE + (LAST_CLOSE_CYCLES + RUN_ON_CYCLES) / fin
     body = f"""
 .param fin={fin}
 VS vs 0 2.5
@@ -129,7 +137,7 @@ CCNT cnt 0 10f
 """
     control = f"""
 option method=trap
-tran {0.2 / fin:.4g} {stop:.6g} 0 {1 / (50 * fin):.4g}
+tran {0.2 / fin:.4g} {stop:.6g} 0 {1 / (STEPS_A_CYCLE * fin):.4g}
 wrdata {os.path.join(folder, 'edges.txt')} v(div32) v(cnt) v(cko)
 meas tran iq avg i(VMQ) from={SETTLE:.6g} to={stop:.6g}
 meas tran ih1 avg i(VMH1) from={SETTLE:.6g} to={stop:.6g}

@@ -1,35 +1,36 @@
 """vco bench: tuning range, band overlap, tuning gains, amplitude and tail current of the oscillator.
 
-Transistors: vco with its coil_pi, and the stages the top hangs on the tank. vcobuf drives sspd and lockdet (8 fF of
-wire a side on SP/SN); sspd's four held outputs carry 5 fF each for gmpump's gates and 2 fF of wire; lockdet's FLAG
-and CMP carry 5 fF and its RST is high, as in every state but LOCKED. Both samplers are clocked by refbuf (CKS0 with
-12 fF and CKS1 with 10 fF of wire, CKR with 15 fF). div2q drives both spinebufs (6 fF of wire on IP/IN/QP/QN, 150 fF
-on each spine line) and, from its tap (5 fF of wire a side), the first div2h, with the second div2h behind it. EN_H
-is low, as in lock, so both div2h are off; the second one's outputs, which reach only cml2cmos, are left open.
+Transistors: vco with its coil_pi, and the stages the top hangs on the tank, each with what the tank sees through
+it. vcobuf drives sspd and, in lockdet's place, a second sspd (8 fF of wire a side on SP/SN): lockdet's front end is
+a copy of sspd's banks with its comparator gates, about 5 fF, on each held node, and nothing else of lockdet reaches
+SP/SN. Each sampler's four held outputs carry 5 fF of gate, sspd's 2 fF of wire besides. The sampling clocks are
+held with bank A tracking and bank B holding, as in every window of a clocked run, so refbuf and REF are left out.
+div2q drives both spinebufs (6 fF of wire on IP/IN/QP/QN, 150 fF on each spine line) and, from its tap (5 fF of wire
+a side), the first div2h. EN_H is low, as in lock, so the div2h is off; the second div2h behind it is left out and
+the first one's outputs carry 3 fF of wire. Trimmed so, a deck costs a third of one with lockdet, refbuf and the
+second div2h in it, and band 3 at typ reads within 0.04 MHz of such a deck, its tail current and amplitude within
+0.1 % (failure note 51).
 Bench sources stand for the rest: VREG is a 2.5 V source through 0.5 ohm (one for the vco, one for its VREG-level
 loads, so that the vco's own current can be read), VDD is the corner's supply, IBT, IBD and both spinebufs' IBS are
 50 uA each from the 3.3 V input (bgr's mirrors), VI and VP are PWL sources stepped with 100 ps edges (the lpf holds
-them on its caps), the bank bits are VREG-level DC levels, and REF is a 200 MHz, 0.8 V pp trapezoid with 100 ps
-edges from 50 ohm, starting at its mean so that the operating point leaves refbuf's coupling capacitor settled.
+them on its caps), and the bank bits are VREG-level DC levels.
 The oscillator decks carry the loop deck's options (3 ps steps, rshunt = 1e12 ohm, abstol 1e-10, vntol 1e-5), so
 that the VI found here gives the same frequency in the loop: the trapezoidal step itself pulls a simulated tank by
 (omega h)^2/12. Without rshunt the first operating-point attempt reports a singular matrix at the vco's bias taps.
 They add a solver and gmin for the operating point alone (see OPERATING POINT below).
 
-Decks: each is one transient on one band. A 200 uA, 50 ps current kick across the tank starts it and the first
-1.5 ns window opens 2.5 ns later; by then the tank reads within 0.1 MHz of its reading 0.5 ns later at every corner
-(band 3 near 6.4 GHz). The band decks, whose figures are tens of MHz, open it after 2.0 ns, within 0.25 MHz of the
-reading at 2.5 ns. In a staircase deck each further point is stepped in (100 ps edges) at the end of a window
-and measured over the next window, 1 ns after the step, so that a point costs half a reference period. The REF
-rising edges, where the samplers kick the tank, fall in every other gap between windows; a CKS edge inside a window
-fails the deck. A step is not settled after 1 ns: the varactor gates' 20 kohm bias networks bring in the last 5 %
-of a VI step's frequency change over some 10 ns (band 3 at typ, 1.0 to 1.32 V: 2.4 MHz short 1 ns after the step,
-1.25 MHz short 11 ns after). Staircases therefore serve only where that does no harm: the top of a band, where those
-segments have finished their C-V step (0.11 MHz short at 1.87 V, band 3, typ), the coarse sweep, whose crossing only
-places the fine points, and the check point after a 0.1 V step of VP (0.05 MHz). K_I and K_P come from decks that
-each start from their own operating point.
-In each window the frequency comes from the interpolated rising zero crossings of v(TP) - v(TN), and the deck
-fails if that swing is under 0.4 V pp or its last third is more than 2 % below its first (a dead or dying tank).
+Decks: each is one transient on one band. A 5 mA, 50 ps current kick across the tank starts it at about half its
+swing, and the first 1 ns window opens 2 ns later. In a staircase deck each further point is stepped in (100 ps
+edges) at the end of a window and measured over the next window, 1 ns after the step. A step is not settled after
+1 ns: the varactor gates' 20 kohm bias networks bring in the last 5 % of a VI step's frequency change over some
+10 ns (band 3 at typ, 1.0 to 1.32 V: 2.4 MHz short 1 ns after the step, 1.25 MHz short 11 ns after). Staircases
+therefore serve only where that does no harm: the top of a band, where those segments have finished their C-V step
+(0.11 MHz short at 1.87 V, band 3, typ), the coarse sweep, whose crossing only places the fine points, and the check
+point after a 0.1 V step of VP (0.05 MHz). K_I and K_P come from decks that each start from their own operating
+point.
+In each window the frequency comes from the rising zero crossings of v(TP) - v(TN), each placed on a cubic through
+the samples around it, over an even number of periods; the deck fails if that swing is under 0.4 V pp or its last
+third is more than 2 % below its first (a dead or dying tank).
   band    every band (0..7, a set bit lowers the frequency), a staircase from VI = 0.63 to 1.87 V, VP = 1.25 V
   sweep   on the band that holds 6.4 GHz, a staircase at VI = 1.04 and 1.46 V; with the band deck's two ends,
           four points, interpolated for the crossing
@@ -63,10 +64,11 @@ Figures:
 Imported by the loop bench: vi_for_frequency(corner, band, target_hz=6.4e9) measures one band at the current
 corner with these loads (the sweep on four points, then ki and kp). The helper-loop bench imports
 measure_runs(corner, points, tag), which measures (band, VI, VP) points, each from its own operating point unless
-stepped. tank_loads(corner, stop) gives the SPICE lines of the tank's loads and their sources, on nodes tp and tn
-and the enable node enh.
+stepped. tank_loads(corner) gives the SPICE lines of the tank's loads and their sources, on nodes tp and tn and the
+enable node enh.
 """
 
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -93,19 +95,18 @@ STEP_PS = 3.0
 COIL_OHM_A_SIDE = 161.0
 
 # SCHEDULE
-T_REF_NS = 5.0
-KICK_SETTLE_NS = 2.5
+KICK_MA = 5.0
+KICK_SETTLE_NS = 2.0
 BAND_SETTLE_NS = 2.0
-WINDOW_NS = 1.5
-DWELL_NS = T_REF_NS / 2
+WINDOW_NS = 1.0
+STEP_SETTLE_NS = 1.0
+DWELL_NS = STEP_SETTLE_NS + WINDOW_NS
 EDGE_NS = 0.1
 RUN_ON_NS = 0.01
-# REF source edge start to the CKS edges, 0.46 to 0.58 ns at typ: it centres them in the gaps between windows.
-REF_LEAD_NS = 0.52
 
 # OPERATING POINT
-# With refbuf's CKR Schmitt trigger these decks' operating point fails on the Sparse solver at typ, and on KLU at ss
-# gmin stepping meets a singular matrix on the off div2h. A short deck at each corner picks the first of these
+# These decks' operating point has failed on the Sparse solver at typ (with refbuf's CKR Schmitt trigger in the
+# deck), and on KLU at ss gmin stepping meets a singular matrix on the off div2h. A short deck at each corner picks the first of these
 # settings whose operating point is clean; a deck that still fails is run again with the next. gmin at 1e-10 S
 # (ngspice's default is 1e-12) cuts gmin stepping from some 1800 iterations to 560 and moved band 3 by 0.1 kHz at typ.
 SOLVER_SETTINGS = ("klu gmin=1e-10", "sparse gmin=1e-10", "klu", "sparse")
@@ -137,31 +138,9 @@ def staircase(levels, settle=KICK_SETTLE_NS):
     return "PWL(%s)" % " ".join(points)
 
 
-def ref_rises(stop, settle=KICK_SETTLE_NS):
-    """REF source rising-edge start times (ns) whose CKS edges, in the middle of every other gap, come before stop."""
-    first_gap = settle + WINDOW_NS + (DWELL_NS - WINDOW_NS) / 2
-    rises = []
-    gap = first_gap
-    while gap < stop:
-        rises.append(gap - REF_LEAD_NS)
-        gap += T_REF_NS
-    return rises
-
-
-def ref_source(stop, settle=KICK_SETTLE_NS):
-    """REF: 0.8 V pp trapezoid from 0 to 0.8 V, written out edge by edge; it starts at its mean and falls at once."""
-    points = [(0.0, 0.4), (EDGE_NS, 0.0)]
-    for rise in ref_rises(stop, settle):
-        points += [(rise, 0.0), (rise + EDGE_NS, 0.8), (rise + T_REF_NS / 2, 0.8),
-                   (rise + T_REF_NS / 2 + EDGE_NS, 0.0)]
-    return "VREF ref_src 0 PWL(%s)" % " ".join("%.6gn %g" % point for point in points)
-
-
-def tank_loads(corner, stop, settle=KICK_SETTLE_NS):
-    """SPICE lines: the top's stages on the tank nodes tp and tn, with their loads and sources, for a run to stop (ns)
-    whose first window opens settle after the kick.
-
-    The enable node enh (EN_H) is the caller's."""
+def tank_loads(corner):
+    """SPICE lines: the top's stages on the tank nodes tp and tn, with what the tank sees through them, and their
+    sources. The enable node enh (EN_H) is the caller's."""
     return "\n".join([
         "VSUP_LOAD vsupl 0 {vreg}".format(vreg=VREG),
         "RSUP_LOAD vsupl vregl 0.5",
@@ -172,7 +151,6 @@ def tank_loads(corner, stop, settle=KICK_SETTLE_NS):
         "C_WSP sp 0 8f",
         "C_WSN sn 0 8f",
         "XSSPD vdd 0 sp sn cks0 cks1 vap van vbp vbn sspd",
-        "XLOCK vdd 0 sp sn cks0 cks1 vdd flag cmp lockdet",
         "CGAP vap 0 5f",
         "CGAN van 0 5f",
         "CGBP vbp 0 5f",
@@ -181,16 +159,20 @@ def tank_loads(corner, stop, settle=KICK_SETTLE_NS):
         "C_WVAN van 0 2f",
         "C_WVBP vbp 0 2f",
         "C_WVBN vbn 0 2f",
-        "CFLAG flag 0 5f",
-        "CCMP cmp 0 5f",
 
-        # reference path
-        ref_source(stop, settle),
-        "RREF ref_src ref 50",
-        "XREFBUF vdd 0 ref ckr cks0 cks1 refbuf",
-        "CCKR ckr 0 15f",
-        "C_WCK0 cks0 0 12f",
-        "C_WCK1 cks1 0 10f",
+        # lockdet's sampling banks
+        # lockdet's front end is a copy of sspd's banks, its comparator gates about 5 fF on each held node, and
+        # that is all of lockdet that SP/SN reach. An sspd in its place costs a fifth of lockdet's devices.
+        "XLOCK vdd 0 sp sn cks0 cks1 hap han hbp hbn sspd",
+        "CHAP hap 0 5f",
+        "CHAN han 0 5f",
+        "CHBP hbp 0 5f",
+        "CHBN hbn 0 5f",
+
+        # sampling clocks, bank A tracking
+        # In every window one bank tracks and the other holds, so held levels stand in for refbuf and its REF.
+        "VCKS0 cks0 0 {vdd}".format(vdd=corner.vdd),
+        "VCKS1 cks1 0 0",
 
         # quadrature divider and spines
         "IBD vddh ibd 50u",
@@ -208,11 +190,13 @@ def tank_loads(corner, stop, settle=KICK_SETTLE_NS):
         "CSPQP ckqp 0 150f",
         "CSPQN ckqn 0 150f",
 
-        # helper dividers, off
+        # helper divider, off
+        # The second div2h sits behind the first, which is off too, so its outputs carry only their wire.
         "C_WTAP tapp 0 5f",
         "C_WTAN tapn 0 5f",
         "XDIVH1 vregl 0 tapp tapn h1p h1n enh div2h",
-        "XDIVH2 vregl 0 h1p h1n h2p h2n enh div2h",
+        "C_WH1P h1p 0 3f",
+        "C_WH1N h1n 0 3f",
     ])
 
 
@@ -237,8 +221,8 @@ def oscillator_deck(corner, band, points, settings, probe=False, settle=KICK_SET
         "VB0 b0 0 {b}".format(b=b0),
         "VENH enh 0 0",
         "XVCO vreg 0 tp tn vp vi b2 b1 b0 enh ibt vco",
-        tank_loads(corner, stop, settle),
-        "IKICK tp tn pulse(0 200u 0 10p 10p 50p 1)",
+        tank_loads(corner),
+        "IKICK tp tn pulse(0 {kick}m 0 10p 10p 50p 1)".format(kick=KICK_MA),
         ".options method=trap rshunt=1e12 abstol=1e-10 vntol=1e-5",
         ".options " + settings,
         ".tran {s}p {t}n 0 {s}p".format(s=STEP_PS, t=(10 * STEP_PS / 1e3 if probe else stop + RUN_ON_NS)),
@@ -250,47 +234,79 @@ def oscillator_deck(corner, band, points, settings, probe=False, settle=KICK_SET
         "let vd = v(tp) - v(tn)",
         "let vs = v(sp) - v(sn)",
         "let ivco = -i(VSUP_VCO)",
-        "wrdata tank.txt vd vs v(sp) ivco v(cks0) v(cks1)",
+        "wrdata tank.txt vd vs v(sp) ivco",
     ])
     title = "vco band %d, %d points from VI %.3f V, VP %.3f V" % (band, len(points), points[0][0], points[0][1])
     return sim.deck_text(corner, title, body, control=control)
+
+
+def cubic_value(xs, ys, x):
+    """Value and slope at x of the cubic through the four points (xs, ys)."""
+    value = slope = 0.0
+    for i in range(4):
+        weight = ys[i]
+        for j in range(4):
+            if j != i:
+                weight /= xs[i] - xs[j]
+        product = 1.0
+        derivative = 0.0
+        for j in range(4):
+            if j != i:
+                derivative = derivative * (x - xs[j]) + product
+                product *= x - xs[j]
+        value += weight * product
+        slope += weight * derivative
+    return value, slope
+
+
+def rising_zeros(times, values):
+    """Rising zero crossings, each placed on the cubic through the two samples either side of it.
+
+    A straight line between two 3 ps samples misplaces a crossing by up to some 0.01 ps, as the sample grid slides
+    along the wave; that beats over a few cycles and moves a 1 ns window's frequency by up to 0.05 MHz."""
+    if len(times) != len(values):
+        raise sim.SimulationError("rising_zeros: %d times for %d values" % (len(times), len(values)))
+    if not all(math.isfinite(v) for v in values):
+        raise sim.SimulationError("rising_zeros: a value is not finite")
+    found = []
+    for k in range(2, len(times) - 1):
+        if not values[k - 1] < 0.0 <= values[k]:
+            continue
+        xs, ys = times[k - 2:k + 2], values[k - 2:k + 2]
+        line = times[k - 1] + (times[k] - times[k - 1]) * values[k - 1] / (values[k - 1] - values[k])
+        x = line
+        for _ in range(6):
+            value, slope = cubic_value(xs, ys, x)
+            if slope <= 0.0:
+                x = line
+                break
+            x -= value / slope
+        found.append(x if times[k - 1] <= x <= times[k] else line)
+    return found
+
+
+def crossing_frequency(times, values, start, stop=float("inf")):
+    """Frequency from the rising zero crossings between start and stop; fails with fewer than four.
+
+    div2q loads the tank differently on alternate cycles, so the count of periods is made even."""
+    found = [t for t in rising_zeros(times, values) if start <= t <= stop]
+    if len(found) < 4:
+        raise sim.SimulationError("%d rising zero crossings after %.3g s: not oscillating" % (len(found), start))
+    if len(found) % 2 == 0:
+        found = found[:-1]
+    return (len(found) - 1) / (found[-1] - found[0])
 
 
 def window_values(times, values, start, stop):
     return [v for t, v in zip(times, values) if start <= t <= stop]
 
 
-def crossing_frequency(times, values, start, stop=float("inf")):
-    """Frequency from the rising zero crossings between start and stop; fails with fewer than four."""
-    found = [t for t in measure.crossings(times, values, 0.0, True) if start <= t <= stop]
-    if len(found) < 4:
-        raise sim.SimulationError("%d rising zero crossings after %.3g s: not oscillating" % (len(found), start))
-    return (len(found) - 1) / (found[-1] - found[0])
-
-
-def clock_edges_inside(times, clock, level, windows):
-    """The crossings of clock through level (either way) that fall inside any (start, stop) window."""
-    edges = measure.crossings(times, clock, level, True) + measure.crossings(times, clock, level, False)
-    return sorted(t for t in edges for start, stop in windows if start <= t <= stop)
-
-
 def read_deck(folder, corner, band, points, settle=KICK_SETTLE_NS):
     """Measure each window of one staircase deck; a list of dicts with f_hz, vpp, itail_ma, out_dc, out_vpp."""
-    times, tank, out, sp, ivco, cks0, cks1 = sim.read_columns(os.path.join(folder, "tank.txt"), 6)
+    times, tank, out, sp, ivco = sim.read_columns(os.path.join(folder, "tank.txt"), 4)
     windows = [(start * 1e-9, (start + WINDOW_NS) * 1e-9) for start in window_starts(len(points), settle)]
     if times[-1] < windows[-1][1] * 0.999:
         raise sim.SimulationError("%s stopped at %.4g s" % (folder, times[-1]))
-    rises = len(ref_rises(stop_ns(len(points), settle), settle))
-    for name, clock in (("CKS0", cks0), ("CKS1", cks1)):
-        inside = clock_edges_inside(times, clock, corner.vdd / 2, windows)
-        if inside:
-            raise sim.SimulationError("%s: %s edge at %.4g ns inside a measurement window"
-                                      % (folder, name, inside[0] * 1e9))
-        toggles = len(measure.crossings(times, clock, corner.vdd / 2, True))
-        toggles += len(measure.crossings(times, clock, corner.vdd / 2, False))
-        if toggles < rises:
-            raise sim.SimulationError("%s: %s moved %d times for %d REF edges: refbuf is not running"
-                                      % (folder, name, toggles, rises))
     measured = []
     for (start, stop), (vi, vp) in zip(windows, points):
         where = "%s, window at %.2f ns" % (folder, start * 1e9)

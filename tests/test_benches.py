@@ -44,6 +44,43 @@ def test_vco_crossing_frequency_and_no_oscillation():
         vco.crossing_frequency(times, [0.01] * len(times), 0.0)
 
 
+def test_vco_cubic_crossings_on_the_bench_grid():
+    times = [k * 3e-12 for k in range(700)]
+    for phase in (0.0, 0.3, 1.1, 2.9):
+        values = [0.5 * math.sin(2 * math.pi * 6.4e9 * t + phase) + 0.1 * math.sin(4 * math.pi * 6.4e9 * t)
+                  for t in times]
+        frequency = vco.crossing_frequency(times, values, 0.2e-9, 1.2e-9)
+        assert frequency == pytest.approx(6.4e9, rel=1e-6)
+        line = [t for t in measure.crossings(times, values, 0.0, True) if 0.2e-9 <= t <= 1.2e-9][:5]
+        assert abs(frequency - 6.4e9) < abs(4 / (line[-1] - line[0]) - 6.4e9) / 10
+    for x in (0.4, 1.7):
+        assert vco.cubic_value([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 8.0, 27.0], x) == pytest.approx((x ** 3, 3 * x ** 2))
+
+
+def test_vco_frequency_over_an_even_count_of_alternating_periods():
+    long_period, short_period = 160e-12, 152e-12
+    edges, t = [], 0.0
+    for k in range(12):
+        edges.append(t)
+        t += long_period if k % 2 == 0 else short_period
+    times = [k * 0.5e-12 for k in range(int(t / 0.5e-12))]
+    values = []
+    for time in times:
+        k = max(i for i, edge in enumerate(edges) if edge <= time)
+        period = long_period if k % 2 == 0 else short_period
+        values.append(math.sin(2 * math.pi * (time - edges[k]) / period))
+    mean = 2 / (long_period + short_period)
+    for stop in (edges[7] + 10e-12, edges[8] + 10e-12):
+        assert vco.crossing_frequency(times, values, edges[1] - 10e-12, stop) == pytest.approx(mean, rel=1e-4)
+
+
+def test_vco_rising_zeros_refuse_garbled_input():
+    with pytest.raises(sim.SimulationError):
+        vco.rising_zeros([0.0, 1.0, 2.0], [0.0, 1.0])
+    with pytest.raises(sim.SimulationError):
+        vco.rising_zeros([0.0, 1.0, 2.0, 3.0], [-1.0, float("nan"), 1.0, 2.0])
+
+
 def test_vco_nearest_crossing_inside_extended_and_flat():
     assert vco.nearest_crossing([1.0, 1.1], [6.39e9, 6.41e9], 6.4e9) == pytest.approx(1.05)
     assert vco.nearest_crossing([1.0, 1.1], [6.38e9, 6.39e9], 6.4e9) == pytest.approx(1.2)
@@ -72,62 +109,51 @@ def test_vco_window_is_vimon_worst_case():
     assert vco.sweep_grid() == pytest.approx([0.63, 0.63 + 1.24 / 3, 0.63 + 2.48 / 3, 1.87])
 
 
-def test_vco_schedule_steps_and_ref_edges_between_windows():
-    assert vco.window_starts(3) == pytest.approx([2.5, 5.0, 7.5])
-    assert vco.staircase([0.63, 1.87]) == "PWL(0 0.63 4n 0.63 4.1n 1.87)"
+def test_vco_schedule_steps_between_windows():
+    assert vco.window_starts(3) == pytest.approx([2.0, 4.0, 6.0])
+    assert vco.staircase([0.63, 1.87]) == "PWL(0 0.63 3n 0.63 3.1n 1.87)"
     assert vco.staircase([1.25]) == "PWL(0 1.25)"
-    count = 6
-    starts = vco.window_starts(count)
-    rises = vco.ref_rises(vco.stop_ns(count))
-    assert rises == pytest.approx([4.5 - vco.REF_LEAD_NS, 9.5 - vco.REF_LEAD_NS, 14.5 - vco.REF_LEAD_NS])
-    for rise in rises:
-        edge = rise + vco.REF_LEAD_NS
-        assert all(edge < start - 0.4 or edge > start + vco.WINDOW_NS + 0.4 for start in starts)
-    assert vco.ref_rises(vco.stop_ns(1)) == []
-    assert vco.window_starts(2, 2.0) == pytest.approx([2.0, 4.5])
-    assert vco.ref_rises(vco.stop_ns(2, 2.0), 2.0) == pytest.approx([4.0 - vco.REF_LEAD_NS])
-
-
-def test_vco_clock_edge_inside_a_window_is_found():
-    times, values = square(5e-9, 0.5, 20e-9, 10e-12, delay=4e-9, high=1.2)
-    assert vco.clock_edges_inside(times, values, 0.6, [(3e-9, 3.9e-9)]) == []
-    inside = vco.clock_edges_inside(times, values, 0.6, [(3e-9, 4.5e-9)])
-    assert len(inside) == 1 and inside[0] == pytest.approx(4e-9, abs=20e-12)
-    falling = vco.clock_edges_inside(times, values, 0.6, [(6e-9, 7e-9)])
-    assert len(falling) == 1 and falling[0] == pytest.approx(6.5e-9, abs=20e-12)
+    assert vco.stop_ns(2) == pytest.approx(5.0)
+    assert vco.window_starts(2, 1.5) == pytest.approx([1.5, 3.5])
+    for k, start in enumerate(vco.window_starts(4)[1:], 1):
+        step = vco.window_starts(4)[k - 1] + vco.WINDOW_NS
+        assert start - step == pytest.approx(vco.STEP_SETTLE_NS)
 
 
 def test_vco_deck_has_the_real_loads_and_the_loop_options():
     corner = types.SimpleNamespace(name="typ", header="h.spice", netlist="c.spice", vdd=1.2, vddh=3.3)
     text = vco.oscillator_deck(corner, 3, [(0.63, 1.25), (1.87, 1.25)], "klu")
+    lines = text.splitlines()
     for line in ("XBUF vregl 0 tp tn sp sn vcobuf", "XSSPD vdd 0 sp sn cks0 cks1 vap van vbp vbn sspd",
-                 "XLOCK vdd 0 sp sn cks0 cks1 vdd flag cmp lockdet", "RREF ref_src ref 50",
-                 "XREFBUF vdd 0 ref ckr cks0 cks1 refbuf", "XDIV vregl 0 tp tn ip in qp qn tapp tapn ibd div2q",
+                 "XLOCK vdd 0 sp sn cks0 cks1 hap han hbp hbn sspd", "CHAP hap 0 5f", "CHBN hbn 0 5f",
+                 "VCKS0 cks0 0 1.2", "VCKS1 cks1 0 0", "XDIV vregl 0 tp tn ip in qp qn tapp tapn ibd div2q",
                  "XSPINEI vregl 0 ip in ckip ckin ibsi spinebuf", "XSPINEQ vregl 0 qp qn ckqp ckqn ibsq spinebuf",
-                 "XDIVH1 vregl 0 tapp tapn h1p h1n enh div2h", "XDIVH2 vregl 0 h1p h1n h2p h2n enh div2h",
+                 "XDIVH1 vregl 0 tapp tapn h1p h1n enh div2h", "C_WH1P h1p 0 3f",
+                 "VSUP_VCO vsup 0 2.5", "RSUP_VCO vsup vreg 0.5", "VSUP_LOAD vsupl 0 2.5", "RSUP_LOAD vsupl vregl 0.5",
+                 "IBT vddh ibt 50u", "IBD vddh ibd 50u", "IBSI vddh ibsi 50u", "IBSQ vddh ibsq 50u",
                  "VENH enh 0 0", "VB2 b2 0 0.0", "VB1 b1 0 2.5", "VB0 b0 0 2.5",
-                 "VVI vi 0 PWL(0 0.63 4n 0.63 4.1n 1.87)",
-                 ".options method=trap rshunt=1e12 abstol=1e-10 vntol=1e-5", ".tran 3.0p 6.51n 0 3.0p"):
-        assert line in text.splitlines()
-    assert "VREF ref_src 0 PWL(0n 0.4 0.1n 0 " in text
+                 "VVI vi 0 PWL(0 0.63 3n 0.63 3.1n 1.87)", "IKICK tp tn pulse(0 5.0m 0 10p 10p 50p 1)",
+                 ".options method=trap rshunt=1e12 abstol=1e-10 vntol=1e-5", ".tran 3.0p 5.01n 0 3.0p",
+                 "wrdata tank.txt vd vs v(sp) ivco"):
+        assert line in lines
+    assert not [line for line in lines if "refbuf" in line or "lockdet" in line or line.startswith("XDIVH2")]
 
 
-def write_tank(folder, amplitude, clock_edge=None, stop=4.6e-9, step=3e-12):
+def write_tank(folder, amplitude, stop=3.6e-9, step=3e-12):
     rows = []
     for k in range(int(stop / step) + 1):
         t = k * step
-        clock = 1.2 if clock_edge is not None and t >= clock_edge else 0.0
         values = [amplitude * math.sin(2 * math.pi * 6.4e9 * t), 0.3 * math.sin(2 * math.pi * 6.4e9 * t), 1.68,
-                  3.1e-3, clock, 0.0]
+                  3.1e-3]
         rows.append(" ".join("%.9e %.9e" % (t, v) for v in values))
     (folder / "tank.txt").write_text("\n".join(rows) + "\n")
 
 
-def test_vco_read_deck_known_window_dead_tank_and_clock_edge(tmp_path):
+def test_vco_read_deck_known_window_dead_tank_and_short_run(tmp_path):
     corner = types.SimpleNamespace(vdd=1.2)
     write_tank(tmp_path, 0.5)
     (point,) = vco.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25)])
-    assert point["f_hz"] == pytest.approx(6.4e9, rel=1e-5)
+    assert point["f_hz"] == pytest.approx(6.4e9, rel=1e-6)
     assert point["vpp"] == pytest.approx(1.0, rel=0.01)
     assert point["itail_ma"] == pytest.approx(3.1)
     assert point["out_dc"] == pytest.approx(1.68)
@@ -135,16 +161,16 @@ def test_vco_read_deck_known_window_dead_tank_and_clock_edge(tmp_path):
     write_tank(tmp_path, 0.5e-3)
     with pytest.raises(sim.SimulationError):
         vco.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25)])
-    write_tank(tmp_path, 0.5, clock_edge=3.5e-9)
+    write_tank(tmp_path, 0.5, stop=2.8e-9)
+    with pytest.raises(sim.SimulationError, match="stopped"):
+        vco.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25)])
+    write_tank(tmp_path, 0.5, stop=5.1e-9)
+    assert len(vco.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25), (1.4, 1.25)])) == 2
+    with pytest.raises(sim.SimulationError, match="stopped"):
+        vco.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25)] * 3)
+    (tmp_path / "tank.txt").write_text("0 1 2\n")
     with pytest.raises(sim.SimulationError):
         vco.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25)])
-    write_tank(tmp_path, 0.5, stop=3.8e-9)
-    with pytest.raises(sim.SimulationError):
-        vco.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25)])
-    write_tank(tmp_path, 0.5, stop=7.1e-9)
-    assert len(vco.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25)])) == 1
-    with pytest.raises(sim.SimulationError, match="refbuf is not running"):
-        vco.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25), (1.4, 1.25)])
 
 
 def test_duty_known_answer_and_missing_edge():
@@ -219,6 +245,21 @@ def test_divchain_ratio_from_waveform_edges():
     edges = divchain.rising_edges(times, values, 0.36, 0.84)
     assert divchain.ratio_error(edges, input_period, 31, 384 * input_period, 5e-9) < 0.05
     assert divchain.ratio_error(edges, input_period, 32, 384 * input_period, 5e-9) == pytest.approx(1.0, abs=0.05)
+
+
+def test_divchain_run_covers_the_latest_window_at_the_step_limit(tmp_path):
+    corner = types.SimpleNamespace(name="typ", header="h.spice", netlist="c.spice", vdd=1.2, vddh=3.3)
+    for fin in divchain.RUNS.values():
+        period = 1 / fin
+        text = divchain.deck(corner, fin, str(tmp_path))
+        (line,) = [line for line in text.splitlines() if line.startswith("tran ")]
+        stop, step_limit = float(line.split()[2]), float(line.split()[4])
+        assert step_limit == pytest.approx(period / 25, rel=1e-3)
+        for ratio in (32, 64):
+            latest_first = divchain.SETTLE + ratio * period * 0.999
+            closing = latest_first - ratio * period / 2 + divchain.WINDOW_CYCLES * period
+            assert closing < stop - 3 * period
+        assert stop < divchain.SETTLE + 424 * period
 
 
 def test_divchain_ratio_too_few_edges_or_none_fails():
