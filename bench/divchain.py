@@ -6,14 +6,16 @@ differential, through 50 ohm a side; VREG from 2.5 V through 0.5 ohm, VDD at the
 from VDDH. Load: each block drives the next; the spine lines carry 150 fF each, tspcdiv4's OUT 10 fF of pfd
 input besides the CNT_CLK stage, CNT_CLK 10 fF of logic input. RST is held for the first 2 ns.
 
-The window is 384 input cycles, starting half an output period before the first output edge after 3 ns, so a
+The window is 384 input cycles, starting half an output period before the first output edge after 5 ns, so a
 working chain gives exactly 12 rising edges of tspcdiv4's OUT and 6 of CNT_CLK in it. A count alone passes a chain
 that divides by 31 or 33 (12.4 and 11.6 edges in the window), so the intervals between those edges are checked too.
-The run stops 4 input cycles after the latest the CNT_CLK window can close (32 cycles after the 384 past 3 ns).
-The step is at most a 25th of the input period: the CML stages are clocked by a sinusoid and every edge of the
+The run stops 4 input cycles after the latest the CNT_CLK window can close (32 cycles after the 384 past 5 ns).
+The first edge of each output after RST comes up to 2.1 input periods early (ss, 5.8 GHz), and the last of them
+at 3.7 ns (CNT_CLK, ss, 7.2 GHz), so the window stays clear of them by opening after 5 ns.
+The step is at most a 20th of the input period: the CML stages are clocked by a sinusoid and every edge of the
 chain is a transistor's, so the step limit, not the truncation error, sets the number of points. Against a 50th
-(at typ, 7.2 GHz, the first 100 cycles after 5 ns) the output edges moved by at most 0.7 ps, 0.005 input periods,
-and the currents by less than 0.03 %; a 12.5th stopped on a time step (failure note 54).
+(at typ, 7.2 GHz, the first 100 cycles after 5 ns) the output edges moved by at most 0.7 ps with a 25th and 1.7 ps
+(0.012 input periods) with an 18th; a 12.5th stopped on a time step (failure note 54).
 
 Figures:
   count_err_72, count_err_58   larger absolute count error of the two outputs over the window (edges)
@@ -33,11 +35,11 @@ import measure
 import sim
 
 WINDOW_CYCLES = 384
-SETTLE = 3e-9
+SETTLE = 5e-9
 # Latest close of the CNT_CLK window past SETTLE, and the run on after it, in input cycles
 LAST_CLOSE_CYCLES = WINDOW_CYCLES + 32
 RUN_ON_CYCLES = 4
-STEPS_A_CYCLE = 25
+STEPS_A_CYCLE = 20
 RUNS = {"72": 7.2e9, "58": 5.8e9}
 
 

@@ -8,10 +8,6 @@ bench's own decks (bench/vco.py: the vco and the tank's real next stages on tran
 off in FLL mode, so the filter holds VP at its bias.
 Integration: trapezoidal with xmu = 0.45. Plain trapezoidal steps of 100 ps on nodes whose own time constant is a few
 ps leave an error that changes sign every step and hardly decays; the run from below then stopped on a time step.
-Steps are at most 250 ps, with the truncation-error tolerance trtol at 20 (ngspice's default is 7): the edges of R,
-the divided clock and the pfd's pulses set the step near every event, and device loading takes nine tenths of the
-run, so each Newton iteration saved counts. Over the first 0.3 us from above this took 26 % fewer iterations than
-100 ps steps at the default tolerance; steps of 500 ps stopped on a time step (failure note 55).
 Drive: R is a 200 MHz clock from a 50 ohm source with 50 ps edges through two sg13_lv inverters (the CKR buffer).
 Bias: IB of the fllpump is 50 uA from VDDH. VREG is 2.5 V through 0.5 ohm. VC and VI start (.ic) where the fit
 gives 6.4 GHz + 50 MHz in one run and 6.4 GHz - 50 MHz in the other; each run lasts 6 us, 1 us past the 5 us limit,
@@ -132,8 +128,8 @@ XPFD vdd 0 ckr div en up dn pfd
 XPUMP vreg vdd 0 up dn en vi ib fllpump
 XLPF vreg 0 ip ii vp vi vc lo lo lpf
 .ic v(vi)={vi} v(vc)={vi} v(xosc.ph)=0
-.options method=trap xmu=0.45 trtol=20
-.tran 1n {stop}u 0 250p
+.options method=trap xmu=0.45
+.tran 1n {stop}u 0 100p
 """.format(vdd=corner.vdd, vddh=corner.vddh, f0="%.10g" % f0, vi0=VI_CENTRE, k1="%.10g" % k1, k2="%.10g" % k2,
            k3="%.10g" % k3,
            vi=vi_start, stop=STOP_US)

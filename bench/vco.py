@@ -20,7 +20,8 @@ that the VI found here gives the same frequency in the loop: the trapezoidal ste
 They add a solver and gmin for the operating point alone (see OPERATING POINT below).
 
 Decks: each is one transient on one band. A 5 mA, 50 ps current kick across the tank starts it at about half its
-swing, and the first 1 ns window opens 2 ns later. In a staircase deck each further point is stepped in (100 ps
+swing, and the first 1 ns window opens 2 ns later; a bottom end of a band then reads some 0.13 MHz under its settled
+value, where a 200 uA kick left it 0.35 MHz under (failure note 52). In a staircase deck each further point is stepped in (100 ps
 edges) at the end of a window and measured over the next window, 1 ns after the step. A step is not settled after
 1 ns: the varactor gates' 20 kohm bias networks bring in the last 5 % of a VI step's frequency change over some
 10 ns (band 3 at typ, 1.0 to 1.32 V: 2.4 MHz short 1 ns after the step, 1.25 MHz short 11 ns after). Staircases
@@ -29,7 +30,7 @@ therefore serve only where that does no harm: the top of a band, where those seg
 point after a 0.1 V step of VP (0.05 MHz). K_I and K_P come from decks that each start from their own operating
 point.
 In each window the frequency comes from the rising zero crossings of v(TP) - v(TN), each placed on a cubic through
-the samples around it, over an even number of periods; the deck fails if that swing is under 0.4 V pp or its last
+the samples around it, over an even number of periods (failure note 53); the deck fails if that swing is under 0.4 V pp or its last
 third is more than 2 % below its first (a dead or dying tank).
   band    every band (0..7, a set bit lowers the frequency), a staircase from VI = 0.63 to 1.87 V, VP = 1.25 V
   sweep   on the band that holds 6.4 GHz, a staircase at VI = 1.04 and 1.46 V; with the band deck's two ends,
@@ -105,8 +106,8 @@ EDGE_NS = 0.1
 RUN_ON_NS = 0.01
 
 # OPERATING POINT
-# These decks' operating point has failed on the Sparse solver at typ (with refbuf's CKR Schmitt trigger in the
-# deck), and on KLU at ss gmin stepping meets a singular matrix on the off div2h. A short deck at each corner picks the first of these
+# On KLU with gmin at 1e-10 S the operating point of these decks reports a singular matrix at typ and ss, and with
+# refbuf in the deck it failed on the Sparse solver at typ. A short deck at each corner picks the first of these
 # settings whose operating point is clean; a deck that still fails is run again with the next. gmin at 1e-10 S
 # (ngspice's default is 1e-12) cuts gmin stepping from some 1800 iterations to 560 and moved band 3 by 0.1 kHz at typ.
 SOLVER_SETTINGS = ("klu gmin=1e-10", "sparse gmin=1e-10", "klu", "sparse")

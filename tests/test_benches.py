@@ -254,7 +254,7 @@ def test_divchain_run_covers_the_latest_window_at_the_step_limit(tmp_path):
         text = divchain.deck(corner, fin, str(tmp_path))
         (line,) = [line for line in text.splitlines() if line.startswith("tran ")]
         stop, step_limit = float(line.split()[2]), float(line.split()[4])
-        assert step_limit == pytest.approx(period / 25, rel=1e-3)
+        assert step_limit == pytest.approx(period / 20, rel=1e-3)
         for ratio in (32, 64):
             latest_first = divchain.SETTLE + ratio * period * 0.999
             closing = latest_first - ratio * period / 2 + divchain.WINDOW_CYCLES * period
