@@ -2,8 +2,8 @@
 
 ## Seen
 fllacq took 1219 CPU seconds at typ in the last clean-clone CI run, against an aim of 400 s, and its two 6 us
-acquisition runs took most of it. A 0.3 us run from 6.45 GHz at typ (the bench's deck with a fitted stand-in of
-165 MHz/V) took 22339 Newton iterations over 4801 time points, 465 of them rejected. Device loading took 88 % of the
+acquisition runs took most of it. A 0.3 us run from 6.45 GHz at typ (the bench's deck with a fitted stand-in of 165
+MHz/V) took 22339 Newton iterations over 4801 time points, 465 of them rejected. Device loading took 88 % of the
 run, about 1 ms an iteration for the deck's 126 PSP devices.
 
 ## Cause
@@ -31,5 +31,8 @@ None for the acquisition runs. They keep 100 ps steps and the default tolerances
 now cost about a quarter of what they did (notes 51 and 52).
 
 ## Shown by
-fllacq at typ, run before and after on the same machine with other benches beside it (see the table of the bench
-times in the README).
+fllacq at typ before and after, run on the same machine with other benches beside it. The nine oscillator decks took
+26 to 32 s each before and 7 to 9 s after, and the bench 1510 and 1321 CPU seconds. The acquisition runs took 634
+and 656 s before and about the same after, so the bench stays near three times its aim. From above the loop settled
+at 3.321 us in both, from below at 3.554 us before and 3.548 us after, and the mean errors over the last microsecond
+moved by less than 0.0001 MHz; the fit's slope at 6.4 GHz went from 162.62 to 162.68 MHz/V.
