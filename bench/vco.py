@@ -21,17 +21,17 @@ They add a solver and gmin for the operating point alone (see OPERATING POINT be
 
 Decks: each is one transient on one band. A 5 mA, 50 ps current kick across the tank starts it at about half its
 swing, and the first 1 ns window opens 2 ns later; a bottom end of a band then reads some 0.13 MHz under its settled
-value, where a 200 uA kick left it 0.35 MHz under (failure note 52). In a staircase deck each further point is stepped in (100 ps
-edges) at the end of a window and measured over the next window, 1 ns after the step. A step is not settled after
-1 ns: the varactor gates' 20 kohm bias networks bring in the last 5 % of a VI step's frequency change over some
-10 ns (band 3 at typ, 1.0 to 1.32 V: 2.4 MHz short 1 ns after the step, 1.25 MHz short 11 ns after). Staircases
-therefore serve only where that does no harm: the top of a band, where those segments have finished their C-V step
-(0.11 MHz short at 1.87 V, band 3, typ), the coarse sweep, whose crossing only places the fine points, and the check
-point after a 0.1 V step of VP (0.05 MHz). K_I and K_P come from decks that each start from their own operating
-point.
+value, where a 200 uA kick left it 0.35 MHz under (failure note 52). In a staircase deck each further point is
+stepped in (100 ps edges) at the end of a window and measured over the next window, 1 ns after the step. A step is
+not settled after 1 ns: the varactor gates' 20 kohm bias networks bring in the last 5 % of a VI step's frequency
+change over some 10 ns (band 3 at typ, 1.0 to 1.32 V: 2.4 MHz short 1 ns after the step, 1.25 MHz short 11 ns
+after). Staircases therefore serve only where that does no harm: the top of a band, where those segments have
+finished their C-V step (0.11 MHz short at 1.87 V, band 3, typ), the coarse sweep, whose crossing only places the
+fine points, and the check point after a 0.1 V step of VP (0.05 MHz). K_I and K_P come from decks that each start
+from their own operating point.
 In each window the frequency comes from the rising zero crossings of v(TP) - v(TN), each placed on a cubic through
-the samples around it, over an even number of periods (failure note 53); the deck fails if that swing is under 0.4 V pp or its last
-third is more than 2 % below its first (a dead or dying tank).
+the samples around it, over an even number of periods (failure note 53); the deck fails if that swing is under 0.4 V
+pp or its last third is more than 2 % below its first (a dead or dying tank).
   band    every band (0..7, a set bit lowers the frequency), a staircase from VI = 0.63 to 1.87 V, VP = 1.25 V
   sweep   on the band that holds 6.4 GHz, a staircase at VI = 1.04 and 1.46 V; with the band deck's two ends,
           four points, interpolated for the crossing

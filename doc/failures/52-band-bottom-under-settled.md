@@ -3,8 +3,9 @@
 ## Seen
 With the trimmed loads of note 51, a 5 mA kick and a 1 ns window opening 2 ns after it, the vco bench read every
 band's bottom end, VI = 0.63 V, up to 0.32 MHz higher than the bench as it stood before, run at the same corners on
-the same machine (0.12 to 0.27 MHz at typ, 0.23 to 0.32 at ss, 0.00 to 0.15 at ff). The top ends and the starting points of
-the K_I and K_P decks moved by less than 0.1 MHz, the check point after the VP step by up to 0.17 MHz (ss).
+the same machine (0.12 to 0.27 MHz at typ, 0.23 to 0.32 at ss, 0.00 to 0.15 at ff). The top ends and the starting
+points of the K_I and K_P decks moved by less than 0.1 MHz, the check point after the VP step by up to 0.17 MHz
+(ss).
 
 ## Cause
 The old figure was the low one. Runs of bands 3 and 7 at typ, VI = 0.63 V, held for 9 ns with the trimmed loads,
