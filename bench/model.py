@@ -302,8 +302,8 @@ def sampler_values(corner):
 
 # OSCILLATOR
 # The model's own oscillator decks are vco's deck with a shorter schedule. A kick of KICK_A starts the tank near its
-# full swing, so that the first window opens after 1 to 1.5 ns where vco's 200 uA kick needs 2 ns for the same
-# reading. REF stays low: no sampling edge falls inside a deck, as in vco's first window. The edge bands' ends need
+# full swing, so that the first window opens after 1 to 1.5 ns where vco's own schedule waits 2 ns. vco's deck holds
+# the sampling clocks, so no sampling edge falls inside a deck. The edge bands' ends need
 # a few MHz, so their windows open 1 ns after the kick. The lock band's gains come from differences of 4 to 15 MHz,
 # so its windows open after 1.5 ns, when the kick's drift has fallen under 0.3 MHz, and run 1.2 ns.
 Schedule = collections.namedtuple("Schedule", "settle window step_settle")
@@ -313,7 +313,7 @@ KICK_A = 6e-3
 STEP_NS = 0.1
 DELTA_VP = vco.DELTA_VP
 EDGE_BANDS = (0, vco.BANDS - 1)
-KICK_LINE = "IKICK tp tn pulse(0 200u 0 10p 10p 50p 1)"
+KICK_LINE = "IKICK tp tn "
 
 
 def window_starts(count, schedule):
@@ -350,7 +350,6 @@ def short_deck(corner, band, points, settings, schedule, vreg=vco.VREG):
     stop = window_starts(len(points), schedule)[-1] + schedule.window
     text = replace_line(text, "VVI vi 0 ", "VVI vi 0 " + steps([vi for vi, _ in points], schedule))
     text = replace_line(text, "VVP vp 0 ", "VVP vp 0 " + steps([vp for _, vp in points], schedule))
-    text = replace_line(text, "VREF ref_src 0 ", vco.ref_source(0.0))
     text = replace_line(text, KICK_LINE, "IKICK tp tn pulse(0 %g 0 10p 10p 50p 1)" % KICK_A)
     text = replace_line(text, ".tran ", ".tran %gp %gn 0 %gp" % (vco.STEP_PS, stop + vco.RUN_ON_NS, vco.STEP_PS))
     text = replace_line(text, "VSUP_VCO vsup 0 ", "VSUP_VCO vsup 0 %g" % vreg)
@@ -359,7 +358,7 @@ def short_deck(corner, band, points, settings, schedule, vreg=vco.VREG):
 
 def short_frequencies(folder, count, schedule):
     """The tank's frequency in each window of a short deck; fails on a dead or dying tank."""
-    times, tank, _, _, _, _, _ = sim.read_columns(os.path.join(folder, "tank.txt"), 6)
+    times, tank, _, _, _ = sim.read_columns(os.path.join(folder, "tank.txt"), 4)
     found = []
     for start in window_starts(count, schedule):
         window = (start * 1e-9, (start + schedule.window) * 1e-9)

@@ -314,7 +314,7 @@ def write_tank(folder, frequencies, amplitude=lambda t: 0.5, step=3e-12, phase=0
         while t < stop:
             k = sum(1 for edge in edges if t >= edge)
             handle.write(" ".join("%.9e %.9e" % (t, v) for v in
-                                  (amplitude(t) * math.sin(phase), 0, 0, 0, 0, 0)) + "\n")
+                                  (amplitude(t) * math.sin(phase), 0, 0, 0)) + "\n")
             phase += 2 * math.pi * frequencies[k] * step
             t += step
 
@@ -374,7 +374,7 @@ def test_short_deck_schedule_kick_and_supply():
     assert ".tran 3p %gn 0 3p" % stop in lines
     assert "IKICK tp tn pulse(0 0.006 0 10p 10p 50p 1)" in lines
     assert "VSUP_VCO vsup 0 2.6" in lines and "VSUP_LOAD vsupl 0 2.6" in lines
-    assert "VREF ref_src 0 PWL(0n 0.4 0.1n 0)" in lines
+    assert not [line for line in lines if line.startswith("VREF")]
     assert "VVP vp 0 " + model.steps([1.25, 1.35], schedule) in lines
     assert "VVI vi 0 " + model.steps([1.3, 1.3], schedule) in lines
 
