@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -127,3 +128,63 @@ def test_deck_cpu_reads_each_log_and_fails_without_it(tmp_path):
     assert lockdet.deck_cpu(corner, ["one", "two"]) == pytest.approx(42.5)
     with pytest.raises(sim.SimulationError):
         lockdet.deck_cpu(corner, ["one", "bad"])
+
+
+def test_step_slope_known_fall_and_wrong_side():
+    import lockdet
+    assert lockdet.step_slope([0.002, -0.002], [-0.017, -0.021], 0.1) == pytest.approx(0.19)
+    assert lockdet.step_slope([-0.002, 0.002], [-0.021, -0.017], 0.1) == pytest.approx(0.19)
+    with pytest.raises(sim.SimulationError):
+        lockdet.step_slope([0.002, -0.002], [0.021, 0.017], 0.1)
+    with pytest.raises(sim.SimulationError):
+        lockdet.step_slope([0.002, -0.002], [0.001, -0.003], 0.1)
+    with pytest.raises(sim.SimulationError):
+        lockdet.step_slope([0.002, -0.002], [-0.017], 0.1)
+    with pytest.raises(sim.SimulationError):
+        lockdet.step_slope([], [], 0.1)
+
+
+def test_lock_residual_known_and_beyond_tolerance():
+    import lockdet
+    assert lockdet.lock_residual([0.0102, -0.0098], 0.2, 0.01) == pytest.approx(0.001)
+    assert lockdet.lock_residual([-0.0098, 0.0102], 0.2, 0.01) == pytest.approx(0.001)
+    assert lockdet.lock_residual([-0.0102, 0.0098], 0.2, 0.01) == pytest.approx(-0.001)
+    with pytest.raises(sim.SimulationError):
+        lockdet.lock_residual([0.004, 0.004], 0.2, 0.01)
+    with pytest.raises(sim.SimulationError):
+        lockdet.lock_residual([], 0.2, 0.01)
+    with pytest.raises(sim.SimulationError):
+        lockdet.lock_residual([0.0, 0.0], 0.0, 0.01)
+
+
+def test_beat_schedule_settles_once_and_keeps_the_phase():
+    import lockdet
+    segments, corners = lockdet.beat_schedule()
+    assert [name for name, _, _, _ in segments] == ["8p3", "10", "12p5", "20"]
+    assert segments[0][2] == pytest.approx(lockdet.START_SETTLE)
+    for (_, beat, begin, stop), (_, _, _, previous) in zip(segments[1:], segments):
+        assert begin - previous == pytest.approx(lockdet.BEAT_SETTLE)
+    for name, beat, begin, stop in segments:
+        assert stop - begin == pytest.approx(1 / beat)
+    for (start, phase), (stop, following), (_, beat, _, _) in zip(corners, corners[1:], segments):
+        assert following - phase == pytest.approx(2 * math.pi * beat * (stop - start))
+
+
+def test_lock_schedule_kicks_a_bank_a_edge_after_the_quiet_stretch():
+    import lockdet
+    end, kick, step, stop = lockdet.lock_schedule()
+    assert end == pytest.approx(lockdet.LOCK_RELEASE + lockdet.QUIET_SPAN)
+    assert end + 2 * NS < kick <= end + 2 * NS + lockdet.LOGIC_CYCLE
+    assert ((kick - lockdet.REF_EDGE - lockdet.CKS_FALL) / lockdet.LOGIC_CYCLE) % 1 == pytest.approx(0, abs=1e-6)
+    assert kick + lockdet.LOGIC_CYCLE + 1 * NS < step < kick + lockdet.LOGIC_CYCLE + 2 * NS
+    assert stop > kick + (lockdet.STEP_SAMPLES + 1) * lockdet.LOGIC_CYCLE + 1 * NS
+
+
+def test_loop_deck_adds_the_loop_phase_to_the_carrier():
+    import types
+    import lockdet
+    corner = types.SimpleNamespace(name="typ", vdd=1.2)
+    text = lockdet.body(corner, 0.0, (), 4, loop_open=50 * NS)
+    assert text.count("+ v(phase) - v(coarse))") == 2
+    assert "BPH 0 phase I = -%g * v(loop_on)" % lockdet.LOOP_GAIN in text
+    assert "v(phase)" not in lockdet.body(corner, 0.0, (), 4)
