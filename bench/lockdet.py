@@ -24,7 +24,8 @@ SWEEP_STEP = 0.5e-9           # release times swept over one beat period
 
 # A fixed step limit of T_vco/16 on a grid that divides T_ref: every cycle is integrated alike, so the in-lock
 # state is periodic and short decks stand for a whole window. T_vco/8 moved the held samples by 10 mV and T_vco/32 by
-# 0.4 mV against this step; the breakpoint windows used before scattered them by +-30 mV from edge to edge.
+# 0.4 mV against this step; the breakpoint windows used before scattered them by +-30 mV from edge to edge. T_vco/8
+# also gave the 12.5 MHz beat two CMP rises a period at typ, against one at this step.
 MAX_STEP = T_VCO / 16
 LOSS_STEP = 40e-12            # carrier off: eight points a cycle of the 3.17 GHz tone
 
@@ -32,8 +33,9 @@ LOSS_STEP = 40e-12            # carrier off: eight points a cycle of the 3.17 GH
 VREG = 2.5
 TANK_VPP_DIFF = {"ss": 1.018, "typ": 1.069, "ff": 1.100}
 
-RELEASE_CYCLES = 4            # RST falls this many cycles after the start
+RELEASE_CYCLES = 4            # RST falls this many cycles after the count deck's start
 T_RELEASE = RELEASE_CYCLES * T_REF
+# SCANS, which the model bench runs for its fits
 SCAN_OFFSET = F_REF / 64      # pi/32 of carrier phase an edge
 SCAN_CYCLES = 24
 SCAN_FIT_FROM = 4             # first scan cycle used in the fit
@@ -45,15 +47,13 @@ KICK_RAMP = 1e-9
 CKS_FALL = 0.43e-9            # CKS0 after REF's even rising edges; a bank A edge must fall within 0.5 ns of it
 
 # PHASE LOOP
-# The lock deck finds the in-lock phase itself, from any phase, in two stages. Each of sspd's banks is copied onto an
-# ideal 1 pF hold while it holds. Bank B's first sample is taken a quarter turn ahead of bank A's, so that at
-# QUAD_TAKE the holds give the phase as an angle, which the carrier turns back at once. Then the carrier's phase
-# integrates the sum of both holds over their amplitude, so it comes to rest where the banks' mean sample is zero, the
-# lock point of the loop. The loop opens as RST falls, and the quiet stretch, the kick and the step all see that
-# fixed phase. The first samples are taken within 10 ns of the start, so the bias networks settle near lock, as in a
-# deck started in lock. The held samples still drift from the operating point over the whole deck (at ss by 2.5 mV in
-# 10 ns at 30 ns and 0.3 mV at 110 ns), and the loop follows that drift until it opens, so the banks' mean at the end of
-# the quiet stretch is allowed LOCK_TOLERANCE from zero (0.028 rad at ss).
+# The lock deck finds the in-lock phase from any phase. Each of sspd's banks is copied onto an ideal 1 pF hold while
+# it holds. Bank B's first sample is taken a quarter turn ahead of bank A's, so the two holds give the phase as an
+# angle at QUAD_TAKE, and the carrier turns back by it at once. Then the phase integrates the sum of both holds over
+# their amplitude and comes to rest where the banks' mean sample is zero. The loop opens as RST falls, so the quiet
+# stretch, the kick and the step see one fixed phase.
+# The held samples drift from the operating point through the whole deck (at ss 2.5 mV in 10 ns at 30 ns, 0.3 mV at
+# 110 ns), so the banks' mean may end the quiet stretch LOCK_TOLERANCE from zero (0.028 rad at ss).
 QUAD_TAKE = 8.5e-9            # between bank B's first sample and bank A's second at every corner
 LOOP_CLOSE = 18e-9            # 1.5 ns after bank B's second sample
 HOLD_GAIN = 5e-3              # siemens into 1 pF, 0.2 ns while a bank holds
@@ -71,8 +71,7 @@ BEATS = (("8p3", F_REF / 24), ("10", F_REF / 20), ("12p5", F_REF / 16), ("20", F
 # chain sees the same toggles at a fraction of the 6.4 GHz deck's steps. The carrier is scaled by A_s over SP's peak
 # at 6.4 GHz, which puts the held beat near A_s volts, the size of a 6.4 GHz beat's.
 COUNT_BEAT = F_REF / 10
-COUNT_STEP = 250e-12           # at 500 ps FLAG never rose at typ; 250 ps puts it within 0.01 % of 100 ps
-BEAT_STEP = MAX_STEP
+COUNT_STEP = 250e-12          # at 500 ps FLAG never rose at typ; 250 ps puts it within 0.01 % of 100 ps
 START_SETTLE = 20e-9          # from the start, before the first beat's period and the count's train
 BEAT_SETTLE = 5e-9            # after each change of the beat
 TRAIN_TOLERANCE = 1e-9
@@ -564,7 +563,7 @@ def run():
     segments, beat_corners = beat_schedule()
     beat_stop = segments[-1][3]
     jobs = [lock_job(corner),
-            deck(corner, "beats", body(corner, 0.0, beat_corners, int(beat_stop / T_REF) + 2), beat_stop, BEAT_STEP)]
+            deck(corner, "beats", body(corner, 0.0, beat_corners, int(beat_stop / T_REF) + 2), beat_stop)]
     jobs += loss_jobs(corner)
     sim.run_decks(jobs)
     lock = lock_figures(corner)
