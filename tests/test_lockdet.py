@@ -188,3 +188,54 @@ def test_loop_deck_adds_the_loop_phase_to_the_carrier():
     assert text.count("+ v(phase) - v(coarse))") == 2
     assert "BPH 0 phase I = -%g * v(loop_on)" % lockdet.LOOP_GAIN in text
     assert "v(phase)" not in lockdet.body(corner, 0.0, (), 4)
+
+
+def clock_wave(delay, stop, step=5e-12, edge=25e-12, vdd=1.2):
+    """A REF/2 clock with linear edges, falling `delay` after REF_EDGE on even REF edges."""
+    import lockdet
+    times = [k * step for k in range(int(stop / step) + 1)]
+    values = []
+    for t in times:
+        phase = (t - lockdet.REF_EDGE - delay) % (2 * lockdet.T_REF)
+        if phase < edge:
+            values.append(vdd * (1 - phase / edge))
+        elif phase < lockdet.T_REF:
+            values.append(0.0)
+        elif phase < lockdet.T_REF + edge:
+            values.append(vdd * (phase - lockdet.T_REF) / edge)
+        else:
+            values.append(vdd)
+    return times, values
+
+
+def test_clock_figures_known_delays_and_edge():
+    import lockdet
+    t, cks0 = clock_wave(0.43 * NS, 60 * NS)
+    _, cks1 = clock_wave(5.43 * NS, 60 * NS)
+    delays, slowest = lockdet.clock_figures(t, {"cks0": cks0, "cks1": cks1}, 1.2, 2 * NS)
+    assert delays[0] == pytest.approx(0.43 * NS + 12.5e-12, abs=1e-12)
+    assert delays[1] == pytest.approx(5.43 * NS + 12.5e-12, abs=1e-12)
+    assert slowest == pytest.approx(15e-12, abs=1e-12)
+
+
+def test_clock_figures_same_edge_or_no_edge_fails():
+    import lockdet
+    t, cks0 = clock_wave(0.43 * NS, 60 * NS)
+    with pytest.raises(sim.SimulationError):
+        lockdet.clock_figures(t, {"cks0": cks0, "cks1": cks0}, 1.2, 2 * NS)
+    with pytest.raises(sim.SimulationError):
+        lockdet.clock_figures(t, {"cks0": cks0, "cks1": [0.0] * len(t)}, 1.2, 2 * NS)
+
+
+def test_quadrature_corners_turn_only_bank_b_first_sample():
+    import lockdet
+    corners = lockdet.quadrature_corners()
+
+    def table(when):
+        return next(p for (a, p), (b, _) in zip(corners, corners[1:] + [(1.0, 0.0)]) if a <= when < b)
+
+    b_edge = lockdet.REF_EDGE + lockdet.CKS_FALL + lockdet.T_REF
+    assert table(b_edge) == pytest.approx(math.pi / 2)
+    assert table(b_edge - lockdet.T_REF) == 0.0
+    assert table(b_edge + lockdet.T_REF) == 0.0
+    assert corners[-1][0] < lockdet.QUAD_TAKE < b_edge + lockdet.T_REF
