@@ -19,5 +19,8 @@ holds until RST falls. The quiet stretch, the kicked sample and a 0.2 rad step f
 phase, and the bench fails if the banks' mean at the end of the quiet stretch is more than 0.04 rad from zero. A_s
 is now the step's local slope at lock.
 
-**Shown by.** The lockdet bench at typ, ss and ff: the lock line of its log (the loop's phase, what is left of the
-banks' mean in rad, and the samples either side of the step), as_v_per_rad and lock_sample_mv.
+**Shown by.** The lockdet bench at typ, ss and ff (schematic, commit of this note). The loop opens at -1.005,
+-0.548 and 3.050 rad, against the scans' -0.917, -0.525 and 3.145 rad, and leaves the banks' mean -0.017, -0.028 and
+-0.002 rad from zero at the end of the quiet stretch. The replica's in-lock sample (lock_sample_mv) reads 12.7 / 10.2
+/ 14.6 mV instead of 30.0 / 13.2 / 39.7 mV, and A_s 0.188 / 0.123 / 0.246 V/rad instead of 0.190 / 0.122 /
+0.228 V/rad. lock_toggles stays 0 at every corner.
