@@ -15,8 +15,8 @@ release-time sweep covers the window's phase against the beat, not this one.
 **Fix.** None yet. For the rows that need FLAG (10, 12.5 and 20 MHz) the glitch only adds toggles, so an offset
 without it is the worse one, and the bench now runs that one at 20 MHz. For the row that forbids FLAG (8.33 MHz) a
 glitch would double the count, to 28 or more, so that row needs its worst offset. Sweeping four offsets a beat would
-cost about four times the beat deck (about 150,000 Newton iterations a corner now), or a sweep of the 8.33 MHz beat
-alone about 1.5 times it. Neither was run.
+cost about four times the beat deck (about 150,000 Newton iterations a corner now), and four offsets of the 8.33 MHz
+beat alone about as much again as the beat deck. Neither was run.
 
 **Shown by.** The lockdet bench at ff before and after the change of the beat schedule: the 20 MHz line of its log
 ("1 toggles a period" now, "2 toggles a period" before) and toggles_20mhz.
