@@ -16,9 +16,12 @@ check-corner:
 cosim:
 	$(PYTHON) -c "import sys; sys.path.insert(0, 'bench'); import cosim; cosim.build('.')"
 
+# At typ the whole 40-cycle transistor deck, outside signoff run; elsewhere, or with DECK=two, the two runs.
+DECK ?= $(if $(filter typ,$(CORNER)),whole,two)
+
 loop: check-corner
 	@$(MAKE) --no-print-directory cosim
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER) -D loop_deck=$(DECK)
 
 model: check-corner
 	signoff sim $(CONFIG) model --corner $(CORNER)

@@ -70,6 +70,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 
 import cosim  # noqa: E402
 import linear_loop  # noqa: E402
@@ -96,25 +97,50 @@ SPINE_LOAD = "150f"
 TEN_CYCLES = 10
 # One CTRL write closes the loop at the fifth logic edge, one edge before the whole deck: reset synchroniser, the
 # write, LDO, WARM. The bank then settles for one logic cycle, some seven time constants of its largest bit.
-# refbuf's divider starts in the other state at ff, so the logic's edges come 5 ns later there (EN_SS at 51.5 ns
-# at ss and 56.1 ns at ff in the last runs).
-TEN_PRE_PHASE = {"ss": 52e-9, "ff": 57e-9}
+# refbuf's divider starts in the other state at ff, so the logic's edges come 5 ns later there (EN_SS at 51.4 ns
+# at typ and ss and 56.1 ns at ff in the last runs).
+TEN_PRE_PHASE = {"typ": 52e-9, "ss": 52e-9, "ff": 57e-9}
 TEN_PRESET_DEG = 20.0
 TEN_LEAST_SPAN_DEG = 5.0
 # Held samples and VP are read 1 ns after their edge, inside the 5 ns hold, so that the last edge's reading falls
 # within the run.
 HOLD_READ = 1e-9
+# Power is taken over the last reference cycles of the ten, where the loop has held for longest.
+POWER_CYCLES = 5
 # REF delay for a preset near TEN_PRESET_DEG, from the last ten-cycle run at that corner.
-TEN_REF_DELAY = {"ss": 0.5213e-9, "ff": 0.4850e-9}
+TEN_REF_DELAY = {"typ": 0.5347e-9, "ss": 0.4770e-9, "ff": 0.5037e-9}
+
+# PRESET FROM THE REGULATOR
+# The band decks feed the tank from an ideal 2.5 V and 50 uA bias sources, but in the top bgr and ldo feed it (at ss
+# 61.7 uA and some 2.517 V), which moved the tank 5.8 MHz. One deck of the band decks' circuit on bgr and ldo at the
+# crossing gives the VI for the top.
 
 # SETTLING ON STAND-INS
 SETTLE_STAND_INS = ("vco", "div2q", "div2h", "cml2cmos", "tspc2")
 DIVIDER_SETTLE_NS = 2.0
 DIVIDER_WINDOW_NS = 2.0
+# The stand-in's frequency does not depend on the step, so the step follows vcobuf, the samplers and refbuf's edges.
+# On a 20 ns slice at ss, 6 ps held every sample within 0.2 mV and every sampled phase within 0.53 deg (a steady
+# 0.45 to 0.52 deg) of the 3 ps run, at 0.6 of its CPU time; 10 ps missed by up to 0.7 mV and 1.9 deg. With the
+# maximum step binding, the truncation tolerance is left at ngspice's own 7 rather than d_cosim's 1.
+SETTLE_STEP_PS = 6.0
+SETTLE_OPTIONS = "xtrtol=7"
 # REF delay for a preset near PRESET_DEG, from the last settling run at that corner.
-SETTLE_REF_DELAY = {"ss": 0.5399e-9, "ff": 0.4797e-9}
+SETTLE_REF_DELAY = {"typ": 0.6080e-9, "ss": 0.4673e-9, "ff": 0.5495e-9}
+# The oscillator's stand-in integrates only its phase against 6.4 GHz, so that its frequency holds at any step.
+STAND_IN_SUBCKT = {"vco": "vco_phase_bhv"}
+STAND_IN_FILES = {"vco": "bench/spice/vco_phase_bhv.spice"}
 STAND_IN_BLOCKS = ("bgr", "ldo", "vco", "vcobuf", "div2q", "spinebuf", "div2h", "cml2cmos", "tspc2",
                    "refbuf", "refdet", "sspd", "lockdet", "gmpump", "lpf", "pfd", "fllpump", "vimon", "lvlup")
+
+
+def stand_in_name(block):
+    """The subcircuit that stands in for block."""
+    return STAND_IN_SUBCKT.get(block, block + "_bhv")
+
+
+def stand_in_file(block):
+    return STAND_IN_FILES.get(block, "model/spice/%s_bhv.spice" % block)
 
 
 def top_netlist(stand_ins, parameters=None):
@@ -128,7 +154,8 @@ def top_netlist(stand_ins, parameters=None):
             text = handle.read()
         for block in stand_ins:
             fitted = "".join(" %s=%.9g" % item for item in sorted(parameters.get(block, {}).items()))
-            text = re.sub(r"^(X\S+\s.*\s)%s[ \t]*$" % block, r"\g<1>%s_bhv%s" % (block, fitted), text, flags=re.M)
+            text = re.sub(r"^(X\S+\s.*\s)%s[ \t]*$" % block, r"\g<1>%s%s" % (stand_in_name(block), fitted), text,
+                          flags=re.M)
         texts.append(text)
     return "\n".join(texts)
 
@@ -167,8 +194,10 @@ def warm_start_writes(band, trim):
 
 
 def deck(corner, stand_ins, vi, ref_delay, stop, writes=None, parameters=None, probes=(),
-         title="tally-lock loop, warm start"):
-    """The loop deck; by default the whole deck's CTRL writes, and probes adds wrdata lines to its control block."""
+         title="tally-lock loop, warm start", step_ps=vco.STEP_PS, options=""):
+    """The loop deck; by default the whole deck's CTRL writes, and probes adds wrdata lines to its control block.
+
+    step_ps is the largest time step, and options adds to the deck's .options line."""
     if writes is None:
         writes = warm_start_writes(OVERRIDE_BAND, TRIM)
     # Writes start after the reset synchroniser, at a REF falling edge: midway between the logic clock's edges.
@@ -198,8 +227,8 @@ def deck(corner, stand_ins, vi, ref_delay, stop, writes=None, parameters=None, p
         "Ikick xdut.tankp xdut.tankn PULSE(0 200u 0 10p 10p 50p 1)",
         ".ic v(xdut.vc)=%.4f v(xdut.vi)=%.4f" % (vi, vi),
         # rshunt: 1 pA at most a node, so that the operating point converges with the comparators disabled
-        ".options method=trap rshunt=1e12 abstol=1e-10 vntol=1e-5",
-        ".tran %gp %.4e 0 %gp" % (vco.STEP_PS, stop, vco.STEP_PS),
+        ".options method=trap rshunt=1e12 abstol=1e-10 vntol=1e-5" + (" " + options if options else ""),
+        ".tran %gp %.4e 0 %gp" % (step_ps, stop, step_ps),
     ]
     control = "\n".join([
         "run",
@@ -208,7 +237,7 @@ def deck(corner, stand_ins, vi, ref_delay, stop, writes=None, parameters=None, p
         "wrdata control.txt v(xdut.vp) v(xdut.vi) v(xdut.vc) v(xdut.byp_h) v(xdut.vreg)",
         "print mean(v(xdut.vi))",
     ] + list(probes))
-    includes = ["model/spice/%s_bhv.spice" % name for name in stand_ins]
+    includes = [stand_in_file(name) for name in stand_ins]
     return sim.deck_text(corner, title, "\n".join(body), includes, control)
 
 
@@ -313,16 +342,81 @@ def ten_verdict(cycles, sign, errors, flag_end, warm_state):
             and not flag_end and warm_state)
 
 
-def oscillator_fit(band, step_ps=vco.STEP_PS):
-    """vco_bhv's parameters from the band decks at this corner, on the override band alone (the code stays put).
+def oscillator_fit(band, preset):
+    """vco_phase_bhv's parameters at this corner, on the override band alone (the code stays put): the gains from
+    the band decks, the frequency, amplitude and tail current from the preset deck on bgr and ldo.
 
-    f_top gives the crossing's 6.4 GHz at its VI with VP at 1.25 V, raised by (omega h)^2/12, which the trapezoidal
-    step takes off the stand-in's state pair as it does off the tank."""
-    warp = (2 * math.pi * F_TARGET * step_ps * 1e-12) ** 2 / 12
-    f_top = (F_TARGET - band["ki_hz_per_v"] * (band["vi"] - vco.VP_QUIESCENT)) * (1 + warp)
-    return {"f_top": f_top, "band_step": 0.0, "k_i": band["ki_hz_per_v"] * (1 + warp),
-            "k_p": band["kp_hz_per_v"] * (1 + warp), "amp": band["amplitude_v"] / 2,
-            "itail": band["itail_ma"] * 1e-3}
+    The stand-in tunes on VI and VP against VREG, as the varactors do against the tank's common mode, so f_top is
+    its frequency with both 1.25 V below VREG. The decks ran the tank at the loop's 3 ps step, which lowers it by
+    (omega h)^2/12; the stand-in has no such warp and takes the frequencies as measured."""
+    f_top = (preset["f_hz"] - band["ki_hz_per_v"] * (band["vi"] - preset["vreg"] + vco.VP_QUIESCENT)
+             - band["kp_hz_per_v"] * (preset["vp"] - preset["vreg"] + vco.VP_QUIESCENT))
+    return {"f_top": f_top, "k_i": band["ki_hz_per_v"], "k_p": band["kp_hz_per_v"],
+            "amp": preset["amplitude_v"] / 2, "itail": preset["itail_ma"] * 1e-3, "f_carrier": F_TARGET}
+
+
+# The band decks' ideal supply and bias sources, and what takes their place in the preset deck.
+REGULATED_SWAPS = (
+    ("VSUP_VCO vsup 0 2.5", "VSUP_VCO vreg vreg_ldo 0"),
+    ("RSUP_VCO vsup vreg 0.5", ""),
+    ("VSUP_LOAD vsupl 0 2.5", "VSUP_LOAD vregl vreg_ldo 0"),
+    ("RSUP_LOAD vsupl vregl 0.5", ""),
+    ("IBT vddh ibt 50u", "\n".join([
+        "Xbgr vddh 0 vdd vbg ibt ibd ibsi ibsq ib4 ib5 bgr",
+        "RIB4 ib4 0 18k",
+        "RIB5 ib5 0 18k",
+        "Xldo vddh vdd 0 vbg vdd vreg_ldo pg ldo",
+        "CPG pg 0 5f",
+    ])),
+    ("IBD vddh ibd 50u", ""),
+    ("IBSI vddh ibsi 50u", ""),
+    ("IBSQ vddh ibsq 50u", ""),
+)
+
+
+def regulated_deck(corner, band_code, vi, settings):
+    """The band decks' oscillator deck at one VI, fed by bgr and ldo as in the top.
+
+    IB0 to IB3 bias the vco, div2q and both spinebufs, IB4 and IB5 go into 18 kohm (about 0.9 V), VP is held at
+    VREG/2 as the idle pump holds it before EN_SS, and the bank bits ride on VREG as lvlup drives them."""
+    text = vco.oscillator_deck(corner, band_code, [(vi, vco.VP_QUIESCENT)], settings)
+    for old, new in REGULATED_SWAPS:
+        if old not in text:
+            raise sim.SimulationError("preset deck: the band deck has no line '%s'" % old)
+        text = text.replace(old, new)
+    lines = []
+    for line in text.splitlines():
+        bit = re.match(r"^VB([012]) b([012]) 0 (\S+)$", line)
+        if line.startswith("VVP vp 0 "):
+            line = "EVP vp 0 vreg_ldo 0 0.5"
+        elif bit:
+            line = "EB%s b%s 0 vreg_ldo 0 %d" % (bit.group(1), bit.group(2), float(bit.group(3)) > 0)
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
+    if "EVP vp" not in text or text.count("EB") != 3:
+        raise sim.SimulationError("preset deck: VP or a bank bit of the band deck not found")
+    return text.replace("wrdata tank.txt", "wrdata regulator.txt v(vreg_ldo) v(vp)\nwrdata tank.txt")
+
+
+def regulated_preset(corner, band, band_code=OVERRIDE_BAND):
+    """VI that gives 6.4 GHz in the top, from one preset deck at the band decks' crossing and their K_I; with the
+    deck's frequency, VREG, VP, amplitude and tail current there."""
+    folder = os.path.join(corner.folder, "preset")
+    settings = vco.settings_order(corner)
+    vco.run_oscillator((folder, regulated_deck(corner, band_code, band["vi"], settings[0]), settings))
+    measured = vco.read_deck(folder, corner, band_code, [(band["vi"], vco.VP_QUIESCENT)])[0]
+    times, vreg, vp = sim.read_columns(os.path.join(folder, "regulator.txt"), 2)
+    start, stop = vco.window_starts(1)[0] * 1e-9, (vco.window_starts(1)[0] + vco.WINDOW_NS) * 1e-9
+    if band["ki_hz_per_v"] <= 0.0:
+        raise sim.SimulationError("K_I of %.4g Hz/V: the preset cannot be corrected" % band["ki_hz_per_v"])
+    return {
+        "vi": band["vi"] + (F_TARGET - measured["f_hz"]) / band["ki_hz_per_v"],
+        "f_hz": measured["f_hz"],
+        "vreg": measure.average(times, vreg, start, stop),
+        "vp": measure.average(times, vp, start, stop),
+        "amplitude_v": measured["vpp"],
+        "itail_ma": measured["itail_ma"],
+    }
 
 
 def divider_deck(corner, band):
@@ -385,28 +479,51 @@ def instants_from(waves, count, before):
     return t_enable, chosen
 
 
-def ten_cycle_run(corner, band):
+def ten_cycle_run(corner, vi):
     """Ten reference cycles on transistors alone, started in lock."""
     delay = TEN_REF_DELAY[corner.name]
     stop = delay + TEN_PRE_PHASE[corner.name] + TEN_CYCLES * T_REF + 0.2e-9
     folder = os.path.join(corner.folder, "ten")
-    probes = ["wrdata held.txt v(xdut.va_p)-v(xdut.va_n) v(xdut.vb_p)-v(xdut.vb_n)"]
-    text = deck(corner, [], band["vi"], delay, stop, writes=ten_cycle_writes(OVERRIDE_BAND, TRIM), probes=probes,
+    probes = ["wrdata held.txt v(xdut.va_p)-v(xdut.va_n) v(xdut.vb_p)-v(xdut.vb_n)", "rusage all"]
+    text = deck(corner, [], vi, delay, stop, writes=ten_cycle_writes(OVERRIDE_BAND, TRIM), probes=probes,
                 title="tally-lock loop, ten cycles in lock")
     return folder, text, delay
 
 
-def settling_run(corner, band, divider_current):
-    """The whole deck's 40 cycles with the oscillator and the dividers as stand-ins fitted at this corner."""
+def settling_run(corner, vi, parameters):
+    """40 reference cycles with the oscillator and the dividers as stand-ins fitted at this corner, from the ten-cycle
+    run's one CTRL write."""
     delay = SETTLE_REF_DELAY[corner.name]
-    # One REF period more than the whole deck: refbuf's divider may start in the other state, as it does at ff in
-    # the ten-cycle run, and the logic's edges then come 5 ns later.
-    stop = delay + PRE_PHASE + T_REF + CYCLES * T_REF + 0.2e-9
+    # One REF period more than EN_SS needs at typ and ss: refbuf's divider may start in the other state, as it does
+    # at ff, and the logic's edges then come 5 ns later.
+    stop = delay + TEN_PRE_PHASE["ss"] + T_REF + CYCLES * T_REF + 0.2e-9
     folder = os.path.join(corner.folder, "settle")
-    parameters = {"vco": oscillator_fit(band), "div2q": {"iq": divider_current}}
-    text = deck(corner, list(SETTLE_STAND_INS), band["vi"], delay, stop, parameters=parameters,
-                title="tally-lock loop, settling on fitted stand-ins")
-    return folder, text, delay, parameters
+    probes = ["wrdata phase.txt v(xdut.xvco.phase)", "rusage all"]
+    text = deck(corner, list(SETTLE_STAND_INS), vi, delay, stop, writes=ten_cycle_writes(OVERRIDE_BAND, TRIM),
+                parameters=parameters, probes=probes, title="tally-lock loop, settling on fitted stand-ins",
+                step_ps=SETTLE_STEP_PS, options=SETTLE_OPTIONS)
+    return folder, text, delay
+
+
+def phase_crossings(times, phase, carrier=F_TARGET):
+    """Rising zero crossings of amp*sin(2*pi*carrier*t + phase), from the stand-in's phase state (rad): where its
+    cycle count carrier*t + phase/(2*pi) passes a whole number, linearly interpolated between points."""
+    if len(times) != len(phase) or len(times) < 2:
+        raise sim.SimulationError("phase_crossings: need two equal sequences of at least two points")
+    found = []
+    counts = [carrier * t + p / (2 * math.pi) for t, p in zip(times, phase)]
+    for k in range(1, len(times)):
+        if counts[k] <= counts[k - 1]:
+            raise sim.SimulationError("phase_crossings: the phase runs backwards at %.4g s" % times[k])
+        for whole in range(math.floor(counts[k - 1]) + 1, math.floor(counts[k]) + 1):
+            fraction = (whole - counts[k - 1]) / (counts[k] - counts[k - 1])
+            found.append(times[k - 1] + fraction * (times[k] - times[k - 1]))
+    return found
+
+
+def free_running_error(rising, t_enable):
+    """Mean frequency error over the 1.5 reference cycles before EN_SS (Hz)."""
+    return measure.mean_frequency(rising, t_enable - 1.5 * T_REF, t_enable) - F_TARGET
 
 
 def report_ten(corner, folder, delay, band):
@@ -426,6 +543,10 @@ def report_ten(corner, folder, delay, band):
     vi_step = value_at(waves["ctimes"], waves["vi"], instants[-1]) - value_at(waves["ctimes"], waves["vi"],
                                                                                 instants[0])
     flag_end = waves["flag"][-1] > corner.vdd / 2
+    window = (instants[-1 - POWER_CYCLES], instants[-1])
+    power = measure.supply_power([(corner.vddh, measure.average(waves["stimes"], waves["iddh"], *window)),
+                                  (corner.vdd, measure.average(waves["stimes"], waves["idd"], *window))])
+    en_h_window = [v for t, v in zip(waves["stimes"], waves["en_h"]) if window[0] <= t <= window[1]]
     for index, ((moment, bank), cycle, phase, error, sample, vp) in enumerate(
             zip(chosen, cycles + [None], phases, found["errors"], samples, pump)):
         print("ten-cycle run: edge %2d  t = %8.3f ns  bank %s  phase %8.3f deg  error %7.3f deg  held %7.4f V  "
@@ -438,7 +559,7 @@ def report_ten(corner, folder, delay, band):
               t_enable * 1e9, found["lock_point"], delay * 1e12, found["errors"][0],
               ref_delay_for(delay, found["errors"][0], TEN_PRESET_DEG) * 1e12, TEN_PRESET_DEG, vi_step * 1e3),
           file=sys.stderr)
-    return good, slips, {
+    figures = {
         "ten_ok": int(good),
         "ten_count": round(sum(cycles)),
         "ten_cycles": sum(cycles),
@@ -452,16 +573,27 @@ def report_ten(corner, folder, delay, band):
         "ten_vi_step_mv": vi_step * 1e3,
         "ten_cycle_slips": slips,
         "ten_flag_end": int(flag_end),
+        "init_ferr_mhz": free_running_error(waves["rising"], t_enable) / 1e6,
+        "en_h_max_v": max(en_h_window),
     }
+    # Power is a figure of the loop in lock only.
+    if good:
+        figures["power_mw"] = power * 1e3
+    else:
+        print("power_mw not reported: the ten-cycle run did not hold (%.1f mW over its last %d cycles)"
+              % (power * 1e3, POWER_CYCLES), file=sys.stderr)
+    return good, slips, figures
 
 
 def report_settle(corner, folder, delay):
     waves = analyse(folder, corner)
     waves["vdd"] = corner.vdd
+    ptimes, phase = sim.read_columns(os.path.join(folder, "phase.txt"), 1)
+    # The stand-in's crossings come from its phase state: the coarse step would misplace them on the waveform.
+    waves["rising"] = phase_crossings(ptimes, phase)
     t_enable, chosen = instants_from(waves, CYCLES, before=False)
     instants = [t for t, _ in chosen]
-    free = [t for t in waves["rising"] if t_enable - 1.5 * T_REF <= t <= t_enable]
-    init_ferr = measure.mean_frequency(free, free[0], free[-1]) - F_TARGET
+    init_ferr = free_running_error(waves["rising"], t_enable)
     phases = measure.sampled_phase(waves["rising"], instants)
     errors, lock_point = measure.phase_errors(phases, 5)
     slips = measure.cycle_slips(errors)
@@ -475,9 +607,10 @@ def report_settle(corner, folder, delay):
     print("settling run: EN_SS at %.3f ns, lock point %.2f deg, REF delay %.1f ps gave a preset of %.1f deg, "
           "%.1f ps would give %.0f deg" % (t_enable * 1e9, lock_point, delay * 1e12, errors[0],
                                            ref_delay_for(delay, errors[0]) * 1e12, PRESET_DEG), file=sys.stderr)
-    return good, slips, abs(frequency - F_TARGET) / F_TARGET * 1e6, {
+    ppm = abs(frequency - F_TARGET) / F_TARGET * 1e6
+    return good, slips, ppm, {
         "settle_locked": int(good),
-        "settle_freq_err_ppm": abs(frequency - F_TARGET) / F_TARGET * 1e6,
+        "settle_freq_err_ppm": ppm,
         "settle_cycle_slips": slips,
         "settle_init_phase_deg": errors[0],
         "settle_init_ferr_mhz": init_ferr / 1e6,
@@ -485,33 +618,49 @@ def report_settle(corner, folder, delay):
     }
 
 
+def cpu_of(folder):
+    """ngspice's own CPU time from the run's log, for the bench's printout."""
+    with open(os.path.join(folder, "ngspice.log"), errors="replace") as handle:
+        found = re.findall(r"^\s*Total analysis time \(seconds\)\s*=\s*(" + sim.NUMBER + ")", handle.read(), re.M)
+    return float(found[-1]) if found else float("nan")
+
+
 def two_runs(corner):
-    """loop_lock, loop_freq and loop_slips where the whole deck would take over 30 minutes."""
+    """loop_lock, loop_freq, loop_slips and the typical corner's power and free-running error."""
+    before = sim.cpu_seconds()
     band = vco.vi_for_frequency(corner, OVERRIDE_BAND, F_TARGET)
-    print("preset VI = %.4f V on band %d from the band sweep, K_I = %.1f MHz/V, K_P = %.1f MHz/V"
+    print("band decks: VI = %.4f V on band %d, K_I = %.1f MHz/V, K_P = %.1f MHz/V"
           % (band["vi"], OVERRIDE_BAND, band["ki_hz_per_v"] / 1e6, band["kp_hz_per_v"] / 1e6), file=sys.stderr)
+    preset = regulated_preset(corner, band)
+    print("preset deck on bgr and ldo: %.3f MHz at VI %.4f V, VREG %.4f V, VP %.4f V, %.3f V pp, %.3f mA; "
+          "preset VI = %.4f V" % (preset["f_hz"] / 1e6, band["vi"], preset["vreg"], preset["vp"],
+                                  preset["amplitude_v"], preset["itail_ma"], preset["vi"]), file=sys.stderr)
     divider = sim.run_deck(os.path.join(corner.folder, "divider"), divider_deck(corner, band))
     divider_current = sim.need(divider, "idiv2q", "in the div2q deck")
     if divider_current <= 0.0:
         raise sim.SimulationError("div2q draws %.4g A from VREG: a probe or a sign is wrong" % divider_current)
-    ten_folder, ten_text, ten_delay = ten_cycle_run(corner, band)
-    settle_folder, settle_text, settle_delay, parameters = settling_run(corner, band, divider_current)
+    print("fits: %.0f CPU s" % (sim.cpu_seconds() - before), file=sys.stderr)
+
+    parameters = {"vco": oscillator_fit(band, preset), "div2q": {"iq": divider_current}}
     for block in ("vco", "div2q"):
-        print("settling run: %s_bhv fitted at %s: %s" % (block, corner.name, ", ".join(
+        print("settling run: %s stand-in fitted at %s: %s" % (block, corner.name, ", ".join(
             "%s = %.6g" % item for item in sorted(parameters[block].items()))), file=sys.stderr)
+    ten_folder, ten_text, ten_delay = ten_cycle_run(corner, preset["vi"])
+    settle_folder, settle_text, settle_delay = settling_run(corner, preset["vi"], parameters)
     # The two runs side by side: each is one ngspice on one thread, and the bench's time is then the longer one's.
-    before = sim.cpu_seconds()
     sim.run_decks([(ten_folder, ten_text), (settle_folder, settle_text)], workers=2)
-    print("ten-cycle and settling runs: %.0f CPU s together" % (sim.cpu_seconds() - before), file=sys.stderr)
-    sim.report("preset_vi_v", band["vi"])
+    print("ten-cycle run: %.0f CPU s; settling run: %.0f CPU s (ngspice's analysis times)"
+          % (cpu_of(ten_folder), cpu_of(settle_folder)), file=sys.stderr)
+    sim.report("preset_vi_v", preset["vi"])
+    sim.report("band_vi_v", band["vi"])
 
     ten_good, ten_slips, ten_figures = report_ten(corner, ten_folder, ten_delay, band)
     settle_good, settle_slips, ppm, settle_figures = report_settle(corner, settle_folder, settle_delay)
     for name, value in list(ten_figures.items()) + list(settle_figures.items()):
         sim.report(name, value)
-    print("figures ten_*: ten-cycle run, every block on transistors (schematic), logic through d_cosim; "
-          "settle_*: settling run, vco, div2q, div2h, cml2cmos and tspc2 as stand-ins fitted at %s" % corner.name,
-          file=sys.stderr)
+    print("figures ten_*, power_mw, init_ferr_mhz, en_h_max_v: ten-cycle run, every block on transistors "
+          "(schematic), logic through d_cosim; settle_*: settling run, vco, div2q, div2h, cml2cmos and tspc2 as "
+          "stand-ins fitted at %s" % corner.name, file=sys.stderr)
     print("locked: both runs; freq_err_ppm: settling run; cycle_slips: both runs", file=sys.stderr)
     sim.report("locked", int(ten_good and settle_good))
     sim.report("freq_err_ppm", ppm)
@@ -520,6 +669,8 @@ def two_runs(corner):
 
 def run():
     parser = argparse.ArgumentParser()
+    parser.add_argument("--deck", choices=("two", "whole"), default="two",
+                        help="two: the ten-cycle and settling runs (sign-off); whole: the 40-cycle transistor deck")
     parser.add_argument("--stand-ins", default="")
     options = parser.parse_args()
     stand_ins = [name for name in options.stand_ins.split(",") if name]
@@ -528,18 +679,17 @@ def run():
         raise sim.SimulationError("no stand-in for %s" % ", ".join(unknown))
     corner = sim.Corner()
     cosim.build(sim.ROOT)
-    if corner.name != "typ":
+    if options.deck == "two":
         if stand_ins:
-            raise sim.SimulationError("--stand-ins serves the whole deck, which runs at typ only")
+            raise sim.SimulationError("--stand-ins serves the whole deck alone")
         two_runs(corner)
         return
 
+    if corner.name != "typ":
+        raise sim.SimulationError("the whole deck runs at typ only; at %s use the two runs" % corner.name)
     if "vco" in stand_ins:
-        # The stand-in holds 6.4 GHz at VI = 1.25 V on band 3; the trapezoidal step lowers a simulated
-        # oscillator by (omega h)^2/12, which VI makes up.
-        k_i = 110e6
-        warp = (2 * math.pi * F_TARGET * vco.STEP_PS * 1e-12) ** 2 / 12
-        vi = 1.25 + F_TARGET * warp / k_i
+        # The stand-in's defaults give 6.4 GHz with VI 1.25 V below VREG.
+        vi, k_i = vco.VREG - vco.VP_QUIESCENT, 110e6
     else:
         band = vco.vi_for_frequency(corner, OVERRIDE_BAND, F_TARGET)
         vi, k_i = band["vi"], band["ki_hz_per_v"]

@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 
@@ -8,7 +7,6 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 
 import loop  # noqa: E402
 import sim  # noqa: E402
-import vco  # noqa: E402
 
 
 def tank_crossings(frequency, stop):
@@ -93,16 +91,23 @@ def test_correction_too_close_to_lock_or_missing_samples_fails():
         loop.correction(phases, [0.003 * (p - 280.0) for p in phases][:-1], [1.25] * len(phases))
 
 
-def test_oscillator_fit_gives_6g4_at_the_crossing():
+def stand_in_frequency(fitted, vi, vp, vreg):
+    return (fitted["f_top"] + fitted["k_i"] * (vi - vreg + 1.25) + fitted["k_p"] * (vp - vreg + 1.25))
+
+
+def test_oscillator_fit_gives_the_preset_decks_frequency_there():
     band = {"vi": 1.40, "ki_hz_per_v": 150e6, "kp_hz_per_v": 40e6, "amplitude_v": 1.1, "itail_ma": 3.2}
-    fitted = loop.oscillator_fit(band)
-    warp = (2 * math.pi * 6.4e9 * vco.STEP_PS * 1e-12) ** 2 / 12
-    frequency = (fitted["f_top"] - 3 * fitted["band_step"] + fitted["k_i"] * (1.40 - 1.25)
-                 + fitted["k_p"] * (1.25 - 1.25))
-    assert frequency * (1 - warp) == pytest.approx(6.4e9, rel=2e-6)
-    assert fitted["k_i"] == pytest.approx(150e6, rel=2e-3)
-    assert fitted["amp"] == pytest.approx(0.55)
-    assert fitted["itail"] == pytest.approx(3.2e-3)
+    preset = {"vi": 1.44, "f_hz": 6.394e9, "vreg": 2.517, "vp": 1.2585, "amplitude_v": 1.25, "itail_ma": 3.8}
+    fitted = loop.oscillator_fit(band, preset)
+    assert stand_in_frequency(fitted, 1.40, 1.2585, 2.517) == pytest.approx(6.394e9, rel=1e-9)
+    assert stand_in_frequency(fitted, 1.44, 1.2585, 2.517) == pytest.approx(6.4e9, rel=1e-9)
+    # VI and VP tune against VREG: a VREG step that both follow leaves the frequency where it was.
+    assert stand_in_frequency(fitted, 1.45, 1.2685, 2.527) == pytest.approx(6.4e9, rel=1e-9)
+    assert fitted["k_i"] == 150e6
+    assert fitted["k_p"] == 40e6
+    assert fitted["amp"] == pytest.approx(0.625)
+    assert fitted["itail"] == pytest.approx(3.8e-3)
+    assert fitted["f_carrier"] == 6.4e9
 
 
 def test_ten_cycle_write_is_the_whole_decks_second_write():
