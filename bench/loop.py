@@ -1,65 +1,66 @@
-"""Loop bench: the whole tally_lock on transistors, the logic co-simulated through d_cosim, warm start.
+"""Loop bench: tally_lock on transistors with the logic co-simulated through d_cosim, warm start, at every corner.
 
-Every analog block is its transistor netlist from analog/ (the coil is its pi model); only the logic is a
-d_cosim instance. With --stand-ins NAME,.. (development only, never in sign-off, typ only) the named blocks are the
-behavioural stand-ins of model/spice/ instead.
+The specification lets two runs stand in for the whole loop where the whole deck would take over 30 minutes a
+corner, which it does at every corner here (some 65 CPU minutes at typ). Sign-off therefore runs the two runs at
+typ, ss and ff (--deck two, the default):
+  ten-cycle run   every analog block on transistors (the coil is its pi model) and the logic through d_cosim,
+                  started in lock. One CTRL write (override band, warm start and enable together) closes the loop at
+                  the fifth logic edge, about 51 ns in at typ and ss and 56 ns at ff, and the run lasts ten reference
+                  cycles from the last sampling edge before EN_SS. A per-corner REF delay puts the first sample some
+                  20 degrees from the lock point, which is the samplers' own zero, from a straight-line fit of each
+                  edge's held sample (VA or VB, read 1 ns after the edge) against the sampled phase.
+  settling run    the same write and 40 reference cycles from EN_SS, with vco, div2q, div2h, cml2cmos and tspc2 as
+                  stand-ins. vco_phase_bhv (bench/spice/) integrates only its phase against 6.4 GHz, so its
+                  frequency does not depend on the step, and the run takes a 6 ps step; it tunes on VI and VP
+                  against VREG, with K_I and K_P from the band decks and its frequency, amplitude and tail current
+                  from the preset deck. The loop closes on the override band, so the stand-in ignores the bank bits.
+                  With EN_H low the dividers carry no signal into the loop and their stand-ins are loads; div2q_bhv
+                  draws the VREG current of a 4 ns deck of div2q at 6.4 GHz into both spine buffers and the off
+                  div2h, driven as the oscillator stand-in drives it. A per-corner REF delay presets about 45
+                  degrees. The tank's crossings are taken from the stand-in's phase state.
+The whole 40-cycle deck (--deck whole, `make loop CORNER=typ`) stays outside signoff run, at typ only; its figures
+are recorded with the commit they ran on. With --stand-ins NAME,.. (development only) it takes the named blocks'
+stand-ins in place of their transistors.
 
 Drive: REF is a 0.8 V pp 200 MHz trapezoid with 100 ps edges from a 50 ohm source, delayed to preset the phase
 error; VDDH and VDD from the corner's supplies; RST_N and the register port from 100 ohm sources whose edges fall
 midway between the logic clock's edges. Load: 150 fF on each of the four spine lines, 5 fF on each logic output.
 
-Sequence: the register port writes CTRL with the override band, and one logic cycle later with warm start and
-enable, so that the bank settles for two logic cycles (20 ns, some 14 time constants of its largest bit) before the
-loop closes; EN_SS rises at the sixth edge of the logic clock, about 61 ns into the run. VC and VI start (.ic) at the
-VI that gives 6.4 GHz on that band, measured at this corner by the vco bench's runs with the tank's real loads; the
-run lasts 40 reference cycles from EN_SS rising. The REF delay presets a phase error of about 45 degrees (41 in the
-last whole run at typ, at 539.9 ps, the nearest delay tried whose deck runs through); the run prints the preset it
-got (init_phase_deg).
+Preset: VC and VI start (.ic) at the VI that gives 6.4 GHz on the override band in the top. The vco bench's band
+decks find the crossing and K_I, K_P with the tank's real loads, but from an ideal 2.5 V supply through 0.5 ohm and
+50 uA bias sources. In the top, bgr and ldo feed the tank, and at ss their 61.7 uA and some 2.517 V left it 5.8 MHz
+slow (failure note 90). One more deck, the band decks' circuit on bgr and ldo at the crossing (VP at VREG/2, as the
+idle pump holds it), gives the frequency there, and K_I moves VI by the difference. The tank starts from the
+balanced operating point, kicked by a 200 uA, 50 ps current pulse across it, as in the vco bench (failure note 07).
 
-The tank starts from the balanced operating point, kicked by a 200 uA, 50 ps current pulse across it from the bench,
-as in the vco bench. An .ic of the tank nodes would hold them off the coil's own common mode (the pair's current in
-its 1.5 ohm halves), feed VREG through the operating point and ring the regulator when released (failure note 07).
-The whole deck converges only narrowly: for a few single settings (REF delay 541.6 ps, or 543.6 ps with the earlier
-R_P) it stops on its time step at the eleventh REF edge, 50 ns in, where neighbouring decks run on; the cause is not
-isolated (failure note 08). signoff voids a run whose output names any ngspice error, so the bench does not retry: a
-deck that stops fails the bench at once.
+Whole deck: the register port writes CTRL with the override band, and one logic cycle later with warm start and
+enable, so that the bank settles for two logic cycles before the loop closes; EN_SS rises at the sixth edge of the
+logic clock, about 61 ns into the run, and the run lasts 40 reference cycles from there. Its REF delay (539.9 ps)
+gave 41 degrees in its last run. The whole deck converges only narrowly: for a few single settings (REF delay
+541.6 ps, or 543.6 ps with the earlier R_P) it stops on its time step at the eleventh REF edge (failure note 08).
+signoff voids a run whose output names any ngspice error, so the bench does not retry: a deck that stops fails the
+bench at once. It prints locked, freq_err_ppm and cycle_slips as the settling run defines them below, power_mw
+over the last 20 cycles, init_ferr_mhz, init_phase_deg, en_h_max_v, bank_alternation_deg and fc_est_mhz, and writes
+the sampled phase error at every edge to loop_phase.csv.
 
-Figures at typ, from the whole deck: locked (1 when there is no cycle slip, the sampled phase error stays within 10
-degrees over the last 10 reference cycles, FLAG is low at the end and the logic is in the warm-start state, EN_SS
-high and EN_H low; LOCK is not used, since it rises only after a check that ends a later window), freq_err_ppm (mean
-frequency over the last 20 reference cycles from 6.4 GHz), cycle_slips, power_mw (VDDH and VDD over the last 20
-cycles, helper off; printed only for a run that locked), init_ferr_mhz (free-running error over the 1.5 reference
-cycles before EN_SS), init_phase_deg (first sampled phase error after EN_SS), preset_vi_v (the VI the run started
-from), en_h_max_v (EN_H over the power window), bank_alternation_deg (mean sampled phase error on bank A's edges less
-bank B's, last 10 edges). The sampled phase error at every reference edge goes to stderr and loop_phase.csv.
-
-At ss and ff the whole deck would take over 30 minutes, so two runs serve in its place, both from the band decks'
-VI at that corner:
-  ten-cycle run   every block on transistors and the logic through d_cosim, as in the whole deck, started in lock:
-                  one CTRL write (override band, warm start and enable together) closes the loop at the fifth logic
-                  edge, about 51 ns in at ss and 56 ns at ff, and the run lasts ten reference cycles from the last
-                  sampling edge before EN_SS. A per-corner REF delay puts the first sample some 20 degrees from
-                  the lock point. The band decks' VI leaves the tank some MHz off before EN_SS (failure note 90). The lock
-                  point is the samplers' own zero, from a straight-line fit of each edge's held sample (VA or VB,
-                  read 1 ns after the edge) against the sampled phase.
-  settling run    the whole deck's sequence and 40 cycles with vco, div2q, div2h, cml2cmos and tspc2 as the stand-ins
-                  of model/spice/; vco_bhv takes its frequency, K_I, K_P, amplitude and tail current from the band
-                  decks at that corner. The loop closes on the override band, so band_step is 0: the stand-in
-                  holds that band's frequency through the pre-phase too, where the tank steps through codes 0 and
-                  4 first. With EN_H low the dividers carry no signal into the loop and their stand-ins are loads;
-                  div2q_bhv draws the VREG current of a 4 ns deck of div2q at 6.4 GHz into both spine buffers and
-                  the off div2h, driven as vco_bhv drives it. A per-corner REF delay presets about 45 degrees.
-Figures at ss and ff: ten_count and ten_cycles (tank cycles over the ten reference cycles, from the rising
+Figures of the ten-cycle run: ten_count and ten_cycles (tank cycles over the ten reference cycles, from the rising
 crossings and the sampled phase at both ends: 320 in a right count), ten_count_err (largest miss of 32 in any one
 cycle), ten_correction_sign (+1 when VP's fitted slope against the phase error and K_P have opposite signs, so that
 the pump pulls the tank back towards the lock point), ten_vp_slope_mv_per_deg (that slope), ten_preset_deg and
 ten_final_deg (first and last error from the fitted lock point), ten_gain_v_per_rad (the samplers' fitted gain),
 ten_max_error_deg (largest error over the run), ten_vi_step_mv (VI over the ten cycles), ten_cycle_slips,
 ten_flag_end, ten_ok (right count in every cycle, right sign, no slip, every error within 90 degrees of the lock
-point, where the samplers' slope turns, FLAG low and the warm-start state at the end); settle_locked, settle_freq_err_ppm,
-settle_cycle_slips, settle_init_phase_deg, settle_init_ferr_mhz, settle_last_max_deg, as the whole deck's figures.
+point, where the samplers' slope turns, FLAG low and the warm-start state at the end); power_mw (VDDH and VDD over
+the last five reference cycles, in lock with the helper off; printed only when ten_ok is 1), en_h_max_v (EN_H over
+that window), init_ferr_mhz (the free-running tank's error over the 1.5 reference cycles before EN_SS).
+Figures of the settling run: settle_locked (1 when there is no cycle slip, the sampled phase error stays within 10
+degrees over the last 10 reference cycles, FLAG is low at the end and the logic is in the warm-start state, EN_SS
+high and EN_H low; LOCK is not used, since it rises only after a check that ends a later window),
+settle_freq_err_ppm (mean frequency over the last 20 reference cycles from 6.4 GHz), settle_cycle_slips,
+settle_init_phase_deg, settle_init_ferr_mhz, settle_last_max_deg.
 locked is 1 only when ten_ok and settle_locked are both 1, freq_err_ppm is the settling run's and cycle_slips the sum
-of both runs'. stderr says which run made which figure, and lists both runs' edges.
+of both runs'. preset_vi_v is the preset, band_vi_v the band decks' crossing. stderr says which run made which
+figure, lists both runs' edges and prints each run's CPU time.
 """
 
 import argparse
@@ -622,7 +623,9 @@ def cpu_of(folder):
     """ngspice's own CPU time from the run's log, for the bench's printout."""
     with open(os.path.join(folder, "ngspice.log"), errors="replace") as handle:
         found = re.findall(r"^\s*Total analysis time \(seconds\)\s*=\s*(" + sim.NUMBER + ")", handle.read(), re.M)
-    return float(found[-1]) if found else float("nan")
+    if not found:
+        raise sim.SimulationError("no analysis time in %s" % folder)
+    return float(found[-1])
 
 
 def two_runs(corner):
@@ -692,8 +695,8 @@ def run():
         vi, k_i = vco.VREG - vco.VP_QUIESCENT, 110e6
     else:
         band = vco.vi_for_frequency(corner, OVERRIDE_BAND, F_TARGET)
-        vi, k_i = band["vi"], band["ki_hz_per_v"]
-    print("preset VI = %.4f V on band %d from the band sweep, K_I = %.1f MHz/V"
+        vi, k_i = regulated_preset(corner, band)["vi"], band["ki_hz_per_v"]
+    print("preset VI = %.4f V on band %d, K_I = %.1f MHz/V"
           % (vi, OVERRIDE_BAND, k_i / 1e6), file=sys.stderr)
     whole_run(corner, stand_ins, vi)
 

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -6,6 +7,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
 
 import loop  # noqa: E402
+import measure  # noqa: E402
 import sim  # noqa: E402
 
 
@@ -127,3 +129,74 @@ def test_ten_verdict_each_condition():
     assert not loop.ten_verdict(cycles, 1, errors, False, False)
     with pytest.raises(sim.SimulationError):
         loop.ten_verdict([], 1, errors, False, True)
+
+
+def test_phase_crossings_of_a_steady_and_an_offset_stand_in():
+    times = [k * 6e-12 for k in range(2000)]
+    steady = loop.phase_crossings(times, [0.0] * len(times))
+    assert steady[:3] == pytest.approx([1 / 6.4e9, 2 / 6.4e9, 3 / 6.4e9], rel=1e-9)
+    # A quarter cycle of phase brings every crossing a quarter period earlier.
+    ahead = loop.phase_crossings(times, [math.pi / 2] * len(times))
+    assert ahead[0] == pytest.approx(0.75 / 6.4e9, rel=1e-9)
+    # 6.4 MHz fast: the phase gains 2*pi*6.4e6 rad a second, and the crossings show 6.4064 GHz, not 6.4128.
+    ramp = [2 * math.pi * 6.4e6 * t for t in times]
+    fast = loop.phase_crossings(times, ramp)
+    assert measure.mean_frequency(fast, 1e-9, 11e-9) == pytest.approx(6.4064e9, rel=2e-6)
+
+
+def test_phase_crossings_of_a_phase_running_backwards_or_garbled_input_fail():
+    times = [k * 6e-12 for k in range(100)]
+    with pytest.raises(sim.SimulationError):
+        loop.phase_crossings(times, [-2 * math.pi * 7e9 * t for t in times])
+    with pytest.raises(sim.SimulationError):
+        loop.phase_crossings(times, [0.0] * 99)
+    with pytest.raises(sim.SimulationError):
+        loop.phase_crossings(times[:1], [0.0])
+
+
+def test_free_running_error_known_offsets_either_way():
+    enable = 60e-9
+    slow = tank_crossings(6.4e9 - 2e6, 80e-9)
+    fast = tank_crossings(6.4e9 + 5e5, 80e-9)
+    assert loop.free_running_error(slow, enable) == pytest.approx(-2e6, abs=2e4)
+    assert loop.free_running_error(fast, enable) == pytest.approx(5e5, abs=2e4)
+    with pytest.raises(sim.SimulationError):
+        loop.free_running_error(tank_crossings(6.4e9, 50e-9), enable)
+
+
+class FakeCorner:
+    name = "nokit"
+    vdd = 1.2
+    vddh = 3.3
+    header = "header.spice"
+    netlist = "cells.spice"
+
+
+def test_regulated_deck_swaps_every_ideal_source():
+    text = loop.regulated_deck(FakeCorner(), 3, 1.30, "klu")
+    for gone in ("VSUP_VCO vsup 0 2.5", "RSUP_VCO", "VSUP_LOAD vsupl 0 2.5", "RSUP_LOAD", "IBT vddh ibt 50u",
+                 "IBD vddh ibd 50u", "IBSI vddh ibsi 50u", "IBSQ vddh ibsq 50u", "VVP vp 0", "VB2 ", "VB1 ", "VB0 "):
+        assert gone not in text
+    for line in ("Xbgr vddh 0 vdd vbg ibt ibd ibsi ibsq ib4 ib5 bgr", "Xldo vddh vdd 0 vbg vdd vreg_ldo pg ldo",
+                 "EVP vp 0 vreg_ldo 0 0.5", "EB2 b2 0 vreg_ldo 0 0", "EB1 b1 0 vreg_ldo 0 1", "EB0 b0 0 vreg_ldo 0 1",
+                 "VSUP_VCO vreg vreg_ldo 0", "VSUP_LOAD vregl vreg_ldo 0", "wrdata regulator.txt"):
+        assert line in text
+
+
+def test_regulated_deck_fails_on_a_band_deck_it_does_not_know(monkeypatch):
+    original = loop.vco.oscillator_deck
+
+    def renamed(*args, **kwargs):
+        return original(*args, **kwargs).replace("IBT vddh ibt 50u", "IBT vddh ibt 60u")
+
+    monkeypatch.setattr(loop.vco, "oscillator_deck", renamed)
+    with pytest.raises(sim.SimulationError):
+        loop.regulated_deck(FakeCorner(), 3, 1.30, "klu")
+
+
+def test_cpu_of_reads_the_analysis_time_and_fails_without_it(tmp_path):
+    (tmp_path / "ngspice.log").write_text("Total iterations = 10\nTotal analysis time (seconds) = 812.5\n")
+    assert loop.cpu_of(str(tmp_path)) == 812.5
+    (tmp_path / "ngspice.log").write_text("Total iterations = 10\n")
+    with pytest.raises(sim.SimulationError):
+        loop.cpu_of(str(tmp_path))

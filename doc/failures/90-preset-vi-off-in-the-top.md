@@ -12,14 +12,29 @@ offset, and VI 1.4 mV up. It counted 32 tank cycles in every reference cycle and
 but it does not hold. At ff (REF delay 485.0 ps) the same run started 15.3 degrees ahead, drifted to 24.3 degrees
 over the loop's first three edges and ended 1.0 degree behind, well held.
 
-**Cause.** Not isolated. In the top the regulator holds VREG at 2.513 to 2.522 V at ss and 2.478 to 2.489 V at ff,
-moving by some 10 mV peak to peak, against about 2.4985 V in the band decks (2.5 V through 0.5 ohm); the bank bits, the tail bias
-and the filter's capacitors all ride on VREG, and the sign of the offset follows VREG's at both corners. The bank
-switch from code 4 to 3 is not the cause: the frequency is flat within 0.5 MHz from 11 ns after it.
+**Cause.** The band decks feed the tank from ideal sources, which the top replaces with bgr and ldo. We ran the
+band deck of the vco bench at ss on band 3 (its loads, the loop's 3 ps step, one point each) with the top's
+conditions added one at a time:
 
-**Fix.** None yet. The ten-cycle run keeps the band decks' VI, as the two runs are defined, and its figures show the
-loop pulling the offset in; its ten cycles are too few to settle it. The next step is to run the band decks from
-the regulator's VREG at that corner, or to measure the tank's pushing against VREG, and to preset VI from that.
+| deck | VREG | bias IBT, IBD, IBS | VI, VP (V) | tank (MHz) |
+|---|---|---|---|---|
+| band deck, crossing | 2.4985 V (2.5 V through 0.5 ohm) | 50 uA | 1.1048, 1.25 | 6399.94 |
+| supply at 2.5185 V | about 2.517 V | 50 uA | 1.1041, 1.2606 (the top's) | 6397.00 |
+| VI and VP moved with VREG | about 2.517 V | 50 uA | 1.1233, 1.2685 | 6400.18 |
+| supply and bias as in the top | about 2.517 V | 61.73 uA | 1.1041, 1.2606 | 6394.11 |
+| bgr and ldo on transistors | 2.516 to 2.518 V | bgr's IB0 to IB3 | 1.1041, VREG/2 | 6394.11 |
 
-**Shown by.** The same runs: the tank's frequency in 3 ns windows before EN_SS, and VREG from the deck's control
-trace. The loop bench's ten-cycle run prints the preset and final phase errors that it gets.
+The varactors tune against the tank's common mode, so a VREG 18.5 mV high with VI and VP fixed slows the tank by
+2.9 MHz, and it returns to within 0.24 MHz when VI and VP move with VREG, as the filter's capacitors make them do in
+the top. The rest is the bias: bgr delivers 61.7 uA at 125 C (the ldo bench's ib_ua), the tail then draws 3.79 mA
+in place of 3.09 mA and the tank swings 1.25 V pp in place of 1.02 V, which slows it by another 2.9 MHz. Both add
+to the 5.3 to 5.8 MHz seen in the top. At ff bgr gives 43.7 uA and VREG sits below the band decks' level, so both
+move the tank the other way, as seen there. The circuit is as designed; the preset was taken from the wrong supply.
+
+**Fix.** The loop bench adds one deck, the band decks' circuit with bgr and ldo in place of the ideal supply and
+bias sources (VP at VREG/2, as the idle pump holds it before EN_SS, the bank bits at VREG), at the band decks'
+crossing, and moves VI by the frequency it finds over K_I. The settling run's oscillator stand-in takes its
+frequency, amplitude and tail current from the same deck and tunes on VI and VP against VREG.
+
+**Shown by.** The five decks above, run by hand at ss; the loop bench prints the preset deck's frequency, VREG and
+VP, the preset it takes, and the ten-cycle run's free-running error before EN_SS (init_ferr_mhz).
