@@ -4,12 +4,13 @@ The specification lets two runs stand in for the whole loop where the whole deck
 corner, which it does at every corner here (some 65 CPU minutes at typ). Sign-off therefore runs the two runs at
 typ, ss and ff (--deck two, the default):
   ten-cycle run   every analog block on transistors (the coil is its pi model) and the logic through d_cosim,
-                  started in lock. One CTRL write (override band, warm start and enable together) closes the loop at
-                  the fifth logic edge, about 51 ns in at typ and ss and 56 ns at ff, and the run lasts ten reference
-                  cycles from the last sampling edge before EN_SS. A per-corner REF delay puts the first sample some
+                  started in lock. The whole deck's two CTRL writes close the loop at the sixth logic edge, about 61 ns
+                  in (5 ns later when refbuf's divider starts in its other state), with the bank settled for two
+                  logic cycles, and the run lasts ten reference cycles from the last sampling edge before EN_SS. A per-corner REF delay puts the first sample some
                   20 degrees from the lock point, which is the samplers' own zero, from a straight-line fit of each
                   edge's held sample (VA or VB, read 1 ns after the edge) against the sampled phase.
-  settling run    the same write and 40 reference cycles from EN_SS, with vco, div2q, div2h, cml2cmos and tspc2 as
+  settling run    one CTRL write (override band, warm start and enable together), which closes the loop a logic
+                  cycle earlier, and 40 reference cycles from EN_SS, with vco, div2q, div2h, cml2cmos and tspc2 as
                   stand-ins. vco_phase_bhv (bench/spice/) integrates only its phase against 6.4 GHz, so its
                   frequency does not depend on the step, and the run takes a 6 ps step; it tunes on VI and VP
                   against VREG, with K_I and K_P from the band decks and its frequency, amplitude and tail current
@@ -96,11 +97,12 @@ SPINE_LOAD = "150f"
 
 # TEN CYCLES IN LOCK
 TEN_CYCLES = 10
-# One CTRL write closes the loop at the fifth logic edge, one edge before the whole deck: reset synchroniser, the
-# write, LDO, WARM. The bank then settles for one logic cycle, some seven time constants of its largest bit.
-# refbuf's divider starts in the other state at ff, so the logic's edges come 5 ns later there (EN_SS at 51.4 ns
-# at typ and ss and 56.1 ns at ff in the last runs).
-TEN_PRE_PHASE = {"typ": 52e-9, "ss": 52e-9, "ff": 57e-9}
+# The whole deck's two CTRL writes, so that EN_SS rises at the sixth logic edge with the bank settled for two logic
+# cycles. With one write (override, warm start and enable together) the bank took the override code at the LDO
+# state, one logic cycle before EN_SS, and the tank was still 6.3 MHz off at typ (failure note 94).
+# refbuf's divider may start in the other state, and the logic's edges then come 5 ns later (EN_SS at 51.3 ns at
+# typ and 51.4 ns at ss with one write, 56.1 ns at ff).
+TEN_PRE_PHASE = {"typ": 62e-9, "ss": 62e-9, "ff": 67e-9}
 TEN_PRESET_DEG = 20.0
 TEN_LEAST_SPAN_DEG = 5.0
 # Held samples and VP are read 1 ns after their edge, inside the 5 ns hold, so that the last edge's reading falls
@@ -109,7 +111,7 @@ HOLD_READ = 1e-9
 # Power is taken over the last reference cycles of the ten, where the loop has held for longest.
 POWER_CYCLES = 5
 # REF delay for a preset near TEN_PRESET_DEG, from the last ten-cycle run at that corner.
-TEN_REF_DELAY = {"typ": 0.5347e-9, "ss": 0.4770e-9, "ff": 0.5037e-9}
+TEN_REF_DELAY = {"typ": 0.5377e-9, "ss": 0.4777e-9, "ff": 0.5037e-9}
 
 # PRESET FROM THE REGULATOR
 # The band decks feed the tank from an ideal 2.5 V and 50 uA bias sources, but in the top bgr and ldo feed it (at ss
@@ -125,6 +127,8 @@ DIVIDER_WINDOW_NS = 2.0
 # 0.45 to 0.52 deg) of the 3 ps run, at 0.6 of its CPU time; 10 ps missed by up to 0.7 mV and 1.9 deg. With the
 # maximum step binding, the truncation tolerance is left at ngspice's own 7 rather than d_cosim's 1.
 SETTLE_STEP_PS = 6.0
+# EN_SS at the fifth logic edge, about 51.4 ns in, or 5 ns later with refbuf's divider in its other state.
+SETTLE_PRE_PHASE = 52e-9
 SETTLE_OPTIONS = "xtrtol=7"
 # REF delay for a preset near PRESET_DEG, from the last settling run at that corner.
 SETTLE_REF_DELAY = {"typ": 0.6080e-9, "ss": 0.4673e-9, "ff": 0.5495e-9}
@@ -486,18 +490,20 @@ def ten_cycle_run(corner, vi):
     stop = delay + TEN_PRE_PHASE[corner.name] + TEN_CYCLES * T_REF + 0.2e-9
     folder = os.path.join(corner.folder, "ten")
     probes = ["wrdata held.txt v(xdut.va_p)-v(xdut.va_n) v(xdut.vb_p)-v(xdut.vb_n)", "rusage all"]
-    text = deck(corner, [], vi, delay, stop, writes=ten_cycle_writes(OVERRIDE_BAND, TRIM), probes=probes,
+    text = deck(corner, [], vi, delay, stop, probes=probes,
                 title="tally-lock loop, ten cycles in lock")
     return folder, text, delay
 
 
 def settling_run(corner, vi, parameters):
-    """40 reference cycles with the oscillator and the dividers as stand-ins fitted at this corner, from the ten-cycle
-    run's one CTRL write."""
+    """40 reference cycles with the oscillator and the dividers as stand-ins fitted at this corner.
+
+    One CTRL write (override, warm start and enable together) closes the loop a logic cycle earlier than the
+    whole deck's two: the stand-in ignores the bank bits, so the bank needs no time to settle."""
     delay = SETTLE_REF_DELAY[corner.name]
     # One REF period more than EN_SS needs at typ and ss: refbuf's divider may start in the other state, as it does
     # at ff, and the logic's edges then come 5 ns later.
-    stop = delay + TEN_PRE_PHASE["ss"] + T_REF + CYCLES * T_REF + 0.2e-9
+    stop = delay + SETTLE_PRE_PHASE + T_REF + CYCLES * T_REF + 0.2e-9
     folder = os.path.join(corner.folder, "settle")
     probes = ["wrdata phase.txt v(xdut.xvco.phase)", "rusage all"]
     text = deck(corner, list(SETTLE_STAND_INS), vi, delay, stop, writes=ten_cycle_writes(OVERRIDE_BAND, TRIM),
