@@ -11,7 +11,11 @@ ten-cycle run's straight-line fit gives 0.088 V/rad over its 114 degrees of phas
 samples some 0.12 V/rad, against 0.19 V/rad at typ and 0.20 V/rad at ff), so the crossover falls towards the zero and the integral path's tail holds the
 frequency off for longer.
 
-**Fix.** None yet. The pump trim can take the gain back at ss; the choice belongs with the model's bandwidth and
-phase margin rows, which are not built.
+**Fix.** Pump trim 01, which the linear model puts at 3.4 MHz closed-loop bandwidth at ss (5.8 at typ, 7.0 at ff),
+with the preset VI and the oscillator stand-in taken from the regulator's supply (failure note 90) and the
+phase-integrated stand-in at a 6 ps step (failure note 92). The settling run
+at ss then held with no slip from a 50.5 degree preset, its last ten errors within 2.6 degrees, 8.4 ppm over the
+last 20 reference cycles. The tail is still there, much smaller: the error crosses zero at the twelfth edge, swings to −3.1
+degrees by the 24th and comes back to +1.3 degrees at the end, alternating by about 2 degrees between the banks.
 
-**Shown by.** The same run, whose sampled errors the bench prints edge by edge.
+**Shown by.** The loop bench's settling run at ss, whose sampled errors the bench prints edge by edge.
