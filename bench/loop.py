@@ -4,11 +4,12 @@ The specification lets two runs stand in for the whole loop where the whole deck
 corner, which it does at every corner here (some 65 CPU minutes at typ). Sign-off therefore runs the two runs at
 typ, ss and ff (--deck two, the default):
   ten-cycle run   every analog block on transistors (the coil is its pi model) and the logic through d_cosim,
-                  started in lock. The whole deck's two CTRL writes close the loop at the sixth logic edge, about 61 ns
-                  in (5 ns later when refbuf's divider starts in its other state), with the bank settled for two
-                  logic cycles, and the run lasts ten reference cycles from the last sampling edge before EN_SS. A per-corner REF delay puts the first sample some
-                  20 degrees from the lock point, which is the samplers' own zero, from a straight-line fit of each
-                  edge's held sample (VA or VB, read 1 ns after the edge) against the sampled phase.
+                  started in lock. The whole deck's two CTRL writes close the loop at the sixth logic edge, about
+                  61 ns in (5 ns later when refbuf's divider starts in its other state), with the bank settled for
+                  two logic cycles, and the run lasts ten reference cycles from the last sampling edge before EN_SS.
+                  A per-corner REF delay puts the first sample some 20 degrees from the lock point, which is the
+                  samplers' own zero, from a straight-line fit of each edge's held sample (VA or VB, read 1 ns after
+                  the edge) against the sampled phase.
   settling run    one CTRL write (override band, warm start and enable together), which closes the loop a logic
                   cycle earlier, and 40 reference cycles from EN_SS, with vco, div2q, div2h, cml2cmos and tspc2 as
                   stand-ins. vco_phase_bhv (bench/spice/) integrates only its phase against 6.4 GHz, so its
@@ -275,7 +276,7 @@ def ref_delay_for(delay, preset, target=PRESET_DEG):
 
 # TEN CYCLES AND SETTLING RUN
 
-def ten_cycle_writes(band, trim):
+def one_write(band, trim):
     """One CTRL write with the override code, warm start and enable together."""
     return [(0, 0, trim << 6 | band << 3 | 1 << 2 | 1 << 1 | 1)]
 
@@ -506,7 +507,7 @@ def settling_run(corner, vi, parameters):
     stop = delay + SETTLE_PRE_PHASE + T_REF + CYCLES * T_REF + 0.2e-9
     folder = os.path.join(corner.folder, "settle")
     probes = ["wrdata phase.txt v(xdut.xvco.phase)", "rusage all"]
-    text = deck(corner, list(SETTLE_STAND_INS), vi, delay, stop, writes=ten_cycle_writes(OVERRIDE_BAND, TRIM),
+    text = deck(corner, list(SETTLE_STAND_INS), vi, delay, stop, writes=one_write(OVERRIDE_BAND, TRIM),
                 parameters=parameters, probes=probes, title="tally-lock loop, settling on fitted stand-ins",
                 step_ps=SETTLE_STEP_PS, options=SETTLE_OPTIONS)
     return folder, text, delay
@@ -626,7 +627,7 @@ def report_settle(corner, folder, delay):
 
 
 def cpu_of(folder):
-    """ngspice's own CPU time from the run's log, for the bench's printout."""
+    """ngspice's analysis time from the run's log (elapsed, the CPU time on an idle core), for the printout."""
     with open(os.path.join(folder, "ngspice.log"), errors="replace") as handle:
         found = re.findall(r"^\s*Total analysis time \(seconds\)\s*=\s*(" + sim.NUMBER + ")", handle.read(), re.M)
     if not found:
@@ -658,8 +659,8 @@ def two_runs(corner):
     settle_folder, settle_text, settle_delay = settling_run(corner, preset["vi"], parameters)
     # The two runs side by side: each is one ngspice on one thread, and the bench's time is then the longer one's.
     sim.run_decks([(ten_folder, ten_text), (settle_folder, settle_text)], workers=2)
-    print("ten-cycle run: %.0f CPU s; settling run: %.0f CPU s (ngspice's analysis times)"
-          % (cpu_of(ten_folder), cpu_of(settle_folder)), file=sys.stderr)
+    print("ten-cycle run: %.0f s, settling run: %.0f s of ngspice's analysis time (elapsed; the bench's CPU time "
+          "is in cpu_s.txt)" % (cpu_of(ten_folder), cpu_of(settle_folder)), file=sys.stderr)
     sim.report("preset_vi_v", preset["vi"])
     sim.report("band_vi_v", band["vi"])
 

@@ -112,8 +112,8 @@ def test_oscillator_fit_gives_the_preset_decks_frequency_there():
     assert fitted["f_carrier"] == 6.4e9
 
 
-def test_ten_cycle_write_is_the_whole_decks_second_write():
-    assert loop.ten_cycle_writes(3, 3) == [(0, 0, 0xDF)]
+def test_one_write_is_the_whole_decks_second_write():
+    assert loop.one_write(3, 3) == [(0, 0, 0xDF)]
     assert loop.warm_start_writes(3, 3)[1][2] == 0xDF
 
 
