@@ -408,7 +408,8 @@ def regulated_preset(corner, band, band_code=OVERRIDE_BAND):
     """VI that gives 6.4 GHz in the top, from one preset deck at the band decks' crossing and their K_I; with the
     deck's frequency, VREG, VP, amplitude and tail current there."""
     folder = os.path.join(corner.folder, "preset")
-    settings = vco.settings_order(corner)
+    # With bgr and ldo in the deck KLU found a singular matrix at typ and ff, where the band decks take it first.
+    settings = tuple(sorted(vco.settings_order(corner), key=lambda chosen: not chosen.startswith("sparse")))
     vco.run_oscillator((folder, regulated_deck(corner, band_code, band["vi"], settings[0]), settings))
     measured = vco.read_deck(folder, corner, band_code, [(band["vi"], vco.VP_QUIESCENT)])[0]
     times, vreg, vp = sim.read_columns(os.path.join(folder, "regulator.txt"), 2)
