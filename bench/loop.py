@@ -32,7 +32,9 @@ Preset: VC and VI start (.ic) at the VI that gives 6.4 GHz on the override band 
 decks find the crossing and K_I, K_P with the tank's real loads, but from an ideal 2.5 V supply through 0.5 ohm and
 50 uA bias sources. In the top, bgr and ldo feed the tank, and at ss their 61.7 uA and some 2.517 V left it 5.8 MHz
 slow (failure note 90). One more deck, the band decks' circuit on bgr and ldo at the crossing (VP at VREG/2, as the
-idle pump holds it), gives the frequency there, and K_I moves VI by the difference. The tank starts from the
+idle pump holds it), gives the frequency there, and K_I moves VI by the difference. The settling run's stand-in draws
+its tail current from t = 0, so VREG there stays at its operating point, a few mV above the preset deck's once its
+tank runs; a 20 ps run of the settling deck gives that point, and the settling run's VI moves with it. The tank starts from the
 balanced operating point, kicked by a 200 uA, 50 ps current pulse across it, as in the vco bench (failure note 07).
 
 Whole deck: the register port writes CTRL with the override band, and one logic cycle later with warm start and
@@ -61,7 +63,8 @@ high and EN_H low; LOCK is not used, since it rises only after a check that ends
 settle_freq_err_ppm (mean frequency over the last 20 reference cycles from 6.4 GHz), settle_cycle_slips,
 settle_init_phase_deg, settle_init_ferr_mhz, settle_last_max_deg.
 locked is 1 only when ten_ok and settle_locked are both 1, freq_err_ppm is the settling run's and cycle_slips the sum
-of both runs'. preset_vi_v is the preset, band_vi_v the band decks' crossing. stderr says which run made which
+of both runs'. preset_vi_v is the preset, settle_preset_vi_v the settling run's, band_vi_v the band decks'
+crossing. stderr says which run made which
 figure, lists both runs' edges and prints each run's CPU time.
 """
 
@@ -497,21 +500,36 @@ def ten_cycle_run(corner, vi):
     return folder, text, delay
 
 
-def settling_run(corner, vi, parameters):
+def settling_run(corner, vi, parameters, stop=None, name="settle"):
     """40 reference cycles with the oscillator and the dividers as stand-ins fitted at this corner.
 
     One CTRL write (override, warm start and enable together) closes the loop a logic cycle earlier than the
-    whole deck's two: the stand-in ignores the bank bits, so the bank needs no time to settle."""
+    whole deck's two: the stand-in ignores the bank bits, so the bank needs no time to settle. stop cuts the run
+    short, for the operating-point deck."""
     delay = SETTLE_REF_DELAY[corner.name]
     # One REF period more than EN_SS needs at typ and ss: refbuf's divider may start in the other state, as it does
     # at ff, and the logic's edges then come 5 ns later.
-    stop = delay + SETTLE_PRE_PHASE + T_REF + CYCLES * T_REF + 0.2e-9
-    folder = os.path.join(corner.folder, "settle")
+    if stop is None:
+        stop = delay + SETTLE_PRE_PHASE + T_REF + CYCLES * T_REF + 0.2e-9
+    folder = os.path.join(corner.folder, name)
     probes = ["wrdata phase.txt v(xdut.xvco.phase)", "rusage all"]
     text = deck(corner, list(SETTLE_STAND_INS), vi, delay, stop, writes=one_write(OVERRIDE_BAND, TRIM),
                 parameters=parameters, probes=probes, title="tally-lock loop, settling on fitted stand-ins",
                 step_ps=SETTLE_STEP_PS, options=SETTLE_OPTIONS)
     return folder, text, delay
+
+
+def settling_preset(corner, preset, parameters):
+    """The settling run's VI: the preset moved by VREG's difference between the settling deck's operating point and
+    the preset deck.
+
+    The stand-in draws its tail current from t = 0, so VREG in the settling run stays at its operating point, where
+    the preset deck's VREG falls by a few mV as its tank starts (2.5182 to 2.5164 V at ss), and the stand-in tunes
+    on VI against VREG. A 20 ps run of the settling deck gives that operating point."""
+    folder, text, _ = settling_run(corner, preset["vi"], parameters, stop=20e-12, name="settle_op")
+    sim.run_deck(folder, text)
+    times, vreg = sim.read_columns(os.path.join(folder, "control.txt"), 5)[0::5]
+    return preset["vi"] + vreg[0] - preset["vreg"], vreg[0]
 
 
 def phase_crossings(times, phase, carrier=F_TARGET):
@@ -650,19 +668,23 @@ def two_runs(corner):
     divider_current = sim.need(divider, "idiv2q", "in the div2q deck")
     if divider_current <= 0.0:
         raise sim.SimulationError("div2q draws %.4g A from VREG: a probe or a sign is wrong" % divider_current)
-    print("fits: %.0f CPU s" % (sim.cpu_seconds() - before), file=sys.stderr)
 
     parameters = {"vco": oscillator_fit(band, preset), "div2q": {"iq": divider_current}}
     for block in ("vco", "div2q"):
         print("settling run: %s stand-in fitted at %s: %s" % (block, corner.name, ", ".join(
             "%s = %.6g" % item for item in sorted(parameters[block].items()))), file=sys.stderr)
+    settle_vi, settle_vreg = settling_preset(corner, preset, parameters)
+    print("settling run: VREG %.4f V at its operating point, preset VI = %.4f V" % (settle_vreg, settle_vi),
+          file=sys.stderr)
+    print("fits: %.0f CPU s" % (sim.cpu_seconds() - before), file=sys.stderr)
     ten_folder, ten_text, ten_delay = ten_cycle_run(corner, preset["vi"])
-    settle_folder, settle_text, settle_delay = settling_run(corner, preset["vi"], parameters)
+    settle_folder, settle_text, settle_delay = settling_run(corner, settle_vi, parameters)
     # The two runs side by side: each is one ngspice on one thread, and the bench's time is then the longer one's.
     sim.run_decks([(ten_folder, ten_text), (settle_folder, settle_text)], workers=2)
     print("ten-cycle run: %.0f s, settling run: %.0f s of ngspice's analysis time (elapsed; the bench's CPU time "
           "is in cpu_s.txt)" % (cpu_of(ten_folder), cpu_of(settle_folder)), file=sys.stderr)
     sim.report("preset_vi_v", preset["vi"])
+    sim.report("settle_preset_vi_v", settle_vi)
     sim.report("band_vi_v", band["vi"])
 
     ten_good, ten_slips, ten_figures = report_ten(corner, ten_folder, ten_delay, band)
