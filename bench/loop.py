@@ -34,8 +34,9 @@ decks find the crossing and K_I, K_P with the tank's real loads, but from an ide
 slow (failure note 90). One more deck, the band decks' circuit on bgr and ldo at the crossing (VP at VREG/2, as the
 idle pump holds it), gives the frequency there, and K_I moves VI by the difference. The settling run's stand-in draws
 its tail current from t = 0, so VREG there stays at its operating point, a few mV above the preset deck's once its
-tank runs; a 20 ps run of the settling deck gives that point, and the settling run's VI moves with it. The tank starts from the
-balanced operating point, kicked by a 200 uA, 50 ps current pulse across it, as in the vco bench (failure note 07).
+tank runs; a 20 ps run of the settling deck gives that point, and the settling run's VI moves with it. The tank
+starts from the balanced operating point, kicked by a 200 uA, 50 ps current pulse across it, as in the vco bench
+(failure note 07).
 
 Whole deck: the register port writes CTRL with the override band, and one logic cycle later with warm start and
 enable, so that the bank settles for two logic cycles before the loop closes; EN_SS rises at the sixth edge of the
