@@ -106,7 +106,7 @@ TEN_CYCLES = 10
 # cycles. With one write (override, warm start and enable together) the bank took the override code at the LDO
 # state, one logic cycle before EN_SS, and the tank was still 6.3 MHz off at typ (failure note 94).
 # refbuf's divider may start in the other state, and the logic's edges then come 5 ns later (EN_SS at 51.3 ns at
-# typ and 51.4 ns at ss with one write, 56.1 ns at ff).
+# typ and 51.4 ns at ss with one write, 56.1 ns at ff; 61.3 ns at typ and 61.1 ns at ff with two).
 TEN_PRE_PHASE = {"typ": 62e-9, "ss": 62e-9, "ff": 67e-9}
 TEN_PRESET_DEG = 20.0
 TEN_LEAST_SPAN_DEG = 5.0
@@ -116,7 +116,7 @@ HOLD_READ = 1e-9
 # Power is taken over the last reference cycles of the ten, where the loop has held for longest.
 POWER_CYCLES = 5
 # REF delay for a preset near TEN_PRESET_DEG, from the last ten-cycle run at that corner.
-TEN_REF_DELAY = {"typ": 0.5377e-9, "ss": 0.4777e-9, "ff": 0.5037e-9}
+TEN_REF_DELAY = {"typ": 0.5374e-9, "ss": 0.4777e-9, "ff": 0.4778e-9}
 
 # PRESET FROM THE REGULATOR
 # The band decks feed the tank from an ideal 2.5 V and 50 uA bias sources, but in the top bgr and ldo feed it (at ss
@@ -136,7 +136,7 @@ SETTLE_STEP_PS = 6.0
 SETTLE_PRE_PHASE = 52e-9
 SETTLE_OPTIONS = "xtrtol=7"
 # REF delay for a preset near PRESET_DEG, from the last settling run at that corner.
-SETTLE_REF_DELAY = {"typ": 0.6080e-9, "ss": 0.4673e-9, "ff": 0.5495e-9}
+SETTLE_REF_DELAY = {"typ": 0.6106e-9, "ss": 0.4649e-9, "ff": 0.5515e-9}
 # The oscillator's stand-in integrates only its phase against 6.4 GHz, so that its frequency holds at any step.
 STAND_IN_SUBCKT = {"vco": "vco_phase_bhv"}
 STAND_IN_FILES = {"vco": "bench/spice/vco_phase_bhv.spice"}
