@@ -116,7 +116,7 @@ HOLD_READ = 1e-9
 # Power is taken over the last reference cycles of the ten, where the loop has held for longest.
 POWER_CYCLES = 5
 # REF delay for a preset near TEN_PRESET_DEG, from the last ten-cycle run at that corner.
-TEN_REF_DELAY = {"typ": 0.5374e-9, "ss": 0.4777e-9, "ff": 0.4778e-9}
+TEN_REF_DELAY = {"typ": 0.5374e-9, "ss": 0.4768e-9, "ff": 0.4778e-9}
 
 # PRESET FROM THE REGULATOR
 # The band decks feed the tank from an ideal 2.5 V and 50 uA bias sources, but in the top bgr and ldo feed it (at ss
