@@ -20,9 +20,8 @@ larger than in the preset deck, which is the 0.5 MHz slow start at typ.
 **Fix.** First attempt. A 20 ps run of the settling deck gives VREG at its operating point, and the settling run's VI
 moves by its difference from the preset deck's VREG. At typ the run then started 0.06 MHz off from a 45.6 degree
 preset, its last ten errors stayed within 2.5 degrees, and the last 20 cycles read 17.8 ppm, under the 20 ppm limit
-with little margin. The tail is still there, and the runs at ss and ff with this preset are listed in the README
-with the commit that has them. The slow mode itself belongs with the loop filter's zero and the model's bandwidth
-rows.
+with little margin. The tail is still there. The ss and ff figures above are without this preset; their runs with it
+have not yet completed. The slow mode itself belongs with the loop filter's zero and the model's bandwidth rows.
 
 **Shown by.** The loop bench's settling runs, which print every sampled error, the free-running error before EN_SS
 (settle_init_ferr_mhz) and the preset they take (settle_preset_vi_v).
