@@ -5,7 +5,7 @@
 * all rppd. VB carries no decoupling cap, because one would add a lag to the proportional path near the loop's zero.
 XR1 VREG VB VSS rppd w=1u l=30.6u b=0                                          ; 8 kohm, VB = VREG/2 = VREG - 1.25 V, 0.16 mA
 XR2 VB VSS VSS rppd w=1u l=30.6u b=0                                           ; 8 kohm
-XRPS IP VB VSS rppd w=2u l=18.8u b=0                                           ; 2.46 kohm, with R1||R2 makes R_P 6.46 kohm: f_c near 6 MHz at trim 11 (failure note 09)
+XRPS IP VB VSS rppd w=2u l=18.8u b=0                                           ; 2.46 kohm, with R1||R2 makes R_P 6.46 kohm: f_c near 3.7 MHz at the operating trim 01 (failure notes 09, 82)
 XCP IP VREG cap_cmim w=12.9u l=12.9u                                           ; 0.25 pF ripple cap: 34 MHz pole with 0.3 pF varactor and the pump
 XRLP IP VP VSS rsil w=1u l=3u b=0                                              ; 20 ohm link to the P varactor line
 C_w1 VB VSS 8f                                                                 ; 40 um Metal2

@@ -12,7 +12,7 @@ typ, ss and ff (--deck two, the default):
                   the edge) against the sampled phase.
   settling run    one CTRL write (override band, warm start and enable together), which closes the loop a logic
                   cycle earlier, and 40 reference cycles from EN_SS, with vco, div2q, div2h, cml2cmos and tspc2 as
-                  stand-ins. vco_phase_bhv (bench/spice/) integrates only its phase against 6.4 GHz, so its
+                  stand-ins. vco_phase_bhv (model/spice/) integrates only its phase against 6.4 GHz, so its
                   frequency does not depend on the step, and the run takes a 6 ps step; it tunes on VI and VP
                   against VREG, with K_I and K_P from the band decks and its frequency, amplitude and tail current
                   from the preset deck. The loop closes on the override band, so the stand-in ignores the bank bits.
@@ -139,7 +139,7 @@ SETTLE_OPTIONS = "xtrtol=7"
 SETTLE_REF_DELAY = {"typ": 0.6106e-9, "ss": 0.4649e-9, "ff": 0.5515e-9}
 # The oscillator's stand-in integrates only its phase against 6.4 GHz, so that its frequency holds at any step.
 STAND_IN_SUBCKT = {"vco": "vco_phase_bhv"}
-STAND_IN_FILES = {"vco": "bench/spice/vco_phase_bhv.spice"}
+STAND_IN_FILES = {"vco": "model/spice/vco_phase_bhv.spice"}
 STAND_IN_BLOCKS = ("bgr", "ldo", "vco", "vcobuf", "div2q", "spinebuf", "div2h", "cml2cmos", "tspc2",
                    "refbuf", "refdet", "sspd", "lockdet", "gmpump", "lpf", "pfd", "fllpump", "vimon", "lvlup")
 

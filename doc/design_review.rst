@@ -39,12 +39,11 @@ The plan
      - Bandwidth was taken as the crossover, so the closed loop could pass 8 MHz.
      - high
      - f_c from the measured gains, bw_mhz the -3 dB point of the closed loop. The first cut aimed at 3.3 MHz;
-       to settle within the loop bench's 40 cycles, R_P was raised and f_c is now near 6 MHz at trim 11 with the
-       zero at 0.74 MHz (failure note 09).
+       to settle within the loop bench's 40 cycles, R_P was raised (failure note 09), which took the closed loop
+       over 8 MHz at trim 11 (failure note 82); the operating pump trim is now 01.
      - model bench (bw_mhz, pm_deg) at every corner; loop bench at typ.
-     - missed: the model bench gives 9.13 / 5.05 / 11.39 MHz at typ / ss / ff at pump trim 11 (failure note 82, first
-       attempt), with the phase margin 70.0 / 72.5 / 69.4 degrees; pump trim 01 puts every corner inside 3 to 8 MHz
-       in the linear model, and a whole run at typ at that trim held with 13.6 ppm; ss and ff were not rerun at it.
+     - met: the model bench at pump trim 01 gives 5.11 / 3.11 / 6.85 MHz at typ / ss / ff with a phase margin of
+       71.2 / 70.5 / 72.0 degrees (doc/model.md), 4 % above the lower limit at ss.
    * - R4
      - Band overlap fell to 14 % at ss with cap_cmim at +10 %.
      - high
@@ -99,11 +98,11 @@ The plan
    * - R12
      - The whole transistor loop cannot settle within CI's time at every corner.
      - medium
-     - the two runs of the specification at ss and ff; CPU time a bench printed.
+     - the two runs of the specification at every corner; CPU time a bench printed.
      - make test prints each bench's CPU and wall time and their sum.
-     - built: the ten-cycle run and the settling run at ss and ff, side by side in the loop bench; the ten-cycle runs
-       take 22 and 30 CPU minutes, over the 20 aimed at, and the CPU time of all benches is over CI's budget
-       (pending).
+     - built: the ten-cycle run and the settling run at every corner, typ included, side by side in the loop bench;
+       the loop bench takes about an hour of CPU a corner, its ten-cycle runs 26 to 35 minutes against the 20 aimed
+       at, and the CPU time of all benches is over CI's budget (pending ci-cpu-time).
 
 A second review of the plan
 ---------------------------
@@ -163,10 +162,11 @@ The first loop
      - The top put 4 fF a side on the tank that the oscillator bench left out, and the bench loaded SP/SN and the
        divider outputs with plain capacitors: the loop started 8.7 MHz off.
      - high
-     - the tank's output wires are in the vco block; the vco bench loads the tank with the real next stages
-       (vcobuf into sspd and lockdet clocked by refbuf, div2q into both spinebufs with 150 fF a line, div2h on the
-       tap).
-     - loop bench at typ: init_ferr_mhz (row loop_init_ferr, within 1 MHz).
+     - the tank's output wires are in the vco block; the vco bench loads the tank with its real next stages
+       (vcobuf into sspd and, for lockdet, a second sspd with the comparator gates, the sampling clocks held with
+       one bank tracking; div2q into both spinebufs with 150 fF a line; div2h on the tap), trimmed behind them
+       where the tank moves by 0.04 MHz at most (failure note 51).
+     - loop bench at typ, ten-cycle run: init_ferr_mhz (row loop_init_ferr, within 1 MHz).
      - fixed; see the loop rows of the README.
    * - L2
      - fc_est and the lock point came from a run that never locked.
@@ -180,14 +180,16 @@ The first loop
      - medium
      - about 1 mA a side, or show that A_s holds with the real vco and vcobuf.
      - A_s with vco, vcobuf, sspd and lockdet on transistors at three corners.
-     - measured: A_s with vcobuf driving both samplers is 0.190 / 0.122 / 0.228 V/rad at typ / ss / ff; at typ the
-       ideal 150 ohm source gave 0.187, so the followers do not slew the samples; the vco itself is not in that deck.
+     - measured: A_s with vcobuf driving both samplers, the local slope over a 0.2 rad step at the banks' zero, is
+       0.188 / 0.123 / 0.246 V/rad at typ / ss / ff; a tank source with the coil's impedance moved it by -2.1 % at
+       typ, all through the tank's swing, so the followers do not slew the samples; the vco itself is not in that
+       deck.
    * - L4
      - sspd's and lockdet's re-bias resistors are 2.2 times their comments, so each sample carries part of the last.
      - medium
      - size them for the values meant.
      - sampler bench: the share of one sample carried into the next.
-     - measured, not yet resized: one sample carries -10.5 % into the next (sspd, typ), 3.9 % into its own bank's
+     - measured, not yet resized: one sample carries -10.6 % into the next (sspd, typ), 3.7 % into its own bank's
        next; the values meant (20 k, 70 k, 50 k), probed at typ, give -6.5 and 4.2 % and A_s 0.197 V/rad, and wait
        for a whole-loop run.
    * - L5
@@ -202,7 +204,8 @@ The first loop
      - EN_SS at the sixth logic edge (61 ns in place of 81), the run stopped 40 reference cycles after it; CPU time
        a bench printed.
      - make test prints each bench's CPU and wall time and their sum.
-     - in part: see the README for the CPU times of the last run.
+     - in part: the whole deck is `make loop CORNER=typ`, outside `signoff run`; CI runs the two runs at every
+       corner. See the README for the CPU times of the last run.
    * - L7
      - The oscillator's pushing by VREG was unknown.
      - medium
@@ -230,15 +233,18 @@ The first loop
      - A warm start at ss from the band decks' VI begins with the tank 5.5 MHz slow in the top, and in the ten-cycle
        run the phase runs 93 degrees past the lock point.
      - high
-     - none yet: the preset VI from band decks at the VREG that the regulator gives in the top (failure note 90).
-     - loop bench, ten-cycle run at ss (ten_max_error_deg, ten_ok).
-     - open: loop_lock missed at ss (pending).
+     - the band decks fed the tank from ideal supply and bias; in the top VREG sits 18.5 mV higher at ss and bgr
+       gives 61.7 uA, not 50 uA, each worth 2.9 MHz. A preset deck, the band deck on bgr and ldo, now sets VI
+       (failure note 90).
+     - loop bench, ten-cycle run at every corner (ten_max_error_deg, ten_ok, init_ferr_mhz).
+     - fixed: the ten-cycle runs hold at every corner; see the README.
    * - L11
      - The settling run at ss holds lock with no slip but is 30.0 ppm off over its last 20 cycles.
      - high
-     - none yet: the loop's gain at ss, with the bandwidth rows of the model (failure note 91).
-     - loop bench, settling run at ss (settle_freq_err_ppm).
-     - open: loop_freq missed at ss (pending).
+     - pump trim 01 (failure note 91); the settling run's VI follows its own VREG (failure note 95). The integral
+       path's slow tail is not mended.
+     - loop bench, settling run at every corner (settle_freq_err_ppm).
+     - in part: met at ss and typ, missed at ff (pending loop_freq, failure note 95).
 
 The logic
 ---------
@@ -317,7 +323,9 @@ The benches' measurements
      - fixed: each beat's toggles are counted over the logic's window at every release phase, 8.33 and 12.5 MHz beats
        sit either side of f_th, FLAG needs 16 counted toggles (lockdet_count) and the quiet row counts FLAG. The
        sweep found a 10 MHz beat at 15 toggles at a third of the phases over a 1.6 us window (failure note 73), so
-       WIN now resets to 1.7 us and a 10 MHz beat gives 16 or 17 at every corner.
+       WIN now resets to 1.7 us and a 10 MHz beat gives 16 or 17 at every corner. Each beat runs at one offset to
+       the sampling grid; at ff a 20 MHz beat gave 2 CMP rises a period at one offset and 1 at another (failure
+       note 76), and the 8.33 MHz row is not swept over that offset.
    * - M2
      - The divider count can't tell divide-by-31 or 33 from 32.
      - medium

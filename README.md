@@ -26,35 +26,34 @@ hand-written ngspice netlists on the kit's devices, and the logic is SystemVeril
 ## Results
 
 Figures are from the schematic netlists (no block is drawn yet) or from the real-number model fitted to them, as
-printed by `signoff run signoff/tally-lock.toml` in the clean-clone run of `.ci/run` on commit fc15f30 (20 December
-2026); the commits after it change documents, the pending list and comments, and have the model's scenarios write
-CTRL through the logic benches' register-port task (the six scenarios, rerun by hand at the three corners on that
-run's fitted parameter files, gave the same figures). "typ / ss / ff" gives the value at each corner; a row judged
-at one corner names it. The specification's rows come first, then the project's own.
+printed by `signoff run signoff/tally-lock.toml` in the clean-clone run of `.ci/run` on commit 19fe976 (20 December
+2026); the commits after it change documents and comments (one in `analog/lpf.spice`, with the fault patch that
+quotes that line). "typ / ss / ff" gives the value at each corner; a row judged at one corner names it. The
+specification's rows come first, then the project's own.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
 | osc_fmin | <= 6.24 GHz | 5.947 / 5.939 / 5.946 GHz | vco bench, schematic | met |
 | osc_fmax | >= 6.56 GHz | 6.814 / 6.884 / 6.725 GHz | vco bench, schematic | met |
-| osc_overlap | >= 20 % of a step | 72.0 / 46.1 / 105.0 % | vco bench, schematic, between vimon's worst-case thresholds | met |
+| osc_overlap | >= 20 % of a step | 71.8 / 45.9 / 104.9 % | vco bench, schematic, between vimon's worst-case thresholds | met |
 | jitter, jitter_stretch | <= 1.5 ps (stretch 1.0) | not measured | budget (model) | pending: not built |
-| supply_jitter | <= 2 ps pp at ss | not measured (the model's estimate is 0.78 ps pp at ss) | ripple bench | pending: not built |
+| supply_jitter | <= 2 ps pp at ss | not measured (the model's estimate is 0.96 ps pp at ss) | ripple bench | pending: not built |
 | ref_spur | <= -40 dBc | not measured | spur bench | pending: not built |
-| bandwidth | 3 to 8 MHz | 9.13 / 5.05 / 11.39 MHz | model bench, fitted to schematic block decks, pump trim 11 | missed at typ and ff (pending, failure note 82) |
-| phase_margin | >= 50 deg | 70.0 / 72.5 / 69.4 deg | model bench | met |
+| bandwidth | 3 to 8 MHz | 5.11 / 3.11 / 6.67 MHz | model bench, fitted to schematic block decks, pump trim 01 | met (4 % above the lower limit at ss) |
+| phase_margin | >= 50 deg | 71.2 / 70.5 / 72.0 deg | model bench | met |
 | lock_time, lock_time_stretch | <= 20 us (stretch 10) | 15.5 / 15.9 / 15.2 µs | model bench, cold start around the full sequencer | met; stretch missed |
 | model_scenarios | 0 failures | 0 / 0 / 0 | model bench, six scenarios | met |
 | quad_spacing, duty_i, duty_q | ±3 deg, 48 to 52 %, 30 samples | not measured | quad bench | pending: not built (the tap bench below gives the nominal spacing) |
-| power | <= 60 mW at typ | 45.1 mW | loop bench, whole schematic loop, typ | met |
-| loop_lock_typ | 1 at typ | 1 | loop bench, whole deck, typ | met |
-| loop_lock | 1 at every corner | 1 / 0 / 1 | typ whole deck; ss and ff ten-cycle and settling runs | missed at ss (pending, failure note 90) |
-| loop_freq | <= 20 ppm | 10.6 / 30.0 / 16.3 ppm | typ whole deck; ss and ff settling run | missed at ss (pending, failure note 91) |
-| loop_slips | 0 | 0 / 0 / 0 | typ whole deck; ss and ff both runs | met |
+| power | <= 60 mW at typ | 45.1 mW | loop bench, ten-cycle run on transistors, typ, helper off | met |
+| loop_lock_typ | 1 at typ | 1 | loop bench, ten-cycle and settling runs, typ | met |
+| loop_lock | 1 at every corner | 1 / 1 / 1 | ten-cycle and settling runs at every corner | met |
+| loop_freq | <= 20 ppm | 16.3 / 4.9 / 34.9 ppm | settling run | missed at ff (pending, failure note 95) |
+| loop_slips | 0 | 0 / 0 / 0 | both runs at every corner | met |
 | model_match | <= 20 % | not measured | model against the loop | pending: the comparison is not built |
 | logic_bench | 0 failures | 0 of 32 cases failing | logic bench around the real-number plant (Icarus) | met |
 | logic_reset | 0 unknown | 0 (32 checks passed, 0 failed) | Icarus reset test | met |
 | flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | not measured | OpenROAD flow | pending: not built |
-| loop_init_ferr | ±1 MHz at typ | +0.35 MHz | loop bench, typ, before EN_SS | met |
+| loop_init_ferr | ±1 MHz at typ | -0.14 MHz | loop bench, ten-cycle run, typ, before EN_SS | met |
 | osc_span | >= 1.2 steps a band | 1.68 / 1.42 / 2.01 | vco bench, schematic | met |
 | bgr_vbg | 1.176 to 1.224 V | 1.198 / 1.209 / 1.192 V | ldo bench | met |
 | ldo_vreg, ldo_vreg_min, ldo_vreg_max | 2.45 to 2.55 V at 0, 17, 20 mA | 2.497 / 2.518 / 2.485 V at 17 mA | ldo bench | met |
@@ -62,9 +61,9 @@ at one corner names it. The specification's rows come first, then the project's 
 | ldo_psrr_1m, ldo_psrr_10m, ldo_psrr_50m | >= 40, 26, 20 dB at ss | 15.1, 10.4, 21.4 dB | ldo bench, ss | 50 MHz met; 1 and 10 MHz missed after two recorded attempts (pending) |
 | ldo_pm | >= 55 deg | 66.9 / 68.2 / 66.2 deg | ldo bench | met |
 | ldo_iq | <= 0.3 mA | 0.241 / 0.224 / 0.291 mA | ldo bench | met |
-| lockdet_quiet | 0 CMP toggles and no FLAG in a window in lock | 0 / 0 / 0 (in-lock sample 30.0 / 13.2 / 39.7 mV, lowest trip 80.8 / 83.2 / 95.7 mV) | lockdet bench, 100 ns after RST and the settled period repeated over the window | met |
+| lockdet_quiet | 0 CMP toggles and no FLAG in a window in lock | 0 / 0 / 0 (in-lock sample 12.7 / 10.2 / 14.6 mV, lowest trip 80.8 / 83.3 / 95.7 mV) | lockdet bench, 60 ns after RST at the banks' zero found by the bench's phase loop, the settled period repeated over the window | met |
 | lockdet_count | 16 toggles to FLAG | 16 / 16 / 16 | lockdet bench, aliased 20 MHz beat | met |
-| lockdet_beat10, lockdet_beat20, lockdet_beat_above | FLAG within a window at the worst phase | 1 at every corner; worst-phase toggles 16 at 10 MHz, 21 at 12.5 MHz, 33 / 33 / 66 at 20 MHz | lockdet bench, counted over the logic's window of 1.7 µs | met |
+| lockdet_beat10, lockdet_beat20, lockdet_beat_above | FLAG within a window at the worst phase | 1 at every corner; worst-phase toggles 16 at 10 MHz, 21 at 12.5 MHz, 33 at 20 MHz | lockdet bench, counted over the logic's window of 1.7 µs, one offset to the sampling grid a beat (failure note 76) | met |
 | lockdet_beat_below | no FLAG at 8.33 MHz, any phase | 0 at every corner (at most 15 toggles) | lockdet bench | met |
 | refdet_detect, refdet_detect_high | 10 to 50 ns | low 23.77 / 27.75 / 17.98 ns; high 23.79 / 27.77 / 17.99 ns | lockdet bench, REF stopped low and high, with disturbance | met |
 | refdet_parked, refdet_quiet | 0 CKR edges after loss, 0 false flags | 0 and 0 at every corner | lockdet bench | met |
@@ -78,34 +77,36 @@ at one corner names it. The specification's rows come first, then the project's 
 | tap_spacing_on, tap_spacing_off, tap_shift | ±3, ±3, ±0.5 deg | on -0.050 / -0.076 / -0.030, off -0.058 / -0.100 / -0.036, shift 0.009 / 0.024 / 0.008 deg (worst of four crossing intervals) | tap bench | met |
 | tap_duty_i, tap_duty_q | 48 to 52 % | I and Q 50.00 % within 0.001 at every corner | tap bench | met |
 
-The loop at typ (loop bench, whole schematic deck, same run): warm start on band 3 from VI 1.3235 V, the tank
-+0.35 MHz off before EN_SS, a preset of 41.0 degrees from the 539.9 ps REF delay; no slip, the last ten
-sampled errors within 1.5 degrees, FLAG low and the logic in its warm-start state at the end, 10.6 ppm
-over the last 20 cycles, 45.1 mW with the helper off, bank alternation -1.9 degrees. LOCK stays low over
-the 40 cycles by design: after a warm start it rises only when CHECK has passed after the first window.
-The sampled phase undershoots by about 17 degrees before it settles (failure note 09). The bank alternation is in the
-sampling instants, not in the tank's phase (design review record, L9). `doc/loop-swaps.md` lists the runs that
-closed the loop block by block.
+At every corner the loop bench runs the specification's two runs, side by side: ten reference cycles with every block
+on transistors and the logic through d_cosim, started near the lock point, and a 40-cycle settling run with the
+oscillator and the dividers as stand-ins fitted at that corner (the oscillator's stand-in integrates its phase, and
+the run takes a 6 ps step, failure note 92). Both start from a preset VI measured on a band deck fed by bgr and ldo,
+as the top feeds the tank (failure note 90). Each figure's name says its run (`ten_*`, `settle_*`); locked needs
+both. Figures from the same CI run, schematic:
 
-At ss and ff the loop bench runs the specification's two runs instead of the whole deck: ten reference cycles on
-transistors, started near the lock point, and a 40-cycle settling run with the oscillator and the dividers as
-stand-ins fitted at that corner. Each figure's name says its run (`ten_*`, `settle_*`); locked needs both.
+| run | typ | ss | ff |
+|---|---|---|---|
+| ten-cycle run: tank cycles in ten reference cycles, worst cycle | 320, 0 off 32 | 320, 0 off 32 | 320, 0 off 32 |
+| ten-cycle run: correction sign, VP against the error | +1, −1.24 mV/deg | +1, −1.70 mV/deg | +1, −1.30 mV/deg |
+| ten-cycle run: first, last and largest error from the lock point | +24.7, −14.0, 25.7 deg | +21.1, −14.2, 23.2 deg | +21.7, −21.9, 24.1 deg |
+| ten-cycle run: free-running error before EN_SS | −0.14 MHz | −0.28 MHz | −0.23 MHz |
+| ten-cycle run: power, helper off | 45.1 mW | 49.7 mW | 42.7 mW |
+| ten-cycle run: held (ten_ok) | 1 | 1 | 1 |
+| settling run: preset, last ten errors within, slips | 53.0 deg, 2.5 deg, 0 | 46.1 deg, 2.2 deg, 0 | 50.9 deg, 3.2 deg, 0 |
+| settling run: frequency over the last 20 cycles | 16.3 ppm | 4.9 ppm | 34.9 ppm |
+| locked | 1 | 1 | 1 |
 
-| run | ss | ff |
-|---|---|---|
-| ten-cycle run: tank cycles in ten reference cycles, worst cycle | 320, 0 off 32 | 320, 0 off 32 |
-| ten-cycle run: correction sign, VP against the error | +1, −1.11 mV/deg | +1, −1.24 mV/deg |
-| ten-cycle run: first, last and largest error from the lock point | +20.9, −93.1, 93.1 deg | +15.3, −1.0, 24.3 deg |
-| ten-cycle run: held (ten_ok) | 0 | 1 |
-| settling run: preset, last ten errors within, slips | 35.7 deg, 2.9 deg, 0 | 46.9 deg, 2.1 deg, 0 |
-| settling run: frequency over the last 20 cycles | 30.0 ppm | 16.3 ppm |
-| locked | 0 | 1 |
+At ff the settling run holds lock but drifts by some 0.45 degrees a reference cycle to its end, the integral path's
+slow tail, which loop_freq reads as 34.9 ppm (failure note 95). The whole 40-cycle transistor deck at typ is `make
+loop CORNER=typ`, outside `signoff run`; `doc/loop-whole.md` records its runs with the commit each ran on.
+`doc/loop-swaps.md` lists the runs that closed the loop block by block.
 
 The model (model bench) fits the plant of `model/sv/` to block decks run at each corner and closes the linear loop
-of `model/linear_loop.py` at pump trim 11. It puts the closed loop at 9.13 / 5.05 / 11.39 MHz (typ / ss / ff), over the 8 MHz
-limit at typ and ff (failure note 82), with a phase margin of 70.0 / 72.5 / 69.4 degrees. Its cold start locks in 15.5 / 15.9 / 15.2 µs
-around the full sequencer, and no assertion of its six scenarios fails. The supply-jitter figure it prints
-(0.35 / 0.78 / 0.70 ps pp) is the model's estimate from the regulator's measured PSRR, not the ripple bench's figure.
+of `model/linear_loop.py` at the operating pump trim 01. It puts the closed loop at 5.11 / 3.11 / 6.67 MHz (typ /
+ss / ff), inside 3 to 8 MHz with 4 % to spare at ss, with a phase margin of 71.2 / 70.5 / 72.0 degrees. Its cold
+start locks in 15.5 / 15.9 / 15.2 µs around the full sequencer, and no assertion of its six scenarios fails. The
+supply-jitter figure it prints (0.30 / 0.96 / 0.61 ps pp) is the model's estimate from the regulator's measured PSRR,
+not the ripple bench's figure.
 
 ## Commands
 
@@ -113,7 +114,7 @@ Set-up on a fresh machine is done by the commands themselves (Python packages by
 
 | command | what it does |
 |---|---|
-| `make loop CORNER=typ` | the main job: the whole loop on transistors with the logic through d_cosim, warm start, 40 reference cycles; at ss and ff the two runs that replace it |
+| `make loop CORNER=typ` | the main job: the whole loop on transistors with the logic through d_cosim, warm start, 40 reference cycles (about an hour on one core); at ss and ff, or with `DECK=two`, the two runs that sign-off uses |
 | `make test` | what CI runs: unit tests, the cosim smoke deck, then `signoff run` on each configuration in `signoff/`; prints `signoff/pending` and each bench's CPU and wall time with their sum |
 | `make model CORNER=ss` | the model bench at that corner: block decks, the fitted plant, bandwidth and phase margin, six scenarios |
 | `make logic-bench` | the logic closed around the plant in Icarus, and its reset test |
@@ -126,13 +127,16 @@ the list in `signoff/pending`, which CI prints. Three planted faults (`tests/fau
 upper threshold resistors exchanged (vimon_hi), R_P's series resistor drawn ten times too long (phase_margin, in the
 model) and CHECK without its harmonic comparison (logic_bench).
 
-The clean-clone `.ci/run` above took 99 minutes on this machine (8 cores; `make test` 5948 s, of which the faults
-check 1711 s), with the benches side by side; CI's limit is 120 minutes. The benches' CPU time together was 384.6
-minutes, far over the 150 minutes that a two-core CI allows (pending item ci-cpu-time), and it was not run on two
-cores. In seconds (typ / ss / ff): loop 3663 / 3984 / 4488 (the two runs at ss and ff side by side: 53 and 53
-minutes of wall time), lockdet 1331 / 1309 / 1452, model 828 / 887 / 965, vco 443 / 499 / 518, fllacq 1219 (typ),
-divchain 329 / 367 / 377, logic 98, pump 52 / 54 / 51, tap 42 / 44 / 42, ldo 11 / 9 / 11; the faults check then
-reruns the pump and model benches at every corner and the logic bench once.
+The clean-clone `.ci/run` above took 59 minutes on this machine (8 cores; `make test` 3541 s, of which the faults
+check 492 s), with the benches side by side; CI's limit is 120 minutes. The benches' CPU time together was
+284.5 minutes, over the 150 minutes that a two-core CI allows (pending item ci-cpu-time): on two cores this run
+would take some two and a half hours, and CI was not run on two cores. In seconds (typ / ss / ff): loop 3217 / 3195 / 3668 (ten-cycle and settling runs side by side), lockdet
+1117 / 1099 / 1200, fllacq 1217 (typ), model 247 / 252 / 268, divchain 176 / 191 / 224, vco 150 / 183 / 175, logic
+122, pump 63 / 62 / 59, tap 47 / 49 / 50, ldo 14 / 13 / 13; the faults check then reruns the pump and model benches
+at every corner and the logic bench once. In the CI run before this one the benches took 384.6 CPU minutes; the
+band decks now load the tank with what it sees of its next stages (failure note 51), the model bench runs five
+short oscillator decks and one phase scan, and the lockdet bench finds lock with a phase loop in place of two scans
+(failure note 75), while the loop bench now runs the two runs at typ too.
 
 ## Block notes
 
@@ -153,8 +157,8 @@ what answers it. The design differs from the architecture where listed below.
 | refbuf | CKR comes from its own Schmitt trigger; CKS0 and CKS1 keep the plain inverter path | with REF stopped, the self-biased input rests at its trip point and CKR chattered, which kept restarting refdet's timer (second review, case 3; failure note 70) |
 | div2h | a 1 Mohm rhigh keeps 2 µA in the clock bias diode while EN_H is low | the clock bias and its coupling capacitors no longer float with the helper off |
 | gmpump, fllpump | port IB added | bias from bgr |
-| gmpump | the P output is 4/3 and the I output 3/4 of the first cut; the loop bench writes pump trim 11 | sized from the measured A_s and K_I (failure note 05) |
-| lpf | R_P is 6.46 kΩ including the bias divider, so f_c is near 6 MHz at pump trim 11 with the zero at 0.74 MHz; R_Z is 13 kΩ with 45 µA from fllpump | the loop settles its frequency within the loop bench's 40 cycles (failure note 09); this also puts the closed loop over 8 MHz at typ and ff (failure note 82) |
+| gmpump | the P output is 4/3 and the I output 3/4 of the first cut; the operating pump trim is 01 | sized from the measured A_s and K_I (failure note 05); trim 11 put the closed loop over 8 MHz at typ and ff (failure note 82) |
+| lpf | R_P is 6.46 kΩ including the bias divider, so f_c is 3.7 MHz at typ at pump trim 01 with the zero at 0.70 MHz; R_Z is 13 kΩ with 45 µA from fllpump | the loop settles its frequency within the loop bench's 40 cycles at typ and ss (failure notes 09, 95) |
 | lockdet | the replica banks are written out again with sspd's sizes | lockdet stays a leaf cell |
 | cml2cmos | the VREG port is unused inside | the CML input is AC-coupled |
 | tspcdiv4, tspc2 | RST held low at the top; DIVQ0 and DIVQ1 go to the logic | the bank count reads CNT_CLK's edges times 8 plus the states, 6.25 MHz a count |
@@ -169,11 +173,11 @@ signoff sets it. Every block is its transistor netlist unless the table says oth
 
 | bench | what it runs |
 |---|---|
-| loop | typ: the whole top with the logic through d_cosim, warm start on band 3, tank kicked from its operating point, 40 reference cycles from EN_SS. ss and ff: ten reference cycles of the same top started near lock, and the 40-cycle settling run with vco, div2q, div2h, cml2cmos and tspc2 as stand-ins fitted from band and divider decks at that corner |
-| model | block decks at the corner (vco bands and gains, lockdet scans, pump, lpf, ldo, refdet), the fitted real-number plant, the linear loop and six scenarios in Icarus around the logic |
-| vco | coil, core and tank buffer with the tank's real next stages (vcobuf into sspd and lockdet, div2q into both spine buffers with 150 fF a line, div2h on the tap); every band at VI 0.63 and 1.87 V, K_I and K_P at 6.4 GHz |
+| loop | at every corner, side by side: ten reference cycles of the whole top on transistors with the logic through d_cosim, started near lock after the warm start's two CTRL writes, and the 40-cycle settling run with vco, div2q, div2h, cml2cmos and tspc2 as stand-ins fitted from band, preset and divider decks at that corner; the preset VI from a band deck fed by bgr and ldo. `make loop CORNER=typ` runs the whole 40-cycle deck instead |
+| model | block decks at the corner (bands 0 and 7 and the lock band's gains on short oscillator decks, one phase scan, pump, lpf, ldo, refdet), the fitted real-number plant, the linear loop and six scenarios in Icarus around the logic |
+| vco | coil, core and tank buffer with the tank's next stages and what the tank sees through them (vcobuf into sspd and a second sspd for lockdet's sampling banks, the sampling clocks held; div2q into both spine buffers with 150 fF a line; the off div2h on the tap); every band at VI 0.63 and 1.87 V, K_I and K_P at 6.4 GHz |
 | ldo | bgr and ldo into a 17 mA load (a current source and 20 pF) with load steps, the ss trough of VDDH, PSRR at 1, 10 and 50 MHz, loop phase margin |
-| lockdet | vcobuf from a tank at the vco bench's swing into sspd and lockdet, refbuf and refdet, on a fixed step of T_vco/16: A_s from two scans, 100 ns in lock with one kicked sample, beats of 8.33, 10, 12.5 and 20 MHz counted over the logic's window at every phase, the chain's count to FLAG, REF stopped low and high with a disturbance |
+| lockdet | vcobuf from a tank at the vco bench's swing into sspd and lockdet, refbuf and refdet, on a fixed step of T_vco/16: an ideal phase loop on sspd's banks finds lock, then 60 ns in lock with one kicked sample and a 0.2 rad step for A_s; beats of 8.33, 10, 12.5 and 20 MHz over one period each, counted over the logic's window at every phase; the chain's count to FLAG on an aliased 20 MHz beat; REF stopped low and high with a disturbance |
 | pump | gmpump, lpf, fllpump, vimon, pfd and lvlup, each on transistors, with sources at the filter's compliance points where a pump drives it |
 | fllacq | the helper loop's acquisition on transistors (fllpump, pfd, lpf, divider) around a fitted oscillator stand-in, 6 µs from either side |
 | divchain | div2q with both spine buffers, both div2h, cml2cmos, tspcdiv4 and the CNT_CLK stage, counted and every interval checked over 384 input cycles at 7.2 and 5.8 GHz |

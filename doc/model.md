@@ -174,44 +174,40 @@ estimate from the model and not the ripple bench's figure.
 
 ## Results
 
-The model bench at pump trim 01 on this version, one run a corner, schematic block decks, figures from the model.
-The runs were made by hand with `signoff sim` on this machine beside other jobs (load near 8 on 8 cores), one
-ngspice at a time each.
+The model bench at pump trim 01 in the clean-clone CI run on commit 19fe976, one run a corner, schematic block
+decks (the oscillator decks with the tank's trimmed loads of the vco bench), figures from the model.
 
 | figure | typ | ss | ff | limit |
 |---|---|---|---|---|
-| bw_mhz | 5.18 | 3.12 | 6.85 | 3 to 8 |
-| pm_deg | 71.3 | 70.6 | 72.0 | >= 50 |
-| fc_mhz, fz_mhz | 3.80, 0.689 | 2.34, 0.573 | 4.97, 0.686 | |
-| sij_est_pp_ps (estimate) | 0.35 (1 MHz) | 1.06 (1 MHz) | 0.64 (10 MHz) | 2 at ss, for the ripple bench |
+| bw_mhz | 5.11 | 3.11 | 6.67 | 3 to 8 |
+| pm_deg | 71.2 | 70.5 | 72.0 | >= 50 |
+| fc_mhz, fz_mhz | 3.75, 0.697 | 2.32, 0.575 | 4.85, 0.697 | |
+| sij_est_pp_ps (estimate) | 0.30 (1 MHz) | 0.96 (1 MHz) | 0.61 (10 MHz) | 2 at ss, for the ripple bench |
 | assert_failures | 0 | 0 | 0 | 0 |
 | lock_time_us | 15.5 | 15.9 | 15.2 | <= 20 (stretch 10) |
-| step_settle_us | 0.46 | 0.65 | 0.38 | |
-| CPU (s) | 386 | 411 | 405 | |
+| step_settle_us | 0.46 | 0.65 | 0.39 | |
+| CPU (s) | 247 | 252 | 268 | |
 
 The bandwidth is inside its limits at every corner, with 4 % to spare at ss. The cold start locks within the 20 µs
 row at every corner but not within the stretch row's 10 µs. The earlier bench, with vco's and lockdet's own decks,
-took 937 s at typ on this machine under the same load (828, 887 and 965 s at typ, ss and ff in the clean-clone CI
-run). Of the 386 s at typ, the scan took 143 s, the other block decks about 58 s, the oscillator decks 154 s and the
-scenarios 26 s.
+took 828, 887 and 965 s at typ, ss and ff in the clean-clone CI run before.
 
-The fitted values that moved against the earlier bench's, from its clean-clone CI run; every other value comes from
-the same decks and is unchanged.
+The fitted values that moved against the earlier bench's, from the two clean-clone CI runs; every other value comes
+from the same decks and is unchanged.
 
 | parameter | typ | ss | ff |
 |---|---|---|---|
 | sampler_a_s (V/rad) | 0.1901 → 0.1751 | 0.1217 → 0.1125 | 0.2278 → 0.2223 |
 | lockdet_a_s (V/rad) | 0.2005 → 0.1806 | 0.1280 → 0.1169 | 0.2324 → 0.2242 |
 | lockdet_v_os (V) | 0.055 → 0.110 | 0.049 → 0.091 | 0.078 → 0.100 |
-| osc_k_i (MHz/V) | 155.4 → 155.8 | 149.0 → 153.3 | 130.2 → 128.5 |
-| osc_k_p (MHz/V) | 40.61 → 39.73 | 38.39 → 38.15 | 40.91 → 40.92 |
-| osc_k_vreg (MHz/V) | −166.2 → −167.2 | −154.6 → −161.5 | −122.5 → −124.9 |
-| osc_vi_lock (V) | 1.3239 → 1.3241 | 1.1045 → 1.1051 | 1.0763 → 1.0784 |
-| band ends, largest move (MHz) | 1.6 | 2.9 | 1.7 |
+| osc_k_i (MHz/V) | 155.4 → 155.3 | 149.0 → 152.9 | 130.2 → 127.2 |
+| osc_k_p (MHz/V) | 40.61 → 39.14 | 38.39 → 37.89 | 40.91 → 39.89 |
+| osc_k_vreg (MHz/V) | −166.2 → −167.7 | −154.6 → −162.0 | −122.5 → −124.3 |
+| osc_vi_lock (V) | 1.3239 → 1.3240 | 1.1045 → 1.1049 | 1.0763 → 1.0791 |
 
 With the earlier values at trim 01 the linear model gave 5.76, 3.36 and 7.04 MHz; most of the change is A_s (see
-the phase scan above). The supply-jitter estimate at ss is 1.06 ps, against 0.78 ps at trim 11: the lower loop gain
-leaves more of the 1 MHz ripple, and the earlier values give 1.21 ps at trim 01.
+the phase scan above). The supply-jitter estimate at ss is 0.96 ps, against 0.78 ps at trim 11: the lower loop gain
+leaves more of the 1 MHz ripple.
 
 ## Scenarios
 

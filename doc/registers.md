@@ -25,8 +25,8 @@ A write to BANK, or of any STATUS bit but bit 3, changes nothing.
 | 5:3 | code | bank override code |
 | 7:6 | trim | pump trim, driven on TRIM[1:0] |
 
-The override code reaches BANK on the edge after the write, in any state. The loop bench writes 0xDC (override,
-code 3, trim 3) and one cycle later 0xDF (enable, warm, override, code 3, trim 3), so the bank settles before the
+The override code reaches BANK on the edge after the write, in any state. The loop bench writes 0x5C (override,
+code 3, trim 1) and one cycle later 0x5F (enable, warm, override, code 3, trim 1), so the bank settles before the
 loop closes. With PG already up, EN_SS rises on the second edge after the write that sets enable, the sixth logic
 edge of the loop bench.
 
