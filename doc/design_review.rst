@@ -244,7 +244,8 @@ The first loop
      - pump trim 01 (failure note 91); the settling run's VI follows its own VREG (failure note 95). The integral
        path's slow tail is not mended.
      - loop bench, settling run at every corner (settle_freq_err_ppm).
-     - in part: met at ss and typ, missed at ff (pending loop_freq, failure note 95).
+     - in part: the settling run meets it at ss and typ and misses at ff; the whole deck at typ read 23.4 ppm
+       (pending loop_freq, failure note 95).
 
 The logic
 ---------

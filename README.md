@@ -98,7 +98,9 @@ both. Figures from the same CI run, schematic:
 
 At ff the settling run holds lock but drifts by some 0.45 degrees a reference cycle to its end, the integral path's
 slow tail, which loop_freq reads as 34.9 ppm (failure note 95). The whole 40-cycle transistor deck at typ is `make
-loop CORNER=typ`, outside `signoff run`; `doc/loop-whole.md` records its runs with the commit each ran on.
+loop CORNER=typ`, outside `signoff run`; `doc/loop-whole.md` records its runs with the commit each ran on. Its run
+on 19fe976 held lock with no slip, 45.0 mW and a free-running error of −0.14 MHz, but read 23.4 ppm, the same slow
+tail.
 `doc/loop-swaps.md` lists the runs that closed the loop block by block.
 
 The model (model bench) fits the plant of `model/sv/` to block decks run at each corner and closes the linear loop
