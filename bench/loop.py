@@ -21,7 +21,7 @@ typ, ss and ff (--deck two, the default):
                   div2h, driven as the oscillator stand-in drives it. A per-corner REF delay presets about 45
                   degrees. The tank's crossings are taken from the stand-in's phase state.
 The whole 40-cycle deck (--deck whole, `make loop CORNER=typ`) stays outside signoff run, at typ only; its figures
-are recorded with the commit they ran on. With --stand-ins NAME,.. (development only) it takes the named blocks'
+are recorded with the commit they ran on in doc/loop-whole.md. With --stand-ins NAME,.. (development only) it takes the named blocks'
 stand-ins in place of their transistors.
 
 Drive: REF is a 0.8 V pp 200 MHz trapezoid with 100 ps edges from a 50 ohm source, delayed to preset the phase
@@ -35,8 +35,7 @@ slow (failure note 90). One more deck, the band decks' circuit on bgr and ldo at
 idle pump holds it), gives the frequency there, and K_I moves VI by the difference. The settling run's stand-in draws
 its tail current from t = 0, so VREG there stays at its operating point, a few mV above the preset deck's once its
 tank runs; a 20 ps run of the settling deck gives that point, and the settling run's VI moves with it. The tank
-starts from the balanced operating point, kicked by a 200 uA, 50 ps current pulse across it, as in the vco bench
-(failure note 07).
+starts from the balanced operating point, kicked by a 200 uA, 50 ps current pulse across it (failure note 07).
 
 Whole deck: the register port writes CTRL with the override band, and one logic cycle later with warm start and
 enable, so that the bank settles for two logic cycles before the loop closes; EN_SS rises at the sixth edge of the
