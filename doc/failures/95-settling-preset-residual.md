@@ -17,11 +17,12 @@ t = 0, so VREG in the settling run stays at its operating point (2.4968 V at typ
 by a few mV once its tank runs (2.4937 V at typ), and the stand-in tunes on VI against VREG. VREG − VI was 3.1 mV
 larger than in the preset deck, which is the 0.5 MHz slow start at typ.
 
-**Fix.** First attempt. A 20 ps run of the settling deck gives VREG at its operating point, and the settling run's VI
+**Fix.** First attempt, for the preset only. A 20 ps run of the settling deck gives VREG at its operating point, and the settling run's VI
 moves by its difference from the preset deck's VREG. At typ the run then started 0.06 MHz off from a 45.6 degree
 preset, its last ten errors stayed within 2.5 degrees, and the last 20 cycles read 17.8 ppm, under the 20 ppm limit
-with little margin. The tail is still there. The ss and ff figures above are without this preset; their runs with it
-have not yet completed. The slow mode itself belongs with the loop filter's zero and the model's bandwidth rows.
+with little margin. At ff the same preset started the run 0.01 MHz off from a 51.3 degree preset and it still read
+34.8 ppm, so there the tail is the loop's own. The ss run with this preset has not completed. The slow mode itself
+belongs with the loop filter's zero and the model's bandwidth rows.
 
 **Shown by.** The loop bench's settling runs, which print every sampled error, the free-running error before EN_SS
 (settle_init_ferr_mhz) and the preset they take (settle_preset_vi_v).
