@@ -21,7 +21,7 @@ larger than in the preset deck, which is the 0.5 MHz slow start at typ.
 moves by its difference from the preset deck's VREG. At typ the run then started 0.06 MHz off from a 45.6 degree
 preset, its last ten errors stayed within 2.5 degrees, and the last 20 cycles read 17.8 ppm, under the 20 ppm limit
 with little margin. At ff the same preset started the run 0.01 MHz off from a 51.3 degree preset and it still read
-34.8 ppm, so there the tail is the loop's own. The ss run with this preset has not completed. The slow mode itself
+34.8 ppm, so there the tail is the loop's own. At ss it started 0.02 MHz off from 46.1 degrees and read 5.1 ppm. The slow mode itself
 belongs with the loop filter's zero and the model's bandwidth rows.
 
 **Shown by.** The loop bench's settling runs, which print every sampled error, the free-running error before EN_SS
