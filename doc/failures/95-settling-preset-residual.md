@@ -26,3 +26,7 @@ belongs with the loop filter's zero and the model's bandwidth rows.
 
 **Shown by.** The loop bench's settling runs, which print every sampled error, the free-running error before EN_SS
 (settle_init_ferr_mhz) and the preset they take (settle_preset_vi_v).
+
+In the clean-clone CI run on commit 19fe976 the settling runs read 16.3, 4.9 and 34.9 ppm at typ, ss and ff. The whole
+deck at typ on the same commit read 23.4 ppm (doc/loop-whole.md). So at typ the settling run is the more
+favourable of the two figures.
