@@ -21,6 +21,51 @@ def crossings(times, values, level=0.0, rising=True):
     return found
 
 
+def cubic_value(xs, ys, x):
+    """Value and slope at x of the cubic through the four points (xs, ys)."""
+    value = slope = 0.0
+    for i in range(4):
+        weight = ys[i]
+        for j in range(4):
+            if j != i:
+                weight /= xs[i] - xs[j]
+        product = 1.0
+        derivative = 0.0
+        for j in range(4):
+            if j != i:
+                derivative = derivative * (x - xs[j]) + product
+                product *= x - xs[j]
+        value += weight * product
+        slope += weight * derivative
+    return value, slope
+
+
+def rising_zeros(times, values):
+    """Rising zero crossings, each placed on the cubic through the two samples either side of it.
+
+    A straight line between two 3 ps samples misplaces a crossing by up to some 0.01 ps, as the sample grid slides
+    along the wave; that beats over a few cycles and moves a 1 ns window's frequency by up to 0.05 MHz."""
+    if len(times) != len(values):
+        raise SimulationError("rising_zeros: %d times for %d values" % (len(times), len(values)))
+    if not all(math.isfinite(v) for v in values):
+        raise SimulationError("rising_zeros: a value is not finite")
+    found = []
+    for k in range(2, len(times) - 1):
+        if not values[k - 1] < 0.0 <= values[k]:
+            continue
+        xs, ys = times[k - 2:k + 2], values[k - 2:k + 2]
+        line = times[k - 1] + (times[k] - times[k - 1]) * values[k - 1] / (values[k - 1] - values[k])
+        x = line
+        for _ in range(6):
+            value, slope = cubic_value(xs, ys, x)
+            if slope <= 0.0:
+                x = line
+                break
+            x -= value / slope
+        found.append(x if times[k - 1] <= x <= times[k] else line)
+    return found
+
+
 def wrap_degrees(angle):
     """Angle folded into (-180, 180]."""
     folded = math.fmod(angle + 180.0, 360.0)

@@ -54,7 +54,7 @@ def test_vco_cubic_crossings_on_the_bench_grid():
         line = [t for t in measure.crossings(times, values, 0.0, True) if 0.2e-9 <= t <= 1.2e-9][:5]
         assert abs(frequency - 6.4e9) < abs(4 / (line[-1] - line[0]) - 6.4e9) / 10
     for x in (0.4, 1.7):
-        assert vco.cubic_value([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 8.0, 27.0], x) == pytest.approx((x ** 3, 3 * x ** 2))
+        assert measure.cubic_value([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 8.0, 27.0], x) == pytest.approx((x ** 3, 3 * x ** 2))
 
 
 def test_vco_frequency_over_an_even_count_of_alternating_periods():
@@ -74,11 +74,11 @@ def test_vco_frequency_over_an_even_count_of_alternating_periods():
         assert vco.crossing_frequency(times, values, edges[1] - 10e-12, stop) == pytest.approx(mean, rel=1e-4)
 
 
-def test_vco_rising_zeros_refuse_garbled_input():
+def test_rising_zeros_refuse_garbled_input():
     with pytest.raises(sim.SimulationError):
-        vco.rising_zeros([0.0, 1.0, 2.0], [0.0, 1.0])
+        measure.rising_zeros([0.0, 1.0, 2.0], [0.0, 1.0])
     with pytest.raises(sim.SimulationError):
-        vco.rising_zeros([0.0, 1.0, 2.0, 3.0], [-1.0, float("nan"), 1.0, 2.0])
+        measure.rising_zeros([0.0, 1.0, 2.0, 3.0], [-1.0, float("nan"), 1.0, 2.0])
 
 
 def test_vco_nearest_crossing_inside_extended_and_flat():
