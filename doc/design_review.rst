@@ -367,3 +367,149 @@ The benches' measurements
      - power only from a locked run; a power that is not positive fails.
      - loop bench; unit test with reversed currents.
      - fixed.
+
+The loop at every corner
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 20 13
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - T1
+     - Turning on EN_SS and BYP with a zero held input kicked the tank by some 25 degrees and up to 1.2 MHz
+       (VP to 1.095 V and VI by -3.35 mV at typ, -6.93 mV at ff), which the model left out.
+     - high
+     - @T1FIX@
+     - pump bench at typ, ss and ff: rows pump_turnon_phase (within 2 degrees of tank phase) and pump_turnon_ferr
+       (within 50 kHz).
+     - @T1STATE@
+   * - T2
+     - The model was fitted to a tank the loop does not have: A_s from a typed swing, C_P a typed 0.3 pF, and at ff
+       the linear loop closed on band 2 while every loop run is on band 3.
+     - high
+     - @T2FIX@
+     - model bench at typ, ss and ff, bandwidth and phase margin printed for each band at both ends of vimon's
+       window.
+     - @T2STATE@
+   * - T3
+     - Nothing compared model and transistors: the ten-cycle runs' VP slope was -24, +66 and -38 % off the model's
+       A_s G_P R_P at typ, ss and ff. The pump trim reset to 00, where the model put ss at 2.41 MHz.
+     - high
+     - @T3FIX@
+     - loop bench: model_err_pct at typ (row model_match) and the same comparison printed at ss and ff.
+     - @T3STATE@
+   * - T4
+     - The ten-cycle run passed with a pump at a third of its gain and with the integral path reversed.
+     - medium
+     - @T4FIX@
+     - loop bench at every corner; unit tests with a third of the gain and a reversed integral path.
+     - @T4STATE@
+   * - T5
+     - The 40-cycle settling run lasted one time constant of the loop's slowest mode (170 to 190 ns), so loop_freq
+       read the tail's turning point (34.9 ppm at ff).
+     - high
+     - @T5FIX@
+     - loop bench's settling runs at typ, ss and ff (loop_freq over the last 20 of 80 cycles).
+     - @T5STATE@
+   * - C1
+     - The CML tails take bgr's PTAT currents into rppd loads, so the swing follows temperature: spine 247 / 314 /
+       410 mV pp single-ended at ff / typ / ss, and div2q's data pairs reach Vbc +0.40 V at ss.
+     - high
+     - to come with the bias over temperature: CML tails from a VBG/R current with an rppd R matched to the loads.
+     - quad bench: spine swing at every corner and both temperature ends, div2q's largest Vbc printed.
+     - open (the bias issue's)
+   * - C2
+     - The oscillator pair's bases and opposite collectors share VREG in DC, so at ss 125 C the pair saturates
+       each cycle (Vbc +0.63 V).
+     - high
+     - to come with the bias over temperature: AC-coupled bases (about 0.3 pF cap_cmim, rppd bias some 0.4 V under
+       VREG).
+     - vco bench: largest Vbc and the swing at every corner and both temperature ends.
+     - open (the bias issue's)
+   * - C3
+     - The regulator's PSRR at ss is set by the pass device's own gds (15.1 / 10.4 / 21.4 dB at 1 / 10 / 50 MHz), and
+       the bias lines carry 8 to 22 % of the ripple at 1 MHz.
+     - medium
+     - to come with the bias over temperature: decouple the bias lines, then the ripple bench with the real loads
+       judges supply_jitter; the PSRR rows take their third recorded attempt.
+     - ripple bench at ss; ldo bench's PSRR rows.
+     - open (the bias issue's)
+   * - H1
+     - A warm start on the 31st or 33rd harmonic ends in CAL_FAIL and never reaches LOCKED.
+     - high
+     - to come with the logic's recovery: a failed CHECK after a warm start falls back to SEARCH, twice at most.
+     - logic bench: warm start on either wrong harmonic ends LOCKED at 6.4 GHz with the status set.
+     - open (the logic's recovery issue's)
+   * - H2
+     - LOCK can rise with the tank 55.5 MHz off when FLL ends on its timer.
+     - high
+     - to come with the logic's recovery: FLL ends when settled, LOCK only after a lock window without FLAG, a
+       tighter CHECK tolerance.
+     - logic bench with bent band curves.
+     - open (the logic's recovery issue's)
+   * - H3
+     - A WIN write during a count breaks calibration.
+     - medium
+     - to come with the logic's recovery: W latched once for the whole calibration.
+     - logic bench: WIN written mid-count in SEARCH and CHECK.
+     - open (the logic's recovery issue's)
+   * - H4
+     - A reset before the clock runs does not reset.
+     - medium
+     - to come with the logic's recovery: asynchronous assertion for every flop, synchronous release, the hold reset
+       with them.
+     - reset test with no clock during reset; Icarus and Verilator compared cycle by cycle.
+     - open (the logic's recovery issue's)
+
+The amended plan
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 20 13
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - A1
+     - A regulated swing can't meet the Vbc row while the bases sit on the opposite collectors in DC.
+     - high
+     - AC-coupled bases; an amplitude loop only on top of the level shift.
+     - vco bench, with C2.
+     - open (the bias issue's)
+   * - A2
+     - FLL's settled test had nothing to measure it with: a 6.25 MHz count stops the PFD's feedback edge.
+     - high
+     - FLL ends when lockdet's CMP has not toggled for 0.5 us, 5 us its time-out, no count in FLL.
+     - logic bench, with H2.
+     - open (the logic's recovery issue's)
+   * - A3
+     - The loop runs can't start at t = 0 with the logic in d_cosim: EN_SS comes 51 to 61 ns in, after reset, a
+       CTRL write and PG.
+     - medium
+     - @A3FIX@
+     - loop bench at every corner.
+     - @A3STATE@
+   * - A4
+     - The CPU budget did not close (165 CPU minutes of caps against 150, the loop bench nearer 31 minutes a corner,
+       a 1 MHz ripple transient some 50 minutes).
+     - high
+     - @A4FIX@
+     - make test prints each bench's CPU time and the sum; one clean-clone CI held to two cores.
+     - @A4STATE@
+   * - A5
+     - The lock-time budget left out the lock window, leaving 1.8 us to the 20 us row.
+     - medium
+     - to come with the logic's recovery: the cold path's lock window runs during CHECK's count, FLL ends when
+       settled.
+     - model bench's cold start at every corner.
+     - open (the logic's recovery issue's)
