@@ -16,7 +16,7 @@ import pump  # noqa: E402
 import sim  # noqa: E402
 import vco  # noqa: E402
 
-TRIMS = 4
+TRIMS = linear_loop.TRIMS
 DELTA_VREG = 0.1
 SCENARIOS = ("cold", "relock", "refloss", "refloss_search", "refloss_fll", "step")
 MODELS = ["model_params.sv", "model_ldo.sv", "model_vco.sv", "model_pump.sv", "model_lpf.sv", "model_divider.sv",
@@ -583,7 +583,8 @@ def run_scenarios(folder, params):
         log = os.path.join(folder, "scenario_%s.log" % scenario)
         with open(log, "w") as out:
             code = subprocess.call(["vvp", "-n", image, "+params=" + params, "+trim=%d" % linear_loop.TRIM,
-                                   "+scenario=" + scenario], cwd=folder,
+                                    "+trim_field=%d" % linear_loop.field_for(linear_loop.TRIM),
+                                    "+scenario=" + scenario], cwd=folder,
                                    stdout=out, stderr=subprocess.STDOUT)
         with open(log) as handle:
             text = handle.read()

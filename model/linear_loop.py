@@ -7,10 +7,19 @@ F_VCO = 6.4e9
 # Operating pump trim: code 01, the pump's nominal gain, puts the crossover inside the bandwidth row at every
 # corner with the sampler gain that vcobuf gives (failure note 82).
 TRIM = 1
+TRIMS = 4
 
 
 class LoopError(ValueError):
     pass
+
+
+def field_for(trim):
+    """CTRL's trim field for a pump trim code: the logic drives TRIM = field + TRIM (mod 4), so that a field of 0,
+    CTRL's reset value, runs the pump at the operating code."""
+    if trim not in range(TRIMS):
+        raise LoopError("pump trim %r is not a code 0 to %d" % (trim, TRIMS - 1))
+    return (trim - TRIM) % TRIMS
 
 
 def gains(params, trim=TRIM):

@@ -90,7 +90,10 @@ module tally_logic
   assign enable = ctrl[CTRL_ENABLE];
   assign warm = ctrl[CTRL_WARM];
   assign override = ctrl[CTRL_OVERRIDE];
-  assign trim = ctrl[7:6];
+
+  // The trim field is an offset from the operating code, so that CTRL's reset value and a write of zero both run
+  // the pump at its operating trim.
+  assign trim = ctrl[7:6] + TRIM_OPERATING;
 
   assign status = {state, ref_seen, pg_s, cal_fail, wrong_harmonic};
 

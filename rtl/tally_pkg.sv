@@ -25,6 +25,7 @@ package tally_pkg;
   localparam logic [1:0] ADDR_BANK   = 2'd3;
 
   localparam logic [7:0] CTRL_RESET = 8'h00;
+  localparam logic [1:0] TRIM_OPERATING = 2'd1;  // pump trim at a trim field of 0
   localparam logic [7:0] WIN_RESET  = {3'd3, 5'd16};  // W = 128 cycles, T_win = 1.7 us
 
   localparam int CTRL_ENABLE   = 0;

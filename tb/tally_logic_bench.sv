@@ -76,9 +76,9 @@ module tally_logic_bench;
   // REGISTER PORT
   `include "tally_register_port.svh"
 
-  // pump trim 3, the plant's test condition; enable, warm and override as given
+  // trim field 10 (pump trim 3, the plant's test condition); enable, warm and override as given
   function automatic logic [7:0] control(input logic warm, input logic override, input logic [2:0] code);
-    return {2'd3, code, override, warm, 1'b1};
+    return {2'd2, code, override, warm, 1'b1};
   endfunction
 
   // RUNS

@@ -68,6 +68,7 @@ module tally_logic_tb;
     check_known("outputs known in reset before any clock edge");
     check(!en_ss && !en_fll && !en_h && !pfd_en && !cnt_en && !lock && ld_rst && bank == BANK_RESET,
           "reset values");
+    check(trim == TRIM_OPERATING, "pump trim at the operating code in reset");
     #16;
     rst_n = 1'b1;
     start = cycle;
@@ -80,8 +81,8 @@ module tally_logic_tb;
     read(ADDR_STATUS, data);
     check(data == 8'h00, $sformatf("STATUS 0x%02h after reset", data));
 
-    // WARM START: enable, warm, override code 5, trim 2
-    write(ADDR_CTRL, 8'hAF);
+    // WARM START: enable, warm, override code 5, trim field 01 (pump trim 2)
+    write(ADDR_CTRL, 8'h6F);
     cycles(2);
     check(dut.state == ST_LDO && !en_ss, "waits for PG in LDO");
     // PG crosses in two edges and the third enters the warm-start state, on the edge the loop bench expects
@@ -103,7 +104,7 @@ module tally_logic_tb;
     read(ADDR_BANK, data);
     check(data == 8'h05, "BANK read-back");
     read(ADDR_CTRL, data);
-    check(data == 8'hAF, "CTRL read-back");
+    check(data == 8'h6F, "CTRL read-back");
     write(ADDR_BANK, 8'hFF);
     read(ADDR_BANK, data);
     check(data == 8'h05, "BANK ignores writes");
@@ -137,6 +138,8 @@ module tally_logic_tb;
 
     // LDO time-out
     write(ADDR_CTRL, 8'h00);
+    #1;
+    check(trim == TRIM_OPERATING, "a CTRL write of zero gives the operating pump trim");
     @(negedge clk) pg = 1'b0;
     write(ADDR_CTRL, 8'h01);
     cycles(LDO_TIMEOUT + 5);
@@ -151,13 +154,14 @@ module tally_logic_tb;
     check(!data[1] && dut.state == ST_RESET, "cal_fail cleared in RESET");
 
     // asynchronous reset in the warm-start state
-    write(ADDR_CTRL, 8'hAF);
+    write(ADDR_CTRL, 8'hEF);
     cycles(6);
     check(en_ss, "warm start again");
     @(negedge clk) rst_n = 1'b0;
     #1;
     check_known("outputs known at a reset with EN_SS on");
-    check(!en_ss && !lock && bank == BANK_RESET && ld_rst, "reset values after a reset with EN_SS on");
+    check(!en_ss && !lock && bank == BANK_RESET && ld_rst && trim == TRIM_OPERATING,
+          "reset values after a reset with EN_SS on");
     cycles(3);
     check_known("outputs known during reset");
 

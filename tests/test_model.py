@@ -489,7 +489,8 @@ def plant_run(tmp_path, params_text):
     sources += [os.path.join(ROOT, "model", "sv", name) for name in model.MODELS]
     subprocess.check_call(["iverilog", "-g2012", "-I", os.path.join(ROOT, "tb"), "-o", image] + sources)
     return subprocess.run(["vvp", "-n", image, "+params=" + str(params), "+trim=%d" % linear_loop.TRIM,
-                           "+scenario=step"], capture_output=True,
+                           "+trim_field=%d" % linear_loop.field_for(linear_loop.TRIM), "+scenario=step"],
+                          capture_output=True,
                           text=True, cwd=str(tmp_path))
 
 
@@ -609,3 +610,20 @@ def test_select_rising_never_rising_fails():
     scan = [(edge, sample, False) for edge, sample, _ in hysteretic_scan()]
     with pytest.raises(sim.SimulationError):
         model.comparator_offset(model.select_rising(scan, 0.2, 0.0, 2e6))
+
+
+# PUMP TRIM FIELD
+def test_field_for_the_operating_trim_is_zero():
+    assert linear_loop.field_for(linear_loop.TRIM) == 0
+
+
+def test_field_for_every_trim_is_its_offset():
+    assert [linear_loop.field_for(trim) for trim in range(4)] == [3, 0, 1, 2]
+    for trim in range(4):
+        assert (linear_loop.field_for(trim) + linear_loop.TRIM) % 4 == trim
+
+
+def test_field_for_a_code_out_of_range_fails():
+    for trim in (-1, 4, None):
+        with pytest.raises(linear_loop.LoopError):
+            linear_loop.field_for(trim)

@@ -20,7 +20,7 @@ module tally_scenarios;
   logic       en_ss, en_fll, byp, pre, en_h, ld_rst, cnt_en, pfd_en, vim_en, lock;
   logic [2:0] bank;
   logic [1:0] trim;
-  logic [1:0] operating_trim;
+  logic [1:0] operating_trim, trim_field;
   logic [7:0] rg_rdata;
 
   string scenario;
@@ -66,10 +66,12 @@ module tally_scenarios;
   // REGISTER PORT
   `include "tally_register_port.svh"
 
-  // CTRL: the operating pump trim, and on a warm start the bank override
+  // CTRL: the trim field of the operating pump trim, and on a warm start the bank override
   function automatic logic [7:0] control(input logic warm, input logic [2:0] code);
-    return {operating_trim, warm ? code : 3'd0, warm, warm, 1'b1};
+    return {trim_field, warm ? code : 3'd0, warm, warm, 1'b1};
   endfunction
+
+  always @(posedge en_ss) check(trim === operating_trim, "pump trim at the operating code when EN_SS rises");
 
   // RUNS
   task automatic power_up();
@@ -244,6 +246,7 @@ module tally_scenarios;
     rg_wdata = '0;
     rg_we = 1'b0;
     if (!$value$plusargs("trim=%d", operating_trim)) $fatal(1, "no +trim given");
+    if (!$value$plusargs("trim_field=%d", trim_field)) $fatal(1, "no +trim_field given");
     if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "no +scenario given");
     if (scenario == "cold") cold_start();
     else if (scenario == "relock") relock();

@@ -16,13 +16,13 @@ Vcnt cnt_clk 0 0
 Vq0 divq0 0 0
 Vq1 divq1 0 0
 
-* one write of CTRL = 0xAF (enable, warm, override, code 5, trim 2) over the edge at 45 ns,
+* one write of CTRL = 0x6F (enable, warm, override, code 5, trim field 01 for trim 2) over the edge at 45 ns,
 * then the address moves to BANK for the read-back
 Vwe we 0 PWL(0 0 40n 0 40.05n {vdd} 50n {vdd} 50.05n 0)
 Va1 a1 0 PWL(0 0 100n 0 100.05n {vdd})
 Va0 a0 0 PWL(0 0 100n 0 100.05n {vdd})
-Vd7 d7 0 {vdd}
-Vd6 d6 0 0
+Vd7 d7 0 0
+Vd6 d6 0 {vdd}
 Vd5 d5 0 {vdd}
 Vd4 d4 0 0
 Vd3 d3 0 {vdd}
@@ -46,9 +46,10 @@ meas tran t_en_ss when v(en_ss)=0.6 rise=1
 let cycles_to_en_ss = (t_en_ss - 25n) / 10n + 1
 print cycles_to_en_ss
 
-* at 3 ns, RST_N low and before the first clock: the reset values, BANK = 100 and LD_RST high
+* at 3 ns, RST_N low and before the first clock: the reset values, BANK = 100, TRIM = 01 and LD_RST high
 meas tran bank2_reset find v(bank2) at=3n
 meas tran ld_rst_reset find v(ld_rst) at=3n
+meas tran trim0_reset find v(trim0) at=3n
 let reset_low_sum = 0
 meas tran en_ss_reset find v(en_ss) at=3n
 let reset_low_sum = reset_low_sum + en_ss_reset
@@ -66,8 +67,6 @@ meas tran bank0_reset find v(bank0) at=3n
 let reset_low_sum = reset_low_sum + bank0_reset
 meas tran trim1_reset find v(trim1) at=3n
 let reset_low_sum = reset_low_sum + trim1_reset
-meas tran trim0_reset find v(trim0) at=3n
-let reset_low_sum = reset_low_sum + trim0_reset
 meas tran cnt_en_reset find v(cnt_en) at=3n
 let reset_low_sum = reset_low_sum + cnt_en_reset
 meas tran pfd_en_reset find v(pfd_en) at=3n
@@ -118,7 +117,7 @@ let high_ok = high_ok & (bank0_v gt hi_level) & (trim1_v gt hi_level) & (r2_v gt
 let low_ok = (en_h_v lt lo_level) & (en_fll_v lt lo_level) & (pre_v lt lo_level) & (pfd_en_v lt lo_level)
 let low_ok = low_ok & (cnt_en_v lt lo_level) & (bank1_v lt lo_level) & (trim0_v lt lo_level) & (r1_v lt lo_level)
 let low_ok = low_ok & (lock_v lt lo_level)
-let reset_ok = (bank2_reset gt hi_level) & (ld_rst_reset gt hi_level) & (reset_low_sum lt lo_level)
+let reset_ok = (bank2_reset gt hi_level) & (ld_rst_reset gt hi_level) & (trim0_reset gt hi_level) & (reset_low_sum lt lo_level)
 let order_ok = (en_ss_early lt lo_level) & reset_ok
 let ok = high_ok & low_ok & order_ok
 echo "cosim_ok = $&ok"

@@ -155,8 +155,8 @@ At π/10 an edge the rising samples near the threshold lie 30 to 50 mV apart, so
 
 The loop model is L(s) = A_s H_0(s) [G_P R_P K_P / (1 + s R_P C_P) + G_I K_I / (s (C_I + C2))] 2π / s, with
 H_0 = (1 − e^(−sT)) / (sT) the hold of one reference period, at the operating pump trim (code 01, TRIM in
-`model/linear_loop.py`, which the scenarios take as `+trim`). `bw_mhz` is the −3 dB point of H = L / (1 + L) and
-`pm_deg` the margin where |L| = 1.
+`model/linear_loop.py`). The scenarios take the code as `+trim` and write CTRL's trim field, `field_for(TRIM)` = 0,
+as `+trim_field`. `bw_mhz` is the −3 dB point of H = L / (1 + L) and `pm_deg` the margin where |L| = 1.
 
 The supply-jitter estimate takes the ldo's PSRR deck at the corner (VREG loaded by 17 mA and 20 pF, not by the real
 blocks), 25 mV peak on VDDH, the pushing K_VREG + K_I + K_P (V_B/VREG + s R_P C_P) / (1 + s R_P C_P), and |1 − H|. It is an
@@ -216,7 +216,7 @@ of `rtl/`, and ends with its count of failed assertions.
 
 | scenario | stimulus | assertions |
 |---|---|---|
-| cold | supply on at 0, CTRL enable with the operating pump trim | LOCK within 20 us of power-up; LOCK held and the frequency within 20 ppm over 20 reference cycles 3 us later |
+| cold | supply on at 0, CTRL enable with the trim field of the operating pump trim | LOCK within 20 us of power-up; LOCK held and the frequency within 20 ppm over 20 reference cycles 3 us later |
 | relock | warm start locked, then VC and VI kicked 0.3 V (some 50 MHz) | LOCK falls; LOCK again within 20 us; held and within 20 ppm |
 | refloss | warm start locked, then REF stopped for 500 ns | REF_LOST within 50 ns; LOCK, EN_SS and EN_FLL low; VI within 10 mV; LOCK again within 20 us; held and within 20 ppm |
 | refloss_search | cold start, REF stopped for 500 ns 200 ns into SEARCH | as refloss, with nothing held (the preset drives VC and VI) |
@@ -224,4 +224,5 @@ of `rtl/`, and ends with its count of failed assertions.
 | step | warm start locked, then a 30 degree reference phase step | no cycle slip; back within 1 degree in 2 us; FLAG low and LOCK high throughout |
 
 The warm starts hold VC and VI at osc_vi_lock on osc_band_lock until EN_SS rises, as the loop bench's preset does.
+Every scenario also checks, at each rise of EN_SS, that the logic drives TRIM at the operating code.
 All six pass at the three corners at pump trim 01 around the logic of this version.

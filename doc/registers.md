@@ -4,7 +4,7 @@ The logic has four byte-wide registers on its own clock (CKS0, 100 MHz). RG_ADDR
 sampled on the rising edge of CLK, and a write takes effect at that edge. RG_RDATA is registered, so it shows the
 register addressed at the previous edge. Every register is cleared to its reset value by RST_N, whose release is
 synchronised to CLK and takes two edges. While RST_N is low the outputs hold their reset values (BANK = 100,
-LD_RST high, every other output low), before any clock edge too.
+TRIM = 01, LD_RST high, every other output low), before any clock edge too.
 
 | address | name | access | reset |
 |---|---|---|---|
@@ -23,11 +23,14 @@ A write to BANK, or of any STATUS bit but bit 3, changes nothing.
 | 1 | warm | warm start, taken only with override set |
 | 2 | override | the bank code is taken from bits 5:3 and the search is skipped |
 | 5:3 | code | bank override code |
-| 7:6 | trim | pump trim, driven on TRIM[1:0] |
+| 7:6 | trim | pump trim as an offset from the operating code: TRIM[1:0] = (trim + 1) mod 4 |
 
-The override code reaches BANK on the edge after the write, in any state. The loop bench writes 0x5C (override,
-code 3, trim 1) and one cycle later 0x5F (enable, warm, override, code 3, trim 1), so the bank settles before the
-loop closes. With PG already up, EN_SS rises on the second edge after the write that sets enable, the sixth logic
+The trim field is coded as an offset so that CTRL's reset value, and every start that writes it as zero, runs the
+pump at its operating code 01. Fields 01, 10 and 11 give codes 10, 11 and 00.
+
+The override code reaches BANK on the edge after the write, in any state. The loop bench writes 0x1C (override,
+code 3, trim field 0) and one cycle later 0x1F (enable, warm, override, code 3, trim field 0), so the bank settles
+before the loop closes. With PG already up, EN_SS rises on the second edge after the write that sets enable, the sixth logic
 edge of the loop bench.
 
 ## WIN
