@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -12,6 +13,7 @@ import ldo  # noqa: E402
 import measure  # noqa: E402
 import lockdet  # noqa: E402
 import linear_loop  # noqa: E402
+import loop  # noqa: E402
 import pump  # noqa: E402
 import sim  # noqa: E402
 import vco  # noqa: E402
@@ -37,18 +39,69 @@ REFDET_SPAN = 40e-9
 CMP_READ_DELAY = 4e-9
 
 
+# VARACTORS
+# The vco alone at the preset deck's VREG, VP and VI on the loop's band, with an AC source on VP and then on VI: the
+# capacitance each control line takes. The tank nodes sit on the coil's centre tap, an AC ground at 1 MHz.
+VARACTOR_FREQUENCY = 1e6
+VARACTOR_LINE = "CVAR vp vreg "
+
+
+def varactor_deck(corner, band, preset, settings):
+    """The varactor deck on band at the preset's operating point, with the oscillator decks' solver settings."""
+    levels = [preset["vreg"] if level > 0 else 0.0 for level in vco.bits(band)]
+    body = "\n".join([
+        "VDDH vddh 0 %g" % corner.vddh,
+        "VSUP vsup 0 %.6g" % preset["vreg"],
+        "RSUP vsup vreg 0.5",
+        "IBT vddh ibt 50u",
+        "VVP vp 0 dc %.6g ac 1" % preset["vp"],
+        "VVI vi 0 dc %.6g ac 0" % preset["vi"],
+        "VB2 b2 0 %g" % levels[0],
+        "VB1 b1 0 %g" % levels[1],
+        "VB0 b0 0 %g" % levels[2],
+        "VENH enh 0 0",
+        "XVCO vreg 0 tp tn vp vi b2 b1 b0 enh ibt vco",
+        ".options rshunt=1e12 abstol=1e-10 vntol=1e-5",
+        ".options " + settings,
+    ])
+    control = "\n".join([
+        "op",
+        "ac lin 1 %g %g" % (VARACTOR_FREQUENCY, VARACTOR_FREQUENCY),
+        "let var_vp_im = imag(-i(vvp))",
+        "print var_vp_im",
+        "alter @vvp[acmag] = 0",
+        "alter @vvi[acmag] = 1",
+        "ac lin 1 %g %g" % (VARACTOR_FREQUENCY, VARACTOR_FREQUENCY),
+        "let var_vi_im = imag(-i(vvi))",
+        "print var_vi_im",
+    ])
+    return sim.deck_text(corner, "model fit: varactor capacitance on VP and VI", body, control=control)
+
+
+def varactor_values(results, frequency=VARACTOR_FREQUENCY):
+    """The capacitance (F) on VP and on VI from the varactor deck's susceptances."""
+    omega = 2 * math.pi * frequency
+    found = {line: sim.need(results, "var_%s_im" % line, "in the varactor deck") / omega for line in ("vp", "vi")}
+    for line, capacitance in found.items():
+        if not 0 < capacitance < 10e-12:
+            raise sim.SimulationError("varactor: %g F on %s" % (capacitance, line.upper()))
+    return found
+
+
 # FILTER
-def lpf_deck(corner):
+def lpf_deck(corner, varactors):
     """C_I, C2 and R_Z from the currents of AC sources on VC and VI at 100 kHz, V_B from the operating point, and the
-    preset switch from the DC current it adds at VC 0.1 V above V_B."""
+    preset switch from the DC current it adds at VC 0.1 V above V_B. The varactors' capacitance (F) on VP and VI
+    loads the filter, so that C2 holds the I varactor."""
     body = pump.SUPPLIES.format(vreg=pump.VREG, vdd=corner.vdd, vddh=corner.vddh) + """
 VBYP byp 0 0
 VPRE pre 0 0
 VVC vc 0 dc 1.25 ac 1
 VVI vi 0 dc 1.25 ac 0
 X1 vreg 0 ip ii vp vi vc byp pre lpf
-CVAR vp vreg 0.3p
-"""
+CVAR vp vreg {vp:.6g}
+CVARI vi vreg {vi:.6g}
+""".format(vp=varactors["vp"], vi=varactors["vi"])
     control = """
 op
 let lpf_vb = v(ip)
@@ -99,9 +152,14 @@ def lpf_values(results, frequency=1e5):
             "lpf_r_pre": (1.35 - v_b) / preset}
 
 
+def proportional_deck(corner, varactors):
+    """The pump bench's lpf deck with the P varactor's measured capacitance (F) in place of its own."""
+    return replace_line(pump.lpf_deck(corner), VARACTOR_LINE, VARACTOR_LINE + "%.6g" % varactors["vp"])
+
+
 def proportional_values(results):
-    """lpf_r_p and lpf_c_p from the pump bench's lpf deck: R_P at 100 kHz and the -3 dB pole with 0.3 pF of varactor
-    on VP, so that C_P holds the varactor too."""
+    """lpf_r_p and lpf_c_p from the proportional deck: R_P at 100 kHz and the -3 dB pole with the P varactor on VP,
+    so that C_P holds the varactor too."""
     r_p = sim.need(results, "lpf_r", "in the lpf impedance deck")
     pole = sim.need(results, "lpf_pole", "in the lpf impedance deck")
     if r_p <= 0 or pole <= 0:
@@ -264,9 +322,14 @@ SCAN_CYCLES = 17
 SCAN_FIT_FROM = 2
 
 
-def scan_deck(corner):
+def scan_deck(corner, swing):
+    """The phase scan with the carrier at swing (V pp differential), the tank's swing in the preset deck."""
+    if not 0 < swing < 2 * vco.VREG:
+        raise sim.SimulationError("scan: tank swing %g V pp" % swing)
+    # lockdet's carrier takes a scale on its own corner's swing, so the scale is the measured swing over that one.
+    scale = swing / lockdet.TANK_VPP_DIFF[corner.name]
     stop = lockdet.REF_EDGE + SCAN_CYCLES * lockdet.T_REF
-    body = lockdet.body(corner, SCAN_PHASE, lockdet.ramp(SCAN_RATE), SCAN_CYCLES + 1)
+    body = lockdet.body(corner, SCAN_PHASE, lockdet.ramp(SCAN_RATE), SCAN_CYCLES + 1, scale=scale)
     return lockdet.deck(corner, "scan", body, stop)
 
 
@@ -315,6 +378,12 @@ DELTA_VP = vco.DELTA_VP
 EDGE_BANDS = (0, vco.BANDS - 1)
 KICK_LINE = "IKICK tp tn "
 
+# The band tables hold the window's ends and a point END_SPAN inside each, so that their end segments give K_I at
+# vimon's worst-case thresholds. Each point is a deck of its own: a 0.1 V step of VI is some 5 % short 0.5 ns
+# after it, where two decks from their own operating points share the kick's drift.
+END_SPAN = 0.1
+TABLE_VI = (vco.WINDOW_LOW, vco.WINDOW_LOW + END_SPAN, vco.WINDOW_HIGH - END_SPAN, vco.WINDOW_HIGH)
+
 
 def window_starts(count, schedule):
     """Start of each window (ns): the first after the kick, each further one after a step at the end of the one
@@ -338,7 +407,7 @@ def replace_line(text, prefix, line):
     lines = text.split("\n")
     found = [k for k, old in enumerate(lines) if old.startswith(prefix)]
     if len(found) != 1:
-        raise sim.SimulationError("vco deck has %d lines starting '%s', expected 1" % (len(found), prefix))
+        raise sim.SimulationError("deck has %d lines starting '%s', expected 1" % (len(found), prefix))
     lines[found[0]] = line
     return "\n".join(lines)
 
@@ -383,13 +452,16 @@ def run_short(corner, jobs, order, schedule):
 
 
 def band_tables(ends, lock_band, extra):
-    """osc_points_B, osc_vi_B_K and osc_f_B_K for every band from its runs at the window's ends, with the lock band's
-    extra (vi, f) points merged in rising VI."""
+    """osc_points_B, osc_vi_B_K and osc_f_B_K for every band from its runs over the window (the same number on
+    every band), with the lock band's extra (vi, f) points merged in rising VI."""
     values = {}
+    counts = set()
     for band in range(vco.BANDS):
         points = sorted((m["vi"], m["f_hz"]) for m in ends if m["band"] == band)
-        if len(points) != 2:
-            raise sim.SimulationError("band %d has %d end runs, expected 2" % (band, len(points)))
+        counts.add(len(points))
+        if len(points) < 2 or len(counts) != 1:
+            raise sim.SimulationError("band %d has %d window runs, the others %s" % (band, len(points),
+                                                                                   sorted(counts)))
         if band == lock_band:
             points = sorted(points + list(extra))
         for k in range(1, len(points)):
@@ -406,14 +478,17 @@ def band_tables(ends, lock_band, extra):
 
 
 def bank_ends(edges):
-    """Every band's (vi, f) at both ends of the window from the two edge bands' ends, {band: [(vi, f), (vi, f)]}.
+    """Every band's (vi, f) at the edge bands' VI points, from those bands' runs, {band: [(vi, f), ...]}.
 
     The bits switch binary-weighted capacitance onto the tank, so 1/f^2 moves in equal steps from band to band at
     a given VI."""
     for band in EDGE_BANDS:
-        if len(edges.get(band, ())) != 2:
-            raise sim.SimulationError("bank: band %d has no two end runs" % band)
+        if len(edges.get(band, ())) < 2:
+            raise sim.SimulationError("bank: band %d has fewer than two window runs" % band)
     first, last = (sorted(edges[band]) for band in EDGE_BANDS)
+    if len(first) != len(last):
+        raise sim.SimulationError("bank: bands %d and %d have %d and %d runs" % (EDGE_BANDS[0], EDGE_BANDS[1],
+                                                                              len(first), len(last)))
     for (vi, f_first), (vi_last, f_last) in zip(first, last):
         if vi != vi_last:
             raise sim.SimulationError("bank: bands %d and %d measured at VI %g and %g V"
@@ -466,28 +541,46 @@ def lock_k_p(low, high):
     return k_p
 
 
-def oscillator_values(corner):
+def slope_at(points, vi):
+    """df/dVI of the piecewise-linear f(VI) through (vi, f) points at vi: the segment that holds it, else the end
+    segment nearer to it. Fails on fewer than two points, VI not rising, or a slope that is not positive."""
+    points = sorted(points)
+    if len(points) < 2 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise sim.SimulationError("VI points %s not two or more rising" % [x for x, _ in points])
+    pairs = list(zip(points, points[1:]))
+    inside = [(a, b) for a, b in pairs if a[0] <= vi <= b[0]]
+    a, b = inside[0] if inside else (pairs[0] if vi < points[0][0] else pairs[-1])
+    slope = (b[1] - a[1]) / (b[0] - a[0])
+    if slope <= 0:
+        raise sim.SimulationError("K_I %g Hz/V between VI %g and %g V is not positive" % (slope, a[0], b[0]))
+    return slope
+
+
+def oscillator_values(corner, band):
+    """The plant's oscillator parameters but K_I, with band as the lock band, and the lock band's crossing of
+    6.4 GHz as {vi, ki_hz_per_v, points}."""
     order = vco.settings_order(corner)
-    window = [(vco.WINDOW_LOW, vco.VP_QUIESCENT), (vco.WINDOW_HIGH, vco.VP_QUIESCENT)]
     spent = sim.cpu_seconds()
 
     # EDGE BANDS
-    found = run_short(corner, [("edge_b%d" % band, band, window, vco.VREG) for band in EDGE_BANDS], order,
-                      EDGE_SCHEDULE)
-    ends = bank_ends({band: [(vi, f) for (vi, _), f in zip(window, frequencies)]
-                      for band, frequencies in zip(EDGE_BANDS, found)})
-    ranges = vco.band_ranges(ends)
-    holding = [b for b in range(vco.BANDS) if ranges[b][0] <= 6.4e9 <= ranges[b][1]]
-    if not holding:
-        raise sim.SimulationError("no band holds 6.4 GHz at %s" % corner.name)
-    band = min(holding, key=lambda b: abs((ranges[b][0] + ranges[b][1]) / 2.0 - 6.4e9))
+    jobs = [("edge_b%d_%d" % (edge, k), edge, [(vi, vco.VP_QUIESCENT)], vco.VREG)
+            for edge in EDGE_BANDS for k, vi in enumerate(TABLE_VI)]
+    edges = {}
+    for (_, edge, points, _), found in zip(jobs, run_short(corner, jobs, order, EDGE_SCHEDULE)):
+        edges.setdefault(edge, []).append((points[0][0], found[0]))
+    ends = bank_ends(edges)
+    ranges = vco.band_ranges([m for m in ends if m["vi"] in (vco.WINDOW_LOW, vco.WINDOW_HIGH)])
     for b in range(vco.BANDS):
         print("band %d: %.4f to %.4f GHz%s" % (b, ranges[b][0] / 1e9, ranges[b][1] / 1e9,
                                               ", measured" if b in EDGE_BANDS else ""), file=sys.stderr)
+    if not ranges[band][0] <= 6.4e9 <= ranges[band][1]:
+        raise sim.SimulationError("band %d, the loop's, does not hold 6.4 GHz at %s" % (band, corner.name))
 
     # LOCK BAND
-    low_f, high_f = ranges[band]
-    guess = vco.WINDOW_LOW + (vco.WINDOW_HIGH - vco.WINDOW_LOW) * (6.4e9 - low_f) / (high_f - low_f)
+    table = sorted((m["vi"], m["f_hz"]) for m in ends if m["band"] == band)
+    guess = vco.interpolate_crossing([vi for vi, _ in table], [f for _, f in table], 6.4e9)
+    if guess is None:
+        raise sim.SimulationError("band %d: its table %s does not cross 6.4 GHz" % (band, table))
     low, high = max(vco.WINDOW_LOW, guess - vco.DELTA_VI), min(vco.WINDOW_HIGH, guess + vco.DELTA_VI)
     middle = (low + high) / 2
     below, above, raised = run_short(corner, [
@@ -497,8 +590,8 @@ def oscillator_values(corner):
     points = [(low, below[0]), (high, above[0])]
     vi, _ = lock_crossing(points)
 
-    # The band's C-V step bends f(VI), so the straight line through its ends can miss the crossing by 50 mV (ff):
-    # one more deck on the far side then brackets it.
+    # The band's C-V steps bend f(VI), so the line through the table's inner points can miss the crossing by
+    # 50 mV (ff): one more deck on the far side then brackets it.
     if not low <= vi <= high:
         extra = min(vco.WINDOW_HIGH, vi + vco.DELTA_VI) if vi > high else max(vco.WINDOW_LOW, vi - vco.DELTA_VI)
         points.append((extra, run_short(corner, [("lock_more_b%d" % band, band, [(extra, vco.VP_QUIESCENT)],
@@ -515,13 +608,12 @@ def oscillator_values(corner):
     values.update({
         "osc_vp0": vco.VP_QUIESCENT,
         "osc_vreg0": vco.VREG,
-        "osc_k_i": k_i,
         "osc_k_p": lock_k_p((low, below[0], below[1]), (high, above[0], above[1])),
         "osc_k_vreg": (raised[0] - (below[0] + above[0]) / 2) / DELTA_VREG,
         "osc_vi_lock": vi,
         "osc_band_lock": band,
     })
-    return values
+    return values, {"vi": vi, "ki_hz_per_v": k_i, "points": points}
 
 
 # PARAMETER FILE
@@ -544,6 +636,77 @@ def read_params(path):
                 raise sim.SimulationError("%s gives %s twice" % (path, fields[0]))
             values[fields[0]] = float(fields[1])
     return values
+
+
+# OPERATING POINTS OF THE LINEAR LOOP
+LIMITS = os.path.join(sim.ROOT, "signoff", "tally-lock.limits.toml")
+BANDWIDTH_ROW = "bandwidth"
+
+
+def row_limits(path, name, unit):
+    """(min, max) of the specification row name in a limits file, times unit; fails on a missing row or bound."""
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise sim.SimulationError("limits file %s: %s" % (path, error))
+    found = [row for row in rows if row.get("name") == name]
+    if len(found) != 1 or "min" not in found[0] or "max" not in found[0]:
+        raise sim.SimulationError("%s has no row %s with a min and a max" % (path, name))
+    return float(found[0]["min"]) * unit, float(found[0]["max"]) * unit
+
+
+def band_points(params, band):
+    """Band's (vi, f) table from the plant's parameters, in rising VI."""
+    def need(name):
+        if name not in params:
+            raise sim.SimulationError("parameter %s missing" % name)
+        return float(params[name])
+
+    count = int(need("osc_points_%d" % band))
+    points = [(need("osc_vi_%d_%d" % (band, k)), need("osc_f_%d_%d" % (band, k))) for k in range(count)]
+    if count < 2 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise sim.SimulationError("band %d: VI points %s not two or more rising" % (band, [x for x, _ in points]))
+    return points
+
+
+def search_bands(params, target=6.4e9):
+    """Bands whose table holds target between its ends, the window's: those the search, FLL and CENTRE can leave
+    the loop on."""
+    bands = []
+    for band in range(vco.BANDS):
+        points = band_points(params, band)
+        if min(points[0][1], points[-1][1]) <= target <= max(points[0][1], points[-1][1]):
+            bands.append(band)
+    if not bands:
+        raise sim.SimulationError("no band holds %.4g GHz" % (target / 1e9))
+    return bands
+
+
+def loop_cases(params, bands):
+    """(label, K_I) of each point the linear loop is closed at: the lock band at the preset VI (osc_k_i), then
+    every band of bands at both ends of its table, from the slope of the end segment."""
+    if "osc_k_i" not in params or "osc_band_lock" not in params:
+        raise sim.SimulationError("parameters osc_k_i and osc_band_lock needed")
+    cases = [("band %d at the preset VI" % int(params["osc_band_lock"]), float(params["osc_k_i"]))]
+    for band in bands:
+        points = band_points(params, band)
+        for end in (points[:2], points[-2:]):
+            cases.append(("band %d, VI %.2f to %.2f V" % (band, end[0][0], end[1][0]), slope_at(end, end[0][0])))
+    return cases
+
+
+def worst_cases(closed, low, high):
+    """Of (label, figures) pairs, the one whose bandwidth lies nearest a bound of [low, high] or beyond it, as a
+    ratio, and the one with the least phase margin."""
+    if not closed or not 0 < low < high:
+        raise sim.SimulationError("worst case of %d loops within %g to %g Hz" % (len(closed), low, high))
+    for label, figures in closed:
+        if not all(math.isfinite(figures.get(name, float("nan"))) for name in ("bw_hz", "pm_deg")) \
+                or figures["bw_hz"] <= 0:
+            raise sim.SimulationError("linear loop, %s: no bandwidth or phase margin" % label)
+    margin = lambda item: min(item[1]["bw_hz"] / low, high / item[1]["bw_hz"])
+    return min(closed, key=margin), min(closed, key=lambda item: item[1]["pm_deg"])
 
 
 # SCENARIOS
@@ -599,18 +762,35 @@ def run_scenarios(folder, params):
 def bench():
     corner = sim.Corner()
     folder = corner.folder
+    band = loop.OVERRIDE_BAND
 
-    # BLOCK DECKS
+    # OSCILLATOR DECKS AND THE PRESET DECK
+    values, lock = oscillator_values(corner, band)
+    spent = sim.cpu_seconds()
+    preset = loop.regulated_preset(corner, lock)
+    values["osc_k_i"] = slope_at(lock["points"], preset["vi"])
+    print("preset deck on bgr and ldo: %.3f MHz at VI %.4f V, VREG %.4f V, VP %.4f V, %.4f V pp; preset VI %.4f V, "
+          "K_I there %.2f MHz/V (%.0f s CPU)" % (preset["f_hz"] / 1e6, lock["vi"], preset["vreg"], preset["vp"],
+                                                 preset["amplitude_v"], preset["vi"], values["osc_k_i"] / 1e6,
+                                                 sim.cpu_seconds() - spent), file=sys.stderr)
+    order = vco.settings_order(corner)
+    varactors = varactor_values(vco.run_oscillator((os.path.join(folder, "fit_varactor"),
+                                                    varactor_deck(corner, band, preset, order[0]), order)))
+    print("varactors at the preset: %.1f fF on VP, %.1f fF on VI" % (varactors["vp"] * 1e15, varactors["vi"] * 1e15),
+          file=sys.stderr)
+
+    # BLOCK DECKS AND SCAN
+    spent = sim.cpu_seconds()
     refdet_text, last_edge = refdet_deck(corner)
     names = ["gmpump", "fllpump", "vimon", "pfd", "lpfz", "lpf", "ldodc", "ldostart", "ldopsrr", "refdet"]
     texts = [pump.gmpump_deck(corner), pump.fllpump_deck(corner), pump.vimon_deck(corner),
-             pfd_deck(corner), pump.lpf_deck(corner), lpf_deck(corner),
+             pfd_deck(corner), proportional_deck(corner, varactors), lpf_deck(corner, varactors),
              ldo.dc_deck(corner), ldo.start_deck(corner), ldo.psrr_deck(corner), refdet_text]
-    jobs = [scan_deck(corner)] + [(os.path.join(folder, "fit_" + name), text) for name, text in zip(names, texts)]
+    jobs = [scan_deck(corner, preset["amplitude_v"])] + [(os.path.join(folder, "fit_" + name), text)
+                                                         for name, text in zip(names, texts)]
     results = dict(zip(names, sim.run_decks(jobs)[1:]))
-    print("block decks and scan: %.0f s CPU" % sim.cpu_seconds(), file=sys.stderr)
+    print("block decks and scan: %.0f s CPU" % (sim.cpu_seconds() - spent), file=sys.stderr)
 
-    values = {}
     values.update(pump_values(results["gmpump"]))
     values.update(fllpump_values(results["fllpump"]))
     values.update(vimon_values(results["vimon"]))
@@ -620,7 +800,6 @@ def bench():
     values.update(ldo_values(results["ldodc"], results["ldostart"]))
     values.update(refdet_values(results["refdet"], last_edge, corner.vdd))
     values.update(sampler_values(corner))
-    values.update(oscillator_values(corner))
 
     params = os.path.join(folder, "plant.params")
     write_params(params, values)
@@ -628,15 +807,25 @@ def bench():
         print("param %s %.6g" % (name, values[name]), file=sys.stderr)
 
     # LINEAR LOOP
-    symbols = linear_loop.gains(read_params(params))
-    linear = linear_loop.figures(symbols)
-    sim.report("bw_mhz", linear["bw_hz"] / 1e6)
-    sim.report("pm_deg", linear["pm_deg"])
-    sim.report("fc_mhz", linear["fc_hz"] / 1e6)
-    sim.report("fz_mhz", linear["fz_hz"] / 1e6)
+    # Closed on the loop's band at its preset VI and on every band the search can leave it on, at both ends of the
+    # window; bw_mhz and pm_deg are the worst of them, fc_mhz and fz_mhz those of the loop's band.
+    fitted = read_params(params)
+    symbols = linear_loop.gains(fitted)
+    closed = []
+    for label, k_i in loop_cases(fitted, search_bands(fitted)):
+        linear = linear_loop.figures(dict(symbols, K_I=k_i))
+        print("linear loop, %s: K_I %.2f MHz/V, bw %.3f MHz, pm %.2f deg, fc %.3f MHz, fz %.3f MHz"
+              % (label, k_i / 1e6, linear["bw_hz"] / 1e6, linear["pm_deg"], linear["fc_hz"] / 1e6,
+                 linear["fz_hz"] / 1e6), file=sys.stderr)
+        closed.append((label, linear))
+    widest, least = worst_cases(closed, *row_limits(LIMITS, BANDWIDTH_ROW, 1e6))
+    print("worst bandwidth: %s; least phase margin: %s" % (widest[0], least[0]), file=sys.stderr)
+    sim.report("bw_mhz", widest[1]["bw_hz"] / 1e6)
+    sim.report("pm_deg", least[1]["pm_deg"])
+    sim.report("fc_mhz", closed[0][1]["fc_hz"] / 1e6)
+    sim.report("fz_mhz", closed[0][1]["fz_hz"] / 1e6)
 
     # SUPPLY-INDUCED JITTER ESTIMATE
-    fitted = read_params(params)
     worst = 0.0
     for frequency, vreg_peak in sorted(ripple_values(results["ldopsrr"]).items()):
         pushing = linear_loop.supply_pushing(frequency, fitted)

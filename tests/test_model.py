@@ -612,6 +612,161 @@ def test_select_rising_never_rising_fails():
         model.comparator_offset(model.select_rising(scan, 0.2, 0.0, 2e6))
 
 
+# VARACTORS AND THE PRESET SWING
+class RunCorner(FakeCorner):
+    folder = "run"
+
+
+def test_varactor_values_known_capacitance():
+    omega = 2 * math.pi * model.VARACTOR_FREQUENCY
+    found = model.varactor_values({"var_vp_im": omega * 70e-15, "var_vi_im": omega * 0.5e-12})
+    assert found["vp"] == pytest.approx(70e-15, rel=1e-9)
+    assert found["vi"] == pytest.approx(0.5e-12, rel=1e-9)
+
+
+def test_varactor_values_missing_or_negative_fails():
+    omega = 2 * math.pi * model.VARACTOR_FREQUENCY
+    with pytest.raises(sim.SimulationError):
+        model.varactor_values({"var_vp_im": omega * 70e-15})
+    with pytest.raises(sim.SimulationError):
+        model.varactor_values({"var_vp_im": -omega * 70e-15, "var_vi_im": omega * 0.5e-12})
+
+
+def test_varactor_deck_at_the_preset():
+    preset = {"vreg": 2.517, "vp": 1.2585, "vi": 1.1421}
+    lines = model.varactor_deck(FakeCorner(), 3, preset, "sparse").splitlines()
+    assert "VVP vp 0 dc 1.2585 ac 1" in lines and "VVI vi 0 dc 1.1421 ac 0" in lines
+    assert "VSUP vsup 0 2.517" in lines
+    assert ["VB2 b2 0 0", "VB1 b1 0 2.517", "VB0 b0 0 2.517"] == [line for line in lines if line.startswith("VB")]
+
+
+def test_filter_decks_take_the_measured_varactors():
+    varactors = {"vp": 72e-15, "vi": 0.41e-12}
+    proportional = model.proportional_deck(FakeCorner(), varactors).splitlines()
+    assert "CVAR vp vreg 7.2e-14" in proportional
+    assert not [line for line in proportional if "0.3p" in line]
+    integral = model.lpf_deck(FakeCorner(), varactors).splitlines()
+    assert "CVAR vp vreg 7.2e-14" in integral and "CVARI vi vreg 4.1e-13" in integral
+
+
+def test_scan_deck_drives_the_measured_swing():
+    _, text = model.scan_deck(RunCorner(), 1.248)
+    assert "BTP tp 0 V = 2.5 + 0.312 * " in text
+    _, text = model.scan_deck(RunCorner(), 0.956)
+    assert "BTP tp 0 V = 2.5 + 0.239 * " in text
+
+
+def test_scan_deck_without_a_swing_fails():
+    with pytest.raises(sim.SimulationError):
+        model.scan_deck(RunCorner(), 0.0)
+    with pytest.raises(sim.SimulationError):
+        model.scan_deck(RunCorner(), float("nan"))
+
+
+# OPERATING POINTS OF THE LINEAR LOOP
+def test_slope_at_the_segment_that_holds_it():
+    points = [(0.63, 6.30e9), (0.73, 6.32e9), (1.77, 6.46e9), (1.87, 6.47e9)]
+    assert model.slope_at(points, 0.68) == pytest.approx(200e6, rel=1e-9)
+    assert model.slope_at(points, 1.82) == pytest.approx(100e6, rel=1e-9)
+    assert model.slope_at(list(reversed(points)), 1.0) == pytest.approx(0.14e9 / 1.04, rel=1e-9)
+
+
+def test_slope_at_outside_extends_the_nearer_end():
+    points = [(1.28, 6.394e9), (1.38, 6.409e9), (1.43, 6.415e9)]
+    assert model.slope_at(points, 1.20) == pytest.approx(150e6, rel=1e-9)
+    assert model.slope_at(points, 1.50) == pytest.approx(120e6, rel=1e-9)
+
+
+def test_slope_at_bad_points_fails():
+    with pytest.raises(sim.SimulationError):
+        model.slope_at([(1.3, 6.4e9)], 1.3)
+    with pytest.raises(sim.SimulationError):
+        model.slope_at([(1.3, 6.4e9), (1.3, 6.5e9)], 1.3)
+    with pytest.raises(sim.SimulationError):
+        model.slope_at([(1.2, 6.5e9), (1.3, 6.4e9)], 1.25)
+
+
+def table_params(lock_band=3, k_i=150e6):
+    """Eight bands 100 MHz apart, each 200 MHz/V over the window's first 0.1 V, 100 MHz/V over its last and
+    125 MHz/V between."""
+    params = {"osc_k_i": k_i, "osc_band_lock": lock_band}
+    for band in range(8):
+        base = 6.6e9 - 0.1e9 * band
+        points = [(0.63, base), (0.73, base + 20e6), (1.77, base + 150e6), (1.87, base + 160e6)]
+        params["osc_points_%d" % band] = len(points)
+        for k, (vi, f) in enumerate(points):
+            params["osc_vi_%d_%d" % (band, k)] = vi
+            params["osc_f_%d_%d" % (band, k)] = f
+    return params
+
+
+def test_search_bands_hold_the_target_between_the_ends():
+    assert model.search_bands(table_params()) == [2, 3]
+    assert model.search_bands(table_params(), target=6.61e9) == [0, 1]
+
+
+def test_search_bands_none_or_missing_table_fails():
+    with pytest.raises(sim.SimulationError):
+        model.search_bands(table_params(), target=7.0e9)
+    params = table_params()
+    del params["osc_f_5_2"]
+    with pytest.raises(sim.SimulationError):
+        model.search_bands(params)
+
+
+def test_loop_cases_lock_band_then_both_ends():
+    cases = model.loop_cases(table_params(k_i=155e6), [2, 3])
+    assert [label for label, _ in cases] == ["band 3 at the preset VI", "band 2, VI 0.63 to 0.73 V",
+                                             "band 2, VI 1.77 to 1.87 V", "band 3, VI 0.63 to 0.73 V",
+                                             "band 3, VI 1.77 to 1.87 V"]
+    assert [k for _, k in cases] == pytest.approx([155e6, 200e6, 100e6, 200e6, 100e6], rel=1e-9)
+
+
+def test_loop_cases_missing_input_fails():
+    params = table_params()
+    del params["osc_k_i"]
+    with pytest.raises(sim.SimulationError):
+        model.loop_cases(params, [3])
+
+
+def test_worst_cases_nearest_bound_and_least_margin_in_both_orders():
+    low, high = 3e6, 8e6
+    near_low = ("a", {"bw_hz": 3.3e6, "pm_deg": 72.0})     # 1.10 over the low bound
+    near_high = ("b", {"bw_hz": 7.0e6, "pm_deg": 64.0})    # 1.14 under the high bound
+    middle = ("c", {"bw_hz": 5.0e6, "pm_deg": 70.0})
+    for closed in ([near_low, near_high, middle], [middle, near_high, near_low]):
+        widest, least = model.worst_cases(closed, low, high)
+        assert widest[0] == "a" and least[0] == "b"
+    widest, _ = model.worst_cases([("d", {"bw_hz": 7.6e6, "pm_deg": 70.0}), near_low], low, high)
+    assert widest[0] == "d"
+    widest, _ = model.worst_cases([near_low, ("e", {"bw_hz": 2.5e6, "pm_deg": 70.0})], low, high)
+    assert widest[0] == "e"
+
+
+def test_worst_cases_missing_input_fails():
+    with pytest.raises(sim.SimulationError):
+        model.worst_cases([], 3e6, 8e6)
+    with pytest.raises(sim.SimulationError):
+        model.worst_cases([("a", {"bw_hz": 5e6})], 3e6, 8e6)
+    with pytest.raises(sim.SimulationError):
+        model.worst_cases([("a", {"bw_hz": 5e6, "pm_deg": 70.0})], 8e6, 3e6)
+
+
+def test_row_limits_of_the_bandwidth_row():
+    assert model.row_limits(model.LIMITS, model.BANDWIDTH_ROW, 1e6) == (3e6, 8e6)
+
+
+def test_row_limits_missing_row_or_bound_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "bandwidth"\nmin = 3\n')
+    with pytest.raises(sim.SimulationError):
+        model.row_limits(str(path), "bandwidth", 1e6)
+    with pytest.raises(sim.SimulationError):
+        model.row_limits(str(path), "phase_margin", 1.0)
+    with pytest.raises(sim.SimulationError):
+        model.row_limits(str(tmp_path / "none.toml"), "bandwidth", 1e6)
+
+
 # PUMP TRIM FIELD
 def test_field_for_the_operating_trim_is_zero():
     assert linear_loop.field_for(linear_loop.TRIM) == 0

@@ -46,11 +46,11 @@ CNT_EN or EN_H is low. Scenario code reads `frequency`, `vi`, `vc`, `vp`, `held`
 | osc_vi_B_K, osc_f_B_K | V, Hz | point K of band B at VP = osc_vp0, VREG = osc_vreg0, in rising VI |
 | osc_vp0, osc_vreg0 | V | the tables' VP and VREG |
 | osc_k_p, osc_k_vreg | Hz/V | K_P and K_VREG |
-| osc_k_i, osc_vi_lock, osc_band_lock | Hz/V, V, 1 | K_I at 6.4 GHz, its VI and band (linear loop model) |
+| osc_k_i, osc_vi_lock, osc_band_lock | Hz/V, V, 1 | K_I at the loop bench's preset VI, the VI of 6.4 GHz in the tables, and the loop bench's band |
 | sampler_a_s | V/rad | A_s of the held sample |
 | pump_g_p_T, pump_g_i_T | A/V | G_P and G_I at trim T = 0 to 3 |
-| lpf_r_p, lpf_c_p, lpf_v_b | ohm, F, V | R_P, the ripple capacitance on VP with the varactor, the bias V_B |
-| lpf_c_i, lpf_r_z, lpf_c_2, lpf_r_pre | F, ohm, F, ohm | C_I, R_Z, C2 and the preset switch |
+| lpf_r_p, lpf_c_p, lpf_v_b | ohm, F, V | R_P, the ripple capacitance on VP with the P varactor, the bias V_B |
+| lpf_c_i, lpf_r_z, lpf_c_2, lpf_r_pre | F, ohm, F, ohm | C_I, R_Z, C2 with the I varactor, and the preset switch |
 | fll_i_up, fll_i_dn, pfd_t_reset | A, A, s | fllpump's currents and the PFD's reset pulse |
 | lockdet_a_s, lockdet_v_os | V/rad, V | the replica's sample and the comparator's offset |
 | vimon_lo, vimon_hi | V | vimon's thresholds on VI |
@@ -78,22 +78,30 @@ that is not positive, G_P and G_I of opposite sign) stops the simulation at time
 
 `make model CORNER=x` runs the command bench `model` at that corner. It runs the block decks, writes the plant's
 file `plant.params` to its run folder, prints every value on stderr, computes the linear loop, and runs the six
-scenarios in Icarus. Nothing is read from an earlier run, and no deck runs twice. The decks are those of the block
-benches where one fits, and the model's own shorter decks where the block bench's deck is longer than the model
-needs:
+scenarios in Icarus. Nothing is read from an earlier run, no deck runs twice, and no fit input is a typed value of
+a circuit quantity. The decks are those of the block benches where one fits, and the model's own shorter decks where
+the block bench's deck is longer than the model needs. They run in this order, because the later ones take the
+operating point of the earlier:
 
 | parameters | deck | bench it comes from |
 |---|---|---|
-| osc bands | bands 0 and 7 at VI 0.63 and 1.87 V; the bands between from the bank's binary weighting | own, on vco's deck |
-| osc_k_i, osc_k_p, osc_vi_lock | the lock band at 6.4 GHz ± 0.05 V of VI, each with a 0.1 V step of VP; one more deck when 6.4 GHz lies outside | own, on vco's deck |
-| osc_k_vreg | the lock band between those two VI, VREG (vco and its loads) 0.1 V higher, from its own operating point | own, on vco's deck |
-| sampler_a_s, lockdet_a_s, lockdet_v_os | one scan of the carrier's phase, π/10 an edge over 4.3 rad; sspd's and the replica's held nodes and CMP | own, on lockdet's circuit |
+| osc bands | bands 0 and 7 at VI 0.63, 0.73, 1.77 and 1.87 V, each from its own operating point; the bands between from the bank's binary weighting | own, on vco's deck |
+| osc_k_p, osc_vi_lock | the loop's band (band 3) at 6.4 GHz ± 0.05 V of VI, each with a 0.1 V step of VP; one more deck when 6.4 GHz lies outside | own, on vco's deck |
+| osc_k_vreg | band 3 between those two VI, VREG (vco and its loads) 0.1 V higher, from its own operating point | own, on vco's deck |
+| osc_k_i, and the tank's swing and the operating point for the decks below | the preset deck: band 3 at osc_vi_lock, fed by bgr and ldo as in the top; K_I is the slope of the band 3 decks at its preset VI | loop (`regulated_preset`) |
+| the P and I varactors' capacitance | the vco alone at the preset's VREG, VP and VI, AC sources on VP and VI at 1 MHz | own, on vco's circuit |
+| sampler_a_s, lockdet_a_s, lockdet_v_os | one scan of the carrier's phase, π/10 an edge over 4.3 rad, at the preset deck's swing; sspd's and the replica's held nodes and CMP | own, on lockdet's circuit |
 | pump_g_p_T, pump_g_i_T, fll_i_up, fll_i_dn, vimon_lo, vimon_hi | DC sweeps | pump |
 | pfd_t_reset | the PFD transient, stopped after the second REF edge | pump, shortened |
-| lpf_r_p, lpf_c_p | impedance at IP with 0.3 pF of varactor on VP | pump |
-| lpf_c_i, lpf_c_2, lpf_r_z, lpf_v_b, lpf_r_pre | AC sources on VC and VI at 100 kHz, DC with PRE on and off | own |
+| lpf_r_p, lpf_c_p | impedance at IP with the measured P varactor on VP | pump, with that load |
+| lpf_c_i, lpf_c_2, lpf_r_z, lpf_v_b, lpf_r_pre | AC sources on VC and VI at 100 kHz with the measured varactors on VP and VI, DC with PRE on and off | own |
 | ldo_vreg, ldo_pg_delay | DC at 17 mA, start-up from a 1 us VDDH ramp | ldo |
 | refdet_delay | the loss deck's circuit, REF stopped low, without the disturbance | own, on lockdet's |
+
+The scan's carrier is lockdet's, scaled so that its differential swing is the preset deck's. At typ, ss and ff that
+deck measures 1.086, 1.248 and 0.956 V pp, where lockdet's own scans are driven at 1.069, 1.018 and 1.100 V pp. The
+varactor deck gives 54 to 60 fF on VP and 201 to 293 fF on VI at the three corners (VP's 20 fF of wire is the lpf's
+own).
 
 A block deck that fails, a gain of the wrong sign or a value out of its range stops the bench with its reason.
 K_VREG is the pushing at fixed VI and VP, so it is large and negative (the varactors see the tank's VREG less VI
@@ -106,7 +114,7 @@ The model's oscillator decks are vco's deck (the tank with all its loads, 3 ps s
 
 | decks | first window after the kick | window | after a step |
 |---|---|---|---|
-| bands 0 and 7 | 1.0 ns | 0.75 ns | 0.5 ns |
+| bands 0 and 7 | 1.0 ns | 0.75 ns | |
 | lock band | 1.5 ns | 1.2 ns | 0.8 ns |
 
 The model needs from the oscillator what the logic and the loop act on:
@@ -116,6 +124,8 @@ The model needs from the oscillator what the logic and the loop act on:
   serve.
 - The lock band's K_I and K_P to about 2 %, since the crossover scales with K_P, and its VI at 6.4 GHz to 5 mV,
   which is 0.7 MHz and well inside the loop's pull-in.
+- K_I at the window's ends on every band the search can leave the loop on. The varactors' C-V steps bend f(VI),
+  so there K_I is 0.27 to 0.8 of band 3's at its preset VI.
 
 Stepping the bank bits inside one deck does not work (failure note 84), so the bench measures bands 0 and 7 and takes
 the bands between from 1/f² moving in equal steps, the bits being binary-weighted capacitors. On the parameter files
@@ -125,9 +135,18 @@ corners (the largest at ss, band 4 at 1.87 V), and within 1.0 MHz on the lock ba
 decks the kick's drift is under 0.3 MHz after 1.5 ns. Read 0.5 ns after VP's 0.1 V steps, K_P came out 3 % under
 vco's, whose two VP decks each start from their own operating point; 0.8 ns brings it within 2.2 % at typ.
 
-K_P is the mean of a 0.1 V step up at the lower VI and a 0.1 V step down at the higher one. K_I is the slope between
-the two decks that bracket 6.4 GHz. The VI guess is the straight line through the lock band's ends; at ff it falls
-50 mV short of the crossing, so there the bench runs a third deck beyond it.
+Every band's table holds the window's ends (0.63 and 1.87 V) and a point 0.1 V inside each, and the lock band's
+decks are merged into its own. Each of these VI is a deck from its own operating point: a 0.1 V step of VI is some
+5 % short 0.5 ns after it, while two decks started alike share most of the kick's drift, so the end segments give K_I
+at the ends. K_P is the mean of a 0.1 V step up at the lower VI and a 0.1 V step down at the higher one. The VI guess
+is band 3's table interpolated at 6.4 GHz; when the crossing falls outside the two decks around it, the bench runs a
+third deck beyond it.
+
+The lock band is the loop bench's override band, band 3, so the warm-start scenarios and the linear loop sit where
+the loop runs. The loop bench's preset deck (`regulated_preset` in the loop bench) is called on band 3 with the
+model's crossing and K_I. It moves VI to the value that gives 6.4 GHz with bgr and ldo feeding the tank, and its
+window gives the tank's swing, VREG and VP there. osc_k_i is the slope of band 3's decks at that VI, and the
+plant's tables stay those of the 2.5 V supply.
 
 ### Phase scan
 
@@ -156,7 +175,16 @@ At π/10 an edge the rising samples near the threshold lie 30 to 50 mV apart, so
 The loop model is L(s) = A_s H_0(s) [G_P R_P K_P / (1 + s R_P C_P) + G_I K_I / (s (C_I + C2))] 2π / s, with
 H_0 = (1 − e^(−sT)) / (sT) the hold of one reference period, at the operating pump trim (code 01, TRIM in
 `model/linear_loop.py`). The scenarios take the code as `+trim` and write CTRL's trim field, `field_for(TRIM)` = 0,
-as `+trim_field`. `bw_mhz` is the −3 dB point of H = L / (1 + L) and `pm_deg` the margin where |L| = 1.
+as `+trim_field`.
+
+The bench closes the loop at several operating points that differ only in K_I:
+- band 3 at its preset VI, with osc_k_i;
+- every band whose table holds 6.4 GHz between the window's ends, the bands the search, FLL and CENTRE can leave
+  the loop on, at each end, with the slope of the table's end segment (0.63 to 0.73 V and 1.77 to 1.87 V).
+
+Each point's bandwidth, phase margin, f_c and f_z is printed on stderr. `bw_mhz` is the −3 dB point of
+H = L / (1 + L) at the point whose bandwidth lies nearest a limit of the bandwidth row (read from the limits file,
+as a ratio) and `pm_deg` the least margin where |L| = 1. `fc_mhz` and `fz_mhz` are those of band 3 at its preset.
 
 The supply-jitter estimate takes the ldo's PSRR deck at the corner (VREG loaded by 17 mA and 20 pF, not by the real
 blocks), 25 mV peak on VDDH, the pushing K_VREG + K_I + K_P (V_B/VREG + s R_P C_P) / (1 + s R_P C_P), and |1 − H|. It is an
@@ -164,8 +192,8 @@ estimate from the model and not the ripple bench's figure.
 
 | figure | unit | meaning |
 |---|---|---|
-| bw_mhz, pm_deg | MHz, deg | closed-loop −3 dB bandwidth and phase margin |
-| fc_mhz, fz_mhz | MHz | crossover of L and the zero G_I K_I / (2π G_P R_P K_P (C_I + C2)) |
+| bw_mhz, pm_deg | MHz, deg | closed-loop −3 dB bandwidth and phase margin, the worst of the operating points |
+| fc_mhz, fz_mhz | MHz | crossover of L and the zero G_I K_I / (2π G_P R_P K_P (C_I + C2)), band 3 at its preset |
 | lock_time_us | us | power-up to LOCK in the cold start; not printed when LOCK never rises |
 | cold_failures, relock_failures, refloss_failures, refloss_search_failures, refloss_fll_failures, step_failures | 1 | failed assertions of each scenario |
 | assert_failures | 1 | their sum |
@@ -174,40 +202,66 @@ estimate from the model and not the ripple bench's figure.
 
 ## Results
 
-The model bench at pump trim 01 in the clean-clone CI run on commit 19fe976, one run a corner, schematic block
+The model bench at pump trim 01, one run a corner with `signoff sim` on this version (two workers), schematic block
 decks (the oscillator decks with the tank's trimmed loads of the vco bench), figures from the model.
 
 | figure | typ | ss | ff | limit |
 |---|---|---|---|---|
-| bw_mhz | 5.11 | 3.11 | 6.67 | 3 to 8 |
-| pm_deg | 71.2 | 70.5 | 72.0 | >= 50 |
-| fc_mhz, fz_mhz | 3.75, 0.697 | 2.32, 0.575 | 4.85, 0.697 | |
-| sij_est_pp_ps (estimate) | 0.30 (1 MHz) | 0.96 (1 MHz) | 0.61 (10 MHz) | 2 at ss, for the ripple bench |
+| bw_mhz (worst point) | 4.39 | 2.79 | 6.23 | 3 to 8 |
+| pm_deg (worst point) | 73.2 | 72.8 | 70.8 | >= 50 |
+| fc_mhz, fz_mhz (band 3 at its preset) | 3.74, 0.703 | 2.50, 0.561 | 4.60, 0.989 | |
+| sij_est_pp_ps (estimate) | 0.31 (1 MHz) | 0.88 (1 MHz) | 0.06 (10 MHz) | 2 at ss, for the ripple bench |
 | assert_failures | 0 | 0 | 0 | 0 |
 | lock_time_us | 15.5 | 15.9 | 15.2 | <= 20 (stretch 10) |
-| step_settle_us | 0.46 | 0.65 | 0.39 | |
-| CPU (s) | 247 | 252 | 268 | |
+| step_settle_us | 0.46 | 0.64 | 0.35 | |
+| CPU (s), cpu_s.txt | 149.3 | 158.3 | 152.4 | 300 |
 
-The bandwidth is inside its limits at every corner, with 4 % to spare at ss. The cold start locks within the 20 µs
-row at every corner but not within the stretch row's 10 µs. The earlier bench, with vco's and lockdet's own decks,
-took 828, 887 and 965 s at typ, ss and ff in the clean-clone CI run before.
+The bandwidth misses its lower limit at ss, with the loop on band 3 at the top of vimon's window (failure note 117).
+Every other point is inside its limits. The cold start locks within the 20 µs row at every corner but not within
+the stretch row's 10 µs. The same version less this bench's new decks (the earlier fit inputs) took 129.0, 146.6
+and 132.9 CPU s in runs on the same machine, where the clean-clone CI run on commit 19fe976 had recorded 247, 252
+and 268 s.
 
-The fitted values that moved against the earlier bench's, from the two clean-clone CI runs; every other value comes
-from the same decks and is unchanged.
+Each operating point of the linear loop, from the bench's stderr (K_I in MHz/V, bandwidth in MHz, phase margin
+in degrees). Only band 3 holds 6.4 GHz between the window's ends at ss.
+
+| corner | point | K_I | bw | pm | f_z (MHz) |
+|---|---|---|---|---|---|
+| typ | band 3 at its preset VI, 1.3206 V | 155.9 | 4.90 | 73.2 | 0.703 |
+| typ | band 2, VI 0.63 to 0.73 V | 122.9 | 4.74 | 75.3 | 0.554 |
+| typ | band 2, VI 1.77 to 1.87 V | 61.3 | 4.43 | 79.5 | 0.276 |
+| typ | band 3, VI 0.63 to 0.73 V | 117.1 | 4.71 | 75.7 | 0.528 |
+| typ | band 3, VI 1.77 to 1.87 V | 55.2 | 4.39 | 80.0 | 0.249 |
+| ss | band 3 at its preset VI, 1.1440 V | 149.2 | 3.23 | 72.8 | 0.561 |
+| ss | band 3, VI 0.63 to 0.73 V | 119.4 | 3.11 | 75.2 | 0.449 |
+| ss | band 3, VI 1.77 to 1.87 V | 39.8 | 2.79 | 82.0 | 0.150 |
+| ff | band 3 at its preset VI, 1.6093 V | 182.0 | 6.23 | 70.8 | 0.989 |
+| ff | band 2, VI 0.63 to 0.73 V | 94.6 | 5.71 | 76.5 | 0.514 |
+| ff | band 2, VI 1.77 to 1.87 V | 102.3 | 5.75 | 76.0 | 0.556 |
+| ff | band 3, VI 0.63 to 0.73 V | 89.6 | 5.67 | 76.9 | 0.487 |
+| ff | band 3, VI 1.77 to 1.87 V | 96.3 | 5.72 | 76.4 | 0.523 |
+
+Before this change the bench closed the loop at one point, its lock band at the crossing of 6.4 GHz, and gave
+5.11 / 3.11 / 6.67 MHz and 71.2 / 70.5 / 72.0 degrees (band 3 at typ and ss, band 2 at 1.08 V at ff). The earlier
+fit inputs at the points above give 4.59 to 5.12 MHz at typ, 2.64 to 3.09 MHz at ss and 6.42 to 7.02 MHz at ff, so
+the miss at ss comes from the new operating point, and the refit raises it from 2.64 to 2.79 MHz.
+
+The fitted values that moved, earlier fit inputs → this bench, from the runs above:
 
 | parameter | typ | ss | ff |
 |---|---|---|---|
-| sampler_a_s (V/rad) | 0.1901 → 0.1751 | 0.1217 → 0.1125 | 0.2278 → 0.2223 |
-| lockdet_a_s (V/rad) | 0.2005 → 0.1806 | 0.1280 → 0.1169 | 0.2324 → 0.2242 |
-| lockdet_v_os (V) | 0.055 → 0.110 | 0.049 → 0.091 | 0.078 → 0.100 |
-| osc_k_i (MHz/V) | 155.4 → 155.3 | 149.0 → 152.9 | 130.2 → 127.2 |
-| osc_k_p (MHz/V) | 40.61 → 39.14 | 38.39 → 37.89 | 40.91 → 39.89 |
-| osc_k_vreg (MHz/V) | −166.2 → −167.7 | −154.6 → −162.0 | −122.5 → −124.3 |
-| osc_vi_lock (V) | 1.3239 → 1.3240 | 1.1045 → 1.1049 | 1.0763 → 1.0791 |
+| sampler_a_s (V/rad) | 0.1751 → 0.1764 | 0.1125 → 0.1224 | 0.2223 → 0.2071 |
+| lockdet_a_s (V/rad) | 0.1806 → 0.1819 | 0.1169 → 0.1272 | 0.2242 → 0.2092 |
+| lockdet_v_os (V) | 0.110 → 0.111 | 0.091 → 0.072 | 0.100 → 0.094 |
+| lpf_c_p (pF) | 0.584 → 0.338 | 0.609 → 0.362 | 0.559 → 0.319 |
+| lpf_c_2 (pF) | 5.26 → 5.51 | 5.78 → 6.07 | 4.75 → 4.95 |
+| osc_k_i (MHz/V) | 155.3 → 155.9 | 152.9 → 149.2 | 127.2 → 182.0 |
+| osc_k_vreg (MHz/V) | −167.7 → −167.9 | −162.0 → −158.2 | −124.3 → −202.5 |
+| osc_vi_lock (V), osc_band_lock | 1.3240 → 1.3243, 3 | 1.1049 → 1.1045, 3 | 1.0791 on 2 → 1.6232 on 3 |
 
-With the earlier values at trim 01 the linear model gave 5.76, 3.36 and 7.04 MHz; most of the change is A_s (see
-the phase scan above). The supply-jitter estimate at ss is 0.96 ps, against 0.78 ps at trim 11: the lower loop gain
-leaves more of the 1 MHz ripple.
+The smaller C_P moves the ripple pole up, so the margin rises some 2 degrees and the closed loop peaks less: at typ
+the bandwidth at band 3's preset falls from 5.11 to 4.90 MHz with A_s 0.7 % higher. The supply-jitter estimate at
+ff falls from 0.61 to 0.06 ps because K_I at band 3's 1.61 V nearly cancels K_VREG there.
 
 ## Scenarios
 
@@ -223,6 +277,6 @@ of `rtl/`, and ends with its count of failed assertions.
 | refloss_fll | cold start, REF stopped for 500 ns 200 ns into FLL | as refloss, with the charge of C_I and C2 held within 10 mV in place of VI (R_Z is open) |
 | step | warm start locked, then a 30 degree reference phase step | no cycle slip; back within 1 degree in 2 us; FLAG low and LOCK high throughout |
 
-The warm starts hold VC and VI at osc_vi_lock on osc_band_lock until EN_SS rises, as the loop bench's preset does.
-Every scenario also checks, at each rise of EN_SS, that the logic drives TRIM at the operating code.
+The warm starts hold VC and VI at osc_vi_lock on osc_band_lock (band 3) until EN_SS rises, as the loop bench's
+preset does. Every scenario also checks, at each rise of EN_SS, that the logic drives TRIM at the operating code.
 All six pass at the three corners at pump trim 01 around the logic of this version.
