@@ -225,3 +225,44 @@ of `rtl/`, and ends with its count of failed assertions.
 
 The warm starts hold VC and VI at osc_vi_lock on osc_band_lock until EN_SS rises, as the loop bench's preset does.
 All six pass at the three corners at pump trim 01 around the logic of this version.
+
+## Comparison with the transistors
+
+The loop bench's model_err_pct compares the model with a transistor run edge by edge. `bench/match.py` starts
+the testbench `model/sv/tally_match.sv` from the run's own preset and runs it for as many reference edges as the
+run has. The testbench holds the plant's oscillator, sampler and pump, and filter (model_vco, model_pump and
+model_lpf) on the plant's time base in the warm-start state: EN_SS and BYP high, the helper off, the bank held. The
+error at each edge is the tank's phase less 32 cycles an edge, from the zero on which the loop's feedback is
+negative, and VP and VI are read 1 ns after each edge, as the loop bench reads them.
+
+The preset is taken from the run:
+
+| key | unit | meaning |
+|---|---|---|
+| error_deg | deg | the run's error at its first edge in SS mode, which the model's first edge takes |
+| ferr_hz | Hz | the tank's frequency less 6.4 GHz with VP and VI at the preset |
+| vp_v, vi_v | V | VP and VI at the start; VC starts at VI, since BYP shorts R_Z |
+
+The oscillator is linearised at the preset: f = 6.4 GHz + ferr + K_I (VI − vi_v) + K_P (VP − vp_v), so the model
+starts at the run's own free-running error and moves by the fitted gains. The held sample before the first edge is
+the one that holds VP at vp_v. The run's edges must be numbered from 0, lie one reference period apart within 2 %,
+alternate between the banks and begin with the preset's error; anything else, a missing parameter or a model run
+that stops fails the comparison.
+
+model_err_pct is 100 · rms(e_run − e_model) / |e_0| over the run's edges, with e_0 the preset's error.
+
+The plant's values come from the model bench's own decks at the corner, run by `match.fit_params` in a folder of
+its own: the phase scan (A_s), the gmpump sweeps (G_P and G_I at every trim), the lpf impedance deck (R_P and C_P)
+and the filter's AC deck (C_I, C2, R_Z, V_B). K_P and K_I are either the model bench's oscillator decks on its lock
+band or, when the loop bench hands them in, its own band decks on the band the loop runs.
+
+The model's VP and VI are read as the loop bench reads the run's, so a slope of VP against the error can be fitted
+to both in the same way. The ten-cycle run's VP slope is not A_s·G_P·R_P (failure note 125): in ten cycles the
+filter's pole and the pump's turn-on kick set most of it.
+
+At typ the subset took 126 s of CPU in a hand run on this commit (31 s of it the oscillator decks, and the rest the
+phase scan), under the 150 s it may take of the loop bench's budget, and gave the model bench's values to the last
+digit. With K_P and K_I from the loop bench's band decks it is some 95 s. Against the old ten-cycle run at typ (EN_SS
+raised by register writes, so the kick of design review T1 is in the run), started at its first edge after EN_SS
+from 24.0 degrees and −0.14 MHz, the model gave 76.6 %: the run's error is pulled to −16 degrees by the kick, where
+the model decays to 6 degrees. That run is not the comparison the row judges.
