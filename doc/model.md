@@ -260,9 +260,9 @@ The model's VP and VI are read as the loop bench reads the run's, so a slope of 
 to both in the same way. The ten-cycle run's VP slope is not A_s·G_P·R_P (failure note 125): in ten cycles the
 filter's pole and the pump's turn-on kick set most of it.
 
-At typ the subset took 126 s of CPU in a hand run on this commit (31 s of it the oscillator decks, and the rest the
-phase scan), under the 150 s it may take of the loop bench's budget, and gave the model bench's values to the last
-digit. With K_P and K_I from the loop bench's band decks it is some 95 s. Against the old ten-cycle run at typ (EN_SS
+At typ the subset took 126 s of CPU in a hand run on this commit, under the 150 s it may take of the loop bench's
+budget, and gave the model bench's values to the last digit. With K_P and K_I handed in from the loop bench's band
+decks it took 72 s, nearly all of it the phase scan. Against the old ten-cycle run at typ (EN_SS
 raised by register writes, so the kick of design review T1 is in the run), started at its first edge after EN_SS
 from 24.0 degrees and −0.14 MHz, the model gave 76.6 %: the run's error is pulled to −16 degrees by the kick, where
 the model decays to 6 degrees. That run is not the comparison the row judges.
