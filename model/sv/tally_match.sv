@@ -38,8 +38,8 @@ module tally_match;
                                     .vc);
 
   // TIMEBASE
-  // As in tally_plant, states move on the rising step edge and REF falls on a falling one; the first REF edge
-  // comes at the first falling step edge, so that it is the run's first edge.
+  // As in tally_plant, states move on the rising step edge and each REF edge is taken on a falling one. The first
+  // REF edge comes at the first falling step edge and stands for the run's first edge.
   initial begin
     step = 1'b0;
     count = 0;
