@@ -262,7 +262,9 @@ filter's pole and the pump's turn-on kick set most of it.
 
 At typ the subset took 126 s of CPU in a hand run on this commit, under the 150 s it may take of the loop bench's
 budget, and gave the model bench's values to the last digit. With K_P and K_I handed in from the loop bench's band
-decks it took 72 s, nearly all of it the phase scan. Against the old ten-cycle run at typ (EN_SS
-raised by register writes, so the kick of design review T1 is in the run), started at its first edge after EN_SS
-from 24.0 degrees and −0.14 MHz, the model gave 76.6 %: the run's error is pulled to −16 degrees by the kick, where
-the model decays to 6 degrees. That run is not the comparison the row judges.
+decks it took 72 s, nearly all of it the phase scan.
+
+Against the ten-cycle runs of the current loop bench, run by hand at each corner (EN_SS raised by register writes,
+so the kick of design review T1 is in the run) and started at their first edge after EN_SS, the model gave 76.6,
+81.5 and 108.0 % at typ, ss and ff. At typ the run's error is pulled from 24.0 to −16 degrees by the kick, where the
+model decays to 6 degrees. Those runs are not the comparison the row judges, which needs runs without the kick.
