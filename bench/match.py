@@ -216,31 +216,16 @@ def compare(folder, name, edges, preset, params, trim=linear_loop.TRIM, stream=s
 
 
 # FIT SUBSET
-def fit_params(corner, oscillator=None):
-    """The plant's fitted values at this corner from the model bench's own decks, in a folder of its own: the
-    sampler's phase scan, the gmpump sweeps, R_P and C_P, and the filter's capacitors.
-
-    oscillator, when given, holds osc_k_p and osc_k_i (Hz/V) measured on the band the loop runs; otherwise the model
-    bench's oscillator decks give them on its lock band."""
+def fit_params(corner, band, preset, oscillator):
+    """The plant's fitted values at this corner, in a folder of its own: the model bench's loop fits at the preset
+    deck's operating point on band (varactors, gmpump, R_P and C_P, the filter, A_s at the preset's swing), with
+    oscillator's osc_k_p and osc_k_i (Hz/V) measured on the band the loop runs."""
     spent = sim.cpu_seconds()
     fitting = copy.copy(corner)
     fitting.folder = os.path.join(corner.folder, "match_fit")
     os.makedirs(fitting.folder, exist_ok=True)
-    names = ["gmpump", "lpfz", "lpf"]
-    texts = [pump.gmpump_deck(fitting), pump.lpf_deck(fitting), model.lpf_deck(fitting)]
-    jobs = [model.scan_deck(fitting)] + [(os.path.join(fitting.folder, "fit_" + name), text)
-                                         for name, text in zip(names, texts)]
-    results = dict(zip(names, sim.run_decks(jobs)[1:]))
-    values = {}
-    values.update(model.pump_values(results["gmpump"]))
-    values.update(model.proportional_values(results["lpfz"]))
-    values.update(model.lpf_values(results["lpf"]))
-    values.update(model.sampler_values(fitting))
-    if oscillator is None:
-        fitted = model.oscillator_values(fitting)
-        values.update({key: fitted[key] for key in ("osc_k_p", "osc_k_i")})
-    else:
-        values.update({key: finite(oscillator.get(key), key) for key in ("osc_k_p", "osc_k_i")})
+    values = model.loop_fits(fitting, band, preset)
+    values.update({key: finite((oscillator or {}).get(key), key) for key in ("osc_k_p", "osc_k_i")})
     print("match fit at %s: %.0f s CPU; %s" % (corner.name, sim.cpu_seconds() - spent, ", ".join(
         "%s %.6g" % (key, values[key]) for key in sorted(values))), file=sys.stderr)
     return values

@@ -759,6 +759,30 @@ def run_scenarios(folder, params):
     return figures
 
 
+def loop_fits(corner, band, preset):
+    """The loop's own fits at the preset deck's operating point on band: the varactors on VP and VI, gmpump's gains,
+    R_P and C_P, the filter's capacitors and the samplers' A_s at the preset deck's swing."""
+    folder = corner.folder
+    order = vco.settings_order(corner)
+    varactors = varactor_values(vco.run_oscillator((os.path.join(folder, "fit_varactor"),
+                                                    varactor_deck(corner, band, preset, order[0]), order)))
+    print("varactors at the preset: %.1f fF on VP, %.1f fF on VI" % (varactors["vp"] * 1e15, varactors["vi"] * 1e15),
+          file=sys.stderr)
+    spent = sim.cpu_seconds()
+    names = ["gmpump", "lpfz", "lpf"]
+    texts = [pump.gmpump_deck(corner), proportional_deck(corner, varactors), lpf_deck(corner, varactors)]
+    jobs = [scan_deck(corner, preset["amplitude_v"])] + [(os.path.join(folder, "fit_" + name), text)
+                                                         for name, text in zip(names, texts)]
+    results = dict(zip(names, sim.run_decks(jobs)[1:]))
+    print("loop decks and scan: %.0f s CPU" % (sim.cpu_seconds() - spent), file=sys.stderr)
+    values = {}
+    values.update(pump_values(results["gmpump"]))
+    values.update(proportional_values(results["lpfz"]))
+    values.update(lpf_values(results["lpf"]))
+    values.update(sampler_values(corner))
+    return values
+
+
 def bench():
     corner = sim.Corner()
     folder = corner.folder
@@ -773,33 +797,22 @@ def bench():
           "K_I there %.2f MHz/V (%.0f s CPU)" % (preset["f_hz"] / 1e6, lock["vi"], preset["vreg"], preset["vp"],
                                                  preset["amplitude_v"], preset["vi"], values["osc_k_i"] / 1e6,
                                                  sim.cpu_seconds() - spent), file=sys.stderr)
-    order = vco.settings_order(corner)
-    varactors = varactor_values(vco.run_oscillator((os.path.join(folder, "fit_varactor"),
-                                                    varactor_deck(corner, band, preset, order[0]), order)))
-    print("varactors at the preset: %.1f fF on VP, %.1f fF on VI" % (varactors["vp"] * 1e15, varactors["vi"] * 1e15),
-          file=sys.stderr)
+    values.update(loop_fits(corner, band, preset))
 
-    # BLOCK DECKS AND SCAN
+    # OTHER BLOCK DECKS
     spent = sim.cpu_seconds()
     refdet_text, last_edge = refdet_deck(corner)
-    names = ["gmpump", "fllpump", "vimon", "pfd", "lpfz", "lpf", "ldodc", "ldostart", "ldopsrr", "refdet"]
-    texts = [pump.gmpump_deck(corner), pump.fllpump_deck(corner), pump.vimon_deck(corner),
-             pfd_deck(corner), proportional_deck(corner, varactors), lpf_deck(corner, varactors),
-             ldo.dc_deck(corner), ldo.start_deck(corner), ldo.psrr_deck(corner), refdet_text]
-    jobs = [scan_deck(corner, preset["amplitude_v"])] + [(os.path.join(folder, "fit_" + name), text)
-                                                         for name, text in zip(names, texts)]
-    results = dict(zip(names, sim.run_decks(jobs)[1:]))
-    print("block decks and scan: %.0f s CPU" % (sim.cpu_seconds() - spent), file=sys.stderr)
-
-    values.update(pump_values(results["gmpump"]))
+    names = ["fllpump", "vimon", "pfd", "ldodc", "ldostart", "ldopsrr", "refdet"]
+    texts = [pump.fllpump_deck(corner), pump.vimon_deck(corner), pfd_deck(corner), ldo.dc_deck(corner),
+             ldo.start_deck(corner), ldo.psrr_deck(corner), refdet_text]
+    results = dict(zip(names, sim.run_decks([(os.path.join(folder, "fit_" + name), text)
+                                              for name, text in zip(names, texts)])))
+    print("other block decks: %.0f s CPU" % (sim.cpu_seconds() - spent), file=sys.stderr)
     values.update(fllpump_values(results["fllpump"]))
     values.update(vimon_values(results["vimon"]))
     values.update(pfd_values(os.path.join(folder, "fit_pfd"), corner.vdd))
-    values.update(proportional_values(results["lpfz"]))
-    values.update(lpf_values(results["lpf"]))
     values.update(ldo_values(results["ldodc"], results["ldostart"]))
     values.update(refdet_values(results["refdet"], last_edge, corner.vdd))
-    values.update(sampler_values(corner))
 
     params = os.path.join(folder, "plant.params")
     write_params(params, values)

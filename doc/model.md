@@ -306,18 +306,18 @@ that stops fails the comparison.
 
 model_err_pct is 100 · rms(e_run − e_model) / |e_0| over the run's edges, with e_0 the preset's error.
 
-The plant's values come from the model bench's own decks at the corner, run by `match.fit_params` in a folder of
-its own: the phase scan (A_s), the gmpump sweeps (G_P and G_I at every trim), the lpf impedance deck (R_P and C_P)
-and the filter's AC deck (C_I, C2, R_Z, V_B). K_P and K_I are either the model bench's oscillator decks on its lock
-band or, when the loop bench hands them in, its own band decks on the band the loop runs.
+The plant's values come from the model bench's own loop fits at the corner (`model.loop_fits`), run by
+`match.fit_params` in a folder of its own at the preset deck's operating point: the varactors on VP and VI, the
+gmpump sweeps (G_P and G_I at every trim), the lpf impedance deck (R_P and C_P), the filter's AC deck (C_I, C2, R_Z,
+V_B) and the phase scan at the preset deck's swing (A_s). K_P and K_I are the loop bench's own band decks on the band
+the loop runs.
 
 The model's VP and VI are read as the loop bench reads the run's, so a slope of VP against the error can be fitted
 to both in the same way. The ten-cycle run's VP slope is not A_s·G_P·R_P (failure note 125): in ten cycles the
 filter's pole and the pump's turn-on kick set most of it.
 
-At typ the subset took 126 s of CPU in a hand run on this commit, under the 150 s it may take of the loop bench's
-budget, and gave the model bench's values to the last digit. With K_P and K_I handed in from the loop bench's band
-decks it took 72 s, nearly all of it the phase scan.
+Before the loop fits moved to the preset deck's operating point, the subset took 72 s of CPU at typ in a hand run,
+with K_P and K_I handed in from the loop bench's band decks, nearly all of it the phase scan.
 
 Against the ten-cycle runs of the current loop bench, run by hand at each corner (EN_SS raised by register writes,
 so the kick of design review T1 is in the run) and started at their first edge after EN_SS, the model gave 76.6,
