@@ -8,6 +8,8 @@ bench's own decks (bench/vco.py: the vco and the tank's real next stages on tran
 off in FLL mode, so the filter holds VP at its bias.
 Integration: trapezoidal with xmu = 0.45. Plain trapezoidal steps of 100 ps on nodes whose own time constant is a few
 ps leave an error that changes sign every step and hardly decays; the run from below then stopped on a time step.
+Longer step limits, Gear, backward Euler and looser tolerances either stopped at a divided edge or saved at most 15 %
+of the Newton iterations, so the 100 ps limit and the default tolerances stay (failure note 105).
 Drive: R is a 200 MHz clock from a 50 ohm source with 50 ps edges through two sg13_lv inverters (the CKR buffer).
 Bias: IB of the fllpump is 50 uA from VDDH. VREG is 2.5 V through 0.5 ohm. VC and VI start (.ic) where the fit
 gives 6.4 GHz + 50 MHz in one run and 6.4 GHz - 50 MHz in the other; each run lasts 6 us, 1 us past the 5 us limit,
