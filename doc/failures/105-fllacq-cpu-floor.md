@@ -24,8 +24,8 @@ We split the iterations by holding parts of the deck still in 0.3 us runs from 6
 
 So the 100 ps step limit itself costs about a quarter of the iterations (two for each 100 ps point). R's edges
 cost another quarter, the divided clock's edges a fifth, and the pfd's pulses with the pump's answer a bit more
-than a quarter. A step that holds an edge takes about six. The edges and the pulses alone come to
-some 280 iterations a reference cycle, which is about 400 s for the 2400 cycles of the two runs, whatever the
+than a quarter. A step that holds an edge takes about six iterations. The edges and the pulses alone
+come to some 280 iterations a reference cycle, which is about 400 s for the 2400 cycles of the two runs, whatever the
 step limit.
 
 We tried these on the same 0.3 us run, and on 1 us and 6 us runs where noted.
@@ -45,13 +45,13 @@ We tried these on the same 0.3 us run, and on 1 us and 6 us runs where noted.
 | the same without the CKR buffer | 19038 | |
 | a tanh stand-in with 20 fF on its output | 23588 | |
 
-Every run with longer steps stopped at a divided edge, on a Newton failure that no smaller step cured (nodes ib
-and vreg), or landed a flop on the wrong side of its edge, because a latch that Newton does not flip leaves no
+Each run with longer steps that failed either stopped at a divided edge, on a Newton failure that no smaller step
+cured (nodes ib and vreg), or landed a flop on the wrong side of its edge, because a latch that Newton does not flip leaves no
 truncation error to reject the step. Smaller steps at the edges (trtol 3 or 1) cost more iterations than they save.
 
 ## Fix
 None in the bench. The runs keep 100 ps steps, the default tolerances and R's pulse source. The changes that ran
-through save 9 to 15 %, which is far from the budget. The one of them run over 6 us (the tanh clock) moved the
+through save at most 15 %, which is far from the budget. The one of them run over 6 us (the tanh clock) moved the
 settling time by 0.27 us, and reltol 5e-3 lets VI's Newton iterations stop 6.5 mV apart, about 1 MHz of the band.
 The step limit's own quarter cannot be had without the time-step stops above. Five CPU minutes would need about
 half the simulated reference cycles, which two 6 us runs do not allow. The oscillator decks could save some 7 s with
