@@ -10,7 +10,7 @@ C_wb VBP VSS 8f                                                                 
 * BANK A CORE
 XMTAP SAP VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u ; 20 uA half tail, long L against VREG ripple
 XMTAN SAN VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u ; 20 uA half tail
-XRDA SAP SAN VSS rppd w=0.5u l=38u b=0                                         ; R_D 20 kohm: G set by rppd, 0.5 V linear range
+XRDA SAP SAN VSS rppd w=0.5u l=37u b=0                                         ; R_D 19.5 kohm: G set by rppd, 0.5 V linear range
 XMAP DAP VA_P SAP SAP sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; about 3 fF of gate against the 5 fF budget
 XMAN DAN VA_N SAN SAN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; own n-well at its source: no body effect
 XSAPL NP CKS0 DAP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; to the load while A holds (CKS0 low)
@@ -25,7 +25,7 @@ C_wa4 DAN VSS 2f
 * BANK B CORE
 XMTBP SBP VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u
 XMTBN SBN VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u
-XRDB SBP SBN VSS rppd w=0.5u l=38u b=0
+XRDB SBP SBN VSS rppd w=0.5u l=37u b=0
 XMBP DBP VB_P SBP SBP sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMBN DBN VB_N SBN SBN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XSBPL NP CKS1 DBP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; to the load while B holds (CKS1 low)
@@ -45,11 +45,59 @@ XDMN MN MN VSS VSS sg13_hv_nmos w=24u l=2u ng=12 as=9.6p ad=9.6p ps=60u pd=60u
 C_wn1 NP VSS 10f                                                                ; 50 um Metal2 to the output mirrors
 C_wn2 NN VSS 10f
 
-* ENABLE AND TRIM GATES
+* ENABLE
+* EN_SS only steers currents that already flow: the mirrors stay biased, and each output device is switched between
+* its output and DUMP. A pair's two gates share one on level, so the switch holds its drain node at the same
+* voltage on either side (HN and LP below), and each pair makes before it breaks.
 XIE0 ENB EN_SS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XIE1 ENB EN_SS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XKNP NP ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; off: mirrors' gates to ground, outputs high-Z
-XKNN NN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XLN1 LX EN_SS VSS VSS sg13_hv_nmos w=6u l=0.45u ng=3 as=2.4p ad=2.4p ps=14u pd=14u   ; level shift to VREG, as lvlup
+XLN2 LXB ENB VSS VSS sg13_hv_nmos w=6u l=0.45u ng=3 as=2.4p ad=2.4p ps=14u pd=14u
+XLP1 LX LXB VREG VREG sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.48p ad=0.48p ps=3.2u pd=3.2u
+XLP2 LXB LX VREG VREG sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.48p ad=0.48p ps=3.2u pd=3.2u
+XHN1 ENH LX VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; from the fast-falling side
+XHP1 ENH LX VREG VREG sg13_hv_pmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XHN2 ENBH ENH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XHP2 ENBH ENH VREG VREG sg13_hv_pmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XHN3 ENH2 ENBH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XHP3 ENH2 ENBH VREG VREG sg13_hv_pmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+C_wh1 ENH VSS 2f                                                                ; 10 um Metal1
+C_wh2 ENBH VSS 2f
+C_wh3 ENH2 VSS 2f
+
+* SWITCH GATE DRIVERS
+* The sink switches' gates swing 0 to HN and the source switches' VREG to LP. The sinks start to share their
+* current with the output at the first gate and the sources at the second, and both leave DUMP at the third, so that
+* neither side's current reaches the output much ahead of the other's.
+XGN1 NGON LX VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  ; sink to the output, first
+XGP1 NGON LX HN VREG sg13_hv_pmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XGN2 NGD ENH2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; sink from DUMP, with the source
+XGP2 NGD ENH2 HN VREG sg13_hv_pmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XGN3 PGON ENH LP VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u   ; source to the output
+XGP3 PGON ENH VREG VREG sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XGN4 PGD ENBH LP VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u   ; source from DUMP
+XGP4 PGD ENBH VREG VREG sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+C_wg1 NGON VSS 3f                                                               ; 15 um Metal1 to both outputs' switches
+C_wg2 NGD VSS 3f
+C_wg3 PGON VSS 3f
+C_wg4 PGD VSS 3f
+
+* SWITCH ON LEVELS
+* HN is a load diode's VGS plus a switch's, at the outputs' current density, so an on sink switch holds its sink's
+* drain at NP, as the load diode does; LP does the same for the sources against PD. Both are decoupled against the
+* drivers' gate charge.
+XHB1 HN VBP VREG VREG sg13_hv_pmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u    ; 10 uA, half a tail
+XHB2 HN HN HM VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.8u pd=3.8u   ; a sink switch at 10 uA
+XHB3 HM HM VSS VSS sg13_hv_nmos w=12u l=2u ng=6 as=4.8p ad=4.8p ps=31u pd=31u        ; half a load diode
+XCHN HN VSS cap_cmim w=26u l=26u                                                     ; 1 pF
+XLB1 LP IB VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u       ; 10 uA, a fifth of IB
+XLB2 LP LP LM VREG sg13_hv_pmos w=6u l=0.45u ng=2 as=2.4p ad=1.8p ps=13u pd=9.6u    ; half a source switch
+XLB3 LM LM VREG VREG sg13_hv_pmos w=12u l=2u ng=3 as=4.8p ad=4.8p ps=31u pd=31u     ; half the I path's source diode
+XCLP LP VREG cap_cmim w=36u l=36u                                                    ; 2 pF against the source drivers' larger gates
+C_whn HN VSS 3f                                                                      ; 15 um Metal1
+C_wlp LP VSS 3f
+
+* TRIM GATES
 XIT00 T0B TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XIT01 T0B TRIM0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XIT10 T1B TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
@@ -68,27 +116,52 @@ XGN1P NN T1B NN1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2
 XGN1K NN1 T1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * P OUTPUT: 16 units at TRIM 01 (12 fixed, 4 on TRIM0, 8 on TRIM1), 4/3 of the load
-XSP0 IP NP VSS VSS sg13_hv_nmos w=24u l=2u ng=12 as=9.6p ad=9.6p ps=60u pd=60u  ; sink, takes the P-gate side
-XSP1 IP NP0 VSS VSS sg13_hv_nmos w=8u l=2u ng=4 as=3.2p ad=3.2p ps=21u pd=21u
-XSP2 IP NP1 VSS VSS sg13_hv_nmos w=16u l=2u ng=8 as=6.4p ad=6.4p ps=41u pd=41u
-XFP0 PD NN VSS VSS sg13_hv_nmos w=24u l=2u ng=12 as=9.6p ad=9.6p ps=60u pd=60u  ; feed of the source mirror, the N-gate side
-XFP1 PD NN0 VSS VSS sg13_hv_nmos w=8u l=2u ng=4 as=3.2p ad=3.2p ps=21u pd=21u
-XFP2 PD NN1 VSS VSS sg13_hv_nmos w=16u l=2u ng=8 as=6.4p ad=6.4p ps=41u pd=41u
+XSP0 SKP NP VSS VSS sg13_hv_nmos w=24u l=2u ng=12 as=9.6p ad=9.6p ps=60u pd=60u  ; sink, takes the P-gate side
+XSP1 SKP NP0 VSS VSS sg13_hv_nmos w=8u l=2u ng=4 as=3.2p ad=3.2p ps=21u pd=21u
+XSP2 SKP NP1 VSS VSS sg13_hv_nmos w=16u l=2u ng=8 as=6.4p ad=6.4p ps=41u pd=41u
+XFP0 FPD NN VSS VSS sg13_hv_nmos w=24u l=2u ng=12 as=9.6p ad=9.6p ps=60u pd=60u  ; feed of the source mirror, the N-gate side
+XFP1 FPD NN0 VSS VSS sg13_hv_nmos w=8u l=2u ng=4 as=3.2p ad=3.2p ps=21u pd=21u
+XFP2 FPD NN1 VSS VSS sg13_hv_nmos w=16u l=2u ng=8 as=6.4p ad=6.4p ps=41u pd=41u
 XPDP PD PD VREG VREG sg13_hv_pmos w=32u l=2u ng=8 as=12.8p ad=12.8p ps=80u pd=80u ; 1:1 source mirror, 0.45 V left at 2.0 V out
-XPOP IP PD VREG VREG sg13_hv_pmos w=32u l=2u ng=8 as=12.8p ad=12.8p ps=80u pd=80u
+XPOP SCP PD VREG VREG sg13_hv_pmos w=32u l=2u ng=8 as=12.8p ad=12.8p ps=80u pd=80u
+XCFP PD HN FPD VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.6p ad=1.2p ps=9.6u pd=5.2u   ; holds the feed's drain at NN, as the sink's at NP
+XWPN IP NGON SKP VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.6p ad=1.2p ps=9.6u pd=5.2u ; sink to IP
+XWPND DUMP NGD SKP VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.6p ad=1.2p ps=9.6u pd=5.2u ; or to DUMP
+XWPP IP PGON SCP VREG sg13_hv_pmos w=16u l=0.45u ng=4 as=6.4p ad=4.8p ps=26u pd=19u ; source to IP
+XWPPD DUMP PGD SCP VREG sg13_hv_pmos w=16u l=0.45u ng=4 as=6.4p ad=4.8p ps=26u pd=19u ; or to DUMP
+* Half-size dummies in antiphase take back the on switches' overlap and channel charge, some 10 fC from the PMOS alone.
+XDPN IP NGD IP VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XDPP IP PGD IP VREG sg13_hv_pmos w=8u l=0.45u ng=2 as=3.2p ad=2.4p ps=17u pd=12u
 C_wp1 PD VSS 6f                                                                 ; 30 um Metal2
 C_wp2 IP VSS 10f                                                                ; 50 um Metal3 to lpf
+C_wp3 SKP VSS 2f                                                                ; 10 um Metal1 to the switches
+C_wp4 SCP VSS 2f
 
 * I OUTPUT: 12 units at TRIM 01 (9 fixed, 3 on TRIM0, 6 on TRIM1), equal to the load
-XSI0 II NP VSS VSS sg13_hv_nmos w=18u l=2u ng=9 as=7.2p ad=7.2p ps=46u pd=46u
-XSI1 II NP0 VSS VSS sg13_hv_nmos w=6u l=2u ng=3 as=2.4p ad=2.4p ps=16u pd=16u
-XSI2 II NP1 VSS VSS sg13_hv_nmos w=12u l=2u ng=6 as=4.8p ad=4.8p ps=31u pd=31u
-XFI0 ID NN VSS VSS sg13_hv_nmos w=18u l=2u ng=9 as=7.2p ad=7.2p ps=46u pd=46u
-XFI1 ID NN0 VSS VSS sg13_hv_nmos w=6u l=2u ng=3 as=2.4p ad=2.4p ps=16u pd=16u
-XFI2 ID NN1 VSS VSS sg13_hv_nmos w=12u l=2u ng=6 as=4.8p ad=4.8p ps=31u pd=31u
+XSI0 SKI NP VSS VSS sg13_hv_nmos w=18u l=2u ng=9 as=7.2p ad=7.2p ps=46u pd=46u
+XSI1 SKI NP0 VSS VSS sg13_hv_nmos w=6u l=2u ng=3 as=2.4p ad=2.4p ps=16u pd=16u
+XSI2 SKI NP1 VSS VSS sg13_hv_nmos w=12u l=2u ng=6 as=4.8p ad=4.8p ps=31u pd=31u
+XFI0 FID NN VSS VSS sg13_hv_nmos w=18u l=2u ng=9 as=7.2p ad=7.2p ps=46u pd=46u
+XFI1 FID NN0 VSS VSS sg13_hv_nmos w=6u l=2u ng=3 as=2.4p ad=2.4p ps=16u pd=16u
+XFI2 FID NN1 VSS VSS sg13_hv_nmos w=12u l=2u ng=6 as=4.8p ad=4.8p ps=31u pd=31u
 XPDI ID ID VREG VREG sg13_hv_pmos w=24u l=2u ng=6 as=9.6p ad=9.6p ps=60u pd=60u
-XPOI II ID VREG VREG sg13_hv_pmos w=24u l=2u ng=6 as=9.6p ad=9.6p ps=60u pd=60u
+XPOI SCI ID VREG VREG sg13_hv_pmos w=24u l=2u ng=6 as=9.6p ad=9.6p ps=60u pd=60u
+XCFI ID HN FID VSS sg13_hv_nmos w=3u l=0.45u ng=2 as=1.2p ad=0.9p ps=7.6u pd=4.2u
+XWIN II NGON SKI VSS sg13_hv_nmos w=3u l=0.45u ng=2 as=1.2p ad=0.9p ps=7.6u pd=4.2u
+XWIND DUMP NGD SKI VSS sg13_hv_nmos w=3u l=0.45u ng=2 as=1.2p ad=0.9p ps=7.6u pd=4.2u
+XWIP II PGON SCI VREG sg13_hv_pmos w=12u l=0.45u ng=3 as=4.8p ad=3.6p ps=19u pd=14u
+XWIPD DUMP PGD SCI VREG sg13_hv_pmos w=12u l=0.45u ng=3 as=4.8p ad=3.6p ps=19u pd=14u
+XDIN II NGD II VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.8u pd=3.8u
+XDIP II PGD II VREG sg13_hv_pmos w=6u l=0.45u ng=2 as=2.4p ad=1.8p ps=13u pd=9.6u
 C_wi1 ID VSS 6f                                                                 ; 30 um Metal2
 C_wi2 II VSS 10f                                                                ; 50 um Metal3 to lpf
+C_wi3 SKI VSS 2f                                                                ; 10 um Metal1 to the switches
+C_wi4 SCI VSS 2f
+
+* DUMP
+* DUMP sits at VREG/2, where lpf holds VB, well inside the range over which the switches hold their drains.
+XRU1 VREG DUMP VSS rppd w=0.5u l=76u b=0                                        ; 40 kohm: 31 uA, 20 kohm against the dumped difference
+XRU2 DUMP VSS VSS rppd w=0.5u l=76u b=0
+C_wu DUMP VSS 4f                                                                ; 20 um Metal1 to the four dump switches
 
 .ends gmpump
