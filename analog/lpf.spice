@@ -29,11 +29,29 @@ C_w3 VC VSS 30f                                                                ;
 C_w4 VI VSS 20f                                                                ; 100 um Metal3 to the vco
 
 * BYPASS OF R_Z (SS MODE)
-XIB0 BYPB BYP_H VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-XIB1 BYPB BYP_H VREG VREG sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-XSBN VC BYP_H VI VSS sg13_hv_nmos w=160u l=0.45u ng=32 as=64p ad=64p ps=340u pd=340u ; under 70 ohm over 0.5-2.0 V with the PMOS
+* Local inverters drive both switch gates and both dummies' from one sharpened copy of BYP_H, the PMOS gates a small
+* gate after the NMOS gates, so that the overlap charge the VI side takes before the bypass conducts lasts a fraction
+* of a nanosecond. lvlup's output stage alone takes some 10 ns over these gates at ss, and VI, with only C2 on it,
+* then stands some 8 mV off until the other gate moves.
+XIX0 BYPX BYP_H VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=3.2p ad=2.4p ps=17u pd=12u   ; sharpens lvlup's edge
+XIX1 BYPX BYP_H VREG VREG sg13_hv_pmos w=16u l=0.45u ng=4 as=6.4p ad=4.8p ps=26u pd=19u
+XIN0 BYPN BYPX VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4 as=8p ad=8p ps=44u pd=44u       ; under 0.5 ns into the NMOS gates' 1.1 pF
+XIN1 BYPN BYPX VREG VREG sg13_hv_pmos w=40u l=0.45u ng=8 as=16p ad=16p ps=88u pd=88u
+XIY0 BYPY BYPX VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=3.2p ad=2.4p ps=17u pd=12u
+XIY1 BYPY BYPX VREG VREG sg13_hv_pmos w=16u l=0.45u ng=4 as=6.4p ad=4.8p ps=26u pd=19u
+XIB0 BYPB BYPY VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4 as=8p ad=8p ps=44u pd=44u       ; the PMOS gates, a small gate later
+XIB1 BYPB BYPY VREG VREG sg13_hv_pmos w=40u l=0.45u ng=8 as=16p ad=16p ps=88u pd=88u
+XSBN VC BYPN VI VSS sg13_hv_nmos w=160u l=0.45u ng=32 as=64p ad=64p ps=340u pd=340u ; under 70 ohm over 0.5-2.0 V with the PMOS
 XSBP VC BYPB VI VREG sg13_hv_pmos w=320u l=0.45u ng=64 as=128p ad=128p ps=680u pd=680u ; G_I R_on K_I stays under 6% of the P path
-C_w5 BYPB VSS 4f                                                               ; 20 um Metal1
+* Dummies of the same size on VC, each driven by the opposite phase, take back the channel and overlap charge that
+* the switches draw from VC and VI. Each type cancels its own, so the sum holds over VC and the corners. They sit on
+* VC's 100 pF rather than VI's 5 pF, where their release before the bypass closes moves VC under 3 mV.
+XDN VC BYPB VC VSS sg13_hv_nmos w=160u l=0.45u ng=32 as=64p ad=64p ps=340u pd=340u
+XDP VC BYPN VC VREG sg13_hv_pmos w=320u l=0.45u ng=64 as=128p ad=128p ps=680u pd=680u
+C_w5 BYPB VSS 10f                                                              ; 50 um Metal2 along both PMOS arrays
+C_w6 BYPN VSS 10f                                                              ; 50 um Metal2 along both NMOS arrays
+C_w7 BYPX VSS 2f
+C_w8 BYPY VSS 2f
 
 * PRESET TO VB
 XSPC VC PRE_H VB VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=4p ad=4p ps=24u pd=24u ; VB sits 1.25 V below the gate: NMOS alone passes it
