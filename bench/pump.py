@@ -27,14 +27,35 @@ Figures:
   rp_kohm           proportional resistance seen by IP at 100 kHz (kohm)
   ripple_pole_mhz   -3 dB point of that impedance with 0.3 pF of varactor on VP (MHz)
   byp_ron_ohm       largest resistance of the closed R_Z bypass over VC = 0.5-2.0 V (ohm)
+  turnon_phase_deg  tank phase kicked by EN_SS and BYP rising together (deg)
+  turnon_ferr_khz   tank frequency step that the same turn-on leaves (kHz)
+  turnon_vi_step_mv, turnon_vp_area_mv_ns  VI step and VP area of that kick, for the model's fit
+  turnon_kp_mhz_per_v, turnon_ki_mhz_per_v  K_P and K_I used, from this run's band-3 decks
+  turnon_static_khz, turnon_ramp_khz_per_us  what the pump's own offset current adds after turn-on (VP shift times
+                    K_P, VI ramp times K_I), left out of the two kick figures
 lpf: IP driven by an AC current, VP loaded by 0.3 pF to VREG (the P varactor), BYP_H high for the bypass sweep.
+
+Turn-on: gmpump, lpf and an lvlup for BYP, loaded by the vco itself with its tail current off, so that VP and VI carry
+the varactors as drawn with the tank at rest. The held inputs are all one 0.6 V source through 1 kohm and 10 fF
+(zero differential input), CKS0/CKS1 static, trim 01. EN_SS and BYP rise together from sg13_lv inverters driven by
+50 ps edges, BYP through lvlup. VC and VI start (.ic) at the VI that gives 6.4 GHz on band 3 at VP 1.25 V, found from
+two pairs of the vco bench's oscillator decks (its tank loads): one pair at VI 1.25 V, one step of K_I, and a pair
+there that gives K_P and K_I. VP and VI before the edge are their means from 10 to 1 ns before it. After it, the
+pump's own offset current keeps VP shifted and VI ramping, so both are measured against the straight line through
+the means of the two halves of the window 70 to 130 ns after the edge, extended back to the edge. The VI step is
+that line at the edge less VI before; the areas run from the edge to the end of the window. The phase is
+360 (K_P area_VP + K_I area_VI) and the frequency step K_I times the VI step. turnon(corner) returns all of it, for
+the model bench to fit the kick from the same deck. The decks need coil_pi, vco, vcobuf, sspd, div2q, spinebuf and
+div2h among the bench's cells; without them the turn-on figures are not printed, so their rows fail unmeasured.
 """
 
 import math
 import os
+import sys
 
 import measure
 import sim
+import vco
 
 VREG = 2.5
 OUTPUTS = (0.5, 1.25, 2.0)
@@ -43,6 +64,17 @@ COMMON = 0.6
 VIMON_LO = VREG - 1.9
 VIMON_HI = VREG - 0.6
 PFD_ENABLE_S = 8.5e-9
+
+# TURN-ON
+TURNON_BAND = 3
+TURNON_VI = 1.25
+TURNON_EDGE_S = 15e-9
+TURNON_STOP_S = 150e-9
+TURNON_BEFORE_S = (-10e-9, -1e-9)
+TURNON_AFTER_S = (70e-9, 130e-9)
+TURNON_DELTA_VI = 0.1
+TURNON_TARGET_HZ = 6.4e9
+TURNON_CELLS = ("coil_pi", "vco", "vcobuf", "sspd", "div2q", "spinebuf", "div2h")
 
 SUPPLIES = """
 VREGS vreg_s 0 {vreg}
@@ -377,6 +409,180 @@ def pfd_figures(folder, small_folder, vdd):
     sim.report("pfd_off_level_pct", off)
 
 
+def turnon_deck(corner, vi):
+    """EN_SS and BYP rising together from the logic's gates, zero held input, VC and VI preset to vi."""
+    body = SUPPLIES.format(vreg=VREG, vdd=corner.vdd, vddh=corner.vddh) + """
+IBIAS vddh ib 50u
+VHOLD hold 0 {cm}
+RAP hold vap 1k
+RAN hold van 1k
+RBP hold vbp 1k
+RBN hold vbn 1k
+CAP vap 0 10f
+CAN van 0 10f
+CBP vbp 0 10f
+CBN vbn 0 10f
+VC0 c0 0 0
+VC1 c1 0 {vdd}
+RC0 c0 cks0 50
+RC1 c1 cks1 50
+VT1 t1 0 0
+VT0 t0 0 {vdd}
+VENIN en0 0 pwl(0 {vdd} {edge} {vdd} {edge_end} 0)
+XE0 en_ss en0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XE1 en_ss en0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+VBYIN by0 0 pwl(0 {vdd} {edge} {vdd} {edge_end} 0)
+XB0 byp by0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XB1 byp by0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+C_wen en_ss 0 4f
+XLV vdd vreg 0 byp byp_h lvlup
+VPRE pre_h 0 0
+X1 vreg vdd 0 vap van vbp vbn cks0 cks1 en_ss t1 t0 ipump iint ib gmpump
+X2 vreg 0 ipump iint vp vi vc byp_h pre_h lpf
+C_wvp vp 0 4f
+C_wvi vi 0 4f
+VIBT ibt 0 0
+X3 vreg 0 tp tn vp vi 0 vreg vreg 0 ibt vco
+.ic v(vc)={vi} v(vi)={vi}
+.options method=trap rshunt=1e12 reltol=1e-5 vntol=1e-8 abstol=1e-14
+.tran 10p {stop} 0 100p
+""".format(cm=COMMON, vdd=corner.vdd, edge=TURNON_EDGE_S, edge_end=TURNON_EDGE_S + 50e-12, vi=vi,
+           stop=TURNON_STOP_S)
+    control = """
+run
+wrdata turnon.txt v(vp) v(vi) v(en_ss) v(byp_h)
+"""
+    return sim.deck_text(corner, "gmpump and lpf turn-on, zero held input", body, control=control)
+
+
+def half_means(times, values, start, stop):
+    """Line through the time averages of the two halves of [start, stop]: (slope, value at the window's middle)."""
+    middle = 0.5 * (start + stop)
+    first = measure.average(times, values, start, middle)
+    second = measure.average(times, values, middle, stop)
+    return (second - first) / (0.5 * (stop - start)), 0.5 * (first + second)
+
+
+def excess_area(times, values, start, stop, level, slope, centre):
+    """Integral over [start, stop] of values less the line level + slope (t - centre), trapezoidal."""
+    shifted = [v - level - slope * (t - centre) for t, v in zip(times, values)]
+    return measure.average(times, shifted, start, stop) * (stop - start)
+
+
+def kick(times, vp, vi, edge, k_p, k_i, before=TURNON_BEFORE_S, after=TURNON_AFTER_S):
+    """The turn-on kick from VP and VI around the enable edge; k_p and k_i in Hz/V.
+
+    The pump's own output at zero input (its offset current, a VP shift and a VI ramp) stays after the kick, and is
+    taken out: VP and VI after the edge are measured against the line through the after window, extended back to
+    the edge. Returns a dict: vi_step_v (that line at the edge less VI before), vp_area_vs and vi_area_vs (areas
+    above the lines from the edge to the end of the after window), phase_deg (360 times the K-weighted areas),
+    ferr_hz (K_I times the VI step), vp_static_v (VP's line less VP before) and vi_slope_v_per_s."""
+    for name, wave in (("VP", vp), ("VI", vi)):
+        if len(wave) != len(times):
+            raise sim.SimulationError("kick: %d times for %d %s samples" % (len(times), len(wave), name))
+        if not all(math.isfinite(v) for v in wave):
+            raise sim.SimulationError("kick: a %s sample is not finite" % name)
+    if not all(math.isfinite(k) and k > 0 for k in (k_p, k_i)):
+        raise sim.SimulationError("kick: K_P %g and K_I %g Hz/V must be positive" % (k_p, k_i))
+    start, stop = edge + before[0], edge + after[1]
+    if times[0] > start or times[-1] < stop:
+        raise sim.SimulationError("kick: the waveform (%.4g to %.4g s) does not cover %.4g to %.4g s"
+                                  % (times[0], times[-1], start, stop))
+    vp_before = measure.average(times, vp, edge + before[0], edge + before[1])
+    vi_before = measure.average(times, vi, edge + before[0], edge + before[1])
+    centre = edge + 0.5 * (after[0] + after[1])
+    vp_slope, vp_level = half_means(times, vp, edge + after[0], edge + after[1])
+    vi_slope, vi_level = half_means(times, vi, edge + after[0], edge + after[1])
+    vp_area = excess_area(times, vp, edge, stop, vp_level, vp_slope, centre)
+    vi_area = excess_area(times, vi, edge, stop, vi_level, vi_slope, centre)
+    vi_step = vi_level + vi_slope * (edge - centre) - vi_before
+    return {
+        "vi_step_v": vi_step,
+        "vp_area_vs": vp_area,
+        "vi_area_vs": vi_area,
+        "phase_deg": 360.0 * (k_p * vp_area + k_i * vi_area),
+        "ferr_hz": k_i * vi_step,
+        "vp_static_v": vp_level + vp_slope * (edge - centre) - vp_before,
+        "vi_slope_v_per_s": vi_slope,
+    }
+
+
+def tank_gains(corner, vi, tag):
+    """K_P and K_I (Hz/V) on TURNON_BAND at vi, and the frequency there at VP0, from two oscillator decks with the
+    tank's loads (vco bench's decks).
+
+    One deck starts at VP0 - 0.1 V and steps to VP0 + 0.1 V; the other starts at VI + 0.1 V and VP0 - 0.1 V, so K_I
+    comes from two decks' first windows, each from its own operating point."""
+    low = vco.VP_QUIESCENT - vco.DELTA_VP
+    high = vco.VP_QUIESCENT + vco.DELTA_VP
+    start, stepped, raised = vco.measure_decks(corner, [(TURNON_BAND, [(vi, low), (vi, high)]),
+                                                        (TURNON_BAND, [(vi + TURNON_DELTA_VI, low)])], tag)
+    k_p = (stepped["f_hz"] - start["f_hz"]) / (high - low)
+    k_i = (raised["f_hz"] - start["f_hz"]) / TURNON_DELTA_VI
+    centre = 0.5 * (start["f_hz"] + stepped["f_hz"])
+    print("turn-on gains: band %d, %.4f GHz at VI %.4f V, VP %.3f V; K_P %.2f MHz/V, K_I %.2f MHz/V"
+          % (TURNON_BAND, centre / 1e9, vi, vco.VP_QUIESCENT, k_p / 1e6, k_i / 1e6), file=sys.stderr)
+    if k_p <= 0 or k_i <= 0:
+        raise sim.SimulationError("turn-on gains: K_P %g and K_I %g Hz/V, both must be positive" % (k_p, k_i))
+    return k_p, k_i, centre
+
+
+def lock_vi(corner):
+    """VI that gives 6.4 GHz on TURNON_BAND at VP0, from one step of K_I off TURNON_VI, with K_P and K_I there."""
+    _, k_i, centre = tank_gains(corner, TURNON_VI, "turnon_k0")
+    vi = TURNON_VI + (TURNON_TARGET_HZ - centre) / k_i
+    if not vco.WINDOW_LOW <= vi <= vco.WINDOW_HIGH - TURNON_DELTA_VI:
+        raise sim.SimulationError("turn-on: band %d needs VI %.4f V for %.4g GHz, outside %.2f to %.2f V"
+                                  % (TURNON_BAND, vi, TURNON_TARGET_HZ / 1e9, vco.WINDOW_LOW,
+                                     vco.WINDOW_HIGH - TURNON_DELTA_VI))
+    vi = round(vi, 3)
+    k_p, k_i, centre = tank_gains(corner, vi, "turnon_k1")
+    return vi, k_p, k_i, centre
+
+
+def turnon_waveforms(folder, vdd):
+    """VP and VI of a turn-on deck and its EN_SS edge: (times, vp, vi, edge). Fails without exactly one rising EN_SS
+    edge at vdd/2, or if BYP_H never rises through VREG/2."""
+    times, vp, vi, enable, bypass = sim.read_columns(os.path.join(folder, "turnon.txt"), 4)
+    rising = measure.crossings(times, enable, vdd / 2, rising=True)
+    if len(rising) != 1:
+        raise sim.SimulationError("turn-on deck: %d rising EN_SS edges, expected 1" % len(rising))
+    if not measure.crossings(times, bypass, VREG / 2, rising=True):
+        raise sim.SimulationError("turn-on deck: BYP_H never rises")
+    return times, vp, vi, rising[0]
+
+
+def turnon(corner):
+    """The turn-on kick at this corner, VC and VI preset where band 3 gives 6.4 GHz: the kick dict with
+    k_p_hz_per_v, k_i_hz_per_v, vi and f_hz added."""
+    vi, k_p, k_i, centre = lock_vi(corner)
+    folder = os.path.join(corner.folder, "turnon")
+    sim.run_deck(folder, turnon_deck(corner, vi))
+    times, vp, vi_wave, edge = turnon_waveforms(folder, corner.vdd)
+    found = kick(times, vp, vi_wave, edge, k_p, k_i)
+    found.update({"k_p_hz_per_v": k_p, "k_i_hz_per_v": k_i, "vi": vi, "f_hz": centre})
+    return found
+
+
+def missing_cells(netlist, names):
+    """Those of names that the netlist file defines no subcircuit for."""
+    with open(netlist, errors="replace") as handle:
+        defined = {line.split()[1].lower() for line in handle if line.lower().startswith(".subckt ")
+                   and len(line.split()) > 1}
+    return [name for name in names if name.lower() not in defined]
+
+
+def turnon_figures(found):
+    sim.report("turnon_phase_deg", found["phase_deg"])
+    sim.report("turnon_ferr_khz", found["ferr_hz"] / 1e3)
+    sim.report("turnon_vi_step_mv", found["vi_step_v"] * 1e3)
+    sim.report("turnon_vp_area_mv_ns", found["vp_area_vs"] * 1e12)
+    sim.report("turnon_kp_mhz_per_v", found["k_p_hz_per_v"] / 1e6)
+    sim.report("turnon_ki_mhz_per_v", found["k_i_hz_per_v"] / 1e6)
+    sim.report("turnon_static_khz", found["k_p_hz_per_v"] * found["vp_static_v"] / 1e3)
+    sim.report("turnon_ramp_khz_per_us", found["k_i_hz_per_v"] * found["vi_slope_v_per_s"] / 1e9)
+
+
 def bench():
     corner = sim.Corner()
     enable_late = "pwl(0 0 %g 0 %g %g)" % (PFD_ENABLE_S, PFD_ENABLE_S + 50e-12, corner.vdd)
@@ -391,6 +597,14 @@ def bench():
     lvlup_figures(results[3])
     pfd_figures(jobs[4][0], jobs[6][0], corner.vdd)
     lpf_figures(results[5])
+
+    # The turn-on rows fail unmeasured when the bench's cells leave out the vco and its tank loads.
+    lacking = missing_cells(corner.netlist, TURNON_CELLS)
+    if lacking:
+        print("turn-on deck not run: the netlist has no %s (cells of the pump bench)" % ", ".join(lacking),
+              file=sys.stderr)
+        return
+    turnon_figures(turnon(corner))
 
 
 if __name__ == "__main__":

@@ -74,3 +74,121 @@ def test_pfd_off_level_short_late_or_garbled_fails():
         pump.highest_share(times, quiet[:-1], pump.PFD_ENABLE_S, 1.2)
     with pytest.raises(sim.SimulationError):
         pump.highest_share(times, quiet[:50] + [math.nan] + quiet[51:], pump.PFD_ENABLE_S, 1.2)
+
+
+# TURN-ON KICK
+EDGE = 15e-9
+K_P = 40e6
+K_I = 160e6
+
+
+def turnon_waves(vp_bump=-0.1, vp_tau=3e-9, vi_step=-1e-3, vi_tau=5e-9, vp_static=0.0, vi_slope=0.0, step=50e-12,
+                 stop=150e-9):
+    times = [k * step for k in range(int(round(stop / step)) + 1)]
+    vp, vi = [], []
+    for t in times:
+        age = t - EDGE
+        if age < 0:
+            vp.append(1.25)
+            vi.append(1.3)
+        else:
+            vp.append(1.25 + vp_static + vp_bump * math.exp(-age / vp_tau))
+            vi.append(1.3 + vi_step * (1 - math.exp(-age / vi_tau)) + vi_slope * age)
+    return times, vp, vi
+
+
+def test_kick_known_bump_and_step():
+    times, vp, vi = turnon_waves()
+    found = pump.kick(times, vp, vi, EDGE, K_P, K_I)
+    assert found["vi_step_v"] == pytest.approx(-1e-3, rel=1e-3)
+    assert found["vp_area_vs"] == pytest.approx(-0.1 * 3e-9, rel=1e-3)
+    assert found["vi_area_vs"] == pytest.approx(1e-3 * 5e-9, rel=1e-3)
+    assert found["phase_deg"] == pytest.approx(360 * (K_P * -3e-10 + K_I * 5e-12), rel=1e-3)
+    assert found["phase_deg"] == pytest.approx(-4.032, rel=1e-3)
+    assert found["ferr_hz"] == pytest.approx(-160e3, rel=1e-3)
+
+
+def test_kick_leaves_out_the_pump_offset():
+    times, vp, vi = turnon_waves(vp_static=2e-3, vi_slope=2.5e3)
+    found = pump.kick(times, vp, vi, EDGE, K_P, K_I)
+    assert found["vp_static_v"] == pytest.approx(2e-3, rel=1e-3)
+    assert found["vi_slope_v_per_s"] == pytest.approx(2.5e3, rel=1e-3)
+    assert found["phase_deg"] == pytest.approx(-4.032, rel=1e-3)
+    assert found["ferr_hz"] == pytest.approx(-160e3, rel=1e-3)
+
+
+def test_kick_signs_follow_the_waveforms():
+    times, vp, vi = turnon_waves(vp_bump=0.1, vi_step=1e-3)
+    found = pump.kick(times, vp, vi, EDGE, K_P, K_I)
+    assert found["phase_deg"] == pytest.approx(4.032, rel=1e-3)
+    assert found["ferr_hz"] == pytest.approx(160e3, rel=1e-3)
+    times, vp, vi = turnon_waves(vp_bump=0.0, vi_step=-1e-3, vi_tau=1e-12)
+    assert pump.kick(times, vp, vi, EDGE, K_P, K_I)["phase_deg"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_kick_gains_not_swapped():
+    times, vp, vi = turnon_waves()
+    swapped = pump.kick(times, vp, vi, EDGE, K_I, K_P)
+    assert swapped["ferr_hz"] == pytest.approx(-40e3, rel=1e-3)
+    assert swapped["phase_deg"] != pytest.approx(-4.032, rel=0.1)
+
+
+def test_kick_short_garbled_or_bad_gains_fail():
+    times, vp, vi = turnon_waves()
+    with pytest.raises(sim.SimulationError):
+        pump.kick(times, vp, vi, EDGE + 10e-9, K_P, K_I)
+    with pytest.raises(sim.SimulationError):
+        pump.kick(times[:1000], vp[:1000], vi[:1000], EDGE, K_P, K_I)
+    with pytest.raises(sim.SimulationError):
+        pump.kick(times, vp[:-1], vi, EDGE, K_P, K_I)
+    with pytest.raises(sim.SimulationError):
+        pump.kick(times, vp[:500] + [math.nan] + vp[501:], vi, EDGE, K_P, K_I)
+    with pytest.raises(sim.SimulationError):
+        pump.kick(times, vp, vi, EDGE, -K_P, K_I)
+    with pytest.raises(sim.SimulationError):
+        pump.kick(times, vp, vi, EDGE, K_P, 0.0)
+
+
+def write_turnon(folder, times, columns):
+    with open(os.path.join(folder, "turnon.txt"), "w") as handle:
+        for k, t in enumerate(times):
+            handle.write(" ".join("%.9e %.9e" % (t, column[k]) for column in columns) + "\n")
+
+
+def test_turnon_waveforms_read_the_edge(tmp_path):
+    times, vp, vi = turnon_waves()
+    enable = [1.2 if t > EDGE else 0.0 for t in times]
+    bypass = [2.5 if t > EDGE + 1e-9 else 0.0 for t in times]
+    write_turnon(str(tmp_path), times, [vp, vi, enable, bypass])
+    read_times, read_vp, read_vi, edge = pump.turnon_waveforms(str(tmp_path), 1.2)
+    assert edge == pytest.approx(EDGE, abs=60e-12)
+    assert read_vp[-1] == pytest.approx(vp[-1])
+    assert read_vi[-1] == pytest.approx(vi[-1])
+
+
+def test_turnon_waveforms_missing_or_without_edges_fail(tmp_path):
+    with pytest.raises(sim.SimulationError):
+        pump.turnon_waveforms(str(tmp_path), 1.2)
+    times, vp, vi = turnon_waves()
+    write_turnon(str(tmp_path), times, [vp, vi, [0.0] * len(times), [2.5 if t > EDGE else 0.0 for t in times]])
+    with pytest.raises(sim.SimulationError):
+        pump.turnon_waveforms(str(tmp_path), 1.2)
+    write_turnon(str(tmp_path), times, [vp, vi, [1.2 if t > EDGE else 0.0 for t in times], [0.0] * len(times)])
+    with pytest.raises(sim.SimulationError):
+        pump.turnon_waveforms(str(tmp_path), 1.2)
+    with open(os.path.join(str(tmp_path), "turnon.txt"), "a") as handle:
+        handle.write("1.5e-07 1.25 1.5e-07\n")
+    with pytest.raises(sim.SimulationError):
+        pump.turnon_waveforms(str(tmp_path), 1.2)
+
+
+def test_missing_cells_names_the_absent_ones(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt gmpump VREG VDD\n.ends gmpump\n.SUBCKT VCO VREG VSS\n.ends\n* .subckt sspd in a comment\n")
+    assert pump.missing_cells(str(netlist), ("gmpump", "vco", "sspd", "div2q")) == ["sspd", "div2q"]
+    assert pump.missing_cells(str(netlist), ("vco", "gmpump")) == []
+
+
+def test_missing_cells_without_netlist_fails(tmp_path):
+    with pytest.raises(OSError):
+        pump.missing_cells(str(tmp_path / "none.spice"), ("vco",))
