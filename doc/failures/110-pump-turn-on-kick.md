@@ -1,0 +1,54 @@
+# 110: turning on the pump and the R_Z bypass kicked the tank by 18 to 30 degrees
+
+**Seen.** Pump bench, turn-on deck: gmpump, lpf and an lvlup for BYP on transistors, VP and VI loaded by the vco
+itself with its tail current off, the held inputs at zero differential, trim 01, and EN_SS and BYP rising together
+from sg13_lv inverters. VC and VI start where band 3 gives 6.4 GHz, and K_P and K_I come from the same run's band-3
+oscillator decks with the tank's loads. The kick figures leave out what the pump's own offset current adds after the
+edge (turnon_static_khz and turnon_ramp_khz_per_us, printed beside them).
+
+| corner | VI preset (V) | phase (deg) | frequency step (kHz) | VI step (mV) | VP area (mV ns) | offset's share (kHz) |
+|---|---|---|---|---|---|---|
+| typ | 1.325 | −24.3 | −523 | −3.35 | −1888 | +87 |
+| ss | 1.100 | −30.2 | −291 | −1.85 | −2406 | +78 |
+| ff | 1.637 | −18.0 | −1165 | −6.74 | −1388 | +104 |
+
+VP dipped to about 1.10 V some 10 to 35 ns after the edge, and VC and VI fell by the VI step. The design limit is
+2 degrees and 50 kHz at every corner.
+
+**Cause.** Two parts.
+
+- With EN_SS low, gmpump grounded its mirrors' gates, NP and NN. The enable then charged some 0.7 pF of mirror gates
+  from the load diodes' 20 µA, and the sinks, one mirror from NP, came up well before the sources, which go through
+  the PD mirror as well. Its gate floats while the pump is off, so the kick also followed whatever level leakage left
+  there: at ff the same deck read −22.0 degrees without the 1 pS shunts that the bench now adds to every node.
+- The bypass switches drew some 130 fC from VC and VI as they closed, mostly the PMOS's, which is twice the NMOS.
+  At typ this was −1.2 mV of the VI step.
+
+**Fix.** In gmpump, the mirrors stay biased and EN_SS only steers their currents. Each output device is switched
+between its output and DUMP, an rppd divider at VREG/2. The two gates of a pair share one on level, HN for the sinks
+and LP for the sources, taken from replica stacks at the outputs' current density, so that an on switch holds its
+device's drain at the diode's level on either side and the drain does not move when the current is steered. The
+sinks share their current with the output one gate before the sources, and both leave DUMP together. Half-size
+dummies in antiphase take back the switches' overlap charge on IP and II. The feed mirrors are cascoded from HN, so
+that every mirror now works at its diode's drain voltage. This took the pump's offset at zero input from +87 to
++3 kHz of VP shift at typ. The matched drains also lost 2.7 % of G, which R_D (20 to 19.5 kohm) gives back. The new
+bias draws 51 µA more from VREG (31 µA for DUMP, 10 µA for each stack).
+
+In lpf, dummies of the switches' own size and type sit on VC, each driven by the opposite phase, and local inverters
+drive all four gates from a sharpened copy of BYP_H, the PMOS gates one small gate after the NMOS gates. lvlup's own
+output stage would take some 10 ns over these gates at ss, and VI, with only C2 on it, then stood 8 mV off until
+the other gate moved.
+
+| corner | phase (deg) | frequency step (kHz) | VI step (mV) | VP area (mV ns) | offset's share (kHz) | G_P (µA/V) | G_I (µA/V) |
+|---|---|---|---|---|---|---|---|
+| typ | −0.18 | +0.4 | +0.002 | +2.5 | +3.3 | 81.90 (−1.0 %) | 61.42 (−1.0 %) |
+| ss | +0.22 | +1.7 | +0.011 | +8.5 | +2.3 | 72.00 (−0.8 %) | 53.99 (−0.8 %) |
+| ff | −0.62 | −7.1 | −0.041 | −1.3 | +4.3 | 92.19 (−1.4 %) | 69.13 (−1.4 %) |
+
+The largest part left is at ff, where VI sits at 1.64 V and the NMOS bypass switch does not conduct: the PMOS's
+charge reaches VI before the switch closes, about −0.6 degrees. gmpump_leak reads 0.136 nA at ss, where it was
+0.175 nA, and every other pump row reads as before.
+
+**Shown by.** The pump bench's turn-on deck (turnon_phase_deg and turnon_ferr_khz, rows pump_turnon_phase and
+pump_turnon_ferr), with its gains, leak and vimon, pfd and lvlup rows at the same run. The varactors' capacitance is
+that of the tank at rest, and the turn-off edge is not measured.
