@@ -507,6 +507,16 @@ def kick(times, vp, vi, edge, k_p, k_i, before=TURNON_BEFORE_S, after=TURNON_AFT
     }
 
 
+def tank_fit(start_hz, stepped_hz, raised_hz):
+    """K_P, K_I (Hz/V) and the frequency at VP0 from the three first-window frequencies of tank_gains' decks: VP0 -
+    0.1 V, VP0 + 0.1 V and VI + 0.1 V at VP0 - 0.1 V. Fails unless both gains are positive."""
+    k_p = (stepped_hz - start_hz) / (2 * vco.DELTA_VP)
+    k_i = (raised_hz - start_hz) / TURNON_DELTA_VI
+    if not (k_p > 0 and k_i > 0):
+        raise sim.SimulationError("turn-on gains: K_P %g and K_I %g Hz/V, both must be positive" % (k_p, k_i))
+    return k_p, k_i, 0.5 * (start_hz + stepped_hz)
+
+
 def tank_gains(corner, vi, tag):
     """K_P and K_I (Hz/V) on TURNON_BAND at vi, and the frequency there at VP0, from two oscillator decks with the
     tank's loads (vco bench's decks).
@@ -517,25 +527,27 @@ def tank_gains(corner, vi, tag):
     high = vco.VP_QUIESCENT + vco.DELTA_VP
     start, stepped, raised = vco.measure_decks(corner, [(TURNON_BAND, [(vi, low), (vi, high)]),
                                                         (TURNON_BAND, [(vi + TURNON_DELTA_VI, low)])], tag)
-    k_p = (stepped["f_hz"] - start["f_hz"]) / (high - low)
-    k_i = (raised["f_hz"] - start["f_hz"]) / TURNON_DELTA_VI
-    centre = 0.5 * (start["f_hz"] + stepped["f_hz"])
+    k_p, k_i, centre = tank_fit(start["f_hz"], stepped["f_hz"], raised["f_hz"])
     print("turn-on gains: band %d, %.4f GHz at VI %.4f V, VP %.3f V; K_P %.2f MHz/V, K_I %.2f MHz/V"
           % (TURNON_BAND, centre / 1e9, vi, vco.VP_QUIESCENT, k_p / 1e6, k_i / 1e6), file=sys.stderr)
-    if k_p <= 0 or k_i <= 0:
-        raise sim.SimulationError("turn-on gains: K_P %g and K_I %g Hz/V, both must be positive" % (k_p, k_i))
     return k_p, k_i, centre
+
+
+def lock_step(vi, centre, k_i):
+    """VI one step of K_I from vi towards TURNON_TARGET_HZ, to the mV; fails outside vimon's window less the K_I
+    deck's step."""
+    target = vi + (TURNON_TARGET_HZ - centre) / k_i
+    if not vco.WINDOW_LOW <= target <= vco.WINDOW_HIGH - TURNON_DELTA_VI:
+        raise sim.SimulationError("turn-on: band %d needs VI %.4f V for %.4g GHz, outside %.2f to %.2f V"
+                                  % (TURNON_BAND, target, TURNON_TARGET_HZ / 1e9, vco.WINDOW_LOW,
+                                     vco.WINDOW_HIGH - TURNON_DELTA_VI))
+    return round(target, 3)
 
 
 def lock_vi(corner):
     """VI that gives 6.4 GHz on TURNON_BAND at VP0, from one step of K_I off TURNON_VI, with K_P and K_I there."""
     _, k_i, centre = tank_gains(corner, TURNON_VI, "turnon_k0")
-    vi = TURNON_VI + (TURNON_TARGET_HZ - centre) / k_i
-    if not vco.WINDOW_LOW <= vi <= vco.WINDOW_HIGH - TURNON_DELTA_VI:
-        raise sim.SimulationError("turn-on: band %d needs VI %.4f V for %.4g GHz, outside %.2f to %.2f V"
-                                  % (TURNON_BAND, vi, TURNON_TARGET_HZ / 1e9, vco.WINDOW_LOW,
-                                     vco.WINDOW_HIGH - TURNON_DELTA_VI))
-    vi = round(vi, 3)
+    vi = lock_step(TURNON_VI, centre, k_i)
     k_p, k_i, centre = tank_gains(corner, vi, "turnon_k1")
     return vi, k_p, k_i, centre
 

@@ -192,3 +192,28 @@ def test_missing_cells_names_the_absent_ones(tmp_path):
 def test_missing_cells_without_netlist_fails(tmp_path):
     with pytest.raises(OSError):
         pump.missing_cells(str(tmp_path / "none.spice"), ("vco",))
+
+
+def test_tank_fit_known_gains():
+    k_p, k_i, centre = pump.tank_fit(6.396e9, 6.404e9, 6.412e9)
+    assert k_p == pytest.approx(40e6)
+    assert k_i == pytest.approx(160e6)
+    assert centre == pytest.approx(6.4e9)
+
+
+def test_tank_fit_swapped_or_flat_fails():
+    with pytest.raises(sim.SimulationError):
+        pump.tank_fit(6.404e9, 6.396e9, 6.412e9)
+    with pytest.raises(sim.SimulationError):
+        pump.tank_fit(6.396e9, 6.404e9, 6.396e9)
+    with pytest.raises(sim.SimulationError):
+        pump.tank_fit(6.396e9, 6.404e9, math.nan)
+
+
+def test_lock_step_towards_the_target():
+    assert pump.lock_step(1.25, 6.388e9, 160e6) == pytest.approx(1.325)
+    assert pump.lock_step(1.25, 6.424e9, 160e6) == pytest.approx(1.1)
+    with pytest.raises(sim.SimulationError):
+        pump.lock_step(1.25, 6.2e9, 160e6)
+    with pytest.raises(sim.SimulationError):
+        pump.lock_step(1.25, 6.5e9, 160e6)
