@@ -43,11 +43,13 @@ XIB0 BYPB BYPY VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4 as=8p ad=8p ps=44u pd=44u
 XIB1 BYPB BYPY VREG VREG sg13_hv_pmos w=40u l=0.45u ng=8 as=16p ad=16p ps=88u pd=88u
 XSBN VC BYPN VI VSS sg13_hv_nmos w=160u l=0.45u ng=32 as=64p ad=64p ps=340u pd=340u ; under 70 ohm over 0.5-2.0 V with the PMOS
 XSBP VC BYPB VI VREG sg13_hv_pmos w=320u l=0.45u ng=64 as=128p ad=128p ps=680u pd=680u ; G_I R_on K_I stays under 6% of the P path
-* Dummies of the same size on VC, each driven by the opposite phase, take back the channel and overlap charge that
-* the switches draw from VC and VI. Each type cancels its own, so the sum holds over VC and the corners. They sit on
-* VC's 100 pF rather than VI's 5 pF, where their release before the bypass closes moves VC under 3 mV.
-XDN VC BYPB VC VSS sg13_hv_nmos w=160u l=0.45u ng=32 as=64p ad=64p ps=340u pd=340u
-XDP VC BYPN VC VREG sg13_hv_pmos w=320u l=0.45u ng=64 as=128p ad=128p ps=680u pd=680u
+* Half-size dummies on either side, each driven by the opposite phase, take back the channel and overlap charge that
+* the switches draw from VC and VI. Each type cancels its own, so the sum holds over VC and the corners, and each
+* side keeps its own when the bypass opens, where VI has only C2.
+XDNC VC BYPB VC VSS sg13_hv_nmos w=80u l=0.45u ng=16 as=32p ad=32p ps=170u pd=170u
+XDNI VI BYPB VI VSS sg13_hv_nmos w=80u l=0.45u ng=16 as=32p ad=32p ps=170u pd=170u
+XDPC VC BYPN VC VREG sg13_hv_pmos w=160u l=0.45u ng=32 as=64p ad=64p ps=340u pd=340u
+XDPI VI BYPN VI VREG sg13_hv_pmos w=160u l=0.45u ng=32 as=64p ad=64p ps=340u pd=340u
 C_w5 BYPB VSS 10f                                                              ; 50 um Metal2 along both PMOS arrays
 C_w6 BYPN VSS 10f                                                              ; 50 um Metal2 along both NMOS arrays
 C_w7 BYPX VSS 2f

@@ -34,21 +34,26 @@ that every mirror now works at its diode's drain voltage. This took the pump's o
 +3 kHz of VP shift at typ. The matched drains also lost 2.7 % of G, which R_D (20 to 19.5 kohm) gives back. The new
 bias draws 51 µA more from VREG (31 µA for DUMP, 10 µA for each stack).
 
-In lpf, dummies of the switches' own size and type sit on VC, each driven by the opposite phase, and local inverters
-drive all four gates from a sharpened copy of BYP_H, the PMOS gates one small gate after the NMOS gates. lvlup's own
-output stage would take some 10 ns over these gates at ss, and VI, with only C2 on it, then stood 8 mV off until
-the other gate moved.
+In lpf, half-size dummies of each switch's own type sit on either side, each driven by the opposite phase, and local
+inverters drive all six gates from a sharpened copy of BYP_H, the PMOS gates one small gate after the NMOS gates.
+lvlup's own output stage would take some 10 ns over these gates at ss, and VI, with only C2 on it, then stood 8 mV
+off until the other gate moved. With all of the dummies on VC instead, the turn-on read within 0.7 degrees as well,
+but when the bypass opened VI took the switches' whole VI-side charge: 48 mV at ff, decaying through R_Z and C2 over
+some 65 ns.
 
 | corner | phase (deg) | frequency step (kHz) | VI step (mV) | VP area (mV ns) | offset's share (kHz) | G_P (µA/V) | G_I (µA/V) |
 |---|---|---|---|---|---|---|---|
-| typ | −0.18 | +0.4 | +0.002 | +2.5 | +3.3 | 81.90 (−1.0 %) | 61.42 (−1.0 %) |
-| ss | +0.22 | +1.7 | +0.011 | +8.5 | +2.3 | 72.00 (−0.8 %) | 53.99 (−0.8 %) |
-| ff | −0.62 | −7.1 | −0.041 | −1.3 | +4.3 | 92.19 (−1.4 %) | 69.13 (−1.4 %) |
+| typ | +0.31 | −4.0 | −0.026 | +2.5 | +3.3 | 81.90 (−1.0 %) | 61.42 (−1.0 %) |
+| ss | +0.29 | −2.5 | −0.016 | +8.5 | +2.3 | 72.00 (−0.8 %) | 53.99 (−0.8 %) |
+| ff | +0.46 | −12.5 | −0.072 | −1.3 | +4.3 | 92.19 (−1.4 %) | 69.13 (−1.4 %) |
 
-The largest part left is at ff, where VI sits at 1.64 V and the NMOS bypass switch does not conduct: the PMOS's
-charge reaches VI before the switch closes, about −0.6 degrees. gmpump_leak reads 0.136 nA at ss, where it was
-0.175 nA, and every other pump row reads as before.
+G is against the same bench's figures before the change (82.73 / 72.57 / 93.48 and 62.04 / 54.43 / 70.11 µA/V at
+typ / ss / ff). The largest figure left is the frequency step at ff, where VI sits at 1.64 V and only the PMOS
+bypass switch conducts. Probes of the same deck at trims 00 and 11 read within 0.51 degrees and 13.8 kHz at typ and ff. gmpump_leak reads
+0.136 nA at ss, where it was 0.175 nA, and every other pump row reads as before. A probe of the same deck with both
+edges falling, run to 600 ns, leaves VI within 0.13 mV of where it was at every corner, against +2.7, +1.2 and
++6.3 mV at typ, ss and ff before. The model bench at ss reads 3.08 MHz of bandwidth on the new gains.
 
 **Shown by.** The pump bench's turn-on deck (turnon_phase_deg and turnon_ferr_khz, rows pump_turnon_phase and
 pump_turnon_ferr), with its gains, leak and vimon, pfd and lvlup rows at the same run. The varactors' capacitance is
-that of the tank at rest, and the turn-off edge is not measured.
+that of the tank at rest, and the turn-off edge has no figure of its own.
