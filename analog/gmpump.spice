@@ -49,12 +49,10 @@ C_wn2 NN VSS 10f
 * EN_SS only steers currents that already flow: the mirrors stay biased, and each output device is switched between
 * its output and DUMP. A pair's two gates share one on level, so the switch holds its drain node at the same
 * voltage on either side (HN and LP below), and each pair makes before it breaks.
-XIE0 ENB EN_SS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XIE1 ENB EN_SS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XLN1 LX EN_SS VSS VSS sg13_hv_nmos w=6u l=0.45u ng=3 as=2.4p ad=2.4p ps=14u pd=14u   ; level shift to VREG, as lvlup
-XLN2 LXB ENB VSS VSS sg13_hv_nmos w=6u l=0.45u ng=3 as=2.4p ad=2.4p ps=14u pd=14u
-XLP1 LX LXB VREG VREG sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.48p ad=0.48p ps=3.2u pd=3.2u
-XLP2 LXB LX VREG VREG sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.48p ad=0.48p ps=3.2u pd=3.2u
+* The level shift is a pull-down against a 10 uA source rather than a latch: it has one operating point, which the
+* whole deck's needs.
+XLN1 LX EN_SS VSS VSS sg13_hv_nmos w=6u l=0.45u ng=3 as=2.4p ad=2.4p ps=14u pd=14u   ; level shift to VREG
+XLP1 LX VBP VREG VREG sg13_hv_pmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u     ; 10 uA, half a tail
 XHN1 ENH LX VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; from the fast-falling side
 XHP1 ENH LX VREG VREG sg13_hv_pmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XHN2 ENBH ENH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
