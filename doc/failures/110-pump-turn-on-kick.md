@@ -32,7 +32,11 @@ sinks share their current with the output one gate before the sources, and both 
 dummies in antiphase take back the switches' overlap charge on IP and II. The feed mirrors are cascoded from HN, so
 that every mirror now works at its diode's drain voltage. This took the pump's offset at zero input from +87 to
 +3 kHz of VP shift at typ. The matched drains also lost 2.7 % of G, which R_D (20 to 19.5 kohm) gives back. The new
-bias draws 51 µA more from VREG (31 µA for DUMP, 10 µA for each stack).
+bias draws 51 µA more from VREG (31 µA for DUMP, 10 µA for each stack), and 10 µA more while EN_SS is high.
+
+EN_SS reaches VREG through a pull-down against a 10 µA source, not a latch. With a latch there (as in lvlup) the
+whole transistor deck of the loop bench found no operating point at typ: gmin and source stepping failed with VC
+and VI preset to 1.3196, 1.3206 and 1.3216 V. Without it all three converge, as they did before the change.
 
 In lpf, half-size dummies of each switch's own type sit on either side, each driven by the opposite phase, and local
 inverters drive all six gates from a sharpened copy of BYP_H, the PMOS gates one small gate after the NMOS gates.
@@ -43,16 +47,18 @@ some 65 ns.
 
 | corner | phase (deg) | frequency step (kHz) | VI step (mV) | VP area (mV ns) | offset's share (kHz) | G_P (µA/V) | G_I (µA/V) |
 |---|---|---|---|---|---|---|---|
-| typ | +0.31 | −4.0 | −0.026 | +2.5 | +3.3 | 81.90 (−1.0 %) | 61.42 (−1.0 %) |
-| ss | +0.29 | −2.5 | −0.016 | +8.5 | +2.3 | 72.00 (−0.8 %) | 53.99 (−0.8 %) |
-| ff | +0.46 | −12.5 | −0.072 | −1.3 | +4.3 | 92.19 (−1.4 %) | 69.13 (−1.4 %) |
+| typ | +0.29 | −4.9 | −0.032 | +1.7 | +3.2 | 81.90 (−1.0 %) | 61.42 (−1.0 %) |
+| ss | +0.26 | −3.5 | −0.022 | +7.2 | +2.2 | 72.00 (−0.8 %) | 53.99 (−0.8 %) |
+| ff | +0.45 | −13.5 | −0.078 | −1.7 | +4.2 | 92.19 (−1.4 %) | 69.13 (−1.4 %) |
 
 G is against the same bench's figures before the change (82.73 / 72.57 / 93.48 and 62.04 / 54.43 / 70.11 µA/V at
 typ / ss / ff). The largest figure left is the frequency step at ff, where VI sits at 1.64 V and only the PMOS
-bypass switch conducts. Probes of the same deck at trims 00 and 11 read within 0.51 degrees and 13.8 kHz at typ and ff. gmpump_leak reads
-0.136 nA at ss, where it was 0.175 nA, and every other pump row reads as before. A probe of the same deck with both
-edges falling, run to 600 ns, leaves VI within 0.13 mV of where it was at every corner, against +2.7, +1.2 and
-+6.3 mV at typ, ss and ff before. The model bench at ss reads 3.08 MHz of bandwidth on the new gains.
+bypass switch conducts. gmpump_leak reads 0.136 nA at ss, where it was 0.175 nA, and every other pump row reads as
+before. The model bench at ss reads 3.08 MHz of bandwidth on the new gains.
+
+Probes of the same deck, run with the latch still in the level shift: at trims 00 and 11 the turn-on read within
+0.51 degrees and 13.8 kHz at typ and ff, and with both edges falling, run to 600 ns, VI ended within 0.13 mV of
+where it was at every corner, against +2.7, +1.2 and +6.3 mV at typ, ss and ff before.
 
 **Shown by.** The pump bench's turn-on deck (turnon_phase_deg and turnon_ferr_khz, rows pump_turnon_phase and
 pump_turnon_ferr), with its gains, leak and vimon, pfd and lvlup rows at the same run. The varactors' capacitance is
