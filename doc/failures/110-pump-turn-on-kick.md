@@ -60,6 +60,10 @@ Probes of the same deck, run with the latch still in the level shift: at trims 0
 0.51 degrees and 13.8 kHz at typ and ff, and with both edges falling, run to 600 ns, VI ended within 0.13 mV of
 where it was at every corner, against +2.7, +1.2 and +6.3 mV at typ, ss and ff before.
 
+The loop bench at typ on this change (ten-cycle run on transistors, settling run on stand-ins) read a ten-cycle
+run from a 25.8 degree preset ending at +6.0 degrees, where finding T1 of the review of the loop at every corner puts
+the tenth edge at −14.0 degrees before, and 5.9 ppm over the settling run's last 20 cycles. ss and ff were not run.
+
 **Shown by.** The pump bench's turn-on deck (turnon_phase_deg and turnon_ferr_khz, rows pump_turnon_phase and
 pump_turnon_ferr), with its gains, leak and vimon, pfd and lvlup rows at the same run. The varactors' capacitance is
 that of the tank at rest, and the turn-off edge has no figure of its own.
