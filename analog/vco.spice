@@ -1,6 +1,6 @@
 .subckt vco VREG VSS TP TN VP VI B2_H B1_H B0_H EN_H IBT
 * TANK COIL
-X_coil TP TN VREG coil_pi ; 0.8 nH, Q = 10; centre tap holds the tank at VREG
+X_coil TP TN VREG VSS coil_pi ; 0.8 nH, Q = 10; centre tap holds the tank at VREG, substrate to VSS
 
 * CROSS-COUPLED PAIR
 XQ1 TP TN E VSS npn13G2 Nx=4 ; 3 mA peaks in one device: 4 emitters keep it under the fT peak current
