@@ -2,6 +2,9 @@
 
 build(root) compiles rtl/ into build/cosim/tally_logic_cosim.so; logic_subckt(root) returns `.subckt tally_logic`
 with its ports in PORTS order; smoke(root) runs tests/cases/cosim_smoke.sp and prints cosim_ok (1 or 0).
+build_warm(root, ctrl, high) compiles the loop bench's warm-start wrapper (tb/tally_logic_warm.sv) around the same
+sources into a library of its own, and logic_subckt(root, warm_ctrl, warm_high) bridges it, the outputs that start
+high passing an inverting dac_bridge; rtl/'s own library and the reset test never see the wrapper.
 The subcircuit is the logic's stand-in in the analog benches: adc_bridge inputs at vdd/2 into the Verilator model,
 dac_bridge outputs from 0 to {vdd} with 50 ps edges, 5 fF on every input but the TSPC states for the flop and
 its wire.
@@ -22,7 +25,9 @@ import sim  # noqa: E402
 SOURCES = ("tally_pkg.sv", "tally_sync.sv", "tally_reset.sv", "tally_hold.sv", "tally_meter.sv",
            "tally_logic.sv", "tally_logic_cosim.sv")
 TOP = "tally_logic_cosim"
-LIBRARY = TOP + ".so"
+# The loop bench's runs start the logic in the warm-start state, from a wrapper kept out of rtl/.
+WARM_TOP = "tally_logic_warm"
+WARM_SOURCE = "tally_logic_warm.sv"
 
 INPUTS = ("CLK", "RST_N", "PG", "FLAG", "LO", "HI", "REF_LOST", "CNT_CLK", "DIVQ0", "DIVQ1", "RG_ADDR1",
           "RG_ADDR0", "RG_WDATA7", "RG_WDATA6", "RG_WDATA5", "RG_WDATA4", "RG_WDATA3", "RG_WDATA2", "RG_WDATA1",
@@ -67,7 +72,7 @@ def _run(command, folder, log):
         raise sim.SimulationError("%s failed (exit %d), log %s\n%s" % (command[0], code, log, tail))
 
 
-def _port_headers(objects):
+def _port_headers(objects, top):
     """inputs.h, outputs.h and inouts.h for the shim, from the ports of the verilated class."""
     with open(os.path.join(objects, "Vlng.h")) as handle:
         ports = PORT_MACRO.findall(handle.read())
@@ -75,7 +80,7 @@ def _port_headers(objects):
     for kind, size, name, msb, lsb in ports:
         groups[kind].append("VL_DATA(%s,%s,%s,%s)" % (size, name, msb, lsb))
     if len(groups["IN"]) != 1 or len(groups["OUT"]) != 1 or groups["INOUT"]:
-        raise sim.SimulationError("%s must have one input and one output vector, found %s" % (TOP, ports))
+        raise sim.SimulationError("%s must have one input and one output vector, found %s" % (top, ports))
     for kind, file in (("IN", "inputs.h"), ("OUT", "outputs.h"), ("INOUT", "inouts.h")):
         with open(os.path.join(objects, file), "w") as handle:
             handle.write("\n".join(["/* generated from Vlng.h */"] + groups[kind]) + "\n")
@@ -83,16 +88,39 @@ def _port_headers(objects):
 
 def build(root=sim.ROOT):
     """Compile rtl/ for d_cosim into build/cosim/; return the library's absolute path."""
-    folder = os.path.join(os.path.abspath(root), "build", "cosim")
-    library = os.path.join(folder, LIBRARY)
     sources = [os.path.join(os.path.abspath(root), "rtl", name) for name in SOURCES]
-    digest = hashlib.sha256()
+    return _build(os.path.join(os.path.abspath(root), "build", "cosim"), TOP, sources)
+
+
+def high_mask(high):
+    """The output vector's bits for the named outputs (the first output is the top bit)."""
+    unknown = [name for name in high if name not in OUTPUTS]
+    if unknown:
+        raise sim.SimulationError("no logic output %s" % ", ".join(unknown))
+    return sum(1 << (len(OUTPUTS) - 1 - OUTPUTS.index(name)) for name in set(high))
+
+
+def build_warm(root=sim.ROOT, ctrl=0, high=()):
+    """Compile rtl/ with the loop bench's warm-start wrapper into its own library under build/cosim/: CTRL preset to
+    ctrl, the outputs named in high inverted. Return the library's absolute path."""
+    if not 0 <= ctrl <= 255:
+        raise sim.SimulationError("CTRL preset %r is not a byte" % (ctrl,))
+    mask = high_mask(high)
+    sources = [os.path.join(os.path.abspath(root), "rtl", name) for name in SOURCES]
+    sources.append(os.path.join(os.path.abspath(root), "tb", WARM_SOURCE))
+    folder = os.path.join(os.path.abspath(root), "build", "cosim", "warm_%02x_%06x" % (ctrl, mask))
+    return _build(folder, WARM_TOP, sources, ["-GCTRL=8'h%02x" % ctrl, "-GHIGH=23'h%06x" % mask])
+
+
+def _build(folder, top, sources, options=()):
+    library = os.path.join(folder, top + ".so")
+    digest = hashlib.sha256(" ".join(options).encode())
     for path in sources + [os.path.abspath(__file__)]:
         if not os.path.isfile(path):
             raise sim.SimulationError("missing %s" % path)
         with open(path, "rb") as handle:
             digest.update(handle.read())
-    stamp = os.path.join(folder, LIBRARY + ".sha256")
+    stamp = library + ".sha256"
     os.makedirs(folder, exist_ok=True)
 
     # Benches build in parallel: one build at a time, and a running ngspice keeps a whole library.
@@ -110,10 +138,10 @@ def build(root=sim.ROOT):
             os.remove(stamp)
         log = os.path.join(folder, "build.log")
         open(log, "w").close()
-        common = ["verilator", "--Mdir", objects, "--prefix", "Vlng", "--top-module", TOP,
-                  "--CFLAGS", "-fpic", "--cc"]
+        common = ["verilator", "--Mdir", objects, "--prefix", "Vlng", "--top-module", top,
+                  "--CFLAGS", "-fpic", "--cc"] + list(options)
         _run(common + sources, folder, log)
-        _port_headers(objects)
+        _port_headers(objects, top)
         _run(common + ["--CFLAGS", "-I" + shim, "--build", "--exe", "-j", "2",
                        os.path.join(shim, "verilator_main.cpp"), os.path.join(shim, "verilator_shim.cpp")]
              + sources, folder, log)
@@ -129,11 +157,19 @@ def build(root=sim.ROOT):
     return library
 
 
-def logic_subckt(root=sim.ROOT):
-    """The ngspice text of .subckt tally_logic, ports in PORTS order, built library included."""
-    library = build(root)
+def logic_subckt(root=sim.ROOT, warm_ctrl=None, warm_high=()):
+    """The ngspice text of .subckt tally_logic, ports in PORTS order, built library included.
+
+    With warm_ctrl the logic starts in the warm-start state with that CTRL byte, and the outputs named in warm_high,
+    which are high there, pass the bridge inverted, so that they are high from the operating point on."""
+    if warm_ctrl is None:
+        library, high = build(root), ()
+    else:
+        library, high = build_warm(root, warm_ctrl, warm_high), tuple(warm_high)
     inner_in = ["d_" + name.lower() for name in INPUTS]
     inner_out = ["q_" + name.lower() for name in OUTPUTS]
+    plain = [name for name in OUTPUTS if name not in high]
+    inverted = [name for name in OUTPUTS if name in high]
     lines = ["* tally_logic: rtl/ through d_cosim (Verilator), VDD-level bridges. Bench: cosim smoke, loop.",
              "* Ports, in order: " + " ".join(PORTS),
              ".subckt tally_logic " + " ".join(PORTS),
@@ -142,17 +178,22 @@ def logic_subckt(root=sim.ROOT):
     lines += ["* BRIDGES",
               "A_in [%s] [%s] tally_logic_in" % (" ".join(INPUTS), " ".join(inner_in)),
               "A_core [%s] [%s] null tally_logic_core" % (" ".join(inner_in), " ".join(inner_out)),
-              "A_out [%s] [%s] tally_logic_out" % (" ".join(inner_out), " ".join(OUTPUTS)),
-              ".model tally_logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=%s fall_delay=%s)"
+              "A_out [%s] [%s] tally_logic_out" % (" ".join("q_" + n.lower() for n in plain), " ".join(plain))]
+    if inverted:
+        lines += ["A_out_high [%s] [%s] tally_logic_out_high" % (" ".join("q_" + n.lower() for n in inverted),
+                                                                  " ".join(inverted)),
+                  ".model tally_logic_out_high dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} "
+                  "input_load=1e-15 t_rise=%s t_fall=%s)" % (OUTPUT_EDGE, OUTPUT_EDGE)]
+    lines += [".model tally_logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=%s fall_delay=%s)"
               % (INPUT_DELAY, INPUT_DELAY),
               '.model tally_logic_core d_cosim(simulation="%s" delay=%s)' % (library, LOGIC_DELAY),
               ".model tally_logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15"
               " t_rise=%s t_fall=%s)" % (OUTPUT_EDGE, OUTPUT_EDGE),
               ".ends tally_logic"]
-    return "\n".join(_wrap(line) for line in lines) + "\n"
+    return "\n".join(wrap(line) for line in lines) + "\n"
 
 
-def _wrap(line, width=110):
+def wrap(line, width=110):
     """Split a long netlist line into ngspice continuation lines."""
     if len(line) <= width or line.startswith("*"):
         return line

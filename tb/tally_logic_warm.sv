@@ -1,0 +1,51 @@
+// The d_cosim port of tally_logic, started in the warm-start state for the loop bench's runs.
+`timescale 1ns / 1ps
+
+// The loop bench starts its runs at t = 0 with the loop already closed, as the register writes, the reset release
+// and PG's synchroniser would leave it on entering WARM. The flops are set here and nowhere in rtl/, so the reset
+// test and every other bench see the logic as it comes out of reset.
+// d_cosim drives every output low through the operating point and sends the first evaluation 100 ps later, so
+// the outputs that are high in WARM leave here inverted, and the bench's output bridge inverts them back: the
+// analog blocks see the warm-start levels from the operating point on, with no edge at t = 0.
+module tally_logic_warm
+  import tally_pkg::*;
+#(
+  parameter logic [7:0]  CTRL = 8'h4F,  // warm start, override, enable, band and trim field
+  parameter logic [22:0] HIGH = '0      // outputs high in WARM, in the order of outputs
+) (
+  input  logic [20:0] inputs,
+  output logic [22:0] outputs
+);
+
+  logic [22:0] levels;
+
+  tally_logic_cosim port (.inputs, .outputs(levels));
+
+  assign outputs = levels ^ HIGH;
+
+  initial begin
+    // RESET RELEASED, PG SYNCHRONISED HIGH
+    port.logic_core.reset_sync.first = 1'b1;
+    port.logic_core.reset_sync.rst_sync_n = 1'b1;
+    port.logic_core.pg_sync.meta = 1'b1;
+    port.logic_core.pg_sync.q = 1'b1;
+
+    // REGISTERS
+    port.logic_core.ctrl = CTRL;
+    port.logic_core.win = WIN_RESET;
+    port.logic_core.rg_rdata = CTRL;
+
+    // JUST ENTERED WARM
+    port.logic_core.state = ST_WARM;
+    port.logic_core.timer = '0;
+    port.logic_core.drive = drive_of(ST_WARM);
+    port.logic_core.locked_q = 1'b0;
+    port.logic_core.bank_code = CTRL[5:3];
+    port.logic_core.search_bit = 2'd2;
+    port.logic_core.window = '0;
+    port.logic_core.ld_rst = 1'b1;
+    port.logic_core.drift = 1'b1;
+    port.logic_core.judge_pipe = '0;
+  end
+
+endmodule
