@@ -1,71 +1,82 @@
 """Loop bench: tally_lock on transistors with the logic co-simulated through d_cosim, warm start, at every corner.
 
 The specification lets two runs stand in for the whole loop where the whole deck would take over 30 minutes a
-corner, which it does at every corner here (some 65 CPU minutes at typ). Sign-off therefore runs the two runs at
-typ, ss and ff (--deck two, the default):
+corner, which it does at every corner here. Sign-off therefore runs the two runs at typ, ss and ff (--deck two, the
+default), side by side, and the bench's budget is 30 CPU minutes a corner with its fits:
   ten-cycle run   every analog block on transistors (the coil is its pi model) and the logic through d_cosim,
-                  started in lock. The whole deck's two CTRL writes close the loop at the sixth logic edge, about
-                  61 ns in (5 ns later when refbuf's divider starts in its other state), with the bank settled for
-                  two logic cycles, and the run lasts ten reference cycles from the last sampling edge before EN_SS.
-                  A per-corner REF delay puts the first sample some 20 degrees from the lock point, which is the
-                  samplers' own zero, from a straight-line fit of each edge's held sample (VA or VB, read 1 ns after
-                  the edge) against the sampled phase.
-  settling run    one CTRL write (override band, warm start and enable together), which closes the loop a logic
-                  cycle earlier, and 40 reference cycles from EN_SS, with vco, div2q, div2h, cml2cmos and tspc2 as
+                  started in lock: ten reference cycles from the first sampling edge. A per-corner REF delay puts
+                  the first sample some 20 degrees from the lock point, which is the samplers' own zero, from a
+                  straight-line fit of each edge's held sample (VA or VB, read 1 ns after the edge) against the
+                  sampled phase.
+  settling run    80 reference cycles from the first sampling edge, with vco, div2q, div2h, cml2cmos and tspc2 as
                   stand-ins. vco_phase_bhv (model/spice/) integrates only its phase against 6.4 GHz, so its
-                  frequency does not depend on the step, and the run takes a 6 ps step; it tunes on VI and VP
+                  frequency does not depend on the step, and the run takes a 20 ps step; it tunes on VI and VP
                   against VREG, with K_I and K_P from the band decks and its frequency, amplitude and tail current
-                  from the preset deck. The loop closes on the override band, so the stand-in ignores the bank bits.
-                  With EN_H low the dividers carry no signal into the loop and their stand-ins are loads; div2q_bhv
-                  draws the VREG current of a 4 ns deck of div2q at 6.4 GHz into both spine buffers and the off
-                  div2h, driven as the oscillator stand-in drives it. A per-corner REF delay presets about 45
-                  degrees. The tank's crossings are taken from the stand-in's phase state.
-The whole 40-cycle deck (--deck whole, `make loop CORNER=typ`) stays outside signoff run, at typ only; its figures
-are recorded with the commit they ran on in doc/loop-whole.md. With --stand-ins NAME,.. (development only) it takes the named blocks'
-stand-ins in place of their transistors.
+                  from the preset deck, and it rings at that amplitude from t = 0. The loop closes on the override
+                  band, so the stand-in ignores the bank bits. With EN_H low the dividers carry no signal into the
+                  loop and their stand-ins are loads; div2q_bhv draws the VREG current of a 4 ns deck of div2q at
+                  6.4 GHz into both spine buffers and the off div2h, driven as the oscillator stand-in drives it. A
+                  per-corner REF delay presets about 45 degrees. The tank's crossings are taken from the stand-in's
+                  phase state.
+The whole 40-cycle deck (--deck whole, `make loop CORNER=typ`) is the ten-cycle run's deck run for 40 reference
+cycles. It stays outside signoff run, at typ only, and its figures are recorded with the commit they ran on in
+doc/loop-whole.md. With --stand-ins NAME,.. (development only) it takes the named blocks' stand-ins in place of
+their transistors.
 
-Drive: REF is a 0.8 V pp 200 MHz trapezoid with 100 ps edges from a 50 ohm source, delayed to preset the phase
-error; VDDH and VDD from the corner's supplies; RST_N and the register port from 100 ohm sources whose edges fall
-midway between the logic clock's edges. Load: 150 fF on each of the four spine lines, 5 fF on each logic output.
+Start: every run begins at t = 0 in the warm-start state, as the specification allows (preset codes and voltages
+with a phase error). The logic comes from tb/tally_logic_warm.sv, which cosim.py compiles into a library of its
+own: the sequencer in WARM with CTRL holding the override band, warm start, enable and the operating pump trim, the
+reset synchroniser released and PG synchronised high, so that no register write, reset release or synchroniser runs
+on transistors. RST_N is held high and the register port low from t = 0. The CTRL trim field is written by
+trim_field() from linear_loop.TRIM; the codes.txt of each run shows the trim and bank that the pump and tank saw, and
+a run whose codes leave the preset fails. refdet's timer starts cleared (.ic), so that REF_LOST is low from the
+operating point on.
+
+Drive: REF is a 0.8 V pp 200 MHz trapezoid with 100 ps edges from a 50 ohm source. It sits at its mean (0.4 V)
+through the operating point and falls at t = 0, so that refbuf's coupling capacitor starts with its running
+charge, and its first rising edge comes after REF_EARLIEST plus the delay that presets the phase error. VDDH and VDD
+from the corner's supplies. Load: 150 fF on each of the four spine lines, 200 fF on CLK_CFG (a routed clock or a
+pad), 5 fF on each other logic output.
 
 Preset: VC and VI start (.ic) at the VI that gives 6.4 GHz on the override band in the top. The vco bench's band
 decks find the crossing and K_I, K_P with the tank's real loads, but from an ideal 2.5 V supply through 0.5 ohm and
 50 uA bias sources. In the top, bgr and ldo feed the tank, and at ss their 61.7 uA and some 2.517 V left it 5.8 MHz
-slow (failure note 90). One more deck, the band decks' circuit on bgr and ldo at the crossing (VP at VREG/2, as the
-idle pump holds it), gives the frequency there, and K_I moves VI by the difference. The settling run's stand-in draws
-its tail current from t = 0, so VREG there stays at its operating point, a few mV above the preset deck's once its
-tank runs; a 20 ps run of the settling deck gives that point, and the settling run's VI moves with it. The tank
-starts from the balanced operating point, kicked by a 200 uA, 50 ps current pulse across it (failure note 07).
-
-Whole deck: the register port writes CTRL with the override band, and one logic cycle later with warm start and
-enable, so that the bank settles for two logic cycles before the loop closes; EN_SS rises at the sixth edge of the
-logic clock, about 61 ns into the run, and the run lasts 40 reference cycles from there. Its REF delay (539.9 ps)
-gave 41 degrees in its last run. The whole deck converges only narrowly: for a few single settings (REF delay
-541.6 ps, or 543.6 ps with the earlier R_P) it stops on its time step at the eleventh REF edge (failure note 08).
-signoff voids a run whose output names any ngspice error, so the bench does not retry: a deck that stops fails the
-bench at once. It prints locked, freq_err_ppm and cycle_slips as the settling run defines them below, power_mw
-over the last 20 cycles, init_ferr_mhz, init_phase_deg, en_h_max_v, bank_alternation_deg and fc_est_mhz, and writes
-the sampled phase error at every edge to loop_phase.csv.
+slow (failure note 90). One more deck, the band decks' circuit on bgr and ldo at the crossing (VP at VREG/2), gives
+the frequency there, and K_I moves VI by the difference. Each run's deck first runs for 20 ps as its own operating
+point, which the run then takes as its .nodeset: the whole deck's operating point converges only narrowly, so an
+operating-point deck that fails is run again with VI 1 mV either side, and the bench says so. The settling run's VI
+moves by its operating point's VREG less the preset deck's, since the stand-in tunes against VREG. The ten-cycle run's
+tank starts from an initial condition across it (no kick source): TP - TN held through the operating point at the
+voltage that, with the current it drives through the coil, rings at the preset deck's amplitude, about the tank's own
+common mode there.
 
 Figures of the ten-cycle run: ten_count and ten_cycles (tank cycles over the ten reference cycles, from the rising
 crossings and the sampled phase at both ends: 320 in a right count), ten_count_err (largest miss of 32 in any one
 cycle), ten_correction_sign (+1 when VP's fitted slope against the phase error and K_P have opposite signs, so that
-the pump pulls the tank back towards the lock point), ten_vp_slope_mv_per_deg (that slope), ten_preset_deg and
-ten_final_deg (first and last error from the fitted lock point), ten_gain_v_per_rad (the samplers' fitted gain),
-ten_max_error_deg (largest error over the run), ten_vi_step_mv (VI over the ten cycles), ten_cycle_slips,
-ten_flag_end, ten_ok (right count in every cycle, right sign, no slip, every error within 90 degrees of the lock
-point, where the samplers' slope turns, FLAG low and the warm-start state at the end); power_mw (VDDH and VDD over
-the last five reference cycles, in lock with the helper off; printed only when ten_ok is 1), en_h_max_v (EN_H over
-that window), init_ferr_mhz (the free-running tank's error over the 1.5 reference cycles before EN_SS).
+the pump pulls the tank back towards the lock point), ten_vp_slope_mv_per_deg (that slope), ten_vp_ratio (that slope
+over A_s G_P R_P, with A_s the run's own held-sample fit and G_P, R_P from the model bench's gmpump and lpf decks at
+this corner), ten_vi_ratio (VI's change less VREG's from the first edge to the last, over G_I A_s T sum(e) /
+(C_I + C2) summed over every edge but the last, C_I and C2 from the model bench's lpf deck: with BYP on they share
+VI), ten_preset_deg and ten_final_deg (first and last error from the fitted lock point), ten_gain_v_per_rad (the
+samplers' fitted gain), ten_max_error_deg (largest error over the run), ten_vi_step_mv (VI over the ten cycles),
+ten_cycle_slips, ten_flag_end, ten_ok (right count in every cycle, right sign, ten_vp_ratio within 25 % of 1 and
+ten_vi_ratio within a factor of two of it, no slip, every error within 90 degrees of the lock point, where the samplers' slope turns, FLAG low at the end and the
+warm-start state held throughout); power_mw (VDDH and VDD over the last five reference cycles, in lock with the
+helper off; printed only when ten_ok is 1), en_h_max_v (EN_H over that window), init_ferr_mhz (the free-running
+error of the preset: with EN_SS high from t = 0 there is no time before it, so the tank's mean frequency over the
+run's ten cycles is taken less K_P times VP's mean excursion from VREG/2 and K_I times VI's mean excursion from its
+preset, both against VREG, with the band decks' K_P and K_I).
 Figures of the settling run: settle_locked (1 when there is no cycle slip, the sampled phase error stays within 10
-degrees over the last 10 reference cycles, FLAG is low at the end and the logic is in the warm-start state, EN_SS
-high and EN_H low; LOCK is not used, since it rises only after a check that ends a later window),
-settle_freq_err_ppm (mean frequency over the last 20 reference cycles from 6.4 GHz), settle_cycle_slips,
-settle_init_phase_deg, settle_init_ferr_mhz, settle_last_max_deg.
+degrees over the last 10 reference cycles, FLAG is low at the end and the logic held the warm-start state; LOCK is
+not used, since it rises only after a check that ends a later window), settle_freq_err_ppm (mean frequency over the
+last 20 reference cycles from 6.4 GHz), settle_cycle_slips, settle_init_phase_deg, settle_init_ferr_mhz (as
+init_ferr_mhz, over the run's 80 cycles), settle_last_max_deg.
 locked is 1 only when ten_ok and settle_locked are both 1, freq_err_ppm is the settling run's and cycle_slips the sum
-of both runs'. preset_vi_v is the preset, settle_preset_vi_v the settling run's, band_vi_v the band decks'
-crossing. stderr says which run made which
-figure, lists both runs' edges and prints each run's CPU time.
+of both runs'. preset_vi_v is the ten-cycle run's preset, settle_preset_vi_v the settling run's, band_vi_v the band
+decks' crossing. Each run writes edges.csv in its folder (edge, time_s, bank, error_deg, vp_v, vi_v), and
+two_runs() returns each run's preset (first error, free-running error, VP, VI and VREG at t = 0) with the path of
+its table, for a comparison with the model. stderr says which run made which figure, lists both runs' edges and
+prints the fits' CPU time and each run's analysis time.
 """
 
 import argparse
@@ -74,6 +85,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
@@ -81,66 +93,126 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import cosim  # noqa: E402
 import linear_loop  # noqa: E402
 import measure  # noqa: E402
+import model  # noqa: E402
+import pump  # noqa: E402
 import sim  # noqa: E402
 import vco  # noqa: E402
 
 F_REF = 200e6
 F_TARGET = 6.4e9
 T_REF = 1.0 / F_REF
-CYCLES = 40
 OVERRIDE_BAND = 3
 TRIM = linear_loop.TRIM
-PRESET_DEG = 45.0
-# REF delay giving the preset error: 41 degrees in the last whole run at typ (541.6 ps, nearer 45, stops; note 08).
-REF_DELAY = 0.5399e-9
-# Logic cycles between the override write and the enable: the bank settles with the loop still open.
-BANK_SETTLE_CYCLES = 1
-# Time from REF's first edge to EN_SS: reset synchroniser, the two register writes, LDO, WARM (six logic edges).
-PRE_PHASE = 62e-9
 SPINE_LOAD = "150f"
+CLK_CFG_LOAD = "200f"
+WHOLE_CYCLES = 40
 
-# TEN CYCLES IN LOCK
-TEN_CYCLES = 10
-# The whole deck's two CTRL writes, so that EN_SS rises at the sixth logic edge with the bank settled for two logic
-# cycles. With one write (override, warm start and enable together) the bank took the override code at the LDO
-# state, one logic cycle before EN_SS, and the tank was still 6.3 MHz off at typ (failure note 94).
-# refbuf's divider may start in the other state, and the logic's edges then come 5 ns later (EN_SS at 51.3 ns at
-# typ and 51.4 ns at ss with one write, 56.1 ns at ff; 61.3 ns at typ and 61.1 ns at ff with two).
-TEN_PRE_PHASE = {"typ": 62e-9, "ss": 62e-9, "ff": 67e-9}
+
+def trim_field(trim):
+    """CTRL[7:6] that gives the pump trim code trim, as the logic decodes the field."""
+    return trim
+
+
+# WARM START AT t = 0
+CTRL_ENABLE, CTRL_WARM, CTRL_OVERRIDE = 1, 1 << 1, 1 << 2
+
+
+def warm_ctrl(band, trim):
+    """CTRL in the warm-start state: override band, warm start, enable and the operating trim."""
+    return trim_field(trim) << 6 | band << 3 | CTRL_OVERRIDE | CTRL_WARM | CTRL_ENABLE
+
+
+def warm_high(band, trim):
+    """The logic's outputs that are high on entering WARM and from the operating point on: EN_SS, BYP, LD_RST, the
+    bank and trim codes, and RG_RDATA reading CTRL.
+
+    VIM_EN rises with the logic's first evaluation, 0.1 ns into the run: with vimon's comparators enabled as well, the
+    ten-cycle deck's operating point failed at typ (timestep too small), where it converged with any one of VIM_EN,
+    LD_RST or the bank left low. LO and HI reach the sequencer only at the end of a lock window, which no run
+    reaches."""
+    high = ["EN_SS", "BYP", "LD_RST"]
+    high += ["BANK%d" % bit for bit in range(3) if band >> bit & 1]
+    high += ["TRIM%d" % bit for bit in range(2) if trim >> bit & 1]
+    ctrl = warm_ctrl(band, trim)
+    high += ["RG_RDATA%d" % bit for bit in range(8) if ctrl >> bit & 1]
+    return high
+
+
+# REF
+# REF starts at its mean level through the operating point and falls at t = 0, so that refbuf's coupling capacitor
+# holds its running charge from the start: from 0 V it would take some 30 ns (three of its 12 ns time constants) to
+# centre the edges on the trip point, and each edge's crossing would drift by tens of ps meanwhile. The first
+# rising edge then comes about half a low phase later, where the capacitor's charge equals its mean.
+REF_MEAN = 0.4
+REF_EARLIEST = 1.2e-9
+PRESET_DEG = 45.0
 TEN_PRESET_DEG = 20.0
+# REF delay for the run's preset, from the last run of that deck at that corner (first rising edge of REF).
+TEN_REF_DELAY = {"typ": 1.2998e-9, "ss": 1.3053e-9, "ff": 1.2406e-9}
+SETTLE_REF_DELAY = {"typ": 1.2321e-9, "ss": 1.2441e-9, "ff": 1.3321e-9}
+
+# TANK START
+# The tank starts from an initial condition across it in place of a kick: TP - TN held at TANK_START times the
+# preset deck's amplitude through the operating point. That drives a current of a/R through the coil's windings, and
+# from both the tank rings at sqrt(1 + (omega L / R)^2) times a, which is the preset deck's swing. The common mode is
+# the tank's own at the operating point, so that the held nodes draw nothing from VREG.
+COIL_L = 0.8e-9         # coil_pi's two windings
+COIL_R = 2 * 1.52       # their metal loss
+
+
+def tank_start(amplitude_pp):
+    """TP - TN at t = 0 for a tank that rings at amplitude_pp (V pp differential) from its first cycle."""
+    if amplitude_pp <= 0:
+        raise sim.SimulationError("tank amplitude %g V pp: no start" % amplitude_pp)
+    return amplitude_pp / 2 / math.hypot(1.0, 2 * math.pi * F_TARGET * COIL_L / COIL_R)
+
+
+# TEN CYCLES ON TRANSISTORS
+TEN_CYCLES = 10
 TEN_LEAST_SPAN_DEG = 5.0
-# Held samples and VP are read 1 ns after their edge, inside the 5 ns hold, so that the last edge's reading falls
-# within the run.
+# Held samples are read 1 ns after their edge, inside the 5 ns hold, so that the last edge's reading falls within
+# the run. The pump's output follows a new sample over some 5 ns, so VP is read at the end of each hold for the
+# gain check, and the check leaves out the first edges, over which VP leaves its operating-point level.
 HOLD_READ = 1e-9
+PUMP_READ = 4.9e-9
+PATH_SETTLE_EDGES = 3
 # Power is taken over the last reference cycles of the ten, where the loop has held for longest.
 POWER_CYCLES = 5
-# REF delay for a preset near TEN_PRESET_DEG, from the last ten-cycle run at that corner.
-TEN_REF_DELAY = {"typ": 0.5374e-9, "ss": 0.4768e-9, "ff": 0.4778e-9}
-
-# PRESET FROM THE REGULATOR
-# The band decks feed the tank from an ideal 2.5 V and 50 uA bias sources, but in the top bgr and ldo feed it (at ss
-# 61.7 uA and some 2.517 V), which moved the tank 5.8 MHz. One deck of the band decks' circuit on bgr and ldo at the
-# crossing gives the VI for the top.
+# The P and I paths against the pump and filter decks: VP's slope within 25 % of the fits, VI's step within a factor
+# of two. The step from a 20 degree preset is some 0.5 mV over the seven cycles judged, and the pump's output takes
+# some 5 ns to follow each new sample, a share of each cycle's charge that the DC deck does not see: at typ the step
+# read 0.64 and 0.80 of the fits from presets of 16 and 61 degrees (failure note 123). A factor of two still fails
+# a pump at a third of its gain and an integral path of the wrong sign.
+GAIN_TOLERANCE = 0.25
+INTEGRAL_FACTOR = 2.0
 
 # SETTLING ON STAND-INS
+SETTLE_CYCLES = 80
+FREQUENCY_CYCLES = 20
+SETTLED_CYCLES = 10
+SETTLED_DEG = 10.0
 SETTLE_STAND_INS = ("vco", "div2q", "div2h", "cml2cmos", "tspc2")
 DIVIDER_SETTLE_NS = 2.0
 DIVIDER_WINDOW_NS = 2.0
 # The stand-in's frequency does not depend on the step, so the step follows vcobuf, the samplers and refbuf's edges.
-# On a 20 ns slice at ss, 6 ps held every sample within 0.2 mV and every sampled phase within 0.53 deg (a steady
-# 0.45 to 0.52 deg) of the 3 ps run, at 0.6 of its CPU time; 10 ps missed by up to 0.7 mV and 1.9 deg. With the
-# maximum step binding, the truncation tolerance is left at ngspice's own 7 rather than d_cosim's 1.
-SETTLE_STEP_PS = 6.0
-# EN_SS at the fifth logic edge, about 51.4 ns in, or 5 ns later with refbuf's divider in its other state.
-SETTLE_PRE_PHASE = 52e-9
+# A coarser step moves every sampling edge a little later, by the same amount at every edge, which moves the lock
+# point and leaves the errors. On 20 ns slices at ss, 20 ps held every sample within 0.6 mV and VP within 0.1 mV of
+# 12 ps, with the sampled phase 4.33 to 4.50 deg later, at 0.76 of its iterations and 0.47 of those at 6 ps
+# (failure note 122). With the maximum step binding, the truncation tolerance is left at ngspice's own 7 rather than
+# d_cosim's 1.
+SETTLE_STEP_PS = 20.0
 SETTLE_OPTIONS = "xtrtol=7"
-# REF delay for a preset near PRESET_DEG, from the last settling run at that corner.
-SETTLE_REF_DELAY = {"typ": 0.6106e-9, "ss": 0.4649e-9, "ff": 0.5515e-9}
 # The oscillator's stand-in integrates only its phase against 6.4 GHz, so that its frequency holds at any step.
 STAND_IN_SUBCKT = {"vco": "vco_phase_bhv"}
 STAND_IN_FILES = {"vco": "model/spice/vco_phase_bhv.spice"}
 STAND_IN_BLOCKS = ("bgr", "ldo", "vco", "vcobuf", "div2q", "spinebuf", "div2h", "cml2cmos", "tspc2",
                    "refbuf", "refdet", "sspd", "lockdet", "gmpump", "lpf", "pfd", "fllpump", "vimon", "lvlup")
+# Each run lasts its cycles from REF's first rising edge and this much more: refbuf's delay to the sampling edge
+# (0.5 to 0.7 ns) and the held sample's reading 1 ns after it.
+RUN_ON = 2.5e-9
+# An operating-point deck runs this long and writes every node at t = 0, which the run then takes as its nodeset.
+OP_STOP = 20e-12
+OP_PROBES = ("set filetype=ascii", "write op.raw")
 
 
 def stand_in_name(block):
@@ -169,119 +241,99 @@ def top_netlist(stand_ins, parameters=None):
     return "\n".join(texts)
 
 
-def register_writes(writes, start):
-    """PWL text for RG_ADDR, RG_WDATA and RG_WE: each write (cycle, address, data) held for one logic cycle."""
-    names = ["RG_ADDR1", "RG_ADDR0"] + ["RG_WDATA%d" % bit for bit in range(7, -1, -1)] + ["RG_WE"]
-    points = {name: [(0.0, 0)] for name in names}
-    for cycle, address, data in writes:
-        moment = start + cycle * 2 * T_REF
-        levels = {"RG_ADDR1": address >> 1 & 1, "RG_ADDR0": address & 1, "RG_WE": 1}
-        for bit in range(8):
-            levels["RG_WDATA%d" % bit] = data >> bit & 1
-        for name in names:
-            points[name].append((moment, levels[name]))
-        points["RG_WE"].append((moment + 2 * T_REF, 0))
-    lines = []
-    for name in names:
-        pwl = ["0 0"]
-        level = 0
-        for moment, new in points[name][1:]:
-            if new != level:
-                pwl.append("%.4e {%d*vdd}" % (moment, level))
-                pwl.append("%.4e {%d*vdd}" % (moment + 50e-12, new))
-                level = new
-        lines.append("V%s src_%s 0 PWL(%s)" % (name.lower(), name.lower(), " ".join(pwl)))
-        lines.append("R%s src_%s %s 100" % (name.lower(), name.lower(), name.lower()))
-    return "\n".join(lines)
+def deck(corner, stand_ins, vi, ref_delay, stop, tank=None, parameters=None, probes=(),
+         title="tally-lock loop, warm start", step_ps=vco.STEP_PS, options="", nodeset=None):
+    """The loop deck, started in the warm-start state at t = 0.
 
-
-def warm_start_writes(band, trim):
-    """CTRL writes for a warm start: first the override code alone, so that the bank settles with the loop idle,
-    then the same with warm start and enable."""
-    code = trim << 6 | band << 3 | 1 << 2
-    return [(0, 0, code), (BANK_SETTLE_CYCLES, 0, code | 1 << 1 | 1)]
-
-
-def deck(corner, stand_ins, vi, ref_delay, stop, writes=None, parameters=None, probes=(),
-         title="tally-lock loop, warm start", step_ps=vco.STEP_PS, options=""):
-    """The loop deck; by default the whole deck's CTRL writes, and probes adds wrdata lines to its control block.
-
-    step_ps is the largest time step, and options adds to the deck's .options line."""
-    if writes is None:
-        writes = warm_start_writes(OVERRIDE_BAND, TRIM)
-    # Writes start after the reset synchroniser, at a REF falling edge: midway between the logic clock's edges.
-    first_write = ref_delay + 5 * T_REF + T_REF / 2
+    tank is (common mode, difference) of TP and TN through the operating point, or None to leave them free; probes
+    adds wrdata lines to the control block, step_ps is the largest time step, options adds to .options, and nodeset
+    maps node names to a neighbouring operating point's voltages."""
     body = [
         top_netlist(stand_ins, parameters),
-        cosim.logic_subckt(sim.ROOT),
+        cosim.logic_subckt(sim.ROOT, warm_ctrl(OVERRIDE_BAND, TRIM), warm_high(OVERRIDE_BAND, TRIM)),
         "Vvddh vddh 0 {vddh}",
         "Vvdd vdd_pin 0 {vdd}",
-        "Vref ref_src 0 PULSE(0 0.8 %.6e 100p 100p 2.4n 5n)" % ref_delay,
+        "Vref ref_src ref_mean PULSE(0 0.8 %.6e 100p 100p 2.4n 5n)" % ref_delay,
+        "Vref_mean ref_mean 0 PWL(0 %g 50p 0)" % REF_MEAN,
         "Rref ref_src ref 50",
-        "Vrst rst_src 0 PWL(0 0 %.4e 0 %.4e {vdd})" % (ref_delay + T_REF + T_REF / 2,
-                                                      ref_delay + T_REF + T_REF / 2 + 50e-12),
+        "Vrst rst_src 0 {vdd}",
         "Rrst rst_src rst_n 100",
-        register_writes(writes, first_write),
-        "Xdut vddh vdd_pin 0 ref cki_p cki_n ckq_p ckq_n rst_n lock clk_cfg rg_addr1 rg_addr0 "
-        + " ".join("rg_wdata%d" % bit for bit in range(7, -1, -1)) + " rg_we "
-        + " ".join("rg_rdata%d" % bit for bit in range(7, -1, -1)) + " tally_lock",
     ]
+    for name in ["rg_addr1", "rg_addr0"] + ["rg_wdata%d" % bit for bit in range(7, -1, -1)] + ["rg_we"]:
+        body.append("R%s %s 0 100" % (name, name))
+    body.append("Xdut vddh vdd_pin 0 ref cki_p cki_n ckq_p ckq_n rst_n lock clk_cfg rg_addr1 rg_addr0 "
+                + " ".join("rg_wdata%d" % bit for bit in range(7, -1, -1)) + " rg_we "
+                + " ".join("rg_rdata%d" % bit for bit in range(7, -1, -1)) + " tally_lock")
     for line in ("cki_p", "cki_n", "ckq_p", "ckq_n"):
         body.append("Cspine_%s %s 0 %s" % (line, line, SPINE_LOAD))
-    for node in ["lock", "clk_cfg"] + ["rg_rdata%d" % bit for bit in range(8)]:
+    body.append("Cload_clk_cfg clk_cfg 0 %s" % CLK_CFG_LOAD)
+    for node in ["lock"] + ["rg_rdata%d" % bit for bit in range(8)]:
         body.append("Cload_%s %s 0 5f" % (node, node))
+    # refdet's timer starts as an edge has just left it, so that REF_LOST is low through the operating point and
+    # the logic's hold stays clear.
+    ics = ["v(xdut.vc)=%.4f" % vi, "v(xdut.vi)=%.4f" % vi, "v(xdut.xrefdet.t)=0"]
+    if tank is not None:
+        common, difference = tank
+        ics += ["v(xdut.tankp)=%.5f" % (common + difference / 2), "v(xdut.tankn)=%.5f" % (common - difference / 2)]
+    if nodeset:
+        body.append(cosim.wrap(".nodeset " + " ".join("v(%s)=%.6g" % item for item in sorted(nodeset.items()))))
     body += [
-        # The tank starts from a balanced operating point, so the bench kicks it as the vco bench does. An .ic
-        # on the tank nodes instead would hold them off the coil's own common mode and feed VREG until t = 0.
-        "Ikick xdut.tankp xdut.tankn PULSE(0 200u 0 10p 10p 50p 1)",
-        ".ic v(xdut.vc)=%.4f v(xdut.vi)=%.4f" % (vi, vi),
+        ".ic " + " ".join(ics),
         # rshunt: 1 pA at most a node, so that the operating point converges with the comparators disabled
         ".options method=trap rshunt=1e12 abstol=1e-10 vntol=1e-5" + (" " + options if options else ""),
         ".tran %gp %.4e 0 %gp" % (step_ps, stop, step_ps),
     ]
     control = "\n".join([
         "run",
-        "wrdata tank.txt v(xdut.tankp)-v(xdut.tankn) v(clk_cfg) v(xdut.cks1)",
+        "wrdata tank.txt v(xdut.tankp)-v(xdut.tankn) v(xdut.cks0) v(xdut.cks1) v(clk_cfg)",
         "wrdata supply.txt i(vvddh) i(vvdd) v(xdut.en_ss) v(xdut.en_h) v(lock) v(xdut.flag)",
         "wrdata control.txt v(xdut.vp) v(xdut.vi) v(xdut.vc) v(xdut.byp_h) v(xdut.vreg)",
+        "wrdata codes.txt v(xdut.trim1) v(xdut.trim0) v(xdut.bank2) v(xdut.bank1) v(xdut.bank0) v(xdut.byp)",
+        "wrdata start.txt v(xdut.tankp) v(xdut.tankn)",
         "print mean(v(xdut.vi))",
     ] + list(probes))
     includes = [stand_in_file(name) for name in stand_ins]
     return sim.deck_text(corner, title, "\n".join(body), includes, control)
 
 
-def sampling_instants(clock0, clock1, times, vdd):
-    """Falling edges of both sampling phases, merged in time order."""
-    edges = measure.crossings(times, clock0, vdd / 2, rising=False)
-    edges += measure.crossings(times, clock1, vdd / 2, rising=False)
-    return sorted(edges)
-
-
-def analyse(folder, corner):
-    times, tank, clock0, clock1 = sim.read_columns(os.path.join(folder, "tank.txt"), 3)
+def analyse(folder, corner, ref_delay):
+    """The run's waveforms, its sampling instants after REF's first rising edge, and whether the logic held the
+    warm-start state over the whole run (EN_SS high, EN_H low, the bank and trim codes as preset, BYP high)."""
+    times, tank, clock0, clock1, _ = sim.read_columns(os.path.join(folder, "tank.txt"), 4)
     stimes, iddh, idd, en_ss, en_h, lock, flag = sim.read_columns(os.path.join(folder, "supply.txt"), 6)
-    ctimes, vp, vi = sim.read_columns(os.path.join(folder, "control.txt"), 5)[:3]
-    rising = measure.crossings(times, tank, 0.0, rising=True)
-    instants = sampling_instants(clock0, clock1, times, corner.vdd)
-    enable = measure.crossings(stimes, en_ss, corner.vdd / 2, rising=True)
-    # The logic's warm-start state drives EN_SS high and EN_H low; LOCK rises only after a later check.
-    warm_state = en_ss[-1] > corner.vdd / 2 and en_h[-1] < corner.vdd / 2
-    return dict(times=times, rising=rising, instants=instants, enable=enable, stimes=stimes, iddh=iddh,
-                idd=idd, en_h=en_h, lock=lock, flag=flag, warm_state=warm_state, clock0=clock0, clock1=clock1,
-                ctimes=ctimes, vp=vp, vi=vi)
+    ctimes, vp, vi, _, _, vreg = sim.read_columns(os.path.join(folder, "control.txt"), 5)
+    codes = sim.read_columns(os.path.join(folder, "codes.txt"), 6)[1:]
+    labelled = sorted([(t, 0) for t in measure.crossings(times, clock0, corner.vdd / 2, rising=False)]
+                      + [(t, 1) for t in measure.crossings(times, clock1, corner.vdd / 2, rising=False)])
+    expected = [TRIM >> 1 & 1, TRIM & 1, OVERRIDE_BAND >> 2 & 1, OVERRIDE_BAND >> 1 & 1, OVERRIDE_BAND & 1, 1]
+    warm_state = (min(en_ss) > corner.vdd / 2 and max(en_h) < corner.vdd / 2
+                  and all(held_at(wave, level, corner.vdd) for wave, level in zip(codes, expected)))
+    return dict(times=times, rising=measure.crossings(times, tank, 0.0, rising=True),
+                labelled=[(t, bank) for t, bank in labelled if t > ref_delay], stimes=stimes, iddh=iddh, idd=idd,
+                en_h=en_h, lock=lock, flag=flag, warm_state=warm_state, ctimes=ctimes, vp=vp, vi=vi, vreg=vreg,
+                vdd=corner.vdd)
 
 
-def ref_delay_for(delay, preset, target=PRESET_DEG):
-    """REF delay that moves the first sampled phase error from preset to target (later REF: later sample)."""
+def held_at(wave, level, vdd):
+    """True when a logic output stays at level (0 or 1) over the whole run."""
+    if level:
+        return min(wave) > vdd / 2
+    return max(wave) < vdd / 2
+
+
+def instants(waves, count):
+    """The first count sampling instants of the run, each with its bank (0 on CKS0, 1 on CKS1)."""
+    chosen = waves["labelled"][:count]
+    if len(chosen) < count:
+        raise sim.SimulationError("only %d of %d sampling edges in the run" % (len(chosen), count))
+    return chosen
+
+
+def ref_delay_for(delay, preset, target):
+    """REF delay that moves the first sampled phase error from preset to target (later REF: later sample), folded
+    into the tank period that starts at REF_EARLIEST."""
     shift = measure.wrap_degrees(target - preset) / 360.0 / F_TARGET
-    return (delay + shift) % T_REF
-
-
-# TEN CYCLES AND SETTLING RUN
-
-def one_write(band, trim):
-    """One CTRL write with the override code, warm start and enable together."""
-    return [(0, 0, trim << 6 | band << 3 | 1 << 2 | 1 << 1 | 1)]
+    return REF_EARLIEST + (delay + shift - REF_EARLIEST) % (1.0 / F_TARGET)
 
 
 def value_at(times, values, moment):
@@ -321,9 +373,9 @@ def tank_cycles(rising, instants):
             for earlier, later, before, after in zip(instants, instants[1:], phases, phases[1:])]
 
 
-def correction(phases, samples, pump, least_span=TEN_LEAST_SPAN_DEG):
-    """Lock point and the pump's response from sampled phases (deg, unwrapped), held samples (V) and the pump's
-    output (V) at the same edges.
+def correction(phases, samples, pump=None, least_span=TEN_LEAST_SPAN_DEG):
+    """Lock point and the pump's response from sampled phases (deg, unwrapped), held samples (V) and, if given, the
+    pump's output (V) at the same edges.
 
     The held sample against the phase gives the samplers' gain and their zero, which is the lock point; pump_slope is
     the pump output's fitted slope against the phase error. The correction has the right sign when pump_slope and
@@ -337,18 +389,53 @@ def correction(phases, samples, pump, least_span=TEN_LEAST_SPAN_DEG):
         raise sim.SimulationError("the held samples do not follow the phase")
     lock_point = -offset / gain
     errors = [phase - lock_point for phase in phases]
-    return dict(gain_v_per_deg=gain, lock_point=lock_point, errors=errors, pump_slope=line_fit(errors, pump)[0])
+    found = dict(gain_v_per_deg=gain, lock_point=lock_point, errors=errors)
+    if pump is not None:
+        found["pump_slope"] = line_fit(errors, pump)[0]
+    return found
 
 
-def ten_verdict(cycles, sign, errors, flag_end, warm_state):
+def gain_check(errors, gain_v_per_deg, pump_output, integral, fitted, first=PATH_SETTLE_EDGES, period=T_REF):
+    """The P and I paths against the pump and filter decks, from the errors (deg) at the edges, the samplers' fitted
+    gain (V/deg), VP at the end of each hold (every edge but the last) and VI less VREG at each edge, all from edge
+    first on.
+
+    vp_ratio is VP's fitted slope against the error over A_s G_P R_P, and vi_ratio is VI's change to the last edge
+    over G_I A_s T sum(e) / (C_I + C2), the errors summed over every edge but the last, whose sample has not acted
+    yet. Both must lie within GAIN_TOLERANCE of 1: a weak pump or an integral path of the wrong sign fails."""
+    if len(integral) != len(errors) or len(pump_output) not in (len(errors), len(errors) - 1):
+        raise sim.SimulationError("gain_check: %d errors, %d VP and %d VI readings"
+                                  % (len(errors), len(pump_output), len(integral)))
+    if len(errors) - first < 4:
+        raise sim.SimulationError("gain_check: %d edges from edge %d, need four" % (len(errors) - first, first))
+    for name in ("g_p", "r_p", "g_i", "c_int"):
+        if not fitted.get(name, 0) > 0:
+            raise sim.SimulationError("gain_check: %s missing or not positive" % name)
+    if gain_v_per_deg == 0:
+        raise sim.SimulationError("gain_check: the samplers have no gain")
+    count = len(errors) - 1
+    slope = line_fit(errors[first:count], pump_output[first:count])[0]
+    expected_slope = gain_v_per_deg * fitted["g_p"] * fitted["r_p"]
+    expected_step = fitted["g_i"] * gain_v_per_deg * sum(errors[first:count]) * period / fitted["c_int"]
+    if expected_step == 0:
+        raise sim.SimulationError("gain_check: the errors sum to zero, so the integral step has no size")
+    step = integral[-1] - integral[first]
+    vp_ratio, vi_ratio = slope / expected_slope, step / expected_step
+    good = abs(vp_ratio - 1) <= GAIN_TOLERANCE and 1 / INTEGRAL_FACTOR <= vi_ratio <= INTEGRAL_FACTOR
+    return dict(vp_ratio=vp_ratio, vi_ratio=vi_ratio, ok=good, vp_slope=slope, vp_expected=expected_slope,
+                vi_step=step, vi_expected=expected_step)
+
+
+def ten_verdict(cycles, sign, errors, flag_end, warm_state, gains_ok):
     """True when every cycle counts 32, the correction's sign is +1, no cycle slips, every error stays within a
-    quarter cycle of the lock point, FLAG is low and the logic is in the warm-start state."""
+    quarter cycle of the lock point, FLAG is low, the logic held the warm-start state and both paths' gains match
+    their decks."""
     if not cycles or not errors:
         raise sim.SimulationError("ten_verdict: no cycles or no errors")
     # Beyond a quarter cycle from the lock point the samplers' slope turns, and the loop heads for a slip.
     held = max(abs(e) for e in errors) < 90.0
     return (all(round(c) == 32 for c in cycles) and sign == 1 and measure.cycle_slips(errors) == 0 and held
-            and not flag_end and warm_state)
+            and not flag_end and warm_state and gains_ok)
 
 
 def oscillator_fit(band, preset):
@@ -470,66 +557,139 @@ def divider_deck(corner, band):
     return sim.deck_text(corner, "div2q current at 6.4 GHz for its stand-in", body, control=control)
 
 
-def instants_from(waves, count, before):
-    """count sampling instants with the bank of each (0 on CKS0, 1 on CKS1), from the last before EN_SS rose if
-    before, else from the first after it."""
-    if not waves["enable"]:
-        raise sim.SimulationError("EN_SS never rose")
-    t_enable = waves["enable"][0]
-    vdd = waves["vdd"]
-    labelled = sorted([(t, 0) for t in measure.crossings(waves["times"], waves["clock0"], vdd / 2, rising=False)]
-                      + [(t, 1) for t in measure.crossings(waves["times"], waves["clock1"], vdd / 2, rising=False)])
-    first = [k for k, (t, _) in enumerate(labelled) if t > t_enable]
-    if not first:
-        raise sim.SimulationError("no sampling edge after EN_SS")
-    start = first[0] - 1 if before else first[0]
-    chosen = labelled[max(start, 0):][:count]
-    if start < 0 or len(chosen) < count:
-        raise sim.SimulationError("only %d of %d sampling edges around EN_SS" % (len(chosen), count))
-    return t_enable, chosen
+def path_gains(corner):
+    """G_P, G_I at the operating trim, R_P and C_I + C2, from the model bench's pump and filter decks at this
+    corner."""
+    folder = corner.folder
+    jobs = [(os.path.join(folder, "fit_gmpump"), pump.gmpump_deck(corner)),
+            (os.path.join(folder, "fit_lpfz"), pump.lpf_deck(corner)),
+            (os.path.join(folder, "fit_lpf"), model.lpf_deck(corner))]
+    gmpump, lpfz, lpf = sim.run_decks(jobs)
+    pumps = model.pump_values(gmpump)
+    filters = model.lpf_values(lpf)
+    return {"g_p": pumps["pump_g_p_%d" % TRIM], "g_i": pumps["pump_g_i_%d" % TRIM],
+            "r_p": model.proportional_values(lpfz)["lpf_r_p"], "c_int": filters["lpf_c_i"] + filters["lpf_c_2"]}
 
 
-def ten_cycle_run(corner, vi):
+def edge_table(waves, chosen, errors, path):
+    """Per-edge CSV of a run: edge, time_s, bank, error_deg, vp_v (1 ns after the edge), vi_v (at the edge)."""
+    rows = []
+    with open(path, "w") as handle:
+        handle.write("edge,time_s,bank,error_deg,vp_v,vi_v\n")
+        for index, ((moment, bank), error) in enumerate(zip(chosen, errors)):
+            vp = value_at(waves["ctimes"], waves["vp"], moment + HOLD_READ)
+            vi = value_at(waves["ctimes"], waves["vi"], moment)
+            rows.append((moment, bank, error, vp, vi))
+            handle.write("%d,%.6e,%s,%.4f,%.6f,%.6f\n" % (index, moment, "AB"[bank], error, vp, vi))
+    return rows
+
+
+def free_running(waves, chosen, band, preset_vi):
+    """Free-running error (Hz) of the preset from the run itself: the tank's mean frequency over the run's edges, less
+    K_P times VP's mean excursion from VREG/2 (where the preset deck held it) and K_I times VI's mean excursion from
+    the preset, both against VREG, with the band decks' gains."""
+    start, stop = chosen[0][0], chosen[-1][0]
+    if not waves["rising"] or waves["rising"][0] > start or waves["rising"][-1] < stop:
+        raise sim.SimulationError("free_running: the tank's crossings do not span the run's edges")
+    frequency = measure.mean_frequency(waves["rising"], start, stop)
+    times, vreg = waves["ctimes"], waves["vreg"]
+    vreg_start = value_at(times, vreg, 0.0)
+    vp_excursion = measure.average(times, [p - r / 2 for p, r in zip(waves["vp"], vreg)], start, stop)
+    vi_excursion = measure.average(times, [i - r for i, r in zip(waves["vi"], vreg)], start, stop) \
+        - (preset_vi - vreg_start)
+    return frequency - F_TARGET - band["kp_hz_per_v"] * vp_excursion - band["ki_hz_per_v"] * vi_excursion
+
+
+def preset_of(waves, errors, free_hz):
+    """The figures a model comparison starts from: first error, free-running error, VP and VI at t = 0."""
+    return {"error_deg": errors[0], "free_running_hz": free_hz, "vp_v": value_at(waves["ctimes"], waves["vp"], 0.0),
+            "vi_v": value_at(waves["ctimes"], waves["vi"], 0.0),
+            "vreg_v": value_at(waves["ctimes"], waves["vreg"], 0.0)}
+
+
+def ten_cycle_run(corner, vi, tank, nodeset=None):
     """Ten reference cycles on transistors alone, started in lock."""
     delay = TEN_REF_DELAY[corner.name]
-    stop = delay + TEN_PRE_PHASE[corner.name] + TEN_CYCLES * T_REF + 0.2e-9
+    stop = delay + TEN_CYCLES * T_REF + RUN_ON
     folder = os.path.join(corner.folder, "ten")
     probes = ["wrdata held.txt v(xdut.va_p)-v(xdut.va_n) v(xdut.vb_p)-v(xdut.vb_n)", "rusage all"]
-    text = deck(corner, [], vi, delay, stop, probes=probes,
-                title="tally-lock loop, ten cycles in lock")
+    text = deck(corner, [], vi, delay, stop, tank=tank, probes=probes, title="tally-lock loop, ten cycles in lock",
+                nodeset=nodeset)
     return folder, text, delay
 
 
-def settling_run(corner, vi, parameters, stop=None, name="settle"):
-    """40 reference cycles with the oscillator and the dividers as stand-ins fitted at this corner.
+def ten_operating_point(corner, vi):
+    """The ten-cycle deck's operating point, the tank left free: TP and TN's common mode there."""
+    folder = os.path.join(corner.folder, "ten_op")
+    text = deck(corner, [], vi, TEN_REF_DELAY[corner.name], OP_STOP, probes=OP_PROBES,
+                title="tally-lock loop, operating point")
+    return folder, text
 
-    One CTRL write (override, warm start and enable together) closes the loop a logic cycle earlier than the
-    whole deck's two: the stand-in ignores the bank bits, so the bank needs no time to settle. stop cuts the run
-    short, for the operating-point deck."""
+
+def operating_point(folder):
+    """Every node voltage at t = 0 from an operating-point deck's ASCII raw file, by node name."""
+    path = os.path.join(folder, "op.raw")
+    if not os.path.isfile(path):
+        raise sim.SimulationError("no operating point written in %s" % folder)
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+        names = [lines[start + k].split() for k in range(count)]
+        values = [float(lines[values_at].split()[1])] + [float(lines[values_at + k].strip()) for k in range(1, count)]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise sim.SimulationError("%s: garbled raw file (%s)" % (path, error))
+    if values[0] != 0.0:
+        raise sim.SimulationError("%s does not start at t = 0" % path)
+    point = {}
+    for (_, name, kind), value in zip(names, values):
+        if kind == "voltage" and name.startswith("v(") and "#" not in name:
+            point[name[2:-1]] = value
+    if not point:
+        raise sim.SimulationError("%s holds no node voltages" % path)
+    return point
+
+
+def settling_run(corner, vi, parameters, stop=None, name="settle", nodeset=None):
+    """SETTLE_CYCLES reference cycles with the oscillator and the dividers as stand-ins fitted at this corner; stop
+    cuts the run short, for the operating-point deck."""
     delay = SETTLE_REF_DELAY[corner.name]
-    # One REF period more than EN_SS needs at typ and ss: refbuf's divider may start in the other state, as it does
-    # at ff, and the logic's edges then come 5 ns later.
+    probes = ["wrdata phase.txt v(xdut.xvco.phase)", "wrdata held.txt v(xdut.va_p)-v(xdut.va_n) v(xdut.vb_p)-v(xdut.vb_n)",
+              "rusage all"]
     if stop is None:
-        stop = delay + SETTLE_PRE_PHASE + T_REF + CYCLES * T_REF + 0.2e-9
+        stop = delay + SETTLE_CYCLES * T_REF + RUN_ON
+    else:
+        probes += list(OP_PROBES)
     folder = os.path.join(corner.folder, name)
-    probes = ["wrdata phase.txt v(xdut.xvco.phase)", "rusage all"]
-    text = deck(corner, list(SETTLE_STAND_INS), vi, delay, stop, writes=one_write(OVERRIDE_BAND, TRIM),
-                parameters=parameters, probes=probes, title="tally-lock loop, settling on fitted stand-ins",
-                step_ps=SETTLE_STEP_PS, options=SETTLE_OPTIONS)
+    text = deck(corner, list(SETTLE_STAND_INS), vi, delay, stop, parameters=parameters, probes=probes,
+                title="tally-lock loop, settling on fitted stand-ins", step_ps=SETTLE_STEP_PS, options=SETTLE_OPTIONS,
+                nodeset=nodeset)
     return folder, text, delay
 
 
-def settling_preset(corner, preset, parameters):
-    """The settling run's VI: the preset moved by VREG's difference between the settling deck's operating point and
-    the preset deck.
+# The whole deck's operating point converges only narrowly, so a deck whose operating point fails is run again with
+# VI 1 mV either side (0.16 MHz at typ), and the bench says so.
+OP_RETRY_V = (0.0, 1e-3, -1e-3)
 
-    The stand-in draws its tail current from t = 0, so VREG in the settling run stays at its operating point, where
-    the preset deck's VREG falls by a few mV as its tank starts (2.5182 to 2.5164 V at ss), and the stand-in tunes
-    on VI against VREG. A 20 ps run of the settling deck gives that operating point."""
-    folder, text, _ = settling_run(corner, preset["vi"], parameters, stop=20e-12, name="settle_op")
-    sim.run_deck(folder, text)
-    times, vreg = sim.read_columns(os.path.join(folder, "control.txt"), 5)[0::5]
-    return preset["vi"] + vreg[0] - preset["vreg"], vreg[0]
+
+def operating_points(makers, vi):
+    """Run each maker(vi) -> (folder, text) deck side by side, each retried at the next VI of OP_RETRY_V when it
+    fails; a list of (vi, operating point) in the order of makers."""
+    def one(make):
+        for number, offset in enumerate(OP_RETRY_V):
+            folder, text = make(vi + offset)
+            try:
+                sim.run_deck(folder, text)
+                return vi + offset, operating_point(folder)
+            except sim.SimulationError as error:
+                if number + 1 == len(OP_RETRY_V):
+                    raise
+                print("%s failed at VI %.4f V (%s), run again at %.4f V" % (folder, vi + offset,
+                      str(error).splitlines()[0], vi + OP_RETRY_V[number + 1]), file=sys.stderr)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(one, makers))
 
 
 def phase_crossings(times, phase, carrier=F_TARGET):
@@ -548,59 +708,62 @@ def phase_crossings(times, phase, carrier=F_TARGET):
     return found
 
 
-def free_running_error(rising, t_enable):
-    """Mean frequency error over the 1.5 reference cycles before EN_SS (Hz)."""
-    return measure.mean_frequency(rising, t_enable - 1.5 * T_REF, t_enable) - F_TARGET
-
-
-def report_ten(corner, folder, delay, band):
-    waves = analyse(folder, corner)
-    waves["vdd"] = corner.vdd
+def report_ten(corner, folder, delay, band, preset_vi, fitted):
+    waves = analyse(folder, corner, delay)
     htimes, held_a, held_b = sim.read_columns(os.path.join(folder, "held.txt"), 2)
-    t_enable, chosen = instants_from(waves, TEN_CYCLES + 1, before=True)
-    instants = [t for t, _ in chosen]
+    chosen = instants(waves, TEN_CYCLES + 1)
+    moments = [t for t, _ in chosen]
     samples = [value_at(htimes, held_b if bank else held_a, t + HOLD_READ) for t, bank in chosen]
-    pump = [value_at(waves["ctimes"], waves["vp"], t + HOLD_READ) for t in instants]
-    cycles = tank_cycles(waves["rising"], instants)
-    phases = measure.unwrap_degrees(measure.sampled_phase(waves["rising"], instants))
-    found = correction(phases, samples, pump)
-    slips = measure.cycle_slips(found["errors"])
-    sign = 1 if found["pump_slope"] * band["kp_hz_per_v"] < 0 else -1
+    cycles = tank_cycles(waves["rising"], moments)
+    phases = measure.unwrap_degrees(measure.sampled_phase(waves["rising"], moments))
+    pump_output = [value_at(waves["ctimes"], waves["vp"], t + PUMP_READ) for t in moments[:-1]]
+    found = correction(phases, samples)
+    errors = found["errors"]
+    integral = [value_at(waves["ctimes"], waves["vi"], t) - value_at(waves["ctimes"], waves["vreg"], t)
+                for t in moments]
+    gains = gain_check(errors, found["gain_v_per_deg"], pump_output, integral, fitted)
+    slips = measure.cycle_slips(errors)
+    sign = 1 if gains["vp_slope"] * band["kp_hz_per_v"] < 0 else -1
     count_err = max(abs(round(c) - 32) for c in cycles)
-    vi_step = value_at(waves["ctimes"], waves["vi"], instants[-1]) - value_at(waves["ctimes"], waves["vi"],
-                                                                                instants[0])
     flag_end = waves["flag"][-1] > corner.vdd / 2
-    window = (instants[-1 - POWER_CYCLES], instants[-1])
+    window = (moments[-1 - POWER_CYCLES], moments[-1])
     power = measure.supply_power([(corner.vddh, measure.average(waves["stimes"], waves["iddh"], *window)),
                                   (corner.vdd, measure.average(waves["stimes"], waves["idd"], *window))])
     en_h_window = [v for t, v in zip(waves["stimes"], waves["en_h"]) if window[0] <= t <= window[1]]
-    for index, ((moment, bank), cycle, phase, error, sample, vp) in enumerate(
-            zip(chosen, cycles + [None], phases, found["errors"], samples, pump)):
+    rows = edge_table(waves, chosen, errors, os.path.join(folder, "edges.csv"))
+    for index, ((moment, bank, error, vp, vi), cycle, phase, sample) in enumerate(
+            zip(rows, cycles + [None], phases, samples)):
         print("ten-cycle run: edge %2d  t = %8.3f ns  bank %s  phase %8.3f deg  error %7.3f deg  held %7.4f V  "
-              "VP %.4f V  tank cycles to the next edge %s"
-              % (index, moment * 1e9, "AB"[bank], phase, error, sample, vp,
+              "VP %.4f V  VI %.4f V  tank cycles to the next edge %s"
+              % (index, moment * 1e9, "AB"[bank], phase, error, sample, vp, vi,
                  "-" if cycle is None else "%.3f" % cycle), file=sys.stderr)
-    good = ten_verdict(cycles, sign, found["errors"], flag_end, waves["warm_state"])
-    print("ten-cycle run: EN_SS at %.3f ns, lock point %.2f deg, REF delay %.1f ps gave a preset of %.1f deg, "
-          "%.1f ps would give %.0f deg; VI moved %.2f mV" % (
-              t_enable * 1e9, found["lock_point"], delay * 1e12, found["errors"][0],
-              ref_delay_for(delay, found["errors"][0], TEN_PRESET_DEG) * 1e12, TEN_PRESET_DEG, vi_step * 1e3),
-          file=sys.stderr)
+    free_hz = free_running(waves, chosen, band, preset_vi)
+    good = ten_verdict(cycles, sign, errors, flag_end, waves["warm_state"], gains["ok"])
+    print("ten-cycle run: first edge at %.3f ns, lock point %.2f deg, REF delay %.1f ps gave a preset of %.1f deg, "
+          "%.1f ps would give %.0f deg" % (
+              moments[0] * 1e9, found["lock_point"], delay * 1e12, errors[0],
+              ref_delay_for(delay, errors[0], TEN_PRESET_DEG) * 1e12, TEN_PRESET_DEG), file=sys.stderr)
+    print("ten-cycle run: VP slope %.4f mV/deg against A_s G_P R_P %.4f mV/deg (ratio %.3f); VI step %.3f mV "
+          "against G_I A_s T sum(e) / (C_I + C2) %.3f mV (ratio %.3f); warm state held %s"
+          % (gains["vp_slope"] * 1e3, gains["vp_expected"] * 1e3, gains["vp_ratio"], gains["vi_step"] * 1e3,
+             gains["vi_expected"] * 1e3, gains["vi_ratio"], waves["warm_state"]), file=sys.stderr)
     figures = {
         "ten_ok": int(good),
         "ten_count": round(sum(cycles)),
         "ten_cycles": sum(cycles),
         "ten_count_err": count_err,
         "ten_correction_sign": sign,
-        "ten_vp_slope_mv_per_deg": found["pump_slope"] * 1e3,
-        "ten_preset_deg": found["errors"][0],
-        "ten_final_deg": found["errors"][-1],
-        "ten_max_error_deg": max(abs(e) for e in found["errors"]),
+        "ten_vp_slope_mv_per_deg": gains["vp_slope"] * 1e3,
+        "ten_vp_ratio": gains["vp_ratio"],
+        "ten_vi_ratio": gains["vi_ratio"],
+        "ten_preset_deg": errors[0],
+        "ten_final_deg": errors[-1],
+        "ten_max_error_deg": max(abs(e) for e in errors),
         "ten_gain_v_per_rad": found["gain_v_per_deg"] * 180 / math.pi,
-        "ten_vi_step_mv": vi_step * 1e3,
+        "ten_vi_step_mv": gains["vi_step"] * 1e3,
         "ten_cycle_slips": slips,
         "ten_flag_end": int(flag_end),
-        "init_ferr_mhz": free_running_error(waves["rising"], t_enable) / 1e6,
+        "init_ferr_mhz": free_hz / 1e6,
         "en_h_max_v": max(en_h_window),
     }
     # Power is a figure of the loop in lock only.
@@ -609,40 +772,41 @@ def report_ten(corner, folder, delay, band):
     else:
         print("power_mw not reported: the ten-cycle run did not hold (%.1f mW over its last %d cycles)"
               % (power * 1e3, POWER_CYCLES), file=sys.stderr)
-    return good, slips, figures
+    return good, slips, figures, preset_of(waves, errors, free_hz)
 
 
-def report_settle(corner, folder, delay):
-    waves = analyse(folder, corner)
-    waves["vdd"] = corner.vdd
+def report_settle(corner, folder, delay, band, preset_vi):
+    waves = analyse(folder, corner, delay)
     ptimes, phase = sim.read_columns(os.path.join(folder, "phase.txt"), 1)
     # The stand-in's crossings come from its phase state: the coarse step would misplace them on the waveform.
     waves["rising"] = phase_crossings(ptimes, phase)
-    t_enable, chosen = instants_from(waves, CYCLES, before=False)
-    instants = [t for t, _ in chosen]
-    init_ferr = free_running_error(waves["rising"], t_enable)
-    phases = measure.sampled_phase(waves["rising"], instants)
+    chosen = instants(waves, SETTLE_CYCLES + 1)
+    moments = [t for t, _ in chosen]
+    phases = measure.sampled_phase(waves["rising"], moments)
     errors, lock_point = measure.phase_errors(phases, 5)
     slips = measure.cycle_slips(errors)
-    frequency = measure.mean_frequency(waves["rising"], instants[CYCLES - 20], instants[-1])
+    frequency = measure.mean_frequency(waves["rising"], moments[-1 - FREQUENCY_CYCLES], moments[-1])
     flag_end = waves["flag"][-1] > corner.vdd / 2
-    settled = max(abs(e) for e in errors[-10:]) < 10.0
-    good = slips == 0 and settled and not flag_end and waves["warm_state"]
-    for index, (moment, error) in enumerate(zip(instants, errors)):
-        print("settling run: edge %2d  t = %8.3f ns  phase error = %8.3f deg" % (index, moment * 1e9, error),
-              file=sys.stderr)
-    print("settling run: EN_SS at %.3f ns, lock point %.2f deg, REF delay %.1f ps gave a preset of %.1f deg, "
-          "%.1f ps would give %.0f deg" % (t_enable * 1e9, lock_point, delay * 1e12, errors[0],
-                                           ref_delay_for(delay, errors[0]) * 1e12, PRESET_DEG), file=sys.stderr)
+    last = max(abs(e) for e in errors[-SETTLED_CYCLES:])
+    good = slips == 0 and last < SETTLED_DEG and not flag_end and waves["warm_state"]
+    rows = edge_table(waves, chosen, errors, os.path.join(folder, "edges.csv"))
+    for index, (moment, bank, error, vp, vi) in enumerate(rows):
+        print("settling run: edge %2d  t = %8.3f ns  bank %s  error %8.3f deg  VP %.4f V  VI %.4f V"
+              % (index, moment * 1e9, "AB"[bank], error, vp, vi), file=sys.stderr)
+    print("settling run: first edge at %.3f ns, lock point %.2f deg, REF delay %.1f ps gave a preset of %.1f deg, "
+          "%.1f ps would give %.0f deg; warm state held %s" % (
+              moments[0] * 1e9, lock_point, delay * 1e12, errors[0],
+              ref_delay_for(delay, errors[0], PRESET_DEG) * 1e12, PRESET_DEG, waves["warm_state"]), file=sys.stderr)
+    free_hz = free_running(waves, chosen, band, preset_vi)
     ppm = abs(frequency - F_TARGET) / F_TARGET * 1e6
     return good, slips, ppm, {
         "settle_locked": int(good),
         "settle_freq_err_ppm": ppm,
         "settle_cycle_slips": slips,
         "settle_init_phase_deg": errors[0],
-        "settle_init_ferr_mhz": init_ferr / 1e6,
-        "settle_last_max_deg": max(abs(e) for e in errors[-10:]),
-    }
+        "settle_init_ferr_mhz": free_hz / 1e6,
+        "settle_last_max_deg": last,
+    }, preset_of(waves, errors, free_hz)
 
 
 def cpu_of(folder):
@@ -655,7 +819,8 @@ def cpu_of(folder):
 
 
 def two_runs(corner):
-    """loop_lock, loop_freq, loop_slips and the typical corner's power and free-running error."""
+    """loop_lock, loop_freq, loop_slips and the typical corner's power and free-running error; returns each run's
+    preset figures and edge table, for a comparison with the model."""
     before = sim.cpu_seconds()
     band = vco.vi_for_frequency(corner, OVERRIDE_BAND, F_TARGET)
     print("band decks: VI = %.4f V on band %d, K_I = %.1f MHz/V, K_P = %.1f MHz/V"
@@ -668,27 +833,44 @@ def two_runs(corner):
     divider_current = sim.need(divider, "idiv2q", "in the div2q deck")
     if divider_current <= 0.0:
         raise sim.SimulationError("div2q draws %.4g A from VREG: a probe or a sign is wrong" % divider_current)
+    fitted = path_gains(corner)
+    print("pump and filter decks: G_P %.2f uA/V, G_I %.2f uA/V at trim %d, R_P %.2f kohm, C_I + C2 %.2f pF"
+          % (fitted["g_p"] * 1e6, fitted["g_i"] * 1e6, TRIM, fitted["r_p"] / 1e3, fitted["c_int"] * 1e12),
+          file=sys.stderr)
 
     parameters = {"vco": oscillator_fit(band, preset), "div2q": {"iq": divider_current}}
     for block in ("vco", "div2q"):
         print("settling run: %s stand-in fitted at %s: %s" % (block, corner.name, ", ".join(
             "%s = %.6g" % item for item in sorted(parameters[block].items()))), file=sys.stderr)
-    settle_vi, settle_vreg = settling_preset(corner, preset, parameters)
-    print("settling run: VREG %.4f V at its operating point, preset VI = %.4f V" % (settle_vreg, settle_vi),
-          file=sys.stderr)
-    print("fits: %.0f CPU s" % (sim.cpu_seconds() - before), file=sys.stderr)
-    ten_folder, ten_text, ten_delay = ten_cycle_run(corner, preset["vi"])
-    settle_folder, settle_text, settle_delay = settling_run(corner, settle_vi, parameters)
-    # The two runs side by side: each is one ngspice on one thread, and the bench's time is then the longer one's.
+
+    # OPERATING POINTS
+    # The settling run's stand-in draws its tail current from t = 0, so VREG there sits at the deck's operating
+    # point, a few mV from the preset deck's once its tank runs; the stand-in tunes on VI against VREG, so VI moves
+    # with the difference. The ten-cycle run holds its tank at the common mode of its own operating point.
+    (ten_vi, ten_point), (op_vi, settle_point) = operating_points([
+        lambda vi: ten_operating_point(corner, vi),
+        lambda vi: settling_run(corner, vi, parameters, stop=OP_STOP, name="settle_op")[:2]], preset["vi"])
+    settle_vreg = settle_point["xdut.vreg"]
+    settle_vi = op_vi + settle_vreg - preset["vreg"]
+    settle_point["xdut.vc"] = settle_point["xdut.vi"] = settle_vi
+    tank = ((ten_point["xdut.tankp"] + ten_point["xdut.tankn"]) / 2, tank_start(preset["amplitude_v"]))
+    print("operating points: tank common mode %.4f V, start %.2f mV across it; settling run VREG %.4f V, "
+          "preset VI = %.4f V" % (tank[0], tank[1] * 1e3, settle_vreg, settle_vi), file=sys.stderr)
+    print("fits and operating points: %.0f CPU s" % (sim.cpu_seconds() - before), file=sys.stderr)
+
+    ten_folder, ten_text, ten_delay = ten_cycle_run(corner, ten_vi, tank, nodeset=ten_point)
+    settle_folder, settle_text, settle_delay = settling_run(corner, settle_vi, parameters, nodeset=settle_point)
+    # The two runs side by side: each is one ngspice on one thread.
     sim.run_decks([(ten_folder, ten_text), (settle_folder, settle_text)], workers=2)
     print("ten-cycle run: %.0f s, settling run: %.0f s of ngspice's analysis time (elapsed; the bench's CPU time "
           "is in cpu_s.txt)" % (cpu_of(ten_folder), cpu_of(settle_folder)), file=sys.stderr)
-    sim.report("preset_vi_v", preset["vi"])
+    sim.report("preset_vi_v", ten_vi)
     sim.report("settle_preset_vi_v", settle_vi)
     sim.report("band_vi_v", band["vi"])
 
-    ten_good, ten_slips, ten_figures = report_ten(corner, ten_folder, ten_delay, band)
-    settle_good, settle_slips, ppm, settle_figures = report_settle(corner, settle_folder, settle_delay)
+    ten_good, ten_slips, ten_figures, ten_preset = report_ten(corner, ten_folder, ten_delay, band, ten_vi, fitted)
+    settle_good, settle_slips, ppm, settle_figures, settle_preset = report_settle(corner, settle_folder,
+                                                                                 settle_delay, band, settle_vi)
     for name, value in list(ten_figures.items()) + list(settle_figures.items()):
         sim.report(name, value)
     print("figures ten_*, power_mw, init_ferr_mhz, en_h_max_v: ten-cycle run, every block on transistors "
@@ -698,6 +880,11 @@ def two_runs(corner):
     sim.report("locked", int(ten_good and settle_good))
     sim.report("freq_err_ppm", ppm)
     sim.report("cycle_slips", ten_slips + settle_slips)
+    for name, figures in (("ten-cycle run", ten_preset), ("settling run", settle_preset)):
+        print("%s preset: %s" % (name, ", ".join("%s = %.6g" % item for item in sorted(figures.items()))),
+              file=sys.stderr)
+    return {"ten": dict(ten_preset, edges=os.path.join(ten_folder, "edges.csv")),
+            "settle": dict(settle_preset, edges=os.path.join(settle_folder, "edges.csv"))}
 
 
 def run():
@@ -711,7 +898,6 @@ def run():
     if unknown:
         raise sim.SimulationError("no stand-in for %s" % ", ".join(unknown))
     corner = sim.Corner()
-    cosim.build(sim.ROOT)
     if options.deck == "two":
         if stand_ins:
             raise sim.SimulationError("--stand-ins serves the whole deck alone")
@@ -720,55 +906,46 @@ def run():
 
     if corner.name != "typ":
         raise sim.SimulationError("the whole deck runs at typ only; at %s use the two runs" % corner.name)
-    if "vco" in stand_ins:
-        # The stand-in's defaults give 6.4 GHz with VI 1.25 V below VREG.
-        vi, k_i = vco.VREG - vco.VP_QUIESCENT, 110e6
-    else:
-        band = vco.vi_for_frequency(corner, OVERRIDE_BAND, F_TARGET)
-        vi, k_i = regulated_preset(corner, band)["vi"], band["ki_hz_per_v"]
-    print("preset VI = %.4f V on band %d, K_I = %.1f MHz/V"
-          % (vi, OVERRIDE_BAND, k_i / 1e6), file=sys.stderr)
-    whole_run(corner, stand_ins, vi)
+    whole_run(corner, stand_ins)
 
 
-def whole_run(corner, stand_ins, vi):
-    # The REF delay that presets the phase error comes from the last whole run at typ; the run prints the preset
-    # it got, and a design change that moves the lock point shows there.
-    delay = REF_DELAY
-    stop = delay + PRE_PHASE + CYCLES * T_REF + 0.2e-9
+def whole_run(corner, stand_ins):
+    band = vco.vi_for_frequency(corner, OVERRIDE_BAND, F_TARGET)
+    preset = regulated_preset(corner, band)
+    vi = preset["vi"]
+    print("preset VI = %.4f V on band %d, K_I = %.1f MHz/V" % (vi, OVERRIDE_BAND, band["ki_hz_per_v"] / 1e6),
+          file=sys.stderr)
+    # The ten-cycle run's REF delay at typ, moved from its preset to PRESET_DEG; the run prints the preset it got.
+    delay = ref_delay_for(TEN_REF_DELAY["typ"], TEN_PRESET_DEG, PRESET_DEG)
+    tank = nodeset = None
+    if "vco" not in stand_ins:
+        (vi, nodeset), = operating_points([lambda v: (os.path.join(corner.folder, "whole_op"), deck(
+            corner, stand_ins, v, delay, OP_STOP, probes=OP_PROBES, title="tally-lock loop, operating point"))], vi)
+        tank = ((nodeset["xdut.tankp"] + nodeset["xdut.tankn"]) / 2, tank_start(preset["amplitude_v"]))
+    stop = delay + WHOLE_CYCLES * T_REF + RUN_ON
     folder = os.path.join(corner.folder, "run")
-    sim.run_deck(folder, deck(corner, stand_ins, vi, delay, stop))
+    sim.run_deck(folder, deck(corner, stand_ins, vi, delay, stop, tank=tank, nodeset=nodeset))
     sim.report("preset_vi_v", vi)
-    waves = analyse(folder, corner)
-    if not waves["enable"]:
-        raise sim.SimulationError("EN_SS never rose")
-    t_enable = waves["enable"][0]
-    print("EN_SS rose at %.3f ns" % (t_enable * 1e9), file=sys.stderr)
-    instants = [t for t in waves["instants"] if t > t_enable][:CYCLES]
-    if len(instants) < CYCLES:
-        raise sim.SimulationError("only %d sampling edges after EN_SS; PRE_PHASE too short?" % len(instants))
-    free = [t for t in waves["rising"] if t_enable - 1.5 * T_REF <= t <= t_enable]
-    init_ferr = measure.mean_frequency(free, free[0], free[-1]) - F_TARGET
-    phases = measure.sampled_phase(waves["rising"], instants)
+    waves = analyse(folder, corner, delay)
+    chosen = instants(waves, WHOLE_CYCLES + 1)
+    moments = [t for t, _ in chosen]
+    phases = measure.sampled_phase(waves["rising"], moments)
     errors, lock_point = measure.phase_errors(phases, 5)
     slips = measure.cycle_slips(errors)
-    window = (instants[CYCLES - 20], instants[-1])
+    window = (moments[-1 - FREQUENCY_CYCLES], moments[-1])
     frequency = measure.mean_frequency(waves["rising"], *window)
     power = measure.supply_power([(corner.vddh, measure.average(waves["stimes"], waves["iddh"], *window)),
                                   (corner.vdd, measure.average(waves["stimes"], waves["idd"], *window))])
     flag_end = waves["flag"][-1] > corner.vdd / 2
-    settled = max(abs(e) for e in errors[-10:]) < 10.0
+    settled = max(abs(e) for e in errors[-SETTLED_CYCLES:]) < SETTLED_DEG
     locked = int(slips == 0 and settled and not flag_end and waves["warm_state"])
     en_h_window = [v for t, v in zip(waves["stimes"], waves["en_h"]) if window[0] <= t <= window[1]]
-
-    with open(os.path.join(corner.folder, "loop_phase.csv"), "w") as handle:
-        handle.write("edge,time_ns,phase_deg,error_deg\n")
-        for index, (moment, phase, error) in enumerate(zip(instants, phases, errors)):
-            handle.write("%d,%.4f,%.3f,%.3f\n" % (index, moment * 1e9, phase, error))
-            print("edge %2d  t = %8.3f ns  phase error = %8.3f deg" % (index, moment * 1e9, error),
-                  file=sys.stderr)
+    rows = edge_table(waves, chosen, errors, os.path.join(folder, "edges.csv"))
+    for index, (moment, bank, error, vp, vi_edge) in enumerate(rows):
+        print("edge %2d  t = %8.3f ns  bank %s  error %8.3f deg  VP %.4f V  VI %.4f V"
+              % (index, moment * 1e9, "AB"[bank], error, vp, vi_edge), file=sys.stderr)
     print("lock point %.2f deg; REF delay %.1f ps gave a preset of %.1f deg, %.1f ps would give %.0f deg"
-          % (lock_point, delay * 1e12, errors[0], ref_delay_for(delay, errors[0]) * 1e12, PRESET_DEG),
+          % (lock_point, delay * 1e12, errors[0], ref_delay_for(delay, errors[0], PRESET_DEG) * 1e12, PRESET_DEG),
           file=sys.stderr)
 
     sim.report("locked", locked)
@@ -780,7 +957,7 @@ def whole_run(corner, stand_ins, vi):
     else:
         print("power_mw not reported: the run did not hold lock (%.1f mW over the window)" % (power * 1e3),
               file=sys.stderr)
-    sim.report("init_ferr_mhz", init_ferr / 1e6)
+    sim.report("init_ferr_mhz", free_running(waves, chosen, band, vi) / 1e6)
     sim.report("init_phase_deg", errors[0])
     sim.report("en_h_max_v", max(en_h_window))
     # Banks A and B take alternate edges: the even-odd difference of the settled phase is the f_ref/2 pattern.

@@ -112,23 +112,132 @@ def test_oscillator_fit_gives_the_preset_decks_frequency_there():
     assert fitted["f_carrier"] == 6.4e9
 
 
-def test_one_write_is_the_whole_decks_second_write():
-    assert loop.one_write(3, 3) == [(0, 0, 0xDF)]
-    assert loop.warm_start_writes(3, 3)[1][2] == 0xDF
+def test_warm_ctrl_and_the_outputs_high_in_warm():
+    assert loop.warm_ctrl(3, 1) == loop.trim_field(1) << 6 | 0x1F
+    assert loop.trim_field(loop.TRIM) in range(4)
+    high = loop.warm_high(3, 1)
+    assert {"EN_SS", "BYP", "LD_RST", "BANK1", "BANK0", "TRIM0"} <= set(high)
+    assert not {"BANK2", "TRIM1", "EN_H", "EN_FLL", "PRE", "LOCK", "VIM_EN"} & set(high)
+    ctrl = loop.warm_ctrl(3, 1)
+    assert {"RG_RDATA%d" % bit for bit in range(8) if ctrl >> bit & 1} <= set(high)
+    assert "BANK2" in loop.warm_high(4, 2) and "TRIM1" in loop.warm_high(4, 2)
+    assert "BANK0" not in loop.warm_high(4, 2)
 
+
+def test_high_mask_orders_the_outputs_from_the_top_bit():
+    assert loop.cosim.high_mask(["EN_SS"]) == 1 << 22
+    assert loop.cosim.high_mask(["RG_RDATA0"]) == 1
+    assert loop.cosim.high_mask(["BANK0", "BANK0"]) == 1 << 15
+    with pytest.raises(sim.SimulationError):
+        loop.cosim.high_mask(["EN_SSS"])
+
+
+def test_tank_start_rings_at_the_preset_amplitude():
+    start = loop.tank_start(1.086)
+    impedance = 2 * math.pi * loop.F_TARGET * loop.COIL_L
+    assert math.hypot(start, impedance * start / loop.COIL_R) == pytest.approx(0.543)
+    assert loop.tank_start(2.172) == pytest.approx(2 * start)
+    with pytest.raises(sim.SimulationError):
+        loop.tank_start(0.0)
+
+
+def test_ref_delay_for_moves_the_sample_and_folds_into_one_tank_period():
+    period = 1 / loop.F_TARGET
+    later = loop.ref_delay_for(loop.REF_EARLIEST + 0.01e-9, 10.0, 55.0)
+    assert later == pytest.approx(loop.REF_EARLIEST + 0.01e-9 + period / 8)
+    folded = loop.ref_delay_for(loop.REF_EARLIEST + 0.01e-9, 100.0, 20.0)
+    assert folded == pytest.approx(loop.REF_EARLIEST + 0.01e-9 - 80 / 360 * period + period)
+    assert loop.REF_EARLIEST <= folded < loop.REF_EARLIEST + period
+
+
+def sampled_loop(start_deg, fitted, pump_share=1.0, integral_sign=1.0, edges=11):
+    """Errors, VP and VI less VREG at each edge of a sampled loop with the given pump and integral path."""
+    gain = 0.19 * math.pi / 180
+    k_p, k_i = 40e6, 155e6
+    errors, pump_output, integral = [start_deg], [], [-1.175]
+    for _ in range(edges):
+        held = gain * errors[-1]
+        pump_output.append(1.25 + pump_share * fitted["g_p"] * fitted["r_p"] * held)
+        step = integral_sign * fitted["g_i"] * held * loop.T_REF / fitted["c_int"]
+        shift = k_p * (pump_output[-1] - 1.25) + k_i * (integral[-1] + step + 1.175)
+        integral.append(integral[-1] + step)
+        errors.append(errors[-1] - 360 * shift * loop.T_REF)
+    return errors[:edges], gain, pump_output, integral[:edges]
+
+
+FITTED = {"g_p": 82.7e-6, "r_p": 6430.0, "g_i": 62.0e-6, "c_int": 105.7e-12}
+
+
+def test_gain_check_passes_the_decks_own_loop():
+    errors, gain, pump_output, integral = sampled_loop(20.0, FITTED)
+    found = loop.gain_check(errors, gain, pump_output, integral, FITTED)
+    assert found["ok"]
+    assert found["vp_ratio"] == pytest.approx(1.0)
+    assert found["vi_ratio"] == pytest.approx(1.0)
+
+
+def test_gain_check_fails_a_pump_at_a_third_and_a_reversed_integral_path():
+    errors, gain, pump_output, integral = sampled_loop(20.0, FITTED, pump_share=1 / 3)
+    weak = loop.gain_check(errors, gain, pump_output, integral, FITTED)
+    assert not weak["ok"]
+    assert weak["vp_ratio"] == pytest.approx(1 / 3)
+    errors, gain, pump_output, integral = sampled_loop(20.0, FITTED, integral_sign=-1.0)
+    reversed_path = loop.gain_check(errors, gain, pump_output, integral, FITTED)
+    assert not reversed_path["ok"]
+    assert reversed_path["vi_ratio"] == pytest.approx(-1.0)
+    assert reversed_path["vp_ratio"] == pytest.approx(1.0)
+
+
+def test_gain_check_leaves_out_the_pump_leaving_its_operating_point():
+    errors, gain, pump_output, integral = sampled_loop(40.0, FITTED)
+    # VP still at its operating-point level over the first edges, and no VP reading for the last edge
+    lagging = [1.25, 1.25, 1.25] + pump_output[3:-1]
+    found = loop.gain_check(errors, gain, lagging, integral, FITTED)
+    assert found["vp_ratio"] == pytest.approx(1.0)
+    assert found["ok"]
+    assert not loop.gain_check(errors, gain, lagging, integral, FITTED, first=0)["ok"]
+
+
+def test_gain_check_judges_each_path_by_its_own_window():
+    errors, gain, pump_output, integral = sampled_loop(-20.0, FITTED)
+    assert loop.gain_check(errors, gain, pump_output, integral, FITTED)["ok"]
+    for share, good in ((2.5, False), (1.8, True), (0.6, True), (0.4, False)):
+        scaled = [integral[0] + share * (v - integral[0]) for v in integral]
+        found = loop.gain_check(errors, gain, pump_output, scaled, FITTED)
+        assert found["vi_ratio"] == pytest.approx(share)
+        assert found["ok"] == good
+    for share, good in ((1.3, False), (1.2, True), (0.8, True), (0.7, False)):
+        scaled = [1.25 + share * (v - 1.25) for v in pump_output]
+        assert loop.gain_check(errors, gain, scaled, integral, FITTED)["ok"] == good
+
+
+def test_gain_check_fails_on_garbled_input():
+    errors, gain, pump_output, integral = sampled_loop(-20.0, FITTED)
+    with pytest.raises(sim.SimulationError):
+        loop.gain_check(errors[:-1], gain, pump_output, integral, FITTED)
+    with pytest.raises(sim.SimulationError):
+        loop.gain_check(errors, gain, pump_output, integral, dict(FITTED, r_p=0.0))
+    with pytest.raises(sim.SimulationError):
+        loop.gain_check(errors, 0.0, pump_output, integral, FITTED)
+    with pytest.raises(sim.SimulationError):
+        loop.gain_check(errors[:6], gain, pump_output[:6], integral[:6], FITTED)
+    balanced = [5.0, 5.0, 5.0, 2.0, -1.0, 1.0, -2.0, 0.0]
+    with pytest.raises(sim.SimulationError):
+        loop.gain_check(balanced, gain, [1.25 + 0.001 * e for e in balanced], [0.0] * 8, FITTED)
 
 
 def test_ten_verdict_each_condition():
     cycles = [32.02] * 10
     errors = [20.0, 10.0, -5.0, -30.0, -20.0]
-    assert loop.ten_verdict(cycles, 1, errors, False, True)
-    assert not loop.ten_verdict([32.02] * 9 + [31.4], 1, errors, False, True)
-    assert not loop.ten_verdict(cycles, -1, errors, False, True)
-    assert not loop.ten_verdict(cycles, 1, errors[:-1] + [-93.0], False, True)
-    assert not loop.ten_verdict(cycles, 1, errors, True, True)
-    assert not loop.ten_verdict(cycles, 1, errors, False, False)
+    assert loop.ten_verdict(cycles, 1, errors, False, True, True)
+    assert not loop.ten_verdict([32.02] * 9 + [31.4], 1, errors, False, True, True)
+    assert not loop.ten_verdict(cycles, -1, errors, False, True, True)
+    assert not loop.ten_verdict(cycles, 1, errors[:-1] + [-93.0], False, True, True)
+    assert not loop.ten_verdict(cycles, 1, errors, True, True, True)
+    assert not loop.ten_verdict(cycles, 1, errors, False, False, True)
+    assert not loop.ten_verdict(cycles, 1, errors, False, True, False)
     with pytest.raises(sim.SimulationError):
-        loop.ten_verdict([], 1, errors, False, True)
+        loop.ten_verdict([], 1, errors, False, True, True)
 
 
 def test_phase_crossings_of_a_steady_and_an_offset_stand_in():
@@ -154,14 +263,54 @@ def test_phase_crossings_of_a_phase_running_backwards_or_garbled_input_fail():
         loop.phase_crossings(times[:1], [0.0])
 
 
-def test_free_running_error_known_offsets_either_way():
-    enable = 60e-9
-    slow = tank_crossings(6.4e9 - 2e6, 80e-9)
-    fast = tank_crossings(6.4e9 + 5e5, 80e-9)
-    assert loop.free_running_error(slow, enable) == pytest.approx(-2e6, abs=2e4)
-    assert loop.free_running_error(fast, enable) == pytest.approx(5e5, abs=2e4)
+def control_waves(vp_excursion, vi_excursion, vreg=2.5, stop=60e-9):
+    times = [k * 1e-10 for k in range(int(stop / 1e-10) + 1)]
+    return {"ctimes": times, "vreg": [vreg] * len(times), "vp": [vreg / 2 + vp_excursion] * len(times),
+            "vi": [1.32 + vi_excursion] * len(times)}
+
+
+BAND = {"kp_hz_per_v": 40e6, "ki_hz_per_v": 155e6}
+
+
+def test_free_running_takes_each_path_off_the_mean_frequency():
+    chosen = [(1e-9 + k * loop.T_REF, k % 2) for k in range(11)]
+    waves = control_waves(0.0, 0.0)
+    waves["rising"] = tank_crossings(6.4e9 - 2e6, 60e-9)
+    assert loop.free_running(waves, chosen, BAND, 1.32) == pytest.approx(-2e6, abs=2e4)
+    # VP 25 mV up and VI 2 mV up account for 1.31 MHz of a tank 0.81 MHz fast: 0.5 MHz slow free-running.
+    waves = control_waves(0.025, 0.002)
+    waves["rising"] = tank_crossings(6.4e9 + 0.81e6, 60e-9)
+    assert loop.free_running(waves, chosen, BAND, 1.32) == pytest.approx(-0.5e6, abs=2e4)
+    waves["rising"] = tank_crossings(6.4e9, 30e-9)
     with pytest.raises(sim.SimulationError):
-        loop.free_running_error(tank_crossings(6.4e9, 50e-9), enable)
+        loop.free_running(waves, chosen, BAND, 1.32)
+
+
+def test_operating_point_reads_the_node_voltages_at_t_0(tmp_path):
+    raw = ["Title: * op", "Plotname: Transient Analysis", "Flags: real", "No. Variables: 4", "No. Points: 2",
+           "Variables:", "\t0\ttime\ttime", "\t1\tv(xdut.vreg)\tvoltage", "\t2\ti(vvdd)\tcurrent",
+           "\t3\tv(xdut.tankp)\tvoltage", "Values:", " 0\t0.0", "\t2.49", "\t-0.01", "\t2.4944", "",
+           " 1\t1e-12", "\t2.5", "\t-0.01", "\t2.5"]
+    (tmp_path / "op.raw").write_text("\n".join(raw) + "\n")
+    assert loop.operating_point(str(tmp_path)) == {"xdut.vreg": 2.49, "xdut.tankp": 2.4944}
+    (tmp_path / "op.raw").write_text("\n".join(raw[:12]) + "\n")
+    with pytest.raises(sim.SimulationError):
+        loop.operating_point(str(tmp_path))
+    (tmp_path / "op.raw").write_text("\n".join(raw).replace(" 0\t0.0", " 0\t1e-12") + "\n")
+    with pytest.raises(sim.SimulationError):
+        loop.operating_point(str(tmp_path / "missing"))
+    with pytest.raises(sim.SimulationError):
+        loop.operating_point(str(tmp_path))
+
+
+def test_edge_table_writes_each_edge(tmp_path):
+    waves = control_waves(0.01, 0.0)
+    chosen = [(1e-9, 0), (6e-9, 1)]
+    rows = loop.edge_table(waves, chosen, [12.0, 8.5], str(tmp_path / "edges.csv"))
+    text = (tmp_path / "edges.csv").read_text().splitlines()
+    assert text[0] == "edge,time_s,bank,error_deg,vp_v,vi_v"
+    assert text[2].startswith("1,6.000000e-09,B,8.5000,1.260000,1.320000")
+    assert rows[0][1] == 0 and rows[1][2] == 8.5
 
 
 class FakeCorner:

@@ -18,3 +18,7 @@ On 19fe976 the run held lock and did not slip. Its sampled phase still crept tow
 The fc15f30 run was the `signoff run` of that commit's clean-clone CI, when the whole deck was still sign-off's run
 at typ. The 19fe976 run is `make loop CORNER=typ DECK=whole` on a clean clone, run beside that commit's CI. It
 printed no model_err_pct, because the comparison with the model is not built.
+
+Since the loop bench's runs start at t = 0 in the warm-start state, the whole deck starts the same way: the logic in
+WARM from the operating point, the tank from an initial condition across it, and 40 reference cycles from the first
+sampling edge, with no register write or reset release on transistors. It has not been run since that change.
