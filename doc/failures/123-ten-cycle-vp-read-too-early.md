@@ -14,7 +14,13 @@ first samples.
 
 **Fix.** The check reads VP at the end of each hold (4.9 ns after its edge) and leaves out the first three edges,
 over which VP leaves its operating-point level: VP's slope over edges 3 to 9, and VI's change from edge 3 to edge 10
-against the errors of edges 3 to 9. On the same run the ratios are 0.83 and 0.80, and ten_ok is 1. VP's 5 ns is
+against the errors of edges 3 to 9. On the same run the ratios are 0.83 and 0.80, and ten_ok is 1.
+A second run at typ (REF delay 1298.3 ps, preset 16.5 degrees) then read 0.86 and 0.64: VI moved -0.35 mV against
+-0.54 mV. From a 20 degree preset the integral step over the seven cycles judged is about half a millivolt, and the
+pump's slow output takes a share of each cycle's charge that the DC deck does not see, so VI's step is judged within a
+factor of two and VP's slope within 25 %. Both still fail a pump at a third of its gain and an integral path of the
+wrong sign. That the integral path delivers 0.64 to 0.80 of the DC decks' figure in the loop belongs with the model's
+comparison against the transistors. VP's 5 ns is
 slower than R_P with the P varactor alone would give; its cause was not looked for here, and the linear model does
 not hold it.
 
