@@ -152,10 +152,11 @@ TEN_REF_DELAY = {"typ": 1.2998e-9, "ss": 1.3053e-9, "ff": 1.2406e-9}
 SETTLE_REF_DELAY = {"typ": 1.2321e-9, "ss": 1.2441e-9, "ff": 1.3321e-9}
 
 # TANK START
-# The tank starts from an initial condition across it in place of a kick: TP - TN held at TANK_START times the
-# preset deck's amplitude through the operating point. That drives a current of a/R through the coil's windings, and
-# from both the tank rings at sqrt(1 + (omega L / R)^2) times a, which is the preset deck's swing. The common mode is
-# the tank's own at the operating point, so that the held nodes draw nothing from VREG.
+# The tank starts from an initial condition across it in place of a kick: TP - TN held at a through the operating
+# point. That drives a current of a/R through the coil's windings, and from both the tank rings at
+# sqrt(1 + (omega L / R)^2) times a, which a makes the preset deck's swing (at typ 1.092 V pp over the first ns
+# against the preset deck's 1.086). The common mode is the tank's own at the operating point, so that the held nodes
+# draw nothing from VREG.
 COIL_L = 0.8e-9         # coil_pi's two windings
 COIL_R = 2 * 1.52       # their metal loss
 
