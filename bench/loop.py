@@ -148,8 +148,8 @@ REF_EARLIEST = 1.2e-9
 PRESET_DEG = 45.0
 TEN_PRESET_DEG = 20.0
 # REF delay for the run's preset, from the last run of that deck at that corner (first rising edge of REF).
-TEN_REF_DELAY = {"typ": 1.2998e-9, "ss": 1.3053e-9, "ff": 1.2406e-9}
-SETTLE_REF_DELAY = {"typ": 1.2321e-9, "ss": 1.2441e-9, "ff": 1.3321e-9}
+TEN_REF_DELAY = {"typ": 1.2998e-9, "ss": 1.3053e-9, "ff": 1.2429e-9}
+SETTLE_REF_DELAY = {"typ": 1.2321e-9, "ss": 1.2441e-9, "ff": 1.3313e-9}
 
 # TANK START
 # The tank starts from an initial condition across it in place of a kick: TP - TN held at a through the operating
