@@ -5,7 +5,7 @@ corner, which it does at every corner here. Sign-off therefore runs the two runs
 default), side by side, and the bench's budget is 30 CPU minutes a corner with its fits:
   ten-cycle run   every analog block on transistors (the coil is its pi model) and the logic through d_cosim,
                   started in lock: ten reference cycles from the first sampling edge. A per-corner REF delay puts
-                  the first sample some 20 degrees from the lock point, which is the samplers' own zero, from a
+                  the first sample some 40 degrees from the lock point, which is the samplers' own zero, from a
                   straight-line fit of each edge's held sample (VA or VB, read 1 ns after the edge) against the
                   sampled phase.
   settling run    80 reference cycles from the first sampling edge, with vco, div2q, div2h, cml2cmos and tspc2 as
@@ -146,10 +146,13 @@ def warm_high(band, trim):
 REF_MEAN = 0.4
 REF_EARLIEST = 1.2e-9
 PRESET_DEG = 45.0
-TEN_PRESET_DEG = 20.0
-# REF delay for the run's preset, from the last run of that deck at that corner (first rising edge of REF).
-TEN_REF_DELAY = {"typ": 1.2998e-9, "ss": 1.3053e-9, "ff": 1.2429e-9}
-SETTLE_REF_DELAY = {"typ": 1.2321e-9, "ss": 1.2441e-9, "ff": 1.3313e-9}
+# The ten-cycle run starts 40 degrees from the lock point, so that the integral step over the cycles judged stands
+# clear of the pump's offset and switching charge: from 11.9 degrees at ss VI moved +0.03 mV against -0.23 mV.
+TEN_PRESET_DEG = 40.0
+# REF delay for the run's preset (first rising edge of REF), from the last run of that deck at that corner; the
+# ten-cycle run's moved by 20 degrees from the delays that gave 20 degrees there.
+TEN_REF_DELAY = {"typ": 1.3085e-9, "ss": 1.3175e-9, "ff": 1.2516e-9}
+SETTLE_REF_DELAY = {"typ": 1.2321e-9, "ss": 1.2430e-9, "ff": 1.3313e-9}
 
 # TANK START
 # The tank starts from an initial condition across it in place of a kick: TP - TN held at a through the operating
@@ -180,7 +183,7 @@ PATH_SETTLE_EDGES = 3
 # Power is taken over the last reference cycles of the ten, where the loop has held for longest.
 POWER_CYCLES = 5
 # The P and I paths against the pump and filter decks: VP's slope within 25 % of the fits, VI's step within a factor
-# of two. The step from a 20 degree preset is some 0.5 mV over the seven cycles judged, and the pump's output takes
+# of two. The step from a 16 degree preset was 0.35 mV over the seven cycles judged, and the pump's output takes
 # some 5 ns to follow each new sample, a share of each cycle's charge that the DC deck does not see: at typ the step
 # read 0.64 and 0.80 of the fits from presets of 16 and 61 degrees (failure note 123). A factor of two still fails
 # a pump at a third of its gain and an integral path of the wrong sign.
