@@ -22,4 +22,8 @@ size of what the DC deck does not hold (its zero-input current alone is 0.07 mV 
 ten-cycle run therefore starts 40 degrees from the lock point, with each corner's REF delay moved by 20 degrees
 from the delay that gave 20 degrees.
 
+The ten-cycle run alone at ss with its moved REF delay (1317.5 ps), run by hand with the bench's deck and its own
+report: preset 33.2 degrees, 320 cycles, no slip, VP ratio 0.88, VI ratio 0.57 (VI -0.51 mV against -0.89 mV),
+ten_ok 1 and 49.9 mW. The settling run at ss was not run again.
+
 **Shown by.** The loop bench at ss; the first run's own figures were not printed.
