@@ -28,7 +28,7 @@ with a phase error). The logic comes from tb/tally_logic_warm.sv, which cosim.py
 own: the sequencer in WARM with CTRL holding the override band, warm start, enable and the operating pump trim, the
 reset synchroniser released and PG synchronised high, so that no register write, reset release or synchroniser runs
 on transistors. RST_N is held high and the register port low from t = 0. The CTRL trim field is written by
-trim_field() from linear_loop.TRIM; the codes.txt of each run shows the trim and bank that the pump and tank saw, and
+linear_loop.field_for() from linear_loop.TRIM; the codes.txt of each run shows the trim and bank that the pump and tank saw, and
 a run whose codes leave the preset fails. refdet's timer starts cleared (.ic), so that REF_LOST is low from the
 operating point on.
 
@@ -92,9 +92,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 
 import cosim  # noqa: E402
 import linear_loop  # noqa: E402
+import match  # noqa: E402
 import measure  # noqa: E402
-import model  # noqa: E402
-import pump  # noqa: E402
 import sim  # noqa: E402
 import vco  # noqa: E402
 
@@ -108,18 +107,13 @@ CLK_CFG_LOAD = "200f"
 WHOLE_CYCLES = 40
 
 
-def trim_field(trim):
-    """CTRL[7:6] that gives the pump trim code trim, as the logic decodes the field."""
-    return trim
-
-
 # WARM START AT t = 0
 CTRL_ENABLE, CTRL_WARM, CTRL_OVERRIDE = 1, 1 << 1, 1 << 2
 
 
 def warm_ctrl(band, trim):
     """CTRL in the warm-start state: override band, warm start, enable and the operating trim."""
-    return trim_field(trim) << 6 | band << 3 | CTRL_OVERRIDE | CTRL_WARM | CTRL_ENABLE
+    return linear_loop.field_for(trim) << 6 | band << 3 | CTRL_OVERRIDE | CTRL_WARM | CTRL_ENABLE
 
 
 def warm_high(band, trim):
@@ -561,18 +555,35 @@ def divider_deck(corner, band):
     return sim.deck_text(corner, "div2q current at 6.4 GHz for its stand-in", body, control=control)
 
 
-def path_gains(corner):
-    """G_P, G_I at the operating trim, R_P and C_I + C2, from the model bench's pump and filter decks at this
-    corner."""
-    folder = corner.folder
-    jobs = [(os.path.join(folder, "fit_gmpump"), pump.gmpump_deck(corner)),
-            (os.path.join(folder, "fit_lpfz"), pump.lpf_deck(corner)),
-            (os.path.join(folder, "fit_lpf"), model.lpf_deck(corner))]
-    gmpump, lpfz, lpf = sim.run_decks(jobs)
-    pumps = model.pump_values(gmpump)
-    filters = model.lpf_values(lpf)
-    return {"g_p": pumps["pump_g_p_%d" % TRIM], "g_i": pumps["pump_g_i_%d" % TRIM],
-            "r_p": model.proportional_values(lpfz)["lpf_r_p"], "c_int": filters["lpf_c_i"] + filters["lpf_c_2"]}
+def path_gains(params):
+    """G_P and G_I at the operating trim, R_P and C_I + C2 from the model's loop fits."""
+    return {"g_p": params["pump_g_p_%d" % TRIM], "g_i": params["pump_g_i_%d" % TRIM], "r_p": params["lpf_r_p"],
+            "c_int": params["lpf_c_i"] + params["lpf_c_2"]}
+
+
+def model_edges(path):
+    """A run's edges.csv as the model comparison takes them: edge, time_s, bank (0 for A) and error_deg."""
+    if not os.path.isfile(path):
+        raise sim.SimulationError("no edge table %s" % path)
+    with open(path) as handle:
+        lines = handle.read().split()
+    if not lines or lines[0] != "edge,time_s,bank,error_deg,vp_v,vi_v":
+        raise sim.SimulationError("%s: not an edge table" % path)
+    rows = []
+    for line in lines[1:]:
+        fields = line.split(",")
+        if len(fields) != 6 or fields[2] not in ("A", "B"):
+            raise sim.SimulationError("%s: bad row %r" % (path, line))
+        rows.append({"edge": int(fields[0]), "time_s": float(fields[1]), "bank": "AB".index(fields[2]),
+                     "error_deg": float(fields[3])})
+    return rows
+
+
+def model_preset(preset, band):
+    """The model's start from a run's preset: the free-running error moved from VP at VREG/2, where the run's
+    figure holds it, to VP at t = 0, where the model starts."""
+    return {"error_deg": preset["error_deg"], "vp_v": preset["vp_v"], "vi_v": preset["vi_v"],
+            "ferr_hz": preset["free_running_hz"] + band["kp_hz_per_v"] * (preset["vp_v"] - preset["vreg_v"] / 2)}
 
 
 def edge_table(waves, chosen, errors, path):
@@ -837,7 +848,9 @@ def two_runs(corner):
     divider_current = sim.need(divider, "idiv2q", "in the div2q deck")
     if divider_current <= 0.0:
         raise sim.SimulationError("div2q draws %.4g A from VREG: a probe or a sign is wrong" % divider_current)
-    fitted = path_gains(corner)
+    params = match.fit_params(corner, OVERRIDE_BAND, preset,
+                              {"osc_k_p": band["kp_hz_per_v"], "osc_k_i": band["ki_hz_per_v"]})
+    fitted = path_gains(params)
     print("pump and filter decks: G_P %.2f uA/V, G_I %.2f uA/V at trim %d, R_P %.2f kohm, C_I + C2 %.2f pF"
           % (fitted["g_p"] * 1e6, fitted["g_i"] * 1e6, TRIM, fitted["r_p"] / 1e3, fitted["c_int"] * 1e12),
           file=sys.stderr)
@@ -887,6 +900,16 @@ def two_runs(corner):
     for name, figures in (("ten-cycle run", ten_preset), ("settling run", settle_preset)):
         print("%s preset: %s" % (name, ", ".join("%s = %.6g" % item for item in sorted(figures.items()))),
               file=sys.stderr)
+
+    # MODEL AGAINST THE RUNS
+    # model_match judges the ten-cycle run, every block on transistors; the settling run's figure is printed.
+    spent = sim.cpu_seconds()
+    for name, label, folder, figures in (("model_err_pct", "ten-cycle run", ten_folder, ten_preset),
+                                         ("settle_model_err_pct", "settling run", settle_folder, settle_preset)):
+        pct, _ = match.compare(os.path.join(corner.folder, "match_" + os.path.basename(folder)), label,
+                               model_edges(os.path.join(folder, "edges.csv")), model_preset(figures, band), params)
+        sim.report(name, pct)
+    print("model runs: %.0f CPU s" % (sim.cpu_seconds() - spent), file=sys.stderr)
     return {"ten": dict(ten_preset, edges=os.path.join(ten_folder, "edges.csv")),
             "settle": dict(settle_preset, edges=os.path.join(settle_folder, "edges.csv"))}
 

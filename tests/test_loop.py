@@ -113,8 +113,8 @@ def test_oscillator_fit_gives_the_preset_decks_frequency_there():
 
 
 def test_warm_ctrl_and_the_outputs_high_in_warm():
-    assert loop.warm_ctrl(3, 1) == loop.trim_field(1) << 6 | 0x1F
-    assert loop.trim_field(loop.TRIM) in range(4)
+    assert loop.warm_ctrl(3, 1) == loop.linear_loop.field_for(1) << 6 | 0x1F
+    assert loop.linear_loop.field_for(loop.TRIM) == 0
     high = loop.warm_high(3, 1)
     assert {"EN_SS", "BYP", "LD_RST", "BANK1", "BANK0", "TRIM0"} <= set(high)
     assert not {"BANK2", "TRIM1", "EN_H", "EN_FLL", "PRE", "LOCK", "VIM_EN"} & set(high)
