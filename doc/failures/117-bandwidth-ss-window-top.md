@@ -18,9 +18,17 @@ centred at 1.55 V), so band 3's slope over the window's last 0.1 V is 39.8 MHz/V
 there when the tank has drifted some 100 MHz down after lock (band 3 reaches 6.500 GHz at 1.87 V at ss), and
 CENTRE moves it only once VI leaves the window.
 
-**Fix.** Not made here, because the pump and the filter are being changed separately. The crossover must rise by
-some 10 % at ss with the zero where it is, for example with the pump bias that tracks the sampled amplitude of
-failure note 82. A larger K_I at the window's ends alone would not serve: at the preset point the same loop is
-3.23 MHz wide.
+**Fix.** In lpf, R_P and C_I + C2 are scaled by 1.15 together (R_PS 18.8 to 26.2 um, R_P 6.46 to 7.43 kohm; the ten
+C_I plates 81.65 to 75.8 um a side), so that both paths of the loop gain rise by 15 % and the zero stays where it
+was. A trim step would have raised the gain by 25 % and put ff near 8 MHz. The model bench (schematic, pump and
+filter of this commit) then reads, as the worst of every band at both ends of vimon's window:
+
+| corner | worst point | bw (MHz) | pm (deg) | at the preset VI: bw (MHz), fz (MHz) |
+|---|---|---|---|---|
+| typ | band 3 at the preset VI | 5.61 | 73.2 | 5.61, 0.693 |
+| ss | band 3, VI 1.77 to 1.87 V | 3.22 | 73.4 | 3.67, 0.555 |
+| ff | band 3 at the preset VI | 7.11 | 70.9 | 7.11, 0.973 |
+
+The helper loop's zero with C_I moves from 120 to 140 kHz.
 
 **Shown by.** The model bench at ss, which prints every operating point on stderr and takes the worst as bw_mhz.
