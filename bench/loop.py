@@ -29,8 +29,10 @@ own: the sequencer in WARM with CTRL holding the override band, warm start, enab
 reset synchroniser released and PG synchronised high, so that no register write, reset release or synchroniser runs
 on transistors. RST_N is held high and the register port low from t = 0. The CTRL trim field is written by
 linear_loop.field_for() from linear_loop.TRIM; the codes.txt of each run shows the trim and bank that the pump and tank saw, and
-a run whose codes leave the preset fails. refdet's timer starts cleared (.ic), so that REF_LOST is low from the
-operating point on.
+a run whose codes leave the preset fails. EN_SS, BYP and VIM_EN rise with the logic's first evaluation, 0.1 ns
+into the run: the whole deck's operating point fails with the pump and the bypass on (failure note 126), and the
+pump's turn-on moves the tank by under half a degree (failure note 110). refdet's timer starts cleared (.ic), so that
+REF_LOST is low from the operating point on.
 
 Drive: REF is a 0.8 V pp 200 MHz trapezoid with 100 ps edges from a 50 ohm source. It sits at its mean (0.4 V)
 through the operating point and falls at t = 0, so that refbuf's coupling capacitor starts with its running
@@ -117,20 +119,24 @@ def warm_ctrl(band, trim):
 
 
 def warm_high(band, trim):
-    """The logic's outputs that are high on entering WARM and from the operating point on: EN_SS, BYP, LD_RST, the
-    bank and trim codes, and RG_RDATA reading CTRL.
+    """The logic's outputs that are high on entering WARM and from the operating point on: LD_RST, the bank and trim
+    codes, and RG_RDATA reading CTRL.
 
-    VIM_EN rises with the logic's first evaluation, 0.1 ns into the run: with vimon's comparators enabled as well, the
-    ten-cycle deck's operating point failed at typ (timestep too small), where it converged with any one of VIM_EN,
-    LD_RST or the bank left low. LO and HI reach the sequencer only at the end of a lock window, which no run
-    reaches."""
-    high = ["EN_SS", "BYP", "LD_RST"]
+    EN_SS, BYP and VIM_EN rise with the logic's first evaluation, 0.1 ns into the run, which the pump's turn-on
+    leaves within half a degree and 14 kHz of tank (failure note 110). With vimon's comparators enabled at the
+    operating point the ten-cycle deck's operating point failed at typ, and with the pump and the bypass on there as
+    well it failed at typ and ff at each of the three VIs tried (failure note 126). LO and HI reach the sequencer
+    only at the end of a lock window, which no run reaches."""
+    high = ["LD_RST"]
     high += ["BANK%d" % bit for bit in range(3) if band >> bit & 1]
     high += ["TRIM%d" % bit for bit in range(2) if trim >> bit & 1]
     ctrl = warm_ctrl(band, trim)
     high += ["RG_RDATA%d" % bit for bit in range(8) if ctrl >> bit & 1]
     return high
 
+
+# The logic's first evaluation (d_cosim's output delay) and the bridge's edge.
+TURN_ON = 0.2e-9
 
 # REF
 # REF starts at its mean level through the operating point and falls at t = 0, so that refbuf's coupling capacitor
@@ -296,15 +302,19 @@ def deck(corner, stand_ins, vi, ref_delay, stop, tank=None, parameters=None, pro
 
 def analyse(folder, corner, ref_delay):
     """The run's waveforms, its sampling instants after REF's first rising edge, and whether the logic held the
-    warm-start state over the whole run (EN_SS high, EN_H low, the bank and trim codes as preset, BYP high)."""
+    warm-start state over the whole run (EN_SS and BYP high from TURN_ON on, EN_H low, the bank and trim codes as
+    preset)."""
     times, tank, clock0, clock1, _ = sim.read_columns(os.path.join(folder, "tank.txt"), 4)
     stimes, iddh, idd, en_ss, en_h, lock, flag = sim.read_columns(os.path.join(folder, "supply.txt"), 6)
     ctimes, vp, vi, _, _, vreg = sim.read_columns(os.path.join(folder, "control.txt"), 5)
-    codes = sim.read_columns(os.path.join(folder, "codes.txt"), 6)[1:]
+    code_times, *codes = sim.read_columns(os.path.join(folder, "codes.txt"), 6)
     labelled = sorted([(t, 0) for t in measure.crossings(times, clock0, corner.vdd / 2, rising=False)]
                       + [(t, 1) for t in measure.crossings(times, clock1, corner.vdd / 2, rising=False)])
     expected = [TRIM >> 1 & 1, TRIM & 1, OVERRIDE_BAND >> 2 & 1, OVERRIDE_BAND >> 1 & 1, OVERRIDE_BAND & 1, 1]
-    warm_state = (min(en_ss) > corner.vdd / 2 and max(en_h) < corner.vdd / 2
+    # EN_SS and BYP rise with the logic's first evaluation; from TURN_ON on they must hold like the codes.
+    codes[-1] = [level for moment, level in zip(code_times, codes[-1]) if moment >= TURN_ON]
+    warm_state = (min(level for moment, level in zip(stimes, en_ss) if moment >= TURN_ON) > corner.vdd / 2
+                  and max(en_h) < corner.vdd / 2
                   and all(held_at(wave, level, corner.vdd) for wave, level in zip(codes, expected)))
     return dict(times=times, rising=measure.crossings(times, tank, 0.0, rising=True),
                 labelled=[(t, bank) for t, bank in labelled if t > ref_delay], stimes=stimes, iddh=iddh, idd=idd,
