@@ -1,0 +1,27 @@
+# 126: the whole deck found no operating point with the pump and the bypass on
+
+**Seen.** Loop bench at typ and ff (`signoff sim ... loop`, schematic, gmpump with its mirrors biased while off and
+lpf with the bypass dummies of failure note 110): every operating-point deck of the ten-cycle run stopped with
+"timestep too small" after gmin and source stepping had failed, at VI 1.3206, 1.3216 and 1.3196 V at typ and at
+1.6090 and 1.6100 V at ff. The settling run's deck failed at its first VI at typ and ss. With the earlier pump, the
+same decks converged with EN_SS, BYP and the other warm-start outputs high from the operating point on.
+
+**Cause.** The whole deck's operating point converges only narrowly (failure notes 08 and 121). The pump now keeps
+its mirrors biased and steers their currents between the outputs and a dump node, so with EN_SS high at the
+operating point both halves of each steering pair sit near the switching level. On the failing typ deck, copies with
+one output left low gave:
+
+| left low at the operating point | operating point |
+|---|---|
+| EN_SS | fails |
+| BYP | fails |
+| LD_RST | fails |
+| EN_SS and BYP | converges |
+
+Raising gmin steps, iteration limits or the Sparse solver did not help.
+
+**Fix.** EN_SS and BYP start low and rise with the logic's first evaluation, 0.1 ns into the run, as VIM_EN already
+does. The pump's turn-on then moves the tank by under half a degree and 14 kHz at every corner (failure note 110),
+and the loop bench fails a run where EN_SS or BYP is low after 0.2 ns.
+
+**Shown by.** The loop bench's operating-point decks at typ, ss and ff, and the runs started from them.
