@@ -29,8 +29,8 @@ own: the sequencer in WARM with CTRL holding the override band, warm start, enab
 reset synchroniser released and PG synchronised high, so that no register write, reset release or synchroniser runs
 on transistors. RST_N is held high and the register port low from t = 0. The CTRL trim field is written by
 linear_loop.field_for() from linear_loop.TRIM; the codes.txt of each run shows the trim and bank that the pump and tank saw, and
-a run whose codes leave the preset fails. EN_SS, BYP and VIM_EN rise with the logic's first evaluation, 0.1 ns
-into the run: the whole deck's operating point fails with the pump and the bypass on (failure note 126), and the
+a run whose codes leave the preset fails. EN_SS, BYP, LD_RST and VIM_EN rise with the logic's first evaluation,
+0.1 ns into the run: the whole deck's operating point fails with the pump and the bypass on (failure note 126), and the
 pump's turn-on moves the tank by under half a degree (failure note 110). refdet's timer starts cleared (.ic), so that
 REF_LOST is low from the operating point on.
 
@@ -119,16 +119,14 @@ def warm_ctrl(band, trim):
 
 
 def warm_high(band, trim):
-    """The logic's outputs that are high on entering WARM and from the operating point on: LD_RST, the bank and trim
-    codes, and RG_RDATA reading CTRL.
+    """The logic's outputs that are high on entering WARM and from the operating point on: the bank and trim codes,
+    and RG_RDATA reading CTRL.
 
-    EN_SS, BYP and VIM_EN rise with the logic's first evaluation, 0.1 ns into the run, which the pump's turn-on
-    leaves within half a degree and 14 kHz of tank (failure note 110). With vimon's comparators enabled at the
-    operating point the ten-cycle deck's operating point failed at typ, and with the pump and the bypass on there as
-    well it failed at typ and ff at each of the three VIs tried (failure note 126). LO and HI reach the sequencer
-    only at the end of a lock window, which no run reaches."""
-    high = ["LD_RST"]
-    high += ["BANK%d" % bit for bit in range(3) if band >> bit & 1]
+    EN_SS, BYP, LD_RST and VIM_EN rise with the logic's first evaluation, 0.1 ns into the run, which the pump's
+    turn-on leaves within half a degree and 14 kHz of tank (failure note 110). With them high at the operating point
+    the whole deck's operating point failed at typ, ss or ff at each of the three VIs tried (failure notes 121 and
+    126). LO and HI reach the sequencer only at the end of a lock window, which no run reaches."""
+    high = ["BANK%d" % bit for bit in range(3) if band >> bit & 1]
     high += ["TRIM%d" % bit for bit in range(2) if trim >> bit & 1]
     ctrl = warm_ctrl(band, trim)
     high += ["RG_RDATA%d" % bit for bit in range(8) if ctrl >> bit & 1]

@@ -116,8 +116,8 @@ def test_warm_ctrl_and_the_outputs_high_in_warm():
     assert loop.warm_ctrl(3, 1) == loop.linear_loop.field_for(1) << 6 | 0x1F
     assert loop.linear_loop.field_for(loop.TRIM) == 0
     high = loop.warm_high(3, 1)
-    assert {"LD_RST", "BANK1", "BANK0", "TRIM0"} <= set(high)
-    assert not {"EN_SS", "BYP", "BANK2", "TRIM1", "EN_H", "EN_FLL", "PRE", "LOCK", "VIM_EN"} & set(high)
+    assert {"BANK1", "BANK0", "TRIM0"} <= set(high)
+    assert not {"EN_SS", "BYP", "LD_RST", "BANK2", "TRIM1", "EN_H", "EN_FLL", "PRE", "LOCK", "VIM_EN"} & set(high)
     ctrl = loop.warm_ctrl(3, 1)
     assert {"RG_RDATA%d" % bit for bit in range(8) if ctrl >> bit & 1} <= set(high)
     assert "BANK2" in loop.warm_high(4, 2) and "TRIM1" in loop.warm_high(4, 2)
