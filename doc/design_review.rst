@@ -197,7 +197,8 @@ The first loop
      - medium
      - drive CLK_CFG from its own buffer.
      - loop bench with 200 fF on CLK_CFG.
-     - open.
+     - fixed: CLK_CFG is CKS0 through a two-stage buffer of its own in the top, and the loop bench loads the port
+       with 200 fF; the samplers, the pump and the logic stay on the internal CKS0.
    * - L6
      - The whole deck at typ ran 64 minutes, a third of it before EN_SS.
      - medium
@@ -218,7 +219,7 @@ The first loop
      - low
      - return it through a port.
      - a read of the top for global nodes inside blocks.
-     - open.
+     - fixed: coil_pi has a SUB port, tied to the vco's VSS; no block names node 0 for it.
    * - L9
      - With the preset corrected the loop locked, but freq_err over the last 20 cycles was 22 and 25 ppm from a
        124 and 143 degree preset; the sampled phase alternated by 1.7 degrees between the banks.
