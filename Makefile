@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 include rtl/logic.mk
 
-.PHONY: loop model budget layout ripple datasheet test unit cosim check-corner clean
+.PHONY: loop model budget layout ripple datasheet lockdet-sweep test unit cosim check-corner clean
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -25,6 +25,11 @@ loop: check-corner
 
 model: check-corner
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# Every beat at every offset to the sampling grid; rewrites the corner's part of doc/lockdet-sweep.md, which CI's
+# lockdet bench checks and runs the worst cases of.
+lockdet-sweep: check-corner
+	signoff sim $(CONFIG) lockdet --corner $(CORNER) -D lockdet_run=sweep
 
 budget:
 	@echo "make budget: not built yet (pending row tally-lock:spec:jitter)" >&2; exit 1

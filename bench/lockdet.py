@@ -1,7 +1,28 @@
+"""lockdet bench: the lock detector and the reference-loss detector on transistors at one corner.
+
+Transistors: vcobuf from a tank at the vco bench's swing into sspd and lockdet, refbuf from REF's 50 ohm source, and
+refdet on CKR in the loss decks. Every 6.4 GHz deck runs on a fixed step of T_vco/16 (failure note 72).
+
+A beat case is a beat and its offset to the sampling grid. The sweep (`make lockdet-sweep CORNER=...`, --run sweep)
+runs every beat at every offset of SWEEP_OFFSETS over a whole period, and the lock deck with its kicked sample and
+its phase step for A_s. It writes its corner's part of doc/lockdet-sweep.md: the sha256 of the netlists it ran on,
+every case with its CMP rises and window counts, and the worst case of each beat.
+
+CI (--run ci, the default) first checks that the covered blocks and the deck code still match the sweep's record,
+and fails if not, so that a design change reruns the sweep. One deck then finds lock, runs the quiet stretch and
+then each beat's worst case: the 8.33 MHz beat over a whole period, since only a whole period bounds its count from
+above, and each beat that must raise FLAG over the three samples around the CMP rise that the sweep found, which
+bounds its count from below. The count deck and the two loss decks run as in the sweep.
+"""
+
+import argparse
 import bisect
+import hashlib
 import math
 import os
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import measure
 import sim
@@ -73,8 +94,22 @@ BEATS = (("8p3", F_REF / 24), ("10", F_REF / 20), ("12p5", F_REF / 16), ("20", F
 COUNT_BEAT = F_REF / 10
 COUNT_STEP = 250e-12          # at 500 ps FLAG never rose at typ; 250 ps puts it within 0.01 % of 100 ps
 START_SETTLE = 20e-9          # from the start, before the first beat's period and the count's train
-BEAT_SETTLE = 5e-9            # after each change of the beat
 TRAIN_TOLERANCE = 1e-9
+
+# BEAT CASES
+# Bank A's samples of a case fall at beat phases (u + 2 j) dphi and bank B's at (u + 2 j + 1) dphi, dphi = 2 pi f_beat
+# T_ref, so offsets u over [0, 2) cover every offset to the grid and both banks' share of it.
+SWEEP_OFFSETS = (0.0, 0.5, 1.0, 1.5)
+NEEDS_FLAG = ("10", "12p5", "20")
+JUMP = 1e-9                   # the carrier's phase moves to the next case's over this time
+SETTLE_SAMPLES = 2            # samples at the beat before the first one measured over a whole period
+ARC_SETTLE = 1                # and before CI's first one of a flagging beat
+ARC_BEFORE = 1                # CI's samples of a flagging beat: this many before the sweep's rise sample
+ARC_AFTER = 1                 # and this many after it
+COVERED = ("vcobuf", "refbuf", "sspd", "lockdet")
+RECORD = os.path.join(sim.ROOT, "doc", "lockdet-sweep.md")
+RECORD_FILES = ["analog/%s.spice" % name for name in COVERED] + ["bench/lockdet.py", "bench/measure.py",
+                                                                  "bench/sim.py"]
 
 SAVED = ["ref", "cks0", "cks1", "vap", "van", "vbp", "vbn", "cmp", "flag",
          "x3.ha_p", "x3.ha_n", "x3.hb_p", "x3.hb_n", "sp", "sn"]
@@ -113,10 +148,10 @@ def disturbance(vdd):
     return lines
 
 
-def carrier(corner, phase, extra=(), on=True, frequency=F_VCO, scale=1.0, loop=False):
+def carrier(corner, phase, extra=(), on=True, frequency=F_VCO, scale=1.0, loop=False, loop_drop=None):
     """TP/TN: sin(2 pi f t + phase + extra(t)) a side, started at a zero crossing so that no offset is left on
     the coupling capacitors; extra is a list of (time, phase) corners, held past the last. With loop the phase loop's
-    node is added to the phase."""
+    node is added to the phase, and with loop_drop it is taken off again over JUMP from that time."""
     if not on:
         return ["VTP tp 0 %g" % VREG, "VTN tn 0 %g" % VREG]
     peak = TANK_VPP_DIFF[corner.name] / 4 * scale
@@ -126,9 +161,15 @@ def carrier(corner, phase, extra=(), on=True, frequency=F_VCO, scale=1.0, loop=F
         points.insert(0, (0.0, points[0][1]))
     points.append((points[-1][0] + 1.0, points[-1][1]))
     table = ", ".join("%.12g, %.12g" % point for point in points)
+    added = ""
+    if loop:
+        added = " + (v(phase) - v(coarse)) * v(loop_held)" if loop_drop is not None else " + v(phase) - v(coarse)"
     wave = "u(time - %.12g) * sin(%.12g * (time - %.12g) + pwl(time, %s)%s)" % (
-        delay, 2 * math.pi * frequency, delay, table, " + v(phase) - v(coarse)" if loop else "")
-    return ["BTP tp 0 V = %g + %.6g * %s" % (VREG, peak, wave), "BTN tn 0 V = %g - %.6g * %s" % (VREG, peak, wave)]
+        delay, 2 * math.pi * frequency, delay, table, added)
+    lines = ["BTP tp 0 V = %g + %.6g * %s" % (VREG, peak, wave), "BTN tn 0 V = %g - %.6g * %s" % (VREG, peak, wave)]
+    if loop and loop_drop is not None:
+        lines.append("VHELD loop_held 0 PWL(0 1 %.12g 1 %.12g 0)" % (loop_drop, loop_drop + JUMP))
+    return lines
 
 
 def phase_loop(vdd, open_at):
@@ -166,7 +207,7 @@ def ramp(offset):
 
 
 def body(corner, phase, extra, ref_cycles, rst_fall=None, carrier_on=True, refdet=False, stop_high=False,
-         disturbed=False, saved=SAVED, frequency=F_VCO, scale=1.0, loop_open=None):
+         disturbed=False, saved=SAVED, frequency=F_VCO, scale=1.0, loop_open=None, loop_drop=None, rst_rise=None):
     vdd = corner.vdd
     if disturbed:
         lines = [ref_source(ref_cycles, stop_high, "tone0")] + disturbance(vdd)
@@ -179,7 +220,7 @@ def body(corner, phase, extra, ref_cycles, rst_fall=None, carrier_on=True, refde
               "X2 vdd 0 sp sn cks0 cks1 vap van vbp vbn sspd",
               "X3 vdd 0 sp sn cks0 cks1 rst flag cmp lockdet"]
     lines.append("X4 vdd 0 ckr lost refdet" if refdet else "RLOST lost 0 1meg")
-    lines += carrier(corner, phase, extra, carrier_on, frequency, scale, loop_open is not None)
+    lines += carrier(corner, phase, extra, carrier_on, frequency, scale, loop_open is not None, loop_drop)
     if loop_open is not None:
         lines += phase_loop(vdd, loop_open)
     lines += ["CAP vap 0 5f", "CAN van 0 5f", "CBP vbp 0 5f", "CBN vbn 0 5f",
@@ -187,8 +228,11 @@ def body(corner, phase, extra, ref_cycles, rst_fall=None, carrier_on=True, refde
               "CF flag 0 5f", "CC cmp 0 5f", "CL lost 0 5f"]
     if rst_fall is None:
         lines.append("VRST rst 0 %g" % vdd)
-    else:
+    elif rst_rise is None:
         lines.append("VRST rst 0 PWL(0 %g %.12g %g %.12g 0)" % (vdd, rst_fall - 50e-12, vdd, rst_fall))
+    else:
+        lines.append("VRST rst 0 PWL(0 %g %.12g %g %.12g 0 %.12g 0 %.12g %g)" % (vdd, rst_fall - 50e-12, vdd, rst_fall,
+                                                                              rst_rise, rst_rise + 50e-12, vdd))
     lines.append(".save " + " ".join("v(%s)" % node for node in saved))
     return "\n".join(lines)
 
@@ -332,20 +376,330 @@ def scan_figures(corner, name, offset):
             "cm": (min(common), max(common)), "sp_vpp": 2 * math.hypot(sine[0], sine[1])}
 
 
-def beat_schedule():
-    """The beat deck's segments (name, beat, begin, stop) and its carrier's phase corners: the first beat settles for
-    START_SETTLE, each later one for BEAT_SETTLE, and each is then measured over one whole beat period from begin;
-    the phase runs on continuously."""
-    segments, corners, start, phase = [], [], 0.0, 0.0
+def sample_edge(index):
+    """Nominal falling edge of a sampling clock after REF's rising edge `index`: CKS0, bank A, for even indices."""
+    return REF_EDGE + CKS_FALL + index * T_REF
+
+
+def beat_samples(beat):
+    """Samples of both banks in one beat period; the beat must divide f_ref into an even count."""
+    samples = int(round(F_REF / beat))
+    if samples < 2 or samples % 2 or abs(samples * beat - F_REF) > 1e-9 * F_REF:
+        raise sim.SimulationError("a %g Hz beat does not divide f_ref into an even count of samples" % beat)
+    return samples
+
+
+def case_segment(start, phase, beat, offset, first, count, settle=SETTLE_SAMPLES):
+    """A case's segment of the carrier from `start`, where its extra phase is `phase`: the phase moves over JUMP to
+    the case's, `settle` samples (one more where the banks' order needs it) follow at the beat, and then samples
+    first to first + count - 1 of the case's period, whose sample 0 is bank A's at offset dphi.
+
+    Returns the segment (beat, samples, first, count, the first measured edge's index, begin, stop: CMP rises in
+    [begin, stop) answer the measured samples), its phase corners and the phase at stop."""
+    samples = beat_samples(beat)
+    if not 0 <= offset < 2 or not 1 <= count <= samples:
+        raise sim.SimulationError("case_segment: offset %g outside [0, 2) or %d samples of %d" % (offset, count, samples))
+    first %= samples
+    index = int(math.floor((start + JUMP - sample_edge(0)) / T_REF)) + 1 + settle
+    if (index - first) % 2:
+        index += 1
+    rate = 2 * math.pi * beat
+    target = (offset + first) * rate * T_REF - rate * (sample_edge(index) - start - JUMP)
+    target += 2 * math.pi * round((phase - target) / (2 * math.pi))
+    begin, stop = sample_edge(index), sample_edge(index + count)
+    if settle < 1:
+        raise sim.SimulationError("case_segment: at least one sample must settle at the beat")
+    corners = [(start, phase), (start + JUMP, target), (stop, target + rate * (stop - start - JUMP))]
+    segment = {"beat": beat, "offset": offset, "samples": samples, "first": first, "count": count, "index": index,
+               "begin": begin, "stop": stop}
+    return segment, corners, corners[-1][1]
+
+
+def sweep_schedule(offset, start=START_SETTLE):
+    """A sweep deck's segments and phase corners: every beat at one offset over a whole period, from start."""
+    segments, corners, phase = [], [], 0.0
     for name, beat in BEATS:
-        begin = start + (BEAT_SETTLE if segments else START_SETTLE)
-        stop = begin + 1 / beat
-        segments.append((name, beat, begin, stop))
-        corners.append((start, phase))
-        phase += 2 * math.pi * beat * (stop - start)
-        start = stop
-    corners.append((start, phase))
+        segment, more, phase = case_segment(start, phase, beat, offset, 0, beat_samples(beat))
+        segment["name"] = name
+        segments.append(segment)
+        corners += more[1:] if corners else more
+        start = segment["stop"]
     return segments, corners
+
+
+def ci_schedule(worst, start):
+    """CI's segments and phase corners from start, each beat at its worst case (name: (offset, rise sample)): a
+    beat that must flag and rose in the sweep over ARC_BEFORE samples before that rise to ARC_AFTER after it, every
+    other one over a whole period."""
+    segments, corners, phase = [], [], 0.0
+    for name, beat in BEATS:
+        if name not in worst:
+            raise sim.SimulationError("the sweep's record has no worst case for the %s MHz beat" % name)
+        offset, rise = worst[name]
+        if name in NEEDS_FLAG and rise is not None:
+            first, count, settle = rise - ARC_BEFORE, ARC_BEFORE + 1 + ARC_AFTER, ARC_SETTLE
+        else:
+            first, count, settle = 0, beat_samples(beat), SETTLE_SAMPLES
+        segment, more, phase = case_segment(start, phase, beat, offset, first, count, settle)
+        segment["name"] = name
+        segments.append(segment)
+        corners += more[1:] if corners else more
+        start = segment["stop"]
+    return segments, corners
+
+
+def case_rises(rises, segment):
+    """CMP rises that answer a segment's measured samples: (sample index in the period, time in the period)."""
+    period = segment["samples"] * T_REF
+    found = []
+    for rise in rises:
+        if segment["begin"] <= rise < segment["stop"]:
+            since = rise - segment["begin"]
+            found.append(((segment["first"] + int(math.floor(since / T_REF))) % segment["samples"],
+                          (since + segment["first"] * T_REF) % period))
+    return found
+
+
+def window_range(offsets, period, flag_delay):
+    """Fewest and most toggles in the logic's window over one period of release times."""
+    counts = [c for _, c in measure.window_counts(offsets, period, COUNT_SPAN - flag_delay, RELEASE_GUARD,
+                                                  SWEEP_STEP)]
+    return min(counts), max(counts)
+
+
+def worst_cases(cases):
+    """Each beat's worst case from the sweep's cases (dicts with name, offset, rises, peak and rise): for a beat that
+    must flag the fewest CMP rises a period, then the lowest peak sample; for the others the most rises, then the
+    highest peak. A beat with a case that did not run has none."""
+    worst = {}
+    for name, _ in BEATS:
+        mine = [case for case in cases if case["name"] == name]
+        if not mine or any(case.get("failed") for case in mine):
+            continue
+        if name in NEEDS_FLAG:
+            chosen = min(mine, key=lambda case: (case["rises"], case["peak"]))
+        else:
+            chosen = max(mine, key=lambda case: (case["rises"], case["peak"]))
+        worst[name] = (chosen["offset"], chosen["rise"])
+    return worst
+
+
+def fitted_slope(fits):
+    """A_s (V/rad) at the rising zero of the mean of two banks' fits a sin + b cos + c over the beat's phase."""
+    if len(fits) != 2 or any(len(fit) != 3 for fit in fits):
+        raise sim.SimulationError("fitted_slope: need two fits of three terms")
+    a, b, c = [(x + y) / 2 for x, y in zip(*fits)]
+    radius = math.hypot(a, b)
+    if radius < 0.02:
+        raise sim.SimulationError("fitted_slope: held amplitude %.4f V, the banks do not sample" % radius)
+    if abs(c) >= radius:
+        raise sim.SimulationError("fitted_slope: offset %.4f V beyond the amplitude %.4f V" % (c, radius))
+    return radius * math.cos(math.asin(-c / radius))
+
+
+# SWEEP RECORD
+def subckt_text(netlist, name):
+    """Subcircuit `name` of a netlist, its .subckt line to its .ends, each line without trailing blanks."""
+    lines = netlist.splitlines()
+    starts = [k for k, line in enumerate(lines) if [w.lower() for w in line.split()[:2]] == [".subckt", name.lower()]]
+    if len(starts) != 1:
+        raise sim.SimulationError("netlist: %d definitions of %s" % (len(starts), name))
+    for k in range(starts[0] + 1, len(lines)):
+        words = lines[k].split()
+        if words and words[0].lower() == ".subckt":
+            break
+        if words and words[0].lower() == ".ends":
+            return "\n".join(line.rstrip() for line in lines[starts[0]:k + 1]) + "\n"
+    raise sim.SimulationError("netlist: %s has no .ends" % name)
+
+
+def sha256(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def deck_code(corner):
+    """The deck code's canonical text: CI's deck for a fixed set of cases, without its include lines."""
+    worst = {name: (0.0, beat_samples(beat) // 2 if name in NEEDS_FLAG else None) for name, beat in BEATS}
+    (_, text), _ = ci_job(corner, worst)
+    return "".join(line + "\n" for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
+def netlist_sums(netlist, deck_text):
+    """sha256 of each covered block in the netlist and of the deck code."""
+    sums = {name: sha256(subckt_text(netlist, name)) for name in COVERED}
+    sums["deck"] = sha256(deck_text)
+    return sums
+
+
+def check_sums(recorded, current, corner_name):
+    """Fails, naming them, where the netlists no longer match the sweep's record."""
+    differ = [name for name in current if recorded.get(name) != current[name]]
+    if differ or set(recorded) != set(current):
+        raise sim.SimulationError("%s no longer match the lockdet sweep's record at %s (doc/lockdet-sweep.md): rerun "
+                                  "make lockdet-sweep CORNER=%s" % (", ".join(differ or sorted(set(recorded) ^
+                                                                                               set(current))),
+                                                                    corner_name, corner_name))
+
+
+def beat_label(name):
+    return "%g MHz" % round(dict(BEATS)[name] / 1e6, 2)
+
+
+SUMS_HEAD = "| netlist | sha256 |"
+CASES_HEAD = ("| beat | offset (dphi) | CMP rises a period | first rise after sample | peak sample (mV) | "
+              "lowest trip (mV) | toggles a window | row |")
+WORST_HEAD = "| beat | worst offset (dphi) | its first rise after sample |"
+RECORD_NOTE = """# Lock detector beat sweep
+
+This record is written by the lockdet bench's sweep run (bench/lockdet.py, `make lockdet-sweep CORNER=typ`), one
+corner at a time, and is not edited by hand.
+
+At each corner the sweep runs every beat of the lockdet bench (8.33, 10, 12.5 and 20 MHz) over one whole period at
+every offset to the sampling grid listed, on the schematic netlists of vcobuf, refbuf, sspd and lockdet. An offset u
+puts bank A's samples at beat phases (u + 2j) dphi and bank B's at (u + 2j + 1) dphi, where dphi = 2 pi f_beat T_ref
+is the step between successive samples, so offsets over [0, 2) cover both banks. The window counts take every
+release time of the logic's 1.7 us window over the period, and the row is the lockdet bench's (FLAG at 10, 12.5 and
+20 MHz, none at 8.33 MHz). A peak sample is the replica's largest held sample in the period.
+
+The worst case of each beat is the one that CI's lockdet bench runs: for a beat that must raise FLAG the fewest CMP
+rises a period, then the lowest peak, and for the 8.33 MHz beat the most rises, then the highest peak. CI fails when
+the sha256 of a covered block in its netlist, or of its deck code, differs from the corner's record here.
+"""
+
+
+def render_section(corner_name, commit, changed, sums, cases, worst, lock_line):
+    """The record's section of one corner, as lines."""
+    lines = ["## %s" % corner_name, ""]
+    where = "Run on commit %s, schematic netlists." % commit
+    if changed:
+        where += " The run had uncommitted changes to %s." % ", ".join(changed)
+    lines += [where, "", SUMS_HEAD, "|---|---|"]
+    lines += ["| %s | %s |" % (name, sums[name]) for name in COVERED + ("deck",)]
+    lines += ["", lock_line, "", CASES_HEAD, "|---|---|---|---|---|---|---|---|"]
+    for case in cases:
+        if case.get("failed"):
+            reason = case["failed"].splitlines()[0].replace("|", "/") if case["failed"].strip() else "no reason"
+            lines.append("| %s | %.2f | failed: %s | | | | | missed |" % (beat_label(case["name"]), case["offset"],
+                                                                     reason))
+            continue
+        lines.append("| %s | %.2f | %d | %s | %.1f | %s | %d to %d | %s |" % (
+            beat_label(case["name"]), case["offset"], case["rises"],
+            "none" if case["rise"] is None else "%d" % case["rise"], case["peak"] * 1e3,
+            "none" if case["trip"] is None else "%.1f" % (case["trip"] * 1e3), case["window"][0], case["window"][1],
+            "met" if case["met"] else "missed"))
+    lines += ["", WORST_HEAD, "|---|---|---|"]
+    for name, _ in BEATS:
+        if name in worst:
+            offset, rise = worst[name]
+            lines.append("| %s | %.2f | %s |" % (beat_label(name), offset, "none" if rise is None else "%d" % rise))
+    return lines + [""]
+
+
+def table_rows(lines, head, where):
+    """The cells of each row of the table under `head`; the table ends at the first line that is not a row."""
+    if head not in lines:
+        raise sim.SimulationError("%s: no table %s" % (where, head))
+    k = lines.index(head) + 1
+    if k >= len(lines) or not lines[k].startswith("|---"):
+        raise sim.SimulationError("%s: table %s has no rule line" % (where, head))
+    rows = []
+    for line in lines[k + 1:]:
+        if not line.startswith("|"):
+            break
+        if not line.endswith("|"):
+            raise sim.SimulationError("%s: unparsed row %r" % (where, line))
+        rows.append([cell.strip() for cell in line[1:-1].split("|")])
+    return rows
+
+
+def split_sections(text):
+    """The record's corner sections by name, each as its lines, and the text before the first."""
+    sections, current, head = {}, None, []
+    for line in text.splitlines():
+        if line.startswith("## "):
+            current = line[3:].strip()
+            if current in sections:
+                raise sim.SimulationError("sweep record: corner %s twice" % current)
+            sections[current] = [line]
+        elif current is None:
+            head.append(line)
+        else:
+            sections[current].append(line)
+    return head, sections
+
+
+def parse_section(lines, corner_name):
+    """The sha256 sums and the worst cases of one corner's section."""
+    where = "sweep record at %s" % corner_name
+    sums = {}
+    for row in table_rows(lines, SUMS_HEAD, where):
+        if len(row) != 2 or len(row[1]) != 64 or any(c not in "0123456789abcdef" for c in row[1]):
+            raise sim.SimulationError("%s: garbled sha256 row %s" % (where, row))
+        if row[0] in sums:
+            raise sim.SimulationError("%s: %s twice" % (where, row[0]))
+        sums[row[0]] = row[1]
+    missing = [name for name in COVERED + ("deck",) if name not in sums]
+    if missing:
+        raise sim.SimulationError("%s: no sha256 of %s" % (where, ", ".join(missing)))
+    labels = {beat_label(name): name for name, _ in BEATS}
+    worst = {}
+    for row in table_rows(lines, WORST_HEAD, where):
+        if len(row) != 3 or row[0] not in labels or labels[row[0]] in worst:
+            raise sim.SimulationError("%s: garbled worst-case row %s" % (where, row))
+        try:
+            offset = float(row[1])
+            rise = None if row[2] == "none" else int(row[2])
+        except ValueError:
+            raise sim.SimulationError("%s: garbled worst-case row %s" % (where, row))
+        samples = beat_samples(dict(BEATS)[labels[row[0]]])
+        if not 0 <= offset < 2 or rise is not None and not 0 <= rise < samples:
+            raise sim.SimulationError("%s: worst case %s out of range" % (where, row))
+        worst[labels[row[0]]] = (offset, rise)
+    missing = [name for name, _ in BEATS if name not in worst]
+    if missing:
+        raise sim.SimulationError("%s: no worst case for the %s MHz beats" % (where, ", ".join(missing)))
+    return {"sums": sums, "worst": worst}
+
+
+def read_record(path, corner_name):
+    if not os.path.isfile(path):
+        raise sim.SimulationError("no lockdet sweep record %s: run make lockdet-sweep CORNER=%s" % (path, corner_name))
+    with open(path) as handle:
+        _, sections = split_sections(handle.read())
+    if corner_name not in sections:
+        raise sim.SimulationError("the lockdet sweep record has no %s section: run make lockdet-sweep CORNER=%s"
+                                  % (corner_name, corner_name))
+    return parse_section(sections[corner_name], corner_name)
+
+
+def write_record(path, corner_name, section):
+    """Replaces one corner's section of the record, or adds it, keeping the others in the corners' order."""
+    sections = {}
+    if os.path.isfile(path):
+        with open(path) as handle:
+            _, sections = split_sections(handle.read())
+    sections[corner_name] = section
+    order = [name for name in ("typ", "ss", "ff") if name in sections] + sorted(set(sections) - {"typ", "ss", "ff"})
+    text = RECORD_NOTE
+    for name in order:
+        body_lines = list(sections[name])
+        while body_lines and not body_lines[-1].strip():
+            body_lines.pop()
+        text += "\n" + "\n".join(body_lines) + "\n"
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
+def git_commit(files):
+    """HEAD's commit and which of files differ from it; fails where git cannot tell."""
+    try:
+        commit = subprocess.check_output(["git", "rev-parse", "HEAD"], cwd=sim.ROOT, text=True).strip()
+        status = subprocess.check_output(["git", "status", "--porcelain", "--"] + files, cwd=sim.ROOT, text=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise sim.SimulationError("git cannot name the sweep's commit: %s" % error)
+    if len(commit) != 40:
+        raise sim.SimulationError("git gave %r as the commit" % commit)
+    return commit, sorted(line[3:] for line in status.splitlines() if line.strip())
 
 
 def trip_levels(t, w, vdd, rises):
@@ -358,17 +712,6 @@ def trip_levels(t, w, vdd, rises):
         if before:
             levels.append(before[-1])
     return levels
-
-
-def sweep(name, offsets, period, flag_delay):
-    """Worst and best window counts over one beat period of release times."""
-    counts = [c for _, c in measure.window_counts(offsets, period, COUNT_SPAN - flag_delay, RELEASE_GUARD,
-                                                  SWEEP_STEP)]
-    worst, best = min(counts), max(counts)
-    short = len([c for c in counts if c < FLAG_COUNT])
-    print("%s MHz beat: %d toggles a period, %d to %d in a window over the phases, %d of %d phases under %d"
-          % (name, len(offsets), worst, best, short, len(counts), FLAG_COUNT), file=sys.stderr)
-    return worst, best
 
 
 def lock_schedule():
@@ -415,12 +758,12 @@ def lock_residual(bank_means, slope, tolerance):
     return residual
 
 
-def lock_figures(corner):
-    t, w = waves(corner, "lock", LOCK_SAVED)
-    vdd = corner.vdd
+def quiet_figures(t, w, vdd):
+    """The quiet stretch after the loop opens: toggles over the window, FLAG, the replica's largest in-lock sample,
+    the banks' means, the clocks and SP's swing."""
     half = vdd / 2
     release = LOCK_RELEASE
-    end, kick, step, stop = lock_schedule()
+    end = LOCK_RELEASE + QUIET_SPAN
     sampler = Sampler(t)
     if abs(w["phase"][0]) > 1e-6:
         raise sim.SimulationError("lock: the loop's phase starts at %g rad, not 0" % w["phase"][0])
@@ -438,9 +781,9 @@ def lock_figures(corner):
             stretch[(plus, span)] = [v for e, v in held(t, w, clock, plus, minus, vdd, span[0], before=span[1])]
     change = max(measure.settled_change(stretch[(plus, before)], stretch[(plus, last)], SETTLED_MV * 1e-3)
                  for _, plus, _ in pairs)
-    all_rises = crossings(t, w["cmp"], half, True)
-    toggles = measure.quiet_window_toggles(all_rises, crossings(t, w["flag"], half, True), release, QUIET_SPAN,
-                                           T_WIN, LOGIC_CYCLE)
+    all_rises = [x for x in crossings(t, w["cmp"], half, True) if x <= end]
+    flags = [x for x in crossings(t, w["flag"], half, True) if x <= end]
+    toggles = measure.quiet_window_toggles(all_rises, flags, release, QUIET_SPAN, T_WIN, LOGIC_CYCLE)
     per_cycle = len([x for x in rises if x > end - LOGIC_CYCLE])
     print("quiet: %d CMP rises and %d FLAG rises in %.0f ns after RST, %d in the last logic cycle, held samples "
           "within %.2f mV of the period before" % (len(rises), len(flag_rises), QUIET_SPAN * 1e9, per_cycle,
@@ -448,6 +791,23 @@ def lock_figures(corner):
     replica = [abs(v) for v in stretch[("x3.ha_p", last)] + stretch[("x3.hb_p", last)]]
     bank_a, bank_b = stretch[("vap", last)], stretch[("vbp", last)]
     means = [sum(bank_a) / len(bank_a), sum(bank_b) / len(bank_b)]
+
+    # CLOCKS AND SP
+    delays, edge = clock_figures(t, w, vdd, release)
+    rows = [(t[k], w["sp"][k] - w["sn"][k]) for k in range(len(t)) if release < t[k] < end]
+    sine = fit_bank(rows, F_VCO)
+    return {"toggles": toggles, "flag": 1 if flag_rises else 0, "replica": max(replica), "means": means,
+            "half_rate": abs(means[0] - means[1]) / 2, "phase": phase, "delays": delays, "edge": edge,
+            "sp_vpp": 2 * math.hypot(sine[0], sine[1])}
+
+
+def lock_figures(corner):
+    """The sweep's lock deck: the quiet stretch, A_s from the step below lock and the kicked sample's carried share."""
+    t, w = waves(corner, "lock", LOCK_SAVED)
+    vdd = corner.vdd
+    end, kick, step, stop = lock_schedule()
+    found = quiet_figures(t, w, vdd)
+    means = found["means"]
 
     # LOCK POINT AND A_S
     stepped = []
@@ -460,7 +820,7 @@ def lock_figures(corner):
     slope = step_slope(means, stepped, STEP_RAD)
     residual = lock_residual(means, slope, LOCK_TOLERANCE)
     print("lock: loop opened at %.4f rad, %.4f rad from the banks' zero; A_s %.4f V/rad over a %.2f rad step "
-          "(bank samples %s mV, then %s mV)" % (phase, residual, slope, STEP_RAD,
+          "(bank samples %s mV, then %s mV)" % (found["phase"], residual, slope, STEP_RAD,
                                                " ".join("%.2f" % (v * 1e3) for v in means),
                                                " ".join("%.2f" % (v * 1e3) for v in stepped)), file=sys.stderr)
 
@@ -476,37 +836,54 @@ def lock_figures(corner):
             raise sim.SimulationError("lock: no bank A edge at the kick, or too few samples after it")
         shares[key] = (measure.carried_share(a[0][1], a[1][1], b[0][1], b[1][1], 0.01),
                        measure.carried_share(a[0][1], a[1][1], a[0][1], a[2][1], 0.01))
-
-    # CLOCKS AND SP
-    delays, edge = clock_figures(t, w, vdd, release)
-    rows = [(t[k], w["sp"][k] - w["sn"][k]) for k in range(len(t)) if release < t[k] < end]
-    sine = fit_bank(rows, F_VCO)
-    return {"toggles": toggles, "flag": 1 if flag_rises else 0, "replica": max(replica),
-            "half_rate": abs(means[0] - means[1]) / 2, "shares": shares, "slope": slope, "phase": phase,
-            "delays": delays, "edge": edge, "sp_vpp": 2 * math.hypot(sine[0], sine[1])}
+    found.update({"slope": slope, "shares": shares})
+    return found
 
 
-def beat_figures(corner, flag_delay):
-    """Window counts and trip levels of every beat, and from the first beat, which sweeps every phase, the held
-    common mode and the skew between the banks' sampling instants."""
-    t, w = waves(corner, "beats")
-    vdd = corner.vdd
-    segments, _ = beat_schedule()
-    rises = crossings(t, w["cmp"], vdd / 2, True)
-    found = {}
-    for name, beat, begin, stop in segments:
-        period = 1 / beat
-        offsets = measure.train_offsets(rises, begin, period, 1, TRAIN_TOLERANCE)
-        found[name] = sweep(name, offsets, period, flag_delay)
+def ci_job(corner, worst):
+    """CI's 6.4 GHz deck: the phase loop finds lock and opens as RST falls, the quiet stretch follows, and then, with
+    the loop's phase taken off and RST high again, each beat's worst case. Returns the job and the segments."""
+    end = LOCK_RELEASE + QUIET_SPAN
+    segments, corners = ci_schedule(worst, end)
+    stop = segments[-1]["stop"]
+    text = body(corner, 0.0, quadrature_corners() + corners, int(stop / T_REF) + 2, rst_fall=LOCK_RELEASE,
+                saved=LOCK_SAVED, loop_open=LOCK_RELEASE, loop_drop=end, rst_rise=end)
+    return deck(corner, "ci", text, stop, saved=LOCK_SAVED), segments
 
-    name, beat, begin, stop = segments[0]
+
+def sweep_job(corner, number, offset):
+    """One sweep deck: every beat at one offset, each over a whole period."""
+    segments, corners = sweep_schedule(offset)
+    stop = segments[-1]["stop"]
+    name = "sweep%d" % number
+    return deck(corner, name, body(corner, 0.0, corners, int(stop / T_REF) + 2), stop), segments
+
+
+def case_figures(t, w, vdd, rises, segment):
+    """A case's CMP rises (sample index, time in the period), the replica's peak sample and the lowest trip level over
+    the measured samples."""
+    found = case_rises(rises, segment)
+    samples = []
+    for clock, plus, minus in (("cks0", "x3.ha_p", "x3.ha_n"), ("cks1", "x3.hb_p", "x3.hb_n")):
+        samples += [v for e, v in held(t, w, clock, plus, minus, vdd, segment["begin"] - 0.5e-9,
+                                       before=segment["stop"] - 0.5e-9)]
+    if len(samples) != segment["count"]:
+        raise sim.SimulationError("%s MHz beat: %d samples held, %d expected" % (segment["name"], len(samples),
+                                                                              segment["count"]))
+    trips = trip_levels(t, w, vdd, [r for r in rises if segment["begin"] <= r < segment["stop"]])
+    return {"rises": found, "peak": max(samples), "trip": min(trips) if trips else None}
+
+
+def period_fits(t, w, vdd, segment):
+    """sspd's two banks fitted over a whole period, and their held common mode."""
     fits, common = [], []
     for clock, plus, minus in (("cks0", "vap", "van"), ("cks1", "vbp", "vbn")):
-        fits.append(fit_bank(held(t, w, clock, plus, minus, vdd, begin, before=stop), beat))
-        common += [v for e, v in held(t, w, clock, plus, minus, vdd, begin, common=True, before=stop)]
+        fits.append(fit_bank(held(t, w, clock, plus, minus, vdd, segment["begin"] - 0.5e-9,
+                                  before=segment["stop"] - 0.5e-9), segment["beat"]))
+        common += [v for e, v in held(t, w, clock, plus, minus, vdd, segment["begin"] - 0.5e-9, common=True,
+                                      before=segment["stop"] - 0.5e-9)]
     skew = (math.atan2(fits[1][1], fits[1][0]) - math.atan2(fits[0][1], fits[0][0]) + math.pi) % (2 * math.pi) - math.pi
-    trips = trip_levels(t, w, vdd, [x for x in rises if x > segments[0][2]])
-    return found, trips, {"skew": skew / (2 * math.pi * F_VCO), "cm": (min(common), max(common))}
+    return fits, {"skew": skew / (2 * math.pi * F_VCO), "cm": (min(common), max(common))}
 
 
 def count_figures(corner):
@@ -556,62 +933,221 @@ def loss_figures(corner):
     return found
 
 
-def run():
-    corner = sim.Corner()
+def count_job(corner, slope, sp_vpp):
+    """The chain to FLAG on the aliased 20 MHz beat, its carrier scaled by A_s over SP's peak."""
+    stop = T_RELEASE + FLAG_COUNT / COUNT_BEAT + 15e-9
+    return deck(corner, "count", body(corner, 0.0, (), int(stop / T_REF) + 2, rst_fall=T_RELEASE,
+                                      frequency=F_REF - COUNT_BEAT, scale=slope / (sp_vpp / 2)), stop, COUNT_STEP)
 
-    # LOCK, BEATS AND LOSS
-    segments, beat_corners = beat_schedule()
-    beat_stop = segments[-1][3]
-    jobs = [lock_job(corner),
-            deck(corner, "beats", body(corner, 0.0, beat_corners, int(beat_stop / T_REF) + 2), beat_stop)]
-    jobs += loss_jobs(corner)
-    sim.run_decks(jobs)
-    lock = lock_figures(corner)
-    loss = loss_figures(corner)
 
-    # COUNT: the chain to FLAG, its carrier scaled by the lock deck's A_s
-    count_stop = T_RELEASE + FLAG_COUNT / COUNT_BEAT + 15e-9
-    count_job = deck(corner, "count", body(corner, 0.0, (), int(count_stop / T_REF) + 2, rst_fall=T_RELEASE,
-                                           frequency=F_REF - COUNT_BEAT, scale=lock["slope"] / (lock["sp_vpp"] / 2)),
-                     count_stop, COUNT_STEP)
-    sim.run_decks([count_job])
-    count = count_figures(corner)
-    beats, trips, sampling = beat_figures(corner, count["flag_delay"])
-    spent = deck_cpu(corner, [os.path.basename(folder) for folder, _ in jobs + [count_job]])
-    print("all decks: %.0f s CPU" % spent, file=sys.stderr)
+def beat_row(name, window, counted):
+    """The row's verdict from a case's fewest and most toggles a window."""
+    if name in NEEDS_FLAG:
+        return counted and window[0] >= FLAG_COUNT
+    return counted and window[1] < FLAG_COUNT
 
+
+def report_common(quiet, count, loss, trips, sampling, slope_name, slope):
     if not trips:
         raise sim.SimulationError("beats: CMP never rose")
-    counted = count["count"] == FLAG_COUNT and count["flag_time"] is not None
-    sim.report("as_v_per_rad", lock["slope"])
-    sim.report("sp_vpp_diff", lock["sp_vpp"])
+    sim.report(slope_name, slope)
+    sim.report("sp_vpp_diff", quiet["sp_vpp"])
     sim.report("held_cm_min_v", sampling["cm"][0])
     sim.report("held_cm_max_v", sampling["cm"][1])
-    sim.report("cks_edge_ps", lock["edge"] * 1e12)
-    sim.report("cks_skew_ps", (lock["delays"][1] % T_REF - lock["delays"][0] % T_REF) * 1e12)
+    sim.report("cks_edge_ps", quiet["edge"] * 1e12)
+    sim.report("cks_skew_ps", (quiet["delays"][1] % T_REF - quiet["delays"][0] % T_REF) * 1e12)
     sim.report("sample_skew_ps", sampling["skew"] * 1e12)
-    for key in ("sspd", "lockdet"):
-        sim.report("carry_%s_pct" % key, lock["shares"][key][0] * 100)
-        sim.report("carry_%s_bank_pct" % key, lock["shares"][key][1] * 100)
-    sim.report("lock_sample_mv", lock["replica"] * 1e3)
+    sim.report("lock_sample_mv", quiet["replica"] * 1e3)
     sim.report("trip_min_mv", min(trips) * 1e3)
-    sim.report("half_rate_mv", lock["half_rate"] * 1e3)
-    sim.report("lock_toggles", lock["toggles"])
-    sim.report("flag_quiet", lock["flag"])
+    sim.report("half_rate_mv", quiet["half_rate"] * 1e3)
+    sim.report("lock_toggles", quiet["toggles"])
+    sim.report("flag_quiet", quiet["flag"])
     sim.report("count_to_flag", count["count"])
     if count["flag_time"] is not None:
         sim.report("flag_time_us", count["flag_time"] * 1e6)
-    for name, _ in BEATS:
-        worst, best = beats[name]
-        sim.report("toggles_%smhz" % name, worst)
-        sim.report("toggles_%smhz_best" % name, best)
-    for name in ("10", "12p5", "20"):
-        sim.report("flag_%smhz" % name, 1 if counted and beats[name][0] >= FLAG_COUNT else 0)
-    sim.report("flag_8p3mhz", 0 if counted and beats["8p3"][1] < FLAG_COUNT else 1)
     sim.report("refdet_flag_ns", loss["refstop"][0] * 1e9)
     sim.report("refdet_high_ns", loss["refhigh"][0] * 1e9)
     sim.report("ckr_parked_edges", sum(late for delay, late, false_flag in loss.values()))
     sim.report("refdet_false", 1 if any(false_flag for delay, late, false_flag in loss.values()) else 0)
+
+
+def run_ci(corner):
+    record = read_record(RECORD, corner.name)
+    with open(corner.netlist) as handle:
+        check_sums(record["sums"], netlist_sums(handle.read(), deck_code(corner)), corner.name)
+    print("sweep record at %s: the covered blocks and the deck code match" % corner.name, file=sys.stderr)
+
+    # LOCK, WORST CASES AND LOSS
+    job, segments = ci_job(corner, record["worst"])
+    jobs = [job] + loss_jobs(corner)
+    sim.run_decks(jobs)
+    t, w = waves(corner, "ci", LOCK_SAVED)
+    vdd = corner.vdd
+    quiet = quiet_figures(t, w, vdd)
+    full = [segment for segment in segments if segment["name"] == "8p3"][0]
+    fits, sampling = period_fits(t, w, vdd, full)
+    slope = fitted_slope(fits)
+    residual = lock_residual(quiet["means"], slope, LOCK_TOLERANCE)
+    print("lock: loop opened at %.4f rad, %.4f rad from the banks' zero; A_s %.4f V/rad from the 8.33 MHz beat's fit"
+          % (quiet["phase"], residual, slope), file=sys.stderr)
+    loss = loss_figures(corner)
+
+    # COUNT
+    count_deck = count_job(corner, slope, quiet["sp_vpp"])
+    sim.run_decks([count_deck])
+    count = count_figures(corner)
+    counted = count["count"] == FLAG_COUNT and count["flag_time"] is not None
+
+    # BEATS
+    rises = crossings(t, w["cmp"], vdd / 2, True)
+    trips, toggles = [], {}
+    for segment in segments:
+        name = segment["name"]
+        case = case_figures(t, w, vdd, rises, segment)
+        period = segment["samples"] * T_REF
+        window = window_range([offset for _, offset in case["rises"]], period, count["flag_delay"])
+        whole = segment["count"] == segment["samples"]
+        toggles[name] = window
+        if case["trip"] is not None:
+            trips.append(case["trip"])
+        print("%s MHz beat, offset %.2f, %s: CMP rises after samples %s, peak sample %.1f mV, %d to %d toggles a "
+              "window%s" % (name, segment["offset"], "whole period" if whole else "samples %s" % " ".join(
+                  "%d" % ((segment["first"] + k) % segment["samples"]) for k in range(segment["count"])),
+                            " ".join("%d" % k for k, _ in case["rises"]) or "none", case["peak"] * 1e3,
+                            window[0], window[1], "" if whole else " at least"), file=sys.stderr)
+    spent = deck_cpu(corner, [os.path.basename(folder) for folder, _ in jobs + [count_deck]])
+    print("all decks: %.0f s CPU" % spent, file=sys.stderr)
+
+    report_common(quiet, count, loss, trips, sampling, "as_fit_v_per_rad", slope)
+    for name, _ in BEATS:
+        sim.report("toggles_%smhz" % name, toggles[name][0])
+    sim.report("toggles_8p3mhz_best", toggles["8p3"][1])
+    for name in NEEDS_FLAG:
+        sim.report("flag_%smhz" % name, 1 if beat_row(name, toggles[name], counted) else 0)
+    sim.report("flag_8p3mhz", 0 if beat_row("8p3", toggles["8p3"], counted) else 1)
+
+
+def run_sweep(corner):
+    commit, changed = git_commit(RECORD_FILES)
+
+    # LOCK, EVERY CASE AND LOSS
+    jobs = [lock_job(corner)]
+    decks = []
+    for number, offset in enumerate(SWEEP_OFFSETS):
+        job, segments = sweep_job(corner, number, offset)
+        jobs.append(job)
+        decks.append((os.path.basename(job[0]), segments))
+    jobs += loss_jobs(corner)
+
+    # The count deck needs the lock deck's A_s, so it joins the queue as soon as that deck is done.
+    workers = max(1, int(os.environ.get("TALLY_WORKERS", "1")))
+    lock, count, lock_error = None, None, None
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_or_error, job) for job in jobs]
+        if futures[0].result() is None:
+            try:
+                lock = lock_figures(corner)
+            except sim.SimulationError as error:
+                lock_error = str(error)
+            else:
+                count_future = pool.submit(run_or_error, count_job(corner, lock["slope"], lock["sp_vpp"]))
+        outcomes = [future.result() for future in futures]
+        if lock is not None:
+            outcomes.append(count_future.result())
+            jobs.append((os.path.join(corner.folder, "count"), ""))
+    failed = {os.path.basename(folder): error for (folder, _), error in zip(jobs, outcomes) if error is not None}
+    if lock_error:
+        failed["lock"] = lock_error
+    loss = loss_figures(corner) if not [name for name, _, _ in LOSS_DECKS if name in failed] else None
+    if lock is not None and "count" not in failed:
+        try:
+            count = count_figures(corner)
+        except sim.SimulationError as error:
+            failed["count"] = str(error)
+    counted = count is not None and count["count"] == FLAG_COUNT and count["flag_time"] is not None
+
+    # CASES
+    vdd = corner.vdd
+    cases, trips, sampling = [], [], None
+    for name, segments in decks:
+        if name in failed:
+            cases += [{"name": segment["name"], "offset": segment["offset"], "failed": failed[name]}
+                      for segment in segments]
+            continue
+        t, w = waves(corner, name)
+        rises = crossings(t, w["cmp"], vdd / 2, True)
+        for segment in segments:
+            try:
+                case = case_figures(t, w, vdd, rises, segment)
+            except sim.SimulationError as error:
+                cases.append({"name": segment["name"], "offset": segment["offset"], "failed": str(error)})
+                failed["%s at %.2f" % (segment["name"], segment["offset"])] = str(error)
+                continue
+            period = segment["samples"] * T_REF
+            window = window_range([offset for _, offset in case["rises"]], period,
+                                  count["flag_delay"] if count else 0.0)
+            cases.append({"name": segment["name"], "offset": segment["offset"], "rises": len(case["rises"]),
+                          "rise": case["rises"][0][0] if case["rises"] else None, "peak": case["peak"],
+                          "trip": case["trip"], "window": window,
+                          "met": beat_row(segment["name"], window, counted)})
+            if case["trip"] is not None:
+                trips.append(case["trip"])
+            if sampling is None and segment["name"] == "8p3":
+                _, sampling = period_fits(t, w, vdd, segment)
+    worst = worst_cases(cases)
+
+    # RECORD
+    with open(corner.netlist) as handle:
+        sums = netlist_sums(handle.read(), deck_code(corner))
+    if lock is not None:
+        lock_line = ("In lock (the lock deck): A_s %.4f V/rad over a %.2f rad step below lock, the replica's in-lock "
+                     "sample %.1f mV, %d CMP toggles a window; a kicked sample carries %.1f %% into sspd's next and "
+                     "%.1f %% into the replica's next." % (lock["slope"], STEP_RAD, lock["replica"] * 1e3,
+                                                           lock["toggles"], lock["shares"]["sspd"][0] * 100,
+                                                           lock["shares"]["lockdet"][0] * 100))
+    else:
+        lock_line = "The lock deck failed: %s." % (failed["lock"].splitlines() or ["no reason"])[0]
+    if count is None or not counted:
+        lock_line += " The chain did not count exactly %d toggles to FLAG, so no window count can be met." % FLAG_COUNT
+    write_record(RECORD, corner.name, render_section(corner.name, commit, changed, sums, cases, worst, lock_line))
+    print("sweep record written for %s on %s" % (corner.name, commit), file=sys.stderr)
+    names = [os.path.basename(folder) for folder, _ in jobs if os.path.basename(folder) not in failed]
+    print("all decks: %.0f s CPU" % deck_cpu(corner, names), file=sys.stderr)
+    if failed:
+        raise sim.SimulationError("sweep decks failed (recorded): %s" % ", ".join(sorted(failed)))
+
+    # FIGURES: each beat's row at its worst case
+    report_common(lock, count, loss, trips, sampling, "as_v_per_rad", lock["slope"])
+    for key in ("sspd", "lockdet"):
+        sim.report("carry_%s_pct" % key, lock["shares"][key][0] * 100)
+        sim.report("carry_%s_bank_pct" % key, lock["shares"][key][1] * 100)
+    for name, _ in BEATS:
+        mine = [case for case in cases if case["name"] == name]
+        sim.report("toggles_%smhz" % name, min(case["window"][0] for case in mine))
+        sim.report("toggles_%smhz_best" % name, max(case["window"][1] for case in mine))
+    for name in NEEDS_FLAG:
+        sim.report("flag_%smhz" % name, 1 if all(case["met"] for case in cases if case["name"] == name) else 0)
+    sim.report("flag_8p3mhz", 0 if all(case["met"] for case in cases if case["name"] == "8p3") else 1)
+
+
+def run_or_error(job):
+    """Run one deck; its failure comes back as text instead of stopping the others."""
+    try:
+        sim.run_deck(*job)
+        return None
+    except sim.SimulationError as error:
+        return str(error)
+
+
+def run():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", choices=("ci", "sweep"), default="ci")
+    arguments = parser.parse_args()
+    corner = sim.Corner()
+    if arguments.run == "sweep":
+        run_sweep(corner)
+    else:
+        run_ci(corner)
 
 
 if __name__ == "__main__":

@@ -157,17 +157,18 @@ def test_lock_residual_known_and_beyond_tolerance():
         lockdet.lock_residual([0.0, 0.0], 0.0, 0.01)
 
 
-def test_beat_schedule_settles_once_and_keeps_the_phase():
+def test_sweep_schedule_runs_every_beat_over_a_whole_period_in_order():
     import lockdet
-    segments, corners = lockdet.beat_schedule()
-    assert [name for name, _, _, _ in segments] == ["8p3", "10", "12p5", "20"]
-    assert segments[0][2] == pytest.approx(lockdet.START_SETTLE)
-    for (_, beat, begin, stop), (_, _, _, previous) in zip(segments[1:], segments):
-        assert begin - previous == pytest.approx(lockdet.BEAT_SETTLE)
-    for name, beat, begin, stop in segments:
-        assert stop - begin == pytest.approx(1 / beat)
-    for (start, phase), (stop, following), (_, beat, _, _) in zip(corners, corners[1:], segments):
-        assert following - phase == pytest.approx(2 * math.pi * beat * (stop - start))
+    segments, corners = lockdet.sweep_schedule(0.5)
+    assert [segment["name"] for segment in segments] == ["8p3", "10", "12p5", "20"]
+    for segment in segments:
+        assert segment["count"] == segment["samples"] == round(lockdet.F_REF / segment["beat"])
+        assert segment["stop"] - segment["begin"] == pytest.approx(segment["samples"] * lockdet.T_REF)
+    for before, after in zip(segments, segments[1:]):
+        assert after["begin"] > before["stop"] + lockdet.JUMP + lockdet.SETTLE_SAMPLES * lockdet.T_REF - 1e-15
+    times = [time for time, _ in corners]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert segments[0]["begin"] > lockdet.START_SETTLE
 
 
 def test_lock_schedule_kicks_a_bank_a_edge_after_the_quiet_stretch():

@@ -1,0 +1,327 @@
+import math
+import os
+import subprocess
+import sys
+import types
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
+
+import lockdet  # noqa: E402
+import sim  # noqa: E402
+
+NS = 1e-9
+CORNER = types.SimpleNamespace(name="typ", vdd=1.2, folder="/nowhere", header="/nowhere/h", netlist="/nowhere/n")
+
+
+def phase_at(corners, when):
+    """The carrier's extra phase at `when` from (time, phase) corners, held past the last."""
+    for (a, p), (b, q) in zip(corners, corners[1:]):
+        if a <= when <= b:
+            return p + (q - p) * (when - a) / (b - a)
+    return corners[-1][1]
+
+
+# CASES
+def test_beat_samples_known_and_uneven_beats_fail():
+    assert lockdet.beat_samples(lockdet.F_REF / 24) == 24
+    assert lockdet.beat_samples(lockdet.F_REF / 10) == 10
+    for beat in (lockdet.F_REF / 23, lockdet.F_REF / 7.5, lockdet.F_REF, 0.3 * lockdet.F_REF):
+        with pytest.raises(sim.SimulationError):
+            lockdet.beat_samples(beat)
+
+
+@pytest.mark.parametrize("offset, first, count", [(0.0, 0, 20), (0.5, 0, 20), (1.5, 7, 3), (1.0, -1, 3)])
+def test_case_segment_samples_fall_at_the_case_phases_on_their_banks(offset, first, count):
+    beat = lockdet.F_REF / 20
+    step = 2 * math.pi * beat * lockdet.T_REF
+    segment, corners, _ = lockdet.case_segment(33 * NS, 0.7, beat, offset, first, count)
+    assert segment["first"] == first % 20
+    assert (segment["index"] - segment["first"]) % 2 == 0
+    assert segment["begin"] == pytest.approx(lockdet.sample_edge(segment["index"]))
+    assert segment["stop"] - segment["begin"] == pytest.approx(count * lockdet.T_REF)
+    assert corners[0] == (33 * NS, 0.7)
+    assert lockdet.sample_edge(segment["index"] - lockdet.SETTLE_SAMPLES) > 33 * NS + lockdet.JUMP
+    for k in range(-lockdet.SETTLE_SAMPLES, count):
+        want = (offset + segment["first"] + k) * step
+        got = phase_at(corners, lockdet.sample_edge(segment["index"] + k))
+        assert math.remainder(got - want, 2 * math.pi) == pytest.approx(0, abs=1e-9)
+
+
+def test_case_segment_offsets_one_step_apart_swap_the_banks():
+    beat = lockdet.F_REF / 10
+    step = 2 * math.pi * beat * lockdet.T_REF
+    zero, corners_zero, _ = lockdet.case_segment(0.0, 0.0, beat, 0.0, 0, 10)
+    one, corners_one, _ = lockdet.case_segment(0.0, 0.0, beat, 1.0, 0, 10)
+    bank_a_zero = phase_at(corners_zero, lockdet.sample_edge(zero["index"]))
+    bank_a_one = phase_at(corners_one, lockdet.sample_edge(one["index"]))
+    assert zero["index"] % 2 == one["index"] % 2 == 0
+    assert math.remainder(bank_a_one - bank_a_zero - step, 2 * math.pi) == pytest.approx(0, abs=1e-9)
+
+
+def test_case_segment_jumps_the_short_way():
+    beat = lockdet.F_REF / 24
+    _, corners, _ = lockdet.case_segment(0.0, 40.0, beat, 0.0, 0, 24)
+    assert abs(corners[1][1] - 40.0) <= math.pi
+
+
+def test_case_segment_garbled_cases_fail():
+    beat = lockdet.F_REF / 20
+    for offset, count, settle in ((2.0, 3, 1), (-0.1, 3, 1), (0.0, 0, 1), (0.0, 21, 1), (0.0, 3, 0)):
+        with pytest.raises(sim.SimulationError):
+            lockdet.case_segment(0.0, 0.0, beat, offset, 0, count, settle)
+
+
+def test_ci_schedule_arcs_for_flagging_beats_and_whole_periods_else():
+    worst = {"8p3": (1.5, 3), "10": (0.0, 19), "12p5": (0.5, None), "20": (1.0, 0)}
+    segments, corners = lockdet.ci_schedule(worst, 120 * NS)
+    found = {segment["name"]: segment for segment in segments}
+    assert (found["8p3"]["first"], found["8p3"]["count"]) == (0, 24)
+    assert (found["12p5"]["first"], found["12p5"]["count"]) == (0, 16)
+    assert (found["10"]["first"], found["10"]["count"]) == (18, 3)
+    assert (found["20"]["first"], found["20"]["count"]) == (9, 3)
+    assert found["20"]["offset"] == 1.0
+    times = [time for time, _ in corners]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    del worst["20"]
+    with pytest.raises(sim.SimulationError):
+        lockdet.ci_schedule(worst, 120 * NS)
+
+
+def test_case_rises_known_index_and_time_in_the_period():
+    segment = {"samples": 20, "first": 18, "count": 3, "begin": 100 * NS, "stop": 115 * NS}
+    found = lockdet.case_rises([99 * NS, 106 * NS, 111.5 * NS, 115 * NS], segment)
+    assert [index for index, _ in found] == [19, 0]
+    assert [offset for _, offset in found] == pytest.approx([96 * NS, 1.5 * NS])
+    assert lockdet.case_rises([], segment) == []
+
+
+def test_window_range_one_rise_a_period_at_and_above_the_threshold():
+    assert lockdet.window_range([30 * NS], 100 * NS, 1 * NS) == (16, 17)
+    assert lockdet.window_range([30 * NS], 120 * NS, 1 * NS) == (14, 15)
+    assert lockdet.window_range([30 * NS, 90 * NS], 120 * NS, 1 * NS) == (28, 29)
+    assert lockdet.window_range([], 100 * NS, 1 * NS) == (0, 0)
+
+
+def test_beat_row_needs_flag_at_the_fewest_and_none_at_the_most():
+    assert lockdet.beat_row("10", (16, 17), True)
+    assert not lockdet.beat_row("10", (15, 16), True)
+    assert not lockdet.beat_row("10", (16, 17), False)
+    assert lockdet.beat_row("8p3", (14, 15), True)
+    assert not lockdet.beat_row("8p3", (15, 16), True)
+    assert not lockdet.beat_row("8p3", (14, 15), False)
+
+
+def cases(values):
+    return [{"name": name, "offset": offset, "rises": rises, "peak": peak, "rise": rise}
+            for name, offset, rises, peak, rise in values]
+
+
+def test_worst_cases_pick_fewest_or_most_rises_then_peak_in_both_orders():
+    values = [("10", 0.0, 1, 0.200, 19), ("10", 0.5, 1, 0.150, 18), ("10", 1.0, 2, 0.120, 17),
+              ("8p3", 0.0, 1, 0.200, 17), ("8p3", 0.5, 2, 0.150, 16), ("8p3", 1.0, 1, 0.250, 15),
+              ("12p5", 0.0, 1, 0.180, 4), ("12p5", 0.5, 0, 0.070, None),
+              ("20", 0.0, 1, 0.160, 2), ("20", 1.5, 1, 0.190, 3)]
+    for order in (values, list(reversed(values))):
+        worst = lockdet.worst_cases(cases(order))
+        assert worst == {"10": (0.5, 18), "8p3": (0.5, 16), "12p5": (0.5, None), "20": (0.0, 2)}
+
+
+def test_worst_cases_skip_a_beat_with_a_failed_case():
+    found = cases([("10", 0.0, 1, 0.2, 19), ("20", 0.0, 1, 0.2, 2)])
+    found.append({"name": "20", "offset": 0.5, "failed": "ngspice failed"})
+    assert lockdet.worst_cases(found) == {"10": (0.0, 19)}
+
+
+def test_fitted_slope_known_sine_offset_and_garbled():
+    assert lockdet.fitted_slope([[0.2, 0.0, 0.0], [0.2, 0.0, 0.0]]) == pytest.approx(0.2)
+    assert lockdet.fitted_slope([[0.2, 0.0, 0.0], [0.0, 0.2, 0.0]]) == pytest.approx(0.2 / math.sqrt(2))
+    assert lockdet.fitted_slope([[0.1, 0.0, 0.05], [0.1, 0.0, 0.05]]) == pytest.approx(0.1 * math.sqrt(0.75))
+    assert lockdet.fitted_slope([[0.3, 0.0, 0.0], [0.1, 0.0, 0.0]]) == pytest.approx(0.2)
+    for fits in ([[0.01, 0.0, 0.0], [0.01, 0.0, 0.0]], [[0.1, 0.0, 0.12], [0.1, 0.0, 0.12]],
+                 [[0.2, 0.0, 0.0]], [[0.2, 0.0], [0.2, 0.0]]):
+        with pytest.raises(sim.SimulationError):
+            lockdet.fitted_slope(fits)
+
+
+# CHECKSUMS
+NETLIST = """* The cells of bench lockdet
+* vcobuf
+.subckt vcobuf VREG VSS TP TN SP SN
+XQ1 VREG TP SP VSS npn13G2 Nx=1
+.ends vcobuf
+
+.SUBCKT refbuf VDD VSS REF CKR CKS0 CKS1
+XM1 a REF VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ENDS refbuf
+.subckt sspd VDD VSS SP SN CKS0 CKS1 VA_P VA_N VB_P VB_N
+C1 SP VSS 1f
+.ends sspd
+.subckt lockdet VDD VSS SP SN CKS0 CKS1 RST FLAG CMP
+C1 SP VSS 2f   \n.ends lockdet
+"""
+
+
+def test_sha256_known_answer():
+    assert lockdet.sha256("abc") == "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad"
+
+
+def test_subckt_text_known_any_case_and_trailing_blanks():
+    assert lockdet.subckt_text(NETLIST, "vcobuf") == (".subckt vcobuf VREG VSS TP TN SP SN\n"
+                                                      "XQ1 VREG TP SP VSS npn13G2 Nx=1\n.ends vcobuf\n")
+    assert lockdet.subckt_text(NETLIST, "refbuf").startswith(".SUBCKT refbuf")
+    assert lockdet.subckt_text(NETLIST, "lockdet").endswith("C1 SP VSS 2f\n.ends lockdet\n")
+
+
+def test_subckt_text_missing_twice_or_unended_fails():
+    with pytest.raises(sim.SimulationError):
+        lockdet.subckt_text(NETLIST, "refdet")
+    with pytest.raises(sim.SimulationError):
+        lockdet.subckt_text(NETLIST + NETLIST, "sspd")
+    with pytest.raises(sim.SimulationError):
+        lockdet.subckt_text(".subckt sspd A B\nC1 A B 1f\n.subckt other A\n.ends other\n", "sspd")
+    with pytest.raises(sim.SimulationError):
+        lockdet.subckt_text(".subckt sspd A B\nC1 A B 1f\n", "sspd")
+
+
+def test_netlist_sums_follow_one_block_and_the_deck():
+    sums = lockdet.netlist_sums(NETLIST, "deck text\n")
+    assert set(sums) == set(lockdet.COVERED) | {"deck"}
+    moved = lockdet.netlist_sums(NETLIST.replace("C1 SP VSS 1f", "C1 SP VSS 2f"), "deck text\n")
+    assert [name for name in sums if sums[name] != moved[name]] == ["sspd"]
+    assert lockdet.netlist_sums(NETLIST, "deck text 2\n")["deck"] != sums["deck"]
+    assert lockdet.netlist_sums(NETLIST.replace("* vcobuf", "* the buffer"), "deck text\n") == sums
+
+
+def test_check_sums_pass_on_a_match_and_name_what_differs():
+    sums = lockdet.netlist_sums(NETLIST, "deck text\n")
+    lockdet.check_sums(dict(sums), sums, "typ")
+    changed = dict(sums, lockdet="0" * 64)
+    with pytest.raises(sim.SimulationError, match="lockdet no longer match"):
+        lockdet.check_sums(changed, sums, "typ")
+    short = dict(sums)
+    del short["deck"]
+    with pytest.raises(sim.SimulationError, match="deck"):
+        lockdet.check_sums(short, sums, "typ")
+
+
+def test_deck_code_has_no_include_and_follows_the_step():
+    text = lockdet.deck_code(CORNER)
+    assert ".include" not in text.lower()
+    assert "tran 1p" in text and "v(loop_held)" in text
+    step = lockdet.MAX_STEP
+    try:
+        lockdet.MAX_STEP = step / 2
+        assert lockdet.deck_code(CORNER) != text
+    finally:
+        lockdet.MAX_STEP = step
+    assert lockdet.deck_code(CORNER) == text
+
+
+def test_ci_deck_drops_the_loop_phase_and_raises_rst_at_the_quiet_end():
+    worst = {"8p3": (0.0, None), "10": (0.0, 19), "12p5": (0.0, 15), "20": (0.0, 0)}
+    (_, text), _ = lockdet.ci_job(CORNER, worst)
+    end = lockdet.LOCK_RELEASE + lockdet.QUIET_SPAN
+    assert text.count("+ (v(phase) - v(coarse)) * v(loop_held))") == 2
+    assert "VHELD loop_held 0 PWL(0 1 %.12g 1 %.12g 0)" % (end, end + lockdet.JUMP) in text
+    assert "VRST rst 0 PWL(0 1.2 %.12g 1.2 %.12g 0 %.12g 0 %.12g 1.2)" % (
+        lockdet.LOCK_RELEASE - 50e-12, lockdet.LOCK_RELEASE, end, end + 50e-12) in text
+
+
+# RECORD
+def section(corner_name="typ", worst=None):
+    sums = lockdet.netlist_sums(NETLIST, "deck text\n")
+    found = cases([("10", 0.0, 1, 0.2, 19), ("8p3", 0.5, 1, 0.18, 17)])
+    for case in found:
+        case.update({"trip": 0.081, "window": (16, 17), "met": True})
+    found.append({"name": "20", "offset": 1.5, "failed": "ngspice failed in sweep3 | exit 1\nmore"})
+    worst = worst or {"8p3": (0.5, 17), "10": (0.0, 19), "12p5": (1.5, None), "20": (1.0, 0)}
+    return sums, lockdet.render_section(corner_name, "a" * 40, [], sums, found, worst, "In lock: smoke.")
+
+
+def test_record_round_trip_known_answer(tmp_path):
+    path = str(tmp_path / "record.md")
+    sums, lines = section()
+    lockdet.write_record(path, "typ", lines)
+    record = lockdet.read_record(path, "typ")
+    assert record["sums"] == sums
+    assert record["worst"] == {"8p3": (0.5, 17), "10": (0.0, 19), "12p5": (1.5, None), "20": (1.0, 0)}
+    text = open(path).read()
+    assert text.startswith("# Lock detector beat sweep\n")
+    assert "| 20 MHz | 1.50 | failed: ngspice failed in sweep3 / exit 1 |" in text
+    assert "Run on commit " + "a" * 40 in text
+
+
+def test_record_keeps_other_corners_in_order(tmp_path):
+    path = str(tmp_path / "record.md")
+    _, ff = section("ff", {"8p3": (1.0, 3), "10": (0.5, 4), "12p5": (0.0, 5), "20": (1.5, 6)})
+    _, typ = section("typ")
+    lockdet.write_record(path, "ff", ff)
+    lockdet.write_record(path, "typ", typ)
+    lockdet.write_record(path, "typ", typ)
+    text = open(path).read()
+    assert text.index("## typ") < text.index("## ff")
+    assert text.count("## typ") == 1
+    assert lockdet.read_record(path, "ff")["worst"]["20"] == (1.5, 6)
+
+
+def test_record_missing_file_or_corner_fails(tmp_path):
+    with pytest.raises(sim.SimulationError):
+        lockdet.read_record(str(tmp_path / "none.md"), "typ")
+    path = str(tmp_path / "record.md")
+    lockdet.write_record(path, "typ", section()[1])
+    with pytest.raises(sim.SimulationError):
+        lockdet.read_record(path, "ss")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("| lockdet | ", "| lockdet | 0"),
+    ("| lockdet | ", "| lockdet | xyz"),
+    ("| sspd | ", "| vcobuf | "),
+    ("| 10 MHz | 0.00 | 19 |", "| 10 MHz | 0.00 | nineteen |"),
+    ("| 10 MHz | 0.00 | 19 |", "| 10 MHz | 2.00 | 19 |"),
+    ("| 10 MHz | 0.00 | 19 |", "| 10 MHz | 0.00 | 20 |"),
+    ("| 10 MHz | 0.00 | 19 |", "| 9 MHz | 0.00 | 19 |"),
+    ("| 10 MHz | 0.00 | 19 |\n", ""),
+    ("| 10 MHz | 0.00 | 19 |", "| 10 MHz | 0.00 | 19"),
+    (lockdet.WORST_HEAD + "\n|---|---|---|", lockdet.WORST_HEAD),
+    (lockdet.SUMS_HEAD, "| netlist | checksum |"),
+])
+def test_record_garbled_section_fails(tmp_path, old, new):
+    path = str(tmp_path / "record.md")
+    lockdet.write_record(path, "typ", section()[1])
+    text = open(path).read()
+    assert old in text
+    with open(path, "w") as handle:
+        handle.write(text.replace(old, new, 1))
+    with pytest.raises(sim.SimulationError):
+        lockdet.read_record(path, "typ")
+
+
+def test_record_corner_twice_fails():
+    with pytest.raises(sim.SimulationError):
+        lockdet.split_sections("# x\n## typ\na\n## typ\nb\n")
+
+
+def test_git_commit_names_head_and_changed_files(tmp_path, monkeypatch):
+    def git(*words):
+        return subprocess.check_output(["git"] + list(words), cwd=str(tmp_path), text=True)
+    git("init", "-q")
+    (tmp_path / "a.txt").write_text("one\n")
+    (tmp_path / "b.txt").write_text("two\n")
+    git("add", ".")
+    git("-c", "user.name=bench", "-c", "user.email=bench@localhost", "commit", "-qm", "first")
+    monkeypatch.setattr(sim, "ROOT", str(tmp_path))
+    head = git("rev-parse", "HEAD").strip()
+    assert lockdet.git_commit(["a.txt", "b.txt"]) == (head, [])
+    (tmp_path / "b.txt").write_text("three\n")
+    assert lockdet.git_commit(["a.txt", "b.txt"]) == (head, ["b.txt"])
+    assert lockdet.git_commit(["a.txt"]) == (head, [])
+
+
+def test_git_commit_outside_a_repository_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "ROOT", str(tmp_path))
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
+    with pytest.raises(sim.SimulationError):
+        lockdet.git_commit(["a.txt"])
