@@ -449,13 +449,18 @@ def ci_schedule(worst, start):
 
 
 def case_rises(rises, segment):
-    """CMP rises that answer a segment's measured samples: (sample index in the period, time in the period)."""
+    """CMP rises that answer a segment's measured samples: (sample index in the period, time in the period).
+
+    A rise is taken to answer the sample whose edge lies within half a sample of it. At ss a rise on a sample near
+    the trip came up to 0.4 ns before its bank's edge, as the handover began, so a window opened at the edge itself
+    lost it."""
     period = segment["samples"] * T_REF
+    low, high = segment["begin"] - T_REF / 2, segment["stop"] - T_REF / 2
     found = []
     for rise in rises:
-        if segment["begin"] <= rise < segment["stop"]:
+        if low <= rise < high:
             since = rise - segment["begin"]
-            found.append(((segment["first"] + int(math.floor(since / T_REF))) % segment["samples"],
+            found.append(((segment["first"] + int(math.floor(since / T_REF + 0.5))) % segment["samples"],
                           (since + segment["first"] * T_REF) % period))
     return found
 
@@ -870,7 +875,8 @@ def case_figures(t, w, vdd, rises, segment):
     if len(samples) != segment["count"]:
         raise sim.SimulationError("%s MHz beat: %d samples held, %d expected" % (segment["name"], len(samples),
                                                                               segment["count"]))
-    trips = trip_levels(t, w, vdd, [r for r in rises if segment["begin"] <= r < segment["stop"]])
+    low, high = segment["begin"] - T_REF / 2, segment["stop"] - T_REF / 2
+    trips = trip_levels(t, w, vdd, [r for r in rises if low <= r < high])
     return {"rises": found, "peak": max(samples), "trip": min(trips) if trips else None}
 
 
@@ -1027,8 +1033,12 @@ def run_ci(corner):
     sim.report("flag_8p3mhz", 0 if beat_row("8p3", toggles["8p3"], counted) else 1)
 
 
-def run_sweep(corner):
+def run_sweep(corner, reuse=None):
     commit, changed = git_commit(RECORD_FILES)
+    reread = None
+    if reuse:
+        reread = commit
+        commit, changed = recorded_commit(RECORD, corner.name)
 
     # LOCK, EVERY CASE AND LOSS
     jobs = [lock_job(corner)]
@@ -1043,14 +1053,14 @@ def run_sweep(corner):
     workers = max(1, int(os.environ.get("TALLY_WORKERS", "1")))
     lock, count, lock_error = None, None, None
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_or_error, job) for job in jobs]
+        futures = [pool.submit(run_or_error, job, reuse) for job in jobs]
         if futures[0].result() is None:
             try:
                 lock = lock_figures(corner)
             except sim.SimulationError as error:
                 lock_error = str(error)
             else:
-                count_future = pool.submit(run_or_error, count_job(corner, lock["slope"], lock["sp_vpp"]))
+                count_future = pool.submit(run_or_error, count_job(corner, lock["slope"], lock["sp_vpp"]), reuse)
         outcomes = [future.result() for future in futures]
         if lock is not None:
             outcomes.append(count_future.result())
@@ -1109,6 +1119,9 @@ def run_sweep(corner):
         lock_line = "The lock deck failed: %s." % (failed["lock"].splitlines() or ["no reason"])[0]
     if count is None or not counted:
         lock_line += " The chain did not count exactly %d toggles to FLAG, so no window count can be met." % FLAG_COUNT
+    if reread:
+        lock_line += (" The decks' waveforms were read again by commit %s, whose code reads a CMP rise within half a "
+                      "sample of its edge (failure note 101); the decks are those that run writes." % reread)
     write_record(RECORD, corner.name, render_section(corner.name, commit, changed, sums, cases, worst, lock_line))
     print("sweep record written for %s on %s" % (corner.name, commit), file=sys.stderr)
     names = [os.path.basename(folder) for folder, _ in jobs if os.path.basename(folder) not in failed]
@@ -1130,22 +1143,66 @@ def run_sweep(corner):
     sim.report("flag_8p3mhz", 0 if all(case["met"] for case in cases if case["name"] == "8p3") else 1)
 
 
-def run_or_error(job):
-    """Run one deck; its failure comes back as text instead of stopping the others."""
+def run_or_error(job, reuse=None):
+    """Run one deck, or with reuse take its results from the same deck of an earlier sweep run; a failure comes back
+    as text instead of stopping the others."""
     try:
-        sim.run_deck(*job)
+        if reuse:
+            reuse_deck(job, reuse)
+        else:
+            sim.run_deck(*job)
         return None
     except sim.SimulationError as error:
         return str(error)
 
 
+def reuse_deck(job, reuse):
+    """Copies an earlier run's deck folder into this run after checking that its deck is this one, include paths
+    aside."""
+    folder, text = job
+    name = os.path.basename(folder)
+    saved = os.path.join(reuse, name)
+    if not os.path.isfile(os.path.join(saved, "deck.sp")):
+        raise sim.SimulationError("%s: no deck to reuse in %s" % (name, reuse))
+    with open(os.path.join(saved, "deck.sp")) as handle:
+        old = handle.read()
+
+    def kept(deck_text):
+        return [line for line in deck_text.splitlines() if not line.lower().startswith(".include")]
+    if kept(old) != kept(text):
+        raise sim.SimulationError("%s: the deck in %s is not the one this code writes" % (name, reuse))
+    os.makedirs(folder, exist_ok=True)
+    for item in os.listdir(saved):
+        with open(os.path.join(saved, item), "rb") as source, open(os.path.join(folder, item), "wb") as target:
+            target.write(source.read())
+    with open(os.path.join(folder, "ngspice.log"), errors="replace") as handle:
+        bad = sim.log_failures(handle.read())
+    if bad:
+        raise sim.SimulationError("%s: the reused run failed (%s)" % (name, ", ".join(bad)))
+
+
+def recorded_commit(path, corner_name):
+    """The commit and changed files that the record gives for a corner's sweep run."""
+    if not os.path.isfile(path):
+        raise sim.SimulationError("no sweep record to reuse")
+    with open(path) as handle:
+        _, sections = split_sections(handle.read())
+    for line in sections.get(corner_name, []):
+        if line.startswith("Run on commit "):
+            words = line.split()
+            changed = line.split("uncommitted changes to ", 1)[1].rstrip(".").split(", ") if "uncommitted" in line else []
+            return words[3].rstrip(","), changed
+    raise sim.SimulationError("the sweep record names no commit at %s" % corner_name)
+
+
 def run():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", choices=("ci", "sweep"), default="ci")
+    parser.add_argument("--reuse", help="an earlier sweep run's folder, whose decks are read again")
     arguments = parser.parse_args()
     corner = sim.Corner()
     if arguments.run == "sweep":
-        run_sweep(corner)
+        run_sweep(corner, arguments.reuse)
     else:
         run_ci(corner)
 

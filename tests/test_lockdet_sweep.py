@@ -91,10 +91,18 @@ def test_ci_schedule_arcs_for_flagging_beats_and_whole_periods_else():
 
 def test_case_rises_known_index_and_time_in_the_period():
     segment = {"samples": 20, "first": 18, "count": 3, "begin": 100 * NS, "stop": 115 * NS}
-    found = lockdet.case_rises([99 * NS, 106 * NS, 111.5 * NS, 115 * NS], segment)
-    assert [index for index, _ in found] == [19, 0]
-    assert [offset for _, offset in found] == pytest.approx([96 * NS, 1.5 * NS])
+    found = lockdet.case_rises([97 * NS, 99 * NS, 106 * NS, 111.5 * NS, 112.6 * NS], segment)
+    assert [index for index, _ in found] == [18, 19, 0]
+    assert [offset for _, offset in found] == pytest.approx([89 * NS, 96 * NS, 1.5 * NS])
     assert lockdet.case_rises([], segment) == []
+
+
+def test_case_rises_take_a_rise_just_before_an_edge_with_that_sample():
+    segment = {"samples": 24, "first": 0, "count": 24, "begin": 31.48 * NS, "stop": 151.48 * NS}
+    found = lockdet.case_rises([31.231 * NS, 156.391 * NS], segment)
+    assert found == [(0, pytest.approx(119.751 * NS))]
+    found = lockdet.case_rises([28.9 * NS, 148.99 * NS], segment)
+    assert found == []
 
 
 def test_window_range_one_rise_a_period_at_and_above_the_threshold():
