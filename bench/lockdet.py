@@ -449,20 +449,33 @@ def ci_schedule(worst, start):
 
 
 def case_rises(rises, segment):
-    """CMP rises that answer a segment's measured samples: (sample index in the period, time in the period).
+    """CMP rises in a segment's measured span [begin, stop): (sample index in the period, time in the period).
 
-    A rise is taken to answer the sample whose edge lies within half a sample of it. At ss a rise on a sample near
-    the trip came up to 0.4 ns before its bank's edge, as the handover began, so a window opened at the edge itself
-    lost it."""
+    The comparator decides anywhere from 0.01 to 4.8 ns after a sample near its trip is taken, so a rise is given to
+    the last nominal edge before it."""
     period = segment["samples"] * T_REF
-    low, high = segment["begin"] - T_REF / 2, segment["stop"] - T_REF / 2
     found = []
     for rise in rises:
-        if low <= rise < high:
+        if segment["begin"] <= rise < segment["stop"]:
             since = rise - segment["begin"]
-            found.append(((segment["first"] + int(math.floor(since / T_REF + 0.5))) % segment["samples"],
+            found.append(((segment["first"] + int(math.floor(since / T_REF))) % segment["samples"],
                           (since + segment["first"] * T_REF) % period))
     return found
+
+
+def period_transitions(rises, falls, segment):
+    """CMP's transitions over a whole period, as case_rises gives them: its rises, or its falls where a rise lies
+    within a sample of either end of the period, inside it or out.
+
+    The period's ends follow a jump of the carrier's phase, so a rise at an end may belong to the sample before or
+    after it (a slow decision on a sample at the trip went either way at ss), and may be seen twice or not at all. A
+    periodic train has as many falls as rises, and its falls then lie away from the ends."""
+    if segment["count"] != segment["samples"]:
+        raise sim.SimulationError("period_transitions: %d samples of %d, not a whole period" % (segment["count"],
+                                                                                            segment["samples"]))
+    if any(abs(rise - end) < T_REF for rise in rises for end in (segment["begin"], segment["stop"])):
+        return case_rises(falls, segment)
+    return case_rises(rises, segment)
 
 
 def window_range(offsets, period, flag_delay):
@@ -864,10 +877,16 @@ def sweep_job(corner, number, offset):
     return deck(corner, name, body(corner, 0.0, corners, int(stop / T_REF) + 2), stop), segments
 
 
-def case_figures(t, w, vdd, rises, segment):
-    """A case's CMP rises (sample index, time in the period), the replica's peak sample and the lowest trip level over
-    the measured samples."""
-    found = case_rises(rises, segment)
+def case_figures(t, w, vdd, rises, falls, segment):
+    """A case's CMP transitions to count (sample index, time in the period), the sample after which CMP first rose
+    (from a sample before the span on), the replica's peak sample and the lowest trip level over the measured
+    samples. A whole period counts as period_transitions gives it, a shorter span its rises."""
+    if segment["count"] == segment["samples"]:
+        found = period_transitions(rises, falls, segment)
+    else:
+        found = case_rises(rises, segment)
+    early = dict(segment, begin=segment["begin"] - T_REF, first=segment["first"] - 1)
+    first_rise = case_rises(rises, early)
     samples = []
     for clock, plus, minus in (("cks0", "x3.ha_p", "x3.ha_n"), ("cks1", "x3.hb_p", "x3.hb_n")):
         samples += [v for e, v in held(t, w, clock, plus, minus, vdd, segment["begin"] - 0.5e-9,
@@ -875,9 +894,9 @@ def case_figures(t, w, vdd, rises, segment):
     if len(samples) != segment["count"]:
         raise sim.SimulationError("%s MHz beat: %d samples held, %d expected" % (segment["name"], len(samples),
                                                                               segment["count"]))
-    low, high = segment["begin"] - T_REF / 2, segment["stop"] - T_REF / 2
-    trips = trip_levels(t, w, vdd, [r for r in rises if low <= r < high])
-    return {"rises": found, "peak": max(samples), "trip": min(trips) if trips else None}
+    trips = trip_levels(t, w, vdd, [r for r in rises if segment["begin"] <= r < segment["stop"]])
+    return {"rises": found, "rise": first_rise[0][0] if first_rise else None, "peak": max(samples),
+            "trip": min(trips) if trips else None}
 
 
 def period_fits(t, w, vdd, segment):
@@ -1006,17 +1025,18 @@ def run_ci(corner):
 
     # BEATS
     rises = crossings(t, w["cmp"], vdd / 2, True)
+    falls = crossings(t, w["cmp"], vdd / 2, False)
     trips, toggles = [], {}
     for segment in segments:
         name = segment["name"]
-        case = case_figures(t, w, vdd, rises, segment)
+        case = case_figures(t, w, vdd, rises, falls, segment)
         period = segment["samples"] * T_REF
         window = window_range([offset for _, offset in case["rises"]], period, count["flag_delay"])
         whole = segment["count"] == segment["samples"]
         toggles[name] = window
         if case["trip"] is not None:
             trips.append(case["trip"])
-        print("%s MHz beat, offset %.2f, %s: CMP rises after samples %s, peak sample %.1f mV, %d to %d toggles a "
+        print("%s MHz beat, offset %.2f, %s: CMP counted after samples %s, peak sample %.1f mV, %d to %d toggles a "
               "window%s" % (name, segment["offset"], "whole period" if whole else "samples %s" % " ".join(
                   "%d" % ((segment["first"] + k) % segment["samples"]) for k in range(segment["count"])),
                             " ".join("%d" % k for k, _ in case["rises"]) or "none", case["peak"] * 1e3,
@@ -1086,9 +1106,10 @@ def run_sweep(corner, reuse=None):
             continue
         t, w = waves(corner, name)
         rises = crossings(t, w["cmp"], vdd / 2, True)
+        falls = crossings(t, w["cmp"], vdd / 2, False)
         for segment in segments:
             try:
-                case = case_figures(t, w, vdd, rises, segment)
+                case = case_figures(t, w, vdd, rises, falls, segment)
             except sim.SimulationError as error:
                 cases.append({"name": segment["name"], "offset": segment["offset"], "failed": str(error)})
                 failed["%s at %.2f" % (segment["name"], segment["offset"])] = str(error)
@@ -1097,7 +1118,7 @@ def run_sweep(corner, reuse=None):
             window = window_range([offset for _, offset in case["rises"]], period,
                                   count["flag_delay"] if count else 0.0)
             cases.append({"name": segment["name"], "offset": segment["offset"], "rises": len(case["rises"]),
-                          "rise": case["rises"][0][0] if case["rises"] else None, "peak": case["peak"],
+                          "rise": case["rise"] if case["rises"] else None, "peak": case["peak"],
                           "trip": case["trip"], "window": window,
                           "met": beat_row(segment["name"], window, counted)})
             if case["trip"] is not None:
@@ -1120,8 +1141,8 @@ def run_sweep(corner, reuse=None):
     if count is None or not counted:
         lock_line += " The chain did not count exactly %d toggles to FLAG, so no window count can be met." % FLAG_COUNT
     if reread:
-        lock_line += (" The decks' waveforms were read again by commit %s, whose code reads a CMP rise within half a "
-                      "sample of its edge (failure note 101); the decks are those that run writes." % reread)
+        lock_line += (" The decks' waveforms were read again by commit %s, whose code counts a whole period's falls "
+                      "where a rise lies at one of its ends (failure note 101); the decks are those that run writes." % reread)
     write_record(RECORD, corner.name, render_section(corner.name, commit, changed, sums, cases, worst, lock_line))
     print("sweep record written for %s on %s" % (corner.name, commit), file=sys.stderr)
     names = [os.path.basename(folder) for folder, _ in jobs if os.path.basename(folder) not in failed]

@@ -91,18 +91,32 @@ def test_ci_schedule_arcs_for_flagging_beats_and_whole_periods_else():
 
 def test_case_rises_known_index_and_time_in_the_period():
     segment = {"samples": 20, "first": 18, "count": 3, "begin": 100 * NS, "stop": 115 * NS}
-    found = lockdet.case_rises([97 * NS, 99 * NS, 106 * NS, 111.5 * NS, 112.6 * NS], segment)
+    found = lockdet.case_rises([99 * NS, 104.9 * NS, 106 * NS, 111.5 * NS, 115 * NS], segment)
     assert [index for index, _ in found] == [18, 19, 0]
-    assert [offset for _, offset in found] == pytest.approx([89 * NS, 96 * NS, 1.5 * NS])
+    assert [offset for _, offset in found] == pytest.approx([94.9 * NS, 96 * NS, 1.5 * NS])
     assert lockdet.case_rises([], segment) == []
 
 
-def test_case_rises_take_a_rise_just_before_an_edge_with_that_sample():
-    segment = {"samples": 24, "first": 0, "count": 24, "begin": 31.48 * NS, "stop": 151.48 * NS}
-    found = lockdet.case_rises([31.231 * NS, 156.391 * NS], segment)
-    assert found == [(0, pytest.approx(119.751 * NS))]
-    found = lockdet.case_rises([28.9 * NS, 148.99 * NS], segment)
-    assert found == []
+PERIOD = {"samples": 24, "first": 0, "count": 24, "begin": 31.48 * NS, "stop": 151.48 * NS}
+
+
+def test_period_transitions_rises_away_from_the_ends():
+    found = lockdet.period_transitions([20 * NS, 140.2 * NS, 141.5 * NS], [68 * NS, 141.2 * NS], PERIOD)
+    assert [index for index, _ in found] == [21, 22]
+    assert [offset for _, offset in found] == pytest.approx([108.72 * NS, 110.02 * NS])
+
+
+def test_period_transitions_take_the_falls_where_a_rise_sits_at_an_end():
+    assert lockdet.period_transitions([31.231 * NS, 156.39 * NS], [74.4 * NS], PERIOD) == [
+        (8, pytest.approx(42.92 * NS))]
+    found = lockdet.period_transitions([33 * NS, 148 * NS], [74.4 * NS], PERIOD)
+    assert [index for index, _ in found] == [8]
+    assert lockdet.period_transitions([33 * NS], [74.4 * NS], PERIOD) == [(8, pytest.approx(42.92 * NS))]
+
+
+def test_period_transitions_need_a_whole_period():
+    with pytest.raises(sim.SimulationError):
+        lockdet.period_transitions([], [], dict(PERIOD, count=3))
 
 
 def test_window_range_one_rise_a_period_at_and_above_the_threshold():
