@@ -26,7 +26,7 @@ Run on commit d5d62cdf25f0d2774334db2a537f733de7f74fa0, schematic netlists.
 | lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
 | deck | 80d69156af842cf09af792f602ff26a876a35e1acced99260ecd910879911848 |
 
-In lock (the lock deck): A_s 0.1876 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.7 mV, 0 CMP toggles a window; a kicked sample carries -10.6 % into sspd's next and -1.5 % into the replica's next.
+In lock (the lock deck): A_s 0.1876 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.7 mV, 0 CMP toggles a window; a kicked sample carries -10.6 % into sspd's next and -1.5 % into the replica's next. The decks' waveforms were read again by commit ce494d4e21ba1877b3ae469c33be9ce8b28737ad, whose code counts a whole period's falls where a rise lies at one of its ends (failure note 101); the decks are those that run writes.
 
 | beat | offset (dphi) | CMP rises a period | first rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ Run on commit d5d62cdf25f0d2774334db2a537f733de7f74fa0, schematic netlists.
 | lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
 | deck | 1ac15c76afe20356b6210c0071a4016371f72873ddc5d33d5a97d91af72003b4 |
 
-In lock (the lock deck): A_s 0.1226 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 10.2 mV, 0 CMP toggles a window; a kicked sample carries -10.4 % into sspd's next and -4.4 % into the replica's next.
+In lock (the lock deck): A_s 0.1226 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 10.2 mV, 0 CMP toggles a window; a kicked sample carries -10.4 % into sspd's next and -4.4 % into the replica's next. The decks' waveforms were read again by commit ce494d4e21ba1877b3ae469c33be9ce8b28737ad, whose code counts a whole period's falls where a rise lies at one of its ends (failure note 101); the decks are those that run writes.
 
 | beat | offset (dphi) | CMP rises a period | first rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|
@@ -78,12 +78,12 @@ In lock (the lock deck): A_s 0.1226 V/rad over a 0.20 rad step below lock, the r
 | 10 MHz | 0.50 | 1 | 0 | 126.4 | 73.7 | 16 to 17 | met |
 | 12.5 MHz | 0.50 | 1 | 0 | 125.9 | 77.4 | 21 to 22 | met |
 | 20 MHz | 0.50 | 1 | 0 | 123.8 | 87.2 | 33 to 34 | met |
-| 8.33 MHz | 1.00 | 0 | none | 122.8 | none | 0 to 0 | met |
+| 8.33 MHz | 1.00 | 1 | 23 | 122.8 | none | 14 to 15 | met |
 | 10 MHz | 1.00 | 1 | 0 | 126.1 | 89.3 | 16 to 17 | met |
 | 12.5 MHz | 1.00 | 1 | 0 | 127.7 | 96.3 | 21 to 22 | met |
 | 20 MHz | 1.00 | 1 | 0 | 119.3 | 112.3 | 33 to 34 | met |
 | 8.33 MHz | 1.50 | 1 | 23 | 122.1 | 79.4 | 14 to 15 | met |
-| 10 MHz | 1.50 | 2 | 7 | 128.7 | -5.3 | 33 to 34 | met |
+| 10 MHz | 1.50 | 2 | 19 | 128.7 | -5.3 | 32 to 34 | met |
 | 12.5 MHz | 1.50 | 1 | 15 | 129.1 | 86.1 | 21 to 22 | met |
 | 20 MHz | 1.50 | 1 | 9 | 125.2 | 98.2 | 33 to 34 | met |
 
@@ -106,7 +106,7 @@ Run on commit d5d62cdf25f0d2774334db2a537f733de7f74fa0, schematic netlists.
 | lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
 | deck | b597131fca954ea489328d572d5ed1fb4d6e37b743404a8710604166a599526a |
 
-In lock (the lock deck): A_s 0.2461 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 14.6 mV, 0 CMP toggles a window; a kicked sample carries -10.2 % into sspd's next and 3.0 % into the replica's next.
+In lock (the lock deck): A_s 0.2461 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 14.6 mV, 0 CMP toggles a window; a kicked sample carries -10.2 % into sspd's next and 3.0 % into the replica's next. The decks' waveforms were read again by commit ce494d4e21ba1877b3ae469c33be9ce8b28737ad, whose code counts a whole period's falls where a rise lies at one of its ends (failure note 101); the decks are those that run writes.
 
 | beat | offset (dphi) | CMP rises a period | first rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|
