@@ -567,6 +567,7 @@ SUMS_HEAD = "| netlist | sha256 |"
 CASES_HEAD = ("| beat | offset (dphi) | CMP rises a period | first rise after sample | peak sample (mV) | "
               "lowest trip (mV) | toggles a window | row |")
 WORST_HEAD = "| beat | worst offset (dphi) | its first rise after sample |"
+SLOPE_HEAD = "| lock deck figure | value |"
 RECORD_NOTE = """# Lock detector beat sweep
 
 This record is written by the lockdet bench's sweep run (bench/lockdet.py, `make lockdet-sweep CORNER=typ`), one
@@ -585,7 +586,7 @@ the sha256 of a covered block in its netlist, or of its deck code, differs from 
 """
 
 
-def render_section(corner_name, commit, changed, sums, cases, worst, lock_line):
+def render_section(corner_name, commit, changed, sums, cases, worst, lock_line, slope=None):
     """The record's section of one corner, as lines."""
     lines = ["## %s" % corner_name, ""]
     where = "Run on commit %s, schematic netlists." % commit
@@ -593,7 +594,10 @@ def render_section(corner_name, commit, changed, sums, cases, worst, lock_line):
         where += " The run had uncommitted changes to %s." % ", ".join(changed)
     lines += [where, "", SUMS_HEAD, "|---|---|"]
     lines += ["| %s | %s |" % (name, sums[name]) for name in COVERED + ("deck",)]
-    lines += ["", lock_line, "", CASES_HEAD, "|---|---|---|---|---|---|---|---|"]
+    lines += ["", lock_line, ""]
+    if slope is not None:
+        lines += [SLOPE_HEAD, "|---|---|", "| as_v_per_rad | %.6g |" % slope, ""]
+    lines += [CASES_HEAD, "|---|---|---|---|---|---|---|---|"]
     for case in cases:
         if case.get("failed"):
             reason = case["failed"].splitlines()[0].replace("|", "/") if case["failed"].strip() else "no reason"
@@ -676,7 +680,14 @@ def parse_section(lines, corner_name):
     missing = [name for name, _ in BEATS if name not in worst]
     if missing:
         raise sim.SimulationError("%s: no worst case for the %s MHz beats" % (where, ", ".join(missing)))
-    return {"sums": sums, "worst": worst}
+    rows = table_rows(lines, SLOPE_HEAD, where)
+    try:
+        slope = float(rows[0][1]) if len(rows) == 1 and rows[0][0] == "as_v_per_rad" else None
+    except (ValueError, IndexError):
+        slope = None
+    if slope is None or not 0.02 < slope < 1:
+        raise sim.SimulationError("%s: garbled or missing as_v_per_rad %s" % (where, rows))
+    return {"sums": sums, "worst": worst, "slope": slope}
 
 
 def read_record(path, corner_name):
@@ -987,9 +998,11 @@ def report_common(quiet, count, loss, trips, sampling, slope_name, slope):
     sim.report("half_rate_mv", quiet["half_rate"] * 1e3)
     sim.report("lock_toggles", quiet["toggles"])
     sim.report("flag_quiet", quiet["flag"])
-    sim.report("count_to_flag", count["count"])
     if count["flag_time"] is not None:
+        sim.report("count_to_flag", count["count"])
         sim.report("flag_time_us", count["flag_time"] * 1e6)
+    else:
+        print("count: FLAG never rose, so count_to_flag is not printed and its row fails", file=sys.stderr)
     sim.report("refdet_flag_ns", loss["refstop"][0] * 1e9)
     sim.report("refdet_high_ns", loss["refhigh"][0] * 1e9)
     sim.report("ckr_parked_edges", sum(late for delay, late, false_flag in loss.values()))
@@ -1018,7 +1031,10 @@ def run_ci(corner):
     loss = loss_figures(corner)
 
     # COUNT
-    count_deck = count_job(corner, slope, quiet["sp_vpp"])
+    # The count deck's carrier is scaled by the sweep's A_s from its step below lock, as the sweep's count deck is: a
+    # carrier 6 % smaller (the 8.33 MHz fit's A_s) lost a count at ff (failure note 103).
+    print("count: carrier scaled by the sweep's A_s %.4f V/rad" % record["slope"], file=sys.stderr)
+    count_deck = count_job(corner, record["slope"], quiet["sp_vpp"])
     sim.run_decks([count_deck])
     count = count_figures(corner)
     counted = count["count"] == FLAG_COUNT and count["flag_time"] is not None
@@ -1143,7 +1159,8 @@ def run_sweep(corner, reuse=None):
     if reread:
         lock_line += (" The decks' waveforms were read again by commit %s, whose code counts a whole period's falls "
                       "where a rise lies at one of its ends (failure note 101); the decks are those that run writes." % reread)
-    write_record(RECORD, corner.name, render_section(corner.name, commit, changed, sums, cases, worst, lock_line))
+    write_record(RECORD, corner.name, render_section(corner.name, commit, changed, sums, cases, worst, lock_line,
+                                                     lock["slope"] if lock is not None else None))
     print("sweep record written for %s on %s" % (corner.name, commit), file=sys.stderr)
     names = [os.path.basename(folder) for folder, _ in jobs if os.path.basename(folder) not in failed]
     print("all decks: %.0f s CPU" % deck_cpu(corner, names), file=sys.stderr)

@@ -259,7 +259,7 @@ def section(corner_name="typ", worst=None):
         case.update({"trip": 0.081, "window": (16, 17), "met": True})
     found.append({"name": "20", "offset": 1.5, "failed": "ngspice failed in sweep3 | exit 1\nmore"})
     worst = worst or {"8p3": (0.5, 17), "10": (0.0, 19), "12p5": (1.5, None), "20": (1.0, 0)}
-    return sums, lockdet.render_section(corner_name, "a" * 40, [], sums, found, worst, "In lock: smoke.")
+    return sums, lockdet.render_section(corner_name, "a" * 40, [], sums, found, worst, "In lock: smoke.", 0.1876)
 
 
 def test_record_round_trip_known_answer(tmp_path):
@@ -269,6 +269,7 @@ def test_record_round_trip_known_answer(tmp_path):
     record = lockdet.read_record(path, "typ")
     assert record["sums"] == sums
     assert record["worst"] == {"8p3": (0.5, 17), "10": (0.0, 19), "12p5": (1.5, None), "20": (1.0, 0)}
+    assert record["slope"] == pytest.approx(0.1876)
     text = open(path).read()
     assert text.startswith("# Lock detector beat sweep\n")
     assert "| 20 MHz | 1.50 | failed: ngspice failed in sweep3 / exit 1 |" in text
@@ -309,6 +310,10 @@ def test_record_missing_file_or_corner_fails(tmp_path):
     ("| 10 MHz | 0.00 | 19 |", "| 10 MHz | 0.00 | 19"),
     (lockdet.WORST_HEAD + "\n|---|---|---|", lockdet.WORST_HEAD),
     (lockdet.SUMS_HEAD, "| netlist | checksum |"),
+    ("| as_v_per_rad | 0.1876 |", "| as_v_per_rad | 1.876 |"),
+    ("| as_v_per_rad | 0.1876 |", "| as_v_per_rad | n/a |"),
+    ("| as_v_per_rad | 0.1876 |", "| a_s | 0.1876 |"),
+    ("| as_v_per_rad | 0.1876 |\n", ""),
 ])
 def test_record_garbled_section_fails(tmp_path, old, new):
     path = str(tmp_path / "record.md")
