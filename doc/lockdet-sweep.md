@@ -26,7 +26,11 @@ Run on commit d5d62cdf25f0d2774334db2a537f733de7f74fa0, schematic netlists.
 | lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
 | deck | 80d69156af842cf09af792f602ff26a876a35e1acced99260ecd910879911848 |
 
-In lock (the lock deck): A_s 0.1876 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.7 mV, 0 CMP toggles a window; a kicked sample carries -10.6 % into sspd's next and -1.5 % into the replica's next. The decks' waveforms were read again by commit ce494d4e21ba1877b3ae469c33be9ce8b28737ad, whose code counts a whole period's falls where a rise lies at one of its ends (failure note 101); the decks are those that run writes.
+In lock (the lock deck): A_s 0.1876 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.7 mV, 0 CMP toggles a window; a kicked sample carries -10.6 % into sspd's next and -1.5 % into the replica's next. The decks' waveforms were read again by commit eb44541a4df81ae58c1bbe6e5365a868af1a7d25, whose code counts a whole period's falls where a rise lies at one of its ends (failure note 101); the decks are those that run writes.
+
+| lock deck figure | value |
+|---|---|
+| as_v_per_rad | 0.187582 |
 
 | beat | offset (dphi) | CMP rises a period | first rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|
@@ -66,7 +70,11 @@ Run on commit d5d62cdf25f0d2774334db2a537f733de7f74fa0, schematic netlists.
 | lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
 | deck | 1ac15c76afe20356b6210c0071a4016371f72873ddc5d33d5a97d91af72003b4 |
 
-In lock (the lock deck): A_s 0.1226 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 10.2 mV, 0 CMP toggles a window; a kicked sample carries -10.4 % into sspd's next and -4.4 % into the replica's next. The decks' waveforms were read again by commit ce494d4e21ba1877b3ae469c33be9ce8b28737ad, whose code counts a whole period's falls where a rise lies at one of its ends (failure note 101); the decks are those that run writes.
+In lock (the lock deck): A_s 0.1226 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 10.2 mV, 0 CMP toggles a window; a kicked sample carries -10.4 % into sspd's next and -4.4 % into the replica's next. The decks' waveforms were read again by commit eb44541a4df81ae58c1bbe6e5365a868af1a7d25, whose code counts a whole period's falls where a rise lies at one of its ends (failure note 101); the decks are those that run writes.
+
+| lock deck figure | value |
+|---|---|
+| as_v_per_rad | 0.122557 |
 
 | beat | offset (dphi) | CMP rises a period | first rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|
@@ -106,7 +114,11 @@ Run on commit d5d62cdf25f0d2774334db2a537f733de7f74fa0, schematic netlists.
 | lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
 | deck | b597131fca954ea489328d572d5ed1fb4d6e37b743404a8710604166a599526a |
 
-In lock (the lock deck): A_s 0.2461 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 14.6 mV, 0 CMP toggles a window; a kicked sample carries -10.2 % into sspd's next and 3.0 % into the replica's next. The decks' waveforms were read again by commit ce494d4e21ba1877b3ae469c33be9ce8b28737ad, whose code counts a whole period's falls where a rise lies at one of its ends (failure note 101); the decks are those that run writes.
+In lock (the lock deck): A_s 0.2461 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 14.6 mV, 0 CMP toggles a window; a kicked sample carries -10.2 % into sspd's next and 3.0 % into the replica's next. The decks' waveforms were read again by commit eb44541a4df81ae58c1bbe6e5365a868af1a7d25, whose code counts a whole period's falls where a rise lies at one of its ends (failure note 101); the decks are those that run writes.
+
+| lock deck figure | value |
+|---|---|
+| as_v_per_rad | 0.246131 |
 
 | beat | offset (dphi) | CMP rises a period | first rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|
