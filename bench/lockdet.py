@@ -12,7 +12,9 @@ CI (--run ci, the default) first checks that the covered blocks and the deck cod
 and fails if not, so that a design change reruns the sweep. One deck then finds lock, runs the quiet stretch and
 then each beat's worst case: the 8.33 MHz beat over a whole period, since only a whole period bounds its count from
 above, and each beat that must raise FLAG over the three samples around the CMP rise that the sweep found, which
-bounds its count from below. The count deck and the two loss decks run as in the sweep.
+bounds its count from below. The count deck, its carrier scaled by the sweep's A_s, and the two loss decks run as
+in the sweep. Toggles are CMP's rises at VDD/2, which at typ count a dip that the chain's own clock ignores (failure
+note 100).
 """
 
 import argparse

@@ -324,9 +324,10 @@ The benches' measurements
      - fixed: each beat's toggles are counted over the logic's window at every release phase, 8.33 and 12.5 MHz beats
        sit either side of f_th, FLAG needs 16 counted toggles (lockdet_count) and the quiet row counts FLAG. The
        sweep found a 10 MHz beat at 15 toggles at a third of the phases over a 1.6 us window (failure note 73), so
-       WIN now resets to 1.7 us and a 10 MHz beat gives 16 or 17 at every corner. Each beat runs at one offset to
-       the sampling grid; at ff a 20 MHz beat gave 2 CMP rises a period at one offset and 1 at another (failure
-       note 76), and the 8.33 MHz row is not swept over that offset.
+       WIN now resets to 1.7 us and a 10 MHz beat gives 16 or 17 at every corner. `make lockdet-sweep` runs every
+       beat at four offsets to the sampling grid at each corner and CI runs each beat's worst case (failure notes
+       76 and 101). At typ the 8.33 MHz beat gives two CMP rises a period at one offset, so lockdet_beat_below is
+       missed by the bench's count, although the chain's own clock counts one (failure note 100).
    * - M2
      - The divider count can't tell divide-by-31 or 33 from 32.
      - medium
