@@ -6,15 +6,16 @@ refdet on CKR in the loss decks. Every 6.4 GHz deck runs on a fixed step of T_vc
 A beat case is a beat and its offset to the sampling grid. The sweep (`make lockdet-sweep CORNER=...`, --run sweep)
 runs every beat at every offset of SWEEP_OFFSETS over a whole period, and the lock deck with its kicked sample and
 its phase step for A_s. It writes its corner's part of doc/lockdet-sweep.md: the sha256 of the netlists it ran on,
-every case with its CMP rises and window counts, and the worst case of each beat.
+every case with its chain clock and CMP rises and its window counts, and the worst case of each beat.
 
 CI (--run ci, the default) first checks that the covered blocks and the deck code still match the sweep's record,
 and fails if not, so that a design change reruns the sweep. One deck then finds lock, runs the quiet stretch and
 then each beat's worst case: the 8.33 MHz beat over a whole period, since only a whole period bounds its count from
-above, and each beat that must raise FLAG over the three samples around the CMP rise that the sweep found, which
-bounds its count from below. The count deck, its carrier scaled by the sweep's A_s, and the two loss decks run as
-in the sweep. Toggles are CMP's rises at VDD/2, which at typ count a dip that the chain's own clock ignores (failure
-note 100).
+above, and each beat that must raise FLAG over the three samples around the chain clock's rise that the sweep
+found, which bounds its count from below. The count deck, its carrier scaled by the sweep's A_s, and the two loss
+decks run as in the sweep. Toggles are the rises at VDD/2 of g, the clock of lockdet's toggle chain, in the beat
+cases, the quiet stretch and the count deck. CMP's rises are printed beside them: at typ CMP dips across VDD/2 for
+70 ps at one beat case where g does not (failure note 100). The trip levels are those of CMP's rises.
 """
 
 import argparse
@@ -113,8 +114,14 @@ RECORD = os.path.join(sim.ROOT, "doc", "lockdet-sweep.md")
 RECORD_FILES = ["analog/%s.spice" % name for name in COVERED] + ["bench/lockdet.py", "bench/measure.py",
                                                                   "bench/sim.py"]
 
+# CHAIN CLOCK
+# Toggles are counted on g, the clock of the chain's first stage (its master and slave gates take g and gb, and gb is
+# g inverted), not on CMP. g is NOR(c1, FLAG) and is driven from c1 by its own gate, so it does not follow the 70 ps
+# dip of CMP at the banks' handover that gave two CMP rises a period at typ (failure note 100).
+CHAIN_CLOCK = "x3.g"
+
 SAVED = ["ref", "cks0", "cks1", "vap", "van", "vbp", "vbn", "cmp", "flag",
-         "x3.ha_p", "x3.ha_n", "x3.hb_p", "x3.hb_n", "sp", "sn"]
+         "x3.ha_p", "x3.ha_n", "x3.hb_p", "x3.hb_n", "sp", "sn", CHAIN_CLOCK]
 LOCK_SAVED = SAVED + ["phase", "coarse", "size"]
 LOSS_SAVED = ["ref", "ckr", "cks0", "cks1", "lost"]
 
@@ -273,6 +280,14 @@ def crossings(t, v, level, rising):
     return measure.crossings(t, v, level, rising)
 
 
+def chain_edges(t, w, vdd):
+    """The chain clock's rises and falls at VDD/2; waveforms without it fail."""
+    if CHAIN_CLOCK not in w:
+        raise sim.SimulationError("no %s vector, the chain's clock, in the waveforms" % CHAIN_CLOCK)
+    clock = w[CHAIN_CLOCK]
+    return crossings(t, clock, vdd / 2, True), crossings(t, clock, vdd / 2, False)
+
+
 class Sampler:
     """Values of a waveform at given times, for increasing times."""
 
@@ -396,7 +411,7 @@ def case_segment(start, phase, beat, offset, first, count, settle=SETTLE_SAMPLES
     the case's, `settle` samples (one more where the banks' order needs it) follow at the beat, and then samples
     first to first + count - 1 of the case's period, whose sample 0 is bank A's at offset dphi.
 
-    Returns the segment (beat, samples, first, count, the first measured edge's index, begin, stop: CMP rises in
+    Returns the segment (beat, samples, first, count, the first measured edge's index, begin, stop: rises in
     [begin, stop) answer the measured samples), its phase corners and the phase at stop."""
     samples = beat_samples(beat)
     if not 0 <= offset < 2 or not 1 <= count <= samples:
@@ -451,7 +466,7 @@ def ci_schedule(worst, start):
 
 
 def case_rises(rises, segment):
-    """CMP rises in a segment's measured span [begin, stop): (sample index in the period, time in the period).
+    """Rises in a segment's measured span [begin, stop): (sample index in the period, time in the period).
 
     The comparator decides anywhere from 0.01 to 4.8 ns after a sample near its trip is taken, so a rise is given to
     the last nominal edge before it."""
@@ -466,7 +481,7 @@ def case_rises(rises, segment):
 
 
 def period_transitions(rises, falls, segment):
-    """CMP's transitions over a whole period, as case_rises gives them: its rises, or its falls where a rise lies
+    """The chain clock's transitions over a whole period, as case_rises gives them: its rises, or its falls where a rise lies
     within a sample of either end of the period, inside it or out.
 
     The period's ends follow a jump of the carrier's phase, so a rise at an end may belong to the sample before or
@@ -489,7 +504,7 @@ def window_range(offsets, period, flag_delay):
 
 def worst_cases(cases):
     """Each beat's worst case from the sweep's cases (dicts with name, offset, rises, peak and rise): for a beat that
-    must flag the fewest CMP rises a period, then the lowest peak sample; for the others the most rises, then the
+    must flag the fewest chain clock rises a period, then the lowest peak sample; for the others the most rises, then the
     highest peak. A beat with a case that did not run has none."""
     worst = {}
     for name, _ in BEATS:
@@ -566,8 +581,8 @@ def beat_label(name):
 
 
 SUMS_HEAD = "| netlist | sha256 |"
-CASES_HEAD = ("| beat | offset (dphi) | CMP rises a period | first rise after sample | peak sample (mV) | "
-              "lowest trip (mV) | toggles a window | row |")
+CASES_HEAD = ("| beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | "
+              "peak sample (mV) | lowest trip (mV) | toggles a window | row |")
 WORST_HEAD = "| beat | worst offset (dphi) | its first rise after sample |"
 SLOPE_HEAD = "| lock deck figure | value |"
 RECORD_NOTE = """# Lock detector beat sweep
@@ -582,7 +597,10 @@ is the step between successive samples, so offsets over [0, 2) cover both banks.
 release time of the logic's 1.7 us window over the period, and the row is the lockdet bench's (FLAG at 10, 12.5 and
 20 MHz, none at 8.33 MHz). A peak sample is the replica's largest held sample in the period.
 
-The worst case of each beat is the one that CI's lockdet bench runs: for a beat that must raise FLAG the fewest CMP
+The toggles are the rises of g, the clock of lockdet's toggle chain, at VDD/2. CMP's rises are listed beside them,
+and the lowest trip is the least of the replica's held samples that CMP's rises in the period answered.
+
+The worst case of each beat is the one that CI's lockdet bench runs: for a beat that must raise FLAG the fewest g
 rises a period, then the lowest peak, and for the 8.33 MHz beat the most rises, then the highest peak. CI fails when
 the sha256 of a covered block in its netlist, or of its deck code, differs from the corner's record here.
 """
@@ -599,15 +617,15 @@ def render_section(corner_name, commit, changed, sums, cases, worst, lock_line, 
     lines += ["", lock_line, ""]
     if slope is not None:
         lines += [SLOPE_HEAD, "|---|---|", "| as_v_per_rad | %.6g |" % slope, ""]
-    lines += [CASES_HEAD, "|---|---|---|---|---|---|---|---|"]
+    lines += [CASES_HEAD, "|---|---|---|---|---|---|---|---|---|"]
     for case in cases:
         if case.get("failed"):
             reason = case["failed"].splitlines()[0].replace("|", "/") if case["failed"].strip() else "no reason"
-            lines.append("| %s | %.2f | failed: %s | | | | | missed |" % (beat_label(case["name"]), case["offset"],
-                                                                     reason))
+            lines.append("| %s | %.2f | failed: %s | | | | | | missed |" % (beat_label(case["name"]), case["offset"],
+                                                                       reason))
             continue
-        lines.append("| %s | %.2f | %d | %s | %.1f | %s | %d to %d | %s |" % (
-            beat_label(case["name"]), case["offset"], case["rises"],
+        lines.append("| %s | %.2f | %d | %d | %s | %.1f | %s | %d to %d | %s |" % (
+            beat_label(case["name"]), case["offset"], case["rises"], case["cmp_rises"],
             "none" if case["rise"] is None else "%d" % case["rise"], case["peak"] * 1e3,
             "none" if case["trip"] is None else "%.1f" % (case["trip"] * 1e3), case["window"][0], case["window"][1],
             "met" if case["met"] else "missed"))
@@ -799,7 +817,9 @@ def quiet_figures(t, w, vdd):
     if abs(w["phase"][0]) > 1e-6:
         raise sim.SimulationError("lock: the loop's phase starts at %g rad, not 0" % w["phase"][0])
     phase = sampler.at(w["phase"], release) - sampler.at(w["coarse"], release)
-    rises = [x for x in crossings(t, w["cmp"], half, True) if release < x <= end]
+    chain_rises = chain_edges(t, w, vdd)[0]
+    rises = [x for x in chain_rises if release < x <= end]
+    cmp_rises = [x for x in crossings(t, w["cmp"], half, True) if release < x <= end]
     flag_rises = [x for x in crossings(t, w["flag"], half, True) if release < x <= end]
 
     # SETTLED STRETCH
@@ -812,13 +832,14 @@ def quiet_figures(t, w, vdd):
             stretch[(plus, span)] = [v for e, v in held(t, w, clock, plus, minus, vdd, span[0], before=span[1])]
     change = max(measure.settled_change(stretch[(plus, before)], stretch[(plus, last)], SETTLED_MV * 1e-3)
                  for _, plus, _ in pairs)
-    all_rises = [x for x in crossings(t, w["cmp"], half, True) if x <= end]
+    all_rises = [x for x in chain_rises if x <= end]
     flags = [x for x in crossings(t, w["flag"], half, True) if x <= end]
     toggles = measure.quiet_window_toggles(all_rises, flags, release, QUIET_SPAN, T_WIN, LOGIC_CYCLE)
     per_cycle = len([x for x in rises if x > end - LOGIC_CYCLE])
-    print("quiet: %d CMP rises and %d FLAG rises in %.0f ns after RST, %d in the last logic cycle, held samples "
-          "within %.2f mV of the period before" % (len(rises), len(flag_rises), QUIET_SPAN * 1e9, per_cycle,
-                                                    change * 1e3), file=sys.stderr)
+    print("quiet: %d chain clock rises (%d CMP rises) and %d FLAG rises in %.0f ns after RST, %d in the last logic "
+          "cycle, held samples within %.2f mV of the period before" % (len(rises), len(cmp_rises), len(flag_rises),
+                                                                       QUIET_SPAN * 1e9, per_cycle, change * 1e3),
+          file=sys.stderr)
     replica = [abs(v) for v in stretch[("x3.ha_p", last)] + stretch[("x3.hb_p", last)]]
     bank_a, bank_b = stretch[("vap", last)], stretch[("vbp", last)]
     means = [sum(bank_a) / len(bank_a), sum(bank_b) / len(bank_b)]
@@ -890,10 +911,11 @@ def sweep_job(corner, number, offset):
     return deck(corner, name, body(corner, 0.0, corners, int(stop / T_REF) + 2), stop), segments
 
 
-def case_figures(t, w, vdd, rises, falls, segment):
-    """A case's CMP transitions to count (sample index, time in the period), the sample after which CMP first rose
-    (from a sample before the span on), the replica's peak sample and the lowest trip level over the measured
-    samples. A whole period counts as period_transitions gives it, a shorter span its rises."""
+def case_figures(t, w, vdd, rises, falls, segment, cmp_rises):
+    """A case's chain clock transitions to count (sample index, time in the period), the sample after which the
+    chain clock first rose (from a sample before the span on), CMP's rises in the span, the replica's peak sample and
+    the lowest trip level of CMP's rises over the measured samples. A whole period counts as period_transitions
+    gives it, a shorter span its rises."""
     if segment["count"] == segment["samples"]:
         found = period_transitions(rises, falls, segment)
     else:
@@ -907,9 +929,10 @@ def case_figures(t, w, vdd, rises, falls, segment):
     if len(samples) != segment["count"]:
         raise sim.SimulationError("%s MHz beat: %d samples held, %d expected" % (segment["name"], len(samples),
                                                                               segment["count"]))
-    trips = trip_levels(t, w, vdd, [r for r in rises if segment["begin"] <= r < segment["stop"]])
+    cmp_found = [r for r in cmp_rises if segment["begin"] <= r < segment["stop"]]
+    trips = trip_levels(t, w, vdd, cmp_found)
     return {"rises": found, "rise": first_rise[0][0] if first_rise else None, "peak": max(samples),
-            "trip": min(trips) if trips else None}
+            "trip": min(trips) if trips else None, "cmp_rises": len(cmp_found)}
 
 
 def period_fits(t, w, vdd, segment):
@@ -925,22 +948,24 @@ def period_fits(t, w, vdd, segment):
 
 
 def count_figures(corner):
-    """The chain at a 20 MHz beat: CMP rises from RST release to FLAG, and FLAG's time after RST and after the last
-    of them."""
+    """The chain at a 20 MHz beat: chain clock rises from RST release to FLAG, and FLAG's time after RST and after
+    the last of them."""
     t, w = waves(corner, "count")
     half = corner.vdd / 2
     period = 1 / COUNT_BEAT
-    rises = crossings(t, w["cmp"], half, True)
+    rises = chain_edges(t, w, corner.vdd)[0]
+    cmp_counted = len([x for x in crossings(t, w["cmp"], half, True) if T_RELEASE < x <= t[-1]])
     flag_rises = [x for x in crossings(t, w["flag"], half, True) if x > T_RELEASE]
     until = flag_rises[0] if flag_rises else t[-1]
     counted = [x for x in rises if T_RELEASE < x <= until]
     flag_delay = until - counted[-1] if flag_rises and counted else 0.0
     periods = int((t[-1] - T_RELEASE - START_SETTLE) / period)
     offsets = measure.train_offsets(rises, T_RELEASE + START_SETTLE, period, periods, TRAIN_TOLERANCE)
-    print("count: %d CMP rises to FLAG, FLAG %s, %.2f ns after the last of them; train periodic over %d periods"
-          % (len(counted), "up" if flag_rises else "never up", flag_delay * 1e9, periods), file=sys.stderr)
+    print("count: %d chain clock rises to FLAG (%d CMP rises after RST in the deck), FLAG %s, %.2f ns after the last "
+          "of them; train periodic over %d periods" % (len(counted), cmp_counted, "up" if flag_rises else "never up",
+                                                      flag_delay * 1e9, periods), file=sys.stderr)
     if len(offsets) != 1:
-        raise sim.SimulationError("count: %d CMP rises a beat period, expected one" % len(offsets))
+        raise sim.SimulationError("count: %d chain clock rises a beat period, expected one" % len(offsets))
     return {"count": len(counted), "flag_time": (until - T_RELEASE) if flag_rises else None, "flag_delay": flag_delay}
 
 
@@ -1042,23 +1067,24 @@ def run_ci(corner):
     counted = count["count"] == FLAG_COUNT and count["flag_time"] is not None
 
     # BEATS
-    rises = crossings(t, w["cmp"], vdd / 2, True)
-    falls = crossings(t, w["cmp"], vdd / 2, False)
+    rises, falls = chain_edges(t, w, vdd)
+    cmp_rises = crossings(t, w["cmp"], vdd / 2, True)
     trips, toggles = [], {}
     for segment in segments:
         name = segment["name"]
-        case = case_figures(t, w, vdd, rises, falls, segment)
+        case = case_figures(t, w, vdd, rises, falls, segment, cmp_rises)
         period = segment["samples"] * T_REF
         window = window_range([offset for _, offset in case["rises"]], period, count["flag_delay"])
         whole = segment["count"] == segment["samples"]
         toggles[name] = window
         if case["trip"] is not None:
             trips.append(case["trip"])
-        print("%s MHz beat, offset %.2f, %s: CMP counted after samples %s, peak sample %.1f mV, %d to %d toggles a "
-              "window%s" % (name, segment["offset"], "whole period" if whole else "samples %s" % " ".join(
-                  "%d" % ((segment["first"] + k) % segment["samples"]) for k in range(segment["count"])),
-                            " ".join("%d" % k for k, _ in case["rises"]) or "none", case["peak"] * 1e3,
-                            window[0], window[1], "" if whole else " at least"), file=sys.stderr)
+        print("%s MHz beat, offset %.2f, %s: chain clock counted after samples %s (%d CMP rises), peak sample %.1f "
+              "mV, %d to %d toggles a window%s" % (
+                  name, segment["offset"], "whole period" if whole else "samples %s" % " ".join(
+                      "%d" % ((segment["first"] + k) % segment["samples"]) for k in range(segment["count"])),
+                  " ".join("%d" % k for k, _ in case["rises"]) or "none", case["cmp_rises"], case["peak"] * 1e3,
+                  window[0], window[1], "" if whole else " at least"), file=sys.stderr)
     spent = deck_cpu(corner, [os.path.basename(folder) for folder, _ in jobs + [count_deck]])
     print("all decks: %.0f s CPU" % spent, file=sys.stderr)
 
@@ -1123,11 +1149,11 @@ def run_sweep(corner, reuse=None):
                       for segment in segments]
             continue
         t, w = waves(corner, name)
-        rises = crossings(t, w["cmp"], vdd / 2, True)
-        falls = crossings(t, w["cmp"], vdd / 2, False)
+        rises, falls = chain_edges(t, w, vdd)
+        cmp_rises = crossings(t, w["cmp"], vdd / 2, True)
         for segment in segments:
             try:
-                case = case_figures(t, w, vdd, rises, falls, segment)
+                case = case_figures(t, w, vdd, rises, falls, segment, cmp_rises)
             except sim.SimulationError as error:
                 cases.append({"name": segment["name"], "offset": segment["offset"], "failed": str(error)})
                 failed["%s at %.2f" % (segment["name"], segment["offset"])] = str(error)
@@ -1136,7 +1162,7 @@ def run_sweep(corner, reuse=None):
             window = window_range([offset for _, offset in case["rises"]], period,
                                   count["flag_delay"] if count else 0.0)
             cases.append({"name": segment["name"], "offset": segment["offset"], "rises": len(case["rises"]),
-                          "rise": case["rise"] if case["rises"] else None, "peak": case["peak"],
+                          "cmp_rises": case["cmp_rises"], "rise": case["rise"] if case["rises"] else None, "peak": case["peak"],
                           "trip": case["trip"], "window": window,
                           "met": beat_row(segment["name"], window, counted)})
             if case["trip"] is not None:
@@ -1150,7 +1176,7 @@ def run_sweep(corner, reuse=None):
         sums = netlist_sums(handle.read(), deck_code(corner))
     if lock is not None:
         lock_line = ("In lock (the lock deck): A_s %.4f V/rad over a %.2f rad step below lock, the replica's in-lock "
-                     "sample %.1f mV, %d CMP toggles a window; a kicked sample carries %.1f %% into sspd's next and "
+                     "sample %.1f mV, %d chain clock toggles a window; a kicked sample carries %.1f %% into sspd's next and "
                      "%.1f %% into the replica's next." % (lock["slope"], STEP_RAD, lock["replica"] * 1e3,
                                                            lock["toggles"], lock["shares"]["sspd"][0] * 100,
                                                            lock["shares"]["lockdet"][0] * 100))

@@ -256,7 +256,7 @@ def section(corner_name="typ", worst=None):
     sums = lockdet.netlist_sums(NETLIST, "deck text\n")
     found = cases([("10", 0.0, 1, 0.2, 19), ("8p3", 0.5, 1, 0.18, 17)])
     for case in found:
-        case.update({"trip": 0.081, "window": (16, 17), "met": True})
+        case.update({"trip": 0.081, "window": (16, 17), "met": True, "cmp_rises": 2})
     found.append({"name": "20", "offset": 1.5, "failed": "ngspice failed in sweep3 | exit 1\nmore"})
     worst = worst or {"8p3": (0.5, 17), "10": (0.0, 19), "12p5": (1.5, None), "20": (1.0, 0)}
     return sums, lockdet.render_section(corner_name, "a" * 40, [], sums, found, worst, "In lock: smoke.", 0.1876)
