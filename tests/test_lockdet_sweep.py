@@ -119,6 +119,95 @@ def test_period_transitions_need_a_whole_period():
         lockdet.period_transitions([], [], dict(PERIOD, count=3))
 
 
+# CHAIN CLOCK
+def pwl(points, times):
+    """Values of a piecewise-linear wave given by (time, value) corners, held outside them."""
+    out, k = [], 0
+    for when in times:
+        while k + 2 < len(points) and points[k + 1][0] <= when:
+            k += 1
+        (a, p), (b, q) = points[k], points[k + 1]
+        out.append(p if when <= a else q if when >= b else p + (q - p) * (when - a) / (b - a))
+    return out
+
+
+def waves_of(shapes):
+    times = sorted({when for points in shapes.values() for when, _ in points})
+    return times, {name: pwl(points, times) for name, points in shapes.items()}
+
+
+def pulse(rise, width, dip=None, edge=0.05 * NS, low=0.0, high=1.2):
+    """One high pulse from `rise`; with dip = (start, level, length) it sags to level for length inside."""
+    points = [(rise, low), (rise + edge, high)]
+    if dip:
+        start, level, length = dip
+        points += [(start, high), (start + edge, level), (start + edge + length, level),
+                   (start + 2 * edge + length, high)]
+    return points + [(rise + width, high), (rise + width + edge, low)]
+
+
+HANDOVER = (141.484 * NS, 30 * NS, (142.55 * NS, 0.593, 0.07 * NS))    # the typ case of the sweep's first record
+
+
+def test_chain_edges_ignore_a_short_dip_that_cmp_crosses():
+    rise, width, dip = HANDOVER
+    t, w = waves_of({"cmp": [(0.0, 0.0)] + pulse(rise, width, dip) + [(160 * NS, 0.0)],
+                     lockdet.CHAIN_CLOCK: [(0.0, 0.0)] + pulse(rise + 5e-12, width) + [(160 * NS, 0.0)]})
+    cmp_rises = lockdet.crossings(t, w["cmp"], 0.6, True)
+    assert len(cmp_rises) == 2
+    rises, falls = lockdet.chain_edges(t, w, 1.2)
+    assert rises == [pytest.approx(141.514 * NS)]
+    assert falls == [pytest.approx(171.514 * NS)]
+    found = lockdet.period_transitions(rises, falls, PERIOD)
+    assert found == [(22, pytest.approx(110.034 * NS))]
+    assert len(lockdet.period_transitions(cmp_rises, lockdet.crossings(t, w["cmp"], 0.6, False), PERIOD)) == 2
+
+
+def test_chain_edges_without_the_chain_clock_fail():
+    t, w = waves_of({"cmp": [(0.0, 0.0)] + pulse(*HANDOVER) + [(160 * NS, 0.0)]})
+    with pytest.raises(sim.SimulationError):
+        lockdet.chain_edges(t, w, 1.2)
+
+
+def count_waves(saved):
+    """A count deck's waves: the chain clock once every 50 ns from 30 ns, FLAG 0.4 ns after its 16th rise, which
+    stops it, and CMP beside it with a 70 ps dip after each rise, running on after FLAG."""
+    rises = [30 * NS + k * 50 * NS for k in range(16)]
+    chain, cmp = [(0.0, 0.0)], [(0.0, 0.0)]
+    for rise in rises:
+        chain += pulse(rise, 25 * NS)
+        cmp += pulse(rise, 25 * NS, (rise + 1 * NS, 0.59, 0.07 * NS))
+    cmp += pulse(830 * NS, 2 * NS)
+    shapes = {name: [(0.0, 0.0), (835 * NS, 0.0)] for name in saved}
+    shapes.update({"cmp": cmp + [(835 * NS, 0.0)], "flag": [(0.0, 0.0), (780.4 * NS, 0.0), (780.45 * NS, 1.2),
+                                                           (835 * NS, 1.2)]})
+    if lockdet.CHAIN_CLOCK in saved:
+        shapes[lockdet.CHAIN_CLOCK] = chain + [(835 * NS, 0.0)]
+    return waves_of(shapes)
+
+
+def write_count(folder, saved):
+    t, w = count_waves(saved)
+    os.makedirs(os.path.join(folder, "count"))
+    with open(os.path.join(folder, "count", "count.txt"), "w") as handle:
+        for k, when in enumerate(t):
+            handle.write(" ".join("%.15g %.15g" % (when, w[name][k]) for name in saved) + "\n")
+
+
+def test_count_figures_count_the_chain_clock_not_cmp(tmp_path):
+    write_count(str(tmp_path), lockdet.SAVED)
+    count = lockdet.count_figures(types.SimpleNamespace(**dict(vars(CORNER), folder=str(tmp_path))))
+    assert count["count"] == 16
+    assert count["flag_time"] == pytest.approx(760.425 * NS)
+    assert count["flag_delay"] == pytest.approx(0.4 * NS, abs=1e-12)
+
+
+def test_count_figures_without_the_chain_clock_fail(tmp_path):
+    write_count(str(tmp_path), [name for name in lockdet.SAVED if name != lockdet.CHAIN_CLOCK])
+    with pytest.raises(sim.SimulationError):
+        lockdet.count_figures(types.SimpleNamespace(**dict(vars(CORNER), folder=str(tmp_path))))
+
+
 def test_window_range_one_rise_a_period_at_and_above_the_threshold():
     assert lockdet.window_range([30 * NS], 100 * NS, 1 * NS) == (16, 17)
     assert lockdet.window_range([30 * NS], 120 * NS, 1 * NS) == (14, 15)
