@@ -10,13 +10,16 @@ is the step between successive samples, so offsets over [0, 2) cover both banks.
 release time of the logic's 1.7 us window over the period, and the row is the lockdet bench's (FLAG at 10, 12.5 and
 20 MHz, none at 8.33 MHz). A peak sample is the replica's largest held sample in the period.
 
-The worst case of each beat is the one that CI's lockdet bench runs: for a beat that must raise FLAG the fewest CMP
+The toggles are the rises of g, the clock of lockdet's toggle chain, at VDD/2. CMP's rises are listed beside them,
+and the lowest trip is the least of the replica's held samples that CMP's rises in the period answered.
+
+The worst case of each beat is the one that CI's lockdet bench runs: for a beat that must raise FLAG the fewest g
 rises a period, then the lowest peak, and for the 8.33 MHz beat the most rises, then the highest peak. CI fails when
 the sha256 of a covered block in its netlist, or of its deck code, differs from the corner's record here.
 
 ## typ
 
-Run on commit d5d62cdf25f0d2774334db2a537f733de7f74fa0, schematic netlists.
+Run on commit 2c399c8ea97a53d8444804c11d439163009c60c0, schematic netlists.
 
 | netlist | sha256 |
 |---|---|
@@ -24,43 +27,43 @@ Run on commit d5d62cdf25f0d2774334db2a537f733de7f74fa0, schematic netlists.
 | refbuf | b3c7c96172d0b522d7a2392aca918c8b3b938ef1a4541ebb9fbe799df9624255 |
 | sspd | f6a5307043b3b04d100ac20afe865e619280d92fa224d76d851fccfea33a049d |
 | lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
-| deck | 80d69156af842cf09af792f602ff26a876a35e1acced99260ecd910879911848 |
+| deck | 43df3e2794c77cb73925e09c5e600e8d695d1e870f96b816e59e453781ec8806 |
 
-In lock (the lock deck): A_s 0.1876 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.7 mV, 0 CMP toggles a window; a kicked sample carries -10.6 % into sspd's next and -1.5 % into the replica's next. The decks' waveforms were read again by commit eb44541a4df81ae58c1bbe6e5365a868af1a7d25, whose code counts a whole period's falls where a rise lies at one of its ends (failure note 101); the decks are those that run writes.
+In lock (the lock deck): A_s 0.1876 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.7 mV, 0 chain clock toggles a window; a kicked sample carries -10.6 % into sspd's next and -1.5 % into the replica's next.
 
 | lock deck figure | value |
 |---|---|
 | as_v_per_rad | 0.187582 |
 
-| beat | offset (dphi) | CMP rises a period | first rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
-|---|---|---|---|---|---|---|---|
-| 8.33 MHz | 0.00 | 1 | 23 | 187.4 | 120.0 | 14 to 15 | met |
-| 10 MHz | 0.00 | 1 | 19 | 188.7 | 112.2 | 16 to 17 | met |
-| 12.5 MHz | 0.00 | 1 | 15 | 187.1 | 100.8 | 21 to 22 | met |
-| 20 MHz | 0.00 | 1 | 0 | 183.1 | 142.6 | 33 to 34 | met |
-| 8.33 MHz | 0.50 | 1 | 22 | 189.9 | 88.9 | 14 to 15 | met |
-| 10 MHz | 0.50 | 1 | 19 | 190.2 | 131.6 | 16 to 17 | met |
-| 12.5 MHz | 0.50 | 1 | 15 | 188.4 | 126.5 | 21 to 22 | met |
-| 20 MHz | 0.50 | 1 | 9 | 174.1 | 113.8 | 33 to 34 | met |
-| 8.33 MHz | 1.00 | 2 | 22 | 189.2 | 107.1 | 28 to 30 | missed |
-| 10 MHz | 1.00 | 1 | 18 | 191.2 | 99.3 | 16 to 17 | met |
-| 12.5 MHz | 1.00 | 1 | 14 | 187.6 | 87.2 | 21 to 22 | met |
-| 20 MHz | 1.00 | 1 | 9 | 186.6 | 148.2 | 33 to 34 | met |
-| 8.33 MHz | 1.50 | 1 | 21 | 189.0 | 102.3 | 14 to 15 | met |
-| 10 MHz | 1.50 | 1 | 17 | 189.6 | 89.8 | 16 to 17 | met |
-| 12.5 MHz | 1.50 | 1 | 14 | 190.3 | 114.4 | 21 to 22 | met |
-| 20 MHz | 1.50 | 1 | 8 | 183.2 | 100.8 | 33 to 34 | met |
+| beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
+|---|---|---|---|---|---|---|---|---|
+| 8.33 MHz | 0.00 | 1 | 1 | 23 | 187.4 | 120.0 | 14 to 15 | met |
+| 10 MHz | 0.00 | 1 | 1 | 19 | 188.7 | 112.2 | 16 to 17 | met |
+| 12.5 MHz | 0.00 | 1 | 1 | 15 | 187.1 | 100.8 | 21 to 22 | met |
+| 20 MHz | 0.00 | 1 | 1 | 0 | 183.1 | 142.6 | 33 to 34 | met |
+| 8.33 MHz | 0.50 | 1 | 1 | 22 | 189.9 | 88.9 | 14 to 15 | met |
+| 10 MHz | 0.50 | 1 | 1 | 19 | 190.2 | 131.6 | 16 to 17 | met |
+| 12.5 MHz | 0.50 | 1 | 1 | 15 | 188.4 | 126.5 | 21 to 22 | met |
+| 20 MHz | 0.50 | 1 | 1 | 9 | 174.1 | 113.8 | 33 to 34 | met |
+| 8.33 MHz | 1.00 | 1 | 2 | 22 | 189.2 | 107.1 | 14 to 15 | met |
+| 10 MHz | 1.00 | 1 | 1 | 18 | 191.2 | 99.3 | 16 to 17 | met |
+| 12.5 MHz | 1.00 | 1 | 1 | 14 | 187.6 | 87.2 | 21 to 22 | met |
+| 20 MHz | 1.00 | 1 | 1 | 9 | 186.6 | 148.2 | 33 to 34 | met |
+| 8.33 MHz | 1.50 | 1 | 1 | 21 | 189.0 | 102.3 | 14 to 15 | met |
+| 10 MHz | 1.50 | 1 | 1 | 17 | 189.6 | 89.8 | 16 to 17 | met |
+| 12.5 MHz | 1.50 | 1 | 1 | 14 | 190.3 | 114.4 | 21 to 22 | met |
+| 20 MHz | 1.50 | 1 | 1 | 8 | 183.2 | 100.8 | 33 to 34 | met |
 
 | beat | worst offset (dphi) | its first rise after sample |
 |---|---|---|
-| 8.33 MHz | 1.00 | 22 |
+| 8.33 MHz | 0.50 | 22 |
 | 10 MHz | 0.00 | 19 |
 | 12.5 MHz | 0.00 | 15 |
 | 20 MHz | 0.50 | 9 |
 
 ## ss
 
-Run on commit d5d62cdf25f0d2774334db2a537f733de7f74fa0, schematic netlists.
+Run on commit 2c399c8ea97a53d8444804c11d439163009c60c0, schematic netlists.
 
 | netlist | sha256 |
 |---|---|
@@ -68,43 +71,43 @@ Run on commit d5d62cdf25f0d2774334db2a537f733de7f74fa0, schematic netlists.
 | refbuf | b3c7c96172d0b522d7a2392aca918c8b3b938ef1a4541ebb9fbe799df9624255 |
 | sspd | f6a5307043b3b04d100ac20afe865e619280d92fa224d76d851fccfea33a049d |
 | lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
-| deck | 1ac15c76afe20356b6210c0071a4016371f72873ddc5d33d5a97d91af72003b4 |
+| deck | 4cf6c798df9688e3ec1e6078b6b435900ba0ab1f100d512ef83e7b264a0bbbb4 |
 
-In lock (the lock deck): A_s 0.1226 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 10.2 mV, 0 CMP toggles a window; a kicked sample carries -10.4 % into sspd's next and -4.4 % into the replica's next. The decks' waveforms were read again by commit eb44541a4df81ae58c1bbe6e5365a868af1a7d25, whose code counts a whole period's falls where a rise lies at one of its ends (failure note 101); the decks are those that run writes.
+In lock (the lock deck): A_s 0.1226 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 10.2 mV, 0 chain clock toggles a window; a kicked sample carries -10.4 % into sspd's next and -4.4 % into the replica's next.
 
 | lock deck figure | value |
 |---|---|
 | as_v_per_rad | 0.122557 |
 
-| beat | offset (dphi) | CMP rises a period | first rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
-|---|---|---|---|---|---|---|---|
-| 8.33 MHz | 0.00 | 1 | 1 | 123.8 | 96.6 | 14 to 15 | met |
-| 10 MHz | 0.00 | 1 | 1 | 126.7 | 98.5 | 16 to 17 | met |
-| 12.5 MHz | 0.00 | 2 | 1 | 123.9 | -16.1 | 42 to 43 | met |
-| 20 MHz | 0.00 | 1 | 1 | 120.1 | 116.2 | 33 to 34 | met |
-| 8.33 MHz | 0.50 | 1 | 0 | 123.5 | 75.5 | 14 to 15 | met |
-| 10 MHz | 0.50 | 1 | 0 | 126.4 | 73.7 | 16 to 17 | met |
-| 12.5 MHz | 0.50 | 1 | 0 | 125.9 | 77.4 | 21 to 22 | met |
-| 20 MHz | 0.50 | 1 | 0 | 123.8 | 87.2 | 33 to 34 | met |
-| 8.33 MHz | 1.00 | 1 | 23 | 122.8 | none | 14 to 15 | met |
-| 10 MHz | 1.00 | 1 | 0 | 126.1 | 89.3 | 16 to 17 | met |
-| 12.5 MHz | 1.00 | 1 | 0 | 127.7 | 96.3 | 21 to 22 | met |
-| 20 MHz | 1.00 | 1 | 0 | 119.3 | 112.3 | 33 to 34 | met |
-| 8.33 MHz | 1.50 | 1 | 23 | 122.1 | 79.4 | 14 to 15 | met |
-| 10 MHz | 1.50 | 2 | 19 | 128.7 | -5.3 | 32 to 34 | met |
-| 12.5 MHz | 1.50 | 1 | 15 | 129.1 | 86.1 | 21 to 22 | met |
-| 20 MHz | 1.50 | 1 | 9 | 125.2 | 98.2 | 33 to 34 | met |
+| beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
+|---|---|---|---|---|---|---|---|---|
+| 8.33 MHz | 0.00 | 1 | 1 | 1 | 123.8 | 96.6 | 14 to 15 | met |
+| 10 MHz | 0.00 | 1 | 1 | 1 | 126.7 | 98.5 | 16 to 17 | met |
+| 12.5 MHz | 0.00 | 1 | 2 | 1 | 123.9 | -16.1 | 21 to 22 | met |
+| 20 MHz | 0.00 | 1 | 1 | 1 | 120.1 | 116.2 | 33 to 34 | met |
+| 8.33 MHz | 0.50 | 1 | 1 | 0 | 123.5 | 75.5 | 14 to 15 | met |
+| 10 MHz | 0.50 | 1 | 1 | 0 | 126.4 | 73.7 | 16 to 17 | met |
+| 12.5 MHz | 0.50 | 1 | 1 | 0 | 125.9 | 77.4 | 21 to 22 | met |
+| 20 MHz | 0.50 | 1 | 1 | 0 | 123.8 | 87.2 | 33 to 34 | met |
+| 8.33 MHz | 1.00 | 1 | 0 | 23 | 122.8 | none | 14 to 15 | met |
+| 10 MHz | 1.00 | 1 | 1 | 0 | 126.1 | 89.3 | 16 to 17 | met |
+| 12.5 MHz | 1.00 | 1 | 1 | 0 | 127.7 | 96.3 | 21 to 22 | met |
+| 20 MHz | 1.00 | 1 | 1 | 0 | 119.3 | 112.3 | 33 to 34 | met |
+| 8.33 MHz | 1.50 | 1 | 1 | 23 | 122.1 | 79.4 | 14 to 15 | met |
+| 10 MHz | 1.50 | 1 | 2 | 19 | 128.7 | -5.3 | 16 to 17 | met |
+| 12.5 MHz | 1.50 | 1 | 1 | 15 | 129.1 | 86.1 | 21 to 22 | met |
+| 20 MHz | 1.50 | 1 | 1 | 9 | 125.2 | 98.2 | 33 to 34 | met |
 
 | beat | worst offset (dphi) | its first rise after sample |
 |---|---|---|
 | 8.33 MHz | 0.00 | 1 |
 | 10 MHz | 1.00 | 0 |
-| 12.5 MHz | 0.50 | 0 |
+| 12.5 MHz | 0.00 | 1 |
 | 20 MHz | 1.00 | 0 |
 
 ## ff
 
-Run on commit d5d62cdf25f0d2774334db2a537f733de7f74fa0, schematic netlists.
+Run on commit 2c399c8ea97a53d8444804c11d439163009c60c0, schematic netlists.
 
 | netlist | sha256 |
 |---|---|
@@ -112,32 +115,32 @@ Run on commit d5d62cdf25f0d2774334db2a537f733de7f74fa0, schematic netlists.
 | refbuf | b3c7c96172d0b522d7a2392aca918c8b3b938ef1a4541ebb9fbe799df9624255 |
 | sspd | f6a5307043b3b04d100ac20afe865e619280d92fa224d76d851fccfea33a049d |
 | lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
-| deck | b597131fca954ea489328d572d5ed1fb4d6e37b743404a8710604166a599526a |
+| deck | ccb57c1d796eac287b41225d2d43e5a17a27784123e7b3b2b29f25aefd39aca8 |
 
-In lock (the lock deck): A_s 0.2461 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 14.6 mV, 0 CMP toggles a window; a kicked sample carries -10.2 % into sspd's next and 3.0 % into the replica's next. The decks' waveforms were read again by commit eb44541a4df81ae58c1bbe6e5365a868af1a7d25, whose code counts a whole period's falls where a rise lies at one of its ends (failure note 101); the decks are those that run writes.
+In lock (the lock deck): A_s 0.2461 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 14.6 mV, 0 chain clock toggles a window; a kicked sample carries -10.2 % into sspd's next and 3.0 % into the replica's next.
 
 | lock deck figure | value |
 |---|---|
 | as_v_per_rad | 0.246131 |
 
-| beat | offset (dphi) | CMP rises a period | first rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
-|---|---|---|---|---|---|---|---|
-| 8.33 MHz | 0.00 | 1 | 14 | 232.1 | 120.8 | 14 to 15 | met |
-| 10 MHz | 0.00 | 1 | 11 | 229.0 | 88.0 | 16 to 17 | met |
-| 12.5 MHz | 0.00 | 1 | 9 | 224.8 | 102.2 | 21 to 22 | met |
-| 20 MHz | 0.00 | 1 | 6 | 211.7 | 132.5 | 33 to 34 | met |
-| 8.33 MHz | 0.50 | 1 | 13 | 231.9 | 106.0 | 14 to 15 | met |
-| 10 MHz | 0.50 | 1 | 11 | 225.9 | 118.6 | 16 to 17 | met |
-| 12.5 MHz | 0.50 | 1 | 9 | 223.8 | 137.6 | 21 to 22 | met |
-| 20 MHz | 0.50 | 1 | 5 | 218.4 | 91.2 | 33 to 34 | met |
-| 8.33 MHz | 1.00 | 1 | 13 | 231.8 | 131.9 | 14 to 15 | met |
-| 10 MHz | 1.00 | 1 | 11 | 229.1 | 148.2 | 16 to 17 | met |
-| 12.5 MHz | 1.00 | 1 | 8 | 224.5 | 89.4 | 21 to 22 | met |
-| 20 MHz | 1.00 | 1 | 5 | 206.7 | 142.5 | 33 to 34 | met |
-| 8.33 MHz | 1.50 | 1 | 12 | 229.3 | 94.7 | 14 to 15 | met |
-| 10 MHz | 1.50 | 1 | 10 | 228.7 | 107.5 | 16 to 17 | met |
-| 12.5 MHz | 1.50 | 1 | 8 | 220.3 | 127.2 | 21 to 22 | met |
-| 20 MHz | 1.50 | 1 | 5 | 217.6 | 186.4 | 33 to 34 | met |
+| beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
+|---|---|---|---|---|---|---|---|---|
+| 8.33 MHz | 0.00 | 1 | 1 | 14 | 232.1 | 120.8 | 14 to 15 | met |
+| 10 MHz | 0.00 | 1 | 1 | 11 | 229.0 | 88.0 | 16 to 17 | met |
+| 12.5 MHz | 0.00 | 1 | 1 | 9 | 224.8 | 102.2 | 21 to 22 | met |
+| 20 MHz | 0.00 | 1 | 1 | 6 | 211.7 | 132.5 | 33 to 34 | met |
+| 8.33 MHz | 0.50 | 1 | 1 | 13 | 231.9 | 106.0 | 14 to 15 | met |
+| 10 MHz | 0.50 | 1 | 1 | 11 | 225.9 | 118.6 | 16 to 17 | met |
+| 12.5 MHz | 0.50 | 1 | 1 | 9 | 223.8 | 137.6 | 21 to 22 | met |
+| 20 MHz | 0.50 | 1 | 1 | 5 | 218.4 | 91.2 | 33 to 34 | met |
+| 8.33 MHz | 1.00 | 1 | 1 | 13 | 231.8 | 131.9 | 14 to 15 | met |
+| 10 MHz | 1.00 | 1 | 1 | 11 | 229.1 | 148.2 | 16 to 17 | met |
+| 12.5 MHz | 1.00 | 1 | 1 | 8 | 224.5 | 89.4 | 21 to 22 | met |
+| 20 MHz | 1.00 | 1 | 1 | 5 | 206.7 | 142.5 | 33 to 34 | met |
+| 8.33 MHz | 1.50 | 1 | 1 | 12 | 229.3 | 94.7 | 14 to 15 | met |
+| 10 MHz | 1.50 | 1 | 1 | 10 | 228.7 | 107.5 | 16 to 17 | met |
+| 12.5 MHz | 1.50 | 1 | 1 | 8 | 220.3 | 127.2 | 21 to 22 | met |
+| 20 MHz | 1.50 | 1 | 1 | 5 | 217.6 | 186.4 | 33 to 34 | met |
 
 | beat | worst offset (dphi) | its first rise after sample |
 |---|---|---|
