@@ -326,8 +326,8 @@ The benches' measurements
        sweep found a 10 MHz beat at 15 toggles at a third of the phases over a 1.6 us window (failure note 73), so
        WIN now resets to 1.7 us and a 10 MHz beat gives 16 or 17 at every corner. `make lockdet-sweep` runs every
        beat at four offsets to the sampling grid at each corner and CI runs each beat's worst case (failure notes
-       76 and 101). At typ the 8.33 MHz beat gives two CMP rises a period at one offset, so lockdet_beat_below is
-       missed by the bench's count, although the chain's own clock counts one (failure note 100).
+       76 and 101). At typ the 8.33 MHz beat gives two CMP rises a period at one offset, which the chain's clock g
+       does not follow, so the bench counts g's rises and lockdet_beat_below is met at every corner (failure note 100).
    * - M2
      - The divider count can't tell divide-by-31 or 33 from 32.
      - medium

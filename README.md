@@ -61,10 +61,10 @@ specification's rows come first, then the project's own.
 | ldo_psrr_1m, ldo_psrr_10m, ldo_psrr_50m | >= 40, 26, 20 dB at ss | 15.1, 10.4, 21.4 dB | ldo bench, ss | 50 MHz met; 1 and 10 MHz missed after two recorded attempts (pending) |
 | ldo_pm | >= 55 deg | 66.9 / 68.2 / 66.2 deg | ldo bench | met |
 | ldo_iq | <= 0.3 mA | 0.241 / 0.224 / 0.291 mA | ldo bench | met |
-| lockdet_quiet | 0 CMP toggles and no FLAG in a window in lock | 0 / 0 / 0 (in-lock sample 12.7 / 10.2 / 14.6 mV, lowest trip seen in the beats 107.2 / 81.0 / 95.8 mV) | lockdet bench, signoff sim at each corner on 6850fc4: 60 ns after RST at the banks' zero found by the bench's phase loop, the settled period repeated over the window | met |
+| lockdet_quiet | 0 chain clock toggles and no FLAG in a window in lock | 0 / 0 / 0 (in-lock sample 12.7 / 10.2 / 14.6 mV, lowest trip seen in the beats 88.8 / 69.4 / 95.8 mV) | lockdet bench, signoff sim at each corner on 3747165: 60 ns after RST at the banks' zero found by the bench's phase loop, the settled period repeated over the window | met |
 | lockdet_count | 16 toggles to FLAG | 16 / 16 / 16 | lockdet bench, the same runs, aliased 20 MHz beat scaled by the sweep's A_s | met |
-| lockdet_beat10, lockdet_beat20, lockdet_beat_above | FLAG within a window at the worst phase | 1 at every corner; at least 16 toggles at 10 MHz, 21 at 12.5 MHz, 33 at 20 MHz | lockdet bench, the same runs: each beat's worst case of the sweep's four offsets to the sampling grid (`doc/lockdet-sweep.md`), three samples around its CMP rise, counted over the logic's 1.7 µs window at every phase | met |
-| lockdet_beat_below | no FLAG at 8.33 MHz, any phase | 1 / 0 / 0: at typ the worst offset gives two CMP rises a period, 28 to 30 toggles; at most 15 at ss and ff | lockdet bench, the same runs, the sweep's worst offset over a whole period | missed at typ by the bench's count of CMP rises, although the chain's own clock counts one a period (failure note 100) |
+| lockdet_beat10, lockdet_beat20, lockdet_beat_above | FLAG within a window at the worst phase | 1 at every corner; at least 16 toggles at 10 MHz, 21 at 12.5 MHz, 33 at 20 MHz | lockdet bench, the same runs: each beat's worst case of the sweep's four offsets to the sampling grid (`doc/lockdet-sweep.md`), three samples around its chain clock rise, counted over the logic's 1.7 µs window at every phase | met |
+| lockdet_beat_below | no FLAG at 8.33 MHz, any phase | 0 / 0 / 0, at most 15 toggles | lockdet bench, the same runs, the sweep's worst offset over a whole period; the sweep's offset at typ where CMP rises twice a period gives one chain clock rise and 14 to 15 toggles (failure note 100) | met |
 | refdet_detect, refdet_detect_high | 10 to 50 ns | low 23.77 / 27.75 / 17.98 ns; high 23.79 / 27.77 / 17.99 ns | lockdet bench, REF stopped low and high, with disturbance | met |
 | refdet_parked, refdet_quiet | 0 CKR edges after loss, 0 false flags | 0 and 0 at every corner | lockdet bench | met |
 | gmpump_leak, fllpump_leak | <= 1 nA | 0.175, 0.218 nA at ss (the worst corner; under 0.001 nA at typ and ff) | pump bench | met |
@@ -143,7 +143,9 @@ short oscillator decks and one phase scan, and the lockdet bench finds lock with
 
 The lockdet bench has since been cut to the worst cases of its recorded sweep (failure note 102). Run alone on this
 machine (signoff sim, two workers, commit 6850fc4) it took 409 / 412 / 475 CPU s at typ / ss / ff, against 641 s
-at typ for the earlier bench in the same conditions, still over the 300 s a bench may take. `make lockdet-sweep`
+at typ for the earlier bench in the same conditions, still over the 300 s a bench may take. Counting the chain clock
+(commit 3747165) took 464 / 413 / 449 CPU s, with the three corners run at once on a machine loaded beyond its
+eight cores. `make lockdet-sweep`
 takes about 1750 CPU s a corner and is not part of CI.
 
 ## Block notes
@@ -185,7 +187,7 @@ signoff sets it. Every block is its transistor netlist unless the table says oth
 | model | block decks at the corner (bands 0 and 7 and the lock band's gains on short oscillator decks, one phase scan, pump, lpf, ldo, refdet), the fitted real-number plant, the linear loop and six scenarios in Icarus around the logic |
 | vco | coil, core and tank buffer with the tank's next stages and what the tank sees through them (vcobuf into sspd and a second sspd for lockdet's sampling banks, the sampling clocks held; div2q into both spine buffers with 150 fF a line; the off div2h on the tap); every band at VI 0.63 and 1.87 V, K_I and K_P at 6.4 GHz |
 | ldo | bgr and ldo into a 17 mA load (a current source and 20 pF) with load steps, the ss trough of VDDH, PSRR at 1, 10 and 50 MHz, loop phase margin |
-| lockdet | vcobuf from a tank at the vco bench's swing into sspd and lockdet, refbuf and refdet, on a fixed step of T_vco/16. In CI it first checks that vcobuf, refbuf, sspd, lockdet and its deck code match the sha256 sums of the sweep's record, then one deck runs an ideal phase loop on sspd's banks to lock, 60 ns in lock, and each beat's worst case from the record (8.33 MHz over a whole period, 10, 12.5 and 20 MHz over the three samples around their CMP rise), counted over the logic's window at every phase; the chain's count to FLAG on an aliased 20 MHz beat; REF stopped low and high with a disturbance. `make lockdet-sweep` runs every beat over a whole period at four offsets to the sampling grid, the lock deck with one kicked sample and a 0.2 rad step for A_s, and the count and loss decks |
+| lockdet | vcobuf from a tank at the vco bench's swing into sspd and lockdet, refbuf and refdet, on a fixed step of T_vco/16. In CI it first checks that vcobuf, refbuf, sspd, lockdet and its deck code match the sha256 sums of the sweep's record, then one deck runs an ideal phase loop on sspd's banks to lock, 60 ns in lock, and each beat's worst case from the record (8.33 MHz over a whole period, 10, 12.5 and 20 MHz over the three samples around their chain clock rise), toggles of the chain's clock g counted over the logic's window at every phase; the chain's count to FLAG on an aliased 20 MHz beat; REF stopped low and high with a disturbance. `make lockdet-sweep` runs every beat over a whole period at four offsets to the sampling grid, the lock deck with one kicked sample and a 0.2 rad step for A_s, and the count and loss decks |
 | pump | gmpump, lpf, fllpump, vimon, pfd and lvlup, each on transistors, with sources at the filter's compliance points where a pump drives it |
 | fllacq | the helper loop's acquisition on transistors (fllpump, pfd, lpf, divider) around a fitted oscillator stand-in, 6 µs from either side |
 | divchain | div2q with both spine buffers, both div2h, cml2cmos, tspcdiv4 and the CNT_CLK stage, counted and every interval checked over 384 input cycles at 7.2 and 5.8 GHz |
