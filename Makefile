@@ -21,7 +21,7 @@ DECK ?= $(if $(filter typ,$(CORNER)),whole,two)
 
 loop: check-corner
 	@$(MAKE) --no-print-directory cosim
-	signoff sim $(CONFIG) loop --corner $(CORNER) -D loop_deck=$(DECK)
+	signoff sim $(CONFIG) loop --corner $(CORNER) -D loop_deck=$(DECK) --out build/signoff/loop-$(DECK)-$(CORNER)
 
 model: check-corner
 	signoff sim $(CONFIG) model --corner $(CORNER)
@@ -29,7 +29,7 @@ model: check-corner
 # Every beat at every offset to the sampling grid; rewrites the corner's part of doc/lockdet-sweep.md, which CI's
 # lockdet bench checks and runs the worst cases of.
 lockdet-sweep: check-corner
-	signoff sim $(CONFIG) lockdet --corner $(CORNER) -D lockdet_run=sweep
+	signoff sim $(CONFIG) lockdet --corner $(CORNER) -D lockdet_run=sweep --out build/signoff/lockdet-sweep-$(CORNER)
 
 budget:
 	@echo "make budget: not built yet (pending row tally-lock:spec:jitter)" >&2; exit 1
