@@ -715,6 +715,40 @@ def operating_points(makers, vi):
         return list(pool.map(one, makers))
 
 
+# A run whose transient operating point fails is made again: without the nodeset, then 1 mV of VI either side.
+RUN_RETRIES = ((0.0, True), (0.0, False), (1e-3, False), (-1e-3, False))
+OP_FAILURE = ("transient op failed", "initial timepoint")
+
+
+def start_runs(makers):
+    """Run each maker(offset, held) -> (folder, text, delay) side by side, made again with the next of RUN_RETRIES
+    while its operating point fails; (offset, folder, delay) of each run, in the order of makers."""
+    def one(make):
+        for number, (offset, held) in enumerate(RUN_RETRIES):
+            folder, text, delay = make(offset, held)
+            try:
+                sim.run_deck(folder, text)
+                return offset, folder, delay
+            except sim.SimulationError as error:
+                if number + 1 == len(RUN_RETRIES) or not operating_point_failed(folder):
+                    raise
+                print("%s: operating point failed (%s), made again with VI %+.1f mV%s" % (
+                    folder, str(error).splitlines()[0], RUN_RETRIES[number + 1][0] * 1e3,
+                    "" if RUN_RETRIES[number + 1][1] else " and no nodeset"), file=sys.stderr)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(one, makers))
+
+
+def operating_point_failed(folder):
+    """True when the run's log says its transient operating point failed."""
+    path = os.path.join(folder, "ngspice.log")
+    if not os.path.isfile(path):
+        raise sim.SimulationError("no ngspice log in %s" % folder)
+    with open(path, errors="replace") as handle:
+        log = handle.read().lower()
+    return any(text in log for text in OP_FAILURE)
+
+
 def phase_crossings(times, phase, carrier=F_TARGET):
     """Rising zero crossings of amp*sin(2*pi*carrier*t + phase), from the stand-in's phase state (rad): where its
     cycle count carrier*t + phase/(2*pi) passes a whole number, linearly interpolated between points."""
@@ -883,10 +917,13 @@ def two_runs(corner):
           "preset VI = %.4f V" % (tank[0], tank[1] * 1e3, settle_vreg, settle_vi), file=sys.stderr)
     print("fits and operating points: %.0f CPU s" % (sim.cpu_seconds() - before), file=sys.stderr)
 
-    ten_folder, ten_text, ten_delay = ten_cycle_run(corner, ten_vi, tank, nodeset=ten_point)
-    settle_folder, settle_text, settle_delay = settling_run(corner, settle_vi, parameters, nodeset=settle_point)
     # The two runs side by side: each is one ngspice on one thread.
-    sim.run_decks([(ten_folder, ten_text), (settle_folder, settle_text)], workers=2)
+    (ten_offset, ten_folder, ten_delay), (settle_offset, settle_folder, settle_delay) = start_runs([
+        lambda offset, held: ten_cycle_run(corner, ten_vi + offset, tank, nodeset=ten_point if held else None),
+        lambda offset, held: settling_run(corner, settle_vi + offset, parameters,
+                                          nodeset=settle_point if held else None)])
+    ten_vi += ten_offset
+    settle_vi += settle_offset
     print("ten-cycle run: %.0f s, settling run: %.0f s of ngspice's analysis time (elapsed; the bench's CPU time "
           "is in cpu_s.txt)" % (cpu_of(ten_folder), cpu_of(settle_folder)), file=sys.stderr)
     sim.report("preset_vi_v", ten_vi)

@@ -349,3 +349,15 @@ def test_cpu_of_reads_the_analysis_time_and_fails_without_it(tmp_path):
     (tmp_path / "ngspice.log").write_text("Total iterations = 10\n")
     with pytest.raises(sim.SimulationError):
         loop.cpu_of(str(tmp_path))
+
+
+def test_operating_point_failed_reads_the_log(tmp_path):
+    (tmp_path / "ngspice.log").write_text("doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble\n")
+    assert loop.operating_point_failed(str(tmp_path))
+    (tmp_path / "ngspice.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 2.5e-07\n")
+    assert not loop.operating_point_failed(str(tmp_path))
+
+
+def test_operating_point_failed_without_a_log(tmp_path):
+    with pytest.raises(loop.sim.SimulationError):
+        loop.operating_point_failed(str(tmp_path))
