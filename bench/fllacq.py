@@ -11,7 +11,11 @@ ps leave an error that changes sign every step and hardly decays; the run from b
 Longer step limits, Gear, backward Euler and looser tolerances either stopped at a divided edge or saved at most 15 %
 of the Newton iterations, so the 100 ps limit and the default tolerances stay (failure note 105).
 Drive: R is a 200 MHz clock from a 50 ohm source with 50 ps edges through two sg13_lv inverters (the CKR buffer).
-Bias: IB of the fllpump is 50 uA from VDDH. VREG is 2.5 V through 0.5 ohm. VC and VI start (.ic) where the fit
+Bias: IB of the fllpump is 50 uA from VDDH. VREG is 2.5 V through 0.5 ohm and carries the ldo's own output capacitor
+(eight 50 pF cap_cmim plates), as in the top. Without that capacitor VREG's only capacitance to ground is some 0.1 pF
+through the filter, a time constant of about 50 fs behind the 0.5 ohm, and the run from below stopped on a time step at
+node vreg once the lpf had both its bypass dummies and its 1.15 scaling (failure note 106). VC and VI start (.ic)
+where the fit
 gives 6.4 GHz + 50 MHz in one run and 6.4 GHz - 50 MHz in the other; each run lasts 6 us, 1 us past the 5 us limit,
 so that a loop which only passes through the band at 5 us, or cycles through it, leaves it again before the end.
 The longest stay inside +-1 MHz of a +-2 MHz cycle is a sixth of its period, so the 1 us tail shows any such cycle
@@ -45,6 +49,9 @@ STOP_US = 6.0
 MEAN_US = 1.0
 GRID = [vco.VI_LOW + 0.375 * k for k in range(5)]
 VI_CENTRE = 1.25
+
+# ldo output capacitor on VREG
+LDO_LOAD = "".join("XCO%d vreg 0 cap_cmim w=183u l=183u\n" % k for k in range(1, 9))
 
 
 def ends(corner, band):
@@ -114,7 +121,7 @@ def acquisition_deck(corner, coefficients, vi_start):
     body = """
 VREGS vreg_s 0 2.5
 RREG vreg_s vreg 0.5
-VDDS vdd 0 {vdd}
+{load}VDDS vdd 0 {vdd}
 VDDH vddh 0 {vddh}
 IBIAS vddh ib 50u
 VREF r0 0 pulse(0 {vdd} 10n 50p 50p 2.45n 5n)
@@ -132,9 +139,8 @@ XLPF vreg 0 ip ii vp vi vc lo lo lpf
 .ic v(vi)={vi} v(vc)={vi} v(xosc.ph)=0
 .options method=trap xmu=0.45
 .tran 1n {stop}u 0 100p
-""".format(vdd=corner.vdd, vddh=corner.vddh, f0="%.10g" % f0, vi0=VI_CENTRE, k1="%.10g" % k1, k2="%.10g" % k2,
-           k3="%.10g" % k3,
-           vi=vi_start, stop=STOP_US)
+""".format(load=LDO_LOAD, vdd=corner.vdd, vddh=corner.vddh, f0="%.10g" % f0, vi0=VI_CENTRE, k1="%.10g" % k1,
+           k2="%.10g" % k2, k3="%.10g" % k3, vi=vi_start, stop=STOP_US)
     control = """
 run
 linearize v(vi) v(xosc.ph)

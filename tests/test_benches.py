@@ -353,6 +353,18 @@ def test_fllacq_settle_missing_or_unequal_input_fails():
     with pytest.raises(sim.SimulationError):
         fllacq.settle_time([0.0, 1e-9], [0.0, float("nan")], 1e6)
 
+def test_fllacq_vreg_carries_the_ldo_output_capacitor():
+    import fllacq
+    corner = types.SimpleNamespace(vdd=1.2, vddh=3.3, header="header.spice", netlist="cells.spice")
+    deck = fllacq.acquisition_deck(corner, (6.4e9, 160e6, 0.0, 0.0), 1.0)
+    plates = [line.split()[1:] for line in deck.splitlines() if line.startswith("XCO")]
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    with open(os.path.join(root, "analog", "ldo.spice")) as handle:
+        ldo = [line.split(";")[0].split()[1:] for line in handle if line.startswith("XCO")]
+    assert len(plates) == len(ldo) == 8
+    assert all(p[0] == "vreg" and p[1] == "0" and p[2:] == q[2:] for p, q in zip(plates, ldo))
+
+
 def test_logic_case_score_known_other_case_and_missing():
     import logic
     log = "12.0 ns: ST_LDO\nFAIL cold at 5.0 ns: x\ncase cold failures = 2\nbench.sv:1: $finish called\n"
