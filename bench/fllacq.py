@@ -15,9 +15,9 @@ Bias: IB of the fllpump is 50 uA from VDDH. VREG is 2.5 V through 0.5 ohm and ca
 (eight 50 pF cap_cmim plates), as in the top. Without that capacitor VREG's only capacitance to ground is some 0.1 pF
 through the filter, a time constant of about 50 fs behind the 0.5 ohm, and the run from below stopped on a time step at
 node vreg once the lpf had both its bypass dummies and its 1.15 scaling (failure note 106). VC and VI start (.ic)
-where the fit
-gives 6.4 GHz + 50 MHz in one run and 6.4 GHz - 50 MHz in the other; each run lasts 6 us, 1 us past the 5 us limit,
-so that a loop which only passes through the band at 5 us, or cycles through it, leaves it again before the end.
+where the fit gives 6.4 GHz + 50 MHz in one run and 6.4 GHz - 50 MHz in the other; each run lasts 6 us, 1 us past
+the 5 us limit, so that a loop which only passes through the band at 5 us, or cycles through it, leaves it again
+before the end.
 The longest stay inside +-1 MHz of a +-2 MHz cycle is a sixth of its period, so the 1 us tail shows any such cycle
 up to 6 us long; the helper loop crosses over near 0.5 MHz.
 
