@@ -29,10 +29,11 @@ own: the sequencer in WARM with CTRL holding the override band, warm start, enab
 reset synchroniser released and PG synchronised high, so that no register write, reset release or synchroniser runs
 on transistors. RST_N is held high and the register port low from t = 0. The CTRL trim field is written by
 linear_loop.field_for() from linear_loop.TRIM; the codes.txt of each run shows the trim and bank that the pump and tank saw, and
-a run whose codes leave the preset fails. EN_SS, BYP, LD_RST and VIM_EN rise with the logic's first evaluation,
-0.1 ns into the run: the whole deck's operating point fails with the pump and the bypass on (failure note 126), and the
-pump's turn-on moves the tank by under half a degree (failure note 110). refdet's timer starts cleared (.ic), so that
-REF_LOST is low from the operating point on.
+a run whose codes leave the preset fails. EN_SS, BYP and VIM_EN rise with the logic's first evaluation, 0.1 ns
+into the run: the whole deck's operating point fails with the pump and the bypass on (failure note 126), and the
+pump's turn-on moves the tank by under half a degree (failure note 110). LD_RST is low from the operating point on,
+since that first evaluation is a clock edge that ends its cycle, and the lock detector's chain starts cleared (.ic on
+its stages). refdet's timer starts cleared (.ic), so that REF_LOST is low from the operating point on.
 
 Drive: REF is a 0.8 V pp 200 MHz trapezoid with 100 ps edges from a 50 ohm source. It sits at its mean (0.4 V)
 through the operating point and falls at t = 0, so that refbuf's coupling capacitor starts with its running
@@ -122,10 +123,12 @@ def warm_high(band, trim):
     """The logic's outputs that are high on entering WARM and from the operating point on: the bank and trim codes,
     and RG_RDATA reading CTRL.
 
-    EN_SS, BYP, LD_RST and VIM_EN rise with the logic's first evaluation, 0.1 ns into the run, which the pump's
-    turn-on leaves within half a degree and 14 kHz of tank (failure note 110). With them high at the operating point
-    the whole deck's operating point failed at typ, ss or ff at each of the three VIs tried (failure notes 121 and
-    126). LO and HI reach the sequencer only at the end of a lock window, which no run reaches."""
+    EN_SS, BYP and VIM_EN rise with the logic's first evaluation, 0.1 ns into the run, which the pump's turn-on
+    leaves within half a degree and 14 kHz of tank (failure note 110). That evaluation is a clock edge, which ends
+    LD_RST's cycle, so LD_RST is low throughout and the chain starts cleared by its .ic. With these outputs high at
+    the operating point the whole deck's operating point failed at typ, ss or ff at each of the three VIs tried
+    (failure notes 121 and 126). LO and HI reach the sequencer only at the end of a lock window, which no run
+    reaches."""
     high = ["BANK%d" % bit for bit in range(3) if band >> bit & 1]
     high += ["TRIM%d" % bit for bit in range(2) if trim >> bit & 1]
     ctrl = warm_ctrl(band, trim)
@@ -135,6 +138,8 @@ def warm_high(band, trim):
 
 # The logic's first evaluation (d_cosim's output delay) and the bridge's edge.
 TURN_ON = 0.2e-9
+# lockdet's counter stages, q0 to q4
+CHAIN_STAGES = 5
 
 # REF
 # REF starts at its mean level through the operating point and falls at t = 0, so that refbuf's coupling capacitor
@@ -272,8 +277,10 @@ def deck(corner, stand_ins, vi, ref_delay, stop, tank=None, parameters=None, pro
     for node in ["lock"] + ["rg_rdata%d" % bit for bit in range(8)]:
         body.append("Cload_%s %s 0 5f" % (node, node))
     # refdet's timer starts as an edge has just left it, so that REF_LOST is low through the operating point and
-    # the logic's hold stays clear.
+    # the logic's hold stays clear. The lock detector's chain starts cleared, as LD_RST leaves it on entering WARM:
+    # LD_RST is low at the operating point, and the logic's first evaluation is a clock edge that ends its cycle.
     ics = ["v(xdut.vc)=%.4f" % vi, "v(xdut.vi)=%.4f" % vi, "v(xdut.xrefdet.t)=0"]
+    ics += ["v(xdut.xlockdet.q%d)=0" % stage for stage in range(CHAIN_STAGES)]
     if tank is not None:
         common, difference = tank
         ics += ["v(xdut.tankp)=%.5f" % (common + difference / 2), "v(xdut.tankn)=%.5f" % (common - difference / 2)]

@@ -22,9 +22,11 @@ Raising gmin steps, iteration limits or the Sparse solver did not help. With EN_
 operating-point deck at typ still failed at all three VIs; a copy with LD_RST low as well converged, and so did one
 with VI 3 mV higher (some 0.5 MHz of preset, too much to take).
 
-**Fix.** EN_SS, BYP and LD_RST start low and rise with the logic's first evaluation, 0.1 ns into the run, as VIM_EN
-already does. LD_RST then holds the lock detector's chain cleared from 0.1 ns to the first clock edge, as it would
-on entering WARM. The pump's turn-on then moves the tank by under half a degree and 14 kHz at every corner (failure note 110),
-and the loop bench fails a run where EN_SS or BYP is low after 0.2 ns.
+**Fix.** EN_SS, BYP and LD_RST start low. EN_SS and BYP rise with the logic's first evaluation, 0.1 ns into the
+run, as VIM_EN already did, and the pump's turn-on then moves the tank by under half a degree and 14 kHz at every
+corner (failure note 110); the loop bench fails a run where EN_SS or BYP is low after 0.2 ns. That first evaluation
+is a clock edge (CKS0 is high at the operating point), which ends LD_RST's cycle, so LD_RST never rises: in the
+first ss run with LD_RST low the chain came out of the operating point with FLAG high and kept it, and ten_ok read
+0. The chain's five stage outputs now start cleared by an .ic, as LD_RST leaves them on entering WARM.
 
 **Shown by.** The loop bench's operating-point decks at typ, ss and ff, and the runs started from them.
