@@ -31,9 +31,9 @@ on transistors. RST_N is held high and the register port low from t = 0. The CTR
 linear_loop.field_for() from linear_loop.TRIM; the codes.txt of each run shows the trim and bank that the pump and tank saw, and
 a run whose codes leave the preset fails. EN_SS, BYP and VIM_EN rise with the logic's first evaluation, 0.1 ns
 into the run: the whole deck's operating point fails with the pump and the bypass on (failure note 126), and the
-pump's turn-on moves the tank by under half a degree (failure note 110). LD_RST is low from the operating point on,
-since that first evaluation is a clock edge that ends its cycle, and the lock detector's chain starts cleared (.ic on
-its stages). refdet's timer starts cleared (.ic), so that REF_LOST is low from the operating point on.
+pump's turn-on moves the tank by under half a degree (failure note 110). LD_RST is low at the operating point too,
+and the wrapper gives it the cycle that clears the lock detector's chain on entering WARM, from 0.1 ns to the next
+clock edge. refdet's timer starts cleared (.ic), so that REF_LOST is low from the operating point on.
 
 Drive: REF is a 0.8 V pp 200 MHz trapezoid with 100 ps edges from a 50 ohm source. It sits at its mean (0.4 V)
 through the operating point and falls at t = 0, so that refbuf's coupling capacitor starts with its running
@@ -124,8 +124,8 @@ def warm_high(band, trim):
     and RG_RDATA reading CTRL.
 
     EN_SS, BYP and VIM_EN rise with the logic's first evaluation, 0.1 ns into the run, which the pump's turn-on
-    leaves within half a degree and 14 kHz of tank (failure note 110). That evaluation is a clock edge, which ends
-    LD_RST's cycle, so LD_RST is low throughout and the chain starts cleared by its .ic. With these outputs high at
+    leaves within half a degree and 14 kHz of tank (failure note 110). LD_RST is high from then to the next clock
+    edge, the wrapper's clearing cycle of the lock detector's chain. With these outputs high at
     the operating point the whole deck's operating point failed at typ, ss or ff at each of the three VIs tried
     (failure notes 121 and 126). LO and HI reach the sequencer only at the end of a lock window, which no run
     reaches."""
@@ -138,8 +138,6 @@ def warm_high(band, trim):
 
 # The logic's first evaluation (d_cosim's output delay) and the bridge's edge.
 TURN_ON = 0.2e-9
-# lockdet's counter stages, q0 to q4
-CHAIN_STAGES = 5
 
 # REF
 # REF starts at its mean level through the operating point and falls at t = 0, so that refbuf's coupling capacitor
@@ -277,10 +275,8 @@ def deck(corner, stand_ins, vi, ref_delay, stop, tank=None, parameters=None, pro
     for node in ["lock"] + ["rg_rdata%d" % bit for bit in range(8)]:
         body.append("Cload_%s %s 0 5f" % (node, node))
     # refdet's timer starts as an edge has just left it, so that REF_LOST is low through the operating point and
-    # the logic's hold stays clear. The lock detector's chain starts cleared, as LD_RST leaves it on entering WARM:
-    # LD_RST is low at the operating point, and the logic's first evaluation is a clock edge that ends its cycle.
+    # the logic's hold stays clear.
     ics = ["v(xdut.vc)=%.4f" % vi, "v(xdut.vi)=%.4f" % vi, "v(xdut.xrefdet.t)=0"]
-    ics += ["v(xdut.xlockdet.q%d)=0" % stage for stage in range(CHAIN_STAGES)]
     if tank is not None:
         common, difference = tank
         ics += ["v(xdut.tankp)=%.5f" % (common + difference / 2), "v(xdut.tankn)=%.5f" % (common - difference / 2)]
@@ -701,7 +697,7 @@ def settling_run(corner, vi, parameters, stop=None, name="settle", nodeset=None)
 
 # The whole deck's operating point converges only narrowly, so a deck whose operating point fails is run again with
 # VI 1 mV either side (0.16 MHz at typ), and the bench says so.
-OP_RETRY_V = (0.0, 1e-3, -1e-3)
+OP_RETRY_V = (0.0, 1e-3, -1e-3, 2e-3, -2e-3)
 
 
 def operating_points(makers, vi):

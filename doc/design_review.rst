@@ -387,7 +387,9 @@ The loop at every corner
      - Turning on EN_SS and BYP with a zero held input kicked the tank by some 25 degrees and up to 1.2 MHz
        (VP to 1.095 V and VI by -3.35 mV at typ, -6.93 mV at ff), which the model left out.
      - high
-     - @T1FIX@
+     - gmpump keeps its mirrors biased while off and steers their currents between the outputs and a dump node at
+       VREG/2, with half-size antiphase dummies on IP and II; lpf's bypass switches get same-type antiphase
+       dummies on either side and local gate drivers (failure note 110).
      - pump bench at typ, ss and ff: rows pump_turnon_phase (within 2 degrees of tank phase) and pump_turnon_ferr
        (within 50 kHz).
      - @T1STATE@
@@ -395,7 +397,10 @@ The loop at every corner
      - The model was fitted to a tank the loop does not have: A_s from a typed swing, C_P a typed 0.3 pF, and at ff
        the linear loop closed on band 2 while every loop run is on band 3.
      - high
-     - @T2FIX@
+     - the model bench takes A_s at the swing of the preset deck on bgr and ldo, measures the P and I varactors on
+       VP and VI, and closes the linear loop on band 3 at its preset VI and on every band the search can pick at
+       both ends of vimon's window, bw_mhz and pm_deg the worst (failure note 116). At ss the window's top put the
+       loop at 2.79 MHz, so lpf's R_P and C_I + C2 were scaled by 1.15 together (failure note 117).
      - model bench at typ, ss and ff, bandwidth and phase margin printed for each band at both ends of vimon's
        window.
      - @T2STATE@
@@ -403,20 +408,28 @@ The loop at every corner
      - Nothing compared model and transistors: the ten-cycle runs' VP slope was -24, +66 and -38 % off the model's
        A_s G_P R_P at typ, ss and ff. The pump trim reset to 00, where the model put ss at 2.41 MHz.
      - high
-     - @T3FIX@
+     - the trim field is an offset from the operating code 01, so reset and a zero write run at 01 (failure note
+       115). The loop bench runs the model's plant (model/sv, in Icarus) from each run's own preset on the model's
+       loop fits at the same corner and compares the sampled errors edge by edge (bench/match.py). The VP slope of
+       the runs was read 1 ns after each edge, inside the filter's pole, and with T1's kick in the run (failure
+       notes 123 and 125).
      - loop bench: model_err_pct at typ (row model_match) and the same comparison printed at ss and ff.
      - @T3STATE@
    * - T4
      - The ten-cycle run passed with a pump at a third of its gain and with the integral path reversed.
      - medium
-     - @T4FIX@
+     - the ten-cycle run judges VP's slope against A_s G_P R_P (within 25 %, read at the end of each hold from
+       the fourth edge) and VI's step against G_I A_s T sum(e) / (C_I + C2) (sign, and size within a factor of two),
+       both into ten_ok (failure note 123).
      - loop bench at every corner; unit tests with a third of the gain and a reversed integral path.
      - @T4STATE@
    * - T5
      - The 40-cycle settling run lasted one time constant of the loop's slowest mode (170 to 190 ns), so loop_freq
        read the tail's turning point (34.9 ppm at ff).
      - high
-     - @T5FIX@
+     - both runs start at t = 0 in the warm-start state (a bench wrapper of the logic, the tank started by an
+       initial condition), and the settling run lasts 80 reference cycles at a 20 ps step (failure notes 120 to 122,
+       126).
      - loop bench's settling runs at typ, ss and ff (loop_freq over the last 20 of 80 cycles).
      - @T5STATE@
    * - C1
@@ -498,14 +511,17 @@ The amended plan
      - The loop runs can't start at t = 0 with the logic in d_cosim: EN_SS comes 51 to 61 ns in, after reset, a
        CTRL write and PG.
      - medium
-     - @A3FIX@
+     - tb/tally_logic_warm.sv wraps the logic for the loop bench alone and sets its flops in WARM at t = 0; EN_SS
+       and BYP rise with its first evaluation, 0.1 ns in (failure notes 120, 121, 126).
      - loop bench at every corner.
      - @A3STATE@
    * - A4
      - The CPU budget did not close (165 CPU minutes of caps against 150, the loop bench nearer 31 minutes a corner,
        a 1 MHz ripple transient some 50 minutes).
      - high
-     - @A4FIX@
+     - the loop bench's runs start at t = 0 and run side by side; the lockdet bench runs the worst cases of its
+       recorded sweep (`make lockdet-sweep`, checked by netlist checksums); the fllacq bench's floor is recorded
+       (failure notes 102, 105).
      - make test prints each bench's CPU time and the sum; one clean-clone CI held to two cores.
      - @A4STATE@
    * - A5

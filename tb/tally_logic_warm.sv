@@ -17,13 +17,23 @@ module tally_logic_warm
   output logic [22:0] outputs
 );
 
+  localparam logic [22:0] LD_RST_BIT = 23'd1 << 12;
+
   logic [22:0] levels;
+  logic [1:0]  entry;
 
   tally_logic_cosim port (.inputs, .outputs(levels));
 
-  assign outputs = levels ^ HIGH;
+  // LD_RST's cycle on entering WARM
+  // LD_RST must be low through the operating point, and the first evaluation at t = 0 is already a clock edge that
+  // ends the cycle in the logic, so the lock detector's chain gets its clearing cycle here, up to the next edge.
+  always_ff @(posedge inputs[20]) entry <= {entry[0], 1'b0};
+
+  assign outputs = (levels | (entry[1] ? LD_RST_BIT : '0)) ^ HIGH;
 
   initial begin
+    entry = 2'b11;
+
     // RESET RELEASED, PG SYNCHRONISED HIGH
     port.logic_core.reset_sync.first = 1'b1;
     port.logic_core.reset_sync.rst_sync_n = 1'b1;

@@ -27,6 +27,8 @@ run, as VIM_EN already did, and the pump's turn-on then moves the tank by under 
 corner (failure note 110); the loop bench fails a run where EN_SS or BYP is low after 0.2 ns. That first evaluation
 is a clock edge (CKS0 is high at the operating point), which ends LD_RST's cycle, so LD_RST never rises: in the
 first ss run with LD_RST low the chain came out of the operating point with FLAG high and kept it, and ten_ok read
-0. The chain's five stage outputs now start cleared by an .ic, as LD_RST leaves them on entering WARM.
+0. An .ic of 0 on the chain's five stage outputs broke the operating point again (typ ten-cycle and ff settling
+decks, in a clean-clone CI run), and a .nodeset of the same left FLAG high. The warm-start wrapper now raises LD_RST
+itself from its first evaluation to the next clock edge, the clearing cycle that the chain gets on entering WARM.
 
 **Shown by.** The loop bench's operating-point decks at typ, ss and ff, and the runs started from them.
