@@ -696,7 +696,7 @@ def settling_run(corner, vi, parameters, stop=None, name="settle", nodeset=None)
 
 
 # The whole deck's operating point converges only narrowly, so a deck whose operating point fails is run again with
-# VI 1 mV either side (0.16 MHz at typ), and the bench says so.
+# VI 1 mV and then 2 mV either side (0.16 and 0.31 MHz at typ), and the bench says so.
 OP_RETRY_V = (0.0, 1e-3, -1e-3, 2e-3, -2e-3)
 
 
