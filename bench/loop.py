@@ -998,8 +998,9 @@ def whole_run(corner, stand_ins):
             corner, stand_ins, v, delay, OP_STOP, probes=OP_PROBES, title="tally-lock loop, operating point"))], vi)
         tank = ((nodeset["xdut.tankp"] + nodeset["xdut.tankn"]) / 2, tank_start(preset["amplitude_v"]))
     stop = delay + WHOLE_CYCLES * T_REF + RUN_ON
-    folder = os.path.join(corner.folder, "run")
-    sim.run_deck(folder, deck(corner, stand_ins, vi, delay, stop, tank=tank, nodeset=nodeset))
+    (offset, folder, _), = start_runs([lambda offset, held: (os.path.join(corner.folder, "run"), deck(
+        corner, stand_ins, vi + offset, delay, stop, tank=tank, nodeset=nodeset if held else None), delay)])
+    vi += offset
     sim.report("preset_vi_v", vi)
     waves = analyse(folder, corner, delay)
     chosen = instants(waves, WHOLE_CYCLES + 1)
