@@ -1044,6 +1044,15 @@ def whole_run(corner, stand_ins):
     else:
         print("fc_est_mhz not estimated: the error does not decay over edges 1 to 5", file=sys.stderr)
 
+    # MODEL AGAINST THE RUN
+    if "vco" not in stand_ins:
+        params = match.fit_params(corner, OVERRIDE_BAND, preset,
+                                  {"osc_k_p": band["kp_hz_per_v"], "osc_k_i": band["ki_hz_per_v"]})
+        start = preset_of(waves, errors, free_running(waves, chosen, band, vi))
+        pct, _ = match.compare(os.path.join(corner.folder, "match_run"), "whole deck",
+                               model_edges(os.path.join(folder, "edges.csv")), model_preset(start, band), params)
+        sim.report("model_err_pct", pct)
+
 
 if __name__ == "__main__":
     sim.main(run)
