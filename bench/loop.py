@@ -718,8 +718,8 @@ def operating_points(makers, vi):
         return list(pool.map(one, makers))
 
 
-# A run whose transient operating point fails is made again: without the nodeset, then 1 mV of VI either side.
-RUN_RETRIES = ((0.0, True), (0.0, False), (1e-3, False), (-1e-3, False))
+# A run whose transient operating point fails is made again: without the nodeset, then 1 and 2 mV of VI either side.
+RUN_RETRIES = ((0.0, True), (0.0, False), (1e-3, False), (-1e-3, False), (2e-3, False), (-2e-3, False))
 OP_FAILURE = ("transient op failed", "initial timepoint")
 
 
