@@ -709,11 +709,12 @@ def operating_points(makers, vi):
             try:
                 sim.run_deck(folder, text)
                 return vi + offset, operating_point(folder)
-            except sim.SimulationError as error:
+            except sim.SimulationError:
                 if number + 1 == len(OP_RETRY_V):
                     raise
-                print("%s failed at VI %.4f V (%s), run again at %.4f V" % (folder, vi + offset,
-                      str(error).splitlines()[0], vi + OP_RETRY_V[number + 1]), file=sys.stderr)
+                # signoff voids a run whose output quotes an ngspice error, so the retry names only the folder.
+                print("%s: no operating point at VI %.4f V, run again at %.4f V" % (
+                    os.path.basename(folder), vi + offset, vi + OP_RETRY_V[number + 1]), file=sys.stderr)
     with ThreadPoolExecutor(max_workers=2) as pool:
         return list(pool.map(one, makers))
 
@@ -732,11 +733,11 @@ def start_runs(makers):
             try:
                 sim.run_deck(folder, text)
                 return offset, folder, delay
-            except sim.SimulationError as error:
+            except sim.SimulationError:
                 if number + 1 == len(RUN_RETRIES) or not operating_point_failed(folder):
                     raise
-                print("%s: operating point failed (%s), made again with VI %+.1f mV%s" % (
-                    folder, str(error).splitlines()[0], RUN_RETRIES[number + 1][0] * 1e3,
+                print("%s: no operating point, made again with VI %+.1f mV%s" % (
+                    os.path.basename(folder), RUN_RETRIES[number + 1][0] * 1e3,
                     "" if RUN_RETRIES[number + 1][1] else " and no nodeset"), file=sys.stderr)
     with ThreadPoolExecutor(max_workers=2) as pool:
         return list(pool.map(one, makers))

@@ -26,9 +26,9 @@ hand-written ngspice netlists on the kit's devices, and the logic is SystemVeril
 ## Results
 
 Figures are from the schematic netlists (no block is drawn yet) or from the real-number model fitted to them, as
-printed by `signoff run signoff/tally-lock.toml` in the clean-clone run of `.ci/run` on commit 19fe976 (20 December
-2026); the commits after it change documents and comments (one in `analog/lpf.spice`, with the fault patch that
-quotes that line). "typ / ss / ff" gives the value at each corner; a row judged at one corner names it. The
+printed by `signoff run signoff/tally-lock.toml` in the clean-clone run of `.ci/run` on commit 719e92a (20 December
+2026); the commits after it change documents and the loop bench's retries of a failed operating point (2 mV either
+side), and add the model comparison to the whole deck, none of which that run took. "typ / ss / ff" gives the value at each corner; a row judged at one corner names it. The
 specification's rows come first, then the project's own.
 
 | row | limit | figure | run | state |
@@ -39,21 +39,21 @@ specification's rows come first, then the project's own.
 | jitter, jitter_stretch | <= 1.5 ps (stretch 1.0) | not measured | budget (model) | pending: not built |
 | supply_jitter | <= 2 ps pp at ss | not measured (the model's estimate is 0.96 ps pp at ss) | ripple bench | pending: not built |
 | ref_spur | <= -40 dBc | not measured | spur bench | pending: not built |
-| bandwidth | 3 to 8 MHz | 5.11 / 3.11 / 6.67 MHz | model bench, fitted to schematic block decks, pump trim 01 | met (4 % above the lower limit at ss) |
-| phase_margin | >= 50 deg | 71.2 / 70.5 / 72.0 deg | model bench | met |
+| bandwidth | 3 to 8 MHz | 5.61 / 3.22 / 7.11 MHz | model bench, fitted to schematic block decks of the same run, pump trim 01, the worst of band 3 at its preset VI and every band the search can pick at both ends of vimon's window | met (7 % above the lower limit at ss, at the window's top; 11 % under the upper at ff) |
+| phase_margin | >= 50 deg | 73.2 / 73.4 / 70.9 deg | model bench, the least of the same points | met |
 | lock_time, lock_time_stretch | <= 20 us (stretch 10) | 15.5 / 15.9 / 15.2 µs | model bench, cold start around the full sequencer | met; stretch missed |
 | model_scenarios | 0 failures | 0 / 0 / 0 | model bench, six scenarios | met |
 | quad_spacing, duty_i, duty_q | ±3 deg, 48 to 52 %, 30 samples | not measured | quad bench | pending: not built (the tap bench below gives the nominal spacing) |
-| power | <= 60 mW at typ | 45.1 mW | loop bench, ten-cycle run on transistors, typ, helper off | met |
+| power | <= 60 mW at typ | 44.9 mW | loop bench, ten-cycle run on transistors, typ, helper off | met |
 | loop_lock_typ | 1 at typ | 1 | loop bench, ten-cycle and settling runs, typ | met |
 | loop_lock | 1 at every corner | 1 / 1 / 1 | ten-cycle and settling runs at every corner | met |
-| loop_freq | <= 20 ppm | 16.3 / 4.9 / 34.9 ppm | settling run | missed at ff (pending, failure note 95) |
+| loop_freq | <= 20 ppm | 2.5 / 7.7 / 3.7 ppm | settling run, last 20 of its 80 reference cycles | met |
 | loop_slips | 0 | 0 / 0 / 0 | both runs at every corner | met |
-| model_match | <= 20 % | not measured | model against the loop | pending: the comparison is not built |
+| model_match | <= 20 % at typ | 5.5 % (ss 4.8 %, ff 7.8 %; settling runs 3.2 / 12.9 / 4.3 %) | the model's plant in Icarus from the ten-cycle run's own preset, edge by edge, rms difference over the preset step | met |
 | logic_bench | 0 failures | 0 of 32 cases failing | logic bench around the real-number plant (Icarus) | met |
 | logic_reset | 0 unknown | 0 (32 checks passed, 0 failed) | Icarus reset test | met |
 | flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | not measured | OpenROAD flow | pending: not built |
-| loop_init_ferr | ±1 MHz at typ | -0.14 MHz | loop bench, ten-cycle run, typ, before EN_SS | met |
+| loop_init_ferr | ±1 MHz at typ | -0.18 MHz | loop bench, ten-cycle run, typ: its mean tank frequency less K_P and K_I times VP's and VI's excursions from the preset | met |
 | osc_span | >= 1.2 steps a band | 1.68 / 1.42 / 2.01 | vco bench, schematic | met |
 | bgr_vbg | 1.176 to 1.224 V | 1.198 / 1.209 / 1.192 V | ldo bench | met |
 | ldo_vreg, ldo_vreg_min, ldo_vreg_max | 2.45 to 2.55 V at 0, 17, 20 mA | 2.497 / 2.518 / 2.485 V at 17 mA | ldo bench | met |
@@ -67,48 +67,58 @@ specification's rows come first, then the project's own.
 | lockdet_beat_below | no FLAG at 8.33 MHz, any phase | 0 / 0 / 0, at most 15 toggles | lockdet bench, the same runs, the sweep's worst offset over a whole period; the sweep's offset at typ where CMP rises twice a period gives one chain clock rise and 14 to 15 toggles (failure note 100) | met |
 | refdet_detect, refdet_detect_high | 10 to 50 ns | low 23.77 / 27.75 / 17.98 ns; high 23.79 / 27.77 / 17.99 ns | lockdet bench, REF stopped low and high, with disturbance | met |
 | refdet_parked, refdet_quiet | 0 CKR edges after loss, 0 false flags | 0 and 0 at every corner | lockdet bench | met |
-| gmpump_leak, fllpump_leak | <= 1 nA | 0.175, 0.218 nA at ss (the worst corner; under 0.001 nA at typ and ff) | pump bench | met |
+| gmpump_leak, fllpump_leak | <= 1 nA | 0.136, 0.218 nA at ss (the worst corner; under 0.001 nA at typ and ff) | pump bench | met |
+| pump_turnon_phase, pump_turnon_ferr | ±2 deg, ±50 kHz of tank | +0.29 / +0.27 / +0.44 deg, −5.5 / −3.8 / −15.3 kHz | pump bench: gmpump, lpf and lvlup with the vco's varactors on VP and VI, zero held input, EN_SS and BYP rising together; K_P and K_I from the same run's band decks | met |
 | vimon_lo, vimon_hi | ±30 mV | lo -1.5 / -1.5 / -1.5 mV, hi 0.5 / 0.5 / -0.5 mV | pump bench | met |
 | pfd_reset, pfd_small, pfd_off | 100 to 200 ps, 10 to 40 ps, at most 50 % of VDD | reset 132 / 154 / 108 ps, small 26.0 / 27.9 / 25.4 ps, off 0.0008 / 0.0007 / 0.0010 % | pump bench | met |
 | lvlup_delay | <= 1 ns | 0.52 / 0.84 / 0.35 ns | pump bench | met |
-| fll_settle, fll_err | <= 5 us and inside to the end of a 6 us run, <= 1 MHz at typ | 3.55 µs, 0.016 MHz | fllacq bench, typ (oscillator and ÷32 a fitted stand-in) | met |
+| fll_settle, fll_err | <= 5 us and inside to the end of a 6 us run, <= 1 MHz at typ | 3.16 µs, 0.003 MHz | fllacq bench, typ (oscillator and ÷32 a fitted stand-in) | met |
 | divchain_72, divchain_58 | 0 count error | 0 at every corner | divchain bench | met |
 | divchain_ratio_72, divchain_ratio_58 | at most 0.5 input periods | 0.018 / 0.031 / 0.011 and 0.014 / 0.028 / 0.009 | divchain bench | met |
 | tap_spacing_on, tap_spacing_off, tap_shift | ±3, ±3, ±0.5 deg | on -0.050 / -0.076 / -0.030, off -0.058 / -0.100 / -0.036, shift 0.009 / 0.024 / 0.008 deg (worst of four crossing intervals) | tap bench | met |
 | tap_duty_i, tap_duty_q | 48 to 52 % | I and Q 50.00 % within 0.001 at every corner | tap bench | met |
 
 At every corner the loop bench runs the specification's two runs, side by side: ten reference cycles with every block
-on transistors and the logic through d_cosim, started near the lock point, and a 40-cycle settling run with the
-oscillator and the dividers as stand-ins fitted at that corner (the oscillator's stand-in integrates its phase, and
-the run takes a 6 ps step, failure note 92). Both start from a preset VI measured on a band deck fed by bgr and ldo,
-as the top feeds the tank (failure note 90). Each figure's name says its run (`ten_*`, `settle_*`); locked needs
-both. Figures from the same CI run, schematic:
+on transistors and the logic through d_cosim, and an 80-cycle settling run with the oscillator and the dividers as
+stand-ins fitted at that corner (the oscillator's stand-in integrates its phase, and the run takes a 20 ps step,
+failure note 122). Both start at t = 0 from the preset codes and voltages: a bench wrapper of the logic starts it in
+the warm-start state, so that no register write, reset release or synchroniser runs on transistors, EN_SS and BYP rise
+with its first evaluation at 0.1 ns (failure notes 120, 121, 126), and the tank starts from an initial condition at
+its swing. The preset VI comes from a band deck fed by bgr and ldo, as the top feeds the tank (failure note 90). The
+ten-cycle run also judges VP's slope against A_s G_P R_P and VI's step against the integral path's charge, from the
+model's loop fits in the same bench (failure note 123). The same bench then runs the model's plant from each run's
+own preset and compares the sampled errors edge by edge (model_err_pct). Each figure's name says its run (`ten_*`,
+`settle_*`); locked needs both. Figures from the same CI run, schematic:
 
 | run | typ | ss | ff |
 |---|---|---|---|
 | ten-cycle run: tank cycles in ten reference cycles, worst cycle | 320, 0 off 32 | 320, 0 off 32 | 320, 0 off 32 |
-| ten-cycle run: correction sign, VP against the error | +1, −1.24 mV/deg | +1, −1.70 mV/deg | +1, −1.30 mV/deg |
-| ten-cycle run: first, last and largest error from the lock point | +24.7, −14.0, 25.7 deg | +21.1, −14.2, 23.2 deg | +21.7, −21.9, 24.1 deg |
-| ten-cycle run: free-running error before EN_SS | −0.14 MHz | −0.28 MHz | −0.23 MHz |
-| ten-cycle run: power, helper off | 45.1 mW | 49.7 mW | 42.7 mW |
+| ten-cycle run: correction sign, VP against the error | +1, −1.60 mV/deg | +1, −1.37 mV/deg | +1, −2.15 mV/deg |
+| ten-cycle run: VP slope and VI step against the fits (ten_vp_ratio, ten_vi_ratio) | 0.82, 0.81 | 0.80, 0.65 | 0.94, 1.14 |
+| ten-cycle run: first and last error from the lock point | +41.2, +3.0 deg | +35.4, +4.6 deg | +41.1, −3.7 deg |
+| ten-cycle run: free-running error of the preset | −0.18 MHz | −0.26 MHz | −0.46 MHz |
+| ten-cycle run: power, helper off | 44.9 mW | 49.9 mW | 42.7 mW |
 | ten-cycle run: held (ten_ok) | 1 | 1 | 1 |
-| settling run: preset, last ten errors within, slips | 53.0 deg, 2.5 deg, 0 | 46.1 deg, 2.2 deg, 0 | 50.9 deg, 3.2 deg, 0 |
-| settling run: frequency over the last 20 cycles | 16.3 ppm | 4.9 ppm | 34.9 ppm |
+| ten-cycle run: model against it (model_err_pct) | 5.5 % | 4.8 % | 7.8 % |
+| settling run: preset, last ten errors within, slips | 45.6 deg, 0.24 deg, 0 | 46.9 deg, 1.29 deg, 0 | 44.8 deg, 0.44 deg, 0 |
+| settling run: free-running error of the preset | +0.28 MHz | −0.03 MHz | −0.03 MHz |
+| settling run: frequency over the last 20 of 80 cycles | 2.5 ppm | 7.7 ppm | 3.7 ppm |
+| settling run: model against it | 3.2 % | 12.9 % | 4.3 % |
 | locked | 1 | 1 | 1 |
 
-At ff the settling run holds lock but drifts by some 0.45 degrees a reference cycle to its end, the integral path's
-slow tail, which loop_freq reads as 34.9 ppm (failure note 95). The whole 40-cycle transistor deck at typ is `make
-loop CORNER=typ`, outside `signoff run`; `doc/loop-whole.md` records its runs with the commit each ran on. Its run
-on 19fe976 held lock with no slip, 45.0 mW and a free-running error of −0.14 MHz, but read 23.4 ppm, the same slow
-tail.
+The whole 40-cycle transistor deck at typ is `make loop CORNER=typ`, outside `signoff run`; `doc/loop-whole.md`
+records its runs with the commit each ran on.
 `doc/loop-swaps.md` lists the runs that closed the loop block by block.
 
-The model (model bench) fits the plant of `model/sv/` to block decks run at each corner and closes the linear loop
-of `model/linear_loop.py` at the operating pump trim 01. It puts the closed loop at 5.11 / 3.11 / 6.67 MHz (typ /
-ss / ff), inside 3 to 8 MHz with 4 % to spare at ss, with a phase margin of 71.2 / 70.5 / 72.0 degrees. Its cold
-start locks in 15.5 / 15.9 / 15.2 µs around the full sequencer, and no assertion of its six scenarios fails. The
-supply-jitter figure it prints (0.30 / 0.96 / 0.61 ps pp) is the model's estimate from the regulator's measured PSRR,
-not the ripple bench's figure.
+The model (model bench) fits the plant of `model/sv/` to block decks run at each corner: A_s at the swing of the
+preset deck on bgr and ldo, the P and I varactors measured on VP and VI, K_I on band 3 at its preset VI and at both
+ends of vimon's window on every band the search can pick (failure note 116). It closes the linear loop of
+`model/linear_loop.py` at the operating pump trim 01 on each of those points and reports the worst: 5.61 / 3.22 /
+7.11 MHz (typ / ss / ff), with a phase margin of 73.2 / 73.4 / 70.9 degrees. At ss the window's top, where the I
+varactor flattens to 40 MHz/V, is the narrowest point; R_P and C_I + C2 were scaled by 1.15 together to keep it above
+3 MHz (failure note 117). Its cold start locks in 15.5 / 15.9 / 15.2 µs around the full sequencer, and no assertion
+of its six scenarios fails. The supply-jitter figure it prints (0.27 / 0.77 / 0.06 ps pp) is the model's estimate from
+the regulator's measured PSRR, not the ripple bench's figure.
 
 ## Commands
 
@@ -116,7 +126,7 @@ Set-up on a fresh machine is done by the commands themselves (Python packages by
 
 | command | what it does |
 |---|---|
-| `make loop CORNER=typ` | the main job: the whole loop on transistors with the logic through d_cosim, warm start, 40 reference cycles (about an hour on one core); at ss and ff, or with `DECK=two`, the two runs that sign-off uses |
+| `make loop CORNER=typ` | the main job: the whole loop on transistors with the logic through d_cosim, started at t = 0 from the warm-start preset, 40 reference cycles (some 40 CPU minutes), with the model comparison; at ss and ff, or with `DECK=two`, the two runs that sign-off uses |
 | `make test` | what CI runs: unit tests, the cosim smoke deck, then `signoff run` on each configuration in `signoff/`; prints `signoff/pending` and each bench's CPU and wall time with their sum |
 | `make model CORNER=ss` | the model bench at that corner: block decks, the fitted plant, bandwidth and phase margin, six scenarios |
 | `make logic-bench` | the logic closed around the plant in Icarus, and its reset test |
@@ -167,8 +177,8 @@ what answers it. The design differs from the architecture where listed below.
 | refbuf | CKR comes from its own Schmitt trigger; CKS0 and CKS1 keep the plain inverter path | with REF stopped, the self-biased input rests at its trip point and CKR chattered, which kept restarting refdet's timer (second review, case 3; failure note 70) |
 | div2h | a 1 Mohm rhigh keeps 2 µA in the clock bias diode while EN_H is low | the clock bias and its coupling capacitors no longer float with the helper off |
 | gmpump, fllpump | port IB added | bias from bgr |
-| gmpump | the P output is 4/3 and the I output 3/4 of the first cut; the operating pump trim is 01 | sized from the measured A_s and K_I (failure note 05); trim 11 put the closed loop over 8 MHz at typ and ff (failure note 82) |
-| lpf | R_P is 6.46 kΩ including the bias divider, so f_c is 3.7 MHz at typ at pump trim 01 with the zero at 0.70 MHz; R_Z is 13 kΩ with 45 µA from fllpump | the loop settles its frequency within the loop bench's 40 cycles at typ and ss (failure notes 09, 95) |
+| gmpump | the P output is 4/3 and the I output 3/4 of the first cut; the operating pump trim is 01, and CTRL's trim field is an offset from it; the mirrors stay biased while EN_SS is low, their currents steered into a dump node at VREG/2 | sized from the measured A_s and K_I (failure note 05); trim 11 put the closed loop over 8 MHz at typ and ff (failure note 82); reset and a zero write run at the operating trim (failure note 115); the turn-on kicked the tank by some 25 degrees (failure note 110) |
+| lpf | R_P is 7.43 kΩ including the bias divider and C_I + C2 is 1/1.15 of the first cut, so f_c is 4.2 MHz at typ at pump trim 01 with the zero at 0.69 MHz; R_Z is 13 kΩ with 45 µA from fllpump; the bypass switches have antiphase dummies and local gate drivers | the closed loop stays above 3 MHz at ss with band 3 at the top of vimon's window (failure note 117); the bypass's charge kicked VI (failure note 110) |
 | lockdet | the replica banks are written out again with sspd's sizes | lockdet stays a leaf cell |
 | cml2cmos | the VREG port is unused inside | the CML input is AC-coupled |
 | tspcdiv4, tspc2 | RST held low at the top; DIVQ0 and DIVQ1 go to the logic | the bank count reads CNT_CLK's edges times 8 plus the states, 6.25 MHz a count |
@@ -183,13 +193,13 @@ signoff sets it. Every block is its transistor netlist unless the table says oth
 
 | bench | what it runs |
 |---|---|
-| loop | at every corner, side by side: ten reference cycles of the whole top on transistors with the logic through d_cosim, started near lock after the warm start's two CTRL writes, and the 40-cycle settling run with vco, div2q, div2h, cml2cmos and tspc2 as stand-ins fitted from band, preset and divider decks at that corner; the preset VI from a band deck fed by bgr and ldo. `make loop CORNER=typ` runs the whole 40-cycle deck instead |
+| loop | at every corner, side by side and both from t = 0 in the warm-start state (tb/tally_logic_warm.sv): ten reference cycles of the whole top on transistors with the logic through d_cosim, and the 80-cycle settling run with vco, div2q, div2h, cml2cmos and tspc2 as stand-ins fitted from band, preset and divider decks at that corner; the preset VI from a band deck fed by bgr and ldo; the model's loop fits (varactors, gmpump, lpf, phase scan) and the model's plant run in Icarus from each run's preset; 200 fF on CLK_CFG. `make loop CORNER=typ` runs the whole 40-cycle deck instead |
 | model | block decks at the corner (bands 0 and 7 and the lock band's gains on short oscillator decks, one phase scan, pump, lpf, ldo, refdet), the fitted real-number plant, the linear loop and six scenarios in Icarus around the logic |
 | vco | coil, core and tank buffer with the tank's next stages and what the tank sees through them (vcobuf into sspd and a second sspd for lockdet's sampling banks, the sampling clocks held; div2q into both spine buffers with 150 fF a line; the off div2h on the tap); every band at VI 0.63 and 1.87 V, K_I and K_P at 6.4 GHz |
 | ldo | bgr and ldo into a 17 mA load (a current source and 20 pF) with load steps, the ss trough of VDDH, PSRR at 1, 10 and 50 MHz, loop phase margin |
 | lockdet | vcobuf from a tank at the vco bench's swing into sspd and lockdet, refbuf and refdet, on a fixed step of T_vco/16. In CI it first checks that vcobuf, refbuf, sspd, lockdet and its deck code match the sha256 sums of the sweep's record, then one deck runs an ideal phase loop on sspd's banks to lock, 60 ns in lock, and each beat's worst case from the record (8.33 MHz over a whole period, 10, 12.5 and 20 MHz over the three samples around their chain clock rise), toggles of the chain's clock g counted over the logic's window at every phase; the chain's count to FLAG on an aliased 20 MHz beat; REF stopped low and high with a disturbance. `make lockdet-sweep` runs every beat over a whole period at four offsets to the sampling grid, the lock deck with one kicked sample and a 0.2 rad step for A_s, and the count and loss decks |
-| pump | gmpump, lpf, fllpump, vimon, pfd and lvlup, each on transistors, with sources at the filter's compliance points where a pump drives it |
-| fllacq | the helper loop's acquisition on transistors (fllpump, pfd, lpf, divider) around a fitted oscillator stand-in, 6 µs from either side |
+| pump | gmpump, lpf, fllpump, vimon, pfd and lvlup, each on transistors, with sources at the filter's compliance points where a pump drives it; the turn-on deck (gmpump, lpf, lvlup, the vco's varactors on VP and VI with its tail off) and two pairs of band-3 oscillator decks for K_P and K_I |
+| fllacq | the helper loop's acquisition on transistors (fllpump, pfd, lpf, divider) around a fitted oscillator stand-in, 6 µs from either side; VREG carries the ldo's own output capacitor (failure note 106) |
 | divchain | div2q with both spine buffers, both div2h, cml2cmos, tspcdiv4 and the CNT_CLK stage, counted and every interval checked over 384 input cycles at 7.2 and 5.8 GHz |
 | tap | div2q's I/Q spacing (worst of four crossing intervals) and duty at the spine crossings with the helper on and off, nominal devices |
 | logic | the logic closed around the real-number plant in Icarus (cold and warm start, relock, losses of reference, both wrong harmonics, the band grid across its offsets, calibration failures, REF_LOST at four clock phases in every state, bad writes; the plant's parameters there are test conditions set by the bench, not fitted figures), and the Icarus reset test |
