@@ -42,8 +42,9 @@ The plan
        to settle within the loop bench's 40 cycles, R_P was raised (failure note 09), which took the closed loop
        over 8 MHz at trim 11 (failure note 82); the operating pump trim is now 01.
      - model bench (bw_mhz, pm_deg) at every corner; loop bench at typ.
-     - met: the model bench at pump trim 01 gives 5.11 / 3.11 / 6.85 MHz at typ / ss / ff with a phase margin of
-       71.2 / 70.5 / 72.0 degrees (doc/model.md), 4 % above the lower limit at ss.
+     - met: the model bench at pump trim 01, as the worst of band 3 at its preset VI and every band the search can
+       pick at both ends of vimon's window, gives 5.61 / 3.22 / 7.11 MHz at typ / ss / ff with a phase margin of
+       73.2 / 73.4 / 70.9 degrees (doc/model.md; R_P and C_I + C2 scaled by 1.15, failure note 117).
    * - R4
      - Band overlap fell to 14 % at ss with cap_cmim at +10 %.
      - high
@@ -392,7 +393,8 @@ The loop at every corner
        dummies on either side and local gate drivers (failure note 110).
      - pump bench at typ, ss and ff: rows pump_turnon_phase (within 2 degrees of tank phase) and pump_turnon_ferr
        (within 50 kHz).
-     - @T1STATE@
+     - fixed: +0.29 / +0.27 / +0.44 degrees and −5.5 / −3.8 / −15.3 kHz at typ / ss / ff (pump bench, 719e92a);
+       G_P and G_I within 1.4 % of before.
    * - T2
      - The model was fitted to a tank the loop does not have: A_s from a typed swing, C_P a typed 0.3 pF, and at ff
        the linear loop closed on band 2 while every loop run is on band 3.
@@ -403,7 +405,8 @@ The loop at every corner
        loop at 2.79 MHz, so lpf's R_P and C_I + C2 were scaled by 1.15 together (failure note 117).
      - model bench at typ, ss and ff, bandwidth and phase margin printed for each band at both ends of vimon's
        window.
-     - @T2STATE@
+     - fixed: bw 5.61 / 3.22 / 7.11 MHz and pm 73.2 / 73.4 / 70.9 degrees, the worst of every point (model bench,
+       719e92a); the narrowest is band 3 at the window's top at ss.
    * - T3
      - Nothing compared model and transistors: the ten-cycle runs' VP slope was -24, +66 and -38 % off the model's
        A_s G_P R_P at typ, ss and ff. The pump trim reset to 00, where the model put ss at 2.41 MHz.
@@ -414,7 +417,9 @@ The loop at every corner
        the runs was read 1 ns after each edge, inside the filter's pole, and with T1's kick in the run (failure
        notes 123 and 125).
      - loop bench: model_err_pct at typ (row model_match) and the same comparison printed at ss and ff.
-     - @T3STATE@
+     - met: model_err_pct 5.5 % at typ against the ten-cycle run, 4.8 and 7.8 % at ss and ff, 3.2 / 12.9 / 4.3 %
+       against the settling runs (loop bench, 719e92a). The model's kick of T1 is not modelled, since the turn-on is
+       now under half a degree.
    * - T4
      - The ten-cycle run passed with a pump at a third of its gain and with the integral path reversed.
      - medium
@@ -422,7 +427,8 @@ The loop at every corner
        the fourth edge) and VI's step against G_I A_s T sum(e) / (C_I + C2) (sign, and size within a factor of two),
        both into ten_ok (failure note 123).
      - loop bench at every corner; unit tests with a third of the gain and a reversed integral path.
-     - @T4STATE@
+     - fixed: ten_vp_ratio 0.82 / 0.80 / 0.94 and ten_vi_ratio 0.81 / 0.65 / 1.14 at typ / ss / ff (loop bench,
+       719e92a); unit tests with a third of the gain and a reversed integral path fail the check.
    * - T5
      - The 40-cycle settling run lasted one time constant of the loop's slowest mode (170 to 190 ns), so loop_freq
        read the tail's turning point (34.9 ppm at ff).
@@ -431,7 +437,8 @@ The loop at every corner
        initial condition), and the settling run lasts 80 reference cycles at a 20 ps step (failure notes 120 to 122,
        126).
      - loop bench's settling runs at typ, ss and ff (loop_freq over the last 20 of 80 cycles).
-     - @T5STATE@
+     - met: 2.5 / 7.7 / 3.7 ppm over the last 20 of 80 cycles from presets of 45.6 / 46.9 / 44.8 degrees, no slip
+       (loop bench, 719e92a).
    * - C1
      - The CML tails take bgr's PTAT currents into rppd loads, so the swing follows temperature: spine 247 / 314 /
        410 mV pp single-ended at ff / typ / ss, and div2q's data pairs reach Vbc +0.40 V at ss.
@@ -514,7 +521,8 @@ The amended plan
      - tb/tally_logic_warm.sv wraps the logic for the loop bench alone and sets its flops in WARM at t = 0; EN_SS
        and BYP rise with its first evaluation, 0.1 ns in (failure notes 120, 121, 126).
      - loop bench at every corner.
-     - @A3STATE@
+     - fixed: both runs start at t = 0 at every corner; the logic bench and the reset test run rtl/ as it comes
+       out of reset.
    * - A4
      - The CPU budget did not close (165 CPU minutes of caps against 150, the loop bench nearer 31 minutes a corner,
        a 1 MHz ripple transient some 50 minutes).
@@ -523,7 +531,9 @@ The amended plan
        recorded sweep (`make lockdet-sweep`, checked by netlist checksums); the fllacq bench's floor is recorded
        (failure notes 102, 105).
      - make test prints each bench's CPU time and the sum; one clean-clone CI held to two cores.
-     - @A4STATE@
+     - in part: the benches took 125.0 CPU minutes in the run on 719e92a, the faults' reruns some 13 more; the loop
+       bench is 1357 to 1435 s a corner; lockdet (398 to 422 s) and fllacq (682 s) are over their 5 minutes; CI was
+       not run held to two cores.
    * - A5
      - The lock-time budget left out the lock window, leaving 1.8 us to the 20 us row.
      - medium

@@ -140,23 +140,18 @@ the list in `signoff/pending`, which CI prints. Three planted faults (`tests/fau
 upper threshold resistors exchanged (vimon_hi), R_P's series resistor drawn ten times too long (phase_margin, in the
 model) and CHECK without its harmonic comparison (logic_bench).
 
-The clean-clone `.ci/run` above took 59 minutes on this machine (8 cores; `make test` 3541 s, of which the faults
-check 492 s), with the benches side by side; CI's limit is 120 minutes. The benches' CPU time together was
-284.5 minutes, over the 150 minutes that a two-core CI allows (pending item ci-cpu-time): on two cores this run
-would take some two and a half hours, and CI was not run on two cores. In seconds (typ / ss / ff): loop 3217 / 3195 / 3668 (ten-cycle and settling runs side by side), lockdet
-1117 / 1099 / 1200, fllacq 1217 (typ), model 247 / 252 / 268, divchain 176 / 191 / 224, vco 150 / 183 / 175, logic
-122, pump 63 / 62 / 59, tap 47 / 49 / 50, ldo 14 / 13 / 13; the faults check then reruns the pump and model benches
-at every corner and the logic bench once. In the CI run before this one the benches took 384.6 CPU minutes; the
-band decks now load the tank with what it sees of its next stages (failure note 51), the model bench runs five
-short oscillator decks and one phase scan, and the lockdet bench finds lock with a phase loop in place of two scans
-(failure note 75), while the loop bench now runs the two runs at typ too.
-
-The lockdet bench has since been cut to the worst cases of its recorded sweep (failure note 102). Run alone on this
-machine (signoff sim, two workers, commit 6850fc4) it took 409 / 412 / 475 CPU s at typ / ss / ff, against 641 s
-at typ for the earlier bench in the same conditions, still over the 300 s a bench may take. Counting the chain clock
-(commit 3747165) took 464 / 413 / 449 CPU s, with the three corners run at once on a machine loaded beyond its
-eight cores. `make lockdet-sweep`
-takes about 1750 CPU s a corner and is not part of CI.
+The clean-clone `.ci/run` above took @CITIME@ minutes on this machine (8 cores; `make test` @MAKETEST@ s), with the benches
+side by side; CI's limit is 120 minutes. The benches' CPU time together was 125.0 minutes in the run on 719e92a,
+and the faults check reruns the model and pump benches at every corner and the logic bench once (some 13 CPU minutes
+more at those benches' figures), against the 200 CPU minutes that a two-core CI allows. CI was not run held to two
+cores (pending item ci-cpu-time). In seconds (typ / ss / ff): loop 1435 / 1357 / 1418 (fits, operating points,
+ten-cycle and settling runs and the model runs), lockdet 422 / 398 / 415, fllacq 682 (typ), model 161 / 170 / 169,
+divchain 77 / 79 / 96, vco 76 / 95 / 89, pump 74 / 82 / 59, logic 62, tap 18 / 19 / 25, ldo 7 / 7 / 7. The loop
+bench is under its 30 minutes a corner; lockdet and fllacq are still over the 5 minutes every other bench may take
+(failure notes 102 and 105). In the CI run before this work the benches took 284.5 CPU minutes: the loop runs now
+start at t = 0 and the settling run takes a 20 ps step (failure note 122), and the lockdet bench runs the worst
+cases of its recorded sweep, `make lockdet-sweep` (about 1750 CPU s a corner, not part of CI), whose netlist
+checksums it checks first.
 
 ## Block notes
 
