@@ -202,45 +202,45 @@ estimate from the model and not the ripple bench's figure.
 
 ## Results
 
-The model bench at pump trim 01, one run a corner with `signoff sim` on this version (two workers), schematic block
-decks (the oscillator decks with the tank's trimmed loads of the vco bench), figures from the model.
+The model bench at pump trim 01 in the clean-clone CI run on commit 719e92a (schematic block decks, the oscillator
+decks with the tank's loads of the vco bench, lpf with R_P and C_I + C2 scaled by 1.15), figures from the model.
 
 | figure | typ | ss | ff | limit |
 |---|---|---|---|---|
-| bw_mhz (worst point) | 4.39 | 2.79 | 6.23 | 3 to 8 |
-| pm_deg (worst point) | 73.2 | 72.8 | 70.8 | >= 50 |
-| fc_mhz, fz_mhz (band 3 at its preset) | 3.74, 0.703 | 2.50, 0.561 | 4.60, 0.989 | |
-| sij_est_pp_ps (estimate) | 0.31 (1 MHz) | 0.88 (1 MHz) | 0.06 (10 MHz) | 2 at ss, for the ripple bench |
+| bw_mhz (worst point) | 5.61 | 3.22 | 7.11 | 3 to 8 |
+| pm_deg (worst point) | 73.2 | 73.4 | 70.9 | >= 50 |
+| fc_mhz, fz_mhz (band 3 at its preset) | 4.24, 0.693 | 2.83, 0.555 | 5.19, 0.973 | |
+| sij_est_pp_ps (estimate) | 0.27 (1 MHz) | 0.77 (1 MHz) | 0.06 (10 MHz) | 2 at ss, for the ripple bench |
 | assert_failures | 0 | 0 | 0 | 0 |
 | lock_time_us | 15.5 | 15.9 | 15.2 | <= 20 (stretch 10) |
-| step_settle_us | 0.46 | 0.64 | 0.35 | |
-| CPU (s), cpu_s.txt | 149.3 | 158.3 | 152.4 | 300 |
+| step_settle_us | 0.43 | 0.60 | 0.33 | |
+| CPU (s), cpu_s.txt | 161.0 | 170.0 | 168.9 | 300 |
 
-The bandwidth misses its lower limit at ss, with the loop on band 3 at the top of vimon's window (failure note 117).
-Every other point is inside its limits. The cold start locks within the 20 µs row at every corner but not within
-the stretch row's 10 µs. The same version less this bench's new decks (the earlier fit inputs) took 129.0, 146.6
-and 132.9 CPU s in runs on the same machine, where the clean-clone CI run on commit 19fe976 had recorded 247, 252
-and 268 s.
+Every point is inside its limits. The narrowest is band 3 at the top of vimon's window at ss, 7 % above 3 MHz, and
+the widest band 3 at its preset at ff, 11 % under 8 MHz. The cold start locks within the 20 µs row at every corner
+but not within the stretch row's 10 µs.
 
-Each operating point of the linear loop, from the bench's stderr (K_I in MHz/V, bandwidth in MHz, phase margin
-in degrees). Only band 3 holds 6.4 GHz between the window's ends at ss.
+Each operating point of the linear loop, from the bench's stderr in `signoff sim` runs of the same commit's
+circuits (K_I in MHz/V, bandwidth in MHz, phase margin in degrees). Only band 3 holds 6.4 GHz between the window's
+ends at ss.
 
 | corner | point | K_I | bw | pm | f_z (MHz) |
 |---|---|---|---|---|---|
-| typ | band 3 at its preset VI, 1.3206 V | 155.9 | 4.90 | 73.2 | 0.703 |
-| typ | band 2, VI 0.63 to 0.73 V | 122.9 | 4.74 | 75.3 | 0.554 |
-| typ | band 2, VI 1.77 to 1.87 V | 61.3 | 4.43 | 79.5 | 0.276 |
-| typ | band 3, VI 0.63 to 0.73 V | 117.1 | 4.71 | 75.7 | 0.528 |
-| typ | band 3, VI 1.77 to 1.87 V | 55.2 | 4.39 | 80.0 | 0.249 |
-| ss | band 3 at its preset VI, 1.1440 V | 149.2 | 3.23 | 72.8 | 0.561 |
-| ss | band 3, VI 0.63 to 0.73 V | 119.4 | 3.11 | 75.2 | 0.449 |
-| ss | band 3, VI 1.77 to 1.87 V | 39.8 | 2.79 | 82.0 | 0.150 |
-| ff | band 3 at its preset VI, 1.6093 V | 182.0 | 6.23 | 70.8 | 0.989 |
-| ff | band 2, VI 0.63 to 0.73 V | 94.6 | 5.71 | 76.5 | 0.514 |
-| ff | band 2, VI 1.77 to 1.87 V | 102.3 | 5.75 | 76.0 | 0.556 |
-| ff | band 3, VI 0.63 to 0.73 V | 89.6 | 5.67 | 76.9 | 0.487 |
-| ff | band 3, VI 1.77 to 1.87 V | 96.3 | 5.72 | 76.4 | 0.523 |
+| typ | band 3 at its preset VI | 155.9 | 5.61 | 73.2 | 0.693 |
+| typ | band 2, VI 0.63 to 0.73 V | 122.9 | 5.45 | 75.1 | 0.546 |
+| typ | band 2, VI 1.77 to 1.87 V | 61.3 | 5.13 | 78.8 | 0.273 |
+| typ | band 3, VI 0.63 to 0.73 V | 117.1 | 5.42 | 75.5 | 0.520 |
+| typ | band 3, VI 1.77 to 1.87 V | 55.2 | 5.10 | 79.2 | 0.245 |
+| ss | band 3 at its preset VI | 149.2 | 3.67 | 73.4 | 0.555 |
+| ss | band 3, VI 0.63 to 0.73 V | 119.4 | 3.55 | 75.5 | 0.444 |
+| ss | band 3, VI 1.77 to 1.87 V | 39.8 | 3.22 | 81.5 | 0.148 |
+| ff | band 3 at its preset VI | 182.1 | 7.11 | 70.9 | 0.973 |
+| ff | band 2, VI 0.63 to 0.73 V | 94.6 | 6.58 | 76.0 | 0.506 |
+| ff | band 2, VI 1.77 to 1.87 V | 102.3 | 6.63 | 75.5 | 0.547 |
+| ff | band 3, VI 0.63 to 0.73 V | 89.6 | 6.54 | 76.3 | 0.479 |
+| ff | band 3, VI 1.77 to 1.87 V | 96.3 | 6.59 | 75.9 | 0.515 |
 
+Before R_P and C_I + C2 were scaled, the same points gave 4.39 / 2.79 / 6.23 MHz as the worst (failure note 117).
 Before this change the bench closed the loop at one point, its lock band at the crossing of 6.4 GHz, and gave
 5.11 / 3.11 / 6.67 MHz and 71.2 / 70.5 / 72.0 degrees (band 3 at typ and ss, band 2 at 1.08 V at ff). The earlier
 fit inputs at the points above give 4.59 to 5.12 MHz at typ, 2.64 to 3.09 MHz at ss and 6.42 to 7.02 MHz at ff, so
