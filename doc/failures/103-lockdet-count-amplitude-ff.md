@@ -7,14 +7,15 @@ deck, the last at 796.9 ns, but FLAG never rose (it peaked at 2 mV), where the s
 With no count to FLAG every beat row read no FLAG, and the bench also printed count_to_flag = 16 as if FLAG had come.
 At typ and ss the same change kept the count at 16 with FLAG.
 
-**Cause.** Not separated: the count deck saves CMP and FLAG only, not the chain's clock g or its stages. With the
+**Cause.** Not separated: the count deck then saved CMP and FLAG only, not the chain's clock g or its stages. With the
 smaller carrier some held samples of the aliased beat sit nearer the trip, and failure note 100 shows the chain's
 clock ignoring a short dip of CMP, so one CMP rise was likely too slow or too short for g. The count row's margin
 on the beat's amplitude is therefore small at ff.
 
 **Fix.** The bench scales CI's count deck by the sweep's A_s from its step below lock, kept in the record, so that
 CI's count deck is the sweep's, as the count deck was before this round. count_to_flag is now printed only when
-FLAG rose, so a count without FLAG fails lockdet_count. The margin itself needs the chain's clock saved in the count
-deck, and likely the comparator change of failure notes 74 and 100.
+FLAG rose, so a count without FLAG fails lockdet_count. The count deck now saves the chain's clock g and counts its
+rises (failure note 100): at ff it counts 16 g rises to FLAG. The margin on the beat's amplitude itself was not
+measured again; the comparator change of failure notes 74 and 100 would widen it.
 
 **Shown by.** The lockdet bench at ff in CI (count_to_flag, flag_time_us).
