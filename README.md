@@ -107,7 +107,8 @@ own preset and compares the sampled errors edge by edge (model_err_pct). Each fi
 | locked | 1 | 1 | 1 |
 
 The whole 40-cycle transistor deck at typ is `make loop CORNER=typ`, outside `signoff run`; `doc/loop-whole.md`
-records its runs with the commit each ran on.
+records its runs with the commit each ran on. Its run on 94bfef4 (36 CPU minutes) held lock with no slip from a
+50.1 degree preset, read 11.5 ppm over its last 20 cycles at 45.2 mW, and the model stayed within 8.2 % of it.
 `doc/loop-swaps.md` lists the runs that closed the loop block by block.
 
 The model (model bench) fits the plant of `model/sv/` to block decks run at each corner: A_s at the swing of the
