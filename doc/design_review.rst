@@ -531,9 +531,9 @@ The amended plan
        recorded sweep (`make lockdet-sweep`, checked by netlist checksums); the fllacq bench's floor is recorded
        (failure notes 102, 105).
      - make test prints each bench's CPU time and the sum; one clean-clone CI held to two cores.
-     - in part: the benches took 125.0 CPU minutes in the run on 719e92a, the faults' reruns some 13 more; the loop
-       bench is 1357 to 1435 s a corner; lockdet (398 to 422 s) and fllacq (682 s) are over their 5 minutes; CI was
-       not run held to two cores.
+     - in part: the benches took 126.5 CPU minutes in the clean-clone CI run on 72eefec (26 minutes on 8 cores), the
+       faults' reruns some 12 more; the loop bench is 1331 to 1452 s a corner; lockdet (422 to 457 s) and fllacq
+       (722 s) are over their 5 minutes; CI was not run held to two cores.
    * - A5
      - The lock-time budget left out the lock window, leaving 1.8 us to the 20 us row.
      - medium

@@ -26,9 +26,8 @@ hand-written ngspice netlists on the kit's devices, and the logic is SystemVeril
 ## Results
 
 Figures are from the schematic netlists (no block is drawn yet) or from the real-number model fitted to them, as
-printed by `signoff run signoff/tally-lock.toml` in the clean-clone run of `.ci/run` on commit 719e92a (20 December
-2026); the commits after it change documents and the loop bench's retries of a failed operating point (2 mV either
-side), and add the model comparison to the whole deck, none of which that run took. "typ / ss / ff" gives the value at each corner; a row judged at one corner names it. The
+printed by `signoff run signoff/tally-lock.toml` in the clean-clone runs of `.ci/run` on commits 719e92a and 72eefec
+(20 December 2026), which gave the same figures; the commits after them change documents only. "typ / ss / ff" gives the value at each corner; a row judged at one corner names it. The
 specification's rows come first, then the project's own.
 
 | row | limit | figure | run | state |
@@ -141,18 +140,20 @@ the list in `signoff/pending`, which CI prints. Three planted faults (`tests/fau
 upper threshold resistors exchanged (vimon_hi), R_P's series resistor drawn ten times too long (phase_margin, in the
 model) and CHECK without its harmonic comparison (logic_bench).
 
-The clean-clone `.ci/run` above took @CITIME@ minutes on this machine (8 cores; `make test` @MAKETEST@ s), with the benches
-side by side; CI's limit is 120 minutes. The benches' CPU time together was 125.0 minutes in the run on 719e92a,
-and the faults check reruns the model and pump benches at every corner and the logic bench once (some 13 CPU minutes
-more at those benches' figures), against the 200 CPU minutes that a two-core CI allows. CI was not run held to two
-cores (pending item ci-cpu-time). In seconds (typ / ss / ff): loop 1435 / 1357 / 1418 (fits, operating points,
-ten-cycle and settling runs and the model runs), lockdet 422 / 398 / 415, fllacq 682 (typ), model 161 / 170 / 169,
-divchain 77 / 79 / 96, vco 76 / 95 / 89, pump 74 / 82 / 59, logic 62, tap 18 / 19 / 25, ldo 7 / 7 / 7. The loop
-bench is under its 30 minutes a corner; lockdet and fllacq are still over the 5 minutes every other bench may take
-(failure notes 102 and 105). In the CI run before this work the benches took 284.5 CPU minutes: the loop runs now
-start at t = 0 and the settling run takes a 20 ps step (failure note 122), and the lockdet bench runs the worst
-cases of its recorded sweep, `make lockdet-sweep` (about 1750 CPU s a corner, not part of CI), whose netlist
-checksums it checks first.
+The clean-clone `.ci/run` on 72eefec took 26 minutes on this machine (8 cores; `make test` 1555 s, of which the
+faults check 351 s), with the benches side by side; CI's limit is 120 minutes. That commit differs from 719e92a in
+the loop bench's retries of a failed operating point (their message no longer quotes ngspice, whose error text voids
+a run in signoff; 2 mV either side) and in its whole deck, and every figure above came out the same in both runs. The benches'
+CPU time together was 126.5 minutes, and the faults check reruns the model and pump benches at every corner and the
+logic bench once (some 12 CPU minutes more at those benches' figures), against the 200 CPU minutes that a two-core CI
+allows. CI was not run held to two cores (pending item ci-cpu-time). In seconds (typ / ss / ff): loop 1437 / 1331 /
+1452 (fits, operating points, ten-cycle and settling runs and the model runs), lockdet 439 / 422 / 457, fllacq 722
+(typ), model 133 / 144 / 149, divchain 86 / 95 / 117, vco 72 / 85 / 83, pump 66 / 78 / 72, logic 56, tap 25 / 25 /
+27, ldo 7 / 7 / 7. The loop bench is under its 30 minutes a corner; lockdet and fllacq are still over the 5 minutes
+every other bench may take (failure notes 102 and 105). In the CI run before this work the benches took 284.5 CPU
+minutes: the loop runs now start at t = 0 and the settling run takes a 20 ps step (failure note 122), and the lockdet
+bench runs the worst cases of its recorded sweep, `make lockdet-sweep` (about 1750 CPU s a corner, not part of CI),
+whose netlist checksums it checks first.
 
 ## Block notes
 
