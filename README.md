@@ -36,7 +36,7 @@ specification's rows come first, then the project's own.
 | osc_fmax | >= 6.56 GHz | 6.814 / 6.884 / 6.725 GHz | vco bench, schematic | met |
 | osc_overlap | >= 20 % of a step | 71.8 / 45.9 / 104.9 % | vco bench, schematic, between vimon's worst-case thresholds | met |
 | jitter, jitter_stretch | <= 1.5 ps (stretch 1.0) | not measured | budget (model) | pending: not built |
-| supply_jitter | <= 2 ps pp at ss | not measured (the model's estimate is 0.96 ps pp at ss) | ripple bench | pending: not built |
+| supply_jitter | <= 2 ps pp at ss | not measured (the model's estimate is 0.77 ps pp at ss) | ripple bench | pending: not built |
 | ref_spur | <= -40 dBc | not measured | spur bench | pending: not built |
 | bandwidth | 3 to 8 MHz | 5.61 / 3.22 / 7.11 MHz | model bench, fitted to schematic block decks of the same run, pump trim 01, the worst of band 3 at its preset VI and every band the search can pick at both ends of vimon's window | met (7 % above the lower limit at ss, at the window's top; 11 % under the upper at ff) |
 | phase_margin | >= 50 deg | 73.2 / 73.4 / 70.9 deg | model bench, the least of the same points | met |
