@@ -434,29 +434,30 @@ def case_segment(start, phase, beat, offset, first, count, settle=SETTLE_SAMPLES
 
 def sweep_schedule(offset, start=START_SETTLE):
     """A sweep deck's segments and phase corners: every beat at one offset over a whole period, from start."""
-    segments, corners, phase = [], [], 0.0
-    for name, beat in BEATS:
-        segment, more, phase = case_segment(start, phase, beat, offset, 0, beat_samples(beat))
-        segment["name"] = name
-        segments.append(segment)
-        corners += more[1:] if corners else more
-        start = segment["stop"]
-    return segments, corners
+    return schedule([(name, beat, offset, 0, beat_samples(beat), SETTLE_SAMPLES) for name, beat in BEATS], start)
 
 
 def ci_schedule(worst, start):
     """CI's segments and phase corners from start, each beat at its worst case (name: (offset, rise sample)): a
     beat that must flag and rose in the sweep over ARC_BEFORE samples before that rise to ARC_AFTER after it, every
     other one over a whole period."""
-    segments, corners, phase = [], [], 0.0
+    cases = []
     for name, beat in BEATS:
         if name not in worst:
             raise sim.SimulationError("the sweep's record has no worst case for the %s MHz beat" % name)
         offset, rise = worst[name]
         if name in NEEDS_FLAG and rise is not None:
-            first, count, settle = rise - ARC_BEFORE, ARC_BEFORE + 1 + ARC_AFTER, ARC_SETTLE
+            cases.append((name, beat, offset, rise - ARC_BEFORE, ARC_BEFORE + 1 + ARC_AFTER, ARC_SETTLE))
         else:
-            first, count, settle = 0, beat_samples(beat), SETTLE_SAMPLES
+            cases.append((name, beat, offset, 0, beat_samples(beat), SETTLE_SAMPLES))
+    return schedule(cases, start)
+
+
+def schedule(cases, start):
+    """Segments and phase corners of (name, beat, offset, first, count, settle) cases, one after another from
+    start."""
+    segments, corners, phase = [], [], 0.0
+    for name, beat, offset, first, count, settle in cases:
         segment, more, phase = case_segment(start, phase, beat, offset, first, count, settle)
         segment["name"] = name
         segments.append(segment)
