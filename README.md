@@ -27,7 +27,8 @@ hand-written ngspice netlists on the kit's devices, and the logic is SystemVeril
 
 Figures are from the schematic netlists (no block is drawn yet) or from the real-number model fitted to them, as
 printed by `signoff run signoff/tally-lock.toml` in the clean-clone runs of `.ci/run` on commits 719e92a and 72eefec
-(20 December 2026), which gave the same figures; the commits after them change documents only. "typ / ss / ff" gives the value at each corner; a row judged at one corner names it. The
+(20 December 2026), which gave the same figures; the commits after them change documents, and merge the lockdet
+bench's two schedule loops into one that gives the same schedules (checked on both kinds), with its tests passing. "typ / ss / ff" gives the value at each corner; a row judged at one corner names it. The
 specification's rows come first, then the project's own.
 
 | row | limit | figure | run | state |
