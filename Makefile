@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 include rtl/logic.mk
 
-.PHONY: loop model budget layout ripple datasheet lockdet-sweep test unit cosim check-corner clean
+.PHONY: loop model budget layout ripple datasheet lockdet-sweep fllacq-sweep test unit cosim check-corner clean
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -30,6 +30,11 @@ model: check-corner
 # lockdet bench checks and runs the worst cases of.
 lockdet-sweep: check-corner
 	signoff sim $(CONFIG) lockdet --corner $(CORNER) -D lockdet_run=sweep --out build/signoff/lockdet-sweep-$(CORNER)
+
+# Both starting sides, each with the bench's deck and the deck used before; rewrites the corner's part of
+# doc/fllacq-sweep.md, which CI's fllacq bench checks and runs the slower side of.
+fllacq-sweep: check-corner
+	signoff sim $(CONFIG) fllacq --corner $(CORNER) -D fllacq_run=sweep --out build/signoff/fllacq-sweep-$(CORNER)
 
 budget:
 	@echo "make budget: not built yet (pending row tally-lock:spec:jitter)" >&2; exit 1
