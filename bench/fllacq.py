@@ -8,9 +8,10 @@ bench's own decks (bench/vco.py: the vco and the tank's real next stages on tran
 off in FLL mode, so the filter holds VP at its bias.
 Integration: trapezoidal with xmu = 0.45, a 100 ps step limit and trtol = 20. Plain trapezoidal steps of 100 ps on
 nodes whose own time constant is a few ps leave an error that changes sign every step and hardly decays; the run
-from below then stopped on a time step. Every longer step limit tried, with VREG's capacitor in place, still stopped
-on a time step at vreg, ib or the CKR buffer's input (failure notes 105 and 130). ngspice's own trtol of 7 rejects
-about one time point in nine at the edges; trtol = 20 rejects almost none and saves some 9 % of the Newton iterations.
+from below then stopped on a time step. Every longer step limit tried from below, with VREG's capacitor in place,
+still stopped on a time step at vreg, ib or the CKR buffer's input (failure notes 105 and 130). ngspice's own trtol
+of 7 rejects about one time point in nine at the edges; trtol = 20 rejects almost none and saves some 9 % of the
+Newton iterations.
 Drive: R is a 200 MHz clock from a 50 ohm source with 50 ps edges through two sg13_lv inverters (the CKR buffer).
 Bias: IB of the fllpump is 50 uA from VDDH. VREG is 2.5 V through 0.5 ohm and carries the ldo's own output capacitor
 (eight 50 pF cap_cmim plates), as in the top. Without that capacitor VREG's only capacitance to ground is some 0.1 pF
@@ -28,7 +29,8 @@ acquisition deck, the band's fit decks and the stand-in), every run's figures, h
 and f(VI(t)) from the reference deck's, and the side whose bench deck settles later. CI (--run ci, the default)
 fails unless the netlist and the deck code still match that record and both of its bench-deck runs met the rows;
 it then fits the recorded band from its own five decks and runs that one side. Each side's run costs about as much
-as the other, so CI runs the one of the two that bounds fll_settle.
+as the other, so CI runs the one of the two that bounds fll_settle. CI's bench took 366.8 CPU s at typ beside
+other benches, against 746.9 s for both sides with trtol 7, and is still over its 300 s (failure note 131).
 
 Figures:
   fll_settle_us   us   the run's settling time (in the sweep, the later of the two): the time of the last sample
