@@ -6,16 +6,13 @@ model/spice/vcodiv.spice, a phase integrator at f(VI)/32 whose sine drives a cop
 bench's own decks (bench/vco.py: the vco and the tank's real next stages on transistors) at five VI points from
 0.5 to 2.0 V, the helper loop's whole range, on the band that holds 6.4 GHz. VP is not in the fit: the gmpump is
 off in FLL mode, so the filter holds VP at its bias.
-Integration: trapezoidal with xmu = 0.4, a 100 ps step limit and trtol = 20. Plain trapezoidal steps of 100 ps on
+Integration: trapezoidal with xmu = 0.45, a 100 ps step limit and trtol = 20. Plain trapezoidal steps of 100 ps on
 nodes whose own time constant is a few ps leave an error that changes sign every step and hardly decays; the run
 from below then stopped on a time step. Every longer step limit tried from below, with VREG's capacitor in place,
 still stopped on a time step at vreg, ib or the CKR buffer's input (failure notes 105 and 130). ngspice's own trtol
-of 7 rejects about one time point in nine at R's and the divided clock's edges, and a pulse source's corners cut the
-step at every edge of R. With R's edges from a tanh source and trtol = 20, the steps stay at the limit through the
-edges and the run takes a fifth fewer Newton iterations. That alone stopped at node ib from below, and xmu = 0.4,
-in place of 0.45, damps the stiff nodes enough to run through (failure note 130).
-Drive: R is a 200 MHz clock from a 50 ohm source through two sg13_lv inverters (the CKR buffer). Its source is
-(1 + tanh(k sin(2 pi 200 MHz t))) VDD / 2, k set for 50 ps from 10 to 90 %, low until 10 ns.
+of 7 rejects about one time point in nine at the edges; trtol = 20 rejects almost none and saves some 9 % of the
+Newton iterations.
+Drive: R is a 200 MHz clock from a 50 ohm source with 50 ps edges through two sg13_lv inverters (the CKR buffer).
 Bias: IB of the fllpump is 50 uA from VDDH. VREG is 2.5 V through 0.5 ohm and carries the ldo's own output capacitor
 (eight 50 pF cap_cmim plates), as in the top. Without that capacitor VREG's only capacitance to ground is some 0.1 pF
 through the filter, a time constant of about 50 fs behind the 0.5 ohm, and the run from below stopped on a time step at
@@ -26,13 +23,14 @@ The longest stay inside +-1 MHz of a +-2 MHz cycle is a sixth of its period, so 
 up to 6 us long; the helper loop crosses over near 0.5 MHz.
 
 Sweep and CI: the sweep (`make fllacq-sweep CORNER=typ`, --run sweep) finds the band, fits it and runs both sides,
-each with the bench's deck and with the deck used before (100 ps, trtol 7, xmu 0.45, R from a 50 ps pulse source),
-and writes doc/fllacq-sweep.md: the sha256 of the covered blocks (pfd, fllpump, lpf and the oscillator decks'
-blocks) and of the deck code (the acquisition deck, the band's fit decks and the stand-in), every run's figures,
-how far the bench's deck moved them and f(VI(t)) from the reference deck's, and the side whose bench deck settles
-later. CI (--run ci, the default) fails unless the netlist and the deck code still match that record and both of
-its bench-deck runs met the rows; it then fits the recorded band from its own five decks and runs that one side.
-Each side's run costs about as much as the other, so CI runs the one of the two that bounds fll_settle.
+each with the bench's deck and with the deck used before (100 ps, trtol 7), and writes doc/fllacq-sweep.md: the
+sha256 of the covered blocks (pfd, fllpump, lpf and the oscillator decks' blocks) and of the deck code (the
+acquisition deck, the band's fit decks and the stand-in), every run's figures, how far the bench's deck moved them
+and f(VI(t)) from the reference deck's, and the side whose bench deck settles later. CI (--run ci, the default)
+fails unless the netlist and the deck code still match that record and both of its bench-deck runs met the rows;
+it then fits the recorded band from its own five decks and runs that one side. Each side's run costs about as much
+as the other, so CI runs the one of the two that bounds fll_settle. CI's bench took 366.8 CPU s at typ beside
+other benches, against 746.9 s for both sides with trtol 7, and is still over its 300 s (failure note 131).
 
 Figures:
   fll_settle_us   us   the run's settling time (in the sweep, the later of the two): the time of the last sample
@@ -68,12 +66,7 @@ GRID = [vco.VI_LOW + 0.375 * k for k in range(5)]
 VI_CENTRE = 1.25
 STEP_PS = 100
 TRTOL = 20
-XMU = 0.4
-CLOCK = "tanh"
-REFERENCE = (100, 7, 0.45, "pulse")  # the deck before: ngspice's own trtol, R from a pulse source
-F_REF = 200e6
-R_START = 10e-9
-EDGE_S = 50e-12
+REFERENCE = (100, 7)          # the deck before: 100 ps and ngspice's own trtol
 SIDES = (("above", 1), ("below", -1))
 
 # ldo output capacitor on VREG
@@ -170,38 +163,19 @@ def slope_at_target(coefficients):
 
 # ACQUISITION
 def bench_settings():
-    return STEP_PS, TRTOL, XMU, CLOCK
-
-
-def tanh_sharpness(edge):
-    """k of (1 + tanh(k sin(2 pi f_ref t))) / 2, whose 10 to 90 % edge lasts edge."""
-    if not 0 < edge < 0.1 / F_REF:
-        raise sim.SimulationError("tanh_sharpness: edge %g s out of range" % edge)
-    return 2 * math.atanh(0.8) / (2 * math.pi * F_REF * edge)
-
-
-def ref_source(vdd, clock):
-    """R's source before its 50 ohm: low until R_START, then the 200 MHz clock with EDGE_S edges, the middle of its
-    first rising edge EDGE_S / 2 after R_START."""
-    if clock == "pulse":
-        return "VREF r0 0 pulse(0 %g %gn %gp %gp %gn %gn)" % (vdd, R_START * 1e9, EDGE_S * 1e12, EDGE_S * 1e12,
-                                                             (0.5 / F_REF - EDGE_S) * 1e9, 1e9 / F_REF)
-    if clock == "tanh":
-        return ("BREF r0 0 V = time < %gn ? 0 : %g * (1 + tanh(%.4g * sin(2 * pi * %g * (time - %gn))))"
-                % (R_START * 1e9, vdd / 2, tanh_sharpness(EDGE_S), F_REF, (R_START + EDGE_S / 2) * 1e9))
-    raise sim.SimulationError("no R source %r" % clock)
+    return STEP_PS, TRTOL
 
 
 def acquisition_deck(corner, coefficients, vi_start, settings=None):
     f0, k1, k2, k3 = coefficients
-    step_ps, trtol, xmu, clock = settings or bench_settings()
+    step_ps, trtol = settings or bench_settings()
     body = """
 VREGS vreg_s 0 2.5
 RREG vreg_s vreg 0.5
 {load}VDDS vdd 0 {vdd}
 VDDH vddh 0 {vddh}
 IBIAS vddh ib 50u
-{ref}
+VREF r0 0 pulse(0 {vdd} 10n 50p 50p 2.45n 5n)
 RREF r0 r1 50
 XR0 r2 r1 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XR1 r2 r1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
@@ -214,11 +188,11 @@ XPFD vdd 0 ckr div en up dn pfd
 XPUMP vreg vdd 0 up dn en vi ib fllpump
 XLPF vreg 0 ip ii vp vi vc lo lo lpf
 .ic v(vi)={vi} v(vc)={vi} v(xosc.ph)=0
-.options method=trap xmu={xmu} trtol={trtol}
+.options method=trap xmu=0.45 trtol={trtol}
 .tran 1n {stop}u 0 {step}p
 """.format(load=LDO_LOAD, vdd=corner.vdd, vddh=corner.vddh, f0="%.10g" % f0, vi0=VI_CENTRE, k1="%.10g" % k1,
            k2="%.10g" % k2, k3="%.10g" % k3, vi=vi_start, stop=STOP_US, step=step_ps,
-           trtol=trtol, xmu=xmu, ref=ref_source(corner.vdd, clock))
+           trtol=trtol)
     control = """
 run
 linearize v(vi) v(xosc.ph)
@@ -367,8 +341,8 @@ def check_sums(recorded, current, corner_name):
 
 SUMS_HEAD = "| netlist or deck | sha256 |"
 FIT_HEAD = "| band | " + " | ".join("f at VI %.3f V (GHz)" % vi for vi in GRID) + " | slope at 6.4 GHz (MHz/V) |"
-RUNS_HEAD = ("| side | deck | step limit (ps) | trtol | xmu | R source | VI start (V) | settled (us) | "
-             "mean error (MHz) | CPU (s) | Newton iterations | row |")
+RUNS_HEAD = ("| side | deck | step limit (ps) | trtol | VI start (V) | settled (us) | mean error (MHz) | CPU (s) | "
+             "Newton iterations | row |")
 MOVED_HEAD = ("| side | settling moved (us) | mean error moved (MHz) | largest f difference (MHz) | "
               "largest in the last 1 us (MHz) |")
 CI_HEAD = "| CI runs the side | settled (us) |"
@@ -379,8 +353,8 @@ edited by hand.
 
 The sweep fits f(VI) on the band that holds 6.4 GHz, as the bench does, and runs the 6 us acquisition from 50 MHz
 above and from 50 MHz below on the schematic netlists of pfd, fllpump and lpf and of the oscillator decks' blocks.
-Each side runs the bench's deck and, where the bench's deck differs from the one used before (100 ps, trtol 7,
-xmu 0.45, R from a pulse source), that reference deck too. A run's row is met when it settles within 1 MHz of 6.4 GHz before 5 us
+Each side runs the bench's deck and, where the bench's step limit or trtol differs from the deck used before
+(100 ps, trtol 7), that reference deck too. A run's row is met when it settles within 1 MHz of 6.4 GHz before 5 us
 and its mean error over the last microsecond is under 1 MHz. The moved figures are the bench deck's less the
 reference deck's from the same side, and the f differences compare f(VI(t)) of the two runs over the whole run and
 over its last microsecond.
@@ -405,10 +379,10 @@ def render_section(corner_name, commit, changed, sums, band, freqs, slope, runs,
     lines += ["| %s | %s |" % (name, sums[name]) for name in COVERED + DECKS]
     lines += ["", FIT_HEAD, "|---" * (len(GRID) + 2) + "|"]
     lines += ["| %d | %s | %.2f |" % (band, " | ".join("%.4f" % (f / 1e9) for f in freqs), slope / 1e6)]
-    lines += ["", RUNS_HEAD, "|---" * 12 + "|"]
+    lines += ["", RUNS_HEAD, "|---|---|---|---|---|---|---|---|---|---|"]
     for run in runs:
-        side, label, (step, trtol, xmu, clock), vi = run[:4]
-        head = "| %s | %s | %d | %g | %g | %s | %.4f |" % (side, label, step, trtol, xmu, clock, vi)
+        side, label, (step, trtol), vi = run[:4]
+        head = "| %s | %s | %d | %g | %.4f |" % (side, label, step, trtol, vi)
         if len(run) == 5:
             reason = run[4].splitlines()[0].replace("|", "/") if run[4].strip() else "no reason"
             lines.append(head + " failed: %s | | | | missed |" % reason)
@@ -448,24 +422,24 @@ def parse_section(lines, corner_name):
     band = int(rows[0][0])
     sides = {}
     for row in lockdet.table_rows(lines, RUNS_HEAD, where):
-        if len(row) != 12 or row[0] not in dict(SIDES) or row[1] not in DECK_LABELS:
+        if len(row) != 10 or row[0] not in dict(SIDES) or row[1] not in DECK_LABELS:
             raise sim.SimulationError("%s: garbled run row %s" % (where, row))
         if row[1] == "bench":
             if row[0] in sides:
                 raise sim.SimulationError("%s: two bench runs from %s" % (where, row[0]))
-            if row[2:6] != ["%d" % STEP_PS, "%g" % TRTOL, "%g" % XMU, CLOCK]:
-                raise sim.SimulationError("%s: the bench run from %s is not this bench's deck (%s)"
-                                          % (where, row[0], ", ".join(row[2:6])))
+            if row[2:4] != ["%d" % STEP_PS, "%g" % TRTOL]:
+                raise sim.SimulationError("%s: the bench run from %s is not this bench's deck (%s ps, trtol %s)"
+                                          % (where, row[0], row[2], row[3]))
             sides[row[0]] = row
     runs = {}
     for side, _ in SIDES:
         if side not in sides:
             raise sim.SimulationError("%s: no bench run from %s" % (where, side))
         row = sides[side]
-        if row[11] != "met":
-            raise sim.SimulationError("%s: the bench run from %s %s (%s)" % (where, side, row[11], row[7]))
+        if row[9] != "met":
+            raise sim.SimulationError("%s: the bench run from %s %s (%s)" % (where, side, row[9], row[5]))
         try:
-            runs[side] = (float(row[7]) * 1e-6, float(row[8]) * 1e6)
+            runs[side] = (float(row[5]) * 1e-6, float(row[6]) * 1e6)
         except ValueError:
             raise sim.SimulationError("%s: garbled run row %s" % (where, row))
         if not run_met(*runs[side]):

@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 import types
@@ -112,36 +111,9 @@ def test_slower_side_later_settle_then_larger_error_in_both_orders():
 def test_acquisition_deck_follows_its_settings():
     deck = fllacq.acquisition_deck(CORNER, LINEAR, 1.0)
     assert ".tran 1n 6.0u 0 %dp" % fllacq.STEP_PS in deck
-    assert ".options method=trap xmu=%g trtol=%g\n" % (fllacq.XMU, fllacq.TRTOL) in deck
-    assert "\nBREF r0 0 V = time < 10n ? 0 : 0.6 * (1 + tanh(34.97 * sin(2 * pi * 2e+08 * (time - 10.025n))))\n" in deck
-    other = fllacq.acquisition_deck(CORNER, LINEAR, 1.0, (150, 7, 0.45, "pulse"))
-    assert ".tran 1n 6.0u 0 150p" in other and ".options method=trap xmu=0.45 trtol=7\n" in other
-    assert "\nVREF r0 0 pulse(0 1.2 10n 50p 50p 2.45n 5n)\n" in other
-    with pytest.raises(sim.SimulationError):
-        fllacq.acquisition_deck(CORNER, LINEAR, 1.0, (100, 7, 0.45, "sine"))
-
-
-def edge_time(sharpness, low, high):
-    """low to high share of the way up the rising edge of (1 + tanh(k sin(2 pi f_ref t))) / 2, by bisection."""
-    def level(t):
-        return (1 + math.tanh(sharpness * math.sin(2 * math.pi * fllacq.F_REF * t))) / 2
-
-    def crossing(target):
-        a, b = -0.25 / fllacq.F_REF, 0.25 / fllacq.F_REF
-        for _ in range(100):
-            middle = (a + b) / 2
-            a, b = (middle, b) if level(middle) < target else (a, middle)
-        return a
-    return crossing(high) - crossing(low)
-
-
-def test_tanh_sharpness_gives_the_edge_and_out_of_range_fails():
-    assert edge_time(fllacq.tanh_sharpness(50e-12), 0.1, 0.9) == pytest.approx(50e-12, rel=1e-3)
-    assert edge_time(fllacq.tanh_sharpness(100e-12), 0.1, 0.9) == pytest.approx(100e-12, rel=1e-3)
-    assert fllacq.tanh_sharpness(25e-12) == pytest.approx(2 * fllacq.tanh_sharpness(50e-12))
-    for edge in (0.0, -50e-12, 1e-9):
-        with pytest.raises(sim.SimulationError):
-            fllacq.tanh_sharpness(edge)
+    assert ".options method=trap xmu=0.45 trtol=%g\n" % fllacq.TRTOL in deck
+    other = fllacq.acquisition_deck(CORNER, LINEAR, 1.0, (150, 7))
+    assert ".tran 1n 6.0u 0 150p" in other and "trtol=7\n" in other
 
 
 # SWEEP RECORD
@@ -215,7 +187,7 @@ def section(runs=None, ci_side=("below", 3.164), corner_name="typ"):
     return sums, fllacq.render_section(corner_name, "a" * 40, [], sums, 3, freqs, 162.68e6, runs, moved, ci_side)
 
 
-BENCH_DECK = " | bench | %d | %g | %g | %s |" % fllacq.bench_settings()
+BENCH_DECK = " | bench | %d | %g |" % fllacq.bench_settings()
 
 
 def test_record_round_trip_known_answer(tmp_path):
@@ -227,7 +199,7 @@ def test_record_round_trip_known_answer(tmp_path):
     text = open(path).read()
     assert text.startswith("# Helper-loop acquisition sweep\n")
     assert "| below" + BENCH_DECK + " 0.9937 | 3.164 | 0.0029 | 310 | 395000 | met |" in text
-    assert "| below | reference | 100 | 7 | 0.45 | pulse | 0.9937 | 3.164 | 0.0029 | 350 | 435000 | met |" in text
+    assert "| below | reference | 100 | 7 | 0.9937 | 3.164 | 0.0029 | 350 | 435000 | met |" in text
     assert "| below | -0.020 | +0.0001 | 0.300 | 0.0020 |" in text
     assert "Run on commit " + "a" * 40 in text
 
@@ -280,10 +252,7 @@ def test_record_with_a_failed_or_missed_run_fails(tmp_path):
     ("| vcodiv | ", "| stand-in | "),
     ("| 3 | 6.2941", "| 9 | 6.2941"),
     ("| 3 | 6.2941", "| three | 6.2941"),
-    ("| below" + BENCH_DECK, "| below | bench | 175 | 20 | 0.4 | tanh |"),
-    ("| below" + BENCH_DECK, "| below | bench | 100 | 20 | 0.4 | pulse |"),
-    ("| below" + BENCH_DECK, "| below | bench | 100 | 20 | 0.45 | tanh |"),
-    ("| below" + BENCH_DECK, "| below | bench | 100 | 7 | 0.4 | tanh |"),
+    ("| below" + BENCH_DECK, "| below | bench | 175 | 7 |"),
     ("| below" + BENCH_DECK, "| below | mine" + BENCH_DECK[8:]),
     ("| below" + BENCH_DECK, "| under" + BENCH_DECK),
     ("| below" + BENCH_DECK + " 0.9937 | 3.164 |", "| below" + BENCH_DECK + " 0.9937 | soon |"),
