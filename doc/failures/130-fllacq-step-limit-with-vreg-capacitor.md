@@ -38,7 +38,9 @@ trtol 7, xmu 0.45, R from a pulse source) in what it names.
 | xmu = 0.3, 500 ps | | | stopped at 0.048 us, node ib |
 | xmu = 0.2, 1 ns | | | stopped at 0.038 us, node ib |
 | R from a tanh source, 50 ps edges, no breakpoints | 33782 | 5939 (637) | ran |
-| the same with trtol = 20 or 50 | 29677 | 5005 (0), every step at the limit | ran; over 6 us from 6.35 GHz it stopped at 0.765 us, node ib |
+| the same with trtol = 20 or 50 | 29677 | 5005 (0), every step at the limit | ran; over 6 us with trtol 20, from 6.35 GHz it stopped at 0.765 us (node ib), from 6.45 GHz it settled at 2.911 us in 335074 iterations |
+| the same with trtol = 10, over 6 us | 336428 | | ran from 6.35 GHz: settled 3.185 us, 0.0252 MHz, f up to 0.81 MHz apart, 0.27 MHz in the last 1 us |
+| tanh, trtol = 20, xmu = 0.4, over 6 us | 332911 | | ran from 6.35 GHz: settled 3.136 us, 0.0244 MHz; with k = 34.97 in place of 35 in the tanh (the same 50 ps edge) it stopped at 1.626 us, node ib, in the sweep on eba7b64, which from 6.45 GHz settled at 2.687 us in 324575 iterations |
 
 Device loading took 24.6 of the reference's 26.9 s of analysis, 0.64 ms a Newton iteration on a quiet machine and
 up to 1 ms with every core busy.
@@ -51,7 +53,8 @@ enable gates meet its bias diode. On such nodes the damped trapezoidal rule leav
 step, and once the steps between events grow past 100 ps a Newton failure follows that no smaller step cures. Where
 that happens depends on where the steps land, so the run from above went through at 150 and 250 ps and the run from
 below did not. More damping (xmu = 0.3) holds the nodes at 250 ps but costs more iterations at the edges than the
-longer steps save. A tanh clock with trtol = 20 lets every edge pass in 100 ps steps, which is the same failure.
+longer steps save. A tanh clock with trtol = 20 lets every edge pass in 100 ps steps, which is the same failure:
+some settings run through and a change of the fourth digit of the edge's sharpness makes the same deck stop.
 
 The longer steps also move the loop: from above, 150 ps settled 0.35 us earlier and 250 ps 0.61 us earlier, with
 f(VI) up to 3.3 MHz from the 100 ps run during the acquisition. Both stay inside the margin of fll_settle, but a step
@@ -59,7 +62,8 @@ limit that stops from below cannot stand in for the 100 ps runs.
 
 The rejected time points are truncation-error rejections, since raising itl4 leaves every step the same. trtol = 20
 rejects almost none of them and saves 9.4 % of the iterations on the short run. trtol = 50 saves 3 % more but no
-longer limits the step at the edges at all, so it was not taken.
+longer limits the step at the edges at all, so it was not taken. The tanh clock's fifth fewer iterations are not
+taken either, since whether its run from 6.35 GHz reaches 6 us is decided by where the steps land at node ib.
 
 ## Fix
 Partial. The step limit stays 100 ps with xmu = 0.45 and R's pulse source, and trtol goes to 20. Over 6 us, in the
