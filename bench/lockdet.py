@@ -21,6 +21,7 @@ cases, the quiet stretch and the count deck. CMP's rises are printed beside them
 import argparse
 import bisect
 import hashlib
+import itertools
 import math
 import os
 import subprocess
@@ -105,6 +106,7 @@ TRAIN_TOLERANCE = 1e-9
 SWEEP_OFFSETS = (0.0, 0.5, 1.0, 1.5)
 NEEDS_FLAG = ("10", "12p5", "20")
 JUMP = 1e-9                   # the carrier's phase moves to the next case's over this time
+JUMP_AFTER = 0.5e-9           # a case's jump starts this long after the last measured edge of the case before it
 SETTLE_SAMPLES = 2            # samples at the beat before the first one measured over a whole period
 ARC_SETTLE = 1                # and before CI's first one of a flagging beat
 ARC_BEFORE = 1                # CI's samples of a flagging beat: this many before the sweep's rise sample
@@ -122,7 +124,23 @@ CHAIN_CLOCK = "x3.g"
 
 SAVED = ["ref", "cks0", "cks1", "vap", "van", "vbp", "vbn", "cmp", "flag",
          "x3.ha_p", "x3.ha_n", "x3.hb_p", "x3.hb_n", "sp", "sn", CHAIN_CLOCK]
-LOCK_SAVED = SAVED + ["phase", "coarse", "size"]
+# WARM START
+# CI's deck starts from the in-lock state in which the sweep's lock deck ends its quiet stretch, so that it need not
+# wait for the samplers' re-bias networks (600 fF on 29 kohm at cm), which still moved the held samples by 1.3 mV in
+# 10 ns at 100 ns. The sweep records the settled lock phase, the mean of each cm over the quiet stretch's last period
+# pair and, for each coupled node, SP's or SN's voltage at the operating point less the coupling capacitor's mean
+# voltage. CI pins these with .ic for its operating point, which ngspice then finds without the transient operating
+# point (that would run the nodes back to their DC values), and the held and loop nodes, which float in DC, are pinned
+# with them. A trimming loop on the recorded A_s takes up what is left before RST falls.
+WARM_NODES = (("x2.cm", None), ("x3.cm", None), ("x2.xp", "sp"), ("x2.xn", "sn"), ("x3.xp", "sp"), ("x3.xn", "sn"))
+WARM_HELD = (("vap", "x2.xp"), ("van", "x2.xn"), ("vbp", "x2.xp"), ("vbn", "x2.xn"), ("x3.ha_p", "x3.xp"),
+             ("x3.ha_n", "x3.xn"), ("x3.hb_p", "x3.xp"), ("x3.hb_n", "x3.xn"))
+WARM_PHASE = "lock_phase_rad"
+TRIM_CLOSE = 8e-9             # 1.5 ns after bank B's first sample
+WARM_RELEASE = 19e-9          # RST falls and the trim opens; a bank A edge follows the quiet stretch by 2.5 ns
+
+LOCK_SAVED = SAVED + ["phase", "coarse", "size"] + [node for node, _ in WARM_NODES]
+CI_SAVED = SAVED + ["phase"] + [node for node, _ in WARM_NODES]
 LOSS_SAVED = ["ref", "ckr", "cks0", "cks1", "lost"]
 
 # REFERENCE-LOSS DISTURBANCE
@@ -160,7 +178,8 @@ def disturbance(vdd):
 def carrier(corner, phase, extra=(), on=True, frequency=F_VCO, scale=1.0, loop=False, loop_drop=None):
     """TP/TN: sin(2 pi f t + phase + extra(t)) a side, started at a zero crossing so that no offset is left on
     the coupling capacitors; extra is a list of (time, phase) corners, held past the last. With loop the phase loop's
-    node is added to the phase, and with loop_drop it is taken off again over JUMP from that time."""
+    phase (v(phase) - v(coarse), or the expression loop gives) is added, and with loop_drop it is taken off again
+    over JUMP from that time."""
     if not on:
         return ["VTP tp 0 %g" % VREG, "VTN tn 0 %g" % VREG]
     peak = TANK_VPP_DIFF[corner.name] / 4 * scale
@@ -172,7 +191,8 @@ def carrier(corner, phase, extra=(), on=True, frequency=F_VCO, scale=1.0, loop=F
     table = ", ".join("%.12g, %.12g" % point for point in points)
     added = ""
     if loop:
-        added = " + (v(phase) - v(coarse)) * v(loop_held)" if loop_drop is not None else " + v(phase) - v(coarse)"
+        term = "v(phase) - v(coarse)" if loop is True else loop
+        added = " + (%s) * v(loop_held)" % term if loop_drop is not None else " + " + term
     wave = "u(time - %.12g) * sin(%.12g * (time - %.12g) + pwl(time, %s)%s)" % (
         delay, 2 * math.pi * frequency, delay, table, added)
     lines = ["BTP tp 0 V = %g + %.6g * %s" % (VREG, peak, wave), "BTN tn 0 V = %g - %.6g * %s" % (VREG, peak, wave)]
@@ -203,6 +223,32 @@ def phase_loop(vdd, open_at):
             "RPH phase 0 1e12"]
 
 
+def phase_trim(vdd, close, open_at, slope):
+    """The trimming loop of a warm start: the phase integrates both holds over the recorded A_s from close to
+    open_at, with LOOP_GAIN as in phase_loop."""
+    return ["BHA 0 hold_a I = %g * (1 - v(cks0) / %g) * (v(vap) - v(van) - v(hold_a))" % (HOLD_GAIN, vdd),
+            "CHA hold_a 0 1p",
+            "BHB 0 hold_b I = %g * (1 - v(cks1) / %g) * (v(vbp) - v(vbn) - v(hold_b))" % (HOLD_GAIN, vdd),
+            "CHB hold_b 0 1p",
+            "VLOOP loop_on 0 PWL(0 0 %.12g 0 %.12g 1 %.12g 1 %.12g 0)" % (close, close + 0.1e-9, open_at - 0.1e-9,
+                                                                         open_at),
+            "BPH 0 phase I = %g * v(loop_on) * (v(hold_a) + v(hold_b))" % (-LOOP_GAIN / slope),
+            "CPH phase 0 1",
+            "RPH phase 0 1e12"]
+
+
+def warm_ic(warm):
+    """.ic lines of a warm start: the recorded nodes, each held node at its bank's coupled node, and the loop's
+    nodes at zero."""
+    missing = [node for node, _ in WARM_NODES if node not in warm]
+    if missing:
+        raise sim.SimulationError("warm start: no value for %s" % ", ".join(missing))
+    values = [(node, warm[node]) for node, _ in WARM_NODES]
+    values += [(node, warm[source]) for node, source in WARM_HELD]
+    values += [(node, 0.0) for node in ("hold_a", "hold_b", "phase")]
+    return [".ic " + " ".join("v(%s)=%.6f" % pair for pair in values[k:k + 6]) for k in range(0, len(values), 6)]
+
+
 def quadrature_corners():
     """Phase corners that put bank B's first sample a quarter turn ahead of bank A's."""
     edge = REF_EDGE + CKS_FALL + T_REF
@@ -216,7 +262,10 @@ def ramp(offset):
 
 
 def body(corner, phase, extra, ref_cycles, rst_fall=None, carrier_on=True, refdet=False, stop_high=False,
-         disturbed=False, saved=SAVED, frequency=F_VCO, scale=1.0, loop_open=None, loop_drop=None, rst_rise=None):
+         disturbed=False, saved=SAVED, frequency=F_VCO, scale=1.0, loop_open=None, loop_drop=None, rst_rise=None,
+         trim=None, warm=None):
+    """A deck's circuit. With loop_open the phase loop runs until then, or with trim (a slope) the trimming loop
+    from TRIM_CLOSE; with warm (node values) the deck starts from them."""
     vdd = corner.vdd
     if disturbed:
         lines = [ref_source(ref_cycles, stop_high, "tone0")] + disturbance(vdd)
@@ -229,8 +278,11 @@ def body(corner, phase, extra, ref_cycles, rst_fall=None, carrier_on=True, refde
               "X2 vdd 0 sp sn cks0 cks1 vap van vbp vbn sspd",
               "X3 vdd 0 sp sn cks0 cks1 rst flag cmp lockdet"]
     lines.append("X4 vdd 0 ckr lost refdet" if refdet else "RLOST lost 0 1meg")
-    lines += carrier(corner, phase, extra, carrier_on, frequency, scale, loop_open is not None, loop_drop)
-    if loop_open is not None:
+    loop = False if loop_open is None else "v(phase)" if trim is not None else True
+    lines += carrier(corner, phase, extra, carrier_on, frequency, scale, loop, loop_drop)
+    if trim is not None:
+        lines += phase_trim(vdd, TRIM_CLOSE, loop_open, trim)
+    elif loop_open is not None:
         lines += phase_loop(vdd, loop_open)
     lines += ["CAP vap 0 5f", "CAN van 0 5f", "CBP vbp 0 5f", "CBN vbn 0 5f",
               "CS0 cks0 0 30f", "CS1 cks1 0 30f", "CR ckr 0 15f",
@@ -242,13 +294,16 @@ def body(corner, phase, extra, ref_cycles, rst_fall=None, carrier_on=True, refde
     else:
         lines.append("VRST rst 0 PWL(0 %g %.12g %g %.12g 0 %.12g 0 %.12g %g)" % (vdd, rst_fall - 50e-12, vdd, rst_fall,
                                                                               rst_rise, rst_rise + 50e-12, vdd))
+    if warm is not None:
+        lines += warm_ic(warm)
     lines.append(".save " + " ".join("v(%s)" % node for node in saved))
     return "\n".join(lines)
 
 
-def deck(corner, name, body_text, stop, max_step=None, saved=SAVED):
-    control = "\n".join([
-        "optran 0 0 0 1n 300n 0",
+def deck(corner, name, body_text, stop, max_step=None, saved=SAVED, transient_op=True):
+    """A deck and its folder; its operating point comes from a 300 ns transient (failure note 37), or with
+    transient_op False from the .ic nodes that pin a warm start."""
+    control = "\n".join((["optran 0 0 0 1n 300n 0"] if transient_op else []) + [
         "tran 1p %.12g 0 %.12g" % (stop, max_step or MAX_STEP),
         "rusage all",
         "wrdata %s.txt %s" % (name, " ".join("v(%s)" % node for node in saved)),
@@ -437,10 +492,11 @@ def sweep_schedule(offset, start=START_SETTLE):
     return schedule([(name, beat, offset, 0, beat_samples(beat), SETTLE_SAMPLES) for name, beat in BEATS], start)
 
 
-def ci_schedule(worst, start):
+def ci_schedule(worst, start, phase=0.0):
     """CI's segments and phase corners from start, each beat at its worst case (name: (offset, rise sample)): a
     beat that must flag and rose in the sweep over ARC_BEFORE samples before that rise to ARC_AFTER after it, every
-    other one over a whole period."""
+    other one over a whole period. The cases run in the order that ends soonest, BEATS' order among equals, since a
+    case whose first sample falls on the wrong bank waits one more."""
     cases = []
     for name, beat in BEATS:
         if name not in worst:
@@ -450,19 +506,26 @@ def ci_schedule(worst, start):
             cases.append((name, beat, offset, rise - ARC_BEFORE, ARC_BEFORE + 1 + ARC_AFTER, ARC_SETTLE))
         else:
             cases.append((name, beat, offset, 0, beat_samples(beat), SETTLE_SAMPLES))
-    return schedule(cases, start)
+    orders = [schedule(list(order), start, phase) for order in itertools.permutations(cases)]
+    return min(orders, key=lambda found: found[0][-1]["stop"])
 
 
-def schedule(cases, start):
+def schedule(cases, start, phase=0.0):
     """Segments and phase corners of (name, beat, offset, first, count, settle) cases, one after another from
-    start."""
-    segments, corners, phase = [], [], 0.0
+    start, where the carrier's extra phase is `phase`. Each later case's jump starts JUMP_AFTER after the last
+    measured edge of the case before it, so that the sample at that case's stop is already the next case's first
+    settling sample."""
+    segments, corners = [], []
     for name, beat, offset, first, count, settle in cases:
-        segment, more, phase = case_segment(start, phase, beat, offset, first, count, settle)
+        if segments:
+            start = segments[-1]["stop"] - T_REF + JUMP_AFTER
+            (a, p), (b, q) = corners[-2:]
+            phase = p + (q - p) * (start - a) / (b - a)
+            corners[-1] = (start, phase)
+        segment, more, _ = case_segment(start, phase, beat, offset, first, count, settle)
         segment["name"] = name
         segments.append(segment)
         corners += more[1:] if corners else more
-        start = segment["stop"]
     return segments, corners
 
 
@@ -554,9 +617,12 @@ def sha256(text):
 
 
 def deck_code(corner):
-    """The deck code's canonical text: CI's deck for a fixed set of cases, without its include lines."""
+    """The deck code's canonical text, without include lines: CI's deck for a fixed set of cases and warm start, and
+    the sweep's lock deck, whose warm start and A_s CI takes from the record."""
     worst = {name: (0.0, beat_samples(beat) // 2 if name in NEEDS_FLAG else None) for name, beat in BEATS}
-    (_, text), _ = ci_job(corner, worst)
+    warm = dict([(WARM_PHASE, 1.0)] + [(node, 0.5) for node, _ in WARM_NODES])
+    (_, text), _ = ci_job(corner, worst, warm, 0.2)
+    text += lock_job(corner)[1]
     return "".join(line + "\n" for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
@@ -586,6 +652,7 @@ CASES_HEAD = ("| beat | offset (dphi) | g rises a period | CMP rises a period | 
               "peak sample (mV) | lowest trip (mV) | toggles a window | row |")
 WORST_HEAD = "| beat | worst offset (dphi) | its first rise after sample |"
 SLOPE_HEAD = "| lock deck figure | value |"
+WARM_HEAD = "| warm start | value |"
 RECORD_NOTE = """# Lock detector beat sweep
 
 This record is written by the lockdet bench's sweep run (bench/lockdet.py, `make lockdet-sweep CORNER=typ`), one
@@ -604,10 +671,16 @@ and the lowest trip is the least of the replica's held samples that CMP's rises 
 The worst case of each beat is the one that CI's lockdet bench runs: for a beat that must raise FLAG the fewest g
 rises a period, then the lowest peak, and for the 8.33 MHz beat the most rises, then the highest peak. CI fails when
 the sha256 of a covered block in its netlist, or of its deck code, differs from the corner's record here.
+
+CI's deck starts from the warm start recorded here, taken from the lock deck at the end of its quiet stretch: the
+settled lock phase (the phase at which the loop opened, less the residual that the banks' mean sample gives over
+A_s), the mean of each re-bias node cm over the last two logic cycles, and for each coupled node xp and xn of sspd
+(x2) and of lockdet's replica (x3) SP's or SN's voltage at the operating point less the mean voltage across its
+coupling capacitor.
 """
 
 
-def render_section(corner_name, commit, changed, sums, cases, worst, lock_line, slope=None):
+def render_section(corner_name, commit, changed, sums, cases, worst, lock_line, slope=None, warm=None):
     """The record's section of one corner, as lines."""
     lines = ["## %s" % corner_name, ""]
     where = "Run on commit %s, schematic netlists." % commit
@@ -618,6 +691,9 @@ def render_section(corner_name, commit, changed, sums, cases, worst, lock_line, 
     lines += ["", lock_line, ""]
     if slope is not None:
         lines += [SLOPE_HEAD, "|---|---|", "| as_v_per_rad | %.6g |" % slope, ""]
+    if warm is not None:
+        lines += [WARM_HEAD, "|---|---|", "| %s | %.6f |" % (WARM_PHASE, warm[WARM_PHASE])]
+        lines += ["| %s | %.6f |" % (node, warm[node]) for node, _ in WARM_NODES] + [""]
     lines += [CASES_HEAD, "|---|---|---|---|---|---|---|---|---|"]
     for case in cases:
         if case.get("failed"):
@@ -708,7 +784,28 @@ def parse_section(lines, corner_name):
         slope = None
     if slope is None or not 0.02 < slope < 1:
         raise sim.SimulationError("%s: garbled or missing as_v_per_rad %s" % (where, rows))
-    return {"sums": sums, "worst": worst, "slope": slope}
+    return {"sums": sums, "worst": worst, "slope": slope, "warm": parse_warm(table_rows(lines, WARM_HEAD, where), where)}
+
+
+def parse_warm(rows, where):
+    """The warm start's values from its table's rows: the lock phase and every node of WARM_NODES once, finite,
+    and each node between ground and VREG."""
+    names = [WARM_PHASE] + [node for node, _ in WARM_NODES]
+    warm = {}
+    for row in rows:
+        if len(row) != 2 or row[0] not in names or row[0] in warm:
+            raise sim.SimulationError("%s: garbled warm-start row %s" % (where, row))
+        try:
+            value = float(row[1])
+        except ValueError:
+            raise sim.SimulationError("%s: garbled warm-start row %s" % (where, row))
+        if not math.isfinite(value) or row[0] != WARM_PHASE and not 0 < value < VREG:
+            raise sim.SimulationError("%s: warm-start value %s out of range" % (where, row))
+        warm[row[0]] = value
+    missing = [name for name in names if name not in warm]
+    if missing:
+        raise sim.SimulationError("%s: no warm-start value for %s" % (where, ", ".join(missing)))
+    return warm
 
 
 def read_record(path, corner_name):
@@ -808,16 +905,19 @@ def lock_residual(bank_means, slope, tolerance):
     return residual
 
 
-def quiet_figures(t, w, vdd):
-    """The quiet stretch after the loop opens: toggles over the window, FLAG, the replica's largest in-lock sample,
-    the banks' means, the clocks and SP's swing."""
+def quiet_figures(t, w, vdd, release=LOCK_RELEASE, base=None):
+    """The quiet stretch after the loop opens at release: toggles over the window, FLAG, the replica's largest
+    in-lock sample, the banks' means, the clocks and SP's swing. The carrier's phase at release is the loop's
+    v(phase) - v(coarse), or with base the trimming loop's v(phase) on that recorded phase."""
     half = vdd / 2
-    release = LOCK_RELEASE
-    end = LOCK_RELEASE + QUIET_SPAN
+    end = release + QUIET_SPAN
     sampler = Sampler(t)
     if abs(w["phase"][0]) > 1e-6:
         raise sim.SimulationError("lock: the loop's phase starts at %g rad, not 0" % w["phase"][0])
-    phase = sampler.at(w["phase"], release) - sampler.at(w["coarse"], release)
+    if base is None:
+        phase = sampler.at(w["phase"], release) - sampler.at(w["coarse"], release)
+    else:
+        phase = base + sampler.at(w["phase"], release)
     chain_rises = chain_edges(t, w, vdd)[0]
     rises = [x for x in chain_rises if release < x <= end]
     cmp_rises = [x for x in crossings(t, w["cmp"], half, True) if release < x <= end]
@@ -889,19 +989,51 @@ def lock_figures(corner):
             raise sim.SimulationError("lock: no bank A edge at the kick, or too few samples after it")
         shares[key] = (measure.carried_share(a[0][1], a[1][1], b[0][1], b[1][1], 0.01),
                        measure.carried_share(a[0][1], a[1][1], a[0][1], a[2][1], 0.01))
-    found.update({"slope": slope, "shares": shares})
+    found.update({"slope": slope, "shares": shares, "warm": warm_values(t, w, end, found["phase"] - residual)})
     return found
 
 
-def ci_job(corner, worst):
-    """CI's 6.4 GHz deck: the phase loop finds lock and opens as RST falls, the quiet stretch follows, and then, with
-    the loop's phase taken off and RST high again, each beat's worst case. Returns the job and the segments."""
-    end = LOCK_RELEASE + QUIET_SPAN
-    segments, corners = ci_schedule(worst, end)
+def time_mean(t, v, start, stop):
+    """Time average of a waveform from start to stop, trapezoidal over its points."""
+    if not t[0] <= start < stop <= t[-1]:
+        raise sim.SimulationError("time_mean: %g to %g s lies outside the run" % (start, stop))
+    sampler = Sampler(t)
+    points = [(start, sampler.at(v, start))]
+    points += [(t[k], v[k]) for k in range(bisect.bisect_right(t, start), bisect.bisect_left(t, stop))]
+    points.append((stop, sampler.at(v, stop)))
+    area = sum((b - a) * (p + q) / 2 for (a, p), (b, q) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def warm_values(t, w, end, phase):
+    """The warm start a lock deck gives at the end of its quiet stretch: each recorded node's value over the last
+    period pair (see WARM NODES), and the settled lock phase."""
+    start = end - 2 * LOGIC_CYCLE
+    missing = [name for node, coupled in WARM_NODES for name in (node, coupled) if name and name not in w]
+    if missing:
+        raise sim.SimulationError("warm start: no %s in the waveforms" % ", ".join(sorted(set(missing))))
+    warm = {WARM_PHASE: phase}
+    for node, coupled in WARM_NODES:
+        if coupled is None:
+            warm[node] = time_mean(t, w[node], start, end)
+        else:
+            across = [a - b for a, b in zip(w[coupled], w[node])]
+            warm[node] = w[coupled][0] - time_mean(t, across, start, end)
+    return warm
+
+
+def ci_job(corner, worst, warm, slope):
+    """CI's 6.4 GHz deck: from the warm start at the recorded lock phase the trimming loop runs until RST falls,
+    the quiet stretch follows, and then, with the loop's phase taken off and RST high again, each beat's worst case.
+    Returns the job and the segments."""
+    end = WARM_RELEASE + QUIET_SPAN
+    lock = warm[WARM_PHASE]
+    segments, corners = ci_schedule(worst, end, lock)
     stop = segments[-1]["stop"]
-    text = body(corner, 0.0, quadrature_corners() + corners, int(stop / T_REF) + 2, rst_fall=LOCK_RELEASE,
-                saved=LOCK_SAVED, loop_open=LOCK_RELEASE, loop_drop=end, rst_rise=end)
-    return deck(corner, "ci", text, stop, saved=LOCK_SAVED), segments
+    text = body(corner, lock, [(time, phase - lock) for time, phase in corners], int(stop / T_REF) + 2,
+                rst_fall=WARM_RELEASE, saved=CI_SAVED, loop_open=WARM_RELEASE, loop_drop=end, rst_rise=end,
+                trim=slope, warm=warm)
+    return deck(corner, "ci", text, stop, saved=CI_SAVED, transient_op=False), segments
 
 
 def sweep_job(corner, number, offset):
@@ -1044,12 +1176,17 @@ def run_ci(corner):
     print("sweep record at %s: the covered blocks and the deck code match" % corner.name, file=sys.stderr)
 
     # LOCK, WORST CASES AND LOSS
-    job, segments = ci_job(corner, record["worst"])
+    warm = record["warm"]
+    print("warm start: lock phase %.4f rad, %s" % (warm[WARM_PHASE], ", ".join(
+        "%s %.4f V" % (node, warm[node]) for node, _ in WARM_NODES)), file=sys.stderr)
+    job, segments = ci_job(corner, record["worst"], warm, record["slope"])
     jobs = [job] + loss_jobs(corner)
     sim.run_decks(jobs)
-    t, w = waves(corner, "ci", LOCK_SAVED)
+    with open(os.path.join(job[0], "ngspice.log"), errors="replace") as handle:
+        pinned_op(handle.read())
+    t, w = waves(corner, "ci", CI_SAVED)
     vdd = corner.vdd
-    quiet = quiet_figures(t, w, vdd)
+    quiet = quiet_figures(t, w, vdd, WARM_RELEASE, warm[WARM_PHASE])
     full = [segment for segment in segments if segment["name"] == "8p3"][0]
     fits, sampling = period_fits(t, w, vdd, full)
     slope = fitted_slope(fits)
@@ -1096,6 +1233,13 @@ def run_ci(corner):
     for name in NEEDS_FLAG:
         sim.report("flag_%smhz" % name, 1 if beat_row(name, toggles[name], counted) else 0)
     sim.report("flag_8p3mhz", 0 if beat_row("8p3", toggles["8p3"], counted) else 1)
+
+
+def pinned_op(log):
+    """Fails where a warm deck's operating point fell back to the transient one, which does not hold the .ic nodes
+    and so would start the deck cold."""
+    if "transient op" in log.lower():
+        raise sim.SimulationError("ci: the operating point fell back to a transient one, so the warm start was lost")
 
 
 def run_sweep(corner, reuse=None):
@@ -1186,10 +1330,11 @@ def run_sweep(corner, reuse=None):
     if count is None or not counted:
         lock_line += " The chain did not count exactly %d toggles to FLAG, so no window count can be met." % FLAG_COUNT
     if reread:
-        lock_line += (" The decks' waveforms were read again by commit %s, whose code counts a whole period's falls "
-                      "where a rise lies at one of its ends (failure note 101); the decks are those that run writes." % reread)
+        lock_line += (" The decks' waveforms were read again, and the sums taken, by commit %s; the decks are those "
+                      "that run writes." % reread)
     write_record(RECORD, corner.name, render_section(corner.name, commit, changed, sums, cases, worst, lock_line,
-                                                     lock["slope"] if lock is not None else None))
+                                                     lock["slope"] if lock is not None else None,
+                                                     lock["warm"] if lock is not None else None))
     print("sweep record written for %s on %s" % (corner.name, commit), file=sys.stderr)
     names = [os.path.basename(folder) for folder, _ in jobs if os.path.basename(folder) not in failed]
     print("all decks: %.0f s CPU" % deck_cpu(corner, names), file=sys.stderr)
