@@ -9,7 +9,8 @@ its phase step for A_s. It writes its corner's part of doc/lockdet-sweep.md: the
 every case with its chain clock and CMP rises and its window counts, and the worst case of each beat.
 
 CI (--run ci, the default) first checks that the covered blocks and the deck code still match the sweep's record,
-and fails if not, so that a design change reruns the sweep. One deck then finds lock, runs the quiet stretch and
+and fails if not, so that a design change reruns the sweep. One deck then starts from the in-lock state in which the
+sweep's lock deck ends its quiet stretch (WARM START), trims the phase until RST falls, runs the quiet stretch and
 then each beat's worst case: the 8.33 MHz beat over a whole period, since only a whole period bounds its count from
 above, and each beat that must raise FLAG over the three samples around the chain clock's rise that the sweep
 found, which bounds its count from below. The count deck, its carrier scaled by the sweep's A_s, and the two loss
@@ -126,13 +127,18 @@ SAVED = ["ref", "cks0", "cks1", "vap", "van", "vbp", "vbn", "cmp", "flag",
          "x3.ha_p", "x3.ha_n", "x3.hb_p", "x3.hb_n", "sp", "sn", CHAIN_CLOCK]
 # WARM START
 # CI's deck starts from the in-lock state in which the sweep's lock deck ends its quiet stretch, so that it need not
-# wait for the samplers' re-bias networks (600 fF on 29 kohm at cm), which still moved the held samples by 1.3 mV in
-# 10 ns at 100 ns. The sweep records the settled lock phase, the mean of each cm over the quiet stretch's last period
-# pair and, for each coupled node, SP's or SN's voltage at the operating point less the coupling capacitor's mean
-# voltage. CI pins these with .ic for its operating point, which ngspice then finds without the transient operating
-# point (that would run the nodes back to their DC values), and the held and loop nodes, which float in DC, are pinned
-# with them. A trimming loop on the recorded A_s takes up what is left before RST falls.
-WARM_NODES = (("x2.cm", None), ("x3.cm", None), ("x2.xp", "sp"), ("x2.xn", "sn"), ("x3.xp", "sp"), ("x3.xn", "sn"))
+# wait for what a cold start sets moving: refbuf's input coupling (12 ns), kicked by REF's first short half cycle,
+# which moves the CKS edges by 1.4 ps and the held samples by 10 mV over 60 ns at typ; vcobuf's transistors cooling
+# from 5.0 to 4.5 K above ambient once the carrier runs, which lifts SP's mean; and the samplers' re-bias networks,
+# which take up SP's 30 mV rise through the coupling capacitors over more than 100 ns. The sweep records the settled
+# lock phase, each plain node's mean over the quiet stretch's last period pair and, for each coupled node, its
+# driving node's voltage at the operating point less the coupling capacitor's mean voltage. CI pins these with .ic
+# for its operating point, which ngspice then finds without the transient operating point (that would run the nodes
+# back to their DC values), and the held and loop nodes, which float in DC, are pinned with them. A trimming loop on
+# the recorded A_s takes up what is left before RST falls.
+WARM_NODES = (("x2.cm", None), ("x3.cm", None), ("x2.xp", "sp"), ("x2.xn", "sn"), ("x3.xp", "sp"), ("x3.xn", "sn"),
+              ("x1.in", "ref"), ("x0.xqp.t", None), ("x0.xqn.t", None))
+WARM_KELVIN = ("x0.xqp.t", "x0.xqn.t")   # vcobuf's thermal nodes, in kelvin above ambient
 WARM_HELD = (("vap", "x2.xp"), ("van", "x2.xn"), ("vbp", "x2.xp"), ("vbn", "x2.xn"), ("x3.ha_p", "x3.xp"),
              ("x3.ha_n", "x3.xn"), ("x3.hb_p", "x3.xp"), ("x3.hb_n", "x3.xn"))
 WARM_PHASE = "lock_phase_rad"
@@ -789,7 +795,7 @@ def parse_section(lines, corner_name):
 
 def parse_warm(rows, where):
     """The warm start's values from its table's rows: the lock phase and every node of WARM_NODES once, finite,
-    and each node between ground and VREG."""
+    each voltage between ground and VREG and each thermal node between 0 and 50 K."""
     names = [WARM_PHASE] + [node for node, _ in WARM_NODES]
     warm = {}
     for row in rows:
@@ -799,7 +805,8 @@ def parse_warm(rows, where):
             value = float(row[1])
         except ValueError:
             raise sim.SimulationError("%s: garbled warm-start row %s" % (where, row))
-        if not math.isfinite(value) or row[0] != WARM_PHASE and not 0 < value < VREG:
+        high = 50.0 if row[0] in WARM_KELVIN else VREG
+        if not math.isfinite(value) or row[0] != WARM_PHASE and not 0 < value < high:
             raise sim.SimulationError("%s: warm-start value %s out of range" % (where, row))
         warm[row[0]] = value
     missing = [name for name in names if name not in warm]
@@ -998,7 +1005,7 @@ def time_mean(t, v, start, stop):
     if not t[0] <= start < stop <= t[-1]:
         raise sim.SimulationError("time_mean: %g to %g s lies outside the run" % (start, stop))
     sampler = Sampler(t)
-    points = [(start, sampler.at(v, start))]
+    points = [(start, v[0] if start == t[0] else sampler.at(v, start))]
     points += [(t[k], v[k]) for k in range(bisect.bisect_right(t, start), bisect.bisect_left(t, stop))]
     points.append((stop, sampler.at(v, stop)))
     area = sum((b - a) * (p + q) / 2 for (a, p), (b, q) in zip(points, points[1:]))
@@ -1244,10 +1251,8 @@ def pinned_op(log):
 
 def run_sweep(corner, reuse=None):
     commit, changed = git_commit(RECORD_FILES)
-    reread = None
-    if reuse:
-        reread = commit
-        commit, changed = recorded_commit(RECORD, corner.name)
+    earlier = recorded_commit(RECORD, corner.name)[0] if reuse else None
+    reused = []
 
     # LOCK, EVERY CASE AND LOSS
     jobs = [lock_job(corner)]
@@ -1262,14 +1267,15 @@ def run_sweep(corner, reuse=None):
     workers = max(1, int(os.environ.get("TALLY_WORKERS", "1")))
     lock, count, lock_error = None, None, None
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_or_error, job, reuse) for job in jobs]
+        futures = [pool.submit(run_or_error, job, reuse, reused) for job in jobs]
         if futures[0].result() is None:
             try:
                 lock = lock_figures(corner)
             except sim.SimulationError as error:
                 lock_error = str(error)
             else:
-                count_future = pool.submit(run_or_error, count_job(corner, lock["slope"], lock["sp_vpp"]), reuse)
+                count_future = pool.submit(run_or_error, count_job(corner, lock["slope"], lock["sp_vpp"]), reuse,
+                                           reused)
         outcomes = [future.result() for future in futures]
         if lock is not None:
             outcomes.append(count_future.result())
@@ -1329,9 +1335,9 @@ def run_sweep(corner, reuse=None):
         lock_line = "The lock deck failed: %s." % (failed["lock"].splitlines() or ["no reason"])[0]
     if count is None or not counted:
         lock_line += " The chain did not count exactly %d toggles to FLAG, so no window count can be met." % FLAG_COUNT
-    if reread:
-        lock_line += (" The decks' waveforms were read again, and the sums taken, by commit %s; the decks are those "
-                      "that run writes." % reread)
+    if reused:
+        lock_line += (" The decks %s were not run again: their waveforms are those of the sweep run on commit %s, whose "
+                      "deck texts are the ones this code writes." % (", ".join(sorted(reused)), earlier))
     write_record(RECORD, corner.name, render_section(corner.name, commit, changed, sums, cases, worst, lock_line,
                                                      lock["slope"] if lock is not None else None,
                                                      lock["warm"] if lock is not None else None))
@@ -1355,12 +1361,12 @@ def run_sweep(corner, reuse=None):
     sim.report("flag_8p3mhz", 0 if all(case["met"] for case in cases if case["name"] == "8p3") else 1)
 
 
-def run_or_error(job, reuse=None):
-    """Run one deck, or with reuse take its results from the same deck of an earlier sweep run; a failure comes back
-    as text instead of stopping the others."""
+def run_or_error(job, reuse=None, reused=None):
+    """Run one deck, or with reuse take its results from the same deck of an earlier sweep run where there is one
+    (its name then joins reused); a failure comes back as text instead of stopping the others."""
     try:
-        if reuse:
-            reuse_deck(job, reuse)
+        if reuse and reuse_deck(job, reuse):
+            reused.append(os.path.basename(job[0]))
         else:
             sim.run_deck(*job)
         return None
@@ -1369,20 +1375,20 @@ def run_or_error(job, reuse=None):
 
 
 def reuse_deck(job, reuse):
-    """Copies an earlier run's deck folder into this run after checking that its deck is this one, include paths
-    aside."""
+    """Copies an earlier run's deck folder into this run where its deck is this one, include paths aside, and says
+    whether it did; a copied run that failed fails."""
     folder, text = job
     name = os.path.basename(folder)
     saved = os.path.join(reuse, name)
     if not os.path.isfile(os.path.join(saved, "deck.sp")):
-        raise sim.SimulationError("%s: no deck to reuse in %s" % (name, reuse))
+        return False
     with open(os.path.join(saved, "deck.sp")) as handle:
         old = handle.read()
 
     def kept(deck_text):
         return [line for line in deck_text.splitlines() if not line.lower().startswith(".include")]
     if kept(old) != kept(text):
-        raise sim.SimulationError("%s: the deck in %s is not the one this code writes" % (name, reuse))
+        return False
     os.makedirs(folder, exist_ok=True)
     for item in os.listdir(saved):
         with open(os.path.join(saved, item), "rb") as source, open(os.path.join(folder, item), "wb") as target:
@@ -1391,6 +1397,7 @@ def reuse_deck(job, reuse):
         bad = sim.log_failures(handle.read())
     if bad:
         raise sim.SimulationError("%s: the reused run failed (%s)" % (name, ", ".join(bad)))
+    return True
 
 
 def recorded_commit(path, corner_name):
@@ -1410,7 +1417,8 @@ def recorded_commit(path, corner_name):
 def run():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", choices=("ci", "sweep"), default="ci")
-    parser.add_argument("--reuse", help="an earlier sweep run's folder, whose decks are read again")
+    parser.add_argument("--reuse", help="an earlier sweep run's folder, whose decks are read again where this code "
+                                        "writes the same deck")
     arguments = parser.parse_args()
     corner = sim.Corner()
     if arguments.run == "sweep":

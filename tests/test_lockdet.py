@@ -165,7 +165,7 @@ def test_sweep_schedule_runs_every_beat_over_a_whole_period_in_order():
         assert segment["count"] == segment["samples"] == round(lockdet.F_REF / segment["beat"])
         assert segment["stop"] - segment["begin"] == pytest.approx(segment["samples"] * lockdet.T_REF)
     for before, after in zip(segments, segments[1:]):
-        assert after["begin"] > before["stop"] + lockdet.JUMP + lockdet.SETTLE_SAMPLES * lockdet.T_REF - 1e-15
+        assert after["begin"] >= before["stop"] + lockdet.SETTLE_SAMPLES * lockdet.T_REF - 1e-15
     times = [time for time, _ in corners]
     assert all(b > a for a, b in zip(times, times[1:]))
     assert segments[0]["begin"] > lockdet.START_SETTLE

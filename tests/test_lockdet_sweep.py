@@ -330,14 +330,22 @@ def test_deck_code_has_no_include_and_follows_the_step():
     assert lockdet.deck_code(CORNER) == text
 
 
-def test_ci_deck_drops_the_loop_phase_and_raises_rst_at_the_quiet_end():
+def test_ci_deck_starts_warm_drops_the_trim_phase_and_raises_rst_at_the_quiet_end():
     worst = {"8p3": (0.0, None), "10": (0.0, 19), "12p5": (0.0, 15), "20": (0.0, 0)}
-    (_, text), _ = lockdet.ci_job(CORNER, worst)
-    end = lockdet.LOCK_RELEASE + lockdet.QUIET_SPAN
-    assert text.count("+ (v(phase) - v(coarse)) * v(loop_held))") == 2
+    warm = dict([(lockdet.WARM_PHASE, 2.1)] + [(node, 0.5) for node, _ in lockdet.WARM_NODES])
+    (_, text), segments = lockdet.ci_job(CORNER, worst, warm, 0.2)
+    end = lockdet.WARM_RELEASE + lockdet.QUIET_SPAN
+    assert text.count("+ (v(phase)) * v(loop_held))") == 2
     assert "VHELD loop_held 0 PWL(0 1 %.12g 1 %.12g 0)" % (end, end + lockdet.JUMP) in text
     assert "VRST rst 0 PWL(0 1.2 %.12g 1.2 %.12g 0 %.12g 0 %.12g 1.2)" % (
-        lockdet.LOCK_RELEASE - 50e-12, lockdet.LOCK_RELEASE, end, end + 50e-12) in text
+        lockdet.WARM_RELEASE - 50e-12, lockdet.WARM_RELEASE, end, end + 50e-12) in text
+    assert "BPH 0 phase I = %g * v(loop_on)" % (-lockdet.LOOP_GAIN / 0.2) in text
+    assert "optran" not in text and "v(coarse)" not in text
+    assert ".ic v(x2.cm)=0.500000" in text
+    delay = (-2.1 / (2 * math.pi * lockdet.F_VCO)) % lockdet.T_VCO
+    assert "u(time - %.12g)" % delay in text
+    segment = segments[0]
+    assert segment["begin"] > end + lockdet.JUMP
 
 
 # RECORD
@@ -348,7 +356,8 @@ def section(corner_name="typ", worst=None):
         case.update({"trip": 0.081, "window": (16, 17), "met": True, "cmp_rises": 2})
     found.append({"name": "20", "offset": 1.5, "failed": "ngspice failed in sweep3 | exit 1\nmore"})
     worst = worst or {"8p3": (0.5, 17), "10": (0.0, 19), "12p5": (1.5, None), "20": (1.0, 0)}
-    return sums, lockdet.render_section(corner_name, "a" * 40, [], sums, found, worst, "In lock: smoke.", 0.1876)
+    warm = dict([(lockdet.WARM_PHASE, -2.5)] + [(node, 0.5 + 0.01 * k) for k, (node, _) in enumerate(lockdet.WARM_NODES)])
+    return sums, lockdet.render_section(corner_name, "a" * 40, [], sums, found, worst, "In lock: smoke.", 0.1876, warm)
 
 
 def test_record_round_trip_known_answer(tmp_path):
@@ -359,6 +368,10 @@ def test_record_round_trip_known_answer(tmp_path):
     assert record["sums"] == sums
     assert record["worst"] == {"8p3": (0.5, 17), "10": (0.0, 19), "12p5": (1.5, None), "20": (1.0, 0)}
     assert record["slope"] == pytest.approx(0.1876)
+    assert record["warm"][lockdet.WARM_PHASE] == pytest.approx(-2.5)
+    assert record["warm"]["x2.cm"] == pytest.approx(0.5)
+    assert record["warm"]["x3.xn"] == pytest.approx(0.55)
+    assert record["warm"]["x0.xqn.t"] == pytest.approx(0.58)
     text = open(path).read()
     assert text.startswith("# Lock detector beat sweep\n")
     assert "| 20 MHz | 1.50 | failed: ngspice failed in sweep3 / exit 1 |" in text
@@ -403,6 +416,17 @@ def test_record_missing_file_or_corner_fails(tmp_path):
     ("| as_v_per_rad | 0.1876 |", "| as_v_per_rad | n/a |"),
     ("| as_v_per_rad | 0.1876 |", "| a_s | 0.1876 |"),
     ("| as_v_per_rad | 0.1876 |\n", ""),
+    ("| x2.cm | 0.500000 |\n", ""),
+    ("| x2.cm | 0.500000 |", "| x2.cm | 0.5 V |"),
+    ("| x2.cm | 0.500000 |", "| x2.cm | -0.500000 |"),
+    ("| x2.cm | 0.500000 |", "| x2.cm | nan |"),
+    ("| x2.cm | 0.500000 |", "| x3.cm | 0.500000 |"),
+    ("| x2.cm | 0.500000 |", "| x2.cmx | 0.500000 |"),
+    ("| lock_phase_rad | -2.500000 |", "| lock_phase_rad | inf |"),
+    ("| x0.xqp.t | 0.570000 |", "| x0.xqp.t | 60.000000 |"),
+    ("| x1.in | 0.560000 |", "| x1.in | 2.600000 |"),
+    ("| lock_phase_rad | -2.500000 |\n", ""),
+    (lockdet.WARM_HEAD, "| warm | value |"),
 ])
 def test_record_garbled_section_fails(tmp_path, old, new):
     path = str(tmp_path / "record.md")
@@ -441,3 +465,136 @@ def test_git_commit_outside_a_repository_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
     with pytest.raises(sim.SimulationError):
         lockdet.git_commit(["a.txt"])
+
+
+# SCHEDULE AND WARM START
+def test_schedule_jumps_after_the_last_measured_edge_and_keeps_every_case_phase():
+    cases = [("8p3", lockdet.F_REF / 24, 0.5, 0, 24, 2), ("10", lockdet.F_REF / 20, 1.5, 18, 3, 1),
+             ("20", lockdet.F_REF / 10, 1.0, 9, 3, 1)]
+    segments, corners = lockdet.schedule(cases, 79 * NS, 0.8)
+    times = [time for time, _ in corners]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert corners[0] == (79 * NS, 0.8)
+    for (name, beat, offset, first, count, settle), segment in zip(cases, segments):
+        step = 2 * math.pi * beat * lockdet.T_REF
+        for k in range(-settle, count):
+            want = (offset + first + k) * step
+            got = phase_at(corners, lockdet.sample_edge(segment["index"] + k))
+            assert math.remainder(got - want, 2 * math.pi) == pytest.approx(0, abs=1e-9)
+    for before, after in zip(segments, segments[1:]):
+        jump = before["stop"] - lockdet.T_REF + lockdet.JUMP_AFTER
+        assert (jump, pytest.approx(phase_at(corners, jump))) in [(t, p) for t, p in corners]
+        assert (after["index"] - after["first"]) % 2 == 0
+        assert lockdet.sample_edge(after["index"]) - before["stop"] in (
+            pytest.approx(1 * lockdet.T_REF), pytest.approx(2 * lockdet.T_REF))
+
+
+def test_ci_schedule_takes_the_order_that_ends_soonest():
+    worst = {"8p3": (0.5, 22), "10": (0.0, 19), "12p5": (0.0, 15), "20": (0.5, 9)}
+    segments, _ = lockdet.ci_schedule(worst, 79 * NS)
+    cases = {segment["name"]: segment for segment in segments}
+    stops = []
+    import itertools
+    for order in itertools.permutations(["8p3", "10", "12p5", "20"]):
+        found, _ = lockdet.schedule([(name, dict(lockdet.BEATS)[name], cases[name]["offset"], cases[name]["first"],
+                                      cases[name]["count"], 2 if name == "8p3" else 1) for name in order], 79 * NS)
+        stops.append((found[-1]["stop"], order))
+    best = min(stop for stop, _ in stops)
+    assert segments[-1]["stop"] == pytest.approx(best)
+    assert tuple(segment["name"] for segment in segments) == [order for stop, order in stops if stop == best][0]
+    assert max(stop for stop, _ in stops) > best + 1 * NS
+
+
+def test_time_mean_known_ramp_sine_and_span_outside_fails():
+    t = [k * 1e-12 for k in range(20001)]
+    assert lockdet.time_mean(t, [x * 1e9 for x in t], 2 * NS, 6 * NS) == pytest.approx(4.0)
+    sine = [0.52 + 0.2 * math.sin(2 * math.pi * x / (1 * NS)) for x in t]
+    assert lockdet.time_mean(t, sine, 3.25 * NS, 13.25 * NS) == pytest.approx(0.52, abs=1e-6)
+    assert lockdet.time_mean(t, sine, 3 * NS, 3.5 * NS) == pytest.approx(0.52 + 0.4 / math.pi, abs=1e-5)
+    assert lockdet.time_mean(t, sine, 3.5 * NS, 4 * NS) == pytest.approx(0.52 - 0.4 / math.pi, abs=1e-5)
+    for start, stop in ((-1 * NS, 5 * NS), (5 * NS, 21 * NS), (6 * NS, 5 * NS)):
+        with pytest.raises(sim.SimulationError):
+            lockdet.time_mean(t, sine, start, stop)
+
+
+def lock_waves(shift=0.0):
+    """A lock deck's warm nodes: cm at 0.52 V and 0.47 V, SP and SN at 1.65 V with a 0.27 V, 6.4 GHz swing, xp and
+    xn following them 1.13 V (sspd) and 1.2 V (replica) lower, REF swinging 0.3 V about 0 V at f_ref with refbuf's
+    input at 0.63 V plus 0.9 of it, and vcobuf's thermal nodes at 4.5 and 4.6 K; shift is added from 10 ns on to
+    the replica's cm and xp and xn, and to the thermal nodes."""
+    t = [k * 5e-12 for k in range(24001)]
+    swing = [0.27 * math.sin(2 * math.pi * lockdet.F_VCO * x) if x > 1 * NS else 0.0 for x in t]
+    late = [shift if x > 10 * NS else 0.0 for x in t]
+    w = {"x2.cm": [0.52] * len(t), "x3.cm": [0.47 + d for d in late], "sp": [1.65 + s for s in swing],
+         "sn": [1.65 - s for s in swing], "ref": [0.3 * math.sin(2 * math.pi * lockdet.F_REF * x) for x in t],
+         "x0.xqp.t": [4.5 + d for d in late], "x0.xqn.t": [4.6 + d for d in late]}
+    w["x1.in"] = [0.63 + 0.9 * v for v in w["ref"]]
+    for bank, drop in (("x2", 1.13), ("x3", 1.2)):
+        w[bank + ".xp"] = [v - drop - d for v, d in zip(w["sp"], late)]
+        w[bank + ".xn"] = [v - drop + d for v, d in zip(w["sn"], late)]
+    return t, w
+
+
+def test_warm_values_known_nodes_and_phase():
+    t, w = lock_waves(0.01)
+    warm = lockdet.warm_values(t, w, 119 * NS, 1.234)
+    assert warm[lockdet.WARM_PHASE] == 1.234
+    assert warm["x2.cm"] == pytest.approx(0.52, abs=1e-9)
+    assert warm["x3.cm"] == pytest.approx(0.48, abs=1e-6)
+    assert warm["x2.xp"] == pytest.approx(0.51, abs=1e-6)
+    assert warm["x2.xn"] == pytest.approx(0.53, abs=1e-6)
+    assert warm["x3.xp"] == pytest.approx(0.44, abs=1e-6)
+    assert warm["x3.xn"] == pytest.approx(0.46, abs=1e-6)
+    assert warm["x1.in"] == pytest.approx(0.63, abs=1e-6)
+    assert warm["x0.xqp.t"] == pytest.approx(4.51, abs=1e-6)
+    assert warm["x0.xqn.t"] == pytest.approx(4.61, abs=1e-6)
+
+
+def test_warm_values_missing_node_or_short_run_fail():
+    t, w = lock_waves()
+    del w["sn"]
+    with pytest.raises(sim.SimulationError):
+        lockdet.warm_values(t, w, 119 * NS, 0.0)
+    t, w = lock_waves()
+    with pytest.raises(sim.SimulationError):
+        lockdet.warm_values(t, w, 125 * NS, 0.0)
+
+
+WARM = dict([(lockdet.WARM_PHASE, 2.1)] + [(node, 0.5 + 0.01 * k) for k, (node, _) in enumerate(lockdet.WARM_NODES)])
+
+
+def test_warm_ic_pins_each_node_its_held_nodes_and_the_loop():
+    lines = lockdet.warm_ic(WARM)
+    text = " ".join(lines)
+    assert all(line.startswith(".ic v(") for line in lines)
+    assert "v(x2.cm)=0.500000" in text and "v(x3.xn)=0.550000" in text and "v(x0.xqn.t)=0.580000" in text
+    assert "v(vap)=0.520000" in text and "v(van)=0.530000" in text and "v(vbn)=0.530000" in text
+    assert "v(x3.ha_p)=0.540000" in text and "v(x3.hb_n)=0.550000" in text
+    assert "v(hold_a)=0.000000" in text and "v(phase)=0.000000" in text
+    assert text.count("v(") == len(lockdet.WARM_NODES) + len(lockdet.WARM_HELD) + 3
+    with pytest.raises(sim.SimulationError):
+        lockdet.warm_ic({key: value for key, value in WARM.items() if key != "x2.xp"})
+
+
+def test_pinned_op_fails_on_a_transient_operating_point():
+    lockdet.pinned_op("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    with pytest.raises(sim.SimulationError):
+        lockdet.pinned_op("Warning: source stepping failed\nNote: Transient op started\n")
+
+
+def test_reuse_deck_copies_only_the_same_deck_and_fails_on_a_failed_run(tmp_path):
+    earlier, now = tmp_path / "earlier", tmp_path / "now"
+    (earlier / "sweep0").mkdir(parents=True)
+    (earlier / "sweep0" / "deck.sp").write_text("* title\n.include /old/cells.spice\nR1 a 0 1k\n.end\n")
+    (earlier / "sweep0" / "ngspice.log").write_text("Total analysis time (seconds) = 3\n")
+    (earlier / "sweep0" / "sweep0.txt").write_text("0 1\n")
+    same = (str(now / "sweep0"), "* title\n.include /new/cells.spice\nR1 a 0 1k\n.end\n")
+    assert lockdet.reuse_deck(same, str(earlier))
+    assert (now / "sweep0" / "sweep0.txt").read_text() == "0 1\n"
+    assert not lockdet.reuse_deck((str(now / "sweep0"), "* title\nR1 a 0 2k\n.end\n"), str(earlier))
+    assert not lockdet.reuse_deck((str(now / "lock"), "* title\n"), str(earlier))
+    reused = []
+    assert lockdet.run_or_error(same, str(earlier), reused) is None and reused == ["sweep0"]
+    (earlier / "sweep0" / "ngspice.log").write_text("Error: timestep too small\n")
+    with pytest.raises(sim.SimulationError):
+        lockdet.reuse_deck(same, str(earlier))
