@@ -680,9 +680,9 @@ the sha256 of a covered block in its netlist, or of its deck code, differs from 
 
 CI's deck starts from the warm start recorded here, taken from the lock deck at the end of its quiet stretch: the
 settled lock phase (the phase at which the loop opened, less the residual that the banks' mean sample gives over
-A_s), the mean of each re-bias node cm over the last two logic cycles, and for each coupled node xp and xn of sspd
-(x2) and of lockdet's replica (x3) SP's or SN's voltage at the operating point less the mean voltage across its
-coupling capacitor.
+A_s), the means over the last two logic cycles of the re-bias nodes cm of sspd (x2) and lockdet's replica (x3) and
+of vcobuf's thermal nodes (x0, kelvin above ambient), and for each coupled node (xp and xn of x2 and x3, refbuf's
+input in) its driving node's voltage at the operating point less the mean voltage across its coupling capacitor.
 """
 
 

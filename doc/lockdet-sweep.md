@@ -17,9 +17,15 @@ The worst case of each beat is the one that CI's lockdet bench runs: for a beat 
 rises a period, then the lowest peak, and for the 8.33 MHz beat the most rises, then the highest peak. CI fails when
 the sha256 of a covered block in its netlist, or of its deck code, differs from the corner's record here.
 
+CI's deck starts from the warm start recorded here, taken from the lock deck at the end of its quiet stretch: the
+settled lock phase (the phase at which the loop opened, less the residual that the banks' mean sample gives over
+A_s), the mean of each re-bias node cm over the last two logic cycles, and for each coupled node xp and xn of sspd
+(x2) and of lockdet's replica (x3) SP's or SN's voltage at the operating point less the mean voltage across its
+coupling capacitor.
+
 ## typ
 
-Run on commit 2c399c8ea97a53d8444804c11d439163009c60c0, schematic netlists.
+Run on commit 30ffac68012f61dcac178b969b0ff7c775e2ae21, schematic netlists.
 
 | netlist | sha256 |
 |---|---|
@@ -27,7 +33,7 @@ Run on commit 2c399c8ea97a53d8444804c11d439163009c60c0, schematic netlists.
 | refbuf | b3c7c96172d0b522d7a2392aca918c8b3b938ef1a4541ebb9fbe799df9624255 |
 | sspd | f6a5307043b3b04d100ac20afe865e619280d92fa224d76d851fccfea33a049d |
 | lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
-| deck | 43df3e2794c77cb73925e09c5e600e8d695d1e870f96b816e59e453781ec8806 |
+| deck | 38f453485f1ad0d3ae932038dfce53cc664e7868e3c9f34e5057ad2042e02c9a |
 
 In lock (the lock deck): A_s 0.1876 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.7 mV, 0 chain clock toggles a window; a kicked sample carries -10.6 % into sspd's next and -1.5 % into the replica's next.
 
@@ -35,30 +41,40 @@ In lock (the lock deck): A_s 0.1876 V/rad over a 0.20 rad step below lock, the r
 |---|---|
 | as_v_per_rad | 0.187582 |
 
+| warm start | value |
+|---|---|
+| lock_phase_rad | -0.988284 |
+| x2.cm | 0.505481 |
+| x3.cm | 0.505671 |
+| x2.xp | 0.473661 |
+| x2.xn | 0.474017 |
+| x3.xp | 0.473882 |
+| x3.xn | 0.474228 |
+
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|
-| 8.33 MHz | 0.00 | 1 | 1 | 23 | 187.4 | 120.0 | 14 to 15 | met |
-| 10 MHz | 0.00 | 1 | 1 | 19 | 188.7 | 112.2 | 16 to 17 | met |
-| 12.5 MHz | 0.00 | 1 | 1 | 15 | 187.1 | 100.8 | 21 to 22 | met |
-| 20 MHz | 0.00 | 1 | 1 | 0 | 183.1 | 142.6 | 33 to 34 | met |
+| 8.33 MHz | 0.00 | 1 | 1 | 23 | 187.4 | 120.2 | 14 to 15 | met |
+| 10 MHz | 0.00 | 1 | 1 | 19 | 187.6 | 112.4 | 16 to 17 | met |
+| 12.5 MHz | 0.00 | 1 | 1 | 15 | 186.2 | 101.2 | 21 to 22 | met |
+| 20 MHz | 0.00 | 1 | 1 | 0 | 182.9 | 142.3 | 33 to 34 | met |
 | 8.33 MHz | 0.50 | 1 | 1 | 22 | 189.9 | 88.9 | 14 to 15 | met |
-| 10 MHz | 0.50 | 1 | 1 | 19 | 190.2 | 131.6 | 16 to 17 | met |
-| 12.5 MHz | 0.50 | 1 | 1 | 15 | 188.4 | 126.5 | 21 to 22 | met |
-| 20 MHz | 0.50 | 1 | 1 | 9 | 174.1 | 113.8 | 33 to 34 | met |
+| 10 MHz | 0.50 | 1 | 1 | 19 | 189.0 | 131.7 | 16 to 17 | met |
+| 12.5 MHz | 0.50 | 1 | 1 | 15 | 187.1 | 126.8 | 21 to 22 | met |
+| 20 MHz | 0.50 | 1 | 1 | 9 | 173.8 | 113.8 | 33 to 34 | met |
 | 8.33 MHz | 1.00 | 1 | 2 | 22 | 189.2 | 107.1 | 14 to 15 | met |
-| 10 MHz | 1.00 | 1 | 1 | 18 | 191.2 | 99.3 | 16 to 17 | met |
-| 12.5 MHz | 1.00 | 1 | 1 | 14 | 187.6 | 87.2 | 21 to 22 | met |
-| 20 MHz | 1.00 | 1 | 1 | 9 | 186.6 | 148.2 | 33 to 34 | met |
+| 10 MHz | 1.00 | 1 | 1 | 18 | 189.4 | 99.3 | 16 to 17 | met |
+| 12.5 MHz | 1.00 | 1 | 1 | 14 | 186.1 | 87.2 | 21 to 22 | met |
+| 20 MHz | 1.00 | 1 | 1 | 9 | 185.9 | 148.2 | 33 to 34 | met |
 | 8.33 MHz | 1.50 | 1 | 1 | 21 | 189.0 | 102.3 | 14 to 15 | met |
-| 10 MHz | 1.50 | 1 | 1 | 17 | 189.6 | 89.8 | 16 to 17 | met |
-| 12.5 MHz | 1.50 | 1 | 1 | 14 | 190.3 | 114.4 | 21 to 22 | met |
-| 20 MHz | 1.50 | 1 | 1 | 8 | 183.2 | 100.8 | 33 to 34 | met |
+| 10 MHz | 1.50 | 1 | 1 | 17 | 187.7 | 89.8 | 16 to 17 | met |
+| 12.5 MHz | 1.50 | 1 | 1 | 14 | 187.9 | 114.3 | 21 to 22 | met |
+| 20 MHz | 1.50 | 1 | 1 | 8 | 182.0 | 100.7 | 33 to 34 | met |
 
 | beat | worst offset (dphi) | its first rise after sample |
 |---|---|---|
 | 8.33 MHz | 0.50 | 22 |
 | 10 MHz | 0.00 | 19 |
-| 12.5 MHz | 0.00 | 15 |
+| 12.5 MHz | 1.00 | 14 |
 | 20 MHz | 0.50 | 9 |
 
 ## ss
