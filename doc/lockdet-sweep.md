@@ -19,13 +19,13 @@ the sha256 of a covered block in its netlist, or of its deck code, differs from 
 
 CI's deck starts from the warm start recorded here, taken from the lock deck at the end of its quiet stretch: the
 settled lock phase (the phase at which the loop opened, less the residual that the banks' mean sample gives over
-A_s), the mean of each re-bias node cm over the last two logic cycles, and for each coupled node xp and xn of sspd
-(x2) and of lockdet's replica (x3) SP's or SN's voltage at the operating point less the mean voltage across its
-coupling capacitor.
+A_s), the means over the last two logic cycles of the re-bias nodes cm of sspd (x2) and lockdet's replica (x3) and
+of vcobuf's thermal nodes (x0, kelvin above ambient), and for each coupled node (xp and xn of x2 and x3, refbuf's
+input in) its driving node's voltage at the operating point less the mean voltage across its coupling capacitor.
 
 ## typ
 
-Run on commit 30ffac68012f61dcac178b969b0ff7c775e2ae21, schematic netlists.
+Run on commit efeb4e679eecb8849d45028844170fe6063c7bf6, schematic netlists.
 
 | netlist | sha256 |
 |---|---|
@@ -33,9 +33,9 @@ Run on commit 30ffac68012f61dcac178b969b0ff7c775e2ae21, schematic netlists.
 | refbuf | b3c7c96172d0b522d7a2392aca918c8b3b938ef1a4541ebb9fbe799df9624255 |
 | sspd | f6a5307043b3b04d100ac20afe865e619280d92fa224d76d851fccfea33a049d |
 | lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
-| deck | 38f453485f1ad0d3ae932038dfce53cc664e7868e3c9f34e5057ad2042e02c9a |
+| deck | f36383949519bd070002d20344fb9633060911d23870598032c4f9a7fec7e3a5 |
 
-In lock (the lock deck): A_s 0.1876 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.7 mV, 0 chain clock toggles a window; a kicked sample carries -10.6 % into sspd's next and -1.5 % into the replica's next.
+In lock (the lock deck): A_s 0.1876 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.7 mV, 0 chain clock toggles a window; a kicked sample carries -10.6 % into sspd's next and -1.5 % into the replica's next. The decks count, refhigh, refstop, sweep0, sweep1, sweep2, sweep3 were not run again: their waveforms are those of the sweep run on commit 30ffac68012f61dcac178b969b0ff7c775e2ae21, whose deck texts are the ones this code writes.
 
 | lock deck figure | value |
 |---|---|
@@ -50,6 +50,9 @@ In lock (the lock deck): A_s 0.1876 V/rad over a 0.20 rad step below lock, the r
 | x2.xn | 0.474017 |
 | x3.xp | 0.473882 |
 | x3.xn | 0.474228 |
+| x1.in | 0.633574 |
+| x0.xqp.t | 4.519021 |
+| x0.xqn.t | 4.524959 |
 
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|
