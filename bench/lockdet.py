@@ -99,6 +99,11 @@ BEATS = (("8p3", F_REF / 24), ("10", F_REF / 20), ("12p5", F_REF / 16), ("20", F
 COUNT_BEAT = F_REF / 10
 COUNT_STEP = 250e-12          # at 500 ps FLAG never rose at typ; 250 ps puts it within 0.01 % of 100 ps
 START_SETTLE = 20e-9          # from the start, before the first beat's period and the count's train
+# CI's count deck moves its carrier's phase by whole pairs of samples, so that each bank keeps its samples of the
+# beat, until the first toggle comes within COUNT_LEAD of RST's fall plus two samples, from the sweep's count deck's
+# first toggle; the deck then stops COUNT_TAIL after the 16th would come.
+COUNT_LEAD = 2e-9
+COUNT_TAIL = 10e-9
 TRAIN_TOLERANCE = 1e-9
 
 # BEAT CASES
@@ -156,7 +161,7 @@ LOSS_SAVED = ["ref", "ckr", "cks0", "cks1", "lost"]
 # slides across the REF edges. VDD carries the ripple row's 50 mV pp at 50 MHz.
 REF_TONES = [(0.03, 37e6), (0.03, 3.17e9)]                     # (V pp, Hz)
 VDD_RIPPLE = (0.05, 50e6)                                      # (V pp, Hz)
-LOSS_DECKS = (("refstop", 24, False), ("refhigh", 8, True))    # (deck, REF rising edges, stopped high)
+LOSS_DECKS = (("refstop", 12, False), ("refhigh", 8, True))    # (deck, REF rising edges, stopped high)
 LOSS_SPAN = 70e-9             # run on after the last REF rising edge
 LOSS_GUARD = 1e-9             # CKR edges later than this after the last REF edge count as chatter
 
@@ -623,12 +628,13 @@ def sha256(text):
 
 
 def deck_code(corner):
-    """The deck code's canonical text, without include lines: CI's deck for a fixed set of cases and warm start, and
-    the sweep's lock deck, whose warm start and A_s CI takes from the record."""
+    """The deck code's canonical text, without include lines: CI's deck for a fixed set of cases and warm start, CI's
+    count deck for a fixed first toggle, and the sweep's lock deck, whose warm start and A_s CI takes from the
+    record."""
     worst = {name: (0.0, beat_samples(beat) // 2 if name in NEEDS_FLAG else None) for name, beat in BEATS}
     warm = dict([(WARM_PHASE, 1.0)] + [(node, 0.5) for node, _ in WARM_NODES])
     (_, text), _ = ci_job(corner, worst, warm, 0.2)
-    text += lock_job(corner)[1]
+    text += lock_job(corner)[1] + count_job(corner, 0.2, 0.6, 30e-9)[1]
     return "".join(line + "\n" for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
@@ -659,6 +665,7 @@ CASES_HEAD = ("| beat | offset (dphi) | g rises a period | CMP rises a period | 
 WORST_HEAD = "| beat | worst offset (dphi) | its first rise after sample |"
 SLOPE_HEAD = "| lock deck figure | value |"
 WARM_HEAD = "| warm start | value |"
+COUNT_HEAD = "| count deck figure | value |"
 RECORD_NOTE = """# Lock detector beat sweep
 
 This record is written by the lockdet bench's sweep run (bench/lockdet.py, `make lockdet-sweep CORNER=typ`), one
@@ -683,10 +690,12 @@ settled lock phase (the phase at which the loop opened, less the residual that t
 A_s), the means over the last two logic cycles of the re-bias nodes cm of sspd (x2) and lockdet's replica (x3) and
 of vcobuf's thermal nodes (x0, kelvin above ambient), and for each coupled node (xp and xn of x2 and x3, refbuf's
 input in) its driving node's voltage at the operating point less the mean voltage across its coupling capacitor.
+CI's count deck brings the beat forward by whole pairs of samples from the sweep count deck's first toggle after
+RST falls, recorded here.
 """
 
 
-def render_section(corner_name, commit, changed, sums, cases, worst, lock_line, slope=None, warm=None):
+def render_section(corner_name, commit, changed, sums, cases, worst, lock_line, slope=None, warm=None, first=None):
     """The record's section of one corner, as lines."""
     lines = ["## %s" % corner_name, ""]
     where = "Run on commit %s, schematic netlists." % commit
@@ -700,6 +709,8 @@ def render_section(corner_name, commit, changed, sums, cases, worst, lock_line, 
     if warm is not None:
         lines += [WARM_HEAD, "|---|---|", "| %s | %.6f |" % (WARM_PHASE, warm[WARM_PHASE])]
         lines += ["| %s | %.6f |" % (node, warm[node]) for node, _ in WARM_NODES] + [""]
+    if first is not None:
+        lines += [COUNT_HEAD, "|---|---|", "| first_rise_ns | %.4f |" % (first * 1e9), ""]
     lines += [CASES_HEAD, "|---|---|---|---|---|---|---|---|---|"]
     for case in cases:
         if case.get("failed"):
@@ -790,7 +801,15 @@ def parse_section(lines, corner_name):
         slope = None
     if slope is None or not 0.02 < slope < 1:
         raise sim.SimulationError("%s: garbled or missing as_v_per_rad %s" % (where, rows))
-    return {"sums": sums, "worst": worst, "slope": slope, "warm": parse_warm(table_rows(lines, WARM_HEAD, where), where)}
+    rows = table_rows(lines, COUNT_HEAD, where)
+    try:
+        first = float(rows[0][1]) * 1e-9 if len(rows) == 1 and rows[0][0] == "first_rise_ns" else None
+    except (ValueError, IndexError):
+        first = None
+    if first is None or not RELEASE_GUARD < first <= RELEASE_GUARD + 1 / COUNT_BEAT:
+        raise sim.SimulationError("%s: garbled or missing first_rise_ns %s" % (where, rows))
+    return {"sums": sums, "worst": worst, "slope": slope, "warm": parse_warm(table_rows(lines, WARM_HEAD, where), where),
+            "first": first}
 
 
 def parse_warm(rows, where):
@@ -1106,7 +1125,8 @@ def count_figures(corner):
                                                       flag_delay * 1e9, periods), file=sys.stderr)
     if len(offsets) != 1:
         raise sim.SimulationError("count: %d chain clock rises a beat period, expected one" % len(offsets))
-    return {"count": len(counted), "flag_time": (until - T_RELEASE) if flag_rises else None, "flag_delay": flag_delay}
+    return {"count": len(counted), "flag_time": (until - T_RELEASE) if flag_rises else None, "flag_delay": flag_delay,
+            "first": counted[0] - T_RELEASE if counted else None}
 
 
 def loss_jobs(corner):
@@ -1136,11 +1156,27 @@ def loss_figures(corner):
     return found
 
 
-def count_job(corner, slope, sp_vpp):
-    """The chain to FLAG on the aliased 20 MHz beat, its carrier scaled by A_s over SP's peak."""
-    stop = T_RELEASE + FLAG_COUNT / COUNT_BEAT + 15e-9
-    return deck(corner, "count", body(corner, 0.0, (), int(stop / T_REF) + 2, rst_fall=T_RELEASE,
+def count_job(corner, slope, sp_vpp, first=None):
+    """The chain to FLAG on the aliased 20 MHz beat, its carrier scaled by A_s over SP's peak. With first, the time
+    of the sweep's first toggle after RST falls, the beat comes earlier by the pairs of samples that count_shift
+    gives and the deck stops COUNT_TAIL after the 16th toggle is due."""
+    if first is None:
+        phase, stop = 0.0, T_RELEASE + FLAG_COUNT / COUNT_BEAT + 15e-9
+    else:
+        shift = count_shift(first)
+        phase = -2 * math.pi * COUNT_BEAT * T_REF * shift
+        stop = T_RELEASE + first - shift * T_REF + (FLAG_COUNT - 1) / COUNT_BEAT + COUNT_TAIL
+    return deck(corner, "count", body(corner, phase, (), int(stop / T_REF) + 2, rst_fall=T_RELEASE,
                                       frequency=F_REF - COUNT_BEAT, scale=slope / (sp_vpp / 2)), stop, COUNT_STEP)
+
+
+def count_shift(first):
+    """Samples, an even count, by which CI's count deck brings the first toggle forward from `first` after RST
+    falls, keeping it at least RELEASE_GUARD plus COUNT_LEAD after the fall; a first toggle outside one beat period
+    after RELEASE_GUARD fails."""
+    if not RELEASE_GUARD < first <= RELEASE_GUARD + 1 / COUNT_BEAT:
+        raise sim.SimulationError("count: the sweep's first toggle %.3g s after RST lies outside one beat period" % first)
+    return 2 * int(math.floor((first - RELEASE_GUARD - COUNT_LEAD) / (2 * T_REF)))
 
 
 def beat_row(name, window, counted):
@@ -1185,7 +1221,8 @@ def run_ci(corner):
     # LOCK, WORST CASES AND LOSS
     warm = record["warm"]
     print("warm start: lock phase %.4f rad, %s" % (warm[WARM_PHASE], ", ".join(
-        "%s %.4f V" % (node, warm[node]) for node, _ in WARM_NODES)), file=sys.stderr)
+        "%s %.4f %s" % (node, warm[node], "K" if node in WARM_KELVIN else "V") for node, _ in WARM_NODES)),
+          file=sys.stderr)
     job, segments = ci_job(corner, record["worst"], warm, record["slope"])
     jobs = [job] + loss_jobs(corner)
     sim.run_decks(jobs)
@@ -1206,7 +1243,9 @@ def run_ci(corner):
     # The count deck's carrier is scaled by the sweep's A_s from its step below lock, as the sweep's count deck is: a
     # carrier 6 % smaller (the 8.33 MHz fit's A_s) lost a count at ff (failure note 103).
     print("count: carrier scaled by the sweep's A_s %.4f V/rad" % record["slope"], file=sys.stderr)
-    count_deck = count_job(corner, record["slope"], quiet["sp_vpp"])
+    count_deck = count_job(corner, record["slope"], quiet["sp_vpp"], record["first"])
+    print("count: beat brought %d samples forward from the sweep's first toggle %.2f ns after RST"
+          % (count_shift(record["first"]), record["first"] * 1e9), file=sys.stderr)
     sim.run_decks([count_deck])
     count = count_figures(corner)
     counted = count["count"] == FLAG_COUNT and count["flag_time"] is not None
@@ -1340,7 +1379,8 @@ def run_sweep(corner, reuse=None):
                       "deck texts are the ones this code writes." % (", ".join(sorted(reused)), earlier))
     write_record(RECORD, corner.name, render_section(corner.name, commit, changed, sums, cases, worst, lock_line,
                                                      lock["slope"] if lock is not None else None,
-                                                     lock["warm"] if lock is not None else None))
+                                                     lock["warm"] if lock is not None else None,
+                                                     count["first"] if counted else None))
     print("sweep record written for %s on %s" % (corner.name, commit), file=sys.stderr)
     names = [os.path.basename(folder) for folder, _ in jobs if os.path.basename(folder) not in failed]
     print("all decks: %.0f s CPU" % deck_cpu(corner, names), file=sys.stderr)
