@@ -1290,7 +1290,6 @@ def pinned_op(log):
 
 def run_sweep(corner, reuse=None):
     commit, changed = git_commit(RECORD_FILES)
-    earlier = recorded_commit(RECORD, corner.name)[0] if reuse else None
     reused = []
 
     # LOCK, EVERY CASE AND LOSS
@@ -1375,8 +1374,8 @@ def run_sweep(corner, reuse=None):
     if count is None or not counted:
         lock_line += " The chain did not count exactly %d toggles to FLAG, so no window count can be met." % FLAG_COUNT
     if reused:
-        lock_line += (" The decks %s were not run again: their waveforms are those of the sweep run on commit %s, whose "
-                      "deck texts are the ones this code writes." % (", ".join(sorted(reused)), earlier))
+        lock_line += (" The decks %s were not run again: their waveforms are those of earlier sweep runs of the same deck "
+                      "texts (bench/lockdet.py --reuse)." % ", ".join(sorted(reused)))
     write_record(RECORD, corner.name, render_section(corner.name, commit, changed, sums, cases, worst, lock_line,
                                                      lock["slope"] if lock is not None else None,
                                                      lock["warm"] if lock is not None else None,
@@ -1438,20 +1437,6 @@ def reuse_deck(job, reuse):
     if bad:
         raise sim.SimulationError("%s: the reused run failed (%s)" % (name, ", ".join(bad)))
     return True
-
-
-def recorded_commit(path, corner_name):
-    """The commit and changed files that the record gives for a corner's sweep run."""
-    if not os.path.isfile(path):
-        raise sim.SimulationError("no sweep record to reuse")
-    with open(path) as handle:
-        _, sections = split_sections(handle.read())
-    for line in sections.get(corner_name, []):
-        if line.startswith("Run on commit "):
-            words = line.split()
-            changed = line.split("uncommitted changes to ", 1)[1].rstrip(".").split(", ") if "uncommitted" in line else []
-            return words[3].rstrip(","), changed
-    raise sim.SimulationError("the sweep record names no commit at %s" % corner_name)
 
 
 def run():
