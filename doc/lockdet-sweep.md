@@ -22,10 +22,12 @@ settled lock phase (the phase at which the loop opened, less the residual that t
 A_s), the means over the last two logic cycles of the re-bias nodes cm of sspd (x2) and lockdet's replica (x3) and
 of vcobuf's thermal nodes (x0, kelvin above ambient), and for each coupled node (xp and xn of x2 and x3, refbuf's
 input in) its driving node's voltage at the operating point less the mean voltage across its coupling capacitor.
+CI's count deck brings the beat forward by whole pairs of samples from the sweep count deck's first toggle after
+RST falls, recorded here.
 
 ## typ
 
-Run on commit efeb4e679eecb8849d45028844170fe6063c7bf6, schematic netlists.
+Run on commit 8b981dd14aca69dc18f9f75435033ca71c4f20df, schematic netlists.
 
 | netlist | sha256 |
 |---|---|
@@ -33,9 +35,9 @@ Run on commit efeb4e679eecb8849d45028844170fe6063c7bf6, schematic netlists.
 | refbuf | b3c7c96172d0b522d7a2392aca918c8b3b938ef1a4541ebb9fbe799df9624255 |
 | sspd | f6a5307043b3b04d100ac20afe865e619280d92fa224d76d851fccfea33a049d |
 | lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
-| deck | f36383949519bd070002d20344fb9633060911d23870598032c4f9a7fec7e3a5 |
+| deck | 93acde5d583ef5fd5d782d131bd7708222ac89f12fa51b1537d6e4c01c88c8ce |
 
-In lock (the lock deck): A_s 0.1876 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.7 mV, 0 chain clock toggles a window; a kicked sample carries -10.6 % into sspd's next and -1.5 % into the replica's next. The decks count, refhigh, refstop, sweep0, sweep1, sweep2, sweep3 were not run again: their waveforms are those of the sweep run on commit 30ffac68012f61dcac178b969b0ff7c775e2ae21, whose deck texts are the ones this code writes.
+In lock (the lock deck): A_s 0.1876 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.7 mV, 0 chain clock toggles a window; a kicked sample carries -10.6 % into sspd's next and -1.5 % into the replica's next. The decks count, lock, refhigh, refstop, sweep0, sweep1, sweep2, sweep3 were not run again: their waveforms are those of earlier sweep runs of the same deck texts (bench/lockdet.py --reuse).
 
 | lock deck figure | value |
 |---|---|
@@ -53,6 +55,10 @@ In lock (the lock deck): A_s 0.1876 V/rad over a 0.20 rad step below lock, the r
 | x1.in | 0.633574 |
 | x0.xqp.t | 4.519021 |
 | x0.xqn.t | 4.524959 |
+
+| count deck figure | value |
+|---|---|
+| first_rise_ns | 28.0649 |
 
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|
