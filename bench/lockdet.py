@@ -6,15 +6,17 @@ refdet on CKR in the loss decks. Every 6.4 GHz deck runs on a fixed step of T_vc
 A beat case is a beat and its offset to the sampling grid. The sweep (`make lockdet-sweep CORNER=...`, --run sweep)
 runs every beat at every offset of SWEEP_OFFSETS over a whole period, and the lock deck with its kicked sample and
 its phase step for A_s. It writes its corner's part of doc/lockdet-sweep.md: the sha256 of the netlists it ran on,
-every case with its chain clock and CMP rises and its window counts, and the worst case of each beat.
+every case with its chain clock and CMP rises and its window counts, the worst case of each beat, the lock deck's
+settled state for CI's warm start and the count deck's first toggle. With --reuse it takes each deck whose text is
+unchanged from an earlier sweep run's folder and runs the others.
 
 CI (--run ci, the default) first checks that the covered blocks and the deck code still match the sweep's record,
 and fails if not, so that a design change reruns the sweep. One deck then starts from the in-lock state in which the
 sweep's lock deck ends its quiet stretch (WARM START), trims the phase until RST falls, runs the quiet stretch and
 then each beat's worst case: the 8.33 MHz beat over a whole period, since only a whole period bounds its count from
 above, and each beat that must raise FLAG over the three samples around the chain clock's rise that the sweep
-found, which bounds its count from below. The count deck, its carrier scaled by the sweep's A_s, and the two loss
-decks run as in the sweep. Toggles are the rises at VDD/2 of g, the clock of lockdet's toggle chain, in the beat
+found, which bounds its count from below. The count deck, its carrier scaled by the sweep's A_s, runs as in the
+sweep but with its beat brought forward to the first toggle, and the two loss decks run as in the sweep. Toggles are the rises at VDD/2 of g, the clock of lockdet's toggle chain, in the beat
 cases, the quiet stretch and the count deck. CMP's rises are printed beside them: at typ CMP dips across VDD/2 for
 70 ps at one beat case where g does not (failure note 100). The trip levels are those of CMP's rises.
 """
