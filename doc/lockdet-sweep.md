@@ -19,11 +19,9 @@ the sha256 of a covered block in its netlist, or of its deck code, differs from 
 
 CI's deck starts from the warm start recorded here, taken from the lock deck at the end of its quiet stretch: the
 settled lock phase (the phase at which the loop opened, less the residual that the banks' mean sample gives over
-A_s), the means over the last two logic cycles of the re-bias nodes cm of sspd (x2) and lockdet's replica (x3) and
-of vcobuf's thermal nodes (x0, kelvin above ambient), and for each coupled node (xp and xn of x2 and x3, refbuf's
-input in) its driving node's voltage at the operating point less the mean voltage across its coupling capacitor.
-CI's count deck brings the beat forward by whole pairs of samples from the sweep count deck's first toggle after
-RST falls, recorded here.
+A_s), the mean of each re-bias node cm over the last two logic cycles, and for each coupled node xp and xn of sspd
+(x2) and of lockdet's replica (x3) SP's or SN's voltage at the operating point less the mean voltage across its
+coupling capacitor.
 
 ## typ
 
@@ -88,7 +86,7 @@ In lock (the lock deck): A_s 0.1876 V/rad over a 0.20 rad step below lock, the r
 
 ## ss
 
-Run on commit 2c399c8ea97a53d8444804c11d439163009c60c0, schematic netlists.
+Run on commit d3e8051b90c2b3920097c077e2c09358a95027a6, schematic netlists.
 
 | netlist | sha256 |
 |---|---|
@@ -96,7 +94,7 @@ Run on commit 2c399c8ea97a53d8444804c11d439163009c60c0, schematic netlists.
 | refbuf | b3c7c96172d0b522d7a2392aca918c8b3b938ef1a4541ebb9fbe799df9624255 |
 | sspd | f6a5307043b3b04d100ac20afe865e619280d92fa224d76d851fccfea33a049d |
 | lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
-| deck | 4cf6c798df9688e3ec1e6078b6b435900ba0ab1f100d512ef83e7b264a0bbbb4 |
+| deck | f621938eae80129206cd23ebbe5435b3036b245ec26727774d9cea5c75ec0742 |
 
 In lock (the lock deck): A_s 0.1226 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 10.2 mV, 0 chain clock toggles a window; a kicked sample carries -10.4 % into sspd's next and -4.4 % into the replica's next.
 
@@ -104,24 +102,37 @@ In lock (the lock deck): A_s 0.1226 V/rad over a 0.20 rad step below lock, the r
 |---|---|
 | as_v_per_rad | 0.122557 |
 
+| warm start | value |
+|---|---|
+| lock_phase_rad | -0.520308 |
+| x2.cm | 0.483064 |
+| x3.cm | 0.483281 |
+| x2.xp | 0.456375 |
+| x2.xn | 0.456538 |
+| x3.xp | 0.456622 |
+| x3.xn | 0.456776 |
+| x1.in | 0.605089 |
+| x0.xqp.t | 3.861782 |
+| x0.xqn.t | 3.862194 |
+
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|
 | 8.33 MHz | 0.00 | 1 | 1 | 1 | 123.8 | 96.6 | 14 to 15 | met |
-| 10 MHz | 0.00 | 1 | 1 | 1 | 126.7 | 98.5 | 16 to 17 | met |
-| 12.5 MHz | 0.00 | 1 | 2 | 1 | 123.9 | -16.1 | 21 to 22 | met |
-| 20 MHz | 0.00 | 1 | 1 | 1 | 120.1 | 116.2 | 33 to 34 | met |
+| 10 MHz | 0.00 | 1 | 1 | 1 | 126.2 | 97.8 | 16 to 17 | met |
+| 12.5 MHz | 0.00 | 1 | 2 | 1 | 123.6 | -16.3 | 21 to 22 | met |
+| 20 MHz | 0.00 | 1 | 1 | 1 | 120.3 | 116.5 | 33 to 34 | met |
 | 8.33 MHz | 0.50 | 1 | 1 | 0 | 123.5 | 75.5 | 14 to 15 | met |
-| 10 MHz | 0.50 | 1 | 1 | 0 | 126.4 | 73.7 | 16 to 17 | met |
-| 12.5 MHz | 0.50 | 1 | 1 | 0 | 125.9 | 77.4 | 21 to 22 | met |
-| 20 MHz | 0.50 | 1 | 1 | 0 | 123.8 | 87.2 | 33 to 34 | met |
+| 10 MHz | 0.50 | 1 | 1 | 1 | 125.8 | 109.8 | 16 to 17 | met |
+| 12.5 MHz | 0.50 | 1 | 1 | 0 | 125.3 | 76.5 | 21 to 22 | met |
+| 20 MHz | 0.50 | 1 | 1 | 0 | 123.8 | 87.3 | 33 to 34 | met |
 | 8.33 MHz | 1.00 | 1 | 0 | 23 | 122.8 | none | 14 to 15 | met |
-| 10 MHz | 1.00 | 1 | 1 | 0 | 126.1 | 89.3 | 16 to 17 | met |
-| 12.5 MHz | 1.00 | 1 | 1 | 0 | 127.7 | 96.3 | 21 to 22 | met |
-| 20 MHz | 1.00 | 1 | 1 | 0 | 119.3 | 112.3 | 33 to 34 | met |
-| 8.33 MHz | 1.50 | 1 | 1 | 23 | 122.1 | 79.4 | 14 to 15 | met |
-| 10 MHz | 1.50 | 1 | 2 | 19 | 128.7 | -5.3 | 16 to 17 | met |
-| 12.5 MHz | 1.50 | 1 | 1 | 15 | 129.1 | 86.1 | 21 to 22 | met |
-| 20 MHz | 1.50 | 1 | 1 | 9 | 125.2 | 98.2 | 33 to 34 | met |
+| 10 MHz | 1.00 | 1 | 1 | 0 | 125.2 | 88.0 | 16 to 17 | met |
+| 12.5 MHz | 1.00 | 1 | 1 | 0 | 127.0 | 95.2 | 21 to 22 | met |
+| 20 MHz | 1.00 | 1 | 1 | 0 | 119.0 | 112.0 | 33 to 34 | met |
+| 8.33 MHz | 1.50 | 1 | 1 | 23 | 122.1 | 79.5 | 14 to 15 | met |
+| 10 MHz | 1.50 | 2 | 1 | 19 | 127.6 | 82.3 | 32 to 34 | met |
+| 12.5 MHz | 1.50 | 1 | 1 | 15 | 127.9 | 86.2 | 21 to 22 | met |
+| 20 MHz | 1.50 | 1 | 1 | 9 | 124.3 | 98.1 | 33 to 34 | met |
 
 | beat | worst offset (dphi) | its first rise after sample |
 |---|---|---|
