@@ -19,9 +19,11 @@ the sha256 of a covered block in its netlist, or of its deck code, differs from 
 
 CI's deck starts from the warm start recorded here, taken from the lock deck at the end of its quiet stretch: the
 settled lock phase (the phase at which the loop opened, less the residual that the banks' mean sample gives over
-A_s), the mean of each re-bias node cm over the last two logic cycles, and for each coupled node xp and xn of sspd
-(x2) and of lockdet's replica (x3) SP's or SN's voltage at the operating point less the mean voltage across its
-coupling capacitor.
+A_s), the means over the last two logic cycles of the re-bias nodes cm of sspd (x2) and lockdet's replica (x3) and
+of vcobuf's thermal nodes (x0, kelvin above ambient), and for each coupled node (xp and xn of x2 and x3, refbuf's
+input in) its driving node's voltage at the operating point less the mean voltage across its coupling capacitor.
+CI's count deck brings the beat forward by whole pairs of samples from the sweep count deck's first toggle after
+RST falls, recorded here.
 
 ## typ
 
@@ -86,7 +88,7 @@ In lock (the lock deck): A_s 0.1876 V/rad over a 0.20 rad step below lock, the r
 
 ## ss
 
-Run on commit d3e8051b90c2b3920097c077e2c09358a95027a6, schematic netlists.
+Run on commit c21cc9ef42b21c10576f787c44100009d5159a60, schematic netlists.
 
 | netlist | sha256 |
 |---|---|
@@ -94,9 +96,9 @@ Run on commit d3e8051b90c2b3920097c077e2c09358a95027a6, schematic netlists.
 | refbuf | b3c7c96172d0b522d7a2392aca918c8b3b938ef1a4541ebb9fbe799df9624255 |
 | sspd | f6a5307043b3b04d100ac20afe865e619280d92fa224d76d851fccfea33a049d |
 | lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
-| deck | f621938eae80129206cd23ebbe5435b3036b245ec26727774d9cea5c75ec0742 |
+| deck | 83854fe77ccfd64bb8c967ae853b858422be388201de0afeed15131ba6490fa6 |
 
-In lock (the lock deck): A_s 0.1226 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 10.2 mV, 0 chain clock toggles a window; a kicked sample carries -10.4 % into sspd's next and -4.4 % into the replica's next.
+In lock (the lock deck): A_s 0.1226 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 10.2 mV, 0 chain clock toggles a window; a kicked sample carries -10.4 % into sspd's next and -4.4 % into the replica's next. The decks count, lock, refhigh, sweep0, sweep1, sweep2, sweep3 were not run again: their waveforms are those of earlier sweep runs of the same deck texts (bench/lockdet.py --reuse).
 
 | lock deck figure | value |
 |---|---|
@@ -114,6 +116,10 @@ In lock (the lock deck): A_s 0.1226 V/rad over a 0.20 rad step below lock, the r
 | x1.in | 0.605089 |
 | x0.xqp.t | 3.861782 |
 | x0.xqn.t | 3.862194 |
+
+| count deck figure | value |
+|---|---|
+| first_rise_ns | 31.3550 |
 
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|
