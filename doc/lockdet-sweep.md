@@ -22,8 +22,6 @@ settled lock phase (the phase at which the loop opened, less the residual that t
 A_s), the means over the last two logic cycles of the re-bias nodes cm of sspd (x2) and lockdet's replica (x3) and
 of vcobuf's thermal nodes (x0, kelvin above ambient), and for each coupled node (xp and xn of x2 and x3, refbuf's
 input in) its driving node's voltage at the operating point less the mean voltage across its coupling capacitor.
-CI's count deck brings the beat forward by whole pairs of samples from the sweep count deck's first toggle after
-RST falls, recorded here.
 
 ## typ
 
@@ -149,7 +147,7 @@ In lock (the lock deck): A_s 0.1226 V/rad over a 0.20 rad step below lock, the r
 
 ## ff
 
-Run on commit 2c399c8ea97a53d8444804c11d439163009c60c0, schematic netlists.
+Run on commit efeb4e679eecb8849d45028844170fe6063c7bf6, schematic netlists.
 
 | netlist | sha256 |
 |---|---|
@@ -157,7 +155,7 @@ Run on commit 2c399c8ea97a53d8444804c11d439163009c60c0, schematic netlists.
 | refbuf | b3c7c96172d0b522d7a2392aca918c8b3b938ef1a4541ebb9fbe799df9624255 |
 | sspd | f6a5307043b3b04d100ac20afe865e619280d92fa224d76d851fccfea33a049d |
 | lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
-| deck | ccb57c1d796eac287b41225d2d43e5a17a27784123e7b3b2b29f25aefd39aca8 |
+| deck | 7c2dc1219c4bb9b506f09f822901241436263184f6ceadea77679e6e386daead |
 
 In lock (the lock deck): A_s 0.2461 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 14.6 mV, 0 chain clock toggles a window; a kicked sample carries -10.2 % into sspd's next and 3.0 % into the replica's next.
 
@@ -165,22 +163,35 @@ In lock (the lock deck): A_s 0.2461 V/rad over a 0.20 rad step below lock, the r
 |---|---|
 | as_v_per_rad | 0.246131 |
 
+| warm start | value |
+|---|---|
+| lock_phase_rad | 3.051535 |
+| x2.cm | 0.527782 |
+| x3.cm | 0.527966 |
+| x2.xp | 0.491936 |
+| x2.xn | 0.492496 |
+| x3.xp | 0.492150 |
+| x3.xn | 0.492707 |
+| x1.in | 0.668062 |
+| x0.xqp.t | 5.199675 |
+| x0.xqn.t | 5.198558 |
+
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|
 | 8.33 MHz | 0.00 | 1 | 1 | 14 | 232.1 | 120.8 | 14 to 15 | met |
 | 10 MHz | 0.00 | 1 | 1 | 11 | 229.0 | 88.0 | 16 to 17 | met |
 | 12.5 MHz | 0.00 | 1 | 1 | 9 | 224.8 | 102.2 | 21 to 22 | met |
-| 20 MHz | 0.00 | 1 | 1 | 6 | 211.7 | 132.5 | 33 to 34 | met |
+| 20 MHz | 0.00 | 1 | 1 | 6 | 211.8 | 132.5 | 33 to 34 | met |
 | 8.33 MHz | 0.50 | 1 | 1 | 13 | 231.9 | 106.0 | 14 to 15 | met |
 | 10 MHz | 0.50 | 1 | 1 | 11 | 225.9 | 118.6 | 16 to 17 | met |
-| 12.5 MHz | 0.50 | 1 | 1 | 9 | 223.8 | 137.6 | 21 to 22 | met |
-| 20 MHz | 0.50 | 1 | 1 | 5 | 218.4 | 91.2 | 33 to 34 | met |
+| 12.5 MHz | 0.50 | 1 | 1 | 9 | 223.8 | 137.7 | 21 to 22 | met |
+| 20 MHz | 0.50 | 1 | 1 | 5 | 218.4 | 91.3 | 33 to 34 | met |
 | 8.33 MHz | 1.00 | 1 | 1 | 13 | 231.8 | 131.9 | 14 to 15 | met |
-| 10 MHz | 1.00 | 1 | 1 | 11 | 229.1 | 148.2 | 16 to 17 | met |
-| 12.5 MHz | 1.00 | 1 | 1 | 8 | 224.5 | 89.4 | 21 to 22 | met |
+| 10 MHz | 1.00 | 1 | 1 | 11 | 229.0 | 148.2 | 16 to 17 | met |
+| 12.5 MHz | 1.00 | 1 | 1 | 8 | 224.6 | 89.5 | 21 to 22 | met |
 | 20 MHz | 1.00 | 1 | 1 | 5 | 206.7 | 142.5 | 33 to 34 | met |
 | 8.33 MHz | 1.50 | 1 | 1 | 12 | 229.3 | 94.7 | 14 to 15 | met |
-| 10 MHz | 1.50 | 1 | 1 | 10 | 228.7 | 107.5 | 16 to 17 | met |
+| 10 MHz | 1.50 | 1 | 1 | 10 | 228.7 | 107.6 | 16 to 17 | met |
 | 12.5 MHz | 1.50 | 1 | 1 | 8 | 220.3 | 127.2 | 21 to 22 | met |
 | 20 MHz | 1.50 | 1 | 1 | 5 | 217.6 | 186.4 | 33 to 34 | met |
 
