@@ -22,6 +22,8 @@ settled lock phase (the phase at which the loop opened, less the residual that t
 A_s), the means over the last two logic cycles of the re-bias nodes cm of sspd (x2) and lockdet's replica (x3) and
 of vcobuf's thermal nodes (x0, kelvin above ambient), and for each coupled node (xp and xn of x2 and x3, refbuf's
 input in) its driving node's voltage at the operating point less the mean voltage across its coupling capacitor.
+CI's count deck brings the beat forward by whole pairs of samples from the sweep count deck's first toggle after
+RST falls, recorded here.
 
 ## typ
 
@@ -147,7 +149,7 @@ In lock (the lock deck): A_s 0.1226 V/rad over a 0.20 rad step below lock, the r
 
 ## ff
 
-Run on commit efeb4e679eecb8849d45028844170fe6063c7bf6, schematic netlists.
+Run on commit 12dae3acba3542e7f6ff3b534d72dbda5683d904, schematic netlists.
 
 | netlist | sha256 |
 |---|---|
@@ -155,9 +157,9 @@ Run on commit efeb4e679eecb8849d45028844170fe6063c7bf6, schematic netlists.
 | refbuf | b3c7c96172d0b522d7a2392aca918c8b3b938ef1a4541ebb9fbe799df9624255 |
 | sspd | f6a5307043b3b04d100ac20afe865e619280d92fa224d76d851fccfea33a049d |
 | lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
-| deck | 7c2dc1219c4bb9b506f09f822901241436263184f6ceadea77679e6e386daead |
+| deck | a4820cbc38a854f8239a72d37b18daf567e772b502a20aa930a0cf052090189d |
 
-In lock (the lock deck): A_s 0.2461 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 14.6 mV, 0 chain clock toggles a window; a kicked sample carries -10.2 % into sspd's next and 3.0 % into the replica's next.
+In lock (the lock deck): A_s 0.2461 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 14.6 mV, 0 chain clock toggles a window; a kicked sample carries -10.2 % into sspd's next and 3.0 % into the replica's next. The decks count, lock, refhigh, sweep0, sweep1, sweep2, sweep3 were not run again: their waveforms are those of earlier sweep runs of the same deck texts (bench/lockdet.py --reuse).
 
 | lock deck figure | value |
 |---|---|
@@ -175,6 +177,10 @@ In lock (the lock deck): A_s 0.2461 V/rad over a 0.20 rad step below lock, the r
 | x1.in | 0.668062 |
 | x0.xqp.t | 5.199675 |
 | x0.xqn.t | 5.198558 |
+
+| count deck figure | value |
+|---|---|
+| first_rise_ns | 26.7692 |
 
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|
