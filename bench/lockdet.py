@@ -6,17 +6,17 @@ refdet on CKR in the loss decks. Every 6.4 GHz deck runs on a fixed step of T_vc
 A beat case is a beat and its offset to the sampling grid. The sweep (`make lockdet-sweep CORNER=...`, --run sweep)
 runs every beat at every offset of SWEEP_OFFSETS over a whole period, and the lock deck with its kicked sample and
 its phase step for A_s. It writes its corner's part of doc/lockdet-sweep.md: the sha256 of the netlists it ran on,
-every case with its chain clock and CMP rises and its window counts, the worst case of each beat, the lock deck's
-settled state for CI's warm start and the count deck's first toggle. With --reuse it takes each deck whose text is
-unchanged from an earlier sweep run's folder and runs the others.
+every case with its chain clock and CMP rises and its window counts, the worst case of each beat, and the lock
+deck's settled state for CI's warm start. With --reuse it takes each deck whose text is unchanged from an earlier
+sweep run's folder and runs the others.
 
 CI (--run ci, the default) first checks that the covered blocks and the deck code still match the sweep's record,
 and fails if not, so that a design change reruns the sweep. One deck then starts from the in-lock state in which the
 sweep's lock deck ends its quiet stretch (WARM START), trims the phase until RST falls, runs the quiet stretch and
 then each beat's worst case: the 8.33 MHz beat over a whole period, since only a whole period bounds its count from
 above, and each beat that must raise FLAG over the three samples around the chain clock's rise that the sweep
-found, which bounds its count from below. The count deck, its carrier scaled by the sweep's A_s, runs as in the
-sweep but with its beat brought forward to the first toggle, and the two loss decks run as in the sweep. Toggles are the rises at VDD/2 of g, the clock of lockdet's toggle chain, in the beat
+found, which bounds its count from below. The count deck, its carrier scaled by the sweep's A_s, and the two loss
+decks run as in the sweep. Toggles are the rises at VDD/2 of g, the clock of lockdet's toggle chain, in the beat
 cases, the quiet stretch and the count deck. CMP's rises are printed beside them: at typ CMP dips across VDD/2 for
 70 ps at one beat case where g does not (failure note 100). The trip levels are those of CMP's rises.
 """
@@ -101,11 +101,6 @@ BEATS = (("8p3", F_REF / 24), ("10", F_REF / 20), ("12p5", F_REF / 16), ("20", F
 COUNT_BEAT = F_REF / 10
 COUNT_STEP = 250e-12          # at 500 ps FLAG never rose at typ; 250 ps puts it within 0.01 % of 100 ps
 START_SETTLE = 20e-9          # from the start, before the first beat's period and the count's train
-# CI's count deck moves its carrier's phase by whole pairs of samples, so that each bank keeps its samples of the
-# beat, until the first toggle comes within COUNT_LEAD of RST's fall plus two samples, from the sweep's count deck's
-# first toggle; the deck then stops COUNT_TAIL after the 16th would come.
-COUNT_LEAD = 2e-9
-COUNT_TAIL = 10e-9
 TRAIN_TOLERANCE = 1e-9
 
 # BEAT CASES
@@ -630,13 +625,12 @@ def sha256(text):
 
 
 def deck_code(corner):
-    """The deck code's canonical text, without include lines: CI's deck for a fixed set of cases and warm start, CI's
-    count deck for a fixed first toggle, and the sweep's lock deck, whose warm start and A_s CI takes from the
-    record."""
+    """The deck code's canonical text, without include lines: CI's deck for a fixed set of cases and warm start, and
+    the sweep's lock deck, whose warm start and A_s CI takes from the record."""
     worst = {name: (0.0, beat_samples(beat) // 2 if name in NEEDS_FLAG else None) for name, beat in BEATS}
     warm = dict([(WARM_PHASE, 1.0)] + [(node, 0.5) for node, _ in WARM_NODES])
     (_, text), _ = ci_job(corner, worst, warm, 0.2)
-    text += lock_job(corner)[1] + count_job(corner, 0.2, 0.6, 30e-9)[1]
+    text += lock_job(corner)[1]
     return "".join(line + "\n" for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
@@ -667,7 +661,6 @@ CASES_HEAD = ("| beat | offset (dphi) | g rises a period | CMP rises a period | 
 WORST_HEAD = "| beat | worst offset (dphi) | its first rise after sample |"
 SLOPE_HEAD = "| lock deck figure | value |"
 WARM_HEAD = "| warm start | value |"
-COUNT_HEAD = "| count deck figure | value |"
 RECORD_NOTE = """# Lock detector beat sweep
 
 This record is written by the lockdet bench's sweep run (bench/lockdet.py, `make lockdet-sweep CORNER=typ`), one
@@ -692,12 +685,10 @@ settled lock phase (the phase at which the loop opened, less the residual that t
 A_s), the means over the last two logic cycles of the re-bias nodes cm of sspd (x2) and lockdet's replica (x3) and
 of vcobuf's thermal nodes (x0, kelvin above ambient), and for each coupled node (xp and xn of x2 and x3, refbuf's
 input in) its driving node's voltage at the operating point less the mean voltage across its coupling capacitor.
-CI's count deck brings the beat forward by whole pairs of samples from the sweep count deck's first toggle after
-RST falls, recorded here.
 """
 
 
-def render_section(corner_name, commit, changed, sums, cases, worst, lock_line, slope=None, warm=None, first=None):
+def render_section(corner_name, commit, changed, sums, cases, worst, lock_line, slope=None, warm=None):
     """The record's section of one corner, as lines."""
     lines = ["## %s" % corner_name, ""]
     where = "Run on commit %s, schematic netlists." % commit
@@ -711,8 +702,6 @@ def render_section(corner_name, commit, changed, sums, cases, worst, lock_line, 
     if warm is not None:
         lines += [WARM_HEAD, "|---|---|", "| %s | %.6f |" % (WARM_PHASE, warm[WARM_PHASE])]
         lines += ["| %s | %.6f |" % (node, warm[node]) for node, _ in WARM_NODES] + [""]
-    if first is not None:
-        lines += [COUNT_HEAD, "|---|---|", "| first_rise_ns | %.4f |" % (first * 1e9), ""]
     lines += [CASES_HEAD, "|---|---|---|---|---|---|---|---|---|"]
     for case in cases:
         if case.get("failed"):
@@ -803,15 +792,7 @@ def parse_section(lines, corner_name):
         slope = None
     if slope is None or not 0.02 < slope < 1:
         raise sim.SimulationError("%s: garbled or missing as_v_per_rad %s" % (where, rows))
-    rows = table_rows(lines, COUNT_HEAD, where)
-    try:
-        first = float(rows[0][1]) * 1e-9 if len(rows) == 1 and rows[0][0] == "first_rise_ns" else None
-    except (ValueError, IndexError):
-        first = None
-    if first is None or not RELEASE_GUARD < first <= RELEASE_GUARD + 1 / COUNT_BEAT:
-        raise sim.SimulationError("%s: garbled or missing first_rise_ns %s" % (where, rows))
-    return {"sums": sums, "worst": worst, "slope": slope, "warm": parse_warm(table_rows(lines, WARM_HEAD, where), where),
-            "first": first}
+    return {"sums": sums, "worst": worst, "slope": slope, "warm": parse_warm(table_rows(lines, WARM_HEAD, where), where)}
 
 
 def parse_warm(rows, where):
@@ -1127,8 +1108,7 @@ def count_figures(corner):
                                                       flag_delay * 1e9, periods), file=sys.stderr)
     if len(offsets) != 1:
         raise sim.SimulationError("count: %d chain clock rises a beat period, expected one" % len(offsets))
-    return {"count": len(counted), "flag_time": (until - T_RELEASE) if flag_rises else None, "flag_delay": flag_delay,
-            "first": counted[0] - T_RELEASE if counted else None}
+    return {"count": len(counted), "flag_time": (until - T_RELEASE) if flag_rises else None, "flag_delay": flag_delay}
 
 
 def loss_jobs(corner):
@@ -1158,27 +1138,11 @@ def loss_figures(corner):
     return found
 
 
-def count_job(corner, slope, sp_vpp, first=None):
-    """The chain to FLAG on the aliased 20 MHz beat, its carrier scaled by A_s over SP's peak. With first, the time
-    of the sweep's first toggle after RST falls, the beat comes earlier by the pairs of samples that count_shift
-    gives and the deck stops COUNT_TAIL after the 16th toggle is due."""
-    if first is None:
-        phase, stop = 0.0, T_RELEASE + FLAG_COUNT / COUNT_BEAT + 15e-9
-    else:
-        shift = count_shift(first)
-        phase = -2 * math.pi * COUNT_BEAT * T_REF * shift
-        stop = T_RELEASE + first - shift * T_REF + (FLAG_COUNT - 1) / COUNT_BEAT + COUNT_TAIL
-    return deck(corner, "count", body(corner, phase, (), int(stop / T_REF) + 2, rst_fall=T_RELEASE,
+def count_job(corner, slope, sp_vpp):
+    """The chain to FLAG on the aliased 20 MHz beat, its carrier scaled by A_s over SP's peak."""
+    stop = T_RELEASE + FLAG_COUNT / COUNT_BEAT + 15e-9
+    return deck(corner, "count", body(corner, 0.0, (), int(stop / T_REF) + 2, rst_fall=T_RELEASE,
                                       frequency=F_REF - COUNT_BEAT, scale=slope / (sp_vpp / 2)), stop, COUNT_STEP)
-
-
-def count_shift(first):
-    """Samples, an even count, by which CI's count deck brings the first toggle forward from `first` after RST
-    falls, keeping it at least RELEASE_GUARD plus COUNT_LEAD after the fall; a first toggle outside one beat period
-    after RELEASE_GUARD fails."""
-    if not RELEASE_GUARD < first <= RELEASE_GUARD + 1 / COUNT_BEAT:
-        raise sim.SimulationError("count: the sweep's first toggle %.3g s after RST lies outside one beat period" % first)
-    return 2 * int(math.floor((first - RELEASE_GUARD - COUNT_LEAD) / (2 * T_REF)))
 
 
 def beat_row(name, window, counted):
@@ -1245,9 +1209,7 @@ def run_ci(corner):
     # The count deck's carrier is scaled by the sweep's A_s from its step below lock, as the sweep's count deck is: a
     # carrier 6 % smaller (the 8.33 MHz fit's A_s) lost a count at ff (failure note 103).
     print("count: carrier scaled by the sweep's A_s %.4f V/rad" % record["slope"], file=sys.stderr)
-    count_deck = count_job(corner, record["slope"], quiet["sp_vpp"], record["first"])
-    print("count: beat brought %d samples forward from the sweep's first toggle %.2f ns after RST"
-          % (count_shift(record["first"]), record["first"] * 1e9), file=sys.stderr)
+    count_deck = count_job(corner, record["slope"], quiet["sp_vpp"])
     sim.run_decks([count_deck])
     count = count_figures(corner)
     counted = count["count"] == FLAG_COUNT and count["flag_time"] is not None
@@ -1380,8 +1342,7 @@ def run_sweep(corner, reuse=None):
                       "texts (bench/lockdet.py --reuse)." % ", ".join(sorted(reused)))
     write_record(RECORD, corner.name, render_section(corner.name, commit, changed, sums, cases, worst, lock_line,
                                                      lock["slope"] if lock is not None else None,
-                                                     lock["warm"] if lock is not None else None,
-                                                     count["first"] if counted else None))
+                                                     lock["warm"] if lock is not None else None))
     print("sweep record written for %s on %s" % (corner.name, commit), file=sys.stderr)
     names = [os.path.basename(folder) for folder, _ in jobs if os.path.basename(folder) not in failed]
     print("all decks: %.0f s CPU" % deck_cpu(corner, names), file=sys.stderr)

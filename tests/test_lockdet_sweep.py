@@ -200,7 +200,6 @@ def test_count_figures_count_the_chain_clock_not_cmp(tmp_path):
     assert count["count"] == 16
     assert count["flag_time"] == pytest.approx(760.425 * NS)
     assert count["flag_delay"] == pytest.approx(0.4 * NS, abs=1e-12)
-    assert count["first"] == pytest.approx(30 * NS - lockdet.T_RELEASE, abs=0.1 * NS)
 
 
 def test_count_figures_without_the_chain_clock_fail(tmp_path):
@@ -358,8 +357,7 @@ def section(corner_name="typ", worst=None):
     found.append({"name": "20", "offset": 1.5, "failed": "ngspice failed in sweep3 | exit 1\nmore"})
     worst = worst or {"8p3": (0.5, 17), "10": (0.0, 19), "12p5": (1.5, None), "20": (1.0, 0)}
     warm = dict([(lockdet.WARM_PHASE, -2.5)] + [(node, 0.5 + 0.01 * k) for k, (node, _) in enumerate(lockdet.WARM_NODES)])
-    return sums, lockdet.render_section(corner_name, "a" * 40, [], sums, found, worst, "In lock: smoke.", 0.1876, warm,
-                                        28.5e-9)
+    return sums, lockdet.render_section(corner_name, "a" * 40, [], sums, found, worst, "In lock: smoke.", 0.1876, warm)
 
 
 def test_record_round_trip_known_answer(tmp_path):
@@ -374,7 +372,6 @@ def test_record_round_trip_known_answer(tmp_path):
     assert record["warm"]["x2.cm"] == pytest.approx(0.5)
     assert record["warm"]["x3.xn"] == pytest.approx(0.55)
     assert record["warm"]["x0.xqn.t"] == pytest.approx(0.58)
-    assert record["first"] == pytest.approx(28.5e-9)
     text = open(path).read()
     assert text.startswith("# Lock detector beat sweep\n")
     assert "| 20 MHz | 1.50 | failed: ngspice failed in sweep3 / exit 1 |" in text
@@ -430,10 +427,6 @@ def test_record_missing_file_or_corner_fails(tmp_path):
     ("| x1.in | 0.560000 |", "| x1.in | 2.600000 |"),
     ("| lock_phase_rad | -2.500000 |\n", ""),
     (lockdet.WARM_HEAD, "| warm | value |"),
-    ("| first_rise_ns | 28.5000 |", "| first_rise_ns | 60.0000 |"),
-    ("| first_rise_ns | 28.5000 |", "| first_rise_ns | 0.5000 |"),
-    ("| first_rise_ns | 28.5000 |", "| first_rise_ns | soon |"),
-    ("| first_rise_ns | 28.5000 |\n", ""),
 ])
 def test_record_garbled_section_fails(tmp_path, old, new):
     path = str(tmp_path / "record.md")
@@ -606,27 +599,3 @@ def test_reuse_deck_copies_only_the_same_deck_and_fails_on_a_failed_run(tmp_path
     with pytest.raises(sim.SimulationError):
         lockdet.reuse_deck(same, str(earlier))
 
-
-def test_count_shift_keeps_the_banks_and_a_lead_after_release():
-    assert lockdet.count_shift(28.5e-9) == 4
-    assert lockdet.count_shift(13.5e-9) == 2
-    assert lockdet.count_shift(12.9e-9) == 0
-    assert lockdet.count_shift(50e-9) == 8
-    for first in (28.5e-9, 13.5e-9, 12.9e-9, 50e-9, 3.1e-9):
-        shift = lockdet.count_shift(first)
-        assert shift % 2 == 0
-        assert first - shift * lockdet.T_REF >= lockdet.RELEASE_GUARD + lockdet.COUNT_LEAD - 1e-15
-        assert first - shift * lockdet.T_REF < lockdet.RELEASE_GUARD + lockdet.COUNT_LEAD + 2 * lockdet.T_REF
-    for first in (0.5e-9, 51.5e-9, -3e-9):
-        with pytest.raises(sim.SimulationError):
-            lockdet.count_shift(first)
-
-
-def test_count_job_moves_the_beat_forward_by_sample_pairs_and_stops_after_the_sixteenth():
-    (_, plain), (_, moved) = lockdet.count_job(CORNER, 0.19, 0.65), lockdet.count_job(CORNER, 0.19, 0.65, 28.5e-9)
-    frequency = lockdet.F_REF - lockdet.COUNT_BEAT
-    delay = (2 * math.pi * lockdet.COUNT_BEAT * lockdet.T_REF * 4 / (2 * math.pi * frequency)) % (1 / frequency)
-    assert "u(time - 0)" in plain and "u(time - %.12g)" % delay in moved
-    assert "tran 1p %.12g " % (lockdet.T_RELEASE + 16 / lockdet.COUNT_BEAT + 15e-9) in plain
-    stop = lockdet.T_RELEASE + 28.5e-9 - 20e-9 + 15 / lockdet.COUNT_BEAT + lockdet.COUNT_TAIL
-    assert "tran 1p %.12g " % stop in moved

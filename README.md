@@ -195,7 +195,7 @@ signoff sets it. Every block is its transistor netlist unless the table says oth
 | model | block decks at the corner (bands 0 and 7 and the lock band's gains on short oscillator decks, one phase scan, pump, lpf, ldo, refdet), the fitted real-number plant, the linear loop and six scenarios in Icarus around the logic |
 | vco | coil, core and tank buffer with the tank's next stages and what the tank sees through them (vcobuf into sspd and a second sspd for lockdet's sampling banks, the sampling clocks held; div2q into both spine buffers with 150 fF a line; the off div2h on the tap); every band at VI 0.63 and 1.87 V, K_I and K_P at 6.4 GHz |
 | ldo | bgr and ldo into a 17 mA load (a current source and 20 pF) with load steps, the ss trough of VDDH, PSRR at 1, 10 and 50 MHz, loop phase margin |
-| lockdet | vcobuf from a tank at the vco bench's swing into sspd and lockdet, refbuf and refdet, on a fixed step of T_vco/16. In CI it first checks that vcobuf, refbuf, sspd, lockdet and its deck code match the sha256 sums of the sweep's record, then one deck starts from the in-lock state that the sweep's lock deck recorded (its settled lock phase, and the slow nodes pinned for the operating point), trims the phase until RST falls, runs 60 ns in lock and each beat's worst case from the record (8.33 MHz over a whole period, 10, 12.5 and 20 MHz over the three samples around their chain clock rise), toggles of the chain's clock g counted over the logic's window at every phase; the chain's count to FLAG on an aliased 20 MHz beat, brought forward to its first toggle; REF stopped low and high with a disturbance. `make lockdet-sweep` runs every beat over a whole period at four offsets to the sampling grid, the lock deck with an ideal phase loop on sspd's banks from any phase, one kicked sample and a 0.2 rad step for A_s, and the count and loss decks |
+| lockdet | vcobuf from a tank at the vco bench's swing into sspd and lockdet, refbuf and refdet, on a fixed step of T_vco/16. In CI it first checks that vcobuf, refbuf, sspd, lockdet and its deck code match the sha256 sums of the sweep's record, then one deck starts from the in-lock state that the sweep's lock deck recorded (its settled lock phase, and the slow nodes pinned for the operating point), trims the phase until RST falls, runs 60 ns in lock and each beat's worst case from the record (8.33 MHz over a whole period, 10, 12.5 and 20 MHz over the three samples around their chain clock rise), toggles of the chain's clock g counted over the logic's window at every phase; the chain's count to FLAG on an aliased 20 MHz beat; REF stopped low and high with a disturbance. `make lockdet-sweep` runs every beat over a whole period at four offsets to the sampling grid, the lock deck with an ideal phase loop on sspd's banks from any phase, one kicked sample and a 0.2 rad step for A_s, and the count and loss decks |
 | pump | gmpump, lpf, fllpump, vimon, pfd and lvlup, each on transistors, with sources at the filter's compliance points where a pump drives it; the turn-on deck (gmpump, lpf, lvlup, the vco's varactors on VP and VI with its tail off) and two pairs of band-3 oscillator decks for K_P and K_I |
 | fllacq | the helper loop's acquisition on transistors (fllpump, pfd, lpf, divider) around a fitted oscillator stand-in, 6 µs from either side; VREG carries the ldo's own output capacitor (failure note 106) |
 | divchain | div2q with both spine buffers, both div2h, cml2cmos, tspcdiv4 and the CNT_CLK stage, counted and every interval checked over 384 input cycles at 7.2 and 5.8 GHz |
