@@ -22,12 +22,10 @@ settled lock phase (the phase at which the loop opened, less the residual that t
 A_s), the means over the last two logic cycles of the re-bias nodes cm of sspd (x2) and lockdet's replica (x3) and
 of vcobuf's thermal nodes (x0, kelvin above ambient), and for each coupled node (xp and xn of x2 and x3, refbuf's
 input in) its driving node's voltage at the operating point less the mean voltage across its coupling capacitor.
-CI's count deck brings the beat forward by whole pairs of samples from the sweep count deck's first toggle after
-RST falls, recorded here.
 
 ## typ
 
-Run on commit 8b981dd14aca69dc18f9f75435033ca71c4f20df, schematic netlists.
+Run on commit 2f9d85cf68256ba315e9c4342ede40442ccc3579, schematic netlists.
 
 | netlist | sha256 |
 |---|---|
@@ -35,7 +33,7 @@ Run on commit 8b981dd14aca69dc18f9f75435033ca71c4f20df, schematic netlists.
 | refbuf | b3c7c96172d0b522d7a2392aca918c8b3b938ef1a4541ebb9fbe799df9624255 |
 | sspd | f6a5307043b3b04d100ac20afe865e619280d92fa224d76d851fccfea33a049d |
 | lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
-| deck | 93acde5d583ef5fd5d782d131bd7708222ac89f12fa51b1537d6e4c01c88c8ce |
+| deck | f36383949519bd070002d20344fb9633060911d23870598032c4f9a7fec7e3a5 |
 
 In lock (the lock deck): A_s 0.1876 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.7 mV, 0 chain clock toggles a window; a kicked sample carries -10.6 % into sspd's next and -1.5 % into the replica's next. The decks count, lock, refhigh, refstop, sweep0, sweep1, sweep2, sweep3 were not run again: their waveforms are those of earlier sweep runs of the same deck texts (bench/lockdet.py --reuse).
 
@@ -55,10 +53,6 @@ In lock (the lock deck): A_s 0.1876 V/rad over a 0.20 rad step below lock, the r
 | x1.in | 0.633574 |
 | x0.xqp.t | 4.519021 |
 | x0.xqn.t | 4.524959 |
-
-| count deck figure | value |
-|---|---|
-| first_rise_ns | 28.0649 |
 
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|
@@ -88,7 +82,7 @@ In lock (the lock deck): A_s 0.1876 V/rad over a 0.20 rad step below lock, the r
 
 ## ss
 
-Run on commit c21cc9ef42b21c10576f787c44100009d5159a60, schematic netlists.
+Run on commit 2f9d85cf68256ba315e9c4342ede40442ccc3579, schematic netlists.
 
 | netlist | sha256 |
 |---|---|
@@ -96,9 +90,9 @@ Run on commit c21cc9ef42b21c10576f787c44100009d5159a60, schematic netlists.
 | refbuf | b3c7c96172d0b522d7a2392aca918c8b3b938ef1a4541ebb9fbe799df9624255 |
 | sspd | f6a5307043b3b04d100ac20afe865e619280d92fa224d76d851fccfea33a049d |
 | lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
-| deck | 83854fe77ccfd64bb8c967ae853b858422be388201de0afeed15131ba6490fa6 |
+| deck | f621938eae80129206cd23ebbe5435b3036b245ec26727774d9cea5c75ec0742 |
 
-In lock (the lock deck): A_s 0.1226 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 10.2 mV, 0 chain clock toggles a window; a kicked sample carries -10.4 % into sspd's next and -4.4 % into the replica's next. The decks count, lock, refhigh, sweep0, sweep1, sweep2, sweep3 were not run again: their waveforms are those of earlier sweep runs of the same deck texts (bench/lockdet.py --reuse).
+In lock (the lock deck): A_s 0.1226 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 10.2 mV, 0 chain clock toggles a window; a kicked sample carries -10.4 % into sspd's next and -4.4 % into the replica's next. The decks count, lock, refhigh, refstop, sweep0, sweep1, sweep2, sweep3 were not run again: their waveforms are those of earlier sweep runs of the same deck texts (bench/lockdet.py --reuse).
 
 | lock deck figure | value |
 |---|---|
@@ -116,10 +110,6 @@ In lock (the lock deck): A_s 0.1226 V/rad over a 0.20 rad step below lock, the r
 | x1.in | 0.605089 |
 | x0.xqp.t | 3.861782 |
 | x0.xqn.t | 3.862194 |
-
-| count deck figure | value |
-|---|---|
-| first_rise_ns | 31.3550 |
 
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|
@@ -149,7 +139,7 @@ In lock (the lock deck): A_s 0.1226 V/rad over a 0.20 rad step below lock, the r
 
 ## ff
 
-Run on commit 12dae3acba3542e7f6ff3b534d72dbda5683d904, schematic netlists.
+Run on commit 2f9d85cf68256ba315e9c4342ede40442ccc3579, schematic netlists.
 
 | netlist | sha256 |
 |---|---|
@@ -157,9 +147,9 @@ Run on commit 12dae3acba3542e7f6ff3b534d72dbda5683d904, schematic netlists.
 | refbuf | b3c7c96172d0b522d7a2392aca918c8b3b938ef1a4541ebb9fbe799df9624255 |
 | sspd | f6a5307043b3b04d100ac20afe865e619280d92fa224d76d851fccfea33a049d |
 | lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
-| deck | a4820cbc38a854f8239a72d37b18daf567e772b502a20aa930a0cf052090189d |
+| deck | 7c2dc1219c4bb9b506f09f822901241436263184f6ceadea77679e6e386daead |
 
-In lock (the lock deck): A_s 0.2461 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 14.6 mV, 0 chain clock toggles a window; a kicked sample carries -10.2 % into sspd's next and 3.0 % into the replica's next. The decks count, lock, refhigh, sweep0, sweep1, sweep2, sweep3 were not run again: their waveforms are those of earlier sweep runs of the same deck texts (bench/lockdet.py --reuse).
+In lock (the lock deck): A_s 0.2461 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 14.6 mV, 0 chain clock toggles a window; a kicked sample carries -10.2 % into sspd's next and 3.0 % into the replica's next. The decks count, lock, refhigh, refstop, sweep0, sweep1, sweep2, sweep3 were not run again: their waveforms are those of earlier sweep runs of the same deck texts (bench/lockdet.py --reuse).
 
 | lock deck figure | value |
 |---|---|
@@ -177,10 +167,6 @@ In lock (the lock deck): A_s 0.2461 V/rad over a 0.20 rad step below lock, the r
 | x1.in | 0.668062 |
 | x0.xqp.t | 5.199675 |
 | x0.xqn.t | 5.198558 |
-
-| count deck figure | value |
-|---|---|
-| first_rise_ns | 26.7692 |
 
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|
