@@ -792,7 +792,8 @@ def parse_section(lines, corner_name):
         slope = None
     if slope is None or not 0.02 < slope < 1:
         raise sim.SimulationError("%s: garbled or missing as_v_per_rad %s" % (where, rows))
-    return {"sums": sums, "worst": worst, "slope": slope, "warm": parse_warm(table_rows(lines, WARM_HEAD, where), where)}
+    warm = parse_warm(table_rows(lines, WARM_HEAD, where), where)
+    return {"sums": sums, "worst": worst, "slope": slope, "warm": warm}
 
 
 def parse_warm(rows, where):
@@ -1338,8 +1339,8 @@ def run_sweep(corner, reuse=None):
     if count is None or not counted:
         lock_line += " The chain did not count exactly %d toggles to FLAG, so no window count can be met." % FLAG_COUNT
     if reused:
-        lock_line += (" The decks %s were not run again: their waveforms are those of earlier sweep runs of the same deck "
-                      "texts (bench/lockdet.py --reuse)." % ", ".join(sorted(reused)))
+        lock_line += (" The decks %s were not run again: their waveforms are those of earlier sweep runs of the same "
+                      "deck texts (bench/lockdet.py --reuse)." % ", ".join(sorted(reused)))
     write_record(RECORD, corner.name, render_section(corner.name, commit, changed, sums, cases, worst, lock_line,
                                                      lock["slope"] if lock is not None else None,
                                                      lock["warm"] if lock is not None else None))

@@ -356,7 +356,8 @@ def section(corner_name="typ", worst=None):
         case.update({"trip": 0.081, "window": (16, 17), "met": True, "cmp_rises": 2})
     found.append({"name": "20", "offset": 1.5, "failed": "ngspice failed in sweep3 | exit 1\nmore"})
     worst = worst or {"8p3": (0.5, 17), "10": (0.0, 19), "12p5": (1.5, None), "20": (1.0, 0)}
-    warm = dict([(lockdet.WARM_PHASE, -2.5)] + [(node, 0.5 + 0.01 * k) for k, (node, _) in enumerate(lockdet.WARM_NODES)])
+    warm = dict([(lockdet.WARM_PHASE, -2.5)] + [(node, 0.5 + 0.01 * k)
+                                                  for k, (node, _) in enumerate(lockdet.WARM_NODES)])
     return sums, lockdet.render_section(corner_name, "a" * 40, [], sums, found, worst, "In lock: smoke.", 0.1876, warm)
 
 

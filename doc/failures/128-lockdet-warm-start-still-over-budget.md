@@ -36,20 +36,27 @@ the CI bench run at each corner on the records it wrote.
 | ss, before | 6850fc4 | 412 s (failure note 102, not run again here) | | | | |
 | ss | 0ec6295, record of c21cc9e | 394 s | 211 s (105,280 iterations) | 105 s | 46 s | 26 s |
 | ff, before | 6850fc4 | 475 s (failure note 102, not run again here) | | | | |
-| ff | 0ec6295, record of 12dae3a | FF_A1 |
+| ff | 0ec6295, record of 12dae3a | 444 s | 265 s (123,392 iterations) | 115 s | 38 s | 20 s |
 
-Every row is met at every corner with the figures it had: lock_toggles 0, count_to_flag 16, flag_10mhz,
-flag_12p5mhz and flag_20mhz 1, flag_8p3mhz 0 (at most 15 toggles), ckr_parked_edges 0 and refdet_false 0, and
-refdet_flag_ns and refdet_high_ns 23.77 and 23.79 ns at typ, 27.75 and 27.77 ns at ss, FF_REFDET at ff. At typ the
-in-lock replica sample reads 12.96 mV (12.71 before), the trim leaves 0.017 rad between the banks' mean and zero,
-and the held samples end the quiet stretch within 0.54 mV of the period before (0.46 mV at ss).
+Every row is met at every corner with the figures it had: lock_toggles 0, count_to_flag 16, flag_10mhz, flag_12p5mhz
+and flag_20mhz 1, flag_8p3mhz 0 (at most 15 toggles), ckr_parked_edges 0 and refdet_false 0, and refdet_flag_ns and
+refdet_high_ns 23.77 and 23.79 ns at typ, 27.75 and 27.77 ns at ss, 17.98 and 17.99 ns at ff. At typ the in-lock
+replica sample reads 12.96 mV (12.71 before), the trim leaves 0.017 rad between the banks' mean and zero, and the
+held samples end the quiet stretch within 0.54 mV of the period before (0.46 mV at ss). At ff the 12.5 MHz beat's arc
+(offset 1.5, samples 7 to 9) now gives the chain clock two rises after sample 8, so toggles_12p5mhz reads at least 42
+where it read 21, while the sweep's whole period at that offset gives one. No run separated the cause. Likely it is
+the arc's history: the jump no longer loses a sample, so the bank that takes the arc's first measured sample last
+held the case before it, and the comparator, which has no hysteresis (failure notes 74 and 100), decides twice on a
+sample near its trip. flag_12p5mhz stays 1.
 
-**Cause.** What the rows need costs more than 300 s whatever the start. At typ and 1.9 ms an iteration the quiet
-stretch (60 ns, about 45 s), the 8.33 MHz beat's whole period with its settling samples (132 ns, about 100 s), the
-three arcs (65 ns, about 48 s), the count deck's 750 ns from the first toggle to the sixteenth (about 98 s) and the
-loss decks' 70 ns after each stop at the 40 ps step (about 24 s) come to some 315 s. A REF source without PWL corners, tried on the count deck's first 100 ns, cut its time
-points from 1435 to 824 but its iterations only from 7006 to 6863, so the edges' cost is the circuit's, not the
-source's breakpoints.
+**Cause.** What the rows need costs about 300 s whatever the start. At typ the quiet stretch (60 ns, 23,600
+iterations), the 8.33 MHz beat's whole period with its settling samples (132 ns, 51,900), the three arcs (65 ns,
+25,500), the count deck's 750 ns from the first toggle to the sixteenth (51,800) and the loss decks' 70 ns after each
+stop at the 40 ps step (12,500) come to some 165,000 iterations: 315 s at the 1.9 ms an iteration of these runs, 290
+s at the 1.75 ms of the run in failure note 102, with nothing left for the lead-in, the operating points or a corner
+slower than typ. A REF source without PWL corners, tried on the count deck's first 100 ns, cut its time points from
+1435 to 824 but its iterations only from 7006 to 6863, so the edges' cost is the circuit's, not the source's
+breakpoints.
 
 The warm start is not exact either. REF starts at its mean and its first low half lasts 0.6 ns, not 2.4 ns, so
 refbuf's input coupling (12 ns) still moves the CKS0 edge by 0.9 ps over the quiet stretch and the held samples by
