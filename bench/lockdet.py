@@ -129,15 +129,15 @@ SAVED = ["ref", "cks0", "cks1", "vap", "van", "vbp", "vbn", "cmp", "flag",
          "x3.ha_p", "x3.ha_n", "x3.hb_p", "x3.hb_n", "sp", "sn", CHAIN_CLOCK]
 # WARM START
 # CI's deck starts from the in-lock state in which the sweep's lock deck ends its quiet stretch, so that it need not
-# wait for what a cold start sets moving: refbuf's input coupling (12 ns), kicked by REF's first short half cycle,
-# which moves the CKS edges by 1.4 ps and the held samples by 10 mV over 60 ns at typ; vcobuf's transistors cooling
-# from 5.0 to 4.5 K above ambient once the carrier runs, which lifts SP's mean; and the samplers' re-bias networks,
-# which take up SP's 30 mV rise through the coupling capacitors over more than 100 ns. The sweep records the settled
+# wait for what a cold start sets moving: vcobuf's transistors cooling from 5.0 to 4.5 K above ambient once the
+# carrier runs, which lifts SP's mean by about 30 mV, the samplers' re-bias networks, which take that rise up through
+# the coupling capacitors over more than 100 ns, and refbuf's input coupling (12 ns). The sweep records the settled
 # lock phase, each plain node's mean over the quiet stretch's last period pair and, for each coupled node, its
 # driving node's voltage at the operating point less the coupling capacitor's mean voltage. CI pins these with .ic
 # for its operating point, which ngspice then finds without the transient operating point (that would run the nodes
 # back to their DC values), and the held and loop nodes, which float in DC, are pinned with them. A trimming loop on
-# the recorded A_s takes up what is left before RST falls.
+# the recorded A_s takes up what is left before RST falls. REF's first low half is still short, so the CKS edges
+# move by 0.9 ps and the held samples by about 4 mV over the quiet stretch at typ (failure note 128).
 WARM_NODES = (("x2.cm", None), ("x3.cm", None), ("x2.xp", "sp"), ("x2.xn", "sn"), ("x3.xp", "sp"), ("x3.xn", "sn"),
               ("x1.in", "ref"), ("x0.xqp.t", None), ("x0.xqn.t", None))
 WARM_KELVIN = ("x0.xqp.t", "x0.xqn.t")   # vcobuf's thermal nodes, in kelvin above ambient
