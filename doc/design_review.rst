@@ -102,8 +102,8 @@ The plan
      - the two runs of the specification at every corner; CPU time a bench printed.
      - make test prints each bench's CPU and wall time and their sum.
      - built: the ten-cycle run and the settling run at every corner, typ included, side by side in the loop bench;
-       the loop bench takes about an hour of CPU a corner, its ten-cycle runs 26 to 35 minutes against the 20 aimed
-       at, and the CPU time of all benches is over CI's budget (pending ci-cpu-time).
+       in the clean-clone CI held to two cores on 7b3e82c the loop bench took 1453 to 1600 CPU s a corner, within
+       its 30 minutes, and CI passed in 77 minutes.
 
 A second review of the plan
 ---------------------------
@@ -528,12 +528,13 @@ The amended plan
        a 1 MHz ripple transient some 50 minutes).
      - high
      - the loop bench's runs start at t = 0 and run side by side; the lockdet bench runs the worst cases of its
-       recorded sweep (`make lockdet-sweep`, checked by netlist checksums); the fllacq bench's floor is recorded
-       (failure notes 102, 105).
+       recorded sweep and the fllacq bench the slower side of its own (`make lockdet-sweep`, `make fllacq-sweep`,
+       checked by netlist and deck checksums).
      - make test prints each bench's CPU time and the sum; one clean-clone CI held to two cores.
-     - in part: the benches took 126.5 CPU minutes in the clean-clone CI run on 72eefec (26 minutes on 8 cores), the
-       faults' reruns some 12 more; the loop bench is 1331 to 1452 s a corner; lockdet (422 to 457 s) and fllacq
-       (722 s) are over their 5 minutes; CI was not run held to two cores.
+     - in part: the clean-clone CI held to two cores on 7b3e82c passed in 77 minutes, the benches 133.8 CPU minutes
+       and the faults check 467 s more; the loop bench is 1453 to 1600 s a corner. After three recorded attempts each
+       (failure notes 102, 128, 129 and 105, 130, 131), lockdet (334 to 374 s a corner, from the recorded lock state)
+       and fllacq (306 to 367 s, the recorded slower side) are still over their 5 minutes (pending ci-cpu-time).
    * - A5
      - The lock-time budget left out the lock window, leaving 1.8 us to the 20 us row.
      - medium

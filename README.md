@@ -142,20 +142,19 @@ the list in `signoff/pending`, which CI prints. Three planted faults (`tests/fau
 upper threshold resistors exchanged (vimon_hi), R_P's series resistor drawn ten times too long (phase_margin, in the
 model) and CHECK without its harmonic comparison (logic_bench).
 
-The clean-clone `.ci/run` on 72eefec took 26 minutes on this machine (8 cores; `make test` 1555 s, of which the
-faults check 351 s), with the benches side by side; CI's limit is 120 minutes. That commit differs from 719e92a in
-the loop bench's retries of a failed operating point (their message no longer quotes ngspice, whose error text voids
-a run in signoff; 2 mV either side) and in its whole deck, and every figure above came out the same in both runs. The benches'
-CPU time together was 126.5 minutes, and the faults check reruns the model and pump benches at every corner and the
-logic bench once (some 12 CPU minutes more at those benches' figures), against the 200 CPU minutes that a two-core CI
-allows. CI was not run held to two cores (pending item ci-cpu-time). In seconds (typ / ss / ff): loop 1437 / 1331 /
-1452 (fits, operating points, ten-cycle and settling runs and the model runs), lockdet 439 / 422 / 457, fllacq 722
-(typ), model 133 / 144 / 149, divchain 86 / 95 / 117, vco 72 / 85 / 83, pump 66 / 78 / 72, logic 56, tap 25 / 25 /
-27, ldo 7 / 7 / 7. The loop bench is under its 30 minutes a corner; lockdet and fllacq are still over the 5 minutes
-every other bench may take (failure notes 102 and 105). In the CI run before this work the benches took 284.5 CPU
-minutes: the loop runs now start at t = 0 and the settling run takes a 20 ps step (failure note 122), and the lockdet
-bench runs the worst cases of its recorded sweep, `make lockdet-sweep` (about 1750 CPU s a corner, not part of CI),
-whose netlist checksums it checks first.
+The clean-clone `.ci/run` held to two cores (`taskset -c 0,1`) on 7b3e82c passed in 77 minutes (`make test` 4609 s,
+of which the faults check 467 s) against CI's 120, with the benches at 133.8 CPU minutes and the faults' reruns of
+the model and pump benches at every corner and the logic bench once on top, against the 200 CPU minutes allowed. In
+seconds (typ / ss / ff): loop 1600 / 1486 / 1453 (fits, operating points, ten-cycle and settling runs and the model
+runs), lockdet 432 / 415 / 469, fllacq 732 (typ), model 168 / 178 / 166, divchain 89 / 99 / 124, vco 77 / 88 / 104,
+pump 63 / 81 / 68, logic 51, tap 21 / 19 / 24, ldo 6 / 7 / 6. The same CI on 8 cores (72eefec) took 26 minutes.
+
+The loop bench is under its 30 minutes a corner. lockdet and fllacq are still over the 5 minutes that every other
+bench may take after three recorded attempts each (failure notes 102, 128 and 129, and 105, 130 and 131). Since
+7b3e82c the lockdet bench starts its 6.4 GHz deck from the settled lock state that its sweep records, and the
+fllacq bench runs the side that its recorded sweep shows to settle later: one-corner runs took 334 to 374 CPU s
+(lockdet) and 306 to 367 CPU s (fllacq, typ). Both benches check the sha256 of their blocks and deck code against
+their sweep's record (`make lockdet-sweep`, `make fllacq-sweep`) and fail when a design change leaves it stale.
 
 ## Block notes
 
