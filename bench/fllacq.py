@@ -47,12 +47,13 @@ import argparse
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import lockdet  # noqa: E402
 import measure  # noqa: E402
+import record  # noqa: E402
 import sim  # noqa: E402
 import vco  # noqa: E402
 
@@ -327,17 +328,13 @@ def deck_code(corner, band):
 
 def netlist_sums(netlist, decks):
     """sha256 of each covered block in the netlist and of each deck text."""
-    sums = {name: lockdet.sha256(block_text(netlist, name)) for name in COVERED}
-    sums.update({name: lockdet.sha256(decks[name]) for name in DECKS})
+    sums = {name: record.sha256(block_text(netlist, name)) for name in COVERED}
+    sums.update({name: record.sha256(decks[name]) for name in DECKS})
     return sums
 
 
 def check_sums(recorded, current, corner_name):
-    """Fails, naming them, where the netlists or the deck code no longer match the sweep's record."""
-    differ = sorted(name for name in set(recorded) | set(current) if recorded.get(name) != current.get(name))
-    if differ:
-        raise sim.SimulationError("%s no longer match the fllacq sweep's record at %s (doc/fllacq-sweep.md): rerun "
-                                  "make fllacq-sweep CORNER=%s" % (", ".join(differ), corner_name, corner_name))
+    record.check_sums(recorded, current, "fllacq", corner_name)
 
 
 SUMS_HEAD = "| netlist or deck | sha256 |"
@@ -407,22 +404,13 @@ def parse_section(lines, corner_name):
     """The sha256 sums, the band and CI's side of one corner's section; fails where a bench deck's run missed or
     failed."""
     where = "fllacq sweep record at %s" % corner_name
-    sums = {}
-    for row in lockdet.table_rows(lines, SUMS_HEAD, where):
-        if len(row) != 2 or len(row[1]) != 64 or any(c not in "0123456789abcdef" for c in row[1]):
-            raise sim.SimulationError("%s: garbled sha256 row %s" % (where, row))
-        if row[0] in sums:
-            raise sim.SimulationError("%s: %s twice" % (where, row[0]))
-        sums[row[0]] = row[1]
-    missing = [name for name in COVERED + DECKS if name not in sums]
-    if missing:
-        raise sim.SimulationError("%s: no sha256 of %s" % (where, ", ".join(missing)))
-    rows = lockdet.table_rows(lines, FIT_HEAD, where)
+    sums = record.read_sums(lines, SUMS_HEAD, COVERED + DECKS, where)
+    rows = record.table_rows(lines, FIT_HEAD, where)
     if len(rows) != 1 or not rows[0][0].isdigit() or not 0 <= int(rows[0][0]) < vco.BANDS:
         raise sim.SimulationError("%s: garbled fit row %s" % (where, rows))
     band = int(rows[0][0])
     sides = {}
-    for row in lockdet.table_rows(lines, RUNS_HEAD, where):
+    for row in record.table_rows(lines, RUNS_HEAD, where):
         if len(row) != 10 or row[0] not in dict(SIDES) or row[1] not in DECK_LABELS:
             raise sim.SimulationError("%s: garbled run row %s" % (where, row))
         if row[1] == "bench":
@@ -445,7 +433,7 @@ def parse_section(lines, corner_name):
             raise sim.SimulationError("%s: garbled run row %s" % (where, row))
         if not run_met(*runs[side]):
             raise sim.SimulationError("%s: the bench run from %s reads met but is not" % (where, side))
-    rows = lockdet.table_rows(lines, CI_HEAD, where)
+    rows = record.table_rows(lines, CI_HEAD, where)
     if len(rows) != 1 or len(rows[0]) != 2 or rows[0][0] not in dict(SIDES):
         raise sim.SimulationError("%s: garbled CI side %s" % (where, rows))
     if slower_side(runs) != rows[0][0]:
@@ -454,32 +442,11 @@ def parse_section(lines, corner_name):
 
 
 def read_record(path, corner_name):
-    if not os.path.isfile(path):
-        raise sim.SimulationError("no fllacq sweep record %s: run make fllacq-sweep CORNER=%s" % (path, corner_name))
-    with open(path) as handle:
-        _, sections = lockdet.split_sections(handle.read())
-    if corner_name not in sections:
-        raise sim.SimulationError("the fllacq sweep record has no %s section: run make fllacq-sweep CORNER=%s"
-                                  % (corner_name, corner_name))
-    return parse_section(sections[corner_name], corner_name)
+    return parse_section(record.read_section(path, corner_name, "fllacq"), corner_name)
 
 
 def write_record(path, corner_name, section):
-    """Replaces one corner's section of the record, or adds it, keeping the others in the corners' order."""
-    sections = {}
-    if os.path.isfile(path):
-        with open(path) as handle:
-            _, sections = lockdet.split_sections(handle.read())
-    sections[corner_name] = section
-    order = [name for name in ("typ", "ss", "ff") if name in sections] + sorted(set(sections) - {"typ", "ss", "ff"})
-    text = RECORD_NOTE
-    for name in order:
-        body_lines = list(sections[name])
-        while body_lines and not body_lines[-1].strip():
-            body_lines.pop()
-        text += "\n" + "\n".join(body_lines) + "\n"
-    with open(path, "w") as handle:
-        handle.write(text)
+    record.write_section(path, corner_name, section, RECORD_NOTE)
 
 
 def current_sums(corner, band):
@@ -497,7 +464,7 @@ def run_or_error(job):
 
 
 def run_sweep(corner):
-    commit, changed = lockdet.git_commit(RECORD_FILES)
+    commit, changed = record.git_commit(RECORD_FILES)
     band, end_freqs = find_band(corner)
     coefficients, freqs = fit_band(corner, band, end_freqs)
     slope = slope_at_target(coefficients)
@@ -510,7 +477,7 @@ def run_sweep(corner):
     jobs = [(os.path.join(corner.folder, "acquire_%s_%s" % case),
              acquisition_deck(corner, coefficients, starts[case[0]], settings[case[1]])) for case in cases]
     workers = max(1, min(int(os.environ.get("TALLY_WORKERS", "1")), len(jobs)))
-    with lockdet.ThreadPoolExecutor(max_workers=workers) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         outcomes = list(pool.map(run_or_error, jobs))
     figures, traces, failed, runs = {}, {}, {}, []
     for case, (folder, _), outcome in zip(cases, jobs, outcomes):
@@ -561,12 +528,12 @@ def run_sweep(corner):
 
 
 def run_ci(corner):
-    record = read_record(RECORD, corner.name)
-    check_sums(record["sums"], current_sums(corner, record["band"]), corner.name)
-    side = record["side"]
+    recorded = read_record(RECORD, corner.name)
+    check_sums(recorded["sums"], current_sums(corner, recorded["band"]), corner.name)
+    side = recorded["side"]
     print("sweep record at %s: the covered blocks and the deck code match; band %d, the run from %s"
-          % (corner.name, record["band"], side), file=sys.stderr)
-    coefficients, _ = fit_band(corner, record["band"])
+          % (corner.name, recorded["band"], side), file=sys.stderr)
+    coefficients, _ = fit_band(corner, recorded["band"])
     sign = dict(SIDES)[side]
     vi = vi_for(coefficients, TARGET_HZ + sign * OFFSET_HZ)
     folder = os.path.join(corner.folder, "acquire_%s" % side)

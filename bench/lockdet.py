@@ -23,15 +23,14 @@ cases, the quiet stretch and the count deck. CMP's rises are printed beside them
 
 import argparse
 import bisect
-import hashlib
 import itertools
 import math
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import measure
+import record
 import sim
 
 F_REF = 200e6
@@ -620,10 +619,6 @@ def subckt_text(netlist, name):
     raise sim.SimulationError("netlist: %s has no .ends" % name)
 
 
-def sha256(text):
-    return hashlib.sha256(text.encode()).hexdigest()
-
-
 def deck_code(corner):
     """The deck code's canonical text, without include lines: CI's deck for a fixed set of cases and warm start, and
     the sweep's lock deck, whose warm start and A_s CI takes from the record."""
@@ -636,19 +631,13 @@ def deck_code(corner):
 
 def netlist_sums(netlist, deck_text):
     """sha256 of each covered block in the netlist and of the deck code."""
-    sums = {name: sha256(subckt_text(netlist, name)) for name in COVERED}
-    sums["deck"] = sha256(deck_text)
+    sums = {name: record.sha256(subckt_text(netlist, name)) for name in COVERED}
+    sums["deck"] = record.sha256(deck_text)
     return sums
 
 
 def check_sums(recorded, current, corner_name):
-    """Fails, naming them, where the netlists no longer match the sweep's record."""
-    differ = [name for name in current if recorded.get(name) != current[name]]
-    if differ or set(recorded) != set(current):
-        raise sim.SimulationError("%s no longer match the lockdet sweep's record at %s (doc/lockdet-sweep.md): rerun "
-                                  "make lockdet-sweep CORNER=%s" % (", ".join(differ or sorted(set(recorded) ^
-                                                                                               set(current))),
-                                                                    corner_name, corner_name))
+    record.check_sums(recorded, current, "lockdet", corner_name)
 
 
 def beat_label(name):
@@ -722,55 +711,13 @@ def render_section(corner_name, commit, changed, sums, cases, worst, lock_line, 
     return lines + [""]
 
 
-def table_rows(lines, head, where):
-    """The cells of each row of the table under `head`; the table ends at the first line that is not a row."""
-    if head not in lines:
-        raise sim.SimulationError("%s: no table %s" % (where, head))
-    k = lines.index(head) + 1
-    if k >= len(lines) or not lines[k].startswith("|---"):
-        raise sim.SimulationError("%s: table %s has no rule line" % (where, head))
-    rows = []
-    for line in lines[k + 1:]:
-        if not line.startswith("|"):
-            break
-        if not line.endswith("|"):
-            raise sim.SimulationError("%s: unparsed row %r" % (where, line))
-        rows.append([cell.strip() for cell in line[1:-1].split("|")])
-    return rows
-
-
-def split_sections(text):
-    """The record's corner sections by name, each as its lines, and the text before the first."""
-    sections, current, head = {}, None, []
-    for line in text.splitlines():
-        if line.startswith("## "):
-            current = line[3:].strip()
-            if current in sections:
-                raise sim.SimulationError("sweep record: corner %s twice" % current)
-            sections[current] = [line]
-        elif current is None:
-            head.append(line)
-        else:
-            sections[current].append(line)
-    return head, sections
-
-
 def parse_section(lines, corner_name):
     """The sha256 sums and the worst cases of one corner's section."""
     where = "sweep record at %s" % corner_name
-    sums = {}
-    for row in table_rows(lines, SUMS_HEAD, where):
-        if len(row) != 2 or len(row[1]) != 64 or any(c not in "0123456789abcdef" for c in row[1]):
-            raise sim.SimulationError("%s: garbled sha256 row %s" % (where, row))
-        if row[0] in sums:
-            raise sim.SimulationError("%s: %s twice" % (where, row[0]))
-        sums[row[0]] = row[1]
-    missing = [name for name in COVERED + ("deck",) if name not in sums]
-    if missing:
-        raise sim.SimulationError("%s: no sha256 of %s" % (where, ", ".join(missing)))
+    sums = record.read_sums(lines, SUMS_HEAD, COVERED + ("deck",), where)
     labels = {beat_label(name): name for name, _ in BEATS}
     worst = {}
-    for row in table_rows(lines, WORST_HEAD, where):
+    for row in record.table_rows(lines, WORST_HEAD, where):
         if len(row) != 3 or row[0] not in labels or labels[row[0]] in worst:
             raise sim.SimulationError("%s: garbled worst-case row %s" % (where, row))
         try:
@@ -785,14 +732,14 @@ def parse_section(lines, corner_name):
     missing = [name for name, _ in BEATS if name not in worst]
     if missing:
         raise sim.SimulationError("%s: no worst case for the %s MHz beats" % (where, ", ".join(missing)))
-    rows = table_rows(lines, SLOPE_HEAD, where)
+    rows = record.table_rows(lines, SLOPE_HEAD, where)
     try:
         slope = float(rows[0][1]) if len(rows) == 1 and rows[0][0] == "as_v_per_rad" else None
     except (ValueError, IndexError):
         slope = None
     if slope is None or not 0.02 < slope < 1:
         raise sim.SimulationError("%s: garbled or missing as_v_per_rad %s" % (where, rows))
-    warm = parse_warm(table_rows(lines, WARM_HEAD, where), where)
+    warm = parse_warm(record.table_rows(lines, WARM_HEAD, where), where)
     return {"sums": sums, "worst": worst, "slope": slope, "warm": warm}
 
 
@@ -819,44 +766,11 @@ def parse_warm(rows, where):
 
 
 def read_record(path, corner_name):
-    if not os.path.isfile(path):
-        raise sim.SimulationError("no lockdet sweep record %s: run make lockdet-sweep CORNER=%s" % (path, corner_name))
-    with open(path) as handle:
-        _, sections = split_sections(handle.read())
-    if corner_name not in sections:
-        raise sim.SimulationError("the lockdet sweep record has no %s section: run make lockdet-sweep CORNER=%s"
-                                  % (corner_name, corner_name))
-    return parse_section(sections[corner_name], corner_name)
+    return parse_section(record.read_section(path, corner_name, "lockdet"), corner_name)
 
 
 def write_record(path, corner_name, section):
-    """Replaces one corner's section of the record, or adds it, keeping the others in the corners' order."""
-    sections = {}
-    if os.path.isfile(path):
-        with open(path) as handle:
-            _, sections = split_sections(handle.read())
-    sections[corner_name] = section
-    order = [name for name in ("typ", "ss", "ff") if name in sections] + sorted(set(sections) - {"typ", "ss", "ff"})
-    text = RECORD_NOTE
-    for name in order:
-        body_lines = list(sections[name])
-        while body_lines and not body_lines[-1].strip():
-            body_lines.pop()
-        text += "\n" + "\n".join(body_lines) + "\n"
-    with open(path, "w") as handle:
-        handle.write(text)
-
-
-def git_commit(files):
-    """HEAD's commit and which of files differ from it; fails where git cannot tell."""
-    try:
-        commit = subprocess.check_output(["git", "rev-parse", "HEAD"], cwd=sim.ROOT, text=True).strip()
-        status = subprocess.check_output(["git", "status", "--porcelain", "--"] + files, cwd=sim.ROOT, text=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise sim.SimulationError("git cannot name the sweep's commit: %s" % error)
-    if len(commit) != 40:
-        raise sim.SimulationError("git gave %r as the commit" % commit)
-    return commit, sorted(line[3:] for line in status.splitlines() if line.strip())
+    record.write_section(path, corner_name, section, RECORD_NOTE)
 
 
 def trip_levels(t, w, vdd, rises):
@@ -1180,17 +1094,17 @@ def report_common(quiet, count, loss, trips, sampling, slope_name, slope):
 
 
 def run_ci(corner):
-    record = read_record(RECORD, corner.name)
+    recorded = read_record(RECORD, corner.name)
     with open(corner.netlist) as handle:
-        check_sums(record["sums"], netlist_sums(handle.read(), deck_code(corner)), corner.name)
+        check_sums(recorded["sums"], netlist_sums(handle.read(), deck_code(corner)), corner.name)
     print("sweep record at %s: the covered blocks and the deck code match" % corner.name, file=sys.stderr)
 
     # LOCK, WORST CASES AND LOSS
-    warm = record["warm"]
+    warm = recorded["warm"]
     print("warm start: lock phase %.4f rad, %s" % (warm[WARM_PHASE], ", ".join(
         "%s %.4f %s" % (node, warm[node], "K" if node in WARM_KELVIN else "V") for node, _ in WARM_NODES)),
           file=sys.stderr)
-    job, segments = ci_job(corner, record["worst"], warm, record["slope"])
+    job, segments = ci_job(corner, recorded["worst"], warm, recorded["slope"])
     jobs = [job] + loss_jobs(corner)
     sim.run_decks(jobs)
     with open(os.path.join(job[0], "ngspice.log"), errors="replace") as handle:
@@ -1209,8 +1123,8 @@ def run_ci(corner):
     # COUNT
     # The count deck's carrier is scaled by the sweep's A_s from its step below lock, as the sweep's count deck is: a
     # carrier 6 % smaller (the 8.33 MHz fit's A_s) lost a count at ff (failure note 103).
-    print("count: carrier scaled by the sweep's A_s %.4f V/rad" % record["slope"], file=sys.stderr)
-    count_deck = count_job(corner, record["slope"], quiet["sp_vpp"])
+    print("count: carrier scaled by the sweep's A_s %.4f V/rad" % recorded["slope"], file=sys.stderr)
+    count_deck = count_job(corner, recorded["slope"], quiet["sp_vpp"])
     sim.run_decks([count_deck])
     count = count_figures(corner)
     counted = count["count"] == FLAG_COUNT and count["flag_time"] is not None
@@ -1254,7 +1168,7 @@ def pinned_op(log):
 
 
 def run_sweep(corner, reuse=None):
-    commit, changed = git_commit(RECORD_FILES)
+    commit, changed = record.git_commit(RECORD_FILES)
     reused = []
 
     # LOCK, EVERY CASE AND LOSS

@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
 
 import lockdet  # noqa: E402
+import record  # noqa: E402
 import sim  # noqa: E402
 
 NS = 1e-9
@@ -275,7 +276,7 @@ C1 SP VSS 2f   \n.ends lockdet
 
 
 def test_sha256_known_answer():
-    assert lockdet.sha256("abc") == "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad"
+    assert record.sha256("abc") == "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad"
 
 
 def test_subckt_text_known_any_case_and_trailing_blanks():
@@ -365,14 +366,14 @@ def test_record_round_trip_known_answer(tmp_path):
     path = str(tmp_path / "record.md")
     sums, lines = section()
     lockdet.write_record(path, "typ", lines)
-    record = lockdet.read_record(path, "typ")
-    assert record["sums"] == sums
-    assert record["worst"] == {"8p3": (0.5, 17), "10": (0.0, 19), "12p5": (1.5, None), "20": (1.0, 0)}
-    assert record["slope"] == pytest.approx(0.1876)
-    assert record["warm"][lockdet.WARM_PHASE] == pytest.approx(-2.5)
-    assert record["warm"]["x2.cm"] == pytest.approx(0.5)
-    assert record["warm"]["x3.xn"] == pytest.approx(0.55)
-    assert record["warm"]["x0.xqn.t"] == pytest.approx(0.58)
+    recorded = lockdet.read_record(path, "typ")
+    assert recorded["sums"] == sums
+    assert recorded["worst"] == {"8p3": (0.5, 17), "10": (0.0, 19), "12p5": (1.5, None), "20": (1.0, 0)}
+    assert recorded["slope"] == pytest.approx(0.1876)
+    assert recorded["warm"][lockdet.WARM_PHASE] == pytest.approx(-2.5)
+    assert recorded["warm"]["x2.cm"] == pytest.approx(0.5)
+    assert recorded["warm"]["x3.xn"] == pytest.approx(0.55)
+    assert recorded["warm"]["x0.xqn.t"] == pytest.approx(0.58)
     text = open(path).read()
     assert text.startswith("# Lock detector beat sweep\n")
     assert "| 20 MHz | 1.50 | failed: ngspice failed in sweep3 / exit 1 |" in text
@@ -442,7 +443,7 @@ def test_record_garbled_section_fails(tmp_path, old, new):
 
 def test_record_corner_twice_fails():
     with pytest.raises(sim.SimulationError):
-        lockdet.split_sections("# x\n## typ\na\n## typ\nb\n")
+        record.split_sections("# x\n## typ\na\n## typ\nb\n")
 
 
 def test_git_commit_names_head_and_changed_files(tmp_path, monkeypatch):
@@ -455,17 +456,17 @@ def test_git_commit_names_head_and_changed_files(tmp_path, monkeypatch):
     git("-c", "user.name=bench", "-c", "user.email=bench@localhost", "commit", "-qm", "first")
     monkeypatch.setattr(sim, "ROOT", str(tmp_path))
     head = git("rev-parse", "HEAD").strip()
-    assert lockdet.git_commit(["a.txt", "b.txt"]) == (head, [])
+    assert record.git_commit(["a.txt", "b.txt"]) == (head, [])
     (tmp_path / "b.txt").write_text("three\n")
-    assert lockdet.git_commit(["a.txt", "b.txt"]) == (head, ["b.txt"])
-    assert lockdet.git_commit(["a.txt"]) == (head, [])
+    assert record.git_commit(["a.txt", "b.txt"]) == (head, ["b.txt"])
+    assert record.git_commit(["a.txt"]) == (head, [])
 
 
 def test_git_commit_outside_a_repository_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(sim, "ROOT", str(tmp_path))
     monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
     with pytest.raises(sim.SimulationError):
-        lockdet.git_commit(["a.txt"])
+        record.git_commit(["a.txt"])
 
 
 # SCHEDULE AND WARM START
