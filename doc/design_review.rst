@@ -102,8 +102,8 @@ The plan
      - the two runs of the specification at every corner; CPU time a bench printed.
      - make test prints each bench's CPU and wall time and their sum.
      - built: the ten-cycle run and the settling run at every corner, typ included, side by side in the loop bench;
-       in the clean-clone CI held to two cores on 7b3e82c the loop bench took 1453 to 1600 CPU s a corner, within
-       its 30 minutes, and CI passed in 77 minutes.
+       in the clean-clone CI held to two cores on 771b468 the loop bench took 1166 to 1454 CPU s a corner, within
+       its 30 minutes, and CI passed in 63 minutes.
 
 A second review of the plan
 ---------------------------
@@ -531,10 +531,10 @@ The amended plan
        recorded sweep and the fllacq bench the slower side of its own (`make lockdet-sweep`, `make fllacq-sweep`,
        checked by netlist and deck checksums).
      - make test prints each bench's CPU time and the sum; one clean-clone CI held to two cores.
-     - in part: the clean-clone CI held to two cores on 7b3e82c passed in 77 minutes, the benches 133.8 CPU minutes
-       and the faults check 467 s more; the loop bench is 1453 to 1600 s a corner. After three recorded attempts each
-       (failure notes 102, 128, 129 and 105, 130, 131), lockdet (334 to 374 s a corner, from the recorded lock state)
-       and fllacq (306 to 367 s, the recorded slower side) are still over their 5 minutes (pending ci-cpu-time).
+     - in part: the clean-clone CI held to two cores on 771b468 passed in 63 minutes, the benches 110.3 CPU minutes
+       and the faults check 431 s more; the loop bench is 1166 to 1454 s a corner. After three recorded attempts each
+       (failure notes 102, 128, 129 and 105, 130, 131), lockdet (331 to 346 s a corner, from the recorded lock state)
+       and fllacq (306 s, the recorded slower side) are still over their 5 minutes (pending ci-cpu-time).
    * - A5
      - The lock-time budget left out the lock window, leaving 1.8 us to the 20 us row.
      - medium

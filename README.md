@@ -26,9 +26,10 @@ hand-written ngspice netlists on the kit's devices, and the logic is SystemVeril
 ## Results
 
 Figures are from the schematic netlists (no block is drawn yet) or from the real-number model fitted to them, as
-printed by `signoff run signoff/tally-lock.toml` in the clean-clone runs of `.ci/run` on commits 719e92a and 72eefec
-(20 December 2026), which gave the same figures; the commits after them change documents, and merge the lockdet
-bench's two schedule loops into one that gives the same schedules (checked on both kinds), with its tests passing. "typ / ss / ff" gives the value at each corner; a row judged at one corner names it. The
+printed by `signoff run signoff/tally-lock.toml` in the clean-clone run of `.ci/run` held to two cores on 771b468
+(20 December 2026). Its figures match those of the runs on 72eefec and 7b3e82c but for the lockdet and fllacq
+benches, whose runs changed (failure notes 128 to 131); the commits after it change documents and move the two
+benches' record reading into one module, with the tests passing. "typ / ss / ff" gives the value at each corner; a row judged at one corner names it. The
 specification's rows come first, then the project's own.
 
 | row | limit | figure | run | state |
@@ -61,18 +62,18 @@ specification's rows come first, then the project's own.
 | ldo_psrr_1m, ldo_psrr_10m, ldo_psrr_50m | >= 40, 26, 20 dB at ss | 15.1, 10.4, 21.4 dB | ldo bench, ss | 50 MHz met; 1 and 10 MHz missed after two recorded attempts (pending) |
 | ldo_pm | >= 55 deg | 66.9 / 68.2 / 66.2 deg | ldo bench | met |
 | ldo_iq | <= 0.3 mA | 0.241 / 0.224 / 0.291 mA | ldo bench | met |
-| lockdet_quiet | 0 chain clock toggles and no FLAG in a window in lock | 0 / 0 / 0 (in-lock sample 12.7 / 10.2 / 14.6 mV, lowest trip seen in the beats 88.8 / 69.4 / 95.8 mV) | lockdet bench, signoff sim at each corner on 3747165: 60 ns after RST at the banks' zero found by the bench's phase loop, the settled period repeated over the window | met |
+| lockdet_quiet | 0 chain clock toggles and no FLAG in a window in lock | 0 / 0 / 0 (in-lock sample 13.0 / 12.0 / 11.2 mV, lowest trip seen in the beats 88.8 / 80.5 / 124.1 mV) | lockdet bench: 60 ns after RST from the settled lock state that the sweep records, trimmed to the banks' zero, the settled period repeated over the window | met |
 | lockdet_count | 16 toggles to FLAG | 16 / 16 / 16 | lockdet bench, the same runs, aliased 20 MHz beat scaled by the sweep's A_s | met |
-| lockdet_beat10, lockdet_beat20, lockdet_beat_above | FLAG within a window at the worst phase | 1 at every corner; at least 16 toggles at 10 MHz, 21 at 12.5 MHz, 33 at 20 MHz | lockdet bench, the same runs: each beat's worst case of the sweep's four offsets to the sampling grid (`doc/lockdet-sweep.md`), three samples around its chain clock rise, counted over the logic's 1.7 µs window at every phase | met |
-| lockdet_beat_below | no FLAG at 8.33 MHz, any phase | 0 / 0 / 0, at most 15 toggles | lockdet bench, the same runs, the sweep's worst offset over a whole period; the sweep's offset at typ where CMP rises twice a period gives one chain clock rise and 14 to 15 toggles (failure note 100) | met |
-| refdet_detect, refdet_detect_high | 10 to 50 ns | low 23.77 / 27.75 / 17.98 ns; high 23.79 / 27.77 / 17.99 ns | lockdet bench, REF stopped low and high, with disturbance | met |
+| lockdet_beat10, lockdet_beat20, lockdet_beat_above | FLAG within a window at the worst phase | 1 at every corner; at least 16 toggles at 10 MHz, 21 at 12.5 MHz (42 at ff, where the chain clock rises twice on one sample near the trip; not run down), 33 at 20 MHz | lockdet bench, the same runs: each beat's worst case of the sweep's four offsets to the sampling grid (`doc/lockdet-sweep.md`), three samples around its chain clock rise, counted over the logic's 1.7 µs window at every phase | met |
+| lockdet_beat_below | no FLAG at 8.33 MHz, any phase | 0 / 0 / 0, at most 15 toggles (14 in CI's case) | lockdet bench, the same runs, the sweep's worst offset over a whole period; the sweep's offset at typ where CMP rises twice a period gives one chain clock rise and 14 to 15 toggles (failure note 100) | met |
+| refdet_detect, refdet_detect_high | 10 to 50 ns | low 23.78 / 27.76 / 17.99 ns; high 23.79 / 27.77 / 17.99 ns | lockdet bench, REF stopped low and high, with disturbance | met |
 | refdet_parked, refdet_quiet | 0 CKR edges after loss, 0 false flags | 0 and 0 at every corner | lockdet bench | met |
 | gmpump_leak, fllpump_leak | <= 1 nA | 0.136, 0.218 nA at ss (the worst corner; under 0.001 nA at typ and ff) | pump bench | met |
 | pump_turnon_phase, pump_turnon_ferr | ±2 deg, ±50 kHz of tank | +0.29 / +0.27 / +0.44 deg, −5.5 / −3.8 / −15.3 kHz | pump bench: gmpump, lpf and lvlup with the vco's varactors on VP and VI, zero held input, EN_SS and BYP rising together; K_P and K_I from the same run's band decks | met |
 | vimon_lo, vimon_hi | ±30 mV | lo -1.5 / -1.5 / -1.5 mV, hi 0.5 / 0.5 / -0.5 mV | pump bench | met |
 | pfd_reset, pfd_small, pfd_off | 100 to 200 ps, 10 to 40 ps, at most 50 % of VDD | reset 132 / 154 / 108 ps, small 26.0 / 27.9 / 25.4 ps, off 0.0008 / 0.0007 / 0.0010 % | pump bench | met |
 | lvlup_delay | <= 1 ns | 0.52 / 0.84 / 0.35 ns | pump bench | met |
-| fll_settle, fll_err | <= 5 us and inside to the end of a 6 us run, <= 1 MHz at typ | 3.16 µs, 0.003 MHz | fllacq bench, typ (oscillator and ÷32 a fitted stand-in) | met |
+| fll_settle, fll_err | <= 5 us and inside to the end of a 6 us run, <= 1 MHz at typ | 3.12 µs, 0.007 MHz | fllacq bench, typ (oscillator and ÷32 a fitted stand-in), the side that the recorded sweep shows to settle later (from below; 2.84 µs from above in `doc/fllacq-sweep.md`) | met |
 | divchain_72, divchain_58 | 0 count error | 0 at every corner | divchain bench | met |
 | divchain_ratio_72, divchain_ratio_58 | at most 0.5 input periods | 0.018 / 0.031 / 0.011 and 0.014 / 0.028 / 0.009 | divchain bench | met |
 | tap_spacing_on, tap_spacing_off, tap_shift | ±3, ±3, ±0.5 deg | on -0.050 / -0.076 / -0.030, off -0.058 / -0.100 / -0.036, shift 0.009 / 0.024 / 0.008 deg (worst of four crossing intervals) | tap bench | met |
@@ -142,19 +143,21 @@ the list in `signoff/pending`, which CI prints. Three planted faults (`tests/fau
 upper threshold resistors exchanged (vimon_hi), R_P's series resistor drawn ten times too long (phase_margin, in the
 model) and CHECK without its harmonic comparison (logic_bench).
 
-The clean-clone `.ci/run` held to two cores (`taskset -c 0,1`) on 7b3e82c passed in 77 minutes (`make test` 4609 s,
-of which the faults check 467 s) against CI's 120, with the benches at 133.8 CPU minutes and the faults' reruns of
+The clean-clone `.ci/run` held to two cores (`taskset -c 0,1`) on 771b468 passed in 63 minutes (`make test` 3762 s,
+of which the faults check 431 s) against CI's 120, with the benches at 110.3 CPU minutes and the faults' reruns of
 the model and pump benches at every corner and the logic bench once on top, against the 200 CPU minutes allowed. In
-seconds (typ / ss / ff): loop 1600 / 1486 / 1453 (fits, operating points, ten-cycle and settling runs and the model
-runs), lockdet 432 / 415 / 469, fllacq 732 (typ), model 168 / 178 / 166, divchain 89 / 99 / 124, vco 77 / 88 / 104,
-pump 63 / 81 / 68, logic 51, tap 21 / 19 / 24, ldo 6 / 7 / 6. The same CI on 8 cores (72eefec) took 26 minutes.
+seconds (typ / ss / ff): loop 1454 / 1335 / 1166 (fits, operating points, ten-cycle and settling runs and the model
+runs), lockdet 331 / 338 / 346, fllacq 306 (typ), model 164 / 167 / 175, divchain 77 / 99 / 103, vco 77 / 98 / 90,
+pump 48 / 56 / 50, logic 51, tap 22 / 24 / 22, ldo 8 / 7 / 6. The same CI held to two cores on 7b3e82c, before the
+lockdet and fllacq benches' last changes, took 77 minutes (benches 133.8 CPU minutes), and on 8 cores (72eefec) 26
+minutes.
 
 The loop bench is under its 30 minutes a corner. lockdet and fllacq are still over the 5 minutes that every other
-bench may take after three recorded attempts each (failure notes 102, 128 and 129, and 105, 130 and 131). Since
-7b3e82c the lockdet bench starts its 6.4 GHz deck from the settled lock state that its sweep records, and the
-fllacq bench runs the side that its recorded sweep shows to settle later: one-corner runs took 334 to 374 CPU s
-(lockdet) and 306 to 367 CPU s (fllacq, typ). Both benches check the sha256 of their blocks and deck code against
-their sweep's record (`make lockdet-sweep`, `make fllacq-sweep`) and fail when a design change leaves it stale.
+bench may take after three recorded attempts each (failure notes 102, 128 and 129, and 105, 130 and 131). The
+lockdet bench starts its 6.4 GHz deck from the settled lock state that its sweep records, and the fllacq bench runs
+the side that its recorded sweep shows to settle later. Both benches check the sha256 of their blocks and deck code
+against their sweep's record (`make lockdet-sweep`, `make fllacq-sweep`) and fail when a design change leaves it
+stale.
 
 ## Block notes
 
