@@ -289,37 +289,11 @@ def slower_side(runs):
 
 
 # SWEEP RECORD
-def block_text(netlist, name):
-    """Every definition of subcircuit `name` in the netlist (the top's files may repeat one), in order."""
-    lines = netlist.splitlines()
-    found, k = [], 0
-    while k < len(lines):
-        if [w.lower() for w in lines[k].split()[:2]] == [".subckt", name.lower()]:
-            for end in range(k + 1, len(lines)):
-                words = lines[end].split()
-                if words and words[0].lower() == ".subckt":
-                    raise sim.SimulationError("netlist: %s has no .ends" % name)
-                if words and words[0].lower() == ".ends":
-                    found.append("\n".join(line.rstrip() for line in lines[k:end + 1]) + "\n")
-                    k = end
-                    break
-            else:
-                raise sim.SimulationError("netlist: %s has no .ends" % name)
-        k += 1
-    if not found:
-        raise sim.SimulationError("netlist: no definition of %s" % name)
-    return "".join(found)
-
-
-def without_includes(text):
-    return "".join(line + "\n" for line in text.splitlines() if not line.lower().startswith(".include"))
-
-
 def deck_code(corner, band):
     """The canonical text of the acquisition deck (fixed fit and start), of the band's fit decks and of the
     stand-in."""
-    acquisition = without_includes(acquisition_deck(corner, (6.4e9, 160e6, 0.0, 0.0), 1.0))
-    fit = "".join(without_includes(vco.oscillator_deck(corner, band, [(vi, vco.VP_QUIESCENT)], vco.SOLVER_SETTINGS[0]))
+    acquisition = record.without_includes(acquisition_deck(corner, (6.4e9, 160e6, 0.0, 0.0), 1.0))
+    fit = "".join(record.without_includes(vco.oscillator_deck(corner, band, [(vi, vco.VP_QUIESCENT)], vco.SOLVER_SETTINGS[0]))
                   for vi in GRID)
     with open(os.path.join(sim.ROOT, STAND_IN)) as handle:
         stand_in = handle.read()
@@ -328,7 +302,7 @@ def deck_code(corner, band):
 
 def netlist_sums(netlist, decks):
     """sha256 of each covered block in the netlist and of each deck text."""
-    sums = {name: record.sha256(block_text(netlist, name)) for name in COVERED}
+    sums = {name: record.sha256(record.subckt_text(netlist, name, repeats=True)) for name in COVERED}
     sums.update({name: record.sha256(decks[name]) for name in DECKS})
     return sums
 

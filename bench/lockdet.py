@@ -604,21 +604,6 @@ def fitted_slope(fits):
 
 
 # SWEEP RECORD
-def subckt_text(netlist, name):
-    """Subcircuit `name` of a netlist, its .subckt line to its .ends, each line without trailing blanks."""
-    lines = netlist.splitlines()
-    starts = [k for k, line in enumerate(lines) if [w.lower() for w in line.split()[:2]] == [".subckt", name.lower()]]
-    if len(starts) != 1:
-        raise sim.SimulationError("netlist: %d definitions of %s" % (len(starts), name))
-    for k in range(starts[0] + 1, len(lines)):
-        words = lines[k].split()
-        if words and words[0].lower() == ".subckt":
-            break
-        if words and words[0].lower() == ".ends":
-            return "\n".join(line.rstrip() for line in lines[starts[0]:k + 1]) + "\n"
-    raise sim.SimulationError("netlist: %s has no .ends" % name)
-
-
 def deck_code(corner):
     """The deck code's canonical text, without include lines: CI's deck for a fixed set of cases and warm start, and
     the sweep's lock deck, whose warm start and A_s CI takes from the record."""
@@ -626,12 +611,12 @@ def deck_code(corner):
     warm = dict([(WARM_PHASE, 1.0)] + [(node, 0.5) for node, _ in WARM_NODES])
     (_, text), _ = ci_job(corner, worst, warm, 0.2)
     text += lock_job(corner)[1]
-    return "".join(line + "\n" for line in text.splitlines() if not line.lower().startswith(".include"))
+    return record.without_includes(text)
 
 
 def netlist_sums(netlist, deck_text):
     """sha256 of each covered block in the netlist and of the deck code."""
-    sums = {name: record.sha256(subckt_text(netlist, name)) for name in COVERED}
+    sums = {name: record.sha256(record.subckt_text(netlist, name)) for name in COVERED}
     sums["deck"] = record.sha256(deck_text)
     return sums
 
@@ -1170,6 +1155,8 @@ def pinned_op(log):
 def run_sweep(corner, reuse=None):
     commit, changed = record.git_commit(RECORD_FILES)
     reused = []
+    if reuse:
+        check_reuse(corner, reuse)
 
     # LOCK, EVERY CASE AND LOSS
     jobs = [lock_job(corner)]
@@ -1291,6 +1278,25 @@ def run_or_error(job, reuse=None, reused=None):
         return str(error)
 
 
+def check_reuse(corner, reuse):
+    """Fails unless an earlier sweep run's folder holds this corner's header and the same covered blocks, since a
+    deck's text names its netlist by path alone and reused waveforms must come from the circuit recorded."""
+    texts = []
+    for path in (corner.header, corner.netlist):
+        earlier = os.path.join(reuse, os.path.basename(path))
+        if not os.path.isfile(earlier):
+            raise sim.SimulationError("reuse: %s has no %s" % (reuse, os.path.basename(path)))
+        with open(path) as now, open(earlier) as then:
+            texts.append((now.read(), then.read()))
+    (header, earlier_header), (netlist, earlier_netlist) = texts
+    if header != earlier_header:
+        raise sim.SimulationError("reuse: %s ran another corner's header" % reuse)
+    differ = [name for name in COVERED
+              if record.subckt_text(netlist, name) != record.subckt_text(earlier_netlist, name)]
+    if differ:
+        raise sim.SimulationError("reuse: %s ran other netlists of %s" % (reuse, ", ".join(differ)))
+
+
 def reuse_deck(job, reuse):
     """Copies an earlier run's deck folder into this run where its deck is this one, include paths aside, and says
     whether it did; a copied run that failed fails."""
@@ -1301,10 +1307,7 @@ def reuse_deck(job, reuse):
         return False
     with open(os.path.join(saved, "deck.sp")) as handle:
         old = handle.read()
-
-    def kept(deck_text):
-        return [line for line in deck_text.splitlines() if not line.lower().startswith(".include")]
-    if kept(old) != kept(text):
+    if record.without_includes(old) != record.without_includes(text):
         return False
     os.makedirs(folder, exist_ok=True)
     for item in os.listdir(saved):

@@ -13,6 +13,34 @@ def sha256(text):
     return hashlib.sha256(text.encode()).hexdigest()
 
 
+def subckt_text(netlist, name, repeats=False):
+    """Subcircuit `name` of a netlist, its .subckt line to its .ends with each line's trailing blanks cut; with
+    repeats every definition of it in order (the top's files may repeat one), else exactly one."""
+    lines = netlist.splitlines()
+    found, k = [], 0
+    while k < len(lines):
+        if [w.lower() for w in lines[k].split()[:2]] == [".subckt", name.lower()]:
+            for end in range(k + 1, len(lines)):
+                words = lines[end].split()
+                if words and words[0].lower() == ".subckt":
+                    raise sim.SimulationError("netlist: %s has no .ends" % name)
+                if words and words[0].lower() == ".ends":
+                    found.append("\n".join(line.rstrip() for line in lines[k:end + 1]) + "\n")
+                    k = end
+                    break
+            else:
+                raise sim.SimulationError("netlist: %s has no .ends" % name)
+        k += 1
+    if not found or len(found) > 1 and not repeats:
+        raise sim.SimulationError("netlist: %d definitions of %s" % (len(found), name))
+    return "".join(found)
+
+
+def without_includes(text):
+    """A deck's text without its .include lines, whose paths name the run's folder."""
+    return "".join(line + "\n" for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
 def table_rows(lines, head, where):
     """The cells of each row of the table under `head`; the table ends at the first line that is not a row."""
     if head not in lines:

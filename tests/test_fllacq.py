@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
 
 import fllacq  # noqa: E402
+import record  # noqa: E402
 import sim  # noqa: E402
 
 CORNER = types.SimpleNamespace(name="typ", vdd=1.2, vddh=3.3, folder="/nowhere", header="/nowhere/h",
@@ -117,20 +118,22 @@ def test_acquisition_deck_follows_its_settings():
 
 
 # SWEEP RECORD
-def test_block_text_known_every_definition_and_trailing_blanks():
-    assert fllacq.block_text(NETLIST, "pfd") == ".subckt pfd A B\nC1 A B 1f\n.ends pfd\n"
+def test_subckt_text_with_repeats_known_every_definition_and_trailing_blanks():
+    assert record.subckt_text(NETLIST, "pfd", repeats=True) == ".subckt pfd A B\nC1 A B 1f\n.ends pfd\n"
     twice = NETLIST + ".SUBCKT coil_pi A B\nL1 A B 1n\n.ends\n"
-    assert fllacq.block_text(twice, "coil_pi") == (".subckt coil_pi A B\nC1 A B 1f\n.ends coil_pi\n"
-                                                  ".SUBCKT coil_pi A B\nL1 A B 1n\n.ends\n")
+    assert record.subckt_text(twice, "coil_pi", repeats=True) == (".subckt coil_pi A B\nC1 A B 1f\n.ends coil_pi\n"
+                                                                ".SUBCKT coil_pi A B\nL1 A B 1n\n.ends\n")
+    with pytest.raises(sim.SimulationError):
+        record.subckt_text(twice, "coil_pi")
 
 
-def test_block_text_missing_or_unended_fails():
+def test_subckt_text_with_repeats_missing_or_unended_fails():
     with pytest.raises(sim.SimulationError):
-        fllacq.block_text(NETLIST, "refdet")
+        record.subckt_text(NETLIST, "refdet", repeats=True)
     with pytest.raises(sim.SimulationError):
-        fllacq.block_text(".subckt pfd A B\nC1 A B 1f\n.subckt lpf A\n.ends lpf\n", "pfd")
+        record.subckt_text(".subckt pfd A B\nC1 A B 1f\n.subckt lpf A\n.ends lpf\n", "pfd", repeats=True)
     with pytest.raises(sim.SimulationError):
-        fllacq.block_text(".subckt pfd A B\nC1 A B 1f\n", "pfd")
+        record.subckt_text(".subckt pfd A B\nC1 A B 1f\n", "pfd", repeats=True)
 
 
 def test_netlist_sums_follow_one_block_and_each_deck():

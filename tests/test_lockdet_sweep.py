@@ -280,21 +280,21 @@ def test_sha256_known_answer():
 
 
 def test_subckt_text_known_any_case_and_trailing_blanks():
-    assert lockdet.subckt_text(NETLIST, "vcobuf") == (".subckt vcobuf VREG VSS TP TN SP SN\n"
+    assert record.subckt_text(NETLIST, "vcobuf") == (".subckt vcobuf VREG VSS TP TN SP SN\n"
                                                       "XQ1 VREG TP SP VSS npn13G2 Nx=1\n.ends vcobuf\n")
-    assert lockdet.subckt_text(NETLIST, "refbuf").startswith(".SUBCKT refbuf")
-    assert lockdet.subckt_text(NETLIST, "lockdet").endswith("C1 SP VSS 2f\n.ends lockdet\n")
+    assert record.subckt_text(NETLIST, "refbuf").startswith(".SUBCKT refbuf")
+    assert record.subckt_text(NETLIST, "lockdet").endswith("C1 SP VSS 2f\n.ends lockdet\n")
 
 
 def test_subckt_text_missing_twice_or_unended_fails():
     with pytest.raises(sim.SimulationError):
-        lockdet.subckt_text(NETLIST, "refdet")
+        record.subckt_text(NETLIST, "refdet")
     with pytest.raises(sim.SimulationError):
-        lockdet.subckt_text(NETLIST + NETLIST, "sspd")
+        record.subckt_text(NETLIST + NETLIST, "sspd")
     with pytest.raises(sim.SimulationError):
-        lockdet.subckt_text(".subckt sspd A B\nC1 A B 1f\n.subckt other A\n.ends other\n", "sspd")
+        record.subckt_text(".subckt sspd A B\nC1 A B 1f\n.subckt other A\n.ends other\n", "sspd")
     with pytest.raises(sim.SimulationError):
-        lockdet.subckt_text(".subckt sspd A B\nC1 A B 1f\n", "sspd")
+        record.subckt_text(".subckt sspd A B\nC1 A B 1f\n", "sspd")
 
 
 def test_netlist_sums_follow_one_block_and_the_deck():
@@ -601,3 +601,25 @@ def test_reuse_deck_copies_only_the_same_deck_and_fails_on_a_failed_run(tmp_path
     with pytest.raises(sim.SimulationError):
         lockdet.reuse_deck(same, str(earlier))
 
+
+
+def test_check_reuse_needs_the_same_header_and_covered_blocks(tmp_path):
+    now, earlier = tmp_path / "now", tmp_path / "earlier"
+    for folder in (now, earlier):
+        folder.mkdir()
+        (folder / "header.spice").write_text("* typ\n.temp 27\n")
+        (folder / "cells.spice").write_text(NETLIST)
+    corner = types.SimpleNamespace(header=str(now / "header.spice"), netlist=str(now / "cells.spice"))
+    lockdet.check_reuse(corner, str(earlier))
+    (earlier / "cells.spice").write_text(NETLIST + ".subckt other A\n.ends other\n")
+    lockdet.check_reuse(corner, str(earlier))
+    (earlier / "cells.spice").write_text(NETLIST.replace("Nx=1", "Nx=2"))
+    with pytest.raises(sim.SimulationError, match="vcobuf"):
+        lockdet.check_reuse(corner, str(earlier))
+    (earlier / "cells.spice").write_text(NETLIST)
+    (earlier / "header.spice").write_text("* ss\n.temp 125\n")
+    with pytest.raises(sim.SimulationError, match="header"):
+        lockdet.check_reuse(corner, str(earlier))
+    (earlier / "header.spice").unlink()
+    with pytest.raises(sim.SimulationError):
+        lockdet.check_reuse(corner, str(earlier))
