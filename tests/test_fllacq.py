@@ -156,25 +156,17 @@ def test_check_sums_pass_on_a_match_and_name_what_differs():
         fllacq.check_sums(short, sums, "typ")
 
 
-def test_deck_code_has_no_include_and_follows_the_step():
+def test_deck_code_has_no_include_and_follows_the_step(monkeypatch):
     decks = fllacq.deck_code(CORNER, 3)
     assert set(decks) == set(fllacq.DECKS)
     assert all(".include" not in text.lower() for text in decks.values())
     assert decks["fit"].count("vco band 3") == len(fllacq.GRID)
-    step = fllacq.STEP_PS
-    try:
-        fllacq.STEP_PS = step + 50
-        assert fllacq.deck_code(CORNER, 3)["acquisition"] != decks["acquisition"]
-    finally:
-        fllacq.STEP_PS = step
-    trtol = fllacq.TRTOL
-    try:
-        fllacq.TRTOL = trtol + 1
-        assert fllacq.deck_code(CORNER, 3)["acquisition"] != decks["acquisition"]
-    finally:
-        fllacq.TRTOL = trtol
     assert fllacq.deck_code(CORNER, 3) == decks
     assert fllacq.deck_code(CORNER, 2)["fit"] != decks["fit"]
+    for name, changed in (("STEP_PS", fllacq.STEP_PS + 50), ("TRTOL", fllacq.TRTOL + 1)):
+        with monkeypatch.context() as patch:
+            patch.setattr(fllacq, name, changed)
+            assert fllacq.deck_code(CORNER, 3)["acquisition"] != decks["acquisition"]
 
 
 def section(runs=None, ci_side=("below", 3.164), corner_name="typ"):

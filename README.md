@@ -28,8 +28,10 @@ hand-written ngspice netlists on the kit's devices, and the logic is SystemVeril
 Figures are from the schematic netlists (no block is drawn yet) or from the real-number model fitted to them, as
 printed by `signoff run signoff/tally-lock.toml` in the clean-clone run of `.ci/run` held to two cores on 771b468
 (20 December 2026). Its figures match those of the runs on 72eefec and 7b3e82c but for the lockdet and fllacq
-benches, whose runs changed (failure notes 128 to 131); the commits after it change documents and move the two
-benches' record reading into one module, with the tests passing. "typ / ss / ff" gives the value at each corner; a row judged at one corner names it. The
+benches, whose runs changed (failure notes 128 to 131); the commits after it change documents, move the two
+benches' record reading and subcircuit checksums into one module (the recorded sums come out the same at every corner
+of the records) and make the lockdet sweep's `--reuse` check the earlier run's header and blocks, with the tests
+passing. "typ / ss / ff" gives the value at each corner; a row judged at one corner names it. The
 specification's rows come first, then the project's own.
 
 | row | limit | figure | run | state |
