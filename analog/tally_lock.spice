@@ -72,7 +72,7 @@ Xlvbyp VDD VREG VSS BYP BYP_H lvlup
 Xlvpre VDD VREG VSS PRE PRE_H lvlup
 
 * LOGIC
-Xlogic VDD VSS CKS0 RST_N PG FLAG LO HI REF_LOST CNT_CLK DIVQ0 DIVQ1 RG_ADDR1 RG_ADDR0
+Xlogic VDD VSS CKS0 RST_N PG FLAG CMP LO HI REF_LOST CNT_CLK DIVQ0 DIVQ1 RG_ADDR1 RG_ADDR0
 + RG_WDATA7 RG_WDATA6 RG_WDATA5 RG_WDATA4 RG_WDATA3 RG_WDATA2 RG_WDATA1 RG_WDATA0 RG_WE
 + EN_SS EN_FLL BYP PRE EN_H BANK2 BANK1 BANK0 TRIM1 TRIM0 LD_RST CNT_EN PFD_EN VIM_EN LOCK
 + RG_RDATA7 RG_RDATA6 RG_RDATA5 RG_RDATA4 RG_RDATA3 RG_RDATA2 RG_RDATA1 RG_RDATA0 tally_logic

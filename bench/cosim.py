@@ -29,7 +29,7 @@ TOP = "tally_logic_cosim"
 WARM_TOP = "tally_logic_warm"
 WARM_SOURCE = "tally_logic_warm.sv"
 
-INPUTS = ("CLK", "RST_N", "PG", "FLAG", "LO", "HI", "REF_LOST", "CNT_CLK", "DIVQ0", "DIVQ1", "RG_ADDR1",
+INPUTS = ("CLK", "RST_N", "PG", "FLAG", "CMP", "LO", "HI", "REF_LOST", "CNT_CLK", "DIVQ0", "DIVQ1", "RG_ADDR1",
           "RG_ADDR0", "RG_WDATA7", "RG_WDATA6", "RG_WDATA5", "RG_WDATA4", "RG_WDATA3", "RG_WDATA2", "RG_WDATA1",
           "RG_WDATA0", "RG_WE")
 OUTPUTS = ("EN_SS", "EN_FLL", "BYP", "PRE", "EN_H", "BANK2", "BANK1", "BANK0", "TRIM1", "TRIM0", "LD_RST",
@@ -139,7 +139,7 @@ def _build(folder, top, sources, options=()):
         log = os.path.join(folder, "build.log")
         open(log, "w").close()
         common = ["verilator", "--Mdir", objects, "--prefix", "Vlng", "--top-module", top,
-                  "--CFLAGS", "-fpic", "--cc"] + list(options)
+                  "--CFLAGS", "-fpic", "--cc", "--no-timing"] + list(options)
         _run(common + sources, folder, log)
         _port_headers(objects, top)
         _run(common + ["--CFLAGS", "-I" + shim, "--build", "--exe", "-j", "2",

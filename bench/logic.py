@@ -8,6 +8,7 @@ conditions to test the logic under, not fitted figures.
 Figures: failures (cases with a failed check, each named on stderr), reset_unknowns (outputs unknown after reset).
 """
 
+import math
 import os
 import re
 import subprocess
@@ -31,6 +32,19 @@ PG_LATE_S = 8e-6
 # vimon's HI just above the lock point of band 3, so that a drift of 20 MHz in lock crosses it
 VIMON_HI_LOW = 1.4
 SWEEP_PHASES_NS = (0.0, 0.05, 5.0, 9.95)
+
+# BENT BANDS
+# The oscillator rows allow a band step of 100 MHz and a span of 1.2 steps between vimon's worst-case thresholds
+# (the design bands' table ends), each band overlapping the next by 20 % of a step there. The bent bands take
+# exactly that: f(VI) = f_lo + 1.2 step g(x), x = ((VI - V_LO) / (V_HI - V_LO))^k over the thresholds, g(x) = x - sin(2 pi x) / (2 pi), so the slope falls to
+# zero at both thresholds as a varactor's C-V step ends, and k moves the bend off mid-window. Beyond the thresholds
+# f(VI) runs on at a tenth of the mean slope to the table's ends. 6.4 GHz is placed at each tenth of a band step.
+BENT_STEP_HZ = 100e6
+BENT_SPAN_STEPS = 1.2
+BENT_SKEWS = (1.0, 2.0)
+BENT_PLACEMENTS = 10
+BENT_VI_ENDS = (0.45, 2.05)
+BENT_INNER = 6  # table points between the thresholds, the thresholds included
 
 
 def read_params(path):
@@ -75,6 +89,45 @@ def shifted(pairs, offset_hz=0.0, changes=None):
     return out
 
 
+def bent_curve(k, v_lo, v_hi, points=BENT_INNER):
+    """(VI, f - f_lo) points of one bent band, thresholds and table ends included."""
+    span = BENT_SPAN_STEPS * BENT_STEP_HZ
+    tail = 0.1 * span / (v_hi - v_lo)
+    rows = [(BENT_VI_ENDS[0], -tail * (v_lo - BENT_VI_ENDS[0]))]
+    for n in range(points):
+        v = v_lo + (v_hi - v_lo) * n / (points - 1)
+        x = ((v - v_lo) / (v_hi - v_lo)) ** k
+        rows.append((v, span * (x - math.sin(2.0 * math.pi * x) / (2.0 * math.pi))))
+    rows.append((BENT_VI_ENDS[1], span + tail * (BENT_VI_ENDS[1] - v_hi)))
+    return rows
+
+
+def bent(pairs, k, placement):
+    """The design parameters with every band bent by skew k, band 3 holding 6.4 GHz at mid-window shifted by
+    placement band steps, bands 100 MHz apart."""
+    design = band_points(pairs, LOCK_BAND)
+    v_lo, v_hi = design[0][0], design[-1][0]
+    curve = bent_curve(k, v_lo, v_hi)
+    v_mid = 0.5 * (v_lo + v_hi)
+    f_mid = vi_for_rows(curve, v_mid)
+    out = [(n, t) for n, t in pairs if not re.match(r"^osc_(points|vi|f)_\d", n)]
+    for band in range(8):
+        f_lo = F_TARGET - f_mid + (LOCK_BAND - band + placement) * BENT_STEP_HZ
+        out.append(("osc_points_%d" % band, "%d" % len(curve)))
+        for n, (v, f) in enumerate(curve):
+            out.append(("osc_vi_%d_%d" % (band, n), "%.6f" % v))
+            out.append(("osc_f_%d_%d" % (band, n), "%.6e" % (f_lo + f)))
+    return out
+
+
+def vi_for_rows(rows, v):
+    """f of a piecewise-linear (VI, f) table at v."""
+    for (v0, f0), (v1, f1) in zip(rows, rows[1:]):
+        if v0 <= v <= v1:
+            return f0 + (v - v0) * (f1 - f0) / (v1 - v0)
+    raise sim.SimulationError("VI %.3f V outside the bent table" % v)
+
+
 def cases(pairs):
     """(name, bench case, parameters, plusargs) of every case."""
     lock_vi = vi_for(band_points(pairs, LOCK_BAND), F_TARGET)
@@ -93,6 +146,10 @@ def cases(pairs):
         ("loss_in_locked", "loss_locked", pairs, {}),
         ("harmonic_31", "harmonic", pairs, {"warm_band": LOCK_BAND + 2, "preset_vi": low_vi}),
         ("harmonic_33", "harmonic", pairs, {"warm_band": LOCK_BAND - 2, "preset_vi": high_vi}),
+        ("harmonic_31_override", "harmonic", pairs,
+         {"warm_band": LOCK_BAND + 2, "preset_vi": low_vi, "override": 1}),
+        ("harmonic_33_override", "harmonic", pairs,
+         {"warm_band": LOCK_BAND - 2, "preset_vi": high_vi, "override": 1}),
         ("harmonic_retries", "harmonic_retries", pairs, {}),
         ("drift_one_band", "drift", pairs, {}),
         ("drift_beyond_two_bands", "drift_far", pairs, {}),
@@ -111,6 +168,14 @@ def cases(pairs):
         ("meter_abort", "meter_abort", pairs, {}),
         ("override_in_search", "override_in_search", pairs, warm),
     ]
+    listed += [
+        ("window_in_search", "window_in_search", pairs, {}),
+        ("window_in_check", "window_in_check", pairs, {}),
+    ]
+    for k in BENT_SKEWS:
+        for n in range(BENT_PLACEMENTS):
+            listed.append(("bent_k%.0f_at_%.1f" % (k, n / BENT_PLACEMENTS), "bent",
+                           bent(pairs, k, n / BENT_PLACEMENTS), {}))
     for phase in SWEEP_PHASES_NS:
         listed.append(("ref_lost_at_%.2f_ns" % phase, "phase_sweep", pairs, dict(warm, phase_ns=phase)))
     return listed

@@ -8,6 +8,7 @@ module tally_logic
   input  logic       rst_n,
   input  logic       pg,
   input  logic       flag,
+  input  logic       cmp,
   input  logic       lo,
   input  logic       hi,
   input  logic       ref_lost,
@@ -33,7 +34,7 @@ module tally_logic
 );
 
   logic   rst_l;
-  logic   pg_s, flag_s, lo_s, hi_s;
+  logic   pg_s, flag_s, cmp_s, lo_s, hi_s;
   logic   hold, hold_s, hold_any;
   logic   [7:0] ctrl, win;
   logic   enable, warm, override;
@@ -44,7 +45,15 @@ module tally_logic
   logic   wrong_harmonic, cal_fail, ref_seen;
   logic   [7:0] status;
   logic   [2:0] bank_code;
-  logic   [1:0] centre_tries, harmonic_tries;
+  logic   [1:0] centre_tries, check_tries;
+  logic   calibrating;
+  logic   [2:0] w_cal;
+
+  logic   cmp_last;
+  logic   [5:0] quiet;
+  logic   settled;
+
+  logic   counted, clean, wrong_count, check_failed, check_passed;
 
   logic   [8:0] window, window_last;
   logic   window_end, drift, drifted;
@@ -66,11 +75,12 @@ module tally_logic
 
   tally_sync pg_sync   (.clk, .rst_n(rst_l), .d(pg),   .q(pg_s));
   tally_sync flag_sync (.clk, .rst_n(rst_l), .d(flag), .q(flag_s));
+  tally_sync cmp_sync  (.clk, .rst_n(rst_l), .d(cmp),  .q(cmp_s));
   tally_sync lo_sync   (.clk, .rst_n(rst_l), .d(lo),   .q(lo_s));
   tally_sync hi_sync   (.clk, .rst_n(rst_l), .d(hi),   .q(hi_s));
 
   // The raw hold is set without a clock and gates the outputs at once; every flop uses hold_s.
-  tally_hold ref_hold (.clk, .set(ref_lost), .hold);
+  tally_hold ref_hold (.clk, .rst_n(rst_l), .set(ref_lost), .hold);
   tally_sync hold_sync (.clk, .rst_n(rst_l), .d(hold), .q(hold_s));
   assign hold_any = hold | hold_s;
 
@@ -107,6 +117,16 @@ module tally_logic
         ADDR_BANK:   rg_rdata <= {5'd0, bank_code};
       endcase
 
+  // CALIBRATION WINDOW CODE
+  // W is latched for the whole calibration, SEARCH through CHECK, so that no two counts that are compared, and no
+  // count and its target, are taken over different windows; a WIN write takes effect at the next calibration.
+  assign calibrating = (state == ST_SEARCH || state == ST_FLL || state == ST_CENTRE || state == ST_PRESET
+                        || state == ST_HANDOVER || state == ST_CHECK);
+
+  always_ff @(posedge clk or negedge rst_l)
+    if (!rst_l) w_cal <= WIN_RESET[7:5];
+    else if (!calibrating) w_cal <= win[7:5];
+
   // COUNT
   assign meter_request = (state == ST_SEARCH || state == ST_CHECK) && !hold_s;
   assign meter_abort = !meter_request;
@@ -117,7 +137,7 @@ module tally_logic
     .rst_n(rst_l),
     .request(meter_request),
     .abort(meter_abort),
-    .w_code(win[7:5]),
+    .w_code(w_cal),
     .cnt_clk,
     .div_q0,
     .div_q1,
@@ -126,9 +146,8 @@ module tally_logic
     .value(count)
   );
 
-  // 6.4 GHz counts 8 W; the 31st and 33rd harmonics lie W/4 either side
-  assign target = 16'd128 << win[7:5];
-  assign tolerance = 16'd2 << win[7:5];
+  assign target = count_target(w_cal);
+  assign tolerance = count_tolerance(w_cal);
   assign faster = count >= target;
   assign distance = faster ? count - target : target - count;
   assign on_harmonic = distance < tolerance;
@@ -140,6 +159,40 @@ module tally_logic
   assign search_last = (search_bit == 2'd0);
   assign trial_kept = faster ? bank_code : kept_code;
 
+  // FLL'S END
+  // The helper loop locks the tank's phase to the reference. While it still pulls, the lock detector's CMP toggles
+  // at the beat of the tank against the nearest harmonic; 0.5 us without a toggle puts the tank within about 1 MHz
+  // of it. FLL_CYCLES is the time-out.
+  always_ff @(posedge clk or negedge rst_l)
+    if (!rst_l) begin
+      cmp_last <= 1'b0;
+      quiet <= '0;
+    end else begin
+      cmp_last <= cmp_s;
+      quiet <= (state != ST_FLL || hold_s || cmp_s != cmp_last) ? '0 : quiet + 6'(quiet != '1);
+    end
+
+  assign settled = (quiet >= 6'(FLL_QUIET - 1));
+
+  // CHECK
+  // CHECK passes on a count on the 32nd harmonic and a lock window without FLAG, which run side by side; a FLAG at
+  // any time fails it, and so does a count off the harmonic.
+  assign wrong_count = measured && !on_harmonic;
+  assign check_failed = wrong_count || flag_s;
+  assign check_passed = (counted || measured) && (clean || (judge && !flag_s));
+
+  always_ff @(posedge clk or negedge rst_l)
+    if (!rst_l) begin
+      counted <= 1'b0;
+      clean <= 1'b0;
+    end else if (state != ST_CHECK || hold_s) begin
+      counted <= 1'b0;
+      clean <= 1'b0;
+    end else begin
+      if (measured && on_harmonic) counted <= 1'b1;
+      if (judge && !flag_s) clean <= 1'b1;
+    end
+
   // SEQUENCER
   always_comb begin
     state_next = state;
@@ -147,7 +200,7 @@ module tally_logic
       ST_RESET:
         if (enable) state_next = ST_LDO;
       ST_LDO:
-        if (pg_s && warm && override) state_next = ST_WARM;
+        if (pg_s && warm) state_next = ST_WARM;
         else if (pg_s) state_next = ST_BIAS;
         else if (timer >= 10'(LDO_TIMEOUT - 1)) state_next = ST_FAIL;
       ST_BIAS:
@@ -159,35 +212,41 @@ module tally_logic
         if (override) state_next = ST_FLL;
         else if (measured && (search_extra || (search_last && (kept_valid || faster)))) state_next = ST_FLL;
       ST_FLL:
-        if (timer >= 10'(FLL_CYCLES - 1)) state_next = ST_CENTRE;
+        if (settled || timer >= 10'(FLL_CYCLES - 1)) state_next = ST_CENTRE;
       ST_CENTRE:
         if (timer >= 10'(CENTRE_CYCLES - 1)) begin
           if (!(lo_s || hi_s)) state_next = ST_HANDOVER;
           else if (override || centre_tries >= 2'(RETRIES) || (lo_s && bank_code == 3'd7)
                    || (hi_s && bank_code == 3'd0)) state_next = ST_FAIL;
-          else state_next = ST_FLL;
+          else state_next = ST_PRESET;
         end
+      // After a step of the code VI sits at the rail it ran to, and from there the helper loop would slew most of
+      // the window; PRE takes it back to mid-window first.
+      ST_PRESET:
+        if (timer >= 10'(PRESET_CYCLES - 1)) state_next = ST_FLL;
       ST_HANDOVER:
         if (timer >= 10'(HANDOVER_CYCLES - 1)) state_next = ST_CHECK;
+      // A wrong count starts again from SEARCH, so a warm start's preset band on the wrong harmonic falls back to
+      // the cold path; with override set the band stays and FLL runs on it. A FLAG means the loop let go, and FLL
+      // runs again on the band in use.
       ST_CHECK:
-        if (measured) begin
-          if (on_harmonic) state_next = ST_LOCKED;
-          else if (harmonic_tries >= 2'(RETRIES)) state_next = ST_FAIL;
-          else if (override) state_next = ST_FLL;
+        if (check_failed) begin
+          if (check_tries >= 2'(RETRIES)) state_next = ST_FAIL;
+          else if (override || !wrong_count) state_next = ST_FLL;
           else state_next = ST_SEARCH;
-        end
+        end else if (check_passed) state_next = ST_LOCKED;
       ST_LOCKED:
-        if (hold_s || (judge && flag_s)) state_next = ST_FLL;
+        if (hold_s || flag_s) state_next = ST_FLL;
         else if (judge && drifted) state_next = ST_CENTRE;
       ST_WARM:
-        if (judge && flag_s) state_next = ST_FLL;
+        if (flag_s) state_next = ST_FLL;
         else if (judge) state_next = ST_CHECK;
       ST_FAIL: ;
       default: state_next = ST_RESET;
     endcase
 
     // The interrupted step is redone, LOCKED aside, so nothing advances on a count or a time taken without REF.
-    if (hold_s && state != ST_LOCKED && state <= ST_FAIL) state_next = state;
+    if (hold_s && state != ST_LOCKED && state <= ST_PRESET) state_next = state;
     if (!enable) state_next = ST_RESET;
   end
 
@@ -211,22 +270,21 @@ module tally_logic
       cal_fail <= 1'b0;
       ref_seen <= 1'b0;
       centre_tries <= '0;
-      harmonic_tries <= '0;
+      check_tries <= '0;
     end else begin
       if (state == ST_RESET) begin
         wrong_harmonic <= 1'b0;
         cal_fail <= 1'b0;
       end else begin
-        if (state == ST_CHECK && measured && !on_harmonic) wrong_harmonic <= 1'b1;
+        if (state == ST_CHECK && wrong_count) wrong_harmonic <= 1'b1;
         if (state_next == ST_FAIL) cal_fail <= 1'b1;
       end
       if (state == ST_RESET || state == ST_LOCKED) begin
         centre_tries <= '0;
-        harmonic_tries <= '0;
+        check_tries <= '0;
       end else begin
-        if (state == ST_CENTRE && state_next == ST_FLL) centre_tries <= centre_tries + 1'b1;
-        if (state == ST_CHECK && measured && !on_harmonic && state_next != ST_FAIL)
-          harmonic_tries <= harmonic_tries + 1'b1;
+        if (state == ST_CENTRE && state_next == ST_PRESET) centre_tries <= centre_tries + 1'b1;
+        if (state == ST_CHECK && check_failed && state_next != ST_FAIL) check_tries <= check_tries + 1'b1;
       end
       ref_seen <= hold_s
                 | (ref_seen & ~(rg_we && rg_addr == ADDR_STATUS && rg_wdata[STATUS_REF_LOST]));
@@ -246,8 +304,9 @@ module tally_logic
       below_valid <= 1'b0;
     end else if (override) begin
       bank_code <= ctrl[5:3];
-    end else if (state == ST_RESET) begin
-      bank_code <= BANK_RESET;
+    end else if (state == ST_RESET || state == ST_LDO) begin
+      // a warm start's code is a preset, on BANK from the write on, so the band settles before the loop closes
+      bank_code <= warm ? ctrl[5:3] : BANK_RESET;
     end else if (state != ST_SEARCH && state_next == ST_SEARCH) begin
       bank_code <= BANK_RESET;
       search_bit <= 2'd2;
@@ -280,14 +339,15 @@ module tally_logic
           bank_code <= (distance < kept_distance) ? bank_code : kept_code;
         end
       end
-    end else if (state == ST_CENTRE && state_next == ST_FLL) begin
+    end else if (state == ST_CENTRE && state_next == ST_PRESET) begin
       // VI at the low end means the band is too fast at mid-window: one band down in frequency
       bank_code <= lo_s ? bank_code + 3'd1 : bank_code - 3'd1;
     end
 
   // LOCK DETECTOR WINDOWS
-  // LD_RST is high for one cycle and the detector counts for exactly T_win. FLAG is judged two cycles later,
-  // when its synchroniser shows the sample taken at the window's end.
+  // In CHECK, LOCKED and WARM, LD_RST is high for one cycle and the detector counts for exactly T_win. A window is
+  // judged two cycles after its end, when the synchronisers show the samples taken there; FLAG saturates, so the
+  // states leave on it whenever it shows.
   assign window_last = 9'(win[4:0]) * 9'(WINDOW_UNIT) + 9'(WINDOW_UNIT);
   assign window_end = (window >= window_last);
   assign judge = judge_pipe[1];
@@ -299,7 +359,7 @@ module tally_logic
       ld_rst <= 1'b1;
       drift <= 1'b1;
       judge_pipe <= '0;
-    end else if ((state != ST_LOCKED && state != ST_WARM) || hold_s) begin
+    end else if ((state != ST_LOCKED && state != ST_WARM && state != ST_CHECK) || hold_s) begin
       window <= '0;
       ld_rst <= 1'b1;
       drift <= 1'b1;

@@ -3,7 +3,7 @@
 
 package tally_pkg;
 
-  // Codes 11 to 15 are illegal and return the sequencer to RESET.
+  // Codes 12 to 15 are illegal and return the sequencer to RESET.
   typedef enum logic [3:0] {
     ST_RESET    = 4'd0,
     ST_LDO      = 4'd1,
@@ -15,7 +15,8 @@ package tally_pkg;
     ST_CHECK    = 4'd7,
     ST_LOCKED   = 4'd8,
     ST_WARM     = 4'd9,
-    ST_FAIL     = 4'd10
+    ST_FAIL     = 4'd10,
+    ST_PRESET   = 4'd11
   } state_t;
 
   // REGISTER MAP
@@ -36,8 +37,10 @@ package tally_pkg;
   // SEQUENCER TIMING (cycles of 10 ns)
   localparam int LDO_TIMEOUT     = 500;  // 5 us
   localparam int BIAS_CYCLES     = 100;  // 1 us
-  localparam int FLL_CYCLES      = 500;  // 5 us
+  localparam int FLL_CYCLES      = 500;  // 5 us, FLL's time-out
+  localparam int FLL_QUIET       = 50;   // 0.5 us without a CMP toggle: the tank within about 1 MHz of a harmonic
   localparam int CENTRE_CYCLES   = 4;    // vimon through its synchroniser
+  localparam int PRESET_CYCLES   = 60;   // 0.6 us, three time constants of R_PRE C_I, VI from a rail to mid-window
   localparam int HANDOVER_CYCLES = 30;   // 0.3 us for VI and VC to meet
   localparam int SETTLE_CYCLES   = 30;   // 0.3 us
   localparam int WINDOW_UNIT     = 10;   // T_win step, 100 ns
@@ -48,6 +51,18 @@ package tally_pkg;
   localparam int STOP_CYCLES     = 4;
 
   localparam logic [2:0] BANK_RESET = 3'd4;  // first step of the binary search
+
+  // COUNT TARGETS
+  // 6.4 GHz counts 8 W = 128 << w. The 31st and 33rd harmonics lie W/4, 32 counts at w = 3, either side, and CHECK
+  // passes an eighth of that (25 MHz), but never less than one count either side of the target, the count's
+  // resolution.
+  function automatic logic [15:0] count_target(logic [2:0] w);
+    return 16'd128 << w;
+  endfunction
+
+  function automatic logic [15:0] count_tolerance(logic [2:0] w);
+    return (w < 3'd3) ? 16'd2 : 16'd4 << (w - 3'd3);
+  endfunction
 
   typedef struct packed {
     logic en_ss;
@@ -77,6 +92,10 @@ package tally_pkg;
         drive.cnt_en = 1'b1;
         drive.pfd_en = 1'b1;
         drive.vim_en = 1'b1;
+      end
+      ST_PRESET: begin
+        drive.pre = 1'b1;
+        drive.en_h = 1'b1;
       end
       ST_CENTRE, ST_HANDOVER: begin
         drive.en_h = 1'b1;

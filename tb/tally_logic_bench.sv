@@ -7,13 +7,14 @@ module tally_logic_bench;
   localparam real PI = 3.141592653589793;
   localparam real F_TARGET = 6.4e9;
   localparam real LOCK_LIMIT_NS = 20000.0;
+  localparam real F_TH = 10e6;  // the lock detector's threshold at the reset window
 
   logic       rst_n = 1'b0, supply_on = 1'b0, ref_run = 1'b1, phase_step = 1'b0;
   logic       injected = 1'b0;  // REF_LOST pulse from the bench, clock running
   logic [1:0] rg_addr = '0;
   logic [7:0] rg_wdata = '0;
   logic       rg_we = 1'b0;
-  logic       clk, pg, flag, lo, hi, plant_lost, cnt_clk;
+  logic       clk, pg, flag, cmp, lo, hi, plant_lost, cnt_clk;
   logic [1:0] cnt_state;
   logic       en_ss, en_fll, byp, pre, en_h, ld_rst, cnt_en, pfd_en, vim_en, lock;
   logic [2:0] bank;
@@ -25,7 +26,7 @@ module tally_logic_bench;
   real   lock_at_ns = -1.0;
 
   tally_logic dut (
-    .clk, .rst_n, .pg, .flag, .lo, .hi, .ref_lost(plant_lost | injected), .cnt_clk,
+    .clk, .rst_n, .pg, .flag, .cmp, .lo, .hi, .ref_lost(plant_lost | injected), .cnt_clk,
     .div_q0(cnt_state[0]), .div_q1(cnt_state[1]), .rg_addr, .rg_wdata, .rg_we,
     .en_ss, .en_fll, .byp, .pre, .en_h, .bank, .trim, .ld_rst, .cnt_en, .pfd_en, .vim_en, .lock, .rg_rdata
   );
@@ -33,7 +34,7 @@ module tally_logic_bench;
   tally_plant plant (
     .en_ss, .en_fll, .byp, .pre, .en_h, .bank, .trim, .ld_rst, .cnt_en, .pfd_en, .vim_en,
     .supply_on, .ref_run, .phase_step,
-    .clk, .pg, .flag, .lo, .hi, .ref_lost(plant_lost), .cnt_clk, .cnt_state
+    .clk, .pg, .flag, .cmp, .lo, .hi, .ref_lost(plant_lost), .cnt_clk, .cnt_state
   );
 
   // CHECKS
@@ -48,14 +49,38 @@ module tally_logic_bench;
   // once each time it appears.
   logic illegal_seen = 1'b0;
   always @(negedge plant.step) begin
-    if (!forcing && dut.state > ST_FAIL && !illegal_seen)
+    if (!forcing && dut.state > ST_PRESET && !illegal_seen)
       check(1'b0, $sformatf("illegal state code %0d", dut.state));
-    illegal_seen = (dut.state > ST_FAIL);
+    illegal_seen = (dut.state > ST_PRESET);
     if (dut.hold_any && (en_ss || en_fll || pfd_en || cnt_en || lock))
       check(1'b0, "an enable or LOCK high under the REF_LOST hold");
   end
 
   always @(posedge lock) if (lock_at_ns < 0.0) lock_at_ns = $realtime;
+
+  // LOCK OFF FREQUENCY
+  // At every logic cycle, half a cycle after its edge, LOCK must be low while the tank is more than f_th from
+  // 6.4 GHz. Only after the bench itself has moved a locked plant (a kick or a band move) may LOCK stay high while
+  // the detector answers, for at most two lock windows; each such move sets moved_at_ns.
+  real moved_at_ns = -1.0e9;
+  real off_mhz = 0.0;     // the largest offset seen with LOCK high outside that grace, MHz
+  logic off_reported = 1'b0;
+
+  always @(negedge clk) begin
+    real offset, grace_ns;
+    offset = plant.frequency - F_TARGET;
+    if (offset < 0.0) offset = -offset;
+    grace_ns = 2.0 * (10.0 * (real'(dut.window_last) + 1.0)) + 100.0;
+    if (lock === 1'b1 && $realtime - moved_at_ns > grace_ns) begin
+      if (offset / 1e6 > off_mhz) off_mhz = offset / 1e6;
+      if (offset > F_TH && !off_reported) begin
+        check(1'b0, $sformatf("LOCK high with the tank at %.4f GHz, %.1f MHz from 6.4 GHz",
+                              plant.frequency / 1e9, offset / 1e6));
+        off_reported = 1'b1;
+      end
+    end
+    if (lock !== 1'b1) off_reported = 1'b0;
+  end
 
   // STATE TRACE
   always @(dut.state)
@@ -157,14 +182,16 @@ module tally_logic_bench;
     end
   endtask
 
-  // Warm start: VC and VI are held at the preset until EN_SS rises, as the loop bench's .ic does.
+  // Warm start: VC and VI are held at the preset until EN_SS rises, as the loop bench's .ic does. The code is a
+  // preset unless the case sets the override too (+override=1).
   real forced_v;
+  logic warm_override;
 
   task automatic warm_start(input logic [2:0] code, input real vi);
     forced_v = vi;
     force plant.lpf.vc = forced_v;
     force plant.lpf.vi = forced_v;
-    write(ADDR_CTRL, control(1'b1, 1'b1, code));
+    write(ADDR_CTRL, control(1'b1, warm_override, code));
     wait (en_ss);
     release plant.lpf.vc;
     release plant.lpf.vi;
@@ -182,6 +209,7 @@ module tally_logic_bench;
 
   // every band of the plant moved by the same step, as a drift after calibration
   task automatic move_bands(input real offset_hz);
+    moved_at_ns = $realtime;
     for (int b = 0; b < 8; b++)
       for (int k = 0; k < plant.vco.points[b]; k++) plant.vco.table_f[b][k] += offset_hz;
   endtask
@@ -190,6 +218,47 @@ module tally_logic_bench;
   task automatic cold();
     cold_lock("cold start");
     check(counts >= 4, $sformatf("cold start: %0d counts, search and CHECK take at least 4", counts));
+    $display("lock_time_us = %.3f", lock_at_ns / 1000.0);
+  endtask
+
+  // Bands whose f(VI) bends: the search may leave a band that reaches 6.4 GHz only beyond vimon's window, and
+  // CENTRE then steps it, so the band is not checked against the nearest at mid-window.
+
+  task automatic bent();
+    logic reached;
+    power_up();
+    write(ADDR_CTRL, control(1'b0, 1'b0, 3'd0));
+    wait_state(ST_LOCKED, LOCK_LIMIT_NS + 5000.0, reached);
+    check(reached, "bent bands: LOCKED reached");
+    check(lock_at_ns > 0.0 && lock_at_ns <= LOCK_LIMIT_NS, "bent bands: LOCK within 20 us of power-up");
+    if (reached) begin
+      #100;
+      expect_locked("bent bands", 1'b0);
+    end
+  endtask
+
+  // WIN written to 0 in the middle of a count: the calibration keeps the W it started with, so the search still
+  // picks the nearest band and CHECK passes the 32nd harmonic; the write acts from the next calibration on.
+  task automatic window_in_count(input state_t during);
+    logic reached;
+    logic [7:0] status;
+    string name;
+    name = $sformatf("WIN written in a %s count", during.name());
+    power_up();
+    write(ADDR_CTRL, control(1'b0, 1'b0, 3'd0));
+    wait_state(during, LOCK_LIMIT_NS, reached);
+    check(reached, {name, ": state reached"});
+    wait (dut.meter.phase == 2'd2);
+    cycles(60);
+    write(ADDR_WIN, 8'h00);
+    check(dut.w_cal == WIN_RESET[7:5], {name, ": the calibration's W is kept"});
+    wait_state(ST_LOCKED, LOCK_LIMIT_NS, reached);
+    read(ADDR_STATUS, status);
+    check(reached && !status[0] && !status[1], {name, ": LOCKED with neither wrong_harmonic nor cal_fail"});
+    if (reached) begin
+      #100;
+      expect_locked(name, 1'b1);
+    end
   endtask
 
   task automatic warm();
@@ -217,6 +286,7 @@ module tally_logic_bench;
     forced_v = plant.lpf.vc + 0.3;
     force plant.lpf.vc = forced_v;
     force plant.lpf.vi = forced_v;
+    moved_at_ns = $realtime;
     #5;
     release plant.lpf.vc;
     release plant.lpf.vi;
@@ -332,8 +402,9 @@ module tally_logic_bench;
     expect_relock(name, 1'b1);
   endtask
 
-  // A warm start on a band two away locks on the 31st or 33rd harmonic; CHECK flags it and LOCK never rises.
-  // That band cannot reach 6.4 GHz, so the helper loop rails VI and calibration then fails.
+  // A warm start on a band two away locks on the 31st or 33rd harmonic and CHECK flags it. The warm start's band is
+  // a preset, so the sequencer falls back to the cold path and locks at 6.4 GHz with the status still set. With the
+  // override set the band stays: the helper loop rails VI on it and calibration fails, LOCK never high.
   task automatic harmonic();
     logic reached;
     logic [7:0] status;
@@ -344,10 +415,23 @@ module tally_logic_bench;
     wait (dut.wrong_harmonic || dut.state != ST_CHECK);
     $display("wrong harmonic: count %0d, plant at %.4f GHz", dut.count, plant.frequency / 1e9);
     check(dut.wrong_harmonic === 1'b1, "wrong harmonic: flagged by CHECK");
-    wait_state(ST_FAIL, LOCK_LIMIT_NS, reached);
-    read(ADDR_STATUS, status);
-    check(reached && status[0] && status[1], "wrong harmonic: ends in FAIL with wrong_harmonic and cal_fail");
-    check(lock_at_ns < 0.0, "wrong harmonic: LOCK never high");
+    if (warm_override) begin
+      wait_state(ST_FAIL, LOCK_LIMIT_NS, reached);
+      read(ADDR_STATUS, status);
+      check(reached && status[0] && status[1], "wrong harmonic, override: FAIL with wrong_harmonic and cal_fail");
+      check(lock_at_ns < 0.0, "wrong harmonic, override: LOCK never high");
+    end else begin
+      check(lock_at_ns < 0.0, "wrong harmonic: LOCK low through CHECK");
+      wait_state(ST_LOCKED, LOCK_LIMIT_NS, reached);
+      check(reached, "wrong harmonic: LOCKED after the fall-back to SEARCH");
+      if (reached) begin
+        #100;
+        read(ADDR_STATUS, status);
+        check(status[0] && !status[1], "wrong harmonic: LOCKED with wrong_harmonic still set, cal_fail clear");
+        check(lock === 1'b1 && plant.frequency > F_TARGET - F_TH && plant.frequency < F_TARGET + F_TH,
+              $sformatf("wrong harmonic: LOCK at %.4f GHz", plant.frequency / 1e9));
+      end
+    end
   endtask
 
   task automatic expect_failure(input string name, input logic [7:0] ctrl_value);
@@ -537,12 +621,16 @@ module tally_logic_bench;
     if (!$value$plusargs("preset_vi=%f", preset_vi)) preset_vi = 1.25;
     if (!$value$plusargs("warm_band=%d", warm_band)) warm_band = 3;
     if (!$value$plusargs("phase_ns=%f", phase_ns)) phase_ns = 0.0;
+    if (!$value$plusargs("override=%d", warm_override)) warm_override = 1'b0;
     if (case_name == "cold" || case_name == "grid") cold();
+    else if (case_name == "bent") bent();
+    else if (case_name == "window_in_search") window_in_count(ST_SEARCH);
+    else if (case_name == "window_in_check") window_in_count(ST_CHECK);
     else if (case_name == "warm") warm();
     else if (case_name == "relock") relock();
     else if (case_name == "loss_bias") reference_loss(ST_BIAS, 40);
     else if (case_name == "loss_search") reference_loss(ST_SEARCH, 60);
-    else if (case_name == "loss_fll") reference_loss(ST_FLL, 200);
+    else if (case_name == "loss_fll") reference_loss(ST_FLL, 20);
     else if (case_name == "loss_locked") reference_loss(ST_LOCKED, 100);
     else if (case_name == "harmonic") harmonic();
     else if (case_name == "harmonic_retries") harmonic_retries();
@@ -560,6 +648,7 @@ module tally_logic_bench;
     else if (case_name == "override_in_search") override_in_search();
     else if (case_name == "phase_sweep") phase_sweep();
     else $fatal(1, "bench: unknown case %s", case_name);
+    $display("lock_off_mhz = %.3f", off_mhz);
     $display("case %s failures = %0d", case_name, failures);
     $finish;
   end

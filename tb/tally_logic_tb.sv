@@ -6,7 +6,7 @@ module tally_logic_tb;
 
   logic       clk = 1'b0, clk_run = 1'b1;
   logic       rst_n = 1'b1;
-  logic       pg = 1'b0, flag = 1'b0, lo = 1'b0, hi = 1'b0, ref_lost = 1'b0;
+  logic       pg = 1'b0, flag = 1'b0, cmp = 1'b0, lo = 1'b0, hi = 1'b0, ref_lost = 1'b0;
   logic       cnt_clk = 1'b0, div_q0 = 1'b0, div_q1 = 1'b0;
   logic [1:0] rg_addr = 2'd0;
   logic [7:0] rg_wdata = 8'd0;

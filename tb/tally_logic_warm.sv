@@ -13,7 +13,7 @@ module tally_logic_warm
   parameter logic [7:0]  CTRL = 8'h4F,  // warm start, override, enable, band and trim field
   parameter logic [22:0] HIGH = '0      // outputs high in WARM, in the order of outputs
 ) (
-  input  logic [20:0] inputs,
+  input  logic [21:0] inputs,
   output logic [22:0] outputs
 );
 
@@ -27,7 +27,7 @@ module tally_logic_warm
   // LD_RST's cycle on entering WARM
   // LD_RST must be low through the operating point, and the first evaluation at t = 0 is already a clock edge that
   // ends the cycle in the logic, so the lock detector's chain gets its clearing cycle here, up to the next edge.
-  always_ff @(posedge inputs[20]) entry <= {entry[0], 1'b0};
+  always_ff @(posedge inputs[21]) entry <= {entry[0], 1'b0};
 
   assign outputs = (levels | (entry[1] ? LD_RST_BIT : '0)) ^ HIGH;
 

@@ -22,6 +22,7 @@ module tally_plant #(
   output logic       clk,         // CKS0, REF/2
   output logic       pg,
   output logic       flag,
+  output logic       cmp,         // lockdet's comparator, to the logic
   output logic       lo,
   output logic       hi,
   output logic       ref_lost,
@@ -45,7 +46,6 @@ module tally_plant #(
   /* verilator lint_off UNUSEDSIGNAL */
   real  vc;    // read by the scenarios
   real  held;
-  logic cmp;
   /* verilator lint_on UNUSEDSIGNAL */
 
   // TIMEBASE

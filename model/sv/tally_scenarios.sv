@@ -14,7 +14,7 @@ module tally_scenarios;
   logic [1:0] rg_addr;
   logic [7:0] rg_wdata;
   logic       rg_we;
-  logic       clk, pg, flag, lo, hi, ref_lost, cnt_clk;
+  logic       clk, pg, flag, cmp, lo, hi, ref_lost, cnt_clk;
   logic [1:0] cnt_state;
   logic       div_q0, div_q1;  // the sequencer's names for cnt_state
   logic       en_ss, en_fll, byp, pre, en_h, ld_rst, cnt_en, pfd_en, vim_en, lock;

@@ -9,6 +9,7 @@ Rclk clk_src clk 50
 Vrst rst_n 0 PWL(0 {vdd} 1n {vdd} 1.05n 0 22n 0 22.05n {vdd})
 Vpg pg 0 PWL(0 0 60n 0 60.05n {vdd})
 Vflag flag 0 0
+Vcmp cmp 0 0
 Vlo lo 0 0
 Vhi hi 0 0
 Vref ref_lost 0 0
@@ -30,7 +31,7 @@ Vd2 d2 0 {vdd}
 Vd1 d1 0 {vdd}
 Vd0 d0 0 {vdd}
 
-Xlogic vdd 0 clk rst_n pg flag lo hi ref_lost cnt_clk divq0 divq1 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 we
+Xlogic vdd 0 clk rst_n pg flag cmp lo hi ref_lost cnt_clk divq0 divq1 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 we
 + en_ss en_fll byp pre en_h bank2 bank1 bank0 trim1 trim0 ld_rst cnt_en pfd_en vim_en lock
 + r7 r6 r5 r4 r3 r2 r1 r0 tally_logic
 Vdd vdd 0 {vdd}
