@@ -1,11 +1,15 @@
-"""Logic bench: tally_logic closed around the real-number plant (tb/tally_logic_bench.sv), and the Icarus reset
-test (tb/tally_logic_tb.sv).
+"""Logic bench: tally_logic closed around the real-number plant (tb/tally_logic_bench.sv), the Icarus reset test
+(tb/tally_logic_tb.sv), and a reset before the clock with a fixed random stimulus traced in Icarus and in Verilator
+(tb/tally_logic_trace.sv).
 
 No analog block takes part; no corner bears on it. The plant's parameters are the model's design values
 (tests/cases/plant_design.params) with the bench's own test conditions on top: the band grid shifted across one
-band step, whole grids that miss 6.4 GHz, a late PG, and warm starts placed on the 31st and 33rd harmonics. They are
-conditions to test the logic under, not fitted figures.
-Figures: failures (cases with a failed check, each named on stderr), reset_unknowns (outputs unknown after reset).
+band step, whole grids that miss 6.4 GHz, bands whose f(VI) bends, a late PG, and warm starts placed on the 31st and
+33rd harmonics. They are conditions to test the logic under, not fitted figures.
+Figures: failures (cases with a failed check, each named on stderr; a trace mode whose Icarus and Verilator cycles
+differ counts as one), reset_unknowns (outputs unknown in Icarus in or after reset, the reset test's and the traces'),
+lock_time_us (the cold start at design values), lock_off_mhz (the most that the tank was off 6.4 GHz with LOCK high,
+outside a bench move's grace, over every case).
 """
 
 import math
@@ -189,7 +193,7 @@ def compile_bench(folder, sources, image, log):
 
 
 def run_case(folder, image, name, bench_case, pairs, plusargs):
-    """Failures of one case, from its log's last line."""
+    """Failures of one case, from its one score line, and the case's log."""
     params = os.path.join(folder, name + ".params")
     with open(params, "w") as handle:
         handle.write("".join("%s %s\n" % pair for pair in pairs))
@@ -202,7 +206,24 @@ def run_case(folder, image, name, bench_case, pairs, plusargs):
         text = handle.read()
     if code != 0:
         raise sim.SimulationError("vvp failed in case %s, see %s" % (name, log))
-    return read_case(text, bench_case)
+    return read_case(text, bench_case), text
+
+
+def read_figure(text, name):
+    """The one `name = value` line of a case's log."""
+    found = [float(m.group(1)) for m in (re.match(r"^%s = (%s)$" % (name, sim.NUMBER), line.strip())
+                                         for line in text.splitlines()) if m]
+    if len(found) != 1:
+        raise sim.SimulationError("case printed %d %s lines, expected one" % (len(found), name))
+    return found[0]
+
+
+def read_lock_time(text):
+    """The cold start's lock time, us."""
+    value = read_figure(text, "lock_time_us")
+    if value <= 0:
+        raise sim.SimulationError("cold start printed no lock time")
+    return value
 
 
 def read_case(text, bench_case):
@@ -236,11 +257,70 @@ def reset_test(folder):
         return read_score(handle.read())
 
 
+TRACE_TOP = "tally_logic_trace"
+TRACE_MODES = ("low_from_start", "pulse_from_start", "pulse_before_clock")
+TRACE_LINE = re.compile(r"^\d+ [01xz]{23} \d+$")
+TRACE_SCORE = re.compile(r"^trace (\S+) failures = (\d+)$")
+
+
+def read_trace(text, mode):
+    """(cycle lines, failed checks, unknown outputs) of one trace run; the score line must name the mode."""
+    lines = [line.strip() for line in text.splitlines()]
+    cycles = [line for line in lines if TRACE_LINE.match(line)]
+    scores = [m for m in (TRACE_SCORE.match(line) for line in lines) if m]
+    unknowns = [int(m.group(1)) for m in (re.match(r"^unknowns = (\d+)$", line) for line in lines) if m]
+    if len(scores) != 1 or scores[0].group(1) != mode or len(unknowns) != 1 or not cycles:
+        raise sim.SimulationError("trace output of mode %s not understood" % mode)
+    return cycles, int(scores[0].group(2)), unknowns[0]
+
+
+def trace_mismatches(first, second):
+    """Cycles at which two traces differ, a cycle missing from one of them included."""
+    return sum(1 for a, b in zip(first, second) if a != b) + abs(len(first) - len(second))
+
+
+def trace_test(folder):
+    """Reset before the clock and the same stimulus in Icarus and in Verilator: (unknown outputs in Icarus,
+    names of the modes that failed a check or whose traces differ)."""
+    sources = [os.path.join(sim.ROOT, "rtl", name) for name in RTL]
+    sources.append(os.path.join(sim.ROOT, "tb", TRACE_TOP + ".sv"))
+    image = os.path.join(folder, TRACE_TOP + ".vvp")
+    compile_bench(folder, sources, image, os.path.join(folder, "trace.icarus.build.log"))
+    objects = os.path.join(folder, "trace_obj")
+    log = os.path.join(folder, "trace.verilator.build.log")
+    with open(log, "w") as out:
+        command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module",
+                   TRACE_TOP, "--Mdir", objects, "-j", "1"] + sources
+        if subprocess.call(command, stdout=out, stderr=subprocess.STDOUT, cwd=folder) != 0:
+            raise sim.SimulationError("verilator failed, see %s" % log)
+    binary = os.path.join(objects, "V" + TRACE_TOP)
+    unknowns, missed = 0, []
+    for mode in TRACE_MODES:
+        runs = {}
+        for simulator, command in (("icarus", ["vvp", "-n", image]), ("verilator", [binary])):
+            log = os.path.join(folder, "trace_%s.%s.log" % (mode, simulator))
+            with open(log, "w") as out:
+                if subprocess.call(command + ["+mode=%s" % mode], cwd=folder, stdout=out,
+                                   stderr=subprocess.STDOUT) != 0:
+                    raise sim.SimulationError("%s failed in trace mode %s, see %s" % (simulator, mode, log))
+            with open(log) as handle:
+                runs[simulator] = read_trace(handle.read(), mode)
+        differ = trace_mismatches(runs["icarus"][0], runs["verilator"][0])
+        unknowns += runs["icarus"][2]
+        print("trace %s: %d cycles, %d differ between Icarus and Verilator, %d and %d failed checks, %d unknown "
+              "outputs in Icarus" % (mode, len(runs["icarus"][0]), differ, runs["icarus"][1], runs["verilator"][1],
+                                     runs["icarus"][2]), file=sys.stderr)
+        if differ or runs["icarus"][1] or runs["verilator"][1]:
+            missed.append("trace_" + mode)
+    return unknowns, missed
+
+
 def run():
     folder = os.environ.get("SIGNOFF_DIR") or os.path.join(sim.ROOT, "build", "logic")
     os.makedirs(folder, exist_ok=True)
 
     unknowns, passed, failed = reset_test(folder)
+    trace_unknowns, missed = trace_test(folder)
 
     image = os.path.join(folder, "tally_logic_bench.vvp")
     sources = [os.path.join(sim.ROOT, "rtl", name) for name in RTL]
@@ -248,16 +328,22 @@ def run():
     sources.append(os.path.join(sim.ROOT, "tb", "tally_logic_bench.sv"))
     compile_bench(folder, sources, image, os.path.join(folder, "tally_logic_bench.build.log"))
     design = read_params(os.path.join(sim.ROOT, DESIGN))
-    missed = []
+    lock_time, lock_off = None, 0.0
     for name, bench_case, pairs, plusargs in cases(design):
-        if run_case(folder, image, name, bench_case, pairs, plusargs):
+        failures, text = run_case(folder, image, name, bench_case, pairs, plusargs)
+        if failures:
             missed.append(name)
+        lock_off = max(lock_off, read_figure(text, "lock_off_mhz"))
+        if name == "cold_start":
+            lock_time = read_lock_time(text)
     if failed:
         missed.append("reset_test")
     for name in missed:
         print("failing case: %s" % name, file=sys.stderr)
     sim.report("failures", len(missed))
-    sim.report("reset_unknowns", unknowns)
+    sim.report("reset_unknowns", unknowns + trace_unknowns)
+    sim.report("lock_time_us", lock_time)
+    sim.report("lock_off_mhz", lock_off)
     sim.report("tb_passed", passed)
     sim.report("tb_failed", failed)
 

@@ -36,13 +36,14 @@ module tally_logic_warm
 
     // RESET RELEASED, PG SYNCHRONISED HIGH
     port.logic_core.reset_sync.first = 1'b1;
-    port.logic_core.reset_sync.rst_sync_n = 1'b1;
+    port.logic_core.reset_sync.released = 1'b1;
     port.logic_core.pg_sync.meta = 1'b1;
     port.logic_core.pg_sync.q = 1'b1;
 
     // REGISTERS
     port.logic_core.ctrl = CTRL;
     port.logic_core.win = WIN_RESET;
+    port.logic_core.w_cal = WIN_RESET[7:5];
     port.logic_core.rg_rdata = CTRL;
 
     // JUST ENTERED WARM

@@ -211,6 +211,61 @@ def test_logic_score_known_garbled_and_missing():
         logic.read_score("")
 
 
+def test_logic_trace_known_garbled_and_other_mode():
+    import logic
+    line = "%d 00000100011000000000000 0"
+    text = "\n".join(line % n for n in (1, 2, 3)) + "\nunknowns = 0\ntrace low_from_start failures = 1\n"
+    cycles, failed, unknowns = logic.read_trace(text, "low_from_start")
+    assert (len(cycles), failed, unknowns) == (3, 1, 0)
+    unknown = "1 0000010001x000000000000 0\nunknowns = 4\ntrace low_from_start failures = 0\n"
+    assert logic.read_trace(unknown, "low_from_start")[2] == 4
+    with pytest.raises(sim.SimulationError):
+        logic.read_trace(text, "pulse_from_start")
+    with pytest.raises(sim.SimulationError):
+        logic.read_trace("unknowns = 0\ntrace low_from_start failures = 0\n", "low_from_start")
+    with pytest.raises(sim.SimulationError):
+        logic.read_trace(text.replace("unknowns = 0\n", ""), "low_from_start")
+
+
+def test_logic_trace_mismatches_counts_differences_and_missing_cycles():
+    import logic
+    first = ["1 a", "2 b", "3 c"]
+    assert logic.trace_mismatches(first, list(first)) == 0
+    assert logic.trace_mismatches(first, ["1 a", "2 x", "3 c"]) == 1
+    assert logic.trace_mismatches(first, first[:1]) == 2
+    assert logic.trace_mismatches(first[:1], first) == 2
+
+
+def test_logic_lock_time_known_and_missing():
+    import logic
+    assert logic.read_lock_time("cold start: bank 3\nlock_time_us = 11.635\ncase cold failures = 0\n") == 11.635
+    with pytest.raises(sim.SimulationError):
+        logic.read_lock_time("case cold failures = 0\n")
+    with pytest.raises(sim.SimulationError):
+        logic.read_lock_time("lock_time_us = 1\nlock_time_us = 2\n")
+
+
+def test_logic_bent_bands_span_and_placement():
+    import logic
+    design = logic.read_params(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                            "tests", "cases", "plant_design.params"))
+    for k in logic.BENT_SKEWS:
+        for placement in (0.0, 0.3):
+            pairs = logic.bent(design, k, placement)
+            band = logic.band_points(pairs, logic.LOCK_BAND)
+            v_lo, v_hi = band[1][0], band[-2][0]
+            span = logic.vi_for_rows(band, v_hi) - logic.vi_for_rows(band, v_lo)
+            assert span == pytest.approx(1.2 * logic.BENT_STEP_HZ, rel=1e-6)
+            middle = logic.vi_for_rows(band, 0.5 * (v_lo + v_hi))
+            assert middle == pytest.approx(logic.F_TARGET + placement * logic.BENT_STEP_HZ, abs=1e3)
+            upper = logic.band_points(pairs, logic.LOCK_BAND - 1)
+            assert upper[0][1] - band[0][1] == pytest.approx(logic.BENT_STEP_HZ, abs=1e3)
+            slopes = [(f1 - f0) / (v1 - v0) for (v0, f0), (v1, f1) in zip(band, band[1:])]
+            assert all(slope > 0 for slope in slopes)
+    with pytest.raises(sim.SimulationError):
+        logic.vi_for_rows(band, 3.0)
+
+
 def divided_edges(ratio_pattern, input_period, count, start=1e-9):
     edges, t = [], start
     for k in range(count):

@@ -20,18 +20,19 @@ A write to BANK, or of any STATUS bit but bit 3, changes nothing.
 | bits | field | meaning |
 |---|---|---|
 | 0 | enable | 1 starts the sequencer; 0 returns it to RESET with every analog control off |
-| 1 | warm | warm start, taken only with override set |
-| 2 | override | the bank code is taken from bits 5:3 and the search is skipped |
-| 5:3 | code | bank override code |
+| 1 | warm | warm start on the code in bits 5:3, a preset |
+| 2 | override | the bank code is forced to bits 5:3 in every state, and the search is skipped |
+| 5:3 | code | the warm start's preset or the override code |
 | 7:6 | trim | pump trim as an offset from the operating code: TRIM[1:0] = (trim + 1) mod 4 |
 
 The trim field is coded as an offset so that CTRL's reset value, and every start that writes it as zero, runs the
 pump at its operating code 01. Fields 01, 10 and 11 give codes 10, 11 and 00.
 
-The override code reaches BANK on the edge after the write, in any state. The loop bench writes 0x1C (override,
-code 3, trim field 0) and one cycle later 0x1F (enable, warm, override, code 3, trim field 0), so the bank settles
-before the loop closes. With PG already up, EN_SS rises on the second edge after the write that sets enable, the sixth logic
-edge of the loop bench.
+A warm start's code is a preset. It reaches BANK on the edge after the write (in RESET and LDO), so the band
+settles before the loop closes, and calibration may change it: a CHECK that finds the count off the 32nd harmonic
+starts the cold path from SEARCH. An override is kept whatever happens. With override set, CHECK's failures run FLL
+again on the same code, and a band that cannot reach 6.4 GHz ends in FAIL. The two may be combined, for a warm start
+on a band that must not change. With PG already up, EN_SS rises on the second edge after the write that sets enable.
 
 ## WIN
 
@@ -40,7 +41,10 @@ edge of the loop bench.
 | 4:0 | twin | lock window T_win = 100 ns × (twin + 1); reset 16, 1.7 µs |
 | 7:5 | w | count window W = 16 × 2^w cycles; reset 3, 128 cycles (1.28 µs) |
 
-Every code is a valid window, so WIN = 0 gives T_win = 100 ns and W = 16 cycles. With the lock detector's flag at
+Every code is a valid window, so WIN = 0 gives T_win = 100 ns and W = 16 cycles. W is taken once for a whole
+calibration, from SEARCH (or FLL after a relock) through CHECK, so that every count that is compared with another
+or with its target uses the same window; a write of w during a calibration takes effect at the next one. T_win acts
+at once. With the lock detector's flag at
 16 toggles, the loss-of-lock threshold is f_th = 16/T_win, 9.4 MHz at reset. The reset window is 1.7 µs, not
 the 1.6 µs that puts f_th at 10 MHz, because a 10 MHz beat must raise FLAG at every phase: over exactly 16 of its
 periods a third of the phases gave 15 toggles (failure note 73).
@@ -70,32 +74,45 @@ periods a third of the phases gave 15 toggles (failure note 73).
 | 1 | LDO | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | PG (to WARM with warm and override, else BIAS); 5 µs without PG to FAIL |
 | 2 | BIAS | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | after 1 µs (to FLL with override, else SEARCH) |
 | 3 | SEARCH | 0 | 0 | 1 | 1 | 0 | 0 | count | 0 | the search has chosen a band |
-| 4 | FLL | 0 | 0 | 0 | 1 | 1 | 1 | 1 | 1 | after 5 µs |
+| 4 | FLL | 0 | 0 | 0 | 1 | 1 | 1 | 1 | 1 | CMP has not toggled for 0.5 µs, or after 5 µs |
 | 5 | CENTRE | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 1 | after 40 ns, on LO and HI |
 | 6 | HANDOVER | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 1 | after 0.3 µs |
-| 7 | CHECK | 1 | 1 | 0 | 1 | 0 | 0 | count | 1 | its count is taken |
-| 8 | LOCKED | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | FLAG at a window's end, LO or HI over a window, or REF_LOST |
-| 9 | WARM | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | at the end of the first window |
+| 7 | CHECK | 1 | 1 | 0 | 1 | 0 | 0 | count | 1 | its count and a lock window, or a failure |
+| 8 | LOCKED | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | FLAG, LO or HI over a window, or REF_LOST |
+| 9 | WARM | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | the first window without FLAG, or FLAG |
 | 10 | FAIL | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | enable is cleared |
+| 11 | PRESET | 0 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | after 0.6 µs |
 
-LOCK is high in LOCKED only. Codes 11 to 15 are illegal and return the sequencer to RESET on the next edge; a
-cleared enable returns it to RESET from every state.
+LOCK is high in LOCKED only, so it rises only after CHECK has seen the 32nd harmonic and a whole lock window without
+FLAG, on the cold path as on the warm one. Codes 12 to 15 are illegal and return the sequencer to RESET on the next
+edge; a cleared enable returns it to RESET from every state.
 
 - SEARCH is binary, MSB first, from code 4. Each step sets the code, lets it settle for 0.3 µs with PRE holding
   VI at mid-window, and counts over W. A step keeps its bit while the count is at or above 6.4 GHz, because a set
   bit lowers the frequency. The last kept step and the last dropped one are then the two bands that bracket 6.4 GHz,
   and the search keeps the one whose count is nearer. Only when every step was too slow has band 0 not been
   counted, and a fourth step counts it.
-- CENTRE reads vimon after FLL. LO means the band is too fast, so the code steps up by one and FLL runs again; HI
-  steps it down. After two such steps, at either end of the bank, or with override set, the sequencer goes to FAIL.
-- CHECK counts with the loop closed. A count within W/8 of 8 W (16 counts, 100 MHz, at W = 128) is the 32nd harmonic
-  and leads to LOCKED. Otherwise wrong_harmonic is set and the sequencer starts again from SEARCH (from FLL with
-  override set). The third wrong count goes to FAIL.
-- WARM is the warm start. The sub-sampling loop runs on the override code with the helper off and LOCK low. After
-  the first window without FLAG the helper is powered and CHECK runs once, so LOCK rises only on the 32nd harmonic;
-  a FLAG at that window's end goes to FLL instead. The loop bench's 40 reference cycles end inside WARM.
-- In LOCKED, FLAG at a window's end goes to FLL, and LO or HI throughout a window goes to CENTRE. Entering LOCKED
-  clears the retry counts of CENTRE and CHECK.
+- FLL runs the helper loop, which locks the tank's phase to the reference. While it still pulls, the lock
+  detector's CMP toggles at the beat of the tank against the nearest harmonic. FLL ends when CMP, through its
+  synchroniser, has not toggled for 0.5 µs, which puts the tank within about 1 MHz of the harmonic, and after 5 µs
+  at the latest. FLL takes no count, since stopping cml2cmos would also stop the PFD's feedback edge. A tank beating
+  at almost exactly 100 MHz (6.3 or 6.5 GHz) would also look quiet at the logic's 100 MHz sampling, but only a band
+  whose VI sits at a rail leaves it there, and CENTRE then steps the code.
+- CENTRE reads vimon after FLL. LO means the band is too fast, so the code steps up by one; HI steps it down. PRESET
+  then holds VC and VI at mid-window through PRE for 0.6 µs, three time constants of R_PRE C_I, so that FLL starts
+  again from there rather than from the rail. After two such steps, at either end of the bank, or with override
+  set, the sequencer goes to FAIL.
+- CHECK counts with the loop closed and, beside the count, runs a lock window. A count within one eighth of the 32
+  counts to the next harmonic (4 counts, 25 MHz, at W = 128; never less than 2 counts at the shorter windows) is the
+  32nd harmonic. CHECK passes on such a count and a window without FLAG. A count off the harmonic sets
+  wrong_harmonic and starts again from SEARCH (from FLL with override set); a FLAG, at any time in CHECK, means the
+  loop let go, and FLL runs again on the same code. The third failed CHECK goes to FAIL.
+- WARM is the warm start. The sub-sampling loop runs on the preset code with the helper off and LOCK low. After the
+  first window without FLAG the helper is powered and CHECK runs, so LOCK rises only on the 32nd harmonic; a FLAG
+  goes to FLL instead. On a wrong harmonic CHECK falls back to SEARCH, and the lock that follows keeps
+  wrong_harmonic set. The loop bench's 80 reference cycles end inside WARM.
+- In LOCKED, FLAG goes to FLL at once, and LO or HI throughout a window goes to CENTRE. Entering LOCKED clears the
+  retry counts of CENTRE and CHECK.
 - FAIL sets cal_fail and holds every analog control off until enable is cleared.
 
 ## Count
@@ -111,9 +128,10 @@ counted again.
 
 ## Lock windows
 
-In LOCKED and WARM, LD_RST is high for one cycle and low for T_win, during which the lock detector counts, so a
-window period is T_win + 10 ns. FLAG is judged two cycles after LD_RST rises, when its synchroniser shows the sample
-taken at the window's end, and LO and HI are judged over the same span. A window ends as soon as its count reaches
+In CHECK, LOCKED and WARM, LD_RST is high for one cycle and low for T_win, during which the lock detector counts,
+so a window period is T_win + 10 ns. A window is judged two cycles after LD_RST rises, when the synchronisers show
+the samples taken at the window's end, and LO and HI are judged over the same span. FLAG saturates until LD_RST, so
+it is acted on as soon as its synchroniser shows it. A window ends as soon as its count reaches
 T_win, so a shorter WIN written in lock takes effect at once. In every other state LD_RST is held high.
 
 ## Loss of reference
@@ -121,6 +139,6 @@ T_win, so a shorter WIN written in lock takes effect at once. In every other sta
 REF_LOST sets the hold without a clock. The hold forces EN_SS, EN_FLL, PFD_EN, CNT_EN and LOCK low at once, and it
 is released on the second clock edge after REF_LOST has fallen. Every flop sees the hold only through a two-flop
 synchroniser, and the gating lasts until that has cleared too. Under the synchronised hold the state and its timer
-are frozen at the start of the step, so the interrupted step is redone: a count restarts with its settling, BIAS
-and FLL start their time again, and WARM starts a new window. LOCKED goes to FLL and reacquires through CENTRE,
+are frozen at the start of the step, so the interrupted step is redone: a count restarts with its settling, BIAS,
+PRESET and FLL start their time again, and WARM and CHECK start a new window. LOCKED goes to FLL and reacquires through CENTRE,
 HANDOVER and CHECK. The ref_lost bit is set from the synchronised hold.
