@@ -143,8 +143,11 @@ A second review of the plan
        dummy driver.
      - lockdet bench: REF stopped low and high with 30 mV pp tones at 37 MHz and 3.17 GHz on REF and 50 mV pp at
        50 MHz on VDD, at typ, ss and ff (refdet_detect, refdet_detect_high, refdet_parked, refdet_quiet).
-     - fixed for CKR and refdet; CKS0 and CKS1, and so the logic clock, still chatter after a loss (listed in
-       signoff/pending).
+     - fixed for CKR and refdet. CKS0 and CKS1, and so the logic clock, still chatter after a loss, and the
+       refloss bench runs refbuf and refdet on transistors into the logic through d_cosim across such a loss (REF
+       stopped 200 ns, low and high in WARM, low in BIAS from reset). The hold gates every enable and LOCK, no
+       chattering edge moves the state, and WARM's window and BIAS's time start again on the edges the logic gives
+       at typ, ss and ff (refloss_hold).
 
 The first loop
 --------------

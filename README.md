@@ -70,6 +70,7 @@ specification's rows come first, then the project's own.
 | lockdet_beat_below | no FLAG at 8.33 MHz, any phase | 0 / 0 / 0, at most 15 toggles (14 in CI's case) | lockdet bench, the same runs, the sweep's worst offset over a whole period; the sweep's offset at typ where CMP rises twice a period gives one chain clock rise and 14 to 15 toggles (failure note 100) | met |
 | refdet_detect, refdet_detect_high | 10 to 50 ns | low 23.78 / 27.76 / 17.99 ns; high 23.79 / 27.77 / 17.99 ns | lockdet bench, REF stopped low and high, with disturbance | met |
 | refdet_parked, refdet_quiet | 0 CKR edges after loss, 0 false flags | 0 and 0 at every corner | lockdet bench | met |
+| refloss_hold | 0 violations of the REF_LOST hold | 0 / 0 / 0; CKS0 rose on noise 3, 2 and 3 times at typ, 3, 2 and 2 at ss, 4, 3 and 3 at ff while REF was stopped (WARM low, WARM high, BIAS), REF_LOST after 23.8 / 27.7 / 18.0 ns, the new WARM window 50.5 to 55.9 ns and BIAS's end 1036 to 1041 ns after REF returned | refloss bench, schematic | met |
 | gmpump_leak, fllpump_leak | <= 1 nA | 0.136, 0.218 nA at ss (the worst corner; under 0.001 nA at typ and ff) | pump bench | met |
 | pump_turnon_phase, pump_turnon_ferr | ±2 deg, ±50 kHz of tank | +0.29 / +0.27 / +0.44 deg, −5.5 / −3.8 / −15.3 kHz | pump bench: gmpump, lpf and lvlup with the vco's varactors on VP and VI, zero held input, EN_SS and BYP rising together; K_P and K_I from the same run's band decks | met |
 | vimon_lo, vimon_hi | ±30 mV | lo -1.5 / -1.5 / -1.5 mV, hi 0.5 / 0.5 / -0.5 mV | pump bench | met |
@@ -201,6 +202,7 @@ signoff sets it. Every block is its transistor netlist unless the table says oth
 | vco | coil, core and tank buffer with the tank's next stages and what the tank sees through them (vcobuf into sspd and a second sspd for lockdet's sampling banks, the sampling clocks held; div2q into both spine buffers with 150 fF a line; the off div2h on the tap); every band at VI 0.63 and 1.87 V, K_I and K_P at 6.4 GHz |
 | ldo | bgr and ldo into a 17 mA load (a current source and 20 pF) with load steps, the ss trough of VDDH, PSRR at 1, 10 and 50 MHz, loop phase margin |
 | lockdet | vcobuf from a tank at the vco bench's swing into sspd and lockdet, refbuf and refdet, on a fixed step of T_vco/16. In CI it first checks that vcobuf, refbuf, sspd, lockdet and its deck code match the sha256 sums of the sweep's record, then one deck starts from the in-lock state that the sweep's lock deck recorded (its settled lock phase, and the slow nodes pinned for the operating point), trims the phase until RST falls, runs 60 ns in lock and each beat's worst case from the record (8.33 MHz over a whole period, 10, 12.5 and 20 MHz over the three samples around their chain clock rise), toggles of the chain's clock g counted over the logic's window at every phase; the chain's count to FLAG on an aliased 20 MHz beat; REF stopped low and high with a disturbance. `make lockdet-sweep` runs every beat over a whole period at four offsets to the sampling grid, the lock deck with an ideal phase loop on sspd's banks from any phase, one kicked sample and a 0.2 rad step for A_s, and the count and loss decks |
+| refloss | refbuf and refdet with the top's wires and the gates of their next stages at the top's sizes (sspd's, lockdet's and gmpump's clock gates, the CLK_CFG buffer, pfd's clock inverter), clocking the logic through d_cosim; REF from 50 ohm with the lockdet bench's tones and VDD ripple, stopped for 200 ns and back. Two decks start the logic in WARM through the loop bench's wrapper (REF stopped low, and high), and one brings it from reset into BIAS through a CTRL write on the RG pins and runs on to BIAS's end; STATUS is read on RG_RDATA throughout |
 | pump | gmpump, lpf, fllpump, vimon, pfd and lvlup, each on transistors, with sources at the filter's compliance points where a pump drives it; the turn-on deck (gmpump, lpf, lvlup, the vco's varactors on VP and VI with its tail off) and two pairs of band-3 oscillator decks for K_P and K_I |
 | fllacq | the helper loop's acquisition on transistors (fllpump, pfd, lpf, divider) around a fitted oscillator stand-in, 6 µs from 50 MHz off; VREG carries the ldo's own output capacitor (failure note 106). In CI it first checks that pfd, fllpump, lpf, the oscillator decks' blocks and its deck code match the sha256 sums of the sweep's record, then fits the recorded band and runs the side that the sweep shows to settle later. `make fllacq-sweep` runs both sides |
 | divchain | div2q with both spine buffers, both div2h, cml2cmos, tspcdiv4 and the CNT_CLK stage, counted and every interval checked over 384 input cycles at 7.2 and 5.8 GHz |
