@@ -468,29 +468,40 @@ The loop at every corner
    * - H1
      - A warm start on the 31st or 33rd harmonic ends in CAL_FAIL and never reaches LOCKED.
      - high
-     - to come with the logic's recovery: a failed CHECK after a warm start falls back to SEARCH, twice at most.
-     - logic bench: warm start on either wrong harmonic ends LOCKED at 6.4 GHz with the status set.
-     - open (the logic's recovery issue's)
+     - a warm start's code is a preset (CTRL.warm alone), not an override: a CHECK that finds the count off the
+       harmonic starts the cold path from SEARCH, the third failed CHECK goes to FAIL, and wrong_harmonic stays set.
+       With override set too the code stays and the run ends in FAIL, as an override means.
+     - logic bench: warm starts on both wrong harmonics, with and without the override.
+     - fixed: both warm starts end LOCKED at 6.4 GHz with wrong_harmonic set; with the override both end in FAIL
+       with LOCK never high (logic bench, 5a7b0ae).
    * - H2
      - LOCK can rise with the tank 55.5 MHz off when FLL ends on its timer.
      - high
-     - to come with the logic's recovery: FLL ends when settled, LOCK only after a lock window without FLAG, a
-       tighter CHECK tolerance.
-     - logic bench with bent band curves.
-     - open (the logic's recovery issue's)
+     - FLL ends when lockdet's CMP, synchronised, has not toggled for 0.5 us (5 us its time-out); CHECK runs a lock
+       window beside its count and passes only on both; FLAG ends CHECK, WARM and LOCKED at once; CHECK's tolerance
+       is 4 counts (25 MHz) at W = 128, an eighth of the 32 counts to the next harmonic, never under 2 counts; a
+       CENTRE step is followed by PRESET, VI back at mid-window, so the next FLL does not slew from the rail
+       (failure note 138).
+     - logic bench: bent band curves (1.2 band steps between vimon's worst-case thresholds, two bends, 6.4 GHz at
+       each tenth of a band step), LOCK checked against the tank's frequency at every logic cycle in every case.
+     - fixed: LOCK never high more than 0.03 MHz from 6.4 GHz outside the detector's response to a bench move; the
+       slowest bent placement locks at 19.5 us (logic bench, 5a7b0ae).
    * - H3
      - A WIN write during a count breaks calibration.
      - medium
-     - to come with the logic's recovery: W latched once for the whole calibration.
-     - logic bench: WIN written mid-count in SEARCH and CHECK.
-     - open (the logic's recovery issue's)
+     - W latched once for the whole calibration, SEARCH through CHECK; T_win still acts at once.
+     - logic bench: WIN written to 0 mid-count in SEARCH and in CHECK.
+     - fixed: both lock on the nearest band with neither wrong_harmonic nor cal_fail (logic bench, 5a7b0ae).
    * - H4
      - A reset before the clock runs does not reset.
      - medium
-     - to come with the logic's recovery: asynchronous assertion for every flop, synchronous release, the hold reset
-       with them.
-     - reset test with no clock during reset; Icarus and Verilator compared cycle by cycle.
-     - open (the logic's recovery issue's)
+     - RST_N asserts every flop directly, its release through two clock edges; outside synthesis the reset is held
+       released for the first picosecond, so a RST_N low from t = 0 reaches every flop; the hold takes the reset
+       (failure note 139).
+     - logic bench: reset traces with no clock during reset (RST_N low from t = 0, a pulse from t = 0, a pulse
+       after a high start) in Icarus, failing on any unknown output, and the same stimulus in Verilator compared
+       cycle by cycle.
+     - fixed: 0 unknown outputs, 0 failed checks and 0 differing cycles in each mode (logic bench, 5a7b0ae).
 
 The amended plan
 ----------------
@@ -515,8 +526,9 @@ The amended plan
      - FLL's settled test had nothing to measure it with: a 6.25 MHz count stops the PFD's feedback edge.
      - high
      - FLL ends when lockdet's CMP has not toggled for 0.5 us, 5 us its time-out, no count in FLL.
-     - logic bench, with H2.
-     - open (the logic's recovery issue's)
+     - logic bench, with H2; model bench's cold start at every corner.
+     - fixed: the cold start at design values takes 11.6 us with FLL ending after 1.64 us (logic bench, 5a7b0ae);
+       FLL's quiet test has not been run on transistors.
    * - A3
      - The loop runs can't start at t = 0 with the logic in d_cosim: EN_SS comes 51 to 61 ns in, after reset, a
        CTRL write and PG.

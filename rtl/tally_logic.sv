@@ -58,7 +58,7 @@ module tally_logic
   logic   [8:0] window, window_last;
   logic   window_end, drift, drifted;
   logic   [1:0] judge_pipe;
-  logic   judge;
+  logic   judge, armed, flag_seen;
 
   logic   meter_request, meter_abort, meter_done, meter_cnt_en, measured;
   logic   [15:0] count, target, tolerance, distance;
@@ -178,7 +178,7 @@ module tally_logic
   // CHECK passes on a count on the 32nd harmonic and a lock window without FLAG, which run side by side; a FLAG at
   // any time fails it, and so does a count off the harmonic.
   assign wrong_count = measured && !on_harmonic;
-  assign check_failed = wrong_count || flag_s;
+  assign check_failed = wrong_count || flag_seen;
   assign check_passed = (counted || measured) && (clean || (judge && !flag_s));
 
   always_ff @(posedge clk or negedge rst_l)
@@ -236,10 +236,10 @@ module tally_logic
           else state_next = ST_SEARCH;
         end else if (check_passed) state_next = ST_LOCKED;
       ST_LOCKED:
-        if (hold_s || flag_s) state_next = ST_FLL;
+        if (hold_s || flag_seen) state_next = ST_FLL;
         else if (judge && drifted) state_next = ST_CENTRE;
       ST_WARM:
-        if (flag_s) state_next = ST_FLL;
+        if (flag_seen) state_next = ST_FLL;
         else if (judge) state_next = ST_CHECK;
       ST_FAIL: ;
       default: state_next = ST_RESET;
@@ -353,22 +353,29 @@ module tally_logic
   assign judge = judge_pipe[1];
   assign drifted = drift & (lo_s | hi_s);
 
+  // FLAG's synchroniser still holds the samples taken before the first window of a stretch of windows, so FLAG acts
+  // from the window's third cycle on.
+  assign flag_seen = flag_s & armed;
+
   always_ff @(posedge clk or negedge rst_l)
     if (!rst_l) begin
       window <= '0;
       ld_rst <= 1'b1;
       drift <= 1'b1;
       judge_pipe <= '0;
+      armed <= 1'b0;
     end else if ((state != ST_LOCKED && state != ST_WARM && state != ST_CHECK) || hold_s) begin
       window <= '0;
       ld_rst <= 1'b1;
       drift <= 1'b1;
       judge_pipe <= '0;
+      armed <= 1'b0;
     end else begin
       window <= window_end ? '0 : window + 1'b1;
       ld_rst <= window_end;
       judge_pipe <= {judge_pipe[0], window_end};
       drift <= judge ? (lo_s | hi_s) : drifted;
+      armed <= armed | (window >= 9'd2);
     end
 
   // OUTPUTS
