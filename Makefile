@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 include rtl/logic.mk
 
-.PHONY: loop model budget layout ripple datasheet lockdet-sweep fllacq-sweep test unit cosim check-corner clean
+.PHONY: loop model budget layout ripple datasheet lockdet-sweep fllacq-sweep settle test unit cosim check-corner clean
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -35,6 +35,11 @@ lockdet-sweep: check-corner
 # doc/fllacq-sweep.md, which CI's fllacq bench checks and runs the slower side of.
 fllacq-sweep: check-corner
 	signoff sim $(CONFIG) fllacq --corner $(CORNER) -D fllacq_run=sweep --out build/signoff/fllacq-sweep-$(CORNER)
+
+# The tank after each bank step of the search and VC and VI under PRE, on transistors; rewrites the corner's part of
+# doc/search-settling.md, which the logic's SEARCH, BIAS and PRESET times are chosen from. No CI bench runs it.
+settle: check-corner
+	signoff sim $(CONFIG) settle --corner $(CORNER) --out build/signoff/settle-$(CORNER)
 
 budget:
 	@echo "make budget: not built yet (pending row tally-lock:spec:jitter)" >&2; exit 1
