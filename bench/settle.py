@@ -46,11 +46,15 @@ PRE_STOP_US = 6.0
 PRE_MAX_STEP_NS = 2.0
 TOLERANCES_V = (10e-3, 2e-3)
 TAU_LEVELS_V = (30e-3, 3e-3)
+# Label, VC and VI at the start (None: VREG/2, lpf's V_B unloaded), and VREG's ramp from 0 V before PRE (us).
+# At power-up VC and VI float while VREG rises (PRE is low in RESET and LDO), and C_I and C2 carry them with it.
+POWER_UP_RAMP_US = 1.0
 PRE_STARTS = (
-    ("0 V (power-up, or the helper's low rail)", 0.0, 0.0),
-    ("VREG (the helper's high rail)", VREG, VREG),
-    ("VI at 0 V, VC at V_B", None, 0.0),
-    ("VI at VREG, VC at V_B", None, VREG),
+    ("0 V (the helper's low rail)", 0.0, 0.0, None),
+    ("VREG (the helper's high rail)", VREG, VREG, None),
+    ("VI at 0 V, VC at V_B", None, 0.0, None),
+    ("VI at VREG, VC at V_B", None, VREG, None),
+    ("power-up: 0 V as VREG rises over %g us" % POWER_UP_RAMP_US, 0.0, 0.0, POWER_UP_RAMP_US),
 )
 MOST_WORKERS = 3
 
@@ -92,10 +96,12 @@ def code_bits(code):
     return [(code >> k) & 1 for k in (2, 1, 0)]
 
 
-def supplies(corner):
+def supplies(corner, ramp_us=None):
+    """VDDH and VREG (2.5 V through 0.5 ohm), VREG rising from 0 V over ramp_us where it is given."""
+    regulated = "%g" % VREG if ramp_us is None else "PWL(0 0 %gu %g)" % (ramp_us, VREG)
     return "\n".join([
         "VDDH vddh 0 %g" % corner.vddh,
-        "VSUP_VCO vsup 0 %g" % VREG,
+        "VSUP_VCO vsup 0 " + regulated,
         "RSUP_VCO vsup vreg 0.5",
     ])
 
@@ -132,16 +138,20 @@ def step_deck(corner, start, end, settings):
     return sim.deck_text(corner, "bank step %d to %d, PRE on" % (start, end), body, control=control)
 
 
-def pre_deck(corner, vc, vi):
-    """PRE from the logic at PRE_AT_NS with VC and VI starting at vc and vi (vc None: VC starts at VREG/2, lpf's V_B
-    unloaded)."""
+def pre_at_ns(ramp_us):
+    return PRE_AT_NS + (ramp_us * 1e3 if ramp_us else 0.0)
+
+
+def pre_deck(corner, vc, vi, ramp_us=None):
+    """PRE from the logic PRE_AT_NS after VREG is up, with VC and VI starting at vc and vi (vc None: VC starts at
+    VREG/2, lpf's V_B unloaded)."""
     start_vc = VREG / 2 if vc is None else vc
     body = "\n".join([
-        supplies(corner),
+        supplies(corner, ramp_us),
         "VIBT ibt 0 0",
         "VB0 bits 0 0",
         "XVCO vreg 0 tp tn vp vi bits bits bits 0 ibt vco",
-        control_bit(corner, "pre", "pre_h", 0, 1, PRE_AT_NS),
+        control_bit(corner, "pre", "pre_h", 0, 1, pre_at_ns(ramp_us)),
         control_bit(corner, "byp", "byp_h", 0),
         "XLPF vreg 0 ipump iint vp vi vc byp_h pre_h lpf",
         "C_WVP vp 0 4f",
@@ -156,14 +166,16 @@ def pre_deck(corner, vc, vi):
         "VDD vdd 0 %g" % corner.vdd,
         ".ic v(vc)=%g v(vi)=%g" % (start_vc, vi),
         ".options method=trap",
-        ".tran 0.1n %gu 0 %gn" % (PRE_STOP_US, PRE_MAX_STEP_NS),
+        ".tran 0.1n %gn 0 %gn" % (pre_at_ns(ramp_us) + PRE_STOP_US * 1e3, PRE_MAX_STEP_NS),
     ])
     control = "\n".join([
         "run",
         "wrdata pre.txt v(vc) v(vi) v(xlpf.vb) v(pre_h)",
     ])
-    return sim.deck_text(corner, "PRE from VC %s, VI %g V" % ("V_B" if vc is None else "%g V" % vc, vi), body,
-                         control=control)
+    title = "PRE from VC %s, VI %g V" % ("V_B" if vc is None else "%g V" % vc, vi)
+    if ramp_us:
+        title += ", VREG rising over %g us before it" % ramp_us
+    return sim.deck_text(corner, title, body, control=control)
 
 
 # MEASUREMENTS
@@ -349,15 +361,16 @@ def read_step(folder, start, end):
 
 
 # PRE RESULTS
-def read_pre(folder, label):
+def read_pre(folder, label, ramp_us=None):
     times, vc, vi, vb, pre_h = sim.read_columns(os.path.join(folder, "pre.txt"), 4)
-    since = PRE_AT_NS * 1e-9
-    if times[-1] < PRE_STOP_US * 1e-6 * 0.999:
+    since = pre_at_ns(ramp_us) * 1e-9
+    if times[-1] < since + PRE_STOP_US * 1e-6 * 0.999:
         raise sim.SimulationError("%s stopped at %.4g s" % (folder, times[-1]))
     if pre_h[-1] < 0.9 * VREG:
         raise sim.SimulationError("%s: PRE_H at %.3g V, not high" % (folder, pre_h[-1]))
     target = vb[-1]
-    outcome = {"label": label, "v_b": target, "vb_excursion": max((v - target for v in vb), key=abs)}
+    outcome = {"label": label, "v_b": target, "vb_excursion": farthest_after(times, vb, target, since),
+               "vc_start": sample_at(times, vc, [since])[0], "vi_start": sample_at(times, vi, [since])[0]}
     for name, values in (("vc", vc), ("vi", vi)):
         for tolerance in TOLERANCES_V:
             outcome[(name, tolerance)] = leaves_band(times, values, target, tolerance, since)
@@ -376,15 +389,15 @@ def run_all(corner):
     for start, end in STEPS:
         folder = os.path.join(corner.folder, "step_%d_%d" % (start, end))
         jobs.append((folder, step_deck(corner, start, end, SOLVER_ORDER[0]), SOLVER_ORDER))
-    pre_jobs = [(os.path.join(corner.folder, "pre_%d" % k), pre_deck(corner, vc, vi))
-                for k, (_, vc, vi) in enumerate(PRE_STARTS)]
+    pre_jobs = [(os.path.join(corner.folder, "pre_%d" % k), pre_deck(corner, vc, vi, ramp))
+                for k, (_, vc, vi, ramp) in enumerate(PRE_STARTS)]
     with ThreadPoolExecutor(max_workers=workers(len(jobs))) as pool:
         step_runs = [pool.submit(vco.run_oscillator, job) for job in jobs]
         pre_runs = [pool.submit(sim.run_deck, *job) for job in pre_jobs]
         for run in step_runs + pre_runs:
             run.result()
     steps = [read_step(folder, start, end) for (folder, _, _), (start, end) in zip(jobs, STEPS)]
-    pres = [read_pre(folder, label) for (folder, _), (label, _, _) in zip(pre_jobs, PRE_STARTS)]
+    pres = [read_pre(folder, label, ramp) for (folder, _), (label, _, _, ramp) in zip(pre_jobs, PRE_STARTS)]
     return steps, pres
 
 
@@ -422,21 +435,25 @@ or more, and by the bank switch otherwise.
 ## PRE
 
 We run the lpf with PRE_H rising through its lvlup, and on VI the vco's varactors (the tank at rest), fllpump's output
-and vimon's input, both off. V_B is lpf's divider node at the end of the %(pre_stop)g us run. Each time runs from PRE's
-edge at the logic to the last time the node leaves the band around V_B, and each time constant comes from when the
-node last leaves %(tau_high)g and %(tau_low)g mV. Power-up and the helper's low rail both start VC and VI at 0 V. In
-the last two rows VI alone starts at a rail, and its charge moves VC on C_I. V_B's excursion is the divider node's
-largest departure from its end value. Where it is a large part of the start's offset, the divider's own 4 kohm
-carries the time constant, not the switches.
+and vimon's input, both off. VC and VI start from each rail that the helper loop can leave them at, and in two rows VI
+alone starts at a rail, as after a short helper run, its charge moving VC on C_I. At power-up PRE is low while VREG
+rises, so VC and VI float, and C_I and C2 carry them up with VREG: the last row ramps VREG from 0 V over %(ramp)g us
+with VC and VI starting at 0 V, and PRE rises %(pre_at)g ns after VREG is up. V_B is lpf's divider node at the end of
+the run, %(pre_stop)g us after PRE. Each time runs from PRE's edge at the logic to the last time the node leaves the
+band around V_B, and each time constant comes from when the node last leaves %(tau_high)g and %(tau_low)g mV. V_B's
+excursion is the divider node's largest departure from its end value after PRE's edge. It shows where the preset's
+current is limited: V_B pulled far toward the start means the divider's own 4 kohm, and V_B pulled little from VREG
+means the NMOS switch, whose source is then V_B.
 """ % {"step_at": STEP_AT_NS, "periods": TRACK_PERIODS, "before": BEFORE_NS, "tail": TAIL_NS,
        "drift": MOST_DRIFT_HZ / 1e6, "tail_high": TAIL_LEVELS_HZ[0] / 1e6, "tail_low": TAIL_LEVELS_HZ[1] / 1e6, "shortest": SHORTEST_TAU_NS,
        "share": AMPLITUDE_SHARE * 100, "vi_share": VI_SHARE_V * 1e3, "pre_stop": PRE_STOP_US,
+       "ramp": POWER_UP_RAMP_US, "pre_at": PRE_AT_NS,
        "tau_high": TAU_LEVELS_V[0] * 1e3, "tau_low": TAU_LEVELS_V[1] * 1e3}
 
 STEP_HEAD = ("| step | bits switched | before (MHz) | final (MHz) | to 1 MHz (ns) | to 0.3 MHz (ns) | tail's tau (ns) "
              "| VI's excursion (mV) | swing (V pp) | swing (ns) | set by |")
-PRE_HEAD = ("| VC and VI from | V_B (V) | V_B's excursion (mV) | VC to 10 mV (ns) | VC to 2 mV (ns) | VI to 10 mV (ns) "
-            "| VI to 2 mV (ns) | VC's tau (ns) | VI's tau (ns) |")
+PRE_HEAD = ("| VC and VI from | VC, VI at PRE (V) | V_B (V) | V_B's excursion (mV) | VC to 10 mV (ns) "
+            "| VC to 2 mV (ns) | VI to 10 mV (ns) | VI to 2 mV (ns) | VC's tau (ns) | VI's tau (ns) |")
 
 
 def switched(start, end):
@@ -473,10 +490,10 @@ def render_section(corner_name, commit, changed, folder, cpu, steps, pres):
             s["start"], s["end"], switched(s["start"], s["end"]), s["f_before"] / 1e6, s["f_final"] / 1e6,
             ns(s[TOLERANCES_HZ[0]]), ns(s[TOLERANCES_HZ[1]]), tau_text(s["tail_tau"]), s["vi_peak"] * 1e3,
             s["swing"], ns(s["swing_settle"]), set_by(s)))
-    lines += ["", PRE_HEAD, "|---" * 9 + "|"]
+    lines += ["", PRE_HEAD, "|---" * 10 + "|"]
     for p in pres:
-        lines.append("| %s | %.4f | %+.0f | %s | %s | %s | %s | %s | %s |" % (
-            p["label"], p["v_b"], p["vb_excursion"] * 1e3, ns(p[("vc", TOLERANCES_V[0])], 0),
+        lines.append("| %s | %.3f, %.3f | %.4f | %+.0f | %s | %s | %s | %s | %s | %s |" % (
+            p["label"], p["vc_start"], p["vi_start"], p["v_b"], p["vb_excursion"] * 1e3, ns(p[("vc", TOLERANCES_V[0])], 0),
             ns(p[("vc", TOLERANCES_V[1])], 0), ns(p[("vi", TOLERANCES_V[0])], 0), ns(p[("vi", TOLERANCES_V[1])], 0),
             ns(p[("vc", "tau")], 0), ns(p[("vi", "tau")], 0)))
     return lines + [""]
