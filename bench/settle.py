@@ -37,7 +37,8 @@ AMPLITUDE_SHARE = 0.01
 # 1 mV of VI is some 0.15 MHz at the vco bench's K_I on band 3: half the tighter tolerance.
 VI_SHARE_V = 1e-3
 
-# Sparse first: with KLU the operating point reported a singular matrix at the lpf's bypass inverters (typ).
+# Sparse first: with KLU the operating point reported a singular matrix at the lpf's bypass inverters (typ). The
+# PRE decks carry rshunt too, since without it the operating point at ss reported one at the vco's varactor gates.
 SOLVER_ORDER = ("sparse gmin=1e-10",) + tuple(s for s in vco.SOLVER_SETTINGS if s != "sparse gmin=1e-10")
 
 # PRE DECKS
@@ -142,7 +143,7 @@ def pre_at_ns(ramp_us):
     return PRE_AT_NS + (ramp_us * 1e3 if ramp_us else 0.0)
 
 
-def pre_deck(corner, vc, vi, ramp_us=None):
+def pre_deck(corner, vc, vi, ramp_us, settings):
     """PRE from the logic PRE_AT_NS after VREG is up, with VC and VI starting at vc and vi (vc None: VC starts at
     VREG/2, lpf's V_B unloaded)."""
     start_vc = VREG / 2 if vc is None else vc
@@ -165,7 +166,8 @@ def pre_deck(corner, vc, vi, ramp_us=None):
         "XVIM vreg vdd 0 vi vim_en lo hi vimon",
         "VDD vdd 0 %g" % corner.vdd,
         ".ic v(vc)=%g v(vi)=%g" % (start_vc, vi),
-        ".options method=trap",
+        ".options method=trap rshunt=1e12",
+        ".options " + settings,
         ".tran 0.1n %gn 0 %gn" % (pre_at_ns(ramp_us) + PRE_STOP_US * 1e3, PRE_MAX_STEP_NS),
     ])
     control = "\n".join([
@@ -389,15 +391,15 @@ def run_all(corner):
     for start, end in STEPS:
         folder = os.path.join(corner.folder, "step_%d_%d" % (start, end))
         jobs.append((folder, step_deck(corner, start, end, SOLVER_ORDER[0]), SOLVER_ORDER))
-    pre_jobs = [(os.path.join(corner.folder, "pre_%d" % k), pre_deck(corner, vc, vi, ramp))
-                for k, (_, vc, vi, ramp) in enumerate(PRE_STARTS)]
+    pre_jobs = [(os.path.join(corner.folder, "pre_%d" % k), pre_deck(corner, vc, vi, ramp, SOLVER_ORDER[0]),
+                 SOLVER_ORDER) for k, (_, vc, vi, ramp) in enumerate(PRE_STARTS)]
     with ThreadPoolExecutor(max_workers=workers(len(jobs))) as pool:
         step_runs = [pool.submit(vco.run_oscillator, job) for job in jobs]
-        pre_runs = [pool.submit(sim.run_deck, *job) for job in pre_jobs]
+        pre_runs = [pool.submit(vco.run_oscillator, job) for job in pre_jobs]
         for run in step_runs + pre_runs:
             run.result()
     steps = [read_step(folder, start, end) for (folder, _, _), (start, end) in zip(jobs, STEPS)]
-    pres = [read_pre(folder, label, ramp) for (folder, _), (label, _, _, ramp) in zip(pre_jobs, PRE_STARTS)]
+    pres = [read_pre(folder, label, ramp) for (folder, _, _), (label, _, _, ramp) in zip(pre_jobs, PRE_STARTS)]
     return steps, pres
 
 

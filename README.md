@@ -136,6 +136,7 @@ Set-up on a fresh machine is done by the commands themselves (Python packages by
 | `make logic-bench` | the logic closed around the plant in Icarus, and its reset test |
 | `make lockdet-sweep CORNER=typ` | the lockdet bench's sweep at that corner: every beat over a whole period at four offsets to the sampling grid, with the lock, count and loss decks; it rewrites that corner's part of `doc/lockdet-sweep.md`, whose worst cases and netlist checksums CI's lockdet bench uses (about 15 minutes with two workers) |
 | `make fllacq-sweep CORNER=typ` | the fllacq bench's sweep: the band search and fit, then the 6 µs acquisition from both sides, each with the bench's deck (trtol 20) and with the deck before it (trtol 7); it rewrites that corner's part of `doc/fllacq-sweep.md`, whose netlist and deck checksums and slower side CI's fllacq bench uses (about 12 minutes and 1400 CPU s with three workers) |
+| `make settle CORNER=typ` | the search's settling on transistors: the loaded tank after the bank steps 4 to 2, 4 to 6 and 3 to 4 with PRE on, and VC and VI under PRE from each rail and from power-up; it rewrites that corner's part of `doc/search-settling.md`, from which the logic's SETTLE, BIAS and PRESET times are chosen, and no CI bench reads it (about 460 CPU s and 160 s wall at typ with three workers) |
 | `make budget`, `layout`, `ripple`, `datasheet` | not built yet; each exits non-zero and names its pending item |
 
 The project needs `signoff` (the sign-off tool on this machine's PATH), ngspice 45 with the kit's OSDI models,
@@ -205,4 +206,5 @@ signoff sets it. Every block is its transistor netlist unless the table says oth
 | fllacq | the helper loop's acquisition on transistors (fllpump, pfd, lpf, divider) around a fitted oscillator stand-in, 6 µs from 50 MHz off; VREG carries the ldo's own output capacitor (failure note 106). In CI it first checks that pfd, fllpump, lpf, the oscillator decks' blocks and its deck code match the sha256 sums of the sweep's record, then fits the recorded band and runs the side that the sweep shows to settle later. `make fllacq-sweep` runs both sides |
 | divchain | div2q with both spine buffers, both div2h, cml2cmos, tspcdiv4 and the CNT_CLK stage, counted and every interval checked over 384 input cycles at 7.2 and 5.8 GHz |
 | tap | div2q's I/Q spacing (worst of four crossing intervals) and duty at the spine crossings with the helper on and off, nominal devices |
+| settle | `make settle` only, no row: the vco with the vco bench's tank loads, EN_H high so that the first div2h runs into the second, the bank bits, EN_H, PRE and BYP from 1.2 V levels through sg13_lv inverters and each one's lvlup, and the lpf holding VC and VI with PRE on (gmpump, fllpump and vimon left out), stepped 4 to 2, 4 to 6 and 3 to 4; then the lpf alone with PRE rising, VI loaded by the vco's varactors (tank at rest), fllpump and vimon, from each rail and from a VREG ramp with VC and VI floating |
 | logic | the logic closed around the real-number plant in Icarus (cold and warm start, relock, losses of reference, both wrong harmonics, the band grid across its offsets, calibration failures, REF_LOST at four clock phases in every state, bad writes; the plant's parameters there are test conditions set by the bench, not fitted figures), and the Icarus reset test |
