@@ -412,9 +412,7 @@ hand.
 These are the transistor figures for the logic's fixed times in the cold start. SETTLE_CYCLES follows each bank step
 with PRE on, and BIAS and PRESET_CYCLES give PRE the time to bring VC and VI to V_B.
 
-## Bank steps
-
-We run the vco with the tank loads of the vco bench and the lpf holding VC and VI with PRE on, as in SEARCH. EN_H is
+For a bank step we run the vco with the tank loads of the vco bench and the lpf holding VC and VI with PRE on, as in SEARCH. EN_H is
 high, so the first div2h runs into the second. The bank bits, EN_H, PRE and BYP come from 1.2 V levels through
 sg13_lv inverters and their own lvlups. gmpump is left out, since its outputs are off in SEARCH, and so are fllpump
 and vimon, whose load on VI the PRE runs carry. A 5 mA kick starts the tank, and the code steps %(step_at)g ns later.
@@ -434,9 +432,7 @@ The other columns say what sets the time:
 A step is set by the swing where the swing settles no earlier than the frequency, by VI where VI moves %(vi_share)g mV
 or more, and by the bank switch otherwise.
 
-## PRE
-
-We run the lpf with PRE_H rising through its lvlup, and on VI the vco's varactors (the tank at rest), fllpump's output
+For PRE we run the lpf with PRE_H rising through its lvlup, and on VI the vco's varactors (the tank at rest), fllpump's output
 and vimon's input, both off. VC and VI start from each rail that the helper loop can leave them at, and in two rows VI
 alone starts at a rail, as after a short helper run, its charge moving VC on C_I. At power-up PRE is low while VREG
 rises, so VC and VI float, and C_I and C2 carry them up with VREG: the last row ramps VREG from 0 V over %(ramp)g us
