@@ -25,7 +25,7 @@ STEP_PS = vco.STEP_PS
 # 4 to 2 and 4 to 6 are the search's first steps; 3 to 4 switches all three bits at once.
 STEPS = ((4, 2), (4, 6), (3, 4))
 STEP_AT_NS = 12.0
-STOP_NS = 62.0
+STOP_NS = 56.0
 TRACK_PERIODS = 12
 TOLERANCES_HZ = (1e6, 0.3e6)
 TAIL_NS = 20.0
