@@ -8,7 +8,9 @@ to three workers (TALLY_WORKERS).
 
 import math
 import os
+import re
 import sys
+import textwrap
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -47,6 +49,8 @@ PRE_STOP_US = 6.0
 PRE_MAX_STEP_NS = 2.0
 TOLERANCES_V = (10e-3, 2e-3)
 TAU_LEVELS_V = (30e-3, 3e-3)
+# The logic's PRESET and BIAS times as they stand, at which VC's and VI's offsets are read.
+READ_AT_US = (0.6, 1.0)
 # Label, VC and VI at the start (None: VREG/2, lpf's V_B unloaded), and VREG's ramp from 0 V before PRE (us).
 # At power-up VC and VI float while VREG rises (PRE is low in RESET and LDO), and C_I and C2 carry them with it.
 POWER_UP_RAMP_US = 1.0
@@ -373,6 +377,9 @@ def read_pre(folder, label, ramp_us=None):
     target = vb[-1]
     outcome = {"label": label, "v_b": target, "vb_excursion": farthest_after(times, vb, target, since),
                "vc_start": sample_at(times, vc, [since])[0], "vi_start": sample_at(times, vi, [since])[0]}
+    instants = [since + t * 1e-6 for t in READ_AT_US]
+    outcome["offsets"] = list(zip([v - target for v in sample_at(times, vc, instants)],
+                                  [v - target for v in sample_at(times, vi, instants)]))
     for name, values in (("vc", vc), ("vi", vi)):
         for tolerance in TOLERANCES_V:
             outcome[(name, tolerance)] = leaves_band(times, values, target, tolerance, since)
@@ -441,17 +448,45 @@ the run, %(pre_stop)g us after PRE. Each time runs from PRE's edge at the logic 
 band around V_B, and each time constant comes from when the node last leaves %(tau_high)g and %(tau_low)g mV. V_B's
 excursion is the divider node's largest departure from its end value after PRE's edge. It shows where the preset's
 current is limited: V_B pulled far toward the start means the divider's own 4 kohm, and V_B pulled little from VREG
-means the NMOS switch, whose source is then V_B.
+means the NMOS switch, whose source is then V_B. The last columns give VC's and VI's offsets from V_B %(read_at)s after
+PRE's edge, the logic's PRESET and BIAS times today.
 """ % {"step_at": STEP_AT_NS, "periods": TRACK_PERIODS, "before": BEFORE_NS, "tail": TAIL_NS,
        "drift": MOST_DRIFT_HZ / 1e6, "tail_high": TAIL_LEVELS_HZ[0] / 1e6, "tail_low": TAIL_LEVELS_HZ[1] / 1e6, "shortest": SHORTEST_TAU_NS,
        "share": AMPLITUDE_SHARE * 100, "vi_share": VI_SHARE_V * 1e3, "pre_stop": PRE_STOP_US,
-       "ramp": POWER_UP_RAMP_US, "pre_at": PRE_AT_NS,
+       "ramp": POWER_UP_RAMP_US, "pre_at": PRE_AT_NS, "read_at": " and ".join("%g us" % t for t in READ_AT_US),
        "tau_high": TAU_LEVELS_V[0] * 1e3, "tau_low": TAU_LEVELS_V[1] * 1e3}
+
+def reflow(text, width=116):
+    """Paragraphs and bullet lists of text, each filled to width; a heading is kept as it is, and no line breaks
+    between a number and its unit."""
+    text = re.sub(r"(\d) (V|mV|ns|us|MHz|kohm|%)(?![A-Za-z])", "\\1\u00a0\\2", text)
+    blocks = []
+    for block in text.strip("\n").split("\n\n"):
+        lines = [line.strip() for line in block.splitlines()]
+        if lines[0].startswith("#"):
+            blocks.append(block)
+            continue
+        lead, items = [], []
+        for line in lines:
+            if line.startswith("- "):
+                items.append([line])
+            elif items:
+                items[-1].append(line)
+            else:
+                lead.append(line)
+        filled = [textwrap.fill(" ".join(lead), width)] if lead else []
+        filled += [textwrap.fill(" ".join(item), width, subsequent_indent="  ") for item in items]
+        blocks.append("\n".join(filled))
+    return ("\n\n".join(blocks) + "\n").replace("\u00a0", " ")
+
+
+NOTE = reflow(NOTE)
 
 STEP_HEAD = ("| step | bits switched | before (MHz) | final (MHz) | to 1 MHz (ns) | to 0.3 MHz (ns) | tail's tau (ns) "
              "| VI's excursion (mV) | swing (V pp) | swing (ns) | set by |")
 PRE_HEAD = ("| VC and VI from | VC, VI at PRE (V) | V_B (V) | V_B's excursion (mV) | VC to 10 mV (ns) "
-            "| VC to 2 mV (ns) | VI to 10 mV (ns) | VI to 2 mV (ns) | VC's tau (ns) | VI's tau (ns) |")
+            "| VC to 2 mV (ns) | VI to 10 mV (ns) | VI to 2 mV (ns) | VC's tau (ns) | VI's tau (ns) | "
+            + " | ".join("VC, VI off at %g us (mV)" % t for t in READ_AT_US) + " |")
 
 
 def switched(start, end):
@@ -488,12 +523,13 @@ def render_section(corner_name, commit, changed, folder, cpu, steps, pres):
             s["start"], s["end"], switched(s["start"], s["end"]), s["f_before"] / 1e6, s["f_final"] / 1e6,
             ns(s[TOLERANCES_HZ[0]]), ns(s[TOLERANCES_HZ[1]]), tau_text(s["tail_tau"]), s["vi_peak"] * 1e3,
             s["swing"], ns(s["swing_settle"]), set_by(s)))
-    lines += ["", PRE_HEAD, "|---" * 10 + "|"]
+    lines += ["", PRE_HEAD, "|---" * (10 + len(READ_AT_US)) + "|"]
     for p in pres:
+        offsets = "".join(" %+.1f, %+.1f |" % (vc * 1e3, vi * 1e3) for vc, vi in p["offsets"])
         lines.append("| %s | %.3f, %.3f | %.4f | %+.0f | %s | %s | %s | %s | %s | %s |" % (
             p["label"], p["vc_start"], p["vi_start"], p["v_b"], p["vb_excursion"] * 1e3, ns(p[("vc", TOLERANCES_V[0])], 0),
             ns(p[("vc", TOLERANCES_V[1])], 0), ns(p[("vi", TOLERANCES_V[0])], 0), ns(p[("vi", TOLERANCES_V[1])], 0),
-            ns(p[("vc", "tau")], 0), ns(p[("vi", "tau")], 0)))
+            ns(p[("vc", "tau")], 0), ns(p[("vi", "tau")], 0)) + offsets)
     return lines + [""]
 
 

@@ -195,7 +195,8 @@ def test_set_by_each_cause():
 
 
 def test_record_keeps_each_corner_once(tmp_path):
-    pre = {"label": "0 V", "vc_start": 0.0, "vi_start": 0.0, "v_b": 1.25, "vb_excursion": -1.1}
+    pre = {"label": "0 V", "vc_start": 0.0, "vi_start": 0.0, "v_b": 1.25, "vb_excursion": -1.1,
+           "offsets": [(-0.27, -0.25), (-0.10, -0.09)]}
     for name in ("vc", "vi"):
         for key in settle.TOLERANCES_V + ("tau",):
             pre[(name, key)] = 1e-6
@@ -209,3 +210,14 @@ def test_record_keeps_each_corner_once(tmp_path):
     head, sections = settle.record.split_sections(text)
     assert list(sections) == ["typ", "ss"]
     assert sum(line.startswith("| 4 to 2 |") for line in text.splitlines()) == 2
+    assert sum(line.endswith("| -270.0, -250.0 | -100.0, -90.0 |") for line in text.splitlines()) == 2
+
+
+def test_reflow_keeps_headings_bullets_and_units():
+    text = settle.reflow("# Head line\n\n" + "x" * 112 + " 12 ns long\n\nLead:\n- one " + "y " * 60 + "\n- two")
+    lines = text.splitlines()
+    assert lines[0] == "# Head line"
+    assert all(len(line) <= 116 for line in lines)
+    assert not any(line.endswith(" 12") for line in lines)
+    assert "Lead:" in lines and "- two" in lines
+    assert any(line.startswith("  y") for line in lines)
