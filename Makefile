@@ -36,8 +36,8 @@ lockdet-sweep: check-corner
 fllacq-sweep: check-corner
 	signoff sim $(CONFIG) fllacq --corner $(CORNER) -D fllacq_run=sweep --out build/signoff/fllacq-sweep-$(CORNER)
 
-# The tank after each bank step of the search and VC and VI under PRE, on transistors; rewrites the corner's part of
-# doc/search-settling.md, which the logic's SEARCH, BIAS and PRESET times are chosen from. No CI bench runs it.
+# The tank after each bank step of the search, and VC and VI under PRE, on transistors. It rewrites the corner's part
+# of doc/search-settling.md, which the logic's SEARCH, BIAS and PRESET times are chosen from. No CI bench runs it.
 settle: check-corner
 	signoff sim $(CONFIG) settle --corner $(CORNER) --out build/signoff/settle-$(CORNER)
 
