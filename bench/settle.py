@@ -52,15 +52,17 @@ TOLERANCES_V = (10e-3, 2e-3)
 TAU_LEVELS_V = (30e-3, 3e-3)
 # The logic's PRESET and BIAS times as they stand, at which VC's and VI's offsets are read.
 READ_AT_US = (0.6, 1.0)
-# Label, VC and VI at the start (None: VREG/2, lpf's V_B unloaded), and VREG's ramp from 0 V before PRE (us).
-# At power-up VC and VI float while VREG rises (PRE is low in RESET and LDO), and C_I and C2 carry them with it.
+# Label, VC and VI at the start (None: VREG/2, lpf's V_B unloaded), VREG's ramp from 0 V before PRE's edge (us),
+# and whether PRE is already high through the ramp. With PRE low while VREG rises, VC and VI float and C_I and C2
+# carry them with it; the last row holds PRE from t = 0, as the logic's reset value does.
 POWER_UP_RAMP_US = 1.0
 PRE_STARTS = (
-    ("0 V (the helper's low rail)", 0.0, 0.0, None),
-    ("VREG (the helper's high rail)", VREG, VREG, None),
-    ("VI at 0 V, VC at V_B", None, 0.0, None),
-    ("VI at VREG, VC at V_B", None, VREG, None),
-    ("power-up, 0 V as VREG rises over %g us" % POWER_UP_RAMP_US, 0.0, 0.0, POWER_UP_RAMP_US),
+    ("0 V (the helper's low rail)", 0.0, 0.0, None, False),
+    ("VREG (the helper's high rail)", VREG, VREG, None, False),
+    ("VI at 0 V, VC at V_B", None, 0.0, None, False),
+    ("VI at VREG, VC at V_B", None, VREG, None, False),
+    ("power-up, 0 V as VREG rises over %g us" % POWER_UP_RAMP_US, 0.0, 0.0, POWER_UP_RAMP_US, False),
+    ("power-up, PRE high as VREG rises over %g us" % POWER_UP_RAMP_US, 0.0, 0.0, POWER_UP_RAMP_US, True),
 )
 MOST_WORKERS = 3
 
@@ -148,16 +150,17 @@ def pre_at_ns(ramp_us):
     return PRE_AT_NS + (ramp_us * 1e3 if ramp_us else 0.0)
 
 
-def pre_deck(corner, vc, vi, ramp_us, settings):
+def pre_deck(corner, vc, vi, ramp_us, settings, held=False):
     """PRE from the logic PRE_AT_NS after VREG is up, with VC and VI starting at vc and vi (vc None: VC starts at
-    VREG/2, lpf's V_B unloaded)."""
+    VREG/2, lpf's V_B unloaded); with held, PRE is high from t = 0 and the times still run from that instant."""
     start_vc = VREG / 2 if vc is None else vc
     body = "\n".join([
         supplies(corner, ramp_us),
         "VIBT ibt 0 0",
         "VB0 bits 0 0",
         "XVCO vreg 0 tp tn vp vi bits bits bits 0 ibt vco",
-        control_bit(corner, "pre", "pre_h", 0, 1, pre_at_ns(ramp_us)),
+        control_bit(corner, "pre", "pre_h", 1) if held else control_bit(corner, "pre", "pre_h", 0, 1,
+                                                                         pre_at_ns(ramp_us)),
         control_bit(corner, "byp", "byp_h", 0),
         "XLPF vreg 0 ipump iint vp vi vc byp_h pre_h lpf",
         "C_WVP vp 0 4f",
@@ -181,7 +184,7 @@ def pre_deck(corner, vc, vi, ramp_us, settings):
     ])
     title = "PRE from VC %s, VI %g V" % ("V_B" if vc is None else "%g V" % vc, vi)
     if ramp_us:
-        title += ", VREG rising over %g us before it" % ramp_us
+        title += ", VREG rising over %g us %s" % (ramp_us, "with PRE high" if held else "before it")
     return sim.deck_text(corner, title, body, control=control)
 
 
@@ -398,15 +401,16 @@ def run_all(corner):
     for start, end in STEPS:
         folder = os.path.join(corner.folder, "step_%d_%d" % (start, end))
         jobs.append((folder, step_deck(corner, start, end, SOLVER_ORDER[0]), SOLVER_ORDER))
-    pre_jobs = [(os.path.join(corner.folder, "pre_%d" % k), pre_deck(corner, vc, vi, ramp, SOLVER_ORDER[0]),
-                 SOLVER_ORDER) for k, (_, vc, vi, ramp) in enumerate(PRE_STARTS)]
+    pre_jobs = [(os.path.join(corner.folder, "pre_%d" % k),
+                 pre_deck(corner, vc, vi, ramp, SOLVER_ORDER[0], held), SOLVER_ORDER)
+                for k, (_, vc, vi, ramp, held) in enumerate(PRE_STARTS)]
     with ThreadPoolExecutor(max_workers=workers(len(jobs))) as pool:
         step_runs = [pool.submit(vco.run_oscillator, job) for job in jobs]
         pre_runs = [pool.submit(vco.run_oscillator, job) for job in pre_jobs]
         for run in step_runs + pre_runs:
             run.result()
     steps = [read_step(folder, start, end) for (folder, _, _), (start, end) in zip(jobs, STEPS)]
-    pres = [read_pre(folder, label, ramp) for (folder, _, _), (label, _, _, ramp) in zip(pre_jobs, PRE_STARTS)]
+    pres = [read_pre(folder, label, ramp) for (folder, _, _), (label, _, _, ramp, _) in zip(pre_jobs, PRE_STARTS)]
     return steps, pres
 
 
@@ -442,9 +446,11 @@ mV or more, and by the bank switch otherwise.
 
 For PRE we run the lpf with PRE_H rising through its lvlup, and on VI the vco's varactors (the tank at rest),
 fllpump's output and vimon's input, both off. VC and VI start from each rail that the helper loop can leave them at,
-and in two rows VI alone starts at a rail, as after a short helper run, its charge moving VC on C_I. At power-up PRE
-is low while VREG rises, so VC and VI float, and C_I and C2 carry them up with VREG. The last row therefore ramps
-VREG from 0 V over %(ramp)g us with VC and VI starting at 0 V, and PRE rises %(pre_at)g ns after VREG is up. V_B is
+and in two rows VI alone starts at a rail, as after a short helper run, its charge moving VC on C_I. With PRE low
+while VREG rises at power-up, VC and VI float, and C_I and C2 carry them up with VREG. The two power-up rows ramp
+VREG from 0 V over %(ramp)g us with VC and VI starting at 0 V. In the first PRE rises %(pre_at)g ns after VREG is
+up, and in the last it is high from t = 0, as the logic's reset value holds it, and the times still run from that
+instant. V_B is
 lpf's divider node at the end of the run, %(pre_stop)g us after PRE. Each time runs from PRE's edge at the logic to
 the last time the node leaves the band around V_B, and each time constant comes from when the node last leaves
 %(tau_high)g and %(tau_low)g mV. V_B's excursion is the divider node's largest departure from its end value after

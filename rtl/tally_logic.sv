@@ -51,7 +51,9 @@ module tally_logic
 
   logic   cmp_last;
   logic   [5:0] quiet;
-  logic   settled;
+  logic   settled, railed;
+  logic   [5:0] outside;
+  logic   rail_lo, rail_hi, low, high;
 
   logic   counted, clean, wrong_count, check_failed, check_passed;
 
@@ -60,7 +62,7 @@ module tally_logic
   logic   [1:0] judge_pipe;
   logic   judge, armed, flag_seen;
 
-  logic   meter_request, meter_abort, meter_done, meter_cnt_en, measured;
+  logic   meter_request, meter_abort, meter_done, meter_cnt_en, measured, first_count;
   logic   [15:0] count, target, tolerance, distance;
   logic   faster, on_harmonic;
 
@@ -130,12 +132,14 @@ module tally_logic
   // COUNT
   assign meter_request = (state == ST_SEARCH || state == ST_CHECK) && !hold_s;
   assign meter_abort = !meter_request;
+  assign first_count = (state == ST_SEARCH) && (search_bit == 2'd2) && !search_extra;
   assign measured = meter_done && !hold_s;
 
   tally_meter meter (
     .clk,
     .rst_n(rst_l),
     .request(meter_request),
+    .first(first_count),
     .abort(meter_abort),
     .w_code(w_cal),
     .cnt_clk,
@@ -173,6 +177,29 @@ module tally_logic
     end
 
   assign settled = (quiet >= 6'(FLL_QUIET - 1));
+
+  // A band that cannot reach the harmonic drives VI out of vimon's window and keeps it there, so FLL also ends
+  // once LO or HI has held for 0.5 us. VI then falls back towards VC through R_Z, which can take it inside the
+  // window again, so CENTRE steps on the side that FLL ended on as well as on what vimon shows.
+  always_ff @(posedge clk or negedge rst_l)
+    if (!rst_l) begin
+      outside <= '0;
+      rail_lo <= 1'b0;
+      rail_hi <= 1'b0;
+    end else begin
+      outside <= (state != ST_FLL || hold_s || !(lo_s || hi_s)) ? '0 : outside + 6'(outside != '1);
+      if (state == ST_FLL && state_next == ST_CENTRE) begin
+        rail_lo <= railed && lo_s;
+        rail_hi <= railed && hi_s;
+      end else if (state != ST_CENTRE) begin
+        rail_lo <= 1'b0;
+        rail_hi <= 1'b0;
+      end
+    end
+
+  assign railed = (outside >= 6'(FLL_QUIET - 1));
+  assign low = lo_s | rail_lo;
+  assign high = hi_s | rail_hi;
 
   // CHECK
   // CHECK passes on a count on the 32nd harmonic and a lock window without FLAG, which run side by side; a FLAG at
@@ -212,12 +239,12 @@ module tally_logic
         if (override) state_next = ST_FLL;
         else if (measured && (search_extra || (search_last && (kept_valid || faster)))) state_next = ST_FLL;
       ST_FLL:
-        if (settled || timer >= 10'(FLL_CYCLES - 1)) state_next = ST_CENTRE;
+        if (settled || railed || timer >= 10'(FLL_CYCLES - 1)) state_next = ST_CENTRE;
       ST_CENTRE:
         if (timer >= 10'(CENTRE_CYCLES - 1)) begin
-          if (!(lo_s || hi_s)) state_next = ST_HANDOVER;
-          else if (override || centre_tries >= 2'(RETRIES) || (lo_s && bank_code == 3'd7)
-                   || (hi_s && bank_code == 3'd0)) state_next = ST_FAIL;
+          if (!(low || high)) state_next = ST_HANDOVER;
+          else if (override || centre_tries >= 2'(RETRIES) || (low && bank_code == 3'd7)
+                   || (high && bank_code == 3'd0)) state_next = ST_FAIL;
           else state_next = ST_PRESET;
         end
       // After a step of the code VI sits at the rail it ran to, and from there the helper loop would slew most of
@@ -254,7 +281,7 @@ module tally_logic
     if (!rst_l) begin
       state <= ST_RESET;
       timer <= '0;
-      drive <= '0;
+      drive <= drive_of(ST_RESET);
       locked_q <= 1'b0;
     end else begin
       state <= state_next;
@@ -341,7 +368,7 @@ module tally_logic
       end
     end else if (state == ST_CENTRE && state_next == ST_PRESET) begin
       // VI at the low end means the band is too fast at mid-window: one band down in frequency
-      bank_code <= lo_s ? bank_code + 3'd1 : bank_code - 3'd1;
+      bank_code <= low ? bank_code + 3'd1 : bank_code - 3'd1;
     end
 
   // LOCK DETECTOR WINDOWS

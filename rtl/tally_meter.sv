@@ -7,6 +7,7 @@ module tally_meter
   input  logic        clk,
   input  logic        rst_n,
   input  logic        request,
+  input  logic        first,    // the first count of a search, which waits for PRE as well
   input  logic        abort,
   input  logic [2:0]  w_code,
   input  logic        cnt_clk,
@@ -72,7 +73,7 @@ module tally_meter
               timer <= '0;
             end
           SETTLE:
-            if (timer >= 12'(SETTLE_CYCLES - 1)) begin
+            if (timer >= (first ? 12'(FIRST_SETTLE_CYCLES - 1) : 12'(SETTLE_CYCLES - 1))) begin
               phase <= RUN;
               timer <= '0;
               cnt_en <= 1'b1;

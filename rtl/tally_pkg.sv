@@ -40,9 +40,13 @@ package tally_pkg;
   localparam int FLL_CYCLES      = 500;  // 5 us, FLL's time-out
   localparam int FLL_QUIET       = 50;   // 0.5 us without a CMP toggle: the tank within about 1 MHz of a harmonic
   localparam int CENTRE_CYCLES   = 4;    // vimon through its synchroniser
-  localparam int PRESET_CYCLES   = 60;   // 0.6 us, three time constants of R_PRE C_I, VI from a rail to mid-window
+  localparam int PRESET_CYCLES   = 120;  // 1.2 us, VI from a rail to within 10 mV of mid-window at ss
   localparam int HANDOVER_CYCLES = 30;   // 0.3 us for VI and VC to meet
-  localparam int SETTLE_CYCLES   = 30;   // 0.3 us
+  localparam int SETTLE_CYCLES   = 10;   // 0.1 us, against 13 ns for a bank step to settle within 0.3 MHz at ss
+
+  // PRE brings VC and VI to mid-window with a time constant of 0.33 to 0.55 us, and from VREG, where they float at
+  // power-up, slower still at first. The first count of a search waits until they are some 50 mV from it at ss.
+  localparam int FIRST_SETTLE_CYCLES = 200;  // 2 us, 3 us of PRE after BIAS
   localparam int WINDOW_UNIT     = 10;   // T_win step, 100 ns
   localparam int RETRIES         = 2;
 
@@ -81,7 +85,9 @@ package tally_pkg;
     drive_t drive;
     drive = '0;
     case (state)
-      ST_BIAS: drive.pre = 1'b1;
+      // PRE holds VC and VI at mid-window from reset on. A fast VREG ramp still carries them up with it, but an
+      // enable that comes some microseconds after VREG finds them at mid-window.
+      ST_RESET, ST_LDO, ST_BIAS: drive.pre = 1'b1;
       ST_SEARCH: begin
         drive.pre = 1'b1;
         drive.en_h = 1'b1;

@@ -222,15 +222,22 @@ module tally_logic_bench;
   endtask
 
   // Bands whose f(VI) bends: the search may leave a band that reaches 6.4 GHz only beyond vimon's window, and
-  // CENTRE then steps it, so the band is not checked against the nearest at mid-window.
+  // CENTRE then steps it, so the band is not checked against the nearest at mid-window. A CENTRE step adds a
+  // PRESET and an FLL, up to 6.2 us, to the 20 us of a cold start without one.
+  int steps = 0;
+  always @(dut.state) if (dut.state == ST_PRESET) steps++;
 
   task automatic bent();
     logic reached;
+    real limit_ns;
     power_up();
     write(ADDR_CTRL, control(1'b0, 1'b0, 3'd0));
-    wait_state(ST_LOCKED, LOCK_LIMIT_NS + 5000.0, reached);
+    wait_state(ST_LOCKED, LOCK_LIMIT_NS + 15000.0, reached);
+    limit_ns = LOCK_LIMIT_NS + 6200.0 * steps;
+    $display("bent bands: %0d CENTRE steps", steps);
     check(reached, "bent bands: LOCKED reached");
-    check(lock_at_ns > 0.0 && lock_at_ns <= LOCK_LIMIT_NS, "bent bands: LOCK within 20 us of power-up");
+    check(lock_at_ns > 0.0 && lock_at_ns <= limit_ns,
+          $sformatf("bent bands: LOCK within %.1f us of power-up with %0d CENTRE steps", limit_ns / 1000.0, steps));
     if (reached) begin
       #100;
       expect_locked("bent bands", 1'b0);

@@ -43,11 +43,11 @@ module tally_logic_trace;
     return (^outputs()) === 1'bx;
   endfunction
 
-  // The outputs while RST_N is low, before any clock edge too: BANK 100, TRIM 01, LD_RST high, the rest low.
+  // The outputs while RST_N is low, before any clock edge too: BANK 100, TRIM 01, PRE and LD_RST high, the rest low.
   task automatic expect_reset(input string when);
     if (unknown_outputs()) unknowns++;
     check(!unknown_outputs(), {when, ": every output known"});
-    check(outputs() == {5'b00000, BANK_RESET, TRIM_OPERATING, 1'b1, 4'b0000, 8'h00},
+    check(outputs() == {5'b00010, BANK_RESET, TRIM_OPERATING, 1'b1, 4'b0000, 8'h00},
           $sformatf("%s: reset values, outputs %b", when, outputs()));
   endtask
 

@@ -47,7 +47,7 @@ meas tran t_en_ss when v(en_ss)=0.6 rise=1
 let cycles_to_en_ss = (t_en_ss - 25n) / 10n + 1
 print cycles_to_en_ss
 
-* at 3 ns, RST_N low and before the first clock: the reset values, BANK = 100, TRIM = 01 and LD_RST high
+* at 3 ns, RST_N low and before the first clock: the reset values, BANK = 100, TRIM = 01, PRE and LD_RST high
 meas tran bank2_reset find v(bank2) at=3n
 meas tran ld_rst_reset find v(ld_rst) at=3n
 meas tran trim0_reset find v(trim0) at=3n
@@ -59,7 +59,6 @@ let reset_low_sum = reset_low_sum + en_fll_reset
 meas tran byp_reset find v(byp) at=3n
 let reset_low_sum = reset_low_sum + byp_reset
 meas tran pre_reset find v(pre) at=3n
-let reset_low_sum = reset_low_sum + pre_reset
 meas tran en_h_reset find v(en_h) at=3n
 let reset_low_sum = reset_low_sum + en_h_reset
 meas tran bank1_reset find v(bank1) at=3n
@@ -118,7 +117,8 @@ let high_ok = high_ok & (bank0_v gt hi_level) & (trim1_v gt hi_level) & (r2_v gt
 let low_ok = (en_h_v lt lo_level) & (en_fll_v lt lo_level) & (pre_v lt lo_level) & (pfd_en_v lt lo_level)
 let low_ok = low_ok & (cnt_en_v lt lo_level) & (bank1_v lt lo_level) & (trim0_v lt lo_level) & (r1_v lt lo_level)
 let low_ok = low_ok & (lock_v lt lo_level)
-let reset_ok = (bank2_reset gt hi_level) & (ld_rst_reset gt hi_level) & (trim0_reset gt hi_level) & (reset_low_sum lt lo_level)
+let reset_ok = (bank2_reset gt hi_level) & (ld_rst_reset gt hi_level) & (trim0_reset gt hi_level) & (pre_reset gt hi_level)
+let reset_ok = reset_ok & (reset_low_sum lt lo_level)
 let order_ok = (en_ss_early lt lo_level) & reset_ok
 let ok = high_ok & low_ok & order_ok
 echo "cosim_ok = $&ok"

@@ -4,7 +4,7 @@ The logic has four byte-wide registers on its own clock (CKS0, 100 MHz). RG_ADDR
 sampled on the rising edge of CLK, and a write takes effect at that edge. RG_RDATA is registered, so it shows the
 register addressed at the previous edge. Every register is cleared to its reset value by RST_N, whose release is
 synchronised to CLK and takes two edges. While RST_N is low the outputs hold their reset values (BANK = 100,
-TRIM = 01, LD_RST high, every other output low), before any clock edge too.
+TRIM = 01, PRE and LD_RST high, every other output low), before any clock edge too.
 
 | address | name | access | reset |
 |---|---|---|---|
@@ -19,7 +19,7 @@ A write to BANK, or of any STATUS bit but bit 3, changes nothing.
 
 | bits | field | meaning |
 |---|---|---|
-| 0 | enable | 1 starts the sequencer; 0 returns it to RESET with every analog control off |
+| 0 | enable | 1 starts the sequencer; 0 returns it to RESET with every analog control off and PRE on |
 | 1 | warm | warm start on the code in bits 5:3, a preset |
 | 2 | override | the bank code is forced to bits 5:3 in every state, and the search is skipped |
 | 5:3 | code | the warm start's preset or the override code |
@@ -70,37 +70,43 @@ periods a third of the phases gave 15 toggles (failure note 73).
 
 | code | state | EN_SS | BYP | PRE | EN_H | EN_FLL | PFD_EN | CNT_EN | VIM_EN | leaves when |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | RESET | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | enable is set |
-| 1 | LDO | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | PG (to WARM with warm and override, else BIAS); 5 µs without PG to FAIL |
+| 0 | RESET | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | enable is set |
+| 1 | LDO | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | PG (to WARM with warm and override, else BIAS); 5 µs without PG to FAIL |
 | 2 | BIAS | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | after 1 µs (to FLL with override, else SEARCH) |
 | 3 | SEARCH | 0 | 0 | 1 | 1 | 0 | 0 | count | 0 | the search has chosen a band |
-| 4 | FLL | 0 | 0 | 0 | 1 | 1 | 1 | 1 | 1 | CMP has not toggled for 0.5 µs, or after 5 µs |
+| 4 | FLL | 0 | 0 | 0 | 1 | 1 | 1 | 1 | 1 | CMP has not toggled for 0.5 µs, LO or HI has held for 0.5 µs, or after 5 µs |
 | 5 | CENTRE | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 1 | after 40 ns, on LO and HI |
 | 6 | HANDOVER | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 1 | after 0.3 µs |
 | 7 | CHECK | 1 | 1 | 0 | 1 | 0 | 0 | count | 1 | its count and a lock window, or a failure |
 | 8 | LOCKED | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | FLAG, LO or HI over a window, or REF_LOST |
 | 9 | WARM | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | the first window without FLAG, or FLAG |
 | 10 | FAIL | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | enable is cleared |
-| 11 | PRESET | 0 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | after 0.6 µs |
+| 11 | PRESET | 0 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | after 1.2 µs |
 
 LOCK is high in LOCKED only, so it rises only after CHECK has seen the 32nd harmonic and a whole lock window without
 FLAG, on the cold path as on the warm one. Codes 12 to 15 are illegal and return the sequencer to RESET on the next
 edge; a cleared enable returns it to RESET from every state.
 
-- SEARCH is binary, MSB first, from code 4. Each step sets the code, lets it settle for 0.3 µs with PRE holding
-  VI at mid-window, and counts over W. A step keeps its bit while the count is at or above 6.4 GHz, because a set
+- PRE holds VC and VI at mid-window from reset through BIAS and SEARCH. On transistors it does so with a time
+  constant of 0.33 to 0.55 µs, and more slowly at first from near VREG, where a fast VREG ramp leaves them
+  (`doc/search-settling.md`). So the first count of each search waits 2 µs, 3 µs of PRE after BIAS, which leaves
+  VI some 50 mV off at ss. Each later step only needs its bank switch to settle, 13 ns at ss, and waits 0.1 µs.
+- SEARCH is binary, MSB first, from code 4. Each step sets the code, lets it settle with PRE holding VI at
+  mid-window, and counts over W. A step keeps its bit while the count is at or above 6.4 GHz, because a set
   bit lowers the frequency. The last kept step and the last dropped one are then the two bands that bracket 6.4 GHz,
   and the search keeps the one whose count is nearer. Only when every step was too slow has band 0 not been
   counted, and a fourth step counts it.
 - FLL runs the helper loop, which locks the tank's phase to the reference. While it still pulls, the lock
   detector's CMP toggles at the beat of the tank against the nearest harmonic. FLL ends when CMP, through its
-  synchroniser, has not toggled for 0.5 µs, which puts the tank within about 1 MHz of the harmonic, and after 5 µs
-  at the latest. FLL takes no count, since stopping cml2cmos would also stop the PFD's feedback edge. A tank beating
+  synchroniser, has not toggled for 0.5 µs, which puts the tank within about 1 MHz of the harmonic. It also ends
+  when vimon's LO or HI has held for 0.5 µs, since the band then cannot reach the harmonic, and after 5 µs at the
+  latest. FLL takes no count, since stopping cml2cmos would also stop the PFD's feedback edge. A tank beating
   at almost exactly 100 MHz (6.3 or 6.5 GHz) would also look quiet at the logic's 100 MHz sampling, but only a band
   whose VI sits at a rail leaves it there, and CENTRE then steps the code.
-- CENTRE reads vimon after FLL. LO means the band is too fast, so the code steps up by one; HI steps it down. PRESET
-  then holds VC and VI at mid-window through PRE for 0.6 µs, three time constants of R_PRE C_I, so that FLL starts
-  again from there rather than from the rail. After two such steps, at either end of the bank, or with override
+- CENTRE reads vimon after FLL, and the side on which FLL ended if it ended on LO or HI, because VI falls back
+  towards VC through R_Z once the helper stops. LO means the band is too fast, so the code steps up by one; HI
+  steps it down. PRESET then runs PRE for 1.2 µs, which takes a VI that sits alone at a rail to within 10 mV of
+  mid-window at ss, so that FLL starts again from there rather than from the rail. After two such steps, at either end of the bank, or with override
   set, the sequencer goes to FAIL.
 - CHECK counts with the loop closed and, beside the count, runs a lock window. A count within one eighth of the 32
   counts to the next harmonic (4 counts, 25 MHz, at W = 128; never less than 2 counts at the shorter windows) is the

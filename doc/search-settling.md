@@ -27,19 +27,20 @@ and by the bank switch otherwise.
 
 For PRE we run the lpf with PRE_H rising through its lvlup, and on VI the vco's varactors (the tank at rest),
 fllpump's output and vimon's input, both off. VC and VI start from each rail that the helper loop can leave them at,
-and in two rows VI alone starts at a rail, as after a short helper run, its charge moving VC on C_I. At power-up PRE
-is low while VREG rises, so VC and VI float, and C_I and C2 carry them up with VREG. The last row therefore ramps
-VREG from 0 V over 1 us with VC and VI starting at 0 V, and PRE rises 10 ns after VREG is up. V_B is lpf's divider
-node at the end of the run, 6 us after PRE. Each time runs from PRE's edge at the logic to the last time the node
-leaves the band around V_B, and each time constant comes from when the node last leaves 30 and 3 mV. V_B's excursion
-is the divider node's largest departure from its end value after PRE's edge. It shows where the preset's current is
-limited. V_B pulled far toward the start means the divider's own 4 kohm, and V_B pulled little from VREG means the
-NMOS switch, whose source is then V_B. The last columns give VC's and VI's offsets from V_B 0.6 us and 1 us after
-PRE's edge, the logic's PRESET and BIAS times today.
+and in two rows VI alone starts at a rail, as after a short helper run, its charge moving VC on C_I. With PRE low
+while VREG rises at power-up, VC and VI float, and C_I and C2 carry them up with VREG. The two power-up rows ramp
+VREG from 0 V over 1 us with VC and VI starting at 0 V. In the first PRE rises 10 ns after VREG is up, and in the
+last it is high from t = 0, as the logic's reset value holds it, and the times still run from that instant. V_B is
+lpf's divider node at the end of the run, 6 us after PRE. Each time runs from PRE's edge at the logic to the last
+time the node leaves the band around V_B, and each time constant comes from when the node last leaves 30 and 3 mV.
+V_B's excursion is the divider node's largest departure from its end value after PRE's edge. It shows where the
+preset's current is limited. V_B pulled far toward the start means the divider's own 4 kohm, and V_B pulled little
+from VREG means the NMOS switch, whose source is then V_B. The last columns give VC's and VI's offsets from V_B
+0.6 us and 1 us after PRE's edge, the logic's PRESET and BIAS times today.
 
 ## typ
 
-Run on commit 7e4ab60d61110301006c608a41237351c4f0c247, schematic netlists, in build/signoff/settle-typ/spec/settle/typ; the corner's decks took 365 CPU s.
+Run on commit 91a6763ba097a114a00bd043bfd7ea12a647c950, schematic netlists, in build/signoff/settle-typ/spec/settle/typ; the corner's decks took 438 CPU s. The run had uncommitted changes to bench/settle.py.
 
 | step | bits switched | before (MHz) | final (MHz) | to 1 MHz (ns) | to 0.3 MHz (ns) | tail's tau (ns) | VI's excursion (mV) | swing (V pp) | swing (ns) | set by |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -54,10 +55,11 @@ Run on commit 7e4ab60d61110301006c608a41237351c4f0c247, schematic netlists, in b
 | VI at 0 V, VC at V_B | 1.240, 0.147 | 1.2499 | -479 | 858 | 1543 | 814 | 1498 | 425 | 424 | -18.3, -16.6 | -7.2, -6.5 |
 | VI at VREG, VC at V_B | 1.260, 2.353 | 1.2500 | +85 | 903 | 1592 | 856 | 1547 | 429 | 431 | +20.2, +18.1 | +8.0, +7.2 |
 | power-up, 0 V as VREG rises over 1 us | 2.475, 2.459 | 1.2500 | +232 | 3107 | 3795 | 3061 | 3750 | 429 | 431 | +865.9, +701.5 | +627.0, +468.7 |
+| power-up, PRE high as VREG rises over 1 us | 2.363, 2.210 | 1.2500 | +229 | 2914 | 3602 | 2867 | 3557 | 429 | 431 | +749.5, +587.5 | +513.5, +363.7 |
 
 ## ss
 
-Run on commit 7e4ab60d61110301006c608a41237351c4f0c247, schematic netlists, in build/signoff/settle-ss/spec/settle/ss; the corner's decks took 373 CPU s.
+Run on commit 91a6763ba097a114a00bd043bfd7ea12a647c950, schematic netlists, in build/signoff/settle-ss/spec/settle/ss; the corner's decks took 460 CPU s. The run had uncommitted changes to bench/settle.py.
 
 | step | bits switched | before (MHz) | final (MHz) | to 1 MHz (ns) | to 0.3 MHz (ns) | tail's tau (ns) | VI's excursion (mV) | swing (V pp) | swing (ns) | set by |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -72,10 +74,11 @@ Run on commit 7e4ab60d61110301006c608a41237351c4f0c247, schematic netlists, in b
 | VI at 0 V, VC at V_B | 1.241, 0.122 | 1.2500 | -456 | 1096 | 1995 | 1018 | 1914 | 557 | 554 | -24.4, -21.3 | -11.9, -10.3 |
 | VI at VREG, VC at V_B | 1.259, 2.378 | 1.2500 | +75 | 1180 | 2086 | 1097 | 2006 | 565 | 568 | +27.8, +23.9 | +13.7, +11.9 |
 | power-up, 0 V as VREG rises over 1 us | 2.477, 2.460 | 1.2504 | +202 | 4273 | 5100 | 4190 | 5021 | 538 | 542 | +973.6, +832.2 | +803.0, +664.2 |
+| power-up, PRE high as VREG rises over 1 us | 2.400, 2.272 | 1.2503 | +199 | 4087 | 4935 | 4004 | 4855 | 545 | 549 | +891.7, +751.5 | +722.5, +585.2 |
 
 ## ff
 
-Run on commit 7e4ab60d61110301006c608a41237351c4f0c247, schematic netlists, in build/signoff/settle-ff/spec/settle/ff; the corner's decks took 552 CPU s.
+Run on commit 91a6763ba097a114a00bd043bfd7ea12a647c950, schematic netlists, in build/signoff/settle-ff/spec/settle/ff; the corner's decks took 463 CPU s. The run had uncommitted changes to bench/settle.py.
 
 | step | bits switched | before (MHz) | final (MHz) | to 1 MHz (ns) | to 0.3 MHz (ns) | tail's tau (ns) | VI's excursion (mV) | swing (V pp) | swing (ns) | set by |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -90,3 +93,4 @@ Run on commit 7e4ab60d61110301006c608a41237351c4f0c247, schematic netlists, in b
 | VI at 0 V, VC at V_B | 1.237, 0.177 | 1.2499 | -498 | 679 | 1211 | 654 | 1185 | 330 | 329 | -12.7, -11.8 | -3.8, -3.5 |
 | VI at VREG, VC at V_B | 1.263, 2.323 | 1.2499 | +101 | 703 | 1236 | 676 | 1209 | 332 | 333 | +13.6, +12.6 | +4.1, +3.8 |
 | power-up, 0 V as VREG rises over 1 us | 2.471, 2.458 | 1.2499 | +274 | 2232 | 2765 | 2205 | 2739 | 332 | 333 | +695.0, +500.9 | +352.1, +261.7 |
+| power-up, PRE high as VREG rises over 1 us | 2.292, 2.102 | 1.2499 | +269 | 2023 | 2556 | 1996 | 2530 | 332 | 333 | +512.9, +344.3 | +205.9, +176.9 |
