@@ -169,6 +169,15 @@ module tally_logic_bench;
     end
   endtask
 
+  // a cold start, up to the given state
+  task automatic cold_into(input state_t during, input string name);
+    logic reached;
+    power_up();
+    write(ADDR_CTRL, control(1'b0, 1'b0, 3'd0));
+    wait_state(during, LOCK_LIMIT_NS, reached);
+    check(reached, {name, ": state reached"});
+  endtask
+
   task automatic cold_lock(input string name);
     logic reached;
     power_up();
@@ -251,10 +260,7 @@ module tally_logic_bench;
     logic [7:0] status;
     string name;
     name = $sformatf("WIN written in a %s count", during.name());
-    power_up();
-    write(ADDR_CTRL, control(1'b0, 1'b0, 3'd0));
-    wait_state(during, LOCK_LIMIT_NS, reached);
-    check(reached, {name, ": state reached"});
+    cold_into(during, name);
     wait (dut.meter.phase == 2'd2);
     cycles(60);
     write(ADDR_WIN, 8'h00);
@@ -388,10 +394,7 @@ module tally_logic_bench;
     logic [2:0] code;
     string name;
     name = $sformatf("loss of reference in %s", during.name());
-    power_up();
-    write(ADDR_CTRL, control(1'b0, 1'b0, 3'd0));
-    wait_state(during, LOCK_LIMIT_NS, reached);
-    check(reached, {name, ": state reached"});
+    cold_into(during, name);
     cycles(into);
     code = bank;
     @(negedge plant.step) ref_run = 1'b0;
