@@ -473,25 +473,27 @@ The loop at every corner
        With override set too the code stays and the run ends in FAIL, as an override means.
      - logic bench: warm starts on both wrong harmonics, with and without the override.
      - fixed: both warm starts end LOCKED at 6.4 GHz with wrong_harmonic set; with the override both end in FAIL
-       with LOCK never high (logic bench, 5a7b0ae).
+       with LOCK never high (logic bench, clean-clone CI on 31e885c).
    * - H2
      - LOCK can rise with the tank 55.5 MHz off when FLL ends on its timer.
      - high
      - FLL ends when lockdet's CMP, synchronised, has not toggled for 0.5 us (5 us its time-out); CHECK runs a lock
        window beside its count and passes only on both; FLAG ends CHECK, WARM and LOCKED at once; CHECK's tolerance
-       is 4 counts (25 MHz) at W = 128, an eighth of the 32 counts to the next harmonic, never under 2 counts; a
-       CENTRE step is followed by PRESET, VI back at mid-window, so the next FLL does not slew from the rail
-       (failure note 138).
+       is 4 counts (25 MHz) at W = 128, an eighth of the 32 counts to the next harmonic, never under 2 counts; FLL
+       also ends once LO or HI has held for 0.5 us, and CENTRE steps on that side; a CENTRE step is followed by
+       PRESET, 1.2 us of PRE, so the next FLL does not slew from the rail (failure notes 138, 141).
      - logic bench: bent band curves (1.2 band steps between vimon's worst-case thresholds, two bends, 6.4 GHz at
        each tenth of a band step), LOCK checked against the tank's frequency at every logic cycle in every case.
-     - fixed: LOCK never high more than 0.03 MHz from 6.4 GHz outside the detector's response to a bench move; the
-       slowest bent placement locks at 19.5 us (logic bench, 5a7b0ae).
+     - fixed: LOCK never high more than 0.06 MHz from 6.4 GHz outside the detector's response to a bench move;
+       the bent placements lock in 12.5 to 16.0 us, and the four that need a CENTRE step in 18.7 to 20.0 us (logic
+       bench, clean-clone CI on 31e885c).
    * - H3
      - A WIN write during a count breaks calibration.
      - medium
      - W latched once for the whole calibration, SEARCH through CHECK; T_win still acts at once.
      - logic bench: WIN written to 0 mid-count in SEARCH and in CHECK.
-     - fixed: both lock on the nearest band with neither wrong_harmonic nor cal_fail (logic bench, 5a7b0ae).
+     - fixed: both lock on the nearest band with neither wrong_harmonic nor cal_fail (logic bench, clean-clone CI
+       on 31e885c).
    * - H4
      - A reset before the clock runs does not reset.
      - medium
@@ -501,7 +503,8 @@ The loop at every corner
      - logic bench: reset traces with no clock during reset (RST_N low from t = 0, a pulse from t = 0, a pulse
        after a high start) in Icarus, failing on any unknown output, and the same stimulus in Verilator compared
        cycle by cycle.
-     - fixed: 0 unknown outputs, 0 failed checks and 0 differing cycles in each mode (logic bench, 5a7b0ae).
+     - fixed: 0 unknown outputs, 0 failed checks and 0 differing cycles in each mode (logic bench, clean-clone CI
+       on 31e885c).
 
 The amended plan
 ----------------
@@ -527,8 +530,9 @@ The amended plan
      - high
      - FLL ends when lockdet's CMP has not toggled for 0.5 us, 5 us its time-out, no count in FLL.
      - logic bench, with H2; model bench's cold start at every corner.
-     - fixed: the cold start at design values takes 11.6 us with FLL ending after 1.64 us (logic bench, 5a7b0ae);
-       FLL's quiet test has not been run on transistors.
+     - fixed: FLL ends after 2.0 / 4.3 / 3.6 us in the model's cold start at typ / ss / ff (its scenario rerun
+       with a state trace on each corner's fitted plant from the model bench on b220781, whose rtl/ is that of
+       31e885c); FLL's quiet test has not been run on transistors.
    * - A3
      - The loop runs can't start at t = 0 with the logic in d_cosim: EN_SS comes 51 to 61 ns in, after reset, a
        CTRL write and PG.
@@ -553,7 +557,9 @@ The amended plan
    * - A5
      - The lock-time budget left out the lock window, leaving 1.8 us to the 20 us row.
      - medium
-     - to come with the logic's recovery: the cold path's lock window runs during CHECK's count, FLL ends when
-       settled.
+     - the cold path's lock window runs during CHECK's count, FLL ends when settled, and counts after the first of
+       a search wait 0.1 us; the first waits 2 us, since PRE is slower on transistors than the plan assumed
+       (failure note 141).
      - model bench's cold start at every corner.
-     - open (the logic's recovery issue's)
+     - met: 13.9 / 16.6 / 15.1 us at typ / ss / ff against 20 us (model bench, clean-clone CI on 31e885c); the
+       stretch row's 10 us is missed.

@@ -44,7 +44,7 @@ specification's rows come first, then the project's own.
 | ref_spur | <= -40 dBc | not measured | spur bench | pending: not built |
 | bandwidth | 3 to 8 MHz | 5.61 / 3.22 / 7.11 MHz | model bench, fitted to schematic block decks of the same run, pump trim 01, the worst of band 3 at its preset VI and every band the search can pick at both ends of vimon's window | met (7 % above the lower limit at ss, at the window's top; 11 % under the upper at ff) |
 | phase_margin | >= 50 deg | 73.2 / 73.4 / 70.9 deg | model bench, the least of the same points | met |
-| lock_time, lock_time_stretch | <= 20 us (stretch 10) | 15.5 / 15.9 / 15.2 µs | model bench, cold start around the full sequencer | met; stretch missed |
+| lock_time, lock_time_stretch | <= 20 us (stretch 10) | 13.9 / 16.6 / 15.1 µs | model bench, cold start around the full sequencer | met; stretch missed |
 | model_scenarios | 0 failures | 0 / 0 / 0 | model bench, six scenarios | met |
 | quad_spacing, duty_i, duty_q | ±3 deg, 48 to 52 %, 30 samples | not measured | quad bench | pending: not built (the tap bench below gives the nominal spacing) |
 | power | <= 60 mW at typ | 44.9 mW | loop bench, ten-cycle run on transistors, typ, helper off | met |
@@ -52,9 +52,9 @@ specification's rows come first, then the project's own.
 | loop_lock | 1 at every corner | 1 / 1 / 1 | ten-cycle and settling runs at every corner | met |
 | loop_freq | <= 20 ppm | 2.5 / 7.7 / 3.7 ppm | settling run, last 20 of its 80 reference cycles | met |
 | loop_slips | 0 | 0 / 0 / 0 | both runs at every corner | met |
-| model_match | <= 20 % at typ | 5.5 % (ss 4.8 %, ff 7.8 %; settling runs 3.2 / 12.9 / 4.3 %) | the model's plant in Icarus from the ten-cycle run's own preset, edge by edge, rms difference over the preset step | met |
-| logic_bench | 0 failures | 0 of 32 cases failing | logic bench around the real-number plant (Icarus) | met |
-| logic_reset | 0 unknown | 0 (32 checks passed, 0 failed) | Icarus reset test | met |
+| model_match | <= 20 % at typ | 5.5 % (ss 4.6 %, ff 7.5 %; settling runs 3.2 / 12.9 / 4.3 %) | the model's plant in Icarus from the ten-cycle run's own preset, edge by edge, rms difference over the preset step | met |
+| logic_bench | 0 failures | 0 of 60 cases failing: 56 around the plant, the three reset traces (the same 6002 to 6005 cycles in Icarus and Verilator) and the reset test; LOCK at most 0.06 MHz from 6.4 GHz outside a bench move's grace; the cold start at design values locks in 13.5 µs | logic bench around the real-number plant (Icarus), and Verilator for the traces | met |
+| logic_reset | 0 unknown | 0 (the reset test's 34 checks passed, and no output unknown in the three reset traces) | Icarus reset test and reset traces | met |
 | flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | not measured | OpenROAD flow | pending: not built |
 | loop_init_ferr | ±1 MHz at typ | -0.18 MHz | loop bench, ten-cycle run, typ: its mean tank frequency less K_P and K_I times VP's and VI's excursions from the preset | met |
 | osc_span | >= 1.2 steps a band | 1.68 / 1.42 / 2.01 | vco bench, schematic | met |
@@ -134,10 +134,10 @@ Set-up on a fresh machine is done by the commands themselves (Python packages by
 | `make loop CORNER=typ` | the main job: the whole loop on transistors with the logic through d_cosim, started at t = 0 from the warm-start preset, 40 reference cycles (some 40 CPU minutes), with the model comparison; at ss and ff, or with `DECK=two`, the two runs that sign-off uses |
 | `make test` | what CI runs: unit tests, the cosim smoke deck, then `signoff run` on each configuration in `signoff/`; prints `signoff/pending` and each bench's CPU and wall time with their sum |
 | `make model CORNER=ss` | the model bench at that corner: block decks, the fitted plant, bandwidth and phase margin, six scenarios |
-| `make logic-bench` | the logic closed around the plant in Icarus, and its reset test |
+| `make logic-bench` | the logic closed around the plant in Icarus, its reset test, and the reset traces in Icarus and Verilator |
 | `make lockdet-sweep CORNER=typ` | the lockdet bench's sweep at that corner: every beat over a whole period at four offsets to the sampling grid, with the lock, count and loss decks; it rewrites that corner's part of `doc/lockdet-sweep.md`, whose worst cases and netlist checksums CI's lockdet bench uses (about 15 minutes with two workers) |
 | `make fllacq-sweep CORNER=typ` | the fllacq bench's sweep: the band search and fit, then the 6 µs acquisition from both sides, each with the bench's deck (trtol 20) and with the deck before it (trtol 7); it rewrites that corner's part of `doc/fllacq-sweep.md`, whose netlist and deck checksums and slower side CI's fllacq bench uses (about 12 minutes and 1400 CPU s with three workers) |
-| `make settle CORNER=typ` | the search's settling on transistors: the loaded tank after the bank steps 4 to 2, 4 to 6 and 3 to 4 with PRE on, and VC and VI under PRE from each rail and from power-up; it rewrites that corner's part of `doc/search-settling.md`, from which the logic's SETTLE, BIAS and PRESET times are chosen, and no CI bench reads it (365 to 552 CPU s and 127 to 190 s wall a corner with three workers) |
+| `make settle CORNER=typ` | the search's settling on transistors: the loaded tank after the bank steps 4 to 2, 4 to 6 and 3 to 4 with PRE on, and VC and VI under PRE from each rail and from power-up, with PRE rising after VREG and with PRE held through it; it rewrites that corner's part of `doc/search-settling.md`, from which the logic's SETTLE, BIAS and PRESET times are chosen, and no CI bench reads it (365 to 552 CPU s and 127 to 190 s wall a corner with three workers) |
 | `make budget`, `layout`, `ripple`, `datasheet` | not built yet; each exits non-zero and names its pending item |
 
 The project needs `signoff` (the sign-off tool on this machine's PATH), ngspice 45 with the kit's OSDI models,
@@ -187,7 +187,7 @@ what answers it. The design differs from the architecture where listed below.
 | lockdet | the replica banks are written out again with sspd's sizes | lockdet stays a leaf cell |
 | cml2cmos | the VREG port is unused inside | the CML input is AC-coupled |
 | tspcdiv4, tspc2 | RST held low at the top; DIVQ0 and DIVQ1 go to the logic | the bank count reads CNT_CLK's edges times 8 plus the states, 6.25 MHz a count |
-| logic | its clock is CKS0 (REF/2); WIN resets to T_win = 1.7 µs, not 1.6 µs; its power is not in the loop's power figure | a 10 MHz beat must raise FLAG at every phase (failure note 73); d_cosim has no supply current |
+| logic | its clock is CKS0 (REF/2); WIN resets to T_win = 1.7 µs, not 1.6 µs; lockdet's CMP is an input, and FLL ends when it has been quiet for 0.5 µs; CHECK runs a lock window beside its count; a warm start's code is a preset; W is latched for a calibration; PRE is on from reset; the first count of a search waits 2 µs; its power is not in the loop's power figure | a 10 MHz beat must raise FLAG at every phase (failure note 73); LOCK must never rise off frequency and a warm start on a wrong harmonic must still acquire (review H1, H2); PRE is slow from VREG on transistors (failure note 141); d_cosim has no supply current |
 
 ## Benches
 
@@ -208,5 +208,5 @@ signoff sets it. Every block is its transistor netlist unless the table says oth
 | fllacq | the helper loop's acquisition on transistors (fllpump, pfd, lpf, divider) around a fitted oscillator stand-in, 6 µs from 50 MHz off; VREG carries the ldo's own output capacitor (failure note 106). In CI it first checks that pfd, fllpump, lpf, the oscillator decks' blocks and its deck code match the sha256 sums of the sweep's record, then fits the recorded band and runs the side that the sweep shows to settle later. `make fllacq-sweep` runs both sides |
 | divchain | div2q with both spine buffers, both div2h, cml2cmos, tspcdiv4 and the CNT_CLK stage, counted and every interval checked over 384 input cycles at 7.2 and 5.8 GHz |
 | tap | div2q's I/Q spacing (worst of four crossing intervals) and duty at the spine crossings with the helper on and off, nominal devices |
-| settle | `make settle` only, no row: the vco with the vco bench's tank loads, EN_H high so that the first div2h runs into the second, the bank bits, EN_H, PRE and BYP from 1.2 V levels through sg13_lv inverters and each one's lvlup, and the lpf holding VC and VI with PRE on (gmpump, fllpump and vimon left out), stepped 4 to 2, 4 to 6 and 3 to 4; then the lpf alone with PRE rising, VI loaded by the vco's varactors (tank at rest), fllpump and vimon, from each rail and from a VREG ramp with VC and VI floating |
-| logic | the logic closed around the real-number plant in Icarus (cold and warm start, relock, losses of reference, both wrong harmonics, the band grid across its offsets, calibration failures, REF_LOST at four clock phases in every state, bad writes; the plant's parameters there are test conditions set by the bench, not fitted figures), and the Icarus reset test |
+| settle | `make settle` only, no row: the vco with the vco bench's tank loads, EN_H high so that the first div2h runs into the second, the bank bits, EN_H, PRE and BYP from 1.2 V levels through sg13_lv inverters and each one's lvlup, and the lpf holding VC and VI with PRE on (gmpump, fllpump and vimon left out), stepped 4 to 2, 4 to 6 and 3 to 4; then the lpf alone with PRE rising, VI loaded by the vco's varactors (tank at rest), fllpump and vimon, from each rail and from a VREG ramp with VC and VI floating or with PRE held through it |
+| logic | the logic closed around the real-number plant in Icarus (cold and warm start, relock, losses of reference, warm starts on both wrong harmonics with and without the override, the band grid across its offsets, bands whose f(VI) bends with 6.4 GHz at each tenth of a band step, WIN written in a SEARCH and a CHECK count, calibration failures, REF_LOST at four clock phases in every state, bad writes; LOCK checked against the tank's frequency at every logic cycle; the plant's parameters there are test conditions set by the bench, not fitted figures), the Icarus reset test, and a reset before the clock (RST_N low from t = 0, a pulse from t = 0, a pulse after a high start) with a fixed random stimulus, run in Icarus and in Verilator and compared cycle by cycle |
