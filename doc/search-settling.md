@@ -40,7 +40,7 @@ from VREG means the NMOS switch, whose source is then V_B. The last columns give
 
 ## typ
 
-Run on commit 91a6763ba097a114a00bd043bfd7ea12a647c950, schematic netlists, in build/signoff/settle-typ/spec/settle/typ; the corner's decks took 438 CPU s. The run had uncommitted changes to bench/settle.py.
+Run on commit a9065e9b7ae8a350038bbda4db8560f258c7dabe, schematic netlists, in build/signoff/settle-typ/spec/settle/typ; the corner's decks took 467 CPU s.
 
 | step | bits switched | before (MHz) | final (MHz) | to 1 MHz (ns) | to 0.3 MHz (ns) | tail's tau (ns) | VI's excursion (mV) | swing (V pp) | swing (ns) | set by |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ Run on commit 91a6763ba097a114a00bd043bfd7ea12a647c950, schematic netlists, in b
 
 ## ss
 
-Run on commit 91a6763ba097a114a00bd043bfd7ea12a647c950, schematic netlists, in build/signoff/settle-ss/spec/settle/ss; the corner's decks took 460 CPU s. The run had uncommitted changes to bench/settle.py.
+Run on commit a9065e9b7ae8a350038bbda4db8560f258c7dabe, schematic netlists, in build/signoff/settle-ss/spec/settle/ss; the corner's decks took 485 CPU s.
 
 | step | bits switched | before (MHz) | final (MHz) | to 1 MHz (ns) | to 0.3 MHz (ns) | tail's tau (ns) | VI's excursion (mV) | swing (V pp) | swing (ns) | set by |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -78,7 +78,7 @@ Run on commit 91a6763ba097a114a00bd043bfd7ea12a647c950, schematic netlists, in b
 
 ## ff
 
-Run on commit 91a6763ba097a114a00bd043bfd7ea12a647c950, schematic netlists, in build/signoff/settle-ff/spec/settle/ff; the corner's decks took 463 CPU s. The run had uncommitted changes to bench/settle.py.
+Run on commit a9065e9b7ae8a350038bbda4db8560f258c7dabe, schematic netlists, in build/signoff/settle-ff/spec/settle/ff; the corner's decks took 561 CPU s.
 
 | step | bits switched | before (MHz) | final (MHz) | to 1 MHz (ns) | to 0.3 MHz (ns) | tail's tau (ns) | VI's excursion (mV) | swing (V pp) | swing (ns) | set by |
 |---|---|---|---|---|---|---|---|---|---|---|
