@@ -290,7 +290,7 @@ def trace_test(folder):
     log = os.path.join(folder, "trace.verilator.build.log")
     with open(log, "w") as out:
         command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module",
-                   TRACE_TOP, "--Mdir", objects, "-j", "1"] + sources
+                   TRACE_TOP, "--Mdir", objects, "-j", "1", "-I" + os.path.join(sim.ROOT, "tb")] + sources
         if subprocess.call(command, stdout=out, stderr=subprocess.STDOUT, cwd=folder) != 0:
             raise sim.SimulationError("verilator failed, see %s" % log)
     binary = os.path.join(objects, "V" + TRACE_TOP)

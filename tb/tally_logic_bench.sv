@@ -16,10 +16,7 @@ module tally_logic_bench;
   logic       rg_we = 1'b0;
   logic       clk, pg, flag, cmp, lo, hi, plant_lost, cnt_clk;
   logic [1:0] cnt_state;
-  logic       en_ss, en_fll, byp, pre, en_h, ld_rst, cnt_en, pfd_en, vim_en, lock;
-  logic [2:0] bank;
-  logic [1:0] trim;
-  logic [7:0] rg_rdata;
+  `include "tally_logic_outputs.svh"
 
   string case_name;
   int    failures = 0, counts = 0, forcing = 0;
@@ -38,12 +35,7 @@ module tally_logic_bench;
   );
 
   // CHECKS
-  task automatic check(input logic condition, input string name);
-    if (condition !== 1'b1) begin
-      failures++;
-      $display("FAIL %s at %0.1f ns: %s", case_name, $realtime, name);
-    end
-  endtask
+  `include "tally_check.svh"
 
   // Checked on the falling step edge, away from the clock's and the plant's edges; an illegal code is reported
   // once each time it appears.

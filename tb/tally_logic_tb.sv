@@ -11,10 +11,7 @@ module tally_logic_tb;
   logic [1:0] rg_addr = 2'd0;
   logic [7:0] rg_wdata = 8'd0;
   logic       rg_we = 1'b0;
-  logic       en_ss, en_fll, byp, pre, en_h, ld_rst, cnt_en, pfd_en, vim_en, lock;
-  logic [2:0] bank;
-  logic [1:0] trim;
-  logic [7:0] rg_rdata;
+  `include "tally_logic_outputs.svh"
 
   int passed = 0, failed = 0, unknowns = 0;
 

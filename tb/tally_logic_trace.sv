@@ -14,24 +14,16 @@ module tally_logic_trace;
   logic [1:0] rg_addr;
   logic [7:0] rg_wdata;
   logic       rg_we;
-  logic       en_ss, en_fll, byp, pre, en_h, ld_rst, cnt_en, pfd_en, vim_en, lock;
-  logic [2:0] bank;
-  logic [1:0] trim;
-  logic [7:0] rg_rdata;
+  `include "tally_logic_outputs.svh"
 
-  string mode;
+  string case_name;
   int    failures = 0, unknowns = 0, cycle = 0;
   logic  [31:0] seed;
 
   tally_logic dut (.*);
 
   // CHECKS
-  task automatic check(input logic condition, input string name);
-    if (condition !== 1'b1) begin
-      failures++;
-      $display("FAIL %s at %0.3f ns: %s", mode, $realtime, name);
-    end
-  endtask
+  `include "tally_check.svh"
 
   function automatic logic [22:0] outputs();
     return {en_ss, en_fll, byp, pre, en_h, bank, trim, ld_rst, cnt_en, pfd_en, vim_en, lock, rg_rdata};
@@ -126,7 +118,7 @@ module tally_logic_trace;
 
   initial begin
     $timeformat(-9, 3, " ns", 0);
-    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "trace: no +mode=NAME");
+    if (!$value$plusargs("mode=%s", case_name)) $fatal(1, "trace: no +mode=NAME");
     seed = 32'h1d2c3b4a;
     {pg, flag, cmp, lo, hi, ref_lost, div_q0, div_q1, rg_we} = '0;
     rg_addr = ADDR_STATUS;
@@ -134,14 +126,14 @@ module tally_logic_trace;
     clk_run = 1'b0;
 
     // RESET BEFORE THE CLOCK
-    if (mode == "low_from_start") begin
+    if (case_name == "low_from_start") begin
       // RST_N low from t = 0 and the clock still for 200 ns
       #0.5 expect_reset("RST_N low from t = 0, 0.5 ns");
       idle(100.0);
       expect_reset("RST_N low from t = 0, no clock, 100 ns");
-    end else if (mode == "pulse_from_start" || mode == "pulse_before_clock") begin
+    end else if (case_name == "pulse_from_start" || case_name == "pulse_before_clock") begin
       // a reset pulse that is over before the clock starts, from t = 0 or from a fall of RST_N
-      if (mode == "pulse_before_clock") begin
+      if (case_name == "pulse_before_clock") begin
         #0.05 rst_n = 1'b1;
         #19.95 rst_n = 1'b0;
       end
@@ -149,12 +141,12 @@ module tally_logic_trace;
       #39.5 rst_n = 1'b1;
       #1 check(!unknown_outputs() && !cnt_en && !en_ss && !lock,
                "reset pulse over, no clock yet: outputs known and off");
-    end else $fatal(1, "trace: unknown mode %s", mode);
+    end else $fatal(1, "trace: unknown mode %s", case_name);
     #(CLOCK_START_NS - $realtime);
 
     // CLOCK, THEN RELEASE
     clk_run = 1'b1;
-    if (mode == "low_from_start") begin
+    if (case_name == "low_from_start") begin
       repeat (3) @(posedge clk);
       #2.55 expect_reset("RST_N low, clock running");
       rst_n = 1'b1;
@@ -173,7 +165,7 @@ module tally_logic_trace;
     rg_addr = ADDR_STATUS;
     stimulus(CYCLES);
     $display("unknowns = %0d", unknowns);
-    $display("trace %s failures = %0d", mode, failures);
+    $display("trace %s failures = %0d", case_name, failures);
     $finish;
   end
 
