@@ -550,10 +550,11 @@ The amended plan
        recorded sweep and the fllacq bench the slower side of its own (`make lockdet-sweep`, `make fllacq-sweep`,
        checked by netlist and deck checksums).
      - make test prints each bench's CPU time and the sum; one clean-clone CI held to two cores.
-     - in part: the clean-clone CI held to two cores on 771b468 passed in 63 minutes, the benches 110.3 CPU minutes
-       and the faults check 431 s more; the loop bench is 1166 to 1454 s a corner. After three recorded attempts each
-       (failure notes 102, 128, 129 and 105, 130, 131), lockdet (331 to 346 s a corner, from the recorded lock state)
-       and fllacq (306 s, the recorded slower side) are still over their 5 minutes (pending ci-cpu-time).
+     - in part: the clean-clone CI held to two cores on 31e885c passed in 76 minutes, the benches 139.3 CPU minutes
+       and the faults check 368 s more, with another CI run on the machine's other cores for its first 35 minutes;
+       the loop bench is 1567 to 1757 s a corner. After three recorded attempts each (failure notes 102, 128, 129 and
+       105, 130, 131), lockdet (346 to 432 s a corner, from the recorded lock state) is still over its 5 minutes, and
+       fllacq (the recorded slower side) took 269 s there and 384 s in the six-core run (pending ci-cpu-time).
    * - A5
      - The lock-time budget left out the lock window, leaving 1.8 us to the 20 us row.
      - medium

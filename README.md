@@ -26,12 +26,10 @@ hand-written ngspice netlists on the kit's devices, and the logic is SystemVeril
 ## Results
 
 Figures are from the schematic netlists (no block is drawn yet) or from the real-number model fitted to them, as
-printed by `signoff run signoff/tally-lock.toml` in the clean-clone run of `.ci/run` held to two cores on 771b468
-(20 December 2026). Its figures match those of the runs on 72eefec and 7b3e82c but for the lockdet and fllacq
-benches, whose runs changed (failure notes 128 to 131); the commits after it change documents, move the two
-benches' record reading and subcircuit checksums into one module (the recorded sums come out the same at every corner
-of the records) and make the lockdet sweep's `--reuse` check the earlier run's header and blocks, with the tests
-passing. "typ / ss / ff" gives the value at each corner; a row judged at one corner names it. The
+printed by `signoff run signoff/tally-lock.toml` in the clean-clone runs of `.ci/run` on 31e885c (20 December 2026),
+one held to cores 0 to 5 and one to two cores, which printed the same figures. The commits after it change
+documents, the settle record's run lines, the harmonic-check fault patch's hunk line and two shared includes of the
+logic's testbenches, with the tests and the logic bench passing. "typ / ss / ff" gives the value at each corner; a row judged at one corner names it. The
 specification's rows come first, then the project's own.
 
 | row | limit | figure | run | state |
@@ -147,17 +145,18 @@ the list in `signoff/pending`, which CI prints. Three planted faults (`tests/fau
 upper threshold resistors exchanged (vimon_hi), R_P's series resistor drawn ten times too long (phase_margin, in the
 model) and CHECK without its harmonic comparison (logic_bench).
 
-The clean-clone `.ci/run` held to two cores (`taskset -c 0,1`) on 771b468 passed in 63 minutes (`make test` 3762 s,
-of which the faults check 431 s) against CI's 120, with the benches at 110.3 CPU minutes and the faults' reruns of
-the model and pump benches at every corner and the logic bench once on top, against the 200 CPU minutes allowed. In
-seconds (typ / ss / ff): loop 1454 / 1335 / 1166 (fits, operating points, ten-cycle and settling runs and the model
-runs), lockdet 331 / 338 / 346, fllacq 306 (typ), model 164 / 167 / 175, divchain 77 / 99 / 103, vco 77 / 98 / 90,
-pump 48 / 56 / 50, logic 51, tap 22 / 24 / 22, ldo 8 / 7 / 6. The same CI held to two cores on 7b3e82c, before the
-lockdet and fllacq benches' last changes, took 77 minutes (benches 133.8 CPU minutes), and on 8 cores (72eefec) 26
-minutes.
+The clean-clone `.ci/run` held to two cores (`taskset -c 6,7`) on 31e885c passed in 76 minutes (`make test` 4579 s,
+of which the faults check 368 s) against CI's 120, with the benches at 139.3 CPU minutes and the faults' reruns of
+the model and pump benches at every corner and the logic bench once on top, against the 200 CPU minutes allowed. For
+its first 35 minutes a second CI run shared the machine on the other six cores. In seconds (typ / ss / ff): loop
+1687 / 1757 / 1567 (fits, operating points, ten-cycle and settling runs and the model runs), lockdet 432 / 346 / 393,
+fllacq 269 (typ), model 170 / 189 / 182, refloss 158 / 150 / 162, divchain 70 / 70 / 93, vco 76 / 93 / 87, pump 70
+/ 73 / 65, logic 121, tap 17 / 19 / 19, ldo 10 / 8 / 7. The six-core run on the same commit took 33 minutes. The
+two-core run on 771b468, alone on the machine, took 63 minutes with the benches at 110.3 CPU minutes.
 
 The loop bench is under its 30 minutes a corner. lockdet and fllacq are still over the 5 minutes that every other
-bench may take after three recorded attempts each (failure notes 102, 128 and 129, and 105, 130 and 131). The
+bench may take after three recorded attempts each (failure notes 102, 128 and 129, and 105, 130 and 131); fllacq
+took 269 CPU s in the two-core run on 31e885c but 384 s in the six-core run on the same commit. The
 lockdet bench starts its 6.4 GHz deck from the settled lock state that its sweep records, and the fllacq bench runs
 the side that its recorded sweep shows to settle later. Both benches check the sha256 of their blocks and deck code
 against their sweep's record (`make lockdet-sweep`, `make fllacq-sweep`) and fail when a design change leaves it
