@@ -40,8 +40,9 @@ SWEEP_PHASES_NS = (0.0, 0.05, 5.0, 9.95)
 # BENT BANDS
 # The oscillator rows allow a band step of 100 MHz and a span of 1.2 steps between vimon's worst-case thresholds
 # (the design bands' table ends), each band overlapping the next by 20 % of a step there. The bent bands take
-# exactly that: f(VI) = f_lo + 1.2 step g(x), x = ((VI - V_LO) / (V_HI - V_LO))^k over the thresholds, g(x) = x - sin(2 pi x) / (2 pi), so the slope falls to
-# zero at both thresholds as a varactor's C-V step ends, and k moves the bend off mid-window. Beyond the thresholds
+# exactly that: f(VI) = f_lo + 1.2 step g(x) over the thresholds, with x = ((VI - V_LO) / (V_HI - V_LO))^k and
+# g(x) = x - sin(2 pi x) / (2 pi), so the slope falls to zero at both thresholds as a varactor's C-V step ends, and
+# k moves the bend off mid-window. Beyond the thresholds
 # f(VI) runs on at a tenth of the mean slope to the table's ends. 6.4 GHz is placed at each tenth of a band step.
 BENT_STEP_HZ = 100e6
 BENT_SPAN_STEPS = 1.2
@@ -113,7 +114,7 @@ def bent(pairs, k, placement):
     v_lo, v_hi = design[0][0], design[-1][0]
     curve = bent_curve(k, v_lo, v_hi)
     v_mid = 0.5 * (v_lo + v_hi)
-    f_mid = vi_for_rows(curve, v_mid)
+    f_mid = f_at(curve, v_mid)
     out = [(n, t) for n, t in pairs if not re.match(r"^osc_(points|vi|f)_\d", n)]
     for band in range(8):
         f_lo = F_TARGET - f_mid + (LOCK_BAND - band + placement) * BENT_STEP_HZ
@@ -124,7 +125,7 @@ def bent(pairs, k, placement):
     return out
 
 
-def vi_for_rows(rows, v):
+def f_at(rows, v):
     """f of a piecewise-linear (VI, f) table at v."""
     for (v0, f0), (v1, f1) in zip(rows, rows[1:]):
         if v0 <= v <= v1:

@@ -167,13 +167,17 @@ module tally_logic
   // The helper loop locks the tank's phase to the reference. While it still pulls, the lock detector's CMP toggles
   // at the beat of the tank against the nearest harmonic; 0.5 us without a toggle puts the tank within about 1 MHz
   // of it. FLL_CYCLES is the time-out.
+  function automatic logic [5:0] held_for(logic [5:0] cycles, logic holds);
+    return holds ? cycles + 6'(cycles != '1) : '0;
+  endfunction
+
   always_ff @(posedge clk or negedge rst_l)
     if (!rst_l) begin
       cmp_last <= 1'b0;
       quiet <= '0;
     end else begin
       cmp_last <= cmp_s;
-      quiet <= (state != ST_FLL || hold_s || cmp_s != cmp_last) ? '0 : quiet + 6'(quiet != '1);
+      quiet <= held_for(quiet, state == ST_FLL && !hold_s && cmp_s == cmp_last);
     end
 
   assign settled = (quiet >= 6'(FLL_QUIET - 1));
@@ -187,7 +191,7 @@ module tally_logic
       rail_lo <= 1'b0;
       rail_hi <= 1'b0;
     end else begin
-      outside <= (state != ST_FLL || hold_s || !(lo_s || hi_s)) ? '0 : outside + 6'(outside != '1);
+      outside <= held_for(outside, state == ST_FLL && !hold_s && (lo_s || hi_s));
       if (state == ST_FLL && state_next == ST_CENTRE) begin
         rail_lo <= railed && lo_s;
         rail_hi <= railed && hi_s;

@@ -254,16 +254,16 @@ def test_logic_bent_bands_span_and_placement():
             pairs = logic.bent(design, k, placement)
             band = logic.band_points(pairs, logic.LOCK_BAND)
             v_lo, v_hi = band[1][0], band[-2][0]
-            span = logic.vi_for_rows(band, v_hi) - logic.vi_for_rows(band, v_lo)
+            span = logic.f_at(band, v_hi) - logic.f_at(band, v_lo)
             assert span == pytest.approx(1.2 * logic.BENT_STEP_HZ, rel=1e-6)
-            middle = logic.vi_for_rows(band, 0.5 * (v_lo + v_hi))
+            middle = logic.f_at(band, 0.5 * (v_lo + v_hi))
             assert middle == pytest.approx(logic.F_TARGET + placement * logic.BENT_STEP_HZ, abs=1e3)
             upper = logic.band_points(pairs, logic.LOCK_BAND - 1)
             assert upper[0][1] - band[0][1] == pytest.approx(logic.BENT_STEP_HZ, abs=1e3)
             slopes = [(f1 - f0) / (v1 - v0) for (v0, f0), (v1, f1) in zip(band, band[1:])]
             assert all(slope > 0 for slope in slopes)
     with pytest.raises(sim.SimulationError):
-        logic.vi_for_rows(band, 3.0)
+        logic.f_at(band, 3.0)
 
 
 def divided_edges(ratio_pattern, input_period, count, start=1e-9):
