@@ -29,8 +29,8 @@ Figures are from the schematic netlists (no block is drawn yet) or from the real
 printed by `signoff run signoff/tally-lock.toml` in the clean-clone runs of `.ci/run` on 31e885c (20 December 2026),
 one held to cores 0 to 5 and one to two cores, which printed the same figures. The commits after it change
 documents, the settle record's run lines, the harmonic-check fault patch's hunk line, two shared includes of the
-logic's testbenches and FLL's two run counts in rtl/ (written through one function). On them the tests pass, and the
-logic bench and the model's cold start at each corner's fitted plant give the same figures. "typ / ss / ff" gives the value at each corner; a row judged at one corner names it. The
+logic's testbenches and FLL's two run counts in rtl/ (written through one function). A clean-clone `.ci/run` on ca23f75, on
+eight cores, passed in 20 minutes and printed the same figures. "typ / ss / ff" gives the value at each corner; a row judged at one corner names it. The
 specification's rows come first, then the project's own.
 
 | row | limit | figure | run | state |
