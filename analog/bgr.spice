@@ -1,4 +1,4 @@
-.subckt bgr VDDH VSS EN VBG IB0 IB1 IB2 IB3 IB4 IB5
+.subckt bgr VDDH VSS EN VBG IB0 IB1 IB2 IB3 IB4 IB5 IB6 IB7
 
 * CORE
 XMA A PB VDDH VDDH sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 25 uA unit; W/L 8 keeps Vsg near 1.2 V
@@ -44,17 +44,87 @@ XQ3 C3 B3 VSS VSS npn13G2 Nx=1                             ; VBE at Q1's density
 XCV VBG VSS cap_cmim w=40u l=40u                           ; 2.4 pF against supply and load kicks
 C_wv VBG VSS 10f                                           ; 50 um Metal2 to the regulator
 
-* BIAS OUTPUTS
+* CML BIAS: VBG ACROSS A STRING OF CML LOAD UNITS
+* The CML tails take VBG/R_ref, and R_ref is 40 series units of div2q's own load (w=2u l=2.1u, each with its own
+* heads), so the ratio of every CML load to R_ref holds over sheet resistance, head resistance and temperature, and
+* each swing is a fixed fraction of VBG.
+XMGB NB PB VDDH VDDH sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; half a core unit: 12.5 uA PTAT for the amplifier
+XMGN NB NB VSS VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XMGT GT NB VSS VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   ; amplifier tail; wide, so it stays saturated under the pair at ss
+XMG1 G1 VBG GT VSS sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u     ; NMOS pair: inputs at 1.2 V, GO near 2.4 V
+XMG2 GO VR GT VSS sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u      ; R_ref's top on the output side, so the follower closes a negative loop
+XMG3 G1 G1 VDDH VDDH sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMG4 GO G1 VDDH VDDH sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCG GO VSS cap_cmim w=20u l=20u                            ; 0.6 pF sets the one pole: loop crossing 12-18 MHz, PM 84 deg
+XMF PC GO VR VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u    ; follower, its source pole near 0.5 GHz; low Vov for the 0.6 V left at ss
+XMPC PC PC VDDH VDDH sg13_hv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; mirror diode, outside the loop: 97 uA at typ
+XMOFF3 GO X VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; off: no CML current
+* While the core is still off the amplifier has no tail and GO no path at all, so the start-up signal holds GO low
+* until VBG is up. The loop then starts by itself: with VR at 0 and VBG up, the pair drives GO high.
+XMSG GO S VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C_wpc PC VSS 20f                                           ; 100 um Metal2 along the CML mirror row
+C_wvr VR VSS 10f                                           ; 50 um Metal1 over the string
+C_wgo GO VSS 3f                                            ; 15 um Metal1
+
+* R_REF, 40 UNITS OF 307 OHM
+XRR1 VR R1 VSS rppd w=2u l=2.1u b=0
+XRR2 R1 R2 VSS rppd w=2u l=2.1u b=0
+XRR3 R2 R3 VSS rppd w=2u l=2.1u b=0
+XRR4 R3 R4 VSS rppd w=2u l=2.1u b=0
+XRR5 R4 R5 VSS rppd w=2u l=2.1u b=0
+XRR6 R5 R6 VSS rppd w=2u l=2.1u b=0
+XRR7 R6 R7 VSS rppd w=2u l=2.1u b=0
+XRR8 R7 R8 VSS rppd w=2u l=2.1u b=0
+XRR9 R8 R9 VSS rppd w=2u l=2.1u b=0
+XRR10 R9 R10 VSS rppd w=2u l=2.1u b=0
+XRR11 R10 R11 VSS rppd w=2u l=2.1u b=0
+XRR12 R11 R12 VSS rppd w=2u l=2.1u b=0
+XRR13 R12 R13 VSS rppd w=2u l=2.1u b=0
+XRR14 R13 R14 VSS rppd w=2u l=2.1u b=0
+XRR15 R14 R15 VSS rppd w=2u l=2.1u b=0
+XRR16 R15 R16 VSS rppd w=2u l=2.1u b=0
+XRR17 R16 R17 VSS rppd w=2u l=2.1u b=0
+XRR18 R17 R18 VSS rppd w=2u l=2.1u b=0
+XRR19 R18 R19 VSS rppd w=2u l=2.1u b=0
+XRR20 R19 R20 VSS rppd w=2u l=2.1u b=0
+XRR21 R20 R21 VSS rppd w=2u l=2.1u b=0
+XRR22 R21 R22 VSS rppd w=2u l=2.1u b=0
+XRR23 R22 R23 VSS rppd w=2u l=2.1u b=0
+XRR24 R23 R24 VSS rppd w=2u l=2.1u b=0
+XRR25 R24 R25 VSS rppd w=2u l=2.1u b=0
+XRR26 R25 R26 VSS rppd w=2u l=2.1u b=0
+XRR27 R26 R27 VSS rppd w=2u l=2.1u b=0
+XRR28 R27 R28 VSS rppd w=2u l=2.1u b=0
+XRR29 R28 R29 VSS rppd w=2u l=2.1u b=0
+XRR30 R29 R30 VSS rppd w=2u l=2.1u b=0
+XRR31 R30 R31 VSS rppd w=2u l=2.1u b=0
+XRR32 R31 R32 VSS rppd w=2u l=2.1u b=0
+XRR33 R32 R33 VSS rppd w=2u l=2.1u b=0
+XRR34 R33 R34 VSS rppd w=2u l=2.1u b=0
+XRR35 R34 R35 VSS rppd w=2u l=2.1u b=0
+XRR36 R35 R36 VSS rppd w=2u l=2.1u b=0
+XRR37 R36 R37 VSS rppd w=2u l=2.1u b=0
+XRR38 R37 R38 VSS rppd w=2u l=2.1u b=0
+XRR39 R38 R39 VSS rppd w=2u l=2.1u b=0
+XRR40 R39 VSS VSS rppd w=2u l=2.1u b=0
+
+* PTAT OUTPUTS: VCO TAIL AND PUMPS
 XMIB0 IB0 PB VDDH VDDH sg13_hv_pmos w=30u l=2u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u ; 50 uA at 27 C, Vsd >= 1.3 V at 1.8 V out
-XMIB1 IB1 PB VDDH VDDH sg13_hv_pmos w=30u l=2u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u ; 50 uA
-XMIB2 IB2 PB VDDH VDDH sg13_hv_pmos w=30u l=2u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u ; 50 uA
-XMIB3 IB3 PB VDDH VDDH sg13_hv_pmos w=30u l=2u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u ; 50 uA
 XMIB4 IB4 PB VDDH VDDH sg13_hv_pmos w=30u l=2u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u ; 50 uA
 XMIB5 IB5 PB VDDH VDDH sg13_hv_pmos w=30u l=2u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u ; 50 uA
 C_wib0 IB0 VSS 40f                                         ; 200 um Metal3 to vco
+C_wib4 IB4 VSS 40f                                         ; 200 um Metal3 to gmpump
+C_wib5 IB5 VSS 40f                                         ; 200 um Metal3 to fllpump
+
+* CML OUTPUTS
+XMIB1 IB1 PC VDDH VDDH sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; half the diode: 49 uA at typ
+XMIB2 IB2 PC VDDH VDDH sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XMIB3 IB3 PC VDDH VDDH sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XMIB6 IB6 PC VDDH VDDH sg13_hv_pmos w=14.4u l=2u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u ; 45 uA: keeps the second div2h under 1 mA at ff
+XMIB7 IB7 PC VDDH VDDH sg13_hv_pmos w=14.4u l=2u ng=2 as=4.896p ad=2.736p ps=30.16u pd=15.16u
 C_wib1 IB1 VSS 40f                                         ; 200 um Metal3 to div2q
 C_wib2 IB2 VSS 40f                                         ; 200 um Metal3 to spinebuf I
 C_wib3 IB3 VSS 40f                                         ; 200 um Metal3 to spinebuf Q
-C_wib4 IB4 VSS 40f                                         ; 200 um Metal3 to gmpump
-C_wib5 IB5 VSS 40f                                         ; 200 um Metal3 to fllpump
+C_wib6 IB6 VSS 40f                                         ; 200 um Metal3 to the first div2h
+C_wib7 IB7 VSS 40f                                         ; 200 um Metal3 to the second div2h
 .ends bgr

@@ -4,7 +4,7 @@
 
 * SUPPLY AND BIAS
 * The regulator and bandgap are enabled whenever VDD is up; the sequencer waits for PG.
-Xbgr VDDH VSS VDD VBG IB0 IB1 IB2 IB3 IB4 IB5 bgr
+Xbgr VDDH VSS VDD VBG IB0 IB1 IB2 IB3 IB4 IB5 IB6 IB7 bgr
 Xldo VDDH VDD VSS VBG VDD VREG PG ldo
 
 * OSCILLATOR AND OUTPUTS
@@ -20,8 +20,8 @@ C_wqn QN VSS 6f
 
 * HELPER DIVIDER CHAIN
 * The TSPC resets are held low: the logic reads the chain's states before and after each count.
-Xdiv2h1 VREG VSS TAPP TAPN H1P H1N EN_H_H div2h
-Xdiv2h2 VREG VSS H1P H1N H2P H2N EN_H_H div2h
+Xdiv2h1 VREG VSS TAPP TAPN H1P H1N EN_H_H IB6 div2h
+Xdiv2h2 VREG VSS H1P H1N H2P H2N EN_H_H IB7 div2h
 Xcml2cmos VREG VDD VSS H2P H2N CNT_EN DIVCK cml2cmos
 Xdiv4 VDD VSS DIVCK VSS FBCK DIVQ0 DIVQ1 tspcdiv4
 Xcount VDD VSS FBCK VSS CNT_CLK tspc2

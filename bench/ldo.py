@@ -53,8 +53,8 @@ def supplies(corner, vddh, ac=False):
 
 
 def bandgap():
-    outputs = "\n".join("VB%d IB%d 0 %g" % (k, k, BIAS_NODE_V) for k in range(6))
-    return "VAB VDDH VDDH_B 0\nXB VDDH_B 0 VDD VBG IB0 IB1 IB2 IB3 IB4 IB5 bgr\n" + outputs
+    outputs = "\n".join("VB%d IB%d 0 %g" % (k, k, BIAS_NODE_V) for k in range(8))
+    return "VAB VDDH VDDH_B 0\nXB VDDH_B 0 VDD VBG IB0 IB1 IB2 IB3 IB4 IB5 IB6 IB7 bgr\n" + outputs
 
 
 def load(current):

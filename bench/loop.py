@@ -467,15 +467,17 @@ REGULATED_SWAPS = (
     ("VSUP_LOAD vsupl 0 2.5", "VSUP_LOAD vregl vreg_ldo 0"),
     ("RSUP_LOAD vsupl vregl 0.5", ""),
     ("IBT vddh ibt 50u", "\n".join([
-        "Xbgr vddh 0 vdd vbg ibt ibd ibsi ibsq ib4 ib5 bgr",
+        "Xbgr vddh 0 vdd vbg ibt ibd ibsi ibsq ib4 ib5 ibh1 ib7 bgr",
         "RIB4 ib4 0 18k",
         "RIB5 ib5 0 18k",
+        "RIB7 ib7 0 18k",
         "Xldo vddh vdd 0 vbg vdd vreg_ldo pg ldo",
         "CPG pg 0 5f",
     ])),
     ("IBD vddh ibd 50u", ""),
     ("IBSI vddh ibsi 50u", ""),
     ("IBSQ vddh ibsq 50u", ""),
+    ("IBH1 vddh ibh1 45u", ""),
 )
 
 
@@ -536,6 +538,7 @@ def divider_deck(corner, band):
         "IBD vddh ibd 50u",
         "IBI vddh ibi 50u",
         "IBQ vddh ibq 50u",
+        "IBH1 vddh ibh1 45u",
         "VCP sp 0 sin(%g %.4g %g)" % (vco.VREG, side, F_TARGET),
         "VCN sn 0 sin(%g %.4g %g)" % (vco.VREG, -side, F_TARGET),
         "RCP sp tp 20",
@@ -554,7 +557,7 @@ def divider_deck(corner, band):
         "CQN cqn 0 150f",
         "C_WTAP tapp 0 5f",
         "C_WTAN tapn 0 5f",
-        "XH1 vreg 0 tapp tapn h1p h1n enh div2h",
+        "XH1 vreg 0 tapp tapn h1p h1n enh ibh1 div2h",
         ".options method=trap",
         ".tran %gp %gn 0 %gp" % (vco.STEP_PS, DIVIDER_SETTLE_NS + DIVIDER_WINDOW_NS, vco.STEP_PS),
     ])

@@ -194,7 +194,8 @@ def tank_loads(corner):
         # The second div2h sits behind the first, which is off too, so its outputs carry only their wire.
         "C_WTAP tapp 0 5f",
         "C_WTAN tapn 0 5f",
-        "XDIVH1 vregl 0 tapp tapn h1p h1n enh div2h",
+        "IBH1 vddh ibh1 45u",
+        "XDIVH1 vregl 0 tapp tapn h1p h1n enh ibh1 div2h",
         "C_WH1P h1p 0 3f",
         "C_WH1N h1n 0 3f",
     ])

@@ -128,7 +128,7 @@ def test_vco_deck_has_the_real_loads_and_the_loop_options():
                  "XLOCK vdd 0 sp sn cks0 cks1 hap han hbp hbn sspd", "CHAP hap 0 5f", "CHBN hbn 0 5f",
                  "VCKS0 cks0 0 1.2", "VCKS1 cks1 0 0", "XDIV vregl 0 tp tn ip in qp qn tapp tapn ibd div2q",
                  "XSPINEI vregl 0 ip in ckip ckin ibsi spinebuf", "XSPINEQ vregl 0 qp qn ckqp ckqn ibsq spinebuf",
-                 "XDIVH1 vregl 0 tapp tapn h1p h1n enh div2h", "C_WH1P h1p 0 3f",
+                 "XDIVH1 vregl 0 tapp tapn h1p h1n enh ibh1 div2h", "C_WH1P h1p 0 3f", "IBH1 vddh ibh1 45u",
                  "VSUP_VCO vsup 0 2.5", "RSUP_VCO vsup vreg 0.5", "VSUP_LOAD vsupl 0 2.5", "RSUP_LOAD vsupl vregl 0.5",
                  "IBT vddh ibt 50u", "IBD vddh ibd 50u", "IBSI vddh ibsi 50u", "IBSQ vddh ibsq 50u",
                  "VENH enh 0 0", "VB2 b2 0 0.0", "VB1 b1 0 2.5", "VB0 b0 0 2.5",
