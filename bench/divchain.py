@@ -1,10 +1,12 @@
 """Divider chain: counts of the divide-by-32 and divide-by-64 outputs against the input cycles, at 7.2 and 5.8 GHz.
 
 Transistors: div2q, two div2h, cml2cmos, tspcdiv4 (two tspc2) and the CNT_CLK tspc2, with both spinebufs on
-div2q's I and Q outputs; no stand-ins. Drive: a differential sinusoid on CKP/CKN, DC 2.5 V, 0.8 V pp
-differential, through 50 ohm a side; VREG from 2.5 V through 0.5 ohm, VDD at the corner, bias currents 50 uA
-from VDDH. Load: each block drives the next; the spine lines carry 150 fF each, tspcdiv4's OUT 10 fF of pfd
-input besides the CNT_CLK stage, CNT_CLK 10 fF of logic input. RST is held for the first 2 ns.
+div2q's I and Q outputs, and bgr, whose VBG/R outputs feed the CML tails as in the top; no stand-ins. Drive: a
+differential sinusoid on CKP/CKN, DC at VREG, 0.8 V pp differential, through 50 ohm a side; VREG through 0.5 ohm
+from the edge of its 2 % band that the div2q limits take for the corner (2.5 V at typ, 2.45 V at ss, 2.55 V at ff),
+VDD at the corner, bgr from the corner's 3.3 V input with EN on VDD and its PTAT outputs into 18 kohm. Load: each
+block drives the next; the spine lines carry 150 fF each, tspcdiv4's OUT 10 fF of pfd input besides the CNT_CLK
+stage, CNT_CLK 10 fF of logic input. RST is held for the first 2 ns.
 
 The window is 384 input cycles, starting half an output period before the first output edge after 5 ns, so a
 working chain gives exactly 12 rising edges of tspcdiv4's OUT and 6 of CNT_CLK in it. A count alone passes a chain
@@ -31,6 +33,7 @@ Figures:
 import math
 import os
 
+import cmlbias
 import measure
 import sim
 
@@ -98,20 +101,19 @@ def ratio_error(edges, input_period, ratio, window, start):
 
 def deck(corner, fin, folder):
     stop = SETTLE + (LAST_CLOSE_CYCLES + RUN_ON_CYCLES) / fin
+    vreg = cmlbias.vreg(corner)
     body = f"""
 .param fin={fin}
-VS vs 0 2.5
+VS vs 0 {vreg}
 RS vs vreg 0.5
 VD vdd 0 {{vdd}}
 VH vddh 0 {{vddh}}
-IBD vddh ibd 50u
-IBI vddh ibi 50u
-IBQ vddh ibq 50u
-VCP sp 0 sin(2.5 0.2 {{fin}})
-VCN sn 0 sin(2.5 -0.2 {{fin}})
+{cmlbias.bandgap("ibd", "ibi", "ibq", "ibh1", "ibh2")}
+VCP sp 0 sin({vreg} 0.2 {{fin}})
+VCN sn 0 sin({vreg} -0.2 {{fin}})
 RCP sp ckp 50
 RCN sn ckn 50
-VEH enh 0 2.5
+VEH enh 0 {vreg}
 VEN en 0 {{vdd}}
 VRST rst 0 pwl(0 {{vdd}} 2n {{vdd}} 2.05n 0)
 
@@ -129,8 +131,8 @@ CIP cip 0 150f
 CIN cin 0 150f
 CQP cqp 0 150f
 CQN cqn 0 150f
-XH1 vh1 0 tp tn h1p h1n enh div2h
-XH2 vh2 0 h1p h1n h2p h2n enh div2h
+XH1 vh1 0 tp tn h1p h1n enh ibh1 div2h
+XH2 vh2 0 h1p h1n h2p h2n enh ibh2 div2h
 XC vreg vc 0 h2p h2n en cko cml2cmos
 XD vdd 0 cko rst div32 q0 q1 tspcdiv4
 XN vdd 0 div32 rst cnt tspc2

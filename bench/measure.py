@@ -204,6 +204,24 @@ def steady_swing(times, values, start, stop, least_pp, most_fall):
     return swing
 
 
+def cycle_swing(times, values, start, period, cycles):
+    """Mean over `cycles` whole periods from start of each period's peak-to-peak."""
+    if len(times) != len(values) or cycles < 1 or period <= 0.0:
+        raise SimulationError("cycle_swing: unequal sequences or no cycles")
+    if not all(math.isfinite(v) for v in values):
+        raise SimulationError("cycle_swing: a value is not finite")
+    if not times or times[0] > start or times[-1] < start + cycles * period:
+        raise SimulationError("cycle_swing: the run does not cover %d cycles from %.4g s" % (cycles, start))
+    swings = []
+    for k in range(cycles):
+        opening, closing = start + k * period, start + (k + 1) * period
+        inside = [v for t, v in zip(times, values) if opening <= t < closing]
+        if len(inside) < 8:
+            raise SimulationError("cycle_swing: %d points in cycle %d" % (len(inside), k))
+        swings.append(max(inside) - min(inside))
+    return sum(swings) / cycles
+
+
 def supply_power(supplies):
     """Power drawn from the supplies, each given as (volts, mean current into the supply's positive terminal).
 

@@ -101,6 +101,43 @@ def test_steady_swing_healthy_sine_known_answer():
     assert measure.steady_swing(*growing, 1e-9, 2.5e-9, 0.4, 0.02) > 0.9
 
 
+def test_cycle_swing_known_sine_and_square():
+    times, values = sine(3.2e9, 30.0, 6e-9, 1e-12)
+    line = [2.5 - 0.15 + 0.15 * v for v in values]
+    assert measure.cycle_swing(times, line, 1e-9, 1 / 3.2e9, 16) == pytest.approx(0.30, rel=0.002)
+    halved = [2.5 - 0.075 + 0.075 * v for v in values]
+    assert measure.cycle_swing(times, halved, 1e-9, 1 / 3.2e9, 16) == pytest.approx(0.15, rel=0.002)
+    period = 1 / 3.2e9
+    step = 1e-12
+    grid = [k * step for k in range(6000)]
+    square = [2.5 if (t % period) < 0.5 * period else 2.2 for t in grid]
+    assert measure.cycle_swing(grid, square, 0.5e-9, period, 12) == pytest.approx(0.3, abs=1e-9)
+
+
+def test_cycle_swing_is_the_mean_of_each_cycle():
+    period, step = 1e-9, 1e-12
+    times = [k * step for k in range(4001)]
+    # Two cycles of 0.2 V pp, then two of 0.4 V pp: the mean is 0.3 V, the largest 0.4 V.
+    values = [(0.1 if t < 2e-9 else 0.2) * math.sin(2 * math.pi * t / period) for t in times]
+    assert measure.cycle_swing(times, values, 0.0, period, 4) == pytest.approx(0.3, rel=0.002)
+    assert measure.cycle_swing(times, values, 2e-9, period, 2) == pytest.approx(0.4, rel=0.002)
+
+
+def test_cycle_swing_short_or_garbled_run_fails():
+    times, values = sine(3.2e9, 0.0, 3e-9, 1e-12)
+    with pytest.raises(sim.SimulationError):
+        measure.cycle_swing(times, values, 1e-9, 1 / 3.2e9, 16)
+    with pytest.raises(sim.SimulationError):
+        measure.cycle_swing(times, values[:-1], 0.0, 1 / 3.2e9, 4)
+    with pytest.raises(sim.SimulationError):
+        measure.cycle_swing(times, values[:100] + [float("nan")] + values[101:], 0.0, 1 / 3.2e9, 4)
+    with pytest.raises(sim.SimulationError):
+        measure.cycle_swing(times, values, 0.0, 1 / 3.2e9, 0)
+    coarse = times[::200], values[::200]
+    with pytest.raises(sim.SimulationError):
+        measure.cycle_swing(*coarse, 0.0, 1 / 3.2e9, 4)
+
+
 def test_steady_swing_small_sine_fails():
     times, values = sine(6.4e9, 10.0, 3e-9, 3e-12)
     with pytest.raises(sim.SimulationError):
