@@ -21,20 +21,35 @@ Port orders are those of the tally-lock architecture (Blocks), with the addition
 
 ## Bias currents
 
-`bgr` sources six currents IB0 to IB5, 50 µA each at typ, from VDDH through sg13_hv PMOS mirrors, into a
-diode-connected device inside the block that uses it. The input node may sit anywhere from 0.4 V to 1.8 V.
-A block multiplies its 50 µA by its own mirror. Block benches replace bgr by a 50 µA source from VDDH.
+`bgr` sources eight currents IB0 to IB7 from VDDH through sg13_hv PMOS mirrors, into a diode-connected device
+inside the block that uses it. The input node may sit anywhere from 0.4 V to 1.8 V. A block multiplies its unit by
+its own mirror.
 
-| output | block port |
-|---|---|
-| IB0 | vco IBT |
-| IB1 | div2q IBD |
-| IB2 | spinebuf (I) IBS |
-| IB3 | spinebuf (Q) IBS |
-| IB4 | gmpump IB |
-| IB5 | fllpump IB |
+There are two kinds of output. The PTAT outputs come from the bandgap core, 50 µA at 27 C and 44 to 62 µA over the
+corners, so that a pump's gm tracks its kit resistor. The CML outputs are VBG across R_ref, a string of 40 units of
+div2q's own load rppd (w=2u l=2.1u), so a CML swing is (R_L/R_ref)·VBG times the mirror ratios and holds over
+process and temperature while the current itself moves with the sheet resistance (45 to 54 µA a unit).
 
-Other blocks bias themselves from their own supply with kit resistors.
+| output | kind | unit at typ | block port |
+|---|---|---|---|
+| IB0 | PTAT | 50 µA | vco IBT |
+| IB1 | CML | 49 µA | div2q IBD |
+| IB2 | CML | 49 µA | spinebuf (I) IBS |
+| IB3 | CML | 49 µA | spinebuf (Q) IBS |
+| IB4 | PTAT | 50 µA | gmpump IB |
+| IB5 | PTAT | 50 µA | fllpump IB |
+| IB6 | CML | 44 µA | div2h (first) IB |
+| IB7 | CML | 44 µA | div2h (second) IB |
+
+div2h passes its IB to the tail diode only while EN_H is high, and steers it to VSS while EN_H is low, so that
+bgr's mirror stays saturated and its shared gate line is not kicked when the helper turns off. The clock bias of
+div2h comes from VREG through its own diode, as in div2q, and keeps 2 µA while EN_H is low.
+
+The benches that judge the CML swing (tap, divchain) run bgr on transistors, as the top does. Other block benches
+replace bgr by ideal sources of the unit at typ (50 µA, or 45 µA for div2h).
+
+Other blocks bias themselves from their own supply with kit resistors. cml2cmos has no tail: its input is
+AC-coupled into self-biased CMOS on VDD.
 
 ## Clocks of the reference path
 
@@ -67,7 +82,8 @@ pfd V) → tspc2 (100 MHz, CNT_CLK). Together ÷32 to the PFD.
 
 | block | addition | why |
 |---|---|---|
-| bgr | IB0..IB5 as six ports | the architecture's IB[k] |
+| bgr | IB0..IB7 as eight ports | the architecture's IB[k]; IB6 and IB7 for the two div2h |
+| div2h | IB at the end | tail reference from bgr |
 | every block | buses expand MSB first: B2_H B1_H B0_H, TRIM1 TRIM0 | one rule for every port list |
 | ldo | VDD after VDDH | PG is a VDD-level output |
 | vimon | VDD after VREG | LO and HI are VDD-level outputs |
