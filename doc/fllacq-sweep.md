@@ -17,7 +17,7 @@ corner's record here.
 
 ## typ
 
-Run on commit 72ae7173661e4b421d2785396b126b6087edaa23, schematic netlists.
+Run on commit 038d8708a3d53a257f7a48abc79b15ee9506f2b0, schematic netlists.
 
 | netlist or deck | sha256 |
 |---|---|
@@ -28,11 +28,11 @@ Run on commit 72ae7173661e4b421d2785396b126b6087edaa23, schematic netlists.
 | vco | e5b6e97f6029eb71d60c854b72bce0d93765e52e314f49d4ee7f2cbf36f83e0a |
 | vcobuf | faa3607958c0356b36b7c79a953293a5cfaee4ea1b44c8cd49cb10d8d93d8b5b |
 | sspd | f6a5307043b3b04d100ac20afe865e619280d92fa224d76d851fccfea33a049d |
-| div2q | 3f5f2611f19c15a37d42b1a456432bcf69773100e41495099072365ebe24170f |
+| div2q | 2c8749fe08aef467c36b1ab926c3cae8f57d1c1175166794cbb2677b95b12f67 |
 | spinebuf | 02b1193508abd3ef312fd1faaf32e9db5ec18498b99531ea783af7d81fbbc554 |
-| div2h | 60c03a6821d088820ac52374df740e6ec5dac8d3979b4f799c740f6c8ff5e188 |
+| div2h | 77ee11fbba722e321e04336552e99871e2967f24d9269564b135e38500cfe85e |
 | acquisition | ee1d523bc0d855350be648766aa3e24363f99784a79d5c32160a6ef4943a00ed |
-| fit | 3d10e5f8472df8c846c5a858a4cedfe696fac90000e15f60644fca438f417a56 |
+| fit | 372ca5d593b06afa98fca6ab4689ea04131b2072b108fbf147bc45a50d5b65d6 |
 | vcodiv | b0d9c7186e05ff07fca2276230f682b26b8f02d4ca5d7614c55d3da179eeaca3 |
 
 | band | f at VI 0.500 V (GHz) | f at VI 0.875 V (GHz) | f at VI 1.250 V (GHz) | f at VI 1.625 V (GHz) | f at VI 2.000 V (GHz) | slope at 6.4 GHz (MHz/V) |
@@ -41,15 +41,15 @@ Run on commit 72ae7173661e4b421d2785396b126b6087edaa23, schematic netlists.
 
 | side | deck | step limit (ps) | trtol | VI start (V) | settled (us) | mean error (MHz) | CPU (s) | Newton iterations | row |
 |---|---|---|---|---|---|---|---|---|---|
-| above | bench | 100 | 20 | 1.6436 | 2.836 | -0.0001 | 313 | 391878 | met |
-| above | reference | 100 | 7 | 1.6436 | 2.956 | 0.0007 | 333 | 427735 | met |
-| below | bench | 100 | 20 | 0.9937 | 3.115 | 0.0065 | 301 | 388236 | met |
-| below | reference | 100 | 7 | 0.9937 | 3.164 | 0.0029 | 408 | 431220 | met |
+| above | bench | 100 | 20 | 1.6437 | 2.836 | -0.0001 | 408 | 391908 | met |
+| above | reference | 100 | 7 | 1.6437 | 2.956 | 0.0007 | 477 | 427653 | met |
+| below | bench | 100 | 20 | 0.9937 | 3.115 | 0.0065 | 496 | 388334 | met |
+| below | reference | 100 | 7 | 0.9937 | 3.164 | 0.0029 | 518 | 431385 | met |
 
 | side | settling moved (us) | mean error moved (MHz) | largest f difference (MHz) | largest in the last 1 us (MHz) |
 |---|---|---|---|---|
-| above | -0.120 | -0.0007 | 0.716 | 0.0422 |
-| below | -0.049 | +0.0037 | 0.797 | 0.0374 |
+| above | -0.120 | -0.0007 | 0.717 | 0.0422 |
+| below | -0.049 | +0.0036 | 0.807 | 0.0374 |
 
 | CI runs the side | settled (us) |
 |---|---|
