@@ -117,6 +117,12 @@ C_wib4 IB4 VSS 40f                                         ; 200 um Metal3 to gm
 C_wib5 IB5 VSS 40f                                         ; 200 um Metal3 to fllpump
 
 * CML OUTPUTS
+* The mirror diode must never run dry: with the follower off, PC has almost no conductance and one Newton step can
+* throw it volts away, which the five outputs turn into amperes in the CML tails (the whole top found no operating
+* point). A PTAT copy of the amplifier tail keeps 12.5 uA in the diode, and an equal one fed into VR takes as much
+* off the follower, so the diode still carries exactly VBG/R_ref.
+XMKS PC NB VSS VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u    ; keeps 12.5 uA in the diode
+XMKI VR PB VDDH VDDH sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; the same 12.5 uA into R_ref
 XMIB1 IB1 PC VDDH VDDH sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; half the diode: 49 uA at typ
 XMIB2 IB2 PC VDDH VDDH sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 XMIB3 IB3 PC VDDH VDDH sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u

@@ -49,6 +49,8 @@ def supplies(corner, vddh, ac=False):
         "VH VDDH_S 0 DC %g%s" % (vddh, ripple),
         "RH VDDH_S VDDH 0.5",
         "VD VDD 0 DC %g" % corner.vdd,
+        # 1 pA at most a node gives the first iteration a conductance everywhere, as in the vco and loop decks
+        ".options rshunt=1e12",
     ])
 
 
