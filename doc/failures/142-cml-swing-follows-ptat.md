@@ -24,5 +24,5 @@ ratio to R_ref over the sheet and head resistance and their temperature coeffici
 fraction of VBG. IB0 (the vco), IB4 and IB5 (the pumps) stay PTAT.
 
 ## Shown by
-The tap bench at ff / typ / ss: spine swing 301.1 / 299.2 / 296.8 mV, div2q swing 337 / 338 / 336 mV pp, tails
-1.067 / 0.975 / 0.896 mA (div2q) and 2.217 / 2.014 / 1.838 mA (spine driver), largest Vbc 0.324 / 0.322 / 0.320 V.
+The tap bench at ff / typ / ss: spine swing 303.5 / 301.4 / 298.7 mV, div2q swing 339 / 340 / 338 mV pp, tails
+1.076 / 0.982 / 0.902 mA (div2q) and 2.234 / 2.028 / 1.850 mA (spine driver), largest Vbc 0.326 / 0.325 / 0.322 V.

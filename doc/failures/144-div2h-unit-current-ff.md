@@ -13,4 +13,4 @@ the swing flat. div2h's nine-unit tails had been sized for its own 45 uA referen
 IB6 and IB7 are 0.9 of the CML unit (14.4 um against 16 um), 44 uA at typ, as div2h's reference was before.
 
 ## Shown by
-The divchain bench: the second div2h draws 0.84 / 0.77 / 0.92 mA at typ / ss / ff, and every count is exact.
+The divchain bench: the second div2h draws 0.85 / 0.78 / 0.93 mA at typ / ss / ff, and every count is exact.

@@ -14,5 +14,5 @@ The tap and dummy loads are 1 kohm (w=0.5u l=1.7u), a 0.3 V swing, the level of 
 second div2h already takes.
 
 ## Shown by
-The tap bench at typ / ss / ff: largest Vbc 0.322 / 0.320 / 0.324 V, now on the spine buffer's input pair; the
+The tap bench at typ / ss / ff: largest Vbc 0.325 / 0.322 / 0.326 V, now on the spine buffer's input pair; the
 divchain bench counts exactly at 7.2 and 5.8 GHz at every corner.
