@@ -36,7 +36,7 @@ XRL4 VREG QN VSS rppd w=2u l=2.1u b=0
 XMT3 TE IBD VSS VSS sg13_hv_nmos w=24u l=1u ng=6 as=4.08p ad=4.08p ps=28u pd=28u ; 6 units: 0.3 mA
 XQ13 TN IP TE VSS npn13G2 Nx=1                 ; isolates I from div2h, whose input load moves with EN_H
 XQ14 TP IN TE VSS npn13G2 Nx=1
-XRT1 VREG TP VSS rppd w=0.5u l=1.7u b=0        ; 1 kohm: 0.3 V swing at 0.3 mA, the level of div2h's own outputs, so the tap keeps its Vbc near 0.3 V
+XRT1 VREG TP VSS rppd w=0.5u l=1.7u b=0        ; 1 kohm: 0.3 V at 0.3 mA, div2h's own level; Vbc stays near 0.3 V
 XRT2 VREG TN VSS rppd w=0.5u l=1.7u b=0
 
 * DUMMY TAP ON Q, ALWAYS BIASED
