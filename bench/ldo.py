@@ -1,10 +1,11 @@
 """Regulator bench: bgr and ldo on transistors, from the corner's 3.3 V input.
 
 Blocks: bgr and ldo are the transistor cells. Stand-ins: the VREG load is a 17 mA current source in parallel with
-20 pF (the blocks' own decoupling); the real blocks load VREG in the ripple bench. Each bias output of bgr goes
-into a 0.9 V source, the middle of the users' 0.4-1.8 V diode range. EN of both blocks is tied to VDD. The input
-is an ideal source at the corner's VDDH with 0.5 ohm of supply wiring in series, so the pins sit 8.5 mV lower
-at 17 mA; there is no clock.
+20 pF (the blocks' own decoupling); the real blocks load VREG in the ripple bench. The start-up deck loads VREG with
+147 ohm (17 mA at 2.5 V) in place of the current source, which would pull VREG below ground while the pass gate is
+still held at VDDH. Each bias output of bgr goes into a 0.9 V source, the middle of the users' 0.4-1.8 V diode
+range. EN of both blocks is tied to VDD. The input is an ideal source at the corner's VDDH with 0.5 ohm of supply
+wiring in series, so the pins sit 8.5 mV lower at 17 mA; there is no clock.
 
 Figures (all from the schematic):
   vbg_v                  bandgap output, V
@@ -41,6 +42,7 @@ TROUGH_V = 0.025
 SAT_VIN_V = 3.110
 SAT_VOUT_V = 2.55
 BIAS_NODE_V = 0.9
+START_LOAD_OHM = 147.0
 
 
 def supplies(corner, vddh, ac=False):
@@ -59,6 +61,10 @@ def bandgap():
 
 def load(current):
     return "IL VREG 0 DC %g\nCL VREG 0 20p" % current
+
+
+def start_load():
+    return "RL VREG 0 %g\nCL VREG 0 20p" % START_LOAD_OHM
 
 
 def open_loop_copy(netlist_path):
@@ -159,7 +165,7 @@ def start_deck(corner):
         "VH VDDH_S 0 DC %g PWL(0 0 1u %g)" % (corner.vddh, corner.vddh),
         "RH VDDH_S VDDH 0.5",
         "VD VDD 0 DC %g" % corner.vdd,
-        bandgap(), "XL VDDH VDD 0 VBG VDD VREG PG ldo", load(LOAD_A)])
+        bandgap(), "XL VDDH VDD 0 VBG VDD VREG PG ldo", start_load()])
     control = """
 option method=trap
 tran 10n 15u uic
