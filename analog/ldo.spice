@@ -15,6 +15,14 @@ C_wnb NB VSS 6f                                                                 
 C_wnc NC VSS 6f                                                                         ; 30 um Metal2
 C_wpc PC VSS 6f                                                                         ; 30 um Metal2
 
+* BIAS DECOUPLING
+* RB sets every bias current from VDDH, so the lines carry 8 to 23 % of the input ripple below their diodes' poles.
+* Each line is decoupled to the rail its devices are referred to, the top plate on the line.
+XCPB PB VDDH cap_cmim w=36.5u l=36.5u                                                   ; 2 pF: tail and PG tail Vsg
+XCPC PC VDDH cap_cmim w=36.5u l=36.5u                                                   ; 2 pF: load cascodes' Vsg
+XCNB NB VSS cap_cmim w=36.5u l=36.5u                                                    ; 2 pF: fold sinks' Vgs
+XCNC NC VSS cap_cmim w=82u l=82u                                                        ; 10 pF: the 16 uS cascode diode is the slowest line
+
 * REFERENCE FILTER
 XRF VBG VBGF VSS rhigh w=1u l=74u b=0                                                   ; 100 kohm
 XCF VBGF VSS cap_cmim w=82u l=82u                                                       ; 10 pF: 160 kHz pole on bandgap ripple and noise
@@ -78,7 +86,10 @@ C_wpg PG VSS 10f                                                                
 
 * ENABLE
 XMXU ENX VSS VDDH VDDH sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak pull-up, ENX high when EN is low
-XMXD ENX EN VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; EN at 1.14 V overrides the pull-up
+XMXD ENX EN ENS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; EN at 1.14 V overrides the pull-up
+* The pass gate is also held at VDDH until NC is up. NC's capacitor brings the cascodes up after the input ramp, and
+* with them off the gate floats below VDDH, VREG runs ahead of the reference and PG pulses high.
+XMXS ENS NC VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; releases near NC = 0.7 V
 XMIP ENY ENX VDDH VDDH sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMIN ENY ENX VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMOFF GATE ENY VDDH VDDH sg13_hv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; off: pass gate to VDDH
