@@ -21,7 +21,17 @@ Figures (all from the schematic):
   pm_0ma_deg             loop phase margin at no load, deg
   pm_20ma_deg            loop phase margin at 20 mA, deg
   pm_deg                 the lower of the two, deg
+  ugf_0ma_mhz            loop crossing at no load, MHz
   ugf_20ma_mhz           loop crossing at 20 mA, MHz
+  loop_1m_20ma_db        loop gain at 1 MHz and 20 mA, dB
+  amp_gain_0ma_db        error amplifier's low-frequency gain, feedback gate to pass gate, at no load, dB
+  amp_gain_20ma_db       the same at 20 mA, dB
+  pass_gds_ms            pass device's output conductance at the PSRR operating point, mS
+  pass_gm_ms             its transconductance there, mS
+  ripple_current_1m_ms   ripple current into VREG held by 1 F, per volt of input ripple, at 1 MHz, mS
+  ripple_current_10m_ms  the same at 10 MHz, mS
+  out_admittance_1m_ms   output admittance with a quiet input at 1 MHz, mS
+  out_admittance_10m_ms  the same at 10 MHz, mS
   pg_delay_us            VDDH ramp start (1 us ramp) to PG above VDD/2, us
 
 The saturation margin takes Vsd and Vdsat (PSP's vds and vdss) from the pass device's operating point. The output
@@ -29,9 +39,12 @@ is brought to 2.55 V by forcing the ldo's VBG input: the deck measures VREG/VBG 
 that ratio, twice. The PSRR runs at the corner's input less the 25 mV ripple trough (3.110 V at ss), with the ripple
 on the input of both bgr and ldo. The loop is broken at the gate of the error amplifier's feedback input in a copy of
 the ldo subcircuit made by this script (1 GH from the divider to the gate, 1 F from the test source); the block file
-itself is unchanged.
+itself is unchanged. The rejection is split at the PSRR operating point into the ripple current N that the regulator
+drives into a held output and its output admittance Y, so that PSRR = |Y / N|. The bench stops when the split and the
+PSRR deck disagree by more than SPLIT_TOLERANCE_DB.
 """
 
+import math
 import os
 import re
 
@@ -43,6 +56,8 @@ SAT_VIN_V = 3.110
 SAT_VOUT_V = 2.55
 BIAS_NODE_V = 0.9
 START_LOAD_OHM = 147.0
+SPLIT_TOLERANCE_DB = 1.0
+SPLIT_TONES = (("1m", "1meg"), ("10m", "10meg"))
 
 
 def supplies(corner, vddh, ac=False):
@@ -143,6 +158,50 @@ meas ac g50m find gain at=50meg
     return sim.deck_text(corner, "ldo bench: PSRR from the input", body, control=control)
 
 
+def held_deck(corner):
+    body = "\n".join([supplies(corner, corner.vddh - TROUGH_V, ac=True), bandgap(),
+                      "XL VDDH VDD 0 VBG VDD VREG PG ldo", load(LOAD_A), "VHOLD VREG HOLD 0", "CHOLD HOLD 0 1"])
+    control = """
+op
+echo "gds = $&@n.xl.xmp.nsg13_hv_pmos[gds]"
+echo "gm = $&@n.xl.xmp.nsg13_hv_pmos[gm]"
+ac dec 20 10k 100meg
+let held = mag(i(VHOLD) / v(vddh))
+""" + "\n".join("meas ac n%s find held at=%s" % tone for tone in SPLIT_TONES)
+    return sim.deck_text(corner, "ldo bench: ripple current into a held output", body, control=control)
+
+
+def admittance_deck(corner):
+    body = "\n".join([supplies(corner, corner.vddh - TROUGH_V), bandgap(),
+                      "XL VDDH VDD 0 VBG VDD VREG PG ldo", load(LOAD_A), "IY 0 VREG DC 0 AC 1"])
+    control = """
+op
+ac dec 20 10k 100meg
+let admittance = 1 / mag(v(vreg))
+""" + "\n".join("meas ac y%s find admittance at=%s" % tone for tone in SPLIT_TONES)
+    return sim.deck_text(corner, "ldo bench: output admittance with a quiet input", body, control=control)
+
+
+def rejection_split(psrr, held, driven):
+    """Ripple current N into the held output and output admittance Y at each split tone, in S.
+
+    |Y / N| must agree with the PSRR deck at the same tone, to catch a held or driven deck that measures something
+    else."""
+    split = {}
+    for label, _ in SPLIT_TONES:
+        current = sim.need(held, "n" + label, "(held)")
+        admittance = sim.need(driven, "y" + label, "(admittance)")
+        if current <= 0 or admittance <= 0:
+            raise sim.SimulationError("split at %s: N %g S, Y %g S" % (label, current, admittance))
+        rejection = -sim.need(psrr, "g" + label, "(psrr)")
+        parts = 20 * math.log10(admittance / current)
+        if abs(parts - rejection) > SPLIT_TOLERANCE_DB:
+            raise sim.SimulationError("split at %s gives %.2f dB against %.2f dB from the PSRR deck"
+                                      % (label, parts, rejection))
+        split[label] = (current, admittance)
+    return split
+
+
 def loop_deck(corner, netlist_path, current):
     body = "\n".join([open_loop_copy(netlist_path), supplies(corner, corner.vddh), bandgap(),
                       "XL VDDH VDD 0 VBG VDD VREG PG FBX FB ldo_open",
@@ -153,7 +212,10 @@ ac dec 40 0.01 1g
 let loop = -v(fb) / v(fbx)
 let loop_db = db(loop)
 let loop_deg = 180 * cph(loop) / pi
+let amp_db = db(v(xl.gate) / v(fbx))
 meas ac dc_deg find loop_deg at=0.01
+meas ac amp_gain find amp_db at=0.01
+meas ac loop_1m find loop_db at=1meg
 meas ac ugf when loop_db=0 fall=1
 meas ac cross_deg find loop_deg when loop_db=0 fall=1
 """
@@ -181,10 +243,12 @@ def main():
     jobs = [(os.path.join(folder, "dc"), dc_deck(corner)),
             (os.path.join(folder, "sat"), sat_deck(corner)),
             (os.path.join(folder, "psrr"), psrr_deck(corner)),
+            (os.path.join(folder, "held"), held_deck(corner)),
+            (os.path.join(folder, "admittance"), admittance_deck(corner)),
             (os.path.join(folder, "loop0"), loop_deck(corner, corner.netlist, 0.0)),
             (os.path.join(folder, "loop20"), loop_deck(corner, corner.netlist, 0.020)),
             (os.path.join(folder, "start"), start_deck(corner))]
-    dc, sat, psrr, loop0, loop20, start = sim.run_decks(jobs)
+    dc, sat, psrr, held, driven, loop0, loop20, start = sim.run_decks(jobs)
 
     vreg = [sim.need(dc, "vreg_%d" % k, "(dc)") for k in range(3)]
     sim.report("vbg_v", sim.need(dc, "vbg", "(dc)"))
@@ -213,7 +277,19 @@ def main():
         margins.append(180 + sim.need(run, "cross_deg", "(loop %s)" % label))
         sim.report("pm_%s_deg" % label, margins[-1])
     sim.report("pm_deg", min(margins))
+    sim.report("ugf_0ma_mhz", 1e-6 * sim.need(loop0, "ugf", "(loop 0ma)"))
     sim.report("ugf_20ma_mhz", 1e-6 * sim.need(loop20, "ugf", "(loop 20ma)"))
+    sim.report("loop_1m_20ma_db", sim.need(loop20, "loop_1m", "(loop 20ma)"))
+    sim.report("amp_gain_0ma_db", sim.need(loop0, "amp_gain", "(loop 0ma)"))
+    sim.report("amp_gain_20ma_db", sim.need(loop20, "amp_gain", "(loop 20ma)"))
+
+    sim.report("pass_gds_ms", 1e3 * sim.need(held, "gds", "(held)"))
+    sim.report("pass_gm_ms", 1e3 * sim.need(held, "gm", "(held)"))
+    split = rejection_split(psrr, held, driven)
+    for label, _ in SPLIT_TONES:
+        sim.report("ripple_current_%s_ms" % label, 1e3 * split[label][0])
+    for label, _ in SPLIT_TONES:
+        sim.report("out_admittance_%s_ms" % label, 1e3 * split[label][1])
 
     sim.report("pg_delay_us", 1e6 * sim.need(start, "pg_rise", "(start)"))
 
