@@ -18,4 +18,4 @@ follows a reference that is still rising, not that VREG is above 2.25 V.
 **Fix (not made).** XMC2's gate on VBG in place of VBGF. A copy of the start-up deck at ss with that change gives
 PG at 4.35 us with VREG at 2.26 V. The model takes VREG as regulated from PG (ldo_pg_delay), so the change would move
 every lock time of the model by about 1.4 us, and it is left open. Today VREG reaches 90 % some 1.4 us after PG,
-during the sequencer's BIAS step and the wait before the first search count.
+after the sequencer's 1 us BIAS step and before the first search count, which waits 2 us.
