@@ -74,7 +74,9 @@ C_wpt PGT VSS 4f                                                                
 * POWER GOOD
 XMPT TP PB VDDH VDDH sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; 10 uA comparator tail
 XMC1 CO PGT TP VDDH sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; PGT above VBG pulls CO low
-XMC2 CD VBGF TP VDDH sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The comparator takes VBG ahead of the reference filter. VBGF rises over its 1 us time constant, and on it PG
+* rose as soon as the loop regulated, with VREG at 70 % of 2.5 V.
+XMC2 CD VBG TP VDDH sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC3 CD CD VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMC4 CO CD VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * The pull-up is fed through MGS from VREG's gate, so PG stays low while VDDH is absent and VDD is up.

@@ -33,6 +33,7 @@ Figures (all from the schematic):
   out_admittance_1m_ms   output admittance with a quiet input at 1 MHz, mS
   out_admittance_10m_ms  the same at 10 MHz, mS
   pg_delay_us            VDDH ramp start (1 us ramp) to PG above VDD/2, us
+  pg_vreg_v              VREG where PG first rises above VDD/2, V
 
 The saturation margin takes Vsd and Vdsat (PSP's vds and vdss) from the pass device's operating point. The output
 is brought to 2.55 V by forcing the ldo's VBG input: the deck measures VREG/VBG and sets the input to 2.55 V over
@@ -232,6 +233,7 @@ def start_deck(corner):
 option method=trap
 tran 10n 15u uic
 meas tran pg_rise when v(pg)=%(half)g rise=1
+meas tran vreg_pg find v(vreg) when v(pg)=%(half)g rise=1
 meas tran vreg_end find v(vreg) at=15u
 """ % {"half": corner.vdd / 2}
     return sim.deck_text(corner, "ldo bench: start-up to power good", body, control=control)
@@ -292,6 +294,7 @@ def main():
         sim.report("out_admittance_%s_ms" % label, 1e3 * split[label][1])
 
     sim.report("pg_delay_us", 1e6 * sim.need(start, "pg_rise", "(start)"))
+    sim.report("pg_vreg_v", sim.need(start, "vreg_pg", "(start)"))
 
 
 if __name__ == "__main__":
