@@ -3,14 +3,24 @@
 X_coil TP TN VREG VSS coil_pi ; 0.8 nH, Q = 10; centre tap holds the tank at VREG, substrate to VSS
 
 * CROSS-COUPLED PAIR
-XQ1 TP TN E VSS npn13G2 Nx=4 ; 3 mA peaks in one device: 4 emitters keep it under the fT peak current
-XQ2 TN TP E VSS npn13G2 Nx=4
+XQ1 TP BASEP E VSS npn13G2 Nx=4 ; 3 mA peaks in one device: 4 emitters keep it under the fT peak current
+XQ2 TN BASEN E VSS npn13G2 Nx=4
+
+* BASE COUPLING AND BIAS
+* The bases are AC-coupled and biased 0.4 V under the collectors' DC level, so that the pair stays out of saturation
+* on the largest swing: Vbc peaks at that offset plus (1 + k)/4 of the differential swing, k the coupling ratio.
+XCBP BASEP TN cap_cmim w=14u l=14u                                                            ; 0.3 pF: k = 0.9 against the base's bootstrapped input
+XCBN BASEN TP cap_cmim w=14u l=14u
+XRBP BIAS BASEP VSS rppd w=0.5u l=19.2u b=0                                                   ; 10 kohm: 1.3 % of the tank's loss through the cap
+XRBN BIAS BASEN VSS rppd w=0.5u l=19.2u b=0
+XRBT VREG BIAS VSS rppd w=0.5u l=7.5u b=0                                                     ; 4 kohm over 21 kohm: 0.84 VREG at 100 uA
+XRBB BIAS VSS VSS rppd w=0.5u l=40.6u b=0                                                     ; 3.4 kohm source: 55 mV at ss base current
 
 * TAIL MIRROR, 50 uA x 60
 XMD IBT IBT VSS VSS sg13_hv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u           ; reference diode, one unit
 XRF IBT BT VSS rppd w=0.5u l=48u b=0                                                        ; 25 kohm with 2 pF: 3 MHz pole on the mirror's noise
 XCF BT VSS cap_cmim w=36u l=36u                                                             ; 2 pF filter cap
-XMT E BT VSS VSS sg13_hv_nmos w=2u l=1u ng=2 m=60 as=0.68p ad=0.38p ps=5.36u pd=2.76u       ; 60 units: 3 mA; Vds 1.6 V keeps it saturated
+XMT E BT VSS VSS sg13_hv_nmos w=2u l=1u ng=2 m=60 as=0.68p ad=0.38p ps=5.36u pd=2.76u       ; 60 units: 3 mA; Vds 1.2 V keeps it saturated
 
 * CAP BANK, 3 BITS, BINARY; A SET BIT LOWERS THE FREQUENCY
 XC0P TP A0 cap_cmim w=6.3u l=6.3u                                                            ; 60 fF a side: one step, 85-115 MHz
@@ -74,8 +84,8 @@ XVP2N VP GP2N VP VSS sg13_hv_nmos w=2u l=0.45u ng=2 m=3 as=0.68p ad=0.38p ps=5.3
 
 * FIXED CAPACITANCE: NMOS IN STRONG INVERSION (VGS = VREG)
 * Fills the tank to 6.4 GHz with a MOS gate rather than cap_cmim, so the +-10% cap_cmim corner moves only the bank.
-XFP VSS TP VSS VSS sg13_hv_nmos w=2u l=0.45u ng=2 m=215 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; 1.07 pF a side: band 3 gives 6.4 GHz at VI 1.25 V
-XFN VSS TN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=2 m=215 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XFP VSS TP VSS VSS sg13_hv_nmos w=2u l=0.45u ng=2 m=214 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; 1.07 pF a side: band 3 gives 6.4 GHz at VI 1.25 V
+XFN VSS TN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=2 m=214 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
 * WIRE LOADS
 C_wtp TP VSS 10f ; 80 um TopMetal1, coil to core and bank
@@ -83,6 +93,9 @@ C_wtn TN VSS 10f
 C_wtop TP VSS 4f ; 20 um Metal5 out to vcobuf and div2q
 C_wton TN VSS 4f
 C_we E VSS 4f    ; 25 um Metal2, pair emitters to tail
+C_wbp BASEP VSS 3f ; 15 um Metal2, base to its coupling cap and bias resistor
+C_wbn BASEN VSS 3f
+C_wbias BIAS VSS 2f ; 10 um Metal1
 C_wvi VI VSS 5f  ; 40 um Metal2 along the varactor row
 C_wvp VP VSS 5f
 C_wt1 T1 VSS 3f  ; 20 um Metal2 tap lines
