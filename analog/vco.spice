@@ -9,12 +9,12 @@ XQ2 TN BASEN E VSS npn13G2 Nx=4
 * BASE COUPLING AND BIAS
 * The bases are AC-coupled and biased 0.4 V under the collectors' DC level, so that the pair stays out of saturation
 * on the largest swing: Vbc peaks at that offset plus (1 + k)/4 of the differential swing, k the coupling ratio.
-XCBP BASEP TN cap_cmim w=14u l=14u                                                            ; 0.3 pF: k = 0.9 against the base's bootstrapped input
+XCBP BASEP TN cap_cmim w=14u l=14u           ; 0.3 pF: k = 0.9 against the base's bootstrapped input
 XCBN BASEN TP cap_cmim w=14u l=14u
-XRBP BIAS BASEP VSS rppd w=0.5u l=19.2u b=0                                                   ; 10 kohm: 1.3 % of the tank's loss through the cap
+XRBP BIAS BASEP VSS rppd w=0.5u l=19.2u b=0  ; 10 kohm: 1.3 % of the tank's loss through the cap
 XRBN BIAS BASEN VSS rppd w=0.5u l=19.2u b=0
-XRBT VREG BIAS VSS rppd w=0.5u l=7.5u b=0                                                     ; 4 kohm over 21 kohm: 0.84 VREG at 100 uA
-XRBB BIAS VSS VSS rppd w=0.5u l=40.6u b=0                                                     ; 3.4 kohm source: 55 mV at ss base current
+XRBT VREG BIAS VSS rppd w=0.5u l=7.5u b=0    ; 4 kohm over 21 kohm: 0.84 VREG at 100 uA
+XRBB BIAS VSS VSS rppd w=0.5u l=40.6u b=0    ; 3.4 kohm source: 55 mV at ss base current
 
 * TAIL MIRROR, 50 uA x 60
 XMD IBT IBT VSS VSS sg13_hv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u           ; reference diode, one unit

@@ -1,4 +1,4 @@
-"""vco bench: tuning range, band overlap, tuning gains, amplitude, tail current, pair Vbc and start-up of the oscillator.
+"""vco bench: tuning range, band overlap, tuning gains, swing, tail current, pair Vbc and start-up of the oscillator.
 
 Transistors: vco with its coil_pi, and the stages the top hangs on the tank, each with what the tank sees through
 it. vcobuf drives sspd and, in lockdet's place, a second sspd (8 fF of wire a side on SP/SN): lockdet's front end is
@@ -558,7 +558,8 @@ def pair_deck(corner, band, vi, settings, tank=None, stop_ns=None):
     kicks = [line for line in lines if line.startswith("IKICK ")]
     runs = [k for k, line in enumerate(lines) if line.startswith(".tran ")]
     if len(kicks) != 1 or len(runs) != 1:
-        raise sim.SimulationError("preset deck: %d kicks and %d .tran lines, expected one each" % (len(kicks), len(runs)))
+        raise sim.SimulationError("preset deck: %d kicks and %d .tran lines, expected one each"
+                                  % (len(kicks), len(runs)))
     step = lines[runs[0]].split()[1]
     lines[runs[0]] = ".tran %s %gn 0 %s" % (step, stop_ns, step)
     lines.insert(runs[0], ".ic v(tp)=%.5f v(tn)=%.5f" % (common + difference / 2, common - difference / 2))
@@ -595,7 +596,7 @@ def pair_and_start(corner, band, vi, ends):
     largest swing; the tank started at the lock point as the loop bench starts it; and the band end of least swing,
     where the pair's gain has the least to spare, started from a small disturbance."""
     import loop
-    # With bgr and ldo in the deck KLU found a singular matrix at typ and ff, where the band decks take it first.
+    # Sparse first, as the loop bench orders the solvers for its preset deck.
     order = tuple(sorted(settings_order(corner), key=lambda chosen: not chosen.startswith("sparse")))
     largest = max(ends, key=lambda m: m["vpp"])
     least = min(ends, key=lambda m: m["vpp"])
