@@ -4,6 +4,8 @@ import os
 import subprocess
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import linear_loop  # noqa: E402
@@ -24,13 +26,15 @@ SPACING_TOLERANCE = 0.02
 PRESET_TOLERANCE_DEG = 0.01
 # The run's oscillator line reaches this far either side of the preset VI, well beyond what ten or 80 cycles move.
 LINE_SPAN_V = 0.5
+# The final offset is the model's error less the run's, averaged over the run's last edges.
+FINAL_EDGES = 5
 
 EDGE_KEYS = ("edge", "time_s", "bank", "error_deg")
-PRESET_KEYS = ("error_deg", "ferr_hz", "vp_v", "vi_v")
-PLANT_KEYS = (["sampler_a_s", "lpf_r_p", "lpf_c_p", "lpf_v_b", "lpf_c_i", "lpf_r_z", "lpf_c_2", "lpf_r_pre",
-               "osc_k_p", "osc_k_i"]
-              + ["pump_g_p_%d" % trim for trim in range(model.TRIMS)]
-              + ["pump_g_i_%d" % trim for trim in range(model.TRIMS)])
+PRESET_KEYS = ("error_deg", "ferr_hz", "vp_v", "vi_v", "vb_v", "vreg_v")
+PLANT_KEYS = (["sampler_a_s", "sampler_memory", "pump_tau_p", "pump_tau_i", "lpf_r_p", "lpf_c_p", "lpf_c_i",
+               "lpf_r_z", "lpf_c_2", "lpf_r_pre", "osc_k_p", "osc_k_i"]
+              + ["pump_g_p_%d" % trim for trim in range(linear_loop.TRIMS)]
+              + ["pump_g_i_%d" % trim for trim in range(linear_loop.TRIMS)])
 
 
 # INPUTS
@@ -72,13 +76,15 @@ def checked_edges(edges):
 
 
 def checked_preset(preset, edges):
-    """The preset's error, free-running error, VP and VI; its error must be the run's first."""
+    """The preset's error, free-running error, VP, VI, V_B and VREG; its error must be the run's first."""
     missing = [key for key in PRESET_KEYS if key not in (preset or {})]
     if missing:
         raise sim.SimulationError("match: the preset has no %s" % ", ".join(missing))
     values = {key: finite(preset[key], "preset " + key) for key in PRESET_KEYS}
-    for key in ("vp_v", "vi_v"):
-        if not 0.0 < values[key] < pump.VREG:
+    if not 0.0 < values["vreg_v"] < 2 * pump.VREG:
+        raise sim.SimulationError("match: preset VREG %g V" % values["vreg_v"])
+    for key in ("vp_v", "vi_v", "vb_v"):
+        if not 0.0 < values[key] < values["vreg_v"]:
             raise sim.SimulationError("match: preset %s = %g V outside the filter's supply" % (key, values[key]))
     if abs(values["error_deg"] - edges[0]["error_deg"]) > PRESET_TOLERANCE_DEG:
         raise sim.SimulationError("match: the preset's error %.3f deg is not the run's first, %.3f deg"
@@ -90,8 +96,8 @@ def plant_values(params, preset):
     """The testbench's parameter file: the fitted blocks, and an oscillator linearised at the run's start.
 
     The tank runs at 6.4 GHz plus the preset's free-running error with VP and VI at the preset, and moves by K_I and
-    K_P from there. Every band carries that line, since the bank is held. VREG is held at osc_vreg0, so K_VREG
-    does not enter."""
+    K_P from there. Every band carries that line, since the bank is held. VREG and V_B are the run's own at its
+    operating point, where the lpf fit's V_B is that of a 2.5 V supply; VREG is held, so K_VREG does not enter."""
     missing = [key for key in PLANT_KEYS if key not in (params or {})]
     if missing:
         raise sim.SimulationError("match: the parameters have no %s" % ", ".join(missing))
@@ -107,8 +113,9 @@ def plant_values(params, preset):
             values["osc_vi_%d_%d" % (band, point)] = preset["vi_v"] + side * LINE_SPAN_V
             values["osc_f_%d_%d" % (band, point)] = centre + side * LINE_SPAN_V * values["osc_k_i"]
     values["osc_vp0"] = preset["vp_v"]
-    values["osc_vreg0"] = pump.VREG
+    values["osc_vreg0"] = preset["vreg_v"]
     values["osc_k_vreg"] = 0.0
+    values["lpf_v_b"] = preset["vb_v"]
     return values
 
 
@@ -202,17 +209,95 @@ def comparison_lines(name, edges, found):
     return lines
 
 
+def final_offset(transistor_errors, model_errors, count=FINAL_EDGES):
+    """The model's error less the run's (deg), averaged over the last count edges."""
+    if len(transistor_errors) != len(model_errors) or len(transistor_errors) < count or count < 1:
+        raise sim.SimulationError("final offset: %d run and %d model errors, need %d or more of each"
+                                  % (len(transistor_errors), len(model_errors), count))
+    pairs = list(zip(transistor_errors, model_errors))[-count:]
+    return sum(finite(b, "model error") - finite(a, "run error") for a, b in pairs) / count
+
+
 def compare(folder, name, edges, preset, params, trim=linear_loop.TRIM, stream=sys.stderr):
-    """Run the model for a run, print the comparison edge by edge on stream; model_err_pct and the model's edges."""
+    """Run the model for a run, print the comparison edge by edge on stream; model_err_pct, the final offset (deg)
+    and the model's edges."""
     found = model_run(folder, edges, preset, params, trim)
     for line in comparison_lines(name, checked_edges(edges), found):
         print(line, file=stream)
-    pct = model_err_pct([row["error_deg"] for row in edges], [row["error_deg"] for row in found],
-                        preset["error_deg"])
-    print("%s: model against the run, rms difference %.1f %% of the %.2f deg preset" % (name, pct,
-                                                                                      preset["error_deg"]),
-          file=stream)
-    return pct, found
+    run_errors, model_errors = [row["error_deg"] for row in edges], [row["error_deg"] for row in found]
+    pct = model_err_pct(run_errors, model_errors, preset["error_deg"])
+    offset = final_offset(run_errors, model_errors)
+    print("%s: model against the run, rms difference %.1f %% of the %.2f deg preset; final offset %+.2f deg (model "
+          "less run, last %d edges)" % (name, pct, preset["error_deg"], offset, FINAL_EDGES), file=stream)
+    return pct, offset, found
+
+
+# LOOP GAINS OF A RUN
+# The run's sampled errors against the model's plant with G_P and G_I scaled: Levenberg-Marquardt on the two scale
+# factors from 1, with a forward-difference Jacobian.
+SCALE_STEP = 1e-4
+SCALE_RANGE = (0.1, 10.0)
+FIT_ITERATIONS = 60
+FIT_TOLERANCE = 1e-7
+# Above this the two paths' effects on the errors are too alike to tell apart.
+FIT_CONDITION = 1e6
+
+
+def trajectory_preset(preset):
+    """linear_loop.trajectory's preset from a comparison's preset."""
+    return {"error_deg": preset["error_deg"], "ferr_hz": preset["ferr_hz"], "vp_v": preset["vp_v"],
+            "vi_v": preset["vi_v"], "v_b": preset["vb_v"]}
+
+
+def fit_scales(edges, preset, params, trim=linear_loop.TRIM):
+    """The scale factors on G_P and G_I that bring the model's sampled loop, started from the run's preset, nearest
+    the run's errors in the least-squares sense: scale_p, scale_i, the rms of what is left (deg) and the symbols
+    with both scaled. Fails on a fit that does not converge, leaves SCALE_RANGE or cannot tell the paths apart."""
+    rows = checked_edges(edges)
+    start = trajectory_preset(checked_preset(preset, rows))
+    try:
+        symbols = linear_loop.gains(dict(params), trim)
+    except linear_loop.LoopError as error:
+        raise sim.SimulationError("scale fit: %s" % error)
+    target = np.array([row["error_deg"] for row in rows])
+
+    def residual(scales):
+        found = linear_loop.trajectory(symbols, start, len(rows), scale_p=scales[0], scale_i=scales[1])
+        return np.array([row["error_deg"] for row in found]) - target
+
+    scales = np.array([1.0, 1.0])
+    left = residual(scales)
+    cost = float(left @ left)
+    damping = 1e-3
+    for _ in range(FIT_ITERATIONS):
+        jacobian = np.column_stack([(residual(scales + SCALE_STEP * scales[k] * np.eye(2)[k]) - left)
+                                    / (SCALE_STEP * scales[k]) for k in range(2)])
+        normal = jacobian.T @ jacobian
+        if np.linalg.cond(normal) > FIT_CONDITION ** 2:
+            raise sim.SimulationError("scale fit: the run does not tell the P path from the I path")
+        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -jacobian.T @ left)
+        trial = scales + step
+        if np.all(trial > 0):
+            trial_left = residual(trial)
+            trial_cost = float(trial_left @ trial_left)
+            if trial_cost <= cost:
+                scales, left, cost = trial, trial_left, trial_cost
+                damping = max(damping / 10, 1e-12)
+                if np.max(np.abs(step / scales)) < FIT_TOLERANCE:
+                    break
+                continue
+        # No step lowers the cost any more: the fit sits at its minimum.
+        damping *= 10
+        if damping > 1e8:
+            break
+    else:
+        raise sim.SimulationError("scale fit: no convergence in %d iterations" % FIT_ITERATIONS)
+    if not all(SCALE_RANGE[0] <= value <= SCALE_RANGE[1] for value in scales):
+        raise sim.SimulationError("scale fit: P %.3g and I %.3g outside %g to %g" % (scales[0], scales[1],
+                                                                                  *SCALE_RANGE))
+    scaled = dict(symbols, G_P=symbols["G_P"] * scales[0], G_I=symbols["G_I"] * scales[1])
+    return {"scale_p": float(scales[0]), "scale_i": float(scales[1]), "rms_deg": math.sqrt(cost / len(rows)),
+            "symbols": scaled}
 
 
 # FIT SUBSET

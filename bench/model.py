@@ -1,3 +1,4 @@
+import cmath
 import collections
 import math
 import os
@@ -347,11 +348,22 @@ def select_rising(pairs, a, b, offset):
     return rising
 
 
-def sampler_values(corner):
-    """A_s of sspd, the replica's A_s and V_OS, from the scan deck that has run."""
+def scan_gain(memory, rate=SCAN_RATE, period=lockdet.T_REF):
+    """|M(e^(j omega T))| of the sampler's memory at the scan's rate, by which the scan's fitted amplitude differs
+    from the held sample's slope at a steady phase."""
+    z = cmath.exp(2j * math.pi * rate * period)
+    return abs(linear_loop.memory_gain(z, memory))
+
+
+def sampler_values(corner, memory=0.0):
+    """A_s of sspd, the replica's A_s and V_OS, from the scan deck that has run. sspd's fitted sine is divided by
+    the gain of its memory at the scan's rate, so that A_s is the slope at a steady phase; the replica's is left as
+    fitted."""
     times, waves = lockdet.waves(corner, "scan")
     start = lockdet.REF_EDGE + SCAN_FIT_FROM * lockdet.T_REF - 0.1e-9
-    slope = zero_slope(bank_fit(times, waves, corner.vdd, start, SCAN_RATE, SSPD_BANKS), "sspd")
+    a, b, c = bank_fit(times, waves, corner.vdd, start, SCAN_RATE, SSPD_BANKS)
+    gain = scan_gain(memory)
+    slope = zero_slope((a / gain, b / gain, c), "sspd")
     fit = bank_fit(times, waves, corner.vdd, start, SCAN_RATE, REPLICA_BANKS)
     replica = zero_slope(fit, "lockdet replica")
     offset = comparator_offset(select_rising(replica_pairs(times, waves, corner.vdd, start), fit[0], fit[1],
@@ -361,6 +373,206 @@ def sampler_values(corner):
     if not 0 < offset < replica:
         raise sim.SimulationError("lockdet: V_OS %g V outside (0, A_s %g V)" % (offset, replica))
     return {"sampler_a_s": slope, "lockdet_a_s": replica, "lockdet_v_os": offset}
+
+
+def rising_zero(fit):
+    """psi of the rising zero of a fitted held sample a sin(psi) + b cos(psi) + c, in (-pi, pi]."""
+    a, b, c = fit
+    radius = math.hypot(a, b)
+    if radius <= abs(c):
+        raise sim.SimulationError("scan: offset %g V beyond the amplitude %g V, no zero" % (c, radius))
+    psi = math.asin(-c / radius) - math.atan2(b, a)
+    return math.atan2(math.sin(psi), math.cos(psi))
+
+
+def scan_zero(corner):
+    """The carrier phase at which sspd's banks hold zero on the rising side, from the scan deck that has run."""
+    times, waves = lockdet.waves(corner, "scan")
+    start = lockdet.REF_EDGE + SCAN_FIT_FROM * lockdet.T_REF - 0.1e-9
+    return SCAN_PHASE + rising_zero(bank_fit(times, waves, corner.vdd, start, SCAN_RATE, SSPD_BANKS))
+
+
+# SAMPLER MEMORY
+# The carrier sits at the banks' rising zero, where the loop locks, and one bank A sample is kicked by MEMORY_KICK_RAD
+# over lockdet's 1 ns ramps, so that the kick is also there when bank B starts to track. The held sample that the
+# next edge gives (bank B's), less its steady value, over the kicked sample's step is the share that a sample
+# carries into the next. gmpump loads the held nodes as in the top, its outputs held at the filter's levels.
+MEMORY_KICK_RAD = 0.2
+MEMORY_KICK_EDGE = 4
+MEMORY_EDGES = 7
+MEMORY_LEAST_STEP = 0.01
+# Twelve steps a carrier cycle in place of the scan's sixteen cost 0.5 of the time and moved the share from -0.121 to
+# -0.120 at typ.
+MEMORY_MAX_STEP = lockdet.T_VCO / 12
+MEMORY_PUMP = """VDDH vddh 0 {vddh}
+IBIAS vddh ib 50u
+VEN en 0 {vdd}
+VT1 t1 0 0
+VT0 t0 0 {vdd}
+VIP ip 0 {vb}
+VII ii 0 {vb}
+XP vreg vdd 0 vap van vbp vbn cks0 cks1 en t1 t0 ip ii ib gmpump"""
+
+
+def memory_schedule(kick_edge=MEMORY_KICK_EDGE, edges=MEMORY_EDGES):
+    """The kicked bank A edge and the deck's stop, after the sample of edge number `edges` is read."""
+    if kick_edge % 2 or not 2 <= kick_edge <= edges - 3:
+        raise sim.SimulationError("memory deck: kick on edge %d of %d, need an even edge with three after it"
+                                  % (kick_edge, edges))
+    kick = lockdet.REF_EDGE + lockdet.CKS_FALL + kick_edge * lockdet.T_REF
+    stop = lockdet.REF_EDGE + lockdet.CKS_FALL + edges * lockdet.T_REF + 1.5e-9
+    return kick, stop
+
+
+def memory_deck(corner, swing, phase, kick_edge=MEMORY_KICK_EDGE, edges=MEMORY_EDGES):
+    """The kicked-sample deck with the carrier at swing (V pp differential) and phase (rad), the banks' zero."""
+    if not 0 < swing < 2 * vco.VREG:
+        raise sim.SimulationError("memory deck: tank swing %g V pp" % swing)
+    kick, stop = memory_schedule(kick_edge, edges)
+    ramp = lockdet.KICK_RAMP
+    extra = [(0.0, 0.0), (kick - 2 * ramp, 0.0), (kick - ramp, MEMORY_KICK_RAD), (kick + ramp, MEMORY_KICK_RAD),
+             (kick + 2 * ramp, 0.0)]
+    body = lockdet.body(corner, phase, extra, edges + 2, scale=swing / lockdet.TANK_VPP_DIFF[corner.name])
+    lines = body.split("\n")
+    for node in ("vap", "van", "vbp", "vbn"):
+        found = [k for k, line in enumerate(lines) if line.startswith("C") and line.split()[1:3] == [node, "0"]]
+        if len(found) != 1:
+            raise sim.SimulationError("memory deck: lockdet's body has %d caps on %s, expected 1" % (len(found), node))
+        del lines[found[0]]
+    lines.append(MEMORY_PUMP.format(vddh=corner.vddh, vdd=corner.vdd, vb=vco.VP_QUIESCENT))
+    return lockdet.deck(corner, "memory", "\n".join(lines), stop, max_step=MEMORY_MAX_STEP)
+
+
+def memory_share(samples, kick, least=MEMORY_LEAST_STEP):
+    """The memory share from (edge, bank, held sample) triples: the sample after the kicked one less its bank's
+    steady value, over the kicked sample's less its own. Each steady value is the mean of the same bank's samples
+    one period before and one period after, so that the banks' slow drift after the operating point drops out.
+    Fails without those edges, on edges that do not alternate between the banks, or on a kick that did not move its
+    sample."""
+    ordered = sorted(samples)
+    at = [k for k, (edge, _, _) in enumerate(ordered) if abs(edge - kick) < 0.5e-9]
+    if len(at) != 1:
+        raise sim.SimulationError("memory: %d sampling edges at the kick, expected one" % len(at))
+    k = at[0]
+    if k < 2 or k + 3 >= len(ordered):
+        raise sim.SimulationError("memory: the kicked edge needs two edges before it and three after it")
+    banks = [bank for _, bank, _ in ordered[k - 2:k + 4]]
+    if banks != [banks[0], 1 - banks[0]] * 3:
+        raise sim.SimulationError("memory: the edges around the kick do not alternate between the banks")
+    value = [v for _, _, v in ordered]
+    step = value[k] - (value[k - 2] + value[k + 2]) / 2
+    if abs(step) < least:
+        raise sim.SimulationError("memory: the kick moved its sample by %.4g V only" % step)
+    return {"share": (value[k + 1] - (value[k - 1] + value[k + 3]) / 2) / step, "step_v": step}
+
+
+# PUMP SETTLING
+# gmpump into lpf with the measured varactors on VP and VI, clocked by refbuf from REF's 50 ohm source. Both banks
+# hold zero, and from the kicked bank A edge on each bank holds SETTLE_STEP_V. The mean delay of a step response,
+# the integral of (1 - response / settled), is the sum of the time constants along it and sets the phase that the
+# path loses at the crossover, so each path is given one time constant with that mean delay: the I output's from
+# its current, read on a probe in series with II, and the P output's from VP's less R_P C_P. The banks' switching
+# ripple is under 1 % of the step, and the mean level before the step is taken off.
+SETTLE_STEP_V = 0.05
+SETTLE_KICK_EDGE = 4
+SETTLE_HOLDS = 7
+SETTLE_FLAT = 0.01
+SETTLE_MAX_STEP = 25e-12
+# refbuf's toggle flop starts in the state whose first REF edge makes CKS0 fall, so that bank A samples on even
+# edges as in the lockdet decks.
+SETTLE_FLOP = {"xr.q": 0, "xr.qb": 1, "xr.m1": 1, "xr.m2": 0, "xr.s1": 0, "xr.s2": 1}
+
+
+def settle_schedule():
+    """The kicked bank A edge (CKS0's nominal fall) and the deck's stop."""
+    kick = lockdet.REF_EDGE + lockdet.CKS_FALL + SETTLE_KICK_EDGE * lockdet.T_REF
+    return kick, kick + SETTLE_HOLDS * lockdet.T_REF
+
+
+def held_step(bank, level, common=pump.COMMON):
+    """PWL texts of one bank's held sources (plus, minus): the bank takes the step halfway through the tracking
+    phase before its first edge from the kicked one on."""
+    first = lockdet.REF_EDGE + lockdet.CKS_FALL + (SETTLE_KICK_EDGE + bank) * lockdet.T_REF - lockdet.T_REF / 2
+    return ["PWL(0 %.6g %.6g %.6g %.6g %.6g)" % (common, first, common, first + 0.1e-9, common + sign * level / 2)
+            for sign in (1, -1)]
+
+
+def settle_deck(corner, varactors, vi):
+    """The pump settling deck, VC and VI starting at vi."""
+    kick, stop = settle_schedule()
+    lines = [pump.SUPPLIES.format(vreg=pump.VREG, vdd=corner.vdd, vddh=corner.vddh).strip(),
+             lockdet.ref_source(int(stop / lockdet.T_REF) + 2), "RS src ref 50",
+             "XR vdd 0 ref ckr cks0 cks1 refbuf",
+             "CS0 cks0 0 30f", "CS1 cks1 0 30f", "CR ckr 0 15f",
+             "IBIAS vddh ib 50u", "VEN en 0 %g" % corner.vdd, "VT1 t1 0 0", "VT0 t0 0 %g" % corner.vdd,
+             "VBYP byp 0 %g" % pump.VREG, "VPRE pre 0 0"]
+    for bank, (plus, minus) in enumerate((("vap", "van"), ("vbp", "vbn"))):
+        for node, wave in zip((plus, minus), held_step(bank, SETTLE_STEP_V)):
+            lines += ["V%s %ss 0 %s" % (node.upper(), node, wave), "R%s %ss %s 1k" % (node.upper(), node, node),
+                      "C%s %s 0 10f" % (node.upper(), node)]
+    lines += ["XP vreg vdd 0 vap van vbp vbn cks0 cks1 en t1 t0 ip iim ib gmpump",
+              "VMI iim ii 0",
+              "XF vreg 0 ip ii vp vi vc byp pre lpf",
+              "CVP vp vreg %.6g" % varactors["vp"],
+              "CVI vi vreg %.6g" % varactors["vi"],
+              ".ic v(vc)=%.4f v(vi)=%.4f " % (vi, vi) + " ".join(
+                  "v(%s)=%g" % (node, level * corner.vdd) for node, level in sorted(SETTLE_FLOP.items())),
+              ".options method=trap rshunt=1e12"]
+    control = "\n".join([
+        "tran 5p %.6g 0 %.6g" % (stop, SETTLE_MAX_STEP),
+        "wrdata settle.txt v(cks0) v(vp) i(vmi)",
+    ])
+    return sim.deck_text(corner, "model fit: pump settling over a hold", "\n".join(lines), control=control)
+
+
+def mean_delay(times, response, start, stop, hold=lockdet.T_REF):
+    """The mean delay (s) of a step response from start: the integral of 1 - response / settled, and the settled
+    value. The means over the last three holds give the settled value and the tail beyond stop, for a slowest pole
+    that shrinks the response's distance to it by the same ratio each hold (each hold carries the same switching
+    ripple). Fails on a response whose last two holds differ by more than SETTLE_FLAT, which is still moving."""
+    if not start < stop - 3 * hold or times[0] > start or times[-1] < stop * 0.999:
+        raise sim.SimulationError("settling: the step at %.4g s and three holds to %.4g s are not in the run"
+                                  % (start, stop))
+    means = [measure.average(times, response, stop - k * hold, stop - (k - 1) * hold) for k in (3, 2, 1)]
+    first, second = means[1] - means[0], means[2] - means[1]
+    ratio = second / first if first != 0 else 0.0
+    if not 0 < ratio < 1:
+        ratio = 0.0
+    settled = means[2] + second * ratio / (1 - ratio)
+    if settled == 0 or abs(second) > SETTLE_FLAT * abs(settled):
+        raise sim.SimulationError("settling: the last two holds' means %.4g and %.4g differ, still moving"
+                                  % (means[1], means[2]))
+    inside = [(t, v) for t, v in zip(times, response) if start <= t <= stop]
+    area = sum((b[0] - a[0]) * (2 - (a[1] + b[1]) / settled) / 2 for a, b in zip(inside, inside[1:]))
+    tail = hold * (settled - means[2]) / settled * ratio / (1 - ratio)
+    return area + tail, settled
+
+
+def settle_values(folder, vdd, params):
+    """pump_tau_p and pump_tau_i from the settling deck that has run, with params' lpf_r_p and lpf_c_p; and VP's mean
+    delay (s) and the settled gains G_P and G_I (A/V), for a check against the DC deck."""
+    times, clock, vp, current = sim.read_columns(os.path.join(folder, "settle.txt"), 3)
+    kick, stop = settle_schedule()
+    falls = measure.crossings(times, clock, vdd / 2, rising=False)
+    near = [t for t in falls if abs(t - kick) < 0.5e-9]
+    if len(near) != 1:
+        raise sim.SimulationError("settling: %d CKS0 falls at the kicked edge, expected one" % len(near))
+    start = near[0]
+    before = (start - 2 * lockdet.T_REF, start)
+    # ngspice's probe current flows in at its + node, the pump's side.
+    responses = []
+    for wave in (vp, current):
+        level = measure.average(times, wave, *before)
+        responses.append([value - level for value in wave])
+    delay_p, vp_settled = mean_delay(times, responses[0], start, min(stop, times[-1]))
+    delay_i, i_settled = mean_delay(times, responses[1], start, min(stop, times[-1]))
+    tau_p = delay_p - params["lpf_r_p"] * params["lpf_c_p"]
+    if tau_p < 0 or delay_i < 0:
+        raise sim.SimulationError("settling: VP's mean delay %.3g s under R_P C_P %.3g s, or II's %.3g s negative"
+                                  % (delay_p, params["lpf_r_p"] * params["lpf_c_p"], delay_i))
+    return {"pump_tau_p": tau_p, "pump_tau_i": delay_i}, {
+        "vp_delay_s": delay_p, "g_p": vp_settled / params["lpf_r_p"] / SETTLE_STEP_V,
+        "g_i": i_settled / SETTLE_STEP_V}
 
 
 # OSCILLATOR
@@ -656,6 +868,24 @@ def row_limits(path, name, unit):
     return float(found[0]["min"]) * unit, float(found[0]["max"]) * unit
 
 
+# The project's own rows that keep a tenth of margin to the bandwidth and phase margin rows.
+CONFIG = os.path.join(sim.ROOT, "signoff", "tally-lock.toml")
+MARGIN_ROWS = (("bw_margin_lo", "min"), ("bw_margin_hi", "max"), ("pm_margin", "min"))
+
+
+def row_bound(path, name, key):
+    """The bound key (min or max) of the row name in a configuration; fails on a missing row or bound."""
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise sim.SimulationError("configuration %s: %s" % (path, error))
+    found = [row for row in rows if row.get("name") == name]
+    if len(found) != 1 or key not in found[0]:
+        raise sim.SimulationError("%s has no row %s with a %s" % (path, name, key))
+    return float(found[0][key])
+
+
 def band_points(params, band):
     """Band's (vi, f) table from the plant's parameters, in rising VI."""
     def need(name):
@@ -761,7 +991,8 @@ def run_scenarios(folder, params):
 
 def loop_fits(corner, band, preset):
     """The loop's own fits at the preset deck's operating point on band: the varactors on VP and VI, gmpump's gains,
-    R_P and C_P, the filter's capacitors and the samplers' A_s at the preset deck's swing."""
+    R_P and C_P, the filter's capacitors, the samplers' A_s at the preset deck's swing, the sampler's memory at the
+    banks' zero and the pump's settling over a hold."""
     folder = corner.folder
     order = vco.settings_order(corner)
     varactors = varactor_values(vco.run_oscillator((os.path.join(folder, "fit_varactor"),
@@ -769,17 +1000,38 @@ def loop_fits(corner, band, preset):
     print("varactors at the preset: %.1f fF on VP, %.1f fF on VI" % (varactors["vp"] * 1e15, varactors["vi"] * 1e15),
           file=sys.stderr)
     spent = sim.cpu_seconds()
-    names = ["gmpump", "lpfz", "lpf"]
-    texts = [pump.gmpump_deck(corner), proportional_deck(corner, varactors), lpf_deck(corner, varactors)]
+    names = ["gmpump", "lpfz", "lpf", "settle"]
+    texts = [pump.gmpump_deck(corner), proportional_deck(corner, varactors), lpf_deck(corner, varactors),
+             settle_deck(corner, varactors, preset["vi"])]
     jobs = [scan_deck(corner, preset["amplitude_v"])] + [(os.path.join(folder, "fit_" + name), text)
                                                          for name, text in zip(names, texts)]
     results = dict(zip(names, sim.run_decks(jobs)[1:]))
     print("loop decks and scan: %.0f s CPU" % (sim.cpu_seconds() - spent), file=sys.stderr)
-    values = {}
+
+    # The memory deck sits at the zero that the scan found.
+    spent = sim.cpu_seconds()
+    zero = scan_zero(corner)
+    sim.run_deck(*memory_deck(corner, preset["amplitude_v"], zero))
+    times, waves = lockdet.waves(corner, "memory")
+    samples = [(edge, bank, value) for bank, (clock, plus, minus) in enumerate(SSPD_BANKS)
+               for edge, value in lockdet.held(times, waves, clock, plus, minus, corner.vdd, 0.0)]
+    memory = memory_share(samples, memory_schedule()[0])
+    print("memory deck at the banks' zero (carrier phase %.3f rad): %.1f mV kick step, share %.4f carried into the "
+          "next sample (%.0f s CPU)" % (zero, memory["step_v"] * 1e3, memory["share"], sim.cpu_seconds() - spent),
+          file=sys.stderr)
+
+    values = {"sampler_memory": memory["share"]}
     values.update(pump_values(results["gmpump"]))
     values.update(proportional_values(results["lpfz"]))
     values.update(lpf_values(results["lpf"]))
-    values.update(sampler_values(corner))
+    values.update(sampler_values(corner, memory["share"]))
+    settled, check = settle_values(os.path.join(folder, "fit_settle"), corner.vdd, values)
+    values.update(settled)
+    print("settling deck: VP's mean delay %.3f ns, R_P C_P %.3f ns, so tau_P %.3f ns; tau_I %.3f ns; settled G_P "
+          "%.4g and G_I %.4g A/V against the DC deck's %.4g and %.4g" % (
+              check["vp_delay_s"] * 1e9, values["lpf_r_p"] * values["lpf_c_p"] * 1e9, settled["pump_tau_p"] * 1e9,
+              settled["pump_tau_i"] * 1e9, check["g_p"], check["g_i"], values["pump_g_p_%d" % linear_loop.TRIM],
+              values["pump_g_i_%d" % linear_loop.TRIM]), file=sys.stderr)
     return values
 
 
@@ -820,10 +1072,17 @@ def bench():
         print("param %s %.6g" % (name, values[name]), file=sys.stderr)
 
     # LINEAR LOOP
-    # Closed on the loop's band at its preset VI and on every band the search can leave it on, at both ends of the
-    # window; bw_mhz and pm_deg are the worst of them, fc_mhz and fz_mhz those of the loop's band.
+    # The sampled loop, with the sampler's memory and the pump's settling, closed on the loop's band at its preset VI
+    # and on every band the search can leave it on, at both ends of the window; bw_mhz and pm_deg are the worst of
+    # them, bw_lo_mhz and bw_hi_mhz their ends, fc_mhz and fz_mhz those of the loop's band at its preset.
     fitted = read_params(params)
     symbols = linear_loop.gains(fitted)
+    gain = symbols["A_s"] * symbols["G_P"] * symbols["R_P"] * symbols["K_P"]
+    print("loop gain at trim %d: A_s %.4f V/rad, G_P R_P %.4f, K_P %.2f MHz/V, K_I %.2f MHz/V on band %d at its preset, "
+          "A_s G_P R_P K_P %.3f MHz/rad; memory %.4f, tau_P %.3f ns, tau_I %.3f ns"
+          % (linear_loop.TRIM, symbols["A_s"], symbols["G_P"] * symbols["R_P"], symbols["K_P"] / 1e6,
+             symbols["K_I"] / 1e6, int(fitted["osc_band_lock"]), gain / 1e6, symbols["m"], symbols["tau_P"] * 1e9,
+             symbols["tau_I"] * 1e9), file=sys.stderr)
     closed = []
     for label, k_i in loop_cases(fitted, search_bands(fitted)):
         linear = linear_loop.figures(dict(symbols, K_I=k_i))
@@ -834,9 +1093,33 @@ def bench():
     widest, least = worst_cases(closed, *row_limits(LIMITS, BANDWIDTH_ROW, 1e6))
     print("worst bandwidth: %s; least phase margin: %s" % (widest[0], least[0]), file=sys.stderr)
     sim.report("bw_mhz", widest[1]["bw_hz"] / 1e6)
+    sim.report("bw_lo_mhz", min(point["bw_hz"] for _, point in closed) / 1e6)
+    sim.report("bw_hi_mhz", max(point["bw_hz"] for _, point in closed) / 1e6)
     sim.report("pm_deg", least[1]["pm_deg"])
     sim.report("fc_mhz", closed[0][1]["fc_hz"] / 1e6)
     sim.report("fz_mhz", closed[0][1]["fz_hz"] / 1e6)
+    sim.report("a_s_v_per_rad", symbols["A_s"])
+    sim.report("gp_rp", symbols["G_P"] * symbols["R_P"])
+    sim.report("k_p_mhz_per_v", symbols["K_P"] / 1e6)
+    sim.report("k_i_mhz_per_v", symbols["K_I"] / 1e6)
+    sim.report("loop_gain_mhz_per_rad", gain / 1e6)
+    sim.report("memory_share", symbols["m"])
+    sim.report("pump_tau_p_ns", symbols["tau_P"] * 1e9)
+    sim.report("pump_tau_i_ns", symbols["tau_I"] * 1e9)
+
+    # The factor on G_P and G_I together over which every point keeps the margin rows at this corner.
+    low, high, margin = (row_bound(CONFIG, name, key) for name, key in MARGIN_ROWS)
+    window = linear_loop.scale_window(symbols, [k_i for _, k_i in loop_cases(fitted, search_bands(fitted))],
+                                      (low * 1e6, high * 1e6), margin)
+    if window is None:
+        print("no factor on G_P and G_I from x0.5 to x1.6 keeps every point within %g to %g MHz and %g deg"
+              % (low, high, margin), file=sys.stderr)
+    else:
+        print("every point keeps %g to %g MHz and %g deg for G_P and G_I x%.3f to x%.3f, A_s G_P R_P K_P %.3f to "
+              "%.3f MHz/rad" % (low, high, margin, window[0], window[1], gain * window[0] / 1e6,
+                                gain * window[1] / 1e6), file=sys.stderr)
+        sim.report("gain_scale_lo", window[0])
+        sim.report("gain_scale_hi", window[1])
 
     # SUPPLY-INDUCED JITTER ESTIMATE
     worst = 0.0

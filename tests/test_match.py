@@ -9,6 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
+import linear_loop  # noqa: E402
 import match  # noqa: E402
 import model  # noqa: E402
 import sim  # noqa: E402
@@ -21,10 +22,11 @@ A_S, G_P, R_P = 0.2, 1e-4, 6000.0
 K_P = LOOP_GAIN / (2 * math.pi * T_REF * A_S * G_P * R_P)
 
 
-def loop_params(k_i=1e-3, c_p=1e-18, g_i=5e-5):
+def loop_params(k_i=1e-3, c_p=1e-18, g_i=5e-5, memory=0.0, tau_p=0.0, tau_i=0.0):
     """A plant whose P path settles within a step (tiny C_P) and whose I path is off (K_I of 1 mHz/V)."""
     values = {"sampler_a_s": A_S, "lpf_r_p": R_P, "lpf_c_p": c_p, "lpf_v_b": V_B, "lpf_c_i": 100e-12,
-              "lpf_r_z": 13e3, "lpf_c_2": 5e-12, "lpf_r_pre": 6e3, "osc_k_p": K_P, "osc_k_i": k_i}
+              "lpf_r_z": 13e3, "lpf_c_2": 5e-12, "lpf_r_pre": 6e3, "osc_k_p": K_P, "osc_k_i": k_i,
+              "sampler_memory": memory, "pump_tau_p": tau_p, "pump_tau_i": tau_i}
     for trim in range(4):
         values["pump_g_p_%d" % trim] = G_P
         values["pump_g_i_%d" % trim] = g_i
@@ -36,8 +38,8 @@ def run_edges(count, first=2.0):
             for k in range(count)]
 
 
-def preset(error=2.0, ferr=0.0, vp=V_B, vi=1.3):
-    return {"error_deg": error, "ferr_hz": ferr, "vp_v": vp, "vi_v": vi}
+def preset(error=2.0, ferr=0.0, vp=V_B, vi=1.3, vb=V_B, vreg=2.5):
+    return {"error_deg": error, "ferr_hz": ferr, "vp_v": vp, "vi_v": vi, "vb_v": vb, "vreg_v": vreg}
 
 
 def errors_of(rows):
@@ -244,3 +246,132 @@ def test_parse_edges_refuses_garbled_and_short_logs():
         match.parse_edges("edge 0 0.0 2.0 1.25 1.3\n", 2)
     with pytest.raises(sim.SimulationError, match="in place"):
         match.parse_edges("edge 1 0.0 2.0 1.25 1.3\n", 1)
+
+
+# THE PLANT'S TWO FORMS
+def realistic_params(memory=-0.12, tau_p=4.9e-9, tau_i=4.6e-9):
+    """The model bench's plant at typ, rounded: both paths on, the pump settling and the sampler's memory."""
+    values = loop_params(k_i=156e6, c_p=0.34e-12, g_i=61e-6, memory=memory, tau_p=tau_p, tau_i=tau_i)
+    for trim in range(4):
+        values["pump_g_p_%d" % trim] = 82e-6
+    values.update({"sampler_a_s": 0.176, "lpf_r_p": 7390.0, "lpf_c_i": 87.3e-12, "lpf_c_2": 6.2e-12,
+                   "osc_k_p": 38.9e6})
+    return values
+
+
+def sampled(params, start, count, **scales):
+    symbols = linear_loop.gains(params)
+    return linear_loop.trajectory(symbols, match.trajectory_preset(start), count, **scales)
+
+
+@pytest.mark.parametrize("memory, tau", [(0.0, 0.0), (-0.12, 4.8e-9), (0.2, 2e-9)])
+def test_the_plant_in_icarus_and_the_sampled_loop_agree(tmp_path, memory, tau):
+    """The plant of model/sv on its 0.25 ns steps against the exact solution over each hold: the same errors to a
+    small share of the preset, from the same preset with a free-running error."""
+    params = realistic_params(memory, tau, tau)
+    start = preset(40.0, 0.3e6, vp=1.27, vi=1.32, vb=1.26)
+    icarus = errors_of(match.model_run(str(tmp_path), run_edges(40, 40.0), start, params))
+    exact = errors_of(sampled(params, start, 40))
+    assert match.model_err_pct(exact, icarus, 40.0) < 1.5
+    assert icarus[-1] == pytest.approx(exact[-1], abs=0.3)
+
+
+def test_memory_and_settling_each_move_the_plant_in_icarus(tmp_path):
+    start = preset(40.0, 0.0, vp=1.26, vi=1.32, vb=1.26)
+    plain = errors_of(match.model_run(str(tmp_path / "plain"), run_edges(12, 40.0), start, realistic_params(0, 0, 0)))
+    slow = errors_of(match.model_run(str(tmp_path / "slow"), run_edges(12, 40.0), start,
+                                     realistic_params(0, 4.8e-9, 4.6e-9)))
+    carried = errors_of(match.model_run(str(tmp_path / "carried"), run_edges(12, 40.0), start,
+                                        realistic_params(0.3, 0, 0)))
+    assert match.model_err_pct(plain, slow, 40.0) > 2
+    assert match.model_err_pct(plain, carried, 40.0) > 2
+
+
+def test_the_run_sets_v_b_and_vreg_of_the_plant():
+    """V_B and VREG come from the run's preset, whatever the lpf fit's V_B at 2.5 V."""
+    values = match.plant_values(dict(loop_params(), lpf_v_b=1.24996), preset(vb=1.2611, vreg=2.5222))
+    assert values["lpf_v_b"] == 1.2611
+    assert values["osc_vreg0"] == 2.5222
+
+
+def test_the_run_v_b_leaves_no_offset(tmp_path):
+    """VP starting at the run's own V_B with no free-running error settles on the zero; at a V_B 11 mV off it
+    would hold 11 mV / (A_s G_P R_P) away."""
+    params = dict(loop_params(), lpf_v_b=1.25)
+    found = match.model_run(str(tmp_path), run_edges(30, 0.0), preset(0.0, 0.0, vp=1.261, vb=1.261), params)
+    assert found[-1]["error_deg"] == pytest.approx(0.0, abs=1e-3)
+    shifted = match.model_run(str(tmp_path / "off"), run_edges(30, 0.0), preset(0.0, 0.0, vp=1.261, vb=1.25),
+                              params)
+    assert shifted[-1]["error_deg"] == pytest.approx(-math.degrees(math.asin(0.011 / (A_S * G_P * R_P))), rel=0.01)
+
+
+def test_preset_missing_v_b_fails(tmp_path):
+    start = preset()
+    del start["vb_v"]
+    with pytest.raises(sim.SimulationError, match="vb_v"):
+        match.model_run(str(tmp_path), run_edges(3), start, loop_params())
+
+
+# FINAL OFFSET
+def test_final_offset_is_model_less_run_over_the_last_edges():
+    run = [40.0, 10.0, 3.0, 1.0, 0.5, 0.0, 0.0, 0.0, 0.0, 0.0]
+    model_errors = [40.0, 12.0, 5.0, 2.0, 1.0, -1.0, -2.0, -3.0, -4.0, -5.0]
+    assert match.final_offset(run, model_errors) == pytest.approx(-3.0)
+    assert match.final_offset(model_errors, run) == pytest.approx(3.0)
+    assert match.final_offset(run, model_errors, count=2) == pytest.approx(-4.5)
+
+
+@pytest.mark.parametrize("run, found", [([1.0] * 4, [1.0] * 4), ([1.0] * 6, [1.0] * 5), ([1.0] * 6, [1.0] * 5 + ["x"])])
+def test_final_offset_refuses_short_or_garbled_lists(run, found):
+    with pytest.raises(sim.SimulationError):
+        match.final_offset(run, found)
+
+
+# SCALE FACTORS OF A RUN
+def synthetic_run(scale_p, scale_i, count=81, ferr=0.4e6):
+    params = realistic_params()
+    start = preset(45.0, ferr, vp=1.255, vi=1.32, vb=1.255)
+    found = sampled(params, start, count, scale_p=scale_p, scale_i=scale_i)
+    edges = [{"edge": k, "time_s": 2e-9 + k * T_REF, "bank": k % 2, "error_deg": row["error_deg"]}
+             for k, row in enumerate(found)]
+    return edges, start, params
+
+
+@pytest.mark.parametrize("scale_p, scale_i", [(0.8, 1.3), (1.3, 0.8), (1.0, 1.0)])
+def test_fit_scales_recovers_known_factors_in_both_orders(scale_p, scale_i):
+    edges, start, params = synthetic_run(scale_p, scale_i)
+    fit = match.fit_scales(edges, start, params)
+    assert fit["scale_p"] == pytest.approx(scale_p, rel=1e-4)
+    assert fit["scale_i"] == pytest.approx(scale_i, rel=1e-4)
+    assert fit["rms_deg"] < 1e-4
+    assert fit["symbols"]["G_P"] == pytest.approx(82e-6 * scale_p, rel=1e-4)
+
+
+def test_fit_scales_of_a_loop_at_half_and_twice_its_gains():
+    """Factors of 2 either way are found, and the bandwidth they give moves with them."""
+    low = match.fit_scales(*synthetic_run(0.5, 0.5))
+    high = match.fit_scales(*synthetic_run(2.0, 2.0))
+    assert (low["scale_p"], low["scale_i"]) == pytest.approx((0.5, 0.5), rel=1e-3)
+    assert (high["scale_p"], high["scale_i"]) == pytest.approx((2.0, 2.0), rel=1e-3)
+    assert linear_loop.figures(low["symbols"])["bw_hz"] < linear_loop.figures(high["symbols"])["bw_hz"]
+
+
+def test_fit_scales_refuses_garbled_runs():
+    edges, start, params = synthetic_run(1.0, 1.0)
+    broken = [dict(row) for row in edges]
+    broken[5]["error_deg"] = float("nan")
+    with pytest.raises(sim.SimulationError):
+        match.fit_scales(broken, start, params)
+    with pytest.raises(sim.SimulationError, match="vb_v"):
+        match.fit_scales(edges, {key: value for key, value in start.items() if key != "vb_v"}, params)
+    with pytest.raises(sim.SimulationError, match="sampler_memory"):
+        match.fit_scales(edges, start, {key: value for key, value in params.items() if key != "sampler_memory"})
+
+
+def test_fit_scales_of_a_run_that_hides_the_integral_path_fails():
+    """A run that starts in lock with no free-running error shows neither path."""
+    params = realistic_params()
+    start = preset(0.0, 0.0, vp=1.255, vi=1.32, vb=1.255)
+    edges = [{"edge": k, "time_s": k * T_REF, "bank": k % 2, "error_deg": 0.0} for k in range(40)]
+    with pytest.raises(sim.SimulationError):
+        match.fit_scales(edges, start, params)

@@ -3,6 +3,7 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -10,6 +11,7 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import linear_loop  # noqa: E402
+import lockdet  # noqa: E402
 import model  # noqa: E402
 import sim  # noqa: E402
 import vco  # noqa: E402
@@ -442,8 +444,8 @@ def proportional_loop(crossover=1e6, zero=100.0):
     """A loop whose proportional path alone crosses at `crossover`, with the integral zero far below."""
     a_s, r_p, c = 0.2, 5000.0, 100e-12
     g_k = crossover / (a_s * r_p)
-    symbols = {"A_s": a_s, "G_P": 1e-4, "K_P": g_k / 1e-4, "R_P": r_p, "C_P": 1e-18, "C_I": c, "C2": 0.0,
-               "K_I": 1e8}
+    symbols = {"A_s": a_s, "G_P": 1e-4, "K_P": g_k / 1e-4, "R_P": r_p, "C_P": 1e-18, "C_I": c, "C2": 1e-18,
+               "K_I": 1e8, "m": 0.0, "tau_P": 0.0, "tau_I": 0.0}
     symbols["G_I"] = zero * 2 * math.pi * g_k * r_p * c / symbols["K_I"]
     return symbols
 
@@ -464,6 +466,99 @@ def test_loop_hold_costs_phase():
     # Half the reference period of delay: 180 f_c T degrees at the crossover.
     figures = linear_loop.figures(proportional_loop(5e6), f_ref=50e6)
     assert figures["pm_deg"] == pytest.approx(90 - 180 * 5e6 / 50e6, abs=0.5)
+
+
+def test_expm_of_a_rotation_and_a_decay():
+    rotation = linear_loop.expm([[0.0, 2.0], [-2.0, 0.0]])
+    assert np.allclose(rotation, [[math.cos(2), math.sin(2)], [-math.sin(2), math.cos(2)]], rtol=0, atol=1e-12)
+    # A stiff pole next to an integrator, as VP's pole and the tank's phase.
+    decay = linear_loop.expm([[-40.0, 0.0], [3.0, 0.0]])
+    assert np.allclose(decay, [[math.exp(-40), 0.0], [3 * (1 - math.exp(-40)) / 40, 1.0]], rtol=0, atol=1e-12)
+
+
+def test_sampled_loop_matches_the_continuous_form_without_memory_or_settling():
+    sampled = linear_loop.figures(proportional_loop(3e6, 3e5))
+    symbols = proportional_loop(3e6, 3e5)
+    frequencies = np.logspace(4, math.log10(linear_loop.F_REF / 2), 4000)
+    continuous = np.abs(linear_loop.open_loop(frequencies, symbols))
+    assert sampled["fc_hz"] == pytest.approx(linear_loop.crossing(frequencies, continuous, 1.0), rel=0.01)
+
+
+def test_sampled_proportional_loop_decays_by_its_factor():
+    """A proportional path alone, in the sampled form: e(n+1) = (1 - g) e(n) with g = 2 pi T A_s G_P R_P K_P."""
+    symbols = proportional_loop(4e6)
+    symbols["G_I"] = 1e-12
+    rows = linear_loop.trajectory(symbols, {"error_deg": 1.0, "ferr_hz": 0.0, "vp_v": 1.25, "vi_v": 1.3,
+                                            "v_b": 1.25}, 8)
+    g = 2 * math.pi * 4e6 / linear_loop.F_REF
+    for before, after in zip(rows[2:], rows[3:]):
+        assert after["error_deg"] / before["error_deg"] == pytest.approx(1 - g, rel=2e-3)
+
+
+@pytest.mark.parametrize("memory", [-0.3, 0.25])
+def test_sampled_loop_carries_the_memory_share(memory):
+    """With v(n) = (1 - m) A_s e(n) + m v(n-1) the error falls by the larger root of
+    z^2 - (1 + m - g (1 - m)) z + m."""
+    symbols = dict(proportional_loop(10e6), m=memory, G_I=1e-12)
+    rows = linear_loop.trajectory(symbols, {"error_deg": 0.5, "ferr_hz": 0.0, "vp_v": 1.25, "vi_v": 1.3,
+                                            "v_b": 1.25}, 30)
+    g = 2 * math.pi * 10e6 / linear_loop.F_REF
+    b = 1 + memory - g * (1 - memory)
+    root = (b + math.sqrt(b * b - 4 * memory)) / 2
+    assert rows[-1]["error_deg"] / rows[-2]["error_deg"] == pytest.approx(root, rel=1e-3)
+    assert abs(root - (1 - g)) > 0.02
+
+
+def test_sampled_loop_pump_settling_against_its_recursion():
+    """A P path whose current lags its held sample by tau over each hold, against the recursion written out: the
+    phase gains 2 pi K_P R_P times the current's integral over the hold."""
+    tau = 3e-9
+    symbols = dict(proportional_loop(4e6), tau_P=tau, G_I=1e-12)
+    period = 1 / linear_loop.F_REF
+    rows = linear_loop.trajectory(symbols, {"error_deg": 0.5, "ferr_hz": 0.0, "vp_v": 1.25, "vi_v": 1.3,
+                                            "v_b": 1.25}, 12)
+    error, current = math.radians(0.5), 0.0
+    scale = 2 * math.pi * symbols["K_P"] * symbols["R_P"]
+    for row in rows:
+        assert row["error_deg"] == pytest.approx(math.degrees(error), rel=1e-5)
+        target = -symbols["G_P"] * symbols["A_s"] * math.sin(error)
+        charge = target * period + (current - target) * tau * (1 - math.exp(-period / tau))
+        current = target + (current - target) * math.exp(-period / tau)
+        error += scale * charge
+
+
+def test_pump_settling_costs_phase_at_the_crossover():
+    """A lag tau in the P path costs 360 f_c tau degrees at the crossover."""
+    plain = linear_loop.figures(proportional_loop(2e6))
+    slow = linear_loop.figures(dict(proportional_loop(2e6), tau_P=10e-9))
+    assert plain["pm_deg"] - slow["pm_deg"] == pytest.approx(360 * 2e6 * 10e-9, abs=0.4)
+
+
+def test_memory_sign_moves_margin_and_bandwidth_in_both_orders():
+    base = proportional_loop(4e6, 5e5)
+    positive = linear_loop.figures(dict(base, m=0.2))
+    negative = linear_loop.figures(dict(base, m=-0.2))
+    plain = linear_loop.figures(base)
+    assert positive["pm_deg"] < plain["pm_deg"] < negative["pm_deg"]
+    assert positive["bw_hz"] > plain["bw_hz"] > negative["bw_hz"]
+
+
+@pytest.mark.parametrize("name, value", [("m", 1.0), ("m", float("nan")), ("tau_P", -1e-9), ("C2", 0.0)])
+def test_loop_symbol_out_of_range_fails(name, value):
+    with pytest.raises(linear_loop.LoopError):
+        linear_loop.figures(dict(proportional_loop(), **{name: value}))
+
+
+def test_loop_symbol_missing_fails():
+    symbols = proportional_loop()
+    del symbols["tau_I"]
+    with pytest.raises(linear_loop.LoopError):
+        linear_loop.figures(symbols)
+
+
+def test_trajectory_preset_garbled_fails():
+    with pytest.raises(linear_loop.LoopError):
+        linear_loop.trajectory(proportional_loop(), {"error_deg": 1.0, "ferr_hz": 0.0, "vp_v": 1.25, "vi_v": 1.3}, 4)
 
 
 def test_loop_gains_missing_parameter_fails():
@@ -782,3 +877,169 @@ def test_field_for_a_code_out_of_range_fails():
     for trim in (-1, 4, None):
         with pytest.raises(linear_loop.LoopError):
             linear_loop.field_for(trim)
+
+
+# SAMPLER MEMORY
+def kicked_samples(share, step=0.036, drift=-0.4e-3, offsets=(0.016, 0.034), kick_edge=4, count=8):
+    """(edge, bank, sample) of a kicked deck: each bank at its own offset, drifting linearly, the kicked bank A
+    sample moved by step and the next one by share times it."""
+    samples = []
+    for k in range(count):
+        value = offsets[k % 2] + drift * k
+        if k == kick_edge:
+            value += step
+        if k == kick_edge + 1:
+            value += share * step
+        samples.append((1.47e-9 + k * 5e-9, k % 2, value))
+    return samples
+
+
+@pytest.mark.parametrize("share", [-0.12, 0.2])
+def test_memory_share_known_kick_through_the_drift(share):
+    kick = 1.47e-9 + 4 * 5e-9
+    found = model.memory_share(kicked_samples(share), kick)
+    assert found["share"] == pytest.approx(share, abs=1e-9)
+    assert found["step_v"] == pytest.approx(0.036, abs=1e-12)
+    # The same kick downwards, samples in any order.
+    shuffled = list(reversed(kicked_samples(share, step=-0.036)))
+    assert model.memory_share(shuffled, kick)["share"] == pytest.approx(share, abs=1e-9)
+
+
+def test_memory_share_without_a_kick_or_its_edges_fails():
+    kick = 1.47e-9 + 4 * 5e-9
+    with pytest.raises(sim.SimulationError, match="only"):
+        model.memory_share(kicked_samples(-0.1, step=0.001), kick)
+    with pytest.raises(sim.SimulationError, match="three after"):
+        model.memory_share(kicked_samples(-0.1)[:7], kick)
+    with pytest.raises(sim.SimulationError, match="at the kick"):
+        model.memory_share(kicked_samples(-0.1), kick + 2.5e-9)
+    one_bank = [(edge, 0, value) for edge, _, value in kicked_samples(-0.1)]
+    with pytest.raises(sim.SimulationError, match="alternate"):
+        model.memory_share(one_bank, kick)
+
+
+def test_memory_schedule_kicks_bank_a_with_three_edges_after():
+    kick, stop = model.memory_schedule()
+    assert kick == pytest.approx(lockdet.REF_EDGE + lockdet.CKS_FALL + 4 * lockdet.T_REF)
+    assert stop > kick + 3 * lockdet.T_REF + 1e-9
+    with pytest.raises(sim.SimulationError):
+        model.memory_schedule(3, 8)
+    with pytest.raises(sim.SimulationError):
+        model.memory_schedule(6, 8)
+
+
+def test_memory_deck_puts_gmpump_on_the_held_nodes():
+    _, text = model.memory_deck(RunCorner(), 1.086, -0.94)
+    assert "XP vreg vdd 0 vap van vbp vbn cks0 cks1 en t1 t0 ip ii ib gmpump" in text
+    assert not [line for line in text.splitlines() if line.startswith("CAP ") or line.startswith("CBN ")]
+    assert "X3 vdd 0 sp sn cks0 cks1 rst flag cmp lockdet" in text
+    assert "BTP tp 0 V = 2.5 + 0.2715 * " in text
+    assert "%.12g, %.12g" % (model.memory_schedule()[0] - lockdet.KICK_RAMP, model.MEMORY_KICK_RAD) in text
+    with pytest.raises(sim.SimulationError):
+        model.memory_deck(RunCorner(), 0.0, -0.94)
+
+
+def test_rising_zero_of_a_known_sine():
+    for psi0 in (-2.9, 0.4, 3.0):
+        for c in (0.0, 0.03):
+            fit = (0.2 * math.cos(-psi0), 0.2 * math.sin(-psi0), c)
+            zero = model.rising_zero(fit)
+            value = fit[0] * math.sin(zero) + fit[1] * math.cos(zero) + c
+            slope = fit[0] * math.cos(zero) - fit[1] * math.sin(zero)
+            assert value == pytest.approx(0.0, abs=1e-12)
+            assert slope > 0
+    with pytest.raises(sim.SimulationError):
+        model.rising_zero((0.01, 0.0, 0.05))
+
+
+def test_scan_gain_of_the_memory_at_the_scan_rate():
+    assert model.scan_gain(0.0) == pytest.approx(1.0)
+    omega = 2 * math.pi * model.SCAN_RATE * lockdet.T_REF
+    for m in (-0.12, 0.28):
+        expected = (1 - m) / abs(1 - m * complex(math.cos(omega), -math.sin(omega)))
+        assert model.scan_gain(m) == pytest.approx(expected, rel=1e-12)
+    assert model.scan_gain(0.28) < 1 < model.scan_gain(-0.12)
+
+
+# PUMP SETTLING
+def test_mean_delay_of_one_and_two_poles():
+    times = [k * 10e-12 for k in range(5000)]
+    first = [0.0 if t < 5e-9 else 1 - math.exp(-(t - 5e-9) / 2e-9) for t in times]
+    delay, settled = model.mean_delay(times, first, 5e-9, 49e-9)
+    assert delay == pytest.approx(2e-9, rel=2e-3)
+    assert settled == pytest.approx(1.0, rel=1e-6)
+    a, b = 2.5e-9, 1.5e-9
+    second = [0.0 if t < 5e-9 else 3 * (1 - (a * math.exp(-(t - 5e-9) / a) - b * math.exp(-(t - 5e-9) / b)) / (a - b))
+              for t in times]
+    assert model.mean_delay(times, second, 5e-9, 49e-9)[0] == pytest.approx(a + b, rel=2e-3)
+    # A factor of two in tau is seen.
+    slower = [0.0 if t < 5e-9 else 1 - math.exp(-(t - 5e-9) / 4e-9) for t in times]
+    assert model.mean_delay(times, slower, 5e-9, 49e-9)[0] == pytest.approx(4e-9, rel=5e-3)
+
+
+def test_mean_delay_still_moving_or_outside_the_run_fails():
+    times = [k * 10e-12 for k in range(3000)]
+    slow = [1 - math.exp(-t / 20e-9) for t in times]
+    with pytest.raises(sim.SimulationError, match="still moving"):
+        model.mean_delay(times, slow, 0.0, 29e-9)
+    with pytest.raises(sim.SimulationError):
+        model.mean_delay(times, slow, 0.0, 40e-9)
+
+
+def two_poles(since, a, b):
+    """Unit step response of two poles a and b (s) at `since` after the step."""
+    if a == b:
+        return 1 - (1 + since / a) * math.exp(-since / a)
+    return 1 - (a * math.exp(-since / a) - b * math.exp(-since / b)) / (a - b)
+
+
+def settle_file(path, tau_vp=(4.9e-9, 2.5e-9), tau_i=4.6e-9, g_p=82e-6, g_i=61e-6, r_p=7390.0, shift=0.0):
+    """A settling deck's settle.txt: CKS0 falling at bank A's edges, VP stepping from the kicked edge through two
+    poles, and the I probe's current through one."""
+    kick, stop = model.settle_schedule()
+    with open(path, "w") as handle:
+        for k in range(int((stop + 0.5e-9) / 10e-12)):
+            t = k * 10e-12
+            phase = (t - (lockdet.REF_EDGE + lockdet.CKS_FALL + shift)) % 10e-9
+            clock = 0.0 if phase < 5e-9 else 1.2
+            since = max(0.0, t - kick - shift)
+            vp = 1.25 + g_p * r_p * model.SETTLE_STEP_V * two_poles(since, *tau_vp)
+            current = g_i * model.SETTLE_STEP_V * (1 - math.exp(-since / tau_i)) * (since > 0) + 3e-9
+            handle.write("%.6e %.6e %.6e %.6e %.6e %.6e\n" % (t, clock, t, vp, t, current))
+
+
+def test_settle_values_known_poles(tmp_path):
+    settle_file(str(tmp_path / "settle.txt"))
+    params = {"lpf_r_p": 7390.0, "lpf_c_p": 0.34e-12}
+    values, check = model.settle_values(str(tmp_path), 1.2, params)
+    assert check["vp_delay_s"] == pytest.approx(7.4e-9, rel=0.01)
+    assert values["pump_tau_p"] == pytest.approx(7.4e-9 - 7390.0 * 0.34e-12, rel=0.015)
+    assert values["pump_tau_i"] == pytest.approx(4.6e-9, rel=0.01)
+    assert check["g_p"] == pytest.approx(82e-6, rel=0.01)
+    assert check["g_i"] == pytest.approx(61e-6, rel=0.01)
+
+
+def test_settle_values_on_the_wrong_bank_or_a_missing_file_fails(tmp_path):
+    settle_file(str(tmp_path / "settle.txt"), shift=5e-9)
+    with pytest.raises(sim.SimulationError, match="CKS0 falls"):
+        model.settle_values(str(tmp_path), 1.2, {"lpf_r_p": 7390.0, "lpf_c_p": 0.34e-12})
+    with pytest.raises(sim.SimulationError):
+        model.settle_values(str(tmp_path / "none"), 1.2, {"lpf_r_p": 7390.0, "lpf_c_p": 0.34e-12})
+
+
+def test_settle_values_vp_faster_than_its_filter_fails(tmp_path):
+    settle_file(str(tmp_path / "settle.txt"), tau_vp=(1e-9, 0.5e-9))
+    with pytest.raises(sim.SimulationError, match="under R_P C_P"):
+        model.settle_values(str(tmp_path), 1.2, {"lpf_r_p": 7390.0, "lpf_c_p": 0.34e-12})
+
+
+def test_settle_deck_steps_each_bank_while_it_tracks():
+    text = model.settle_deck(RunCorner(), {"vp": 55e-15, "vi": 243e-15}, 1.32)
+    kick, _ = model.settle_schedule()
+    a_step = kick - lockdet.T_REF / 2
+    assert "VVAP vaps 0 PWL(0 0.6 %.6g 0.6 %.6g 0.625)" % (a_step, a_step + 0.1e-9) in text
+    assert "VVBN vbns 0 PWL(0 0.6 %.6g 0.6 %.6g 0.575)" % (a_step + lockdet.T_REF, a_step + lockdet.T_REF + 0.1e-9) \
+        in text
+    assert "VMI iim ii 0" in text and "XF vreg 0 ip ii vp vi vc byp pre lpf" in text
+    assert "CVP vp vreg 5.5e-14" in text
+    assert "v(xr.q)=0 " in text and "v(xr.qb)=1.2" in text

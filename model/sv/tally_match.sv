@@ -32,7 +32,7 @@ module tally_match;
   // shorted (BYP) and the helper is off, as in the warm-start state.
   model_vco #(.STEP_S(STEP_S)) vco (.step, .on(1'b1), .bank(3'd0), .vi, .vp, .vreg, .frequency, .cycles);
 
-  model_pump pump (.step, .ref_edge, .theta, .en_ss(1'b1), .trim, .held, .i_p, .i_i);
+  model_pump #(.STEP_S(STEP_S)) pump (.step, .ref_edge, .theta, .en_ss(1'b1), .trim, .held, .i_p, .i_i);
 
   model_lpf #(.STEP_S(STEP_S)) lpf (.step, .on(1'b1), .byp(1'b1), .pre(1'b0), .i_p, .i_i, .i_fll(0.0), .vp, .vi,
                                     .vc);
@@ -65,7 +65,8 @@ module tally_match;
 
   // PRESET
   // The run's first error sits on the zero where the loop's feedback is negative: pi for a P path of positive gain.
-  // The held sample before the first edge is the one that holds VP where the run starts. The preset is placed a
+  // The held sample before the first edge is the one that holds VP where the run starts, and the pump's mirrors
+  // have settled on it. The preset is placed a
   // quarter step in, after the blocks' start-up values, and the frequency taken at time zero is cleared, so that
   // the tank's phase moves only from the first edge on.
   initial begin
@@ -85,8 +86,10 @@ module tally_match;
     lpf.vc = start_vi;
     lpf.vi = start_vi;
     pump.held = (start_vp - lpf.v_b) / (pump.g_p[trim] * lpf.r_p);
-    pump.i_p = pump.g_p[trim] * pump.held;
-    pump.i_i = pump.g_i[trim] * pump.held;
+    pump.mirror_p = pump.g_p[trim] * pump.held;
+    pump.mirror_i = pump.g_i[trim] * pump.held;
+    pump.i_p = pump.mirror_p;
+    pump.i_i = pump.mirror_i;
     vco.frequency = 0.0;
   end
 

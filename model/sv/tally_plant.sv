@@ -78,7 +78,7 @@ module tally_plant #(
 
   model_vco #(.STEP_S(STEP_S)) vco (.step, .on(pg), .bank, .vi, .vp, .vreg, .frequency, .cycles);
 
-  model_pump pump (.step, .ref_edge, .theta, .en_ss, .trim, .held, .i_p, .i_i);
+  model_pump #(.STEP_S(STEP_S)) pump (.step, .ref_edge, .theta, .en_ss, .trim, .held, .i_p, .i_i);
 
   model_lpf #(.STEP_S(STEP_S)) lpf (.step, .on(pg), .byp, .pre, .i_p, .i_i, .i_fll, .vp, .vi, .vc);
 
