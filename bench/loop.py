@@ -294,6 +294,7 @@ def deck(corner, stand_ins, vi, ref_delay, stop, tank=None, parameters=None, pro
         "wrdata supply.txt i(vvddh) i(vvdd) v(xdut.en_ss) v(xdut.en_h) v(lock) v(xdut.flag)",
         "wrdata control.txt v(xdut.vp) v(xdut.vi) v(xdut.vc) v(xdut.byp_h) v(xdut.vreg)",
         "wrdata codes.txt v(xdut.trim1) v(xdut.trim0) v(xdut.bank2) v(xdut.bank1) v(xdut.bank0) v(xdut.byp)",
+        "wrdata bias.txt v(xdut.xlpf.vb)",
         "wrdata start.txt v(xdut.tankp) v(xdut.tankn)",
         "print mean(v(xdut.vi))",
     ] + list(probes))
@@ -309,6 +310,7 @@ def analyse(folder, corner, ref_delay):
     stimes, iddh, idd, en_ss, en_h, lock, flag = sim.read_columns(os.path.join(folder, "supply.txt"), 6)
     ctimes, vp, vi, _, _, vreg = sim.read_columns(os.path.join(folder, "control.txt"), 5)
     code_times, *codes = sim.read_columns(os.path.join(folder, "codes.txt"), 6)
+    btimes, vb = sim.read_columns(os.path.join(folder, "bias.txt"), 1)
     labelled = sorted([(t, 0) for t in measure.crossings(times, clock0, corner.vdd / 2, rising=False)]
                       + [(t, 1) for t in measure.crossings(times, clock1, corner.vdd / 2, rising=False)])
     expected = [TRIM >> 1 & 1, TRIM & 1, OVERRIDE_BAND >> 2 & 1, OVERRIDE_BAND >> 1 & 1, OVERRIDE_BAND & 1, 1]
@@ -320,7 +322,7 @@ def analyse(folder, corner, ref_delay):
     return dict(times=times, rising=measure.crossings(times, tank, 0.0, rising=True),
                 labelled=[(t, bank) for t, bank in labelled if t > ref_delay], stimes=stimes, iddh=iddh, idd=idd,
                 en_h=en_h, lock=lock, flag=flag, warm_state=warm_state, ctimes=ctimes, vp=vp, vi=vi, vreg=vreg,
-                vdd=corner.vdd)
+                btimes=btimes, vb=vb, vdd=corner.vdd)
 
 
 def held_at(wave, level, vdd):
@@ -592,8 +594,9 @@ def model_edges(path):
 
 def model_preset(preset, band):
     """The model's start from a run's preset: the free-running error moved from VP at VREG/2, where the run's
-    figure holds it, to VP at t = 0, where the model starts."""
+    figure holds it, to VP at t = 0, where the model starts; VP's bias and VREG at the run's operating point."""
     return {"error_deg": preset["error_deg"], "vp_v": preset["vp_v"], "vi_v": preset["vi_v"],
+            "vb_v": preset["vb_v"], "vreg_v": preset["vreg_v"],
             "ferr_hz": preset["free_running_hz"] + band["kp_hz_per_v"] * (preset["vp_v"] - preset["vreg_v"] / 2)}
 
 
@@ -627,9 +630,11 @@ def free_running(waves, chosen, band, preset_vi):
 
 
 def preset_of(waves, errors, free_hz):
-    """The figures a model comparison starts from: first error, free-running error, VP and VI at t = 0."""
+    """The figures a model comparison starts from: first error, free-running error, and VP, VI, VP's bias V_B (lpf's
+    divider, with no pump current at the operating point) and VREG at t = 0."""
     return {"error_deg": errors[0], "free_running_hz": free_hz, "vp_v": value_at(waves["ctimes"], waves["vp"], 0.0),
             "vi_v": value_at(waves["ctimes"], waves["vi"], 0.0),
+            "vb_v": value_at(waves["btimes"], waves["vb"], 0.0),
             "vreg_v": value_at(waves["ctimes"], waves["vreg"], 0.0)}
 
 
@@ -953,12 +958,29 @@ def two_runs(corner):
     # MODEL AGAINST THE RUNS
     # model_match judges the ten-cycle run, every block on transistors; the settling run's figure is printed.
     spent = sim.cpu_seconds()
-    for name, label, folder, figures in (("model_err_pct", "ten-cycle run", ten_folder, ten_preset),
-                                         ("settle_model_err_pct", "settling run", settle_folder, settle_preset)):
-        pct, _ = match.compare(os.path.join(corner.folder, "match_" + os.path.basename(folder)), label,
-                               model_edges(os.path.join(folder, "edges.csv")), model_preset(figures, band), params)
-        sim.report(name, pct)
-    print("model runs: %.0f CPU s" % (sim.cpu_seconds() - spent), file=sys.stderr)
+    for prefix, label, folder, figures in (("", "ten-cycle run", ten_folder, ten_preset),
+                                           ("settle_", "settling run", settle_folder, settle_preset)):
+        pct, offset, _ = match.compare(os.path.join(corner.folder, "match_" + os.path.basename(folder)), label,
+                                       model_edges(os.path.join(folder, "edges.csv")), model_preset(figures, band),
+                                       params)
+        sim.report(prefix + "model_err_pct", pct)
+        sim.report(prefix + "model_offset_deg", offset)
+
+    # LOOP GAINS OF THE SETTLING RUN
+    # The model's plant with a scale factor on each path, fitted to the settling run's errors, and the sampled loop
+    # that the fitted gains give on the loop's band at its preset.
+    fit = match.fit_scales(model_edges(os.path.join(settle_folder, "edges.csv")), model_preset(settle_preset, band),
+                           params)
+    identified = linear_loop.figures(fit["symbols"])
+    print("settling run: its errors give G_P x %.3f and G_I x %.3f of the fits (rms %.2f deg left), so bw %.3f MHz, "
+          "pm %.2f deg, fc %.3f MHz" % (fit["scale_p"], fit["scale_i"], fit["rms_deg"], identified["bw_hz"] / 1e6,
+                                        identified["pm_deg"], identified["fc_hz"] / 1e6), file=sys.stderr)
+    sim.report("settle_scale_p", fit["scale_p"])
+    sim.report("settle_scale_i", fit["scale_i"])
+    sim.report("settle_fit_rms_deg", fit["rms_deg"])
+    sim.report("settle_bw_mhz", identified["bw_hz"] / 1e6)
+    sim.report("settle_pm_deg", identified["pm_deg"])
+    print("model runs and the scale fit: %.0f CPU s" % (sim.cpu_seconds() - spent), file=sys.stderr)
     return {"ten": dict(ten_preset, edges=os.path.join(ten_folder, "edges.csv")),
             "settle": dict(settle_preset, edges=os.path.join(settle_folder, "edges.csv"))}
 
@@ -1050,9 +1072,11 @@ def whole_run(corner, stand_ins):
         params = match.fit_params(corner, OVERRIDE_BAND, preset,
                                   {"osc_k_p": band["kp_hz_per_v"], "osc_k_i": band["ki_hz_per_v"]})
         start = preset_of(waves, errors, free_running(waves, chosen, band, vi))
-        pct, _ = match.compare(os.path.join(corner.folder, "match_run"), "whole deck",
-                               model_edges(os.path.join(folder, "edges.csv")), model_preset(start, band), params)
+        pct, offset, _ = match.compare(os.path.join(corner.folder, "match_run"), "whole deck",
+                                       model_edges(os.path.join(folder, "edges.csv")), model_preset(start, band),
+                                       params)
         sim.report("model_err_pct", pct)
+        sim.report("model_offset_deg", offset)
 
 
 if __name__ == "__main__":

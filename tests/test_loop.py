@@ -361,3 +361,16 @@ def test_operating_point_failed_reads_the_log(tmp_path):
 def test_operating_point_failed_without_a_log(tmp_path):
     with pytest.raises(loop.sim.SimulationError):
         loop.operating_point_failed(str(tmp_path))
+
+
+def test_preset_of_takes_v_b_and_vreg_at_the_operating_point():
+    waves = {"ctimes": [0.0, 1e-9, 2e-9], "vp": [1.261, 1.25, 1.24], "vi": [1.32, 1.321, 1.322],
+             "vreg": [2.5222, 2.51, 2.50], "btimes": [0.0, 2e-9], "vb": [1.2611, 1.2550]}
+    found = loop.preset_of(waves, [41.0, 30.0], 2e5)
+    assert (found["vb_v"], found["vreg_v"], found["vp_v"], found["vi_v"]) == (1.2611, 2.5222, 1.261, 1.32)
+    start = loop.model_preset(found, BAND)
+    assert start["vb_v"] == 1.2611 and start["vreg_v"] == 2.5222
+    # VP 0 V from VREG / 2 at the start: no move of the free-running error; 10 mV up: K_P times it.
+    assert start["ferr_hz"] == pytest.approx(2e5 + 40e6 * (1.261 - 1.2611))
+    with pytest.raises(KeyError):
+        loop.preset_of({key: value for key, value in waves.items() if key != "vb"}, [41.0], 2e5)
