@@ -38,10 +38,12 @@ C_wb3 DBP VSS 2f
 C_wb4 DBN VSS 2f
 
 * LOAD AND DUMP DIODES
-XDNP NP NP VSS VSS sg13_hv_nmos w=24u l=2u ng=12 as=9.6p ad=9.6p ps=60u pd=60u ; 12 units of 2/2 um: 0.76 V keeps the pair saturated
-XDNN NN NN VSS VSS sg13_hv_nmos w=24u l=2u ng=12 as=9.6p ad=9.6p ps=60u pd=60u
-XDMP MP MP VSS VSS sg13_hv_nmos w=24u l=2u ng=12 as=9.6p ad=9.6p ps=60u pd=60u ; dump copies hold the tracking pair's drains at the load's level
-XDMN MN MN VSS VSS sg13_hv_nmos w=24u l=2u ng=12 as=9.6p ad=9.6p ps=60u pd=60u
+* The mirrors' units are 1/1 um, not 2/2 um, so that each output follows a new held sample within about 1.5 ns at the
+* same W/L. With 2 um units the outputs lagged 4.7 to 5.8 ns, most of a 5 ns hold, and the closed loop rose over 8 MHz.
+XDNP NP NP VSS VSS sg13_hv_nmos w=12u l=1u ng=12 as=4.8p ad=4.8p ps=35u pd=35u ; 12 units of 1/1 um: 0.76 V keeps the pair saturated
+XDNN NN NN VSS VSS sg13_hv_nmos w=12u l=1u ng=12 as=4.8p ad=4.8p ps=35u pd=35u
+XDMP MP MP VSS VSS sg13_hv_nmos w=12u l=1u ng=12 as=4.8p ad=4.8p ps=35u pd=35u ; dump copies hold the tracking pair's drains at the load's level
+XDMN MN MN VSS VSS sg13_hv_nmos w=12u l=1u ng=12 as=4.8p ad=4.8p ps=35u pd=35u
 C_wn1 NP VSS 10f                                                                ; 50 um Metal2 to the output mirrors
 C_wn2 NN VSS 10f
 
@@ -86,11 +88,11 @@ C_wg4 PGD VSS 3f
 * drivers' gate charge.
 XHB1 HN VBP VREG VREG sg13_hv_pmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u    ; 10 uA, half a tail
 XHB2 HN HN HM VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.8u pd=3.8u   ; a sink switch at 10 uA
-XHB3 HM HM VSS VSS sg13_hv_nmos w=12u l=2u ng=6 as=4.8p ad=4.8p ps=31u pd=31u        ; half a load diode
+XHB3 HM HM VSS VSS sg13_hv_nmos w=6u l=1u ng=6 as=2.4p ad=2.4p ps=18u pd=18u          ; half a load diode
 XCHN HN VSS cap_cmim w=26u l=26u                                                     ; 1 pF
 XLB1 LP IB VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u       ; 10 uA, a fifth of IB
 XLB2 LP LP LM VREG sg13_hv_pmos w=6u l=0.45u ng=2 as=2.4p ad=1.8p ps=13u pd=9.6u    ; half a source switch
-XLB3 LM LM VREG VREG sg13_hv_pmos w=12u l=2u ng=3 as=4.8p ad=4.8p ps=31u pd=31u     ; half the I path's source diode
+XLB3 LM LM VREG VREG sg13_hv_pmos w=6u l=1u ng=3 as=2.4p ad=2.4p ps=17u pd=17u       ; half the I path's source diode
 XCLP LP VREG cap_cmim w=36u l=36u                                                    ; 2 pF against the source drivers' larger gates
 C_whn HN VSS 3f                                                                      ; 15 um Metal1
 C_wlp LP VSS 3f
@@ -114,14 +116,14 @@ XGN1P NN T1B NN1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2
 XGN1K NN1 T1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * P OUTPUT: 16 units at TRIM 01 (12 fixed, 4 on TRIM0, 8 on TRIM1), 4/3 of the load
-XSP0 SKP NP VSS VSS sg13_hv_nmos w=24u l=2u ng=12 as=9.6p ad=9.6p ps=60u pd=60u  ; sink, takes the P-gate side
-XSP1 SKP NP0 VSS VSS sg13_hv_nmos w=8u l=2u ng=4 as=3.2p ad=3.2p ps=21u pd=21u
-XSP2 SKP NP1 VSS VSS sg13_hv_nmos w=16u l=2u ng=8 as=6.4p ad=6.4p ps=41u pd=41u
-XFP0 FPD NN VSS VSS sg13_hv_nmos w=24u l=2u ng=12 as=9.6p ad=9.6p ps=60u pd=60u  ; feed of the source mirror, the N-gate side
-XFP1 FPD NN0 VSS VSS sg13_hv_nmos w=8u l=2u ng=4 as=3.2p ad=3.2p ps=21u pd=21u
-XFP2 FPD NN1 VSS VSS sg13_hv_nmos w=16u l=2u ng=8 as=6.4p ad=6.4p ps=41u pd=41u
-XPDP PD PD VREG VREG sg13_hv_pmos w=32u l=2u ng=8 as=12.8p ad=12.8p ps=80u pd=80u ; 1:1 source mirror, 0.45 V left at 2.0 V out
-XPOP SCP PD VREG VREG sg13_hv_pmos w=32u l=2u ng=8 as=12.8p ad=12.8p ps=80u pd=80u
+XSP0 SKP NP VSS VSS sg13_hv_nmos w=12u l=1u ng=12 as=4.8p ad=4.8p ps=35u pd=35u  ; sink, takes the P-gate side
+XSP1 SKP NP0 VSS VSS sg13_hv_nmos w=4u l=1u ng=4 as=1.6p ad=1.6p ps=12u pd=12u
+XSP2 SKP NP1 VSS VSS sg13_hv_nmos w=8u l=1u ng=8 as=3.2p ad=3.2p ps=24u pd=24u
+XFP0 FPD NN VSS VSS sg13_hv_nmos w=12u l=1u ng=12 as=4.8p ad=4.8p ps=35u pd=35u  ; feed of the source mirror, the N-gate side
+XFP1 FPD NN0 VSS VSS sg13_hv_nmos w=4u l=1u ng=4 as=1.6p ad=1.6p ps=12u pd=12u
+XFP2 FPD NN1 VSS VSS sg13_hv_nmos w=8u l=1u ng=8 as=3.2p ad=3.2p ps=24u pd=24u
+XPDP PD PD VREG VREG sg13_hv_pmos w=16u l=1u ng=8 as=6.4p ad=6.4p ps=44u pd=44u ; 1:1 source mirror, 0.45 V left at 2.0 V out
+XPOP SCP PD VREG VREG sg13_hv_pmos w=16u l=1u ng=8 as=6.4p ad=6.4p ps=44u pd=44u
 XCFP PD HN FPD VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.6p ad=1.2p ps=9.6u pd=5.2u   ; holds the feed's drain at NN, as the sink's at NP
 XWPN IP NGON SKP VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.6p ad=1.2p ps=9.6u pd=5.2u ; sink to IP
 XWPND DUMP NGD SKP VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.6p ad=1.2p ps=9.6u pd=5.2u ; or to DUMP
@@ -136,14 +138,14 @@ C_wp3 SKP VSS 2f                                                                
 C_wp4 SCP VSS 2f
 
 * I OUTPUT: 12 units at TRIM 01 (9 fixed, 3 on TRIM0, 6 on TRIM1), equal to the load
-XSI0 SKI NP VSS VSS sg13_hv_nmos w=18u l=2u ng=9 as=7.2p ad=7.2p ps=46u pd=46u
-XSI1 SKI NP0 VSS VSS sg13_hv_nmos w=6u l=2u ng=3 as=2.4p ad=2.4p ps=16u pd=16u
-XSI2 SKI NP1 VSS VSS sg13_hv_nmos w=12u l=2u ng=6 as=4.8p ad=4.8p ps=31u pd=31u
-XFI0 FID NN VSS VSS sg13_hv_nmos w=18u l=2u ng=9 as=7.2p ad=7.2p ps=46u pd=46u
-XFI1 FID NN0 VSS VSS sg13_hv_nmos w=6u l=2u ng=3 as=2.4p ad=2.4p ps=16u pd=16u
-XFI2 FID NN1 VSS VSS sg13_hv_nmos w=12u l=2u ng=6 as=4.8p ad=4.8p ps=31u pd=31u
-XPDI ID ID VREG VREG sg13_hv_pmos w=24u l=2u ng=6 as=9.6p ad=9.6p ps=60u pd=60u
-XPOI SCI ID VREG VREG sg13_hv_pmos w=24u l=2u ng=6 as=9.6p ad=9.6p ps=60u pd=60u
+XSI0 SKI NP VSS VSS sg13_hv_nmos w=9u l=1u ng=9 as=3.6p ad=3.6p ps=27u pd=27u
+XSI1 SKI NP0 VSS VSS sg13_hv_nmos w=3u l=1u ng=3 as=1.2p ad=1.2p ps=9.5u pd=9.5u
+XSI2 SKI NP1 VSS VSS sg13_hv_nmos w=6u l=1u ng=6 as=2.4p ad=2.4p ps=18u pd=18u
+XFI0 FID NN VSS VSS sg13_hv_nmos w=9u l=1u ng=9 as=3.6p ad=3.6p ps=27u pd=27u
+XFI1 FID NN0 VSS VSS sg13_hv_nmos w=3u l=1u ng=3 as=1.2p ad=1.2p ps=9.5u pd=9.5u
+XFI2 FID NN1 VSS VSS sg13_hv_nmos w=6u l=1u ng=6 as=2.4p ad=2.4p ps=18u pd=18u
+XPDI ID ID VREG VREG sg13_hv_pmos w=12u l=1u ng=6 as=4.8p ad=4.8p ps=33u pd=33u
+XPOI SCI ID VREG VREG sg13_hv_pmos w=12u l=1u ng=6 as=4.8p ad=4.8p ps=33u pd=33u
 XCFI ID HN FID VSS sg13_hv_nmos w=3u l=0.45u ng=2 as=1.2p ad=0.9p ps=7.6u pd=4.2u
 XWIN II NGON SKI VSS sg13_hv_nmos w=3u l=0.45u ng=2 as=1.2p ad=0.9p ps=7.6u pd=4.2u
 XWIND DUMP NGD SKI VSS sg13_hv_nmos w=3u l=0.45u ng=2 as=1.2p ad=0.9p ps=7.6u pd=4.2u
