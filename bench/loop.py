@@ -74,6 +74,13 @@ degrees over the last 10 reference cycles, FLAG is low at the end and the logic 
 not used, since it rises only after a check that ends a later window), settle_freq_err_ppm (mean frequency over the
 last 20 reference cycles from 6.4 GHz), settle_cycle_slips, settle_init_phase_deg, settle_init_ferr_mhz (as
 init_ferr_mhz, over the run's 80 cycles), settle_last_max_deg.
+Figures of the model against the runs: model_err_pct and settle_model_err_pct (the plant of model/sv from each run's
+own preset, VREG and V_B at the run's operating point, edge by edge), model_offset_deg and settle_model_offset_deg
+(the model's error less the run's over the last five edges), ten_model_vp_ratio and ten_model_vi_ratio (the
+ten-cycle run's two ratios read the same way on the model's sampled loop from the same preset), settle_scale_p and
+settle_scale_i (the factors on G_P and G_I that bring the model's sampled loop nearest the settling run's 81 errors),
+settle_fit_rms_deg (what they leave), settle_bw_mhz and settle_pm_deg (the sampled loop with those gains on the
+override band at its preset).
 locked is 1 only when ten_ok and settle_locked are both 1, freq_err_ppm is the settling run's and cycle_slips the sum
 of both runs'. preset_vi_v is the ten-cycle run's preset, settle_preset_vi_v the settling run's, band_vi_v the band
 decks' crossing. Each run writes edges.csv in its folder (edge, time_s, bank, error_deg, vp_v, vi_v), and
@@ -435,6 +442,21 @@ def gain_check(errors, gain_v_per_deg, pump_output, integral, fitted, first=PATH
     good = abs(vp_ratio - 1) <= GAIN_TOLERANCE and 1 / INTEGRAL_FACTOR <= vi_ratio <= INTEGRAL_FACTOR
     return dict(vp_ratio=vp_ratio, vi_ratio=vi_ratio, ok=good, vp_slope=slope, vp_expected=expected_slope,
                 vi_step=step, vi_expected=expected_step)
+
+
+def model_ratios(symbols, start, count, fitted, settling=True):
+    """ten_vp_ratio and ten_vi_ratio as the ten-cycle run's reading gives them on the model's own sampled loop from
+    the same preset (linear_loop.trajectory's preset), with or without the pump's settling: the held samples
+    against the sampled phase for the gain, VP at the end of each hold and VI at each edge."""
+    if not settling:
+        symbols = dict(symbols, tau_P=0.0, tau_I=0.0)
+    at_edges = linear_loop.trajectory(symbols, start, count)
+    late = linear_loop.trajectory(symbols, start, count, read_delay=PUMP_READ)
+    phases = [row["error_deg"] for row in at_edges]
+    found = correction(phases, [row["held_v"] for row in at_edges])
+    gains = gain_check(found["errors"], found["gain_v_per_deg"], [row["vp_v"] for row in late[:-1]],
+                       [row["vi_v"] for row in at_edges], fitted)
+    return gains["vp_ratio"], gains["vi_ratio"]
 
 
 def ten_verdict(cycles, sign, errors, flag_end, warm_state, gains_ok):
@@ -958,6 +980,18 @@ def two_runs(corner):
     # MODEL AGAINST THE RUNS
     # model_match judges the ten-cycle run, every block on transistors; the settling run's figure is printed.
     spent = sim.cpu_seconds()
+    # The ten-cycle run's VP and VI ratios read the same way on the model's plant from the run's preset, with the
+    # pump's settling and without: the shortfall that the settling explains, and what is left to the DC fits.
+    symbols = linear_loop.gains(params)
+    start = match.trajectory_preset(model_preset(ten_preset, band))
+    vp_ratio, vi_ratio = model_ratios(symbols, start, TEN_CYCLES + 1, fitted)
+    vp_still, vi_still = model_ratios(symbols, start, TEN_CYCLES + 1, fitted, settling=False)
+    print("ten-cycle run: the model's plant from its preset reads VP %.3f and VI %.3f of the fits with the pump's "
+          "settling, %.3f and %.3f without; the run %.3f and %.3f" % (
+              vp_ratio, vi_ratio, vp_still, vi_still, ten_figures["ten_vp_ratio"], ten_figures["ten_vi_ratio"]),
+          file=sys.stderr)
+    sim.report("ten_model_vp_ratio", vp_ratio)
+    sim.report("ten_model_vi_ratio", vi_ratio)
     for prefix, label, folder, figures in (("", "ten-cycle run", ten_folder, ten_preset),
                                            ("settle_", "settling run", settle_folder, settle_preset)):
         pct, offset, _ = match.compare(os.path.join(corner.folder, "match_" + os.path.basename(folder)), label,

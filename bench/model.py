@@ -871,6 +871,7 @@ def row_limits(path, name, unit):
 # The project's own rows that keep a tenth of margin to the bandwidth and phase margin rows.
 CONFIG = os.path.join(sim.ROOT, "signoff", "tally-lock.toml")
 MARGIN_ROWS = (("bw_margin_lo", "min"), ("bw_margin_hi", "max"), ("pm_margin", "min"))
+GAIN_SPAN = (0.5, 1.6)
 
 
 def row_bound(path, name, key):
@@ -1110,13 +1111,14 @@ def bench():
     # The factor on G_P and G_I together over which every point keeps the margin rows at this corner.
     low, high, margin = (row_bound(CONFIG, name, key) for name, key in MARGIN_ROWS)
     window = linear_loop.scale_window(symbols, [k_i for _, k_i in loop_cases(fitted, search_bands(fitted))],
-                                      (low * 1e6, high * 1e6), margin)
+                                      (low * 1e6, high * 1e6), margin, span=GAIN_SPAN)
     if window is None:
-        print("no factor on G_P and G_I from x0.5 to x1.6 keeps every point within %g to %g MHz and %g deg"
-              % (low, high, margin), file=sys.stderr)
+        print("no factor on G_P and G_I from x%g to x%g keeps every point within %g to %g MHz and %g deg"
+              % (GAIN_SPAN + (low, high, margin)), file=sys.stderr)
     else:
-        print("every point keeps %g to %g MHz and %g deg for G_P and G_I x%.3f to x%.3f, A_s G_P R_P K_P %.3f to "
-              "%.3f MHz/rad" % (low, high, margin, window[0], window[1], gain * window[0] / 1e6,
+        ends = ["" if abs(end - grid) > 1e-9 else " (the grid's end)" for end, grid in zip(window, GAIN_SPAN)]
+        print("every point keeps %g to %g MHz and %g deg for G_P and G_I x%.3f%s to x%.3f%s, A_s G_P R_P K_P %.3f to "
+              "%.3f MHz/rad" % (low, high, margin, window[0], ends[0], window[1], ends[1], gain * window[0] / 1e6,
                                 gain * window[1] / 1e6), file=sys.stderr)
         sim.report("gain_scale_lo", window[0])
         sim.report("gain_scale_hi", window[1])

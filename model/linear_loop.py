@@ -214,8 +214,8 @@ def figures(symbols, f_ref=F_REF, low=1e4, high=None, points=4000):
 
 
 def trajectory(symbols, preset, count, scale_p=1.0, scale_i=1.0, read_delay=0.0, f_ref=F_REF):
-    """The sampled loop started from a run's preset, edge by edge: a dict an edge with error_deg, and vp_v and vi_v
-    read_delay after it.
+    """The sampled loop started from a run's preset, edge by edge: a dict an edge with error_deg, the held sample
+    held_v it takes, and vp_v and vi_v read_delay after it.
 
     preset: error_deg (the first edge's error), ferr_hz (the tank's frequency less its harmonic with VP and VI at the
     preset), vp_v and vi_v at the start, and v_b (VP's bias). As the plant of model/sv starts, the tank locks on the
@@ -248,7 +248,7 @@ def trajectory(symbols, preset, count, scale_p=1.0, scale_i=1.0, read_delay=0.0,
         error = state[STATES.index("theta")]
         held = (1 - symbols["m"]) * symbols["A_s"] * math.sin(lock + error) + symbols["m"] * held
         read = early @ state + early_in * held
-        found.append({"edge": edge, "time_s": edge * period, "error_deg": math.degrees(error),
+        found.append({"edge": edge, "time_s": edge * period, "error_deg": math.degrees(error), "held_v": held,
                       "vp_v": read[STATES.index("vp")], "vi_v": read[STATES.index("vc")]})
         state = step @ state + step_in * held
     return found

@@ -374,3 +374,24 @@ def test_preset_of_takes_v_b_and_vreg_at_the_operating_point():
     assert start["ferr_hz"] == pytest.approx(2e5 + 40e6 * (1.261 - 1.2611))
     with pytest.raises(KeyError):
         loop.preset_of({key: value for key, value in waves.items() if key != "vb"}, [41.0], 2e5)
+
+
+def plant_symbols(tau=0.0):
+    import linear_loop
+    return {"A_s": 0.122, "G_P": 72e-6, "G_I": 54e-6, "R_P": 8280.0, "C_P": 0.36e-12, "C_I": 87e-12, "C2": 6e-12,
+            "K_P": 37.8e6, "K_I": 149e6, "m": -0.12, "tau_P": tau, "tau_I": tau}
+
+
+def test_model_ratios_near_one_without_settling_and_short_with_it():
+    """The ten-cycle reading on the model's own loop: without the pump's lag both paths read close to the fits
+    that the loop was made from. A lag of most of a hold leaves VP short at the end of each hold, and while the
+    error falls it carries the earlier, larger samples' current into the edges judged, so VI reads over."""
+    fitted = {"g_p": 72e-6, "r_p": 8280.0, "g_i": 54e-6, "c_int": 93e-12}
+    start = {"error_deg": 40.0, "ferr_hz": -0.3e6, "vp_v": 1.258, "vi_v": 1.144, "v_b": 1.258}
+    vp, vi = loop.model_ratios(plant_symbols(5.7e-9), start, 11, fitted, settling=False)
+    assert vp == pytest.approx(1.0, abs=0.1) and vi == pytest.approx(1.0, abs=0.1)
+    slow_vp, slow_vi = loop.model_ratios(plant_symbols(5.7e-9), start, 11, fitted)
+    assert slow_vp < vp - 0.1 and slow_vi > vi + 0.05
+    # Twice the integral path's capacitance in the fits halves what VI should have moved, so the ratio doubles.
+    doubled = loop.model_ratios(plant_symbols(), start, 11, dict(fitted, c_int=2 * 93e-12))[1]
+    assert doubled == pytest.approx(2 * loop.model_ratios(plant_symbols(), start, 11, fitted)[1], rel=1e-6)

@@ -47,8 +47,9 @@ CNT_EN or EN_H is low. Scenario code reads `frequency`, `vi`, `vc`, `vp`, `held`
 | osc_vp0, osc_vreg0 | V | the tables' VP and VREG |
 | osc_k_p, osc_k_vreg | Hz/V | K_P and K_VREG |
 | osc_k_i, osc_vi_lock, osc_band_lock | Hz/V, V, 1 | K_I at the loop bench's preset VI, the VI of 6.4 GHz in the tables, and the loop bench's band |
-| sampler_a_s | V/rad | A_s of the held sample |
+| sampler_a_s, sampler_memory | V/rad, 1 | A_s of the held sample at a steady phase, and the share m of the last held sample carried into the next |
 | pump_g_p_T, pump_g_i_T | A/V | G_P and G_I at trim T = 0 to 3 |
+| pump_tau_p, pump_tau_i | s | the time constants over which the P and I outputs follow a new held sample |
 | lpf_r_p, lpf_c_p, lpf_v_b | ohm, F, V | R_P, the ripple capacitance on VP with the P varactor, the bias V_B |
 | lpf_c_i, lpf_r_z, lpf_c_2, lpf_r_pre | F, ohm, F, ohm | C_I, R_Z, C2 with the I varactor, and the preset switch |
 | fll_i_up, fll_i_dn, pfd_t_reset | A, A, s | fllpump's currents and the PFD's reset pulse |
@@ -63,8 +64,10 @@ that is not positive, G_P and G_I of opposite sign) stops the simulation at time
 
 - Oscillator: f = f_B(VI) + K_P (VP − VP0) + K_VREG (VREG − VREG0), with f_B piecewise linear through the band's
   points and flat beyond them. The tank's phase integrates f.
-- Sampler and pump: on each REF edge v_s = A_s sin(θ), with θ the tank's phase less the reference's; the holding bank
-  drives i_P = G_P v_s and i_I = G_I v_s for the whole period (D = 1), both zero with EN_SS low.
+- Sampler and pump: on each REF edge v_s = (1 − m) A_s sin(θ) + m v_s, with θ the tank's phase less the
+  reference's and v_s on the right the last held sample; the holding bank drives the pump for the whole period
+  (D = 1). The P and I mirror currents follow G_P v_s and G_I v_s with the time constants tau_P and tau_I, and EN_SS
+  low steers them off the outputs.
 - Filter: VP = V_B + R_P i_P through the pole of R_P and C_P; C_I on VC; R_Z from VC to VI with C2 on VI; BYP pools
   C_I and C2 on one node; PRE pulls VC and VI to V_B through R_pre.
 - Helper: div2q and two div2h give f/8 to cml2cmos, tspcdiv4 gives FBCK = f/32, tspc2 gives CNT_CLK. The tri-state
@@ -91,6 +94,8 @@ operating point of the earlier:
 | osc_k_i, and the tank's swing and the operating point for the decks below | the preset deck: band 3 at osc_vi_lock, fed by bgr and ldo as in the top; K_I is the slope of the band 3 decks at its preset VI | loop (`regulated_preset`) |
 | the P and I varactors' capacitance | the vco alone at the preset's VREG, VP and VI, AC sources on VP and VI at 1 MHz | own, on vco's circuit |
 | sampler_a_s, lockdet_a_s, lockdet_v_os | one scan of the carrier's phase, π/10 an edge over 4.3 rad, at the preset deck's swing; sspd's and the replica's held nodes and CMP | own, on lockdet's circuit |
+| sampler_memory | the memory deck: the carrier held at the scan's rising zero, one bank A sample kicked | own, on lockdet's circuit with gmpump on the held nodes |
+| pump_tau_p, pump_tau_i | the settling deck: gmpump into lpf with the measured varactors, a held-sample step | own |
 | pump_g_p_T, pump_g_i_T, fll_i_up, fll_i_dn, vimon_lo, vimon_hi | DC sweeps | pump |
 | pfd_t_reset | the PFD transient, stopped after the second REF edge | pump, shortened |
 | lpf_r_p, lpf_c_p | impedance at IP with the measured P varactor on VP | pump, with that load |
@@ -170,12 +175,55 @@ At π/10 an edge the rising samples near the threshold lie 30 to 50 mV apart, so
 0.097 V (π/12) and 0.084 to 0.136 V (π/10). The cold start locked at 15.52 µs at typ with V_OS at 0.055, 0.069,
 0.092 and 0.110 V, so the scenarios do not need it closer.
 
+### Sampler memory and pump settling
+
+Between two samples the transistors hold two things that a held sample times a gain leaves out, and a short deck at
+the corner fits each of them.
+
+The memory deck is the scan's circuit (vcobuf from the tank source at the preset deck's swing, sspd and lockdet,
+refbuf from REF's 50 ohm source) with gmpump on the held nodes in place of the scan's 5 fF, its outputs held at
+1.25 V. The carrier sits at the scan's rising zero, and the fifth sample, bank A's, is kicked by 0.2 rad over
+lockdet's 1 ns ramps, so that the kick is still there when bank B starts to track. The share m is the next sample's
+step (bank B's) over the kicked sample's, each from its bank's samples one period before and after, which takes the
+banks' slow drift after the operating point out. The share falls from −0.121 at the zero to −0.093 with the carrier
+0.6 rad away (typ), so the deck needs the scan's zero. With gmpump on the held nodes the steady samples sit some
+25 mV above the scan's zero and 18 mV apart between the banks at typ. In a 16-edge deck at typ, run by hand, the
+kicked bank's own next sample moved by about 2 % of the kick, where the form v_s = (1 − m) A_s sin θ + m v_s that
+the model carries gives m² = 1.4 %. That form keeps A_s as the gain at a steady phase. The scan's fit sees the memory at its own rate, so its amplitude is divided by
+|(1 − m) / (1 − m e^(−jωT))| at ω T = π/10, 1.005 at m = −0.12. The deck runs twelve steps a carrier cycle, where
+sixteen cost twice the time and moved the share by 0.001.
+
+The settling deck is gmpump into lpf with the varactors that the varactor deck measured on VP and VI, BYP on and VC
+and VI at the preset VI, clocked by refbuf from REF's 50 ohm source (its toggle flop preset so that bank A samples on
+even edges). Both banks hold zero, and from the fifth edge on each bank holds 50 mV, stepped in halfway through its
+own tracking phase. The mean delay of a step response, the integral of 1 − response / settled, is the sum of the
+time constants along it and sets the phase the path loses near the crossover. pump_tau_i is the mean delay of the I
+output's current, read on a 0 V probe in series with II, and pump_tau_p is VP's mean delay less R_P C_P. The
+settled value and the tail beyond the deck's seven holds come from the means of the last three holds. The settled
+currents give G_P and G_I within 0.1 % of the DC deck's.
+
 ### Loop model
 
-The loop model is L(s) = A_s H_0(s) [G_P R_P K_P / (1 + s R_P C_P) + G_I K_I / (s (C_I + C2))] 2π / s, with
-H_0 = (1 − e^(−sT)) / (sT) the hold of one reference period, at the operating pump trim (code 01, TRIM in
+The loop is sampled at the reference edges, T = 5 ns, and `model/linear_loop.py` evaluates its z-domain form
+exactly. Over a hold the held sample v_n is constant and the pump, the filter and the oscillator are linear in it,
+so the states x = (i_P, VP, i_I, VC, θ) obey x(t_n + T) = e^(A T) x(t_n) + ∫₀ᵀ e^(A r) dr B v_n with
+
+- di_P/dt = (G_P v − i_P) / tau_P and di_I/dt = (G_I v − i_I) / tau_I (or i = G v when tau is zero),
+- C_P dVP/dt = i_P − (VP − V_B) / R_P and (C_I + C2) dVC/dt = i_I, BYP pooling C_I and C2,
+- dθ/dt = 2π (K_P VP + K_I VC).
+
+Both exponentials come from one of the augmented matrix. With G(z) = C (zI − e^(AT))⁻¹ ∫ e^(Ar) dr B the tank's
+phase at the next edge per held volt, the open loop is L(z) = A_s (1 − m) / (1 − m z⁻¹) G(z), evaluated on
+z = e^(j 2π f T) up to f_ref / 2, and H = L / (1 + L). Without memory and settling it gives the same figures as the
+continuous form A_s H_0(s) [G_P R_P K_P / (1 + s R_P C_P) + G_I K_I / (s (C_I + C2))] 2π / s, with
+H_0 = (1 − e^(−sT)) / (sT), to 0.1 % at typ. The continuous form, with the memory and the two time constants added,
+stays for the supply-jitter estimate. The loop is closed at the operating pump trim (code 01, TRIM in
 `model/linear_loop.py`). The scenarios take the code as `+trim` and write CTRL's trim field, `field_for(TRIM)` = 0,
 as `+trim_field`.
+
+The same exact solution steps the loop edge by edge from a transistor run's preset (`trajectory`), with A_s sin θ
+in place of A_s θ. From the same presets it and the plant of `model/sv/` on its 0.25 ns steps agree to 0.3 % of the
+preset's error, with and without the memory and the settling (tests/test_match.py).
 
 The bench closes the loop at several operating points that differ only in K_I:
 - band 3 at its preset VI, with osc_k_i;
@@ -184,7 +232,11 @@ The bench closes the loop at several operating points that differ only in K_I:
 
 Each point's bandwidth, phase margin, f_c and f_z is printed on stderr. `bw_mhz` is the −3 dB point of
 H = L / (1 + L) at the point whose bandwidth lies nearest a limit of the bandwidth row (read from the limits file,
-as a ratio) and `pm_deg` the least margin where |L| = 1. `fc_mhz` and `fz_mhz` are those of band 3 at its preset.
+as a ratio) and `pm_deg` the least margin where |L| = 1. `bw_lo_mhz` and `bw_hi_mhz` are the least and the greatest
+bandwidth over the points, which the project's rows bw_margin_lo and bw_margin_hi hold within 3.3 to 7.2 MHz, and
+pm_margin holds `pm_deg` at 55 degrees. `fc_mhz` and `fz_mhz` are those of band 3 at its preset. The bench also
+prints the factor on G_P and G_I together (the pump's output ratios or its trim) over which every point would keep
+those three rows at this corner, found on a grid of 0.02 from ×0.5 to ×1.6 and refined to 0.001.
 
 The supply-jitter estimate takes the ldo's PSRR deck at the corner (VREG loaded by 17 mA and 20 pF, not by the real
 blocks), 25 mV peak on VDDH, the pushing K_VREG + K_I + K_P (V_B/VREG + s R_P C_P) / (1 + s R_P C_P), and |1 − H|. It is an
@@ -193,7 +245,11 @@ estimate from the model and not the ripple bench's figure.
 | figure | unit | meaning |
 |---|---|---|
 | bw_mhz, pm_deg | MHz, deg | closed-loop −3 dB bandwidth and phase margin, the worst of the operating points |
+| bw_lo_mhz, bw_hi_mhz | MHz | the least and the greatest bandwidth over the operating points |
 | fc_mhz, fz_mhz | MHz | crossover of L and the zero G_I K_I / (2π G_P R_P K_P (C_I + C2)), band 3 at its preset |
+| a_s_v_per_rad, gp_rp, k_p_mhz_per_v, k_i_mhz_per_v, loop_gain_mhz_per_rad | V/rad, 1, MHz/V, MHz/V, MHz/rad | A_s, G_P R_P, K_P, K_I on band 3 at its preset, and A_s G_P R_P K_P |
+| memory_share, pump_tau_p_ns, pump_tau_i_ns | 1, ns, ns | m, tau_P and tau_I |
+| gain_scale_lo, gain_scale_hi | 1 | the factor on G_P and G_I that keeps the margin rows at every point; not printed when none does |
 | lock_time_us | us | power-up to LOCK in the cold start; not printed when LOCK never rises |
 | cold_failures, relock_failures, refloss_failures, refloss_search_failures, refloss_fll_failures, step_failures | 1 | failed assertions of each scenario |
 | assert_failures | 1 | their sum |
@@ -202,67 +258,58 @@ estimate from the model and not the ripple bench's figure.
 
 ## Results
 
-The model bench at pump trim 01 in the clean-clone CI run on commit 719e92a (schematic block decks, the oscillator
-decks with the tank's loads of the vco bench, lpf with R_P and C_I + C2 scaled by 1.15), figures from the model.
+The model bench at pump trim 01, `signoff sim` at typ, ss and ff on commit 1453a51 (schematic block decks, gmpump
+with 1/1 um mirror units), figures from the model. The machine carried other benches at a load of 8 to 10 on its
+8 cores, so the CPU times are high by some third against the clean-clone CI's (161 to 189 s for the bench before
+the memory and settling decks, 230 s for the same bench on this machine at typ).
 
 | figure | typ | ss | ff | limit |
 |---|---|---|---|---|
-| bw_mhz (worst point) | 5.61 | 3.22 | 7.11 | 3 to 8 |
-| pm_deg (worst point) | 73.2 | 73.4 | 70.9 | >= 50 |
-| fc_mhz, fz_mhz (band 3 at its preset) | 4.24, 0.693 | 2.83, 0.555 | 5.19, 0.973 | |
-| sij_est_pp_ps (estimate) | 0.27 (1 MHz) | 0.77 (1 MHz) | 0.06 (10 MHz) | 2 at ss, for the ripple bench |
+| bw_mhz (nearest a limit) | 5.75 | 3.25 | 7.31 | 3 to 8 |
+| bw_lo_mhz, bw_hi_mhz | 5.22, 5.75 | 3.25, 3.71 | 6.72, 7.31 | 3.3 and 7.2 (own rows) |
+| pm_deg (least) | 71.6 | 71.9 | 69.4 | >= 50, and 55 (own row) |
+| fc_mhz, fz_mhz (band 3 at its preset) | 4.19, 0.693 | 2.78, 0.554 | 5.15, 0.973 | |
+| A_s (V/rad), G_P R_P, K_P (MHz/V) | 0.1756, 0.600, 38.90 | 0.1218, 0.587, 37.78 | 0.2062, 0.606, 40.12 | |
+| K_I (MHz/V, band 3 at its preset) | 155.9 | 149.2 | 182.0 | |
+| A_s G_P R_P K_P (MHz/rad) | 4.099 | 2.704 | 5.008 | |
+| memory_share | −0.117 | −0.122 | −0.110 | |
+| pump_tau_p_ns, pump_tau_i_ns | 1.59, 1.38 | 1.97, 1.72 | 1.31, 1.08 | |
+| gain_scale_lo, gain_scale_hi | 0.658, 1.225 | 1.013, 1.6 (the grid's end) | 0.506, 0.986 | |
+| sij_est_pp_ps (estimate) | 0.27 | 0.79 | 0.07 | 2 at ss, for the ripple bench |
 | assert_failures | 0 | 0 | 0 | 0 |
-| lock_time_us | 15.5 | 15.9 | 15.2 | <= 20 (stretch 10) |
+| lock_time_us | 13.9 | 16.6 | 15.1 | <= 20 (stretch 10) |
 | step_settle_us | 0.43 | 0.60 | 0.33 | |
-| CPU (s), cpu_s.txt | 161.0 | 170.0 | 168.9 | 300 |
+| CPU (s), cpu_s.txt | 288 | 310 | 314 | 300 |
 
-Every point is inside its limits. The narrowest is band 3 at the top of vimon's window at ss, 7 % above 3 MHz, and
-the widest band 3 at its preset at ff, 11 % under 8 MHz. The cold start locks within the 20 µs row at every corner
-but not within the stretch row's 10 µs.
-
-Each operating point of the linear loop, from the bench's stderr in `signoff sim` runs of the same commit's
-circuits (K_I in MHz/V, bandwidth in MHz, phase margin in degrees). Only band 3 holds 6.4 GHz between the window's
-ends at ss.
+The bandwidth and phase margin rows are met at every corner. The project's own rows are not: bw_margin_lo reads
+3.25 MHz at ss (band 3 at the top of vimon's window) and bw_margin_hi 7.31 MHz at ff (band 3 at its preset), and no
+single factor on the pump's gains serves both, since ss needs ×1.013 or more and ff ×0.986 or less (failure note
+169). Each operating point, K_I in MHz/V, bandwidth in MHz and phase margin in degrees, from the same runs:
 
 | corner | point | K_I | bw | pm | f_z (MHz) |
 |---|---|---|---|---|---|
-| typ | band 3 at its preset VI | 155.9 | 5.61 | 73.2 | 0.693 |
-| typ | band 2, VI 0.63 to 0.73 V | 122.9 | 5.45 | 75.1 | 0.546 |
-| typ | band 2, VI 1.77 to 1.87 V | 61.3 | 5.13 | 78.8 | 0.273 |
-| typ | band 3, VI 0.63 to 0.73 V | 117.1 | 5.42 | 75.5 | 0.520 |
-| typ | band 3, VI 1.77 to 1.87 V | 55.2 | 5.10 | 79.2 | 0.245 |
-| ss | band 3 at its preset VI | 149.2 | 3.67 | 73.4 | 0.555 |
-| ss | band 3, VI 0.63 to 0.73 V | 119.4 | 3.55 | 75.5 | 0.444 |
-| ss | band 3, VI 1.77 to 1.87 V | 39.8 | 3.22 | 81.5 | 0.148 |
-| ff | band 3 at its preset VI | 182.1 | 7.11 | 70.9 | 0.973 |
-| ff | band 2, VI 0.63 to 0.73 V | 94.6 | 6.58 | 76.0 | 0.506 |
-| ff | band 2, VI 1.77 to 1.87 V | 102.3 | 6.63 | 75.5 | 0.547 |
-| ff | band 3, VI 0.63 to 0.73 V | 89.6 | 6.54 | 76.3 | 0.479 |
-| ff | band 3, VI 1.77 to 1.87 V | 96.3 | 6.59 | 75.9 | 0.515 |
+| typ | band 3 at its preset VI | 155.9 | 5.75 | 71.6 | 0.693 |
+| typ | band 2, VI 0.63 to 0.73 V | 122.9 | 5.58 | 73.5 | 0.546 |
+| typ | band 2, VI 1.77 to 1.87 V | 61.3 | 5.25 | 77.3 | 0.273 |
+| typ | band 3, VI 0.63 to 0.73 V | 117.1 | 5.55 | 73.9 | 0.520 |
+| typ | band 3, VI 1.77 to 1.87 V | 55.2 | 5.22 | 77.6 | 0.245 |
+| ss | band 3 at its preset VI | 149.2 | 3.71 | 71.9 | 0.554 |
+| ss | band 3, VI 0.63 to 0.73 V | 119.4 | 3.59 | 74.1 | 0.444 |
+| ss | band 3, VI 1.77 to 1.87 V | 39.8 | 3.25 | 80.1 | 0.148 |
+| ff | band 3 at its preset VI | 182.0 | 7.31 | 69.4 | 0.973 |
+| ff | band 2, VI 0.63 to 0.73 V | 94.6 | 6.75 | 74.5 | 0.506 |
+| ff | band 2, VI 1.77 to 1.87 V | 102.3 | 6.80 | 74.0 | 0.547 |
+| ff | band 3, VI 0.63 to 0.73 V | 89.6 | 6.72 | 74.8 | 0.479 |
+| ff | band 3, VI 1.77 to 1.87 V | 96.3 | 6.77 | 74.4 | 0.515 |
 
-Before R_P and C_I + C2 were scaled, the same points gave 4.39 / 2.79 / 6.23 MHz as the worst (failure note 117).
-Before this change the bench closed the loop at one point, its lock band at the crossing of 6.4 GHz, and gave
-5.11 / 3.11 / 6.67 MHz and 71.2 / 70.5 / 72.0 degrees (band 3 at typ and ss, band 2 at 1.08 V at ff). The earlier
-fit inputs at the points above give 4.59 to 5.12 MHz at typ, 2.64 to 3.09 MHz at ss and 6.42 to 7.02 MHz at ff, so
-the miss at ss comes from the new operating point, and the refit raises it from 2.64 to 2.79 MHz.
+Before the memory and the settling, the bench's continuous loop gave 5.61 / 3.22 / 7.11 MHz and 73.2 / 73.4 /
+70.9 degrees (clean-clone CI on 719e92a). With both fitted on the netlists of 9eec48c, gmpump's mirror units still
+2/2 um, the pump lagged 4.3 to 5.8 ns and the points read 5.87 to 6.41, 3.58 to 4.06 and 7.61 to 8.20 MHz, with
+66.7, 68.1 and 63.9 degrees (failure note 164). On band 3 at its preset, the memory alone lowers the bandwidth by
+1 to 2 % and raises the margin by 0.5 to 0.9 degrees, and the pump's lag of 1.3 to 2.0 ns raises the bandwidth by
+4 to 5.5 % and takes 2.0 to 2.4 degrees.
 
-The fitted values that moved, earlier fit inputs → this bench, from the runs above:
-
-| parameter | typ | ss | ff |
-|---|---|---|---|
-| sampler_a_s (V/rad) | 0.1751 → 0.1764 | 0.1125 → 0.1224 | 0.2223 → 0.2071 |
-| lockdet_a_s (V/rad) | 0.1806 → 0.1819 | 0.1169 → 0.1272 | 0.2242 → 0.2092 |
-| lockdet_v_os (V) | 0.110 → 0.111 | 0.091 → 0.072 | 0.100 → 0.094 |
-| lpf_c_p (pF) | 0.584 → 0.338 | 0.609 → 0.362 | 0.559 → 0.319 |
-| lpf_c_2 (pF) | 5.26 → 5.51 | 5.78 → 6.07 | 4.75 → 4.95 |
-| osc_k_i (MHz/V) | 155.3 → 155.9 | 152.9 → 149.2 | 127.2 → 182.0 |
-| osc_k_vreg (MHz/V) | −167.7 → −167.9 | −162.0 → −158.2 | −124.3 → −202.5 |
-| osc_vi_lock (V), osc_band_lock | 1.3240 → 1.3243, 3 | 1.1049 → 1.1045, 3 | 1.0791 on 2 → 1.6232 on 3 |
-
-The smaller C_P moves the ripple pole up, so the margin rises some 2 degrees and the closed loop peaks less: at typ
-the bandwidth at band 3's preset falls from 5.11 to 4.90 MHz with A_s 0.7 % higher. The supply-jitter estimate at
-ff falls from 0.61 to 0.06 ps because K_I at band 3's 1.61 V nearly cancels K_VREG there.
-
+## Scenarios
 ## Scenarios
 
 Each scenario is one run of `model/sv/tally_scenarios.sv` (`+scenario=NAME`) around the logic
@@ -297,20 +344,36 @@ The preset is taken from the run:
 | error_deg | deg | the run's error at its first edge in SS mode, which the model's first edge takes |
 | ferr_hz | Hz | the tank's frequency less 6.4 GHz with VP and VI at the preset |
 | vp_v, vi_v | V | VP and VI at the start; VC starts at VI, since BYP shorts R_Z |
+| vb_v, vreg_v | V | lpf's VB node and VREG at the run's operating point, where the pump is off |
 
 The oscillator is linearised at the preset: f = 6.4 GHz + ferr + K_I (VI − vi_v) + K_P (VP − vp_v), so the model
-starts at the run's own free-running error and moves by the fitted gains. The held sample before the first edge is
-the one that holds VP at vp_v. The run's edges must be numbered from 0, lie one reference period apart within 2 %,
+starts at the run's own free-running error and moves by the fitted gains. V_B and VREG are the run's own, since the
+lpf deck's V_B is that of a 2.5 V supply and 11 mV of V_B is 6 degrees of sampled error (failure note 167). The held
+sample before the first edge is the one that holds VP at vp_v, and the pump's mirrors have settled on it. The run's edges must be numbered from 0, lie one reference period apart within 2 %,
 alternate between the banks and begin with the preset's error; anything else, a missing parameter or a model run
 that stops fails the comparison.
 
-model_err_pct is 100 · rms(e_run − e_model) / |e_0| over the run's edges, with e_0 the preset's error.
+model_err_pct is 100 · rms(e_run − e_model) / |e_0| over the run's edges, with e_0 the preset's error. Beside it
+the bench prints the final offset, the mean of e_model − e_run over the run's last five edges.
 
 The plant's values come from the model bench's own loop fits at the corner (`model.loop_fits`), run by
 `match.fit_params` in a folder of its own at the preset deck's operating point: the varactors on VP and VI, the
-gmpump sweeps (G_P and G_I at every trim), the lpf impedance deck (R_P and C_P), the filter's AC deck (C_I, C2, R_Z,
-V_B) and the phase scan at the preset deck's swing (A_s). K_P and K_I are the loop bench's own band decks on the band
-the loop runs.
+gmpump sweeps (G_P and G_I at every trim), the lpf impedance deck (R_P and C_P), the filter's AC deck (C_I, C2, R_Z),
+the phase scan at the preset deck's swing (A_s), the memory deck and the settling deck. K_P and K_I are the loop
+bench's own band decks on the band the loop runs.
+
+### The transistors' own loop gains
+
+The settling run's 81 sampled errors identify the gains that the transistor loop has. `match.fit_scales` runs the
+sampled loop's exact solution (`linear_loop.trajectory`, the same plant as the Icarus testbench to 0.3 % of the
+preset) from the run's preset with G_P and G_I each multiplied by a factor, and finds the two factors that leave the
+least squared difference to the run's errors (Levenberg-Marquardt from 1, 2 parameters). It fails when the fit does
+not converge, leaves ×0.1 to ×10, or the run cannot tell the two paths apart. `settle_bw_mhz` is the sampled loop's
+bandwidth with the fitted gains on band 3 at its preset, which the project's row settle_bw holds within 3 to 8 MHz.
+
+The ten-cycle run's VP and VI ratios are read the same way on the model's sampled loop from the run's preset,
+with the pump's settling and without, which separates what the settling explains from what the DC fits leave
+(`ten_model_vp_ratio`, `ten_model_vi_ratio`; failure note 166).
 
 The model's VP and VI are read as the loop bench reads the run's, so a slope of VP against the error can be fitted
 to both in the same way. The ten-cycle run's VP slope is not A_s·G_P·R_P (failure note 125): in ten cycles the
