@@ -476,7 +476,11 @@ def memory_share(samples, kick, least=MEMORY_LEAST_STEP):
 SETTLE_STEP_V = 0.05
 SETTLE_KICK_EDGE = 4
 SETTLE_HOLDS = 7
-SETTLE_FLAT = 0.01
+# The last hold may still move by a tenth of the settled value, and its distance to it may keep up to SETTLE_RATIO of
+# itself from one hold to the next (a pole of 22 ns): the tail is extrapolated from the last three holds, and a filter slipped to
+# five times its R_P (lpf_rp_length_slip) leaves VP some 6 % from settled after seven holds.
+SETTLE_FLAT = 0.1
+SETTLE_RATIO = 0.8
 SETTLE_MAX_STEP = 25e-12
 # refbuf's toggle flop starts in the state whose first REF edge makes CKS0 fall, so that bank A samples on even
 # edges as in the lockdet decks.
@@ -529,15 +533,18 @@ def mean_delay(times, response, start, stop, hold=lockdet.T_REF):
     """The mean delay (s) of a step response from start: the integral of 1 - response / settled, and the settled
     value. The means over the last three holds give the settled value and the tail beyond stop, for a slowest pole
     that shrinks the response's distance to it by the same ratio each hold (each hold carries the same switching
-    ripple). Fails on a response whose last two holds differ by more than SETTLE_FLAT, which is still moving."""
+    ripple). Fails on a response that is still moving: its last two holds differ by more than SETTLE_FLAT of the
+    settled value, or its distance to it keeps SETTLE_RATIO of itself or more from one hold to the next."""
     if not start < stop - 3 * hold or times[0] > start or times[-1] < stop * 0.999:
         raise sim.SimulationError("settling: the step at %.4g s and three holds to %.4g s are not in the run"
                                   % (start, stop))
     means = [measure.average(times, response, stop - k * hold, stop - (k - 1) * hold) for k in (3, 2, 1)]
     first, second = means[1] - means[0], means[2] - means[1]
     ratio = second / first if first != 0 else 0.0
-    if not 0 < ratio < 1:
-        ratio = 0.0
+    if ratio >= SETTLE_RATIO:
+        raise sim.SimulationError("settling: the last holds' means %s close in by only %.2f a hold, still moving"
+                                  % (", ".join("%.4g" % mean for mean in means), ratio))
+    ratio = max(ratio, 0.0)
     settled = means[2] + second * ratio / (1 - ratio)
     if settled == 0 or abs(second) > SETTLE_FLAT * abs(settled):
         raise sim.SimulationError("settling: the last two holds' means %.4g and %.4g differ, still moving"

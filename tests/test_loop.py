@@ -370,7 +370,7 @@ def test_preset_of_takes_v_b_and_vreg_at_the_operating_point():
     assert (found["vb_v"], found["vreg_v"], found["vp_v"], found["vi_v"]) == (1.2611, 2.5222, 1.261, 1.32)
     start = loop.model_preset(found, BAND)
     assert start["vb_v"] == 1.2611 and start["vreg_v"] == 2.5222
-    # VP 0 V from VREG / 2 at the start: no move of the free-running error; 10 mV up: K_P times it.
+    # VP 0.1 mV under VREG / 2 at the start moves the free-running error by K_P times that.
     assert start["ferr_hz"] == pytest.approx(2e5 + 40e6 * (1.261 - 1.2611))
     with pytest.raises(KeyError):
         loop.preset_of({key: value for key, value in waves.items() if key != "vb"}, [41.0], 2e5)

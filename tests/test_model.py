@@ -977,9 +977,18 @@ def test_mean_delay_of_one_and_two_poles():
     assert model.mean_delay(times, slower, 5e-9, 49e-9)[0] == pytest.approx(4e-9, rel=5e-3)
 
 
+def test_mean_delay_of_a_slow_pole_from_its_extrapolated_tail():
+    """A pole of 12 ns, as VP's with R_P five times its size, is still 6 % from settled after seven holds."""
+    times = [k * 10e-12 for k in range(4000)]
+    slow = [1 - math.exp(-t / 12e-9) for t in times]
+    delay, settled = model.mean_delay(times, slow, 0.0, 35e-9)
+    assert delay == pytest.approx(12e-9, rel=0.01)
+    assert settled == pytest.approx(1.0, rel=0.005)
+
+
 def test_mean_delay_still_moving_or_outside_the_run_fails():
     times = [k * 10e-12 for k in range(3000)]
-    slow = [1 - math.exp(-t / 20e-9) for t in times]
+    slow = [1 - math.exp(-t / 60e-9) for t in times]
     with pytest.raises(sim.SimulationError, match="still moving"):
         model.mean_delay(times, slow, 0.0, 29e-9)
     with pytest.raises(sim.SimulationError):
