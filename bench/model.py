@@ -540,7 +540,8 @@ def mean_delay(times, response, start, stop, hold=lockdet.T_REF):
                                   % (start, stop))
     means = [measure.average(times, response, stop - k * hold, stop - (k - 1) * hold) for k in (3, 2, 1)]
     first, second = means[1] - means[0], means[2] - means[1]
-    ratio = second / first if first != 0 else 0.0
+    # A response already flat to a thousandth has no tail to extrapolate, and its ratio is noise.
+    ratio = second / first if abs(first) > 1e-3 * abs(means[2]) else 0.0
     if ratio >= SETTLE_RATIO:
         raise sim.SimulationError("settling: the last holds' means %s close in by only %.2f a hold, still moving"
                                   % (", ".join("%.4g" % mean for mean in means), ratio))

@@ -986,6 +986,15 @@ def test_mean_delay_of_a_slow_pole_from_its_extrapolated_tail():
     assert settled == pytest.approx(1.0, rel=0.005)
 
 
+def test_mean_delay_of_a_settled_response_with_noise_on_its_last_holds():
+    times = [k * 10e-12 for k in range(4000)]
+    # A creep of a millionth, growing hold by hold, as a settled probe current's last digits wander.
+    fast = [1 - math.exp(-t / 1.5e-9) + 1e-6 * max(0.0, (t - 20e-9) / 5e-9) ** 2 for t in times]
+    delay, settled = model.mean_delay(times, fast, 0.0, 35e-9)
+    assert delay == pytest.approx(1.5e-9, rel=0.01)
+    assert settled == pytest.approx(1.0, rel=1e-4)
+
+
 def test_mean_delay_still_moving_or_outside_the_run_fails():
     times = [k * 10e-12 for k in range(3000)]
     slow = [1 - math.exp(-t / 60e-9) for t in times]
