@@ -375,6 +375,20 @@ The ten-cycle run's VP and VI ratios are read the same way on the model's sample
 with the pump's settling and without, which separates what the settling explains from what the DC fits leave
 (`ten_model_vp_ratio`, `ten_model_vi_ratio`; failure note 166).
 
+The loop bench at ss on 1453a51's netlists (`signoff sim`, schematic; typ and ff were not run with this version):
+
+| figure | ten-cycle run | settling run |
+|---|---|---|
+| model_err_pct | 9.4 % | 5.8 % |
+| final offset, model less run | +4.52 deg | −3.94 deg |
+| VP and VI ratios, run | 0.874, 0.540 | |
+| VP and VI ratios, the model's loop from the run's preset | 0.968, 1.042 | |
+| G_P and G_I factors, rms left | | × 1.173, × 0.443, 1.44 deg |
+| settle_bw_mhz, settle_pm_deg | | 4.03 MHz, 78.2 deg |
+
+The model's error at ss is mostly its A_s, 0.122 V/rad at the scan's rising zero where the run's samples give some
+0.15 V/rad at the falling zero the loop locks on (failure note 166).
+
 The model's VP and VI are read as the loop bench reads the run's, so a slope of VP against the error can be fitted
 to both in the same way. The ten-cycle run's VP slope is not A_s·G_P·R_P (failure note 125): in ten cycles the
 filter's pole and the pump's turn-on kick set most of it.

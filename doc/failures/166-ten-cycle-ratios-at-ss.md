@@ -30,8 +30,18 @@ held common mode (0.50 to 0.58 V against the decks' 0.6 V), and VREG's dip and o
 2.514 and 2.521 V at 0, 2 and 30 ns in the settling run at ss), which the pump's VREG-referred mirrors see as a gate
 step.
 
-**Fix.** None yet. The next step is the settling deck at the loop's own operating point (IB4 from bgr, the held
-common mode of sspd, VI at the preset), which would show whether the DC fit at the decks' bias is what the loop
-misses.
+The same run shows the model's A_s low at ss. The loop locks on the held sample's falling zero (its slope against
+the phase is negative), where the run's samples give 0.147 V/rad between errors of 8 and 27 degrees on either bank
+and 0.168 V/rad over the whole run, against the scan's 0.122 V/rad at the rising zero with 5 fF on the held nodes.
+The sampled loop's exact solution from the ten-cycle run's preset leaves 9.2 % of the preset against the run
+(model_err_pct 9.4 % in Icarus) with A_s as fitted, and 6.5, 4.0 and 2.2 % with A_s ×1.1, ×1.2 and ×1.3 (hand run
+of `linear_loop.trajectory` on the bench's plant file). The settling run's G_P × 1.17 says the same of the P path's
+product. With A_s ×1.2 every ss point's bandwidth rises by 20 to 23 %, so the model bench's figures at ss are
+low by about that.
+
+**Fix.** None yet. The next steps are A_s at the zero the loop locks on, with gmpump on the held nodes (the memory
+deck's kick gives the local slope there), and the settling deck at the loop's own operating point (IB4 from bgr,
+the held common mode of sspd, VI at the preset), which would show whether the DC fit at the decks' bias is what the
+I path misses in the loop.
 
 **Shown by.** The loop bench at ss (`ten_vp_ratio`, `ten_vi_ratio`, `ten_model_vp_ratio`, `ten_model_vi_ratio`).
