@@ -2,7 +2,9 @@
 
 import hashlib
 import os
+import re
 import subprocess
+import types
 
 import sim
 
@@ -39,6 +41,191 @@ def subckt_text(netlist, name, repeats=False):
 def without_includes(text):
     """A deck's text without its .include lines, whose paths name the run's folder."""
     return "".join(line + "\n" for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
+# CORNER, KIT AND SIMULATOR
+# A corner's header names the kit's model files and may name the run's own folder, which differs between a sweep run
+# and a CI run of the same corner. Paths are therefore written with these labels before a text is summed, and the
+# files they reach are summed by their contents.
+CORNER_SUMS = ("header", "models", "simulator")
+RUN_LABEL = "<run>"
+KIT_LABEL = "<kit>"
+PROJECT_LABEL = "<project>"
+REFERENCE = re.compile(r"^\s*\.(lib|include|inc)\s+(\S+)(?:\s+(\S+))?", re.IGNORECASE)
+STARTUP_MODEL = re.compile(r"^\s*osdi\s+(\S+)", re.IGNORECASE)
+
+
+def run_places(corner):
+    """(folder, label) pairs of the run's folders, the kit and the project, longest first. The run's tree is the
+    folder that holds both the bench's run folder and the start-up folder that signoff writes."""
+    places = [(sim.ROOT, PROJECT_LABEL)]
+    kit = os.environ.get("PDK_ROOT")
+    if kit:
+        places.append((kit, KIT_LABEL))
+    folders = [corner.folder, os.path.dirname(corner.header), os.path.dirname(corner.netlist)]
+    startup = os.environ.get("SPICE_USERINIT_DIR")
+    if startup:
+        folders.append(startup)
+        tree = os.path.commonpath([os.path.abspath(corner.folder), os.path.abspath(startup)])
+        if not any(os.path.commonpath([tree, os.path.abspath(other)]) == tree for other, _ in places):
+            folders.append(tree)
+    places += [(folder, RUN_LABEL) for folder in folders]
+    labels = {}
+    for folder, label in places:
+        labels.setdefault(os.path.normpath(os.path.abspath(folder)), label)
+    return sorted(labels.items(), key=lambda place: (-len(place[0]), place[0]))
+
+
+def normalised(text, places):
+    """text with every path under one of places written from its label."""
+    for folder, label in places:
+        text = re.sub(re.escape(folder) + r"(?=[/\s'\")]|$)", label, text, flags=re.MULTILINE)
+    return text
+
+
+def unquoted(word):
+    return word[1:-1] if len(word) > 1 and word[0] == word[-1] and word[0] in "'\"" else word
+
+
+def references(text):
+    """(kind, path, section) of each .lib, .include and .inc line that names a file; a .lib line of one word opens a
+    section and names none."""
+    found = []
+    for line in text.splitlines():
+        match = REFERENCE.match(line)
+        if not match:
+            continue
+        kind, path, section = match.group(1).lower(), unquoted(match.group(2)), match.group(3)
+        if kind == "lib" and section is None:
+            continue
+        found.append(("include" if kind == "inc" else kind, path, section))
+    return found
+
+
+def read_text(path, where):
+    if not os.path.isfile(path):
+        raise sim.SimulationError("%s: no file %s" % (where, path))
+    with open(path, errors="replace") as handle:
+        return handle.read()
+
+
+def library_section(text, section, path):
+    """The lines of a .lib file's section, from its .lib line to its .endl."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib" and words[1].lower() == section.lower():
+            inside = True
+        elif inside and words and words[0].lower() == ".endl":
+            return "\n".join(lines) + "\n"
+        elif inside:
+            lines.append(line)
+    raise sim.SimulationError("%s has no section %s" % (path, section))
+
+
+def header_text(path, places, within=()):
+    """A corner header's text with each file that it includes written out in place, every path from its label."""
+    if path in within:
+        raise sim.SimulationError("corner header: %s includes itself" % path)
+    out = []
+    for line in read_text(path, "corner header").splitlines():
+        out.append(normalised(line.rstrip(), places))
+        match = REFERENCE.match(line)
+        if match and match.group(1).lower() in ("include", "inc"):
+            included = os.path.normpath(os.path.join(os.path.dirname(path), unquoted(match.group(2))))
+            out.append(header_text(included, places, within + (path,)).rstrip("\n"))
+    return "\n".join(out) + "\n"
+
+
+def model_files(path):
+    """Every file that a header loads, in the order first reached: each .lib file with what its section includes,
+    each included file with what it includes."""
+    found, visited = [], set()
+
+    def visit(text, folder):
+        for kind, name, section in references(text):
+            target = os.path.normpath(os.path.join(folder, name))
+            if (target, section) in visited:
+                continue
+            visited.add((target, section))
+            body = read_text(target, "model file")
+            if target not in found:
+                found.append(target)
+            visit(library_section(body, section, target) if kind == "lib" else body, os.path.dirname(target))
+
+    visit(read_text(path, "corner header"), os.path.dirname(path))
+    return found
+
+
+def contents_text(paths, places):
+    """One line a file: its path from its label and the sha256 of its bytes."""
+    lines = []
+    for path in paths:
+        if not os.path.isfile(path):
+            raise sim.SimulationError("no file %s" % path)
+        with open(path, "rb") as handle:
+            lines.append("%s %s" % (normalised(path, places), hashlib.sha256(handle.read()).hexdigest()))
+    return "".join(line + "\n" for line in lines)
+
+
+def simulator_text(places):
+    """ngspice's version text, signoff's start-up file and the contents of each compiled model it loads."""
+    startup = os.environ.get("SPICE_USERINIT_DIR")
+    if not startup:
+        raise sim.SimulationError("SPICE_USERINIT_DIR unset: no start-up file to record (run through signoff)")
+    init = read_text(os.path.join(startup, ".spiceinit"), "start-up file")
+    try:
+        version = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.SubprocessError) as error:
+        raise sim.SimulationError("ngspice --version: %s" % error)
+    if version.returncode != 0 or "ngspice" not in version.stdout:
+        raise sim.SimulationError("ngspice --version gave exit %d and no version" % version.returncode)
+    models = [os.path.expandvars(unquoted(match.group(1))) for match in map(STARTUP_MODEL.match, init.splitlines())
+              if match]
+    if not models:
+        raise sim.SimulationError("the start-up file loads no compiled model")
+    return version.stdout + normalised(init, places) + contents_text(models, places)
+
+
+def corner_sums(corner):
+    """sha256 of the corner's header read through its includes, of the kit's model files that it loads and of the
+    simulator with its start-up file."""
+    places = run_places(corner)
+    return {"header": sha256(header_text(corner.header, places)),
+            "models": sha256(contents_text(model_files(corner.header), places)),
+            "simulator": sha256(simulator_text(places))}
+
+
+# CONSTANTS
+def canonical(value, name):
+    """A constant's value as text that is the same in every run: sets sorted, containers written out."""
+    if value is None or isinstance(value, (bool, int, float, str)):
+        return repr(value)
+    if isinstance(value, (tuple, list)):
+        inner = ", ".join(canonical(item, name) for item in value)
+        return "(%s)" % inner if isinstance(value, tuple) else "[%s]" % inner
+    if isinstance(value, dict):
+        return "{%s}" % ", ".join("%s: %s" % (canonical(key, name), canonical(item, name))
+                                  for key, item in value.items())
+    if isinstance(value, (set, frozenset)):
+        return "{%s}" % ", ".join(sorted(canonical(item, name) for item in value))
+    raise sim.SimulationError("constant %s is a %s, which a record cannot sum" % (name, type(value).__name__))
+
+
+def constants_text(module, label, names=None, leave_out=()):
+    """`label.name = value` of a module's constants (names in capitals), or of names alone. The record's own
+    plumbing (its path, its note and its table heads, named RECORD* and *_HEAD) is left out, so that rewording a note
+    or a head leaves the figures current."""
+    space = vars(module)
+    if names is None:
+        names = [name for name, value in space.items()
+                 if re.fullmatch(r"[A-Z][A-Z0-9_]*", name) and not isinstance(value, (types.ModuleType, type))
+                 and not callable(value) and not name.startswith("RECORD") and not name.endswith("_HEAD")
+                 and name not in leave_out]
+    missing = [name for name in names if name not in space]
+    if missing:
+        raise sim.SimulationError("%s has no constant %s" % (module.__name__, ", ".join(missing)))
+    return "".join("%s.%s = %s\n" % (label, name, canonical(space[name], name)) for name in sorted(names))
 
 
 def table_rows(lines, head, where):
