@@ -24,10 +24,11 @@ up to 6 us long; the helper loop crosses over near 0.5 MHz.
 
 Sweep and CI: the sweep (`make fllacq-sweep CORNER=typ`, --run sweep) finds the band, fits it and runs both sides,
 each with the bench's deck and with the deck used before (100 ps, trtol 7), and writes doc/fllacq-sweep.md: the
-sha256 of the covered blocks (pfd, fllpump, lpf and the oscillator decks' blocks) and of the deck code (the
-acquisition deck, the band's fit decks and the stand-in), every run's figures, how far the bench's deck moved them
-and f(VI(t)) from the reference deck's, and the side whose bench deck settles later. CI (--run ci, the default)
-fails unless the netlist and the deck code still match that record and both of its bench-deck runs met the rows;
+sha256 of the covered blocks (pfd, fllpump, lpf and the oscillator decks' blocks), of the deck code (the
+acquisition deck, the band's fit decks and the stand-in), of the constants and of the corner's header, the kit's
+models and the simulator (record.corner_sums), every run's figures, how far the bench's deck moved them and
+f(VI(t)) from the reference deck's, and the side whose bench deck settles later. CI (--run ci, the default) fails
+unless every sum still matches that record and both of its bench-deck runs met the rows;
 it then fits the recorded band from its own five decks and runs that one side. Each side's run costs about as much
 as the other, so CI runs the one of the two that bounds fll_settle. CI's bench took 366.8 and 328.2 CPU s at typ in
 two runs beside other benches, against 746.9 s for both sides with trtol 7, and is still over its 300 s (failure
@@ -75,11 +76,11 @@ SIDES = (("above", 1), ("below", -1))
 LDO_LOAD = "".join("XCO%d vreg 0 cap_cmim w=183u l=183u\n" % k for k in range(1, 9))
 
 COVERED = ("pfd", "fllpump", "lpf", "coil_pi", "vco", "vcobuf", "sspd", "div2q", "spinebuf", "div2h")
-DECKS = ("acquisition", "fit", "vcodiv")
+DECKS = ("acquisition", "fit", "vcodiv", "constants")
 STAND_IN = "model/spice/vcodiv.spice"
 RECORD = os.path.join(sim.ROOT, "doc", "fllacq-sweep.md")
 RECORD_FILES = (["analog/%s.spice" % name for name in COVERED] + [STAND_IN] +
-                ["bench/fllacq.py", "bench/vco.py", "bench/measure.py", "bench/sim.py"])
+                ["bench/%s.py" % name for name in ("fllacq", "vco", "measure", "record", "sim")])
 
 
 # FIT
@@ -290,14 +291,17 @@ def slower_side(runs):
 
 # SWEEP RECORD
 def deck_code(corner, band):
-    """The canonical text of the acquisition deck (fixed fit and start), of the band's fit decks and of the
-    stand-in."""
+    """The canonical text of the acquisition deck (fixed fit and start), of the band's fit decks, of the stand-in
+    and of the constants that the recorded figures depend on (this bench's and the vco bench's, whose decks and
+    measures give the fit)."""
     acquisition = record.without_includes(acquisition_deck(corner, (6.4e9, 160e6, 0.0, 0.0), 1.0))
-    fit = "".join(record.without_includes(vco.oscillator_deck(corner, band, [(vi, vco.VP_QUIESCENT)], vco.SOLVER_SETTINGS[0]))
-                  for vi in GRID)
+    fit = "".join(record.without_includes(vco.oscillator_deck(corner, band, [(vi, vco.VP_QUIESCENT)],
+                                                              vco.SOLVER_SETTINGS[0])) for vi in GRID)
     with open(os.path.join(sim.ROOT, STAND_IN)) as handle:
         stand_in = handle.read()
-    return {"acquisition": acquisition, "fit": fit, "vcodiv": stand_in}
+    constants = (record.constants_text(sys.modules[__name__], "fllacq") +
+                 record.constants_text(vco, "vco", leave_out=("SETTINGS_ORDER",)))
+    return {"acquisition": acquisition, "fit": fit, "vcodiv": stand_in, "constants": constants}
 
 
 def netlist_sums(netlist, decks):
@@ -311,7 +315,7 @@ def check_sums(recorded, current, corner_name):
     record.check_sums(recorded, current, "fllacq", corner_name)
 
 
-SUMS_HEAD = "| netlist or deck | sha256 |"
+SUMS_HEAD = "| netlist, deck or file | sha256 |"
 FIT_HEAD = "| band | " + " | ".join("f at VI %.3f V (GHz)" % vi for vi in GRID) + " | slope at 6.4 GHz (MHz/V) |"
 RUNS_HEAD = ("| side | deck | step limit (ps) | trtol | VI start (V) | settled (us) | mean error (MHz) | CPU (s) | "
              "Newton iterations | row |")
@@ -331,9 +335,17 @@ and its mean error over the last microsecond is under 1 MHz. The moved figures a
 reference deck's from the same side, and the f differences compare f(VI(t)) of the two runs over the whole run and
 over its last microsecond.
 
-CI's fllacq bench runs the side whose bench deck settles later, and fails when a bench deck's run of the record
-missed or failed, or when the sha256 of a covered block in its netlist, or of a deck's code, differs from the
-corner's record here.
+CI's fllacq bench runs the side whose bench deck settles later. It fails when a bench deck's run of the record
+missed or failed, or when a sha256 sum of the corner's section differs from its own run. The sums cover:
+- the netlists of pfd, fllpump and lpf, and of the oscillator decks' blocks (coil_pi, vco, vcobuf, sspd, div2q,
+  spinebuf and div2h), which set the stand-in's f(VI);
+- the acquisition deck's code for a fixed fit and start, the fit decks' code on the recorded band and the stand-in
+  (vcodiv);
+- the constants of the fllacq bench (offset, band, limits, run length, fit grid, step and trtol settings, sides) and
+  of the vco bench, leaving out the record's own path, note and table heads;
+- the corner's header with the files it includes, every path written from a label so that runs in different
+  folders agree, the kit's model files that it loads (their contents), and ngspice's version with signoff's
+  start-up file and the compiled models that it loads.
 """
 DECK_LABELS = ("bench", "reference")
 
@@ -348,7 +360,7 @@ def render_section(corner_name, commit, changed, sums, band, freqs, slope, runs,
     if changed:
         where += " The run had uncommitted changes to %s." % ", ".join(changed)
     lines += [where, "", SUMS_HEAD, "|---|---|"]
-    lines += ["| %s | %s |" % (name, sums[name]) for name in COVERED + DECKS]
+    lines += ["| %s | %s |" % (name, sums[name]) for name in COVERED + DECKS + record.CORNER_SUMS]
     lines += ["", FIT_HEAD, "|---" * (len(GRID) + 2) + "|"]
     lines += ["| %d | %s | %.2f |" % (band, " | ".join("%.4f" % (f / 1e9) for f in freqs), slope / 1e6)]
     lines += ["", RUNS_HEAD, "|---|---|---|---|---|---|---|---|---|---|"]
@@ -378,7 +390,7 @@ def parse_section(lines, corner_name):
     """The sha256 sums, the band and CI's side of one corner's section; fails where a bench deck's run missed or
     failed."""
     where = "fllacq sweep record at %s" % corner_name
-    sums = record.read_sums(lines, SUMS_HEAD, COVERED + DECKS, where)
+    sums = record.read_sums(lines, SUMS_HEAD, COVERED + DECKS + record.CORNER_SUMS, where)
     rows = record.table_rows(lines, FIT_HEAD, where)
     if len(rows) != 1 or not rows[0][0].isdigit() or not 0 <= int(rows[0][0]) < vco.BANDS:
         raise sim.SimulationError("%s: garbled fit row %s" % (where, rows))
@@ -424,8 +436,11 @@ def write_record(path, corner_name, section):
 
 
 def current_sums(corner, band):
+    """Every sum of the record, as this run gives it."""
     with open(corner.netlist) as handle:
-        return netlist_sums(handle.read(), deck_code(corner, band))
+        sums = netlist_sums(handle.read(), deck_code(corner, band))
+    sums.update(record.corner_sums(corner))
+    return sums
 
 
 # RUNS

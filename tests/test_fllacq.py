@@ -9,12 +9,14 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import fllacq  # noqa: E402
 import record  # noqa: E402
 import sim  # noqa: E402
+from fake_run import run  # noqa: E402
 
 CORNER = types.SimpleNamespace(name="typ", vdd=1.2, vddh=3.3, folder="/nowhere", header="/nowhere/h",
                                netlist="/nowhere/n")
 LINEAR = (6.4e9, 160e6, 0.0, 0.0)
 NETLIST = "".join(".subckt %s A B\nC1 A B 1f   \n.ends %s\n" % (name, name) for name in fllacq.COVERED)
-DECKS = {"acquisition": "deck one\n", "fit": "deck two\n", "vcodiv": "stand-in\n"}
+DECKS = {"acquisition": "deck one\n", "fit": "deck two\n", "vcodiv": "stand-in\n", "constants": "fllacq.X = 1\n"}
+CORNER_SUMS = {name: record.sha256(name) for name in record.CORNER_SUMS}
 
 
 # FIT
@@ -139,10 +141,15 @@ def test_subckt_text_with_repeats_missing_or_unended_fails():
 def test_netlist_sums_follow_one_block_and_each_deck():
     sums = fllacq.netlist_sums(NETLIST, DECKS)
     assert set(sums) == set(fllacq.COVERED) | set(fllacq.DECKS)
-    moved = fllacq.netlist_sums(NETLIST.replace(".subckt lpf A B\nC1 A B 1f", ".subckt lpf A B\nC1 A B 2f"), DECKS)
-    assert [name for name in sums if sums[name] != moved[name]] == ["lpf"]
-    other = fllacq.netlist_sums(NETLIST, dict(DECKS, fit="deck three\n"))
-    assert [name for name in sums if sums[name] != other[name]] == ["fit"]
+    for name in ("lpf", "vco"):
+        moved = fllacq.netlist_sums(NETLIST.replace(".subckt %s A B\nC1 A B 1f" % name,
+                                                    ".subckt %s A B\nC1 A B 2f" % name), DECKS)
+        assert [key for key in sums if sums[key] != moved[key]] == [name]
+        with pytest.raises(sim.SimulationError, match="%s no longer match" % name):
+            fllacq.check_sums(sums, moved, "typ")
+    for name in fllacq.DECKS:
+        other = fllacq.netlist_sums(NETLIST, dict(DECKS, **{name: "other\n"}))
+        assert [key for key in sums if sums[key] != other[key]] == [name]
 
 
 def test_check_sums_pass_on_a_match_and_name_what_differs():
@@ -169,8 +176,37 @@ def test_deck_code_has_no_include_and_follows_the_step(monkeypatch):
             assert fllacq.deck_code(CORNER, 3)["acquisition"] != decks["acquisition"]
 
 
-def section(runs=None, ci_side=("below", 3.164), corner_name="typ"):
-    sums = fllacq.netlist_sums(NETLIST, DECKS)
+@pytest.mark.parametrize("module, name, value", [
+    ("fllacq", "OFFSET_HZ", 40e6),
+    ("fllacq", "BAND_HZ", 2e6),
+    ("fllacq", "SETTLE_LIMIT_S", 6e-6),
+    ("fllacq", "MEAN_US", 0.5),
+    ("fllacq", "REFERENCE", (100, 10)),
+    ("fllacq", "SIDES", (("below", -1), ("above", 1))),
+    ("fllacq", "GRID", [0.5, 0.9, 1.25, 1.6, 2.0]),
+    ("vco", "VI_HIGH", 1.9),
+])
+def test_a_changed_sweep_constant_fails_the_check(monkeypatch, module, name, value):
+    netlist = fllacq.netlist_sums(NETLIST, DECKS)
+    before = dict(netlist, constants=record.sha256(fllacq.deck_code(CORNER, 3)["constants"]))
+    monkeypatch.setattr({"fllacq": fllacq, "vco": fllacq.vco}[module], name, value)
+    after = dict(netlist, constants=record.sha256(fllacq.deck_code(CORNER, 3)["constants"]))
+    assert [key for key in before if before[key] != after[key]] == ["constants"]
+    with pytest.raises(sim.SimulationError, match="constants no longer match"):
+        fllacq.check_sums(before, after, "typ")
+
+
+def test_constants_leave_out_the_record_and_the_vco_bench_cache(monkeypatch):
+    before = fllacq.deck_code(CORNER, 3)["constants"]
+    assert "fllacq.OFFSET_HZ = 50000000.0\n" in before and "vco.VI_LOW = 0.5\n" in before
+    assert "RECORD" not in before and "_HEAD" not in before and "SETTINGS_ORDER" not in before
+    monkeypatch.setattr(fllacq, "RECORD_NOTE", "# another note")
+    monkeypatch.setitem(fllacq.vco.SETTINGS_ORDER, "typ", ("sparse",))
+    assert fllacq.deck_code(CORNER, 3)["constants"] == before
+
+
+def section(runs=None, ci_side=("below", 3.164), corner_name="typ", sums=None):
+    sums = sums or dict(fllacq.netlist_sums(NETLIST, DECKS), **CORNER_SUMS)
     bench, reference = fllacq.bench_settings(), fllacq.REFERENCE
     if runs is None:
         runs = [("above", "bench", bench, 1.6436, 2.956e-6, 0.0007e6, 300.0, 390000),
@@ -261,6 +297,10 @@ def test_record_with_a_failed_or_missed_run_fails(tmp_path):
     ("| below | 3.164 |\n", ""),
     (fllacq.CI_HEAD + "\n|---|---|", fllacq.CI_HEAD),
     (fllacq.SUMS_HEAD, "| netlist | checksum |"),
+    ("| constants | ", "| constant | "),
+    ("| header | ", "| header | 1"),
+    ("| models | ", "| models | 0"),
+    ("| simulator | ", "| ngspice | "),
 ])
 def test_record_garbled_section_fails(tmp_path, old, new):
     path = str(tmp_path / "record.md")
@@ -278,3 +318,26 @@ def test_the_committed_record_reads():
     assert record["side"] in dict(fllacq.SIDES)
     assert 0 <= record["band"] < 8
 
+
+# THE CHECK ON A RUN
+def test_check_passes_an_unchanged_run_in_another_folder_and_fails_each_change(tmp_path, place, monkeypatch):
+    path = str(tmp_path / "record.md")
+    sweep = place(run(str(tmp_path), "fllacq-sweep-typ", "tt", 27, "typ", NETLIST))
+    sums = fllacq.current_sums(sweep, 3)
+    assert set(sums) == set(fllacq.COVERED + fllacq.DECKS + record.CORNER_SUMS)
+    fllacq.write_record(path, "typ", section(sums=sums)[1])
+    recorded = fllacq.read_record(path, "typ")
+    assert recorded["band"] == 3
+    ci = place(run(str(tmp_path), "tally-lock", "tt", 27, "typ", NETLIST))
+    fllacq.check_sums(recorded["sums"], fllacq.current_sums(ci, 3), "typ")
+
+    hot = place(run(str(tmp_path), "hot", "tt", 125, "typ", NETLIST))
+    with pytest.raises(sim.SimulationError, match="header no longer match"):
+        fllacq.check_sums(recorded["sums"], fllacq.current_sums(hot, 3), "typ")
+    oscillator = NETLIST.replace(".subckt vco A B\nC1 A B 1f", ".subckt vco A B\nC1 A B 1.1f")
+    with pytest.raises(sim.SimulationError, match="vco no longer match"):
+        fllacq.check_sums(recorded["sums"], fllacq.current_sums(place(run(str(tmp_path), "vco", "tt", 27, "typ",
+                                                                           oscillator)), 3), "typ")
+    monkeypatch.setattr(fllacq, "OFFSET_HZ", 40e6)
+    with pytest.raises(sim.SimulationError, match="constants no longer match"):
+        fllacq.check_sums(recorded["sums"], fllacq.current_sums(ci, 3), "typ")
