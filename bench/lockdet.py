@@ -1,23 +1,26 @@
 """lockdet bench: the lock detector and the reference-loss detector on transistors at one corner.
 
-Transistors: vcobuf from a tank at the vco bench's swing into sspd and lockdet, refbuf from REF's 50 ohm source, and
+Transistors: vcobuf from a tank at its swing in lock into sspd and lockdet, refbuf from REF's 50 ohm source, and
 refdet on CKR in the loss decks. Every 6.4 GHz deck runs on a fixed step of T_vco/16 (failure note 72).
 
 A beat case is a beat and its offset to the sampling grid. The sweep (`make lockdet-sweep CORNER=...`, --run sweep)
-runs every beat at every offset of SWEEP_OFFSETS over a whole period, and the lock deck with its kicked sample and
-its phase step for A_s. It writes its corner's part of doc/lockdet-sweep.md: the sha256 of the netlists it ran on,
-every case with its chain clock and CMP rises and its window counts, the worst case of each beat, and the lock
-deck's settled state for CI's warm start. With --reuse it takes each deck whose text is unchanged from an earlier
-sweep run's folder and runs the others.
+first takes the tank's swing from the loop bench's preset deck (TANK SWING), then runs every beat at every offset of
+SWEEP_OFFSETS over a whole period, and the lock deck with its kicked sample and its phase step for A_s. It writes its
+corner's part of doc/lockdet-sweep.md: the sha256 sums of what its figures depend on (SWEEP RECORD), the swing, A_s
+and the replica's in-lock sample, every case with its chain clock and CMP rises and its window counts, the worst
+case of each beat, and the lock deck's settled state for CI's warm start. With --reuse it takes each deck whose text
+is unchanged from an earlier sweep run's folder and runs the others.
 
-CI (--run ci, the default) first checks that the covered blocks and the deck code still match the sweep's record,
-and fails if not, so that a design change reruns the sweep. One deck then starts from the in-lock state in which the
-sweep's lock deck ends its quiet stretch (WARM START), trims the phase until RST falls, runs the quiet stretch and
-then each beat's worst case: the 8.33 MHz beat over a whole period, since only a whole period bounds its count from
-above, and each beat that must raise FLAG over the three samples around the chain clock's rise that the sweep
-found, which bounds its count from below. The count deck, its carrier scaled by the sweep's A_s, and the two loss
-decks run as in the sweep. Toggles are the rises at VDD/2 of g, the clock of lockdet's toggle chain, in the beat
-cases, the quiet stretch and the count deck. CMP's rises are printed beside them: at typ CMP dips across VDD/2 for
+CI (--run ci, the default) first checks every sum against the sweep's record, and fails if one differs, so that a
+design change reruns the sweep. One deck then starts from the in-lock state in which the sweep's lock deck ends its
+quiet stretch (WARM START), with the tank at the recorded swing, trims the phase until RST falls, runs the quiet
+stretch, steps the phase below lock as the lock deck does, and then runs each beat's worst case: the 8.33 MHz beat
+over a whole period, since only a whole period bounds its count from above, and each beat that must raise FLAG over
+the three samples around the chain clock's rise that the sweep found, which bounds its count from below. The run
+fails unless its A_s from the step and the replica's in-lock sample at the banks' zero are within MATCH_PCT of the
+record's. The count deck, its carrier scaled by the run's own A_s, and the two loss decks run as in the sweep.
+Toggles are the rises at VDD/2 of g, the clock of lockdet's toggle chain, in the beat cases, the quiet stretch and
+the count deck. CMP's rises are printed beside them: at typ CMP dips across VDD/2 for
 70 ps at one beat case where g does not (failure note 100). The trip levels are those of CMP's rises.
 """
 
@@ -32,6 +35,7 @@ from concurrent.futures import ThreadPoolExecutor
 import measure
 import record
 import sim
+import vco
 
 F_REF = 200e6
 T_REF = 1 / F_REF
@@ -56,9 +60,9 @@ SWEEP_STEP = 0.5e-9           # release times swept over one beat period
 MAX_STEP = T_VCO / 16
 LOSS_STEP = 40e-12            # carrier off: eight points a cycle of the 3.17 GHz tone
 
-# TP/TN: the tank at the vco bench's swing (tank_vpp_diff) and at VREG; vcobuf's bases draw little from it.
+# TP/TN: the tank at its swing in lock and at VREG; vcobuf's bases draw little from it. The sweep takes the swing
+# from the loop bench's preset deck in its own run (TANK SWING) and records it, and CI drives the recorded swing.
 VREG = 2.5
-TANK_VPP_DIFF = {"ss": 1.018, "typ": 1.069, "ff": 1.100}
 
 RELEASE_CYCLES = 4            # RST falls this many cycles after the count deck's start
 T_RELEASE = RELEASE_CYCLES * T_REF
@@ -90,6 +94,7 @@ LOOP_GAIN = 3.4e7             # rad/s per unit of the two holds over their ampli
 LOCK_RELEASE = 59e-9          # the loop opens and RST falls; a bank A edge follows the quiet stretch by 2.4 ns
 LOCK_TOLERANCE = 0.04         # rad left between the banks' mean sample and zero
 STEP_RAD = 0.2                # phase step below lock that gives A_s
+STEP_AFTER_EDGE = 1.2e-9      # the step starts after a bank A edge, so bank B takes the first sample at it
 STEP_SAMPLES = 3              # each bank's third sample after the step is read
 
 BEATS = (("8p3", F_REF / 24), ("10", F_REF / 20), ("12p5", F_REF / 16), ("20", F_REF / 10))   # f_th = 10 MHz
@@ -107,6 +112,11 @@ TRAIN_TOLERANCE = 1e-9
 # T_ref, so offsets u over [0, 2) cover every offset to the grid and both banks' share of it.
 SWEEP_OFFSETS = (0.0, 0.5, 1.0, 1.5)
 NEEDS_FLAG = ("10", "12p5", "20")
+# A beat that must flag is worst with the fewest chain clock rises a period, then the lowest peak sample, and the
+# 8.33 MHz beat with the most, then the highest.
+WORST_KEYS = ("rises", "peak")
+WORST_FLAGGING = "fewest"
+WORST_QUIET = "most"
 JUMP = 1e-9                   # the carrier's phase moves to the next case's over this time
 JUMP_AFTER = 0.5e-9           # a case's jump starts this long after the last measured edge of the case before it
 SETTLE_SAMPLES = 2            # samples at the beat before the first one measured over a whole period
@@ -114,9 +124,10 @@ ARC_SETTLE = 1                # and before CI's first one of a flagging beat
 ARC_BEFORE = 1                # CI's samples of a flagging beat: this many before the sweep's rise sample
 ARC_AFTER = 1                 # and this many after it
 COVERED = ("vcobuf", "refbuf", "sspd", "lockdet")
+TANK_COVERED = ("coil_pi", "vco", "div2q", "spinebuf", "div2h", "bgr", "ldo")   # the tank, its loads and its supply
 RECORD = os.path.join(sim.ROOT, "doc", "lockdet-sweep.md")
-RECORD_FILES = ["analog/%s.spice" % name for name in COVERED] + ["bench/lockdet.py", "bench/measure.py",
-                                                                  "bench/sim.py"]
+RECORD_FILES = (["analog/%s.spice" % name for name in COVERED + TANK_COVERED] +
+                ["bench/%s.py" % name for name in ("lockdet", "loop", "measure", "record", "sim", "vco")])
 
 # CHAIN CLOCK
 # Toggles are counted on g, the clock of the chain's first stage (its master and slave gates take g and gb, and gb is
@@ -182,14 +193,16 @@ def disturbance(vdd):
     return lines
 
 
-def carrier(corner, phase, extra=(), on=True, frequency=F_VCO, scale=1.0, loop=False, loop_drop=None):
-    """TP/TN: sin(2 pi f t + phase + extra(t)) a side, started at a zero crossing so that no offset is left on
-    the coupling capacitors; extra is a list of (time, phase) corners, held past the last. With loop the phase loop's
-    phase (v(phase) - v(coarse), or the expression loop gives) is added, and with loop_drop it is taken off again
-    over JUMP from that time."""
+def carrier(phase, extra=(), on=True, frequency=F_VCO, scale=1.0, loop=False, loop_drop=None, swing=None):
+    """TP/TN: sin(2 pi f t + phase + extra(t)) a side at swing (V pp differential) times scale, started at a zero
+    crossing so that no offset is left on the coupling capacitors; extra is a list of (time, phase) corners, held past
+    the last. With loop the phase loop's phase (v(phase) - v(coarse), or the expression loop gives) is added, and with
+    loop_drop it is taken off again over JUMP from that time."""
     if not on:
         return ["VTP tp 0 %g" % VREG, "VTN tn 0 %g" % VREG]
-    peak = TANK_VPP_DIFF[corner.name] / 4 * scale
+    if swing is None or not 0 < swing < 2 * VREG:
+        raise sim.SimulationError("carrier: tank swing %s V pp" % swing)
+    peak = swing / 4 * scale
     delay = (-phase / (2 * math.pi * frequency)) % (1 / frequency)
     points = list(extra) or [(0.0, 0.0)]
     if points[0][0] > 0:
@@ -270,9 +283,9 @@ def ramp(offset):
 
 def body(corner, phase, extra, ref_cycles, rst_fall=None, carrier_on=True, refdet=False, stop_high=False,
          disturbed=False, saved=SAVED, frequency=F_VCO, scale=1.0, loop_open=None, loop_drop=None, rst_rise=None,
-         trim=None, warm=None):
-    """A deck's circuit. With loop_open the phase loop runs until then, or with trim (a slope) the trimming loop
-    from TRIM_CLOSE; with warm (node values) the deck starts from them."""
+         trim=None, warm=None, swing=None):
+    """A deck's circuit, the tank at swing (V pp differential). With loop_open the phase loop runs until then, or
+    with trim (a slope) the trimming loop from TRIM_CLOSE; with warm (node values) the deck starts from them."""
     vdd = corner.vdd
     if disturbed:
         lines = [ref_source(ref_cycles, stop_high, "tone0")] + disturbance(vdd)
@@ -286,7 +299,7 @@ def body(corner, phase, extra, ref_cycles, rst_fall=None, carrier_on=True, refde
               "X3 vdd 0 sp sn cks0 cks1 rst flag cmp lockdet"]
     lines.append("X4 vdd 0 ckr lost refdet" if refdet else "RLOST lost 0 1meg")
     loop = False if loop_open is None else "v(phase)" if trim is not None else True
-    lines += carrier(corner, phase, extra, carrier_on, frequency, scale, loop, loop_drop)
+    lines += carrier(phase, extra, carrier_on, frequency, scale, loop, loop_drop, swing)
     if trim is not None:
         lines += phase_trim(vdd, TRIM_CLOSE, loop_open, trim)
     elif loop_open is not None:
@@ -574,18 +587,19 @@ def window_range(offsets, period, flag_delay):
 
 
 def worst_cases(cases):
-    """Each beat's worst case from the sweep's cases (dicts with name, offset, rises, peak and rise): for a beat that
-    must flag the fewest chain clock rises a period, then the lowest peak sample; for the others the most rises, then the
-    highest peak. A beat with a case that did not run has none."""
+    """Each beat's worst case from the sweep's cases (dicts with name, offset, rises, peak and rise), compared on
+    WORST_KEYS in turn: the fewest or the most (WORST_FLAGGING for a beat that must flag, WORST_QUIET for the others).
+    A beat with a case that did not run has none."""
+    picks = {"fewest": min, "most": max}
     worst = {}
     for name, _ in BEATS:
         mine = [case for case in cases if case["name"] == name]
         if not mine or any(case.get("failed") for case in mine):
             continue
-        if name in NEEDS_FLAG:
-            chosen = min(mine, key=lambda case: (case["rises"], case["peak"]))
-        else:
-            chosen = max(mine, key=lambda case: (case["rises"], case["peak"]))
+        pick = WORST_FLAGGING if name in NEEDS_FLAG else WORST_QUIET
+        if pick not in picks:
+            raise sim.SimulationError("worst_cases: no pick %r" % pick)
+        chosen = picks[pick](mine, key=lambda case: tuple(case[key] for key in WORST_KEYS))
         worst[name] = (chosen["offset"], chosen["rise"])
     return worst
 
@@ -603,22 +617,100 @@ def fitted_slope(fits):
     return radius * math.cos(math.asin(-c / radius))
 
 
+# TANK SWING
+# The sweep drives vcobuf at the tank's swing in lock: the loop bench's preset deck (the vco with the tank's real
+# loads, fed by bgr and ldo) at the VI that the vco bench's band decks find for 6.4 GHz on the loop's band. CI drives
+# the swing recorded, and the sums cover those blocks and decks.
+def loop_bench():
+    """The loop bench's module. It is imported when first used, because it imports the model bench, which imports
+    this one."""
+    import loop
+    return loop
+
+
+def tank_swing(corner):
+    """The tank in lock from the preset deck: its swing (V pp differential), the band, VI and frequency there."""
+    loop = loop_bench()
+    before = sim.cpu_seconds()
+    band = vco.vi_for_frequency(corner, loop.OVERRIDE_BAND, loop.F_TARGET)
+    preset = loop.regulated_preset(corner, band)
+    found = {"swing": preset["amplitude_v"], "band": loop.OVERRIDE_BAND, "vi": band["vi"], "f_hz": preset["f_hz"],
+             "cpu": sim.cpu_seconds() - before}
+    print("tank: %.4f V pp on band %d at VI %.4f V, %.3f MHz in the preset deck on bgr and ldo (%.0f s CPU)" % (
+        found["swing"], found["band"], found["vi"], found["f_hz"] / 1e6, found["cpu"]), file=sys.stderr)
+    return found
+
+
 # SWEEP RECORD
+CODE = ("deck", "tank deck", "constants")
+SUMMED = COVERED + TANK_COVERED + CODE + record.CORNER_SUMS
+FIGURES = ("tank_vpp_diff", "as_v_per_rad", "lock_sample_zero_mv")
+MATCHED = ("as_v_per_rad", "lock_sample_zero_mv")
+MATCH_PCT = 2.0               # CI's own A_s and in-lock sample against the record's
+
+
 def deck_code(corner):
     """The deck code's canonical text, without include lines: CI's deck for a fixed set of cases and warm start, and
     the sweep's lock deck, whose warm start and A_s CI takes from the record."""
     worst = {name: (0.0, beat_samples(beat) // 2 if name in NEEDS_FLAG else None) for name, beat in BEATS}
     warm = dict([(WARM_PHASE, 1.0)] + [(node, 0.5) for node, _ in WARM_NODES])
-    (_, text), _ = ci_job(corner, worst, warm, 0.2)
-    text += lock_job(corner)[1]
+    (_, text), _ = ci_job(corner, worst, warm, 0.2, 1.0)
+    text += lock_job(corner, 1.0)[1]
     return record.without_includes(text)
 
 
-def netlist_sums(netlist, deck_text):
-    """sha256 of each covered block in the netlist and of the deck code."""
+def tank_deck_code(corner):
+    """The tank decks' canonical text: a band deck and the preset deck on the loop's band at one VI."""
+    loop = loop_bench()
+    settings = vco.SOLVER_SETTINGS[0]
+    text = vco.oscillator_deck(corner, loop.OVERRIDE_BAND, [(vco.VP_QUIESCENT, vco.VP_QUIESCENT)], settings)
+    text += loop.regulated_deck(corner, loop.OVERRIDE_BAND, vco.VP_QUIESCENT, settings)
+    return record.without_includes(text)
+
+
+def constants_code():
+    """The constants that the recorded figures depend on: this bench's, the vco bench's and the loop bench's that
+    set the preset deck."""
+    loop = loop_bench()
+    return (record.constants_text(sys.modules[__name__], "lockdet") +
+            record.constants_text(vco, "vco", leave_out=("SETTINGS_ORDER",)) +
+            record.constants_text(loop, "loop", names=("OVERRIDE_BAND", "F_TARGET", "REGULATED_SWAPS")))
+
+
+def code_texts(corner):
+    return {"deck": deck_code(corner), "tank deck": tank_deck_code(corner), "constants": constants_code()}
+
+
+def netlist_sums(netlist, texts):
+    """sha256 of each covered block and of each of the tank's blocks in the netlist, and of each code text."""
     sums = {name: record.sha256(record.subckt_text(netlist, name)) for name in COVERED}
-    sums["deck"] = record.sha256(deck_text)
+    sums.update({name: record.sha256(record.subckt_text(netlist, name, repeats=True)) for name in TANK_COVERED})
+    sums.update({name: record.sha256(texts[name]) for name in CODE})
     return sums
+
+
+def current_sums(corner):
+    """Every sum of the record, as this run gives it."""
+    with open(corner.netlist) as handle:
+        sums = netlist_sums(handle.read(), code_texts(corner))
+    sums.update(record.corner_sums(corner))
+    return sums
+
+
+def record_match(found, recorded, limit=MATCH_PCT):
+    """Each of MATCHED in found against the record, in % of the record's; fails naming those more than limit off."""
+    differ, off = {}, []
+    for name in MATCHED:
+        mine, theirs = found.get(name), recorded.get(name)
+        if mine is None or theirs is None or not math.isfinite(mine) or not math.isfinite(theirs) or theirs <= 0:
+            raise sim.SimulationError("against the record: no %s to compare (%s, recorded %s)" % (name, mine, theirs))
+        differ[name] = 100 * (mine / theirs - 1)
+        if abs(differ[name]) > limit:
+            off.append("%s %.4g against %.4g (%+.2f %%)" % (name, mine, theirs, differ[name]))
+    if off:
+        raise sim.SimulationError("this run is not the recorded sweep's state, beyond %g %%: %s; rerun make "
+                                  "lockdet-sweep" % (limit, "; ".join(off)))
+    return differ
 
 
 def check_sums(recorded, current, corner_name):
@@ -629,50 +721,71 @@ def beat_label(name):
     return "%g MHz" % round(dict(BEATS)[name] / 1e6, 2)
 
 
-SUMS_HEAD = "| netlist | sha256 |"
+SUMS_HEAD = "| netlist, deck or file | sha256 |"
 CASES_HEAD = ("| beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | "
               "peak sample (mV) | lowest trip (mV) | toggles a window | row |")
 WORST_HEAD = "| beat | worst offset (dphi) | its first rise after sample |"
-SLOPE_HEAD = "| lock deck figure | value |"
+FIGURES_HEAD = "| figure | value |"
 WARM_HEAD = "| warm start | value |"
 RECORD_NOTE = """# Lock detector beat sweep
 
 This record is written by the lockdet bench's sweep run (bench/lockdet.py, `make lockdet-sweep CORNER=typ`), one
 corner at a time, and is not edited by hand.
 
-At each corner the sweep runs every beat of the lockdet bench (8.33, 10, 12.5 and 20 MHz) over one whole period at
-every offset to the sampling grid listed, on the schematic netlists of vcobuf, refbuf, sspd and lockdet. An offset u
-puts bank A's samples at beat phases (u + 2j) dphi and bank B's at (u + 2j + 1) dphi, where dphi = 2 pi f_beat T_ref
-is the step between successive samples, so offsets over [0, 2) cover both banks. The window counts take every
-release time of the logic's 1.7 us window over the period, and the row is the lockdet bench's (FLAG at 10, 12.5 and
-20 MHz, none at 8.33 MHz). A peak sample is the replica's largest held sample in the period.
+At each corner the sweep first finds the tank's swing in lock. The vco bench's band decks find the VI that gives
+6.4 GHz on the loop's band, and the loop bench's preset deck (the vco with the tank's real loads, fed by bgr and
+ldo) gives the tank's differential swing there. Every deck of the sweep drives vcobuf at that swing, and CI's
+lockdet bench drives the swing recorded here.
+
+The sweep then runs every beat of the lockdet bench (8.33, 10, 12.5 and 20 MHz) over one whole period at every offset
+to the sampling grid listed, on the schematic netlists of vcobuf, refbuf, sspd and lockdet. An offset u puts bank A's
+samples at beat phases (u + 2j) dphi and bank B's at (u + 2j + 1) dphi, where dphi = 2 pi f_beat T_ref is the step
+between successive samples, so offsets over [0, 2) cover both banks. The window counts take every release time of
+the logic's 1.7 us window over the period, and the row is the lockdet bench's (FLAG at 10, 12.5 and 20 MHz, none at
+8.33 MHz). A peak sample is the replica's largest held sample in the period.
 
 The toggles are the rises of g, the clock of lockdet's toggle chain, at VDD/2. CMP's rises are listed beside them,
 and the lowest trip is the least of the replica's held samples that CMP's rises in the period answered.
 
 The worst case of each beat is the one that CI's lockdet bench runs: for a beat that must raise FLAG the fewest g
-rises a period, then the lowest peak, and for the 8.33 MHz beat the most rises, then the highest peak. CI fails when
-the sha256 of a covered block in its netlist, or of its deck code, differs from the corner's record here.
+rises a period, then the lowest peak, and for the 8.33 MHz beat the most rises, then the highest peak.
 
 CI's deck starts from the warm start recorded here, taken from the lock deck at the end of its quiet stretch: the
 settled lock phase (the phase at which the loop opened, less the residual that the banks' mean sample gives over
 A_s), the means over the last two logic cycles of the re-bias nodes cm of sspd (x2) and lockdet's replica (x3) and
 of vcobuf's thermal nodes (x0, kelvin above ambient), and for each coupled node (xp and xn of x2 and x3, refbuf's
 input in) its driving node's voltage at the operating point less the mean voltage across its coupling capacitor.
+
+CI fails unless every sha256 sum of its corner's section matches its own run. The sums cover:
+- the netlists of vcobuf, refbuf, sspd and lockdet, which the decks run, and of coil_pi, vco, div2q, spinebuf,
+  div2h, bgr and ldo, which set the tank's swing;
+- the deck code (CI's deck and the lock deck, each for a fixed case, warm start and swing) and the tank's deck code
+  (a band deck and the preset deck at one VI);
+- the constants of the lockdet bench (offsets, guards, worst-case picks, spans and steps), of the vco bench, and
+  the loop bench's band, target and preset-deck lines, leaving out the record's own path, note and table heads;
+- the corner's header with the files it includes, every path written from a label so that runs in different
+  folders agree, the kit's model files that it loads (their contents), and ngspice's version with signoff's
+  start-up file and the compiled models that it loads.
+
+CI then steps the phase below lock as the lock deck does, and fails unless its own A_s and the replica's in-lock
+sample are within 2 % of the figures here. The in-lock sample is compared at the banks' zero (the replica's largest
+held sample less the mean of sspd's two banks, lock_sample_zero_mv), because each deck rests a little off that zero
+and the replica's samples move with it at A_s. Its count deck is scaled by its own A_s.
 """
 
 
-def render_section(corner_name, commit, changed, sums, cases, worst, lock_line, slope=None, warm=None):
-    """The record's section of one corner, as lines."""
+def render_section(corner_name, commit, changed, sums, cases, worst, lock_line, figures=None, warm=None):
+    """The record's section of one corner, as lines; figures holds those of FIGURES that the run gave."""
     lines = ["## %s" % corner_name, ""]
     where = "Run on commit %s, schematic netlists." % commit
     if changed:
         where += " The run had uncommitted changes to %s." % ", ".join(changed)
     lines += [where, "", SUMS_HEAD, "|---|---|"]
-    lines += ["| %s | %s |" % (name, sums[name]) for name in COVERED + ("deck",)]
+    lines += ["| %s | %s |" % (name, sums[name]) for name in SUMMED]
     lines += ["", lock_line, ""]
-    if slope is not None:
-        lines += [SLOPE_HEAD, "|---|---|", "| as_v_per_rad | %.6g |" % slope, ""]
+    if figures:
+        lines += [FIGURES_HEAD, "|---|---|"]
+        lines += ["| %s | %.6g |" % (name, figures[name]) for name in FIGURES if name in figures] + [""]
     if warm is not None:
         lines += [WARM_HEAD, "|---|---|", "| %s | %.6f |" % (WARM_PHASE, warm[WARM_PHASE])]
         lines += ["| %s | %.6f |" % (node, warm[node]) for node, _ in WARM_NODES] + [""]
@@ -699,7 +812,7 @@ def render_section(corner_name, commit, changed, sums, cases, worst, lock_line, 
 def parse_section(lines, corner_name):
     """The sha256 sums and the worst cases of one corner's section."""
     where = "sweep record at %s" % corner_name
-    sums = record.read_sums(lines, SUMS_HEAD, COVERED + ("deck",), where)
+    sums = record.read_sums(lines, SUMS_HEAD, SUMMED, where)
     labels = {beat_label(name): name for name, _ in BEATS}
     worst = {}
     for row in record.table_rows(lines, WORST_HEAD, where):
@@ -717,15 +830,32 @@ def parse_section(lines, corner_name):
     missing = [name for name, _ in BEATS if name not in worst]
     if missing:
         raise sim.SimulationError("%s: no worst case for the %s MHz beats" % (where, ", ".join(missing)))
-    rows = record.table_rows(lines, SLOPE_HEAD, where)
-    try:
-        slope = float(rows[0][1]) if len(rows) == 1 and rows[0][0] == "as_v_per_rad" else None
-    except (ValueError, IndexError):
-        slope = None
-    if slope is None or not 0.02 < slope < 1:
-        raise sim.SimulationError("%s: garbled or missing as_v_per_rad %s" % (where, rows))
+    figures = parse_figures(record.table_rows(lines, FIGURES_HEAD, where), where)
     warm = parse_warm(record.table_rows(lines, WARM_HEAD, where), where)
-    return {"sums": sums, "worst": worst, "slope": slope, "warm": warm}
+    return {"sums": sums, "worst": worst, "figures": figures, "warm": warm}
+
+
+FIGURE_RANGES = {"tank_vpp_diff": (0.0, 2 * VREG), "as_v_per_rad": (0.02, 1.0), "lock_sample_zero_mv": (0.0, 1000.0)}
+
+
+def parse_figures(rows, where):
+    """The sweep's figures from their table's rows: each of FIGURES once, inside FIGURE_RANGES."""
+    figures = {}
+    for row in rows:
+        if len(row) != 2 or row[0] not in FIGURES or row[0] in figures:
+            raise sim.SimulationError("%s: garbled figure row %s" % (where, row))
+        try:
+            value = float(row[1])
+        except ValueError:
+            raise sim.SimulationError("%s: garbled figure row %s" % (where, row))
+        low, high = FIGURE_RANGES[row[0]]
+        if not low < value < high:
+            raise sim.SimulationError("%s: figure %s out of range" % (where, row))
+        figures[row[0]] = value
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise sim.SimulationError("%s: no figure %s" % (where, ", ".join(missing)))
+    return figures
 
 
 def parse_warm(rows, where):
@@ -775,12 +905,12 @@ def lock_schedule():
     below lock once the kick's samples are held, and the stop after each bank's STEP_SAMPLES-th sample at the step."""
     end = LOCK_RELEASE + QUIET_SPAN
     kick = min(x for x in (REF_EDGE + CKS_FALL + 2 * k * T_REF for k in range(400)) if x > end + 2e-9)
-    step = kick + LOGIC_CYCLE + 1.2e-9
+    step = kick + LOGIC_CYCLE + STEP_AFTER_EDGE
     stop = kick + (STEP_SAMPLES + 1) * LOGIC_CYCLE + 1.5e-9
     return end, kick, step, stop
 
 
-def lock_job(corner):
+def lock_job(corner, swing):
     """The loop finds lock from any phase and opens as RST falls; after the quiet stretch one bank A sample is kicked by
     KICK_RAD for the carried share, and then the phase steps STEP_RAD below lock for A_s."""
     end, kick, step, stop = lock_schedule()
@@ -788,8 +918,20 @@ def lock_job(corner):
                                     (kick + KICK_RAMP, KICK_RAD), (kick + 2 * KICK_RAMP, 0.0), (step, 0.0),
                                     (step + KICK_RAMP, -STEP_RAD)]
     text = body(corner, 0.0, extra, int(stop / T_REF) + 2, rst_fall=LOCK_RELEASE, saved=LOCK_SAVED,
-                loop_open=LOCK_RELEASE)
+                loop_open=LOCK_RELEASE, swing=swing)
     return deck(corner, "lock", text, stop, saved=LOCK_SAVED)
+
+
+def stepped_samples(t, w, vdd, step, where):
+    """Each sspd bank's STEP_SAMPLES-th held sample after a phase step at `step`."""
+    stepped = []
+    for clock, plus, minus in (("cks0", "vap", "van"), ("cks1", "vbp", "vbn")):
+        after = held(t, w, clock, plus, minus, vdd, step)
+        if len(after) < STEP_SAMPLES:
+            raise sim.SimulationError("%s: %d samples of %s after the step, need %d" % (where, len(after), plus,
+                                                                                       STEP_SAMPLES))
+        stepped.append(after[STEP_SAMPLES - 1][1])
+    return stepped
 
 
 def step_slope(at_lock, stepped, step):
@@ -853,14 +995,28 @@ def quiet_figures(t, w, vdd, release=LOCK_RELEASE, base=None):
     replica = [abs(v) for v in stretch[("x3.ha_p", last)] + stretch[("x3.hb_p", last)]]
     bank_a, bank_b = stretch[("vap", last)], stretch[("vbp", last)]
     means = [sum(bank_a) / len(bank_a), sum(bank_b) / len(bank_b)]
+    zero = zero_referred(stretch[("x3.ha_p", last)] + stretch[("x3.hb_p", last)], means)
 
     # CLOCKS AND SP
     delays, edge = clock_figures(t, w, vdd, release)
     rows = [(t[k], w["sp"][k] - w["sn"][k]) for k in range(len(t)) if release < t[k] < end]
     sine = fit_bank(rows, F_VCO)
-    return {"toggles": toggles, "flag": 1 if flag_rises else 0, "replica": max(replica), "means": means,
+    return {"toggles": toggles, "flag": 1 if flag_rises else 0, "replica": max(replica), "replica_zero": zero,
+            "means": means,
             "half_rate": abs(means[0] - means[1]) / 2, "phase": phase, "delays": delays, "edge": edge,
             "sp_vpp": 2 * math.hypot(sine[0], sine[1])}
+
+
+def zero_referred(replica, means):
+    """The replica's in-lock sample at the banks' zero: its largest held sample less the mean of sspd's two banks.
+
+    A deck's phase rests a little off the banks' zero (the lock deck's loop leaves up to LOCK_TOLERANCE, CI's trim
+    another residual), and the replica's samples move with it at A_s, so only this difference is the same measure
+    in two runs."""
+    if not replica or len(means) != 2:
+        raise sim.SimulationError("zero_referred: %d replica samples and %d bank means" % (len(replica), len(means)))
+    centre = sum(means) / 2
+    return max(abs(v - centre) for v in replica)
 
 
 def lock_figures(corner):
@@ -872,13 +1028,7 @@ def lock_figures(corner):
     means = found["means"]
 
     # LOCK POINT AND A_S
-    stepped = []
-    for clock, plus, minus in (("cks0", "vap", "van"), ("cks1", "vbp", "vbn")):
-        after = held(t, w, clock, plus, minus, vdd, step)
-        if len(after) < STEP_SAMPLES:
-            raise sim.SimulationError("lock: %d samples of %s after the step, need %d" % (len(after), plus,
-                                                                                         STEP_SAMPLES))
-        stepped.append(after[STEP_SAMPLES - 1][1])
+    stepped = stepped_samples(t, w, vdd, step, "lock")
     slope = step_slope(means, stepped, STEP_RAD)
     residual = lock_residual(means, slope, LOCK_TOLERANCE)
     print("lock: loop opened at %.4f rad, %.4f rad from the banks' zero; A_s %.4f V/rad over a %.2f rad step "
@@ -898,7 +1048,8 @@ def lock_figures(corner):
             raise sim.SimulationError("lock: no bank A edge at the kick, or too few samples after it")
         shares[key] = (measure.carried_share(a[0][1], a[1][1], b[0][1], b[1][1], 0.01),
                        measure.carried_share(a[0][1], a[1][1], a[0][1], a[2][1], 0.01))
-    found.update({"slope": slope, "shares": shares, "warm": warm_values(t, w, end, found["phase"] - residual)})
+    found.update({"slope": slope, "residual": residual, "shares": shares,
+                  "warm": warm_values(t, w, end, found["phase"] - residual)})
     return found
 
 
@@ -931,26 +1082,36 @@ def warm_values(t, w, end, phase):
     return warm
 
 
-def ci_job(corner, worst, warm, slope):
+def ci_step_schedule():
+    """CI's step below lock after the quiet stretch, timed as the lock deck's: the step, STEP_AFTER_EDGE after the
+    first bank A edge, and the time from which the beats' cases may move the carrier, JUMP_AFTER after the last
+    stepped sample's edge."""
+    end = WARM_RELEASE + QUIET_SPAN
+    edge = min(x for x in (sample_edge(2 * k) for k in range(400)) if x > end)
+    return edge + STEP_AFTER_EDGE, edge + STEP_SAMPLES * LOGIC_CYCLE + JUMP_AFTER
+
+
+def ci_job(corner, worst, warm, slope, swing):
     """CI's 6.4 GHz deck: from the warm start at the recorded lock phase the trimming loop runs until RST falls,
-    the quiet stretch follows, and then, with the loop's phase taken off and RST high again, each beat's worst case.
-    Returns the job and the segments."""
+    the quiet stretch follows, then with RST high again the step below lock for A_s, and then, with the loop's
+    phase taken off, each beat's worst case. Returns the job and the segments."""
     end = WARM_RELEASE + QUIET_SPAN
     lock = warm[WARM_PHASE]
-    segments, corners = ci_schedule(worst, end, lock)
+    step, start = ci_step_schedule()
+    segments, corners = ci_schedule(worst, start, lock - STEP_RAD)
     stop = segments[-1]["stop"]
-    text = body(corner, lock, [(time, phase - lock) for time, phase in corners], int(stop / T_REF) + 2,
-                rst_fall=WARM_RELEASE, saved=CI_SAVED, loop_open=WARM_RELEASE, loop_drop=end, rst_rise=end,
-                trim=slope, warm=warm)
+    extra = [(step, 0.0), (step + KICK_RAMP, -STEP_RAD)] + [(time, phase - lock) for time, phase in corners]
+    text = body(corner, lock, extra, int(stop / T_REF) + 2, rst_fall=WARM_RELEASE, saved=CI_SAVED,
+                loop_open=WARM_RELEASE, loop_drop=start, rst_rise=end, trim=slope, warm=warm, swing=swing)
     return deck(corner, "ci", text, stop, saved=CI_SAVED, transient_op=False), segments
 
 
-def sweep_job(corner, number, offset):
+def sweep_job(corner, number, offset, swing):
     """One sweep deck: every beat at one offset, each over a whole period."""
     segments, corners = sweep_schedule(offset)
     stop = segments[-1]["stop"]
     name = "sweep%d" % number
-    return deck(corner, name, body(corner, 0.0, corners, int(stop / T_REF) + 2), stop), segments
+    return deck(corner, name, body(corner, 0.0, corners, int(stop / T_REF) + 2, swing=swing), stop), segments
 
 
 def case_figures(t, w, vdd, rises, falls, segment, cmp_rises):
@@ -1038,11 +1199,12 @@ def loss_figures(corner):
     return found
 
 
-def count_job(corner, slope, sp_vpp):
+def count_job(corner, slope, sp_vpp, swing):
     """The chain to FLAG on the aliased 20 MHz beat, its carrier scaled by A_s over SP's peak."""
     stop = T_RELEASE + FLAG_COUNT / COUNT_BEAT + 15e-9
     return deck(corner, "count", body(corner, 0.0, (), int(stop / T_REF) + 2, rst_fall=T_RELEASE,
-                                      frequency=F_REF - COUNT_BEAT, scale=slope / (sp_vpp / 2)), stop, COUNT_STEP)
+                                      frequency=F_REF - COUNT_BEAT, scale=slope / (sp_vpp / 2), swing=swing),
+                stop, COUNT_STEP)
 
 
 def beat_row(name, window, counted):
@@ -1063,6 +1225,7 @@ def report_common(quiet, count, loss, trips, sampling, slope_name, slope):
     sim.report("cks_skew_ps", (quiet["delays"][1] % T_REF - quiet["delays"][0] % T_REF) * 1e12)
     sim.report("sample_skew_ps", sampling["skew"] * 1e12)
     sim.report("lock_sample_mv", quiet["replica"] * 1e3)
+    sim.report("lock_sample_zero_mv", quiet["replica_zero"] * 1e3)
     sim.report("trip_min_mv", min(trips) * 1e3)
     sim.report("half_rate_mv", quiet["half_rate"] * 1e3)
     sim.report("lock_toggles", quiet["toggles"])
@@ -1080,16 +1243,17 @@ def report_common(quiet, count, loss, trips, sampling, slope_name, slope):
 
 def run_ci(corner):
     recorded = read_record(RECORD, corner.name)
-    with open(corner.netlist) as handle:
-        check_sums(recorded["sums"], netlist_sums(handle.read(), deck_code(corner)), corner.name)
-    print("sweep record at %s: the covered blocks and the deck code match" % corner.name, file=sys.stderr)
+    check_sums(recorded["sums"], current_sums(corner), corner.name)
+    swing = recorded["figures"]["tank_vpp_diff"]
+    print("sweep record at %s: the covered blocks, the tank's blocks, the deck code, the constants, the header, the "
+          "kit's models and the simulator match; tank at %.4f V pp" % (corner.name, swing), file=sys.stderr)
 
     # LOCK, WORST CASES AND LOSS
     warm = recorded["warm"]
     print("warm start: lock phase %.4f rad, %s" % (warm[WARM_PHASE], ", ".join(
         "%s %.4f %s" % (node, warm[node], "K" if node in WARM_KELVIN else "V") for node, _ in WARM_NODES)),
           file=sys.stderr)
-    job, segments = ci_job(corner, recorded["worst"], warm, recorded["slope"])
+    job, segments = ci_job(corner, recorded["worst"], warm, recorded["figures"]["as_v_per_rad"], swing)
     jobs = [job] + loss_jobs(corner)
     sim.run_decks(jobs)
     with open(os.path.join(job[0], "ngspice.log"), errors="replace") as handle:
@@ -1099,17 +1263,32 @@ def run_ci(corner):
     quiet = quiet_figures(t, w, vdd, WARM_RELEASE, warm[WARM_PHASE])
     full = [segment for segment in segments if segment["name"] == "8p3"][0]
     fits, sampling = period_fits(t, w, vdd, full)
-    slope = fitted_slope(fits)
+    fitted = fitted_slope(fits)
+    step, _ = ci_step_schedule()
+    stepped = stepped_samples(t, w, vdd, step, "ci")
+    slope = step_slope(quiet["means"], stepped, STEP_RAD)
     residual = lock_residual(quiet["means"], slope, LOCK_TOLERANCE)
-    print("lock: loop opened at %.4f rad, %.4f rad from the banks' zero; A_s %.4f V/rad from the 8.33 MHz beat's fit"
-          % (quiet["phase"], residual, slope), file=sys.stderr)
+    print("lock: loop opened at %.4f rad, %.4f rad from the banks' zero; A_s %.4f V/rad over a %.2f rad step (bank "
+          "samples %s mV, then %s mV), %.4f V/rad from the 8.33 MHz beat's fit" % (
+              quiet["phase"], residual, slope, STEP_RAD, " ".join("%.2f" % (v * 1e3) for v in quiet["means"]),
+              " ".join("%.2f" % (v * 1e3) for v in stepped), fitted), file=sys.stderr)
+
+    # AGAINST THE RECORD
+    # The run's own A_s and in-lock sample must be the record's, so that the record's worst cases and the count
+    # deck's scale hold for the circuit that CI runs.
+    differ = record_match({"as_v_per_rad": slope, "lock_sample_zero_mv": quiet["replica_zero"] * 1e3},
+                          recorded["figures"])
+    print("against the record: A_s %+.2f %%, the replica's in-lock sample at the banks' zero %.2f mV, %+.2f %% (%.2f "
+          "mV as it rests, %.4f rad off the zero)" % (differ["as_v_per_rad"], quiet["replica_zero"] * 1e3,
+                                                     differ["lock_sample_zero_mv"], quiet["replica"] * 1e3, residual),
+          file=sys.stderr)
     loss = loss_figures(corner)
 
     # COUNT
-    # The count deck's carrier is scaled by the sweep's A_s from its step below lock, as the sweep's count deck is: a
-    # carrier 6 % smaller (the 8.33 MHz fit's A_s) lost a count at ff (failure note 103).
-    print("count: carrier scaled by the sweep's A_s %.4f V/rad" % recorded["slope"], file=sys.stderr)
-    count_deck = count_job(corner, recorded["slope"], quiet["sp_vpp"])
+    # The count deck's carrier is scaled by the run's own A_s from its step below lock, the measure of the sweep's
+    # count deck: a carrier 6 % smaller (the 8.33 MHz fit's A_s) lost a count at ff (failure note 103).
+    print("count: carrier scaled by the run's A_s %.4f V/rad" % slope, file=sys.stderr)
+    count_deck = count_job(corner, slope, quiet["sp_vpp"], swing)
     sim.run_decks([count_deck])
     count = count_figures(corner)
     counted = count["count"] == FLAG_COUNT and count["flag_time"] is not None
@@ -1136,7 +1315,10 @@ def run_ci(corner):
     spent = deck_cpu(corner, [os.path.basename(folder) for folder, _ in jobs + [count_deck]])
     print("all decks: %.0f s CPU" % spent, file=sys.stderr)
 
-    report_common(quiet, count, loss, trips, sampling, "as_fit_v_per_rad", slope)
+    report_common(quiet, count, loss, trips, sampling, "as_v_per_rad", slope)
+    sim.report("as_fit_v_per_rad", fitted)
+    sim.report("as_record_pct", differ["as_v_per_rad"])
+    sim.report("lock_sample_record_pct", differ["lock_sample_zero_mv"])
     for name, _ in BEATS:
         sim.report("toggles_%smhz" % name, toggles[name][0])
     sim.report("toggles_8p3mhz_best", toggles["8p3"][1])
@@ -1157,12 +1339,14 @@ def run_sweep(corner, reuse=None):
     reused = []
     if reuse:
         check_reuse(corner, reuse)
+    tank = tank_swing(corner)
+    swing = tank["swing"]
 
     # LOCK, EVERY CASE AND LOSS
-    jobs = [lock_job(corner)]
+    jobs = [lock_job(corner, swing)]
     decks = []
     for number, offset in enumerate(SWEEP_OFFSETS):
-        job, segments = sweep_job(corner, number, offset)
+        job, segments = sweep_job(corner, number, offset, swing)
         jobs.append(job)
         decks.append((os.path.basename(job[0]), segments))
     jobs += loss_jobs(corner)
@@ -1178,8 +1362,8 @@ def run_sweep(corner, reuse=None):
             except sim.SimulationError as error:
                 lock_error = str(error)
             else:
-                count_future = pool.submit(run_or_error, count_job(corner, lock["slope"], lock["sp_vpp"]), reuse,
-                                           reused)
+                count_future = pool.submit(run_or_error, count_job(corner, lock["slope"], lock["sp_vpp"], swing),
+                                           reuse, reused)
         outcomes = [future.result() for future in futures]
         if lock is not None:
             outcomes.append(count_future.result())
@@ -1227,24 +1411,29 @@ def run_sweep(corner, reuse=None):
     worst = worst_cases(cases)
 
     # RECORD
-    with open(corner.netlist) as handle:
-        sums = netlist_sums(handle.read(), deck_code(corner))
+    sums = current_sums(corner)
+    tank_line = ("The tank in lock (the loop bench's preset deck on bgr and ldo): %.4f V pp on band %d at VI %.4f V, "
+                 "%.3f MHz; its band and preset decks took %.0f s of CPU." % (swing, tank["band"], tank["vi"],
+                                                                        tank["f_hz"] / 1e6, tank["cpu"]))
+    figures = {"tank_vpp_diff": swing}
     if lock is not None:
         lock_line = ("In lock (the lock deck): A_s %.4f V/rad over a %.2f rad step below lock, the replica's in-lock "
-                     "sample %.1f mV, %d chain clock toggles a window; a kicked sample carries %.1f %% into sspd's next and "
-                     "%.1f %% into the replica's next." % (lock["slope"], STEP_RAD, lock["replica"] * 1e3,
-                                                           lock["toggles"], lock["shares"]["sspd"][0] * 100,
-                                                           lock["shares"]["lockdet"][0] * 100))
+                     "sample %.2f mV with the phase %.4f rad off the banks' zero (%.2f mV at the zero), %d chain clock "
+                     "toggles a window; a kicked sample carries %.1f %% into sspd's next and %.1f %% into the "
+                     "replica's next." % (lock["slope"], STEP_RAD, lock["replica"] * 1e3, lock["residual"],
+                                          lock["replica_zero"] * 1e3, lock["toggles"],
+                                          lock["shares"]["sspd"][0] * 100, lock["shares"]["lockdet"][0] * 100))
+        figures.update({"as_v_per_rad": lock["slope"], "lock_sample_zero_mv": lock["replica_zero"] * 1e3})
     else:
         lock_line = "The lock deck failed: %s." % (failed["lock"].splitlines() or ["no reason"])[0]
+    lock_line = tank_line + " " + lock_line
     if count is None or not counted:
         lock_line += " The chain did not count exactly %d toggles to FLAG, so no window count can be met." % FLAG_COUNT
     if reused:
         lock_line += (" The decks %s were not run again: their waveforms are those of earlier sweep runs of the same "
                       "deck texts (bench/lockdet.py --reuse)." % ", ".join(sorted(reused)))
     write_record(RECORD, corner.name, render_section(corner.name, commit, changed, sums, cases, worst, lock_line,
-                                                     lock["slope"] if lock is not None else None,
-                                                     lock["warm"] if lock is not None else None))
+                                                     figures, lock["warm"] if lock is not None else None))
     print("sweep record written for %s on %s" % (corner.name, commit), file=sys.stderr)
     names = [os.path.basename(folder) for folder, _ in jobs if os.path.basename(folder) not in failed]
     print("all decks: %.0f s CPU" % deck_cpu(corner, names), file=sys.stderr)
@@ -1253,6 +1442,7 @@ def run_sweep(corner, reuse=None):
 
     # FIGURES: each beat's row at its worst case
     report_common(lock, count, loss, trips, sampling, "as_v_per_rad", lock["slope"])
+    sim.report("tank_vpp_diff", swing)
     for key in ("sspd", "lockdet"):
         sim.report("carry_%s_pct" % key, lock["shares"][key][0] * 100)
         sim.report("carry_%s_bank_pct" % key, lock["shares"][key][1] * 100)

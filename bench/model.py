@@ -326,10 +326,8 @@ def scan_deck(corner, swing):
     """The phase scan with the carrier at swing (V pp differential), the tank's swing in the preset deck."""
     if not 0 < swing < 2 * vco.VREG:
         raise sim.SimulationError("scan: tank swing %g V pp" % swing)
-    # lockdet's carrier takes a scale on its own corner's swing, so the scale is the measured swing over that one.
-    scale = swing / lockdet.TANK_VPP_DIFF[corner.name]
     stop = lockdet.REF_EDGE + SCAN_CYCLES * lockdet.T_REF
-    body = lockdet.body(corner, SCAN_PHASE, lockdet.ramp(SCAN_RATE), SCAN_CYCLES + 1, scale=scale)
+    body = lockdet.body(corner, SCAN_PHASE, lockdet.ramp(SCAN_RATE), SCAN_CYCLES + 1, swing=swing)
     return lockdet.deck(corner, "scan", body, stop)
 
 

@@ -185,10 +185,10 @@ def test_loop_deck_adds_the_loop_phase_to_the_carrier():
     import types
     import lockdet
     corner = types.SimpleNamespace(name="typ", vdd=1.2)
-    text = lockdet.body(corner, 0.0, (), 4, loop_open=50 * NS)
+    text = lockdet.body(corner, 0.0, (), 4, loop_open=50 * NS, swing=1.0)
     assert text.count("+ v(phase) - v(coarse))") == 2
     assert "BPH 0 phase I = -%g * v(loop_on)" % lockdet.LOOP_GAIN in text
-    assert "v(phase)" not in lockdet.body(corner, 0.0, (), 4)
+    assert "v(phase)" not in lockdet.body(corner, 0.0, (), 4, swing=1.0)
 
 
 def clock_wave(delay, stop, step=5e-12, edge=25e-12, vdd=1.2):

@@ -11,9 +11,11 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import lockdet  # noqa: E402
 import record  # noqa: E402
 import sim  # noqa: E402
+from fake_run import run  # noqa: E402
 
 NS = 1e-9
-CORNER = types.SimpleNamespace(name="typ", vdd=1.2, folder="/nowhere", header="/nowhere/h", netlist="/nowhere/n")
+CORNER = types.SimpleNamespace(name="typ", vdd=1.2, vddh=3.3, folder="/nowhere", header="/nowhere/h",
+                               netlist="/nowhere/n")
 
 
 def phase_at(corners, when):
@@ -240,6 +242,19 @@ def test_worst_cases_pick_fewest_or_most_rises_then_peak_in_both_orders():
         assert worst == {"10": (0.5, 18), "8p3": (0.5, 16), "12p5": (0.5, None), "20": (0.0, 2)}
 
 
+def test_worst_cases_follow_their_picks(monkeypatch):
+    values = [("10", 0.0, 1, 0.200, 19), ("10", 0.5, 2, 0.150, 18), ("8p3", 0.0, 1, 0.200, 17),
+              ("8p3", 0.5, 2, 0.150, 16)]
+    monkeypatch.setattr(lockdet, "WORST_FLAGGING", "most")
+    monkeypatch.setattr(lockdet, "WORST_QUIET", "fewest")
+    assert lockdet.worst_cases(cases(values)) == {"10": (0.5, 18), "8p3": (0.0, 17)}
+    monkeypatch.setattr(lockdet, "WORST_KEYS", ("peak", "rises"))
+    assert lockdet.worst_cases(cases(values)) == {"10": (0.0, 19), "8p3": (0.5, 16)}
+    monkeypatch.setattr(lockdet, "WORST_QUIET", "least")
+    with pytest.raises(sim.SimulationError):
+        lockdet.worst_cases(cases(values))
+
+
 def test_worst_cases_skip_a_beat_with_a_failed_case():
     found = cases([("10", 0.0, 1, 0.2, 19), ("20", 0.0, 1, 0.2, 2)])
     found.append({"name": "20", "offset": 0.5, "failed": "ngspice failed"})
@@ -272,7 +287,8 @@ C1 SP VSS 1f
 .ends sspd
 .subckt lockdet VDD VSS SP SN CKS0 CKS1 RST FLAG CMP
 C1 SP VSS 2f   \n.ends lockdet
-"""
+""" + "".join(".subckt %s A B\nC1 A B 1f\n.ends %s\n" % (name, name) for name in lockdet.TANK_COVERED)
+TEXTS = {"deck": "deck text\n", "tank deck": "tank deck text\n", "constants": "lockdet.STEP = 1\n"}
 
 
 def test_sha256_known_answer():
@@ -297,17 +313,22 @@ def test_subckt_text_missing_twice_or_unended_fails():
         record.subckt_text(".subckt sspd A B\nC1 A B 1f\n", "sspd")
 
 
-def test_netlist_sums_follow_one_block_and_the_deck():
-    sums = lockdet.netlist_sums(NETLIST, "deck text\n")
-    assert set(sums) == set(lockdet.COVERED) | {"deck"}
-    moved = lockdet.netlist_sums(NETLIST.replace("C1 SP VSS 1f", "C1 SP VSS 2f"), "deck text\n")
+def test_netlist_sums_follow_one_block_and_each_code_text():
+    sums = lockdet.netlist_sums(NETLIST, TEXTS)
+    assert set(sums) == set(lockdet.COVERED) | set(lockdet.TANK_COVERED) | set(lockdet.CODE)
+    moved = lockdet.netlist_sums(NETLIST.replace("C1 SP VSS 1f", "C1 SP VSS 2f"), TEXTS)
     assert [name for name in sums if sums[name] != moved[name]] == ["sspd"]
-    assert lockdet.netlist_sums(NETLIST, "deck text 2\n")["deck"] != sums["deck"]
-    assert lockdet.netlist_sums(NETLIST.replace("* vcobuf", "* the buffer"), "deck text\n") == sums
+    oscillator = lockdet.netlist_sums(NETLIST.replace(".subckt vco A B\nC1 A B 1f", ".subckt vco A B\nC1 A B 2f"),
+                                      TEXTS)
+    assert [name for name in sums if sums[name] != oscillator[name]] == ["vco"]
+    for name in lockdet.CODE:
+        other = lockdet.netlist_sums(NETLIST, dict(TEXTS, **{name: "other\n"}))
+        assert [key for key in sums if sums[key] != other[key]] == [name]
+    assert lockdet.netlist_sums(NETLIST.replace("* vcobuf", "* the buffer"), TEXTS) == sums
 
 
 def test_check_sums_pass_on_a_match_and_name_what_differs():
-    sums = lockdet.netlist_sums(NETLIST, "deck text\n")
+    sums = lockdet.netlist_sums(NETLIST, TEXTS)
     lockdet.check_sums(dict(sums), sums, "typ")
     changed = dict(sums, lockdet="0" * 64)
     with pytest.raises(sim.SimulationError, match="lockdet no longer match"):
@@ -331,13 +352,55 @@ def test_deck_code_has_no_include_and_follows_the_step():
     assert lockdet.deck_code(CORNER) == text
 
 
+def test_tank_deck_code_is_the_loop_band_deck_and_its_preset_deck():
+    text = lockdet.tank_deck_code(CORNER)
+    assert ".include" not in text.lower()
+    assert text.count("XVCO vreg 0 tp tn vp vi b2 b1 b0 enh ibt vco") == 2
+    assert "XBUF vregl 0 tp tn sp sn vcobuf" in text and "Xldo vddh vdd 0 vbg vdd vreg_ldo pg ldo" in text
+    assert text.count("vco band %d" % lockdet.loop_bench().OVERRIDE_BAND) == 2
+
+
+@pytest.mark.parametrize("module, name, value", [
+    ("lockdet", "SWEEP_OFFSETS", (0.0, 0.5, 1.0)),
+    ("lockdet", "WORST_FLAGGING", "most"),
+    ("lockdet", "WORST_KEYS", ("peak", "rises")),
+    ("lockdet", "RELEASE_GUARD", 2e-9),
+    ("lockdet", "STEP_RAD", 0.1),
+    ("lockdet", "MATCH_PCT", 5.0),
+    ("vco", "WINDOW_NS", 2.0),
+    ("loop", "OVERRIDE_BAND", 4),
+])
+def test_a_changed_sweep_constant_fails_the_check(monkeypatch, module, name, value):
+    modules = {"lockdet": lockdet, "vco": lockdet.vco, "loop": lockdet.loop_bench()}
+    before = lockdet.netlist_sums(NETLIST, dict(TEXTS, constants=lockdet.constants_code()))
+    monkeypatch.setattr(modules[module], name, value)
+    after = lockdet.netlist_sums(NETLIST, dict(TEXTS, constants=lockdet.constants_code()))
+    assert [key for key in before if before[key] != after[key]] == ["constants"]
+    with pytest.raises(sim.SimulationError, match="constants no longer match"):
+        lockdet.check_sums(before, after, "typ")
+
+
+def test_constants_code_leaves_out_the_record_and_the_vco_bench_cache(monkeypatch):
+    before = lockdet.constants_code()
+    assert "lockdet.SWEEP_OFFSETS = (0.0, 0.5, 1.0, 1.5)\n" in before and "loop.OVERRIDE_BAND = 3\n" in before
+    assert "RECORD" not in before and "_HEAD" not in before and "SETTINGS_ORDER" not in before
+    monkeypatch.setattr(lockdet, "RECORD_NOTE", "# another note")
+    monkeypatch.setattr(lockdet, "SUMS_HEAD", "| block | sum |")
+    monkeypatch.setitem(lockdet.vco.SETTINGS_ORDER, "typ", ("sparse",))
+    assert lockdet.constants_code() == before
+
+
 def test_ci_deck_starts_warm_drops_the_trim_phase_and_raises_rst_at_the_quiet_end():
     worst = {"8p3": (0.0, None), "10": (0.0, 19), "12p5": (0.0, 15), "20": (0.0, 0)}
     warm = dict([(lockdet.WARM_PHASE, 2.1)] + [(node, 0.5) for node, _ in lockdet.WARM_NODES])
-    (_, text), segments = lockdet.ci_job(CORNER, worst, warm, 0.2)
+    (_, text), segments = lockdet.ci_job(CORNER, worst, warm, 0.2, 1.092)
     end = lockdet.WARM_RELEASE + lockdet.QUIET_SPAN
+    step, start = lockdet.ci_step_schedule()
     assert text.count("+ (v(phase)) * v(loop_held))") == 2
-    assert "VHELD loop_held 0 PWL(0 1 %.12g 1 %.12g 0)" % (end, end + lockdet.JUMP) in text
+    assert "BTP tp 0 V = 2.5 + 0.273 * " in text
+    assert "VHELD loop_held 0 PWL(0 1 %.12g 1 %.12g 0)" % (start, start + lockdet.JUMP) in text
+    assert "%.12g, %.12g, %.12g, %.12g, %.12g, %.12g" % (step, 0.0, step + lockdet.KICK_RAMP, -lockdet.STEP_RAD,
+                                                          start, -lockdet.STEP_RAD) in text
     assert "VRST rst 0 PWL(0 1.2 %.12g 1.2 %.12g 0 %.12g 0 %.12g 1.2)" % (
         lockdet.WARM_RELEASE - 50e-12, lockdet.WARM_RELEASE, end, end + 50e-12) in text
     assert "BPH 0 phase I = %g * v(loop_on)" % (-lockdet.LOOP_GAIN / 0.2) in text
@@ -346,12 +409,68 @@ def test_ci_deck_starts_warm_drops_the_trim_phase_and_raises_rst_at_the_quiet_en
     delay = (-2.1 / (2 * math.pi * lockdet.F_VCO)) % lockdet.T_VCO
     assert "u(time - %.12g)" % delay in text
     segment = segments[0]
-    assert segment["begin"] > end + lockdet.JUMP
+    assert segment["begin"] > start + lockdet.JUMP
 
 
-# RECORD
-def section(corner_name="typ", worst=None):
-    sums = lockdet.netlist_sums(NETLIST, "deck text\n")
+def test_ci_step_follows_the_quiet_stretch_as_the_lock_deck_step_follows_its_kick():
+    step, start = lockdet.ci_step_schedule()
+    end = lockdet.WARM_RELEASE + lockdet.QUIET_SPAN
+    edge = step - lockdet.STEP_AFTER_EDGE
+    assert end < edge <= end + lockdet.LOGIC_CYCLE
+    assert ((edge - lockdet.REF_EDGE - lockdet.CKS_FALL) / lockdet.LOGIC_CYCLE) % 1 == pytest.approx(0, abs=1e-6)
+    _, kick, lock_step, _ = lockdet.lock_schedule()
+    assert lock_step - (kick + lockdet.LOGIC_CYCLE) == pytest.approx(step - edge)
+    last = edge + lockdet.STEP_SAMPLES * lockdet.LOGIC_CYCLE
+    assert last < start < last + 1 * NS
+
+
+def test_carrier_without_a_swing_fails():
+    with pytest.raises(sim.SimulationError):
+        lockdet.body(CORNER, 0.0, (), 4)
+    with pytest.raises(sim.SimulationError):
+        lockdet.body(CORNER, 0.0, (), 4, swing=0.0)
+    assert "BTP" not in lockdet.body(CORNER, 0.0, (), 4, carrier_on=False)
+
+
+def test_zero_referred_takes_the_replica_from_the_banks_mean_on_either_side():
+    assert lockdet.zero_referred([-0.004, 0.013], [-0.012, 0.006]) == pytest.approx(0.016)
+    assert lockdet.zero_referred([0.004, -0.013], [0.012, -0.006]) == pytest.approx(0.016)
+    assert lockdet.zero_referred([0.013, -0.004], [0.006, -0.012]) == pytest.approx(0.016)
+    assert lockdet.zero_referred([-0.001, 0.015], [-0.009, 0.009]) == pytest.approx(0.015)
+    with pytest.raises(sim.SimulationError):
+        lockdet.zero_referred([], [0.0, 0.0])
+    with pytest.raises(sim.SimulationError):
+        lockdet.zero_referred([0.01], [0.0])
+
+
+def matched(slope, sample):
+    return {"as_v_per_rad": slope, "lock_sample_zero_mv": sample}
+
+
+def test_record_match_known_answer_and_each_side_of_the_limit():
+    recorded = dict(matched(0.2, 12.0), tank_vpp_diff=1.0)
+    differ = lockdet.record_match(matched(0.203, 11.88), recorded)
+    assert differ == {"as_v_per_rad": pytest.approx(1.5), "lock_sample_zero_mv": pytest.approx(-1.0)}
+    for found in (matched(0.205, 12.0), matched(0.195, 12.0), matched(0.2, 12.3), matched(0.2, 11.7)):
+        with pytest.raises(sim.SimulationError, match="not the recorded"):
+            lockdet.record_match(found, recorded)
+    assert lockdet.record_match(matched(0.205, 12.0), recorded, 3.0)
+
+
+def test_record_match_missing_or_garbled_fails():
+    recorded = matched(0.2, 12.0)
+    for found, theirs in (({"as_v_per_rad": 0.2}, recorded), (matched(float("nan"), 12.0), recorded),
+                          (matched(0.2, 12.0), {"as_v_per_rad": 0.2}), (matched(0.2, 12.0), matched(0.2, 0.0))):
+        with pytest.raises(sim.SimulationError, match="no .* to compare"):
+            lockdet.record_match(found, theirs)
+
+
+FIGURES = {"tank_vpp_diff": 1.092, "as_v_per_rad": 0.1876, "lock_sample_zero_mv": 12.71}
+CORNER_SUMS = {name: record.sha256(name) for name in record.CORNER_SUMS}
+
+
+def section(corner_name="typ", worst=None, sums=None):
+    sums = sums or dict(lockdet.netlist_sums(NETLIST, TEXTS), **CORNER_SUMS)
     found = cases([("10", 0.0, 1, 0.2, 19), ("8p3", 0.5, 1, 0.18, 17)])
     for case in found:
         case.update({"trip": 0.081, "window": (16, 17), "met": True, "cmp_rises": 2})
@@ -359,7 +478,8 @@ def section(corner_name="typ", worst=None):
     worst = worst or {"8p3": (0.5, 17), "10": (0.0, 19), "12p5": (1.5, None), "20": (1.0, 0)}
     warm = dict([(lockdet.WARM_PHASE, -2.5)] + [(node, 0.5 + 0.01 * k)
                                                   for k, (node, _) in enumerate(lockdet.WARM_NODES)])
-    return sums, lockdet.render_section(corner_name, "a" * 40, [], sums, found, worst, "In lock: smoke.", 0.1876, warm)
+    return sums, lockdet.render_section(corner_name, "a" * 40, [], sums, found, worst, "In lock: smoke.", FIGURES,
+                                        warm)
 
 
 def test_record_round_trip_known_answer(tmp_path):
@@ -369,7 +489,7 @@ def test_record_round_trip_known_answer(tmp_path):
     recorded = lockdet.read_record(path, "typ")
     assert recorded["sums"] == sums
     assert recorded["worst"] == {"8p3": (0.5, 17), "10": (0.0, 19), "12p5": (1.5, None), "20": (1.0, 0)}
-    assert recorded["slope"] == pytest.approx(0.1876)
+    assert recorded["figures"] == FIGURES
     assert recorded["warm"][lockdet.WARM_PHASE] == pytest.approx(-2.5)
     assert recorded["warm"]["x2.cm"] == pytest.approx(0.5)
     assert recorded["warm"]["x3.xn"] == pytest.approx(0.55)
@@ -418,6 +538,14 @@ def test_record_missing_file_or_corner_fails(tmp_path):
     ("| as_v_per_rad | 0.1876 |", "| as_v_per_rad | n/a |"),
     ("| as_v_per_rad | 0.1876 |", "| a_s | 0.1876 |"),
     ("| as_v_per_rad | 0.1876 |\n", ""),
+    ("| as_v_per_rad | 0.1876 |\n", "| as_v_per_rad | 0.1876 |\n| as_v_per_rad | 0.1876 |\n"),
+    ("| tank_vpp_diff | 1.092 |", "| tank_vpp_diff | 5.5 |"),
+    ("| tank_vpp_diff | 1.092 |\n", ""),
+    ("| lock_sample_zero_mv | 12.71 |", "| lock_sample_zero_mv | -12.71 |"),
+    ("| lock_sample_zero_mv | 12.71 |", "| lock_sample_zero_mv | 12.71 | mV |"),
+    ("| header | ", "| headers | "),
+    ("| tank deck | ", "| tank | "),
+    ("| constants | ", "| constants | 0"),
     ("| x2.cm | 0.500000 |\n", ""),
     ("| x2.cm | 0.500000 |", "| x2.cm | 0.5 V |"),
     ("| x2.cm | 0.500000 |", "| x2.cm | -0.500000 |"),
@@ -623,3 +751,28 @@ def test_check_reuse_needs_the_same_header_and_covered_blocks(tmp_path):
     (earlier / "header.spice").unlink()
     with pytest.raises(sim.SimulationError):
         lockdet.check_reuse(corner, str(earlier))
+
+
+# THE CHECK ON A RUN
+def test_check_passes_an_unchanged_run_in_another_folder_and_fails_each_change(tmp_path, place):
+    path = str(tmp_path / "record.md")
+    sweep = place(run(str(tmp_path), "lockdet-sweep-ss", netlist=NETLIST))
+    sums = lockdet.current_sums(sweep)
+    assert set(sums) == set(lockdet.SUMMED)
+    lockdet.write_record(path, "ss", section("ss", sums=sums)[1])
+    recorded = lockdet.read_record(path, "ss")["sums"]
+    lockdet.check_sums(recorded, lockdet.current_sums(place(run(str(tmp_path), "tally-lock", netlist=NETLIST))), "ss")
+
+    warm = place(run(str(tmp_path), "warm", temp=27, netlist=NETLIST))
+    with pytest.raises(sim.SimulationError, match="header no longer match"):
+        lockdet.check_sums(recorded, lockdet.current_sums(warm), "ss")
+    typical = place(run(str(tmp_path), "typical", process="tt", netlist=NETLIST))
+    with pytest.raises(sim.SimulationError, match="header, models no longer match"):
+        lockdet.check_sums(recorded, lockdet.current_sums(typical), "ss")
+    oscillator = NETLIST.replace(".subckt vco A B\nC1 A B 1f", ".subckt vco A B\nC1 A B 1.1f")
+    with pytest.raises(sim.SimulationError, match="vco no longer match"):
+        lockdet.check_sums(recorded, lockdet.current_sums(place(run(str(tmp_path), "vco", netlist=oscillator))),
+                           "ss")
+    supply = NETLIST.replace(".subckt ldo A B\nC1 A B 1f", ".subckt ldo A B\nC1 A B 2f")
+    with pytest.raises(sim.SimulationError, match="ldo no longer match"):
+        lockdet.check_sums(recorded, lockdet.current_sums(place(run(str(tmp_path), "ldo", netlist=supply))), "ss")

@@ -18,7 +18,8 @@ def sums_of(corner, place):
 # PATHS
 def test_normalised_labels_whole_folders_only():
     places = [("/tmp/run/spec/x", "<run>"), ("/opt/pdk", "<kit>")]
-    text = ".lib /opt/pdk/models/a.lib tt\n.include '/tmp/run/spec/x/h.spice'\n.include /opt/pdkx/b.lib\n/tmp/run/spec/x"
+    text = (".lib /opt/pdk/models/a.lib tt\n.include '/tmp/run/spec/x/h.spice'\n.include /opt/pdkx/b.lib\n"
+            "/tmp/run/spec/x")
     assert record.normalised(text, places) == (".lib <kit>/models/a.lib tt\n.include '<run>/h.spice'\n"
                                                ".include /opt/pdkx/b.lib\n<run>")
 
