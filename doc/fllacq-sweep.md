@@ -11,15 +11,23 @@ and its mean error over the last microsecond is under 1 MHz. The moved figures a
 reference deck's from the same side, and the f differences compare f(VI(t)) of the two runs over the whole run and
 over its last microsecond.
 
-CI's fllacq bench runs the side whose bench deck settles later, and fails when a bench deck's run of the record
-missed or failed, or when the sha256 of a covered block in its netlist, or of a deck's code, differs from the
-corner's record here.
+CI's fllacq bench runs the side whose bench deck settles later. It fails when a bench deck's run of the record
+missed or failed, or when a sha256 sum of the corner's section differs from its own run. The sums cover:
+- the netlists of pfd, fllpump and lpf, and of the oscillator decks' blocks (coil_pi, vco, vcobuf, sspd, div2q,
+  spinebuf and div2h), which set the stand-in's f(VI);
+- the acquisition deck's code for a fixed fit and start, the fit decks' code on the recorded band and the stand-in
+  (vcodiv);
+- the constants of the fllacq bench (offset, band, limits, run length, fit grid, step and trtol settings, sides) and
+  of the vco bench, leaving out the record's own path, note and table heads;
+- the corner's header with the files it includes, every path written from a label so that runs in different
+  folders agree, the kit's model files that it loads (their contents), and ngspice's version with signoff's
+  start-up file and the compiled models that it loads.
 
 ## typ
 
-Run on commit 72ae7173661e4b421d2785396b126b6087edaa23, schematic netlists.
+Run on commit 238d5fee280afa6bb6732108994b662fa923c6d9, schematic netlists.
 
-| netlist or deck | sha256 |
+| netlist, deck or file | sha256 |
 |---|---|
 | pfd | e7858e9ed2a83b3ca28c446c765b96019b04bd967fe3882d9a791a5c53c333f9 |
 | fllpump | b2abd6692aab70a35630b6f3890d10038a3db08e646af543288dbbf5539c4559 |
@@ -34,6 +42,10 @@ Run on commit 72ae7173661e4b421d2785396b126b6087edaa23, schematic netlists.
 | acquisition | ee1d523bc0d855350be648766aa3e24363f99784a79d5c32160a6ef4943a00ed |
 | fit | 3d10e5f8472df8c846c5a858a4cedfe696fac90000e15f60644fca438f417a56 |
 | vcodiv | b0d9c7186e05ff07fca2276230f682b26b8f02d4ca5d7614c55d3da179eeaca3 |
+| constants | 60a4c1a6f21a38d3b595979223eb75653f8657535f547628bf2f9908d005ffc3 |
+| header | c4ea938c7109bdf359b6c342b2626271c4d24461a380286f77e7461256116557 |
+| models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
+| simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
 | band | f at VI 0.500 V (GHz) | f at VI 0.875 V (GHz) | f at VI 1.250 V (GHz) | f at VI 1.625 V (GHz) | f at VI 2.000 V (GHz) | slope at 6.4 GHz (MHz/V) |
 |---|---|---|---|---|---|---|
@@ -41,15 +53,15 @@ Run on commit 72ae7173661e4b421d2785396b126b6087edaa23, schematic netlists.
 
 | side | deck | step limit (ps) | trtol | VI start (V) | settled (us) | mean error (MHz) | CPU (s) | Newton iterations | row |
 |---|---|---|---|---|---|---|---|---|---|
-| above | bench | 100 | 20 | 1.6436 | 2.836 | -0.0001 | 313 | 391878 | met |
-| above | reference | 100 | 7 | 1.6436 | 2.956 | 0.0007 | 333 | 427735 | met |
-| below | bench | 100 | 20 | 0.9937 | 3.115 | 0.0065 | 301 | 388236 | met |
-| below | reference | 100 | 7 | 0.9937 | 3.164 | 0.0029 | 408 | 431220 | met |
+| above | bench | 100 | 20 | 1.6436 | 2.836 | -0.0001 | 357 | 391878 | met |
+| above | reference | 100 | 7 | 1.6436 | 2.956 | 0.0007 | 468 | 427735 | met |
+| below | bench | 100 | 20 | 0.9937 | 3.115 | 0.0065 | 382 | 388263 | met |
+| below | reference | 100 | 7 | 0.9937 | 3.169 | 0.0029 | 463 | 431243 | met |
 
 | side | settling moved (us) | mean error moved (MHz) | largest f difference (MHz) | largest in the last 1 us (MHz) |
 |---|---|---|---|---|
 | above | -0.120 | -0.0007 | 0.716 | 0.0422 |
-| below | -0.049 | +0.0037 | 0.797 | 0.0374 |
+| below | -0.054 | +0.0037 | 0.821 | 0.0373 |
 
 | CI runs the side | settled (us) |
 |---|---|
