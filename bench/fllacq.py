@@ -520,8 +520,8 @@ def run_ci(corner):
     recorded = read_record(RECORD, corner.name)
     check_sums(recorded["sums"], current_sums(corner, recorded["band"]), corner.name)
     side = recorded["side"]
-    print("sweep record at %s: the covered blocks and the deck code match; band %d, the run from %s"
-          % (corner.name, recorded["band"], side), file=sys.stderr)
+    print("sweep record at %s: the covered blocks, the deck code, the constants, the header, the kit's models and "
+          "the simulator match; band %d, the run from %s" % (corner.name, recorded["band"], side), file=sys.stderr)
     coefficients, _ = fit_band(corner, recorded["band"])
     sign = dict(SIDES)[side]
     vi = vi_for(coefficients, TARGET_HZ + sign * OFFSET_HZ)

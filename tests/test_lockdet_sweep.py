@@ -776,3 +776,9 @@ def test_check_passes_an_unchanged_run_in_another_folder_and_fails_each_change(t
     supply = NETLIST.replace(".subckt ldo A B\nC1 A B 1f", ".subckt ldo A B\nC1 A B 2f")
     with pytest.raises(sim.SimulationError, match="ldo no longer match"):
         lockdet.check_sums(recorded, lockdet.current_sums(place(run(str(tmp_path), "ldo", netlist=supply))), "ss")
+
+
+def test_the_committed_record_reads():
+    recorded = lockdet.read_record(lockdet.RECORD, "typ")
+    assert set(recorded["sums"]) == set(lockdet.SUMMED)
+    assert set(recorded["figures"]) == set(lockdet.FIGURES)
