@@ -116,58 +116,57 @@ The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0857 V pp on b
 
 ## ss
 
-Run on commit 2f9d85cf68256ba315e9c4342ede40442ccc3579, schematic netlists.
+Run on commit 3d75bfb121fe4365d7220d9590d61018d3c172c0, schematic netlists.
 
-| netlist | sha256 |
+| netlist, deck or file | sha256 |
 |---|---|
 | vcobuf | faa3607958c0356b36b7c79a953293a5cfaee4ea1b44c8cd49cb10d8d93d8b5b |
 | refbuf | b3c7c96172d0b522d7a2392aca918c8b3b938ef1a4541ebb9fbe799df9624255 |
 | sspd | f6a5307043b3b04d100ac20afe865e619280d92fa224d76d851fccfea33a049d |
 | lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
-| deck | f621938eae80129206cd23ebbe5435b3036b245ec26727774d9cea5c75ec0742 |
+| coil_pi | 14c9248c6d0c2b5aa054a5c8de5a0cc7d214646addfd38db9c29372bb4d1057f |
+| vco | e5b6e97f6029eb71d60c854b72bce0d93765e52e314f49d4ee7f2cbf36f83e0a |
+| div2q | 3f5f2611f19c15a37d42b1a456432bcf69773100e41495099072365ebe24170f |
+| spinebuf | 02b1193508abd3ef312fd1faaf32e9db5ec18498b99531ea783af7d81fbbc554 |
+| div2h | 60c03a6821d088820ac52374df740e6ec5dac8d3979b4f799c740f6c8ff5e188 |
+| bgr | 958b910868be2197edd2ad4b7628e50fc85cc6b6ce4745b3a2772b8bc8d8a538 |
+| ldo | 743d534758bff5fa423e269c6a744e76373e76bda01efe9d3cd3c735d8bc0a73 |
+| deck | 5513f051368086d474b2d2b74a4501eee15de6a338f5e5ea7b0915b73504b736 |
+| tank deck | 8598cc016ea5c789f43b634da4680e1a0aa0133f46565b59ef0d620ab8df2443 |
+| constants | 800192c4835d9b938a949f15c01aca0981f1329d47eea67761f4729a8991a028 |
+| header | fe0f2a45b479879e954a6998d557bf991448f216a311ece376c1a8a47207cfea |
+| models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
+| simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-In lock (the lock deck): A_s 0.1226 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 10.2 mV, 0 chain clock toggles a window; a kicked sample carries -10.4 % into sspd's next and -4.4 % into the replica's next. The decks count, lock, refhigh, refstop, sweep0, sweep1, sweep2, sweep3 were not run again: their waveforms are those of earlier sweep runs of the same deck texts (bench/lockdet.py --reuse).
+The tank in lock (the loop bench's preset deck on bgr and ldo): 1.2478 V pp on band 3 at VI 1.1047 V, 6394.144 MHz; its band and preset decks took 73 s of CPU. The lock deck failed: settled_change: held samples still move by 0.001295 V in one period. The chain did not count exactly 16 toggles to FLAG, so no window count can be met.
 
-| lock deck figure | value |
+| figure | value |
 |---|---|
-| as_v_per_rad | 0.122557 |
-
-| warm start | value |
-|---|---|
-| lock_phase_rad | -0.520308 |
-| x2.cm | 0.483064 |
-| x3.cm | 0.483281 |
-| x2.xp | 0.456375 |
-| x2.xn | 0.456538 |
-| x3.xp | 0.456622 |
-| x3.xn | 0.456776 |
-| x1.in | 0.605089 |
-| x0.xqp.t | 3.861782 |
-| x0.xqn.t | 3.862194 |
+| tank_vpp_diff | 1.24783 |
 
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|
-| 8.33 MHz | 0.00 | 1 | 1 | 1 | 123.8 | 96.6 | 14 to 15 | met |
-| 10 MHz | 0.00 | 1 | 1 | 1 | 126.2 | 97.8 | 16 to 17 | met |
-| 12.5 MHz | 0.00 | 1 | 2 | 1 | 123.6 | -16.3 | 21 to 22 | met |
-| 20 MHz | 0.00 | 1 | 1 | 1 | 120.3 | 116.5 | 33 to 34 | met |
-| 8.33 MHz | 0.50 | 1 | 1 | 0 | 123.5 | 75.5 | 14 to 15 | met |
-| 10 MHz | 0.50 | 1 | 1 | 1 | 125.8 | 109.8 | 16 to 17 | met |
-| 12.5 MHz | 0.50 | 1 | 1 | 0 | 125.3 | 76.5 | 21 to 22 | met |
-| 20 MHz | 0.50 | 1 | 1 | 0 | 123.8 | 87.3 | 33 to 34 | met |
-| 8.33 MHz | 1.00 | 1 | 0 | 23 | 122.8 | none | 14 to 15 | met |
-| 10 MHz | 1.00 | 1 | 1 | 0 | 125.2 | 88.0 | 16 to 17 | met |
-| 12.5 MHz | 1.00 | 1 | 1 | 0 | 127.0 | 95.2 | 21 to 22 | met |
-| 20 MHz | 1.00 | 1 | 1 | 0 | 119.0 | 112.0 | 33 to 34 | met |
-| 8.33 MHz | 1.50 | 1 | 1 | 23 | 122.1 | 79.5 | 14 to 15 | met |
-| 10 MHz | 1.50 | 2 | 1 | 19 | 127.6 | 82.3 | 32 to 34 | met |
-| 12.5 MHz | 1.50 | 1 | 1 | 15 | 127.9 | 86.2 | 21 to 22 | met |
-| 20 MHz | 1.50 | 1 | 1 | 9 | 124.3 | 98.1 | 33 to 34 | met |
+| 8.33 MHz | 0.00 | 1 | 1 | 1 | 135.9 | 72.5 | 14 to 15 | missed |
+| 10 MHz | 0.00 | 1 | 1 | 1 | 140.2 | 108.6 | 16 to 17 | missed |
+| 12.5 MHz | 0.00 | 1 | 1 | 1 | 137.3 | 115.5 | 21 to 22 | missed |
+| 20 MHz | 0.00 | 1 | 1 | 1 | 134.4 | 130.0 | 33 to 34 | missed |
+| 8.33 MHz | 0.50 | 1 | 1 | 0 | 135.5 | 85.0 | 14 to 15 | missed |
+| 10 MHz | 0.50 | 1 | 1 | 0 | 139.4 | 81.3 | 16 to 17 | missed |
+| 12.5 MHz | 0.50 | 1 | 1 | 0 | 139.8 | 85.5 | 21 to 22 | missed |
+| 20 MHz | 0.50 | 1 | 1 | 0 | 138.4 | 97.3 | 33 to 34 | missed |
+| 8.33 MHz | 1.00 | 1 | 0 | 23 | 134.4 | none | 14 to 15 | missed |
+| 10 MHz | 1.00 | 1 | 0 | 19 | 139.0 | none | 16 to 17 | missed |
+| 12.5 MHz | 1.00 | 1 | 1 | 0 | 141.1 | 80.7 | 21 to 22 | missed |
+| 20 MHz | 1.00 | 1 | 1 | 0 | 132.7 | 82.9 | 33 to 34 | missed |
+| 8.33 MHz | 1.50 | 1 | 1 | 23 | 134.0 | 88.8 | 14 to 15 | missed |
+| 10 MHz | 1.50 | 1 | 1 | 19 | 141.6 | 91.8 | 16 to 17 | missed |
+| 12.5 MHz | 1.50 | 1 | 1 | 15 | 142.6 | 96.1 | 21 to 22 | missed |
+| 20 MHz | 1.50 | 1 | 1 | 9 | 138.9 | 109.1 | 33 to 34 | missed |
 
 | beat | worst offset (dphi) | its first rise after sample |
 |---|---|---|
 | 8.33 MHz | 0.00 | 1 |
-| 10 MHz | 1.00 | 0 |
+| 10 MHz | 1.00 | 19 |
 | 12.5 MHz | 0.00 | 1 |
 | 20 MHz | 1.00 | 0 |
 
