@@ -172,53 +172,67 @@ The tank in lock (the loop bench's preset deck on bgr and ldo): 1.2478 V pp on b
 
 ## ff
 
-Run on commit 2f9d85cf68256ba315e9c4342ede40442ccc3579, schematic netlists.
+Run on commit 54abebb16c3e4f52af6c25d996ca14c63d96004e, schematic netlists.
 
-| netlist | sha256 |
+| netlist, deck or file | sha256 |
 |---|---|
 | vcobuf | faa3607958c0356b36b7c79a953293a5cfaee4ea1b44c8cd49cb10d8d93d8b5b |
 | refbuf | b3c7c96172d0b522d7a2392aca918c8b3b938ef1a4541ebb9fbe799df9624255 |
 | sspd | f6a5307043b3b04d100ac20afe865e619280d92fa224d76d851fccfea33a049d |
 | lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
-| deck | 7c2dc1219c4bb9b506f09f822901241436263184f6ceadea77679e6e386daead |
+| coil_pi | 14c9248c6d0c2b5aa054a5c8de5a0cc7d214646addfd38db9c29372bb4d1057f |
+| vco | e5b6e97f6029eb71d60c854b72bce0d93765e52e314f49d4ee7f2cbf36f83e0a |
+| div2q | 3f5f2611f19c15a37d42b1a456432bcf69773100e41495099072365ebe24170f |
+| spinebuf | 02b1193508abd3ef312fd1faaf32e9db5ec18498b99531ea783af7d81fbbc554 |
+| div2h | 60c03a6821d088820ac52374df740e6ec5dac8d3979b4f799c740f6c8ff5e188 |
+| bgr | 958b910868be2197edd2ad4b7628e50fc85cc6b6ce4745b3a2772b8bc8d8a538 |
+| ldo | 743d534758bff5fa423e269c6a744e76373e76bda01efe9d3cd3c735d8bc0a73 |
+| deck | 0f06eaa5383df672a675d79966b77d2abec740f37bb017487c7bf5aeb6d4549a |
+| tank deck | 2c560a21e89d83eb78c7e0a46c08356a4a32cb0cce01afa888fd13a0c2f793a7 |
+| constants | 800192c4835d9b938a949f15c01aca0981f1329d47eea67761f4729a8991a028 |
+| header | 55c9c18aba531eb01ae5760c9a32783d504b897aadeb671f943d6048c368f9eb |
+| models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
+| simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-In lock (the lock deck): A_s 0.2461 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 14.6 mV, 0 chain clock toggles a window; a kicked sample carries -10.2 % into sspd's next and 3.0 % into the replica's next. The decks count, lock, refhigh, refstop, sweep0, sweep1, sweep2, sweep3 were not run again: their waveforms are those of earlier sweep runs of the same deck texts (bench/lockdet.py --reuse).
+The tank in lock (the loop bench's preset deck on bgr and ldo): 0.9565 V pp on band 3 at VI 1.6234 V, 6402.571 MHz; its band and preset decks took 76 s of CPU. In lock (the lock deck): A_s 0.2244 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 13.66 mV with the phase -0.0000 rad off the banks' zero (13.66 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -9.9 % into sspd's next and 3.5 % into the replica's next. The chain did not count exactly 16 toggles to FLAG, so no window count can be met.
 
-| lock deck figure | value |
+| figure | value |
 |---|---|
-| as_v_per_rad | 0.246131 |
+| tank_vpp_diff | 0.956488 |
+| as_v_per_rad | 0.224409 |
+| lock_sample_zero_mv | 13.662 |
 
 | warm start | value |
 |---|---|
-| lock_phase_rad | 3.051535 |
-| x2.cm | 0.527782 |
-| x3.cm | 0.527966 |
-| x2.xp | 0.491936 |
-| x2.xn | 0.492496 |
-| x3.xp | 0.492150 |
-| x3.xn | 0.492707 |
-| x1.in | 0.668062 |
-| x0.xqp.t | 5.199675 |
-| x0.xqn.t | 5.198558 |
+| lock_phase_rad | 3.043103 |
+| x2.cm | 0.526835 |
+| x3.cm | 0.527032 |
+| x2.xp | 0.503996 |
+| x2.xn | 0.504358 |
+| x3.xp | 0.504227 |
+| x3.xn | 0.504586 |
+| x1.in | 0.668061 |
+| x0.xqp.t | 5.338481 |
+| x0.xqn.t | 5.356937 |
 
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|
-| 8.33 MHz | 0.00 | 1 | 1 | 14 | 232.1 | 120.8 | 14 to 15 | met |
-| 10 MHz | 0.00 | 1 | 1 | 11 | 229.0 | 88.0 | 16 to 17 | met |
-| 12.5 MHz | 0.00 | 1 | 1 | 9 | 224.8 | 102.2 | 21 to 22 | met |
-| 20 MHz | 0.00 | 1 | 1 | 6 | 211.8 | 132.5 | 33 to 34 | met |
-| 8.33 MHz | 0.50 | 1 | 1 | 13 | 231.9 | 106.0 | 14 to 15 | met |
-| 10 MHz | 0.50 | 1 | 1 | 11 | 225.9 | 118.6 | 16 to 17 | met |
-| 12.5 MHz | 0.50 | 1 | 1 | 9 | 223.8 | 137.7 | 21 to 22 | met |
-| 20 MHz | 0.50 | 1 | 1 | 5 | 218.4 | 91.3 | 33 to 34 | met |
-| 8.33 MHz | 1.00 | 1 | 1 | 13 | 231.8 | 131.9 | 14 to 15 | met |
-| 10 MHz | 1.00 | 1 | 1 | 11 | 229.0 | 148.2 | 16 to 17 | met |
-| 12.5 MHz | 1.00 | 1 | 1 | 8 | 224.6 | 89.5 | 21 to 22 | met |
-| 20 MHz | 1.00 | 1 | 1 | 5 | 206.7 | 142.5 | 33 to 34 | met |
-| 8.33 MHz | 1.50 | 1 | 1 | 12 | 229.3 | 94.7 | 14 to 15 | met |
-| 10 MHz | 1.50 | 1 | 1 | 10 | 228.7 | 107.6 | 16 to 17 | met |
-| 12.5 MHz | 1.50 | 1 | 1 | 8 | 220.3 | 127.2 | 21 to 22 | met |
-| 20 MHz | 1.50 | 1 | 1 | 5 | 217.6 | 186.4 | 33 to 34 | met |
+| 8.33 MHz | 0.00 | 1 | 1 | 14 | 216.9 | 114.2 | 14 to 15 | missed |
+| 10 MHz | 0.00 | 1 | 1 | 12 | 212.9 | 129.6 | 16 to 17 | missed |
+| 12.5 MHz | 0.00 | 1 | 1 | 9 | 209.8 | 96.8 | 21 to 22 | missed |
+| 20 MHz | 0.00 | 1 | 1 | 6 | 198.5 | 125.1 | 33 to 34 | missed |
+| 8.33 MHz | 0.50 | 1 | 1 | 13 | 215.6 | 100.2 | 14 to 15 | missed |
+| 10 MHz | 0.50 | 1 | 1 | 11 | 210.6 | 112.2 | 16 to 17 | missed |
+| 12.5 MHz | 0.50 | 1 | 1 | 9 | 207.2 | 130.0 | 21 to 22 | missed |
+| 20 MHz | 0.50 | 2 | 2 | 6 | 203.1 | 168.4 | 66 to 68 | missed |
+| 8.33 MHz | 1.00 | 1 | 1 | 13 | 215.7 | 124.4 | 14 to 15 | missed |
+| 10 MHz | 1.00 | 1 | 1 | 11 | 213.9 | 139.7 | 16 to 17 | missed |
+| 12.5 MHz | 1.00 | 2 | 2 | 9 | 208.7 | 160.0 | 42 to 43 | missed |
+| 20 MHz | 1.00 | 1 | 1 | 5 | 194.5 | 134.3 | 33 to 34 | missed |
+| 8.33 MHz | 1.50 | 1 | 1 | 12 | 214.6 | 89.6 | 14 to 15 | missed |
+| 10 MHz | 1.50 | 1 | 1 | 10 | 212.2 | 101.9 | 16 to 17 | missed |
+| 12.5 MHz | 1.50 | 1 | 1 | 8 | 205.2 | 120.2 | 21 to 22 | missed |
+| 20 MHz | 1.50 | 1 | 1 | 5 | 203.2 | 175.2 | 33 to 34 | missed |
 
 | beat | worst offset (dphi) | its first rise after sample |
 |---|---|---|

@@ -35,5 +35,7 @@ input pinned, as failure note 128 proposes) or a longer quiet stretch in CI woul
 ## Shown by
 The hand runs above. `make lockdet-sweep CORNER=typ` on 943d74c and the lockdet bench at typ on the record it wrote:
 A_s 0.1896 against 0.1895 V/rad (+0.05 %), the in-lock sample at the banks' zero 16.09 against 15.97 mV (+0.80 %),
-where the samples as they rest read 13.06 against 12.75 mV (+2.4 %). At ss the sweep on the new swing did not reach
-a lock figure (failure note 162), so the ss comparison above is the only one made.
+where the samples as they rest read 13.06 against 12.75 mV (+2.4 %). `make lockdet-sweep CORNER=ff` on 54abebb and
+the lockdet bench at ff on it: A_s -0.14 %, the in-lock sample at the banks' zero 13.54 against 13.66 mV (-0.89 %),
+as they rest 10.15 against 13.66 mV (-25.7 %). At ss the sweep on the new swing did not reach a lock figure (failure
+note 162), so the ss comparison above is the only one made.

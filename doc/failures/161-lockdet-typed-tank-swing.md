@@ -7,7 +7,8 @@ deck on bgr and ldo: 1.0857 V pp on band 3 at VI 1.3235 V, 6400.46 MHz. The benc
 is 0.1895 V/rad against 0.1876 V/rad before (+1.0 %), each beat's peak sample is some 1.4 mV higher, and the worst
 case of every beat is the one recorded before. At ss the same decks give 1.2478 V pp where the bench had driven
 1.018 V pp (+22.6 %), since bgr gives the tank 61.7 uA there (failure note 90), and the lock deck no longer settles
-(failure note 162).
+(failure note 162). At ff they give 0.9565 V pp where it had driven 1.100 V pp (-13.0 %), A_s falls to 0.2244 V/rad,
+and the chain no longer reaches FLAG (failure note 163).
 
 ## Cause
 The typed swings came from the vco bench's decks, which feed the tank from an ideal 2.5 V source and 50 uA bias
