@@ -430,7 +430,7 @@ def memory_deck(corner, swing, phase, kick_edge=MEMORY_KICK_EDGE, edges=MEMORY_E
     ramp = lockdet.KICK_RAMP
     extra = [(0.0, 0.0), (kick - 2 * ramp, 0.0), (kick - ramp, MEMORY_KICK_RAD), (kick + ramp, MEMORY_KICK_RAD),
              (kick + 2 * ramp, 0.0)]
-    body = lockdet.body(corner, phase, extra, edges + 2, scale=swing / lockdet.TANK_VPP_DIFF[corner.name])
+    body = lockdet.body(corner, phase, extra, edges + 2, swing=swing)
     lines = body.split("\n")
     for node in ("vap", "van", "vbp", "vbn"):
         found = [k for k, line in enumerate(lines) if line.startswith("C") and line.split()[1:3] == [node, "0"]]
