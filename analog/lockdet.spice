@@ -5,10 +5,10 @@
 * sspd on the same CKS0/CKS1 wires, so in lock it samples the same zero crossing.
 XC1 SP xp cap_cmim w=11.5u l=11.5u                      ; sspd C1
 XC2 SN xn cap_cmim w=11.5u l=11.5u                      ; sspd C2
-XR1 xp cm VSS rhigh w=0.5u l=15u b=0              ; sspd R1
-XR2 xn cm VSS rhigh w=0.5u l=15u b=0              ; sspd R2
-XR3 VDD cm VSS rhigh w=0.5u l=52u b=0             ; sspd R3
-XR4 cm VSS VSS rhigh w=0.5u l=37u b=0             ; sspd R4
+XR1 xp cm VSS rhigh w=0.5u l=6.08u b=0            ; sspd R1
+XR2 xn cm VSS rhigh w=0.5u l=6.08u b=0            ; sspd R2
+XR3 VDD cm VSS rhigh w=0.5u l=21.52u b=0          ; sspd R3
+XR4 cm VSS VSS rhigh w=0.5u l=15.34u b=0          ; sspd R4
 XC3 cm VSS cap_cmim w=20u l=20u                   ; sspd C3
 XM1 ck0b CKS0 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=0.9p ad=0.9p ps=7.2u pd=7.2u      ; sspd M1-M4
 XM2 ck0b CKS0 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u

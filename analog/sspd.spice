@@ -3,12 +3,14 @@
 * COUPLING AND RE-BIAS
 * SP/SN sit at about 1.65 V on VREG's emitter followers. They are AC-coupled and re-biased to 0.5 V; the p half of
 * each switch turns off last and lifts the held common mode to 0.50-0.58 V over the corners.
+* The rhigh lengths take the kit model's 1360 ohm a square over 0.42 um, its effective width at w = 0.5 um, and
+* 160 ohm for each head.
 XC1 SP xp cap_cmim w=11.5u l=11.5u                ; 200 fF: about 0.85 of the swing reaches xp with a tracking bank and the wires on it
 XC2 SN xn cap_cmim w=11.5u l=11.5u                ; as C1
-XR1 xp cm VSS rhigh w=0.5u l=15u b=0              ; 20 kohm: corner 35 MHz, far below 6.4 GHz and loss-free in a 5 ns hold
-XR2 xn cm VSS rhigh w=0.5u l=15u b=0              ; as R1
-XR3 VDD cm VSS rhigh w=0.5u l=52u b=0             ; 70 kohm over 50 kohm: cm = 0.5 V, and the p switches lift the held common mode to about 0.6 V
-XR4 cm VSS VSS rhigh w=0.5u l=37u b=0              ; 10 uA from VDD
+XR1 xp cm VSS rhigh w=0.5u l=6.08u b=0            ; 20 kohm: restores a bank's dumped charge with tau near 5 ns, corner 35 MHz
+XR2 xn cm VSS rhigh w=0.5u l=6.08u b=0            ; as R1
+XR3 VDD cm VSS rhigh w=0.5u l=21.52u b=0          ; 70 kohm over 50 kohm: cm = 0.5 V, and the p switches lift the held common mode to about 0.6 V
+XR4 cm VSS VSS rhigh w=0.5u l=15.34u b=0          ; 50 kohm, 10 uA from VDD
 XC3 cm VSS cap_cmim w=20u l=20u                   ; 600 fF: holds cm against the switches' kick
 
 * LOCAL SWITCH COMPLEMENTS
