@@ -17,8 +17,9 @@ then each beat's worst case: the 8.33 MHz beat over a whole period, since only a
 above, and each beat that must raise FLAG over the three samples around the chain clock's rise that the sweep
 found, which bounds its count from below. The count deck, its carrier scaled by the sweep's A_s, and the two loss
 decks run as in the sweep. Toggles are the rises at VDD/2 of g, the clock of lockdet's toggle chain, in the beat
-cases, the quiet stretch and the count deck. CMP's rises are printed beside them: at typ CMP dips across VDD/2 for
-70 ps at one beat case where g does not (failure note 100). The trip levels are those of CMP's rises.
+cases, the quiet stretch and the count deck. CMP's rises are printed beside them, and the trip levels are those of
+CMP's rises. lockdet passes a sample's decision to CMP and g as the next sample is taken, so the beat cases read each
+edge against the sample before (DECISION DELAY).
 """
 
 import argparse
@@ -98,7 +99,9 @@ BEATS = (("8p3", F_REF / 24), ("10", F_REF / 20), ("12p5", F_REF / 16), ("20", F
 # chain sees the same toggles at a fraction of the 6.4 GHz deck's steps. The carrier is scaled by A_s over SP's peak
 # at 6.4 GHz, which puts the held beat near A_s volts, the size of a 6.4 GHz beat's.
 COUNT_BEAT = F_REF / 10
-COUNT_STEP = 250e-12          # at 500 ps FLAG never rose at typ; 250 ps puts it within 0.01 % of 100 ps
+# At 500 ps FLAG never rose at typ. At 250 ps, with lockdet's decision flops in, a Newton step across a decision at ff
+# flipped three stages of the chain at once and raised FLAG after 6 toggles (failure note 158).
+COUNT_STEP = 100e-12
 START_SETTLE = 20e-9          # from the start, before the first beat's period and the count's train
 TRAIN_TOLERANCE = 1e-9
 
@@ -120,9 +123,16 @@ RECORD_FILES = ["analog/%s.spice" % name for name in COVERED] + ["bench/lockdet.
 
 # CHAIN CLOCK
 # Toggles are counted on g, the clock of the chain's first stage (its master and slave gates take g and gb, and gb is
-# g inverted), not on CMP. g is NOR(c1, FLAG) and is driven from c1 by its own gate, so it does not follow the 70 ps
-# dip of CMP at the banks' handover that gave two CMP rises a period at typ (failure note 100).
+# g inverted), not on CMP. g is NOR(oxn, FLAG), where oxn is CMP inverted, from the same decision flops.
 CHAIN_CLOCK = "x3.g"
+
+# DECISION DELAY
+# lockdet's decision flops take each bank's decision as the other bank samples and pass it to CMP and g 0.2 ns (ff)
+# to 0.6 ns (ss) after that edge, so an edge of either answers the sample before the last sampling edge. The beat
+# cases read every edge at its time less DECISION_DELAY, after its own sample, and the beat decks run on for
+# DECISION_AFTER past their last case's stop so that its last sample's decision is seen.
+DECISION_DELAY = T_REF
+DECISION_AFTER = 1.5e-9
 
 SAVED = ["ref", "cks0", "cks1", "vap", "van", "vbp", "vbn", "cmp", "flag",
          "x3.ha_p", "x3.ha_n", "x3.hb_p", "x3.hb_n", "sp", "sn", CHAIN_CLOCK]
@@ -539,8 +549,7 @@ def schedule(cases, start, phase=0.0):
 def case_rises(rises, segment):
     """Rises in a segment's measured span [begin, stop): (sample index in the period, time in the period).
 
-    The comparator decides anywhere from 0.01 to 4.8 ns after a sample near its trip is taken, so a rise is given to
-    the last nominal edge before it."""
+    A rise is given to the last nominal edge before it; case_figures passes each at its time less DECISION_DELAY."""
     period = segment["samples"] * T_REF
     found = []
     for rise in rises:
@@ -938,7 +947,7 @@ def ci_job(corner, worst, warm, slope):
     end = WARM_RELEASE + QUIET_SPAN
     lock = warm[WARM_PHASE]
     segments, corners = ci_schedule(worst, end, lock)
-    stop = segments[-1]["stop"]
+    stop = segments[-1]["stop"] + DECISION_AFTER
     text = body(corner, lock, [(time, phase - lock) for time, phase in corners], int(stop / T_REF) + 2,
                 rst_fall=WARM_RELEASE, saved=CI_SAVED, loop_open=WARM_RELEASE, loop_drop=end, rst_rise=end,
                 trim=slope, warm=warm)
@@ -948,7 +957,7 @@ def ci_job(corner, worst, warm, slope):
 def sweep_job(corner, number, offset):
     """One sweep deck: every beat at one offset, each over a whole period."""
     segments, corners = sweep_schedule(offset)
-    stop = segments[-1]["stop"]
+    stop = segments[-1]["stop"] + DECISION_AFTER
     name = "sweep%d" % number
     return deck(corner, name, body(corner, 0.0, corners, int(stop / T_REF) + 2), stop), segments
 
@@ -957,7 +966,8 @@ def case_figures(t, w, vdd, rises, falls, segment, cmp_rises):
     """A case's chain clock transitions to count (sample index, time in the period), the sample after which the
     chain clock first rose (from a sample before the span on), CMP's rises in the span, the replica's peak sample and
     the lowest trip level of CMP's rises over the measured samples. A whole period counts as period_transitions
-    gives it, a shorter span its rises."""
+    gives it, a shorter span its rises. Every edge is read at its time less DECISION_DELAY."""
+    rises, falls, cmp_rises = ([x - DECISION_DELAY for x in edges] for edges in (rises, falls, cmp_rises))
     if segment["count"] == segment["samples"]:
         found = period_transitions(rises, falls, segment)
     else:

@@ -209,6 +209,41 @@ def test_count_figures_without_the_chain_clock_fail(tmp_path):
         lockdet.count_figures(types.SimpleNamespace(**dict(vars(CORNER), folder=str(tmp_path))))
 
 
+def decision_waves(rise):
+    """Bank A samples 120 mV at 100 ns and 20 mV at 110 ns, bank B 60 mV at 105 ns, and g and CMP rise at `rise`."""
+    clock0 = [(0.0, 1.2), (100 * NS, 1.2), (100.05 * NS, 0.0), (105.1 * NS, 0.0), (105.15 * NS, 1.2),
+              (110 * NS, 1.2), (110.05 * NS, 0.0), (115.1 * NS, 0.0), (115.15 * NS, 1.2), (125 * NS, 1.2)]
+    clock1 = [(0.0, 0.0), (100.1 * NS, 0.0), (100.15 * NS, 1.2), (105 * NS, 1.2), (105.05 * NS, 0.0),
+              (110.1 * NS, 0.0), (110.15 * NS, 1.2), (115 * NS, 1.2), (115.05 * NS, 0.0), (125 * NS, 0.0)]
+    held_a = [(0.0, 0.5), (100 * NS, 0.5), (100.05 * NS, 0.62), (110 * NS, 0.62), (110.05 * NS, 0.52),
+              (125 * NS, 0.52)]
+    edge = [(0.0, 0.0)] + pulse(rise, 3 * NS) + [(125 * NS, 0.0)]
+    return waves_of({"cks0": clock0, "cks1": clock1, "x3.ha_p": held_a, "x3.ha_n": [(0.0, 0.5), (125 * NS, 0.5)],
+                     "x3.hb_p": [(0.0, 0.5), (105 * NS, 0.5), (105.05 * NS, 0.56), (125 * NS, 0.56)],
+                     "x3.hb_n": [(0.0, 0.5), (125 * NS, 0.5)], "cmp": edge, lockdet.CHAIN_CLOCK: edge})
+
+
+@pytest.mark.parametrize("rise, index, trip", [(105.3 * NS, 0, 0.120), (110.3 * NS, 1, 0.060)])
+def test_case_figures_read_an_edge_against_the_sample_before_the_last(rise, index, trip):
+    t, w = decision_waves(rise)
+    segment = {"name": "20", "samples": 10, "first": 0, "count": 3, "begin": 100 * NS, "stop": 115 * NS}
+    rises, falls = lockdet.chain_edges(t, w, 1.2)
+    case = lockdet.case_figures(t, w, 1.2, rises, falls, segment, lockdet.crossings(t, w["cmp"], 0.6, True))
+    assert [found for found, _ in case["rises"]] == [index]
+    assert case["rise"] == index
+    assert case["trip"] == pytest.approx(trip)
+    assert case["peak"] == pytest.approx(0.120)
+    assert case["cmp_rises"] == 1
+
+
+def test_case_figures_miss_an_edge_after_the_span():
+    t, w = decision_waves(120.3 * NS)
+    segment = {"name": "20", "samples": 10, "first": 0, "count": 3, "begin": 100 * NS, "stop": 115 * NS}
+    rises, falls = lockdet.chain_edges(t, w, 1.2)
+    case = lockdet.case_figures(t, w, 1.2, rises, falls, segment, lockdet.crossings(t, w["cmp"], 0.6, True))
+    assert case["rises"] == [] and case["trip"] is None and case["cmp_rises"] == 0
+
+
 def test_window_range_one_rise_a_period_at_and_above_the_threshold():
     assert lockdet.window_range([30 * NS], 100 * NS, 1 * NS) == (16, 17)
     assert lockdet.window_range([30 * NS], 120 * NS, 1 * NS) == (14, 15)
