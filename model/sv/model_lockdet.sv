@@ -1,4 +1,4 @@
-// Lock detector: replica sample v_r = A_r sin(theta) against V_OS, toggles counted up to 2^(N-1) for FLAG.
+// Lock detector: replica samples A_r sin(theta) against V_OS, each decision a sample late, toggles counted for FLAG.
 `timescale 1ns / 1ps
 /* verilator lint_off BLKSEQ */
 
@@ -18,6 +18,7 @@ module model_lockdet
 
   real a_r, v_os;
   int  toggles;
+  logic decided;  // the last sample's decision, in its flop until the next sample
   logic cmp_next;
 
   initial begin
@@ -25,15 +26,20 @@ module model_lockdet
     v_os = positive("lockdet_v_os");
     if (!(v_os < a_r)) $fatal(1, "plant: lockdet offset %g V is beyond its sample %g V", v_os, a_r);
     cmp = 1'b0;
+    decided = 1'b0;
     flag = 1'b0;
     toggles = 0;
   end
 
   // COMPARATOR AND TOGGLE CHAIN
-  // The chain counts CMP rising edges while FLAG is low, so FLAG holds until RST.
+  // A sample's decision reaches CMP as the next sample is taken, so CMP moves once a sample at most. The chain counts
+  // CMP rising edges while FLAG is low, so FLAG holds until RST.
   always @(posedge step) begin
     cmp_next = cmp;
-    if (ref_edge) cmp_next = (a_r * $sin(theta) > v_os);
+    if (ref_edge) begin
+      cmp_next = decided;
+      decided <= (a_r * $sin(theta) > v_os);
+    end
     cmp <= cmp_next;
     if (rst) begin
       toggles <= 0;

@@ -69,8 +69,8 @@ that is not positive, G_P and G_I of opposite sign) stops the simulation at time
   C_I and C2 on one node; PRE pulls VC and VI to V_B through R_pre.
 - Helper: div2q and two div2h give f/8 to cml2cmos, tspcdiv4 gives FBCK = f/32, tspc2 gives CNT_CLK. The tri-state
   PFD sets UP on REF and DN on FBCK, and a reset of t_reset leaves only the currents' difference; fllpump drives VI.
-- Lock detector: v_r = A_r sin(θ) on each REF edge against V_OS; a chain of five stages counts CMP's rising edges and
-  FLAG rises at 16, until LD_RST.
+- Lock detector: v_r = A_r sin(θ) on each REF edge against V_OS, whose decision reaches CMP at the next REF edge; a
+  chain of five stages counts CMP's rising edges and FLAG rises at 16, until LD_RST.
 - vimon: LO for VI < V_LO, HI for VI > V_HI, both low with EN low. refdet: REF_LOST once no REF edge has come for
   t_d. ldo: PG t_pg after the input rises.
 
