@@ -317,10 +317,10 @@ def body(corner, phase, extra, ref_cycles, rst_fall=None, carrier_on=True, refde
     return "\n".join(lines)
 
 
-def deck(corner, name, body_text, stop, max_step=None, saved=SAVED, transient_op=True):
-    """A deck and its folder; its operating point comes from a 300 ns transient (failure note 37), or with
-    transient_op False from the .ic nodes that pin a warm start."""
-    control = "\n".join((["optran 0 0 0 1n 300n 0"] if transient_op else []) + [
+def deck(corner, name, body_text, stop, max_step=None, saved=SAVED, transient_op=True, op_step="1n"):
+    """A deck and its folder; its operating point comes from a 300 ns transient on steps of op_step (failure note
+    37), or with transient_op False from the .ic nodes that pin a warm start."""
+    control = "\n".join((["optran 0 0 0 %s 300n 0" % op_step] if transient_op else []) + [
         "tran 1p %.12g 0 %.12g" % (stop, max_step or MAX_STEP),
         "rusage all",
         "wrdata %s.txt %s" % (name, " ".join("v(%s)" % node for node in saved)),
@@ -1022,13 +1022,15 @@ def count_figures(corner):
 
 
 def loss_jobs(corner):
-    """The reference-loss decks: REF stopped low and high, with the disturbance, and refdet on CKR."""
+    """The reference-loss decks: REF stopped low and high, with the disturbance, and refdet on CKR. Their transient
+    operating point takes 0.25 ns steps: on 1 ns steps it ended in NaN at ff in vcobuf's self-heating (failure note
+    159)."""
     jobs = []
     for name, cycles, high in LOSS_DECKS:
         stop = REF_EDGE + (cycles - 1) * T_REF + LOSS_SPAN
         jobs.append(deck(corner, name, body(corner, 0.0, (), cycles, carrier_on=False, refdet=True, stop_high=high,
                                             disturbed=True, saved=LOSS_SAVED),
-                         stop, LOSS_STEP, LOSS_SAVED))
+                         stop, LOSS_STEP, LOSS_SAVED, op_step="0.25n"))
     return jobs
 
 

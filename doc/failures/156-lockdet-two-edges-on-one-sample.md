@@ -3,8 +3,8 @@
 **Seen.** CI's lockdet bench at ff (signoff sim on 86daf0b, schematic) counted 42 to 44 toggles a window on the
 12.5 MHz beat's arc (offset 1.5, samples 7 to 9), where one toggle a period gives 21 to 22: the chain clock g rose
 twice after sample 8. The sweep's whole period at the same offset gave one rise. At typ the same bench gave 21 to
-22, and so did its deck run by hand at ss. The rows were met, because a doubled count only brings FLAG sooner, but near the trip it moves f_th, and
-it gives the logic's FLL quiet test toggles that no beat made.
+22, and so did its deck run by hand at ss. The rows were met, because a doubled count only brings FLAG sooner, but
+near the trip it moves f_th, and it gives the logic's FLL quiet test toggles that no beat made.
 
 **Cause.** The comparator was a continuous-time degenerated pair on the held sample with no hysteresis and no
 regeneration (failure notes 74 and 100). Both banks' pairs are on in the non-overlap gap, and a sample near the
@@ -22,6 +22,8 @@ or bank A's where its clock comes more than 0.1 ns after CKS0's edge at lockdet;
 lockdet bench reads every edge of a beat case against the sample before the last sampling edge
 (DECISION_DELAY in bench/lockdet.py), and its beat decks run on 1.5 ns past their last case so that the last
 sample's decision is seen. The model's lock detector passes each decision on at the next REF edge in the same way.
+The 64 new devices cost about 28 % more CPU a Newton iteration on the lockdet bench's decks (two count decks at typ
+run side by side took 2.50 and 1.96 ms an iteration, new and old).
 
 **Shown by.** CI's 6.4 GHz deck on the sweep record's worst cases, warm from a lock deck on the new netlists, and
 the sweep's four decks at each corner (bench/lockdet.py's deck functions run by hand, schematic). Toggles a window,

@@ -1,7 +1,7 @@
 # 158: the count deck's 250 ps step flipped the toggle chain at ff
 
-**Seen.** With lockdet's decision flops in (failure note 156), the lockdet bench's count deck at ff (bench/lockdet.py's
-count deck run by hand, schematic, carrier scaled by the new lock deck's A_s of 0.2504 V/rad) raised FLAG at
+**Seen.** With lockdet's decision flops in (failure note 156), the lockdet bench's count deck at ff (its deck
+function run by hand, schematic, carrier scaled by the new lock deck's A_s of 0.2504 V/rad) raised FLAG at
 347.5 ns after six toggles, with no edge of g, and stopped at 768 ns with timestep too small in vcobuf's x0.xqn. The
 same deck on the carrier of the old A_s (0.2461 V/rad) ran through but raised FLAG at 697.5 ns after 13 toggles. In
 a rerun of that deck with the chain's nodes saved, q2 and q3 fell and q4 rose within one 250 ps step, the step in
