@@ -2,7 +2,7 @@
 
 * COUPLING AND RE-BIAS
 * SP/SN sit at about 1.65 V on VREG's emitter followers. They are AC-coupled and re-biased to 0.5 V; the p half of
-* each switch turns off last and lifts the held common mode to 0.50-0.58 V over the corners.
+* each switch turns off last and lifts the held common mode to 0.51-0.60 V over the corners.
 * The rhigh lengths take the kit model's 1360 ohm a square over 0.42 um, its effective width at w = 0.5 um, and
 * 160 ohm for each head.
 XC1 SP xp cap_cmim w=11.5u l=11.5u                ; 200 fF: about 0.85 of the swing reaches xp with a tracking bank and the wires on it
