@@ -18,7 +18,7 @@ width, 0.42 um at w = 0.5 um, and each head adds 160 ohm, so a 20 kohm resistor 
 
 **Fix.** R1 and R2 are 6.08 um (20.0 kohm at typ), R3 21.52 um (70.0 kohm) and R4 15.34 um (50.0 kohm), in sspd
 and in lockdet's replica alike. The divider keeps its ratio, so cm stays at 0.5 V, and it now draws 10 uA from VDD
-in each block, 5.5 uA more than before. The comparator's own rhigh (R5, R6) were left as they are, because V_OS
+in each block, some 6 uA more than before. The comparator's own rhigh (R5, R6) were left as they are, because V_OS
 follows their ratio and is met at every corner.
 
 **Shown by.** The same lock deck on the new netlists (bench/lockdet.py's lock deck run by hand, schematic):
