@@ -20,8 +20,9 @@ the three samples around the chain clock's rise that the sweep found, which boun
 fails unless its A_s from the step and the replica's in-lock sample at the banks' zero are within MATCH_PCT of the
 record's. The count deck, its carrier scaled by the run's own A_s, and the two loss decks run as in the sweep.
 Toggles are the rises at VDD/2 of g, the clock of lockdet's toggle chain, in the beat cases, the quiet stretch and
-the count deck. CMP's rises are printed beside them: at typ CMP dips across VDD/2 for
-70 ps at one beat case where g does not (failure note 100). The trip levels are those of CMP's rises.
+the count deck. CMP's rises are printed beside them, and the trip levels are those of CMP's rises. lockdet passes a
+sample's decision to CMP and g as the next sample is taken, so the beat cases read each edge against the sample
+before (DECISION DELAY).
 """
 
 import argparse
@@ -103,7 +104,9 @@ BEATS = (("8p3", F_REF / 24), ("10", F_REF / 20), ("12p5", F_REF / 16), ("20", F
 # chain sees the same toggles at a fraction of the 6.4 GHz deck's steps. The carrier is scaled by A_s over SP's peak
 # at 6.4 GHz, which puts the held beat near A_s volts, the size of a 6.4 GHz beat's.
 COUNT_BEAT = F_REF / 10
-COUNT_STEP = 250e-12          # at 500 ps FLAG never rose at typ; 250 ps puts it within 0.01 % of 100 ps
+# At 500 ps FLAG never rose at typ. At 250 ps, with lockdet's decision flops in, a Newton step across a decision at ff
+# flipped three stages of the chain at once and raised FLAG after 6 toggles (failure note 158).
+COUNT_STEP = 100e-12
 START_SETTLE = 20e-9          # from the start, before the first beat's period and the count's train
 TRAIN_TOLERANCE = 1e-9
 
@@ -131,9 +134,16 @@ RECORD_FILES = (["analog/%s.spice" % name for name in COVERED + TANK_COVERED] +
 
 # CHAIN CLOCK
 # Toggles are counted on g, the clock of the chain's first stage (its master and slave gates take g and gb, and gb is
-# g inverted), not on CMP. g is NOR(c1, FLAG) and is driven from c1 by its own gate, so it does not follow the 70 ps
-# dip of CMP at the banks' handover that gave two CMP rises a period at typ (failure note 100).
+# g inverted), not on CMP. g is NOR(oxn, FLAG), where oxn is CMP inverted, from the same decision flops.
 CHAIN_CLOCK = "x3.g"
+
+# DECISION DELAY
+# lockdet's decision flops take each bank's decision as the other bank samples and pass it to CMP and g 0.2 ns (ff)
+# to 0.6 ns (ss) after that edge, so an edge of either answers the sample before the last sampling edge. The beat
+# cases read every edge at its time less DECISION_DELAY, after its own sample, and the beat decks run on for
+# DECISION_AFTER past their last case's stop so that its last sample's decision is seen.
+DECISION_DELAY = T_REF
+DECISION_AFTER = 1.5e-9
 
 SAVED = ["ref", "cks0", "cks1", "vap", "van", "vbp", "vbn", "cmp", "flag",
          "x3.ha_p", "x3.ha_n", "x3.hb_p", "x3.hb_n", "sp", "sn", CHAIN_CLOCK]
@@ -320,10 +330,10 @@ def body(corner, phase, extra, ref_cycles, rst_fall=None, carrier_on=True, refde
     return "\n".join(lines)
 
 
-def deck(corner, name, body_text, stop, max_step=None, saved=SAVED, transient_op=True):
-    """A deck and its folder; its operating point comes from a 300 ns transient (failure note 37), or with
-    transient_op False from the .ic nodes that pin a warm start."""
-    control = "\n".join((["optran 0 0 0 1n 300n 0"] if transient_op else []) + [
+def deck(corner, name, body_text, stop, max_step=None, saved=SAVED, transient_op=True, op_step="1n"):
+    """A deck and its folder; its operating point comes from a 300 ns transient on steps of op_step (failure note
+    37), or with transient_op False from the .ic nodes that pin a warm start."""
+    control = "\n".join((["optran 0 0 0 %s 300n 0" % op_step] if transient_op else []) + [
         "tran 1p %.12g 0 %.12g" % (stop, max_step or MAX_STEP),
         "rusage all",
         "wrdata %s.txt %s" % (name, " ".join("v(%s)" % node for node in saved)),
@@ -552,8 +562,7 @@ def schedule(cases, start, phase=0.0):
 def case_rises(rises, segment):
     """Rises in a segment's measured span [begin, stop): (sample index in the period, time in the period).
 
-    The comparator decides anywhere from 0.01 to 4.8 ns after a sample near its trip is taken, so a rise is given to
-    the last nominal edge before it."""
+    A rise is given to the last nominal edge before it; case_figures passes each at its time less DECISION_DELAY."""
     period = segment["samples"] * T_REF
     found = []
     for rise in rises:
@@ -1099,7 +1108,7 @@ def ci_job(corner, worst, warm, slope, swing):
     lock = warm[WARM_PHASE]
     step, start = ci_step_schedule()
     segments, corners = ci_schedule(worst, start, lock - STEP_RAD)
-    stop = segments[-1]["stop"]
+    stop = segments[-1]["stop"] + DECISION_AFTER
     extra = [(step, 0.0), (step + KICK_RAMP, -STEP_RAD)] + [(time, phase - lock) for time, phase in corners]
     text = body(corner, lock, extra, int(stop / T_REF) + 2, rst_fall=WARM_RELEASE, saved=CI_SAVED,
                 loop_open=WARM_RELEASE, loop_drop=start, rst_rise=end, trim=slope, warm=warm, swing=swing)
@@ -1109,7 +1118,7 @@ def ci_job(corner, worst, warm, slope, swing):
 def sweep_job(corner, number, offset, swing):
     """One sweep deck: every beat at one offset, each over a whole period."""
     segments, corners = sweep_schedule(offset)
-    stop = segments[-1]["stop"]
+    stop = segments[-1]["stop"] + DECISION_AFTER
     name = "sweep%d" % number
     return deck(corner, name, body(corner, 0.0, corners, int(stop / T_REF) + 2, swing=swing), stop), segments
 
@@ -1118,7 +1127,8 @@ def case_figures(t, w, vdd, rises, falls, segment, cmp_rises):
     """A case's chain clock transitions to count (sample index, time in the period), the sample after which the
     chain clock first rose (from a sample before the span on), CMP's rises in the span, the replica's peak sample and
     the lowest trip level of CMP's rises over the measured samples. A whole period counts as period_transitions
-    gives it, a shorter span its rises."""
+    gives it, a shorter span its rises. Every edge is read at its time less DECISION_DELAY."""
+    rises, falls, cmp_rises = ([x - DECISION_DELAY for x in edges] for edges in (rises, falls, cmp_rises))
     if segment["count"] == segment["samples"]:
         found = period_transitions(rises, falls, segment)
     else:
@@ -1173,13 +1183,15 @@ def count_figures(corner):
 
 
 def loss_jobs(corner):
-    """The reference-loss decks: REF stopped low and high, with the disturbance, and refdet on CKR."""
+    """The reference-loss decks: REF stopped low and high, with the disturbance, and refdet on CKR. Their transient
+    operating point takes 0.25 ns steps: on 1 ns steps it ended in NaN at ff in vcobuf's self-heating (failure note
+    159)."""
     jobs = []
     for name, cycles, high in LOSS_DECKS:
         stop = REF_EDGE + (cycles - 1) * T_REF + LOSS_SPAN
         jobs.append(deck(corner, name, body(corner, 0.0, (), cycles, carrier_on=False, refdet=True, stop_high=high,
                                             disturbed=True, saved=LOSS_SAVED),
-                         stop, LOSS_STEP, LOSS_SAVED))
+                         stop, LOSS_STEP, LOSS_SAVED, op_step="0.25n"))
     return jobs
 
 
