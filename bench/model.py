@@ -36,8 +36,9 @@ REFDET_CYCLES = 6
 REFDET_SPAN = 40e-9
 
 # LOCK DETECTOR SCANS
-# The comparator is read 4 ns after each sampling edge, just before the next one, where its output has settled.
-CMP_READ_DELAY = 4e-9
+# lockdet passes a sample's decision to CMP as the next sample is taken, so the comparator is read one reference
+# period and 4 ns after each sampling edge, where the decision on that edge's sample has settled.
+CMP_READ_DELAY = lockdet.DECISION_DELAY + 4e-9
 
 
 # VARACTORS
@@ -244,7 +245,7 @@ def refdet_deck(corner):
     last = lockdet.REF_EDGE + (REFDET_CYCLES - 1) * lockdet.T_REF
     body = lockdet.body(corner, 0.0, (), REFDET_CYCLES, carrier_on=False, refdet=True, saved=lockdet.LOSS_SAVED)
     control = "\n".join([
-        "optran 0 0 0 1n 300n 0",
+        "optran 0 0 0 0.25n 300n 0",  # the loss decks' step: at 1 ns vcobuf's self-heating ran to NaN at ff
         "tran 1p %g 0 %g" % (last + REFDET_SPAN, lockdet.LOSS_STEP),
         "meas tran lost_before find v(lost) at=%g" % last,
         "meas tran lost_rise when v(lost)=%g rise=1 td=%g" % (corner.vdd / 2, last),

@@ -10,14 +10,14 @@ C_wckr ckr 0 6f
 * SWITCH BIAS
 * The sampler switches' sources and drains sit at the re-bias level of sspd and lockdet, 0.5 V from the same
 * divider and capacitor, so their gates take the charge they take in the top.
-XRB1 vdd cm 0 rhigh w=0.5u l=52u b=0
-XRB2 cm 0 0 rhigh w=0.5u l=37u b=0
+XRB1 vdd cm 0 rhigh w=0.5u l=21.52u b=0
+XRB2 cm 0 0 rhigh w=0.5u l=15.34u b=0
 XCB cm 0 cap_cmim w=20u l=20u
 
 * PHASE 0 NEXT STAGES
 * The gates on CKS0 and CKS1 are those of the top at its sizes. sspd and lockdet each give a local complement with
-* two p switch gates on it and two n switch gates (m=2 and m=4 below), lockdet three comparator enables, and gmpump
-* four bank-select gates. The CLK_CFG buffer hangs on CKS0 with its pad load, and the logic is the d_cosim instance.
+* two p switch gates on it and two n switch gates (m=2 and m=4 below), lockdet three comparator enables and the
+* clock gates of its decision flops (three p and three n a phase), and gmpump four bank-select gates. The CLK_CFG buffer hangs on CKS0 with its pad load, and the logic is the d_cosim instance.
 * On a 60 ns deck at typ with REF undisturbed, CKS0 and CKS1 crossed VDD/2 within 0.5 ps, and their 20-80 % edges
 * came within 0.3 ps, of the same deck with sspd and lockdet themselves on the clocks.
 XN0I ck0b cks0 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=2 as=0.9p ad=0.9p ps=7.2u pd=7.2u
@@ -27,6 +27,8 @@ XN0S cm cks0 cm 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=4 as=1.2p ad=1.2p ps=8.6u pd=
 C_w0b ck0b 0 6f
 XP0E vdd cks0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=3 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XP0B vdd cks0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XP0L vdd cks0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=3 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XN0L 0 cks0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=3 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMC1 ckcfg_b cks0 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMC2 ckcfg_b cks0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMC3 clk_cfg ckcfg_b 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=3p ad=3p ps=21.2u pd=21.2u
@@ -43,6 +45,8 @@ XN1S cm cks1 cm 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=4 as=1.2p ad=1.2p ps=8.6u pd=
 C_w1b ck1b 0 6f
 XP1E vdd cks1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=3 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XP1B vdd cks1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XP1L vdd cks1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=3 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XN1L 0 cks1 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=3 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * CKR NEXT STAGE
 * pfd's clock inverter on R and the inverter after it; refdet is the real one above.

@@ -159,7 +159,8 @@ One deck scans the carrier's phase at π/10 an edge (a 10 MHz offset from 6.4 GH
 three corners, a zero of the held sample and a pass of the replica's sample rising through V_OS. The fit of each
 bank's held sample as a sin ψ + b cos ψ + c runs from the second cycle on. A_s is the slope of the two banks' mean
 fit at its zero, for sspd and for the replica. V_OS is taken midway between the highest rising sample with CMP low
-and the lowest with CMP high, read 4 ns after each edge. The comparator trips some 30 mV higher on a rising sample
+and the lowest with CMP high. CMP is read one reference period and 4 ns after each edge, because lockdet passes a
+sample's decision to CMP as the next sample is taken. The comparator trips some 30 mV higher on a rising sample
 than on a falling one at typ, and FLAG counts CMP's rising edges, so only rising samples count (failure note 83).
 
 The held sample is not a pure sine of the phase, and its slope depends on the scan's rate. Fitted on the earlier
