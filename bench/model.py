@@ -1,4 +1,3 @@
-import cmath
 import collections
 import math
 import os
@@ -314,13 +313,17 @@ def zero_slope(fit, name):
 
 # One scan of the carrier's phase: from SCAN_PHASE at SCAN_RATE, so that the edges fitted, from SCAN_FIT_FROM on,
 # cover -3.5 to +0.8 rad of the phase grid of lockdet's two scans. On that grid the sample rises through V_OS at
-# -2.9 (ff), -0.4 (typ) and +0.2 rad (ss), and passes its zero within 0.9 rad of that, so the span holds both at
-# every corner with a step to spare at either end. In a scan at pi/12 an edge, fits from the second cycle on were
-# within 0.5 % of those from the fourth at typ.
+# -2.9 (ff), -0.4 (typ) and +0.2 rad (ss), and passes its rising zero within 0.9 rad of that, so the span holds both
+# at every corner with a step to spare at either end. The falling zero, where the loop locks, is half a turn from the
+# rising one and may lie outside the span: it is taken from the fit, and the zero decks check it. In a scan at pi/12
+# an edge, fits from the second cycle on were within 0.5 % of those from the fourth at typ.
 SCAN_RATE = lockdet.F_REF / 20
 SCAN_PHASE = -4.28
 SCAN_CYCLES = 17
 SCAN_FIT_FROM = 2
+# Twelve steps a carrier cycle in place of sixteen cost 0.7 of the time and moved the replica's A_s and V_OS by under
+# 0.1 % at ss.
+SCAN_MAX_STEP = lockdet.T_VCO / 12
 
 
 def scan_deck(corner, swing):
@@ -329,7 +332,7 @@ def scan_deck(corner, swing):
         raise sim.SimulationError("scan: tank swing %g V pp" % swing)
     stop = lockdet.REF_EDGE + SCAN_CYCLES * lockdet.T_REF
     body = lockdet.body(corner, SCAN_PHASE, lockdet.ramp(SCAN_RATE), SCAN_CYCLES + 1, swing=swing)
-    return lockdet.deck(corner, "scan", body, stop)
+    return lockdet.deck(corner, "scan", body, stop, max_step=SCAN_MAX_STEP)
 
 
 def select_rising(pairs, a, b, offset):
@@ -346,63 +349,64 @@ def select_rising(pairs, a, b, offset):
     return rising
 
 
-def scan_gain(memory, rate=SCAN_RATE, period=lockdet.T_REF):
-    """|M(e^(j omega T))| of the sampler's memory at the scan's rate, by which the scan's fitted amplitude differs
-    from the held sample's slope at a steady phase."""
-    z = cmath.exp(2j * math.pi * rate * period)
-    return abs(linear_loop.memory_gain(z, memory))
-
-
-def sampler_values(corner, memory=0.0):
-    """A_s of sspd, the replica's A_s and V_OS, from the scan deck that has run. sspd's fitted sine is divided by
-    the gain of its memory at the scan's rate, so that A_s is the slope at a steady phase; the replica's is left as
-    fitted."""
+def sampler_values(corner):
+    """The replica's A_s and V_OS, and sspd's sine-fit slope for comparison, from the scan deck that has run."""
     times, waves = lockdet.waves(corner, "scan")
     start = lockdet.REF_EDGE + SCAN_FIT_FROM * lockdet.T_REF - 0.1e-9
-    a, b, c = bank_fit(times, waves, corner.vdd, start, SCAN_RATE, SSPD_BANKS)
-    gain = scan_gain(memory)
-    slope = zero_slope((a / gain, b / gain, c), "sspd")
+    fitted = zero_slope(bank_fit(times, waves, corner.vdd, start, SCAN_RATE, SSPD_BANKS), "sspd")
     fit = bank_fit(times, waves, corner.vdd, start, SCAN_RATE, REPLICA_BANKS)
     replica = zero_slope(fit, "lockdet replica")
     offset = comparator_offset(select_rising(replica_pairs(times, waves, corner.vdd, start), fit[0], fit[1],
                                              SCAN_RATE))
-    print("scan: sspd A_s %.4f V/rad, replica A_s %.4f V/rad, V_OS %.4f V rising" % (slope, replica, offset),
-          file=sys.stderr)
+    print("scan: sspd's sine fit %.4f V/rad at its zeros, replica A_s %.4f V/rad, V_OS %.4f V rising"
+          % (fitted, replica, offset), file=sys.stderr)
     if not 0 < offset < replica:
         raise sim.SimulationError("lockdet: V_OS %g V outside (0, A_s %g V)" % (offset, replica))
-    return {"sampler_a_s": slope, "lockdet_a_s": replica, "lockdet_v_os": offset}
+    return {"lockdet_a_s": replica, "lockdet_v_os": offset}
 
 
-def rising_zero(fit):
-    """psi of the rising zero of a fitted held sample a sin(psi) + b cos(psi) + c, in (-pi, pi]."""
+def fitted_zero(fit, rising=False):
+    """psi in (-pi, pi] at which a fitted held sample a sin(psi) + b cos(psi) + c passes zero, falling or rising."""
     a, b, c = fit
     radius = math.hypot(a, b)
     if radius <= abs(c):
         raise sim.SimulationError("scan: offset %g V beyond the amplitude %g V, no zero" % (c, radius))
-    psi = math.asin(-c / radius) - math.atan2(b, a)
+    turn = math.asin(-c / radius)
+    psi = (turn if rising else math.pi - turn) - math.atan2(b, a)
     return math.atan2(math.sin(psi), math.cos(psi))
 
 
 def scan_zero(corner):
-    """The carrier phase at which sspd's banks hold zero on the rising side, from the scan deck that has run."""
+    """The carrier phase at which sspd's banks hold zero on the falling side, from the scan deck that has run."""
     times, waves = lockdet.waves(corner, "scan")
     start = lockdet.REF_EDGE + SCAN_FIT_FROM * lockdet.T_REF - 0.1e-9
-    return SCAN_PHASE + rising_zero(bank_fit(times, waves, corner.vdd, start, SCAN_RATE, SSPD_BANKS))
+    return SCAN_PHASE + fitted_zero(bank_fit(times, waves, corner.vdd, start, SCAN_RATE, SSPD_BANKS))
 
 
-# SAMPLER MEMORY
-# The carrier sits at the banks' rising zero, where the loop locks, and one bank A sample is kicked by MEMORY_KICK_RAD
-# over lockdet's 1 ns ramps, so that the kick is also there when bank B starts to track. The held sample that the
-# next edge gives (bank B's), less its steady value, over the kicked sample's step is the share that a sample
-# carries into the next. gmpump loads the held nodes as in the top, its outputs held at the filter's levels.
-MEMORY_KICK_RAD = 0.2
-MEMORY_KICK_EDGE = 4
-MEMORY_EDGES = 7
-MEMORY_LEAST_STEP = 0.01
-# Twelve steps a carrier cycle in place of the scan's sixteen cost 0.5 of the time and moved the share from -0.121 to
-# -0.120 at typ.
-MEMORY_MAX_STEP = lockdet.T_VCO / 12
-MEMORY_PUMP = """VDDH vddh 0 {vddh}
+# SAMPLER AT THE LOCK ZERO
+# K_P, G_P and R_P are positive and neither vcobuf nor sspd inverts, so the loop locks where the held sample falls
+# through zero as the tank's phase advances. Two decks sit at that zero, as the scan's fit places it, with gmpump on
+# the held nodes as in the top and its outputs held at the filter's level. They differ only in sign: each kicks one
+# bank A sample by +-ZERO_KICK_RAD over lockdet's 1 ns ramps and then holds the phase +-ZERO_STEP_RAD away from two
+# edges later on. Both carry the same drift after the operating point, so their difference has none. The kicked
+# sample's difference and the next one's give the share m that a sample carries into the next. The step's difference
+# on the last two edges, 30 ns after it, gives A_s.
+ZERO_KICK_RAD = 0.2
+ZERO_KICK_EDGE = 2
+ZERO_STEP_RAD = 0.2
+ZERO_STEP_EDGE = 4
+ZERO_EDGES = 11
+ZERO_DECKS = (("zero_plus", 1), ("zero_minus", -1))
+ZERO_LEAST_STEP = 0.01
+ZERO_TWIN_V = 1e-3            # the decks' samples before the kick, which must agree
+ZERO_REACH_RAD = 0.3          # the deck's phase from the zero its samples give
+# The held sample follows a phase step by nine tenths within an edge and then creeps on with sspd's held common
+# mode (some 30 ns). At ss the slope reads 0.124 V/rad 10 ns after the step and 0.131 V/rad 30 ns after it, and a
+# longer pair run by hand puts the end of the creep near 0.138 V/rad.
+# On the single kicked deck that these replace, twelve steps a carrier cycle in place of sixteen cost half the time
+# and moved the share by 0.001 at typ.
+ZERO_MAX_STEP = lockdet.T_VCO / 12
+ZERO_PUMP = """VDDH vddh 0 {vddh}
 IBIAS vddh ib 50u
 VEN en 0 {vdd}
 VT1 t1 0 0
@@ -412,56 +416,95 @@ VII ii 0 {vb}
 XP vreg vdd 0 vap van vbp vbn cks0 cks1 en t1 t0 ip ii ib gmpump"""
 
 
-def memory_schedule(kick_edge=MEMORY_KICK_EDGE, edges=MEMORY_EDGES):
-    """The kicked bank A edge and the deck's stop, after the sample of edge number `edges` is read."""
-    if kick_edge % 2 or not 2 <= kick_edge <= edges - 3:
-        raise sim.SimulationError("memory deck: kick on edge %d of %d, need an even edge with three after it"
-                                  % (kick_edge, edges))
-    kick = lockdet.REF_EDGE + lockdet.CKS_FALL + kick_edge * lockdet.T_REF
-    stop = lockdet.REF_EDGE + lockdet.CKS_FALL + edges * lockdet.T_REF + 1.5e-9
-    return kick, stop
+def zero_schedule(kick_edge=ZERO_KICK_EDGE, step_edge=ZERO_STEP_EDGE, edges=ZERO_EDGES):
+    """The kicked and the stepped bank A edges and the deck's stop, after the sample of edge number `edges`."""
+    if kick_edge % 2 or step_edge % 2 or not 2 <= kick_edge <= step_edge - 2 or edges < step_edge + 3:
+        raise sim.SimulationError("zero decks: kick on edge %d, step on edge %d of %d, need even edges, the step two "
+                                  "after the kick and three more after it" % (kick_edge, step_edge, edges))
+    first = lockdet.REF_EDGE + lockdet.CKS_FALL
+    return (first + kick_edge * lockdet.T_REF, first + step_edge * lockdet.T_REF,
+            first + edges * lockdet.T_REF + 1.5e-9)
 
 
-def memory_deck(corner, swing, phase, kick_edge=MEMORY_KICK_EDGE, edges=MEMORY_EDGES):
-    """The kicked-sample deck with the carrier at swing (V pp differential) and phase (rad), the banks' zero."""
-    if not 0 < swing < 2 * vco.VREG:
-        raise sim.SimulationError("memory deck: tank swing %g V pp" % swing)
-    kick, stop = memory_schedule(kick_edge, edges)
+def zero_corners(sign, kick_rad=ZERO_KICK_RAD, step_rad=ZERO_STEP_RAD):
+    """The carrier's phase corners of one zero deck: the kick, then the step held to the end."""
+    kick, step, _ = zero_schedule()
     ramp = lockdet.KICK_RAMP
-    extra = [(0.0, 0.0), (kick - 2 * ramp, 0.0), (kick - ramp, MEMORY_KICK_RAD), (kick + ramp, MEMORY_KICK_RAD),
-             (kick + 2 * ramp, 0.0)]
-    body = lockdet.body(corner, phase, extra, edges + 2, swing=swing)
+    return [(0.0, 0.0), (kick - 2 * ramp, 0.0), (kick - ramp, sign * kick_rad), (kick + ramp, sign * kick_rad),
+            (kick + 2 * ramp, 0.0), (step - 2 * ramp, 0.0), (step - ramp, sign * step_rad)]
+
+
+def zero_deck(corner, swing, phase, name, sign):
+    """One zero deck with the carrier at swing (V pp differential) and phase (rad), the banks' falling zero."""
+    if not 0 < swing < 2 * vco.VREG:
+        raise sim.SimulationError("zero deck: tank swing %g V pp" % swing)
+    if sign not in (1, -1):
+        raise sim.SimulationError("zero deck: sign %r" % sign)
+    _, _, stop = zero_schedule()
+    body = lockdet.body(corner, phase, zero_corners(sign), ZERO_EDGES + 2, swing=swing)
     lines = body.split("\n")
     for node in ("vap", "van", "vbp", "vbn"):
         found = [k for k, line in enumerate(lines) if line.startswith("C") and line.split()[1:3] == [node, "0"]]
         if len(found) != 1:
-            raise sim.SimulationError("memory deck: lockdet's body has %d caps on %s, expected 1" % (len(found), node))
+            raise sim.SimulationError("zero deck: lockdet's body has %d caps on %s, expected 1" % (len(found), node))
         del lines[found[0]]
-    lines.append(MEMORY_PUMP.format(vddh=corner.vddh, vdd=corner.vdd, vb=vco.VP_QUIESCENT))
-    return lockdet.deck(corner, "memory", "\n".join(lines), stop, max_step=MEMORY_MAX_STEP)
+    lines.append(ZERO_PUMP.format(vddh=corner.vddh, vdd=corner.vdd, vb=vco.VP_QUIESCENT))
+    return lockdet.deck(corner, name, "\n".join(lines), stop, max_step=ZERO_MAX_STEP)
 
 
-def memory_share(samples, kick, least=MEMORY_LEAST_STEP):
-    """The memory share from (edge, bank, held sample) triples: the sample after the kicked one less its bank's
-    steady value, over the kicked sample's less its own. Each steady value is the mean of the same bank's samples
-    one period before and one period after, so that the banks' slow drift after the operating point drops out.
-    Fails without those edges, on edges that do not alternate between the banks, or on a kick that did not move its
-    sample."""
-    ordered = sorted(samples)
-    at = [k for k, (edge, _, _) in enumerate(ordered) if abs(edge - kick) < 0.5e-9]
-    if len(at) != 1:
-        raise sim.SimulationError("memory: %d sampling edges at the kick, expected one" % len(at))
-    k = at[0]
-    if k < 2 or k + 3 >= len(ordered):
-        raise sim.SimulationError("memory: the kicked edge needs two edges before it and three after it")
-    banks = [bank for _, bank, _ in ordered[k - 2:k + 4]]
-    if banks != [banks[0], 1 - banks[0]] * 3:
-        raise sim.SimulationError("memory: the edges around the kick do not alternate between the banks")
-    value = [v for _, _, v in ordered]
-    step = value[k] - (value[k - 2] + value[k + 2]) / 2
-    if abs(step) < least:
-        raise sim.SimulationError("memory: the kick moved its sample by %.4g V only" % step)
-    return {"share": (value[k + 1] - (value[k - 1] + value[k + 3]) / 2) / step, "step_v": step}
+def zero_samples(corner, name):
+    """(edge, bank, held sample) of sspd's banks in a zero deck that has run, bank 0 being A."""
+    times, waves = lockdet.waves(corner, name)
+    return [(edge, bank, value) for bank, (clock, plus, minus) in enumerate(SSPD_BANKS)
+            for edge, value in lockdet.held(times, waves, clock, plus, minus, corner.vdd, 0.0)]
+
+
+def zero_values(plus, minus, kick, step, kick_rad=ZERO_KICK_RAD, step_rad=ZERO_STEP_RAD):
+    """A_s and the memory share at the falling zero from the two zero decks' (edge, bank, held sample) triples, plus
+    from the deck that kicks and steps the phase forward.
+
+    The difference of the decks at each edge is taken. The kicked edge's gives the kick's step and the next edge's
+    over it the share. The mean of the step's difference on the last two edges over twice step_rad is the slope,
+    which must be negative, and A_s is its size. The decks' mean there, over that slope, is how far the decks' phase
+    lies from the zero. Fails when the decks' edges differ or do not alternate between the banks, when they differ
+    before the kick, when the kick moved its sample too little, or when the zero is out of reach."""
+    if not plus or len(plus) != len(minus):
+        raise sim.SimulationError("zero decks: %d and %d samples" % (len(plus), len(minus)))
+    if not all(math.isfinite(value) for _, _, value in plus + minus):
+        raise sim.SimulationError("zero decks: a held sample is not finite")
+    first, second = sorted(plus), sorted(minus)
+    for (edge, bank, _), (other, other_bank, _) in zip(first, second):
+        if abs(edge - other) > 0.5e-9 or bank != other_bank:
+            raise sim.SimulationError("zero decks: edges at %.3f and %.3f ns differ" % (edge * 1e9, other * 1e9))
+    banks = [bank for _, bank, _ in first]
+    if any(x == y for x, y in zip(banks, banks[1:])):
+        raise sim.SimulationError("zero decks: the edges do not alternate between the banks")
+    edges = [edge for edge, _, _ in first]
+    at = [k for k, edge in enumerate(edges) if abs(edge - kick) < 0.5e-9]
+    stepped = [k for k, edge in enumerate(edges) if abs(edge - step) < 0.5e-9]
+    if len(at) != 1 or len(stepped) != 1:
+        raise sim.SimulationError("zero decks: %d edges at the kick and %d at the step, expected one each"
+                                  % (len(at), len(stepped)))
+    k, j = at[0], stepped[0]
+    if k < 1 or j < k + 2 or len(edges) < j + 4:
+        raise sim.SimulationError("zero decks: the kick needs an edge before it and the step three after it")
+    difference = [(p - m) / 2 for (_, _, p), (_, _, m) in zip(first, second)]
+    before = max(abs(d) for d in difference[:k])
+    if before > ZERO_TWIN_V:
+        raise sim.SimulationError("zero decks: %.2f mV apart before the kick" % (before * 1e3))
+    if abs(difference[k]) < ZERO_LEAST_STEP:
+        raise sim.SimulationError("zero decks: the kick moved its sample by %.4g V only" % difference[k])
+    share = difference[k + 1] / difference[k]
+    slope = (difference[-1] + difference[-2]) / (2 * step_rad)
+    if slope >= 0:
+        raise sim.SimulationError("zero decks: the held sample rises with the phase (%.4f V/rad), so the decks sit on "
+                                  "the zero the loop does not lock on" % slope)
+    level = sum(p + m for (_, _, p), (_, _, m) in zip(first[-2:], second[-2:])) / 4
+    offset = -level / slope
+    if abs(offset) > ZERO_REACH_RAD:
+        raise sim.SimulationError("zero decks: the zero lies %.3f rad from the decks' phase" % offset)
+    return {"a_s": -slope, "share": share, "kick_v": difference[k],
+            "early_v_per_rad": -(difference[j + 2] + difference[j + 3]) / (2 * step_rad), "zero_offset_rad": offset}
 
 
 # PUMP SETTLING
@@ -1015,23 +1058,22 @@ def loop_fits(corner, band, preset):
     results = dict(zip(names, sim.run_decks(jobs)[1:]))
     print("loop decks and scan: %.0f s CPU" % (sim.cpu_seconds() - spent), file=sys.stderr)
 
-    # The memory deck sits at the zero that the scan found.
+    # The zero decks sit at the falling zero that the scan found.
     spent = sim.cpu_seconds()
     zero = scan_zero(corner)
-    sim.run_deck(*memory_deck(corner, preset["amplitude_v"], zero))
-    times, waves = lockdet.waves(corner, "memory")
-    samples = [(edge, bank, value) for bank, (clock, plus, minus) in enumerate(SSPD_BANKS)
-               for edge, value in lockdet.held(times, waves, clock, plus, minus, corner.vdd, 0.0)]
-    memory = memory_share(samples, memory_schedule()[0])
-    print("memory deck at the banks' zero (carrier phase %.3f rad): %.1f mV kick step, share %.4f carried into the "
-          "next sample (%.0f s CPU)" % (zero, memory["step_v"] * 1e3, memory["share"], sim.cpu_seconds() - spent),
-          file=sys.stderr)
+    sim.run_decks([zero_deck(corner, preset["amplitude_v"], zero, name, sign) for name, sign in ZERO_DECKS])
+    kick, step, _ = zero_schedule()
+    lock = zero_values(*[zero_samples(corner, name) for name, _ in ZERO_DECKS], kick, step)
+    print("zero decks at the banks' falling zero (carrier phase %.3f rad, the zero %+.3f rad from it): A_s %.4f V/rad "
+          "30 ns after the step, %.4f V/rad 10 ns after it; %.1f mV kick step, share %.4f carried into the next sample "
+          "(%.0f s CPU)" % (zero, lock["zero_offset_rad"], lock["a_s"], lock["early_v_per_rad"], lock["kick_v"] * 1e3,
+                            lock["share"], sim.cpu_seconds() - spent), file=sys.stderr)
 
-    values = {"sampler_memory": memory["share"]}
+    values = {"sampler_memory": lock["share"], "sampler_a_s": lock["a_s"]}
     values.update(pump_values(results["gmpump"]))
     values.update(proportional_values(results["lpfz"]))
     values.update(lpf_values(results["lpf"]))
-    values.update(sampler_values(corner, memory["share"]))
+    values.update(sampler_values(corner))
     settled, check = settle_values(os.path.join(folder, "fit_settle"), corner.vdd, values)
     values.update(settled)
     print("settling deck: VP's mean delay %.3f ns, R_P C_P %.3f ns, so tau_P %.3f ns; tau_I %.3f ns; settled G_P "

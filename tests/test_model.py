@@ -879,86 +879,146 @@ def test_field_for_a_code_out_of_range_fails():
             linear_loop.field_for(trim)
 
 
-# SAMPLER MEMORY
-def kicked_samples(share, step=0.036, drift=-0.4e-3, offsets=(0.016, 0.034), kick_edge=4, count=8):
-    """(edge, bank, sample) of a kicked deck: each bank at its own offset, drifting linearly, the kicked bank A
-    sample moved by step and the next one by share times it."""
-    samples = []
+# SAMPLER AT THE LOCK ZERO
+def test_fitted_zero_of_a_known_sine_on_either_side():
+    for psi0 in (-2.9, 0.4, 3.0):
+        for c in (0.0, 0.03):
+            fit = (0.2 * math.cos(-psi0), 0.2 * math.sin(-psi0), c)
+            for rising in (True, False):
+                zero = model.fitted_zero(fit, rising)
+                value = fit[0] * math.sin(zero) + fit[1] * math.cos(zero) + c
+                slope = fit[0] * math.cos(zero) - fit[1] * math.sin(zero)
+                assert value == pytest.approx(0.0, abs=1e-12)
+                assert (slope > 0) == rising
+    # Without an offset the two zeros are half a turn apart.
+    fit = (0.2, 0.0, 0.0)
+    assert model.fitted_zero(fit, True) == pytest.approx(0.0, abs=1e-12)
+    assert abs(model.fitted_zero(fit)) == pytest.approx(math.pi, abs=1e-12)
+    with pytest.raises(sim.SimulationError):
+        model.fitted_zero((0.01, 0.0, 0.05))
+
+
+def held_curve(theta, a=0.13, b=0.02):
+    """A held sample whose slope is a + 2b at its rising zero (0) and a - 2b at its falling one (pi)."""
+    return a * math.sin(theta) + b * math.sin(2 * theta)
+
+
+def zero_deck_samples(sign, phase, share=-0.12, kick=0.2, step=0.2, count=12, offsets=(0.008, -0.008),
+                      drift=-0.02):
+    """(edge, bank, sample) of one zero deck on held_curve: the carrier at phase, a kick of sign times kick on edge 2,
+    a step of sign times step from edge 4, the memory's share, each bank's own offset and a drift that both decks
+    share."""
+    samples, last = [], None
     for k in range(count):
-        value = offsets[k % 2] + drift * k
-        if k == kick_edge:
-            value += step
-        if k == kick_edge + 1:
-            value += share * step
-        samples.append((1.47e-9 + k * 5e-9, k % 2, value))
+        edge = 1.48e-9 + k * 5e-9
+        theta = phase + sign * (kick if k == 2 else step if k >= 4 else 0.0)
+        value = held_curve(theta) if last is None else (1 - share) * held_curve(theta) + share * last
+        last = value
+        samples.append((edge, k % 2, value + offsets[k % 2] + drift * math.exp(-edge / 20e-9)))
     return samples
 
 
+def zero_found(phase, share=-0.12, kick=0.2, **options):
+    plus = zero_deck_samples(1, phase, share, kick, **options)
+    minus = zero_deck_samples(-1, phase, share, kick, **options)
+    return model.zero_values(plus, minus, 1.48e-9 + 10e-9, 1.48e-9 + 20e-9)
+
+
 @pytest.mark.parametrize("share", [-0.12, 0.2])
-def test_memory_share_known_kick_through_the_drift(share):
-    kick = 1.47e-9 + 4 * 5e-9
-    found = model.memory_share(kicked_samples(share), kick)
+def test_zero_values_known_slope_and_share_at_the_falling_zero(share):
+    found = zero_found(math.pi + 0.1, share)
+    step = 0.2
+    expected = -(held_curve(math.pi + 0.1 + step) - held_curve(math.pi + 0.1 - step)) / (2 * step)
+    assert found["a_s"] == pytest.approx(expected, rel=1e-4)
+    # The falling zero's slope, a - 2b, not the rising one's a + 2b or the fundamental a.
+    assert found["a_s"] == pytest.approx(0.09, rel=0.01)
     assert found["share"] == pytest.approx(share, abs=1e-9)
-    assert found["step_v"] == pytest.approx(0.036, abs=1e-12)
-    # The same kick downwards, samples in any order.
-    shuffled = list(reversed(kicked_samples(share, step=-0.036)))
-    assert model.memory_share(shuffled, kick)["share"] == pytest.approx(share, abs=1e-9)
+    assert found["zero_offset_rad"] == pytest.approx(-0.1, abs=0.02)
+    assert found["kick_v"] == pytest.approx((1 - share) * (held_curve(math.pi + 0.3) - held_curve(math.pi - 0.1)) / 2,
+                                            rel=1e-9)
 
 
-def test_memory_share_without_a_kick_or_its_edges_fails():
-    kick = 1.47e-9 + 4 * 5e-9
+def test_zero_values_samples_in_any_order():
+    plus = zero_deck_samples(1, math.pi - 0.05)
+    minus = zero_deck_samples(-1, math.pi - 0.05)
+    kick, step = 1.48e-9 + 10e-9, 1.48e-9 + 20e-9
+    found = model.zero_values(list(reversed(plus)), minus, kick, step)
+    assert found == model.zero_values(plus, minus, kick, step)
+
+
+def test_zero_values_at_the_rising_zero_or_with_the_decks_swapped_fails():
+    with pytest.raises(sim.SimulationError, match="rises"):
+        zero_found(0.05)
+    plus = zero_deck_samples(1, math.pi)
+    minus = zero_deck_samples(-1, math.pi)
+    with pytest.raises(sim.SimulationError, match="rises"):
+        model.zero_values(minus, plus, 1.48e-9 + 10e-9, 1.48e-9 + 20e-9)
+
+
+def test_zero_values_out_of_reach_small_kick_or_garbled_decks_fail():
+    kick, step = 1.48e-9 + 10e-9, 1.48e-9 + 20e-9
+    with pytest.raises(sim.SimulationError, match="zero lies"):
+        zero_found(math.pi + 0.5)
     with pytest.raises(sim.SimulationError, match="only"):
-        model.memory_share(kicked_samples(-0.1, step=0.001), kick)
-    with pytest.raises(sim.SimulationError, match="three after"):
-        model.memory_share(kicked_samples(-0.1)[:7], kick)
-    with pytest.raises(sim.SimulationError, match="at the kick"):
-        model.memory_share(kicked_samples(-0.1), kick + 2.5e-9)
-    one_bank = [(edge, 0, value) for edge, _, value in kicked_samples(-0.1)]
+        zero_found(math.pi, kick=0.01)
+    plus = zero_deck_samples(1, math.pi)
+    minus = zero_deck_samples(-1, math.pi)
+    with pytest.raises(sim.SimulationError, match="samples"):
+        model.zero_values(plus[:-1], minus, kick, step)
+    with pytest.raises(sim.SimulationError, match="samples"):
+        model.zero_values([], [], kick, step)
+    with pytest.raises(sim.SimulationError, match="apart before the kick"):
+        model.zero_values(plus, zero_deck_samples(-1, math.pi, drift=-0.03), kick, step)
+    shifted = [(edge + 1e-9, bank, value) for edge, bank, value in minus]
+    with pytest.raises(sim.SimulationError, match="differ"):
+        model.zero_values(plus, shifted, kick, step)
+    one_bank = [(edge, 0, value) for edge, _, value in plus]
     with pytest.raises(sim.SimulationError, match="alternate"):
-        model.memory_share(one_bank, kick)
+        model.zero_values(one_bank, [(edge, 0, value) for edge, _, value in minus], kick, step)
+    with pytest.raises(sim.SimulationError, match="at the kick"):
+        model.zero_values(plus, minus, kick + 2.5e-9, step)
+    with pytest.raises(sim.SimulationError, match="three after"):
+        model.zero_values(plus[:7], minus[:7], kick, step)
+    with pytest.raises(sim.SimulationError, match="not finite"):
+        model.zero_values(plus[:-1] + [(plus[-1][0], 1, float("nan"))], minus, kick, step)
 
 
-def test_memory_schedule_kicks_bank_a_with_three_edges_after():
-    kick, stop = model.memory_schedule()
-    assert kick == pytest.approx(lockdet.REF_EDGE + lockdet.CKS_FALL + 4 * lockdet.T_REF)
-    assert stop > kick + 3 * lockdet.T_REF + 1e-9
-    with pytest.raises(sim.SimulationError):
-        model.memory_schedule(3, 8)
-    with pytest.raises(sim.SimulationError):
-        model.memory_schedule(6, 8)
+def test_zero_schedule_kicks_then_steps_bank_a_with_edges_after():
+    kick, step, stop = model.zero_schedule()
+    first = lockdet.REF_EDGE + lockdet.CKS_FALL
+    assert kick == pytest.approx(first + 2 * lockdet.T_REF)
+    assert step == pytest.approx(first + 4 * lockdet.T_REF)
+    assert stop == pytest.approx(first + 11 * lockdet.T_REF + 1.5e-9)
+    for kick_edge, step_edge, edges in ((3, 6, 11), (2, 3, 11), (4, 4, 11), (2, 4, 6), (0, 4, 11)):
+        with pytest.raises(sim.SimulationError):
+            model.zero_schedule(kick_edge, step_edge, edges)
 
 
-def test_memory_deck_puts_gmpump_on_the_held_nodes():
-    _, text = model.memory_deck(RunCorner(), 1.086, -0.94)
+def test_zero_corners_kick_and_step_with_the_deck_sign():
+    kick, step, _ = model.zero_schedule()
+    ramp = lockdet.KICK_RAMP
+    for sign in (1, -1):
+        corners = dict(model.zero_corners(sign))
+        assert corners[kick - ramp] == corners[kick + ramp] == pytest.approx(sign * model.ZERO_KICK_RAD)
+        assert corners[kick + 2 * ramp] == corners[step - 2 * ramp] == 0.0
+        assert corners[step - ramp] == pytest.approx(sign * model.ZERO_STEP_RAD)
+        assert max(corners) == pytest.approx(step - ramp)
+
+
+def test_zero_deck_puts_gmpump_on_the_held_nodes():
+    folder, text = model.zero_deck(RunCorner(), 1.086, -3.9, "zero_minus", -1)
+    assert folder == os.path.join("run", "zero_minus")
     assert "XP vreg vdd 0 vap van vbp vbn cks0 cks1 en t1 t0 ip ii ib gmpump" in text
     assert not [line for line in text.splitlines() if line.startswith("CAP ") or line.startswith("CBN ")]
     assert "X3 vdd 0 sp sn cks0 cks1 rst flag cmp lockdet" in text
     assert "BTP tp 0 V = 2.5 + 0.2715 * " in text
-    assert "%.12g, %.12g" % (model.memory_schedule()[0] - lockdet.KICK_RAMP, model.MEMORY_KICK_RAD) in text
+    kick, step, stop = model.zero_schedule()
+    assert "%.12g, %.12g" % (step - lockdet.KICK_RAMP, -model.ZERO_STEP_RAD) in text
+    assert "tran 1p %.12g 0 %.12g" % (stop, model.ZERO_MAX_STEP) in text
     with pytest.raises(sim.SimulationError):
-        model.memory_deck(RunCorner(), 0.0, -0.94)
-
-
-def test_rising_zero_of_a_known_sine():
-    for psi0 in (-2.9, 0.4, 3.0):
-        for c in (0.0, 0.03):
-            fit = (0.2 * math.cos(-psi0), 0.2 * math.sin(-psi0), c)
-            zero = model.rising_zero(fit)
-            value = fit[0] * math.sin(zero) + fit[1] * math.cos(zero) + c
-            slope = fit[0] * math.cos(zero) - fit[1] * math.sin(zero)
-            assert value == pytest.approx(0.0, abs=1e-12)
-            assert slope > 0
+        model.zero_deck(RunCorner(), 0.0, -3.9, "zero_plus", 1)
     with pytest.raises(sim.SimulationError):
-        model.rising_zero((0.01, 0.0, 0.05))
-
-
-def test_scan_gain_of_the_memory_at_the_scan_rate():
-    assert model.scan_gain(0.0) == pytest.approx(1.0)
-    omega = 2 * math.pi * model.SCAN_RATE * lockdet.T_REF
-    for m in (-0.12, 0.28):
-        expected = (1 - m) / abs(1 - m * complex(math.cos(omega), -math.sin(omega)))
-        assert model.scan_gain(m) == pytest.approx(expected, rel=1e-12)
-    assert model.scan_gain(0.28) < 1 < model.scan_gain(-0.12)
+        model.zero_deck(RunCorner(), 1.086, -3.9, "zero_plus", 0.5)
 
 
 # PUMP SETTLING
