@@ -47,7 +47,7 @@ CNT_EN or EN_H is low. Scenario code reads `frequency`, `vi`, `vc`, `vp`, `held`
 | osc_vp0, osc_vreg0 | V | the tables' VP and VREG |
 | osc_k_p, osc_k_vreg | Hz/V | K_P and K_VREG |
 | osc_k_i, osc_vi_lock, osc_band_lock | Hz/V, V, 1 | K_I at the loop bench's preset VI, the VI of 6.4 GHz in the tables, and the loop bench's band |
-| sampler_a_s, sampler_memory | V/rad, 1 | A_s of the held sample at a steady phase, and the share m of the last held sample carried into the next |
+| sampler_a_s, sampler_memory | V/rad, 1 | A_s, the held sample's slope at the zero the loop locks on, and the share m of the last held sample carried into the next |
 | pump_g_p_T, pump_g_i_T | A/V | G_P and G_I at trim T = 0 to 3 |
 | pump_tau_p, pump_tau_i | s | the time constants over which the P and I outputs follow a new held sample |
 | lpf_r_p, lpf_c_p, lpf_v_b | ohm, F, V | R_P, the ripple capacitance on VP with the P varactor, the bias V_B |
@@ -67,7 +67,8 @@ that is not positive, G_P and G_I of opposite sign) stops the simulation at time
 - Sampler and pump: on each REF edge v_s = (1 − m) A_s sin(θ) + m v_s, with θ the tank's phase less the
   reference's and v_s on the right the last held sample; the holding bank drives the pump for the whole period
   (D = 1). The P and I mirror currents follow G_P v_s and G_I v_s with the time constants tau_P and tau_I, and EN_SS
-  low steers them off the outputs.
+  low steers them off the outputs. With every gain positive the loop locks at θ = π, where v_s falls through zero
+  as the phase advances, as the transistors' loop does.
 - Filter: VP = V_B + R_P i_P through the pole of R_P and C_P; C_I on VC; R_Z from VC to VI with C2 on VI; BYP pools
   C_I and C2 on one node; PRE pulls VC and VI to V_B through R_pre.
 - Helper: div2q and two div2h give f/8 to cml2cmos, tspcdiv4 gives FBCK = f/32, tspc2 gives CNT_CLK. The tri-state
@@ -93,8 +94,8 @@ operating point of the earlier:
 | osc_k_vreg | band 3 between those two VI, VREG (vco and its loads) 0.1 V higher, from its own operating point | own, on vco's deck |
 | osc_k_i, and the tank's swing and the operating point for the decks below | the preset deck: band 3 at osc_vi_lock, fed by bgr and ldo as in the top; K_I is the slope of the band 3 decks at its preset VI | loop (`regulated_preset`) |
 | the P and I varactors' capacitance | the vco alone at the preset's VREG, VP and VI, AC sources on VP and VI at 1 MHz | own, on vco's circuit |
-| sampler_a_s, lockdet_a_s, lockdet_v_os | one scan of the carrier's phase, π/10 an edge over 4.3 rad, at the preset deck's swing; sspd's and the replica's held nodes and CMP | own, on lockdet's circuit |
-| sampler_memory | the memory deck: the carrier held at the scan's rising zero, one bank A sample kicked | own, on lockdet's circuit with gmpump on the held nodes |
+| lockdet_a_s, lockdet_v_os, and the falling zero for the zero decks | one scan of the carrier's phase, π/10 an edge over 4.3 rad, at the preset deck's swing; sspd's and the replica's held nodes and CMP | own, on lockdet's circuit |
+| sampler_a_s, sampler_memory | the zero decks: a pair at the scan's falling zero, each kicking one bank A sample and then stepping the phase, one forward and one back | own, on lockdet's circuit with gmpump on the held nodes |
 | pump_tau_p, pump_tau_i | the settling deck: gmpump into lpf with the measured varactors, a held-sample step | own |
 | pump_g_p_T, pump_g_i_T, fll_i_up, fll_i_dn, vimon_lo, vimon_hi | DC sweeps | pump |
 | pfd_t_reset | the PFD transient, stopped after the second REF edge | pump, shortened |
@@ -156,42 +157,64 @@ plant's tables stay those of the 2.5 V supply.
 ### Phase scan
 
 One deck scans the carrier's phase at π/10 an edge (a 10 MHz offset from 6.4 GHz) over the span that holds, at all
-three corners, a zero of the held sample and a pass of the replica's sample rising through V_OS. The fit of each
-bank's held sample as a sin ψ + b cos ψ + c runs from the second cycle on. A_s is the slope of the two banks' mean
-fit at its zero, for sspd and for the replica. V_OS is taken midway between the highest rising sample with CMP low
-and the lowest with CMP high, read 4 ns after each edge. The comparator trips some 30 mV higher on a rising sample
-than on a falling one at typ, and FLAG counts CMP's rising edges, so only rising samples count (failure note 83).
+three corners, the rising zero of the held sample and a pass of the replica's sample rising through V_OS. The fit of
+each bank's held sample as a sin ψ + b cos ψ + c runs from the second cycle on. The replica's A_s is the slope of the
+two banks' mean fit at its zero. V_OS is taken midway between the highest rising sample with CMP low and the lowest
+with CMP high, read 4 ns after each edge. The comparator trips some 30 mV higher on a rising sample than on a
+falling one at typ, and FLAG counts CMP's rising edges, so only rising samples count (failure note 83). The scan
+runs twelve steps a carrier cycle. At ss sixteen took 117 s in place of 83 s and gave the same replica A_s and V_OS
+to 0.1 %.
 
-The held sample is not a pure sine of the phase, and its slope depends on the scan's rate. Fitted on the earlier
-bench's two scans at π/32 an edge, each covering one of its zeros, sspd's A_s at typ was 0.196 V/rad at the zero where
-the sample falls and 0.184 V/rad at the one where it rises, and the earlier bench kept their mean, 0.190 V/rad. The
-single scan fits one sine over both sides of the rising zero, where lockdet's in-lock deck places the lock, and gives
-0.175 V/rad at typ. That is 4 % under the slow scan at the same zero, from the faster rate: π/16, π/12 and π/10 an
-edge gave 0.178, 0.176 and 0.175 V/rad. If the slow scan is the loop's, the model's bandwidth is some 4 % low, which
-matters at ss.
+For sspd the scan gives only the phase of the falling zero, from the same fit, and its fitted slope is printed for
+comparison. That zero is half a turn from the rising one and lies outside the fitted span at ss, so it is an
+estimate that the zero decks check.
 
 At π/10 an edge the rising samples near the threshold lie 30 to 50 mV apart, so one run brackets V_OS to about
 ±25 mV (0.084 to 0.136 V at typ). The three scans run at typ bracket it at 0.085 to 0.099 V (π/16), 0.041 to
 0.097 V (π/12) and 0.084 to 0.136 V (π/10). The cold start locked at 15.52 µs at typ with V_OS at 0.055, 0.069,
 0.092 and 0.110 V, so the scenarios do not need it closer.
 
-### Sampler memory and pump settling
+### Sampler at the lock zero, memory and pump settling
 
-Between two samples the transistors hold two things that a held sample times a gain leaves out, and a short deck at
-the corner fits each of them.
+The loop locks where the held sample falls through zero as the tank's phase advances. K_P, G_P and R_P are
+positive, and vcobuf's followers and sspd's gates do not invert. The loop bench's ten-cycle runs agree: VP falls
+with the error at every corner in the clean-clone CI run (ten_correction_sign +1), and at ss on f43f63d the held
+sample falls by 0.190 V/rad of error. The sampler's gain there, and what it carries from one sample to the next,
+come from a pair of short decks at the corner.
 
-The memory deck is the scan's circuit (vcobuf from the tank source at the preset deck's swing, sspd and lockdet,
+The zero decks are the scan's circuit (vcobuf from the tank source at the preset deck's swing, sspd and lockdet,
 refbuf from REF's 50 ohm source) with gmpump on the held nodes in place of the scan's 5 fF, its outputs held at
-1.25 V. The carrier sits at the scan's rising zero, and the fifth sample, bank A's, is kicked by 0.2 rad over
-lockdet's 1 ns ramps, so that the kick is still there when bank B starts to track. The share m is the next sample's
-step (bank B's) over the kicked sample's, each from its bank's samples one period before and after, which takes the
-banks' slow drift after the operating point out. The share falls from −0.121 at the zero to −0.093 with the carrier
-0.6 rad away (typ), so the deck needs the scan's zero. With gmpump on the held nodes the steady samples sit some
-25 mV above the scan's zero and 18 mV apart between the banks at typ. In a 16-edge deck at typ, run by hand, the
-kicked bank's own next sample moved by about 2 % of the kick, where the form v_s = (1 − m) A_s sin θ + m v_s that
-the model carries gives m² = 1.4 %. That form keeps A_s as the gain at a steady phase. The scan's fit sees the memory at its own rate, so its amplitude is divided by
-|(1 − m) / (1 − m e^(−jωT))| at ω T = π/10, 1.005 at m = −0.12. The deck runs twelve steps a carrier cycle, where
-sixteen cost twice the time and moved the share by 0.001.
+1.25 V. The carrier sits at the scan's falling zero. In one deck the third sample, bank A's, is kicked by 0.2 rad
+over lockdet's 1 ns ramps, so that the kick is still there when bank B starts to track, and from the fifth sample on
+the phase is held 0.2 rad ahead. The other deck does the same backwards. Both start from the same operating point
+and drift alike after it, so half their difference at each edge is the response alone:
+- m is the next sample's difference (bank B's) over the kicked sample's.
+- A_s is the mean difference on the last two edges, 30 ns after the step, over 0.2 rad. Its sign must be negative,
+  or the decks sit on the zero the loop does not lock on.
+- The decks' mean there, over that slope, is how far the scan's zero lies from the decks' own (within 0.1 rad at
+  every corner), and more than 0.3 rad fails the bench.
+
+The held sample does not follow the phase in one step. Within an edge it moves by 0.90 of its final change at ss
+and by 0.97 and 0.99 at typ and ff, and the rest creeps in over some 30 ns. That is the time constant of sspd's held
+common mode (C3 and the coupling caps against R3 and R4, about 29 ns), which we take to be the cause; it was not run
+down further. At ss the slope reads 0.124 V/rad 10 ns after the step, 0.131 V/rad after 30 ns, and 0.133 V/rad
+after 40 ns in a pair of 13 edges run by hand, whose last three readings put the end of the creep near 0.138 V/rad.
+Extrapolated in the same way from the bench's decks, the creep left after 30 ns is some 2, 4.5 and 1 % at typ, ss
+and ff. At the loop's crossover the sampler's gain lies near the end of the creep, so the model's A_s is low by
+about those shares.
+
+The slope is the same at both zeros at a steady phase, since the banks are differential and a half turn of the
+carrier only swaps their two sides. A pair like the zero decks, run by hand at the rising zero, reads 0.1885 and
+0.1302 V/rad 30 ns after the step at typ and ss, against the bench's 0.1894 and 0.1306 at the falling zero, and
+0.187 and 0.123 V/rad from the kick, against 0.188 and 0.124. Its share there is −0.099 and −0.098. The scan's sine
+fit is lower (0.121 V/rad at ss) because the scan moves the phase by 0.31 rad an edge, faster than the creep. The
+held samples of the loop bench's ten-cycle run give a higher slope (0.155 to 0.19 V/rad at ss), because they also
+drift after the run's operating point: both decks' banks rise by 5 to 10 mV over their first 40 ns at every corner,
+in the direction in which the held sample moves as the loop pulls in (failure note 172).
+
+The form v_s = (1 − m) A_s sin θ + m v_s that the model carries has a steady gain of A_s and a first response of
+(1 − m) A_s, some 1.1 A_s. The transistors' first response is 0.90 to 0.99 of the final gain instead, so the
+model's sampler responds some 10 to 20 % too strongly above a few tens of MHz, well above the crossover.
 
 The settling deck is gmpump into lpf with the varactors that the varactor deck measured on VP and VI, BYP on and VC
 and VI at the preset VI, clocked by refbuf from REF's 50 ohm source (its toggle flop preset so that bank A samples on
@@ -258,49 +281,64 @@ estimate from the model and not the ripple bench's figure.
 
 ## Results
 
-The model bench at pump trim 01, `signoff sim` at typ, ss and ff on commit 1453a51 (schematic block decks, gmpump
-with 1/1 um mirror units), figures from the model. The machine carried other benches at a load of 8 to 10 on its
-8 cores, so the CPU times are high by some third against the clean-clone CI's (161 to 189 s for the bench before
-the memory and settling decks, 230 s for the same bench on this machine at typ).
+The model bench at pump trim 01, `signoff sim` at typ, ss and ff on commit afe0944 (schematic block decks), figures
+from the model. Other designers' benches shared the machine, so the CPU times move by some 15 % from run to run.
 
 | figure | typ | ss | ff | limit |
 |---|---|---|---|---|
-| bw_mhz (nearest a limit) | 5.75 | 3.25 | 7.31 | 3 to 8 |
-| bw_lo_mhz, bw_hi_mhz | 5.22, 5.75 | 3.25, 3.71 | 6.72, 7.31 | 3.3 and 7.2 (own rows) |
-| pm_deg (least) | 71.6 | 71.9 | 69.4 | >= 50, and 55 (own row) |
-| fc_mhz, fz_mhz (band 3 at its preset) | 4.19, 0.693 | 2.78, 0.554 | 5.15, 0.973 | |
-| A_s (V/rad), G_P R_P, K_P (MHz/V) | 0.1756, 0.600, 38.90 | 0.1218, 0.587, 37.78 | 0.2062, 0.606, 40.12 | |
-| K_I (MHz/V, band 3 at its preset) | 155.9 | 149.2 | 182.0 | |
-| A_s G_P R_P K_P (MHz/rad) | 4.099 | 2.704 | 5.008 | |
-| memory_share | −0.117 | −0.122 | −0.110 | |
-| pump_tau_p_ns, pump_tau_i_ns | 1.59, 1.38 | 1.97, 1.72 | 1.31, 1.08 | |
-| gain_scale_lo, gain_scale_hi | 0.658, 1.225 | 1.013, 1.6 (the grid's end) | 0.506, 0.986 | |
-| sij_est_pp_ps (estimate) | 0.27 | 0.79 | 0.07 | 2 at ss, for the ripple bench |
+| bw_mhz (nearest a limit) | 6.36 | 3.48 | 8.31 | 3 to 8 |
+| bw_lo_mhz, bw_hi_mhz | 5.76, 6.36 | 3.48, 3.89 | 7.72, 8.31 | 3.3 and 7.2 (own rows) |
+| pm_deg (least) | 71.0 | 73.5 | 69.5 | >= 50, and 55 (own row) |
+| fc_mhz, fz_mhz (band 3 at its preset) | 4.56, 0.724 | 2.95, 0.477 | 5.76, 0.937 | |
+| A_s (V/rad), G_P R_P, K_P (MHz/V) | 0.1894, 0.600, 39.28 | 0.1306, 0.587, 37.70 | 0.2281, 0.606, 40.78 | |
+| K_I (MHz/V, band 3 at its preset) | 164.6 | 128.0 | 178.2 | |
+| A_s G_P R_P K_P (MHz/rad) | 4.466 | 2.893 | 5.634 | |
+| memory_share | −0.100 | −0.100 | −0.092 | |
+| pump_tau_p_ns, pump_tau_i_ns | 1.59, 1.38 | 1.97, 1.72 | 1.31, 1.09 | |
+| gain_scale_lo, gain_scale_hi | 0.606, 1.117 | 0.953, 1.6 (the grid's end) | 0.5 (the grid's end), 0.879 | |
+| sij_est_pp_ps (estimate) | 0.21 | 0.25 | 0.10 | 2 at ss, for the ripple bench |
 | assert_failures | 0 | 0 | 0 | 0 |
-| lock_time_us | 13.9 | 16.6 | 15.1 | <= 20 (stretch 10) |
-| step_settle_us | 0.43 | 0.60 | 0.33 | |
-| CPU (s), cpu_s.txt | 288 | 310 | 314 | 300 |
+| lock_time_us | 17.3 | 18.5 | 16.4 | <= 20 (stretch 10) |
+| step_settle_us | 0.40 | 0.62 | 0.31 | |
+| CPU (s), cpu_s.txt | 396 | 421 | 422 | 300 |
 
-The bandwidth and phase margin rows are met at every corner. The project's own rows are not: bw_margin_lo reads
-3.25 MHz at ss (band 3 at the top of vimon's window) and bw_margin_hi 7.31 MHz at ff (band 3 at its preset), and no
-single factor on the pump's gains serves both, since ss needs ×1.013 or more and ff ×0.986 or less (failure note
-169). Each operating point, K_I in MHz/V, bandwidth in MHz and phase margin in degrees, from the same runs:
+The phase margin rows are met at every corner, and so is bw_margin_lo, now that A_s is the slope at the lock zero.
+The bandwidth row is missed at ff, where band 3 at its preset reads 8.31 MHz, and bw_margin_hi is missed there at
+every point (7.72 to 8.31 MHz). No single factor on the pump's gains serves every corner, since ss needs ×0.953 or
+more and ff ×0.879 or less (failure note 171). Each operating point, K_I in MHz/V, bandwidth in MHz and phase margin
+in degrees, from the same runs:
 
 | corner | point | K_I | bw | pm | f_z (MHz) |
 |---|---|---|---|---|---|
-| typ | band 3 at its preset VI | 155.9 | 5.75 | 71.6 | 0.693 |
-| typ | band 2, VI 0.63 to 0.73 V | 122.9 | 5.58 | 73.5 | 0.546 |
-| typ | band 2, VI 1.77 to 1.87 V | 61.3 | 5.25 | 77.3 | 0.273 |
-| typ | band 3, VI 0.63 to 0.73 V | 117.1 | 5.55 | 73.9 | 0.520 |
-| typ | band 3, VI 1.77 to 1.87 V | 55.2 | 5.22 | 77.6 | 0.245 |
-| ss | band 3 at its preset VI | 149.2 | 3.71 | 71.9 | 0.554 |
-| ss | band 3, VI 0.63 to 0.73 V | 119.4 | 3.59 | 74.1 | 0.444 |
-| ss | band 3, VI 1.77 to 1.87 V | 39.8 | 3.25 | 80.1 | 0.148 |
-| ff | band 3 at its preset VI | 182.0 | 7.31 | 69.4 | 0.973 |
-| ff | band 2, VI 0.63 to 0.73 V | 94.6 | 6.75 | 74.5 | 0.506 |
-| ff | band 2, VI 1.77 to 1.87 V | 102.3 | 6.80 | 74.0 | 0.547 |
-| ff | band 3, VI 0.63 to 0.73 V | 89.6 | 6.72 | 74.8 | 0.479 |
-| ff | band 3, VI 1.77 to 1.87 V | 96.3 | 6.77 | 74.4 | 0.515 |
+| typ | band 3 at its preset VI | 164.6 | 6.36 | 71.0 | 0.724 |
+| typ | band 3, VI 0.63 to 0.73 V | 117.2 | 6.11 | 73.6 | 0.515 |
+| typ | band 3, VI 1.77 to 1.87 V | 52.7 | 5.76 | 77.2 | 0.232 |
+| ss | band 3 at its preset VI | 128.0 | 3.89 | 73.5 | 0.477 |
+| ss | band 3, VI 0.63 to 0.73 V | 120.6 | 3.86 | 74.0 | 0.449 |
+| ss | band 3, VI 1.77 to 1.87 V | 38.5 | 3.51 | 79.9 | 0.143 |
+| ss | band 4, VI 0.63 to 0.73 V | 114.8 | 3.84 | 74.4 | 0.427 |
+| ss | band 4, VI 1.77 to 1.87 V | 33.3 | 3.48 | 80.3 | 0.124 |
+| ff | band 3 at its preset VI | 178.2 | 8.31 | 69.5 | 0.937 |
+| ff | band 2, VI 0.63 to 0.73 V | 92.3 | 7.75 | 74.0 | 0.485 |
+| ff | band 2, VI 1.77 to 1.87 V | 100.2 | 7.80 | 73.5 | 0.527 |
+| ff | band 3, VI 0.63 to 0.73 V | 87.4 | 7.72 | 74.2 | 0.459 |
+| ff | band 3, VI 1.77 to 1.87 V | 94.2 | 7.76 | 73.9 | 0.495 |
+
+The same bench on f43f63d, with A_s from the scan's sine fit and m from one kicked deck at the rising zero, read as
+follows (`signoff sim`, the same netlists):
+
+| figure | typ | ss | ff |
+|---|---|---|---|
+| A_s (V/rad), memory_share | 0.1727, −0.116 | 0.1207, −0.121 | 0.2017, −0.109 |
+| bw_lo_mhz, bw_hi_mhz | 5.16, 5.74 | 3.19, 3.59 | 6.66, 7.22 |
+| pm_deg | 71.2 | 73.4 | 69.8 |
+| A_s G_P R_P K_P (MHz/rad) | 4.073 | 2.672 | 4.982 |
+| gain_scale_lo, gain_scale_hi | 0.666, 1.228 | 1.033, 1.6 | 0.511, 0.997 |
+| CPU (s) | 310 | 373 | 334 |
+
+A_s at the lock zero is ×1.097, ×1.083 and ×1.131 of the scan's fit. The zero decks take 136 to 163 s of CPU where
+the kicked deck took 56 to 63 s, and the scan at twelve steps a cycle gives back 12 to 51 s of its 91 to 117 s, so
+the bench takes some 50 to 90 s more a corner.
 
 Before the memory and the settling, the bench's continuous loop gave 5.61 / 3.22 / 7.11 MHz and 73.2 / 73.4 /
 70.9 degrees (clean-clone CI on 719e92a). With both fitted on the netlists of 9eec48c, gmpump's mirror units still
@@ -359,7 +397,8 @@ the bench prints the final offset, the mean of e_model − e_run over the run's 
 The plant's values come from the model bench's own loop fits at the corner (`model.loop_fits`), run by
 `match.fit_params` in a folder of its own at the preset deck's operating point: the varactors on VP and VI, the
 gmpump sweeps (G_P and G_I at every trim), the lpf impedance deck (R_P and C_P), the filter's AC deck (C_I, C2, R_Z),
-the phase scan at the preset deck's swing (A_s), the memory deck and the settling deck. K_P and K_I are the loop
+the phase scan at the preset deck's swing (the replica and the falling zero), the zero decks (A_s and m) and the
+settling deck. K_P and K_I are the loop
 bench's own band decks on the band the loop runs.
 
 ### The transistors' own loop gains
@@ -375,19 +414,23 @@ The ten-cycle run's VP and VI ratios are read the same way on the model's sample
 with the pump's settling and without, which separates what the settling explains from what the DC fits leave
 (`ten_model_vp_ratio`, `ten_model_vi_ratio`; failure note 166).
 
-The loop bench at ss on 1453a51's netlists (`signoff sim`, schematic; typ and ff were not run with this version):
+The loop bench at ss on f43f63d (`signoff sim`, schematic; typ and ff were not run with this version), with the
+model's A_s of 0.1207 V/rad and m of −0.121 from the scan's sine fit and the single kicked deck at the rising zero.
+The second column of each run reruns only the comparison and the factor fit on the same transistor runs, with the
+zero decks' 0.1306 V/rad and −0.100 from the model bench at ss on afe0944:
 
-| figure | ten-cycle run | settling run |
-|---|---|---|
-| model_err_pct | 9.4 % | 5.8 % |
-| final offset, model less run | +4.52 deg | −3.94 deg |
-| VP and VI ratios, run | 0.874, 0.540 | |
-| VP and VI ratios, the model's loop from the run's preset | 0.968, 1.042 | |
-| G_P and G_I factors, rms left | | × 1.173, × 0.443, 1.44 deg |
-| settle_bw_mhz, settle_pm_deg | | 4.03 MHz, 78.2 deg |
+| figure | ten-cycle run | the same, A_s at the lock zero | settling run | the same, A_s at the lock zero |
+|---|---|---|---|---|
+| model_err_pct | 16.4 % | 13.8 % | 6.0 % | 5.8 % |
+| final offset, model less run | +6.69 deg | +5.61 deg | −3.88 deg | −3.46 deg |
+| VP and VI ratios, run | 0.808, 0.795 | | | |
+| VP and VI ratios, the model's loop from the run's preset | 0.919, 1.014 | | | |
+| G_P and G_I factors, rms left | | | × 1.128, × 0.319, 1.38 deg | × 1.042, × 0.293, 1.37 deg |
+| settle_bw_mhz | | | 3.73 MHz | 3.74 MHz |
 
-The model's error at ss is mostly its A_s, 0.122 V/rad at the scan's rising zero where the run's samples give some
-0.15 V/rad at the falling zero the loop locks on (failure note 166).
+With A_s at the lock zero the settling run's P path lies within 4.2 % of the fits. What is left of the ten-cycle
+run's difference is mostly its final offset, which the samplers' drift after the run's operating point explains in
+part (failure note 172), and the I path (failure note 166).
 
 The model's VP and VI are read as the loop bench reads the run's, so a slope of VP against the error can be fitted
 to both in the same way. The ten-cycle run's VP slope is not A_s·G_P·R_P (failure note 125): in ten cycles the
