@@ -35,8 +35,9 @@ REFDET_CYCLES = 6
 REFDET_SPAN = 40e-9
 
 # LOCK DETECTOR SCANS
-# The comparator is read 4 ns after each sampling edge, just before the next one, where its output has settled.
-CMP_READ_DELAY = 4e-9
+# lockdet passes a sample's decision to CMP as the next sample is taken, so the comparator is read one reference
+# period and 4 ns after each sampling edge, where the decision on that edge's sample has settled.
+CMP_READ_DELAY = lockdet.DECISION_DELAY + 4e-9
 
 
 # VARACTORS
@@ -243,7 +244,7 @@ def refdet_deck(corner):
     last = lockdet.REF_EDGE + (REFDET_CYCLES - 1) * lockdet.T_REF
     body = lockdet.body(corner, 0.0, (), REFDET_CYCLES, carrier_on=False, refdet=True, saved=lockdet.LOSS_SAVED)
     control = "\n".join([
-        "optran 0 0 0 1n 300n 0",
+        "optran 0 0 0 0.25n 300n 0",  # the loss decks' step: at 1 ns vcobuf's self-heating ran to NaN at ff
         "tran 1p %g 0 %g" % (last + REFDET_SPAN, lockdet.LOSS_STEP),
         "meas tran lost_before find v(lost) at=%g" % last,
         "meas tran lost_rise when v(lost)=%g rise=1 td=%g" % (corner.vdd / 2, last),
@@ -313,24 +314,26 @@ def zero_slope(fit, name):
 
 # One scan of the carrier's phase: from SCAN_PHASE at SCAN_RATE, so that the edges fitted, from SCAN_FIT_FROM on,
 # cover -3.5 to +0.8 rad of the phase grid of lockdet's two scans. On that grid the sample rises through V_OS at
-# -2.9 (ff), -0.4 (typ) and +0.2 rad (ss), and passes its zero within 0.9 rad of that, so the span holds both at
-# every corner with a step to spare at either end. In a scan at pi/12 an edge, fits from the second cycle on were
-# within 0.5 % of those from the fourth at typ.
+# -2.9 (ff), -0.4 (typ) and +0.2 rad (ss), and passes its rising zero within 0.9 rad of that, so the span holds both
+# at every corner with a step to spare at either end. The falling zero, where the loop locks, is half a turn from the
+# rising one and may lie outside the span: it is taken from the fit, and the zero decks check it. In a scan at pi/12
+# an edge, fits from the second cycle on were within 0.5 % of those from the fourth at typ.
 SCAN_RATE = lockdet.F_REF / 20
 SCAN_PHASE = -4.28
 SCAN_CYCLES = 17
 SCAN_FIT_FROM = 2
+# Twelve steps a carrier cycle in place of sixteen cost 0.7 of the time and moved the replica's A_s and V_OS by under
+# 0.1 % at ss.
+SCAN_MAX_STEP = lockdet.T_VCO / 12
 
 
 def scan_deck(corner, swing):
     """The phase scan with the carrier at swing (V pp differential), the tank's swing in the preset deck."""
     if not 0 < swing < 2 * vco.VREG:
         raise sim.SimulationError("scan: tank swing %g V pp" % swing)
-    # lockdet's carrier takes a scale on its own corner's swing, so the scale is the measured swing over that one.
-    scale = swing / lockdet.TANK_VPP_DIFF[corner.name]
     stop = lockdet.REF_EDGE + SCAN_CYCLES * lockdet.T_REF
-    body = lockdet.body(corner, SCAN_PHASE, lockdet.ramp(SCAN_RATE), SCAN_CYCLES + 1, scale=scale)
-    return lockdet.deck(corner, "scan", body, stop)
+    body = lockdet.body(corner, SCAN_PHASE, lockdet.ramp(SCAN_RATE), SCAN_CYCLES + 1, swing=swing)
+    return lockdet.deck(corner, "scan", body, stop, max_step=SCAN_MAX_STEP)
 
 
 def select_rising(pairs, a, b, offset):
@@ -348,19 +351,278 @@ def select_rising(pairs, a, b, offset):
 
 
 def sampler_values(corner):
-    """A_s of sspd, the replica's A_s and V_OS, from the scan deck that has run."""
+    """The replica's A_s and V_OS, and sspd's sine-fit slope for comparison, from the scan deck that has run."""
     times, waves = lockdet.waves(corner, "scan")
     start = lockdet.REF_EDGE + SCAN_FIT_FROM * lockdet.T_REF - 0.1e-9
-    slope = zero_slope(bank_fit(times, waves, corner.vdd, start, SCAN_RATE, SSPD_BANKS), "sspd")
+    fitted = zero_slope(bank_fit(times, waves, corner.vdd, start, SCAN_RATE, SSPD_BANKS), "sspd")
     fit = bank_fit(times, waves, corner.vdd, start, SCAN_RATE, REPLICA_BANKS)
     replica = zero_slope(fit, "lockdet replica")
     offset = comparator_offset(select_rising(replica_pairs(times, waves, corner.vdd, start), fit[0], fit[1],
                                              SCAN_RATE))
-    print("scan: sspd A_s %.4f V/rad, replica A_s %.4f V/rad, V_OS %.4f V rising" % (slope, replica, offset),
-          file=sys.stderr)
+    print("scan: sspd's sine fit %.4f V/rad at its zeros, replica A_s %.4f V/rad, V_OS %.4f V rising"
+          % (fitted, replica, offset), file=sys.stderr)
     if not 0 < offset < replica:
         raise sim.SimulationError("lockdet: V_OS %g V outside (0, A_s %g V)" % (offset, replica))
-    return {"sampler_a_s": slope, "lockdet_a_s": replica, "lockdet_v_os": offset}
+    return {"lockdet_a_s": replica, "lockdet_v_os": offset}
+
+
+def fitted_zero(fit, rising=False):
+    """psi in (-pi, pi] at which a fitted held sample a sin(psi) + b cos(psi) + c passes zero, falling or rising."""
+    a, b, c = fit
+    radius = math.hypot(a, b)
+    if radius <= abs(c):
+        raise sim.SimulationError("scan: offset %g V beyond the amplitude %g V, no zero" % (c, radius))
+    turn = math.asin(-c / radius)
+    psi = (turn if rising else math.pi - turn) - math.atan2(b, a)
+    return math.atan2(math.sin(psi), math.cos(psi))
+
+
+def scan_zero(corner):
+    """The carrier phase at which sspd's banks hold zero on the falling side, from the scan deck that has run."""
+    times, waves = lockdet.waves(corner, "scan")
+    start = lockdet.REF_EDGE + SCAN_FIT_FROM * lockdet.T_REF - 0.1e-9
+    return SCAN_PHASE + fitted_zero(bank_fit(times, waves, corner.vdd, start, SCAN_RATE, SSPD_BANKS))
+
+
+# SAMPLER AT THE LOCK ZERO
+# K_P, G_P and R_P are positive and neither vcobuf nor sspd inverts, so the loop locks where the held sample falls
+# through zero as the tank's phase advances. Two decks sit at that zero, as the scan's fit places it, with gmpump on
+# the held nodes as in the top and its outputs held at the filter's level. They differ only in sign: each kicks one
+# bank A sample by +-ZERO_KICK_RAD over lockdet's 1 ns ramps and then holds the phase +-ZERO_STEP_RAD away from two
+# edges later on. Both carry the same drift after the operating point, so their difference has none. The kicked
+# sample's difference and the next one's give the share m that a sample carries into the next. The step's difference
+# on the last two edges, 30 ns after it, gives A_s.
+ZERO_KICK_RAD = 0.2
+ZERO_KICK_EDGE = 2
+ZERO_STEP_RAD = 0.2
+ZERO_STEP_EDGE = 4
+ZERO_EDGES = 11
+ZERO_DECKS = (("zero_plus", 1), ("zero_minus", -1))
+ZERO_LEAST_STEP = 0.01
+ZERO_TWIN_V = 1e-3            # the decks' samples before the kick, which must agree
+ZERO_REACH_RAD = 0.3          # the deck's phase from the zero its samples give
+# The held sample follows a phase step by nine tenths within an edge and then creeps on with sspd's held common
+# mode (some 30 ns). At ss the slope reads 0.124 V/rad 10 ns after the step and 0.131 V/rad 30 ns after it, and a
+# longer pair run by hand puts the end of the creep near 0.138 V/rad.
+# On the single kicked deck that these replace, twelve steps a carrier cycle in place of sixteen cost half the time
+# and moved the share by 0.001 at typ.
+ZERO_MAX_STEP = lockdet.T_VCO / 12
+ZERO_PUMP = """VDDH vddh 0 {vddh}
+IBIAS vddh ib 50u
+VEN en 0 {vdd}
+VT1 t1 0 0
+VT0 t0 0 {vdd}
+VIP ip 0 {vb}
+VII ii 0 {vb}
+XP vreg vdd 0 vap van vbp vbn cks0 cks1 en t1 t0 ip ii ib gmpump"""
+
+
+def zero_schedule(kick_edge=ZERO_KICK_EDGE, step_edge=ZERO_STEP_EDGE, edges=ZERO_EDGES):
+    """The kicked and the stepped bank A edges and the deck's stop, after the sample of edge number `edges`."""
+    if kick_edge % 2 or step_edge % 2 or not 2 <= kick_edge <= step_edge - 2 or edges < step_edge + 3:
+        raise sim.SimulationError("zero decks: kick on edge %d, step on edge %d of %d, need even edges, the step two "
+                                  "after the kick and three more after it" % (kick_edge, step_edge, edges))
+    first = lockdet.REF_EDGE + lockdet.CKS_FALL
+    return (first + kick_edge * lockdet.T_REF, first + step_edge * lockdet.T_REF,
+            first + edges * lockdet.T_REF + 1.5e-9)
+
+
+def zero_corners(sign, kick_rad=ZERO_KICK_RAD, step_rad=ZERO_STEP_RAD):
+    """The carrier's phase corners of one zero deck: the kick, then the step held to the end."""
+    kick, step, _ = zero_schedule()
+    ramp = lockdet.KICK_RAMP
+    return [(0.0, 0.0), (kick - 2 * ramp, 0.0), (kick - ramp, sign * kick_rad), (kick + ramp, sign * kick_rad),
+            (kick + 2 * ramp, 0.0), (step - 2 * ramp, 0.0), (step - ramp, sign * step_rad)]
+
+
+def zero_deck(corner, swing, phase, name, sign):
+    """One zero deck with the carrier at swing (V pp differential) and phase (rad), the banks' falling zero."""
+    if not 0 < swing < 2 * vco.VREG:
+        raise sim.SimulationError("zero deck: tank swing %g V pp" % swing)
+    if sign not in (1, -1):
+        raise sim.SimulationError("zero deck: sign %r" % sign)
+    _, _, stop = zero_schedule()
+    body = lockdet.body(corner, phase, zero_corners(sign), ZERO_EDGES + 2, swing=swing)
+    lines = body.split("\n")
+    for node in ("vap", "van", "vbp", "vbn"):
+        found = [k for k, line in enumerate(lines) if line.startswith("C") and line.split()[1:3] == [node, "0"]]
+        if len(found) != 1:
+            raise sim.SimulationError("zero deck: lockdet's body has %d caps on %s, expected 1" % (len(found), node))
+        del lines[found[0]]
+    lines.append(ZERO_PUMP.format(vddh=corner.vddh, vdd=corner.vdd, vb=vco.VP_QUIESCENT))
+    return lockdet.deck(corner, name, "\n".join(lines), stop, max_step=ZERO_MAX_STEP)
+
+
+def zero_samples(corner, name):
+    """(edge, bank, held sample) of sspd's banks in a zero deck that has run, bank 0 being A."""
+    times, waves = lockdet.waves(corner, name)
+    return [(edge, bank, value) for bank, (clock, plus, minus) in enumerate(SSPD_BANKS)
+            for edge, value in lockdet.held(times, waves, clock, plus, minus, corner.vdd, 0.0)]
+
+
+def zero_values(plus, minus, kick, step, kick_rad=ZERO_KICK_RAD, step_rad=ZERO_STEP_RAD):
+    """A_s and the memory share at the falling zero from the two zero decks' (edge, bank, held sample) triples, plus
+    from the deck that kicks and steps the phase forward.
+
+    The difference of the decks at each edge is taken. The kicked edge's gives the kick's step and the next edge's
+    over it the share. The mean of the step's difference on the last two edges over twice step_rad is the slope,
+    which must be negative, and A_s is its size. The decks' mean there, over that slope, is how far the decks' phase
+    lies from the zero. Fails when the decks' edges differ or do not alternate between the banks, when they differ
+    before the kick, when the kick moved its sample too little, or when the zero is out of reach."""
+    if not plus or len(plus) != len(minus):
+        raise sim.SimulationError("zero decks: %d and %d samples" % (len(plus), len(minus)))
+    if not all(math.isfinite(value) for _, _, value in plus + minus):
+        raise sim.SimulationError("zero decks: a held sample is not finite")
+    first, second = sorted(plus), sorted(minus)
+    for (edge, bank, _), (other, other_bank, _) in zip(first, second):
+        if abs(edge - other) > 0.5e-9 or bank != other_bank:
+            raise sim.SimulationError("zero decks: edges at %.3f and %.3f ns differ" % (edge * 1e9, other * 1e9))
+    banks = [bank for _, bank, _ in first]
+    if any(x == y for x, y in zip(banks, banks[1:])):
+        raise sim.SimulationError("zero decks: the edges do not alternate between the banks")
+    edges = [edge for edge, _, _ in first]
+    at = [k for k, edge in enumerate(edges) if abs(edge - kick) < 0.5e-9]
+    stepped = [k for k, edge in enumerate(edges) if abs(edge - step) < 0.5e-9]
+    if len(at) != 1 or len(stepped) != 1:
+        raise sim.SimulationError("zero decks: %d edges at the kick and %d at the step, expected one each"
+                                  % (len(at), len(stepped)))
+    k, j = at[0], stepped[0]
+    if k < 1 or j < k + 2 or len(edges) < j + 4:
+        raise sim.SimulationError("zero decks: the kick needs an edge before it and the step three after it")
+    difference = [(p - m) / 2 for (_, _, p), (_, _, m) in zip(first, second)]
+    before = max(abs(d) for d in difference[:k])
+    if before > ZERO_TWIN_V:
+        raise sim.SimulationError("zero decks: %.2f mV apart before the kick" % (before * 1e3))
+    if abs(difference[k]) < ZERO_LEAST_STEP:
+        raise sim.SimulationError("zero decks: the kick moved its sample by %.4g V only" % difference[k])
+    share = difference[k + 1] / difference[k]
+    slope = (difference[-1] + difference[-2]) / (2 * step_rad)
+    if slope >= 0:
+        raise sim.SimulationError("zero decks: the held sample rises with the phase (%.4f V/rad), so the decks sit on "
+                                  "the zero the loop does not lock on" % slope)
+    level = sum(p + m for (_, _, p), (_, _, m) in zip(first[-2:], second[-2:])) / 4
+    offset = -level / slope
+    if abs(offset) > ZERO_REACH_RAD:
+        raise sim.SimulationError("zero decks: the zero lies %.3f rad from the decks' phase" % offset)
+    return {"a_s": -slope, "share": share, "kick_v": difference[k],
+            "early_v_per_rad": -(difference[j + 2] + difference[j + 3]) / (2 * step_rad), "zero_offset_rad": offset}
+
+
+# PUMP SETTLING
+# gmpump into lpf with the measured varactors on VP and VI, clocked by refbuf from REF's 50 ohm source. Both banks
+# hold zero, and from the kicked bank A edge on each bank holds SETTLE_STEP_V. The mean delay of a step response,
+# the integral of (1 - response / settled), is the sum of the time constants along it and sets the phase that the
+# path loses at the crossover, so each path is given one time constant with that mean delay: the I output's from
+# its current, read on a probe in series with II, and the P output's from VP's less R_P C_P. The banks' switching
+# ripple is under 1 % of the step, and the mean level before the step is taken off.
+SETTLE_STEP_V = 0.05
+SETTLE_KICK_EDGE = 4
+SETTLE_HOLDS = 7
+# The last hold may still move by a tenth of the settled value, and its distance to it may keep up to SETTLE_RATIO of
+# itself from one hold to the next (a pole of 22 ns): the tail is extrapolated from the last three holds, and a filter slipped to
+# five times its R_P (lpf_rp_length_slip) leaves VP some 6 % from settled after seven holds.
+SETTLE_FLAT = 0.1
+SETTLE_RATIO = 0.8
+SETTLE_MAX_STEP = 25e-12
+# refbuf's toggle flop starts in the state whose first REF edge makes CKS0 fall, so that bank A samples on even
+# edges as in the lockdet decks.
+SETTLE_FLOP = {"xr.q": 0, "xr.qb": 1, "xr.m1": 1, "xr.m2": 0, "xr.s1": 0, "xr.s2": 1}
+
+
+def settle_schedule():
+    """The kicked bank A edge (CKS0's nominal fall) and the deck's stop."""
+    kick = lockdet.REF_EDGE + lockdet.CKS_FALL + SETTLE_KICK_EDGE * lockdet.T_REF
+    return kick, kick + SETTLE_HOLDS * lockdet.T_REF
+
+
+def held_step(bank, level, common=pump.COMMON):
+    """PWL texts of one bank's held sources (plus, minus): the bank takes the step halfway through the tracking
+    phase before its first edge from the kicked one on."""
+    first = lockdet.REF_EDGE + lockdet.CKS_FALL + (SETTLE_KICK_EDGE + bank) * lockdet.T_REF - lockdet.T_REF / 2
+    return ["PWL(0 %.6g %.6g %.6g %.6g %.6g)" % (common, first, common, first + 0.1e-9, common + sign * level / 2)
+            for sign in (1, -1)]
+
+
+def settle_deck(corner, varactors, vi):
+    """The pump settling deck, VC and VI starting at vi."""
+    kick, stop = settle_schedule()
+    lines = [pump.SUPPLIES.format(vreg=pump.VREG, vdd=corner.vdd, vddh=corner.vddh).strip(),
+             lockdet.ref_source(int(stop / lockdet.T_REF) + 2), "RS src ref 50",
+             "XR vdd 0 ref ckr cks0 cks1 refbuf",
+             "CS0 cks0 0 30f", "CS1 cks1 0 30f", "CR ckr 0 15f",
+             "IBIAS vddh ib 50u", "VEN en 0 %g" % corner.vdd, "VT1 t1 0 0", "VT0 t0 0 %g" % corner.vdd,
+             "VBYP byp 0 %g" % pump.VREG, "VPRE pre 0 0"]
+    for bank, (plus, minus) in enumerate((("vap", "van"), ("vbp", "vbn"))):
+        for node, wave in zip((plus, minus), held_step(bank, SETTLE_STEP_V)):
+            lines += ["V%s %ss 0 %s" % (node.upper(), node, wave), "R%s %ss %s 1k" % (node.upper(), node, node),
+                      "C%s %s 0 10f" % (node.upper(), node)]
+    lines += ["XP vreg vdd 0 vap van vbp vbn cks0 cks1 en t1 t0 ip iim ib gmpump",
+              "VMI iim ii 0",
+              "XF vreg 0 ip ii vp vi vc byp pre lpf",
+              "CVP vp vreg %.6g" % varactors["vp"],
+              "CVI vi vreg %.6g" % varactors["vi"],
+              ".ic v(vc)=%.4f v(vi)=%.4f " % (vi, vi) + " ".join(
+                  "v(%s)=%g" % (node, level * corner.vdd) for node, level in sorted(SETTLE_FLOP.items())),
+              ".options method=trap rshunt=1e12"]
+    control = "\n".join([
+        "tran 5p %.6g 0 %.6g" % (stop, SETTLE_MAX_STEP),
+        "wrdata settle.txt v(cks0) v(vp) i(vmi)",
+    ])
+    return sim.deck_text(corner, "model fit: pump settling over a hold", "\n".join(lines), control=control)
+
+
+def mean_delay(times, response, start, stop, hold=lockdet.T_REF):
+    """The mean delay (s) of a step response from start: the integral of 1 - response / settled, and the settled
+    value. The means over the last three holds give the settled value and the tail beyond stop, for a slowest pole
+    that shrinks the response's distance to it by the same ratio each hold (each hold carries the same switching
+    ripple). Fails on a response that is still moving: its last two holds differ by more than SETTLE_FLAT of the
+    settled value, or its distance to it keeps SETTLE_RATIO of itself or more from one hold to the next."""
+    if not start < stop - 3 * hold or times[0] > start or times[-1] < stop * 0.999:
+        raise sim.SimulationError("settling: the step at %.4g s and three holds to %.4g s are not in the run"
+                                  % (start, stop))
+    means = [measure.average(times, response, stop - k * hold, stop - (k - 1) * hold) for k in (3, 2, 1)]
+    first, second = means[1] - means[0], means[2] - means[1]
+    # A response already flat to a thousandth has no tail to extrapolate, and its ratio is noise.
+    ratio = second / first if abs(first) > 1e-3 * abs(means[2]) else 0.0
+    if ratio >= SETTLE_RATIO:
+        raise sim.SimulationError("settling: the last holds' means %s close in by only %.2f a hold, still moving"
+                                  % (", ".join("%.4g" % mean for mean in means), ratio))
+    ratio = max(ratio, 0.0)
+    settled = means[2] + second * ratio / (1 - ratio)
+    if settled == 0 or abs(second) > SETTLE_FLAT * abs(settled):
+        raise sim.SimulationError("settling: the last two holds' means %.4g and %.4g differ, still moving"
+                                  % (means[1], means[2]))
+    inside = [(t, v) for t, v in zip(times, response) if start <= t <= stop]
+    area = sum((b[0] - a[0]) * (2 - (a[1] + b[1]) / settled) / 2 for a, b in zip(inside, inside[1:]))
+    tail = hold * (settled - means[2]) / settled * ratio / (1 - ratio)
+    return area + tail, settled
+
+
+def settle_values(folder, vdd, params):
+    """pump_tau_p and pump_tau_i from the settling deck that has run, with params' lpf_r_p and lpf_c_p; and VP's mean
+    delay (s) and the settled gains G_P and G_I (A/V), for a check against the DC deck."""
+    times, clock, vp, current = sim.read_columns(os.path.join(folder, "settle.txt"), 3)
+    kick, stop = settle_schedule()
+    falls = measure.crossings(times, clock, vdd / 2, rising=False)
+    near = [t for t in falls if abs(t - kick) < 0.5e-9]
+    if len(near) != 1:
+        raise sim.SimulationError("settling: %d CKS0 falls at the kicked edge, expected one" % len(near))
+    start = near[0]
+    before = (start - 2 * lockdet.T_REF, start)
+    # ngspice's probe current flows in at its + node, the pump's side.
+    responses = []
+    for wave in (vp, current):
+        level = measure.average(times, wave, *before)
+        responses.append([value - level for value in wave])
+    delay_p, vp_settled = mean_delay(times, responses[0], start, min(stop, times[-1]))
+    delay_i, i_settled = mean_delay(times, responses[1], start, min(stop, times[-1]))
+    tau_p = delay_p - params["lpf_r_p"] * params["lpf_c_p"]
+    if tau_p < 0 or delay_i < 0:
+        raise sim.SimulationError("settling: VP's mean delay %.3g s under R_P C_P %.3g s, or II's %.3g s negative"
+                                  % (delay_p, params["lpf_r_p"] * params["lpf_c_p"], delay_i))
+    return {"pump_tau_p": tau_p, "pump_tau_i": delay_i}, {
+        "vp_delay_s": delay_p, "g_p": vp_settled / params["lpf_r_p"] / SETTLE_STEP_V,
+        "g_i": i_settled / SETTLE_STEP_V}
 
 
 # OSCILLATOR
@@ -656,6 +918,25 @@ def row_limits(path, name, unit):
     return float(found[0]["min"]) * unit, float(found[0]["max"]) * unit
 
 
+# The project's own rows that keep a tenth of margin to the bandwidth and phase margin rows.
+CONFIG = os.path.join(sim.ROOT, "signoff", "tally-lock.toml")
+MARGIN_ROWS = (("bw_margin_lo", "min"), ("bw_margin_hi", "max"), ("pm_margin", "min"))
+GAIN_SPAN = (0.5, 1.6)
+
+
+def row_bound(path, name, key):
+    """The bound key (min or max) of the row name in a configuration; fails on a missing row or bound."""
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise sim.SimulationError("configuration %s: %s" % (path, error))
+    found = [row for row in rows if row.get("name") == name]
+    if len(found) != 1 or key not in found[0]:
+        raise sim.SimulationError("%s has no row %s with a %s" % (path, name, key))
+    return float(found[0][key])
+
+
 def band_points(params, band):
     """Band's (vi, f) table from the plant's parameters, in rising VI."""
     def need(name):
@@ -761,7 +1042,8 @@ def run_scenarios(folder, params):
 
 def loop_fits(corner, band, preset):
     """The loop's own fits at the preset deck's operating point on band: the varactors on VP and VI, gmpump's gains,
-    R_P and C_P, the filter's capacitors and the samplers' A_s at the preset deck's swing."""
+    R_P and C_P, the filter's capacitors, the samplers' A_s at the preset deck's swing, the sampler's memory at the
+    banks' zero and the pump's settling over a hold."""
     folder = corner.folder
     order = vco.settings_order(corner)
     varactors = varactor_values(vco.run_oscillator((os.path.join(folder, "fit_varactor"),
@@ -769,17 +1051,37 @@ def loop_fits(corner, band, preset):
     print("varactors at the preset: %.1f fF on VP, %.1f fF on VI" % (varactors["vp"] * 1e15, varactors["vi"] * 1e15),
           file=sys.stderr)
     spent = sim.cpu_seconds()
-    names = ["gmpump", "lpfz", "lpf"]
-    texts = [pump.gmpump_deck(corner), proportional_deck(corner, varactors), lpf_deck(corner, varactors)]
+    names = ["gmpump", "lpfz", "lpf", "settle"]
+    texts = [pump.gmpump_deck(corner), proportional_deck(corner, varactors), lpf_deck(corner, varactors),
+             settle_deck(corner, varactors, preset["vi"])]
     jobs = [scan_deck(corner, preset["amplitude_v"])] + [(os.path.join(folder, "fit_" + name), text)
                                                          for name, text in zip(names, texts)]
     results = dict(zip(names, sim.run_decks(jobs)[1:]))
     print("loop decks and scan: %.0f s CPU" % (sim.cpu_seconds() - spent), file=sys.stderr)
-    values = {}
+
+    # The zero decks sit at the falling zero that the scan found.
+    spent = sim.cpu_seconds()
+    zero = scan_zero(corner)
+    sim.run_decks([zero_deck(corner, preset["amplitude_v"], zero, name, sign) for name, sign in ZERO_DECKS])
+    kick, step, _ = zero_schedule()
+    lock = zero_values(*[zero_samples(corner, name) for name, _ in ZERO_DECKS], kick, step)
+    print("zero decks at the banks' falling zero (carrier phase %.3f rad, the zero %+.3f rad from it): A_s %.4f V/rad "
+          "30 ns after the step, %.4f V/rad 10 ns after it; %.1f mV kick step, share %.4f carried into the next sample "
+          "(%.0f s CPU)" % (zero, lock["zero_offset_rad"], lock["a_s"], lock["early_v_per_rad"], lock["kick_v"] * 1e3,
+                            lock["share"], sim.cpu_seconds() - spent), file=sys.stderr)
+
+    values = {"sampler_memory": lock["share"], "sampler_a_s": lock["a_s"]}
     values.update(pump_values(results["gmpump"]))
     values.update(proportional_values(results["lpfz"]))
     values.update(lpf_values(results["lpf"]))
     values.update(sampler_values(corner))
+    settled, check = settle_values(os.path.join(folder, "fit_settle"), corner.vdd, values)
+    values.update(settled)
+    print("settling deck: VP's mean delay %.3f ns, R_P C_P %.3f ns, so tau_P %.3f ns; tau_I %.3f ns; settled G_P "
+          "%.4g and G_I %.4g A/V against the DC deck's %.4g and %.4g" % (
+              check["vp_delay_s"] * 1e9, values["lpf_r_p"] * values["lpf_c_p"] * 1e9, settled["pump_tau_p"] * 1e9,
+              settled["pump_tau_i"] * 1e9, check["g_p"], check["g_i"], values["pump_g_p_%d" % linear_loop.TRIM],
+              values["pump_g_i_%d" % linear_loop.TRIM]), file=sys.stderr)
     return values
 
 
@@ -820,10 +1122,17 @@ def bench():
         print("param %s %.6g" % (name, values[name]), file=sys.stderr)
 
     # LINEAR LOOP
-    # Closed on the loop's band at its preset VI and on every band the search can leave it on, at both ends of the
-    # window; bw_mhz and pm_deg are the worst of them, fc_mhz and fz_mhz those of the loop's band.
+    # The sampled loop, with the sampler's memory and the pump's settling, closed on the loop's band at its preset VI
+    # and on every band the search can leave it on, at both ends of the window; bw_mhz and pm_deg are the worst of
+    # them, bw_lo_mhz and bw_hi_mhz their ends, fc_mhz and fz_mhz those of the loop's band at its preset.
     fitted = read_params(params)
     symbols = linear_loop.gains(fitted)
+    gain = symbols["A_s"] * symbols["G_P"] * symbols["R_P"] * symbols["K_P"]
+    print("loop gain at trim %d: A_s %.4f V/rad, G_P R_P %.4f, K_P %.2f MHz/V, K_I %.2f MHz/V on band %d at its preset, "
+          "A_s G_P R_P K_P %.3f MHz/rad; memory %.4f, tau_P %.3f ns, tau_I %.3f ns"
+          % (linear_loop.TRIM, symbols["A_s"], symbols["G_P"] * symbols["R_P"], symbols["K_P"] / 1e6,
+             symbols["K_I"] / 1e6, int(fitted["osc_band_lock"]), gain / 1e6, symbols["m"], symbols["tau_P"] * 1e9,
+             symbols["tau_I"] * 1e9), file=sys.stderr)
     closed = []
     for label, k_i in loop_cases(fitted, search_bands(fitted)):
         linear = linear_loop.figures(dict(symbols, K_I=k_i))
@@ -834,9 +1143,34 @@ def bench():
     widest, least = worst_cases(closed, *row_limits(LIMITS, BANDWIDTH_ROW, 1e6))
     print("worst bandwidth: %s; least phase margin: %s" % (widest[0], least[0]), file=sys.stderr)
     sim.report("bw_mhz", widest[1]["bw_hz"] / 1e6)
+    sim.report("bw_lo_mhz", min(point["bw_hz"] for _, point in closed) / 1e6)
+    sim.report("bw_hi_mhz", max(point["bw_hz"] for _, point in closed) / 1e6)
     sim.report("pm_deg", least[1]["pm_deg"])
     sim.report("fc_mhz", closed[0][1]["fc_hz"] / 1e6)
     sim.report("fz_mhz", closed[0][1]["fz_hz"] / 1e6)
+    sim.report("a_s_v_per_rad", symbols["A_s"])
+    sim.report("gp_rp", symbols["G_P"] * symbols["R_P"])
+    sim.report("k_p_mhz_per_v", symbols["K_P"] / 1e6)
+    sim.report("k_i_mhz_per_v", symbols["K_I"] / 1e6)
+    sim.report("loop_gain_mhz_per_rad", gain / 1e6)
+    sim.report("memory_share", symbols["m"])
+    sim.report("pump_tau_p_ns", symbols["tau_P"] * 1e9)
+    sim.report("pump_tau_i_ns", symbols["tau_I"] * 1e9)
+
+    # The factor on G_P and G_I together over which every point keeps the margin rows at this corner.
+    low, high, margin = (row_bound(CONFIG, name, key) for name, key in MARGIN_ROWS)
+    window = linear_loop.scale_window(symbols, [k_i for _, k_i in loop_cases(fitted, search_bands(fitted))],
+                                      (low * 1e6, high * 1e6), margin, span=GAIN_SPAN)
+    if window is None:
+        print("no factor on G_P and G_I from x%g to x%g keeps every point within %g to %g MHz and %g deg"
+              % (GAIN_SPAN + (low, high, margin)), file=sys.stderr)
+    else:
+        ends = ["" if abs(end - grid) > 1e-9 else " (the grid's end)" for end, grid in zip(window, GAIN_SPAN)]
+        print("every point keeps %g to %g MHz and %g deg for G_P and G_I x%.3f%s to x%.3f%s, A_s G_P R_P K_P %.3f to "
+              "%.3f MHz/rad" % (low, high, margin, window[0], ends[0], window[1], ends[1], gain * window[0] / 1e6,
+                                gain * window[1] / 1e6), file=sys.stderr)
+        sim.report("gain_scale_lo", window[0])
+        sim.report("gain_scale_hi", window[1])
 
     # SUPPLY-INDUCED JITTER ESTIMATE
     worst = 0.0

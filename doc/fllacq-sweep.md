@@ -11,15 +11,23 @@ and its mean error over the last microsecond is under 1 MHz. The moved figures a
 reference deck's from the same side, and the f differences compare f(VI(t)) of the two runs over the whole run and
 over its last microsecond.
 
-CI's fllacq bench runs the side whose bench deck settles later, and fails when a bench deck's run of the record
-missed or failed, or when the sha256 of a covered block in its netlist, or of a deck's code, differs from the
-corner's record here.
+CI's fllacq bench runs the side whose bench deck settles later. It fails when a bench deck's run of the record
+missed or failed, or when a sha256 sum of the corner's section differs from its own run. The sums cover:
+- the netlists of pfd, fllpump and lpf, and of the oscillator decks' blocks (coil_pi, vco, vcobuf, sspd, div2q,
+  spinebuf and div2h), which set the stand-in's f(VI);
+- the acquisition deck's code for a fixed fit and start, the fit decks' code on the recorded band and the stand-in
+  (vcodiv);
+- the constants of the fllacq bench (offset, band, limits, run length, fit grid, step and trtol settings, sides) and
+  of the vco bench, leaving out the record's own path, note and table heads;
+- the corner's header with the files it includes, every path written from a label so that runs in different
+  folders agree, the kit's model files that it loads (their contents), and ngspice's version with signoff's
+  start-up file and the compiled models that it loads.
 
 ## typ
 
-Run on commit 038d8708a3d53a257f7a48abc79b15ee9506f2b0, schematic netlists.
+Run on commit 238d5fee280afa6bb6732108994b662fa923c6d9, schematic netlists.
 
-| netlist or deck | sha256 |
+| netlist, deck or file | sha256 |
 |---|---|
 | pfd | e7858e9ed2a83b3ca28c446c765b96019b04bd967fe3882d9a791a5c53c333f9 |
 | fllpump | b2abd6692aab70a35630b6f3890d10038a3db08e646af543288dbbf5539c4559 |
@@ -28,12 +36,16 @@ Run on commit 038d8708a3d53a257f7a48abc79b15ee9506f2b0, schematic netlists.
 | vco | e5b6e97f6029eb71d60c854b72bce0d93765e52e314f49d4ee7f2cbf36f83e0a |
 | vcobuf | faa3607958c0356b36b7c79a953293a5cfaee4ea1b44c8cd49cb10d8d93d8b5b |
 | sspd | f6a5307043b3b04d100ac20afe865e619280d92fa224d76d851fccfea33a049d |
-| div2q | 2c8749fe08aef467c36b1ab926c3cae8f57d1c1175166794cbb2677b95b12f67 |
+| div2q | 3f5f2611f19c15a37d42b1a456432bcf69773100e41495099072365ebe24170f |
 | spinebuf | 02b1193508abd3ef312fd1faaf32e9db5ec18498b99531ea783af7d81fbbc554 |
-| div2h | 77ee11fbba722e321e04336552e99871e2967f24d9269564b135e38500cfe85e |
+| div2h | 60c03a6821d088820ac52374df740e6ec5dac8d3979b4f799c740f6c8ff5e188 |
 | acquisition | ee1d523bc0d855350be648766aa3e24363f99784a79d5c32160a6ef4943a00ed |
-| fit | 372ca5d593b06afa98fca6ab4689ea04131b2072b108fbf147bc45a50d5b65d6 |
+| fit | 3d10e5f8472df8c846c5a858a4cedfe696fac90000e15f60644fca438f417a56 |
 | vcodiv | b0d9c7186e05ff07fca2276230f682b26b8f02d4ca5d7614c55d3da179eeaca3 |
+| constants | 60a4c1a6f21a38d3b595979223eb75653f8657535f547628bf2f9908d005ffc3 |
+| header | c4ea938c7109bdf359b6c342b2626271c4d24461a380286f77e7461256116557 |
+| models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
+| simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
 | band | f at VI 0.500 V (GHz) | f at VI 0.875 V (GHz) | f at VI 1.250 V (GHz) | f at VI 1.625 V (GHz) | f at VI 2.000 V (GHz) | slope at 6.4 GHz (MHz/V) |
 |---|---|---|---|---|---|---|
@@ -41,15 +53,15 @@ Run on commit 038d8708a3d53a257f7a48abc79b15ee9506f2b0, schematic netlists.
 
 | side | deck | step limit (ps) | trtol | VI start (V) | settled (us) | mean error (MHz) | CPU (s) | Newton iterations | row |
 |---|---|---|---|---|---|---|---|---|---|
-| above | bench | 100 | 20 | 1.6437 | 2.836 | -0.0001 | 408 | 391908 | met |
-| above | reference | 100 | 7 | 1.6437 | 2.956 | 0.0007 | 477 | 427653 | met |
-| below | bench | 100 | 20 | 0.9937 | 3.115 | 0.0065 | 496 | 388334 | met |
-| below | reference | 100 | 7 | 0.9937 | 3.164 | 0.0029 | 518 | 431385 | met |
+| above | bench | 100 | 20 | 1.6436 | 2.836 | -0.0001 | 357 | 391878 | met |
+| above | reference | 100 | 7 | 1.6436 | 2.956 | 0.0007 | 468 | 427735 | met |
+| below | bench | 100 | 20 | 0.9937 | 3.115 | 0.0065 | 382 | 388263 | met |
+| below | reference | 100 | 7 | 0.9937 | 3.169 | 0.0029 | 463 | 431243 | met |
 
 | side | settling moved (us) | mean error moved (MHz) | largest f difference (MHz) | largest in the last 1 us (MHz) |
 |---|---|---|---|---|
-| above | -0.120 | -0.0007 | 0.717 | 0.0422 |
-| below | -0.049 | +0.0036 | 0.807 | 0.0374 |
+| above | -0.120 | -0.0007 | 0.716 | 0.0422 |
+| below | -0.054 | +0.0037 | 0.821 | 0.0373 |
 
 | CI runs the side | settled (us) |
 |---|---|
