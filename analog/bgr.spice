@@ -118,11 +118,18 @@ C_wib5 IB5 VSS 40f                                         ; 200 um Metal3 to fl
 
 * CML OUTPUTS
 * The mirror diode must never run dry: with the follower off, PC has almost no conductance and one Newton step can
-* throw it volts away, which the five outputs turn into amperes in the CML tails (the whole top found no operating
-* point). A PTAT copy of the amplifier tail keeps 12.5 uA in the diode, and an equal one fed into VR takes as much
-* off the follower, so the diode still carries exactly VBG/R_ref.
-XMKS PC NB VSS VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u    ; keeps 12.5 uA in the diode
-XMKI VR PB VDDH VDDH sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; the same 12.5 uA into R_ref
+* throw it volts away, which the five outputs turn into large currents in the CML tails, and the whole top then
+* finds no operating point. A branch of its own, running whenever EN is high whether or not the core has started,
+* keeps 10 uA in the diode (XMKS), and a copy fed into VR (XMKI) takes as much off the follower, so the diode still
+* carries VBG/R_ref.
+XMKP KP KP VDDH VDDH sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMKE KE X KP VDDH sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; off while EN is low
+XRKB KE NK VSS rhigh w=0.5u l=40u b=0                      ; some 130 kohm: 10 uA through both diodes
+XMKD NK NK VSS VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XMKS PC NK VSS VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  ; keeps the diode on
+XMKI VR KP VDDH VDDH sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; the same into R_ref, off the follower
+C_wkp KP VSS 2f                                            ; 10 um Metal1
+C_wnk NK VSS 2f                                            ; 10 um Metal1
 XMIB1 IB1 PC VDDH VDDH sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; half the diode: 49 uA at typ
 XMIB2 IB2 PC VDDH VDDH sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 XMIB3 IB3 PC VDDH VDDH sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u

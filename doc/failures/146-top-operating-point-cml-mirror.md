@@ -16,12 +16,15 @@ loop holds PB. Some 10 uA kept in PC made the deck converge at every VI tried an
 supports this cause.
 
 ## Fix
-A PTAT copy of the amplifier tail (XMKS, 12.5 uA) is drawn from PC, so the diode always conducts, and an equal copy
-from PB (XMKI) is fed into VR, which takes the same current off the follower. The diode still carries VBG/R_ref;
-the two copies differ by some 0.7 uA, so the CML unit rose by 0.7 % at every corner (49.3 / 45.1 / 54.1 uA at typ
-/ ss / ff). A 200 kohm resistor from PC to VSS had also worked, with a 10 % error that moves with VDDH.
+A branch of its own in bgr (XMKP, XMKE, XRKB, XMKD), on whenever EN is high whether or not the core has started,
+keeps some 10 uA in the diode through XMKS, and its PMOS copy XMKI feeds as much into VR, which takes the same current
+off the follower. The diode still carries VBG/R_ref. A first fix took both copies from the core's own PTAT bias
+(12.5 uA), which leaves the diode dry again while the core is off in an iteration, and its two copies differed by
+0.7 uA. A 200 kohm resistor from PC to VSS had also worked, with a 10 % error that moves with VDDH.
 
 ## Shown by
 The ten-cycle operating-point deck at typ converged at all five VIs, and at three of them again with the two
 devices moved within bgr. The tap bench gives a spine swing of 301.4 / 298.7 / 303.5 mV at typ / ss
 / ff and the divchain bench counts exactly at every corner.
+With the branch of its own, the tap bench at ss gives a spine swing of 298.0 mV and the ldo bench at ss meets
+every row but the two PSRR rows (28.6 and 16.6 dB), as before.
