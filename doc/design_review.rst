@@ -1,11 +1,11 @@
 Design review record
 ====================
 
-Every finding of the reviews of tally-lock has a row here: the failing case, its severity, the fix taken or the
-reason for none, the test or run that covers it, and its state after the last ``signoff run``. Figures are from the
-schematic netlists unless a row says otherwise. Severity is *high* where the loop can end unlocked, on a wrong
-frequency or outside a limit of the specification, *medium* where a figure can read met when it is not, and *low*
-for the rest.
+Every finding of the reviews of tally-lock has a row here: the failing case, its severity, the fix taken or the reason
+for none, the test or run that covers it, and its state with the run that shows it (bench, corner, commit). A state
+from a ``signoff sim`` of one bench or from a hand-run deck says so. Figures are from the schematic netlists unless a
+row says otherwise. Severity is *high* where the loop can end unlocked, on a wrong frequency or outside a limit of the
+specification, *medium* where a figure can read met when it is not, and *low* for the rest.
 
 The plan
 --------
@@ -42,9 +42,11 @@ The plan
        to settle within the loop bench's 40 cycles, R_P was raised (failure note 09), which took the closed loop
        over 8 MHz at trim 11 (failure note 82); the operating pump trim is now 01.
      - model bench (bw_mhz, pm_deg) at every corner; loop bench at typ.
-     - met: the model bench at pump trim 01, as the worst of band 3 at its preset VI and every band the search can
-       pick at both ends of vimon's window, gives 5.61 / 3.22 / 7.11 MHz at typ / ss / ff with a phase margin of
-       73.2 / 73.4 / 70.9 degrees (doc/model.md; R_P and C_I + C2 scaled by 1.15, failure note 117).
+     - missed at ff since A_s is read at the lock zero: the model bench at pump trim 01, with the sampler's memory and
+       the pump's settling in the sampled loop (signoff sim at typ, ss and ff on afe0944, model), gives 6.36 / 3.48 /
+       8.31 MHz at the point nearest a limit and a least phase margin of 71.0 / 73.5 / 69.5 degrees. Band 3 at its
+       preset VI at ff is over 8 MHz (failure note 171). The loop gain over the corners is still being retuned (B1,
+       P3).
    * - R4
      - Band overlap fell to 14 % at ss with cap_cmim at +10 %.
      - high
@@ -56,7 +58,11 @@ The plan
      - high
      - VREG within 2 %, pass device saturated at 3.110 V in, 17 mA, 125 C.
      - ldo bench at the ss trough (ldo_sat_margin, ldo_psrr_1m/10m/50m); ripple bench with the real loads.
-     - saturation met; PSRR at 1 and 10 MHz pending after two attempts; ripple bench not built.
+     - saturation met (0.247 V at ss, ldo bench). After the third recorded attempt, with the bias lines decoupled, PSRR
+       at ss is 28.5 / 16.6 / 20.8 dB at 1 / 10 / 50 MHz (ldo bench, failure note 152; 28.6 dB at 1 MHz again with the
+       bgr of 9e5c8fa, failure note 146). The 50 MHz row is met. The note's analysis shows 40 and 26 dB out of reach
+       within the topology under the iq and phase margin rows, so ldo_psrr_1m and ldo_psrr_10m stay printed as unmet.
+       The ripple bench is not built.
    * - R6
      - The loss of the reference, which is the logic's clock, was invisible to the logic.
      - high
@@ -70,8 +76,12 @@ The plan
      - high
      - replica of both banks on the same clocks, one offset comparator, a saturating flag.
      - lockdet bench at typ, ss and ff (lockdet_quiet, lockdet_beat10, lockdet_beat20).
-     - met: no CMP toggle and no FLAG in lock at typ, ss and ff, with the samples resolved on a fixed step (failure
-       note 72); FLAG at every phase of 10, 12.5 and 20 MHz beats and none at 8.33 MHz.
+     - met on 86daf0b: no CMP toggle and no FLAG in lock at typ, ss and ff, with the samples resolved on a fixed step
+       (failure note 72), and FLAG at every phase of 10, 12.5 and 20 MHz beats and none at 8.33 MHz. With lockdet's
+       decision latched once a sample (LD1), CI's deck run by hand at typ, ss and ff on the record's worst cases gives
+       no toggle and no FLAG in lock (in-lock sample 13.4 / 12.7 / 11.5 mV), and 14-15, 16-17, 21-22 and 33-34 toggles
+       a window at 8.33, 10, 12.5 and 20 MHz at every corner (failure note 156). The sweep record has not been rerun on
+       that netlist (S1 of the loop's margins).
    * - R8
      - The helper loaded one phase of div2q, and the load changed at power-down.
      - medium
@@ -193,9 +203,12 @@ The first loop
      - medium
      - size them for the values meant.
      - sampler bench: the share of one sample carried into the next.
-     - measured, not yet resized: one sample carries -10.6 % into the next (sspd, typ), 3.7 % into its own bank's
-       next; the values meant (20 k, 70 k, 50 k), probed at typ, give -6.5 and 4.2 % and A_s 0.197 V/rad, and wait
-       for a whole-loop run.
+     - fixed: R1 and R2 are 6.08 um, R3 21.52 um and R4 15.34 um of rhigh (20, 70 and 50 kohm at typ on the kit model)
+       in sspd and in the replica (b8c4504). The lockdet bench's lock deck, run by hand on them at typ / ss / ff,
+       carries -6.0 / -6.0 / -5.2 % of a kicked sample into the other bank's next (-10.6 / -10.4 / -10.2 % before) and
+       +4.0 / +3.7 / +3.8 % into its own bank's next, with A_s 0.1919 / 0.1252 / 0.2504 V/rad (failure note 155). The
+       share into a bank's own next sample did not fall, so R1's restore does not set it. The model bench's figures of
+       afe0944 predate the change, and no loop bench run on it is recorded.
    * - L5
      - CKS0 leaves the IP as CLK_CFG with no buffer.
      - medium
@@ -216,8 +229,9 @@ The first loop
      - medium
      - measure K_VREG at three corners.
      - vco bench; the model's supply-jitter estimate.
-     - measured at fixed VI and VP by the model bench (-166 MHz/V at typ); the model's supply-jitter estimate at ss
-       is 0.78 ps pp, an estimate that is not the ripple bench's figure.
+     - measured at fixed VI and VP by the model bench (-166 MHz/V at typ). The model's supply-jitter estimate is 0.21 /
+       0.25 / 0.10 ps pp at typ / ss / ff (model bench on afe0944, model), from the ldo's PSRR deck with a 17 mA and 20
+       pF load, not the real blocks. It is an estimate, not the ripple bench's figure.
    * - L8
      - The coil's substrate returns to the global node.
      - low
@@ -409,7 +423,10 @@ The loop at every corner
      - model bench at typ, ss and ff, bandwidth and phase margin printed for each band at both ends of vimon's
        window.
      - fixed: bw 5.61 / 3.22 / 7.11 MHz and pm 73.2 / 73.4 / 70.9 degrees, the worst of every point (model bench,
-       719e92a); the narrowest is band 3 at the window's top at ss.
+       719e92a). A_s now comes from the zero decks at the falling zero on which the loop locks, with gmpump on the held
+       nodes, in place of the scan's sine fit: 0.1894 / 0.1306 / 0.2281 V/rad against 0.1727 / 0.1207 / 0.2017 V/rad
+       (model bench on afe0944 and f43f63d, failure note 170). With it the bandwidth row is missed at ff (B1 of the
+       loop's margins).
    * - T3
      - Nothing compared model and transistors: the ten-cycle runs' VP slope was -24, +66 and -38 % off the model's
        A_s G_P R_P at typ, ss and ff. The pump trim reset to 00, where the model put ss at 2.41 MHz.
@@ -420,9 +437,13 @@ The loop at every corner
        the runs was read 1 ns after each edge, inside the filter's pole, and with T1's kick in the run (failure
        notes 123 and 125).
      - loop bench: model_err_pct at typ (row model_match) and the same comparison printed at ss and ff.
-     - met: model_err_pct 5.5 % at typ against the ten-cycle run, 4.8 and 7.8 % at ss and ff, 3.2 / 12.9 / 4.3 %
-       against the settling runs (loop bench, 719e92a). The model's kick of T1 is not modelled, since the turn-on is
-       now under half a degree.
+     - met at typ on 719e92a: model_err_pct 5.5 % against the ten-cycle run, 4.8 and 7.8 % at ss and ff, 3.2 / 12.9 /
+       4.3 % against the settling runs (loop bench). The model's kick of T1 is not modelled, since the turn-on is now
+       under half a degree. The comparison now takes VREG and V_B from the run's own operating point (M8 of the loop's
+       margins). At ss on f43f63d (loop bench, signoff sim) it reads 16.4 % against the ten-cycle run (13.8 % with A_s
+       at the lock zero) and 6.0 % against the settling run (5.8 %). Most of the ten-cycle difference is its final
+       offset, which the samplers' drift after the operating point explains in part (failure note 172), and the I path
+       (failure note 166). Typ and ff have not been run with this version.
    * - T4
      - The ten-cycle run passed with a pump at a third of its gain and with the integral path reversed.
      - medium
@@ -431,7 +452,11 @@ The loop at every corner
        both into ten_ok (failure note 123).
      - loop bench at every corner; unit tests with a third of the gain and a reversed integral path.
      - fixed: ten_vp_ratio 0.82 / 0.80 / 0.94 and ten_vi_ratio 0.81 / 0.65 / 1.14 at typ / ss / ff (loop bench,
-       719e92a); unit tests with a third of the gain and a reversed integral path fail the check.
+       719e92a); unit tests with a third of the gain and a reversed integral path fail the check. At ss the run reads
+       0.77 and 0.70 in the clean-clone CI on 86daf0b, 0.874 and 0.540 on 1453a51 and 0.808 and 0.795 on f43f63d (loop
+       bench, signoff sim), where the model's sampled loop from the same preset reads 0.92 to 0.97 and 1.01 to 1.04.
+       The run's I output delivers half to three quarters of its DC charge a hold, and the cause is not run down
+       (failure note 166).
    * - T5
      - The 40-cycle settling run lasted one time constant of the loop's slowest mode (170 to 190 ns), so loop_freq
        read the tail's turning point (34.9 ppm at ff).
@@ -448,7 +473,15 @@ The loop at every corner
      - high
      - to come with the bias over temperature: CML tails from a VBG/R current with an rppd R matched to the loads.
      - quad bench: spine swing at every corner and both temperature ends, div2q's largest Vbc printed.
-     - open (the bias issue's)
+     - fixed: bgr's CML outputs are VBG across R_ref, 40 series units of div2q's load rppd, and feed div2q, both
+       spinebufs and both div2h (9cecb85); the tap and dummy loads swing 0.3 V (1a4681a, failure note 145); a branch of
+       its own keeps bgr's CML mirror diode on (9e5c8fa, failure note 146). The tap bench with bgr on transistors from
+       the corner's 3.3 V input and VREG at the corner's edge gives a spine swing of 301.4 / 298.7 / 303.5 mV at typ /
+       ss / ff (27, 125 and -40 C) on the bgr of 9acfe95, and 298.0 mV at ss on 9e5c8fa, where the blocks of 86daf0b
+       gave 311 / 407 / 246 mV (failure notes 142 and 146). The project's row spine_swing holds it within 270 to 330
+       mV. The largest Vbc is 0.325 / 0.322 / 0.326 V, now on the spine buffer's input pair, and no row holds it. The
+       divchain bench counts exactly at every corner, with the second div2h at 0.85 / 0.78 / 0.93 mA (failure note
+       144). The quad bench is not built (Q1 of the loop's margins).
    * - C2
      - The oscillator pair's bases and opposite collectors share VREG in DC, so at ss 125 C the pair saturates
        each cycle (Vbc +0.63 V).
@@ -456,7 +489,14 @@ The loop at every corner
      - to come with the bias over temperature: AC-coupled bases (about 0.3 pF cap_cmim, rppd bias some 0.4 V under
        VREG).
      - vco bench: largest Vbc and the swing at every corner and both temperature ends.
-     - open (the bias issue's)
+     - fixed: the pair's bases are AC-coupled through 0.3 pF of cap_cmim and biased through 10 kohm of rppd from a
+       divider at 0.84 VREG, with 214 fixed MOS units a side (8acc07f). The vco bench's pair decks on bgr and ldo give
+       the largest Vbc as 0.141 / 0.164 / 0.073 V at typ / ss / ff, the worse of the 6.4 GHz point (0.074 / 0.039 /
+       0.041 V at 1.050 / 1.211 / 0.926 V pp) and the band end of largest swing (1.189 / 1.471 / 0.992 V pp), where the
+       vco of 86daf0b reached +0.543 / +0.624 / +0.480 V at the lock point (failure note 147). The project's row
+       vco_vbc holds it at 0.3 V. The lock point's swing is 3 to 4 % under the old vco's (failure note 148). The
+       start-up deck's small-signal envelope grows by 6.67 / 5.26 / 8.24 per ns (failure note 150). The noise budget's
+       oscillator share is not built.
    * - C3
      - The regulator's PSRR at ss is set by the pass device's own gds (15.1 / 10.4 / 21.4 dB at 1 / 10 / 50 MHz), and
        the bias lines carry 8 to 22 % of the ripple at 1 MHz.
@@ -464,7 +504,13 @@ The loop at every corner
      - to come with the bias over temperature: decouple the bias lines, then the ripple bench with the real loads
        judges supply_jitter; the PSRR rows take their third recorded attempt.
      - ripple bench at ss; ldo bench's PSRR rows.
-     - open (the bias issue's)
+     - in part: the bias lines are decoupled (2 pF on PB, PC and NB, 10 pF on NC) and the pass gate is held at VDDH
+       until NC is up (1d1f6bb, failure note 153). The third recorded attempt gives 28.5 / 16.6 / 20.8 dB at 1 / 10 /
+       50 MHz at ss (ldo bench, failure note 152), and its analysis shows the 1 and 10 MHz rows out of reach within the
+       topology, so both stay printed as unmet. PG now compares against VBG ahead of the reference filter and first
+       rises with VREG at 2.241 / 2.260 / 2.228 V at typ / ss / ff (ldo bench, 01474ff, failure note 154), which the
+       project's row ldo_pg_level holds at 2.2 V or more. The ripple bench is not built, so supply_jitter is not
+       judged.
    * - H1
      - A warm start on the 31st or 33rd harmonic ends in CAL_FAIL and never reaches LOCKED.
      - high
@@ -524,7 +570,8 @@ The amended plan
      - high
      - AC-coupled bases; an amplitude loop only on top of the level shift.
      - vco bench, with C2.
-     - open (the bias issue's)
+     - fixed with C2: AC-coupled bases and no amplitude loop. The largest Vbc is 0.164 V at ss on the band end of
+       largest swing, 1.471 V pp (vco bench, failure note 147), so the swing is not capped at 0.6 V pp.
    * - A2
      - FLL's settled test had nothing to measure it with: a 6.25 MHz count stops the PFD's feedback edge.
      - high
@@ -550,11 +597,14 @@ The amended plan
        recorded sweep and the fllacq bench the slower side of its own (`make lockdet-sweep`, `make fllacq-sweep`,
        checked by netlist and deck checksums).
      - make test prints each bench's CPU time and the sum; one clean-clone CI held to two cores.
-     - in part: the clean-clone CI held to two cores on 31e885c passed in 76 minutes, the benches 139.3 CPU minutes
-       and the faults check 368 s more, with another CI run on the machine's other cores for its first 35 minutes;
-       the loop bench is 1567 to 1757 s a corner. After three recorded attempts each (failure notes 102, 128, 129 and
-       105, 130, 131), lockdet (346 to 432 s a corner, from the recorded lock state) is still over its 5 minutes, and
-       fllacq (the recorded slower side) took 269 s there and 384 s in the six-core run (pending ci-cpu-time).
+     - in part: the clean-clone CI held to two cores on 31e885c passed in 76 minutes, the benches 139.3 CPU minutes and
+       the faults check 368 s more, with another CI run on the machine's other cores for its first 35 minutes; the loop
+       bench is 1567 to 1757 s a corner. After three recorded attempts each (failure notes 102, 128, 129 and 105, 130,
+       131), lockdet (346 to 432 s a corner, from the recorded lock state) is still over its 5 minutes, and fllacq (the
+       recorded slower side) took 269 s there and 384 s in the six-core run (pending ci-cpu-time). Since then the model
+       bench has taken 396 / 421 / 422 s at typ / ss / ff on afe0944 (signoff sim on a shared machine), and lockdet's
+       decision flops cost some 28 % more CPU a Newton iteration (failure note 156). No CI has run on these changes (P1
+       of the plan amended for the margins).
    * - A5
      - The lock-time budget left out the lock window, leaving 1.8 us to the 20 us row.
      - medium
@@ -562,5 +612,7 @@ The amended plan
        a search wait 0.1 us; the first waits 2 us, since PRE is slower on transistors than the plan assumed
        (failure note 141).
      - model bench's cold start at every corner.
-     - met: 13.9 / 16.6 / 15.1 us at typ / ss / ff against 20 us (model bench, clean-clone CI on 31e885c); the
-       stretch row's 10 us is missed.
+     - met: 13.9 / 16.6 / 15.1 us at typ / ss / ff against 20 us (model bench, clean-clone CI on 31e885c). With PG at
+       90 % of VREG (failure note 154) the model's BIAS step starts some 1.1 to 1.4 us later, and the cold start locks
+       in 17.3 / 18.5 / 16.4 us (model bench on afe0944, model). The stretch row's 10 us is missed, and LT1 of the
+       loop's margins gives placements that take longer.
