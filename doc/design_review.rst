@@ -440,10 +440,10 @@ The loop at every corner
      - met at typ on 719e92a: model_err_pct 5.5 % against the ten-cycle run, 4.8 and 7.8 % at ss and ff, 3.2 / 12.9 /
        4.3 % against the settling runs (loop bench). The model's kick of T1 is not modelled, since the turn-on is now
        under half a degree. The comparison now takes VREG and V_B from the run's own operating point (M8 of the loop's
-       margins). At ss on f43f63d (loop bench, signoff sim) it reads 16.4 % against the ten-cycle run (13.8 % with A_s
-       at the lock zero) and 6.0 % against the settling run (5.8 %). Most of the ten-cycle difference is its final
-       offset, which the samplers' drift after the operating point explains in part (failure note 172), and the I path
-       (failure note 166). Typ and ff have not been run with this version.
+       margins). At ss on f43f63d (loop bench, signoff sim) it reads 16.4 % against the ten-cycle run and 6.0 % against
+       the settling run, and 13.8 and 5.8 % when rerun on the same runs with A_s at the lock zero. Most of the
+       ten-cycle difference is its final offset, which the samplers' drift after the operating point explains in part
+       (failure note 172), and the I path (failure note 166). Typ and ff have not been run with this version.
    * - T4
      - The ten-cycle run passed with a pump at a third of its gain and with the integral path reversed.
      - medium
@@ -616,3 +616,239 @@ The amended plan
        90 % of VREG (failure note 154) the model's BIAS step starts some 1.1 to 1.4 us later, and the cold start locks
        in 17.3 / 18.5 / 16.4 us (model bench on afe0944, model). The stretch row's 10 us is missed, and LT1 of the
        loop's margins gives placements that take longer.
+
+The loop's margins
+------------------
+
+This review measured a clean clone of 86daf0b (schematic). Its S1 and S2 are its own, not those of the second
+review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 20 13
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - LT1
+     - The lock_time row takes the cold start at design values only. Where 6.4 GHz needs a CENTRE step, the logic
+       bench's bent-band cases lock in 18.7 to 20.0 us at typ (4 of 20 placements), and ss adds about 2.7 us to every
+       cold start, so those placements pass 20 us there.
+     - high
+     - lock_time as the worst cold start over band placements at each corner, CENTRE cases included; PRE through
+       transmission gates, search counts as coarse as the choice of the nearer band allows, CENTRE through the fast
+       PRE; at most 17 us everywhere.
+     - model bench: lock_time at the worst placement at every corner, the placement printed; logic bench: every case's
+       lock time.
+     - open: it belongs to the calibration's work, and the logic and lpf are unchanged since 86daf0b. With PG at 90 %
+       of VREG (failure note 154) the cold start at design values locks in 17.3 / 18.5 / 16.4 us (model bench on
+       afe0944, model).
+   * - B1
+     - The bandwidth kept 7 % margin at ss and 11 % at ff in a model without the sampler's memory and the pump's
+       settling over a hold, and with them the review's linear loop put ff about 3 % from 8 MHz. A_s spans 0.12 to 0.21
+       V/rad over the corners, so the loop gain spans ×1.7.
+     - high
+     - the memory and the pump's settling fitted from short decks and judged in the sampled loop; the loop gain held
+       within about ×0.8 to ×1.25 of typ, so that bandwidth and phase margin keep 10 % margin at every band point; the
+       transistor loop's own gains identified from each settling run, with the bandwidth they give.
+     - model bench at three corners (bw_margin_lo, bw_margin_hi, pm_margin); loop bench: settle_bw at three corners; a
+       failure note on the VP and VI ratios.
+     - open, the loop gain over the corners still being retuned. Built: the zero decks for A_s and the memory at the
+       falling zero on which the loop locks, the settling deck, gmpump's 1/1 um mirrors, the sampled loop and the rows
+       bw_margin_lo, bw_margin_hi, pm_margin and settle_bw (failure notes 164 to 166, 170). The model bench on afe0944
+       (model) gives bw_lo_mhz to bw_hi_mhz of 5.76 to 6.36, 3.48 to 3.89 and 7.72 to 8.31 MHz at typ / ss / ff and a
+       least phase margin of 71.0 / 73.5 / 69.5 degrees, so bw_margin_hi and the bandwidth row are missed at ff. A_s
+       G_P R_P K_P is 4.466 / 2.893 / 5.634 MHz/rad, ×0.65 and ×1.26 of typ, and no factor on both pump gains serves
+       every corner (×0.953 or more at ss, ×0.879 or less at ff; failure note 171). afe0944 predates bgr's CML bias,
+       sspd's re-bias resistors and lockdet's flops. settle_bw reads 3.73 MHz at ss on f43f63d (loop bench, signoff
+       sim), and 3.74 MHz with G_P ×1.042 and G_I ×0.293 of the fits when the factor fit is rerun on the same runs with
+       A_s at the lock zero. Typ and ff have not been run with this version.
+   * - M8
+     - The model settled 5.9 degrees off the whole deck at typ, because the comparison's plant took V_B from an lpf fit
+       at a typed VREG of 2.5 V where the run's VB is some 11 mV higher. Most of that run's 8.2 % was this offset.
+     - medium
+     - the plant in the comparison takes VREG and V_B from the run's own operating point, as it takes the preset; the
+       final offset printed.
+     - loop bench: model_err_pct at three corners and on the whole deck, with the final offset.
+     - in part: every loop deck writes lpf's VB, and the final offset is printed beside model_err_pct for each run
+       (ca243b2, failure note 167). At ss on f43f63d (loop bench, signoff sim) the ten-cycle run reads 16.4 % and +6.69
+       degrees and the settling run 6.0 % and -3.88 degrees; the comparison rerun on the same runs with A_s at the lock
+       zero reads 13.8 % and +5.61 degrees, and 5.8 % and -3.46 degrees. What is left comes in part from the samplers'
+       drift after the run's operating point (failure note 172) and in part from the I path (failure note 166). Typ, ff
+       and the whole deck have not been rerun.
+   * - S1
+     - The lockdet and fllacq records' sums left out the corner header, the kit's model files, ngspice and the sweeps'
+       own constants, so a changed temperature, model section or sweep constant still passed. CI's lockdet bench scaled
+       its count deck by the recorded A_s and never compared the A_s that it fits.
+     - medium
+     - sums over the header's text, the model files, the simulator and the constants; CI compares its own A_s and
+       in-lock sample with the record's within 2 % and scales the count deck by its own A_s.
+     - unit tests: a changed header, model file, netlist and sweep constant each fail the check.
+     - in part: the sums are built with their unit tests (ff7a9d9, 238d5fe, 943d74c), and CI compares A_s and the
+       replica's in-lock sample at the banks' zero within 2 % (failure note 160). At ss CI read that sample 3.4 % above
+       the lock deck's in hand runs of 943d74c's deck code, because its warm start is still settling, so CI's lockdet
+       bench fails at ss until the warm start settles within the quiet stretch or the stretch is longer. Neither is
+       built. The lockdet record sums vco, bgr, ldo, sspd, lockdet, div2q and div2h, the fllacq record vco, sspd, div2q
+       and div2h, and each of these has changed since its record was written, so both sweeps must be rerun before CI's
+       lockdet and fllacq benches can pass.
+   * - S2
+     - The lockdet bench drove vcobuf at a tank swing typed per corner, and the vco was not in its sums, so the
+       oscillator's change (C2) would leave the record stale while CI read it as current.
+     - medium
+     - the swing from a vco deck in the same run, with the vco in the sums; both sweeps rerun after the change.
+     - lockdet bench at three corners after the vco change.
+     - in part: the sweep takes the swing from the loop bench's preset deck on bgr and ldo and sums coil_pi, vco,
+       div2q, spinebuf, div2h, bgr and ldo (943d74c, failure note 161). It was rerun at typ on 943d74c (1.0857 V pp,
+       every row met), at ss on 3d75bfb (1.2478 V pp, the lock deck unsettled, failure note 162) and at ff on 54abebb
+       (0.9565 V pp, the sweep's count deck without FLAG, failure note 163). Those runs predate the AC-coupled bases,
+       the re-bias resistors and the latched decision, and no sweep has run since.
+   * - D1
+     - The README's loop table said that its figures came from the same CI run as the results table, while its
+       ten-cycle rows came from an earlier run.
+     - low
+     - every figure names the run that made it; the datasheet is generated from sign-off's values, so none is copied by
+       hand.
+     - make datasheet.
+     - open: it belongs to the datasheet, which is not built (``make datasheet`` exits non-zero and names its pending
+       item).
+   * - H5
+     - A cold start can end in CAL_FAIL where 6.4 GHz lies just inside a band's reach. With straight bands placed so
+       that 6.4 GHz sits about 0.1 V inside vimon's window, FLL's VI, which carries the helper pump's I R_Z offset,
+       overshoots past LO or HI while VC stays inside, CENTRE steps the code, and the next band does the same (6
+       placements over typ, ss and ff, and 2 more). These placements locked before the rail exit of b220781.
+     - high
+     - CENTRE judges the rail on VC, or on VI once the helper's offset has settled, waits some 0.2 us and steps only if
+       the rail still holds; otherwise back to FLL.
+     - logic bench: the band grid at every fifth of a band step out to ±0.5, at the typ, ss and ff band steps, each
+       locking.
+     - open: it belongs to the calibration's work; the logic is unchanged since 86daf0b.
+   * - H6
+     - FLL can end before the loop has pulled in. At an ff band step with 6.4 GHz at +0.2, FLL ends on CMP quiet with
+       VC still 0.15 V from VI, CHECK's 25 MHz tolerance passes, and LOCK rises with the tank 4 to 10.5 MHz off; the
+       loop ends 37 ppm off.
+     - high
+     - quiet for longer than R_Z C_I (about 2 us), or VC within a set distance of VI, before FLL ends; CHECK's
+       tolerance below f_th.
+     - logic bench: that placement, LOCK never high more than 1 MHz off.
+     - open: it belongs to the calibration's work; the logic is unchanged since 86daf0b.
+   * - H7
+     - A dead lock detector lets LOCK rise off frequency. With CMP stuck, and FLAG dead with it, FLL ends after 0.5 us
+       of quiet and CHECK passes on its count tolerance alone: LOCK is high with the tank 14 to 20 MHz off for up to
+       1787 cycles (6 of 22 placements on the typ and ff grids).
+     - high
+     - CHECK's count tolerance below f_th (one count at W = 128); a STATUS bit when CMP never toggled through FLL.
+     - logic bench: CMP stuck low and high from power-up; LOCK never high more than one CHECK count off, and the status
+       bit set.
+     - open: it belongs to the calibration's work; the logic is unchanged since 86daf0b.
+   * - H8
+     - A detector that flags in every window makes LOCK pulse for ever. With comparator glitches every 50 ns on
+       average, entering LOCKED clears the CENTRE and CHECK retry counts, so LOCK rises 11 to 14 times in 100 us with
+       no STATUS flag.
+     - high
+     - a sticky lock-lost status bit, and the retry counts kept until LOCKED has held for several windows, then FAIL.
+     - logic bench: dense CMP glitches; STATUS shows the loss and the retries stop within 100 us.
+     - open: it belongs to the calibration's work; the logic is unchanged since 86daf0b.
+   * - Q1
+     - The quadrature row misses under mismatch at ss. A deck of div2q clocked from the tank's swing, its tap on div2h
+       and both spinebufs on 150 fF a line, with the kit's mismatch and seeds 1 to 30, gave a spacing error σ of 1.16 /
+       1.76 / 0.81 degrees at typ / ss / ff and -3.20 degrees worst at ss (7 of 30 samples over 2 degrees), nearly all
+       from npn13G2 mismatch.
+     - high
+     - average the pairs' mismatch with more device instances in parallel, steepen the crossings or degenerate the
+       pairs, and show every sample inside 3 degrees at every corner.
+     - quad bench, 30 samples at three corners: mean, σ and worst spacing beside the row, each sample's worst pair
+       named.
+     - open: the quad bench is not built, and no mismatch run has been made on the CML bias of C1.
+   * - LD1
+     - lockdet's comparator was a continuous-time pair on the held sample, with both banks' pairs on in the non-overlap
+       gap, so near its trip CMP could rise twice on one sample: at ff the 12.5 MHz beat counted 42 toggles where 21
+       are meant. A doubled count near the trip moves f_th and gives FLL's quiet test toggles that no beat made.
+     - medium
+     - the decision latched once a sample, so that a sample gives one edge at most.
+     - lockdet bench: the 12.5 MHz case counts 21 at every corner; the sweep rerun.
+     - fixed in lockdet (df3903c, failure notes 156 and 157): flop A latches bank A's decision as CKS1 falls, flop B
+       bank B's as CKS0 falls, and CMP is their XOR, so it moves once a sample at most, as the next sample is taken.
+       CI's deck on the record's worst cases, run by hand on the new netlist, counts 21 to 22 toggles a window on the
+       12.5 MHz beat at typ, ss and ff (42 to 44 at ff before), and the sweep's four decks run by hand give one rise of
+       the chain clock a period at every offset and corner. The count deck now runs at a 100 ps step and the loss decks
+       take their operating point on 0.25 ns steps (failure notes 158 and 159). The model reads CMP a sample later
+       (c4b308a, 8fab5f4). ``make lockdet-sweep`` has not been rerun on the netlist (S1).
+
+Also found: the register map says that LDO goes to WARM with warm and override set, while the logic needs warm
+alone. The register map still says so.
+
+The plan amended for the margins
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 20 13
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - P1
+     - The CPU budget does not close once every remaining bench is in: the benches took 139 CPU minutes in the two-core
+       run on 31e885c, and quad, div2q's own configuration, budget, spur, ripple and flow bring the sum to some 230 to
+       250 against 200.
+     - medium
+     - a CPU table for the remaining benches in the plan, each with its cap; mismatch samples in the lock state only,
+       div2q clocked from a source at the tank's level and impedance; the ripple bench linearised in CI, its transients
+       a recorded make target.
+     - make test prints each bench's CPU time and their sum; one clean-clone CI held to two cores.
+     - open, the benches' CPU time still being worked. The model bench took 396 / 421 / 422 s at typ / ss / ff on
+       afe0944 (signoff sim on a shared machine), over its 5 minutes, the zero decks adding some 50 to 90 s a corner.
+       lockdet's decision flops cost some 28 % more CPU a Newton iteration, its count deck's 100 ps step some 15 % more
+       iterations and its loss decks' operating point some 1,700 iterations more (failure notes 156, 158, 159). No CI
+       has run on the merged design.
+   * - P2
+     - A linearised 1 MHz ripple point would see VREG alone, while ripple also reaches the oscillator's tail through
+       bgr: IB0 is a PMOS mirror on VDDH, and IBT's filter passes 95 % at 1 MHz.
+     - medium
+     - the linearised point adds the same run's IBT ripple times df/dIBT (two decks at ±2 % of IBT), with signs, and
+       the lpf's coupling of VREG into VP and VI; CI fails when its figure is more than 20 % from the recorded
+       transient.
+     - ripple bench at ss (supply_jitter), against the transient that ``make ripple`` records.
+     - open: the ripple bench is not built. IB0 is still PTAT from the core's mirror on VDDH, since C1 moved only the
+       CML outputs to VBG/R.
+   * - P3
+     - The loop-gain window contradicted the margin target: at ×1.22 of typ, inside ×0.8 to ×1.25, the linear loop with
+       a 0.19 memory gave 7.41 MHz against 7.2, and K_I spans 40 to 182 MHz/V over the band points, outside any such
+       window.
+     - high
+     - the acceptance is f_3dB, with the memory and the pump's settling in, within 3.3 to 7.2 MHz and a phase margin of
+       at least 55 degrees at every band point and corner; the loop-gain spread (about ×0.75 to ×1.12 of typ) is the
+       means, not the test.
+     - model bench at three corners: bw_margin_lo, bw_margin_hi and pm_margin over every band point.
+     - open, the loop gain over the corners still being retuned. The acceptance is built as the rows bw_margin_lo (3.3
+       MHz), bw_margin_hi (7.2 MHz) and pm_margin (55 degrees) over band 3 at its preset VI and every band the search
+       can leave the loop on at both ends of vimon's window. On afe0944 (model bench, model) pm_margin and bw_margin_lo
+       are met at every corner and bw_margin_hi is missed at ff (7.72 to 8.31 MHz). The loop gain is ×0.65 and ×1.26 of
+       typ at ss and ff, and the memory measured since is -0.09 to -0.10, not 0.19 (failure notes 165, 170, 171).
+   * - P4
+     - ``.noise`` at held phases gives the wrong weights if only the tank's nodes are held. With the bases AC-coupled
+       the operating point opens the coupling caps, the pair splits the tail evenly at every phase and the tail's noise
+       drops out as common mode; 16 phases 22.5 degrees apart also miss the ±5 degrees around each crossing where both
+       devices conduct.
+     - medium
+     - every node of the cycle's state held at its transient voltage (tank, emitters, bases and their coupling nodes,
+       varactor gates); phases about 1 degree apart within ±15 degrees of each crossing, the share shown to move under
+       5 % when the step halves.
+     - budget bench at three corners: jitter_rms_ps (an estimate) and each source's share.
+     - open: it belongs to the noise bench, which is not built. The bases have been AC-coupled since 8acc07f (C2), so
+       the case applies.
+   * - P5
+     - PRE's speed is set by VB's divider, not by its switches: 4.0 kohm and 93.5 pF give 0.37 us at typ and 0.46 us at
+       ss, 1.9 us to settle within 10 mV from a rail, and the divider is 54 % of R_P. Faster switches alone bring the
+       ss CENTRE cases only to 15.6 to 16.9 us.
+     - medium
+     - a preset reference of its own (some 0.7 kohm, on only with PRE) through transmission gates, R_P's divider left
+       as it is; the fllacq sweep rerun after the lpf change and again after the layout.
+     - ``make settle`` at three corners (PRE from each rail); the logic bench's lock times; the fllacq sweep.
+     - open: it belongs to the calibration's work; lpf is unchanged since 86daf0b.
