@@ -8,7 +8,7 @@ Port orders are those of the tally-lock architecture (Blocks), with the addition
 | net | value | notes |
 |---|---|---|
 | VDDH | 3.3 V ±5% | bgr and ldo only |
-| VREG | 2.5 V ±2% | from ldo; block benches feed it from a source of 2.5 V through 0.5 ohm |
+| VREG | 2.5 V ±2% | from ldo; PG rises once VREG is above 90 % of 2.5 V; block benches feed it from a source of 2.5 V through 0.5 ohm |
 | VDD | 1.2 V ±5% | CMOS side |
 | VSS | 0 V | one ground, also the substrate (`bn` of npn13G2 and rppd, bulk of NMOS) |
 
@@ -18,6 +18,12 @@ Port orders are those of the tally-lock architecture (Blocks), with the addition
   (0.8 V pp differential). A CML block shifts its own inputs to the level its topology needs (emitter followers
   or AC coupling with a local bias), so any CML output can drive any CML input.
 - The tank nodes TP/TN sit at VREG (the coil's centre tap CT goes to VREG) and swing at least 0.8 V pp differential.
+  The pair's bases are AC-coupled to the opposite collectors through 0.3 pF and sit at 0.84 VREG, some 0.45 V under
+  the collectors, so the pair stays out of saturation on the largest swing. A deck that holds a state of the cycle
+  (an operating point or `.noise` at a phase) must hold the bases and their coupling nodes too, or the coupling caps
+  open and the bases rest at their bias.
+- ldo's PG compares VREG's divided output with VBG ahead of the reference filter, so it rises only once VREG itself
+  is above 90 % of 2.5 V, not once VREG follows a reference that is still rising.
 
 ## Bias currents
 
@@ -28,7 +34,10 @@ its own mirror.
 There are two kinds of output. The PTAT outputs come from the bandgap core, 50 µA at 27 C and 44 to 62 µA over the
 corners, so that a pump's gm tracks its kit resistor. The CML outputs are VBG across R_ref, a string of 40 units of
 div2q's own load rppd (w=2u l=2.1u), so a CML swing is (R_L/R_ref)·VBG times the mirror ratios and holds over
-process and temperature while the current itself moves with the sheet resistance (45 to 54 µA a unit).
+process and temperature while the current itself moves with the sheet resistance (45 to 54 µA a unit). The CML
+outputs are on whenever EN is high: a branch of their own keeps some 10 µA in the CML mirror diode, even before the
+core has started, and takes as much off R_ref's follower, so the diode never runs dry in an iteration and still
+carries VBG/R_ref.
 
 | output | kind | unit at typ | block port |
 |---|---|---|---|
@@ -40,6 +49,8 @@ process and temperature while the current itself moves with the sheet resistance
 | IB5 | PTAT | 50 µA | fllpump IB |
 | IB6 | CML | 44 µA | div2h (first) IB |
 | IB7 | CML | 44 µA | div2h (second) IB |
+
+IB6 and IB7 are 0.9 of the CML unit, so that the second div2h stays under its 1 mA at ff.
 
 div2h passes its IB to the tail diode only while EN_H is high, and steers it to VSS while EN_H is low, so that
 bgr's mirror stays saturated and its shared gate line is not kicked when the helper turns off. The clock bias of
@@ -61,15 +72,34 @@ REF is a 200 MHz clock from a 50 ohm source. refbuf AC-couples it and makes:
   edge is the sampling instant. Bank A (VA_P/VA_N) runs on CKS0, bank B (VB_P/VB_N) on CKS1.
 - CKS0 is also the logic clock (100 MHz).
 
+## Lock detector decision
+
+lockdet decides once a sample. Its comparator reads the holding replica bank, and two flops take the decision:
+flop A latches bank A's as CKS1 falls and flop B bank B's as CKS0 falls, each before the other comparator pair can
+move it. CMP is the XOR of the two flops, so it changes at most once a sample, and the chain that raises FLAG counts
+its rising edges. A sample's decision reaches CMP as the next sample is taken, 0.2 to 0.6 ns after that edge over the
+corners: bank A's moves CMP just after CKS0 rises and bank B's just after CKS0 falls (failure note 156, schematic).
+The logic's synchroniser on CKS0's rising edge therefore takes one sample's decision a cycle. Benches and the model
+read a decision against the sample before the last sampling edge.
+
 ## Loop sign and gains
 
 - K_P = df/dVP and K_I = df/dVI, in Hz/V, as measured by the vco bench (positive when the frequency rises with the
   control voltage).
 - gmpump: the current into IP is +G_P·(VX_P − VX_N) and into II is +G_I·(VX_P − VX_N), where X is the bank that
-  holds (A while CKS0 is low, B while CKS1 is low). Outputs are high-impedance when EN_SS = 0.
-- The loop locks at whichever zero crossing of the sample the sign makes stable; both are zero crossings of
-  the tank, so the sign sets only which crossing, and the loop bench finds it.
-- A_s is the sampled differential amplitude in V/rad at the T/H output (peak of the differential sinusoid).
+  holds (A while CKS0 is low, B while CKS1 is low). Each output follows a new held sample with its own time constant
+  (tau_P, tau_I), some 1.1 to 2 ns with the mirrors' 1/1 µm units. The mirrors stay biased while EN_SS = 0, their
+  currents steered into a dump node at VREG/2, and the outputs are then high-impedance.
+- The loop locks on the falling zero of the held sample, where VX_P − VX_N falls through zero as the tank's phase
+  advances against the reference. K_P, G_P and R_P are positive and neither vcobuf nor sspd inverts, so that zero is
+  the stable one.
+- A_s is the slope |d(VX_P − VX_N)/dθ| in V/rad at that zero, θ the tank's phase against the reference, with
+  gmpump's inputs on the held nodes, read 30 ns after the phase has stepped and then held. A held sample moves by 0.90
+  to 0.99 of its change within one edge, and the rest creeps in with the held common mode's time constant (about
+  30 ns), so a scan that moves the phase every edge reads a lower slope. At a steady phase both zeros give the same
+  slope, since a half turn of the carrier only swaps the two sides of each bank.
+- The sampler's memory m is the share of the last held sample carried into the next: v_s = (1 − m) A_s sin θ + m v_s.
+  It is negative (a kick moves the other bank's next sample against it), about −0.1.
 - First-cut targets at typ: A_s ≈ 0.3 V/rad, K_P ≈ 40 MHz/V, K_I ≈ 110 MHz/V, so G_P·R_P ≈ 0.27 for
   f_c = 3.3 MHz, and G_I ≈ 75 µA/V with C_I = 100 pF for f_z ≈ 1.2 MHz. They are recomputed from the measured gains.
 
@@ -83,7 +113,7 @@ pfd V) → tspc2 (100 MHz, CNT_CLK). Together ÷32 to the PFD.
 | block | addition | why |
 |---|---|---|
 | bgr | IB0..IB7 as eight ports | the architecture's IB[k]; IB6 and IB7 for the two div2h |
-| div2h | IB at the end | tail reference from bgr |
+| div2h | IB at the end | tail reference from bgr's IB6 or IB7, steered to VSS while EN_H is low |
 | every block | buses expand MSB first: B2_H B1_H B0_H, TRIM1 TRIM0 | one rule for every port list |
 | ldo | VDD after VDDH | PG is a VDD-level output |
 | vimon | VDD after VREG | LO and HI are VDD-level outputs |
