@@ -174,17 +174,18 @@ what answers it. The design differs from the architecture where listed below.
 
 | block | where it differs from the architecture | why |
 |---|---|---|
-| bgr | six ports IB0 to IB5; the currents are PTAT (44 to 62 µA over the corners) | the pumps want a gm that tracks a kit resistor |
-| ldo | port VDD added; 400 pF of output capacitance | PG is a VDD-level output; the 50 MHz PSRR |
+| bgr | eight ports IB0 to IB7; the vco's and the pumps' currents are PTAT (44 to 62 µA over the corners); the CML tails' currents are VBG over 40 series units of div2q's load rppd, IB6 and IB7 at 0.9 of that unit; a branch of its own, on whenever EN is high, keeps some 10 µA in the CML mirror diode | the pumps want a gm that tracks a kit resistor; the CML swing then holds over process and temperature (design review C1, failure note 142); the second div2h stays under 1 mA at ff (failure note 144); with the diode dry in an iteration the whole top found no operating point (failure note 146) |
+| ldo | port VDD added; 400 pF of output capacitance; the bias lines decoupled to their rails (2 pF on PB, PC and NB, 10 pF on NC), and the pass gate held at VDDH until NC is up; PG compares against VBG ahead of the reference filter | PG is a VDD-level output; the 50 MHz PSRR; the 1 MHz PSRR, after which 1 and 10 MHz stay out of reach in this topology (failure note 152); PG pulsed high during start-up with the slow bias lines (failure note 153), and on the filtered reference it rose with VREG at 70 % (failure note 154) |
 | bgr, ldo | EN tied to VDD at the top | the logic runs before the regulator; the sequencer waits for PG |
-| vco | a set bank bit lowers the frequency (band 7 is the lowest); most of the tank's fixed capacitance is MOS; the top's tank wires (4 fF a side) are in the vco | the cap_cmim corner then moves only the bank (design review R4); every bench that loads the tank sees the wires (L1) |
+| vco | a set bank bit lowers the frequency (band 7 is the lowest); most of the tank's fixed capacitance is MOS; the top's tank wires (4 fF a side) are in the vco; the pair's bases are AC-coupled through 0.3 pF and biased through 10 kΩ from a divider at 0.84 VREG | the cap_cmim corner then moves only the bank (design review R4); every bench that loads the tank sees the wires (L1); with the bases on the opposite collectors in DC the pair saturated on every cycle (C2, failure note 147), and 5 kΩ of bias took 5 % of the swing (failure note 148) |
 | vimon | port VDD added; thresholds at VREG − 1.9 V and VREG − 0.6 V, not − 1.8 V and − 0.7 V | LO and HI are VDD-level outputs; a band must span 1.2 steps between the worst-case thresholds at every corner (second review, case 1), and the pumps' compliance allows the wider window |
 | refbuf | CKR comes from its own Schmitt trigger; CKS0 and CKS1 keep the plain inverter path | with REF stopped, the self-biased input rests at its trip point and CKR chattered, which kept restarting refdet's timer (second review, case 3; failure note 70) |
-| div2h | a 1 Mohm rhigh keeps 2 µA in the clock bias diode while EN_H is low | the clock bias and its coupling capacitors no longer float with the helper off |
+| div2h | port IB added, the tail reference from bgr's IB6 or IB7, steered to VSS while EN_H is low; a 1 Mohm rhigh keeps 2 µA in the clock bias diode while EN_H is low | the tails follow the CML swing's VBG/R current (C1), and bgr's mirror stays saturated when the helper turns off; the clock bias and its coupling capacitors no longer float with the helper off |
+| div2q | the tap and its dummy swing 0.3 V (1 kΩ loads) | at 0.4 V the tap pair's Vbc reached 0.41 V (failure note 145) |
 | gmpump, fllpump | port IB added | bias from bgr |
-| gmpump | the P output is 4/3 and the I output 3/4 of the first cut; the operating pump trim is 01, and CTRL's trim field is an offset from it; the mirrors stay biased while EN_SS is low, their currents steered into a dump node at VREG/2 | sized from the measured A_s and K_I (failure note 05); trim 11 put the closed loop over 8 MHz at typ and ff (failure note 82); reset and a zero write run at the operating trim (failure note 115); the turn-on kicked the tank by some 25 degrees (failure note 110) |
+| gmpump | the P output is 4/3 and the I output 3/4 of the first cut; the operating pump trim is 01, and CTRL's trim field is an offset from it; the mirrors stay biased while EN_SS is low, their currents steered into a dump node at VREG/2; mirror units of 1/1 µm | sized from the measured A_s and K_I (failure note 05); trim 11 put the closed loop over 8 MHz at typ and ff (failure note 82); reset and a zero write run at the operating trim (failure note 115); the turn-on kicked the tank by some 25 degrees (failure note 110); with 2/2 µm units the outputs lagged a held sample by 4.3 to 5.8 ns and the closed loop rose over 8 MHz at ff (failure note 164) |
 | lpf | R_P is 7.43 kΩ including the bias divider and C_I + C2 is 1/1.15 of the first cut, so f_c is 4.2 MHz at typ at pump trim 01 with the zero at 0.69 MHz; R_Z is 13 kΩ with 45 µA from fllpump; the bypass switches have antiphase dummies and local gate drivers | the closed loop stays above 3 MHz at ss with band 3 at the top of vimon's window (failure note 117); the bypass's charge kicked VI (failure note 110) |
-| lockdet | the replica banks are written out again with sspd's sizes | lockdet stays a leaf cell |
+| lockdet | the replica banks are written out again with sspd's sizes; the comparator's decision is latched once a sample in two flops and CMP is their XOR, so a sample's decision reaches CMP as the next sample is taken | lockdet stays a leaf cell; near its trip the continuous comparator raised the chain clock twice on one sample (design review LD1, failure note 156) |
 | cml2cmos | the VREG port is unused inside | the CML input is AC-coupled |
 | tspcdiv4, tspc2 | RST held low at the top; DIVQ0 and DIVQ1 go to the logic | the bank count reads CNT_CLK's edges times 8 plus the states, 6.25 MHz a count |
 | logic | its clock is CKS0 (REF/2); WIN resets to T_win = 1.7 µs, not 1.6 µs; lockdet's CMP is an input, and FLL ends when it has been quiet for 0.5 µs; CHECK runs a lock window beside its count; a warm start's code is a preset; W is latched for a calibration; PRE is on from reset; the first count of a search waits 2 µs; its power is not in the loop's power figure | a 10 MHz beat must raise FLAG at every phase (failure note 73); LOCK must never rise off frequency and a warm start on a wrong harmonic must still acquire (review H1, H2); PRE is slow from VREG on transistors (failure note 141); d_cosim has no supply current |
