@@ -199,15 +199,15 @@ signoff sets it. Every block is its transistor netlist unless the table says oth
 
 | bench | what it runs |
 |---|---|
-| loop | at every corner, side by side and both from t = 0 in the warm-start state (tb/tally_logic_warm.sv): ten reference cycles of the whole top on transistors with the logic through d_cosim, and the 80-cycle settling run with vco, div2q, div2h, cml2cmos and tspc2 as stand-ins fitted from band, preset and divider decks at that corner; the preset VI from a band deck fed by bgr and ldo; the model's loop fits (varactors, gmpump, lpf, phase scan) and the model's plant run in Icarus from each run's preset; 200 fF on CLK_CFG. `make loop CORNER=typ` runs the whole 40-cycle deck instead |
-| model | block decks at the corner (bands 0 and 7 and the lock band's gains on short oscillator decks, one phase scan, pump, lpf, ldo, refdet), the fitted real-number plant, the linear loop and six scenarios in Icarus around the logic |
-| vco | coil, core and tank buffer with the tank's next stages and what the tank sees through them (vcobuf into sspd and a second sspd for lockdet's sampling banks, the sampling clocks held; div2q into both spine buffers with 150 fF a line; the off div2h on the tap); every band at VI 0.63 and 1.87 V, K_I and K_P at 6.4 GHz |
-| ldo | bgr and ldo into a 17 mA load (a current source and 20 pF) with load steps, the ss trough of VDDH, PSRR at 1, 10 and 50 MHz, loop phase margin |
-| lockdet | vcobuf from a tank at the vco bench's swing into sspd and lockdet, refbuf and refdet, on a fixed step of T_vco/16. In CI it first checks that vcobuf, refbuf, sspd, lockdet and its deck code match the sha256 sums of the sweep's record, then one deck starts from the in-lock state that the sweep's lock deck recorded (its settled lock phase, and the slow nodes pinned for the operating point), trims the phase until RST falls, runs 60 ns in lock and each beat's worst case from the record (8.33 MHz over a whole period, 10, 12.5 and 20 MHz over the three samples around their chain clock rise), toggles of the chain's clock g counted over the logic's window at every phase; the chain's count to FLAG on an aliased 20 MHz beat; REF stopped low and high with a disturbance. `make lockdet-sweep` runs every beat over a whole period at four offsets to the sampling grid, the lock deck with an ideal phase loop on sspd's banks from any phase, one kicked sample and a 0.2 rad step for A_s, and the count and loss decks |
-| refloss | refbuf and refdet with the top's wires and the gates of their next stages at the top's sizes (sspd's, lockdet's and gmpump's clock gates, the CLK_CFG buffer, pfd's clock inverter), clocking the logic through d_cosim; REF from 50 ohm with the lockdet bench's tones and VDD ripple, stopped for 200 ns and back. Two decks start the logic in WARM through the loop bench's wrapper (REF stopped low, and high), and one brings it from reset into BIAS through a CTRL write on the RG pins and runs on to BIAS's end; STATUS is read on RG_RDATA throughout |
+| loop | at every corner, side by side and both from t = 0 in the warm-start state (tb/tally_logic_warm.sv): ten reference cycles of the whole top on transistors with the logic through d_cosim, and the 80-cycle settling run with vco, div2q, div2h, cml2cmos and tspc2 as stand-ins fitted from band, preset and divider decks at that corner; the preset VI from a band deck fed by bgr and ldo; the model's loop fits (varactors, gmpump, lpf, phase scan, the zero decks and the pump's settling deck) and the model's plant run in Icarus from each run's preset, at the run's own VREG and V_B, with the final offset printed beside model_err_pct; the P and I gains of the transistor loop identified from the settling run's 81 sampled errors and the bandwidth they give on band 3 at its preset (row settle_bw); 200 fF on CLK_CFG. `make loop CORNER=typ` runs the whole 40-cycle deck instead |
+| model | block decks at the corner (bands 0 and 7 and the lock band's gains on short oscillator decks, one phase scan, the two zero decks at the falling zero on which the loop locks for A_s and the sampler's memory, gmpump on the held nodes, the pump's settling deck, pump, lpf, ldo, refdet), the fitted real-number plant, the sampled loop with the memory and the pump's settling on band 3 at its preset VI and every band the search can leave the loop on at both ends of vimon's window (rows bandwidth, phase_margin, bw_margin_lo, bw_margin_hi, pm_margin), and six scenarios in Icarus around the logic |
+| vco | coil, core and tank buffer with the tank's next stages and what the tank sees through them (vcobuf into sspd and a second sspd for lockdet's sampling banks, the sampling clocks held; div2q into both spine buffers with 150 fF a line; the off div2h on the tap); every band at VI 0.63 and 1.87 V, K_I and K_P at 6.4 GHz; the pair decks on bgr and ldo at the lock point and on the band end of largest swing, where each pair device's Vbc is read (row vco_vbc); a start-up deck from the loop bench's initial condition and a small-signal deck whose envelope growth gives the start-up margin |
+| ldo | bgr and ldo into a 17 mA load (a current source and 20 pF) with load steps, the ss trough of VDDH, PSRR at 1, 10 and 50 MHz split into the ripple current into a held VREG and the output admittance, loop phase margin and gain; start-up from a 1 µs VDDH ramp on 147 ohm, which draws nothing at 0 V as the real blocks do, and VREG where PG first rises (row ldo_pg_level) |
+| lockdet | vcobuf from a tank at its swing in lock into sspd and lockdet, refbuf and refdet, on a fixed step of T_vco/16. In CI it first checks the sha256 sums of the sweep's record (vcobuf, refbuf, sspd and lockdet, the blocks that set the tank's swing, the deck code, the bench's constants, the corner header, the kit's model files and the simulator), then one deck starts from the in-lock state that the sweep's lock deck recorded (its settled lock phase, and the slow nodes pinned for the operating point), with the tank at the recorded swing, trims the phase until RST falls, runs 60 ns in lock, steps the phase 0.2 rad below lock for A_s and runs each beat's worst case from the record (8.33 MHz over a whole period, 10, 12.5 and 20 MHz over the three samples around their chain clock rise), toggles of the chain's clock g counted over the logic's window at every phase and each edge read against the sample before the last sampling edge, since lockdet passes a decision on at the next sample; its own A_s and the replica's in-lock sample at the banks' zero compared with the record's within 2 %; the chain's count to FLAG on an aliased 20 MHz beat scaled by its own A_s, at a 100 ps step; REF stopped low and high with a disturbance, the operating point on 0.25 ns steps. `make lockdet-sweep` takes the tank's swing from the loop bench's preset deck on bgr and ldo and runs every beat over a whole period at four offsets to the sampling grid, the lock deck with an ideal phase loop on sspd's banks from any phase, one kicked sample and a 0.2 rad step for A_s, and the count and loss decks |
+| refloss | refbuf and refdet with the top's wires and the gates of their next stages at the top's sizes (sspd's, lockdet's with its decision flops', and gmpump's clock gates, the CLK_CFG buffer, pfd's clock inverter), clocking the logic through d_cosim; REF from 50 ohm with the lockdet bench's tones and VDD ripple, stopped for 200 ns and back. Two decks start the logic in WARM through the loop bench's wrapper (REF stopped low, and high), and one brings it from reset into BIAS through a CTRL write on the RG pins and runs on to BIAS's end; STATUS is read on RG_RDATA throughout |
 | pump | gmpump, lpf, fllpump, vimon, pfd and lvlup, each on transistors, with sources at the filter's compliance points where a pump drives it; the turn-on deck (gmpump, lpf, lvlup, the vco's varactors on VP and VI with its tail off) and two pairs of band-3 oscillator decks for K_P and K_I |
-| fllacq | the helper loop's acquisition on transistors (fllpump, pfd, lpf, divider) around a fitted oscillator stand-in, 6 µs from 50 MHz off; VREG carries the ldo's own output capacitor (failure note 106). In CI it first checks that pfd, fllpump, lpf, the oscillator decks' blocks and its deck code match the sha256 sums of the sweep's record, then fits the recorded band and runs the side that the sweep shows to settle later. `make fllacq-sweep` runs both sides |
-| divchain | div2q with both spine buffers, both div2h, cml2cmos, tspcdiv4 and the CNT_CLK stage, counted and every interval checked over 384 input cycles at 7.2 and 5.8 GHz |
-| tap | div2q's I/Q spacing (worst of four crossing intervals) and duty at the spine crossings with the helper on and off, nominal devices |
+| fllacq | the helper loop's acquisition on transistors (fllpump, pfd, lpf, divider) around a fitted oscillator stand-in, 6 µs from 50 MHz off; VREG carries the ldo's own output capacitor (failure note 106). In CI it first checks the sha256 sums of the sweep's record (pfd, fllpump, lpf, the oscillator decks' blocks, the deck code, its own and the vco bench's constants, the corner header, the kit's model files and the simulator), then fits the recorded band and runs the side that the sweep shows to settle later. `make fllacq-sweep` runs both sides |
+| divchain | div2q with both spine buffers, both div2h, cml2cmos, tspcdiv4 and the CNT_CLK stage, the CML tails fed by bgr from the corner's 3.3 V input, counted and every interval checked over 384 input cycles at 7.2 and 5.8 GHz |
+| tap | div2q's I/Q spacing (worst of four crossing intervals) and duty at the spine crossings with the helper on and off, nominal devices; bgr on transistors from the corner's 3.3 V input feeding div2q, both spinebufs and both div2h, VREG at the corner's edge of its band; the spine swing on 150 fF a line (row spine_swing) and the largest Vbc of div2q and the spinebufs |
 | settle | `make settle` only, no row: the vco with the vco bench's tank loads, EN_H high so that the first div2h runs into the second, the bank bits, EN_H, PRE and BYP from 1.2 V levels through sg13_lv inverters and each one's lvlup, and the lpf holding VC and VI with PRE on (gmpump, fllpump and vimon left out), stepped 4 to 2, 4 to 6 and 3 to 4; then the lpf alone with PRE rising, VI loaded by the vco's varactors (tank at rest), fllpump and vimon, from each rail and from a VREG ramp with VC and VI floating or with PRE held through it |
 | logic | the logic closed around the real-number plant in Icarus (cold and warm start, relock, losses of reference, warm starts on both wrong harmonics with and without the override, the band grid across its offsets, bands whose f(VI) bends with 6.4 GHz at each tenth of a band step, WIN written in a SEARCH and a CHECK count, calibration failures, REF_LOST at four clock phases in every state, bad writes; LOCK checked against the tank's frequency at every logic cycle; the plant's parameters there are test conditions set by the bench, not fitted figures), the Icarus reset test, and a reset before the clock (RST_N low from t = 0, a pulse from t = 0, a pulse after a high start) with a fixed random stimulus, run in Icarus and in Verilator and compared cycle by cycle |
