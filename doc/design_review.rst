@@ -26,8 +26,10 @@ The plan
      - fllpump drives VI, C_I sits on VC behind R_Z, C2 on VI, BYP_H shorts R_Z in SS mode.
      - fllacq bench at typ (pfd, fllpump, lpf on transistors, oscillator and divide-by-32 a stand-in fitted in the
        same run); the model's cold start and relock at every corner.
-     - settles in 3.55 us within 1 MHz from both sides at typ (fllacq, run 1 us past the limit); the model's cold
-       start and relock pass at typ, ss and ff, locking in 15.5 / 15.9 / 15.2 us.
+     - settles in 3.55 us within 1 MHz from both sides at typ (fllacq, run 1 us past the limit). The model's cold start
+       and relock pass at typ, ss and ff (model bench on afe0944, model), the cold start locking in 17.3 / 18.5 / 16.4
+       us. The fllacq record predates this round's vco, sspd, div2q and div2h, so its sweep must be rerun (S1 of the
+       loop's margins).
    * - R2
      - A bank count of 50 MHz left a third of band placements unable to reach 6.4 GHz, and the sequencer looped.
      - high
