@@ -174,17 +174,18 @@ what answers it. The design differs from the architecture where listed below.
 
 | block | where it differs from the architecture | why |
 |---|---|---|
-| bgr | six ports IB0 to IB5; the currents are PTAT (44 to 62 µA over the corners) | the pumps want a gm that tracks a kit resistor |
-| ldo | port VDD added; 400 pF of output capacitance | PG is a VDD-level output; the 50 MHz PSRR |
+| bgr | eight ports IB0 to IB7; the vco's and the pumps' currents are PTAT (44 to 62 µA over the corners); the CML tails' currents are VBG over 40 series units of div2q's load rppd, IB6 and IB7 at 0.9 of that unit; a branch of its own, on whenever EN is high, keeps some 10 µA in the CML mirror diode | the pumps want a gm that tracks a kit resistor; the CML swing then holds over process and temperature (design review C1, failure note 142); the second div2h stays under 1 mA at ff (failure note 144); with the diode dry in an iteration the whole top found no operating point (failure note 146) |
+| ldo | port VDD added; 400 pF of output capacitance; the bias lines decoupled to their rails (2 pF on PB, PC and NB, 10 pF on NC), and the pass gate held at VDDH until NC is up; PG compares against VBG ahead of the reference filter | PG is a VDD-level output; the 50 MHz PSRR; the 1 MHz PSRR, after which 1 and 10 MHz stay out of reach in this topology (failure note 152); PG pulsed high during start-up with the slow bias lines (failure note 153), and on the filtered reference it rose with VREG at 70 % (failure note 154) |
 | bgr, ldo | EN tied to VDD at the top | the logic runs before the regulator; the sequencer waits for PG |
-| vco | a set bank bit lowers the frequency (band 7 is the lowest); most of the tank's fixed capacitance is MOS; the top's tank wires (4 fF a side) are in the vco | the cap_cmim corner then moves only the bank (design review R4); every bench that loads the tank sees the wires (L1) |
+| vco | a set bank bit lowers the frequency (band 7 is the lowest); most of the tank's fixed capacitance is MOS; the top's tank wires (4 fF a side) are in the vco; the pair's bases are AC-coupled through 0.3 pF and biased through 10 kΩ from a divider at 0.84 VREG | the cap_cmim corner then moves only the bank (design review R4); every bench that loads the tank sees the wires (L1); with the bases on the opposite collectors in DC the pair saturated on every cycle (C2, failure note 147), and 5 kΩ of bias took 5 % of the swing (failure note 148) |
 | vimon | port VDD added; thresholds at VREG − 1.9 V and VREG − 0.6 V, not − 1.8 V and − 0.7 V | LO and HI are VDD-level outputs; a band must span 1.2 steps between the worst-case thresholds at every corner (second review, case 1), and the pumps' compliance allows the wider window |
 | refbuf | CKR comes from its own Schmitt trigger; CKS0 and CKS1 keep the plain inverter path | with REF stopped, the self-biased input rests at its trip point and CKR chattered, which kept restarting refdet's timer (second review, case 3; failure note 70) |
-| div2h | a 1 Mohm rhigh keeps 2 µA in the clock bias diode while EN_H is low | the clock bias and its coupling capacitors no longer float with the helper off |
+| div2h | port IB added, the tail reference from bgr's IB6 or IB7, steered to VSS while EN_H is low; a 1 Mohm rhigh keeps 2 µA in the clock bias diode while EN_H is low | the tails follow the CML swing's VBG/R current (C1), and bgr's mirror stays saturated when the helper turns off; the clock bias and its coupling capacitors no longer float with the helper off |
+| div2q | the tap and its dummy swing 0.3 V (1 kΩ loads) | at 0.4 V the tap pair's Vbc reached 0.41 V (failure note 145) |
 | gmpump, fllpump | port IB added | bias from bgr |
-| gmpump | the P output is 4/3 and the I output 3/4 of the first cut; the operating pump trim is 01, and CTRL's trim field is an offset from it; the mirrors stay biased while EN_SS is low, their currents steered into a dump node at VREG/2 | sized from the measured A_s and K_I (failure note 05); trim 11 put the closed loop over 8 MHz at typ and ff (failure note 82); reset and a zero write run at the operating trim (failure note 115); the turn-on kicked the tank by some 25 degrees (failure note 110) |
+| gmpump | the P output is 4/3 and the I output 3/4 of the first cut; the operating pump trim is 01, and CTRL's trim field is an offset from it; the mirrors stay biased while EN_SS is low, their currents steered into a dump node at VREG/2; mirror units of 1/1 µm | sized from the measured A_s and K_I (failure note 05); trim 11 put the closed loop over 8 MHz at typ and ff (failure note 82); reset and a zero write run at the operating trim (failure note 115); the turn-on kicked the tank by some 25 degrees (failure note 110); with 2/2 µm units the outputs lagged a held sample by 4.3 to 5.8 ns and the closed loop rose over 8 MHz at ff (failure note 164) |
 | lpf | R_P is 7.43 kΩ including the bias divider and C_I + C2 is 1/1.15 of the first cut, so f_c is 4.2 MHz at typ at pump trim 01 with the zero at 0.69 MHz; R_Z is 13 kΩ with 45 µA from fllpump; the bypass switches have antiphase dummies and local gate drivers | the closed loop stays above 3 MHz at ss with band 3 at the top of vimon's window (failure note 117); the bypass's charge kicked VI (failure note 110) |
-| lockdet | the replica banks are written out again with sspd's sizes | lockdet stays a leaf cell |
+| lockdet | the replica banks are written out again with sspd's sizes; the comparator's decision is latched once a sample in two flops and CMP is their XOR, so a sample's decision reaches CMP as the next sample is taken | lockdet stays a leaf cell; near its trip the continuous comparator raised the chain clock twice on one sample (design review LD1, failure note 156) |
 | cml2cmos | the VREG port is unused inside | the CML input is AC-coupled |
 | tspcdiv4, tspc2 | RST held low at the top; DIVQ0 and DIVQ1 go to the logic | the bank count reads CNT_CLK's edges times 8 plus the states, 6.25 MHz a count |
 | logic | its clock is CKS0 (REF/2); WIN resets to T_win = 1.7 µs, not 1.6 µs; lockdet's CMP is an input, and FLL ends when it has been quiet for 0.5 µs; CHECK runs a lock window beside its count; a warm start's code is a preset; W is latched for a calibration; PRE is on from reset; the first count of a search waits 2 µs; its power is not in the loop's power figure | a 10 MHz beat must raise FLAG at every phase (failure note 73); LOCK must never rise off frequency and a warm start on a wrong harmonic must still acquire (review H1, H2); PRE is slow from VREG on transistors (failure note 141); d_cosim has no supply current |
@@ -198,15 +199,15 @@ signoff sets it. Every block is its transistor netlist unless the table says oth
 
 | bench | what it runs |
 |---|---|
-| loop | at every corner, side by side and both from t = 0 in the warm-start state (tb/tally_logic_warm.sv): ten reference cycles of the whole top on transistors with the logic through d_cosim, and the 80-cycle settling run with vco, div2q, div2h, cml2cmos and tspc2 as stand-ins fitted from band, preset and divider decks at that corner; the preset VI from a band deck fed by bgr and ldo; the model's loop fits (varactors, gmpump, lpf, phase scan) and the model's plant run in Icarus from each run's preset; 200 fF on CLK_CFG. `make loop CORNER=typ` runs the whole 40-cycle deck instead |
-| model | block decks at the corner (bands 0 and 7 and the lock band's gains on short oscillator decks, one phase scan, pump, lpf, ldo, refdet), the fitted real-number plant, the linear loop and six scenarios in Icarus around the logic |
-| vco | coil, core and tank buffer with the tank's next stages and what the tank sees through them (vcobuf into sspd and a second sspd for lockdet's sampling banks, the sampling clocks held; div2q into both spine buffers with 150 fF a line; the off div2h on the tap); every band at VI 0.63 and 1.87 V, K_I and K_P at 6.4 GHz |
-| ldo | bgr and ldo into a 17 mA load (a current source and 20 pF) with load steps, the ss trough of VDDH, PSRR at 1, 10 and 50 MHz, loop phase margin |
-| lockdet | vcobuf from a tank at the vco bench's swing into sspd and lockdet, refbuf and refdet, on a fixed step of T_vco/16. In CI it first checks that vcobuf, refbuf, sspd, lockdet and its deck code match the sha256 sums of the sweep's record, then one deck starts from the in-lock state that the sweep's lock deck recorded (its settled lock phase, and the slow nodes pinned for the operating point), trims the phase until RST falls, runs 60 ns in lock and each beat's worst case from the record (8.33 MHz over a whole period, 10, 12.5 and 20 MHz over the three samples around their chain clock rise), toggles of the chain's clock g counted over the logic's window at every phase; the chain's count to FLAG on an aliased 20 MHz beat; REF stopped low and high with a disturbance. `make lockdet-sweep` runs every beat over a whole period at four offsets to the sampling grid, the lock deck with an ideal phase loop on sspd's banks from any phase, one kicked sample and a 0.2 rad step for A_s, and the count and loss decks |
-| refloss | refbuf and refdet with the top's wires and the gates of their next stages at the top's sizes (sspd's, lockdet's and gmpump's clock gates, the CLK_CFG buffer, pfd's clock inverter), clocking the logic through d_cosim; REF from 50 ohm with the lockdet bench's tones and VDD ripple, stopped for 200 ns and back. Two decks start the logic in WARM through the loop bench's wrapper (REF stopped low, and high), and one brings it from reset into BIAS through a CTRL write on the RG pins and runs on to BIAS's end; STATUS is read on RG_RDATA throughout |
+| loop | at every corner, side by side and both from t = 0 in the warm-start state (tb/tally_logic_warm.sv): ten reference cycles of the whole top on transistors with the logic through d_cosim, and the 80-cycle settling run with vco, div2q, div2h, cml2cmos and tspc2 as stand-ins fitted from band, preset and divider decks at that corner; the preset VI from a band deck fed by bgr and ldo; the model's loop fits (varactors, gmpump, lpf, phase scan, the zero decks and the pump's settling deck) and the model's plant run in Icarus from each run's preset, at the run's own VREG and V_B, with the final offset printed beside model_err_pct; the P and I gains of the transistor loop identified from the settling run's 81 sampled errors and the bandwidth they give on band 3 at its preset (row settle_bw); 200 fF on CLK_CFG. `make loop CORNER=typ` runs the whole 40-cycle deck instead |
+| model | block decks at the corner (bands 0 and 7 and the lock band's gains on short oscillator decks, one phase scan, the two zero decks at the falling zero on which the loop locks for A_s and the sampler's memory, gmpump on the held nodes, the pump's settling deck, pump, lpf, ldo, refdet), the fitted real-number plant, the sampled loop with the memory and the pump's settling on band 3 at its preset VI and every band the search can leave the loop on at both ends of vimon's window (rows bandwidth, phase_margin, bw_margin_lo, bw_margin_hi, pm_margin), and six scenarios in Icarus around the logic |
+| vco | coil, core and tank buffer with the tank's next stages and what the tank sees through them (vcobuf into sspd and a second sspd for lockdet's sampling banks, the sampling clocks held; div2q into both spine buffers with 150 fF a line; the off div2h on the tap); every band at VI 0.63 and 1.87 V, K_I and K_P at 6.4 GHz; the pair decks on bgr and ldo at the lock point and on the band end of largest swing, where each pair device's Vbc is read (row vco_vbc); a start-up deck from the loop bench's initial condition and a small-signal deck whose envelope growth gives the start-up margin |
+| ldo | bgr and ldo into a 17 mA load (a current source and 20 pF) with load steps, the ss trough of VDDH, PSRR at 1, 10 and 50 MHz split into the ripple current into a held VREG and the output admittance, loop phase margin and gain; start-up from a 1 µs VDDH ramp on 147 ohm, which draws nothing at 0 V as the real blocks do, and VREG where PG first rises (row ldo_pg_level) |
+| lockdet | vcobuf from a tank at its swing in lock into sspd and lockdet, refbuf and refdet, on a fixed step of T_vco/16. In CI it first checks the sha256 sums of the sweep's record (vcobuf, refbuf, sspd and lockdet, the blocks that set the tank's swing, the deck code, the bench's constants, the corner header, the kit's model files and the simulator), then one deck starts from the in-lock state that the sweep's lock deck recorded (its settled lock phase, and the slow nodes pinned for the operating point), with the tank at the recorded swing, trims the phase until RST falls, runs 60 ns in lock, steps the phase 0.2 rad below lock for A_s and runs each beat's worst case from the record (8.33 MHz over a whole period, 10, 12.5 and 20 MHz over the three samples around their chain clock rise), toggles of the chain's clock g counted over the logic's window at every phase and each edge read against the sample before the last sampling edge, since lockdet passes a decision on at the next sample; its own A_s and the replica's in-lock sample at the banks' zero compared with the record's within 2 %; the chain's count to FLAG on an aliased 20 MHz beat scaled by its own A_s, at a 100 ps step; REF stopped low and high with a disturbance, the operating point on 0.25 ns steps. `make lockdet-sweep` takes the tank's swing from the loop bench's preset deck on bgr and ldo and runs every beat over a whole period at four offsets to the sampling grid, the lock deck with an ideal phase loop on sspd's banks from any phase, one kicked sample and a 0.2 rad step for A_s, and the count and loss decks |
+| refloss | refbuf and refdet with the top's wires and the gates of their next stages at the top's sizes (sspd's, lockdet's with its decision flops', and gmpump's clock gates, the CLK_CFG buffer, pfd's clock inverter), clocking the logic through d_cosim; REF from 50 ohm with the lockdet bench's tones and VDD ripple, stopped for 200 ns and back. Two decks start the logic in WARM through the loop bench's wrapper (REF stopped low, and high), and one brings it from reset into BIAS through a CTRL write on the RG pins and runs on to BIAS's end; STATUS is read on RG_RDATA throughout |
 | pump | gmpump, lpf, fllpump, vimon, pfd and lvlup, each on transistors, with sources at the filter's compliance points where a pump drives it; the turn-on deck (gmpump, lpf, lvlup, the vco's varactors on VP and VI with its tail off) and two pairs of band-3 oscillator decks for K_P and K_I |
-| fllacq | the helper loop's acquisition on transistors (fllpump, pfd, lpf, divider) around a fitted oscillator stand-in, 6 µs from 50 MHz off; VREG carries the ldo's own output capacitor (failure note 106). In CI it first checks that pfd, fllpump, lpf, the oscillator decks' blocks and its deck code match the sha256 sums of the sweep's record, then fits the recorded band and runs the side that the sweep shows to settle later. `make fllacq-sweep` runs both sides |
-| divchain | div2q with both spine buffers, both div2h, cml2cmos, tspcdiv4 and the CNT_CLK stage, counted and every interval checked over 384 input cycles at 7.2 and 5.8 GHz |
-| tap | div2q's I/Q spacing (worst of four crossing intervals) and duty at the spine crossings with the helper on and off, nominal devices |
+| fllacq | the helper loop's acquisition on transistors (fllpump, pfd, lpf, divider) around a fitted oscillator stand-in, 6 µs from 50 MHz off; VREG carries the ldo's own output capacitor (failure note 106). In CI it first checks the sha256 sums of the sweep's record (pfd, fllpump, lpf, the oscillator decks' blocks, the deck code, its own and the vco bench's constants, the corner header, the kit's model files and the simulator), then fits the recorded band and runs the side that the sweep shows to settle later. `make fllacq-sweep` runs both sides |
+| divchain | div2q with both spine buffers, both div2h, cml2cmos, tspcdiv4 and the CNT_CLK stage, the CML tails fed by bgr from the corner's 3.3 V input, counted and every interval checked over 384 input cycles at 7.2 and 5.8 GHz |
+| tap | div2q's I/Q spacing (worst of four crossing intervals) and duty at the spine crossings with the helper on and off, nominal devices; bgr on transistors from the corner's 3.3 V input feeding div2q, both spinebufs and both div2h, VREG at the corner's edge of its band; the spine swing on 150 fF a line (row spine_swing) and the largest Vbc of div2q and the spinebufs |
 | settle | `make settle` only, no row: the vco with the vco bench's tank loads, EN_H high so that the first div2h runs into the second, the bank bits, EN_H, PRE and BYP from 1.2 V levels through sg13_lv inverters and each one's lvlup, and the lpf holding VC and VI with PRE on (gmpump, fllpump and vimon left out), stepped 4 to 2, 4 to 6 and 3 to 4; then the lpf alone with PRE rising, VI loaded by the vco's varactors (tank at rest), fllpump and vimon, from each rail and from a VREG ramp with VC and VI floating or with PRE held through it |
 | logic | the logic closed around the real-number plant in Icarus (cold and warm start, relock, losses of reference, warm starts on both wrong harmonics with and without the override, the band grid across its offsets, bands whose f(VI) bends with 6.4 GHz at each tenth of a band step, WIN written in a SEARCH and a CHECK count, calibration failures, REF_LOST at four clock phases in every state, bad writes; LOCK checked against the tank's frequency at every logic cycle; the plant's parameters there are test conditions set by the bench, not fitted figures), the Icarus reset test, and a reset before the clock (RST_N low from t = 0, a pulse from t = 0, a pulse after a high start) with a fixed random stimulus, run in Icarus and in Verilator and compared cycle by cycle |
