@@ -10,7 +10,7 @@ C_wb VBP VSS 8f                                                                 
 * BANK A CORE
 XMTAP SAP VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u ; 20 uA half tail, long L against VREG ripple
 XMTAN SAN VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u ; 20 uA half tail
-XRDA SAP SAN VSS rppd w=0.5u l=37u b=0                                         ; R_D 19.5 kohm: G set by rppd, 0.5 V linear range
+XRDA SAP SAN VSS rppd w=0.5u l=45.5u b=0                                       ; R_D 24 kohm: sets the loop gain, 0.6 V linear range
 XMAP DAP VA_P SAP SAP sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; about 3 fF of gate against the 5 fF budget
 XMAN DAN VA_N SAN SAN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; own n-well at its source: no body effect
 XSAPL NP CKS0 DAP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; to the load while A holds (CKS0 low)
@@ -25,7 +25,7 @@ C_wa4 DAN VSS 2f
 * BANK B CORE
 XMTBP SBP VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u
 XMTBN SBN VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u
-XRDB SBP SBN VSS rppd w=0.5u l=37u b=0
+XRDB SBP SBN VSS rppd w=0.5u l=45.5u b=0
 XMBP DBP VB_P SBP SBP sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMBN DBN VB_N SBN SBN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XSBPL NP CKS1 DBP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; to the load while B holds (CKS1 low)
