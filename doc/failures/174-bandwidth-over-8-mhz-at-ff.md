@@ -15,13 +15,13 @@ bw_margin_hi. The ff to ss ratio of the loop gain is 1.83.
 margin rows must lie at or above 0.881 at ss and at or below 0.864 at ff, which no factor common to all corners does.
 
 **Fix.** gmpump's R_D is 45.5 um long (some 24 kohm) in place of 37 um. G_P at the gmpump deck's bias falls to
-0.872 / 0.873 / 0.872 of its value at typ / ss / ff (70.89 / 62.00 / 80.12 uA/V), which puts the bandwidth row in
-the middle of its range at both ends. R_D against 2/gm is near 2 to 1, so the longer resistor does not widen the
+0.872 / 0.873 / 0.872 of its value at typ / ss / ff (70.89 / 62.00 / 80.12 uA/V), which leaves the bandwidth some
+9 % inside either limit. R_D against 2/gm is near 2 to 1, so the longer resistor does not widen the
 spread, and the pair's linear range rises to about 0.6 V. The margin rows are still missed at ss and ff by 0.4 and
 1.5 %. Failure notes 175 and 176 record the attempts to narrow the spread itself.
 
-The input-referred offset of the pump's outputs rises by the same 1/0.87 in volts, and the noise of R_D against
-the pair's gain is unchanged in phase. The pump's outputs, mirrors and trim are unchanged.
+The input-referred offset of the pump's outputs rises by the same 1/0.87 in volts. The pump's outputs, mirrors and
+trim are unchanged.
 
 **Shown by.** The model bench at typ, ss and ff on this change:
 
