@@ -32,3 +32,6 @@ trim are unchanged.
 | ff | 0.5281 | 4.988 MHz/rad | 6.74 to 7.31 MHz | 69.3 deg | 0.508 to 0.986 | 541 s |
 
 Lock time (17.3 / 18.3 / 16.2 us) and the six scenarios are as before.
+The pump bench at typ, ss and ff on this change meets its ten rows: turn-on +0.26 / +0.24 / +0.50 deg and
+−5.1 / −3.1 / −9.3 kHz, gmpump leakage at most 0.136 nA (ss), and the input-referred offset at 0.5 V out is
+17.6 / 17.7 / 17.0 mV.
