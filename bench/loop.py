@@ -51,7 +51,7 @@ operating-point deck that fails is run again with VI 1 mV either side, and the b
 moves by its operating point's VREG less the preset deck's, since the stand-in tunes against VREG. The ten-cycle run's
 tank starts from an initial condition across it (no kick source): TP - TN held through the operating point at the
 voltage that, with the current it drives through the coil, rings at the preset deck's amplitude, about the tank's own
-common mode there.
+common mode (VREG less half the tail current through a winding). Its operating-point deck holds the tank the same way.
 
 Figures of the ten-cycle run: ten_count and ten_cycles (tank cycles over the ten reference cycles, from the rising
 crossings and the sampled phase at both ends: 320 in a right count), ten_count_err (largest miss of 32 in any one
@@ -166,10 +166,15 @@ SETTLE_REF_DELAY = {"typ": 1.2321e-9, "ss": 1.2430e-9, "ff": 1.3313e-9}
 # The tank starts from an initial condition across it in place of a kick: TP - TN held at a through the operating
 # point. That drives a current of a/R through the coil's windings, and from both the tank rings at
 # sqrt(1 + (omega L / R)^2) times a, which a makes the preset deck's swing (at typ 1.092 V pp over the first ns
-# against the preset deck's 1.086). The common mode is the tank's own at the operating point, so that the held nodes
-# draw nothing from VREG.
+# against the preset deck's 1.086). The common mode is the tank's own at the operating point, VREG less half the
+# pair's tail current through one winding, so that the held nodes draw no common-mode current from VREG.
 COIL_L = 0.8e-9         # coil_pi's two windings
 COIL_R = 2 * 1.52       # their metal loss
+
+
+def tank_common_mode(vreg, itail):
+    """TP and TN's common mode in DC: each winding carries half the pair's tail current from VREG."""
+    return vreg - itail / 2 * COIL_R / 2
 
 
 def tank_start(amplitude_pp):
@@ -674,10 +679,10 @@ def ten_cycle_run(corner, vi, tank, nodeset=None):
     return folder, text, delay
 
 
-def ten_operating_point(corner, vi):
-    """The ten-cycle deck's operating point, the tank left free: TP and TN's common mode there."""
+def ten_operating_point(corner, vi, tank):
+    """The ten-cycle deck's operating point, with the tank held as the run holds it."""
     folder = os.path.join(corner.folder, "ten_op")
-    text = deck(corner, [], vi, TEN_REF_DELAY[corner.name], OP_STOP, probes=OP_PROBES,
+    text = deck(corner, [], vi, TEN_REF_DELAY[corner.name], OP_STOP, tank=tank, probes=OP_PROBES,
                 title="tally-lock loop, operating point")
     return folder, text
 
@@ -939,14 +944,18 @@ def two_runs(corner):
     # OPERATING POINTS
     # The settling run's stand-in draws its tail current from t = 0, so VREG there sits at the deck's operating
     # point, a few mV from the preset deck's once its tank runs; the stand-in tunes on VI against VREG, so VI moves
-    # with the difference. The ten-cycle run holds its tank at the common mode of its own operating point.
+    # with the difference. With the tank free, the whole deck's operating point failed at every VI tried at typ
+    # (failure note 177), so the ten-cycle deck's is taken with the tank held as in the run, about the common mode
+    # of the preset deck's VREG; the run then holds it about that of its own operating point's VREG.
+    start = tank_start(preset["amplitude_v"])
+    itail = preset["itail_ma"] * 1e-3
     (ten_vi, ten_point), (op_vi, settle_point) = operating_points([
-        lambda vi: ten_operating_point(corner, vi),
+        lambda vi: ten_operating_point(corner, vi, (tank_common_mode(preset["vreg"], itail), start)),
         lambda vi: settling_run(corner, vi, parameters, stop=OP_STOP, name="settle_op")[:2]], preset["vi"])
     settle_vreg = settle_point["xdut.vreg"]
     settle_vi = op_vi + settle_vreg - preset["vreg"]
     settle_point["xdut.vc"] = settle_point["xdut.vi"] = settle_vi
-    tank = ((ten_point["xdut.tankp"] + ten_point["xdut.tankn"]) / 2, tank_start(preset["amplitude_v"]))
+    tank = (tank_common_mode(ten_point["xdut.vreg"], itail), start)
     print("operating points: tank common mode %.4f V, start %.2f mV across it; settling run VREG %.4f V, "
           "preset VI = %.4f V" % (tank[0], tank[1] * 1e3, settle_vreg, settle_vi), file=sys.stderr)
     print("fits and operating points: %.0f CPU s" % (sim.cpu_seconds() - before), file=sys.stderr)

@@ -397,3 +397,9 @@ def test_model_ratios_near_one_without_settling_and_short_with_it():
     # Twice the integral path's capacitance in the fits halves what VI should have moved, so the ratio doubles.
     doubled = loop.model_ratios(plant_symbols(), start, 11, dict(fitted, c_int=2 * 93e-12))[1]
     assert doubled == pytest.approx(2 * loop.model_ratios(plant_symbols(), start, 11, fitted)[1], rel=1e-6)
+
+
+def test_tank_common_mode_takes_half_the_tail_through_one_winding():
+    assert loop.tank_common_mode(2.5, 3.2e-3) == pytest.approx(2.5 - 1.6e-3 * 1.52, abs=1e-9)
+    assert loop.tank_common_mode(2.5, 0.0) == 2.5
+    assert loop.tank_common_mode(2.45, 6.4e-3) < loop.tank_common_mode(2.45, 3.2e-3)
