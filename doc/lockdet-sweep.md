@@ -45,198 +45,213 @@ and the replica's samples move with it at A_s. Its count deck is scaled by its o
 
 ## typ
 
-Run on commit 943d74cce7ff1814a5096de19a2129c11bb0a155, schematic netlists.
+Run on commit 62dd429d103210332311bd3d67d3241adeede444, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
 | vcobuf | faa3607958c0356b36b7c79a953293a5cfaee4ea1b44c8cd49cb10d8d93d8b5b |
 | refbuf | b3c7c96172d0b522d7a2392aca918c8b3b938ef1a4541ebb9fbe799df9624255 |
-| sspd | f6a5307043b3b04d100ac20afe865e619280d92fa224d76d851fccfea33a049d |
-| lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
+| sspd | 02d5adcd76b76d90eb15916beb01d079b30c75b4d3dde74d57b9859062c2649d |
+| lockdet | 8558d658c445f8f508a035542ed5d81f6b1cf77f63337d776bbfa6ded9dcf72c |
 | coil_pi | 14c9248c6d0c2b5aa054a5c8de5a0cc7d214646addfd38db9c29372bb4d1057f |
-| vco | e5b6e97f6029eb71d60c854b72bce0d93765e52e314f49d4ee7f2cbf36f83e0a |
-| div2q | 3f5f2611f19c15a37d42b1a456432bcf69773100e41495099072365ebe24170f |
+| vco | c0f5fb7dce97e3f329e0b7178fff143b37e45906de03ce7c15e61ede6fb52766 |
+| div2q | 2c8749fe08aef467c36b1ab926c3cae8f57d1c1175166794cbb2677b95b12f67 |
 | spinebuf | 02b1193508abd3ef312fd1faaf32e9db5ec18498b99531ea783af7d81fbbc554 |
-| div2h | 60c03a6821d088820ac52374df740e6ec5dac8d3979b4f799c740f6c8ff5e188 |
-| bgr | 958b910868be2197edd2ad4b7628e50fc85cc6b6ce4745b3a2772b8bc8d8a538 |
-| ldo | 743d534758bff5fa423e269c6a744e76373e76bda01efe9d3cd3c735d8bc0a73 |
-| deck | 5d60ffb62ba1eef77e4660e39f4a83d5bda63e8733202495c9794e9248ed2575 |
-| tank deck | 5ac572abaac98bb9931b110065f4495e83fc430a93f396063a173357d4e9a5b6 |
-| constants | 800192c4835d9b938a949f15c01aca0981f1329d47eea67761f4729a8991a028 |
+| div2h | 77ee11fbba722e321e04336552e99871e2967f24d9269564b135e38500cfe85e |
+| bgr | c7c3d7b35fd4cc2e0fa28ba475bac5820fbdb51d237548c38750f7182ccd6fe6 |
+| ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
+| deck | 4f6ae46e0d056241aa0bb322acfaafdea3a4ed2a000204c1a6af037b62f31676 |
+| tank deck | b550532d4d7e2e1514dfb7b38633cf8d5031c8c376761e24aa48cf3249d508e2 |
+| constants | 54183ad86faccb778ecd2ced47b941b865233d4064b04a13b1af62c82a984973 |
 | header | c4ea938c7109bdf359b6c342b2626271c4d24461a380286f77e7461256116557 |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0857 V pp on band 3 at VI 1.3235 V, 6400.462 MHz; its band and preset decks took 51 s of CPU. In lock (the lock deck): A_s 0.1895 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.75 mV with the phase -0.0170 rad off the banks' zero (15.97 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -10.6 % into sspd's next and -1.6 % into the replica's next.
+The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0505 V pp on band 3 at VI 1.2501 V, 6400.777 MHz; its band and preset decks took 72 s of CPU. In lock (the lock deck): A_s 0.1899 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 13.85 mV with the phase -0.0085 rad off the banks' zero (15.47 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -6.0 % into sspd's next and 3.2 % into the replica's next.
 
 | figure | value |
 |---|---|
-| tank_vpp_diff | 1.0857 |
-| as_v_per_rad | 0.189471 |
-| lock_sample_zero_mv | 15.9671 |
+| tank_vpp_diff | 1.05046 |
+| as_v_per_rad | 0.189852 |
+| lock_sample_zero_mv | 15.4658 |
 
 | warm start | value |
 |---|---|
-| lock_phase_rad | -0.989100 |
-| x2.cm | 0.505637 |
-| x3.cm | 0.505826 |
-| x2.xp | 0.472306 |
-| x2.xn | 0.472671 |
-| x3.xp | 0.472524 |
-| x3.xn | 0.472878 |
-| x1.in | 0.633574 |
-| x0.xqp.t | 4.506508 |
-| x0.xqn.t | 4.512057 |
+| lock_phase_rad | -0.998555 |
+| x2.cm | 0.500647 |
+| x3.cm | 0.500655 |
+| x2.xp | 0.469536 |
+| x2.xn | 0.469901 |
+| x3.xp | 0.469544 |
+| x3.xn | 0.469909 |
+| x1.in | 0.633685 |
+| x0.xqp.t | 4.530088 |
+| x0.xqn.t | 4.536480 |
 
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|
-| 8.33 MHz | 0.00 | 1 | 1 | 23 | 188.7 | 121.0 | 14 to 15 | met |
-| 10 MHz | 0.00 | 1 | 1 | 19 | 189.0 | 113.2 | 16 to 17 | met |
-| 12.5 MHz | 0.00 | 1 | 1 | 15 | 187.8 | 101.9 | 21 to 22 | met |
-| 20 MHz | 0.00 | 1 | 1 | 0 | 184.4 | 143.2 | 33 to 34 | met |
-| 8.33 MHz | 0.50 | 1 | 1 | 22 | 191.3 | 89.6 | 14 to 15 | met |
-| 10 MHz | 0.50 | 1 | 1 | 19 | 190.5 | 132.6 | 16 to 17 | met |
-| 12.5 MHz | 0.50 | 1 | 1 | 15 | 188.6 | 127.7 | 21 to 22 | met |
-| 20 MHz | 0.50 | 1 | 1 | 9 | 175.4 | 114.6 | 33 to 34 | met |
-| 8.33 MHz | 1.00 | 1 | 1 | 21 | 190.6 | 83.3 | 14 to 15 | met |
-| 10 MHz | 1.00 | 1 | 1 | 18 | 190.9 | 100.0 | 16 to 17 | met |
-| 12.5 MHz | 1.00 | 1 | 1 | 14 | 187.7 | 87.9 | 21 to 22 | met |
-| 20 MHz | 1.00 | 1 | 1 | 9 | 187.4 | 149.2 | 33 to 34 | met |
-| 8.33 MHz | 1.50 | 1 | 1 | 21 | 190.4 | 103.1 | 14 to 15 | met |
-| 10 MHz | 1.50 | 1 | 1 | 17 | 189.2 | 90.4 | 16 to 17 | met |
-| 12.5 MHz | 1.50 | 1 | 1 | 14 | 189.3 | 115.1 | 21 to 22 | met |
-| 20 MHz | 1.50 | 1 | 1 | 8 | 183.6 | 101.4 | 33 to 34 | met |
+| 8.33 MHz | 0.00 | 1 | 1 | 23 | 192.0 | 129.8 | 14 to 15 | met |
+| 10 MHz | 0.00 | 1 | 1 | 19 | 193.6 | 121.2 | 16 to 17 | met |
+| 12.5 MHz | 0.00 | 1 | 1 | 15 | 191.9 | 107.9 | 21 to 22 | met |
+| 20 MHz | 0.00 | 1 | 1 | 0 | 187.7 | 148.1 | 33 to 34 | met |
+| 8.33 MHz | 0.50 | 1 | 1 | 22 | 194.4 | 98.4 | 14 to 15 | met |
+| 10 MHz | 0.50 | 1 | 1 | 18 | 193.7 | 84.6 | 16 to 17 | met |
+| 12.5 MHz | 0.50 | 1 | 1 | 15 | 192.5 | 134.5 | 21 to 22 | met |
+| 20 MHz | 0.50 | 1 | 1 | 9 | 178.4 | 115.0 | 33 to 34 | met |
+| 8.33 MHz | 1.00 | 1 | 1 | 21 | 193.6 | 91.3 | 14 to 15 | met |
+| 10 MHz | 1.00 | 1 | 1 | 18 | 194.2 | 108.5 | 16 to 17 | met |
+| 12.5 MHz | 1.00 | 1 | 1 | 14 | 190.2 | 94.7 | 21 to 22 | met |
+| 20 MHz | 1.00 | 1 | 1 | 9 | 191.0 | 151.2 | 33 to 34 | met |
+| 8.33 MHz | 1.50 | 1 | 1 | 21 | 193.5 | 111.5 | 14 to 15 | met |
+| 10 MHz | 1.50 | 1 | 1 | 17 | 191.4 | 97.9 | 16 to 17 | met |
+| 12.5 MHz | 1.50 | 1 | 1 | 14 | 193.5 | 122.7 | 21 to 22 | met |
+| 20 MHz | 1.50 | 1 | 1 | 8 | 186.4 | 102.4 | 33 to 34 | met |
 
 | beat | worst offset (dphi) | its first rise after sample |
 |---|---|---|
 | 8.33 MHz | 0.50 | 22 |
-| 10 MHz | 0.00 | 19 |
+| 10 MHz | 1.50 | 17 |
 | 12.5 MHz | 1.00 | 14 |
 | 20 MHz | 0.50 | 9 |
 
 ## ss
 
-Run on commit 3d75bfb121fe4365d7220d9590d61018d3c172c0, schematic netlists.
+Run on commit 62dd429d103210332311bd3d67d3241adeede444, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
 | vcobuf | faa3607958c0356b36b7c79a953293a5cfaee4ea1b44c8cd49cb10d8d93d8b5b |
 | refbuf | b3c7c96172d0b522d7a2392aca918c8b3b938ef1a4541ebb9fbe799df9624255 |
-| sspd | f6a5307043b3b04d100ac20afe865e619280d92fa224d76d851fccfea33a049d |
-| lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
+| sspd | 02d5adcd76b76d90eb15916beb01d079b30c75b4d3dde74d57b9859062c2649d |
+| lockdet | 8558d658c445f8f508a035542ed5d81f6b1cf77f63337d776bbfa6ded9dcf72c |
 | coil_pi | 14c9248c6d0c2b5aa054a5c8de5a0cc7d214646addfd38db9c29372bb4d1057f |
-| vco | e5b6e97f6029eb71d60c854b72bce0d93765e52e314f49d4ee7f2cbf36f83e0a |
-| div2q | 3f5f2611f19c15a37d42b1a456432bcf69773100e41495099072365ebe24170f |
+| vco | c0f5fb7dce97e3f329e0b7178fff143b37e45906de03ce7c15e61ede6fb52766 |
+| div2q | 2c8749fe08aef467c36b1ab926c3cae8f57d1c1175166794cbb2677b95b12f67 |
 | spinebuf | 02b1193508abd3ef312fd1faaf32e9db5ec18498b99531ea783af7d81fbbc554 |
-| div2h | 60c03a6821d088820ac52374df740e6ec5dac8d3979b4f799c740f6c8ff5e188 |
-| bgr | 958b910868be2197edd2ad4b7628e50fc85cc6b6ce4745b3a2772b8bc8d8a538 |
-| ldo | 743d534758bff5fa423e269c6a744e76373e76bda01efe9d3cd3c735d8bc0a73 |
-| deck | 5513f051368086d474b2d2b74a4501eee15de6a338f5e5ea7b0915b73504b736 |
-| tank deck | 8598cc016ea5c789f43b634da4680e1a0aa0133f46565b59ef0d620ab8df2443 |
-| constants | 800192c4835d9b938a949f15c01aca0981f1329d47eea67761f4729a8991a028 |
+| div2h | 77ee11fbba722e321e04336552e99871e2967f24d9269564b135e38500cfe85e |
+| bgr | c7c3d7b35fd4cc2e0fa28ba475bac5820fbdb51d237548c38750f7182ccd6fe6 |
+| ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
+| deck | 965c596428f63935e08934d54fa195197115394396a6c259793a8bf6aead2dea |
+| tank deck | d9287f450a6074dd493db561e5b1c83d41db97958054413bd96886f04356774b |
+| constants | 54183ad86faccb778ecd2ced47b941b865233d4064b04a13b1af62c82a984973 |
 | header | fe0f2a45b479879e954a6998d557bf991448f216a311ece376c1a8a47207cfea |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 1.2478 V pp on band 3 at VI 1.1047 V, 6394.144 MHz; its band and preset decks took 73 s of CPU. The lock deck failed: settled_change: held samples still move by 0.001295 V in one period. The chain did not count exactly 16 toggles to FLAG, so no window count can be met.
+The tank in lock (the loop bench's preset deck on bgr and ldo): 1.2117 V pp on band 3 at VI 0.9605 V, 6401.477 MHz; its band and preset decks took 64 s of CPU. In lock (the lock deck): A_s 0.1370 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.84 mV with the phase -0.0155 rad off the banks' zero (14.97 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -6.1 % into sspd's next and 0.4 % into the replica's next.
 
 | figure | value |
 |---|---|
-| tank_vpp_diff | 1.24783 |
+| tank_vpp_diff | 1.21172 |
+| as_v_per_rad | 0.136987 |
+| lock_sample_zero_mv | 14.9678 |
+
+| warm start | value |
+|---|---|
+| lock_phase_rad | -0.545300 |
+| x2.cm | 0.476433 |
+| x3.cm | 0.476451 |
+| x2.xp | 0.430936 |
+| x2.xn | 0.431218 |
+| x3.xp | 0.430955 |
+| x3.xn | 0.431236 |
+| x1.in | 0.604968 |
+| x0.xqp.t | 3.713041 |
+| x0.xqn.t | 3.716579 |
 
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|
-| 8.33 MHz | 0.00 | 1 | 1 | 1 | 135.9 | 72.5 | 14 to 15 | missed |
-| 10 MHz | 0.00 | 1 | 1 | 1 | 140.2 | 108.6 | 16 to 17 | missed |
-| 12.5 MHz | 0.00 | 1 | 1 | 1 | 137.3 | 115.5 | 21 to 22 | missed |
-| 20 MHz | 0.00 | 1 | 1 | 1 | 134.4 | 130.0 | 33 to 34 | missed |
-| 8.33 MHz | 0.50 | 1 | 1 | 0 | 135.5 | 85.0 | 14 to 15 | missed |
-| 10 MHz | 0.50 | 1 | 1 | 0 | 139.4 | 81.3 | 16 to 17 | missed |
-| 12.5 MHz | 0.50 | 1 | 1 | 0 | 139.8 | 85.5 | 21 to 22 | missed |
-| 20 MHz | 0.50 | 1 | 1 | 0 | 138.4 | 97.3 | 33 to 34 | missed |
-| 8.33 MHz | 1.00 | 1 | 0 | 23 | 134.4 | none | 14 to 15 | missed |
-| 10 MHz | 1.00 | 1 | 0 | 19 | 139.0 | none | 16 to 17 | missed |
-| 12.5 MHz | 1.00 | 1 | 1 | 0 | 141.1 | 80.7 | 21 to 22 | missed |
-| 20 MHz | 1.00 | 1 | 1 | 0 | 132.7 | 82.9 | 33 to 34 | missed |
-| 8.33 MHz | 1.50 | 1 | 1 | 23 | 134.0 | 88.8 | 14 to 15 | missed |
-| 10 MHz | 1.50 | 1 | 1 | 19 | 141.6 | 91.8 | 16 to 17 | missed |
-| 12.5 MHz | 1.50 | 1 | 1 | 15 | 142.6 | 96.1 | 21 to 22 | missed |
-| 20 MHz | 1.50 | 1 | 1 | 9 | 138.9 | 109.1 | 33 to 34 | missed |
+| 8.33 MHz | 0.00 | 1 | 1 | 0 | 146.7 | 73.9 | 14 to 15 | met |
+| 10 MHz | 0.00 | 1 | 1 | 1 | 147.6 | 115.2 | 16 to 17 | met |
+| 12.5 MHz | 0.00 | 1 | 1 | 1 | 142.8 | 121.0 | 21 to 22 | met |
+| 20 MHz | 0.00 | 1 | 1 | 1 | 139.6 | 134.0 | 33 to 34 | met |
+| 8.33 MHz | 0.50 | 1 | 0 | 23 | 146.1 | none | 14 to 15 | met |
+| 10 MHz | 0.50 | 1 | 1 | 0 | 146.6 | 87.8 | 16 to 17 | met |
+| 12.5 MHz | 0.50 | 1 | 1 | 0 | 145.8 | 91.3 | 21 to 22 | met |
+| 20 MHz | 0.50 | 1 | 1 | 0 | 141.9 | 101.6 | 33 to 34 | met |
+| 8.33 MHz | 1.00 | 1 | 1 | 23 | 145.6 | 81.4 | 14 to 15 | met |
+| 10 MHz | 1.00 | 1 | 0 | 19 | 146.6 | none | 16 to 17 | met |
+| 12.5 MHz | 1.00 | 1 | 0 | 15 | 146.5 | none | 21 to 22 | met |
+| 20 MHz | 1.00 | 1 | 0 | 9 | 136.6 | none | 33 to 34 | met |
+| 8.33 MHz | 1.50 | 1 | 1 | 23 | 144.6 | 96.3 | 14 to 15 | met |
+| 10 MHz | 1.50 | 1 | 1 | 19 | 148.9 | 98.2 | 16 to 17 | met |
+| 12.5 MHz | 1.50 | 1 | 1 | 15 | 147.6 | 101.1 | 21 to 22 | met |
+| 20 MHz | 1.50 | 1 | 1 | 9 | 143.3 | 110.1 | 33 to 34 | met |
 
 | beat | worst offset (dphi) | its first rise after sample |
 |---|---|---|
-| 8.33 MHz | 0.00 | 1 |
+| 8.33 MHz | 0.00 | 0 |
 | 10 MHz | 1.00 | 19 |
 | 12.5 MHz | 0.00 | 1 |
-| 20 MHz | 1.00 | 0 |
+| 20 MHz | 1.00 | 9 |
 
 ## ff
 
-Run on commit 54abebb16c3e4f52af6c25d996ca14c63d96004e, schematic netlists.
+Run on commit 62dd429d103210332311bd3d67d3241adeede444, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
 | vcobuf | faa3607958c0356b36b7c79a953293a5cfaee4ea1b44c8cd49cb10d8d93d8b5b |
 | refbuf | b3c7c96172d0b522d7a2392aca918c8b3b938ef1a4541ebb9fbe799df9624255 |
-| sspd | f6a5307043b3b04d100ac20afe865e619280d92fa224d76d851fccfea33a049d |
-| lockdet | a8da512d2bf2107f4fd17e3f15ccad246e8ee496aab63f262c4dc56d9db8666a |
+| sspd | 02d5adcd76b76d90eb15916beb01d079b30c75b4d3dde74d57b9859062c2649d |
+| lockdet | 8558d658c445f8f508a035542ed5d81f6b1cf77f63337d776bbfa6ded9dcf72c |
 | coil_pi | 14c9248c6d0c2b5aa054a5c8de5a0cc7d214646addfd38db9c29372bb4d1057f |
-| vco | e5b6e97f6029eb71d60c854b72bce0d93765e52e314f49d4ee7f2cbf36f83e0a |
-| div2q | 3f5f2611f19c15a37d42b1a456432bcf69773100e41495099072365ebe24170f |
+| vco | c0f5fb7dce97e3f329e0b7178fff143b37e45906de03ce7c15e61ede6fb52766 |
+| div2q | 2c8749fe08aef467c36b1ab926c3cae8f57d1c1175166794cbb2677b95b12f67 |
 | spinebuf | 02b1193508abd3ef312fd1faaf32e9db5ec18498b99531ea783af7d81fbbc554 |
-| div2h | 60c03a6821d088820ac52374df740e6ec5dac8d3979b4f799c740f6c8ff5e188 |
-| bgr | 958b910868be2197edd2ad4b7628e50fc85cc6b6ce4745b3a2772b8bc8d8a538 |
-| ldo | 743d534758bff5fa423e269c6a744e76373e76bda01efe9d3cd3c735d8bc0a73 |
-| deck | 0f06eaa5383df672a675d79966b77d2abec740f37bb017487c7bf5aeb6d4549a |
-| tank deck | 2c560a21e89d83eb78c7e0a46c08356a4a32cb0cce01afa888fd13a0c2f793a7 |
-| constants | 800192c4835d9b938a949f15c01aca0981f1329d47eea67761f4729a8991a028 |
+| div2h | 77ee11fbba722e321e04336552e99871e2967f24d9269564b135e38500cfe85e |
+| bgr | c7c3d7b35fd4cc2e0fa28ba475bac5820fbdb51d237548c38750f7182ccd6fe6 |
+| ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
+| deck | dee3ef757ffa310493d85ac7f300f1bcebb33d84f6d1d7c5b6b0a0c19b44032c |
+| tank deck | fdc03dc7ddd87407763955faa47600d40af4405d003b48e354f6424c48a4196a |
+| constants | 54183ad86faccb778ecd2ced47b941b865233d4064b04a13b1af62c82a984973 |
 | header | 55c9c18aba531eb01ae5760c9a32783d504b897aadeb671f943d6048c368f9eb |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 0.9565 V pp on band 3 at VI 1.6234 V, 6402.571 MHz; its band and preset decks took 76 s of CPU. In lock (the lock deck): A_s 0.2244 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 13.66 mV with the phase -0.0000 rad off the banks' zero (13.66 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -9.9 % into sspd's next and 3.5 % into the replica's next. The chain did not count exactly 16 toggles to FLAG, so no window count can be met.
+The tank in lock (the loop bench's preset deck on bgr and ldo): 0.9206 V pp on band 3 at VI 1.5675 V, 6400.545 MHz; its band and preset decks took 65 s of CPU. In lock (the lock deck): A_s 0.2226 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.68 mV with the phase -0.0018 rad off the banks' zero (13.09 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -5.1 % into sspd's next and 8.5 % into the replica's next.
 
 | figure | value |
 |---|---|
-| tank_vpp_diff | 0.956488 |
-| as_v_per_rad | 0.224409 |
-| lock_sample_zero_mv | 13.662 |
+| tank_vpp_diff | 0.920642 |
+| as_v_per_rad | 0.222625 |
+| lock_sample_zero_mv | 13.085 |
 
 | warm start | value |
 |---|---|
-| lock_phase_rad | 3.043103 |
-| x2.cm | 0.526835 |
-| x3.cm | 0.527032 |
-| x2.xp | 0.503996 |
-| x2.xn | 0.504358 |
-| x3.xp | 0.504227 |
-| x3.xn | 0.504586 |
-| x1.in | 0.668061 |
-| x0.xqp.t | 5.338481 |
-| x0.xqn.t | 5.356937 |
+| lock_phase_rad | 3.027708 |
+| x2.cm | 0.525332 |
+| x3.cm | 0.525355 |
+| x2.xp | 0.505003 |
+| x2.xn | 0.505325 |
+| x3.xp | 0.505031 |
+| x3.xn | 0.505352 |
+| x1.in | 0.668003 |
+| x0.xqp.t | 5.383880 |
+| x0.xqn.t | 5.393358 |
 
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|
-| 8.33 MHz | 0.00 | 1 | 1 | 14 | 216.9 | 114.2 | 14 to 15 | missed |
-| 10 MHz | 0.00 | 1 | 1 | 12 | 212.9 | 129.6 | 16 to 17 | missed |
-| 12.5 MHz | 0.00 | 1 | 1 | 9 | 209.8 | 96.8 | 21 to 22 | missed |
-| 20 MHz | 0.00 | 1 | 1 | 6 | 198.5 | 125.1 | 33 to 34 | missed |
-| 8.33 MHz | 0.50 | 1 | 1 | 13 | 215.6 | 100.2 | 14 to 15 | missed |
-| 10 MHz | 0.50 | 1 | 1 | 11 | 210.6 | 112.2 | 16 to 17 | missed |
-| 12.5 MHz | 0.50 | 1 | 1 | 9 | 207.2 | 130.0 | 21 to 22 | missed |
-| 20 MHz | 0.50 | 2 | 2 | 6 | 203.1 | 168.4 | 66 to 68 | missed |
-| 8.33 MHz | 1.00 | 1 | 1 | 13 | 215.7 | 124.4 | 14 to 15 | missed |
-| 10 MHz | 1.00 | 1 | 1 | 11 | 213.9 | 139.7 | 16 to 17 | missed |
-| 12.5 MHz | 1.00 | 2 | 2 | 9 | 208.7 | 160.0 | 42 to 43 | missed |
-| 20 MHz | 1.00 | 1 | 1 | 5 | 194.5 | 134.3 | 33 to 34 | missed |
-| 8.33 MHz | 1.50 | 1 | 1 | 12 | 214.6 | 89.6 | 14 to 15 | missed |
-| 10 MHz | 1.50 | 1 | 1 | 10 | 212.2 | 101.9 | 16 to 17 | missed |
-| 12.5 MHz | 1.50 | 1 | 1 | 8 | 205.2 | 120.2 | 21 to 22 | missed |
-| 20 MHz | 1.50 | 1 | 1 | 5 | 203.2 | 175.2 | 33 to 34 | missed |
+| 8.33 MHz | 0.00 | 1 | 1 | 14 | 220.0 | 123.3 | 14 to 15 | met |
+| 10 MHz | 0.00 | 1 | 1 | 11 | 217.2 | 92.0 | 16 to 17 | met |
+| 12.5 MHz | 0.00 | 1 | 1 | 9 | 216.6 | 104.2 | 21 to 22 | met |
+| 20 MHz | 0.00 | 1 | 1 | 6 | 203.5 | 128.5 | 33 to 34 | met |
+| 8.33 MHz | 0.50 | 1 | 1 | 13 | 219.8 | 109.1 | 14 to 15 | met |
+| 10 MHz | 0.50 | 1 | 1 | 11 | 217.5 | 121.3 | 16 to 17 | met |
+| 12.5 MHz | 0.50 | 1 | 1 | 9 | 214.9 | 138.6 | 21 to 22 | met |
+| 20 MHz | 0.50 | 1 | 1 | 6 | 208.8 | 174.7 | 33 to 34 | met |
+| 8.33 MHz | 1.00 | 1 | 1 | 13 | 218.4 | 133.9 | 14 to 15 | met |
+| 10 MHz | 1.00 | 1 | 1 | 11 | 218.8 | 148.8 | 16 to 17 | met |
+| 12.5 MHz | 1.00 | 1 | 1 | 8 | 215.0 | 93.6 | 21 to 22 | met |
+| 20 MHz | 1.00 | 1 | 1 | 5 | 201.0 | 137.6 | 33 to 34 | met |
+| 8.33 MHz | 1.50 | 1 | 1 | 12 | 219.5 | 99.3 | 14 to 15 | met |
+| 10 MHz | 1.50 | 1 | 1 | 10 | 218.1 | 112.0 | 16 to 17 | met |
+| 12.5 MHz | 1.50 | 1 | 1 | 8 | 213.8 | 130.1 | 21 to 22 | met |
+| 20 MHz | 1.50 | 1 | 1 | 5 | 210.0 | 181.0 | 33 to 34 | met |
 
 | beat | worst offset (dphi) | its first rise after sample |
 |---|---|---|
 | 8.33 MHz | 0.00 | 14 |
-| 10 MHz | 0.50 | 11 |
+| 10 MHz | 0.00 | 11 |
 | 12.5 MHz | 1.50 | 8 |
 | 20 MHz | 1.00 | 5 |
