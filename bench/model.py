@@ -535,7 +535,7 @@ def settle_schedule():
     return kick, kick + SETTLE_HOLDS * lockdet.T_REF
 
 
-def held_step(bank, level, common=pump.COMMON):
+def held_step(bank, level, common):
     """PWL texts of one bank's held sources (plus, minus): the bank takes the step halfway through the tracking
     phase before its first edge from the kicked one on."""
     first = lockdet.REF_EDGE + lockdet.CKS_FALL + (SETTLE_KICK_EDGE + bank) * lockdet.T_REF - lockdet.T_REF / 2
@@ -543,17 +543,17 @@ def held_step(bank, level, common=pump.COMMON):
             for sign in (1, -1)]
 
 
-def settle_deck(corner, varactors, vi):
-    """The pump settling deck, VC and VI starting at vi."""
+def settle_deck(corner, varactors, vi, vreg, common):
+    """The pump settling deck, VC and VI starting at vi, VREG at vreg, the held level common, IB from bgr."""
     kick, stop = settle_schedule()
-    lines = [pump.SUPPLIES.format(vreg=pump.VREG, vdd=corner.vdd, vddh=corner.vddh).strip(),
+    lines = [pump.SUPPLIES.format(vreg=vreg, vdd=corner.vdd, vddh=corner.vddh).strip(),
              lockdet.ref_source(int(stop / lockdet.T_REF) + 2), "RS src ref 50",
              "XR vdd 0 ref ckr cks0 cks1 refbuf",
              "CS0 cks0 0 30f", "CS1 cks1 0 30f", "CR ckr 0 15f",
-             "IBIAS vddh ib 50u", "VEN en 0 %g" % corner.vdd, "VT1 t1 0 0", "VT0 t0 0 %g" % corner.vdd,
-             "VBYP byp 0 %g" % pump.VREG, "VPRE pre 0 0"]
+             pump.BIAS.strip(), "VEN en 0 %g" % corner.vdd, "VT1 t1 0 0", "VT0 t0 0 %g" % corner.vdd,
+             "VBYP byp 0 %g" % vreg, "VPRE pre 0 0"]
     for bank, (plus, minus) in enumerate((("vap", "van"), ("vbp", "vbn"))):
-        for node, wave in zip((plus, minus), held_step(bank, SETTLE_STEP_V)):
+        for node, wave in zip((plus, minus), held_step(bank, SETTLE_STEP_V, common)):
             lines += ["V%s %ss 0 %s" % (node.upper(), node, wave), "R%s %ss %s 1k" % (node.upper(), node, node),
                       "C%s %s 0 10f" % (node.upper(), node)]
     lines += ["XP vreg vdd 0 vap van vbp vbn cks0 cks1 en t1 t0 ip iim ib gmpump",
@@ -1051,9 +1051,8 @@ def loop_fits(corner, band, preset):
     print("varactors at the preset: %.1f fF on VP, %.1f fF on VI" % (varactors["vp"] * 1e15, varactors["vi"] * 1e15),
           file=sys.stderr)
     spent = sim.cpu_seconds()
-    names = ["gmpump", "lpfz", "lpf", "settle"]
-    texts = [pump.gmpump_deck(corner), proportional_deck(corner, varactors), lpf_deck(corner, varactors),
-             settle_deck(corner, varactors, preset["vi"])]
+    names = ["lpfz", "lpf"]
+    texts = [proportional_deck(corner, varactors), lpf_deck(corner, varactors)]
     jobs = [scan_deck(corner, preset["amplitude_v"])] + [(os.path.join(folder, "fit_" + name), text)
                                                          for name, text in zip(names, texts)]
     results = dict(zip(names, sim.run_decks(jobs)[1:]))
@@ -1069,6 +1068,15 @@ def loop_fits(corner, band, preset):
           "30 ns after the step, %.4f V/rad 10 ns after it; %.1f mV kick step, share %.4f carried into the next sample "
           "(%.0f s CPU)" % (zero, lock["zero_offset_rad"], lock["a_s"], lock["early_v_per_rad"], lock["kick_v"] * 1e3,
                             lock["share"], sim.cpu_seconds() - spent), file=sys.stderr)
+
+    # gmpump's DC and settling decks at the preset deck's VREG, about the held level of the zero decks
+    held = pump.held_level([lockdet.held(*lockdet.waves(corner, name), clock, plus, minus, corner.vdd, 0.0, common=True)
+                            for name, _ in ZERO_DECKS for clock, plus, minus in SSPD_BANKS], corner.vdd)
+    print("gmpump decks at VREG %.4f V, held level %.4f V" % (preset["vreg"], held), file=sys.stderr)
+    names, texts = ["gmpump", "settle"], [pump.gmpump_deck(corner, preset["vreg"], held),
+                                          settle_deck(corner, varactors, preset["vi"], preset["vreg"], held)]
+    results.update(zip(names, sim.run_decks([(os.path.join(folder, "fit_" + name), text)
+                                             for name, text in zip(names, texts)])))
 
     values = {"sampler_memory": lock["share"], "sampler_a_s": lock["a_s"]}
     values.update(pump_values(results["gmpump"]))

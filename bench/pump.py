@@ -1,7 +1,9 @@
 """Unit bench of the pump cells: gmpump, lpf, fllpump, vimon, lvlup and pfd, each on transistors at the corner.
 
-gmpump: held samples at 0.6 V common mode through 1 kohm (the T/H switch), CKS0/CKS1 static through 50 ohm,
-bias 50 uA from a source on VDDH, outputs held by sources at 0.5, 1.25 and 2.0 V (the filter's compliance).
+gmpump: held samples through 1 kohm (the T/H switch) at 0.6 V common mode, the bench's test level, CKS0/CKS1 static
+through 50 ohm, IB from bgr's IB4 on transistors as in the top, VREG at the ldo's own output at 17 mA in the same run
+(the ldo bench's DC deck), outputs held by sources at 0.5, 1.25 and 2.0 V (the filter's compliance). The model bench
+runs the same deck at its preset deck's VREG and about the held common mode of its zero decks.
 fllpump: UP, DN and EN_FLL from the PFD-level CMOS driver, output held at 0.5-2.0 V. vimon: VI ramped slowly
 through both thresholds (VREG 2.5 V from a source through 0.5 ohm). lvlup: driven by an sg13_lv inverter from a
 50 ps edge, loaded by two sg13_hv inverters. pfd: R and V from 200 MHz sources with 50 ps edges through sg13_lv
@@ -9,8 +11,9 @@ inverters, V lagging R by 200 ps, UP and DN loaded by the fllpump; a second pfd 
 for the first two R and V edges.
 
 Figures:
-  gp_ua_per_v       G_P at TRIM 01, output at 1.25 V (uA/V)
-  gi_ua_per_v       G_I at TRIM 01, output at 1.25 V (uA/V)
+  gp_ua_per_v       G_P at TRIM 01, output at 1.25 V, held inputs at 0.6 V (uA/V)
+  gi_ua_per_v       G_I at TRIM 01, the same levels (uA/V)
+  gmpump_vreg_v     VREG of the gmpump deck, the ldo's output at 17 mA (V)
   trim_low, trim_high  G at TRIM 00 and 11 over G at TRIM 01, both outputs (worst of the pair)
   offset_mv         largest input-referred offset over banks, outputs and output voltages (mV)
   bank_offset_mv    largest difference of the two banks' offsets, the source of the 100 MHz tone (mV)
@@ -53,6 +56,7 @@ import math
 import os
 import sys
 
+import ldo
 import measure
 import sim
 import vco
@@ -83,12 +87,45 @@ VDDS vdd 0 {vdd}
 VDDH vddh 0 {vddh}
 """
 
+# GMPUMP BIAS AS IN THE TOP
+# bgr's other outputs go into 18 kohm, about the 0.9 V at which the diodes of their users hold them.
+BIAS = """
+XBGR vddh 0 vdd vbg ib0 ib1 ib2 ib3 ib ib5 ib6 ib7 bgr
+RIB0 ib0 0 18k
+RIB1 ib1 0 18k
+RIB2 ib2 0 18k
+RIB3 ib3 0 18k
+RIB5 ib5 0 18k
+RIB6 ib6 0 18k
+RIB7 ib7 0 18k
+"""
+# The held common mode is read on the last samples of each bank, where the zero decks read A_s.
+HELD_SAMPLES = 2
 
-def gmpump_deck(corner):
-    """DC sweeps of each bank, each output voltage and each trim code; off-state currents."""
-    body = SUPPLIES.format(vreg=VREG, vdd=corner.vdd, vddh=corner.vddh) + """
-IBIAS vddh ib 50u
-VAP sap 0 {cm}
+
+def held_level(banks, ceiling, last=HELD_SAMPLES):
+    """The held common mode (V): the mean of the last `last` (edge, level) samples of every list in banks, one list a
+    bank of one deck. Fails on an empty list of banks, a bank with fewer samples, a level that is not finite, or a
+    mean outside 0 to ceiling."""
+    if not banks:
+        raise sim.SimulationError("held level: no banks")
+    levels = []
+    for samples in banks:
+        if len(samples) < last:
+            raise sim.SimulationError("held level: a bank has %d samples, need %d" % (len(samples), last))
+        levels += [level for _, level in sorted(samples)[-last:]]
+    if not all(math.isfinite(level) for level in levels):
+        raise sim.SimulationError("held level: a sample is not finite")
+    mean = sum(levels) / len(levels)
+    if not 0 < mean < ceiling:
+        raise sim.SimulationError("held level: %.4g V outside 0 to %g V" % (mean, ceiling))
+    return mean
+
+
+def gmpump_deck(corner, vreg, common):
+    """DC sweeps of each bank about the held level common, each output voltage and each trim code; off-state
+    currents. VREG at vreg, IB from bgr."""
+    body = SUPPLIES.format(vreg=vreg, vdd=corner.vdd, vddh=corner.vddh) + BIAS + """VAP sap 0 {cm}
 VAN san 0 {cm}
 VBP sbp 0 {cm}
 VBN sbn 0 {cm}
@@ -106,16 +143,21 @@ VT0 t0 0 {vdd}
 VIP ip 0 1.25
 VII ii 0 1.25
 X1 vreg vdd 0 vap van vbp vbn cks0 cks1 en t1 t0 ip ii ib gmpump
-""".format(cm=COMMON, vdd=corner.vdd)
+""".format(cm=common, vdd=corner.vdd)
     lines = []
+    # Every result is printed after the last analysis. bgr's operating point needs gmin stepping at some corners, and
+    # its notes on stderr can land inside a line of the buffered stdout printed before them.
+    printing = []
 
     def sweep(tag, source):
-        lines.append("dc %s %g %g %g" % (source, COMMON - STEP, COMMON + STEP, STEP))
+        lines.append("dc %s %g %g %g" % (source, common - STEP, common + STEP, STEP))
+        lines.append("set plot_%s = $curplot" % tag)
+        printing.append("setplot $plot_%s" % tag)
         for port in ("ip", "ii"):
             # current out of the pump into the held node is the current into the source's + terminal
             lines.append("let %s_%s_g = (i(v%s)[2] - i(v%s)[0]) / %g" % (tag, port, port, port, 2 * STEP))
             lines.append("let %s_%s_z = i(v%s)[1]" % (tag, port, port))
-            lines.append("print %s_%s_g %s_%s_z" % (tag, port, tag, port))
+            printing.append("print %s_%s_g %s_%s_z" % (tag, port, tag, port))
 
     for index, vout in enumerate(OUTPUTS):
         lines.append("alter vip dc=%g" % vout)
@@ -137,14 +179,16 @@ X1 vreg vdd 0 vap van vbp vbn cks0 cks1 en t1 t0 ip ii ib gmpump
     lines.append("alter vt1 dc=0")
     lines.append("alter vt0 dc=%g" % corner.vdd)
     lines.append("alter ven dc=0")
-    lines.append("dc vip %g %g 0.25 vap %g %g %g" % (OUTPUTS[0], OUTPUTS[-1], COMMON - STEP, COMMON + STEP, STEP))
+    lines.append("dc vip %g %g 0.25 vap %g %g %g" % (OUTPUTS[0], OUTPUTS[-1], common - STEP, common + STEP, STEP))
+    lines.append("set plot_off = $curplot")
     lines.append("let off_ip = vecmax(abs(i(vip)))")
     lines.append("let off_ii = vecmax(abs(i(vii)))")
-    lines.append("print off_ip off_ii")
+    printing += ["setplot $plot_off", "print off_ip off_ii"]
     lines.append("dc vii %g %g 0.25" % (OUTPUTS[0], OUTPUTS[-1]))
+    lines.append("set plot_off2 = $curplot")
     lines.append("let off_ii2 = vecmax(abs(i(vii)))")
-    lines.append("print off_ii2")
-    return sim.deck_text(corner, "gmpump gain, offset, trim and off-state", body, control="\n".join(lines))
+    printing += ["setplot $plot_off2", "print off_ii2"]
+    return sim.deck_text(corner, "gmpump gain, offset, trim and off-state", body, control="\n".join(lines + printing))
 
 
 def lvlup_deck(corner):
@@ -595,10 +639,21 @@ def turnon_figures(found):
     sim.report("turnon_ramp_khz_per_us", found["k_i_hz_per_v"] * found["vi_slope_v_per_s"] / 1e9)
 
 
+def regulated_vreg(corner):
+    """VREG of the ldo on transistors at the ldo bench's 17 mA load, from its DC deck at this corner."""
+    results = sim.run_deck(os.path.join(corner.folder, "ldo"), ldo.dc_deck(corner))
+    vreg = sim.need(results, "vreg_1", "in the ldo deck")
+    if not 0.9 * VREG < vreg < 1.1 * VREG:
+        raise sim.SimulationError("ldo deck: VREG %g V at 17 mA" % vreg)
+    return vreg
+
+
 def bench():
     corner = sim.Corner()
     enable_late = "pwl(0 0 %g 0 %g %g)" % (PFD_ENABLE_S, PFD_ENABLE_S + 50e-12, corner.vdd)
-    decks = [("gmpump", gmpump_deck(corner)), ("fllpump", fllpump_deck(corner)), ("vimon", vimon_deck(corner)),
+    vreg = regulated_vreg(corner)
+    sim.report("gmpump_vreg_v", vreg)
+    decks = [("gmpump", gmpump_deck(corner, vreg, COMMON)), ("fllpump", fllpump_deck(corner)), ("vimon", vimon_deck(corner)),
              ("lvlup", lvlup_deck(corner)), ("pfd", pfd_deck(corner, 200e-12, corner.vdd)), ("lpf", lpf_deck(corner)),
              ("pfdsmall", pfd_deck(corner, 20e-12, enable_late))]
     jobs = [(os.path.join(corner.folder, name), text) for name, text in decks]

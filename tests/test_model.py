@@ -1112,12 +1112,14 @@ def test_settle_values_vp_faster_than_its_filter_fails(tmp_path):
 
 
 def test_settle_deck_steps_each_bank_while_it_tracks():
-    text = model.settle_deck(RunCorner(), {"vp": 55e-15, "vi": 243e-15}, 1.32)
+    text = model.settle_deck(RunCorner(), {"vp": 55e-15, "vi": 243e-15}, 1.32, 2.517, 0.524)
     kick, _ = model.settle_schedule()
     a_step = kick - lockdet.T_REF / 2
-    assert "VVAP vaps 0 PWL(0 0.6 %.6g 0.6 %.6g 0.625)" % (a_step, a_step + 0.1e-9) in text
-    assert "VVBN vbns 0 PWL(0 0.6 %.6g 0.6 %.6g 0.575)" % (a_step + lockdet.T_REF, a_step + lockdet.T_REF + 0.1e-9) \
-        in text
+    assert "VVAP vaps 0 PWL(0 0.524 %.6g 0.524 %.6g 0.549)" % (a_step, a_step + 0.1e-9) in text
+    assert "VVBN vbns 0 PWL(0 0.524 %.6g 0.524 %.6g 0.499)" % (a_step + lockdet.T_REF,
+                                                             a_step + lockdet.T_REF + 0.1e-9) in text
+    assert "VREGS vreg_s 0 2.517" in text and "VBYP byp 0 2.517" in text
+    assert "XBGR vddh 0 vdd vbg ib0 ib1 ib2 ib3 ib ib5 ib6 ib7 bgr" in text and "IBIAS" not in text
     assert "VMI iim ii 0" in text and "XF vreg 0 ip ii vp vi vc byp pre lpf" in text
     assert "CVP vp vreg 5.5e-14" in text
     assert "v(xr.q)=0 " in text and "v(xr.qb)=1.2" in text

@@ -217,3 +217,87 @@ def test_lock_step_towards_the_target():
         pump.lock_step(1.25, 6.2e9, 160e6)
     with pytest.raises(sim.SimulationError):
         pump.lock_step(1.25, 6.5e9, 160e6)
+
+
+# GMPUMP AT THE TOP'S BIAS
+def bank_samples(early, late, count=6):
+    """(edge, level) pairs one reference period apart: early levels, then two late ones."""
+    levels = [early] * (count - 2) + [late, late]
+    return [(k * 5e-9, level) for k, level in enumerate(levels)]
+
+
+def test_held_level_takes_the_last_samples_of_every_bank():
+    banks = [bank_samples(0.50, 0.54), bank_samples(0.51, 0.56), bank_samples(0.49, 0.52), bank_samples(0.52, 0.58)]
+    assert pump.held_level(banks, 1.2) == pytest.approx(0.55, abs=1e-12)
+    shuffled = [list(reversed(samples)) for samples in banks]
+    assert pump.held_level(shuffled, 1.2) == pytest.approx(0.55, abs=1e-12)
+    assert pump.held_level(banks, 1.2, last=6) == pytest.approx((4 * 2.02 + 2 * 2.20) / 24, abs=1e-12)
+
+
+def test_held_level_short_garbled_or_out_of_range_fails():
+    with pytest.raises(sim.SimulationError):
+        pump.held_level([], 1.2)
+    with pytest.raises(sim.SimulationError):
+        pump.held_level([bank_samples(0.5, 0.55), [(0.0, 0.55)]], 1.2)
+    garbled = bank_samples(0.5, 0.55)
+    garbled[-1] = (garbled[-1][0], math.nan)
+    with pytest.raises(sim.SimulationError):
+        pump.held_level([bank_samples(0.5, 0.55), garbled], 1.2)
+    with pytest.raises(sim.SimulationError):
+        pump.held_level([bank_samples(0.5, 1.3)], 1.2)
+    with pytest.raises(sim.SimulationError):
+        pump.held_level([bank_samples(0.5, -0.1)], 1.2)
+
+
+class Corner:
+    name = "nokit"
+    vdd = 1.2
+    vddh = 3.3
+    header = "header.spice"
+    netlist = "cells.spice"
+    folder = "run"
+
+
+def test_gmpump_deck_biased_from_bgr_at_the_given_levels():
+    text = pump.gmpump_deck(Corner(), 2.517, 0.524)
+    lines = text.splitlines()
+    assert "IBIAS" not in text
+    assert "XBGR vddh 0 vdd vbg ib0 ib1 ib2 ib3 ib ib5 ib6 ib7 bgr" in lines
+    assert "X1 vreg vdd 0 vap van vbp vbn cks0 cks1 en t1 t0 ip ii ib gmpump" in lines
+    assert "VREGS vreg_s 0 2.517" in lines
+    for source in ("VAP sap 0 0.524", "VAN san 0 0.524", "VBP sbp 0 0.524", "VBN sbn 0 0.524"):
+        assert source in lines
+    assert "dc vap 0.474 0.574 0.05" in lines and "dc vbp 0.474 0.574 0.05" in lines
+    assert "dc vip 0.5 2 0.25 vap 0.474 0.574 0.05" in lines
+    assert "0.6" not in " ".join(line for line in lines if line.startswith(("VA", "VB", "dc")))
+
+
+def test_regulated_vreg_reads_the_17_ma_point(monkeypatch):
+    monkeypatch.setattr(sim, "run_deck", lambda folder, text: {"vreg_0": 2.530, "vreg_1": 2.518, "vreg_2": 2.511})
+    assert pump.regulated_vreg(Corner()) == pytest.approx(2.518)
+
+
+@pytest.mark.parametrize("results", [{"vreg_0": 2.53}, {"vreg_1": math.nan}, {"vreg_1": 1.25}, {"vreg_1": 3.3}])
+def test_regulated_vreg_missing_or_off_fails(monkeypatch, results):
+    monkeypatch.setattr(sim, "run_deck", lambda folder, text: results)
+    with pytest.raises(sim.SimulationError):
+        pump.regulated_vreg(Corner())
+
+
+def test_gmpump_deck_prints_after_its_last_analysis_from_each_plot():
+    lines = pump.gmpump_deck(Corner(), 2.517, 0.524).splitlines()
+    analyses = [k for k, line in enumerate(lines) if line.startswith("dc ")]
+    prints = [k for k, line in enumerate(lines) if line.startswith("print ")]
+    assert len(analyses) == 12 and len(prints) == 2 * 10 + 2
+    assert min(prints) > max(analyses)
+    recorded = [lines[k + 1].split()[1] for k in analyses]
+    assert len(set(recorded)) == 12 and all(lines[k + 1].endswith(" = $curplot") for k in analyses)
+    current = None
+    for line in lines[max(analyses):]:
+        if line.startswith("setplot $"):
+            current = line.split("$")[1]
+            assert current in recorded
+        elif line.startswith("print "):
+            name = line.split()[1]
+            expected = {"off_ip": "plot_off", "off_ii2": "plot_off2"}.get(name, "plot_" + name.split("_")[0])
+            assert current == expected
