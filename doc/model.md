@@ -96,8 +96,9 @@ operating point of the earlier:
 | the P and I varactors' capacitance | the vco alone at the preset's VREG, VP and VI, AC sources on VP and VI at 1 MHz | own, on vco's circuit |
 | lockdet_a_s, lockdet_v_os, and the falling zero for the zero decks | one scan of the carrier's phase, π/10 an edge over 4.3 rad, at the preset deck's swing; sspd's and the replica's held nodes and CMP | own, on lockdet's circuit |
 | sampler_a_s, sampler_memory | the zero decks: a pair at the scan's falling zero, each kicking one bank A sample and then stepping the phase, one forward and one back | own, on lockdet's circuit with gmpump on the held nodes |
-| pump_tau_p, pump_tau_i | the settling deck: gmpump into lpf with the measured varactors, a held-sample step | own |
-| pump_g_p_T, pump_g_i_T, fll_i_up, fll_i_dn, vimon_lo, vimon_hi | DC sweeps | pump |
+| pump_tau_p, pump_tau_i | the settling deck: gmpump into lpf with the measured varactors, a held-sample step about the zero decks' held level | own |
+| pump_g_p_T, pump_g_i_T | DC sweeps about the zero decks' held level | pump, at that level |
+| fll_i_up, fll_i_dn, vimon_lo, vimon_hi | DC sweeps | pump |
 | pfd_t_reset | the PFD transient, stopped after the second REF edge | pump, shortened |
 | lpf_r_p, lpf_c_p | impedance at IP with the measured P varactor on VP | pump, with that load |
 | lpf_c_i, lpf_c_2, lpf_r_z, lpf_v_b, lpf_r_pre | AC sources on VC and VI at 100 kHz with the measured varactors on VP and VI, DC with PRE on and off | own |
@@ -224,7 +225,12 @@ own tracking phase. The mean delay of a step response, the integral of 1 − res
 time constants along it and sets the phase the path loses near the crossover. pump_tau_i is the mean delay of the I
 output's current, read on a 0 V probe in series with II, and pump_tau_p is VP's mean delay less R_P C_P. The
 settled value and the tail beyond the deck's seven holds come from the means of the last three holds. The settled
-currents give G_P and G_I within 0.1 % of the DC deck's.
+currents give G_P and G_I within 0.5 % of the DC deck's.
+
+Both gmpump decks see the pump's bias as the top gives it. IB is bgr's IB4 on transistors, from the corner's VDDH,
+with bgr's other outputs into 18 kohm. VREG is the preset deck's, and the held inputs sit at the held common mode of
+the zero decks, the mean of each bank's last two samples in both decks. gmpump's lv input pair is not flat over the
+held level, so a fit at a set level would miss the loss of G_P where the sampler holds lower (failure note 186).
 
 ### Loop model
 
@@ -282,48 +288,48 @@ estimate from the model and not the ripple bench's figure.
 
 ## Results
 
-The model bench at pump trim 01, `signoff sim` at typ, ss and ff on commit afe0944 (schematic block decks), figures
+The model bench at pump trim 01, `signoff sim` at typ, ss and ff on commit fa78b90 (schematic block decks), figures
 from the model. Other designers' benches shared the machine, so the CPU times move by some 15 % from run to run.
 
 | figure | typ | ss | ff | limit |
 |---|---|---|---|---|
-| bw_mhz (nearest a limit) | 6.36 | 3.48 | 8.31 | 3 to 8 |
-| bw_lo_mhz, bw_hi_mhz | 5.76, 6.36 | 3.48, 3.89 | 7.72, 8.31 | 3.3 and 7.2 (own rows) |
-| pm_deg (least) | 71.0 | 73.5 | 69.5 | >= 50, and 55 (own row) |
-| fc_mhz, fz_mhz (band 3 at its preset) | 4.56, 0.724 | 2.95, 0.477 | 5.76, 0.937 | |
-| A_s (V/rad), G_P R_P, K_P (MHz/V) | 0.1894, 0.600, 39.28 | 0.1306, 0.587, 37.70 | 0.2281, 0.606, 40.78 | |
+| bw_mhz (nearest a limit) | 5.63 | 3.13 | 7.13 | 3 to 8 |
+| bw_lo_mhz, bw_hi_mhz | 5.05, 5.63 | 3.13, 3.53 | 6.57, 7.13 | 3.3 and 7.2 (own rows) |
+| pm_deg (least) | 70.8 | 73.2 | 69.2 | >= 50, and 55 (own row) |
+| fc_mhz, fz_mhz (band 3 at its preset) | 4.07, 0.724 | 2.69, 0.477 | 5.00, 0.937 | |
+| A_s (V/rad), G_P R_P, K_P (MHz/V) | 0.1955, 0.517, 39.28 | 0.1414, 0.492, 37.70 | 0.2316, 0.515, 40.78 | |
 | K_I (MHz/V, band 3 at its preset) | 164.6 | 128.0 | 178.2 | |
-| A_s G_P R_P K_P (MHz/rad) | 4.466 | 2.893 | 5.634 | |
-| memory_share | −0.100 | −0.100 | −0.092 | |
-| pump_tau_p_ns, pump_tau_i_ns | 1.59, 1.38 | 1.97, 1.72 | 1.31, 1.09 | |
-| gain_scale_lo, gain_scale_hi | 0.606, 1.117 | 0.953, 1.6 (the grid's end) | 0.5 (the grid's end), 0.879 | |
+| A_s G_P R_P K_P (MHz/rad) | 3.968 | 2.624 | 4.865 | |
+| memory_share | −0.058 | −0.060 | −0.047 | |
+| pump_tau_p_ns, pump_tau_i_ns | 1.58, 1.37 | 1.82, 1.55 | 1.38, 1.16 | |
+| gain_scale_lo, gain_scale_hi | 0.680, 1.249 | 1.049, 1.6 (the grid's end) | 0.521, 1.008 | |
 | sij_est_pp_ps (estimate) | 0.21 | 0.25 | 0.10 | 2 at ss, for the ripple bench |
 | assert_failures | 0 | 0 | 0 | 0 |
-| lock_time_us | 17.3 | 18.5 | 16.4 | <= 20 (stretch 10) |
-| step_settle_us | 0.40 | 0.62 | 0.31 | |
-| CPU (s), cpu_s.txt | 396 | 421 | 422 | 300 |
+| lock_time_us | 17.3 | 18.3 | 16.2 | <= 20 (stretch 10) |
+| step_settle_us | 0.43 | 0.65 | 0.34 | |
+| CPU (s), cpu_s.txt | 457 | 490 | 542 | 300 |
 
-The phase margin rows are met at every corner, and so is bw_margin_lo, now that A_s is the slope at the lock zero.
-The bandwidth row is missed at ff, where band 3 at its preset reads 8.31 MHz, and bw_margin_hi is missed there at
-every point (7.72 to 8.31 MHz). No single factor on the pump's gains serves every corner, since ss needs ×0.953 or
-more and ff ×0.879 or less (failure note 171). Each operating point, K_I in MHz/V, bandwidth in MHz and phase margin
-in degrees, from the same runs:
+The bandwidth, phase margin, bw_margin_hi and pm_margin rows are met at every corner. bw_margin_lo is missed at ss,
+where band 4 at the top of vimon's window reads 3.13 MHz, and a factor of 1.049 on the pump's gains would be needed
+there while ff allows 1.008 at most. On dd3e018, with the gmpump decks at 50 uA, 2.5 V and a 0.6 V held level, the
+same points read 5.13 to 5.71, 3.29 to 3.69 and 6.74 to 7.31 MHz (failure note 186). Each operating point, K_I in
+MHz/V, bandwidth in MHz and phase margin in degrees, from the fa78b90 runs:
 
 | corner | point | K_I | bw | pm | f_z (MHz) |
 |---|---|---|---|---|---|
-| typ | band 3 at its preset VI | 164.6 | 6.36 | 71.0 | 0.724 |
-| typ | band 3, VI 0.63 to 0.73 V | 117.2 | 6.11 | 73.6 | 0.515 |
-| typ | band 3, VI 1.77 to 1.87 V | 52.7 | 5.76 | 77.2 | 0.232 |
-| ss | band 3 at its preset VI | 128.0 | 3.89 | 73.5 | 0.477 |
-| ss | band 3, VI 0.63 to 0.73 V | 120.6 | 3.86 | 74.0 | 0.449 |
-| ss | band 3, VI 1.77 to 1.87 V | 38.5 | 3.51 | 79.9 | 0.143 |
-| ss | band 4, VI 0.63 to 0.73 V | 114.8 | 3.84 | 74.4 | 0.427 |
-| ss | band 4, VI 1.77 to 1.87 V | 33.3 | 3.48 | 80.3 | 0.124 |
-| ff | band 3 at its preset VI | 178.2 | 8.31 | 69.5 | 0.937 |
-| ff | band 2, VI 0.63 to 0.73 V | 92.3 | 7.75 | 74.0 | 0.485 |
-| ff | band 2, VI 1.77 to 1.87 V | 100.2 | 7.80 | 73.5 | 0.527 |
-| ff | band 3, VI 0.63 to 0.73 V | 87.4 | 7.72 | 74.2 | 0.459 |
-| ff | band 3, VI 1.77 to 1.87 V | 94.2 | 7.76 | 73.9 | 0.495 |
+| typ | band 3 at its preset VI | 164.6 | 5.63 | 70.8 | 0.724 |
+| typ | band 3, VI 0.63 to 0.73 V | 117.2 | 5.39 | 73.7 | 0.515 |
+| typ | band 3, VI 1.77 to 1.87 V | 52.7 | 5.05 | 77.7 | 0.232 |
+| ss | band 3 at its preset VI | 128.0 | 3.53 | 73.2 | 0.477 |
+| ss | band 3, VI 0.63 to 0.73 V | 120.6 | 3.50 | 73.8 | 0.449 |
+| ss | band 3, VI 1.77 to 1.87 V | 38.4 | 3.15 | 80.2 | 0.143 |
+| ss | band 4, VI 0.63 to 0.73 V | 114.8 | 3.48 | 74.2 | 0.427 |
+| ss | band 4, VI 1.77 to 1.87 V | 33.3 | 3.13 | 80.7 | 0.124 |
+| ff | band 3 at its preset VI | 178.2 | 7.13 | 69.2 | 0.937 |
+| ff | band 2, VI 0.63 to 0.73 V | 92.3 | 6.60 | 74.2 | 0.485 |
+| ff | band 2, VI 1.77 to 1.87 V | 100.2 | 6.65 | 73.8 | 0.527 |
+| ff | band 3, VI 0.63 to 0.73 V | 87.4 | 6.57 | 74.5 | 0.459 |
+| ff | band 3, VI 1.77 to 1.87 V | 94.2 | 6.61 | 74.1 | 0.495 |
 
 The same bench on f43f63d, with A_s from the scan's sine fit and m from one kicked deck at the rising zero, read as
 follows (`signoff sim`, the same netlists):
