@@ -45,9 +45,10 @@ Preset: VC and VI start (.ic) at the VI that gives 6.4 GHz on the override band 
 decks find the crossing and K_I, K_P with the tank's real loads, but from an ideal 2.5 V supply through 0.5 ohm and
 50 uA bias sources. In the top, bgr and ldo feed the tank, and at ss their 61.7 uA and some 2.517 V left it 5.8 MHz
 slow (failure note 90). One more deck, the band decks' circuit on bgr and ldo at the crossing (VP at VREG/2), gives
-the frequency there, and K_I moves VI by the difference. Each run's deck first runs for 20 ps as its own operating
-point, which the run then takes as its .nodeset: the whole deck's operating point converges only narrowly, so an
-operating-point deck that fails is run again with VI 1 mV either side, and the bench says so. The settling run's VI
+the frequency there, and K_I moves VI by the difference. Each run's deck first runs for 20 ps as an operating-point
+deck, which gives the tank's common mode and VREG there; the whole deck's operating point converges only narrowly, so
+an operating-point deck that fails is run again with VI 1 mV either side, and a run whose own operating point fails is
+made again with the operating-point deck's as its .nodeset, and the bench says so. The settling run's VI
 moves by its operating point's VREG less the preset deck's, since the stand-in tunes against VREG. The ten-cycle run's
 tank starts from an initial condition across it (no kick source): TP - TN held through the operating point at the
 voltage that, with the current it drives through the coil, rings at the preset deck's amplitude, about the tank's own
@@ -749,8 +750,10 @@ def operating_points(makers, vi):
         return list(pool.map(one, makers))
 
 
-# A run whose transient operating point fails is made again: without the nodeset, then 1 and 2 mV of VI either side.
-RUN_RETRIES = ((0.0, True), (0.0, False), (1e-3, False), (-1e-3, False), (2e-3, False), (-2e-3, False))
+# Each run finds its own operating point first. With the operating-point deck's as a .nodeset the ten-cycle run's took
+# 77 s at ss against 26 s without, since the tank's .ic moves the point away from the deck's (failure note 180). A run
+# whose transient operating point fails is made again with the nodeset, then with 1 and 2 mV of VI either side.
+RUN_RETRIES = ((0.0, False), (0.0, True), (1e-3, False), (-1e-3, False), (2e-3, False), (-2e-3, False))
 OP_FAILURE = ("transient op failed", "initial timepoint")
 
 
@@ -768,7 +771,7 @@ def start_runs(makers):
                     raise
                 print("%s: no operating point, made again with VI %+.1f mV%s" % (
                     os.path.basename(folder), RUN_RETRIES[number + 1][0] * 1e3,
-                    "" if RUN_RETRIES[number + 1][1] else " and no nodeset"), file=sys.stderr)
+                    " and the operating-point deck's nodeset" if RUN_RETRIES[number + 1][1] else ""), file=sys.stderr)
     with ThreadPoolExecutor(max_workers=2) as pool:
         return list(pool.map(one, makers))
 

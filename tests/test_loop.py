@@ -365,6 +365,46 @@ def test_operating_point_failed_without_a_log(tmp_path):
         loop.operating_point_failed(str(tmp_path))
 
 
+def fake_runs(tmp_path, monkeypatch, failing):
+    """loop.start_runs on one maker whose deck text says whether it holds the nodeset; decks named in failing stop
+    at their operating point. The texts tried, in order."""
+    tried = []
+
+    def run_deck(folder, text):
+        tried.append(text)
+        if text in failing:
+            (tmp_path / "ngspice.log").write_text("Timestep too small; initial timepoint: trouble\n")
+            raise sim.SimulationError("no operating point")
+        (tmp_path / "ngspice.log").write_text("done\n")
+
+    monkeypatch.setattr(loop.sim, "run_deck", run_deck)
+    make = lambda offset, held: (str(tmp_path), "%+.0f mV %s" % (offset * 1e3, "held" if held else "own"), 1e-9)
+    return loop.start_runs([make]), tried
+
+
+def test_runs_find_their_own_operating_point_before_the_nodeset(tmp_path, monkeypatch):
+    found, tried = fake_runs(tmp_path, monkeypatch, ())
+    assert found == [(0.0, str(tmp_path), 1e-9)] and tried == ["+0 mV own"]
+    found, tried = fake_runs(tmp_path, monkeypatch, ("+0 mV own",))
+    assert found == [(0.0, str(tmp_path), 1e-9)] and tried == ["+0 mV own", "+0 mV held"]
+    found, tried = fake_runs(tmp_path, monkeypatch, ("+0 mV own", "+0 mV held"))
+    assert found == [(1e-3, str(tmp_path), 1e-9)] and tried[-1] == "+1 mV own"
+
+
+def test_runs_that_fail_after_the_operating_point_are_not_made_again(tmp_path, monkeypatch):
+    tried = []
+
+    def run_deck(folder, text):
+        tried.append(text)
+        (tmp_path / "ngspice.log").write_text("Timestep too small; time = 2.5e-07\n")
+        raise sim.SimulationError("stopped")
+
+    monkeypatch.setattr(loop.sim, "run_deck", run_deck)
+    with pytest.raises(sim.SimulationError):
+        loop.start_runs([lambda offset, held: (str(tmp_path), "deck", 1e-9)])
+    assert tried == ["deck"]
+
+
 def test_preset_of_takes_v_b_and_vreg_at_the_operating_point():
     waves = {"ctimes": [0.0, 1e-9, 2e-9], "vp": [1.261, 1.25, 1.24], "vi": [1.32, 1.321, 1.322],
              "vreg": [2.5222, 2.51, 2.50], "btimes": [0.0, 2e-9], "vb": [1.2611, 1.2550]}
