@@ -309,7 +309,7 @@ def fit_params(corner, band, preset, oscillator):
     fitting = copy.copy(corner)
     fitting.folder = os.path.join(corner.folder, "match_fit")
     os.makedirs(fitting.folder, exist_ok=True)
-    values = model.loop_fits(fitting, band, preset)
+    values = model.loop_fits(fitting, band, preset, replica=False)
     values.update({key: finite((oscillator or {}).get(key), key) for key in ("osc_k_p", "osc_k_i")})
     print("match fit at %s: %.0f s CPU; %s" % (corner.name, sim.cpu_seconds() - spent, ", ".join(
         "%s %.6g" % (key, values[key]) for key in sorted(values))), file=sys.stderr)

@@ -325,14 +325,18 @@ SCAN_FIT_FROM = 2
 # Twelve steps a carrier cycle in place of sixteen cost 0.7 of the time and moved the replica's A_s and V_OS by under
 # 0.1 % at ss.
 SCAN_MAX_STEP = lockdet.T_VCO / 12
+# The loop bench takes only sspd's falling zero from the scan, to place its zero decks, and no V_OS, so its scan stops
+# after twelve cycles. At ss the zero fitted from them lay 0.023 rad from the whole scan's, where the zero decks find
+# their own zero 0.06 rad from the scan's (failure note 182).
+ZERO_SCAN_CYCLES = 12
 
 
-def scan_deck(corner, swing):
+def scan_deck(corner, swing, cycles=SCAN_CYCLES):
     """The phase scan with the carrier at swing (V pp differential), the tank's swing in the preset deck."""
     if not 0 < swing < 2 * vco.VREG:
         raise sim.SimulationError("scan: tank swing %g V pp" % swing)
-    stop = lockdet.REF_EDGE + SCAN_CYCLES * lockdet.T_REF
-    body = lockdet.body(corner, SCAN_PHASE, lockdet.ramp(SCAN_RATE), SCAN_CYCLES + 1, swing=swing)
+    stop = lockdet.REF_EDGE + cycles * lockdet.T_REF
+    body = lockdet.body(corner, SCAN_PHASE, lockdet.ramp(SCAN_RATE), cycles + 1, swing=swing)
     return lockdet.deck(corner, "scan", body, stop, max_step=SCAN_MAX_STEP)
 
 
@@ -1040,10 +1044,11 @@ def run_scenarios(folder, params):
     return figures
 
 
-def loop_fits(corner, band, preset):
+def loop_fits(corner, band, preset, replica=True):
     """The loop's own fits at the preset deck's operating point on band: the varactors on VP and VI, gmpump's gains,
     R_P and C_P, the filter's capacitors, the samplers' A_s at the preset deck's swing, the sampler's memory at the
-    banks' zero and the pump's settling over a hold."""
+    banks' zero and the pump's settling over a hold; with replica, the lock detector's A_s and V_OS from the whole
+    scan, else a scan only as long as the zero needs."""
     folder = corner.folder
     order = vco.settings_order(corner)
     varactors = varactor_values(vco.run_oscillator((os.path.join(folder, "fit_varactor"),
@@ -1054,8 +1059,8 @@ def loop_fits(corner, band, preset):
     names = ["gmpump", "lpfz", "lpf", "settle"]
     texts = [pump.gmpump_deck(corner), proportional_deck(corner, varactors), lpf_deck(corner, varactors),
              settle_deck(corner, varactors, preset["vi"])]
-    jobs = [scan_deck(corner, preset["amplitude_v"])] + [(os.path.join(folder, "fit_" + name), text)
-                                                         for name, text in zip(names, texts)]
+    scan = scan_deck(corner, preset["amplitude_v"], SCAN_CYCLES if replica else ZERO_SCAN_CYCLES)
+    jobs = [scan] + [(os.path.join(folder, "fit_" + name), text) for name, text in zip(names, texts)]
     results = dict(zip(names, sim.run_decks(jobs)[1:]))
     print("loop decks and scan: %.0f s CPU" % (sim.cpu_seconds() - spent), file=sys.stderr)
 
@@ -1074,7 +1079,8 @@ def loop_fits(corner, band, preset):
     values.update(pump_values(results["gmpump"]))
     values.update(proportional_values(results["lpfz"]))
     values.update(lpf_values(results["lpf"]))
-    values.update(sampler_values(corner))
+    if replica:
+        values.update(sampler_values(corner))
     settled, check = settle_values(os.path.join(folder, "fit_settle"), corner.vdd, values)
     values.update(settled)
     print("settling deck: VP's mean delay %.3f ns, R_P C_P %.3f ns, so tau_P %.3f ns; tau_I %.3f ns; settled G_P "
