@@ -38,6 +38,10 @@ RELEASE_EDGES = 4              # the hold clears on the second edge after REF_LO
 SOURCE_OHMS = 100
 OUTPUT_LOAD = "5f"
 SOURCE_EDGE = 50e-12
+# REF's 3.17 GHz tone at 6.3 points a cycle, where lockdet's loss decks take eight. At ss the three decks took 9 % fewer
+# iterations than at 40 ps, and every CKS0 edge while REF was stopped, REF_LOST and each resume came within 25 ps of
+# theirs (failure note 181).
+STEP = 50e-12
 
 GATED = ("EN_SS", "EN_FLL", "PFD_EN", "CNT_EN", "LOCK")
 STATE_BITS = ("RG_RDATA7", "RG_RDATA6", "RG_RDATA5", "RG_RDATA4")
@@ -186,7 +190,7 @@ def body(corner, case):
 
 
 def job(corner, case):
-    control = "\n".join(["tran 1p %.12g 0 %.12g" % (stop_time(case), lockdet.LOSS_STEP), "rusage all",
+    control = "\n".join(["tran 1p %.12g 0 %.12g" % (stop_time(case), STEP), "rusage all",
                          "wrdata %s.txt %s" % (case["name"], " ".join("v(%s)" % node for node in SAVED))])
     text = sim.deck_text(corner, "refloss bench: " + case["name"], body(corner, case), includes=[DECK],
                          control=control)
