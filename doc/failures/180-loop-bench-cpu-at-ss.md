@@ -46,5 +46,5 @@ ten_vp_ratio 0.7802 against 0.7798, power_mw 42.39 mW in both, and model_err_pct
 **Still open.** The two runs are 80 % of the bench and both are bound by their step. The settling run on the ss deck
 at a 25 ps step took 82857 iterations against 92676 and moved settle_bw_mhz by -0.6 %, but at 30 ps it took 76895
 and moved it by -7.5 % (3.32 against 3.59 MHz, the sampled gain falling), so 20 ps stays. The zero decks at
-T_vco/10 took 7 to 16 % fewer iterations and moved A_s by +0.5 %, at T_vco/8 by +1.5 %, so T_vco/12 stays. A run
+T_vco/10 took 7 to 14 % fewer iterations and moved A_s by +0.5 %, at T_vco/8 by +1.5 %, so T_vco/12 stays. A run
 length, a step or a netlist change that moves a figure is needed to reach some 1500 s, and none was made here.
