@@ -28,11 +28,12 @@ scan can't stop earlier. The zero decks measure sspd's banks only.
 | lockdet replaced by an sspd with 5 fF on each held node, as the vco bench loads SP/SN, ss | about half | +2.8 % | +0.6 % |
 | the same with lockdet's comparator enables and decision-flop clock gates on CKS0/CKS1 (the gates bench/refloss.sp hangs on them), ss | 54 % less | -0.38 % | +0.35 % |
 | the same, typ | 52 % less | -0.49 % | +0.32 % |
+| the same, ff | no operating point | | |
 
 The sspd copy needs the transient operating point on 0.25 ns steps (on 1 ns steps it stopped with "timestep too
-small"), which costs some 4100 iterations in place of 1390. The last two rows would take about 100 s off the model
-bench and as much off the loop bench at each corner, but they were not taken: A_s sits at the edge of its
-tolerance, ff was not tried, and both benches would then need their runs at every corner again.
+small" at ss), which costs some 4100 iterations in place of 1390, and at ff even those ran vcobuf's self-heating to
+NaN. The last rows would take about 100 s off the model bench and as much off the loop bench at ss and typ, but
+they were not taken: A_s sits at the edge of its tolerance and ff finds no operating point.
 
-**Shown by.** The decks above, run by hand from the ss and typ zero decks of the loop bench's fits (failure note 182),
-each pair read with the model bench's own zero_values.
+**Shown by.** The decks above, run by hand from the ss, typ and ff zero decks of the loop bench's fits (failure
+note 182), each pair read with the model bench's own zero_values.
