@@ -58,11 +58,11 @@ Figures of the ten-cycle run: ten_count and ten_cycles (tank cycles over the ten
 crossings and the sampled phase at both ends: 320 in a right count), ten_count_err (largest miss of 32 in any one
 cycle), ten_correction_sign (+1 when VP's fitted slope against the phase error and K_P have opposite signs, so that
 the pump pulls the tank back towards the lock point), ten_vp_slope_mv_per_deg (that slope), ten_vp_ratio (that slope
-over A_s G_P R_P, with A_s the run's own held-sample fit and G_P, R_P from the model bench's gmpump and lpf decks at
-this corner), ten_vi_ratio (VI's change less VREG's from the first edge to the last, over G_I A_s T sum(e) /
+over A_s G_P R_P, with A_s the run's own held-sample fit over the same edges, ten_path_gain_v_per_rad, and G_P, R_P
+from the model bench's gmpump and lpf decks at this corner), ten_vi_ratio (VI's change less VREG's from the first edge to the last, over G_I A_s T sum(e) /
 (C_I + C2) summed over every edge but the last, C_I and C2 from the model bench's lpf deck: with BYP on they share
 VI), ten_preset_deg and ten_final_deg (first and last error from the fitted lock point), ten_gain_v_per_rad (the
-samplers' fitted gain), ten_max_error_deg (largest error over the run), ten_vi_step_mv (VI over the ten cycles),
+samplers' fitted gain over every edge, which sets the lock point), ten_max_error_deg (largest error over the run), ten_vi_step_mv (VI over the ten cycles),
 ten_cycle_slips, ten_flag_end, ten_ok (right count in every cycle, right sign, ten_vp_ratio within 25 % of 1 and
 ten_vi_ratio within a factor of two of it, no slip, every error within 90 degrees of the lock point, where the samplers' slope turns, FLAG low at the end and the
 warm-start state held throughout); power_mw (VDDH and VDD over the last five reference cycles, in lock with the
@@ -160,7 +160,7 @@ PRESET_DEG = 45.0
 TEN_PRESET_DEG = 40.0
 # REF delay for the run's preset (first rising edge of REF), from the last run of that deck at that corner; the
 # ten-cycle run's moved by 20 degrees from the delays that gave 20 degrees there.
-TEN_REF_DELAY = {"typ": 1.3085e-9, "ss": 1.3175e-9, "ff": 1.2516e-9}
+TEN_REF_DELAY = {"typ": 1.3085e-9, "ss": 1.3217e-9, "ff": 1.2516e-9}
 SETTLE_REF_DELAY = {"typ": 1.2321e-9, "ss": 1.2430e-9, "ff": 1.3313e-9}
 
 # TANK START
@@ -419,6 +419,16 @@ def correction(phases, samples, pump=None, least_span=TEN_LEAST_SPAN_DEG):
     return found
 
 
+def path_gain(errors, samples, first=PATH_SETTLE_EDGES):
+    """The samplers' gain (V/deg) over the edges that gain_check judges, from edge first to the last but one: the
+    first samples after the operating point sit off the line that the later ones follow (failure note 178)."""
+    count = len(errors) - 1
+    if len(samples) != len(errors) or count - first < 4:
+        raise sim.SimulationError("path_gain: %d errors and %d samples from edge %d" % (len(errors), len(samples),
+                                                                                          first))
+    return line_fit(errors[first:count], samples[first:count])[0]
+
+
 def gain_check(errors, gain_v_per_deg, pump_output, integral, fitted, first=PATH_SETTLE_EDGES, period=T_REF):
     """The P and I paths against the pump and filter decks, from the errors (deg) at the edges, the samplers' fitted
     gain (V/deg), VP at the end of each hold (every edge but the last) and VI less VREG at each edge, all from edge
@@ -459,8 +469,9 @@ def model_ratios(symbols, start, count, fitted, settling=True):
     at_edges = linear_loop.trajectory(symbols, start, count)
     late = linear_loop.trajectory(symbols, start, count, read_delay=PUMP_READ)
     phases = [row["error_deg"] for row in at_edges]
-    found = correction(phases, [row["held_v"] for row in at_edges])
-    gains = gain_check(found["errors"], found["gain_v_per_deg"], [row["vp_v"] for row in late[:-1]],
+    held = [row["held_v"] for row in at_edges]
+    found = correction(phases, held)
+    gains = gain_check(found["errors"], path_gain(found["errors"], held), [row["vp_v"] for row in late[:-1]],
                        [row["vi_v"] for row in at_edges], fitted)
     return gains["vp_ratio"], gains["vi_ratio"]
 
@@ -820,7 +831,8 @@ def report_ten(corner, folder, delay, band, preset_vi, fitted):
     errors = found["errors"]
     integral = [value_at(waves["ctimes"], waves["vi"], t) - value_at(waves["ctimes"], waves["vreg"], t)
                 for t in moments]
-    gains = gain_check(errors, found["gain_v_per_deg"], pump_output, integral, fitted)
+    judged_gain = path_gain(errors, samples)
+    gains = gain_check(errors, judged_gain, pump_output, integral, fitted)
     slips = measure.cycle_slips(errors)
     sign = 1 if gains["vp_slope"] * band["kp_hz_per_v"] < 0 else -1
     count_err = max(abs(round(c) - 32) for c in cycles)
@@ -843,9 +855,11 @@ def report_ten(corner, folder, delay, band, preset_vi, fitted):
               moments[0] * 1e9, found["lock_point"], delay * 1e12, errors[0],
               ref_delay_for(delay, errors[0], TEN_PRESET_DEG) * 1e12, TEN_PRESET_DEG), file=sys.stderr)
     print("ten-cycle run: VP slope %.4f mV/deg against A_s G_P R_P %.4f mV/deg (ratio %.3f); VI step %.3f mV "
-          "against G_I A_s T sum(e) / (C_I + C2) %.3f mV (ratio %.3f); warm state held %s"
+          "against G_I A_s T sum(e) / (C_I + C2) %.3f mV (ratio %.3f); A_s %.4f V/rad over the same edges (%.4f "
+          "over all); warm state held %s"
           % (gains["vp_slope"] * 1e3, gains["vp_expected"] * 1e3, gains["vp_ratio"], gains["vi_step"] * 1e3,
-             gains["vi_expected"] * 1e3, gains["vi_ratio"], waves["warm_state"]), file=sys.stderr)
+             gains["vi_expected"] * 1e3, gains["vi_ratio"], judged_gain * 180 / math.pi,
+             found["gain_v_per_deg"] * 180 / math.pi, waves["warm_state"]), file=sys.stderr)
     figures = {
         "ten_ok": int(good),
         "ten_count": round(sum(cycles)),
@@ -859,6 +873,7 @@ def report_ten(corner, folder, delay, band, preset_vi, fitted):
         "ten_final_deg": errors[-1],
         "ten_max_error_deg": max(abs(e) for e in errors),
         "ten_gain_v_per_rad": found["gain_v_per_deg"] * 180 / math.pi,
+        "ten_path_gain_v_per_rad": judged_gain * 180 / math.pi,
         "ten_vi_step_mv": gains["vi_step"] * 1e3,
         "ten_cycle_slips": slips,
         "ten_flag_end": int(flag_end),

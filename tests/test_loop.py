@@ -443,3 +443,22 @@ def test_tank_common_mode_takes_half_the_tail_through_one_winding():
     assert loop.tank_common_mode(2.5, 3.2e-3) == pytest.approx(2.5 - 1.6e-3 * 1.52, abs=1e-9)
     assert loop.tank_common_mode(2.5, 0.0) == 2.5
     assert loop.tank_common_mode(2.45, 6.4e-3) < loop.tank_common_mode(2.45, 3.2e-3)
+
+
+def test_path_gain_leaves_out_the_first_samples():
+    errors = [30.0, 26.0, 22.0, 18.0, 15.0, 12.0, 9.5, 7.0, 5.0, 3.5, 2.0]
+    samples = [0.0025 * e for e in errors]
+    assert loop.path_gain(errors, samples) == pytest.approx(0.0025)
+    # the first three samples 40 % large, as after the operating point, and the last not yet acted on
+    kicked = [1.4 * v for v in samples[:3]] + samples[3:-1] + [0.0]
+    assert loop.path_gain(errors, kicked) == pytest.approx(0.0025)
+    assert loop.line_fit(errors, kicked)[0] > 1.1 * 0.0025
+    assert loop.path_gain(errors, samples, first=0) == pytest.approx(0.0025)
+
+
+def test_path_gain_fails_on_garbled_input():
+    errors = [30.0, 26.0, 22.0, 18.0, 15.0, 12.0, 9.5, 7.0, 5.0, 3.5, 2.0]
+    with pytest.raises(sim.SimulationError):
+        loop.path_gain(errors, errors[:-1])
+    with pytest.raises(sim.SimulationError):
+        loop.path_gain(errors[:7], errors[:7])
