@@ -26,10 +26,9 @@ The plan
      - fllpump drives VI, C_I sits on VC behind R_Z, C2 on VI, BYP_H shorts R_Z in SS mode.
      - fllacq bench at typ (pfd, fllpump, lpf on transistors, oscillator and divide-by-32 a stand-in fitted in the
        same run); the model's cold start and relock at every corner.
-     - settles in 3.55 us within 1 MHz from both sides at typ (fllacq, run 1 us past the limit). The model's cold start
-       and relock pass at typ, ss and ff (model bench on afe0944, model), the cold start locking in 17.3 / 18.5 / 16.4
-       us. The fllacq record predates this round's vco, sspd, div2q and div2h, so its sweep must be rerun (S1 of the
-       loop's margins).
+     - settles within 1 MHz of 6.4 GHz in 3.10 us from below and 2.80 us from above at typ (fllacq sweep on 62dd429,
+       CI's fllacq bench on the slower side in the clean-clone CI on 54939bb). The model's cold start and relock pass
+       at typ, ss and ff, the cold start locking in 17.3 / 18.3 / 16.2 us (model bench, same CI, model).
    * - R2
      - A bank count of 50 MHz left a third of band placements unable to reach 6.4 GHz, and the sequencer looped.
      - high
@@ -78,12 +77,10 @@ The plan
      - high
      - replica of both banks on the same clocks, one offset comparator, a saturating flag.
      - lockdet bench at typ, ss and ff (lockdet_quiet, lockdet_beat10, lockdet_beat20).
-     - met on 86daf0b: no CMP toggle and no FLAG in lock at typ, ss and ff, with the samples resolved on a fixed step
-       (failure note 72), and FLAG at every phase of 10, 12.5 and 20 MHz beats and none at 8.33 MHz. With lockdet's
-       decision latched once a sample (LD1), CI's deck run by hand at typ, ss and ff on the record's worst cases gives
-       no toggle and no FLAG in lock (in-lock sample 13.4 / 12.7 / 11.5 mV), and 14-15, 16-17, 21-22 and 33-34 toggles
-       a window at 8.33, 10, 12.5 and 20 MHz at every corner (failure note 156). The sweep record has not been rerun on
-       that netlist (S1 of the loop's margins).
+     - met: in the clean-clone CI on 54939bb no CMP toggle and no FLAG in lock at typ, ss and ff (in-lock sample 13.2
+       / 14.0 / 9.9 mV), FLAG at every phase of 10, 12.5 and 20 MHz beats (16, 21 and 33 toggles a window at every
+       corner) and none at 8.33 MHz (at most 15 toggles), on the lockdet sweep rerun on 62dd429 with the decision
+       latched once a sample (LD1).
    * - R8
      - The helper loaded one phase of div2q, and the load changed at power-down.
      - medium
@@ -205,12 +202,12 @@ The first loop
      - medium
      - size them for the values meant.
      - sampler bench: the share of one sample carried into the next.
-     - fixed: R1 and R2 are 6.08 um, R3 21.52 um and R4 15.34 um of rhigh (20, 70 and 50 kohm at typ on the kit model)
-       in sspd and in the replica (b8c4504). The lockdet bench's lock deck, run by hand on them at typ / ss / ff,
-       carries -6.0 / -6.0 / -5.2 % of a kicked sample into the other bank's next (-10.6 / -10.4 / -10.2 % before) and
-       +4.0 / +3.7 / +3.8 % into its own bank's next, with A_s 0.1919 / 0.1252 / 0.2504 V/rad (failure note 155). The
-       share into a bank's own next sample did not fall, so R1's restore does not set it. The model bench's figures of
-       afe0944 predate the change, and no loop bench run on it is recorded.
+     - fixed: R1 and R2 are 6.08 um, R3 21.52 um and R4 15.34 um of rhigh (20, 70 and 50 kohm at typ on the kit
+       model) in sspd and in the replica (b8c4504). The lockdet bench's lock deck, run by hand on them at typ / ss /
+       ff, carries -6.0 / -6.0 / -5.2 % of a kicked sample into the other bank's next (-10.6 / -10.4 / -10.2 %
+       before), with A_s 0.1919 / 0.1252 / 0.2504 V/rad (failure note 155). The model bench's zero decks on them read
+       a memory share of -0.058 / -0.060 / -0.047 and A_s 0.1955 / 0.1414 / 0.2316 V/rad (clean-clone CI on 54939bb,
+       model).
    * - L5
      - CKS0 leaves the IP as CLK_CFG with no buffer.
      - medium
@@ -424,11 +421,10 @@ The loop at every corner
        loop at 2.79 MHz, so lpf's R_P and C_I + C2 were scaled by 1.15 together (failure note 117).
      - model bench at typ, ss and ff, bandwidth and phase margin printed for each band at both ends of vimon's
        window.
-     - fixed: bw 5.61 / 3.22 / 7.11 MHz and pm 73.2 / 73.4 / 70.9 degrees, the worst of every point (model bench,
-       719e92a). A_s now comes from the zero decks at the falling zero on which the loop locks, with gmpump on the held
-       nodes, in place of the scan's sine fit: 0.1894 / 0.1306 / 0.2281 V/rad against 0.1727 / 0.1207 / 0.2017 V/rad
-       (model bench on afe0944 and f43f63d, failure note 170). With it the bandwidth row is missed at ff (B1 of the
-       loop's margins).
+     - fixed: A_s comes from the zero decks at the falling zero on which the loop locks, with gmpump on the held
+       nodes (failure note 170), and gmpump's decks are biased from bgr's IB4 at the top's VREG and held about the
+       sampler's held level (failure note 186). The worst of every point is 5.63 / 3.13 / 7.13 MHz and 70.8 / 73.2 /
+       69.2 degrees at typ / ss / ff (model bench, clean-clone CI on 54939bb, model).
    * - T3
      - Nothing compared model and transistors: the ten-cycle runs' VP slope was -24, +66 and -38 % off the model's
        A_s G_P R_P at typ, ss and ff. The pump trim reset to 00, where the model put ss at 2.41 MHz.
@@ -439,13 +435,9 @@ The loop at every corner
        the runs was read 1 ns after each edge, inside the filter's pole, and with T1's kick in the run (failure
        notes 123 and 125).
      - loop bench: model_err_pct at typ (row model_match) and the same comparison printed at ss and ff.
-     - met at typ on 719e92a: model_err_pct 5.5 % against the ten-cycle run, 4.8 and 7.8 % at ss and ff, 3.2 / 12.9 /
-       4.3 % against the settling runs (loop bench). The model's kick of T1 is not modelled, since the turn-on is now
-       under half a degree. The comparison now takes VREG and V_B from the run's own operating point (M8 of the loop's
-       margins). At ss on f43f63d (loop bench, signoff sim) it reads 16.4 % against the ten-cycle run and 6.0 % against
-       the settling run, and 13.8 and 5.8 % when rerun on the same runs with A_s at the lock zero. Most of the
-       ten-cycle difference is its final offset, which the samplers' drift after the operating point explains in part
-       (failure note 172), and the I path (failure note 166). Typ and ff have not been run with this version.
+     - met: model_err_pct 3.0 / 2.7 / 2.0 % against the ten-cycle runs and 5.2 / 7.6 / 3.4 % against the settling
+       runs at typ / ss / ff, final offsets -1.2 / +1.3 / -1.0 degrees (loop bench, clean-clone CI on 54939bb,
+       schematic and model). The model's kick of T1 is not modelled, since the turn-on is under half a degree.
    * - T4
      - The ten-cycle run passed with a pump at a third of its gain and with the integral path reversed.
      - medium
@@ -599,14 +591,12 @@ The amended plan
        recorded sweep and the fllacq bench the slower side of its own (`make lockdet-sweep`, `make fllacq-sweep`,
        checked by netlist and deck checksums).
      - make test prints each bench's CPU time and the sum; one clean-clone CI held to two cores.
-     - in part: the clean-clone CI held to two cores on 31e885c passed in 76 minutes, the benches 139.3 CPU minutes and
-       the faults check 368 s more, with another CI run on the machine's other cores for its first 35 minutes; the loop
-       bench is 1567 to 1757 s a corner. After three recorded attempts each (failure notes 102, 128, 129 and 105, 130,
-       131), lockdet (346 to 432 s a corner, from the recorded lock state) is still over its 5 minutes, and fllacq (the
-       recorded slower side) took 269 s there and 384 s in the six-core run (pending ci-cpu-time). Since then the model
-       bench has taken 396 / 421 / 422 s at typ / ss / ff on afe0944 (signoff sim on a shared machine), and lockdet's
-       decision flops cost some 28 % more CPU a Newton iteration (failure note 156). No CI has run on these changes (P1
-       of the plan amended for the margins).
+     - in part: the clean-clone CI held to two cores on 31e885c passed in 76 minutes with the benches at 139.3 CPU
+       minutes. In the clean-clone CI on 54939bb, on eight cores, the benches took 255.9 CPU minutes and the run 62
+       minutes; a two-core run of it was stopped after 31 minutes. Over their caps: the loop bench (2639 / 2334 /
+       2560 s at typ / ss / ff against 1800), lockdet (894 / 857 / 870 s), the model bench (549 / 570 / 611 s) and
+       fllacq (433 s at typ) against 300 s; see P1 of the plan amended for the margins and the pending item
+       ci-cpu-time.
    * - A5
      - The lock-time budget left out the lock window, leaving 1.8 us to the 20 us row.
      - medium
@@ -614,10 +604,9 @@ The amended plan
        a search wait 0.1 us; the first waits 2 us, since PRE is slower on transistors than the plan assumed
        (failure note 141).
      - model bench's cold start at every corner.
-     - met: 13.9 / 16.6 / 15.1 us at typ / ss / ff against 20 us (model bench, clean-clone CI on 31e885c). With PG at
-       90 % of VREG (failure note 154) the model's BIAS step starts some 1.1 to 1.4 us later, and the cold start locks
-       in 17.3 / 18.5 / 16.4 us (model bench on afe0944, model). The stretch row's 10 us is missed, and LT1 of the
-       loop's margins gives placements that take longer.
+     - met: 17.3 / 18.3 / 16.2 us at typ / ss / ff against 20 us (model bench, clean-clone CI on 54939bb, model),
+       some 1.1 to 1.4 us later than before because PG now waits for VREG (failure note 154). The stretch row's 10 us
+       is missed, and LT1 of the loop's margins gives placements that take longer.
 
 The loop's margins
 ------------------
@@ -645,9 +634,8 @@ review of the plan.
        PRE; at most 17 us everywhere.
      - model bench: lock_time at the worst placement at every corner, the placement printed; logic bench: every case's
        lock time.
-     - open: it belongs to the calibration's work, and the logic and lpf are unchanged since 86daf0b. With PG at 90 %
-       of VREG (failure note 154) the cold start at design values locks in 17.3 / 18.5 / 16.4 us (model bench on
-       afe0944, model).
+     - open: it belongs to the calibration's work. The cold start at design values locks in 17.3 / 18.3 / 16.2 us
+       (model bench, clean-clone CI on 54939bb, model).
    * - B1
      - The bandwidth kept 7 % margin at ss and 11 % at ff in a model without the sampler's memory and the pump's
        settling over a hold, and with them the review's linear loop put ff about 3 % from 8 MHz. A_s spans 0.12 to 0.21
@@ -658,16 +646,17 @@ review of the plan.
        transistor loop's own gains identified from each settling run, with the bandwidth they give.
      - model bench at three corners (bw_margin_lo, bw_margin_hi, pm_margin); loop bench: settle_bw at three corners; a
        failure note on the VP and VI ratios.
-     - open, the loop gain over the corners still being retuned. Built: the zero decks for A_s and the memory at the
-       falling zero on which the loop locks, the settling deck, gmpump's 1/1 um mirrors, the sampled loop and the rows
-       bw_margin_lo, bw_margin_hi, pm_margin and settle_bw (failure notes 164 to 166, 170). The model bench on afe0944
-       (model) gives bw_lo_mhz to bw_hi_mhz of 5.76 to 6.36, 3.48 to 3.89 and 7.72 to 8.31 MHz at typ / ss / ff and a
-       least phase margin of 71.0 / 73.5 / 69.5 degrees, so bw_margin_hi and the bandwidth row are missed at ff. A_s
-       G_P R_P K_P is 4.466 / 2.893 / 5.634 MHz/rad, ×0.65 and ×1.26 of typ, and no factor on both pump gains serves
-       every corner (×0.953 or more at ss, ×0.879 or less at ff; failure note 171). afe0944 predates bgr's CML bias,
-       sspd's re-bias resistors and lockdet's flops. settle_bw reads 3.73 MHz at ss on f43f63d (loop bench, signoff
-       sim), and 3.74 MHz with G_P ×1.042 and G_I ×0.293 of the fits when the factor fit is rerun on the same runs with
-       A_s at the lock zero. Typ and ff have not been run with this version.
+     - in part: the bandwidth row and phase margin are met at every band point and corner, 5.05 to 5.63 / 3.13 to
+       3.53 / 6.57 to 7.13 MHz and at least 70.8 / 73.2 / 69.2 degrees at typ / ss / ff (model bench, clean-clone CI
+       on 54939bb, model), after gmpump's R_D was lengthened to 24 kohm (failure note 174) and its decks were biased
+       as in the top (failure note 186). bw_margin_hi and pm_margin are met, bw_margin_lo is missed at ss (3.13 MHz)
+       and stays pending after three recorded attempts: a uniform pump gain (174), a stronger sampler switch that
+       drops the held level below the pump's range (175), and an hv pump pair whose decks lose their operating point
+       (176). A_s is 0.1955 / 0.1414 / 0.2316 V/rad and the loop gain A_s G_P R_P K_P 3.97 / 2.62 / 4.87 MHz/rad, so
+       the ff to ss ratio is 1.85. The settling runs' identification gives settle_bw 4.94 / 3.16 / 6.63 MHz with the
+       P path at 0.96 / 1.00 / 0.95 of the model's and the I path at 0.32 / 0.16 / 0.65 of it (loop bench, same run);
+       the I path's shortfall in the loop is not run down (failure note 166), and the ten-cycle VP and VI ratios are
+       explained in failure notes 166 and 178.
    * - M8
      - The model settled 5.9 degrees off the whole deck at typ, because the comparison's plant took V_B from an lpf fit
        at a typed VREG of 2.5 V where the run's VB is some 11 mV higher. Most of that run's 8.2 % was this offset.
@@ -675,12 +664,11 @@ review of the plan.
      - the plant in the comparison takes VREG and V_B from the run's own operating point, as it takes the preset; the
        final offset printed.
      - loop bench: model_err_pct at three corners and on the whole deck, with the final offset.
-     - in part: every loop deck writes lpf's VB, and the final offset is printed beside model_err_pct for each run
-       (ca243b2, failure note 167). At ss on f43f63d (loop bench, signoff sim) the ten-cycle run reads 16.4 % and +6.69
-       degrees and the settling run 6.0 % and -3.88 degrees; the comparison rerun on the same runs with A_s at the lock
-       zero reads 13.8 % and +5.61 degrees, and 5.8 % and -3.46 degrees. What is left comes in part from the samplers'
-       drift after the run's operating point (failure note 172) and in part from the I path (failure note 166). Typ, ff
-       and the whole deck have not been rerun.
+     - fixed: every loop deck writes lpf's VB, the comparison takes VREG and V_B from the run's own operating point
+       and prints the final offset (ca243b2, failure note 167), and gmpump's decks take VREG from the ldo or the
+       preset deck (failure note 186). The ten-cycle runs read model_err_pct 3.0 / 2.7 / 2.0 % with final offsets
+       -1.2 / +1.3 / -1.0 degrees at typ / ss / ff (loop bench, clean-clone CI on 54939bb). The whole deck has not
+       been rerun.
    * - S1
      - The lockdet and fllacq records' sums left out the corner header, the kit's model files, ngspice and the sweeps'
        own constants, so a changed temperature, model section or sweep constant still passed. CI's lockdet bench scaled
@@ -689,13 +677,10 @@ review of the plan.
      - sums over the header's text, the model files, the simulator and the constants; CI compares its own A_s and
        in-lock sample with the record's within 2 % and scales the count deck by its own A_s.
      - unit tests: a changed header, model file, netlist and sweep constant each fail the check.
-     - in part: the sums are built with their unit tests (ff7a9d9, 238d5fe, 943d74c), and CI compares A_s and the
-       replica's in-lock sample at the banks' zero within 2 % (failure note 160). At ss CI read that sample 3.4 % above
-       the lock deck's in hand runs of 943d74c's deck code, because its warm start is still settling, so CI's lockdet
-       bench fails at ss until the warm start settles within the quiet stretch or the stretch is longer. Neither is
-       built. The lockdet record sums vco, bgr, ldo, sspd, lockdet, div2q and div2h, the fllacq record vco, sspd, div2q
-       and div2h, and each of these has changed since its record was written, so both sweeps must be rerun before CI's
-       lockdet and fllacq benches can pass.
+     - fixed: the sums are built with their unit tests (ff7a9d9, 238d5fe, 943d74c), and CI compares A_s and the
+       replica's in-lock sample at the banks' zero within 2 % (failure note 160). Both sweeps were rerun on 62dd429
+       at every corner they record; in the clean-clone CI on 54939bb the lockdet bench read A_s -0.08 / -0.51 / -0.19
+       % and the in-lock sample +0.12 / +1.49 / -0.57 % from the record at typ / ss / ff.
    * - S2
      - The lockdet bench drove vcobuf at a tank swing typed per corner, and the vco was not in its sums, so the
        oscillator's change (C2) would leave the record stale while CI read it as current.
@@ -714,8 +699,8 @@ review of the plan.
      - every figure names the run that made it; the datasheet is generated from sign-off's values, so none is copied by
        hand.
      - make datasheet.
-     - open: it belongs to the datasheet, which is not built (``make datasheet`` exits non-zero and names its pending
-       item).
+     - in part: every figure of the README's results and loop tables is from the one clean-clone CI on 54939bb. The
+       datasheet is not built (``make datasheet`` exits non-zero and names its pending item).
    * - H5
      - A cold start can end in CAL_FAIL where 6.4 GHz lies just inside a band's reach. With straight bands placed so
        that 6.4 GHz sits about 0.1 V inside vimon's window, FLL's VI, which carries the helper pump's I R_Z offset,
@@ -772,12 +757,10 @@ review of the plan.
      - the decision latched once a sample, so that a sample gives one edge at most.
      - lockdet bench: the 12.5 MHz case counts 21 at every corner; the sweep rerun.
      - fixed in lockdet (df3903c, failure notes 156 and 157): flop A latches bank A's decision as CKS1 falls, flop B
-       bank B's as CKS0 falls, and CMP is their XOR, so it moves once a sample at most, as the next sample is taken.
-       CI's deck on the record's worst cases, run by hand on the new netlist, counts 21 to 22 toggles a window on the
-       12.5 MHz beat at typ, ss and ff (42 to 44 at ff before), and the sweep's four decks run by hand give one rise of
-       the chain clock a period at every offset and corner. The count deck now runs at a 100 ps step and the loss decks
-       take their operating point on 0.25 ns steps (failure notes 158 and 159). The model reads CMP a sample later
-       (c4b308a, 8fab5f4). ``make lockdet-sweep`` has not been rerun on the netlist (S1).
+       bank B's as CKS0 falls, and CMP is their XOR, so it moves once a sample at most. The lockdet sweep was rerun
+       at every corner on 62dd429, and CI's lockdet bench counts 21 toggles a window on the 12.5 MHz beat, 16 at 10
+       MHz and 33 at 20 MHz at typ, ss and ff (clean-clone CI on 54939bb; 42 at ff before). The model reads CMP a
+       sample later (c4b308a, 8fab5f4).
 
 Also found: the register map says that LDO goes to WARM with warm and override set, while the logic needs warm
 alone. The register map still says so.
@@ -804,11 +787,16 @@ The plan amended for the margins
        div2q clocked from a source at the tank's level and impedance; the ripple bench linearised in CI, its transients
        a recorded make target.
      - make test prints each bench's CPU time and their sum; one clean-clone CI held to two cores.
-     - open, the benches' CPU time still being worked. The model bench took 396 / 421 / 422 s at typ / ss / ff on
-       afe0944 (signoff sim on a shared machine), over its 5 minutes, the zero decks adding some 50 to 90 s a corner.
-       lockdet's decision flops cost some 28 % more CPU a Newton iteration, its count deck's 100 ps step some 15 % more
-       iterations and its loss decks' operating point some 1,700 iterations more (failure notes 156, 158, 159). No CI
-       has run on the merged design.
+     - open: in the clean-clone CI on 54939bb, on eight cores, the benches took 255.9 CPU minutes and the whole run
+       62 minutes. The loop bench took 2639 / 2334 / 2560 s at typ / ss / ff against its 1800 s, lockdet 894 / 857 /
+       870 s, the model bench 549 / 570 / 611 s and fllacq 433 s against 300 s. A two-core run of the same commit
+       (cores 6 and 7, while the other run was held to cores 0 to 5) was stopped after 31 minutes: the benches it finished
+       took the same CPU time as in the other run (vco 198 / 232 / 228 s, model 529 / 542 / 558 s), so a two-core CI
+       would run past its 120 minutes. Cut so far: the runs find their own operating point before a nodeset (failure
+       note 180), the loop bench's scan stops at the zero (182), refloss runs at 50 ps (181, now 289 / 280 / 287 s).
+       Each further cut that was tried moved a figure (180, 183). The netlist has grown (lockdet's flops, bgr's
+       CML mirror and R_ref string), and an iteration of the ten-cycle and settling runs at ss costs 10.4 and 9.0 ms
+       against 8.9 and 7.1 ms on an earlier netlist (180).
    * - P2
      - A linearised 1 MHz ripple point would see VREG alone, while ripple also reaches the oscillator's tail through
        bgr: IB0 is a PMOS mirror on VDDH, and IBT's filter passes 95 % at 1 MHz.
@@ -828,11 +816,11 @@ The plan amended for the margins
        at least 55 degrees at every band point and corner; the loop-gain spread (about ×0.75 to ×1.12 of typ) is the
        means, not the test.
      - model bench at three corners: bw_margin_lo, bw_margin_hi and pm_margin over every band point.
-     - open, the loop gain over the corners still being retuned. The acceptance is built as the rows bw_margin_lo (3.3
-       MHz), bw_margin_hi (7.2 MHz) and pm_margin (55 degrees) over band 3 at its preset VI and every band the search
-       can leave the loop on at both ends of vimon's window. On afe0944 (model bench, model) pm_margin and bw_margin_lo
-       are met at every corner and bw_margin_hi is missed at ff (7.72 to 8.31 MHz). The loop gain is ×0.65 and ×1.26 of
-       typ at ss and ff, and the memory measured since is -0.09 to -0.10, not 0.19 (failure notes 165, 170, 171).
+     - in part: the acceptance is built as the rows bw_margin_lo (3.3 MHz), bw_margin_hi (7.2 MHz) and pm_margin (55
+       degrees) over band 3 at its preset VI and every band the search can leave the loop on at both ends of vimon's
+       window. In the clean-clone CI on 54939bb (model bench, model) pm_margin and bw_margin_hi are met and
+       bw_margin_lo is missed at ss, 3.13 MHz; it stays pending (B1). The memory is -0.05 to -0.06, not 0.19 (failure
+       notes 165, 170).
    * - P4
      - ``.noise`` at held phases gives the wrong weights if only the tank's nodes are held. With the bases AC-coupled
        the operating point opens the coupling caps, the pair splits the tail evenly at every phase and the tail's noise

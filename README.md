@@ -26,87 +26,94 @@ hand-written ngspice netlists on the kit's devices, and the logic is SystemVeril
 ## Results
 
 Figures are from the schematic netlists (no block is drawn yet) or from the real-number model fitted to them, as
-printed by `signoff run signoff/tally-lock.toml` in the clean-clone runs of `.ci/run` on 31e885c (20 December 2026),
-one held to cores 0 to 5 and one to two cores, which printed the same figures. The commits after it change
-documents, the settle record's run lines, the harmonic-check fault patch's hunk line, two shared includes of the
-logic's testbenches and FLL's two run counts in rtl/ (written through one function). A clean-clone `.ci/run` on ca23f75, on
-eight cores, passed in 20 minutes and printed the same figures. "typ / ss / ff" gives the value at each corner; a row judged at one corner names it. The
-specification's rows come first, then the project's own.
+printed by `signoff run signoff/tally-lock.toml` in the clean-clone run of `.ci/run` on 54939bb (21 December 2026, on
+the machine's eight cores, held to six of them for half an hour while a two-core run of the same commit used the
+other two and was stopped). "typ / ss / ff" gives the value at each corner;
+a row judged at one corner names it. The specification's rows come first, then the project's own.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
-| osc_fmin | <= 6.24 GHz | 5.947 / 5.939 / 5.946 GHz | vco bench, schematic | met |
-| osc_fmax | >= 6.56 GHz | 6.814 / 6.884 / 6.725 GHz | vco bench, schematic | met |
-| osc_overlap | >= 20 % of a step | 71.8 / 45.9 / 104.9 % | vco bench, schematic, between vimon's worst-case thresholds | met |
+| osc_fmin | <= 6.24 GHz | 5.957 / 5.955 / 5.955 GHz | vco bench, schematic | met |
+| osc_fmax | >= 6.56 GHz | 6.827 / 6.911 / 6.736 GHz | vco bench, schematic | met |
+| osc_overlap | >= 20 % of a step | 72.2 / 45.1 / 105.5 % | vco bench, schematic, between vimon's worst-case thresholds | met |
 | jitter, jitter_stretch | <= 1.5 ps (stretch 1.0) | not measured | budget (model) | pending: not built |
-| supply_jitter | <= 2 ps pp at ss | not measured (the model's estimate is 0.77 ps pp at ss) | ripple bench | pending: not built |
+| supply_jitter | <= 2 ps pp at ss | not measured (the model's estimate is 0.25 ps pp at ss) | ripple bench | pending: not built |
 | ref_spur | <= -40 dBc | not measured | spur bench | pending: not built |
-| bandwidth | 3 to 8 MHz | 5.61 / 3.22 / 7.11 MHz | model bench, fitted to schematic block decks of the same run, pump trim 01, the worst of band 3 at its preset VI and every band the search can pick at both ends of vimon's window | met (7 % above the lower limit at ss, at the window's top; 11 % under the upper at ff) |
-| phase_margin | >= 50 deg | 73.2 / 73.4 / 70.9 deg | model bench, the least of the same points | met |
-| lock_time, lock_time_stretch | <= 20 us (stretch 10) | 13.9 / 16.6 / 15.1 µs | model bench, cold start around the full sequencer | met; stretch missed |
+| bandwidth | 3 to 8 MHz | 5.63 / 3.13 / 7.13 MHz | model bench: the sampled loop with the sampler's memory and the pump's settling, fitted to schematic block decks of the same run (gmpump at bgr's IB4, the top's VREG and the sampler's held level), pump trim 01, the worst of band 3 at its preset VI and every band the search can pick at both ends of vimon's window | met (4 % above the lower limit at ss, at the window's top; 11 % under the upper at ff) |
+| phase_margin | >= 50 deg | 70.8 / 73.2 / 69.2 deg | model bench, the least of the same points | met |
+| lock_time, lock_time_stretch | <= 20 us (stretch 10) | 17.3 / 18.3 / 16.2 µs | model bench, cold start around the full sequencer | met; stretch missed |
 | model_scenarios | 0 failures | 0 / 0 / 0 | model bench, six scenarios | met |
 | quad_spacing, duty_i, duty_q | ±3 deg, 48 to 52 %, 30 samples | not measured | quad bench | pending: not built (the tap bench below gives the nominal spacing) |
-| power | <= 60 mW at typ | 44.9 mW | loop bench, ten-cycle run on transistors, typ, helper off | met |
+| power | <= 60 mW at typ | 45.1 mW | loop bench, ten-cycle run on transistors, typ, helper off | met |
 | loop_lock_typ | 1 at typ | 1 | loop bench, ten-cycle and settling runs, typ | met |
 | loop_lock | 1 at every corner | 1 / 1 / 1 | ten-cycle and settling runs at every corner | met |
-| loop_freq | <= 20 ppm | 2.5 / 7.7 / 3.7 ppm | settling run, last 20 of its 80 reference cycles | met |
+| loop_freq | <= 20 ppm | 6.0 / 5.4 / 4.9 ppm | settling run, last 20 of its 80 reference cycles | met |
 | loop_slips | 0 | 0 / 0 / 0 | both runs at every corner | met |
-| model_match | <= 20 % at typ | 5.5 % (ss 4.6 %, ff 7.5 %; settling runs 3.2 / 12.9 / 4.3 %) | the model's plant in Icarus from the ten-cycle run's own preset, edge by edge, rms difference over the preset step | met |
+| model_match | <= 20 % at typ | 3.0 % (ss 2.7 %, ff 2.0 %; settling runs 5.2 / 7.6 / 3.4 %) | the model's plant in Icarus from the ten-cycle run's own preset, edge by edge, rms difference over the preset step | met |
 | logic_bench | 0 failures | 0 of 60 cases failing: 56 around the plant, the three reset traces (the same 6002 to 6005 cycles in Icarus and Verilator) and the reset test; LOCK at most 0.06 MHz from 6.4 GHz outside a bench move's grace; the cold start at design values locks in 13.5 µs | logic bench around the real-number plant (Icarus), and Verilator for the traces | met |
 | logic_reset | 0 unknown | 0 (the reset test's 34 checks passed, and no output unknown in the three reset traces) | Icarus reset test and reset traces | met |
 | flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | not measured | OpenROAD flow | pending: not built |
-| loop_init_ferr | ±1 MHz at typ | -0.18 MHz | loop bench, ten-cycle run, typ: its mean tank frequency less K_P and K_I times VP's and VI's excursions from the preset | met |
-| osc_span | >= 1.2 steps a band | 1.68 / 1.42 / 2.01 | vco bench, schematic | met |
+| loop_init_ferr | ±1 MHz at typ | -0.34 MHz | loop bench, ten-cycle run, typ: its mean tank frequency less K_P and K_I times VP's and VI's excursions from the preset | met |
+| settle_bw | 3 to 8 MHz | 4.94 / 3.16 / 6.63 MHz (phase margin 77.8 / 81.6 / 72.4 deg) | loop bench: the model's plant with a factor on G_P and on G_I fitted to each settling run's 80 sampled errors (P 0.96 / 1.00 / 0.95, I 0.32 / 0.16 / 0.65 of the model's) | met |
+| bw_margin_lo, bw_margin_hi | 3.3 to 7.2 MHz | least 5.05 / 3.13 / 6.57, greatest 5.63 / 3.53 / 7.13 MHz | model bench, the same points | greatest met; least missed at ss after three recorded attempts (pending, failure notes 174 to 176 and 186) |
+| pm_margin | >= 55 deg | 70.8 / 73.2 / 69.2 deg | model bench, the same points | met |
+| osc_span | >= 1.2 steps a band | 1.68 / 1.41 / 2.01 | vco bench, schematic | met |
+| vco_vbc | <= 0.3 V | 0.141 / 0.165 / 0.073 V | vco bench: the pair's largest Vbc over a cycle on bgr and ldo, the worse of the 6.4 GHz point and the band end of largest swing; the tank's swing there 1.050 / 1.212 / 0.925 V pp | met |
 | bgr_vbg | 1.176 to 1.224 V | 1.198 / 1.209 / 1.192 V | ldo bench | met |
 | ldo_vreg, ldo_vreg_min, ldo_vreg_max | 2.45 to 2.55 V at 0, 17, 20 mA | 2.497 / 2.518 / 2.485 V at 17 mA | ldo bench | met |
 | ldo_sat_margin | >= 0.1 V at the ss trough | 0.247 V | ldo bench, ss | met |
-| ldo_psrr_1m, ldo_psrr_10m, ldo_psrr_50m | >= 40, 26, 20 dB at ss | 15.1, 10.4, 21.4 dB | ldo bench, ss | 50 MHz met; 1 and 10 MHz missed after two recorded attempts (pending) |
-| ldo_pm | >= 55 deg | 66.9 / 68.2 / 66.2 deg | ldo bench | met |
+| ldo_psrr_1m, ldo_psrr_10m, ldo_psrr_50m | >= 40, 26, 20 dB at ss | 28.6, 16.6, 20.8 dB | ldo bench, ss | 50 MHz met; 1 and 10 MHz missed after three recorded attempts (pending, failure note 152) |
+| ldo_pm | >= 55 deg | 66.9 / 68.2 / 66.3 deg | ldo bench | met |
 | ldo_iq | <= 0.3 mA | 0.241 / 0.224 / 0.291 mA | ldo bench | met |
-| lockdet_quiet | 0 chain clock toggles and no FLAG in a window in lock | 0 / 0 / 0 (in-lock sample 13.0 / 12.0 / 11.2 mV, lowest trip seen in the beats 88.8 / 80.5 / 124.1 mV) | lockdet bench: 60 ns after RST from the settled lock state that the sweep records, trimmed to the banks' zero, the settled period repeated over the window | met |
-| lockdet_count | 16 toggles to FLAG | 16 / 16 / 16 | lockdet bench, the same runs, aliased 20 MHz beat scaled by the sweep's A_s | met |
-| lockdet_beat10, lockdet_beat20, lockdet_beat_above | FLAG within a window at the worst phase | 1 at every corner; at least 16 toggles at 10 MHz, 21 at 12.5 MHz (42 at ff, where the chain clock rises twice on one sample near the trip; not run down), 33 at 20 MHz | lockdet bench, the same runs: each beat's worst case of the sweep's four offsets to the sampling grid (`doc/lockdet-sweep.md`), three samples around its chain clock rise, counted over the logic's 1.7 µs window at every phase | met |
-| lockdet_beat_below | no FLAG at 8.33 MHz, any phase | 0 / 0 / 0, at most 15 toggles (14 in CI's case) | lockdet bench, the same runs, the sweep's worst offset over a whole period; the sweep's offset at typ where CMP rises twice a period gives one chain clock rise and 14 to 15 toggles (failure note 100) | met |
-| refdet_detect, refdet_detect_high | 10 to 50 ns | low 23.78 / 27.76 / 17.99 ns; high 23.79 / 27.77 / 17.99 ns | lockdet bench, REF stopped low and high, with disturbance | met |
+| ldo_pg_level | >= 2.2 V | 2.242 / 2.260 / 2.228 V | ldo bench: VREG as PG first rises | met |
+| lockdet_quiet | 0 chain clock toggles and no FLAG in a window in lock | 0 / 0 / 0 (in-lock sample 13.2 / 14.0 / 9.9 mV, lowest trip seen in the beats 98.4 / 85.0 / 133.9 mV) | lockdet bench: 60 ns after RST from the settled lock state that the sweep records, trimmed to the banks' zero, the settled period repeated over the window; the run's A_s and in-lock sample within 0.5 % and 1.5 % of the record | met |
+| lockdet_count | 16 toggles to FLAG | 16 / 16 / 16 | lockdet bench, the same runs, aliased 20 MHz beat scaled by the run's own A_s | met |
+| lockdet_beat10, lockdet_beat20, lockdet_beat_above | FLAG within a window at the worst phase | 1 at every corner; at least 16 toggles at 10 MHz, 21 at 12.5 MHz, 33 at 20 MHz at every corner | lockdet bench, the same runs: each beat's worst case of the sweep's four offsets to the sampling grid (`doc/lockdet-sweep.md`), counted over the logic's 1.7 µs window at every phase | met |
+| lockdet_beat_below | no FLAG at 8.33 MHz, any phase | 0 / 0 / 0, at most 15 toggles (14 in CI's case) | lockdet bench, the same runs, the sweep's worst offset over a whole period | met |
+| refdet_detect, refdet_detect_high | 10 to 50 ns | low 23.78 / 27.76 / 17.98 ns; high 23.79 / 27.77 / 17.99 ns | lockdet bench, REF stopped low and high, with disturbance | met |
 | refdet_parked, refdet_quiet | 0 CKR edges after loss, 0 false flags | 0 and 0 at every corner | lockdet bench | met |
-| refloss_hold | 0 violations of the REF_LOST hold | 0 / 0 / 0; CKS0 rose on noise 3, 2 and 3 times at typ, 3, 2 and 2 at ss, 4, 3 and 3 at ff while REF was stopped (WARM low, WARM high, BIAS), REF_LOST after 23.8 / 27.7 / 18.0 ns, the new WARM window 50.5 to 55.9 ns and BIAS's end 1036 to 1041 ns after REF returned | refloss bench, schematic | met |
-| gmpump_leak, fllpump_leak | <= 1 nA | 0.136, 0.218 nA at ss (the worst corner; under 0.001 nA at typ and ff) | pump bench | met |
-| pump_turnon_phase, pump_turnon_ferr | ±2 deg, ±50 kHz of tank | +0.29 / +0.27 / +0.44 deg, −5.5 / −3.8 / −15.3 kHz | pump bench: gmpump, lpf and lvlup with the vco's varactors on VP and VI, zero held input, EN_SS and BYP rising together; K_P and K_I from the same run's band decks | met |
+| refloss_hold | 0 violations of the REF_LOST hold | 0 / 0 / 0; CKS0 rose on noise 3, 2 and 3 times at typ, 3, 2 and 2 at ss, 4, 3 and 3 at ff while REF was stopped (WARM low, WARM high, BIAS), REF_LOST after 23.8 / 27.8 / 18.0 ns, the new WARM window 50.5 to 55.9 ns and BIAS's end 1036 to 1041 ns after REF returned | refloss bench, schematic | met |
+| gmpump_leak, fllpump_leak | <= 1 nA | 0.137, 0.218 nA at ss (the worst corner; under 0.001 nA at typ and ff) | pump bench | met |
+| pump_turnon_phase, pump_turnon_ferr | ±2 deg, ±50 kHz of tank | +0.26 / +0.24 / +0.50 deg, −5.1 / −3.1 / −9.3 kHz | pump bench: gmpump, lpf and lvlup with the vco's varactors on VP and VI, zero held input, EN_SS and BYP rising together; K_P and K_I from the same run's band decks | met |
 | vimon_lo, vimon_hi | ±30 mV | lo -1.5 / -1.5 / -1.5 mV, hi 0.5 / 0.5 / -0.5 mV | pump bench | met |
 | pfd_reset, pfd_small, pfd_off | 100 to 200 ps, 10 to 40 ps, at most 50 % of VDD | reset 132 / 154 / 108 ps, small 26.0 / 27.9 / 25.4 ps, off 0.0008 / 0.0007 / 0.0010 % | pump bench | met |
 | lvlup_delay | <= 1 ns | 0.52 / 0.84 / 0.35 ns | pump bench | met |
-| fll_settle, fll_err | <= 5 us and inside to the end of a 6 us run, <= 1 MHz at typ | 3.12 µs, 0.007 MHz | fllacq bench, typ (oscillator and ÷32 a fitted stand-in), the side that the recorded sweep shows to settle later (from below; 2.84 µs from above in `doc/fllacq-sweep.md`) | met |
-| divchain_72, divchain_58 | 0 count error | 0 at every corner | divchain bench | met |
-| divchain_ratio_72, divchain_ratio_58 | at most 0.5 input periods | 0.018 / 0.031 / 0.011 and 0.014 / 0.028 / 0.009 | divchain bench | met |
-| tap_spacing_on, tap_spacing_off, tap_shift | ±3, ±3, ±0.5 deg | on -0.050 / -0.076 / -0.030, off -0.058 / -0.100 / -0.036, shift 0.009 / 0.024 / 0.008 deg (worst of four crossing intervals) | tap bench | met |
+| fll_settle, fll_err | <= 5 us and inside to the end of a 6 us run, <= 1 MHz at typ | 3.10 µs, 0.008 MHz | fllacq bench, typ (oscillator and ÷32 a fitted stand-in), the side that the recorded sweep shows to settle later (from below; 2.80 µs from above in `doc/fllacq-sweep.md`) | met |
+| divchain_72, divchain_58 | 0 count error | 0 at every corner | divchain bench, CML tails fed by bgr | met |
+| divchain_ratio_72, divchain_ratio_58 | at most 0.5 input periods | 0.019 / 0.014 / 0.008 and 0.014 / 0.026 / 0.014 | divchain bench | met |
+| tap_spacing_on, tap_spacing_off, tap_shift | ±3, ±3, ±0.5 deg | on -0.035 / -0.052 / -0.022, off -0.043 / -0.073 / -0.029, shift 0.009 / 0.021 / 0.010 deg (worst of four crossing intervals) | tap bench | met |
 | tap_duty_i, tap_duty_q | 48 to 52 % | I and Q 50.00 % within 0.001 at every corner | tap bench | met |
+| spine_swing | 270 to 330 mV | 300.9 / 298.0 / 303.5 mV | tap bench: the spine's single-ended swing on 150 fF a line, CML tails from bgr at the corner's VREG edge; the largest Vbc of div2q and the spinebufs over a cycle 0.324 / 0.321 / 0.327 V | met |
 
 At every corner the loop bench runs the specification's two runs, side by side: ten reference cycles with every block
 on transistors and the logic through d_cosim, and an 80-cycle settling run with the oscillator and the dividers as
 stand-ins fitted at that corner (the oscillator's stand-in integrates its phase, and the run takes a 20 ps step,
 failure note 122). Both start at t = 0 from the preset codes and voltages: a bench wrapper of the logic starts it in
-the warm-start state, so that no register write, reset release or synchroniser runs on transistors, EN_SS and BYP rise
-with its first evaluation at 0.1 ns (failure notes 120, 121, 126), and the tank starts from an initial condition at
-its swing. The preset VI comes from a band deck fed by bgr and ldo, as the top feeds the tank (failure note 90). The
-ten-cycle run also judges VP's slope against A_s G_P R_P and VI's step against the integral path's charge, from the
-model's loop fits in the same bench (failure note 123). The same bench then runs the model's plant from each run's
-own preset and compares the sampled errors edge by edge (model_err_pct). Each figure's name says its run (`ten_*`,
-`settle_*`); locked needs both. Figures from the same CI run, schematic:
+the warm-start state, so that no register write, reset release or synchroniser runs on transistors, EN_SS and BYP
+rise with its first evaluation at 0.1 ns (failure notes 120, 121, 126), and the tank starts from an initial condition
+at its swing. The preset VI comes from a band deck fed by bgr and ldo, as the top feeds the tank (failure note 90).
+The ten-cycle run also judges VP's slope against A_s G_P R_P and VI's step against the integral path's charge, from
+the model's loop fits in the same bench, with A_s from the held samples over the edges judged (failure notes 123 and
+178). Its operating point holds the tank as the run does (failure note 177). The same bench then runs the model's
+plant from each run's own preset and compares the sampled errors edge by edge (model_err_pct). Each figure's name
+says its run (`ten_*`, `settle_*`); locked needs both. Figures from the same CI run, schematic:
 
 | run | typ | ss | ff |
 |---|---|---|---|
 | ten-cycle run: tank cycles in ten reference cycles, worst cycle | 320, 0 off 32 | 320, 0 off 32 | 320, 0 off 32 |
-| ten-cycle run: correction sign, VP against the error | +1, −1.60 mV/deg | +1, −1.37 mV/deg | +1, −2.15 mV/deg |
-| ten-cycle run: VP slope and VI step against the fits (ten_vp_ratio, ten_vi_ratio) | 0.82, 0.81 | 0.80, 0.65 | 0.94, 1.14 |
-| ten-cycle run: first and last error from the lock point | +41.2, +3.0 deg | +35.4, +4.6 deg | +41.1, −3.7 deg |
-| ten-cycle run: free-running error of the preset | −0.18 MHz | −0.26 MHz | −0.46 MHz |
-| ten-cycle run: power, helper off | 44.9 mW | 49.9 mW | 42.7 mW |
+| ten-cycle run: correction sign, VP against the error | +1, −1.45 mV/deg | +1, −0.97 mV/deg | +1, −1.90 mV/deg |
+| ten-cycle run: VP slope and VI step against the fits (ten_vp_ratio, ten_vi_ratio) | 0.94, 0.69 | 0.94, 0.98 | 1.00, 0.83 |
+| ten-cycle run: A_s over the judged edges, over every edge | 0.170, 0.181 V/rad | 0.120, 0.148 V/rad | 0.211, 0.210 V/rad |
+| ten-cycle run: first and last error from the lock point | +40.5, +4.5 deg | +40.6, +15.1 deg | +40.8, +0.6 deg |
+| ten-cycle run: free-running error of the preset | −0.34 MHz | +0.05 MHz | −0.39 MHz |
+| ten-cycle run: power, helper off | 45.1 mW | 42.3 mW | 49.6 mW |
 | ten-cycle run: held (ten_ok) | 1 | 1 | 1 |
-| ten-cycle run: model against it (model_err_pct) | 5.5 % | 4.8 % | 7.8 % |
-| settling run: preset, last ten errors within, slips | 45.6 deg, 0.24 deg, 0 | 46.9 deg, 1.29 deg, 0 | 44.8 deg, 0.44 deg, 0 |
-| settling run: free-running error of the preset | +0.28 MHz | −0.03 MHz | −0.03 MHz |
-| settling run: frequency over the last 20 of 80 cycles | 2.5 ppm | 7.7 ppm | 3.7 ppm |
-| settling run: model against it | 3.2 % | 12.9 % | 4.3 % |
+| ten-cycle run: model against it (model_err_pct), final offset | 3.0 %, −1.2 deg | 2.7 %, +1.3 deg | 2.0 %, −1.0 deg |
+| settling run: preset, last ten errors within, slips | 47.7 deg, 0.48 deg, 0 | 48.3 deg, 1.21 deg, 0 | 46.2 deg, 0.52 deg, 0 |
+| settling run: free-running error of the preset | −0.03 MHz | −0.02 MHz | −0.04 MHz |
+| settling run: frequency over the last 20 of 80 cycles | 6.0 ppm | 5.4 ppm | 4.9 ppm |
+| settling run: model against it | 5.2 % | 7.6 % | 3.4 % |
+| settling run: fitted bandwidth (settle_bw) | 4.94 MHz | 3.16 MHz | 6.63 MHz |
 | locked | 1 | 1 | 1 |
 
 The whole 40-cycle transistor deck at typ is `make loop CORNER=typ`, outside `signoff run`; `doc/loop-whole.md`
@@ -114,15 +121,19 @@ records its runs with the commit each ran on. Its run on 94bfef4 (36 CPU minutes
 50.1 degree preset, read 11.5 ppm over its last 20 cycles at 45.2 mW, and the model stayed within 8.2 % of it.
 `doc/loop-swaps.md` lists the runs that closed the loop block by block.
 
-The model (model bench) fits the plant of `model/sv/` to block decks run at each corner: A_s at the swing of the
-preset deck on bgr and ldo, the P and I varactors measured on VP and VI, K_I on band 3 at its preset VI and at both
-ends of vimon's window on every band the search can pick (failure note 116). It closes the linear loop of
-`model/linear_loop.py` at the operating pump trim 01 on each of those points and reports the worst: 5.61 / 3.22 /
-7.11 MHz (typ / ss / ff), with a phase margin of 73.2 / 73.4 / 70.9 degrees. At ss the window's top, where the I
-varactor flattens to 40 MHz/V, is the narrowest point; R_P and C_I + C2 were scaled by 1.15 together to keep it above
-3 MHz (failure note 117). Its cold start locks in 15.5 / 15.9 / 15.2 µs around the full sequencer, and no assertion
-of its six scenarios fails. The supply-jitter figure it prints (0.27 / 0.77 / 0.06 ps pp) is the model's estimate from
-the regulator's measured PSRR, not the ripple bench's figure.
+The model (model bench) fits the plant of `model/sv/` to block decks run at each corner: A_s and the sampler's memory
+from two mirrored decks at the falling zero on which the loop locks (0.1955 / 0.1414 / 0.2316 V/rad, memory share
+-0.058 / -0.060 / -0.047), the pump's settling over a hold (tau_P 1.58 / 1.82 / 1.38 ns), gmpump's gains with its
+bias from bgr's IB4, at the preset deck's VREG and about the sampler's held level (failure note 186), the P and I
+varactors measured on VP and VI, and K_I on band 3 at its preset VI and at both ends of vimon's window on every band
+the search can pick (failure note 116). It closes the sampled loop of `model/linear_loop.py`, with the memory and the
+settling in, at the operating pump trim 01 on each of those points: 5.05 / 3.13 / 6.57 to 5.63 / 3.53 / 7.13 MHz (typ
+/ ss / ff, least to greatest), with a least phase margin of 70.8 / 73.2 / 69.2 degrees. The loop gain A_s G_P R_P K_P
+is 3.97 / 2.62 / 4.87 MHz/rad, and the factor on both pump gains that would keep the margin rows at every point is
+0.680 / 1.049 / 0.521 to 1.249 / 1.600 / 1.008, so no single factor serves ss and ff (failure notes 169, 171, 174).
+Its cold start locks in 17.3 / 18.3 / 16.2 µs around the full sequencer, and no assertion of its six scenarios fails.
+The supply-jitter figure it prints (0.21 / 0.25 / 0.10 ps pp) is the model's estimate from the regulator's measured
+PSRR, not the ripple bench's figure.
 
 ## Commands
 
@@ -146,22 +157,23 @@ the list in `signoff/pending`, which CI prints. Three planted faults (`tests/fau
 upper threshold resistors exchanged (vimon_hi), R_P's series resistor drawn ten times too long (phase_margin, in the
 model) and CHECK without its harmonic comparison (logic_bench).
 
-The clean-clone `.ci/run` held to two cores (`taskset -c 6,7`) on 31e885c passed in 76 minutes (`make test` 4579 s,
-of which the faults check 368 s) against CI's 120, with the benches at 139.3 CPU minutes and the faults' reruns of
-the model and pump benches at every corner and the logic bench once on top, against the 200 CPU minutes allowed. For
-its first 35 minutes a second CI run shared the machine on the other six cores. In seconds (typ / ss / ff): loop
-1687 / 1757 / 1567 (fits, operating points, ten-cycle and settling runs and the model runs), lockdet 432 / 346 / 393,
-fllacq 269 (typ), model 170 / 189 / 182, refloss 158 / 150 / 162, divchain 70 / 70 / 93, vco 76 / 93 / 87, pump 70
-/ 73 / 65, logic 121, tap 17 / 19 / 19, ldo 10 / 8 / 7. The six-core run on the same commit took 33 minutes. The
-two-core run on 771b468, alone on the machine, took 63 minutes with the benches at 110.3 CPU minutes.
+The clean-clone `.ci/run` on 54939bb passed in 62 minutes (`make test` 3634 s, of which the faults check 999 s), with
+the benches at 255.9 CPU minutes and the faults' reruns of the model and pump benches at every corner and the logic
+bench once on top. That is over the 200 CPU minutes allowed, and a two-core CI would run past its 120 minutes: a
+two-core run of the same commit, stopped after 31 minutes, took about the same CPU time for the benches it finished
+as this run did (vco 198 / 232 / 228 s, model 529 / 542 / 558 s). In seconds (typ / ss / ff): loop 2639 / 2334 / 2560
+(fits, operating points, ten-cycle and settling runs and the model runs), lockdet 894 / 857 / 870, fllacq 433 (typ),
+model 549 / 570 / 611, refloss 289 / 280 / 287, divchain 196 / 203 / 237, vco 199 / 240 / 236, pump 115 / 124 / 125,
+logic 236, tap 59 / 70 / 71, ldo 24 / 22 / 23. The clean-clone run held to two cores on 31e885c passed in 76 minutes
+with the benches at 139.3 CPU minutes, on a smaller netlist and without the model's zero decks and the loop's
+settling-run fit.
 
-The loop bench is under its 30 minutes a corner. lockdet and fllacq are still over the 5 minutes that every other
-bench may take after three recorded attempts each (failure notes 102, 128 and 129, and 105, 130 and 131); fllacq
-took 269 CPU s in the two-core run on 31e885c but 384 s in the six-core run on the same commit. The
-lockdet bench starts its 6.4 GHz deck from the settled lock state that its sweep records, and the fllacq bench runs
-the side that its recorded sweep shows to settle later. Both benches check the sha256 of their blocks and deck code
-against their sweep's record (`make lockdet-sweep`, `make fllacq-sweep`) and fail when a design change leaves it
-stale.
+The loop bench is over its 30 minutes a corner, and lockdet, the model bench and fllacq are over the 5 minutes that
+every other bench may take (pending ci-cpu-time, failure notes 102, 128 to 131 and 180 to 183). The lockdet bench
+starts its 6.4 GHz deck from the settled lock state that its sweep records, and the fllacq bench runs the side that
+its recorded sweep shows to settle later. Both benches check the sha256 of their blocks, deck code, constants, corner
+header, kit models and simulator against their sweep's record (`make lockdet-sweep`, `make fllacq-sweep`) and fail
+when a change leaves it stale.
 
 ## Block notes
 
