@@ -468,14 +468,14 @@ The loop at every corner
      - to come with the bias over temperature: CML tails from a VBG/R current with an rppd R matched to the loads.
      - quad bench: spine swing at every corner and both temperature ends, div2q's largest Vbc printed.
      - fixed: bgr's CML outputs are VBG across R_ref, 40 series units of div2q's load rppd, and feed div2q, both
-       spinebufs and both div2h (9cecb85); the tap and dummy loads swing 0.3 V (1a4681a, failure note 145); a branch of
-       its own keeps bgr's CML mirror diode on (9e5c8fa, failure note 146). The tap bench with bgr on transistors from
-       the corner's 3.3 V input and VREG at the corner's edge gives a spine swing of 301.4 / 298.7 / 303.5 mV at typ /
-       ss / ff (27, 125 and -40 C) on the bgr of 9acfe95, and 298.0 mV at ss on 9e5c8fa, where the blocks of 86daf0b
-       gave 311 / 407 / 246 mV (failure notes 142 and 146). The project's row spine_swing holds it within 270 to 330
-       mV. The largest Vbc is 0.325 / 0.322 / 0.326 V, now on the spine buffer's input pair, and no row holds it. The
-       divchain bench counts exactly at every corner, with the second div2h at 0.85 / 0.78 / 0.93 mA (failure note
-       144). The quad bench is not built (Q1 of the loop's margins).
+       spinebufs and both div2h (9cecb85); the tap and dummy loads swing 0.3 V (1a4681a, failure note 145); a branch
+       of its own keeps bgr's CML mirror diode on (9e5c8fa, failure note 146). The tap bench with bgr on transistors
+       from the corner's 3.3 V input and VREG at the corner's edge gives a spine swing of 300.9 / 298.0 / 303.5 mV at
+       typ / ss / ff (27, 125 and -40 C; clean-clone CI on 54939bb), where the blocks of 86daf0b gave 311 / 407 / 246
+       mV (failure note 142). The project's row spine_swing holds it within 270 to 330 mV. The largest Vbc of div2q
+       and the spinebufs is 0.324 / 0.321 / 0.327 V, on the spine buffer's input pair, and no row holds it. The
+       divchain bench counts exactly at every corner (same run). The quad bench is not built (Q1 of the loop's
+       margins).
    * - C2
      - The oscillator pair's bases and opposite collectors share VREG in DC, so at ss 125 C the pair saturates
        each cycle (Vbc +0.63 V).
@@ -484,13 +484,13 @@ The loop at every corner
        VREG).
      - vco bench: largest Vbc and the swing at every corner and both temperature ends.
      - fixed: the pair's bases are AC-coupled through 0.3 pF of cap_cmim and biased through 10 kohm of rppd from a
-       divider at 0.84 VREG, with 214 fixed MOS units a side (8acc07f). The vco bench's pair decks on bgr and ldo give
-       the largest Vbc as 0.141 / 0.164 / 0.073 V at typ / ss / ff, the worse of the 6.4 GHz point (0.074 / 0.039 /
-       0.041 V at 1.050 / 1.211 / 0.926 V pp) and the band end of largest swing (1.189 / 1.471 / 0.992 V pp), where the
-       vco of 86daf0b reached +0.543 / +0.624 / +0.480 V at the lock point (failure note 147). The project's row
-       vco_vbc holds it at 0.3 V. The lock point's swing is 3 to 4 % under the old vco's (failure note 148). The
-       start-up deck's small-signal envelope grows by 6.67 / 5.26 / 8.24 per ns (failure note 150). The noise budget's
-       oscillator share is not built.
+       divider at 0.84 VREG, with 214 fixed MOS units a side (8acc07f). The vco bench's pair decks on bgr and ldo
+       give the largest Vbc as 0.141 / 0.165 / 0.073 V at typ / ss / ff, the worse of the 6.4 GHz point (0.074 /
+       0.040 / 0.041 V at 1.050 / 1.212 / 0.925 V pp) and the band end of largest swing (1.189 / 1.472 / 0.991 V pp),
+       where the vco of 86daf0b reached +0.543 / +0.624 / +0.480 V at the lock point (clean-clone CI on 54939bb;
+       failure note 147). The project's row vco_vbc holds it at 0.3 V. The start-up deck's small-signal envelope
+       grows by 6.66 / 5.26 / 8.19 per ns, and the start from the loop's initial condition holds its swing at every
+       corner (same run, failure note 150). The noise budget's oscillator share is not built.
    * - C3
      - The regulator's PSRR at ss is set by the pass device's own gds (15.1 / 10.4 / 21.4 dB at 1 / 10 / 50 MHz), and
        the bias lines carry 8 to 22 % of the ripple at 1 MHz.
