@@ -6,7 +6,7 @@ import sim
 # VREG at the edge of its 2 % band that the div2q limits take for each corner.
 VREG_EDGE = {"typ": 2.5, "ss": 2.45, "ff": 2.55}
 
-# The PTAT outputs (vco tail, gmpump, fllpump) go into 18 kohm, about 0.9 V, as their diodes hold them.
+# Outputs that a deck leaves unused go into 18 kohm, about the 0.9 V at which their users' diodes hold them.
 PTAT_LOAD = "18k"
 
 
@@ -17,14 +17,12 @@ def vreg(corner):
     return VREG_EDGE[corner.name]
 
 
-def bandgap(div2q, spine_i, spine_q, helper_1, helper_2):
-    """bgr from VDDH with EN on VDD, its CML outputs on the given nodes and the PTAT outputs into their loads."""
-    return "\n".join([
-        "XBGR vddh 0 vdd vbg ib0 %s %s %s ib4 ib5 %s %s bgr" % (div2q, spine_i, spine_q, helper_1, helper_2),
-        "RIB0 ib0 0 " + PTAT_LOAD,
-        "RIB4 ib4 0 " + PTAT_LOAD,
-        "RIB5 ib5 0 " + PTAT_LOAD,
-    ])
+def bandgap(div2q="ib1", spine_i="ib2", spine_q="ib3", helper_1="ib6", helper_2="ib7", pump="ib4"):
+    """bgr from VDDH with EN on VDD, the named outputs on the given nodes and every output left on its own name IBk
+    into its load."""
+    nodes = ["ib0", div2q, spine_i, spine_q, pump, "ib5", helper_1, helper_2]
+    return "\n".join(["XBGR vddh 0 vdd vbg %s bgr" % " ".join(nodes)]
+                     + ["RIB%d ib%d 0 %s" % (k, k, PTAT_LOAD) for k, node in enumerate(nodes) if node == "ib%d" % k])
 
 
 def npn_junctions(netlist, block, instance, outer):

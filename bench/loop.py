@@ -59,17 +59,18 @@ crossings and the sampled phase at both ends: 320 in a right count), ten_count_e
 cycle), ten_correction_sign (+1 when VP's fitted slope against the phase error and K_P have opposite signs, so that
 the pump pulls the tank back towards the lock point), ten_vp_slope_mv_per_deg (that slope), ten_vp_ratio (that slope
 over A_s G_P R_P, with A_s the run's own held-sample fit over the same edges, ten_path_gain_v_per_rad, and G_P, R_P
-from the model bench's gmpump and lpf decks at this corner), ten_vi_ratio (VI's change less VREG's from the first edge to the last, over G_I A_s T sum(e) /
-(C_I + C2) summed over every edge but the last, C_I and C2 from the model bench's lpf deck: with BYP on they share
-VI), ten_preset_deg and ten_final_deg (first and last error from the fitted lock point), ten_gain_v_per_rad (the
-samplers' fitted gain over every edge, which sets the lock point), ten_max_error_deg (largest error over the run), ten_vi_step_mv (VI over the ten cycles),
-ten_cycle_slips, ten_flag_end, ten_ok (right count in every cycle, right sign, ten_vp_ratio within 25 % of 1 and
-ten_vi_ratio within a factor of two of it, no slip, every error within 90 degrees of the lock point, where the samplers' slope turns, FLAG low at the end and the
-warm-start state held throughout); power_mw (VDDH and VDD over the last five reference cycles, in lock with the
-helper off; printed only when ten_ok is 1), en_h_max_v (EN_H over that window), init_ferr_mhz (the free-running
-error of the preset: with EN_SS high from t = 0 there is no time before it, so the tank's mean frequency over the
-run's ten cycles is taken less K_P times VP's mean excursion from VREG/2 and K_I times VI's mean excursion from its
-preset, both against VREG, with the band decks' K_P and K_I).
+from the model bench's gmpump and lpf decks at this corner), ten_vi_ratio (VI's change less VREG's from the first
+edge to the last, over G_I A_s T sum(e) / (C_I + C2) summed over every edge but the last, C_I and C2 from the model
+bench's lpf deck: with BYP on they share VI), ten_preset_deg and ten_final_deg (first and last error from the fitted
+lock point), ten_gain_v_per_rad (the samplers' fitted gain over every edge, which sets the lock point),
+ten_max_error_deg (largest error over the run), ten_vi_step_mv (VI over the ten cycles), ten_cycle_slips,
+ten_flag_end, ten_ok (right count in every cycle, right sign, ten_vp_ratio within 25 % of 1 and ten_vi_ratio within a
+factor of two of it, no slip, every error within 90 degrees of the lock point, where the samplers' slope turns, FLAG
+low at the end and the warm-start state held throughout); power_mw (VDDH and VDD over the last five reference cycles,
+in lock with the helper off; printed only when ten_ok is 1), en_h_max_v (EN_H over that window), init_ferr_mhz (the
+free-running error of the preset: with EN_SS high from t = 0 there is no time before it, so the tank's mean frequency
+over the run's ten cycles is taken less K_P times VP's mean excursion from VREG/2 and K_I times VI's mean excursion
+from its preset, both against VREG, with the band decks' K_P and K_I).
 Figures of the settling run: settle_locked (1 when there is no cycle slip, the sampled phase error stays within 10
 degrees over the last 10 reference cycles, FLAG is low at the end and the logic held the warm-start state; LOCK is
 not used, since it rises only after a check that ends a later window), settle_freq_err_ppm (mean frequency over the

@@ -56,6 +56,7 @@ import math
 import os
 import sys
 
+import cmlbias
 import ldo
 import measure
 import sim
@@ -88,17 +89,7 @@ VDDH vddh 0 {vddh}
 """
 
 # GMPUMP BIAS AS IN THE TOP
-# bgr's other outputs go into 18 kohm, about the 0.9 V at which the diodes of their users hold them.
-BIAS = """
-XBGR vddh 0 vdd vbg ib0 ib1 ib2 ib3 ib ib5 ib6 ib7 bgr
-RIB0 ib0 0 18k
-RIB1 ib1 0 18k
-RIB2 ib2 0 18k
-RIB3 ib3 0 18k
-RIB5 ib5 0 18k
-RIB6 ib6 0 18k
-RIB7 ib7 0 18k
-"""
+BIAS = "\n%s\n" % cmlbias.bandgap(pump="ib")
 # The held common mode is read on the last samples of each bank, where the zero decks read A_s.
 HELD_SAMPLES = 2
 
@@ -653,8 +644,8 @@ def bench():
     enable_late = "pwl(0 0 %g 0 %g %g)" % (PFD_ENABLE_S, PFD_ENABLE_S + 50e-12, corner.vdd)
     vreg = regulated_vreg(corner)
     sim.report("gmpump_vreg_v", vreg)
-    decks = [("gmpump", gmpump_deck(corner, vreg, COMMON)), ("fllpump", fllpump_deck(corner)), ("vimon", vimon_deck(corner)),
-             ("lvlup", lvlup_deck(corner)), ("pfd", pfd_deck(corner, 200e-12, corner.vdd)), ("lpf", lpf_deck(corner)),
+    decks = [("gmpump", gmpump_deck(corner, vreg, COMMON)), ("fllpump", fllpump_deck(corner)),
+             ("vimon", vimon_deck(corner)), ("lvlup", lvlup_deck(corner)), ("pfd", pfd_deck(corner, 200e-12, corner.vdd)), ("lpf", lpf_deck(corner)),
              ("pfdsmall", pfd_deck(corner, 20e-12, enable_late))]
     jobs = [(os.path.join(corner.folder, name), text) for name, text in decks]
     results = sim.run_decks(jobs)

@@ -73,3 +73,10 @@ def test_bandgap_feeds_the_cml_nodes_and_loads_the_ptat_outputs():
     lines = cmlbias.bandgap("ibd", "ibi", "ibq", "ibh1", "ibh2").splitlines()
     assert lines[0] == "XBGR vddh 0 vdd vbg ib0 ibd ibi ibq ib4 ib5 ibh1 ibh2 bgr"
     assert sorted(lines[1:]) == ["RIB0 ib0 0 18k", "RIB4 ib4 0 18k", "RIB5 ib5 0 18k"]
+
+
+def test_bandgap_loads_every_output_left_on_its_own_name():
+    lines = cmlbias.bandgap(pump="ib").splitlines()
+    assert lines[0] == "XBGR vddh 0 vdd vbg ib0 ib1 ib2 ib3 ib ib5 ib6 ib7 bgr"
+    assert [line.split()[0] for line in lines[1:]] == ["RIB%d" % k for k in (0, 1, 2, 3, 5, 6, 7)]
+    assert all(line.endswith(" 0 18k") for line in lines[1:])
