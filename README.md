@@ -28,8 +28,10 @@ hand-written ngspice netlists on the kit's devices, and the logic is SystemVeril
 Figures are from the schematic netlists (no block is drawn yet) or from the real-number model fitted to them, as
 printed by `signoff run signoff/tally-lock.toml` in the clean-clone run of `.ci/run` on 54939bb (21 December 2026, on
 the machine's eight cores, held to six of them for half an hour while a two-core run of the same commit used the
-other two and was stopped). "typ / ss / ff" gives the value at each corner;
-a row judged at one corner names it. The specification's rows come first, then the project's own.
+other two and was stopped). The commits after it change documents, pending reasons and the code that writes the pump
+decks' bgr lines, whose text is unchanged (the pump bench at typ, rerun on 786da76, printed the same figures). "typ /
+ss / ff" gives the value at each corner; a row judged at one corner names it. The specification's rows come first,
+then the project's own.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
