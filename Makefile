@@ -66,13 +66,15 @@ test: unit cosim
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
-	echo; echo "bench times, CPU and wall (s):"; \
-	for run in build/signoff/tally-lock/spec/*/*/; do \
+	echo; echo "bench times, CPU and wall (s), then the planted faults' reruns:"; \
+	for run in build/signoff/tally-lock/spec/*/*/ build/signoff/tally-lock/faults/*/run/spec/*/*/; do \
 	  [ -f "$$run/wall_s.txt" ] || continue; \
 	  cpu=$$(cat "$$run/cpu_s.txt" 2>/dev/null || echo none); \
-	  echo "  $$(echo $$run | sed 's|build/signoff/tally-lock/spec/||; s|/$$||') cpu $$cpu wall $$(cat $$run/wall_s.txt)"; \
+	  echo "  $$(echo $$run | sed 's|build/signoff/tally-lock/||; s|spec/||; s|/run/|: |; s|/$$||') cpu $$cpu wall $$(cat $$run/wall_s.txt)"; \
 	done; \
 	cat build/signoff/tally-lock/spec/*/*/cpu_s.txt 2>/dev/null | awk '{ sum += $$1 } END { printf "  all benches: cpu %.0f s (%.1f min)\n", sum, sum / 60 }'; \
+	cat build/signoff/tally-lock/faults/*/run/spec/*/*/cpu_s.txt 2>/dev/null | awk '{ sum += $$1 } END { printf "  the faults'"'"' reruns: cpu %.0f s (%.1f min)\n", sum, sum / 60 }'; \
+	cat build/signoff/tally-lock/spec/*/*/cpu_s.txt build/signoff/tally-lock/faults/*/run/spec/*/*/cpu_s.txt 2>/dev/null | awk '{ sum += $$1 } END { printf "  benches and faults: cpu %.0f s (%.1f min)\n", sum, sum / 60 }'; \
 	exit $$status
 
 clean:

@@ -325,10 +325,8 @@ SCAN_FIT_FROM = 2
 # Twelve steps a carrier cycle in place of sixteen cost 0.7 of the time and moved the replica's A_s and V_OS by under
 # 0.1 % at ss.
 SCAN_MAX_STEP = lockdet.T_VCO / 12
-# The loop bench takes only sspd's falling zero from the scan, to place its zero decks, and no V_OS, so its scan stops
-# after twelve cycles. At ss the zero fitted from them lay 0.023 rad from the whole scan's, where the zero decks find
-# their own zero 0.06 rad from the scan's (failure note 182).
-ZERO_SCAN_CYCLES = 12
+# The loop bench runs the same scan, although it takes only sspd's falling zero from it: at a corner one run of the
+# scan, of the zero decks that it places and of the pump decks serves both benches (sim.run_deck; failure note 187).
 
 
 def scan_deck(corner, swing, cycles=SCAN_CYCLES):
@@ -1047,8 +1045,7 @@ def run_scenarios(folder, params):
 def loop_fits(corner, band, preset, replica=True):
     """The loop's own fits at the preset deck's operating point on band: the varactors on VP and VI, gmpump's gains,
     R_P and C_P, the filter's capacitors, the samplers' A_s at the preset deck's swing, the sampler's memory at the
-    banks' zero and the pump's settling over a hold; with replica, the lock detector's A_s and V_OS from the whole
-    scan, else a scan only as long as the zero needs."""
+    banks' zero and the pump's settling over a hold; with replica, the lock detector's A_s and V_OS from the scan."""
     folder = corner.folder
     order = vco.settings_order(corner)
     varactors = varactor_values(vco.run_oscillator((os.path.join(folder, "fit_varactor"),
@@ -1058,7 +1055,7 @@ def loop_fits(corner, band, preset, replica=True):
     spent = sim.cpu_seconds()
     names = ["lpfz", "lpf"]
     texts = [proportional_deck(corner, varactors), lpf_deck(corner, varactors)]
-    scan = scan_deck(corner, preset["amplitude_v"], SCAN_CYCLES if replica else ZERO_SCAN_CYCLES)
+    scan = scan_deck(corner, preset["amplitude_v"])
     jobs = [scan] + [(os.path.join(folder, "fit_" + name), text) for name, text in zip(names, texts)]
     results = dict(zip(names, sim.run_decks(jobs)[1:]))
     print("loop decks and scan: %.0f s CPU" % (sim.cpu_seconds() - spent), file=sys.stderr)
@@ -1106,11 +1103,16 @@ def bench():
 
     # OSCILLATOR DECKS AND THE PRESET DECK
     values, lock = oscillator_values(corner, band)
+    # The preset deck and the loop fits sit at the loop bench's band decks' crossing, so that at a corner one run of
+    # each serves both benches; the model's own lock decks give K_I there.
     spent = sim.cpu_seconds()
-    preset = loop.regulated_preset(corner, lock)
+    crossing = vco.vi_for_frequency(corner, band, loop.F_TARGET)
+    print("band decks of the loop bench: 6.4 GHz at VI %.4f V on band %d, the lock decks' crossing %.4f V"
+          % (crossing["vi"], band, lock["vi"]), file=sys.stderr)
+    preset = loop.regulated_preset(corner, crossing)
     values["osc_k_i"] = slope_at(lock["points"], preset["vi"])
     print("preset deck on bgr and ldo: %.3f MHz at VI %.4f V, VREG %.4f V, VP %.4f V, %.4f V pp; preset VI %.4f V, "
-          "K_I there %.2f MHz/V (%.0f s CPU)" % (preset["f_hz"] / 1e6, lock["vi"], preset["vreg"], preset["vp"],
+          "K_I there %.2f MHz/V (%.0f s CPU)" % (preset["f_hz"] / 1e6, crossing["vi"], preset["vreg"], preset["vp"],
                                                  preset["amplitude_v"], preset["vi"], values["osc_k_i"] / 1e6,
                                                  sim.cpu_seconds() - spent), file=sys.stderr)
     values.update(loop_fits(corner, band, preset))

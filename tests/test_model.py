@@ -751,13 +751,9 @@ def test_scan_deck_drives_the_measured_swing():
     assert "BTP tp 0 V = 2.5 + 0.239 * " in text
 
 
-def test_zero_scan_stops_after_its_cycles():
+def test_scan_runs_its_cycles():
     whole = model.lockdet.REF_EDGE + model.SCAN_CYCLES * model.lockdet.T_REF
-    short = model.lockdet.REF_EDGE + model.ZERO_SCAN_CYCLES * model.lockdet.T_REF
-    assert model.ZERO_SCAN_CYCLES < model.SCAN_CYCLES
     assert "tran 1p %.12g 0 " % whole in model.scan_deck(RunCorner(), 1.248)[1]
-    text = model.scan_deck(RunCorner(), 1.248, model.ZERO_SCAN_CYCLES)[1]
-    assert "tran 1p %.12g 0 " % short in text and "tran 1p %.12g 0 " % whole not in text
 
 
 def test_scan_deck_without_a_swing_fails():
