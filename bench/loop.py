@@ -48,7 +48,8 @@ slow (failure note 90). One more deck, the band decks' circuit on bgr and ldo at
 the frequency there, and K_I moves VI by the difference. Each run's deck first runs for 20 ps as an operating-point
 deck, which gives the tank's common mode and VREG there; the whole deck's operating point converges only narrowly, so
 an operating-point deck that fails is run again with VI 1 mV either side, and a run whose own operating point fails is
-made again with the operating-point deck's as its .nodeset, and the bench says so. The settling run's VI
+made again with the operating-point deck's as its .nodeset (at typ, where their own failed, the runs take that
+nodeset first), and the bench says so. The settling run's VI
 moves by its operating point's VREG less the preset deck's, since the stand-in tunes against VREG. The ten-cycle run's
 tank starts from an initial condition across it (no kick source): TP - TN held through the operating point at the
 voltage that, with the current it drives through the coil, rings at the preset deck's amplitude, about the tank's own
@@ -771,24 +772,39 @@ def operating_points(makers, vi):
 # 77 s at ss against 26 s without, since the tank's .ic moves the point away from the deck's (failure note 180). A run
 # whose transient operating point fails is made again with the nodeset, then with 1 and 2 mV of VI either side.
 RUN_RETRIES = ((0.0, False), (0.0, True), (1e-3, False), (-1e-3, False), (2e-3, False), (-2e-3, False))
+# At typ both runs' own operating point fails (in the clean-clone CI on 54939bb and by hand on 25bcf09, where the
+# ten-cycle run's took 139 s and the settling run's 48 s to fail, and a nodeset of bgr's and ldo's nodes alone did
+# not help), so there they take the operating-point deck's nodeset first. At ss and ff their own is found, in less
+# time than with the nodeset (failure note 180).
+HELD_FIRST = ("typ",)
 OP_FAILURE = ("transient op failed", "initial timepoint")
 
 
-def start_runs(makers):
-    """Run each maker(offset, held) -> (folder, text, delay) side by side, made again with the next of RUN_RETRIES
-    while its operating point fails; (offset, folder, delay) of each run, in the order of makers."""
+def retries(corner_name):
+    """RUN_RETRIES in the order tried at this corner."""
+    if corner_name in HELD_FIRST:
+        return ((0.0, True), (0.0, False)) + RUN_RETRIES[2:]
+    return RUN_RETRIES
+
+
+def start_runs(makers, corner_name=""):
+    """Run each maker(offset, held) -> (folder, text, delay) side by side, made again with the next of the corner's
+    retries while its operating point fails; (offset, folder, delay) of each run, in the order of makers."""
+    tries = retries(corner_name)
+
     def one(make):
-        for number, (offset, held) in enumerate(RUN_RETRIES):
+        for number, (offset, held) in enumerate(tries):
             folder, text, delay = make(offset, held)
             try:
                 sim.run_deck(folder, text)
                 return offset, folder, delay
             except sim.SimulationError:
-                if number + 1 == len(RUN_RETRIES) or not operating_point_failed(folder):
+                if number + 1 == len(tries) or not operating_point_failed(folder):
                     raise
                 print("%s: no operating point, made again with VI %+.1f mV%s" % (
-                    os.path.basename(folder), RUN_RETRIES[number + 1][0] * 1e3,
-                    " and the operating-point deck's nodeset" if RUN_RETRIES[number + 1][1] else ""), file=sys.stderr)
+                    os.path.basename(folder), tries[number + 1][0] * 1e3,
+                    " and the operating-point deck's nodeset" if tries[number + 1][1] else " and no nodeset"),
+                      file=sys.stderr)
     with ThreadPoolExecutor(max_workers=2) as pool:
         return list(pool.map(one, makers))
 
@@ -983,7 +999,7 @@ def two_runs(corner):
     (ten_offset, ten_folder, ten_delay), (settle_offset, settle_folder, settle_delay) = start_runs([
         lambda offset, held: ten_cycle_run(corner, ten_vi + offset, tank, nodeset=ten_point if held else None),
         lambda offset, held: settling_run(corner, settle_vi + offset, parameters,
-                                          nodeset=settle_point if held else None)])
+                                          nodeset=settle_point if held else None)], corner.name)
     ten_vi += ten_offset
     settle_vi += settle_offset
     print("ten-cycle run: %.0f s, settling run: %.0f s of ngspice's analysis time (elapsed; the bench's CPU time "
@@ -1087,7 +1103,8 @@ def whole_run(corner, stand_ins):
         tank = ((nodeset["xdut.tankp"] + nodeset["xdut.tankn"]) / 2, tank_start(preset["amplitude_v"]))
     stop = delay + WHOLE_CYCLES * T_REF + RUN_ON
     (offset, folder, _), = start_runs([lambda offset, held: (os.path.join(corner.folder, "run"), deck(
-        corner, stand_ins, vi + offset, delay, stop, tank=tank, nodeset=nodeset if held else None), delay)])
+        corner, stand_ins, vi + offset, delay, stop, tank=tank, nodeset=nodeset if held else None), delay)],
+        corner.name)
     vi += offset
     sim.report("preset_vi_v", vi)
     waves = analyse(folder, corner, delay)

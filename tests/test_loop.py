@@ -365,7 +365,7 @@ def test_operating_point_failed_without_a_log(tmp_path):
         loop.operating_point_failed(str(tmp_path))
 
 
-def fake_runs(tmp_path, monkeypatch, failing):
+def fake_runs(tmp_path, monkeypatch, failing, corner_name="ss"):
     """loop.start_runs on one maker whose deck text says whether it holds the nodeset; decks named in failing stop
     at their operating point. The texts tried, in order."""
     tried = []
@@ -379,7 +379,7 @@ def fake_runs(tmp_path, monkeypatch, failing):
 
     monkeypatch.setattr(loop.sim, "run_deck", run_deck)
     make = lambda offset, held: (str(tmp_path), "%+.0f mV %s" % (offset * 1e3, "held" if held else "own"), 1e-9)
-    return loop.start_runs([make]), tried
+    return loop.start_runs([make], corner_name), tried
 
 
 def test_runs_find_their_own_operating_point_before_the_nodeset(tmp_path, monkeypatch):
@@ -388,6 +388,15 @@ def test_runs_find_their_own_operating_point_before_the_nodeset(tmp_path, monkey
     found, tried = fake_runs(tmp_path, monkeypatch, ("+0 mV own",))
     assert found == [(0.0, str(tmp_path), 1e-9)] and tried == ["+0 mV own", "+0 mV held"]
     found, tried = fake_runs(tmp_path, monkeypatch, ("+0 mV own", "+0 mV held"))
+    assert found == [(1e-3, str(tmp_path), 1e-9)] and tried[-1] == "+1 mV own"
+
+
+def test_runs_at_typ_take_the_nodeset_first(tmp_path, monkeypatch):
+    found, tried = fake_runs(tmp_path, monkeypatch, (), "typ")
+    assert found == [(0.0, str(tmp_path), 1e-9)] and tried == ["+0 mV held"]
+    found, tried = fake_runs(tmp_path, monkeypatch, ("+0 mV held",), "typ")
+    assert tried == ["+0 mV held", "+0 mV own"]
+    found, tried = fake_runs(tmp_path, monkeypatch, ("+0 mV held", "+0 mV own"), "typ")
     assert found == [(1e-3, str(tmp_path), 1e-9)] and tried[-1] == "+1 mV own"
 
 
