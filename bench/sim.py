@@ -120,7 +120,7 @@ def file_sum(path):
 
 
 def netlist_blocks(path):
-    """A netlist's subcircuits by lower-case name, and the lines outside them."""
+    """A netlist's subcircuits by lower-case name, and the lines outside them but comments and blank lines."""
     key = (path, file_sum(path))
     if key not in _netlist_blocks:
         with open(path, errors="replace") as handle:
@@ -135,7 +135,7 @@ def netlist_blocks(path):
                 blocks[name].append(line)
                 if words and words[0].lower() == ".ends":
                     name = None
-            else:
+            elif line.strip() and not line.lstrip().startswith("*"):
                 outside.append(line)
         _netlist_blocks[key] = ({k: "\n".join(v) for k, v in blocks.items()}, "\n".join(outside))
     return _netlist_blocks[key]
