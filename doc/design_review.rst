@@ -435,9 +435,9 @@ The loop at every corner
        the runs was read 1 ns after each edge, inside the filter's pole, and with T1's kick in the run (failure
        notes 123 and 125).
      - loop bench: model_err_pct at typ (row model_match) and the same comparison printed at ss and ff.
-     - met: model_err_pct 3.0 / 2.7 / 2.0 % against the ten-cycle runs and 5.2 / 7.6 / 3.4 % against the settling
-       runs at typ / ss / ff, final offsets -1.2 / +1.3 / -1.0 degrees (loop bench, clean-clone CI on 54939bb,
-       schematic and model). The model's kick of T1 is not modelled, since the turn-on is under half a degree.
+     - met: model_err_pct 3.0 / 2.8 / 2.0 % against the ten-cycle runs and 5.2 / 7.6 / 3.5 % against the settling
+       runs at typ / ss / ff, final offsets -1.2 / +1.4 / -1.0 degrees (loop bench, clean-clone CI held to two cores
+       on fc1491c, schematic and model). The model's kick of T1 is not modelled, since the turn-on is under half a degree.
    * - T4
      - The ten-cycle run passed with a pump at a third of its gain and with the integral path reversed.
      - medium
@@ -592,11 +592,12 @@ The amended plan
        checked by netlist and deck checksums).
      - make test prints each bench's CPU time and the sum; one clean-clone CI held to two cores.
      - in part: the clean-clone CI held to two cores on 31e885c passed in 76 minutes with the benches at 139.3 CPU
-       minutes. In the clean-clone CI on 54939bb, on eight cores, the benches took 255.9 CPU minutes and the run 62
-       minutes; a two-core run of it was stopped after 31 minutes. Over their caps: the loop bench (2639 / 2334 /
-       2560 s at typ / ss / ff against 1800), lockdet (894 / 857 / 870 s), the model bench (549 / 570 / 611 s) and
-       fllacq (433 s at typ) against 300 s; see P1 of the plan amended for the margins and the pending item
-       ci-cpu-time.
+       minutes. The clean-clone CI held to two cores on fc1491c passed in 145 minutes with the benches at 278.0 CPU
+       minutes and the faults' reruns at 7.2, which the benches' own times put at some 38 before runs were shared
+       within a sign-off run (failure note 187). Over their caps: the loop bench (2363 / 2230 / 2775 s at typ / ss / ff against 1800),
+       lockdet (1138 / 1171 / 1237 s), the model bench (530 / 569 / 645 s), fllacq (653 s at typ), refloss (318 s
+       at typ) and divchain (305 / 349 s at ss / ff) against 300 s; see P1 of the plan amended for the margins and
+       the pending item ci-cpu-time.
    * - A5
      - The lock-time budget left out the lock window, leaving 1.8 us to the 20 us row.
      - medium
@@ -666,9 +667,9 @@ review of the plan.
      - loop bench: model_err_pct at three corners and on the whole deck, with the final offset.
      - fixed: every loop deck writes lpf's VB, the comparison takes VREG and V_B from the run's own operating point
        and prints the final offset (ca243b2, failure note 167), and gmpump's decks take VREG from the ldo or the
-       preset deck (failure note 186). The ten-cycle runs read model_err_pct 3.0 / 2.7 / 2.0 % with final offsets
-       -1.2 / +1.3 / -1.0 degrees at typ / ss / ff (loop bench, clean-clone CI on 54939bb). The whole deck has not
-       been rerun.
+       preset deck (failure note 186). The ten-cycle runs read model_err_pct 3.0 / 2.8 / 2.0 % with final offsets
+       -1.2 / +1.4 / -1.0 degrees at typ / ss / ff (loop bench, clean-clone CI held to two cores on fc1491c). The
+       whole deck has not been rerun.
    * - S1
      - The lockdet and fllacq records' sums left out the corner header, the kit's model files, ngspice and the sweeps'
        own constants, so a changed temperature, model section or sweep constant still passed. CI's lockdet bench scaled
@@ -787,16 +788,18 @@ The plan amended for the margins
        div2q clocked from a source at the tank's level and impedance; the ripple bench linearised in CI, its transients
        a recorded make target.
      - make test prints each bench's CPU time and their sum; one clean-clone CI held to two cores.
-     - open: in the clean-clone CI on 54939bb, on eight cores, the benches took 255.9 CPU minutes and the whole run
-       62 minutes. The loop bench took 2639 / 2334 / 2560 s at typ / ss / ff against its 1800 s, lockdet 894 / 857 /
-       870 s, the model bench 549 / 570 / 611 s and fllacq 433 s against 300 s. A two-core run of the same commit
-       (cores 6 and 7, while the other run was held to cores 0 to 5) was stopped after 31 minutes: the benches it finished
-       took the same CPU time as in the other run (vco 198 / 232 / 228 s, model 529 / 542 / 558 s), so a two-core CI
-       would run past its 120 minutes. Cut so far: the runs find their own operating point before a nodeset (failure
-       note 180), the loop bench's scan stops at the zero (182), refloss runs at 50 ps (181, now 289 / 280 / 287 s).
-       Each further cut that was tried moved a figure (180, 183). The netlist has grown (lockdet's flops, bgr's
-       CML mirror and R_ref string), and an iteration of the ten-cycle and settling runs at ss costs 10.4 and 9.0 ms
-       against 8.9 and 7.1 ms on an earlier netlist (180).
+     - open: the clean-clone CI held to two cores on fc1491c passed in 145 minutes, the benches at 278.0 CPU minutes
+       and the faults' reruns at 7.2. A run whose whole input has already run in the same sign-off run is shared, so
+       a fault's rerun makes only the decks that its patch reaches (the lpf fault's rerun of the model bench 55 to 62
+       CPU s a corner), and the loop and model benches share band 3's decks, the preset deck and the loop fits
+       (failure note 187). The runs at typ take the operating-point deck's nodeset first, where their own operating
+       point failed after 139 and 48 s. Cut before: the runs find their own operating point elsewhere (180), refloss
+       at 50 ps (181); each further cut that was tried moved a figure (180, 183). What is left is the cost of an
+       iteration on the transistor decks: the loop bench's two runs alone took some 2190 CPU s at typ, about 13 ms
+       an iteration, and lockdet's 217 devices are some 30 % of an iteration's loading in the top (187). On two cores
+       the benches cost more CPU time than on eight (lockdet 1138 to 1237 s a corner against 857 to 894 s on
+       54939bb); the loop bench's two runs now take turns where sign-off has fewer than four cores, which has not
+       been run on two cores yet.
    * - P2
      - A linearised 1 MHz ripple point would see VREG alone, while ripple also reaches the oscillator's tail through
        bgr: IB0 is a PMOS mirror on VDDH, and IBT's filter passes 95 % at 1 MHz.

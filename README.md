@@ -26,12 +26,11 @@ hand-written ngspice netlists on the kit's devices, and the logic is SystemVeril
 ## Results
 
 Figures are from the schematic netlists (no block is drawn yet) or from the real-number model fitted to them, as
-printed by `signoff run signoff/tally-lock.toml` in the clean-clone run of `.ci/run` on 54939bb (21 December 2026, on
-the machine's eight cores, held to six of them for half an hour while a two-core run of the same commit used the
-other two and was stopped). The commits after it change documents, pending reasons and the code that writes the pump
-decks' bgr lines, whose text is unchanged (the pump bench at typ, rerun on 786da76, printed the same figures). "typ /
-ss / ff" gives the value at each corner; a row judged at one corner names it. The specification's rows come first,
-then the project's own.
+printed by `signoff run signoff/tally-lock.toml` in the clean-clone run of `.ci/run` on fc1491c (21 December 2026,
+held to two of the machine's eight cores with `taskset -c 0,1`, the other six idle). The commits after it change
+documents, and the loop bench's runs take turns where sign-off has fewer than four cores (not yet run on two cores;
+on more it runs as before). "typ / ss / ff" gives the value at each corner; a row judged at one corner names it.
+The specification's rows come first, then the project's own.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
@@ -51,7 +50,7 @@ then the project's own.
 | loop_lock | 1 at every corner | 1 / 1 / 1 | ten-cycle and settling runs at every corner | met |
 | loop_freq | <= 20 ppm | 6.0 / 5.4 / 4.9 ppm | settling run, last 20 of its 80 reference cycles | met |
 | loop_slips | 0 | 0 / 0 / 0 | both runs at every corner | met |
-| model_match | <= 20 % at typ | 3.0 % (ss 2.7 %, ff 2.0 %; settling runs 5.2 / 7.6 / 3.4 %) | the model's plant in Icarus from the ten-cycle run's own preset, edge by edge, rms difference over the preset step | met |
+| model_match | <= 20 % at typ | 3.0 % (ss 2.8 %, ff 2.0 %; settling runs 5.2 / 7.6 / 3.5 %) | the model's plant in Icarus from the ten-cycle run's own preset, edge by edge, rms difference over the preset step | met |
 | logic_bench | 0 failures | 0 of 60 cases failing: 56 around the plant, the three reset traces (the same 6002 to 6005 cycles in Icarus and Verilator) and the reset test; LOCK at most 0.06 MHz from 6.4 GHz outside a bench move's grace; the cold start at design values locks in 13.5 µs | logic bench around the real-number plant (Icarus), and Verilator for the traces | met |
 | logic_reset | 0 unknown | 0 (the reset test's 34 checks passed, and no output unknown in the three reset traces) | Icarus reset test and reset traces | met |
 | flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | not measured | OpenROAD flow | pending: not built |
@@ -110,11 +109,11 @@ says its run (`ten_*`, `settle_*`); locked needs both. Figures from the same CI 
 | ten-cycle run: free-running error of the preset | −0.34 MHz | +0.05 MHz | −0.39 MHz |
 | ten-cycle run: power, helper off | 45.1 mW | 42.3 mW | 49.6 mW |
 | ten-cycle run: held (ten_ok) | 1 | 1 | 1 |
-| ten-cycle run: model against it (model_err_pct), final offset | 3.0 %, −1.2 deg | 2.7 %, +1.3 deg | 2.0 %, −1.0 deg |
+| ten-cycle run: model against it (model_err_pct), final offset | 3.0 %, −1.2 deg | 2.8 %, +1.4 deg | 2.0 %, −1.0 deg |
 | settling run: preset, last ten errors within, slips | 47.7 deg, 0.48 deg, 0 | 48.3 deg, 1.21 deg, 0 | 46.2 deg, 0.52 deg, 0 |
 | settling run: free-running error of the preset | −0.03 MHz | −0.02 MHz | −0.04 MHz |
 | settling run: frequency over the last 20 of 80 cycles | 6.0 ppm | 5.4 ppm | 4.9 ppm |
-| settling run: model against it | 5.2 % | 7.6 % | 3.4 % |
+| settling run: model against it | 5.2 % | 7.6 % | 3.5 % |
 | settling run: fitted bandwidth (settle_bw) | 4.94 MHz | 3.16 MHz | 6.63 MHz |
 | locked | 1 | 1 | 1 |
 
@@ -144,7 +143,7 @@ Set-up on a fresh machine is done by the commands themselves (Python packages by
 | command | what it does |
 |---|---|
 | `make loop CORNER=typ` | the main job: the whole loop on transistors with the logic through d_cosim, started at t = 0 from the warm-start preset, 40 reference cycles (some 40 CPU minutes), with the model comparison; at ss and ff, or with `DECK=two`, the two runs that sign-off uses |
-| `make test` | what CI runs: unit tests, the cosim smoke deck, then `signoff run` on each configuration in `signoff/`; prints `signoff/pending` and each bench's CPU and wall time with their sum |
+| `make test` | what CI runs: unit tests, the cosim smoke deck, then `signoff run` on each configuration in `signoff/`; prints `signoff/pending` and each bench's and each fault rerun's CPU and wall time with their sums |
 | `make model CORNER=ss` | the model bench at that corner: block decks, the fitted plant, bandwidth and phase margin, six scenarios |
 | `make logic-bench` | the logic closed around the plant in Icarus, its reset test, and the reset traces in Icarus and Verilator |
 | `make lockdet-sweep CORNER=typ` | the lockdet bench's sweep at that corner: every beat over a whole period at four offsets to the sampling grid, with the lock, count and loss decks; it rewrites that corner's part of `doc/lockdet-sweep.md`, whose worst cases and netlist checksums CI's lockdet bench uses (about 15 minutes with two workers) |
@@ -159,23 +158,26 @@ the list in `signoff/pending`, which CI prints. Three planted faults (`tests/fau
 upper threshold resistors exchanged (vimon_hi), R_P's series resistor drawn ten times too long (phase_margin, in the
 model) and CHECK without its harmonic comparison (logic_bench).
 
-The clean-clone `.ci/run` on 54939bb passed in 62 minutes (`make test` 3634 s, of which the faults check 999 s), with
-the benches at 255.9 CPU minutes and the faults' reruns of the model and pump benches at every corner and the logic
-bench once on top. That is over the 200 CPU minutes allowed, and a two-core CI would run past its 120 minutes: a
-two-core run of the same commit, stopped after 31 minutes, took about the same CPU time for the benches it finished
-as this run did (vco 198 / 232 / 228 s, model 529 / 542 / 558 s). In seconds (typ / ss / ff): loop 2639 / 2334 / 2560
-(fits, operating points, ten-cycle and settling runs and the model runs), lockdet 894 / 857 / 870, fllacq 433 (typ),
-model 549 / 570 / 611, refloss 289 / 280 / 287, divchain 196 / 203 / 237, vco 199 / 240 / 236, pump 115 / 124 / 125,
-logic 236, tap 59 / 70 / 71, ldo 24 / 22 / 23. The clean-clone run held to two cores on 31e885c passed in 76 minutes
-with the benches at 139.3 CPU minutes, on a smaller netlist and without the model's zero decks and the loop's
-settling-run fit.
+The clean-clone `.ci/run` on fc1491c held to two cores passed in 145 minutes (`make test` 8708 s), over the 120
+minutes that CI may take on two cores. The benches took 278.0 CPU minutes and the faults' reruns 7.2 more, 285.3 in
+all against the 200 allowed. In seconds (typ / ss / ff): loop 2363 / 2230 / 2775 (its two runs alone some 2190 at
+typ), lockdet 1138 / 1171 / 1237, model 530 / 569 / 645, fllacq 653 (typ), refloss 318 / 273 / 308, divchain 282 /
+305 / 349, vco 179 / 215 / 198, pump 86 / 140 / 160, logic 238, tap 83 / 96 / 102, ldo 14 / 13 / 14; the faults'
+reruns model 58 / 62 / 55, pump 4 / 4 / 4 and logic 245. Within one sign-off run a deck whose whole input has already
+run takes that run's files (failure note 187): a fault's rerun makes only the decks that reach its patched cell, and
+the loop and model benches share band 3's decks, the preset deck and the model's loop fits at each corner, which the
+model bench ran first here. Before, each rerun made its whole bench again: some 2300 CPU s by the model, pump and
+logic benches' own times in the eight-core CI on 54939bb, whose `make test` did not print the reruns. Held to two
+cores the benches cost more CPU time than on eight: lockdet took 857 to 894 s a corner in the eight-core CI on
+54939bb and 683 s at ss held to two cores of its own, with only the loop bench on two others (`signoff sim` on
+64d4e7c), and here the loop bench's two runs ran beside another bench, three simulations on two cores.
 
-The loop bench is over its 30 minutes a corner, and lockdet, the model bench and fllacq are over the 5 minutes that
-every other bench may take (pending ci-cpu-time, failure notes 102, 128 to 131 and 180 to 183). The lockdet bench
-starts its 6.4 GHz deck from the settled lock state that its sweep records, and the fllacq bench runs the side that
-its recorded sweep shows to settle later. Both benches check the sha256 of their blocks, deck code, constants, corner
-header, kit models and simulator against their sweep's record (`make lockdet-sweep`, `make fllacq-sweep`) and fail
-when a change leaves it stale.
+The loop bench is over its 30 minutes a corner, and lockdet, the model bench, fllacq, refloss and divchain over the 5
+minutes that every other bench may take (pending ci-cpu-time, failure notes 102, 128 to 131, 180 to 183 and 187).
+The lockdet bench starts its 6.4 GHz deck from the settled lock state that its sweep records, and the fllacq bench
+runs the side that its recorded sweep shows to settle later. Both benches check the sha256 of their blocks, deck
+code, constants, corner header, kit models and simulator against their sweep's record (`make lockdet-sweep`, `make
+fllacq-sweep`) and fail when a change leaves it stale.
 
 ## Block notes
 

@@ -22,18 +22,29 @@ and loop fits at the loop bench's band decks' crossing (vco.vi_for_frequency), a
 scan of 17 cycles, so at a corner one run of each serves both. make test now prints the faults' reruns beside the
 benches, and both sums.
 
-**Shown by.** On wip-cpu, each run held to two cores of an otherwise idle machine (`taskset -c 0,1 signoff sim ...
-model --corner ss`): the model bench took 542.6 CPU s, and the lpf fault's rerun of it (the patch applied to a copy of
-the project, its output folder under the first run's) took 56.7 CPU s. It made fit_lpf, fit_lpfz and fit_settle
-again, the decks that reach lpf, took the other 26 decks' files, and read phase_margin 27.52 degrees against 73.24
-without the patch, so the fault is caught as before. At the loop bench's crossing the model bench read bandwidth
+**Shown by.** On the commits of this change before fc1491c, each run held to two cores of an otherwise idle machine
+(`taskset -c 0,1 signoff sim ... model --corner ss`): the model bench took 542.6 CPU s, and the lpf fault's rerun of
+it (the patch applied to a copy of the project, its output folder under the first run's) took 56.7 CPU s. It made
+fit_lpf, fit_lpfz and fit_settle again, the decks that reach lpf, took the other 26 decks' files, and read
+phase_margin 27.52 degrees against 73.24 without the patch, so the fault is caught as before. At the loop bench's crossing the model bench read bandwidth
 3.1294 MHz and phase margin 73.2393 degrees at ss, against 3.12934 MHz and 73.2392 degrees at its own lock decks'.
 Run side by side at ss, the loop and model benches shared the band decks, the preset deck, the scan, the zero decks
-and the varactor and filter decks, each bench taking those that the other had reached first.
+and the varactor and filter decks, each bench taking those that the other had reached first; the loop bench's figures
+were those of its run before but model_match, 2.80 % against 2.75 % with the model's longer scan, and settle_bw,
+3.15717 against 3.15716 MHz. In the clean-clone CI held to two cores on fc1491c the faults' reruns took 433 CPU s in
+all (the lpf fault's reruns of the model bench 57.7 / 62.4 / 55.1 s at typ / ss / ff, the vimon fault's of the pump
+bench 4.3 / 3.9 / 4.3 s, the logic fault's 245.4 s), and the three faults were caught; the loop bench took the model
+bench's band decks, preset deck and loop fits at every corner (its fits 1 CPU s at typ).
 
-**Still open.** The benches' own cost: in the same two-core conditions the loop bench took 2204 CPU s at ss (the
-ten-cycle run 850 s, the settling run 949 s, its fits 260 s) against its 1800 s, and lockdet 683 s (its 6.4 GHz
-deck 374 s, the count deck 220 s) against 300 s. lockdet's 217 devices are some 30 % of an iteration's loading in
-the top: an operating point of the ten-cycle deck at ss took 14.9 ms of loading an iteration with it and 10.3 ms
-without it (refbuf 2.0 ms, gmpump 1.5 ms, pfd 1.5 ms, the six level shifters 1.3 ms), six decks side by side on six
-cores.
+**Still open.** The benches' own cost. In that CI the benches took 278.0 CPU minutes and the run 145 minutes: the
+loop bench 2363 / 2230 / 2775 CPU s against its 1800 s (its two runs some 2190 s at typ), lockdet 1138 / 1171 / 1237
+s and the model bench 530 / 569 / 645 s against 300 s. Held to two cores the benches cost more than on eight, where
+lockdet took 857 to 894 s in the CI on 54939bb, and 683 s at ss on two cores of its own beside the loop bench on two
+others (the loop bench there 2204 CPU s at ss: its ten-cycle and settling runs 850 and 949 s of analysis time on
+a core each, its fits 260 CPU s). In the
+two-core CI the loop bench's two runs ran beside another bench, three simulations on two cores; they now take turns
+where sign-off has fewer than four cores, which has not been run on two cores yet. lockdet's 217 devices are some
+30 % of an iteration's loading in the top: an operating point of the ten-cycle deck at ss took 14.9 ms of loading an
+iteration with it and 10.3 ms without it (refbuf 2.0 ms, gmpump 1.5 ms, pfd 1.5 ms, the six level shifters 1.3 ms),
+six decks side by side on six cores. Its toggle chain, five static master-slave stages of 20 devices, is half of
+them.
