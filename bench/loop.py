@@ -2,8 +2,7 @@
 
 The specification lets two runs stand in for the whole loop where the whole deck would take over 30 minutes a
 corner, which it does at every corner here. Sign-off therefore runs the two runs at typ, ss and ff (--deck two, the
-default), side by side where it has four cores or more, and the bench's budget is 30 CPU minutes a corner with its
-fits:
+default), side by side, and the bench's budget is 30 CPU minutes a corner with its fits:
   ten-cycle run   every analog block on transistors (the coil is its pi model) and the logic through d_cosim,
                   started in lock: ten reference cycles from the first sampling edge. A per-corner REF delay puts
                   the first sample some 40 degrees from the lock point, which is the samplers' own zero, from a
@@ -750,18 +749,6 @@ def settling_run(corner, vi, parameters, stop=None, name="settle", nodeset=None)
 OP_RETRY_V = (0.0, 1e-3, -1e-3, 2e-3, -2e-3)
 
 
-# The two runs and their operating-point decks run side by side, a core each, where sign-off has four cores or more.
-# With fewer it runs another bench beside this one, and a third simulation on two cores costs CPU time: in the
-# clean-clone CI held to two cores on fc1491c the lockdet bench at typ, beside the loop bench's two runs at ff, took
-# 1138 CPU s against 894 s on eight cores (failure note 187). There the runs take turns.
-SIDE_BY_SIDE_CORES = 4
-
-
-def side_by_side():
-    """How many of this bench's simulations run at once: two with SIDE_BY_SIDE_CORES or more, else one."""
-    return 2 if len(os.sched_getaffinity(0)) >= SIDE_BY_SIDE_CORES else 1
-
-
 def operating_points(makers, vi):
     """Run each maker(vi) -> (folder, text) deck side by side, each retried at the next VI of OP_RETRY_V when it
     fails; a list of (vi, operating point) in the order of makers."""
@@ -777,7 +764,7 @@ def operating_points(makers, vi):
                 # signoff voids a run whose output quotes an ngspice error, so the retry names only the folder.
                 print("%s: no operating point at VI %.4f V, run again at %.4f V" % (
                     os.path.basename(folder), vi + offset, vi + OP_RETRY_V[number + 1]), file=sys.stderr)
-    with ThreadPoolExecutor(max_workers=side_by_side()) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         return list(pool.map(one, makers))
 
 
@@ -818,7 +805,7 @@ def start_runs(makers, corner_name=""):
                     os.path.basename(folder), tries[number + 1][0] * 1e3,
                     " and the operating-point deck's nodeset" if tries[number + 1][1] else " and no nodeset"),
                       file=sys.stderr)
-    with ThreadPoolExecutor(max_workers=side_by_side()) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         return list(pool.map(one, makers))
 
 
@@ -1008,7 +995,7 @@ def two_runs(corner):
           "preset VI = %.4f V" % (tank[0], tank[1] * 1e3, settle_vreg, settle_vi), file=sys.stderr)
     print("fits and operating points: %.0f CPU s" % (sim.cpu_seconds() - before), file=sys.stderr)
 
-    # The two runs side by side where there are the cores for it (side_by_side): each is one ngspice on one thread.
+    # The two runs side by side: each is one ngspice on one thread.
     (ten_offset, ten_folder, ten_delay), (settle_offset, settle_folder, settle_delay) = start_runs([
         lambda offset, held: ten_cycle_run(corner, ten_vi + offset, tank, nodeset=ten_point if held else None),
         lambda offset, held: settling_run(corner, settle_vi + offset, parameters,

@@ -471,10 +471,3 @@ def test_path_gain_fails_on_garbled_input():
         loop.path_gain(errors, errors[:-1])
     with pytest.raises(sim.SimulationError):
         loop.path_gain(errors[:7], errors[:7])
-
-
-def test_runs_take_turns_on_a_machine_of_two_cores(monkeypatch):
-    monkeypatch.setattr(loop.os, "sched_getaffinity", lambda pid: {0, 1})
-    assert loop.side_by_side() == 1
-    monkeypatch.setattr(loop.os, "sched_getaffinity", lambda pid: set(range(8)))
-    assert loop.side_by_side() == 2
