@@ -224,8 +224,10 @@ def run_deck(folder, text):
                   file=sys.stderr)
             return deck_results(folder, int(code))
         code = run_here(folder, text, check=False)
+        # An entry left without its note by a bench that stopped part-way is made again.
         staging = entry + ".part"
-        shutil.rmtree(staging, ignore_errors=True)
+        for leftover in (staging, entry):
+            shutil.rmtree(leftover, ignore_errors=True)
         shutil.copytree(folder, staging)
         with open(os.path.join(staging, SHARED_NOTE), "w") as handle:
             handle.write("%s\n%d\n" % (folder, code))

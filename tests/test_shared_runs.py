@@ -130,3 +130,14 @@ def test_outside_signoff_every_deck_runs(monkeypatch, tmp_path):
     for name in ("one", "two"):
         assert sim.run_deck(str(tmp_path / name), "* deck\nR1 a 0 1\n.end\n") == {"x": 1.5}
     assert runs() == 2
+
+
+def test_an_entry_without_its_note_is_made_again(monkeypatch, tmp_path):
+    runs = fake_ngspice(tmp_path, monkeypatch)
+    model = bench_place(tmp_path, monkeypatch, "out", "model", "ss")
+    key = sim.hashlib.sha256(sim.deck_input(str(model / "scan"), deck(model)).encode()).hexdigest()
+    half = tmp_path / "out" / "deckcache" / key
+    half.mkdir(parents=True)
+    (half / "wave.txt").write_text("stale\n")
+    assert sim.run_deck(str(model / "scan"), deck(model)) == {"x": 1.5}
+    assert runs() == 1 and (half / sim.SHARED_NOTE).exists() and (half / "wave.txt").read_text() == "0 1\n"
