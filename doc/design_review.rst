@@ -798,8 +798,8 @@ The plan amended for the margins
        iteration on the transistor decks: the loop bench's two runs alone took some 2190 CPU s at typ, about 13 ms
        an iteration, and lockdet's 217 devices are some 30 % of an iteration's loading in the top (187). On two cores
        the benches cost more CPU time than on eight (lockdet 1138 to 1237 s a corner against 857 to 894 s on
-       54939bb); the loop bench's two runs now take turns where sign-off has fewer than four cores, which has not
-       been run on two cores yet.
+       54939bb), also where only two simulations shared the two cores (lockdet at ss beside lockdet at ff, 1171
+       s); the cause has not been run down.
    * - P2
      - A linearised 1 MHz ripple point would see VREG alone, while ripple also reaches the oscillator's tail through
        bgr: IB0 is a PMOS mirror on VDDH, and IBT's filter passes 95 % at 1 MHz.

@@ -28,9 +28,9 @@ hand-written ngspice netlists on the kit's devices, and the logic is SystemVeril
 Figures are from the schematic netlists (no block is drawn yet) or from the real-number model fitted to them, as
 printed by `signoff run signoff/tally-lock.toml` in the clean-clone run of `.ci/run` on fc1491c (21 December 2026,
 held to two of the machine's eight cores with `taskset -c 0,1`, the other six idle). The commits after it change
-documents, and the loop bench's runs take turns where sign-off has fewer than four cores (not yet run on two cores;
-on more it runs as before). "typ / ss / ff" gives the value at each corner; a row judged at one corner names it.
-The specification's rows come first, then the project's own.
+documents, take back a change made after it (the loop bench's runs taking turns on fewer than four cores), and make
+a shared run's half-written entry be run again. "typ / ss / ff" gives the value at each corner; a row judged at one
+corner names it. The specification's rows come first, then the project's own.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
@@ -170,7 +170,8 @@ model bench ran first here. Before, each rerun made its whole bench again: some 
 logic benches' own times in the eight-core CI on 54939bb, whose `make test` did not print the reruns. Held to two
 cores the benches cost more CPU time than on eight: lockdet took 857 to 894 s a corner in the eight-core CI on
 54939bb and 683 s at ss held to two cores of its own, with only the loop bench on two others (`signoff sim` on
-64d4e7c), and here the loop bench's two runs ran beside another bench, three simulations on two cores.
+64d4e7c). Here lockdet took 1171 s at ss beside lockdet at ff alone, as much as at typ beside the loop bench's two
+runs (1138 s), so a third simulation on the two cores is not the cause; the cause has not been run down.
 
 The loop bench is over its 30 minutes a corner, and lockdet, the model bench, fllacq, refloss and divchain over the 5
 minutes that every other bench may take (pending ci-cpu-time, failure notes 102, 128 to 131, 180 to 183 and 187).

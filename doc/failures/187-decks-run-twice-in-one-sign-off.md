@@ -42,9 +42,9 @@ loop bench 2363 / 2230 / 2775 CPU s against its 1800 s (its two runs some 2190 s
 s and the model bench 530 / 569 / 645 s against 300 s. Held to two cores the benches cost more than on eight, where
 lockdet took 857 to 894 s in the CI on 54939bb, and 683 s at ss on two cores of its own beside the loop bench on two
 others (the loop bench there 2204 CPU s at ss: its ten-cycle and settling runs 850 and 949 s of analysis time on a
-core each, its fits 260 CPU s). In the two-core CI the loop bench's two runs ran beside another bench, three
-simulations on two cores; they now take turns where sign-off has fewer than four cores, which has not been run on
-two cores yet. lockdet's 217 devices are some 30 % of an iteration's loading in the top: an operating point of the
-ten-cycle deck at ss took 14.9 ms of loading an iteration with it and 10.3 ms without it (refbuf 2.0 ms, gmpump 1.5
-ms, pfd 1.5 ms, the six level shifters 1.3 ms), six decks side by side on six cores. Its toggle chain, five static
-master-slave stages of 20 devices, is half of them.
+core each, its fits 260 CPU s). In the two-core CI lockdet at ss took 1171 s beside lockdet at ff alone, as much as
+at typ beside the loop bench's two runs (1138 s), so a third simulation on the two cores is not what costs it; the
+cause has not been run down. lockdet's 217 devices are some 30 % of an iteration's loading in the top: an operating
+point of the ten-cycle deck at ss took 14.9 ms of loading an iteration with it and 10.3 ms without it (refbuf 2.0
+ms, gmpump 1.5 ms, pfd 1.5 ms, the six level shifters 1.3 ms), six decks side by side on six cores. Its toggle
+chain, five static master-slave stages of 20 devices, is half of them.
