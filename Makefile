@@ -4,6 +4,8 @@ CONFIG := signoff/tally-lock.toml
 CORNERS := typ ss ff
 CORNER ?= typ
 PYTHON ?= python3
+# One thread a simulation (failure note 188).
+export OMP_NUM_THREADS := 1
 
 include rtl/logic.mk
 

@@ -87,6 +87,10 @@ def deck_text(corner, title, body, includes=(), control=""):
 # signoff empties at the start of every run, and a planted fault's reruns use the same folder as the run around them.
 # Outside signoff (no SIGNOFF_DIR) nothing is shared.
 SHARED_NOTE = "shared.txt"
+# One thread a simulation: ngspice evaluates the kit's OSDI devices in OpenMP threads, one a core unless told, and
+# beside the other runs of a sign-off run their waits at each iteration cost CPU time that no device evaluation used
+# (failure note 188).
+ONE_THREAD = "1"
 PATH_WORD = re.compile(r"(?<![\w.)])/[^\s'\"()=,]+")
 INSTANCE = re.compile(r"^\s*x", re.IGNORECASE)
 _file_sums = {}
@@ -242,7 +246,8 @@ def run_here(folder, text, check=True):
     with open(deck, "w") as handle:
         handle.write(text)
     with open(log, "w") as out:
-        code = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        code = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                               env=dict(os.environ, OMP_NUM_THREADS=ONE_THREAD))
     return deck_results(folder, code) if check else code
 
 
