@@ -87,9 +87,8 @@ def deck_text(corner, title, body, includes=(), control=""):
 # signoff empties at the start of every run, and a planted fault's reruns use the same folder as the run around them.
 # Outside signoff (no SIGNOFF_DIR) nothing is shared.
 SHARED_NOTE = "shared.txt"
-# One thread a simulation: ngspice evaluates the kit's OSDI devices in OpenMP threads, one a core unless told, and
-# beside the other runs of a sign-off run their waits at each iteration cost CPU time that no device evaluation used
-# (failure note 188).
+# One thread a simulation whatever the start-up file, since ngspice evaluates the kit's OSDI devices in OpenMP
+# threads unless told otherwise (failure note 188).
 ONE_THREAD = "1"
 PATH_WORD = re.compile(r"(?<![\w.)])/[^\s'\"()=,]+")
 INSTANCE = re.compile(r"^\s*x", re.IGNORECASE)
