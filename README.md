@@ -167,14 +167,14 @@ reruns model 58 / 62 / 55, pump 4 / 4 / 4 and logic 245. Within one sign-off run
 run takes that run's files (failure note 187): a fault's rerun makes only the decks that reach its patched cell, and
 the loop and model benches share band 3's decks, the preset deck and the model's loop fits at each corner, which the
 model bench ran first here. Before, each rerun made its whole bench again: some 2300 CPU s by the model, pump and
-logic benches' own times in the eight-core CI on 54939bb, whose `make test` did not print the reruns. Held to two
-cores the benches cost more CPU time than on eight: lockdet took 857 to 894 s a corner in the eight-core CI on
-54939bb and 683 s at ss held to two cores of its own, with only the loop bench on two others (`signoff sim` on
-64d4e7c). Here lockdet took 1171 s at ss beside lockdet at ff alone, as much as at typ beside the loop bench's two
-runs (1138 s), so a third simulation on the two cores is not the cause; the cause has not been run down.
+logic benches' own times in the eight-core CI on 54939bb, whose `make test` did not print the reruns. The same
+decks cost up to 1.6 times as many CPU seconds at one hour as at another on this machine (failure note 188): held
+to two cores, with the same decks, cells and header to the byte, lockdet at ss took 683.5 CPU s at 11:24 and 1068 s
+at 16:12 on 2026-12-21, so the CPU figures of a single run carry that spread. signoff's start-up file already held
+every simulation to one thread; the bench scripts now also set `OMP_NUM_THREADS=1` for hand runs.
 
 The loop bench is over its 30 minutes a corner, and lockdet, the model bench, fllacq, refloss and divchain over the 5
-minutes that every other bench may take (pending ci-cpu-time, failure notes 102, 128 to 131, 180 to 183 and 187).
+minutes that every other bench may take (pending ci-cpu-time, failure notes 102, 128 to 131, 180 to 183, 187 and 188).
 The lockdet bench starts its 6.4 GHz deck from the settled lock state that its sweep records, and the fllacq bench
 runs the side that its recorded sweep shows to settle later. Both benches check the sha256 of their blocks, deck
 code, constants, corner header, kit models and simulator against their sweep's record (`make lockdet-sweep`, `make
