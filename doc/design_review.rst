@@ -796,10 +796,12 @@ The plan amended for the margins
        point failed after 139 and 48 s. Cut before: the runs find their own operating point elsewhere (180), refloss
        at 50 ps (181); each further cut that was tried moved a figure (180, 183). What is left is the cost of an
        iteration on the transistor decks: the loop bench's two runs alone took some 2190 CPU s at typ, about 13 ms
-       an iteration, and lockdet's 217 devices are some 30 % of an iteration's loading in the top (187). On two cores
-       the benches cost more CPU time than on eight (lockdet 1138 to 1237 s a corner against 857 to 894 s on
-       54939bb), also where only two simulations shared the two cores (lockdet at ss beside lockdet at ff, 1171
-       s); the cause has not been run down.
+       an iteration, and lockdet's 217 devices are some 30 % of an iteration's loading in the top (187). The same
+       decks cost up to 1.6 times as many CPU seconds at one hour as at another on this machine: lockdet at ss took
+       683.5 and 1068 CPU s on 2026-12-21, held to two cores each time with the same decks to the byte and the same
+       120322 iterations in its ci deck (188). That spread, not the core count, is what set the two-core CI apart
+       from the eight-core one (lockdet 1138 to 1237 s a corner against 857 to 894 s on 54939bb). signoff's start-up
+       file already held each simulation to one thread.
    * - P2
      - A linearised 1 MHz ripple point would see VREG alone, while ripple also reaches the oscillator's tail through
        bgr: IB0 is a PMOS mirror on VDDH, and IBT's filter passes 95 % at 1 MHz.
