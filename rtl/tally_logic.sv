@@ -42,20 +42,21 @@ module tally_logic
   logic   [9:0] timer;
   drive_t drive;
   logic   locked_q;
-  logic   wrong_harmonic, cal_fail, ref_seen;
-  logic   [7:0] status;
+  logic   wrong_harmonic, cal_fail, ref_seen, lock_lost, cmp_silent;
+  logic   [7:0] status, bank_status;
   logic   [2:0] bank_code;
   logic   [1:0] centre_tries, check_tries;
   logic   calibrating;
-  logic   [2:0] w_cal;
+  logic   [2:0] w_cal, w_count;
 
-  logic   cmp_last;
-  logic   [5:0] quiet;
-  logic   settled, railed;
-  logic   [5:0] outside;
-  logic   rail_lo, rail_hi, low, high;
+  logic   cmp_last, toggled;
+  logic   [7:0] quiet, outside;
+  logic   [9:0] fll_time;
+  logic   settled, railed, timed_out, rail_exit, fll_start;
 
-  logic   counted, clean, wrong_count, check_failed, check_passed;
+  logic   counted, clean, wrong_count, harmonic_miss, check_failed, check_passed;
+  logic   [2:0] held_windows;
+  logic   lock_held, early_loss;
 
   logic   [8:0] window, window_last;
   logic   window_end, drift, drifted;
@@ -64,7 +65,7 @@ module tally_logic
 
   logic   meter_request, meter_abort, meter_done, meter_cnt_en, measured, first_count;
   logic   [15:0] count, target, tolerance, distance;
-  logic   faster, on_harmonic;
+  logic   faster, on_harmonic, other_harmonic;
 
   logic   [1:0] search_bit;
   logic   search_last, search_extra;
@@ -95,7 +96,7 @@ module tally_logic
       case (rg_addr)
         ADDR_CTRL: ctrl <= rg_wdata;
         ADDR_WIN:  win <= rg_wdata;
-        default: ;  // STATUS is write-1-to-clear below, BANK is read-only
+        default: ;  // STATUS and BANK hold status bits, write-1-to-clear below
       endcase
     end
 
@@ -109,6 +110,12 @@ module tally_logic
 
   assign status = {state, ref_seen, pg_s, cal_fail, wrong_harmonic};
 
+  always_comb begin
+    bank_status = {5'd0, bank_code};
+    bank_status[BANK_LOCK_LOST] = lock_lost;
+    bank_status[BANK_CMP_SILENT] = cmp_silent;
+  end
+
   always_ff @(posedge clk or negedge rst_l)
     if (!rst_l) rg_rdata <= '0;
     else
@@ -116,7 +123,7 @@ module tally_logic
         ADDR_CTRL:   rg_rdata <= ctrl;
         ADDR_WIN:    rg_rdata <= win;
         ADDR_STATUS: rg_rdata <= status;
-        ADDR_BANK:   rg_rdata <= {5'd0, bank_code};
+        ADDR_BANK:   rg_rdata <= bank_status;
       endcase
 
   // CALIBRATION WINDOW CODE
@@ -130,6 +137,8 @@ module tally_logic
     else if (!calibrating) w_cal <= win[7:5];
 
   // COUNT
+  // The search counts over a shorter window than CHECK; both are taken from the latched W.
+  assign w_count = (state == ST_SEARCH) ? search_code(w_cal) : w_cal;
   assign meter_request = (state == ST_SEARCH || state == ST_CHECK) && !hold_s;
   assign meter_abort = !meter_request;
   assign first_count = (state == ST_SEARCH) && (search_bit == 2'd2) && !search_extra;
@@ -141,7 +150,7 @@ module tally_logic
     .request(meter_request),
     .first(first_count),
     .abort(meter_abort),
-    .w_code(w_cal),
+    .w_code(w_count),
     .cnt_clk,
     .div_q0,
     .div_q1,
@@ -150,11 +159,12 @@ module tally_logic
     .value(count)
   );
 
-  assign target = count_target(w_cal);
-  assign tolerance = count_tolerance(w_cal);
+  assign target = count_target(w_count);
+  assign tolerance = count_tolerance(w_count);
   assign faster = count >= target;
   assign distance = faster ? count - target : target - count;
-  assign on_harmonic = distance < tolerance;
+  assign on_harmonic = distance <= tolerance;
+  assign other_harmonic = distance >= harmonic_distance(w_count);
 
   // BINARY SEARCH
   // Each step keeps its bit when the band is still at or above 6.4 GHz (a set bit lowers the frequency), so
@@ -165,50 +175,51 @@ module tally_logic
 
   // FLL'S END
   // The helper loop locks the tank's phase to the reference. While it still pulls, the lock detector's CMP toggles
-  // at the beat of the tank against the nearest harmonic; 0.5 us without a toggle puts the tank within about 1 MHz
-  // of it. FLL_CYCLES is the time-out.
-  function automatic logic [5:0] held_for(logic [5:0] cycles, logic holds);
-    return holds ? cycles + 6'(cycles != '1) : '0;
+  // at the beat of the tank against the nearest harmonic. FLL ends once CMP has toggled and then stayed quiet for
+  // FLL_QUIET. A CMP that never toggles in a run leaves FLL to its time-out and sets cmp_silent, because a quiet
+  // CMP then says nothing about the tank.
+  function automatic logic [7:0] held_for(logic [7:0] cycles, logic holds);
+    return holds ? cycles + 8'(cycles != '1) : '0;
   endfunction
+
+  // A run starts on entry from any state but CENTRE, which returns to FLL when a rail did not hold.
+  assign fll_start = (state_next == ST_FLL) && (state != ST_FLL) && (state != ST_CENTRE);
 
   always_ff @(posedge clk or negedge rst_l)
     if (!rst_l) begin
       cmp_last <= 1'b0;
+      toggled <= 1'b0;
       quiet <= '0;
+      outside <= '0;
+      fll_time <= '0;
     end else begin
       cmp_last <= cmp_s;
+      if (fll_start) toggled <= 1'b0;
+      else if (state == ST_FLL && !hold_s && cmp_s != cmp_last) toggled <= 1'b1;
       quiet <= held_for(quiet, state == ST_FLL && !hold_s && cmp_s == cmp_last);
-    end
-
-  assign settled = (quiet >= 6'(FLL_QUIET - 1));
-
-  // A band that cannot reach the harmonic drives VI out of vimon's window and keeps it there, so FLL also ends
-  // once LO or HI has held for 0.5 us. VI then falls back towards VC through R_Z, which can take it inside the
-  // window again, so CENTRE steps on the side that FLL ended on as well as on what vimon shows.
-  always_ff @(posedge clk or negedge rst_l)
-    if (!rst_l) begin
-      outside <= '0;
-      rail_lo <= 1'b0;
-      rail_hi <= 1'b0;
-    end else begin
       outside <= held_for(outside, state == ST_FLL && !hold_s && (lo_s || hi_s));
-      if (state == ST_FLL && state_next == ST_CENTRE) begin
-        rail_lo <= railed && lo_s;
-        rail_hi <= railed && hi_s;
-      end else if (state != ST_CENTRE) begin
-        rail_lo <= 1'b0;
-        rail_hi <= 1'b0;
-      end
+      if (fll_start || (state == ST_FLL && hold_s)) fll_time <= '0;
+      else if (state == ST_FLL) fll_time <= fll_time + 10'(fll_time != '1);
     end
 
-  assign railed = (outside >= 6'(FLL_QUIET - 1));
-  assign low = lo_s | rail_lo;
-  assign high = hi_s | rail_hi;
+  assign settled = toggled && (quiet >= 8'(FLL_QUIET - 1));
+  assign timed_out = (fll_time >= 10'(FLL_CYCLES - 1));
+
+  // During FLL, VI carries the helper pump's I R_Z offset (up to some 0.6 V) on top of VC, so LO or HI there can
+  // come from a band that does reach 6.4 GHz. FLL leaves on LO or HI held for FLL_RAIL, and CENTRE judges the rail
+  // again with the helper off: a rail that has gone returns to FLL, which keeps its run time.
+  assign railed = (outside >= 8'(FLL_RAIL - 1));
+
+  always_ff @(posedge clk or negedge rst_l)
+    if (!rst_l) rail_exit <= 1'b0;
+    else if (state == ST_FLL && state_next == ST_CENTRE) rail_exit <= railed && !settled && !timed_out;
+    else if (state != ST_CENTRE) rail_exit <= 1'b0;
 
   // CHECK
   // CHECK passes on a count on the 32nd harmonic and a lock window without FLAG, which run side by side; a FLAG at
-  // any time fails it, and so does a count off the harmonic.
+  // any time fails it, and so does a count off the target. Only a count nearer another harmonic is a wrong harmonic.
   assign wrong_count = measured && !on_harmonic;
+  assign harmonic_miss = wrong_count && other_harmonic;
   assign check_failed = wrong_count || flag_seen;
   assign check_passed = (counted || measured) && (clean || (judge && !flag_s));
 
@@ -243,12 +254,13 @@ module tally_logic
         if (override) state_next = ST_FLL;
         else if (measured && (search_extra || (search_last && (kept_valid || faster)))) state_next = ST_FLL;
       ST_FLL:
-        if (settled || railed || timer >= 10'(FLL_CYCLES - 1)) state_next = ST_CENTRE;
+        if (settled || railed || timed_out) state_next = ST_CENTRE;
       ST_CENTRE:
         if (timer >= 10'(CENTRE_CYCLES - 1)) begin
-          if (!(low || high)) state_next = ST_HANDOVER;
-          else if (override || centre_tries >= 2'(RETRIES) || (low && bank_code == 3'd7)
-                   || (high && bank_code == 3'd0)) state_next = ST_FAIL;
+          if (!(lo_s || hi_s) && rail_exit) state_next = ST_FLL;
+          else if (!(lo_s || hi_s)) state_next = ST_HANDOVER;
+          else if (override || centre_tries >= 2'(RETRIES) || (lo_s && bank_code == 3'd7)
+                   || (hi_s && bank_code == 3'd0)) state_next = ST_FAIL;
           else state_next = ST_PRESET;
         end
       // After a step of the code VI sits at the rail it ran to, and from there the helper loop would slew most of
@@ -257,17 +269,21 @@ module tally_logic
         if (timer >= 10'(PRESET_CYCLES - 1)) state_next = ST_FLL;
       ST_HANDOVER:
         if (timer >= 10'(HANDOVER_CYCLES - 1)) state_next = ST_CHECK;
-      // A wrong count starts again from SEARCH, so a warm start's preset band on the wrong harmonic falls back to
-      // the cold path; with override set the band stays and FLL runs on it. A FLAG means the loop let go, and FLL
-      // runs again on the band in use.
+      // A wrong harmonic starts again from SEARCH, so a warm start's preset band on the wrong harmonic falls back to
+      // the cold path; with override set the band stays and FLL runs on it. A FLAG, or a count off the target but
+      // on the 32nd harmonic, means the loop has not taken over, and FLL runs again on the band in use.
       ST_CHECK:
         if (check_failed) begin
           if (check_tries >= 2'(RETRIES)) state_next = ST_FAIL;
-          else if (override || !wrong_count) state_next = ST_FLL;
+          else if (override || !harmonic_miss) state_next = ST_FLL;
           else state_next = ST_SEARCH;
         end else if (check_passed) state_next = ST_LOCKED;
+      // A FLAG before LOCKED has held for HELD_WINDOWS counts as a failed CHECK, so a detector that flags in every
+      // window ends in FAIL.
       ST_LOCKED:
-        if (hold_s || flag_seen) state_next = ST_FLL;
+        if (hold_s) state_next = ST_FLL;
+        else if (early_loss && check_tries >= 2'(RETRIES)) state_next = ST_FAIL;
+        else if (flag_seen) state_next = ST_FLL;
         else if (judge && drifted) state_next = ST_CENTRE;
       ST_WARM:
         if (flag_seen) state_next = ST_FLL;
@@ -294,31 +310,48 @@ module tally_logic
       locked_q <= (state_next == ST_LOCKED);
     end
 
+  // LOCK HELD
+  // The windows judged in LOCKED without FLAG, up to HELD_WINDOWS.
+  always_ff @(posedge clk or negedge rst_l)
+    if (!rst_l) held_windows <= '0;
+    else if (state != ST_LOCKED || hold_s) held_windows <= '0;
+    else if (judge && !flag_s && !lock_held) held_windows <= held_windows + 1'b1;
+
+  assign lock_held = (held_windows >= 3'(HELD_WINDOWS));
+  assign early_loss = (state == ST_LOCKED) && !hold_s && flag_seen && !lock_held;
+
   // STATUS FLAGS AND RETRIES
   always_ff @(posedge clk or negedge rst_l)
     if (!rst_l) begin
       wrong_harmonic <= 1'b0;
       cal_fail <= 1'b0;
+      cmp_silent <= 1'b0;
       ref_seen <= 1'b0;
+      lock_lost <= 1'b0;
       centre_tries <= '0;
       check_tries <= '0;
     end else begin
       if (state == ST_RESET) begin
         wrong_harmonic <= 1'b0;
         cal_fail <= 1'b0;
+        cmp_silent <= 1'b0;
       end else begin
-        if (state == ST_CHECK && wrong_count) wrong_harmonic <= 1'b1;
+        if (state == ST_CHECK && harmonic_miss) wrong_harmonic <= 1'b1;
         if (state_next == ST_FAIL) cal_fail <= 1'b1;
+        if (state == ST_FLL && state_next == ST_CENTRE && !toggled) cmp_silent <= 1'b1;
       end
-      if (state == ST_RESET || state == ST_LOCKED) begin
+      if (state == ST_RESET || lock_held) begin
         centre_tries <= '0;
         check_tries <= '0;
       end else begin
         if (state == ST_CENTRE && state_next == ST_PRESET) centre_tries <= centre_tries + 1'b1;
-        if (state == ST_CHECK && check_failed && state_next != ST_FAIL) check_tries <= check_tries + 1'b1;
+        if (((state == ST_CHECK && check_failed) || early_loss) && state_next != ST_FAIL)
+          check_tries <= check_tries + 1'b1;
       end
       ref_seen <= hold_s
                 | (ref_seen & ~(rg_we && rg_addr == ADDR_STATUS && rg_wdata[STATUS_REF_LOST]));
+      lock_lost <= (state == ST_LOCKED && state_next != ST_LOCKED && enable)
+                 | (lock_lost & ~(rg_we && rg_addr == ADDR_BANK && rg_wdata[BANK_LOCK_LOST]));
     end
 
   // BANK CODE
@@ -372,7 +405,7 @@ module tally_logic
       end
     end else if (state == ST_CENTRE && state_next == ST_PRESET) begin
       // VI at the low end means the band is too fast at mid-window: one band down in frequency
-      bank_code <= low ? bank_code + 3'd1 : bank_code - 3'd1;
+      bank_code <= lo_s ? bank_code + 3'd1 : bank_code - 3'd1;
     end
 
   // LOCK DETECTOR WINDOWS

@@ -33,39 +33,64 @@ package tally_pkg;
   localparam int CTRL_WARM     = 1;
   localparam int CTRL_OVERRIDE = 2;
   localparam int STATUS_REF_LOST = 3;
+  localparam int BANK_LOCK_LOST  = 3;
+  localparam int BANK_CMP_SILENT = 4;
 
   // SEQUENCER TIMING (cycles of 10 ns)
   localparam int LDO_TIMEOUT     = 500;  // 5 us
   localparam int BIAS_CYCLES     = 100;  // 1 us
-  localparam int FLL_CYCLES      = 500;  // 5 us, FLL's time-out
-  localparam int FLL_QUIET       = 50;   // 0.5 us without a CMP toggle: the tank within about 1 MHz of a harmonic
-  localparam int CENTRE_CYCLES   = 4;    // vimon through its synchroniser
-  localparam int PRESET_CYCLES   = 120;  // 1.2 us, VI from a rail to within 10 mV of mid-window at ss
-  localparam int HANDOVER_CYCLES = 30;   // 0.3 us for VI and VC to meet
   localparam int SETTLE_CYCLES   = 10;   // 0.1 us, against 13 ns for a bank step to settle within 0.3 MHz at ss
 
-  // PRE brings VC and VI to mid-window with a time constant of 0.33 to 0.55 us, and from VREG, where they float at
-  // power-up, slower still at first. The first count of a search waits until they are some 50 mV from it at ss.
-  localparam int FIRST_SETTLE_CYCLES = 200;  // 2 us, 3 us of PRE after BIAS
+  // PRE runs from reset on, so by the first count it has had BIAS and more to bring VC and VI from VREG to
+  // mid-window. The lpf's own preset reference does that within 10 mV in some 0.4 us at ss.
+  localparam int FIRST_SETTLE_CYCLES = 10;  // 0.1 us, 1.1 us of PRE after BIAS
+  localparam int PRESET_CYCLES   = 40;   // 0.4 us, VC and VI from a rail to within 10 mV of mid-window at ss
+
+  // FLL ends on CMP quiet for longer than R_Z C_I (1.3 to 1.4 us), so that VI has come back to VC and the tank
+  // stays put when the helper lets go. The quiet counts only after CMP has toggled in the run.
+  localparam int FLL_CYCLES      = 500;  // 5 us of FLL in one run, its time-out
+  localparam int FLL_QUIET       = 200;  // 2 us without a CMP toggle
+  localparam int FLL_RAIL        = 50;   // 0.5 us of LO or HI, judged again in CENTRE
+
+  // CENTRE judges LO and HI with the helper off, once VI has lost the helper pump's I R_Z offset
+  // (R_Z C2 is about 0.1 us at ss).
+  localparam int CENTRE_CYCLES   = 30;   // 0.3 us
+  localparam int HANDOVER_CYCLES = 30;   // 0.3 us for VI and VC to meet
+
   localparam int WINDOW_UNIT     = 10;   // T_win step, 100 ns
   localparam int RETRIES         = 2;
+  localparam int HELD_WINDOWS    = 4;    // lock windows in LOCKED before the retry counts clear
 
   // A hold raised in the last counting cycle reaches the synchronised hold within three edges, so the
   // read-out waits four and an interrupted count is always aborted before it is taken.
   localparam int STOP_CYCLES     = 4;
 
+  // The search counts over W / 4 (25 MHz a count at W = 128), enough to choose the nearer of two bands
+  // 100 MHz apart; CHECK counts over the whole W.
+  localparam int SEARCH_SHIFT    = 2;
+
   localparam logic [2:0] BANK_RESET = 3'd4;  // first step of the binary search
 
   // COUNT TARGETS
-  // 6.4 GHz counts 8 W = 128 << w. The 31st and 33rd harmonics lie W/4, 32 counts at w = 3, either side, and CHECK
-  // passes an eighth of that (25 MHz), but never less than one count either side of the target, the count's
-  // resolution.
+  // 6.4 GHz counts 8 W = 128 << w. CHECK passes a count within one count of the target at W = 128 and below (6.25 MHz
+  // at W = 128, under f_th) and within the same 6.25 MHz at the longer windows. One count either side is kept
+  // because a tank locked at exactly 6.4 GHz can read one off when a chain edge meets the window's edge. The 31st
+  // and 33rd harmonics lie W / 4 counts either side; a count at least halfway to one of them, W / 8, is taken as a
+  // wrong harmonic.
   function automatic logic [15:0] count_target(logic [2:0] w);
     return 16'd128 << w;
   endfunction
 
   function automatic logic [15:0] count_tolerance(logic [2:0] w);
-    return (w < 3'd3) ? 16'd2 : 16'd4 << (w - 3'd3);
+    return (w <= 3'd3) ? 16'd1 : 16'd1 << (w - 3'd3);
+  endfunction
+
+  function automatic logic [15:0] harmonic_distance(logic [2:0] w);
+    return 16'd2 << w;
+  endfunction
+
+  function automatic logic [2:0] search_code(logic [2:0] w);
+    return (w > 3'(SEARCH_SHIFT)) ? w - 3'(SEARCH_SHIFT) : 3'd0;
   endfunction
 
   typedef struct packed {
@@ -103,7 +128,15 @@ package tally_pkg;
         drive.pre = 1'b1;
         drive.en_h = 1'b1;
       end
-      ST_CENTRE, ST_HANDOVER: begin
+      // CENTRE keeps the PFD and its divider running with the pump off, so that a return to FLL finds the PFD's
+      // phase where it was; restarted, the PFD takes a whole slip of the beat to answer a frequency error again.
+      ST_CENTRE: begin
+        drive.en_h = 1'b1;
+        drive.cnt_en = 1'b1;
+        drive.pfd_en = 1'b1;
+        drive.vim_en = 1'b1;
+      end
+      ST_HANDOVER: begin
         drive.en_h = 1'b1;
         drive.vim_en = 1'b1;
       end
