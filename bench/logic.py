@@ -1,15 +1,17 @@
-"""Logic bench: tally_logic closed around the real-number plant (tb/tally_logic_bench.sv), the Icarus reset test
-(tb/tally_logic_tb.sv), and a reset before the clock with a fixed random stimulus traced in Icarus and in Verilator
-(tb/tally_logic_trace.sv).
+"""Logic bench: tally_logic closed around the real-number plant (tb/tally_logic_bench.sv, built by Verilator), the
+Icarus reset test (tb/tally_logic_tb.sv), and a reset before the clock with a fixed random stimulus traced in Icarus
+and in Verilator (tb/tally_logic_trace.sv).
 
 No analog block takes part; no corner bears on it. The plant's parameters are the model's design values
 (tests/cases/plant_design.params) with the bench's own test conditions on top: the band grid shifted across one
-band step, whole grids that miss 6.4 GHz, bands whose f(VI) bends, a late PG, and warm starts placed on the 31st and
-33rd harmonics. They are conditions to test the logic under, not fitted figures.
+band step, straight bands at each corner's band step with 6.4 GHz at every tenth of a step out to half a step,
+whole grids that miss 6.4 GHz, bands whose f(VI) bends, a late PG, warm starts placed on the 31st and 33rd harmonics,
+and a lock detector stuck or chattering. They are conditions to test the logic under, not fitted figures.
 Figures: failures (cases with a failed check, each named on stderr; a trace mode whose Icarus and Verilator cycles
 differ counts as one), reset_unknowns (outputs unknown in Icarus in or after reset, the reset test's and the traces'),
-lock_time_us (the cold start at design values), lock_off_mhz (the most that the tank was off 6.4 GHz with LOCK high,
-outside a bench move's grace, over every case).
+lock_time_us (the cold start at design values), worst_lock_us (the latest LOCK of every cold start, each printed on
+stderr), lock_off_mhz (the most that the tank was off 6.4 GHz with LOCK high, outside a bench move's grace, over the
+cases with a working detector) and fault_lock_off_mhz (the same over the cases with a faulty one).
 """
 
 import math
@@ -36,6 +38,19 @@ PG_LATE_S = 8e-6
 # vimon's HI just above the lock point of band 3, so that a drift of 20 MHz in lock crosses it
 VIMON_HI_LOW = 1.4
 SWEEP_PHASES_NS = (0.0, 0.05, 5.0, 9.95)
+
+# STRAIGHT BANDS AT EACH CORNER'S STEP
+# The band step that the vco bench gives at each corner ((fmax - fmin) / (7 + span_min_steps) from its figures in the
+# clean-clone CI on fc1491c), and the least span that the oscillator rows allow, 1.2 steps between vimon's
+# worst-case thresholds. Eight straight bands one step apart, held flat beyond the thresholds as the plant holds
+# every table, and 6.4 GHz placed above band 3's middle by each tenth of a step from -0.5 to +0.5; at half a step it
+# sits some 0.1 V inside vimon's window.
+CORNER_STEPS_HZ = (("typ", 100e6), ("ss", 114e6), ("ff", 87e6))
+STRAIGHT_SPAN_STEPS = 1.2
+STRAIGHT_VI_ENDS = (0.63, 1.87)
+STRAIGHT_PLACEMENTS = tuple(n / 10.0 for n in range(-5, 6))
+DETECTOR_FAULTS = ("stuck_low", "stuck_high", "glitch", "chatter")
+COLD_CASES = ("cold", "grid", "bent")
 
 # BENT BANDS
 # The oscillator rows allow a band step of 100 MHz and a span of 1.2 steps between vimon's worst-case thresholds
@@ -125,6 +140,21 @@ def bent(pairs, k, placement):
     return out
 
 
+def straight(pairs, step_hz, span_steps, placement):
+    """The design parameters with eight straight bands step_hz apart, each spanning span_steps over vimon's
+    worst-case thresholds, and 6.4 GHz placement steps above band 3's middle."""
+    v_lo, v_hi = STRAIGHT_VI_ENDS
+    out = [(n, t) for n, t in pairs if not re.match(r"^osc_(points|vi|f)_\d", n)]
+    half = 0.5 * span_steps * step_hz
+    for band in range(8):
+        middle = F_TARGET + (LOCK_BAND - band - placement) * step_hz
+        out.append(("osc_points_%d" % band, "2"))
+        for n, (v, f) in enumerate(((v_lo, middle - half), (v_hi, middle + half))):
+            out.append(("osc_vi_%d_%d" % (band, n), "%.6f" % v))
+            out.append(("osc_f_%d_%d" % (band, n), "%.6e" % f))
+    return out
+
+
 def f_at(rows, v):
     """f of a piecewise-linear (VI, f) table at v."""
     for (v0, f0), (v1, f1) in zip(rows, rows[1:]):
@@ -183,6 +213,12 @@ def cases(pairs):
                            bent(pairs, k, n / BENT_PLACEMENTS), {}))
     for phase in SWEEP_PHASES_NS:
         listed.append(("ref_lost_at_%.2f_ns" % phase, "phase_sweep", pairs, dict(warm, phase_ns=phase)))
+    for corner, step in CORNER_STEPS_HZ:
+        for placement in STRAIGHT_PLACEMENTS:
+            listed.append(("grid_%s_at_%+.1f" % (corner, placement), "grid",
+                           straight(pairs, step, STRAIGHT_SPAN_STEPS, placement), {}))
+    for fault in DETECTOR_FAULTS:
+        listed.append(("detector_%s" % fault, "detector", pairs, {"detector": fault, "trim_field": 0}))
     return listed
 
 
@@ -193,7 +229,18 @@ def compile_bench(folder, sources, image, log):
             raise sim.SimulationError("iverilog failed, see %s" % log)
 
 
-def run_case(folder, image, name, bench_case, pairs, plusargs):
+def verilate(folder, top, sources, log):
+    """The binary of a Verilator build of top, one job, in its own folder under folder."""
+    objects = os.path.join(folder, top + "_obj")
+    with open(log, "w") as out:
+        command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module",
+                   top, "--Mdir", objects, "-j", "1", "-I" + os.path.join(sim.ROOT, "tb")] + sources
+        if subprocess.call(command, stdout=out, stderr=subprocess.STDOUT, cwd=folder) != 0:
+            raise sim.SimulationError("verilator failed, see %s" % log)
+    return os.path.join(objects, "V" + top)
+
+
+def run_case(folder, binary, name, bench_case, pairs, plusargs):
     """Failures of one case, from its one score line, and the case's log."""
     params = os.path.join(folder, name + ".params")
     with open(params, "w") as handle:
@@ -202,11 +249,11 @@ def run_case(folder, image, name, bench_case, pairs, plusargs):
     args += ["+%s=%s" % (key, value) for key, value in sorted(plusargs.items())]
     log = os.path.join(folder, name + ".log")
     with open(log, "w") as out:
-        code = subprocess.call(["vvp", "-n", image] + args, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        code = subprocess.call([binary] + args, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     with open(log) as handle:
         text = handle.read()
     if code != 0:
-        raise sim.SimulationError("vvp failed in case %s, see %s" % (name, log))
+        raise sim.SimulationError("the bench failed to run case %s, see %s" % (name, log))
     return read_case(text, bench_case), text
 
 
@@ -225,6 +272,14 @@ def read_lock_time(text):
     if value <= 0:
         raise sim.SimulationError("cold start printed no lock time")
     return value
+
+
+def worst_lock(times):
+    """(case, lock time) of the latest lock among {case: lock time, us}; none fails."""
+    if not times:
+        raise sim.SimulationError("no cold start printed a lock time")
+    name = max(sorted(times), key=lambda case: times[case])
+    return name, times[name]
 
 
 def read_case(text, bench_case):
@@ -287,14 +342,7 @@ def trace_test(folder):
     sources.append(os.path.join(sim.ROOT, "tb", TRACE_TOP + ".sv"))
     image = os.path.join(folder, TRACE_TOP + ".vvp")
     compile_bench(folder, sources, image, os.path.join(folder, "trace.icarus.build.log"))
-    objects = os.path.join(folder, "trace_obj")
-    log = os.path.join(folder, "trace.verilator.build.log")
-    with open(log, "w") as out:
-        command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module",
-                   TRACE_TOP, "--Mdir", objects, "-j", "1", "-I" + os.path.join(sim.ROOT, "tb")] + sources
-        if subprocess.call(command, stdout=out, stderr=subprocess.STDOUT, cwd=folder) != 0:
-            raise sim.SimulationError("verilator failed, see %s" % log)
-    binary = os.path.join(objects, "V" + TRACE_TOP)
+    binary = verilate(folder, TRACE_TOP, sources, os.path.join(folder, "trace.verilator.build.log"))
     unknowns, missed = 0, []
     for mode in TRACE_MODES:
         runs = {}
@@ -323,28 +371,35 @@ def run():
     unknowns, passed, failed = reset_test(folder)
     trace_unknowns, missed = trace_test(folder)
 
-    image = os.path.join(folder, "tally_logic_bench.vvp")
     sources = [os.path.join(sim.ROOT, "rtl", name) for name in RTL]
     sources += [os.path.join(sim.ROOT, "model", "sv", name) for name in PLANT]
     sources.append(os.path.join(sim.ROOT, "tb", "tally_logic_bench.sv"))
-    compile_bench(folder, sources, image, os.path.join(folder, "tally_logic_bench.build.log"))
+    binary = verilate(folder, "tally_logic_bench", sources, os.path.join(folder, "tally_logic_bench.build.log"))
     design = read_params(os.path.join(sim.ROOT, DESIGN))
-    lock_time, lock_off = None, 0.0
+    lock_times, lock_off, fault_lock_off = {}, 0.0, 0.0
     for name, bench_case, pairs, plusargs in cases(design):
-        failures, text = run_case(folder, image, name, bench_case, pairs, plusargs)
+        failures, text = run_case(folder, binary, name, bench_case, pairs, plusargs)
         if failures:
             missed.append(name)
-        lock_off = max(lock_off, read_figure(text, "lock_off_mhz"))
-        if name == "cold_start":
-            lock_time = read_lock_time(text)
+        if bench_case == "detector":
+            fault_lock_off = max(fault_lock_off, read_figure(text, "lock_off_mhz"))
+        else:
+            lock_off = max(lock_off, read_figure(text, "lock_off_mhz"))
+        if bench_case in COLD_CASES:
+            lock_times[name] = read_lock_time(text)
+            print("lock time: %s %.3f us" % (name, lock_times[name]), file=sys.stderr)
     if failed:
         missed.append("reset_test")
     for name in missed:
         print("failing case: %s" % name, file=sys.stderr)
+    latest, worst = worst_lock(lock_times)
+    print("latest lock: %s" % latest, file=sys.stderr)
     sim.report("failures", len(missed))
     sim.report("reset_unknowns", unknowns + trace_unknowns)
-    sim.report("lock_time_us", lock_time)
+    sim.report("lock_time_us", lock_times["cold_start"])
+    sim.report("worst_lock_us", worst)
     sim.report("lock_off_mhz", lock_off)
+    sim.report("fault_lock_off_mhz", fault_lock_off)
     sim.report("tb_passed", passed)
     sim.report("tb_failed", failed)
 

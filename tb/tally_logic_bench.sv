@@ -7,7 +7,10 @@ module tally_logic_bench;
   localparam real PI = 3.141592653589793;
   localparam real F_TARGET = 6.4e9;
   localparam real LOCK_LIMIT_NS = 20000.0;
-  localparam real F_TH = 10e6;  // the lock detector's threshold at the reset window
+  localparam real F_TH = 10e6;           // the lock detector's threshold at the reset window
+  localparam real LOCK_OFF_HZ = 1e6;     // LOCK high with a working detector
+  localparam real CHECK_COUNT_HZ = 6.25e6;  // one count of CHECK at W = 128, LOCK high with a faulty detector
+  localparam real SETTLED_BY_NS = 100000.0;  // a faulty detector: the sequencer stops retrying by then
 
   logic       rst_n = 1'b0, supply_on = 1'b0, ref_run = 1'b1, phase_step = 1'b0;
   logic       injected = 1'b0;  // REF_LOST pulse from the bench, clock running
@@ -15,6 +18,7 @@ module tally_logic_bench;
   logic [7:0] rg_wdata = '0;
   logic       rg_we = 1'b0;
   logic       clk, pg, flag, cmp, lo, hi, plant_lost, cnt_clk;
+  logic       flag_in, cmp_in;
   logic [1:0] cnt_state;
   `include "tally_logic_outputs.svh"
 
@@ -23,7 +27,7 @@ module tally_logic_bench;
   real   lock_at_ns = -1.0;
 
   tally_logic dut (
-    .clk, .rst_n, .pg, .flag, .cmp, .lo, .hi, .ref_lost(plant_lost | injected), .cnt_clk,
+    .clk, .rst_n, .pg, .flag(flag_in), .cmp(cmp_in), .lo, .hi, .ref_lost(plant_lost | injected), .cnt_clk,
     .div_q0(cnt_state[0]), .div_q1(cnt_state[1]), .rg_addr, .rg_wdata, .rg_we,
     .en_ss, .en_fll, .byp, .pre, .en_h, .bank, .trim, .ld_rst, .cnt_en, .pfd_en, .vim_en, .lock, .rg_rdata
   );
@@ -36,6 +40,52 @@ module tally_logic_bench;
 
   // CHECKS
   `include "tally_check.svh"
+
+  // DETECTOR FAULTS
+  // A faulty lock detector stands in for the plant's at the logic's CMP and FLAG: its comparator stuck low or high
+  // from power-up, or disturbed at each sample with a chance of one in ten (every 50 ns on average) from a fixed
+  // seed, either flipped for that sample alone (GLITCH) or left flipped until the next disturbance (CHATTER). Its own
+  // chain counts the rising edges of that CMP as lockdet's does, so a stuck comparator leaves FLAG low.
+  typedef enum int {WORKING, STUCK_LOW, STUCK_HIGH, GLITCH, CHATTER} detector_t;
+  detector_t detector = WORKING;
+  logic [31:0] noise = 32'h2545F491;
+  logic cmp_fault = 1'b0, flag_fault = 1'b0, flipped = 1'b0;
+  int   fault_toggles = 0;
+
+  function automatic logic [31:0] xorshift(input logic [31:0] value);
+    logic [31:0] x;
+    x = value ^ (value << 13);
+    x = x ^ (x >> 17);
+    return x ^ (x << 5);
+  endfunction
+
+  always @(posedge plant.step) begin
+    logic level;
+    level = cmp_fault;
+    if (plant.ref_edge) begin
+      noise = xorshift(noise);
+      case (detector)
+        STUCK_LOW: level = 1'b0;
+        STUCK_HIGH: level = 1'b1;
+        GLITCH: level = cmp ^ (noise % 10 == 0);
+        default: begin
+          flipped = flipped ^ (noise % 10 == 0);
+          level = cmp ^ flipped;
+        end
+      endcase
+    end
+    if (ld_rst) begin
+      fault_toggles <= 0;
+      flag_fault <= 1'b0;
+    end else if (level && !cmp_fault && !flag_fault) begin
+      fault_toggles <= fault_toggles + 1;
+      flag_fault <= (fault_toggles + 1 >= 16);
+    end
+    cmp_fault <= level;
+  end
+
+  assign cmp_in = (detector == WORKING) ? cmp : cmp_fault;
+  assign flag_in = (detector == WORKING) ? flag : flag_fault;
 
   // Checked on the falling step edge, away from the clock's and the plant's edges; an illegal code is reported
   // once each time it appears.
@@ -51,21 +101,23 @@ module tally_logic_bench;
   always @(posedge lock) if (lock_at_ns < 0.0) lock_at_ns = $realtime;
 
   // LOCK OFF FREQUENCY
-  // At every logic cycle, half a cycle after its edge, LOCK must be low while the tank is more than f_th from
-  // 6.4 GHz. Only after the bench itself has moved a locked plant (a kick or a band move) may LOCK stay high while
-  // the detector answers, for at most two lock windows; each such move sets moved_at_ns.
+  // At every logic cycle, half a cycle after its edge, LOCK must be low while the tank is more than 1 MHz from
+  // 6.4 GHz, or one CHECK count with a faulty detector. Only after the bench itself has moved a locked plant (a kick
+  // or a band move) may LOCK stay high while the detector answers, for at most two lock windows; each such move sets
+  // moved_at_ns.
   real moved_at_ns = -1.0e9;
   real off_mhz = 0.0;     // the largest offset seen with LOCK high outside that grace, MHz
   logic off_reported = 1'b0;
 
   always @(negedge clk) begin
-    real offset, grace_ns;
+    real offset, grace_ns, limit;
     offset = plant.frequency - F_TARGET;
     if (offset < 0.0) offset = -offset;
     grace_ns = 2.0 * (10.0 * (real'(dut.window_last) + 1.0)) + 100.0;
+    limit = (detector == WORKING) ? LOCK_OFF_HZ : CHECK_COUNT_HZ;
     if (lock === 1'b1 && $realtime - moved_at_ns > grace_ns) begin
       if (offset / 1e6 > off_mhz) off_mhz = offset / 1e6;
-      if (offset > F_TH && !off_reported) begin
+      if (offset > limit && !off_reported) begin
         check(1'b0, $sformatf("LOCK high with the tank at %.4f GHz, %.1f MHz from 6.4 GHz",
                               plant.frequency / 1e9, offset / 1e6));
         off_reported = 1'b1;
@@ -75,9 +127,13 @@ module tally_logic_bench;
   end
 
   // STATE TRACE
-  always @(dut.state)
+  real changed_at_ns = 0.0;
+
+  always @(dut.state) begin
+    changed_at_ns = $realtime;
     $display("%0.1f ns: %s, bank %0d, VI %.3f V, %.4f GHz", $realtime, dut.state.name(), bank, plant.vi,
              plant.frequency / 1e9);
+  end
 
   // EXACT COUNT
   // Every count the sequencer takes must equal the divide-by-8 edges of the plant's chain while CNT_EN was high.
@@ -85,6 +141,7 @@ module tally_logic_bench;
   always @(posedge cnt_en) opening = plant.divider.phase;
   always @(posedge clk) if (dut.measured && !forcing) begin
     counts++;
+    $display("%0.1f ns: count %0d of %0d in %s", $realtime, dut.count, dut.target, dut.state.name());
     check(int'(dut.count) == int'($floor(plant.divider.phase) - $floor(opening)),
           $sformatf("count %0d against %0.0f chain edges", dut.count,
                     $floor(plant.divider.phase) - $floor(opening)));
@@ -93,9 +150,12 @@ module tally_logic_bench;
   // REGISTER PORT
   `include "tally_register_port.svh"
 
-  // trim field 10 (pump trim 3, the plant's test condition); enable, warm and override as given
+  // trim field 10 (pump trim 3, the plant's test condition) unless the case gives one (+trim_field=N); enable, warm
+  // and override as given
+  logic [1:0] trim_field = 2'd2;
+
   function automatic logic [7:0] control(input logic warm, input logic override, input logic [2:0] code);
-    return {2'd2, code, override, warm, 1'b1};
+    return {trim_field, code, override, warm, 1'b1};
   endfunction
 
   // RUNS
@@ -144,8 +204,8 @@ module tally_logic_bench;
     check(ppm < 20.0 && ppm > -20.0, {name, ": locked within 20 ppm of 6.4 GHz"});
     best = 1e12;
     for (int b = 0; b < 8; b++) if (centre_error(3'(b)) < best) best = centre_error(3'(b));
-    // a count is 6.25 MHz at W = 128, and two counts' error can swap bands that are that close
-    if (nearest) check(centre_error(bank) <= best + 12.5e6,
+    // a search count is 25 MHz at W = 128, and two counts' error can swap bands that are that close
+    if (nearest) check(centre_error(bank) <= best + 50e6,
           $sformatf("%s: bank %0d is %.1f MHz off where the nearest is %.1f", name, bank,
                     centre_error(bank) / 1e6, best / 1e6));
   endtask
@@ -223,26 +283,47 @@ module tally_logic_bench;
   endtask
 
   // Bands whose f(VI) bends: the search may leave a band that reaches 6.4 GHz only beyond vimon's window, and
-  // CENTRE then steps it, so the band is not checked against the nearest at mid-window. A CENTRE step adds a
-  // PRESET and an FLL, up to 6.2 us, to the 20 us of a cold start without one.
+  // CENTRE then steps it, so the band is not checked against the nearest at mid-window. The cold start must still
+  // lock within 20 us.
   int steps = 0;
   always @(dut.state) if (dut.state == ST_PRESET) steps++;
 
   task automatic bent();
     logic reached;
-    real limit_ns;
     power_up();
     write(ADDR_CTRL, control(1'b0, 1'b0, 3'd0));
     wait_state(ST_LOCKED, LOCK_LIMIT_NS + 15000.0, reached);
-    limit_ns = LOCK_LIMIT_NS + 6200.0 * steps;
     $display("bent bands: %0d CENTRE steps", steps);
     check(reached, "bent bands: LOCKED reached");
-    check(lock_at_ns > 0.0 && lock_at_ns <= limit_ns,
-          $sformatf("bent bands: LOCK within %.1f us of power-up with %0d CENTRE steps", limit_ns / 1000.0, steps));
+    check(lock_at_ns > 0.0 && lock_at_ns <= LOCK_LIMIT_NS,
+          $sformatf("bent bands: LOCK within 20 us of power-up with %0d CENTRE steps", steps));
+    $display("lock_time_us = %.3f", lock_at_ns / 1000.0);
     if (reached) begin
       #100;
       expect_locked("bent bands", 1'b0);
     end
+  endtask
+
+  // A faulty detector from power-up: LOCK never high more than one CHECK count off (checked at every cycle above),
+  // the fault in STATUS or BANK, and the sequencer in FAIL or LOCKED by 100 us with no step after it.
+  task automatic faulty_detector();
+    logic [7:0] status, flags;
+    string name;
+    name = detector.name();
+    power_up();
+    write(ADDR_CTRL, control(1'b0, 1'b0, 3'd0));
+    while ($realtime < SETTLED_BY_NS && dut.state != ST_FAIL) #100;
+    if (dut.state == ST_LOCKED) #(LOCK_LIMIT_NS / 2.0);
+    read(ADDR_STATUS, status);
+    read(ADDR_BANK, flags);
+    $display("%s: %s, STATUS %02h, BANK %02h, last step at %.3f us, LOCK first at %.3f us", name,
+             dut.state.name(), status, flags, changed_at_ns / 1000.0, lock_at_ns / 1000.0);
+    check(dut.state == ST_FAIL || dut.state == ST_LOCKED, {name, ": FAIL or LOCKED"});
+    check(changed_at_ns < SETTLED_BY_NS, {name, ": no step after 100 us"});
+    if (detector == GLITCH || detector == CHATTER)
+      check(status[1] || flags[BANK_LOCK_LOST], {name, ": cal_fail or lock_lost set"});
+    else check(flags[BANK_CMP_SILENT] === 1'b1, {name, ": cmp_silent set"});
+    if (lock_at_ns > 0.0 && dut.state != ST_LOCKED) check(flags[BANK_LOCK_LOST], {name, ": lock_lost set"});
   endtask
 
   // WIN written to 0 in the middle of a count: the calibration keeps the W it started with, so the search still
@@ -272,6 +353,7 @@ module tally_logic_bench;
     power_up();
     warm_start(3'(warm_band), preset_vi);
     enable_at = $realtime;
+    #0.1;
     check(dut.state == ST_WARM && byp && !en_h && !en_fll && !lock, "warm start: WARM with the helper off");
     wait_state(ST_CHECK, 2000.0, reached);
     check(reached && lock_at_ns < 0.0, "warm start: CHECK after the first window, LOCK still low");
@@ -624,6 +706,11 @@ module tally_logic_bench;
     if (!$value$plusargs("warm_band=%d", warm_band)) warm_band = 3;
     if (!$value$plusargs("phase_ns=%f", phase_ns)) phase_ns = 0.0;
     if (!$value$plusargs("override=%d", warm_override)) warm_override = 1'b0;
+    if ($test$plusargs("detector=stuck_low")) detector = STUCK_LOW;
+    else if ($test$plusargs("detector=stuck_high")) detector = STUCK_HIGH;
+    else if ($test$plusargs("detector=glitch")) detector = GLITCH;
+    else if ($test$plusargs("detector=chatter")) detector = CHATTER;
+    if ($value$plusargs("trim_field=%d", trim_field)) ;
     if (case_name == "cold" || case_name == "grid") cold();
     else if (case_name == "bent") bent();
     else if (case_name == "window_in_search") window_in_count(ST_SEARCH);
@@ -649,6 +736,7 @@ module tally_logic_bench;
     else if (case_name == "meter_abort") meter_abort();
     else if (case_name == "override_in_search") override_in_search();
     else if (case_name == "phase_sweep") phase_sweep();
+    else if (case_name == "detector") faulty_detector();
     else $fatal(1, "bench: unknown case %s", case_name);
     $display("lock_off_mhz = %.3f", off_mhz);
     $display("case %s failures = %0d", case_name, failures);

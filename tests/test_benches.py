@@ -266,6 +266,32 @@ def test_logic_bent_bands_span_and_placement():
         logic.f_at(band, 3.0)
 
 
+def test_logic_worst_lock_latest_in_both_orders_and_none():
+    import logic
+    assert logic.worst_lock({"grid_ss_at_+0.5": 17.5, "cold_start": 11.8}) == ("grid_ss_at_+0.5", 17.5)
+    assert logic.worst_lock({"cold_start": 17.5, "grid_ss_at_+0.5": 11.8}) == ("cold_start", 17.5)
+    with pytest.raises(sim.SimulationError):
+        logic.worst_lock({})
+
+
+def test_logic_straight_bands_step_span_and_placement():
+    import logic
+    design = logic.read_params(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                            "tests", "cases", "plant_design.params"))
+    step = 114e6
+    for placement in (-0.5, 0.3):
+        pairs = logic.straight(design, step, 1.2, placement)
+        band = logic.band_points(pairs, logic.LOCK_BAND)
+        assert [v for v, _ in band] == pytest.approx([0.63, 1.87])
+        assert band[1][1] - band[0][1] == pytest.approx(1.2 * step, rel=1e-6)
+        assert logic.f_at(band, 1.25) == pytest.approx(logic.F_TARGET - placement * step, abs=1e3)
+        upper = logic.band_points(pairs, logic.LOCK_BAND - 1)
+        assert upper[0][1] - band[0][1] == pytest.approx(step, abs=1e3)
+        assert [n for n, _ in pairs].count("osc_points_%d" % logic.LOCK_BAND) == 1
+    edge = logic.vi_for(logic.band_points(logic.straight(design, step, 1.2, 0.5), logic.LOCK_BAND), logic.F_TARGET)
+    assert edge == pytest.approx(1.25 + 0.5 / 1.2 * 1.24, abs=1e-4)
+
+
 def divided_edges(ratio_pattern, input_period, count, start=1e-9):
     edges, t = [], start
     for k in range(count):
