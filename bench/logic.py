@@ -44,7 +44,8 @@ SWEEP_PHASES_NS = (0.0, 0.05, 5.0, 9.95)
 # clean-clone CI on fc1491c), and the least span that the oscillator rows allow, 1.2 steps between vimon's
 # worst-case thresholds. Eight straight bands one step apart, held flat beyond the thresholds as the plant holds
 # every table, and 6.4 GHz placed above band 3's middle by each tenth of a step from -0.5 to +0.5; at half a step it
-# sits some 0.1 V inside vimon's window.
+# sits some 0.1 V inside vimon's window. Each placement runs at the bench's pump trim 3 and at the operating trim
+# 01, whose weaker loop pulls in less at CHECK.
 CORNER_STEPS_HZ = (("typ", 100e6), ("ss", 114e6), ("ff", 87e6))
 STRAIGHT_SPAN_STEPS = 1.2
 STRAIGHT_VI_ENDS = (0.63, 1.87)
@@ -215,8 +216,9 @@ def cases(pairs):
         listed.append(("ref_lost_at_%.2f_ns" % phase, "phase_sweep", pairs, dict(warm, phase_ns=phase)))
     for corner, step in CORNER_STEPS_HZ:
         for placement in STRAIGHT_PLACEMENTS:
-            listed.append(("grid_%s_at_%+.1f" % (corner, placement), "grid",
-                           straight(pairs, step, STRAIGHT_SPAN_STEPS, placement), {}))
+            bands = straight(pairs, step, STRAIGHT_SPAN_STEPS, placement)
+            listed.append(("grid_%s_at_%+.1f" % (corner, placement), "grid", bands, {}))
+            listed.append(("grid_%s_trim01_at_%+.1f" % (corner, placement), "grid", bands, {"trim_field": 0}))
     for fault in DETECTOR_FAULTS:
         listed.append(("detector_%s" % fault, "detector", pairs, {"detector": fault, "trim_field": 0}))
     return listed
