@@ -49,7 +49,7 @@ module tally_logic
   logic   calibrating;
   logic   [2:0] w_cal, w_count;
 
-  logic   cmp_last, toggled;
+  logic   cmp_last, toggled, from_mid;
   logic   [7:0] quiet, outside;
   logic   [9:0] fll_time;
   logic   settled, railed, timed_out, rail_exit, fll_start;
@@ -176,8 +176,10 @@ module tally_logic
   // FLL'S END
   // The helper loop locks the tank's phase to the reference. While it still pulls, the lock detector's CMP toggles
   // at the beat of the tank against the nearest harmonic. FLL ends once CMP has toggled and then stayed quiet for
-  // FLL_QUIET. A CMP that never toggles in a run leaves FLL to its time-out and sets cmp_silent, because a quiet
-  // CMP then says nothing about the tank.
+  // FLL_QUIET. A CMP that never toggles in a run leaves FLL to its time-out, because a quiet CMP then says nothing
+  // about the tank. A run that starts from mid-window after the code is set (from SEARCH, BIAS or PRESET) always
+  // sees a beat, so one without a toggle sets cmp_silent; after a reference loss or a failed CHECK the tank can
+  // already be locked.
   function automatic logic [7:0] held_for(logic [7:0] cycles, logic holds);
     return holds ? cycles + 8'(cycles != '1) : '0;
   endfunction
@@ -189,11 +191,13 @@ module tally_logic
     if (!rst_l) begin
       cmp_last <= 1'b0;
       toggled <= 1'b0;
+      from_mid <= 1'b0;
       quiet <= '0;
       outside <= '0;
       fll_time <= '0;
     end else begin
       cmp_last <= cmp_s;
+      if (fll_start) from_mid <= (state == ST_SEARCH || state == ST_BIAS || state == ST_PRESET);
       if (fll_start) toggled <= 1'b0;
       else if (state == ST_FLL && !hold_s && cmp_s != cmp_last) toggled <= 1'b1;
       quiet <= held_for(quiet, state == ST_FLL && !hold_s && cmp_s == cmp_last);
@@ -338,7 +342,7 @@ module tally_logic
       end else begin
         if (state == ST_CHECK && harmonic_miss) wrong_harmonic <= 1'b1;
         if (state_next == ST_FAIL) cal_fail <= 1'b1;
-        if (state == ST_FLL && state_next == ST_CENTRE && !toggled) cmp_silent <= 1'b1;
+        if (state == ST_FLL && state_next == ST_CENTRE && !toggled && from_mid) cmp_silent <= 1'b1;
       end
       if (state == ST_RESET || lock_held) begin
         centre_tries <= '0;

@@ -194,11 +194,13 @@ module tally_logic_bench;
 
   // With nearest set, the band must be the one nearest 6.4 GHz at mid-window, as a search leaves it.
   task automatic expect_locked(input string name, input logic nearest);
-    logic [7:0] status;
+    logic [7:0] status, flags;
     real ppm, best;
     read(ADDR_STATUS, status);
+    read(ADDR_BANK, flags);
     check(lock === 1'b1 && status[7:4] == ST_LOCKED, {name, ": LOCK high and STATUS in LOCKED"});
     check(!status[0] && !status[1], {name, ": neither wrong_harmonic nor cal_fail"});
+    check(!flags[BANK_CMP_SILENT], {name, ": cmp_silent clear with a working detector"});
     frequency_ppm(ppm);
     $display("%s: bank %0d, %.3f ppm, lock at %.3f us", name, bank, ppm, lock_at_ns / 1000.0);
     check(ppm < 20.0 && ppm > -20.0, {name, ": locked within 20 ppm of 6.4 GHz"});
@@ -369,6 +371,7 @@ module tally_logic_bench;
   // The plant's lock detector sees a beat only when the loop has let go: a 0.3 V kick on VC and VI, some 50 MHz.
   task automatic relock();
     logic reached;
+    logic [7:0] flags;
     cold_lock("relock");
     forced_v = plant.lpf.vc + 0.3;
     force plant.lpf.vc = forced_v;
@@ -381,6 +384,16 @@ module tally_logic_bench;
     wait_state(ST_FLL, 2 * 1700.0, reached);
     check(reached && !lock, "relock: FLAG takes LOCKED back to FLL");
     expect_relock("relock", 1'b1);
+
+    // lock_lost is sticky: a write of 0 leaves it, a write of 1 to its bit clears it
+    read(ADDR_BANK, flags);
+    check(flags[BANK_LOCK_LOST] === 1'b1, "relock: lock_lost set");
+    write(ADDR_BANK, 8'h00);
+    read(ADDR_BANK, flags);
+    check(flags[BANK_LOCK_LOST] === 1'b1, "relock: lock_lost kept by a write of 0");
+    write(ADDR_BANK, 8'(1 << BANK_LOCK_LOST));
+    read(ADDR_BANK, flags);
+    check(flags[BANK_LOCK_LOST] === 1'b0 && flags[2:0] == bank, "relock: lock_lost cleared, the code kept");
   endtask
 
   // The bands drift up after lock, beyond what band 3 reaches: the loop lets go, FLL rails VI low, and CENTRE
