@@ -65,7 +65,7 @@ periods a third of the phases gave 15 toggles (failure note 73).
 |---|---|---|
 | 2:0 | code | bank code in use, driven on BANK[2:0] |
 | 3 | lock_lost | LOCKED was left with enable set since this bit was last cleared; sticky, write 1 to clear |
-| 4 | cmp_silent | an FLL run ended with no toggle of the lock detector's CMP; cleared in RESET |
+| 4 | cmp_silent | an FLL run from mid-window (after SEARCH, BIAS or PRESET) ended with no toggle of the lock detector's CMP; cleared in RESET |
 | 7:5 | | read as 0 |
 
 STATUS has no spare bit, so lock_lost and cmp_silent are read in BANK.
@@ -105,7 +105,9 @@ edge; a cleared enable returns it to RESET from every state.
   detector's CMP toggles at the beat of the tank against the nearest harmonic. FLL ends when CMP, through its
   synchroniser, has toggled and then stayed quiet for 2 µs, longer than R_Z C_I, so that VI has come back to VC and
   the tank does not move when the helper lets go. A CMP that never toggles in a run proves nothing, so FLL then
-  runs to its time-out, 5 µs of FLL in the run, and sets cmp_silent. FLL also ends when vimon's LO or HI has held
+  runs to its time-out, 5 µs of FLL in the run. A run that starts from mid-window after the code is set always
+  sees a beat, so such a run without a toggle sets cmp_silent. After a reference loss or a failed CHECK the tank can
+  still be locked, and CMP quiet there is no fault. FLL also ends when vimon's LO or HI has held
   for 0.5 µs. FLL takes no count, since stopping cml2cmos would also stop the PFD's feedback edge. A tank beating
   at almost exactly 100 MHz (6.3 or 6.5 GHz) would also look quiet at the logic's 100 MHz sampling, but only a band
   whose VI sits at a rail leaves it there, and CENTRE then steps the code.

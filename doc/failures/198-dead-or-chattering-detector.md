@@ -10,9 +10,11 @@ MHz in during CHECK, so LOCK was never high off frequency there; the review's pl
 **Cause.** A CMP that never toggles passes FLL's quiet test at once. Entering LOCKED cleared the retry counts, so a
 detector that flags after each lock only ends in FAIL by chance, and nothing recorded the loss.
 
-**Fix.** FLL counts CMP's quiet only after a toggle in the run, and a run without one goes to the 5 us time-out and
-sets cmp_silent. Leaving LOCKED with enable set sets lock_lost (sticky, write 1 to clear). The retry counts are kept
-until LOCKED has held four windows without FLAG, and a FLAG before then counts as a failed CHECK.
+**Fix.** FLL counts CMP's quiet only after a toggle in the run, and a run without one goes to the 5 us time-out. A run
+from mid-window (after SEARCH, BIAS or PRESET) without a toggle sets cmp_silent; a REF_LOST pulse in LOCKED sent the
+loop, still locked, through FLL with CMP quiet, and that must not set it. Leaving LOCKED with enable set sets
+lock_lost (sticky, write 1 to clear). The retry counts are kept until LOCKED has held four windows without FLAG, and a
+FLAG before then counts as a failed CHECK.
 
 **Shown by.** The logic bench on this branch: stuck low and stuck high lock at 11.8 us with cmp_silent set and LOCK at
 most 0.000 MHz off (fault_lock_off_mhz); glitching and chattering end in FAIL at 24.5 and 26.0 us, LOCK never high.
