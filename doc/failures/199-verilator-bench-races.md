@@ -4,8 +4,10 @@
 new cases). The warm start's check of the helper drive, taken right after `wait (en_ss)`, failed there while it
 passed in Icarus, and the detector cases' time of the last state change read 0 us in every run.
 
-**Cause.** Verilator resumed the waiting task before the other outputs of the same edge had settled, and a second
-`always @(dut.state)` block on a signal of another module never ran, so the check on it passed whatever the state did.
+**Cause.** Verilator resumed the waiting task before the other outputs of the same edge had settled. The time of the
+last change was kept by an `always @(dut.state)` block of its own holding a single assignment of `$realtime`, and
+it never changed from 0 in Verilator, so the check on it passed whatever the state did; a block of the same form
+that counts the bent cases' CENTRE steps does count. Why the one block did not run was not found.
 
 **Fix.** The warm start's check waits 0.1 ns, and the state trace records the time of each change itself.
 
