@@ -41,8 +41,9 @@ package tally_pkg;
   localparam int BIAS_CYCLES     = 100;  // 1 us
   localparam int SETTLE_CYCLES   = 10;   // 0.1 us, against 13 ns for a bank step to settle within 0.3 MHz at ss
 
-  // PRE runs from reset on, so by the first count it has had BIAS and more to bring VC and VI from VREG to
-  // mid-window. The lpf's own preset reference does that within 10 mV in some 0.4 us at ss.
+  // PRE runs from reset on, so by the first count it has had BIAS and 0.1 us more. Both waits below take lpf's own
+  // preset reference, sized to bring VC and VI from a rail to within 10 mV of mid-window in some 0.4 us at ss; the
+  // search-settling record does not cover that reference yet.
   localparam int FIRST_SETTLE_CYCLES = 10;  // 0.1 us, 1.1 us of PRE after BIAS
   localparam int PRESET_CYCLES   = 40;   // 0.4 us, VC and VI from a rail to within 10 mV of mid-window at ss
 

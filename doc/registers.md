@@ -91,9 +91,9 @@ LOCK is high in LOCKED only, so it rises only after CHECK has seen the 32nd harm
 FLAG, on the cold path as on the warm one. Codes 12 to 15 are illegal and return the sequencer to RESET on the next
 edge; a cleared enable returns it to RESET from every state.
 
-- PRE holds VC and VI at mid-window from reset through BIAS and SEARCH. lpf's own preset reference takes them
-  from a rail to within 10 mV of mid-window in some 0.4 µs at ss, so by the search's first count PRE has had BIAS
-  and 0.1 µs more. Every count waits 0.1 µs for its bank switch, which settles in 13 ns at ss
+- PRE holds VC and VI at mid-window from reset through BIAS and SEARCH. lpf's own preset reference is sized to
+  take them from a rail to within 10 mV of mid-window in some 0.4 µs at ss, which `doc/search-settling.md` does not
+  cover yet, and by the search's first count PRE has had BIAS and 0.1 µs more. Every count waits 0.1 µs for its bank switch, which settles in 13 ns at ss
   (`doc/search-settling.md`).
 - SEARCH is binary, MSB first, from code 4. Each step sets the code, lets it settle with PRE holding VI at
   mid-window, and counts over W / 4, 25 MHz a count at W = 128. A step keeps its bit while the count is at or above
