@@ -6,7 +6,7 @@ No analog block takes part; no corner bears on it. The plant's parameters are th
 (tests/cases/plant_design.params) with the bench's own test conditions on top: the band grid shifted across one
 band step, straight bands at each corner's band step with 6.4 GHz at every tenth of a step out to half a step,
 whole grids that miss 6.4 GHz, bands whose f(VI) bends, a late PG, warm starts placed on the 31st and 33rd harmonics,
-and a lock detector stuck or chattering. They are conditions to test the logic under, not fitted figures.
+and a lock detector stuck, glitching or chattering. They are conditions to test the logic under, not fitted figures.
 Figures: failures (cases with a failed check, each named on stderr; a trace mode whose Icarus and Verilator cycles
 differ counts as one), reset_unknowns (outputs unknown in Icarus in or after reset, the reset test's and the traces'),
 lock_time_us (the cold start at design values), worst_lock_us (the latest LOCK of every cold start, each printed on
