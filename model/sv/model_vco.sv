@@ -20,10 +20,24 @@ module model_vco
   localparam int BANDS = 8;
   localparam int MOST_POINTS = 8;
 
+  localparam real PI = 3.141592653589793;
+
   int  points [BANDS];
   real table_vi [BANDS][MOST_POINTS];
   real table_f [BANDS][MOST_POINTS];
   real vp0, vreg0, k_p, k_vreg;
+
+  // BAND PLACEMENT
+  // A scenario may move every band by shift_hz, as a process that puts 6.4 GHz elsewhere in the band grid, and
+  // bend every band by skew; both are zero for the fitted tables.
+  real shift_hz = 0.0;
+  real skew = 0.0;
+
+  function automatic void place(input real shift, input real bend);
+    if (bend < 0.0) $fatal(1, "plant: band skew %g is negative", bend);
+    shift_hz = shift;
+    skew = bend;
+  endfunction
 
   // BAND TABLES
   // Each band is a piecewise-linear f(VI) through its measured points, held flat beyond the ends, where the
@@ -46,7 +60,7 @@ module model_vco
     end
   end
 
-  function automatic real band_frequency(logic [2:0] b, real v);
+  function automatic real table_frequency(logic [2:0] b, real v);
     int last;
     last = points[b] - 1;
     if (v <= table_vi[b][0]) return table_f[b][0];
@@ -56,6 +70,22 @@ module model_vco
         return table_f[b][k - 1] + (table_f[b][k] - table_f[b][k - 1]) * (v - table_vi[b][k - 1])
                                    / (table_vi[b][k] - table_vi[b][k - 1]);
     return table_f[b][last];
+  endfunction
+
+  // A bent band keeps its table's ends and runs between them as f_0 + (f_1 - f_0) (x - sin(2 pi x) / 2 pi), with
+  // x = ((VI - V_0) / (V_1 - V_0))^skew, so its slope falls to zero at both ends as a varactor's C-V step ends.
+  function automatic real bent_frequency(logic [2:0] b, real v);
+    int last;
+    real x;
+    last = points[b] - 1;
+    if (v <= table_vi[b][0]) return table_f[b][0];
+    if (v >= table_vi[b][last]) return table_f[b][last];
+    x = ((v - table_vi[b][0]) / (table_vi[b][last] - table_vi[b][0])) ** skew;
+    return table_f[b][0] + (table_f[b][last] - table_f[b][0]) * (x - $sin(2.0 * PI * x) / (2.0 * PI));
+  endfunction
+
+  function automatic real band_frequency(logic [2:0] b, real v);
+    return (skew > 0.0 ? bent_frequency(b, v) : table_frequency(b, v)) + shift_hz;
   endfunction
 
   // TUNING

@@ -138,6 +138,37 @@ module tally_scenarios;
     end
   endtask
 
+  // A cold start with every band moved by +band_shift_hz and bent by +band_skew, as a process can place 6.4 GHz
+  // anywhere in the band grid. It waits twice the lock limit, so that a slow placement still gives its lock time,
+  // and stops early in FAIL.
+  int centre_steps = 0;
+  int lock_falls = 0;
+  always @(logic_core.state) if (logic_core.state == ST_PRESET) centre_steps++;
+  always @(negedge lock) if (lock_rise_ns >= 0.0) lock_falls++;
+
+  task automatic placed_start();
+    real shift, bend, start;
+    if (!$value$plusargs("band_shift_hz=%f", shift)) $fatal(1, "no +band_shift_hz given");
+    if (!$value$plusargs("band_skew=%f", bend)) $fatal(1, "no +band_skew given");
+    plant.vco.place(shift, bend);
+    power_up();
+    write(ADDR_CTRL, control(1'b0, 3'd0));
+    start = $realtime;
+    while ($realtime - start < 2.0 * LOCK_LIMIT_NS && !lock && logic_core.state != ST_FAIL) #10;
+    $display("band_shift_hz = %.6e", plant.vco.shift_hz);
+    $display("band_skew = %.6f", plant.vco.skew);
+    $display("centre_steps = %0d", centre_steps);
+    check(lock === 1'b1, "placed start: LOCK rises");
+    if (lock === 1'b1) begin
+      $display("lock_time_us = %.4f", lock_rise_ns / 1000.0);
+      hold_check(3000.0, "placed");
+      check(lock_falls == 0, "placed start: LOCK never falls once high");
+    end else begin
+      $display("placed start: LOCK low after %.1f us, sequencer in state %0d, bank %0d", $realtime / 1000.0,
+               logic_core.state, bank);
+    end
+  endtask
+
   // Loss of lock: the integral node is kicked by 0.3 V, some 50 MHz, beyond what the sub-sampling loop pulls in.
   task automatic relock();
     real at;
@@ -254,6 +285,7 @@ module tally_scenarios;
     else if (scenario == "refloss_search") reference_loss_in(ST_SEARCH, "reference loss in SEARCH", "refloss_search");
     else if (scenario == "refloss_fll") reference_loss_in(ST_FLL, "reference loss in FLL", "refloss_fll");
     else if (scenario == "step") step_response();
+    else if (scenario == "placement") placed_start();
     else $fatal(1, "unknown scenario %s", scenario);
     $display("failures = %0d", failures);
     $finish;
