@@ -1015,7 +1015,7 @@ def scenario_figures(text):
     return figures
 
 
-def run_scenarios(folder, params):
+def compile_scenarios(folder):
     image = os.path.join(folder, "scenarios.vvp")
     sources = [os.path.join(sim.ROOT, path) for path in logic_sources(os.path.join(sim.ROOT, "rtl", "logic.mk"))]
     sources += [os.path.join(sim.ROOT, "model", "sv", name) for name in MODELS]
@@ -1024,21 +1024,117 @@ def run_scenarios(folder, params):
         if subprocess.call(["iverilog", "-g2012", "-Wall", "-I", os.path.join(sim.ROOT, "tb"), "-o", image] + sources, stdout=out,
                            stderr=subprocess.STDOUT) != 0:
             raise sim.SimulationError("iverilog failed, see %s" % log)
-    figures = {}
-    for scenario in SCENARIOS:
-        log = os.path.join(folder, "scenario_%s.log" % scenario)
-        with open(log, "w") as out:
-            code = subprocess.call(["vvp", "-n", image, "+params=" + params, "+trim=%d" % linear_loop.TRIM,
-                                    "+trim_field=%d" % linear_loop.field_for(linear_loop.TRIM),
-                                    "+scenario=" + scenario], cwd=folder,
-                                   stdout=out, stderr=subprocess.STDOUT)
-        with open(log) as handle:
-            text = handle.read()
-        sys.stderr.write("".join("%s: %s\n" % (scenario, line) for line in text.splitlines()
-                                 if line.startswith("FAIL") or " = " in line))
-        if code != 0:
-            raise sim.SimulationError("scenario %s stopped (exit %d), see %s" % (scenario, code, log))
-        figures[scenario] = scenario_figures(text)
+    return image
+
+
+def run_scenario(folder, image, params, name, scenario, plusargs=()):
+    """One vvp run of the scenarios, logged as scenario_NAME.log; its figures."""
+    log = os.path.join(folder, "scenario_%s.log" % name)
+    with open(log, "w") as out:
+        code = subprocess.call(["vvp", "-n", image, "+params=" + params, "+trim=%d" % linear_loop.TRIM,
+                                "+trim_field=%d" % linear_loop.field_for(linear_loop.TRIM),
+                                "+scenario=" + scenario] + list(plusargs), cwd=folder,
+                               stdout=out, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        text = handle.read()
+    sys.stderr.write("".join("%s: %s\n" % (name, line) for line in text.splitlines()
+                             if line.startswith("FAIL") or " = " in line))
+    if code != 0:
+        raise sim.SimulationError("scenario %s stopped (exit %d), see %s" % (name, code, log))
+    return scenario_figures(text)
+
+
+def run_scenarios(folder, params, placements=()):
+    """The named scenarios, then a cold start at each (skew, placement, shift_hz) of placements, TALLY_WORKERS vvp
+    runs at a time; the figures of each scenario by name and of each placement in order."""
+    image = compile_scenarios(folder)
+    jobs = [(scenario, scenario, ()) for scenario in SCENARIOS]
+    jobs += [(placement_name(skew, placement), "placement",
+              ("+band_shift_hz=%.6e" % shift, "+band_skew=%g" % skew)) for skew, placement, shift in placements]
+    workers = max(1, min(int(os.environ.get("TALLY_WORKERS", "1")), len(jobs)))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        done = list(pool.map(lambda job: run_scenario(folder, image, params, *job), jobs))
+    return dict(zip(SCENARIOS, done)), done[len(SCENARIOS):]
+
+
+# LOCK TIME OVER BAND PLACEMENTS
+# A process can put 6.4 GHz anywhere in the band grid. The cold start runs with 6.4 GHz moved by each fifth of a
+# band step out to half a step either way, on the fitted bands (skew 0) and on the same bands bent as the logic
+# bench bends them (skew 1 and 2), whose mid-window frequency can lie far enough from their reach that CENTRE must
+# step the code.
+PLACEMENTS = (-0.5, -0.4, -0.2, 0.0, 0.2, 0.4, 0.5)
+BAND_SKEWS = (0.0, 1.0, 2.0)
+
+
+def placement_name(skew, placement):
+    return "placement_k%g_%+.1f" % (skew, placement)
+
+
+def table_frequency(points, vi):
+    """f at vi of a band's (vi, f) table, held at its ends as the plant holds it."""
+    if vi <= points[0][0]:
+        return points[0][1]
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if vi <= v1:
+            return f0 + (f1 - f0) * (vi - v0) / (v1 - v0)
+    return points[-1][1]
+
+
+def band_step(params):
+    """The band step at 6.4 GHz: half the distance between the lock band's neighbours at its lock VI, or the one
+    neighbour's distance at the grid's end."""
+    for name in ("osc_band_lock", "osc_vi_lock"):
+        if name not in params:
+            raise sim.SimulationError("parameter %s missing" % name)
+    band, vi = int(params["osc_band_lock"]), float(params["osc_vi_lock"])
+    if not 0 <= band < vco.BANDS:
+        raise sim.SimulationError("lock band %d outside the grid" % band)
+    f = lambda b: table_frequency(band_points(params, b), vi)
+    neighbours = [b for b in (band - 1, band + 1) if 0 <= b < vco.BANDS]
+    step = sum(abs(f(b) - f(band)) for b in neighbours) / len(neighbours)
+    if not step > 0:
+        raise sim.SimulationError("band step at the lock VI is %g Hz" % step)
+    return step
+
+
+def placements(step):
+    """(skew, placement, shift_hz) of every cold start: 6.4 GHz placement band steps higher in the grid is every
+    band moved down by as much."""
+    return [(skew, placement, 0.0 - placement * step) for skew in BAND_SKEWS for placement in PLACEMENTS]
+
+
+def placement_result(figures, skew, shift_hz):
+    """(lock time in us or None, CENTRE steps) of one placed cold start, whose log must echo the placement it ran.
+    A run with a failed check, or without a lock time, gives None."""
+    for name in ("band_shift_hz", "band_skew", "centre_steps"):
+        if name not in figures:
+            raise sim.SimulationError("placed cold start printed no %s" % name)
+    if abs(figures["band_shift_hz"] - shift_hz) > 1e-5 * max(abs(shift_hz), 1e6) \
+            or abs(figures["band_skew"] - skew) > 1e-6:
+        raise sim.SimulationError("placed cold start ran at %g Hz, skew %g, not %g Hz, skew %g"
+                                  % (figures["band_shift_hz"], figures["band_skew"], shift_hz, skew))
+    locked = figures["failures"] == 0 and "lock_time_us" in figures
+    return (figures["lock_time_us"] if locked else None), int(figures["centre_steps"])
+
+
+def lock_figures(results):
+    """The lock-time figures of (skew, placement, lock_us or None, centre_steps) rows: lock_time_us is the longest
+    lock time and is left out when a placement did not lock, which then names the worst placement itself; the
+    design placement (skew 0 at 0) gives lock_time_design_us."""
+    if not results:
+        raise sim.SimulationError("no placed cold start")
+    design = [row for row in results if row[0] == 0.0 and row[1] == 0.0]
+    if len(design) != 1:
+        raise sim.SimulationError("%d placed cold starts at the design placement, not one" % len(design))
+    failed = [row for row in results if row[2] is None]
+    worst = failed[0] if failed else max(results, key=lambda row: row[2])
+    figures = {"lock_worst_skew": worst[0], "lock_worst_placement": worst[1],
+               "lock_centre_placements": sum(1 for row in results if row[3] > 0),
+               "lock_placements_failed": len(failed)}
+    if design[0][2] is not None:
+        figures["lock_time_design_us"] = design[0][2]
+    if not failed:
+        figures["lock_time_us"] = worst[2]
     return figures
 
 
@@ -1201,14 +1297,31 @@ def bench():
 
     # SCENARIOS
     spent = sim.cpu_seconds()
-    figures = run_scenarios(folder, params)
+    step = band_step(fitted)
+    runs = placements(step)
+    print("band step at 6.4 GHz %.2f MHz; %d placed cold starts" % (step / 1e6, len(runs)), file=sys.stderr)
+    figures, placed = run_scenarios(folder, params, runs)
     print("scenarios: %.0f s CPU" % (sim.cpu_seconds() - spent), file=sys.stderr)
     for scenario in SCENARIOS:
         sim.report("%s_failures" % scenario, figures[scenario]["failures"])
-    if "lock_time_us" in figures["cold"]:
-        sim.report("lock_time_us", figures["cold"]["lock_time_us"])
-    else:
-        print("cold start did not lock: lock_time_us not printed", file=sys.stderr)
+
+    # LOCK TIME
+    # lock_time_us is the worst placement's, and is left out when a placement did not lock, so that the row fails.
+    results = []
+    for (skew, placement, shift), run in zip(runs, placed):
+        lock_us, centre = placement_result(run, skew, shift)
+        results.append((skew, placement, lock_us, centre))
+        print("placement %+.1f band steps (bands %+.2f MHz), skew %g: %s, %d CENTRE steps"
+              % (placement, shift / 1e6, skew, "did not lock" if lock_us is None else "LOCK at %.3f us" % lock_us,
+                 centre), file=sys.stderr)
+    lock = lock_figures(results)
+    for name in ("lock_time_design_us", "lock_worst_skew", "lock_worst_placement", "lock_centre_placements",
+                 "lock_placements_failed", "lock_time_us"):
+        if name in lock:
+            sim.report(name, lock[name])
+    if "lock_time_us" not in lock:
+        print("%d of %d placements did not lock: lock_time_us not printed" % (lock["lock_placements_failed"],
+                                                                            len(results)), file=sys.stderr)
     for name in ("step_peak_deg", "step_settle_us"):
         if name in figures["step"]:
             sim.report(name, figures["step"][name])

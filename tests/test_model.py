@@ -426,6 +426,163 @@ def test_scenario_figures_without_count_fail():
         model.scenario_figures("lock_time_us = 12.5\n")
 
 
+# LOCK TIME OVER BAND PLACEMENTS
+def grid_params(steps=(100e6,) * 7, band=3, vi=1.25):
+    """Straight bands from 0.63 to 1.87 V, each 150 MHz wide, band 0 highest, the given steps between them."""
+    params = {"osc_band_lock": band, "osc_vi_lock": vi}
+    top = 6.4e9 + sum(steps[:band])
+    for b in range(8):
+        centre = top - sum(steps[:b])
+        params.update({"osc_points_%d" % b: 2, "osc_vi_%d_0" % b: 0.63, "osc_vi_%d_1" % b: 1.87,
+                       "osc_f_%d_0" % b: centre - 75e6, "osc_f_%d_1" % b: centre + 75e6})
+    return params
+
+
+def test_band_step_of_an_even_grid():
+    assert model.band_step(grid_params()) == pytest.approx(100e6, rel=1e-9)
+
+
+def test_band_step_averages_unequal_neighbours():
+    steps = (100e6, 100e6, 90e6, 130e6, 100e6, 100e6, 100e6)
+    assert model.band_step(grid_params(steps)) == pytest.approx(110e6, rel=1e-9)
+
+
+def test_band_step_at_the_grid_end_takes_one_neighbour():
+    steps = (80e6,) + (100e6,) * 6
+    assert model.band_step(grid_params(steps, band=0)) == pytest.approx(80e6, rel=1e-9)
+
+
+def test_band_step_missing_lock_vi_fails():
+    params = grid_params()
+    del params["osc_vi_lock"]
+    with pytest.raises(sim.SimulationError):
+        model.band_step(params)
+
+
+def test_placements_move_the_bands_against_the_placement():
+    runs = model.placements(100e6)
+    assert len(runs) == len(model.BAND_SKEWS) * len(model.PLACEMENTS)
+    assert (0.0, 0.0, 0.0) in runs
+    shifts = {(skew, placement): shift for skew, placement, shift in runs}
+    assert shifts[(0.0, 0.2)] == pytest.approx(-20e6)
+    assert shifts[(2.0, -0.5)] == pytest.approx(50e6)
+    assert {placement for _, placement, _ in runs} >= {-0.5, -0.4, -0.2, 0.0, 0.2, 0.4, 0.5}
+    assert {skew for skew, _, _ in runs} == {0.0, 1.0, 2.0}
+
+
+def placed_log(shift=-20e6, skew=2.0, lock="lock_time_us = 19.9252\n", failures=0, centre=1):
+    return model.scenario_figures("band_shift_hz = %.6e\nband_skew = %.6f\ncentre_steps = %d\n%s"
+                                  "placed_freq_err_ppm = 0.000\nfailures = %d\n" % (shift, skew, centre, lock,
+                                                                                        failures))
+
+
+def test_placement_result_reads_a_locked_run():
+    assert model.placement_result(placed_log(), 2.0, -20e6) == (pytest.approx(19.9252), 1)
+
+
+def test_placement_result_with_a_failed_check_has_no_lock_time():
+    assert model.placement_result(placed_log(failures=1), 2.0, -20e6) == (None, 1)
+    assert model.placement_result(placed_log(lock=""), 2.0, -20e6) == (None, 1)
+
+
+def test_placement_result_run_at_another_placement_fails():
+    with pytest.raises(sim.SimulationError):
+        model.placement_result(placed_log(shift=20e6), 2.0, -20e6)
+    with pytest.raises(sim.SimulationError):
+        model.placement_result(placed_log(skew=1.0), 2.0, -20e6)
+
+
+def test_placement_result_without_its_echo_fails():
+    figures = placed_log()
+    del figures["centre_steps"]
+    with pytest.raises(sim.SimulationError):
+        model.placement_result(figures, 2.0, -20e6)
+
+
+def test_lock_figures_take_the_longest_in_either_order():
+    rows = [(0.0, 0.0, 13.9, 0), (2.0, -0.2, 19.9, 1), (1.0, 0.4, 15.0, 0)]
+    for ordered in (rows, rows[::-1]):
+        figures = model.lock_figures(ordered)
+        assert figures["lock_time_us"] == pytest.approx(19.9)
+        assert (figures["lock_worst_skew"], figures["lock_worst_placement"]) == (2.0, -0.2)
+        assert figures["lock_time_design_us"] == pytest.approx(13.9)
+        assert figures["lock_centre_placements"] == 1
+        assert figures["lock_placements_failed"] == 0
+
+
+def test_lock_figures_a_placement_that_does_not_lock_leaves_out_the_lock_time():
+    rows = [(0.0, 0.0, 13.9, 0), (0.0, 0.5, None, 2), (2.0, -0.2, 19.9, 1)]
+    figures = model.lock_figures(rows)
+    assert "lock_time_us" not in figures
+    assert (figures["lock_worst_skew"], figures["lock_worst_placement"]) == (0.0, 0.5)
+    assert figures["lock_placements_failed"] == 1
+    assert figures["lock_time_design_us"] == pytest.approx(13.9)
+
+
+def test_lock_figures_without_the_design_placement_fail():
+    with pytest.raises(sim.SimulationError):
+        model.lock_figures([(2.0, -0.2, 19.9, 1)])
+    with pytest.raises(sim.SimulationError):
+        model.lock_figures([])
+
+
+def placed_band(tmp_path, shift, skew):
+    """Band 3 of the design plant after place(shift, skew), as {VI: f}."""
+    image = str(tmp_path / "vco.vvp")
+    sources = [os.path.join(ROOT, "model", "sv", name) for name in ("model_params.sv", "model_vco.sv")]
+    subprocess.check_call(["iverilog", "-g2012", "-o", image] + sources
+                          + [os.path.join(ROOT, "tests", "cases", "vco_placement_tb.sv")])
+    run = subprocess.run(["vvp", "-n", image, "+params=" + DESIGN, "+shift=%g" % shift, "+skew=%g" % skew],
+                         capture_output=True, text=True, cwd=str(tmp_path))
+    rows = [line.split() for line in run.stdout.splitlines() if line.startswith("f ")]
+    return run, {round(float(v), 4): float(f) for _, v, f in rows}
+
+
+DESIGN_BAND_3 = ((0.63, 6.29043e9), (1.87, 6.48635e9))
+
+
+def test_placed_band_straight_and_shifted(tmp_path):
+    (v0, f0), (v1, f1) = DESIGN_BAND_3
+    _, band = placed_band(tmp_path, 25e6, 0.0)
+    assert band[0.5] == pytest.approx(f0 + 25e6, abs=1.0)
+    assert band[1.25] == pytest.approx(f0 + (f1 - f0) * (1.25 - v0) / (v1 - v0) + 25e6, abs=1.0)
+    assert band[2.0] == pytest.approx(f1 + 25e6, abs=1.0)
+
+
+def test_placed_band_bent_keeps_its_ends_and_bends_by_skew(tmp_path):
+    (v0, f0), (v1, f1) = DESIGN_BAND_3
+    x = (1.25 - v0) / (v1 - v0)
+    for skew in (1.0, 2.0):
+        _, band = placed_band(tmp_path, -10e6, skew)
+        g = x ** skew - math.sin(2 * math.pi * x ** skew) / (2 * math.pi)
+        assert band[1.25] == pytest.approx(f0 + (f1 - f0) * g - 10e6, abs=1.0)
+        assert band[0.5] == pytest.approx(f0 - 10e6, abs=1.0)
+        assert band[2.0] == pytest.approx(f1 - 10e6, abs=1.0)
+    # at mid-window skew 2 sits some 0.09 of the span above the band's bottom, skew 1 half way
+    assert (band[1.25] + 10e6 - f0) / (f1 - f0) == pytest.approx(0.0909, abs=0.002)
+
+
+def test_placed_band_negative_skew_stops(tmp_path):
+    run, band = placed_band(tmp_path, 0.0, -1.0)
+    assert run.returncode != 0 or not band
+    assert "skew" in run.stdout + run.stderr
+
+
+def test_placed_cold_start_needs_its_placement(tmp_path):
+    params = tmp_path / "plant.params"
+    with open(DESIGN) as handle:
+        params.write_text(handle.read())
+    image = str(tmp_path / "scenarios.vvp")
+    sources = [os.path.join(ROOT, path) for path in model.logic_sources(os.path.join(ROOT, "rtl", "logic.mk"))]
+    sources += [os.path.join(ROOT, "model", "sv", name) for name in model.MODELS]
+    subprocess.check_call(["iverilog", "-g2012", "-I", os.path.join(ROOT, "tb"), "-o", image] + sources)
+    for given in (["+band_shift_hz=0"], ["+band_skew=0"]):
+        run = subprocess.run(["vvp", "-n", image, "+params=" + str(params), "+trim=1", "+trim_field=0",
+                              "+scenario=placement"] + given, capture_output=True, text=True, cwd=str(tmp_path))
+        assert "no +band_" in run.stdout + run.stderr
+        assert "failures = " not in run.stdout
+
+
 def test_logic_sources_follow_continuation_lines(tmp_path):
     makefile = tmp_path / "logic.mk"
     makefile.write_text("# logic\nLOGIC_RTL = rtl/a.sv rtl/b.sv \\\n            rtl/c.sv\nOTHER = x\n")
