@@ -1311,7 +1311,7 @@ def bench():
     for (skew, placement, shift), run in zip(runs, placed):
         lock_us, centre = placement_result(run, skew, shift)
         results.append((skew, placement, lock_us, centre))
-        print("placement %+.1f band steps (bands %+.2f MHz), skew %g: %s, %d CENTRE steps"
+        print("placement %+.1f band steps (bands %+.2f MHz), skew %g: %s, CENTRE steps %d"
               % (placement, shift / 1e6, skew, "did not lock" if lock_us is None else "LOCK at %.3f us" % lock_us,
                  centre), file=sys.stderr)
     lock = lock_figures(results)
