@@ -1104,8 +1104,9 @@ def placements(step):
 
 
 def placement_result(figures, skew, shift_hz):
-    """(lock time in us or None, CENTRE steps) of one placed cold start, whose log must echo the placement it ran.
-    A run with a failed check, or without a lock time, gives None."""
+    """(lock time in us or None, CENTRE steps, the most the tank was off 6.4 GHz with LOCK high in MHz or None) of
+    one placed cold start, whose log must echo the placement it ran. A run with a failed check, or without a lock
+    time, gives None."""
     for name in ("band_shift_hz", "band_skew", "centre_steps"):
         if name not in figures:
             raise sim.SimulationError("placed cold start printed no %s" % name)
@@ -1114,13 +1115,16 @@ def placement_result(figures, skew, shift_hz):
         raise sim.SimulationError("placed cold start ran at %g Hz, skew %g, not %g Hz, skew %g"
                                   % (figures["band_shift_hz"], figures["band_skew"], shift_hz, skew))
     locked = figures["failures"] == 0 and "lock_time_us" in figures
-    return (figures["lock_time_us"] if locked else None), int(figures["centre_steps"])
+    if locked and "lock_off_mhz" not in figures:
+        raise sim.SimulationError("placed cold start locked but printed no lock_off_mhz")
+    return (figures["lock_time_us"] if locked else None), int(figures["centre_steps"]), figures.get("lock_off_mhz")
 
 
 def lock_figures(results):
-    """The lock-time figures of (skew, placement, lock_us or None, centre_steps) rows: lock_time_us is the longest
-    lock time and is left out when a placement did not lock, which then names the worst placement itself; the
-    design placement (skew 0 at 0) gives lock_time_design_us."""
+    """The lock-time figures of (skew, placement, lock_us or None, centre_steps, off_mhz or None) rows: lock_time_us
+    is the longest lock time and is left out when a placement did not lock, which then names the worst placement
+    itself; the design placement (skew 0 at 0) gives lock_time_design_us, and lock_off_mhz is the largest offset
+    with LOCK high."""
     if not results:
         raise sim.SimulationError("no placed cold start")
     design = [row for row in results if row[0] == 0.0 and row[1] == 0.0]
@@ -1133,6 +1137,9 @@ def lock_figures(results):
                "lock_placements_failed": len(failed)}
     if design[0][2] is not None:
         figures["lock_time_design_us"] = design[0][2]
+    offsets = [row[4] for row in results if row[4] is not None]
+    if offsets:
+        figures["lock_off_mhz"] = max(offsets)
     if not failed:
         figures["lock_time_us"] = worst[2]
     return figures
@@ -1309,14 +1316,15 @@ def bench():
     # lock_time_us is the worst placement's, and is left out when a placement did not lock, so that the row fails.
     results = []
     for (skew, placement, shift), run in zip(runs, placed):
-        lock_us, centre = placement_result(run, skew, shift)
-        results.append((skew, placement, lock_us, centre))
+        lock_us, centre, off_mhz = placement_result(run, skew, shift)
+        results.append((skew, placement, lock_us, centre, off_mhz))
         print("placement %+.1f band steps (bands %+.2f MHz), skew %g: %s, CENTRE steps %d"
-              % (placement, shift / 1e6, skew, "did not lock" if lock_us is None else "LOCK at %.3f us" % lock_us,
-                 centre), file=sys.stderr)
+              % (placement, shift / 1e6, skew, "did not lock" if lock_us is None else
+                 "LOCK at %.3f us, the tank at most %.3f MHz off with LOCK high" % (lock_us, off_mhz), centre),
+              file=sys.stderr)
     lock = lock_figures(results)
     for name in ("lock_time_design_us", "lock_worst_skew", "lock_worst_placement", "lock_centre_placements",
-                 "lock_placements_failed", "lock_time_us"):
+                 "lock_placements_failed", "lock_off_mhz", "lock_time_us"):
         if name in lock:
             sim.report(name, lock[name])
     if "lock_time_us" not in lock:

@@ -470,19 +470,25 @@ def test_placements_move_the_bands_against_the_placement():
     assert {skew for skew, _, _ in runs} == {0.0, 1.0, 2.0}
 
 
-def placed_log(shift=-20e6, skew=2.0, lock="lock_time_us = 19.9252\n", failures=0, centre=1):
+def placed_log(shift=-20e6, skew=2.0, lock="lock_time_us = 19.9252\n", failures=0, centre=1,
+               off="lock_off_mhz = 0.0412\n"):
     return model.scenario_figures("band_shift_hz = %.6e\nband_skew = %.6f\ncentre_steps = %d\n%s"
-                                  "placed_freq_err_ppm = 0.000\nfailures = %d\n" % (shift, skew, centre, lock,
-                                                                                        failures))
+                                  "placed_freq_err_ppm = 0.000\n%sfailures = %d\n" % (shift, skew, centre, lock, off,
+                                                                                          failures))
 
 
 def test_placement_result_reads_a_locked_run():
-    assert model.placement_result(placed_log(), 2.0, -20e6) == (pytest.approx(19.9252), 1)
+    assert model.placement_result(placed_log(), 2.0, -20e6) == (pytest.approx(19.9252), 1, pytest.approx(0.0412))
 
 
 def test_placement_result_with_a_failed_check_has_no_lock_time():
-    assert model.placement_result(placed_log(failures=1), 2.0, -20e6) == (None, 1)
-    assert model.placement_result(placed_log(lock=""), 2.0, -20e6) == (None, 1)
+    assert model.placement_result(placed_log(failures=1), 2.0, -20e6)[:2] == (None, 1)
+    assert model.placement_result(placed_log(lock="", off=""), 2.0, -20e6) == (None, 1, None)
+
+
+def test_placement_result_locked_without_its_offset_fails():
+    with pytest.raises(sim.SimulationError):
+        model.placement_result(placed_log(off=""), 2.0, -20e6)
 
 
 def test_placement_result_run_at_another_placement_fails():
@@ -500,7 +506,7 @@ def test_placement_result_without_its_echo_fails():
 
 
 def test_lock_figures_take_the_longest_in_either_order():
-    rows = [(0.0, 0.0, 13.9, 0), (2.0, -0.2, 19.9, 1), (1.0, 0.4, 15.0, 0)]
+    rows = [(0.0, 0.0, 13.9, 0, 0.05), (2.0, -0.2, 19.9, 1, 0.02), (1.0, 0.4, 15.0, 0, 4.8)]
     for ordered in (rows, rows[::-1]):
         figures = model.lock_figures(ordered)
         assert figures["lock_time_us"] == pytest.approx(19.9)
@@ -508,10 +514,11 @@ def test_lock_figures_take_the_longest_in_either_order():
         assert figures["lock_time_design_us"] == pytest.approx(13.9)
         assert figures["lock_centre_placements"] == 1
         assert figures["lock_placements_failed"] == 0
+        assert figures["lock_off_mhz"] == pytest.approx(4.8)
 
 
 def test_lock_figures_a_placement_that_does_not_lock_leaves_out_the_lock_time():
-    rows = [(0.0, 0.0, 13.9, 0), (0.0, 0.5, None, 2), (2.0, -0.2, 19.9, 1)]
+    rows = [(0.0, 0.0, 13.9, 0, 0.05), (0.0, 0.5, None, 2, None), (2.0, -0.2, 19.9, 1, 0.02)]
     figures = model.lock_figures(rows)
     assert "lock_time_us" not in figures
     assert (figures["lock_worst_skew"], figures["lock_worst_placement"]) == (0.0, 0.5)
@@ -521,7 +528,7 @@ def test_lock_figures_a_placement_that_does_not_lock_leaves_out_the_lock_time():
 
 def test_lock_figures_without_the_design_placement_fail():
     with pytest.raises(sim.SimulationError):
-        model.lock_figures([(2.0, -0.2, 19.9, 1)])
+        model.lock_figures([(2.0, -0.2, 19.9, 1, 0.02)])
     with pytest.raises(sim.SimulationError):
         model.lock_figures([])
 
@@ -568,7 +575,7 @@ def test_placed_band_negative_skew_stops(tmp_path):
     assert "skew" in run.stdout + run.stderr
 
 
-def test_placed_cold_start_needs_its_placement(tmp_path):
+def placed_run(tmp_path, plusargs):
     params = tmp_path / "plant.params"
     with open(DESIGN) as handle:
         params.write_text(handle.read())
@@ -576,11 +583,23 @@ def test_placed_cold_start_needs_its_placement(tmp_path):
     sources = [os.path.join(ROOT, path) for path in model.logic_sources(os.path.join(ROOT, "rtl", "logic.mk"))]
     sources += [os.path.join(ROOT, "model", "sv", name) for name in model.MODELS]
     subprocess.check_call(["iverilog", "-g2012", "-I", os.path.join(ROOT, "tb"), "-o", image] + sources)
+    return subprocess.run(["vvp", "-n", image, "+params=" + str(params), "+trim=1", "+trim_field=0",
+                           "+scenario=placement"] + plusargs, capture_output=True, text=True, cwd=str(tmp_path))
+
+
+def test_placed_cold_start_needs_its_placement(tmp_path):
     for given in (["+band_shift_hz=0"], ["+band_skew=0"]):
-        run = subprocess.run(["vvp", "-n", image, "+params=" + str(params), "+trim=1", "+trim_field=0",
-                              "+scenario=placement"] + given, capture_output=True, text=True, cwd=str(tmp_path))
+        run = placed_run(tmp_path, given)
         assert "no +band_" in run.stdout + run.stderr
         assert "failures = " not in run.stdout
+
+
+def test_placed_cold_start_at_design_values_locks(tmp_path):
+    run = placed_run(tmp_path, ["+band_shift_hz=-2e7", "+band_skew=1"])
+    lock_us, centre, off_mhz = model.placement_result(model.scenario_figures(run.stdout), 1.0, -20e6)
+    assert 5.0 < lock_us < 25.0
+    assert centre == 0
+    assert 0.0 <= off_mhz < 10.0
 
 
 def test_logic_sources_follow_continuation_lines(tmp_path):

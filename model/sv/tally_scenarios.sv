@@ -9,6 +9,7 @@ module tally_scenarios;
   localparam real PI = 3.141592653589793;
   localparam real LOCK_LIMIT_NS = 20000.0;
   localparam real HARMONIC = 32.0;
+  localparam real F_TARGET = 6.4e9;
 
   logic       rst_n, supply_on, ref_run, phase_step;
   logic [1:0] rg_addr;
@@ -141,10 +142,16 @@ module tally_scenarios;
   // A cold start with every band moved by +band_shift_hz and bent by +band_skew, as a process can place 6.4 GHz
   // anywhere in the band grid. It waits twice the lock limit, so that a slow placement still gives its lock time,
   // and stops early in FAIL.
-  int centre_steps = 0;
-  int lock_falls = 0;
+  int  centre_steps = 0;
+  int  lock_falls = 0;
+  real lock_off_hz = 0.0;  // the most the tank was off 6.4 GHz at a logic clock edge with LOCK high
   always @(logic_core.state) if (logic_core.state == ST_PRESET) centre_steps++;
   always @(negedge lock) if (lock_rise_ns >= 0.0) lock_falls++;
+  always @(negedge clk)
+    if (lock === 1'b1) begin
+      if (plant.frequency - F_TARGET > lock_off_hz) lock_off_hz = plant.frequency - F_TARGET;
+      if (F_TARGET - plant.frequency > lock_off_hz) lock_off_hz = F_TARGET - plant.frequency;
+    end
 
   task automatic placed_start();
     real shift, bend, start;
@@ -163,6 +170,7 @@ module tally_scenarios;
       $display("lock_time_us = %.4f", lock_rise_ns / 1000.0);
       hold_check(3000.0, "placed");
       check(lock_falls == 0, "placed start: LOCK never falls once high");
+      $display("lock_off_mhz = %.4f", lock_off_hz / 1e6);
     end else begin
       $display("placed start: LOCK low after %.1f us, sequencer in state %0d, bank %0d", $realtime / 1000.0,
                logic_core.state, bank);

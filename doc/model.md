@@ -36,6 +36,7 @@ register port stay with the testbench.
 
 The chain is a ripple of TSPC stages that each toggle on their clock's rising edge, and it keeps its state while
 CNT_EN or EN_H is low. Scenario code reads `frequency`, `vi`, `vc`, `vp`, `held` and `theta` inside the plant.
+It places the bands with `vco.place(shift_hz, skew)`, which is zero for both unless a scenario calls it.
 
 ## Parameters
 
@@ -63,7 +64,8 @@ that is not positive, G_P and G_I of opposite sign) stops the simulation at time
 ## Block equations
 
 - Oscillator: f = f_B(VI) + K_P (VP − VP0) + K_VREG (VREG − VREG0), with f_B piecewise linear through the band's
-  points and flat beyond them. The tank's phase integrates f.
+  points and flat beyond them, plus the placement's shift (a bent band is described under Scenarios). The tank's
+  phase integrates f.
 - Sampler and pump: on each REF edge v_s = (1 − m) A_s sin(θ) + m v_s, with θ the tank's phase less the
   reference's and v_s on the right the last held sample; the holding bank drives the pump for the whole period
   (D = 1). The P and I mirror currents follow G_P v_s and G_I v_s with the time constants tau_P and tau_I, and EN_SS
@@ -82,10 +84,10 @@ that is not positive, G_P and G_I of opposite sign) stops the simulation at time
 
 `make model CORNER=x` runs the command bench `model` at that corner. It runs the block decks, writes the plant's
 file `plant.params` to its run folder, prints every value on stderr, computes the linear loop, and runs the six
-scenarios in Icarus. Nothing is read from an earlier run, no deck runs twice, and no fit input is a typed value of
-a circuit quantity. The decks are those of the block benches where one fits, and the model's own shorter decks where
-the block bench's deck is longer than the model needs. They run in this order, because the later ones take the
-operating point of the earlier:
+scenarios and the placed cold starts in Icarus. Nothing is read from an earlier run, no deck runs twice, and no
+fit input is a typed value of a circuit quantity. The decks are those of the block benches where one fits, and the
+model's own shorter decks where the block bench's deck is longer than the model needs. They run in this order,
+because the later ones take the operating point of the earlier:
 
 | parameters | deck | bench it comes from |
 |---|---|---|
@@ -280,7 +282,11 @@ estimate from the model and not the ripple bench's figure.
 | a_s_v_per_rad, gp_rp, k_p_mhz_per_v, k_i_mhz_per_v, loop_gain_mhz_per_rad | V/rad, 1, MHz/V, MHz/V, MHz/rad | A_s, G_P R_P, K_P, K_I on band 3 at its preset, and A_s G_P R_P K_P |
 | memory_share, pump_tau_p_ns, pump_tau_i_ns | 1, ns, ns | m, tau_P and tau_I |
 | gain_scale_lo, gain_scale_hi | 1 | the factor on G_P and G_I that keeps the margin rows at every point; not printed when none does |
-| lock_time_us | us | power-up to LOCK in the cold start; not printed when LOCK never rises |
+| lock_time_us | us | the longest power-up to LOCK over the placed cold starts; not printed when one of them does not lock |
+| lock_time_design_us | us | power-up to LOCK of the placed cold start at the fitted bands (skew 0, placement 0) |
+| lock_worst_skew, lock_worst_placement | 1, band steps | the placement of lock_time_us, or the first that did not lock |
+| lock_centre_placements, lock_placements_failed | 1 | placed cold starts that took a CENTRE step, and those that did not lock |
+| lock_off_mhz | MHz | the most that the tank was off 6.4 GHz with LOCK high, over the placed cold starts |
 | cold_failures, relock_failures, refloss_failures, refloss_search_failures, refloss_fll_failures, step_failures | 1 | failed assertions of each scenario |
 | assert_failures | 1 | their sum |
 | step_peak_deg, step_settle_us | deg, us | largest sampled error after a 30 degree step, and the time to stay within 1 degree |
@@ -355,7 +361,6 @@ Before the memory and the settling, the bench's continuous loop gave 5.61 / 3.22
 4 to 5.5 % and takes 2.0 to 2.4 degrees.
 
 ## Scenarios
-## Scenarios
 
 Each scenario is one run of `model/sv/tally_scenarios.sv` (`+scenario=NAME`) around the logic
 of `rtl/`, and ends with its count of failed assertions.
@@ -368,10 +373,35 @@ of `rtl/`, and ends with its count of failed assertions.
 | refloss_search | cold start, REF stopped for 500 ns 200 ns into SEARCH | as refloss, with nothing held (the preset drives VC and VI) |
 | refloss_fll | cold start, REF stopped for 500 ns 200 ns into FLL | as refloss, with the charge of C_I and C2 held within 10 mV in place of VI (R_Z is open) |
 | step | warm start locked, then a 30 degree reference phase step | no cycle slip; back within 1 degree in 2 us; FLAG low and LOCK high throughout |
+| placement | cold start with the bands placed by `+band_shift_hz` and `+band_skew` | LOCK within 40 us; held and within 20 ppm 3 us later, and LOCK never falling once high |
 
 The warm starts hold VC and VI at osc_vi_lock on osc_band_lock (band 3) until EN_SS rises, as the loop bench's
 preset does. Every scenario also checks, at each rise of EN_SS, that the logic drives TRIM at the operating code.
 All six pass at the three corners at pump trim 01 around the logic of this version.
+
+### Lock time over band placements
+
+A process can put 6.4 GHz anywhere in the band grid, so lock_time is judged on the worst of 21 cold starts at the
+corner rather than on the fitted bands alone. The scenario `placement` is the cold start with every band moved by
+`+band_shift_hz` and bent by `+band_skew` (model_vco's `place`). It waits up to 40 us for LOCK, stops early in
+FAIL, and then checks that LOCK stays high and the frequency within 20 ppm 3 us later. Its log echoes the placement
+it ran, the number of CENTRE steps (entries into PRESET) and the most that the tank was off 6.4 GHz at a logic
+clock edge with LOCK high, and the bench fails when the echo differs from what it asked for.
+
+- Placement p moves 6.4 GHz p band steps up the grid, so every band is moved by −p times the band step. The step is
+  the mean distance from band 3 to its two neighbours at osc_vi_lock.
+- p runs over −0.5, −0.4, −0.2, 0, 0.2, 0.4 and 0.5, at skews 0, 1 and 2.
+- Skew 0 keeps the fitted tables. Skew k bends each band between its table's ends V_0 and V_1 (0.63 and 1.87 V) as
+  f_0 + (f_1 − f_0)(x − sin(2πx)/2π), with x = ((VI − V_0)/(V_1 − V_0))^k, and holds it flat beyond them. This is
+  the logic bench's bent shape, but each band keeps the corner's own end frequencies and so its span of 1.4 to 2
+  steps. The logic bench bends bands of exactly 1.2 steps of 100 MHz, the narrowest that the oscillator rows allow.
+- At skew 2 a band's mid-window frequency sits 0.09 of its span above its bottom, so where 6.4 GHz lies just under
+  the bottom of the band that the search finds nearest, FLL rails and CENTRE steps the code. lock_centre_cases keeps
+  at least one such placement in the sweep.
+
+The placed runs go side by side, TALLY_WORKERS at a time, with the six scenarios. Their checks do not add to
+assert_failures. A placement that does not lock, or fails its hold, leaves lock_time_us out, so the lock_time rows
+fail, and lock_worst_placement names it.
 
 ## Comparison with the transistors
 
