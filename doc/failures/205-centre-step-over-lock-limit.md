@@ -13,9 +13,9 @@ took a CENTRE step locked late. Lock times in us, placement in band steps:
 So lock_time reads 20.91 / 23.63 / 19.66 us, where the design placement alone read 17.26 / 18.31 / 16.16 us.
 
 **Cause.** A band bent at skew 2 sits only 0.09 of its span above its bottom at mid-window, where the search judges
-it. Where 6.4 GHz lies a little below the band that the search finds nearest, that band cannot reach it, FLL rails
-VI at LO, and CENTRE steps the code. The state trace of the ss placement at +0.4 (the same plant in Icarus with a
-trace module added) reads:
+it. Where 6.4 GHz lies just under the bottom of the band that the search finds nearest, FLL rails VI at LO and
+CENTRE steps the code. The state trace of the ss placement at +0.4 reads as follows (the same plant
+and placement in Icarus with a trace module added, the shift rounded to −45.03 MHz, LOCK at 23.65 us):
 
 | step | from (us) | time (us) |
 |---|---|---|
@@ -25,7 +25,7 @@ trace module added) reads:
 | FLL on band 2, ending with VI railed at LO | 11.58 | 4.36 |
 | CENTRE, then PRESET on band 3 | 15.94 | 1.24 |
 | FLL on band 3 | 17.18 | 4.40 |
-| HANDOVER, CHECK | 21.58 | 2.07 |
+| CENTRE, HANDOVER, CHECK | 21.58 | 2.07 |
 
 The CENTRE step costs 5.6 us (PRESET and a second FLL) on a cold start that takes 18 us without it at ss.
 
