@@ -1058,12 +1058,15 @@ def run_scenarios(folder, params, placements=()):
 
 
 # LOCK TIME OVER BAND PLACEMENTS
-# A process can put 6.4 GHz anywhere in the band grid. The cold start runs with 6.4 GHz moved by each fifth of a
-# band step out to half a step either way, on the fitted bands (skew 0) and on the same bands bent as the logic
-# bench bends them (skew 1 and 2), whose mid-window frequency can lie far enough from their reach that CENTRE must
-# step the code.
-PLACEMENTS = (-0.5, -0.4, -0.2, 0.0, 0.2, 0.4, 0.5)
-BAND_SKEWS = (0.0, 1.0, 2.0)
+# A process can put 6.4 GHz anywhere in the band grid. The cold start runs with 6.4 GHz moved through it on the
+# fitted bands (skew 0) and on the same bands bent as the logic bench bends them (skew 1 and 2). Straight bands and
+# skew 1 reach at least 0.6 of a step either side of their mid-window frequency at the oscillator rows' least span,
+# so the band the search picks always reaches 6.4 GHz and each fifth of a step out to half a step serves. At skew 2
+# the band's mid-window frequency lies near its bottom, CENTRE must step the code over part of the step, and the
+# lock time jumps there: that shape runs at each tenth over one band step, as in the logic bench.
+FIFTHS = (-0.5, -0.4, -0.2, 0.0, 0.2, 0.4, 0.5)
+TENTHS = (-0.5, -0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4)
+PLACEMENTS = ((0.0, FIFTHS), (1.0, FIFTHS), (2.0, TENTHS))
 
 
 def placement_name(skew, placement):
@@ -1100,7 +1103,7 @@ def band_step(params):
 def placements(step):
     """(skew, placement, shift_hz) of every cold start: 6.4 GHz placement band steps higher in the grid is every
     band moved down by as much."""
-    return [(skew, placement, 0.0 - placement * step) for skew in BAND_SKEWS for placement in PLACEMENTS]
+    return [(skew, placement, 0.0 - placement * step) for skew, grid in PLACEMENTS for placement in grid]
 
 
 def placement_result(figures, skew, shift_hz):

@@ -461,13 +461,15 @@ def test_band_step_missing_lock_vi_fails():
 
 def test_placements_move_the_bands_against_the_placement():
     runs = model.placements(100e6)
-    assert len(runs) == len(model.BAND_SKEWS) * len(model.PLACEMENTS)
+    assert len(runs) == 24 and len(set((skew, placement) for skew, placement, _ in runs)) == 24
     assert (0.0, 0.0, 0.0) in runs
     shifts = {(skew, placement): shift for skew, placement, shift in runs}
     assert shifts[(0.0, 0.2)] == pytest.approx(-20e6)
     assert shifts[(2.0, -0.5)] == pytest.approx(50e6)
-    assert {placement for _, placement, _ in runs} >= {-0.5, -0.4, -0.2, 0.0, 0.2, 0.4, 0.5}
-    assert {skew for skew, _, _ in runs} == {0.0, 1.0, 2.0}
+    for skew in (0.0, 1.0):
+        assert {p for k, p, _ in runs if k == skew} == {-0.5, -0.4, -0.2, 0.0, 0.2, 0.4, 0.5}
+    # skew 2 at every tenth over one band step
+    assert sorted(round(10 * p) for k, p, _ in runs if k == 2.0) == list(range(-5, 5))
 
 
 def placed_log(shift=-20e6, skew=2.0, lock="lock_time_us = 19.9252\n", failures=0, centre=1,

@@ -381,7 +381,7 @@ All six pass at the three corners at pump trim 01 around the logic of this versi
 
 ### Lock time over band placements
 
-A process can put 6.4 GHz anywhere in the band grid, so lock_time is judged on the worst of 21 cold starts at the
+A process can put 6.4 GHz anywhere in the band grid, so lock_time is judged on the worst of 24 cold starts at the
 corner rather than on the fitted bands alone. The scenario `placement` is the cold start with every band moved by
 `+band_shift_hz` and bent by `+band_skew` (model_vco's `place`). It waits up to 40 us for LOCK, stops early in
 FAIL, and then checks that LOCK stays high and the frequency within 20 ppm 3 us later. Its log echoes the placement
@@ -390,7 +390,9 @@ clock edge with LOCK high, and the bench fails when the echo differs from what i
 
 - Placement p moves 6.4 GHz p band steps up the grid, so every band is moved by −p times the band step. The step is
   the mean distance from band 3 to its two neighbours at osc_vi_lock.
-- p runs over −0.5, −0.4, −0.2, 0, 0.2, 0.4 and 0.5, at skews 0, 1 and 2.
+- At skews 0 and 1, p runs over −0.5, −0.4, −0.2, 0, 0.2, 0.4 and 0.5. At skew 2 it runs over every tenth from
+  −0.5 to 0.4, one whole band step, because there the lock time jumps by some 5 us where CENTRE steps the code, and
+  a fifth of a step missed the worst placement at ff (failure note 206).
 - Skew 0 keeps the fitted tables. Skew k bends each band between its table's ends V_0 and V_1 (0.63 and 1.87 V) as
   f_0 + (f_1 − f_0)(x − sin(2πx)/2π), with x = ((VI − V_0)/(V_1 − V_0))^k, and holds it flat beyond them. This is
   the logic bench's bent shape, but each band keeps the corner's own end frequencies and so its span of 1.4 to 2
