@@ -14,7 +14,10 @@ A grid of fifths can then miss the slowest of them.
 
 **Fix.** Skew 2 runs at every tenth of a band step over one whole step (−0.5 to +0.4), as the logic bench places
 its bent bands. The fitted bands and skew 1 keep the fifths: they reach at least 0.6 of a step either side of their
-mid-window frequency at the oscillator rows' least span, so they never need a CENTRE step and their lock time moves
-by about 1 us across the step. The sweep is 24 cold starts a corner.
+mid-window frequency at the oscillator rows' least span, so they never need a CENTRE step. Their lock time still
+moves by 2 to 4 us across the step, and the odd tenths read up to 1.0 us above the fifths there (skew 1 at ff,
+16.91 against 15.90 us; on the fitted bands 18.55 against 18.31 us at ss and 17.27 against 16.82 us at ff), all
+well under the worst at skew 2. The sweep is 24 cold starts a
+corner.
 
 **Shown by.** The model bench at typ, ss and ff on the commit of this change (figures in the report of that run).
