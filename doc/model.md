@@ -405,6 +405,23 @@ The placed runs go side by side, TALLY_WORKERS at a time, with the six scenarios
 assert_failures. A placement that does not lock, or fails its hold, leaves lock_time_us out, so the lock_time rows
 fail, and lock_worst_placement names it.
 
+The model bench on 6fd0971 (`signoff sim` at each corner, schematic block decks, figures from the model) read:
+
+| figure | typ | ss | ff |
+|---|---|---|---|
+| band step at 6.4 GHz (MHz) | 100.96 | 112.57 | 89.05 |
+| lock_time_design_us | 17.26 | 18.31 | 16.16 |
+| worst on the fitted bands, at skew 1 (us) | 17.50, 16.69 | 18.31, 17.96 | 16.82, 15.90 |
+| lock_time_us, at skew 2 and placement | 21.85 at +0.1 | 23.63 at +0.4 | 19.79 at +0.3 |
+| lock_centre_placements, their lock times (us) | 4: 20.30 to 21.85 | 4: 22.25 to 23.63 | 3: 19.48 to 19.79 |
+| lock_placements_failed | 0 | 0 | 0 |
+| lock_off_mhz | 0.003 | 9.98 (fitted bands, +0.2) | 0.041 |
+| scenarios' CPU (s), six scenarios alone before | 109, 20 | 87, 23 | 105, 13 |
+
+Every placement locked and held within 20 ppm 3 us later, and no placement ended in FAIL. Each placement that needs
+a CENTRE step is over 20 us at typ and ss (failure note 205). At ss two placements raised LOCK with the tank far off
+6.4 GHz, 9.98 MHz on the fitted bands at +0.2 and 7.00 MHz at skew 2 and −0.4, and were within 20 ppm 3 us later.
+
 ## Comparison with the transistors
 
 The loop bench's model_err_pct compares the model with a transistor run edge by edge. `bench/match.py` starts

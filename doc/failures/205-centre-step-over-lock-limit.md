@@ -10,7 +10,9 @@ took a CENTRE step locked late. Lock times in us, placement in band steps:
 | ss | 18.31 | 18.31 at 0 | 17.96 at 0 | 22.25 at −0.5, 23.28 at +0.2, 23.63 at +0.4, 22.23 at +0.5 |
 | ff | 16.16 | 16.82 at +0.5 | 15.90 at +0.4 | 19.48 at +0.2, 19.66 at +0.4 |
 
-So lock_time reads 20.91 / 23.63 / 19.66 us, where the design placement alone read 17.26 / 18.31 / 16.16 us.
+So lock_time reads 20.91 / 23.63 / 19.66 us, where the design placement alone read 17.26 / 18.31 / 16.16 us. With
+skew 2 at every tenth of a band step (6fd0971, failure note 206) it reads 21.85 / 23.63 / 19.79 us, and 4, 4 and 3
+placements take a CENTRE step, each of them over 20 us at typ and ss and over 19.4 us at ff.
 
 **Cause.** A band bent at skew 2 sits only 0.09 of its span above its bottom at mid-window, where the search judges
 it. Where 6.4 GHz lies just under the bottom of the band that the search finds nearest, FLL rails VI at LO and
