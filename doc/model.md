@@ -311,7 +311,7 @@ from the model. Other designers' benches shared the machine, so the CPU times mo
 | gain_scale_lo, gain_scale_hi | 0.680, 1.249 | 1.049, 1.6 (the grid's end) | 0.521, 1.008 | |
 | sij_est_pp_ps (estimate) | 0.21 | 0.25 | 0.10 | 2 at ss, for the ripple bench |
 | assert_failures | 0 | 0 | 0 | 0 |
-| lock_time_us | 17.3 | 18.3 | 16.2 | <= 20 (stretch 10) |
+| lock_time_us (the fitted bands alone, before the placements) | 17.3 | 18.3 | 16.2 | <= 20 (stretch 10) |
 | step_settle_us | 0.43 | 0.65 | 0.34 | |
 | CPU (s), cpu_s.txt | 457 | 490 | 542 | 300 |
 
