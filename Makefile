@@ -9,7 +9,7 @@ export OMP_NUM_THREADS := 1
 
 include rtl/logic.mk
 
-.PHONY: loop model budget layout ripple datasheet lockdet-sweep fllacq-sweep settle test unit cosim check-corner clean
+.PHONY: loop model budget layout ripple datasheet lockdet-sweep fllacq-sweep settle flow test unit cosim check-corner clean
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -42,6 +42,10 @@ fllacq-sweep: check-corner
 # of doc/search-settling.md, which the logic's SEARCH, BIAS and PRESET times are chosen from. No CI bench runs it.
 settle: check-corner
 	signoff sim $(CONFIG) settle --corner $(CORNER) --out build/signoff/settle-$(CORNER)
+
+# The logic through the kit's OpenROAD flow and its gate-level runs, as CI's flow bench; the run is in build/flow.
+flow:
+	$(PYTHON) bench/flow.py
 
 budget:
 	@echo "make budget: not built yet (pending row tally-lock:spec:jitter)" >&2; exit 1
