@@ -273,8 +273,11 @@ def run_flow(folder):
         sim.ROOT, "flow", "config.mk"), "WORK_HOME=%s" % work, "FLOW_HOME=%s" % flow_home, "finish"]
     log = os.path.join(folder, "orfs.log")
     with open(log, "w") as out:
-        if subprocess.call(command, cwd=work, env=environment, stdout=out, stderr=subprocess.STDOUT) != 0:
-            raise sim.SimulationError("the OpenROAD flow failed, see %s" % log)
+        code = subprocess.call(command, cwd=work, env=environment, stdout=out, stderr=subprocess.STDOUT)
+    if code != 0:
+        with open(log) as handle:
+            print("".join(handle.readlines()[-12:]), file=sys.stderr)
+        raise sim.SimulationError("the OpenROAD flow failed, see %s" % log)
     return (os.path.join(work, "results", PLATFORM, DESIGN, "base"),
             os.path.join(work, "logs", PLATFORM, DESIGN, "base"))
 

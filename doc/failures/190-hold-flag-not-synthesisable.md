@@ -30,4 +30,4 @@ the flag rises with the release, where the present RTL raises it on the next clo
 level-sensitive set in silicon would too. rtl/ is not changed here.
 
 **Shown by.** With that tally_hold in a copy of the project under build/ (and nothing else changed), the flow runs
-through to its final report; the figures of that run are in failure note 191.
+through to its final report; the figures of its runs are in failure notes 191 and 192.
