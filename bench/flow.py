@@ -5,7 +5,8 @@ netlist simulated in Icarus beside the RTL through the logic bench's reset test 
 The flow runs in the run folder (orfs/), one thread. The gate-level netlist is the flow's 6_final.v with the kit's
 standard-cell models; it is instantiated beside the testbench's own RTL instance, fed from the same nets, and its
 outputs are compared with the RTL's every nanosecond from the first sample at which the RTL's are all known.
-Figures: setup_slack_ns and hold_slack_ns (worst of both corners, also by corner), route_violations (detailed
+Figures: setup_slack_ns and hold_slack_ns (worst of both corners, also by corner; setup includes
+asynchronous_slack, the paths from REF_LOST and RST_N through flops' asynchronous set and clear), route_violations (detailed
 routing's DRC errors and antenna nets), unconstrained (timing endpoints the SDC leaves untimed), cell_count,
 cell_area_um2 and die_area_um2 of the routed block, gate_mismatches (samples at which any output differs, both
 runs).
@@ -33,7 +34,7 @@ SAMPLE_OFFSET_NS = 0.43  # away from the benches' 0.25 ns grid and their half-na
 
 FIGURE_LINE = re.compile(r"^tally-flow (\w+) (\w+) (\S+)$")
 EXPECTED = {
-    "slack": ["setup_slow", "hold_slow", "setup_fast", "hold_fast"],
+    "slack": ["setup_slow", "hold_slow", "setup_fast", "hold_fast", "asynchronous_slow", "asynchronous_fast"],
     "checks": ["unconstrained"],
     "size": ["cells", "cell_area_um2", "die_area_um2"],
     "route": ["antenna_nets"],
@@ -68,9 +69,9 @@ def read_report(text):
 
 
 def worst_slacks(report):
-    """(setup, hold): the worst of both corners."""
+    """(setup, hold): the worst of both corners, the paths through asynchronous set and clear arcs in setup."""
     slack = report["slack"]
-    return (min(slack["setup_%s" % corner] for corner in CORNERS),
+    return (min(slack["%s_%s" % (kind, corner)] for kind in ("setup", "asynchronous") for corner in CORNERS),
             min(slack["hold_%s" % corner] for corner in CORNERS))
 
 
@@ -312,6 +313,7 @@ def run():
     for corner in CORNERS:
         sim.report("setup_slack_%s_ns" % corner, report["slack"]["setup_%s" % corner])
         sim.report("hold_slack_%s_ns" % corner, report["slack"]["hold_%s" % corner])
+        sim.report("asynchronous_slack_%s_ns" % corner, report["slack"]["asynchronous_%s" % corner])
     sim.report("route_violations", route_errors + report["route"]["antenna_nets"])
     sim.report("unconstrained", report["checks"]["unconstrained"])
     sim.report("cell_count", report["size"]["cells"])

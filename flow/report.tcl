@@ -1,4 +1,3 @@
-# Sign-off figures of the routed logic: one openroad session, both corners, the SDC read again on the final layout.
 set_thread_count 1
 
 set results $::env(TALLY_RESULTS)
@@ -59,3 +58,35 @@ figure size die_area_um2 [format %.1f [expr {[$die dx] * [$die dy] / double($mic
 
 # ANTENNAS
 figure route antenna_nets [check_antennas]
+
+# WORST PATHS
+# For the reader of the log only; nothing here is a figure.
+foreach corner {slow fast} {
+  report_checks -path_delay max -corner $corner -fields {slew cap fanout} -digits 3
+  report_checks -path_delay min -corner $corner -fields {slew cap fanout} -digits 3
+}
+
+# ASYNCHRONOUS SET AND CLEAR
+# OpenSTA leaves the arcs from a flop's asynchronous set or clear to its output untimed, and REF_LOST reaches the
+# gated enables only through such an arc, as RST_N reaches every output. The arcs are timed here alone, from those
+# two ports to the outputs. From a clocked start they would time the reset's release as if it moved Q, and into a
+# flop's D they would time a flop that the same reset holds.
+set ::sta_preset_clear_arcs_enabled 1
+set asynchronous [get_ports {ref_lost rst_n}]
+foreach corner {slow fast} {
+  foreach output {en_ss en_fll pfd_en cnt_en lock} {
+    if {[llength [find_timing_paths -from [get_ports ref_lost] -to [get_ports $output] -corner $corner]] == 0} {
+      error "no timed path from REF_LOST to $output at the $corner corner"
+    }
+  }
+
+  # A search frees the paths of the one before, so the slacks are read before anything else runs.
+  set worst {}
+  foreach path [find_timing_paths -from $asynchronous -to [all_outputs] -path_delay max -corner $corner \
+                  -group_path_count 1000 -endpoint_path_count 1] {
+    set slack [get_property $path slack]
+    if {$worst eq {} || $slack < $worst} { set worst $slack }
+  }
+  figure slack asynchronous_$corner [format %.4f $worst]
+  report_checks -from $asynchronous -to [all_outputs] -path_delay max -corner $corner -digits 3
+}

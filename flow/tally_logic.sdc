@@ -48,7 +48,8 @@ set_input_delay -clock clk 0.0 $asynchronous_inputs
 set_max_delay 2.0 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
 
-# REF_LOST must gate the loop's enables and LOCK within 0.5 ns, because the clock stops with the reference.
+# REF_LOST must take the loop's enables and LOCK low within 0.5 ns of its rise, as the refloss bench holds them,
+# because the clock stops with the reference and no edge will do it.
 set_max_delay 0.5 -ignore_clock_latency -from [get_ports ref_lost] -to [get_ports {en_ss en_fll pfd_en cnt_en lock}]
 
 # RESET
@@ -57,6 +58,9 @@ set_max_delay 0.5 -ignore_clock_latency -from [get_ports ref_lost] -to [get_port
 set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_max_delay [expr {$clk_period / 2}] -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# The register master reads nothing while it holds the IP in reset, so RST_N has no bound to RG_RDATA.
+set_false_path -from [get_ports rst_n] -to $register_outputs
 
 # COUNT CLOCK CROSSING
 # The edge counter is read with no synchroniser, only while the chain stands still. Its bits and the TSPC states

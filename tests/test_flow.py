@@ -28,6 +28,13 @@ def test_report_known_slacks_and_worst_of_both_corners():
     assert flow.worst_slacks(report) == (pytest.approx(1.2345), pytest.approx(0.0712))
 
 
+@pytest.mark.parametrize("slow, fast", [(-0.86, 0.5), (0.5, -0.86)])
+def test_asynchronous_paths_count_in_setup(slow, fast):
+    text = report_text().replace("asynchronous_slow 2.5000", "asynchronous_slow %g" % slow)
+    text = text.replace("asynchronous_fast 2.9000", "asynchronous_fast %g" % fast)
+    assert flow.worst_slacks(flow.read_report(text)) == (-0.86, pytest.approx(0.0712))
+
+
 @pytest.mark.parametrize("slow, fast", [(-0.25, 0.5), (0.5, -0.25)])
 def test_worst_slack_in_either_order(slow, fast):
     text = report_text().replace("setup_slow 1.2345", "setup_slow %g" % slow)
@@ -50,7 +57,7 @@ def test_report_missing_corner_fails():
 
 
 @pytest.mark.parametrize("line", ["tally-flow slack setup_slow INF", "tally-flow slack setup_slow",
-                                  "tally-flow slack setup_typ 1.0", "tally-flow slack setup_slow 1.0"])
+                                  "tally-flow slack setup_typ 1.0", "tally-flow slack setup_slow 1.0", "tally-flow slack asynchronous_fast 1.0"])
 def test_report_garbled_unknown_or_repeated_line_fails(line):
     with pytest.raises(sim.SimulationError):
         flow.read_report(report_text() + line + "\n")
