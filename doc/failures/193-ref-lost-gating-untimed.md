@@ -9,8 +9,9 @@ RST_N to PRE.
 OpenSTA leaves the arcs from a flop's asynchronous set or clear to its output untimed unless
 `sta_preset_clear_arcs_enabled` is set. The bound matched no path, so it checked nothing. Turning the arcs on for
 the whole flow does not serve either. It then times every flop's clear from a clocked start and into the D of
-flops that the same reset holds, paths that don't occur, and the run stopped with 204 failing endpoints and
--1.38 ns in global routing's repair.
+flops that the same reset holds, paths that don't occur. Such a run (the arcs on through flow/config.mk's
+PLATFORM_TCL) left the clock tree step at -1.13 ns, and global routing's repair was still working on 204 failing
+endpoints at -1.38 ns when the run was stopped.
 
 **Fix.** The flow runs with OpenSTA's default. flow/report.tcl turns the arcs on after the slack of every other path
 is read, times the paths from REF_LOST and RST_N to the outputs alone, and stops with an error unless REF_LOST
