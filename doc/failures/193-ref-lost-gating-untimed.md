@@ -23,3 +23,9 @@ no bound to RG_RDATA, because the register master reads nothing while it holds t
 three gates and the output buffer at the slow corner, against 0.5 ns. The routed logic misses the bound, so
 flow_setup fails until the RTL gates the five outputs with REF_LOST directly as well as with the hold flag, and the
 SDC then excludes REF_LOST's path through the hold flops, which keep the outputs low only after it.
+
+**Tried.** In a second copy, with `hold_any = hold | hold_s | ref_lost` in rtl/tally_logic.sv and the SDC's path
+from REF_LOST through the flops' outputs to the five enables excluded, the flow met everything but this bound. Its
+path came to 0.650 ns at the slow corner (-0.150 ns): 0.112 ns in the input buffer, 0.172 ns in a NOR3, 0.207 ns in
+an AND2 and 0.147 ns in the output buffer. The gating then has to be one gate from REF_LOST to each output, the rest
+of each enable registered, which would take out about 0.2 ns. That form is not tried here.
