@@ -12,7 +12,6 @@ read_spef $results/6_final.spef
 
 set ::clock_tree_built 1
 read_sdc $::env(TALLY_SDC)
-set_propagated_clock [all_clocks]
 
 # Every figure is printed as `tally-flow SECTION KEY VALUE`; the bench reads nothing else from this session.
 proc figure {section key value} {

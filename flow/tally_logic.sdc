@@ -7,10 +7,16 @@ set clk_period 10.0
 set cnt_period 8.0
 create_clock -name clk -period $clk_period [get_ports clk]
 create_clock -name cnt_clk -period $cnt_period [get_ports cnt_clk]
+
+# The outside register master runs on CLK_CFG, which is CKS0 through the top's own buffer, some 0.2 ns after the
+# clk pin. It is a virtual clock here, with that latency.
+create_clock -name clk_cfg -period $clk_period
+set_clock_latency -source 0.2 [get_clocks clk_cfg]
+
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
-  set_propagated_clock [all_clocks]
+  set_propagated_clock [get_clocks {clk cnt_clk}]
 }
 
 # DERATE
@@ -29,12 +35,11 @@ set_load 0.020 $register_outputs
 set_max_fanout 8 [current_design]
 
 # REGISTER PORT
-# The port is timed on CLK_CFG, which is CKS0 through the top's own buffer, so the outside register master
-# launches and captures some 0.2 ns after the clk pin. It gets 4 ns of each period.
-set_input_delay -clock clk -max 4.0 $register_inputs
-set_input_delay -clock clk -min 0.3 $register_inputs
-set_output_delay -clock clk -max 4.0 $register_outputs
-set_output_delay -clock clk -min -0.3 $register_outputs
+# The master gets 3.8 ns of each period on either side, with 0.1 ns of clock to output and of hold.
+set_input_delay -clock clk_cfg -max 3.8 $register_inputs
+set_input_delay -clock clk_cfg -min 0.1 $register_inputs
+set_output_delay -clock clk_cfg -max 3.8 $register_outputs
+set_output_delay -clock clk_cfg -min -0.1 $register_outputs
 
 # ANALOG CONTROLS
 # Level shifters and the analog blocks take the controls with no clock, so they get a bound from the clock pin
