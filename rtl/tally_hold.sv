@@ -8,13 +8,16 @@ module tally_hold (
   output logic hold
 );
 
-  logic first;
+  logic raw, first;
 
-  // The clock stops with the reference, so the set must not wait for an edge. The reset comes first: the outputs
-  // it gates are all held off in reset anyway.
-  always_ff @(posedge clk or posedge set or negedge rst_n)
-    if (!rst_n)   {hold, first} <= 2'b00;
-    else if (set) {hold, first} <= 2'b11;
-    else          {hold, first} <= {first, 1'b0};
+  // The clock stops with the reference, so the set must not wait for an edge. The reset clears the flops on an
+  // edge and gates the flag at once, because a flop with both an asynchronous set and clear has no usable cell in
+  // the kit's library (failure note 190).
+  always_ff @(posedge clk or posedge set)
+    if (set)         {raw, first} <= 2'b11;
+    else if (!rst_n) {raw, first} <= 2'b00;
+    else             {raw, first} <= {first, 1'b0};
+
+  assign hold = raw & rst_n;
 
 endmodule

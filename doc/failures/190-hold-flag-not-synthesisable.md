@@ -27,7 +27,7 @@ is asserted (the reset synchroniser gives two clock edges before its release), a
 
 It differs from the present RTL in one case only, a REF_LOST that is still high when the reset is released. There
 the flag rises with the release, where the present RTL raises it on the next clock edge, as a flop with a
-level-sensitive set in silicon would too. rtl/ is not changed here.
+level-sensitive set in silicon would too. rtl/tally_hold.sv now takes this form.
 
 **Shown by.** With that tally_hold in a copy of the project under build/ (and nothing else changed), the flow runs
 through to its final report; the figures of its runs are in failure notes 191 and 192.
