@@ -846,4 +846,9 @@ The plan amended for the margins
      - a preset reference of its own (some 0.7 kohm, on only with PRE) through transmission gates, R_P's divider left
        as it is; the fllacq sweep rerun after the lpf change and again after the layout.
      - ``make settle`` at three corners (PRE from each rail); the logic bench's lock times; the fllacq sweep.
-     - open: it belongs to the calibration's work; lpf is unchanged since 86daf0b.
+     - open, one attempt: a 0.55 kohm divider of PRE's own, switched at its head, through transmission gates of 60u
+       on VC and 4u on VI brought VC and VI from either rail to within 10 mV of V_B in 0.31 / 0.41 / 0.23 us at typ /
+       ss / ff (``make settle``, schematic, time constants 58 to 88 ns), with the reference within 0.65 mV of V_B and
+       VI's drift with PRE low unchanged at ss; the pump, fllacq and model benches passed on it. The loop bench's
+       settling run at typ then found no operating point, with the nodeset or at any VI offset, where the same deck
+       converges with today's lpf, so lpf is unchanged and the sequencer keeps its PRESET and first SETTLE times.
