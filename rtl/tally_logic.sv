@@ -50,11 +50,13 @@ module tally_logic
   logic   [2:0] w_cal, w_count;
 
   logic   cmp_last, toggled, from_mid;
-  logic   [7:0] quiet, outside;
+  logic   [7:0] quiet, outside, since_rail;
   logic   [9:0] fll_time;
-  logic   settled, railed, timed_out, rail_exit, fll_start;
+  logic   settled, railed, timed_out, rail_exit, rail_timeout, rail_low, fll_start;
+  logic   stepping, step_low;
 
   logic   counted, clean, wrong_count, harmonic_miss, check_failed, check_passed;
+  logic   cmp_quiet, check_ready, check_stale;
   logic   [2:0] held_windows;
   logic   lock_held, early_loss;
 
@@ -194,14 +196,21 @@ module tally_logic
       from_mid <= 1'b0;
       quiet <= '0;
       outside <= '0;
+      since_rail <= '1;
+      rail_low <= 1'b0;
       fll_time <= '0;
     end else begin
       cmp_last <= cmp_s;
       if (fll_start) from_mid <= (state == ST_SEARCH || state == ST_BIAS || state == ST_PRESET);
       if (fll_start) toggled <= 1'b0;
       else if (state == ST_FLL && !hold_s && cmp_s != cmp_last) toggled <= 1'b1;
-      quiet <= held_for(quiet, state == ST_FLL && !hold_s && cmp_s == cmp_last);
+      quiet <= held_for(quiet, (state == ST_FLL || state == ST_CHECK) && !hold_s && cmp_s == cmp_last);
       outside <= held_for(outside, state == ST_FLL && !hold_s && (lo_s || hi_s));
+      if (fll_start) since_rail <= '1;
+      else if (state == ST_FLL && !hold_s && (lo_s || hi_s)) begin
+        since_rail <= '0;
+        rail_low <= lo_s;
+      end else if (state == ST_FLL) since_rail <= held_for(since_rail, 1'b1);
       if (fll_start || (state == ST_FLL && hold_s)) fll_time <= '0;
       else if (state == ST_FLL) fll_time <= fll_time + 10'(fll_time != '1);
     end
@@ -215,17 +224,34 @@ module tally_logic
   assign railed = (outside >= 8'(FLL_RAIL - 1));
 
   always_ff @(posedge clk or negedge rst_l)
-    if (!rst_l) rail_exit <= 1'b0;
-    else if (state == ST_FLL && state_next == ST_CENTRE) rail_exit <= railed && !settled && !timed_out;
-    else if (state != ST_CENTRE) rail_exit <= 1'b0;
+    if (!rst_l) begin
+      rail_exit <= 1'b0;
+      rail_timeout <= 1'b0;
+    end else if (state == ST_FLL && state_next == ST_CENTRE) begin
+      rail_exit <= railed && !settled && !timed_out;
+      rail_timeout <= timed_out && !settled && toggled && (since_rail < 8'(FLL_RAIL_RECENT));
+    end else if (state != ST_CENTRE) begin
+      rail_exit <= 1'b0;
+      rail_timeout <= 1'b0;
+    end
+
+  // CENTRE steps on a rail that holds with the pump off, or, without override, on a time-out next to a rail, towards
+  // the side that VI was last seen past.
+  assign stepping = lo_s || hi_s || (rail_timeout && !override);
+  assign step_low = (lo_s || hi_s) ? lo_s : rail_low;
 
   // CHECK
   // CHECK passes on a count on the 32nd harmonic and a lock window without FLAG, which run side by side; a FLAG at
   // any time fails it, and so does a count off the target. Only a count nearer another harmonic is a wrong harmonic.
+  // CHECK also waits for CMP to be quiet for CHECK_QUIET while the loop pulls in. With the count and a clean window
+  // in and CMP still not quiet after CHECK_PATIENCE, the tank still beats and CHECK fails.
   assign wrong_count = measured && !on_harmonic;
   assign harmonic_miss = wrong_count && other_harmonic;
-  assign check_failed = wrong_count || flag_seen;
-  assign check_passed = (counted || measured) && (clean || (judge && !flag_s));
+  assign cmp_quiet = (quiet >= 8'(CHECK_QUIET - 1));
+  assign check_ready = (counted || measured) && (clean || (judge && !flag_s));
+  assign check_stale = counted && clean && !cmp_quiet && (timer >= 10'(CHECK_PATIENCE - 1));
+  assign check_failed = wrong_count || flag_seen || check_stale;
+  assign check_passed = check_ready && cmp_quiet;
 
   always_ff @(posedge clk or negedge rst_l)
     if (!rst_l) begin
@@ -259,12 +285,13 @@ module tally_logic
         else if (measured && (search_extra || (search_last && (kept_valid || faster)))) state_next = ST_FLL;
       ST_FLL:
         if (settled || railed || timed_out) state_next = ST_CENTRE;
+      // A time-out next to a rail steps at once, since the judgement after CENTRE_CYCLES would not change it.
       ST_CENTRE:
-        if (timer >= 10'(CENTRE_CYCLES - 1)) begin
+        if (timer >= 10'(CENTRE_CYCLES - 1) || (rail_timeout && !override)) begin
           if (!(lo_s || hi_s) && rail_exit) state_next = ST_FLL;
-          else if (!(lo_s || hi_s)) state_next = ST_HANDOVER;
-          else if (override || centre_tries >= 2'(RETRIES) || (lo_s && bank_code == 3'd7)
-                   || (hi_s && bank_code == 3'd0)) state_next = ST_FAIL;
+          else if (!stepping) state_next = ST_HANDOVER;
+          else if (override || centre_tries >= 2'(RETRIES) || (step_low && bank_code == 3'd7)
+                   || (!step_low && bank_code == 3'd0)) state_next = ST_FAIL;
           else state_next = ST_PRESET;
         end
       // After a step of the code VI sits at the rail it ran to, and from there the helper loop would slew most of
@@ -409,7 +436,7 @@ module tally_logic
       end
     end else if (state == ST_CENTRE && state_next == ST_PRESET) begin
       // VI at the low end means the band is too fast at mid-window: one band down in frequency
-      bank_code <= lo_s ? bank_code + 3'd1 : bank_code - 3'd1;
+      bank_code <= step_low ? bank_code + 3'd1 : bank_code - 3'd1;
     end
 
   // LOCK DETECTOR WINDOWS

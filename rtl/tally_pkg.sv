@@ -41,22 +41,34 @@ package tally_pkg;
   localparam int BIAS_CYCLES     = 100;  // 1 us
   localparam int SETTLE_CYCLES   = 10;   // 0.1 us, against 13 ns for a bank step to settle within 0.3 MHz at ss
 
-  // PRE runs from reset on, so by the first count it has had BIAS and 0.1 us more. Both waits below take lpf's own
-  // preset reference, sized to bring VC and VI from a rail to within 10 mV of mid-window in some 0.4 us at ss; the
-  // search-settling record does not cover that reference yet.
+  // PRE runs from reset on, so by the first count it has had BIAS and 0.1 us more, against 0.57 us for VC and VI
+  // to come within 2 mV of V_B from a rail at ss. PRESET follows a CENTRE step with VI at a rail.
   localparam int FIRST_SETTLE_CYCLES = 10;  // 0.1 us, 1.1 us of PRE after BIAS
-  localparam int PRESET_CYCLES   = 40;   // 0.4 us, VC and VI from a rail to within 10 mV of mid-window at ss
+  localparam int PRESET_CYCLES   = 40;   // 0.4 us, against 0.41 us from VREG to within 10 mV of V_B at ss
 
-  // FLL ends on CMP quiet for longer than R_Z C_I (1.3 to 1.4 us), so that VI has come back to VC and the tank
-  // stays put when the helper lets go. The quiet counts only after CMP has toggled in the run.
+  // FLL ends on CMP quiet for 1 us after a toggle in the run, a beat under about 0.7 MHz. VI can then still carry
+  // a few tens of mV of the helper's offset, so the tank moves by some MHz when the helper lets go, and the
+  // sub-sampling loop pulls that in during CHECK, which waits for CMP to be quiet.
   localparam int FLL_CYCLES      = 500;  // 5 us of FLL in one run, its time-out
-  localparam int FLL_QUIET       = 200;  // 2 us without a CMP toggle
+  localparam int FLL_QUIET       = 100;  // 1 us without a CMP toggle
   localparam int FLL_RAIL        = 50;   // 0.5 us of LO or HI, judged again in CENTRE
+
+  // A run that reaches its time-out with CMP still beating and VI past LO or HI within the last microsecond has
+  // pushed VC against a band that does not reach 6.4 GHz, although VC itself may not have crossed the threshold yet.
+  // CENTRE then steps the code towards that rail as if the rail had held.
+  localparam int FLL_RAIL_RECENT = 100;  // 1 us
 
   // CENTRE judges LO and HI with the helper off, once VI has lost the helper pump's I R_Z offset
   // (R_Z C2 is about 0.1 us at ss).
   localparam int CENTRE_CYCLES   = 30;   // 0.3 us
-  localparam int HANDOVER_CYCLES = 30;   // 0.3 us for VI and VC to meet
+  // VI and VC have met in CENTRE with the pump off, so HANDOVER only stops the PFD and cml2cmos before BYP and EN_SS.
+  localparam int HANDOVER_CYCLES = 5;    // 50 ns
+
+  // CHECK passes only with CMP quiet for 1 us. A beat leaves CMP unchanged for at most some 0.7 of its period, so
+  // this holds LOCK low while the tank beats more than about 0.7 MHz from 6.4 GHz, which neither the count (6.25 MHz
+  // a count) nor FLAG (some 9.4 MHz) can see.
+  localparam int CHECK_QUIET     = 100;  // 1 us
+  localparam int CHECK_PATIENCE  = 400;  // 4 us in CHECK before a count and window that passed are given up
 
   localparam int WINDOW_UNIT     = 10;   // T_win step, 100 ns
   localparam int RETRIES         = 2;

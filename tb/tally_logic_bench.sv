@@ -697,7 +697,7 @@ module tally_logic_bench;
     pulse_in(ST_SEARCH, 80);
     pulse_in(ST_FLL, 100);
     pulse_in(ST_CENTRE, 0);
-    pulse_in(ST_HANDOVER, 10);
+    pulse_in(ST_HANDOVER, 1);
     pulse_in(ST_CHECK, 100);
     pulse_in(ST_LOCKED, 50);
     lock_at_ns = -1.0;
