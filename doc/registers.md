@@ -78,10 +78,10 @@ STATUS has no spare bit, so lock_lost and cmp_silent are read in BANK.
 | 1 | LDO | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | PG (to WARM with warm set, else BIAS); 5 µs without PG to FAIL |
 | 2 | BIAS | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | after 1 µs (to FLL with override, else SEARCH) |
 | 3 | SEARCH | 0 | 0 | 1 | 1 | 0 | 0 | count | 0 | the search has chosen a band |
-| 4 | FLL | 0 | 0 | 0 | 1 | 1 | 1 | 1 | 1 | CMP quiet for 2 µs after a toggle, LO or HI held for 0.5 µs, or 5 µs of FLL in the run |
-| 5 | CENTRE | 0 | 0 | 0 | 1 | 0 | 1 | 1 | 1 | after 0.3 µs, on LO and HI |
-| 6 | HANDOVER | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 1 | after 0.3 µs |
-| 7 | CHECK | 1 | 1 | 0 | 1 | 0 | 0 | count | 1 | its count and a lock window, or a failure |
+| 4 | FLL | 0 | 0 | 0 | 1 | 1 | 1 | 1 | 1 | CMP quiet for 1 µs after a toggle, LO or HI held for 0.5 µs, or 5 µs of FLL in the run |
+| 5 | CENTRE | 0 | 0 | 0 | 1 | 0 | 1 | 1 | 1 | after 0.3 µs, on LO and HI; at once after a time-out next to a rail |
+| 6 | HANDOVER | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 1 | after 50 ns |
+| 7 | CHECK | 1 | 1 | 0 | 1 | 0 | 0 | count | 1 | its count, a lock window and 1 µs of CMP quiet, or a failure |
 | 8 | LOCKED | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | FLAG, LO or HI over a window, or REF_LOST |
 | 9 | WARM | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | the first window without FLAG, or FLAG |
 | 10 | FAIL | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | enable is cleared |
@@ -91,9 +91,9 @@ LOCK is high in LOCKED only, so it rises only after CHECK has seen the 32nd harm
 FLAG, on the cold path as on the warm one. Codes 12 to 15 are illegal and return the sequencer to RESET on the next
 edge; a cleared enable returns it to RESET from every state.
 
-- PRE holds VC and VI at mid-window from reset through BIAS and SEARCH. lpf's own preset reference is sized to
-  take them from a rail to within 10 mV of mid-window in some 0.4 µs at ss, which `doc/search-settling.md` does not
-  cover yet, and by the search's first count PRE has had BIAS and 0.1 µs more. Every count waits 0.1 µs for its bank switch, which settles in 13 ns at ss
+- PRE holds VC and VI at mid-window from reset through BIAS and SEARCH. lpf's own preset reference takes them
+  from a rail to within 10 mV of V_B in 0.41 µs and within 2 mV in 0.57 µs at ss (the search-settling record, the
+  rows from VREG and from 0 V), and by the search's first count PRE has had BIAS and 0.1 µs more. Every count waits 0.1 µs for its bank switch, which settles in 13 ns at ss
   (`doc/search-settling.md`).
 - SEARCH is binary, MSB first, from code 4. Each step sets the code, lets it settle with PRE holding VI at
   mid-window, and counts over W / 4, 25 MHz a count at W = 128. A step keeps its bit while the count is at or above
@@ -103,8 +103,9 @@ edge; a cleared enable returns it to RESET from every state.
   of two bands up to 50 MHz apart in distance, and CENTRE then steps it if it cannot reach 6.4 GHz.
 - FLL runs the helper loop, which locks the tank's phase to the reference. While it still pulls, the lock
   detector's CMP toggles at the beat of the tank against the nearest harmonic. FLL ends when CMP, through its
-  synchroniser, has toggled and then stayed quiet for 2 µs, longer than R_Z C_I, so that VI has come back to VC and
-  the tank does not move when the helper lets go. A CMP that never toggles in a run proves nothing, so FLL then
+  synchroniser, has toggled and then stayed quiet for 1 µs, which puts the beat under about 0.7 MHz. VI can then
+  still carry a few tens of mV of the helper's offset over VC, so the tank moves by some MHz when the helper lets
+  go, and the sub-sampling loop pulls that in during CHECK. A CMP that never toggles in a run proves nothing, so FLL then
   runs to its time-out, 5 µs of FLL in the run. A run that starts from mid-window after the code is set always
   sees a beat, so such a run without a toggle sets cmp_silent. After a reference loss or a failed CHECK the tank can
   still be locked, and CMP quiet there is no fault. FLL also ends when vimon's LO or HI has held
@@ -115,17 +116,25 @@ edge; a cleared enable returns it to RESET from every state.
   offset of up to some 0.6 V on top of VC, so a band that does reach 6.4 GHz can show LO or HI there. With the pump
   off VI falls back to VC (R_Z C2 is some 0.1 µs at ss), so a rail that still holds means the band cannot reach
   6.4 GHz. LO means the band is too fast, so the code steps up by one; HI steps it down. PRESET then runs PRE for
-  0.4 µs, which takes VC and VI from a rail to within 10 mV of mid-window at ss, and FLL starts a new run. A rail
+  0.4 µs, which takes VC and VI from a rail to within some 10 mV of V_B at ss, and FLL starts a new run. A rail
   that has gone sends the sequencer back to FLL, whose run time goes on. The PFD and its divider keep running in
   CENTRE, so that FLL takes up the helper loop where it left it. After two steps, at either end of the bank, or with
   override set, the sequencer goes to FAIL.
+- A run that reaches its time-out with CMP still beating and VI past LO or HI in its last 1 µs has pushed VC
+  against the end of a band that cannot reach 6.4 GHz. A bent band can be flat over the last part of vimon's window,
+  so VC may still be inside it and the rail would not hold with the pump off. Without override, CENTRE then steps
+  the code at once towards the side that VI was last seen past. Any other time-out goes on to HANDOVER.
+- HANDOVER stops the PFD and cml2cmos for 50 ns before BYP and EN_SS rise. VI and VC have already met in CENTRE.
 - CHECK counts over W with the loop closed and, beside the count, runs a lock window. A count within one count of
   the target (1024 at W = 128, one count 6.25 MHz) passes. One count either side is allowed because a tank locked at
   exactly 6.4 GHz can read one off when a chain edge meets the window's edge; 6.25 MHz is under f_th. At the longer
-  windows the tolerance stays 6.25 MHz. CHECK passes on such a count and a window without FLAG. A count at least
+  windows the tolerance stays 6.25 MHz. CHECK passes on such a count and a window without FLAG once CMP has been
+  quiet for 1 µs in CHECK. A beat leaves CMP unchanged for at most some 0.7 of its period, so LOCK stays low while
+  the tank beats more than about 0.7 MHz off, which neither the count nor FLAG sees. A count and a window that
+  have passed are given up after 4 µs in CHECK if CMP is still not quiet. A count at least
   W / 8 off, halfway to the 31st or 33rd harmonic, sets wrong_harmonic and starts again from SEARCH (from FLL with
-  override set). Any other failure, a count off the target or a FLAG at any time in CHECK, means the loop has not
-  taken over, and FLL runs again on the same code. The third failed CHECK goes to FAIL.
+  override set). Any other failure, a count off the target, a FLAG at any time in CHECK or a CMP that does not
+  settle, means the loop has not taken over, and FLL runs again on the same code. The third failed CHECK goes to FAIL.
 - WARM is the warm start, entered from LDO with warm set, whatever override says. The sub-sampling loop runs on the
   preset code with the helper off and LOCK low. After the first window without FLAG the helper is powered and
   CHECK runs, so LOCK rises only on the 32nd harmonic; a FLAG goes to FLL instead. On a wrong harmonic CHECK falls
