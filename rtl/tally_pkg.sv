@@ -41,10 +41,11 @@ package tally_pkg;
   localparam int BIAS_CYCLES     = 100;  // 1 us
   localparam int SETTLE_CYCLES   = 10;   // 0.1 us, against 13 ns for a bank step to settle within 0.3 MHz at ss
 
-  // PRE runs from reset on, so by the first count it has had BIAS and 0.1 us more, against 0.57 us for VC and VI
-  // to come within 2 mV of V_B from a rail at ss. PRESET follows a CENTRE step with VI at a rail.
-  localparam int FIRST_SETTLE_CYCLES = 10;  // 0.1 us, 1.1 us of PRE after BIAS
-  localparam int PRESET_CYCLES   = 40;   // 0.4 us, against 0.41 us from VREG to within 10 mV of V_B at ss
+  // PRE brings VC and VI to mid-window through VB's divider, with a time constant of 0.43 us at typ and 0.57 us at
+  // ss, and from VREG, where they float at power-up, slower still at first. The first count of a search waits until
+  // they are some 50 mV from it at ss, and PRESET follows a CENTRE step with VI at a rail.
+  localparam int FIRST_SETTLE_CYCLES = 200;  // 2 us, 3 us of PRE after BIAS
+  localparam int PRESET_CYCLES   = 120;  // 1.2 us, VI from a rail to within 10 mV of mid-window at ss
 
   // FLL ends on CMP quiet for 1 us after a toggle in the run, a beat under about 0.7 MHz. VI can then still carry
   // a few tens of mV of the helper's offset, so the tank moves by some MHz when the helper lets go, and the

@@ -85,16 +85,17 @@ STATUS has no spare bit, so lock_lost and cmp_silent are read in BANK.
 | 8 | LOCKED | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | FLAG, LO or HI over a window, or REF_LOST |
 | 9 | WARM | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | the first window without FLAG, or FLAG |
 | 10 | FAIL | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | enable is cleared |
-| 11 | PRESET | 0 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | after 0.4 µs |
+| 11 | PRESET | 0 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | after 1.2 µs |
 
 LOCK is high in LOCKED only, so it rises only after CHECK has seen the 32nd harmonic and a whole lock window without
 FLAG, on the cold path as on the warm one. Codes 12 to 15 are illegal and return the sequencer to RESET on the next
 edge; a cleared enable returns it to RESET from every state.
 
-- PRE holds VC and VI at mid-window from reset through BIAS and SEARCH. lpf's own preset reference takes them
-  from a rail to within 10 mV of V_B in 0.41 µs and within 2 mV in 0.57 µs at ss (the search-settling record, the
-  rows from VREG and from 0 V), and by the search's first count PRE has had BIAS and 0.1 µs more. Every count waits 0.1 µs for its bank switch, which settles in 13 ns at ss
-  (`doc/search-settling.md`).
+- PRE holds VC and VI at mid-window from reset through BIAS and SEARCH. On transistors it does so through VB's
+  divider, with a time constant of 0.43 µs at typ and 0.57 µs at ss, and more slowly at first from near VREG, where
+  a fast VREG ramp leaves them (the search-settling record). So the first count of each search waits 2 µs, 3 µs of
+  PRE after BIAS, which leaves VI some 50 mV off at ss. Each later count only needs its bank switch to settle, 13 ns
+  at ss, and waits 0.1 µs.
 - SEARCH is binary, MSB first, from code 4. Each step sets the code, lets it settle with PRE holding VI at
   mid-window, and counts over W / 4, 25 MHz a count at W = 128. A step keeps its bit while the count is at or above
   6.4 GHz, because a set bit lowers the frequency. The last kept step and the last dropped one are then the two
@@ -116,7 +117,7 @@ edge; a cleared enable returns it to RESET from every state.
   offset of up to some 0.6 V on top of VC, so a band that does reach 6.4 GHz can show LO or HI there. With the pump
   off VI falls back to VC (R_Z C2 is some 0.1 µs at ss), so a rail that still holds means the band cannot reach
   6.4 GHz. LO means the band is too fast, so the code steps up by one; HI steps it down. PRESET then runs PRE for
-  0.4 µs, which takes VC and VI from a rail to within some 10 mV of V_B at ss, and FLL starts a new run. A rail
+  1.2 µs, which takes a VI that sits alone at a rail to within some 10 mV of V_B at ss, and FLL starts a new run. A rail
   that has gone sends the sequencer back to FLL, whose run time goes on. The PFD and its divider keep running in
   CENTRE, so that FLL takes up the helper loop where it left it. After two steps, at either end of the bank, or with
   override set, the sequencer goes to FAIL.
