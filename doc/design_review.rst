@@ -635,8 +635,13 @@ review of the plan.
        PRE; at most 17 us everywhere.
      - model bench: lock_time at the worst placement at every corner, the placement printed; logic bench: every case's
        lock time.
-     - open: it belongs to the calibration's work. The cold start at design values locks in 17.3 / 18.3 / 16.2 us
-       (model bench, clean-clone CI on 54939bb, model).
+     - open: the model bench's lock_time is now the worst of 24 placements at each corner (every fifth of a band
+       step out to ±0.5 on the fitted bands and at skew 1, every tenth at skew 2), with the placement printed:
+       21.7 / 22.6 / 19.4 us, each a CENTRE case, against 12.3 / 15.8 / 13.8 us at the design placement (failure
+       notes 205, 206). The search counts over W/4, FLL ends on 1 us of quiet after a toggle, HANDOVER takes 50 ns
+       and a time-out beside a rail steps the band (195, 210); the logic bench prints each of its 126 cases' lock
+       times, the worst 19.6 us. Left: some 5 us of FLL on the band that cannot reach, the 1.2 us PRESET through
+       VB's divider while lpf's own reference (P5) is out, and a second FLL to its time-out.
    * - B1
      - The bandwidth kept 7 % margin at ss and 11 % at ff in a model without the sampler's memory and the pump's
        settling over a hold, and with them the review's linear loop put ff about 3 % from 8 MHz. A_s spans 0.12 to 0.21
@@ -712,7 +717,9 @@ review of the plan.
        the rail still holds; otherwise back to FLL.
      - logic bench: the band grid at every fifth of a band step out to ±0.5, at the typ, ss and ff band steps, each
        locking.
-     - open: it belongs to the calibration's work; the logic is unchanged since 86daf0b.
+     - fixed: CENTRE turns the helper pump off and judges LO and HI after 0.3 us, stepping only on a rail that
+       still holds (failure note 195); the logic bench's straight grids at the typ, ss and ff band steps, every
+       tenth of a step out to ±0.5 at trims 00 and 01, all lock, where the ff grid at ±0.5 ended in FAIL before.
    * - H6
      - FLL can end before the loop has pulled in. At an ff band step with 6.4 GHz at +0.2, FLL ends on CMP quiet with
        VC still 0.15 V from VI, CHECK's 25 MHz tolerance passes, and LOCK rises with the tank 4 to 10.5 MHz off; the
@@ -721,7 +728,10 @@ review of the plan.
      - quiet for longer than R_Z C_I (about 2 us), or VC within a set distance of VI, before FLL ends; CHECK's
        tolerance below f_th.
      - logic bench: that placement, LOCK never high more than 1 MHz off.
-     - open: it belongs to the calibration's work; the logic is unchanged since 86daf0b.
+     - fixed: FLL needs a toggle and then 1 us of quiet, CHECK passes within one count and only after 1 us of CMP
+       quiet, and a time-out beside a rail steps the band (failure notes 196, 210); the logic bench's worst LOCK is
+       0.019 MHz off (logic_lock_off) and the model bench's 24 placements at most 0.04 MHz off, where the model at
+       ss had raised LOCK 10.6 MHz off at skew 2, -0.5 on the sequencer before 210.
    * - H7
      - A dead lock detector lets LOCK rise off frequency. With CMP stuck, and FLAG dead with it, FLL ends after 0.5 us
        of quiet and CHECK passes on its count tolerance alone: LOCK is high with the tank 14 to 20 MHz off for up to
@@ -730,7 +740,9 @@ review of the plan.
      - CHECK's count tolerance below f_th (one count at W = 128); a STATUS bit when CMP never toggled through FLL.
      - logic bench: CMP stuck low and high from power-up; LOCK never high more than one CHECK count off, and the status
        bit set.
-     - open: it belongs to the calibration's work; the logic is unchanged since 86daf0b.
+     - fixed: cmp_silent (BANK bit 4) is set when an FLL run from mid-window ends with no CMP toggle, and FLL's quiet
+       test needs a toggle first (failure notes 197, 198); with CMP stuck low or high the logic bench sets it and
+       LOCK is never off frequency (logic_fault_lock_off 0 MHz).
    * - H8
      - A detector that flags in every window makes LOCK pulse for ever. With comparator glitches every 50 ns on
        average, entering LOCKED clears the CENTRE and CHECK retry counts, so LOCK rises 11 to 14 times in 100 us with
@@ -738,7 +750,9 @@ review of the plan.
      - high
      - a sticky lock-lost status bit, and the retry counts kept until LOCKED has held for several windows, then FAIL.
      - logic bench: dense CMP glitches; STATUS shows the loss and the retries stop within 100 us.
-     - open: it belongs to the calibration's work; the logic is unchanged since 86daf0b.
+     - fixed: lock_lost (BANK bit 3, sticky, write 1 to clear), and a FLAG before LOCKED has held four windows counts
+       as a failed CHECK, so the retry counts survive (failure note 198); with CMP glitching or chattering the logic
+       bench reaches FAIL with LOCK never high and no step after.
    * - Q1
      - The quadrature row misses under mismatch at ss. A deck of div2q clocked from the tank's swing, its tap on div2h
        and both spinebufs on 150 fF a line, with the kit's mismatch and seeds 1 to 30, gave a spacing error σ of 1.16 /

@@ -42,7 +42,7 @@ corner names it. The specification's rows come first, then the project's own.
 | ref_spur | <= -40 dBc | not measured | spur bench | pending: not built |
 | bandwidth | 3 to 8 MHz | 5.63 / 3.13 / 7.13 MHz | model bench: the sampled loop with the sampler's memory and the pump's settling, fitted to schematic block decks of the same run (gmpump at bgr's IB4, the top's VREG and the sampler's held level), pump trim 01, the worst of band 3 at its preset VI and every band the search can pick at both ends of vimon's window | met (4 % above the lower limit at ss, at the window's top; 11 % under the upper at ff) |
 | phase_margin | >= 50 deg | 70.8 / 73.2 / 69.2 deg | model bench, the least of the same points | met |
-| lock_time, lock_time_stretch | <= 20 us (stretch 10) | 17.3 / 18.3 / 16.2 µs | model bench, cold start around the full sequencer | met; stretch missed |
+| lock_time, lock_time_stretch | <= 20 us (stretch 10) | 21.7 / 22.6 / 19.4 µs, the worst of 24 band placements (skew 2 at +0.1, -0.5 and +0.3 band steps); the design placement 12.3 / 15.8 / 13.8 µs | model bench, cold starts around the full sequencer with 6.4 GHz at every fifth of a band step out to ±0.5 on the fitted bands and at skew 1, and every tenth at skew 2 | missed at typ and ss (pending); stretch missed |
 | model_scenarios | 0 failures | 0 / 0 / 0 | model bench, six scenarios | met |
 | quad_spacing, duty_i, duty_q | ±3 deg, 48 to 52 %, 30 samples | not measured | quad bench | pending: not built (the tap bench below gives the nominal spacing) |
 | power | <= 60 mW at typ | 45.1 mW | loop bench, ten-cycle run on transistors, typ, helper off | met |
@@ -51,9 +51,9 @@ corner names it. The specification's rows come first, then the project's own.
 | loop_freq | <= 20 ppm | 6.0 / 5.4 / 4.9 ppm | settling run, last 20 of its 80 reference cycles | met |
 | loop_slips | 0 | 0 / 0 / 0 | both runs at every corner | met |
 | model_match | <= 20 % at typ | 3.0 % (ss 2.8 %, ff 2.0 %; settling runs 5.2 / 7.6 / 3.5 %) | the model's plant in Icarus from the ten-cycle run's own preset, edge by edge, rms difference over the preset step | met |
-| logic_bench | 0 failures | 0 of 60 cases failing: 56 around the plant, the three reset traces (the same 6002 to 6005 cycles in Icarus and Verilator) and the reset test; LOCK at most 0.06 MHz from 6.4 GHz outside a bench move's grace; the cold start at design values locks in 13.5 µs | logic bench around the real-number plant (Icarus), and Verilator for the traces | met |
+| logic_bench | 0 failures | 0 of 126 cases failing around the plant (straight bands at the typ, ss and ff band steps with 6.4 GHz at every tenth of a step out to ±0.5, at trim 00 and 01; bent bands; stuck, glitching and chattering lock detectors), the three reset traces and the reset test; LOCK at most 0.019 MHz from 6.4 GHz with a working detector and never off frequency with a faulty one; the cold start at design values locks in 10.6 µs and the slowest case (bent bands k = 2 at 0.2, one CENTRE step) in 19.6 µs (logic_worst_lock) | logic bench around the real-number plant (Verilator), the reset test in Icarus | met |
 | logic_reset | 0 unknown | 0 (the reset test's 34 checks passed, and no output unknown in the three reset traces) | Icarus reset test and reset traces | met |
-| flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | not measured | OpenROAD flow | pending: not built |
+| flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | setup -0.643 ns (REF_LOST through the hold flag's asynchronous set to the gated enables, against 0.5 ns; every synchronous path +1.583 ns), hold +0.064 ns, 0 violations; 1994 cells, 30765 µm² of cells; the routed netlist matches the RTL at every 1 ns sample of the reset test and the cold start | flow bench: the kit's stock OpenROAD flow on rtl/, routed layout with OpenRCX parasitics, slow and fast Liberty, 5 % derate | setup missed (pending); hold and route met |
 | loop_init_ferr | ±1 MHz at typ | -0.34 MHz | loop bench, ten-cycle run, typ: its mean tank frequency less K_P and K_I times VP's and VI's excursions from the preset | met |
 | settle_bw | 3 to 8 MHz | 4.94 / 3.16 / 6.63 MHz (phase margin 77.8 / 81.6 / 72.4 deg) | loop bench: the model's plant with a factor on G_P and on G_I fitted to each settling run's 80 sampled errors (P 0.96 / 1.00 / 0.95, I 0.32 / 0.16 / 0.65 of the model's) | met |
 | bw_margin_lo, bw_margin_hi | 3.3 to 7.2 MHz | least 5.05 / 3.13 / 6.57, greatest 5.63 / 3.53 / 7.13 MHz | model bench, the same points | greatest met; least missed at ss after three recorded attempts (pending, failure notes 174 to 176 and 186) |
@@ -132,7 +132,7 @@ settling in, at the operating pump trim 01 on each of those points: 5.05 / 3.13 
 / ss / ff, least to greatest), with a least phase margin of 70.8 / 73.2 / 69.2 degrees. The loop gain A_s G_P R_P K_P
 is 3.97 / 2.62 / 4.87 MHz/rad, and the factor on both pump gains that would keep the margin rows at every point is
 0.680 / 1.049 / 0.521 to 1.249 / 1.600 / 1.008, so no single factor serves ss and ff (failure notes 169, 171, 174).
-Its cold start locks in 17.3 / 18.3 / 16.2 µs around the full sequencer, and no assertion of its six scenarios fails.
+Its cold start at the design's band placement locks in 12.3 / 15.8 / 13.8 µs around the full sequencer, and the worst of 24 placements of 6.4 GHz in the band grid in 21.7 / 22.6 / 19.4 µs, each a placement that needs a CENTRE step (failure notes 205, 206 and 210); every placement locks with LOCK at most 0.04 MHz off, and no assertion of its six scenarios fails.
 The supply-jitter figure it prints (0.21 / 0.25 / 0.10 ps pp) is the model's estimate from the regulator's measured
 PSRR, not the ripple bench's figure.
 
@@ -145,7 +145,8 @@ Set-up on a fresh machine is done by the commands themselves (Python packages by
 | `make loop CORNER=typ` | the main job: the whole loop on transistors with the logic through d_cosim, started at t = 0 from the warm-start preset, 40 reference cycles (some 40 CPU minutes), with the model comparison; at ss and ff, or with `DECK=two`, the two runs that sign-off uses |
 | `make test` | what CI runs: unit tests, the cosim smoke deck, then `signoff run` on each configuration in `signoff/`; prints `signoff/pending` and each bench's and each fault rerun's CPU and wall time with their sums |
 | `make model CORNER=ss` | the model bench at that corner: block decks, the fitted plant, bandwidth and phase margin, six scenarios |
-| `make logic-bench` | the logic closed around the plant in Icarus, its reset test, and the reset traces in Icarus and Verilator |
+| `make logic-bench` | the logic closed around the plant in Verilator, its reset test in Icarus, and the reset traces in Icarus and Verilator |
+| `make flow` | the logic through the kit's stock OpenROAD flow (`flow/`, `bench/flow.py`): the routed netlist, its timing at the slow and fast Liberty corners and its gate-level run beside the RTL |
 | `make lockdet-sweep CORNER=typ` | the lockdet bench's sweep at that corner: every beat over a whole period at four offsets to the sampling grid, with the lock, count and loss decks; it rewrites that corner's part of `doc/lockdet-sweep.md`, whose worst cases and netlist checksums CI's lockdet bench uses (about 15 minutes with two workers) |
 | `make fllacq-sweep CORNER=typ` | the fllacq bench's sweep: the band search and fit, then the 6 µs acquisition from both sides, each with the bench's deck (trtol 20) and with the deck before it (trtol 7); it rewrites that corner's part of `doc/fllacq-sweep.md`, whose netlist and deck checksums and slower side CI's fllacq bench uses (about 12 minutes and 1400 CPU s with three workers) |
 | `make settle CORNER=typ` | the search's settling on transistors: the loaded tank after the bank steps 4 to 2, 4 to 6 and 3 to 4 with PRE on, and VC and VI under PRE from each rail and from power-up, with PRE rising after VREG and with PRE held through it; it rewrites that corner's part of `doc/search-settling.md`, from which the logic's SETTLE, BIAS and PRESET times are chosen, and no CI bench reads it (467 to 561 CPU s a corner) |
@@ -205,7 +206,7 @@ what answers it. The design differs from the architecture where listed below.
 | lockdet | the replica banks are written out again with sspd's sizes; the comparator's decision is latched once a sample in two flops and CMP is their XOR, so a sample's decision reaches CMP as the next sample is taken | lockdet stays a leaf cell; near its trip the continuous comparator raised the chain clock twice on one sample (design review LD1, failure note 156) |
 | cml2cmos | the VREG port is unused inside | the CML input is AC-coupled |
 | tspcdiv4, tspc2 | RST held low at the top; DIVQ0 and DIVQ1 go to the logic | the bank count reads CNT_CLK's edges times 8 plus the states, 6.25 MHz a count |
-| logic | its clock is CKS0 (REF/2); WIN resets to T_win = 1.7 µs, not 1.6 µs; lockdet's CMP is an input, and FLL ends when it has been quiet for 0.5 µs; CHECK runs a lock window beside its count; a warm start's code is a preset; W is latched for a calibration; PRE is on from reset; the first count of a search waits 2 µs; its power is not in the loop's power figure | a 10 MHz beat must raise FLAG at every phase (failure note 73); LOCK must never rise off frequency and a warm start on a wrong harmonic must still acquire (review H1, H2); PRE is slow from VREG on transistors (failure note 141); d_cosim has no supply current |
+| logic | its clock is CKS0 (REF/2); WIN resets to T_win = 1.7 µs, not 1.6 µs; lockdet's CMP is an input, and FLL ends after 1 µs of CMP quiet following a toggle or at its 5 µs time-out, where a time-out beside a rail steps the band; the search counts over W/4; CENTRE steps only on a rail that holds with the pump off; CHECK passes within one count once CMP has been quiet for 1 µs, beside a lock window; lock_lost and cmp_silent are read in BANK; a warm start's code is a preset; W is latched for a calibration; PRE is on from reset; the first count of a search waits 2 µs; its power is not in the loop's power figure | a 10 MHz beat must raise FLAG at every phase (failure note 73); LOCK must never rise off frequency and a warm start on a wrong harmonic must still acquire (review H1, H2); PRE is slow from VREG on transistors (failure note 141); d_cosim has no supply current |
 
 ## Benches
 
@@ -227,4 +228,12 @@ signoff sets it. Every block is its transistor netlist unless the table says oth
 | divchain | div2q with both spine buffers, both div2h, cml2cmos, tspcdiv4 and the CNT_CLK stage, the CML tails fed by bgr from the corner's 3.3 V input, counted and every interval checked over 384 input cycles at 7.2 and 5.8 GHz |
 | tap | div2q's I/Q spacing (worst of four crossing intervals) and duty at the spine crossings with the helper on and off, nominal devices; bgr on transistors from the corner's 3.3 V input feeding div2q, both spinebufs and both div2h, VREG at the corner's edge of its band; the spine swing on 150 fF a line (row spine_swing) and the largest Vbc of div2q and the spinebufs |
 | settle | `make settle` only, no row: the vco with the vco bench's tank loads, EN_H high so that the first div2h runs into the second, the bank bits, EN_H, PRE and BYP from 1.2 V levels through sg13_lv inverters and each one's lvlup, and the lpf holding VC and VI with PRE on (gmpump, fllpump and vimon left out), stepped 4 to 2, 4 to 6 and 3 to 4; then the lpf alone with PRE rising, VI loaded by the vco's varactors (tank at rest), fllpump and vimon, from each rail and from a VREG ramp with VC and VI floating or with PRE held through it |
-| logic | the logic closed around the real-number plant in Icarus (cold and warm start, relock, losses of reference, warm starts on both wrong harmonics with and without the override, the band grid across its offsets, bands whose f(VI) bends with 6.4 GHz at each tenth of a band step, WIN written in a SEARCH and a CHECK count, calibration failures, REF_LOST at four clock phases in every state, bad writes; LOCK checked against the tank's frequency at every logic cycle; the plant's parameters there are test conditions set by the bench, not fitted figures), the Icarus reset test, and a reset before the clock (RST_N low from t = 0, a pulse from t = 0, a pulse after a high start) with a fixed random stimulus, run in Icarus and in Verilator and compared cycle by cycle |
+| logic | the logic closed around the real-number plant in Verilator (cold and warm start, relock, losses of reference, straight bands at each corner's band step with 6.4 GHz at every tenth of a step, lock detectors stuck low, stuck high, glitching and chattering, warm starts on both wrong harmonics with and without the override, the band grid across its offsets, bands whose f(VI) bends with 6.4 GHz at each tenth of a band step, WIN written in a SEARCH and a CHECK count, calibration failures, REF_LOST at four clock phases in every state, bad writes; LOCK checked against the tank's frequency at every logic cycle; the plant's parameters there are test conditions set by the bench, not fitted figures), the Icarus reset test, and a reset before the clock (RST_N low from t = 0, a pulse from t = 0, a pulse after a high start) with a fixed random stimulus, run in Icarus and in Verilator and compared cycle by cycle |
+| flow | rtl/ through the kit's stock OpenROAD-flow-scripts on ihp-sg13g2 (`flow/config.mk`, `flow/tally_logic.sdc`), one thread; `flow/report.tcl` times the routed layout with its OpenRCX parasitics at the slow and fast Liberty corners with a 5 % derate, REF_LOST and RST_N through the flops' asynchronous arcs included; the routed netlist with the kit's cell models runs beside the RTL through the reset test and the cold start, compared every 1 ns |
+
+The logic's view for integration is the flow bench's result, rebuilt from `rtl/` (top `tally_logic`) at every run and
+never committed. `make flow` leaves it in `build/flow/` and a sign-off run in `build/signoff/tally-lock/spec/flow/typ/`,
+each under `orfs/results/ihp-sg13g2/tally_logic/base/`: `6_final.v` is the flat netlist of sg13g2 standard cells with
+the ports of `rtl/tally_logic.sv`, `6_final.odb`, `6_final.def` and `6_final.gds` the layout, `6_final.spef` its
+parasitics and `6_final.sdc` its constraints. VDD and VSS come on a TopMetal1 and TopMetal2 ring, and the signal pins
+lie on Metal2 along the top and bottom edges. Take the netlist from a run at the commit of interest.
