@@ -729,7 +729,7 @@ review of the plan.
        tolerance below f_th.
      - logic bench: that placement, LOCK never high more than 1 MHz off.
      - fixed: FLL needs a toggle and then 1 us of quiet, CHECK passes within one count and only after 1 us of CMP
-       quiet, and a time-out beside a rail steps the band (failure notes 196, 210); the logic bench's worst LOCK is
+       quiet, and a time-out beside a rail steps the band (failure notes 197, 210); the logic bench's worst LOCK is
        0.019 MHz off (logic_lock_off) and the model bench's 24 placements at most 0.04 MHz off, where the model at
        ss had raised LOCK 10.6 MHz off at skew 2, -0.5 on the sequencer before 210.
    * - H7
@@ -741,7 +741,7 @@ review of the plan.
      - logic bench: CMP stuck low and high from power-up; LOCK never high more than one CHECK count off, and the status
        bit set.
      - fixed: cmp_silent (BANK bit 4) is set when an FLL run from mid-window ends with no CMP toggle, and FLL's quiet
-       test needs a toggle first (failure notes 197, 198); with CMP stuck low or high the logic bench sets it and
+       test needs a toggle first (failure note 198); with CMP stuck low or high the logic bench sets it and
        LOCK is never off frequency (logic_fault_lock_off 0 MHz).
    * - H8
      - A detector that flags in every window makes LOCK pulse for ever. With comparator glitches every 50 ns on
