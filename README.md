@@ -26,10 +26,8 @@ hand-written ngspice netlists on the kit's devices, and the logic is SystemVeril
 ## Results
 
 Figures are from the schematic netlists (no block is drawn yet) or from the real-number model fitted to them, as
-printed by `signoff run signoff/tally-lock.toml` in the clean-clone run of `.ci/run` on fc1491c (21 December 2026,
-held to two of the machine's eight cores with `taskset -c 0,1`, the other six idle). The commits after it change
-documents, take back a change made after it (the loop bench's runs taking turns on fewer than four cores), and make
-a shared run's half-written entry be run again. "typ / ss / ff" gives the value at each corner; a row judged at one
+printed by `signoff run signoff/tally-lock.toml` in the clean-clone run of `.ci/run` on 9533993 (21 December 2026,
+on all eight cores of the machine). The commits after it change documents only. "typ / ss / ff" gives the value at each corner; a row judged at one
 corner names it. The specification's rows come first, then the project's own.
 
 | row | limit | figure | run | state |
@@ -53,7 +51,7 @@ corner names it. The specification's rows come first, then the project's own.
 | model_match | <= 20 % at typ | 3.0 % (ss 2.8 %, ff 2.0 %; settling runs 5.2 / 7.6 / 3.5 %) | the model's plant in Icarus from the ten-cycle run's own preset, edge by edge, rms difference over the preset step | met |
 | logic_bench | 0 failures | 0 of 126 cases failing around the plant (straight bands at the typ, ss and ff band steps with 6.4 GHz at every tenth of a step out to ±0.5, at trim 00 and 01; bent bands; stuck, glitching and chattering lock detectors), the three reset traces and the reset test; LOCK at most 0.019 MHz from 6.4 GHz with a working detector and never off frequency with a faulty one; the cold start at design values locks in 10.6 µs and the slowest case (bent bands k = 2 at 0.2, one CENTRE step) in 19.6 µs (logic_worst_lock) | logic bench around the real-number plant (Verilator), the reset test in Icarus | met |
 | logic_reset | 0 unknown | 0 (the reset test's 34 checks passed, and no output unknown in the three reset traces) | Icarus reset test and reset traces | met |
-| flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | setup -0.643 ns (REF_LOST through the hold flag's asynchronous set to the gated enables, against 0.5 ns; every synchronous path +1.583 ns), hold +0.064 ns, 0 violations; 1994 cells, 30765 µm² of cells; the routed netlist matches the RTL at every 1 ns sample of the reset test and the cold start | flow bench: the kit's stock OpenROAD flow on rtl/, routed layout with OpenRCX parasitics, slow and fast Liberty, 5 % derate | setup missed (pending); hold and route met |
+| flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | setup -0.719 ns (REF_LOST through the hold flag's asynchronous set to the gated enables, against 0.5 ns; every synchronous path +1.598 ns), hold +0.060 ns, 0 violations; 2131 cells, 32093 µm² of cells; the routed netlist matches the RTL at every 1 ns sample of the reset test and the cold start | flow bench: the kit's stock OpenROAD flow on rtl/, routed layout with OpenRCX parasitics, slow and fast Liberty, 5 % derate | setup missed (pending); hold and route met |
 | loop_init_ferr | ±1 MHz at typ | -0.34 MHz | loop bench, ten-cycle run, typ: its mean tank frequency less K_P and K_I times VP's and VI's excursions from the preset | met |
 | settle_bw | 3 to 8 MHz | 4.94 / 3.16 / 6.63 MHz (phase margin 77.8 / 81.6 / 72.4 deg) | loop bench: the model's plant with a factor on G_P and on G_I fitted to each settling run's 80 sampled errors (P 0.96 / 1.00 / 0.95, I 0.32 / 0.16 / 0.65 of the model's) | met |
 | bw_margin_lo, bw_margin_hi | 3.3 to 7.2 MHz | least 5.05 / 3.13 / 6.57, greatest 5.63 / 3.53 / 7.13 MHz | model bench, the same points | greatest met; least missed at ss after three recorded attempts (pending, failure notes 174 to 176 and 186) |
@@ -159,7 +157,10 @@ the list in `signoff/pending`, which CI prints. Three planted faults (`tests/fau
 upper threshold resistors exchanged (vimon_hi), R_P's series resistor drawn ten times too long (phase_margin, in the
 model) and CHECK without its harmonic comparison (logic_bench).
 
-The clean-clone `.ci/run` on fc1491c held to two cores passed in 145 minutes (`make test` 8708 s), over the 120
+The clean-clone `.ci/run` on 9533993, on all eight cores, passed in 39 minutes (`make test` 2358 s) with the benches
+at 250.2 CPU minutes and the faults' reruns at 8.1, 258.3 in all; the new flow bench took 683 CPU s, the loop bench
+2314 / 2239 / 2458 s, lockdet 932 / 884 / 947 s and the model bench, with its 24 placed cold starts, 457 / 446 / 462
+s. The clean-clone `.ci/run` on fc1491c held to two cores passed in 145 minutes (`make test` 8708 s), over the 120
 minutes that CI may take on two cores. The benches took 278.0 CPU minutes and the faults' reruns 7.2 more, 285.3 in
 all against the 200 allowed. In seconds (typ / ss / ff): loop 2363 / 2230 / 2775 (its two runs alone some 2190 at
 typ), lockdet 1138 / 1171 / 1237, model 530 / 569 / 645, fllacq 653 (typ), refloss 318 / 273 / 308, divchain 282 /
