@@ -4,7 +4,8 @@ build(root) compiles rtl/ into build/cosim/tally_logic_cosim.so; logic_subckt(ro
 with its ports in PORTS order; smoke(root) runs tests/cases/cosim_smoke.sp and prints cosim_ok (1 or 0).
 build_warm(root, ctrl, high) compiles the loop bench's warm-start wrapper (tb/tally_logic_warm.sv) around the same
 sources into a library of its own, and logic_subckt(root, warm_ctrl, warm_high) bridges it, the outputs that start
-high passing an inverting dac_bridge; rtl/'s own library and the reset test never see the wrapper.
+high passing an inverting dac_bridge; rtl/'s own library and the reset test never see the wrapper. With
+ref_lost_delay, REF_LOST passes a bridge of its own with that delay, which stands for the routed logic's allowance.
 The subcircuit is the logic's stand-in in the analog benches: adc_bridge inputs at vdd/2 into the Verilator model,
 dac_bridge outputs from 0 to {vdd} with 50 ps edges, 5 fF on every input but the TSPC states for the flop and
 its wire.
@@ -157,27 +158,41 @@ def _build(folder, top, sources, options=()):
     return library
 
 
-def logic_subckt(root=sim.ROOT, warm_ctrl=None, warm_high=()):
+def logic_subckt(root=sim.ROOT, warm_ctrl=None, warm_high=(), ref_lost_delay=None):
     """The ngspice text of .subckt tally_logic, ports in PORTS order, built library included.
 
     With warm_ctrl the logic starts in the warm-start state with that CTRL byte, and the outputs named in warm_high,
-    which are high there, pass the bridge inverted, so that they are high from the operating point on."""
+    which are high there, pass the bridge inverted, so that they are high from the operating point on. With
+    ref_lost_delay (s) REF_LOST's own bridge holds both its edges that long instead of INPUT_DELAY."""
     if warm_ctrl is None:
         library, high = build(root), ()
     else:
         library, high = build_warm(root, warm_ctrl, warm_high), tuple(warm_high)
+    return subckt_text(library, high, ref_lost_delay)
+
+
+def subckt_text(library, high=(), ref_lost_delay=None):
+    """logic_subckt's text around a built library; high and ref_lost_delay as there."""
+    if ref_lost_delay is not None and not 0 < ref_lost_delay < 100e-9:
+        raise sim.SimulationError("REF_LOST bridge delay %r s out of range" % (ref_lost_delay,))
     inner_in = ["d_" + name.lower() for name in INPUTS]
     inner_out = ["q_" + name.lower() for name in OUTPUTS]
     plain = [name for name in OUTPUTS if name not in high]
     inverted = [name for name in OUTPUTS if name in high]
+    delayed = ("REF_LOST",) if ref_lost_delay is not None else ()
+    bridged = [name for name in INPUTS if name not in delayed]
     lines = ["* tally_logic: rtl/ through d_cosim (Verilator), VDD-level bridges. Bench: cosim smoke, loop.",
              "* Ports, in order: " + " ".join(PORTS),
              ".subckt tally_logic " + " ".join(PORTS),
              "* INPUT LOADS"]
     lines += ["C_%s %s VSS %s" % (name.lower(), name, INPUT_LOAD) for name in INPUTS if name not in UNLOADED]
     lines += ["* BRIDGES",
-              "A_in [%s] [%s] tally_logic_in" % (" ".join(INPUTS), " ".join(inner_in)),
-              "A_core [%s] [%s] null tally_logic_core" % (" ".join(inner_in), " ".join(inner_out)),
+              "A_in [%s] [%s] tally_logic_in" % (" ".join(bridged), " ".join("d_" + n.lower() for n in bridged))]
+    if delayed:
+        lines += ["A_in_lost [REF_LOST] [d_ref_lost] tally_logic_in_lost",
+                  ".model tally_logic_in_lost adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=%.6g "
+                  "fall_delay=%.6g)" % (ref_lost_delay, ref_lost_delay)]
+    lines += ["A_core [%s] [%s] null tally_logic_core" % (" ".join(inner_in), " ".join(inner_out)),
               "A_out [%s] [%s] tally_logic_out" % (" ".join("q_" + n.lower() for n in plain), " ".join(plain))]
     if inverted:
         lines += ["A_out_high [%s] [%s] tally_logic_out_high" % (" ".join("q_" + n.lower() for n in inverted),

@@ -6,10 +6,13 @@ wrapper, and bias_low brings it from reset into BIAS through a CTRL write on the
 so RG_RDATA[7:4] shows the state.
 
 The hold is judged as "Logic registers and sequencer" (Loss of reference) describes it. EN_SS, EN_FLL, PFD_EN, CNT_EN
-and LOCK must be low from LATENCY after REF_LOST rises to the RELEASE_EDGES-th CKS0 rising edge after it falls, and
-no CKS0 edge from REF's last edge to one read past that may change the state. The step must be redone, which is
-WARM's new window (LD_RST falls) on CKS0 edge RELEASE_EDGES + 1 after REF_LOST falls, or BIAS's end (EN_H rises)
-on edge BIAS_CYCLES + RELEASE_EDGES, each within one edge, with the deck ending in the state it should.
+and LOCK must be low from the SDC's bound on REF_LOST after REF_LOST rises to the RELEASE_EDGES-th CKS0 rising edge
+after it falls, and no CKS0 edge from REF's last edge to one read past that may change the state. The step must be
+redone, which is WARM's new window (LD_RST falls) on CKS0 edge RELEASE_EDGES + 1 after REF_LOST falls, or BIAS's end
+(EN_H rises) on edge BIAS_CYCLES + RELEASE_EDGES, each within one edge, with the deck ending in the state it should.
+
+The logic takes REF_LOST through a bridge of its own that is late by most of that bound, so that the decks show the
+hold with the routed logic's allowance: EN_SS falls just inside the bound, as late as the flow lets it.
 """
 
 import os
@@ -28,11 +31,12 @@ T_REF = lockdet.T_REF
 LOGIC_CYCLE = lockdet.LOGIC_CYCLE
 DECK = "bench/refloss.sp"
 PACKAGE = os.path.join(sim.ROOT, "rtl", "tally_pkg.sv")
+SDC = os.path.join(sim.ROOT, "flow", "tally_logic.sdc")
 
 # In warm_low at typ CKS0 rose on noise 77, 133 and 189 ns after REF's last edge, and REF_LOST rose at 24 ns.
 STOP_SPAN = 200e-9
 GUARD = lockdet.LOSS_GUARD     # CKS0 edges later than this after REF's last edge are chatter
-LATENCY = 0.5e-9               # REF_LOST to an enable's fall: the bridges' 10 and 50 ps and d_cosim's 100 ps
+EARLY = 0.2e-9                 # EN_SS falling sooner than this before the bound shows less than its allowance
 READ_DELAY = 0.5e-9            # RG_RDATA is read this long after a CKS0 rising edge
 RELEASE_EDGES = 4              # the hold clears on the second edge after REF_LOST falls, its synchroniser two later
 SOURCE_OHMS = 100
@@ -46,6 +50,45 @@ STEP = 50e-12
 GATED = ("EN_SS", "EN_FLL", "PFD_EN", "CNT_EN", "LOCK")
 STATE_BITS = ("RG_RDATA7", "RG_RDATA6", "RG_RDATA5", "RG_RDATA4")
 SAVED = ["ref", "ckr", "cks0", "cks1", "lost", "ld_rst", "en_h"] + [name.lower() for name in GATED + STATE_BITS]
+
+# The REF_LOST bridge's delay leaves d_cosim's delay, the output bridge's edge and one step of the input bridge's
+# timing to the bound, so that EN_SS crosses VDD/2 within the bound and at most one step before it.
+def ref_lost_delay(latency):
+    delay = latency - bridge_seconds(cosim.LOGIC_DELAY) - bridge_seconds(cosim.OUTPUT_EDGE) - STEP
+    if delay <= 0:
+        raise sim.SimulationError("a bound of %g s leaves no delay for REF_LOST's bridge" % latency)
+    return delay
+
+
+def bridge_seconds(value):
+    """A bridge constant of cosim ("100p", "50p") in seconds."""
+    match = re.fullmatch(r"(%s)([fpn]?)" % sim.NUMBER, value)
+    if not match:
+        raise sim.SimulationError("not a bridge time: %r" % (value,))
+    return float(match.group(1)) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1.0}[match.group(2)]
+
+
+# The bound on REF_LOST to the gated outputs that the flow times.
+BOUND_LINE = re.compile(r"^set_max_delay\s+(%s)\s+-ignore_clock_latency\s+-from\s+\[get_ports ref_lost\]\s+"
+                        r"-to\s+\[get_ports\s+\{([^{}]*)\}\]\s*$" % sim.NUMBER, re.MULTILINE)
+
+
+def sdc_bound(text=None):
+    """The SDC's bound (s) from REF_LOST to the gated outputs; none, two, or a bound to other outputs than GATED fails."""
+    if text is None:
+        with open(SDC) as handle:
+            text = handle.read()
+    found = BOUND_LINE.findall(text)
+    if len(found) != 1:
+        raise sim.SimulationError("SDC: %d bounds from REF_LOST to the gated outputs" % len(found))
+    value, outputs = found[0]
+    if sorted(outputs.split()) != sorted(name.lower() for name in GATED):
+        raise sim.SimulationError("SDC: REF_LOST's bound reaches %s, not %s" % (outputs, " ".join(GATED).lower()))
+    bound = float(value) * 1e-9
+    if bound <= 0:
+        raise sim.SimulationError("SDC: REF_LOST's bound is %s ns" % value)
+    return bound
+
 
 # BIAS DECK
 # RST_N falls at 0.5 ns and rises at 20 ns. CTRL is written over the CKS0 edges between 40 and 60 ns, and the
@@ -171,16 +214,16 @@ def stop_time(case):
     return back + (case["resume"][2] + 3) * LOGIC_CYCLE
 
 
-def body(corner, case):
+def body(corner, case, latency):
     vdd = corner.vdd
     lines = [ref_line(ref_points(case["before"], case["high"], STOP_SPAN, stop_time(case)), "tone0")]
     lines += lockdet.disturbance(vdd)
     lines.append("RS tone%d ref 50" % len(lockdet.REF_TONES))
     if case["warm"]:
         lines.append(cosim.logic_subckt(sim.ROOT, loop.warm_ctrl(loop.OVERRIDE_BAND, loop.TRIM),
-                                        loop.warm_high(loop.OVERRIDE_BAND, loop.TRIM)))
+                                        loop.warm_high(loop.OVERRIDE_BAND, loop.TRIM), ref_lost_delay(latency)))
     else:
-        lines.append(cosim.logic_subckt(sim.ROOT))
+        lines.append(cosim.logic_subckt(sim.ROOT, ref_lost_delay=ref_lost_delay(latency)))
     lines.append(cosim.wrap("Xlogic " + " ".join(logic_nodes()) + " tally_logic"))
     for port in cosim.INPUTS:
         if port not in ("CLK", "REF_LOST"):
@@ -189,10 +232,10 @@ def body(corner, case):
     return "\n".join(lines)
 
 
-def job(corner, case):
+def job(corner, case, latency):
     control = "\n".join(["tran 1p %.12g 0 %.12g" % (stop_time(case), STEP), "rusage all",
                          "wrdata %s.txt %s" % (case["name"], " ".join("v(%s)" % node for node in SAVED))])
-    text = sim.deck_text(corner, "refloss bench: " + case["name"], body(corner, case), includes=[DECK],
+    text = sim.deck_text(corner, "refloss bench: " + case["name"], body(corner, case, latency), includes=[DECK],
                          control=control)
     return os.path.join(corner.folder, case["name"]), text
 
@@ -256,8 +299,10 @@ def edges_to(edges, after, event):
     return len([x for x in edges if after < x <= event])
 
 
-def deck_figures(t, w, half, case, codes_of):
-    """Hold failures and figures of one deck; codes_of maps a state name to its code."""
+def deck_figures(t, w, half, case, codes_of, latency):
+    """Hold failures and figures of one deck, the enables judged from latency (s) after REF_LOST rises; codes_of maps
+    a state name to its code. An enable held high before the loss that falls sooner than EARLY before latency fails,
+    because the deck then does not show the logic's allowance."""
     missing = [name for name in SAVED if name not in w]
     if missing:
         raise sim.SimulationError("%s: no waveform of %s" % (case["name"], ", ".join(missing)))
@@ -270,14 +315,22 @@ def deck_figures(t, w, half, case, codes_of):
     release = nth_edge(cks0, lost_fall, RELEASE_EDGES) if lost_fall is not None else None
     hold_end = release if release is not None else t[-1]
     for name in GATED:
-        if high_within(t, w[name.lower()], half, lost_rise + LATENCY, hold_end):
+        if high_within(t, w[name.lower()], half, lost_rise + latency, hold_end):
             failures += 1
-            notes.append("%s high under the hold (%.2f to %.2f ns)" % (name, (lost_rise + LATENCY) * 1e9,
+            notes.append("%s high under the hold (%.2f to %.2f ns)" % (name, (lost_rise + latency) * 1e9,
                                                                      hold_end * 1e9))
     held = case["held_high"]
-    if held and not high_within(t, w[held.lower()], half, last - LOGIC_CYCLE, last):
-        raise sim.SimulationError("%s: %s was not high before the loss, so its hold shows nothing" % (case["name"],
-                                                                                                      held))
+    gate_ns = None
+    if held:
+        if not high_within(t, w[held.lower()], half, last - LOGIC_CYCLE, last):
+            raise sim.SimulationError("%s: %s was not high before the loss, so its hold shows nothing" % (
+                case["name"], held))
+        gate = [x for x in measure.crossings(t, w[held.lower()], half, False) if x > last]
+        if gate and gate[0] < lost_rise + latency - EARLY:
+            raise sim.SimulationError("%s: %s fell %.3f ns after REF_LOST, sooner than the bound of %.3f ns allows" % (
+                case["name"], held, (gate[0] - lost_rise) * 1e9, latency * 1e9))
+        if gate:
+            gate_ns = (gate[0] - lost_rise) * 1e9
 
     # STATE WHILE STOPPED AND HELD
     bits = [w[name.lower()] for name in STATE_BITS]
@@ -311,15 +364,18 @@ def deck_figures(t, w, half, case, codes_of):
         if events:
             resume_ns = (events[0] - back) * 1e9
             notes.append("%s %s on CKS0 edge %d after REF_LOST fell" % (port, "rose" if rising else "fell", count))
-    held_edges = len([x for x in chatter if x > lost_rise])
+    after_lost = [x for x in chatter if x > lost_rise]
+    if gate_ns is not None:
+        notes.append("%s fell %.3f ns after REF_LOST rose" % (held, gate_ns))
     print("%s: REF stopped %s at %.2f ns and back at %.2f ns; CKS0 rose at %s ns, %d of them after REF_LOST "
           "(%.2f ns); REF_LOST fell at %s ns%s" % (
               case["name"], "high" if case["high"] else "low", last * 1e9, back * 1e9,
-              " ".join("%.2f" % (x * 1e9) for x in chatter) or "no time", held_edges, lost_rise * 1e9,
+              " ".join("%.2f" % (x * 1e9) for x in chatter) or "no time", len(after_lost), lost_rise * 1e9,
               "never" if lost_fall is None else "%.2f" % (lost_fall * 1e9),
               "".join("; " + note for note in notes)), file=sys.stderr)
     return {"failures": failures, "cks0_edges": len(chatter), "lost_ns": (lost_rise - last) * 1e9,
-            "resume_ns": resume_ns}
+            "resume_ns": resume_ns, "gate_ns": gate_ns,
+            "edge_after_lost_ns": (after_lost[0] - lost_rise) * 1e9 if after_lost else None}
 
 
 def run():
@@ -328,7 +384,8 @@ def run():
         text = handle.read()
     chosen = cases()
     codes_of = {name: package_value(name, text) for case in chosen for name in (case["state"], case["end_state"])}
-    jobs = [job(corner, case) for case in chosen]
+    latency = sdc_bound()
+    jobs = [job(corner, case, latency) for case in chosen]
     sim.run_decks(jobs)
     spent = lockdet.deck_cpu(corner, [case["name"] for case in chosen])
 
@@ -336,17 +393,19 @@ def run():
     total, figures = 0, []
     for case in chosen:
         columns = sim.read_columns(os.path.join(corner.folder, case["name"], case["name"] + ".txt"), len(SAVED))
-        found = deck_figures(columns[0], dict(zip(SAVED, columns[1:])), half, case, codes_of)
+        found = deck_figures(columns[0], dict(zip(SAVED, columns[1:])), half, case, codes_of, latency)
         total += found["failures"]
         figures.append((case["name"], found))
-    print("refloss: decks %.0f s, bench %.0f s CPU" % (spent, sim.cpu_seconds()), file=sys.stderr)
+    print("refloss: enables judged from %.3f ns after REF_LOST, REF_LOST into the logic %.3f ns late; decks %.0f s, "
+          "bench %.0f s CPU" % (latency * 1e9, ref_lost_delay(latency) * 1e9, spent, sim.cpu_seconds()), file=sys.stderr)
 
     sim.report("hold_failures", total)
     for name, found in figures:
         sim.report("%s_cks0_edges" % name, found["cks0_edges"])
         sim.report("%s_lost_ns" % name, found["lost_ns"])
-        if found["resume_ns"] is not None:
-            sim.report("%s_resume_ns" % name, found["resume_ns"])
+        for key in ("resume_ns", "gate_ns", "edge_after_lost_ns"):
+            if found[key] is not None:
+                sim.report("%s_%s" % (name, key), found[key])
 
 
 if __name__ == "__main__":

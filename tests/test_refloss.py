@@ -16,10 +16,15 @@ NS = 1e-9
 VDD = 1.2
 HALF = VDD / 2
 CODES = {"ST_WARM": 9, "ST_BIAS": 2, "ST_SEARCH": 3}
+LATENCY = 2 * NS
 
 
 def case(name):
     return [found for found in refloss.cases() if found["name"] == name][0]
+
+
+def figures(times, w, name, codes=CODES, latency=LATENCY):
+    return refloss.deck_figures(times, w, HALF, case(name), codes, latency)
 
 
 def levels(times, toggles, initial=False, low=0.0, high=VDD):
@@ -34,10 +39,11 @@ def pulses(rises, width):
 
 # SYNTHETIC DECKS
 # A warm deck as warm_low at typ: REF's 12 edges, 200 ns stopped low, CKS0 chattering three times, REF_LOST from
-# 79.8 to 256.8 ns, EN_SS gated at once and back on the fourth CKS0 edge, LD_RST falling on the fifth.
+# 79.8 to 256.8 ns, EN_SS gated 50 ps inside LATENCY and back on the fourth CKS0 edge, LD_RST falling on the fifth.
 WARM_BACK = 256.05 * NS
 WARM_FALL = 256.8 * NS
 WARM_EDGES = [266.6 * NS + k * 10 * NS for k in range(8)]
+GATE = 79.8 * NS + LATENCY - 0.05 * NS
 
 
 def warm_waves(en_ss=None, ld_rst=None, lock=(), state6=(), lost=(79.8 * NS, WARM_FALL), chatter=None,
@@ -51,7 +57,7 @@ def warm_waves(en_ss=None, ld_rst=None, lock=(), state6=(), lost=(79.8 * NS, WAR
     w["ref"] = levels(times, pulses(ref_rises, 2.5 * NS), low=-0.4, high=0.4)
     w["cks0"] = levels(times, pulses(cks0, 5 * NS))
     w["lost"] = levels(times, list(lost))
-    w["en_ss"] = levels(times, [0.1 * NS, 79.95 * NS, WARM_EDGES[3] + 0.13 * NS] if en_ss is None else en_ss)
+    w["en_ss"] = levels(times, [0.1 * NS, GATE, WARM_EDGES[3] + 0.13 * NS] if en_ss is None else en_ss)
     w["ld_rst"] = levels(times, [0.1 * NS, 16.7 * NS, 244.9 * NS, WARM_EDGES[4] + 0.13 * NS]
                          if ld_rst is None else ld_rst)
     w["lock"] = levels(times, list(lock))
@@ -83,78 +89,97 @@ def bias_waves(exit_edge=104, step=50e-12):
 
 def test_warm_deck_with_a_good_hold_has_no_failure():
     times, w = warm_waves()
-    found = refloss.deck_figures(times, w, HALF, case("warm_low"), CODES)
+    found = figures(times, w, "warm_low")
     assert found["failures"] == 0
     assert found["cks0_edges"] == 3
     assert found["lost_ns"] == pytest.approx(79.8 - 56.05, abs=0.02)
     assert found["resume_ns"] == pytest.approx(WARM_EDGES[4] / NS + 0.13 - 256.05, abs=0.02)
+    assert found["gate_ns"] == pytest.approx(1.95, abs=0.02)
+    assert found["edge_after_lost_ns"] == pytest.approx(133.2 - 79.8, abs=0.02)
+
+
+def test_first_edge_after_ref_lost_skips_earlier_ones():
+    times, w = warm_waves(chatter=[70 * NS, 101.5 * NS, 189.2 * NS])
+    assert figures(times, w, "warm_low")["edge_after_lost_ns"] == pytest.approx(101.5 - 79.8, abs=0.02)
+    times, w = warm_waves(chatter=[])
+    assert figures(times, w, "warm_low")["edge_after_lost_ns"] is None
 
 
 def test_enable_back_before_the_fourth_rising_edge_fails():
     # 2 ns before the fourth rising edge and after the fall before it: counted on falling edges this would pass
-    times, w = warm_waves(en_ss=[0.1 * NS, 79.95 * NS, WARM_EDGES[3] - 2 * NS])
-    assert refloss.deck_figures(times, w, HALF, case("warm_low"), CODES)["failures"] == 1
-    times, w = warm_waves(en_ss=[0.1 * NS, 79.95 * NS, WARM_EDGES[3] + 0.13 * NS])
-    assert refloss.deck_figures(times, w, HALF, case("warm_low"), CODES)["failures"] == 0
+    times, w = warm_waves(en_ss=[0.1 * NS, GATE, WARM_EDGES[3] - 2 * NS])
+    assert figures(times, w, "warm_low")["failures"] == 1
+    times, w = warm_waves(en_ss=[0.1 * NS, GATE, WARM_EDGES[3] + 0.13 * NS])
+    assert figures(times, w, "warm_low")["failures"] == 0
 
 
 def test_enable_must_fall_within_the_latency():
-    times, w = warm_waves(en_ss=[0.1 * NS, 80.2 * NS, WARM_EDGES[3] + 0.13 * NS])
-    assert refloss.deck_figures(times, w, HALF, case("warm_low"), CODES)["failures"] == 0
-    times, w = warm_waves(en_ss=[0.1 * NS, 80.4 * NS, WARM_EDGES[3] + 0.13 * NS])
-    assert refloss.deck_figures(times, w, HALF, case("warm_low"), CODES)["failures"] == 1
+    times, w = warm_waves(en_ss=[0.1 * NS, 79.8 * NS + 1.9 * NS, WARM_EDGES[3] + 0.13 * NS])
+    assert figures(times, w, "warm_low")["failures"] == 0
+    times, w = warm_waves(en_ss=[0.1 * NS, 79.8 * NS + 2.1 * NS, WARM_EDGES[3] + 0.13 * NS])
+    assert figures(times, w, "warm_low")["failures"] == 1
+    times, w = warm_waves()
+    assert figures(times, w, "warm_low", latency=1.9 * NS)["failures"] == 1
+    assert figures(times, w, "warm_low", latency=2.0 * NS)["failures"] == 0
+
+
+def test_enable_falling_well_inside_the_latency_fails():
+    times, w = warm_waves(en_ss=[0.1 * NS, 79.8 * NS + 1.5 * NS, WARM_EDGES[3] + 0.13 * NS])
+    with pytest.raises(sim.SimulationError):
+        figures(times, w, "warm_low")
+    assert figures(times, w, "warm_low", latency=1.6 * NS)["gate_ns"] == pytest.approx(1.5, abs=0.02)
 
 
 def test_lock_pulse_under_the_hold_counts_once():
     times, w = warm_waves(lock=[150 * NS, 150.5 * NS])
-    assert refloss.deck_figures(times, w, HALF, case("warm_low"), CODES)["failures"] == 1
+    assert figures(times, w, "warm_low")["failures"] == 1
     times, w = warm_waves(lock=[320 * NS, 330 * NS])
-    assert refloss.deck_figures(times, w, HALF, case("warm_low"), CODES)["failures"] == 0
+    assert figures(times, w, "warm_low")["failures"] == 0
 
 
 def test_state_moved_by_chatter_counts_each_change():
     times, w = warm_waves(state6=[133.7 * NS, 189.7 * NS])
-    assert refloss.deck_figures(times, w, HALF, case("warm_low"), CODES)["failures"] == 2
+    assert figures(times, w, "warm_low")["failures"] == 2
     # a state left for good also fails the end state
     times, w = warm_waves(state6=[133.7 * NS])
-    assert refloss.deck_figures(times, w, HALF, case("warm_low"), CODES)["failures"] == 2
+    assert figures(times, w, "warm_low")["failures"] == 2
 
 
 def test_window_restarted_early_late_or_never_fails():
     for fall in (WARM_EDGES[1], WARM_EDGES[6]):
         times, w = warm_waves(ld_rst=[0.1 * NS, 16.7 * NS, 244.9 * NS, fall + 0.13 * NS])
-        assert refloss.deck_figures(times, w, HALF, case("warm_low"), CODES)["failures"] == 1
+        assert figures(times, w, "warm_low")["failures"] == 1
     for fall in (WARM_EDGES[3], WARM_EDGES[5]):
         times, w = warm_waves(ld_rst=[0.1 * NS, 16.7 * NS, 244.9 * NS, fall + 0.13 * NS])
-        assert refloss.deck_figures(times, w, HALF, case("warm_low"), CODES)["failures"] == 0
+        assert figures(times, w, "warm_low")["failures"] == 0
     times, w = warm_waves(ld_rst=[0.1 * NS, 16.7 * NS, 244.9 * NS])
-    found = refloss.deck_figures(times, w, HALF, case("warm_low"), CODES)
+    found = figures(times, w, "warm_low")
     assert found["failures"] == 1
     assert found["resume_ns"] is None
 
 
 def test_enable_left_low_after_the_return_fails():
-    times, w = warm_waves(en_ss=[0.1 * NS, 79.95 * NS])
-    assert refloss.deck_figures(times, w, HALF, case("warm_low"), CODES)["failures"] == 1
+    times, w = warm_waves(en_ss=[0.1 * NS, GATE])
+    assert figures(times, w, "warm_low")["failures"] == 1
 
 
 def test_ref_lost_that_never_falls_fails_the_resume():
     times, w = warm_waves(lost=[79.8 * NS])
-    assert refloss.deck_figures(times, w, HALF, case("warm_low"), CODES)["failures"] == 2
+    assert figures(times, w, "warm_low")["failures"] == 2
 
 
 def test_no_chatter_is_counted_as_none():
     times, w = warm_waves(chatter=[])
-    assert refloss.deck_figures(times, w, HALF, case("warm_low"), CODES)["cks0_edges"] == 0
+    assert figures(times, w, "warm_low")["cks0_edges"] == 0
 
 
 def test_bias_deck_resumes_on_its_edge_and_not_earlier_or_later():
     for edge, failures in ((104, 0), (103, 0), (105, 0), (94, 1), (102, 1), (106, 1)):
         times, w = bias_waves(exit_edge=edge)
-        found = refloss.deck_figures(times, w, HALF, case("bias_low"), CODES)
+        found = figures(times, w, "bias_low")
         assert found["failures"] == failures, edge
     times, w = bias_waves()
-    found = refloss.deck_figures(times, w, HALF, case("bias_low"), CODES)
+    found = figures(times, w, "bias_low")
     assert found["resume_ns"] == pytest.approx(BIAS_EDGES[103] / NS + 0.13 - 316.05, abs=0.05)
 
 
@@ -166,17 +191,17 @@ def test_bias_end_follows_the_package():
 def test_wrong_state_before_the_loss_missing_vector_or_missing_loss_fails():
     times, w = warm_waves()
     with pytest.raises(sim.SimulationError):
-        refloss.deck_figures(times, w, HALF, case("warm_low"), dict(CODES, ST_WARM=8))
+        figures(times, w, "warm_low", dict(CODES, ST_WARM=8))
     short = dict(w)
     del short["lost"]
     with pytest.raises(sim.SimulationError):
-        refloss.deck_figures(times, short, HALF, case("warm_low"), CODES)
+        figures(times, short, "warm_low")
     times, w = warm_waves(lost=[])
     with pytest.raises(sim.SimulationError):
-        refloss.deck_figures(times, w, HALF, case("warm_low"), CODES)
+        figures(times, w, "warm_low")
     times, w = warm_waves(en_ss=[])
     with pytest.raises(sim.SimulationError):
-        refloss.deck_figures(times, w, HALF, case("warm_low"), CODES)
+        figures(times, w, "warm_low")
 
 
 def test_loss_span_finds_the_gap_and_fails_without_one():
@@ -278,3 +303,49 @@ def test_logic_nodes_follow_the_port_list(monkeypatch):
     assert nodes[cosim.PORTS.index("RG_RDATA7")] == "rg_rdata7"
     monkeypatch.setattr(cosim, "PORTS", cosim.PORTS[:4] + ("NEW_IN",) + cosim.PORTS[4:])
     assert refloss.logic_nodes()[4] == "new_in"
+
+
+# BOUND AND BRIDGE
+SDC_LINE = ("set_max_delay 2.0 -ignore_clock_latency -from [get_ports ref_lost] -to [get_ports {en_ss en_fll pfd_en "
+            "cnt_en lock}]\n")
+
+
+def test_bound_read_from_the_sdc():
+    assert refloss.sdc_bound("# REF_LOST\n" + SDC_LINE) == pytest.approx(2e-9)
+    assert refloss.sdc_bound(SDC_LINE.replace("2.0", "3.5")) == pytest.approx(3.5e-9)
+    assert 0 < refloss.sdc_bound() < refloss.LOGIC_CYCLE
+
+
+@pytest.mark.parametrize("text", ["", SDC_LINE + SDC_LINE, SDC_LINE.replace("lock}", "lock byp}"),
+                                  SDC_LINE.replace(" lock}", "}"), SDC_LINE.replace("2.0", "two"),
+                                  SDC_LINE.replace("2.0", "0"), SDC_LINE.replace("ref_lost", "pg")])
+def test_missing_or_garbled_bound_fails(text):
+    with pytest.raises(sim.SimulationError):
+        refloss.sdc_bound(text)
+
+
+def test_ref_lost_bridge_leaves_the_logic_and_one_step_to_the_bound():
+    assert refloss.bridge_seconds("100p") == pytest.approx(100e-12)
+    assert refloss.bridge_seconds("1.5n") == pytest.approx(1.5e-9)
+    with pytest.raises(sim.SimulationError):
+        refloss.bridge_seconds("10 ps")
+    spent = refloss.bridge_seconds(cosim.LOGIC_DELAY) + refloss.bridge_seconds(cosim.OUTPUT_EDGE)
+    assert refloss.ref_lost_delay(2 * NS) == pytest.approx(2 * NS - spent - refloss.STEP)
+    assert refloss.ref_lost_delay(2 * NS) == pytest.approx(1.8 * NS)
+    with pytest.raises(sim.SimulationError):
+        refloss.ref_lost_delay(spent)
+
+
+def test_subckt_delays_ref_lost_alone():
+    plain = cosim.subckt_text("/lib.so")
+    late = cosim.subckt_text("/lib.so", ref_lost_delay=1.8 * NS)
+    assert "tally_logic_in_lost" not in plain
+    assert "A_in_lost [REF_LOST] [d_ref_lost] tally_logic_in_lost" in late
+    assert "rise_delay=1.8e-09 fall_delay=1.8e-09" in late
+    bridged = [word for word in late.split("A_in [")[1].split("]")[0].split() if word != "+"]
+    assert "REF_LOST" not in bridged and "CLK" in bridged and len(bridged) == len(cosim.INPUTS) - 1
+    assert "REF_LOST" in plain.split("A_in [")[1].split("]")[0].split()
+    core = lambda text: [word for word in text.split("A_core [")[1].split("]")[0].split() if word != "+"]
+    assert core(late) == core(plain) == ["d_" + name.lower() for name in cosim.INPUTS]
+    with pytest.raises(sim.SimulationError):
+        cosim.subckt_text("/lib.so", ref_lost_delay=0.0)
