@@ -53,9 +53,11 @@ set_input_delay -clock clk 0.0 $asynchronous_inputs
 set_max_delay 2.0 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
 
-# REF_LOST must take the loop's enables and LOCK low within 0.5 ns of its rise, as the refloss bench holds them,
-# because the clock stops with the reference and no edge will do it.
-set_max_delay 0.5 -ignore_clock_latency -from [get_ports ref_lost] -to [get_ports {en_ss en_fll pfd_en cnt_en lock}]
+# REF_LOST must take the loop's enables and LOCK low within 2 ns of its rise, because the clock stops with the
+# reference and no edge will do it. Noise raises the first CKS0 edge at least 30 ns after REF_LOST, and in 2 ns the
+# helper's current moves the tank at most 2 MHz further than the 15 to 21 MHz it has moved before REF_LOST rises
+# (failure note 215). The refloss bench holds the enables to this bound.
+set_max_delay 2.0 -ignore_clock_latency -from [get_ports ref_lost] -to [get_ports {en_ss en_fll pfd_en cnt_en lock}]
 
 # RESET
 # RST_N asserts every flop at once and is released through the reset synchroniser, which holds the flops' reset
