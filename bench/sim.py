@@ -12,6 +12,8 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
+import perturb
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RESULT_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(" + NUMBER + r")\s*$")
@@ -239,14 +241,26 @@ def run_deck(folder, text):
 
 
 def run_here(folder, text, check=True):
-    """Run one deck in its folder; with check its results (deck_results), else ngspice's exit code."""
+    """Run one deck in its folder; with check its results (deck_results), else ngspice's exit code. Under make robust
+    the deck first takes the change that it names, and the run is noted beside the deck (perturb.py)."""
     deck = os.path.join(folder, "deck.sp")
     log = os.path.join(folder, "ngspice.log")
+    try:
+        robust = perturb.from_environment(folder)
+        if robust:
+            text = robust.apply(text)
+    except perturb.ChangeError as error:
+        raise SimulationError("make robust: %s in %s" % (error, folder))
     with open(deck, "w") as handle:
         handle.write(text)
     with open(log, "w") as out:
-        code = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                               env=dict(os.environ, OMP_NUM_THREADS=ONE_THREAD))
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                   env=dict(os.environ, OMP_NUM_THREADS=ONE_THREAD))
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = code = os.waitstatus_to_exitcode(status)
+    if robust:
+        with open(log, errors="replace") as handle:
+            robust.note(code, usage.ru_utime + usage.ru_stime, handle.read(), log_failures)
     return deck_results(folder, code) if check else code
 
 
