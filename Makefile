@@ -9,7 +9,7 @@ export OMP_NUM_THREADS := 1
 
 include rtl/logic.mk
 
-.PHONY: loop model budget layout ripple datasheet lockdet-sweep fllacq-sweep settle flow test unit cosim check-corner clean
+.PHONY: loop model budget layout ripple datasheet lockdet-sweep fllacq-sweep settle flow robust test unit cosim check-corner clean
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -46,6 +46,14 @@ settle: check-corner
 # The logic through the kit's OpenROAD flow and its gate-level runs, as CI's flow bench; the run is in build/flow.
 flow:
 	$(PYTHON) bench/flow.py
+
+# Every CI deck of over a CPU minute rerun with reltol 5 % tighter, its step limit 5 % shorter and its sources 1 fs
+# later, each bench whole, JOBS bench runs side by side (3, as the sweeps' workers) on one ngspice thread each; it
+# rewrites doc/robust.md. It stays outside CI: the three corners take some 4 CPU hours.
+JOBS ?= 3
+
+robust: cosim
+	$(PYTHON) bench/robust.py --jobs $(JOBS) --record
 
 budget:
 	@echo "make budget: not built yet (pending row tally-lock:spec:jitter)" >&2; exit 1
