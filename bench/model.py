@@ -325,8 +325,7 @@ SCAN_FIT_FROM = 2
 # Twelve steps a carrier cycle in place of sixteen cost 0.7 of the time and moved the replica's A_s and V_OS by under
 # 0.1 % at ss.
 SCAN_MAX_STEP = lockdet.T_VCO / 12
-# The loop bench runs the same scan, although it takes only sspd's falling zero from it: at a corner one run of the
-# scan, of the zero decks that it places and of the pump decks serves both benches (sim.run_deck; failure note 187).
+# The loop bench's fits run the same scan, although they take only sspd's falling zero from it.
 
 
 def scan_deck(corner, swing, cycles=SCAN_CYCLES):
@@ -1209,8 +1208,8 @@ def bench():
 
     # OSCILLATOR DECKS AND THE PRESET DECK
     values, lock = oscillator_values(corner, band)
-    # The preset deck and the loop fits sit at the loop bench's band decks' crossing, so that at a corner one run of
-    # each serves both benches; the model's own lock decks give K_I there.
+    # The preset deck and the loop fits sit at the loop bench's band decks' crossing, as the loop bench places them;
+    # the model's own lock decks give K_I there.
     spent = sim.cpu_seconds()
     crossing = vco.vi_for_frequency(corner, band, loop.F_TARGET)
     print("band decks of the loop bench: 6.4 GHz at VI %.4f V on band %d, the lock decks' crossing %.4f V"

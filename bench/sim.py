@@ -1,12 +1,9 @@
 """Shared plumbing of the tally-lock benches: corner, deck writing, ngspice runs and their results."""
 
-import fcntl
-import hashlib
 import math
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 import time
@@ -76,170 +73,19 @@ def deck_text(corner, title, body, includes=(), control=""):
     return "\n".join(lines) + "\n"
 
 
-# RUNS SHARED WITHIN ONE SIGN-OFF RUN
-# A deck whose whole input is that of a deck already run in the same sign-off run (another bench's at the same corner,
-# or the bench's own before a planted fault's rerun, whose patch leaves the cells that this deck reaches alone) is not
-# run again: its folder gets that run's files, and shared.txt there names the folder that ran it. The input is the
-# deck's text with every file that it names replaced by the sha256 of the file's bytes, and the netlist by the
-# subcircuits that the deck reaches in it; the files already in the deck's folder; the start-up file with the
-# project's root written as a label; and the simulator's path, size and time. ngspice gives the same result for the
-# same input, so a shared run is the run. The runs are kept in deckcache/ of the sign-off run's output folder, which
-# signoff empties at the start of every run, and a planted fault's reruns use the same folder as the run around them.
-# Outside signoff (no SIGNOFF_DIR) nothing is shared.
-SHARED_NOTE = "shared.txt"
 # One thread a simulation whatever the start-up file, since ngspice evaluates the kit's OSDI devices in OpenMP
 # threads unless told otherwise (failure note 188).
 ONE_THREAD = "1"
-PATH_WORD = re.compile(r"(?<![\w.)])/[^\s'\"()=,]+")
-INSTANCE = re.compile(r"^\s*x", re.IGNORECASE)
-_file_sums = {}
-_netlist_blocks = {}
-
-
-def cache_folder():
-    """deckcache/ of the sign-off run that this bench runs in, or None outside signoff."""
-    run = os.environ.get("SIGNOFF_DIR")
-    if not run:
-        return None
-    run = os.path.abspath(run)
-    out = os.path.dirname(os.path.dirname(os.path.dirname(run)))
-    if os.path.basename(os.path.dirname(os.path.dirname(run))) != "spec":
-        return None
-    # A planted fault runs as <run>/faults/<fault>/run/spec/<bench>/<corner>.
-    fault = os.path.dirname(os.path.dirname(out))
-    if os.path.basename(out) == "run" and os.path.basename(fault) == "faults":
-        out = os.path.dirname(fault)
-    return os.path.join(out, "deckcache")
-
-
-def file_sum(path):
-    """sha256 of a file's bytes, read once a size and time."""
-    state = os.stat(path)
-    key = (path, state.st_size, state.st_mtime_ns)
-    if key not in _file_sums:
-        with open(path, "rb") as handle:
-            _file_sums[key] = hashlib.sha256(handle.read()).hexdigest()
-    return _file_sums[key]
-
-
-def netlist_blocks(path):
-    """A netlist's subcircuits by lower-case name, and the lines outside them but comments and blank lines."""
-    key = (path, file_sum(path))
-    if key not in _netlist_blocks:
-        with open(path, errors="replace") as handle:
-            lines = joined_lines(handle.read())
-        blocks, outside, name = {}, [], None
-        for line in lines:
-            words = line.split()
-            if words and words[0].lower() == ".subckt" and len(words) > 1:
-                name = words[1].lower()
-                blocks[name] = [line]
-            elif name is not None:
-                blocks[name].append(line)
-                if words and words[0].lower() == ".ends":
-                    name = None
-            elif line.strip() and not line.lstrip().startswith("*"):
-                outside.append(line)
-        _netlist_blocks[key] = ({k: "\n".join(v) for k, v in blocks.items()}, "\n".join(outside))
-    return _netlist_blocks[key]
-
-
-def joined_lines(text):
-    """A deck's lines with each + continuation joined to its line."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def reached_subckts(text, blocks):
-    """The text of every subcircuit of blocks that text's instances reach, through each other."""
-    seen, queue = set(), [text]
-    while queue:
-        for line in joined_lines(queue.pop()):
-            if not INSTANCE.match(line):
-                continue
-            words = [w for w in line.split()[1:] if "=" not in w]
-            if words and words[-1].lower() in blocks and words[-1].lower() not in seen:
-                seen.add(words[-1].lower())
-                queue.append(blocks[words[-1].lower()])
-    return "".join("%s\n%s\n" % (name, blocks[name]) for name in sorted(seen))
-
-
-def deck_input(folder, text):
-    """Everything that a deck's result depends on, as one text (see RUNS SHARED WITHIN ONE SIGN-OFF RUN)."""
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    netlist = os.path.abspath(netlist) if netlist else None
-    parts = []
-
-    def named(match):
-        path = match.group(0)
-        if not os.path.isfile(path):
-            return path
-        if netlist and os.path.abspath(path) == netlist:
-            blocks, outside = netlist_blocks(path)
-            parts.append("netlist outside its subcircuits\n" + outside + "\nreached\n" + reached_subckts(text, blocks))
-            return "<netlist>"
-        return "<file %s>" % file_sum(path)
-
-    parts.insert(0, PATH_WORD.sub(named, text))
-    for name in sorted(os.listdir(folder)) if os.path.isdir(folder) else ():
-        path = os.path.join(folder, name)
-        if name not in ("deck.sp", "ngspice.log") and os.path.isfile(path):
-            parts.append("in the folder %s %s" % (name, file_sum(path)))
-    startup = os.environ.get("SPICE_USERINIT_DIR")
-    if startup and os.path.isfile(os.path.join(startup, ".spiceinit")):
-        with open(os.path.join(startup, ".spiceinit"), errors="replace") as handle:
-            parts.append("start-up\n" + handle.read().replace(ROOT, "<project>"))
-    simulator = shutil.which("ngspice")
-    if simulator:
-        state = os.stat(simulator)
-        parts.append("simulator %s %d %d" % (simulator, state.st_size, state.st_mtime_ns))
-    return "\n".join(parts)
 
 
 def run_deck(folder, text):
-    """Run one deck in its own folder; return every 'name = number' line of its log as a dict. A deck whose input
-    matches one already run in this sign-off run takes that run's files (RUNS SHARED WITHIN ONE SIGN-OFF RUN)."""
+    """Run one deck in its own folder; return every 'name = number' line of its log as a dict."""
     os.makedirs(folder, exist_ok=True)
-    cache = cache_folder()
-    if cache is None:
-        return run_here(folder, text)
-    os.makedirs(cache, exist_ok=True)
-    key = hashlib.sha256(deck_input(folder, text).encode()).hexdigest()
-    entry = os.path.join(cache, key)
-    with open(entry + ".lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if os.path.isfile(os.path.join(entry, SHARED_NOTE)):
-            with open(os.path.join(entry, SHARED_NOTE)) as handle:
-                source, code = handle.read().split("\n")[:2]
-            for name in os.listdir(entry):
-                if name not in (SHARED_NOTE, "deck.sp"):
-                    shutil.copyfile(os.path.join(entry, name), os.path.join(folder, name))
-            with open(os.path.join(folder, "deck.sp"), "w") as handle:
-                handle.write(text)
-            with open(os.path.join(folder, SHARED_NOTE), "w") as handle:
-                handle.write("the run of %s, whose input was this deck's, in this sign-off run\n" % source)
-            print("deck %s: the same input ran in %s in this sign-off run; its files are taken" % (folder, source),
-                  file=sys.stderr)
-            return deck_results(folder, int(code))
-        code = run_here(folder, text, check=False)
-        # An entry left without its note by a bench that stopped part-way is made again.
-        staging = entry + ".part"
-        for leftover in (staging, entry):
-            shutil.rmtree(leftover, ignore_errors=True)
-        shutil.copytree(folder, staging)
-        with open(os.path.join(staging, SHARED_NOTE), "w") as handle:
-            handle.write("%s\n%d\n" % (folder, code))
-        os.rename(staging, entry)
-    return deck_results(folder, code)
+    return run_here(folder, text)
 
 
-def run_here(folder, text, check=True):
-    """Run one deck in its folder; with check its results (deck_results), else ngspice's exit code."""
+def run_here(folder, text):
+    """Run one deck in its folder and return its results (deck_results)."""
     deck = os.path.join(folder, "deck.sp")
     log = os.path.join(folder, "ngspice.log")
     with open(deck, "w") as handle:
@@ -247,7 +93,7 @@ def run_here(folder, text, check=True):
     with open(log, "w") as out:
         code = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                                env=dict(os.environ, OMP_NUM_THREADS=ONE_THREAD))
-    return deck_results(folder, code) if check else code
+    return deck_results(folder, code)
 
 
 def deck_results(folder, code):
