@@ -3,7 +3,7 @@
 Transistors: pfd, fllpump and lpf (BYP_H and PRE_H low). Stand-in: the oscillator and its divide-by-32 chain are
 model/spice/vcodiv.spice, a phase integrator at f(VI)/32 whose sine drives a copy of tspcdiv4's two output inverters
 (1.2 V CMOS, about 30 ps edges). f(VI) is a cubic fit of the oscillator's frequency measured in this run by the vco
-bench's own decks (bench/vco.py: the vco and the tank's real next stages on transistors) at five VI points from
+bench's decks (bench/top.py: the vco and the tank's real next stages on transistors) at five VI points from
 0.5 to 2.0 V, the helper loop's whole range, on the band that holds 6.4 GHz. VP is not in the fit: the gmpump is
 off in FLL mode, so the filter holds VP at its bias.
 Integration: trapezoidal with xmu = 0.45, a 100 ps step limit and trtol = 20. Plain trapezoidal steps of 100 ps on
@@ -56,7 +56,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import record  # noqa: E402
 import sim  # noqa: E402
-import vco  # noqa: E402
+import top  # noqa: E402
 
 TARGET_HZ = 6.4e9
 OFFSET_HZ = 50e6
@@ -65,7 +65,7 @@ SETTLE_LIMIT_S = 5e-6
 DIVIDE = 32
 STOP_US = 6.0
 MEAN_US = 1.0
-GRID = [vco.VI_LOW + 0.375 * k for k in range(5)]
+GRID = [top.VI_LOW + 0.375 * k for k in range(5)]
 VI_CENTRE = 1.25
 STEP_PS = 100
 TRTOL = 20
@@ -80,12 +80,12 @@ DECKS = ("acquisition", "fit", "vcodiv", "constants")
 STAND_IN = "model/spice/vcodiv.spice"
 RECORD = os.path.join(sim.ROOT, "doc", "fllacq-sweep.md")
 RECORD_FILES = (["analog/%s.spice" % name for name in COVERED] + [STAND_IN] +
-                ["bench/%s.py" % name for name in ("fllacq", "vco", "measure", "record", "sim")])
+                ["bench/%s.py" % name for name in ("fllacq", "measure", "record", "sim", "top")])
 
 
 # FIT
 def ends(corner, band):
-    runs = vco.measure_runs(corner, [(band, vco.VI_LOW, vco.VP_QUIESCENT), (band, vco.VI_HIGH, vco.VP_QUIESCENT)],
+    runs = top.measure_runs(corner, [(band, top.VI_LOW, top.VP_QUIESCENT), (band, top.VI_HIGH, top.VP_QUIESCENT)],
                             "end%d" % band)
     return [run["f_hz"] for run in runs]
 
@@ -95,18 +95,18 @@ def find_band(corner):
 
     A set bit lowers the frequency, so the search walks."""
     ranges = {}
-    band = vco.BANDS // 2
+    band = top.BANDS // 2
     while True:
         ranges[band] = ends(corner, band)
         low, high = sorted(ranges[band])
         if low <= TARGET_HZ <= high:
             break
         band += 1 if TARGET_HZ < low else -1
-        if band < 0 or band >= vco.BANDS or band in ranges:
+        if band < 0 or band >= top.BANDS or band in ranges:
             raise sim.SimulationError("no band holds 6.4 GHz at %s" % corner.name)
     low, high = sorted(ranges[band])
     neighbour = band + 1 if TARGET_HZ - low < high - TARGET_HZ else band - 1
-    if 0 <= neighbour < vco.BANDS:
+    if 0 <= neighbour < top.BANDS:
         ranges[neighbour] = ends(corner, neighbour)
         n_low, n_high = sorted(ranges[neighbour])
         if n_low <= TARGET_HZ <= n_high and abs((n_low + n_high) / 2 - TARGET_HZ) < abs((low + high) / 2 - TARGET_HZ):
@@ -127,7 +127,7 @@ def cubic_fit(freqs):
 def fit_band(corner, band, end_freqs=None):
     """The fit on one band: the two end runs of the search, or two of its own, and three runs between."""
     points = GRID[1:-1] if end_freqs else GRID
-    runs = vco.measure_runs(corner, [(band, vi, vco.VP_QUIESCENT) for vi in points], "grid%d" % band)
+    runs = top.measure_runs(corner, [(band, vi, top.VP_QUIESCENT) for vi in points], "grid%d" % band)
     freqs = [run["f_hz"] for run in runs]
     if end_freqs:
         freqs = [end_freqs[0]] + freqs + [end_freqs[1]]
@@ -147,7 +147,7 @@ def frequency(coefficients, vi):
 
 def vi_for(coefficients, target):
     """VI in [0.5, 2.0] V where the fit gives target, by bisection on the monotonic fit."""
-    low, high = vco.VI_LOW, vco.VI_HIGH
+    low, high = top.VI_LOW, top.VI_HIGH
     if not frequency(coefficients, low) <= target <= frequency(coefficients, high):
         raise sim.SimulationError("%.4g GHz is outside the band's fit" % (target / 1e9))
     for _ in range(60):
@@ -292,15 +292,15 @@ def slower_side(runs):
 # SWEEP RECORD
 def deck_code(corner, band):
     """The canonical text of the acquisition deck (fixed fit and start), of the band's fit decks, of the stand-in
-    and of the constants that the recorded figures depend on (this bench's and the vco bench's, whose decks and
-    measures give the fit)."""
+    and of the constants that the recorded figures depend on (this bench's and those of the oscillator decks in
+    bench/top.py, whose runs give the fit)."""
     acquisition = record.without_includes(acquisition_deck(corner, (6.4e9, 160e6, 0.0, 0.0), 1.0))
-    fit = "".join(record.without_includes(vco.oscillator_deck(corner, band, [(vi, vco.VP_QUIESCENT)],
-                                                              vco.SOLVER_SETTINGS[0])) for vi in GRID)
+    fit = "".join(record.without_includes(top.oscillator_deck(corner, band, [(vi, top.VP_QUIESCENT)],
+                                                              top.SOLVER_SETTINGS[0])) for vi in GRID)
     with open(os.path.join(sim.ROOT, STAND_IN)) as handle:
         stand_in = handle.read()
     constants = (record.constants_text(sys.modules[__name__], "fllacq") +
-                 record.constants_text(vco, "vco", leave_out=("SETTINGS_ORDER",)))
+                 record.constants_text(top, "vco", leave_out=top.RECORD_LOOP + top.RECORD_LEFT_OUT))
     return {"acquisition": acquisition, "fit": fit, "vcodiv": stand_in, "constants": constants}
 
 
@@ -392,7 +392,7 @@ def parse_section(lines, corner_name):
     where = "fllacq sweep record at %s" % corner_name
     sums = record.read_sums(lines, SUMS_HEAD, COVERED + DECKS + record.CORNER_SUMS, where)
     rows = record.table_rows(lines, FIT_HEAD, where)
-    if len(rows) != 1 or not rows[0][0].isdigit() or not 0 <= int(rows[0][0]) < vco.BANDS:
+    if len(rows) != 1 or not rows[0][0].isdigit() or not 0 <= int(rows[0][0]) < top.BANDS:
         raise sim.SimulationError("%s: garbled fit row %s" % (where, rows))
     band = int(rows[0][0])
     sides = {}

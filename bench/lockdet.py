@@ -36,7 +36,7 @@ from concurrent.futures import ThreadPoolExecutor
 import measure
 import record
 import sim
-import vco
+import top
 
 F_REF = 200e6
 T_REF = 1 / F_REF
@@ -130,7 +130,7 @@ COVERED = ("vcobuf", "refbuf", "sspd", "lockdet")
 TANK_COVERED = ("coil_pi", "vco", "div2q", "spinebuf", "div2h", "bgr", "ldo")   # the tank, its loads and its supply
 RECORD = os.path.join(sim.ROOT, "doc", "lockdet-sweep.md")
 RECORD_FILES = (["analog/%s.spice" % name for name in COVERED + TANK_COVERED] +
-                ["bench/%s.py" % name for name in ("lockdet", "loop", "measure", "record", "sim", "vco")])
+                ["bench/%s.py" % name for name in ("lockdet", "measure", "record", "sim", "top")])
 
 # CHAIN CLOCK
 # Toggles are counted on g, the clock of the chain's first stage (its master and slave gates take g and gb, and gb is
@@ -630,20 +630,12 @@ def fitted_slope(fits):
 # The sweep drives vcobuf at the tank's swing in lock: the loop bench's preset deck (the vco with the tank's real
 # loads, fed by bgr and ldo) at the VI that the vco bench's band decks find for 6.4 GHz on the loop's band. CI drives
 # the swing recorded, and the sums cover those blocks and decks.
-def loop_bench():
-    """The loop bench's module. It is imported when first used, because it imports the model bench, which imports
-    this one."""
-    import loop
-    return loop
-
-
 def tank_swing(corner):
     """The tank in lock from the preset deck: its swing (V pp differential), the band, VI and frequency there."""
-    loop = loop_bench()
     before = sim.cpu_seconds()
-    band = vco.vi_for_frequency(corner, loop.OVERRIDE_BAND, loop.F_TARGET)
-    preset = loop.regulated_preset(corner, band)
-    found = {"swing": preset["amplitude_v"], "band": loop.OVERRIDE_BAND, "vi": band["vi"], "f_hz": preset["f_hz"],
+    band = top.vi_for_frequency(corner, top.OVERRIDE_BAND, top.F_TARGET)
+    preset = top.regulated_preset(corner, band)
+    found = {"swing": preset["amplitude_v"], "band": top.OVERRIDE_BAND, "vi": band["vi"], "f_hz": preset["f_hz"],
              "cpu": sim.cpu_seconds() - before}
     print("tank: %.4f V pp on band %d at VI %.4f V, %.3f MHz in the preset deck on bgr and ldo (%.0f s CPU)" % (
         found["swing"], found["band"], found["vi"], found["f_hz"] / 1e6, found["cpu"]), file=sys.stderr)
@@ -670,20 +662,18 @@ def deck_code(corner):
 
 def tank_deck_code(corner):
     """The tank decks' canonical text: a band deck and the preset deck on the loop's band at one VI."""
-    loop = loop_bench()
-    settings = vco.SOLVER_SETTINGS[0]
-    text = vco.oscillator_deck(corner, loop.OVERRIDE_BAND, [(vco.VP_QUIESCENT, vco.VP_QUIESCENT)], settings)
-    text += loop.regulated_deck(corner, loop.OVERRIDE_BAND, vco.VP_QUIESCENT, settings)
+    settings = top.SOLVER_SETTINGS[0]
+    text = top.oscillator_deck(corner, top.OVERRIDE_BAND, [(top.VP_QUIESCENT, top.VP_QUIESCENT)], settings)
+    text += top.regulated_deck(corner, top.OVERRIDE_BAND, top.VP_QUIESCENT, settings)
     return record.without_includes(text)
 
 
 def constants_code():
-    """The constants that the recorded figures depend on: this bench's, the vco bench's and the loop bench's that
-    set the preset deck."""
-    loop = loop_bench()
+    """The constants that the recorded figures depend on: this bench's, and the top's that set the band decks and
+    the preset deck."""
     return (record.constants_text(sys.modules[__name__], "lockdet") +
-            record.constants_text(vco, "vco", leave_out=("SETTINGS_ORDER",)) +
-            record.constants_text(loop, "loop", names=("OVERRIDE_BAND", "F_TARGET", "REGULATED_SWAPS")))
+            record.constants_text(top, "vco", leave_out=top.RECORD_LOOP + top.RECORD_LEFT_OUT) +
+            record.constants_text(top, "loop", names=top.RECORD_LOOP))
 
 
 def code_texts(corner):

@@ -108,42 +108,16 @@ import linear_loop  # noqa: E402
 import match  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
-import vco  # noqa: E402
+import top  # noqa: E402
 
 F_REF = 200e6
-F_TARGET = 6.4e9
+F_TARGET = top.F_TARGET
 T_REF = 1.0 / F_REF
-OVERRIDE_BAND = 3
+OVERRIDE_BAND = top.OVERRIDE_BAND
 TRIM = linear_loop.TRIM
 SPINE_LOAD = "150f"
 CLK_CFG_LOAD = "200f"
 WHOLE_CYCLES = 40
-
-
-# WARM START AT t = 0
-CTRL_ENABLE, CTRL_WARM, CTRL_OVERRIDE = 1, 1 << 1, 1 << 2
-
-
-def warm_ctrl(band, trim):
-    """CTRL in the warm-start state: override band, warm start, enable and the operating trim."""
-    return linear_loop.field_for(trim) << 6 | band << 3 | CTRL_OVERRIDE | CTRL_WARM | CTRL_ENABLE
-
-
-def warm_high(band, trim):
-    """The logic's outputs that are high on entering WARM and from the operating point on: the bank and trim codes,
-    and RG_RDATA reading CTRL.
-
-    EN_SS, BYP and VIM_EN rise with the logic's first evaluation, 0.1 ns into the run, which the pump's turn-on
-    leaves within half a degree and 14 kHz of tank (failure note 110). LD_RST is high from then to the next clock
-    edge, the wrapper's clearing cycle of the lock detector's chain. With these outputs high at
-    the operating point the whole deck's operating point failed at typ, ss or ff at each of the three VIs tried
-    (failure notes 121 and 126). LO and HI reach the sequencer only at the end of a lock window, which no run
-    reaches."""
-    high = ["BANK%d" % bit for bit in range(3) if band >> bit & 1]
-    high += ["TRIM%d" % bit for bit in range(2) if trim >> bit & 1]
-    ctrl = warm_ctrl(band, trim)
-    high += ["RG_RDATA%d" % bit for bit in range(8) if ctrl >> bit & 1]
-    return high
 
 
 # The logic's first evaluation (d_cosim's output delay) and the bridge's edge.
@@ -164,28 +138,6 @@ TEN_PRESET_DEG = 40.0
 # ten-cycle run's moved by 20 degrees from the delays that gave 20 degrees there.
 TEN_REF_DELAY = {"typ": 1.3085e-9, "ss": 1.3217e-9, "ff": 1.2516e-9}
 SETTLE_REF_DELAY = {"typ": 1.2321e-9, "ss": 1.2430e-9, "ff": 1.3313e-9}
-
-# TANK START
-# The tank starts from an initial condition across it in place of a kick: TP - TN held at a through the operating
-# point. That drives a current of a/R through the coil's windings, and from both the tank rings at
-# sqrt(1 + (omega L / R)^2) times a, which a makes the preset deck's swing (at typ 1.092 V pp over the first ns
-# against the preset deck's 1.086). The common mode is the tank's own at the operating point, VREG less half the
-# pair's tail current through one winding, so that the held nodes draw no common-mode current from VREG.
-COIL_L = 0.8e-9         # coil_pi's two windings
-COIL_R = 2 * 1.52       # their metal loss
-
-
-def tank_common_mode(vreg, itail):
-    """TP and TN's common mode in DC: each winding carries half the pair's tail current from VREG."""
-    return vreg - itail / 2 * COIL_R / 2
-
-
-def tank_start(amplitude_pp):
-    """TP - TN at t = 0 for a tank that rings at amplitude_pp (V pp differential) from its first cycle."""
-    if amplitude_pp <= 0:
-        raise sim.SimulationError("tank amplitude %g V pp: no start" % amplitude_pp)
-    return amplitude_pp / 2 / math.hypot(1.0, 2 * math.pi * F_TARGET * COIL_L / COIL_R)
-
 
 # TEN CYCLES ON TRANSISTORS
 TEN_CYCLES = 10
@@ -262,7 +214,7 @@ def top_netlist(stand_ins, parameters=None):
 
 
 def deck(corner, stand_ins, vi, ref_delay, stop, tank=None, parameters=None, probes=(),
-         title="tally-lock loop, warm start", step_ps=vco.STEP_PS, options="", nodeset=None):
+         title="tally-lock loop, warm start", step_ps=top.STEP_PS, options="", nodeset=None):
     """The loop deck, started in the warm-start state at t = 0.
 
     tank is (common mode, difference) of TP and TN through the operating point, or None to leave them free; probes
@@ -270,7 +222,7 @@ def deck(corner, stand_ins, vi, ref_delay, stop, tank=None, parameters=None, pro
     maps node names to a neighbouring operating point's voltages."""
     body = [
         top_netlist(stand_ins, parameters),
-        cosim.logic_subckt(sim.ROOT, warm_ctrl(OVERRIDE_BAND, TRIM), warm_high(OVERRIDE_BAND, TRIM)),
+        cosim.logic_subckt(sim.ROOT, top.warm_ctrl(OVERRIDE_BAND, TRIM), top.warm_high(OVERRIDE_BAND, TRIM)),
         "Vvddh vddh 0 {vddh}",
         "Vvdd vdd_pin 0 {vdd}",
         "Vref ref_src ref_mean PULSE(0 0.8 %.6e 100p 100p 2.4n 5n)" % ref_delay,
@@ -497,84 +449,17 @@ def oscillator_fit(band, preset):
     The stand-in tunes on VI and VP against VREG, as the varactors do against the tank's common mode, so f_top is
     its frequency with both 1.25 V below VREG. The decks ran the tank at the loop's 3 ps step, which lowers it by
     (omega h)^2/12; the stand-in has no such warp and takes the frequencies as measured."""
-    f_top = (preset["f_hz"] - band["ki_hz_per_v"] * (band["vi"] - preset["vreg"] + vco.VP_QUIESCENT)
-             - band["kp_hz_per_v"] * (preset["vp"] - preset["vreg"] + vco.VP_QUIESCENT))
+    f_top = (preset["f_hz"] - band["ki_hz_per_v"] * (band["vi"] - preset["vreg"] + top.VP_QUIESCENT)
+             - band["kp_hz_per_v"] * (preset["vp"] - preset["vreg"] + top.VP_QUIESCENT))
     return {"f_top": f_top, "k_i": band["ki_hz_per_v"], "k_p": band["kp_hz_per_v"],
             "amp": preset["amplitude_v"] / 2, "itail": preset["itail_ma"] * 1e-3, "f_carrier": F_TARGET}
-
-
-# The band decks' ideal supply and bias sources, and what takes their place in the preset deck.
-REGULATED_SWAPS = (
-    ("VSUP_VCO vsup 0 2.5", "VSUP_VCO vreg vreg_ldo 0"),
-    ("RSUP_VCO vsup vreg 0.5", ""),
-    ("VSUP_LOAD vsupl 0 2.5", "VSUP_LOAD vregl vreg_ldo 0"),
-    ("RSUP_LOAD vsupl vregl 0.5", ""),
-    ("IBT vddh ibt 50u", "\n".join([
-        "Xbgr vddh 0 vdd vbg ibt ibd ibsi ibsq ib4 ib5 ibh1 ib7 bgr",
-        "RIB4 ib4 0 18k",
-        "RIB5 ib5 0 18k",
-        "RIB7 ib7 0 18k",
-        "Xldo vddh vdd 0 vbg vdd vreg_ldo pg ldo",
-        "CPG pg 0 5f",
-    ])),
-    ("IBD vddh ibd 50u", ""),
-    ("IBSI vddh ibsi 50u", ""),
-    ("IBSQ vddh ibsq 50u", ""),
-    ("IBH1 vddh ibh1 45u", ""),
-)
-
-
-def regulated_deck(corner, band_code, vi, settings):
-    """The band decks' oscillator deck at one VI, fed by bgr and ldo as in the top.
-
-    IB0 to IB3 bias the vco, div2q and both spinebufs, IB4 and IB5 go into 18 kohm (about 0.9 V), VP is held at
-    VREG/2 as the idle pump holds it before EN_SS, and the bank bits ride on VREG as lvlup drives them."""
-    text = vco.oscillator_deck(corner, band_code, [(vi, vco.VP_QUIESCENT)], settings)
-    for old, new in REGULATED_SWAPS:
-        if old not in text:
-            raise sim.SimulationError("preset deck: the band deck has no line '%s'" % old)
-        text = text.replace(old, new)
-    lines = []
-    for line in text.splitlines():
-        bit = re.match(r"^VB([012]) b([012]) 0 (\S+)$", line)
-        if line.startswith("VVP vp 0 "):
-            line = "EVP vp 0 vreg_ldo 0 0.5"
-        elif bit:
-            line = "EB%s b%s 0 vreg_ldo 0 %d" % (bit.group(1), bit.group(2), float(bit.group(3)) > 0)
-        lines.append(line)
-    text = "\n".join(lines) + "\n"
-    if "EVP vp" not in text or text.count("EB") != 3:
-        raise sim.SimulationError("preset deck: VP or a bank bit of the band deck not found")
-    return text.replace("wrdata tank.txt", "wrdata regulator.txt v(vreg_ldo) v(vp)\nwrdata tank.txt")
-
-
-def regulated_preset(corner, band, band_code=OVERRIDE_BAND):
-    """VI that gives 6.4 GHz in the top, from one preset deck at the band decks' crossing and their K_I; with the
-    deck's frequency, VREG, VP, amplitude and tail current there."""
-    folder = os.path.join(corner.folder, "preset")
-    # With bgr and ldo in the deck KLU found a singular matrix at typ and ff, where the band decks take it first.
-    settings = tuple(sorted(vco.settings_order(corner), key=lambda chosen: not chosen.startswith("sparse")))
-    vco.run_oscillator((folder, regulated_deck(corner, band_code, band["vi"], settings[0]), settings))
-    measured = vco.read_deck(folder, corner, band_code, [(band["vi"], vco.VP_QUIESCENT)])[0]
-    times, vreg, vp = sim.read_columns(os.path.join(folder, "regulator.txt"), 2)
-    start, stop = vco.window_starts(1)[0] * 1e-9, (vco.window_starts(1)[0] + vco.WINDOW_NS) * 1e-9
-    if band["ki_hz_per_v"] <= 0.0:
-        raise sim.SimulationError("K_I of %.4g Hz/V: the preset cannot be corrected" % band["ki_hz_per_v"])
-    return {
-        "vi": band["vi"] + (F_TARGET - measured["f_hz"]) / band["ki_hz_per_v"],
-        "f_hz": measured["f_hz"],
-        "vreg": measure.average(times, vreg, start, stop),
-        "vp": measure.average(times, vp, start, stop),
-        "amplitude_v": measured["vpp"],
-        "itail_ma": measured["itail_ma"],
-    }
 
 
 def divider_deck(corner, band):
     """div2q at 6.4 GHz, driven as the oscillator stand-in drives it, into both spine buffers and the off div2h."""
     side = band["amplitude_v"] / 4
     body = "\n".join([
-        "VS vs 0 %g" % vco.VREG,
+        "VS vs 0 %g" % top.VREG,
         "RS vs vreg 0.5",
         "VMQ vreg vq 0",
         "VH vddh 0 {vddh}",
@@ -582,8 +467,8 @@ def divider_deck(corner, band):
         "IBI vddh ibi 50u",
         "IBQ vddh ibq 50u",
         "IBH1 vddh ibh1 45u",
-        "VCP sp 0 sin(%g %.4g %g)" % (vco.VREG, side, F_TARGET),
-        "VCN sn 0 sin(%g %.4g %g)" % (vco.VREG, -side, F_TARGET),
+        "VCP sp 0 sin(%g %.4g %g)" % (top.VREG, side, F_TARGET),
+        "VCN sn 0 sin(%g %.4g %g)" % (top.VREG, -side, F_TARGET),
         "RCP sp tp 20",
         "RCN sn tn 20",
         "VEH enh 0 0",
@@ -602,7 +487,7 @@ def divider_deck(corner, band):
         "C_WTAN tapn 0 5f",
         "XH1 vreg 0 tapp tapn h1p h1n enh ibh1 div2h",
         ".options method=trap",
-        ".tran %gp %gn 0 %gp" % (vco.STEP_PS, DIVIDER_SETTLE_NS + DIVIDER_WINDOW_NS, vco.STEP_PS),
+        ".tran %gp %gn 0 %gp" % (top.STEP_PS, DIVIDER_SETTLE_NS + DIVIDER_WINDOW_NS, top.STEP_PS),
     ])
     control = "\n".join([
         "run",
@@ -953,10 +838,10 @@ def two_runs(corner):
     """loop_lock, loop_freq, loop_slips and the typical corner's power and free-running error; returns each run's
     preset figures and edge table, for a comparison with the model."""
     before = sim.cpu_seconds()
-    band = vco.vi_for_frequency(corner, OVERRIDE_BAND, F_TARGET)
+    band = top.vi_for_frequency(corner, OVERRIDE_BAND, F_TARGET)
     print("band decks: VI = %.4f V on band %d, K_I = %.1f MHz/V, K_P = %.1f MHz/V"
           % (band["vi"], OVERRIDE_BAND, band["ki_hz_per_v"] / 1e6, band["kp_hz_per_v"] / 1e6), file=sys.stderr)
-    preset = regulated_preset(corner, band)
+    preset = top.regulated_preset(corner, band)
     print("preset deck on bgr and ldo: %.3f MHz at VI %.4f V, VREG %.4f V, VP %.4f V, %.3f V pp, %.3f mA; "
           "preset VI = %.4f V" % (preset["f_hz"] / 1e6, band["vi"], preset["vreg"], preset["vp"],
                                   preset["amplitude_v"], preset["itail_ma"], preset["vi"]), file=sys.stderr)
@@ -982,15 +867,15 @@ def two_runs(corner):
     # with the difference. With the tank free, the whole deck's operating point failed at every VI tried at typ
     # (failure note 177), so the ten-cycle deck's is taken with the tank held as in the run, about the common mode
     # of the preset deck's VREG; the run then holds it about that of its own operating point's VREG.
-    start = tank_start(preset["amplitude_v"])
+    start = top.tank_start(preset["amplitude_v"])
     itail = preset["itail_ma"] * 1e-3
     (ten_vi, ten_point), (op_vi, settle_point) = operating_points([
-        lambda vi: ten_operating_point(corner, vi, (tank_common_mode(preset["vreg"], itail), start)),
+        lambda vi: ten_operating_point(corner, vi, (top.tank_common_mode(preset["vreg"], itail), start)),
         lambda vi: settling_run(corner, vi, parameters, stop=OP_STOP, name="settle_op")[:2]], preset["vi"])
     settle_vreg = settle_point["xdut.vreg"]
     settle_vi = op_vi + settle_vreg - preset["vreg"]
     settle_point["xdut.vc"] = settle_point["xdut.vi"] = settle_vi
-    tank = (tank_common_mode(ten_point["xdut.vreg"], itail), start)
+    tank = (top.tank_common_mode(ten_point["xdut.vreg"], itail), start)
     print("operating points: tank common mode %.4f V, start %.2f mV across it; settling run VREG %.4f V, "
           "preset VI = %.4f V" % (tank[0], tank[1] * 1e3, settle_vreg, settle_vi), file=sys.stderr)
     print("fits and operating points: %.0f CPU s" % (sim.cpu_seconds() - before), file=sys.stderr)
@@ -1089,8 +974,8 @@ def run():
 
 
 def whole_run(corner, stand_ins):
-    band = vco.vi_for_frequency(corner, OVERRIDE_BAND, F_TARGET)
-    preset = regulated_preset(corner, band)
+    band = top.vi_for_frequency(corner, OVERRIDE_BAND, F_TARGET)
+    preset = top.regulated_preset(corner, band)
     vi = preset["vi"]
     print("preset VI = %.4f V on band %d, K_I = %.1f MHz/V" % (vi, OVERRIDE_BAND, band["ki_hz_per_v"] / 1e6),
           file=sys.stderr)
@@ -1100,7 +985,7 @@ def whole_run(corner, stand_ins):
     if "vco" not in stand_ins:
         (vi, nodeset), = operating_points([lambda v: (os.path.join(corner.folder, "whole_op"), deck(
             corner, stand_ins, v, delay, OP_STOP, probes=OP_PROBES, title="tally-lock loop, operating point"))], vi)
-        tank = ((nodeset["xdut.tankp"] + nodeset["xdut.tankn"]) / 2, tank_start(preset["amplitude_v"]))
+        tank = ((nodeset["xdut.tankp"] + nodeset["xdut.tankn"]) / 2, top.tank_start(preset["amplitude_v"]))
     stop = delay + WHOLE_CYCLES * T_REF + RUN_ON
     (offset, folder, _), = start_runs([lambda offset, held: (os.path.join(corner.folder, "run"), deck(
         corner, stand_ins, vi + offset, delay, stop, tank=tank, nodeset=nodeset if held else None), delay)],

@@ -13,10 +13,9 @@ import ldo  # noqa: E402
 import measure  # noqa: E402
 import lockdet  # noqa: E402
 import linear_loop  # noqa: E402
-import loop  # noqa: E402
 import pump  # noqa: E402
 import sim  # noqa: E402
-import vco  # noqa: E402
+import top  # noqa: E402
 
 TRIMS = linear_loop.TRIMS
 DELTA_VREG = 0.1
@@ -49,7 +48,7 @@ VARACTOR_LINE = "CVAR vp vreg "
 
 def varactor_deck(corner, band, preset, settings):
     """The varactor deck on band at the preset's operating point, with the oscillator decks' solver settings."""
-    levels = [preset["vreg"] if level > 0 else 0.0 for level in vco.bits(band)]
+    levels = [preset["vreg"] if level > 0 else 0.0 for level in top.bits(band)]
     body = "\n".join([
         "VDDH vddh 0 %g" % corner.vddh,
         "VSUP vsup 0 %.6g" % preset["vreg"],
@@ -330,7 +329,7 @@ SCAN_MAX_STEP = lockdet.T_VCO / 12
 
 def scan_deck(corner, swing, cycles=SCAN_CYCLES):
     """The phase scan with the carrier at swing (V pp differential), the tank's swing in the preset deck."""
-    if not 0 < swing < 2 * vco.VREG:
+    if not 0 < swing < 2 * top.VREG:
         raise sim.SimulationError("scan: tank swing %g V pp" % swing)
     stop = lockdet.REF_EDGE + cycles * lockdet.T_REF
     body = lockdet.body(corner, SCAN_PHASE, lockdet.ramp(SCAN_RATE), cycles + 1, swing=swing)
@@ -438,7 +437,7 @@ def zero_corners(sign, kick_rad=ZERO_KICK_RAD, step_rad=ZERO_STEP_RAD):
 
 def zero_deck(corner, swing, phase, name, sign):
     """One zero deck with the carrier at swing (V pp differential) and phase (rad), the banks' falling zero."""
-    if not 0 < swing < 2 * vco.VREG:
+    if not 0 < swing < 2 * top.VREG:
         raise sim.SimulationError("zero deck: tank swing %g V pp" % swing)
     if sign not in (1, -1):
         raise sim.SimulationError("zero deck: sign %r" % sign)
@@ -450,7 +449,7 @@ def zero_deck(corner, swing, phase, name, sign):
         if len(found) != 1:
             raise sim.SimulationError("zero deck: lockdet's body has %d caps on %s, expected 1" % (len(found), node))
         del lines[found[0]]
-    lines.append(ZERO_PUMP.format(vddh=corner.vddh, vdd=corner.vdd, vb=vco.VP_QUIESCENT))
+    lines.append(ZERO_PUMP.format(vddh=corner.vddh, vdd=corner.vdd, vb=top.VP_QUIESCENT))
     return lockdet.deck(corner, name, "\n".join(lines), stop, max_step=ZERO_MAX_STEP)
 
 
@@ -637,15 +636,15 @@ EDGE_SCHEDULE = Schedule(1.0, 0.75, 0.5)
 LOCK_SCHEDULE = Schedule(1.5, 1.2, 0.8)
 KICK_A = 6e-3
 STEP_NS = 0.1
-DELTA_VP = vco.DELTA_VP
-EDGE_BANDS = (0, vco.BANDS - 1)
+DELTA_VP = top.DELTA_VP
+EDGE_BANDS = (0, top.BANDS - 1)
 KICK_LINE = "IKICK tp tn "
 
 # The band tables hold the window's ends and a point END_SPAN inside each, so that their end segments give K_I at
 # vimon's worst-case thresholds. Each point is a deck of its own: a 0.1 V step of VI is some 5 % short 0.5 ns
 # after it, where two decks from their own operating points share the kick's drift.
 END_SPAN = 0.1
-TABLE_VI = (vco.WINDOW_LOW, vco.WINDOW_LOW + END_SPAN, vco.WINDOW_HIGH - END_SPAN, vco.WINDOW_HIGH)
+TABLE_VI = (top.WINDOW_LOW, top.WINDOW_LOW + END_SPAN, top.WINDOW_HIGH - END_SPAN, top.WINDOW_HIGH)
 
 
 def window_starts(count, schedule):
@@ -675,15 +674,15 @@ def replace_line(text, prefix, line):
     return "\n".join(lines)
 
 
-def short_deck(corner, band, points, settings, schedule, vreg=vco.VREG):
+def short_deck(corner, band, points, settings, schedule, vreg=top.VREG):
     """vco's oscillator deck on band through (vi, vp) points, the first from its operating point and each further one
     stepped in, on schedule; vreg feeds the vco and its VREG-level loads."""
-    text = vco.oscillator_deck(corner, band, points[:1], settings)
+    text = top.oscillator_deck(corner, band, points[:1], settings)
     stop = window_starts(len(points), schedule)[-1] + schedule.window
     text = replace_line(text, "VVI vi 0 ", "VVI vi 0 " + steps([vi for vi, _ in points], schedule))
     text = replace_line(text, "VVP vp 0 ", "VVP vp 0 " + steps([vp for _, vp in points], schedule))
     text = replace_line(text, KICK_LINE, "IKICK tp tn pulse(0 %g 0 10p 10p 50p 1)" % KICK_A)
-    text = replace_line(text, ".tran ", ".tran %gp %gn 0 %gp" % (vco.STEP_PS, stop + vco.RUN_ON_NS, vco.STEP_PS))
+    text = replace_line(text, ".tran ", ".tran %gp %gn 0 %gp" % (top.STEP_PS, stop + top.RUN_ON_NS, top.STEP_PS))
     text = replace_line(text, "VSUP_VCO vsup 0 ", "VSUP_VCO vsup 0 %g" % vreg)
     return replace_line(text, "VSUP_LOAD vsupl 0 ", "VSUP_LOAD vsupl 0 %g" % vreg)
 
@@ -697,8 +696,8 @@ def short_frequencies(folder, count, schedule):
         if times[-1] < window[1] * 0.999:
             raise sim.SimulationError("%s stopped at %.4g s" % (folder, times[-1]))
         try:
-            measure.steady_swing(times, tank, window[0], window[1], vco.LEAST_SWING_V, vco.MOST_FALL)
-            found.append(vco.crossing_frequency(times, tank, window[0], window[1]))
+            measure.steady_swing(times, tank, window[0], window[1], top.LEAST_SWING_V, top.MOST_FALL)
+            found.append(top.crossing_frequency(times, tank, window[0], window[1]))
         except sim.SimulationError as error:
             raise sim.SimulationError("%s, window at %.2f ns: %s" % (folder, start, error))
     return found
@@ -710,7 +709,7 @@ def run_short(corner, jobs, order, schedule):
             for name, band, points, vreg in jobs]
     workers = max(1, min(int(os.environ.get("TALLY_WORKERS", "1")), len(runs)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        list(pool.map(vco.run_oscillator, runs))
+        list(pool.map(top.run_oscillator, runs))
     return [short_frequencies(folder, len(points), schedule) for (folder, _, _), (_, _, points, _) in zip(runs, jobs)]
 
 
@@ -719,7 +718,7 @@ def band_tables(ends, lock_band, extra):
     every band), with the lock band's extra (vi, f) points merged in rising VI."""
     values = {}
     counts = set()
-    for band in range(vco.BANDS):
+    for band in range(top.BANDS):
         points = sorted((m["vi"], m["f_hz"]) for m in ends if m["band"] == band)
         counts.add(len(points))
         if len(points) < 2 or len(counts) != 1:
@@ -760,7 +759,7 @@ def bank_ends(edges):
             raise sim.SimulationError("bank: band %d at %g Hz not below band %d at %g Hz (VI %g V)"
                                       % (EDGE_BANDS[1], f_last, EDGE_BANDS[0], f_first, vi))
     ends = []
-    for band in range(vco.BANDS):
+    for band in range(top.BANDS):
         share = (band - EDGE_BANDS[0]) / (EDGE_BANDS[1] - EDGE_BANDS[0])
         for (vi, f_first), (_, f_last) in zip(first, last):
             inverse = f_first ** -2 + share * (f_last ** -2 - f_first ** -2)
@@ -784,9 +783,9 @@ def lock_crossing(points, target=6.4e9):
     if k_i <= 0:
         raise sim.SimulationError("K_I %g Hz/V: fllpump's UP would push the frequency away" % k_i)
     vi = a[0] + (target - a[1]) / k_i
-    if not vco.WINDOW_LOW <= vi <= vco.WINDOW_HIGH:
+    if not top.WINDOW_LOW <= vi <= top.WINDOW_HIGH:
         raise sim.SimulationError("lock band reaches %.4g GHz only at VI %.4f V, outside [%.2f, %.2f] V"
-                                  % (target / 1e9, vi, vco.WINDOW_LOW, vco.WINDOW_HIGH))
+                                  % (target / 1e9, vi, top.WINDOW_LOW, top.WINDOW_HIGH))
     return vi, k_i
 
 
@@ -822,18 +821,18 @@ def slope_at(points, vi):
 def oscillator_values(corner, band):
     """The plant's oscillator parameters but K_I, with band as the lock band, and the lock band's crossing of
     6.4 GHz as {vi, ki_hz_per_v, points}."""
-    order = vco.settings_order(corner)
+    order = top.settings_order(corner)
     spent = sim.cpu_seconds()
 
     # EDGE BANDS
-    jobs = [("edge_b%d_%d" % (edge, k), edge, [(vi, vco.VP_QUIESCENT)], vco.VREG)
+    jobs = [("edge_b%d_%d" % (edge, k), edge, [(vi, top.VP_QUIESCENT)], top.VREG)
             for edge in EDGE_BANDS for k, vi in enumerate(TABLE_VI)]
     edges = {}
     for (_, edge, points, _), found in zip(jobs, run_short(corner, jobs, order, EDGE_SCHEDULE)):
         edges.setdefault(edge, []).append((points[0][0], found[0]))
     ends = bank_ends(edges)
-    ranges = vco.band_ranges([m for m in ends if m["vi"] in (vco.WINDOW_LOW, vco.WINDOW_HIGH)])
-    for b in range(vco.BANDS):
+    ranges = top.band_ranges([m for m in ends if m["vi"] in (top.WINDOW_LOW, top.WINDOW_HIGH)])
+    for b in range(top.BANDS):
         print("band %d: %.4f to %.4f GHz%s" % (b, ranges[b][0] / 1e9, ranges[b][1] / 1e9,
                                               ", measured" if b in EDGE_BANDS else ""), file=sys.stderr)
     if not ranges[band][0] <= 6.4e9 <= ranges[band][1]:
@@ -841,24 +840,24 @@ def oscillator_values(corner, band):
 
     # LOCK BAND
     table = sorted((m["vi"], m["f_hz"]) for m in ends if m["band"] == band)
-    guess = vco.interpolate_crossing([vi for vi, _ in table], [f for _, f in table], 6.4e9)
+    guess = top.interpolate_crossing([vi for vi, _ in table], [f for _, f in table], 6.4e9)
     if guess is None:
         raise sim.SimulationError("band %d: its table %s does not cross 6.4 GHz" % (band, table))
-    low, high = max(vco.WINDOW_LOW, guess - vco.DELTA_VI), min(vco.WINDOW_HIGH, guess + vco.DELTA_VI)
+    low, high = max(top.WINDOW_LOW, guess - top.DELTA_VI), min(top.WINDOW_HIGH, guess + top.DELTA_VI)
     middle = (low + high) / 2
     below, above, raised = run_short(corner, [
-        ("lock_low_b%d" % band, band, [(low, vco.VP_QUIESCENT), (low, vco.VP_QUIESCENT + DELTA_VP)], vco.VREG),
-        ("lock_high_b%d" % band, band, [(high, vco.VP_QUIESCENT), (high, vco.VP_QUIESCENT - DELTA_VP)], vco.VREG),
-        ("lock_vreg_b%d" % band, band, [(middle, vco.VP_QUIESCENT)], vco.VREG + DELTA_VREG)], order, LOCK_SCHEDULE)
+        ("lock_low_b%d" % band, band, [(low, top.VP_QUIESCENT), (low, top.VP_QUIESCENT + DELTA_VP)], top.VREG),
+        ("lock_high_b%d" % band, band, [(high, top.VP_QUIESCENT), (high, top.VP_QUIESCENT - DELTA_VP)], top.VREG),
+        ("lock_vreg_b%d" % band, band, [(middle, top.VP_QUIESCENT)], top.VREG + DELTA_VREG)], order, LOCK_SCHEDULE)
     points = [(low, below[0]), (high, above[0])]
     vi, _ = lock_crossing(points)
 
     # The band's C-V steps bend f(VI), so the line through the table's inner points can miss the crossing by
     # 50 mV (ff): one more deck on the far side then brackets it.
     if not low <= vi <= high:
-        extra = min(vco.WINDOW_HIGH, vi + vco.DELTA_VI) if vi > high else max(vco.WINDOW_LOW, vi - vco.DELTA_VI)
-        points.append((extra, run_short(corner, [("lock_more_b%d" % band, band, [(extra, vco.VP_QUIESCENT)],
-                                                  vco.VREG)], order, LOCK_SCHEDULE)[0][0]))
+        extra = min(top.WINDOW_HIGH, vi + top.DELTA_VI) if vi > high else max(top.WINDOW_LOW, vi - top.DELTA_VI)
+        points.append((extra, run_short(corner, [("lock_more_b%d" % band, band, [(extra, top.VP_QUIESCENT)],
+                                                  top.VREG)], order, LOCK_SCHEDULE)[0][0]))
         print("band %d: 6.4 GHz outside %.4f to %.4f V, one more deck at %.4f V" % (band, low, high, extra),
               file=sys.stderr)
     vi, k_i = lock_crossing(points)
@@ -869,8 +868,8 @@ def oscillator_values(corner, band):
 
     values = band_tables(ends, band, points)
     values.update({
-        "osc_vp0": vco.VP_QUIESCENT,
-        "osc_vreg0": vco.VREG,
+        "osc_vp0": top.VP_QUIESCENT,
+        "osc_vreg0": top.VREG,
         "osc_k_p": lock_k_p((low, below[0], below[1]), (high, above[0], above[1])),
         "osc_k_vreg": (raised[0] - (below[0] + above[0]) / 2) / DELTA_VREG,
         "osc_vi_lock": vi,
@@ -956,7 +955,7 @@ def search_bands(params, target=6.4e9):
     """Bands whose table holds target between its ends, the window's: those the search, FLL and CENTRE can leave
     the loop on."""
     bands = []
-    for band in range(vco.BANDS):
+    for band in range(top.BANDS):
         points = band_points(params, band)
         if min(points[0][1], points[-1][1]) <= target <= max(points[0][1], points[-1][1]):
             bands.append(band)
@@ -1089,10 +1088,10 @@ def band_step(params):
         if name not in params:
             raise sim.SimulationError("parameter %s missing" % name)
     band, vi = int(params["osc_band_lock"]), float(params["osc_vi_lock"])
-    if not 0 <= band < vco.BANDS:
+    if not 0 <= band < top.BANDS:
         raise sim.SimulationError("lock band %d outside the grid" % band)
     f = lambda b: table_frequency(band_points(params, b), vi)
-    neighbours = [b for b in (band - 1, band + 1) if 0 <= b < vco.BANDS]
+    neighbours = [b for b in (band - 1, band + 1) if 0 <= b < top.BANDS]
     step = sum(abs(f(b) - f(band)) for b in neighbours) / len(neighbours)
     if not step > 0:
         raise sim.SimulationError("band step at the lock VI is %g Hz" % step)
@@ -1152,8 +1151,8 @@ def loop_fits(corner, band, preset, replica=True):
     R_P and C_P, the filter's capacitors, the samplers' A_s at the preset deck's swing, the sampler's memory at the
     banks' zero and the pump's settling over a hold; with replica, the lock detector's A_s and V_OS from the scan."""
     folder = corner.folder
-    order = vco.settings_order(corner)
-    varactors = varactor_values(vco.run_oscillator((os.path.join(folder, "fit_varactor"),
+    order = top.settings_order(corner)
+    varactors = varactor_values(top.run_oscillator((os.path.join(folder, "fit_varactor"),
                                                     varactor_deck(corner, band, preset, order[0]), order)))
     print("varactors at the preset: %.1f fF on VP, %.1f fF on VI" % (varactors["vp"] * 1e15, varactors["vi"] * 1e15),
           file=sys.stderr)
@@ -1204,17 +1203,17 @@ def loop_fits(corner, band, preset, replica=True):
 def bench():
     corner = sim.Corner()
     folder = corner.folder
-    band = loop.OVERRIDE_BAND
+    band = top.OVERRIDE_BAND
 
     # OSCILLATOR DECKS AND THE PRESET DECK
     values, lock = oscillator_values(corner, band)
     # The preset deck and the loop fits sit at the loop bench's band decks' crossing, as the loop bench places them;
     # the model's own lock decks give K_I there.
     spent = sim.cpu_seconds()
-    crossing = vco.vi_for_frequency(corner, band, loop.F_TARGET)
+    crossing = top.vi_for_frequency(corner, band, top.F_TARGET)
     print("band decks of the loop bench: 6.4 GHz at VI %.4f V on band %d, the lock decks' crossing %.4f V"
           % (crossing["vi"], band, lock["vi"]), file=sys.stderr)
-    preset = loop.regulated_preset(corner, crossing)
+    preset = top.regulated_preset(corner, crossing)
     values["osc_k_i"] = slope_at(lock["points"], preset["vi"])
     print("preset deck on bgr and ldo: %.3f MHz at VI %.4f V, VREG %.4f V, VP %.4f V, %.4f V pp; preset VI %.4f V, "
           "K_I there %.2f MHz/V (%.0f s CPU)" % (preset["f_hz"] / 1e6, crossing["vi"], preset["vreg"], preset["vp"],

@@ -60,7 +60,7 @@ import cmlbias
 import ldo
 import measure
 import sim
-import vco
+import top
 
 VREG = 2.5
 OUTPUTS = (0.5, 1.25, 2.0)
@@ -545,7 +545,7 @@ def kick(times, vp, vi, edge, k_p, k_i, before=TURNON_BEFORE_S, after=TURNON_AFT
 def tank_fit(start_hz, stepped_hz, raised_hz):
     """K_P, K_I (Hz/V) and the frequency at VP0 from the three first-window frequencies of tank_gains' decks: VP0 -
     0.1 V, VP0 + 0.1 V and VI + 0.1 V at VP0 - 0.1 V. Fails unless both gains are positive."""
-    k_p = (stepped_hz - start_hz) / (2 * vco.DELTA_VP)
+    k_p = (stepped_hz - start_hz) / (2 * top.DELTA_VP)
     k_i = (raised_hz - start_hz) / TURNON_DELTA_VI
     if not (k_p > 0 and k_i > 0):
         raise sim.SimulationError("turn-on gains: K_P %g and K_I %g Hz/V, both must be positive" % (k_p, k_i))
@@ -558,13 +558,13 @@ def tank_gains(corner, vi, tag):
 
     One deck starts at VP0 - 0.1 V and steps to VP0 + 0.1 V; the other starts at VI + 0.1 V and VP0 - 0.1 V, so K_I
     comes from two decks' first windows, each from its own operating point."""
-    low = vco.VP_QUIESCENT - vco.DELTA_VP
-    high = vco.VP_QUIESCENT + vco.DELTA_VP
-    start, stepped, raised = vco.measure_decks(corner, [(TURNON_BAND, [(vi, low), (vi, high)]),
+    low = top.VP_QUIESCENT - top.DELTA_VP
+    high = top.VP_QUIESCENT + top.DELTA_VP
+    start, stepped, raised = top.measure_decks(corner, [(TURNON_BAND, [(vi, low), (vi, high)]),
                                                         (TURNON_BAND, [(vi + TURNON_DELTA_VI, low)])], tag)
     k_p, k_i, centre = tank_fit(start["f_hz"], stepped["f_hz"], raised["f_hz"])
     print("turn-on gains: band %d, %.4f GHz at VI %.4f V, VP %.3f V; K_P %.2f MHz/V, K_I %.2f MHz/V"
-          % (TURNON_BAND, centre / 1e9, vi, vco.VP_QUIESCENT, k_p / 1e6, k_i / 1e6), file=sys.stderr)
+          % (TURNON_BAND, centre / 1e9, vi, top.VP_QUIESCENT, k_p / 1e6, k_i / 1e6), file=sys.stderr)
     return k_p, k_i, centre
 
 
@@ -572,10 +572,10 @@ def lock_step(vi, centre, k_i):
     """VI one step of K_I from vi towards TURNON_TARGET_HZ, to the mV; fails outside vimon's window less the K_I
     deck's step."""
     target = vi + (TURNON_TARGET_HZ - centre) / k_i
-    if not vco.WINDOW_LOW <= target <= vco.WINDOW_HIGH - TURNON_DELTA_VI:
+    if not top.WINDOW_LOW <= target <= top.WINDOW_HIGH - TURNON_DELTA_VI:
         raise sim.SimulationError("turn-on: band %d needs VI %.4f V for %.4g GHz, outside %.2f to %.2f V"
-                                  % (TURNON_BAND, target, TURNON_TARGET_HZ / 1e9, vco.WINDOW_LOW,
-                                     vco.WINDOW_HIGH - TURNON_DELTA_VI))
+                                  % (TURNON_BAND, target, TURNON_TARGET_HZ / 1e9, top.WINDOW_LOW,
+                                     top.WINDOW_HIGH - TURNON_DELTA_VI))
     return round(target, 3)
 
 

@@ -20,9 +20,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import cosim  # noqa: E402
 import lockdet  # noqa: E402
-import loop  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
+import top  # noqa: E402
 
 T_REF = lockdet.T_REF
 LOGIC_CYCLE = lockdet.LOGIC_CYCLE
@@ -151,7 +151,7 @@ def cases():
     warm = {"RST_N": [(0.0, True)], "PG": [(0.0, True)]}
     warm.update(register_drives(status))
     bias = {"RST_N": [(0.0, True), (RESET_FALL, False), (RESET_RISE, True)], "PG": [(0.0, True)]}
-    bias.update(register_drives(status, [(WRITE_FROM, WRITE_TO, package_value("ADDR_CTRL"), loop.CTRL_ENABLE)]))
+    bias.update(register_drives(status, [(WRITE_FROM, WRITE_TO, package_value("ADDR_CTRL"), top.CTRL_ENABLE)]))
     edges = {high: cycles for _, cycles, high in lockdet.LOSS_DECKS}
     release = RELEASE_EDGES + 1
     bias_end = package_value("BIAS_CYCLES") + RELEASE_EDGES
@@ -177,8 +177,8 @@ def body(corner, case):
     lines += lockdet.disturbance(vdd)
     lines.append("RS tone%d ref 50" % len(lockdet.REF_TONES))
     if case["warm"]:
-        lines.append(cosim.logic_subckt(sim.ROOT, loop.warm_ctrl(loop.OVERRIDE_BAND, loop.TRIM),
-                                        loop.warm_high(loop.OVERRIDE_BAND, loop.TRIM)))
+        lines.append(cosim.logic_subckt(sim.ROOT, top.warm_ctrl(top.OVERRIDE_BAND, top.TRIM),
+                                        top.warm_high(top.OVERRIDE_BAND, top.TRIM)))
     else:
         lines.append(cosim.logic_subckt(sim.ROOT))
     lines.append(cosim.wrap("Xlogic " + " ".join(logic_nodes()) + " tally_logic"))

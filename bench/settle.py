@@ -17,11 +17,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import record  # noqa: E402
 import sim  # noqa: E402
-import vco  # noqa: E402
+import top  # noqa: E402
 
-VREG = vco.VREG
+VREG = top.VREG
 EDGE_PS = 50
-STEP_PS = vco.STEP_PS
+STEP_PS = top.STEP_PS
 
 # STEP DECKS
 # 4 to 2 and 4 to 6 are the search's first steps, and 3 to 4 switches all three bits at once.
@@ -42,7 +42,7 @@ VI_SHARE_V = 1e-3
 # Sparse comes first, since with KLU the operating point reported a singular matrix at the lpf's bypass inverters
 # (typ). The PRE decks carry rshunt too, since without it the operating point at ss reported one at the vco's
 # varactor gates.
-SOLVER_ORDER = ("sparse gmin=1e-10",) + tuple(s for s in vco.SOLVER_SETTINGS if s != "sparse gmin=1e-10")
+SOLVER_ORDER = ("sparse gmin=1e-10",) + tuple(s for s in top.SOLVER_SETTINGS if s != "sparse gmin=1e-10")
 
 # PRE DECKS
 PRE_AT_NS = 10.0
@@ -67,7 +67,7 @@ PRE_STARTS = (
 MOST_WORKERS = 3
 
 DOC = os.path.join(sim.ROOT, "doc", "search-settling.md")
-RECORD_FILES = ["bench/settle.py", "bench/vco.py", "analog"]
+RECORD_FILES = ["bench/settle.py", "bench/top.py", "analog"]
 
 
 # DECK PARTS
@@ -99,8 +99,8 @@ def control_bit(corner, name, output, before, after=None, step_ns=None):
 
 def code_bits(code):
     """B2, B1, B0 of a bank code."""
-    if not 0 <= code < vco.BANDS:
-        raise sim.SimulationError("bank code %r outside 0..%d" % (code, vco.BANDS - 1))
+    if not 0 <= code < top.BANDS:
+        raise sim.SimulationError("bank code %r outside 0..%d" % (code, top.BANDS - 1))
     return [(code >> k) & 1 for k in (2, 1, 0)]
 
 
@@ -120,7 +120,7 @@ def step_deck(corner, start, end, settings):
         supplies(corner),
         "IBT vddh ibt 50u",
         "XVCO vreg 0 tp tn vp vi b2_h b1_h b0_h enh ibt vco",
-        vco.tank_loads(corner),
+        top.tank_loads(corner),
         "IBH2 vddh ibh2 45u",
         "XDIVH2 vregl 0 h1p h1n h2p h2n enh ibh2 div2h",
         "C_WH2P h2p 0 3f",
@@ -134,7 +134,7 @@ def step_deck(corner, start, end, settings):
         "XLPF vreg 0 ipump iint vp vi vc byp_h pre_h lpf",
         "C_WVP vp 0 4f",
         "C_WVI vi 0 4f",
-        "IKICK tp tn pulse(0 %gm 0 10p 10p 50p 1)" % vco.KICK_MA,
+        "IKICK tp tn pulse(0 %gm 0 10p 10p 50p 1)" % top.KICK_MA,
         ".options method=trap rshunt=1e12 abstol=1e-10 vntol=1e-5",
         ".options " + settings,
         ".tran %gp %gn 0 %gp" % (STEP_PS, STOP_NS, STEP_PS),
@@ -341,7 +341,7 @@ def read_step(folder, start, end):
     stop = STOP_NS * 1e-9
     if times[-1] < stop * 0.999:
         raise sim.SimulationError("%s stopped at %.4g s" % (folder, times[-1]))
-    track = frequency_track(times, tank, vco.KICK_SETTLE_NS * 1e-9, stop)
+    track = frequency_track(times, tank, top.KICK_SETTLE_NS * 1e-9, stop)
     before = [(t, f) for t, f in track if step - BEFORE_NS * 1e-9 <= t <= step - 0.5e-9]
     where = "%s, before the step" % folder
     try:
@@ -406,8 +406,8 @@ def run_all(corner):
                  pre_deck(corner, vc, vi, ramp, SOLVER_ORDER[0], held), SOLVER_ORDER)
                 for k, (_, vc, vi, ramp, held) in enumerate(PRE_STARTS)]
     with ThreadPoolExecutor(max_workers=workers(len(jobs))) as pool:
-        step_runs = [pool.submit(vco.run_oscillator, job) for job in jobs]
-        pre_runs = [pool.submit(vco.run_oscillator, job) for job in pre_jobs]
+        step_runs = [pool.submit(top.run_oscillator, job) for job in jobs]
+        pre_runs = [pool.submit(top.run_oscillator, job) for job in pre_jobs]
         for run in step_runs + pre_runs:
             run.result()
     steps = [read_step(folder, start, end) for (folder, _, _), (start, end) in zip(jobs, STEPS)]

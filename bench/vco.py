@@ -17,7 +17,7 @@ them on its caps), and the bank bits are VREG-level DC levels.
 The oscillator decks carry the loop deck's options (3 ps steps, rshunt = 1e12 ohm, abstol 1e-10, vntol 1e-5), so
 that the VI found here gives the same frequency in the loop: the trapezoidal step itself pulls a simulated tank by
 (omega h)^2/12. Without rshunt the first operating-point attempt reports a singular matrix at the vco's bias taps.
-They add a solver and gmin for the operating point alone (see OPERATING POINT below).
+They add a solver and gmin for the operating point alone (see OPERATING POINT in bench/top.py).
 
 Decks: each is one transient on one band. A 5 mA, 50 ps current kick across the tank starts it at about half its
 swing, and the first 1 ns window opens 2 ns later; a bottom end of a band then reads some 0.13 MHz under its settled
@@ -40,12 +40,12 @@ pp or its last third is more than 2 % below its first (a dead or dying tank).
   kp      at the refined crossing, one deck at VP = 1.15 V that steps to 1.25 V, where the figures are taken, and
           one at VP = 1.35 V: K_P from the two decks' starting points
 One AC run of vcobuf gives its reverse isolation.
-The pair decks run the band decks' circuit on bgr and ldo, as the loop bench's preset deck does (its
-regulated_deck), so that the tail carries bgr's PTAT current:
+The pair decks run the band decks' circuit on bgr and ldo, as the loop bench's preset deck does
+(top.regulated_deck), so that the tail carries bgr's PTAT current:
   pair    one window after the kick at the 6.4 GHz crossing of that band (the loop's preset deck), and one on the
           band end of largest swing in the band decks, where Vbc peaks; Vbc of each device from its terminals
   start   at the crossing from the loop bench's start: no kick, TP - TN held through the operating point at
-          loop.tank_start() of the first pair deck's swing, about the tank's common mode at that operating point,
+          top.tank_start() of the first pair deck's swing, about the tank's common mode at that operating point,
           for 3 ns
   small   on the band end of least swing, where the pair's gain has the least to spare, from the same initial
           condition sized for a 2 mV pp ring, for 4 ns
@@ -81,11 +81,11 @@ Figures:
                           linear (the small-signal start-up margin); the bench fails if it is not positive
   small_settle_ns, small_last_vpp_diff   ns, V   the small deck's time to within 5 % and its last ns's swing
 
-Imported by the loop bench: vi_for_frequency(corner, band, target_hz=6.4e9) measures one band at the current
-corner with these loads (the sweep on four points, then ki and kp). The helper-loop bench imports
-measure_runs(corner, points, tag), which measures (band, VI, VP) points, each from its own operating point unless
-stepped. tank_loads(corner) gives the SPICE lines of the tank's loads and their sources, on nodes tp and tn and the
-enable node enh.
+The oscillator decks and their runs are written in bench/top.py, which the loop, model, lockdet, pump, fllacq and
+settle benches use too: vi_for_frequency(corner, band, target_hz=6.4e9) measures one band at the current corner with
+these loads (the sweep on four points, then ki and kp), measure_runs(corner, points, tag) measures (band, VI, VP)
+points, each from its own operating point unless stepped, and tank_loads(corner) gives the SPICE lines of the tank's
+loads and their sources, on nodes tp and tn and the enable node enh.
 """
 
 import math
@@ -96,45 +96,12 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import sim  # noqa: E402
+import top  # noqa: E402
 
-VREG = 2.5
-VP_QUIESCENT = 1.25
-# Filter compliance, over which the helper-loop bench fits its band
-VI_LOW = 0.5
-VI_HIGH = 2.0
-VIMON_LO = VREG - 1.9
-VIMON_HI = VREG - 0.6
-VIMON_TOLERANCE = 0.03
-WINDOW_LOW = VIMON_LO + VIMON_TOLERANCE
-WINDOW_HIGH = VIMON_HI - VIMON_TOLERANCE
-BANDS = 8
-SWEEP_POINTS = 4
-DELTA_VI = 0.05
-DELTA_VP = 0.1
-STEP_PS = 3.0
 COIL_OHM_A_SIDE = 161.0
 
 # SCHEDULE
-KICK_MA = 5.0
-KICK_SETTLE_NS = 2.0
 BAND_SETTLE_NS = 2.0
-WINDOW_NS = 1.0
-STEP_SETTLE_NS = 1.0
-DWELL_NS = STEP_SETTLE_NS + WINDOW_NS
-EDGE_NS = 0.1
-RUN_ON_NS = 0.01
-
-# OPERATING POINT
-# On KLU with gmin at 1e-10 S the operating point of these decks reports a singular matrix at typ and ss, and with
-# refbuf in the deck it failed on the Sparse solver at typ. A short deck at each corner picks the first of these
-# settings whose operating point is clean; a deck that still fails is run again with the next. gmin at 1e-10 S
-# (ngspice's default is 1e-12) cuts gmin stepping from some 1800 iterations to 560 and moved band 3 by 0.1 kHz at typ.
-SOLVER_SETTINGS = ("klu gmin=1e-10", "sparse gmin=1e-10", "klu", "sparse")
-OP_TROUBLE = ("operating point could not be simulated", "singular matrix")
-
-# DEAD TANK
-LEAST_SWING_V = 0.4
-MOST_FALL = 0.02
 
 # PAIR AND START-UP
 START_NS = 3.0
@@ -147,324 +114,6 @@ SMALL_SIGNAL_VPP = 0.02
 LEAST_GROWTH_POINTS = 20
 
 
-def window_starts(count, settle=KICK_SETTLE_NS):
-    """Start of each point's measurement window (ns), the first settle after the kick; a point's step comes at the
-    end of the window before."""
-    return [settle + k * DWELL_NS for k in range(count)]
-
-
-def stop_ns(count, settle=KICK_SETTLE_NS):
-    return window_starts(count, settle)[-1] + WINDOW_NS
-
-
-def staircase(levels, settle=KICK_SETTLE_NS):
-    """PWL text holding each level over its window, stepping with EDGE_NS edges at the end of the window before."""
-    starts = window_starts(len(levels), settle)
-    points = ["0 %.6g" % levels[0]]
-    for k in range(1, len(levels)):
-        step = starts[k - 1] + WINDOW_NS
-        points.append("%.6gn %.6g" % (step, levels[k - 1]))
-        points.append("%.6gn %.6g" % (step + EDGE_NS, levels[k]))
-    return "PWL(%s)" % " ".join(points)
-
-
-def tank_loads(corner):
-    """SPICE lines: the top's stages on the tank nodes tp and tn, with what the tank sees through them, and their
-    sources. The enable node enh (EN_H) is the caller's."""
-    return "\n".join([
-        "VSUP_LOAD vsupl 0 {vreg}".format(vreg=VREG),
-        "RSUP_LOAD vsupl vregl 0.5",
-        "VDD vdd 0 {vdd}".format(vdd=corner.vdd),
-
-        # vcobuf and the samplers
-        "XBUF vregl 0 tp tn sp sn vcobuf",
-        "C_WSP sp 0 8f",
-        "C_WSN sn 0 8f",
-        "XSSPD vdd 0 sp sn cks0 cks1 vap van vbp vbn sspd",
-        "CGAP vap 0 5f",
-        "CGAN van 0 5f",
-        "CGBP vbp 0 5f",
-        "CGBN vbn 0 5f",
-        "C_WVAP vap 0 2f",
-        "C_WVAN van 0 2f",
-        "C_WVBP vbp 0 2f",
-        "C_WVBN vbn 0 2f",
-
-        # lockdet's sampling banks
-        # lockdet's front end is a copy of sspd's banks, its comparator gates about 5 fF on each held node, and
-        # that is all of lockdet that SP/SN reach. An sspd in its place costs a fifth of lockdet's devices.
-        "XLOCK vdd 0 sp sn cks0 cks1 hap han hbp hbn sspd",
-        "CHAP hap 0 5f",
-        "CHAN han 0 5f",
-        "CHBP hbp 0 5f",
-        "CHBN hbn 0 5f",
-
-        # sampling clocks, bank A tracking
-        # In every window one bank tracks and the other holds, so held levels stand in for refbuf and its REF.
-        "VCKS0 cks0 0 {vdd}".format(vdd=corner.vdd),
-        "VCKS1 cks1 0 0",
-
-        # quadrature divider and spines
-        "IBD vddh ibd 50u",
-        "XDIV vregl 0 tp tn ip in qp qn tapp tapn ibd div2q",
-        "C_WIP ip 0 6f",
-        "C_WIN in 0 6f",
-        "C_WQP qp 0 6f",
-        "C_WQN qn 0 6f",
-        "IBSI vddh ibsi 50u",
-        "IBSQ vddh ibsq 50u",
-        "XSPINEI vregl 0 ip in ckip ckin ibsi spinebuf",
-        "XSPINEQ vregl 0 qp qn ckqp ckqn ibsq spinebuf",
-        "CSPIP ckip 0 150f",
-        "CSPIN ckin 0 150f",
-        "CSPQP ckqp 0 150f",
-        "CSPQN ckqn 0 150f",
-
-        # helper divider, off
-        # The second div2h sits behind the first, which is off too, so its outputs carry only their wire.
-        "C_WTAP tapp 0 5f",
-        "C_WTAN tapn 0 5f",
-        "IBH1 vddh ibh1 45u",
-        "XDIVH1 vregl 0 tapp tapn h1p h1n enh ibh1 div2h",
-        "C_WH1P h1p 0 3f",
-        "C_WH1N h1n 0 3f",
-    ])
-
-
-def bits(band):
-    """VREG-level levels of B2_H, B1_H, B0_H for a band code."""
-    return [VREG if (band >> k) & 1 else 0.0 for k in (2, 1, 0)]
-
-
-def oscillator_deck(corner, band, points, settings, probe=False, settle=KICK_SETTLE_NS):
-    """One transient on band: the (vi, vp) points in turn, each over its window; with probe, only its first steps."""
-    b2, b1, b0 = bits(band)
-    stop = stop_ns(len(points), settle)
-    body = "\n".join([
-        "VDDH vddh 0 {vddh}".format(vddh=corner.vddh),
-        "VSUP_VCO vsup 0 {vreg}".format(vreg=VREG),
-        "RSUP_VCO vsup vreg 0.5",
-        "IBT vddh ibt 50u",
-        "VVI vi 0 " + staircase([vi for vi, _ in points], settle),
-        "VVP vp 0 " + staircase([vp for _, vp in points], settle),
-        "VB2 b2 0 {b}".format(b=b2),
-        "VB1 b1 0 {b}".format(b=b1),
-        "VB0 b0 0 {b}".format(b=b0),
-        "VENH enh 0 0",
-        "XVCO vreg 0 tp tn vp vi b2 b1 b0 enh ibt vco",
-        tank_loads(corner),
-        "IKICK tp tn pulse(0 {kick}m 0 10p 10p 50p 1)".format(kick=KICK_MA),
-        ".options method=trap rshunt=1e12 abstol=1e-10 vntol=1e-5",
-        ".options " + settings,
-        ".tran {s}p {t}n 0 {s}p".format(s=STEP_PS, t=(10 * STEP_PS / 1e3 if probe else stop + RUN_ON_NS)),
-    ])
-    if probe:
-        return sim.deck_text(corner, "vco band %d, operating point" % band, body, control="run")
-    control = "\n".join([
-        "run",
-        "let vd = v(tp) - v(tn)",
-        "let vs = v(sp) - v(sn)",
-        "let ivco = -i(VSUP_VCO)",
-        "wrdata tank.txt vd vs v(sp) ivco",
-    ])
-    title = "vco band %d, %d points from VI %.3f V, VP %.3f V" % (band, len(points), points[0][0], points[0][1])
-    return sim.deck_text(corner, title, body, control=control)
-
-
-def crossing_frequency(times, values, start, stop=float("inf")):
-    """Frequency from the rising zero crossings between start and stop; fails with fewer than four.
-
-    div2q loads the tank differently on alternate cycles, so the count of periods is made even."""
-    found = [t for t in measure.rising_zeros(times, values) if start <= t <= stop]
-    if len(found) < 4:
-        raise sim.SimulationError("%d rising zero crossings after %.3g s: not oscillating" % (len(found), start))
-    if len(found) % 2 == 0:
-        found = found[:-1]
-    return (len(found) - 1) / (found[-1] - found[0])
-
-
-def window_values(times, values, start, stop):
-    return [v for t, v in zip(times, values) if start <= t <= stop]
-
-
-def read_deck(folder, corner, band, points, settle=KICK_SETTLE_NS):
-    """Measure each window of one staircase deck; a list of dicts with f_hz, vpp, itail_ma, out_dc, out_vpp."""
-    times, tank, out, sp, ivco = sim.read_columns(os.path.join(folder, "tank.txt"), 4)
-    windows = [(start * 1e-9, (start + WINDOW_NS) * 1e-9) for start in window_starts(len(points), settle)]
-    if times[-1] < windows[-1][1] * 0.999:
-        raise sim.SimulationError("%s stopped at %.4g s" % (folder, times[-1]))
-    measured = []
-    for (start, stop), (vi, vp) in zip(windows, points):
-        where = "%s, window at %.2f ns" % (folder, start * 1e9)
-        try:
-            vpp = measure.steady_swing(times, tank, start, stop, LEAST_SWING_V, MOST_FALL)
-        except sim.SimulationError as error:
-            raise sim.SimulationError("%s: %s" % (where, error))
-        outs = window_values(times, out, start, stop)
-        measured.append({
-            "band": band, "vi": vi, "vp": vp,
-            "f_hz": crossing_frequency(times, tank, start, stop),
-            "vpp": vpp,
-            "itail_ma": measure.average(times, ivco, start, stop) * 1e3,
-            "out_dc": measure.average(times, sp, start, stop),
-            "out_vpp": max(outs) - min(outs),
-        })
-    return measured
-
-
-def op_trouble(folder):
-    with open(os.path.join(folder, "ngspice.log"), errors="replace") as handle:
-        log = handle.read().lower()
-    return [text for text in OP_TROUBLE if text in log]
-
-
-SETTINGS_ORDER = {}
-
-
-def settings_order(corner):
-    """SOLVER_SETTINGS with the first whose operating point is clean on band 3 at this corner put first."""
-    if corner.name not in SETTINGS_ORDER:
-        chosen = None
-        for number, settings in enumerate(SOLVER_SETTINGS):
-            folder = os.path.join(corner.folder, "op_%d" % number)
-            try:
-                sim.run_deck(folder, oscillator_deck(corner, 3, [(1.25, VP_QUIESCENT)], settings, probe=True))
-            except sim.SimulationError as error:
-                print("operating point with '%s' at %s: %s" % (settings, corner.name, str(error).splitlines()[0]),
-                      file=sys.stderr)
-                continue
-            chosen = settings
-            break
-        if chosen is None:
-            raise sim.SimulationError("no solver settings give a clean operating point at %s" % corner.name)
-        SETTINGS_ORDER[corner.name] = (chosen,) + tuple(s for s in SOLVER_SETTINGS if s != chosen)
-    return SETTINGS_ORDER[corner.name]
-
-
-def run_oscillator(job):
-    """Run one oscillator deck; while its operating point fails, run it again with the next solver settings."""
-    folder, text, order = job
-    for number, settings in enumerate(order):
-        try:
-            return sim.run_deck(folder, text.replace(".options " + order[0], ".options " + settings))
-        except sim.SimulationError as error:
-            trouble = op_trouble(folder)
-            if not trouble or number + 1 == len(order):
-                raise
-            print("%s: %s with '%s', run again with '%s'" % (folder, trouble[0], settings, order[number + 1]),
-                  file=sys.stderr)
-
-
-def measure_decks(corner, decks, tag, settle=KICK_SETTLE_NS):
-    """Run decks, each (band, [(vi, vp), ...]) as one staircase; return a list of dicts with band, vi, vp, f_hz,
-    vpp, itail_ma, out_dc, out_vpp, deck by deck and point by point."""
-    order = settings_order(corner)
-    jobs = []
-    for number, (band, steps) in enumerate(decks):
-        folder = os.path.join(corner.folder, "%s_%02d_b%d" % (tag, number, band))
-        jobs.append((folder, oscillator_deck(corner, band, steps, order[0], settle=settle), order))
-    workers = max(1, min(int(os.environ.get("TALLY_WORKERS", "1")), len(jobs)))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        list(pool.map(run_oscillator, jobs))
-    measured = []
-    for (folder, _, _), (band, steps) in zip(jobs, decks):
-        measured += read_deck(folder, corner, band, steps, settle)
-    return measured
-
-
-def measure_runs(corner, points, tag, stepped=False, settle=KICK_SETTLE_NS):
-    """Run (band, vi, vp) points; the same list as measure_decks, in the order of points.
-
-    Each point starts its own deck from its operating point. With stepped, neighbouring points on one band share one
-    staircase deck instead: cheaper, but a point measured 1 ns after a VI step misses some 5 % of the step's
-    frequency change, which the varactor gates' 20 kohm bias networks bring in over some 10 ns."""
-    decks = []
-    for band, vi, vp in points:
-        if stepped and decks and decks[-1][0] == band:
-            decks[-1][1].append((vi, vp))
-        else:
-            decks.append((band, [(vi, vp)]))
-    return measure_decks(corner, decks, tag, settle)
-
-
-def interpolate_crossing(xs, ys, target):
-    """x where the piecewise-linear y(x) first meets target; None outside the range."""
-    for k in range(1, len(xs)):
-        y0, y1 = ys[k - 1], ys[k]
-        if (y0 - target) * (y1 - target) <= 0.0 and y1 != y0:
-            return xs[k - 1] + (xs[k] - xs[k - 1]) * (target - y0) / (y1 - y0)
-    return None
-
-
-def nearest_crossing(xs, ys, target):
-    """x where the piecewise-linear y(x) meets target, the end segment nearer the target extended if it lies outside."""
-    inside = interpolate_crossing(xs, ys, target)
-    if inside is not None:
-        return inside
-    lower_end = abs(target - ys[0]) < abs(target - ys[-1])
-    x0, x1, y0, y1 = (xs[0], xs[1], ys[0], ys[1]) if lower_end else (xs[-2], xs[-1], ys[-2], ys[-1])
-    if y1 == y0:
-        raise sim.SimulationError("flat segment between x = %g and %g: no crossing of %g" % (x0, x1, target))
-    return x0 + (x1 - x0) * (target - y0) / (y1 - y0)
-
-
-def vi_for_frequency(corner, band, target_hz=6.4e9):
-    """On one band at this corner (VP = 1.25 V, the bench's loads): the VI that gives target_hz, with K_I and K_P
-    there and the tank's differential peak-to-peak amplitude.
-
-    A staircase deck steps VI over the window (0.63 to 1.87 V, four points) and the crossing is interpolated. Two
-    decks at that VI +-0.05 V give K_I and the crossing again; at the refined VI, a deck at VP = 1.15 V stepped to
-    1.25 V and one at 1.35 V give K_P and the figures there (see the ki and kp decks above).
-    Fails if the band does not reach target_hz in the window.
-    Returns a dict: vi (V), ki_hz_per_v, kp_hz_per_v (Hz/V), amplitude_v (V pp differential), f_hz, itail_ma,
-    out_dc_v and out_vpp_diff (vcobuf output), measured at vi 1 ns after a 0.1 V step of VP."""
-    return gains_at(corner, band, target_hz, "k")
-
-
-def sweep_grid():
-    return [WINDOW_LOW + (WINDOW_HIGH - WINDOW_LOW) * k / (SWEEP_POINTS - 1) for k in range(SWEEP_POINTS)]
-
-
-def gains_at(corner, band, target_hz, tag, ends=None):
-    """The work of vi_for_frequency; ends, the band's two runs at the window's ends, spare the sweep those points."""
-    grid = sweep_grid()
-    inner = grid if ends is None else grid[1:-1]
-    coarse = measure_runs(corner, [(band, vi, VP_QUIESCENT) for vi in inner], tag + "sweep", stepped=True)
-    if ends is not None:
-        low_end, high_end = sorted(ends, key=lambda m: m["vi"])
-        coarse = [low_end] + coarse + [high_end]
-    for m in coarse:
-        print("band %d sweep: VI %.4f V, %.4f GHz" % (band, m["vi"], m["f_hz"] / 1e9), file=sys.stderr)
-    guess = interpolate_crossing(grid, [m["f_hz"] for m in coarse], target_hz)
-    if guess is None:
-        raise sim.SimulationError("band %d does not reach %.4g GHz for VI in [%.2f, %.2f] V at %s"
-                                  % (band, target_hz / 1e9, WINDOW_LOW, WINDOW_HIGH, corner.name))
-
-    low, high = max(WINDOW_LOW, guess - DELTA_VI), min(WINDOW_HIGH, guess + DELTA_VI)
-    below, above = measure_runs(corner, [(band, low, VP_QUIESCENT), (band, high, VP_QUIESCENT)], tag + "ki")
-    ki = (above["f_hz"] - below["f_hz"]) / (high - low)
-    vi = nearest_crossing([low, high], [below["f_hz"], above["f_hz"]], target_hz)
-    if not WINDOW_LOW <= vi <= WINDOW_HIGH:
-        raise sim.SimulationError("band %d reaches %.4g GHz only at VI %.4f V, outside [%.2f, %.2f] V at %s"
-                                  % (band, target_hz / 1e9, vi, WINDOW_LOW, WINDOW_HIGH, corner.name))
-
-    vp_low, centre, vp_high = measure_decks(corner, [(band, [(vi, VP_QUIESCENT - DELTA_VP), (vi, VP_QUIESCENT)]),
-                                                     (band, [(vi, VP_QUIESCENT + DELTA_VP)])], tag + "kp")
-    kp = (vp_high["f_hz"] - vp_low["f_hz"]) / (2 * DELTA_VP)
-    print("band %d: %.3f MHz at VI %.4f V and %.3f MHz at %.4f V; %.3f MHz at the crossing, VI %.4f V"
-          % (band, below["f_hz"] / 1e6, low, above["f_hz"] / 1e6, high, centre["f_hz"] / 1e6, vi), file=sys.stderr)
-    return {
-        "vi": vi,
-        "ki_hz_per_v": ki,
-        "kp_hz_per_v": kp,
-        "amplitude_v": centre["vpp"],
-        "f_hz": centre["f_hz"],
-        "itail_ma": centre["itail_ma"],
-        "out_dc_v": centre["out_dc"],
-        "out_vpp_diff": centre["out_vpp"],
-    }
-
-
 # PAIR AND START-UP
 # These decks run the band decks' circuit on bgr and ldo, as the loop bench's preset deck does, because the swing
 # and with it the pair's Vbc follow bgr's PTAT tail current (62 uA from IB0 at ss), which the 50 uA source leaves out.
@@ -474,7 +123,7 @@ def pair_vbc(times, first, second, start, stop):
         raise sim.SimulationError("pair_vbc: %d times for %d and %d values" % (len(times), len(first), len(second)))
     worst = []
     for values in (first, second):
-        inside = window_values(times, values, start, stop)
+        inside = top.window_values(times, values, start, stop)
         if len(inside) < 6:
             raise sim.SimulationError("pair_vbc: %d points between %.4g and %.4g s" % (len(inside), start, stop))
         if not all(math.isfinite(v) for v in inside):
@@ -491,7 +140,7 @@ def cycle_swings(times, values):
         raise sim.SimulationError("%d rising zero crossings: no cycles to measure" % len(zeros))
     cycles = []
     for start, stop in zip(zeros[:-1], zeros[1:]):
-        inside = window_values(times, values, start, stop)
+        inside = top.window_values(times, values, start, stop)
         if len(inside) < 2:
             raise sim.SimulationError("cycle from %.4g s holds %d points" % (start, len(inside)))
         cycles.append((start, stop, max(inside) - min(inside)))
@@ -546,8 +195,7 @@ def pair_deck(corner, band, vi, settings, tank=None, stop_ns=None):
     """The loop bench's preset deck (band deck on bgr and ldo) at one point, writing the pair's Vbc. With tank as
     (common mode, difference), the kick gives way to the loop bench's initial condition across the tank, and the
     run lasts stop_ns."""
-    import loop
-    text = loop.regulated_deck(corner, band, vi, settings)
+    text = top.regulated_deck(corner, band, vi, settings)
     probe = "wrdata pair.txt v(tp) v(tn) v(xvco.basep)-v(tp) v(xvco.basen)-v(tn)"
     if "wrdata tank.txt" not in text:
         raise sim.SimulationError("preset deck: no tank.txt record")
@@ -576,7 +224,7 @@ def read_pair(folder):
 def run_oscillators(jobs):
     workers = max(1, min(int(os.environ.get("TALLY_WORKERS", "1")), len(jobs)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        list(pool.map(run_oscillator, jobs))
+        list(pool.map(top.run_oscillator, jobs))
 
 
 def start_figures(folder, stop_ns):
@@ -585,8 +233,9 @@ def start_figures(folder, stop_ns):
     times, tank, _, _, _ = read_pair(folder)
     if times[-1] < stop_ns * 1e-9 * 0.999:
         raise sim.SimulationError("%s stopped at %.4g s" % (folder, times[-1]))
-    first = window_values(times, tank, 0.0, 1e-9)
-    last = measure.steady_swing(times, tank, (stop_ns - 1.0) * 1e-9, stop_ns * 1e-9, LEAST_SWING_V, MOST_FALL)
+    first = top.window_values(times, tank, 0.0, 1e-9)
+    last = measure.steady_swing(times, tank, (stop_ns - 1.0) * 1e-9, stop_ns * 1e-9, top.LEAST_SWING_V,
+                                top.MOST_FALL)
     cycles = cycle_swings(times, tank)
     return {"first": max(first) - min(first), "last": last, "cycles": cycles,
             "settle": settle_time(cycles, last, SETTLED_SHARE)}
@@ -596,19 +245,18 @@ def pair_and_start(corner, band, vi, ends):
     """On bgr and ldo: the pair's Vbc and the tank's swing at the lock point (band, vi) and on the band end of
     largest swing; the tank started at the lock point as the loop bench starts it; and the band end of least swing,
     where the pair's gain has the least to spare, started from a small disturbance."""
-    import loop
     # Sparse first, as the loop bench orders the solvers for its preset deck.
-    order = tuple(sorted(settings_order(corner), key=lambda chosen: not chosen.startswith("sparse")))
+    order = tuple(sorted(top.settings_order(corner), key=lambda chosen: not chosen.startswith("sparse")))
     largest = max(ends, key=lambda m: m["vpp"])
     least = min(ends, key=lambda m: m["vpp"])
-    start, stop = window_starts(1)[0] * 1e-9, (window_starts(1)[0] + WINDOW_NS) * 1e-9
+    start, stop = top.window_starts(1)[0] * 1e-9, (top.window_starts(1)[0] + top.WINDOW_NS) * 1e-9
 
     points = {"lock": (band, vi), "largest": (largest["band"], largest["vi"])}
     folders = {name: os.path.join(corner.folder, "pair_" + name) for name in points}
     run_oscillators([(folders[name], pair_deck(corner, b, v, order[0]), order) for name, (b, v) in points.items()])
     found = {}
     for name, (b, v) in points.items():
-        found[name] = read_deck(folders[name], corner, b, [(v, VP_QUIESCENT)])[0]
+        found[name] = top.read_deck(folders[name], corner, b, [(v, top.VP_QUIESCENT)])[0]
         times, _, first, second, common = read_pair(folders[name])
         found[name]["vbc"], device = pair_vbc(times, first, second, start, stop)
         found[name]["common"] = common
@@ -616,8 +264,8 @@ def pair_and_start(corner, band, vi, ends):
               % (b, v, found[name]["vpp"], found[name]["itail_ma"], found[name]["vbc"], device), file=sys.stderr)
 
     common = found["lock"]["common"]
-    starts = {"start": (band, vi, loop.tank_start(found["lock"]["vpp"]), START_NS),
-              "small": (least["band"], least["vi"], loop.tank_start(SMALL_VPP), SMALL_START_NS)}
+    starts = {"start": (band, vi, top.tank_start(found["lock"]["vpp"]), START_NS),
+              "small": (least["band"], least["vi"], top.tank_start(SMALL_VPP), SMALL_START_NS)}
     folders.update({name: os.path.join(corner.folder, "pair_" + name) for name in starts})
     run_oscillators([(folders[name], pair_deck(corner, b, v, order[0], (common, difference), length), order)
                      for name, (b, v, difference, length) in starts.items()])
@@ -636,21 +284,10 @@ def pair_and_start(corner, band, vi, ends):
     return found, started, growth
 
 
-def band_ranges(measured):
-    """{band: (low_hz, high_hz)} from the runs at the two ends of VI."""
-    ranges = {}
-    for band in range(BANDS):
-        freqs = [m["f_hz"] for m in measured if m["band"] == band]
-        if len(freqs) != 2:
-            raise sim.SimulationError("band %d has %d end runs, expected 2" % (band, len(freqs)))
-        ranges[band] = (min(freqs), max(freqs))
-    return ranges
-
-
 def overlaps(ranges):
     """For each adjacent pair: (overlap of the two ranges / step between their centres) in %, and the step."""
     pairs = []
-    for band in range(BANDS - 1):
+    for band in range(top.BANDS - 1):
         a_low, a_high = ranges[band]
         b_low, b_high = ranges[band + 1]
         step = abs((a_low + a_high) / 2.0 - (b_low + b_high) / 2.0)
@@ -664,7 +301,7 @@ def overlaps(ranges):
 def spans_in_steps(ranges, steps):
     """Each band's span divided by the larger of its adjacent steps."""
     spans = []
-    for band in range(BANDS):
+    for band in range(top.BANDS):
         near = [steps[k] for k in (band - 1, band) if 0 <= k < len(steps)]
         spans.append((ranges[band][1] - ranges[band][0]) / max(near))
     return spans
@@ -672,7 +309,7 @@ def spans_in_steps(ranges, steps):
 
 def isolation_deck(corner):
     body = "\n".join([
-        "VSUP vsup 0 {vreg}".format(vreg=VREG),
+        "VSUP vsup 0 {vreg}".format(vreg=top.VREG),
         "RSUP vsup vreg 0.5",
         "RTP vreg tp {r}".format(r=COIL_OHM_A_SIDE),
         "RTN vreg tn {r}".format(r=COIL_OHM_A_SIDE),
@@ -697,21 +334,22 @@ def isolation_deck(corner):
 
 def bench():
     corner = sim.Corner()
-    ends = measure_runs(corner, [(band, vi, VP_QUIESCENT) for band in range(BANDS) for vi in (WINDOW_LOW, WINDOW_HIGH)],
-                        "band", stepped=True, settle=BAND_SETTLE_NS)
-    ranges = band_ranges(ends)
+    ends = top.measure_runs(corner, [(band, vi, top.VP_QUIESCENT) for band in range(top.BANDS)
+                                     for vi in (top.WINDOW_LOW, top.WINDOW_HIGH)],
+                            "band", stepped=True, settle=BAND_SETTLE_NS)
+    ranges = top.band_ranges(ends)
     pairs = overlaps(ranges)
     steps = [step for _, step in pairs]
     spans = spans_in_steps(ranges, steps)
-    for band in range(BANDS):
+    for band in range(top.BANDS):
         print("band %d: %.4f to %.4f GHz, %.2f steps" % (band, ranges[band][0] / 1e9, ranges[band][1] / 1e9,
                                                           spans[band]), file=sys.stderr)
 
-    holding = [b for b in range(BANDS) if ranges[b][0] <= 6.4e9 <= ranges[b][1]]
+    holding = [b for b in range(top.BANDS) if ranges[b][0] <= 6.4e9 <= ranges[b][1]]
     if not holding:
         raise sim.SimulationError("no band holds 6.4 GHz at %s" % corner.name)
     band = min(holding, key=lambda b: abs((ranges[b][0] + ranges[b][1]) / 2.0 - 6.4e9))
-    gains = gains_at(corner, band, 6.4e9, "k", ends=[m for m in ends if m["band"] == band])
+    gains = top.gains_at(corner, band, 6.4e9, "k", ends=[m for m in ends if m["band"] == band])
     isolation = sim.run_deck(os.path.join(corner.folder, "isolation"), isolation_deck(corner))
     pair, started, growth = pair_and_start(corner, band, gains["vi"], ends)
 

@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import divchain  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
+import top  # noqa: E402
 import tap  # noqa: E402
 import vco  # noqa: E402
 
@@ -31,17 +32,17 @@ def test_vco_overlap_known_ranges_and_a_gap():
 
 
 def test_vco_interpolation_both_slopes_and_outside():
-    assert vco.interpolate_crossing([0.5, 1.0, 1.5], [6.2e9, 6.4e9, 6.6e9], 6.5e9) == pytest.approx(1.25)
-    assert vco.interpolate_crossing([0.5, 1.0, 1.5], [6.6e9, 6.4e9, 6.2e9], 6.5e9) == pytest.approx(0.75)
-    assert vco.interpolate_crossing([0.5, 1.0], [6.2e9, 6.3e9], 6.4e9) is None
+    assert top.interpolate_crossing([0.5, 1.0, 1.5], [6.2e9, 6.4e9, 6.6e9], 6.5e9) == pytest.approx(1.25)
+    assert top.interpolate_crossing([0.5, 1.0, 1.5], [6.6e9, 6.4e9, 6.2e9], 6.5e9) == pytest.approx(0.75)
+    assert top.interpolate_crossing([0.5, 1.0], [6.2e9, 6.3e9], 6.4e9) is None
 
 
 def test_vco_crossing_frequency_and_no_oscillation():
     times = [k * 1e-12 for k in range(4000)]
     values = [math.sin(2 * math.pi * 6.4e9 * t + 0.3) for t in times]
-    assert vco.crossing_frequency(times, values, 1e-9) == pytest.approx(6.4e9, rel=1e-5)
+    assert top.crossing_frequency(times, values, 1e-9) == pytest.approx(6.4e9, rel=1e-5)
     with pytest.raises(sim.SimulationError):
-        vco.crossing_frequency(times, [0.01] * len(times), 0.0)
+        top.crossing_frequency(times, [0.01] * len(times), 0.0)
 
 
 def test_vco_cubic_crossings_on_the_bench_grid():
@@ -49,7 +50,7 @@ def test_vco_cubic_crossings_on_the_bench_grid():
     for phase in (0.0, 0.3, 1.1, 2.9):
         values = [0.5 * math.sin(2 * math.pi * 6.4e9 * t + phase) + 0.1 * math.sin(4 * math.pi * 6.4e9 * t)
                   for t in times]
-        frequency = vco.crossing_frequency(times, values, 0.2e-9, 1.2e-9)
+        frequency = top.crossing_frequency(times, values, 0.2e-9, 1.2e-9)
         assert frequency == pytest.approx(6.4e9, rel=1e-6)
         line = [t for t in measure.crossings(times, values, 0.0, True) if 0.2e-9 <= t <= 1.2e-9][:5]
         assert abs(frequency - 6.4e9) < abs(4 / (line[-1] - line[0]) - 6.4e9) / 10
@@ -71,7 +72,7 @@ def test_vco_frequency_over_an_even_count_of_alternating_periods():
         values.append(math.sin(2 * math.pi * (time - edges[k]) / period))
     mean = 2 / (long_period + short_period)
     for stop in (edges[7] + 10e-12, edges[8] + 10e-12):
-        assert vco.crossing_frequency(times, values, edges[1] - 10e-12, stop) == pytest.approx(mean, rel=1e-4)
+        assert top.crossing_frequency(times, values, edges[1] - 10e-12, stop) == pytest.approx(mean, rel=1e-4)
 
 
 def test_rising_zeros_refuse_garbled_input():
@@ -82,12 +83,12 @@ def test_rising_zeros_refuse_garbled_input():
 
 
 def test_vco_nearest_crossing_inside_extended_and_flat():
-    assert vco.nearest_crossing([1.0, 1.1], [6.39e9, 6.41e9], 6.4e9) == pytest.approx(1.05)
-    assert vco.nearest_crossing([1.0, 1.1], [6.38e9, 6.39e9], 6.4e9) == pytest.approx(1.2)
-    assert vco.nearest_crossing([1.0, 1.1], [6.41e9, 6.42e9], 6.4e9) == pytest.approx(0.9)
-    assert vco.nearest_crossing([1.0, 1.1], [6.41e9, 6.405e9], 6.4e9) == pytest.approx(1.2)
+    assert top.nearest_crossing([1.0, 1.1], [6.39e9, 6.41e9], 6.4e9) == pytest.approx(1.05)
+    assert top.nearest_crossing([1.0, 1.1], [6.38e9, 6.39e9], 6.4e9) == pytest.approx(1.2)
+    assert top.nearest_crossing([1.0, 1.1], [6.41e9, 6.42e9], 6.4e9) == pytest.approx(0.9)
+    assert top.nearest_crossing([1.0, 1.1], [6.41e9, 6.405e9], 6.4e9) == pytest.approx(1.2)
     with pytest.raises(sim.SimulationError):
-        vco.nearest_crossing([1.0, 1.1], [6.41e9, 6.41e9], 6.4e9)
+        top.nearest_crossing([1.0, 1.1], [6.41e9, 6.41e9], 6.4e9)
 
 
 def test_vco_spans_take_the_larger_step_both_orders():
@@ -104,25 +105,25 @@ def test_vco_spans_take_the_larger_step_both_orders():
 
 
 def test_vco_window_is_vimon_worst_case():
-    assert vco.WINDOW_LOW == pytest.approx(0.63)
-    assert vco.WINDOW_HIGH == pytest.approx(1.87)
-    assert vco.sweep_grid() == pytest.approx([0.63, 0.63 + 1.24 / 3, 0.63 + 2.48 / 3, 1.87])
+    assert top.WINDOW_LOW == pytest.approx(0.63)
+    assert top.WINDOW_HIGH == pytest.approx(1.87)
+    assert top.sweep_grid() == pytest.approx([0.63, 0.63 + 1.24 / 3, 0.63 + 2.48 / 3, 1.87])
 
 
 def test_vco_schedule_steps_between_windows():
-    assert vco.window_starts(3) == pytest.approx([2.0, 4.0, 6.0])
-    assert vco.staircase([0.63, 1.87]) == "PWL(0 0.63 3n 0.63 3.1n 1.87)"
-    assert vco.staircase([1.25]) == "PWL(0 1.25)"
-    assert vco.stop_ns(2) == pytest.approx(5.0)
-    assert vco.window_starts(2, 1.5) == pytest.approx([1.5, 3.5])
-    for k, start in enumerate(vco.window_starts(4)[1:], 1):
-        step = vco.window_starts(4)[k - 1] + vco.WINDOW_NS
-        assert start - step == pytest.approx(vco.STEP_SETTLE_NS)
+    assert top.window_starts(3) == pytest.approx([2.0, 4.0, 6.0])
+    assert top.staircase([0.63, 1.87]) == "PWL(0 0.63 3n 0.63 3.1n 1.87)"
+    assert top.staircase([1.25]) == "PWL(0 1.25)"
+    assert top.stop_ns(2) == pytest.approx(5.0)
+    assert top.window_starts(2, 1.5) == pytest.approx([1.5, 3.5])
+    for k, start in enumerate(top.window_starts(4)[1:], 1):
+        step = top.window_starts(4)[k - 1] + top.WINDOW_NS
+        assert start - step == pytest.approx(top.STEP_SETTLE_NS)
 
 
 def test_vco_deck_has_the_real_loads_and_the_loop_options():
     corner = types.SimpleNamespace(name="typ", header="h.spice", netlist="c.spice", vdd=1.2, vddh=3.3)
-    text = vco.oscillator_deck(corner, 3, [(0.63, 1.25), (1.87, 1.25)], "klu")
+    text = top.oscillator_deck(corner, 3, [(0.63, 1.25), (1.87, 1.25)], "klu")
     lines = text.splitlines()
     for line in ("XBUF vregl 0 tp tn sp sn vcobuf", "XSSPD vdd 0 sp sn cks0 cks1 vap van vbp vbn sspd",
                  "XLOCK vdd 0 sp sn cks0 cks1 hap han hbp hbn sspd", "CHAP hap 0 5f", "CHBN hbn 0 5f",
@@ -152,7 +153,7 @@ def write_tank(folder, amplitude, stop=3.6e-9, step=3e-12):
 def test_vco_read_deck_known_window_dead_tank_and_short_run(tmp_path):
     corner = types.SimpleNamespace(vdd=1.2)
     write_tank(tmp_path, 0.5)
-    (point,) = vco.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25)])
+    (point,) = top.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25)])
     assert point["f_hz"] == pytest.approx(6.4e9, rel=1e-6)
     assert point["vpp"] == pytest.approx(1.0, rel=0.01)
     assert point["itail_ma"] == pytest.approx(3.1)
@@ -160,17 +161,17 @@ def test_vco_read_deck_known_window_dead_tank_and_short_run(tmp_path):
     assert point["out_vpp"] == pytest.approx(0.6, rel=0.01)
     write_tank(tmp_path, 0.5e-3)
     with pytest.raises(sim.SimulationError):
-        vco.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25)])
+        top.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25)])
     write_tank(tmp_path, 0.5, stop=2.8e-9)
     with pytest.raises(sim.SimulationError, match="stopped"):
-        vco.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25)])
+        top.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25)])
     write_tank(tmp_path, 0.5, stop=5.1e-9)
-    assert len(vco.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25), (1.4, 1.25)])) == 2
+    assert len(top.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25), (1.4, 1.25)])) == 2
     with pytest.raises(sim.SimulationError, match="stopped"):
-        vco.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25)] * 3)
+        top.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25)] * 3)
     (tmp_path / "tank.txt").write_text("0 1 2\n")
     with pytest.raises(sim.SimulationError):
-        vco.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25)])
+        top.read_deck(str(tmp_path), corner, 3, [(1.3, 1.25)])
 
 
 def test_duty_known_answer_and_missing_edge():

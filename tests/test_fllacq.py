@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import fllacq  # noqa: E402
 import record  # noqa: E402
 import sim  # noqa: E402
+import top  # noqa: E402
 from fake_run import run  # noqa: E402
 
 CORNER = types.SimpleNamespace(name="typ", vdd=1.2, vddh=3.3, folder="/nowhere", header="/nowhere/h",
@@ -189,19 +190,19 @@ def test_deck_code_has_no_include_and_follows_the_step(monkeypatch):
 def test_a_changed_sweep_constant_fails_the_check(monkeypatch, module, name, value):
     netlist = fllacq.netlist_sums(NETLIST, DECKS)
     before = dict(netlist, constants=record.sha256(fllacq.deck_code(CORNER, 3)["constants"]))
-    monkeypatch.setattr({"fllacq": fllacq, "vco": fllacq.vco}[module], name, value)
+    monkeypatch.setattr({"fllacq": fllacq, "vco": top}[module], name, value)
     after = dict(netlist, constants=record.sha256(fllacq.deck_code(CORNER, 3)["constants"]))
     assert [key for key in before if before[key] != after[key]] == ["constants"]
     with pytest.raises(sim.SimulationError, match="constants no longer match"):
         fllacq.check_sums(before, after, "typ")
 
 
-def test_constants_leave_out_the_record_and_the_vco_bench_cache(monkeypatch):
+def test_constants_leave_out_the_record_and_the_solver_order(monkeypatch):
     before = fllacq.deck_code(CORNER, 3)["constants"]
     assert "fllacq.OFFSET_HZ = 50000000.0\n" in before and "vco.VI_LOW = 0.5\n" in before
     assert "RECORD" not in before and "_HEAD" not in before and "SETTINGS_ORDER" not in before
     monkeypatch.setattr(fllacq, "RECORD_NOTE", "# another note")
-    monkeypatch.setitem(fllacq.vco.SETTINGS_ORDER, "typ", ("sparse",))
+    monkeypatch.setitem(top.SETTINGS_ORDER, "typ", ("sparse",))
     assert fllacq.deck_code(CORNER, 3)["constants"] == before
 
 

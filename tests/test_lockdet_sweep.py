@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import lockdet  # noqa: E402
 import record  # noqa: E402
 import sim  # noqa: E402
+import top  # noqa: E402
 from fake_run import run  # noqa: E402
 
 NS = 1e-9
@@ -392,7 +393,7 @@ def test_tank_deck_code_is_the_loop_band_deck_and_its_preset_deck():
     assert ".include" not in text.lower()
     assert text.count("XVCO vreg 0 tp tn vp vi b2 b1 b0 enh ibt vco") == 2
     assert "XBUF vregl 0 tp tn sp sn vcobuf" in text and "Xldo vddh vdd 0 vbg vdd vreg_ldo pg ldo" in text
-    assert text.count("vco band %d" % lockdet.loop_bench().OVERRIDE_BAND) == 2
+    assert text.count("vco band %d" % top.OVERRIDE_BAND) == 2
 
 
 @pytest.mark.parametrize("module, name, value", [
@@ -406,7 +407,7 @@ def test_tank_deck_code_is_the_loop_band_deck_and_its_preset_deck():
     ("loop", "OVERRIDE_BAND", 4),
 ])
 def test_a_changed_sweep_constant_fails_the_check(monkeypatch, module, name, value):
-    modules = {"lockdet": lockdet, "vco": lockdet.vco, "loop": lockdet.loop_bench()}
+    modules = {"lockdet": lockdet, "vco": top, "loop": top}
     before = lockdet.netlist_sums(NETLIST, dict(TEXTS, constants=lockdet.constants_code()))
     monkeypatch.setattr(modules[module], name, value)
     after = lockdet.netlist_sums(NETLIST, dict(TEXTS, constants=lockdet.constants_code()))
@@ -415,13 +416,13 @@ def test_a_changed_sweep_constant_fails_the_check(monkeypatch, module, name, val
         lockdet.check_sums(before, after, "typ")
 
 
-def test_constants_code_leaves_out_the_record_and_the_vco_bench_cache(monkeypatch):
+def test_constants_code_leaves_out_the_record_and_the_solver_order(monkeypatch):
     before = lockdet.constants_code()
     assert "lockdet.SWEEP_OFFSETS = (0.0, 0.5, 1.0, 1.5)\n" in before and "loop.OVERRIDE_BAND = 3\n" in before
     assert "RECORD" not in before and "_HEAD" not in before and "SETTINGS_ORDER" not in before
     monkeypatch.setattr(lockdet, "RECORD_NOTE", "# another note")
     monkeypatch.setattr(lockdet, "SUMS_HEAD", "| block | sum |")
-    monkeypatch.setitem(lockdet.vco.SETTINGS_ORDER, "typ", ("sparse",))
+    monkeypatch.setitem(top.SETTINGS_ORDER, "typ", ("sparse",))
     assert lockdet.constants_code() == before
 
 

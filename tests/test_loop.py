@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import loop  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
+import top  # noqa: E402
 
 
 def tank_crossings(frequency, stop):
@@ -113,15 +114,15 @@ def test_oscillator_fit_gives_the_preset_decks_frequency_there():
 
 
 def test_warm_ctrl_and_the_outputs_high_in_warm():
-    assert loop.warm_ctrl(3, 1) == loop.linear_loop.field_for(1) << 6 | 0x1F
+    assert top.warm_ctrl(3, 1) == loop.linear_loop.field_for(1) << 6 | 0x1F
     assert loop.linear_loop.field_for(loop.TRIM) == 0
-    high = loop.warm_high(3, 1)
+    high = top.warm_high(3, 1)
     assert {"BANK1", "BANK0", "TRIM0"} <= set(high)
     assert not {"EN_SS", "BYP", "LD_RST", "BANK2", "TRIM1", "EN_H", "EN_FLL", "PRE", "LOCK", "VIM_EN"} & set(high)
-    ctrl = loop.warm_ctrl(3, 1)
+    ctrl = top.warm_ctrl(3, 1)
     assert {"RG_RDATA%d" % bit for bit in range(8) if ctrl >> bit & 1} <= set(high)
-    assert "BANK2" in loop.warm_high(4, 2) and "TRIM1" in loop.warm_high(4, 2)
-    assert "BANK0" not in loop.warm_high(4, 2)
+    assert "BANK2" in top.warm_high(4, 2) and "TRIM1" in top.warm_high(4, 2)
+    assert "BANK0" not in top.warm_high(4, 2)
 
 
 def test_high_mask_orders_the_outputs_from_the_top_bit():
@@ -133,12 +134,12 @@ def test_high_mask_orders_the_outputs_from_the_top_bit():
 
 
 def test_tank_start_rings_at_the_preset_amplitude():
-    start = loop.tank_start(1.086)
-    impedance = 2 * math.pi * loop.F_TARGET * loop.COIL_L
-    assert math.hypot(start, impedance * start / loop.COIL_R) == pytest.approx(0.543)
-    assert loop.tank_start(2.172) == pytest.approx(2 * start)
+    start = top.tank_start(1.086)
+    impedance = 2 * math.pi * loop.F_TARGET * top.COIL_L
+    assert math.hypot(start, impedance * start / top.COIL_R) == pytest.approx(0.543)
+    assert top.tank_start(2.172) == pytest.approx(2 * start)
     with pytest.raises(sim.SimulationError):
-        loop.tank_start(0.0)
+        top.tank_start(0.0)
 
 
 def test_ref_delay_for_moves_the_sample_and_folds_into_one_tank_period():
@@ -322,7 +323,7 @@ class FakeCorner:
 
 
 def test_regulated_deck_swaps_every_ideal_source():
-    text = loop.regulated_deck(FakeCorner(), 3, 1.30, "klu")
+    text = top.regulated_deck(FakeCorner(), 3, 1.30, "klu")
     for gone in ("VSUP_VCO vsup 0 2.5", "RSUP_VCO", "VSUP_LOAD vsupl 0 2.5", "RSUP_LOAD", "IBT vddh ibt 50u",
                  "IBD vddh ibd 50u", "IBSI vddh ibsi 50u", "IBSQ vddh ibsq 50u", "IBH1 vddh ibh1 45u", "VVP vp 0",
                  "VB2 ", "VB1 ", "VB0 "):
@@ -335,14 +336,14 @@ def test_regulated_deck_swaps_every_ideal_source():
 
 
 def test_regulated_deck_fails_on_a_band_deck_it_does_not_know(monkeypatch):
-    original = loop.vco.oscillator_deck
+    original = top.oscillator_deck
 
     def renamed(*args, **kwargs):
         return original(*args, **kwargs).replace("IBT vddh ibt 50u", "IBT vddh ibt 60u")
 
-    monkeypatch.setattr(loop.vco, "oscillator_deck", renamed)
+    monkeypatch.setattr(top, "oscillator_deck", renamed)
     with pytest.raises(sim.SimulationError):
-        loop.regulated_deck(FakeCorner(), 3, 1.30, "klu")
+        top.regulated_deck(FakeCorner(), 3, 1.30, "klu")
 
 
 def test_cpu_of_reads_the_analysis_time_and_fails_without_it(tmp_path):
@@ -449,9 +450,9 @@ def test_model_ratios_near_one_without_settling_and_short_with_it():
 
 
 def test_tank_common_mode_takes_half_the_tail_through_one_winding():
-    assert loop.tank_common_mode(2.5, 3.2e-3) == pytest.approx(2.5 - 1.6e-3 * 1.52, abs=1e-9)
-    assert loop.tank_common_mode(2.5, 0.0) == 2.5
-    assert loop.tank_common_mode(2.45, 6.4e-3) < loop.tank_common_mode(2.45, 3.2e-3)
+    assert top.tank_common_mode(2.5, 3.2e-3) == pytest.approx(2.5 - 1.6e-3 * 1.52, abs=1e-9)
+    assert top.tank_common_mode(2.5, 0.0) == 2.5
+    assert top.tank_common_mode(2.45, 6.4e-3) < top.tank_common_mode(2.45, 3.2e-3)
 
 
 def test_path_gain_leaves_out_the_first_samples():

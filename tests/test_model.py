@@ -14,7 +14,7 @@ import linear_loop  # noqa: E402
 import lockdet  # noqa: E402
 import model  # noqa: E402
 import sim  # noqa: E402
-import vco  # noqa: E402
+import top  # noqa: E402
 
 DESIGN = os.path.join(ROOT, "tests", "cases", "plant_design.params")
 
@@ -372,7 +372,7 @@ def test_short_deck_schedule_kick_and_supply():
     schedule = model.LOCK_SCHEDULE
     text = model.short_deck(FakeCorner(), 3, [(1.3, 1.25), (1.3, 1.35)], "klu", schedule, vreg=2.6)
     lines = text.splitlines()
-    stop = model.window_starts(2, schedule)[-1] + schedule.window + vco.RUN_ON_NS
+    stop = model.window_starts(2, schedule)[-1] + schedule.window + top.RUN_ON_NS
     assert ".tran 3p %gn 0 3p" % stop in lines
     assert "IKICK tp tn pulse(0 0.006 0 10p 10p 50p 1)" in lines
     assert "VSUP_VCO vsup 0 2.6" in lines and "VSUP_LOAD vsupl 0 2.6" in lines
