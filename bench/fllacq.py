@@ -342,7 +342,7 @@ missed or failed, or when a sha256 sum of the corner's section differs from its 
 - the acquisition deck's code for a fixed fit and start, the fit decks' code on the recorded band and the stand-in
   (vcodiv);
 - the constants of the fllacq bench (offset, band, limits, run length, fit grid, step and trtol settings, sides) and
-  of the vco bench, leaving out the record's own path, note and table heads;
+  of the oscillator decks (labelled vco), leaving out the record's own path, note and table heads;
 - the corner's header with the files it includes, every path written from a label so that runs in different
   folders agree, the kit's model files that it loads (their contents), and ngspice's version with signoff's
   start-up file and the compiled models that it loads.

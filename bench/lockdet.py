@@ -33,17 +33,17 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import detector
 import measure
 import record
 import sim
 import top
 
-F_REF = 200e6
-T_REF = 1 / F_REF
-F_VCO = 32 * F_REF
-T_VCO = 1 / F_VCO
-LOGIC_CYCLE = 2 * T_REF
-REF_EDGE = 1.05e-9            # middle of the first REF rising edge
+F_REF = detector.F_REF
+T_REF = detector.T_REF
+F_VCO = detector.F_VCO
+LOGIC_CYCLE = detector.LOGIC_CYCLE
+REF_EDGE = detector.REF_EDGE
 WINDOW_CYCLES = 340           # T_win = 1.7 us, the logic's WIN reset
 T_WIN = WINDOW_CYCLES * T_REF
 FLAG_COUNT = 16               # 2^(N-1) toggles, N = 5
@@ -53,17 +53,6 @@ FLAG_COUNT = 16               # 2^(N-1) toggles, N = 5
 COUNT_SPAN = T_WIN
 RELEASE_GUARD = 1e-9          # a toggle this soon after RST falls counts as missed
 SWEEP_STEP = 0.5e-9           # release times swept over one beat period
-
-# A fixed step limit of T_vco/16 on a grid that divides T_ref: every cycle is integrated alike, so the in-lock
-# state is periodic and short decks stand for a whole window. T_vco/8 moved the held samples by 10 mV and T_vco/32 by
-# 0.4 mV against this step; the breakpoint windows used before scattered them by +-30 mV from edge to edge. T_vco/8
-# also gave the 12.5 MHz beat two CMP rises a period at typ, against one at this step.
-MAX_STEP = T_VCO / 16
-LOSS_STEP = 40e-12            # carrier off: eight points a cycle of the 3.17 GHz tone
-
-# TP/TN: the tank at its swing in lock and at VREG; vcobuf's bases draw little from it. The sweep takes the swing
-# from the loop bench's preset deck in its own run (TANK SWING) and records it, and CI drives the recorded swing.
-VREG = 2.5
 
 RELEASE_CYCLES = 4            # RST falls this many cycles after the count deck's start
 T_RELEASE = RELEASE_CYCLES * T_REF
@@ -75,23 +64,10 @@ SCAN_FIT_FROM = 4             # first scan cycle used in the fit
 QUIET_SPAN = 60e-9            # in lock after RST falls
 SETTLED_MV = 1.0              # largest change of a held sample over the last period pair
 KICK_RAD = 0.3                # carrier phase step for one sample
-KICK_RAMP = 1e-9
-CKS_FALL = 0.43e-9            # CKS0 after REF's even rising edges; a bank A edge must fall within 0.5 ns of it
 
 # PHASE LOOP
-# The lock deck finds the in-lock phase from any phase. Each of sspd's banks is copied onto an ideal 1 pF hold while
-# it holds. Bank B's first sample is taken a quarter turn ahead of bank A's, so the two holds give the phase as an
-# angle at QUAD_TAKE, and the carrier turns back by it at once. Then the phase integrates the sum of both holds over
-# their amplitude and comes to rest where the banks' mean sample is zero. The loop opens as RST falls, so the quiet
-# stretch, the kick and the step see one fixed phase.
 # The held samples drift from the operating point through the whole deck (at ss 2.5 mV in 10 ns at 30 ns, 0.3 mV at
 # 110 ns), so the banks' mean may end the quiet stretch LOCK_TOLERANCE from zero (0.028 rad at ss).
-QUAD_TAKE = 8.5e-9            # between bank B's first sample and bank A's second at every corner
-LOOP_CLOSE = 18e-9            # 1.5 ns after bank B's second sample
-HOLD_GAIN = 5e-3              # siemens into 1 pF, 0.2 ns while a bank holds
-# Each bank's sample moves the phase for 5 ns against the other bank's older one, so the error follows
-# z^2 - (1 - g) z + g = 0 a sample, g = LOOP_GAIN 5 ns A_s / amplitude: about 0.17, where |z| is least, 0.41.
-LOOP_GAIN = 3.4e7             # rad/s per unit of the two holds over their amplitude
 LOCK_RELEASE = 59e-9          # the loop opens and RST falls; a bank A edge follows the quiet stretch by 2.4 ns
 LOCK_TOLERANCE = 0.04         # rad left between the banks' mean sample and zero
 STEP_RAD = 0.2                # phase step below lock that gives A_s
@@ -120,7 +96,6 @@ NEEDS_FLAG = ("10", "12p5", "20")
 WORST_KEYS = ("rises", "peak")
 WORST_FLAGGING = "fewest"
 WORST_QUIET = "most"
-JUMP = 1e-9                   # the carrier's phase moves to the next case's over this time
 JUMP_AFTER = 0.5e-9           # a case's jump starts this long after the last measured edge of the case before it
 SETTLE_SAMPLES = 2            # samples at the beat before the first one measured over a whole period
 ARC_SETTLE = 1                # and before CI's first one of a flagging beat
@@ -130,292 +105,38 @@ COVERED = ("vcobuf", "refbuf", "sspd", "lockdet")
 TANK_COVERED = ("coil_pi", "vco", "div2q", "spinebuf", "div2h", "bgr", "ldo")   # the tank, its loads and its supply
 RECORD = os.path.join(sim.ROOT, "doc", "lockdet-sweep.md")
 RECORD_FILES = (["analog/%s.spice" % name for name in COVERED + TANK_COVERED] +
-                ["bench/%s.py" % name for name in ("lockdet", "measure", "record", "sim", "top")])
-
-# CHAIN CLOCK
-# Toggles are counted on g, the clock of the chain's first stage (its master and slave gates take g and gb, and gb is
-# g inverted), not on CMP. g is NOR(oxn, FLAG), where oxn is CMP inverted, from the same decision flops.
-CHAIN_CLOCK = "x3.g"
+                ["bench/%s.py" % name for name in ("lockdet", "detector", "measure", "record", "sim", "top")])
 
 # DECISION DELAY
-# lockdet's decision flops take each bank's decision as the other bank samples and pass it to CMP and g 0.2 ns (ff)
-# to 0.6 ns (ss) after that edge, so an edge of either answers the sample before the last sampling edge. The beat
-# cases read every edge at its time less DECISION_DELAY, after its own sample, and the beat decks run on for
-# DECISION_AFTER past their last case's stop so that its last sample's decision is seen.
-DECISION_DELAY = T_REF
+# lockdet's decision flops pass each bank's decision to CMP and g as the other bank samples (DECISION DELAY in
+# bench/detector.py). The beat cases read every edge at its time less DECISION_DELAY, after its own sample, and the
+# beat decks run on for DECISION_AFTER past their last case's stop so that its last sample's decision is seen.
 DECISION_AFTER = 1.5e-9
 
-SAVED = ["ref", "cks0", "cks1", "vap", "van", "vbp", "vbn", "cmp", "flag",
-         "x3.ha_p", "x3.ha_n", "x3.hb_p", "x3.hb_n", "sp", "sn", CHAIN_CLOCK]
 # WARM START
-# CI's deck starts from the in-lock state in which the sweep's lock deck ends its quiet stretch, so that it need not
-# wait for what a cold start sets moving: vcobuf's transistors cooling from 5.0 to 4.5 K above ambient once the
-# carrier runs, which lifts SP's mean by about 30 mV, the samplers' re-bias networks, which take that rise up through
-# the coupling capacitors over more than 100 ns, and refbuf's input coupling (12 ns). The sweep records the settled
-# lock phase, each plain node's mean over the quiet stretch's last period pair and, for each coupled node, its
-# driving node's voltage at the operating point less the coupling capacitor's mean voltage. CI pins these with .ic
-# for its operating point, which ngspice then finds without the transient operating point (that would run the nodes
-# back to their DC values), and the held and loop nodes, which float in DC, are pinned with them. A trimming loop on
-# the recorded A_s takes up what is left before RST falls. REF's first low half is still short, so the CKS edges
-# move by 0.9 ps and the held samples by about 4 mV over the quiet stretch at typ (failure note 128).
-WARM_NODES = (("x2.cm", None), ("x3.cm", None), ("x2.xp", "sp"), ("x2.xn", "sn"), ("x3.xp", "sp"), ("x3.xn", "sn"),
-              ("x1.in", "ref"), ("x0.xqp.t", None), ("x0.xqn.t", None))
 WARM_KELVIN = ("x0.xqp.t", "x0.xqn.t")   # vcobuf's thermal nodes, in kelvin above ambient
-WARM_HELD = (("vap", "x2.xp"), ("van", "x2.xn"), ("vbp", "x2.xp"), ("vbn", "x2.xn"), ("x3.ha_p", "x3.xp"),
-             ("x3.ha_n", "x3.xn"), ("x3.hb_p", "x3.xp"), ("x3.hb_n", "x3.xn"))
 WARM_PHASE = "lock_phase_rad"
-TRIM_CLOSE = 8e-9             # 1.5 ns after bank B's first sample
 WARM_RELEASE = 19e-9          # RST falls and the trim opens; a bank A edge follows the quiet stretch by 2.5 ns
 
-LOCK_SAVED = SAVED + ["phase", "coarse", "size"] + [node for node, _ in WARM_NODES]
-CI_SAVED = SAVED + ["phase"] + [node for node, _ in WARM_NODES]
-LOSS_SAVED = ["ref", "ckr", "cks0", "cks1", "lost"]
+LOCK_SAVED = detector.SAVED + ["phase", "coarse", "size"] + [node for node, _ in detector.WARM_NODES]
+CI_SAVED = detector.SAVED + ["phase"] + [node for node, _ in detector.WARM_NODES]
 
-# REFERENCE-LOSS DISTURBANCE
-# In series with REF's generator, 30 mV pp at 37 MHz stands for board noise and ground bounce (above refbuf's 13 MHz
-# input corner, so it reaches the first gate whole), and 30 mV pp at 3.17 GHz for the chip's clocks coupled onto the
-# pad: 10 fF from a 1 V pp clock into 50 ohm is about 10 mV pp, taken three times, off the 16th harmonic so that it
-# slides across the REF edges. VDD carries the ripple row's 50 mV pp at 50 MHz.
-REF_TONES = [(0.03, 37e6), (0.03, 3.17e9)]                     # (V pp, Hz)
-VDD_RIPPLE = (0.05, 50e6)                                      # (V pp, Hz)
-LOSS_DECKS = (("refstop", 12, False), ("refhigh", 8, True))    # (deck, REF rising edges, stopped high)
 LOSS_SPAN = 70e-9             # run on after the last REF rising edge
-LOSS_GUARD = 1e-9             # CKR edges later than this after the last REF edge count as chatter
-
-
-def ref_source(cycles, stop_high=False, node="src"):
-    """REF: 0.8 V pp trapezoid, 100 ps edges, written out cycle by cycle (a repeated PWL once put a 1.9 V spike on
-    REF at 296 ns); it starts at its mean, 0 V, so the operating point leaves refbuf's coupling capacitor where it
-    settles, and after `cycles` rising edges it stays low, or with stop_high high."""
-    cycle = [(1e-9, -0.4), (1.1e-9, 0.4), (3.5e-9, 0.4), (3.6e-9, -0.4), (6e-9, -0.4)]
-    points = [(0.0, 0.0), (0.4e-9, -0.4)]
-    for k in range(cycles):
-        kept = cycle[(1 if k else 0):(2 if stop_high and k == cycles - 1 else None)]
-        points += [(t + k * T_REF, v) for t, v in kept]
-    return "VREF %s 0 PWL(%s)" % (node, " ".join("%.12g %g" % point for point in points))
-
-
-def disturbance(vdd):
-    lines = []
-    for k, (vpp, frequency) in enumerate(REF_TONES):
-        lines.append("VTONE%d tone%d tone%d SIN(0 %g %g)" % (k, k + 1, k, vpp / 2, frequency))
-    lines.append("VRIP vdd 0 SIN(%g %g %g)" % (vdd, VDD_RIPPLE[0] / 2, VDD_RIPPLE[1]))
-    return lines
-
-
-def carrier(phase, extra=(), on=True, frequency=F_VCO, scale=1.0, loop=False, loop_drop=None, swing=None):
-    """TP/TN: sin(2 pi f t + phase + extra(t)) a side at swing (V pp differential) times scale, started at a zero
-    crossing so that no offset is left on the coupling capacitors; extra is a list of (time, phase) corners, held past
-    the last. With loop the phase loop's phase (v(phase) - v(coarse), or the expression loop gives) is added, and with
-    loop_drop it is taken off again over JUMP from that time."""
-    if not on:
-        return ["VTP tp 0 %g" % VREG, "VTN tn 0 %g" % VREG]
-    if swing is None or not 0 < swing < 2 * VREG:
-        raise sim.SimulationError("carrier: tank swing %s V pp" % swing)
-    peak = swing / 4 * scale
-    delay = (-phase / (2 * math.pi * frequency)) % (1 / frequency)
-    points = list(extra) or [(0.0, 0.0)]
-    if points[0][0] > 0:
-        points.insert(0, (0.0, points[0][1]))
-    points.append((points[-1][0] + 1.0, points[-1][1]))
-    table = ", ".join("%.12g, %.12g" % point for point in points)
-    added = ""
-    if loop:
-        term = "v(phase) - v(coarse)" if loop is True else loop
-        added = " + (%s) * v(loop_held)" % term if loop_drop is not None else " + " + term
-    wave = "u(time - %.12g) * sin(%.12g * (time - %.12g) + pwl(time, %s)%s)" % (
-        delay, 2 * math.pi * frequency, delay, table, added)
-    lines = ["BTP tp 0 V = %g + %.6g * %s" % (VREG, peak, wave), "BTN tn 0 V = %g - %.6g * %s" % (VREG, peak, wave)]
-    if loop and loop_drop is not None:
-        lines.append("VHELD loop_held 0 PWL(0 1 %.12g 1 %.12g 0)" % (loop_drop, loop_drop + JUMP))
-    return lines
-
-
-def phase_loop(vdd, open_at):
-    """The ideal phase loop on sspd's banks: the quadrature angle and amplitude taken at QUAD_TAKE, and the
-    integrating loop closed from LOOP_CLOSE to open_at."""
-    angle = "2 * atan(v(hold_a) / (sqrt(v(hold_a) * v(hold_a) + v(hold_b) * v(hold_b)) + v(hold_b)))"
-    size = "sqrt(v(hold_a) * v(hold_a) + v(hold_b) * v(hold_b))"
-    return ["BHA 0 hold_a I = %g * (1 - v(cks0) / %g) * (v(vap) - v(van) - v(hold_a))" % (HOLD_GAIN, vdd),
-            "CHA hold_a 0 1p",
-            "BHB 0 hold_b I = %g * (1 - v(cks1) / %g) * (v(vbp) - v(vbn) - v(hold_b))" % (HOLD_GAIN, vdd),
-            "CHB hold_b 0 1p",
-            "VTAKE take 0 PWL(0 0 %.12g 0 %.12g 1 %.12g 1 %.12g 0)" % (QUAD_TAKE, QUAD_TAKE + 0.1e-9,
-                                                                       QUAD_TAKE + 1e-9, QUAD_TAKE + 1.1e-9),
-            "BQA 0 coarse I = %g * v(take) * (%s - v(coarse))" % (HOLD_GAIN, angle),
-            "CQA coarse 0 1p",
-            "BQR 0 size I = %g * v(take) * (%s - v(size))" % (HOLD_GAIN, size),
-            "CQR size 0 1p",
-            "VLOOP loop_on 0 PWL(0 0 %.12g 0 %.12g 1 %.12g 1 %.12g 0)" % (LOOP_CLOSE, LOOP_CLOSE + 0.1e-9,
-                                                                         open_at - 0.1e-9, open_at),
-            "BPH 0 phase I = %g * v(loop_on) * (v(hold_a) + v(hold_b)) / max(v(size), 0.02)" % -LOOP_GAIN,
-            "CPH phase 0 1",
-            "RPH phase 0 1e12"]
-
-
-def phase_trim(vdd, close, open_at, slope):
-    """The trimming loop of a warm start: the phase integrates both holds over the recorded A_s from close to
-    open_at, with LOOP_GAIN as in phase_loop."""
-    return ["BHA 0 hold_a I = %g * (1 - v(cks0) / %g) * (v(vap) - v(van) - v(hold_a))" % (HOLD_GAIN, vdd),
-            "CHA hold_a 0 1p",
-            "BHB 0 hold_b I = %g * (1 - v(cks1) / %g) * (v(vbp) - v(vbn) - v(hold_b))" % (HOLD_GAIN, vdd),
-            "CHB hold_b 0 1p",
-            "VLOOP loop_on 0 PWL(0 0 %.12g 0 %.12g 1 %.12g 1 %.12g 0)" % (close, close + 0.1e-9, open_at - 0.1e-9,
-                                                                         open_at),
-            "BPH 0 phase I = %g * v(loop_on) * (v(hold_a) + v(hold_b))" % (-LOOP_GAIN / slope),
-            "CPH phase 0 1",
-            "RPH phase 0 1e12"]
-
-
-def warm_ic(warm):
-    """.ic lines of a warm start: the recorded nodes, each held node at its bank's coupled node, and the loop's
-    nodes at zero."""
-    missing = [node for node, _ in WARM_NODES if node not in warm]
-    if missing:
-        raise sim.SimulationError("warm start: no value for %s" % ", ".join(missing))
-    values = [(node, warm[node]) for node, _ in WARM_NODES]
-    values += [(node, warm[source]) for node, source in WARM_HELD]
-    values += [(node, 0.0) for node in ("hold_a", "hold_b", "phase")]
-    return [".ic " + " ".join("v(%s)=%.6f" % pair for pair in values[k:k + 6]) for k in range(0, len(values), 6)]
 
 
 def quadrature_corners():
     """Phase corners that put bank B's first sample a quarter turn ahead of bank A's."""
-    edge = REF_EDGE + CKS_FALL + T_REF
+    edge = REF_EDGE + detector.CKS_FALL + T_REF
     return [(0.0, 0.0), (edge - 3e-9, 0.0), (edge - 2e-9, math.pi / 2), (edge + 1e-9, math.pi / 2),
             (edge + 2e-9, 0.0)]
 
 
-def ramp(offset):
-    """Phase corners of a carrier offset by `offset` Hz from the start."""
-    return [(0.0, 0.0), (1.0, 2 * math.pi * offset)]
-
-
-def body(corner, phase, extra, ref_cycles, rst_fall=None, carrier_on=True, refdet=False, stop_high=False,
-         disturbed=False, saved=SAVED, frequency=F_VCO, scale=1.0, loop_open=None, loop_drop=None, rst_rise=None,
-         trim=None, warm=None, swing=None):
-    """A deck's circuit, the tank at swing (V pp differential). With loop_open the phase loop runs until then, or
-    with trim (a slope) the trimming loop from TRIM_CLOSE; with warm (node values) the deck starts from them."""
-    vdd = corner.vdd
-    if disturbed:
-        lines = [ref_source(ref_cycles, stop_high, "tone0")] + disturbance(vdd)
-        lines.append("RS tone%d ref 50" % len(REF_TONES))
-    else:
-        lines = ["VDD vdd 0 %g" % vdd, ref_source(ref_cycles, stop_high), "RS src ref 50"]
-    lines += ["VREG vreg 0 %g" % VREG,
-              "X0 vreg 0 tp tn sp sn vcobuf",
-              "X1 vdd 0 ref ckr cks0 cks1 refbuf",
-              "X2 vdd 0 sp sn cks0 cks1 vap van vbp vbn sspd",
-              "X3 vdd 0 sp sn cks0 cks1 rst flag cmp lockdet"]
-    lines.append("X4 vdd 0 ckr lost refdet" if refdet else "RLOST lost 0 1meg")
-    loop = False if loop_open is None else "v(phase)" if trim is not None else True
-    lines += carrier(phase, extra, carrier_on, frequency, scale, loop, loop_drop, swing)
-    if trim is not None:
-        lines += phase_trim(vdd, TRIM_CLOSE, loop_open, trim)
-    elif loop_open is not None:
-        lines += phase_loop(vdd, loop_open)
-    lines += ["CAP vap 0 5f", "CAN van 0 5f", "CBP vbp 0 5f", "CBN vbn 0 5f",
-              "CS0 cks0 0 30f", "CS1 cks1 0 30f", "CR ckr 0 15f",
-              "CF flag 0 5f", "CC cmp 0 5f", "CL lost 0 5f"]
-    if rst_fall is None:
-        lines.append("VRST rst 0 %g" % vdd)
-    elif rst_rise is None:
-        lines.append("VRST rst 0 PWL(0 %g %.12g %g %.12g 0)" % (vdd, rst_fall - 50e-12, vdd, rst_fall))
-    else:
-        lines.append("VRST rst 0 PWL(0 %g %.12g %g %.12g 0 %.12g 0 %.12g %g)" % (vdd, rst_fall - 50e-12, vdd, rst_fall,
-                                                                              rst_rise, rst_rise + 50e-12, vdd))
-    if warm is not None:
-        lines += warm_ic(warm)
-    lines.append(".save " + " ".join("v(%s)" % node for node in saved))
-    return "\n".join(lines)
-
-
-def deck(corner, name, body_text, stop, max_step=None, saved=SAVED, transient_op=True, op_step="1n"):
-    """A deck and its folder; its operating point comes from a 300 ns transient on steps of op_step (failure note
-    37), or with transient_op False from the .ic nodes that pin a warm start."""
-    control = "\n".join((["optran 0 0 0 %s 300n 0" % op_step] if transient_op else []) + [
-        "tran 1p %.12g 0 %.12g" % (stop, max_step or MAX_STEP),
-        "rusage all",
-        "wrdata %s.txt %s" % (name, " ".join("v(%s)" % node for node in saved)),
-    ])
-    text = sim.deck_text(corner, "lockdet bench: " + name, body_text, control=control)
-    return os.path.join(corner.folder, name), text
-
-
-def waves(corner, name, saved=SAVED):
-    columns = sim.read_columns(os.path.join(corner.folder, name, name + ".txt"), len(saved))
-    return columns[0], dict(zip(saved, columns[1:]))
-
-
-def deck_cpu(corner, names):
-    """Each deck's analysis time from its log, printed; a log without it fails."""
-    total = 0.0
-    for name in names:
-        with open(os.path.join(corner.folder, name, "ngspice.log"), errors="replace") as handle:
-            found = [line for line in handle if line.startswith("Total analysis time (seconds) =")]
-        if not found:
-            raise sim.SimulationError("%s: no analysis time in the log" % name)
-        seconds = float(found[-1].split("=")[1])
-        total += seconds
-        print("%s: %.0f s CPU" % (name, seconds), file=sys.stderr)
-    return total
-
-
-def crossings(t, v, level, rising):
-    return measure.crossings(t, v, level, rising)
-
-
 def chain_edges(t, w, vdd):
     """The chain clock's rises and falls at VDD/2; waveforms without it fail."""
-    if CHAIN_CLOCK not in w:
-        raise sim.SimulationError("no %s vector, the chain's clock, in the waveforms" % CHAIN_CLOCK)
-    clock = w[CHAIN_CLOCK]
-    return crossings(t, clock, vdd / 2, True), crossings(t, clock, vdd / 2, False)
-
-
-class Sampler:
-    """Values of a waveform at given times, for increasing times."""
-
-    def __init__(self, t):
-        self.t = t
-
-    def at(self, v, when):
-        k = bisect.bisect_left(self.t, when)
-        if k == 0 or k >= len(self.t):
-            raise sim.SimulationError("no sample at %g s" % when)
-        t = self.t
-        return v[k - 1] + (when - t[k - 1]) * (v[k] - v[k - 1]) / (t[k] - t[k - 1])
-
-
-def held(t, w, clock, plus, minus, vdd, after, common=False, before=None):
-    """(edge, held value) 1 ns after each falling edge of a bank's clock from `after` on: the differential sample,
-    or with common the common mode."""
-    sampler = Sampler(t)
-    out = []
-    for edge in crossings(t, w[clock], vdd / 2, False):
-        if edge > after and edge + 1e-9 < t[-1] and (before is None or edge < before):
-            p, n = sampler.at(w[plus], edge + 1e-9), sampler.at(w[minus], edge + 1e-9)
-            out.append((edge, (p + n) / 2 if common else p - n))
-    return out
-
-
-def fit_bank(samples, offset):
-    """Least-squares v = a sin(psi) + b cos(psi) + c over (t, v) pairs, psi = 2 pi offset t."""
-    rows = [(math.sin(2 * math.pi * offset * e), math.cos(2 * math.pi * offset * e), 1.0, v) for e, v in samples]
-    if len(rows) < 4:
-        raise sim.SimulationError("scan: %d samples to fit, need 4" % len(rows))
-    normal = [[sum(r[i] * r[j] for r in rows) for j in range(3)] for i in range(3)]
-    right = [sum(r[i] * r[3] for r in rows) for i in range(3)]
-    for col in range(3):
-        pivot = max(range(col, 3), key=lambda r: abs(normal[r][col]))
-        normal[col], normal[pivot] = normal[pivot], normal[col]
-        right[col], right[pivot] = right[pivot], right[col]
-        for r in range(3):
-            if r != col:
-                factor = normal[r][col] / normal[col][col]
-                normal[r] = [x - factor * y for x, y in zip(normal[r], normal[col])]
-                right[r] -= factor * right[col]
-    return [right[i] / normal[i][i] for i in range(3)]
+    if detector.CHAIN_CLOCK not in w:
+        raise sim.SimulationError("no %s vector, the chain's clock, in the waveforms" % detector.CHAIN_CLOCK)
+    clock = w[detector.CHAIN_CLOCK]
+    return detector.crossings(t, clock, vdd / 2, True), detector.crossings(t, clock, vdd / 2, False)
 
 
 def clock_figures(t, w, vdd, start):
@@ -423,7 +144,7 @@ def clock_figures(t, w, vdd, start):
     edge, from start on."""
     delays = []
     for clock in ("cks0", "cks1"):
-        falls = [x for x in crossings(t, w[clock], vdd / 2, False) if x > start]
+        falls = [x for x in detector.crossings(t, w[clock], vdd / 2, False) if x > start]
         if not falls:
             raise sim.SimulationError("no CKS falling edge")
         delays.append(sum((x - REF_EDGE) % (2 * T_REF) for x in falls) / len(falls))
@@ -434,8 +155,8 @@ def clock_figures(t, w, vdd, start):
     slowest = 0.0
     for clock in ("cks0", "cks1"):
         for a_level, b_level, rising in ((low, high, True), (high, low, False)):
-            starts = [x for x in crossings(t, w[clock], a_level, rising) if x > start]
-            ends = [x for x in crossings(t, w[clock], b_level, rising) if x > start]
+            starts = [x for x in detector.crossings(t, w[clock], a_level, rising) if x > start]
+            ends = [x for x in detector.crossings(t, w[clock], b_level, rising) if x > start]
             if len(starts) < 2 or not ends:
                 raise sim.SimulationError("no CKS edge")
             end = min((x for x in ends if x > starts[-1]), default=None)
@@ -449,12 +170,12 @@ def clock_figures(t, w, vdd, start):
 
 def scan_figures(corner, name, offset):
     """A_s, the in-lock phase and the sampling instants from a scan deck."""
-    t, w = waves(corner, name)
+    t, w = detector.waves(corner, name)
     vdd = corner.vdd
     start = REF_EDGE + SCAN_FIT_FROM * T_REF - 0.1e-9
-    bank_a = held(t, w, "cks0", "vap", "van", vdd, start)
-    bank_b = held(t, w, "cks1", "vbp", "vbn", vdd, start)
-    a_fit, b_fit = fit_bank(bank_a, offset), fit_bank(bank_b, offset)
+    bank_a = detector.held(t, w, "cks0", "vap", "van", vdd, start)
+    bank_b = detector.held(t, w, "cks1", "vbp", "vbn", vdd, start)
+    a_fit, b_fit = detector.fit_bank(bank_a, offset), detector.fit_bank(bank_b, offset)
     mean = [(x + y) / 2 for x, y in zip(a_fit, b_fit)]
     radius = math.hypot(mean[0], mean[1])
     if radius < 0.02:
@@ -470,17 +191,17 @@ def scan_figures(corner, name, offset):
 
     delays, slowest = clock_figures(t, w, vdd, start)
 
-    common = ([v for e, v in held(t, w, "cks0", "vap", "van", vdd, start, common=True)] +
-              [v for e, v in held(t, w, "cks1", "vbp", "vbn", vdd, start, common=True)])
+    common = ([v for e, v in detector.held(t, w, "cks0", "vap", "van", vdd, start, common=True)] +
+              [v for e, v in detector.held(t, w, "cks1", "vbp", "vbn", vdd, start, common=True)])
     rows = [(t[k], w["sp"][k] - w["sn"][k]) for k in range(len(t)) if t[k] > start]
-    sine = fit_bank(rows, F_VCO + offset)
+    sine = detector.fit_bank(rows, F_VCO + offset)
     return {"slope": slope, "lock": lock, "delays": delays, "edge": slowest, "skew": skew / (2 * math.pi * F_VCO),
             "cm": (min(common), max(common)), "sp_vpp": 2 * math.hypot(sine[0], sine[1])}
 
 
 def sample_edge(index):
     """Nominal falling edge of a sampling clock after REF's rising edge `index`: CKS0, bank A, for even indices."""
-    return REF_EDGE + CKS_FALL + index * T_REF
+    return REF_EDGE + detector.CKS_FALL + index * T_REF
 
 
 def beat_samples(beat):
@@ -502,16 +223,16 @@ def case_segment(start, phase, beat, offset, first, count, settle=SETTLE_SAMPLES
     if not 0 <= offset < 2 or not 1 <= count <= samples:
         raise sim.SimulationError("case_segment: offset %g outside [0, 2) or %d samples of %d" % (offset, count, samples))
     first %= samples
-    index = int(math.floor((start + JUMP - sample_edge(0)) / T_REF)) + 1 + settle
+    index = int(math.floor((start + detector.JUMP - sample_edge(0)) / T_REF)) + 1 + settle
     if (index - first) % 2:
         index += 1
     rate = 2 * math.pi * beat
-    target = (offset + first) * rate * T_REF - rate * (sample_edge(index) - start - JUMP)
+    target = (offset + first) * rate * T_REF - rate * (sample_edge(index) - start - detector.JUMP)
     target += 2 * math.pi * round((phase - target) / (2 * math.pi))
     begin, stop = sample_edge(index), sample_edge(index + count)
     if settle < 1:
         raise sim.SimulationError("case_segment: at least one sample must settle at the beat")
-    corners = [(start, phase), (start + JUMP, target), (stop, target + rate * (stop - start - JUMP))]
+    corners = [(start, phase), (start + detector.JUMP, target), (stop, target + rate * (stop - start - detector.JUMP))]
     segment = {"beat": beat, "offset": offset, "samples": samples, "first": first, "count": count, "index": index,
                "begin": begin, "stop": stop}
     return segment, corners, corners[-1][1]
@@ -654,7 +375,7 @@ def deck_code(corner):
     """The deck code's canonical text, without include lines: CI's deck for a fixed set of cases and warm start, and
     the sweep's lock deck, whose warm start and A_s CI takes from the record."""
     worst = {name: (0.0, beat_samples(beat) // 2 if name in NEEDS_FLAG else None) for name, beat in BEATS}
-    warm = dict([(WARM_PHASE, 1.0)] + [(node, 0.5) for node, _ in WARM_NODES])
+    warm = dict([(WARM_PHASE, 1.0)] + [(node, 0.5) for node, _ in detector.WARM_NODES])
     (_, text), _ = ci_job(corner, worst, warm, 0.2, 1.0)
     text += lock_job(corner, 1.0)[1]
     return record.without_includes(text)
@@ -669,9 +390,9 @@ def tank_deck_code(corner):
 
 
 def constants_code():
-    """The constants that the recorded figures depend on: this bench's, and the top's that set the band decks and
-    the preset deck."""
-    return (record.constants_text(sys.modules[__name__], "lockdet") +
+    """The constants that the recorded figures depend on: this bench's and its decks', and the top's that set the
+    band decks and the preset deck."""
+    return (record.constants_text((sys.modules[__name__], detector), "lockdet") +
             record.constants_text(top, "vco", leave_out=top.RECORD_LOOP + top.RECORD_LEFT_OUT) +
             record.constants_text(top, "loop", names=top.RECORD_LOOP))
 
@@ -760,8 +481,9 @@ CI fails unless every sha256 sum of its corner's section matches its own run. Th
   div2h, bgr and ldo, which set the tank's swing;
 - the deck code (CI's deck and the lock deck, each for a fixed case, warm start and swing) and the tank's deck code
   (a band deck and the preset deck at one VI);
-- the constants of the lockdet bench (offsets, guards, worst-case picks, spans and steps), of the vco bench, and
-  the loop bench's band, target and preset-deck lines, leaving out the record's own path, note and table heads;
+- the constants of the lockdet bench and its decks (offsets, guards, worst-case picks, spans and steps), of the
+  oscillator decks (labelled vco), and the loop's band, target and preset-deck lines (labelled loop), leaving out
+  the record's own path, note and table heads;
 - the corner's header with the files it includes, every path written from a label so that runs in different
   folders agree, the kit's model files that it loads (their contents), and ngspice's version with signoff's
   start-up file and the compiled models that it loads.
@@ -787,7 +509,7 @@ def render_section(corner_name, commit, changed, sums, cases, worst, lock_line, 
         lines += ["| %s | %.6g |" % (name, figures[name]) for name in FIGURES if name in figures] + [""]
     if warm is not None:
         lines += [WARM_HEAD, "|---|---|", "| %s | %.6f |" % (WARM_PHASE, warm[WARM_PHASE])]
-        lines += ["| %s | %.6f |" % (node, warm[node]) for node, _ in WARM_NODES] + [""]
+        lines += ["| %s | %.6f |" % (node, warm[node]) for node, _ in detector.WARM_NODES] + [""]
     lines += [CASES_HEAD, "|---|---|---|---|---|---|---|---|---|"]
     for case in cases:
         if case.get("failed"):
@@ -834,7 +556,8 @@ def parse_section(lines, corner_name):
     return {"sums": sums, "worst": worst, "figures": figures, "warm": warm}
 
 
-FIGURE_RANGES = {"tank_vpp_diff": (0.0, 2 * VREG), "as_v_per_rad": (0.02, 1.0), "lock_sample_zero_mv": (0.0, 1000.0)}
+FIGURE_RANGES = {"tank_vpp_diff": (0.0, 2 * detector.VREG), "as_v_per_rad": (0.02, 1.0),
+                 "lock_sample_zero_mv": (0.0, 1000.0)}
 
 
 def parse_figures(rows, where):
@@ -860,7 +583,7 @@ def parse_figures(rows, where):
 def parse_warm(rows, where):
     """The warm start's values from its table's rows: the lock phase and every node of WARM_NODES once, finite,
     each voltage between ground and VREG and each thermal node between 0 and 50 K."""
-    names = [WARM_PHASE] + [node for node, _ in WARM_NODES]
+    names = [WARM_PHASE] + [node for node, _ in detector.WARM_NODES]
     warm = {}
     for row in rows:
         if len(row) != 2 or row[0] not in names or row[0] in warm:
@@ -869,7 +592,7 @@ def parse_warm(rows, where):
             value = float(row[1])
         except ValueError:
             raise sim.SimulationError("%s: garbled warm-start row %s" % (where, row))
-        high = 50.0 if row[0] in WARM_KELVIN else VREG
+        high = 50.0 if row[0] in WARM_KELVIN else detector.VREG
         if not math.isfinite(value) or row[0] != WARM_PHASE and not 0 < value < high:
             raise sim.SimulationError("%s: warm-start value %s out of range" % (where, row))
         warm[row[0]] = value
@@ -889,8 +612,8 @@ def write_record(path, corner_name, section):
 
 def trip_levels(t, w, vdd, rises):
     """The replica's held sample that each CMP rise answered: the last sampling edge before it, either bank."""
-    edges = sorted([(e, v) for e, v in held(t, w, "cks0", "x3.ha_p", "x3.ha_n", vdd, 0.0)] +
-                   [(e, v) for e, v in held(t, w, "cks1", "x3.hb_p", "x3.hb_n", vdd, 0.0)])
+    edges = sorted([(e, v) for e, v in detector.held(t, w, "cks0", "x3.ha_p", "x3.ha_n", vdd, 0.0)] +
+                   [(e, v) for e, v in detector.held(t, w, "cks1", "x3.hb_p", "x3.hb_n", vdd, 0.0)])
     levels = []
     for rise in rises:
         before = [v for e, v in edges if e < rise]
@@ -903,7 +626,7 @@ def lock_schedule():
     """The lock deck's times: the end of the quiet stretch, the kicked bank A edge after it, the start of the step
     below lock once the kick's samples are held, and the stop after each bank's STEP_SAMPLES-th sample at the step."""
     end = LOCK_RELEASE + QUIET_SPAN
-    kick = min(x for x in (REF_EDGE + CKS_FALL + 2 * k * T_REF for k in range(400)) if x > end + 2e-9)
+    kick = min(x for x in (REF_EDGE + detector.CKS_FALL + 2 * k * T_REF for k in range(400)) if x > end + 2e-9)
     step = kick + LOGIC_CYCLE + STEP_AFTER_EDGE
     stop = kick + (STEP_SAMPLES + 1) * LOGIC_CYCLE + 1.5e-9
     return end, kick, step, stop
@@ -913,19 +636,19 @@ def lock_job(corner, swing):
     """The loop finds lock from any phase and opens as RST falls; after the quiet stretch one bank A sample is kicked by
     KICK_RAD for the carried share, and then the phase steps STEP_RAD below lock for A_s."""
     end, kick, step, stop = lock_schedule()
-    extra = quadrature_corners() + [(kick - 2 * KICK_RAMP, 0.0), (kick - KICK_RAMP, KICK_RAD),
-                                    (kick + KICK_RAMP, KICK_RAD), (kick + 2 * KICK_RAMP, 0.0), (step, 0.0),
-                                    (step + KICK_RAMP, -STEP_RAD)]
-    text = body(corner, 0.0, extra, int(stop / T_REF) + 2, rst_fall=LOCK_RELEASE, saved=LOCK_SAVED,
-                loop_open=LOCK_RELEASE, swing=swing)
-    return deck(corner, "lock", text, stop, saved=LOCK_SAVED)
+    ramp = detector.KICK_RAMP
+    extra = quadrature_corners() + [(kick - 2 * ramp, 0.0), (kick - ramp, KICK_RAD), (kick + ramp, KICK_RAD),
+                                    (kick + 2 * ramp, 0.0), (step, 0.0), (step + ramp, -STEP_RAD)]
+    text = detector.body(corner, 0.0, extra, int(stop / T_REF) + 2, rst_fall=LOCK_RELEASE, saved=LOCK_SAVED,
+                         loop_open=LOCK_RELEASE, swing=swing)
+    return detector.deck(corner, "lock", text, stop, saved=LOCK_SAVED)
 
 
 def stepped_samples(t, w, vdd, step, where):
     """Each sspd bank's STEP_SAMPLES-th held sample after a phase step at `step`."""
     stepped = []
     for clock, plus, minus in (("cks0", "vap", "van"), ("cks1", "vbp", "vbn")):
-        after = held(t, w, clock, plus, minus, vdd, step)
+        after = detector.held(t, w, clock, plus, minus, vdd, step)
         if len(after) < STEP_SAMPLES:
             raise sim.SimulationError("%s: %d samples of %s after the step, need %d" % (where, len(after), plus,
                                                                                        STEP_SAMPLES))
@@ -961,7 +684,7 @@ def quiet_figures(t, w, vdd, release=LOCK_RELEASE, base=None):
     v(phase) - v(coarse), or with base the trimming loop's v(phase) on that recorded phase."""
     half = vdd / 2
     end = release + QUIET_SPAN
-    sampler = Sampler(t)
+    sampler = detector.Sampler(t)
     if abs(w["phase"][0]) > 1e-6:
         raise sim.SimulationError("lock: the loop's phase starts at %g rad, not 0" % w["phase"][0])
     if base is None:
@@ -970,8 +693,8 @@ def quiet_figures(t, w, vdd, release=LOCK_RELEASE, base=None):
         phase = base + sampler.at(w["phase"], release)
     chain_rises = chain_edges(t, w, vdd)[0]
     rises = [x for x in chain_rises if release < x <= end]
-    cmp_rises = [x for x in crossings(t, w["cmp"], half, True) if release < x <= end]
-    flag_rises = [x for x in crossings(t, w["flag"], half, True) if release < x <= end]
+    cmp_rises = [x for x in detector.crossings(t, w["cmp"], half, True) if release < x <= end]
+    flag_rises = [x for x in detector.crossings(t, w["flag"], half, True) if release < x <= end]
 
     # SETTLED STRETCH
     last, before = (end - 2 * LOGIC_CYCLE, end), (end - 4 * LOGIC_CYCLE, end - 2 * LOGIC_CYCLE)
@@ -980,11 +703,12 @@ def quiet_figures(t, w, vdd, release=LOCK_RELEASE, base=None):
     stretch = {}
     for clock, plus, minus in pairs:
         for span in (last, before):
-            stretch[(plus, span)] = [v for e, v in held(t, w, clock, plus, minus, vdd, span[0], before=span[1])]
+            stretch[(plus, span)] = [v for e, v in detector.held(t, w, clock, plus, minus, vdd, span[0],
+                                                                 before=span[1])]
     change = max(measure.settled_change(stretch[(plus, before)], stretch[(plus, last)], SETTLED_MV * 1e-3)
                  for _, plus, _ in pairs)
     all_rises = [x for x in chain_rises if x <= end]
-    flags = [x for x in crossings(t, w["flag"], half, True) if x <= end]
+    flags = [x for x in detector.crossings(t, w["flag"], half, True) if x <= end]
     toggles = measure.quiet_window_toggles(all_rises, flags, release, QUIET_SPAN, T_WIN, LOGIC_CYCLE)
     per_cycle = len([x for x in rises if x > end - LOGIC_CYCLE])
     print("quiet: %d chain clock rises (%d CMP rises) and %d FLAG rises in %.0f ns after RST, %d in the last logic "
@@ -999,7 +723,7 @@ def quiet_figures(t, w, vdd, release=LOCK_RELEASE, base=None):
     # CLOCKS AND SP
     delays, edge = clock_figures(t, w, vdd, release)
     rows = [(t[k], w["sp"][k] - w["sn"][k]) for k in range(len(t)) if release < t[k] < end]
-    sine = fit_bank(rows, F_VCO)
+    sine = detector.fit_bank(rows, F_VCO)
     return {"toggles": toggles, "flag": 1 if flag_rises else 0, "replica": max(replica), "replica_zero": zero,
             "means": means,
             "half_rate": abs(means[0] - means[1]) / 2, "phase": phase, "delays": delays, "edge": edge,
@@ -1020,7 +744,7 @@ def zero_referred(replica, means):
 
 def lock_figures(corner):
     """The sweep's lock deck: the quiet stretch, A_s from the step below lock and the kicked sample's carried share."""
-    t, w = waves(corner, "lock", LOCK_SAVED)
+    t, w = detector.waves(corner, "lock", LOCK_SAVED)
     vdd = corner.vdd
     end, kick, step, stop = lock_schedule()
     found = quiet_figures(t, w, vdd)
@@ -1041,8 +765,8 @@ def lock_figures(corner):
     shares = {}
     for key, (plus_a, minus_a, plus_b, minus_b) in (("sspd", ("vap", "van", "vbp", "vbn")),
                                                     ("lockdet", ("x3.ha_p", "x3.ha_n", "x3.hb_p", "x3.hb_n"))):
-        a = held(t, w, "cks0", plus_a, minus_a, vdd, kick - LOGIC_CYCLE - 1e-9, before=step)
-        b = held(t, w, "cks1", plus_b, minus_b, vdd, kick - T_REF - 1e-9, before=step)
+        a = detector.held(t, w, "cks0", plus_a, minus_a, vdd, kick - LOGIC_CYCLE - 1e-9, before=step)
+        b = detector.held(t, w, "cks1", plus_b, minus_b, vdd, kick - T_REF - 1e-9, before=step)
         if len(a) < 3 or len(b) < 2 or abs(a[1][0] - kick) > 0.5e-9:
             raise sim.SimulationError("lock: no bank A edge at the kick, or too few samples after it")
         shares[key] = (measure.carried_share(a[0][1], a[1][1], b[0][1], b[1][1], 0.01),
@@ -1056,7 +780,7 @@ def time_mean(t, v, start, stop):
     """Time average of a waveform from start to stop, trapezoidal over its points."""
     if not t[0] <= start < stop <= t[-1]:
         raise sim.SimulationError("time_mean: %g to %g s lies outside the run" % (start, stop))
-    sampler = Sampler(t)
+    sampler = detector.Sampler(t)
     points = [(start, v[0] if start == t[0] else sampler.at(v, start))]
     points += [(t[k], v[k]) for k in range(bisect.bisect_right(t, start), bisect.bisect_left(t, stop))]
     points.append((stop, sampler.at(v, stop)))
@@ -1068,11 +792,11 @@ def warm_values(t, w, end, phase):
     """The warm start a lock deck gives at the end of its quiet stretch: each recorded node's value over the last
     period pair (see WARM NODES), and the settled lock phase."""
     start = end - 2 * LOGIC_CYCLE
-    missing = [name for node, coupled in WARM_NODES for name in (node, coupled) if name and name not in w]
+    missing = [name for node, coupled in detector.WARM_NODES for name in (node, coupled) if name and name not in w]
     if missing:
         raise sim.SimulationError("warm start: no %s in the waveforms" % ", ".join(sorted(set(missing))))
     warm = {WARM_PHASE: phase}
-    for node, coupled in WARM_NODES:
+    for node, coupled in detector.WARM_NODES:
         if coupled is None:
             warm[node] = time_mean(t, w[node], start, end)
         else:
@@ -1099,10 +823,10 @@ def ci_job(corner, worst, warm, slope, swing):
     step, start = ci_step_schedule()
     segments, corners = ci_schedule(worst, start, lock - STEP_RAD)
     stop = segments[-1]["stop"] + DECISION_AFTER
-    extra = [(step, 0.0), (step + KICK_RAMP, -STEP_RAD)] + [(time, phase - lock) for time, phase in corners]
-    text = body(corner, lock, extra, int(stop / T_REF) + 2, rst_fall=WARM_RELEASE, saved=CI_SAVED,
-                loop_open=WARM_RELEASE, loop_drop=start, rst_rise=end, trim=slope, warm=warm, swing=swing)
-    return deck(corner, "ci", text, stop, saved=CI_SAVED, transient_op=False), segments
+    extra = [(step, 0.0), (step + detector.KICK_RAMP, -STEP_RAD)] + [(time, phase - lock) for time, phase in corners]
+    text = detector.body(corner, lock, extra, int(stop / T_REF) + 2, rst_fall=WARM_RELEASE, saved=CI_SAVED,
+                         loop_open=WARM_RELEASE, loop_drop=start, rst_rise=end, trim=slope, warm=warm, swing=swing)
+    return detector.deck(corner, "ci", text, stop, saved=CI_SAVED, transient_op=False), segments
 
 
 def sweep_job(corner, number, offset, swing):
@@ -1110,7 +834,8 @@ def sweep_job(corner, number, offset, swing):
     segments, corners = sweep_schedule(offset)
     stop = segments[-1]["stop"] + DECISION_AFTER
     name = "sweep%d" % number
-    return deck(corner, name, body(corner, 0.0, corners, int(stop / T_REF) + 2, swing=swing), stop), segments
+    text = detector.body(corner, 0.0, corners, int(stop / T_REF) + 2, swing=swing)
+    return detector.deck(corner, name, text, stop), segments
 
 
 def case_figures(t, w, vdd, rises, falls, segment, cmp_rises):
@@ -1118,7 +843,7 @@ def case_figures(t, w, vdd, rises, falls, segment, cmp_rises):
     chain clock first rose (from a sample before the span on), CMP's rises in the span, the replica's peak sample and
     the lowest trip level of CMP's rises over the measured samples. A whole period counts as period_transitions
     gives it, a shorter span its rises. Every edge is read at its time less DECISION_DELAY."""
-    rises, falls, cmp_rises = ([x - DECISION_DELAY for x in edges] for edges in (rises, falls, cmp_rises))
+    rises, falls, cmp_rises = ([x - detector.DECISION_DELAY for x in edges] for edges in (rises, falls, cmp_rises))
     if segment["count"] == segment["samples"]:
         found = period_transitions(rises, falls, segment)
     else:
@@ -1127,8 +852,8 @@ def case_figures(t, w, vdd, rises, falls, segment, cmp_rises):
     first_rise = case_rises(rises, early)
     samples = []
     for clock, plus, minus in (("cks0", "x3.ha_p", "x3.ha_n"), ("cks1", "x3.hb_p", "x3.hb_n")):
-        samples += [v for e, v in held(t, w, clock, plus, minus, vdd, segment["begin"] - 0.5e-9,
-                                       before=segment["stop"] - 0.5e-9)]
+        samples += [v for e, v in detector.held(t, w, clock, plus, minus, vdd, segment["begin"] - 0.5e-9,
+                                                before=segment["stop"] - 0.5e-9)]
     if len(samples) != segment["count"]:
         raise sim.SimulationError("%s MHz beat: %d samples held, %d expected" % (segment["name"], len(samples),
                                                                               segment["count"]))
@@ -1142,10 +867,10 @@ def period_fits(t, w, vdd, segment):
     """sspd's two banks fitted over a whole period, and their held common mode."""
     fits, common = [], []
     for clock, plus, minus in (("cks0", "vap", "van"), ("cks1", "vbp", "vbn")):
-        fits.append(fit_bank(held(t, w, clock, plus, minus, vdd, segment["begin"] - 0.5e-9,
-                                  before=segment["stop"] - 0.5e-9), segment["beat"]))
-        common += [v for e, v in held(t, w, clock, plus, minus, vdd, segment["begin"] - 0.5e-9, common=True,
-                                      before=segment["stop"] - 0.5e-9)]
+        fits.append(detector.fit_bank(detector.held(t, w, clock, plus, minus, vdd, segment["begin"] - 0.5e-9,
+                                                    before=segment["stop"] - 0.5e-9), segment["beat"]))
+        common += [v for e, v in detector.held(t, w, clock, plus, minus, vdd, segment["begin"] - 0.5e-9, common=True,
+                                               before=segment["stop"] - 0.5e-9)]
     skew = (math.atan2(fits[1][1], fits[1][0]) - math.atan2(fits[0][1], fits[0][0]) + math.pi) % (2 * math.pi) - math.pi
     return fits, {"skew": skew / (2 * math.pi * F_VCO), "cm": (min(common), max(common))}
 
@@ -1153,12 +878,12 @@ def period_fits(t, w, vdd, segment):
 def count_figures(corner):
     """The chain at a 20 MHz beat: chain clock rises from RST release to FLAG, and FLAG's time after RST and after
     the last of them."""
-    t, w = waves(corner, "count")
+    t, w = detector.waves(corner, "count")
     half = corner.vdd / 2
     period = 1 / COUNT_BEAT
     rises = chain_edges(t, w, corner.vdd)[0]
-    cmp_counted = len([x for x in crossings(t, w["cmp"], half, True) if T_RELEASE < x <= t[-1]])
-    flag_rises = [x for x in crossings(t, w["flag"], half, True) if x > T_RELEASE]
+    cmp_counted = len([x for x in detector.crossings(t, w["cmp"], half, True) if T_RELEASE < x <= t[-1]])
+    flag_rises = [x for x in detector.crossings(t, w["flag"], half, True) if x > T_RELEASE]
     until = flag_rises[0] if flag_rises else t[-1]
     counted = [x for x in rises if T_RELEASE < x <= until]
     flag_delay = until - counted[-1] if flag_rises and counted else 0.0
@@ -1177,11 +902,11 @@ def loss_jobs(corner):
     operating point takes 0.25 ns steps: on 1 ns steps it ended in NaN at ff in vcobuf's self-heating (failure note
     159)."""
     jobs = []
-    for name, cycles, high in LOSS_DECKS:
+    for name, cycles, high in detector.LOSS_DECKS:
         stop = REF_EDGE + (cycles - 1) * T_REF + LOSS_SPAN
-        jobs.append(deck(corner, name, body(corner, 0.0, (), cycles, carrier_on=False, refdet=True, stop_high=high,
-                                            disturbed=True, saved=LOSS_SAVED),
-                         stop, LOSS_STEP, LOSS_SAVED, op_step="0.25n"))
+        text = detector.body(corner, 0.0, (), cycles, carrier_on=False, refdet=True, stop_high=high, disturbed=True,
+                             saved=detector.LOSS_SAVED)
+        jobs.append(detector.deck(corner, name, text, stop, detector.LOSS_STEP, detector.LOSS_SAVED, op_step="0.25n"))
     return jobs
 
 
@@ -1189,11 +914,11 @@ def loss_figures(corner):
     """Per loss deck: (REF_LOST delay, late CKR edges, false flag while running); the late CKS edges are printed."""
     half = corner.vdd / 2
     found = {}
-    for name, cycles, high in LOSS_DECKS:
-        t, w = waves(corner, name, LOSS_SAVED)
-        delay, late, false_flag = measure.loss_response(t, w["ref"], w["ckr"], w["lost"], half, LOSS_GUARD)
+    for name, cycles, high in detector.LOSS_DECKS:
+        t, w = detector.waves(corner, name, detector.LOSS_SAVED)
+        delay, late, false_flag = measure.loss_response(t, w["ref"], w["ckr"], w["lost"], half, detector.LOSS_GUARD)
         last = REF_EDGE + (cycles - 1) * T_REF
-        sampling = sum(len([x for x in crossings(t, w[clock], half, True) if x > last + LOSS_GUARD])
+        sampling = sum(len([x for x in detector.crossings(t, w[clock], half, True) if x > last + detector.LOSS_GUARD])
                        for clock in ("cks0", "cks1"))
         print("%s: REF_LOST %.1f ns after the last REF edge, %d CKR and %d CKS rising edges after it"
               % (name, delay * 1e9, late, sampling), file=sys.stderr)
@@ -1204,9 +929,9 @@ def loss_figures(corner):
 def count_job(corner, slope, sp_vpp, swing):
     """The chain to FLAG on the aliased 20 MHz beat, its carrier scaled by A_s over SP's peak."""
     stop = T_RELEASE + FLAG_COUNT / COUNT_BEAT + 15e-9
-    return deck(corner, "count", body(corner, 0.0, (), int(stop / T_REF) + 2, rst_fall=T_RELEASE,
-                                      frequency=F_REF - COUNT_BEAT, scale=slope / (sp_vpp / 2), swing=swing),
-                stop, COUNT_STEP)
+    text = detector.body(corner, 0.0, (), int(stop / T_REF) + 2, rst_fall=T_RELEASE, frequency=F_REF - COUNT_BEAT,
+                         scale=slope / (sp_vpp / 2), swing=swing)
+    return detector.deck(corner, "count", text, stop, COUNT_STEP)
 
 
 def beat_row(name, window, counted):
@@ -1253,14 +978,14 @@ def run_ci(corner):
     # LOCK, WORST CASES AND LOSS
     warm = recorded["warm"]
     print("warm start: lock phase %.4f rad, %s" % (warm[WARM_PHASE], ", ".join(
-        "%s %.4f %s" % (node, warm[node], "K" if node in WARM_KELVIN else "V") for node, _ in WARM_NODES)),
+        "%s %.4f %s" % (node, warm[node], "K" if node in WARM_KELVIN else "V") for node, _ in detector.WARM_NODES)),
           file=sys.stderr)
     job, segments = ci_job(corner, recorded["worst"], warm, recorded["figures"]["as_v_per_rad"], swing)
     jobs = [job] + loss_jobs(corner)
     sim.run_decks(jobs)
     with open(os.path.join(job[0], "ngspice.log"), errors="replace") as handle:
         pinned_op(handle.read())
-    t, w = waves(corner, "ci", CI_SAVED)
+    t, w = detector.waves(corner, "ci", CI_SAVED)
     vdd = corner.vdd
     quiet = quiet_figures(t, w, vdd, WARM_RELEASE, warm[WARM_PHASE])
     full = [segment for segment in segments if segment["name"] == "8p3"][0]
@@ -1297,7 +1022,7 @@ def run_ci(corner):
 
     # BEATS
     rises, falls = chain_edges(t, w, vdd)
-    cmp_rises = crossings(t, w["cmp"], vdd / 2, True)
+    cmp_rises = detector.crossings(t, w["cmp"], vdd / 2, True)
     trips, toggles = [], {}
     for segment in segments:
         name = segment["name"]
@@ -1314,7 +1039,7 @@ def run_ci(corner):
                       "%d" % ((segment["first"] + k) % segment["samples"]) for k in range(segment["count"])),
                   " ".join("%d" % k for k, _ in case["rises"]) or "none", case["cmp_rises"], case["peak"] * 1e3,
                   window[0], window[1], "" if whole else " at least"), file=sys.stderr)
-    spent = deck_cpu(corner, [os.path.basename(folder) for folder, _ in jobs + [count_deck]])
+    spent = detector.deck_cpu(corner, [os.path.basename(folder) for folder, _ in jobs + [count_deck]])
     print("all decks: %.0f s CPU" % spent, file=sys.stderr)
 
     report_common(quiet, count, loss, trips, sampling, "as_v_per_rad", slope)
@@ -1373,7 +1098,7 @@ def run_sweep(corner, reuse=None):
     failed = {os.path.basename(folder): error for (folder, _), error in zip(jobs, outcomes) if error is not None}
     if lock_error:
         failed["lock"] = lock_error
-    loss = loss_figures(corner) if not [name for name, _, _ in LOSS_DECKS if name in failed] else None
+    loss = loss_figures(corner) if not [name for name, _, _ in detector.LOSS_DECKS if name in failed] else None
     if lock is not None and "count" not in failed:
         try:
             count = count_figures(corner)
@@ -1389,9 +1114,9 @@ def run_sweep(corner, reuse=None):
             cases += [{"name": segment["name"], "offset": segment["offset"], "failed": failed[name]}
                       for segment in segments]
             continue
-        t, w = waves(corner, name)
+        t, w = detector.waves(corner, name)
         rises, falls = chain_edges(t, w, vdd)
-        cmp_rises = crossings(t, w["cmp"], vdd / 2, True)
+        cmp_rises = detector.crossings(t, w["cmp"], vdd / 2, True)
         for segment in segments:
             try:
                 case = case_figures(t, w, vdd, rises, falls, segment, cmp_rises)
@@ -1438,7 +1163,7 @@ def run_sweep(corner, reuse=None):
                                                      figures, lock["warm"] if lock is not None else None))
     print("sweep record written for %s on %s" % (corner.name, commit), file=sys.stderr)
     names = [os.path.basename(folder) for folder, _ in jobs if os.path.basename(folder) not in failed]
-    print("all decks: %.0f s CPU" % deck_cpu(corner, names), file=sys.stderr)
+    print("all decks: %.0f s CPU" % detector.deck_cpu(corner, names), file=sys.stderr)
     if failed:
         raise sim.SimulationError("sweep decks failed (recorded): %s" % ", ".join(sorted(failed)))
 

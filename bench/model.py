@@ -9,9 +9,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import detector  # noqa: E402
 import ldo  # noqa: E402
 import measure  # noqa: E402
-import lockdet  # noqa: E402
 import linear_loop  # noqa: E402
 import pump  # noqa: E402
 import sim  # noqa: E402
@@ -36,7 +36,7 @@ REFDET_SPAN = 40e-9
 # LOCK DETECTOR SCANS
 # lockdet passes a sample's decision to CMP as the next sample is taken, so the comparator is read one reference
 # period and 4 ns after each sampling edge, where the decision on that edge's sample has settled.
-CMP_READ_DELAY = lockdet.DECISION_DELAY + 4e-9
+CMP_READ_DELAY = detector.DECISION_DELAY + 4e-9
 
 
 # VARACTORS
@@ -240,11 +240,11 @@ def ripple_values(results):
 def refdet_deck(corner):
     """refbuf, both samplers and refdet, as in the lockdet bench's loss decks without their disturbance: REF stopped
     low after REFDET_CYCLES rising edges, SP and SN at DC."""
-    last = lockdet.REF_EDGE + (REFDET_CYCLES - 1) * lockdet.T_REF
-    body = lockdet.body(corner, 0.0, (), REFDET_CYCLES, carrier_on=False, refdet=True, saved=lockdet.LOSS_SAVED)
+    last = detector.REF_EDGE + (REFDET_CYCLES - 1) * detector.T_REF
+    body = detector.body(corner, 0.0, (), REFDET_CYCLES, carrier_on=False, refdet=True, saved=detector.LOSS_SAVED)
     control = "\n".join([
         "optran 0 0 0 0.25n 300n 0",  # the loss decks' step: at 1 ns vcobuf's self-heating ran to NaN at ff
-        "tran 1p %g 0 %g" % (last + REFDET_SPAN, lockdet.LOSS_STEP),
+        "tran 1p %g 0 %g" % (last + REFDET_SPAN, detector.LOSS_STEP),
         "meas tran lost_before find v(lost) at=%g" % last,
         "meas tran lost_rise when v(lost)=%g rise=1 td=%g" % (corner.vdd / 2, last),
         "print lost_before lost_rise",
@@ -283,10 +283,10 @@ def comparator_offset(pairs):
 
 def replica_pairs(times, waves, vdd, start):
     """(edge, held replica sample, CMP high) after each sampling edge from start on, each bank read while it holds."""
-    sampler = lockdet.Sampler(times)
+    sampler = detector.Sampler(times)
     pairs = []
     for clock, plus, minus in REPLICA_BANKS:
-        for edge, sample in lockdet.held(times, waves, clock, plus, minus, vdd, start):
+        for edge, sample in detector.held(times, waves, clock, plus, minus, vdd, start):
             when = edge + CMP_READ_DELAY
             if when < times[-1]:
                 pairs.append((edge, sample, sampler.at(waves["cmp"], when) > vdd / 2))
@@ -295,7 +295,7 @@ def replica_pairs(times, waves, vdd, start):
 
 def bank_fit(times, waves, vdd, start, offset, banks):
     """The mean of both banks' fits a sin(psi) + b cos(psi) + c of the held sample, psi = 2 pi offset t."""
-    fits = [lockdet.fit_bank(lockdet.held(times, waves, clock, plus, minus, vdd, start), offset)
+    fits = [detector.fit_bank(detector.held(times, waves, clock, plus, minus, vdd, start), offset)
             for clock, plus, minus in banks]
     return [(x + y) / 2 for x, y in zip(*fits)]
 
@@ -317,13 +317,13 @@ def zero_slope(fit, name):
 # at every corner with a step to spare at either end. The falling zero, where the loop locks, is half a turn from the
 # rising one and may lie outside the span: it is taken from the fit, and the zero decks check it. In a scan at pi/12
 # an edge, fits from the second cycle on were within 0.5 % of those from the fourth at typ.
-SCAN_RATE = lockdet.F_REF / 20
+SCAN_RATE = detector.F_REF / 20
 SCAN_PHASE = -4.28
 SCAN_CYCLES = 17
 SCAN_FIT_FROM = 2
 # Twelve steps a carrier cycle in place of sixteen cost 0.7 of the time and moved the replica's A_s and V_OS by under
 # 0.1 % at ss.
-SCAN_MAX_STEP = lockdet.T_VCO / 12
+SCAN_MAX_STEP = detector.T_VCO / 12
 # The loop bench's fits run the same scan, although they take only sspd's falling zero from it.
 
 
@@ -331,9 +331,9 @@ def scan_deck(corner, swing, cycles=SCAN_CYCLES):
     """The phase scan with the carrier at swing (V pp differential), the tank's swing in the preset deck."""
     if not 0 < swing < 2 * top.VREG:
         raise sim.SimulationError("scan: tank swing %g V pp" % swing)
-    stop = lockdet.REF_EDGE + cycles * lockdet.T_REF
-    body = lockdet.body(corner, SCAN_PHASE, lockdet.ramp(SCAN_RATE), cycles + 1, swing=swing)
-    return lockdet.deck(corner, "scan", body, stop, max_step=SCAN_MAX_STEP)
+    stop = detector.REF_EDGE + cycles * detector.T_REF
+    body = detector.body(corner, SCAN_PHASE, detector.ramp(SCAN_RATE), cycles + 1, swing=swing)
+    return detector.deck(corner, "scan", body, stop, max_step=SCAN_MAX_STEP)
 
 
 def select_rising(pairs, a, b, offset):
@@ -352,8 +352,8 @@ def select_rising(pairs, a, b, offset):
 
 def sampler_values(corner):
     """The replica's A_s and V_OS, and sspd's sine-fit slope for comparison, from the scan deck that has run."""
-    times, waves = lockdet.waves(corner, "scan")
-    start = lockdet.REF_EDGE + SCAN_FIT_FROM * lockdet.T_REF - 0.1e-9
+    times, waves = detector.waves(corner, "scan")
+    start = detector.REF_EDGE + SCAN_FIT_FROM * detector.T_REF - 0.1e-9
     fitted = zero_slope(bank_fit(times, waves, corner.vdd, start, SCAN_RATE, SSPD_BANKS), "sspd")
     fit = bank_fit(times, waves, corner.vdd, start, SCAN_RATE, REPLICA_BANKS)
     replica = zero_slope(fit, "lockdet replica")
@@ -379,8 +379,8 @@ def fitted_zero(fit, rising=False):
 
 def scan_zero(corner):
     """The carrier phase at which sspd's banks hold zero on the falling side, from the scan deck that has run."""
-    times, waves = lockdet.waves(corner, "scan")
-    start = lockdet.REF_EDGE + SCAN_FIT_FROM * lockdet.T_REF - 0.1e-9
+    times, waves = detector.waves(corner, "scan")
+    start = detector.REF_EDGE + SCAN_FIT_FROM * detector.T_REF - 0.1e-9
     return SCAN_PHASE + fitted_zero(bank_fit(times, waves, corner.vdd, start, SCAN_RATE, SSPD_BANKS))
 
 
@@ -406,7 +406,7 @@ ZERO_REACH_RAD = 0.3          # the deck's phase from the zero its samples give
 # longer pair run by hand puts the end of the creep near 0.138 V/rad.
 # On the single kicked deck that these replace, twelve steps a carrier cycle in place of sixteen cost half the time
 # and moved the share by 0.001 at typ.
-ZERO_MAX_STEP = lockdet.T_VCO / 12
+ZERO_MAX_STEP = detector.T_VCO / 12
 ZERO_PUMP = """VDDH vddh 0 {vddh}
 IBIAS vddh ib 50u
 VEN en 0 {vdd}
@@ -422,15 +422,15 @@ def zero_schedule(kick_edge=ZERO_KICK_EDGE, step_edge=ZERO_STEP_EDGE, edges=ZERO
     if kick_edge % 2 or step_edge % 2 or not 2 <= kick_edge <= step_edge - 2 or edges < step_edge + 3:
         raise sim.SimulationError("zero decks: kick on edge %d, step on edge %d of %d, need even edges, the step two "
                                   "after the kick and three more after it" % (kick_edge, step_edge, edges))
-    first = lockdet.REF_EDGE + lockdet.CKS_FALL
-    return (first + kick_edge * lockdet.T_REF, first + step_edge * lockdet.T_REF,
-            first + edges * lockdet.T_REF + 1.5e-9)
+    first = detector.REF_EDGE + detector.CKS_FALL
+    return (first + kick_edge * detector.T_REF, first + step_edge * detector.T_REF,
+            first + edges * detector.T_REF + 1.5e-9)
 
 
 def zero_corners(sign, kick_rad=ZERO_KICK_RAD, step_rad=ZERO_STEP_RAD):
     """The carrier's phase corners of one zero deck: the kick, then the step held to the end."""
     kick, step, _ = zero_schedule()
-    ramp = lockdet.KICK_RAMP
+    ramp = detector.KICK_RAMP
     return [(0.0, 0.0), (kick - 2 * ramp, 0.0), (kick - ramp, sign * kick_rad), (kick + ramp, sign * kick_rad),
             (kick + 2 * ramp, 0.0), (step - 2 * ramp, 0.0), (step - ramp, sign * step_rad)]
 
@@ -442,7 +442,7 @@ def zero_deck(corner, swing, phase, name, sign):
     if sign not in (1, -1):
         raise sim.SimulationError("zero deck: sign %r" % sign)
     _, _, stop = zero_schedule()
-    body = lockdet.body(corner, phase, zero_corners(sign), ZERO_EDGES + 2, swing=swing)
+    body = detector.body(corner, phase, zero_corners(sign), ZERO_EDGES + 2, swing=swing)
     lines = body.split("\n")
     for node in ("vap", "van", "vbp", "vbn"):
         found = [k for k, line in enumerate(lines) if line.startswith("C") and line.split()[1:3] == [node, "0"]]
@@ -450,14 +450,14 @@ def zero_deck(corner, swing, phase, name, sign):
             raise sim.SimulationError("zero deck: lockdet's body has %d caps on %s, expected 1" % (len(found), node))
         del lines[found[0]]
     lines.append(ZERO_PUMP.format(vddh=corner.vddh, vdd=corner.vdd, vb=top.VP_QUIESCENT))
-    return lockdet.deck(corner, name, "\n".join(lines), stop, max_step=ZERO_MAX_STEP)
+    return detector.deck(corner, name, "\n".join(lines), stop, max_step=ZERO_MAX_STEP)
 
 
 def zero_samples(corner, name):
     """(edge, bank, held sample) of sspd's banks in a zero deck that has run, bank 0 being A."""
-    times, waves = lockdet.waves(corner, name)
+    times, waves = detector.waves(corner, name)
     return [(edge, bank, value) for bank, (clock, plus, minus) in enumerate(SSPD_BANKS)
-            for edge, value in lockdet.held(times, waves, clock, plus, minus, corner.vdd, 0.0)]
+            for edge, value in detector.held(times, waves, clock, plus, minus, corner.vdd, 0.0)]
 
 
 def zero_values(plus, minus, kick, step, kick_rad=ZERO_KICK_RAD, step_rad=ZERO_STEP_RAD):
@@ -531,14 +531,14 @@ SETTLE_FLOP = {"xr.q": 0, "xr.qb": 1, "xr.m1": 1, "xr.m2": 0, "xr.s1": 0, "xr.s2
 
 def settle_schedule():
     """The kicked bank A edge (CKS0's nominal fall) and the deck's stop."""
-    kick = lockdet.REF_EDGE + lockdet.CKS_FALL + SETTLE_KICK_EDGE * lockdet.T_REF
-    return kick, kick + SETTLE_HOLDS * lockdet.T_REF
+    kick = detector.REF_EDGE + detector.CKS_FALL + SETTLE_KICK_EDGE * detector.T_REF
+    return kick, kick + SETTLE_HOLDS * detector.T_REF
 
 
 def held_step(bank, level, common):
     """PWL texts of one bank's held sources (plus, minus): the bank takes the step halfway through the tracking
     phase before its first edge from the kicked one on."""
-    first = lockdet.REF_EDGE + lockdet.CKS_FALL + (SETTLE_KICK_EDGE + bank) * lockdet.T_REF - lockdet.T_REF / 2
+    first = detector.REF_EDGE + detector.CKS_FALL + (SETTLE_KICK_EDGE + bank) * detector.T_REF - detector.T_REF / 2
     return ["PWL(0 %.6g %.6g %.6g %.6g %.6g)" % (common, first, common, first + 0.1e-9, common + sign * level / 2)
             for sign in (1, -1)]
 
@@ -547,7 +547,7 @@ def settle_deck(corner, varactors, vi, vreg, common):
     """The pump settling deck, VC and VI starting at vi, VREG at vreg, the held level common, IB from bgr."""
     kick, stop = settle_schedule()
     lines = [pump.SUPPLIES.format(vreg=vreg, vdd=corner.vdd, vddh=corner.vddh).strip(),
-             lockdet.ref_source(int(stop / lockdet.T_REF) + 2), "RS src ref 50",
+             detector.ref_source(int(stop / detector.T_REF) + 2), "RS src ref 50",
              "XR vdd 0 ref ckr cks0 cks1 refbuf",
              "CS0 cks0 0 30f", "CS1 cks1 0 30f", "CR ckr 0 15f",
              pump.BIAS.strip(), "VEN en 0 %g" % corner.vdd, "VT1 t1 0 0", "VT0 t0 0 %g" % corner.vdd,
@@ -571,7 +571,7 @@ def settle_deck(corner, varactors, vi, vreg, common):
     return sim.deck_text(corner, "model fit: pump settling over a hold", "\n".join(lines), control=control)
 
 
-def mean_delay(times, response, start, stop, hold=lockdet.T_REF):
+def mean_delay(times, response, start, stop, hold=detector.T_REF):
     """The mean delay (s) of a step response from start: the integral of 1 - response / settled, and the settled
     value. The means over the last three holds give the settled value and the tail beyond stop, for a slowest pole
     that shrinks the response's distance to it by the same ratio each hold (each hold carries the same switching
@@ -608,7 +608,7 @@ def settle_values(folder, vdd, params):
     if len(near) != 1:
         raise sim.SimulationError("settling: %d CKS0 falls at the kicked edge, expected one" % len(near))
     start = near[0]
-    before = (start - 2 * lockdet.T_REF, start)
+    before = (start - 2 * detector.T_REF, start)
     # ngspice's probe current flows in at its + node, the pump's side.
     responses = []
     for wave in (vp, current):
@@ -1176,7 +1176,7 @@ def loop_fits(corner, band, preset, replica=True):
                             lock["share"], sim.cpu_seconds() - spent), file=sys.stderr)
 
     # gmpump's DC and settling decks at the preset deck's VREG, about the held level of the zero decks
-    held = pump.held_level([lockdet.held(*lockdet.waves(corner, name), clock, plus, minus, corner.vdd, 0.0, common=True)
+    held = pump.held_level([detector.held(*detector.waves(corner, name), clock, plus, minus, corner.vdd, 0.0, common=True)
                             for name, _ in ZERO_DECKS for clock, plus, minus in SSPD_BANKS], corner.vdd)
     print("gmpump decks at VREG %.4f V, held level %.4f V" % (preset["vreg"], held), file=sys.stderr)
     names, texts = ["gmpump", "settle"], [pump.gmpump_deck(corner, preset["vreg"], held),

@@ -213,18 +213,28 @@ def canonical(value, name):
 
 
 def constants_text(module, label, names=None, leave_out=()):
-    """`label.name = value` of a module's constants (names in capitals), or of names alone. The record's own
-    plumbing (its path, its note and its table heads, named RECORD* and *_HEAD) is left out, so that rewording a note
-    or a head leaves the figures current."""
-    space = vars(module)
+    """`label.name = value` of a module's constants (names in capitals), or of names alone; a tuple of modules gives
+    their constants together, each name once, and fails where two of them give one name different values. The
+    record's own plumbing (its path, its note and its table heads, named RECORD* and *_HEAD) is left out, so that
+    rewording a note or a head leaves the figures current."""
+    modules = module if isinstance(module, tuple) else (module,)
+    space = {}
+    for one in modules:
+        for name, value in vars(one).items():
+            if not re.fullmatch(r"[A-Z][A-Z0-9_]*", name):
+                continue
+            if name in space and space[name] is not value and space[name] != value:
+                raise sim.SimulationError("constant %s differs between %s" % (name, ", ".join(
+                    one.__name__ for one in modules)))
+            space.setdefault(name, value)
     if names is None:
         names = [name for name, value in space.items()
-                 if re.fullmatch(r"[A-Z][A-Z0-9_]*", name) and not isinstance(value, (types.ModuleType, type))
+                 if not isinstance(value, (types.ModuleType, type))
                  and not callable(value) and not name.startswith("RECORD") and not name.endswith("_HEAD")
                  and name not in leave_out]
     missing = [name for name in names if name not in space]
     if missing:
-        raise sim.SimulationError("%s has no constant %s" % (module.__name__, ", ".join(missing)))
+        raise sim.SimulationError("%s has no constant %s" % (label, ", ".join(missing)))
     return "".join("%s.%s = %s\n" % (label, name, canonical(space[name], name)) for name in sorted(names))
 
 

@@ -19,19 +19,19 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import cosim  # noqa: E402
-import lockdet  # noqa: E402
+import detector  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
 import top  # noqa: E402
 
-T_REF = lockdet.T_REF
-LOGIC_CYCLE = lockdet.LOGIC_CYCLE
+T_REF = detector.T_REF
+LOGIC_CYCLE = detector.LOGIC_CYCLE
 DECK = "bench/refloss.sp"
 PACKAGE = os.path.join(sim.ROOT, "rtl", "tally_pkg.sv")
 
 # In warm_low at typ CKS0 rose on noise 77, 133 and 189 ns after REF's last edge, and REF_LOST rose at 24 ns.
 STOP_SPAN = 200e-9
-GUARD = lockdet.LOSS_GUARD     # CKS0 edges later than this after REF's last edge are chatter
+GUARD = detector.LOSS_GUARD     # CKS0 edges later than this after REF's last edge are chatter
 LATENCY = 0.5e-9               # REF_LOST to an enable's fall: the bridges' 10 and 50 ps and d_cosim's 100 ps
 READ_DELAY = 0.5e-9            # RG_RDATA is read this long after a CKS0 rising edge
 RELEASE_EDGES = 4              # the hold clears on the second edge after REF_LOST falls, its synchroniser two later
@@ -94,13 +94,13 @@ def ref_points(before, stop_high, span, until):
     """REF's PWL points as lockdet's loss decks drive it (`before` rising edges, then held low or high), back `span`
     after its last rising edge and running to `until`. The return is lockdet's source shifted so that its second
     rising edge falls `span` after the last one, taken from its last point at the held level before that edge."""
-    first = pwl_points(lockdet.ref_source(before, stop_high))
-    last_edge = lockdet.REF_EDGE + (before - 1) * T_REF
-    shift = last_edge + span - (lockdet.REF_EDGE + T_REF)
+    first = pwl_points(detector.ref_source(before, stop_high))
+    last_edge = detector.REF_EDGE + (before - 1) * T_REF
+    shift = last_edge + span - (detector.REF_EDGE + T_REF)
     cycles = int((until - shift) / T_REF) + 2
-    again = pwl_points(lockdet.ref_source(cycles, False))
+    again = pwl_points(detector.ref_source(cycles, False))
     held = first[-1][1]
-    rise = lockdet.REF_EDGE + T_REF
+    rise = detector.REF_EDGE + T_REF
     kept = [k for k, (t, v) in enumerate(again) if t < rise and v == held]
     if not kept:
         raise sim.SimulationError("REF: lockdet's source never sits at %g V before its second edge" % held)
@@ -152,7 +152,7 @@ def cases():
     warm.update(register_drives(status))
     bias = {"RST_N": [(0.0, True), (RESET_FALL, False), (RESET_RISE, True)], "PG": [(0.0, True)]}
     bias.update(register_drives(status, [(WRITE_FROM, WRITE_TO, package_value("ADDR_CTRL"), top.CTRL_ENABLE)]))
-    edges = {high: cycles for _, cycles, high in lockdet.LOSS_DECKS}
+    edges = {high: cycles for _, cycles, high in detector.LOSS_DECKS}
     release = RELEASE_EDGES + 1
     bias_end = package_value("BIAS_CYCLES") + RELEASE_EDGES
     return [
@@ -167,15 +167,15 @@ def cases():
 
 def stop_time(case):
     """The run's end: two logic cycles past the resume edge, counted from REF's return."""
-    back = lockdet.REF_EDGE + (case["before"] - 1) * T_REF + STOP_SPAN
+    back = detector.REF_EDGE + (case["before"] - 1) * T_REF + STOP_SPAN
     return back + (case["resume"][2] + 3) * LOGIC_CYCLE
 
 
 def body(corner, case):
     vdd = corner.vdd
     lines = [ref_line(ref_points(case["before"], case["high"], STOP_SPAN, stop_time(case)), "tone0")]
-    lines += lockdet.disturbance(vdd)
-    lines.append("RS tone%d ref 50" % len(lockdet.REF_TONES))
+    lines += detector.disturbance(vdd)
+    lines.append("RS tone%d ref 50" % len(detector.REF_TONES))
     if case["warm"]:
         lines.append(cosim.logic_subckt(sim.ROOT, top.warm_ctrl(top.OVERRIDE_BAND, top.TRIM),
                                         top.warm_high(top.OVERRIDE_BAND, top.TRIM)))
@@ -230,14 +230,14 @@ def high_within(t, v, half, start, stop):
     """Whether v is above half anywhere in [start, stop], its interpolated ends included."""
     if stop <= start or t[0] > start:
         raise sim.SimulationError("high_within: window %.4g-%.4g s outside the waveform" % (start, stop))
-    sampler = lockdet.Sampler(t)
+    sampler = detector.Sampler(t)
     ends = [sampler.at(v, start)] + ([sampler.at(v, stop)] if stop < t[-1] else [])
     return any(x > half for x in ends) or any(x > half for s, x in zip(t, v) if start < s < stop)
 
 
 def read_codes(t, bits, half, times):
     """The number that the bit waveforms (first the MSB) show at each of the given times."""
-    sampler = lockdet.Sampler(t)
+    sampler = detector.Sampler(t)
     codes = []
     for when in times:
         code = 0
@@ -330,7 +330,7 @@ def run():
     codes_of = {name: package_value(name, text) for case in chosen for name in (case["state"], case["end_state"])}
     jobs = [job(corner, case) for case in chosen]
     sim.run_decks(jobs)
-    spent = lockdet.deck_cpu(corner, [case["name"] for case in chosen])
+    spent = detector.deck_cpu(corner, [case["name"] for case in chosen])
 
     half = corner.vdd / 2
     total, figures = 0, []

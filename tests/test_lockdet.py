@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
 
+import detector  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
 
@@ -125,9 +126,9 @@ def test_deck_cpu_reads_each_log_and_fails_without_it(tmp_path):
         (tmp_path / name).mkdir()
         (tmp_path / name / "ngspice.log").write_text("Circuit: x\n" + line)
     corner = types.SimpleNamespace(folder=str(tmp_path))
-    assert lockdet.deck_cpu(corner, ["one", "two"]) == pytest.approx(42.5)
+    assert detector.deck_cpu(corner, ["one", "two"]) == pytest.approx(42.5)
     with pytest.raises(sim.SimulationError):
-        lockdet.deck_cpu(corner, ["one", "bad"])
+        detector.deck_cpu(corner, ["one", "bad"])
 
 
 def test_step_slope_known_fall_and_wrong_side():
@@ -176,7 +177,7 @@ def test_lock_schedule_kicks_a_bank_a_edge_after_the_quiet_stretch():
     end, kick, step, stop = lockdet.lock_schedule()
     assert end == pytest.approx(lockdet.LOCK_RELEASE + lockdet.QUIET_SPAN)
     assert end + 2 * NS < kick <= end + 2 * NS + lockdet.LOGIC_CYCLE
-    assert ((kick - lockdet.REF_EDGE - lockdet.CKS_FALL) / lockdet.LOGIC_CYCLE) % 1 == pytest.approx(0, abs=1e-6)
+    assert ((kick - lockdet.REF_EDGE - detector.CKS_FALL) / lockdet.LOGIC_CYCLE) % 1 == pytest.approx(0, abs=1e-6)
     assert kick + lockdet.LOGIC_CYCLE + 1 * NS < step < kick + lockdet.LOGIC_CYCLE + 2 * NS
     assert stop > kick + (lockdet.STEP_SAMPLES + 1) * lockdet.LOGIC_CYCLE + 1 * NS
 
@@ -185,10 +186,10 @@ def test_loop_deck_adds_the_loop_phase_to_the_carrier():
     import types
     import lockdet
     corner = types.SimpleNamespace(name="typ", vdd=1.2)
-    text = lockdet.body(corner, 0.0, (), 4, loop_open=50 * NS, swing=1.0)
+    text = detector.body(corner, 0.0, (), 4, loop_open=50 * NS, swing=1.0)
     assert text.count("+ v(phase) - v(coarse))") == 2
-    assert "BPH 0 phase I = -%g * v(loop_on)" % lockdet.LOOP_GAIN in text
-    assert "v(phase)" not in lockdet.body(corner, 0.0, (), 4, swing=1.0)
+    assert "BPH 0 phase I = -%g * v(loop_on)" % detector.LOOP_GAIN in text
+    assert "v(phase)" not in detector.body(corner, 0.0, (), 4, swing=1.0)
 
 
 def clock_wave(delay, stop, step=5e-12, edge=25e-12, vdd=1.2):
@@ -235,8 +236,8 @@ def test_quadrature_corners_turn_only_bank_b_first_sample():
     def table(when):
         return next(p for (a, p), (b, _) in zip(corners, corners[1:] + [(1.0, 0.0)]) if a <= when < b)
 
-    b_edge = lockdet.REF_EDGE + lockdet.CKS_FALL + lockdet.T_REF
+    b_edge = lockdet.REF_EDGE + detector.CKS_FALL + lockdet.T_REF
     assert table(b_edge) == pytest.approx(math.pi / 2)
     assert table(b_edge - lockdet.T_REF) == 0.0
     assert table(b_edge + lockdet.T_REF) == 0.0
-    assert corners[-1][0] < lockdet.QUAD_TAKE < b_edge + lockdet.T_REF
+    assert corners[-1][0] < detector.QUAD_TAKE < b_edge + lockdet.T_REF

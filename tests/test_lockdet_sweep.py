@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
 
+import detector  # noqa: E402
 import lockdet  # noqa: E402
 import record  # noqa: E402
 import sim  # noqa: E402
@@ -46,7 +47,7 @@ def test_case_segment_samples_fall_at_the_case_phases_on_their_banks(offset, fir
     assert segment["begin"] == pytest.approx(lockdet.sample_edge(segment["index"]))
     assert segment["stop"] - segment["begin"] == pytest.approx(count * lockdet.T_REF)
     assert corners[0] == (33 * NS, 0.7)
-    assert lockdet.sample_edge(segment["index"] - lockdet.SETTLE_SAMPLES) > 33 * NS + lockdet.JUMP
+    assert lockdet.sample_edge(segment["index"] - lockdet.SETTLE_SAMPLES) > 33 * NS + detector.JUMP
     for k in range(-lockdet.SETTLE_SAMPLES, count):
         want = (offset + segment["first"] + k) * step
         got = phase_at(corners, lockdet.sample_edge(segment["index"] + k))
@@ -156,15 +157,15 @@ HANDOVER = (141.484 * NS, 30 * NS, (142.55 * NS, 0.593, 0.07 * NS))    # the typ
 def test_chain_edges_ignore_a_short_dip_that_cmp_crosses():
     rise, width, dip = HANDOVER
     t, w = waves_of({"cmp": [(0.0, 0.0)] + pulse(rise, width, dip) + [(160 * NS, 0.0)],
-                     lockdet.CHAIN_CLOCK: [(0.0, 0.0)] + pulse(rise + 5e-12, width) + [(160 * NS, 0.0)]})
-    cmp_rises = lockdet.crossings(t, w["cmp"], 0.6, True)
+                     detector.CHAIN_CLOCK: [(0.0, 0.0)] + pulse(rise + 5e-12, width) + [(160 * NS, 0.0)]})
+    cmp_rises = detector.crossings(t, w["cmp"], 0.6, True)
     assert len(cmp_rises) == 2
     rises, falls = lockdet.chain_edges(t, w, 1.2)
     assert rises == [pytest.approx(141.514 * NS)]
     assert falls == [pytest.approx(171.514 * NS)]
     found = lockdet.period_transitions(rises, falls, PERIOD)
     assert found == [(22, pytest.approx(110.034 * NS))]
-    assert len(lockdet.period_transitions(cmp_rises, lockdet.crossings(t, w["cmp"], 0.6, False), PERIOD)) == 2
+    assert len(lockdet.period_transitions(cmp_rises, detector.crossings(t, w["cmp"], 0.6, False), PERIOD)) == 2
 
 
 def test_chain_edges_without_the_chain_clock_fail():
@@ -185,8 +186,8 @@ def count_waves(saved):
     shapes = {name: [(0.0, 0.0), (835 * NS, 0.0)] for name in saved}
     shapes.update({"cmp": cmp + [(835 * NS, 0.0)], "flag": [(0.0, 0.0), (780.4 * NS, 0.0), (780.45 * NS, 1.2),
                                                            (835 * NS, 1.2)]})
-    if lockdet.CHAIN_CLOCK in saved:
-        shapes[lockdet.CHAIN_CLOCK] = chain + [(835 * NS, 0.0)]
+    if detector.CHAIN_CLOCK in saved:
+        shapes[detector.CHAIN_CLOCK] = chain + [(835 * NS, 0.0)]
     return waves_of(shapes)
 
 
@@ -199,7 +200,7 @@ def write_count(folder, saved):
 
 
 def test_count_figures_count_the_chain_clock_not_cmp(tmp_path):
-    write_count(str(tmp_path), lockdet.SAVED)
+    write_count(str(tmp_path), detector.SAVED)
     count = lockdet.count_figures(types.SimpleNamespace(**dict(vars(CORNER), folder=str(tmp_path))))
     assert count["count"] == 16
     assert count["flag_time"] == pytest.approx(760.425 * NS)
@@ -207,7 +208,7 @@ def test_count_figures_count_the_chain_clock_not_cmp(tmp_path):
 
 
 def test_count_figures_without_the_chain_clock_fail(tmp_path):
-    write_count(str(tmp_path), [name for name in lockdet.SAVED if name != lockdet.CHAIN_CLOCK])
+    write_count(str(tmp_path), [name for name in detector.SAVED if name != detector.CHAIN_CLOCK])
     with pytest.raises(sim.SimulationError):
         lockdet.count_figures(types.SimpleNamespace(**dict(vars(CORNER), folder=str(tmp_path))))
 
@@ -223,7 +224,7 @@ def decision_waves(rise):
     edge = [(0.0, 0.0)] + pulse(rise, 3 * NS) + [(125 * NS, 0.0)]
     return waves_of({"cks0": clock0, "cks1": clock1, "x3.ha_p": held_a, "x3.ha_n": [(0.0, 0.5), (125 * NS, 0.5)],
                      "x3.hb_p": [(0.0, 0.5), (105 * NS, 0.5), (105.05 * NS, 0.56), (125 * NS, 0.56)],
-                     "x3.hb_n": [(0.0, 0.5), (125 * NS, 0.5)], "cmp": edge, lockdet.CHAIN_CLOCK: edge})
+                     "x3.hb_n": [(0.0, 0.5), (125 * NS, 0.5)], "cmp": edge, detector.CHAIN_CLOCK: edge})
 
 
 @pytest.mark.parametrize("rise, index, trip", [(105.3 * NS, 0, 0.120), (110.3 * NS, 1, 0.060)])
@@ -231,7 +232,7 @@ def test_case_figures_read_an_edge_against_the_sample_before_the_last(rise, inde
     t, w = decision_waves(rise)
     segment = {"name": "20", "samples": 10, "first": 0, "count": 3, "begin": 100 * NS, "stop": 115 * NS}
     rises, falls = lockdet.chain_edges(t, w, 1.2)
-    case = lockdet.case_figures(t, w, 1.2, rises, falls, segment, lockdet.crossings(t, w["cmp"], 0.6, True))
+    case = lockdet.case_figures(t, w, 1.2, rises, falls, segment, detector.crossings(t, w["cmp"], 0.6, True))
     assert [found for found, _ in case["rises"]] == [index]
     assert case["rise"] == index
     assert case["trip"] == pytest.approx(trip)
@@ -243,7 +244,7 @@ def test_case_figures_miss_an_edge_after_the_span():
     t, w = decision_waves(120.3 * NS)
     segment = {"name": "20", "samples": 10, "first": 0, "count": 3, "begin": 100 * NS, "stop": 115 * NS}
     rises, falls = lockdet.chain_edges(t, w, 1.2)
-    case = lockdet.case_figures(t, w, 1.2, rises, falls, segment, lockdet.crossings(t, w["cmp"], 0.6, True))
+    case = lockdet.case_figures(t, w, 1.2, rises, falls, segment, detector.crossings(t, w["cmp"], 0.6, True))
     assert case["rises"] == [] and case["trip"] is None and case["cmp_rises"] == 0
 
 
@@ -379,12 +380,12 @@ def test_deck_code_has_no_include_and_follows_the_step():
     text = lockdet.deck_code(CORNER)
     assert ".include" not in text.lower()
     assert "tran 1p" in text and "v(loop_held)" in text
-    step = lockdet.MAX_STEP
+    step = detector.MAX_STEP
     try:
-        lockdet.MAX_STEP = step / 2
+        detector.MAX_STEP = step / 2
         assert lockdet.deck_code(CORNER) != text
     finally:
-        lockdet.MAX_STEP = step
+        detector.MAX_STEP = step
     assert lockdet.deck_code(CORNER) == text
 
 
@@ -428,24 +429,24 @@ def test_constants_code_leaves_out_the_record_and_the_solver_order(monkeypatch):
 
 def test_ci_deck_starts_warm_drops_the_trim_phase_and_raises_rst_at_the_quiet_end():
     worst = {"8p3": (0.0, None), "10": (0.0, 19), "12p5": (0.0, 15), "20": (0.0, 0)}
-    warm = dict([(lockdet.WARM_PHASE, 2.1)] + [(node, 0.5) for node, _ in lockdet.WARM_NODES])
+    warm = dict([(lockdet.WARM_PHASE, 2.1)] + [(node, 0.5) for node, _ in detector.WARM_NODES])
     (_, text), segments = lockdet.ci_job(CORNER, worst, warm, 0.2, 1.092)
     end = lockdet.WARM_RELEASE + lockdet.QUIET_SPAN
     step, start = lockdet.ci_step_schedule()
     assert text.count("+ (v(phase)) * v(loop_held))") == 2
     assert "BTP tp 0 V = 2.5 + 0.273 * " in text
-    assert "VHELD loop_held 0 PWL(0 1 %.12g 1 %.12g 0)" % (start, start + lockdet.JUMP) in text
-    assert "%.12g, %.12g, %.12g, %.12g, %.12g, %.12g" % (step, 0.0, step + lockdet.KICK_RAMP, -lockdet.STEP_RAD,
+    assert "VHELD loop_held 0 PWL(0 1 %.12g 1 %.12g 0)" % (start, start + detector.JUMP) in text
+    assert "%.12g, %.12g, %.12g, %.12g, %.12g, %.12g" % (step, 0.0, step + detector.KICK_RAMP, -lockdet.STEP_RAD,
                                                           start, -lockdet.STEP_RAD) in text
     assert "VRST rst 0 PWL(0 1.2 %.12g 1.2 %.12g 0 %.12g 0 %.12g 1.2)" % (
         lockdet.WARM_RELEASE - 50e-12, lockdet.WARM_RELEASE, end, end + 50e-12) in text
-    assert "BPH 0 phase I = %g * v(loop_on)" % (-lockdet.LOOP_GAIN / 0.2) in text
+    assert "BPH 0 phase I = %g * v(loop_on)" % (-detector.LOOP_GAIN / 0.2) in text
     assert "optran" not in text and "v(coarse)" not in text
     assert ".ic v(x2.cm)=0.500000" in text
-    delay = (-2.1 / (2 * math.pi * lockdet.F_VCO)) % lockdet.T_VCO
+    delay = (-2.1 / (2 * math.pi * lockdet.F_VCO)) % detector.T_VCO
     assert "u(time - %.12g)" % delay in text
     segment = segments[0]
-    assert segment["begin"] > start + lockdet.JUMP
+    assert segment["begin"] > start + detector.JUMP
 
 
 def test_ci_step_follows_the_quiet_stretch_as_the_lock_deck_step_follows_its_kick():
@@ -453,7 +454,7 @@ def test_ci_step_follows_the_quiet_stretch_as_the_lock_deck_step_follows_its_kic
     end = lockdet.WARM_RELEASE + lockdet.QUIET_SPAN
     edge = step - lockdet.STEP_AFTER_EDGE
     assert end < edge <= end + lockdet.LOGIC_CYCLE
-    assert ((edge - lockdet.REF_EDGE - lockdet.CKS_FALL) / lockdet.LOGIC_CYCLE) % 1 == pytest.approx(0, abs=1e-6)
+    assert ((edge - lockdet.REF_EDGE - detector.CKS_FALL) / lockdet.LOGIC_CYCLE) % 1 == pytest.approx(0, abs=1e-6)
     _, kick, lock_step, _ = lockdet.lock_schedule()
     assert lock_step - (kick + lockdet.LOGIC_CYCLE) == pytest.approx(step - edge)
     last = edge + lockdet.STEP_SAMPLES * lockdet.LOGIC_CYCLE
@@ -462,10 +463,10 @@ def test_ci_step_follows_the_quiet_stretch_as_the_lock_deck_step_follows_its_kic
 
 def test_carrier_without_a_swing_fails():
     with pytest.raises(sim.SimulationError):
-        lockdet.body(CORNER, 0.0, (), 4)
+        detector.body(CORNER, 0.0, (), 4)
     with pytest.raises(sim.SimulationError):
-        lockdet.body(CORNER, 0.0, (), 4, swing=0.0)
-    assert "BTP" not in lockdet.body(CORNER, 0.0, (), 4, carrier_on=False)
+        detector.body(CORNER, 0.0, (), 4, swing=0.0)
+    assert "BTP" not in detector.body(CORNER, 0.0, (), 4, carrier_on=False)
 
 
 def test_zero_referred_takes_the_replica_from_the_banks_mean_on_either_side():
@@ -513,7 +514,7 @@ def section(corner_name="typ", worst=None, sums=None):
     found.append({"name": "20", "offset": 1.5, "failed": "ngspice failed in sweep3 | exit 1\nmore"})
     worst = worst or {"8p3": (0.5, 17), "10": (0.0, 19), "12p5": (1.5, None), "20": (1.0, 0)}
     warm = dict([(lockdet.WARM_PHASE, -2.5)] + [(node, 0.5 + 0.01 * k)
-                                                  for k, (node, _) in enumerate(lockdet.WARM_NODES)])
+                                                  for k, (node, _) in enumerate(detector.WARM_NODES)])
     return sums, lockdet.render_section(corner_name, "a" * 40, [], sums, found, worst, "In lock: smoke.", FIGURES,
                                         warm)
 
@@ -726,20 +727,20 @@ def test_warm_values_missing_node_or_short_run_fail():
         lockdet.warm_values(t, w, 125 * NS, 0.0)
 
 
-WARM = dict([(lockdet.WARM_PHASE, 2.1)] + [(node, 0.5 + 0.01 * k) for k, (node, _) in enumerate(lockdet.WARM_NODES)])
+WARM = dict([(lockdet.WARM_PHASE, 2.1)] + [(node, 0.5 + 0.01 * k) for k, (node, _) in enumerate(detector.WARM_NODES)])
 
 
 def test_warm_ic_pins_each_node_its_held_nodes_and_the_loop():
-    lines = lockdet.warm_ic(WARM)
+    lines = detector.warm_ic(WARM)
     text = " ".join(lines)
     assert all(line.startswith(".ic v(") for line in lines)
     assert "v(x2.cm)=0.500000" in text and "v(x3.xn)=0.550000" in text and "v(x0.xqn.t)=0.580000" in text
     assert "v(vap)=0.520000" in text and "v(van)=0.530000" in text and "v(vbn)=0.530000" in text
     assert "v(x3.ha_p)=0.540000" in text and "v(x3.hb_n)=0.550000" in text
     assert "v(hold_a)=0.000000" in text and "v(phase)=0.000000" in text
-    assert text.count("v(") == len(lockdet.WARM_NODES) + len(lockdet.WARM_HELD) + 3
+    assert text.count("v(") == len(detector.WARM_NODES) + len(detector.WARM_HELD) + 3
     with pytest.raises(sim.SimulationError):
-        lockdet.warm_ic({key: value for key, value in WARM.items() if key != "x2.xp"})
+        detector.warm_ic({key: value for key, value in WARM.items() if key != "x2.xp"})
 
 
 def test_pinned_op_fails_on_a_transient_operating_point():

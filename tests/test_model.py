@@ -10,8 +10,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
+import detector  # noqa: E402
 import linear_loop  # noqa: E402
-import lockdet  # noqa: E402
 import model  # noqa: E402
 import sim  # noqa: E402
 import top  # noqa: E402
@@ -930,7 +930,7 @@ def test_scan_deck_drives_the_measured_swing():
 
 
 def test_scan_runs_its_cycles():
-    whole = model.lockdet.REF_EDGE + model.SCAN_CYCLES * model.lockdet.T_REF
+    whole = detector.REF_EDGE + model.SCAN_CYCLES * detector.T_REF
     assert "tran 1p %.12g 0 " % whole in model.scan_deck(RunCorner(), 1.248)[1]
 
 
@@ -1168,10 +1168,10 @@ def test_zero_values_out_of_reach_small_kick_or_garbled_decks_fail():
 
 def test_zero_schedule_kicks_then_steps_bank_a_with_edges_after():
     kick, step, stop = model.zero_schedule()
-    first = lockdet.REF_EDGE + lockdet.CKS_FALL
-    assert kick == pytest.approx(first + 2 * lockdet.T_REF)
-    assert step == pytest.approx(first + 4 * lockdet.T_REF)
-    assert stop == pytest.approx(first + 11 * lockdet.T_REF + 1.5e-9)
+    first = detector.REF_EDGE + detector.CKS_FALL
+    assert kick == pytest.approx(first + 2 * detector.T_REF)
+    assert step == pytest.approx(first + 4 * detector.T_REF)
+    assert stop == pytest.approx(first + 11 * detector.T_REF + 1.5e-9)
     for kick_edge, step_edge, edges in ((3, 6, 11), (2, 3, 11), (4, 4, 11), (2, 4, 6), (0, 4, 11)):
         with pytest.raises(sim.SimulationError):
             model.zero_schedule(kick_edge, step_edge, edges)
@@ -1179,7 +1179,7 @@ def test_zero_schedule_kicks_then_steps_bank_a_with_edges_after():
 
 def test_zero_corners_kick_and_step_with_the_deck_sign():
     kick, step, _ = model.zero_schedule()
-    ramp = lockdet.KICK_RAMP
+    ramp = detector.KICK_RAMP
     for sign in (1, -1):
         corners = dict(model.zero_corners(sign))
         assert corners[kick - ramp] == corners[kick + ramp] == pytest.approx(sign * model.ZERO_KICK_RAD)
@@ -1196,7 +1196,7 @@ def test_zero_deck_puts_gmpump_on_the_held_nodes():
     assert "X3 vdd 0 sp sn cks0 cks1 rst flag cmp lockdet" in text
     assert "BTP tp 0 V = 2.5 + 0.2715 * " in text
     kick, step, stop = model.zero_schedule()
-    assert "%.12g, %.12g" % (step - lockdet.KICK_RAMP, -model.ZERO_STEP_RAD) in text
+    assert "%.12g, %.12g" % (step - detector.KICK_RAMP, -model.ZERO_STEP_RAD) in text
     assert "tran 1p %.12g 0 %.12g" % (stop, model.ZERO_MAX_STEP) in text
     with pytest.raises(sim.SimulationError):
         model.zero_deck(RunCorner(), 0.0, -3.9, "zero_plus", 1)
@@ -1261,7 +1261,7 @@ def settle_file(path, tau_vp=(4.9e-9, 2.5e-9), tau_i=4.6e-9, g_p=82e-6, g_i=61e-
     with open(path, "w") as handle:
         for k in range(int((stop + 0.5e-9) / 10e-12)):
             t = k * 10e-12
-            phase = (t - (lockdet.REF_EDGE + lockdet.CKS_FALL + shift)) % 10e-9
+            phase = (t - (detector.REF_EDGE + detector.CKS_FALL + shift)) % 10e-9
             clock = 0.0 if phase < 5e-9 else 1.2
             since = max(0.0, t - kick - shift)
             vp = 1.25 + g_p * r_p * model.SETTLE_STEP_V * two_poles(since, *tau_vp)
@@ -1297,10 +1297,10 @@ def test_settle_values_vp_faster_than_its_filter_fails(tmp_path):
 def test_settle_deck_steps_each_bank_while_it_tracks():
     text = model.settle_deck(RunCorner(), {"vp": 55e-15, "vi": 243e-15}, 1.32, 2.517, 0.524)
     kick, _ = model.settle_schedule()
-    a_step = kick - lockdet.T_REF / 2
+    a_step = kick - detector.T_REF / 2
     assert "VVAP vaps 0 PWL(0 0.524 %.6g 0.524 %.6g 0.549)" % (a_step, a_step + 0.1e-9) in text
-    assert "VVBN vbns 0 PWL(0 0.524 %.6g 0.524 %.6g 0.499)" % (a_step + lockdet.T_REF,
-                                                             a_step + lockdet.T_REF + 0.1e-9) in text
+    assert "VVBN vbns 0 PWL(0 0.524 %.6g 0.524 %.6g 0.499)" % (a_step + detector.T_REF,
+                                                             a_step + detector.T_REF + 0.1e-9) in text
     assert "VREGS vreg_s 0 2.517" in text and "VBYP byp 0 2.517" in text
     assert "XBGR vddh 0 vdd vbg ib0 ib1 ib2 ib3 ib ib5 ib6 ib7 bgr" in text and "IBIAS" not in text
     assert "VMI iim ii 0" in text and "XF vreg 0 ip ii vp vi vc byp pre lpf" in text

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
 
 import cosim  # noqa: E402
-import lockdet  # noqa: E402
+import detector  # noqa: E402
 import measure  # noqa: E402
 import refloss  # noqa: E402
 import sim  # noqa: E402
@@ -232,19 +232,19 @@ def test_ref_stops_and_returns_on_its_grid():
             (t0, v0), (t1, v1) = points[k], points[min(k + 1, len(points) - 1)]
             values.append(v0 + (v1 - v0) * (t - t0) / (t1 - t0) if t1 > t0 else v0)
         rises = measure.crossings(times, values, 0.0, True)
-        last = lockdet.REF_EDGE + (before - 1) * lockdet.T_REF
+        last = detector.REF_EDGE + (before - 1) * detector.T_REF
         assert len([x for x in rises if x <= last + 1 * NS]) == before
         assert not [x for x in rises if last + 1 * NS < x < last + span - 1 * NS]
         assert min(x for x in rises if x > last + 1 * NS) == pytest.approx(last + span, abs=0.01 * NS)
-        assert max(rises) > until - lockdet.T_REF
+        assert max(rises) > until - detector.T_REF
         held = [v for t, v in zip(times, values) if last + 10 * NS < t < last + span - 10 * NS]
         assert set(held) == {0.4 if stop_high else -0.4}
 
 
 def test_ref_return_that_overlaps_fails():
     with pytest.raises(sim.SimulationError):
-        refloss.ref_points(12, False, 0.5 * lockdet.T_REF, 200 * NS)
-    assert refloss.pwl_points(lockdet.ref_source(2))[:3] == [(0.0, 0.0), (0.4e-9, -0.4), (1e-9, -0.4)]
+        refloss.ref_points(12, False, 0.5 * detector.T_REF, 200 * NS)
+    assert refloss.pwl_points(detector.ref_source(2))[:3] == [(0.0, 0.0), (0.4e-9, -0.4), (1e-9, -0.4)]
 
 
 @pytest.mark.parametrize("line", ["VREF src 0 SIN(0 1 1e6)", "VREF src 0 PWL(0 0 1e-9)",
