@@ -49,40 +49,15 @@ import math
 import os
 import re
 
+import ldo_decks
 import sim
 
-LOAD_A = 0.017
-TROUGH_V = 0.025
+LOAD_A = ldo_decks.LOAD_A
+TROUGH_V = ldo_decks.TROUGH_V
 SAT_VIN_V = 3.110
 SAT_VOUT_V = 2.55
-BIAS_NODE_V = 0.9
-START_LOAD_OHM = 147.0
 SPLIT_TOLERANCE_DB = 1.0
 SPLIT_TONES = (("1m", "1meg"), ("10m", "10meg"))
-
-
-def supplies(corner, vddh, ac=False):
-    ripple = " AC 1" if ac else ""
-    return "\n".join([
-        "VH VDDH_S 0 DC %g%s" % (vddh, ripple),
-        "RH VDDH_S VDDH 0.5",
-        "VD VDD 0 DC %g" % corner.vdd,
-        # 1 pA at most a node gives the first iteration a conductance everywhere, as in the vco and loop decks
-        ".options rshunt=1e12",
-    ])
-
-
-def bandgap():
-    outputs = "\n".join("VB%d IB%d 0 %g" % (k, k, BIAS_NODE_V) for k in range(8))
-    return "VAB VDDH VDDH_B 0\nXB VDDH_B 0 VDD VBG IB0 IB1 IB2 IB3 IB4 IB5 IB6 IB7 bgr\n" + outputs
-
-
-def load(current):
-    return "IL VREG 0 DC %g\nCL VREG 0 20p" % current
-
-
-def start_load():
-    return "RL VREG 0 %g\nCL VREG 0 20p" % START_LOAD_OHM
 
 
 def open_loop_copy(netlist_path):
@@ -106,29 +81,9 @@ def open_loop_copy(netlist_path):
     return ".subckt ldo_open %s FBX FB\n%s\n.ends ldo_open\n" % (" ".join(ports), "\n".join(lines))
 
 
-def dc_deck(corner):
-    body = "\n".join([supplies(corner, corner.vddh), bandgap(),
-                      "XL VDDH VDD 0 VBG VDD VREG PG ldo", load(0.0)])
-    control = """
-let n = 0
-foreach amps 0 %(load)g 0.020
-  alter IL dc = $amps
-  op
-  echo "vreg_$&n = $&v(vreg)"
-  let iq = -i(VH) - i(VAB)
-  echo "iq_$&n = $&iq"
-  let n = n + 1
-end
-op
-echo "vbg = $&v(vbg)"
-echo "ib0 = $&i(VB0)"
-""" % {"load": LOAD_A}
-    return sim.deck_text(corner, "ldo bench: VREG over load, VBG, bias current", body, control=control)
-
-
 def sat_deck(corner):
-    body = "\n".join([supplies(corner, SAT_VIN_V), "VF VBGIN 0 DC 1.2",
-                      "XL VDDH VDD 0 VBGIN VDD VREG PG ldo", load(LOAD_A)])
+    body = "\n".join([ldo_decks.supplies(corner, SAT_VIN_V), "VF VBGIN 0 DC 1.2",
+                      "XL VDDH VDD 0 VBGIN VDD VREG PG ldo", ldo_decks.load(LOAD_A)])
     control = """
 op
 let ratio = v(vreg) / v(vbgin)
@@ -146,24 +101,10 @@ echo "ids = $&@n.xl.xmp.nsg13_hv_pmos[ids]"
     return sim.deck_text(corner, "ldo bench: pass device saturation at the trough", body, control=control)
 
 
-def psrr_deck(corner):
-    body = "\n".join([supplies(corner, corner.vddh - TROUGH_V, ac=True), bandgap(),
-                      "XL VDDH VDD 0 VBG VDD VREG PG ldo", load(LOAD_A)])
-    control = """
-op
-echo "vin = $&v(vddh)"
-ac dec 20 10k 100meg
-let gain = db(v(vreg) / v(vddh))
-meas ac g1m find gain at=1meg
-meas ac g10m find gain at=10meg
-meas ac g50m find gain at=50meg
-"""
-    return sim.deck_text(corner, "ldo bench: PSRR from the input", body, control=control)
-
-
 def held_deck(corner):
-    body = "\n".join([supplies(corner, corner.vddh - TROUGH_V, ac=True), bandgap(),
-                      "XL VDDH VDD 0 VBG VDD VREG PG ldo", load(LOAD_A), "VHOLD VREG HOLD 0", "CHOLD HOLD 0 1"])
+    body = "\n".join([ldo_decks.supplies(corner, corner.vddh - TROUGH_V, ac=True), ldo_decks.bandgap(),
+                      "XL VDDH VDD 0 VBG VDD VREG PG ldo", ldo_decks.load(LOAD_A), "VHOLD VREG HOLD 0",
+                      "CHOLD HOLD 0 1"])
     control = """
 op
 echo "gds = $&@n.xl.xmp.nsg13_hv_pmos[gds]"
@@ -175,8 +116,8 @@ let held = mag(i(VHOLD) / v(vddh))
 
 
 def admittance_deck(corner):
-    body = "\n".join([supplies(corner, corner.vddh - TROUGH_V), bandgap(),
-                      "XL VDDH VDD 0 VBG VDD VREG PG ldo", load(LOAD_A), "IY 0 VREG DC 0 AC 1"])
+    body = "\n".join([ldo_decks.supplies(corner, corner.vddh - TROUGH_V), ldo_decks.bandgap(),
+                      "XL VDDH VDD 0 VBG VDD VREG PG ldo", ldo_decks.load(LOAD_A), "IY 0 VREG DC 0 AC 1"])
     control = """
 op
 ac dec 20 10k 100meg
@@ -206,9 +147,9 @@ def rejection_split(psrr, held, driven):
 
 
 def loop_deck(corner, netlist_path, current):
-    body = "\n".join([open_loop_copy(netlist_path), supplies(corner, corner.vddh), bandgap(),
+    body = "\n".join([open_loop_copy(netlist_path), ldo_decks.supplies(corner, corner.vddh), ldo_decks.bandgap(),
                       "XL VDDH VDD 0 VBG VDD VREG PG FBX FB ldo_open",
-                      "LB FB FBX 1G", "CB FBX INJ 1", "VT INJ 0 DC 0 AC 1", load(current)])
+                      "LB FB FBX 1G", "CB FBX INJ 1", "VT INJ 0 DC 0 AC 1", ldo_decks.load(current)])
     control = """
 op
 ac dec 40 0.01 1g
@@ -225,33 +166,17 @@ meas ac cross_deg find loop_deg when loop_db=0 fall=1
     return sim.deck_text(corner, "ldo bench: loop gain, broken at the feedback gate", body, control=control)
 
 
-def start_deck(corner):
-    body = "\n".join([
-        "VH VDDH_S 0 DC %g PWL(0 0 1u %g)" % (corner.vddh, corner.vddh),
-        "RH VDDH_S VDDH 0.5",
-        "VD VDD 0 DC %g" % corner.vdd,
-        bandgap(), "XL VDDH VDD 0 VBG VDD VREG PG ldo", start_load()])
-    control = """
-option method=trap
-tran 10n 15u uic
-meas tran pg_rise when v(pg)=%(half)g rise=1
-meas tran vreg_pg find v(vreg) when v(pg)=%(half)g rise=1
-meas tran vreg_end find v(vreg) at=15u
-""" % {"half": corner.vdd / 2}
-    return sim.deck_text(corner, "ldo bench: start-up to power good", body, control=control)
-
-
 def main():
     corner = sim.Corner()
     folder = corner.folder
-    jobs = [(os.path.join(folder, "dc"), dc_deck(corner)),
+    jobs = [(os.path.join(folder, "dc"), ldo_decks.dc_deck(corner)),
             (os.path.join(folder, "sat"), sat_deck(corner)),
-            (os.path.join(folder, "psrr"), psrr_deck(corner)),
+            (os.path.join(folder, "psrr"), ldo_decks.psrr_deck(corner)),
             (os.path.join(folder, "held"), held_deck(corner)),
             (os.path.join(folder, "admittance"), admittance_deck(corner)),
             (os.path.join(folder, "loop0"), loop_deck(corner, corner.netlist, 0.0)),
             (os.path.join(folder, "loop20"), loop_deck(corner, corner.netlist, 0.020)),
-            (os.path.join(folder, "start"), start_deck(corner))]
+            (os.path.join(folder, "start"), ldo_decks.start_deck(corner))]
     dc, sat, psrr, held, driven, loop0, loop20, start = sim.run_decks(jobs)
 
     vreg = [sim.need(dc, "vreg_%d" % k, "(dc)") for k in range(3)]

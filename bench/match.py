@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import linear_loop  # noqa: E402
 import model  # noqa: E402
-import pump  # noqa: E402
+import pump_decks  # noqa: E402
 import sim  # noqa: E402
 
 F_REF = 200e6
@@ -81,7 +81,7 @@ def checked_preset(preset, edges):
     if missing:
         raise sim.SimulationError("match: the preset has no %s" % ", ".join(missing))
     values = {key: finite(preset[key], "preset " + key) for key in PRESET_KEYS}
-    if not 0.0 < values["vreg_v"] < 2 * pump.VREG:
+    if not 0.0 < values["vreg_v"] < 2 * pump_decks.VREG:
         raise sim.SimulationError("match: preset VREG %g V" % values["vreg_v"])
     for key in ("vp_v", "vi_v", "vb_v"):
         if not 0.0 < values[key] < values["vreg_v"]:

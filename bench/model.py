@@ -10,10 +10,10 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import detector  # noqa: E402
-import ldo  # noqa: E402
+import ldo_decks  # noqa: E402
 import measure  # noqa: E402
 import linear_loop  # noqa: E402
-import pump  # noqa: E402
+import pump_decks  # noqa: E402
 import sim  # noqa: E402
 import top  # noqa: E402
 
@@ -93,7 +93,7 @@ def lpf_deck(corner, varactors):
     """C_I, C2 and R_Z from the currents of AC sources on VC and VI at 100 kHz, V_B from the operating point, and the
     preset switch from the DC current it adds at VC 0.1 V above V_B. The varactors' capacitance (F) on VP and VI
     loads the filter, so that C2 holds the I varactor."""
-    body = pump.SUPPLIES.format(vreg=pump.VREG, vdd=corner.vdd, vddh=corner.vddh) + """
+    body = pump_decks.SUPPLIES.format(vreg=pump_decks.VREG, vdd=corner.vdd, vddh=corner.vddh) + """
 VBYP byp 0 0
 VPRE pre 0 0
 VVC vc 0 dc 1.25 ac 1
@@ -125,7 +125,7 @@ alter vpre dc = {vreg}
 op
 let lpf_ion = -i(vvc)
 print lpf_ion
-""".format(vreg=pump.VREG)
+""".format(vreg=pump_decks.VREG)
     return sim.deck_text(corner, "model fit: lpf capacitors, R_Z, V_B and preset", body, control=control)
 
 
@@ -143,7 +143,7 @@ def lpf_values(results, frequency=1e5):
     if abs(conductance[0] - conductance[1]) > 0.05 * max(conductance):
         raise sim.SimulationError("lpf: R_Z reads %g S from VC and %g S from VI" % tuple(conductance))
     v_b = value("lpf_vb")
-    if not 0 < v_b < pump.VREG:
+    if not 0 < v_b < pump_decks.VREG:
         raise sim.SimulationError("lpf: V_B %g V outside the supply" % v_b)
     preset = value("lpf_ion") - value("lpf_ioff")
     if preset <= 0:
@@ -154,7 +154,7 @@ def lpf_values(results, frequency=1e5):
 
 def proportional_deck(corner, varactors):
     """The pump bench's lpf deck with the P varactor's measured capacitance (F) in place of its own."""
-    return replace_line(pump.lpf_deck(corner), VARACTOR_LINE, VARACTOR_LINE + "%.6g" % varactors["vp"])
+    return replace_line(pump_decks.lpf_deck(corner), VARACTOR_LINE, VARACTOR_LINE + "%.6g" % varactors["vp"])
 
 
 def proportional_values(results):
@@ -193,7 +193,7 @@ def vimon_values(results):
     value = lambda name: sim.need(results, name, "in the vimon deck")
     low = (value("lo_up") + value("lo_down")) / 2
     high = (value("hi_up") + value("hi_down")) / 2
-    if not 0 < low < high < pump.VREG:
+    if not 0 < low < high < pump_decks.VREG:
         raise sim.SimulationError("vimon: thresholds %g and %g V out of order" % (low, high))
     return {"vimon_lo": low, "vimon_hi": high}
 
@@ -205,7 +205,7 @@ PFD_FROM = 2e-9
 
 
 def pfd_deck(corner):
-    text = pump.pfd_deck(corner, 200e-12, corner.vdd)
+    text = pump_decks.pfd_deck(corner, 200e-12, corner.vdd)
     if text.count(PFD_TRAN[0]) != 1:
         raise sim.SimulationError("pump's pfd deck has no line '%s'" % PFD_TRAN[0])
     return text.replace(PFD_TRAN[0], PFD_TRAN[1])
@@ -213,7 +213,7 @@ def pfd_deck(corner):
 
 def pfd_values(folder, vdd):
     times, _, down = sim.read_columns(os.path.join(folder, "pfd.txt"), 2)
-    return {"pfd_t_reset": pump.last_pulse(times, down, vdd / 2, PFD_FROM)}
+    return {"pfd_t_reset": pump_decks.last_pulse(times, down, vdd / 2, PFD_FROM)}
 
 
 # REGULATOR
@@ -546,11 +546,11 @@ def held_step(bank, level, common):
 def settle_deck(corner, varactors, vi, vreg, common):
     """The pump settling deck, VC and VI starting at vi, VREG at vreg, the held level common, IB from bgr."""
     kick, stop = settle_schedule()
-    lines = [pump.SUPPLIES.format(vreg=vreg, vdd=corner.vdd, vddh=corner.vddh).strip(),
+    lines = [pump_decks.SUPPLIES.format(vreg=vreg, vdd=corner.vdd, vddh=corner.vddh).strip(),
              detector.ref_source(int(stop / detector.T_REF) + 2), "RS src ref 50",
              "XR vdd 0 ref ckr cks0 cks1 refbuf",
              "CS0 cks0 0 30f", "CS1 cks1 0 30f", "CR ckr 0 15f",
-             pump.BIAS.strip(), "VEN en 0 %g" % corner.vdd, "VT1 t1 0 0", "VT0 t0 0 %g" % corner.vdd,
+             pump_decks.BIAS.strip(), "VEN en 0 %g" % corner.vdd, "VT1 t1 0 0", "VT0 t0 0 %g" % corner.vdd,
              "VBYP byp 0 %g" % vreg, "VPRE pre 0 0"]
     for bank, (plus, minus) in enumerate((("vap", "van"), ("vbp", "vbn"))):
         for node, wave in zip((plus, minus), held_step(bank, SETTLE_STEP_V, common)):
@@ -1176,10 +1176,10 @@ def loop_fits(corner, band, preset, replica=True):
                             lock["share"], sim.cpu_seconds() - spent), file=sys.stderr)
 
     # gmpump's DC and settling decks at the preset deck's VREG, about the held level of the zero decks
-    held = pump.held_level([detector.held(*detector.waves(corner, name), clock, plus, minus, corner.vdd, 0.0, common=True)
+    held = pump_decks.held_level([detector.held(*detector.waves(corner, name), clock, plus, minus, corner.vdd, 0.0, common=True)
                             for name, _ in ZERO_DECKS for clock, plus, minus in SSPD_BANKS], corner.vdd)
     print("gmpump decks at VREG %.4f V, held level %.4f V" % (preset["vreg"], held), file=sys.stderr)
-    names, texts = ["gmpump", "settle"], [pump.gmpump_deck(corner, preset["vreg"], held),
+    names, texts = ["gmpump", "settle"], [pump_decks.gmpump_deck(corner, preset["vreg"], held),
                                           settle_deck(corner, varactors, preset["vi"], preset["vreg"], held)]
     results.update(zip(names, sim.run_decks([(os.path.join(folder, "fit_" + name), text)
                                              for name, text in zip(names, texts)])))
@@ -1225,8 +1225,8 @@ def bench():
     spent = sim.cpu_seconds()
     refdet_text, last_edge = refdet_deck(corner)
     names = ["fllpump", "vimon", "pfd", "ldodc", "ldostart", "ldopsrr", "refdet"]
-    texts = [pump.fllpump_deck(corner), pump.vimon_deck(corner), pfd_deck(corner), ldo.dc_deck(corner),
-             ldo.start_deck(corner), ldo.psrr_deck(corner), refdet_text]
+    texts = [pump_decks.fllpump_deck(corner), pump_decks.vimon_deck(corner), pfd_deck(corner), ldo_decks.dc_deck(corner),
+             ldo_decks.start_deck(corner), ldo_decks.psrr_deck(corner), refdet_text]
     results = dict(zip(names, sim.run_decks([(os.path.join(folder, "fit_" + name), text)
                                               for name, text in zip(names, texts)])))
     print("other block decks: %.0f s CPU" % (sim.cpu_seconds() - spent), file=sys.stderr)

@@ -56,15 +56,13 @@ import math
 import os
 import sys
 
-import cmlbias
-import ldo
+import ldo_decks
 import measure
+import pump_decks
 import sim
 import top
 
-VREG = 2.5
-OUTPUTS = (0.5, 1.25, 2.0)
-STEP = 0.05
+VREG = pump_decks.VREG
 COMMON = 0.6
 VIMON_LO = VREG - 1.9
 VIMON_HI = VREG - 0.6
@@ -81,111 +79,11 @@ TURNON_DELTA_VI = 0.1
 TURNON_TARGET_HZ = 6.4e9
 TURNON_CELLS = ("coil_pi", "vco", "vcobuf", "sspd", "div2q", "spinebuf", "div2h")
 
-SUPPLIES = """
-VREGS vreg_s 0 {vreg}
-RREG vreg_s vreg 0.5
-VDDS vdd 0 {vdd}
-VDDH vddh 0 {vddh}
-"""
-
-# GMPUMP BIAS AS IN THE TOP
-BIAS = "\n%s\n" % cmlbias.bandgap(pump="ib")
-# The held common mode is read on the last samples of each bank, where the zero decks read A_s.
-HELD_SAMPLES = 2
-
-
-def held_level(banks, ceiling, last=HELD_SAMPLES):
-    """The held common mode (V): the mean of the last `last` (edge, level) samples of every list in banks, one list a
-    bank of one deck. Fails on an empty list of banks, a bank with fewer samples, a level that is not finite, or a
-    mean outside 0 to ceiling."""
-    if not banks:
-        raise sim.SimulationError("held level: no banks")
-    levels = []
-    for samples in banks:
-        if len(samples) < last:
-            raise sim.SimulationError("held level: a bank has %d samples, need %d" % (len(samples), last))
-        levels += [level for _, level in sorted(samples)[-last:]]
-    if not all(math.isfinite(level) for level in levels):
-        raise sim.SimulationError("held level: a sample is not finite")
-    mean = sum(levels) / len(levels)
-    if not 0 < mean < ceiling:
-        raise sim.SimulationError("held level: %.4g V outside 0 to %g V" % (mean, ceiling))
-    return mean
-
-
-def gmpump_deck(corner, vreg, common):
-    """DC sweeps of each bank about the held level common, each output voltage and each trim code; off-state
-    currents. VREG at vreg, IB from bgr."""
-    body = SUPPLIES.format(vreg=vreg, vdd=corner.vdd, vddh=corner.vddh) + BIAS + """VAP sap 0 {cm}
-VAN san 0 {cm}
-VBP sbp 0 {cm}
-VBN sbn 0 {cm}
-RAP sap vap 1k
-RAN san van 1k
-RBP sbp vbp 1k
-RBN sbn vbn 1k
-VC0 c0 0 0
-VC1 c1 0 {vdd}
-RC0 c0 cks0 50
-RC1 c1 cks1 50
-VEN en 0 {vdd}
-VT1 t1 0 0
-VT0 t0 0 {vdd}
-VIP ip 0 1.25
-VII ii 0 1.25
-X1 vreg vdd 0 vap van vbp vbn cks0 cks1 en t1 t0 ip ii ib gmpump
-""".format(cm=common, vdd=corner.vdd)
-    lines = []
-    # Every result is printed after the last analysis. bgr's operating point needs gmin stepping at some corners, and
-    # its notes on stderr can land inside a line of the buffered stdout printed before them.
-    printing = []
-
-    def sweep(tag, source):
-        lines.append("dc %s %g %g %g" % (source, common - STEP, common + STEP, STEP))
-        lines.append("set plot_%s = $curplot" % tag)
-        printing.append("setplot $plot_%s" % tag)
-        for port in ("ip", "ii"):
-            # current out of the pump into the held node is the current into the source's + terminal
-            lines.append("let %s_%s_g = (i(v%s)[2] - i(v%s)[0]) / %g" % (tag, port, port, port, 2 * STEP))
-            lines.append("let %s_%s_z = i(v%s)[1]" % (tag, port, port))
-            printing.append("print %s_%s_g %s_%s_z" % (tag, port, tag, port))
-
-    for index, vout in enumerate(OUTPUTS):
-        lines.append("alter vip dc=%g" % vout)
-        lines.append("alter vii dc=%g" % vout)
-        lines.append("alter vc0 dc=0")
-        lines.append("alter vc1 dc=%g" % corner.vdd)
-        sweep("a%d" % index, "vap")
-        lines.append("alter vc0 dc=%g" % corner.vdd)
-        lines.append("alter vc1 dc=0")
-        sweep("b%d" % index, "vbp")
-    lines.append("alter vip dc=1.25")
-    lines.append("alter vii dc=1.25")
-    lines.append("alter vc0 dc=0")
-    lines.append("alter vc1 dc=%g" % corner.vdd)
-    for code, (bit1, bit0) in enumerate(((0, 0), (0, 1), (1, 0), (1, 1))):
-        lines.append("alter vt1 dc=%g" % (bit1 * corner.vdd))
-        lines.append("alter vt0 dc=%g" % (bit0 * corner.vdd))
-        sweep("t%d" % code, "vap")
-    lines.append("alter vt1 dc=0")
-    lines.append("alter vt0 dc=%g" % corner.vdd)
-    lines.append("alter ven dc=0")
-    lines.append("dc vip %g %g 0.25 vap %g %g %g" % (OUTPUTS[0], OUTPUTS[-1], common - STEP, common + STEP, STEP))
-    lines.append("set plot_off = $curplot")
-    lines.append("let off_ip = vecmax(abs(i(vip)))")
-    lines.append("let off_ii = vecmax(abs(i(vii)))")
-    printing += ["setplot $plot_off", "print off_ip off_ii"]
-    lines.append("dc vii %g %g 0.25" % (OUTPUTS[0], OUTPUTS[-1]))
-    lines.append("set plot_off2 = $curplot")
-    lines.append("let off_ii2 = vecmax(abs(i(vii)))")
-    printing += ["setplot $plot_off2", "print off_ii2"]
-    return sim.deck_text(corner, "gmpump gain, offset, trim and off-state", body, control="\n".join(lines + printing))
-
 
 def lvlup_deck(corner):
     """Rising and falling delay through lvlup, driven and loaded by real gates."""
     half = corner.vdd / 2
-    body = SUPPLIES.format(vreg=VREG, vdd=corner.vdd, vddh=corner.vddh) + """
+    body = pump_decks.SUPPLIES.format(vreg=VREG, vdd=corner.vdd, vddh=corner.vddh) + """
 VIN a0 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
 XD0 a a0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XD1 a a0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -206,124 +104,6 @@ print lv_rise lv_fall
     return sim.deck_text(corner, "lvlup delay", body, control=control)
 
 
-def fllpump_deck(corner):
-    """Static UP and DN currents into VI at three voltages; off-state current over the compliance range."""
-    body = SUPPLIES.format(vreg=VREG, vdd=corner.vdd, vddh=corner.vddh) + """
-IBIAS vddh ib 50u
-VUP up 0 0
-VDN dn 0 0
-VEN en 0 {vdd}
-VVI vi 0 1.25
-X1 vreg vdd 0 up dn en vi ib fllpump
-""".format(vdd=corner.vdd)
-    control = """
-op
-let fl_zero = i(vvi)
-print fl_zero
-alter vup dc={vdd}
-op
-let fl_up = i(vvi)
-print fl_up
-alter vup dc=0
-alter vdn dc={vdd}
-op
-let fl_dn = -i(vvi)
-print fl_dn
-alter vdn dc=0
-alter ven dc=0
-dc vvi 0.5 2.0 0.25
-let fl_off0 = vecmax(abs(i(vvi)))
-print fl_off0
-alter vup dc={vdd}
-dc vvi 0.5 2.0 0.25
-let fl_off1 = vecmax(abs(i(vvi)))
-print fl_off1
-alter vup dc=0
-alter vdn dc={vdd}
-dc vvi 0.5 2.0 0.25
-let fl_off2 = vecmax(abs(i(vvi)))
-print fl_off2
-""".format(vdd=corner.vdd)
-    return sim.deck_text(corner, "fllpump currents and off-state", body, control=control)
-
-
-def vimon_deck(corner):
-    """VI swept up and down through both thresholds; EN high."""
-    half = corner.vdd / 2
-    body = SUPPLIES.format(vreg=VREG, vdd=corner.vdd, vddh=corner.vddh) + """
-VEN en 0 {vdd}
-VVI vi_s 0 1.25
-RVI vi_s vi 20k
-X1 vreg vdd 0 vi en lo hi vimon
-CLO lo 0 5f
-CHI hi 0 5f
-""".format(vdd=corner.vdd)
-    control = """
-dc vvi 0.4 2.2 0.001
-meas dc lo_up when v(lo)={half} fall=1
-meas dc hi_up when v(hi)={half} rise=1
-print lo_up hi_up
-dc vvi 2.2 0.4 -0.001
-meas dc lo_down when v(lo)={half} rise=1
-meas dc hi_down when v(hi)={half} fall=1
-print lo_down hi_down
-""".format(half=half)
-    return sim.deck_text(corner, "vimon thresholds", body, control=control)
-
-
-def pfd_deck(corner, lag, enable):
-    """200 MHz R and V through real gates, V lag seconds late; UP and DN load a fllpump; EN from the enable source."""
-    body = SUPPLIES.format(vreg=VREG, vdd=corner.vdd, vddh=corner.vddh) + """
-VR r0 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
-VV v0 0 pulse(0 {vdd} {delay} 50p 50p 2.45n 5n)
-XR0 r1 r0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XR1 r1 r0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XR2 r r1 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XR3 r r1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XV0 v1 v0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XV1 v1 v0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XV2 v v1 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XV3 v v1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-VEN en 0 {enable}
-IBIAS vddh ib 50u
-VVI vi 0 1.25
-X1 vdd 0 r v en up dn pfd
-X2 vreg vdd 0 up dn en vi ib fllpump
-.tran 2p 17n
-""".format(vdd=corner.vdd, delay=1e-9 + lag, enable=enable)
-    control = """
-run
-wrdata pfd.txt v(up) v(dn)
-"""
-    return sim.deck_text(corner, "pfd reset pulse", body, control=control)
-
-
-def lpf_deck(corner):
-    """Impedance at IP with the varactor's load; resistance of the bypass switch over the VC range."""
-    body = SUPPLIES.format(vreg=VREG, vdd=corner.vdd, vddh=corner.vddh) + """
-VBYP byp 0 {vreg}
-VPRE pre 0 0
-IIP 0 ip dc 0 ac 1
-VVC vc 0 1.25
-IVI vi 0 10u
-X1 vreg 0 ip ii vp vi vc byp pre lpf
-CVAR vp vreg 0.3p
-""".format(vreg=VREG)
-    control = """
-ac dec 20 1e5 1e9
-let z = mag(v(vp))
-meas ac lpf_r find z at=1e5
-let z3 = lpf_r / sqrt(2)
-meas ac lpf_pole when z=z3
-print lpf_r lpf_pole
-dc vvc 0.5 2.0 0.05
-let ron = (v(vc) - v(vi)) / 10u
-let lpf_ron = vecmax(ron)
-print lpf_ron
-"""
-    return sim.deck_text(corner, "lpf proportional impedance and bypass", body, control=control)
-
-
 def lpf_figures(results):
     value = lambda name: sim.need(results, name, "in the lpf deck")
     sim.report("rp_kohm", value("lpf_r") / 1e3)
@@ -334,19 +114,20 @@ def lpf_figures(results):
 def gmpump_figures(results):
     """Gains, offsets and off-state current from the gmpump deck."""
     value = lambda name: sim.need(results, name, "in the gmpump deck")
-    middle = OUTPUTS.index(1.25)
+    middle = pump_decks.OUTPUTS.index(1.25)
     gp = value("a%d_ip_g" % middle)
     gi = value("a%d_ii_g" % middle)
     if gp <= 0 or gi <= 0:
         raise sim.SimulationError("gmpump gain has the wrong sign (G_P %g, G_I %g A/V)" % (gp, gi))
     offsets = {}
     for bank in "ab":
-        for index in range(len(OUTPUTS)):
+        for index in range(len(pump_decks.OUTPUTS)):
             for port in ("ip", "ii"):
                 gain = value("%s%d_%s_g" % (bank, index, port))
                 offsets[bank, index, port] = -value("%s%d_%s_z" % (bank, index, port)) / gain
     worst = max(abs(v) for v in offsets.values())
-    bank_gap = max(abs(offsets["a", i, p] - offsets["b", i, p]) for i in range(len(OUTPUTS)) for p in ("ip", "ii"))
+    bank_gap = max(abs(offsets["a", i, p] - offsets["b", i, p]) for i in range(len(pump_decks.OUTPUTS))
+                   for p in ("ip", "ii"))
     ratios = {}
     for code in (0, 3):
         ratios[code] = [value("t%d_%s_g" % (code, p)) / value("t1_%s_g" % p) for p in ("ip", "ii")]
@@ -393,31 +174,6 @@ def vimon_figures(results):
     sim.report("vimon_hi_err_mv", high * 1e3)
 
 
-def last_pulse(times, values, level, start):
-    """Width of the last whole high pulse after start, between crossings of level; one pulse a 5 ns cycle."""
-    rise = None
-    width = None
-    count = 0
-    for k in range(1, len(times)):
-        if times[k] < start:
-            continue
-        a, b = values[k - 1] - level, values[k] - level
-        if a == b or (a < 0) == (b < 0):
-            continue
-        crossing = times[k - 1] + (times[k] - times[k - 1]) * a / (a - b)
-        if b > a:
-            rise = crossing
-            count += 1
-        elif rise is not None:
-            width = crossing - rise
-    if width is None:
-        raise sim.SimulationError("no whole pulse after %g s" % start)
-    cycles = round((times[-1] - start) / 5e-9)
-    if count != cycles:
-        raise sim.SimulationError("%d pulses in %d cycles after %g s: a flop set again after reset" % (count, cycles, start))
-    return width
-
-
 def highest_share(times, values, stop, vdd):
     """Highest of values from the first sample to stop, as a share of vdd (%); a held level counts as a pulse does."""
     if len(times) != len(values) or not times or times[0] > 0.0:
@@ -432,13 +188,13 @@ def highest_share(times, values, stop, vdd):
 
 def pfd_figures(folder, small_folder, vdd):
     times, up, down = sim.read_columns(os.path.join(folder, "pfd.txt"), 2)
-    width = last_pulse(times, down, vdd / 2, 7e-9)
-    lead = last_pulse(times, up, vdd / 2, 7e-9)
+    width = pump_decks.last_pulse(times, down, vdd / 2, 7e-9)
+    lead = pump_decks.last_pulse(times, up, vdd / 2, 7e-9)
     if not 0 < width < lead:
         raise sim.SimulationError("pfd: DN pulse %g s is not shorter than UP pulse %g s" % (width, lead))
     sim.report("pfd_reset_ps", width * 1e12)
     times, up, down = sim.read_columns(os.path.join(small_folder, "pfd.txt"), 2)
-    difference = last_pulse(times, up, vdd / 2, 9e-9) - last_pulse(times, down, vdd / 2, 9e-9)
+    difference = pump_decks.last_pulse(times, up, vdd / 2, 9e-9) - pump_decks.last_pulse(times, down, vdd / 2, 9e-9)
     off = max(highest_share(times, up, PFD_ENABLE_S, vdd), highest_share(times, down, PFD_ENABLE_S, vdd))
     sim.report("pfd_small_ps", difference * 1e12)
     sim.report("pfd_off_level_pct", off)
@@ -446,7 +202,7 @@ def pfd_figures(folder, small_folder, vdd):
 
 def turnon_deck(corner, vi):
     """EN_SS and BYP rising together from the logic's gates, zero held input, VC and VI preset to vi."""
-    body = SUPPLIES.format(vreg=VREG, vdd=corner.vdd, vddh=corner.vddh) + """
+    body = pump_decks.SUPPLIES.format(vreg=VREG, vdd=corner.vdd, vddh=corner.vddh) + """
 IBIAS vddh ib 50u
 VHOLD hold 0 {cm}
 RAP hold vap 1k
@@ -632,7 +388,7 @@ def turnon_figures(found):
 
 def regulated_vreg(corner):
     """VREG of the ldo on transistors at the ldo bench's 17 mA load, from its DC deck at this corner."""
-    results = sim.run_deck(os.path.join(corner.folder, "ldo"), ldo.dc_deck(corner))
+    results = sim.run_deck(os.path.join(corner.folder, "ldo"), ldo_decks.dc_deck(corner))
     vreg = sim.need(results, "vreg_1", "in the ldo deck")
     if not 0.9 * VREG < vreg < 1.1 * VREG:
         raise sim.SimulationError("ldo deck: VREG %g V at 17 mA" % vreg)
@@ -644,9 +400,10 @@ def bench():
     enable_late = "pwl(0 0 %g 0 %g %g)" % (PFD_ENABLE_S, PFD_ENABLE_S + 50e-12, corner.vdd)
     vreg = regulated_vreg(corner)
     sim.report("gmpump_vreg_v", vreg)
-    decks = [("gmpump", gmpump_deck(corner, vreg, COMMON)), ("fllpump", fllpump_deck(corner)),
-             ("vimon", vimon_deck(corner)), ("lvlup", lvlup_deck(corner)), ("pfd", pfd_deck(corner, 200e-12, corner.vdd)), ("lpf", lpf_deck(corner)),
-             ("pfdsmall", pfd_deck(corner, 20e-12, enable_late))]
+    decks = [("gmpump", pump_decks.gmpump_deck(corner, vreg, COMMON)), ("fllpump", pump_decks.fllpump_deck(corner)),
+             ("vimon", pump_decks.vimon_deck(corner)), ("lvlup", lvlup_deck(corner)),
+             ("pfd", pump_decks.pfd_deck(corner, 200e-12, corner.vdd)), ("lpf", pump_decks.lpf_deck(corner)),
+             ("pfdsmall", pump_decks.pfd_deck(corner, 20e-12, enable_late))]
     jobs = [(os.path.join(corner.folder, name), text) for name, text in decks]
     results = sim.run_decks(jobs)
     gmpump_figures(results[0])

@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
 
 import ldo  # noqa: E402
+import ldo_decks  # noqa: E402
 import sim  # noqa: E402
 
 
@@ -76,5 +77,5 @@ def test_split_garbled_measure_fails():
 
 
 def test_start_deck_loads_vreg_with_a_resistor():
-    assert ldo.start_load().split("\n")[0].split() == ["RL", "VREG", "0", "147"]
-    assert 2.5 / ldo.START_LOAD_OHM == pytest.approx(ldo.LOAD_A, rel=0.01)
+    assert ldo_decks.start_load().split("\n")[0].split() == ["RL", "VREG", "0", "147"]
+    assert 2.5 / ldo_decks.START_LOAD_OHM == pytest.approx(ldo.LOAD_A, rel=0.01)

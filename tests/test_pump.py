@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
 
 import pump  # noqa: E402
+import pump_decks  # noqa: E402
 import sim  # noqa: E402
 
 
@@ -228,25 +229,25 @@ def bank_samples(early, late, count=6):
 
 def test_held_level_takes_the_last_samples_of_every_bank():
     banks = [bank_samples(0.50, 0.54), bank_samples(0.51, 0.56), bank_samples(0.49, 0.52), bank_samples(0.52, 0.58)]
-    assert pump.held_level(banks, 1.2) == pytest.approx(0.55, abs=1e-12)
+    assert pump_decks.held_level(banks, 1.2) == pytest.approx(0.55, abs=1e-12)
     shuffled = [list(reversed(samples)) for samples in banks]
-    assert pump.held_level(shuffled, 1.2) == pytest.approx(0.55, abs=1e-12)
-    assert pump.held_level(banks, 1.2, last=6) == pytest.approx((4 * 2.02 + 2 * 2.20) / 24, abs=1e-12)
+    assert pump_decks.held_level(shuffled, 1.2) == pytest.approx(0.55, abs=1e-12)
+    assert pump_decks.held_level(banks, 1.2, last=6) == pytest.approx((4 * 2.02 + 2 * 2.20) / 24, abs=1e-12)
 
 
 def test_held_level_short_garbled_or_out_of_range_fails():
     with pytest.raises(sim.SimulationError):
-        pump.held_level([], 1.2)
+        pump_decks.held_level([], 1.2)
     with pytest.raises(sim.SimulationError):
-        pump.held_level([bank_samples(0.5, 0.55), [(0.0, 0.55)]], 1.2)
+        pump_decks.held_level([bank_samples(0.5, 0.55), [(0.0, 0.55)]], 1.2)
     garbled = bank_samples(0.5, 0.55)
     garbled[-1] = (garbled[-1][0], math.nan)
     with pytest.raises(sim.SimulationError):
-        pump.held_level([bank_samples(0.5, 0.55), garbled], 1.2)
+        pump_decks.held_level([bank_samples(0.5, 0.55), garbled], 1.2)
     with pytest.raises(sim.SimulationError):
-        pump.held_level([bank_samples(0.5, 1.3)], 1.2)
+        pump_decks.held_level([bank_samples(0.5, 1.3)], 1.2)
     with pytest.raises(sim.SimulationError):
-        pump.held_level([bank_samples(0.5, -0.1)], 1.2)
+        pump_decks.held_level([bank_samples(0.5, -0.1)], 1.2)
 
 
 class Corner:
@@ -259,7 +260,7 @@ class Corner:
 
 
 def test_gmpump_deck_biased_from_bgr_at_the_given_levels():
-    text = pump.gmpump_deck(Corner(), 2.517, 0.524)
+    text = pump_decks.gmpump_deck(Corner(), 2.517, 0.524)
     lines = text.splitlines()
     assert "IBIAS" not in text
     assert "XBGR vddh 0 vdd vbg ib0 ib1 ib2 ib3 ib ib5 ib6 ib7 bgr" in lines
@@ -285,7 +286,7 @@ def test_regulated_vreg_missing_or_off_fails(monkeypatch, results):
 
 
 def test_gmpump_deck_prints_after_its_last_analysis_from_each_plot():
-    lines = pump.gmpump_deck(Corner(), 2.517, 0.524).splitlines()
+    lines = pump_decks.gmpump_deck(Corner(), 2.517, 0.524).splitlines()
     analyses = [k for k, line in enumerate(lines) if line.startswith("dc ")]
     prints = [k for k, line in enumerate(lines) if line.startswith("print ")]
     assert len(analyses) == 12 and len(prints) == 2 * 10 + 2
