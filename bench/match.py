@@ -8,8 +8,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import fits  # noqa: E402
 import linear_loop  # noqa: E402
-import model  # noqa: E402
 import pump_decks  # noqa: E402
 import sim  # noqa: E402
 
@@ -166,7 +166,7 @@ def model_run(folder, edges, preset, params, trim=linear_loop.TRIM, read_delay=R
     folder = os.path.abspath(folder)
     path = os.path.join(folder, "match.params")
     os.makedirs(folder, exist_ok=True)
-    model.write_params(path, plant_values(params, preset))
+    fits.write_params(path, plant_values(params, preset))
     image = build(folder)
     command = ["vvp", "-n", image, "+params=" + path, "+trim=%d" % trim, "+edges=%d" % len(edges),
                "+error_deg=%.9g" % preset["error_deg"], "+vp=%.9g" % preset["vp_v"], "+vi=%.9g" % preset["vi_v"],
@@ -309,7 +309,7 @@ def fit_params(corner, band, preset, oscillator):
     fitting = copy.copy(corner)
     fitting.folder = os.path.join(corner.folder, "match_fit")
     os.makedirs(fitting.folder, exist_ok=True)
-    values = model.loop_fits(fitting, band, preset, replica=False)
+    values = fits.loop_fits(fitting, band, preset, replica=False)
     values.update({key: finite((oscillator or {}).get(key), key) for key in ("osc_k_p", "osc_k_i")})
     print("match fit at %s: %.0f s CPU; %s" % (corner.name, sim.cpu_seconds() - spent, ", ".join(
         "%s %.6g" % (key, values[key]) for key in sorted(values))), file=sys.stderr)

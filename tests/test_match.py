@@ -9,9 +9,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
+import fits  # noqa: E402
 import linear_loop  # noqa: E402
 import match  # noqa: E402
-import model  # noqa: E402
 import sim  # noqa: E402
 
 T_REF = 5e-9
@@ -232,7 +232,7 @@ def test_pump_gains_of_opposite_sign_stop_the_plant(tmp_path):
 def test_testbench_stops_without_its_preset(tmp_path):
     image = match.build(str(tmp_path))
     path = str(tmp_path / "plant.params")
-    model.write_params(path, match.plant_values(loop_params(), preset()))
+    fits.write_params(path, match.plant_values(loop_params(), preset()))
     result = subprocess.run(["vvp", "-n", image, "+params=" + path, "+trim=1", "+edges=3", "+error_deg=2",
                              "+vp=1.25", "+read_ns=1"], cwd=str(tmp_path), capture_output=True, text=True)
     assert "no +vi given" in result.stdout + result.stderr

@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import detector  # noqa: E402
+import fits  # noqa: E402
 import linear_loop  # noqa: E402
 import model  # noqa: E402
 import sim  # noqa: E402
@@ -28,7 +29,7 @@ def filter_results(c_i=100e-12, c_2=5e-12, r_z=13e3, v_b=1.25, r_pre=2e3, freque
 
 
 def test_lpf_values_known_network():
-    values = model.lpf_values(filter_results())
+    values = fits.lpf_values(filter_results())
     assert values["lpf_c_i"] == pytest.approx(100e-12, rel=1e-9)
     assert values["lpf_c_2"] == pytest.approx(5e-12, rel=1e-9)
     assert values["lpf_r_z"] == pytest.approx(13e3, rel=1e-9)
@@ -37,7 +38,7 @@ def test_lpf_values_known_network():
 
 
 def test_lpf_values_capacitors_not_swapped():
-    values = model.lpf_values(filter_results(c_i=80e-12, c_2=4e-12))
+    values = fits.lpf_values(filter_results(c_i=80e-12, c_2=4e-12))
     assert values["lpf_c_i"] == pytest.approx(80e-12, rel=1e-9)
     assert values["lpf_c_2"] == pytest.approx(4e-12, rel=1e-9)
 
@@ -46,32 +47,32 @@ def test_lpf_values_missing_input_fails():
     results = filter_results()
     del results["lpf_yi_im"]
     with pytest.raises(sim.SimulationError):
-        model.lpf_values(results)
+        fits.lpf_values(results)
 
 
 def test_lpf_values_negative_capacitance_fails():
     results = filter_results()
     results["lpf_yc_im"] = -results["lpf_yc_im"]
     with pytest.raises(sim.SimulationError):
-        model.lpf_values(results)
+        fits.lpf_values(results)
 
 
 def test_lpf_values_preset_current_of_wrong_sign_fails():
     results = filter_results()
     results["lpf_ion"] = results["lpf_ioff"] - 1e-6
     with pytest.raises(sim.SimulationError):
-        model.lpf_values(results)
+        fits.lpf_values(results)
 
 
 def test_proportional_values_known_pole():
-    values = model.proportional_values({"lpf_r": 6460.0, "lpf_pole": 34e6})
+    values = fits.proportional_values({"lpf_r": 6460.0, "lpf_pole": 34e6})
     assert values["lpf_r_p"] == pytest.approx(6460.0)
     assert values["lpf_c_p"] == pytest.approx(1 / (2 * math.pi * 6460.0 * 34e6), rel=1e-9)
 
 
 def test_proportional_values_garbled_input_fails():
     with pytest.raises(sim.SimulationError):
-        model.proportional_values({"lpf_r": 6460.0, "lpf_pole": float("nan")})
+        fits.proportional_values({"lpf_r": 6460.0, "lpf_pole": float("nan")})
 
 
 # PUMPS, VIMON, REGULATOR, REFDET
@@ -84,7 +85,7 @@ def gmpump_results(scale=1.0):
 
 
 def test_pump_values_each_trim_and_output():
-    values = model.pump_values(gmpump_results())
+    values = fits.pump_values(gmpump_results())
     assert values["pump_g_p_3"] == pytest.approx(400e-6)
     assert values["pump_g_i_0"] == pytest.approx(30e-6)
     assert values["pump_g_p_1"] == pytest.approx(200e-6)
@@ -92,14 +93,14 @@ def test_pump_values_each_trim_and_output():
 
 def test_pump_values_wrong_sign_fails():
     with pytest.raises(sim.SimulationError):
-        model.pump_values(gmpump_results(scale=-1.0))
+        fits.pump_values(gmpump_results(scale=-1.0))
 
 
 def test_pump_values_missing_trim_fails():
     results = gmpump_results()
     del results["t2_ii_g"]
     with pytest.raises(sim.SimulationError):
-        model.pump_values(results)
+        fits.pump_values(results)
 
 
 def test_fllpump_values_remove_the_zero_current():
@@ -148,27 +149,27 @@ def test_refdet_values_flag_already_high_fails():
 # LOCK DETECTOR
 def test_comparator_offset_between_the_two_sets():
     pairs = [(0.01 * k, 0.01 * k > 0.075) for k in range(-19, 20)]
-    assert model.comparator_offset(pairs) == pytest.approx(0.075)
+    assert fits.comparator_offset(pairs) == pytest.approx(0.075)
 
 
 def test_comparator_offset_order_of_samples_does_not_matter():
     pairs = [(0.01 * k, 0.01 * k > 0.075) for k in range(-19, 20)]
-    assert model.comparator_offset(list(reversed(pairs))) == pytest.approx(0.075)
+    assert fits.comparator_offset(list(reversed(pairs))) == pytest.approx(0.075)
 
 
 def test_comparator_offset_other_polarity_is_negative():
     pairs = [(0.01 * k, 0.01 * k < -0.075) for k in range(-19, 20)]
-    assert model.comparator_offset(pairs) == pytest.approx(-0.075)
+    assert fits.comparator_offset(pairs) == pytest.approx(-0.075)
 
 
 def test_comparator_offset_never_toggling_fails():
     with pytest.raises(sim.SimulationError):
-        model.comparator_offset([(0.01 * k, False) for k in range(10)])
+        fits.comparator_offset([(0.01 * k, False) for k in range(10)])
 
 
 def test_comparator_offset_overlap_fails():
     with pytest.raises(sim.SimulationError):
-        model.comparator_offset([(0.0, True), (0.1, False), (0.2, True)])
+        fits.comparator_offset([(0.0, True), (0.1, False), (0.2, True)])
 
 
 # OSCILLATOR TABLES
@@ -388,17 +389,17 @@ def test_pfd_deck_stops_after_the_second_edge():
 
 
 def test_replace_line_missing_or_repeated_fails():
-    assert model.replace_line("a 1\nb 2", "b ", "b 3") == "a 1\nb 3"
+    assert fits.replace_line("a 1\nb 2", "b ", "b 3") == "a 1\nb 3"
     with pytest.raises(sim.SimulationError):
-        model.replace_line("a 1\nb 2", "c ", "c 3")
+        fits.replace_line("a 1\nb 2", "c ", "c 3")
     with pytest.raises(sim.SimulationError):
-        model.replace_line("a 1\na 2", "a ", "a 3")
+        fits.replace_line("a 1\na 2", "a ", "a 3")
 
 
 # PARAMETER FILE AND SCENARIO LOGS
 def test_params_round_trip(tmp_path):
     path = str(tmp_path / "plant.params")
-    model.write_params(path, {"lpf_c_i": 1.0e-10, "osc_k_p": 2.5e7})
+    fits.write_params(path, {"lpf_c_i": 1.0e-10, "osc_k_p": 2.5e7})
     assert model.read_params(path) == {"lpf_c_i": 1.0e-10, "osc_k_p": 2.5e7}
 
 
@@ -822,15 +823,15 @@ def test_supply_pushing_follows_the_filter():
 
 
 def test_zero_slope_known_sine():
-    assert model.zero_slope([0.12, 0.16, 0.0], "test") == pytest.approx(0.2, rel=1e-12)
-    assert model.zero_slope([0.12, -0.16, 0.1], "test") == pytest.approx(math.sqrt(0.2 ** 2 - 0.1 ** 2), rel=1e-12)
+    assert fits.zero_slope([0.12, 0.16, 0.0], "test") == pytest.approx(0.2, rel=1e-12)
+    assert fits.zero_slope([0.12, -0.16, 0.1], "test") == pytest.approx(math.sqrt(0.2 ** 2 - 0.1 ** 2), rel=1e-12)
 
 
 def test_zero_slope_not_sampling_or_offset_beyond_amplitude_fails():
     with pytest.raises(sim.SimulationError):
-        model.zero_slope([0.005, 0.01, 0.0], "test")
+        fits.zero_slope([0.005, 0.01, 0.0], "test")
     with pytest.raises(sim.SimulationError):
-        model.zero_slope([0.12, 0.16, -0.25], "test")
+        fits.zero_slope([0.12, 0.16, -0.25], "test")
 
 
 def test_bank_fit_known_held_sine():
@@ -841,7 +842,7 @@ def test_bank_fit_known_held_sine():
              "vap": [0.2 * math.sin(2 * math.pi * offset * t) + 0.03 for t in times],
              "vbp": [0.2 * math.sin(2 * math.pi * offset * t) + 0.01 for t in times]}
     waves["van"] = waves["vbn"] = [0.0] * len(times)
-    a, b, c = model.bank_fit(times, waves, 1.2, 10e-9, offset, model.SSPD_BANKS)
+    a, b, c = fits.bank_fit(times, waves, 1.2, 10e-9, offset, fits.SSPD_BANKS)
     assert math.hypot(a, b) == pytest.approx(0.2, rel=1e-3)
     assert c == pytest.approx(0.02, abs=1e-4)
 
@@ -858,31 +859,31 @@ def hysteretic_scan(rising=0.09, falling=0.05, amplitude=0.2, offset=2e6, count=
 
 
 def test_select_rising_reads_the_rising_threshold():
-    pairs = model.select_rising(hysteretic_scan(), 0.2, 0.0, 2e6)
-    assert model.comparator_offset(pairs) == pytest.approx(0.09, abs=0.01)
+    pairs = fits.select_rising(hysteretic_scan(), 0.2, 0.0, 2e6)
+    assert fits.comparator_offset(pairs) == pytest.approx(0.09, abs=0.01)
 
 
 def test_select_rising_follows_the_fit_not_the_order():
     scan = hysteretic_scan()
-    pairs = model.select_rising(list(reversed(scan)), 0.2, 0.0, 2e6)
-    assert model.comparator_offset(pairs) == pytest.approx(0.09, abs=0.01)
+    pairs = fits.select_rising(list(reversed(scan)), 0.2, 0.0, 2e6)
+    assert fits.comparator_offset(pairs) == pytest.approx(0.09, abs=0.01)
 
 
 def test_select_rising_with_the_slope_of_the_other_sign():
     scan = [(edge, -sample, high) for edge, sample, high in hysteretic_scan()]
     scan = [(edge, sample, sample > 0.07) for edge, sample, _ in scan]
-    assert model.comparator_offset(model.select_rising(scan, -0.2, 0.0, 2e6)) == pytest.approx(0.07, abs=0.01)
+    assert fits.comparator_offset(fits.select_rising(scan, -0.2, 0.0, 2e6)) == pytest.approx(0.07, abs=0.01)
 
 
 def test_select_rising_of_all_pairs_overlaps_and_fails():
     with pytest.raises(sim.SimulationError):
-        model.comparator_offset([(sample, high) for _, sample, high in hysteretic_scan()])
+        fits.comparator_offset([(sample, high) for _, sample, high in hysteretic_scan()])
 
 
 def test_select_rising_never_rising_fails():
     scan = [(edge, sample, False) for edge, sample, _ in hysteretic_scan()]
     with pytest.raises(sim.SimulationError):
-        model.comparator_offset(model.select_rising(scan, 0.2, 0.0, 2e6))
+        fits.comparator_offset(fits.select_rising(scan, 0.2, 0.0, 2e6))
 
 
 # VARACTORS AND THE PRESET SWING
@@ -891,23 +892,23 @@ class RunCorner(FakeCorner):
 
 
 def test_varactor_values_known_capacitance():
-    omega = 2 * math.pi * model.VARACTOR_FREQUENCY
-    found = model.varactor_values({"var_vp_im": omega * 70e-15, "var_vi_im": omega * 0.5e-12})
+    omega = 2 * math.pi * fits.VARACTOR_FREQUENCY
+    found = fits.varactor_values({"var_vp_im": omega * 70e-15, "var_vi_im": omega * 0.5e-12})
     assert found["vp"] == pytest.approx(70e-15, rel=1e-9)
     assert found["vi"] == pytest.approx(0.5e-12, rel=1e-9)
 
 
 def test_varactor_values_missing_or_negative_fails():
-    omega = 2 * math.pi * model.VARACTOR_FREQUENCY
+    omega = 2 * math.pi * fits.VARACTOR_FREQUENCY
     with pytest.raises(sim.SimulationError):
-        model.varactor_values({"var_vp_im": omega * 70e-15})
+        fits.varactor_values({"var_vp_im": omega * 70e-15})
     with pytest.raises(sim.SimulationError):
-        model.varactor_values({"var_vp_im": -omega * 70e-15, "var_vi_im": omega * 0.5e-12})
+        fits.varactor_values({"var_vp_im": -omega * 70e-15, "var_vi_im": omega * 0.5e-12})
 
 
 def test_varactor_deck_at_the_preset():
     preset = {"vreg": 2.517, "vp": 1.2585, "vi": 1.1421}
-    lines = model.varactor_deck(FakeCorner(), 3, preset, "sparse").splitlines()
+    lines = fits.varactor_deck(FakeCorner(), 3, preset, "sparse").splitlines()
     assert "VVP vp 0 dc 1.2585 ac 1" in lines and "VVI vi 0 dc 1.1421 ac 0" in lines
     assert "VSUP vsup 0 2.517" in lines
     assert ["VB2 b2 0 0", "VB1 b1 0 2.517", "VB0 b0 0 2.517"] == [line for line in lines if line.startswith("VB")]
@@ -915,30 +916,30 @@ def test_varactor_deck_at_the_preset():
 
 def test_filter_decks_take_the_measured_varactors():
     varactors = {"vp": 72e-15, "vi": 0.41e-12}
-    proportional = model.proportional_deck(FakeCorner(), varactors).splitlines()
+    proportional = fits.proportional_deck(FakeCorner(), varactors).splitlines()
     assert "CVAR vp vreg 7.2e-14" in proportional
     assert not [line for line in proportional if "0.3p" in line]
-    integral = model.lpf_deck(FakeCorner(), varactors).splitlines()
+    integral = fits.lpf_deck(FakeCorner(), varactors).splitlines()
     assert "CVAR vp vreg 7.2e-14" in integral and "CVARI vi vreg 4.1e-13" in integral
 
 
 def test_scan_deck_drives_the_measured_swing():
-    _, text = model.scan_deck(RunCorner(), 1.248)
+    _, text = fits.scan_deck(RunCorner(), 1.248)
     assert "BTP tp 0 V = 2.5 + 0.312 * " in text
-    _, text = model.scan_deck(RunCorner(), 0.956)
+    _, text = fits.scan_deck(RunCorner(), 0.956)
     assert "BTP tp 0 V = 2.5 + 0.239 * " in text
 
 
 def test_scan_runs_its_cycles():
-    whole = detector.REF_EDGE + model.SCAN_CYCLES * detector.T_REF
-    assert "tran 1p %.12g 0 " % whole in model.scan_deck(RunCorner(), 1.248)[1]
+    whole = detector.REF_EDGE + fits.SCAN_CYCLES * detector.T_REF
+    assert "tran 1p %.12g 0 " % whole in fits.scan_deck(RunCorner(), 1.248)[1]
 
 
 def test_scan_deck_without_a_swing_fails():
     with pytest.raises(sim.SimulationError):
-        model.scan_deck(RunCorner(), 0.0)
+        fits.scan_deck(RunCorner(), 0.0)
     with pytest.raises(sim.SimulationError):
-        model.scan_deck(RunCorner(), float("nan"))
+        fits.scan_deck(RunCorner(), float("nan"))
 
 
 # OPERATING POINTS OF THE LINEAR LOOP
@@ -1068,17 +1069,17 @@ def test_fitted_zero_of_a_known_sine_on_either_side():
         for c in (0.0, 0.03):
             fit = (0.2 * math.cos(-psi0), 0.2 * math.sin(-psi0), c)
             for rising in (True, False):
-                zero = model.fitted_zero(fit, rising)
+                zero = fits.fitted_zero(fit, rising)
                 value = fit[0] * math.sin(zero) + fit[1] * math.cos(zero) + c
                 slope = fit[0] * math.cos(zero) - fit[1] * math.sin(zero)
                 assert value == pytest.approx(0.0, abs=1e-12)
                 assert (slope > 0) == rising
     # Without an offset the two zeros are half a turn apart.
     fit = (0.2, 0.0, 0.0)
-    assert model.fitted_zero(fit, True) == pytest.approx(0.0, abs=1e-12)
-    assert abs(model.fitted_zero(fit)) == pytest.approx(math.pi, abs=1e-12)
+    assert fits.fitted_zero(fit, True) == pytest.approx(0.0, abs=1e-12)
+    assert abs(fits.fitted_zero(fit)) == pytest.approx(math.pi, abs=1e-12)
     with pytest.raises(sim.SimulationError):
-        model.fitted_zero((0.01, 0.0, 0.05))
+        fits.fitted_zero((0.01, 0.0, 0.05))
 
 
 def held_curve(theta, a=0.13, b=0.02):
@@ -1104,7 +1105,7 @@ def zero_deck_samples(sign, phase, share=-0.12, kick=0.2, step=0.2, count=12, of
 def zero_found(phase, share=-0.12, kick=0.2, **options):
     plus = zero_deck_samples(1, phase, share, kick, **options)
     minus = zero_deck_samples(-1, phase, share, kick, **options)
-    return model.zero_values(plus, minus, 1.48e-9 + 10e-9, 1.48e-9 + 20e-9)
+    return fits.zero_values(plus, minus, 1.48e-9 + 10e-9, 1.48e-9 + 20e-9)
 
 
 @pytest.mark.parametrize("share", [-0.12, 0.2])
@@ -1125,8 +1126,8 @@ def test_zero_values_samples_in_any_order():
     plus = zero_deck_samples(1, math.pi - 0.05)
     minus = zero_deck_samples(-1, math.pi - 0.05)
     kick, step = 1.48e-9 + 10e-9, 1.48e-9 + 20e-9
-    found = model.zero_values(list(reversed(plus)), minus, kick, step)
-    assert found == model.zero_values(plus, minus, kick, step)
+    found = fits.zero_values(list(reversed(plus)), minus, kick, step)
+    assert found == fits.zero_values(plus, minus, kick, step)
 
 
 def test_zero_values_at_the_rising_zero_or_with_the_decks_swapped_fails():
@@ -1135,7 +1136,7 @@ def test_zero_values_at_the_rising_zero_or_with_the_decks_swapped_fails():
     plus = zero_deck_samples(1, math.pi)
     minus = zero_deck_samples(-1, math.pi)
     with pytest.raises(sim.SimulationError, match="rises"):
-        model.zero_values(minus, plus, 1.48e-9 + 10e-9, 1.48e-9 + 20e-9)
+        fits.zero_values(minus, plus, 1.48e-9 + 10e-9, 1.48e-9 + 20e-9)
 
 
 def test_zero_values_out_of_reach_small_kick_or_garbled_decks_fail():
@@ -1147,84 +1148,84 @@ def test_zero_values_out_of_reach_small_kick_or_garbled_decks_fail():
     plus = zero_deck_samples(1, math.pi)
     minus = zero_deck_samples(-1, math.pi)
     with pytest.raises(sim.SimulationError, match="samples"):
-        model.zero_values(plus[:-1], minus, kick, step)
+        fits.zero_values(plus[:-1], minus, kick, step)
     with pytest.raises(sim.SimulationError, match="samples"):
-        model.zero_values([], [], kick, step)
+        fits.zero_values([], [], kick, step)
     with pytest.raises(sim.SimulationError, match="apart before the kick"):
-        model.zero_values(plus, zero_deck_samples(-1, math.pi, drift=-0.03), kick, step)
+        fits.zero_values(plus, zero_deck_samples(-1, math.pi, drift=-0.03), kick, step)
     shifted = [(edge + 1e-9, bank, value) for edge, bank, value in minus]
     with pytest.raises(sim.SimulationError, match="differ"):
-        model.zero_values(plus, shifted, kick, step)
+        fits.zero_values(plus, shifted, kick, step)
     one_bank = [(edge, 0, value) for edge, _, value in plus]
     with pytest.raises(sim.SimulationError, match="alternate"):
-        model.zero_values(one_bank, [(edge, 0, value) for edge, _, value in minus], kick, step)
+        fits.zero_values(one_bank, [(edge, 0, value) for edge, _, value in minus], kick, step)
     with pytest.raises(sim.SimulationError, match="at the kick"):
-        model.zero_values(plus, minus, kick + 2.5e-9, step)
+        fits.zero_values(plus, minus, kick + 2.5e-9, step)
     with pytest.raises(sim.SimulationError, match="three after"):
-        model.zero_values(plus[:7], minus[:7], kick, step)
+        fits.zero_values(plus[:7], minus[:7], kick, step)
     with pytest.raises(sim.SimulationError, match="not finite"):
-        model.zero_values(plus[:-1] + [(plus[-1][0], 1, float("nan"))], minus, kick, step)
+        fits.zero_values(plus[:-1] + [(plus[-1][0], 1, float("nan"))], minus, kick, step)
 
 
 def test_zero_schedule_kicks_then_steps_bank_a_with_edges_after():
-    kick, step, stop = model.zero_schedule()
+    kick, step, stop = fits.zero_schedule()
     first = detector.REF_EDGE + detector.CKS_FALL
     assert kick == pytest.approx(first + 2 * detector.T_REF)
     assert step == pytest.approx(first + 4 * detector.T_REF)
     assert stop == pytest.approx(first + 11 * detector.T_REF + 1.5e-9)
     for kick_edge, step_edge, edges in ((3, 6, 11), (2, 3, 11), (4, 4, 11), (2, 4, 6), (0, 4, 11)):
         with pytest.raises(sim.SimulationError):
-            model.zero_schedule(kick_edge, step_edge, edges)
+            fits.zero_schedule(kick_edge, step_edge, edges)
 
 
 def test_zero_corners_kick_and_step_with_the_deck_sign():
-    kick, step, _ = model.zero_schedule()
+    kick, step, _ = fits.zero_schedule()
     ramp = detector.KICK_RAMP
     for sign in (1, -1):
-        corners = dict(model.zero_corners(sign))
-        assert corners[kick - ramp] == corners[kick + ramp] == pytest.approx(sign * model.ZERO_KICK_RAD)
+        corners = dict(fits.zero_corners(sign))
+        assert corners[kick - ramp] == corners[kick + ramp] == pytest.approx(sign * fits.ZERO_KICK_RAD)
         assert corners[kick + 2 * ramp] == corners[step - 2 * ramp] == 0.0
-        assert corners[step - ramp] == pytest.approx(sign * model.ZERO_STEP_RAD)
+        assert corners[step - ramp] == pytest.approx(sign * fits.ZERO_STEP_RAD)
         assert max(corners) == pytest.approx(step - ramp)
 
 
 def test_zero_deck_puts_gmpump_on_the_held_nodes():
-    folder, text = model.zero_deck(RunCorner(), 1.086, -3.9, "zero_minus", -1)
+    folder, text = fits.zero_deck(RunCorner(), 1.086, -3.9, "zero_minus", -1)
     assert folder == os.path.join("run", "zero_minus")
     assert "XP vreg vdd 0 vap van vbp vbn cks0 cks1 en t1 t0 ip ii ib gmpump" in text
     assert not [line for line in text.splitlines() if line.startswith("CAP ") or line.startswith("CBN ")]
     assert "X3 vdd 0 sp sn cks0 cks1 rst flag cmp lockdet" in text
     assert "BTP tp 0 V = 2.5 + 0.2715 * " in text
-    kick, step, stop = model.zero_schedule()
-    assert "%.12g, %.12g" % (step - detector.KICK_RAMP, -model.ZERO_STEP_RAD) in text
-    assert "tran 1p %.12g 0 %.12g" % (stop, model.ZERO_MAX_STEP) in text
+    kick, step, stop = fits.zero_schedule()
+    assert "%.12g, %.12g" % (step - detector.KICK_RAMP, -fits.ZERO_STEP_RAD) in text
+    assert "tran 1p %.12g 0 %.12g" % (stop, fits.ZERO_MAX_STEP) in text
     with pytest.raises(sim.SimulationError):
-        model.zero_deck(RunCorner(), 0.0, -3.9, "zero_plus", 1)
+        fits.zero_deck(RunCorner(), 0.0, -3.9, "zero_plus", 1)
     with pytest.raises(sim.SimulationError):
-        model.zero_deck(RunCorner(), 1.086, -3.9, "zero_plus", 0.5)
+        fits.zero_deck(RunCorner(), 1.086, -3.9, "zero_plus", 0.5)
 
 
 # PUMP SETTLING
 def test_mean_delay_of_one_and_two_poles():
     times = [k * 10e-12 for k in range(5000)]
     first = [0.0 if t < 5e-9 else 1 - math.exp(-(t - 5e-9) / 2e-9) for t in times]
-    delay, settled = model.mean_delay(times, first, 5e-9, 49e-9)
+    delay, settled = fits.mean_delay(times, first, 5e-9, 49e-9)
     assert delay == pytest.approx(2e-9, rel=2e-3)
     assert settled == pytest.approx(1.0, rel=1e-6)
     a, b = 2.5e-9, 1.5e-9
     second = [0.0 if t < 5e-9 else 3 * (1 - (a * math.exp(-(t - 5e-9) / a) - b * math.exp(-(t - 5e-9) / b)) / (a - b))
               for t in times]
-    assert model.mean_delay(times, second, 5e-9, 49e-9)[0] == pytest.approx(a + b, rel=2e-3)
+    assert fits.mean_delay(times, second, 5e-9, 49e-9)[0] == pytest.approx(a + b, rel=2e-3)
     # A factor of two in tau is seen.
     slower = [0.0 if t < 5e-9 else 1 - math.exp(-(t - 5e-9) / 4e-9) for t in times]
-    assert model.mean_delay(times, slower, 5e-9, 49e-9)[0] == pytest.approx(4e-9, rel=5e-3)
+    assert fits.mean_delay(times, slower, 5e-9, 49e-9)[0] == pytest.approx(4e-9, rel=5e-3)
 
 
 def test_mean_delay_of_a_slow_pole_from_its_extrapolated_tail():
     """A pole of 12 ns, as VP's with R_P five times its size, is still 6 % from settled after seven holds."""
     times = [k * 10e-12 for k in range(4000)]
     slow = [1 - math.exp(-t / 12e-9) for t in times]
-    delay, settled = model.mean_delay(times, slow, 0.0, 35e-9)
+    delay, settled = fits.mean_delay(times, slow, 0.0, 35e-9)
     assert delay == pytest.approx(12e-9, rel=0.01)
     assert settled == pytest.approx(1.0, rel=0.005)
 
@@ -1233,7 +1234,7 @@ def test_mean_delay_of_a_settled_response_with_noise_on_its_last_holds():
     times = [k * 10e-12 for k in range(4000)]
     # A creep of a millionth, growing hold by hold, as a settled probe current's last digits wander.
     fast = [1 - math.exp(-t / 1.5e-9) + 1e-6 * max(0.0, (t - 20e-9) / 5e-9) ** 2 for t in times]
-    delay, settled = model.mean_delay(times, fast, 0.0, 35e-9)
+    delay, settled = fits.mean_delay(times, fast, 0.0, 35e-9)
     assert delay == pytest.approx(1.5e-9, rel=0.01)
     assert settled == pytest.approx(1.0, rel=1e-4)
 
@@ -1242,9 +1243,9 @@ def test_mean_delay_still_moving_or_outside_the_run_fails():
     times = [k * 10e-12 for k in range(3000)]
     slow = [1 - math.exp(-t / 60e-9) for t in times]
     with pytest.raises(sim.SimulationError, match="still moving"):
-        model.mean_delay(times, slow, 0.0, 29e-9)
+        fits.mean_delay(times, slow, 0.0, 29e-9)
     with pytest.raises(sim.SimulationError):
-        model.mean_delay(times, slow, 0.0, 40e-9)
+        fits.mean_delay(times, slow, 0.0, 40e-9)
 
 
 def two_poles(since, a, b):
@@ -1257,22 +1258,22 @@ def two_poles(since, a, b):
 def settle_file(path, tau_vp=(4.9e-9, 2.5e-9), tau_i=4.6e-9, g_p=82e-6, g_i=61e-6, r_p=7390.0, shift=0.0):
     """A settling deck's settle.txt: CKS0 falling at bank A's edges, VP stepping from the kicked edge through two
     poles, and the I probe's current through one."""
-    kick, stop = model.settle_schedule()
+    kick, stop = fits.settle_schedule()
     with open(path, "w") as handle:
         for k in range(int((stop + 0.5e-9) / 10e-12)):
             t = k * 10e-12
             phase = (t - (detector.REF_EDGE + detector.CKS_FALL + shift)) % 10e-9
             clock = 0.0 if phase < 5e-9 else 1.2
             since = max(0.0, t - kick - shift)
-            vp = 1.25 + g_p * r_p * model.SETTLE_STEP_V * two_poles(since, *tau_vp)
-            current = g_i * model.SETTLE_STEP_V * (1 - math.exp(-since / tau_i)) * (since > 0) + 3e-9
+            vp = 1.25 + g_p * r_p * fits.SETTLE_STEP_V * two_poles(since, *tau_vp)
+            current = g_i * fits.SETTLE_STEP_V * (1 - math.exp(-since / tau_i)) * (since > 0) + 3e-9
             handle.write("%.6e %.6e %.6e %.6e %.6e %.6e\n" % (t, clock, t, vp, t, current))
 
 
 def test_settle_values_known_poles(tmp_path):
     settle_file(str(tmp_path / "settle.txt"))
     params = {"lpf_r_p": 7390.0, "lpf_c_p": 0.34e-12}
-    values, check = model.settle_values(str(tmp_path), 1.2, params)
+    values, check = fits.settle_values(str(tmp_path), 1.2, params)
     assert check["vp_delay_s"] == pytest.approx(7.4e-9, rel=0.01)
     assert values["pump_tau_p"] == pytest.approx(7.4e-9 - 7390.0 * 0.34e-12, rel=0.015)
     assert values["pump_tau_i"] == pytest.approx(4.6e-9, rel=0.01)
@@ -1283,20 +1284,20 @@ def test_settle_values_known_poles(tmp_path):
 def test_settle_values_on_the_wrong_bank_or_a_missing_file_fails(tmp_path):
     settle_file(str(tmp_path / "settle.txt"), shift=5e-9)
     with pytest.raises(sim.SimulationError, match="CKS0 falls"):
-        model.settle_values(str(tmp_path), 1.2, {"lpf_r_p": 7390.0, "lpf_c_p": 0.34e-12})
+        fits.settle_values(str(tmp_path), 1.2, {"lpf_r_p": 7390.0, "lpf_c_p": 0.34e-12})
     with pytest.raises(sim.SimulationError):
-        model.settle_values(str(tmp_path / "none"), 1.2, {"lpf_r_p": 7390.0, "lpf_c_p": 0.34e-12})
+        fits.settle_values(str(tmp_path / "none"), 1.2, {"lpf_r_p": 7390.0, "lpf_c_p": 0.34e-12})
 
 
 def test_settle_values_vp_faster_than_its_filter_fails(tmp_path):
     settle_file(str(tmp_path / "settle.txt"), tau_vp=(1e-9, 0.5e-9))
     with pytest.raises(sim.SimulationError, match="under R_P C_P"):
-        model.settle_values(str(tmp_path), 1.2, {"lpf_r_p": 7390.0, "lpf_c_p": 0.34e-12})
+        fits.settle_values(str(tmp_path), 1.2, {"lpf_r_p": 7390.0, "lpf_c_p": 0.34e-12})
 
 
 def test_settle_deck_steps_each_bank_while_it_tracks():
-    text = model.settle_deck(RunCorner(), {"vp": 55e-15, "vi": 243e-15}, 1.32, 2.517, 0.524)
-    kick, _ = model.settle_schedule()
+    text = fits.settle_deck(RunCorner(), {"vp": 55e-15, "vi": 243e-15}, 1.32, 2.517, 0.524)
+    kick, _ = fits.settle_schedule()
     a_step = kick - detector.T_REF / 2
     assert "VVAP vaps 0 PWL(0 0.524 %.6g 0.524 %.6g 0.549)" % (a_step, a_step + 0.1e-9) in text
     assert "VVBN vbns 0 PWL(0 0.524 %.6g 0.524 %.6g 0.499)" % (a_step + detector.T_REF,
