@@ -576,8 +576,9 @@ def loop_fits(corner, band, preset, replica=True):
                             lock["share"], sim.cpu_seconds() - spent), file=sys.stderr)
 
     # gmpump's DC and settling decks at the preset deck's VREG, about the held level of the zero decks
-    held = pump_decks.held_level([detector.held(*detector.waves(corner, name), clock, plus, minus, corner.vdd, 0.0, common=True)
-                            for name, _ in ZERO_DECKS for clock, plus, minus in SSPD_BANKS], corner.vdd)
+    held = pump_decks.held_level([detector.held(*detector.waves(corner, name), clock, plus, minus, corner.vdd, 0.0,
+                                                common=True)
+                                  for name, _ in ZERO_DECKS for clock, plus, minus in SSPD_BANKS], corner.vdd)
     print("gmpump decks at VREG %.4f V, held level %.4f V" % (preset["vreg"], held), file=sys.stderr)
     names, texts = ["gmpump", "settle"], [pump_decks.gmpump_deck(corner, preset["vreg"], held),
                                           settle_deck(corner, varactors, preset["vi"], preset["vreg"], held)]

@@ -19,8 +19,8 @@ import shutil
 import subprocess
 import sys
 
-import logic
 import sim
+import testbench
 
 DESIGN = "tally_logic"
 PLATFORM = "ihp-sg13g2"
@@ -232,7 +232,7 @@ def gate_runs(folder, netlist_path):
             raise sim.SimulationError("vvp failed, see %s" % log)
     with open(log) as handle:
         output = handle.read()
-    unknowns, passed, failed = logic.read_score(without_shadow(output))
+    unknowns, passed, failed = testbench.read_score(without_shadow(output))
     samples, missed = read_shadow(output)
     print("gate-level reset test: %d samples, %d mismatches; its RTL checks %d passed, %d failed, %d unknown"
           % (samples, missed, passed, failed, unknowns), file=sys.stderr)
@@ -244,12 +244,12 @@ def gate_runs(folder, netlist_path):
     shadow = os.path.join(folder, "bench_shadow.sv")
     with open(shadow, "w") as handle:
         handle.write(shadow_module(ports, BENCH_TOP))
-    plant = [os.path.join(sim.ROOT, "model", "sv", name) for name in logic.PLANT]
+    plant = [os.path.join(sim.ROOT, "model", "sv", name) for name in testbench.PLANT]
     sources = gate_sources(netlist) + plant + [shadow, os.path.join(sim.ROOT, "tb", BENCH_TOP + ".sv")]
     image = compile_gates(folder, "gate_cold", BENCH_TOP, sources)
-    design = logic.read_params(os.path.join(sim.ROOT, logic.DESIGN))
-    failures, output = logic.run_case(folder, image, "gate_cold", "cold", design, {})
-    lock_time = logic.read_lock_time(output)
+    design = testbench.read_params(os.path.join(sim.ROOT, testbench.DESIGN))
+    failures, output = testbench.run_case(folder, image, "gate_cold", "cold", design, {})
+    lock_time = testbench.read_lock_time(output)
     samples, missed = read_shadow(output)
     print("gate-level cold start: %d samples, %d mismatches; lock at %.3f us, %d failed RTL checks"
           % (samples, missed, lock_time, failures), file=sys.stderr)

@@ -165,7 +165,7 @@ def short_deck(corner, band, points, settings, schedule, vreg=top.VREG):
     text = fits.replace_line(text, "VVP vp 0 ", "VVP vp 0 " + steps([vp for _, vp in points], schedule))
     text = fits.replace_line(text, KICK_LINE, "IKICK tp tn pulse(0 %g 0 10p 10p 50p 1)" % KICK_A)
     text = fits.replace_line(text, ".tran ", ".tran %gp %gn 0 %gp" % (top.STEP_PS, stop + top.RUN_ON_NS,
-                                                                       top.STEP_PS))
+                                                                      top.STEP_PS))
     text = fits.replace_line(text, "VSUP_VCO vsup 0 ", "VSUP_VCO vsup 0 %g" % vreg)
     return fits.replace_line(text, "VSUP_LOAD vsupl 0 ", "VSUP_LOAD vsupl 0 %g" % vreg)
 

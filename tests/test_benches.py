@@ -12,6 +12,7 @@ import measure  # noqa: E402
 import sim  # noqa: E402
 import top  # noqa: E402
 import tap  # noqa: E402
+import testbench  # noqa: E402
 import vco  # noqa: E402
 
 
@@ -202,14 +203,13 @@ def test_divchain_duty_with_hysteresis():
 
 
 def test_logic_score_known_garbled_and_missing():
-    import logic
-    assert logic.read_score("x\nreset_unknowns = 2\n44 passed, 1 failed\n") == (2, 44, 1)
+    assert testbench.read_score("x\nreset_unknowns = 2\n44 passed, 1 failed\n") == (2, 44, 1)
     with pytest.raises(sim.SimulationError):
-        logic.read_score("reset_unknowns = 0\n45 passed\n")
+        testbench.read_score("reset_unknowns = 0\n45 passed\n")
     with pytest.raises(sim.SimulationError):
-        logic.read_score("45 passed, 0 failed\n")
+        testbench.read_score("45 passed, 0 failed\n")
     with pytest.raises(sim.SimulationError):
-        logic.read_score("")
+        testbench.read_score("")
 
 
 def test_logic_trace_known_garbled_and_other_mode():
@@ -238,18 +238,17 @@ def test_logic_trace_mismatches_counts_differences_and_missing_cycles():
 
 
 def test_logic_lock_time_known_and_missing():
-    import logic
-    assert logic.read_lock_time("cold start: bank 3\nlock_time_us = 11.635\ncase cold failures = 0\n") == 11.635
+    assert testbench.read_lock_time("cold start: bank 3\nlock_time_us = 11.635\ncase cold failures = 0\n") == 11.635
     with pytest.raises(sim.SimulationError):
-        logic.read_lock_time("case cold failures = 0\n")
+        testbench.read_lock_time("case cold failures = 0\n")
     with pytest.raises(sim.SimulationError):
-        logic.read_lock_time("lock_time_us = 1\nlock_time_us = 2\n")
+        testbench.read_lock_time("lock_time_us = 1\nlock_time_us = 2\n")
 
 
 def test_logic_bent_bands_span_and_placement():
     import logic
-    design = logic.read_params(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
-                                            "tests", "cases", "plant_design.params"))
+    design = testbench.read_params(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                                "tests", "cases", "plant_design.params"))
     for k in logic.BENT_SKEWS:
         for placement in (0.0, 0.3):
             pairs = logic.bent(design, k, placement)
@@ -277,8 +276,8 @@ def test_logic_worst_lock_latest_in_both_orders_and_none():
 
 def test_logic_straight_bands_step_span_and_placement():
     import logic
-    design = logic.read_params(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
-                                            "tests", "cases", "plant_design.params"))
+    design = testbench.read_params(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                                "tests", "cases", "plant_design.params"))
     step = 114e6
     for placement in (-0.5, 0.3):
         pairs = logic.straight(design, step, 1.2, placement)
@@ -448,29 +447,27 @@ def test_fllacq_vreg_carries_the_ldo_output_capacitor():
 
 
 def test_logic_case_score_known_other_case_and_missing():
-    import logic
     log = "12.0 ns: ST_LDO\nFAIL cold at 5.0 ns: x\ncase cold failures = 2\nbench.sv:1: $finish called\n"
-    assert logic.read_case(log, "cold") == 2
-    assert logic.read_case("case warm failures = 0\n", "warm") == 0
+    assert testbench.read_case(log, "cold") == 2
+    assert testbench.read_case("case warm failures = 0\n", "warm") == 0
     with pytest.raises(sim.SimulationError):
-        logic.read_case(log, "warm")
+        testbench.read_case(log, "warm")
     with pytest.raises(sim.SimulationError):
-        logic.read_case("case cold failures = 0\ncase cold failures = 1\n", "cold")
+        testbench.read_case("case cold failures = 0\ncase cold failures = 1\n", "cold")
     with pytest.raises(sim.SimulationError):
-        logic.read_case("FAIL cold at 5.0 ns: x\n", "cold")
+        testbench.read_case("FAIL cold at 5.0 ns: x\n", "cold")
 
 
 def test_logic_params_read_and_garbled(tmp_path):
-    import logic
     path = tmp_path / "plant.params"
     path.write_text("osc_points_0 2\n\nosc_f_0_0 6.3e9\n")
-    assert logic.read_params(str(path)) == [("osc_points_0", "2"), ("osc_f_0_0", "6.3e9")]
+    assert testbench.read_params(str(path)) == [("osc_points_0", "2"), ("osc_f_0_0", "6.3e9")]
     path.write_text("osc_points_0 2 3\n")
     with pytest.raises(sim.SimulationError):
-        logic.read_params(str(path))
+        testbench.read_params(str(path))
     path.write_text("osc_points_0 two\n")
     with pytest.raises(sim.SimulationError):
-        logic.read_params(str(path))
+        testbench.read_params(str(path))
 
 
 def test_logic_vi_for_both_slopes_and_outside():
