@@ -450,7 +450,7 @@ that stops fails the comparison.
 model_err_pct is 100 · rms(e_run − e_model) / |e_0| over the run's edges, with e_0 the preset's error. Beside it
 the bench prints the final offset, the mean of e_model − e_run over the run's last five edges.
 
-The plant's values come from the model bench's own loop fits at the corner (`model.loop_fits`), run by
+The plant's values come from the model bench's own loop fits at the corner (`fits.loop_fits`), run by
 `match.fit_params` in a folder of its own at the preset deck's operating point: the varactors on VP and VI, the
 gmpump sweeps (G_P and G_I at every trim), the lpf impedance deck (R_P and C_P), the filter's AC deck (C_I, C2, R_Z),
 the phase scan at the preset deck's swing (the replica and the falling zero), the zero decks (A_s and m) and the
