@@ -133,6 +133,18 @@ def test_constants_text_tells_a_changed_value_or_order():
         assert record.constants_text(module, "x") != before
 
 
+def test_constants_text_of_two_modules_is_one_sorted_list():
+    bench, decks = types.ModuleType("bench_x"), types.ModuleType("decks_x")
+    bench.__dict__.update(STEP=0.5, T_REF=5e-9, deck_step=1)
+    decks.__dict__.update(T_REF=5e-9, JUMP=1e-9, RECORD_FILES=("a",))
+    assert record.constants_text((bench, decks), "x") == "x.JUMP = 1e-09\nx.STEP = 0.5\nx.T_REF = 5e-09\n"
+    assert record.constants_text((decks, bench), "x") == record.constants_text((bench, decks), "x")
+    assert record.constants_text((bench, decks), "x", names=("JUMP",)) == "x.JUMP = 1e-09\n"
+    decks.T_REF = 4e-9
+    with pytest.raises(sim.SimulationError, match="T_REF differs"):
+        record.constants_text((bench, decks), "x")
+
+
 def test_constants_text_of_an_unknown_type_or_a_missing_name_fails():
     module = types.ModuleType("bench_x")
     module.WHEN = object()
