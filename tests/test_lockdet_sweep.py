@@ -421,6 +421,8 @@ def test_constants_code_leaves_out_the_record_and_the_solver_order(monkeypatch):
     before = lockdet.constants_code()
     assert "lockdet.SWEEP_OFFSETS = (0.0, 0.5, 1.0, 1.5)\n" in before and "loop.OVERRIDE_BAND = 3\n" in before
     assert "RECORD" not in before and "_HEAD" not in before and "SETTINGS_ORDER" not in before
+    assert "vco.VREG = 2.5\n" in before and "lockdet.HOLD_GAIN = 0.005\n" in before and "vco.F_TARGET" not in before
+    assert "COIL_L" not in before and "CTRL_" not in before and "TRIM =" not in before
     monkeypatch.setattr(lockdet, "RECORD_NOTE", "# another note")
     monkeypatch.setattr(lockdet, "SUMS_HEAD", "| block | sum |")
     monkeypatch.setitem(top.SETTINGS_ORDER, "typ", ("sparse",))
