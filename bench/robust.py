@@ -10,8 +10,7 @@ alone, and its figures are compared with the baseline's against TOLERANCES. Benc
 time, and each runs one ngspice at a time on one thread (TALLY_WORKERS=1, OMP_NUM_THREADS=1); the loop bench runs its
 two runs side by side whatever TALLY_WORKERS, so with it --jobs runs can hold one ngspice more.
 
-A miss is a long deck that did not run to its end (an aborted run, a change that could not be applied, a run that
-lost its change to the deck cache), a bench run that failed, a figure that moved past its tolerance, is missing from
+A miss is a long deck that did not run to its end (an aborted run, a change that could not be applied), a bench run that failed, a figure that moved past its tolerance, is missing from
 one of the two runs or has no tolerance. The table goes to stdout and to build/robust/robust.md; --record writes it
 to doc/robust.md as well, and only for the whole set of benches and corners. The exit code is 1 on any miss.
 """
@@ -316,16 +315,12 @@ def signoff_verdict(output, bench, corner):
 
 
 def deck_notes(folder):
-    """Every deck folder under a bench's run folder: its name and its noted runs, or 'shared' for one that the deck
-    cache gave another folder's run (shared.txt). A deck without a note fails."""
+    """Every deck folder under a bench's run folder: its name and its noted runs. A deck without a note fails."""
     decks = {}
     for here, _, files in os.walk(folder):
         if "deck.sp" not in files:
             continue
         name = perturb.deck_name(here, folder)
-        if "shared.txt" in files:
-            decks[name] = "shared"
-            continue
         try:
             decks[name] = perturb.read_note(os.path.join(here, perturb.NOTE))
         except perturb.ChangeError as error:
@@ -380,7 +375,7 @@ def long_decks(outcome):
     """The baseline's transient decks that took over OVER_CPU_S, with their CPU seconds."""
     found = {}
     for name, runs in outcome.decks.items():
-        if runs != "shared" and any(r.get("transient") for r in runs) and deck_cpu(runs) > OVER_CPU_S:
+        if any(r.get("transient") for r in runs) and deck_cpu(runs) > OVER_CPU_S:
             found[name] = deck_cpu(runs)
     return dict(sorted(found.items()))
 
@@ -388,8 +383,6 @@ def long_decks(outcome):
 def deck_end(outcome, deck, change):
     """(ended, text) for one long deck in one run: every ngspice run of it noted with the change and ended cleanly."""
     runs = outcome.decks.get(deck)
-    if runs == "shared":
-        return False, "void: the deck cache gave it another folder's run"
     if runs is None:
         return False, "not run" + (": the bench stopped first (%s)" % outcome.reason if outcome.reason else "")
     expected = perturb.BASELINE if change == BASELINE else change

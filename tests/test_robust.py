@@ -27,21 +27,19 @@ def noted(change="none", cpu=75.5, transient=1, exit=0, failures="none", stop="n
 
 def test_long_decks_are_transient_and_over_a_cpu_minute_summed_over_their_runs():
     outcome = outcome_with({"bias_low": [noted(cpu=76.8)], "warm_low": [noted(cpu=14.2)],
-                            "retried": [noted(cpu=40.0), noted(cpu=30.0)], "ac": [noted(cpu=90.0, transient=0)],
-                            "taken": "shared"})
+                            "retried": [noted(cpu=40.0), noted(cpu=30.0)], "ac": [noted(cpu=90.0, transient=0)]})
     assert robust.long_decks(outcome) == {"bias_low": 76.8, "retried": 70.0}
 
 
-def test_a_deck_that_aborts_or_lost_its_change_misses():
+def test_a_deck_that_aborts_or_ran_without_its_change_misses():
     stop = "doAnalyses: TRAN:  Timestep too small; time = 1.666e-06"
     outcome = outcome_with({"a": [noted("edge")], "b": [noted("edge", exit=1, failures="timestep too small",
                                                                 stop=stop)],
-                            "c": [noted("none")], "d": "shared", "e": [noted("edge"), noted("edge", exit=1)]})
+                            "c": [noted("none")], "e": [noted("edge"), noted("edge", exit=1)]})
     assert robust.deck_end(outcome, "a", "edge") == (True, "ran to its end")
     ended, text = robust.deck_end(outcome, "b", "edge")
     assert not ended and "1.666e-06" in text and "timestep too small" in text
     assert not robust.deck_end(outcome, "c", "edge")[0]
-    assert not robust.deck_end(outcome, "d", "edge")[0]
     assert not robust.deck_end(outcome, "e", "edge")[0]
     assert robust.deck_end(outcome, "missing", "edge")[1] == "not run"
 
@@ -100,7 +98,7 @@ def test_a_deck_without_its_note_fails(tmp_path):
     (tmp_path / "a" / perturb.NOTE).write_text(note_text())
     (tmp_path / "b").mkdir()
     (tmp_path / "b" / "deck.sp").write_text(DECK)
-    (tmp_path / "b" / "shared.txt").write_text("the run of a\n")
+    (tmp_path / "b" / perturb.NOTE).write_text(note_text())
     assert set(robust.deck_notes(str(tmp_path))) == {"a", "b"}
     (tmp_path / "c").mkdir()
     (tmp_path / "c" / "deck.sp").write_text(DECK)
