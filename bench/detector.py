@@ -17,11 +17,11 @@ T_VCO = 1 / F_VCO
 LOGIC_CYCLE = 2 * T_REF
 REF_EDGE = 1.05e-9            # middle of the first REF rising edge
 
-# A fixed step limit of T_vco/16 on a grid that divides T_ref: every cycle is integrated alike, so the in-lock
-# state is periodic and short decks stand for a whole window. T_vco/8 moved the held samples by 10 mV and T_vco/32 by
-# 0.4 mV against this step; the breakpoint windows used before scattered them by +-30 mV from edge to edge. T_vco/8
-# also gave the 12.5 MHz beat two CMP rises a period at typ, against one at this step.
-MAX_STEP = T_VCO / 16
+# A fixed step limit of T_vco/12 on a grid that divides T_ref: every cycle is integrated alike, so the in-lock
+# state is periodic and short decks stand for a whole window. The breakpoint windows used before scattered the held
+# samples by +-30 mV from edge to edge, and T_vco/8 moved them by 10 mV against T_vco/16 (failure note 72). T_vco/12
+# keeps them within 1.6 mV of T_vco/32 and A_s within 1.3 % at 0.81 of T_vco/16's iterations (failure note 230).
+MAX_STEP = T_VCO / 12
 LOSS_STEP = 40e-12            # carrier off: eight points a cycle of the 3.17 GHz tone
 
 # TP/TN: the tank at its swing in lock and at VREG; vcobuf's bases draw little from it. The lockdet bench's sweep
@@ -229,10 +229,12 @@ def body(corner, phase, extra, ref_cycles, rst_fall=None, carrier_on=True, refde
     return "\n".join(lines)
 
 
-def deck(corner, name, body_text, stop, max_step=None, saved=SAVED, transient_op=True, op_step="1n"):
+def deck(corner, name, body_text, stop, max_step=None, saved=SAVED, transient_op=True, op_step="1n", until=None):
     """A deck and its folder; its operating point comes from a 300 ns transient on steps of op_step (failure note
-    37), or with transient_op False from the .ic nodes that pin a warm start."""
-    control = "\n".join((["optran 0 0 0 %s 300n 0" % op_step] if transient_op else []) + [
+    37), or with transient_op False from the .ic nodes that pin a warm start. With until (a condition such as
+    "v(flag) > 0.6") the transient ends at the first point where it holds, and at stop otherwise."""
+    control = "\n".join((["optran 0 0 0 %s 300n 0" % op_step] if transient_op else []) +
+                        (["stop when %s" % until] if until else []) + [
         "tran 1p %.12g 0 %.12g" % (stop, max_step or MAX_STEP),
         "rusage all",
         "wrdata %s.txt %s" % (name, " ".join("v(%s)" % node for node in saved)),
