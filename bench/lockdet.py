@@ -1,7 +1,7 @@
 """lockdet bench: the lock detector and the reference-loss detector on transistors at one corner.
 
 Transistors: vcobuf from a tank at its swing in lock into sspd and lockdet, refbuf from REF's 50 ohm source, and
-refdet on CKR in the loss decks. Every 6.4 GHz deck runs on a fixed step of T_vco/16 (failure note 72).
+refdet on CKR in the loss decks. Every 6.4 GHz deck runs on a fixed step of T_vco/12 (failure notes 72 and 230).
 
 A beat case is a beat and its offset to the sampling grid. The sweep (`make lockdet-sweep CORNER=...`, --run sweep)
 first takes the tank's swing from the loop bench's preset deck (TANK SWING), then runs every beat at every offset of
@@ -14,11 +14,13 @@ is unchanged from an earlier sweep run's folder and runs the others.
 CI (--run ci, the default) first checks every sum against the sweep's record, and fails if one differs, so that a
 design change reruns the sweep. One deck then starts from the in-lock state in which the sweep's lock deck ends its
 quiet stretch (WARM START), with the tank at the recorded swing, trims the phase until RST falls, runs the quiet
-stretch, steps the phase below lock as the lock deck does, and then runs each beat's worst case: the 8.33 MHz beat
-over a whole period, since only a whole period bounds its count from above, and each beat that must raise FLAG over
-the three samples around the chain clock's rise that the sweep found, which bounds its count from below. The run
-fails unless its A_s from the step and the replica's in-lock sample at the banks' zero are within MATCH_PCT of the
-record's. The count deck, its carrier scaled by the run's own A_s, and the two loss decks run as in the sweep.
+stretch, steps the phase below lock as the lock deck does, and then runs each beat's worst case over the three
+samples around each transition of the chain clock that the sweep found in it: the rise of each beat that must raise
+FLAG, which bounds its count from below, and the rise and the fall of the 8.33 MHz beat, which bound its count from
+above where the sweep's whole period held one of each, since lockdet's decision moves at most once a sample (failure
+note 231). A beat without them runs over a whole period. The run fails unless its A_s from the step and the
+replica's in-lock sample at the banks' zero are within MATCH_PCT of the record's. The count deck, its carrier scaled
+by the run's own A_s and stopped as FLAG rises, and the two loss decks run as in the sweep.
 Toggles are the rises at VDD/2 of g, the clock of lockdet's toggle chain, in the beat cases, the quiet stretch and
 the count deck. CMP's rises are printed beside them, and the trip levels are those of CMP's rises. lockdet passes a
 sample's decision to CMP and g as the next sample is taken, so the beat cases read each edge against the sample
@@ -83,6 +85,7 @@ COUNT_BEAT = F_REF / 10
 # At 500 ps FLAG never rose at typ. At 250 ps, with lockdet's decision flops in, a Newton step across a decision at ff
 # flipped three stages of the chain at once and raised FLAG after 6 toggles (failure note 158).
 COUNT_STEP = 100e-12
+COUNT_TAIL = 15e-9
 START_SETTLE = 20e-9          # from the start, before the first beat's period and the count's train
 TRAIN_TOLERANCE = 1e-9
 
@@ -98,8 +101,8 @@ WORST_FLAGGING = "fewest"
 WORST_QUIET = "most"
 JUMP_AFTER = 0.5e-9           # a case's jump starts this long after the last measured edge of the case before it
 SETTLE_SAMPLES = 2            # samples at the beat before the first one measured over a whole period
-ARC_SETTLE = 1                # and before CI's first one of a flagging beat
-ARC_BEFORE = 1                # CI's samples of a flagging beat: this many before the sweep's rise sample
+ARC_SETTLE = 1                # and before the first one of an arc of CI's
+ARC_BEFORE = 1                # CI's arc: this many samples before the sweep's transition sample
 ARC_AFTER = 1                 # and this many after it
 COVERED = ("vcobuf", "refbuf", "sspd", "lockdet")
 TANK_COVERED = ("coil_pi", "vco", "div2q", "spinebuf", "div2h", "bgr", "ldo")   # the tank, its loads and its supply
@@ -244,30 +247,35 @@ def sweep_schedule(offset, start=START_SETTLE):
 
 
 def ci_schedule(worst, start, phase=0.0):
-    """CI's segments and phase corners from start, each beat at its worst case (name: (offset, rise sample)): a
-    beat that must flag and rose in the sweep over ARC_BEFORE samples before that rise to ARC_AFTER after it, every
-    other one over a whole period. The cases run in the order that ends soonest, BEATS' order among equals, since a
-    case whose first sample falls on the wrong bank waits one more."""
+    """CI's segments and phase corners from start, each beat at its worst case (name: (offset, rise sample, fall
+    sample)), each arc from ARC_BEFORE samples before the sweep's transition to ARC_AFTER after it: a beat that must
+    flag and rose in the sweep over the arc of its rise, the 8.33 MHz beat over the arcs of its rise and its fall where
+    the sweep's period held one of each, and a beat without them over a whole period. The cases run in the order that
+    ends soonest, BEATS' order among equals, since a case whose first sample falls on the wrong bank waits one more."""
+    arc = ARC_BEFORE + 1 + ARC_AFTER
     cases = []
     for name, beat in BEATS:
         if name not in worst:
             raise sim.SimulationError("the sweep's record has no worst case for the %s MHz beat" % name)
-        offset, rise = worst[name]
-        if name in NEEDS_FLAG and rise is not None:
-            cases.append((name, beat, offset, rise - ARC_BEFORE, ARC_BEFORE + 1 + ARC_AFTER, ARC_SETTLE))
+        offset, rise, fall = worst[name]
+        if rise is not None and (name in NEEDS_FLAG or fall is not None):
+            cases.append((name, beat, offset, rise - ARC_BEFORE, arc, ARC_SETTLE, "rise"))
+            if name not in NEEDS_FLAG:
+                cases.append((name, beat, offset, fall - ARC_BEFORE, arc, ARC_SETTLE, "fall"))
         else:
-            cases.append((name, beat, offset, 0, beat_samples(beat), SETTLE_SAMPLES))
+            cases.append((name, beat, offset, 0, beat_samples(beat), SETTLE_SAMPLES, "period"))
     orders = [schedule(list(order), start, phase) for order in itertools.permutations(cases)]
     return min(orders, key=lambda found: found[0][-1]["stop"])
 
 
 def schedule(cases, start, phase=0.0):
-    """Segments and phase corners of (name, beat, offset, first, count, settle) cases, one after another from
-    start, where the carrier's extra phase is `phase`. Each later case's jump starts JUMP_AFTER after the last
-    measured edge of the case before it, so that the sample at that case's stop is already the next case's first
-    settling sample."""
+    """Segments and phase corners of (name, beat, offset, first, count, settle) cases, each with an optional part
+    (rise, fall or period; a whole period without one), one after another from start, where the carrier's extra
+    phase is `phase`. Each later case's jump starts JUMP_AFTER after the last measured edge of the case before it, so
+    that the sample at that case's stop is already the next case's first settling sample."""
     segments, corners = [], []
-    for name, beat, offset, first, count, settle in cases:
+    for case in cases:
+        name, beat, offset, first, count, settle = case[:6]
         if segments:
             start = segments[-1]["stop"] - T_REF + JUMP_AFTER
             (a, p), (b, q) = corners[-2:]
@@ -275,6 +283,7 @@ def schedule(cases, start, phase=0.0):
             corners[-1] = (start, phase)
         segment, more, _ = case_segment(start, phase, beat, offset, first, count, settle)
         segment["name"] = name
+        segment["part"] = case[6] if len(case) > 6 else "period"
         segments.append(segment)
         corners += more[1:] if corners else more
     return segments, corners
@@ -317,9 +326,10 @@ def window_range(offsets, period, flag_delay):
 
 
 def worst_cases(cases):
-    """Each beat's worst case from the sweep's cases (dicts with name, offset, rises, peak and rise), compared on
-    WORST_KEYS in turn: the fewest or the most (WORST_FLAGGING for a beat that must flag, WORST_QUIET for the others).
-    A beat with a case that did not run has none."""
+    """Each beat's worst case from the sweep's cases (dicts with name, offset, rises, peak, rise and fall), compared
+    on WORST_KEYS in turn: the fewest or the most (WORST_FLAGGING for a beat that must flag, WORST_QUIET for the
+    others), as (offset, rise, fall). The fall is kept only where the period held one rise, and so one fall, of the
+    chain clock. A beat with a case that did not run has none."""
     picks = {"fewest": min, "most": max}
     worst = {}
     for name, _ in BEATS:
@@ -330,7 +340,7 @@ def worst_cases(cases):
         if pick not in picks:
             raise sim.SimulationError("worst_cases: no pick %r" % pick)
         chosen = picks[pick](mine, key=lambda case: tuple(case[key] for key in WORST_KEYS))
-        worst[name] = (chosen["offset"], chosen["rise"])
+        worst[name] = (chosen["offset"], chosen["rise"], chosen["fall"] if chosen["rises"] == 1 else None)
     return worst
 
 
@@ -374,7 +384,7 @@ MATCH_PCT = 2.0               # CI's own A_s and in-lock sample against the reco
 def deck_code(corner):
     """The deck code's canonical text, without include lines: CI's deck for a fixed set of cases and warm start, and
     the sweep's lock deck, whose warm start and A_s CI takes from the record."""
-    worst = {name: (0.0, beat_samples(beat) // 2 if name in NEEDS_FLAG else None) for name, beat in BEATS}
+    worst = {name: (0.0, beat_samples(beat) // 2, None if name in NEEDS_FLAG else 0) for name, beat in BEATS}
     warm = dict([(WARM_PHASE, 1.0)] + [(node, 0.5) for node, _ in detector.WARM_NODES])
     (_, text), _ = ci_job(corner, worst, warm, 0.2, 1.0)
     text += lock_job(corner, 1.0)[1]
@@ -443,8 +453,8 @@ def beat_label(name):
 
 SUMS_HEAD = "| netlist, deck or file | sha256 |"
 CASES_HEAD = ("| beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | "
-              "peak sample (mV) | lowest trip (mV) | toggles a window | row |")
-WORST_HEAD = "| beat | worst offset (dphi) | its first rise after sample |"
+              "first g fall after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |")
+WORST_HEAD = "| beat | worst offset (dphi) | its first rise after sample | its first fall after sample |"
 FIGURES_HEAD = "| figure | value |"
 WARM_HEAD = "| warm start | value |"
 RECORD_NOTE = """# Lock detector beat sweep
@@ -465,10 +475,14 @@ the logic's 1.7 us window over the period, and the row is the lockdet bench's (F
 8.33 MHz). A peak sample is the replica's largest held sample in the period.
 
 The toggles are the rises of g, the clock of lockdet's toggle chain, at VDD/2. CMP's rises are listed beside them,
-and the lowest trip is the least of the replica's held samples that CMP's rises in the period answered.
+and the lowest trip is the least of the replica's held samples that CMP's rises in the period answered. Each edge is
+given to the sample whose decision it carries, the one before the last sampling edge.
 
 The worst case of each beat is the one that CI's lockdet bench runs: for a beat that must raise FLAG the fewest g
-rises a period, then the lowest peak, and for the 8.33 MHz beat the most rises, then the highest peak.
+rises a period, then the lowest peak, and for the 8.33 MHz beat the most rises, then the highest peak. CI runs the
+three samples around the worst case's first rise of g, and for the 8.33 MHz beat also the three around its first
+fall. The fall is listed where the period held one rise of g, and so one fall; without it CI runs the 8.33 MHz beat
+over a whole period.
 
 CI's deck starts from the warm start recorded here, taken from the lock deck at the end of its quiet stretch: the
 settled lock phase (the phase at which the loop opened, less the residual that the banks' mean sample gives over
@@ -491,7 +505,7 @@ CI fails unless every sha256 sum of its corner's section matches its own run. Th
 CI then steps the phase below lock as the lock deck does, and fails unless its own A_s and the replica's in-lock
 sample are within 2 % of the figures here. The in-lock sample is compared at the banks' zero (the replica's largest
 held sample less the mean of sspd's two banks, lock_sample_zero_mv), because each deck rests a little off that zero
-and the replica's samples move with it at A_s. Its count deck is scaled by its own A_s.
+and the replica's samples move with it at A_s. Its count deck is scaled by its own A_s and stops as FLAG rises.
 """
 
 
@@ -510,24 +524,28 @@ def render_section(corner_name, commit, changed, sums, cases, worst, lock_line, 
     if warm is not None:
         lines += [WARM_HEAD, "|---|---|", "| %s | %.6f |" % (WARM_PHASE, warm[WARM_PHASE])]
         lines += ["| %s | %.6f |" % (node, warm[node]) for node, _ in detector.WARM_NODES] + [""]
-    lines += [CASES_HEAD, "|---|---|---|---|---|---|---|---|---|"]
+    lines += [CASES_HEAD, "|---|---|---|---|---|---|---|---|---|---|"]
     for case in cases:
         if case.get("failed"):
             reason = case["failed"].splitlines()[0].replace("|", "/") if case["failed"].strip() else "no reason"
-            lines.append("| %s | %.2f | failed: %s | | | | | | missed |" % (beat_label(case["name"]), case["offset"],
-                                                                       reason))
+            lines.append("| %s | %.2f | failed: %s | | | | | | | missed |" % (beat_label(case["name"]), case["offset"],
+                                                                          reason))
             continue
-        lines.append("| %s | %.2f | %d | %d | %s | %.1f | %s | %d to %d | %s |" % (
-            beat_label(case["name"]), case["offset"], case["rises"], case["cmp_rises"],
-            "none" if case["rise"] is None else "%d" % case["rise"], case["peak"] * 1e3,
+        lines.append("| %s | %.2f | %d | %d | %s | %s | %.1f | %s | %d to %d | %s |" % (
+            beat_label(case["name"]), case["offset"], case["rises"], case["cmp_rises"], sample_text(case["rise"]),
+            sample_text(case["fall"]), case["peak"] * 1e3,
             "none" if case["trip"] is None else "%.1f" % (case["trip"] * 1e3), case["window"][0], case["window"][1],
             "met" if case["met"] else "missed"))
-    lines += ["", WORST_HEAD, "|---|---|---|"]
+    lines += ["", WORST_HEAD, "|---|---|---|---|"]
     for name, _ in BEATS:
         if name in worst:
-            offset, rise = worst[name]
-            lines.append("| %s | %.2f | %s |" % (beat_label(name), offset, "none" if rise is None else "%d" % rise))
+            offset, rise, fall = worst[name]
+            lines.append("| %s | %.2f | %s | %s |" % (beat_label(name), offset, sample_text(rise), sample_text(fall)))
     return lines + [""]
+
+
+def sample_text(sample):
+    return "none" if sample is None else "%d" % sample
 
 
 def parse_section(lines, corner_name):
@@ -537,17 +555,17 @@ def parse_section(lines, corner_name):
     labels = {beat_label(name): name for name, _ in BEATS}
     worst = {}
     for row in record.table_rows(lines, WORST_HEAD, where):
-        if len(row) != 3 or row[0] not in labels or labels[row[0]] in worst:
+        if len(row) != 4 or row[0] not in labels or labels[row[0]] in worst:
             raise sim.SimulationError("%s: garbled worst-case row %s" % (where, row))
         try:
             offset = float(row[1])
-            rise = None if row[2] == "none" else int(row[2])
+            rise, fall = (None if text == "none" else int(text) for text in row[2:])
         except ValueError:
             raise sim.SimulationError("%s: garbled worst-case row %s" % (where, row))
         samples = beat_samples(dict(BEATS)[labels[row[0]]])
-        if not 0 <= offset < 2 or rise is not None and not 0 <= rise < samples:
+        if not 0 <= offset < 2 or any(sample is not None and not 0 <= sample < samples for sample in (rise, fall)):
             raise sim.SimulationError("%s: worst case %s out of range" % (where, row))
-        worst[labels[row[0]]] = (offset, rise)
+        worst[labels[row[0]]] = (offset, rise, fall)
     missing = [name for name, _ in BEATS if name not in worst]
     if missing:
         raise sim.SimulationError("%s: no worst case for the %s MHz beats" % (where, ", ".join(missing)))
@@ -839,17 +857,18 @@ def sweep_job(corner, number, offset, swing):
 
 
 def case_figures(t, w, vdd, rises, falls, segment, cmp_rises):
-    """A case's chain clock transitions to count (sample index, time in the period), the sample after which the
-    chain clock first rose (from a sample before the span on), CMP's rises in the span, the replica's peak sample and
-    the lowest trip level of CMP's rises over the measured samples. A whole period counts as period_transitions
-    gives it, a shorter span its rises. Every edge is read at its time less DECISION_DELAY."""
+    """A case's chain clock transitions to count (sample index, time in the period), its falls in the span, the
+    samples after which the chain clock first rose and first fell (from a sample before the span on), CMP's rises in
+    the span, the replica's peak sample and the lowest trip level of CMP's rises over the measured samples. A whole
+    period counts as period_transitions gives it, a shorter span its rises. Every edge is read at its time less
+    DECISION_DELAY."""
     rises, falls, cmp_rises = ([x - detector.DECISION_DELAY for x in edges] for edges in (rises, falls, cmp_rises))
     if segment["count"] == segment["samples"]:
         found = period_transitions(rises, falls, segment)
     else:
         found = case_rises(rises, segment)
     early = dict(segment, begin=segment["begin"] - T_REF, first=segment["first"] - 1)
-    first_rise = case_rises(rises, early)
+    first_rise, first_fall = case_rises(rises, early), case_rises(falls, early)
     samples = []
     for clock, plus, minus in (("cks0", "x3.ha_p", "x3.ha_n"), ("cks1", "x3.hb_p", "x3.hb_n")):
         samples += [v for e, v in detector.held(t, w, clock, plus, minus, vdd, segment["begin"] - 0.5e-9,
@@ -859,7 +878,8 @@ def case_figures(t, w, vdd, rises, falls, segment, cmp_rises):
                                                                               segment["count"]))
     cmp_found = [r for r in cmp_rises if segment["begin"] <= r < segment["stop"]]
     trips = trip_levels(t, w, vdd, cmp_found)
-    return {"rises": found, "rise": first_rise[0][0] if first_rise else None, "peak": max(samples),
+    return {"rises": found, "falls": case_rises(falls, segment), "rise": first_rise[0][0] if first_rise else None,
+            "fall": first_fall[0][0] if first_fall else None, "peak": max(samples),
             "trip": min(trips) if trips else None, "cmp_rises": len(cmp_found)}
 
 
@@ -873,6 +893,58 @@ def period_fits(t, w, vdd, segment):
                                                before=segment["stop"] - 0.5e-9)]
     skew = (math.atan2(fits[1][1], fits[1][0]) - math.atan2(fits[0][1], fits[0][0]) + math.pi) % (2 * math.pi) - math.pi
     return fits, {"skew": skew / (2 * math.pi * F_VCO), "cm": (min(common), max(common))}
+
+
+def held_common(t, w, vdd, segments):
+    """Least and greatest common mode that sspd's banks held over the segments' measured samples."""
+    common = []
+    for segment in segments:
+        for clock, plus, minus in (("cks0", "vap", "van"), ("cks1", "vbp", "vbn")):
+            common += [v for e, v in detector.held(t, w, clock, plus, minus, vdd, segment["begin"] - 0.5e-9,
+                                                   common=True, before=segment["stop"] - 0.5e-9)]
+    if not common:
+        raise sim.SimulationError("no held sample in the beat cases")
+    return min(common), max(common)
+
+
+def beat_windows(t, w, vdd, segments, flag_delay):
+    """CI's beat cases: each beat's fewest and most toggles a window, and the trip levels of CMP's rises, with a
+    line printed for each case.
+
+    A beat that must flag counts the rises of its arc, which bound its count from below. The 8.33 MHz beat over the
+    arcs of its rise and fall counts the rises of both, which bound its count from above where the sweep's whole
+    period at that case held one rise and one fall of the chain clock, so the run fails unless its rise arc holds a
+    rise and its fall arc a fall."""
+    rises, falls = chain_edges(t, w, vdd)
+    cmp_rises = detector.crossings(t, w["cmp"], vdd / 2, True)
+    counted, trips = {}, []
+    for segment in segments:
+        name, part = segment["name"], segment["part"]
+        case = case_figures(t, w, vdd, rises, falls, segment, cmp_rises)
+        if name not in NEEDS_FLAG and part != "period" and not case[part + "s"]:
+            raise sim.SimulationError("%s MHz beat: no chain clock %s in the arc of the sweep's %s sample, so its "
+                                      "period is not bounded; rerun make lockdet-sweep" % (name, part, part))
+        counted.setdefault(name, []).extend(offset for _, offset in case["rises"])
+        if case["trip"] is not None:
+            trips.append(case["trip"])
+        print("%s MHz beat, offset %.2f, %s: chain clock rose after samples %s and fell after samples %s (%d CMP "
+              "rises), peak sample %.1f mV" % (
+                  name, segment["offset"], "whole period" if part == "period" else "arc of its %s, samples %s" % (
+                      part, " ".join("%d" % ((segment["first"] + k) % segment["samples"])
+                                     for k in range(segment["count"]))),
+                  " ".join("%d" % k for k, _ in case["rises"]) or "none",
+                  " ".join("%d" % k for k, _ in case["falls"]) or "none", case["cmp_rises"], case["peak"] * 1e3),
+              file=sys.stderr)
+    toggles = {}
+    for name, beat in BEATS:
+        parts = [segment["part"] for segment in segments if segment["name"] == name]
+        if not parts:
+            continue
+        toggles[name] = window_range(counted[name], beat_samples(beat) * T_REF, flag_delay)
+        bound = "" if parts == ["period"] else " at least" if name in NEEDS_FLAG else " at most, with the sweep's period"
+        print("%s MHz beat: %d to %d toggles a window%s" % (name, toggles[name][0], toggles[name][1], bound),
+              file=sys.stderr)
+    return toggles, trips
 
 
 def count_figures(corner):
@@ -927,11 +999,12 @@ def loss_figures(corner):
 
 
 def count_job(corner, slope, sp_vpp, swing):
-    """The chain to FLAG on the aliased 20 MHz beat, its carrier scaled by A_s over SP's peak."""
-    stop = T_RELEASE + FLAG_COUNT / COUNT_BEAT + 15e-9
+    """The chain to FLAG on the aliased 20 MHz beat, its carrier scaled by A_s over SP's peak. The deck ends as FLAG
+    rises, and without FLAG at COUNT_TAIL past the time that the 16th toggle is due."""
+    stop = T_RELEASE + FLAG_COUNT / COUNT_BEAT + COUNT_TAIL
     text = detector.body(corner, 0.0, (), int(stop / T_REF) + 2, rst_fall=T_RELEASE, frequency=F_REF - COUNT_BEAT,
                          scale=slope / (sp_vpp / 2), swing=swing)
-    return detector.deck(corner, "count", text, stop, COUNT_STEP)
+    return detector.deck(corner, "count", text, stop, COUNT_STEP, until="v(flag) > %g" % (corner.vdd / 2))
 
 
 def beat_row(name, window, counted):
@@ -950,7 +1023,8 @@ def report_common(quiet, count, loss, trips, sampling, slope_name, slope):
     sim.report("held_cm_max_v", sampling["cm"][1])
     sim.report("cks_edge_ps", quiet["edge"] * 1e12)
     sim.report("cks_skew_ps", (quiet["delays"][1] % T_REF - quiet["delays"][0] % T_REF) * 1e12)
-    sim.report("sample_skew_ps", sampling["skew"] * 1e12)
+    if "skew" in sampling:
+        sim.report("sample_skew_ps", sampling["skew"] * 1e12)
     sim.report("lock_sample_mv", quiet["replica"] * 1e3)
     sim.report("lock_sample_zero_mv", quiet["replica_zero"] * 1e3)
     sim.report("trip_min_mv", min(trips) * 1e3)
@@ -988,17 +1062,26 @@ def run_ci(corner):
     t, w = detector.waves(corner, "ci", CI_SAVED)
     vdd = corner.vdd
     quiet = quiet_figures(t, w, vdd, WARM_RELEASE, warm[WARM_PHASE])
-    full = [segment for segment in segments if segment["name"] == "8p3"][0]
-    fits, sampling = period_fits(t, w, vdd, full)
-    fitted = fitted_slope(fits)
     step, _ = ci_step_schedule()
     stepped = stepped_samples(t, w, vdd, step, "ci")
     slope = step_slope(quiet["means"], stepped, STEP_RAD)
     residual = lock_residual(quiet["means"], slope, LOCK_TOLERANCE)
     print("lock: loop opened at %.4f rad, %.4f rad from the banks' zero; A_s %.4f V/rad over a %.2f rad step (bank "
-          "samples %s mV, then %s mV), %.4f V/rad from the 8.33 MHz beat's fit" % (
-              quiet["phase"], residual, slope, STEP_RAD, " ".join("%.2f" % (v * 1e3) for v in quiet["means"]),
-              " ".join("%.2f" % (v * 1e3) for v in stepped), fitted), file=sys.stderr)
+          "samples %s mV, then %s mV)" % (quiet["phase"], residual, slope, STEP_RAD,
+                                         " ".join("%.2f" % (v * 1e3) for v in quiet["means"]),
+                                         " ".join("%.2f" % (v * 1e3) for v in stepped)), file=sys.stderr)
+
+    # SAMPLING
+    # A whole 8.33 MHz period gives the banks' fits and so the sampling skew; over arcs the held common mode is read
+    # from every beat case.
+    periods = [segment for segment in segments if segment["name"] == "8p3" and segment["part"] == "period"]
+    fitted = None
+    if periods:
+        fits, sampling = period_fits(t, w, vdd, periods[0])
+        fitted = fitted_slope(fits)
+        print("8.33 MHz beat's fit: A_s %.4f V/rad" % fitted, file=sys.stderr)
+    else:
+        sampling = {"cm": held_common(t, w, vdd, segments)}
 
     # AGAINST THE RECORD
     # The run's own A_s and in-lock sample must be the record's, so that the record's worst cases and the count
@@ -1021,29 +1104,13 @@ def run_ci(corner):
     counted = count["count"] == FLAG_COUNT and count["flag_time"] is not None
 
     # BEATS
-    rises, falls = chain_edges(t, w, vdd)
-    cmp_rises = detector.crossings(t, w["cmp"], vdd / 2, True)
-    trips, toggles = [], {}
-    for segment in segments:
-        name = segment["name"]
-        case = case_figures(t, w, vdd, rises, falls, segment, cmp_rises)
-        period = segment["samples"] * T_REF
-        window = window_range([offset for _, offset in case["rises"]], period, count["flag_delay"])
-        whole = segment["count"] == segment["samples"]
-        toggles[name] = window
-        if case["trip"] is not None:
-            trips.append(case["trip"])
-        print("%s MHz beat, offset %.2f, %s: chain clock counted after samples %s (%d CMP rises), peak sample %.1f "
-              "mV, %d to %d toggles a window%s" % (
-                  name, segment["offset"], "whole period" if whole else "samples %s" % " ".join(
-                      "%d" % ((segment["first"] + k) % segment["samples"]) for k in range(segment["count"])),
-                  " ".join("%d" % k for k, _ in case["rises"]) or "none", case["cmp_rises"], case["peak"] * 1e3,
-                  window[0], window[1], "" if whole else " at least"), file=sys.stderr)
+    toggles, trips = beat_windows(t, w, vdd, segments, count["flag_delay"])
     spent = detector.deck_cpu(corner, [os.path.basename(folder) for folder, _ in jobs + [count_deck]])
     print("all decks: %.0f s CPU" % spent, file=sys.stderr)
 
     report_common(quiet, count, loss, trips, sampling, "as_v_per_rad", slope)
-    sim.report("as_fit_v_per_rad", fitted)
+    if fitted is not None:
+        sim.report("as_fit_v_per_rad", fitted)
     sim.report("as_record_pct", differ["as_v_per_rad"])
     sim.report("lock_sample_record_pct", differ["lock_sample_zero_mv"])
     for name, _ in BEATS:
@@ -1128,7 +1195,8 @@ def run_sweep(corner, reuse=None):
             window = window_range([offset for _, offset in case["rises"]], period,
                                   count["flag_delay"] if count else 0.0)
             cases.append({"name": segment["name"], "offset": segment["offset"], "rises": len(case["rises"]),
-                          "cmp_rises": case["cmp_rises"], "rise": case["rise"] if case["rises"] else None, "peak": case["peak"],
+                          "cmp_rises": case["cmp_rises"], "rise": case["rise"] if case["rises"] else None,
+                          "fall": case["fall"] if case["rises"] else None, "peak": case["peak"],
                           "trip": case["trip"], "window": window,
                           "met": beat_row(segment["name"], window, counted)})
             if case["trip"] is not None:

@@ -79,19 +79,36 @@ def test_case_segment_garbled_cases_fail():
 
 
 def test_ci_schedule_arcs_for_flagging_beats_and_whole_periods_else():
-    worst = {"8p3": (1.5, 3), "10": (0.0, 19), "12p5": (0.5, None), "20": (1.0, 0)}
+    worst = {"8p3": (1.5, 3, None), "10": (0.0, 19, 4), "12p5": (0.5, None, None), "20": (1.0, 0, 5)}
     segments, corners = lockdet.ci_schedule(worst, 120 * NS)
     found = {segment["name"]: segment for segment in segments}
-    assert (found["8p3"]["first"], found["8p3"]["count"]) == (0, 24)
-    assert (found["12p5"]["first"], found["12p5"]["count"]) == (0, 16)
-    assert (found["10"]["first"], found["10"]["count"]) == (18, 3)
-    assert (found["20"]["first"], found["20"]["count"]) == (9, 3)
+    assert len(segments) == 4
+    assert (found["8p3"]["first"], found["8p3"]["count"], found["8p3"]["part"]) == (0, 24, "period")
+    assert (found["12p5"]["first"], found["12p5"]["count"], found["12p5"]["part"]) == (0, 16, "period")
+    assert (found["10"]["first"], found["10"]["count"], found["10"]["part"]) == (18, 3, "rise")
+    assert (found["20"]["first"], found["20"]["count"], found["20"]["part"]) == (9, 3, "rise")
     assert found["20"]["offset"] == 1.0
     times = [time for time, _ in corners]
     assert all(b > a for a, b in zip(times, times[1:]))
     del worst["20"]
     with pytest.raises(sim.SimulationError):
         lockdet.ci_schedule(worst, 120 * NS)
+
+
+def test_ci_schedule_runs_the_quiet_beat_over_the_arcs_of_its_rise_and_fall():
+    worst = {"8p3": (0.5, 22, 7), "10": (0.0, 19, 4), "12p5": (1.0, 14, 5), "20": (0.5, 9, 4)}
+    segments, corners = lockdet.ci_schedule(worst, 120 * NS)
+    quiet = sorted((segment["part"], segment["first"], segment["count"], segment["offset"])
+                   for segment in segments if segment["name"] == "8p3")
+    assert quiet == [("fall", 6, 3, 0.5), ("rise", 21, 3, 0.5)]
+    assert len(segments) == 5
+    times = [time for time, _ in corners]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    whole, _ = lockdet.ci_schedule(dict(worst, **{"8p3": (0.5, 22, None)}), 120 * NS)
+    assert segments[-1]["stop"] < whole[-1]["stop"] - 14 * lockdet.T_REF
+    worst["8p3"] = (0.5, None, 7)
+    segments, _ = lockdet.ci_schedule(worst, 120 * NS)
+    assert [segment["part"] for segment in segments if segment["name"] == "8p3"] == ["period"]
 
 
 def test_case_rises_known_index_and_time_in_the_period():
@@ -240,12 +257,85 @@ def test_case_figures_read_an_edge_against_the_sample_before_the_last(rise, inde
     assert case["cmp_rises"] == 1
 
 
+def test_case_figures_give_the_first_fall_against_the_sample_before_the_last():
+    t, w = arc_waves([(105.3 * NS, 1.2), (110.3 * NS, 0.0)])
+    segment = {"name": "20", "samples": 10, "first": 0, "count": 3, "begin": 100 * NS, "stop": 115 * NS}
+    rises, falls = lockdet.chain_edges(t, w, 1.2)
+    case = lockdet.case_figures(t, w, 1.2, rises, falls, segment, detector.crossings(t, w["cmp"], 0.6, True))
+    assert (case["rise"], case["fall"]) == (0, 1)
+    assert [found for found, _ in case["falls"]] == [1]
+    t, w = arc_waves([(105.3 * NS, 1.2)])
+    rises, falls = lockdet.chain_edges(t, w, 1.2)
+    case = lockdet.case_figures(t, w, 1.2, rises, falls, segment, detector.crossings(t, w["cmp"], 0.6, True))
+    assert case["fall"] is None and case["falls"] == []
+
+
 def test_case_figures_miss_an_edge_after_the_span():
     t, w = decision_waves(120.3 * NS)
     segment = {"name": "20", "samples": 10, "first": 0, "count": 3, "begin": 100 * NS, "stop": 115 * NS}
     rises, falls = lockdet.chain_edges(t, w, 1.2)
     case = lockdet.case_figures(t, w, 1.2, rises, falls, segment, detector.crossings(t, w["cmp"], 0.6, True))
     assert case["rises"] == [] and case["trip"] is None and case["cmp_rises"] == 0
+
+
+def arc_waves(edges):
+    """Both banks sampling every 5 ns from 100 ns, the replica holding 90 mV and sspd's banks 0.55 V of common mode,
+    and g and CMP going high and low at the (time, level) edges given."""
+    clock0, clock1 = [(0.0, 1.2)], [(0.0, 0.0)]
+    for k in range(0, 14, 2):
+        fall = (100 + 5 * k) * NS
+        clock0 += [(fall, 1.2), (fall + 0.05 * NS, 0.0), (fall + 5.1 * NS, 0.0), (fall + 5.15 * NS, 1.2)]
+        clock1 += [(fall + 0.1 * NS, 0.0), (fall + 0.15 * NS, 1.2), (fall + 5 * NS, 1.2), (fall + 5.05 * NS, 0.0)]
+    chain = [(0.0, 0.0)]
+    for when, level in edges:
+        chain += [(when, 1.2 - level), (when + 0.05 * NS, level)]
+    end = 175 * NS
+    shapes = {"cks0": clock0 + [(end, 1.2)], "cks1": clock1 + [(end, 0.0)], "cmp": chain + [(end, chain[-1][1])],
+              detector.CHAIN_CLOCK: chain + [(end, chain[-1][1])]}
+    for plus, minus in (("x3.ha_p", "x3.ha_n"), ("x3.hb_p", "x3.hb_n"), ("vap", "van"), ("vbp", "vbn")):
+        shapes[plus] = [(0.0, 0.595), (end, 0.595)]
+        shapes[minus] = [(0.0, 0.505), (end, 0.505)]
+    return waves_of(shapes)
+
+
+QUIET_ARCS = [{"name": "8p3", "part": "rise", "offset": 0.5, "samples": 24, "first": 21, "count": 3, "begin": 100 * NS,
+               "stop": 115 * NS},
+              {"name": "8p3", "part": "fall", "offset": 0.5, "samples": 24, "first": 6, "count": 3, "begin": 130 * NS,
+               "stop": 145 * NS}]
+
+
+def test_beat_windows_bound_the_quiet_beat_by_the_rises_of_both_arcs(capsys):
+    t, w = arc_waves([(105.3 * NS, 1.2), (140.3 * NS, 0.0)])
+    toggles, trips = lockdet.beat_windows(t, w, 1.2, QUIET_ARCS, 1 * NS)
+    assert toggles == {"8p3": (14, 15)}
+    assert trips == [pytest.approx(0.09)]
+    assert "8p3 MHz beat: 14 to 15 toggles a window at most" in capsys.readouterr().err
+    t, w = arc_waves([(105.3 * NS, 1.2), (135.3 * NS, 0.0), (138.3 * NS, 1.2), (141.3 * NS, 0.0)])
+    toggles, _ = lockdet.beat_windows(t, w, 1.2, QUIET_ARCS, 1 * NS)
+    assert toggles["8p3"][1] >= 28
+
+
+@pytest.mark.parametrize("edges", [[(150.3 * NS, 1.2), (160.3 * NS, 0.0)], [(105.3 * NS, 1.2)],
+                                   [(105.3 * NS, 1.2), (160.3 * NS, 0.0)]])
+def test_beat_windows_fail_where_a_transition_left_the_quiet_beat_arcs(edges):
+    t, w = arc_waves(edges)
+    with pytest.raises(sim.SimulationError, match="not bounded"):
+        lockdet.beat_windows(t, w, 1.2, QUIET_ARCS, 1 * NS)
+
+
+def test_beat_windows_count_a_flagging_arc_from_below_and_without_a_rise_none():
+    arc = [dict(QUIET_ARCS[0], name="10", samples=20, first=17)]
+    t, w = arc_waves([(110.3 * NS, 1.2), (140.3 * NS, 0.0)])
+    assert lockdet.beat_windows(t, w, 1.2, arc, 1 * NS)[0] == {"10": (16, 17)}
+    t, w = arc_waves([(150.3 * NS, 1.2)])
+    assert lockdet.beat_windows(t, w, 1.2, arc, 1 * NS)[0] == {"10": (0, 0)}
+
+
+def test_held_common_takes_both_banks_over_the_segments_and_fails_without_a_sample():
+    t, w = arc_waves([])
+    assert lockdet.held_common(t, w, 1.2, QUIET_ARCS) == (pytest.approx(0.55), pytest.approx(0.55))
+    with pytest.raises(sim.SimulationError):
+        lockdet.held_common(t, w, 1.2, [dict(QUIET_ARCS[0], begin=200 * NS, stop=215 * NS)])
 
 
 def test_window_range_one_rise_a_period_at_and_above_the_threshold():
@@ -265,8 +355,9 @@ def test_beat_row_needs_flag_at_the_fewest_and_none_at_the_most():
 
 
 def cases(values):
-    return [{"name": name, "offset": offset, "rises": rises, "peak": peak, "rise": rise}
-            for name, offset, rises, peak, rise in values]
+    """Sweep cases whose first fall comes five samples after their first rise."""
+    return [{"name": name, "offset": offset, "rises": rises, "peak": peak, "rise": rise,
+             "fall": None if rise is None else rise + 5} for name, offset, rises, peak, rise in values]
 
 
 def test_worst_cases_pick_fewest_or_most_rises_then_peak_in_both_orders():
@@ -276,7 +367,7 @@ def test_worst_cases_pick_fewest_or_most_rises_then_peak_in_both_orders():
               ("20", 0.0, 1, 0.160, 2), ("20", 1.5, 1, 0.190, 3)]
     for order in (values, list(reversed(values))):
         worst = lockdet.worst_cases(cases(order))
-        assert worst == {"10": (0.5, 18), "8p3": (0.5, 16), "12p5": (0.5, None), "20": (0.0, 2)}
+        assert worst == {"10": (0.5, 18, 23), "8p3": (0.5, 16, None), "12p5": (0.5, None, None), "20": (0.0, 2, 7)}
 
 
 def test_worst_cases_follow_their_picks(monkeypatch):
@@ -284,9 +375,9 @@ def test_worst_cases_follow_their_picks(monkeypatch):
               ("8p3", 0.5, 2, 0.150, 16)]
     monkeypatch.setattr(lockdet, "WORST_FLAGGING", "most")
     monkeypatch.setattr(lockdet, "WORST_QUIET", "fewest")
-    assert lockdet.worst_cases(cases(values)) == {"10": (0.5, 18), "8p3": (0.0, 17)}
+    assert lockdet.worst_cases(cases(values)) == {"10": (0.5, 18, None), "8p3": (0.0, 17, 22)}
     monkeypatch.setattr(lockdet, "WORST_KEYS", ("peak", "rises"))
-    assert lockdet.worst_cases(cases(values)) == {"10": (0.0, 19), "8p3": (0.5, 16)}
+    assert lockdet.worst_cases(cases(values)) == {"10": (0.0, 19, 24), "8p3": (0.5, 16, None)}
     monkeypatch.setattr(lockdet, "WORST_QUIET", "least")
     with pytest.raises(sim.SimulationError):
         lockdet.worst_cases(cases(values))
@@ -295,7 +386,7 @@ def test_worst_cases_follow_their_picks(monkeypatch):
 def test_worst_cases_skip_a_beat_with_a_failed_case():
     found = cases([("10", 0.0, 1, 0.2, 19), ("20", 0.0, 1, 0.2, 2)])
     found.append({"name": "20", "offset": 0.5, "failed": "ngspice failed"})
-    assert lockdet.worst_cases(found) == {"10": (0.0, 19)}
+    assert lockdet.worst_cases(found) == {"10": (0.0, 19, 24)}
 
 
 def test_fitted_slope_known_sine_offset_and_garbled():
@@ -430,7 +521,7 @@ def test_constants_code_leaves_out_the_record_and_the_solver_order(monkeypatch):
 
 
 def test_ci_deck_starts_warm_drops_the_trim_phase_and_raises_rst_at_the_quiet_end():
-    worst = {"8p3": (0.0, None), "10": (0.0, 19), "12p5": (0.0, 15), "20": (0.0, 0)}
+    worst = {"8p3": (0.0, None, None), "10": (0.0, 19, 4), "12p5": (0.0, 15, 4), "20": (0.0, 0, 5)}
     warm = dict([(lockdet.WARM_PHASE, 2.1)] + [(node, 0.5) for node, _ in detector.WARM_NODES])
     (_, text), segments = lockdet.ci_job(CORNER, worst, warm, 0.2, 1.092)
     end = lockdet.WARM_RELEASE + lockdet.QUIET_SPAN
@@ -461,6 +552,13 @@ def test_ci_step_follows_the_quiet_stretch_as_the_lock_deck_step_follows_its_kic
     assert lock_step - (kick + lockdet.LOGIC_CYCLE) == pytest.approx(step - edge)
     last = edge + lockdet.STEP_SAMPLES * lockdet.LOGIC_CYCLE
     assert last < start < last + 1 * NS
+
+
+def test_count_deck_stops_as_flag_rises_and_else_past_the_sixteenth_toggle():
+    _, text = lockdet.count_job(CORNER, 0.19, 0.64, 1.05)
+    assert "stop when v(flag) > 0.6\ntran 1p %.12g 0 %.12g" % (
+        lockdet.T_RELEASE + lockdet.FLAG_COUNT / lockdet.COUNT_BEAT + lockdet.COUNT_TAIL, lockdet.COUNT_STEP) in text
+    assert "stop when" not in lockdet.loss_jobs(CORNER)[0][1]
 
 
 def test_carrier_without_a_swing_fails():
@@ -514,7 +612,7 @@ def section(corner_name="typ", worst=None, sums=None):
     for case in found:
         case.update({"trip": 0.081, "window": (16, 17), "met": True, "cmp_rises": 2})
     found.append({"name": "20", "offset": 1.5, "failed": "ngspice failed in sweep3 | exit 1\nmore"})
-    worst = worst or {"8p3": (0.5, 17), "10": (0.0, 19), "12p5": (1.5, None), "20": (1.0, 0)}
+    worst = worst or {"8p3": (0.5, 17, 3), "10": (0.0, 19, None), "12p5": (1.5, None, None), "20": (1.0, 0, 5)}
     warm = dict([(lockdet.WARM_PHASE, -2.5)] + [(node, 0.5 + 0.01 * k)
                                                   for k, (node, _) in enumerate(detector.WARM_NODES)])
     return sums, lockdet.render_section(corner_name, "a" * 40, [], sums, found, worst, "In lock: smoke.", FIGURES,
@@ -527,7 +625,8 @@ def test_record_round_trip_known_answer(tmp_path):
     lockdet.write_record(path, "typ", lines)
     recorded = lockdet.read_record(path, "typ")
     assert recorded["sums"] == sums
-    assert recorded["worst"] == {"8p3": (0.5, 17), "10": (0.0, 19), "12p5": (1.5, None), "20": (1.0, 0)}
+    assert recorded["worst"] == {"8p3": (0.5, 17, 3), "10": (0.0, 19, None), "12p5": (1.5, None, None),
+                                 "20": (1.0, 0, 5)}
     assert recorded["figures"] == FIGURES
     assert recorded["warm"][lockdet.WARM_PHASE] == pytest.approx(-2.5)
     assert recorded["warm"]["x2.cm"] == pytest.approx(0.5)
@@ -541,7 +640,7 @@ def test_record_round_trip_known_answer(tmp_path):
 
 def test_record_keeps_other_corners_in_order(tmp_path):
     path = str(tmp_path / "record.md")
-    _, ff = section("ff", {"8p3": (1.0, 3), "10": (0.5, 4), "12p5": (0.0, 5), "20": (1.5, 6)})
+    _, ff = section("ff", {"8p3": (1.0, 3, 11), "10": (0.5, 4, None), "12p5": (0.0, 5, 9), "20": (1.5, 6, 1)})
     _, typ = section("typ")
     lockdet.write_record(path, "ff", ff)
     lockdet.write_record(path, "typ", typ)
@@ -549,7 +648,7 @@ def test_record_keeps_other_corners_in_order(tmp_path):
     text = open(path).read()
     assert text.index("## typ") < text.index("## ff")
     assert text.count("## typ") == 1
-    assert lockdet.read_record(path, "ff")["worst"]["20"] == (1.5, 6)
+    assert lockdet.read_record(path, "ff")["worst"]["20"] == (1.5, 6, 1)
 
 
 def test_record_missing_file_or_corner_fails(tmp_path):
@@ -569,9 +668,12 @@ def test_record_missing_file_or_corner_fails(tmp_path):
     ("| 10 MHz | 0.00 | 19 |", "| 10 MHz | 2.00 | 19 |"),
     ("| 10 MHz | 0.00 | 19 |", "| 10 MHz | 0.00 | 20 |"),
     ("| 10 MHz | 0.00 | 19 |", "| 9 MHz | 0.00 | 19 |"),
-    ("| 10 MHz | 0.00 | 19 |\n", ""),
+    ("| 10 MHz | 0.00 | 19 | none |\n", ""),
+    ("| 8.33 MHz | 0.50 | 17 | 3 |", "| 8.33 MHz | 0.50 | 17 | three |"),
+    ("| 8.33 MHz | 0.50 | 17 | 3 |", "| 8.33 MHz | 0.50 | 17 | 24 |"),
+    ("| 8.33 MHz | 0.50 | 17 | 3 |", "| 8.33 MHz | 0.50 | 17 |"),
     ("| 10 MHz | 0.00 | 19 |", "| 10 MHz | 0.00 | 19"),
-    (lockdet.WORST_HEAD + "\n|---|---|---|", lockdet.WORST_HEAD),
+    (lockdet.WORST_HEAD + "\n|---|---|---|---|", lockdet.WORST_HEAD),
     (lockdet.SUMS_HEAD, "| netlist | checksum |"),
     ("| as_v_per_rad | 0.1876 |", "| as_v_per_rad | 1.876 |"),
     ("| as_v_per_rad | 0.1876 |", "| as_v_per_rad | n/a |"),
@@ -659,7 +761,7 @@ def test_schedule_jumps_after_the_last_measured_edge_and_keeps_every_case_phase(
 
 
 def test_ci_schedule_takes_the_order_that_ends_soonest():
-    worst = {"8p3": (0.5, 22), "10": (0.0, 19), "12p5": (0.0, 15), "20": (0.5, 9)}
+    worst = {"8p3": (0.5, 22, None), "10": (0.0, 19, 4), "12p5": (0.0, 15, 4), "20": (0.5, 9, 4)}
     segments, _ = lockdet.ci_schedule(worst, 79 * NS)
     cases = {segment["name"]: segment for segment in segments}
     stops = []
