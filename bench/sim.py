@@ -128,8 +128,11 @@ def deck_results(folder, code):
 
 
 def log_failures(output):
-    """The failure texts found in an ngspice log, less those of a stepping that the transient fallback made good."""
+    """The failure texts found in an ngspice log, less those of a stepping that the transient fallback made good and
+    the pause with which a deck's own stop condition ends its transient."""
     lowered = output.lower()
+    if "condition met: stop" in lowered:
+        lowered = lowered.replace("doanalyses: pause requested", "")
     bad = [t for t in FAILURE_TEXT if t in lowered]
     if "transient op finished successfully" in lowered:
         bad = [t for t in bad if t not in FALLBACK_TEXT]

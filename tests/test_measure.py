@@ -182,6 +182,14 @@ def test_log_failures_accepts_only_a_fallback_that_succeeded():
     assert sim.log_failures("doAnalyses: TRAN: Timestep too small\n") == ["timestep too small", "doanalyses"]
 
 
+def test_log_failures_accept_the_pause_of_a_stop_condition_only():
+    stopped = "17: condition met: stop  when v(flag) > 0.6\ndoAnalyses: pause requested\n\ntran simulation interrupted\n"
+    assert sim.log_failures(stopped) == []
+    assert sim.log_failures("doAnalyses: pause requested\n") == ["doanalyses"]
+    assert sim.log_failures(stopped + "doAnalyses: TRAN: Timestep too small\n") == ["timestep too small",
+                                                                                    "doanalyses"]
+
+
 def test_crossings_short_unequal_or_garbled_input_fails():
     with pytest.raises(sim.SimulationError):
         measure.crossings([0.0], [1.0])
