@@ -941,7 +941,10 @@ def beat_windows(t, w, vdd, segments, flag_delay):
         if not parts:
             continue
         toggles[name] = window_range(counted[name], beat_samples(beat) * T_REF, flag_delay)
-        bound = "" if parts == ["period"] else " at least" if name in NEEDS_FLAG else " at most, with the sweep's period"
+        if parts == ["period"]:
+            bound = ""
+        else:
+            bound = " at least" if name in NEEDS_FLAG else " at most, with the sweep's whole period"
         print("%s MHz beat: %d to %d toggles a window%s" % (name, toggles[name][0], toggles[name][1], bound),
               file=sys.stderr)
     return toggles, trips

@@ -186,8 +186,8 @@ def test_log_failures_accept_the_pause_of_a_stop_condition_only():
     stopped = "17: condition met: stop  when v(flag) > 0.6\ndoAnalyses: pause requested\n\ntran simulation interrupted\n"
     assert sim.log_failures(stopped) == []
     assert sim.log_failures("doAnalyses: pause requested\n") == ["doanalyses"]
-    assert sim.log_failures(stopped + "doAnalyses: TRAN: Timestep too small\n") == ["timestep too small",
-                                                                                    "doanalyses"]
+    timestep = "doAnalyses: TRAN: Timestep too small\n"
+    assert sim.log_failures(stopped + timestep) == ["timestep too small", "doanalyses"]
 
 
 def test_crossings_short_unequal_or_garbled_input_fails():
