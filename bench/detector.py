@@ -20,7 +20,8 @@ REF_EDGE = 1.05e-9            # middle of the first REF rising edge
 # A fixed step limit of T_vco/12 on a grid that divides T_ref: every cycle is integrated alike, so the in-lock
 # state is periodic and short decks stand for a whole window. The breakpoint windows used before scattered the held
 # samples by +-30 mV from edge to edge, and T_vco/8 moved them by 10 mV against T_vco/16 (failure note 72). T_vco/12
-# keeps them within 1.6 mV of T_vco/32 and A_s within 1.3 % at 0.81 of T_vco/16's iterations (failure note 230).
+# takes 0.81 of T_vco/16's iterations and moves the lock deck's A_s by -0.7 % at typ, +0.5 % at ss and -2.0 % at ff,
+# and no beat case's count (failure note 230).
 MAX_STEP = T_VCO / 12
 LOSS_STEP = 40e-12            # carrier off: eight points a cycle of the 3.17 GHz tone
 
