@@ -16,10 +16,14 @@ the logic's 1.7 us window over the period, and the row is the lockdet bench's (F
 8.33 MHz). A peak sample is the replica's largest held sample in the period.
 
 The toggles are the rises of g, the clock of lockdet's toggle chain, at VDD/2. CMP's rises are listed beside them,
-and the lowest trip is the least of the replica's held samples that CMP's rises in the period answered.
+and the lowest trip is the least of the replica's held samples that CMP's rises in the period answered. Each edge is
+given to the sample whose decision it carries, the one before the last sampling edge.
 
 The worst case of each beat is the one that CI's lockdet bench runs: for a beat that must raise FLAG the fewest g
-rises a period, then the lowest peak, and for the 8.33 MHz beat the most rises, then the highest peak.
+rises a period, then the lowest peak, and for the 8.33 MHz beat the most rises, then the highest peak. CI runs the
+three samples around the worst case's first rise of g, and for the 8.33 MHz beat also the three around its first
+fall. The fall is listed where the period held one rise of g, and so one fall; without it CI runs the 8.33 MHz beat
+over a whole period.
 
 CI's deck starts from the warm start recorded here, taken from the lock deck at the end of its quiet stretch: the
 settled lock phase (the phase at which the loop opened, less the residual that the banks' mean sample gives over
@@ -32,8 +36,9 @@ CI fails unless every sha256 sum of its corner's section matches its own run. Th
   div2h, bgr and ldo, which set the tank's swing;
 - the deck code (CI's deck and the lock deck, each for a fixed case, warm start and swing) and the tank's deck code
   (a band deck and the preset deck at one VI);
-- the constants of the lockdet bench (offsets, guards, worst-case picks, spans and steps), of the vco bench, and
-  the loop bench's band, target and preset-deck lines, leaving out the record's own path, note and table heads;
+- the constants of the lockdet bench and its decks (offsets, guards, worst-case picks, spans and steps), of the
+  oscillator decks (labelled vco), and the loop's band, target and preset-deck lines (labelled loop), leaving out
+  the record's own path, note and table heads;
 - the corner's header with the files it includes, every path written from a label so that runs in different
   folders agree, the kit's model files that it loads (their contents), and ngspice's version with signoff's
   start-up file and the compiled models that it loads.
@@ -41,11 +46,11 @@ CI fails unless every sha256 sum of its corner's section matches its own run. Th
 CI then steps the phase below lock as the lock deck does, and fails unless its own A_s and the replica's in-lock
 sample are within 2 % of the figures here. The in-lock sample is compared at the banks' zero (the replica's largest
 held sample less the mean of sspd's two banks, lock_sample_zero_mv), because each deck rests a little off that zero
-and the replica's samples move with it at A_s. Its count deck is scaled by its own A_s.
+and the replica's samples move with it at A_s. Its count deck is scaled by its own A_s and stops as FLAG rises.
 
 ## typ
 
-Run on commit 62dd429d103210332311bd3d67d3241adeede444, schematic netlists.
+Run on commit 7f12d43dba6e0363889bde81e29775e0566ed83d, schematic netlists. The run had uncommitted changes to bench/sim.py.
 
 | netlist, deck or file | sha256 |
 |---|---|
@@ -60,63 +65,63 @@ Run on commit 62dd429d103210332311bd3d67d3241adeede444, schematic netlists.
 | div2h | 77ee11fbba722e321e04336552e99871e2967f24d9269564b135e38500cfe85e |
 | bgr | c7c3d7b35fd4cc2e0fa28ba475bac5820fbdb51d237548c38750f7182ccd6fe6 |
 | ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
-| deck | 4f6ae46e0d056241aa0bb322acfaafdea3a4ed2a000204c1a6af037b62f31676 |
+| deck | e3d8b75a7fdf03e9bc9ca5c15bd9df498b0b0ad0b3a0109a15626b918546ee20 |
 | tank deck | b550532d4d7e2e1514dfb7b38633cf8d5031c8c376761e24aa48cf3249d508e2 |
-| constants | 54183ad86faccb778ecd2ced47b941b865233d4064b04a13b1af62c82a984973 |
+| constants | 8cf64aeef8961907a3aa2a04854297efa6228ab29bdac499f6908e8e94039b00 |
 | header | c4ea938c7109bdf359b6c342b2626271c4d24461a380286f77e7461256116557 |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0505 V pp on band 3 at VI 1.2501 V, 6400.777 MHz; its band and preset decks took 72 s of CPU. In lock (the lock deck): A_s 0.1899 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 13.85 mV with the phase -0.0085 rad off the banks' zero (15.47 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -6.0 % into sspd's next and 3.2 % into the replica's next.
+The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0505 V pp on band 3 at VI 1.2501 V, 6400.777 MHz; its band and preset decks took 25 s of CPU. In lock (the lock deck): A_s 0.1885 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 14.19 mV with the phase -0.0085 rad off the banks' zero (15.79 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -6.0 % into sspd's next and 3.2 % into the replica's next. The decks count, lock, refhigh, refstop, sweep0, sweep1, sweep2, sweep3 were not run again: their waveforms are those of earlier sweep runs of the same deck texts (bench/lockdet.py --reuse).
 
 | figure | value |
 |---|---|
 | tank_vpp_diff | 1.05046 |
-| as_v_per_rad | 0.189852 |
-| lock_sample_zero_mv | 15.4658 |
+| as_v_per_rad | 0.188477 |
+| lock_sample_zero_mv | 15.7947 |
 
 | warm start | value |
 |---|---|
-| lock_phase_rad | -0.998555 |
-| x2.cm | 0.500647 |
-| x3.cm | 0.500655 |
-| x2.xp | 0.469536 |
-| x2.xn | 0.469901 |
-| x3.xp | 0.469544 |
-| x3.xn | 0.469909 |
-| x1.in | 0.633685 |
-| x0.xqp.t | 4.530088 |
-| x0.xqn.t | 4.536480 |
+| lock_phase_rad | -1.001472 |
+| x2.cm | 0.500661 |
+| x3.cm | 0.500669 |
+| x2.xp | 0.469270 |
+| x2.xn | 0.469651 |
+| x3.xp | 0.469279 |
+| x3.xn | 0.469659 |
+| x1.in | 0.633686 |
+| x0.xqp.t | 4.527428 |
+| x0.xqn.t | 4.532260 |
 
-| beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
-|---|---|---|---|---|---|---|---|---|
-| 8.33 MHz | 0.00 | 1 | 1 | 23 | 192.0 | 129.8 | 14 to 15 | met |
-| 10 MHz | 0.00 | 1 | 1 | 19 | 193.6 | 121.2 | 16 to 17 | met |
-| 12.5 MHz | 0.00 | 1 | 1 | 15 | 191.9 | 107.9 | 21 to 22 | met |
-| 20 MHz | 0.00 | 1 | 1 | 0 | 187.7 | 148.1 | 33 to 34 | met |
-| 8.33 MHz | 0.50 | 1 | 1 | 22 | 194.4 | 98.4 | 14 to 15 | met |
-| 10 MHz | 0.50 | 1 | 1 | 18 | 193.7 | 84.6 | 16 to 17 | met |
-| 12.5 MHz | 0.50 | 1 | 1 | 15 | 192.5 | 134.5 | 21 to 22 | met |
-| 20 MHz | 0.50 | 1 | 1 | 9 | 178.4 | 115.0 | 33 to 34 | met |
-| 8.33 MHz | 1.00 | 1 | 1 | 21 | 193.6 | 91.3 | 14 to 15 | met |
-| 10 MHz | 1.00 | 1 | 1 | 18 | 194.2 | 108.5 | 16 to 17 | met |
-| 12.5 MHz | 1.00 | 1 | 1 | 14 | 190.2 | 94.7 | 21 to 22 | met |
-| 20 MHz | 1.00 | 1 | 1 | 9 | 191.0 | 151.2 | 33 to 34 | met |
-| 8.33 MHz | 1.50 | 1 | 1 | 21 | 193.5 | 111.5 | 14 to 15 | met |
-| 10 MHz | 1.50 | 1 | 1 | 17 | 191.4 | 97.9 | 16 to 17 | met |
-| 12.5 MHz | 1.50 | 1 | 1 | 14 | 193.5 | 122.7 | 21 to 22 | met |
-| 20 MHz | 1.50 | 1 | 1 | 8 | 186.4 | 102.4 | 33 to 34 | met |
+| beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | first g fall after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
+|---|---|---|---|---|---|---|---|---|---|
+| 8.33 MHz | 0.00 | 1 | 1 | 23 | 8 | 192.1 | 129.7 | 14 to 15 | met |
+| 10 MHz | 0.00 | 1 | 1 | 19 | 7 | 193.5 | 121.1 | 16 to 17 | met |
+| 12.5 MHz | 0.00 | 1 | 1 | 15 | 5 | 191.1 | 107.9 | 21 to 22 | met |
+| 20 MHz | 0.00 | 1 | 1 | 0 | 4 | 188.2 | 148.5 | 33 to 34 | met |
+| 8.33 MHz | 0.50 | 1 | 1 | 22 | 7 | 194.1 | 98.6 | 14 to 15 | met |
+| 10 MHz | 0.50 | 1 | 1 | 18 | 6 | 193.0 | 84.8 | 16 to 17 | met |
+| 12.5 MHz | 0.50 | 1 | 1 | 15 | 5 | 193.0 | 134.4 | 21 to 22 | met |
+| 20 MHz | 0.50 | 1 | 1 | 9 | 3 | 178.0 | 114.9 | 33 to 34 | met |
+| 8.33 MHz | 1.00 | 1 | 1 | 21 | 7 | 194.0 | 91.5 | 14 to 15 | met |
+| 10 MHz | 1.00 | 1 | 1 | 18 | 6 | 194.7 | 108.7 | 16 to 17 | met |
+| 12.5 MHz | 1.00 | 1 | 1 | 14 | 5 | 190.5 | 95.0 | 21 to 22 | met |
+| 20 MHz | 1.00 | 1 | 1 | 9 | 3 | 190.9 | 151.2 | 33 to 34 | met |
+| 8.33 MHz | 1.50 | 1 | 1 | 21 | 7 | 194.0 | 111.5 | 14 to 15 | met |
+| 10 MHz | 1.50 | 1 | 1 | 17 | 5 | 191.7 | 98.0 | 16 to 17 | met |
+| 12.5 MHz | 1.50 | 1 | 1 | 14 | 4 | 193.4 | 123.1 | 21 to 22 | met |
+| 20 MHz | 1.50 | 1 | 1 | 8 | 2 | 185.1 | 102.6 | 33 to 34 | met |
 
-| beat | worst offset (dphi) | its first rise after sample |
-|---|---|---|
-| 8.33 MHz | 0.50 | 22 |
-| 10 MHz | 1.50 | 17 |
-| 12.5 MHz | 1.00 | 14 |
-| 20 MHz | 0.50 | 9 |
+| beat | worst offset (dphi) | its first rise after sample | its first fall after sample |
+|---|---|---|---|
+| 8.33 MHz | 0.50 | 22 | 7 |
+| 10 MHz | 1.50 | 17 | 5 |
+| 12.5 MHz | 1.00 | 14 | 5 |
+| 20 MHz | 0.50 | 9 | 3 |
 
 ## ss
 
-Run on commit 62dd429d103210332311bd3d67d3241adeede444, schematic netlists.
+Run on commit dfa57aa566dd9e9b1322381244dbb5bf5b448284, schematic netlists. The run had uncommitted changes to bench/detector.py.
 
 | netlist, deck or file | sha256 |
 |---|---|
@@ -131,63 +136,63 @@ Run on commit 62dd429d103210332311bd3d67d3241adeede444, schematic netlists.
 | div2h | 77ee11fbba722e321e04336552e99871e2967f24d9269564b135e38500cfe85e |
 | bgr | c7c3d7b35fd4cc2e0fa28ba475bac5820fbdb51d237548c38750f7182ccd6fe6 |
 | ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
-| deck | 965c596428f63935e08934d54fa195197115394396a6c259793a8bf6aead2dea |
+| deck | 82d3330513f92be26bfb1939d6b70db3bcd4b0390b68de7cec4cb4098b363a95 |
 | tank deck | d9287f450a6074dd493db561e5b1c83d41db97958054413bd96886f04356774b |
-| constants | 54183ad86faccb778ecd2ced47b941b865233d4064b04a13b1af62c82a984973 |
+| constants | 8cf64aeef8961907a3aa2a04854297efa6228ab29bdac499f6908e8e94039b00 |
 | header | fe0f2a45b479879e954a6998d557bf991448f216a311ece376c1a8a47207cfea |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 1.2117 V pp on band 3 at VI 0.9605 V, 6401.477 MHz; its band and preset decks took 64 s of CPU. In lock (the lock deck): A_s 0.1370 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.84 mV with the phase -0.0155 rad off the banks' zero (14.97 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -6.1 % into sspd's next and 0.4 % into the replica's next.
+The tank in lock (the loop bench's preset deck on bgr and ldo): 1.2117 V pp on band 3 at VI 0.9605 V, 6401.477 MHz; its band and preset decks took 37 s of CPU. In lock (the lock deck): A_s 0.1376 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.97 mV with the phase -0.0146 rad off the banks' zero (14.98 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -6.1 % into sspd's next and 0.4 % into the replica's next.
 
 | figure | value |
 |---|---|
 | tank_vpp_diff | 1.21172 |
-| as_v_per_rad | 0.136987 |
-| lock_sample_zero_mv | 14.9678 |
+| as_v_per_rad | 0.137641 |
+| lock_sample_zero_mv | 14.9779 |
 
 | warm start | value |
 |---|---|
-| lock_phase_rad | -0.545300 |
-| x2.cm | 0.476433 |
-| x3.cm | 0.476451 |
-| x2.xp | 0.430936 |
-| x2.xn | 0.431218 |
-| x3.xp | 0.430955 |
-| x3.xn | 0.431236 |
-| x1.in | 0.604968 |
-| x0.xqp.t | 3.713041 |
-| x0.xqn.t | 3.716579 |
+| lock_phase_rad | -0.545252 |
+| x2.cm | 0.476450 |
+| x3.cm | 0.476468 |
+| x2.xp | 0.430548 |
+| x2.xn | 0.430911 |
+| x3.xp | 0.430567 |
+| x3.xn | 0.430929 |
+| x1.in | 0.604970 |
+| x0.xqp.t | 3.702648 |
+| x0.xqn.t | 3.707284 |
 
-| beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
-|---|---|---|---|---|---|---|---|---|
-| 8.33 MHz | 0.00 | 1 | 1 | 0 | 146.7 | 73.9 | 14 to 15 | met |
-| 10 MHz | 0.00 | 1 | 1 | 1 | 147.6 | 115.2 | 16 to 17 | met |
-| 12.5 MHz | 0.00 | 1 | 1 | 1 | 142.8 | 121.0 | 21 to 22 | met |
-| 20 MHz | 0.00 | 1 | 1 | 1 | 139.6 | 134.0 | 33 to 34 | met |
-| 8.33 MHz | 0.50 | 1 | 0 | 23 | 146.1 | none | 14 to 15 | met |
-| 10 MHz | 0.50 | 1 | 1 | 0 | 146.6 | 87.8 | 16 to 17 | met |
-| 12.5 MHz | 0.50 | 1 | 1 | 0 | 145.8 | 91.3 | 21 to 22 | met |
-| 20 MHz | 0.50 | 1 | 1 | 0 | 141.9 | 101.6 | 33 to 34 | met |
-| 8.33 MHz | 1.00 | 1 | 1 | 23 | 145.6 | 81.4 | 14 to 15 | met |
-| 10 MHz | 1.00 | 1 | 0 | 19 | 146.6 | none | 16 to 17 | met |
-| 12.5 MHz | 1.00 | 1 | 0 | 15 | 146.5 | none | 21 to 22 | met |
-| 20 MHz | 1.00 | 1 | 0 | 9 | 136.6 | none | 33 to 34 | met |
-| 8.33 MHz | 1.50 | 1 | 1 | 23 | 144.6 | 96.3 | 14 to 15 | met |
-| 10 MHz | 1.50 | 1 | 1 | 19 | 148.9 | 98.2 | 16 to 17 | met |
-| 12.5 MHz | 1.50 | 1 | 1 | 15 | 147.6 | 101.1 | 21 to 22 | met |
-| 20 MHz | 1.50 | 1 | 1 | 9 | 143.3 | 110.1 | 33 to 34 | met |
+| beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | first g fall after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
+|---|---|---|---|---|---|---|---|---|---|
+| 8.33 MHz | 0.00 | 1 | 1 | 0 | 9 | 146.1 | 74.1 | 14 to 15 | met |
+| 10 MHz | 0.00 | 1 | 1 | 1 | 8 | 147.0 | 115.4 | 16 to 17 | met |
+| 12.5 MHz | 0.00 | 1 | 1 | 1 | 7 | 142.0 | 121.2 | 21 to 22 | met |
+| 20 MHz | 0.00 | 1 | 1 | 1 | 4 | 139.4 | 133.9 | 33 to 34 | met |
+| 8.33 MHz | 0.50 | 1 | 0 | 23 | 9 | 145.8 | none | 14 to 15 | met |
+| 10 MHz | 0.50 | 1 | 1 | 0 | 7 | 145.8 | 88.0 | 16 to 17 | met |
+| 12.5 MHz | 0.50 | 1 | 1 | 0 | 6 | 145.3 | 91.5 | 21 to 22 | met |
+| 20 MHz | 0.50 | 1 | 1 | 0 | 4 | 141.3 | 101.7 | 33 to 34 | met |
+| 8.33 MHz | 1.00 | 1 | 1 | 23 | 8 | 144.8 | 81.6 | 14 to 15 | met |
+| 10 MHz | 1.00 | 1 | 0 | 19 | 7 | 146.1 | none | 16 to 17 | met |
+| 12.5 MHz | 1.00 | 1 | 0 | 15 | 5 | 146.1 | none | 21 to 22 | met |
+| 20 MHz | 1.00 | 1 | 0 | 9 | 3 | 135.9 | none | 33 to 34 | met |
+| 8.33 MHz | 1.50 | 1 | 1 | 23 | 8 | 144.1 | 96.6 | 14 to 15 | met |
+| 10 MHz | 1.50 | 1 | 1 | 19 | 7 | 148.4 | 98.5 | 16 to 17 | met |
+| 12.5 MHz | 1.50 | 1 | 1 | 15 | 5 | 147.0 | 101.4 | 21 to 22 | met |
+| 20 MHz | 1.50 | 1 | 1 | 9 | 3 | 142.8 | 110.4 | 33 to 34 | met |
 
-| beat | worst offset (dphi) | its first rise after sample |
-|---|---|---|
-| 8.33 MHz | 0.00 | 0 |
-| 10 MHz | 1.00 | 19 |
-| 12.5 MHz | 0.00 | 1 |
-| 20 MHz | 1.00 | 9 |
+| beat | worst offset (dphi) | its first rise after sample | its first fall after sample |
+|---|---|---|---|
+| 8.33 MHz | 0.00 | 0 | 9 |
+| 10 MHz | 0.50 | 0 | 7 |
+| 12.5 MHz | 0.00 | 1 | 7 |
+| 20 MHz | 1.00 | 9 | 3 |
 
 ## ff
 
-Run on commit 62dd429d103210332311bd3d67d3241adeede444, schematic netlists.
+Run on commit 0a219cea057a94c800db5ddad15795cf340aeeb4, schematic netlists. The run had uncommitted changes to bench/detector.py.
 
 | netlist, deck or file | sha256 |
 |---|---|
@@ -202,56 +207,56 @@ Run on commit 62dd429d103210332311bd3d67d3241adeede444, schematic netlists.
 | div2h | 77ee11fbba722e321e04336552e99871e2967f24d9269564b135e38500cfe85e |
 | bgr | c7c3d7b35fd4cc2e0fa28ba475bac5820fbdb51d237548c38750f7182ccd6fe6 |
 | ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
-| deck | dee3ef757ffa310493d85ac7f300f1bcebb33d84f6d1d7c5b6b0a0c19b44032c |
+| deck | 64c64f35889ea4a4e878f337e91d3c6702cc44c449f6a4db1d10a35817012375 |
 | tank deck | fdc03dc7ddd87407763955faa47600d40af4405d003b48e354f6424c48a4196a |
-| constants | 54183ad86faccb778ecd2ced47b941b865233d4064b04a13b1af62c82a984973 |
+| constants | 8cf64aeef8961907a3aa2a04854297efa6228ab29bdac499f6908e8e94039b00 |
 | header | 55c9c18aba531eb01ae5760c9a32783d504b897aadeb671f943d6048c368f9eb |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 0.9206 V pp on band 3 at VI 1.5675 V, 6400.545 MHz; its band and preset decks took 65 s of CPU. In lock (the lock deck): A_s 0.2226 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.68 mV with the phase -0.0018 rad off the banks' zero (13.09 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -5.1 % into sspd's next and 8.5 % into the replica's next.
+The tank in lock (the loop bench's preset deck on bgr and ldo): 0.9206 V pp on band 3 at VI 1.5675 V, 6400.545 MHz; its band and preset decks took 31 s of CPU. In lock (the lock deck): A_s 0.2182 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.73 mV with the phase -0.0012 rad off the banks' zero (12.99 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -4.8 % into sspd's next and 8.6 % into the replica's next.
 
 | figure | value |
 |---|---|
 | tank_vpp_diff | 0.920642 |
-| as_v_per_rad | 0.222625 |
-| lock_sample_zero_mv | 13.085 |
+| as_v_per_rad | 0.218173 |
+| lock_sample_zero_mv | 12.9914 |
 
 | warm start | value |
 |---|---|
-| lock_phase_rad | 3.027708 |
-| x2.cm | 0.525332 |
-| x3.cm | 0.525355 |
-| x2.xp | 0.505003 |
-| x2.xn | 0.505325 |
-| x3.xp | 0.505031 |
-| x3.xn | 0.505352 |
-| x1.in | 0.668003 |
-| x0.xqp.t | 5.383880 |
-| x0.xqn.t | 5.393358 |
+| lock_phase_rad | 3.004739 |
+| x2.cm | 0.525323 |
+| x3.cm | 0.525345 |
+| x2.xp | 0.504790 |
+| x2.xn | 0.505104 |
+| x3.xp | 0.504816 |
+| x3.xn | 0.505130 |
+| x1.in | 0.668002 |
+| x0.xqp.t | 5.359951 |
+| x0.xqn.t | 5.368288 |
 
-| beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
-|---|---|---|---|---|---|---|---|---|
-| 8.33 MHz | 0.00 | 1 | 1 | 14 | 220.0 | 123.3 | 14 to 15 | met |
-| 10 MHz | 0.00 | 1 | 1 | 11 | 217.2 | 92.0 | 16 to 17 | met |
-| 12.5 MHz | 0.00 | 1 | 1 | 9 | 216.6 | 104.2 | 21 to 22 | met |
-| 20 MHz | 0.00 | 1 | 1 | 6 | 203.5 | 128.5 | 33 to 34 | met |
-| 8.33 MHz | 0.50 | 1 | 1 | 13 | 219.8 | 109.1 | 14 to 15 | met |
-| 10 MHz | 0.50 | 1 | 1 | 11 | 217.5 | 121.3 | 16 to 17 | met |
-| 12.5 MHz | 0.50 | 1 | 1 | 9 | 214.9 | 138.6 | 21 to 22 | met |
-| 20 MHz | 0.50 | 1 | 1 | 6 | 208.8 | 174.7 | 33 to 34 | met |
-| 8.33 MHz | 1.00 | 1 | 1 | 13 | 218.4 | 133.9 | 14 to 15 | met |
-| 10 MHz | 1.00 | 1 | 1 | 11 | 218.8 | 148.8 | 16 to 17 | met |
-| 12.5 MHz | 1.00 | 1 | 1 | 8 | 215.0 | 93.6 | 21 to 22 | met |
-| 20 MHz | 1.00 | 1 | 1 | 5 | 201.0 | 137.6 | 33 to 34 | met |
-| 8.33 MHz | 1.50 | 1 | 1 | 12 | 219.5 | 99.3 | 14 to 15 | met |
-| 10 MHz | 1.50 | 1 | 1 | 10 | 218.1 | 112.0 | 16 to 17 | met |
-| 12.5 MHz | 1.50 | 1 | 1 | 8 | 213.8 | 130.1 | 21 to 22 | met |
-| 20 MHz | 1.50 | 1 | 1 | 5 | 210.0 | 181.0 | 33 to 34 | met |
+| beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | first g fall after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
+|---|---|---|---|---|---|---|---|---|---|
+| 8.33 MHz | 0.00 | 1 | 1 | 13 | 23 | 219.1 | 87.2 | 14 to 15 | met |
+| 10 MHz | 0.00 | 1 | 1 | 11 | 19 | 217.8 | 95.3 | 16 to 17 | met |
+| 12.5 MHz | 0.00 | 1 | 1 | 9 | 0 | 215.3 | 107.3 | 21 to 22 | met |
+| 20 MHz | 0.00 | 1 | 1 | 6 | 0 | 205.2 | 132.1 | 33 to 34 | met |
+| 8.33 MHz | 0.50 | 1 | 1 | 13 | 23 | 221.0 | 112.4 | 14 to 15 | met |
+| 10 MHz | 0.50 | 1 | 1 | 11 | 19 | 217.5 | 124.5 | 16 to 17 | met |
+| 12.5 MHz | 0.50 | 1 | 1 | 9 | 15 | 216.3 | 141.8 | 21 to 22 | met |
+| 20 MHz | 0.50 | 1 | 1 | 5 | 9 | 209.4 | 90.1 | 33 to 34 | met |
+| 8.33 MHz | 1.00 | 1 | 1 | 13 | 22 | 219.0 | 137.0 | 14 to 15 | met |
+| 10 MHz | 1.00 | 1 | 1 | 10 | 19 | 217.4 | 85.4 | 16 to 17 | met |
+| 12.5 MHz | 1.00 | 1 | 1 | 8 | 15 | 215.6 | 97.7 | 21 to 22 | met |
+| 20 MHz | 1.00 | 1 | 1 | 5 | 9 | 202.0 | 140.3 | 33 to 34 | met |
+| 8.33 MHz | 1.50 | 1 | 1 | 12 | 22 | 219.3 | 103.4 | 14 to 15 | met |
+| 10 MHz | 1.50 | 1 | 1 | 10 | 18 | 219.4 | 116.1 | 16 to 17 | met |
+| 12.5 MHz | 1.50 | 1 | 1 | 8 | 14 | 214.0 | 134.1 | 21 to 22 | met |
+| 20 MHz | 1.50 | 1 | 1 | 5 | 9 | 208.8 | 183.4 | 33 to 34 | met |
 
-| beat | worst offset (dphi) | its first rise after sample |
-|---|---|---|
-| 8.33 MHz | 0.00 | 14 |
-| 10 MHz | 0.00 | 11 |
-| 12.5 MHz | 1.50 | 8 |
-| 20 MHz | 1.00 | 5 |
+| beat | worst offset (dphi) | its first rise after sample | its first fall after sample |
+|---|---|---|---|
+| 8.33 MHz | 0.50 | 13 | 23 |
+| 10 MHz | 1.00 | 10 | 19 |
+| 12.5 MHz | 1.50 | 8 | 14 |
+| 20 MHz | 1.00 | 5 | 9 |
