@@ -17,10 +17,11 @@ def vreg(corner):
     return VREG_EDGE[corner.name]
 
 
-def bandgap(div2q="ib1", spine_i="ib2", spine_q="ib3", helper_1="ib6", helper_2="ib7", pump="ib4"):
+def bandgap(div2q="ib1", spine_i="ib2", spine_q="ib3", helper_1="ib6", helper_2="ib7", pump="ib4", oscillator="ib0",
+            helper_pump="ib5"):
     """bgr from VDDH with EN on VDD, the named outputs on the given nodes and every output left on its own name IBk
     into its load."""
-    nodes = ["ib0", div2q, spine_i, spine_q, pump, "ib5", helper_1, helper_2]
+    nodes = [oscillator, div2q, spine_i, spine_q, pump, helper_pump, helper_1, helper_2]
     return "\n".join(["XBGR vddh 0 vdd vbg %s bgr" % " ".join(nodes)]
                      + ["RIB%d ib%d 0 %s" % (k, k, PTAT_LOAD) for k, node in enumerate(nodes) if node == "ib%d" % k])
 

@@ -1,6 +1,6 @@
 """fllacq bench: acquisition of the helper loop (FLL mode, R_Z not bypassed) from 50 MHz above or below 6.4 GHz.
 
-Transistors: pfd, fllpump and lpf (BYP_H and PRE_H low). Stand-in: the oscillator and its divide-by-32 chain are
+Transistors: bgr, pfd, fllpump and lpf (BYP_H and PRE_H low). Stand-in: the oscillator and its divide-by-32 chain are
 model/spice/vcodiv.spice, a phase integrator at f(VI)/32 whose sine drives a copy of tspcdiv4's two output inverters
 (1.2 V CMOS, about 30 ps edges). f(VI) is a cubic fit of the oscillator's frequency measured in this run by the vco
 bench's own decks (bench/vco.py: the vco and the tank's real next stages on transistors) at five VI points from
@@ -13,18 +13,21 @@ still stopped on a time step at vreg, ib or the CKR buffer's input (failure note
 of 7 rejects about one time point in nine at the edges; trtol = 20 rejects almost none and saves some 9 % of the
 Newton iterations.
 Drive: R is a 200 MHz clock from a 50 ohm source with 50 ps edges through two sg13_lv inverters (the CKR buffer).
-Bias: IB of the fllpump is 50 uA from VDDH. VREG is 2.5 V through 0.5 ohm and carries the ldo's own output capacitor
-(eight 50 pF cap_cmim plates), as in the top. Without that capacitor VREG's only capacitance to ground is some 0.1 pF
-through the filter, a time constant of about 50 fs behind the 0.5 ohm, and the run from below stopped on a time step at
-node vreg once the lpf had both its bypass dummies and its 1.15 scaling (failure note 106). VC and VI start (.ic)
-where the fit gives 6.4 GHz + 50 MHz or 6.4 GHz - 50 MHz; a run lasts 6 us, 1 us past the 5 us limit, so that a loop
-which only passes through the band at 5 us, or cycles through it, leaves it again before the end.
+Bias: bgr from VDDH with EN on VDD feeds the fllpump's IB from IB5, as in the top, and its other outputs go into
+18 kohm. Fed from an ideal 50 uA source, ib had only its diode's capacitance, and the run from below stopped on a
+time step at ib on one machine where it ran through on another (failure note 219). VREG is 2.5 V through 0.5 ohm and
+carries the ldo's own output capacitor (eight 50 pF cap_cmim plates), as in the top. Without that capacitor VREG's
+only capacitance to ground is some 0.1 pF through the filter, a time constant of about 50 fs behind the 0.5 ohm, and
+the run from below stopped on a time step at node vreg once the lpf had both its bypass dummies and its 1.15 scaling
+(failure note 106). VC and VI start (.ic) where the fit gives 6.4 GHz + 50 MHz or 6.4 GHz - 50 MHz; a run lasts
+6 us, 1 us past the 5 us limit, so that a loop which only passes through the band at 5 us, or cycles through it,
+leaves it again before the end.
 The longest stay inside +-1 MHz of a +-2 MHz cycle is a sixth of its period, so the 1 us tail shows any such cycle
 up to 6 us long; the helper loop crosses over near 0.5 MHz.
 
 Sweep and CI: the sweep (`make fllacq-sweep CORNER=typ`, --run sweep) finds the band, fits it and runs both sides,
 each with the bench's deck and with the deck used before (100 ps, trtol 7), and writes doc/fllacq-sweep.md: the
-sha256 of the covered blocks (pfd, fllpump, lpf and the oscillator decks' blocks), of the deck code (the
+sha256 of the covered blocks (bgr, pfd, fllpump, lpf and the oscillator decks' blocks), of the deck code (the
 acquisition deck, the band's fit decks and the stand-in), of the constants and of the corner's header, the kit's
 models and the simulator (record.corner_sums), every run's figures, how far the bench's deck moved them and
 f(VI(t)) from the reference deck's, and the side whose bench deck settles later. CI (--run ci, the default) fails
@@ -53,6 +56,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cmlbias  # noqa: E402
 import measure  # noqa: E402
 import record  # noqa: E402
 import sim  # noqa: E402
@@ -74,13 +78,15 @@ SIDES = (("above", 1), ("below", -1))
 
 # ldo output capacitor on VREG
 LDO_LOAD = "".join("XCO%d vreg 0 cap_cmim w=183u l=183u\n" % k for k in range(1, 9))
+# fllpump's IB from bgr's IB5
+BIAS = cmlbias.bandgap(helper_pump="ib")
 
-COVERED = ("pfd", "fllpump", "lpf", "coil_pi", "vco", "vcobuf", "sspd", "div2q", "spinebuf", "div2h")
+COVERED = ("bgr", "pfd", "fllpump", "lpf", "coil_pi", "vco", "vcobuf", "sspd", "div2q", "spinebuf", "div2h")
 DECKS = ("acquisition", "fit", "vcodiv", "constants")
 STAND_IN = "model/spice/vcodiv.spice"
 RECORD = os.path.join(sim.ROOT, "doc", "fllacq-sweep.md")
 RECORD_FILES = (["analog/%s.spice" % name for name in COVERED] + [STAND_IN] +
-                ["bench/%s.py" % name for name in ("fllacq", "vco", "measure", "record", "sim")])
+                ["bench/%s.py" % name for name in ("fllacq", "cmlbias", "vco", "measure", "record", "sim")])
 
 
 # FIT
@@ -177,7 +183,7 @@ VREGS vreg_s 0 2.5
 RREG vreg_s vreg 0.5
 {load}VDDS vdd 0 {vdd}
 VDDH vddh 0 {vddh}
-IBIAS vddh ib 50u
+{bias}
 VREF r0 0 pulse(0 {vdd} 10n 50p 50p 2.45n 5n)
 RREF r0 r1 50
 XR0 r2 r1 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -193,8 +199,8 @@ XLPF vreg 0 ip ii vp vi vc lo lo lpf
 .ic v(vi)={vi} v(vc)={vi} v(xosc.ph)=0
 .options method=trap xmu=0.45 trtol={trtol}
 .tran 1n {stop}u 0 {step}p
-""".format(load=LDO_LOAD, vdd=corner.vdd, vddh=corner.vddh, f0="%.10g" % f0, vi0=VI_CENTRE, k1="%.10g" % k1,
-           k2="%.10g" % k2, k3="%.10g" % k3, vi=vi_start, stop=STOP_US, step=step_ps,
+""".format(load=LDO_LOAD, bias=BIAS, vdd=corner.vdd, vddh=corner.vddh, f0="%.10g" % f0, vi0=VI_CENTRE,
+           k1="%.10g" % k1, k2="%.10g" % k2, k3="%.10g" % k3, vi=vi_start, stop=STOP_US, step=step_ps,
            trtol=trtol)
     control = """
 run
@@ -328,7 +334,8 @@ This record is written by the fllacq bench's sweep run (bench/fllacq.py, `make f
 edited by hand.
 
 The sweep fits f(VI) on the band that holds 6.4 GHz, as the bench does, and runs the 6 us acquisition from 50 MHz
-above and from 50 MHz below on the schematic netlists of pfd, fllpump and lpf and of the oscillator decks' blocks.
+above and from 50 MHz below on the schematic netlists of bgr, pfd, fllpump and lpf and of the oscillator decks'
+blocks.
 Each side runs the bench's deck and, where the bench's step limit or trtol differs from the deck used before
 (100 ps, trtol 7), that reference deck too. A run's row is met when it settles within 1 MHz of 6.4 GHz before 5 us
 and its mean error over the last microsecond is under 1 MHz. The moved figures are the bench deck's less the
@@ -337,7 +344,7 @@ over its last microsecond.
 
 CI's fllacq bench runs the side whose bench deck settles later. It fails when a bench deck's run of the record
 missed or failed, or when a sha256 sum of the corner's section differs from its own run. The sums cover:
-- the netlists of pfd, fllpump and lpf, and of the oscillator decks' blocks (coil_pi, vco, vcobuf, sspd, div2q,
+- the netlists of bgr, pfd, fllpump and lpf, and of the oscillator decks' blocks (coil_pi, vco, vcobuf, sspd, div2q,
   spinebuf and div2h), which set the stand-in's f(VI);
 - the acquisition deck's code for a fixed fit and start, the fit decks' code on the recorded band and the stand-in
   (vcodiv);
