@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import cmlbias  # noqa: E402
 import ldo  # noqa: E402
 import measure  # noqa: E402
 import lockdet  # noqa: E402
@@ -42,7 +43,8 @@ CMP_READ_DELAY = lockdet.DECISION_DELAY + 4e-9
 
 # VARACTORS
 # The vco alone at the preset deck's VREG, VP and VI on the loop's band, with an AC source on VP and then on VI: the
-# capacitance each control line takes. The tank nodes sit on the coil's centre tap, an AC ground at 1 MHz.
+# capacitance each control line takes. The tank nodes sit on the coil's centre tap, an AC ground at 1 MHz. The tail
+# is fed from bgr's IB0, as in the top.
 VARACTOR_FREQUENCY = 1e6
 VARACTOR_LINE = "CVAR vp vreg "
 
@@ -52,9 +54,10 @@ def varactor_deck(corner, band, preset, settings):
     levels = [preset["vreg"] if level > 0 else 0.0 for level in vco.bits(band)]
     body = "\n".join([
         "VDDH vddh 0 %g" % corner.vddh,
+        "VDD vdd 0 %g" % corner.vdd,
         "VSUP vsup 0 %.6g" % preset["vreg"],
         "RSUP vsup vreg 0.5",
-        "IBT vddh ibt 50u",
+        cmlbias.bandgap(oscillator="ibt"),
         "VVP vp 0 dc %.6g ac 1" % preset["vp"],
         "VVI vi 0 dc %.6g ac 0" % preset["vi"],
         "VB2 b2 0 %g" % levels[0],
@@ -393,7 +396,7 @@ def scan_zero(corner):
 # bank A sample by +-ZERO_KICK_RAD over lockdet's 1 ns ramps and then holds the phase +-ZERO_STEP_RAD away from two
 # edges later on. Both carry the same drift after the operating point, so their difference has none. The kicked
 # sample's difference and the next one's give the share m that a sample carries into the next. The step's difference
-# on the last two edges, 30 ns after it, gives A_s.
+# on the last two edges, 30 ns after it, gives A_s. gmpump's IB comes from bgr's IB4, as in the top.
 ZERO_KICK_RAD = 0.2
 ZERO_KICK_EDGE = 2
 ZERO_STEP_RAD = 0.2
@@ -410,7 +413,7 @@ ZERO_REACH_RAD = 0.3          # the deck's phase from the zero its samples give
 # and moved the share by 0.001 at typ.
 ZERO_MAX_STEP = lockdet.T_VCO / 12
 ZERO_PUMP = """VDDH vddh 0 {vddh}
-IBIAS vddh ib 50u
+""" + cmlbias.bandgap(pump="ib") + """
 VEN en 0 {vdd}
 VT1 t1 0 0
 VT0 t0 0 {vdd}

@@ -911,6 +911,8 @@ def test_varactor_deck_at_the_preset():
     assert "VVP vp 0 dc 1.2585 ac 1" in lines and "VVI vi 0 dc 1.1421 ac 0" in lines
     assert "VSUP vsup 0 2.517" in lines
     assert ["VB2 b2 0 0", "VB1 b1 0 2.517", "VB0 b0 0 2.517"] == [line for line in lines if line.startswith("VB")]
+    assert "XBGR vddh 0 vdd vbg ibt ib1 ib2 ib3 ib4 ib5 ib6 ib7 bgr" in lines and "VDD vdd 0 1.2" in lines
+    assert not [line for line in lines if line.startswith("I")]
 
 
 def test_filter_decks_take_the_measured_varactors():
@@ -1192,6 +1194,7 @@ def test_zero_deck_puts_gmpump_on_the_held_nodes():
     folder, text = model.zero_deck(RunCorner(), 1.086, -3.9, "zero_minus", -1)
     assert folder == os.path.join("run", "zero_minus")
     assert "XP vreg vdd 0 vap van vbp vbn cks0 cks1 en t1 t0 ip ii ib gmpump" in text
+    assert "XBGR vddh 0 vdd vbg ib0 ib1 ib2 ib3 ib ib5 ib6 ib7 bgr" in text and "IBIAS" not in text
     assert not [line for line in text.splitlines() if line.startswith("CAP ") or line.startswith("CBN ")]
     assert "X3 vdd 0 sp sn cks0 cks1 rst flag cmp lockdet" in text
     assert "BTP tp 0 V = 2.5 + 0.2715 * " in text
