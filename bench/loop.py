@@ -103,6 +103,7 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 
+import cmlbias  # noqa: E402
 import cosim  # noqa: E402
 import linear_loop  # noqa: E402
 import match  # noqa: E402
@@ -571,17 +572,16 @@ def regulated_preset(corner, band, band_code=OVERRIDE_BAND):
 
 
 def divider_deck(corner, band):
-    """div2q at 6.4 GHz, driven as the oscillator stand-in drives it, into both spine buffers and the off div2h."""
+    """div2q at 6.4 GHz, driven as the oscillator stand-in drives it, into both spine buffers and the off div2h, the
+    tails fed by bgr as in the top."""
     side = band["amplitude_v"] / 4
     body = "\n".join([
         "VS vs 0 %g" % vco.VREG,
         "RS vs vreg 0.5",
         "VMQ vreg vq 0",
         "VH vddh 0 {vddh}",
-        "IBD vddh ibd 50u",
-        "IBI vddh ibi 50u",
-        "IBQ vddh ibq 50u",
-        "IBH1 vddh ibh1 45u",
+        "VD vdd 0 {vdd}",
+        cmlbias.bandgap("ibd", "ibi", "ibq", "ibh1"),
         "VCP sp 0 sin(%g %.4g %g)" % (vco.VREG, side, F_TARGET),
         "VCN sn 0 sin(%g %.4g %g)" % (vco.VREG, -side, F_TARGET),
         "RCP sp tp 20",

@@ -471,3 +471,11 @@ def test_path_gain_fails_on_garbled_input():
         loop.path_gain(errors, errors[:-1])
     with pytest.raises(sim.SimulationError):
         loop.path_gain(errors[:7], errors[:7])
+
+
+def test_divider_deck_feeds_the_tails_from_bgr():
+    lines = loop.divider_deck(FakeCorner(), {"amplitude_v": 1.2}).splitlines()
+    assert "XBGR vddh 0 vdd vbg ib0 ibd ibi ibq ib4 ib5 ibh1 ib7 bgr" in lines and "VD vdd 0 {vdd}" in lines
+    assert sorted(line for line in lines if line.startswith("RIB")) == ["RIB0 ib0 0 18k", "RIB4 ib4 0 18k",
+                                                                          "RIB5 ib5 0 18k", "RIB7 ib7 0 18k"]
+    assert not [line for line in lines if line.startswith("I")]
