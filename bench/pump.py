@@ -50,6 +50,7 @@ that line at the edge less VI before; the areas run from the edge to the end of 
 360 (K_P area_VP + K_I area_VI) and the frequency step K_I times the VI step. turnon(corner) returns all of it, for
 the model bench to fit the kick from the same deck. The decks need coil_pi, vco, vcobuf, sspd, div2q, spinebuf and
 div2h among the bench's cells; without them the turn-on figures are not printed, so their rows fail unmeasured.
+The turn-on deck's gmpump takes its IB from bgr's IB4, as the gmpump deck does.
 """
 
 import math
@@ -446,9 +447,7 @@ def pfd_figures(folder, small_folder, vdd):
 
 def turnon_deck(corner, vi):
     """EN_SS and BYP rising together from the logic's gates, zero held input, VC and VI preset to vi."""
-    body = SUPPLIES.format(vreg=VREG, vdd=corner.vdd, vddh=corner.vddh) + """
-IBIAS vddh ib 50u
-VHOLD hold 0 {cm}
+    body = SUPPLIES.format(vreg=VREG, vdd=corner.vdd, vddh=corner.vddh) + BIAS + """VHOLD hold 0 {cm}
 RAP hold vap 1k
 RAN hold van 1k
 RBP hold vbp 1k

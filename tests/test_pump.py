@@ -272,6 +272,14 @@ def test_gmpump_deck_biased_from_bgr_at_the_given_levels():
     assert "0.6" not in " ".join(line for line in lines if line.startswith(("VA", "VB", "dc")))
 
 
+def test_turnon_deck_biases_gmpump_from_bgr_with_the_tail_off():
+    lines = pump.turnon_deck(Corner(), 1.32).splitlines()
+    assert "XBGR vddh 0 vdd vbg ib0 ib1 ib2 ib3 ib ib5 ib6 ib7 bgr" in lines
+    assert "X1 vreg vdd 0 vap van vbp vbn cks0 cks1 en_ss t1 t0 ipump iint ib gmpump" in lines
+    assert "VIBT ibt 0 0" in lines and "RIB0 ib0 0 18k" in lines
+    assert not [line for line in lines if line.startswith("I")]
+
+
 def test_regulated_vreg_reads_the_17_ma_point(monkeypatch):
     monkeypatch.setattr(sim, "run_deck", lambda folder, text: {"vreg_0": 2.530, "vreg_1": 2.518, "vreg_2": 2.511})
     assert pump.regulated_vreg(Corner()) == pytest.approx(2.518)
