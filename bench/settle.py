@@ -14,6 +14,7 @@ import textwrap
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cmlbias  # noqa: E402
 import measure  # noqa: E402
 import record  # noqa: E402
 import sim  # noqa: E402
@@ -166,7 +167,7 @@ def pre_deck(corner, vc, vi, ramp_us, settings, held=False):
         "XLPF vreg 0 ipump iint vp vi vc byp_h pre_h lpf",
         "C_WVP vp 0 4f",
         "C_WVI vi 0 4f",
-        "IBF vddh ibf 50u",
+        cmlbias.bandgap(helper_pump="ibf"),
         "VUP up 0 0",
         "VDN dn 0 0",
         "VENF en_fll 0 0",

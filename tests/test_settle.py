@@ -221,3 +221,18 @@ def test_reflow_keeps_headings_bullets_and_units():
     assert not any(line.endswith(" 12") for line in lines)
     assert "Lead:" in lines and "- two" in lines
     assert any(line.startswith("  y") for line in lines)
+
+
+class Corner:
+    name = "typ"
+    vdd = 1.2
+    vddh = 3.3
+    header = "header.spice"
+    netlist = "cells.spice"
+
+
+def test_pre_deck_biases_fllpump_from_bgr():
+    lines = settle.pre_deck(Corner(), None, 0.5, None, "sparse").splitlines()
+    assert "XBGR vddh 0 vdd vbg ib0 ib1 ib2 ib3 ib4 ibf ib6 ib7 bgr" in lines
+    assert "XFLL vreg vdd 0 up dn en_fll vi ibf fllpump" in lines and "VDD vdd 0 1.2" in lines
+    assert not [line for line in lines if line.startswith("I")]
