@@ -4,7 +4,8 @@ This record is written by the fllacq bench's sweep run (bench/fllacq.py, `make f
 edited by hand.
 
 The sweep fits f(VI) on the band that holds 6.4 GHz, as the bench does, and runs the 6 us acquisition from 50 MHz
-above and from 50 MHz below on the schematic netlists of pfd, fllpump and lpf and of the oscillator decks' blocks.
+above and from 50 MHz below on the schematic netlists of bgr, pfd, fllpump and lpf and of the oscillator decks'
+blocks.
 Each side runs the bench's deck and, where the bench's step limit or trtol differs from the deck used before
 (100 ps, trtol 7), that reference deck too. A run's row is met when it settles within 1 MHz of 6.4 GHz before 5 us
 and its mean error over the last microsecond is under 1 MHz. The moved figures are the bench deck's less the
@@ -13,7 +14,7 @@ over its last microsecond.
 
 CI's fllacq bench runs the side whose bench deck settles later. It fails when a bench deck's run of the record
 missed or failed, or when a sha256 sum of the corner's section differs from its own run. The sums cover:
-- the netlists of pfd, fllpump and lpf, and of the oscillator decks' blocks (coil_pi, vco, vcobuf, sspd, div2q,
+- the netlists of bgr, pfd, fllpump and lpf, and of the oscillator decks' blocks (coil_pi, vco, vcobuf, sspd, div2q,
   spinebuf and div2h), which set the stand-in's f(VI);
 - the acquisition deck's code for a fixed fit and start, the fit decks' code on the recorded band and the stand-in
   (vcodiv);
@@ -25,10 +26,11 @@ missed or failed, or when a sha256 sum of the corner's section differs from its 
 
 ## typ
 
-Run on commit 62dd429d103210332311bd3d67d3241adeede444, schematic netlists.
+Run on commit 48d80b73bccef4221ece408dff911d3099377974, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
+| bgr | c7c3d7b35fd4cc2e0fa28ba475bac5820fbdb51d237548c38750f7182ccd6fe6 |
 | pfd | e7858e9ed2a83b3ca28c446c765b96019b04bd967fe3882d9a791a5c53c333f9 |
 | fllpump | b2abd6692aab70a35630b6f3890d10038a3db08e646af543288dbbf5539c4559 |
 | lpf | cb047315e325d5458491fe269d30d4e0bf38450bfca79b77d64108f0d2d00c82 |
@@ -39,10 +41,10 @@ Run on commit 62dd429d103210332311bd3d67d3241adeede444, schematic netlists.
 | div2q | 2c8749fe08aef467c36b1ab926c3cae8f57d1c1175166794cbb2677b95b12f67 |
 | spinebuf | 02b1193508abd3ef312fd1faaf32e9db5ec18498b99531ea783af7d81fbbc554 |
 | div2h | 77ee11fbba722e321e04336552e99871e2967f24d9269564b135e38500cfe85e |
-| acquisition | ee1d523bc0d855350be648766aa3e24363f99784a79d5c32160a6ef4943a00ed |
+| acquisition | b673a6b39d512ca5fc0a74f086f29087a1defac7cdf708f77850f0935a98d80b |
 | fit | 372ca5d593b06afa98fca6ab4689ea04131b2072b108fbf147bc45a50d5b65d6 |
 | vcodiv | b0d9c7186e05ff07fca2276230f682b26b8f02d4ca5d7614c55d3da179eeaca3 |
-| constants | 15cb7aa69b3e27b5f98c7a375d957bfd45bc68479a00e78f0b4c2353116b75a2 |
+| constants | 478385cbe5459e0a6a4fa589681b3f80802f1b3e9ca92bed618a3c36fdb36563 |
 | header | c4ea938c7109bdf359b6c342b2626271c4d24461a380286f77e7461256116557 |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
@@ -53,16 +55,16 @@ Run on commit 62dd429d103210332311bd3d67d3241adeede444, schematic netlists.
 
 | side | deck | step limit (ps) | trtol | VI start (V) | settled (us) | mean error (MHz) | CPU (s) | Newton iterations | row |
 |---|---|---|---|---|---|---|---|---|---|
-| above | bench | 100 | 20 | 1.5517 | 2.801 | -0.0008 | 531 | 393311 | met |
-| above | reference | 100 | 7 | 1.5517 | 2.806 | 0.0003 | 571 | 426438 | met |
-| below | bench | 100 | 20 | 0.9171 | 3.100 | 0.0081 | 431 | 388732 | met |
-| below | reference | 100 | 7 | 0.9171 | 3.135 | 0.0035 | 482 | 431803 | met |
+| above | bench | 100 | 20 | 1.5517 | 2.806 | -0.0017 | 320 | 393157 | met |
+| above | reference | 100 | 7 | 1.5517 | 2.776 | -0.0001 | 350 | 426309 | met |
+| below | bench | 100 | 20 | 0.9171 | 3.085 | 0.0092 | 292 | 388054 | met |
+| below | reference | 100 | 7 | 0.9171 | 3.090 | 0.0041 | 322 | 430634 | met |
 
 | side | settling moved (us) | mean error moved (MHz) | largest f difference (MHz) | largest in the last 1 us (MHz) |
 |---|---|---|---|---|
-| above | -0.005 | -0.0011 | 0.686 | 0.0420 |
-| below | -0.035 | +0.0046 | 0.843 | 0.0365 |
+| above | +0.030 | -0.0016 | 0.678 | 0.0428 |
+| below | -0.005 | +0.0051 | 0.839 | 0.0365 |
 
 | CI runs the side | settled (us) |
 |---|---|
-| below | 3.100 |
+| below | 3.085 |
