@@ -42,9 +42,9 @@ from the corner's supplies. Load: 150 fF on each of the four spine lines, 200 fF
 pad), 5 fF on each other logic output.
 
 Preset: VC and VI start (.ic) at the VI that gives 6.4 GHz on the override band in the top. The vco bench's band
-decks find the crossing and K_I, K_P with the tank's real loads, but from an ideal 2.5 V supply through 0.5 ohm and
-50 uA bias sources. In the top, bgr and ldo feed the tank, and at ss their 61.7 uA and some 2.517 V left it 5.8 MHz
-slow (failure note 90). One more deck, the band decks' circuit on bgr and ldo at the crossing (VP at VREG/2), gives
+decks find the crossing and K_I, K_P with the tank's real loads and bgr's bias, but from an ideal 2.5 V supply
+through 0.5 ohm. In the top the ldo feeds the tank, some 2.517 V at ss (failure note 90, from the time when the band
+decks also took ideal 50 uA biases). One more deck, the band decks' circuit on bgr and ldo at the crossing (VP at VREG/2), gives
 the frequency there, and K_I moves VI by the difference. Each run's deck first runs for 20 ps as an operating-point
 deck, which gives the tank's common mode and VREG there; the whole deck's operating point converges only narrowly, so
 an operating-point deck that fails is run again with VI 1 mV either side, and a run whose own operating point fails is

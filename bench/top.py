@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import cmlbias  # noqa: E402
 import linear_loop  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
@@ -75,9 +76,16 @@ def staircase(levels, settle=KICK_SETTLE_NS):
     return "PWL(%s)" % " ".join(points)
 
 
+# BIAS
+# One bgr feeds the vco's tail (IB0), div2q (IB1), the spinebufs (IB2, IB3) and the div2h (IB6), as the top wires it,
+# so that each bias node carries its mirror output's own capacitance; the outputs whose blocks a deck leaves out go
+# into their loads.
+BANDGAP = cmlbias.bandgap("ibd", "ibsi", "ibsq", "ibh1", oscillator="ibt")
+
+
 def tank_loads(corner):
     """SPICE lines: the top's stages on the tank nodes tp and tn, with what the tank sees through them, and their
-    sources. The enable node enh (EN_H) is the caller's."""
+    sources. The enable node enh (EN_H) is the caller's, and so is the bgr that feeds ibd, ibsi, ibsq and ibh1."""
     return "\n".join([
         "VSUP_LOAD vsupl 0 {vreg}".format(vreg=VREG),
         "RSUP_LOAD vsupl vregl 0.5",
@@ -112,14 +120,11 @@ def tank_loads(corner):
         "VCKS1 cks1 0 0",
 
         # quadrature divider and spines
-        "IBD vddh ibd 50u",
         "XDIV vregl 0 tp tn ip in qp qn tapp tapn ibd div2q",
         "C_WIP ip 0 6f",
         "C_WIN in 0 6f",
         "C_WQP qp 0 6f",
         "C_WQN qn 0 6f",
-        "IBSI vddh ibsi 50u",
-        "IBSQ vddh ibsq 50u",
         "XSPINEI vregl 0 ip in ckip ckin ibsi spinebuf",
         "XSPINEQ vregl 0 qp qn ckqp ckqn ibsq spinebuf",
         "CSPIP ckip 0 150f",
@@ -131,7 +136,6 @@ def tank_loads(corner):
         # The second div2h sits behind the first, which is off too, so its outputs carry only their wire.
         "C_WTAP tapp 0 5f",
         "C_WTAN tapn 0 5f",
-        "IBH1 vddh ibh1 45u",
         "XDIVH1 vregl 0 tapp tapn h1p h1n enh ibh1 div2h",
         "C_WH1P h1p 0 3f",
         "C_WH1N h1n 0 3f",
@@ -151,7 +155,7 @@ def oscillator_deck(corner, band, points, settings, probe=False, settle=KICK_SET
         "VDDH vddh 0 {vddh}".format(vddh=corner.vddh),
         "VSUP_VCO vsup 0 {vreg}".format(vreg=VREG),
         "RSUP_VCO vsup vreg 0.5",
-        "IBT vddh ibt 50u",
+        BANDGAP,
         "VVI vi 0 " + staircase([vi for vi, _ in points], settle),
         "VVP vp 0 " + staircase([vp for _, vp in points], settle),
         "VB2 b2 0 {b}".format(b=b2),
@@ -384,32 +388,21 @@ def band_ranges(measured):
 
 
 # PRESET DECK
-# The band decks' ideal supply and bias sources, and what takes their place in the preset deck.
+# The band decks' ideal supply, and the ldo on their bgr that takes its place in the preset deck.
 REGULATED_SWAPS = (
     ("VSUP_VCO vsup 0 2.5", "VSUP_VCO vreg vreg_ldo 0"),
     ("RSUP_VCO vsup vreg 0.5", ""),
     ("VSUP_LOAD vsupl 0 2.5", "VSUP_LOAD vregl vreg_ldo 0"),
     ("RSUP_LOAD vsupl vregl 0.5", ""),
-    ("IBT vddh ibt 50u", "\n".join([
-        "Xbgr vddh 0 vdd vbg ibt ibd ibsi ibsq ib4 ib5 ibh1 ib7 bgr",
-        "RIB4 ib4 0 18k",
-        "RIB5 ib5 0 18k",
-        "RIB7 ib7 0 18k",
-        "Xldo vddh vdd 0 vbg vdd vreg_ldo pg ldo",
-        "CPG pg 0 5f",
-    ])),
-    ("IBD vddh ibd 50u", ""),
-    ("IBSI vddh ibsi 50u", ""),
-    ("IBSQ vddh ibsq 50u", ""),
-    ("IBH1 vddh ibh1 45u", ""),
+    (BANDGAP, "\n".join([BANDGAP, "Xldo vddh vdd 0 vbg vdd vreg_ldo pg ldo", "CPG pg 0 5f"])),
 )
 
 
 def regulated_deck(corner, band_code, vi, settings):
     """The band decks' oscillator deck at one VI, fed by bgr and ldo as in the top.
 
-    IB0 to IB3 bias the vco, div2q and both spinebufs, IB4 and IB5 go into 18 kohm (about 0.9 V), VP is held at
-    VREG/2 as the idle pump holds it before EN_SS, and the bank bits ride on VREG as lvlup drives them."""
+    The ldo on the band decks' bgr takes the place of the ideal VREG, VP is held at VREG/2 as the idle pump holds it
+    before EN_SS, and the bank bits ride on VREG as lvlup drives them."""
     text = oscillator_deck(corner, band_code, [(vi, VP_QUIESCENT)], settings)
     for old, new in REGULATED_SWAPS:
         if old not in text:

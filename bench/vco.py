@@ -10,10 +10,12 @@ a side), the first div2h. EN_H is low, as in lock, so the div2h is off; the seco
 the first one's outputs carry 3 fF of wire. Trimmed so, a deck costs a third of one with lockdet, refbuf and the
 second div2h in it, and band 3 at typ reads within 0.04 MHz of such a deck, its tail current and amplitude within
 0.1 % (failure note 51).
-Bench sources stand for the rest: VREG is a 2.5 V source through 0.5 ohm (one for the vco, one for its VREG-level
-loads, so that the vco's own current can be read), VDD is the corner's supply, IBT, IBD and both spinebufs' IBS are
-50 uA each from the 3.3 V input (bgr's mirrors), VI and VP are PWL sources stepped with 100 ps edges (the lpf holds
-them on its caps), and the bank bits are VREG-level DC levels.
+bgr runs from the corner's 3.3 V input with EN on VDD and feeds the vco's tail (IB0), div2q (IB1), both spinebufs
+(IB2, IB3) and the div2h (IB6) as in the top, its other outputs into 18 kohm, so that the tail carries bgr's PTAT
+current and each bias node its mirror output's capacitance. Bench sources stand for the rest: VREG is a 2.5 V source
+through 0.5 ohm (one for the vco, one for its VREG-level loads, so that the vco's own current can be read), VDD is
+the corner's supply, VI and VP are PWL sources stepped with 100 ps edges (the lpf holds them on its caps), and the
+bank bits are VREG-level DC levels.
 The oscillator decks carry the loop deck's options (3 ps steps, rshunt = 1e12 ohm, abstol 1e-10, vntol 1e-5), so
 that the VI found here gives the same frequency in the loop: the trapezoidal step itself pulls a simulated tank by
 (omega h)^2/12. Without rshunt the first operating-point attempt reports a singular matrix at the vco's bias taps.
@@ -40,8 +42,8 @@ pp or its last third is more than 2 % below its first (a dead or dying tank).
   kp      at the refined crossing, one deck at VP = 1.15 V that steps to 1.25 V, where the figures are taken, and
           one at VP = 1.35 V: K_P from the two decks' starting points
 One AC run of vcobuf gives its reverse isolation.
-The pair decks run the band decks' circuit on bgr and ldo, as the loop bench's preset deck does
-(top.regulated_deck), so that the tail carries bgr's PTAT current:
+The pair decks run the band decks' circuit with the ldo on their bgr in place of the 2.5 V source, as the loop
+bench's preset deck does (top.regulated_deck):
   pair    one window after the kick at the 6.4 GHz crossing of that band (the loop's preset deck), and one on the
           band end of largest swing in the band decks, where Vbc peaks; Vbc of each device from its terminals
   start   at the crossing from the loop bench's start: no kick, TP - TN held through the operating point at
@@ -115,8 +117,8 @@ LEAST_GROWTH_POINTS = 20
 
 
 # PAIR AND START-UP
-# These decks run the band decks' circuit on bgr and ldo, as the loop bench's preset deck does, because the swing
-# and with it the pair's Vbc follow bgr's PTAT tail current (62 uA from IB0 at ss), which the 50 uA source leaves out.
+# These decks run the band decks' circuit on the ldo, as the loop bench's preset deck does, so that the swing and with
+# it the pair's Vbc are those of the top's VREG as well as of bgr's PTAT tail current (62 uA from IB0 at ss).
 def pair_vbc(times, first, second, start, stop):
     """Largest Vbc of either device between start and stop, and which device (1 or 2) reaches it."""
     if not len(times) == len(first) == len(second):

@@ -130,15 +130,17 @@ def test_vco_deck_has_the_real_loads_and_the_loop_options():
                  "XLOCK vdd 0 sp sn cks0 cks1 hap han hbp hbn sspd", "CHAP hap 0 5f", "CHBN hbn 0 5f",
                  "VCKS0 cks0 0 1.2", "VCKS1 cks1 0 0", "XDIV vregl 0 tp tn ip in qp qn tapp tapn ibd div2q",
                  "XSPINEI vregl 0 ip in ckip ckin ibsi spinebuf", "XSPINEQ vregl 0 qp qn ckqp ckqn ibsq spinebuf",
-                 "XDIVH1 vregl 0 tapp tapn h1p h1n enh ibh1 div2h", "C_WH1P h1p 0 3f", "IBH1 vddh ibh1 45u",
+                 "XDIVH1 vregl 0 tapp tapn h1p h1n enh ibh1 div2h", "C_WH1P h1p 0 3f",
                  "VSUP_VCO vsup 0 2.5", "RSUP_VCO vsup vreg 0.5", "VSUP_LOAD vsupl 0 2.5", "RSUP_LOAD vsupl vregl 0.5",
-                 "IBT vddh ibt 50u", "IBD vddh ibd 50u", "IBSI vddh ibsi 50u", "IBSQ vddh ibsq 50u",
+                 "XBGR vddh 0 vdd vbg ibt ibd ibsi ibsq ib4 ib5 ibh1 ib7 bgr", "RIB4 ib4 0 18k", "RIB5 ib5 0 18k",
+                 "RIB7 ib7 0 18k", "VDD vdd 0 1.2",
                  "VENH enh 0 0", "VB2 b2 0 0.0", "VB1 b1 0 2.5", "VB0 b0 0 2.5",
                  "VVI vi 0 PWL(0 0.63 3n 0.63 3.1n 1.87)", "IKICK tp tn pulse(0 5.0m 0 10p 10p 50p 1)",
                  ".options method=trap rshunt=1e12 abstol=1e-10 vntol=1e-5", ".tran 3.0p 5.01n 0 3.0p",
                  "wrdata tank.txt vd vs v(sp) ivco"):
         assert line in lines
     assert not [line for line in lines if "refbuf" in line or "lockdet" in line or line.startswith("XDIVH2")]
+    assert not [line for line in lines if line.startswith("I") and not line.startswith("IKICK ")]
 
 
 def write_tank(folder, amplitude, stop=3.6e-9, step=3e-12):

@@ -324,12 +324,12 @@ class FakeCorner:
 
 def test_regulated_deck_swaps_every_ideal_source():
     text = top.regulated_deck(FakeCorner(), 3, 1.30, "klu")
-    for gone in ("VSUP_VCO vsup 0 2.5", "RSUP_VCO", "VSUP_LOAD vsupl 0 2.5", "RSUP_LOAD", "IBT vddh ibt 50u",
-                 "IBD vddh ibd 50u", "IBSI vddh ibsi 50u", "IBSQ vddh ibsq 50u", "IBH1 vddh ibh1 45u", "VVP vp 0",
+    for gone in ("VSUP_VCO vsup 0 2.5", "RSUP_VCO", "VSUP_LOAD vsupl 0 2.5", "RSUP_LOAD", "VVP vp 0",
                  "VB2 ", "VB1 ", "VB0 "):
         assert gone not in text
-    for line in ("Xbgr vddh 0 vdd vbg ibt ibd ibsi ibsq ib4 ib5 ibh1 ib7 bgr",
-                 "Xldo vddh vdd 0 vbg vdd vreg_ldo pg ldo",
+    assert not [line for line in text.splitlines() if line.startswith("I") and not line.startswith("IKICK ")]
+    for line in ("XBGR vddh 0 vdd vbg ibt ibd ibsi ibsq ib4 ib5 ibh1 ib7 bgr\nRIB4 ib4 0 18k\nRIB5 ib5 0 18k\n"
+                 "RIB7 ib7 0 18k\nXldo vddh vdd 0 vbg vdd vreg_ldo pg ldo\nCPG pg 0 5f",
                  "EVP vp 0 vreg_ldo 0 0.5", "EB2 b2 0 vreg_ldo 0 0", "EB1 b1 0 vreg_ldo 0 1", "EB0 b0 0 vreg_ldo 0 1",
                  "VSUP_VCO vreg vreg_ldo 0", "VSUP_LOAD vregl vreg_ldo 0", "wrdata regulator.txt"):
         assert line in text
@@ -339,7 +339,7 @@ def test_regulated_deck_fails_on_a_band_deck_it_does_not_know(monkeypatch):
     original = top.oscillator_deck
 
     def renamed(*args, **kwargs):
-        return original(*args, **kwargs).replace("IBT vddh ibt 50u", "IBT vddh ibt 60u")
+        return original(*args, **kwargs).replace("RIB7 ib7 0 18k", "RIB7 ib7 0 20k")
 
     monkeypatch.setattr(top, "oscillator_deck", renamed)
     with pytest.raises(sim.SimulationError):

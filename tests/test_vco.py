@@ -133,9 +133,9 @@ def corner():
 def test_pair_deck_on_bgr_and_ldo_with_its_probe():
     text = vco.pair_deck(corner(), 3, 1.25, "sparse")
     lines = text.splitlines()
-    assert any(line.startswith("Xbgr ") for line in lines)
+    assert "XBGR vddh 0 vdd vbg ibt ibd ibsi ibsq ib4 ib5 ibh1 ib7 bgr" in lines
     assert any(line.startswith("Xldo ") for line in lines)
-    assert "IBT vddh ibt 50u" not in lines
+    assert not [line for line in lines if line.startswith("I") and not line.startswith("IKICK ")]
     assert "wrdata pair.txt v(tp) v(tn) v(xvco.basep)-v(tp) v(xvco.basen)-v(tn)" in lines
     assert sum(line.startswith("IKICK ") for line in lines) == 1
     assert not any(line.startswith(".ic ") for line in lines)
