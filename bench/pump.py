@@ -4,11 +4,11 @@ gmpump: held samples through 1 kohm (the T/H switch) at 0.6 V common mode, the b
 through 50 ohm, IB from bgr's IB4 on transistors as in the top, VREG at the ldo's own output at 17 mA in the same run
 (the ldo bench's DC deck), outputs held by sources at 0.5, 1.25 and 2.0 V (the filter's compliance). The model bench
 runs the same deck at its preset deck's VREG and about the held common mode of its zero decks.
-fllpump: UP, DN and EN_FLL from the PFD-level CMOS driver, output held at 0.5-2.0 V. vimon: VI ramped slowly
-through both thresholds (VREG 2.5 V from a source through 0.5 ohm). lvlup: driven by an sg13_lv inverter from a
-50 ps edge, loaded by two sg13_hv inverters. pfd: R and V from 200 MHz sources with 50 ps edges through sg13_lv
-inverters, V lagging R by 200 ps, UP and DN loaded by the fllpump; a second pfd run with V 20 ps late and EN low
-for the first two R and V edges.
+fllpump: UP, DN and EN_FLL from the PFD-level CMOS driver, output held at 0.5-2.0 V, IB from bgr's IB5 as in the
+top. vimon: VI ramped slowly through both thresholds (VREG 2.5 V from a source through 0.5 ohm). lvlup: driven by an
+sg13_lv inverter from a 50 ps edge, loaded by two sg13_hv inverters. pfd: R and V from 200 MHz sources with 50 ps
+edges through sg13_lv inverters, V lagging R by 200 ps, UP and DN loaded by the fllpump (its IB from bgr); a second
+pfd run with V 20 ps late and EN low for the first two R and V edges.
 
 Figures:
   gp_ua_per_v       G_P at TRIM 01, output at 1.25 V, held inputs at 0.6 V (uA/V)

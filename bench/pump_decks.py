@@ -1,5 +1,6 @@
 """The pump cells' decks that the pump and model benches write: gmpump's DC sweeps, fllpump's currents, vimon's
-thresholds, the pfd's reset pulse and lpf's impedance, each on transistors, with their supplies and gmpump's bias."""
+thresholds, the pfd's reset pulse and lpf's impedance, each on transistors, with their supplies and the bias of
+gmpump and fllpump from bgr."""
 
 import math
 
@@ -19,6 +20,8 @@ VDDH vddh 0 {vddh}
 
 # GMPUMP BIAS AS IN THE TOP
 BIAS = "\n%s\n" % cmlbias.bandgap(pump="ib")
+# fllpump's IB from bgr's IB5, as in the top
+HELPER_BIAS = "\n%s\n" % cmlbias.bandgap(helper_pump="ib")
 # The held common mode is read on the last samples of each bank, where the zero decks read A_s.
 HELD_SAMPLES = 2
 
@@ -113,40 +116,52 @@ X1 vreg vdd 0 vap van vbp vbn cks0 cks1 en t1 t0 ip ii ib gmpump
 
 def fllpump_deck(corner):
     """Static UP and DN currents into VI at three voltages; off-state current over the compliance range."""
-    body = SUPPLIES.format(vreg=VREG, vdd=corner.vdd, vddh=corner.vddh) + """
-IBIAS vddh ib 50u
-VUP up 0 0
+    body = SUPPLIES.format(vreg=VREG, vdd=corner.vdd, vddh=corner.vddh) + HELPER_BIAS + """VUP up 0 0
 VDN dn 0 0
 VEN en 0 {vdd}
 VVI vi 0 1.25
 X1 vreg vdd 0 up dn en vi ib fllpump
 """.format(vdd=corner.vdd)
+    # Every result is printed after the last analysis, as in the gmpump deck: bgr's operating point notes on stderr
+    # can land inside a line of the buffered stdout printed before them.
     control = """
 op
 let fl_zero = i(vvi)
-print fl_zero
+set plot_zero = $curplot
 alter vup dc={vdd}
 op
 let fl_up = i(vvi)
-print fl_up
+set plot_up = $curplot
 alter vup dc=0
 alter vdn dc={vdd}
 op
 let fl_dn = -i(vvi)
-print fl_dn
+set plot_dn = $curplot
 alter vdn dc=0
 alter ven dc=0
 dc vvi 0.5 2.0 0.25
 let fl_off0 = vecmax(abs(i(vvi)))
-print fl_off0
+set plot_off0 = $curplot
 alter vup dc={vdd}
 dc vvi 0.5 2.0 0.25
 let fl_off1 = vecmax(abs(i(vvi)))
-print fl_off1
+set plot_off1 = $curplot
 alter vup dc=0
 alter vdn dc={vdd}
 dc vvi 0.5 2.0 0.25
 let fl_off2 = vecmax(abs(i(vvi)))
+set plot_off2 = $curplot
+setplot $plot_zero
+print fl_zero
+setplot $plot_up
+print fl_up
+setplot $plot_dn
+print fl_dn
+setplot $plot_off0
+print fl_off0
+setplot $plot_off1
+print fl_off1
+setplot $plot_off2
 print fl_off2
 """.format(vdd=corner.vdd)
     return sim.deck_text(corner, "fllpump currents and off-state", body, control=control)
@@ -190,12 +205,12 @@ XV1 v1 v0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XV2 v v1 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XV3 v v1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 VEN en 0 {enable}
-IBIAS vddh ib 50u
+{bias}
 VVI vi 0 1.25
 X1 vdd 0 r v en up dn pfd
 X2 vreg vdd 0 up dn en vi ib fllpump
 .tran 2p 17n
-""".format(vdd=corner.vdd, delay=1e-9 + lag, enable=enable)
+""".format(vdd=corner.vdd, delay=1e-9 + lag, enable=enable, bias=HELPER_BIAS.strip())
     control = """
 run
 wrdata pfd.txt v(up) v(dn)

@@ -310,3 +310,18 @@ def test_gmpump_deck_prints_after_its_last_analysis_from_each_plot():
             name = line.split()[1]
             expected = {"off_ip": "plot_off", "off_ii2": "plot_off2"}.get(name, "plot_" + name.split("_")[0])
             assert current == expected
+
+
+def test_fllpump_and_pfd_decks_feed_fllpump_from_bgr():
+    text = pump_decks.fllpump_deck(Corner())
+    lines = text.splitlines()
+    assert "XBGR vddh 0 vdd vbg ib0 ib1 ib2 ib3 ib4 ib ib6 ib7 bgr" in lines
+    assert "X1 vreg vdd 0 up dn en vi ib fllpump" in lines
+    assert not [line for line in lines if line.startswith("I")]
+    control = text[text.index(".control"):]
+    assert control.index("print fl_zero") > control.rindex("dc vvi")
+    for lag, enable in ((200e-12, 1.2), (20e-12, "pwl(0 0 8.5e-09 0 8.55e-09 1.2)")):
+        lines = pump_decks.pfd_deck(Corner(), lag, enable).splitlines()
+        assert "XBGR vddh 0 vdd vbg ib0 ib1 ib2 ib3 ib4 ib ib6 ib7 bgr" in lines
+        assert "X2 vreg vdd 0 up dn en vi ib fllpump" in lines
+        assert not [line for line in lines if line.startswith("I")]
