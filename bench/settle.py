@@ -119,10 +119,9 @@ def step_deck(corner, start, end, settings):
     before, after = code_bits(start), code_bits(end)
     body = "\n".join([
         supplies(corner),
-        "IBT vddh ibt 50u",
+        cmlbias.bandgap("ibd", "ibsi", "ibsq", "ibh1", "ibh2", oscillator="ibt"),
         "XVCO vreg 0 tp tn vp vi b2_h b1_h b0_h enh ibt vco",
         top.tank_loads(corner),
-        "IBH2 vddh ibh2 45u",
         "XDIVH2 vregl 0 h1p h1n h2p h2n enh ibh2 div2h",
         "C_WH2P h2p 0 3f",
         "C_WH2N h2n 0 3f",
@@ -426,7 +425,8 @@ These are the transistor figures for the logic's fixed times in the cold start. 
 with PRE on, and BIAS and PRESET_CYCLES give PRE the time to bring VC and VI to V_B.
 
 For a bank step we run the vco with the tank loads of the vco bench and the lpf holding VC and VI with PRE on, as in
-SEARCH. EN_H is high, so the first div2h runs into the second. The bank bits, EN_H, PRE and BYP come from 1.2 V
+SEARCH. EN_H is high, so the first div2h runs into the second. One bgr feeds the vco's tail and the CML tails, as in
+the top. The bank bits, EN_H, PRE and BYP come from 1.2 V
 levels through sg13_lv inverters and their own lvlups. gmpump is left out, since its outputs are off in SEARCH, and
 so are fllpump and vimon, whose load on VI the PRE runs carry. A 5 mA kick starts the tank, and the code steps
 %(step_at)g ns later. The frequency is tracked from the rising zero crossings of v(TP) - v(TN), each point over
@@ -447,7 +447,7 @@ A step is set by the swing where the swing settles no earlier than the frequency
 mV or more, and by the bank switch otherwise.
 
 For PRE we run the lpf with PRE_H rising through its lvlup, and on VI the vco's varactors (the tank at rest),
-fllpump's output and vimon's input, both off. VC and VI start from each rail that the helper loop can leave them at,
+fllpump's output (its IB from bgr) and vimon's input, both off. VC and VI start from each rail that the helper loop can leave them at,
 and in two rows VI alone starts at a rail, as after a short helper run, its charge moving VC on C_I. With PRE low
 while VREG rises at power-up, VC and VI float, and C_I and C2 carry them up with VREG. The two power-up rows ramp
 VREG from 0 V over %(ramp)g us with VC and VI starting at 0 V. In the first PRE rises %(pre_at)g ns after VREG is

@@ -236,3 +236,11 @@ def test_pre_deck_biases_fllpump_from_bgr():
     assert "XBGR vddh 0 vdd vbg ib0 ib1 ib2 ib3 ib4 ibf ib6 ib7 bgr" in lines
     assert "XFLL vreg vdd 0 up dn en_fll vi ibf fllpump" in lines and "VDD vdd 0 1.2" in lines
     assert not [line for line in lines if line.startswith("I")]
+
+
+def test_step_deck_feeds_the_tank_and_its_loads_from_one_bgr():
+    lines = settle.step_deck(Corner(), 4, 2, "sparse").splitlines()
+    assert [line for line in lines if line.startswith("XBGR ")] == [
+        "XBGR vddh 0 vdd vbg ibt ibd ibsi ibsq ib4 ib5 ibh1 ibh2 bgr"]
+    assert "XDIVH2 vregl 0 h1p h1n h2p h2n enh ibh2 div2h" in lines
+    assert not [line for line in lines if line.startswith("I") and not line.startswith("IKICK ")]
