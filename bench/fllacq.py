@@ -6,12 +6,14 @@ model/spice/vcodiv.spice, a phase integrator at f(VI)/32 whose sine drives a cop
 bench's decks (bench/top.py: the vco and the tank's real next stages on transistors) at five VI points from
 0.5 to 2.0 V, the helper loop's whole range, on the band that holds 6.4 GHz. VP is not in the fit: the gmpump is
 off in FLL mode, so the filter holds VP at its bias.
-Integration: trapezoidal with xmu = 0.45, a 100 ps step limit and trtol = 20. Plain trapezoidal steps of 100 ps on
+Integration: trapezoidal with xmu = 0.45, a 50 ps step limit and trtol = 20. Plain trapezoidal steps of 100 ps on
 nodes whose own time constant is a few ps leave an error that changes sign every step and hardly decays; the run
 from below then stopped on a time step. Every longer step limit tried from below, with VREG's capacitor in place,
-still stopped on a time step at vreg, ib or the CKR buffer's input (failure notes 105 and 130). ngspice's own trtol
-of 7 rejects about one time point in nine at the edges; trtol = 20 rejects almost none and saves some 9 % of the
-Newton iterations.
+still stopped on a time step at vreg, ib or the CKR buffer's input (failure notes 105 and 130). With bgr feeding
+fllpump, 100 ps steps still stopped under small equivalent changes (a 95 ps limit, at bgr's core; xmu = 0.4, at the
+CKR buffer's input), so the limit is 50 ps, which ran through every such change from both sides and settles within
+0.02 us of itself under them (failure note 220). ngspice's own trtol of 7 rejects about one time point in nine at
+the edges; trtol = 20 rejects almost none and saves some 9 % of the Newton iterations.
 Drive: R is a 200 MHz clock from a 50 ohm source with 50 ps edges through two sg13_lv inverters (the CKR buffer).
 Bias: bgr from VDDH with EN on VDD feeds the fllpump's IB from IB5, as in the top, and its other outputs go into
 18 kohm. Fed from an ideal 50 uA source, ib had only its diode's capacitance, and the run from below stopped on a
@@ -26,7 +28,7 @@ The longest stay inside +-1 MHz of a +-2 MHz cycle is a sixth of its period, so 
 up to 6 us long; the helper loop crosses over near 0.5 MHz.
 
 Sweep and CI: the sweep (`make fllacq-sweep CORNER=typ`, --run sweep) finds the band, fits it and runs both sides,
-each with the bench's deck and with the deck used before (100 ps, trtol 7), and writes doc/fllacq-sweep.md: the
+each with the bench's deck and with the deck used before (100 ps, trtol 20), and writes doc/fllacq-sweep.md: the
 sha256 of the covered blocks (bgr, pfd, fllpump, lpf and the oscillator decks' blocks), of the deck code (the
 acquisition deck, the band's fit decks and the stand-in), of the constants and of the corner's header, the kit's
 models and the simulator (record.corner_sums), every run's figures, how far the bench's deck moved them and
@@ -71,9 +73,9 @@ STOP_US = 6.0
 MEAN_US = 1.0
 GRID = [top.VI_LOW + 0.375 * k for k in range(5)]
 VI_CENTRE = 1.25
-STEP_PS = 100
+STEP_PS = 50
 TRTOL = 20
-REFERENCE = (100, 7)          # the deck before: 100 ps and ngspice's own trtol
+REFERENCE = (100, 20)         # the deck before: 100 ps, trtol 20
 SIDES = (("above", 1), ("below", -1))
 
 # ldo output capacitor on VREG
@@ -337,7 +339,7 @@ The sweep fits f(VI) on the band that holds 6.4 GHz, as the bench does, and runs
 above and from 50 MHz below on the schematic netlists of bgr, pfd, fllpump and lpf and of the oscillator decks'
 blocks.
 Each side runs the bench's deck and, where the bench's step limit or trtol differs from the deck used before
-(100 ps, trtol 7), that reference deck too. A run's row is met when it settles within 1 MHz of 6.4 GHz before 5 us
+(100 ps, trtol 20), that reference deck too. A run's row is met when it settles within 1 MHz of 6.4 GHz before 5 us
 and its mean error over the last microsecond is under 1 MHz. The moved figures are the bench deck's less the
 reference deck's from the same side, and the f differences compare f(VI(t)) of the two runs over the whole run and
 over its last microsecond.

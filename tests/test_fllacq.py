@@ -231,7 +231,7 @@ def test_record_round_trip_known_answer(tmp_path):
     text = open(path).read()
     assert text.startswith("# Helper-loop acquisition sweep\n")
     assert "| below" + BENCH_DECK + " 0.9937 | 3.164 | 0.0029 | 310 | 395000 | met |" in text
-    assert "| below | reference | 100 | 7 | 0.9937 | 3.164 | 0.0029 | 350 | 435000 | met |" in text
+    assert "| below | reference | %d | %g | 0.9937 | 3.164 | 0.0029 | 350 | 435000 | met |" % fllacq.REFERENCE in text
     assert "| below | -0.020 | +0.0001 | 0.300 | 0.0020 |" in text
     assert "Run on commit " + "a" * 40 in text
 
