@@ -7,7 +7,7 @@ The sweep fits f(VI) on the band that holds 6.4 GHz, as the bench does, and runs
 above and from 50 MHz below on the schematic netlists of bgr, pfd, fllpump and lpf and of the oscillator decks'
 blocks.
 Each side runs the bench's deck and, where the bench's step limit or trtol differs from the deck used before
-(100 ps, trtol 7), that reference deck too. A run's row is met when it settles within 1 MHz of 6.4 GHz before 5 us
+(100 ps, trtol 20), that reference deck too. A run's row is met when it settles within 1 MHz of 6.4 GHz before 5 us
 and its mean error over the last microsecond is under 1 MHz. The moved figures are the bench deck's less the
 reference deck's from the same side, and the f differences compare f(VI(t)) of the two runs over the whole run and
 over its last microsecond.
@@ -19,14 +19,14 @@ missed or failed, or when a sha256 sum of the corner's section differs from its 
 - the acquisition deck's code for a fixed fit and start, the fit decks' code on the recorded band and the stand-in
   (vcodiv);
 - the constants of the fllacq bench (offset, band, limits, run length, fit grid, step and trtol settings, sides) and
-  of the vco bench, leaving out the record's own path, note and table heads;
+  of the oscillator decks (labelled vco), leaving out the record's own path, note and table heads;
 - the corner's header with the files it includes, every path written from a label so that runs in different
   folders agree, the kit's model files that it loads (their contents), and ngspice's version with signoff's
   start-up file and the compiled models that it loads.
 
 ## typ
 
-Run on commit 48d80b73bccef4221ece408dff911d3099377974, schematic netlists.
+Run on commit 69603d95572b5deca303284586427c5c0d294722, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
@@ -41,30 +41,30 @@ Run on commit 48d80b73bccef4221ece408dff911d3099377974, schematic netlists.
 | div2q | 2c8749fe08aef467c36b1ab926c3cae8f57d1c1175166794cbb2677b95b12f67 |
 | spinebuf | 02b1193508abd3ef312fd1faaf32e9db5ec18498b99531ea783af7d81fbbc554 |
 | div2h | 77ee11fbba722e321e04336552e99871e2967f24d9269564b135e38500cfe85e |
-| acquisition | b673a6b39d512ca5fc0a74f086f29087a1defac7cdf708f77850f0935a98d80b |
-| fit | 372ca5d593b06afa98fca6ab4689ea04131b2072b108fbf147bc45a50d5b65d6 |
+| acquisition | 839b041d3bffb9ac92a42cbf95524985a490f2a19d7e954443ebb5b4aa4a5702 |
+| fit | 9560d4574d01f72114aeb1190a017fa455048b76a118d2249efec919b5c91f05 |
 | vcodiv | b0d9c7186e05ff07fca2276230f682b26b8f02d4ca5d7614c55d3da179eeaca3 |
-| constants | 478385cbe5459e0a6a4fa589681b3f80802f1b3e9ca92bed618a3c36fdb36563 |
+| constants | 656e7209d8cdbe952a3fc180a78a4a21097a81aa64d914b4214e7abd9cb4e101 |
 | header | c4ea938c7109bdf359b6c342b2626271c4d24461a380286f77e7461256116557 |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
 | band | f at VI 0.500 V (GHz) | f at VI 0.875 V (GHz) | f at VI 1.250 V (GHz) | f at VI 1.625 V (GHz) | f at VI 2.000 V (GHz) | slope at 6.4 GHz (MHz/V) |
 |---|---|---|---|---|---|---|
-| 3 | 6.3053 | 6.3461 | 6.4001 | 6.4618 | 6.4885 | 165.30 |
+| 3 | 6.3056 | 6.3462 | 6.4003 | 6.4619 | 6.4887 | 165.30 |
 
 | side | deck | step limit (ps) | trtol | VI start (V) | settled (us) | mean error (MHz) | CPU (s) | Newton iterations | row |
 |---|---|---|---|---|---|---|---|---|---|
-| above | bench | 100 | 20 | 1.5517 | 2.806 | -0.0017 | 320 | 393157 | met |
-| above | reference | 100 | 7 | 1.5517 | 2.776 | -0.0001 | 350 | 426309 | met |
-| below | bench | 100 | 20 | 0.9171 | 3.085 | 0.0092 | 292 | 388054 | met |
-| below | reference | 100 | 7 | 0.9171 | 3.090 | 0.0041 | 322 | 430634 | met |
+| above | bench | 50 | 20 | 1.5506 | 2.871 | 0.0005 | 435 | 503194 | met |
+| above | reference | 100 | 20 | 1.5506 | 2.801 | -0.0017 | 342 | 393077 | met |
+| below | bench | 50 | 20 | 0.9159 | 3.275 | 0.0028 | 420 | 506037 | met |
+| below | reference | 100 | 20 | 0.9159 | 3.089 | 0.0092 | 303 | 387957 | met |
 
 | side | settling moved (us) | mean error moved (MHz) | largest f difference (MHz) | largest in the last 1 us (MHz) |
 |---|---|---|---|---|
-| above | +0.030 | -0.0016 | 0.678 | 0.0428 |
-| below | -0.005 | +0.0051 | 0.839 | 0.0365 |
+| above | +0.070 | +0.0022 | 0.628 | 0.0413 |
+| below | +0.186 | -0.0064 | 1.256 | 0.0326 |
 
 | CI runs the side | settled (us) |
 |---|---|
-| below | 3.085 |
+| below | 3.275 |
