@@ -35,9 +35,8 @@ models and the simulator (record.corner_sums), every run's figures, how far the 
 f(VI(t)) from the reference deck's, and the side whose bench deck settles later. CI (--run ci, the default) fails
 unless every sum still matches that record and both of its bench-deck runs met the rows;
 it then fits the recorded band from its own five decks and runs that one side. Each side's run costs about as much
-as the other, so CI runs the one of the two that bounds fll_settle. CI's bench took 366.8 and 328.2 CPU s at typ in
-two runs beside other benches, against 746.9 s for both sides with trtol 7, and is still over its 300 s (failure
-note 131).
+as the other, so CI runs the one of the two that bounds fll_settle. CI's bench took 389 CPU s at typ beside other
+work with the 50 ps deck (366.8 and 328.2 s with the 100 ps one), still over its 300 s (failure notes 131 and 220).
 
 Figures:
   fll_settle_us   us   the run's settling time (in the sweep, the later of the two): the time of the last sample
