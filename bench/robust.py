@@ -197,10 +197,11 @@ TOLERANCES = [
     ("tap", "*_v", Absolute(0.001)),
     ("tap", "*_ma", Relative(0.005)),
 
-    # fllacq: as far as its sweep's bench deck moved each figure from the reference deck (0.035 us and 0.0046 MHz,
-    # the helper-loop acquisition sweep record at typ); the slope comes from fit decks that no change reaches
-    ("fllacq", "fll_settle_us", Absolute(0.05)),
-    ("fllacq", "fll_err_mhz", Absolute(0.005)),
+    # fllacq: as far as two equivalent decks of its sweep record differ (the bench's 50 ps deck against the 100 ps
+    # reference at typ: settling moved 0.186 us, and f(VI) differed by up to 0.041 MHz over the last microsecond,
+    # which fll_err averages); the slope comes from fit decks that no change reaches
+    ("fllacq", "fll_settle_us", Absolute(0.2)),
+    ("fllacq", "fll_err_mhz", Absolute(0.04)),
     ("fllacq", "fll_ki_mhz_per_v", Relative(0.001)),
 
     # refloss: times within 0.1 ns and counts unchanged, as stated for its step change (failure note 181)
