@@ -50,7 +50,7 @@ and the replica's samples move with it at A_s. Its count deck is scaled by its o
 
 ## typ
 
-Run on commit 7f12d43dba6e0363889bde81e29775e0566ed83d, schematic netlists. The run had uncommitted changes to bench/sim.py.
+Run on commit e6d2280518079d35d4688dae9ef410654d89156a, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
@@ -66,32 +66,32 @@ Run on commit 7f12d43dba6e0363889bde81e29775e0566ed83d, schematic netlists. The 
 | bgr | c7c3d7b35fd4cc2e0fa28ba475bac5820fbdb51d237548c38750f7182ccd6fe6 |
 | ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
 | deck | e3d8b75a7fdf03e9bc9ca5c15bd9df498b0b0ad0b3a0109a15626b918546ee20 |
-| tank deck | b550532d4d7e2e1514dfb7b38633cf8d5031c8c376761e24aa48cf3249d508e2 |
-| constants | 8cf64aeef8961907a3aa2a04854297efa6228ab29bdac499f6908e8e94039b00 |
+| tank deck | 2bffae0b033d2be5430a6323cea1c556b2f536e6246f23b26515d083e062e721 |
+| constants | 32fe89275b6b53ac1625e4abbadce2c55c5e92cb4a94c3f3e71b4b3d0214d2c6 |
 | header | c4ea938c7109bdf359b6c342b2626271c4d24461a380286f77e7461256116557 |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0505 V pp on band 3 at VI 1.2501 V, 6400.777 MHz; its band and preset decks took 25 s of CPU. In lock (the lock deck): A_s 0.1885 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 14.19 mV with the phase -0.0085 rad off the banks' zero (15.79 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -6.0 % into sspd's next and 3.2 % into the replica's next. The decks count, lock, refhigh, refstop, sweep0, sweep1, sweep2, sweep3 were not run again: their waveforms are those of earlier sweep runs of the same deck texts (bench/lockdet.py --reuse).
+The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0503 V pp on band 3 at VI 1.2489 V, 6400.571 MHz; its band and preset decks took 30 s of CPU. In lock (the lock deck): A_s 0.1885 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 14.19 mV with the phase -0.0085 rad off the banks' zero (15.79 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -6.0 % into sspd's next and 3.2 % into the replica's next.
 
 | figure | value |
 |---|---|
-| tank_vpp_diff | 1.05046 |
-| as_v_per_rad | 0.188477 |
-| lock_sample_zero_mv | 15.7947 |
+| tank_vpp_diff | 1.05032 |
+| as_v_per_rad | 0.188462 |
+| lock_sample_zero_mv | 15.7936 |
 
 | warm start | value |
 |---|---|
-| lock_phase_rad | -1.001472 |
+| lock_phase_rad | -1.001467 |
 | x2.cm | 0.500661 |
 | x3.cm | 0.500669 |
-| x2.xp | 0.469270 |
-| x2.xn | 0.469651 |
-| x3.xp | 0.469279 |
-| x3.xn | 0.469659 |
+| x2.xp | 0.469281 |
+| x2.xn | 0.469662 |
+| x3.xp | 0.469290 |
+| x3.xn | 0.469671 |
 | x1.in | 0.633686 |
-| x0.xqp.t | 4.527428 |
-| x0.xqn.t | 4.532260 |
+| x0.xqp.t | 4.527521 |
+| x0.xqn.t | 4.532351 |
 
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | first g fall after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|---|
@@ -106,9 +106,9 @@ The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0505 V pp on b
 | 8.33 MHz | 1.00 | 1 | 1 | 21 | 7 | 194.0 | 91.5 | 14 to 15 | met |
 | 10 MHz | 1.00 | 1 | 1 | 18 | 6 | 194.7 | 108.7 | 16 to 17 | met |
 | 12.5 MHz | 1.00 | 1 | 1 | 14 | 5 | 190.5 | 95.0 | 21 to 22 | met |
-| 20 MHz | 1.00 | 1 | 1 | 9 | 3 | 190.9 | 151.2 | 33 to 34 | met |
+| 20 MHz | 1.00 | 1 | 1 | 9 | 3 | 190.9 | 151.1 | 33 to 34 | met |
 | 8.33 MHz | 1.50 | 1 | 1 | 21 | 7 | 194.0 | 111.5 | 14 to 15 | met |
-| 10 MHz | 1.50 | 1 | 1 | 17 | 5 | 191.7 | 98.0 | 16 to 17 | met |
+| 10 MHz | 1.50 | 1 | 1 | 17 | 5 | 191.6 | 98.0 | 16 to 17 | met |
 | 12.5 MHz | 1.50 | 1 | 1 | 14 | 4 | 193.4 | 123.1 | 21 to 22 | met |
 | 20 MHz | 1.50 | 1 | 1 | 8 | 2 | 185.1 | 102.6 | 33 to 34 | met |
 
@@ -121,7 +121,7 @@ The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0505 V pp on b
 
 ## ss
 
-Run on commit dfa57aa566dd9e9b1322381244dbb5bf5b448284, schematic netlists. The run had uncommitted changes to bench/detector.py.
+Run on commit e6d2280518079d35d4688dae9ef410654d89156a, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
@@ -137,49 +137,49 @@ Run on commit dfa57aa566dd9e9b1322381244dbb5bf5b448284, schematic netlists. The 
 | bgr | c7c3d7b35fd4cc2e0fa28ba475bac5820fbdb51d237548c38750f7182ccd6fe6 |
 | ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
 | deck | 82d3330513f92be26bfb1939d6b70db3bcd4b0390b68de7cec4cb4098b363a95 |
-| tank deck | d9287f450a6074dd493db561e5b1c83d41db97958054413bd96886f04356774b |
-| constants | 8cf64aeef8961907a3aa2a04854297efa6228ab29bdac499f6908e8e94039b00 |
+| tank deck | 047b752337cab14a8e52f2bbda28273c3c526047bfe8f290ed4cb93f4d951505 |
+| constants | 32fe89275b6b53ac1625e4abbadce2c55c5e92cb4a94c3f3e71b4b3d0214d2c6 |
 | header | fe0f2a45b479879e954a6998d557bf991448f216a311ece376c1a8a47207cfea |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 1.2117 V pp on band 3 at VI 0.9605 V, 6401.477 MHz; its band and preset decks took 37 s of CPU. In lock (the lock deck): A_s 0.1376 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.97 mV with the phase -0.0146 rad off the banks' zero (14.98 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -6.1 % into sspd's next and 0.4 % into the replica's next.
+The tank in lock (the loop bench's preset deck on bgr and ldo): 1.2127 V pp on band 3 at VI 0.9318 V, 6397.506 MHz; its band and preset decks took 36 s of CPU. In lock (the lock deck): A_s 0.1377 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.97 mV with the phase -0.0146 rad off the banks' zero (14.98 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -6.1 % into sspd's next and 0.4 % into the replica's next.
 
 | figure | value |
 |---|---|
-| tank_vpp_diff | 1.21172 |
-| as_v_per_rad | 0.137641 |
-| lock_sample_zero_mv | 14.9779 |
+| tank_vpp_diff | 1.21271 |
+| as_v_per_rad | 0.137693 |
+| lock_sample_zero_mv | 14.9834 |
 
 | warm start | value |
 |---|---|
-| lock_phase_rad | -0.545252 |
-| x2.cm | 0.476450 |
-| x3.cm | 0.476468 |
-| x2.xp | 0.430548 |
-| x2.xn | 0.430911 |
-| x3.xp | 0.430567 |
-| x3.xn | 0.430929 |
+| lock_phase_rad | -0.545335 |
+| x2.cm | 0.476453 |
+| x3.cm | 0.476470 |
+| x2.xp | 0.430451 |
+| x2.xn | 0.430814 |
+| x3.xp | 0.430469 |
+| x3.xn | 0.430831 |
 | x1.in | 0.604970 |
-| x0.xqp.t | 3.702648 |
-| x0.xqn.t | 3.707284 |
+| x0.xqp.t | 3.701860 |
+| x0.xqn.t | 3.706587 |
 
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | first g fall after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|---|
-| 8.33 MHz | 0.00 | 1 | 1 | 0 | 9 | 146.1 | 74.1 | 14 to 15 | met |
-| 10 MHz | 0.00 | 1 | 1 | 1 | 8 | 147.0 | 115.4 | 16 to 17 | met |
-| 12.5 MHz | 0.00 | 1 | 1 | 1 | 7 | 142.0 | 121.2 | 21 to 22 | met |
-| 20 MHz | 0.00 | 1 | 1 | 1 | 4 | 139.4 | 133.9 | 33 to 34 | met |
+| 8.33 MHz | 0.00 | 1 | 1 | 0 | 9 | 146.2 | 74.1 | 14 to 15 | met |
+| 10 MHz | 0.00 | 1 | 1 | 1 | 8 | 147.1 | 115.5 | 16 to 17 | met |
+| 12.5 MHz | 0.00 | 1 | 1 | 1 | 7 | 142.1 | 121.2 | 21 to 22 | met |
+| 20 MHz | 0.00 | 1 | 1 | 1 | 4 | 139.5 | 134.0 | 33 to 34 | met |
 | 8.33 MHz | 0.50 | 1 | 0 | 23 | 9 | 145.8 | none | 14 to 15 | met |
-| 10 MHz | 0.50 | 1 | 1 | 0 | 7 | 145.8 | 88.0 | 16 to 17 | met |
+| 10 MHz | 0.50 | 1 | 1 | 0 | 7 | 145.9 | 88.1 | 16 to 17 | met |
 | 12.5 MHz | 0.50 | 1 | 1 | 0 | 6 | 145.3 | 91.5 | 21 to 22 | met |
 | 20 MHz | 0.50 | 1 | 1 | 0 | 4 | 141.3 | 101.7 | 33 to 34 | met |
-| 8.33 MHz | 1.00 | 1 | 1 | 23 | 8 | 144.8 | 81.6 | 14 to 15 | met |
-| 10 MHz | 1.00 | 1 | 0 | 19 | 7 | 146.1 | none | 16 to 17 | met |
-| 12.5 MHz | 1.00 | 1 | 0 | 15 | 5 | 146.1 | none | 21 to 22 | met |
-| 20 MHz | 1.00 | 1 | 0 | 9 | 3 | 135.9 | none | 33 to 34 | met |
-| 8.33 MHz | 1.50 | 1 | 1 | 23 | 8 | 144.1 | 96.6 | 14 to 15 | met |
-| 10 MHz | 1.50 | 1 | 1 | 19 | 7 | 148.4 | 98.5 | 16 to 17 | met |
+| 8.33 MHz | 1.00 | 1 | 1 | 23 | 8 | 144.8 | 81.7 | 14 to 15 | met |
+| 10 MHz | 1.00 | 1 | 0 | 19 | 7 | 146.2 | none | 16 to 17 | met |
+| 12.5 MHz | 1.00 | 1 | 0 | 15 | 5 | 146.2 | none | 21 to 22 | met |
+| 20 MHz | 1.00 | 1 | 0 | 9 | 3 | 136.0 | none | 33 to 34 | met |
+| 8.33 MHz | 1.50 | 1 | 1 | 23 | 8 | 144.2 | 96.6 | 14 to 15 | met |
+| 10 MHz | 1.50 | 1 | 1 | 19 | 7 | 148.5 | 98.5 | 16 to 17 | met |
 | 12.5 MHz | 1.50 | 1 | 1 | 15 | 5 | 147.0 | 101.4 | 21 to 22 | met |
 | 20 MHz | 1.50 | 1 | 1 | 9 | 3 | 142.8 | 110.4 | 33 to 34 | met |
 
@@ -192,7 +192,7 @@ The tank in lock (the loop bench's preset deck on bgr and ldo): 1.2117 V pp on b
 
 ## ff
 
-Run on commit 0a219cea057a94c800db5ddad15795cf340aeeb4, schematic netlists. The run had uncommitted changes to bench/detector.py.
+Run on commit e6d2280518079d35d4688dae9ef410654d89156a, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
@@ -208,41 +208,41 @@ Run on commit 0a219cea057a94c800db5ddad15795cf340aeeb4, schematic netlists. The 
 | bgr | c7c3d7b35fd4cc2e0fa28ba475bac5820fbdb51d237548c38750f7182ccd6fe6 |
 | ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
 | deck | 64c64f35889ea4a4e878f337e91d3c6702cc44c449f6a4db1d10a35817012375 |
-| tank deck | fdc03dc7ddd87407763955faa47600d40af4405d003b48e354f6424c48a4196a |
-| constants | 8cf64aeef8961907a3aa2a04854297efa6228ab29bdac499f6908e8e94039b00 |
+| tank deck | febcc7eee36c0b6fa80103011b9ffd594ef189ca46cf7bdb3df510fb93f4659a |
+| constants | 32fe89275b6b53ac1625e4abbadce2c55c5e92cb4a94c3f3e71b4b3d0214d2c6 |
 | header | 55c9c18aba531eb01ae5760c9a32783d504b897aadeb671f943d6048c368f9eb |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 0.9206 V pp on band 3 at VI 1.5675 V, 6400.545 MHz; its band and preset decks took 31 s of CPU. In lock (the lock deck): A_s 0.2182 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.73 mV with the phase -0.0012 rad off the banks' zero (12.99 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -4.8 % into sspd's next and 8.6 % into the replica's next.
+The tank in lock (the loop bench's preset deck on bgr and ldo): 0.9208 V pp on band 3 at VI 1.5798 V, 6403.102 MHz; its band and preset decks took 34 s of CPU. In lock (the lock deck): A_s 0.2182 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.73 mV with the phase -0.0012 rad off the banks' zero (12.99 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -4.8 % into sspd's next and 8.6 % into the replica's next.
 
 | figure | value |
 |---|---|
-| tank_vpp_diff | 0.920642 |
-| as_v_per_rad | 0.218173 |
-| lock_sample_zero_mv | 12.9914 |
+| tank_vpp_diff | 0.920797 |
+| as_v_per_rad | 0.218197 |
+| lock_sample_zero_mv | 12.9927 |
 
 | warm start | value |
 |---|---|
-| lock_phase_rad | 3.004739 |
+| lock_phase_rad | 3.004750 |
 | x2.cm | 0.525323 |
 | x3.cm | 0.525345 |
-| x2.xp | 0.504790 |
-| x2.xn | 0.505104 |
-| x3.xp | 0.504816 |
-| x3.xn | 0.505130 |
+| x2.xp | 0.504778 |
+| x2.xn | 0.505094 |
+| x3.xp | 0.504804 |
+| x3.xn | 0.505119 |
 | x1.in | 0.668002 |
-| x0.xqp.t | 5.359951 |
-| x0.xqn.t | 5.368288 |
+| x0.xqp.t | 5.359333 |
+| x0.xqn.t | 5.367565 |
 
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | first g fall after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|---|
-| 8.33 MHz | 0.00 | 1 | 1 | 13 | 23 | 219.1 | 87.2 | 14 to 15 | met |
+| 8.33 MHz | 0.00 | 1 | 1 | 13 | 23 | 219.2 | 87.2 | 14 to 15 | met |
 | 10 MHz | 0.00 | 1 | 1 | 11 | 19 | 217.8 | 95.3 | 16 to 17 | met |
 | 12.5 MHz | 0.00 | 1 | 1 | 9 | 0 | 215.3 | 107.3 | 21 to 22 | met |
 | 20 MHz | 0.00 | 1 | 1 | 6 | 0 | 205.2 | 132.1 | 33 to 34 | met |
 | 8.33 MHz | 0.50 | 1 | 1 | 13 | 23 | 221.0 | 112.4 | 14 to 15 | met |
-| 10 MHz | 0.50 | 1 | 1 | 11 | 19 | 217.5 | 124.5 | 16 to 17 | met |
+| 10 MHz | 0.50 | 1 | 1 | 11 | 19 | 217.5 | 124.6 | 16 to 17 | met |
 | 12.5 MHz | 0.50 | 1 | 1 | 9 | 15 | 216.3 | 141.8 | 21 to 22 | met |
 | 20 MHz | 0.50 | 1 | 1 | 5 | 9 | 209.4 | 90.1 | 33 to 34 | met |
 | 8.33 MHz | 1.00 | 1 | 1 | 13 | 22 | 219.0 | 137.0 | 14 to 15 | met |
@@ -251,8 +251,8 @@ The tank in lock (the loop bench's preset deck on bgr and ldo): 0.9206 V pp on b
 | 20 MHz | 1.00 | 1 | 1 | 5 | 9 | 202.0 | 140.3 | 33 to 34 | met |
 | 8.33 MHz | 1.50 | 1 | 1 | 12 | 22 | 219.3 | 103.4 | 14 to 15 | met |
 | 10 MHz | 1.50 | 1 | 1 | 10 | 18 | 219.4 | 116.1 | 16 to 17 | met |
-| 12.5 MHz | 1.50 | 1 | 1 | 8 | 14 | 214.0 | 134.1 | 21 to 22 | met |
-| 20 MHz | 1.50 | 1 | 1 | 5 | 9 | 208.8 | 183.4 | 33 to 34 | met |
+| 12.5 MHz | 1.50 | 1 | 1 | 8 | 14 | 214.1 | 134.1 | 21 to 22 | met |
+| 20 MHz | 1.50 | 1 | 1 | 5 | 9 | 208.9 | 183.4 | 33 to 34 | met |
 
 | beat | worst offset (dphi) | its first rise after sample | its first fall after sample |
 |---|---|---|---|
