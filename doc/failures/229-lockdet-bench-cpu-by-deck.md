@@ -43,4 +43,17 @@ rise and fall (failure note 231), and the count deck ends as FLAG rises (`until`
 ends a deck's own stop condition no longer reads as a failure in sim.log_failures). CI's 6.4 GHz deck now runs
 221.5 ns.
 
-**Shown by.** The lockdet bench at typ, ss and ff on the new record (failure note 231 gives the runs).
+**Shown by.** `make lockdet-sweep` at typ, ss and ff on e6d2280 (three workers, 983 / 1013 / 1094 CPU s, 51.5 CPU
+minutes in all) and the lockdet bench at each corner on the record it wrote (signoff sim on 953e309, schematic, the
+three corners run side by side with other work on the machine). Every row is met with the figures of c418e99:
+
+| corner | ci | count | refstop | refhigh | all | CPU | c418e99 |
+|---|---|---|---|---|---|---|---|
+| typ | 70,936 (104 s) | 66,545 (107 s) | 14,720 (23 s) | 12,603 (20 s) | 164,804 | 258 s | 219,163, 306 s |
+| ss | 69,760 (100 s) | 65,997 (104 s) | 14,075 (22 s) | 12,204 (19 s) | 162,036 | 252 s | 215,147, 336 s |
+| ff | 77,175 (117 s) | 65,246 (104 s) | 15,093 (25 s) | 12,820 (20 s) | 170,334 | 271 s | 228,676, 378 s |
+
+**Still open.** A quarter of the iterations went, but an iteration cost 1.5 to 1.6 ms in these runs, so the bench
+reads 250 to 270 CPU s on this shared machine against the 200 s aimed at. What is left is the count deck's 750 ns
+from its first toggle to its sixteenth, the quiet stretch, the step for A_s and the trim (112 ns of the 6.4 GHz
+deck), four arcs and the loss decks, each of which a row or a record check reads.

@@ -33,4 +33,8 @@ Run by hand on c418e99's record (schematic, T_vco/16), CI's deck with the arcs t
 95,191 at ff against 122,707 and 132,873, and gave the same toggles a window for every beat: 14 to 15 at 8.33 MHz
 (rise after 22 at typ and 14 at ff, the fall arc with a fall and no rise), 16 to 17, 21 to 22 and 33 to 34.
 
-**Shown by.** The lockdet bench at typ, ss and ff on the records of `make lockdet-sweep` rerun on this deck code.
+**Shown by.** `make lockdet-sweep` at typ, ss and ff on e6d2280 and the lockdet bench on its records (953e309,
+signoff sim, schematic). In the sweep every case of every beat at every corner gives one g rise a period. CI's arcs
+give the 8.33 MHz beat 14 to 15 toggles a window at every corner, its rise after the sweep's sample (22 at typ, 0 at
+ss, 13 at ff) and a fall in the fall arc with no rise. At ss the 20 MHz beat rose one sample after the sweep's and
+the 12.5 MHz beat one sample before it, both inside their arcs, so the arcs keep a sample on either side.
