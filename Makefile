@@ -18,12 +18,10 @@ check-corner:
 cosim:
 	$(PYTHON) -c "import sys; sys.path.insert(0, 'bench'); import cosim; cosim.build('.')"
 
-# At typ the whole 40-cycle transistor deck, outside signoff run; elsewhere, or with DECK=two, the two runs.
-DECK ?= $(if $(filter typ,$(CORNER)),whole,two)
-
+# The loop bench as CI runs it: at typ the whole 40-cycle transistor deck, at ss and ff the ten-cycle and settling runs.
 loop: check-corner
 	@$(MAKE) --no-print-directory cosim
-	signoff sim $(CONFIG) loop --corner $(CORNER) -D loop_deck=$(DECK) --out build/signoff/loop-$(DECK)-$(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
 
 model: check-corner
 	signoff sim $(CONFIG) model --corner $(CORNER)

@@ -1,13 +1,12 @@
 """Loop bench: tally_lock on transistors with the logic co-simulated through d_cosim, warm start, at every corner.
 
-The specification lets two runs stand in for the whole loop where the whole deck would take over 30 minutes a
-corner, which it does at every corner here. Sign-off therefore runs the two runs at typ, ss and ff (--deck two, the
-default), side by side, and the bench's budget is 30 CPU minutes a corner with its fits:
-  ten-cycle run   every analog block on transistors (the coil is its pi model) and the logic through d_cosim,
-                  started in lock: ten reference cycles from the first sampling edge. A per-corner REF delay puts
-                  the first sample some 40 degrees from the lock point, which is the samplers' own zero, from a
-                  straight-line fit of each edge's held sample (VA or VB, read 1 ns after the edge) against the
-                  sampled phase.
+The transistor deck has every analog block on transistors (the coil is its pi model) and the logic through d_cosim,
+started in lock. At typ the bench runs it for 40 reference cycles from the first sampling edge (the whole deck), and
+`make loop CORNER=typ` is that same bench. At ss and ff the whole deck would take about an hour of CPU, over the 30
+minutes a corner after which the specification lets two runs stand in for it, so there the bench runs them side by
+side:
+  ten-cycle run   the transistor deck stopped after ten reference cycles. The same function writes it and the whole
+                  deck, which differ only in their stop time, and both start from the same operating-point deck.
   settling run    80 reference cycles from the first sampling edge, with vco, div2q, div2h, cml2cmos and tspc2 as
                   stand-ins. vco_phase_bhv (model/spice/) integrates only its phase against 6.4 GHz, so its
                   frequency does not depend on the step, and the run takes a 20 ps step; it tunes on VI and VP
@@ -18,22 +17,20 @@ default), side by side, and the bench's budget is 30 CPU minutes a corner with i
                   6.4 GHz into both spine buffers and the off div2h, driven as the oscillator stand-in drives it. A
                   per-corner REF delay presets about 45 degrees. The tank's crossings are taken from the stand-in's
                   phase state.
-The whole 40-cycle deck (--deck whole, `make loop CORNER=typ`) is the ten-cycle run's deck run for 40 reference
-cycles. It stays outside signoff run, at typ only, and its figures are recorded with the commit they ran on in
-doc/loop-whole.md. With --stand-ins NAME,.. (development only) it takes the named blocks' stand-ins in place of
-their transistors.
+The transistor deck's per-corner REF delay puts the first sample some 40 degrees from the lock point.
 
 Start: every run begins at t = 0 in the warm-start state, as the specification allows (preset codes and voltages
 with a phase error). The logic comes from tb/tally_logic_warm.sv, which cosim.py compiles into a library of its
 own: the sequencer in WARM with CTRL holding the override band, warm start, enable and the operating pump trim, the
 reset synchroniser released and PG synchronised high, so that no register write, reset release or synchroniser runs
 on transistors. RST_N is held high and the register port low from t = 0. The CTRL trim field is written by
-linear_loop.field_for() from linear_loop.TRIM; the codes.txt of each run shows the trim and bank that the pump and tank saw, and
-a run whose codes leave the preset fails. EN_SS, BYP and VIM_EN rise with the logic's first evaluation, 0.1 ns
-into the run: the whole deck's operating point fails with the pump and the bypass on (failure note 126), and the
-pump's turn-on moves the tank by under half a degree (failure note 110). LD_RST is low at the operating point too,
-and the wrapper gives it the cycle that clears the lock detector's chain on entering WARM, from 0.1 ns to the next
-clock edge. refdet's timer starts cleared (.ic), so that REF_LOST is low from the operating point on.
+linear_loop.field_for() from linear_loop.TRIM; the codes.txt of each run shows the trim and bank that the pump and
+tank saw, and a run whose codes leave the preset fails. EN_SS, BYP and VIM_EN rise with the logic's first
+evaluation, 0.1 ns into the run: the transistor deck's operating point fails with the pump and the bypass on
+(failure note 126), and the pump's turn-on moves the tank by under half a degree (failure note 110). LD_RST is low
+at the operating point too, and the wrapper gives it the cycle that clears the lock detector's chain on entering
+WARM, from 0.1 ns to the next clock edge. refdet's timer starts cleared (.ic), so that REF_LOST is low from the
+operating point on.
 
 Drive: REF is a 0.8 V pp 200 MHz trapezoid with 100 ps edges from a 50 ohm source. It sits at its mean (0.4 V)
 through the operating point and falls at t = 0, so that refbuf's coupling capacitor starts with its running
@@ -45,54 +42,62 @@ Preset: VC and VI start (.ic) at the VI that gives 6.4 GHz on the override band 
 decks find the crossing and K_I, K_P with the tank's real loads, but from an ideal 2.5 V supply through 0.5 ohm and
 50 uA bias sources. In the top, bgr and ldo feed the tank, and at ss their 61.7 uA and some 2.517 V left it 5.8 MHz
 slow (failure note 90). One more deck, the band decks' circuit on bgr and ldo at the crossing (VP at VREG/2), gives
-the frequency there, and K_I moves VI by the difference. Each run's deck first runs for 20 ps as an operating-point
-deck, which gives the tank's common mode and VREG there; the whole deck's operating point converges only narrowly, so
-an operating-point deck that fails is run again with VI 1 mV either side, and a run whose own operating point fails is
-made again with the operating-point deck's as its .nodeset (at typ, where their own failed, the runs take that
-nodeset first), and the bench says so. The settling run's VI
-moves by its operating point's VREG less the preset deck's, since the stand-in tunes against VREG. The ten-cycle run's
-tank starts from an initial condition across it (no kick source): TP - TN held through the operating point at the
-voltage that, with the current it drives through the coil, rings at the preset deck's amplitude, about the tank's own
-common mode (VREG less half the tail current through a winding). Its operating-point deck holds the tank the same way.
+the frequency there, and K_I moves VI by the difference. The transistor deck's tank starts from an initial condition
+across it (no kick source): TP - TN held through the operating point at the voltage that, with the current it drives
+through the coil, rings at the preset deck's amplitude, about the tank's own common mode (VREG less half the tail
+current through a winding). With the tank free its operating point fails at typ (failure notes 177 and 235), so the
+operating-point deck, the transistor deck run for 20 ps, holds it the same way about the preset deck's VREG, and the
+run then holds it about the operating-point deck's VREG. Each operating-point deck that fails is run again with VI 1
+and 2 mV either side, and a run whose own operating point fails is made again with the operating-point deck's as
+its .nodeset (at typ, where its own failed, the run takes that nodeset first), and the bench says so. The settling
+run has an operating-point deck of its own, and its VI moves by that deck's VREG less the preset deck's, since the
+stand-in tunes against VREG.
 
-Figures of the ten-cycle run: ten_count and ten_cycles (tank cycles over the ten reference cycles, from the rising
-crossings and the sampled phase at both ends: 320 in a right count), ten_count_err (largest miss of 32 in any one
-cycle), ten_correction_sign (+1 when VP's fitted slope against the phase error and K_P have opposite signs, so that
-the pump pulls the tank back towards the lock point), ten_vp_slope_mv_per_deg (that slope), ten_vp_ratio (that slope
-over A_s G_P R_P, with A_s the run's own held-sample fit over the same edges, ten_path_gain_v_per_rad, and G_P, R_P
-from the model bench's gmpump and lpf decks at this corner), ten_vi_ratio (VI's change less VREG's from the first
-edge to the last, over G_I A_s T sum(e) / (C_I + C2) summed over every edge but the last, C_I and C2 from the model
-bench's lpf deck: with BYP on they share VI), ten_preset_deg and ten_final_deg (first and last error from the fitted
-lock point), ten_gain_v_per_rad (the samplers' fitted gain over every edge, which sets the lock point),
-ten_max_error_deg (largest error over the run), ten_vi_step_mv (VI over the ten cycles), ten_cycle_slips,
-ten_flag_end, ten_ok (right count in every cycle, right sign, ten_vp_ratio within 25 % of 1 and ten_vi_ratio within a
-factor of two of it, no slip, every error within 90 degrees of the lock point, where the samplers' slope turns, FLAG
-low at the end and the warm-start state held throughout); power_mw (VDDH and VDD over the last five reference cycles,
-in lock with the helper off; printed only when ten_ok is 1), en_h_max_v (EN_H over that window), init_ferr_mhz (the
-free-running error of the preset: with EN_SS high from t = 0 there is no time before it, so the tank's mean frequency
-over the run's ten cycles is taken less K_P times VP's mean excursion from VREG/2 and K_I times VI's mean excursion
-from its preset, both against VREG, with the band decks' K_P and K_I).
-Figures of the settling run: settle_locked (1 when there is no cycle slip, the sampled phase error stays within 10
-degrees over the last 10 reference cycles, FLAG is low at the end and the logic held the warm-start state; LOCK is
-not used, since it rises only after a check that ends a later window), settle_freq_err_ppm (mean frequency over the
-last 20 reference cycles from 6.4 GHz), settle_cycle_slips, settle_init_phase_deg, settle_init_ferr_mhz (as
-init_ferr_mhz, over the run's 80 cycles), settle_last_max_deg.
-Figures of the model against the runs: model_err_pct and settle_model_err_pct (the plant of model/sv from each run's
-own preset, VREG and V_B at the run's operating point, edge by edge), model_offset_deg and settle_model_offset_deg
-(the model's error less the run's over the last five edges), ten_model_vp_ratio and ten_model_vi_ratio (the
-ten-cycle run's two ratios read the same way on the model's sampled loop from the same preset), settle_scale_p and
-settle_scale_i (the factors on G_P and G_I that bring the model's sampled loop nearest the settling run's 81 errors),
-settle_fit_rms_deg (what they leave), settle_bw_mhz and settle_pm_deg (the sampled loop with those gains on the
-override band at its preset).
-locked is 1 only when ten_ok and settle_locked are both 1, freq_err_ppm is the settling run's and cycle_slips the sum
-of both runs'. preset_vi_v is the ten-cycle run's preset, settle_preset_vi_v the settling run's, band_vi_v the band
-decks' crossing. Each run writes edges.csv in its folder (edge, time_s, bank, error_deg, vp_v, vi_v), and
-two_runs() returns each run's preset (first error, free-running error, VP, VI and VREG at t = 0) with the path of
-its table, for a comparison with the model. stderr says which run made which figure, lists both runs' edges and
-prints the fits' CPU time and each run's analysis time.
+Figures of the whole deck (typ): locked (no cycle slip over the 41 edges, every error of the last 10 within 10
+degrees of the lock point, FLAG low at the end, the warm-start state held throughout and ten_ok; LOCK is not used,
+since it rises only after a check that ends a later window), freq_err_ppm (mean frequency over the last 20
+reference cycles from 6.4 GHz), cycle_slips, power_mw (VDDH and VDD over the same 20 cycles; printed only when
+locked is 1), en_h_max_v (EN_H there), init_phase_deg and last_max_deg (first error, and the largest of the last
+10), bank_alternation_deg (the even-odd difference of the last 10 errors, banks A and B taking alternate edges). Its
+errors are taken from the mean phase of its last five edges, as the settling run's are.
+Figures of the ten-cycle checks, on the ten-cycle run at ss and ff and on the whole deck's first ten cycles at typ:
+ten_count and ten_cycles (tank cycles over the ten reference cycles, from the rising crossings and the sampled phase
+at both ends: 320 in a right count), ten_count_err (largest miss of 32 in any one cycle), ten_correction_sign (+1
+when VP's fitted slope against the phase error and K_P have opposite signs, so that the pump pulls the tank back
+towards the lock point), ten_vp_slope_mv_per_deg (that slope), ten_vp_ratio (that slope over A_s G_P R_P, with A_s
+the run's own held-sample fit over the same edges, ten_path_gain_v_per_rad, and G_P, R_P from the model bench's
+gmpump and lpf decks at this corner), ten_vi_ratio (VI's change less VREG's from the first edge to the last, over
+G_I A_s T sum(e) / (C_I + C2) summed over every edge but the last, C_I and C2 from the model bench's lpf deck: with
+BYP on they share VI), ten_preset_deg and ten_final_deg (first and last error from the lock point, which here is the
+samplers' own zero, from a straight-line fit of each edge's held sample, VA or VB read 1 ns after the edge, against
+the sampled phase), ten_gain_v_per_rad (the samplers' fitted gain over every edge, which sets the lock point),
+ten_max_error_deg (largest error over the cycles), ten_vi_step_mv (VI over the ten cycles), ten_cycle_slips,
+ten_flag_end, ten_ok (right count in every cycle, right sign, ten_vp_ratio within 25 % of 1 and ten_vi_ratio within
+a factor of two of it, no slip, every error within 90 degrees of the lock point, where the samplers' slope turns,
+FLAG low at the end and the warm-start state held throughout), init_ferr_mhz (the free-running error of the preset:
+with EN_SS high from t = 0 there is no time before it, so the tank's mean frequency over the ten cycles is taken less
+K_P times VP's mean excursion from VREG/2 and K_I times VI's mean excursion from its preset, both against VREG, with
+the band decks' K_P and K_I), ten_model_vp_ratio and ten_model_vi_ratio (the two ratios read the same way on the
+model's sampled loop from the same preset). At ss and ff power_mw and en_h_max_v are the ten-cycle run's, over its
+last five reference cycles, and power_mw is printed only when ten_ok is 1.
+Figures of the settling run (ss and ff): settle_locked (no cycle slip, the sampled phase error within 10 degrees
+over the last 10 reference cycles, FLAG low at the end and the logic held the warm-start state),
+settle_freq_err_ppm (over the last 20 reference cycles), settle_cycle_slips, settle_init_phase_deg,
+settle_init_ferr_mhz (as init_ferr_mhz, over the run's 80 cycles), settle_last_max_deg. At ss and ff locked is 1
+only when ten_ok and settle_locked are both 1, freq_err_ppm is the settling run's and cycle_slips the sum of both
+runs'.
+Figures of the model against a run: model_err_pct and model_offset_deg (the plant of model/sv from the run's own
+preset, VREG and V_B at its operating point, edge by edge, and the model's error less the run's over the last five
+edges) judge the whole deck at typ and the ten-cycle run at ss and ff, and settle_model_err_pct and
+settle_model_offset_deg the settling run. settle_scale_p and settle_scale_i are the factors on G_P and G_I that bring
+the model's sampled loop nearest the sampled errors of the whole deck at typ (41) and of the settling run at ss and
+ff (81), settle_fit_rms_deg what they leave, and settle_bw_mhz and settle_pm_deg the sampled loop with those gains on
+the override band at its preset.
+preset_vi_v is the transistor deck's preset, settle_preset_vi_v the settling run's, band_vi_v the band decks'
+crossing. Each run writes edges.csv in its folder (edge, time_s, bank, error_deg, vp_v, vi_v). stderr says which run
+made which figure, lists each run's edges and prints the CPU time of each part of the bench.
 """
 
-import argparse
 import bisect
 import math
 import os
@@ -117,8 +122,13 @@ OVERRIDE_BAND = top.OVERRIDE_BAND
 TRIM = linear_loop.TRIM
 SPINE_LOAD = "150f"
 CLK_CFG_LOAD = "200f"
+# The corners at which the whole transistor deck runs within the bench's CPU budget.
+WHOLE_CORNERS = ("typ",)
 WHOLE_CYCLES = 40
-
+# Lock and frequency of the whole deck and the settling run
+FREQUENCY_CYCLES = 20
+SETTLED_CYCLES = 10
+SETTLED_DEG = 10.0
 
 # The logic's first evaluation (d_cosim's output delay) and the bridge's edge.
 TURN_ON = 0.2e-9
@@ -130,16 +140,16 @@ TURN_ON = 0.2e-9
 # rising edge then comes about half a low phase later, where the capacitor's charge equals its mean.
 REF_MEAN = 0.4
 REF_EARLIEST = 1.2e-9
-PRESET_DEG = 45.0
-# The ten-cycle run starts 40 degrees from the lock point, so that the integral step over the cycles judged stands
-# clear of the pump's offset and switching charge: from 11.9 degrees at ss VI moved +0.03 mV against -0.23 mV.
-TEN_PRESET_DEG = 40.0
+SETTLE_PRESET_DEG = 45.0
+# The transistor deck starts 40 degrees from the lock point, so that the integral step over the first ten cycles
+# stands clear of the pump's offset and switching charge: from 11.9 degrees at ss VI moved +0.03 mV against -0.23 mV.
+TRANSISTOR_PRESET_DEG = 40.0
 # REF delay for the run's preset (first rising edge of REF), from the last run of that deck at that corner; the
-# ten-cycle run's moved by 20 degrees from the delays that gave 20 degrees there.
-TEN_REF_DELAY = {"typ": 1.3085e-9, "ss": 1.3217e-9, "ff": 1.2516e-9}
-SETTLE_REF_DELAY = {"typ": 1.2321e-9, "ss": 1.2430e-9, "ff": 1.3313e-9}
+# transistor deck's moved by 20 degrees from the delays that gave 20 degrees there.
+TRANSISTOR_REF_DELAY = {"typ": 1.3085e-9, "ss": 1.3217e-9, "ff": 1.2516e-9}
+SETTLE_REF_DELAY = {"ss": 1.2430e-9, "ff": 1.3313e-9}
 
-# TEN CYCLES ON TRANSISTORS
+# TEN-CYCLE CHECKS
 TEN_CYCLES = 10
 TEN_LEAST_SPAN_DEG = 5.0
 # Held samples are read 1 ns after their edge, inside the 5 ns hold, so that the last edge's reading falls within
@@ -160,9 +170,6 @@ INTEGRAL_FACTOR = 2.0
 
 # SETTLING ON STAND-INS
 SETTLE_CYCLES = 80
-FREQUENCY_CYCLES = 20
-SETTLED_CYCLES = 10
-SETTLED_DEG = 10.0
 SETTLE_STAND_INS = ("vco", "div2q", "div2h", "cml2cmos", "tspc2")
 DIVIDER_SETTLE_NS = 2.0
 DIVIDER_WINDOW_NS = 2.0
@@ -177,8 +184,6 @@ SETTLE_OPTIONS = "xtrtol=7"
 # The oscillator's stand-in integrates only its phase against 6.4 GHz, so that its frequency holds at any step.
 STAND_IN_SUBCKT = {"vco": "vco_phase_bhv"}
 STAND_IN_FILES = {"vco": "model/spice/vco_phase_bhv.spice"}
-STAND_IN_BLOCKS = ("bgr", "ldo", "vco", "vcobuf", "div2q", "spinebuf", "div2h", "cml2cmos", "tspc2",
-                   "refbuf", "refdet", "sspd", "lockdet", "gmpump", "lpf", "pfd", "fllpump", "vimon", "lvlup")
 # Each run lasts its cycles from REF's first rising edge and this much more: refbuf's delay to the sampling edge
 # (0.5 to 0.7 ns) and the held sample's reading 1 ns after it.
 RUN_ON = 2.5e-9
@@ -567,23 +572,35 @@ def preset_of(waves, errors, free_hz):
             "vreg_v": value_at(waves["ctimes"], waves["vreg"], 0.0)}
 
 
-def ten_cycle_run(corner, vi, tank, nodeset=None):
-    """Ten reference cycles on transistors alone, started in lock."""
-    delay = TEN_REF_DELAY[corner.name]
-    stop = delay + TEN_CYCLES * T_REF + RUN_ON
-    folder = os.path.join(corner.folder, "ten")
-    probes = ["wrdata held.txt v(xdut.va_p)-v(xdut.va_n) v(xdut.vb_p)-v(xdut.vb_n)", "rusage all"]
-    text = deck(corner, [], vi, delay, stop, tank=tank, probes=probes, title="tally-lock loop, ten cycles in lock",
-                nodeset=nodeset)
-    return folder, text, delay
+# The transistor deck's title and saved vectors, whatever its length.
+TRANSISTOR_TITLE = "tally-lock loop on transistors, warm start"
+TRANSISTOR_PROBES = ("wrdata held.txt v(xdut.va_p)-v(xdut.va_n) v(xdut.vb_p)-v(xdut.vb_n)", "rusage all")
 
 
-def ten_operating_point(corner, vi, tank):
-    """The ten-cycle deck's operating point, with the tank held as the run holds it."""
-    folder = os.path.join(corner.folder, "ten_op")
-    text = deck(corner, [], vi, TEN_REF_DELAY[corner.name], OP_STOP, tank=tank, probes=OP_PROBES,
+def transistor_stop(delay, cycles):
+    """The transistor deck's stop time for cycles reference cycles from REF's first rising edge at delay."""
+    return delay + cycles * T_REF + RUN_ON
+
+
+def transistor_run(corner, vi, tank, cycles, name, nodeset=None):
+    """The transistor deck, cycles reference cycles from the first sampling edge, in the folder name."""
+    delay = TRANSISTOR_REF_DELAY[corner.name]
+    text = deck(corner, [], vi, delay, transistor_stop(delay, cycles), tank=tank, probes=TRANSISTOR_PROBES,
+                title=TRANSISTOR_TITLE, nodeset=nodeset)
+    return os.path.join(corner.folder, name), text, delay
+
+
+def transistor_operating_point(corner, vi, tank, name):
+    """The transistor deck's operating point, with the tank held as the run holds it (failure note 177)."""
+    text = deck(corner, [], vi, TRANSISTOR_REF_DELAY[corner.name], OP_STOP, tank=tank, probes=OP_PROBES,
                 title="tally-lock loop, operating point")
-    return folder, text
+    return os.path.join(corner.folder, name + "_op"), text
+
+
+def held_tank(preset, vreg):
+    """(common mode, difference) of TP and TN through the operating point: the preset deck's swing about the tank's
+    own common mode at this VREG."""
+    return top.tank_common_mode(vreg, preset["itail_ma"] * 1e-3), top.tank_start(preset["amplitude_v"])
 
 
 def operating_point(folder):
@@ -720,8 +737,10 @@ def phase_crossings(times, phase, carrier=F_TARGET):
     return found
 
 
-def report_ten(corner, folder, delay, band, preset_vi, fitted):
-    waves = analyse(folder, corner, delay)
+def ten_checks(corner, folder, waves, delay, band, preset_vi, fitted, flag_end, label):
+    """The ten-cycle checks on a transistor run's first ten reference cycles, with FLAG's level (True when high) where
+    the ten-cycle run ends: ten_ok, the ten_* figures and init_ferr_mhz, with the edges judged, their errors from the
+    samplers' zero and the free-running error (Hz)."""
     htimes, held_a, held_b = sim.read_columns(os.path.join(folder, "held.txt"), 2)
     chosen = instants(waves, TEN_CYCLES + 1)
     moments = [t for t, _ in chosen]
@@ -738,30 +757,26 @@ def report_ten(corner, folder, delay, band, preset_vi, fitted):
     slips = measure.cycle_slips(errors)
     sign = 1 if gains["vp_slope"] * band["kp_hz_per_v"] < 0 else -1
     count_err = max(abs(round(c) - 32) for c in cycles)
-    flag_end = waves["flag"][-1] > corner.vdd / 2
-    window = (moments[-1 - POWER_CYCLES], moments[-1])
-    power = measure.supply_power([(corner.vddh, measure.average(waves["stimes"], waves["iddh"], *window)),
-                                  (corner.vdd, measure.average(waves["stimes"], waves["idd"], *window))])
-    en_h_window = [v for t, v in zip(waves["stimes"], waves["en_h"]) if window[0] <= t <= window[1]]
-    rows = edge_table(waves, chosen, errors, os.path.join(folder, "edges.csv"))
-    for index, ((moment, bank, error, vp, vi), cycle, phase, sample) in enumerate(
-            zip(rows, cycles + [None], phases, samples)):
-        print("ten-cycle run: edge %2d  t = %8.3f ns  bank %s  phase %8.3f deg  error %7.3f deg  held %7.4f V  "
-              "VP %.4f V  VI %.4f V  tank cycles to the next edge %s"
-              % (index, moment * 1e9, "AB"[bank], phase, error, sample, vp, vi,
-                 "-" if cycle is None else "%.3f" % cycle), file=sys.stderr)
+    for index, ((moment, bank), error, cycle, phase, sample) in enumerate(
+            zip(chosen, errors, cycles + [None], phases, samples)):
+        print("%s: edge %2d  t = %8.3f ns  bank %s  phase %8.3f deg  error %7.3f deg  held %7.4f V  VP %.4f V  "
+              "VI %.4f V  tank cycles to the next edge %s"
+              % (label, index, moment * 1e9, "AB"[bank], phase, error, sample,
+                 value_at(waves["ctimes"], waves["vp"], moment + HOLD_READ),
+                 value_at(waves["ctimes"], waves["vi"], moment), "-" if cycle is None else "%.3f" % cycle),
+              file=sys.stderr)
     free_hz = free_running(waves, chosen, band, preset_vi)
     good = ten_verdict(cycles, sign, errors, flag_end, waves["warm_state"], gains["ok"])
-    print("ten-cycle run: first edge at %.3f ns, lock point %.2f deg, REF delay %.1f ps gave a preset of %.1f deg, "
-          "%.1f ps would give %.0f deg" % (
-              moments[0] * 1e9, found["lock_point"], delay * 1e12, errors[0],
-              ref_delay_for(delay, errors[0], TEN_PRESET_DEG) * 1e12, TEN_PRESET_DEG), file=sys.stderr)
-    print("ten-cycle run: VP slope %.4f mV/deg against A_s G_P R_P %.4f mV/deg (ratio %.3f); VI step %.3f mV "
-          "against G_I A_s T sum(e) / (C_I + C2) %.3f mV (ratio %.3f); A_s %.4f V/rad over the same edges (%.4f "
-          "over all); warm state held %s"
-          % (gains["vp_slope"] * 1e3, gains["vp_expected"] * 1e3, gains["vp_ratio"], gains["vi_step"] * 1e3,
-             gains["vi_expected"] * 1e3, gains["vi_ratio"], judged_gain * 180 / math.pi,
-             found["gain_v_per_deg"] * 180 / math.pi, waves["warm_state"]), file=sys.stderr)
+    print("%s: first edge at %.3f ns, lock point %.2f deg, REF delay %.1f ps gave a preset of %.1f deg, %.1f ps "
+          "would give %.0f deg" % (label, moments[0] * 1e9, found["lock_point"], delay * 1e12, errors[0],
+                                   ref_delay_for(delay, errors[0], TRANSISTOR_PRESET_DEG) * 1e12,
+                                   TRANSISTOR_PRESET_DEG), file=sys.stderr)
+    print("%s: VP slope %.4f mV/deg against A_s G_P R_P %.4f mV/deg (ratio %.3f); VI step %.3f mV against G_I A_s T "
+          "sum(e) / (C_I + C2) %.3f mV (ratio %.3f); A_s %.4f V/rad over the same edges (%.4f over all); warm state "
+          "held %s" % (label, gains["vp_slope"] * 1e3, gains["vp_expected"] * 1e3, gains["vp_ratio"],
+                       gains["vi_step"] * 1e3, gains["vi_expected"] * 1e3, gains["vi_ratio"],
+                       judged_gain * 180 / math.pi, found["gain_v_per_deg"] * 180 / math.pi, waves["warm_state"]),
+          file=sys.stderr)
     figures = {
         "ten_ok": int(good),
         "ten_count": round(sum(cycles)),
@@ -780,15 +795,59 @@ def report_ten(corner, folder, delay, band, preset_vi, fitted):
         "ten_cycle_slips": slips,
         "ten_flag_end": int(flag_end),
         "init_ferr_mhz": free_hz / 1e6,
-        "en_h_max_v": max(en_h_window),
     }
+    return {"good": good, "slips": slips, "figures": figures, "chosen": chosen, "errors": errors,
+            "free_hz": free_hz}
+
+
+def power_over(corner, waves, window):
+    """Power (W) from VDDH and VDD over a window of the run, with EN_H's highest level there."""
+    power = measure.supply_power([(corner.vddh, measure.average(waves["stimes"], waves["iddh"], *window)),
+                                  (corner.vdd, measure.average(waves["stimes"], waves["idd"], *window))])
+    en_h = [v for t, v in zip(waves["stimes"], waves["en_h"]) if window[0] <= t <= window[1]]
+    if not en_h:
+        raise sim.SimulationError("no EN_H reading between %.4g and %.4g s" % window)
+    return power, max(en_h)
+
+
+def report_ten(corner, folder, delay, band, preset_vi, fitted):
+    """The ten-cycle run's figures, with its edge table and power; returns ten_ok, its slips, the figures and the
+    preset the model starts from."""
+    waves = analyse(folder, corner, delay)
+    checks = ten_checks(corner, folder, waves, delay, band, preset_vi, fitted, waves["flag"][-1] > corner.vdd / 2,
+                        "ten-cycle run")
+    moments = [t for t, _ in checks["chosen"]]
+    power, en_h_max = power_over(corner, waves, (moments[-1 - POWER_CYCLES], moments[-1]))
+    edge_table(waves, checks["chosen"], checks["errors"], os.path.join(folder, "edges.csv"))
+    figures = dict(checks["figures"], en_h_max_v=en_h_max)
     # Power is a figure of the loop in lock only.
-    if good:
+    if checks["good"]:
         figures["power_mw"] = power * 1e3
     else:
         print("power_mw not reported: the ten-cycle run did not hold (%.1f mW over its last %d cycles)"
               % (power * 1e3, POWER_CYCLES), file=sys.stderr)
-    return good, slips, figures, preset_of(waves, errors, free_hz)
+    return checks["good"], checks["slips"], figures, preset_of(waves, checks["errors"], checks["free_hz"])
+
+
+def held_lock(errors, flag_end, warm_state):
+    """True when no cycle slips, every error of the last SETTLED_CYCLES lies within SETTLED_DEG of the lock point,
+    FLAG is low at the end and the logic held the warm-start state."""
+    if len(errors) < SETTLED_CYCLES:
+        raise sim.SimulationError("held_lock: %d errors, need %d" % (len(errors), SETTLED_CYCLES))
+    last = max(abs(e) for e in errors[-SETTLED_CYCLES:])
+    return measure.cycle_slips(errors) == 0 and last < SETTLED_DEG and not flag_end and warm_state
+
+
+def bank_alternation(errors, banks, count=SETTLED_CYCLES):
+    """Banks A and B take alternate edges: bank A's mean error over the last count edges less bank B's, the f_ref/2
+    pattern of the settled phase (deg)."""
+    if len(errors) != len(banks) or len(errors) < count:
+        raise sim.SimulationError("bank_alternation: %d errors and %d banks, need %d of each"
+                                  % (len(errors), len(banks), count))
+    groups = [[e for e, bank in zip(errors[-count:], banks[-count:]) if bank == side] for side in (0, 1)]
+    if not all(groups):
+        raise sim.SimulationError("bank_alternation: the last %d edges are not on both banks" % count)
+    return sum(groups[0]) / len(groups[0]) - sum(groups[1]) / len(groups[1])
 
 
 def report_settle(corner, folder, delay, band, preset_vi):
@@ -804,7 +863,7 @@ def report_settle(corner, folder, delay, band, preset_vi):
     frequency = measure.mean_frequency(waves["rising"], moments[-1 - FREQUENCY_CYCLES], moments[-1])
     flag_end = waves["flag"][-1] > corner.vdd / 2
     last = max(abs(e) for e in errors[-SETTLED_CYCLES:])
-    good = slips == 0 and last < SETTLED_DEG and not flag_end and waves["warm_state"]
+    good = held_lock(errors, flag_end, waves["warm_state"])
     rows = edge_table(waves, chosen, errors, os.path.join(folder, "edges.csv"))
     for index, (moment, bank, error, vp, vi) in enumerate(rows):
         print("settling run: edge %2d  t = %8.3f ns  bank %s  error %8.3f deg  VP %.4f V  VI %.4f V"
@@ -812,7 +871,8 @@ def report_settle(corner, folder, delay, band, preset_vi):
     print("settling run: first edge at %.3f ns, lock point %.2f deg, REF delay %.1f ps gave a preset of %.1f deg, "
           "%.1f ps would give %.0f deg; warm state held %s" % (
               moments[0] * 1e9, lock_point, delay * 1e12, errors[0],
-              ref_delay_for(delay, errors[0], PRESET_DEG) * 1e12, PRESET_DEG, waves["warm_state"]), file=sys.stderr)
+              ref_delay_for(delay, errors[0], SETTLE_PRESET_DEG) * 1e12, SETTLE_PRESET_DEG, waves["warm_state"]),
+          file=sys.stderr)
     free_hz = free_running(waves, chosen, band, preset_vi)
     ppm = abs(frequency - F_TARGET) / F_TARGET * 1e6
     return good, slips, ppm, {
@@ -825,6 +885,47 @@ def report_settle(corner, folder, delay, band, preset_vi):
     }, preset_of(waves, errors, free_hz)
 
 
+def report_whole(corner, folder, delay, band, preset_vi, fitted):
+    """The whole deck's figures, its ten-cycle checks included; returns locked, the figures, the preset that the
+    model starts from and that of the ten-cycle checks."""
+    waves = analyse(folder, corner, delay)
+    ten_end = value_at(waves["stimes"], waves["flag"], transistor_stop(delay, TEN_CYCLES)) > corner.vdd / 2
+    checks = ten_checks(corner, folder, waves, delay, band, preset_vi, fitted, ten_end, "whole deck, first ten cycles")
+    chosen = instants(waves, WHOLE_CYCLES + 1)
+    moments = [t for t, _ in chosen]
+    errors, lock_point = measure.phase_errors(measure.sampled_phase(waves["rising"], moments), 5)
+    window = (moments[-1 - FREQUENCY_CYCLES], moments[-1])
+    frequency = measure.mean_frequency(waves["rising"], *window)
+    power, en_h_max = power_over(corner, waves, window)
+    flag_end = waves["flag"][-1] > corner.vdd / 2
+    held = held_lock(errors, flag_end, waves["warm_state"])
+    good = held and checks["good"]
+    rows = edge_table(waves, chosen, errors, os.path.join(folder, "edges.csv"))
+    for index, (moment, bank, error, vp, vi) in enumerate(rows):
+        print("whole deck: edge %2d  t = %8.3f ns  bank %s  error %8.3f deg  VP %.4f V  VI %.4f V"
+              % (index, moment * 1e9, "AB"[bank], error, vp, vi), file=sys.stderr)
+    print("whole deck: lock point %.2f deg (its last five edges); lock held %s, ten-cycle checks %s, warm state held "
+          "%s" % (lock_point, held, checks["good"], waves["warm_state"]), file=sys.stderr)
+    figures = dict(checks["figures"])
+    figures.update({
+        "locked": int(good),
+        "freq_err_ppm": abs(frequency - F_TARGET) / F_TARGET * 1e6,
+        "cycle_slips": measure.cycle_slips(errors),
+        "init_phase_deg": errors[0],
+        "last_max_deg": max(abs(e) for e in errors[-SETTLED_CYCLES:]),
+        "bank_alternation_deg": bank_alternation(errors, [bank for _, bank in chosen]),
+        "en_h_max_v": en_h_max,
+    })
+    # Power is a figure of the loop in lock only.
+    if good:
+        figures["power_mw"] = power * 1e3
+    else:
+        print("power_mw not reported: the whole deck did not hold lock (%.1f mW over its last %d cycles)"
+              % (power * 1e3, FREQUENCY_CYCLES), file=sys.stderr)
+    return (good, figures, preset_of(waves, errors, checks["free_hz"]),
+            preset_of(waves, checks["errors"], checks["free_hz"]))
+
+
 def cpu_of(folder):
     """ngspice's analysis time from the run's log (elapsed, the CPU time on an idle core), for the printout."""
     with open(os.path.join(folder, "ngspice.log"), errors="replace") as handle:
@@ -834,10 +935,16 @@ def cpu_of(folder):
     return float(found[-1])
 
 
-def two_runs(corner):
-    """loop_lock, loop_freq, loop_slips and the typical corner's power and free-running error; returns each run's
-    preset figures and edge table, for a comparison with the model."""
-    before = sim.cpu_seconds()
+def spent(part, since):
+    """Print the CPU seconds of one part of the bench (this process and its simulations) since since; the time now."""
+    now = sim.cpu_seconds()
+    print("CPU: %s %.0f s" % (part, now - since), file=sys.stderr)
+    return now
+
+
+def loop_plant(corner):
+    """The band decks' crossing and gains, the preset deck on bgr and ldo, and the model's loop fits at its
+    operating point: (band, preset, fitted parameters, the P and I paths' gains)."""
     band = top.vi_for_frequency(corner, OVERRIDE_BAND, F_TARGET)
     print("band decks: VI = %.4f V on band %d, K_I = %.1f MHz/V, K_P = %.1f MHz/V"
           % (band["vi"], OVERRIDE_BAND, band["ki_hz_per_v"] / 1e6, band["kp_hz_per_v"] / 1e6), file=sys.stderr)
@@ -845,50 +952,130 @@ def two_runs(corner):
     print("preset deck on bgr and ldo: %.3f MHz at VI %.4f V, VREG %.4f V, VP %.4f V, %.3f V pp, %.3f mA; "
           "preset VI = %.4f V" % (preset["f_hz"] / 1e6, band["vi"], preset["vreg"], preset["vp"],
                                   preset["amplitude_v"], preset["itail_ma"], preset["vi"]), file=sys.stderr)
-    divider = sim.run_deck(os.path.join(corner.folder, "divider"), divider_deck(corner, band))
-    divider_current = sim.need(divider, "idiv2q", "in the div2q deck")
-    if divider_current <= 0.0:
-        raise sim.SimulationError("div2q draws %.4g A from VREG: a probe or a sign is wrong" % divider_current)
     params = match.fit_params(corner, OVERRIDE_BAND, preset,
                               {"osc_k_p": band["kp_hz_per_v"], "osc_k_i": band["ki_hz_per_v"]})
     fitted = path_gains(params)
     print("pump and filter decks: G_P %.2f uA/V, G_I %.2f uA/V at trim %d, R_P %.2f kohm, C_I + C2 %.2f pF"
           % (fitted["g_p"] * 1e6, fitted["g_i"] * 1e6, TRIM, fitted["r_p"] / 1e3, fitted["c_int"] * 1e12),
           file=sys.stderr)
+    return band, preset, params, fitted
 
+
+def report_model_ratios(params, fitted, ten_preset, figures, band, label):
+    """ten_model_vp_ratio and ten_model_vi_ratio: the ten-cycle checks' ratios read the same way on the model's plant
+    from the checks' preset, with the pump's settling and without, which shows the shortfall that the settling
+    explains and what is left to the DC fits."""
+    symbols = linear_loop.gains(params)
+    start = match.trajectory_preset(model_preset(ten_preset, band))
+    vp_ratio, vi_ratio = model_ratios(symbols, start, TEN_CYCLES + 1, fitted)
+    vp_still, vi_still = model_ratios(symbols, start, TEN_CYCLES + 1, fitted, settling=False)
+    print("%s: the model's plant from its preset reads VP %.3f and VI %.3f of the fits with the pump's settling, "
+          "%.3f and %.3f without; the run %.3f and %.3f" % (label, vp_ratio, vi_ratio, vp_still, vi_still,
+                                                            figures["ten_vp_ratio"], figures["ten_vi_ratio"]),
+          file=sys.stderr)
+    sim.report("ten_model_vp_ratio", vp_ratio)
+    sim.report("ten_model_vi_ratio", vi_ratio)
+
+
+def report_loop_gains(label, edges, preset, params, band):
+    """The model's plant with a scale factor on each path, fitted to a run's sampled errors, and the sampled loop
+    that the fitted gains give on the loop's band at its preset (row settle_bw)."""
+    fit = match.fit_scales(model_edges(edges), model_preset(preset, band), params)
+    identified = linear_loop.figures(fit["symbols"])
+    print("%s: its errors give G_P x %.3f and G_I x %.3f of the fits (rms %.2f deg left), so bw %.3f MHz, pm %.2f "
+          "deg, fc %.3f MHz" % (label, fit["scale_p"], fit["scale_i"], fit["rms_deg"], identified["bw_hz"] / 1e6,
+                                identified["pm_deg"], identified["fc_hz"] / 1e6), file=sys.stderr)
+    sim.report("settle_scale_p", fit["scale_p"])
+    sim.report("settle_scale_i", fit["scale_i"])
+    sim.report("settle_fit_rms_deg", fit["rms_deg"])
+    sim.report("settle_bw_mhz", identified["bw_hz"] / 1e6)
+    sim.report("settle_pm_deg", identified["pm_deg"])
+
+
+def whole_run(corner):
+    """The whole 40-cycle transistor deck: loop_lock_typ, loop_lock, loop_freq, loop_slips, power, model_match,
+    loop_init_ferr and settle_bw, and the ten-cycle checks on its first ten cycles."""
+    started = before = sim.cpu_seconds()
+    band, preset, params, fitted = loop_plant(corner)
+    before = spent("band, preset and loop fit decks", before)
+
+    (vi, point), = operating_points([
+        lambda v: transistor_operating_point(corner, v, held_tank(preset, preset["vreg"]), "whole")], preset["vi"])
+    tank = held_tank(preset, point["xdut.vreg"])
+    print("operating point: tank common mode %.4f V, start %.2f mV across it" % (tank[0], tank[1] * 1e3),
+          file=sys.stderr)
+    before = spent("operating-point deck", before)
+
+    (offset, folder, delay), = start_runs([lambda offset, held: transistor_run(
+        corner, vi + offset, tank, WHOLE_CYCLES, "whole", nodeset=point if held else None)], corner.name)
+    vi += offset
+    before = spent("whole deck", before)
+    print("whole deck: %.0f s of ngspice's analysis time (elapsed)" % cpu_of(folder), file=sys.stderr)
+    sim.report("preset_vi_v", vi)
+    sim.report("band_vi_v", band["vi"])
+
+    good, figures, whole_preset, ten_preset = report_whole(corner, folder, delay, band, vi, fitted)
+    for name, value in figures.items():
+        sim.report(name, value)
+    print("every figure: the whole deck at %s, every block on transistors (schematic), logic through d_cosim; ten_* "
+          "and init_ferr_mhz from its first ten reference cycles, the rest from all 40" % corner.name,
+          file=sys.stderr)
+    print("whole deck preset: %s" % ", ".join("%s = %.6g" % item for item in sorted(whole_preset.items())),
+          file=sys.stderr)
+
+    # MODEL AGAINST THE RUN
+    report_model_ratios(params, fitted, ten_preset, figures, band, "whole deck, first ten cycles")
+    edges = os.path.join(folder, "edges.csv")
+    pct, offset_deg, _ = match.compare(os.path.join(corner.folder, "match_whole"), "whole deck",
+                                       model_edges(edges), model_preset(whole_preset, band), params)
+    sim.report("model_err_pct", pct)
+    sim.report("model_offset_deg", offset_deg)
+    report_loop_gains("whole deck", edges, whole_preset, params, band)
+    spent("model runs and the scale fit", before)
+    spent("the bench", started)
+
+
+def two_runs(corner):
+    """loop_lock, loop_freq, loop_slips and settle_bw from the ten-cycle and settling runs side by side."""
+    started = before = sim.cpu_seconds()
+    band, preset, params, fitted = loop_plant(corner)
+    before = spent("band, preset and loop fit decks", before)
+    divider = sim.run_deck(os.path.join(corner.folder, "divider"), divider_deck(corner, band))
+    divider_current = sim.need(divider, "idiv2q", "in the div2q deck")
+    if divider_current <= 0.0:
+        raise sim.SimulationError("div2q draws %.4g A from VREG: a probe or a sign is wrong" % divider_current)
     parameters = {"vco": oscillator_fit(band, preset), "div2q": {"iq": divider_current}}
     for block in ("vco", "div2q"):
         print("settling run: %s stand-in fitted at %s: %s" % (block, corner.name, ", ".join(
             "%s = %.6g" % item for item in sorted(parameters[block].items()))), file=sys.stderr)
+    before = spent("divider deck", before)
 
     # OPERATING POINTS
     # The settling run's stand-in draws its tail current from t = 0, so VREG there sits at the deck's operating
     # point, a few mV from the preset deck's once its tank runs; the stand-in tunes on VI against VREG, so VI moves
-    # with the difference. With the tank free, the whole deck's operating point failed at every VI tried at typ
-    # (failure note 177), so the ten-cycle deck's is taken with the tank held as in the run, about the common mode
-    # of the preset deck's VREG; the run then holds it about that of its own operating point's VREG.
-    start = top.tank_start(preset["amplitude_v"])
-    itail = preset["itail_ma"] * 1e-3
+    # with the difference. The ten-cycle run starts as the whole deck does.
     (ten_vi, ten_point), (op_vi, settle_point) = operating_points([
-        lambda vi: ten_operating_point(corner, vi, (top.tank_common_mode(preset["vreg"], itail), start)),
+        lambda vi: transistor_operating_point(corner, vi, held_tank(preset, preset["vreg"]), "ten"),
         lambda vi: settling_run(corner, vi, parameters, stop=OP_STOP, name="settle_op")[:2]], preset["vi"])
     settle_vreg = settle_point["xdut.vreg"]
     settle_vi = op_vi + settle_vreg - preset["vreg"]
     settle_point["xdut.vc"] = settle_point["xdut.vi"] = settle_vi
-    tank = (top.tank_common_mode(ten_point["xdut.vreg"], itail), start)
+    tank = held_tank(preset, ten_point["xdut.vreg"])
     print("operating points: tank common mode %.4f V, start %.2f mV across it; settling run VREG %.4f V, "
           "preset VI = %.4f V" % (tank[0], tank[1] * 1e3, settle_vreg, settle_vi), file=sys.stderr)
-    print("fits and operating points: %.0f CPU s" % (sim.cpu_seconds() - before), file=sys.stderr)
+    before = spent("operating-point decks, side by side", before)
 
     # The two runs side by side: each is one ngspice on one thread.
     (ten_offset, ten_folder, ten_delay), (settle_offset, settle_folder, settle_delay) = start_runs([
-        lambda offset, held: ten_cycle_run(corner, ten_vi + offset, tank, nodeset=ten_point if held else None),
+        lambda offset, held: transistor_run(corner, ten_vi + offset, tank, TEN_CYCLES, "ten",
+                                            nodeset=ten_point if held else None),
         lambda offset, held: settling_run(corner, settle_vi + offset, parameters,
                                           nodeset=settle_point if held else None)], corner.name)
     ten_vi += ten_offset
     settle_vi += settle_offset
-    print("ten-cycle run: %.0f s, settling run: %.0f s of ngspice's analysis time (elapsed; the bench's CPU time "
-          "is in cpu_s.txt)" % (cpu_of(ten_folder), cpu_of(settle_folder)), file=sys.stderr)
+    before = spent("ten-cycle and settling runs, side by side", before)
+    print("ten-cycle run: %.0f s, settling run: %.0f s of ngspice's analysis time (elapsed)"
+          % (cpu_of(ten_folder), cpu_of(settle_folder)), file=sys.stderr)
     sim.report("preset_vi_v", ten_vi)
     sim.report("settle_preset_vi_v", settle_vi)
     sim.report("band_vi_v", band["vi"])
@@ -910,20 +1097,8 @@ def two_runs(corner):
               file=sys.stderr)
 
     # MODEL AGAINST THE RUNS
-    # model_match judges the ten-cycle run, every block on transistors; the settling run's figure is printed.
-    spent = sim.cpu_seconds()
-    # The ten-cycle run's VP and VI ratios read the same way on the model's plant from the run's preset, with the
-    # pump's settling and without: the shortfall that the settling explains, and what is left to the DC fits.
-    symbols = linear_loop.gains(params)
-    start = match.trajectory_preset(model_preset(ten_preset, band))
-    vp_ratio, vi_ratio = model_ratios(symbols, start, TEN_CYCLES + 1, fitted)
-    vp_still, vi_still = model_ratios(symbols, start, TEN_CYCLES + 1, fitted, settling=False)
-    print("ten-cycle run: the model's plant from its preset reads VP %.3f and VI %.3f of the fits with the pump's "
-          "settling, %.3f and %.3f without; the run %.3f and %.3f" % (
-              vp_ratio, vi_ratio, vp_still, vi_still, ten_figures["ten_vp_ratio"], ten_figures["ten_vi_ratio"]),
-          file=sys.stderr)
-    sim.report("ten_model_vp_ratio", vp_ratio)
-    sim.report("ten_model_vi_ratio", vi_ratio)
+    # model_err_pct judges the ten-cycle run, every block on transistors; the settling run's figure is printed.
+    report_model_ratios(params, fitted, ten_preset, ten_figures, band, "ten-cycle run")
     for prefix, label, folder, figures in (("", "ten-cycle run", ten_folder, ten_preset),
                                            ("settle_", "settling run", settle_folder, settle_preset)):
         pct, offset, _ = match.compare(os.path.join(corner.folder, "match_" + os.path.basename(folder)), label,
@@ -931,119 +1106,17 @@ def two_runs(corner):
                                        params)
         sim.report(prefix + "model_err_pct", pct)
         sim.report(prefix + "model_offset_deg", offset)
-
-    # LOOP GAINS OF THE SETTLING RUN
-    # The model's plant with a scale factor on each path, fitted to the settling run's errors, and the sampled loop
-    # that the fitted gains give on the loop's band at its preset.
-    fit = match.fit_scales(model_edges(os.path.join(settle_folder, "edges.csv")), model_preset(settle_preset, band),
-                           params)
-    identified = linear_loop.figures(fit["symbols"])
-    print("settling run: its errors give G_P x %.3f and G_I x %.3f of the fits (rms %.2f deg left), so bw %.3f MHz, "
-          "pm %.2f deg, fc %.3f MHz" % (fit["scale_p"], fit["scale_i"], fit["rms_deg"], identified["bw_hz"] / 1e6,
-                                        identified["pm_deg"], identified["fc_hz"] / 1e6), file=sys.stderr)
-    sim.report("settle_scale_p", fit["scale_p"])
-    sim.report("settle_scale_i", fit["scale_i"])
-    sim.report("settle_fit_rms_deg", fit["rms_deg"])
-    sim.report("settle_bw_mhz", identified["bw_hz"] / 1e6)
-    sim.report("settle_pm_deg", identified["pm_deg"])
-    print("model runs and the scale fit: %.0f CPU s" % (sim.cpu_seconds() - spent), file=sys.stderr)
-    return {"ten": dict(ten_preset, edges=os.path.join(ten_folder, "edges.csv")),
-            "settle": dict(settle_preset, edges=os.path.join(settle_folder, "edges.csv"))}
+    report_loop_gains("settling run", os.path.join(settle_folder, "edges.csv"), settle_preset, params, band)
+    spent("model runs and the scale fit", before)
+    spent("the bench", started)
 
 
 def run():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--deck", choices=("two", "whole"), default="two",
-                        help="two: the ten-cycle and settling runs (sign-off); whole: the 40-cycle transistor deck")
-    parser.add_argument("--stand-ins", default="")
-    options = parser.parse_args()
-    stand_ins = [name for name in options.stand_ins.split(",") if name]
-    unknown = [name for name in stand_ins if name not in STAND_IN_BLOCKS]
-    if unknown:
-        raise sim.SimulationError("no stand-in for %s" % ", ".join(unknown))
     corner = sim.Corner()
-    if options.deck == "two":
-        if stand_ins:
-            raise sim.SimulationError("--stand-ins serves the whole deck alone")
+    if corner.name in WHOLE_CORNERS:
+        whole_run(corner)
+    else:
         two_runs(corner)
-        return
-
-    if corner.name != "typ":
-        raise sim.SimulationError("the whole deck runs at typ only; at %s use the two runs" % corner.name)
-    whole_run(corner, stand_ins)
-
-
-def whole_run(corner, stand_ins):
-    band = top.vi_for_frequency(corner, OVERRIDE_BAND, F_TARGET)
-    preset = top.regulated_preset(corner, band)
-    vi = preset["vi"]
-    print("preset VI = %.4f V on band %d, K_I = %.1f MHz/V" % (vi, OVERRIDE_BAND, band["ki_hz_per_v"] / 1e6),
-          file=sys.stderr)
-    # The ten-cycle run's REF delay at typ, moved from its preset to PRESET_DEG; the run prints the preset it got.
-    delay = ref_delay_for(TEN_REF_DELAY["typ"], TEN_PRESET_DEG, PRESET_DEG)
-    tank = nodeset = None
-    if "vco" not in stand_ins:
-        (vi, nodeset), = operating_points([lambda v: (os.path.join(corner.folder, "whole_op"), deck(
-            corner, stand_ins, v, delay, OP_STOP, probes=OP_PROBES, title="tally-lock loop, operating point"))], vi)
-        tank = ((nodeset["xdut.tankp"] + nodeset["xdut.tankn"]) / 2, top.tank_start(preset["amplitude_v"]))
-    stop = delay + WHOLE_CYCLES * T_REF + RUN_ON
-    (offset, folder, _), = start_runs([lambda offset, held: (os.path.join(corner.folder, "run"), deck(
-        corner, stand_ins, vi + offset, delay, stop, tank=tank, nodeset=nodeset if held else None), delay)],
-        corner.name)
-    vi += offset
-    sim.report("preset_vi_v", vi)
-    waves = analyse(folder, corner, delay)
-    chosen = instants(waves, WHOLE_CYCLES + 1)
-    moments = [t for t, _ in chosen]
-    phases = measure.sampled_phase(waves["rising"], moments)
-    errors, lock_point = measure.phase_errors(phases, 5)
-    slips = measure.cycle_slips(errors)
-    window = (moments[-1 - FREQUENCY_CYCLES], moments[-1])
-    frequency = measure.mean_frequency(waves["rising"], *window)
-    power = measure.supply_power([(corner.vddh, measure.average(waves["stimes"], waves["iddh"], *window)),
-                                  (corner.vdd, measure.average(waves["stimes"], waves["idd"], *window))])
-    flag_end = waves["flag"][-1] > corner.vdd / 2
-    settled = max(abs(e) for e in errors[-SETTLED_CYCLES:]) < SETTLED_DEG
-    locked = int(slips == 0 and settled and not flag_end and waves["warm_state"])
-    en_h_window = [v for t, v in zip(waves["stimes"], waves["en_h"]) if window[0] <= t <= window[1]]
-    rows = edge_table(waves, chosen, errors, os.path.join(folder, "edges.csv"))
-    for index, (moment, bank, error, vp, vi_edge) in enumerate(rows):
-        print("edge %2d  t = %8.3f ns  bank %s  error %8.3f deg  VP %.4f V  VI %.4f V"
-              % (index, moment * 1e9, "AB"[bank], error, vp, vi_edge), file=sys.stderr)
-    print("lock point %.2f deg; REF delay %.1f ps gave a preset of %.1f deg, %.1f ps would give %.0f deg"
-          % (lock_point, delay * 1e12, errors[0], ref_delay_for(delay, errors[0], PRESET_DEG) * 1e12, PRESET_DEG),
-          file=sys.stderr)
-
-    sim.report("locked", locked)
-    sim.report("freq_err_ppm", abs(frequency - F_TARGET) / F_TARGET * 1e6)
-    sim.report("cycle_slips", slips)
-    # Power is a figure of the locked loop only.
-    if locked:
-        sim.report("power_mw", power * 1e3)
-    else:
-        print("power_mw not reported: the run did not hold lock (%.1f mW over the window)" % (power * 1e3),
-              file=sys.stderr)
-    sim.report("init_ferr_mhz", free_running(waves, chosen, band, vi) / 1e6)
-    sim.report("init_phase_deg", errors[0])
-    sim.report("en_h_max_v", max(en_h_window))
-    # Banks A and B take alternate edges: the even-odd difference of the settled phase is the f_ref/2 pattern.
-    sim.report("bank_alternation_deg", sum(errors[-10::2]) / 5 - sum(errors[-9::2]) / 5)
-    # Crossover from the early decay of the phase-step response (single-pole estimate over edges 1 to 5).
-    if errors[1] * errors[5] > 0 and abs(errors[5]) < abs(errors[1]):
-        sim.report("fc_est_mhz", math.log(errors[1] / errors[5]) / (2 * math.pi * 4 * T_REF) / 1e6)
-    else:
-        print("fc_est_mhz not estimated: the error does not decay over edges 1 to 5", file=sys.stderr)
-
-    # MODEL AGAINST THE RUN
-    if "vco" not in stand_ins:
-        params = match.fit_params(corner, OVERRIDE_BAND, preset,
-                                  {"osc_k_p": band["kp_hz_per_v"], "osc_k_i": band["ki_hz_per_v"]})
-        start = preset_of(waves, errors, free_running(waves, chosen, band, vi))
-        pct, offset, _ = match.compare(os.path.join(corner.folder, "match_run"), "whole deck",
-                                       model_edges(os.path.join(folder, "edges.csv")), model_preset(start, band),
-                                       params)
-        sim.report("model_err_pct", pct)
-        sim.report("model_offset_deg", offset)
 
 
 if __name__ == "__main__":

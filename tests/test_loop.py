@@ -472,3 +472,118 @@ def test_path_gain_fails_on_garbled_input():
         loop.path_gain(errors, errors[:-1])
     with pytest.raises(sim.SimulationError):
         loop.path_gain(errors[:7], errors[:7])
+
+
+def test_held_lock_each_condition():
+    errors = [40.0, 25.0, 12.0] + [9.0, -8.0, 6.0, -5.0, 4.0, -3.0, 2.0, -1.0, 0.5, 0.0]
+    assert loop.held_lock(errors, False, True)
+    assert not loop.held_lock(errors[:-1] + [10.5], False, True)
+    assert not loop.held_lock(errors[:3] + [-10.5] + errors[4:], False, True)
+    assert not loop.held_lock([400.0] + errors[1:], False, True)
+    assert not loop.held_lock(errors, True, True)
+    assert not loop.held_lock(errors, False, False)
+    with pytest.raises(sim.SimulationError):
+        loop.held_lock(errors[:9], False, True)
+
+
+def test_bank_alternation_takes_bank_a_less_bank_b():
+    banks = [k % 2 for k in range(41)]
+    errors = [20.0 * 0.8 ** k + (0.9 if bank == 0 else -0.9) for k, bank in enumerate(banks)]
+    assert loop.bank_alternation(errors, banks) == pytest.approx(1.8, abs=0.02)
+    assert loop.bank_alternation(errors, [1 - bank for bank in banks]) == pytest.approx(-1.8, abs=0.02)
+    with pytest.raises(sim.SimulationError):
+        loop.bank_alternation(errors, banks[:-1])
+    with pytest.raises(sim.SimulationError):
+        loop.bank_alternation(errors, [0] * 41)
+
+
+def test_power_over_a_window_and_en_h_there():
+    times = [k * 1e-9 for k in range(101)]
+    waves = {"stimes": times, "iddh": [-10e-3 if t < 50e-9 else -12e-3 for t in times], "idd": [-5e-3] * 101,
+             "en_h": [0.0 if t < 80e-9 else 1.2 for t in times]}
+    power, en_h = loop.power_over(FakeCorner(), waves, (55e-9, 75e-9))
+    assert power == pytest.approx(3.3 * 12e-3 + 1.2 * 5e-3)
+    assert en_h == 0.0
+    assert loop.power_over(FakeCorner(), waves, (60e-9, 90e-9))[1] == 1.2
+    with pytest.raises(sim.SimulationError):
+        loop.power_over(FakeCorner(), dict(waves, iddh=[10e-3] * 101, idd=[5e-3] * 101), (55e-9, 75e-9))
+
+
+def test_run_takes_the_whole_deck_at_typ_alone(monkeypatch):
+    chosen = []
+    monkeypatch.setattr(loop, "whole_run", lambda corner: chosen.append(("whole", corner.name)))
+    monkeypatch.setattr(loop, "two_runs", lambda corner: chosen.append(("two", corner.name)))
+    for name in ("typ", "ss", "ff"):
+        monkeypatch.setattr(loop.sim, "Corner", type("Named", (FakeCorner,), {"name": name}))
+        loop.run()
+    assert chosen == [("whole", "typ"), ("two", "ss"), ("two", "ff")]
+
+
+# DECKS OF THE TWO PATHS
+BAND_FIGURES = {"vi": 1.2501, "ki_hz_per_v": 160.6e6, "kp_hz_per_v": 40.3e6, "amplitude_v": 1.05, "f_hz": 6.4e9,
+                "itail_ma": 3.2}
+PRESET_FIGURES = {"vi": 1.2453, "f_hz": 6.4008e9, "vreg": 2.4952, "vp": 1.2476, "amplitude_v": 1.05,
+                  "itail_ma": 3.204}
+POINT = {"xdut.vreg": 2.49676, "xdut.vi": 1.2453, "xdut.vc": 1.2453, "xdut.tankp": 2.51752,
+         "xdut.tankn": 2.46810}
+
+
+def write_raw(folder, point):
+    names = sorted(point)
+    lines = ["Title: * op", "Plotname: Transient Analysis", "Flags: real", "No. Variables: %d" % (len(names) + 1),
+             "No. Points: 1", "Variables:", "\t0\ttime\ttime"]
+    lines += ["\t%d\tv(%s)\tvoltage" % (k + 1, name) for k, name in enumerate(names)]
+    lines += ["Values:", " 0\t0.0"] + ["\t%.6g" % point[name] for name in names]
+    with open(os.path.join(folder, "op.raw"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def decks_written(tmp_path, monkeypatch, path, corner_name):
+    """The decks that one path of the bench writes at a corner, by folder, up to its transistor run, which stops
+    the path here: every operating point converges and the divider deck reads 2.7 mA."""
+    written = {}
+
+    def run_deck(folder, text):
+        os.makedirs(folder, exist_ok=True)
+        name = os.path.basename(folder)
+        written[name] = text
+        if name.endswith("_op"):
+            write_raw(folder, POINT)
+            return {}
+        if name == "divider":
+            return {"idiv2q": 2.7e-3}
+        with open(os.path.join(folder, "ngspice.log"), "w") as handle:
+            handle.write("stopped by the test\n")
+        raise sim.SimulationError("stopped by the test")
+
+    corner = type("Named", (FakeCorner,), {"name": corner_name, "folder": str(tmp_path / path)})()
+    monkeypatch.setattr(loop.sim, "run_deck", run_deck)
+    monkeypatch.setattr(loop.cosim, "logic_subckt", lambda *args, **kwargs: ".subckt tally_logic\n.ends tally_logic")
+    monkeypatch.setattr(loop, "loop_plant", lambda corner: (dict(BAND_FIGURES), dict(PRESET_FIGURES), {}, FITTED))
+    with pytest.raises(sim.SimulationError, match="stopped by the test"):
+        (loop.whole_run if path == "whole" else loop.two_runs)(corner)
+    return written
+
+
+def stop_of(text):
+    lines = [line for line in text.splitlines() if line.startswith(".tran ")]
+    assert len(lines) == 1
+    return float(lines[0].split()[2])
+
+
+@pytest.mark.parametrize("corner_name", ["ss", "ff"])
+def test_whole_deck_is_the_ten_cycle_deck_run_longer(tmp_path, monkeypatch, corner_name):
+    """The whole deck and the ten-cycle deck at one corner, as the two paths of the bench write them: the same
+    operating-point deck, and run decks that differ in their stop time alone."""
+    whole = decks_written(tmp_path, monkeypatch, "whole", corner_name)
+    two = decks_written(tmp_path, monkeypatch, "two", corner_name)
+    assert {"whole_op", "whole"} == set(whole)
+    assert {"divider", "ten_op", "settle_op", "ten", "settle"} == set(two)
+    assert whole["whole_op"] == two["ten_op"]
+    assert ".ic v(xdut.vc)=1.2453 v(xdut.vi)=1.2453 v(xdut.xrefdet.t)=0 v(xdut.tankp)=" in whole["whole"]
+    different = [(a, b) for a, b in zip(whole["whole"].splitlines(), two["ten"].splitlines()) if a != b]
+    assert len(whole["whole"].splitlines()) == len(two["ten"].splitlines())
+    assert [a.split()[0] for a, _ in different] == [".tran"]
+    assert stop_of(whole["whole"]) - stop_of(two["ten"]) == pytest.approx(30 * loop.T_REF, abs=1e-11)
+    assert stop_of(two["ten"]) == pytest.approx(
+        loop.TRANSISTOR_REF_DELAY[corner_name] + 10 * loop.T_REF + loop.RUN_ON, abs=1e-11)
