@@ -2,9 +2,8 @@
 
 The transistor deck has every analog block on transistors (the coil is its pi model) and the logic through d_cosim,
 started in lock. At typ the bench runs it for 40 reference cycles from the first sampling edge (the whole deck), and
-`make loop CORNER=typ` is that same bench. At ss and ff the whole deck would take about an hour of CPU, over the 30
-minutes a corner after which the specification lets two runs stand in for it, so there the bench runs them side by
-side:
+`make loop CORNER=typ` is that same bench. At ss and ff the bench runs in its place, side by side, the two runs that
+the specification lets stand in for the whole loop:
   ten-cycle run   the transistor deck stopped after ten reference cycles. The same function writes it and the whole
                   deck, which differ only in their stop time, and both start from the same operating-point deck.
   settling run    80 reference cycles from the first sampling edge, with vco, div2q, div2h, cml2cmos and tspc2 as
@@ -54,12 +53,14 @@ run has an operating-point deck of its own, and its VI moves by that deck's VREG
 stand-in tunes against VREG.
 
 Figures of the whole deck (typ): locked (no cycle slip over the 41 edges, every error of the last 10 within 10
-degrees of the lock point, FLAG low at the end, the warm-start state held throughout and ten_ok; LOCK is not used,
-since it rises only after a check that ends a later window), freq_err_ppm (mean frequency over the last 20
-reference cycles from 6.4 GHz), cycle_slips, power_mw (VDDH and VDD over the same 20 cycles; printed only when
-locked is 1), en_h_max_v (EN_H there), init_phase_deg and last_max_deg (first error, and the largest of the last
-10), bank_alternation_deg (the even-odd difference of the last 10 errors, banks A and B taking alternate edges). Its
-errors are taken from the mean phase of its last five edges, as the settling run's are.
+degrees of the mean phase of the last five edges, FLAG low at the end, the warm-start state held throughout and
+ten_ok; LOCK is not used, since it rises only after a check that ends a later window), freq_err_ppm (mean frequency
+over the last 20 reference cycles from 6.4 GHz), cycle_slips, last_max_deg (the largest of those last 10 errors),
+power_mw (VDDH and VDD over the same 20 cycles; printed only when locked is 1), en_h_max_v (EN_H there),
+final_error_deg (the mean error of the last five edges from the samplers' zero that the ten-cycle checks fit), and
+bank_alternation_deg (bank A's mean error over the last 10 edges less bank B's). Its edge table, the model
+comparison and the scale fit take the errors from the samplers' zero, which is the model's own zero: after 40
+cycles the phase still sits some 8 degrees from it at typ (failure note 236).
 Figures of the ten-cycle checks, on the ten-cycle run at ss and ff and on the whole deck's first ten cycles at typ:
 ten_count and ten_cycles (tank cycles over the ten reference cycles, from the rising crossings and the sampled phase
 at both ends: 320 in a right count), ten_count_err (largest miss of 32 in any one cycle), ten_correction_sign (+1
@@ -797,7 +798,7 @@ def ten_checks(corner, folder, waves, delay, band, preset_vi, fitted, flag_end, 
         "init_ferr_mhz": free_hz / 1e6,
     }
     return {"good": good, "slips": slips, "figures": figures, "chosen": chosen, "errors": errors,
-            "free_hz": free_hz}
+            "lock_point": found["lock_point"], "free_hz": free_hz}
 
 
 def power_over(corner, waves, window):
@@ -885,34 +886,52 @@ def report_settle(corner, folder, delay, band, preset_vi):
     }, preset_of(waves, errors, free_hz)
 
 
+def whole_errors(phases, zero):
+    """The whole deck's errors (deg) from the samplers' zero, and from the mean phase of the last five edges with
+    that mean, from its sampled phases (deg, within [0, 360)); both unwrapped from the first edge on, the first error
+    from the zero taken within half a cycle."""
+    settled, settled_point = measure.phase_errors(phases, 5)
+    unwrapped = measure.unwrap_degrees(phases)
+    turn = unwrapped[0] - zero - measure.wrap_degrees(unwrapped[0] - zero)
+    return [phase - zero - turn for phase in unwrapped], settled, settled_point
+
+
 def report_whole(corner, folder, delay, band, preset_vi, fitted):
-    """The whole deck's figures, its ten-cycle checks included; returns locked, the figures, the preset that the
-    model starts from and that of the ten-cycle checks."""
+    """The whole deck's figures, its ten-cycle checks included; returns locked, the figures and the preset that the
+    model starts from.
+
+    Its edge table, the model comparison and the scale fit take the errors from the samplers' zero that the ten-cycle
+    checks fit, which is the model's own zero. After 40 cycles the phase still sits some 8 degrees from it at typ,
+    where the integral path has not yet taken over the free-running error from the P path, so errors from the mean
+    of the last edges would hand the model a preset 8 degrees too large (failure note 236). The lock itself is judged
+    as the settling run's is, on the errors from the mean phase of the last five edges."""
     waves = analyse(folder, corner, delay)
     ten_end = value_at(waves["stimes"], waves["flag"], transistor_stop(delay, TEN_CYCLES)) > corner.vdd / 2
     checks = ten_checks(corner, folder, waves, delay, band, preset_vi, fitted, ten_end, "whole deck, first ten cycles")
     chosen = instants(waves, WHOLE_CYCLES + 1)
     moments = [t for t, _ in chosen]
-    errors, lock_point = measure.phase_errors(measure.sampled_phase(waves["rising"], moments), 5)
+    errors, settled, settled_point = whole_errors(measure.sampled_phase(waves["rising"], moments),
+                                                  checks["lock_point"])
     window = (moments[-1 - FREQUENCY_CYCLES], moments[-1])
     frequency = measure.mean_frequency(waves["rising"], *window)
     power, en_h_max = power_over(corner, waves, window)
     flag_end = waves["flag"][-1] > corner.vdd / 2
-    held = held_lock(errors, flag_end, waves["warm_state"])
+    held = held_lock(settled, flag_end, waves["warm_state"])
     good = held and checks["good"]
     rows = edge_table(waves, chosen, errors, os.path.join(folder, "edges.csv"))
-    for index, (moment, bank, error, vp, vi) in enumerate(rows):
-        print("whole deck: edge %2d  t = %8.3f ns  bank %s  error %8.3f deg  VP %.4f V  VI %.4f V"
-              % (index, moment * 1e9, "AB"[bank], error, vp, vi), file=sys.stderr)
-    print("whole deck: lock point %.2f deg (its last five edges); lock held %s, ten-cycle checks %s, warm state held "
-          "%s" % (lock_point, held, checks["good"], waves["warm_state"]), file=sys.stderr)
+    for index, ((moment, bank, error, vp, vi), still) in enumerate(zip(rows, settled)):
+        print("whole deck: edge %2d  t = %8.3f ns  bank %s  error %8.3f deg  from the last edges %8.3f deg  VP %.4f V  "
+              "VI %.4f V" % (index, moment * 1e9, "AB"[bank], error, still, vp, vi), file=sys.stderr)
+    print("whole deck: samplers' zero %.2f deg, mean phase of the last five edges %.2f deg; lock held %s, ten-cycle "
+          "checks %s, warm state held %s" % (checks["lock_point"], settled_point, held, checks["good"],
+                                             waves["warm_state"]), file=sys.stderr)
     figures = dict(checks["figures"])
     figures.update({
         "locked": int(good),
         "freq_err_ppm": abs(frequency - F_TARGET) / F_TARGET * 1e6,
-        "cycle_slips": measure.cycle_slips(errors),
-        "init_phase_deg": errors[0],
-        "last_max_deg": max(abs(e) for e in errors[-SETTLED_CYCLES:]),
+        "cycle_slips": measure.cycle_slips(settled),
+        "final_error_deg": sum(errors[-5:]) / 5,
+        "last_max_deg": max(abs(e) for e in settled[-SETTLED_CYCLES:]),
         "bank_alternation_deg": bank_alternation(errors, [bank for _, bank in chosen]),
         "en_h_max_v": en_h_max,
     })
@@ -922,8 +941,7 @@ def report_whole(corner, folder, delay, band, preset_vi, fitted):
     else:
         print("power_mw not reported: the whole deck did not hold lock (%.1f mW over its last %d cycles)"
               % (power * 1e3, FREQUENCY_CYCLES), file=sys.stderr)
-    return (good, figures, preset_of(waves, errors, checks["free_hz"]),
-            preset_of(waves, checks["errors"], checks["free_hz"]))
+    return good, figures, preset_of(waves, errors, checks["free_hz"])
 
 
 def cpu_of(folder):
@@ -1014,7 +1032,7 @@ def whole_run(corner):
     sim.report("preset_vi_v", vi)
     sim.report("band_vi_v", band["vi"])
 
-    good, figures, whole_preset, ten_preset = report_whole(corner, folder, delay, band, vi, fitted)
+    good, figures, whole_preset = report_whole(corner, folder, delay, band, vi, fitted)
     for name, value in figures.items():
         sim.report(name, value)
     print("every figure: the whole deck at %s, every block on transistors (schematic), logic through d_cosim; ten_* "
@@ -1024,7 +1042,7 @@ def whole_run(corner):
           file=sys.stderr)
 
     # MODEL AGAINST THE RUN
-    report_model_ratios(params, fitted, ten_preset, figures, band, "whole deck, first ten cycles")
+    report_model_ratios(params, fitted, whole_preset, figures, band, "whole deck, first ten cycles")
     edges = os.path.join(folder, "edges.csv")
     pct, offset_deg, _ = match.compare(os.path.join(corner.folder, "match_whole"), "whole deck",
                                        model_edges(edges), model_preset(whole_preset, band), params)

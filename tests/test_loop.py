@@ -587,3 +587,20 @@ def test_whole_deck_is_the_ten_cycle_deck_run_longer(tmp_path, monkeypatch, corn
     assert stop_of(whole["whole"]) - stop_of(two["ten"]) == pytest.approx(30 * loop.T_REF, abs=1e-11)
     assert stop_of(two["ten"]) == pytest.approx(
         loop.TRANSISTOR_REF_DELAY[corner_name] + 10 * loop.T_REF + loop.RUN_ON, abs=1e-11)
+
+
+def test_whole_errors_from_the_samplers_zero_and_from_the_last_edges():
+    # 40 degrees from a zero at 350 degrees, decaying to 8 degrees under it: the phase wraps through 360.
+    errors = [-8.0 + 48.0 * 0.8 ** k for k in range(41)]
+    phases = [(350.0 + e) % 360.0 for e in errors]
+    from_zero, settled, point = loop.whole_errors(phases, 350.0)
+    assert from_zero == pytest.approx(errors, abs=1e-9)
+    assert from_zero[0] == pytest.approx(40.0)
+    assert point % 360.0 == pytest.approx(342.0 + 48.0 * sum(0.8 ** k for k in range(36, 41)) / 5, abs=1e-9)
+    assert settled[-1] == pytest.approx(errors[-1] + 8.0 - (point % 360.0 - 342.0), abs=1e-9)
+    assert settled[0] - from_zero[0] == pytest.approx(350.0 - point % 360.0, abs=1e-9)
+    # The zero as the ten-cycle checks give it, in the frame of the phases unwrapped from the first edge
+    assert loop.whole_errors(phases, -10.0)[0] == pytest.approx(errors, abs=1e-9)
+    assert loop.whole_errors(phases, 710.0)[0] == pytest.approx(errors, abs=1e-9)
+    falling = [(350.0 - e) % 360.0 for e in errors]
+    assert loop.whole_errors(falling, 350.0)[0] == pytest.approx([-e for e in errors], abs=1e-9)

@@ -1,10 +1,11 @@
 # Closing the loop, block by block
 
 The loop was closed first with every block a behavioural stand-in of `model/spice/` (same ports), then again after
-each group of blocks was swapped for its transistors, in the order below. Every run is the loop bench at typ
-(`bench/loop.py --stand-ins LIST`, warm start on band 3, 40 reference cycles from EN_SS); figures are from those
-runs, schematic netlists, and the bench version of the day, so the early rows predate the fixes of failure notes
-02 and 04. The stand-ins' gains are the architecture's first-cut values, not fitted ones.
+each group of blocks was swapped for its transistors, in the order below. Every run is the loop bench at typ with
+the option of the day, since removed, that named the blocks to take as stand-ins (`bench/loop.py --stand-ins LIST`,
+warm start on band 3, 40 reference cycles from EN_SS). Figures are from those runs, schematic netlists, and the
+bench version of the day, so the early rows predate the fixes of failure notes 02 and 04. The stand-ins' gains are
+the architecture's first-cut values, not fitted ones.
 
 | step | on transistors | locked | cycle slips | freq_err_ppm | note |
 |---|---|---|---|---|---|

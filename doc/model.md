@@ -459,14 +459,16 @@ bench's own band decks on the band the loop runs.
 
 ### The transistors' own loop gains
 
-The settling run's 81 sampled errors identify the gains that the transistor loop has. `match.fit_scales` runs the
+The sampled errors of a transistor loop identify the gains that it has: the whole transistor deck's 41 at typ, and
+the settling run's 81 at ss and ff, where the whole deck is not run. `match.fit_scales` runs the
 sampled loop's exact solution (`linear_loop.trajectory`, the same plant as the Icarus testbench to 0.3 % of the
 preset) from the run's preset with G_P and G_I each multiplied by a factor, and finds the two factors that leave the
 least squared difference to the run's errors (Levenberg-Marquardt from 1, 2 parameters). It fails when the fit does
 not converge, leaves ×0.1 to ×10, or the run cannot tell the two paths apart. `settle_bw_mhz` is the sampled loop's
 bandwidth with the fitted gains on band 3 at its preset, which the project's row settle_bw holds within 3 to 8 MHz.
 
-The ten-cycle run's VP and VI ratios are read the same way on the model's sampled loop from the run's preset,
+The ten-cycle checks' VP and VI ratios (the ten-cycle run's at ss and ff, the whole deck's first ten cycles at typ)
+are read the same way on the model's sampled loop from the run's preset,
 with the pump's settling and without, which separates what the settling explains from what the DC fits leave
 (`ten_model_vp_ratio`, `ten_model_vi_ratio`; failure note 166).
 
