@@ -75,7 +75,7 @@ the sampled phase), ten_gain_v_per_rad (the samplers' fitted gain over every edg
 ten_max_error_deg (largest error over the cycles), ten_vi_step_mv (VI over the ten cycles), ten_cycle_slips,
 ten_flag_end, ten_ok (right count in every cycle, right sign, ten_vp_ratio within 25 % of 1 and ten_vi_ratio within
 a factor of two of it, no slip, every error within 90 degrees of the lock point, where the samplers' slope turns,
-FLAG low at the end and the warm-start state held throughout), init_ferr_mhz (the free-running error of the preset:
+FLAG low where the ten-cycle run ends and the warm-start state held throughout), init_ferr_mhz (the free-running error of the preset:
 with EN_SS high from t = 0 there is no time before it, so the tank's mean frequency over the ten cycles is taken less
 K_P times VP's mean excursion from VREG/2 and K_I times VI's mean excursion from its preset, both against VREG, with
 the band decks' K_P and K_I), ten_model_vp_ratio and ten_model_vi_ratio (the two ratios read the same way on the

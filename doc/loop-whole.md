@@ -1,32 +1,72 @@
 # The whole loop deck at typ
 
-`make loop CORNER=typ` runs the loop bench's whole 40-cycle deck. Every block is on transistors, the logic runs
-through d_cosim, and the loop starts from the warm-start preset with a phase error. It takes about an hour on one
-core, so it runs outside `signoff run`, where the ten-cycle and settling runs stand in for it at every corner. We
-list each recorded run here with the commit it ran on, including runs that missed a row. All figures are from the
-schematic netlists.
+At typ the loop bench runs the whole transistor deck. Every block is on transistors, the logic runs through d_cosim,
+and the loop starts at t = 0 in the warm-start state with a phase error of some 40 degrees. The deck runs 40
+reference cycles from its first sampling edge. CI's loop bench at typ and `make loop CORNER=typ` are the same run,
+and it gives the rows power, loop_lock_typ, loop_lock, loop_freq, loop_slips, model_match, loop_init_ferr and
+settle_bw at typ. At ss and ff the bench runs the ten-cycle run and the settling run in its place.
 
-| commit | pump trim | preset (deg) | free-running error (MHz) | locked | slips | freq_err (ppm) | power (mW) | bank alternation (deg) | model_err_pct | CPU (min) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| fc15f30 | 11 | 41.0 | +0.35 | 1 | 0 | 10.6 | 45.1 | −1.9 | not built | 61 |
-| 19fe976 | 01 | 34.1 | −0.14 | 1 | 0 | 23.4 (missed) | 45.0 | −2.0 | not built | 64 |
-| 94bfef4 | 01 | 50.1 | −0.22 | 1 | 0 | 11.5 | 45.2 | +0.80 | 8.2 | 36 |
+The ten-cycle run is the same deck stopped after ten reference cycles. One function writes both, so the two decks
+differ in their stop time alone, and both start from the same operating-point deck, which holds the tank across TP
+and TN as the run does (failure notes 177 and 235). A unit test writes the decks of both paths at one corner and
+compares them.
 
-On 19fe976 the run held lock and did not slip. Its sampled phase still crept towards the lock point over the last
-20 cycles, and loop_freq read 23.4 ppm against its limit of 20. This is the integral path's slow tail at pump trim 01
+From the whole deck the bench takes:
+- the ten-cycle checks (the ten_* figures, ten_ok and init_ferr_mhz) on its first ten reference cycles, which read
+  the same as the ten-cycle run of the same deck at typ;
+- the lock (no slip, the last ten errors within 10 degrees of the mean phase of the last five edges, FLAG low, the
+  warm-start state held and ten_ok), the mean frequency and the power over the last 20 reference cycles;
+- model_err_pct and its final offset, with the model's plant run from the deck's own preset;
+- settle_bw_mhz, from the scale factors on G_P and G_I that fit the model's sampled loop to the deck's 41 sampled
+  errors.
+
+The model comparison and the scale fit take the errors from the samplers' zero, which is the model's own zero.
+After 40 cycles the phase still rests some 8 degrees below it at typ (final_error_deg), since the integral path has
+not yet taken the free-running error over from the P path (failure note 236).
+
+We list each recorded run here with the commit it ran on, including runs that missed a row. All figures are from the
+schematic netlists. CPU seconds on this machine inflate by up to 2.5 times when other work shares it, so the load
+(the one-minute load average on eight cores over the run) stands beside each CPU figure that has one.
+
+| commit | run | pump trim | preset (deg) | free-running error (MHz) | locked | slips | freq_err (ppm) | power (mW) | bank alternation (deg) | model_err_pct | final offset (deg) | CPU (min) | load |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| fc15f30 | `signoff run`, clean-clone CI | 11 | 41.0 | +0.35 | 1 | 0 | 10.6 | 45.1 | −1.9 | not built | not built | 61 | not recorded |
+| 19fe976 | `make loop CORNER=typ DECK=whole`, clean clone | 01 | 34.1 | −0.14 | 1 | 0 | 23.4 (missed) | 45.0 | −2.0 | not built | not built | 64 | not recorded |
+| 94bfef4 | `make loop CORNER=typ`, working tree | 01 | 50.1 | −0.22 | 1 | 0 | 11.5 | 45.2 | +0.80 | 8.2 | not recorded | 36 | not recorded |
+| c418e99 | `make loop CORNER=typ`, clean clone, empty HOME | 01 | no operating point (failure note 235) | | | | | | | | | 2.8 | not recorded |
+| db63ead | `signoff sim`, working tree | 01 | 40.5 | −0.34 | 1 | 0 | 2.15 | 45.26 | −0.90 | 14.8 (failure note 236) | −7.81 | 23.8 | 4 to 6 |
+| 512dfe5 | `make loop CORNER=typ`, clean clone, empty HOME | 01 | 40.5 | −0.34 | 1 | 0 | 2.15 | 45.26 | −0.90 | 2.76 | +1.21 | 28.0 | 2.1 to 5.1, mean 3.5 |
+
+The 512dfe5 run is `make loop CORNER=typ` on a clean clone of that commit with an empty HOME, the bench as it now
+is. It held lock with no slip and read 2.15 ppm over its last 20 cycles and 45.26 mW. The model's plant, run from
+the same preset, stayed within 2.76 % of the deck's sampled errors and ended 1.21 degrees above them. The scale fit
+gave G_P × 0.902 and G_I × 1.149 of the fits with 0.53 degrees rms left, so settle_bw_mhz 5.36 MHz and a phase
+margin of 68.6 degrees. Its first ten cycles gave ten_ok 1, ten_vp_ratio 0.941 and ten_vi_ratio 0.692, and
+init_ferr_mhz −0.337. The bench took 1682 CPU s against the 1800 s that it may take a corner:
+
+| part | CPU (s) |
+|---|---|
+| band decks, preset deck and the model's loop fits | 167 |
+| operating-point deck | 43 |
+| whole deck | 1471 |
+| model run and scale fit | 1 |
+
+The db63ead run ran the same deck to the same waveforms in 1426 CPU s (band, preset and fit decks 146 s, the
+operating-point deck 38 s, the whole deck 1240 s). The same decks took 18 % more CPU in the later run at a lower load,
+so the margin under 1800 s is of the size that this machine's speed moves between one hour and another (failure
+note 188). The db63ead run printed model_err_pct 14.8 % because its errors were taken from the phase where the deck
+rested after 40 cycles (failure note 236), and its scale fit did not converge, so it gave no settle_bw_mhz.
+
+The c418e99 run stopped after 2.8 CPU minutes: its whole deck's operating-point deck left the tank free, and found no
+operating point at any of the five VIs tried (failure note 235).
+
+On 19fe976 the run held lock and did not slip. Its sampled phase still crept towards the lock point over the last 20
+cycles, and loop_freq read 23.4 ppm against its limit of 20. This is the integral path's slow tail at pump trim 01
 (failure note 95). On the same commit the settling run at typ read 16.3 ppm.
 
 The fc15f30 run was the `signoff run` of that commit's clean-clone CI, when the whole deck was still sign-off's run
-at typ. The 19fe976 run is `make loop CORNER=typ DECK=whole` on a clean clone, run beside that commit's CI. It
-printed no model_err_pct, because the comparison with the model is not built.
-
-Since the loop bench's runs start at t = 0 in the warm-start state, the whole deck starts the same way: the logic in
-WARM from the operating point, the tank from an initial condition across it, and 40 reference cycles from the first
-sampling edge, with no register write or reset release on transistors.
-
-The 94bfef4 run is `make loop CORNER=typ` in the working tree of that commit, beside a clean-clone CI run. It started
-at t = 0 with the pump's new turn-on and lpf's scaled R_P and C_I + C2 (failure notes 110, 117, 126), held lock
-with no slip and read 11.5 ppm over its last 20 cycles, within loop_freq's 20. The model's plant, run from the same
-preset, stayed within 8.2 % of the run's sampled errors (model_err_pct), and the crossover estimated from the early
-decay was 4.22 MHz. Its free-running error is the run's own tank frequency less K_P and K_I times VP's and VI's
-excursions.
+at typ. The 19fe976 and 94bfef4 runs are `make loop CORNER=typ` from before the whole deck's operating-point deck
+held the tank. The 94bfef4 run started from 50.1 degrees with the pump's new turn-on and lpf's scaled R_P and
+C_I + C2 (failure notes 110, 117, 126), and took its errors from the mean phase of its last five edges. Bank
+alternation is bank A's mean error over the last ten edges less bank B's from db63ead on; the earlier rows took the
+mean error of edges 31 to 39 less that of edges 32 to 40.

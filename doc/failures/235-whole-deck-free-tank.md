@@ -21,6 +21,7 @@ unit test writes the decks of both paths at one corner and finds the same operat
 differ in their stop time alone. The `--deck` and `--stand-ins` options and the Makefile's `DECK` are gone, so that
 no second way into the deck is left to drift.
 
-**Shown by.** The loop bench at typ on this change (`signoff sim signoff/tally-lock.toml loop --corner typ`,
-schematic): whole_op converged at the first VI, and the whole deck ran its 40 cycles from the operating-point
-deck's nodeset (doc/loop-whole.md).
+**Shown by.** `make loop CORNER=typ` on a clean clone of 512dfe5 with an empty HOME (doc/loop-whole.md). whole_op
+converged at the first VI, and the whole deck ran its 40 cycles from whole_op's nodeset with no retry. Every loop row
+at typ was met. Apart from the title line, whole_op is the ten-cycle run's operating-point deck of the loop bench at
+typ on c418e99, and the whole deck is that run's ten-cycle deck with a stop of 203.8 ns in place of 53.8 ns.
