@@ -123,7 +123,7 @@ OVERRIDE_BAND = top.OVERRIDE_BAND
 TRIM = linear_loop.TRIM
 SPINE_LOAD = "150f"
 CLK_CFG_LOAD = "200f"
-# The corners at which the whole transistor deck runs within the bench's CPU budget.
+# The corners at which the bench runs the whole transistor deck; the others take the two runs.
 WHOLE_CORNERS = ("typ",)
 WHOLE_CYCLES = 40
 # Lock and frequency of the whole deck and the settling run
