@@ -38,19 +38,19 @@ from the corner's supplies. Load: 150 fF on each of the four spine lines, 200 fF
 pad), 5 fF on each other logic output.
 
 Preset: VC and VI start (.ic) at the VI that gives 6.4 GHz on the override band in the top. The vco bench's band
-decks find the crossing and K_I, K_P with the tank's real loads, but from an ideal 2.5 V supply through 0.5 ohm and
-50 uA bias sources. In the top, bgr and ldo feed the tank, and at ss their 61.7 uA and some 2.517 V left it 5.8 MHz
-slow (failure note 90). One more deck, the band decks' circuit on bgr and ldo at the crossing (VP at VREG/2), gives
-the frequency there, and K_I moves VI by the difference. The transistor deck's tank starts from an initial condition
-across it (no kick source): TP - TN held through the operating point at the voltage that, with the current it drives
-through the coil, rings at the preset deck's amplitude, about the tank's own common mode (VREG less half the tail
-current through a winding). With the tank free its operating point fails at typ (failure notes 177 and 235), so the
-operating-point deck, the transistor deck run for 20 ps, holds it the same way about the preset deck's VREG, and the
-run then holds it about the operating-point deck's VREG. Each operating-point deck that fails is run again with VI 1
-and 2 mV either side, and a run whose own operating point fails is made again with the operating-point deck's as
-its .nodeset (at typ, where its own failed, the run takes that nodeset first), and the bench says so. The settling
-run has an operating-point deck of its own, and its VI moves by that deck's VREG less the preset deck's, since the
-stand-in tunes against VREG.
+decks find the crossing and K_I, K_P with the tank's real loads and bgr's bias, but from an ideal 2.5 V supply
+through 0.5 ohm. In the top the ldo feeds the tank, some 2.517 V at ss (failure note 90, from the time when the band
+decks also took ideal 50 uA biases). One more deck, the band decks' circuit on bgr and ldo at the crossing (VP at
+VREG/2), gives the frequency there, and K_I moves VI by the difference. The transistor deck's tank starts from an
+initial condition across it (no kick source): TP - TN held through the operating point at the voltage that, with
+the current it drives through the coil, rings at the preset deck's amplitude, about the tank's own common mode (VREG
+less half the tail current through a winding). With the tank free its operating point fails at typ (failure notes
+177 and 235), so the operating-point deck, the transistor deck run for 20 ps, holds it the same way about the preset
+deck's VREG, and the run then holds it about the operating-point deck's VREG. Each operating-point deck that fails
+is run again with VI 1 and 2 mV either side, and a run whose own operating point fails is made again with the
+operating-point deck's as its .nodeset (at typ, where its own failed, the run takes that nodeset first), and the
+bench says so. The settling run has an operating-point deck of its own, and its VI moves by that deck's VREG less
+the preset deck's, since the stand-in tunes against VREG.
 
 Figures of the whole deck (typ): locked (no cycle slip over the 41 edges, every error of the last 10 within 10
 degrees of the mean phase of the last five edges, FLAG low at the end, the warm-start state held throughout and
@@ -109,6 +109,7 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 
+import cmlbias  # noqa: E402
 import cosim  # noqa: E402
 import linear_loop  # noqa: E402
 import match  # noqa: E402
@@ -462,17 +463,16 @@ def oscillator_fit(band, preset):
 
 
 def divider_deck(corner, band):
-    """div2q at 6.4 GHz, driven as the oscillator stand-in drives it, into both spine buffers and the off div2h."""
+    """div2q at 6.4 GHz, driven as the oscillator stand-in drives it, into both spine buffers and the off div2h, the
+    tails fed by bgr as in the top."""
     side = band["amplitude_v"] / 4
     body = "\n".join([
         "VS vs 0 %g" % top.VREG,
         "RS vs vreg 0.5",
         "VMQ vreg vq 0",
         "VH vddh 0 {vddh}",
-        "IBD vddh ibd 50u",
-        "IBI vddh ibi 50u",
-        "IBQ vddh ibq 50u",
-        "IBH1 vddh ibh1 45u",
+        "VD vdd 0 {vdd}",
+        cmlbias.bandgap("ibd", "ibi", "ibq", "ibh1"),
         "VCP sp 0 sin(%g %.4g %g)" % (top.VREG, side, F_TARGET),
         "VCN sn 0 sin(%g %.4g %g)" % (top.VREG, -side, F_TARGET),
         "RCP sp tp 20",

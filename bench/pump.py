@@ -4,11 +4,11 @@ gmpump: held samples through 1 kohm (the T/H switch) at 0.6 V common mode, the b
 through 50 ohm, IB from bgr's IB4 on transistors as in the top, VREG at the ldo's own output at 17 mA in the same run
 (the ldo bench's DC deck), outputs held by sources at 0.5, 1.25 and 2.0 V (the filter's compliance). The model bench
 runs the same deck at its preset deck's VREG and about the held common mode of its zero decks.
-fllpump: UP, DN and EN_FLL from the PFD-level CMOS driver, output held at 0.5-2.0 V. vimon: VI ramped slowly
-through both thresholds (VREG 2.5 V from a source through 0.5 ohm). lvlup: driven by an sg13_lv inverter from a
-50 ps edge, loaded by two sg13_hv inverters. pfd: R and V from 200 MHz sources with 50 ps edges through sg13_lv
-inverters, V lagging R by 200 ps, UP and DN loaded by the fllpump; a second pfd run with V 20 ps late and EN low
-for the first two R and V edges.
+fllpump: UP, DN and EN_FLL from the PFD-level CMOS driver, output held at 0.5-2.0 V, IB from bgr's IB5 as in the
+top. vimon: VI ramped slowly through both thresholds (VREG 2.5 V from a source through 0.5 ohm). lvlup: driven by an
+sg13_lv inverter from a 50 ps edge, loaded by two sg13_hv inverters. pfd: R and V from 200 MHz sources with 50 ps
+edges through sg13_lv inverters, V lagging R by 200 ps, UP and DN loaded by the fllpump (its IB from bgr); a second
+pfd run with V 20 ps late and EN low for the first two R and V edges.
 
 Figures:
   gp_ua_per_v       G_P at TRIM 01, output at 1.25 V, held inputs at 0.6 V (uA/V)
@@ -50,6 +50,7 @@ that line at the edge less VI before; the areas run from the edge to the end of 
 360 (K_P area_VP + K_I area_VI) and the frequency step K_I times the VI step. turnon(corner) returns all of it, for
 the model bench to fit the kick from the same deck. The decks need coil_pi, vco, vcobuf, sspd, div2q, spinebuf and
 div2h among the bench's cells; without them the turn-on figures are not printed, so their rows fail unmeasured.
+The turn-on deck's gmpump takes its IB from bgr's IB4, as the gmpump deck does.
 """
 
 import math
@@ -202,9 +203,8 @@ def pfd_figures(folder, small_folder, vdd):
 
 def turnon_deck(corner, vi):
     """EN_SS and BYP rising together from the logic's gates, zero held input, VC and VI preset to vi."""
-    body = pump_decks.SUPPLIES.format(vreg=VREG, vdd=corner.vdd, vddh=corner.vddh) + """
-IBIAS vddh ib 50u
-VHOLD hold 0 {cm}
+    supplies = pump_decks.SUPPLIES.format(vreg=VREG, vdd=corner.vdd, vddh=corner.vddh)
+    body = supplies + pump_decks.BIAS + """VHOLD hold 0 {cm}
 RAP hold vap 1k
 RAN hold van 1k
 RBP hold vbp 1k

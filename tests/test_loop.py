@@ -324,12 +324,12 @@ class FakeCorner:
 
 def test_regulated_deck_swaps_every_ideal_source():
     text = top.regulated_deck(FakeCorner(), 3, 1.30, "klu")
-    for gone in ("VSUP_VCO vsup 0 2.5", "RSUP_VCO", "VSUP_LOAD vsupl 0 2.5", "RSUP_LOAD", "IBT vddh ibt 50u",
-                 "IBD vddh ibd 50u", "IBSI vddh ibsi 50u", "IBSQ vddh ibsq 50u", "IBH1 vddh ibh1 45u", "VVP vp 0",
+    for gone in ("VSUP_VCO vsup 0 2.5", "RSUP_VCO", "VSUP_LOAD vsupl 0 2.5", "RSUP_LOAD", "VVP vp 0",
                  "VB2 ", "VB1 ", "VB0 "):
         assert gone not in text
-    for line in ("Xbgr vddh 0 vdd vbg ibt ibd ibsi ibsq ib4 ib5 ibh1 ib7 bgr",
-                 "Xldo vddh vdd 0 vbg vdd vreg_ldo pg ldo",
+    assert not [line for line in text.splitlines() if line.startswith("I") and not line.startswith("IKICK ")]
+    for line in ("XBGR vddh 0 vdd vbg ibt ibd ibsi ibsq ib4 ib5 ibh1 ib7 bgr\nRIB4 ib4 0 18k\nRIB5 ib5 0 18k\n"
+                 "RIB7 ib7 0 18k\nXldo vddh vdd 0 vbg vdd vreg_ldo pg ldo\nCPG pg 0 5f",
                  "EVP vp 0 vreg_ldo 0 0.5", "EB2 b2 0 vreg_ldo 0 0", "EB1 b1 0 vreg_ldo 0 1", "EB0 b0 0 vreg_ldo 0 1",
                  "VSUP_VCO vreg vreg_ldo 0", "VSUP_LOAD vregl vreg_ldo 0", "wrdata regulator.txt"):
         assert line in text
@@ -339,7 +339,7 @@ def test_regulated_deck_fails_on_a_band_deck_it_does_not_know(monkeypatch):
     original = top.oscillator_deck
 
     def renamed(*args, **kwargs):
-        return original(*args, **kwargs).replace("IBT vddh ibt 50u", "IBT vddh ibt 60u")
+        return original(*args, **kwargs).replace("RIB7 ib7 0 18k", "RIB7 ib7 0 20k")
 
     monkeypatch.setattr(top, "oscillator_deck", renamed)
     with pytest.raises(sim.SimulationError):
@@ -604,3 +604,11 @@ def test_whole_errors_from_the_samplers_zero_and_from_the_last_edges():
     assert loop.whole_errors(phases, 710.0)[0] == pytest.approx(errors, abs=1e-9)
     falling = [(350.0 - e) % 360.0 for e in errors]
     assert loop.whole_errors(falling, 350.0)[0] == pytest.approx([-e for e in errors], abs=1e-9)
+
+
+def test_divider_deck_feeds_the_tails_from_bgr():
+    lines = loop.divider_deck(FakeCorner(), {"amplitude_v": 1.2}).splitlines()
+    assert "XBGR vddh 0 vdd vbg ib0 ibd ibi ibq ib4 ib5 ibh1 ib7 bgr" in lines and "VD vdd 0 {vdd}" in lines
+    assert sorted(line for line in lines if line.startswith("RIB")) == ["RIB0 ib0 0 18k", "RIB4 ib4 0 18k",
+                                                                          "RIB5 ib5 0 18k", "RIB7 ib7 0 18k"]
+    assert not [line for line in lines if line.startswith("I")]
