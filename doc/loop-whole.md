@@ -36,26 +36,30 @@ schematic netlists. CPU seconds on this machine inflate by up to 2.5 times when 
 | c418e99 | `make loop CORNER=typ`, clean clone, empty HOME | 01 | no operating point (failure note 235) | | | | | | | | | 2.8 | not recorded |
 | db63ead | `signoff sim`, working tree | 01 | 40.5 | −0.34 | 1 | 0 | 2.15 | 45.26 | −0.90 | 14.8 (failure note 236) | −7.81 | 23.8 | 4 to 6 |
 | 512dfe5 | `make loop CORNER=typ`, clean clone, empty HOME | 01 | 40.5 | −0.34 | 1 | 0 | 2.15 | 45.26 | −0.90 | 2.76 | +1.21 | 28.0 | 2.1 to 5.1, mean 3.5 |
+| 5163ef8 | `make loop CORNER=typ`, clean clone, empty HOME | 01 | 40.5 | −0.34 | 1 | 0 | 2.15 | 45.26 | −0.90 | 2.21 | +0.88 | 25.8 | 1.0 to 6.0, mean 3.5 |
 
-The 512dfe5 run is `make loop CORNER=typ` on a clean clone of that commit with an empty HOME, the bench as it now
-is. It held lock with no slip and read 2.15 ppm over its last 20 cycles and 45.26 mW. The model's plant, run from
-the same preset, stayed within 2.76 % of the deck's sampled errors and ended 1.21 degrees above them. The scale fit
-gave G_P × 0.902 and G_I × 1.149 of the fits with 0.53 degrees rms left, so settle_bw_mhz 5.36 MHz and a phase
-margin of 68.6 degrees. Its first ten cycles gave ten_ok 1, ten_vp_ratio 0.941 and ten_vi_ratio 0.692, and
-init_ferr_mhz −0.337. The bench took 1682 CPU s against the 1800 s that it may take a corner:
+The 5163ef8 run is `make loop CORNER=typ` on a clean clone of that commit with an empty HOME, the bench as it now
+is, with the band decks' biases from bgr. It held lock with no slip and read 2.15 ppm over its last 20 cycles and
+45.26 mW. The model's plant, run from the same preset, stayed within 2.21 % of the deck's sampled errors and ended
+0.88 degrees above them. The scale fit gave G_P × 0.934 and G_I × 1.178 of the fits with 0.53 degrees rms left, so
+settle_bw_mhz 5.35 MHz and a phase margin of 68.7 degrees. Its first ten cycles gave ten_ok 1, ten_vp_ratio 0.941
+and ten_vi_ratio 0.692, and init_ferr_mhz −0.341. The bench took 1550 CPU s against the 1800 s that it may take a
+corner:
 
-| part | CPU (s) |
-|---|---|
-| band decks, preset deck and the model's loop fits | 167 |
-| operating-point deck | 43 |
-| whole deck | 1471 |
-| model run and scale fit | 1 |
+| part | 512dfe5, CPU (s) | 5163ef8, CPU (s) |
+|---|---|---|
+| band decks, preset deck and the model's loop fits | 167 | 179 |
+| operating-point deck | 43 | 45 |
+| whole deck | 1471 | 1325 |
+| model run and scale fit | 1 | 1 |
+| the bench | 1682 | 1550 |
 
-The db63ead run ran the same deck to the same waveforms in 1426 CPU s (band, preset and fit decks 146 s, the
-operating-point deck 38 s, the whole deck 1240 s). The same decks took 18 % more CPU in the later run at a lower load,
-so the margin under 1800 s is of the size that this machine's speed moves between one hour and another (failure
-note 188). The db63ead run printed model_err_pct 14.8 % because its errors were taken from the phase where the deck
-rested after 40 cycles (failure note 236), and its scale fit did not converge, so it gave no settle_bw_mhz.
+The db63ead run ran the same deck as 512dfe5 to the same waveforms in 1426 CPU s (band, preset and fit decks 146 s,
+the operating-point deck 38 s, the whole deck 1240 s). The same decks took 18 % more CPU in the later run at a
+lower load, so the margin under 1800 s is of the size that this machine's speed moves between one hour and another
+(failure note 188). No run was made on an idle machine. The db63ead run printed model_err_pct 14.8 % because its
+errors were taken from the phase where the deck rested after 40 cycles (failure note 236), and its scale fit did not
+converge, so it gave no settle_bw_mhz.
 
 The c418e99 run stopped after 2.8 CPU minutes: its whole deck's operating-point deck left the tank free, and found no
 operating point at any of the five VIs tried (failure note 235).
