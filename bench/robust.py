@@ -7,10 +7,11 @@ build/robust/CORNER/BENCH/baseline`), and every deck's run is noted beside it (p
 whose baseline took over OVER_CPU_S of CPU (ngspice's own rusage, user and system, summed over the deck's runs) are
 that bench's long decks. The bench then runs whole once for each change with the change applied to those decks
 alone, and its figures are compared with the baseline's against TOLERANCES. Bench runs go side by side, --jobs at a
-time, and each runs one ngspice at a time on one thread (TALLY_WORKERS=1, OMP_NUM_THREADS=1); the loop bench runs its
-two runs side by side whatever TALLY_WORKERS, so with it --jobs runs can hold one ngspice more.
+time, and each runs one ngspice at a time on one thread (TALLY_WORKERS=1, OMP_NUM_THREADS=1); at ss and ff the loop
+bench runs its two runs side by side whatever TALLY_WORKERS, so with it --jobs runs can hold one ngspice more.
 
-A miss is a long deck that did not run to its end (an aborted run, a change that could not be applied), a bench run that failed, a figure that moved past its tolerance, is missing from
+A miss is a long deck that did not run to its end (an aborted run, a change that could not be applied), a bench run
+that failed, a figure that moved past its tolerance, is missing from
 one of the two runs or has no tolerance. The table goes to stdout and to build/robust/robust.md; --record writes it
 to doc/robust.md as well, and only for the whole set of benches and corners. The exit code is 1 on any miss.
 """
