@@ -11,9 +11,9 @@ time, and each runs one ngspice at a time on one thread (TALLY_WORKERS=1, OMP_NU
 bench runs its two runs side by side whatever TALLY_WORKERS, so with it --jobs runs can hold one ngspice more.
 
 A miss is a long deck that did not run to its end (an aborted run, a change that could not be applied), a bench run
-that failed, a figure that moved past its tolerance, is missing from
-one of the two runs or has no tolerance. The table goes to stdout and to build/robust/robust.md; --record writes it
-to doc/robust.md as well, and only for the whole set of benches and corners. The exit code is 1 on any miss.
+that failed, a figure that moved past its tolerance, is missing from one of the two runs or has no tolerance. The
+table goes to stdout and to build/robust/robust.md; --record writes it to doc/robust.md as well, and only for the
+whole set of benches and corners. The exit code is 1 on any miss.
 """
 
 import argparse
