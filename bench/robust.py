@@ -5,13 +5,15 @@ corner that such a row runs them; a bench with no_corners runs no transistor dec
 Each bench first runs whole at each of its corners as CI runs it (the baseline, `signoff sim ... --out
 build/robust/CORNER/BENCH/baseline`), and every deck's run is noted beside it (perturb.NOTE). The transient decks
 whose baseline took over OVER_CPU_S of CPU (ngspice's own rusage, user and system, summed over the deck's runs) are
-that bench's long decks. The bench then runs whole once for each change with the change applied to those decks
-alone, and its figures are compared with the baseline's against TOLERANCES. Bench runs go side by side, --jobs at a
+that bench's long decks. The bench then runs whole once for each change, with the change applied to every transient
+deck of its baseline, so that the short decks from which a long deck takes its preset (the loop's band decks, whose
+fixed step sets the tank's frequency as the long deck's does) change with it; its figures are compared with the
+baseline's against TOLERANCES. Bench runs go side by side, --jobs at a
 time, and each runs one ngspice at a time on one thread (TALLY_WORKERS=1, OMP_NUM_THREADS=1); at ss and ff the loop
 bench runs its two runs side by side whatever TALLY_WORKERS, so with it --jobs runs can hold one ngspice more.
 
-A miss is a long deck that did not run to its end (an aborted run, a change that could not be applied), a bench run
-that failed, a figure that moved past its tolerance, is missing from one of the two runs or has no tolerance. The
+A miss is a long deck that did not run to its end (an aborted run, a change that could not be applied), any other
+changed deck that aborted, a bench run that failed, a figure that moved past its tolerance, is missing from one of the two runs or has no tolerance. The
 table goes to stdout and to build/robust/robust.md; --record writes it to doc/robust.md as well, and only for the
 whole set of benches and corners. The exit code is 1 on any miss.
 """
@@ -382,6 +384,11 @@ def long_decks(outcome):
     return dict(sorted(found.items()))
 
 
+def transient_decks(outcome):
+    """Every transient deck of the baseline, by name."""
+    return sorted(name for name, runs in outcome.decks.items() if any(r.get("transient") for r in runs))
+
+
 def deck_end(outcome, deck, change):
     """(ended, text) for one long deck in one run: every ngspice run of it noted with the change and ended cleanly."""
     runs = outcome.decks.get(deck)
@@ -458,6 +465,12 @@ def tables(results, chosen, left):
                     misses.append("%s at %s, %s: the bench failed: %s" % (bench, corner, change, outcome.reason))
                 misses += ["%s at %s, %s: %s %s" % (bench, corner, change, name, miss)
                            for name, _, _, _, miss in rows if miss]
+                for deck in transient_decks(base):
+                    if deck in longs or deck not in outcome.decks:
+                        continue
+                    ended, text = deck_end(outcome, deck, change)
+                    if not ended:
+                        misses.append("%s/%s at %s, %s: %s" % (bench, deck, corner, change, text))
             for deck, cpu in longs.items():
                 for change in (BASELINE,) + perturb.CHANGES:
                     outcome = base if change == BASELINE else judged.get(change, (None, []))[0]
@@ -562,10 +575,9 @@ class Schedule:
     def baseline(self, bench, corner):
         outcome = run_bench(bench, corner, BASELINE)
         self.results[(bench, corner, BASELINE)] = outcome
-        decks = list(long_decks(outcome))
-        if outcome.ended and decks:
+        if outcome.ended and long_decks(outcome):
             for change in perturb.CHANGES:
-                self.submit(self.changed, bench, corner, change, decks)
+                self.submit(self.changed, bench, corner, change, transient_decks(outcome))
 
     def changed(self, bench, corner, change, decks):
         self.results[(bench, corner, change)] = run_bench(bench, corner, change, decks)

@@ -127,3 +127,17 @@ def test_the_table_lists_a_miss_plainly():
     assert misses == ["refloss at typ, edge: bias_low_lost_ns moved +0.3, past 0.1"]
     assert "This is a partial run" in text
     assert "| refloss/bias_low | typ | edge | 75.5 | ran to its end |" in text
+
+
+def test_every_transient_deck_takes_the_change_and_a_short_one_that_aborts_misses():
+    base = outcome_with({"bias_low": [noted(cpu=76.8)], "warm_low": [noted(cpu=14.2)],
+                         "ac": [noted(cpu=3.0, transient=0)]}, {"hold_failures": 0})
+    assert robust.transient_decks(base) == ["bias_low", "warm_low"]
+    results = {("refloss", "typ", "baseline"): base}
+    for change in perturb.CHANGES:
+        short = noted(change, cpu=14.0, exit=1 if change == "tmax" else 0,
+                      failures="timestep too small" if change == "tmax" else "none")
+        results[("refloss", "typ", change)] = outcome_with({"bias_low": [noted(change)], "warm_low": [short]},
+                                                           {"hold_failures": 0})
+    _, misses = robust.record_text(results, [("refloss", ["typ"])], [], [4.0, 5.0], "c418e99", 2, False)
+    assert len(misses) == 1 and misses[0].startswith("refloss/warm_low at typ, tmax: aborted (timestep too small")
