@@ -7,13 +7,14 @@ These are the transistor figures for the logic's fixed times in the cold start. 
 with PRE on, and BIAS and PRESET_CYCLES give PRE the time to bring VC and VI to V_B.
 
 For a bank step we run the vco with the tank loads of the vco bench and the lpf holding VC and VI with PRE on, as in
-SEARCH. EN_H is high, so the first div2h runs into the second. The bank bits, EN_H, PRE and BYP come from 1.2 V
-levels through sg13_lv inverters and their own lvlups. gmpump is left out, since its outputs are off in SEARCH, and
-so are fllpump and vimon, whose load on VI the PRE runs carry. A 5 mA kick starts the tank, and the code steps 12 ns
-later. The frequency is tracked from the rising zero crossings of v(TP) - v(TN), each point over 12 periods (some
-1.9 ns) and moved on by two. The frequency before the step is the mean over the last 6 ns before it, and the final
-one the mean over the run's last 20 ns. In each, the two halves agree within 0.1 MHz, or the run fails. A settling
-time runs from the step to the middle of the first window from which the frequency stays within the tolerance.
+SEARCH. EN_H is high, so the first div2h runs into the second. One bgr feeds the vco's tail and the CML tails, as in
+the top. The bank bits, EN_H, PRE and BYP come from 1.2 V levels through sg13_lv inverters and their own lvlups.
+gmpump is left out, since its outputs are off in SEARCH, and so are fllpump and vimon, whose load on VI the PRE runs
+carry. A 5 mA kick starts the tank, and the code steps 12 ns later. The frequency is tracked from the rising zero
+crossings of v(TP) - v(TN), each point over 12 periods (some 1.9 ns) and moved on by two. The frequency before the
+step is the mean over the last 6 ns before it, and the final one the mean over the run's last 20 ns. In each, the
+two halves agree within 0.1 MHz, or the run fails. A settling time runs from the step to the middle of the first
+window from which the frequency stays within the tolerance.
 
 The other columns say what sets the time:
 - The tail's time constant comes from when the error last leaves 3 and 0.3 MHz. The bank switch's nodes give about a
@@ -26,71 +27,71 @@ A step is set by the swing where the swing settles no earlier than the frequency
 and by the bank switch otherwise.
 
 For PRE we run the lpf with PRE_H rising through its lvlup, and on VI the vco's varactors (the tank at rest),
-fllpump's output and vimon's input, both off. VC and VI start from each rail that the helper loop can leave them at,
-and in two rows VI alone starts at a rail, as after a short helper run, its charge moving VC on C_I. With PRE low
-while VREG rises at power-up, VC and VI float, and C_I and C2 carry them up with VREG. The two power-up rows ramp
-VREG from 0 V over 1 us with VC and VI starting at 0 V. In the first PRE rises 10 ns after VREG is up, and in the
-last it is high from t = 0, as the logic's reset value holds it, and the times still run from that instant. V_B is
-lpf's divider node at the end of the run, 6 us after PRE. Each time runs from PRE's edge at the logic to the last
-time the node leaves the band around V_B, and each time constant comes from when the node last leaves 30 and 3 mV.
-V_B's excursion is the divider node's largest departure from its end value after PRE's edge. It shows where the
-preset's current is limited. V_B pulled far toward the start means the divider's own 4 kohm, and V_B pulled little
-from VREG means the NMOS switch, whose source is then V_B. The last columns give VC's and VI's offsets from V_B
-0.6 us and 1 us after PRE's edge, the logic's PRESET and BIAS times today.
+fllpump's output (its IB from bgr) and vimon's input, both off. VC and VI start from each rail that the helper loop
+can leave them at, and in two rows VI alone starts at a rail, as after a short helper run, its charge moving VC on
+C_I. With PRE low while VREG rises at power-up, VC and VI float, and C_I and C2 carry them up with VREG. The two
+power-up rows ramp VREG from 0 V over 1 us with VC and VI starting at 0 V. In the first PRE rises 10 ns after VREG
+is up, and in the last it is high from t = 0, as the logic's reset value holds it, and the times still run from that
+instant. V_B is lpf's divider node at the end of the run, 6 us after PRE. Each time runs from PRE's edge at the
+logic to the last time the node leaves the band around V_B, and each time constant comes from when the node last
+leaves 30 and 3 mV. V_B's excursion is the divider node's largest departure from its end value after PRE's edge. It
+shows where the preset's current is limited. V_B pulled far toward the start means the divider's own 4 kohm, and V_B
+pulled little from VREG means the NMOS switch, whose source is then V_B. The last columns give VC's and VI's offsets
+from V_B 0.6 us and 1 us after PRE's edge, the logic's PRESET and BIAS times today.
 
 ## typ
 
-Run on commit a9065e9b7ae8a350038bbda4db8560f258c7dabe, schematic netlists, in build/signoff/settle-typ/spec/settle/typ; the corner's decks took 467 CPU s.
+Run on commit 08f9a486a85a6bda128f0a4ac961f51305691f5b, schematic netlists, in build/signoff/settle-typ/spec/settle/typ; the corner's decks took 365 CPU s.
 
 | step | bits switched | before (MHz) | final (MHz) | to 1 MHz (ns) | to 0.3 MHz (ns) | tail's tau (ns) | VI's excursion (mV) | swing (V pp) | swing (ns) | set by |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 4 to 2 | 2 | 6292.33 | 6491.44 | 7.5 | 8.7 | 1.05 | -0.40 | 1.101 | 8.1 | bank switch |
-| 4 to 6 | 1 | 6292.33 | 6108.31 | 3.5 | 3.5 | under 0.3 | -0.29 | 0.972 | 3.5 | swing |
-| 3 to 4 | 3 | 6388.31 | 6292.16 | 6.4 | 7.6 | 1.04 | -0.42 | 1.031 | 5.1 | bank switch |
+| 4 to 2 | 2 | 6303.83 | 6503.71 | 7.4 | 8.7 | 1.04 | -0.39 | 1.084 | 8.0 | bank switch |
+| 4 to 6 | 1 | 6303.83 | 6119.21 | 3.5 | 3.5 | under 0.3 | -0.29 | 0.958 | 3.5 | swing |
+| 3 to 4 | 3 | 6400.17 | 6303.67 | 6.3 | 7.6 | 1.04 | -0.41 | 1.016 | 5.1 | bank switch |
 
 | VC and VI from | VC, VI at PRE (V) | V_B (V) | V_B's excursion (mV) | VC to 10 mV (ns) | VC to 2 mV (ns) | VI to 10 mV (ns) | VI to 2 mV (ns) | VC's tau (ns) | VI's tau (ns) | VC, VI off at 0.6 us (mV) | VC, VI off at 1 us (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 V (the helper's low rail) | 0.000, 0.000 | 1.2500 | -1188 | 1980 | 2669 | 1937 | 2625 | 426 | 425 | -271.1, -254.3 | -101.8, -93.6 |
-| VREG (the helper's high rail) | 2.500, 2.500 | 1.2500 | +233 | 3150 | 3837 | 3103 | 3791 | 429 | 431 | +891.6, +726.7 | +652.0, +492.8 |
-| VI at 0 V, VC at V_B | 1.240, 0.147 | 1.2499 | -479 | 858 | 1543 | 814 | 1498 | 425 | 424 | -18.3, -16.6 | -7.2, -6.5 |
-| VI at VREG, VC at V_B | 1.260, 2.353 | 1.2500 | +85 | 903 | 1592 | 856 | 1547 | 429 | 431 | +20.2, +18.1 | +8.0, +7.2 |
-| power-up, 0 V as VREG rises over 1 us | 2.475, 2.459 | 1.2500 | +232 | 3107 | 3795 | 3061 | 3750 | 429 | 431 | +865.9, +701.5 | +627.0, +468.7 |
-| power-up, PRE high as VREG rises over 1 us | 2.363, 2.210 | 1.2500 | +229 | 2914 | 3602 | 2867 | 3557 | 429 | 431 | +749.5, +587.5 | +513.5, +363.7 |
+| 0 V (the helper's low rail) | 0.000, 0.000 | 1.2499 | -1188 | 1980 | 2669 | 1937 | 2625 | 426 | 425 | -271.1, -254.3 | -101.8, -93.6 |
+| VREG (the helper's high rail) | 2.500, 2.500 | 1.2499 | +233 | 3150 | 3837 | 3103 | 3792 | 429 | 431 | +891.6, +726.7 | +652.1, +492.9 |
+| VI at 0 V, VC at V_B | 1.240, 0.147 | 1.2499 | -482 | 858 | 1543 | 814 | 1498 | 425 | 424 | -18.3, -16.6 | -7.2, -6.5 |
+| VI at VREG, VC at V_B | 1.260, 2.353 | 1.2499 | +85 | 903 | 1592 | 856 | 1547 | 430 | 431 | +20.2, +18.1 | +8.0, +7.2 |
+| power-up, 0 V as VREG rises over 1 us | 2.474, 2.459 | 1.2499 | +233 | 3107 | 3795 | 3061 | 3750 | 429 | 431 | +865.9, +701.5 | +627.0, +468.8 |
+| power-up, PRE high as VREG rises over 1 us | 2.363, 2.210 | 1.2499 | +229 | 2914 | 3602 | 2867 | 3557 | 429 | 431 | +749.5, +587.5 | +513.5, +363.7 |
 
 ## ss
 
-Run on commit a9065e9b7ae8a350038bbda4db8560f258c7dabe, schematic netlists, in build/signoff/settle-ss/spec/settle/ss; the corner's decks took 485 CPU s.
+Run on commit 08f9a486a85a6bda128f0a4ac961f51305691f5b, schematic netlists, in build/signoff/settle-ss/spec/settle/ss; the corner's decks took 350 CPU s.
 
 | step | bits switched | before (MHz) | final (MHz) | to 1 MHz (ns) | to 0.3 MHz (ns) | tail's tau (ns) | VI's excursion (mV) | swing (V pp) | swing (ns) | set by |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 4 to 2 | 2 | 6314.33 | 6539.61 | 11.4 | 13.2 | 1.73 | -0.31 | 1.073 | 5.2 | bank switch |
-| 4 to 6 | 1 | 6314.33 | 6108.45 | 5.4 | 6.4 | 0.59 | -0.24 | 0.891 | 6.1 | bank switch |
-| 3 to 4 | 3 | 6422.75 | 6314.27 | 7.1 | 7.4 | under 0.3 | -0.36 | 0.972 | 9.7 | swing |
+| 4 to 2 | 2 | 6337.20 | 6565.16 | 11.3 | 13.1 | 1.68 | -0.36 | 1.283 | 5.2 | bank switch |
+| 4 to 6 | 1 | 6337.20 | 6129.45 | 5.7 | 6.6 | 0.64 | -0.29 | 1.064 | 6.0 | bank switch |
+| 3 to 4 | 3 | 6446.80 | 6337.14 | 7.4 | 7.7 | 0.31 | -0.44 | 1.160 | 9.6 | swing |
 
 | VC and VI from | VC, VI at PRE (V) | V_B (V) | V_B's excursion (mV) | VC to 10 mV (ns) | VC to 2 mV (ns) | VI to 10 mV (ns) | VI to 2 mV (ns) | VC's tau (ns) | VI's tau (ns) | VC, VI off at 0.6 us (mV) | VC, VI off at 1 us (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 V (the helper's low rail) | 0.000, 0.000 | 1.2500 | -1183 | 2546 | 3441 | 2468 | 3360 | 555 | 553 | -369.0, -341.3 | -169.6, -153.0 |
-| VREG (the helper's high rail) | 2.500, 2.500 | 1.2504 | +202 | 4325 | 5144 | 4242 | 5064 | 535 | 539 | +997.3, +855.5 | +826.3, +687.0 |
-| VI at 0 V, VC at V_B | 1.241, 0.122 | 1.2500 | -456 | 1096 | 1995 | 1018 | 1914 | 557 | 554 | -24.4, -21.3 | -11.9, -10.3 |
-| VI at VREG, VC at V_B | 1.259, 2.378 | 1.2500 | +75 | 1180 | 2086 | 1097 | 2006 | 565 | 568 | +27.8, +23.9 | +13.7, +11.9 |
-| power-up, 0 V as VREG rises over 1 us | 2.477, 2.460 | 1.2504 | +202 | 4273 | 5100 | 4190 | 5021 | 538 | 542 | +973.6, +832.2 | +803.0, +664.2 |
-| power-up, PRE high as VREG rises over 1 us | 2.400, 2.272 | 1.2503 | +199 | 4087 | 4935 | 4004 | 4855 | 545 | 549 | +891.7, +751.5 | +722.5, +585.2 |
+| 0 V (the helper's low rail) | 0.000, 0.000 | 1.2499 | -1183 | 2546 | 3441 | 2468 | 3360 | 555 | 553 | -369.0, -341.3 | -169.6, -153.0 |
+| VREG (the helper's high rail) | 2.500, 2.500 | 1.2504 | +202 | 4325 | 5144 | 4242 | 5064 | 535 | 538 | +997.3, +855.6 | +826.3, +687.1 |
+| VI at 0 V, VC at V_B | 1.241, 0.122 | 1.2499 | -456 | 1096 | 1995 | 1018 | 1914 | 557 | 554 | -24.4, -21.3 | -11.9, -10.3 |
+| VI at VREG, VC at V_B | 1.259, 2.378 | 1.2499 | +75 | 1180 | 2086 | 1097 | 2006 | 565 | 568 | +27.8, +23.9 | +13.8, +11.9 |
+| power-up, 0 V as VREG rises over 1 us | 2.477, 2.460 | 1.2503 | +202 | 4273 | 5100 | 4190 | 5021 | 538 | 542 | +973.6, +832.2 | +803.0, +664.2 |
+| power-up, PRE high as VREG rises over 1 us | 2.400, 2.272 | 1.2502 | +199 | 4087 | 4935 | 4004 | 4856 | 545 | 549 | +891.7, +751.5 | +722.5, +585.3 |
 
 ## ff
 
-Run on commit a9065e9b7ae8a350038bbda4db8560f258c7dabe, schematic netlists, in build/signoff/settle-ff/spec/settle/ff; the corner's decks took 561 CPU s.
+Run on commit 08f9a486a85a6bda128f0a4ac961f51305691f5b, schematic netlists, in build/signoff/settle-ff/spec/settle/ff; the corner's decks took 424 CPU s.
 
 | step | bits switched | before (MHz) | final (MHz) | to 1 MHz (ns) | to 0.3 MHz (ns) | tail's tau (ns) | VI's excursion (mV) | swing (V pp) | swing (ns) | set by |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 4 to 2 | 2 | 6254.68 | 6426.40 | 5.4 | 6.0 | 0.62 | -0.44 | 1.100 | 6.3 | swing |
-| 4 to 6 | 1 | 6254.68 | 6093.85 | 2.7 | 3.0 | under 0.3 | -0.32 | 1.015 | 2.7 | bank switch |
-| 3 to 4 | 3 | 6337.67 | 6254.42 | 4.6 | 5.3 | 0.60 | -0.53 | 1.055 | 3.0 | bank switch |
+| 4 to 2 | 2 | 6263.46 | 6435.58 | 5.4 | 6.0 | 0.63 | -0.41 | 0.928 | 6.6 | swing |
+| 4 to 6 | 1 | 6263.46 | 6102.31 | 2.6 | 2.6 | under 0.3 | -0.29 | 0.857 | 2.6 | swing |
+| 3 to 4 | 3 | 6346.62 | 6263.22 | 4.6 | 5.3 | 0.61 | -0.50 | 0.890 | 3.3 | bank switch |
 
 | VC and VI from | VC, VI at PRE (V) | V_B (V) | V_B's excursion (mV) | VC to 10 mV (ns) | VC to 2 mV (ns) | VI to 10 mV (ns) | VI to 2 mV (ns) | VC's tau (ns) | VI's tau (ns) | VC, VI off at 0.6 us (mV) | VC, VI off at 1 us (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 V (the helper's low rail) | 0.000, 0.000 | 1.2500 | -1197 | 1553 | 2087 | 1528 | 2062 | 331 | 330 | -183.8, -174.1 | -53.6, -50.0 |
-| VREG (the helper's high rail) | 2.500, 2.500 | 1.2499 | +275 | 2264 | 2797 | 2238 | 2771 | 332 | 333 | +723.4, +528.0 | +378.3, +273.3 |
-| VI at 0 V, VC at V_B | 1.237, 0.177 | 1.2499 | -498 | 679 | 1211 | 654 | 1185 | 330 | 329 | -12.7, -11.8 | -3.8, -3.5 |
+| 0 V (the helper's low rail) | 0.000, 0.000 | 1.2499 | -1197 | 1552 | 2082 | 1527 | 2056 | 329 | 329 | -183.8, -174.0 | -53.6, -50.0 |
+| VREG (the helper's high rail) | 2.500, 2.500 | 1.2499 | +275 | 2264 | 2798 | 2238 | 2772 | 332 | 333 | +723.4, +528.0 | +378.4, +273.3 |
+| VI at 0 V, VC at V_B | 1.237, 0.177 | 1.2499 | -498 | 679 | 1211 | 654 | 1184 | 330 | 329 | -12.7, -11.8 | -3.8, -3.5 |
 | VI at VREG, VC at V_B | 1.263, 2.323 | 1.2499 | +101 | 703 | 1236 | 676 | 1209 | 332 | 333 | +13.6, +12.6 | +4.1, +3.8 |
-| power-up, 0 V as VREG rises over 1 us | 2.471, 2.458 | 1.2499 | +274 | 2232 | 2765 | 2205 | 2739 | 332 | 333 | +695.0, +500.9 | +352.1, +261.7 |
-| power-up, PRE high as VREG rises over 1 us | 2.292, 2.102 | 1.2499 | +269 | 2023 | 2556 | 1996 | 2530 | 332 | 333 | +512.9, +344.3 | +205.9, +176.9 |
+| power-up, 0 V as VREG rises over 1 us | 2.471, 2.458 | 1.2499 | +274 | 2232 | 2766 | 2206 | 2739 | 332 | 333 | +695.0, +500.9 | +352.1, +261.7 |
+| power-up, PRE high as VREG rises over 1 us | 2.292, 2.102 | 1.2499 | +269 | 2023 | 2556 | 1996 | 2530 | 332 | 333 | +512.9, +344.3 | +206.0, +176.9 |
