@@ -307,6 +307,13 @@ def scan_zero(corner):
 # edges later on. Both carry the same drift after the operating point, so their difference has none. The kicked
 # sample's difference and the next one's give the share m that a sample carries into the next. The step's difference
 # on the last two edges, 30 ns after it, gives A_s. gmpump's IB comes from bgr's IB4, as in the top.
+# The decks find their operating point as the top's decks do, by Newton's method with rshunt at 1e12, which puts
+# bgr at its own operating point. A transient operating point from zero can't serve, because bgr takes over a
+# microsecond to start and at ss the first time point ran bgr's self-heating to NaN. Only off switches touch the
+# nodes of the bank that holds through the operating point, so leakage alone sets them, near 1 V. Newton found them
+# at ff only through its transient fallback, and the held common mode then carried them for tens of nanoseconds,
+# which took 3 % off A_s at ss. They are held (.ic) through the operating point at their tracking twins' levels in
+# the scan deck's operating point.
 ZERO_KICK_RAD = 0.2
 ZERO_KICK_EDGE = 2
 ZERO_STEP_RAD = 0.2
@@ -329,7 +336,10 @@ VT1 t1 0 0
 VT0 t0 0 {vdd}
 VIP ip 0 {vb}
 VII ii 0 {vb}
-XP vreg vdd 0 vap van vbp vbn cks0 cks1 en t1 t0 ip ii ib gmpump"""
+XP vreg vdd 0 vap van vbp vbn cks0 cks1 en t1 t0 ip ii ib gmpump
+.options rshunt=1e12"""
+# CKS0 is high at the operating point, so bank A tracks there and bank B holds: (held node, its tracking twin).
+ZERO_HELD = (("vbp", "vap"), ("vbn", "van"), ("x3.hb_p", "x3.ha_p"), ("x3.hb_n", "x3.ha_n"))
 
 
 def zero_schedule(kick_edge=ZERO_KICK_EDGE, step_edge=ZERO_STEP_EDGE, edges=ZERO_EDGES):
@@ -350,12 +360,28 @@ def zero_corners(sign, kick_rad=ZERO_KICK_RAD, step_rad=ZERO_STEP_RAD):
             (kick + 2 * ramp, 0.0), (step - 2 * ramp, 0.0), (step - ramp, sign * step_rad)]
 
 
-def zero_deck(corner, swing, phase, name, sign):
-    """One zero deck with the carrier at swing (V pp differential) and phase (rad), the banks' falling zero."""
+def zero_held(corner):
+    """Each held node of the bank that holds through the operating point, mapped to its tracking twin's level (V) at
+    the operating point of the scan deck that has run. Fails unless bank A tracks there and bank B holds."""
+    _, waves = detector.waves(corner, "scan")
+    if not (waves["cks0"][0] > corner.vdd / 2 > waves["cks1"][0]):
+        raise sim.SimulationError("scan: CKS0 %.3f V and CKS1 %.3f V at the operating point, bank A must track"
+                                  % (waves["cks0"][0], waves["cks1"][0]))
+    levels = {node: waves[twin][0] for node, twin in ZERO_HELD}
+    if not all(0 < level < corner.vdd for level in levels.values()):
+        raise sim.SimulationError("scan: tracking levels %s outside the supply" % levels)
+    return levels
+
+
+def zero_deck(corner, swing, phase, name, sign, held):
+    """One zero deck with the carrier at swing (V pp differential) and phase (rad), the banks' falling zero, and the
+    holding bank's nodes held through the operating point at the levels (V) of held."""
     if not 0 < swing < 2 * top.VREG:
         raise sim.SimulationError("zero deck: tank swing %g V pp" % swing)
     if sign not in (1, -1):
         raise sim.SimulationError("zero deck: sign %r" % sign)
+    if sorted(held) != sorted(node for node, _ in ZERO_HELD):
+        raise sim.SimulationError("zero deck: held levels for %s" % ", ".join(sorted(held)))
     _, _, stop = zero_schedule()
     body = detector.body(corner, phase, zero_corners(sign), ZERO_EDGES + 2, swing=swing)
     lines = body.split("\n")
@@ -365,7 +391,8 @@ def zero_deck(corner, swing, phase, name, sign):
             raise sim.SimulationError("zero deck: lockdet's body has %d caps on %s, expected 1" % (len(found), node))
         del lines[found[0]]
     lines.append(ZERO_PUMP.format(vddh=corner.vddh, vdd=corner.vdd, vb=top.VP_QUIESCENT))
-    return detector.deck(corner, name, "\n".join(lines), stop, max_step=ZERO_MAX_STEP)
+    lines.append(".ic " + " ".join("v(%s)=%.6f" % (node, held[node]) for node, _ in ZERO_HELD))
+    return detector.deck(corner, name, "\n".join(lines), stop, max_step=ZERO_MAX_STEP, transient_op=False)
 
 
 def zero_samples(corner, name):
@@ -382,8 +409,9 @@ def zero_values(plus, minus, kick, step, kick_rad=ZERO_KICK_RAD, step_rad=ZERO_S
     The difference of the decks at each edge is taken. The kicked edge's gives the kick's step and the next edge's
     over it the share. The mean of the step's difference on the last two edges over twice step_rad is the slope,
     which must be negative, and A_s is its size. The decks' mean there, over that slope, is how far the decks' phase
-    lies from the zero. Fails when the decks' edges differ or do not alternate between the banks, when they differ
-    before the kick, when the kick moved its sample too little, or when the zero is out of reach."""
+    lies from the zero. Fails when the decks' edges differ or do not alternate between the banks, when the kicked
+    sample is not bank A's, when they differ before the kick, when the kick moved its sample too little, or when the
+    zero is out of reach."""
     if not plus or len(plus) != len(minus):
         raise sim.SimulationError("zero decks: %d and %d samples" % (len(plus), len(minus)))
     if not all(math.isfinite(value) for _, _, value in plus + minus):
@@ -402,6 +430,8 @@ def zero_values(plus, minus, kick, step, kick_rad=ZERO_KICK_RAD, step_rad=ZERO_S
         raise sim.SimulationError("zero decks: %d edges at the kick and %d at the step, expected one each"
                                   % (len(at), len(stepped)))
     k, j = at[0], stepped[0]
+    if banks[k] != 0:
+        raise sim.SimulationError("zero decks: the kicked sample is bank B's, so refbuf's flop started the other way")
     if k < 1 or j < k + 2 or len(edges) < j + 4:
         raise sim.SimulationError("zero decks: the kick needs an edge before it and the step three after it")
     difference = [(p - m) / 2 for (_, _, p), (_, _, m) in zip(first, second)]
@@ -569,8 +599,10 @@ def loop_fits(corner, band, preset, replica=True):
 
     # The zero decks sit at the falling zero that the scan found.
     spent = sim.cpu_seconds()
-    zero = scan_zero(corner)
-    sim.run_decks([zero_deck(corner, preset["amplitude_v"], zero, name, sign) for name, sign in ZERO_DECKS])
+    zero, holding = scan_zero(corner), zero_held(corner)
+    print("zero decks: bank B held through the operating point at %s" % ", ".join(
+        "%.4f V on %s" % (holding[node], node) for node, _ in ZERO_HELD), file=sys.stderr)
+    sim.run_decks([zero_deck(corner, preset["amplitude_v"], zero, name, sign, holding) for name, sign in ZERO_DECKS])
     kick, step, _ = zero_schedule()
     lock = zero_values(*[zero_samples(corner, name) for name, _ in ZERO_DECKS], kick, step)
     print("zero decks at the banks' falling zero (carrier phase %.3f rad, the zero %+.3f rad from it): A_s %.4f V/rad "

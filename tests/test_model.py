@@ -1191,8 +1191,11 @@ def test_zero_corners_kick_and_step_with_the_deck_sign():
         assert max(corners) == pytest.approx(step - ramp)
 
 
+ZERO_HOLDING = {"vbp": 0.4751, "vbn": 0.4752, "x3.hb_p": 0.4753, "x3.hb_n": 0.4754}
+
+
 def test_zero_deck_puts_gmpump_on_the_held_nodes():
-    folder, text = fits.zero_deck(RunCorner(), 1.086, -3.9, "zero_minus", -1)
+    folder, text = fits.zero_deck(RunCorner(), 1.086, -3.9, "zero_minus", -1, ZERO_HOLDING)
     assert folder == os.path.join("run", "zero_minus")
     assert "XP vreg vdd 0 vap van vbp vbn cks0 cks1 en t1 t0 ip ii ib gmpump" in text
     assert "XBGR vddh 0 vdd vbg ib0 ib1 ib2 ib3 ib ib5 ib6 ib7 bgr" in text and "IBIAS" not in text
@@ -1203,9 +1206,65 @@ def test_zero_deck_puts_gmpump_on_the_held_nodes():
     assert "%.12g, %.12g" % (step - detector.KICK_RAMP, -fits.ZERO_STEP_RAD) in text
     assert "tran 1p %.12g 0 %.12g" % (stop, fits.ZERO_MAX_STEP) in text
     with pytest.raises(sim.SimulationError):
-        fits.zero_deck(RunCorner(), 0.0, -3.9, "zero_plus", 1)
+        fits.zero_deck(RunCorner(), 0.0, -3.9, "zero_plus", 1, ZERO_HOLDING)
     with pytest.raises(sim.SimulationError):
-        fits.zero_deck(RunCorner(), 1.086, -3.9, "zero_plus", 0.5)
+        fits.zero_deck(RunCorner(), 1.086, -3.9, "zero_plus", 0.5, ZERO_HOLDING)
+
+
+def test_zero_deck_takes_newtons_operating_point_with_the_holding_bank_held():
+    _, text = fits.zero_deck(RunCorner(), 1.086, -3.9, "zero_plus", 1, ZERO_HOLDING)
+    lines = text.splitlines()
+    assert "optran" not in text
+    assert ".options rshunt=1e12" in lines
+    assert ".ic v(vbp)=0.475100 v(vbn)=0.475200 v(x3.hb_p)=0.475300 v(x3.hb_n)=0.475400" in lines
+    assert lines.index(".ic v(vbp)=0.475100 v(vbn)=0.475200 v(x3.hb_p)=0.475300 v(x3.hb_n)=0.475400") \
+        < lines.index(".control")
+    assert not [line for line in lines if line.startswith(".ic") and ("vap" in line or "ha_p" in line)]
+    with pytest.raises(sim.SimulationError, match="held levels"):
+        fits.zero_deck(RunCorner(), 1.086, -3.9, "zero_plus", 1, {"vbp": 0.47})
+    with pytest.raises(sim.SimulationError, match="held levels"):
+        fits.zero_deck(RunCorner(), 1.086, -3.9, "zero_plus", 1, dict(ZERO_HOLDING, vap=0.47))
+
+
+def write_scan(folder, first, later=None):
+    """A scan deck's waveform file whose first row holds the nodes of first and whose later rows hold later."""
+    os.makedirs(os.path.join(folder, "scan"))
+    with open(os.path.join(folder, "scan", "scan.txt"), "w") as handle:
+        for time, values in ((0.0, first), (1e-9, later or first)):
+            handle.write(" ".join("%g %g" % (time, values.get(node, 0.1)) for node in detector.SAVED) + "\n")
+
+
+class ScanCorner(FakeCorner):
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def test_zero_held_takes_each_tracking_twin_at_the_scans_operating_point(tmp_path):
+    write_scan(str(tmp_path), {"cks0": 1.2, "cks1": 0.0, "vap": 0.50, "van": 0.51, "vbp": 0.9, "vbn": 0.8,
+                               "x3.ha_p": 0.52, "x3.ha_n": 0.53, "x3.hb_p": 0.7, "x3.hb_n": 0.6},
+               {"cks0": 0.0, "cks1": 1.2, "vap": 0.3, "van": 0.3, "x3.ha_p": 0.3, "x3.ha_n": 0.3})
+    held = fits.zero_held(ScanCorner(str(tmp_path)))
+    assert held == {"vbp": 0.50, "vbn": 0.51, "x3.hb_p": 0.52, "x3.hb_n": 0.53}
+
+
+def test_zero_held_with_bank_b_tracking_or_levels_off_the_supply_fails(tmp_path):
+    write_scan(str(tmp_path / "b"), {"cks0": 0.0, "cks1": 1.2, "vap": 0.5, "van": 0.5, "x3.ha_p": 0.5,
+                                     "x3.ha_n": 0.5})
+    with pytest.raises(sim.SimulationError, match="bank A must track"):
+        fits.zero_held(ScanCorner(str(tmp_path / "b")))
+    write_scan(str(tmp_path / "low"), {"cks0": 1.2, "cks1": 0.0, "vap": 0.5, "van": -0.01, "x3.ha_p": 0.5,
+                                       "x3.ha_n": 0.5})
+    with pytest.raises(sim.SimulationError, match="outside the supply"):
+        fits.zero_held(ScanCorner(str(tmp_path / "low")))
+    with pytest.raises(sim.SimulationError, match="no waveform file"):
+        fits.zero_held(ScanCorner(str(tmp_path / "none")))
+
+
+def test_zero_values_with_bank_b_kicked_fails():
+    plus = [(edge, 1 - bank, value) for edge, bank, value in zero_deck_samples(1, math.pi)]
+    minus = [(edge, 1 - bank, value) for edge, bank, value in zero_deck_samples(-1, math.pi)]
+    with pytest.raises(sim.SimulationError, match="bank B"):
+        fits.zero_values(plus, minus, 1.48e-9 + 10e-9, 1.48e-9 + 20e-9)
 
 
 # PUMP SETTLING
