@@ -324,11 +324,11 @@ ZERO_LEAST_STEP = 0.01
 ZERO_TWIN_V = 1e-3            # the decks' samples before the kick, which must agree
 ZERO_REACH_RAD = 0.3          # the deck's phase from the zero its samples give
 # The held sample follows a phase step by nine tenths within an edge and then creeps on with sspd's held common
-# mode (some 30 ns). At ss the slope reads 0.124 V/rad 10 ns after the step and 0.131 V/rad 30 ns after it, and a
-# longer pair run by hand puts the end of the creep near 0.138 V/rad.
-# On the single kicked deck that these replace, twelve steps a carrier cycle in place of sixteen cost half the time
-# and moved the share by 0.001 at typ.
-ZERO_MAX_STEP = detector.T_VCO / 12
+# mode (some 30 ns). At ss the slope reads 0.138 V/rad 10 ns after the step and 0.141 V/rad 30 ns after it, and the
+# pair run on to 31 edges settles near 0.144 V/rad.
+# Sixteen steps a carrier cycle, since twelve read A_s 0.5 % high at ss and a step 5 % shorter took that off again,
+# more than the 0.5 % asked of A_s. With sixteen the same change moved A_s by 0.04 %, for a fifth more iterations.
+ZERO_MAX_STEP = detector.T_VCO / 16
 ZERO_PUMP = """VDDH vddh 0 {vddh}
 """ + cmlbias.bandgap(pump="ib") + """
 VEN en 0 {vdd}
