@@ -326,9 +326,11 @@ ZERO_REACH_RAD = 0.3          # the deck's phase from the zero its samples give
 # The held sample follows a phase step by nine tenths within an edge and then creeps on with sspd's held common
 # mode (some 30 ns). At ss the slope reads 0.138 V/rad 10 ns after the step and 0.141 V/rad 30 ns after it, and the
 # pair run on to 31 edges settles near 0.144 V/rad.
-# Sixteen steps a carrier cycle, since twelve read A_s 0.5 % high at ss and a step 5 % shorter took that off again,
-# more than the 0.5 % asked of A_s. With sixteen the same change moved A_s by 0.04 %, for a fifth more iterations.
-ZERO_MAX_STEP = detector.T_VCO / 16
+# Twenty-four steps a carrier cycle. With twelve or sixteen, a step 5 % shorter moved A_s by 0.5 % at ss (twelve) and
+# by 1 % at ff (sixteen), more than the 0.5 % asked of it. The step grid divides the reference period, so every
+# sampling edge meets it at the same place, and that place moves with the step. With twenty-four the same change
+# moved A_s by 0.02 % at ss and at ff, for 1.6 times the iterations of twelve.
+ZERO_MAX_STEP = detector.T_VCO / 24
 ZERO_PUMP = """VDDH vddh 0 {vddh}
 """ + cmlbias.bandgap(pump="ib") + """
 VEN en 0 {vdd}
