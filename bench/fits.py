@@ -433,7 +433,8 @@ def zero_values(plus, minus, kick, step, kick_rad=ZERO_KICK_RAD, step_rad=ZERO_S
                                   % (len(at), len(stepped)))
     k, j = at[0], stepped[0]
     if banks[k] != 0:
-        raise sim.SimulationError("zero decks: the kicked sample is bank B's, so refbuf's flop started the other way")
+        raise sim.SimulationError("zero decks: the kicked sample is bank B's, so refbuf's flop started the other "
+                                  "way")
     if k < 1 or j < k + 2 or len(edges) < j + 4:
         raise sim.SimulationError("zero decks: the kick needs an edge before it and the step three after it")
     difference = [(p - m) / 2 for (_, _, p), (_, _, m) in zip(first, second)]

@@ -198,6 +198,12 @@ and drift alike after it, so half their difference at each edge is the response 
 - The decks' mean there, over that slope, is how far the scan's zero lies from the decks' own (within 0.1 rad at
   every corner), and more than 0.3 rad fails the bench.
 
+Both decks find their operating point by Newton's method, as the top's decks do, so that bgr, whose IB4 feeds
+gmpump, starts at its own. Bank B holds through that operating point, and only off switches touch its nodes, so
+they are held there (.ic) at bank A's tracking level from the scan deck's operating point, where leakage alone
+would take them near 1 V (failure note 221). The decks take 24 steps a carrier cycle, at which a step 5 % shorter
+moves A_s by 0.02 % (failure note 222).
+
 The held sample does not follow the phase in one step. Within an edge it moves by 0.90 of its final change at ss
 and by 0.97 and 0.99 at typ and ff, and the rest creeps in over some 30 ns. That is the time constant of sspd's held
 common mode (C3 and the coupling caps against R3 and R4, about 29 ns), which we take to be the cause; it was not run
