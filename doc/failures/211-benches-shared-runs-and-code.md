@@ -42,3 +42,7 @@ sweep`), CI's lockdet and fllacq benches fail those checks.
 CPU moved little in these runs, since each bench ran alone in both (the pump bench 36.5 and 41.7 CPU s, the model
 bench 238.3 and 274.5 s, on a machine shared with other work). In one sign-off run the loop bench now makes the
 model's loop fits itself (123 CPU s of its 959 at typ), and each fault's rerun makes its whole bench.
+
+**Later.** Both sweeps were run again after the biases from bgr (failure note 219): the lockdet sweep at typ, ss and
+ff on e6d2280, the fllacq sweep at typ on 69603d9, and CI's lockdet and fllacq benches pass their record checks on
+them. The lockdet record may be rerun again by the count deck's fix (failure note 232).
