@@ -95,7 +95,7 @@ TOLERANCES = [
     ("loop", "*_deg", Absolute(0.5)),                 # errors, offsets and the fit's residual
     ("loop", "*freq_err_ppm", Absolute(2.0)),         # 0.5 degrees over the last 20 cycles is 2.2 ppm
     ("loop", "*init_ferr_mhz", Absolute(0.03)),       # 0.5 degrees over ten cycles is 0.028 MHz
-    ("loop", "*vi_v", Absolute(0.001)),               # the bench's own retry moves the preset by 1 mV
+    ("loop", "*vi_v", Absolute(0.006)),               # a 5 % shorter step lifts the band decks' tank 0.71 MHz (note 237)
     ("loop", "en_h_max_v", Absolute(0.012)),          # EN_H low, 1 % of VDD
 
     # lockdet: counts and verdicts exact, A_s and the in-lock sample within the 2 % that it holds against its sweep
