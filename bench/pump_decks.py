@@ -22,6 +22,8 @@ VDDH vddh 0 {vddh}
 BIAS = "\n%s\n" % cmlbias.bandgap(pump="ib")
 # fllpump's IB from bgr's IB5, as in the top
 HELPER_BIAS = "\n%s\n" % cmlbias.bandgap(helper_pump="ib")
+# Without rshunt, bgr's gmin stepping at ss met a singular matrix once gmpump's R_D was rhigh (failure note 242).
+RSHUNT = ".options rshunt=1e12\n"
 # The held common mode is read on the last samples of each bank, where the zero decks read A_s.
 HELD_SAMPLES = 2
 
@@ -66,7 +68,7 @@ VT0 t0 0 {vdd}
 VIP ip 0 1.25
 VII ii 0 1.25
 X1 vreg vdd 0 vap van vbp vbn cks0 cks1 en t1 t0 ip ii ib gmpump
-""".format(cm=common, vdd=corner.vdd)
+""".format(cm=common, vdd=corner.vdd) + RSHUNT
     lines = []
     # Every result is printed after the last analysis. bgr's operating point needs gmin stepping at some corners, and
     # its notes on stderr can land inside a line of the buffered stdout printed before them.

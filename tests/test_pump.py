@@ -273,6 +273,12 @@ def test_gmpump_deck_biased_from_bgr_at_the_given_levels():
     assert "0.6" not in " ".join(line for line in lines if line.startswith(("VA", "VB", "dc")))
 
 
+def test_gmpump_deck_shunts_every_node_before_its_analyses():
+    lines = pump_decks.gmpump_deck(Corner(), 2.517, 0.524).splitlines()
+    assert ".options rshunt=1e12" in lines
+    assert lines.index(".options rshunt=1e12") < lines.index(".control")
+
+
 def test_turnon_deck_biases_gmpump_from_bgr_with_the_tail_off():
     lines = pump.turnon_deck(Corner(), 1.32).splitlines()
     assert "XBGR vddh 0 vdd vbg ib0 ib1 ib2 ib3 ib ib5 ib6 ib7 bgr" in lines
