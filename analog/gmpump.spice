@@ -3,20 +3,23 @@
 * BIAS
 XMB0 IB IB VSS VSS sg13_hv_nmos w=10u l=2u ng=5 as=4p ad=4p ps=28u pd=28u      ; 50 uA diode from bgr, 2 um units
 C_w0 IB VSS 20f                                                                 ; 200 um Metal2 from bgr
-XMB1 VBP IB VSS VSS sg13_hv_nmos w=4u l=2u ng=2 as=1.6p ad=1.6p ps=11u pd=11u   ; 2/5 of IB: 20 uA reference for the tails
+XMB1 VBP IB VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u   ; a fifth of IB: 10 uA reference for the tails
 XMB2 VBP VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u ; tail diode, one tail's size
 C_wb VBP VSS 8f                                                                 ; 40 um Metal2 to four tails
 
 * BANK A CORE
-XMTAP SAP VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u ; 20 uA half tail, long L against VREG ripple
-XMTAN SAN VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u ; 20 uA half tail
-XRDA SAP SAN VSS rppd w=0.5u l=45.5u b=0                                       ; R_D 24 kohm: sets the loop gain, 0.6 V linear range
-XMAP DAP VA_P SAP SAP sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; about 3 fF of gate against the 5 fF budget
-XMAN DAN VA_N SAN SAN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; own n-well at its source: no body effect
-XSAPL NP CKS0 DAP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; to the load while A holds (CKS0 low)
-XSAPD MP CKS1 DAP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; to the dump while A tracks (CKS1 low)
-XSANL NN CKS0 DAN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XSAND MN CKS1 DAN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMTAP SAP VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u ; 10 uA half tail, long L against VREG ripple
+XMTAN SAN VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u ; 10 uA half tail
+* R_D is rhigh, not rppd as lpf's R_P is. Its negative TC takes back most of its sheet corner, so it reads 1.13 times
+* higher at ss than at ff where rppd reads 1.26 times, and G_P R_P ends some 12 % higher at ss. That offsets part of
+* the sampler's gain, which is 1.66 times higher at ff.
+XRDA SAP SAN VSS rhigh w=1u l=13.8u b=0                                       ; R_D 20.6 kohm, with the pair's 2/gm of 17 kohm
+XMAP DAP VA_P SAP SAP sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u ; moderate inversion at 10 uA, so gm holds over the corners on bgr's PTAT tail
+XMAN DAN VA_N SAN SAN sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u ; own n-well at its source: no body effect
+XSAPL NP CKS0 DAP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; to the load while A holds (CKS0 low)
+XSAPD MP CKS1 DAP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; to the dump while A tracks (CKS1 low)
+XSANL NN CKS0 DAN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 4 um: 30 mV on, so the pair stays saturated at ss's held level
+XSAND MN CKS1 DAN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 C_wa1 SAP VSS 3f                                                                ; 15 um Metal1 per core node
 C_wa2 SAN VSS 3f
 C_wa3 DAP VSS 2f
@@ -25,22 +28,22 @@ C_wa4 DAN VSS 2f
 * BANK B CORE
 XMTBP SBP VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u
 XMTBN SBN VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u
-XRDB SBP SBN VSS rppd w=0.5u l=45.5u b=0
-XMBP DBP VB_P SBP SBP sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMBN DBN VB_N SBN SBN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XSBPL NP CKS1 DBP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; to the load while B holds (CKS1 low)
-XSBPD MP CKS0 DBP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; both paths on in the non-overlap gap
-XSBNL NN CKS1 DBN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XSBND MN CKS0 DBN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XRDB SBP SBN VSS rhigh w=1u l=13.8u b=0
+XMBP DBP VB_P SBP SBP sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u
+XMBN DBN VB_N SBN SBN sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u
+XSBPL NP CKS1 DBP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; to the load while B holds (CKS1 low)
+XSBPD MP CKS0 DBP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; both paths on in the non-overlap gap
+XSBNL NN CKS1 DBN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XSBND MN CKS0 DBN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 C_wb1 SBP VSS 3f
 C_wb2 SBN VSS 3f
 C_wb3 DBP VSS 2f
 C_wb4 DBN VSS 2f
 
 * LOAD AND DUMP DIODES
-* The mirrors' units are 1/1 um, not 2/2 um, so that each output follows a new held sample within about 1.5 ns at the
+* The mirrors' units are 1/1 um, not 2/2 um, so that each output follows a new held sample within about 2.5 ns at the
 * same W/L. With 2 um units the outputs lagged 4.7 to 5.8 ns, most of a 5 ns hold, and the closed loop rose over 8 MHz.
-XDNP NP NP VSS VSS sg13_hv_nmos w=12u l=1u ng=12 as=4.8p ad=4.8p ps=35u pd=35u ; 12 units of 1/1 um: 0.76 V keeps the pair saturated
+XDNP NP NP VSS VSS sg13_hv_nmos w=12u l=1u ng=12 as=4.8p ad=4.8p ps=35u pd=35u ; 12 units of 1/1 um: 0.70 V keeps the pair saturated
 XDNN NN NN VSS VSS sg13_hv_nmos w=12u l=1u ng=12 as=4.8p ad=4.8p ps=35u pd=35u
 XDMP MP MP VSS VSS sg13_hv_nmos w=12u l=1u ng=12 as=4.8p ad=4.8p ps=35u pd=35u ; dump copies hold the tracking pair's drains at the load's level
 XDMN MN MN VSS VSS sg13_hv_nmos w=12u l=1u ng=12 as=4.8p ad=4.8p ps=35u pd=35u
@@ -54,7 +57,7 @@ C_wn2 NN VSS 10f
 * The level shift is a pull-down against a 10 uA source rather than a latch: it has one operating point, which the
 * whole deck's needs.
 XLN1 LX EN_SS VSS VSS sg13_hv_nmos w=6u l=0.45u ng=3 as=2.4p ad=2.4p ps=14u pd=14u   ; level shift to VREG
-XLP1 LX VBP VREG VREG sg13_hv_pmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u     ; 10 uA, half a tail
+XLP1 LX VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u       ; 10 uA, one tail
 XHN1 ENH LX VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; from the fast-falling side
 XHP1 ENH LX VREG VREG sg13_hv_pmos w=2u l=0.45u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XHN2 ENBH ENH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
@@ -86,11 +89,11 @@ C_wg4 PGD VSS 3f
 * HN is a load diode's VGS plus a switch's, at the outputs' current density, so an on sink switch holds its sink's
 * drain at NP, as the load diode does; LP does the same for the sources against PD. Both are decoupled against the
 * drivers' gate charge.
-XHB1 HN VBP VREG VREG sg13_hv_pmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u    ; 10 uA, half a tail
-XHB2 HN HN HM VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.8u pd=3.8u   ; a sink switch at 10 uA
+XHB1 HN VBP VREG VREG sg13_hv_pmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u    ; 5 uA, half a tail
+XHB2 HN HN HM VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.8u pd=3.8u   ; a sink switch at 5 uA
 XHB3 HM HM VSS VSS sg13_hv_nmos w=6u l=1u ng=6 as=2.4p ad=2.4p ps=18u pd=18u          ; half a load diode
 XCHN HN VSS cap_cmim w=26u l=26u                                                     ; 1 pF
-XLB1 LP IB VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u       ; 10 uA, a fifth of IB
+XLB1 LP IB VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u       ; 5 uA, a tenth of IB
 XLB2 LP LP LM VREG sg13_hv_pmos w=6u l=0.45u ng=2 as=2.4p ad=1.8p ps=13u pd=9.6u    ; half a source switch
 XLB3 LM LM VREG VREG sg13_hv_pmos w=6u l=1u ng=3 as=2.4p ad=2.4p ps=17u pd=17u       ; half the I path's source diode
 XCLP LP VREG cap_cmim w=36u l=36u                                                    ; 2 pF against the source drivers' larger gates
