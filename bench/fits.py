@@ -313,7 +313,9 @@ def scan_zero(corner):
 # nodes of the bank that holds through the operating point, so leakage alone sets them, near 1 V. Newton found them
 # at ff only through its transient fallback, and the held common mode then carried them for tens of nanoseconds,
 # which took 3 % off A_s at ss. They are held (.ic) through the operating point at their tracking twins' levels in
-# the scan deck's operating point.
+# the scan deck's operating point. refbuf's toggle flop is held there too, in its state with bank A tracking, since
+# the transient's own operating point put it in the other state at ff once gmpump's R_D changed length (failure
+# note 241).
 ZERO_KICK_RAD = 0.2
 ZERO_KICK_EDGE = 2
 ZERO_STEP_RAD = 0.2
@@ -342,6 +344,9 @@ XP vreg vdd 0 vap van vbp vbn cks0 cks1 en t1 t0 ip ii ib gmpump
 .options rshunt=1e12"""
 # CKS0 is high at the operating point, so bank A tracks there and bank B holds: (held node, its tracking twin).
 ZERO_HELD = (("vbp", "vap"), ("vbn", "van"), ("x3.hb_p", "x3.ha_p"), ("x3.hb_n", "x3.ha_n"))
+# refbuf's toggle flop with ck high and CKS0 high, each node as a share of VDD, as Newton's method finds it at ss and
+# ff with REF low
+ZERO_FLOP = {"q": 1, "qb": 0, "m1": 1, "m2": 0, "s1": 1, "s2": 0}
 
 
 def zero_schedule(kick_edge=ZERO_KICK_EDGE, step_edge=ZERO_STEP_EDGE, edges=ZERO_EDGES):
@@ -394,6 +399,10 @@ def zero_deck(corner, swing, phase, name, sign, held):
         del lines[found[0]]
     lines.append(ZERO_PUMP.format(vddh=corner.vddh, vdd=corner.vdd, vb=top.VP_QUIESCENT))
     lines.append(".ic " + " ".join("v(%s)=%.6f" % (node, held[node]) for node, _ in ZERO_HELD))
+    if "X1 vdd 0 ref ckr cks0 cks1 refbuf" not in lines:
+        raise sim.SimulationError("zero deck: refbuf is not X1 in lockdet's body")
+    lines.append(".ic " + " ".join("v(x1.%s)=%g" % (node, level * corner.vdd)
+                                   for node, level in sorted(ZERO_FLOP.items())))
     return detector.deck(corner, name, "\n".join(lines), stop, max_step=ZERO_MAX_STEP, transient_op=False)
 
 

@@ -1226,6 +1226,14 @@ def test_zero_deck_takes_newtons_operating_point_with_the_holding_bank_held():
         fits.zero_deck(RunCorner(), 1.086, -3.9, "zero_plus", 1, dict(ZERO_HOLDING, vap=0.47))
 
 
+def test_zero_deck_holds_refbufs_flop_with_bank_a_tracking():
+    _, text = fits.zero_deck(RunCorner(), 1.086, -3.9, "zero_plus", 1, ZERO_HOLDING)
+    lines = text.splitlines()
+    vdd = RunCorner().vdd
+    flop = ".ic v(x1.m1)=%g v(x1.m2)=0 v(x1.q)=%g v(x1.qb)=0 v(x1.s1)=%g v(x1.s2)=0" % (vdd, vdd, vdd)
+    assert flop in lines and lines.index(flop) < lines.index(".control")
+
+
 def write_scan(folder, first, later=None):
     """A scan deck's waveform file whose first row holds the nodes of first and whose later rows hold later."""
     os.makedirs(os.path.join(folder, "scan"))
