@@ -86,14 +86,16 @@ C_wg3 PGON VSS 3f
 C_wg4 PGD VSS 3f
 
 * SWITCH ON LEVELS
-* HN is a load diode's VGS plus a switch's, at the outputs' current density, so an on sink switch holds its sink's
-* drain at NP, as the load diode does; LP does the same for the sources against PD. Both are decoupled against the
-* drivers' gate charge.
-XHB1 HN VBP VREG VREG sg13_hv_pmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u    ; 5 uA, half a tail
-XHB2 HN HN HM VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.8u pd=3.8u   ; a sink switch at 5 uA
+* HN is a load diode's VGS plus a switch's, so an on sink switch holds its sink's drain near NP, as the load diode
+* does; LP does the same for the sources against PD. Both are decoupled against the drivers' gate charge.
+* The replicas run at 10 uA, twice the outputs' current density since the tails went to 10 uA, which sets HN a little
+* high and LP a little low. At the outputs' density the loop bench's settling deck found no operating point at ff
+* (failure note 243).
+XHB1 HN VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u      ; 10 uA, one tail
+XHB2 HN HN HM VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.8u pd=3.8u   ; a sink switch at 10 uA
 XHB3 HM HM VSS VSS sg13_hv_nmos w=6u l=1u ng=6 as=2.4p ad=2.4p ps=18u pd=18u          ; half a load diode
 XCHN HN VSS cap_cmim w=26u l=26u                                                     ; 1 pF
-XLB1 LP IB VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u       ; 5 uA, a tenth of IB
+XLB1 LP IB VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u       ; 10 uA, a fifth of IB
 XLB2 LP LP LM VREG sg13_hv_pmos w=6u l=0.45u ng=2 as=2.4p ad=1.8p ps=13u pd=9.6u    ; half a source switch
 XLB3 LM LM VREG VREG sg13_hv_pmos w=6u l=1u ng=3 as=2.4p ad=2.4p ps=17u pd=17u       ; half the I path's source diode
 XCLP LP VREG cap_cmim w=36u l=36u                                                    ; 2 pF against the source drivers' larger gates
