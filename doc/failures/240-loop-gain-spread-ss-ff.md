@@ -68,12 +68,12 @@ input reaches 0.24 / 0.27 / 0.20 V, against 0.27 / 0.21 / 0.32 V on eddcdd9. tau
 from 1.58 / 1.82 / 1.38 ns, and the figures below include it.
 
 ## Shown by
-The model bench (`signoff sim ... model`, schematic, one ngspice a bench, CPU read while other work shared the machine) on
-1295f49 at ss and ff, and on 9f194c1 at typ (the same gmpump but for the HN and LP replicas at 5 uA):
+The model bench (`signoff sim ... model`, schematic, one ngspice a bench, CPU read while other work shared the
+machine) at typ, ss and ff on 1295f49:
 
 | corner | A_s | G_P R_P | A_s G_P R_P K_P | tau_P, tau_I | bandwidth over the points | least phase margin | gain-scale window | CPU |
 |---|---|---|---|---|---|---|---|---|
-| typ (9f194c1) | 0.1950 V/rad | 0.4801 | 3.664 MHz/rad | 2.11, 1.91 ns | 4.688 to 5.252 MHz | 70.03 deg | 0.728 to 1.329 | 422 s |
+| typ | 0.1949 V/rad | 0.4877 | 3.721 MHz/rad | 2.12, 1.90 ns | 4.774 to 5.340 MHz | 70.05 deg | 0.716 to 1.308 | 447 s |
 | ss | 0.1394 V/rad | 0.5374 | 2.767 MHz/rad | 2.45, 2.15 ns | 3.422 to 3.835 MHz | 71.63 deg | 0.968 to 1.600 | 443 s |
 | ff | 0.2336 V/rad | 0.4759 | 4.826 MHz/rad | 1.86, 1.61 ns | 6.543 to 7.195 MHz | 68.38 deg | 0.532 to 1.000 | 429 s |
 
@@ -81,11 +81,11 @@ The loop gain at ff is now 1.74 times that at ss, where it was 2.04. bw_margin_h
 and bw_margin_lo at ss with 3.7 %, so bw_margin_lo leaves the pending list. With the replicas at 5 uA (9f194c1) the
 same benches read 7.072 MHz at ff and 3.356 MHz at ss. The replicas at 10 uA raised G_P by some 1.6 % at both
 corners, so R_D near 14.1 um would put both rows about 2 % inside, which was not run. lock_time reads 21.58 / 22.59
-/ 20.50 us as before, the lock-time sweep keeps 4 / 5 / 4 placements with a CENTRE step, and the scenarios show no failed assertion.
+/ 20.50 us as before, the lock-time sweep keeps 4 / 5 / 4 placements with a CENTRE step, and the scenarios show no
+failed assertion.
 
-The pump bench at typ, ss and ff on 1295f49 meets its ten rows: gmpump leakage 0.0020 / 0.137 / 0.0020 nA,
-turn-on +0.15 / +0.12 / +0.45 deg and -6.2 / -4.2 / -11.5 kHz. G_P at its 0.6 V level is 66.4 / 65.8 / 72.3 uA/V,
-and the input-referred offset 12.5 / 13.6 / 10.7 mV, where on 9e7eb0c it was 17.9 / 22.8 / 14.9 mV. CPU 78 / 66 /
-71 s.
+The pump bench at typ, ss and ff on 1295f49 meets its ten rows: gmpump leakage 0.0020 / 0.137 / 0.0020 nA, turn-on
++0.15 / +0.12 / +0.45 deg and -6.2 / -4.2 / -11.5 kHz. G_P at its 0.6 V level is 66.4 / 65.8 / 72.3 uA/V, and the
+input-referred offset 12.5 / 13.6 / 10.7 mV, where on 9e7eb0c it was 17.9 / 22.8 / 14.9 mV. CPU 78 / 66 / 71 s.
 
 The loop bench at ff: failure note 243.

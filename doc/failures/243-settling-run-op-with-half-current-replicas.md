@@ -1,4 +1,4 @@
-# 243: the loop bench's settling run found no operating point at ff with gmpump's replicas at half current
+# 243: the loop bench found no operating point at ff after gmpump changed
 
 ## Seen
 The loop bench at ff (`signoff sim signoff/tally-lock.toml loop --corner ff`, schematic) on 9f194c1, with failure
@@ -23,8 +23,12 @@ Not run down. The loop decks' operating points are found only narrowly (the whol
 177), and unrelated changes inside gmpump moved this one either way.
 
 ## Fix
-The HN and LP replicas run at 10 uA again, as before failure note 240, so they now sit at twice the outputs' current
-density. The model and pump benches were run again on this change (failure note 240 has their figures).
+Not found yet. The HN and LP replicas were put back at 10 uA, as before failure note 240, where they sit at twice
+the outputs' current density, since the settling deck then found its operating point by hand. The model and pump
+benches were run again on that change (failure note 240 has their figures).
 
 ## Shown by
-The loop bench at ff on this change (failure note 240).
+Not shown yet. The loop bench at ff on 1295f49 (replicas at 10 uA) found the settling deck's operating point at the
+first VI, but the ten-cycle deck's, which had been found on 9f194c1, failed at 1.5649 and 1.5659 V. At 1.5639 V gmin
+and source stepping failed again and ngspice's transient operating point finished, and the run was still going when
+this note was written, so the loop bench at ff is open on this branch. The loop bench was not run at typ or ss.
