@@ -13,7 +13,7 @@ XMTAN SAN VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20
 * R_D is rhigh, not rppd as lpf's R_P is. Its negative TC takes back most of its sheet corner, so it reads 1.13 times
 * higher at ss than at ff where rppd reads 1.26 times, and G_P R_P ends some 12 % higher at ss. That offsets part of
 * the sampler's gain, which is 1.66 times higher at ff.
-XRDA SAP SAN VSS rhigh w=1u l=13.8u b=0                                       ; R_D 20.6 kohm, with the pair's 2/gm of 17 kohm
+XRDA SAP SAN VSS rhigh w=1u l=14.2u b=0                                       ; R_D 21.2 kohm, with the pair's 2/gm of 17 kohm: the window's middle
 XMAP DAP VA_P SAP SAP sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u ; moderate inversion at 10 uA, so gm holds over the corners on bgr's PTAT tail
 XMAN DAN VA_N SAN SAN sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u ; own n-well at its source: no body effect
 XSAPL NP CKS0 DAP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; to the load while A holds (CKS0 low)
@@ -28,7 +28,7 @@ C_wa4 DAN VSS 2f
 * BANK B CORE
 XMTBP SBP VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u
 XMTBN SBN VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u
-XRDB SBP SBN VSS rhigh w=1u l=13.8u b=0
+XRDB SBP SBN VSS rhigh w=1u l=14.2u b=0
 XMBP DBP VB_P SBP SBP sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u
 XMBN DBN VB_N SBN SBN sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u
 XSBPL NP CKS1 DBP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; to the load while B holds (CKS1 low)

@@ -58,7 +58,8 @@ widens it a little more, at a cost in the pair's offset and the pump's linear ra
 outputs as the tail bias and an R_D partly of rhigh were not priced.
 
 ## Fix
-gmpump's R_D is rhigh, w=1 um, l=13.8 um (20.6 kohm at typ), in both banks. Each half tail carries 10 uA (a fifth of
+gmpump's R_D is rhigh, w=1 um, l=14.2 um (some 21.2 kohm at typ), in both banks; 14.2 um puts the common
+window's middle at a factor of 1 (below). Each half tail carries 10 uA (a fifth of
 IB into the tail diode), the input pair is 1.5/0.13 um and the bank switches are 4 um. The HN and LP replicas and
 the level shift keep their 10 uA (failure note 243), so the level shift's PMOS is now one tail's size. In a hand
 operating point at the held level (R_D at 14 um, replicas at 5 uA) the pair's 2/gm is 16.9 / 17.3 / 16.5 kohm at typ
@@ -89,3 +90,19 @@ The pump bench at typ, ss and ff on 1295f49 meets its ten rows: gmpump leakage 0
 input-referred offset 12.5 / 13.6 / 10.7 mV, where on 9e7eb0c it was 17.9 / 22.8 / 14.9 mV. CPU 78 / 66 / 71 s.
 
 The loop bench at ff: failure note 243.
+
+R_D was then lengthened from 13.8 to 14.2 um, since the window on 1295f49 (0.968 to 1.000) had its middle at 0.984
+and G_P moves as some -0.57 times R_D's length (the 14 and 16.2 um rows above). The model bench at typ, ss and ff
+on that change (schematic, CPU read while other work shared the machine):
+
+| corner | A_s G_P R_P K_P | bandwidth over the points | least phase margin | gain-scale window | CPU |
+|---|---|---|---|---|---|
+| typ | 3.666 MHz/rad | 4.692 to 5.255 MHz | 70.03 deg | 0.727 to 1.328 | 442 s |
+| ss | 2.726 MHz/rad | 3.366 to 3.778 MHz | 71.59 deg | 0.983 to 1.600 | 474 s |
+| ff | 4.757 MHz/rad | 6.434 to 7.083 MHz | 68.39 deg | 0.539 to 1.014 | 495 s |
+
+bw_margin_hi is met at ff with 1.6 % to spare and bw_margin_lo at ss with 2.0 %. tau_P is 2.12 / 2.45 / 1.86 ns.
+lock_time reads 21.58 / 22.59 / 20.50 us, lock_centre_cases 4 / 5 / 4, and the scenarios show no failed assertion.
+The pump bench on the same change meets its ten rows at every corner: gmpump leakage 0.0020 / 0.137 / 0.0020 nA,
+turn-on +0.15 / +0.12 / +0.45 deg and -6.2 / -4.2 / -11.5 kHz, input-referred offset 12.7 / 13.8 / 10.8 mV (CPU 83 /
+93 / 92 s).
