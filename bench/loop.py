@@ -591,10 +591,17 @@ def transistor_run(corner, vi, tank, cycles, name, nodeset=None):
     return os.path.join(corner.folder, name), text, delay
 
 
+# From zero, vcobuf's followers charge the samplers' coupling capacitors at once, and the heat of that pulse ended
+# the operating point in NaN at ff, where gmin and source stepping then failed at three VIs of four (failure note
+# 244), so its emitters and its thermal nodes (kelvin above ambient) start near their bias, as lockdet's count deck's.
+OP_NODESET = {"xdut.xvcobuf.ep": 1.6, "xdut.xvcobuf.en": 1.6, "xdut.xvcobuf.xqp.t": 5.0, "xdut.xvcobuf.xqn.t": 5.0}
+
+
 def transistor_operating_point(corner, vi, tank, name):
-    """The transistor deck's operating point, with the tank held as the run holds it (failure note 177)."""
+    """The transistor deck's operating point, with the tank held as the run holds it (failure note 177) and vcobuf
+    started near its bias."""
     text = deck(corner, [], vi, TRANSISTOR_REF_DELAY[corner.name], OP_STOP, tank=tank, probes=OP_PROBES,
-                title="tally-lock loop, operating point")
+                title="tally-lock loop, operating point", nodeset=OP_NODESET)
     return os.path.join(corner.folder, name + "_op"), text
 
 
