@@ -230,12 +230,10 @@ def body(corner, phase, extra, ref_cycles, rst_fall=None, carrier_on=True, refde
     return "\n".join(lines)
 
 
-def deck(corner, name, body_text, stop, max_step=None, saved=SAVED, transient_op=True, op_step="1n", until=None):
+def deck(corner, name, body_text, stop, max_step=None, saved=SAVED, transient_op=True, op_step="1n"):
     """A deck and its folder; its operating point comes from a 300 ns transient on steps of op_step (failure note
-    37), or with transient_op False from the .ic nodes that pin a warm start. With until (a condition such as
-    "v(flag) > 0.6") the transient ends at the first point where it holds, and at stop otherwise."""
-    control = "\n".join((["optran 0 0 0 %s 300n 0" % op_step] if transient_op else []) +
-                        (["stop when %s" % until] if until else []) + [
+    37), or with transient_op False from the .ic nodes that pin a warm start."""
+    control = "\n".join((["optran 0 0 0 %s 300n 0" % op_step] if transient_op else []) + [
         "tran 1p %.12g 0 %.12g" % (stop, max_step or MAX_STEP),
         "rusage all",
         "wrdata %s.txt %s" % (name, " ".join("v(%s)" % node for node in saved)),

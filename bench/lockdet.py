@@ -20,7 +20,7 @@ FLAG, which bounds its count from below, and the rise and the fall of the 8.33 M
 above where the sweep's whole period held one of each, since lockdet's decision moves at most once a sample (failure
 note 231). A beat without them runs over a whole period. The run fails unless its A_s from the step and the
 replica's in-lock sample at the banks' zero are within MATCH_PCT of the record's. The count deck, its carrier scaled
-by the run's own A_s and stopped as FLAG rises, and the two loss decks run as in the sweep.
+by the run's own A_s and with step sensors on the toggle chain, and the two loss decks run as in the sweep.
 Toggles are the rises at VDD/2 of g, the clock of lockdet's toggle chain, in the beat cases, the quiet stretch and
 the count deck. CMP's rises are printed beside them, and the trip levels are those of CMP's rises. lockdet passes a
 sample's decision to CMP and g as the next sample is taken, so the beat cases read each edge against the sample
@@ -86,6 +86,12 @@ COUNT_BEAT = F_REF / 10
 # flipped three stages of the chain at once and raised FLAG after 6 toggles (failure note 158).
 COUNT_STEP = 100e-12
 COUNT_TAIL = 15e-9
+# The chain's nodes hold far less charge than chgtol, so the step control let one step cross a whole stage, and at ff
+# a 100 ps step across a latch in mid-flight never converged (failure note 232). Each latch node, g and FLAG are
+# copied onto 1 pF by a controlled source that loads nothing, so the step control sees their edges.
+COUNT_SENSED = ("x3.g",) + tuple("x3.%s%d" % (node, stage) for stage in range(5) for node in ("kb", "q", "qb")) + (
+    "flag",)
+COUNT_SENSE_LOAD = 1e-12
 START_SETTLE = 20e-9          # from the start, before the first beat's period and the count's train
 TRAIN_TOLERANCE = 1e-9
 
@@ -505,7 +511,7 @@ CI fails unless every sha256 sum of its corner's section matches its own run. Th
 CI then steps the phase below lock as the lock deck does, and fails unless its own A_s and the replica's in-lock
 sample are within 2 % of the figures here. The in-lock sample is compared at the banks' zero (the replica's largest
 held sample less the mean of sspd's two banks, lock_sample_zero_mv), because each deck rests a little off that zero
-and the replica's samples move with it at A_s. Its count deck is scaled by its own A_s and stops as FLAG rises.
+and the replica's samples move with it at A_s. Its count deck is scaled by its own A_s.
 """
 
 
@@ -1002,12 +1008,23 @@ def loss_figures(corner):
 
 
 def count_job(corner, slope, sp_vpp, swing):
-    """The chain to FLAG on the aliased 20 MHz beat, its carrier scaled by A_s over SP's peak. The deck ends as FLAG
-    rises, and without FLAG at COUNT_TAIL past the time that the 16th toggle is due."""
+    """The chain to FLAG on the aliased 20 MHz beat, its carrier scaled by A_s over SP's peak, with the step sensors of
+    COUNT_SENSED. The deck runs COUNT_TAIL past the time that the 16th toggle is due.
+
+    It has no stop condition: ngspice reports the pause that ends one with the last error text it kept, so a run whose
+    operating point had met an iteration limit on its way read as failed (failure note 232)."""
     stop = T_RELEASE + FLAG_COUNT / COUNT_BEAT + COUNT_TAIL
     text = detector.body(corner, 0.0, (), int(stop / T_REF) + 2, rst_fall=T_RELEASE, frequency=F_REF - COUNT_BEAT,
                          scale=slope / (sp_vpp / 2), swing=swing)
-    return detector.deck(corner, "count", text, stop, COUNT_STEP, until="v(flag) > %g" % (corner.vdd / 2))
+    return detector.deck(corner, "count", text + "\n" + "\n".join(step_sensors(COUNT_SENSED)), stop, COUNT_STEP)
+
+
+def step_sensors(nodes):
+    """For each node, a unity voltage-controlled source onto COUNT_SENSE_LOAD: the node is read and not loaded."""
+    lines = []
+    for k, node in enumerate(nodes):
+        lines += ["ESENSE%d sense%d 0 %s 0 1" % (k, k, node), "CSENSE%d sense%d 0 %g" % (k, k, COUNT_SENSE_LOAD)]
+    return lines
 
 
 def beat_row(name, window, counted):

@@ -554,11 +554,49 @@ def test_ci_step_follows_the_quiet_stretch_as_the_lock_deck_step_follows_its_kic
     assert last < start < last + 1 * NS
 
 
-def test_count_deck_stops_as_flag_rises_and_else_past_the_sixteenth_toggle():
+def test_count_deck_runs_past_the_sixteenth_toggle_without_a_stop_condition():
     _, text = lockdet.count_job(CORNER, 0.19, 0.64, 1.05)
-    assert "stop when v(flag) > 0.6\ntran 1p %.12g 0 %.12g" % (
+    assert "\ntran 1p %.12g 0 %.12g\n" % (
         lockdet.T_RELEASE + lockdet.FLAG_COUNT / lockdet.COUNT_BEAT + lockdet.COUNT_TAIL, lockdet.COUNT_STEP) in text
+    assert "stop when" not in text
     assert "stop when" not in lockdet.loss_jobs(CORNER)[0][1]
+
+
+def test_count_deck_senses_each_chain_latch_node_onto_its_own_load():
+    _, text = lockdet.count_job(CORNER, 0.19, 0.64, 1.05)
+    lines = text.splitlines()
+    sources = [line.split() for line in lines if line.startswith("ESENSE")]
+    loads = [line.split() for line in lines if line.startswith("CSENSE")]
+    assert [words[3] for words in sources] == list(lockdet.COUNT_SENSED)
+    assert len(set(words[1] for words in sources)) == len(sources)
+    for words in sources:
+        assert words[2] == words[4] == "0" and words[5] == "1"
+        assert ["C" + words[0][1:], words[1], "0", "1e-12"] in loads
+    for stage in range(5):
+        for node in ("kb%d" % stage, "q%d" % stage, "qb%d" % stage):
+            assert "x3." + node in lockdet.COUNT_SENSED
+    # the deck reaches lockdet's own nodes through its sensors' controls alone, so it loads none of them
+    for node in lockdet.COUNT_SENSED:
+        if node.startswith("x3."):
+            users = [line for line in lines if node in line.split()[1:]]
+            assert users and all(line.startswith("ESENSE") for line in users), node
+
+
+def test_count_deck_sensed_nodes_are_lockdets():
+    with open(os.path.join(sim.ROOT, "analog", "lockdet.spice")) as handle:
+        nodes = {word.lower() for line in handle if line.strip() and not line.startswith(("*", ".")) for word in
+                 line.split(";")[0].split()[1:]}
+    for node in lockdet.COUNT_SENSED:
+        if node.startswith("x3."):
+            assert node[3:] in nodes, node
+    assert "X3 vdd 0 sp sn cks0 cks1 rst flag cmp lockdet" in lockdet.count_job(CORNER, 0.19, 0.64, 1.05)[1]
+
+
+def test_only_the_count_deck_senses():
+    assert "ESENSE" not in lockdet.lock_job(CORNER, 1.05)[1]
+    assert all("ESENSE" not in text for _, text in lockdet.loss_jobs(CORNER))
+    assert "ESENSE" not in lockdet.deck_code(CORNER)
+    assert lockdet.step_sensors(()) == []
 
 
 def test_carrier_without_a_swing_fails():
