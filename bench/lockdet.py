@@ -92,6 +92,9 @@ COUNT_TAIL = 15e-9
 COUNT_SENSED = ("x3.g",) + tuple("x3.%s%d" % (node, stage) for stage in range(5) for node in ("kb", "q", "qb")) + (
     "flag",)
 COUNT_SENSE_LOAD = 1e-12
+# The operating point from zero on 1 ns steps is the loss decks' NaN in vcobuf's self-heating (failure note 159): with
+# the sensors in, the count deck's ended so at ss (failure note 232).
+COUNT_OP_STEP = "0.25n"
 START_SETTLE = 20e-9          # from the start, before the first beat's period and the count's train
 TRAIN_TOLERANCE = 1e-9
 
@@ -1016,7 +1019,8 @@ def count_job(corner, slope, sp_vpp, swing):
     stop = T_RELEASE + FLAG_COUNT / COUNT_BEAT + COUNT_TAIL
     text = detector.body(corner, 0.0, (), int(stop / T_REF) + 2, rst_fall=T_RELEASE, frequency=F_REF - COUNT_BEAT,
                          scale=slope / (sp_vpp / 2), swing=swing)
-    return detector.deck(corner, "count", text + "\n" + "\n".join(step_sensors(COUNT_SENSED)), stop, COUNT_STEP)
+    return detector.deck(corner, "count", text + "\n" + "\n".join(step_sensors(COUNT_SENSED)), stop, COUNT_STEP,
+                         op_step=COUNT_OP_STEP)
 
 
 def step_sensors(nodes):

@@ -560,6 +560,7 @@ def test_count_deck_runs_past_the_sixteenth_toggle_without_a_stop_condition():
         lockdet.T_RELEASE + lockdet.FLAG_COUNT / lockdet.COUNT_BEAT + lockdet.COUNT_TAIL, lockdet.COUNT_STEP) in text
     assert "stop when" not in text
     assert "stop when" not in lockdet.loss_jobs(CORNER)[0][1]
+    assert "\noptran 0 0 0 0.25n 300n 0\n" in text
 
 
 def test_count_deck_senses_each_chain_latch_node_onto_its_own_load():
