@@ -92,9 +92,10 @@ COUNT_TAIL = 15e-9
 COUNT_SENSED = ("x3.g",) + tuple("x3.%s%d" % (node, stage) for stage in range(5) for node in ("kb", "q", "qb")) + (
     "flag",)
 COUNT_SENSE_LOAD = 1e-12
-# The operating point from zero on 1 ns steps is the loss decks' NaN in vcobuf's self-heating (failure note 159): with
-# the sensors in, the count deck's ended so at ss (failure note 232).
-COUNT_OP_STEP = "0.25n"
+# From zero, vcobuf's followers charge the samplers' coupling capacitors to their bias at once, and the heat of that
+# pulse ended the operating point in NaN at ss on 1 ns steps and at ff on 0.25 ns (failure notes 159 and 232), so
+# the emitters and the thermal nodes (kelvin above ambient) start near their bias.
+COUNT_NODESET = (("x0.ep", 1.6), ("x0.en", 1.6), ("x0.xqp.t", 5.0), ("x0.xqn.t", 5.0))
 START_SETTLE = 20e-9          # from the start, before the first beat's period and the count's train
 TRAIN_TOLERANCE = 1e-9
 
@@ -1012,15 +1013,15 @@ def loss_figures(corner):
 
 def count_job(corner, slope, sp_vpp, swing):
     """The chain to FLAG on the aliased 20 MHz beat, its carrier scaled by A_s over SP's peak, with the step sensors of
-    COUNT_SENSED. The deck runs COUNT_TAIL past the time that the 16th toggle is due.
+    COUNT_SENSED and the start of COUNT_NODESET. The deck runs COUNT_TAIL past the time that the 16th toggle is due.
 
     It has no stop condition: ngspice reports the pause that ends one with the last error text it kept, so a run whose
     operating point had met an iteration limit on its way read as failed (failure note 232)."""
     stop = T_RELEASE + FLAG_COUNT / COUNT_BEAT + COUNT_TAIL
     text = detector.body(corner, 0.0, (), int(stop / T_REF) + 2, rst_fall=T_RELEASE, frequency=F_REF - COUNT_BEAT,
                          scale=slope / (sp_vpp / 2), swing=swing)
-    return detector.deck(corner, "count", text + "\n" + "\n".join(step_sensors(COUNT_SENSED)), stop, COUNT_STEP,
-                         op_step=COUNT_OP_STEP)
+    lines = [text, ".nodeset " + " ".join("v(%s)=%g" % pair for pair in COUNT_NODESET)] + step_sensors(COUNT_SENSED)
+    return detector.deck(corner, "count", "\n".join(lines), stop, COUNT_STEP)
 
 
 def step_sensors(nodes):

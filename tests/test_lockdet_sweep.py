@@ -560,7 +560,9 @@ def test_count_deck_runs_past_the_sixteenth_toggle_without_a_stop_condition():
         lockdet.T_RELEASE + lockdet.FLAG_COUNT / lockdet.COUNT_BEAT + lockdet.COUNT_TAIL, lockdet.COUNT_STEP) in text
     assert "stop when" not in text
     assert "stop when" not in lockdet.loss_jobs(CORNER)[0][1]
-    assert "\noptran 0 0 0 0.25n 300n 0\n" in text
+    assert "\noptran 0 0 0 1n 300n 0\n" in text
+    assert "\n.nodeset v(x0.ep)=1.6 v(x0.en)=1.6 v(x0.xqp.t)=5 v(x0.xqn.t)=5\n" in text
+    assert ".nodeset" not in lockdet.loss_jobs(CORNER)[0][1] + lockdet.lock_job(CORNER, 1.05)[1]
 
 
 def test_count_deck_senses_each_chain_latch_node_onto_its_own_load():
@@ -591,6 +593,12 @@ def test_count_deck_sensed_nodes_are_lockdets():
         if node.startswith("x3."):
             assert node[3:] in nodes, node
     assert "X3 vdd 0 sp sn cks0 cks1 rst flag cmp lockdet" in lockdet.count_job(CORNER, 0.19, 0.64, 1.05)[1]
+    with open(os.path.join(sim.ROOT, "analog", "vcobuf.spice")) as handle:
+        text = handle.read().lower()
+    for node, _ in lockdet.COUNT_NODESET:
+        inner = node.split(".")[1:]
+        assert inner == ["ep"] or inner == ["en"] or (inner[1] == "t" and "\n%s " % inner[0] in text), node
+    assert " ep " in text and " en " in text
 
 
 def test_only_the_count_deck_senses():
