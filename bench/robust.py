@@ -98,8 +98,8 @@ TOLERANCES = [
     ("loop", "*vi_v", Absolute(0.001)),               # the bench's own retry moves the preset by 1 mV
     ("loop", "en_h_max_v", Absolute(0.012)),          # EN_H low, 1 % of VDD
 
-    # lockdet: counts and verdicts exact, A_s and the in-lock sample within the 2 % that it holds against its sweep
-    # record, held samples within the 0.4 mV of its step (failure note 72), edges within 0.35 ps (failure note 35)
+    # lockdet: counts and verdicts exact; the 6.4 GHz deck's figures within the most that each moved between its
+    # T_vco/12 step and T_vco/32 at typ, ss or ff (failure note 233), the count deck's FLAG time likewise
     ("lockdet", "lock_toggles", EXACT),
     ("lockdet", "flag_quiet", EXACT),
     ("lockdet", "count_to_flag", EXACT),
@@ -107,14 +107,18 @@ TOLERANCES = [
     ("lockdet", "refdet_false", EXACT),
     ("lockdet", "toggles_*", EXACT),
     ("lockdet", "flag_*mhz", EXACT),
-    ("lockdet", "as_*v_per_rad", Relative(0.02)),
-    ("lockdet", "lock_sample_zero_mv", Relative(0.02)),
-    ("lockdet", "*_record_pct", Absolute(2.0)),
-    ("lockdet", "*_mv", Absolute(0.4)),
-    ("lockdet", "held_cm_*_v", Absolute(0.0004)),
-    ("lockdet", "sp_vpp_diff", Absolute(0.0004)),
-    ("lockdet", "*_ps", Absolute(0.35)),
-    ("lockdet", "flag_time_us", Absolute(0.0003)),    # CMP's rises within 0.3 ns of the sweep's (failure note 103)
+    ("lockdet", "as_v_per_rad", Relative(0.013)),     # 1.25 % at ff
+    ("lockdet", "as_record_pct", Absolute(1.3)),      # the same, 1.26 points
+    ("lockdet", "lock_sample_zero_mv", Relative(0.035)),  # 3.4 % at ff
+    ("lockdet", "lock_sample_record_pct", Absolute(3.5)),  # the same, 3.49 points
+    ("lockdet", "lock_sample_mv", Absolute(2.1)),     # 2.08 mV at ff
+    ("lockdet", "trip_min_mv", Absolute(4.2)),        # 4.11 mV at ff
+    ("lockdet", "half_rate_mv", Absolute(0.75)),      # 0.71 mV at ff
+    ("lockdet", "held_cm_*_v", Absolute(0.0026)),     # 2.56 mV at ff
+    ("lockdet", "sp_vpp_diff", Absolute(0.0061)),     # 6.04 mV at ss
+    ("lockdet", "cks_edge_ps", Absolute(2.7)),        # 2.67 ps at ff, the 20-80 % edge read between grid points
+    ("lockdet", "cks_skew_ps", Absolute(0.2)),        # 0.18 ps at ff
+    ("lockdet", "flag_time_us", Absolute(0.00003)),   # 0.028 ns at ss, its 100 ps step against 25 ps
     ("lockdet", "refdet_*_ns", Absolute(0.1)),        # refdet's times, held as the refloss bench holds them
 
     # model: the fitted plant within the 0.5 % asked of A_s and the memory share (failure note 183), and so each

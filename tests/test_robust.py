@@ -67,6 +67,35 @@ def test_counts_are_exact_and_a_figure_without_a_tolerance_or_a_value_misses():
     assert "missing" in robust.judge_figures("refloss", {}, {"hold_failures": 0})[0][4]
 
 
+LOCKDET_CI_FIGURES = (
+    "as_v_per_rad", "sp_vpp_diff", "held_cm_min_v", "held_cm_max_v", "cks_edge_ps", "cks_skew_ps", "lock_sample_mv",
+    "lock_sample_zero_mv", "trip_min_mv", "half_rate_mv", "lock_toggles", "flag_quiet", "count_to_flag",
+    "flag_time_us", "refdet_flag_ns", "refdet_high_ns", "ckr_parked_edges", "refdet_false", "as_record_pct",
+    "lock_sample_record_pct", "toggles_8p3mhz", "toggles_10mhz", "toggles_12p5mhz", "toggles_20mhz",
+    "toggles_8p3mhz_best", "flag_10mhz", "flag_12p5mhz", "flag_20mhz", "flag_8p3mhz")
+
+
+def test_every_figure_of_the_lockdet_ci_bench_has_a_tolerance():
+    assert all(robust.tolerance("lockdet", name) is not None for name in LOCKDET_CI_FIGURES)
+    assert all(str(robust.tolerance("lockdet", name)) == "0" for name in LOCKDET_CI_FIGURES
+               if name.startswith(("toggles_", "flag_")) and not name.endswith("_us") or name == "count_to_flag")
+
+
+@pytest.mark.parametrize("base, moved", [(10.30, 8.10), (8.10, 10.30)])
+def test_a_lockdet_held_sample_past_its_step_error_misses_in_both_orders(base, moved):
+    assert robust.judge_figures("lockdet", {"lock_sample_mv": base}, {"lock_sample_mv": moved})[0][4]
+    assert not robust.judge_figures("lockdet", {"lock_sample_mv": base}, {"lock_sample_mv": base - 2.0})[0][4]
+    assert robust.judge_figures("lockdet", {"trip_min_mv": base}, {"trip_min_mv": base + 4.3})[0][4]
+    assert not robust.judge_figures("lockdet", {"trip_min_mv": base}, {"trip_min_mv": base + 4.0})[0][4]
+
+
+@pytest.mark.parametrize("base, moved", [(0.782228, 0.782168), (0.782168, 0.782228)])
+def test_the_count_deck_flag_time_past_its_step_error_misses_in_both_orders(base, moved):
+    assert robust.judge_figures("lockdet", {"flag_time_us": base}, {"flag_time_us": moved})[0][4]
+    assert not robust.judge_figures("lockdet", {"flag_time_us": base}, {"flag_time_us": base + 2.8e-5})[0][4]
+    assert not robust.judge_figures("lockdet", {"flag_time_us": base}, {"flag_time_us": base - 2.8e-5})[0][4]
+
+
 def test_bench_figures_from_its_log(tmp_path):
     with pytest.raises(robust.RobustError):
         robust.bench_figures(str(tmp_path))
