@@ -192,7 +192,7 @@ The tank in lock (the loop bench's preset deck on bgr and ldo): 1.2127 V pp on b
 
 ## ff
 
-Run on commit e6d2280518079d35d4688dae9ef410654d89156a, schematic netlists.
+Run on commit 222df49c7df78233b0827b04438c70b3ffbe4f61, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
@@ -209,12 +209,12 @@ Run on commit e6d2280518079d35d4688dae9ef410654d89156a, schematic netlists.
 | ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
 | deck | 64c64f35889ea4a4e878f337e91d3c6702cc44c449f6a4db1d10a35817012375 |
 | tank deck | febcc7eee36c0b6fa80103011b9ffd594ef189ca46cf7bdb3df510fb93f4659a |
-| constants | 32fe89275b6b53ac1625e4abbadce2c55c5e92cb4a94c3f3e71b4b3d0214d2c6 |
+| constants | 2cadeef5155cfe1721d44377783aae06ba2899770aa13abc71417be4fb2e18d0 |
 | header | 55c9c18aba531eb01ae5760c9a32783d504b897aadeb671f943d6048c368f9eb |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 0.9208 V pp on band 3 at VI 1.5798 V, 6403.102 MHz; its band and preset decks took 34 s of CPU. In lock (the lock deck): A_s 0.2182 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.73 mV with the phase -0.0012 rad off the banks' zero (12.99 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -4.8 % into sspd's next and 8.6 % into the replica's next.
+The tank in lock (the loop bench's preset deck on bgr and ldo): 0.9208 V pp on band 3 at VI 1.5798 V, 6403.102 MHz; its band and preset decks took 42 s of CPU. In lock (the lock deck): A_s 0.2182 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.73 mV with the phase -0.0012 rad off the banks' zero (12.99 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -4.8 % into sspd's next and 8.6 % into the replica's next.
 
 | figure | value |
 |---|---|
