@@ -92,10 +92,20 @@ COUNT_TAIL = 15e-9
 COUNT_SENSED = ("x3.g",) + tuple("x3.%s%d" % (node, stage) for stage in range(5) for node in ("kb", "q", "qb")) + (
     "flag",)
 COUNT_SENSE_LOAD = 1e-12
+# Each load sits behind 10 ohm (10 ps, a tenth of the step): a source straight onto 1 pF drew a current without bound
+# on the first steps, and at ss with every timed source 1 fs later the deck stopped at its first time point (failure
+# note 234).
+COUNT_SENSE_SERIES = 10.0
 # From zero, vcobuf's followers charge the samplers' coupling capacitors to their bias at once, and the heat of that
 # pulse ended the operating point in NaN at ss on 1 ns steps and at ff on 0.25 ns (failure notes 159 and 232), so
 # the emitters and the thermal nodes (kelvin above ambient) start near their bias.
 COUNT_NODESET = (("x0.ep", 1.6), ("x0.en", 1.6), ("x0.xqp.t", 5.0), ("x0.xqn.t", 5.0))
+# lockdet's decision flops keep a state that no clock clears, since CMP is the XOR of both and the pair's complement
+# gives the same CMP. The operating point found either one, and at typ the flops' high state put every chain clock
+# rise 0.11 ns later, so the deck starts both flops high (VDD on the nodes here, 0 on their complements), as the
+# operating point found them at ss and ff (failure note 234).
+COUNT_FLOPS_HIGH = ("x3.ma", "x3.mak", "x3.fa", "x3.mb", "x3.mbk", "x3.fb")
+COUNT_FLOPS_LOW = ("x3.man", "x3.sa", "x3.fan", "x3.mbn", "x3.sb", "x3.fbn")
 START_SETTLE = 20e-9          # from the start, before the first beat's period and the count's train
 TRAIN_TOLERANCE = 1e-9
 
@@ -1013,22 +1023,28 @@ def loss_figures(corner):
 
 def count_job(corner, slope, sp_vpp, swing):
     """The chain to FLAG on the aliased 20 MHz beat, its carrier scaled by A_s over SP's peak, with the step sensors of
-    COUNT_SENSED and the start of COUNT_NODESET. The deck runs COUNT_TAIL past the time that the 16th toggle is due.
+    COUNT_SENSED and the start of COUNT_NODESET and of the decision flops. The deck runs COUNT_TAIL past the time that
+    the 16th toggle is due.
 
     It has no stop condition: ngspice reports the pause that ends one with the last error text it kept, so a run whose
     operating point had met an iteration limit on its way read as failed (failure note 232)."""
     stop = T_RELEASE + FLAG_COUNT / COUNT_BEAT + COUNT_TAIL
     text = detector.body(corner, 0.0, (), int(stop / T_REF) + 2, rst_fall=T_RELEASE, frequency=F_REF - COUNT_BEAT,
                          scale=slope / (sp_vpp / 2), swing=swing)
-    lines = [text, ".nodeset " + " ".join("v(%s)=%g" % pair for pair in COUNT_NODESET)] + step_sensors(COUNT_SENSED)
+    flops = [(node, corner.vdd) for node in COUNT_FLOPS_HIGH] + [(node, 0.0) for node in COUNT_FLOPS_LOW]
+    lines = [text] + [".nodeset " + " ".join("v(%s)=%g" % pair for pair in start) for start in (COUNT_NODESET, flops)]
+    lines += step_sensors(COUNT_SENSED)
     return detector.deck(corner, "count", "\n".join(lines), stop, COUNT_STEP)
 
 
 def step_sensors(nodes):
-    """For each node, a unity voltage-controlled source onto COUNT_SENSE_LOAD: the node is read and not loaded."""
+    """For each node, a unity voltage-controlled source onto COUNT_SENSE_LOAD behind COUNT_SENSE_SERIES: the node is
+    read and not loaded."""
     lines = []
     for k, node in enumerate(nodes):
-        lines += ["ESENSE%d sense%d 0 %s 0 1" % (k, k, node), "CSENSE%d sense%d 0 %g" % (k, k, COUNT_SENSE_LOAD)]
+        lines += ["ESENSE%d sense%d 0 %s 0 1" % (k, k, node),
+                  "RSENSE%d sense%d sensed%d %g" % (k, k, k, COUNT_SENSE_SERIES),
+                  "CSENSE%d sensed%d 0 %g" % (k, k, COUNT_SENSE_LOAD)]
     return lines
 
 

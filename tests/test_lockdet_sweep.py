@@ -570,11 +570,19 @@ def test_count_deck_senses_each_chain_latch_node_onto_its_own_load():
     lines = text.splitlines()
     sources = [line.split() for line in lines if line.startswith("ESENSE")]
     loads = [line.split() for line in lines if line.startswith("CSENSE")]
+    series = [line.split() for line in lines if line.startswith("RSENSE")]
     assert [words[3] for words in sources] == list(lockdet.COUNT_SENSED)
     assert len(set(words[1] for words in sources)) == len(sources)
+    assert len(series) == len(loads) == len(sources)
     for words in sources:
         assert words[2] == words[4] == "0" and words[5] == "1"
-        assert ["C" + words[0][1:], words[1], "0", "1e-12"] in loads
+        resistor = [item for item in series if item[0] == "R" + words[0][1:]]
+        assert len(resistor) == 1 and resistor[0][1] == words[1] and resistor[0][3] == "10"
+        assert ["C" + words[0][1:], resistor[0][2], "0", "1e-12"] in loads
+        assert [line for line in lines if resistor[0][2] in line.split()[1:3]] == [
+            " ".join(resistor[0]), " ".join(["C" + words[0][1:], resistor[0][2], "0", "1e-12"])]
+    # each load's time constant far under the deck's step, so the step control still sees every edge
+    assert lockdet.COUNT_SENSE_SERIES * lockdet.COUNT_SENSE_LOAD <= lockdet.COUNT_STEP / 10
     for stage in range(5):
         for node in ("kb%d" % stage, "q%d" % stage, "qb%d" % stage):
             assert "x3." + node in lockdet.COUNT_SENSED
@@ -599,6 +607,25 @@ def test_count_deck_sensed_nodes_are_lockdets():
         inner = node.split(".")[1:]
         assert inner == ["ep"] or inner == ["en"] or (inner[1] == "t" and "\n%s " % inner[0] in text), node
     assert " ep " in text and " en " in text
+
+
+def test_count_deck_starts_both_decision_flops_high():
+    _, text = lockdet.count_job(CORNER, 0.19, 0.64, 1.05)
+    found = [line for line in text.splitlines() if line.startswith(".nodeset") and "x3." in line]
+    assert len(found) == 1
+    values = dict(item[2:].split(")=") for item in found[0].split()[1:])
+    assert values == dict([(node, "%g" % CORNER.vdd) for node in lockdet.COUNT_FLOPS_HIGH] +
+                          [(node, "0") for node in lockdet.COUNT_FLOPS_LOW])
+    assert float(values["x3.fa"]) == float(values["x3.fb"]) == pytest.approx(CORNER.vdd)
+    with open(os.path.join(sim.ROOT, "analog", "lockdet.spice")) as handle:
+        devices = [line.split(";")[0].split() for line in handle if line.startswith("XL")]
+    # a consistent state: each inverter between two of the nodes has its output opposite to its input
+    level = {node[3:]: float(value) > 0 for node, value in values.items()}
+    inverters = {(words[1], words[2]) for words in devices if words[3] in ("VSS", "VDD")}
+    checked = [(out, gate) for out, gate in inverters if out in level and gate in level]
+    assert len(checked) == 8
+    assert all(level[out] != level[gate] for out, gate in checked)
+    assert ".nodeset" not in lockdet.deck_code(CORNER)
 
 
 def test_only_the_count_deck_senses():
