@@ -62,3 +62,7 @@ its end under reltol 5 % tighter at every corner, ff included, and under the ste
 source 1 fs later it stopped at ss at its first time point ("timestep too small, initial timepoint: trouble with node
 esense16#branch", the sensor on FLAG), so the sensors, which are ideal sources onto 1 pF, still leave this deck on the
 solver's edge and the fix is not complete.
+
+**Completed by failure note 234.** Each sensor now drives its 1 pF through 10 ohm, so its current stays bounded on
+the shortest steps, and the ss deck with every timed source 1 fs later runs to its end. The same note fixes the
+decision flops' start state, on which the FLAG time depended.

@@ -56,3 +56,8 @@ CKS0 and CKS1 moved 5 ps and the held samples at those edges lay 120 to 200 mV f
 lockdet's decision flops (x3.ma, mb, fa, fb, da, db, sa and sb) in the opposite state, and the delay held over the
 whole run. The FLAG time therefore depends by about 0.12 ns on a state that the operating point picks, and the count
 deck does not set it, so that miss stands.
+
+**Addition.** The miss under reltol was not step error. The two runs had started lockdet's decision flops in
+complementary states, which give the same CMP and which no clock clears, and from the high state every CMP rise
+came 0.12 ns later (failure note 234). The count deck now starts both flops high, and its FLAG time under reltol 5 %
+tighter then moved 0.004 ns at typ, run by hand. The 0.03 ns tolerance stands.
