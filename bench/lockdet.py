@@ -102,10 +102,10 @@ COUNT_SENSE_SERIES = 10.0
 COUNT_NODESET = (("x0.ep", 1.6), ("x0.en", 1.6), ("x0.xqp.t", 5.0), ("x0.xqn.t", 5.0))
 # lockdet's decision flops keep a state that no clock clears, since CMP is the XOR of both and the pair's complement
 # gives the same CMP. The operating point found either one, and at typ the flops' high state put every chain clock
-# rise 0.11 ns later, so the deck starts both flops high (VDD on the nodes here, 0 on their complements), as the
-# operating point found them at ss and ff (failure note 234).
-COUNT_FLOPS_HIGH = ("x3.ma", "x3.mak", "x3.fa", "x3.mb", "x3.mbk", "x3.fb")
-COUNT_FLOPS_LOW = ("x3.man", "x3.sa", "x3.fan", "x3.mbn", "x3.sb", "x3.fbn")
+# rise 0.11 ns later, so the deck starts both flop outputs at VDD, as the operating point found them at ss and ff. A
+# .nodeset of their masters and complements as well ended the operating point in NaN at ff with reltol 5 % tighter
+# (failure note 234).
+COUNT_FLOPS_HIGH = ("x3.fa", "x3.fb")
 START_SETTLE = 20e-9          # from the start, before the first beat's period and the count's train
 TRAIN_TOLERANCE = 1e-9
 
@@ -1031,7 +1031,7 @@ def count_job(corner, slope, sp_vpp, swing):
     stop = T_RELEASE + FLAG_COUNT / COUNT_BEAT + COUNT_TAIL
     text = detector.body(corner, 0.0, (), int(stop / T_REF) + 2, rst_fall=T_RELEASE, frequency=F_REF - COUNT_BEAT,
                          scale=slope / (sp_vpp / 2), swing=swing)
-    flops = [(node, corner.vdd) for node in COUNT_FLOPS_HIGH] + [(node, 0.0) for node in COUNT_FLOPS_LOW]
+    flops = [(node, corner.vdd) for node in COUNT_FLOPS_HIGH]
     lines = [text] + [".nodeset " + " ".join("v(%s)=%g" % pair for pair in start) for start in (COUNT_NODESET, flops)]
     lines += step_sensors(COUNT_SENSED)
     return detector.deck(corner, "count", "\n".join(lines), stop, COUNT_STEP)

@@ -612,19 +612,13 @@ def test_count_deck_sensed_nodes_are_lockdets():
 def test_count_deck_starts_both_decision_flops_high():
     _, text = lockdet.count_job(CORNER, 0.19, 0.64, 1.05)
     found = [line for line in text.splitlines() if line.startswith(".nodeset") and "x3." in line]
-    assert len(found) == 1
-    values = dict(item[2:].split(")=") for item in found[0].split()[1:])
-    assert values == dict([(node, "%g" % CORNER.vdd) for node in lockdet.COUNT_FLOPS_HIGH] +
-                          [(node, "0") for node in lockdet.COUNT_FLOPS_LOW])
-    assert float(values["x3.fa"]) == float(values["x3.fb"]) == pytest.approx(CORNER.vdd)
+    assert found == [".nodeset v(x3.fa)=%g v(x3.fb)=%g" % (CORNER.vdd, CORNER.vdd)]
+    assert lockdet.COUNT_FLOPS_HIGH == ("x3.fa", "x3.fb")
+    # each is a flop's output, the inverter from its slave latch
     with open(os.path.join(sim.ROOT, "analog", "lockdet.spice")) as handle:
         devices = [line.split(";")[0].split() for line in handle if line.startswith("XL")]
-    # a consistent state: each inverter between two of the nodes has its output opposite to its input
-    level = {node[3:]: float(value) > 0 for node, value in values.items()}
-    inverters = {(words[1], words[2]) for words in devices if words[3] in ("VSS", "VDD")}
-    checked = [(out, gate) for out, gate in inverters if out in level and gate in level]
-    assert len(checked) == 8
-    assert all(level[out] != level[gate] for out, gate in checked)
+    for output, slave in (("fa", "sa"), ("fb", "sb")):
+        assert len([words for words in devices if words[1:3] == [output, slave] and words[3] in ("VSS", "VDD")]) == 2
     assert ".nodeset" not in lockdet.deck_code(CORNER)
 
 
