@@ -50,7 +50,7 @@ and the replica's samples move with it at A_s. Its count deck is scaled by its o
 
 ## typ
 
-Run on commit 79315d4e57de881f0ece01829e36c6746c111838, schematic netlists.
+Run on commit 513e8c8d996ac0142ad69b5b5dc22b4bbdf3742b, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
@@ -67,12 +67,12 @@ Run on commit 79315d4e57de881f0ece01829e36c6746c111838, schematic netlists.
 | ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
 | deck | e3d8b75a7fdf03e9bc9ca5c15bd9df498b0b0ad0b3a0109a15626b918546ee20 |
 | tank deck | 2bffae0b033d2be5430a6323cea1c556b2f536e6246f23b26515d083e062e721 |
-| constants | 5210c4c9037a641bff57c78321b0a03cee622105209d2039ec8672af73fcc88f |
+| constants | 81dbc154c7c2d82c5912a351a0c8eaf1e48df84739c7e953dcf2ae28c88a569f |
 | header | c4ea938c7109bdf359b6c342b2626271c4d24461a380286f77e7461256116557 |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0503 V pp on band 3 at VI 1.2489 V, 6400.571 MHz; its band and preset decks took 42 s of CPU. In lock (the lock deck): A_s 0.1885 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 14.19 mV with the phase -0.0085 rad off the banks' zero (15.79 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -6.0 % into sspd's next and 3.2 % into the replica's next.
+The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0503 V pp on band 3 at VI 1.2489 V, 6400.571 MHz; its band and preset decks took 34 s of CPU. In lock (the lock deck): A_s 0.1885 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 14.19 mV with the phase -0.0085 rad off the banks' zero (15.79 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -6.0 % into sspd's next and 3.2 % into the replica's next. The decks lock, refhigh, refstop, sweep0, sweep1, sweep2, sweep3 were not run again: their waveforms are those of earlier sweep runs of the same deck texts (bench/lockdet.py --reuse).
 
 | figure | value |
 |---|---|
