@@ -121,7 +121,7 @@ The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0503 V pp on b
 
 ## ss
 
-Run on commit 79315d4e57de881f0ece01829e36c6746c111838, schematic netlists.
+Run on commit 513e8c8d996ac0142ad69b5b5dc22b4bbdf3742b, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
@@ -138,12 +138,12 @@ Run on commit 79315d4e57de881f0ece01829e36c6746c111838, schematic netlists.
 | ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
 | deck | 82d3330513f92be26bfb1939d6b70db3bcd4b0390b68de7cec4cb4098b363a95 |
 | tank deck | 047b752337cab14a8e52f2bbda28273c3c526047bfe8f290ed4cb93f4d951505 |
-| constants | 5210c4c9037a641bff57c78321b0a03cee622105209d2039ec8672af73fcc88f |
+| constants | 81dbc154c7c2d82c5912a351a0c8eaf1e48df84739c7e953dcf2ae28c88a569f |
 | header | fe0f2a45b479879e954a6998d557bf991448f216a311ece376c1a8a47207cfea |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 1.2127 V pp on band 3 at VI 0.9318 V, 6397.506 MHz; its band and preset decks took 49 s of CPU. In lock (the lock deck): A_s 0.1377 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.97 mV with the phase -0.0146 rad off the banks' zero (14.98 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -6.1 % into sspd's next and 0.4 % into the replica's next.
+The tank in lock (the loop bench's preset deck on bgr and ldo): 1.2127 V pp on band 3 at VI 0.9318 V, 6397.506 MHz; its band and preset decks took 44 s of CPU. In lock (the lock deck): A_s 0.1377 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.97 mV with the phase -0.0146 rad off the banks' zero (14.98 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -6.1 % into sspd's next and 0.4 % into the replica's next. The decks lock, refhigh, refstop, sweep0, sweep1, sweep2, sweep3 were not run again: their waveforms are those of earlier sweep runs of the same deck texts (bench/lockdet.py --reuse).
 
 | figure | value |
 |---|---|
