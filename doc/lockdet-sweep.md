@@ -192,7 +192,7 @@ The tank in lock (the loop bench's preset deck on bgr and ldo): 1.2127 V pp on b
 
 ## ff
 
-Run on commit 222df49c7df78233b0827b04438c70b3ffbe4f61, schematic netlists.
+Run on commit 513e8c8d996ac0142ad69b5b5dc22b4bbdf3742b, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
@@ -209,12 +209,12 @@ Run on commit 222df49c7df78233b0827b04438c70b3ffbe4f61, schematic netlists.
 | ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
 | deck | 64c64f35889ea4a4e878f337e91d3c6702cc44c449f6a4db1d10a35817012375 |
 | tank deck | febcc7eee36c0b6fa80103011b9ffd594ef189ca46cf7bdb3df510fb93f4659a |
-| constants | 2cadeef5155cfe1721d44377783aae06ba2899770aa13abc71417be4fb2e18d0 |
+| constants | 81dbc154c7c2d82c5912a351a0c8eaf1e48df84739c7e953dcf2ae28c88a569f |
 | header | 55c9c18aba531eb01ae5760c9a32783d504b897aadeb671f943d6048c368f9eb |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 0.9208 V pp on band 3 at VI 1.5798 V, 6403.102 MHz; its band and preset decks took 42 s of CPU. In lock (the lock deck): A_s 0.2182 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.73 mV with the phase -0.0012 rad off the banks' zero (12.99 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -4.8 % into sspd's next and 8.6 % into the replica's next.
+The tank in lock (the loop bench's preset deck on bgr and ldo): 0.9208 V pp on band 3 at VI 1.5798 V, 6403.102 MHz; its band and preset decks took 39 s of CPU. In lock (the lock deck): A_s 0.2182 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.73 mV with the phase -0.0012 rad off the banks' zero (12.99 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -4.8 % into sspd's next and 8.6 % into the replica's next. The decks lock, refhigh, refstop, sweep0, sweep1, sweep2, sweep3 were not run again: their waveforms are those of earlier sweep runs of the same deck texts (bench/lockdet.py --reuse).
 
 | figure | value |
 |---|---|
