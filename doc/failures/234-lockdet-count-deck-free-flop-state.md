@@ -29,8 +29,8 @@ From the high state ox must wait for fbn to fall, because its pull-down through 
 every rise of CMP and g is 0.12 ns later for the whole run. This is not a fault of the flops. In either state
 every CMP rise came 0.28 to 0.43 ns after the CKS fall that clocked its flop at typ, and 0.41 to 0.62 ns at
 ss, well within the sample period that lockdet's decision delay allows, and the chain counted the same 16
-toggles. In 30 ns runs of the robust run's plain decks, the operating point started both flops high at ss and at ff, and the CMP
-delays of every robust run there stayed within 12 ps of their baseline's.
+toggles. In 30 ns runs of the robust run's plain decks, the operating point started both flops high at ss and
+at ff, and the CMP delays of every robust run there stayed within 12 ps of their baseline's.
 
 **Cause of the abort.** Each sensor was an ideal unity source straight onto 1 pF, whose current has no bound as
 the step shrinks. The 1 fs delays put a breakpoint of every timed source 1 fs after the start, so the first steps
