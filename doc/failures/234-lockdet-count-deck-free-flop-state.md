@@ -75,3 +75,8 @@ each, three side by side) met every row, with 16 toggles to FLAG at 0.782672, 0.
 count deck's CMP rise 0.28 to 0.43, 0.41 to 0.62 and 0.20 to 0.31 ns after the CKS fall that clocked its flop. The
 full sweeps of the first form on 79315d4 had given the same FLAG times to 0.001 ns and the same records but for
 the constants' sum.
+
+In `make robust` on a298c8e (`bench/robust.py --jobs 4 --bench lockdet`, typ, ss and ff; the tree differed from it
+in this note alone) every count and CI deck ran to its end under every change, every figure stayed within its
+tolerance, and every lockdet and refdet row was met in each baseline. FLAG rose at 0.782672, 0.783344 and 0.782228
+us at typ, ss and ff, and moved 0.016 ns at most, at ff under reltol 5 % tighter.
