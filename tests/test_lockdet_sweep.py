@@ -554,11 +554,79 @@ def test_ci_step_follows_the_quiet_stretch_as_the_lock_deck_step_follows_its_kic
     assert last < start < last + 1 * NS
 
 
-def test_count_deck_stops_as_flag_rises_and_else_past_the_sixteenth_toggle():
+def test_count_deck_runs_past_the_sixteenth_toggle_without_a_stop_condition():
     _, text = lockdet.count_job(CORNER, 0.19, 0.64, 1.05)
-    assert "stop when v(flag) > 0.6\ntran 1p %.12g 0 %.12g" % (
+    assert "\ntran 1p %.12g 0 %.12g\n" % (
         lockdet.T_RELEASE + lockdet.FLAG_COUNT / lockdet.COUNT_BEAT + lockdet.COUNT_TAIL, lockdet.COUNT_STEP) in text
+    assert "stop when" not in text
     assert "stop when" not in lockdet.loss_jobs(CORNER)[0][1]
+    assert "\noptran 0 0 0 1n 300n 0\n" in text
+    assert "\n.nodeset v(x0.ep)=1.6 v(x0.en)=1.6 v(x0.xqp.t)=5 v(x0.xqn.t)=5\n" in text
+    assert ".nodeset" not in lockdet.loss_jobs(CORNER)[0][1] + lockdet.lock_job(CORNER, 1.05)[1]
+
+
+def test_count_deck_senses_each_chain_latch_node_onto_its_own_load():
+    _, text = lockdet.count_job(CORNER, 0.19, 0.64, 1.05)
+    lines = text.splitlines()
+    sources = [line.split() for line in lines if line.startswith("ESENSE")]
+    loads = [line.split() for line in lines if line.startswith("CSENSE")]
+    series = [line.split() for line in lines if line.startswith("RSENSE")]
+    assert [words[3] for words in sources] == list(lockdet.COUNT_SENSED)
+    assert len(set(words[1] for words in sources)) == len(sources)
+    assert len(series) == len(loads) == len(sources)
+    for words in sources:
+        assert words[2] == words[4] == "0" and words[5] == "1"
+        resistor = [item for item in series if item[0] == "R" + words[0][1:]]
+        assert len(resistor) == 1 and resistor[0][1] == words[1] and resistor[0][3] == "10"
+        assert ["C" + words[0][1:], resistor[0][2], "0", "1e-12"] in loads
+        assert [line for line in lines if resistor[0][2] in line.split()[1:3]] == [
+            " ".join(resistor[0]), " ".join(["C" + words[0][1:], resistor[0][2], "0", "1e-12"])]
+    # each load's time constant far under the deck's step, so the step control still sees every edge
+    assert lockdet.COUNT_SENSE_SERIES * lockdet.COUNT_SENSE_LOAD <= lockdet.COUNT_STEP / 10
+    for stage in range(5):
+        for node in ("kb%d" % stage, "q%d" % stage, "qb%d" % stage):
+            assert "x3." + node in lockdet.COUNT_SENSED
+    # the deck reaches lockdet's own nodes through its sensors' controls alone, so it loads none of them
+    for node in lockdet.COUNT_SENSED:
+        if node.startswith("x3."):
+            users = [line for line in lines if node in line.split()[1:]]
+            assert users and all(line.startswith("ESENSE") for line in users), node
+
+
+def test_count_deck_sensed_nodes_are_lockdets():
+    with open(os.path.join(sim.ROOT, "analog", "lockdet.spice")) as handle:
+        nodes = {word.lower() for line in handle if line.strip() and not line.startswith(("*", ".")) for word in
+                 line.split(";")[0].split()[1:]}
+    for node in lockdet.COUNT_SENSED:
+        if node.startswith("x3."):
+            assert node[3:] in nodes, node
+    assert "X3 vdd 0 sp sn cks0 cks1 rst flag cmp lockdet" in lockdet.count_job(CORNER, 0.19, 0.64, 1.05)[1]
+    with open(os.path.join(sim.ROOT, "analog", "vcobuf.spice")) as handle:
+        text = handle.read().lower()
+    for node, _ in lockdet.COUNT_NODESET:
+        inner = node.split(".")[1:]
+        assert inner == ["ep"] or inner == ["en"] or (inner[1] == "t" and "\n%s " % inner[0] in text), node
+    assert " ep " in text and " en " in text
+
+
+def test_count_deck_starts_both_decision_flops_high():
+    _, text = lockdet.count_job(CORNER, 0.19, 0.64, 1.05)
+    found = [line for line in text.splitlines() if line.startswith(".nodeset") and "x3." in line]
+    assert found == [".nodeset v(x3.fa)=%g v(x3.fb)=%g" % (CORNER.vdd, CORNER.vdd)]
+    assert lockdet.COUNT_FLOPS_HIGH == ("x3.fa", "x3.fb")
+    # each is a flop's output, the inverter from its slave latch
+    with open(os.path.join(sim.ROOT, "analog", "lockdet.spice")) as handle:
+        devices = [line.split(";")[0].split() for line in handle if line.startswith("XL")]
+    for output, slave in (("fa", "sa"), ("fb", "sb")):
+        assert len([words for words in devices if words[1:3] == [output, slave] and words[3] in ("VSS", "VDD")]) == 2
+    assert ".nodeset" not in lockdet.deck_code(CORNER)
+
+
+def test_only_the_count_deck_senses():
+    assert "ESENSE" not in lockdet.lock_job(CORNER, 1.05)[1]
+    assert all("ESENSE" not in text for _, text in lockdet.loss_jobs(CORNER))
+    assert "ESENSE" not in lockdet.deck_code(CORNER)
+    assert lockdet.step_sensors(()) == []
 
 
 def test_carrier_without_a_swing_fails():

@@ -46,11 +46,11 @@ CI fails unless every sha256 sum of its corner's section matches its own run. Th
 CI then steps the phase below lock as the lock deck does, and fails unless its own A_s and the replica's in-lock
 sample are within 2 % of the figures here. The in-lock sample is compared at the banks' zero (the replica's largest
 held sample less the mean of sspd's two banks, lock_sample_zero_mv), because each deck rests a little off that zero
-and the replica's samples move with it at A_s. Its count deck is scaled by its own A_s and stops as FLAG rises.
+and the replica's samples move with it at A_s. Its count deck is scaled by its own A_s.
 
 ## typ
 
-Run on commit e6d2280518079d35d4688dae9ef410654d89156a, schematic netlists.
+Run on commit 513e8c8d996ac0142ad69b5b5dc22b4bbdf3742b, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
@@ -67,12 +67,12 @@ Run on commit e6d2280518079d35d4688dae9ef410654d89156a, schematic netlists.
 | ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
 | deck | e3d8b75a7fdf03e9bc9ca5c15bd9df498b0b0ad0b3a0109a15626b918546ee20 |
 | tank deck | 2bffae0b033d2be5430a6323cea1c556b2f536e6246f23b26515d083e062e721 |
-| constants | 32fe89275b6b53ac1625e4abbadce2c55c5e92cb4a94c3f3e71b4b3d0214d2c6 |
+| constants | 81dbc154c7c2d82c5912a351a0c8eaf1e48df84739c7e953dcf2ae28c88a569f |
 | header | c4ea938c7109bdf359b6c342b2626271c4d24461a380286f77e7461256116557 |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0503 V pp on band 3 at VI 1.2489 V, 6400.571 MHz; its band and preset decks took 30 s of CPU. In lock (the lock deck): A_s 0.1885 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 14.19 mV with the phase -0.0085 rad off the banks' zero (15.79 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -6.0 % into sspd's next and 3.2 % into the replica's next.
+The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0503 V pp on band 3 at VI 1.2489 V, 6400.571 MHz; its band and preset decks took 34 s of CPU. In lock (the lock deck): A_s 0.1885 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 14.19 mV with the phase -0.0085 rad off the banks' zero (15.79 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -6.0 % into sspd's next and 3.2 % into the replica's next. The decks lock, refhigh, refstop, sweep0, sweep1, sweep2, sweep3 were not run again: their waveforms are those of earlier sweep runs of the same deck texts (bench/lockdet.py --reuse).
 
 | figure | value |
 |---|---|
@@ -121,7 +121,7 @@ The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0503 V pp on b
 
 ## ss
 
-Run on commit e6d2280518079d35d4688dae9ef410654d89156a, schematic netlists.
+Run on commit 513e8c8d996ac0142ad69b5b5dc22b4bbdf3742b, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
@@ -138,12 +138,12 @@ Run on commit e6d2280518079d35d4688dae9ef410654d89156a, schematic netlists.
 | ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
 | deck | 82d3330513f92be26bfb1939d6b70db3bcd4b0390b68de7cec4cb4098b363a95 |
 | tank deck | 047b752337cab14a8e52f2bbda28273c3c526047bfe8f290ed4cb93f4d951505 |
-| constants | 32fe89275b6b53ac1625e4abbadce2c55c5e92cb4a94c3f3e71b4b3d0214d2c6 |
+| constants | 81dbc154c7c2d82c5912a351a0c8eaf1e48df84739c7e953dcf2ae28c88a569f |
 | header | fe0f2a45b479879e954a6998d557bf991448f216a311ece376c1a8a47207cfea |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 1.2127 V pp on band 3 at VI 0.9318 V, 6397.506 MHz; its band and preset decks took 36 s of CPU. In lock (the lock deck): A_s 0.1377 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.97 mV with the phase -0.0146 rad off the banks' zero (14.98 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -6.1 % into sspd's next and 0.4 % into the replica's next.
+The tank in lock (the loop bench's preset deck on bgr and ldo): 1.2127 V pp on band 3 at VI 0.9318 V, 6397.506 MHz; its band and preset decks took 44 s of CPU. In lock (the lock deck): A_s 0.1377 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.97 mV with the phase -0.0146 rad off the banks' zero (14.98 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -6.1 % into sspd's next and 0.4 % into the replica's next. The decks lock, refhigh, refstop, sweep0, sweep1, sweep2, sweep3 were not run again: their waveforms are those of earlier sweep runs of the same deck texts (bench/lockdet.py --reuse).
 
 | figure | value |
 |---|---|
@@ -192,7 +192,7 @@ The tank in lock (the loop bench's preset deck on bgr and ldo): 1.2127 V pp on b
 
 ## ff
 
-Run on commit e6d2280518079d35d4688dae9ef410654d89156a, schematic netlists.
+Run on commit 513e8c8d996ac0142ad69b5b5dc22b4bbdf3742b, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
@@ -209,12 +209,12 @@ Run on commit e6d2280518079d35d4688dae9ef410654d89156a, schematic netlists.
 | ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
 | deck | 64c64f35889ea4a4e878f337e91d3c6702cc44c449f6a4db1d10a35817012375 |
 | tank deck | febcc7eee36c0b6fa80103011b9ffd594ef189ca46cf7bdb3df510fb93f4659a |
-| constants | 32fe89275b6b53ac1625e4abbadce2c55c5e92cb4a94c3f3e71b4b3d0214d2c6 |
+| constants | 81dbc154c7c2d82c5912a351a0c8eaf1e48df84739c7e953dcf2ae28c88a569f |
 | header | 55c9c18aba531eb01ae5760c9a32783d504b897aadeb671f943d6048c368f9eb |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 0.9208 V pp on band 3 at VI 1.5798 V, 6403.102 MHz; its band and preset decks took 34 s of CPU. In lock (the lock deck): A_s 0.2182 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.73 mV with the phase -0.0012 rad off the banks' zero (12.99 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -4.8 % into sspd's next and 8.6 % into the replica's next.
+The tank in lock (the loop bench's preset deck on bgr and ldo): 0.9208 V pp on band 3 at VI 1.5798 V, 6403.102 MHz; its band and preset decks took 39 s of CPU. In lock (the lock deck): A_s 0.2182 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.73 mV with the phase -0.0012 rad off the banks' zero (12.99 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -4.8 % into sspd's next and 8.6 % into the replica's next. The decks lock, refhigh, refstop, sweep0, sweep1, sweep2, sweep3 were not run again: their waveforms are those of earlier sweep runs of the same deck texts (bench/lockdet.py --reuse).
 
 | figure | value |
 |---|---|
