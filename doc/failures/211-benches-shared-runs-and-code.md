@@ -45,4 +45,5 @@ model's loop fits itself (123 CPU s of its 959 at typ), and each fault's rerun m
 
 **Later.** Both sweeps were run again after the biases from bgr (failure note 219): the lockdet sweep at typ, ss and
 ff on e6d2280, the fllacq sweep at typ on 69603d9, and CI's lockdet and fllacq benches pass their record checks on
-them. The lockdet record may be rerun again by the count deck's fix (failure note 232).
+them. The lockdet record was made again at every corner after the count deck's fixes (failure notes 232 and
+234), its last runs on 513e8c8.
