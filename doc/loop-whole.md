@@ -37,6 +37,21 @@ schematic netlists. CPU seconds on this machine inflate by up to 2.5 times when 
 | db63ead | `signoff sim`, working tree | 01 | 40.5 | −0.34 | 1 | 0 | 2.15 | 45.26 | −0.90 | 14.8 (failure note 236) | −7.81 | 23.8 | 4 to 6 |
 | 512dfe5 | `make loop CORNER=typ`, clean clone, empty HOME | 01 | 40.5 | −0.34 | 1 | 0 | 2.15 | 45.26 | −0.90 | 2.76 | +1.21 | 28.0 | 2.1 to 5.1, mean 3.5 |
 | 5163ef8 | `make loop CORNER=typ`, clean clone, empty HOME | 01 | 40.5 | −0.34 | 1 | 0 | 2.15 | 45.26 | −0.90 | 2.21 | +0.88 | 25.8 | 1.0 to 6.0, mean 3.5 |
+| a54c846 | `signoff run`, idle clean-clone CI, empty HOME | 01 | 42.6 | −0.34 | 1 | 0 | 8.79 | 44.94 | −1.03 | 3.17 | +1.25 | 24.7 | the CI's own benches alone |
+| a54c846 | `make loop CORNER=typ`, clean clone, empty HOME | 01 | 42.6 | −0.34 | 1 | 0 | 8.79 | 44.94 | −1.03 | 3.17 | +1.25 | 27.4 | 0.4 to 10.0, mean 8.1 |
+
+The a54c846 run is the loop bench at typ in that commit's clean-clone CI, on a machine with nothing else running
+(the CI's own benches run side by side on its eight cores), with gmpump's R_D of rhigh and 10 uA tails (failure
+note 240) and the operating-point deck starting vcobuf near its bias (failure note 244). It held lock with no slip
+and read 8.79 ppm over its last 20 cycles and 44.94 mW. The model's plant, run from the same preset, stayed within
+3.17 % of the deck's sampled errors and ended 1.25 degrees above them. The scale fit gave G_P × 0.883 and G_I × 1.028
+of the fits with 0.60 degrees rms left, so settle_bw_mhz 4.83 MHz and a phase margin of 68.6 degrees. Its first ten
+cycles gave ten_ok 1, ten_vp_ratio 0.905 and ten_vi_ratio 0.676, and init_ferr_mhz −0.341. The bench took 1483 CPU s:
+band, preset and loop fit decks 210 s, the operating-point deck 27 s, the whole deck 1245 s and the model run and
+scale fit 1 s. `make loop CORNER=typ` on another clean clone of a54c846 with an empty HOME,
+run beside `make robust` (load 0.4 to 10.0, mean 8.1), exited 0 after 1756 s with the same figures to their last
+printed digit in 1646 CPU s: band, preset and loop fit decks 250 s, the operating-point deck 34 s and the whole deck
+1361 s.
 
 The 5163ef8 run is `make loop CORNER=typ` on a clean clone of that commit with an empty HOME, the bench as it now
 is, with the band decks' biases from bgr. It held lock with no slip and read 2.15 ppm over its last 20 cycles and
