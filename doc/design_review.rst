@@ -207,7 +207,8 @@ The first loop
        ff, carries -6.0 / -6.0 / -5.2 % of a kicked sample into the other bank's next (-10.6 / -10.4 / -10.2 %
        before), with A_s 0.1919 / 0.1252 / 0.2504 V/rad (failure note 155). The model bench's zero decks on them read
        a memory share of -0.058 / -0.060 / -0.047 and A_s 0.1955 / 0.1414 / 0.2316 V/rad (clean-clone CI on 54939bb,
-       model).
+       model), and with their biases from bgr and gmpump's present bias -0.060 / -0.060 / -0.050 and 0.1950 / 0.1395
+       / 0.2337 V/rad (idle clean-clone CI on a54c846; failure notes 221, 222 and 241).
    * - L5
      - CKS0 leaves the IP as CLK_CFG with no buffer.
      - medium
@@ -255,7 +256,8 @@ The first loop
        gives 61.7 uA, not 50 uA, each worth 2.9 MHz. A preset deck, the band deck on bgr and ldo, now sets VI
        (failure note 90).
      - loop bench, ten-cycle run at every corner (ten_max_error_deg, ten_ok, init_ferr_mhz).
-     - fixed: the ten-cycle runs hold at every corner; see the README.
+     - fixed: the ten-cycle runs hold at every corner; see the README. Since failure note 219 the band decks
+       themselves take the vco's tail from bgr on transistors.
    * - L11
      - The settling run at ss holds lock with no slip but is 30.0 ppm off over its last 20 cycles.
      - high
@@ -471,7 +473,8 @@ The loop at every corner
        spinebufs and both div2h (9cecb85); the tap and dummy loads swing 0.3 V (1a4681a, failure note 145); a branch
        of its own keeps bgr's CML mirror diode on (9e5c8fa, failure note 146). The tap bench with bgr on transistors
        from the corner's 3.3 V input and VREG at the corner's edge gives a spine swing of 300.9 / 298.0 / 303.5 mV at
-       typ / ss / ff (27, 125 and -40 C; clean-clone CI on 54939bb), where the blocks of 86daf0b gave 311 / 407 / 246
+       typ / ss / ff (27, 125 and -40 C; clean-clone CI on 54939bb, and the same in the idle clean-clone CI on a54c846),
+       where the blocks of 86daf0b gave 311 / 407 / 246
        mV (failure note 142). The project's row spine_swing holds it within 270 to 330 mV. The largest Vbc of div2q
        and the spinebufs is 0.324 / 0.321 / 0.327 V, on the spine buffer's input pair, and no row holds it. The
        divchain bench counts exactly at every corner (same run). The quad bench is not built (Q1 of the loop's
@@ -486,9 +489,9 @@ The loop at every corner
      - fixed: the pair's bases are AC-coupled through 0.3 pF of cap_cmim and biased through 10 kohm of rppd from a
        divider at 0.84 VREG, with 214 fixed MOS units a side (8acc07f). The vco bench's pair decks on bgr and ldo
        give the largest Vbc as 0.141 / 0.165 / 0.073 V at typ / ss / ff, the worse of the 6.4 GHz point (0.074 /
-       0.040 / 0.041 V at 1.050 / 1.212 / 0.925 V pp) and the band end of largest swing (1.189 / 1.472 / 0.991 V pp),
-       where the vco of 86daf0b reached +0.543 / +0.624 / +0.480 V at the lock point (clean-clone CI on 54939bb;
-       failure note 147). The project's row vco_vbc holds it at 0.3 V. The start-up deck's small-signal envelope
+       0.040 / 0.041 V at 1.050 / 1.213 / 0.925 V pp) and the band end of largest swing (1.189 / 1.472 / 0.991 V pp),
+       where the vco of 86daf0b reached +0.543 / +0.624 / +0.480 V at the lock point (clean-clone CI on 54939bb, and
+       the same with the bench's biases from bgr in the idle clean-clone CI on a54c846; failure note 147). The project's row vco_vbc holds it at 0.3 V. The start-up deck's small-signal envelope
        grows by 6.66 / 5.26 / 8.19 per ns, and the start from the loop's initial condition holds its swing at every
        corner (same run, failure note 150). The noise budget's oscillator share is not built.
    * - C3
@@ -503,8 +506,8 @@ The loop at every corner
        50 MHz at ss (ldo bench, failure note 152), and its analysis shows the 1 and 10 MHz rows out of reach within the
        topology, so both stay printed as unmet. PG now compares against VBG ahead of the reference filter and first
        rises with VREG at 2.241 / 2.260 / 2.228 V at typ / ss / ff (ldo bench, 01474ff, failure note 154), which the
-       project's row ldo_pg_level holds at 2.2 V or more. The ripple bench is not built, so supply_jitter is not
-       judged.
+       project's row ldo_pg_level holds at 2.2 V or more. The idle clean-clone CI on a54c846 reads 28.6 / 16.6 / 20.8
+       dB at ss and PG at 2.242 / 2.260 / 2.228 V. The ripple bench is not built, so supply_jitter is not judged.
    * - H1
      - A warm start on the 31st or 33rd harmonic ends in CAL_FAIL and never reaches LOCKED.
      - high
@@ -597,7 +600,10 @@ The amended plan
        within a sign-off run (failure note 187). Over their caps: the loop bench (2363 / 2230 / 2775 s at typ / ss / ff against 1800),
        lockdet (1138 / 1171 / 1237 s), the model bench (530 / 569 / 645 s), fllacq (653 s at typ), refloss (318 s
        at typ) and divchain (305 / 349 s at ss / ff) against 300 s; see P1 of the plan amended for the margins and
-       the pending item ci-cpu-time.
+       the pending item ci-cpu-time. Runs are no longer shared (R2 of the start-up and the benches' reproducibility):
+       in the idle clean-clone CI on a54c846 on eight cores the benches took 117.3 CPU minutes and the faults'
+       reruns 22.0, with fllacq (382 s) and the model bench at ss and ff (316, 326 s) over 300 s; no two-core CI has
+       run since.
    * - A5
      - The lock-time budget left out the lock window, leaving 1.8 us to the 20 us row.
      - medium
@@ -652,16 +658,17 @@ review of the plan.
        transistor loop's own gains identified from each settling run, with the bandwidth they give.
      - model bench at three corners (bw_margin_lo, bw_margin_hi, pm_margin); loop bench: settle_bw at three corners; a
        failure note on the VP and VI ratios.
-     - in part: the bandwidth row and phase margin are met at every band point and corner, 5.05 to 5.63 / 3.13 to
-       3.53 / 6.57 to 7.13 MHz and at least 70.8 / 73.2 / 69.2 degrees at typ / ss / ff (model bench, clean-clone CI
-       on 54939bb, model), after gmpump's R_D was lengthened to 24 kohm (failure note 174) and its decks were biased
-       as in the top (failure note 186). bw_margin_hi and pm_margin are met, bw_margin_lo is missed at ss (3.13 MHz)
-       and stays pending after three recorded attempts: a uniform pump gain (174), a stronger sampler switch that
-       drops the held level below the pump's range (175), and an hv pump pair whose decks lose their operating point
-       (176). A_s is 0.1955 / 0.1414 / 0.2316 V/rad and the loop gain A_s G_P R_P K_P 3.97 / 2.62 / 4.87 MHz/rad, so
-       the ff to ss ratio is 1.85. The settling runs' identification gives settle_bw 4.94 / 3.16 / 6.63 MHz with the
-       P path at 0.96 / 1.00 / 0.95 of the model's and the I path at 0.32 / 0.16 / 0.65 of it (loop bench, same run);
-       the I path's shortfall in the loop is not run down (failure note 166), and the ten-cycle VP and VI ratios are
+     - met: bandwidth, phase_margin, bw_margin_lo, bw_margin_hi and pm_margin are met at every band point and
+       corner: 4.69 to 5.26 / 3.37 to 3.78 / 6.43 to 7.08 MHz and at least 70.0 / 71.6 / 68.4 degrees at typ / ss / ff
+       (model bench, idle clean-clone CI on a54c846, model). Three recorded attempts on bw_margin_lo had missed it
+       (failure notes 174, 175, 176; 186); with the benches' biases from bgr bw_margin_hi missed at ff too (7.73 MHz).
+       gmpump's R_D is now rhigh, 14.2 um, whose corner and temperature coefficient raise G_P R_P at ss against ff, with
+       10 uA half tails, a 1.5 um pair and 4 um bank switches (failure note 240): the ff to ss ratio of the loop gain is
+       1.75 (4.76 against 2.73 MHz/rad), where it was 2.04 on the biases from bgr, and the common factor on both pump
+       gains that keeps the margin rows is 0.983 to 1.014. A_s is 0.1950 / 0.1395 / 0.2337 V/rad. The identification
+       gives settle_bw 4.83 / 3.17 / 6.51 MHz with the P path at 0.88 / 0.95 / 0.93 of the model's and the I path at
+       1.03 / 0.16 / 0.68 of it (loop bench, same run: the whole deck at typ, the settling runs at ss and ff); the I
+       path's shortfall in the settling runs is not run down (failure note 166), and the ten-cycle VP and VI ratios are
        explained in failure notes 166 and 178.
    * - M8
      - The model settled 5.9 degrees off the whole deck at typ, because the comparison's plant took V_B from an lpf fit
@@ -674,7 +681,9 @@ review of the plan.
        and prints the final offset (ca243b2, failure note 167), and gmpump's decks take VREG from the ldo or the
        preset deck (failure note 186). The ten-cycle runs read model_err_pct 3.0 / 2.8 / 2.0 % with final offsets
        -1.2 / +1.4 / -1.0 degrees at typ / ss / ff (loop bench, clean-clone CI held to two cores on fc1491c). The
-       whole deck has not been rerun.
+       whole deck now runs in CI at typ, its errors taken from the samplers' zero (failure note 236): model_err_pct 3.2
+       % with a final offset of +1.2 degrees over its 40 cycles, and the ten-cycle runs 1.6 % (+0.3 degrees) at ss and
+       4.3 % (-2.4 degrees) at ff (idle clean-clone CI on a54c846).
    * - S1
      - The lockdet and fllacq records' sums left out the corner header, the kit's model files, ngspice and the sweeps'
        own constants, so a changed temperature, model section or sweep constant still passed. CI's lockdet bench scaled
@@ -686,7 +695,11 @@ review of the plan.
      - fixed: the sums are built with their unit tests (ff7a9d9, 238d5fe, 943d74c), and CI compares A_s and the
        replica's in-lock sample at the banks' zero within 2 % (failure note 160). Both sweeps were rerun on 62dd429
        at every corner they record; in the clean-clone CI on 54939bb the lockdet bench read A_s -0.08 / -0.51 / -0.19
-       % and the in-lock sample +0.12 / +1.49 / -0.57 % from the record at typ / ss / ff.
+       % and the in-lock sample +0.12 / +1.49 / -0.57 % from the record at typ / ss / ff. Since then the lockdet sweep
+       ran in full at every corner on e6d2280 and 79315d4, and last on 513e8c8, where only the count deck and the
+       tank's decks ran again and the rest is the 79315d4 runs of the same deck texts (failure note 234); the fllacq
+       sweep last ran at typ on 69603d9 (failure note 220). In the idle clean-clone CI on a54c846 the lockdet bench
+       read A_s +0.02 / -0.38 / -0.10 % and the in-lock sample -0.05 / +1.49 / -0.60 % from the record.
    * - S2
      - The lockdet bench drove vcobuf at a tank swing typed per corner, and the vco was not in its sums, so the
        oscillator's change (C2) would leave the record stale while CI read it as current.
@@ -697,7 +710,9 @@ review of the plan.
        div2q, spinebuf, div2h, bgr and ldo (943d74c, failure note 161). It was rerun at typ on 943d74c (1.0857 V pp,
        every row met), at ss on 3d75bfb (1.2478 V pp, the lock deck unsettled, failure note 162) and at ff on 54abebb
        (0.9565 V pp, the sweep's count deck without FLAG, failure note 163). Those runs predate the AC-coupled bases,
-       the re-bias resistors and the latched decision, and no sweep has run since.
+       the re-bias resistors and the latched decision. The sweep then ran at every corner on 62dd429 and, with the
+       benches' biases from bgr, in full on e6d2280 and 79315d4 and last on 513e8c8 (S1 above): 1.0503 / 1.2127 /
+       0.9208 V pp at typ / ss / ff, every lockdet row met.
    * - D1
      - The README's loop table said that its figures came from the same CI run as the results table, while its
        ten-cycle rows came from an earlier run.
@@ -705,8 +720,9 @@ review of the plan.
      - every figure names the run that made it; the datasheet is generated from sign-off's values, so none is copied by
        hand.
      - make datasheet.
-     - in part: every figure of the README's results and loop tables is from the one clean-clone CI on 54939bb. The
-       datasheet is not built (``make datasheet`` exits non-zero and names its pending item).
+     - in part: every figure of the README's results and loop tables is from the one idle clean-clone CI on a54c846,
+       and its CPU figures name that run. The datasheet is not built (``make datasheet`` exits non-zero and names its
+       pending item).
    * - H5
      - A cold start can end in CAL_FAIL where 6.4 GHz lies just inside a band's reach. With straight bands placed so
        that 6.4 GHz sits about 0.1 V inside vimon's window, FLL's VI, which carries the helper pump's I R_Z offset,
@@ -774,7 +790,9 @@ review of the plan.
      - fixed in lockdet (df3903c, failure notes 156 and 157): flop A latches bank A's decision as CKS1 falls, flop B
        bank B's as CKS0 falls, and CMP is their XOR, so it moves once a sample at most. The lockdet sweep was rerun
        at every corner on 62dd429, and CI's lockdet bench counts 21 toggles a window on the 12.5 MHz beat, 16 at 10
-       MHz and 33 at 20 MHz at typ, ss and ff (clean-clone CI on 54939bb; 42 at ff before). The model reads CMP a
+       MHz and 33 at 20 MHz at typ, ss and ff (clean-clone CI on 54939bb; 42 at ff before). The sweep last ran at every
+       corner on 513e8c8 (failure note 234), and the idle clean-clone CI on a54c846 counts the same 21, 16 and 33 at
+       every corner. The model reads CMP a
        sample later (c4b308a, 8fab5f4).
 
 Also found: the register map says that LDO goes to WARM with warm and override set, while the logic needs warm
@@ -815,7 +833,10 @@ The plan amended for the margins
        683.5 and 1068 CPU s on 2026-12-21, held to two cores each time with the same decks to the byte and the same
        120322 iterations in its ci deck (188). That spread, not the core count, is what set the two-core CI apart
        from the eight-core one (lockdet 1138 to 1237 s a corner against 857 to 894 s on 54939bb). signoff's start-up
-       file already held each simulation to one thread.
+       file already held each simulation to one thread. Since then the deck cache is gone (failure note 211), every
+       fault's rerun runs its bench whole, the whole deck runs at typ, and lockdet runs at T_vco/12 (failure notes 229
+       to 231); the idle clean-clone CI on a54c846 read 117.3 and 22.0 CPU minutes (V4 of the plan amended for the
+       start-up and the benches).
    * - P2
      - A linearised 1 MHz ripple point would see VREG alone, while ripple also reaches the oscillator's tail through
        bgr: IB0 is a PMOS mirror on VDDH, and IBT's filter passes 95 % at 1 MHz.
@@ -835,10 +856,11 @@ The plan amended for the margins
        at least 55 degrees at every band point and corner; the loop-gain spread (about ×0.75 to ×1.12 of typ) is the
        means, not the test.
      - model bench at three corners: bw_margin_lo, bw_margin_hi and pm_margin over every band point.
-     - in part: the acceptance is built as the rows bw_margin_lo (3.3 MHz), bw_margin_hi (7.2 MHz) and pm_margin (55
+     - met: the acceptance is built as the rows bw_margin_lo (3.3 MHz), bw_margin_hi (7.2 MHz) and pm_margin (55
        degrees) over band 3 at its preset VI and every band the search can leave the loop on at both ends of vimon's
-       window. In the clean-clone CI on 54939bb (model bench, model) pm_margin and bw_margin_hi are met and
-       bw_margin_lo is missed at ss, 3.13 MHz; it stays pending (B1). The memory is -0.05 to -0.06, not 0.19 (failure
+       window. In the clean-clone CI on 54939bb (model bench, model) pm_margin and bw_margin_hi were met and
+       bw_margin_lo missed at ss, 3.13 MHz. With gmpump's R_D of rhigh (B1, failure note 240) all three are met in the
+       idle clean-clone CI on a54c846: 4.69 to 5.26 / 3.37 to 3.78 / 6.43 to 7.08 MHz and at least 68.4 degrees. The memory is -0.05 to -0.06, not 0.19 (failure
        notes 165, 170).
    * - P4
      - ``.noise`` at held phases gives the wrong weights if only the tank's nodes are held. With the bases AC-coupled
@@ -866,3 +888,151 @@ The plan amended for the margins
        VI's drift with PRE low unchanged at ss; the pump, fllacq and model benches passed on it. The loop bench's
        settling run at typ then found no operating point, with the nodeset or at any VI offset, where the same deck
        converges with today's lpf, so lpf is unchanged and the sequencer keeps its PRESET and first SETTLE times.
+
+The start-up and the benches' reproducibility
+---------------------------------------------
+
+This review measured a clean clone of c418e99 on an idle eight-core machine with an empty HOME (schematic). M9 and LT2
+belong to the start-up and calibration issue and are not built here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 20 13
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - D2
+     - The README's main job did not run: ``make loop CORNER=typ`` on a clean clone found no operating point for the
+       whole deck and exited 2. Its operating-point deck left the tank free, where the ten-cycle run's held it, since
+       separate code wrote the two decks.
+     - high
+     - at typ CI runs the whole 40-cycle deck, which is ``make loop CORNER=typ``; at ss and ff the ten-cycle deck is
+       the same deck stopped at 10 cycles, from the same writer and the same operating-point deck; the deck pieces that
+       several benches write in one library module below the benches.
+     - loop bench at typ in CI; ``make loop CORNER=typ`` on a clean clone, recorded in *The whole loop deck at typ*; a unit
+       test that the two decks differ only in their stop time; a unit test that no bench's imports reach another
+       bench.
+     - fixed: the whole deck's operating point holds the tank (failure note 235) and the errors are read from the
+       samplers' zero (236); one function writes the whole and the ten-cycle deck, and the library modules top.py,
+       detector.py, pump_decks.py, ldo_decks.py, fits.py and testbench.py hold what several benches write (211).
+       In the idle clean-clone CI on a54c846 the loop bench at typ ran the whole deck: locked with no slip,
+       8.8 ppm over its last 20 cycles, 44.9 mW, model_err_pct 3.2 % with a final offset of +1.2 degrees, in 1484 CPU
+       s. ``make loop CORNER=typ`` on a clean clone of a54c846 with an empty HOME exited 0 with the same figures
+       (1646 CPU s beside other work; recorded in *The whole loop deck at typ*).
+   * - R1
+     - A sign-off deck sat on the solver's edge: fllacq's acquire_below deck at typ stopped at 1.666 us on one machine
+       and ran to 6 us on another with the same sums. The bench fed fllpump's IB from an ideal source into its diode,
+       where the top feeds it from bgr.
+     - high
+     - every bench feeds each bias as the top does; ``make robust`` reruns each long CI deck under three small
+       equivalent changes and misses where a run aborts or a figure moves past the bench's tolerance.
+     - CI green on a clean clone; ``make robust`` recorded in *Long CI decks under small equivalent changes* with its commit, each failing deck
+       fixed with a failure note.
+     - open: every bench's biases come from bgr as in the top (failure notes 219 to 222), fllacq runs on a 50 ps step
+       limit (220), and the lockdet count deck runs to its end under each change (232 to 234). ``make robust`` on a
+       clean clone of a54c846 ran every long deck of every CI bench under the three changes and exited 1: the
+       lockdet, refloss, fllacq, vco, divchain, tap, pump and ldo benches and the loop bench at typ had no miss, and
+       78 misses stand in the loop bench's ss and ff runs (operating-point decks retried, figures moved under the
+       shorter step) and in the model bench (cold-start times moved by up to 4.6 us), not run down yet (failure note
+       238).
+   * - R2
+     - Benches shared runs through a deck cache in each sign-off run, and a planted fault's rerun made only the decks
+       that its patch reached.
+     - high
+     - each bench and each fault's rerun makes every run that it reads; the CPU budget judged on an idle machine.
+     - no deckcache/ in a sign-off run's folder; the faults' reruns print their whole benches' CPU.
+     - fixed: ``sim.run_deck`` has no cache and every bench and fault's rerun makes each run it reads (failure note
+       211); in the idle clean-clone CI on a54c846 the benches took 117.3 CPU minutes and the
+       faults' reruns, each its bench whole, 22.0 (the model bench's rerun 333 to 358 s a corner), with no deckcache/
+       in the run's folder.
+   * - M9
+     - The model's regulator steps VREG to its final value at PG, where on transistors VREG is still 0.1 V low some
+       1.3 us after PG at typ.
+     - high
+     - a fast start of the reference filter, PG's threshold and the LDO state's time-out from the simulated start, the
+       model's regulator on the measured VREG(t).
+     - ldo bench: the time to VREG within 1 % at every corner; the model bench's cold starts on the measured curve.
+     - open: belongs to the start-up and calibration issue; not built.
+   * - LT2
+     - The cold start's time goes to waits more than to the loop: 23.5 us at the worst ss placement, with 4.36 us of
+       FLL on a band that cannot reach.
+     - high
+     - a rail decided early on a signal that an overshoot inside the reach cannot give, the regulator's fast start,
+       PRE's own reference.
+     - model bench: lock_time at most 17 us at every corner and placement, the worst placement's timeline printed.
+     - open: belongs to the start-up and calibration issue. lock_time stays pending, 21.6 / 22.6 / 20.5 us at typ / ss / ff (model bench, idle clean-clone CI on
+       a54c846).
+   * - F1
+     - flow_setup missed against a 0.5 ns bound on REF_LOST to the gated enables that came from the co-simulation's
+       own delay, not from the design.
+     - medium
+     - the bound from what the analog side needs at every corner, in the SDC with its reason; the refloss bench run
+       with its latency at that bound.
+     - refloss bench at three corners with the latency at the SDC's bound; flow bench: flow_setup.
+     - fixed: the bound is 2 ns (failure note 215). After REF_LOST the first CKS0 edge that noise raises comes at
+       least 50.71 / 30.71 / 35.22 ns later at typ / ss / ff, and the helper's current moves the tank 1.61 / 0.93 /
+       2.01 MHz more in 2 ns. The refloss bench takes REF_LOST into the logic through its own bridge 1.8 ns late and
+       reads refloss_hold 0 at every corner, EN_SS falling 1.94 to 1.97 ns after REF_LOST. flow_setup reads +0.781 ns at the slow corner and +1.514 ns at the fast on
+       those paths, +1.598 / +1.839 ns on every synchronous path, hold +0.219 / +0.060 ns (flow bench, idle clean-clone CI
+       on a54c846), so flow_setup is met.
+
+The plan amended for the start-up and the benches
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 20 13
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - V1
+     - PG at 1 % of the final VREG collides with the measured tail: PG would come near 7 us, past the LDO state's 5 us
+       time-out.
+     - medium
+     - simulate the fast start at ss and ff first; PG's threshold, with hysteresis, and the time-out from that curve.
+     - ldo bench's start deck at three corners.
+     - open: belongs to the start-up and calibration issue; not built.
+   * - V2
+     - An early rail decision from VI passing LO or HI while the helper still pushes the same way steps away from a
+       band that reaches 6.4 GHz.
+     - high
+     - decide early only on a signal that the helper's overshoot cannot give; price it on the model bench.
+     - model bench: lock_time over the placements.
+     - open: belongs to the start-up and calibration issue; not built.
+   * - V3
+     - With vimon's window at VREG - 1.8 and - 0.7 V, as the plan's block table gave it, a CENTRE step from HI lands
+       past LO at ss.
+     - medium
+     - none in the design: vimon sits at VREG - 1.9 and - 0.6 V, and osc_span holds each band to 1.2 steps between
+       the worst-case thresholds; the plan's table was corrected.
+     - vco bench: osc_span at three corners.
+     - met: osc_span 1.68 / 1.39 / 2.03 steps a band at typ / ss / ff (vco bench on the biases from bgr, idle clean-clone CI on a54c846).
+   * - V4
+     - The CPU budget does not close once the amendments are priced: some 208 CPU minutes against 200 on an idle
+       machine.
+     - medium
+     - priced in the plan's CPU table; lockdet down to 5 minutes a corner; a clean-clone CI held to two cores at the
+       end of the noise issue.
+     - make test prints each bench's and each fault rerun's CPU; the idle clean-clone CI.
+     - in part: lockdet is down to 237 / 248 / 254 CPU s a corner (failure notes 229 to 231). In the idle clean-clone
+       CI on a54c846 the benches took 117.3 CPU minutes and the faults' reruns 22.0, 139.3 in all, with the whole deck
+       at typ (1484 s) and every fault's rerun whole. fllacq (382 s) and the model bench at ss and ff (316 and 326 s)
+       are over their 300 s, and no CI held to two cores has run (pending ci-cpu-time). The benches still to come are
+       not built, so the plan's +74 minutes for them is not measured.
+   * - V5
+     - loop_lock_typ and model_match are specified on the whole transistor loop and were judged on the ten-cycle and
+       settling runs.
+     - high
+     - at typ CI runs the whole 40-cycle deck and takes loop_lock_typ, model_match, loop_lock, loop_freq, loop_slips
+       and power from it; the two runs serve at ss and ff.
+     - loop bench at typ.
+     - fixed with D2: at typ the loop bench runs the whole deck and takes those rows from it (failure notes 235 and
+       236); in the idle clean-clone CI on a54c846 it locked with no slip, 8.8 ppm, 44.9 mW and model_err_pct 3.2 %.

@@ -26,38 +26,38 @@ hand-written ngspice netlists on the kit's devices, and the logic is SystemVeril
 ## Results
 
 Figures are from the schematic netlists (no block is drawn yet) or from the real-number model fitted to them, as
-printed by `signoff run signoff/tally-lock.toml` in the clean-clone run of `.ci/run` on 9533993 (21 December 2026,
-on all eight cores of the machine). The commits after it change documents only. "typ / ss / ff" gives the value at each corner; a row judged at one
-corner names it. The specification's rows come first, then the project's own.
+printed by `signoff run signoff/tally-lock.toml` in the clean-clone run of `.ci/run` on a54c846 (22 December 2026,
+with an empty HOME, on all eight cores of a machine with nothing else running). "typ / ss / ff" gives the value at
+each corner; a row judged at one corner names it. The specification's rows come first, then the project's own.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
-| osc_fmin | <= 6.24 GHz | 5.957 / 5.955 / 5.955 GHz | vco bench, schematic | met |
-| osc_fmax | >= 6.56 GHz | 6.827 / 6.911 / 6.736 GHz | vco bench, schematic | met |
-| osc_overlap | >= 20 % of a step | 72.2 / 45.1 / 105.5 % | vco bench, schematic, between vimon's worst-case thresholds | met |
+| osc_fmin | <= 6.24 GHz | 5.958 / 5.960 / 5.954 GHz | vco bench, schematic, biases from bgr | met |
+| osc_fmax | >= 6.56 GHz | 6.828 / 6.915 / 6.736 GHz | vco bench, schematic, biases from bgr | met |
+| osc_overlap | >= 20 % of a step | 72.0 / 43.1 / 107.0 % | vco bench, schematic, between vimon's worst-case thresholds | met |
 | jitter, jitter_stretch | <= 1.5 ps (stretch 1.0) | not measured | budget (model) | pending: not built |
 | supply_jitter | <= 2 ps pp at ss | not measured (the model's estimate is 0.25 ps pp at ss) | ripple bench | pending: not built |
 | ref_spur | <= -40 dBc | not measured | spur bench | pending: not built |
-| bandwidth | 3 to 8 MHz | 5.63 / 3.13 / 7.13 MHz | model bench: the sampled loop with the sampler's memory and the pump's settling, fitted to schematic block decks of the same run (gmpump at bgr's IB4, the top's VREG and the sampler's held level), pump trim 01, the worst of band 3 at its preset VI and every band the search can pick at both ends of vimon's window | met (4 % above the lower limit at ss, at the window's top; 11 % under the upper at ff) |
-| phase_margin | >= 50 deg | 70.8 / 73.2 / 69.2 deg | model bench, the least of the same points | met |
-| lock_time, lock_time_stretch | <= 20 us (stretch 10) | 21.7 / 22.6 / 19.4 µs, the worst of 24 band placements (skew 2 at +0.1, -0.5 and +0.3 band steps); the design placement 12.3 / 15.8 / 13.8 µs | model bench, cold starts around the full sequencer with 6.4 GHz at every fifth of a band step out to ±0.5 on the fitted bands and at skew 1, and every tenth at skew 2 | missed at typ and ss (pending); stretch missed |
+| bandwidth | 3 to 8 MHz | 5.26 / 3.37 / 7.08 MHz | model bench: the sampled loop with the sampler's memory and the pump's settling, fitted to schematic block decks of the same run (gmpump at bgr's IB4, the top's VREG and the sampler's held level), pump trim 01, the worst of band 3 at its preset VI and every band the search can pick at both ends of vimon's window | met (12 % above the lower limit at ss, at the window's top; 11 % under the upper at ff) |
+| phase_margin | >= 50 deg | 70.0 / 71.6 / 68.4 deg | model bench, the least of the same points | met |
+| lock_time, lock_time_stretch | <= 20 us (stretch 10) | 21.6 / 22.6 / 20.5 µs, the worst of 24 band placements (skew 2 at +0.1, -0.4 and +0.3 band steps); the design placement 13.5 / 15.8 / 14.0 µs | model bench, cold starts around the full sequencer with 6.4 GHz at every fifth of a band step out to ±0.5 on the fitted bands and at skew 1, and every tenth at skew 2 | missed at every corner (pending); stretch missed |
 | model_scenarios | 0 failures | 0 / 0 / 0 | model bench, six scenarios | met |
 | quad_spacing, duty_i, duty_q | ±3 deg, 48 to 52 %, 30 samples | not measured | quad bench | pending: not built (the tap bench below gives the nominal spacing) |
-| power | <= 60 mW at typ | 45.1 mW | loop bench, ten-cycle run on transistors, typ, helper off | met |
-| loop_lock_typ | 1 at typ | 1 | loop bench, ten-cycle and settling runs, typ | met |
-| loop_lock | 1 at every corner | 1 / 1 / 1 | ten-cycle and settling runs at every corner | met |
-| loop_freq | <= 20 ppm | 6.0 / 5.4 / 4.9 ppm | settling run, last 20 of its 80 reference cycles | met |
-| loop_slips | 0 | 0 / 0 / 0 | both runs at every corner | met |
-| model_match | <= 20 % at typ | 3.0 % (ss 2.8 %, ff 2.0 %; settling runs 5.2 / 7.6 / 3.5 %) | the model's plant in Icarus from the ten-cycle run's own preset, edge by edge, rms difference over the preset step | met |
+| power | <= 60 mW at typ | 44.9 mW | loop bench, the whole 40-cycle deck on transistors at typ, over its last 20 reference cycles, helper off | met |
+| loop_lock_typ | 1 at typ | 1 | loop bench, the whole 40-cycle deck, typ | met |
+| loop_lock | 1 at every corner | 1 / 1 / 1 | the whole deck at typ; the ten-cycle and settling runs at ss and ff | met |
+| loop_freq | <= 20 ppm | 8.8 / 7.0 / 5.5 ppm | the whole deck's last 20 of 40 reference cycles at typ; the settling run's last 20 of 80 at ss and ff | met |
+| loop_slips | 0 | 0 / 0 / 0 | every run at every corner | met |
+| model_match | <= 20 % at typ | 3.2 % on the whole deck (final offset +1.2 deg; ten-cycle runs at ss 1.6 %, ff 4.3 %; settling runs 8.5 / 3.6 % at ss / ff) | the model's plant in Icarus from the run's own preset, edge by edge from the samplers' zero, rms difference over the preset step | met |
 | logic_bench | 0 failures | 0 of 126 cases failing around the plant (straight bands at the typ, ss and ff band steps with 6.4 GHz at every tenth of a step out to ±0.5, at trim 00 and 01; bent bands; stuck, glitching and chattering lock detectors), the three reset traces and the reset test; LOCK at most 0.019 MHz from 6.4 GHz with a working detector and never off frequency with a faulty one; the cold start at design values locks in 10.6 µs and the slowest case (bent bands k = 2 at 0.2, one CENTRE step) in 19.6 µs (logic_worst_lock) | logic bench around the real-number plant (Verilator), the reset test in Icarus | met |
 | logic_reset | 0 unknown | 0 (the reset test's 34 checks passed, and no output unknown in the three reset traces) | Icarus reset test and reset traces | met |
-| flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | setup -0.719 ns (REF_LOST through the hold flag's asynchronous set to the gated enables, against 0.5 ns; every synchronous path +1.598 ns), hold +0.060 ns, 0 violations; 2131 cells, 32093 µm² of cells; the routed netlist matches the RTL at every 1 ns sample of the reset test and the cold start | flow bench: the kit's stock OpenROAD flow on rtl/, routed layout with OpenRCX parasitics, slow and fast Liberty, 5 % derate | setup missed (pending); hold and route met |
-| loop_init_ferr | ±1 MHz at typ | -0.34 MHz | loop bench, ten-cycle run, typ: its mean tank frequency less K_P and K_I times VP's and VI's excursions from the preset | met |
-| settle_bw | 3 to 8 MHz | 4.94 / 3.16 / 6.63 MHz (phase margin 77.8 / 81.6 / 72.4 deg) | loop bench: the model's plant with a factor on G_P and on G_I fitted to each settling run's 80 sampled errors (P 0.96 / 1.00 / 0.95, I 0.32 / 0.16 / 0.65 of the model's) | met |
-| bw_margin_lo, bw_margin_hi | 3.3 to 7.2 MHz | least 5.05 / 3.13 / 6.57, greatest 5.63 / 3.53 / 7.13 MHz | model bench, the same points | greatest met; least missed at ss after three recorded attempts (pending, failure notes 174 to 176 and 186) |
-| pm_margin | >= 55 deg | 70.8 / 73.2 / 69.2 deg | model bench, the same points | met |
-| osc_span | >= 1.2 steps a band | 1.68 / 1.41 / 2.01 | vco bench, schematic | met |
-| vco_vbc | <= 0.3 V | 0.141 / 0.165 / 0.073 V | vco bench: the pair's largest Vbc over a cycle on bgr and ldo, the worse of the 6.4 GHz point and the band end of largest swing; the tank's swing there 1.050 / 1.212 / 0.925 V pp | met |
+| flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | setup +0.781 ns at the slow corner (REF_LOST through the hold flag's asynchronous set to CNT_EN, against the 2 ns bound that the analog side allows, failure note 215; every synchronous path +1.598 ns), hold +0.060 ns, 0 violations; 2131 cells, 32093 µm² of cells; the routed netlist matches the RTL at every 1 ns sample of the reset test and the cold start | flow bench: the kit's stock OpenROAD flow on rtl/, routed layout with OpenRCX parasitics, slow and fast Liberty, 5 % derate | met |
+| loop_init_ferr | ±1 MHz at typ | -0.34 MHz | loop bench, the whole deck's first ten cycles at typ: its mean tank frequency less K_P and K_I times VP's and VI's excursions from the preset | met |
+| settle_bw | 3 to 8 MHz | 4.83 / 3.17 / 6.51 MHz (phase margin 68.6 / 80.8 / 70.8 deg) | loop bench: the model's plant with a factor on G_P and on G_I fitted to the sampled errors of the whole deck at typ (41) and of the settling runs at ss and ff (81); P 0.88 / 0.95 / 0.93, I 1.03 / 0.16 / 0.68 of the model's | met |
+| bw_margin_lo, bw_margin_hi | 3.3 to 7.2 MHz | least 4.69 / 3.37 / 6.43, greatest 5.26 / 3.78 / 7.08 MHz | model bench, the same points, with gmpump's R_D of rhigh and 10 µA tails (failure note 240) | met |
+| pm_margin | >= 55 deg | 70.0 / 71.6 / 68.4 deg | model bench, the same points | met |
+| osc_span | >= 1.2 steps a band | 1.68 / 1.39 / 2.03 | vco bench, schematic | met |
+| vco_vbc | <= 0.3 V | 0.141 / 0.165 / 0.073 V | vco bench: the pair's largest Vbc over a cycle on bgr and ldo, the worse of the 6.4 GHz point and the band end of largest swing; the tank's swing there 1.050 / 1.213 / 0.925 V pp | met |
 | bgr_vbg | 1.176 to 1.224 V | 1.198 / 1.209 / 1.192 V | ldo bench | met |
 | ldo_vreg, ldo_vreg_min, ldo_vreg_max | 2.45 to 2.55 V at 0, 17, 20 mA | 2.497 / 2.518 / 2.485 V at 17 mA | ldo bench | met |
 | ldo_sat_margin | >= 0.1 V at the ss trough | 0.247 V | ldo bench, ss | met |
@@ -65,74 +65,85 @@ corner names it. The specification's rows come first, then the project's own.
 | ldo_pm | >= 55 deg | 66.9 / 68.2 / 66.3 deg | ldo bench | met |
 | ldo_iq | <= 0.3 mA | 0.241 / 0.224 / 0.291 mA | ldo bench | met |
 | ldo_pg_level | >= 2.2 V | 2.242 / 2.260 / 2.228 V | ldo bench: VREG as PG first rises | met |
-| lockdet_quiet | 0 chain clock toggles and no FLAG in a window in lock | 0 / 0 / 0 (in-lock sample 13.2 / 14.0 / 9.9 mV, lowest trip seen in the beats 98.4 / 85.0 / 133.9 mV) | lockdet bench: 60 ns after RST from the settled lock state that the sweep records, trimmed to the banks' zero, the settled period repeated over the window; the run's A_s and in-lock sample within 0.5 % and 1.5 % of the record | met |
+| lockdet_quiet | 0 chain clock toggles and no FLAG in a window in lock | 0 / 0 / 0 (in-lock sample 13.4 / 14.0 / 10.3 mV, lowest trip seen in the beats 102.1 / 84.9 / 98.7 mV) | lockdet bench: 60 ns after RST from the settled lock state that the sweep records, trimmed to the banks' zero, the settled period repeated over the window; the run's A_s and in-lock sample within 0.4 % and 1.5 % of the record (2 % allowed) | met |
 | lockdet_count | 16 toggles to FLAG | 16 / 16 / 16 | lockdet bench, the same runs, aliased 20 MHz beat scaled by the run's own A_s | met |
 | lockdet_beat10, lockdet_beat20, lockdet_beat_above | FLAG within a window at the worst phase | 1 at every corner; at least 16 toggles at 10 MHz, 21 at 12.5 MHz, 33 at 20 MHz at every corner | lockdet bench, the same runs: each beat's worst case of the sweep's four offsets to the sampling grid (`doc/lockdet-sweep.md`), counted over the logic's 1.7 µs window at every phase | met |
 | lockdet_beat_below | no FLAG at 8.33 MHz, any phase | 0 / 0 / 0, at most 15 toggles (14 in CI's case) | lockdet bench, the same runs, the sweep's worst offset over a whole period | met |
 | refdet_detect, refdet_detect_high | 10 to 50 ns | low 23.78 / 27.76 / 17.98 ns; high 23.79 / 27.77 / 17.99 ns | lockdet bench, REF stopped low and high, with disturbance | met |
 | refdet_parked, refdet_quiet | 0 CKR edges after loss, 0 false flags | 0 and 0 at every corner | lockdet bench | met |
-| refloss_hold | 0 violations of the REF_LOST hold | 0 / 0 / 0; CKS0 rose on noise 3, 2 and 3 times at typ, 3, 2 and 2 at ss, 4, 3 and 3 at ff while REF was stopped (WARM low, WARM high, BIAS), REF_LOST after 23.8 / 27.8 / 18.0 ns, the new WARM window 50.5 to 55.9 ns and BIAS's end 1036 to 1041 ns after REF returned | refloss bench, schematic | met |
-| gmpump_leak, fllpump_leak | <= 1 nA | 0.137, 0.218 nA at ss (the worst corner; under 0.001 nA at typ and ff) | pump bench | met |
-| pump_turnon_phase, pump_turnon_ferr | ±2 deg, ±50 kHz of tank | +0.26 / +0.24 / +0.50 deg, −5.1 / −3.1 / −9.3 kHz | pump bench: gmpump, lpf and lvlup with the vco's varactors on VP and VI, zero held input, EN_SS and BYP rising together; K_P and K_I from the same run's band decks | met |
+| refloss_hold | 0 violations of the REF_LOST hold | 0 / 0 / 0; CKS0 rose on noise 3, 2 and 3 times at typ, 3, 2 and 2 at ss, 4, 3 and 3 at ff while REF was stopped (WARM low, WARM high, BIAS), REF_LOST after 23.8 / 27.8 / 18.0 ns and into the logic 1.8 ns later, EN_SS falling 1.94 to 1.97 ns after it, the new WARM window 50.5 to 55.9 ns and BIAS's end 1036 to 1041 ns after REF returned | refloss bench, schematic | met |
+| gmpump_leak, fllpump_leak | <= 1 nA | 0.137, 0.218 nA at ss (the worst corner; 0.002 and under 0.001 nA at typ and ff) | pump bench | met |
+| pump_turnon_phase, pump_turnon_ferr | ±2 deg, ±50 kHz of tank | +0.15 / +0.12 / +0.45 deg, −6.2 / −4.2 / −11.5 kHz | pump bench: gmpump, lpf and lvlup with the vco's varactors on VP and VI, zero held input, EN_SS and BYP rising together; K_P and K_I from the same run's band decks | met |
 | vimon_lo, vimon_hi | ±30 mV | lo -1.5 / -1.5 / -1.5 mV, hi 0.5 / 0.5 / -0.5 mV | pump bench | met |
 | pfd_reset, pfd_small, pfd_off | 100 to 200 ps, 10 to 40 ps, at most 50 % of VDD | reset 132 / 154 / 108 ps, small 26.0 / 27.9 / 25.4 ps, off 0.0008 / 0.0007 / 0.0010 % | pump bench | met |
 | lvlup_delay | <= 1 ns | 0.52 / 0.84 / 0.35 ns | pump bench | met |
-| fll_settle, fll_err | <= 5 us and inside to the end of a 6 us run, <= 1 MHz at typ | 3.10 µs, 0.008 MHz | fllacq bench, typ (oscillator and ÷32 a fitted stand-in), the side that the recorded sweep shows to settle later (from below; 2.80 µs from above in `doc/fllacq-sweep.md`) | met |
+| fll_settle, fll_err | <= 5 us and inside to the end of a 6 us run, <= 1 MHz at typ | 3.28 µs, 0.003 MHz | fllacq bench, typ (oscillator and ÷32 a fitted stand-in, bgr on transistors, 50 ps step limit), the side that the recorded sweep shows to settle later (from below; 2.87 µs from above in `doc/fllacq-sweep.md`) | met |
 | divchain_72, divchain_58 | 0 count error | 0 at every corner | divchain bench, CML tails fed by bgr | met |
 | divchain_ratio_72, divchain_ratio_58 | at most 0.5 input periods | 0.019 / 0.014 / 0.008 and 0.014 / 0.026 / 0.014 | divchain bench | met |
 | tap_spacing_on, tap_spacing_off, tap_shift | ±3, ±3, ±0.5 deg | on -0.035 / -0.052 / -0.022, off -0.043 / -0.073 / -0.029, shift 0.009 / 0.021 / 0.010 deg (worst of four crossing intervals) | tap bench | met |
 | tap_duty_i, tap_duty_q | 48 to 52 % | I and Q 50.00 % within 0.001 at every corner | tap bench | met |
 | spine_swing | 270 to 330 mV | 300.9 / 298.0 / 303.5 mV | tap bench: the spine's single-ended swing on 150 fF a line, CML tails from bgr at the corner's VREG edge; the largest Vbc of div2q and the spinebufs over a cycle 0.324 / 0.321 / 0.327 V | met |
 
-At every corner the loop bench runs the specification's two runs, side by side: ten reference cycles with every block
-on transistors and the logic through d_cosim, and an 80-cycle settling run with the oscillator and the dividers as
+At typ the loop bench runs the whole 40-cycle deck: every block on transistors and the logic through d_cosim, which
+is `make loop CORNER=typ`, the main job. At ss and ff it runs the specification's two runs side by side: the same
+deck stopped after ten reference cycles, and an 80-cycle settling run with the oscillator and the dividers as
 stand-ins fitted at that corner (the oscillator's stand-in integrates its phase, and the run takes a 20 ps step,
-failure note 122). Both start at t = 0 from the preset codes and voltages: a bench wrapper of the logic starts it in
-the warm-start state, so that no register write, reset release or synchroniser runs on transistors, EN_SS and BYP
-rise with its first evaluation at 0.1 ns (failure notes 120, 121, 126), and the tank starts from an initial condition
-at its swing. The preset VI comes from a band deck fed by bgr and ldo, as the top feeds the tank (failure note 90).
-The ten-cycle run also judges VP's slope against A_s G_P R_P and VI's step against the integral path's charge, from
-the model's loop fits in the same bench, with A_s from the held samples over the edges judged (failure notes 123 and
-178). Its operating point holds the tank as the run does (failure note 177). The same bench then runs the model's
-plant from each run's own preset and compares the sampled errors edge by edge (model_err_pct). Each figure's name
-says its run (`ten_*`, `settle_*`); locked needs both. Figures from the same CI run, schematic:
+failure note 122). One function writes the whole and the ten-cycle deck, and both start from the same
+operating-point deck, which holds the tank as the run does (failure notes 177 and 235) and starts vcobuf near its
+bias (failure note 244). Every run starts at t = 0 from the preset codes and voltages: a bench wrapper of the logic
+starts it in the warm-start state, so that no register write, reset release or synchroniser runs on transistors,
+EN_SS and BYP rise with its first evaluation at 0.1 ns (failure notes 120, 121, 126), and the tank starts from an
+initial condition at its swing. The preset VI comes from a band deck fed by bgr and ldo, as the top feeds the tank
+(failure note 90). The first ten cycles of the transistor deck also judge VP's slope against A_s G_P R_P and VI's
+step against the integral path's charge, from the model's loop fits in the same bench, with A_s from the held
+samples over the edges judged (failure notes 123 and 178). The same bench then runs the model's plant from each
+run's own preset and compares the sampled errors edge by edge from the samplers' zero (model_err_pct, failure note
+236). Each figure's name says its run (`ten_*` from the first ten cycles, `settle_*`); locked needs every run of the
+corner. Figures from the same CI run, schematic:
 
-| run | typ | ss | ff |
+| run | typ (whole deck) | ss | ff |
 |---|---|---|---|
-| ten-cycle run: tank cycles in ten reference cycles, worst cycle | 320, 0 off 32 | 320, 0 off 32 | 320, 0 off 32 |
-| ten-cycle run: correction sign, VP against the error | +1, −1.45 mV/deg | +1, −0.97 mV/deg | +1, −1.90 mV/deg |
-| ten-cycle run: VP slope and VI step against the fits (ten_vp_ratio, ten_vi_ratio) | 0.94, 0.69 | 0.94, 0.98 | 1.00, 0.83 |
-| ten-cycle run: A_s over the judged edges, over every edge | 0.170, 0.181 V/rad | 0.120, 0.148 V/rad | 0.211, 0.210 V/rad |
-| ten-cycle run: first and last error from the lock point | +40.5, +4.5 deg | +40.6, +15.1 deg | +40.8, +0.6 deg |
-| ten-cycle run: free-running error of the preset | −0.34 MHz | +0.05 MHz | −0.39 MHz |
-| ten-cycle run: power, helper off | 45.1 mW | 42.3 mW | 49.6 mW |
-| ten-cycle run: held (ten_ok) | 1 | 1 | 1 |
-| ten-cycle run: model against it (model_err_pct), final offset | 3.0 %, −1.2 deg | 2.8 %, +1.4 deg | 2.0 %, −1.0 deg |
-| settling run: preset, last ten errors within, slips | 47.7 deg, 0.48 deg, 0 | 48.3 deg, 1.21 deg, 0 | 46.2 deg, 0.52 deg, 0 |
-| settling run: free-running error of the preset | −0.03 MHz | −0.02 MHz | −0.04 MHz |
-| settling run: frequency over the last 20 of 80 cycles | 6.0 ppm | 5.4 ppm | 4.9 ppm |
-| settling run: model against it | 5.2 % | 7.6 % | 3.5 % |
-| settling run: fitted bandwidth (settle_bw) | 4.94 MHz | 3.16 MHz | 6.63 MHz |
+| first ten cycles: tank cycles in ten reference cycles, worst cycle | 320, 0 off 32 | 320, 0 off 32 | 320, 0 off 32 |
+| first ten cycles: correction sign, VP against the error | +1, −1.26 mV/deg | +1, −0.92 mV/deg | +1, −1.64 mV/deg |
+| first ten cycles: VP slope and VI step against the fits (ten_vp_ratio, ten_vi_ratio) | 0.91, 0.68 | 0.87, 0.99 | 0.97, 0.81 |
+| first ten cycles: A_s over the judged edges, over every edge | 0.165, 0.177 V/rad | 0.115, 0.142 V/rad | 0.205, 0.206 V/rad |
+| first ten cycles: first and last error from the lock point | +42.6, +7.3 deg | +43.5, +17.8 deg | +42.8, +3.8 deg |
+| first ten cycles: free-running error of the preset | −0.34 MHz | +0.12 MHz | −0.18 MHz |
+| first ten cycles: held (ten_ok) | 1 | 1 | 1 |
+| transistor deck: power, helper off | 44.9 mW (last 20 cycles) | 42.0 mW | 49.3 mW |
+| transistor deck: model against it (model_err_pct), final offset | 3.2 %, +1.2 deg (40 cycles) | 1.6 %, +0.3 deg | 4.3 %, −2.4 deg |
+| whole deck: last ten errors within, slips, frequency over the last 20 of 40 cycles | 1.01 deg, 0, 8.8 ppm | not run | not run |
+| settling run: preset, last ten errors within, slips | not run | 50.0 deg, 1.02 deg, 0 | 49.0 deg, 0.75 deg, 0 |
+| settling run: free-running error of the preset | not run | −0.02 MHz | −0.04 MHz |
+| settling run: frequency over the last 20 of 80 cycles | not run | 7.0 ppm | 5.5 ppm |
+| settling run: model against it | not run | 8.5 % | 3.6 % |
+| fitted bandwidth (settle_bw), from the whole deck at typ and the settling runs | 4.83 MHz | 3.17 MHz | 6.51 MHz |
 | locked | 1 | 1 | 1 |
 
-The whole 40-cycle transistor deck at typ is `make loop CORNER=typ`, outside `signoff run`; `doc/loop-whole.md`
-records its runs with the commit each ran on. Its run on 94bfef4 (36 CPU minutes) held lock with no slip from a
-50.1 degree preset, read 11.5 ppm over its last 20 cycles at 45.2 mW, and the model stayed within 8.2 % of it.
+`doc/loop-whole.md` records every run of the whole deck with the commit that it ran on, among them `make loop
+CORNER=typ` on a clean clone: on a54c846 it exited 0 after 29 minutes (1646 CPU s beside other work), locked with no
+slip and read the same figures as the CI's run to their last printed digit. After 40 cycles the phase still rests some 9 degrees below the samplers' zero
+at typ, since the integral path has not yet taken the free-running error over from the P path (failure note 236).
 `doc/loop-swaps.md` lists the runs that closed the loop block by block.
 
 The model (model bench) fits the plant of `model/sv/` to block decks run at each corner: A_s and the sampler's memory
-from two mirrored decks at the falling zero on which the loop locks (0.1955 / 0.1414 / 0.2316 V/rad, memory share
--0.058 / -0.060 / -0.047), the pump's settling over a hold (tau_P 1.58 / 1.82 / 1.38 ns), gmpump's gains with its
+from two mirrored decks at the falling zero on which the loop locks (0.1950 / 0.1395 / 0.2337 V/rad, memory share
+-0.060 / -0.060 / -0.050), the pump's settling over a hold (tau_P 2.12 / 2.45 / 1.86 ns), gmpump's gains with its
 bias from bgr's IB4, at the preset deck's VREG and about the sampler's held level (failure note 186), the P and I
 varactors measured on VP and VI, and K_I on band 3 at its preset VI and at both ends of vimon's window on every band
-the search can pick (failure note 116). It closes the sampled loop of `model/linear_loop.py`, with the memory and the
-settling in, at the operating pump trim 01 on each of those points: 5.05 / 3.13 / 6.57 to 5.63 / 3.53 / 7.13 MHz (typ
-/ ss / ff, least to greatest), with a least phase margin of 70.8 / 73.2 / 69.2 degrees. The loop gain A_s G_P R_P K_P
-is 3.97 / 2.62 / 4.87 MHz/rad, and the factor on both pump gains that would keep the margin rows at every point is
-0.680 / 1.049 / 0.521 to 1.249 / 1.600 / 1.008, so no single factor serves ss and ff (failure notes 169, 171, 174).
-Its cold start at the design's band placement locks in 12.3 / 15.8 / 13.8 µs around the full sequencer, and the worst of 24 placements of 6.4 GHz in the band grid in 21.7 / 22.6 / 19.4 µs, each a placement that needs a CENTRE step (failure notes 205, 206 and 210); every placement locks with LOCK at most 0.04 MHz off, and no assertion of its six scenarios fails.
-The supply-jitter figure it prints (0.21 / 0.25 / 0.10 ps pp) is the model's estimate from the regulator's measured
-PSRR, not the ripple bench's figure.
+the search can pick (failure note 116). Every deck takes its biases from bgr on transistors, and the zero decks find
+their operating point by Newton's method with the holding bank and refbuf's flop held (failure notes 221, 222 and
+241). It closes the sampled loop of `model/linear_loop.py`, with the memory and the settling in, at the operating
+pump trim 01 on each of those points: 4.69 / 3.37 / 6.43 to 5.26 / 3.78 / 7.08 MHz (typ / ss / ff, least to
+greatest), with a least phase margin of 70.0 / 71.6 / 68.4 degrees. The loop gain A_s G_P R_P K_P is 3.67 / 2.73 /
+4.76 MHz/rad. gmpump's degeneration is rhigh, whose corners and temperature coefficient raise G_P R_P at ss against
+ff, so the ff to ss ratio of the loop gain is 1.75 where the sampler alone gives 1.68; the factor on both pump gains
+that keeps the margin rows at every point is 0.727 / 0.983 / 0.539 to 1.328 / 1.600 / 1.014, and 1 lies inside all
+three (failure note 240). Its cold start at the design's band placement locks in 13.5 / 15.8 / 14.0 µs around the
+full sequencer, and the worst of 24 placements of 6.4 GHz in the band grid in 21.6 / 22.6 / 20.5 µs, each a placement
+that needs a CENTRE step (failure notes 205, 206 and 210); every placement locks with LOCK at most 0.02 MHz off, and
+no assertion of its six scenarios fails. The supply-jitter figure it prints (0.21 / 0.37 / 0.23 ps pp) is the
+model's estimate from the regulator's measured PSRR, not the ripple bench's figure.
 
 ## Commands
 
@@ -140,14 +151,15 @@ Set-up on a fresh machine is done by the commands themselves (Python packages by
 
 | command | what it does |
 |---|---|
-| `make loop CORNER=typ` | the main job: the whole loop on transistors with the logic through d_cosim, started at t = 0 from the warm-start preset, 40 reference cycles (some 40 CPU minutes), with the model comparison; at ss and ff, or with `DECK=two`, the two runs that sign-off uses |
+| `make loop CORNER=typ` | the main job: the whole loop on transistors with the logic through d_cosim, started at t = 0 from the warm-start preset, 40 reference cycles, with the model comparison; it is the loop bench at typ as CI runs it (1484 CPU s and 26 minutes of wall time in the idle clean-clone CI on a54c846). At ss and ff the same target runs the two runs that sign-off uses there |
 | `make test` | what CI runs: unit tests, the cosim smoke deck, then `signoff run` on each configuration in `signoff/`; prints `signoff/pending` and each bench's and each fault rerun's CPU and wall time with their sums |
 | `make model CORNER=ss` | the model bench at that corner: block decks, the fitted plant, bandwidth and phase margin, six scenarios |
 | `make logic-bench` | the logic closed around the plant in Verilator, its reset test in Icarus, and the reset traces in Icarus and Verilator |
 | `make flow` | the logic through the kit's stock OpenROAD flow (`flow/`, `bench/flow.py`): the routed netlist, its timing at the slow and fast Liberty corners and its gate-level run beside the RTL |
-| `make lockdet-sweep CORNER=typ` | the lockdet bench's sweep at that corner: every beat over a whole period at four offsets to the sampling grid, with the lock, count and loss decks; it rewrites that corner's part of `doc/lockdet-sweep.md`, whose worst cases and netlist checksums CI's lockdet bench uses (about 15 minutes with two workers) |
-| `make fllacq-sweep CORNER=typ` | the fllacq bench's sweep: the band search and fit, then the 6 µs acquisition from both sides, each with the bench's deck (trtol 20) and with the deck before it (trtol 7); it rewrites that corner's part of `doc/fllacq-sweep.md`, whose netlist and deck checksums and slower side CI's fllacq bench uses (about 12 minutes and 1400 CPU s with three workers) |
-| `make settle CORNER=typ` | the search's settling on transistors: the loaded tank after the bank steps 4 to 2, 4 to 6 and 3 to 4 with PRE on, and VC and VI under PRE from each rail and from power-up, with PRE rising after VREG and with PRE held through it; it rewrites that corner's part of `doc/search-settling.md`, from which the logic's SETTLE, BIAS and PRESET times are chosen, and no CI bench reads it (467 to 561 CPU s a corner) |
+| `make lockdet-sweep CORNER=typ` | the lockdet bench's sweep at that corner: every beat over a whole period at four offsets to the sampling grid, with the lock, count and loss decks; it rewrites that corner's part of `doc/lockdet-sweep.md`, whose worst cases and netlist checksums CI's lockdet bench uses (some 1300 to 1400 CPU s and 12 minutes with two workers on a machine shared with other work) |
+| `make fllacq-sweep CORNER=typ` | the fllacq bench's sweep: the band search and fit, then the 6 µs acquisition from both sides, each with the bench's deck (50 ps step limit, trtol 20) and with the deck before it (100 ps, trtol 20); it rewrites that corner's part of `doc/fllacq-sweep.md`, whose netlist and deck checksums and slower side CI's fllacq bench uses |
+| `make settle CORNER=typ` | the search's settling on transistors: the loaded tank after the bank steps 4 to 2, 4 to 6 and 3 to 4 with PRE on, and VC and VI under PRE from each rail and from power-up, with PRE rising after VREG and with PRE held through it; it rewrites that corner's part of `doc/search-settling.md`, from which the logic's SETTLE, BIAS and PRESET times are chosen, and no CI bench reads it (365 / 350 / 424 CPU s at typ / ss / ff on 08f9a48, on a machine shared with other work) |
+| `make robust` | every transient deck of the CI benches that takes over a CPU minute, rerun with its bench whole under three small equivalent changes (reltol 5 % tighter, the step limit 5 % shorter, every timed source 1 fs later; `bench/perturb.py`), `JOBS` bench runs side by side (3 unless set); it fails where a run aborts or a figure moves past the bench's tolerance in `bench/robust.py`, and rewrites `doc/robust.md` (81 minutes with `JOBS=7` on a54c846, where it exited 1 with 78 misses in the loop bench's ss and ff runs and the model bench, failure note 238) |
 | `make budget`, `layout`, `ripple`, `datasheet` | not built yet; each exits non-zero and names its pending item |
 
 The project needs `signoff` (the sign-off tool on this machine's PATH), ngspice 45 with the kit's OSDI models,
@@ -157,26 +169,28 @@ the list in `signoff/pending`, which CI prints. Three planted faults (`tests/fau
 upper threshold resistors exchanged (vimon_hi), R_P's series resistor drawn ten times too long (phase_margin, in the
 model) and CHECK without its harmonic comparison (logic_bench).
 
-The clean-clone `.ci/run` on 9533993, on all eight cores, passed in 39 minutes (`make test` 2358 s) with the benches
-at 250.2 CPU minutes and the faults' reruns at 8.1, 258.3 in all; the new flow bench took 683 CPU s, the loop bench
-2314 / 2239 / 2458 s, lockdet 932 / 884 / 947 s and the model bench, with its 24 placed cold starts, 457 / 446 / 462
-s. The clean-clone `.ci/run` on fc1491c held to two cores passed in 145 minutes (`make test` 8708 s), over the 120
-minutes that CI may take on two cores. The benches took 278.0 CPU minutes and the faults' reruns 7.2 more, 285.3 in
-all against the 200 allowed. In seconds (typ / ss / ff): loop 2363 / 2230 / 2775 (its two runs alone some 2190 at
-typ), lockdet 1138 / 1171 / 1237, model 530 / 569 / 645, fllacq 653 (typ), refloss 318 / 273 / 308, divchain 282 /
-305 / 349, vco 179 / 215 / 198, pump 86 / 140 / 160, logic 238, tap 83 / 96 / 102, ldo 14 / 13 / 14; the faults'
-reruns model 58 / 62 / 55, pump 4 / 4 / 4 and logic 245. Within one sign-off run a deck whose whole input has already
-run takes that run's files (failure note 187): a fault's rerun makes only the decks that reach its patched cell, and
-the loop and model benches share band 3's decks, the preset deck and the model's loop fits at each corner, which the
-model bench ran first here. Before, each rerun made its whole bench again: some 2300 CPU s by the model, pump and
-logic benches' own times in the eight-core CI on 54939bb, whose `make test` did not print the reruns. The same
-decks cost up to 1.6 times as many CPU seconds at one hour as at another on this machine (failure note 188): held
-to two cores, with the same decks, cells and header to the byte, lockdet at ss took 683.5 CPU s at 11:24 and 1068 s
-at 16:12 on 2026-12-21, so the CPU figures of a single run carry that spread. signoff's start-up file already held
-every simulation to one thread; the bench scripts now also set `OMP_NUM_THREADS=1` for hand runs.
+The clean-clone `.ci/run` on a54c846, with an empty HOME on an idle machine with eight cores and nothing else
+running, passed in 38 minutes (2286 s; `make test` 2283 s). The benches took 117.3 CPU minutes and the faults'
+reruns, each its bench whole, 22.0 more: 139.3 in all against the 200 allowed. In CPU seconds (typ / ss / ff): loop
+1484 / 944 / 1131 (the whole deck at typ, the two runs at ss and ff; 1800 allowed), model 299 / 316 / 326, lockdet
+237 / 248 / 254, refloss 101 / 96 / 114, divchain 77 / 79 / 97, vco 80 / 95 / 92, pump 60 / 72 / 72, tap 24 / 28 /
+28, ldo 9 / 9 / 9, fllacq 382 (typ), flow 221 and logic 58; the faults' reruns model 333 / 347 / 358, pump 61 / 75 /
+71 and logic 77. fllacq and the model bench at ss and ff are over the 300 s that every bench other than the loop
+bench may take (pending ci-cpu-time). No CI held to two cores has run on this commit; on two cores the same 139.3
+CPU minutes would take at least 70 minutes, with the loop bench's 26 minutes at typ as its longest single run.
+CPU seconds read while other work shares the machine run up to 2.5 times as high (failure note 188), so the
+figures elsewhere that name a loaded run are not comparable with these.
 
-The loop bench is over its 30 minutes a corner, and lockdet, the model bench, fllacq, refloss and divchain over the 5
-minutes that every other bench may take (pending ci-cpu-time, failure notes 102, 128 to 131, 180 to 183, 187 and 188).
+Every bench and every planted fault's rerun makes each run that it reads: no run is shared between benches, and no
+sign-off run's folder holds a deck cache (failure note 211). No bench imports another; the deck pieces that several
+benches write (the oscillator and band decks, the preset deck on bgr and ldo, the tank's start, the lock detector's,
+the pumps' and the regulator's decks, the model's loop fits and the logic runs that the flow takes) are library
+modules below them, and a unit test follows each bench's imports. Every bench feeds each bias input from one bgr on
+transistors, wired as in the top (failure notes 219 to 222). signoff's start-up file holds each simulation to one
+thread, and the bench scripts set `OMP_NUM_THREADS=1` for hand runs. ngspice's "Total analysis time" in this build
+is elapsed time: `make robust` reads each deck's CPU from the ngspice process's own usage, while the lockdet bench's
+deck_cpu and the fllacq bench's run statistics print ngspice's figure.
+
 The lockdet bench starts its 6.4 GHz deck from the settled lock state that its sweep records, and the fllacq bench
 runs the side that its recorded sweep shows to settle later. Both benches check the sha256 of their blocks, deck
 code, constants, corner header, kit models and simulator against their sweep's record (`make lockdet-sweep`, `make
@@ -202,7 +216,7 @@ what answers it. The design differs from the architecture where listed below.
 | div2h | port IB added, the tail reference from bgr's IB6 or IB7, steered to VSS while EN_H is low; a 1 Mohm rhigh keeps 2 µA in the clock bias diode while EN_H is low | the tails follow the CML swing's VBG/R current (C1), and bgr's mirror stays saturated when the helper turns off; the clock bias and its coupling capacitors no longer float with the helper off |
 | div2q | the tap and its dummy swing 0.3 V (1 kΩ loads) | at 0.4 V the tap pair's Vbc reached 0.41 V (failure note 145) |
 | gmpump, fllpump | port IB added | bias from bgr |
-| gmpump | the P output is 4/3 and the I output 3/4 of the first cut; the operating pump trim is 01, and CTRL's trim field is an offset from it; the mirrors stay biased while EN_SS is low, their currents steered into a dump node at VREG/2; mirror units of 1/1 µm | sized from the measured A_s and K_I (failure note 05); trim 11 put the closed loop over 8 MHz at typ and ff (failure note 82); reset and a zero write run at the operating trim (failure note 115); the turn-on kicked the tank by some 25 degrees (failure note 110); with 2/2 µm units the outputs lagged a held sample by 4.3 to 5.8 ns and the closed loop rose over 8 MHz at ff (failure note 164) |
+| gmpump | the degeneration R_D is rhigh and each half tail 10 µA, with a 1.5 µm input pair and 4 µm bank switches; the P output is 4/3 and the I output 3/4 of the first cut; the operating pump trim is 01, and CTRL's trim field is an offset from it; the mirrors stay biased while EN_SS is low, their currents steered into a dump node at VREG/2; mirror units of 1/1 µm | sized from the measured A_s and K_I (failure note 05); trim 11 put the closed loop over 8 MHz at typ and ff (failure note 82); reset and a zero write run at the operating trim (failure note 115); the turn-on kicked the tank by some 25 degrees (failure note 110); with 2/2 µm units the outputs lagged a held sample by 4.3 to 5.8 ns and the closed loop rose over 8 MHz at ff (failure note 164); with R_D of rppd, as lpf's R_P, the loop gain at ff was 2.04 times that at ss, outside the margin rows, and rhigh's corner and temperature coefficient bring it to 1.75 (failure note 240) |
 | lpf | R_P is 7.43 kΩ including the bias divider and C_I + C2 is 1/1.15 of the first cut, so f_c is 4.2 MHz at typ at pump trim 01 with the zero at 0.69 MHz; R_Z is 13 kΩ with 45 µA from fllpump; the bypass switches have antiphase dummies and local gate drivers | the closed loop stays above 3 MHz at ss with band 3 at the top of vimon's window (failure note 117); the bypass's charge kicked VI (failure note 110) |
 | lockdet | the replica banks are written out again with sspd's sizes; the comparator's decision is latched once a sample in two flops and CMP is their XOR, so a sample's decision reaches CMP as the next sample is taken | lockdet stays a leaf cell; near its trip the continuous comparator raised the chain clock twice on one sample (design review LD1, failure note 156) |
 | cml2cmos | the VREG port is unused inside | the CML input is AC-coupled |
@@ -218,14 +232,14 @@ signoff sets it. Every block is its transistor netlist unless the table says oth
 
 | bench | what it runs |
 |---|---|
-| loop | at every corner, side by side and both from t = 0 in the warm-start state (tb/tally_logic_warm.sv): ten reference cycles of the whole top on transistors with the logic through d_cosim, and the 80-cycle settling run with vco, div2q, div2h, cml2cmos and tspc2 as stand-ins fitted from band, preset and divider decks at that corner; the preset VI from a band deck fed by bgr and ldo; the model's loop fits (varactors, gmpump, lpf, phase scan, the zero decks and the pump's settling deck) and the model's plant run in Icarus from each run's preset, at the run's own VREG and V_B, with the final offset printed beside model_err_pct; the P and I gains of the transistor loop identified from the settling run's 81 sampled errors and the bandwidth they give on band 3 at its preset (row settle_bw); 200 fF on CLK_CFG. `make loop CORNER=typ` runs the whole 40-cycle deck instead |
+| loop | at typ the whole 40-cycle deck of the top on transistors with the logic through d_cosim, from t = 0 in the warm-start state (tb/tally_logic_warm.sv), the ten-cycle checks from its first ten reference cycles; at ss and ff, side by side, the same deck stopped at ten cycles and the 80-cycle settling run with vco, div2q, div2h, cml2cmos and tspc2 as stand-ins fitted from band, preset and divider decks at that corner; every deck from one writer and one operating-point deck that holds the tank; the preset VI from a band deck fed by bgr and ldo; the model's loop fits (varactors, gmpump, lpf, phase scan, the zero decks and the pump's settling deck) and the model's plant run in Icarus from each run's preset, at the run's own VREG and V_B, with the final offset printed beside model_err_pct; the P and I gains of the transistor loop identified from the sampled errors (the whole deck's 41 at typ, the settling run's 81 at ss and ff) and the bandwidth they give on band 3 at its preset (row settle_bw); 200 fF on CLK_CFG |
 | model | block decks at the corner (bands 0 and 7 and the lock band's gains on short oscillator decks, one phase scan, the two zero decks at the falling zero on which the loop locks for A_s and the sampler's memory, gmpump on the held nodes, the pump's settling deck, pump, lpf, ldo, refdet), the fitted real-number plant, the sampled loop with the memory and the pump's settling on band 3 at its preset VI and every band the search can leave the loop on at both ends of vimon's window (rows bandwidth, phase_margin, bw_margin_lo, bw_margin_hi, pm_margin), and six scenarios in Icarus around the logic |
 | vco | coil, core and tank buffer with the tank's next stages and what the tank sees through them (vcobuf into sspd and a second sspd for lockdet's sampling banks, the sampling clocks held; div2q into both spine buffers with 150 fF a line; the off div2h on the tap); every band at VI 0.63 and 1.87 V, K_I and K_P at 6.4 GHz; the pair decks on bgr and ldo at the lock point and on the band end of largest swing, where each pair device's Vbc is read (row vco_vbc); a start-up deck from the loop bench's initial condition and a small-signal deck whose envelope growth gives the start-up margin |
 | ldo | bgr and ldo into a 17 mA load (a current source and 20 pF) with load steps, the ss trough of VDDH, PSRR at 1, 10 and 50 MHz split into the ripple current into a held VREG and the output admittance, loop phase margin and gain; start-up from a 1 µs VDDH ramp on 147 ohm, which draws nothing at 0 V as the real blocks do, and VREG where PG first rises (row ldo_pg_level) |
-| lockdet | vcobuf from a tank at its swing in lock into sspd and lockdet, refbuf and refdet, on a fixed step of T_vco/16. In CI it first checks the sha256 sums of the sweep's record (vcobuf, refbuf, sspd and lockdet, the blocks that set the tank's swing, the deck code, the bench's constants, the corner header, the kit's model files and the simulator), then one deck starts from the in-lock state that the sweep's lock deck recorded (its settled lock phase, and the slow nodes pinned for the operating point), with the tank at the recorded swing, trims the phase until RST falls, runs 60 ns in lock, steps the phase 0.2 rad below lock for A_s and runs each beat's worst case from the record (8.33 MHz over a whole period, 10, 12.5 and 20 MHz over the three samples around their chain clock rise), toggles of the chain's clock g counted over the logic's window at every phase and each edge read against the sample before the last sampling edge, since lockdet passes a decision on at the next sample; its own A_s and the replica's in-lock sample at the banks' zero compared with the record's within 2 %; the chain's count to FLAG on an aliased 20 MHz beat scaled by its own A_s, at a 100 ps step; REF stopped low and high with a disturbance, the operating point on 0.25 ns steps. `make lockdet-sweep` takes the tank's swing from the loop bench's preset deck on bgr and ldo and runs every beat over a whole period at four offsets to the sampling grid, the lock deck with an ideal phase loop on sspd's banks from any phase, one kicked sample and a 0.2 rad step for A_s, and the count and loss decks |
+| lockdet | vcobuf from a tank at its swing in lock into sspd and lockdet, refbuf and refdet, on a fixed step of T_vco/12 (failure note 230). In CI it first checks the sha256 sums of the sweep's record (vcobuf, refbuf, sspd and lockdet, the blocks that set the tank's swing, the deck code, the bench's constants, the corner header, the kit's model files and the simulator), then one deck starts from the in-lock state that the sweep's lock deck recorded (its settled lock phase, and the slow nodes pinned for the operating point), with the tank at the recorded swing, trims the phase until RST falls, runs 60 ns in lock, steps the phase 0.2 rad below lock for A_s and runs each beat's worst case from the record (8.33 MHz over the arcs of its rise and fall, 10, 12.5 and 20 MHz over the three samples around their chain clock rise), toggles of the chain's clock g counted over the logic's window at every phase and each edge read against the sample before the last sampling edge, since lockdet passes a decision on at the next sample; its own A_s and the replica's in-lock sample at the banks' zero compared with the record's within 2 %; the chain's count to FLAG on an aliased 20 MHz beat scaled by its own A_s, at a 100 ps step, run to a fixed stop past the 16th toggle, with the toggle chain's latch nodes copied onto 1 pF through 10 ohm so that the step control sees their edges, vcobuf and lockdet's decision flops started in one state (failure notes 232 and 234); REF stopped low and high with a disturbance, the operating point on 0.25 ns steps. `make lockdet-sweep` takes the tank's swing from the loop bench's preset deck on bgr and ldo and runs every beat over a whole period at four offsets to the sampling grid, the lock deck with an ideal phase loop on sspd's banks from any phase, one kicked sample and a 0.2 rad step for A_s, and the count and loss decks |
 | refloss | refbuf and refdet with the top's wires and the gates of their next stages at the top's sizes (sspd's, lockdet's with its decision flops', and gmpump's clock gates, the CLK_CFG buffer, pfd's clock inverter), clocking the logic through d_cosim; REF from 50 ohm with the lockdet bench's tones and VDD ripple, stopped for 200 ns and back. Two decks start the logic in WARM through the loop bench's wrapper (REF stopped low, and high), and one brings it from reset into BIAS through a CTRL write on the RG pins and runs on to BIAS's end; STATUS is read on RG_RDATA throughout |
 | pump | gmpump, lpf, fllpump, vimon, pfd and lvlup, each on transistors, with sources at the filter's compliance points where a pump drives it; the turn-on deck (gmpump, lpf, lvlup, the vco's varactors on VP and VI with its tail off) and two pairs of band-3 oscillator decks for K_P and K_I |
-| fllacq | the helper loop's acquisition on transistors (fllpump, pfd, lpf, divider) around a fitted oscillator stand-in, 6 µs from 50 MHz off; VREG carries the ldo's own output capacitor (failure note 106). In CI it first checks the sha256 sums of the sweep's record (pfd, fllpump, lpf, the oscillator decks' blocks, the deck code, its own and the vco bench's constants, the corner header, the kit's model files and the simulator), then fits the recorded band and runs the side that the sweep shows to settle later. `make fllacq-sweep` runs both sides |
+| fllacq | the helper loop's acquisition on transistors (bgr, fllpump, pfd, lpf, divider) around a fitted oscillator stand-in, 6 µs from 50 MHz off on a 50 ps step limit (failure note 220); VREG carries the ldo's own output capacitor (failure note 106). In CI it first checks the sha256 sums of the sweep's record (pfd, fllpump, lpf, the oscillator decks' blocks, the deck code, its own and the vco bench's constants, the corner header, the kit's model files and the simulator), then fits the recorded band and runs the side that the sweep shows to settle later. `make fllacq-sweep` runs both sides |
 | divchain | div2q with both spine buffers, both div2h, cml2cmos, tspcdiv4 and the CNT_CLK stage, the CML tails fed by bgr from the corner's 3.3 V input, counted and every interval checked over 384 input cycles at 7.2 and 5.8 GHz |
 | tap | div2q's I/Q spacing (worst of four crossing intervals) and duty at the spine crossings with the helper on and off, nominal devices; bgr on transistors from the corner's 3.3 V input feeding div2q, both spinebufs and both div2h, VREG at the corner's edge of its band; the spine swing on 150 fF a line (row spine_swing) and the largest Vbc of div2q and the spinebufs |
 | settle | `make settle` only, no row: the vco with the vco bench's tank loads, EN_H high so that the first div2h runs into the second, the bank bits, EN_H, PRE and BYP from 1.2 V levels through sg13_lv inverters and each one's lvlup, and the lpf holding VC and VI with PRE on (gmpump, fllpump and vimon left out), stepped 4 to 2, 4 to 6 and 3 to 4; then the lpf alone with PRE rising, VI loaded by the vco's varactors (tank at rest), fllpump and vimon, from each rail and from a VREG ramp with VC and VI floating or with PRE held through it |
