@@ -589,6 +589,17 @@ def test_whole_deck_is_the_ten_cycle_deck_run_longer(tmp_path, monkeypatch, corn
         loop.TRANSISTOR_REF_DELAY[corner_name] + 10 * loop.T_REF + loop.RUN_ON, abs=1e-11)
 
 
+@pytest.mark.parametrize("path, corner_name, op, run", [
+    ("whole", "typ", "whole_op", "whole"), ("two", "ff", "ten_op", "ten")])
+def test_operating_point_decks_start_vcobuf_near_its_bias_and_the_runs_do_not(tmp_path, monkeypatch, path,
+                                                                              corner_name, op, run):
+    written = decks_written(tmp_path, monkeypatch, path, corner_name)
+    start = ".nodeset v(xdut.xvcobuf.en)=1.6 v(xdut.xvcobuf.ep)=1.6 v(xdut.xvcobuf.xqn.t)=5 v(xdut.xvcobuf.xqp.t)=5"
+    lines = written[op].splitlines()
+    assert start in lines and lines.index(start) < lines.index(".control")
+    assert "xvcobuf" not in " ".join(line for line in written[run].splitlines() if line.startswith(".nodeset"))
+
+
 def test_whole_errors_from_the_samplers_zero_and_from_the_last_edges():
     # 40 degrees from a zero at 350 degrees, decaying to 8 degrees under it: the phase wraps through 360.
     errors = [-8.0 + 48.0 * 0.8 ** k for k in range(41)]
