@@ -226,20 +226,22 @@ def zero_slope(fit, name):
     return radius * math.cos(math.asin(-c / radius))
 
 
-# One scan of the carrier's phase: from SCAN_PHASE at SCAN_RATE, so that the edges fitted, from SCAN_FIT_FROM on,
-# cover -3.5 to +0.8 rad of the phase grid of lockdet's two scans. On that grid the sample rises through V_OS at
-# -2.9 (ff), -0.4 (typ) and +0.2 rad (ss), and passes its rising zero within 0.9 rad of that, so the span holds both
-# at every corner with a step to spare at either end. The falling zero, where the loop locks, is half a turn from the
-# rising one and may lie outside the span: it is taken from the fit, and the zero decks check it. In a scan at pi/12
-# an edge, fits from the second cycle on were within 0.5 % of those from the fourth at typ.
+# One scan of the carrier's phase: from SCAN_PHASE at SCAN_RATE, with a whole turn and one more edge pair fitted
+# from SCAN_FIT_FROM on. Where the sample rises through V_OS moves by over 3 rad between the corners and further with
+# temperature, so a whole turn holds that crossing, both zeros and the falling zero on which the loop locks wherever
+# they lie. In a scan at pi/12 an edge, fits from the second cycle on were within 0.5 % of those from the fourth at
+# typ.
 SCAN_RATE = detector.F_REF / 20
 SCAN_PHASE = -4.28
-SCAN_CYCLES = 17
 SCAN_FIT_FROM = 2
+SCAN_CYCLES = SCAN_FIT_FROM + round(detector.F_REF / SCAN_RATE) + 1
 # Twelve steps a carrier cycle in place of sixteen cost 0.7 of the time and moved the replica's A_s and V_OS by under
 # 0.1 % at ss.
 SCAN_MAX_STEP = detector.T_VCO / 12
 # The loop bench's fits run the same scan, although they take only sspd's falling zero from it.
+# The transient operating point takes the loss decks' 0.25 ns steps: on 1 ns steps vcobuf's self-heating ran to NaN
+# at ss and -40 C.
+SCAN_OP_STEP = "0.25n"
 
 
 def scan_deck(corner, swing, cycles=SCAN_CYCLES):
@@ -248,7 +250,7 @@ def scan_deck(corner, swing, cycles=SCAN_CYCLES):
         raise sim.SimulationError("scan: tank swing %g V pp" % swing)
     stop = detector.REF_EDGE + cycles * detector.T_REF
     body = detector.body(corner, SCAN_PHASE, detector.ramp(SCAN_RATE), cycles + 1, swing=swing)
-    return detector.deck(corner, "scan", body, stop, max_step=SCAN_MAX_STEP)
+    return detector.deck(corner, "scan", body, stop, max_step=SCAN_MAX_STEP, op_step=SCAN_OP_STEP)
 
 
 def select_rising(pairs, a, b, offset):
@@ -368,13 +370,18 @@ def zero_corners(sign, kick_rad=ZERO_KICK_RAD, step_rad=ZERO_STEP_RAD):
 
 
 def zero_held(corner):
-    """Each held node of the bank that holds through the operating point, mapped to its tracking twin's level (V) at
-    the operating point of the scan deck that has run. Fails unless bank A tracks there and bank B holds."""
+    """Each held node of the bank that holds through the zero decks' operating point (bank B), mapped to the level (V)
+    of a tracking bank at the operating point of the scan deck that has run. The scan's operating point may leave
+    refbuf's flop either way, so the level is bank A's where CKS0 is high there and bank B's own where CKS1 is.
+    Fails unless exactly one bank tracks there."""
     _, waves = detector.waves(corner, "scan")
-    if not (waves["cks0"][0] > corner.vdd / 2 > waves["cks1"][0]):
-        raise sim.SimulationError("scan: CKS0 %.3f V and CKS1 %.3f V at the operating point, bank A must track"
+    if waves["cks0"][0] > corner.vdd / 2 > waves["cks1"][0]:
+        levels = {node: waves[twin][0] for node, twin in ZERO_HELD}
+    elif waves["cks1"][0] > corner.vdd / 2 > waves["cks0"][0]:
+        levels = {node: waves[node][0] for node, _ in ZERO_HELD}
+    else:
+        raise sim.SimulationError("scan: CKS0 %.3f V and CKS1 %.3f V at the operating point, one bank must track"
                                   % (waves["cks0"][0], waves["cks1"][0]))
-    levels = {node: waves[twin][0] for node, twin in ZERO_HELD}
     if not all(0 < level < corner.vdd for level in levels.values()):
         raise sim.SimulationError("scan: tracking levels %s outside the supply" % levels)
     return levels

@@ -31,7 +31,7 @@ RIPPLE_TONES = ((1e6, "g1m"), (10e6, "g10m"), (50e6, "g50m"))
 
 # REFDET DECK
 REFDET_CYCLES = 6
-REFDET_SPAN = 40e-9
+REFDET_SPAN = 60e-9
 
 
 # PUMPS, VIMON, PFD
@@ -53,10 +53,11 @@ def vimon_values(results):
     return {"vimon_lo": low, "vimon_hi": high}
 
 
-# The pump bench's PFD deck, stopped after the second REF edge: that edge's reset pulse is the one at 16 ns of the
-# pump bench's 17 ns deck to 0.01 fs at typ and ss.
-PFD_TRAN = (".tran 2p 17n", ".tran 2p 7n")
-PFD_FROM = 2e-9
+# The pump bench's PFD deck, stopped 2 ns after the second REF edge: that edge's reset pulse is the one at 16 ns of
+# the pump bench's 17 ns deck to 0.01 fs at typ and ss. The pulse is read from halfway between the two edges, since
+# the first one rises 1.2 ns after its edge at ss and -40 C.
+PFD_TRAN = (".tran 2p 17n", ".tran 2p 8n")
+PFD_FROM = 3.5e-9
 
 
 def pfd_deck(corner):

@@ -384,8 +384,17 @@ def test_short_deck_schedule_kick_and_supply():
 
 def test_pfd_deck_stops_after_the_second_edge():
     lines = model.pfd_deck(FakeCorner()).splitlines()
-    assert ".tran 2p 7n" in lines
-    assert not [line for line in lines if line.startswith(".tran") and line != ".tran 2p 7n"]
+    assert ".tran 2p 8n" in lines
+    assert not [line for line in lines if line.startswith(".tran") and line != ".tran 2p 8n"]
+
+
+def test_pfd_values_read_the_second_edges_pulse_after_a_late_first_one(tmp_path):
+    times = [k * 1e-11 for k in range(801)]
+    high = lambda t: (2.2e-9 <= t < 2.4e-9) or (6.75e-9 <= t < 6.9e-9)
+    with open(tmp_path / "pfd.txt", "w") as handle:
+        for t in times:
+            handle.write("%g 0 %g %g\n" % (t, t, 1.14 if high(t) else 0.0))
+    assert model.pfd_values(str(tmp_path), 1.14)["pfd_t_reset"] == pytest.approx(0.15e-9, abs=0.02e-9)
 
 
 def test_replace_line_missing_or_repeated_fails():
@@ -1255,15 +1264,26 @@ def test_zero_held_takes_each_tracking_twin_at_the_scans_operating_point(tmp_pat
     assert held == {"vbp": 0.50, "vbn": 0.51, "x3.hb_p": 0.52, "x3.hb_n": 0.53}
 
 
-def test_zero_held_with_bank_b_tracking_or_levels_off_the_supply_fails(tmp_path):
-    write_scan(str(tmp_path / "b"), {"cks0": 0.0, "cks1": 1.2, "vap": 0.5, "van": 0.5, "x3.ha_p": 0.5,
-                                     "x3.ha_n": 0.5})
-    with pytest.raises(sim.SimulationError, match="bank A must track"):
-        fits.zero_held(ScanCorner(str(tmp_path / "b")))
+def test_zero_held_with_bank_b_tracking_takes_bank_bs_own_levels(tmp_path):
+    write_scan(str(tmp_path), {"cks0": 0.0, "cks1": 1.2, "vap": 0.9, "van": 0.8, "vbp": 0.50, "vbn": 0.51,
+                               "x3.ha_p": 0.7, "x3.ha_n": 0.6, "x3.hb_p": 0.52, "x3.hb_n": 0.53})
+    held = fits.zero_held(ScanCorner(str(tmp_path)))
+    assert held == {"vbp": 0.50, "vbn": 0.51, "x3.hb_p": 0.52, "x3.hb_n": 0.53}
+
+
+def test_zero_held_with_no_bank_tracking_or_levels_off_the_supply_fails(tmp_path):
+    write_scan(str(tmp_path / "none_tracks"), {"cks0": 0.0, "cks1": 0.0, "vap": 0.5, "van": 0.5, "x3.ha_p": 0.5,
+                                               "x3.ha_n": 0.5})
+    with pytest.raises(sim.SimulationError, match="one bank must track"):
+        fits.zero_held(ScanCorner(str(tmp_path / "none_tracks")))
     write_scan(str(tmp_path / "low"), {"cks0": 1.2, "cks1": 0.0, "vap": 0.5, "van": -0.01, "x3.ha_p": 0.5,
                                        "x3.ha_n": 0.5})
     with pytest.raises(sim.SimulationError, match="outside the supply"):
         fits.zero_held(ScanCorner(str(tmp_path / "low")))
+    write_scan(str(tmp_path / "low_b"), {"cks0": 0.0, "cks1": 1.2, "vbp": 0.5, "vbn": 1.3, "x3.hb_p": 0.5,
+                                         "x3.hb_n": 0.5})
+    with pytest.raises(sim.SimulationError, match="outside the supply"):
+        fits.zero_held(ScanCorner(str(tmp_path / "low_b")))
     with pytest.raises(sim.SimulationError, match="no waveform file"):
         fits.zero_held(ScanCorner(str(tmp_path / "none")))
 

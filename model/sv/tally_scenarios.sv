@@ -91,14 +91,18 @@ module tally_scenarios;
 
   // Warm start on the band and VI that give 6.4 GHz, as the loop bench's preset does. The sequencer skips the
   // preset on a warm start, so VC and VI are held at the lock point until EN_SS rises.
+  // EN_SS is waited for within the lock limit, so that a sequencer that ends in FAIL fails the scenario and does not
+  // hold the run open.
   task automatic warm_lock();
-    real at;
+    real at, start;
     forced_v = value_of("osc_vi_lock");
     force plant.lpf.vc = forced_v;
     force plant.lpf.vi = forced_v;
     power_up();
     write(ADDR_CTRL, control(1'b1, 3'(int'(value_of("osc_band_lock")))));
-    wait (en_ss);
+    start = $realtime;
+    while (!en_ss && $realtime - start < LOCK_LIMIT_NS) #10;
+    check(en_ss === 1'b1, "warm start raises EN_SS");
     release plant.lpf.vc;
     release plant.lpf.vi;
     run_until(LOCK_LIMIT_NS, at);

@@ -96,12 +96,12 @@ because the later ones take the operating point of the earlier:
 | osc_k_vreg | band 3 between those two VI, VREG (vco and its loads) 0.1 V higher, from its own operating point | own, on vco's deck |
 | osc_k_i, and the tank's swing and the operating point for the decks below | the preset deck: band 3 at osc_vi_lock, fed by bgr and ldo as in the top; K_I is the slope of the band 3 decks at its preset VI | loop (`regulated_preset`) |
 | the P and I varactors' capacitance | the vco alone at the preset's VREG, VP and VI, AC sources on VP and VI at 1 MHz | own, on vco's circuit |
-| lockdet_a_s, lockdet_v_os, and the falling zero for the zero decks | one scan of the carrier's phase, π/10 an edge over 4.3 rad, at the preset deck's swing; sspd's and the replica's held nodes and CMP | own, on lockdet's circuit |
+| lockdet_a_s, lockdet_v_os, and the falling zero for the zero decks | one scan of the carrier's phase, π/10 an edge over a whole turn, at the preset deck's swing; sspd's and the replica's held nodes and CMP | own, on lockdet's circuit |
 | sampler_a_s, sampler_memory | the zero decks: a pair at the scan's falling zero, each kicking one bank A sample and then stepping the phase, one forward and one back | own, on lockdet's circuit with gmpump on the held nodes |
 | pump_tau_p, pump_tau_i | the settling deck: gmpump into lpf with the measured varactors, a held-sample step about the zero decks' held level | own |
 | pump_g_p_T, pump_g_i_T | DC sweeps about the zero decks' held level | pump, at that level |
 | fll_i_up, fll_i_dn, vimon_lo, vimon_hi | DC sweeps | pump |
-| pfd_t_reset | the PFD transient, stopped after the second REF edge | pump, shortened |
+| pfd_t_reset | the PFD transient, stopped 2 ns after the second REF edge and read from 3.5 ns | pump, shortened |
 | lpf_r_p, lpf_c_p | impedance at IP with the measured P varactor on VP | pump, with that load |
 | lpf_c_i, lpf_c_2, lpf_r_z, lpf_v_b, lpf_r_pre | AC sources on VC and VI at 100 kHz with the measured varactors on VP and VI, DC with PRE on and off | own |
 | ldo_vreg, ldo_pg_delay | DC at 17 mA, start-up from a 1 us VDDH ramp | ldo |
@@ -159,8 +159,10 @@ plant's tables stay those of the 2.5 V supply.
 
 ### Phase scan
 
-One deck scans the carrier's phase at π/10 an edge (a 10 MHz offset from 6.4 GHz) over the span that holds, at all
-three corners, the rising zero of the held sample and a pass of the replica's sample rising through V_OS. The fit of
+One deck scans the carrier's phase at π/10 an edge (a 10 MHz offset from 6.4 GHz) over a whole turn and one more edge
+pair, so that it holds both zeros of the held sample and a pass of the replica's sample rising through V_OS at every
+corner and temperature. Its operating point is the loss decks' 300 ns transient on 0.25 ns steps, and it may leave
+refbuf's flop either way: the zero decks take the tracking bank's level there, whichever bank tracks. The fit of
 each bank's held sample as a sin ψ + b cos ψ + c runs from the second cycle on. The replica's A_s is the slope of the
 two banks' mean fit at its zero. V_OS is taken midway between the highest rising sample with CMP low and the lowest
 with CMP high. CMP is read one reference period and 4 ns after each edge, because lockdet passes a sample's
@@ -170,8 +172,7 @@ runs twelve steps a carrier cycle. At ss sixteen took 117 s in place of 83 s and
 to 0.1 %.
 
 For sspd the scan gives only the phase of the falling zero, from the same fit, and its fitted slope is printed for
-comparison. That zero is half a turn from the rising one and lies outside the fitted span at ss, so it is an
-estimate that the zero decks check.
+comparison. The zero decks check that estimate.
 
 At π/10 an edge the rising samples near the threshold lie 30 to 50 mV apart, so one run brackets V_OS to about
 ±25 mV (0.084 to 0.136 V at typ). The three scans run at typ bracket it at 0.085 to 0.099 V (π/16), 0.041 to
