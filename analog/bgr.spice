@@ -108,11 +108,9 @@ XRR38 R37 R38 VSS rppd w=2u l=2.1u b=0
 XRR39 R38 R39 VSS rppd w=2u l=2.1u b=0
 XRR40 R39 VSS VSS rppd w=2u l=2.1u b=0
 
-* PTAT OUTPUTS: VCO TAIL AND PUMPS
-XMIB0 IB0 PB VDDH VDDH sg13_hv_pmos w=30u l=2u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u ; 50 uA at 27 C, Vsd >= 1.3 V at 1.8 V out
+* PTAT OUTPUTS: PUMPS
 XMIB4 IB4 PB VDDH VDDH sg13_hv_pmos w=30u l=2u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u ; 50 uA
 XMIB5 IB5 PB VDDH VDDH sg13_hv_pmos w=30u l=2u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u ; 50 uA
-C_wib0 IB0 VSS 40f                                         ; 200 um Metal3 to vco
 C_wib4 IB4 VSS 40f                                         ; 200 um Metal3 to gmpump
 C_wib5 IB5 VSS 40f                                         ; 200 um Metal3 to fllpump
 
@@ -130,6 +128,10 @@ XMKS PC NK VSS VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=1
 XMKI VR KP VDDH VDDH sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; the same into R_ref, off the follower
 C_wkp KP VSS 2f                                            ; 10 um Metal1
 C_wnk NK VSS 2f                                            ; 10 um Metal1
+* The vco's tail takes a CML unit, not a PTAT one: the tank's swing is the tail current times a loss that is mostly the
+* coil's, and a PTAT tail moved it 1.6 times from -40 to 125 C.
+XMIB0 IB0 PC VDDH VDDH sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 49 uA at typ, the same swing as before
+C_wib0 IB0 VSS 40f                                         ; 200 um Metal3 to vco
 XMIB1 IB1 PC VDDH VDDH sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; half the diode: 49 uA at typ
 XMIB2 IB2 PC VDDH VDDH sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 XMIB3 IB3 PC VDDH VDDH sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u

@@ -7,33 +7,29 @@ XC1 SP xp cap_cmim w=11.5u l=11.5u                      ; sspd C1
 XC2 SN xn cap_cmim w=11.5u l=11.5u                      ; sspd C2
 XR1 xp cm VSS rhigh w=0.5u l=6.08u b=0            ; sspd R1
 XR2 xn cm VSS rhigh w=0.5u l=6.08u b=0            ; sspd R2
-XR3 VDD cm VSS rhigh w=0.5u l=21.52u b=0          ; sspd R3
-XR4 cm VSS VSS rhigh w=0.5u l=15.34u b=0          ; sspd R4
+XR3 VDD cm VSS rhigh w=0.5u l=27.7u b=0           ; sspd R3
+XR4 cm VSS VSS rhigh w=0.5u l=9.17u b=0           ; sspd R4
 XC3 cm VSS cap_cmim w=20u l=20u                   ; sspd C3
 XM1 ck0b CKS0 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=0.9p ad=0.9p ps=7.2u pd=7.2u      ; sspd M1-M4
 XM2 ck0b CKS0 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
 XM3 ck1b CKS1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=0.9p ad=0.9p ps=7.2u pd=7.2u
 XM4 ck1b CKS1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
 * replica bank A
-XM5 xp CKS0 ha_p VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u       ; sspd M5-M12
-XM6 xp ck0b ha_p VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-XM7 xn VSS ha_p VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XM8 xn VDD ha_p VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-XM9 xn CKS0 ha_n VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XM10 xn ck0b ha_n VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-XM11 xp VSS ha_n VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XM12 xp VDD ha_n VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+XM5 xp CKS0 ha_p VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=1.8p ad=1.2p ps=13.2u pd=8.6u      ; sspd M5-M11, D5, D9
+XM7 xn VSS ha_p VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=1.8p ad=1.2p ps=13.2u pd=8.6u
+XM9 xn CKS0 ha_n VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=1.8p ad=1.2p ps=13.2u pd=8.6u
+XM11 xp VSS ha_n VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=1.8p ad=1.2p ps=13.2u pd=8.6u
+XD5 ha_p ck0b ha_p VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+XD9 ha_n ck0b ha_n VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 XC4 ha_p VSS cap_cmim w=2.6u l=2.6u               ; sspd C4, C5
 XC5 ha_n VSS cap_cmim w=2.6u l=2.6u
 * replica bank B
-XM13 xp CKS1 hb_p VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u      ; sspd M13-M20
-XM14 xp ck1b hb_p VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-XM15 xn VSS hb_p VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XM16 xn VDD hb_p VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-XM17 xn CKS1 hb_n VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XM18 xn ck1b hb_n VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-XM19 xp VSS hb_n VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XM20 xp VDD hb_n VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
+XM13 xp CKS1 hb_p VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=1.8p ad=1.2p ps=13.2u pd=8.6u     ; sspd M13-M19, D13, D17
+XM15 xn VSS hb_p VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=1.8p ad=1.2p ps=13.2u pd=8.6u
+XM17 xn CKS1 hb_n VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=1.8p ad=1.2p ps=13.2u pd=8.6u
+XM19 xp VSS hb_n VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=1.8p ad=1.2p ps=13.2u pd=8.6u
+XD13 hb_p ck1b hb_p VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+XD17 hb_n ck1b hb_n VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 XC6 hb_p VSS cap_cmim w=2.6u l=2.6u               ; sspd C6, C7
 XC7 hb_n VSS cap_cmim w=2.6u l=2.6u
 

@@ -8,22 +8,22 @@ C_wck1 cks1 0 10f
 C_wckr ckr 0 6f
 
 * SWITCH BIAS
-* The sampler switches' sources and drains sit at the re-bias level of sspd and lockdet, 0.5 V from the same
+* The sampler switches' sources and drains sit at the re-bias level of sspd and lockdet, VDD/4 from the same
 * divider and capacitor, so their gates take the charge they take in the top.
-XRB1 vdd cm 0 rhigh w=0.5u l=21.52u b=0
-XRB2 cm 0 0 rhigh w=0.5u l=15.34u b=0
+XRB1 vdd cm 0 rhigh w=0.5u l=27.7u b=0
+XRB2 cm 0 0 rhigh w=0.5u l=9.17u b=0
 XCB cm 0 cap_cmim w=20u l=20u
 
 * PHASE 0 NEXT STAGES
 * The gates on CKS0 and CKS1 are those of the top at its sizes. sspd and lockdet each give a local complement with
-* two p switch gates on it and two n switch gates (m=2 and m=4 below), lockdet three comparator enables and the
+* two charge dummies on it and two n switch gates (m=2 and m=4 below), lockdet three comparator enables and the
 * clock gates of its decision flops (three p and three n a phase), and gmpump four bank-select gates. The CLK_CFG buffer hangs on CKS0 with its pad load, and the logic is the d_cosim instance.
 * On a 60 ns deck at typ with REF undisturbed, CKS0 and CKS1 crossed VDD/2 within 0.5 ps, and their 20-80 % edges
 * came within 0.3 ps, of the same deck with sspd and lockdet themselves on the clocks.
 XN0I ck0b cks0 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=2 as=0.9p ad=0.9p ps=7.2u pd=7.2u
 XP0I ck0b cks0 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-XP0S cm ck0b cm vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=4 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-XN0S cm cks0 cm 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XN0D cm ck0b cm 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=4 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+XN0S cm cks0 cm 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=4 as=1.8p ad=1.2p ps=13.2u pd=8.6u
 C_w0b ck0b 0 6f
 XP0E vdd cks0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=3 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XP0B vdd cks0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -40,8 +40,8 @@ C_clk_cfg clk_cfg 0 200f           ; a routed clock or a pad, as in the loop ben
 * PHASE 1 NEXT STAGES
 XN1I ck1b cks1 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=2 as=0.9p ad=0.9p ps=7.2u pd=7.2u
 XP1I ck1b cks1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-XP1S cm ck1b cm vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=4 as=1.8p ad=1.8p ps=13.2u pd=13.2u
-XN1S cm cks1 cm 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XN1D cm ck1b cm 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=4 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+XN1S cm cks1 cm 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=4 as=1.8p ad=1.2p ps=13.2u pd=8.6u
 C_w1b ck1b 0 6f
 XP1E vdd cks1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=3 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XP1B vdd cks1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 as=0.3p ad=0.3p ps=2.6u pd=2.6u
