@@ -10,12 +10,12 @@ C_wb VBP VSS 8f                                                                 
 * BANK A CORE
 XMTAP SAP VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u ; 10 uA half tail, long L against VREG ripple
 XMTAN SAN VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u ; 10 uA half tail
-* R_D is rhigh, not rppd as lpf's R_P is. Its negative TC takes back most of its sheet corner, so it reads 1.13 times
-* higher at ss than at ff where rppd reads 1.26 times, and G_P R_P ends some 12 % higher at ss. That offsets part of
-* the sampler's gain, which is 1.66 times higher at ff.
-XRDA SAP SAN VSS rhigh w=1u l=14.2u b=0                                       ; R_D 21.2 kohm, with the pair's 2/gm of 17 kohm: the window's middle
-XMAP DAP VA_P SAP SAP sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u ; moderate inversion at 10 uA, so gm holds over the corners on bgr's PTAT tail
-XMAN DAN VA_N SAN SAN sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u ; own n-well at its source: no body effect
+* R_D is rppd, as lpf's R_P is, and the tails carry bgr's PTAT current, so G_P R_P is close to a ratio of rppd values
+* over process and temperature. G_P alone then follows rppd's sheet corner, 10 % low at ss and 8 % high at ff
+* (failure note 251).
+XRDA SAP SAN VSS rppd w=0.5u l=32.6u b=0                                      ; R_D 16.7 kohm, with the pair's 2/gm of 28 kohm: G_P 58 uA/V at 0.34 V held
+XMAP DAP VA_P SAP SAP sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u ; hv: Vsg 0.87 V lifts the sources, Vds 0.1 V over Vdsat at 0.25 V held
+XMAN DAN VA_N SAN SAN sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u ; own n-well at its source: no body effect
 XSAPL NP CKS0 DAP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; to the load while A holds (CKS0 low)
 XSAPD MP CKS1 DAP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; to the dump while A tracks (CKS1 low)
 XSANL NN CKS0 DAN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 4 um: 30 mV on, so the pair stays saturated at ss's held level
@@ -28,9 +28,9 @@ C_wa4 DAN VSS 2f
 * BANK B CORE
 XMTBP SBP VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u
 XMTBN SBN VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u
-XRDB SBP SBN VSS rhigh w=1u l=14.2u b=0
-XMBP DBP VB_P SBP SBP sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u
-XMBN DBN VB_N SBN SBN sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u
+XRDB SBP SBN VSS rppd w=0.5u l=32.6u b=0
+XMBP DBP VB_P SBP SBP sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XMBN DBN VB_N SBN SBN sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 XSBPL NP CKS1 DBP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; to the load while B holds (CKS1 low)
 XSBPD MP CKS0 DBP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; both paths on in the non-overlap gap
 XSBNL NN CKS1 DBN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u

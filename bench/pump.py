@@ -1,6 +1,6 @@
 """Unit bench of the pump cells: gmpump, lpf, fllpump, vimon, lvlup and pfd, each on transistors at the corner.
 
-gmpump: held samples through 1 kohm (the T/H switch) at 0.6 V common mode, the bench's test level, CKS0/CKS1 static
+gmpump: held samples through 1 kohm (the T/H switch) at 0.34 V common mode, the held level at typ, CKS0/CKS1 static
 through 50 ohm, IB from bgr's IB4 on transistors as in the top, VREG at the ldo's own output at 17 mA in the same run
 (the ldo bench's DC deck), outputs held by sources at 0.5, 1.25 and 2.0 V (the filter's compliance). The model bench
 runs the same deck at its preset deck's VREG and about the held common mode of its zero decks.
@@ -11,7 +11,7 @@ edges through sg13_lv inverters, V lagging R by 200 ps, UP and DN loaded by the 
 pfd run with V 20 ps late and EN low for the first two R and V edges.
 
 Figures:
-  gp_ua_per_v       G_P at TRIM 01, output at 1.25 V, held inputs at 0.6 V (uA/V)
+  gp_ua_per_v       G_P at TRIM 01, output at 1.25 V, held inputs at 0.34 V (uA/V)
   gi_ua_per_v       G_I at TRIM 01, the same levels (uA/V)
   gmpump_vreg_v     VREG of the gmpump deck, the ldo's output at 17 mA (V)
   trim_low, trim_high  G at TRIM 00 and 11 over G at TRIM 01, both outputs (worst of the pair)
@@ -39,7 +39,7 @@ Figures:
 lpf: IP driven by an AC current, VP loaded by 0.3 pF to VREG (the P varactor), BYP_H high for the bypass sweep.
 
 Turn-on: gmpump, lpf and an lvlup for BYP, loaded by the vco itself with its tail current off, so that VP and VI carry
-the varactors as drawn with the tank at rest. The held inputs are all one 0.6 V source through 1 kohm and 10 fF
+the varactors as drawn with the tank at rest. The held inputs are all one 0.34 V source through 1 kohm and 10 fF
 (zero differential input), CKS0/CKS1 static, trim 01. EN_SS and BYP rise together from sg13_lv inverters driven by
 50 ps edges, BYP through lvlup. VC and VI start (.ic) at the VI that gives 6.4 GHz on band 3 at VP 1.25 V, found from
 two pairs of the vco bench's oscillator decks (its tank loads): one pair at VI 1.25 V, one step of K_I, and a pair
@@ -64,7 +64,7 @@ import sim
 import top
 
 VREG = pump_decks.VREG
-COMMON = 0.6
+COMMON = 0.34
 VIMON_LO = VREG - 1.9
 VIMON_HI = VREG - 0.6
 PFD_ENABLE_S = 8.5e-9

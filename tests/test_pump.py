@@ -287,6 +287,13 @@ def test_turnon_deck_biases_gmpump_from_bgr_with_the_tail_off():
     assert not [line for line in lines if line.startswith("I")]
 
 
+def test_turnon_deck_holds_the_inputs_at_the_held_level_of_typ():
+    lines = pump.turnon_deck(Corner(), 1.32).splitlines()
+    assert "VHOLD hold 0 0.34" in lines
+    for resistor in ("RAP hold vap 1k", "RAN hold van 1k", "RBP hold vbp 1k", "RBN hold vbn 1k"):
+        assert resistor in lines
+
+
 def test_regulated_vreg_reads_the_17_ma_point(monkeypatch):
     monkeypatch.setattr(sim, "run_deck", lambda folder, text: {"vreg_0": 2.530, "vreg_1": 2.518, "vreg_2": 2.511})
     assert pump.regulated_vreg(Corner()) == pytest.approx(2.518)

@@ -73,7 +73,7 @@ each corner; a row judged at one corner names it. The specification's rows come 
 | refdet_parked, refdet_quiet | 0 CKR edges after loss, 0 false flags | 0 and 0 at every corner | lockdet bench | met |
 | refloss_hold | 0 violations of the REF_LOST hold | 0 / 0 / 0; CKS0 rose on noise 3, 2 and 3 times at typ, 3, 2 and 2 at ss, 4, 3 and 3 at ff while REF was stopped (WARM low, WARM high, BIAS), REF_LOST after 23.8 / 27.8 / 18.0 ns and into the logic 1.8 ns later, EN_SS falling 1.94 to 1.97 ns after it, the new WARM window 50.5 to 55.9 ns and BIAS's end 1036 to 1041 ns after REF returned | refloss bench, schematic | met |
 | gmpump_leak, fllpump_leak | <= 1 nA | 0.137, 0.218 nA at ss (the worst corner; 0.002 and under 0.001 nA at typ and ff) | pump bench | met |
-| pump_turnon_phase, pump_turnon_ferr | ±2 deg, ±50 kHz of tank | +0.15 / +0.12 / +0.45 deg, −6.2 / −4.2 / −11.5 kHz | pump bench: gmpump, lpf and lvlup with the vco's varactors on VP and VI, zero held input, EN_SS and BYP rising together; K_P and K_I from the same run's band decks | met |
+| pump_turnon_phase, pump_turnon_ferr | ±2 deg, ±50 kHz of tank | +0.15 / +0.12 / +0.45 deg, −6.2 / −4.3 / −11.4 kHz | pump bench: gmpump, lpf and lvlup with the vco's varactors on VP and VI, zero held input, EN_SS and BYP rising together; K_P and K_I from the same run's band decks | met |
 | vimon_lo, vimon_hi | ±30 mV | lo -1.5 / -1.5 / -1.5 mV, hi 0.5 / 0.5 / -0.5 mV | pump bench | met |
 | pfd_reset, pfd_small, pfd_off | 100 to 200 ps, 10 to 40 ps, at most 50 % of VDD | reset 132 / 154 / 108 ps, small 26.0 / 27.9 / 25.4 ps, off 0.0008 / 0.0007 / 0.0010 % | pump bench | met |
 | lvlup_delay | <= 1 ns | 0.52 / 0.84 / 0.35 ns | pump bench | met |
@@ -216,7 +216,7 @@ what answers it. The design differs from the architecture where listed below.
 | div2h | port IB added, the tail reference from bgr's IB6 or IB7, steered to VSS while EN_H is low; a 1 Mohm rhigh keeps 2 µA in the clock bias diode while EN_H is low | the tails follow the CML swing's VBG/R current (C1), and bgr's mirror stays saturated when the helper turns off; the clock bias and its coupling capacitors no longer float with the helper off |
 | div2q | the tap and its dummy swing 0.3 V (1 kΩ loads) | at 0.4 V the tap pair's Vbc reached 0.41 V (failure note 145) |
 | gmpump, fllpump | port IB added | bias from bgr |
-| gmpump | the degeneration R_D is rhigh and each half tail 10 µA, with a 1.5 µm input pair and 4 µm bank switches; the P output is 4/3 and the I output 3/4 of the first cut; the operating pump trim is 01, and CTRL's trim field is an offset from it; the mirrors stay biased while EN_SS is low, their currents steered into a dump node at VREG/2; mirror units of 1/1 µm | sized from the measured A_s and K_I (failure note 05); trim 11 put the closed loop over 8 MHz at typ and ff (failure note 82); reset and a zero write run at the operating trim (failure note 115); the turn-on kicked the tank by some 25 degrees (failure note 110); with 2/2 µm units the outputs lagged a held sample by 4.3 to 5.8 ns and the closed loop rose over 8 MHz at ff (failure note 164); with R_D of rppd, as lpf's R_P, the loop gain at ff was 2.04 times that at ss, outside the margin rows, and rhigh's corner and temperature coefficient bring it to 1.75 (failure note 240) |
+| gmpump | the degeneration R_D is rppd, as lpf's R_P is, and each half tail 10 µA, with an sg13_hv_pmos 4/0.45 µm input pair and 4 µm bank switches; the P output is 4/3 and the I output 3/4 of the first cut; the operating pump trim is 01, and CTRL's trim field is an offset from it; the mirrors stay biased while EN_SS is low, their currents steered into a dump node at VREG/2; mirror units of 1/1 µm | sized from the measured A_s and K_I (failure note 05); trim 11 put the closed loop over 8 MHz at typ and ff (failure note 82); reset and a zero write run at the operating trim (failure note 115); the turn-on kicked the tank by some 25 degrees (failure note 110); with 2/2 µm units the outputs lagged a held sample by 4.3 to 5.8 ns and the closed loop rose over 8 MHz at ff (failure note 164); with R_D of rppd, as lpf's R_P, the loop gain at ff was 2.04 times that at ss, outside the margin rows, and rhigh's corner and temperature coefficient bring it to 1.75 (failure note 240); at the NMOS-only sampler's held level of 0.31 to 0.37 V the lv pair lost its drain headroom, and with that sampler's flat A_s rhigh's temperature coefficient only moved G_P (failure note 250); G_P then follows rppd's sheet, 10 % low at ss (failure note 251) |
 | lpf | R_P is 7.43 kΩ including the bias divider and C_I + C2 is 1/1.15 of the first cut, so f_c is 4.2 MHz at typ at pump trim 01 with the zero at 0.69 MHz; R_Z is 13 kΩ with 45 µA from fllpump; the bypass switches have antiphase dummies and local gate drivers | the closed loop stays above 3 MHz at ss with band 3 at the top of vimon's window (failure note 117); the bypass's charge kicked VI (failure note 110) |
 | lockdet | the replica banks are written out again with sspd's sizes; the comparator's decision is latched once a sample in two flops and CMP is their XOR, so a sample's decision reaches CMP as the next sample is taken | lockdet stays a leaf cell; near its trip the continuous comparator raised the chain clock twice on one sample (design review LD1, failure note 156) |
 | cml2cmos | the VREG port is unused inside | the CML input is AC-coupled |
