@@ -13,7 +13,7 @@ XMTAN SAN VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20
 * R_D is rppd, as lpf's R_P is, and the tails carry bgr's PTAT current, so G_P R_P is close to a ratio of rppd values
 * over process and temperature. G_P alone then follows rppd's sheet corner, 10 % low at ss and 8 % high at ff
 * (failure note 251).
-XRDA SAP SAN VSS rppd w=0.5u l=32.6u b=0                                      ; R_D 16.7 kohm, with the pair's 2/gm of 28 kohm: G_P 58 uA/V at 0.34 V held
+XRDA SAP SAN VSS rppd w=0.5u l=21.4u b=0                                      ; R_D 11.1 kohm, with the pair's 2/gm of 28 kohm: G_P 66 uA/V at 0.34 V held, the loop's common gain window's middle
 XMAP DAP VA_P SAP SAP sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u ; hv: Vsg 0.87 V lifts the sources, Vds 0.1 V over Vdsat at 0.25 V held
 XMAN DAN VA_N SAN SAN sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u ; own n-well at its source: no body effect
 XSAPL NP CKS0 DAP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; to the load while A holds (CKS0 low)
@@ -28,7 +28,7 @@ C_wa4 DAN VSS 2f
 * BANK B CORE
 XMTBP SBP VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u
 XMTBN SBN VBP VREG VREG sg13_hv_pmos w=8u l=2u ng=2 as=3.2p ad=3.2p ps=20u pd=20u
-XRDB SBP SBN VSS rppd w=0.5u l=32.6u b=0
+XRDB SBP SBN VSS rppd w=0.5u l=21.4u b=0
 XMBP DBP VB_P SBP SBP sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 XMBN DBN VB_N SBN SBN sg13_hv_pmos w=4u l=0.45u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 XSBPL NP CKS1 DBP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; to the load while B holds (CKS1 low)

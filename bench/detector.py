@@ -30,6 +30,18 @@ LOSS_STEP = 40e-12            # carrier off: eight points a cycle of the 3.17 GH
 # the recorded swing.
 VREG = 2.5
 
+# From zero, vcobuf's followers charge the samplers' coupling capacitors to their bias at once, and the heat of that
+# pulse ended the transient operating point in NaN at ss on 1 ns steps and at ff on 0.25 ns (failure notes 159 and
+# 232), and at typ and -40 C on 0.25 ns in the scan deck (failure note 245). A deck that starts from zero sets
+# vcobuf's emitters and thermal nodes (kelvin above ambient) near their bias with this .nodeset.
+VCOBUF_START = (("x0.ep", 1.6), ("x0.en", 1.6), ("x0.xqp.t", 5.0), ("x0.xqn.t", 5.0))
+
+
+def start_line(start):
+    """A .nodeset line of (node, value) pairs."""
+    return ".nodeset " + " ".join("v(%s)=%g" % pair for pair in start)
+
+
 KICK_RAMP = 1e-9
 CKS_FALL = 0.43e-9            # CKS0 after REF's even rising edges; a bank A edge must fall within 0.5 ns of it
 

@@ -239,8 +239,8 @@ SCAN_CYCLES = SCAN_FIT_FROM + round(detector.F_REF / SCAN_RATE) + 1
 # 0.1 % at ss.
 SCAN_MAX_STEP = detector.T_VCO / 12
 # The loop bench's fits run the same scan, although they take only sspd's falling zero from it.
-# The transient operating point takes the loss decks' 0.25 ns steps: on 1 ns steps vcobuf's self-heating ran to NaN
-# at ss and -40 C.
+# The transient operating point takes the loss decks' 0.25 ns steps and vcobuf's start: on 1 ns steps vcobuf's
+# self-heating ran to NaN at ss and -40 C, and on 0.25 ns steps alone at typ and -40 C.
 SCAN_OP_STEP = "0.25n"
 
 
@@ -250,6 +250,7 @@ def scan_deck(corner, swing, cycles=SCAN_CYCLES):
         raise sim.SimulationError("scan: tank swing %g V pp" % swing)
     stop = detector.REF_EDGE + cycles * detector.T_REF
     body = detector.body(corner, SCAN_PHASE, detector.ramp(SCAN_RATE), cycles + 1, swing=swing)
+    body += "\n" + detector.start_line(detector.VCOBUF_START)
     return detector.deck(corner, "scan", body, stop, max_step=SCAN_MAX_STEP, op_step=SCAN_OP_STEP)
 
 

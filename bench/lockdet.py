@@ -96,10 +96,7 @@ COUNT_SENSE_LOAD = 1e-12
 # on the first steps, and at ss with every timed source 1 fs later the deck stopped at its first time point (failure
 # note 234).
 COUNT_SENSE_SERIES = 10.0
-# From zero, vcobuf's followers charge the samplers' coupling capacitors to their bias at once, and the heat of that
-# pulse ended the operating point in NaN at ss on 1 ns steps and at ff on 0.25 ns (failure notes 159 and 232), so
-# the emitters and the thermal nodes (kelvin above ambient) start near their bias.
-COUNT_NODESET = (("x0.ep", 1.6), ("x0.en", 1.6), ("x0.xqp.t", 5.0), ("x0.xqn.t", 5.0))
+COUNT_NODESET = detector.VCOBUF_START
 # lockdet's decision flops keep a state that no clock clears, since CMP is the XOR of both and the pair's complement
 # gives the same CMP. The operating point found either one, and at typ the flops' high state put every chain clock
 # rise 0.11 ns later, so the deck starts both flop outputs at VDD, as the operating point found them at ss and ff. A
@@ -1032,7 +1029,7 @@ def count_job(corner, slope, sp_vpp, swing):
     text = detector.body(corner, 0.0, (), int(stop / T_REF) + 2, rst_fall=T_RELEASE, frequency=F_REF - COUNT_BEAT,
                          scale=slope / (sp_vpp / 2), swing=swing)
     flops = [(node, corner.vdd) for node in COUNT_FLOPS_HIGH]
-    lines = [text] + [".nodeset " + " ".join("v(%s)=%g" % pair for pair in start) for start in (COUNT_NODESET, flops)]
+    lines = [text] + [detector.start_line(start) for start in (COUNT_NODESET, flops)]
     lines += step_sensors(COUNT_SENSED)
     return detector.deck(corner, "count", "\n".join(lines), stop, COUNT_STEP)
 

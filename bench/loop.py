@@ -111,6 +111,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 
 import cmlbias  # noqa: E402
 import cosim  # noqa: E402
+import detector  # noqa: E402
 import linear_loop  # noqa: E402
 import match  # noqa: E402
 import measure  # noqa: E402
@@ -591,10 +592,9 @@ def transistor_run(corner, vi, tank, cycles, name, nodeset=None):
     return os.path.join(corner.folder, name), text, delay
 
 
-# From zero, vcobuf's followers charge the samplers' coupling capacitors at once, and the heat of that pulse ended
-# the operating point in NaN at ff, where gmin and source stepping then failed at three VIs of four (failure note
-# 244), so its emitters and its thermal nodes (kelvin above ambient) start near their bias, as lockdet's count deck's.
-OP_NODESET = {"xdut.xvcobuf.ep": 1.6, "xdut.xvcobuf.en": 1.6, "xdut.xvcobuf.xqp.t": 5.0, "xdut.xvcobuf.xqn.t": 5.0}
+# vcobuf starts near its bias, as in the detector decks: from zero the heat of its first pulse ended the operating
+# point in NaN at ff, where gmin and source stepping then failed at three VIs of four (failure note 244).
+OP_NODESET = {"xdut.xvcobuf." + node.split(".", 1)[1]: value for node, value in detector.VCOBUF_START}
 
 
 def transistor_operating_point(corner, vi, tank, name):

@@ -18,8 +18,8 @@ XCB cm 0 cap_cmim w=20u l=20u
 * The gates on CKS0 and CKS1 are those of the top at its sizes. sspd and lockdet each give a local complement with
 * two charge dummies on it and two n switch gates (m=2 and m=4 below), lockdet three comparator enables and the
 * clock gates of its decision flops (three p and three n a phase), and gmpump four bank-select gates. The CLK_CFG buffer hangs on CKS0 with its pad load, and the logic is the d_cosim instance.
-* On a 60 ns deck at typ with REF undisturbed, CKS0 and CKS1 crossed VDD/2 within 0.5 ps, and their 20-80 % edges
-* came within 0.3 ps, of the same deck with sspd and lockdet themselves on the clocks.
+* On a 60 ns deck at typ with REF undisturbed, CKS0 and CKS1 crossed VDD/2 within 0.6 ps, and their 20-80 % edges
+* came within 0.2 ps, of the same deck with sspd and lockdet themselves on the clocks.
 XN0I ck0b cks0 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=2 as=0.9p ad=0.9p ps=7.2u pd=7.2u
 XP0I ck0b cks0 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u
 XN0D cm ck0b cm 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=4 as=0.9p ad=0.9p ps=6.6u pd=6.6u
