@@ -31,10 +31,12 @@ LOSS_STEP = 40e-12            # carrier off: eight points a cycle of the 3.17 GH
 VREG = 2.5
 
 # From zero, vcobuf's followers charge the samplers' coupling capacitors to their bias at once, and the heat of that
-# pulse ended the transient operating point in NaN at ss on 1 ns steps and at ff on 0.25 ns (failure notes 159 and
-# 232), and at typ and -40 C on 0.25 ns in the scan deck (failure note 245). A deck that starts from zero sets
-# vcobuf's emitters and thermal nodes (kelvin above ambient) near their bias with this .nodeset.
+# pulse ended the transient operating point in NaN: at ss on 1 ns steps and at ff on 0.25 ns (failure notes 159 and
+# 232), in the scan deck at typ and -40 C on 0.25 ns, and in the lock and sweep decks at ss on 1 ns with the start
+# below (failure note 245). A deck that starts from zero takes 0.25 ns steps and sets vcobuf's emitters and thermal
+# nodes (kelvin above ambient) near their bias with this .nodeset.
 VCOBUF_START = (("x0.ep", 1.6), ("x0.en", 1.6), ("x0.xqp.t", 5.0), ("x0.xqn.t", 5.0))
+COLD_OP_STEP = "0.25n"
 
 
 def start_line(start):
@@ -242,10 +244,12 @@ def body(corner, phase, extra, ref_cycles, rst_fall=None, carrier_on=True, refde
     return "\n".join(lines)
 
 
-def deck(corner, name, body_text, stop, max_step=None, saved=SAVED, transient_op=True, op_step="1n"):
-    """A deck and its folder; its operating point comes from a 300 ns transient on steps of op_step (failure note
-    37), or with transient_op False from the .ic nodes that pin a warm start."""
-    control = "\n".join((["optran 0 0 0 %s 300n 0" % op_step] if transient_op else []) + [
+def deck(corner, name, body_text, stop, max_step=None, saved=SAVED, transient_op=True):
+    """A deck and its folder; its operating point comes from a 300 ns transient from zero (failure note 37) on
+    COLD_OP_STEP with vcobuf's start, or with transient_op False from the .ic nodes that pin a warm start."""
+    if transient_op:
+        body_text += "\n" + start_line(VCOBUF_START)
+    control = "\n".join((["optran 0 0 0 %s 300n 0" % COLD_OP_STEP] if transient_op else []) + [
         "tran 1p %.12g 0 %.12g" % (stop, max_step or MAX_STEP),
         "rusage all",
         "wrdata %s.txt %s" % (name, " ".join("v(%s)" % node for node in saved)),

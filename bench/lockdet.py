@@ -96,7 +96,6 @@ COUNT_SENSE_LOAD = 1e-12
 # on the first steps, and at ss with every timed source 1 fs later the deck stopped at its first time point (failure
 # note 234).
 COUNT_SENSE_SERIES = 10.0
-COUNT_NODESET = detector.VCOBUF_START
 # lockdet's decision flops keep a state that no clock clears, since CMP is the XOR of both and the pair's complement
 # gives the same CMP. The operating point found either one, and at typ the flops' high state put every chain clock
 # rise 0.11 ns later, so the deck starts both flop outputs at VDD, as the operating point found them at ss and ff. A
@@ -998,7 +997,7 @@ def loss_jobs(corner):
         stop = REF_EDGE + (cycles - 1) * T_REF + LOSS_SPAN
         text = detector.body(corner, 0.0, (), cycles, carrier_on=False, refdet=True, stop_high=high, disturbed=True,
                              saved=detector.LOSS_SAVED)
-        jobs.append(detector.deck(corner, name, text, stop, detector.LOSS_STEP, detector.LOSS_SAVED, op_step="0.25n"))
+        jobs.append(detector.deck(corner, name, text, stop, detector.LOSS_STEP, detector.LOSS_SAVED))
     return jobs
 
 
@@ -1020,8 +1019,8 @@ def loss_figures(corner):
 
 def count_job(corner, slope, sp_vpp, swing):
     """The chain to FLAG on the aliased 20 MHz beat, its carrier scaled by A_s over SP's peak, with the step sensors of
-    COUNT_SENSED and the start of COUNT_NODESET and of the decision flops. The deck runs COUNT_TAIL past the time that
-    the 16th toggle is due.
+    COUNT_SENSED and the start of the decision flops. The deck runs COUNT_TAIL past the time that the 16th toggle is
+    due.
 
     It has no stop condition: ngspice reports the pause that ends one with the last error text it kept, so a run whose
     operating point had met an iteration limit on its way read as failed (failure note 232)."""
@@ -1029,7 +1028,7 @@ def count_job(corner, slope, sp_vpp, swing):
     text = detector.body(corner, 0.0, (), int(stop / T_REF) + 2, rst_fall=T_RELEASE, frequency=F_REF - COUNT_BEAT,
                          scale=slope / (sp_vpp / 2), swing=swing)
     flops = [(node, corner.vdd) for node in COUNT_FLOPS_HIGH]
-    lines = [text] + [detector.start_line(start) for start in (COUNT_NODESET, flops)]
+    lines = [text, detector.start_line(flops)]
     lines += step_sensors(COUNT_SENSED)
     return detector.deck(corner, "count", "\n".join(lines), stop, COUNT_STEP)
 

@@ -560,9 +560,10 @@ def test_count_deck_runs_past_the_sixteenth_toggle_without_a_stop_condition():
         lockdet.T_RELEASE + lockdet.FLAG_COUNT / lockdet.COUNT_BEAT + lockdet.COUNT_TAIL, lockdet.COUNT_STEP) in text
     assert "stop when" not in text
     assert "stop when" not in lockdet.loss_jobs(CORNER)[0][1]
-    assert "\noptran 0 0 0 1n 300n 0\n" in text
-    assert "\n.nodeset v(x0.ep)=1.6 v(x0.en)=1.6 v(x0.xqp.t)=5 v(x0.xqn.t)=5\n" in text
-    assert ".nodeset" not in lockdet.loss_jobs(CORNER)[0][1] + lockdet.lock_job(CORNER, 1.05)[1]
+    start = "\n.nodeset v(x0.ep)=1.6 v(x0.en)=1.6 v(x0.xqp.t)=5 v(x0.xqn.t)=5\n"
+    for deck in (text, lockdet.loss_jobs(CORNER)[0][1], lockdet.lock_job(CORNER, 1.05)[1]):
+        assert "\noptran 0 0 0 0.25n 300n 0\n" in deck
+        assert deck.count(start) == 1
 
 
 def test_count_deck_senses_each_chain_latch_node_onto_its_own_load():
@@ -603,7 +604,7 @@ def test_count_deck_sensed_nodes_are_lockdets():
     assert "X3 vdd 0 sp sn cks0 cks1 rst flag cmp lockdet" in lockdet.count_job(CORNER, 0.19, 0.64, 1.05)[1]
     with open(os.path.join(sim.ROOT, "analog", "vcobuf.spice")) as handle:
         text = handle.read().lower()
-    for node, _ in lockdet.COUNT_NODESET:
+    for node, _ in detector.VCOBUF_START:
         inner = node.split(".")[1:]
         assert inner == ["ep"] or inner == ["en"] or (inner[1] == "t" and "\n%s " % inner[0] in text), node
     assert " ep " in text and " en " in text
@@ -619,7 +620,7 @@ def test_count_deck_starts_both_decision_flops_high():
         devices = [line.split(";")[0].split() for line in handle if line.startswith("XL")]
     for output, slave in (("fa", "sa"), ("fb", "sb")):
         assert len([words for words in devices if words[1:3] == [output, slave] and words[3] in ("VSS", "VDD")]) == 2
-    assert ".nodeset" not in lockdet.deck_code(CORNER)
+    assert not [line for line in lockdet.deck_code(CORNER).splitlines() if line.startswith(".nodeset") and "x3." in line]
 
 
 def test_only_the_count_deck_senses():

@@ -1220,15 +1220,15 @@ def test_zero_deck_puts_gmpump_on_the_held_nodes():
         fits.zero_deck(RunCorner(), 1.086, -3.9, "zero_plus", 0.5, ZERO_HOLDING)
 
 
-def test_zero_deck_takes_newtons_operating_point_with_the_holding_bank_held():
+def test_zero_deck_takes_newtons_operating_point_with_both_banks_held():
     _, text = fits.zero_deck(RunCorner(), 1.086, -3.9, "zero_plus", 1, ZERO_HOLDING)
     lines = text.splitlines()
     assert "optran" not in text
     assert ".options rshunt=1e12" in lines
-    assert ".ic v(vbp)=0.475100 v(vbn)=0.475200 v(x3.hb_p)=0.475300 v(x3.hb_n)=0.475400" in lines
-    assert lines.index(".ic v(vbp)=0.475100 v(vbn)=0.475200 v(x3.hb_p)=0.475300 v(x3.hb_n)=0.475400") \
-        < lines.index(".control")
-    assert not [line for line in lines if line.startswith(".ic") and ("vap" in line or "ha_p" in line)]
+    held = (".ic v(vbp)=0.475100 v(vap)=0.475100 v(vbn)=0.475200 v(van)=0.475200 v(x3.hb_p)=0.475300 "
+            "v(x3.ha_p)=0.475300 v(x3.hb_n)=0.475400 v(x3.ha_n)=0.475400")
+    assert held in lines
+    assert lines.index(held) < lines.index(".control")
     with pytest.raises(sim.SimulationError, match="held levels"):
         fits.zero_deck(RunCorner(), 1.086, -3.9, "zero_plus", 1, {"vbp": 0.47})
     with pytest.raises(sim.SimulationError, match="held levels"):
@@ -1288,11 +1288,11 @@ def test_zero_held_with_no_bank_tracking_or_levels_off_the_supply_fails(tmp_path
         fits.zero_held(ScanCorner(str(tmp_path / "none")))
 
 
-def test_zero_values_with_bank_b_kicked_fails():
-    plus = [(edge, 1 - bank, value) for edge, bank, value in zero_deck_samples(1, math.pi)]
-    minus = [(edge, 1 - bank, value) for edge, bank, value in zero_deck_samples(-1, math.pi)]
-    with pytest.raises(sim.SimulationError, match="bank B"):
-        fits.zero_values(plus, minus, 1.48e-9 + 10e-9, 1.48e-9 + 20e-9)
+def test_zero_values_with_bank_b_kicked_read_as_with_bank_a():
+    plus = [(edge, 1 - bank, value) for edge, bank, value in zero_deck_samples(1, math.pi + 0.1)]
+    minus = [(edge, 1 - bank, value) for edge, bank, value in zero_deck_samples(-1, math.pi + 0.1)]
+    swapped = fits.zero_values(plus, minus, 1.48e-9 + 10e-9, 1.48e-9 + 20e-9)
+    assert swapped == zero_found(math.pi + 0.1)
 
 
 # PUMP SETTLING

@@ -7,8 +7,11 @@ bank B tracking, and the zero decks' levels were refused ("CKS0 0.000 V and CKS1
 A must track"). At ff and 125 C the scan's 17 cycles held no falling sample of the replica past V_OS ("CMP never
 fell over the scan"). Run by hand at ss and -40 C, the PFD deck's first DN pulse rose 1.2 ns after its R edge, inside
 the 2 ns from which the deck counts one pulse ("2 pulses in 1 cycles"), and REF_LOST rose 40.3 ns after the last
-edge, past the refdet deck's 40 ns span. With the new sampler (failure note 246) the scan deck's transient operating
-point at ss and -40 C also ran vcobuf's self-heating to NaN on its 1 ns steps. Past those points, the bench at ss and
+edge, past the refdet deck's 40 ns span. With the new samplers (failure note 246) the scan deck's transient
+operating point ran vcobuf's self-heating to NaN at ss and -40 C on its 1 ns steps and at typ and -40 C on 0.25 ns
+steps, the lockdet sweep's lock and sweep decks did the same at ss on 1 ns steps with vcobuf's start, and at typ and
+-40 C the zero decks came out of their operating point with bank B tracking although refbuf's flop was held in the
+other state ("the kicked sample is bank B's"). Past those points, the bench at ss and
 -40 C did not finish in 30 minutes: the relock scenario's warm start waited for EN_SS without a limit, and the
 sequencer had ended in FAIL once the regulator's PG came after the LDO state's time-out.
 
@@ -20,7 +23,11 @@ Each deck was sized on the three sign-off corners alone, where slow transistors 
   passes V_OS and both zeros of the held sample lie inside it at any corner and temperature.
 - The zero decks take the tracking bank's level at the scan's operating point, bank A's where CKS0 is high and bank
   B's own where CKS1 is. The zero decks still hold refbuf's flop with bank A tracking.
-- The scan's transient operating point takes the loss decks' 0.25 ns steps.
+- Every detector deck that starts from zero (scan, lock, sweep, count, loss and refdet decks) takes 0.25 ns steps in
+  its transient operating point and starts vcobuf's emitters at 1.6 V and its thermal nodes at 5 K with a .nodeset,
+  one constant of the detector decks that the loop bench's operating-point decks take too.
+- The zero decks hold both banks' nodes at the tracking level through the operating point, and read the kick on
+  whichever bank's sample it falls: the banks are copies.
 - The PFD deck runs to 8 ns and reads its pulse from 3.5 ns, halfway between the two R edges.
 - The refdet deck runs 60 ns past the last edge.
 - The scenarios' warm start waits for EN_SS within the lock limit and fails its check after it.
