@@ -221,6 +221,13 @@ def top_netlist(stand_ins, parameters=None):
     return "\n".join(texts)
 
 
+# Only off switches touch the holding bank's nodes, so through the operating point they float on leakage, and with
+# the samplers' n switches the whole top found no operating point at typ at five VIs (failure note 246). Both banks
+# of sspd and of lockdet's replica start at the re-bias level, VDD/4, where a tracking bank sits.
+SAMPLER_NODES = ("va_p", "va_n", "vb_p", "vb_n", "xlockdet.ha_p", "xlockdet.ha_n", "xlockdet.hb_p", "xlockdet.hb_n")
+SAMPLER_LEVEL = 0.25
+
+
 def deck(corner, stand_ins, vi, ref_delay, stop, tank=None, parameters=None, probes=(),
          title="tally-lock loop, warm start", step_ps=top.STEP_PS, options="", nodeset=None):
     """The loop deck, started in the warm-start state at t = 0.
@@ -255,6 +262,7 @@ def deck(corner, stand_ins, vi, ref_delay, stop, tank=None, parameters=None, pro
     if tank is not None:
         common, difference = tank
         ics += ["v(xdut.tankp)=%.5f" % (common + difference / 2), "v(xdut.tankn)=%.5f" % (common - difference / 2)]
+    ics += ["v(xdut.%s)=%.4f" % (node, corner.vdd * SAMPLER_LEVEL) for node in SAMPLER_NODES]
     if nodeset:
         body.append(cosim.wrap(".nodeset " + " ".join("v(%s)=%.6g" % item for item in sorted(nodeset.items()))))
     body += [

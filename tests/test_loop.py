@@ -589,6 +589,20 @@ def test_whole_deck_is_the_ten_cycle_deck_run_longer(tmp_path, monkeypatch, corn
         loop.TRANSISTOR_REF_DELAY[corner_name] + 10 * loop.T_REF + loop.RUN_ON, abs=1e-11)
 
 
+@pytest.mark.parametrize("path, corner_name", [("whole", "typ"), ("two", "ss")])
+def test_every_loop_deck_holds_both_sampler_banks_at_the_rebias_level(tmp_path, monkeypatch, path, corner_name):
+    written = decks_written(tmp_path, monkeypatch, path, corner_name)
+    level = FakeCorner.vdd / 4
+    for name, text in written.items():
+        if name == "divider":
+            continue
+        ics = [line for line in text.splitlines() if line.startswith(".ic")]
+        assert len(ics) == 1, name
+        for node in ("va_p", "va_n", "vb_p", "vb_n", "xlockdet.ha_p", "xlockdet.ha_n", "xlockdet.hb_p",
+                     "xlockdet.hb_n"):
+            assert " v(xdut.%s)=%.4f" % (node, level) in ics[0], (name, node)
+
+
 @pytest.mark.parametrize("path, corner_name, op, run", [
     ("whole", "typ", "whole_op", "whole"), ("two", "ff", "ten_op", "ten")])
 def test_operating_point_decks_start_vcobuf_near_its_bias_and_the_runs_do_not(tmp_path, monkeypatch, path,
