@@ -50,213 +50,213 @@ and the replica's samples move with it at A_s. Its count deck is scaled by its o
 
 ## typ
 
-Run on commit 513e8c8d996ac0142ad69b5b5dc22b4bbdf3742b, schematic netlists.
+Run on commit d9539baa8d760e4597b51326a30387ce0af5ec37, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
 | vcobuf | faa3607958c0356b36b7c79a953293a5cfaee4ea1b44c8cd49cb10d8d93d8b5b |
 | refbuf | b3c7c96172d0b522d7a2392aca918c8b3b938ef1a4541ebb9fbe799df9624255 |
-| sspd | 02d5adcd76b76d90eb15916beb01d079b30c75b4d3dde74d57b9859062c2649d |
-| lockdet | 8558d658c445f8f508a035542ed5d81f6b1cf77f63337d776bbfa6ded9dcf72c |
+| sspd | fd4b667d7aa07e08cd789f878936d0f7eb6c951f89c46f81461398187323efe8 |
+| lockdet | 8ab2118e5a107dc4e5fbd082b601417fe4331ec5b36950c79d4e4d45dbbfc59e |
 | coil_pi | 14c9248c6d0c2b5aa054a5c8de5a0cc7d214646addfd38db9c29372bb4d1057f |
 | vco | c0f5fb7dce97e3f329e0b7178fff143b37e45906de03ce7c15e61ede6fb52766 |
 | div2q | 2c8749fe08aef467c36b1ab926c3cae8f57d1c1175166794cbb2677b95b12f67 |
 | spinebuf | 02b1193508abd3ef312fd1faaf32e9db5ec18498b99531ea783af7d81fbbc554 |
 | div2h | 77ee11fbba722e321e04336552e99871e2967f24d9269564b135e38500cfe85e |
-| bgr | c7c3d7b35fd4cc2e0fa28ba475bac5820fbdb51d237548c38750f7182ccd6fe6 |
+| bgr | fd8bf7940d8763659699eb5aedd93b583b8720455d90ba17d1b3e3ce0fec469f |
 | ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
-| deck | e3d8b75a7fdf03e9bc9ca5c15bd9df498b0b0ad0b3a0109a15626b918546ee20 |
+| deck | 5eb9dbb5b4fee85af52f52bec59bdf576ce704ac4124e49200e29bd48ee0f341 |
 | tank deck | 2bffae0b033d2be5430a6323cea1c556b2f536e6246f23b26515d083e062e721 |
-| constants | 81dbc154c7c2d82c5912a351a0c8eaf1e48df84739c7e953dcf2ae28c88a569f |
+| constants | d535d90a081699b319b03931b2a085328a09032bc7f213e786bb79903608f268 |
 | header | c4ea938c7109bdf359b6c342b2626271c4d24461a380286f77e7461256116557 |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0503 V pp on band 3 at VI 1.2489 V, 6400.571 MHz; its band and preset decks took 34 s of CPU. In lock (the lock deck): A_s 0.1885 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 14.19 mV with the phase -0.0085 rad off the banks' zero (15.79 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -6.0 % into sspd's next and 3.2 % into the replica's next. The decks lock, refhigh, refstop, sweep0, sweep1, sweep2, sweep3 were not run again: their waveforms are those of earlier sweep runs of the same deck texts (bench/lockdet.py --reuse).
+The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0170 V pp on band 3 at VI 1.2525 V, 6400.635 MHz; its band and preset decks took 32 s of CPU. In lock (the lock deck): A_s 0.2092 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 15.60 mV with the phase 0.0035 rad off the banks' zero (14.86 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -5.1 % into sspd's next and 2.8 % into the replica's next.
 
 | figure | value |
 |---|---|
-| tank_vpp_diff | 1.05032 |
-| as_v_per_rad | 0.188462 |
-| lock_sample_zero_mv | 15.7936 |
+| tank_vpp_diff | 1.01704 |
+| as_v_per_rad | 0.209227 |
+| lock_sample_zero_mv | 14.8598 |
 
 | warm start | value |
 |---|---|
-| lock_phase_rad | -1.001467 |
-| x2.cm | 0.500661 |
-| x3.cm | 0.500669 |
-| x2.xp | 0.469281 |
-| x2.xn | 0.469662 |
-| x3.xp | 0.469290 |
-| x3.xn | 0.469671 |
-| x1.in | 0.633686 |
-| x0.xqp.t | 4.527521 |
-| x0.xqn.t | 4.532351 |
+| lock_phase_rad | -1.658523 |
+| x2.cm | 0.300501 |
+| x3.cm | 0.300498 |
+| x2.xp | 0.266055 |
+| x2.xn | 0.265909 |
+| x3.xp | 0.266049 |
+| x3.xn | 0.265904 |
+| x1.in | 0.633615 |
+| x0.xqp.t | 4.668474 |
+| x0.xqn.t | 4.676299 |
 
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | first g fall after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|---|
-| 8.33 MHz | 0.00 | 1 | 1 | 23 | 8 | 192.1 | 129.7 | 14 to 15 | met |
-| 10 MHz | 0.00 | 1 | 1 | 19 | 7 | 193.5 | 121.1 | 16 to 17 | met |
-| 12.5 MHz | 0.00 | 1 | 1 | 15 | 5 | 191.1 | 107.9 | 21 to 22 | met |
-| 20 MHz | 0.00 | 1 | 1 | 0 | 4 | 188.2 | 148.5 | 33 to 34 | met |
-| 8.33 MHz | 0.50 | 1 | 1 | 22 | 7 | 194.1 | 98.6 | 14 to 15 | met |
-| 10 MHz | 0.50 | 1 | 1 | 18 | 6 | 193.0 | 84.8 | 16 to 17 | met |
-| 12.5 MHz | 0.50 | 1 | 1 | 15 | 5 | 193.0 | 134.4 | 21 to 22 | met |
-| 20 MHz | 0.50 | 1 | 1 | 9 | 3 | 178.0 | 114.9 | 33 to 34 | met |
-| 8.33 MHz | 1.00 | 1 | 1 | 21 | 7 | 194.0 | 91.5 | 14 to 15 | met |
-| 10 MHz | 1.00 | 1 | 1 | 18 | 6 | 194.7 | 108.7 | 16 to 17 | met |
-| 12.5 MHz | 1.00 | 1 | 1 | 14 | 5 | 190.5 | 95.0 | 21 to 22 | met |
-| 20 MHz | 1.00 | 1 | 1 | 9 | 3 | 190.9 | 151.1 | 33 to 34 | met |
-| 8.33 MHz | 1.50 | 1 | 1 | 21 | 7 | 194.0 | 111.5 | 14 to 15 | met |
-| 10 MHz | 1.50 | 1 | 1 | 17 | 5 | 191.6 | 98.0 | 16 to 17 | met |
-| 12.5 MHz | 1.50 | 1 | 1 | 14 | 4 | 193.4 | 123.1 | 21 to 22 | met |
-| 20 MHz | 1.50 | 1 | 1 | 8 | 2 | 185.1 | 102.6 | 33 to 34 | met |
+| 8.33 MHz | 0.00 | 1 | 1 | 20 | 5 | 222.5 | 105.1 | 14 to 15 | met |
+| 10 MHz | 0.00 | 1 | 1 | 17 | 5 | 221.7 | 135.7 | 16 to 17 | met |
+| 12.5 MHz | 0.00 | 1 | 1 | 13 | 4 | 220.7 | 94.7 | 21 to 22 | met |
+| 20 MHz | 0.00 | 1 | 1 | 9 | 3 | 217.8 | 172.6 | 33 to 34 | met |
+| 8.33 MHz | 0.50 | 1 | 1 | 19 | 5 | 221.6 | 97.3 | 14 to 15 | met |
+| 10 MHz | 0.50 | 1 | 1 | 16 | 4 | 220.3 | 94.7 | 16 to 17 | met |
+| 12.5 MHz | 0.50 | 1 | 1 | 13 | 3 | 218.2 | 127.1 | 21 to 22 | met |
+| 20 MHz | 0.50 | 1 | 1 | 8 | 2 | 209.7 | 115.6 | 33 to 34 | met |
+| 8.33 MHz | 1.00 | 1 | 1 | 19 | 5 | 222.2 | 120.0 | 14 to 15 | met |
+| 10 MHz | 1.00 | 1 | 1 | 15 | 3 | 220.9 | 82.5 | 16 to 17 | met |
+| 12.5 MHz | 1.00 | 1 | 1 | 13 | 3 | 218.8 | 157.2 | 21 to 22 | met |
+| 20 MHz | 1.00 | 1 | 1 | 8 | 2 | 212.8 | 162.3 | 33 to 34 | met |
+| 8.33 MHz | 1.50 | 1 | 1 | 18 | 4 | 219.5 | 81.7 | 14 to 15 | met |
+| 10 MHz | 1.50 | 1 | 1 | 15 | 3 | 217.2 | 109.6 | 16 to 17 | met |
+| 12.5 MHz | 1.50 | 1 | 1 | 12 | 2 | 213.4 | 113.3 | 21 to 22 | met |
+| 20 MHz | 1.50 | 1 | 1 | 7 | 1 | 199.3 | 129.7 | 33 to 34 | met |
 
 | beat | worst offset (dphi) | its first rise after sample | its first fall after sample |
 |---|---|---|---|
-| 8.33 MHz | 0.50 | 22 | 7 |
-| 10 MHz | 1.50 | 17 | 5 |
-| 12.5 MHz | 1.00 | 14 | 5 |
-| 20 MHz | 0.50 | 9 | 3 |
+| 8.33 MHz | 0.00 | 20 | 5 |
+| 10 MHz | 1.50 | 15 | 3 |
+| 12.5 MHz | 1.50 | 12 | 2 |
+| 20 MHz | 1.50 | 7 | 1 |
 
 ## ss
 
-Run on commit 513e8c8d996ac0142ad69b5b5dc22b4bbdf3742b, schematic netlists.
+Run on commit d9539baa8d760e4597b51326a30387ce0af5ec37, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
 | vcobuf | faa3607958c0356b36b7c79a953293a5cfaee4ea1b44c8cd49cb10d8d93d8b5b |
 | refbuf | b3c7c96172d0b522d7a2392aca918c8b3b938ef1a4541ebb9fbe799df9624255 |
-| sspd | 02d5adcd76b76d90eb15916beb01d079b30c75b4d3dde74d57b9859062c2649d |
-| lockdet | 8558d658c445f8f508a035542ed5d81f6b1cf77f63337d776bbfa6ded9dcf72c |
+| sspd | fd4b667d7aa07e08cd789f878936d0f7eb6c951f89c46f81461398187323efe8 |
+| lockdet | 8ab2118e5a107dc4e5fbd082b601417fe4331ec5b36950c79d4e4d45dbbfc59e |
 | coil_pi | 14c9248c6d0c2b5aa054a5c8de5a0cc7d214646addfd38db9c29372bb4d1057f |
 | vco | c0f5fb7dce97e3f329e0b7178fff143b37e45906de03ce7c15e61ede6fb52766 |
 | div2q | 2c8749fe08aef467c36b1ab926c3cae8f57d1c1175166794cbb2677b95b12f67 |
 | spinebuf | 02b1193508abd3ef312fd1faaf32e9db5ec18498b99531ea783af7d81fbbc554 |
 | div2h | 77ee11fbba722e321e04336552e99871e2967f24d9269564b135e38500cfe85e |
-| bgr | c7c3d7b35fd4cc2e0fa28ba475bac5820fbdb51d237548c38750f7182ccd6fe6 |
+| bgr | fd8bf7940d8763659699eb5aedd93b583b8720455d90ba17d1b3e3ce0fec469f |
 | ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
-| deck | 82d3330513f92be26bfb1939d6b70db3bcd4b0390b68de7cec4cb4098b363a95 |
+| deck | 14ec66c23e05bbe50dfbd2e294427040463079d34bc514504507326d093c950d |
 | tank deck | 047b752337cab14a8e52f2bbda28273c3c526047bfe8f290ed4cb93f4d951505 |
-| constants | 81dbc154c7c2d82c5912a351a0c8eaf1e48df84739c7e953dcf2ae28c88a569f |
+| constants | d535d90a081699b319b03931b2a085328a09032bc7f213e786bb79903608f268 |
 | header | fe0f2a45b479879e954a6998d557bf991448f216a311ece376c1a8a47207cfea |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 1.2127 V pp on band 3 at VI 0.9318 V, 6397.506 MHz; its band and preset decks took 44 s of CPU. In lock (the lock deck): A_s 0.1377 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.97 mV with the phase -0.0146 rad off the banks' zero (14.98 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -6.1 % into sspd's next and 0.4 % into the replica's next. The decks lock, refhigh, refstop, sweep0, sweep1, sweep2, sweep3 were not run again: their waveforms are those of earlier sweep runs of the same deck texts (bench/lockdet.py --reuse).
+The tank in lock (the loop bench's preset deck on bgr and ldo): 0.8817 V pp on band 3 at VI 0.9764 V, 6397.800 MHz; its band and preset decks took 40 s of CPU. In lock (the lock deck): A_s 0.1751 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 15.20 mV with the phase -0.0030 rad off the banks' zero (15.73 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -5.7 % into sspd's next and 0.6 % into the replica's next.
 
 | figure | value |
 |---|---|
-| tank_vpp_diff | 1.21271 |
-| as_v_per_rad | 0.137693 |
-| lock_sample_zero_mv | 14.9834 |
+| tank_vpp_diff | 0.881703 |
+| as_v_per_rad | 0.175128 |
+| lock_sample_zero_mv | 15.7268 |
 
 | warm start | value |
 |---|---|
-| lock_phase_rad | -0.545335 |
-| x2.cm | 0.476453 |
-| x3.cm | 0.476470 |
-| x2.xp | 0.430451 |
-| x2.xn | 0.430814 |
-| x3.xp | 0.430469 |
-| x3.xn | 0.430831 |
-| x1.in | 0.604970 |
-| x0.xqp.t | 3.701860 |
-| x0.xqn.t | 3.706587 |
+| lock_phase_rad | -1.357255 |
+| x2.cm | 0.285109 |
+| x3.cm | 0.285116 |
+| x2.xp | 0.260665 |
+| x2.xn | 0.260888 |
+| x3.xp | 0.260672 |
+| x3.xn | 0.260897 |
+| x1.in | 0.605042 |
+| x0.xqp.t | 3.991332 |
+| x0.xqn.t | 3.991493 |
 
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | first g fall after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|---|
-| 8.33 MHz | 0.00 | 1 | 1 | 0 | 9 | 146.2 | 74.1 | 14 to 15 | met |
-| 10 MHz | 0.00 | 1 | 1 | 1 | 8 | 147.1 | 115.5 | 16 to 17 | met |
-| 12.5 MHz | 0.00 | 1 | 1 | 1 | 7 | 142.1 | 121.2 | 21 to 22 | met |
-| 20 MHz | 0.00 | 1 | 1 | 1 | 4 | 139.5 | 134.0 | 33 to 34 | met |
-| 8.33 MHz | 0.50 | 1 | 0 | 23 | 9 | 145.8 | none | 14 to 15 | met |
-| 10 MHz | 0.50 | 1 | 1 | 0 | 7 | 145.9 | 88.1 | 16 to 17 | met |
-| 12.5 MHz | 0.50 | 1 | 1 | 0 | 6 | 145.3 | 91.5 | 21 to 22 | met |
-| 20 MHz | 0.50 | 1 | 1 | 0 | 4 | 141.3 | 101.7 | 33 to 34 | met |
-| 8.33 MHz | 1.00 | 1 | 1 | 23 | 8 | 144.8 | 81.7 | 14 to 15 | met |
-| 10 MHz | 1.00 | 1 | 0 | 19 | 7 | 146.2 | none | 16 to 17 | met |
-| 12.5 MHz | 1.00 | 1 | 0 | 15 | 5 | 146.2 | none | 21 to 22 | met |
-| 20 MHz | 1.00 | 1 | 0 | 9 | 3 | 136.0 | none | 33 to 34 | met |
-| 8.33 MHz | 1.50 | 1 | 1 | 23 | 8 | 144.2 | 96.6 | 14 to 15 | met |
-| 10 MHz | 1.50 | 1 | 1 | 19 | 7 | 148.5 | 98.5 | 16 to 17 | met |
-| 12.5 MHz | 1.50 | 1 | 1 | 15 | 5 | 147.0 | 101.4 | 21 to 22 | met |
-| 20 MHz | 1.50 | 1 | 1 | 9 | 3 | 142.8 | 110.4 | 33 to 34 | met |
+| 8.33 MHz | 0.00 | 1 | 1 | 21 | 7 | 176.6 | 99.8 | 14 to 15 | met |
+| 10 MHz | 0.00 | 1 | 1 | 18 | 5 | 174.9 | 104.6 | 16 to 17 | met |
+| 12.5 MHz | 0.00 | 1 | 1 | 14 | 5 | 171.9 | 82.0 | 21 to 22 | met |
+| 20 MHz | 0.00 | 1 | 1 | 9 | 3 | 164.1 | 115.8 | 33 to 34 | met |
+| 8.33 MHz | 0.50 | 1 | 1 | 21 | 6 | 173.9 | 116.6 | 14 to 15 | met |
+| 10 MHz | 0.50 | 1 | 1 | 17 | 5 | 173.7 | 99.0 | 16 to 17 | met |
+| 12.5 MHz | 0.50 | 1 | 1 | 14 | 4 | 173.8 | 108.3 | 21 to 22 | met |
+| 20 MHz | 0.50 | 1 | 1 | 9 | 3 | 172.8 | 146.0 | 33 to 34 | met |
+| 8.33 MHz | 1.00 | 1 | 1 | 20 | 5 | 176.4 | 83.8 | 14 to 15 | met |
+| 10 MHz | 1.00 | 1 | 1 | 17 | 5 | 176.1 | 118.8 | 16 to 17 | met |
+| 12.5 MHz | 1.00 | 1 | 1 | 13 | 3 | 175.0 | 97.9 | 21 to 22 | met |
+| 20 MHz | 1.00 | 1 | 1 | 8 | 2 | 165.4 | 101.4 | 33 to 34 | met |
+| 8.33 MHz | 1.50 | 1 | 1 | 19 | 5 | 176.2 | 81.5 | 14 to 15 | met |
+| 10 MHz | 1.50 | 1 | 1 | 16 | 4 | 174.5 | 83.1 | 16 to 17 | met |
+| 12.5 MHz | 1.50 | 1 | 1 | 13 | 3 | 172.3 | 122.1 | 21 to 22 | met |
+| 20 MHz | 1.50 | 1 | 1 | 8 | 1 | 166.9 | 135.7 | 33 to 34 | met |
 
 | beat | worst offset (dphi) | its first rise after sample | its first fall after sample |
 |---|---|---|---|
-| 8.33 MHz | 0.00 | 0 | 9 |
-| 10 MHz | 0.50 | 0 | 7 |
-| 12.5 MHz | 0.00 | 1 | 7 |
-| 20 MHz | 1.00 | 9 | 3 |
+| 8.33 MHz | 0.00 | 21 | 7 |
+| 10 MHz | 0.50 | 17 | 5 |
+| 12.5 MHz | 0.00 | 14 | 5 |
+| 20 MHz | 0.00 | 9 | 3 |
 
 ## ff
 
-Run on commit 513e8c8d996ac0142ad69b5b5dc22b4bbdf3742b, schematic netlists.
+Run on commit d9539baa8d760e4597b51326a30387ce0af5ec37, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
 | vcobuf | faa3607958c0356b36b7c79a953293a5cfaee4ea1b44c8cd49cb10d8d93d8b5b |
 | refbuf | b3c7c96172d0b522d7a2392aca918c8b3b938ef1a4541ebb9fbe799df9624255 |
-| sspd | 02d5adcd76b76d90eb15916beb01d079b30c75b4d3dde74d57b9859062c2649d |
-| lockdet | 8558d658c445f8f508a035542ed5d81f6b1cf77f63337d776bbfa6ded9dcf72c |
+| sspd | fd4b667d7aa07e08cd789f878936d0f7eb6c951f89c46f81461398187323efe8 |
+| lockdet | 8ab2118e5a107dc4e5fbd082b601417fe4331ec5b36950c79d4e4d45dbbfc59e |
 | coil_pi | 14c9248c6d0c2b5aa054a5c8de5a0cc7d214646addfd38db9c29372bb4d1057f |
 | vco | c0f5fb7dce97e3f329e0b7178fff143b37e45906de03ce7c15e61ede6fb52766 |
 | div2q | 2c8749fe08aef467c36b1ab926c3cae8f57d1c1175166794cbb2677b95b12f67 |
 | spinebuf | 02b1193508abd3ef312fd1faaf32e9db5ec18498b99531ea783af7d81fbbc554 |
 | div2h | 77ee11fbba722e321e04336552e99871e2967f24d9269564b135e38500cfe85e |
-| bgr | c7c3d7b35fd4cc2e0fa28ba475bac5820fbdb51d237548c38750f7182ccd6fe6 |
+| bgr | fd8bf7940d8763659699eb5aedd93b583b8720455d90ba17d1b3e3ce0fec469f |
 | ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
-| deck | 64c64f35889ea4a4e878f337e91d3c6702cc44c449f6a4db1d10a35817012375 |
+| deck | 1e06da7104f3c068de839595cc36c8fc48c85e93a0d8997a87327dd0c58fd9f4 |
 | tank deck | febcc7eee36c0b6fa80103011b9ffd594ef189ca46cf7bdb3df510fb93f4659a |
-| constants | 81dbc154c7c2d82c5912a351a0c8eaf1e48df84739c7e953dcf2ae28c88a569f |
+| constants | d535d90a081699b319b03931b2a085328a09032bc7f213e786bb79903608f268 |
 | header | 55c9c18aba531eb01ae5760c9a32783d504b897aadeb671f943d6048c368f9eb |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 0.9208 V pp on band 3 at VI 1.5798 V, 6403.102 MHz; its band and preset decks took 39 s of CPU. In lock (the lock deck): A_s 0.2182 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 12.73 mV with the phase -0.0012 rad off the banks' zero (12.99 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -4.8 % into sspd's next and 8.6 % into the replica's next. The decks lock, refhigh, refstop, sweep0, sweep1, sweep2, sweep3 were not run again: their waveforms are those of earlier sweep runs of the same deck texts (bench/lockdet.py --reuse).
+The tank in lock (the loop bench's preset deck on bgr and ldo): 1.1411 V pp on band 3 at VI 1.5616 V, 6402.668 MHz; its band and preset decks took 37 s of CPU. In lock (the lock deck): A_s 0.2360 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 15.88 mV with the phase 0.0102 rad off the banks' zero (13.46 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -4.0 % into sspd's next and 7.5 % into the replica's next.
 
 | figure | value |
 |---|---|
-| tank_vpp_diff | 0.920797 |
-| as_v_per_rad | 0.218197 |
-| lock_sample_zero_mv | 12.9927 |
+| tank_vpp_diff | 1.14109 |
+| as_v_per_rad | 0.236013 |
+| lock_sample_zero_mv | 13.4631 |
 
 | warm start | value |
 |---|---|
-| lock_phase_rad | 3.004750 |
-| x2.cm | 0.525323 |
-| x3.cm | 0.525345 |
-| x2.xp | 0.504778 |
-| x2.xn | 0.505094 |
-| x3.xp | 0.504804 |
-| x3.xn | 0.505119 |
-| x1.in | 0.668002 |
-| x0.xqp.t | 5.359333 |
-| x0.xqn.t | 5.367565 |
+| lock_phase_rad | 2.515514 |
+| x2.cm | 0.315866 |
+| x3.cm | 0.315864 |
+| x2.xp | 0.271966 |
+| x2.xn | 0.272685 |
+| x3.xp | 0.271963 |
+| x3.xn | 0.272683 |
+| x1.in | 0.668083 |
+| x0.xqp.t | 5.319043 |
+| x0.xqn.t | 5.318796 |
 
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | first g fall after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|---|
-| 8.33 MHz | 0.00 | 1 | 1 | 13 | 23 | 219.2 | 87.2 | 14 to 15 | met |
-| 10 MHz | 0.00 | 1 | 1 | 11 | 19 | 217.8 | 95.3 | 16 to 17 | met |
-| 12.5 MHz | 0.00 | 1 | 1 | 9 | 0 | 215.3 | 107.3 | 21 to 22 | met |
-| 20 MHz | 0.00 | 1 | 1 | 6 | 0 | 205.2 | 132.1 | 33 to 34 | met |
-| 8.33 MHz | 0.50 | 1 | 1 | 13 | 23 | 221.0 | 112.4 | 14 to 15 | met |
-| 10 MHz | 0.50 | 1 | 1 | 11 | 19 | 217.5 | 124.6 | 16 to 17 | met |
-| 12.5 MHz | 0.50 | 1 | 1 | 9 | 15 | 216.3 | 141.8 | 21 to 22 | met |
-| 20 MHz | 0.50 | 1 | 1 | 5 | 9 | 209.4 | 90.1 | 33 to 34 | met |
-| 8.33 MHz | 1.00 | 1 | 1 | 13 | 22 | 219.0 | 137.0 | 14 to 15 | met |
-| 10 MHz | 1.00 | 1 | 1 | 10 | 19 | 217.4 | 85.4 | 16 to 17 | met |
-| 12.5 MHz | 1.00 | 1 | 1 | 8 | 15 | 215.6 | 97.7 | 21 to 22 | met |
-| 20 MHz | 1.00 | 1 | 1 | 5 | 9 | 202.0 | 140.3 | 33 to 34 | met |
-| 8.33 MHz | 1.50 | 1 | 1 | 12 | 22 | 219.3 | 103.4 | 14 to 15 | met |
-| 10 MHz | 1.50 | 1 | 1 | 10 | 18 | 219.4 | 116.1 | 16 to 17 | met |
-| 12.5 MHz | 1.50 | 1 | 1 | 8 | 14 | 214.1 | 134.1 | 21 to 22 | met |
-| 20 MHz | 1.50 | 1 | 1 | 5 | 9 | 208.9 | 183.4 | 33 to 34 | met |
+| 8.33 MHz | 0.00 | 1 | 1 | 12 | 21 | 255.4 | 126.7 | 14 to 15 | met |
+| 10 MHz | 0.00 | 1 | 1 | 10 | 18 | 253.0 | 125.1 | 16 to 17 | met |
+| 12.5 MHz | 0.00 | 1 | 1 | 8 | 15 | 248.0 | 121.6 | 21 to 22 | met |
+| 20 MHz | 0.00 | 1 | 1 | 5 | 9 | 237.1 | 125.6 | 33 to 34 | met |
+| 8.33 MHz | 0.50 | 1 | 1 | 11 | 21 | 253.8 | 108.9 | 14 to 15 | met |
+| 10 MHz | 0.50 | 1 | 1 | 9 | 17 | 252.9 | 101.7 | 16 to 17 | met |
+| 12.5 MHz | 0.50 | 1 | 1 | 7 | 14 | 250.7 | 91.9 | 21 to 22 | met |
+| 20 MHz | 0.50 | 1 | 1 | 5 | 9 | 242.2 | 181.1 | 33 to 34 | met |
+| 8.33 MHz | 1.00 | 1 | 1 | 11 | 21 | 255.1 | 136.7 | 14 to 15 | met |
+| 10 MHz | 1.00 | 1 | 1 | 9 | 17 | 251.9 | 134.3 | 16 to 17 | met |
+| 12.5 MHz | 1.00 | 1 | 1 | 7 | 13 | 250.2 | 130.8 | 21 to 22 | met |
+| 20 MHz | 1.00 | 1 | 1 | 4 | 8 | 240.8 | 114.9 | 33 to 34 | met |
+| 8.33 MHz | 1.50 | 1 | 1 | 10 | 20 | 252.4 | 98.4 | 14 to 15 | met |
+| 10 MHz | 1.50 | 1 | 1 | 8 | 17 | 253.9 | 90.6 | 16 to 17 | met |
+| 12.5 MHz | 1.50 | 1 | 1 | 7 | 13 | 251.3 | 169.6 | 21 to 22 | met |
+| 20 MHz | 1.50 | 1 | 1 | 4 | 8 | 243.3 | 174.6 | 33 to 34 | met |
 
 | beat | worst offset (dphi) | its first rise after sample | its first fall after sample |
 |---|---|---|---|
-| 8.33 MHz | 0.50 | 13 | 23 |
-| 10 MHz | 1.00 | 10 | 19 |
-| 12.5 MHz | 1.50 | 8 | 14 |
-| 20 MHz | 1.00 | 5 | 9 |
+| 8.33 MHz | 0.00 | 12 | 21 |
+| 10 MHz | 1.00 | 9 | 17 |
+| 12.5 MHz | 0.00 | 8 | 15 |
+| 20 MHz | 0.00 | 5 | 9 |
