@@ -26,18 +26,18 @@ missed or failed, or when a sha256 sum of the corner's section differs from its 
 
 ## typ
 
-Run on commit 69603d95572b5deca303284586427c5c0d294722, schematic netlists.
+Run on commit b291e4cb72a92c3172db4d7f54b3b5f3ecd7a5b8, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
-| bgr | c7c3d7b35fd4cc2e0fa28ba475bac5820fbdb51d237548c38750f7182ccd6fe6 |
+| bgr | fd8bf7940d8763659699eb5aedd93b583b8720455d90ba17d1b3e3ce0fec469f |
 | pfd | e7858e9ed2a83b3ca28c446c765b96019b04bd967fe3882d9a791a5c53c333f9 |
 | fllpump | b2abd6692aab70a35630b6f3890d10038a3db08e646af543288dbbf5539c4559 |
 | lpf | cb047315e325d5458491fe269d30d4e0bf38450bfca79b77d64108f0d2d00c82 |
 | coil_pi | 14c9248c6d0c2b5aa054a5c8de5a0cc7d214646addfd38db9c29372bb4d1057f |
 | vco | c0f5fb7dce97e3f329e0b7178fff143b37e45906de03ce7c15e61ede6fb52766 |
 | vcobuf | faa3607958c0356b36b7c79a953293a5cfaee4ea1b44c8cd49cb10d8d93d8b5b |
-| sspd | 02d5adcd76b76d90eb15916beb01d079b30c75b4d3dde74d57b9859062c2649d |
+| sspd | fd4b667d7aa07e08cd789f878936d0f7eb6c951f89c46f81461398187323efe8 |
 | div2q | 2c8749fe08aef467c36b1ab926c3cae8f57d1c1175166794cbb2677b95b12f67 |
 | spinebuf | 02b1193508abd3ef312fd1faaf32e9db5ec18498b99531ea783af7d81fbbc554 |
 | div2h | 77ee11fbba722e321e04336552e99871e2967f24d9269564b135e38500cfe85e |
@@ -51,20 +51,20 @@ Run on commit 69603d95572b5deca303284586427c5c0d294722, schematic netlists.
 
 | band | f at VI 0.500 V (GHz) | f at VI 0.875 V (GHz) | f at VI 1.250 V (GHz) | f at VI 1.625 V (GHz) | f at VI 2.000 V (GHz) | slope at 6.4 GHz (MHz/V) |
 |---|---|---|---|---|---|---|
-| 3 | 6.3056 | 6.3462 | 6.4003 | 6.4619 | 6.4887 | 165.30 |
+| 3 | 6.3049 | 6.3457 | 6.3997 | 6.4614 | 6.4880 | 165.25 |
 
 | side | deck | step limit (ps) | trtol | VI start (V) | settled (us) | mean error (MHz) | CPU (s) | Newton iterations | row |
 |---|---|---|---|---|---|---|---|---|---|
-| above | bench | 50 | 20 | 1.5506 | 2.871 | 0.0005 | 435 | 503194 | met |
-| above | reference | 100 | 20 | 1.5506 | 2.801 | -0.0017 | 342 | 393077 | met |
-| below | bench | 50 | 20 | 0.9159 | 3.275 | 0.0028 | 420 | 506037 | met |
-| below | reference | 100 | 20 | 0.9159 | 3.089 | 0.0092 | 303 | 387957 | met |
+| above | bench | 50 | 20 | 1.5543 | 2.861 | 0.0006 | 426 | 503450 | met |
+| above | reference | 100 | 20 | 1.5543 | 2.796 | -0.0016 | 345 | 393320 | met |
+| below | bench | 50 | 20 | 0.9194 | 3.285 | 0.0028 | 421 | 506295 | met |
+| below | reference | 100 | 20 | 0.9194 | 3.095 | 0.0092 | 312 | 388008 | met |
 
 | side | settling moved (us) | mean error moved (MHz) | largest f difference (MHz) | largest in the last 1 us (MHz) |
 |---|---|---|---|---|
-| above | +0.070 | +0.0022 | 0.628 | 0.0413 |
-| below | +0.186 | -0.0064 | 1.256 | 0.0326 |
+| above | +0.065 | +0.0022 | 0.940 | 0.0414 |
+| below | +0.190 | -0.0063 | 1.260 | 0.0326 |
 
 | CI runs the side | settled (us) |
 |---|---|
-| below | 3.275 |
+| below | 3.285 |
