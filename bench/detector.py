@@ -87,8 +87,14 @@ SAVED = ["ref", "cks0", "cks1", "vap", "van", "vbp", "vbn", "cmp", "flag",
 # move by 0.9 ps and the held samples by about 4 mV over the quiet stretch at typ (failure note 128).
 WARM_NODES = (("x2.cm", None), ("x3.cm", None), ("x2.xp", "sp"), ("x2.xn", "sn"), ("x3.xp", "sp"), ("x3.xn", "sn"),
               ("x1.in", "ref"), ("x0.xqp.t", None), ("x0.xqn.t", None))
-WARM_HELD = (("vap", "x2.xp"), ("van", "x2.xn"), ("vbp", "x2.xp"), ("vbn", "x2.xn"), ("x3.ha_p", "x3.xp"),
-             ("x3.ha_n", "x3.xn"), ("x3.hb_p", "x3.xp"), ("x3.hb_n", "x3.xn"))
+# Each held node starts at its sampler's held common mode over the same period pair. The n switches and their dummies
+# leave a hold some 30 to 70 mV from its coupled node, and held nodes started at that node set the re-bias networks
+# creeping for tens of nanoseconds, which moved CI's held samples by 1.1 to 1.4 mV in one period at the end of its
+# quiet stretch (failure note 246).
+WARM_LEVELS = (("x2.held", (("cks0", "vap", "van"), ("cks1", "vbp", "vbn"))),
+               ("x3.held", (("cks0", "x3.ha_p", "x3.ha_n"), ("cks1", "x3.hb_p", "x3.hb_n"))))
+WARM_HELD = (("vap", "x2.held"), ("van", "x2.held"), ("vbp", "x2.held"), ("vbn", "x2.held"), ("x3.ha_p", "x3.held"),
+             ("x3.ha_n", "x3.held"), ("x3.hb_p", "x3.held"), ("x3.hb_n", "x3.held"))
 TRIM_CLOSE = 8e-9             # 1.5 ns after bank B's first sample
 
 LOSS_SAVED = ["ref", "ckr", "cks0", "cks1", "lost"]
@@ -189,9 +195,9 @@ def phase_trim(vdd, close, open_at, slope):
 
 
 def warm_ic(warm):
-    """.ic lines of a warm start: the recorded nodes, each held node at its bank's coupled node, and the loop's
-    nodes at zero."""
-    missing = [node for node, _ in WARM_NODES if node not in warm]
+    """.ic lines of a warm start: the recorded nodes, each held node at its sampler's recorded held level, and the
+    loop's nodes at zero."""
+    missing = [node for node, _ in WARM_NODES + WARM_LEVELS if node not in warm]
     if missing:
         raise sim.SimulationError("warm start: no value for %s" % ", ".join(missing))
     values = [(node, warm[node]) for node, _ in WARM_NODES]

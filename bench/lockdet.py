@@ -401,7 +401,7 @@ def deck_code(corner):
     """The deck code's canonical text, without include lines: CI's deck for a fixed set of cases and warm start, and
     the sweep's lock deck, whose warm start and A_s CI takes from the record."""
     worst = {name: (0.0, beat_samples(beat) // 2, None if name in NEEDS_FLAG else 0) for name, beat in BEATS}
-    warm = dict([(WARM_PHASE, 1.0)] + [(node, 0.5) for node, _ in detector.WARM_NODES])
+    warm = dict([(WARM_PHASE, 1.0)] + [(node, 0.5) for node, _ in detector.WARM_NODES + detector.WARM_LEVELS])
     (_, text), _ = ci_job(corner, worst, warm, 0.2, 1.0)
     text += lock_job(corner, 1.0)[1]
     return record.without_includes(text)
@@ -539,7 +539,7 @@ def render_section(corner_name, commit, changed, sums, cases, worst, lock_line, 
         lines += ["| %s | %.6g |" % (name, figures[name]) for name in FIGURES if name in figures] + [""]
     if warm is not None:
         lines += [WARM_HEAD, "|---|---|", "| %s | %.6f |" % (WARM_PHASE, warm[WARM_PHASE])]
-        lines += ["| %s | %.6f |" % (node, warm[node]) for node, _ in detector.WARM_NODES] + [""]
+        lines += ["| %s | %.6f |" % (node, warm[node]) for node, _ in detector.WARM_NODES + detector.WARM_LEVELS] + [""]
     lines += [CASES_HEAD, "|---|---|---|---|---|---|---|---|---|---|"]
     for case in cases:
         if case.get("failed"):
@@ -615,9 +615,9 @@ def parse_figures(rows, where):
 
 
 def parse_warm(rows, where):
-    """The warm start's values from its table's rows: the lock phase and every node of WARM_NODES once, finite,
+    """The warm start's values from its table's rows: the lock phase and every node of WARM_NODES and WARM_LEVELS once, finite,
     each voltage between ground and VREG and each thermal node between 0 and 50 K."""
-    names = [WARM_PHASE] + [node for node, _ in detector.WARM_NODES]
+    names = [WARM_PHASE] + [node for node, _ in detector.WARM_NODES + detector.WARM_LEVELS]
     warm = {}
     for row in rows:
         if len(row) != 2 or row[0] not in names or row[0] in warm:
@@ -806,7 +806,7 @@ def lock_figures(corner):
         shares[key] = (measure.carried_share(a[0][1], a[1][1], b[0][1], b[1][1], 0.01),
                        measure.carried_share(a[0][1], a[1][1], a[0][1], a[2][1], 0.01))
     found.update({"slope": slope, "residual": residual, "shares": shares,
-                  "warm": warm_values(t, w, end, found["phase"] - residual)})
+                  "warm": warm_values(t, w, end, found["phase"] - residual, vdd)})
     return found
 
 
@@ -822,11 +822,14 @@ def time_mean(t, v, start, stop):
     return area / (stop - start)
 
 
-def warm_values(t, w, end, phase):
+def warm_values(t, w, end, phase, vdd):
     """The warm start a lock deck gives at the end of its quiet stretch: each recorded node's value over the last
-    period pair (see WARM NODES), and the settled lock phase."""
+    period pair (see WARM NODES), each sampler's held common mode over the same samples, and the settled lock
+    phase."""
     start = end - 2 * LOGIC_CYCLE
+    banks = [name for _, sampler in detector.WARM_LEVELS for bank in sampler for name in bank]
     missing = [name for node, coupled in detector.WARM_NODES for name in (node, coupled) if name and name not in w]
+    missing += [name for name in banks if name not in w]
     if missing:
         raise sim.SimulationError("warm start: no %s in the waveforms" % ", ".join(sorted(set(missing))))
     warm = {WARM_PHASE: phase}
@@ -836,6 +839,12 @@ def warm_values(t, w, end, phase):
         else:
             across = [a - b for a, b in zip(w[coupled], w[node])]
             warm[node] = w[coupled][0] - time_mean(t, across, start, end)
+    for name, sampler in detector.WARM_LEVELS:
+        levels = [level for clock, plus, minus in sampler
+                  for _, level in detector.held(t, w, clock, plus, minus, vdd, start, common=True, before=end)]
+        if not levels:
+            raise sim.SimulationError("warm start: no held sample of %s between %.4g and %.4g s" % (name, start, end))
+        warm[name] = sum(levels) / len(levels)
     return warm
 
 
@@ -1089,7 +1098,8 @@ def run_ci(corner):
     # LOCK, WORST CASES AND LOSS
     warm = recorded["warm"]
     print("warm start: lock phase %.4f rad, %s" % (warm[WARM_PHASE], ", ".join(
-        "%s %.4f %s" % (node, warm[node], "K" if node in WARM_KELVIN else "V") for node, _ in detector.WARM_NODES)),
+        "%s %.4f %s" % (node, warm[node], "K" if node in WARM_KELVIN else "V")
+        for node, _ in detector.WARM_NODES + detector.WARM_LEVELS)),
           file=sys.stderr)
     job, segments = ci_job(corner, recorded["worst"], warm, recorded["figures"]["as_v_per_rad"], swing)
     jobs = [job] + loss_jobs(corner)

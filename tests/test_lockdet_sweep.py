@@ -522,7 +522,7 @@ def test_constants_code_leaves_out_the_record_and_the_solver_order(monkeypatch):
 
 def test_ci_deck_starts_warm_drops_the_trim_phase_and_raises_rst_at_the_quiet_end():
     worst = {"8p3": (0.0, None, None), "10": (0.0, 19, 4), "12p5": (0.0, 15, 4), "20": (0.0, 0, 5)}
-    warm = dict([(lockdet.WARM_PHASE, 2.1)] + [(node, 0.5) for node, _ in detector.WARM_NODES])
+    warm = dict([(lockdet.WARM_PHASE, 2.1)] + [(node, 0.5) for node, _ in detector.WARM_NODES + detector.WARM_LEVELS])
     (_, text), segments = lockdet.ci_job(CORNER, worst, warm, 0.2, 1.092)
     end = lockdet.WARM_RELEASE + lockdet.QUIET_SPAN
     step, start = lockdet.ci_step_schedule()
@@ -682,8 +682,8 @@ def section(corner_name="typ", worst=None, sums=None):
         case.update({"trip": 0.081, "window": (16, 17), "met": True, "cmp_rises": 2})
     found.append({"name": "20", "offset": 1.5, "failed": "ngspice failed in sweep3 | exit 1\nmore"})
     worst = worst or {"8p3": (0.5, 17, 3), "10": (0.0, 19, None), "12p5": (1.5, None, None), "20": (1.0, 0, 5)}
-    warm = dict([(lockdet.WARM_PHASE, -2.5)] + [(node, 0.5 + 0.01 * k)
-                                                  for k, (node, _) in enumerate(detector.WARM_NODES)])
+    warm = dict([(lockdet.WARM_PHASE, -2.5)] + [(node, 0.5 + 0.01 * k) for k, (node, _) in
+                                                  enumerate(detector.WARM_NODES + detector.WARM_LEVELS)])
     return sums, lockdet.render_section(corner_name, "a" * 40, [], sums, found, worst, "In lock: smoke.", FIGURES,
                                         warm)
 
@@ -701,6 +701,8 @@ def test_record_round_trip_known_answer(tmp_path):
     assert recorded["warm"]["x2.cm"] == pytest.approx(0.5)
     assert recorded["warm"]["x3.xn"] == pytest.approx(0.55)
     assert recorded["warm"]["x0.xqn.t"] == pytest.approx(0.58)
+    assert recorded["warm"]["x2.held"] == pytest.approx(0.59)
+    assert recorded["warm"]["x3.held"] == pytest.approx(0.60)
     text = open(path).read()
     assert text.startswith("# Lock detector beat sweep\n")
     assert "| 20 MHz | 1.50 | failed: ngspice failed in sweep3 / exit 1 |" in text
@@ -861,7 +863,9 @@ def lock_waves(shift=0.0):
     """A lock deck's warm nodes: cm at 0.52 V and 0.47 V, SP and SN at 1.65 V with a 0.27 V, 6.4 GHz swing, xp and
     xn following them 1.13 V (sspd) and 1.2 V (replica) lower, REF swinging 0.3 V about 0 V at f_ref with refbuf's
     input at 0.63 V plus 0.9 of it, and vcobuf's thermal nodes at 4.5 and 4.6 K; shift is added from 10 ns on to
-    the replica's cm and xp and xn, and to the thermal nodes."""
+    the replica's cm and xp and xn, and to the thermal nodes. CKS0 and CKS1 fall on alternate REF periods from
+    1.43 ns, and each held node sits at its sampler's level (0.33 V sspd, 0.35 V the replica, the replica's last
+    cycle 0.37 V) plus or minus 5 mV while its bank holds."""
     t = [k * 5e-12 for k in range(24001)]
     swing = [0.27 * math.sin(2 * math.pi * lockdet.F_VCO * x) if x > 1 * NS else 0.0 for x in t]
     late = [shift if x > 10 * NS else 0.0 for x in t]
@@ -869,6 +873,14 @@ def lock_waves(shift=0.0):
          "sn": [1.65 - s for s in swing], "ref": [0.3 * math.sin(2 * math.pi * lockdet.F_REF * x) for x in t],
          "x0.xqp.t": [4.5 + d for d in late], "x0.xqn.t": [4.6 + d for d in late]}
     w["x1.in"] = [0.63 + 0.9 * v for v in w["ref"]]
+    phase = [((x - 1.43 * NS) % (2 * lockdet.T_REF)) / lockdet.T_REF for x in t]
+    w["cks0"] = [0.0 if p < 1 else 1.2 for p in phase]
+    w["cks1"] = [1.2 if p < 1 else 0.0 for p in phase]
+    for plus, minus, level in (("vap", "van", 0.33), ("vbp", "vbn", 0.33), ("x3.ha_p", "x3.ha_n", 0.35),
+                               ("x3.hb_p", "x3.hb_n", 0.35)):
+        last = [0.02 if plus.startswith("x3") and x > 109 * NS else 0.0 for x in t]
+        w[plus] = [level + 0.005 + d for d in last]
+        w[minus] = [level - 0.005 + d for d in last]
     for bank, drop in (("x2", 1.13), ("x3", 1.2)):
         w[bank + ".xp"] = [v - drop - d for v, d in zip(w["sp"], late)]
         w[bank + ".xn"] = [v - drop + d for v, d in zip(w["sn"], late)]
@@ -877,8 +889,10 @@ def lock_waves(shift=0.0):
 
 def test_warm_values_known_nodes_and_phase():
     t, w = lock_waves(0.01)
-    warm = lockdet.warm_values(t, w, 119 * NS, 1.234)
+    warm = lockdet.warm_values(t, w, 119 * NS, 1.234, 1.2)
     assert warm[lockdet.WARM_PHASE] == 1.234
+    assert warm["x2.held"] == pytest.approx(0.33, abs=1e-9)
+    assert warm["x3.held"] == pytest.approx(0.36, abs=1e-9)
     assert warm["x2.cm"] == pytest.approx(0.52, abs=1e-9)
     assert warm["x3.cm"] == pytest.approx(0.48, abs=1e-6)
     assert warm["x2.xp"] == pytest.approx(0.51, abs=1e-6)
@@ -894,13 +908,18 @@ def test_warm_values_missing_node_or_short_run_fail():
     t, w = lock_waves()
     del w["sn"]
     with pytest.raises(sim.SimulationError):
-        lockdet.warm_values(t, w, 119 * NS, 0.0)
+        lockdet.warm_values(t, w, 119 * NS, 0.0, 1.2)
     t, w = lock_waves()
     with pytest.raises(sim.SimulationError):
-        lockdet.warm_values(t, w, 125 * NS, 0.0)
+        lockdet.warm_values(t, w, 125 * NS, 0.0, 1.2)
+    t, w = lock_waves()
+    del w["x3.hb_n"]
+    with pytest.raises(sim.SimulationError, match="x3.hb_n"):
+        lockdet.warm_values(t, w, 119 * NS, 0.0, 1.2)
 
 
-WARM = dict([(lockdet.WARM_PHASE, 2.1)] + [(node, 0.5 + 0.01 * k) for k, (node, _) in enumerate(detector.WARM_NODES)])
+WARM = dict([(lockdet.WARM_PHASE, 2.1)] + [(node, 0.5 + 0.01 * k) for k, (node, _) in
+                                           enumerate(detector.WARM_NODES + detector.WARM_LEVELS)])
 
 
 def test_warm_ic_pins_each_node_its_held_nodes_and_the_loop():
@@ -908,12 +927,14 @@ def test_warm_ic_pins_each_node_its_held_nodes_and_the_loop():
     text = " ".join(lines)
     assert all(line.startswith(".ic v(") for line in lines)
     assert "v(x2.cm)=0.500000" in text and "v(x3.xn)=0.550000" in text and "v(x0.xqn.t)=0.580000" in text
-    assert "v(vap)=0.520000" in text and "v(van)=0.530000" in text and "v(vbn)=0.530000" in text
-    assert "v(x3.ha_p)=0.540000" in text and "v(x3.hb_n)=0.550000" in text
+    assert "v(vap)=0.590000" in text and "v(van)=0.590000" in text and "v(vbn)=0.590000" in text
+    assert "v(x3.ha_p)=0.600000" in text and "v(x3.hb_n)=0.600000" in text
     assert "v(hold_a)=0.000000" in text and "v(phase)=0.000000" in text
     assert text.count("v(") == len(detector.WARM_NODES) + len(detector.WARM_HELD) + 3
     with pytest.raises(sim.SimulationError):
         detector.warm_ic({key: value for key, value in WARM.items() if key != "x2.xp"})
+    with pytest.raises(sim.SimulationError):
+        detector.warm_ic({key: value for key, value in WARM.items() if key != "x3.held"})
 
 
 def test_pinned_op_fails_on_a_transient_operating_point():
