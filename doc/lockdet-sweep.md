@@ -50,7 +50,7 @@ and the replica's samples move with it at A_s. Its count deck is scaled by its o
 
 ## typ
 
-Run on commit d9539baa8d760e4597b51326a30387ce0af5ec37, schematic netlists.
+Run on commit 39393ee02d7201259e8eb5c782b6e89bebea0532, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
@@ -67,12 +67,12 @@ Run on commit d9539baa8d760e4597b51326a30387ce0af5ec37, schematic netlists.
 | ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
 | deck | 5eb9dbb5b4fee85af52f52bec59bdf576ce704ac4124e49200e29bd48ee0f341 |
 | tank deck | 2bffae0b033d2be5430a6323cea1c556b2f536e6246f23b26515d083e062e721 |
-| constants | d535d90a081699b319b03931b2a085328a09032bc7f213e786bb79903608f268 |
+| constants | 0ba829a9bb55a5b776e204e21426f0dbbeb712e8d6fd11c7f57c27504189e229 |
 | header | c4ea938c7109bdf359b6c342b2626271c4d24461a380286f77e7461256116557 |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0170 V pp on band 3 at VI 1.2525 V, 6400.635 MHz; its band and preset decks took 32 s of CPU. In lock (the lock deck): A_s 0.2092 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 15.60 mV with the phase 0.0035 rad off the banks' zero (14.86 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -5.1 % into sspd's next and 2.8 % into the replica's next.
+The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0170 V pp on band 3 at VI 1.2525 V, 6400.635 MHz; its band and preset decks took 38 s of CPU. In lock (the lock deck): A_s 0.2092 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 15.60 mV with the phase 0.0035 rad off the banks' zero (14.86 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -5.1 % into sspd's next and 2.8 % into the replica's next.
 
 | figure | value |
 |---|---|
@@ -92,6 +92,8 @@ The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0170 V pp on b
 | x1.in | 0.633615 |
 | x0.xqp.t | 4.668474 |
 | x0.xqn.t | 4.676299 |
+| x2.held | 0.324715 |
+| x3.held | 0.339593 |
 
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | first g fall after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|---|
@@ -121,7 +123,7 @@ The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0170 V pp on b
 
 ## ss
 
-Run on commit d9539baa8d760e4597b51326a30387ce0af5ec37, schematic netlists.
+Run on commit 39393ee02d7201259e8eb5c782b6e89bebea0532, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
@@ -138,12 +140,12 @@ Run on commit d9539baa8d760e4597b51326a30387ce0af5ec37, schematic netlists.
 | ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
 | deck | 14ec66c23e05bbe50dfbd2e294427040463079d34bc514504507326d093c950d |
 | tank deck | 047b752337cab14a8e52f2bbda28273c3c526047bfe8f290ed4cb93f4d951505 |
-| constants | d535d90a081699b319b03931b2a085328a09032bc7f213e786bb79903608f268 |
+| constants | 0ba829a9bb55a5b776e204e21426f0dbbeb712e8d6fd11c7f57c27504189e229 |
 | header | fe0f2a45b479879e954a6998d557bf991448f216a311ece376c1a8a47207cfea |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 0.8817 V pp on band 3 at VI 0.9764 V, 6397.800 MHz; its band and preset decks took 40 s of CPU. In lock (the lock deck): A_s 0.1751 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 15.20 mV with the phase -0.0030 rad off the banks' zero (15.73 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -5.7 % into sspd's next and 0.6 % into the replica's next.
+The tank in lock (the loop bench's preset deck on bgr and ldo): 0.8817 V pp on band 3 at VI 0.9764 V, 6397.800 MHz; its band and preset decks took 47 s of CPU. In lock (the lock deck): A_s 0.1751 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 15.20 mV with the phase -0.0030 rad off the banks' zero (15.73 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -5.7 % into sspd's next and 0.6 % into the replica's next.
 
 | figure | value |
 |---|---|
@@ -163,6 +165,8 @@ The tank in lock (the loop bench's preset deck on bgr and ldo): 0.8817 V pp on b
 | x1.in | 0.605042 |
 | x0.xqp.t | 3.991332 |
 | x0.xqn.t | 3.991493 |
+| x2.held | 0.306977 |
+| x3.held | 0.320236 |
 
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | first g fall after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|---|
@@ -192,7 +196,7 @@ The tank in lock (the loop bench's preset deck on bgr and ldo): 0.8817 V pp on b
 
 ## ff
 
-Run on commit d9539baa8d760e4597b51326a30387ce0af5ec37, schematic netlists.
+Run on commit 39393ee02d7201259e8eb5c782b6e89bebea0532, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
@@ -209,12 +213,12 @@ Run on commit d9539baa8d760e4597b51326a30387ce0af5ec37, schematic netlists.
 | ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
 | deck | 1e06da7104f3c068de839595cc36c8fc48c85e93a0d8997a87327dd0c58fd9f4 |
 | tank deck | febcc7eee36c0b6fa80103011b9ffd594ef189ca46cf7bdb3df510fb93f4659a |
-| constants | d535d90a081699b319b03931b2a085328a09032bc7f213e786bb79903608f268 |
+| constants | 0ba829a9bb55a5b776e204e21426f0dbbeb712e8d6fd11c7f57c27504189e229 |
 | header | 55c9c18aba531eb01ae5760c9a32783d504b897aadeb671f943d6048c368f9eb |
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 1.1411 V pp on band 3 at VI 1.5616 V, 6402.668 MHz; its band and preset decks took 37 s of CPU. In lock (the lock deck): A_s 0.2360 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 15.88 mV with the phase 0.0102 rad off the banks' zero (13.46 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -4.0 % into sspd's next and 7.5 % into the replica's next.
+The tank in lock (the loop bench's preset deck on bgr and ldo): 1.1411 V pp on band 3 at VI 1.5616 V, 6402.668 MHz; its band and preset decks took 46 s of CPU. In lock (the lock deck): A_s 0.2360 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 15.88 mV with the phase 0.0102 rad off the banks' zero (13.46 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -4.0 % into sspd's next and 7.5 % into the replica's next.
 
 | figure | value |
 |---|---|
@@ -234,6 +238,8 @@ The tank in lock (the loop bench's preset deck on bgr and ldo): 1.1411 V pp on b
 | x1.in | 0.668083 |
 | x0.xqp.t | 5.319043 |
 | x0.xqn.t | 5.318796 |
+| x2.held | 0.340399 |
+| x3.held | 0.357510 |
 
 | beat | offset (dphi) | g rises a period | CMP rises a period | first g rise after sample | first g fall after sample | peak sample (mV) | lowest trip (mV) | toggles a window | row |
 |---|---|---|---|---|---|---|---|---|---|
