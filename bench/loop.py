@@ -149,8 +149,8 @@ SETTLE_PRESET_DEG = 45.0
 TRANSISTOR_PRESET_DEG = 40.0
 # REF delay for the run's preset (first rising edge of REF), from the last run of that deck at that corner; the
 # transistor deck's moved by 20 degrees from the delays that gave 20 degrees there.
-TRANSISTOR_REF_DELAY = {"typ": 1.3085e-9, "ss": 1.3217e-9, "ff": 1.2516e-9}
-SETTLE_REF_DELAY = {"ss": 1.2430e-9, "ff": 1.3313e-9}
+TRANSISTOR_REF_DELAY = {"typ": 1.2934e-9, "ss": 1.3008e-9, "ff": 1.2407e-9}
+SETTLE_REF_DELAY = {"ss": 1.2200e-9, "ff": 1.3160e-9}
 
 # TEN-CYCLE CHECKS
 TEN_CYCLES = 10
