@@ -202,8 +202,9 @@ The first loop
      - medium
      - size them for the values meant.
      - sampler bench: the share of one sample carried into the next.
-     - fixed: R1 and R2 are 6.08 um, R3 21.52 um and R4 15.34 um of rhigh (20, 70 and 50 kohm at typ on the kit
-       model) in sspd and in the replica (b8c4504). The lockdet bench's lock deck, run by hand on them at typ / ss /
+     - fixed: R1 and R2 are 6.08 um of rhigh (20 kohm at typ on the kit model) in sspd and in the replica
+       (b8c4504), and R3 and R4 were 21.52 and 15.34 um (70 and 50 kohm) until T1 moved the re-bias level to VDD/4
+       with 27.7 and 9.17 um (90 and 30 kohm). The lockdet bench's lock deck, run by hand on them at typ / ss /
        ff, carries -6.0 / -6.0 / -5.2 % of a kicked sample into the other bank's next (-10.6 / -10.4 / -10.2 %
        before), with A_s 0.1919 / 0.1252 / 0.2504 V/rad (failure note 155). The model bench's zero decks on them read
        a memory share of -0.058 / -0.060 / -0.047 and A_s 0.1955 / 0.1414 / 0.2316 V/rad (clean-clone CI on 54939bb,
@@ -662,8 +663,8 @@ review of the plan.
        corner: 4.69 to 5.26 / 3.37 to 3.78 / 6.43 to 7.08 MHz and at least 70.0 / 71.6 / 68.4 degrees at typ / ss / ff
        (model bench, idle clean-clone CI on a54c846, model). Three recorded attempts on bw_margin_lo had missed it
        (failure notes 174, 175, 176; 186); with the benches' biases from bgr bw_margin_hi missed at ff too (7.73 MHz).
-       gmpump's R_D is now rhigh, 14.2 um, whose corner and temperature coefficient raise G_P R_P at ss against ff, with
-       10 uA half tails, a 1.5 um pair and 4 um bank switches (failure note 240): the ff to ss ratio of the loop gain is
+       gmpump's R_D was then rhigh, 14.2 um, whose corner and temperature coefficient raise G_P R_P at ss against ff, with
+       10 uA half tails, a 1.5 um pair and 4 um bank switches (failure note 240; T1 replaced it): the ff to ss ratio of the loop gain is
        1.75 (4.76 against 2.73 MHz/rad), where it was 2.04 on the biases from bgr, and the common factor on both pump
        gains that keeps the margin rows is 0.983 to 1.014. A_s is 0.1950 / 0.1395 / 0.2337 V/rad. The identification
        gives settle_bw 4.83 / 3.17 / 6.51 MHz with the P path at 0.88 / 0.95 / 0.93 of the model's and the I path at
@@ -845,8 +846,7 @@ The plan amended for the margins
        the lpf's coupling of VREG into VP and VI; CI fails when its figure is more than 20 % from the recorded
        transient.
      - ripple bench at ss (supply_jitter), against the transient that ``make ripple`` records.
-     - open: the ripple bench is not built. IB0 is still PTAT from the core's mirror on VDDH, since C1 moved only the
-       CML outputs to VBG/R.
+     - open: the ripple bench is not built. IB0 is a CML unit of bgr, VBG/R_ref on the CML mirror on VDDH (T1).
    * - P3
      - The loop-gain window contradicted the margin target: at ×1.22 of typ, inside ×0.8 to ×1.25, the linear loop with
        a 0.19 memory gave 7.41 MHz against 7.2, and K_I spans 40 to 182 MHz/V over the band points, outside any such
@@ -1036,3 +1036,33 @@ The plan amended for the start-up and the benches
      - loop bench at typ.
      - fixed with D2: at typ the loop bench runs the whole deck and takes those rows from it (failure notes 235 and
        236); in the idle clean-clone CI on a54c846 it locked with no slip, 8.8 ppm, 44.9 mW and model_err_pct 3.2 %.
+
+The plan amended for the loop gain over temperature
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 20 13
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - T1
+     - The corners pair slow transistors with 125 C and fast ones with -40 C, and the loop gain was balanced there.
+       With slow transistors at -40 C the bandwidth was 1.504 MHz and with fast ones at 125 C 9.494 MHz: the tank's
+       PTAT tail, the samplers' transmission gates at 0.5 V and gmpump's rhigh R_D all moved the loop gain with
+       temperature, 4.25 times between the two.
+     - high
+     - the samplers track on n switches at VDD/4 with charge dummies, the vco's tail takes a CML unit of bgr, gmpump
+       has an sg13_hv_pmos pair and R_D of rppd at the middle of the common gain window (failure note 246); the
+       model bench runs at both ends of the temperature range (failure note 245).
+     - rows bandwidth_temp, phase_margin_temp, bw_margin_lo_temp, bw_margin_hi_temp and pm_margin_temp: the model
+       bench at -40 and 125 C at every corner.
+     - met: 3.63 to 6.32 MHz and at least 67.4 degrees over typ, ss and ff at -40 and 125 C and at the three corners,
+       the loop gain 3.07 to 4.27 MHz/rad, and a common factor of 0.922 to 1.128 on both pump gains keeps every point
+       within the margin rows (model bench in the clean-clone CI on 9fd4b5f, schematic block decks, model; failure
+       note 246). The loop bench meets every row at typ, ss and ff in the same run, and the lockdet bench's ten rows
+       hold on the sweep recorded for the new samplers.

@@ -26,38 +26,39 @@ hand-written ngspice netlists on the kit's devices, and the logic is SystemVeril
 ## Results
 
 Figures are from the schematic netlists (no block is drawn yet) or from the real-number model fitted to them, as
-printed by `signoff run signoff/tally-lock.toml` in the clean-clone run of `.ci/run` on a54c846 (22 December 2026,
+printed by `signoff run signoff/tally-lock.toml` in the clean-clone run of `.ci/run` on 9fd4b5f (23 December 2026,
 with an empty HOME, on all eight cores of a machine with nothing else running). "typ / ss / ff" gives the value at
 each corner; a row judged at one corner names it. The specification's rows come first, then the project's own.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
-| osc_fmin | <= 6.24 GHz | 5.958 / 5.960 / 5.954 GHz | vco bench, schematic, biases from bgr | met |
-| osc_fmax | >= 6.56 GHz | 6.828 / 6.915 / 6.736 GHz | vco bench, schematic, biases from bgr | met |
-| osc_overlap | >= 20 % of a step | 72.0 / 43.1 / 107.0 % | vco bench, schematic, between vimon's worst-case thresholds | met |
+| osc_fmin | <= 6.24 GHz | 5.957 / 5.953 / 5.956 GHz | vco bench, schematic, biases from bgr | met |
+| osc_fmax | >= 6.56 GHz | 6.827 / 6.909 / 6.736 GHz | vco bench, schematic, biases from bgr | met |
+| osc_overlap | >= 20 % of a step | 72.4 / 45.8 / 104.2 % | vco bench, schematic, between vimon's worst-case thresholds | met |
 | jitter, jitter_stretch | <= 1.5 ps (stretch 1.0) | not measured | budget (model) | pending: not built |
 | supply_jitter | <= 2 ps pp at ss | not measured (the model's estimate is 0.25 ps pp at ss) | ripple bench | pending: not built |
 | ref_spur | <= -40 dBc | not measured | spur bench | pending: not built |
-| bandwidth | 3 to 8 MHz | 5.26 / 3.37 / 7.08 MHz | model bench: the sampled loop with the sampler's memory and the pump's settling, fitted to schematic block decks of the same run (gmpump at bgr's IB4, the top's VREG and the sampler's held level), pump trim 01, the worst of band 3 at its preset VI and every band the search can pick at both ends of vimon's window | met (12 % above the lower limit at ss, at the window's top; 11 % under the upper at ff) |
-| phase_margin | >= 50 deg | 70.0 / 71.6 / 68.4 deg | model bench, the least of the same points | met |
-| lock_time, lock_time_stretch | <= 20 us (stretch 10) | 21.6 / 22.6 / 20.5 µs, the worst of 24 band placements (skew 2 at +0.1, -0.4 and +0.3 band steps); the design placement 13.5 / 15.8 / 14.0 µs | model bench, cold starts around the full sequencer with 6.4 GHz at every fifth of a band step out to ±0.5 on the fitted bands and at skew 1, and every tenth at skew 2 | missed at every corner (pending); stretch missed |
+| bandwidth | 3 to 8 MHz | 5.76 / 3.95 / 6.32 MHz | model bench: the sampled loop with the sampler's memory and the pump's settling, fitted to schematic block decks of the same run (gmpump at bgr's IB4, the top's VREG and the sampler's held level), pump trim 01, the worst of band 3 at its preset VI and every band the search can pick at both ends of vimon's window | met (32 % above the lower limit at ss, at the window's top; 21 % under the upper at ff) |
+| phase_margin | >= 50 deg | 70.0 / 73.3 / 68.2 deg | model bench, the least of the same points | met |
+| lock_time, lock_time_stretch | <= 20 us (stretch 10) | 21.6 / 22.7 / 19.7 µs, the worst of 24 band placements (skew 2 at 0.0, +0.4 and +0.4 band steps); the design placement 13.9 / 15.6 / 14.9 µs | model bench, cold starts around the full sequencer with 6.4 GHz at every fifth of a band step out to ±0.5 on the fitted bands and at skew 1, and every tenth at skew 2 | missed at typ and ss (pending), met at ff; stretch missed |
 | model_scenarios | 0 failures | 0 / 0 / 0 | model bench, six scenarios | met |
 | quad_spacing, duty_i, duty_q | ±3 deg, 48 to 52 %, 30 samples | not measured | quad bench | pending: not built (the tap bench below gives the nominal spacing) |
-| power | <= 60 mW at typ | 44.9 mW | loop bench, the whole 40-cycle deck on transistors at typ, over its last 20 reference cycles, helper off | met |
+| power | <= 60 mW at typ | 44.6 mW | loop bench, the whole 40-cycle deck on transistors at typ, over its last 20 reference cycles, helper off | met |
 | loop_lock_typ | 1 at typ | 1 | loop bench, the whole 40-cycle deck, typ | met |
 | loop_lock | 1 at every corner | 1 / 1 / 1 | the whole deck at typ; the ten-cycle and settling runs at ss and ff | met |
-| loop_freq | <= 20 ppm | 8.8 / 7.0 / 5.5 ppm | the whole deck's last 20 of 40 reference cycles at typ; the settling run's last 20 of 80 at ss and ff | met |
+| loop_freq | <= 20 ppm | 5.6 / 3.9 / 6.3 ppm | the whole deck's last 20 of 40 reference cycles at typ; the settling run's last 20 of 80 at ss and ff | met |
 | loop_slips | 0 | 0 / 0 / 0 | every run at every corner | met |
-| model_match | <= 20 % at typ | 3.2 % on the whole deck (final offset +1.2 deg; ten-cycle runs at ss 1.6 %, ff 4.3 %; settling runs 8.5 / 3.6 % at ss / ff) | the model's plant in Icarus from the run's own preset, edge by edge from the samplers' zero, rms difference over the preset step | met |
+| model_match | <= 20 % at typ | 4.2 % on the whole deck (final offset +0.6 deg; ten-cycle runs at ss 5.2 %, ff 5.6 %; settling runs 6.8 / 4.7 % at ss / ff) | the model's plant in Icarus from the run's own preset, edge by edge from the samplers' zero, rms difference over the preset step | met |
 | logic_bench | 0 failures | 0 of 126 cases failing around the plant (straight bands at the typ, ss and ff band steps with 6.4 GHz at every tenth of a step out to ±0.5, at trim 00 and 01; bent bands; stuck, glitching and chattering lock detectors), the three reset traces and the reset test; LOCK at most 0.019 MHz from 6.4 GHz with a working detector and never off frequency with a faulty one; the cold start at design values locks in 10.6 µs and the slowest case (bent bands k = 2 at 0.2, one CENTRE step) in 19.6 µs (logic_worst_lock) | logic bench around the real-number plant (Verilator), the reset test in Icarus | met |
 | logic_reset | 0 unknown | 0 (the reset test's 34 checks passed, and no output unknown in the three reset traces) | Icarus reset test and reset traces | met |
 | flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | setup +0.781 ns at the slow corner (REF_LOST through the hold flag's asynchronous set to CNT_EN, against the 2 ns bound that the analog side allows, failure note 215; every synchronous path +1.598 ns), hold +0.060 ns, 0 violations; 2131 cells, 32093 µm² of cells; the routed netlist matches the RTL at every 1 ns sample of the reset test and the cold start | flow bench: the kit's stock OpenROAD flow on rtl/, routed layout with OpenRCX parasitics, slow and fast Liberty, 5 % derate | met |
-| loop_init_ferr | ±1 MHz at typ | -0.34 MHz | loop bench, the whole deck's first ten cycles at typ: its mean tank frequency less K_P and K_I times VP's and VI's excursions from the preset | met |
-| settle_bw | 3 to 8 MHz | 4.83 / 3.17 / 6.51 MHz (phase margin 68.6 / 80.8 / 70.8 deg) | loop bench: the model's plant with a factor on G_P and on G_I fitted to the sampled errors of the whole deck at typ (41) and of the settling runs at ss and ff (81); P 0.88 / 0.95 / 0.93, I 1.03 / 0.16 / 0.68 of the model's | met |
-| bw_margin_lo, bw_margin_hi | 3.3 to 7.2 MHz | least 4.69 / 3.37 / 6.43, greatest 5.26 / 3.78 / 7.08 MHz | model bench, the same points, with gmpump's R_D of rhigh and 10 µA tails (failure note 240) | met |
-| pm_margin | >= 55 deg | 70.0 / 71.6 / 68.4 deg | model bench, the same points | met |
-| osc_span | >= 1.2 steps a band | 1.68 / 1.39 / 2.03 | vco bench, schematic | met |
-| vco_vbc | <= 0.3 V | 0.141 / 0.165 / 0.073 V | vco bench: the pair's largest Vbc over a cycle on bgr and ldo, the worse of the 6.4 GHz point and the band end of largest swing; the tank's swing there 1.050 / 1.213 / 0.925 V pp | met |
+| loop_init_ferr | ±1 MHz at typ | -0.30 MHz | loop bench, the whole deck's first ten cycles at typ: its mean tank frequency less K_P and K_I times VP's and VI's excursions from the preset | met |
+| settle_bw | 3 to 8 MHz | 4.96 / 3.72 / 5.60 MHz (phase margin 71.6 / 80.1 / 73.7 deg) | loop bench: the model's plant with a factor on G_P and on G_I fitted to the sampled errors of the whole deck at typ (41) and of the settling runs at ss and ff (81); P 0.87 / 0.94 / 0.94, I 0.78 / 0.17 / 0.51 of the model's | met |
+| bw_margin_lo, bw_margin_hi | 3.3 to 7.2 MHz | least 5.16 / 3.95 / 5.82, greatest 5.76 / 4.36 / 6.32 MHz | model bench, the same points | met |
+| pm_margin | >= 55 deg | 70.0 / 73.3 / 68.2 deg | model bench, the same points | met |
+| bandwidth_temp, phase_margin_temp, bw_margin_lo_temp, bw_margin_hi_temp, pm_margin_temp | the five rows above at -40 and 125 C | bandwidth 4.77 to 5.43 and 5.12 to 5.55 MHz at typ, 3.63 to 4.38 and 3.95 to 4.36 MHz at ss, 5.82 to 6.32 and 5.33 to 6.03 MHz at ff (-40 and 125 C); least phase margin 70.4 / 69.8, 70.0 / 73.3, 68.2 / 67.4 deg | model bench at each corner's process and supplies at -40 and 125 C, the same points | met |
+| osc_span | >= 1.2 steps a band | 1.68 / 1.42 / 2.00 | vco bench, schematic | met |
+| vco_vbc | <= 0.3 V | 0.124 / 0.016 / 0.185 V | vco bench: the pair's largest Vbc over a cycle on bgr and ldo, the worse of the 6.4 GHz point and the band end of largest swing; the tank's swing 1.018 / 0.882 / 1.147 V pp at 6.4 GHz and 1.151 / 1.074 / 1.228 V pp at that band end | met |
 | bgr_vbg | 1.176 to 1.224 V | 1.198 / 1.209 / 1.192 V | ldo bench | met |
 | ldo_vreg, ldo_vreg_min, ldo_vreg_max | 2.45 to 2.55 V at 0, 17, 20 mA | 2.497 / 2.518 / 2.485 V at 17 mA | ldo bench | met |
 | ldo_sat_margin | >= 0.1 V at the ss trough | 0.247 V | ldo bench, ss | met |
@@ -65,19 +66,19 @@ each corner; a row judged at one corner names it. The specification's rows come 
 | ldo_pm | >= 55 deg | 66.9 / 68.2 / 66.3 deg | ldo bench | met |
 | ldo_iq | <= 0.3 mA | 0.241 / 0.224 / 0.291 mA | ldo bench | met |
 | ldo_pg_level | >= 2.2 V | 2.242 / 2.260 / 2.228 V | ldo bench: VREG as PG first rises | met |
-| lockdet_quiet | 0 chain clock toggles and no FLAG in a window in lock | 0 / 0 / 0 (in-lock sample 13.4 / 14.0 / 10.3 mV, lowest trip seen in the beats 102.1 / 84.9 / 98.7 mV) | lockdet bench: 60 ns after RST from the settled lock state that the sweep records, trimmed to the banks' zero, the settled period repeated over the window; the run's A_s and in-lock sample within 0.4 % and 1.5 % of the record (2 % allowed) | met |
+| lockdet_quiet | 0 chain clock toggles and no FLAG in a window in lock | 0 / 0 / 0 (in-lock sample 11.7 / 13.1 / 10.0 mV, lowest trip seen in the beats 81.6 / 84.6 / 121.7 mV) | lockdet bench: 60 ns after RST from the settled lock state that the sweep records, trimmed to the banks' zero, the settled period repeated over the window; the run's A_s and in-lock sample within 1.4 % and 2.0 % of the record (2 % allowed; 1.98 % at ff) | met |
 | lockdet_count | 16 toggles to FLAG | 16 / 16 / 16 | lockdet bench, the same runs, aliased 20 MHz beat scaled by the run's own A_s | met |
 | lockdet_beat10, lockdet_beat20, lockdet_beat_above | FLAG within a window at the worst phase | 1 at every corner; at least 16 toggles at 10 MHz, 21 at 12.5 MHz, 33 at 20 MHz at every corner | lockdet bench, the same runs: each beat's worst case of the sweep's four offsets to the sampling grid (`doc/lockdet-sweep.md`), counted over the logic's 1.7 µs window at every phase | met |
 | lockdet_beat_below | no FLAG at 8.33 MHz, any phase | 0 / 0 / 0, at most 15 toggles (14 in CI's case) | lockdet bench, the same runs, the sweep's worst offset over a whole period | met |
 | refdet_detect, refdet_detect_high | 10 to 50 ns | low 23.78 / 27.76 / 17.98 ns; high 23.79 / 27.77 / 17.99 ns | lockdet bench, REF stopped low and high, with disturbance | met |
 | refdet_parked, refdet_quiet | 0 CKR edges after loss, 0 false flags | 0 and 0 at every corner | lockdet bench | met |
-| refloss_hold | 0 violations of the REF_LOST hold | 0 / 0 / 0; CKS0 rose on noise 3, 2 and 3 times at typ, 3, 2 and 2 at ss, 4, 3 and 3 at ff while REF was stopped (WARM low, WARM high, BIAS), REF_LOST after 23.8 / 27.8 / 18.0 ns and into the logic 1.8 ns later, EN_SS falling 1.94 to 1.97 ns after it, the new WARM window 50.5 to 55.9 ns and BIAS's end 1036 to 1041 ns after REF returned | refloss bench, schematic | met |
+| refloss_hold | 0 violations of the REF_LOST hold | 0 / 0 / 0; CKS0 rose on noise 3, 2 and 3 times at typ, 3, 2 and 2 at ss, 4, 3 and 3 at ff while REF was stopped (WARM low, WARM high, BIAS), REF_LOST after 23.8 / 27.8 / 18.0 ns and into the logic 1.8 ns later, EN_SS falling 1.95 to 1.97 ns after it, the new WARM window 50.5 to 55.9 ns and BIAS's end 1036 to 1041 ns after REF returned | refloss bench, schematic | met |
 | gmpump_leak, fllpump_leak | <= 1 nA | 0.137, 0.218 nA at ss (the worst corner; 0.002 and under 0.001 nA at typ and ff) | pump bench | met |
-| pump_turnon_phase, pump_turnon_ferr | ±2 deg, ±50 kHz of tank | +0.15 / +0.12 / +0.45 deg, −6.2 / −4.3 / −11.4 kHz | pump bench: gmpump, lpf and lvlup with the vco's varactors on VP and VI, zero held input, EN_SS and BYP rising together; K_P and K_I from the same run's band decks | met |
+| pump_turnon_phase, pump_turnon_ferr | ±2 deg, ±50 kHz of tank | +0.15 / +0.10 / +0.38 deg, −6.2 / −3.7 / −10.2 kHz | pump bench: gmpump, lpf and lvlup with the vco's varactors on VP and VI, zero held input, EN_SS and BYP rising together; K_P and K_I from the same run's band decks | met |
 | vimon_lo, vimon_hi | ±30 mV | lo -1.5 / -1.5 / -1.5 mV, hi 0.5 / 0.5 / -0.5 mV | pump bench | met |
 | pfd_reset, pfd_small, pfd_off | 100 to 200 ps, 10 to 40 ps, at most 50 % of VDD | reset 132 / 154 / 108 ps, small 26.0 / 27.9 / 25.4 ps, off 0.0008 / 0.0007 / 0.0010 % | pump bench | met |
 | lvlup_delay | <= 1 ns | 0.52 / 0.84 / 0.35 ns | pump bench | met |
-| fll_settle, fll_err | <= 5 us and inside to the end of a 6 us run, <= 1 MHz at typ | 3.28 µs, 0.003 MHz | fllacq bench, typ (oscillator and ÷32 a fitted stand-in, bgr on transistors, 50 ps step limit), the side that the recorded sweep shows to settle later (from below; 2.87 µs from above in `doc/fllacq-sweep.md`) | met |
+| fll_settle, fll_err | <= 5 us and inside to the end of a 6 us run, <= 1 MHz at typ | 3.29 µs, 0.003 MHz | fllacq bench, typ (oscillator and ÷32 a fitted stand-in, bgr on transistors, 50 ps step limit), the side that the recorded sweep shows to settle later (from below; 2.86 µs from above in `doc/fllacq-sweep.md`) | met |
 | divchain_72, divchain_58 | 0 count error | 0 at every corner | divchain bench, CML tails fed by bgr | met |
 | divchain_ratio_72, divchain_ratio_58 | at most 0.5 input periods | 0.019 / 0.014 / 0.008 and 0.014 / 0.026 / 0.014 | divchain bench | met |
 | tap_spacing_on, tap_spacing_off, tap_shift | ±3, ±3, ±0.5 deg | on -0.035 / -0.052 / -0.022, off -0.043 / -0.073 / -0.029, shift 0.009 / 0.021 / 0.010 deg (worst of four crossing intervals) | tap bench | met |
@@ -104,46 +105,50 @@ corner. Figures from the same CI run, schematic:
 | run | typ (whole deck) | ss | ff |
 |---|---|---|---|
 | first ten cycles: tank cycles in ten reference cycles, worst cycle | 320, 0 off 32 | 320, 0 off 32 | 320, 0 off 32 |
-| first ten cycles: correction sign, VP against the error | +1, −1.26 mV/deg | +1, −0.92 mV/deg | +1, −1.64 mV/deg |
-| first ten cycles: VP slope and VI step against the fits (ten_vp_ratio, ten_vi_ratio) | 0.91, 0.68 | 0.87, 0.99 | 0.97, 0.81 |
-| first ten cycles: A_s over the judged edges, over every edge | 0.165, 0.177 V/rad | 0.115, 0.142 V/rad | 0.205, 0.206 V/rad |
-| first ten cycles: first and last error from the lock point | +42.6, +7.3 deg | +43.5, +17.8 deg | +42.8, +3.8 deg |
-| first ten cycles: free-running error of the preset | −0.34 MHz | +0.12 MHz | −0.18 MHz |
+| first ten cycles: correction sign, VP against the error | +1, −1.31 mV/deg | +1, −0.98 mV/deg | +1, −1.51 mV/deg |
+| first ten cycles: VP slope and VI step against the fits (ten_vp_ratio, ten_vi_ratio) | 0.88, 0.81 | 0.82, 0.81 | 0.93, 0.95 |
+| first ten cycles: A_s over the judged edges, over every edge | 0.173, 0.180 V/rad | 0.138, 0.148 V/rad | 0.198, 0.205 V/rad |
+| first ten cycles: first and last error from the lock point | +40.8, +6.6 deg | +42.3, +15.7 deg | +40.2, +7.0 deg |
+| first ten cycles: free-running error of the preset | −0.30 MHz | −0.03 MHz | −0.06 MHz |
 | first ten cycles: held (ten_ok) | 1 | 1 | 1 |
-| transistor deck: power, helper off | 44.9 mW (last 20 cycles) | 42.0 mW | 49.3 mW |
-| transistor deck: model against it (model_err_pct), final offset | 3.2 %, +1.2 deg (40 cycles) | 1.6 %, +0.3 deg | 4.3 %, −2.4 deg |
-| whole deck: last ten errors within, slips, frequency over the last 20 of 40 cycles | 1.01 deg, 0, 8.8 ppm | not run | not run |
-| settling run: preset, last ten errors within, slips | not run | 50.0 deg, 1.02 deg, 0 | 49.0 deg, 0.75 deg, 0 |
-| settling run: free-running error of the preset | not run | −0.02 MHz | −0.04 MHz |
-| settling run: frequency over the last 20 of 80 cycles | not run | 7.0 ppm | 5.5 ppm |
-| settling run: model against it | not run | 8.5 % | 3.6 % |
-| fitted bandwidth (settle_bw), from the whole deck at typ and the settling runs | 4.83 MHz | 3.17 MHz | 6.51 MHz |
+| transistor deck: power, helper off | 44.6 mW (last 20 cycles) | 38.8 mW | 51.6 mW |
+| transistor deck: model against it (model_err_pct), final offset | 4.2 %, +0.6 deg (40 cycles) | 5.2 %, −2.6 deg | 5.6 %, −2.8 deg |
+| whole deck: last ten errors within, slips, frequency over the last 20 of 40 cycles | 1.09 deg, 0, 5.6 ppm | not run | not run |
+| settling run: preset, last ten errors within, slips | not run | 45.2 deg, 1.19 deg, 0 | 45.1 deg, 0.66 deg, 0 |
+| settling run: free-running error of the preset | not run | −0.01 MHz | −0.04 MHz |
+| settling run: frequency over the last 20 of 80 cycles | not run | 3.9 ppm | 6.3 ppm |
+| settling run: model against it | not run | 6.8 % | 4.7 % |
+| fitted bandwidth (settle_bw), from the whole deck at typ and the settling runs | 4.96 MHz | 3.72 MHz | 5.60 MHz |
 | locked | 1 | 1 | 1 |
 
 `doc/loop-whole.md` records every run of the whole deck with the commit that it ran on, among them `make loop
 CORNER=typ` on a clean clone: on a54c846 it exited 0 after 29 minutes (1646 CPU s beside other work), locked with no
-slip and read the same figures as the CI's run to their last printed digit. After 40 cycles the phase still rests some 9 degrees below the samplers' zero
+slip and read the same figures as the CI's run to their last printed digit. After 40 cycles the phase still rests some 7 degrees below the samplers' zero
 at typ, since the integral path has not yet taken the free-running error over from the P path (failure note 236).
 `doc/loop-swaps.md` lists the runs that closed the loop block by block.
 
 The model (model bench) fits the plant of `model/sv/` to block decks run at each corner: A_s and the sampler's memory
-from two mirrored decks at the falling zero on which the loop locks (0.1950 / 0.1395 / 0.2337 V/rad, memory share
--0.060 / -0.060 / -0.050), the pump's settling over a hold (tau_P 2.12 / 2.45 / 1.86 ns), gmpump's gains with its
+from two mirrored decks at the falling zero on which the loop locks (0.2065 / 0.1686 / 0.2318 V/rad, memory share
+-0.056 / -0.061 / -0.045), the pump's settling over a hold (tau_P 2.11 / 2.47 / 1.87 ns), gmpump's gains with its
 bias from bgr's IB4, at the preset deck's VREG and about the sampler's held level (failure note 186), the P and I
 varactors measured on VP and VI, and K_I on band 3 at its preset VI and at both ends of vimon's window on every band
 the search can pick (failure note 116). Every deck takes its biases from bgr on transistors, and the zero decks find
-their operating point by Newton's method with the holding bank and refbuf's flop held (failure notes 221, 222 and
-241). It closes the sampled loop of `model/linear_loop.py`, with the memory and the settling in, at the operating
-pump trim 01 on each of those points: 4.69 / 3.37 / 6.43 to 5.26 / 3.78 / 7.08 MHz (typ / ss / ff, least to
-greatest), with a least phase margin of 70.0 / 71.6 / 68.4 degrees. The loop gain A_s G_P R_P K_P is 3.67 / 2.73 /
-4.76 MHz/rad. gmpump's degeneration is rhigh, whose corners and temperature coefficient raise G_P R_P at ss against
-ff, so the ff to ss ratio of the loop gain is 1.75 where the sampler alone gives 1.68; the factor on both pump gains
-that keeps the margin rows at every point is 0.727 / 0.983 / 0.539 to 1.328 / 1.600 / 1.014, and 1 lies inside all
-three (failure note 240). Its cold start at the design's band placement locks in 13.5 / 15.8 / 14.0 µs around the
-full sequencer, and the worst of 24 placements of 6.4 GHz in the band grid in 21.6 / 22.6 / 20.5 µs, each a placement
-that needs a CENTRE step (failure notes 205, 206 and 210); every placement locks with LOCK at most 0.02 MHz off, and
-no assertion of its six scenarios fails. The supply-jitter figure it prints (0.21 / 0.37 / 0.23 ps pp) is the
-model's estimate from the regulator's measured PSRR, not the ripple bench's figure.
+their operating point by Newton's method with both banks and refbuf's flop held (failure notes 221, 222, 241 and
+245). It closes the sampled loop of `model/linear_loop.py`, with the memory and the settling in, at the operating
+pump trim 01 on each of those points: 5.16 / 3.95 / 5.82 to 5.76 / 4.36 / 6.32 MHz (typ / ss / ff, least to
+greatest), with a least phase margin of 70.0 / 73.3 / 68.2 degrees. The loop gain A_s G_P R_P K_P is 3.99 / 3.20 /
+4.27 MHz/rad. The samplers' n switches hold A_s within 1.4 times over process and temperature, the vco's CML tail
+holds the tank's swing over temperature, and gmpump's R_D of rppd keeps G_P R_P close to a ratio of rppd values, so
+the same bench at -40 and 125 C reads 4.77 to 5.55, 3.63 to 4.38 and 5.33 to 6.32 MHz at typ, ss and ff, and the
+loop gain spreads 3.07 to 4.27 MHz/rad over the nine crossings (failure note 246). The factor on both pump gains
+that keeps the margin rows at every point is 0.671 / 0.856 / 0.579 to 1.218 / 1.536 / 1.128 at the three corners,
+and 0.922 to 1.128 over every crossing. Its cold start at the design's band placement locks in 13.9 / 15.6 / 14.9 µs
+around the full sequencer, and the worst of 24 placements of 6.4 GHz in the band grid in 21.6 / 22.7 / 19.7 µs, each
+a placement that needs a CENTRE step (failure notes 205, 206 and 210); every placement locks with LOCK at most
+0.034 MHz off, and no assertion of its six scenarios fails. With slow transistors at -40 C the regulator's PG comes
+after the sequencer's LDO time-out, so there every cold start ends in FAIL; no row judges the scenarios at that
+crossing. The supply-jitter figure it prints (0.22 / 0.16 / 0.05 ps pp) is the model's estimate from the regulator's
+measured PSRR, not the ripple bench's figure.
 
 ## Commands
 
@@ -151,12 +156,12 @@ Set-up on a fresh machine is done by the commands themselves (Python packages by
 
 | command | what it does |
 |---|---|
-| `make loop CORNER=typ` | the main job: the whole loop on transistors with the logic through d_cosim, started at t = 0 from the warm-start preset, 40 reference cycles, with the model comparison; it is the loop bench at typ as CI runs it (1484 CPU s and 26 minutes of wall time in the idle clean-clone CI on a54c846). At ss and ff the same target runs the two runs that sign-off uses there |
+| `make loop CORNER=typ` | the main job: the whole loop on transistors with the logic through d_cosim, started at t = 0 from the warm-start preset, 40 reference cycles, with the model comparison; it is the loop bench at typ as CI runs it (2060 CPU s and 37 minutes of wall time in the clean-clone CI on 9fd4b5f, beside the CI's other benches). At ss and ff the same target runs the two runs that sign-off uses there |
 | `make test` | what CI runs: unit tests, the cosim smoke deck, then `signoff run` on each configuration in `signoff/`; prints `signoff/pending` and each bench's and each fault rerun's CPU and wall time with their sums |
-| `make model CORNER=ss` | the model bench at that corner: block decks, the fitted plant, bandwidth and phase margin, six scenarios |
+| `make model CORNER=ss` | the model bench at that corner: block decks, the fitted plant, bandwidth and phase margin, six scenarios; `signoff sim signoff/tally-lock.toml model --corner ss --at temp=-40` runs it at one end of the temperature range |
 | `make logic-bench` | the logic closed around the plant in Verilator, its reset test in Icarus, and the reset traces in Icarus and Verilator |
 | `make flow` | the logic through the kit's stock OpenROAD flow (`flow/`, `bench/flow.py`): the routed netlist, its timing at the slow and fast Liberty corners and its gate-level run beside the RTL |
-| `make lockdet-sweep CORNER=typ` | the lockdet bench's sweep at that corner: every beat over a whole period at four offsets to the sampling grid, with the lock, count and loss decks; it rewrites that corner's part of `doc/lockdet-sweep.md`, whose worst cases and netlist checksums CI's lockdet bench uses (some 1300 to 1400 CPU s and 12 minutes with two workers on a machine shared with other work) |
+| `make lockdet-sweep CORNER=typ` | the lockdet bench's sweep at that corner: every beat over a whole period at four offsets to the sampling grid, with the lock, count and loss decks; it rewrites that corner's part of `doc/lockdet-sweep.md`, whose worst cases and netlist checksums CI's lockdet bench uses (1220 to 1410 CPU s and some 15 minutes with two workers on a machine shared with other work) |
 | `make fllacq-sweep CORNER=typ` | the fllacq bench's sweep: the band search and fit, then the 6 µs acquisition from both sides, each with the bench's deck (50 ps step limit, trtol 20) and with the deck before it (100 ps, trtol 20); it rewrites that corner's part of `doc/fllacq-sweep.md`, whose netlist and deck checksums and slower side CI's fllacq bench uses |
 | `make settle CORNER=typ` | the search's settling on transistors: the loaded tank after the bank steps 4 to 2, 4 to 6 and 3 to 4 with PRE on, and VC and VI under PRE from each rail and from power-up, with PRE rising after VREG and with PRE held through it; it rewrites that corner's part of `doc/search-settling.md`, from which the logic's SETTLE, BIAS and PRESET times are chosen, and no CI bench reads it (365 / 350 / 424 CPU s at typ / ss / ff on 08f9a48, on a machine shared with other work) |
 | `make robust` | every transient deck of the CI benches that takes over a CPU minute, rerun with its bench whole under three small equivalent changes (reltol 5 % tighter, the step limit 5 % shorter, every timed source 1 fs later; `bench/perturb.py`), `JOBS` bench runs side by side (3 unless set); it fails where a run aborts or a figure moves past the bench's tolerance in `bench/robust.py`, and rewrites `doc/robust.md` (81 minutes with `JOBS=7` on a54c846, where it exited 1 with 78 misses in the loop bench's ss and ff runs and the model bench, failure note 238) |
@@ -169,17 +174,18 @@ the list in `signoff/pending`, which CI prints. Three planted faults (`tests/fau
 upper threshold resistors exchanged (vimon_hi), R_P's series resistor drawn ten times too long (phase_margin, in the
 model) and CHECK without its harmonic comparison (logic_bench).
 
-The clean-clone `.ci/run` on a54c846, with an empty HOME on an idle machine with eight cores and nothing else
-running, passed in 38 minutes (2286 s; `make test` 2283 s). The benches took 117.3 CPU minutes and the faults'
-reruns, each its bench whole, 22.0 more: 139.3 in all against the 200 allowed. In CPU seconds (typ / ss / ff): loop
-1484 / 944 / 1131 (the whole deck at typ, the two runs at ss and ff; 1800 allowed), model 299 / 316 / 326, lockdet
-237 / 248 / 254, refloss 101 / 96 / 114, divchain 77 / 79 / 97, vco 80 / 95 / 92, pump 60 / 72 / 72, tap 24 / 28 /
-28, ldo 9 / 9 / 9, fllacq 382 (typ), flow 221 and logic 58; the faults' reruns model 333 / 347 / 358, pump 61 / 75 /
-71 and logic 77. fllacq and the model bench at ss and ff are over the 300 s that every bench other than the loop
-bench may take (pending ci-cpu-time). No CI held to two cores has run on this commit; on two cores the same 139.3
-CPU minutes would take at least 70 minutes, with the loop bench's 26 minutes at typ as its longest single run.
-CPU seconds read while other work shares the machine run up to 2.5 times as high (failure note 188), so the
-figures elsewhere that name a loaded run are not comparable with these.
+The clean-clone `.ci/run` on 9fd4b5f, with an empty HOME on a machine with eight cores and nothing else running,
+passed in 52 minutes (`make test` 3118 s). The benches took 214.4 CPU minutes and the faults' reruns, each its bench
+whole, 27.8 more: 242.2 in all against the 200 allowed. In CPU seconds (typ / ss / ff): loop 2060 / 1373 / 1629 (the
+whole deck at typ, the two runs at ss and ff; 1800 allowed), model 444 / 464 / 498 at the corners and 503 / 483, 487
+/ 483, 539 / 467 at -40 and 125 C, lockdet 339 / 332 / 371, refloss 136 / 123 / 139, divchain 102 / 104 / 133, vco
+114 / 126 / 139, pump 84 / 97 / 92, tap 37 / 36 / 34, ldo 10 / 13 / 14, fllacq 497 (typ), flow 283 and logic 77; the
+faults' reruns model 415 / 428 / 469, pump 83 / 91 / 90 and logic 95. The flow and logic benches, whose inputs did
+not change, read 1.28 and 1.33 times their figures in the idle CI on a54c846, so the benches here shared the cores
+more (the nine model runs side by side, the load near 10 on eight cores), and the figures are not an idle machine's. fllacq, the model bench, lockdet and the loop bench at typ are over their budgets
+as read here, and no CI held to two cores has run (pending ci-cpu-time). CPU seconds read while other work shares
+the machine run up to 2.5 times as high (failure note 188), so the figures elsewhere that name a loaded run are not
+comparable with these.
 
 Every bench and every planted fault's rerun makes each run that it reads: no run is shared between benches, and no
 sign-off run's folder holds a deck cache (failure note 211). No bench imports another; the deck pieces that several
@@ -207,7 +213,7 @@ what answers it. The design differs from the architecture where listed below.
 
 | block | where it differs from the architecture | why |
 |---|---|---|
-| bgr | eight ports IB0 to IB7; the vco's and the pumps' currents are PTAT (44 to 62 µA over the corners); the CML tails' currents are VBG over 40 series units of div2q's load rppd, IB6 and IB7 at 0.9 of that unit; a branch of its own, on whenever EN is high, keeps some 10 µA in the CML mirror diode | the pumps want a gm that tracks a kit resistor; the CML swing then holds over process and temperature (design review C1, failure note 142); the second div2h stays under 1 mA at ff (failure note 144); with the diode dry in an iteration the whole top found no operating point (failure note 146) |
+| bgr | eight ports IB0 to IB7; the pumps' currents are PTAT (44 to 62 µA over the corners); the CML tails' and the vco tail's currents are VBG over 40 series units of div2q's load rppd, IB6 and IB7 at 0.9 of that unit; a branch of its own, on whenever EN is high, keeps some 10 µA in the CML mirror diode | the pumps want a gm that tracks a kit resistor; the CML swing then holds over process and temperature (design review C1, failure note 142); a PTAT vco tail moved the tank's swing, and with it A_s, 1.6 times from -40 to 125 C (failure note 246); the second div2h stays under 1 mA at ff (failure note 144); with the diode dry in an iteration the whole top found no operating point (failure note 146) |
 | ldo | port VDD added; 400 pF of output capacitance; the bias lines decoupled to their rails (2 pF on PB, PC and NB, 10 pF on NC), and the pass gate held at VDDH until NC is up; PG compares against VBG ahead of the reference filter | PG is a VDD-level output; the 50 MHz PSRR; the 1 MHz PSRR, after which 1 and 10 MHz stay out of reach in this topology (failure note 152); PG pulsed high during start-up with the slow bias lines (failure note 153), and on the filtered reference it rose with VREG at 70 % (failure note 154) |
 | bgr, ldo | EN tied to VDD at the top | the logic runs before the regulator; the sequencer waits for PG |
 | vco | a set bank bit lowers the frequency (band 7 is the lowest); most of the tank's fixed capacitance is MOS; the top's tank wires (4 fF a side) are in the vco; the pair's bases are AC-coupled through 0.3 pF and biased through 10 kΩ from a divider at 0.84 VREG | the cap_cmim corner then moves only the bank (design review R4); every bench that loads the tank sees the wires (L1); with the bases on the opposite collectors in DC the pair saturated on every cycle (C2, failure note 147), and 5 kΩ of bias took 5 % of the swing (failure note 148) |
@@ -218,6 +224,7 @@ what answers it. The design differs from the architecture where listed below.
 | gmpump, fllpump | port IB added | bias from bgr |
 | gmpump | the degeneration R_D is rppd, as lpf's R_P is, and each half tail 10 µA, with an sg13_hv_pmos 4/0.45 µm input pair and 4 µm bank switches; the P output is 4/3 and the I output 3/4 of the first cut; the operating pump trim is 01, and CTRL's trim field is an offset from it; the mirrors stay biased while EN_SS is low, their currents steered into a dump node at VREG/2; mirror units of 1/1 µm | sized from the measured A_s and K_I (failure note 05); trim 11 put the closed loop over 8 MHz at typ and ff (failure note 82); reset and a zero write run at the operating trim (failure note 115); the turn-on kicked the tank by some 25 degrees (failure note 110); with 2/2 µm units the outputs lagged a held sample by 4.3 to 5.8 ns and the closed loop rose over 8 MHz at ff (failure note 164); with R_D of rppd, as lpf's R_P, the loop gain at ff was 2.04 times that at ss, outside the margin rows, and rhigh's corner and temperature coefficient bring it to 1.75 (failure note 240); at the NMOS-only sampler's held level of 0.31 to 0.37 V the lv pair lost its drain headroom, and with that sampler's flat A_s rhigh's temperature coefficient only moved G_P (failure note 250); G_P then follows rppd's sheet, 10 % low at ss (failure note 251) |
 | lpf | R_P is 7.43 kΩ including the bias divider and C_I + C2 is 1/1.15 of the first cut, so f_c is 4.2 MHz at typ at pump trim 01 with the zero at 0.69 MHz; R_Z is 13 kΩ with 45 µA from fllpump; the bypass switches have antiphase dummies and local gate drivers | the closed loop stays above 3 MHz at ss with band 3 at the top of vimon's window (failure note 117); the bypass's charge kicked VI (failure note 110) |
+| sspd | each bank tracks through 8 µm n switches alone, re-biased to VDD/4, with half-size dummies on a local complement in place of the transmission gates' p halves | at a 0.5 V re-bias level neither half of a transmission gate had 0.1 V of overdrive at ss and -40 C, and A_s spread 2 to 1 over process and temperature; without the dummies the held common mode fell to 0.07 to 0.10 V (failure note 246) |
 | lockdet | the replica banks are written out again with sspd's sizes; the comparator's decision is latched once a sample in two flops and CMP is their XOR, so a sample's decision reaches CMP as the next sample is taken | lockdet stays a leaf cell; near its trip the continuous comparator raised the chain clock twice on one sample (design review LD1, failure note 156) |
 | cml2cmos | the VREG port is unused inside | the CML input is AC-coupled |
 | tspcdiv4, tspc2 | RST held low at the top; DIVQ0 and DIVQ1 go to the logic | the bank count reads CNT_CLK's edges times 8 plus the states, 6.25 MHz a count |

@@ -22,6 +22,9 @@ Port orders are those of the tally-lock architecture (Blocks), with the addition
   the collectors, so the pair stays out of saturation on the largest swing. A deck that holds a state of the cycle
   (an operating point or `.noise` at a phase) must hold the bases and their coupling nodes too, or the coupling caps
   open and the bases rest at their bias.
+- The samplers (sspd and lockdet's replica banks) AC-couple SP/SN and re-bias them to VDD/4, where their n switches
+  keep 0.6 V of overdrive at ss and -40 C. A held sample's common mode, which gmpump's and the comparator's p pairs
+  take, sits at 0.30 to 0.36 V over the corners.
 - ldo's PG compares VREG's divided output with VBG ahead of the reference filter, so it rises only once VREG itself
   is above 90 % of 2.5 V, not once VREG follows a reference that is still rising.
 
@@ -34,14 +37,16 @@ its own mirror.
 There are two kinds of output. The PTAT outputs come from the bandgap core, 50 µA at 27 C and 44 to 62 µA over the
 corners, so that a pump's gm tracks its kit resistor. The CML outputs are VBG across R_ref, a string of 40 units of
 div2q's own load rppd (w=2u l=2.1u), so a CML swing is (R_L/R_ref)·VBG times the mirror ratios and holds over
-process and temperature while the current itself moves with the sheet resistance (45 to 54 µA a unit). The CML
+process and temperature while the current itself moves with the sheet resistance (45 to 54 µA a unit). The vco's
+tail takes a CML unit too: the tank's swing is its tail current times a loss that is mostly the coil's, and a PTAT
+tail moved that swing 1.6 times from -40 to 125 C. The CML
 outputs are on whenever EN is high: a branch of their own keeps some 10 µA in the CML mirror diode, even before the
 core has started, and takes as much off R_ref's follower, so the diode never runs dry in an iteration and still
 carries VBG/R_ref.
 
 | output | kind | unit at typ | block port |
 |---|---|---|---|
-| IB0 | PTAT | 50 µA | vco IBT |
+| IB0 | CML | 49 µA | vco IBT |
 | IB1 | CML | 49 µA | div2q IBD |
 | IB2 | CML | 49 µA | spinebuf (I) IBS |
 | IB3 | CML | 49 µA | spinebuf (Q) IBS |
@@ -88,7 +93,7 @@ read a decision against the sample before the last sampling edge.
   control voltage).
 - gmpump: the current into IP is +G_P·(VX_P − VX_N) and into II is +G_I·(VX_P − VX_N), where X is the bank that
   holds (A while CKS0 is low, B while CKS1 is low). Each output follows a new held sample with its own time constant
-  (tau_P, tau_I), some 1.1 to 2 ns with the mirrors' 1/1 µm units. The mirrors stay biased while EN_SS = 0, their
+  (tau_P, tau_I), some 1.6 to 2.5 ns with the mirrors' 1/1 µm units. The mirrors stay biased while EN_SS = 0, their
   currents steered into a dump node at VREG/2, and the outputs are then high-impedance.
 - The loop locks on the falling zero of the held sample, where VX_P − VX_N falls through zero as the tank's phase
   advances against the reference. K_P, G_P and R_P are positive and neither vcobuf nor sspd inverts, so that zero is
@@ -99,7 +104,8 @@ read a decision against the sample before the last sampling edge.
   30 ns), so a scan that moves the phase every edge reads a lower slope. At a steady phase both zeros give the same
   slope, since a half turn of the carrier only swaps the two sides of each bank.
 - The sampler's memory m is the share of the last held sample carried into the next: v_s = (1 − m) A_s sin θ + m v_s.
-  It is negative (a kick moves the other bank's next sample against it), about −0.1.
+  It is negative (a kick moves the other bank's next sample against it), −0.03 to −0.08 over the corners and
+  temperatures.
 - First-cut targets at typ: A_s ≈ 0.3 V/rad, K_P ≈ 40 MHz/V, K_I ≈ 110 MHz/V, so G_P·R_P ≈ 0.27 for
   f_c = 3.3 MHz, and G_I ≈ 75 µA/V with C_I = 100 pF for f_z ≈ 1.2 MHz. They are recomputed from the measured gains.
 

@@ -39,6 +39,23 @@ schematic netlists. CPU seconds on this machine inflate by up to 2.5 times when 
 | 5163ef8 | `make loop CORNER=typ`, clean clone, empty HOME | 01 | 40.5 | −0.34 | 1 | 0 | 2.15 | 45.26 | −0.90 | 2.21 | +0.88 | 25.8 | 1.0 to 6.0, mean 3.5 |
 | a54c846 | `signoff run`, idle clean-clone CI, empty HOME | 01 | 42.6 | −0.34 | 1 | 0 | 8.79 | 44.94 | −1.03 | 3.17 | +1.25 | 24.7 | the CI's own benches alone |
 | a54c846 | `make loop CORNER=typ`, clean clone, empty HOME | 01 | 42.6 | −0.34 | 1 | 0 | 8.79 | 44.94 | −1.03 | 3.17 | +1.25 | 27.4 | 0.4 to 10.0, mean 8.1 |
+| 1157b82 | `make loop CORNER=typ`, working tree | 01 | no operating point at five VIs (failure note 246) | | | | | | | | | 4.5 | 6 to 9 |
+| a6c714d | `make loop CORNER=typ`, working tree | 01 | 84.4 | −0.34 | 1 | 0 | 17.5 | 44.62 | not recorded | 11.1 | −9.53 | not recorded, the scale fit did not converge | 6 to 9 |
+| 39393ee | `make loop CORNER=typ`, working tree | 01 | 30.4 | −0.29 | 1 | 0 | 3.48 | 44.62 | −1.23 | 4.57 | +1.35 | 31.3 | 8 to 10 |
+| 9fd4b5f | `signoff run`, clean-clone CI, empty HOME | 01 | 40.8 | −0.30 | 1 | 0 | 5.65 | 44.62 | −1.22 | 4.24 | +0.57 | 34.3 | the CI's own benches alone, near 10 |
+
+The 9fd4b5f run is the loop bench at typ in that commit's clean-clone CI, with the samplers on n switches at VDD/4,
+the vco's tail on a CML unit of bgr and gmpump's hv pair and R_D of rppd (failure note 246), and both sampler banks
+started at the re-bias level through the operating point. It held lock with no slip and read 5.65 ppm over its last
+20 cycles and 44.62 mW. The model's plant, run from the same preset, stayed within 4.24 % of the deck's sampled
+errors and ended 0.57 degrees above them. The scale fit gave G_P × 0.866 and G_I × 0.776 of the fits with 0.77
+degrees rms left, so settle_bw_mhz 4.96 MHz and a phase margin of 71.6 degrees. Its first ten cycles gave ten_ok 1,
+ten_vp_ratio 0.880 and ten_vi_ratio 0.813, and init_ferr_mhz −0.299. The bench took 2060 CPU s: band, preset and
+loop fit decks 318 s, the operating-point deck 22 s, the whole deck 1718 s and the model run and scale fit 2 s, on
+eight cores shared with the CI's other benches. The runs before it on this design set its REF delay: on 1289.2 ps
+(39393ee's working tree) the preset was 30.4 degrees, on 1308.5 ps (a6c714d's) 84.4 degrees, where the model's
+comparison read 11.1 % and the scale fit found no solution in 60 iterations; the first, on 1157b82's, found no
+operating point until both sampler banks were held at the re-bias level.
 
 The a54c846 run is the loop bench at typ in that commit's clean-clone CI, on a machine with nothing else running
 (the CI's own benches run side by side on its eight cores), with gmpump's R_D of rhigh and 10 uA tails (failure
