@@ -129,7 +129,7 @@ XMKI VR KP VDDH VDDH sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=
 C_wkp KP VSS 2f                                            ; 10 um Metal1
 C_wnk NK VSS 2f                                            ; 10 um Metal1
 * The vco's tail takes a CML unit, not a PTAT one: the tank's swing is the tail current times a loss that is mostly the
-* coil's, and a PTAT tail moved it 1.6 times from -40 to 125 C.
+* coil's, and a PTAT tail would move it 1.6 times from -40 to 125 C.
 XMIB0 IB0 PC VDDH VDDH sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 49 uA at typ, the same swing as before
 C_wib0 IB0 VSS 40f                                         ; 200 um Metal3 to vco
 XMIB1 IB1 PC VDDH VDDH sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; half the diode: 49 uA at typ

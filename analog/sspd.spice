@@ -2,8 +2,8 @@
 
 * COUPLING AND RE-BIAS
 * SP/SN sit at about 1.65 V on VREG's emitter followers. They are AC-coupled and re-biased to a quarter of VDD, where
-* an n switch alone has 0.6 V of overdrive at the slow corner cold. At 0.5 V a transmission gate there had under
-* 0.1 V on either half, and the tracking gain at 6.4 GHz spread 2 to 1 over process and temperature.
+* an n switch alone keeps 0.6 V of overdrive at the slow corner cold. Near mid-supply neither half of a transmission
+* gate has 0.1 V there, and the tracking gain at 6.4 GHz would follow process and temperature.
 * The rhigh lengths take the kit model's 1360 ohm a square over 0.42 um, its effective width at w = 0.5 um, and
 * 160 ohm for each head.
 XC1 SP xp cap_cmim w=11.5u l=11.5u                ; 200 fF: about 0.88 of the swing reaches xp with a tracking bank and the wires on it
@@ -27,7 +27,7 @@ XM7 xn VSS VA_P VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=1.8p ad=1.2p ps=13.2u pd=8
 XM9 xn CKS0 VA_N VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=1.8p ad=1.2p ps=13.2u pd=8.6u
 XM11 xp VSS VA_N VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=1.8p ad=1.2p ps=13.2u pd=8.6u       ; dummy
 * Half-size dummies on the complement take up the switch's channel charge and overlap kick as it opens. Without them
-* the held common mode fell from 0.3 V to 0.07-0.10 V.
+* the held common mode would sit at 0.07 to 0.10 V.
 XD5 VA_P ck0b VA_P VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 XD9 VA_N ck0b VA_N VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 XC4 VA_P VSS cap_cmim w=2.6u l=2.6u               ; C_s 10 fF: kT/C 0.9 mV differential, 4 mrad at A_s 0.21 V/rad
