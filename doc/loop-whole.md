@@ -43,6 +43,7 @@ schematic netlists. CPU seconds on this machine inflate by up to 2.5 times when 
 | a6c714d | `make loop CORNER=typ`, working tree | 01 | 84.4 | −0.34 | 1 | 0 | 17.5 | 44.62 | not recorded | 11.1 | −9.53 | not recorded, the scale fit did not converge | 6 to 9 |
 | 39393ee | `make loop CORNER=typ`, working tree | 01 | 30.4 | −0.29 | 1 | 0 | 3.48 | 44.62 | −1.23 | 4.57 | +1.35 | 31.3 | 8 to 10 |
 | 9fd4b5f | `signoff run`, clean-clone CI, empty HOME | 01 | 40.8 | −0.30 | 1 | 0 | 5.65 | 44.62 | −1.22 | 4.24 | +0.57 | 34.3 | the CI's own benches alone, near 10 |
+| c83de4f | `make loop CORNER=typ`, clean clone, empty HOME | 01 | 40.8 | −0.30 | 1 | 0 | 5.65 | 44.62 | −1.22 | 4.24 | +0.57 | 25.6 | 1.0, nothing else running |
 
 The 9fd4b5f run is the loop bench at typ in that commit's clean-clone CI, with the samplers on n switches at VDD/4,
 the vco's tail on a CML unit of bgr and gmpump's hv pair and R_D of rppd (failure note 246), and both sampler banks
@@ -52,7 +53,10 @@ errors and ended 0.57 degrees above them. The scale fit gave G_P × 0.866 and G_
 degrees rms left, so settle_bw_mhz 4.96 MHz and a phase margin of 71.6 degrees. Its first ten cycles gave ten_ok 1,
 ten_vp_ratio 0.880 and ten_vi_ratio 0.813, and init_ferr_mhz −0.299. The bench took 2060 CPU s: band, preset and
 loop fit decks 318 s, the operating-point deck 22 s, the whole deck 1718 s and the model run and scale fit 2 s, on
-eight cores shared with the CI's other benches. The runs before it on this design set its REF delay: on 1289.2 ps
+eight cores shared with the CI's other benches. `make loop CORNER=typ` on a clean clone of c83de4f (the same
+circuits and benches, the records after them) with an empty HOME and nothing else running exited 0 after 1539 s
+with the same figures to their last printed digit in 1536 CPU s: band, preset and loop fit decks 288 s, the
+operating-point deck 18 s and the whole deck 1228 s. The runs before it on this design set its REF delay: on 1289.2 ps
 (39393ee's working tree) the preset was 30.4 degrees, on 1308.5 ps (a6c714d's) 84.4 degrees, where the model's
 comparison read 11.1 % and the scale fit found no solution in 60 iterations; the first, on 1157b82's, found no
 operating point until both sampler banks were held at the re-bias level.
