@@ -44,6 +44,11 @@ def start_line(start):
     return ".nodeset " + " ".join("v(%s)=%g" % pair for pair in start)
 
 
+def cold_start(body_text):
+    """A deck body that starts from zero with vcobuf's start, and the control line of its transient operating point."""
+    return body_text + "\n" + start_line(VCOBUF_START), "optran 0 0 0 %s 300n 0" % COLD_OP_STEP
+
+
 KICK_RAMP = 1e-9
 CKS_FALL = 0.43e-9            # CKS0 after REF's even rising edges; a bank A edge must fall within 0.5 ns of it
 
@@ -253,9 +258,11 @@ def body(corner, phase, extra, ref_cycles, rst_fall=None, carrier_on=True, refde
 def deck(corner, name, body_text, stop, max_step=None, saved=SAVED, transient_op=True):
     """A deck and its folder; its operating point comes from a 300 ns transient from zero (failure note 37) on
     COLD_OP_STEP with vcobuf's start, or with transient_op False from the .ic nodes that pin a warm start."""
+    operating_point = []
     if transient_op:
-        body_text += "\n" + start_line(VCOBUF_START)
-    control = "\n".join((["optran 0 0 0 %s 300n 0" % COLD_OP_STEP] if transient_op else []) + [
+        body_text, line = cold_start(body_text)
+        operating_point = [line]
+    control = "\n".join(operating_point + [
         "tran 1p %.12g 0 %.12g" % (stop, max_step or MAX_STEP),
         "rusage all",
         "wrdata %s.txt %s" % (name, " ".join("v(%s)" % node for node in saved)),

@@ -342,7 +342,7 @@ VIP ip 0 {vb}
 VII ii 0 {vb}
 XP vreg vdd 0 vap van vbp vbn cks0 cks1 en t1 t0 ip ii ib gmpump
 .options rshunt=1e12"""
-# CKS0 is high at the operating point, so bank A tracks there and bank B holds: (held node, its tracking twin).
+# Each bank B node with its bank A twin, which the zero decks hold at the same level.
 ZERO_HELD = (("vbp", "vap"), ("vbn", "van"), ("x3.hb_p", "x3.ha_p"), ("x3.hb_n", "x3.ha_n"))
 # refbuf's toggle flop with ck high and CKS0 high, each node as a share of VDD, as Newton's method finds it at ss and
 # ff with REF low
@@ -368,8 +368,8 @@ def zero_corners(sign, kick_rad=ZERO_KICK_RAD, step_rad=ZERO_STEP_RAD):
 
 
 def zero_held(corner):
-    """Each held node of the bank that holds through the zero decks' operating point (bank B), mapped to the level (V)
-    of a tracking bank at the operating point of the scan deck that has run. The scan's operating point may leave
+    """Each of bank B's held nodes (the keys of ZERO_HELD), mapped to the level (V) of a tracking bank at the operating
+    point of the scan deck that has run; the zero decks hold both banks there. The scan's operating point may leave
     refbuf's flop either way, so the level is bank A's where CKS0 is high there and bank B's own where CKS1 is.
     Fails unless exactly one bank tracks there."""
     _, waves = detector.waves(corner, "scan")

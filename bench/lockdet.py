@@ -615,8 +615,8 @@ def parse_figures(rows, where):
 
 
 def parse_warm(rows, where):
-    """The warm start's values from its table's rows: the lock phase and every node of WARM_NODES and WARM_LEVELS once, finite,
-    each voltage between ground and VREG and each thermal node between 0 and 50 K."""
+    """The warm start's values from its table's rows: the lock phase and every node of WARM_NODES and WARM_LEVELS
+    once, finite, each voltage between ground and VREG and each thermal node between 0 and 50 K."""
     names = [WARM_PHASE] + [node for node, _ in detector.WARM_NODES + detector.WARM_LEVELS]
     warm = {}
     for row in rows:

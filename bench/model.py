@@ -98,9 +98,9 @@ def refdet_deck(corner):
     low after REFDET_CYCLES rising edges, SP and SN at DC."""
     last = detector.REF_EDGE + (REFDET_CYCLES - 1) * detector.T_REF
     body = detector.body(corner, 0.0, (), REFDET_CYCLES, carrier_on=False, refdet=True, saved=detector.LOSS_SAVED)
-    body += "\n" + detector.start_line(detector.VCOBUF_START)
+    body, operating_point = detector.cold_start(body)
     control = "\n".join([
-        "optran 0 0 0 %s 300n 0" % detector.COLD_OP_STEP,
+        operating_point,
         "tran 1p %g 0 %g" % (last + REFDET_SPAN, detector.LOSS_STEP),
         "meas tran lost_before find v(lost) at=%g" % last,
         "meas tran lost_rise when v(lost)=%g rise=1 td=%g" % (corner.vdd / 2, last),
