@@ -80,13 +80,18 @@ test: unit cosim
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	echo; echo "bench times, CPU and wall (s), then the planted faults' reruns:"; \
 	for run in build/signoff/tally-lock/spec/*/*/ build/signoff/tally-lock/faults/*/run/spec/*/*/; do \
-	  [ -f "$$run/wall_s.txt" ] || continue; \
-	  cpu=$$(cat "$$run/cpu_s.txt" 2>/dev/null || echo none); \
-	  echo "  $$(echo $$run | sed 's|build/signoff/tally-lock/||; s|spec/||; s|/run/|: |; s|/$$||') cpu $$cpu wall $$(cat $$run/wall_s.txt)"; \
+	  name=$$(echo $$run | sed 's|build/signoff/tally-lock/||; s|spec/||; s|/run/|: |; s|/$$||'); \
+	  if [ -f "$$run/wall_s.txt" ]; then \
+	    echo "  $$name cpu $$(cat $$run/cpu_s.txt 2>/dev/null || echo none) wall $$(cat $$run/wall_s.txt)"; \
+	  elif [ -f "$$run/run.log" ]; then \
+	    echo "  $$name ngspice $$(sed -n 's/^Total elapsed time (seconds) = *//p' $$run/run.log | tail -n 1 | grep . || echo none)"; \
+	  fi; \
 	done; \
-	cat build/signoff/tally-lock/spec/*/*/cpu_s.txt 2>/dev/null | awk '{ sum += $$1 } END { printf "  all benches: cpu %.0f s (%.1f min)\n", sum, sum / 60 }'; \
+	cat build/signoff/tally-lock/spec/*/*/cpu_s.txt 2>/dev/null | awk '{ sum += $$1 } END { printf "  all command benches: cpu %.0f s (%.1f min)\n", sum, sum / 60 }'; \
+	cat build/signoff/tally-lock/spec/*/*/run.log 2>/dev/null | sed -n 's/^Total elapsed time (seconds) = *//p' | awk '{ sum += $$1 } END { printf "  plain-deck benches, ngspice'"'"'s own time (signoff writes no CPU time for them): %.0f s (%.1f min)\n", sum, sum / 60 }'; \
 	cat build/signoff/tally-lock/faults/*/run/spec/*/*/cpu_s.txt 2>/dev/null | awk '{ sum += $$1 } END { printf "  the faults'"'"' reruns: cpu %.0f s (%.1f min)\n", sum, sum / 60 }'; \
-	cat build/signoff/tally-lock/spec/*/*/cpu_s.txt build/signoff/tally-lock/faults/*/run/spec/*/*/cpu_s.txt 2>/dev/null | awk '{ sum += $$1 } END { printf "  benches and faults: cpu %.0f s (%.1f min)\n", sum, sum / 60 }'; \
+	{ cat build/signoff/tally-lock/spec/*/*/cpu_s.txt build/signoff/tally-lock/faults/*/run/spec/*/*/cpu_s.txt 2>/dev/null; \
+	  cat build/signoff/tally-lock/spec/*/*/run.log build/signoff/tally-lock/faults/*/run/spec/*/*/run.log 2>/dev/null | sed -n 's/^Total elapsed time (seconds) = *//p'; } | awk '{ sum += $$1 } END { printf "  benches and faults: %.0f s (%.1f min)\n", sum, sum / 60 }'; \
 	exit $$status
 
 clean:

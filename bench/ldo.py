@@ -1,11 +1,10 @@
 """Regulator bench: bgr and ldo on transistors, from the corner's 3.3 V input.
 
 Blocks: bgr and ldo are the transistor cells. Stand-ins: the VREG load is a 17 mA current source in parallel with
-20 pF (the blocks' own decoupling); the real blocks load VREG in the ripple bench. The start-up deck loads VREG with
-147 ohm (17 mA at 2.5 V) in place of the current source, which would pull VREG below ground while the pass gate is
-still held at VDDH. Each bias output of bgr goes into a 0.9 V source, the middle of the users' 0.4-1.8 V diode
-range. EN of both blocks is tied to VDD. The input is an ideal source at the corner's VDDH with 0.5 ohm of supply
-wiring in series, so the pins sit 8.5 mV lower at 17 mA; there is no clock.
+20 pF (the blocks' own decoupling); the real blocks load VREG in the ripple bench. Each bias output of bgr goes into
+a 0.9 V source, the middle of the users' 0.4-1.8 V diode range. EN of both blocks is tied to VDD. The input is an
+ideal source at the corner's VDDH with 0.5 ohm of supply wiring in series, so the pins sit 8.5 mV lower at 17 mA;
+there is no clock. The start-up to power good is the ldostart bench's own deck (bench/ldostart.sp).
 
 Figures (all from the schematic):
   vbg_v                  bandgap output, V
@@ -32,8 +31,6 @@ Figures (all from the schematic):
   ripple_current_10m_ms  the same at 10 MHz, mS
   out_admittance_1m_ms   output admittance with a quiet input at 1 MHz, mS
   out_admittance_10m_ms  the same at 10 MHz, mS
-  pg_delay_us            VDDH ramp start (1 us ramp) to PG above VDD/2, us
-  pg_vreg_v              VREG where PG first rises above VDD/2, V
 
 The saturation margin takes Vsd and Vdsat (PSP's vds and vdss) from the pass device's operating point. The output
 is brought to 2.55 V by forcing the ldo's VBG input: the deck measures VREG/VBG and sets the input to 2.55 V over
@@ -175,9 +172,8 @@ def main():
             (os.path.join(folder, "held"), held_deck(corner)),
             (os.path.join(folder, "admittance"), admittance_deck(corner)),
             (os.path.join(folder, "loop0"), loop_deck(corner, corner.netlist, 0.0)),
-            (os.path.join(folder, "loop20"), loop_deck(corner, corner.netlist, 0.020)),
-            (os.path.join(folder, "start"), ldo_decks.start_deck(corner))]
-    dc, sat, psrr, held, driven, loop0, loop20, start = sim.run_decks(jobs)
+            (os.path.join(folder, "loop20"), loop_deck(corner, corner.netlist, 0.020))]
+    dc, sat, psrr, held, driven, loop0, loop20 = sim.run_decks(jobs)
 
     vreg = [sim.need(dc, "vreg_%d" % k, "(dc)") for k in range(3)]
     sim.report("vbg_v", sim.need(dc, "vbg", "(dc)"))
@@ -219,9 +215,6 @@ def main():
         sim.report("ripple_current_%s_ms" % label, 1e3 * split[label][0])
     for label, _ in SPLIT_TONES:
         sim.report("out_admittance_%s_ms" % label, 1e3 * split[label][1])
-
-    sim.report("pg_delay_us", 1e6 * sim.need(start, "pg_rise", "(start)"))
-    sim.report("pg_vreg_v", sim.need(start, "vreg_pg", "(start)"))
 
 
 if __name__ == "__main__":

@@ -1,12 +1,15 @@
 """The regulator's decks that the ldo, pump and model benches write: bgr and ldo on transistors from the corner's
-3.3 V input, VREG over its load and its rejection of input ripple, and its start-up to power good."""
+3.3 V input, VREG over its load and its rejection of input ripple, and the ldostart bench's start-up to power good."""
+
+import os
 
 import sim
+
+START_DECK = os.path.join("bench", "ldostart.sp")
 
 LOAD_A = 0.017
 TROUGH_V = 0.025
 BIAS_NODE_V = 0.9
-START_LOAD_OHM = 147.0
 
 
 def supplies(corner, vddh, ac=False):
@@ -27,10 +30,6 @@ def bandgap():
 
 def load(current):
     return "IL VREG 0 DC %g\nCL VREG 0 20p" % current
-
-
-def start_load():
-    return "RL VREG 0 %g\nCL VREG 0 20p" % START_LOAD_OHM
 
 
 def dc_deck(corner):
@@ -69,16 +68,10 @@ meas ac g50m find gain at=50meg
 
 
 def start_deck(corner):
-    body = "\n".join([
-        "VH VDDH_S 0 DC %g PWL(0 0 1u %g)" % (corner.vddh, corner.vddh),
-        "RH VDDH_S VDDH 0.5",
-        "VD VDD 0 DC %g" % corner.vdd,
-        bandgap(), "XL VDDH VDD 0 VBG VDD VREG PG ldo", start_load()])
-    control = """
-option method=trap
-tran 10n 15u uic
-meas tran pg_rise when v(pg)=%(half)g rise=1
-meas tran vreg_pg find v(vreg) when v(pg)=%(half)g rise=1
-meas tran vreg_end find v(vreg) at=15u
-""" % {"half": corner.vdd / 2}
-    return sim.deck_text(corner, "ldo bench: start-up to power good", body, control=control)
+    """The ldostart bench's plain deck (bench/ldostart.sp) on the corner's models and cells, for a bench that fits
+    the regulator's start: its measures give pg_rise (s) and pg_vreg_v."""
+    with open(os.path.join(sim.ROOT, START_DECK)) as handle:
+        lines = handle.read().rstrip().split("\n")
+    if not lines[0].startswith("*") or lines[-1].lower() != ".end":
+        raise sim.SimulationError("%s: no title line or no .end" % START_DECK)
+    return sim.deck_text(corner, lines[0][1:].strip(), "\n".join(lines[1:-1]))

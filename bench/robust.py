@@ -1,7 +1,8 @@
 """make robust: every CI deck of over a CPU minute rerun under three small equivalent changes (bench/perturb.py).
 
 The CI benches are the [[bench]] entries of signoff/tally-lock.toml that a row (not a stretch row) judges, at each
-corner that such a row runs them; a bench with no_corners runs no transistor deck and is left out, with its reason.
+corner that such a row runs them; a bench with no_corners runs no transistor deck, and a plain-deck bench runs one
+short deck outside bench/sim.py, so both are left out with their reasons.
 Each bench first runs whole at each of its corners as CI runs it (the baseline, `signoff sim ... --out
 build/robust/CORNER/BENCH/baseline`), and every deck's run is noted beside it (perturb.NOTE). The transient decks
 whose baseline took over OVER_CPU_S of CPU (ngspice's own rusage, user and system, summed over the deck's runs) are
@@ -168,7 +169,6 @@ TOLERANCES = [
     ("ldo", "*_ua", Relative(0.005)),
     ("ldo", "*_ma", Relative(0.005)),
     ("ldo", "*_ms", Relative(0.005)),
-    ("ldo", "pg_delay_us", Absolute(0.01)),
     ("pump", "*_err_mv", Absolute(1.0)),
     ("pump", "*offset_mv", Absolute(0.1)),
     ("pump", "*_leak_na", Absolute(0.05)),            # a twentieth of the 1 nA rows
@@ -264,6 +264,9 @@ def ci_benches(corners, benches, rows):
             continue
         if "no_corners" in bench:
             left.append((name, "no transistor deck (%s)" % bench["no_corners"]))
+        elif "deck" in bench:
+            left.append((name, "one plain deck that signoff runs itself, a few CPU seconds, under the CPU minute "
+                               "from which a deck is changed"))
         else:
             chosen.append((name, [c for c in corners if c in wanted[name]]))
     return chosen, left

@@ -11,15 +11,18 @@ SEARCHED = ("bench", "model")
 
 
 def bench_scripts(config):
-    """{bench: its script, from the root} of every [[bench]] command of a configuration."""
+    """{bench: its script, from the root} of every [[bench]] command of a configuration, or of the post script of a
+    plain-deck bench."""
     with open(config, "rb") as handle:
         benches = tomllib.load(handle).get("bench", [])
     scripts = {}
     for bench in benches:
-        found = [word for word in bench["command"].split() if word.endswith(".py")]
+        if "deck" in bench and "post" not in bench:
+            continue
+        line = bench["post"] if "deck" in bench else bench["command"]
+        found = [word for word in line.split() if word.endswith(".py")]
         if len(found) != 1:
-            raise AssertionError("bench %s: command %r names %d scripts" % (bench["name"], bench["command"],
-                                                                           len(found)))
+            raise AssertionError("bench %s: %r names %d scripts" % (bench["name"], line, len(found)))
         scripts[bench["name"]] = os.path.normpath(found[0])
     if not scripts:
         raise AssertionError("%s has no [[bench]] entries" % config)
@@ -76,6 +79,7 @@ def test_every_bench_script_is_read():
     assert {"loop", "model", "vco", "lockdet", "pump", "logic", "flow"} <= set(scripts)
     assert scripts["loop"] == os.path.join("bench", "loop.py")
     assert os.path.join("bench", "top.py") in reached(ROOT, scripts["vco"])
+    assert scripts["ldostart"] == os.path.join("bench", "ldostart.py")
 
 
 def project(tmp_path, files, benches):

@@ -77,5 +77,24 @@ def test_split_garbled_measure_fails():
 
 
 def test_start_deck_loads_vreg_with_a_resistor():
-    assert ldo_decks.start_load().split("\n")[0].split() == ["RL", "VREG", "0", "147"]
-    assert 2.5 / ldo_decks.START_LOAD_OHM == pytest.approx(ldo.LOAD_A, rel=0.01)
+    with open(os.path.join(sim.ROOT, ldo_decks.START_DECK)) as handle:
+        loads = [line.split() for line in handle if line.startswith("RL ")]
+    assert loads == [["RL", "VREG", "0", "147"]]
+    assert 2.5 / 147 == pytest.approx(ldo.LOAD_A, rel=0.01)
+
+
+def test_start_deck_for_a_fit_takes_the_plain_deck_whole(tmp_path, monkeypatch):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* %s\n" % name)
+    for key, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
+        monkeypatch.setenv(key, str(tmp_path / value))
+    for key, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "typ"), ("SIGNOFF_VDD", "1.2"),
+                       ("SIGNOFF_VDDH", "3.3"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(key, value)
+    text = ldo_decks.start_deck(sim.Corner())
+    with open(os.path.join(sim.ROOT, ldo_decks.START_DECK)) as handle:
+        plain = handle.read().rstrip().split("\n")
+    lines = text.rstrip().split("\n")
+    assert lines[1:3] == [".include " + str(tmp_path / "header.spice"), ".include " + str(tmp_path / "cells.spice")]
+    assert lines[3:] == plain[1:]
+    assert "meas tran pg_rise when v(pg)={vdd/2} rise=1" in text

@@ -142,7 +142,7 @@ def test_the_ci_benches_and_their_corners():
     assert chosen["fllacq"] == ["typ"]
     assert chosen["refloss"] == ["typ", "ss", "ff"]
     assert "settle" not in chosen
-    assert {name for name, _ in left} == {"logic", "flow"}
+    assert {name for name, _ in left} == {"logic", "flow", "ldostart"}
 
 
 def test_the_table_lists_a_miss_plainly():

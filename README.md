@@ -65,7 +65,7 @@ each corner; a row judged at one corner names it. The specification's rows come 
 | ldo_psrr_1m, ldo_psrr_10m, ldo_psrr_50m | >= 40, 26, 20 dB at ss | 28.6, 16.6, 20.8 dB | ldo bench, ss | 50 MHz met; 1 and 10 MHz missed after three recorded attempts (pending, failure note 152) |
 | ldo_pm | >= 55 deg | 66.9 / 68.2 / 66.3 deg | ldo bench | met |
 | ldo_iq | <= 0.3 mA | 0.241 / 0.224 / 0.291 mA | ldo bench | met |
-| ldo_pg_level | >= 2.2 V | 2.242 / 2.260 / 2.228 V | ldo bench: VREG as PG first rises | met |
+| ldo_pg_level | >= 2.2 V | 2.242 / 2.260 / 2.228 V | ldostart bench: VREG as PG first rises | met |
 | lockdet_quiet | 0 chain clock toggles and no FLAG in a window in lock | 0 / 0 / 0 (in-lock sample 11.7 / 13.1 / 10.0 mV, lowest trip seen in the beats 81.6 / 84.6 / 121.7 mV) | lockdet bench: 60 ns after RST from the settled lock state that the sweep records, trimmed to the banks' zero, the settled period repeated over the window; the run's A_s and in-lock sample within 1.4 % and 2.0 % of the record (2 % allowed; 1.98 % at ff) | met |
 | lockdet_count | 16 toggles to FLAG | 16 / 16 / 16 | lockdet bench, the same runs, aliased 20 MHz beat scaled by the run's own A_s | met |
 | lockdet_beat10, lockdet_beat20, lockdet_beat_above | FLAG within a window at the worst phase | 1 at every corner; at least 16 toggles at 10 MHz, 21 at 12.5 MHz, 33 at 20 MHz at every corner | lockdet bench, the same runs: each beat's worst case of the sweep's four offsets to the sampling grid (`doc/lockdet-sweep.md`), counted over the logic's 1.7 µs window at every phase | met |
@@ -232,17 +232,18 @@ what answers it. The design differs from the architecture where listed below.
 
 ## Benches
 
-Each bench is a Python script in `bench/` that writes plain ngspice decks into its run folder under `build/`
-and prints its figures for signoff; a deck can be rerun by hand with `ngspice -b deck.sp` in that folder, with
-`SPICE_USERINIT_DIR` pointing at `build/signoff/<config>/spice` (where signoff puts the kit's OSDI loading), as
-signoff sets it. Every block is its transistor netlist unless the table says otherwise.
+Each bench but ldostart is a Python script in `bench/` that writes plain ngspice decks into its run folder under
+`build/` and prints its figures for signoff; ldostart is one plain deck that signoff runs itself (`run.sp`). A deck
+can be rerun by hand with `ngspice -b deck.sp` in that folder, with `SPICE_USERINIT_DIR` pointing at
+`build/signoff/<config>/spice` (where signoff puts the kit's OSDI loading), as signoff sets it. Every block is its transistor netlist unless the table says otherwise.
 
 | bench | what it runs |
 |---|---|
 | loop | at typ the whole 40-cycle deck of the top on transistors with the logic through d_cosim, from t = 0 in the warm-start state (tb/tally_logic_warm.sv), the ten-cycle checks from its first ten reference cycles; at ss and ff, side by side, the same deck stopped at ten cycles and the 80-cycle settling run with vco, div2q, div2h, cml2cmos and tspc2 as stand-ins fitted from band, preset and divider decks at that corner; every deck from one writer and one operating-point deck that holds the tank; the preset VI from a band deck fed by bgr and ldo; the model's loop fits (varactors, gmpump, lpf, phase scan, the zero decks and the pump's settling deck) and the model's plant run in Icarus from each run's preset, at the run's own VREG and V_B, with the final offset printed beside model_err_pct; the P and I gains of the transistor loop identified from the sampled errors (the whole deck's 41 at typ, the settling run's 81 at ss and ff) and the bandwidth they give on band 3 at its preset (row settle_bw); 200 fF on CLK_CFG |
 | model | block decks at the corner (bands 0 and 7 and the lock band's gains on short oscillator decks, one phase scan, the two zero decks at the falling zero on which the loop locks for A_s and the sampler's memory, gmpump on the held nodes, the pump's settling deck, pump, lpf, ldo, refdet), the fitted real-number plant, the sampled loop with the memory and the pump's settling on band 3 at its preset VI and every band the search can leave the loop on at both ends of vimon's window (rows bandwidth, phase_margin, bw_margin_lo, bw_margin_hi, pm_margin), and six scenarios in Icarus around the logic |
 | vco | coil, core and tank buffer with the tank's next stages and what the tank sees through them (vcobuf into sspd and a second sspd for lockdet's sampling banks, the sampling clocks held; div2q into both spine buffers with 150 fF a line; the off div2h on the tap); every band at VI 0.63 and 1.87 V, K_I and K_P at 6.4 GHz; the pair decks on bgr and ldo at the lock point and on the band end of largest swing, where each pair device's Vbc is read (row vco_vbc); a start-up deck from the loop bench's initial condition and a small-signal deck whose envelope growth gives the start-up margin |
-| ldo | bgr and ldo into a 17 mA load (a current source and 20 pF) with load steps, the ss trough of VDDH, PSRR at 1, 10 and 50 MHz split into the ripple current into a held VREG and the output admittance, loop phase margin and gain; start-up from a 1 µs VDDH ramp on 147 ohm, which draws nothing at 0 V as the real blocks do, and VREG where PG first rises (row ldo_pg_level) |
+| ldo | bgr and ldo into a 17 mA load (a current source and 20 pF) with load steps, the ss trough of VDDH, PSRR at 1, 10 and 50 MHz split into the ripple current into a held VREG and the output admittance, loop phase margin and gain |
+| ldostart | one plain deck (`bench/ldostart.sp`, with `bench/ldostart.py` for its waveform measures): bgr and ldo from a 1 µs VDDH ramp with VDD up, on 147 ohm, which draws nothing at 0 V as the real blocks do; the time to PG's first rise, how often PG rises, VREG where it first rises and when VREG is within 1 % of its end value; at each corner and at the 8 crossings of both supplies' ends with -40 and 125 C at the corner's process (rows ldo_pg_level, ldo_pg_time and their `_cross` rows). The model bench fits its regulator start on the same deck |
 | lockdet | vcobuf from a tank at its swing in lock into sspd and lockdet, refbuf and refdet, on a fixed step of T_vco/12 (failure note 230). In CI it first checks the sha256 sums of the sweep's record (vcobuf, refbuf, sspd and lockdet, the blocks that set the tank's swing, the deck code, the bench's constants, the corner header, the kit's model files and the simulator), then one deck starts from the in-lock state that the sweep's lock deck recorded (its settled lock phase, and the slow nodes pinned for the operating point), with the tank at the recorded swing, trims the phase until RST falls, runs 60 ns in lock, steps the phase 0.2 rad below lock for A_s and runs each beat's worst case from the record (8.33 MHz over the arcs of its rise and fall, 10, 12.5 and 20 MHz over the three samples around their chain clock rise), toggles of the chain's clock g counted over the logic's window at every phase and each edge read against the sample before the last sampling edge, since lockdet passes a decision on at the next sample; its own A_s and the replica's in-lock sample at the banks' zero compared with the record's within 2 %; the chain's count to FLAG on an aliased 20 MHz beat scaled by its own A_s, at a 100 ps step, run to a fixed stop past the 16th toggle, with the toggle chain's latch nodes copied onto 1 pF through 10 ohm so that the step control sees their edges, vcobuf and lockdet's decision flops started in one state (failure notes 232 and 234); REF stopped low and high with a disturbance, the operating point on 0.25 ns steps. `make lockdet-sweep` takes the tank's swing from the loop bench's preset deck on bgr and ldo and runs every beat over a whole period at four offsets to the sampling grid, the lock deck with an ideal phase loop on sspd's banks from any phase, one kicked sample and a 0.2 rad step for A_s, and the count and loss decks |
 | refloss | refbuf and refdet with the top's wires and the gates of their next stages at the top's sizes (sspd's, lockdet's with its decision flops', and gmpump's clock gates, the CLK_CFG buffer, pfd's clock inverter), clocking the logic through d_cosim; REF from 50 ohm with the lockdet bench's tones and VDD ripple, stopped for 200 ns and back. Two decks start the logic in WARM through the loop bench's wrapper (REF stopped low, and high), and one brings it from reset into BIAS through a CTRL write on the RG pins and runs on to BIAS's end; STATUS is read on RG_RDATA throughout |
 | pump | gmpump, lpf, fllpump, vimon, pfd and lvlup, each on transistors, with sources at the filter's compliance points where a pump drives it; the turn-on deck (gmpump, lpf, lvlup, the vco's varactors on VP and VI with its tail off) and two pairs of band-3 oscillator decks for K_P and K_I |

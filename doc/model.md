@@ -104,7 +104,7 @@ because the later ones take the operating point of the earlier:
 | pfd_t_reset | the PFD transient, stopped 2 ns after the second REF edge and read from 3.5 ns | pump, shortened |
 | lpf_r_p, lpf_c_p | impedance at IP with the measured P varactor on VP | pump, with that load |
 | lpf_c_i, lpf_c_2, lpf_r_z, lpf_v_b, lpf_r_pre | AC sources on VC and VI at 100 kHz with the measured varactors on VP and VI, DC with PRE on and off | own |
-| ldo_vreg, ldo_pg_delay | DC at 17 mA, start-up from a 1 us VDDH ramp | ldo |
+| ldo_vreg, ldo_pg_delay | DC at 17 mA; start-up from a 1 us VDDH ramp | ldo; the start on ldostart's plain deck |
 | refdet_delay | the loss deck's circuit, REF stopped low, without the disturbance | own, on lockdet's |
 
 The scan's carrier is lockdet's, scaled so that its differential swing is the preset deck's. At typ, ss and ff that
