@@ -24,8 +24,11 @@ XCNB NB VSS cap_cmim w=36.5u l=36.5u                                            
 XCNC NC VSS cap_cmim w=82u l=82u                                                        ; 10 pF: the 16 uS cascode diode is the slowest line
 
 * REFERENCE FILTER
+* While PG is low, CO is high and MSW shorts RF, so CF charges with VBG and VREG follows the bandgap's start, not the
+* filter's 1 us (2 us at ss and -40 C). From PG on, the filter holds VBGF at VBG's DC value.
 XRF VBG VBGF VSS rhigh w=1u l=74u b=0                                                   ; 100 kohm
 XCF VBGF VSS cap_cmim w=82u l=82u                                                       ; 10 pF: 160 kHz pole on bandgap ripple and noise
+XMSW VBG CO VBGF VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 3 to 9 kohm on, CO near 2.4 V: CF follows within 0.1 us
 C_wf VBGF VSS 6f                                                                        ; 30 um Metal2
 
 * ERROR AMPLIFIER
@@ -74,8 +77,7 @@ C_wpt PGT VSS 4f                                                                
 * POWER GOOD
 XMPT TP PB VDDH VDDH sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; 10 uA comparator tail
 XMC1 CO PGT TP VDDH sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; PGT above VBG pulls CO low
-* The comparator takes VBG ahead of the reference filter. VBGF rises over its 1 us time constant, and on it PG
-* rose as soon as the loop regulated, with VREG at 70 % of 2.5 V.
+* The comparator takes VBG ahead of the reference filter; until PG the two are one node through MSW, which CO drives.
 XMC2 CD VBG TP VDDH sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC3 CD CD VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMC4 CO CD VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

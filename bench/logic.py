@@ -30,7 +30,7 @@ LOCK_BAND = 3
 GRID_OFFSETS_MHZ = (-50.0, -25.0, -12.5, 12.5, 25.0, 50.0)
 # Every band below 6.4 GHz: the search ends on band 0 and the helper loop rails VI.
 SLOW_GRID_MHZ = -700.0
-PG_LATE_S = 8e-6
+PG_LATE_S = 12e-6
 # vimon's HI just above the lock point of band 3, so that a drift of 20 MHz in lock crosses it
 VIMON_HI_LOW = 1.4
 SWEEP_PHASES_NS = (0.0, 0.05, 5.0, 9.95)

@@ -956,7 +956,11 @@ belong to the start-up and calibration issue and are not built here.
      - a fast start of the reference filter, PG's threshold and the LDO state's time-out from the simulated start, the
        model's regulator on the measured VREG(t).
      - ldo bench: the time to VREG within 1 % at every corner; the model bench's cold starts on the measured curve.
-     - open: belongs to the start-up and calibration issue; not built.
+     - partly fixed: the reference filter is shorted while PG is low and the LDO state's time-out is set from the
+       simulated start (T2, failure note 252). The ldostart bench puts VREG within 1 % of its end 0.25 to 0.91 us
+       after PG at every corner and at each crossing of both supplies' ends with -40 and 125 C, inside BIAS's 1 us
+       (printed, with no row of its own; signoff sim, schematic). Open: the model's regulator still steps VREG to
+       its final value at PG.
    * - LT2
      - The cold start's time goes to waits more than to the loop: 23.5 us at the worst ss placement, with 4.36 us of
        FLL on a band that cannot reach.
@@ -999,7 +1003,10 @@ The plan amended for the start-up and the benches
      - medium
      - simulate the fast start at ss and ff first; PG's threshold, with hysteresis, and the time-out from that curve.
      - ldo bench's start deck at three corners.
-     - open: belongs to the start-up and calibration issue; not built.
+     - fixed with T2: the fast start is simulated at every corner and crossing (ldostart bench), and PG keeps its
+       90 % threshold without hysteresis, since it rises once at each of them and VREG is within 1 % before BIAS
+       ends; the time-out is 10 us, over twice the slowest PG, 4.14 us at ss transistors and -40 C (signoff sim,
+       schematic; failure note 252).
    * - V2
      - An early rail decision from VI passing LO or HI while the helper still pushes the same way steps away from a
        band that reaches 6.4 GHz.
@@ -1037,8 +1044,8 @@ The plan amended for the start-up and the benches
      - fixed with D2: at typ the loop bench runs the whole deck and takes those rows from it (failure notes 235 and
        236); in the idle clean-clone CI on a54c846 it locked with no slip, 8.8 ppm, 44.9 mW and model_err_pct 3.2 %.
 
-The plan amended for the loop gain over temperature
----------------------------------------------------
+The plan amended for the temperature ends
+-----------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -1066,3 +1073,17 @@ The plan amended for the loop gain over temperature
        within the margin rows (model bench in the clean-clone CI on 9fd4b5f, schematic block decks, model; failure
        note 246). The loop bench meets every row at typ, ss and ff in the same run, and the lockdet bench's ten rows
        hold on the sweep recorded for the new samplers.
+   * - T2
+     - The regulator's start was judged at the corners alone. With slow transistors at -40 C, PG came 6.08 to 6.23 us
+       after the input's rise, past the LDO state's 5 us time-out, and every cold start ended in FAIL: bgr's start-up
+       let go on VBG, which cold sits near one VBE while the core carries almost nothing, and VREG then followed the
+       reference filter's 2 us there.
+     - high
+     - bgr's start-up released on a copy of the core current and lifting the amplifier's output; the filter's resistor
+       shorted while PG is low; the LDO state's time-out 10 us, over twice the slowest PG (failure note 252).
+     - rows ldo_pg_time and ldo_pg_level and their ``_cross`` rows on the ldostart bench at each corner and at the 8
+       crossings of both supplies' ends with -40 and 125 C; rows lock_time_temp and model_scenarios_temp on the model
+       bench at -40 and 125 C.
+     - fixed: PG at 1.62 to 4.14 us, once at every crossing, VREG at PG 2.284 V or more (ldostart bench, signoff sim,
+       schematic); at ss and -40 C every placed cold start locks, the slowest in 22.08 us, and no scenario fails
+       (model bench, signoff sim, schematic block decks, model). lock_time_temp stays missed with lock_time.

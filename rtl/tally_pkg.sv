@@ -37,7 +37,7 @@ package tally_pkg;
   localparam int BANK_CMP_SILENT = 4;
 
   // SEQUENCER TIMING (cycles of 10 ns)
-  localparam int LDO_TIMEOUT     = 500;  // 5 us
+  localparam int LDO_TIMEOUT     = 1000; // 10 us, over twice the slowest start to PG from the input's rise
   localparam int BIAS_CYCLES     = 100;  // 1 us
   localparam int SETTLE_CYCLES   = 10;   // 0.1 us, against 13 ns for a bank step to settle within 0.3 MHz at ss
 

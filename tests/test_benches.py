@@ -480,6 +480,15 @@ def test_logic_vi_for_both_slopes_and_outside():
     assert logic.vi_for([(0.6, 6.3e9), (1.8, 6.5e9)], 6.6e9) is None
 
 
+def test_the_late_pg_case_comes_after_the_ldo_time_out():
+    import logic
+    import re
+    with open(os.path.join(sim.ROOT, "rtl", "tally_pkg.sv")) as handle:
+        found = re.findall(r"localparam int LDO_TIMEOUT\s*=\s*(\d+);", handle.read())
+    assert len(found) == 1
+    assert logic.PG_LATE_S > int(found[0]) * 10e-9
+
+
 def test_logic_shifted_moves_only_band_frequencies():
     import logic
     pairs = [("osc_vi_0_0", "0.63"), ("osc_f_0_0", "6.4e9"), ("osc_f_7_1", "6.0e9"), ("ldo_pg_delay", "2e-06")]

@@ -54,7 +54,7 @@ periods a third of the phases gave 15 toggles (failure note 73).
 | bits | field | meaning |
 |---|---|---|
 | 0 | wrong_harmonic | CHECK found the count nearer the 31st or 33rd harmonic; cleared in RESET |
-| 1 | cal_fail | calibration did not succeed, or PG did not rise within 5 µs; cleared in RESET |
+| 1 | cal_fail | calibration did not succeed, or PG did not rise within 10 µs of enable; cleared in RESET |
 | 2 | reg_good | PG after its synchroniser |
 | 3 | ref_lost | the reference was lost since this bit was last cleared; sticky, write 1 to clear |
 | 7:4 | state | sequencer state, below; 8 is LOCKED |
@@ -75,7 +75,7 @@ STATUS has no spare bit, so lock_lost and cmp_silent are read in BANK.
 | code | state | EN_SS | BYP | PRE | EN_H | EN_FLL | PFD_EN | CNT_EN | VIM_EN | leaves when |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0 | RESET | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | enable is set |
-| 1 | LDO | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | PG (to WARM with warm set, else BIAS); 5 µs without PG to FAIL |
+| 1 | LDO | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | PG (to WARM with warm set, else BIAS); 10 µs without PG to FAIL |
 | 2 | BIAS | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | after 1 µs (to FLL with override, else SEARCH) |
 | 3 | SEARCH | 0 | 0 | 1 | 1 | 0 | 0 | count | 0 | the search has chosen a band |
 | 4 | FLL | 0 | 0 | 0 | 1 | 1 | 1 | 1 | 1 | CMP quiet for 1 µs after a toggle, LO or HI held for 0.5 µs, or 5 µs of FLL in the run |
@@ -91,6 +91,9 @@ LOCK is high in LOCKED only, so it rises only after CHECK has seen the 32nd harm
 FLAG, on the cold path as on the warm one. Codes 12 to 15 are illegal and return the sequencer to RESET on the next
 edge; a cleared enable returns it to RESET from every state.
 
+- LDO waits up to 10 µs from enable for PG. PG comes 1.6 to 4.1 µs after the start of a 1 µs rise of VDDH with
+  VDD up, at each corner and at every crossing of both supplies' ends with -40 and 125 C (ldostart bench, schematic),
+  so enable may be written as the supplies come up, as long as VDDH starts its rise within 5.8 µs of enable.
 - PRE holds VC and VI at mid-window from reset through BIAS and SEARCH. On transistors it does so through VB's
   divider, with a time constant of 0.43 µs at typ and 0.57 µs at ss, and more slowly at first from near VREG, where
   a fast VREG ramp leaves them (the search-settling record). So the first count of each search waits 2 µs, 3 µs of
