@@ -22,16 +22,11 @@ C_wpb PB VSS 20f                                           ; 100 um Metal2 along
 C_woa OA VSS 3f                                            ; 15 um Metal1
 
 * START-UP
-* S stays high until a copy of the core current outweighs its pull-up, and while it is high MS1 lifts the amplifier's
-* output, which turns the core on through MO with the amplifier's tail behind it. The release is on the current, not
-* on VBG: cold, VBG already sits near one VBE while the core carries almost nothing.
-XMSU S VSS VDDH VDDH sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak pull-up, 1.5 to 3.4 uA
-XMSM NS PB VDDH VDDH sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; half a core unit senses the core current
-XMSN NS NS VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMS2 S NS VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; releases once a core unit passes 3 to 7 uA of its 19 to 33
-XMS1 VDDH S OA VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; lifts OA while S is high; off in operation
+* MS1 pulls the mirror on while VBG is below the threshold of MS2, and is off in operation.
+XMSU S VSS VDDH VDDH sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak pull-up, about 2 uA
+XMS2 S VBG VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; VBG up releases the start-up
+XMS1 PB S VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; start-up kick, tens of uA
 C_ws S VSS 2f                                              ; 10 um Metal1
-C_wns NS VSS 2f                                            ; 10 um Metal1
 
 * ENABLE
 XMXU X VSS VDDH VDDH sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak pull-up, X high when EN is low
@@ -65,7 +60,7 @@ XMF PC GO VR VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52
 XMPC PC PC VDDH VDDH sg13_hv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; mirror diode, outside the loop: 97 uA at typ
 XMOFF3 GO X VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; off: no CML current
 * While the core is still off the amplifier has no tail and GO no path at all, so the start-up signal holds GO low
-* until the core runs. The loop then starts by itself: with VR at 0, the pair drives GO high as VBG comes up.
+* until VBG is up. The loop then starts by itself: with VR at 0 and VBG up, the pair drives GO high.
 XMSG GO S VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 C_wpc PC VSS 20f                                           ; 100 um Metal2 along the CML mirror row
 C_wvr VR VSS 10f                                           ; 50 um Metal1 over the string

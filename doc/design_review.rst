@@ -957,7 +957,7 @@ belong to the start-up and calibration issue and are not built here.
        model's regulator on the measured VREG(t).
      - ldo bench: the time to VREG within 1 % at every corner; the model bench's cold starts on the measured curve.
      - partly fixed: the reference filter is shorted while PG is low and the LDO state's time-out is set from the
-       simulated start (T2, failure note 252). The ldostart bench puts VREG within 1 % of its end 0.25 to 0.91 us
+       simulated start (T2, failure note 252). The ldostart bench puts VREG within 1 % of its end 0.21 to 0.54 us
        after PG at every corner and at each crossing of both supplies' ends with -40 and 125 C, inside BIAS's 1 us
        (printed, with no row of its own; signoff sim, schematic). Open: the model's regulator still steps VREG to
        its final value at PG.
@@ -1075,15 +1075,14 @@ The plan amended for the temperature ends
        hold on the sweep recorded for the new samplers.
    * - T2
      - The regulator's start was judged at the corners alone. With slow transistors at -40 C, PG came 6.08 to 6.23 us
-       after the input's rise, past the LDO state's 5 us time-out, and every cold start ended in FAIL: bgr's start-up
-       let go on VBG, which cold sits near one VBE while the core carries almost nothing, and VREG then followed the
-       reference filter's 2 us there.
+       after the input's rise, past the LDO state's 5 us time-out, and every cold start ended in FAIL: VREG followed
+       the reference filter, 2 us there against 1 us at typ.
      - high
-     - bgr's start-up released on a copy of the core current and lifting the amplifier's output; the filter's resistor
-       shorted while PG is low; the LDO state's time-out 10 us, over twice the slowest PG (failure note 252).
+     - the filter's resistor shorted while PG is low; the LDO state's time-out 10 us, over twice the slowest PG
+       (failure note 252, which also gives the bgr start-up that was tried and left out).
      - rows ldo_pg_time and ldo_pg_level and their ``_cross`` rows on the ldostart bench at each corner and at the 8
        crossings of both supplies' ends with -40 and 125 C; rows lock_time_temp and model_scenarios_temp on the model
        bench at -40 and 125 C.
-     - fixed: PG at 1.62 to 4.14 us, once at every crossing, VREG at PG 2.284 V or more (ldostart bench, signoff sim,
+     - fixed: PG at 1.63 to 4.14 us, once at every crossing, VREG at PG 2.273 V or more (ldostart bench, signoff sim,
        schematic); at ss and -40 C every placed cold start locks, the slowest in 22.08 us, and no scenario fails
        (model bench, signoff sim, schematic block decks, model). lock_time_temp stays missed with lock_time.

@@ -214,7 +214,7 @@ what answers it. The design differs from the architecture where listed below.
 | block | where it differs from the architecture | why |
 |---|---|---|
 | bgr | eight ports IB0 to IB7; the pumps' currents are PTAT (44 to 62 µA over the corners); the CML tails' and the vco tail's currents are VBG over 40 series units of div2q's load rppd, IB6 and IB7 at 0.9 of that unit; a branch of its own, on whenever EN is high, keeps some 10 µA in the CML mirror diode | the pumps want a gm that tracks a kit resistor; the CML swing then holds over process and temperature (design review C1, failure note 142); a PTAT vco tail moved the tank's swing, and with it A_s, 1.6 times from -40 to 125 C (failure note 246); the second div2h stays under 1 mA at ff (failure note 144); with the diode dry in an iteration the whole top found no operating point (failure note 146) |
-| ldo | port VDD added; 400 pF of output capacitance; the bias lines decoupled to their rails (2 pF on PB, PC and NB, 10 pF on NC), and the pass gate held at VDDH until NC is up; PG compares against VBG ahead of the reference filter; the filter's resistor is shorted while PG is low, not until VREG has settled | PG is a VDD-level output; the 50 MHz PSRR; the 1 MHz PSRR, after which 1 and 10 MHz stay out of reach in this topology (failure note 152); PG pulsed high during start-up with the slow bias lines (failure note 153), and on the filtered reference it rose with VREG at 70 % (failure note 154); by PG the filter's capacitor already sits at VBG, and VREG is within 1 % of its end 0.25 to 0.91 µs after PG at every crossing, inside BIAS's 1 µs (failure note 252) |
+| ldo | port VDD added; 400 pF of output capacitance; the bias lines decoupled to their rails (2 pF on PB, PC and NB, 10 pF on NC), and the pass gate held at VDDH until NC is up; PG compares against VBG ahead of the reference filter; the filter's resistor is shorted while PG is low, not until VREG has settled | PG is a VDD-level output; the 50 MHz PSRR; the 1 MHz PSRR, after which 1 and 10 MHz stay out of reach in this topology (failure note 152); PG pulsed high during start-up with the slow bias lines (failure note 153), and on the filtered reference it rose with VREG at 70 % (failure note 154); by PG the filter's capacitor already sits at VBG, and VREG is within 1 % of its end 0.21 to 0.54 µs after PG at every crossing, inside BIAS's 1 µs (failure note 252) |
 | bgr, ldo | EN tied to VDD at the top | the logic runs before the regulator; the sequencer waits for PG |
 | vco | a set bank bit lowers the frequency (band 7 is the lowest); most of the tank's fixed capacitance is MOS; the top's tank wires (4 fF a side) are in the vco; the pair's bases are AC-coupled through 0.3 pF and biased through 10 kΩ from a divider at 0.84 VREG | the cap_cmim corner then moves only the bank (design review R4); every bench that loads the tank sees the wires (L1); with the bases on the opposite collectors in DC the pair saturated on every cycle (C2, failure note 147), and 5 kΩ of bias took 5 % of the swing (failure note 148) |
 | vimon | port VDD added; thresholds at VREG − 1.9 V and VREG − 0.6 V, not − 1.8 V and − 0.7 V | LO and HI are VDD-level outputs; a band must span 1.2 steps between the worst-case thresholds at every corner (second review, case 1), and the pumps' compliance allows the wider window |

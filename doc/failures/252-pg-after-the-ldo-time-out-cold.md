@@ -9,37 +9,33 @@ model bench at ss and -40 C: all 24 placed cold starts ended in FAIL at 5.14 us,
 (14 assertions), since each starts through the LDO state.
 
 ## Cause
-Two parts of the regulator's start, both slowest cold, and a time-out set against the corners alone, which pair
-slow transistors with 125 C.
-- bgr's start-up let go on VBG, at the threshold of an nmos. Cold, VBG already sits near one VBE (0.82 V at ss and
-  -40 C) while the core carries almost nothing, so the start-up hung half on, and the amplifier, whose tail is a
-  copy of the core current, took some 1.5 us to charge its 1.35 pF dominant-pole node to where MO carries the core.
-  VBG reached 95 % at 3.0 us.
-- The ldo's error amplifier follows VBGF, behind the reference filter's 100 kohm of rhigh and 10 pF: 1 us at typ,
-  about 2 us at ss and -40 C. PG, which compares VREG with VBG, rises once VBGF is within 10 % of VBG, some 2.3 time
-  constants after VBG is up.
+The ldo's error amplifier follows VBGF, behind the reference filter's 100 kohm of rhigh and 10 pF: 1 us at typ,
+about 2 us at ss and -40 C. PG, which compares VREG with VBG, rises once VBGF is within 10 % of VBG, some 2.3 time
+constants after VBG is up; VBG itself sagged by some 60 mV while it charged the filter. The 5 us time-out had been
+set against the corners alone, which pair slow transistors with 125 C.
+
+bgr's own start is slow cold too: its start-up lets go on VBG at an nmos threshold, and at ss and -40 C VBG sits
+near one VBE (0.82 V) for some 1.2 us while the core carries little. The ldo's start does not wait on it, since the
+pass gate is held until NC is up, 2.2 us after the input's rise there, and VBG is within 1 % by 2.9 us, before VREG
+has slewed to 90 %.
 
 ## Fix
-- bgr releases its start-up on a copy of the core current: half a core unit into an nmos mirror sinks S against its
-  1.5 to 3.4 uA pull-up, so S falls once a core unit passes 3 to 7 uA of its 19 to 33. While S is high, an nmos
-  follower from VDDH lifts the amplifier's output in place of pulling PB, so the amplifier's own tail is up when the
-  start-up lets go. At the operating point VBG and the IB outputs read as before to 1 part in 10^9 (DC deck by hand
-  at typ, ss, ff and ss at -40 C).
 - ldo: an nmos switch across the filter's resistor, driven by the PG comparator's CO, shorts it while PG is low, so
   CF charges with VBG and VREG follows the bandgap. From PG on the filter works as before; the ldo bench reads the
   same PSRR, phase margin and quiescent current to the printed digit (28.6 / 16.6 / 20.8 dB at ss).
 - The LDO state's time-out is 1000 cycles (10 us), over twice the slowest PG of any crossing; the logic bench's late
   PG comes at 12 us.
+- Tried and left out: bgr releasing its start-up on a copy of the core current. With an nmos follower lifting the
+  amplifier's output as the kick, VBG was within 1 % 0.7 us sooner at ss and -40 C but PG no sooner (the pass gate
+  waits for NC), and DC decks lost their operating point: the model bench's ldo DC deck at typ transistors and
+  -40 C and its gmpump deck at ss (signoff sim), and the ldo's DC deck by hand at 2 of 135 crossings of process,
+  five temperatures and three levels of each supply, against none for the bgr kept here. With the old pull on PB as the kick,
+  the start-up held the core at its release current while the amplifier charged, and VBG came later than now.
 
 ## Shown by
-- ldostart bench at every corner and crossing (signoff sim, schematic): PG at 1.62 to 4.14 us (4.14 us at ss,
-  -40 C, VDD 1.14 V, VDDH 3.135 V), rising once everywhere, with VREG at 2.284 to 2.321 V; VREG within 1 % of its end
-  value 0.25 to 0.91 us after PG.
-- Decks by hand on the same circuit: both supplies from zero in 100 ns on 180 ohm, at typ, ss and ff with -40, 27 and
-  125 C and both ends of both supplies (36 runs), PG at 1.12 to 3.66 us, once each, VREG at PG 2.289 to 2.325 V. VDDH
-  rising over 20 us at five crossings: PG once, with VREG at 2.260 V or more. VDD, and so EN, rising in 100 ns at 3 us,
-  after VDDH: PG 1.5 to 3.7 us after EN at typ, ss, ff and ss at -40 C (1.5 us at ff, where the old design took
-  3.2 us). These four ran with a 2 ns step cap: without one, ngspice stopped at bgr's Q3 on the enable edge at ff, in
-  the old design as in the new.
-- Model bench at ss and -40 C: every placement locks, the slowest in 22.08 us, and no scenario fails; at typ the
-  slowest placement locks in 20.47 us (21.61 before) and the design placement in 12.81 us (13.93).
+- ldostart bench at every corner and crossing (signoff sim, schematic): see the README's rows ldo_pg_time and
+  ldo_pg_level with their `_cross` rows.
+- Decks by hand on the same circuit with both supplies from zero, at typ, ss and ff with -40, 27 and 125 C and both
+  ends of both supplies (36 runs each): in 100 ns on 180 ohm, PG at 1.13 to 3.66 us, once each, VREG at PG 2.268 to
+  2.326 V, VREG within 1 % of its end 0.21 to 1.01 us after PG; in 1 us on 147 ohm, PG at 1.71 to 4.33 us, once
+  each, VREG at PG 2.277 V or more.
