@@ -50,7 +50,7 @@ and the replica's samples move with it at A_s. Its count deck is scaled by its o
 
 ## typ
 
-Run on commit 39393ee02d7201259e8eb5c782b6e89bebea0532, schematic netlists.
+Run on commit b3f69dafa4d8d525c27a359e7c7dcdcef6d6e296, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
@@ -64,7 +64,7 @@ Run on commit 39393ee02d7201259e8eb5c782b6e89bebea0532, schematic netlists.
 | spinebuf | 02b1193508abd3ef312fd1faaf32e9db5ec18498b99531ea783af7d81fbbc554 |
 | div2h | 77ee11fbba722e321e04336552e99871e2967f24d9269564b135e38500cfe85e |
 | bgr | fd8bf7940d8763659699eb5aedd93b583b8720455d90ba17d1b3e3ce0fec469f |
-| ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
+| ldo | 02453dbfc1d50d47ca7e68fd9db135624d5eeda82dc57a30a3640665705c1117 |
 | deck | 5eb9dbb5b4fee85af52f52bec59bdf576ce704ac4124e49200e29bd48ee0f341 |
 | tank deck | 2bffae0b033d2be5430a6323cea1c556b2f536e6246f23b26515d083e062e721 |
 | constants | 0ba829a9bb55a5b776e204e21426f0dbbeb712e8d6fd11c7f57c27504189e229 |
@@ -72,7 +72,7 @@ Run on commit 39393ee02d7201259e8eb5c782b6e89bebea0532, schematic netlists.
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0170 V pp on band 3 at VI 1.2525 V, 6400.635 MHz; its band and preset decks took 38 s of CPU. In lock (the lock deck): A_s 0.2092 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 15.60 mV with the phase 0.0035 rad off the banks' zero (14.86 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -5.1 % into sspd's next and 2.8 % into the replica's next.
+The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0170 V pp on band 3 at VI 1.2525 V, 6400.635 MHz; its band and preset decks took 48 s of CPU. In lock (the lock deck): A_s 0.2092 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 15.60 mV with the phase 0.0035 rad off the banks' zero (14.86 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -5.1 % into sspd's next and 2.8 % into the replica's next.
 
 | figure | value |
 |---|---|
@@ -123,7 +123,7 @@ The tank in lock (the loop bench's preset deck on bgr and ldo): 1.0170 V pp on b
 
 ## ss
 
-Run on commit 39393ee02d7201259e8eb5c782b6e89bebea0532, schematic netlists.
+Run on commit b3f69dafa4d8d525c27a359e7c7dcdcef6d6e296, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
@@ -137,7 +137,7 @@ Run on commit 39393ee02d7201259e8eb5c782b6e89bebea0532, schematic netlists.
 | spinebuf | 02b1193508abd3ef312fd1faaf32e9db5ec18498b99531ea783af7d81fbbc554 |
 | div2h | 77ee11fbba722e321e04336552e99871e2967f24d9269564b135e38500cfe85e |
 | bgr | fd8bf7940d8763659699eb5aedd93b583b8720455d90ba17d1b3e3ce0fec469f |
-| ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
+| ldo | 02453dbfc1d50d47ca7e68fd9db135624d5eeda82dc57a30a3640665705c1117 |
 | deck | 14ec66c23e05bbe50dfbd2e294427040463079d34bc514504507326d093c950d |
 | tank deck | 047b752337cab14a8e52f2bbda28273c3c526047bfe8f290ed4cb93f4d951505 |
 | constants | 0ba829a9bb55a5b776e204e21426f0dbbeb712e8d6fd11c7f57c27504189e229 |
@@ -145,7 +145,7 @@ Run on commit 39393ee02d7201259e8eb5c782b6e89bebea0532, schematic netlists.
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 0.8817 V pp on band 3 at VI 0.9764 V, 6397.800 MHz; its band and preset decks took 47 s of CPU. In lock (the lock deck): A_s 0.1751 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 15.20 mV with the phase -0.0030 rad off the banks' zero (15.73 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -5.7 % into sspd's next and 0.6 % into the replica's next.
+The tank in lock (the loop bench's preset deck on bgr and ldo): 0.8817 V pp on band 3 at VI 0.9764 V, 6397.800 MHz; its band and preset decks took 39 s of CPU. In lock (the lock deck): A_s 0.1751 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 15.20 mV with the phase -0.0030 rad off the banks' zero (15.73 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -5.7 % into sspd's next and 0.6 % into the replica's next.
 
 | figure | value |
 |---|---|
@@ -196,7 +196,7 @@ The tank in lock (the loop bench's preset deck on bgr and ldo): 0.8817 V pp on b
 
 ## ff
 
-Run on commit 39393ee02d7201259e8eb5c782b6e89bebea0532, schematic netlists.
+Run on commit b3f69dafa4d8d525c27a359e7c7dcdcef6d6e296, schematic netlists.
 
 | netlist, deck or file | sha256 |
 |---|---|
@@ -210,7 +210,7 @@ Run on commit 39393ee02d7201259e8eb5c782b6e89bebea0532, schematic netlists.
 | spinebuf | 02b1193508abd3ef312fd1faaf32e9db5ec18498b99531ea783af7d81fbbc554 |
 | div2h | 77ee11fbba722e321e04336552e99871e2967f24d9269564b135e38500cfe85e |
 | bgr | fd8bf7940d8763659699eb5aedd93b583b8720455d90ba17d1b3e3ce0fec469f |
-| ldo | 4812d1197d169a4f87fc395525ac9c1735468a0f12c723cc079b5a71625c5925 |
+| ldo | 02453dbfc1d50d47ca7e68fd9db135624d5eeda82dc57a30a3640665705c1117 |
 | deck | 1e06da7104f3c068de839595cc36c8fc48c85e93a0d8997a87327dd0c58fd9f4 |
 | tank deck | febcc7eee36c0b6fa80103011b9ffd594ef189ca46cf7bdb3df510fb93f4659a |
 | constants | 0ba829a9bb55a5b776e204e21426f0dbbeb712e8d6fd11c7f57c27504189e229 |
@@ -218,7 +218,7 @@ Run on commit 39393ee02d7201259e8eb5c782b6e89bebea0532, schematic netlists.
 | models | a4f3c1a712f99068fbf103d1df19011a45d29d7f578d57fad42b4943f9385617 |
 | simulator | 61d3c3d88e68c529d61d2b67422c4df8c61d504d30489cd8df212a20253c9165 |
 
-The tank in lock (the loop bench's preset deck on bgr and ldo): 1.1411 V pp on band 3 at VI 1.5616 V, 6402.668 MHz; its band and preset decks took 46 s of CPU. In lock (the lock deck): A_s 0.2360 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 15.88 mV with the phase 0.0102 rad off the banks' zero (13.46 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -4.0 % into sspd's next and 7.5 % into the replica's next.
+The tank in lock (the loop bench's preset deck on bgr and ldo): 1.1411 V pp on band 3 at VI 1.5616 V, 6402.668 MHz; its band and preset decks took 37 s of CPU. In lock (the lock deck): A_s 0.2360 V/rad over a 0.20 rad step below lock, the replica's in-lock sample 15.88 mV with the phase 0.0102 rad off the banks' zero (13.46 mV at the zero), 0 chain clock toggles a window; a kicked sample carries -4.0 % into sspd's next and 7.5 % into the replica's next.
 
 | figure | value |
 |---|---|
