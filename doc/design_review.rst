@@ -959,7 +959,7 @@ belong to the start-up and calibration issue and are not built here.
      - partly fixed: the reference filter is shorted while PG is low and the LDO state's time-out is set from the
        simulated start (T2, failure note 252). The ldostart bench puts VREG within 1 % of its end 0.21 to 0.54 us
        after PG at every corner and at each crossing of both supplies' ends with -40 and 125 C, inside BIAS's 1 us
-       (printed, with no row of its own; signoff sim, schematic). Open: the model's regulator still steps VREG to
+       (printed, with no row of its own; clean-clone CI on 8885850, schematic). Open: the model's regulator still steps VREG to
        its final value at PG.
    * - LT2
      - The cold start's time goes to waits more than to the loop: 23.5 us at the worst ss placement, with 4.36 us of
@@ -1005,8 +1005,8 @@ The plan amended for the start-up and the benches
      - ldo bench's start deck at three corners.
      - fixed with T2: the fast start is simulated at every corner and crossing (ldostart bench), and PG keeps its
        90 % threshold without hysteresis, since it rises once at each of them and VREG is within 1 % before BIAS
-       ends; the time-out is 10 us, over twice the slowest PG, 4.14 us at ss transistors and -40 C (signoff sim,
-       schematic; failure note 252).
+       ends; the time-out is 10 us, over twice the slowest PG, 4.14 us at ss transistors and -40 C (clean-clone CI
+       on 8885850, schematic; failure note 252).
    * - V2
      - An early rail decision from VI passing LO or HI while the helper still pushes the same way steps away from a
        band that reaches 6.4 GHz.
@@ -1083,6 +1083,7 @@ The plan amended for the temperature ends
      - rows ldo_pg_time and ldo_pg_level and their ``_cross`` rows on the ldostart bench at each corner and at the 8
        crossings of both supplies' ends with -40 and 125 C; rows lock_time_temp and model_scenarios_temp on the model
        bench at -40 and 125 C.
-     - fixed: PG at 1.63 to 4.14 us, once at every crossing, VREG at PG 2.273 V or more (ldostart bench, signoff sim,
-       schematic); at ss and -40 C every placed cold start locks, the slowest in 22.08 us, and no scenario fails
-       (model bench, signoff sim, schematic block decks, model). lock_time_temp stays missed with lock_time.
+     - fixed: PG at 1.63 to 4.14 us, once at every crossing, VREG at PG 2.273 V or more (ldostart bench); at every
+       corner and at -40 and 125 C every placed cold start locks and no scenario fails, the slowest at ss and -40 C in
+       22.08 us (model bench, schematic block decks, model; both in the clean-clone CI on 8885850). lock_time_temp
+       stays missed with lock_time.

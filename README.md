@@ -26,7 +26,7 @@ hand-written ngspice netlists on the kit's devices, and the logic is SystemVeril
 ## Results
 
 Figures are from the schematic netlists (no block is drawn yet) or from the real-number model fitted to them, as
-printed by `signoff run signoff/tally-lock.toml` in the clean-clone run of `.ci/run` on 9fd4b5f (23 December 2026,
+printed by `signoff run signoff/tally-lock.toml` in the clean-clone run of `.ci/run` on 8885850 (23 December 2026,
 with an empty HOME, on all eight cores of a machine with nothing else running). "typ / ss / ff" gives the value at
 each corner; a row judged at one corner names it. The specification's rows come first, then the project's own.
 
@@ -40,7 +40,7 @@ each corner; a row judged at one corner names it. The specification's rows come 
 | ref_spur | <= -40 dBc | not measured | spur bench | pending: not built |
 | bandwidth | 3 to 8 MHz | 5.76 / 3.95 / 6.32 MHz | model bench: the sampled loop with the sampler's memory and the pump's settling, fitted to schematic block decks of the same run (gmpump at bgr's IB4, the top's VREG and the sampler's held level), pump trim 01, the worst of band 3 at its preset VI and every band the search can pick at both ends of vimon's window | met (32 % above the lower limit at ss, at the window's top; 21 % under the upper at ff) |
 | phase_margin | >= 50 deg | 70.0 / 73.3 / 68.2 deg | model bench, the least of the same points | met |
-| lock_time, lock_time_stretch | <= 20 us (stretch 10) | 21.6 / 22.7 / 19.7 µs, the worst of 24 band placements (skew 2 at 0.0, +0.4 and +0.4 band steps); the design placement 13.9 / 15.6 / 14.9 µs | model bench, cold starts around the full sequencer with 6.4 GHz at every fifth of a band step out to ±0.5 on the fitted bands and at skew 1, and every tenth at skew 2 | missed at typ and ss (pending), met at ff; stretch missed |
+| lock_time, lock_time_stretch | <= 20 us (stretch 10) | 20.4 / 21.3 / 18.0 µs, the worst of 24 band placements (skew 2 at +0.1, +0.4 and +0.3 band steps); the design placement 13.0 / 14.4 / 12.6 µs | model bench, cold starts around the full sequencer with 6.4 GHz at every fifth of a band step out to ±0.5 on the fitted bands and at skew 1, and every tenth at skew 2 | missed at typ and ss (pending), met at ff; stretch missed |
 | model_scenarios | 0 failures | 0 / 0 / 0 | model bench, six scenarios | met |
 | quad_spacing, duty_i, duty_q | ±3 deg, 48 to 52 %, 30 samples | not measured | quad bench | pending: not built (the tap bench below gives the nominal spacing) |
 | power | <= 60 mW at typ | 44.6 mW | loop bench, the whole 40-cycle deck on transistors at typ, over its last 20 reference cycles, helper off | met |
@@ -48,15 +48,16 @@ each corner; a row judged at one corner names it. The specification's rows come 
 | loop_lock | 1 at every corner | 1 / 1 / 1 | the whole deck at typ; the ten-cycle and settling runs at ss and ff | met |
 | loop_freq | <= 20 ppm | 5.6 / 3.9 / 6.3 ppm | the whole deck's last 20 of 40 reference cycles at typ; the settling run's last 20 of 80 at ss and ff | met |
 | loop_slips | 0 | 0 / 0 / 0 | every run at every corner | met |
-| model_match | <= 20 % at typ | 4.2 % on the whole deck (final offset +0.6 deg; ten-cycle runs at ss 5.2 %, ff 5.6 %; settling runs 6.8 / 4.7 % at ss / ff) | the model's plant in Icarus from the run's own preset, edge by edge from the samplers' zero, rms difference over the preset step | met |
+| model_match | <= 20 % at typ | 4.2 % on the whole deck (final offset +0.6 deg; ten-cycle runs at ss 5.0 %, ff 5.6 %; settling runs 7.7 / 4.7 % at ss / ff) | the model's plant in Icarus from the run's own preset, edge by edge from the samplers' zero, rms difference over the preset step | met |
 | logic_bench | 0 failures | 0 of 126 cases failing around the plant (straight bands at the typ, ss and ff band steps with 6.4 GHz at every tenth of a step out to ±0.5, at trim 00 and 01; bent bands; stuck, glitching and chattering lock detectors), the three reset traces and the reset test; LOCK at most 0.019 MHz from 6.4 GHz with a working detector and never off frequency with a faulty one; the cold start at design values locks in 10.6 µs and the slowest case (bent bands k = 2 at 0.2, one CENTRE step) in 19.6 µs (logic_worst_lock) | logic bench around the real-number plant (Verilator), the reset test in Icarus | met |
 | logic_reset | 0 unknown | 0 (the reset test's 34 checks passed, and no output unknown in the three reset traces) | Icarus reset test and reset traces | met |
-| flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | setup +0.781 ns at the slow corner (REF_LOST through the hold flag's asynchronous set to CNT_EN, against the 2 ns bound that the analog side allows, failure note 215; every synchronous path +1.598 ns), hold +0.060 ns, 0 violations; 2131 cells, 32093 µm² of cells; the routed netlist matches the RTL at every 1 ns sample of the reset test and the cold start | flow bench: the kit's stock OpenROAD flow on rtl/, routed layout with OpenRCX parasitics, slow and fast Liberty, 5 % derate | met |
+| flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | setup +0.770 ns at the slow corner (REF_LOST through the hold flag's asynchronous set to CNT_EN, against the 2 ns bound that the analog side allows, failure note 215; every synchronous path +1.589 ns), hold +0.056 ns, 0 violations; 2231 cells, 33318 µm² of cells; the routed netlist matches the RTL at every 1 ns sample of the reset test and the cold start | flow bench: the kit's stock OpenROAD flow on rtl/, routed layout with OpenRCX parasitics, slow and fast Liberty, 5 % derate | met |
 | loop_init_ferr | ±1 MHz at typ | -0.30 MHz | loop bench, the whole deck's first ten cycles at typ: its mean tank frequency less K_P and K_I times VP's and VI's excursions from the preset | met |
-| settle_bw | 3 to 8 MHz | 4.96 / 3.72 / 5.60 MHz (phase margin 71.6 / 80.1 / 73.7 deg) | loop bench: the model's plant with a factor on G_P and on G_I fitted to the sampled errors of the whole deck at typ (41) and of the settling runs at ss and ff (81); P 0.87 / 0.94 / 0.94, I 0.78 / 0.17 / 0.51 of the model's | met |
+| settle_bw | 3 to 8 MHz | 4.96 / 3.53 / 5.59 MHz (phase margin 71.6 / 80.7 / 73.7 deg) | loop bench: the model's plant with a factor on G_P and on G_I fitted to the sampled errors of the whole deck at typ (41) and of the settling runs at ss and ff (81); P 0.87 / 0.90 / 0.94, I 0.78 / 0.12 / 0.51 of the model's; at ss the settling run's first edge falls on bank A, where on d7021c7 it fell on bank B (failure note 253) | met |
 | bw_margin_lo, bw_margin_hi | 3.3 to 7.2 MHz | least 5.16 / 3.95 / 5.82, greatest 5.76 / 4.36 / 6.32 MHz | model bench, the same points | met |
 | pm_margin | >= 55 deg | 70.0 / 73.3 / 68.2 deg | model bench, the same points | met |
 | bandwidth_temp, phase_margin_temp, bw_margin_lo_temp, bw_margin_hi_temp, pm_margin_temp | the five rows above at -40 and 125 C | bandwidth 4.77 to 5.43 and 5.12 to 5.55 MHz at typ, 3.63 to 4.38 and 3.95 to 4.36 MHz at ss, 5.82 to 6.32 and 5.33 to 6.03 MHz at ff (-40 and 125 C); least phase margin 70.4 / 69.8, 70.0 / 73.3, 68.2 / 67.4 deg | model bench at each corner's process and supplies at -40 and 125 C, the same points | met |
+| lock_time_temp, model_scenarios_temp | lock_time and model_scenarios at -40 and 125 C | lock time 20.5 and 18.7 µs at typ, 22.1 and 21.3 µs at ss, 18.0 and 16.5 µs at ff (-40 and 125 C), every placement locking; 0 failures at each | model bench at each corner's process and supplies at -40 and 125 C, the same cold starts and scenarios | lock_time_temp missed at typ and -40 C and at ss at both ends (pending); model_scenarios_temp met |
 | osc_span | >= 1.2 steps a band | 1.68 / 1.42 / 2.00 | vco bench, schematic | met |
 | vco_vbc | <= 0.3 V | 0.124 / 0.016 / 0.185 V | vco bench: the pair's largest Vbc over a cycle on bgr and ldo, the worse of the 6.4 GHz point and the band end of largest swing; the tank's swing 1.018 / 0.882 / 1.147 V pp at 6.4 GHz and 1.151 / 1.074 / 1.228 V pp at that band end | met |
 | bgr_vbg | 1.176 to 1.224 V | 1.198 / 1.209 / 1.192 V | ldo bench | met |
@@ -65,7 +66,8 @@ each corner; a row judged at one corner names it. The specification's rows come 
 | ldo_psrr_1m, ldo_psrr_10m, ldo_psrr_50m | >= 40, 26, 20 dB at ss | 28.6, 16.6, 20.8 dB | ldo bench, ss | 50 MHz met; 1 and 10 MHz missed after three recorded attempts (pending, failure note 152) |
 | ldo_pm | >= 55 deg | 66.9 / 68.2 / 66.3 deg | ldo bench | met |
 | ldo_iq | <= 0.3 mA | 0.241 / 0.224 / 0.291 mA | ldo bench | met |
-| ldo_pg_level | >= 2.2 V | 2.242 / 2.260 / 2.228 V | ldostart bench: VREG as PG first rises | met |
+| ldo_pg_level, ldo_pg_level_cross | >= 2.2 V | 2.296 / 2.318 / 2.273 V; 2.273 V least over the crossings | ldostart bench: VREG as PG first rises, from VDDH's 1 µs rise with VDD up, at each corner and at the 8 crossings of VDD 1.14 and 1.26 V, VDDH 3.135 and 3.465 V with -40 and 125 C at each corner's process | met |
+| ldo_pg_time, ldo_pg_time_cross | <= 5 µs, half the LDO state's 10 µs time-out | 2.60 / 2.97 / 2.07 µs; 1.63 to 4.14 µs over the crossings (4.14 µs at ss, -40 C, VDD 1.14 V, VDDH 3.135 V), PG rising once in every run; VREG within 1 % of its end 0.21 to 0.54 µs after PG | ldostart bench, the same runs, from the start of VDDH's rise | met |
 | lockdet_quiet | 0 chain clock toggles and no FLAG in a window in lock | 0 / 0 / 0 (in-lock sample 11.7 / 13.1 / 10.0 mV, lowest trip seen in the beats 81.6 / 84.6 / 121.7 mV) | lockdet bench: 60 ns after RST from the settled lock state that the sweep records, trimmed to the banks' zero, the settled period repeated over the window; the run's A_s and in-lock sample within 1.4 % and 2.0 % of the record (2 % allowed; 1.98 % at ff) | met |
 | lockdet_count | 16 toggles to FLAG | 16 / 16 / 16 | lockdet bench, the same runs, aliased 20 MHz beat scaled by the run's own A_s | met |
 | lockdet_beat10, lockdet_beat20, lockdet_beat_above | FLAG within a window at the worst phase | 1 at every corner; at least 16 toggles at 10 MHz, 21 at 12.5 MHz, 33 at 20 MHz at every corner | lockdet bench, the same runs: each beat's worst case of the sweep's four offsets to the sampling grid (`doc/lockdet-sweep.md`), counted over the logic's 1.7 µs window at every phase | met |
@@ -112,12 +114,12 @@ corner. Figures from the same CI run, schematic:
 | first ten cycles: free-running error of the preset | −0.30 MHz | −0.03 MHz | −0.06 MHz |
 | first ten cycles: held (ten_ok) | 1 | 1 | 1 |
 | transistor deck: power, helper off | 44.6 mW (last 20 cycles) | 38.8 mW | 51.6 mW |
-| transistor deck: model against it (model_err_pct), final offset | 4.2 %, +0.6 deg (40 cycles) | 5.2 %, −2.6 deg | 5.6 %, −2.8 deg |
+| transistor deck: model against it (model_err_pct), final offset | 4.2 %, +0.6 deg (40 cycles) | 5.0 %, −2.6 deg | 5.6 %, −2.8 deg |
 | whole deck: last ten errors within, slips, frequency over the last 20 of 40 cycles | 1.09 deg, 0, 5.6 ppm | not run | not run |
-| settling run: preset, last ten errors within, slips | not run | 45.2 deg, 1.19 deg, 0 | 45.1 deg, 0.66 deg, 0 |
+| settling run: preset, last ten errors within, slips | not run | 44.0 deg, 0.92 deg, 0 | 45.1 deg, 0.66 deg, 0 |
 | settling run: free-running error of the preset | not run | −0.01 MHz | −0.04 MHz |
 | settling run: frequency over the last 20 of 80 cycles | not run | 3.9 ppm | 6.3 ppm |
-| settling run: model against it | not run | 6.8 % | 4.7 % |
+| settling run: model against it | not run | 7.7 % | 4.7 % |
 | fitted bandwidth (settle_bw), from the whole deck at typ and the settling runs | 4.96 MHz | 3.72 MHz | 5.60 MHz |
 | locked | 1 | 1 | 1 |
 
@@ -142,12 +144,13 @@ holds the tank's swing over temperature, and gmpump's R_D of rppd keeps G_P R_P 
 the same bench at -40 and 125 C reads 4.77 to 5.55, 3.63 to 4.38 and 5.33 to 6.32 MHz at typ, ss and ff, and the
 loop gain spreads 3.07 to 4.27 MHz/rad over the nine crossings (failure note 246). The factor on both pump gains
 that keeps the margin rows at every point is 0.671 / 0.856 / 0.579 to 1.218 / 1.536 / 1.128 at the three corners,
-and 0.922 to 1.128 over every crossing. Its cold start at the design's band placement locks in 13.9 / 15.6 / 14.9 µs
-around the full sequencer, and the worst of 24 placements of 6.4 GHz in the band grid in 21.6 / 22.7 / 19.7 µs, each
+and 0.922 to 1.128 over every crossing. Its cold start at the design's band placement locks in 13.0 / 14.4 / 12.6 µs
+around the full sequencer, and the worst of 24 placements of 6.4 GHz in the band grid in 20.4 / 21.3 / 18.0 µs, each
 a placement that needs a CENTRE step (failure notes 205, 206 and 210); every placement locks with LOCK at most
-0.034 MHz off, and no assertion of its six scenarios fails. With slow transistors at -40 C the regulator's PG comes
-after the sequencer's LDO time-out, so there every cold start ends in FAIL; no row judges the scenarios at that
-crossing. The supply-jitter figure it prints (0.22 / 0.16 / 0.05 ps pp) is the model's estimate from the regulator's
+0.020 MHz off, and no assertion of its six scenarios fails. At -40 and 125 C every placement locks too, the worst in
+20.5 / 18.7 µs at typ, 22.1 / 21.3 µs at ss and 18.0 / 16.5 µs at ff, and no scenario fails. The regulator's PG
+comes 2.60 / 2.97 / 2.07 µs after the 3.3 V input starts to rise, and 1.63 to 4.14 µs over every crossing of the
+supplies' ends with -40 and 125 C, within half the LDO state's 10 µs time-out (ldostart bench; failure note 252). The supply-jitter figure it prints (0.22 / 0.16 / 0.05 ps pp) is the model's estimate from the regulator's
 measured PSRR, not the ripple bench's figure.
 
 ## Commands
@@ -174,18 +177,17 @@ the list in `signoff/pending`, which CI prints. Three planted faults (`tests/fau
 upper threshold resistors exchanged (vimon_hi), R_P's series resistor drawn ten times too long (phase_margin, in the
 model) and CHECK without its harmonic comparison (logic_bench).
 
-The clean-clone `.ci/run` on 9fd4b5f, with an empty HOME on a machine with eight cores and nothing else running,
-passed in 52 minutes (`make test` 3118 s). The benches took 214.4 CPU minutes and the faults' reruns, each its bench
-whole, 27.8 more: 242.2 in all against the 200 allowed. In CPU seconds (typ / ss / ff): loop 2060 / 1373 / 1629 (the
-whole deck at typ, the two runs at ss and ff; 1800 allowed), model 444 / 464 / 498 at the corners and 503 / 483, 487
-/ 483, 539 / 467 at -40 and 125 C, lockdet 339 / 332 / 371, refloss 136 / 123 / 139, divchain 102 / 104 / 133, vco
-114 / 126 / 139, pump 84 / 97 / 92, tap 37 / 36 / 34, ldo 10 / 13 / 14, fllacq 497 (typ), flow 283 and logic 77; the
-faults' reruns model 415 / 428 / 469, pump 83 / 91 / 90 and logic 95. The flow and logic benches, whose inputs did
-not change, read 1.28 and 1.33 times their figures in the idle CI on a54c846, so the benches here shared the cores
-more (the nine model runs side by side, the load near 10 on eight cores), and the figures are not an idle machine's. fllacq, the model bench, lockdet and the loop bench at typ are over their budgets
-as read here, and no CI held to two cores has run (pending ci-cpu-time). CPU seconds read while other work shares
-the machine run up to 2.5 times as high (failure note 188), so the figures elsewhere that name a loaded run are not
-comparable with these.
+The clean-clone `.ci/run` on 8885850, with an empty HOME on a machine with eight cores and nothing else running,
+passed in 38 minutes (`make test` 2250 s). The command benches took 160.8 CPU minutes, the ldostart bench's 27
+plain-deck runs 1.7 minutes of ngspice's own elapsed time (signoff writes no CPU time for a plain deck), and the
+faults' reruns, each its bench whole, 21.1 CPU minutes: 183.5 in all against the 200 allowed. In CPU seconds (typ /
+ss / ff): loop 1458 / 996 / 1200 (the whole deck at typ, the two runs at ss and ff; 1800 allowed), model 344 / 354 /
+382 at the corners and 396 / 365, 377 / 366, 392 / 349 at -40 and 125 C, lockdet 256 / 251 / 267, refloss 108 / 105
+/ 113, divchain 74 / 75 / 93, vco 86 / 103 / 106, pump 63 / 70 / 71, tap 22 / 26 / 28, ldo 7 / 7 / 7, fllacq 385
+(typ), flow 284 and logic 61, and ldostart 3.0 to 4.1 s a run; the faults' reruns model 321 / 337 / 356, pump 58 /
+65 / 67 and logic 62. fllacq and every run of the model bench are over the 5 minutes a bench, and no CI held to two
+cores has run (pending ci-cpu-time). CPU seconds read while other work shares the machine run up to 2.5 times as high
+(failure note 188), so the figures elsewhere that name a loaded run are not comparable with these.
 
 Every bench and every planted fault's rerun makes each run that it reads: no run is shared between benches, and no
 sign-off run's folder holds a deck cache (failure note 211). No bench imports another; the deck pieces that several

@@ -301,7 +301,7 @@ estimate from the model and not the ripple bench's figure.
 
 ## Results
 
-The model bench at pump trim 01 in the clean-clone CI on 9fd4b5f (schematic block decks, every deck's biases from
+The model bench at pump trim 01 in the clean-clone CI on 8885850 (schematic block decks, every deck's biases from
 bgr, the samplers on n switches at VDD/4, the vco's tail on a CML unit of bgr, gmpump's hv pair and R_D of rppd;
 failure notes 219 to 222, 245 and 246), figures from the model:
 
@@ -319,9 +319,9 @@ failure notes 219 to 222, 245 and 246), figures from the model:
 | gain_scale_lo, gain_scale_hi | 0.671, 1.218 | 0.856, 1.536 | 0.579, 1.128 | |
 | sij_est_pp_ps (estimate) | 0.22 | 0.16 | 0.05 | 2 at ss, for the ripple bench |
 | assert_failures | 0 | 0 | 0 | 0 |
-| lock_time_us: the worst of 24 placements, the design placement | 21.61, 13.93 | 22.72, 15.57 | 19.69, 14.92 | <= 20 (stretch 10) |
+| lock_time_us: the worst of 24 placements, the design placement | 20.45, 12.98 | 21.34, 14.40 | 17.99, 12.61 | <= 20 (stretch 10) |
 | step_settle_us | 0.43 | 0.59 | 0.36 | |
-| CPU (s), cpu_s.txt | 444 | 464 | 498 | 300 |
+| CPU (s), cpu_s.txt | 344 | 354 | 382 | 300 |
 
 The same run at each corner's process and supplies at both ends of the temperature range (rows bandwidth_temp,
 phase_margin_temp and the three margin rows with `_temp`):
@@ -335,10 +335,11 @@ phase_margin_temp and the three margin rows with `_temp`):
 
 (ss at 125 C and ff at -40 C are the ss and ff corners.) The loop gain spreads 1.39 times over the seven crossings,
 where on the transmission-gate samplers, the PTAT tail and gmpump's rhigh R_D it spread 4.25 times (failure note
-246), and a common factor of 0.922 to 1.128 on both pump gains keeps every point within the margin rows. With slow
-transistors at -40 C every cold start ends in FAIL (assert_failures 14, no lock time), because the regulator's PG
-comes after the sequencer's LDO time-out; no row judges the scenarios there. Every other row above is met at every
-corner but lock_time at typ and ss. The rest of this section is the earlier record, from `signoff sim` at typ, ss and ff on commit
+246), and a common factor of 0.922 to 1.128 on both pump gains keeps every point within the margin rows. At -40 and
+125 C every placed cold start locks and no scenario fails (rows lock_time_temp and model_scenarios_temp), the worst
+placement in 20.5 / 18.7, 22.1 / 21.3 and 18.0 / 16.5 us at typ, ss and ff (clean-clone CI on 8885850), with
+the regulator's reference filter shorted while PG is low and the LDO state's time-out at 10 us (failure note 252). Every
+other row above is met at every corner but lock_time at typ and ss. The rest of this section is the earlier record, from `signoff sim` at typ, ss and ff on commit
 fa78b90 with gmpump's R_D of rppd and the band decks on an ideal tail source, where the same figures read bw_lo_mhz
 5.05 / 3.13 / 6.57, bw_hi_mhz 5.63 / 3.53 / 7.13 and pm_deg 70.8 / 73.2 / 69.2, and the lock time of the fitted bands
 alone 17.3 / 18.3 / 16.2 us.
