@@ -159,7 +159,7 @@ Set-up on a fresh machine is done by the commands themselves (Python packages by
 
 | command | what it does |
 |---|---|
-| `make loop CORNER=typ` | the main job: the whole loop on transistors with the logic through d_cosim, started at t = 0 from the warm-start preset, 40 reference cycles, with the model comparison; it is the loop bench at typ as CI runs it (1536 CPU s and 26 minutes on an idle clean clone of c83de4f; 2060 CPU s and 37 minutes in the clean-clone CI on 9fd4b5f, beside the CI's other benches). At ss and ff the same target runs the two runs that sign-off uses there |
+| `make loop CORNER=typ` | the main job: the whole loop on transistors with the logic through d_cosim, started at t = 0 from the warm-start preset, 40 reference cycles, with the model comparison; it is the loop bench at typ as CI runs it (1485 CPU s and 25 minutes on an idle clean clone of 8d0d40d; 1458 CPU s and 26 minutes in the clean-clone CI on 8885850, beside the CI's other benches). At ss and ff the same target runs the two runs that sign-off uses there |
 | `make test` | what CI runs: unit tests, the cosim smoke deck, then `signoff run` on each configuration in `signoff/`; prints `signoff/pending` and each bench's and each fault rerun's CPU and wall time with their sums |
 | `make model CORNER=ss` | the model bench at that corner: block decks, the fitted plant, bandwidth and phase margin, six scenarios; `signoff sim signoff/tally-lock.toml model --corner ss --at temp=-40` runs it at one end of the temperature range |
 | `make logic-bench` | the logic closed around the plant in Verilator, its reset test in Icarus, and the reset traces in Icarus and Verilator |

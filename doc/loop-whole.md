@@ -44,6 +44,14 @@ schematic netlists. CPU seconds on this machine inflate by up to 2.5 times when 
 | 39393ee | `make loop CORNER=typ`, working tree | 01 | 30.4 | −0.29 | 1 | 0 | 3.48 | 44.62 | −1.23 | 4.57 | +1.35 | 31.3 | 8 to 10 |
 | 9fd4b5f | `signoff run`, clean-clone CI, empty HOME | 01 | 40.8 | −0.30 | 1 | 0 | 5.65 | 44.62 | −1.22 | 4.24 | +0.57 | 34.3 | the CI's own benches alone, near 10 |
 | c83de4f | `make loop CORNER=typ`, clean clone, empty HOME | 01 | 40.8 | −0.30 | 1 | 0 | 5.65 | 44.62 | −1.22 | 4.24 | +0.57 | 25.6 | 1.0, nothing else running |
+| 8885850 | `signoff run`, clean-clone CI, empty HOME | 01 | 40.8 | −0.30 | 1 | 0 | 5.65 | 44.62 | −1.22 | 4.24 | +0.57 | 24.3 | the CI's own benches alone |
+| 8d0d40d | `make loop CORNER=typ`, clean clone, empty HOME | 01 | 40.8 | −0.30 | 1 | 0 | 5.65 | 44.62 | −1.22 | 4.24 | +0.57 | 24.7 | nothing else running |
+
+The 8885850 run is the loop bench at typ in that commit's clean-clone CI, with the ldo's reference filter shorted
+while PG is low (failure note 252); the switch is off at the operating point, and every figure reads as on 9fd4b5f
+to its last printed digit, in 1458 CPU s (band, preset and loop fit decks 248 s, the operating-point deck 17 s, the
+whole deck 1192 s). `make loop CORNER=typ` on a clean clone of 8d0d40d (the same circuits and benches, the records
+after them) with an empty HOME and nothing else running exited 0 after 1488 s with the same figures in 1485 CPU s.
 
 The 9fd4b5f run is the loop bench at typ in that commit's clean-clone CI, with the samplers on n switches at VDD/4,
 the vco's tail on a CML unit of bgr and gmpump's hv pair and R_D of rppd (failure note 246), and both sampler banks
