@@ -39,3 +39,7 @@ has slewed to 90 %.
   ends of both supplies (36 runs each): in 100 ns on 180 ohm, PG at 1.13 to 3.66 us, once each, VREG at PG 2.268 to
   2.326 V, VREG within 1 % of its end 0.21 to 1.01 us after PG; in 1 us on 147 ohm, PG at 1.71 to 4.33 us, once
   each, VREG at PG 2.277 V or more.
+- Decks by hand at typ, ss and ff with -40 and 125 C at the corner's supplies (five runs each): VDDH rising over
+  20 us, PG once, VREG at PG 2.260 V or more; VDD, and so EN, rising in 100 ns 3 us after VDDH, PG 1.1 to 3.7 us after
+  EN, VREG at PG 2.266 V or more. At ff and -40 C that run needs a 2 ns step cap: without one ngspice stops at bgr's
+  Q3 on the enable edge, as it does on d7021c7's circuits.
