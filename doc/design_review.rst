@@ -959,8 +959,8 @@ belong to the start-up and calibration issue and are not built here.
      - partly fixed: the reference filter is shorted while PG is low and the LDO state's time-out is set from the
        simulated start (T2, failure note 252). The ldostart bench puts VREG within 1 % of its end 0.21 to 0.54 us
        after PG at every corner and at each crossing of both supplies' ends with -40 and 125 C, inside BIAS's 1 us
-       (printed, with no row of its own; clean-clone CI on 8885850, schematic). Open: the model's regulator still steps VREG to
-       its final value at PG.
+       (printed, with no row of its own; clean-clone CI on 8885850, schematic). Open: the model's regulator still
+       steps VREG to its final value at PG.
    * - LT2
      - The cold start's time goes to waits more than to the loop: 23.5 us at the worst ss placement, with 4.36 us of
        FLL on a band that cannot reach.

@@ -150,8 +150,9 @@ a placement that needs a CENTRE step (failure notes 205, 206 and 210); every pla
 0.020 MHz off, and no assertion of its six scenarios fails. At -40 and 125 C every placement locks too, the worst in
 20.5 / 18.7 µs at typ, 22.1 / 21.3 µs at ss and 18.0 / 16.5 µs at ff, and no scenario fails. The regulator's PG
 comes 2.60 / 2.97 / 2.07 µs after the 3.3 V input starts to rise, and 1.63 to 4.14 µs over every crossing of the
-supplies' ends with -40 and 125 C, within half the LDO state's 10 µs time-out (ldostart bench; failure note 252). The supply-jitter figure it prints (0.22 / 0.16 / 0.05 ps pp) is the model's estimate from the regulator's
-measured PSRR, not the ripple bench's figure.
+supplies' ends with -40 and 125 C, within half the LDO state's 10 µs time-out (ldostart bench; failure note 252).
+The supply-jitter figure it prints (0.22 / 0.16 / 0.05 ps pp) is the model's estimate from the regulator's measured
+PSRR, not the ripple bench's figure.
 
 ## Commands
 

@@ -92,8 +92,9 @@ FLAG, on the cold path as on the warm one. Codes 12 to 15 are illegal and return
 edge; a cleared enable returns it to RESET from every state.
 
 - LDO waits up to 10 µs from enable for PG. PG comes 1.6 to 4.1 µs after the start of a 1 µs rise of VDDH with
-  VDD up, at each corner and at every crossing of both supplies' ends with -40 and 125 C (ldostart bench, schematic),
-  so enable may be written as the supplies come up, as long as VDDH starts its rise within 5.8 µs of enable.
+  VDD up, at each corner and at every crossing of both supplies' ends with -40 and 125 C (ldostart bench, schematic,
+  clean-clone CI on 8885850), so enable may be written as the supplies come up, as long as VDDH starts its rise
+  within 5.8 µs of enable.
 - PRE holds VC and VI at mid-window from reset through BIAS and SEARCH. On transistors it does so through VB's
   divider, with a time constant of 0.43 µs at typ and 0.57 µs at ss, and more slowly at first from near VREG, where
   a fast VREG ramp leaves them (the search-settling record). So the first count of each search waits 2 µs, 3 µs of

@@ -29,13 +29,15 @@ has slewed to 90 %.
   amplifier's output as the kick, VBG was within 1 % 0.7 us sooner at ss and -40 C but PG no sooner (the pass gate
   waits for NC), and DC decks lost their operating point: the model bench's ldo DC deck at typ transistors and
   -40 C and its gmpump deck at ss (signoff sim), and the ldo's DC deck by hand at 2 of 135 crossings of process,
-  five temperatures and three levels of each supply, against none for the bgr kept here. With the old pull on PB as the kick,
-  the start-up held the core at its release current while the amplifier charged, and VBG came later than now.
+  five temperatures and three levels of each supply, against none for the bgr kept here. With the old pull on PB as
+  the kick, the start-up held the core at its release current while the amplifier charged, and VBG came later than
+  now.
 
 ## Shown by
-- ldostart bench at every corner and crossing (signoff sim, schematic): see the README's rows ldo_pg_time and
-  ldo_pg_level with their `_cross` rows.
-- Decks by hand on the same circuit with both supplies from zero, at typ, ss and ff with -40, 27 and 125 C and both
+- ldostart bench at every corner and crossing in the clean-clone CI on 8885850 (schematic): PG at 1.63 to 4.14 us,
+  once in each run, VREG at PG 2.273 to 2.319 V, VREG within 1 % of its end 0.21 to 0.54 us after PG. Model bench in
+  the same run: every placed cold start locks and no scenario fails at each corner and at -40 and 125 C.
+- Decks by hand on b3f69da's bgr and ldo with both supplies from zero, at typ, ss and ff with -40, 27 and 125 C and both
   ends of both supplies (36 runs each): in 100 ns on 180 ohm, PG at 1.13 to 3.66 us, once each, VREG at PG 2.268 to
   2.326 V, VREG within 1 % of its end 0.21 to 1.01 us after PG; in 1 us on 147 ohm, PG at 1.71 to 4.33 us, once
   each, VREG at PG 2.277 V or more.

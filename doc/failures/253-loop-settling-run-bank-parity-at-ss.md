@@ -11,9 +11,10 @@ run from 6.8 to 7.7 %.
 The settling deck finds refbuf's toggle flop in whichever of its two states the operating point lands on, as the
 pump's settling deck once did (failure note 168), and nothing presets it. The two settling decks differ only in the
 stand-in oscillator's fitted amplitude and tail current, by a part in 10^9 (0.440851652 against 0.440851654); the ldo's
-new switch is the only change to the decks that fit them. Run by hand, the 8885850 deck gave the same waveforms
-to 2 mrad of tank phase with d7021c7's ldo and with d7021c7's compiled logic, so neither the switch nor the logic
-steers it; the operating point alone picks the bank.
+new switch is the only change to the decks that fit them. Run by hand, the 8885850 settling deck with d7021c7's ldo
+put back, and again with d7021c7's compiled logic, stayed on bank A with the same waveforms to 2 mrad of tank
+phase: the switch in the deck and the logic do not pick the bank, the fitted values' last digits do, through the
+operating point.
 
 ## Fix
 Not made here: the regulator's start issue asks for no other work. settle_bw holds on either bank (3.53 and 3.72 MHz
