@@ -1087,3 +1087,13 @@ The plan amended for the temperature ends
        corner and at -40 and 125 C every placed cold start locks and no scenario fails, the slowest at ss and -40 C in
        22.08 us (model bench, schematic block decks, model; both in the clean-clone CI on 8885850). lock_time_temp
        stays missed with lock_time.
+   * - T3
+     - The loss decks start REF at its running mean and return it only at the corners. At the slow corner at -40 C,
+       when REF returns from a stop low or starts from rest low, CKR misses edges while refbuf's input coupling
+       settles, and REF_LOST rises once more, for a few nanoseconds, with REF running.
+     - low
+     - none yet: the hold restarts the step in progress, and after a stop the ref_lost bit is already set by the
+       real loss. The results table and the register notes give the case.
+     - none: no bench returns REF or starts it from rest at that corner (pending review case refdet-cold-return).
+     - open: found on a review's schematic decks (refbuf, refdet, sspd, lockdet and pfd with the top's wire loads);
+       not run in the project.

@@ -38,7 +38,7 @@ each corner; a row judged at one corner names it. The specification's rows come 
 | jitter, jitter_stretch | <= 1.5 ps (stretch 1.0) | not measured | budget (model) | pending: not built |
 | supply_jitter | <= 2 ps pp at ss | not measured (the model's estimate is 0.25 ps pp at ss) | ripple bench | pending: not built |
 | ref_spur | <= -40 dBc | not measured | spur bench | pending: not built |
-| bandwidth | 3 to 8 MHz | 5.76 / 3.95 / 6.32 MHz | model bench: the sampled loop with the sampler's memory and the pump's settling, fitted to schematic block decks of the same run (gmpump at bgr's IB4, the top's VREG and the sampler's held level), pump trim 01, the worst of band 3 at its preset VI and every band the search can pick at both ends of vimon's window | met (32 % above the lower limit at ss, at the window's top; 21 % under the upper at ff) |
+| bandwidth | 3 to 8 MHz, closed-loop -3 dB | 5.76 / 3.95 / 6.32 MHz | model bench: the sampled loop with the sampler's memory and the pump's settling, fitted to schematic block decks of the same run (gmpump at bgr's IB4, the top's VREG and the sampler's held level), pump trim 01, the worst of band 3 at its preset VI and every band the search can pick at both ends of vimon's window | met (32 % above the lower limit at ss, at the window's top; 21 % under the upper at ff) |
 | phase_margin | >= 50 deg | 70.0 / 73.3 / 68.2 deg | model bench, the least of the same points | met |
 | lock_time, lock_time_stretch | <= 20 us (stretch 10) | 20.4 / 21.3 / 18.0 µs, the worst of 24 band placements (skew 2 at +0.1, +0.4 and +0.3 band steps); the design placement 13.0 / 14.4 / 12.6 µs | model bench, cold starts around the full sequencer with 6.4 GHz at every fifth of a band step out to ±0.5 on the fitted bands and at skew 1, and every tenth at skew 2 | missed at typ and ss (pending), met at ff; stretch missed |
 | model_scenarios | 0 failures | 0 / 0 / 0 | model bench, six scenarios | met |
@@ -73,7 +73,7 @@ each corner; a row judged at one corner names it. The specification's rows come 
 | lockdet_beat10, lockdet_beat20, lockdet_beat_above | FLAG within a window at the worst phase | 1 at every corner; at least 16 toggles at 10 MHz, 21 at 12.5 MHz, 33 at 20 MHz at every corner | lockdet bench, the same runs: each beat's worst case of the sweep's four offsets to the sampling grid (`doc/lockdet-sweep.md`), counted over the logic's 1.7 µs window at every phase | met |
 | lockdet_beat_below | no FLAG at 8.33 MHz, any phase | 0 / 0 / 0, at most 15 toggles (14 in CI's case) | lockdet bench, the same runs, the sweep's worst offset over a whole period | met |
 | refdet_detect, refdet_detect_high | 10 to 50 ns | low 23.78 / 27.76 / 17.98 ns; high 23.79 / 27.77 / 17.99 ns | lockdet bench, REF stopped low and high, with disturbance | met |
-| refdet_parked, refdet_quiet | 0 CKR edges after loss, 0 false flags | 0 and 0 at every corner | lockdet bench | met |
+| refdet_parked, refdet_quiet | 0 CKR edges after loss, 0 false flags | 0 and 0 at typ, ss and ff, with REF starting at its running mean. At the slow corner at -40 C, REF_LOST rises once, for a few nanoseconds, when REF returns from a stop low or starts from rest low, while refbuf's input coupling settles, and the hold then restarts the step in progress. No bench runs that case (design review T3) | lockdet bench, REF stopped low and high from its running mean at each corner | met on the lockdet bench's decks; the case at the slow corner at -40 C fails |
 | refloss_hold | 0 violations of the REF_LOST hold | 0 / 0 / 0; CKS0 rose on noise 3, 2 and 3 times at typ, 3, 2 and 2 at ss, 4, 3 and 3 at ff while REF was stopped (WARM low, WARM high, BIAS), REF_LOST after 23.8 / 27.8 / 18.0 ns and into the logic 1.8 ns later, EN_SS falling 1.95 to 1.97 ns after it, the new WARM window 50.5 to 55.9 ns and BIAS's end 1036 to 1041 ns after REF returned | refloss bench, schematic | met |
 | gmpump_leak, fllpump_leak | <= 1 nA | 0.137, 0.218 nA at ss (the worst corner; 0.002 and under 0.001 nA at typ and ff) | pump bench | met |
 | pump_turnon_phase, pump_turnon_ferr | ±2 deg, ±50 kHz of tank | +0.15 / +0.10 / +0.38 deg, −6.2 / −3.7 / −10.2 kHz | pump bench: gmpump, lpf and lvlup with the vco's varactors on VP and VI, zero held input, EN_SS and BYP rising together; K_P and K_I from the same run's band decks | met |

@@ -180,3 +180,7 @@ synchroniser, and the gating lasts until that has cleared too. Under the synchro
 are frozen at the start of the step, so the interrupted step is redone: a count restarts with its settling, BIAS,
 PRESET and FLL start their time again, and WARM and CHECK start a new window. LOCKED goes to FLL and reacquires through CENTRE,
 HANDOVER and CHECK. The ref_lost bit is set from the synchronised hold.
+
+With REF starting at its running mean, REF_LOST rises only on a loss at typ, ss and ff. At the slow corner at -40 C
+it rises once more, for a few nanoseconds, when REF returns from a stop low or starts from rest low, while refbuf's
+input coupling settles, and the hold then restarts the step in progress.
