@@ -120,11 +120,11 @@ corner. Figures from the same CI run, schematic:
 | settling run: free-running error of the preset | not run | −0.01 MHz | −0.04 MHz |
 | settling run: frequency over the last 20 of 80 cycles | not run | 3.9 ppm | 6.3 ppm |
 | settling run: model against it | not run | 7.7 % | 4.7 % |
-| fitted bandwidth (settle_bw), from the whole deck at typ and the settling runs | 4.96 MHz | 3.72 MHz | 5.60 MHz |
+| fitted bandwidth (settle_bw), from the whole deck at typ and the settling runs | 4.96 MHz | 3.53 MHz | 5.59 MHz |
 | locked | 1 | 1 | 1 |
 
 `doc/loop-whole.md` records every run of the whole deck with the commit that it ran on, among them `make loop
-CORNER=typ` on a clean clone: on c83de4f it exited 0 after 26 minutes (1536 CPU s with nothing else running), locked
+CORNER=typ` on a clean clone: on 8d0d40d it exited 0 after 25 minutes (1485 CPU s with nothing else running), locked
 with no slip and read the same figures as the CI's run to their last printed digit. After 40 cycles the phase still rests some 7 degrees below the samplers' zero
 at typ, since the integral path has not yet taken the free-running error over from the P path (failure note 236).
 `doc/loop-swaps.md` lists the runs that closed the loop block by block.
@@ -147,10 +147,9 @@ that keeps the margin rows at every point is 0.671 / 0.856 / 0.579 to 1.218 / 1.
 and 0.922 to 1.128 over every crossing. Its cold start at the design's band placement locks in 13.0 / 14.4 / 12.6 µs
 around the full sequencer, and the worst of 24 placements of 6.4 GHz in the band grid in 20.4 / 21.3 / 18.0 µs, each
 a placement that needs a CENTRE step (failure notes 205, 206 and 210); every placement locks with LOCK at most
-0.020 MHz off, and no assertion of its six scenarios fails. At -40 and 125 C every placement locks too, the worst in
-20.5 / 18.7 µs at typ, 22.1 / 21.3 µs at ss and 18.0 / 16.5 µs at ff, and no scenario fails. The regulator's PG
-comes 2.60 / 2.97 / 2.07 µs after the 3.3 V input starts to rise, and 1.63 to 4.14 µs over every crossing of the
-supplies' ends with -40 and 125 C, within half the LDO state's 10 µs time-out (ldostart bench; failure note 252).
+0.020 MHz off, and no assertion of its six scenarios fails. At -40 and 125 C every placement locks too and no
+scenario fails (rows lock_time_temp and model_scenarios_temp), since PG comes within half the LDO state's 10 µs
+time-out at every crossing (rows ldo_pg_time and ldo_pg_time_cross; failure note 252).
 The supply-jitter figure it prints (0.22 / 0.16 / 0.05 ps pp) is the model's estimate from the regulator's measured
 PSRR, not the ripple bench's figure.
 
